@@ -1,0 +1,41 @@
+# The data slice: simulate, test and sign off.  `make help` lists the targets.
+SHELL := bash
+PYTHON ?= python3                 # interpreter that makes the project's virtual environment
+JOBS ?= $(shell nproc)            # cores that signoff may use
+CONFIG := signoff/dataslice.toml
+VENV := .venv
+PY := $(VENV)/bin/python
+LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
+RUN := build/signoff/dataslice
+
+SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/models/*.sp model/*.py) $(CONFIG)
+
+.PHONY: help test check lane datasheet clean
+
+help: ## list the targets
+	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
+
+$(VENV)/stamp: requirements.txt ## the Python environment (numpy, scipy, matplotlib, pytest)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: $(VENV)/stamp ## the pytest tests of the measurements, the channel and the generators
+	$(PY) -m pytest -q tests
+
+$(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
+	signoff sim $(CONFIG) lane --corner tt -j $(JOBS) | tee build/lane-tt.log
+	grep -E '^lane tt:' build/lane-tt.log > $@
+
+lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, and its eye plots
+	$(PY) -m model.plots $(LANE_TT) docs/plots
+
+check: test ## the tests, then the whole sign-off run, as CI runs it
+	mkdir -p build
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; exit $${PIPESTATUS[0]}
+
+datasheet: $(VENV)/stamp ## docs/datasheet.md and the README's results, from the last whole run
+	$(PY) -m model.datasheet $(RUN)
+
+clean: ## remove what the runs built
+	rm -rf build

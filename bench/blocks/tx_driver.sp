@@ -1,0 +1,245 @@
+* tx_driver block bench: impedance at VDDQ/2 over all codes, the codes nearest 40 ohm, and 8 Gb/s
+* edges into 40 ohm to VDDQ plus 200 fF.
+*
+* Impedance: three instances with the pad held at VDDQ/2 by a source each; the current through it gives
+*   Z = (VDDQ/2) / |I|:
+*     xpu: pull-up block   (din = 1, tx_en = 1, code pu counted, pd = 0)
+*     xpd: pull-down block (din = 0, tx_en = 1, code pd counted, pu = 0)
+*     xtp: termination     (tx_en = 0, code tpu counted, pu = pd = 0)
+*   The counted code is one binary counter of bench clocks: code n holds from n*150 ps to (n+1)*150 ps,
+*   and each impedance is read 5 ps before the end of its step (taken as quasi-static: the code edges
+*   are 20 ps and the pad edges about 13 ps; not compared here with operating points).
+*   Printed: for each block the code nearest 40 ohm and its impedance, the impedance at codes 16, 32
+*   and 63, and the pull-down at its code with the pad at 0.2 and 0.8 VDDQ (linearity).
+* Edges: xtr, din from a PWL behind 100 ohm with 20 ps edges, 8 Gb/s pattern, tx_en = 1, the codes
+*   found, pad into 40 ohm to VDDQ plus 200 fF (the far end's termination and the pad's load).
+*   Printed: din-to-pad delay (mean of rise and fall), pad rise and fall times (20-80 % of the swing),
+*   the pad's low level, and bbm_overlap_mv, the largest overlap in time of the gate drives of the two
+*   blocks: the strongest pull-up drive of any leg (vddq - gate of its pmos) against the strongest
+*   pull-down drive (gate of its nmos); break-before-make holds while this stays well under a
+*   threshold voltage (no leg pair conducts at once).
+* Units: ohm, ps, mV.
+
+.include bench/models/sources.sp
+.include ip/spice/tx_driver.sp
+
+Vdd vdd 0 {vdd}
+Vddq vddq 0 {vdd}
+
+* static levels and the code counter (bit k: period 2^(k+1) steps, first rise at 2^k steps)
+xlo lo 0 bench_level level=0
+xhi hi 0 bench_level level={vdd}
+xb0 b0 0 bench_clk per=300p td=150p tr=20p rs=100
+xb1 b1 0 bench_clk per=600p td=300p tr=20p rs=100
+xb2 b2 0 bench_clk per=1200p td=600p tr=20p rs=100
+xb3 b3 0 bench_clk per=2400p td=1200p tr=20p rs=100
+xb4 b4 0 bench_clk per=4800p td=2400p tr=20p rs=100
+xb5 b5 0 bench_clk per=9600p td=4800p tr=20p rs=100
+
+xpu hi hi b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo lo lo lo lo lo lo pad_pu vddq vdd 0 tx_driver
+vpu pad_pu 0 {vdd/2}
+xpd lo hi lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo pad_pd vddq vdd 0 tx_driver
+vpd pad_pd 0 {vdd/2}
+xtp lo lo lo lo lo lo lo lo lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 pad_tp vddq vdd 0 tx_driver
+vtp pad_tp 0 {vdd/2}
+* the pull-down at pad = 0.2 and 0.8 VDDQ, codes set after the search
+xpl lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo pad_pl vddq vdd 0 tx_driver
+vpl pad_pl 0 {0.2*vdd}
+xph lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo pad_ph vddq vdd 0 tx_driver
+vph pad_ph 0 {0.8*vdd}
+Cw_b0 b0 0 {cwire}
+Cw_b1 b1 0 {cwire}
+Cw_b2 b2 0 {cwire}
+Cw_b3 b3 0 {cwire}
+Cw_b4 b4 0 {cwire}
+Cw_b5 b5 0 {cwire}
+
+* ---- edge instance: codes from level sources, set to the codes found
+xt_pu0 l_pu0 0 bench_level level=0
+xt_pu1 l_pu1 0 bench_level level=0
+xt_pu2 l_pu2 0 bench_level level=0
+xt_pu3 l_pu3 0 bench_level level=0
+xt_pu4 l_pu4 0 bench_level level=0
+xt_pu5 l_pu5 0 bench_level level=0
+xt_pd0 l_pd0 0 bench_level level=0
+xt_pd1 l_pd1 0 bench_level level=0
+xt_pd2 l_pd2 0 bench_level level=0
+xt_pd3 l_pd3 0 bench_level level=0
+xt_pd4 l_pd4 0 bench_level level=0
+xt_pd5 l_pd5 0 bench_level level=0
+* data: 0 1 0 1 1 0 0 1 1 1 0 0 0 1 0 0 at 125 ps a bit, 20 ps edges, behind 100 ohm
+.param ui=125p tr=20p t0=200p
+vdin din_s 0 pwl(0 0 {t0+1*ui} 0 {t0+1*ui+tr} {vdd} {t0+2*ui} {vdd} {t0+2*ui+tr} 0
++ {t0+3*ui} 0 {t0+3*ui+tr} {vdd} {t0+5*ui} {vdd} {t0+5*ui+tr} 0
++ {t0+7*ui} 0 {t0+7*ui+tr} {vdd} {t0+10*ui} {vdd} {t0+10*ui+tr} 0
++ {t0+13*ui} 0 {t0+13*ui+tr} {vdd} {t0+14*ui} {vdd} {t0+14*ui+tr} 0)
+rdin din_s din_t 100
+Cw_din din_t 0 {cwire}
+xtr din_t hi l_pu0 l_pu1 l_pu2 l_pu3 l_pu4 l_pu5 l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5
++ lo lo lo lo lo lo pad_tr vddq vdd 0 tx_driver
+Cw_pad pad_tr 0 {cwire}
+rterm pad_tr vtt 40
+vtt vtt 0 {vdd}
+cpad pad_tr 0 200f
+
+.control
+set num_threads=1
+* ======== code sweep: one transient, 64 steps of 150 ps
+tran 1p 9.6n
+let vq = v(vddq)[0]
+let vh = vq/2
+set vq = "$&vq"
+echo "vddq_v = $vq"
+let n = 1
+let epu = 1e9
+let epd = 1e9
+let etp = 1e9
+let cpu = 0
+let cpd = 0
+let ctp = 0
+let zpu = 0
+let zpd = 0
+let ztp = 0
+while n lt 64
+  let ts = (n+1)*150e-12 - 5e-12
+  meas tran ipu find i(vpu) at=$&ts
+  meas tran ipd find i(vpd) at=$&ts
+  meas tran itp find i(vtp) at=$&ts
+  let z1 = vh/abs(ipu)
+  let z2 = vh/abs(ipd)
+  let z3 = vh/abs(itp)
+  if abs(z1-40) lt epu
+    let epu = abs(z1-40)
+    let cpu = n
+    let zpu = z1
+  end
+  if abs(z2-40) lt epd
+    let epd = abs(z2-40)
+    let cpd = n
+    let zpd = z2
+  end
+  if abs(z3-40) lt etp
+    let etp = abs(z3-40)
+    let ctp = n
+    let ztp = z3
+  end
+  if n = 16
+    let zpu16 = z1
+    let zpd16 = z2
+  end
+  if n = 32
+    let zpu32 = z1
+    let zpd32 = z2
+  end
+  if n = 63
+    let zpu63 = z1
+    let zpd63 = z2
+  end
+  let n = n + 1
+end
+echo "pu_code = $&cpu"
+echo "pu_ohm = $&zpu"
+echo "pd_code = $&cpd"
+echo "pd_ohm = $&zpd"
+echo "tpu_code = $&ctp"
+echo "term_ohm = $&ztp"
+echo "zpu_c16_ohm = $&zpu16"
+echo "zpu_c32_ohm = $&zpu32"
+echo "zpu_c63_ohm = $&zpu63"
+echo "zpd_c16_ohm = $&zpd16"
+echo "zpd_c32_ohm = $&zpd32"
+echo "zpd_c63_ohm = $&zpd63"
+* codes to the edge and linearity instances
+let b0 = cpu - 2*floor(cpu/2)
+let b1 = floor(cpu/2) - 2*floor(cpu/4)
+let b2 = floor(cpu/4) - 2*floor(cpu/8)
+let b3 = floor(cpu/8) - 2*floor(cpu/16)
+let b4 = floor(cpu/16) - 2*floor(cpu/32)
+let b5 = floor(cpu/32)
+let l0 = b0*vq
+let l1 = b1*vq
+let l2 = b2*vq
+let l3 = b3*vq
+let l4 = b4*vq
+let l5 = b5*vq
+alter @v.xt_pu0.v1[dc] = $&l0
+alter @v.xt_pu1.v1[dc] = $&l1
+alter @v.xt_pu2.v1[dc] = $&l2
+alter @v.xt_pu3.v1[dc] = $&l3
+alter @v.xt_pu4.v1[dc] = $&l4
+alter @v.xt_pu5.v1[dc] = $&l5
+let b0 = cpd - 2*floor(cpd/2)
+let b1 = floor(cpd/2) - 2*floor(cpd/4)
+let b2 = floor(cpd/4) - 2*floor(cpd/8)
+let b3 = floor(cpd/8) - 2*floor(cpd/16)
+let b4 = floor(cpd/16) - 2*floor(cpd/32)
+let b5 = floor(cpd/32)
+let l0 = b0*vq
+let l1 = b1*vq
+let l2 = b2*vq
+let l3 = b3*vq
+let l4 = b4*vq
+let l5 = b5*vq
+alter @v.xt_pd0.v1[dc] = $&l0
+alter @v.xt_pd1.v1[dc] = $&l1
+alter @v.xt_pd2.v1[dc] = $&l2
+alter @v.xt_pd3.v1[dc] = $&l3
+alter @v.xt_pd4.v1[dc] = $&l4
+alter @v.xt_pd5.v1[dc] = $&l5
+
+* ======== edges (and the pull-down's linearity) at the codes found
+tran 0.5p 2.4n
+let vq = v(vddq)[0]
+meas tran ipl find i(vpl) at=2.3n
+meas tran iph find i(vph) at=2.3n
+let zlo = 0.2*vq/abs(ipl)
+let zhi = 0.8*vq/abs(iph)
+echo "zpd_0p2_ohm = $&zlo"
+echo "zpd_0p8_ohm = $&zhi"
+meas tran vol find v(pad_tr) at=1.78n
+let swing = vq - vol
+let v20 = vol + 0.2*swing
+let v80 = vol + 0.8*swing
+let v50 = vol + 0.5*swing
+let d50 = vq/2
+* din: 3rd rising edge at t0 + 7 UI = 1.075 ns, 3rd falling edge at t0 + 10 UI = 1.45 ns
+meas tran tdr trig v(din_t) val=$&d50 rise=3 targ v(pad_tr) val=$&v50 rise=3
+meas tran tdf trig v(din_t) val=$&d50 fall=3 targ v(pad_tr) val=$&v50 fall=3
+meas tran trr trig v(pad_tr) val=$&v20 rise=3 targ v(pad_tr) val=$&v80 rise=3
+meas tran tff trig v(pad_tr) val=$&v80 fall=3 targ v(pad_tr) val=$&v20 fall=3
+* the strongest drive of any enabled leg on each side (a disabled leg's drive stays at 0)
+let gpu = vq - v(xtr.xpu0.gp_b)
+let g = vq - v(xtr.xpu1.gp_b)
+let gpu = (gpu + g + abs(gpu - g))/2
+let g = vq - v(xtr.xpu2.gp_b)
+let gpu = (gpu + g + abs(gpu - g))/2
+let g = vq - v(xtr.xpu3.gp_b)
+let gpu = (gpu + g + abs(gpu - g))/2
+let g = vq - v(xtr.xpu4.gp_b)
+let gpu = (gpu + g + abs(gpu - g))/2
+let g = vq - v(xtr.xpu5.gp_b)
+let gpu = (gpu + g + abs(gpu - g))/2
+let gpd = v(xtr.xpd0.on)
+let g = v(xtr.xpd1.on)
+let gpd = (gpd + g + abs(gpd - g))/2
+let g = v(xtr.xpd2.on)
+let gpd = (gpd + g + abs(gpd - g))/2
+let g = v(xtr.xpd3.on)
+let gpd = (gpd + g + abs(gpd - g))/2
+let g = v(xtr.xpd4.on)
+let gpd = (gpd + g + abs(gpd - g))/2
+let g = v(xtr.xpd5.on)
+let gpd = (gpd + g + abs(gpd - g))/2
+let ovl = (gpu + gpd - abs(gpu - gpd))/2
+let ovmax = vecmax(ovl)*1000
+let tdly = (tdr + tdf)/2*1e12
+let trise = trr*1e12
+let tfall = tff*1e12
+let volmv = vol*1000
+echo "t_dly_ps = $&tdly"
+echo "t_rise_ps = $&trise"
+echo "t_fall_ps = $&tfall"
+echo "vol_mv = $&volmv"
+echo "bbm_overlap_mv = $&ovmax"
+.endc
+.end

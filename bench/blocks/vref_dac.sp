@@ -1,0 +1,142 @@
+vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string current, settling
+* Code bits come from pulse sources behind 1 kohm (real source impedance, 20 ps edges): their DC
+* level is bit k of the code under test (b_k), and for the settling runs they step to e_k at 1 ns.
+* vref drives the gate of rx_preamp, as in dq_slice (pad held at 0.5 V, preamp enabled).
+* Figures: inl_mv (worst |vref - formula|), dnl_mv (worst |step - ideal step|), step_min_mv,
+* step_max_mv, istring_ua (supply current of vddq at code 31), settle_up_ns / settle_dn_ns (code 0
+* to 63 and 63 to 0, until vref stays within 1 mV of its final value).
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0
+Vddq vddq 0 {vdd}
+Vdd vdd 0 {vdd}
+Vc0 c0s 0 pulse({b0*vdd} {e0*vdd} 1n 20p 20p 1u 2u)
+Vc1 c1s 0 pulse({b1*vdd} {e1*vdd} 1n 20p 20p 1u 2u)
+Vc2 c2s 0 pulse({b2*vdd} {e2*vdd} 1n 20p 20p 1u 2u)
+Vc3 c3s 0 pulse({b3*vdd} {e3*vdd} 1n 20p 20p 1u 2u)
+Vc4 c4s 0 pulse({b4*vdd} {e4*vdd} 1n 20p 20p 1u 2u)
+Vc5 c5s 0 pulse({b5*vdd} {e5*vdd} 1n 20p 20p 1u 2u)
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+xdut c0 c1 c2 c3 c4 c5 vref vddq 0 vref_dac
+* next stage: the preamp's vref gate
+.include bench/models/sources.sp
+xpad pad 0 bench_level level=0.5
+xen en 0 bench_level level={vdd}
+xpre pad vref en outp outn vdd 0 rx_preamp
+* wire load on the nets tied to the block's ports
+Cw_c0 c0 0 {cwire}
+Cw_c1 c1 0 {cwire}
+Cw_c2 c2 0 {cwire}
+Cw_c3 c3 0 {cwire}
+Cw_c4 c4 0 {cwire}
+Cw_c5 c5 0 {cwire}
+Cw_vref vref 0 {cwire}
+Cw_pad pad 0 {cwire}
+Cw_en en 0 {cwire}
+Cw_outp outp 0 {cwire}
+Cw_outn outn 0 {cwire}
+.options method=gear
+.control
+setplot const
+let vr = vector(64)
+let err = vector(64)
+let code = 0
+while code < 64
+  let k0 = code - 2 * floor(code / 2)
+  let k1 = floor(code / 2) - 2 * floor(code / 4)
+  let k2 = floor(code / 4) - 2 * floor(code / 8)
+  let k3 = floor(code / 8) - 2 * floor(code / 16)
+  let k4 = floor(code / 16) - 2 * floor(code / 32)
+  let k5 = floor(code / 32)
+  alterparam b0 = $&k0
+  alterparam b1 = $&k1
+  alterparam b2 = $&k2
+  alterparam b3 = $&k3
+  alterparam b4 = $&k4
+  alterparam b5 = $&k5
+  reset
+  op
+  set tp = $curplot
+  setplot const
+  let vq = {$tp}.v(vddq)
+  let vr[code] = {$tp}.v(vref)
+  let err[code] = (vr[code] - vq * (0.60 + 0.35 * code / 63)) * 1000
+  if code = 31
+    let istr = -{$tp}.i(vddq) * 1e6
+  end
+  destroy $tp
+  let v1 = vr[code]
+  let e1 = err[code]
+  echo "code $&code vref_v $&v1 error_mv $&e1"
+  let code = code + 1
+end
+let lsb = vq * 0.35 / 63 * 1000
+let stpmax = -1
+let stpmin = 1000
+let i = 1
+while i < 64
+  let stp = (vr[i] - vr[i - 1]) * 1000
+  if stp > stpmax
+    let stpmax = stp
+  end
+  if stp < stpmin
+    let stpmin = stp
+  end
+  let i = i + 1
+end
+let inl = maximum(abs(err))
+let dnl = maximum(abs(stpmax - lsb), abs(stpmin - lsb))
+* settling: code 0 to 63, then 63 to 0, the step at 1 ns
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam b5 = 0
+alterparam e0 = 1
+alterparam e1 = 1
+alterparam e2 = 1
+alterparam e3 = 1
+alterparam e4 = 1
+alterparam e5 = 1
+reset
+tran 20p 80n
+let vfin = vr[63] - 0.001
+meas tran tup when v(vref) = $&vfin cross=LAST
+set tp = $curplot
+setplot const
+let tsu = ({$tp}.tup - 1e-9) * 1e9
+destroy $tp
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+alterparam b3 = 1
+alterparam b4 = 1
+alterparam b5 = 1
+alterparam e0 = 0
+alterparam e1 = 0
+alterparam e2 = 0
+alterparam e3 = 0
+alterparam e4 = 0
+alterparam e5 = 0
+reset
+tran 20p 80n
+let vfin = vr[0] + 0.001
+meas tran tdn when v(vref) = $&vfin cross=LAST
+set tp = $curplot
+setplot const
+let tsd = ({$tp}.tdn - 1e-9) * 1e9
+echo "inl_mv = $&inl"
+echo "dnl_mv = $&dnl"
+echo "step_min_mv = $&stpmin"
+echo "step_max_mv = $&stpmax"
+echo "lsb_mv = $&lsb"
+echo "istring_ua = $&istr"
+echo "settle_up_ns = $&tsu"
+echo "settle_dn_ns = $&tsd"
+.endc
+.end

@@ -1,0 +1,140 @@
+* tx_mux4: quarter-rate 4:1 transmission-gate mux, four bits at 2 GHz to one stream at 8 Gb/s.
+* It takes d0..d3 from the serialiser and drives din of tx_driver.
+*
+* Topology:
+*   clocks: each ck* -> 2 inverters (the source sees one small gate) -> c0 c90 c180 c270
+*   pulse gates: sel_k_b = NAND2 of the two phases of window k, sel_k = INV(sel_k_b)
+*       window 0: c0 AND c270, window 1: c0 AND c90, window 2: c90 AND c180, window 3: c180 AND c270
+*   data: d_k -> INV -> db_k -> TG (sel_k, sel_k_b) -> mx   (the four TGs share mx)
+*   output: mx -> INV -> INV -> INV (large) -> dout         (non-inverting overall: dout = d_k)
+*   Each window is 125 ps long; d0 goes out first (the 125 ps after ck0 rises).
+*
+* Ports:
+*   d0..d3            in   vdd, 2 GHz    serialiser bits; each steady 125 ps either side of its window
+*   ck0 ck90 ck180 ck270  in   vdd, 2 GHz    quarter-rate phases, 125 ps apart, 50 % duty
+*   dout              out  vdd, 8 Gb/s   serial stream to tx_driver.din
+*   vdd vss           supplies
+*
+* Operating point: full-swing CMOS on vdd; no static current. The TG node mx is driven by one data
+* inverter at a time and holds its charge in the short gaps between windows.
+*
+* Sizing:
+*   device              | nfin, m | role                 | why this size
+*   Nn_c*a, Np_c*a      | 1, 1    | clock input inverter | one small gate load on the bench's clock source
+*   Nn_c*b, Np_c*b      | 3, 1    | clock buffer         | each phase drives two NAND2 inputs (fan-out ~3)
+*   Nn_s*, Np_s*        | 2, 1    | NAND2 pulse gate     | drives the select inverter and the TG's pmos gate
+*   Nn_i*, Np_i*        | 2, 1    | select inverter      | drives the TG's nmos gate (2 fins)
+*   Nn_d*, Np_d*        | 2, 1    | data inverter        | drives the TG and mx (four TGs, one inverter)
+*   Nt*n, Nt*p          | 2, 1    | TG                   | on-resistance ~1.6 kohm (estimated from the fins), small against the 125 ps window
+*   Nn_o1, Np_o1        | 2, 1    | output stage 1       | light load on mx
+*   Nn_o2, Np_o2        | 4, 1    | output stage 2       | fan-out 2 to 3
+*   Nn_o3, Np_o3        | 8, 1    | output stage 3       | drives din of tx_driver (about 8 fins plus wire)
+*
+* Wire load: C... net 0 {cwire} on every net made here.
+* Known limits: pre-layout; the windows' edges come from the buffered clocks, so clock skew inside
+* the cell moves the bit boundaries; adjacent windows may overlap by a few ps at their shared edge.
+* Bench: bench/blocks/tx_mux4.sp (mux delay, dout edges, bit check at 8 Gb/s into tx_driver).
+
+.subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss
+
+* clock buffers
+Np_c0a c0_b ck0 vdd vdd pmos_lvt nfin=1
+Nn_c0a c0_b ck0 vss vss nmos_lvt nfin=1
+Np_c0b c0 c0_b vdd vdd pmos_lvt nfin=3
+Nn_c0b c0 c0_b vss vss nmos_lvt nfin=3
+Np_c1a c90_b ck90 vdd vdd pmos_lvt nfin=1
+Nn_c1a c90_b ck90 vss vss nmos_lvt nfin=1
+Np_c1b c90 c90_b vdd vdd pmos_lvt nfin=3
+Nn_c1b c90 c90_b vss vss nmos_lvt nfin=3
+Np_c2a c180_b ck180 vdd vdd pmos_lvt nfin=1
+Nn_c2a c180_b ck180 vss vss nmos_lvt nfin=1
+Np_c2b c180 c180_b vdd vdd pmos_lvt nfin=3
+Nn_c2b c180 c180_b vss vss nmos_lvt nfin=3
+Np_c3a c270_b ck270 vdd vdd pmos_lvt nfin=1
+Nn_c3a c270_b ck270 vss vss nmos_lvt nfin=1
+Np_c3b c270 c270_b vdd vdd pmos_lvt nfin=3
+Nn_c3b c270 c270_b vss vss nmos_lvt nfin=3
+
+* pulse gates: sel_k_b = NAND(phase pair), sel_k = INV(sel_k_b)
+Np_s0a sel0_b c0 vdd vdd pmos_lvt nfin=2
+Np_s0b sel0_b c270 vdd vdd pmos_lvt nfin=2
+Nn_s0a sel0_b c0 xs0 vss nmos_lvt nfin=2
+Nn_s0b xs0 c270 vss vss nmos_lvt nfin=2
+Np_s1a sel1_b c0 vdd vdd pmos_lvt nfin=2
+Np_s1b sel1_b c90 vdd vdd pmos_lvt nfin=2
+Nn_s1a sel1_b c90 xs1 vss nmos_lvt nfin=2
+Nn_s1b xs1 c0 vss vss nmos_lvt nfin=2
+Np_s2a sel2_b c90 vdd vdd pmos_lvt nfin=2
+Np_s2b sel2_b c180 vdd vdd pmos_lvt nfin=2
+Nn_s2a sel2_b c180 xs2 vss nmos_lvt nfin=2
+Nn_s2b xs2 c90 vss vss nmos_lvt nfin=2
+Np_s3a sel3_b c180 vdd vdd pmos_lvt nfin=2
+Np_s3b sel3_b c270 vdd vdd pmos_lvt nfin=2
+Nn_s3a sel3_b c270 xs3 vss nmos_lvt nfin=2
+Nn_s3b xs3 c180 vss vss nmos_lvt nfin=2
+Np_i0 sel0 sel0_b vdd vdd pmos_lvt nfin=2
+Nn_i0 sel0 sel0_b vss vss nmos_lvt nfin=2
+Np_i1 sel1 sel1_b vdd vdd pmos_lvt nfin=2
+Nn_i1 sel1 sel1_b vss vss nmos_lvt nfin=2
+Np_i2 sel2 sel2_b vdd vdd pmos_lvt nfin=2
+Nn_i2 sel2 sel2_b vss vss nmos_lvt nfin=2
+Np_i3 sel3 sel3_b vdd vdd pmos_lvt nfin=2
+Nn_i3 sel3 sel3_b vss vss nmos_lvt nfin=2
+
+* data inverters
+Np_d0 db0 d0 vdd vdd pmos_lvt nfin=2
+Nn_d0 db0 d0 vss vss nmos_lvt nfin=2
+Np_d1 db1 d1 vdd vdd pmos_lvt nfin=2
+Nn_d1 db1 d1 vss vss nmos_lvt nfin=2
+Np_d2 db2 d2 vdd vdd pmos_lvt nfin=2
+Nn_d2 db2 d2 vss vss nmos_lvt nfin=2
+Np_d3 db3 d3 vdd vdd pmos_lvt nfin=2
+Nn_d3 db3 d3 vss vss nmos_lvt nfin=2
+
+* transmission gates onto mx
+Nt0n mx sel0 db0 vss nmos_lvt nfin=2
+Nt0p mx sel0_b db0 vdd pmos_lvt nfin=2
+Nt1n mx sel1 db1 vss nmos_lvt nfin=2
+Nt1p mx sel1_b db1 vdd pmos_lvt nfin=2
+Nt2n mx sel2 db2 vss nmos_lvt nfin=2
+Nt2p mx sel2_b db2 vdd pmos_lvt nfin=2
+Nt3n mx sel3 db3 vss nmos_lvt nfin=2
+Nt3p mx sel3_b db3 vdd pmos_lvt nfin=2
+
+* output buffer: three inverters (mx carries the inverted bit)
+Np_o1 o1 mx vdd vdd pmos_lvt nfin=2
+Nn_o1 o1 mx vss vss nmos_lvt nfin=2
+Np_o2 o2 o1 vdd vdd pmos_lvt nfin=4
+Nn_o2 o2 o1 vss vss nmos_lvt nfin=4
+Np_o3 dout o2 vdd vdd pmos_lvt nfin=8
+Nn_o3 dout o2 vss vss nmos_lvt nfin=8
+
+* wire load on every net made here
+C1 c0_b 0 {cwire}
+C2 c90_b 0 {cwire}
+C3 c180_b 0 {cwire}
+C4 c270_b 0 {cwire}
+C5 c0 0 {cwire}
+C6 c90 0 {cwire}
+C7 c180 0 {cwire}
+C8 c270 0 {cwire}
+C9 sel0_b 0 {cwire}
+C10 sel1_b 0 {cwire}
+C11 sel2_b 0 {cwire}
+C12 sel3_b 0 {cwire}
+C13 sel0 0 {cwire}
+C14 sel1 0 {cwire}
+C15 sel2 0 {cwire}
+C16 sel3 0 {cwire}
+C17 xs0 0 {cwire}
+C18 xs1 0 {cwire}
+C19 xs2 0 {cwire}
+C20 xs3 0 {cwire}
+C21 db0 0 {cwire}
+C22 db1 0 {cwire}
+C23 db2 0 {cwire}
+C24 db3 0 {cwire}
+C25 mx 0 {cwire}
+C26 o1 0 {cwire}
+C27 o2 0 {cwire}
+.ends tx_mux4

@@ -1,0 +1,52 @@
+# Data slice datasheet
+
+One DQ lane of a DDR4-style DRAM interface for a memory controller: 8 Gb/s per pin, a combo transceiver
+(a ZQ-calibrated pseudo-open-drain driver whose pull-up legs become the receive termination), a
+quarter-rate transmit mux, and a receiver of a preamp and two StrongARM slicers on a delayed strobe and a
+trained Vref. Transistor level on ASAP7 low-threshold FinFETs; pre-layout (nothing analog is drawn; the
+runs with every wire load doubled stand in for layout).
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| tx_mux4 | ip/spice/tx_mux4.sp | transmission-gate 4:1 mux at quarter rate, four bits at 2 GHz to one at 8 Gb/s on four 2 GHz phases |
+| tx_driver | ip/spice/tx_driver.sp | pseudo-open-drain driver: 6 + 6 binary-weighted resistive legs behind transmission gates, break-before-make pre-drivers, code mux; its pull-up legs terminate the pad when tx_en is low |
+| rx_preamp | ip/spice/rx_preamp.sp | compares the pad with Vref and drives both slicers differentially |
+| rx_slicer | ip/spice/rx_slicer.sp | StrongARM comparator with output latch; two instances, one on each strobe edge |
+| rx_demux | ip/spice/rx_demux.sp | 1:2 demux of each slicer with a divide-by-two: four bits at 2 GHz and clk2 |
+| strobe_delay | ip/spice/strobe_delay.sp | 6-bit strobe delay line of buffers with switched loads |
+| vref_dac | ip/spice/vref_dac.sp | 6-bit resistor-string DAC, 60 to 95 % of VDDQ |
+| dq_slice | ip/spice/dq_slice.sp | the top: every block above, wired |
+| zq_replica, zq_comparator | (not built yet) | ZQ calibration against 240 ohm |
+
+## Ports of dq_slice
+
+| port | direction | domain | function |
+|---|---|---|---|
+| d0 d1 d2 d3 | in | vdd, 2 GHz | serialiser bits, d0 goes out first |
+| ck0 ck90 ck180 ck270 | in | vdd, 2 GHz | quarter-rate clock phases, 125 ps apart |
+| tx_en | in | vdd, static | 1 drives the pad, 0 terminates it |
+| pu0..pu5, pd0..pd5 | in | vdd, static | pull-up and pull-down drive codes |
+| tpu0..tpu5 | in | vdd, static | termination code (pull-up legs) |
+| rx_en | in | vdd, static | 1 powers the preamp |
+| vr0..vr5 | in | vdd, static | Vref code: Vref = VDDQ x (0.60 + 0.35 x code / 63) |
+| dl0..dl5 | in | vdd, static | strobe delay code |
+| strobe | in | vdd, 4 GHz | read strobe from the DRAM |
+| q0 q1 q2 q3 | out | vdd, 2 GHz | received bits, q0 earliest |
+| clk2 | out | vdd, 2 GHz | word clock to the deserialiser |
+| pad | inout | vddq | the DQ pin |
+| vddq, vdd, vss | supply | | I/O supply, core supply, ground |
+
+## Operating conditions
+
+| corner | process | supply | temperature | R and C spread | wire load a net |
+|---|---|---|---|---|---|
+| tt | typical | 0.700 V | 25 C | 1.0 | 0.15 fF |
+| ss | slow | 0.665 V | 100 C | 1.2 | 0.15 fF |
+| ff | fast | 0.735 V | 0 C | 0.8 | 0.15 fF |
+
+Each corner runs again with every wire load doubled (0.30 fF a net). Threshold mismatch: 12 mV sigma on a
+two-fin device, scaled by the square root of 2 / fins. The channel and the DRAM are the bench's own
+models (docs/interfaces.md); no compliance with a standard is claimed. A transient of 127 + 127 bits
+proves no low error rate: the error counts below are counts over the bits simulated.
