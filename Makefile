@@ -3,14 +3,20 @@ SHELL := bash
 PYTHON ?= python3                 # interpreter that makes the project's virtual environment
 JOBS ?= $(shell nproc)            # cores that signoff may use
 CONFIG := signoff/dataslice.toml
+CORNER ?= tt                      # corner of `make blocks`: tt, ss or ff
+BLOCKS := blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk_vref_dac
 VENV := .venv
 PY := $(VENV)/bin/python
 LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
 RUN := build/signoff/dataslice
 
+ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
+$(error CORNER must be tt, ss or ff, not '$(CORNER)')
+endif
+
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/models/*.sp model/*.py) $(CONFIG)
 
-.PHONY: help test check lane datasheet clean
+.PHONY: help test check lane blocks datasheet clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -29,6 +35,9 @@ $(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
 
 lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, and its eye plots
 	$(PY) -m model.plots $(LANE_TT) docs/plots
+
+blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
+	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
 
 check: test ## the tests, then the whole sign-off run, as CI runs it
 	mkdir -p build

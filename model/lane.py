@@ -1,19 +1,23 @@
 """The lane bench: the whole slice through pads, channel and DRAM in one ngspice transient.
 
 Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
-  0 - 1 ns        settle: clocks run, data idle high, tx_en = 1, DRAM terminating, rx_en = 0
-  1 - 18 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (2.0 - 17.875 ns), 1 idle bit,
+  0 - 0.2 ns      power-up: every supply ramps from 0 to vdd; the transient starts from that powered-
+                  down state (uic) rather than from an operating point, which ngspice does not find
+                  for the whole lane at every corner; only the Vref node starts at its code's value
+                  (.ic), standing for the DAC's settling over the microseconds before a burst
+  0 - 2 ns        settle: clocks run, data idle high, tx_en = 1, DRAM terminating, rx_en = 0
+  2 - 19 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (3.0 - 18.875 ns), 1 idle bit,
                   the serialiser's bits as four 2 GHz PWL sources d0..d3 (100 ohm, 20 ps edges,
                   each changing 250 ps after the start of its window); neighbours driven from the
                   controller side (40 ohm), terminated at the DRAM (40 ohm)
-  18.0 ns         rx_en rises (50 ps edge behind 100 ohm)
-  18.3 ns         turnaround: tx_en falls (50 ps edge behind 100 ohm); the pull-ups of code tpu
+  19.0 ns         rx_en rises (50 ps edge behind 100 ohm)
+  19.3 ns         turnaround: tx_en falls (50 ps edge behind 100 ohm); the pull-ups of code tpu
                   become the termination
-  18.6 ns         the DRAM and the neighbours' DRAM ends start driving (34 ohm), the controller ends
+  19.6 ns         the DRAM and the neighbours' DRAM ends start driving (34 ohm), the controller ends
                   of the neighbours terminate (40 ohm)
-  19 - 36 ns      read: 8 preamble bits, 127 bits of PRBS7 (20.0 - 35.875 ns), 1 idle bit, with the
-                  4 GHz strobe from 19 ns + chan_flight, edge-aligned with the DRAM's bits
-  36 - 38 ns      the demux empties
+  20 - 37 ns      read: 8 preamble bits, 127 bits of PRBS7 (21.0 - 36.875 ns), 1 idle bit, with the
+                  4 GHz strobe from 20 ns + chan_flight, edge-aligned with the DRAM's bits
+  37 - 39 ns      the demux empties
 Figures, each parsed from ngspice's own output (the wrdata file and its log):
   write_bits, write errors: the write sampler at the DRAM pad, at the middle of the widest open span
     of the write eye (single-ended, about its own vertical centre), against that centre as the
@@ -54,12 +58,13 @@ TR_DATA = 20e-12             # s, edge of the serialiser's data sources
 R_DATA = 100.0               # ohm, their source impedance
 TR_CLK = 20e-12              # s, clock edges (bench_clk)
 TR_EN = 50e-12               # s, tx_en / rx_en / drv edges
-T_CK0 = 1.0e-9               # s, start of ck0's first write window (cycle 0)
-T_RX_EN = 18.0e-9            # s, rx_en rises
-T_TX_EN_FALL = 18.3e-9       # s, tx_en falls
-T_DRV_ON = 18.6e-9           # s, the DRAM ends start driving
-T_R0 = 19.0e-9               # s, first read preamble bit leaves the DRAM
-T_STOP = 38.0e-9             # s
+T_RAMP = 200e-12             # s, supply ramp at power-up
+T_CK0 = 2.0e-9               # s, start of ck0's first write window (cycle 0)
+T_RX_EN = 19.0e-9            # s, rx_en rises
+T_TX_EN_FALL = 19.3e-9       # s, tx_en falls
+T_DRV_ON = 19.6e-9           # s, the DRAM ends start driving
+T_R0 = 20.0e-9               # s, first read preamble bit leaves the DRAM
+T_STOP = 39.0e-9             # s
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
 N_PRBS = prbs.PERIOD
 SEED_WRITE = 0x7F
@@ -68,6 +73,8 @@ SEED_NEIGHBOURS = {"a1": 0x25, "a2": 0x5B}       # own seed for each neighbour
 SEED_NEIGHBOURS_READ = {"a1": 0x13, "a2": 0x6E}
 MAX_DELAY = 1.5e-9           # s, delay search span of the eye measurements
 MAX_ALIGN_BITS = 32          # bit offsets tried by the read word alignment
+MIN_OPEN_V = 1e-3            # V, a write eye lower than this counts as closed for the sampler ...
+MIN_OPEN_UI = 0.02           # UI, ... and so does one narrower than this (rounding dust is no eye)
 
 # Codes, set by hand for each corner until the logic trains them on the model (so
 # trained_codes = 0). Reasons:
@@ -134,8 +141,9 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
          f".include {header}", f".include {netlist}"]
     L += [f".include {p}" for p in parents + models]
     L += ["", "* supplies: the slice's vdd and vddq, the DRAM's, the neighbours' two ends",
-          "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vdd}", "Vdram vddq_dram 0 {vdd}",
-          "Vnbc vddq_nbc 0 {vdd}", "Vnbd vddq_nbd 0 {vdd}"]
+          *(f"V{name} {node} 0 pwl(0 0 {T_RAMP:.3e} {{vdd}})" for name, node in
+            (("vdd", "vdd"), ("vddq", "vddq"), ("dram", "vddq_dram"), ("nbc", "vddq_nbc"),
+             ("nbd", "vddq_nbd")))]
     ports = (["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180", "ck270", "tx_en"]
              + [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]
              + [f"tpu{k}" for k in range(6)] + ["rx_en"] + [f"vr{k}" for k in range(6)]
@@ -193,10 +201,12 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     L += ["", "* read strobe: 4 GHz, rising with each even bit's start at the DRAM, one channel "
           "flight later", f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} "
           f"td={{{T_R0 - TR_CLK / 2:.6e}+chan_flight}} tr={TR_CLK:.6e} rs=100"]
+    L += ["", "* the Vref node starts at its code's value: the DAC has settled before a burst",
+          f".ic v(xdut.vref)={vdd * (0.60 + 0.35 * codes['vr'] / 63):.6g}"]
     L += ["* chan_flight as a node, so that ngspice prints it",
           "Vflight flight 0 {chan_flight}", "Rflight flight 0 1meg"]
     L += ["", ".control", "set num_threads=1",
-          f"tran {STEP:.3e} {T_STOP:.6e} 0 {STEP:.3e}",
+          f"tran {STEP:.3e} {T_STOP:.6e} 0 {STEP:.3e} uic",
           "meas tran chan_flight_s find v(flight) at=1e-9",
           "rusage all",
           "linearize " + " ".join(WAVES),
@@ -244,7 +254,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float) -> LaneResult:
 
     # write: the sampler in the DRAM
     weye = eye.single_ended_eye(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)
-    if weye.width_ui > 0:
+    if weye.height > MIN_OPEN_V and weye.width_ui > MIN_OPEN_UI:
         w_delay, w_vref = weye.centre_delay, weye.threshold
     else:   # closed: the sampler still needs a phase and a Vref to count the errors
         w_delay, w_vref = eye.mean_centre(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)

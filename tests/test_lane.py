@@ -129,12 +129,12 @@ def _synthetic(flip_write=None, flip_read=None):
     d_dq = _nrz(t, bw_sent, lane.T_W_PRBS, W_LAG, 0.7, 0.38)
     pad = _nrz(t, br, lane.T_R_PRBS, P_LAG, 0.7, 0.32)
     vd = _nrz(t, br, lane.T_R_PRBS, D_LAG, 0.2, -0.2)
-    # demux: words of 4 bits at clk2 rising edges every 500 ps from 20.7 ns
+    # demux: words of 4 bits at clk2 rising edges every 500 ps from 0.7 ns after T_R0
     stream = [1] * WORD_OFFSET + list(br) + [1] * 8
     if flip_read is not None:
         stream[WORD_OFFSET + flip_read] ^= 1
     n_words = len(stream) // 4
-    edges = 20.7e-9 + np.arange(n_words) * 500e-12
+    edges = lane.T_R0 + 0.7e-9 + np.arange(n_words) * 500e-12
     clk2 = np.zeros_like(t)
     q = [np.zeros_like(t) for _ in range(4)]
     for j, te in enumerate(edges):

@@ -1,0 +1,42 @@
+"""The datasheet generator reads a sign-off run folder and fails clearly on a missing or garbled one."""
+import json
+
+import pytest
+
+from model import datasheet
+
+
+def _run(tmp_path, table, verdict="OPEN"):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict}))
+    (tmp_path / "spec" / "table.md").write_text(table)
+    return tmp_path
+
+
+HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def test_rows_read_with_their_names(tmp_path):
+    folder = _run(tmp_path, HEAD + "| bit rate of the lane transient | at least 8 | 8 | Gb/s | tt | 8 | 8 | met |\n"
+                  "| insertion loss \\|S21\\| at 4 GHz, pad to pad with the 200 fF at each end, in a 40 ohm "
+                  "reference | 5 to 6 | 5.47 | dB | tt | 5.47 | 5.47 | met |\n")
+    verdict, rows = datasheet.read_run(folder)
+    assert verdict == "OPEN"
+    assert [(r.name, r.worst, r.bench) for r in rows] == [("lane_rate", "8", "lane"), ("channel_loss", "5.47", "channel")]
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
+        datasheet.read_run(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    folder = _run(tmp_path, "| a | b |\n|---|---|\n| 1 | 2 |\n")
+    with pytest.raises(datasheet.DatasheetError, match="not the table"):
+        datasheet.read_run(folder)
+
+
+def test_unknown_row_fails(tmp_path):
+    folder = _run(tmp_path, HEAD + "| a row of no limit | at most 1 | 0 | x | tt | 0 | 0 | met |\n")
+    with pytest.raises(datasheet.DatasheetError, match="not in the locked limits"):
+        datasheet.read_run(folder)

@@ -37,6 +37,30 @@ error count is a count over the bits simulated, not an error rate.
 (no whole sign-off run recorded yet)
 <!-- results:end -->
 
+## How the lane is run
+
+The `lane` bench (`model/lane.py`, run by `signoff` at every corner) writes one ngspice transient of
+the whole slice (`ip/spice/dq_slice.sp` with every block as ASAP7 transistors) through the channel
+model to the DRAM model, 39 ns at a 1 ps step: the supplies ramp up (the transient starts powered down,
+since ngspice finds no operating point of the whole lane at every corner), then a write burst of 8
+preamble bits and 127 bits of PRBS7 from the quarter-rate mux, the turnaround (tx_en falls and the
+pull-up legs become the 40 ohm termination), and the DRAM's read burst of 127 bits of PRBS7 with its 4 GHz
+strobe, while both neighbours carry PRBS of their own seeds. The bench counts write errors with a
+sampler in the DRAM at the write eye's centre, and read errors on the demux outputs after a bounded
+word alignment; it measures the read eye at the slicer input, the energy per bit from the supply
+currents, and the pad-to-demux time. Drive, termination, Vref and delay codes are set by hand for each
+corner for now (their reasons are in `model/lane.py`), so the bench prints `trained_codes = 0` and
+the row `lane_trained` stays open until the logic trains them on the model. 254 bits per corner prove
+no low error rate: an error count is a count over those bits.
+
+## What is not built yet
+
+The logic (serialiser, deserialiser, PRBS, sequencer, ZQ state machine, read centring, self-test map,
+registers), the model and its training, the ZQ replica and comparator, the offset bench, the four planted
+faults and the flow. Each stands in `signoff/pending` with its reason, as does every row that is not met.
+Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
+`docs/interfaces.md`.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine (they make `.venv` with the Python packages of
