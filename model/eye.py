@@ -95,6 +95,14 @@ def _check_bits(bits):
     return b
 
 
+def _both_levels(t, v, t_first, ui, bits, delays):
+    """The bits and their samples on the delay grid, for a single-ended signal: both levels needed."""
+    b = _check_bits(bits)
+    if b.all() or not b.any():
+        raise ValueError("a single-ended eye needs both ones and zeros")
+    return b, _grid_samples(t, v, t_first, ui, b.size, delays)
+
+
 def differential_eye(t, v, t_first: float, ui: float, bits, delays) -> Eye:
     """Eye of a differential signal v (decision threshold 0)."""
     b = _check_bits(bits)
@@ -106,10 +114,7 @@ def differential_eye(t, v, t_first: float, ui: float, bits, delays) -> Eye:
 
 def single_ended_eye(t, v, t_first: float, ui: float, bits, delays) -> Eye:
     """Eye of a single-ended signal v about its own vertical centre at each delay."""
-    b = _check_bits(bits)
-    if b.all() or not b.any():
-        raise ValueError("a single-ended eye needs both ones and zeros")
-    samples = _grid_samples(t, v, t_first, ui, b.size, delays)
+    b, samples = _both_levels(t, v, t_first, ui, bits, delays)
     top = samples[:, b == 1].min(axis=1)
     bot = samples[:, b == 0].max(axis=1)
     margin = 0.5 * (top - bot)
@@ -122,10 +127,7 @@ def mean_centre(t, v, t_first: float, ui: float, bits, delays) -> tuple[float, f
     """Fallback sampling point of a closed single-ended eye: the delay of the largest separation
     of the means of ones and zeros, and the mid-point of the two means there. One bad bit moves
     it little, where it closes the eye of worst-case margins."""
-    b = _check_bits(bits)
-    if b.all() or not b.any():
-        raise ValueError("a single-ended eye needs both ones and zeros")
-    samples = _grid_samples(t, v, t_first, ui, b.size, delays)
+    b, samples = _both_levels(t, v, t_first, ui, bits, delays)
     m1 = samples[:, b == 1].mean(axis=1)
     m0 = samples[:, b == 0].mean(axis=1)
     k = int(np.argmax(m1 - m0))

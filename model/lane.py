@@ -84,12 +84,15 @@ MIN_OPEN_UI = 0.02           # UI, ... and so does one narrower than this (round
 #   vr: vref = VDDQ x (0.60 + 0.35 x 24 / 63) = 0.733 VDDQ, the middle of the read swing between
 #     VDDQ and the 34 ohm DRAM pull-down against the 40 ohm termination (0.46 VDDQ); a share of
 #     VDDQ, so the same code at every corner.
-#   dl: the delay code whose strobe edge lands nearest the read eye's centre at the slicer input,
-#     from the lane's own figure strobe_to_eye_centre_ps at each corner and the delay bench's
-#     delay per code there (bench/delay.sp).
+#   dl: the delay code whose strobe edge lands nearest the read eye's centre at the slicer input:
+#     a first lane run at codes 47 (tt) and 30 (ss) put the delayed strobe 19.5 ps and 25.7 ps
+#     before that centre (the lane's strobe edge minus read eye centre), and the delay bench's mean
+#     step near those codes (2.7 ps at tt, 3.5 ps at ss) gives 7 codes more at both. The even
+#     slicer then samples the bits that start 125 ps after a strobe edge, and the odd one the
+#     others; the word alignment takes either order.
 CODES_BY_CORNER = {
-    "tt": {"pu": 35, "pd": 36, "tpu": 35, "vr": 24, "dl": 47},
-    "ss": {"pu": 45, "pd": 45, "tpu": 45, "vr": 24, "dl": 30},
+    "tt": {"pu": 35, "pd": 36, "tpu": 35, "vr": 24, "dl": 54},
+    "ss": {"pu": 45, "pd": 45, "tpu": 45, "vr": 24, "dl": 37},
     "ff": {"pu": 27, "pd": 28, "tpu": 27, "vr": 24, "dl": 60},
 }
 TRAINED_CODES = 0
