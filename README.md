@@ -61,6 +61,19 @@ faults and the flow. Each stands in `signoff/pending` with its reason, as does e
 Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
 
+## Known limits of this first cut
+
+- Codes are set by hand for each corner at nominal wire load; with every wire load doubled the strobe
+  lands about 51 ps after the read eye's centre and the lane misreads bits (see `signoff/pending`).
+- At ff the delay line's range ends before the read eye's centre in the phase used; the lane reads
+  every bit there 19.7 ps early.
+- The slicers' kickback shows at the slicer input as a dip of some 50 mV just after each strobe edge
+  (`docs/plots/read_eye_tt.png`).
+- Cost: the lane costs about 7 CPU s a bit (ngspice with BSIM-CMG on some 1,100 devices), and the
+  delay bench about 30 CPU minutes a point, so the whole sign-off run takes about an hour on 8 cores,
+  over the 30 minutes aimed at. The delay line (450 devices) and the Vref DAC's tap tree (276) are
+  most of the lane's devices.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine (they make `.venv` with the Python packages of

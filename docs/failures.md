@@ -37,6 +37,13 @@ One note each: what was seen, why, and what changed. Grouped by block; newest la
   every code's operating point failed gmin stepping and fell back to source stepping, and the lane bench
   saw singular-matrix warnings on those nodes. Fix: a one-fin keeper on each unit node, on while the
   unit is off.
+- **The whole lane found no operating point.** With every block as transistors, ngspice's gmin and
+  source stepping and its transient operating point all failed ("timestep too small", first at the tx
+  mux's clock buffer). Trying the lane's operating point with one block at a time back on its
+  behavioural stand-in pointed at strobe_delay; inside it, the weak cross-coupled inverters between
+  the out and outb sides (a bistable pair fighting the main path) were the cause: without them the
+  operating point converged at tt. Fix: the keepers taken out; the delay bench then read an out-to-outb
+  skew of 0.9 ps at tt, better than with them, since the split's TG already matches one inverter.
 - **Measures lost in the delay bench.** Vectors made after `op` vanish once `tran` switches plots, and
   `$&dly[i]` cannot be echoed. Fix: vdd/2 computed in the transient, results kept in the `const` plot,
   indexed values copied to scalars first.
@@ -54,9 +61,36 @@ One note each: what was seen, why, and what changed. Grouped by block; newest la
   VDDQ, clamped to 0..1, and rounded by the two pre-driver poles.
 
 ## lane bench
+- **The stand-in lane stalled.** On the behavioural stand-ins with the bench's channel and DRAM models
+  together, the time step collapsed to about 2 fs at 21.9 ns and the run never ended; either model with
+  an early copy of the other ran. Not resolved: the transistor lane does not stall, and the stand-ins
+  are no longer in any sign-off run (bench/standins/standins.toml keeps them runnable).
+- **No operating point at ff, even without the keepers.** The lane's operating point still failed at
+  ff; with the MOS gate loads (drain, source and bulk on one rail) of strobe_delay and tx_driver
+  swapped for ideal capacitors it converged, so these loads make the DC problem hard for the
+  BSIM-CMG model, while the transient is well behaved. Fix: the lane transient starts from the
+  powered-down state (`uic`) with every supply ramping up in 200 ps and 2 ns of settling before the
+  first burst, rather than from an operating point; only the Vref node starts at its code's value,
+  since the DAC's 100 fF takes tens of ns to charge through the tap tree and would still be moving
+  during the read burst. The loads themselves were kept: they track the process corner, where ideal
+  capacitors add the spread of the capacitors to the devices'.
+- **A one-bit write error read as seven.** With one bit flipped, the write eye's margin was zero but for
+  rounding, so the sampler took that eye's "centre" at a phase of no meaning. Fix: a write eye lower than
+  1 mV or narrower than 0.02 UI counts as closed, and the sampler falls back to the means.
 - **CPU figure missing:** ngspice prints "Transient analysis time =" with no unit. Fix: the parsed name.
 - **One flipped write bit counted as 64 errors:** in a closed eye the tied negative margins picked a
   wrongly aligned phase. Fix: the write sampler falls back to the phase of the largest separation of the
   means of ones and zeros; a test covers it.
 - **An eye test read 132 mV for 120:** the weak bit sat next to a bit of the same value, whose edges
   lifted the worst case. Fix: the test's weak bit is isolated and wide.
+- **Read errors with every wire load doubled** (sign-off run of commit c8da564): 7 of 127 read bits at
+  tt and 1 at ss. Cause: the strobe delay line carries a wire load on each of its stage and unit nodes,
+  so doubling them slows every code; at the delay codes set by hand for nominal wires the strobe lands
+  51 ps (tt) and 53 ps (ss) after the read eye's centre, near its edge, while the eye itself moves
+  little (192.7 to 195.7 mV and 0.789 to 0.780 UI at tt). Not fixed yet: read centring by the logic
+  retrains the code at each point; the row stays open (signoff/pending).
+- **No centre code at ff in the same phase** (same run): at code 60 of 63 the strobe lands 19.7 ps
+  before the read eye's centre at ff, and the centre would need about code 67. The lane still reads
+  every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
+  training is to pick it. A line with more fixed delay would centre both phases at every corner.
+
