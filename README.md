@@ -29,8 +29,8 @@ at the far end are the bench's own models (`bench/models/`).
 
 ## Results
 
-Only `SIGNOFF PASS` is signed off; the run below ended as it says, with every open item on
-`signoff/pending`. Each figure comes from the schematic (transistors) unless its row says otherwise; an
+Only `SIGNOFF PASS` is signed off; the run below ended as its line says, and everything it missed now
+stands on `signoff/pending`. Each figure comes from the schematic (transistors) unless its row says otherwise; an
 error count is a count over the bits simulated, not an error rate.
 
 <!-- results:begin -->
