@@ -1,6 +1,9 @@
 # Design failures met, with cause and fix
 
 One note each: what was seen, why, and what changed. Grouped by block; newest last in each group.
+The figures of the block notes come from working runs of each block's own bench (bench/blocks/,
+bench/delay.sp, bench/term.sp) while it was designed, which were not kept; the lane notes name their
+run where one was kept (the sign-off run of commit c8da564).
 
 ## tx_driver and tx_mux4
 - **Codes too high at tt.** The first sizing (switch 8 nmos / 10 pmos fins) put 40 ohm at codes 47/45 at
