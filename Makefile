@@ -14,7 +14,7 @@ ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
 $(error CORNER must be tt, ss or ff, not '$(CORNER)')
 endif
 
-SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/models/*.sp model/*.py) $(CONFIG)
+SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
 .PHONY: help test check lane blocks datasheet clean
 
@@ -34,7 +34,7 @@ $(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
 	grep -E '^lane tt:' build/lane-tt.log > $@
 
 lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, and its eye plots
-	$(PY) -m model.plots $(LANE_TT) docs/plots
+	$(PY) -m report.plots $(LANE_TT) docs/plots
 
 blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
 	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)

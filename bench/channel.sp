@@ -1,5 +1,5 @@
 channel: insertion loss and crosstalk of the bench's channel model at 4 GHz, 40 ohm reference
-* The bench's own model (bench/models/channel.sp, written by model/channel.py), not IP: no cells.
+* The bench's own model (bench/models/channel.sp, written by bench/models/channel.py), not IP: no cells.
 * Reference: a 40 ohm source on the victim dq at the controller-side pad, 40 ohm to ground at the
 * DRAM-side pad; both neighbours terminated in 40 ohm at both ends. Pad to pad, the 200 fF of pad and
 * ESD at each end are inside the subcircuit.

@@ -1,4 +1,4 @@
-"""The data slice's Python side: bench commands, measurements and the lane's model.
+"""The lane model alone: equations over block responses (no ngspice inside).
 
-Modules are named after what they compute; SI units throughout (seconds, volts, ohms, joules).
+SI units throughout (seconds, volts, ohms).
 """

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from model import datasheet
+from report import datasheet
 
 
 def _run(tmp_path, table, verdict="OPEN"):

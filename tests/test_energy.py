@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import energy
+from meas import energy
 
 
 def test_constant_current_known_charge():

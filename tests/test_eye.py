@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import eye, prbs
+from meas import eye, prbs
 
 UI = 125e-12
 STEP = 1e-12

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import lane, ngspice, prbs
+from bench import lane
+from meas import ngspice, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import ngspice
+from meas import ngspice
 
 CASES = Path(__file__).parent / "cases"
 

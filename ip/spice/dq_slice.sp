@@ -24,7 +24,7 @@
 *   vddq vdd vss  supplies
 *
 * Inner nets carry {cwire} each, for the wire between two blocks.
-* Benches: the lane bench (model/lane.py) runs it whole.
+* Benches: the lane bench (bench/lane.py) runs it whole.
 
 .subckt dq_slice d0 d1 d2 d3 ck0 ck90 ck180 ck270 tx_en
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 tpu0 tpu1 tpu2 tpu3 tpu4 tpu5

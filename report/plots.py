@@ -1,7 +1,7 @@
 """Eye plots of a lane run: the read eye at the slicer input and the write eye at the DRAM pad.
 
-Usage: python -m model.plots RUN_DIR [OUT_DIR] [--suffix tt]
-Reads RUN_DIR/lane.dat and RUN_DIR/lane.json (written by model.lane) and writes
+Usage: python -m report.plots RUN_DIR [OUT_DIR] [--suffix tt]
+Reads RUN_DIR/lane.dat and RUN_DIR/lane.json (written by bench.lane) and writes
 OUT_DIR/read_eye_SUFFIX.png and OUT_DIR/write_eye_SUFFIX.png (OUT_DIR defaults to docs/plots).
 """
 from __future__ import annotations
@@ -17,7 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import lane, ngspice  # noqa: E402
+from bench import lane
+from meas import ngspice  # noqa: E402
 
 
 def _fold(t, v, t_first, delay, n_bits, ui, span_ui=2.0, step=lane.STEP):

@@ -25,7 +25,7 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     the largest separation of the means of ones and zeros, against the mid-point of the means.
   read_bits, read errors: q0..q3 sampled at each rising edge of clk2, words joined into a stream,
     aligned to the sent PRBS7 by a search over bit offsets 0..MAX_ALIGN_BITS, every bit compared.
-  eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by model.eye.
+  eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by meas.eye.
   energy_pj_per_bit: integrated from the written supply currents (not by meas): the slice's vdd and
     vddq sources over the write and the read burst's 127 UI (the read window shifted by
     chan_flight), plus the DRAM's supply over the write burst (shifted by chan_flight), divided by
@@ -49,7 +49,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import eye, energy, ngspice, prbs
+from meas import eye, energy, ngspice, prbs
 
 UI = 125e-12                 # s, 8 Gb/s
 T_CK = 4 * UI                # s, quarter-rate clock period

@@ -1,0 +1,1 @@
+"""Command benches that signoff runs (lane, and the benches beside their decks)."""

@@ -1,0 +1,1 @@
+"""The bench models of the data slice (channel generator)."""
