@@ -4,7 +4,9 @@ vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string 
 * vref drives the gate of rx_preamp, as in dq_slice (pad held at 0.5 V, preamp enabled).
 * Figures: inl_mv (worst |vref - formula|), dnl_mv (worst |step - ideal step|), step_min_mv,
 * step_max_mv, istring_ua (supply current of vddq at code 31), settle_up_ns / settle_dn_ns (code 0
-* to 63 and 63 to 0, until vref stays within 1 mV of its final value).
+* to 63 and 63 to 0, from the code step until vref stays within 1 mV, either side, of its value at
+* the new code's operating point). A transient that ends with vref still more than 1 mV away exits
+* with code 1 and prints no settling figure.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0
 Vddq vddq 0 {vdd}
@@ -41,6 +43,7 @@ Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
 .options method=gear
 .control
+set num_threads=1
 setplot const
 let vr = vector(64)
 let err = vector(64)
@@ -89,7 +92,11 @@ while i < 64
   let i = i + 1
 end
 let inl = maximum(abs(err))
-let dnl = maximum(abs(stpmax - lsb), abs(stpmin - lsb))
+let dnl = abs(stpmax - lsb)
+let dnl2 = abs(stpmin - lsb)
+if dnl2 > dnl
+  let dnl = dnl2
+end
 * settling: code 0 to 63, then 63 to 0, the step at 1 ns
 alterparam b0 = 0
 alterparam b1 = 0
@@ -104,9 +111,15 @@ alterparam e3 = 1
 alterparam e4 = 1
 alterparam e5 = 1
 reset
-tran 20p 80n
-let vfin = vr[63] - 0.001
-meas tran tup when v(vref) = $&vfin cross=LAST
+tran 20p 120n
+let vfin = vr[63]
+let dev = abs(v(vref) - vfin)
+meas tran devend find dev at=119.9n
+if devend > 0.001
+  echo "error: vref is $&devend V from code 63's value at the end of the transient"
+  quit 1
+end
+meas tran tup when dev = 0.001 cross=LAST
 set tp = $curplot
 setplot const
 let tsu = ({$tp}.tup - 1e-9) * 1e9
@@ -124,9 +137,15 @@ alterparam e3 = 0
 alterparam e4 = 0
 alterparam e5 = 0
 reset
-tran 20p 80n
-let vfin = vr[0] + 0.001
-meas tran tdn when v(vref) = $&vfin cross=LAST
+tran 20p 120n
+let vfin = vr[0]
+let dev = abs(v(vref) - vfin)
+meas tran devend find dev at=119.9n
+if devend > 0.001
+  echo "error: vref is $&devend V from code 0's value at the end of the transient"
+  quit 1
+end
+meas tran tdn when dev = 0.001 cross=LAST
 set tp = $curplot
 setplot const
 let tsd = ({$tp}.tdn - 1e-9) * 1e9

@@ -3,70 +3,135 @@
 *
 * Topology:
 *   vss - Rbot (108 Ru) - t0 - 63 x Ru - t63 - Rtop (9 Ru) - vddq: 180 Ru in all, so tap j sits at
-*   (108 + j) / 180 = 0.60 + 0.35 j / 63 of VDDQ. A binary tree of transmission gates picks one tap:
-*   level 1 (bit c0) joins each tap pair, level 2 (c1) each pair of those, ..., level 6 (c5) gives
-*   vref: six TGs in series from any tap, exactly one path on. Code inverters on vddq make cb_k
-*   and ct_k for the TG gates. A small decoupling capacitor on vref holds it against the preamp's
+*   (108 + j) / 180 = 0.60 + 0.35 j / 63 of VDDQ. A tree of pmos switches in three levels of 4:1
+*   picks one tap: level 1 (c1 c0) joins tap 4g + j to node m1_g, level 2 (c3 c2) joins m1_(4h + j)
+*   to m2_h, level 3 (c5 c4) joins m2_j to vref: three switches in series from any tap, exactly one
+*   path on. Each level's two code bits go through a 2-to-4 decoder (two inverters and four NAND2
+*   on vddq) whose active-low select sk_bj turns on the switches of value j. pmos alone suffice,
+*   since every tap sits at 60 % of VDDQ or more: the on switch has 0.40 V (ss) or more of
+*   source-to-gate drive; an nmos half, as in a transmission gate, would have at most 0.3 V (ff) and
+*   add little but devices. A small decoupling capacitor on vref holds it against the preamp's
 *   kickback through its gate-drain capacitance.
 *
 * Ports, in order:
-*   c0..c5      in   vdd (= vddq level), static   Vref code, c0 the LSB
+*   c0..c5      in   vdd (= vddq level), static   Vref code, c0 the LSB; each sees one inverter
+*                                                 and two NAND2 inputs (three 1-fin gates)
 *   vref        out  analog, static               60 to 95 % of VDDQ, to rx_preamp's gate only
-*   vddq vss    supplies (the string and the code inverters run from vddq)
+*   vddq vss    supplies (the string and the decoders run from vddq)
 *
 * Operating point: string 180 x 200 ohm = 36 kohm, so about 19.4 uA at 0.7 V (14 uW). Why this
-* current: the tap's source resistance is at most 36k x 0.6 x 0.4 = 8.6 kohm, small beside the six
-* series TGs, so settling is set by the tree, not the string; a lower current would slow settling
-* and raise the error from the off TGs' leakage into the taps; a higher one buys nothing for a
-* static gate load and costs supply current in every burst. Measured settling to 1 mV, code 0 to
-* 63 / 63 to 0: 27 / 37 ns at tt, 48 / 63 ns at ss, 16 / 21 ns at ff (block bench), inside the
-* 100 ns that training allows for a code change. String current 19.4 uA tt, 15.4 ss, 25.5 ff.
-* The ratios hold over the resistor spread, so vref tracks VDDQ at every corner; the output carries
-* no DC load (a gate), so the TGs drop no DC voltage.
+* current: the tap's source resistance is at most 36k x 0.6 x 0.4 = 8.6 kohm, small beside the
+* three series switches at the low taps, so settling is set by the tree, not the string; a lower
+* current would slow settling and raise the error from the off switches' leakage into the taps; a
+* higher one buys nothing for a static gate load and costs supply current in every burst. The
+* ratios hold over the resistor spread, so vref tracks VDDQ at every corner; the output carries no
+* DC load (a gate), so the switches drop no DC voltage but for leakage.
+* Block bench figures (schematic, transistors; the preamp's gate as load; runs `signoff sim
+* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15` on this file):
+*   corner | inl_mv | dnl_mv | istring_ua | settle_up_ns (0 -> 63) | settle_dn_ns (63 -> 0)
+*   tt     | 0.0022 | 0.0011 | 19.4       | 7.6                    | 15.6
+*   ss     | 0.086  | 0.042  | 15.4       | 13.2                   | 26.2
+*   ff     | 0.0004 | 0.0002 | 25.5       | 4.6                    | 9.3
+* (settling: from the code step until vref stays within 1 mV, either side, of the new code's
+* operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff).)
+* The block took 276 devices with a six-level transmission-gate tree; it now takes 144 (84 switches,
+* 60 in the decoders).
 *
 * Sizing (ASAP7, l = 20 nm):
-*   device          | nfin, m | role                    | why this size
-*   Rbot, Rs*, Rtop | 108, 1, 9 x 200 ohm | string      | ratios set the taps; 36 kohm total sets 19.4 uA
-*   Nt*_n / Nt*_p   | 1, 1    | tree TG                 | smallest device: no DC current flows, so only the
-*                   |         |                         | settling time (tens of kohm against ~100 fF) counts,
-*                   |         |                         | and small TGs keep the tree's leakage and cap low
-*   Ncb<k>          | 1, 1    | code complement         | static
-*   Nct<k>          | 2, 1    | code true               | static; drives up to 32 TG gates per side
-*   Cdec            | 100 fF  | vref decoupling         | kickback from the preamp below 1 mV; time constant
-*                   |         |                         | of several ns with the tree
+*   device          | nfin, m | role                  | why this size
+*   Rbot, Rs*, Rtop | 108, 1, 9 x 200 ohm | string    | ratios set the taps; 36 kohm total sets 19.4 uA
+*   Nw1_*, Nw2_*, Nw3_* | 2, 1 | tree switch (pmos)  | no DC current flows, so only the settling time
+*                   |         |                       | counts: the weakest path (tap 0, 0.40 V of drive
+*                   |         |                       | at ss) into Cdec (120 fF at ss) settles in 26 ns
+*                   |         |                       | with 2 fins (table above), a margin of more than
+*                   |         |                       | 3x on 100 ns; wider switches add leakage and
+*                   |         |                       | node capacitance for a margin not needed (the
+*                   |         |                       | device count does not change with nfin; other
+*                   |         |                       | fin counts were not simulated)
+*   Ninv_c*         | 1/1, 1  | code complement       | static
+*   Nd*_* (NAND2)   | 1/1, 1  | select decoder        | static; each select drives 16 (level 1), 4
+*                   |         |                       | (level 2) or 1 (level 3) switch gates, a few fF
+*   Cdec            | 100 fF  | vref decoupling       | holds vref against the preamp's kickback (not
+*                   |         |                       | measured on its own here); time constant about
+*                   |         |                       | 3 ns at tt with the tree (settle_dn_ns / ln 245)
 *
-* Wire load: every net made here (taps, tree nodes, code nets) carries C... net 0 {cwire}; vref is
-* a port, loaded by the level above. Ideal resistors carry {rspread}, the capacitor {cspread}.
+* Wire load: every net made here (taps, tree nodes, decoder nets and the NAND2 stack nodes) carries
+* C... net 0 {cwire}; vref is a port, loaded by the level above. Ideal resistors carry {rspread},
+* the capacitor {cspread}.
 * Known limits: the output resistance depends on the code (tap position and tree), tens of kohm;
 * fine for a gate, not for a resistive load. Code inputs are taken at vddq level (vdd = vddq).
+* While the code changes, a level's decoder may briefly select two switches or none; the settling
+* figures (all six bits stepping at once) include that.
+* inl_mv is highest at ss (hot), where the off switches leak most; the bench does not separate the
+* leakage's share from the string's.
 * Bench: bench/blocks/vref_dac.sp (vref at all 64 codes: inl_mv, dnl_mv, istring_ua; settling).
 
 .subckt vref_dac c0 c1 c2 c3 c4 c5 vref vddq vss
-* code buffers on vddq: cb_k = not c_k, ct_k = c_k
-Ncb0_p cb0 c0 vddq vddq pmos_lvt nfin=1
-Ncb0_n cb0 c0 vss vss nmos_lvt nfin=1
-Nct0_p ct0 cb0 vddq vddq pmos_lvt nfin=2
-Nct0_n ct0 cb0 vss vss nmos_lvt nfin=2
-Ncb1_p cb1 c1 vddq vddq pmos_lvt nfin=1
-Ncb1_n cb1 c1 vss vss nmos_lvt nfin=1
-Nct1_p ct1 cb1 vddq vddq pmos_lvt nfin=2
-Nct1_n ct1 cb1 vss vss nmos_lvt nfin=2
-Ncb2_p cb2 c2 vddq vddq pmos_lvt nfin=1
-Ncb2_n cb2 c2 vss vss nmos_lvt nfin=1
-Nct2_p ct2 cb2 vddq vddq pmos_lvt nfin=2
-Nct2_n ct2 cb2 vss vss nmos_lvt nfin=2
-Ncb3_p cb3 c3 vddq vddq pmos_lvt nfin=1
-Ncb3_n cb3 c3 vss vss nmos_lvt nfin=1
-Nct3_p ct3 cb3 vddq vddq pmos_lvt nfin=2
-Nct3_n ct3 cb3 vss vss nmos_lvt nfin=2
-Ncb4_p cb4 c4 vddq vddq pmos_lvt nfin=1
-Ncb4_n cb4 c4 vss vss nmos_lvt nfin=1
-Nct4_p ct4 cb4 vddq vddq pmos_lvt nfin=2
-Nct4_n ct4 cb4 vss vss nmos_lvt nfin=2
-Ncb5_p cb5 c5 vddq vddq pmos_lvt nfin=1
-Ncb5_n cb5 c5 vss vss nmos_lvt nfin=1
-Nct5_p ct5 cb5 vddq vddq pmos_lvt nfin=2
-Nct5_n ct5 cb5 vss vss nmos_lvt nfin=2
+* code decoders on vddq: pair k = (c[2k+1], c[2k]) gives four active-low selects sk_b0..sk_b3;
+* sk_bj is low when the pair's value is j (NAND2 of the true or complement bits)
+* decoder 0: c0 c1
+Ninv_c0_p c0_b c0 vddq vddq pmos_lvt nfin=1
+Ninv_c0_n c0_b c0 vss vss nmos_lvt nfin=1
+Ninv_c1_p c1_b c1 vddq vddq pmos_lvt nfin=1
+Ninv_c1_n c1_b c1 vss vss nmos_lvt nfin=1
+Nd0_0_pa s0_b0 c0_b vddq vddq pmos_lvt nfin=1
+Nd0_0_pb s0_b0 c1_b vddq vddq pmos_lvt nfin=1
+Nd0_0_na s0_b0 c0_b d0_0_m vss nmos_lvt nfin=1
+Nd0_0_nb d0_0_m c1_b vss vss nmos_lvt nfin=1
+Nd0_1_pa s0_b1 c0 vddq vddq pmos_lvt nfin=1
+Nd0_1_pb s0_b1 c1_b vddq vddq pmos_lvt nfin=1
+Nd0_1_na s0_b1 c0 d0_1_m vss nmos_lvt nfin=1
+Nd0_1_nb d0_1_m c1_b vss vss nmos_lvt nfin=1
+Nd0_2_pa s0_b2 c0_b vddq vddq pmos_lvt nfin=1
+Nd0_2_pb s0_b2 c1 vddq vddq pmos_lvt nfin=1
+Nd0_2_na s0_b2 c0_b d0_2_m vss nmos_lvt nfin=1
+Nd0_2_nb d0_2_m c1 vss vss nmos_lvt nfin=1
+Nd0_3_pa s0_b3 c0 vddq vddq pmos_lvt nfin=1
+Nd0_3_pb s0_b3 c1 vddq vddq pmos_lvt nfin=1
+Nd0_3_na s0_b3 c0 d0_3_m vss nmos_lvt nfin=1
+Nd0_3_nb d0_3_m c1 vss vss nmos_lvt nfin=1
+* decoder 1: c2 c3
+Ninv_c2_p c2_b c2 vddq vddq pmos_lvt nfin=1
+Ninv_c2_n c2_b c2 vss vss nmos_lvt nfin=1
+Ninv_c3_p c3_b c3 vddq vddq pmos_lvt nfin=1
+Ninv_c3_n c3_b c3 vss vss nmos_lvt nfin=1
+Nd1_0_pa s1_b0 c2_b vddq vddq pmos_lvt nfin=1
+Nd1_0_pb s1_b0 c3_b vddq vddq pmos_lvt nfin=1
+Nd1_0_na s1_b0 c2_b d1_0_m vss nmos_lvt nfin=1
+Nd1_0_nb d1_0_m c3_b vss vss nmos_lvt nfin=1
+Nd1_1_pa s1_b1 c2 vddq vddq pmos_lvt nfin=1
+Nd1_1_pb s1_b1 c3_b vddq vddq pmos_lvt nfin=1
+Nd1_1_na s1_b1 c2 d1_1_m vss nmos_lvt nfin=1
+Nd1_1_nb d1_1_m c3_b vss vss nmos_lvt nfin=1
+Nd1_2_pa s1_b2 c2_b vddq vddq pmos_lvt nfin=1
+Nd1_2_pb s1_b2 c3 vddq vddq pmos_lvt nfin=1
+Nd1_2_na s1_b2 c2_b d1_2_m vss nmos_lvt nfin=1
+Nd1_2_nb d1_2_m c3 vss vss nmos_lvt nfin=1
+Nd1_3_pa s1_b3 c2 vddq vddq pmos_lvt nfin=1
+Nd1_3_pb s1_b3 c3 vddq vddq pmos_lvt nfin=1
+Nd1_3_na s1_b3 c2 d1_3_m vss nmos_lvt nfin=1
+Nd1_3_nb d1_3_m c3 vss vss nmos_lvt nfin=1
+* decoder 2: c4 c5
+Ninv_c4_p c4_b c4 vddq vddq pmos_lvt nfin=1
+Ninv_c4_n c4_b c4 vss vss nmos_lvt nfin=1
+Ninv_c5_p c5_b c5 vddq vddq pmos_lvt nfin=1
+Ninv_c5_n c5_b c5 vss vss nmos_lvt nfin=1
+Nd2_0_pa s2_b0 c4_b vddq vddq pmos_lvt nfin=1
+Nd2_0_pb s2_b0 c5_b vddq vddq pmos_lvt nfin=1
+Nd2_0_na s2_b0 c4_b d2_0_m vss nmos_lvt nfin=1
+Nd2_0_nb d2_0_m c5_b vss vss nmos_lvt nfin=1
+Nd2_1_pa s2_b1 c4 vddq vddq pmos_lvt nfin=1
+Nd2_1_pb s2_b1 c5_b vddq vddq pmos_lvt nfin=1
+Nd2_1_na s2_b1 c4 d2_1_m vss nmos_lvt nfin=1
+Nd2_1_nb d2_1_m c5_b vss vss nmos_lvt nfin=1
+Nd2_2_pa s2_b2 c4_b vddq vddq pmos_lvt nfin=1
+Nd2_2_pb s2_b2 c5 vddq vddq pmos_lvt nfin=1
+Nd2_2_na s2_b2 c4_b d2_2_m vss nmos_lvt nfin=1
+Nd2_2_nb d2_2_m c5 vss vss nmos_lvt nfin=1
+Nd2_3_pa s2_b3 c4 vddq vddq pmos_lvt nfin=1
+Nd2_3_pb s2_b3 c5 vddq vddq pmos_lvt nfin=1
+Nd2_3_na s2_b3 c4 d2_3_m vss nmos_lvt nfin=1
+Nd2_3_nb d2_3_m c5 vss vss nmos_lvt nfin=1
 * resistor string: 108 units below tap 0, 63 units between taps 0 and 63, 9 units above tap 63
 Rbot vss t0 {21600*rspread}
 Rs0 t0 t1 {200*rspread}
@@ -133,280 +198,127 @@ Rs60 t60 t61 {200*rspread}
 Rs61 t61 t62 {200*rspread}
 Rs62 t62 t63 {200*rspread}
 Rtop t63 vddq {1800*rspread}
-* switch tree: level k (bit c_k) picks one of two nodes of level k-1; a TG a node
-* level 1, bit c0
-Nt1_0_ln t0 cb0 s1_0 vss nmos_lvt nfin=1
-Nt1_0_lp t0 ct0 s1_0 vddq pmos_lvt nfin=1
-Nt1_0_hn t1 ct0 s1_0 vss nmos_lvt nfin=1
-Nt1_0_hp t1 cb0 s1_0 vddq pmos_lvt nfin=1
-Nt1_1_ln t2 cb0 s1_1 vss nmos_lvt nfin=1
-Nt1_1_lp t2 ct0 s1_1 vddq pmos_lvt nfin=1
-Nt1_1_hn t3 ct0 s1_1 vss nmos_lvt nfin=1
-Nt1_1_hp t3 cb0 s1_1 vddq pmos_lvt nfin=1
-Nt1_2_ln t4 cb0 s1_2 vss nmos_lvt nfin=1
-Nt1_2_lp t4 ct0 s1_2 vddq pmos_lvt nfin=1
-Nt1_2_hn t5 ct0 s1_2 vss nmos_lvt nfin=1
-Nt1_2_hp t5 cb0 s1_2 vddq pmos_lvt nfin=1
-Nt1_3_ln t6 cb0 s1_3 vss nmos_lvt nfin=1
-Nt1_3_lp t6 ct0 s1_3 vddq pmos_lvt nfin=1
-Nt1_3_hn t7 ct0 s1_3 vss nmos_lvt nfin=1
-Nt1_3_hp t7 cb0 s1_3 vddq pmos_lvt nfin=1
-Nt1_4_ln t8 cb0 s1_4 vss nmos_lvt nfin=1
-Nt1_4_lp t8 ct0 s1_4 vddq pmos_lvt nfin=1
-Nt1_4_hn t9 ct0 s1_4 vss nmos_lvt nfin=1
-Nt1_4_hp t9 cb0 s1_4 vddq pmos_lvt nfin=1
-Nt1_5_ln t10 cb0 s1_5 vss nmos_lvt nfin=1
-Nt1_5_lp t10 ct0 s1_5 vddq pmos_lvt nfin=1
-Nt1_5_hn t11 ct0 s1_5 vss nmos_lvt nfin=1
-Nt1_5_hp t11 cb0 s1_5 vddq pmos_lvt nfin=1
-Nt1_6_ln t12 cb0 s1_6 vss nmos_lvt nfin=1
-Nt1_6_lp t12 ct0 s1_6 vddq pmos_lvt nfin=1
-Nt1_6_hn t13 ct0 s1_6 vss nmos_lvt nfin=1
-Nt1_6_hp t13 cb0 s1_6 vddq pmos_lvt nfin=1
-Nt1_7_ln t14 cb0 s1_7 vss nmos_lvt nfin=1
-Nt1_7_lp t14 ct0 s1_7 vddq pmos_lvt nfin=1
-Nt1_7_hn t15 ct0 s1_7 vss nmos_lvt nfin=1
-Nt1_7_hp t15 cb0 s1_7 vddq pmos_lvt nfin=1
-Nt1_8_ln t16 cb0 s1_8 vss nmos_lvt nfin=1
-Nt1_8_lp t16 ct0 s1_8 vddq pmos_lvt nfin=1
-Nt1_8_hn t17 ct0 s1_8 vss nmos_lvt nfin=1
-Nt1_8_hp t17 cb0 s1_8 vddq pmos_lvt nfin=1
-Nt1_9_ln t18 cb0 s1_9 vss nmos_lvt nfin=1
-Nt1_9_lp t18 ct0 s1_9 vddq pmos_lvt nfin=1
-Nt1_9_hn t19 ct0 s1_9 vss nmos_lvt nfin=1
-Nt1_9_hp t19 cb0 s1_9 vddq pmos_lvt nfin=1
-Nt1_10_ln t20 cb0 s1_10 vss nmos_lvt nfin=1
-Nt1_10_lp t20 ct0 s1_10 vddq pmos_lvt nfin=1
-Nt1_10_hn t21 ct0 s1_10 vss nmos_lvt nfin=1
-Nt1_10_hp t21 cb0 s1_10 vddq pmos_lvt nfin=1
-Nt1_11_ln t22 cb0 s1_11 vss nmos_lvt nfin=1
-Nt1_11_lp t22 ct0 s1_11 vddq pmos_lvt nfin=1
-Nt1_11_hn t23 ct0 s1_11 vss nmos_lvt nfin=1
-Nt1_11_hp t23 cb0 s1_11 vddq pmos_lvt nfin=1
-Nt1_12_ln t24 cb0 s1_12 vss nmos_lvt nfin=1
-Nt1_12_lp t24 ct0 s1_12 vddq pmos_lvt nfin=1
-Nt1_12_hn t25 ct0 s1_12 vss nmos_lvt nfin=1
-Nt1_12_hp t25 cb0 s1_12 vddq pmos_lvt nfin=1
-Nt1_13_ln t26 cb0 s1_13 vss nmos_lvt nfin=1
-Nt1_13_lp t26 ct0 s1_13 vddq pmos_lvt nfin=1
-Nt1_13_hn t27 ct0 s1_13 vss nmos_lvt nfin=1
-Nt1_13_hp t27 cb0 s1_13 vddq pmos_lvt nfin=1
-Nt1_14_ln t28 cb0 s1_14 vss nmos_lvt nfin=1
-Nt1_14_lp t28 ct0 s1_14 vddq pmos_lvt nfin=1
-Nt1_14_hn t29 ct0 s1_14 vss nmos_lvt nfin=1
-Nt1_14_hp t29 cb0 s1_14 vddq pmos_lvt nfin=1
-Nt1_15_ln t30 cb0 s1_15 vss nmos_lvt nfin=1
-Nt1_15_lp t30 ct0 s1_15 vddq pmos_lvt nfin=1
-Nt1_15_hn t31 ct0 s1_15 vss nmos_lvt nfin=1
-Nt1_15_hp t31 cb0 s1_15 vddq pmos_lvt nfin=1
-Nt1_16_ln t32 cb0 s1_16 vss nmos_lvt nfin=1
-Nt1_16_lp t32 ct0 s1_16 vddq pmos_lvt nfin=1
-Nt1_16_hn t33 ct0 s1_16 vss nmos_lvt nfin=1
-Nt1_16_hp t33 cb0 s1_16 vddq pmos_lvt nfin=1
-Nt1_17_ln t34 cb0 s1_17 vss nmos_lvt nfin=1
-Nt1_17_lp t34 ct0 s1_17 vddq pmos_lvt nfin=1
-Nt1_17_hn t35 ct0 s1_17 vss nmos_lvt nfin=1
-Nt1_17_hp t35 cb0 s1_17 vddq pmos_lvt nfin=1
-Nt1_18_ln t36 cb0 s1_18 vss nmos_lvt nfin=1
-Nt1_18_lp t36 ct0 s1_18 vddq pmos_lvt nfin=1
-Nt1_18_hn t37 ct0 s1_18 vss nmos_lvt nfin=1
-Nt1_18_hp t37 cb0 s1_18 vddq pmos_lvt nfin=1
-Nt1_19_ln t38 cb0 s1_19 vss nmos_lvt nfin=1
-Nt1_19_lp t38 ct0 s1_19 vddq pmos_lvt nfin=1
-Nt1_19_hn t39 ct0 s1_19 vss nmos_lvt nfin=1
-Nt1_19_hp t39 cb0 s1_19 vddq pmos_lvt nfin=1
-Nt1_20_ln t40 cb0 s1_20 vss nmos_lvt nfin=1
-Nt1_20_lp t40 ct0 s1_20 vddq pmos_lvt nfin=1
-Nt1_20_hn t41 ct0 s1_20 vss nmos_lvt nfin=1
-Nt1_20_hp t41 cb0 s1_20 vddq pmos_lvt nfin=1
-Nt1_21_ln t42 cb0 s1_21 vss nmos_lvt nfin=1
-Nt1_21_lp t42 ct0 s1_21 vddq pmos_lvt nfin=1
-Nt1_21_hn t43 ct0 s1_21 vss nmos_lvt nfin=1
-Nt1_21_hp t43 cb0 s1_21 vddq pmos_lvt nfin=1
-Nt1_22_ln t44 cb0 s1_22 vss nmos_lvt nfin=1
-Nt1_22_lp t44 ct0 s1_22 vddq pmos_lvt nfin=1
-Nt1_22_hn t45 ct0 s1_22 vss nmos_lvt nfin=1
-Nt1_22_hp t45 cb0 s1_22 vddq pmos_lvt nfin=1
-Nt1_23_ln t46 cb0 s1_23 vss nmos_lvt nfin=1
-Nt1_23_lp t46 ct0 s1_23 vddq pmos_lvt nfin=1
-Nt1_23_hn t47 ct0 s1_23 vss nmos_lvt nfin=1
-Nt1_23_hp t47 cb0 s1_23 vddq pmos_lvt nfin=1
-Nt1_24_ln t48 cb0 s1_24 vss nmos_lvt nfin=1
-Nt1_24_lp t48 ct0 s1_24 vddq pmos_lvt nfin=1
-Nt1_24_hn t49 ct0 s1_24 vss nmos_lvt nfin=1
-Nt1_24_hp t49 cb0 s1_24 vddq pmos_lvt nfin=1
-Nt1_25_ln t50 cb0 s1_25 vss nmos_lvt nfin=1
-Nt1_25_lp t50 ct0 s1_25 vddq pmos_lvt nfin=1
-Nt1_25_hn t51 ct0 s1_25 vss nmos_lvt nfin=1
-Nt1_25_hp t51 cb0 s1_25 vddq pmos_lvt nfin=1
-Nt1_26_ln t52 cb0 s1_26 vss nmos_lvt nfin=1
-Nt1_26_lp t52 ct0 s1_26 vddq pmos_lvt nfin=1
-Nt1_26_hn t53 ct0 s1_26 vss nmos_lvt nfin=1
-Nt1_26_hp t53 cb0 s1_26 vddq pmos_lvt nfin=1
-Nt1_27_ln t54 cb0 s1_27 vss nmos_lvt nfin=1
-Nt1_27_lp t54 ct0 s1_27 vddq pmos_lvt nfin=1
-Nt1_27_hn t55 ct0 s1_27 vss nmos_lvt nfin=1
-Nt1_27_hp t55 cb0 s1_27 vddq pmos_lvt nfin=1
-Nt1_28_ln t56 cb0 s1_28 vss nmos_lvt nfin=1
-Nt1_28_lp t56 ct0 s1_28 vddq pmos_lvt nfin=1
-Nt1_28_hn t57 ct0 s1_28 vss nmos_lvt nfin=1
-Nt1_28_hp t57 cb0 s1_28 vddq pmos_lvt nfin=1
-Nt1_29_ln t58 cb0 s1_29 vss nmos_lvt nfin=1
-Nt1_29_lp t58 ct0 s1_29 vddq pmos_lvt nfin=1
-Nt1_29_hn t59 ct0 s1_29 vss nmos_lvt nfin=1
-Nt1_29_hp t59 cb0 s1_29 vddq pmos_lvt nfin=1
-Nt1_30_ln t60 cb0 s1_30 vss nmos_lvt nfin=1
-Nt1_30_lp t60 ct0 s1_30 vddq pmos_lvt nfin=1
-Nt1_30_hn t61 ct0 s1_30 vss nmos_lvt nfin=1
-Nt1_30_hp t61 cb0 s1_30 vddq pmos_lvt nfin=1
-Nt1_31_ln t62 cb0 s1_31 vss nmos_lvt nfin=1
-Nt1_31_lp t62 ct0 s1_31 vddq pmos_lvt nfin=1
-Nt1_31_hn t63 ct0 s1_31 vss nmos_lvt nfin=1
-Nt1_31_hp t63 cb0 s1_31 vddq pmos_lvt nfin=1
-* level 2, bit c1
-Nt2_0_ln s1_0 cb1 s2_0 vss nmos_lvt nfin=1
-Nt2_0_lp s1_0 ct1 s2_0 vddq pmos_lvt nfin=1
-Nt2_0_hn s1_1 ct1 s2_0 vss nmos_lvt nfin=1
-Nt2_0_hp s1_1 cb1 s2_0 vddq pmos_lvt nfin=1
-Nt2_1_ln s1_2 cb1 s2_1 vss nmos_lvt nfin=1
-Nt2_1_lp s1_2 ct1 s2_1 vddq pmos_lvt nfin=1
-Nt2_1_hn s1_3 ct1 s2_1 vss nmos_lvt nfin=1
-Nt2_1_hp s1_3 cb1 s2_1 vddq pmos_lvt nfin=1
-Nt2_2_ln s1_4 cb1 s2_2 vss nmos_lvt nfin=1
-Nt2_2_lp s1_4 ct1 s2_2 vddq pmos_lvt nfin=1
-Nt2_2_hn s1_5 ct1 s2_2 vss nmos_lvt nfin=1
-Nt2_2_hp s1_5 cb1 s2_2 vddq pmos_lvt nfin=1
-Nt2_3_ln s1_6 cb1 s2_3 vss nmos_lvt nfin=1
-Nt2_3_lp s1_6 ct1 s2_3 vddq pmos_lvt nfin=1
-Nt2_3_hn s1_7 ct1 s2_3 vss nmos_lvt nfin=1
-Nt2_3_hp s1_7 cb1 s2_3 vddq pmos_lvt nfin=1
-Nt2_4_ln s1_8 cb1 s2_4 vss nmos_lvt nfin=1
-Nt2_4_lp s1_8 ct1 s2_4 vddq pmos_lvt nfin=1
-Nt2_4_hn s1_9 ct1 s2_4 vss nmos_lvt nfin=1
-Nt2_4_hp s1_9 cb1 s2_4 vddq pmos_lvt nfin=1
-Nt2_5_ln s1_10 cb1 s2_5 vss nmos_lvt nfin=1
-Nt2_5_lp s1_10 ct1 s2_5 vddq pmos_lvt nfin=1
-Nt2_5_hn s1_11 ct1 s2_5 vss nmos_lvt nfin=1
-Nt2_5_hp s1_11 cb1 s2_5 vddq pmos_lvt nfin=1
-Nt2_6_ln s1_12 cb1 s2_6 vss nmos_lvt nfin=1
-Nt2_6_lp s1_12 ct1 s2_6 vddq pmos_lvt nfin=1
-Nt2_6_hn s1_13 ct1 s2_6 vss nmos_lvt nfin=1
-Nt2_6_hp s1_13 cb1 s2_6 vddq pmos_lvt nfin=1
-Nt2_7_ln s1_14 cb1 s2_7 vss nmos_lvt nfin=1
-Nt2_7_lp s1_14 ct1 s2_7 vddq pmos_lvt nfin=1
-Nt2_7_hn s1_15 ct1 s2_7 vss nmos_lvt nfin=1
-Nt2_7_hp s1_15 cb1 s2_7 vddq pmos_lvt nfin=1
-Nt2_8_ln s1_16 cb1 s2_8 vss nmos_lvt nfin=1
-Nt2_8_lp s1_16 ct1 s2_8 vddq pmos_lvt nfin=1
-Nt2_8_hn s1_17 ct1 s2_8 vss nmos_lvt nfin=1
-Nt2_8_hp s1_17 cb1 s2_8 vddq pmos_lvt nfin=1
-Nt2_9_ln s1_18 cb1 s2_9 vss nmos_lvt nfin=1
-Nt2_9_lp s1_18 ct1 s2_9 vddq pmos_lvt nfin=1
-Nt2_9_hn s1_19 ct1 s2_9 vss nmos_lvt nfin=1
-Nt2_9_hp s1_19 cb1 s2_9 vddq pmos_lvt nfin=1
-Nt2_10_ln s1_20 cb1 s2_10 vss nmos_lvt nfin=1
-Nt2_10_lp s1_20 ct1 s2_10 vddq pmos_lvt nfin=1
-Nt2_10_hn s1_21 ct1 s2_10 vss nmos_lvt nfin=1
-Nt2_10_hp s1_21 cb1 s2_10 vddq pmos_lvt nfin=1
-Nt2_11_ln s1_22 cb1 s2_11 vss nmos_lvt nfin=1
-Nt2_11_lp s1_22 ct1 s2_11 vddq pmos_lvt nfin=1
-Nt2_11_hn s1_23 ct1 s2_11 vss nmos_lvt nfin=1
-Nt2_11_hp s1_23 cb1 s2_11 vddq pmos_lvt nfin=1
-Nt2_12_ln s1_24 cb1 s2_12 vss nmos_lvt nfin=1
-Nt2_12_lp s1_24 ct1 s2_12 vddq pmos_lvt nfin=1
-Nt2_12_hn s1_25 ct1 s2_12 vss nmos_lvt nfin=1
-Nt2_12_hp s1_25 cb1 s2_12 vddq pmos_lvt nfin=1
-Nt2_13_ln s1_26 cb1 s2_13 vss nmos_lvt nfin=1
-Nt2_13_lp s1_26 ct1 s2_13 vddq pmos_lvt nfin=1
-Nt2_13_hn s1_27 ct1 s2_13 vss nmos_lvt nfin=1
-Nt2_13_hp s1_27 cb1 s2_13 vddq pmos_lvt nfin=1
-Nt2_14_ln s1_28 cb1 s2_14 vss nmos_lvt nfin=1
-Nt2_14_lp s1_28 ct1 s2_14 vddq pmos_lvt nfin=1
-Nt2_14_hn s1_29 ct1 s2_14 vss nmos_lvt nfin=1
-Nt2_14_hp s1_29 cb1 s2_14 vddq pmos_lvt nfin=1
-Nt2_15_ln s1_30 cb1 s2_15 vss nmos_lvt nfin=1
-Nt2_15_lp s1_30 ct1 s2_15 vddq pmos_lvt nfin=1
-Nt2_15_hn s1_31 ct1 s2_15 vss nmos_lvt nfin=1
-Nt2_15_hp s1_31 cb1 s2_15 vddq pmos_lvt nfin=1
-* level 3, bit c2
-Nt3_0_ln s2_0 cb2 s3_0 vss nmos_lvt nfin=1
-Nt3_0_lp s2_0 ct2 s3_0 vddq pmos_lvt nfin=1
-Nt3_0_hn s2_1 ct2 s3_0 vss nmos_lvt nfin=1
-Nt3_0_hp s2_1 cb2 s3_0 vddq pmos_lvt nfin=1
-Nt3_1_ln s2_2 cb2 s3_1 vss nmos_lvt nfin=1
-Nt3_1_lp s2_2 ct2 s3_1 vddq pmos_lvt nfin=1
-Nt3_1_hn s2_3 ct2 s3_1 vss nmos_lvt nfin=1
-Nt3_1_hp s2_3 cb2 s3_1 vddq pmos_lvt nfin=1
-Nt3_2_ln s2_4 cb2 s3_2 vss nmos_lvt nfin=1
-Nt3_2_lp s2_4 ct2 s3_2 vddq pmos_lvt nfin=1
-Nt3_2_hn s2_5 ct2 s3_2 vss nmos_lvt nfin=1
-Nt3_2_hp s2_5 cb2 s3_2 vddq pmos_lvt nfin=1
-Nt3_3_ln s2_6 cb2 s3_3 vss nmos_lvt nfin=1
-Nt3_3_lp s2_6 ct2 s3_3 vddq pmos_lvt nfin=1
-Nt3_3_hn s2_7 ct2 s3_3 vss nmos_lvt nfin=1
-Nt3_3_hp s2_7 cb2 s3_3 vddq pmos_lvt nfin=1
-Nt3_4_ln s2_8 cb2 s3_4 vss nmos_lvt nfin=1
-Nt3_4_lp s2_8 ct2 s3_4 vddq pmos_lvt nfin=1
-Nt3_4_hn s2_9 ct2 s3_4 vss nmos_lvt nfin=1
-Nt3_4_hp s2_9 cb2 s3_4 vddq pmos_lvt nfin=1
-Nt3_5_ln s2_10 cb2 s3_5 vss nmos_lvt nfin=1
-Nt3_5_lp s2_10 ct2 s3_5 vddq pmos_lvt nfin=1
-Nt3_5_hn s2_11 ct2 s3_5 vss nmos_lvt nfin=1
-Nt3_5_hp s2_11 cb2 s3_5 vddq pmos_lvt nfin=1
-Nt3_6_ln s2_12 cb2 s3_6 vss nmos_lvt nfin=1
-Nt3_6_lp s2_12 ct2 s3_6 vddq pmos_lvt nfin=1
-Nt3_6_hn s2_13 ct2 s3_6 vss nmos_lvt nfin=1
-Nt3_6_hp s2_13 cb2 s3_6 vddq pmos_lvt nfin=1
-Nt3_7_ln s2_14 cb2 s3_7 vss nmos_lvt nfin=1
-Nt3_7_lp s2_14 ct2 s3_7 vddq pmos_lvt nfin=1
-Nt3_7_hn s2_15 ct2 s3_7 vss nmos_lvt nfin=1
-Nt3_7_hp s2_15 cb2 s3_7 vddq pmos_lvt nfin=1
-* level 4, bit c3
-Nt4_0_ln s3_0 cb3 s4_0 vss nmos_lvt nfin=1
-Nt4_0_lp s3_0 ct3 s4_0 vddq pmos_lvt nfin=1
-Nt4_0_hn s3_1 ct3 s4_0 vss nmos_lvt nfin=1
-Nt4_0_hp s3_1 cb3 s4_0 vddq pmos_lvt nfin=1
-Nt4_1_ln s3_2 cb3 s4_1 vss nmos_lvt nfin=1
-Nt4_1_lp s3_2 ct3 s4_1 vddq pmos_lvt nfin=1
-Nt4_1_hn s3_3 ct3 s4_1 vss nmos_lvt nfin=1
-Nt4_1_hp s3_3 cb3 s4_1 vddq pmos_lvt nfin=1
-Nt4_2_ln s3_4 cb3 s4_2 vss nmos_lvt nfin=1
-Nt4_2_lp s3_4 ct3 s4_2 vddq pmos_lvt nfin=1
-Nt4_2_hn s3_5 ct3 s4_2 vss nmos_lvt nfin=1
-Nt4_2_hp s3_5 cb3 s4_2 vddq pmos_lvt nfin=1
-Nt4_3_ln s3_6 cb3 s4_3 vss nmos_lvt nfin=1
-Nt4_3_lp s3_6 ct3 s4_3 vddq pmos_lvt nfin=1
-Nt4_3_hn s3_7 ct3 s4_3 vss nmos_lvt nfin=1
-Nt4_3_hp s3_7 cb3 s4_3 vddq pmos_lvt nfin=1
-* level 5, bit c4
-Nt5_0_ln s4_0 cb4 s5_0 vss nmos_lvt nfin=1
-Nt5_0_lp s4_0 ct4 s5_0 vddq pmos_lvt nfin=1
-Nt5_0_hn s4_1 ct4 s5_0 vss nmos_lvt nfin=1
-Nt5_0_hp s4_1 cb4 s5_0 vddq pmos_lvt nfin=1
-Nt5_1_ln s4_2 cb4 s5_1 vss nmos_lvt nfin=1
-Nt5_1_lp s4_2 ct4 s5_1 vddq pmos_lvt nfin=1
-Nt5_1_hn s4_3 ct4 s5_1 vss nmos_lvt nfin=1
-Nt5_1_hp s4_3 cb4 s5_1 vddq pmos_lvt nfin=1
-* level 6, bit c5
-Nt6_0_ln s5_0 cb5 vref vss nmos_lvt nfin=1
-Nt6_0_lp s5_0 ct5 vref vddq pmos_lvt nfin=1
-Nt6_0_hn s5_1 ct5 vref vss nmos_lvt nfin=1
-Nt6_0_hp s5_1 cb5 vref vddq pmos_lvt nfin=1
+* switch tree, three levels of 4:1 pmos switches; a switch conducts while its select is low
+* level 1 (c1 c0): taps 4g..4g+3 to node m1_g
+Nw1_0_0 t0 s0_b0 m1_0 vddq pmos_lvt nfin=2
+Nw1_0_1 t1 s0_b1 m1_0 vddq pmos_lvt nfin=2
+Nw1_0_2 t2 s0_b2 m1_0 vddq pmos_lvt nfin=2
+Nw1_0_3 t3 s0_b3 m1_0 vddq pmos_lvt nfin=2
+Nw1_1_0 t4 s0_b0 m1_1 vddq pmos_lvt nfin=2
+Nw1_1_1 t5 s0_b1 m1_1 vddq pmos_lvt nfin=2
+Nw1_1_2 t6 s0_b2 m1_1 vddq pmos_lvt nfin=2
+Nw1_1_3 t7 s0_b3 m1_1 vddq pmos_lvt nfin=2
+Nw1_2_0 t8 s0_b0 m1_2 vddq pmos_lvt nfin=2
+Nw1_2_1 t9 s0_b1 m1_2 vddq pmos_lvt nfin=2
+Nw1_2_2 t10 s0_b2 m1_2 vddq pmos_lvt nfin=2
+Nw1_2_3 t11 s0_b3 m1_2 vddq pmos_lvt nfin=2
+Nw1_3_0 t12 s0_b0 m1_3 vddq pmos_lvt nfin=2
+Nw1_3_1 t13 s0_b1 m1_3 vddq pmos_lvt nfin=2
+Nw1_3_2 t14 s0_b2 m1_3 vddq pmos_lvt nfin=2
+Nw1_3_3 t15 s0_b3 m1_3 vddq pmos_lvt nfin=2
+Nw1_4_0 t16 s0_b0 m1_4 vddq pmos_lvt nfin=2
+Nw1_4_1 t17 s0_b1 m1_4 vddq pmos_lvt nfin=2
+Nw1_4_2 t18 s0_b2 m1_4 vddq pmos_lvt nfin=2
+Nw1_4_3 t19 s0_b3 m1_4 vddq pmos_lvt nfin=2
+Nw1_5_0 t20 s0_b0 m1_5 vddq pmos_lvt nfin=2
+Nw1_5_1 t21 s0_b1 m1_5 vddq pmos_lvt nfin=2
+Nw1_5_2 t22 s0_b2 m1_5 vddq pmos_lvt nfin=2
+Nw1_5_3 t23 s0_b3 m1_5 vddq pmos_lvt nfin=2
+Nw1_6_0 t24 s0_b0 m1_6 vddq pmos_lvt nfin=2
+Nw1_6_1 t25 s0_b1 m1_6 vddq pmos_lvt nfin=2
+Nw1_6_2 t26 s0_b2 m1_6 vddq pmos_lvt nfin=2
+Nw1_6_3 t27 s0_b3 m1_6 vddq pmos_lvt nfin=2
+Nw1_7_0 t28 s0_b0 m1_7 vddq pmos_lvt nfin=2
+Nw1_7_1 t29 s0_b1 m1_7 vddq pmos_lvt nfin=2
+Nw1_7_2 t30 s0_b2 m1_7 vddq pmos_lvt nfin=2
+Nw1_7_3 t31 s0_b3 m1_7 vddq pmos_lvt nfin=2
+Nw1_8_0 t32 s0_b0 m1_8 vddq pmos_lvt nfin=2
+Nw1_8_1 t33 s0_b1 m1_8 vddq pmos_lvt nfin=2
+Nw1_8_2 t34 s0_b2 m1_8 vddq pmos_lvt nfin=2
+Nw1_8_3 t35 s0_b3 m1_8 vddq pmos_lvt nfin=2
+Nw1_9_0 t36 s0_b0 m1_9 vddq pmos_lvt nfin=2
+Nw1_9_1 t37 s0_b1 m1_9 vddq pmos_lvt nfin=2
+Nw1_9_2 t38 s0_b2 m1_9 vddq pmos_lvt nfin=2
+Nw1_9_3 t39 s0_b3 m1_9 vddq pmos_lvt nfin=2
+Nw1_10_0 t40 s0_b0 m1_10 vddq pmos_lvt nfin=2
+Nw1_10_1 t41 s0_b1 m1_10 vddq pmos_lvt nfin=2
+Nw1_10_2 t42 s0_b2 m1_10 vddq pmos_lvt nfin=2
+Nw1_10_3 t43 s0_b3 m1_10 vddq pmos_lvt nfin=2
+Nw1_11_0 t44 s0_b0 m1_11 vddq pmos_lvt nfin=2
+Nw1_11_1 t45 s0_b1 m1_11 vddq pmos_lvt nfin=2
+Nw1_11_2 t46 s0_b2 m1_11 vddq pmos_lvt nfin=2
+Nw1_11_3 t47 s0_b3 m1_11 vddq pmos_lvt nfin=2
+Nw1_12_0 t48 s0_b0 m1_12 vddq pmos_lvt nfin=2
+Nw1_12_1 t49 s0_b1 m1_12 vddq pmos_lvt nfin=2
+Nw1_12_2 t50 s0_b2 m1_12 vddq pmos_lvt nfin=2
+Nw1_12_3 t51 s0_b3 m1_12 vddq pmos_lvt nfin=2
+Nw1_13_0 t52 s0_b0 m1_13 vddq pmos_lvt nfin=2
+Nw1_13_1 t53 s0_b1 m1_13 vddq pmos_lvt nfin=2
+Nw1_13_2 t54 s0_b2 m1_13 vddq pmos_lvt nfin=2
+Nw1_13_3 t55 s0_b3 m1_13 vddq pmos_lvt nfin=2
+Nw1_14_0 t56 s0_b0 m1_14 vddq pmos_lvt nfin=2
+Nw1_14_1 t57 s0_b1 m1_14 vddq pmos_lvt nfin=2
+Nw1_14_2 t58 s0_b2 m1_14 vddq pmos_lvt nfin=2
+Nw1_14_3 t59 s0_b3 m1_14 vddq pmos_lvt nfin=2
+Nw1_15_0 t60 s0_b0 m1_15 vddq pmos_lvt nfin=2
+Nw1_15_1 t61 s0_b1 m1_15 vddq pmos_lvt nfin=2
+Nw1_15_2 t62 s0_b2 m1_15 vddq pmos_lvt nfin=2
+Nw1_15_3 t63 s0_b3 m1_15 vddq pmos_lvt nfin=2
+* level 2 (c3 c2): nodes m1_4h..m1_4h+3 to node m2_h
+Nw2_0_0 m1_0 s1_b0 m2_0 vddq pmos_lvt nfin=2
+Nw2_0_1 m1_1 s1_b1 m2_0 vddq pmos_lvt nfin=2
+Nw2_0_2 m1_2 s1_b2 m2_0 vddq pmos_lvt nfin=2
+Nw2_0_3 m1_3 s1_b3 m2_0 vddq pmos_lvt nfin=2
+Nw2_1_0 m1_4 s1_b0 m2_1 vddq pmos_lvt nfin=2
+Nw2_1_1 m1_5 s1_b1 m2_1 vddq pmos_lvt nfin=2
+Nw2_1_2 m1_6 s1_b2 m2_1 vddq pmos_lvt nfin=2
+Nw2_1_3 m1_7 s1_b3 m2_1 vddq pmos_lvt nfin=2
+Nw2_2_0 m1_8 s1_b0 m2_2 vddq pmos_lvt nfin=2
+Nw2_2_1 m1_9 s1_b1 m2_2 vddq pmos_lvt nfin=2
+Nw2_2_2 m1_10 s1_b2 m2_2 vddq pmos_lvt nfin=2
+Nw2_2_3 m1_11 s1_b3 m2_2 vddq pmos_lvt nfin=2
+Nw2_3_0 m1_12 s1_b0 m2_3 vddq pmos_lvt nfin=2
+Nw2_3_1 m1_13 s1_b1 m2_3 vddq pmos_lvt nfin=2
+Nw2_3_2 m1_14 s1_b2 m2_3 vddq pmos_lvt nfin=2
+Nw2_3_3 m1_15 s1_b3 m2_3 vddq pmos_lvt nfin=2
+* level 3 (c5 c4): nodes m2_0..m2_3 to vref
+Nw3_0 m2_0 s2_b0 vref vddq pmos_lvt nfin=2
+Nw3_1 m2_1 s2_b1 vref vddq pmos_lvt nfin=2
+Nw3_2 m2_2 s2_b2 vref vddq pmos_lvt nfin=2
+Nw3_3 m2_3 s2_b3 vref vddq pmos_lvt nfin=2
 * decoupling on vref
 Cdec vref vss {100f*cspread}
 * wire load on every local net (vref is a port: the level above loads it)
-Cw_cb0 cb0 vss {cwire}
-Cw_cb1 cb1 vss {cwire}
-Cw_cb2 cb2 vss {cwire}
-Cw_cb3 cb3 vss {cwire}
-Cw_cb4 cb4 vss {cwire}
-Cw_cb5 cb5 vss {cwire}
-Cw_ct0 ct0 vss {cwire}
-Cw_ct1 ct1 vss {cwire}
-Cw_ct2 ct2 vss {cwire}
-Cw_ct3 ct3 vss {cwire}
-Cw_ct4 ct4 vss {cwire}
-Cw_ct5 ct5 vss {cwire}
+Cw_c0_b c0_b vss {cwire}
+Cw_c1_b c1_b vss {cwire}
+Cw_c2_b c2_b vss {cwire}
+Cw_c3_b c3_b vss {cwire}
+Cw_c4_b c4_b vss {cwire}
+Cw_c5_b c5_b vss {cwire}
+Cw_s0_b0 s0_b0 vss {cwire}
+Cw_d0_0_m d0_0_m vss {cwire}
+Cw_s0_b1 s0_b1 vss {cwire}
+Cw_d0_1_m d0_1_m vss {cwire}
+Cw_s0_b2 s0_b2 vss {cwire}
+Cw_d0_2_m d0_2_m vss {cwire}
+Cw_s0_b3 s0_b3 vss {cwire}
+Cw_d0_3_m d0_3_m vss {cwire}
+Cw_s1_b0 s1_b0 vss {cwire}
+Cw_d1_0_m d1_0_m vss {cwire}
+Cw_s1_b1 s1_b1 vss {cwire}
+Cw_d1_1_m d1_1_m vss {cwire}
+Cw_s1_b2 s1_b2 vss {cwire}
+Cw_d1_2_m d1_2_m vss {cwire}
+Cw_s1_b3 s1_b3 vss {cwire}
+Cw_d1_3_m d1_3_m vss {cwire}
+Cw_s2_b0 s2_b0 vss {cwire}
+Cw_d2_0_m d2_0_m vss {cwire}
+Cw_s2_b1 s2_b1 vss {cwire}
+Cw_d2_1_m d2_1_m vss {cwire}
+Cw_s2_b2 s2_b2 vss {cwire}
+Cw_d2_2_m d2_2_m vss {cwire}
+Cw_s2_b3 s2_b3 vss {cwire}
+Cw_d2_3_m d2_3_m vss {cwire}
 Cw_t0 t0 vss {cwire}
 Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
@@ -471,66 +383,24 @@ Cw_t60 t60 vss {cwire}
 Cw_t61 t61 vss {cwire}
 Cw_t62 t62 vss {cwire}
 Cw_t63 t63 vss {cwire}
-Cw_s1_0 s1_0 vss {cwire}
-Cw_s1_1 s1_1 vss {cwire}
-Cw_s1_2 s1_2 vss {cwire}
-Cw_s1_3 s1_3 vss {cwire}
-Cw_s1_4 s1_4 vss {cwire}
-Cw_s1_5 s1_5 vss {cwire}
-Cw_s1_6 s1_6 vss {cwire}
-Cw_s1_7 s1_7 vss {cwire}
-Cw_s1_8 s1_8 vss {cwire}
-Cw_s1_9 s1_9 vss {cwire}
-Cw_s1_10 s1_10 vss {cwire}
-Cw_s1_11 s1_11 vss {cwire}
-Cw_s1_12 s1_12 vss {cwire}
-Cw_s1_13 s1_13 vss {cwire}
-Cw_s1_14 s1_14 vss {cwire}
-Cw_s1_15 s1_15 vss {cwire}
-Cw_s1_16 s1_16 vss {cwire}
-Cw_s1_17 s1_17 vss {cwire}
-Cw_s1_18 s1_18 vss {cwire}
-Cw_s1_19 s1_19 vss {cwire}
-Cw_s1_20 s1_20 vss {cwire}
-Cw_s1_21 s1_21 vss {cwire}
-Cw_s1_22 s1_22 vss {cwire}
-Cw_s1_23 s1_23 vss {cwire}
-Cw_s1_24 s1_24 vss {cwire}
-Cw_s1_25 s1_25 vss {cwire}
-Cw_s1_26 s1_26 vss {cwire}
-Cw_s1_27 s1_27 vss {cwire}
-Cw_s1_28 s1_28 vss {cwire}
-Cw_s1_29 s1_29 vss {cwire}
-Cw_s1_30 s1_30 vss {cwire}
-Cw_s1_31 s1_31 vss {cwire}
-Cw_s2_0 s2_0 vss {cwire}
-Cw_s2_1 s2_1 vss {cwire}
-Cw_s2_2 s2_2 vss {cwire}
-Cw_s2_3 s2_3 vss {cwire}
-Cw_s2_4 s2_4 vss {cwire}
-Cw_s2_5 s2_5 vss {cwire}
-Cw_s2_6 s2_6 vss {cwire}
-Cw_s2_7 s2_7 vss {cwire}
-Cw_s2_8 s2_8 vss {cwire}
-Cw_s2_9 s2_9 vss {cwire}
-Cw_s2_10 s2_10 vss {cwire}
-Cw_s2_11 s2_11 vss {cwire}
-Cw_s2_12 s2_12 vss {cwire}
-Cw_s2_13 s2_13 vss {cwire}
-Cw_s2_14 s2_14 vss {cwire}
-Cw_s2_15 s2_15 vss {cwire}
-Cw_s3_0 s3_0 vss {cwire}
-Cw_s3_1 s3_1 vss {cwire}
-Cw_s3_2 s3_2 vss {cwire}
-Cw_s3_3 s3_3 vss {cwire}
-Cw_s3_4 s3_4 vss {cwire}
-Cw_s3_5 s3_5 vss {cwire}
-Cw_s3_6 s3_6 vss {cwire}
-Cw_s3_7 s3_7 vss {cwire}
-Cw_s4_0 s4_0 vss {cwire}
-Cw_s4_1 s4_1 vss {cwire}
-Cw_s4_2 s4_2 vss {cwire}
-Cw_s4_3 s4_3 vss {cwire}
-Cw_s5_0 s5_0 vss {cwire}
-Cw_s5_1 s5_1 vss {cwire}
+Cw_m1_0 m1_0 vss {cwire}
+Cw_m1_1 m1_1 vss {cwire}
+Cw_m1_2 m1_2 vss {cwire}
+Cw_m1_3 m1_3 vss {cwire}
+Cw_m1_4 m1_4 vss {cwire}
+Cw_m1_5 m1_5 vss {cwire}
+Cw_m1_6 m1_6 vss {cwire}
+Cw_m1_7 m1_7 vss {cwire}
+Cw_m1_8 m1_8 vss {cwire}
+Cw_m1_9 m1_9 vss {cwire}
+Cw_m1_10 m1_10 vss {cwire}
+Cw_m1_11 m1_11 vss {cwire}
+Cw_m1_12 m1_12 vss {cwire}
+Cw_m1_13 m1_13 vss {cwire}
+Cw_m1_14 m1_14 vss {cwire}
+Cw_m1_15 m1_15 vss {cwire}
+Cw_m2_0 m2_0 vss {cwire}
+Cw_m2_1 m2_1 vss {cwire}
+Cw_m2_2 m2_2 vss {cwire}
+Cw_m2_3 m2_3 vss {cwire}
 .ends vref_dac

@@ -98,8 +98,9 @@ Design failures met so far are in `docs/failures.md`; the levels and phases betw
   (`docs/plots/read_eye_tt.png`).
 - Cost: the lane costs about 7 CPU s a bit (ngspice with BSIM-CMG on some 1,100 devices), and the
   delay bench about 30 CPU minutes a point, so the whole sign-off run takes about an hour on 8 cores,
-  over the 30 minutes aimed at. The delay line (450 devices) and the Vref DAC's tap tree (276) are
-  most of the lane's devices.
+  over the 30 minutes aimed at. Those figures are from the lane with the Vref DAC at 276 devices; its
+  tap tree is now three levels of 4:1 pmos switches, 144 devices in all (not yet run in the lane).
+  The delay line (450 devices) is the largest block.
 
 ## Use
 
