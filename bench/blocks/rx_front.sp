@@ -1,7 +1,8 @@
 rx_front chain bench: pad -> rx_preamp -> two rx_slicer -> rx_demux, bits and delays at 8 Gb/s
 * Pad: a PWL data source behind 40 ohm with 30 ps edges (0 to 100 %), levels 0.35 / 0.7 V, and the
 * pad's 200 fF; 48 bits at 8 Gb/s from 200 ps: eight zeros, then a single one (bit 8), then 39 more.
-* vref from bench_level at 0.525 V (the middle). The strobe: two complementary bench_clk at 4 GHz
+* vref from bench_level at 0.525 V (the middle); en (bench_level at vdd) enables the preamp and the
+* demux from the start. The strobe: two complementary bench_clk at 4 GHz
 * (20 ps edges, 100 ohm) standing for strobe_delay's out (sclk: even slicer and demux) and outb
 * (sclk_b: odd slicer). The parameter tstr is the 50 % point of the first sclk rising edge. A sweep
 * of tstr at tt (5 ps steps near the edges) moved the sampled bit by one (a UI slip, seen as a change
@@ -39,7 +40,7 @@ xsclkb sclk_b 0 bench_clk per=250p td={tstr+115p} tr=20p rs=100
 xpre pad vref en outp outn vdd_pre 0 rx_preamp
 xse outp outn sclk even even_b vdd_sl 0 rx_slicer
 xso outp outn sclk_b odd odd_b vdd_sl 0 rx_slicer
-xdmx even odd sclk q0 q1 q2 q3 clk2 vdd_dx 0 rx_demux
+xdmx even odd sclk q0 q1 q2 q3 clk2 en vdd_dx 0 rx_demux
 
 Cw_pad pad 0 {cwire}
 Cw_vref vref 0 {cwire}

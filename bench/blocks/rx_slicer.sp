@@ -22,13 +22,15 @@ rinn inn_src inn {4k}
 xclk clk 0 bench_clk per=250p td=90p tr=20p rs=100
 
 xdut inp inn clk q qb vdd_sl 0 rx_slicer
-xload q qb clk l0 l1 l2 l3 lclk2 vdd_dx 0 rx_demux
+xen en 0 bench_level level={vdd}
+xload q qb clk l0 l1 l2 l3 lclk2 en vdd_dx 0 rx_demux
 
 Cw_inp inp 0 {cwire}
 Cw_inn inn 0 {cwire}
 Cw_clk clk 0 {cwire}
 Cw_q q 0 {cwire}
 Cw_qb qb 0 {cwire}
+Cw_en en 0 {cwire}
 
 .control
 tran 0.5p 2.6n

@@ -1,0 +1,148 @@
+rx_demux block bench: word framing after en rises, twice, and the reset levels while en = 0
+* Sources: clk is bench_clk (4 GHz, 20 ps edges, 100 ohm), the 50 % point of its rising edge k at
+* t_k = 200 ps + k x 250 ps, running through the whole run (also while en = 0). even and odd are PWL
+* sources behind 1 kohm with 20 ps edges, standing for the two slicers' q: even takes bit b(2k)
+* 45 ps after t_k, odd takes b(2k+1) 45 ps after the falling edge t_k + 125 ps (a slicer's
+* clk-to-q), for k = 0..39; b is PRBS7 (x^7 + x^6 + 1, all-ones seed), the vector pat below.
+* en: PWL behind 100 ohm, 50 ps edges: low from the start, rises at 1.387 ns (50 % point, inside a
+* low phase of clk), falls at 5.0 ns, rises again at 6.230 ns (30 ps after the rising edge t_24,
+* inside a high phase). Load: q0..q3 and clk2 each carry 0.5 fF for the deserialiser's flip-flop.
+* The framing rule of rx_demux's header gives the expected words from the source timing alone:
+* edge 0 is the rising edge of clk just before the first falling edge after en rises (k0 = 5 for
+* the first rise, 24 for the second); clk2 first rises after falling edge t_k0 + 125 ps; at clk2's
+* rising edge n after en rises the deserialiser takes q0..q3 = 0 0 0 0 for n = 0 and
+* b(2 k0 + 4n - 5) .. b(2 k0 + 4n - 2) for n >= 1 (n = 0..6, seven words each time).
+* Prints dmx_words (words compared), dmx_errors (bits unlike the rule's), dmx_first_ok (1 when
+* clk2's first rise after each en rise falls within 125 ps after falling edge t_k0, else 0),
+* dmx_clk2_delay_ps (worst of the two, falling edge of clk to that clk2 rise), dmx_reset_max_mv
+* (highest level of q0..q3 and clk2 while en = 0: from 0.3 to 1.35 ns and from 5.4 to 6.2 ns) and
+* dmx_reset_ok (1 when that level stays below vdd/2, else 0), and dmx_q_after_clk2_ps (after the
+* first en rise: clk2's rising edge n = 1 to q0's first rise, which loads with word 2; the
+* deserialiser's hold time, its setup time being the clk2 period, 500 ps, less this).
+.include bench/models/sources.sp
+
+vdx vdd_dx 0 {vdd}
+xclk clk 0 bench_clk per=250p td=190p tr=20p rs=100
+veven even_s 0 pwl(0p {vdd} 1235p {vdd} 1255p 0 2735p 0 2755p {vdd} 2985p {vdd} 3005p 0 4235p 0 4255p {vdd}
++ 4735p {vdd} 4755p 0 5735p 0 5755p {vdd} 5985p {vdd} 6005p 0 6235p 0 6255p {vdd}
++ 6485p {vdd} 6505p 0 7235p 0 7255p {vdd} 8235p {vdd} 8255p 0 8735p 0 8755p {vdd}
++ 8985p {vdd} 9005p 0 9735p 0 9755p {vdd} 9985p {vdd} 10005p 0
++ )
+reven even_s even 1k
+vodd odd_s 0 pwl(0p {vdd} 1110p {vdd} 1130p 0 1860p 0 1880p {vdd} 2110p {vdd} 2130p 0 2610p 0 2630p {vdd}
++ 2860p {vdd} 2880p 0 3360p 0 3380p {vdd} 3860p {vdd} 3880p 0 4110p 0 4130p {vdd}
++ 4610p {vdd} 4630p 0 4860p 0 4880p {vdd} 5110p {vdd} 5130p 0 5360p 0 5380p {vdd}
++ 5860p {vdd} 5880p 0 6110p 0 6130p {vdd} 7110p {vdd} 7130p 0 7360p 0 7380p {vdd}
++ 7860p {vdd} 7880p 0 8610p 0 8630p {vdd} 9110p {vdd} 9130p 0 9360p 0 9380p {vdd}
++ 9610p {vdd} 9630p 0 10110p 0 10130p {vdd}
++ )
+rodd odd_s odd 1k
+ven en_s 0 pwl(0p 0 1362p 0 1412p {vdd} 4975p {vdd} 5025p 0 6205p 0 6255p {vdd})
+ren en_s en 100
+
+xdut even odd clk q0 q1 q2 q3 clk2 en vdd_dx 0 rx_demux
+
+Cw_clk clk 0 {cwire}
+Cw_even even 0 {cwire}
+Cw_odd odd 0 {cwire}
+Cw_en en 0 {cwire}
+Cl_q0 q0 0 {0.5f+cwire}
+Cl_q1 q1 0 {0.5f+cwire}
+Cl_q2 q2 0 {0.5f+cwire}
+Cl_q3 q3 0 {0.5f+cwire}
+Cl_clk2 clk2 0 {0.5f+cwire}
+
+.control
+set num_threads=1
+tran 0.5p 9.6n
+let vhalf = v(vdd_dx)[0]/2
+set vh = $&vhalf
+compose pat values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1
+compose ten values 1.387e-9 6.230e-9
+compose k0s values 5 24
+let dmx_errors = 0
+let dmx_words = 0
+let dmx_first_ok = 1
+let dmx_clk2_delay_ps = 0
+let rec = vector(4)
+let e = 0
+repeat 2
+  let tenv = ten[e]
+  set tens = $&tenv
+  let k0 = k0s[e]
+  let tf0 = 200e-12 + k0*250e-12 + 125e-12
+  meas tran tc2 when v(clk2)=$vh rise=1 td=$tens
+  let dly = tc2 - tf0
+  if dly lt 0
+    let dmx_first_ok = 0
+  end
+  if dly gt 125e-12
+    let dmx_first_ok = 0
+  end
+  if dly*1e12 gt dmx_clk2_delay_ps
+    let dmx_clk2_delay_ps = dly*1e12
+  end
+  let n = 0
+  repeat 7
+    let nr = n + 1
+    set nrs = $&nr
+    meas tran tw when v(clk2)=$vh rise=$nrs td=$tens
+    set twv = $&tw
+    meas tran w0 find v(q0) at=$twv
+    meas tran w1 find v(q1) at=$twv
+    meas tran w2 find v(q2) at=$twv
+    meas tran w3 find v(q3) at=$twv
+    let rec[0] = w0 gt vhalf
+    let rec[1] = w1 gt vhalf
+    let rec[2] = w2 gt vhalf
+    let rec[3] = w3 gt vhalf
+    let base = 2*k0 + 4*n - 5
+    let i = 0
+    repeat 4
+      let want = 0
+      if n gt 0
+        let want = pat[base + i]
+      end
+      if rec[i] <> want
+        let dmx_errors = dmx_errors + 1
+      end
+      let i = i + 1
+    end
+    let r0 = rec[0]
+    let r1 = rec[1]
+    let r2 = rec[2]
+    let r3 = rec[3]
+    echo "en rise $&e word $&n at $&tw s: q0..q3 = $&r0 $&r1 $&r2 $&r3"
+    let dmx_words = dmx_words + 1
+    let n = n + 1
+  end
+  let e = e + 1
+end
+* q0..q3 change after the clk2 rising edge at which the deserialiser takes the word before
+let tenv = ten[0]
+set tens = $&tenv
+meas tran tr2 when v(clk2)=$vh rise=2 td=$tens
+meas tran tq0 when v(q0)=$vh rise=1 td=$tens
+let dmx_q_after_clk2_ps = (tq0 - tr2)*1e12
+* levels while en = 0 (the clock runs throughout)
+let dmx_reset_max_mv = 0
+meas tran a0 max v(q0) from=0.3n to=1.35n
+meas tran a1 max v(q1) from=0.3n to=1.35n
+meas tran a2 max v(q2) from=0.3n to=1.35n
+meas tran a3 max v(q3) from=0.3n to=1.35n
+meas tran a4 max v(clk2) from=0.3n to=1.35n
+meas tran b0 max v(q0) from=5.4n to=6.2n
+meas tran b1 max v(q1) from=5.4n to=6.2n
+meas tran b2 max v(q2) from=5.4n to=6.2n
+meas tran b3 max v(q3) from=5.4n to=6.2n
+meas tran b4 max v(clk2) from=5.4n to=6.2n
+compose lv values $&a0 $&a1 $&a2 $&a3 $&a4 $&b0 $&b1 $&b2 $&b3 $&b4
+let dmx_reset_max_mv = maximum(lv)*1000
+let dmx_reset_ok = 1
+if maximum(lv) gt vhalf
+  let dmx_reset_ok = 0
+end
+print dmx_words dmx_errors dmx_first_ok dmx_clk2_delay_ps dmx_reset_max_mv dmx_reset_ok
+print dmx_q_after_clk2_ps
+.endc
+.end
