@@ -26,20 +26,40 @@
 *   device        | nfin, m | role                     | why this size
 *   Nin_p, Nin_n  | 32, 1   | input pair               | offset: 12 mV x sqrt(2/32) = 3.0 mV sigma each
 *   Ntail         | 24, 1   | clocked tail             | fast first phase with the wide pair
-*   Nlat_p/_n     | 16, 1   | cross-coupled nmos       | their offset reaches the input almost unattenuated: 3.0 mV sigma each
-*   Nplat_p/_n    | 8, 1    | cross-coupled pmos       | holds the losing side at vdd; a small share of the offset
+*   Nlat_p/_n     | 16, 1   | cross-coupled nmos       | 12 mV x sqrt(2/16) = 4.2 mV sigma each, reaching the
+*                 |         |                          | input almost unattenuated: the largest share (below)
+*   Nplat_p/_n    | 8, 1    | cross-coupled pmos       | holds the losing side at vdd; 6.0 mV sigma each, a
+*                 |         |                          | small share at the input (below)
 *   Nppre_s*      | 6, 1    | precharge sp, sn         | resets sp/sn well within the 125 ps low phase
 *   Nppre_x*      | 4, 1    | precharge xp, xn         | removes the memory of the last decision
 *   Nbs_*, Nbr_*  | 2, 1    | sp/sn buffers            | equal, state-independent load on sp and sn
 *   NOR2 (n, p)   | 2, 4    | set-reset latch          | pmos stack doubled; drives the demux inputs and a wire
 *   clock buffer  | 3/4 then 8/12 (n/p) | clk to clk_i | one small gate on the strobe line, fan-out ~4
-* Offset estimate (scratch runs at tt, not a project bench): 20 fixed seeds with delvtrand of
-* 12 mV x sqrt(2/nfin) sigma on every device gave an input-referred offset of 6 mV rms, worst 13 mV
-* (2 mV steps). With 16/8 fins for the pair/latch the same seeds gave 9 mV rms, worst 17 mV.
+* Offset budget (a calculation from the sizes, not a simulation): each device's threshold sigma is
+* 12 mV x sqrt(2 / nfin); it reaches the input multiplied by a referral factor a, the ratio of its
+* transconductance to the input pair's at the decision; the two devices of a pair add in variance.
+*   devices     | nfin | sigma_vt, mV | a    | at the input, mV | variance, mV^2 (2 devices) | share
+*   Nin_p/_n    | 32   | 3.0          | 1    | 3.0              | 18.0                       | 30.8 %
+*   Nlat_p/_n   | 16   | 4.24         | 1    | 4.24             | 36.0                       | 61.5 %
+*   Nplat_p/_n  | 8    | 6.0          | 1/4  | 1.5              | 4.5                        | 7.7 %
+*   sum                                                          | 58.5, so 7.6 mV sigma       |
+*   The factors: the nmos latch pair carries the input pair's drain current in series, and with
+*   gm taken to follow the current (as in weak to moderate inversion), its threshold shift acts on
+*   the decision as an equal shift at the input would: a = 1. The pmos latch pair conducts only once
+*   sp or sn has fallen a threshold below vdd, when the nmos latch has already amplified the
+*   imbalance; a = 1/4 (its fins over the input pair's) is an estimate, not derived. With a from
+*   0 to 1/2 the nmos latch's share goes from 67 % to 50 %. The tail, precharge, buffer and latch
+*   devices are left out: the tail is common to both sides, the precharge devices are off while
+*   the slicer decides, and the buffers and NOR latch see full-swing sp / sn.
+* Scratch runs at tt, not a project bench: 20 fixed seeds with delvtrand of 12 mV x sqrt(2/nfin)
+* sigma on every device gave an input-referred offset of 6 mV rms, worst 13 mV (2 mV steps), below
+* the 7.6 mV of the calculation (an rms of 20 samples is uncertain by about 16 %, and a = 1 for the
+* nmos latch is the upper end). With 16/8 fins for the pair/latch the same seeds gave 9 mV rms,
+* worst 17 mV.
 *
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
 * Known limits: no offset trim inside (Vref training cancels the common part); the project's offset
-* bench, not the estimate above, is the measurement of record for the offset. Inputs below 5 mV and
+* bench, not the budget or the scratch runs above, is the measurement of record for the offset. Inputs below 5 mV and
 * common modes other than 0.55 V were not simulated in the block bench.
 * Bench: bench/blocks/rx_slicer.sp (decisions of both signs, clk-to-q at 4 GHz); bench/blocks/rx_front.sp.
 
