@@ -1,8 +1,9 @@
 strobe_delay: delay from in to out at all 64 codes; step, monotonicity, range, out/outb skew, duty
 * The strobe (4 GHz, 25 ps edges, 100 ohm source) drives the delay line; out and outb each clock
-* one rx_slicer, as in dq_slice. For each code (bits from bench_level sources, set by alterparam
-* and reset) a 0.9 ns transient measures the second rising edge of in to the second rising edge of
-* out at vdd/2 (the line starts from its DC state, so edge n of out answers edge n of in).
+* one rx_slicer, as in dq_slice; en is held at vdd (bench_level), so the line runs. For each code
+* (bits from bench_level sources, set by alterparam and reset) a 0.9 ns transient measures the
+* second rising edge of in to the second rising edge of out at vdd/2 (the line starts from its DC
+* state, so edge n of out answers edge n of in).
 * Prints step_ps (largest step between consecutive codes), monotonic, range_ps (code 63 minus 0),
 * step_min_ps, delay0_ps, delay63_ps, skew_ps (worst |outb rise - out rise - 125 ps|) and
 * duty_min_pct / duty_max_pct of out; one line per code in the log. Cost: 64 transients, 15 to 30
@@ -17,7 +18,8 @@ xc2 c2 0 bench_level level={b2*vdd}
 xc3 c3 0 bench_level level={b3*vdd}
 xc4 c4 0 bench_level level={b4*vdd}
 xc5 c5 0 bench_level level={b5*vdd}
-xdut in c0 c1 c2 c3 c4 c5 out outb vdd 0 strobe_delay
+xen en 0 bench_level level={vdd}
+xdut in c0 c1 c2 c3 c4 c5 out outb en vdd 0 strobe_delay
 * next stage: the two slicers, inputs held apart by 20 mV around 0.5 V
 xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
@@ -33,6 +35,7 @@ Cw_c4 c4 0 {cwire}
 Cw_c5 c5 0 {cwire}
 Cw_out out 0 {cwire}
 Cw_outb outb 0 {cwire}
+Cw_en en 0 {cwire}
 Cw_sp sp 0 {cwire}
 Cw_sn sn 0 {cwire}
 Cw_qe qe 0 {cwire}

@@ -9,8 +9,11 @@
 *   tg toggles on clk rising, clk2 = tg; h0 h1 <- the pair while tg is low;
 *   q0..q3 <- h0 h1 and the next pair while tg is high. Which pair starts a word depends on tg's
 *   power-up state: the bench aligns words by a search over bit offsets, as read training does.
-* Ports: even odd in (vdd, 4 GHz), clk in (vdd, 4 GHz), q0..q3 clk2 out (vdd, 2 GHz), vdd vss.
-.subckt rx_demux even odd clk q0 q1 q2 q3 clk2 vdd vss
+*   en = 0 pulls tg (10 mS to vss) and q0..q3 low; en = 1 lets it run. The word framing after en
+*   rises is not matched to the transistor block's rule (its divider toggles on other edges).
+* Ports: even odd in (vdd, 4 GHz), clk in (vdd, 4 GHz), q0..q3 clk2 out (vdd, 2 GHz), en in (vdd,
+* static), vdd vss.
+.subckt rx_demux even odd clk q0 q1 q2 q3 clk2 en vdd vss
 .func hi(x) {0.5*(1+tanh(x/0.02))}
 * even bit: captured on the falling edge (the even slicer's q is steady then)
 Be1m vss e1_m I = 1e-3*hi(v(clk,vss)-0.5*v(vdd,vss))*(v(vdd,vss)*hi(v(even,vss)-0.5*v(vdd,vss)) - v(e1_m,vss))
@@ -39,6 +42,8 @@ Rtgm tg_m vss 1G
 Btgs vss tg I = 1e-3*hi(v(clk,vss)-0.5*v(vdd,vss))*(v(tg_m,vss) - v(tg,vss))
 Ctgs tg vss 1f
 Rtgs tg vss 1G
+Btgrm vss tg_m I = 1e-2*(1-hi(v(en,vss)-0.5*v(vdd,vss)))*(0 - v(tg_m,vss))
+Btgrs vss tg I = 1e-2*(1-hi(v(en,vss)-0.5*v(vdd,vss)))*(0 - v(tg,vss))
 * first pair of a word, taken while tg is low; the word, taken while tg is high
 Bh0m vss h0_m I = 1e-3*(1-hi(v(clk,vss)-0.5*v(vdd,vss)))*(((1-hi(v(tg,vss)-0.5*v(vdd,vss)))*v(vdd,vss)*hi(v(e2,vss)-0.5*v(vdd,vss)) + (1-(1-hi(v(tg,vss)-0.5*v(vdd,vss))))*v(h0,vss)) - v(h0_m,vss))
 Ch0m h0_m vss 1f
@@ -77,16 +82,16 @@ Bw3s vss w3 I = 1e-3*hi(v(clk,vss)-0.5*v(vdd,vss))*(v(w3_m,vss) - v(w3,vss))
 Cw3s w3 vss 1f
 Rw3s w3 vss 1G
 * outputs behind 1 kohm with 5 fF (tau 5 ps)
-Boq0 nq0 vss V = v(vdd,vss)*hi(v(w0,vss)-0.5*v(vdd,vss))
+Boq0 nq0 vss V = v(vdd,vss)*hi(v(w0,vss)-0.5*v(vdd,vss))*hi(v(en,vss)-0.5*v(vdd,vss))
 Roq0 nq0 q0 {1k*rspread}
 Coq0 q0 vss {5f*cspread}
-Boq1 nq1 vss V = v(vdd,vss)*hi(v(w1,vss)-0.5*v(vdd,vss))
+Boq1 nq1 vss V = v(vdd,vss)*hi(v(w1,vss)-0.5*v(vdd,vss))*hi(v(en,vss)-0.5*v(vdd,vss))
 Roq1 nq1 q1 {1k*rspread}
 Coq1 q1 vss {5f*cspread}
-Boq2 nq2 vss V = v(vdd,vss)*hi(v(w2,vss)-0.5*v(vdd,vss))
+Boq2 nq2 vss V = v(vdd,vss)*hi(v(w2,vss)-0.5*v(vdd,vss))*hi(v(en,vss)-0.5*v(vdd,vss))
 Roq2 nq2 q2 {1k*rspread}
 Coq2 q2 vss {5f*cspread}
-Boq3 nq3 vss V = v(vdd,vss)*hi(v(w3,vss)-0.5*v(vdd,vss))
+Boq3 nq3 vss V = v(vdd,vss)*hi(v(w3,vss)-0.5*v(vdd,vss))*hi(v(en,vss)-0.5*v(vdd,vss))
 Roq3 nq3 q3 {1k*rspread}
 Coq3 q3 vss {5f*cspread}
 Boclk2 nclk2 vss V = v(vdd,vss)*hi(v(tg,vss)-0.5*v(vdd,vss))
@@ -95,4 +100,5 @@ Coclk2 clk2 vss {5f*cspread}
 Ceven even vss 1f
 Codd odd vss 1f
 Cclk clk vss 1f
+Cen en vss 1f
 .ends rx_demux

@@ -4,8 +4,10 @@
 * Function: out = in delayed by 50 ps + 2 ps x code, outb its complement (code 0 shortest).
 * Model: a threshold buffer, then six binary stages; stage k is a matched ideal line of
 * 2^k x 2 ps, bypassed when code bit k is 0; outputs behind 100 ohm with 20 fF (tau 2 ps).
-* Ports: in (vdd, 4 GHz), c0..c5 (vdd, static code, c0 the LSB), out outb (vdd), vdd vss.
-.subckt strobe_delay in c0 c1 c2 c3 c4 c5 out outb vdd vss
+*        en = 0 holds both out and outb low (the block's port contract); en = 1 runs the line.
+* Ports: in (vdd, 4 GHz), c0..c5 (vdd, static code, c0 the LSB), out outb (vdd), en (vdd, static),
+* vdd vss.
+.subckt strobe_delay in c0 c1 c2 c3 c4 c5 out outb en vdd vss
 .func hi(x) {0.5*(1+tanh(x/0.02))}
 Cin in vss 1f
 B0 a0 vss V = hi(v(in,vss)-0.5*v(vdd,vss))
@@ -30,8 +32,9 @@ Bs5 s5 vss V = hi(v(c4,vss)-0.5*v(vdd,vss))*v(b4) + (1-hi(v(c4,vss)-0.5*v(vdd,vs
 T5 s5 vss b5 vss Z0=50 TD=64p
 Rb5 b5 vss 50
 Bs6 s6 vss V = hi(v(c5,vss)-0.5*v(vdd,vss))*v(b5) + (1-hi(v(c5,vss)-0.5*v(vdd,vss)))*v(s5)
-Bo no vss V = v(vdd,vss)*hi(v(s6)-0.5)
-Bob nob vss V = v(vdd,vss)*(1-hi(v(s6)-0.5))
+Cen en vss 1f
+Bo no vss V = v(vdd,vss)*hi(v(s6)-0.5)*hi(v(en,vss)-0.5*v(vdd,vss))
+Bob nob vss V = v(vdd,vss)*(1-hi(v(s6)-0.5))*hi(v(en,vss)-0.5*v(vdd,vss))
 Ro no out {100*rspread}
 Co out vss {20f*cspread}
 Rob nob outb {100*rspread}

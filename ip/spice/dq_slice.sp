@@ -14,7 +14,10 @@
 *   pu0..pu5      in   vdd, static  pull-up drive code
 *   pd0..pd5      in   vdd, static  pull-down drive code
 *   tpu0..tpu5    in   vdd, static  termination (pull-up) code
-*   rx_en         in   vdd, static  1 powers the preamp
+*   rx_en         in   vdd, static  1 powers the preamp and runs strobe_delay and rx_demux; 0 holds
+*                                    both slicer clocks low (both slicers in precharge, also through
+*                                    every write) and resets the demux's divide-by-two, so the word
+*                                    framing after rx_en rises is rx_demux's rule
 *   vr0..vr5      in   vdd, static  Vref code
 *   dl0..dl5      in   vdd, static  strobe delay code
 *   strobe        in   vdd, 4 GHz   read strobe from the DRAM
@@ -39,10 +42,10 @@ xdrv dout tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 * receive
 xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq vss vref_dac
 xpre pad vref rx_en outp outn vdd vss rx_preamp
-xdly strobe dl0 dl1 dl2 dl3 dl4 dl5 sclk sclk_b vdd vss strobe_delay
+xdly strobe dl0 dl1 dl2 dl3 dl4 dl5 sclk sclk_b rx_en vdd vss strobe_delay
 xse outp outn sclk even even_b vdd vss rx_slicer
 xso outp outn sclk_b odd odd_b vdd vss rx_slicer
-xdmx even odd sclk q0 q1 q2 q3 clk2 vdd vss rx_demux
+xdmx even odd sclk q0 q1 q2 q3 clk2 rx_en vdd vss rx_demux
 
 * wire load on each net between two blocks
 Cw_dout dout 0 {cwire}

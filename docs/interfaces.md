@@ -36,11 +36,17 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - rx_preamp: `outp` rises above `outn` when the pad is above `vref`. Its outputs are the slicers' inputs;
   the eye (height and width) is measured on `outp - outn`.
 - strobe_delay: `out` is the strobe delayed by the code's delay, `outb` its complement. Code 0 is the
-  shortest delay; every code step adds delay.
+  shortest delay; every code step adds delay. `en` (rx_en in dq_slice) = 0 holds both `out` and `outb`
+  low, so both slicers sit in precharge and the demux's clock is quiet, also through every write.
 - rx_slicer: samples `inp - inn` on the rising edge of its `clk`; `q` is 1 when `inp > inn`, held by the
   output latch for the whole clock period. The even slicer is clocked by `out`, the odd slicer by `outb`.
 - rx_demux: `clk` is the delayed strobe (`out`); it divides it by two into `clk2` (2 GHz) and hands the
-  deserialiser four bits `q0..q3`, q0 the earliest, steady around the rising edge of `clk2`.
+  deserialiser four bits `q0..q3`, q0 the earliest, steady around the rising edge of `clk2`. `en`
+  (rx_en) = 0 resets the divider, `clk2` and `q0..q3` low. Framing: with edge 0 the first rising edge
+  of `clk` after rx_en rises, b(2j) the even slicer's decision at rising edge j and b(2j+1) the odd
+  slicer's half a period later, the deserialiser finds 0 0 0 0 at clk2's first rising edge and
+  q0..q3 = b(4n-5) b(4n-4) b(4n-3) b(4n-2) at its rising edge n >= 1: the first word is
+  b(-1) b(0) b(1) b(2), and q0 always carries an odd slicer's bit (rx_demux's header has the rule).
 - vref_dac: `vref = VDDQ x (0.60 + 0.35 x code / 63)`, into the preamp's gate only.
 
 ## Far end (bench's own DRAM)
