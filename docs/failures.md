@@ -30,6 +30,18 @@ run where one was kept (the sign-off run of commit c8da564).
   Fix: the strobe placement of the chain bench swept again.
 - **Chain clk-to-q read 287 ps.** It was timed from the wrong strobe edge. Fix: the first strobe edge
   after the pad's edge.
+- **Word framing not fixed after a strobe restart.** The demux's divide-by-two had no reset, so it
+  restarted in either state and the first word could begin on either of two bit pairs. Fix: port
+  `en` resets the divider and the output flip-flops (NAND2 / NOR2 in their latches); the rule for
+  the first word after en rises is in the block's header, and bench/blocks/rx_demux.sp checks it at
+  two en rises (0 of 56 bits wrong at tt, ss and ff, `signoff sim bench/blocks/blocks.toml
+  blk_rx_demux --corner C -j 1 --at cwire=0.15e-15`).
+- **Odd slicer in evaluation through every write.** With the strobe idle low, strobe_delay's outb (the
+  complement of out) sat high, so the odd slicer stayed in its evaluation phase outside reads. Fix: dq_slice ties
+  strobe_delay's new `en` to rx_en, which holds out and outb low (not simulated in the lane here).
+- **Slicer offset table wrong.** The header gave the 16-fin nmos latch 3.0 mV sigma, the input pair's
+  figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
+  factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
 
 ## strobe_delay and vref_dac
 - **Too much spread between corners with ideal load capacitors.** The capacitor spread (+-20 %) added to
@@ -50,6 +62,16 @@ run where one was kept (the sign-off run of commit c8da564).
 - **Measures lost in the delay bench.** Vectors made after `op` vanish once `tran` switches plots, and
   `$&dly[i]` cannot be echoed. Fix: vdd/2 computed in the transient, results kept in the `const` plot,
   indexed values copied to scalars first.
+- **Vref DAC's DNL read only one side.** In bench/blocks/vref_dac.sp, `maximum(abs(a), abs(b))`
+  makes one complex number of its two arguments in ngspice, and echo printed its real part: dnl_mv
+  took the largest step's error and never the smallest step's. At ss the pmos tree's first run (ngspice by hand on a copy of the
+  sign-off deck) printed dnl_mv 0.0057 with step_min_mv 0.042 mV under lsb_mv. Fix: both errors
+  compared with `if`; the settling measure now also counts a departure on either side of the final
+  value and fails the run when vref has not settled by the end of a longer (120 ns) transient.
+- **Vref DAC too large for the lane's cost.** Its tree of transmission gates took 276 devices, the
+  second-largest block. Fix: three levels of 4:1 pmos switches with 2-to-4 decoders, 144 devices
+  (the taps sit at 60 % of VDDQ or more, so pmos alone pass them); settling 0 -> 63 / 63 -> 0 is now
+  7.6 / 15.6 ns at tt, 13.2 / 26.2 at ss, 4.6 / 9.3 at ff (blk_vref_dac, each corner).
 
 ## channel and DRAM models
 - **`vm()` and `vdb()` not parsed in `.meas ac`** by ngspice-45, and `find v(x)` returned the real part.
