@@ -3,7 +3,7 @@ rx_slicer block bench: decisions at 4 GHz on +-5 mV and +-20 mV inputs, clk-to-q
 * common mode at the typical corner (0.55 V); the differential input steps 150 ps before each rising
 * clock edge through the sequence +5 -5 +20 -20 -5 +5 -20 +20 +5 +5 mV. clk: bench_clk, 4 GHz,
 * 20 ps edges, 100 ohm, 50 % points of its rising edges at 100 ps + n x 250 ps. q and qb load:
-* the demux (q into its even input, qb into its odd input, the strobe on its clock).
+* the demux (q into its even input, qb into its odd input, the strobe on its clock, en held high).
 * q is read 240 ps after each rising edge, at the end of the following precharge, so a decision
 * must be right and still held. Prints slc_errors (of 10), slc_tcq_5mv_ps and slc_tcq_20mv_ps
 * (worst clk-to-q, 50 % to 50 %, over the q edges after 5 mV and after 20 mV decisions).
