@@ -1,0 +1,110 @@
+* zq_comparator: clocked comparator of the ZQ calibration: compares a replica node (zq or zqmid of
+* zq_replica) with VDDQ/2 from zq_vref, and hands the decision to the ZQ state machine.
+*
+* Topology:
+*   clk -> three inverters -> ck_b (= NOT clk, buffered inside, so the clock's source sees one small gate)
+*   pmos-input StrongARM (the inputs sit at VDDQ/2, 0.33 to 0.37 V, where a pmos pair has as much
+*   gate drive as an nmos pair and its tail switch takes the full supply):
+*     tail pmos from vdd, gate ck_b: on while clk is high (evaluation starts at clk's rising edge);
+*     input pair inp -> xp, inn -> xn; cross-coupled pmos xp -> sp, xn -> sn; cross-coupled nmos
+*     sp, sn to vss; four nmos reset sp, sn, xp, xn to vss while clk is low.
+*     The side with the lower input conducts more: inp > inn charges sn first, so sn rises, sp stays low.
+*   Output latch: sp and sn each drive one inverter (rst_b, set_b: both high while reset, so the latch
+*   holds), then two cross-coupled NAND2, q = nand(set_b, qb), qb = nand(rst_b, q); out = NOT qb.
+*   out holds the decision of the last rising edge of clk for the whole clock period.
+* Selection between zq and zqmid: two comparators, one on each node, both against the same zq_vref;
+* the logic takes the output of the one that sel_pd names (no switch in front of the analog inputs,
+* so neither node sees a series resistance or a charge injection).
+*
+* Ports, in order:
+*   inp   in   analog (vddq domain)   replica node: zq (pull-up pass) or zqmid (pull-down pass)
+*   inn   in   analog (vddq domain)   VDDQ/2 from zq_vref (the ratio of two equal ideal resistors)
+*   clk   in   vdd, calibration clock sample on the rising edge (the ZQ state machine's clock)
+*   out   out  vdd                    1 when inp > inn at the last rising edge of clk
+*   vdd vss    supplies
+*
+* Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). Input common mode
+* VDDQ/2. The trip point (offset against VDDQ/2 through zq_vref), its hysteresis and the resolution of
+* the ramp that measures them are measured by the ZQ characterisation (meas/zq_char.py, run by
+* bench/zq.py) at each corner; see that bench's run records.
+*
+* Sizing (ASAP7, l = 20 nm):
+*   device          | nfin, m | role                     | why this size
+*   Np_in_p/_n      | 64, 1   | input pair               | offset: 12 mV x sqrt(2/64) = 2.1 mV sigma each (the
+*                   |         |                          | specification's mismatch rule), under the ~5 mV node step of one code
+*   Np_tail         | 32, 1   | clocked tail             | half the pair: the pair, not the tail, sets the first phase
+*   Np_lat_p/_n     | 16, 1   | cross-coupled pmos       | second stage of the offset (12 mV x sqrt(2/16) = 4.2 mV, divided by the pair's gain)
+*   Nn_lat_p/_n     | 8, 1    | cross-coupled nmos       | regenerates sp/sn to vss
+*   Nn_rs_*         | 4, 1    | reset of sp, sn, xp, xn  | clears the last decision within the low phase
+*   Nn_b*/Np_b*     | 2, 1    | sp/sn inverters          | equal, state-independent load on sp and sn
+*   NAND2 (n, p)    | 4, 2    | set-reset latch          | nmos stack doubled
+*   Nn_o/Np_o       | 2, 2    | output inverter          | drives the logic's input and a wire
+*   clock chain     | 2/2, 4/4, 12/12 (n/p) | clk to ck_b | fan-out about 3 per stage into the tail and resets (48 fins)
+*
+* Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
+* Known limits: no offset trim; mismatch is not simulated (the kit has no mismatch models; the sigma
+* above is the specification's rule applied to the sizes, not a run); the decision of an input within
+* the measured resolution of the trip point is not guaranteed either way.
+* Bench: bench/zq.py (meas/zq_char.py: a slow ramp on inp, up then down, through 120 ohm, against
+* zq_vref, with the clock from a bench source at 500 MHz).
+
+.subckt zq_comparator inp inn clk out vdd vss
+* input filters: equal on both sides, so the pair's kickback charge lands on equal local capacitors
+Rf_p inp inp_g {2k*rspread}
+Rf_n inn inn_g {2k*rspread}
+Cf_p inp_g vss {100f*cspread}
+Cf_n inn_g vss {100f*cspread}
+* clock chain: ck_b = NOT clk
+Np_c1 ck1 clk vdd vdd pmos_lvt nfin=2
+Nn_c1 ck1 clk vss vss nmos_lvt nfin=2
+Np_c2 ck2 ck1 vdd vdd pmos_lvt nfin=4
+Nn_c2 ck2 ck1 vss vss nmos_lvt nfin=4
+Np_c3 ck_b ck2 vdd vdd pmos_lvt nfin=12
+Nn_c3 ck_b ck2 vss vss nmos_lvt nfin=12
+* pmos-input StrongARM
+Np_tail tail ck_b vdd vdd pmos_lvt nfin=32
+Np_in_p xp inp_g tail vdd pmos_lvt nfin=64
+Np_in_n xn inn_g tail vdd pmos_lvt nfin=64
+Np_lat_p sp sn xp vdd pmos_lvt nfin=16
+Np_lat_n sn sp xn vdd pmos_lvt nfin=16
+Nn_lat_p sp sn vss vss nmos_lvt nfin=8
+Nn_lat_n sn sp vss vss nmos_lvt nfin=8
+Nn_rs_sp sp ck_b vss vss nmos_lvt nfin=4
+Nn_rs_sn sn ck_b vss vss nmos_lvt nfin=4
+Nn_rs_xp xp ck_b vss vss nmos_lvt nfin=4
+Nn_rs_xn xn ck_b vss vss nmos_lvt nfin=4
+* sp/sn inverters: set_b = NOT sn (inp > inn), rst_b = NOT sp
+Np_bs set_b sn vdd vdd pmos_lvt nfin=2
+Nn_bs set_b sn vss vss nmos_lvt nfin=2
+Np_br rst_b sp vdd vdd pmos_lvt nfin=2
+Nn_br rst_b sp vss vss nmos_lvt nfin=2
+* NAND2 set-reset latch: q = nand(set_b, qb), qb = nand(rst_b, q)
+Np_qa q set_b vdd vdd pmos_lvt nfin=2
+Np_qb q qb vdd vdd pmos_lvt nfin=2
+Nn_qa q set_b q_m vss nmos_lvt nfin=4
+Nn_qb q_m qb vss vss nmos_lvt nfin=4
+Np_qba qb rst_b vdd vdd pmos_lvt nfin=2
+Np_qbb qb q vdd vdd pmos_lvt nfin=2
+Nn_qba qb rst_b qb_m vss nmos_lvt nfin=4
+Nn_qbb qb_m q vss vss nmos_lvt nfin=4
+* output inverter: out = NOT qb = q
+Np_o out qb vdd vdd pmos_lvt nfin=2
+Nn_o out qb vss vss nmos_lvt nfin=2
+* wire load on every local net
+Cw_inp_g inp_g 0 {cwire}
+Cw_inn_g inn_g 0 {cwire}
+Cw_ck1 ck1 0 {cwire}
+Cw_ck2 ck2 0 {cwire}
+Cw_ck_b ck_b 0 {cwire}
+Cw_tail tail 0 {cwire}
+Cw_xp xp 0 {cwire}
+Cw_xn xn 0 {cwire}
+Cw_sp sp 0 {cwire}
+Cw_sn sn 0 {cwire}
+Cw_set_b set_b 0 {cwire}
+Cw_rst_b rst_b 0 {cwire}
+Cw_q q 0 {cwire}
+Cw_qb qb 0 {cwire}
+Cw_q_m q_m 0 {cwire}
+Cw_qb_m qb_m 0 {cwire}
+.ends zq_comparator

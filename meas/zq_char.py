@@ -1,0 +1,338 @@
+"""ZQ characterisation: the replica's resistance per code and the comparator's trip point, on
+transistors at the corner, made into model.zq.ZqModel.
+
+Two ngspice decks, written into the run folder and run one after the other, each through
+$SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
+
+  replica (zq_replica.sp in the deck's folder): two zq_replica instances, each with one code counted
+    0..63 by bench clocks (bit k a clock of period 2^(k+1) T_CODE behind 100 ohm, 20 ps edges; code n
+    holds from n T_CODE to (n+1) T_CODE):
+      xra: the pull-up code counted, pull-down off, the ZQ pin forced to VDDQ/2 by a source:
+           R_pu(n) = (VDDQ - VDDQ/2) / I, I flowing out of the replica into the source;
+      xrb: the pull-down code counted, pull-up off (its ZQ pin on the 240 ohm resistor), zqmid forced
+           to VDDQ/2: R_pd(n) = (VDDQ/2) / I, I flowing from the source into the replica.
+    Each current is read T_READ before the end of its step; the code bits are read there too and must
+    spell the counted code (a swapped bit fails). Code 0 must carry under I_OFF_MAX (every leg off):
+    its resistance is taken as inf.
+  comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
+    behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
+    to VDDQ/2 + RAMP_SPAN, held, then down again, RAMP_STEP per clock cycle; the clock from a bench
+    source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
+    held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
+    standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
+    the deck's own vddq) is paired with the output half a period later. The trip point of each ramp
+    is the middle of the span between the highest input decided 0 and the lowest decided 1;
+    offset = the mean of the up and down trips (input-referred, against the ideal VDDQ/2, so the
+    divider's own error is in it), hysteresis = up minus down, resolution = the larger of the ramp
+    step and the span.
+Units: SI (ohm, V, s).
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+from dataclasses import dataclass, asdict, field
+from pathlib import Path
+
+import numpy as np
+
+from meas import ngspice
+from model.zq import ZqModel, N_CODES
+
+T_CODE = 250e-12          # s, each code of the replica sweep
+T_READ = 10e-12           # s, read this long before the end of a code's step
+STEP_REPLICA = 5e-12      # s, time step (and written grid) of the replica deck
+TR_SRC = 20e-12           # s, edges of the bench sources
+I_OFF_MAX = 1e-6          # A, largest current of a replica with every leg off
+R_ZQ = 240.0              # ohm, the ZQ resistor (a precision part off the chip: no spread)
+
+F_CLK = 500e6             # Hz, comparator clock (the calibration logic's clock)
+R_IN = 120.0              # ohm, source resistance of the ramp on inp
+RAMP_SPAN = 4e-3          # V, the ramp runs over VDDQ/2 +- RAMP_SPAN
+RAMP_STEP = 0.2e-3        # V per clock cycle
+T_HOLD = 4e-9             # s, hold before the ramp, at its top and after it
+STEP_CMP = 10e-12         # s, written grid of the comparator deck
+TMAX_CMP = 2e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
+                          # fail to converge as the StrongARM fires: "timestep too small")
+LOGIC_HI = 0.8            # share of vdd above which an output reads 1 ...
+LOGIC_LO = 0.2            # ... and below which it reads 0
+
+
+@dataclass
+class TripResult:
+    trip_up: float        # V, inp - VDDQ/2 where the up ramp flips 0 -> 1
+    trip_down: float      # V, where the down ramp flips 1 -> 0
+    span_up: float        # V, width of the up ramp's undecided span (negative: no overlap)
+    span_down: float      # V
+    step: float           # V, ramp step per clock cycle, as measured at the edges
+    edges: int            # clock edges judged
+
+    @property
+    def offset(self) -> float:
+        return 0.5 * (self.trip_up + self.trip_down)
+
+    @property
+    def hysteresis(self) -> float:
+        return self.trip_up - self.trip_down
+
+    @property
+    def resolution(self) -> float:
+        return max(self.step, self.span_up, self.span_down)
+
+
+@dataclass
+class ZqChar:
+    model: ZqModel
+    trip: TripResult
+    vref_error: float                     # V, v(vref) - VDDQ/2 at the first clock edge
+    cpu_s: dict = field(default_factory=dict)
+
+    def node_steps(self) -> dict:
+        """V, the replica node's step of one code at the model's flip codes (pull-up pass: ZQ pin;
+        pull-down pass: zqmid at that pull-up code), for comparing with the comparator's offset and
+        resolution."""
+        m = self.model
+        up = [m.cmp(0, c, 0) for c in range(N_CODES)]
+        if 1 not in up[1:]:
+            return {}
+        cu = up.index(1, 1)
+        dn = [m.cmp(1, cu, c) for c in range(N_CODES)]
+        out = {"pu_code": cu, "pu_step": m.v_zq(cu) - m.v_zq(cu - 1)}
+        if 0 in dn[1:]:
+            cd = dn.index(0, 1)
+            out.update(pd_code=cd, pd_step=m.v_zqmid(cu, cd - 1) - m.v_zqmid(cu, cd))
+        return out
+
+    def to_json(self) -> dict:
+        d = {"model": self.model.to_json(), "trip": asdict(self.trip), "offset": self.trip.offset,
+             "hysteresis": self.trip.hysteresis, "resolution": self.trip.resolution,
+             "vref_error": self.vref_error, "cpu_s": self.cpu_s, "node_steps": self.node_steps()}
+        return d
+
+
+# ---------------------------------------------------------------------------------------------
+# decks
+
+def _counter_sources(prefix: str) -> list[str]:
+    """Bench clocks counting a 6-bit code, bit k on net {prefix}k: code n from n T_CODE on."""
+    L = []
+    for k in range(6):
+        per = 2 ** (k + 1) * T_CODE
+        td = 2 ** k * T_CODE
+        L.append(f"x{prefix}{k} {prefix}{k} 0 bench_clk per={per:.6e} td={td:.6e} "
+                 f"tr={TR_SRC:.3e} rs=100")
+        L.append(f"Cw_{prefix}{k} {prefix}{k} 0 {{cwire}}")
+    return L
+
+
+def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
+    t_stop = N_CODES * T_CODE
+    L = ["* zq_char replica: each replica's resistance at every code with its pin at VDDQ/2",
+         f".include {header}", f".include {netlist}", f".include {sources}", "",
+         "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
+    L += _counter_sources("c")
+    L += ["* pull-up: code counted, pull-down off, ZQ pin forced to VDDQ/2",
+          "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica",
+          "Vfa zqa 0 {vdd/2}",
+          "* pull-down: code counted, pull-up off (ZQ pin on the ZQ resistor), zqmid forced to VDDQ/2",
+          "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 zqb zqmidb vddq 0 zq_replica",
+          "Vfb zqmidb 0 {vdd/2}",
+          f"Rzqb zqb 0 {R_ZQ:g}",
+          "Cw_zqa zqa 0 {cwire}", "Cw_zqmida zqmida 0 {cwire}", "Cw_zqb zqb 0 {cwire}",
+          "Cw_zqmidb zqmidb 0 {cwire}",
+          "", ".control", "set num_threads=1",
+          f"tran {STEP_REPLICA:.3e} {t_stop:.6e} 0 {STEP_REPLICA:.3e}",
+          "rusage all",
+          "linearize v(vddq) v(zqa) v(zqmidb) i(vfa) i(vfb) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)",
+          "set wr_singlescale", "set wr_vecnames",
+          "wrdata zq_replica.dat v(vddq) v(zqa) v(zqmidb) i(vfa) i(vfb) v(c0) v(c1) v(c2) v(c3) "
+          "v(c4) v(c5)",
+          "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def ramp_times() -> tuple[float, float, float, float, float]:
+    """s: start of the up ramp, its end, start of the down ramp, its end, the stop time."""
+    t_ramp = 2 * RAMP_SPAN / RAMP_STEP / F_CLK
+    t0 = T_HOLD
+    t1 = t0 + t_ramp
+    t2 = t1 + T_HOLD
+    t3 = t2 + t_ramp
+    return t0, t1, t2, t3, t3 + T_HOLD
+
+
+def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float) -> str:
+    t0, t1, t2, t3, t_stop = ramp_times()
+    lo, hi = vdd / 2 - RAMP_SPAN, vdd / 2 + RAMP_SPAN
+    per = 1 / F_CLK
+    L = ["* zq_char comparator: trip point of zq_comparator against zq_vref, slow ramp up and down",
+         f".include {header}", f".include {netlist}", f".include {sources}", "",
+         "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
+         "xref vref vddq 0 zq_vref",
+         f"xck clk 0 bench_clk per={per:.6e} td={per / 2:.6e} tr={TR_SRC:.3e} rs=100",
+         f"Vin inp_s 0 pwl(0 {lo:.9g} {t0:.6e} {lo:.9g} {t1:.6e} {hi:.9g} {t2:.6e} {hi:.9g} "
+         f"{t3:.6e} {lo:.9g})",
+         f"Rin inp_s inp {R_IN:g}",
+         "Vin2 inp2_s 0 {0.4*vdd}", f"Rin2 inp2_s inp2 {R_IN:g}",
+         "xc1 inp vref clk out vdd 0 zq_comparator",
+         "xc2 inp2 vref clk out2 vdd 0 zq_comparator",
+         "* the logic's inputs",
+         "Nl1_p outl out vdd vdd pmos_lvt nfin=2", "Nl1_n outl out 0 0 nmos_lvt nfin=2",
+         "Nl2_p outl2 out2 vdd vdd pmos_lvt nfin=2", "Nl2_n outl2 out2 0 0 nmos_lvt nfin=2",
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("vref", "clk", "inp", "inp2", "out", "out2", "outl",
+                                                "outl2")),
+         "* the latches start from a decided state (their DC problem also has the metastable one)",
+         ".ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd}",
+         "", ".control", "set num_threads=1",
+         f"tran {STEP_CMP:.3e} {t_stop:.6e} 0 {TMAX_CMP:.3e}",
+         "rusage all",
+         "linearize v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "set wr_singlescale", "set wr_vecnames",
+         "wrdata zq_cmp.dat v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+# ---------------------------------------------------------------------------------------------
+# measurements
+
+def resistance_table(wf: ngspice.Waveforms, current: str, node: str, pull: str) -> np.ndarray:
+    """ohm per code 0..63 from the replica deck's waveforms: the current through the forcing source
+    `current` at the end of each code's step, the pin `node` (pull 'up': VDDQ - v(node) across the
+    replica, current positive into the source; 'down': v(node) across it, current negative).
+    The code bits c0..c5 must spell the counted code at each reading."""
+    if pull not in ("up", "down"):
+        raise ValueError(f"pull must be 'up' or 'down', not {pull!r}")
+    t = wf.t
+    r = np.full(N_CODES, math.inf)
+    sign = 1.0 if pull == "up" else -1.0
+    for n in range(N_CODES):
+        ts = (n + 1) * T_CODE - T_READ
+        k = int(np.searchsorted(t, ts))
+        if k > 0 and (k >= len(t) or abs(t[k - 1] - ts) < abs(t[k] - ts)):
+            k -= 1
+        if abs(t[k] - ts) > 0.6 * STEP_REPLICA:
+            raise ngspice.SimulationError(f"replica waveform holds no point at {ts:.4g} s")
+        vddq = wf["v(vddq)"][k]
+        bits = [int(wf[f"v(c{b})"][k] > vddq / 2) for b in range(6)]
+        levels = [wf[f"v(c{b})"][k] / vddq for b in range(6)]
+        if any(LOGIC_LO < x < LOGIC_HI for x in levels):
+            raise ngspice.SimulationError(f"code bits undecided at {ts:.4g} s: {levels}")
+        code = sum(b << j for j, b in enumerate(bits))
+        if code != n:
+            raise ngspice.SimulationError(f"code bits read {code} where the sweep holds {n}")
+        i = sign * wf[current][k]
+        v = vddq - wf[node][k] if pull == "up" else wf[node][k]
+        if n == 0:
+            if abs(i) > I_OFF_MAX:
+                raise ngspice.SimulationError(
+                    f"{pull} replica carries {abs(i):.3g} A with every leg off")
+            continue
+        if not i > 0:
+            raise ngspice.SimulationError(
+                f"{pull} replica current at code {n} is {i:.3g} A: wrong sign or no current")
+        r[n] = v / i
+    return r
+
+
+def _crossings(t: np.ndarray, x: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    a, b = x[:-1] - level, x[1:] - level
+    k = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def decisions(t: np.ndarray, clk: np.ndarray, vin: np.ndarray, out: np.ndarray, vdd: float):
+    """(input at each rising clock edge, decision read half a period later), for every edge that has
+    a next edge. The output must read clearly 0 or 1."""
+    edges = _crossings(t, clk, vdd / 2, rising=True)
+    if len(edges) < 4:
+        raise ngspice.SimulationError(f"comparator clock: {len(edges)} rising edges")
+    half = 0.5 * np.diff(edges)
+    e = edges[:-1]
+    v = np.interp(e, t, vin)
+    o = np.interp(e + half, t, out)
+    bad = (o > LOGIC_LO * vdd) & (o < LOGIC_HI * vdd)
+    if np.any(bad):
+        k = int(np.nonzero(bad)[0][0])
+        raise ngspice.SimulationError(
+            f"comparator output undecided ({o[k]:.3f} V) after the edge at {e[k]:.4g} s")
+    return v, (o > vdd / 2).astype(int)
+
+
+def _trip(v: np.ndarray, d: np.ndarray, name: str) -> tuple[float, float]:
+    ones, zeros = v[d == 1], v[d == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise ngspice.SimulationError(f"comparator: the {name} ramp never flips "
+                                      f"({len(ones)} ones, {len(zeros)} zeros)")
+    v0, v1 = zeros.max(), ones.min()
+    return 0.5 * (v0 + v1), v0 - v1
+
+
+def trip_points(v: np.ndarray, d: np.ndarray) -> TripResult:
+    """Trip points of a ramp that rises to its top and falls again: v the input at each edge,
+    d the decisions. The up ramp is every edge up to the first at the top, the down ramp the rest."""
+    v = np.asarray(v, dtype=float)
+    d = np.asarray(d, dtype=int)
+    if v.shape != d.shape or len(v) < 4:
+        raise ValueError("trip_points: v and d must be equal arrays of at least 4 edges")
+    top = int(np.argmax(v))
+    up_v, up_d = v[:top + 1], d[:top + 1]
+    dn_v, dn_d = v[top:], d[top:]
+    tu, su = _trip(up_v, up_d, "up")
+    td, sd = _trip(dn_v, dn_d, "down")
+    dv = np.abs(np.diff(v))
+    step = float(np.max(dv[dv > 0])) if np.any(dv > 0) else 0.0
+    return TripResult(trip_up=tu, trip_down=td, span_up=su, span_down=sd, step=step, edges=len(v))
+
+
+def _cpu(text: str) -> float:
+    hits = re.findall(r"^\s*Total analysis time\s*(?:\(seconds\))?\s*=\s*(\S+)", text, re.M)
+    return float(hits[-1]) if hits else float("nan")
+
+
+def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
+                 root: Path | None = None) -> ZqChar:
+    """Run both decks in run_dir (one after the other) and build the ZQ model with its details."""
+    root = Path(root) if root is not None else Path(__file__).resolve().parents[1]
+    sources = root / "bench/models/sources.sp"
+    for f in (Path(header), Path(netlist), sources):
+        if not Path(f).is_file():
+            raise ngspice.SimulationError(f"missing input file {f}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+
+    deck = run_dir / "zq_replica.sp"
+    deck.write_text(replica_deck(Path(header), Path(netlist), sources))
+    text = ngspice.run(deck, run_dir / "zq_replica.log")
+    cpu["replica"] = _cpu(text)
+    wf = ngspice.read_wrdata(run_dir / "zq_replica.dat", t_end=N_CODES * T_CODE, step=STEP_REPLICA)
+    vddq = float(np.median(wf["v(vddq)"]))
+    if abs(vddq - vdd) > 1e-3 * vdd:
+        raise ngspice.SimulationError(f"replica deck ran at vddq {vddq:.4g} V, not {vdd:.4g} V")
+    r_pu = resistance_table(wf, "i(vfa)", "v(zqa)", "up")
+    r_pd = resistance_table(wf, "i(vfb)", "v(zqmidb)", "down")
+
+    deck = run_dir / "zq_cmp.sp"
+    deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd))
+    text = ngspice.run(deck, run_dir / "zq_cmp.log")
+    cpu["comparator"] = _cpu(text)
+    t_stop = ramp_times()[4]
+    wc = ngspice.read_wrdata(run_dir / "zq_cmp.dat", t_end=t_stop, step=STEP_CMP)
+    vq = wc["v(vddq)"]
+    v, d = decisions(wc.t, wc["v(clk)"], wc["v(inp)"] - vq / 2, wc["v(out)"], vdd)
+    trip = trip_points(v, d)
+    e0 = _crossings(wc.t, wc["v(clk)"], vdd / 2, True)[0]
+    vref_error = float(np.interp(e0, wc.t, wc["v(vref)"] - vq / 2))
+
+    model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ)
+    res = ZqChar(model=model, trip=trip, vref_error=vref_error, cpu_s=cpu)
+    (run_dir / "zq_char.json").write_text(json.dumps(res.to_json(), indent=1))
+    return res
+
+
+def characterise_zq(header: Path, netlist: Path, run_dir: Path, vdd: float) -> ZqModel:
+    """The ZQ model at the corner of header/netlist, from the replica and comparator decks."""
+    return characterise(header, netlist, run_dir, vdd).model

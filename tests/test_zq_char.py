@@ -1,0 +1,121 @@
+"""meas.zq_char: the replica's resistance per code and the comparator's trip point, on synthetic
+waveforms with known answers; swapped bits, wrong signs, undecided or missing outputs fail."""
+import math
+
+import numpy as np
+import pytest
+
+from meas import ngspice, zq_char
+from meas.ngspice import SimulationError, Waveforms
+
+VDD = 0.7
+
+
+def replica_waves(r_of_code, pull="up", bit_order=range(6), i_off=0.0):
+    """A counted code (bit k on c{bit_order[k]}) and the current of a replica of resistance
+    r_of_code(n) with its pin forced to VDD/2."""
+    t = np.arange(0, 64 * zq_char.T_CODE + 1e-15, zq_char.STEP_REPLICA)
+    n = np.minimum((t // zq_char.T_CODE).astype(int), 63)
+    cols = {"v(vddq)": np.full_like(t, VDD), "v(zqa)": np.full_like(t, VDD / 2)}
+    for k, name in enumerate(bit_order):
+        cols[f"v(c{name})"] = VDD * ((n >> k) & 1)
+    r = np.array([r_of_code(c) for c in range(64)])
+    i = np.where(n == 0, i_off, (VDD / 2) / r[n])
+    cols["i(vfa)"] = i if pull == "up" else -i
+    names = ["time"] + list(cols)
+    return Waveforms(names=names, data=np.column_stack([t] + [cols[k] for k in names[1:]]))
+
+
+def test_resistance_table_known_answer_both_pulls():
+    r_true = lambda c: 8400.0 / c if c else math.inf
+    r = zq_char.resistance_table(replica_waves(r_true), "i(vfa)", "v(zqa)", "up")
+    assert math.isinf(r[0])
+    assert r[35] == pytest.approx(240.0, rel=1e-9) and r[1] == pytest.approx(8400.0, rel=1e-9)
+    rd = zq_char.resistance_table(replica_waves(r_true, "down"), "i(vfa)", "v(zqa)", "down")
+    assert rd[12] == pytest.approx(700.0, rel=1e-9)
+
+
+def test_resistance_table_fails_on_swapped_bits_sign_and_leak():
+    r_true = lambda c: 8400.0 / c if c else math.inf
+    with pytest.raises(SimulationError, match="code bits"):
+        zq_char.resistance_table(replica_waves(r_true, bit_order=[1, 0, 2, 3, 4, 5]),
+                                 "i(vfa)", "v(zqa)", "up")
+    with pytest.raises(SimulationError, match="sign"):
+        zq_char.resistance_table(replica_waves(r_true, "down"), "i(vfa)", "v(zqa)", "up")
+    with pytest.raises(SimulationError, match="every leg off"):
+        zq_char.resistance_table(replica_waves(r_true, i_off=1e-4), "i(vfa)", "v(zqa)", "up")
+    with pytest.raises(SimulationError, match="no vector"):
+        zq_char.resistance_table(replica_waves(r_true), "i(vfb)", "v(zqa)", "up")
+
+
+def cmp_waves(th_up, th_dn, span=4e-3, per=2e-9, n_cycles=90, undecided_at=None):
+    """A clock of period per, an input ramping from -span to +span and back (one step a cycle), and
+    an output that takes each edge's decision 0.3 ns after it: 1 above th_up on the way up, above
+    th_dn on the way down."""
+    dt = 10e-12
+    t = np.arange(0, n_cycles * per, dt)
+    ph = (t % per) / per
+    clk = VDD * np.clip(np.where(ph < 0.5, ph / 0.01, (1.0 - ph) / 0.01), 0, 1)
+    half = n_cycles // 2
+    k = np.floor(t / per).astype(int)
+    steps = np.where(k <= half, k, 2 * half - k)
+    vin = -span + 2 * span * steps / half
+    out = np.zeros_like(t)
+    level = 0.0
+    for c in range(n_cycles):
+        v = -span + 2 * span * (c if c <= half else 2 * half - c) / half
+        th = th_up if c <= half else th_dn
+        level = VDD if v > th else 0.0
+        if undecided_at is not None and c == undecided_at:
+            level = VDD / 2
+        m = (t >= c * per + 0.3e-9) & (t < (c + 1) * per + 0.3e-9)
+        out[m] = level
+    return t, clk, vin, out
+
+
+def test_trip_points_known_offset_and_sign():
+    t, clk, vin, out = cmp_waves(1.3e-3, 1.3e-3)
+    v, d = zq_char.decisions(t, clk, vin, out, VDD)
+    tr = zq_char.trip_points(v, d)
+    step = 8e-3 / 45
+    assert abs(tr.offset - 1.3e-3) <= step / 2 + 1e-9       # positive: not a swapped sign
+    assert abs(tr.hysteresis) < 1e-9
+    assert tr.resolution == pytest.approx(step, rel=1e-6)
+
+
+def test_trip_points_hysteresis_in_both_orders():
+    tr = zq_char.trip_points(*zq_char.decisions(*cmp_waves(2.0e-3, -1.0e-3), VDD))
+    step = 8e-3 / 45
+    assert abs(tr.trip_up - 2.0e-3) <= step / 2 + 1e-9
+    assert abs(tr.trip_down + 1.0e-3) <= step / 2 + 1e-9
+    assert tr.hysteresis == pytest.approx(3.0e-3, abs=step)
+    tr2 = zq_char.trip_points(*zq_char.decisions(*cmp_waves(-1.0e-3, 2.0e-3), VDD))
+    assert tr2.hysteresis == pytest.approx(-3.0e-3, abs=step)
+    assert tr.offset == pytest.approx(tr2.offset, abs=step)
+
+
+def test_comparator_failures():
+    with pytest.raises(SimulationError, match="never flips"):
+        zq_char.trip_points(*zq_char.decisions(*cmp_waves(9e-3, 9e-3), VDD))
+    with pytest.raises(SimulationError, match="undecided"):
+        zq_char.decisions(*cmp_waves(0.0, 0.0, undecided_at=20), VDD)
+    t, clk, vin, out = cmp_waves(0.0, 0.0)
+    with pytest.raises(SimulationError, match="rising edges"):
+        zq_char.decisions(t[:100], clk[:100], vin[:100], out[:100], VDD)
+    with pytest.raises(ValueError):
+        zq_char.trip_points(np.zeros(3), np.zeros(3))
+
+
+def test_decks_name_the_cells_and_the_sweep():
+    from pathlib import Path
+    rd = zq_char.replica_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"))
+    assert "zq_replica" in rd and "Vfa zqa 0 {vdd/2}" in rd and "Vfb zqmidb 0 {vdd/2}" in rd
+    assert "set num_threads=1" in rd
+    cd = zq_char.comparator_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), VDD)
+    assert "xc1 inp vref clk out vdd 0 zq_comparator" in cd and "zq_vref" in cd
+    assert "bench_clk per=2.000000e-09" in cd
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.read_wrdata(tmp_path / "zq_cmp.dat")
