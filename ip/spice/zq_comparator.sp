@@ -2,11 +2,14 @@
 * zq_replica) with VDDQ/2 from zq_vref, and hands the decision to the ZQ state machine.
 *
 * Topology:
+*   inp, inn -> equal RC filters (2 kohm, 200 fF) -> inp_g, inn_g: the input pair's kickback charge
+*   lands on equal local capacitors whatever drives the pins (the ZQ node behind 120 ohm, the divider
+*   behind 10 kohm and 1 pF), so it moves both gates alike
 *   clk -> three inverters -> ck_b (= NOT clk, buffered inside, so the clock's source sees one small gate)
 *   pmos-input StrongARM (the inputs sit at VDDQ/2, 0.33 to 0.37 V, where a pmos pair has as much
 *   gate drive as an nmos pair and its tail switch takes the full supply):
 *     tail pmos from vdd, gate ck_b: on while clk is high (evaluation starts at clk's rising edge);
-*     input pair inp -> xp, inn -> xn; cross-coupled pmos xp -> sp, xn -> sn; cross-coupled nmos
+*     input pair inp_g -> xp, inn_g -> xn; cross-coupled pmos xp -> sp, xn -> sn; cross-coupled nmos
 *     sp, sn to vss; four nmos reset sp, sn, xp, xn to vss while clk is low.
 *     The side with the lower input conducts more: inp > inn charges sn first, so sn rises, sp stays low.
 *   Output latch: sp and sn each drive one inverter (rst_b, set_b: both high while reset, so the latch
@@ -14,65 +17,76 @@
 *   out holds the decision of the last rising edge of clk for the whole clock period.
 * Selection between zq and zqmid: two comparators, one on each node, both against the same zq_vref;
 * the logic takes the output of the one that sel_pd names (no switch in front of the analog inputs,
-* so neither node sees a series resistance or a charge injection).
+* so neither node sees a series switch or its charge injection).
 *
 * Ports, in order:
 *   inp   in   analog (vddq domain)   replica node: zq (pull-up pass) or zqmid (pull-down pass)
 *   inn   in   analog (vddq domain)   VDDQ/2 from zq_vref (the ratio of two equal ideal resistors)
-*   clk   in   vdd, calibration clock sample on the rising edge (the ZQ state machine's clock)
+*   clk   in   vdd, calibration clock sample on the rising edge (the ZQ state machine's clock, 500 MHz)
 *   out   out  vdd                    1 when inp > inn at the last rising edge of clk
 *   vdd vss    supplies
 *
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). Input common mode
-* VDDQ/2. The trip point (offset against VDDQ/2 through zq_vref), its hysteresis and the resolution of
-* the ramp that measures them are measured by the ZQ characterisation (meas/zq_char.py, run by
-* bench/zq.py) at each corner; see that bench's run records.
+* VDDQ/2. The filters settle in 5 x 0.4 ns, within one 2 ns clock cycle.
+* Measured by the ZQ characterisation (meas/zq_char.py, run by the zq bench: `signoff sim
+* signoff/dataslice.toml zq --corner C`, records in build/signoff/dataslice.sim.zq/spec/zq/C/zq_char.json),
+* schematic, trip point against the ideal VDDQ/2 through zq_vref, ramp of 0.2 mV a cycle:
+*   corner | offset (mV) | hysteresis (mV) | node step of one code at the pull-up flip (mV)
+*   tt     | -0.76       | 0.20            | 5.38
+*   ss     | -0.37       | 0.20            | 3.91
+*   ff     | -1.63       | 0.00            | 7.21
+* The offset (at most 0.23 of a step, ff) and the 0.2 mV resolution are small against the node step
+* of one code; the hysteresis is within one ramp step.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device          | nfin, m | role                     | why this size
-*   Np_in_p/_n      | 64, 1   | input pair               | offset: 12 mV x sqrt(2/64) = 2.1 mV sigma each (the
-*                   |         |                          | specification's mismatch rule), under the ~5 mV node step of one code
-*   Np_tail         | 32, 1   | clocked tail             | half the pair: the pair, not the tail, sets the first phase
-*   Np_lat_p/_n     | 16, 1   | cross-coupled pmos       | second stage of the offset (12 mV x sqrt(2/16) = 4.2 mV, divided by the pair's gain)
-*   Nn_lat_p/_n     | 8, 1    | cross-coupled nmos       | regenerates sp/sn to vss
-*   Nn_rs_*         | 4, 1    | reset of sp, sn, xp, xn  | clears the last decision within the low phase
+*   Np_in_p/_n      | 128, 1  | input pair               | offset: 12 mV x sqrt(2/128) = 1.5 mV sigma each (the
+*                   |         |                          | specification's mismatch rule), small against the ~4 to 5 mV node step
+*   Np_tail         | 64, 1   | clocked tail             | half the pair: the pair, not the tail, sets the first phase
+*   Np_lat_p/_n     | 32, 1   | cross-coupled pmos       | second stage of the offset (3 mV sigma each, divided by the pair's gain)
+*   Nn_lat_p/_n     | 16, 1   | cross-coupled nmos       | regenerates sp/sn to vss
+*   Nn_rs_*         | 8, 1    | reset of sp, sn, xp, xn  | clears the last decision within the low phase
+*   Rf_p/_n, Cf_p/_n| 2 kohm, 200 fF | input filters     | equal local capacitors for the kick, large against the
+*                   |         |                          | pair's gates; 0.4 ns settles within a cycle
 *   Nn_b*/Np_b*     | 2, 1    | sp/sn inverters          | equal, state-independent load on sp and sn
 *   NAND2 (n, p)    | 4, 2    | set-reset latch          | nmos stack doubled
 *   Nn_o/Np_o       | 2, 2    | output inverter          | drives the logic's input and a wire
-*   clock chain     | 2/2, 4/4, 12/12 (n/p) | clk to ck_b | fan-out about 3 per stage into the tail and resets (48 fins)
+*   clock chain     | 2/2, 6/6, 24/24 (n/p) | clk to ck_b | fan-out about 4 per stage into the tail and resets (96 fins)
 *
-* Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
+* Wire load: every net made here carries C... net 0 {cwire}. Rf carries {rspread}, Cf {cspread}, equal
+* on both sides.
 * Known limits: no offset trim; mismatch is not simulated (the kit has no mismatch models; the sigma
-* above is the specification's rule applied to the sizes, not a run); the decision of an input within
-* the measured resolution of the trip point is not guaranteed either way.
+* above is the specification's rule applied to the sizes, not a run); an input within the measured
+* resolution of the trip point may be decided either way. Its DC problem has a metastable solution
+* (q = qb), so a deck without a history starts the latch decided (.ic), as the characterisation does.
 * Bench: bench/zq.py (meas/zq_char.py: a slow ramp on inp, up then down, through 120 ohm, against
-* zq_vref, with the clock from a bench source at 500 MHz).
+* zq_vref shared with a second comparator, the clock from a bench source at 500 MHz).
 
 .subckt zq_comparator inp inn clk out vdd vss
 * input filters: equal on both sides, so the pair's kickback charge lands on equal local capacitors
 Rf_p inp inp_g {2k*rspread}
 Rf_n inn inn_g {2k*rspread}
-Cf_p inp_g vss {100f*cspread}
-Cf_n inn_g vss {100f*cspread}
+Cf_p inp_g vss {200f*cspread}
+Cf_n inn_g vss {200f*cspread}
 * clock chain: ck_b = NOT clk
 Np_c1 ck1 clk vdd vdd pmos_lvt nfin=2
 Nn_c1 ck1 clk vss vss nmos_lvt nfin=2
-Np_c2 ck2 ck1 vdd vdd pmos_lvt nfin=4
-Nn_c2 ck2 ck1 vss vss nmos_lvt nfin=4
-Np_c3 ck_b ck2 vdd vdd pmos_lvt nfin=12
-Nn_c3 ck_b ck2 vss vss nmos_lvt nfin=12
+Np_c2 ck2 ck1 vdd vdd pmos_lvt nfin=6
+Nn_c2 ck2 ck1 vss vss nmos_lvt nfin=6
+Np_c3 ck_b ck2 vdd vdd pmos_lvt nfin=24
+Nn_c3 ck_b ck2 vss vss nmos_lvt nfin=24
 * pmos-input StrongARM
-Np_tail tail ck_b vdd vdd pmos_lvt nfin=32
-Np_in_p xp inp_g tail vdd pmos_lvt nfin=64
-Np_in_n xn inn_g tail vdd pmos_lvt nfin=64
-Np_lat_p sp sn xp vdd pmos_lvt nfin=16
-Np_lat_n sn sp xn vdd pmos_lvt nfin=16
-Nn_lat_p sp sn vss vss nmos_lvt nfin=8
-Nn_lat_n sn sp vss vss nmos_lvt nfin=8
-Nn_rs_sp sp ck_b vss vss nmos_lvt nfin=4
-Nn_rs_sn sn ck_b vss vss nmos_lvt nfin=4
-Nn_rs_xp xp ck_b vss vss nmos_lvt nfin=4
-Nn_rs_xn xn ck_b vss vss nmos_lvt nfin=4
+Np_tail tail ck_b vdd vdd pmos_lvt nfin=64
+Np_in_p xp inp_g tail vdd pmos_lvt nfin=128
+Np_in_n xn inn_g tail vdd pmos_lvt nfin=128
+Np_lat_p sp sn xp vdd pmos_lvt nfin=32
+Np_lat_n sn sp xn vdd pmos_lvt nfin=32
+Nn_lat_p sp sn vss vss nmos_lvt nfin=16
+Nn_lat_n sn sp vss vss nmos_lvt nfin=16
+Nn_rs_sp sp ck_b vss vss nmos_lvt nfin=8
+Nn_rs_sn sn ck_b vss vss nmos_lvt nfin=8
+Nn_rs_xp xp ck_b vss vss nmos_lvt nfin=8
+Nn_rs_xn xn ck_b vss vss nmos_lvt nfin=8
 * sp/sn inverters: set_b = NOT sn (inp > inn), rst_b = NOT sp
 Np_bs set_b sn vdd vdd pmos_lvt nfin=2
 Nn_bs set_b sn vss vss nmos_lvt nfin=2

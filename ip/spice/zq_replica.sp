@@ -27,8 +27,14 @@
 * Operating point: no static current but the legs' own: at zq = VDDQ/2 near the calibrated code a
 * replica carries VDDQ/2 / 240 ohm, 1.46 mA at tt; two replicas and the ZQ resistor draw about 2.9 mA
 * from vddq while calibration runs (the codes can be set to 0 afterwards: no current then).
-* Replica resistance near VDDQ/2 against six times the driver's is measured by the zq bench (bench/zq.py,
-* the ZQ characterisation and the driver on transistors at the calibrated codes); see its run records.
+* Replica against driver near VDDQ/2, schematic, at the codes the ZQ state machine found on the model
+* (zq bench: `signoff sim signoff/dataslice.toml zq --corner C`, records in
+* build/signoff/dataslice.sim.zq/spec/zq/C/zq.json; tx_leg_pu's switch 24w / 6w, tx_leg_pd's 18w / 6w):
+*   corner | pu code | replica R_pu | driver pu  | ratio  | pd code | replica R_pd | driver pd  | ratio
+*   tt     | 33      | 240.55 ohm   | 40.094 ohm| 5.9997 | 34      | 232.56 ohm   | 38.761 ohm| 5.9998
+*   ss     | 43      | 236.76 ohm   | 39.466 ohm| 5.9992 | 42      | 234.60 ohm   | 39.102 ohm| 5.9998
+*   ff     | 26      | 239.41 ohm   | 39.902 ohm| 5.9999 | 27      | 233.51 ohm   | 38.920 ohm| 5.9999
+* One code near these steps the ZQ pin by 5.4 mV (tt), 3.9 mV (ss), 7.2 mV (ff).
 *
 * Sizing (w = 2^k, k = 0..5):
 *   device        | nfin, m | role                      | why this size

@@ -83,8 +83,10 @@ no low error rate: an error count is a count over those bits.
 ## What is not built yet
 
 The logic (serialiser, deserialiser, PRBS, sequencer, ZQ state machine, read centring, self-test map,
-registers), the model and its training, the ZQ replica and comparator, the offset bench, the four planted
-faults and the flow. Each stands in `signoff/pending` with its reason, as does every row that is not met.
+registers), the model and its training, the offset bench, the four planted faults and the flow. Each
+stands in `signoff/pending` with its reason, as does every row that is not met. The ZQ replica,
+comparator and VDDQ/2 divider (`ip/spice/zq_*.sp`) are built and judged by the `zq` bench
+(`bench/zq.py`), but not yet placed in `dq_slice`.
 Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
 

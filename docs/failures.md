@@ -97,3 +97,24 @@ run where one was kept (the sign-off run of commit c8da564).
   every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
   training is to pick it. A line with more fixed delay would centre both phases at every corner.
 
+
+## ZQ calibration (zq_replica, zq_comparator, zq_vref, the zq bench)
+The figures of these notes come from working runs of the ZQ characterisation decks
+(meas/zq_char.py) and short scans of the comparator at tt while it was designed, which were not kept.
+- **Comparator stuck in its operating point.** The NAND set-reset latch has a metastable DC solution
+  (q = qb = 0.31 V at tt), which the operating point found, and the transient then stopped at the
+  first clock edge ("timestep too small"). Fix: the characterisation deck starts both latches from a
+  decided state (.ic), as a latch holds its last decision in the slice.
+- **"Timestep too small" as the StrongARM fires.** With a largest step of 5 ps or more the BSIM-CMG
+  devices failed to converge about 30 ps after a rising clock edge (named nodes: the clock pin or the
+  first clock inverter), with trapezoidal and with gear integration, and with looser tolerances; an
+  inverter chain alone ran at 50 ps. Fix: a largest step of 2 ps in the comparator deck (about 95 CPU s
+  of the bench's 150 s at tt).
+- **Kickback offset of about -7 mV.** The first comparator had its 64-fin input pair straight on its
+  pins: the pair's drains rise by the supply in some 20 ps as it fires, and the charge kicked back
+  through the gate-drain capacitance moved inp (behind the ZQ node's 120 ohm) but hardly inn (on the
+  divider's 1 pF), so inp read high: the trip point sat between -9 and -6 mV against an ideal VDDQ/2,
+  more than one code's node step (about 5 mV). Fix: equal RC filters (2 kohm, then 100 fF; 200 fF
+  after the pair grew) on both inputs inside the comparator, so that the kick lands on equal local
+  capacitors whatever drives the pins: the trip point moved to within +-0.5 mV for 0, 120 ohm and
+  1 kohm of source resistance.
