@@ -48,3 +48,17 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - DRAM termination on writes: 40 ohm to VDDQ.
 - Channel: 40 ohm board trace between the controller's package and the module connector, 200 fF of pad
   and ESD at each end; the victim runs between two coupled neighbours.
+
+## ZQ calibration
+- `zq_replica` takes the state machine's codes `pu0..pu5`, `pd0..pd5` directly (vdd level; vddq-level
+  inverters inside make the complements). `zq` is the ZQ pin (240 ohm to vss on the bench); `zqmid`
+  stays inside the slice.
+- `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 10 kohm source, 1 pF).
+- Two `zq_comparator` instances, `inp` on `zq` and on `zqmid`, both with `inn` on the one `zq_vref`.
+  Both are clocked by the calibration clock (the logic's 500 MHz clock, gated by `cmp_en`); the state
+  machine's `cmp_i` is the output of the comparator that `sel_pd` names: `zq`'s when `sel_pd = 0`,
+  `zqmid`'s when `sel_pd = 1`. Each output changes within a cycle of the clock's rising edge and holds
+  for the whole cycle, so the state machine reads it as synchronous to its clock.
+- A code change reaches `cmp_i` at the second rising edge after it (the replica's node settles and
+  the comparator's input filters settle within one 2 ns cycle), inside the state machine's
+  `SettleCycles`.
