@@ -12,12 +12,15 @@
 *   vss    supply
 *
 * Operating point: 17.5 uA from vddq at 0.7 V (tt); source resistance 10 kohm, time constant 10 ns.
+* vref minus VDDQ/2 at the first clock edge of the comparator deck of the zq bench (schematic, two
+* comparators on it): -0.04 uV (tt), -0.09 uV (ss), -0.03 uV (ff); the trip points of the comparator's
+* header are taken against the ideal VDDQ/2, so they hold this error too.
 *
 * Sizing:
 *   device | value        | role          | why this size
 *   R1, R2 | 20 kohm each | divider       | 17.5 uA at tt: small against the replicas' 2.9 mA; equal, so their
 *          |              |               | spread cancels
-*   C1     | 1 pF         | decoupling    | a kickback charge of some fC moves vref by a few uV; settles in
+*   C1     | 1 pF         | decoupling    | holds vref against the two comparators' kickback; settles in
 *          |              |               | about 50 ns (5 time constants), far under calibration's start-up
 *
 * Wire load: C... net 0 {cwire} on vref. R1, R2 carry {rspread}; C1 carries {cspread}.
