@@ -22,7 +22,8 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from model.zq import ZqModel
 
-CMP_DELAY_NS = 0.5     # ns, the comparator's clock-to-out (its transistor decks: well under this)
+CMP_DELAY_NS = 0.5     # ns, the comparator's clock-to-out: the characterisation reads each decision
+                       # half a 2 ns period after its edge, so the transistors' is under 1 ns
 
 
 def _int(sig, name: str) -> int:
