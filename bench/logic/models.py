@@ -45,3 +45,40 @@ def load_zq(spec: dict):
     if spec["kind"] == "standin":
         return standin.StandinZqModel.from_json(spec["params"])
     raise ModelError(f"unknown model kind {spec['kind']!r}")
+
+
+def lane_spec(require: bool = False, path: Path = LANE_JSON) -> dict:
+    """As zq_spec, for the lane model (model.lane_model.LaneModel built from LaneParams)."""
+    if path.is_file():
+        try:
+            params = json.loads(path.read_text())
+        except json.JSONDecodeError as e:
+            raise ModelError(f"{path} is not valid JSON: {e}") from e
+        load_lane({"kind": "real", "params": params})
+        return {"kind": "real", "params": params, "source": str(path.relative_to(ROOT))}
+    if require:
+        raise ModelError(f"lane model parameters {path} are missing")
+    return {"kind": "standin", "params": standin.StandinLaneModel().to_json(),
+            "source": "bench/logic/standin.py"}
+
+
+def load_lane(spec: dict):
+    if spec["kind"] == "real":
+        try:
+            from model import lane_model
+        except ImportError as e:
+            raise ModelError(f"model.lane_model does not import: {e}") from e
+        params_cls = getattr(lane_model, "LaneParams", None)
+        if params_cls is None:
+            raise ModelError("model.lane_model has no LaneParams")
+        p = params_cls.from_json(spec["params"]) if hasattr(params_cls, "from_json") \
+            else params_cls(**spec["params"])
+        return lane_model.LaneModel(p)
+    if spec["kind"] == "standin":
+        return standin.StandinLaneModel.from_json(spec["params"])
+    raise ModelError(f"unknown model kind {spec['kind']!r}")
+
+
+def spec_object(spec: dict):
+    """A model object from a spec of either kind (zq or lane, by its parameters' keys)."""
+    return load_zq(spec) if "r_pu" in spec["params"] else load_lane(spec)

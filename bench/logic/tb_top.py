@@ -1,0 +1,366 @@
+"""cocotb bench of dq_logic_top around the models: training, the data path's loop-back, failures.
+
+The bench stands for the slice's analog side and the DRAM, through the models only:
+  - ZQ comparator: at each falling edge of clk_i, while zq_cmp_en_o = 1, zq_cmp_i takes
+    zq.cmp(zq_sel_pd_o, zq_pu_o, zq_pd_o) (or the case's stuck level);
+  - read bursts: STROBE_LATENCY_PS after rx_en_o rises, the stream lane.read_stream(vref_o, delay_o,
+    sent) is handed over four bits a clk2 cycle (q_i set while clk2 is low, taken at its rising
+    edge), and clk2 stops after the stream's last whole nibble, as the strobe does. `sent` is the
+    DRAM's read training burst, PRBS7 of 127 bits from seed 0x7F, or, after a write burst, what the
+    DRAM's sampler decided (lane.write_stream of the bits the serialiser sent): a DRAM loop-back;
+  - write bursts: d_o is taken at each falling edge of clk_tx_i while the serialiser runs.
+Nothing the bench records is handed back to the logic: the alignment, the codes and the centre are
+the RTL's own. The bench only judges them against the models.
+
+Case JSON (env LOGIC_CASE): zq, lane (model specs), r_zq (ohm or None), stuck (None, 0, 1),
+strobe_dead (bool: no clk2 at all), expect (a dict, see the tests), out (result JSON).
+Tests (run in this order in one simulation, state carried from one to the next):
+  train           training ends as expected (trained; or failed at the expected step and flag)
+  zq_codes        ZQ codes within one of the model's best (pull-up against R_zq, pull-down against
+                  the calibrated pull-up's resistance)
+  read_centre     the trained (Vref, delay) inside the model's passing region (zero model errors)
+  serialiser_prbs the serialiser's first bits after tx_en are PRBS7 from seed 0x7F, bit for bit
+  lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
+                  trained codes, deserialised with the trained alignment: every word equal to the
+                  bits sent, and the word checker's count zero
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+
+from bench.logic.models import load_lane, load_zq
+from bench.logic.sim import read_case
+from meas.prbs import prbs7
+
+CLK_PS = 2000            # controller (word) clock, 500 MHz
+CLK_TX_PS = 500          # 2 GHz
+CLK2_PS = 500            # clk2, 2 GHz
+STROBE_LATENCY_PS = 3000 # from rx_en rising to the first clk2 edge (the DRAM's read latency)
+MAX_TRAIN_CYCLES = 1_000_000
+N_READ = 127
+SEED_READ = 0x7F
+STEP_NAMES = {0: "", 1: "zq", 2: "read alignment", 3: "read centring", 4: "read re-alignment",
+              5: "read check"}
+
+ADDR_CTRL, ADDR_STATUS, ADDR_ZQ, ADDR_READ, ADDR_ALIGN = 0, 1, 2, 4, 6
+
+
+class Bench:
+    """One simulation's view of the slice: the models, the clocks and the record of bursts."""
+
+    def __init__(self, dut, case: dict):
+        self.dut = dut
+        self.case = case
+        self.zq = load_zq(case["zq"])
+        if case.get("r_zq") is not None:
+            self.zq.r_zq = float(case["r_zq"])
+        self.lane = load_lane(case["lane"])
+        self.width = len(dut.rx_word_o)
+        self.stuck = case.get("stuck")
+        self.strobe_dead = bool(case.get("strobe_dead", False))
+        self.read_sent = prbs7(N_READ, SEED_READ)
+        self.dram = None                 # what the DRAM stored from a write burst
+        self.bursts = []                 # per read burst: vref, delay, nibbles, busy
+        self.trace = []                  # (step, vref, delay, errors) at each training burst's end
+        self.words = []                  # (edge, idx, word) of mission read bursts
+        self.latency = None              # clk2 cycles, word 0 of the last training check burst
+        self.res = {}
+
+    def resume(self):
+        """Clocks and the bench's processes; cocotb ends them with each test, the design keeps
+        its state, so every test starts them again."""
+        d = self.dut
+        Clock(d.clk_i, CLK_PS, unit="ps").start()
+        Clock(d.clk_tx_i, CLK_TX_PS, unit="ps").start()
+        cocotb.start_soon(self.comparator())
+        cocotb.start_soon(self.strobe())
+        cocotb.start_soon(self.burst_watch())
+
+    async def start(self):
+        d = self.dut
+        self.resume()
+        d.clk_rx_i.value = 0
+        d.rst_ni.value = 0
+        for name in ("reg_addr_i", "reg_wr_i", "reg_wdata_i", "zq_cmp_i", "wr_req_i",
+                     "tx_word_i", "rd_req_i", "q_i"):
+            getattr(d, name).value = 0
+        await ClockCycles(d.clk_i, 4)
+        d.rst_ni.value = 1
+        await ClockCycles(d.clk_i, 2)
+
+    async def comparator(self):
+        d = self.dut
+        while True:
+            await FallingEdge(d.clk_i)
+            if int(d.zq_cmp_en_o.value):
+                if self.stuck is None:
+                    c = self.zq.cmp(int(d.zq_sel_pd_o.value), int(d.zq_pu_o.value),
+                                    int(d.zq_pd_o.value))
+                else:
+                    c = int(self.stuck)
+                d.zq_cmp_i.value = int(c)
+
+    async def strobe(self):
+        d = self.dut
+        while True:
+            await RisingEdge(d.rx_en_o)
+            await Timer(STROBE_LATENCY_PS, unit="ps")
+            if not int(d.rx_en_o.value):
+                continue
+            vref, delay = int(d.vref_o.value), int(d.delay_o.value)
+            training = bool(int(d.u_seq.busy_o.value))
+            sent = self.read_sent if (training or self.dram is None) else self.dram
+            stream = np.asarray(self.lane.read_stream(vref, delay, sent), dtype=np.int64)
+            n_nib = len(stream) // 4
+            rec = {"vref": vref, "delay": delay, "training": training, "nibbles": n_nib,
+                   "sent": list(sent), "valid_edges": {}}
+            self.bursts.append(rec)
+            if self.strobe_dead:
+                continue
+            for k in range(n_nib):
+                nib = stream[4 * k:4 * k + 4]
+                d.q_i.value = int(nib[0] | (nib[1] << 1) | (nib[2] << 2) | (nib[3] << 3))
+                await Timer(CLK2_PS // 2, unit="ps")
+                d.clk_rx_i.value = 1           # rising edge k takes nibble k
+                await Timer(CLK2_PS // 2, unit="ps")
+                d.clk_rx_i.value = 0
+                if int(d.rx_valid_o.value):
+                    idx = int(d.rx_word_idx_o.value)
+                    rec["valid_edges"].setdefault(idx, k)
+                    if not training:
+                        self.words.append((k, idx, int(d.rx_word_o.value)))
+            # The word made at the last edge is on word_o for one more (absent) clk2 cycle only.
+
+    async def burst_watch(self):
+        d = self.dut
+        while True:
+            await RisingEdge(d.clk_i)
+            await ReadOnly()
+            if int(d.burst_ack_o.value):
+                step = STEP_NAMES.get(int(d.u_seq.step_o.value), "?")
+                self.trace.append((step, int(d.vref_o.value), int(d.delay_o.value),
+                                   int(d.u_seq.last_errs_o.value)))
+
+    async def reg_write(self, addr: int, data: int):
+        d = self.dut
+        await FallingEdge(d.clk_i)
+        d.reg_addr_i.value = addr
+        d.reg_wdata_i.value = data
+        d.reg_wr_i.value = 1
+        await FallingEdge(d.clk_i)
+        d.reg_wr_i.value = 0
+
+    async def reg_read(self, addr: int) -> int:
+        d = self.dut
+        await FallingEdge(d.clk_i)
+        d.reg_addr_i.value = addr
+        await Timer(1, unit="ps")
+        return int(d.reg_rdata_o.value)
+
+
+async def get_bench(dut) -> Bench:
+    """The simulation's one Bench (made and started by the first test)."""
+    global _BENCH
+    if _BENCH is None:
+        _BENCH = Bench(dut, read_case())
+        await _BENCH.start()
+    else:
+        _BENCH.resume()
+    return _BENCH
+
+
+_BENCH = None
+
+
+def save(b: Bench):
+    b.res["trace"] = b.trace
+    b.res["bursts"] = len(b.bursts)
+    Path(b.case["out"]).write_text(json.dumps(b.res))
+
+
+@cocotb.test()
+async def train(dut):
+    b = await get_bench(dut)
+    d = b.dut
+    t0 = cocotb.utils.get_sim_time(unit="ns")
+    await b.reg_write(ADDR_CTRL, 1)
+    cycles = 0
+    while True:
+        await FallingEdge(d.clk_i)
+        cycles += 1
+        if int(d.trained_o.value) or int(d.fail_o.value):
+            break
+        if cycles > MAX_TRAIN_CYCLES:
+            raise AssertionError(f"training did not end within {MAX_TRAIN_CYCLES} cycles")
+    t1 = cocotb.utils.get_sim_time(unit="ns")
+    status = await b.reg_read(ADDR_STATUS)
+    zq = await b.reg_read(ADDR_ZQ)
+    rd = await b.reg_read(ADDR_READ)
+    al = await b.reg_read(ADDR_ALIGN)
+    cw = len(d.pu_o)
+    mask = (1 << cw) - 1
+    res = {
+        "trained": int(d.trained_o.value), "fail": (status >> 2) & 1,
+        "fail_step_code": (status >> 3) & 7, "timeout": (status >> 6) & 1,
+        "zq_fail_why": (status >> 7) & 7, "zq_fail": (status >> 10) & 1,
+        "pu": zq & mask, "pd": (zq >> cw) & mask, "tpu": int(d.tpu_o.value),
+        "vref": rd & mask, "delay": (rd >> cw) & mask, "align_bits": al,
+        "train_cycles": cycles, "train_ns": float(t1 - t0), "width": b.width,
+    }
+    res["fail_step"] = STEP_NAMES.get(res["fail_step_code"], "?") + \
+        (" time-out" if res["timeout"] else "")
+    # Deserialiser latency, from the training's last (check) burst: clk2 cycles from the rising
+    # edge that takes the nibble holding word 0's first bit to the rising edge at which a clk2 flop
+    # can take word 0 from word_o (the edge after the one that made it).
+    checks = [r for r in b.bursts if r["training"]]
+    if res["trained"] and checks and 0 in checks[-1]["valid_edges"]:
+        k_made = checks[-1]["valid_edges"][0]
+        res["deser_latency_cycles"] = k_made + 1 - (res["align_bits"] // 4)
+    else:
+        res["deser_latency_cycles"] = -1
+    b.res.update(res)
+    save(b)
+    exp = b.case["expect"]
+    if exp.get("trained", True):
+        assert res["trained"] == 1, f"training failed at step '{res['fail_step']}': {res}"
+    else:
+        assert res["trained"] == 0 and res["fail"] == 1, f"training did not flag a failure: {res}"
+        assert res["fail_step_code"] == exp["fail_step_code"], \
+            f"failed at step {res['fail_step_code']}, expected {exp['fail_step_code']}: {res}"
+        if "zq_fail_why" in exp:
+            assert res["zq_fail"] == 1 and res["zq_fail_why"] in exp["zq_fail_why"], \
+                f"ZQ fail_why {res['zq_fail_why']}, expected one of {exp['zq_fail_why']}"
+        if "timeout" in exp:
+            assert res["timeout"] == exp["timeout"], f"time-out flag {res['timeout']}"
+        assert res["pu"] == 0 and res["pd"] == 0 or res["fail_step_code"] != 1, \
+            f"a failed ZQ calibration left codes {res['pu']}, {res['pd']} on the driver"
+
+
+def best_code(r, target: float) -> int:
+    r = np.asarray(r, dtype=float)
+    return int(np.argmin(np.abs(np.where(np.isinf(r), 1e30, r) - target)))
+
+
+@cocotb.test()
+async def zq_codes(dut):
+    b = await get_bench(dut)
+    r = b.res
+    best_pu = best_code(b.zq.r_pu, b.zq.r_zq)
+    best_pd = best_code(b.zq.r_pd, float(b.zq.r_pu[r["pu"]]))
+    r.update({"best_pu": best_pu, "best_pd": best_pd})
+    save(b)
+    assert r["trained"] == 1, "no trained codes"
+    assert abs(r["pu"] - best_pu) <= 1, f"pull-up code {r['pu']}, model's best {best_pu}"
+    assert abs(r["pd"] - best_pd) <= 1, f"pull-down code {r['pd']}, model's best {best_pd}"
+    assert r["tpu"] == r["pu"], "termination code differs from the pull-up code"
+
+
+@cocotb.test()
+async def read_centre(dut):
+    b = await get_bench(dut)
+    r = b.res
+    assert r["trained"] == 1, "no trained codes"
+    v, dly = r["vref"], r["delay"]
+    sent = b.read_sent
+    errs = int(b.lane.read_errors(v, dly, sent))
+    # The model's passing run through the centre along each axis (for the report).
+    def run(axis: int) -> tuple[int, int]:
+        lo = hi = v if axis == 0 else dly
+        while hi < 63 and b.lane.read_errors(*((hi + 1, dly) if axis == 0 else (v, hi + 1)),
+                                             sent) == 0:
+            hi += 1
+        while lo > 0 and b.lane.read_errors(*((lo - 1, dly) if axis == 0 else (v, lo - 1)),
+                                            sent) == 0:
+            lo -= 1
+        return lo, hi
+    r["model_errors_at_centre"] = errs
+    if errs == 0:
+        r["model_vref_run"] = run(0)
+        r["model_delay_run"] = run(1)
+    r["model_offset_bits"] = int(b.lane.read_offset_bits(dly))
+    save(b)
+    assert errs == 0, f"the trained point ({v}, {dly}) has {errs} errors on the model"
+    assert r["align_bits"] == r["model_offset_bits"], \
+        f"alignment {r['align_bits']} differs from the model's offset {r['model_offset_bits']}"
+
+
+@cocotb.test()
+async def serialiser_prbs(dut):
+    b = await get_bench(dut)
+    d = b.dut
+    w = b.width
+    n_nib = (N_READ + 2 * w) // 4 + 1
+    await b.reg_write(ADDR_CTRL, 1 << 3)                    # tx_prbs
+    await FallingEdge(d.clk_i)
+    d.wr_req_i.value = 1
+    bits, running = [], 0
+    for _ in range(100000):
+        await FallingEdge(d.clk_tx_i)
+        if not int(d.u_ser.rst_ni.value):
+            continue
+        running += 1
+        if running == 1:                                    # its first edge has not come yet
+            continue
+        v = int(d.d_o.value)
+        bits += [(v >> i) & 1 for i in range(4)]
+        if len(bits) >= 4 * n_nib:
+            break
+    await FallingEdge(d.clk_i)
+    d.wr_req_i.value = 0
+    want = prbs7(len(bits), SEED_READ)
+    n_bad = sum(1 for a, c in zip(bits, want) if a != c)
+    b.res["tx_bits"] = len(bits)
+    b.res["tx_bit_errors"] = n_bad
+    b.tx_sent = bits[:N_READ]
+    save(b)
+    assert len(bits) >= 4 * n_nib, "the serialiser did not run"
+    assert n_bad == 0, f"{n_bad} of {len(bits)} serialised bits differ from PRBS7"
+
+
+@cocotb.test()
+async def lane_loopback(dut):
+    b = await get_bench(dut)
+    d = b.dut
+    w = b.width
+    assert b.res.get("trained") == 1, "no trained codes"
+    sent = getattr(b, "tx_sent", None)
+    assert sent is not None and len(sent) == N_READ, "no write burst from the serialiser"
+    dram = np.asarray(b.lane.write_stream(sent), dtype=np.int64)
+    wr_errs = int(np.sum(dram != np.asarray(sent)))
+    b.dram = [int(x) for x in dram]
+    b.words = []
+    n_before = len(b.bursts)
+    await FallingEdge(d.clk_i)
+    d.rd_req_i.value = 1
+    for _ in range(2000):
+        await FallingEdge(d.clk_i)
+        if len(b.bursts) > n_before and len(b.words) * w >= (N_READ // w) * w:
+            break
+    await ClockCycles(d.clk_i, 40)
+    chk_errs, chk_bits = int(d.u_chk_word.errs_o.value), int(d.u_chk_word.bits_o.value)
+    d.rd_req_i.value = 0
+    await ClockCycles(d.clk_i, 4)
+    n_words = N_READ // w
+    got = {idx: word for _, idx, word in b.words}
+    bad_words = 0
+    for k in range(n_words):
+        want = sum(b.dram[k * w + i] << i for i in range(w))
+        if got.get(k) != want:
+            bad_words += 1
+    b.res.update({"write_errors": wr_errs, "read_words": len(got), "bad_words": bad_words,
+                  "word_chk_errs": chk_errs, "word_chk_bits": chk_bits})
+    rec = b.bursts[-1]
+    if 0 in rec["valid_edges"]:
+        b.res["loop_deser_latency_cycles"] = rec["valid_edges"][0] + 1 - b.res["align_bits"] // 4
+    save(b)
+    assert wr_errs == 0, f"{wr_errs} write errors at the DRAM (model)"
+    assert len(got) >= n_words, f"{len(got)} words out of the deserialiser, {n_words} expected"
+    assert bad_words == 0, f"{bad_words} of {n_words} words differ from the bits sent"
+    assert b.res["word_chk_errs"] == 0 and b.res["word_chk_bits"] == n_words * w - 7, \
+        f"word checker: {b.res['word_chk_errs']} errors over {b.res['word_chk_bits']} bits"

@@ -1,0 +1,400 @@
+// dq_logic_top: the data slice's logic: sequencer, ZQ calibration, read training (alignment and
+// centring), PRBS7 generator and checkers, serialiser, deserialiser and register block, joined.
+//
+// Clock domains:
+//   clk_i     controller (the word clock, 500 MHz for 16-bit words): registers, sequencer, zq_cal,
+//             read_centre.
+//   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through two
+//             flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed.
+//   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): deserialiser, word_align and
+//             the checkers. The receive side is held in reset while rx_en = 0 (rx_en_o is a flop of
+//             clk_i); rx_demux is held by the same rx_en, so no clk2 edge comes near the reset's
+//             release, and the stream's bit 0 is the first bit of the first nibble after it.
+//             Its results (found, alignment, counts) are static once rx_done is set (the
+//             nibble holding the last checked bit, DoneBits after the alignment in use, has been
+//             taken), which the sequencer takes through two flops before it reads them. In the
+//             alignment step the alignment in use is 0 (or the previous training's), so the
+//             burst's start must lie within the first DoneBits - 16 bits.
+// Codes to the slice: during training the sequencer's; afterwards the trained codes, or the
+// register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
+// the pull-up code (the same legs terminate).
+// Receive checks during a burst (stream index i counted from the first nibble after rx_en rises):
+//   stream checker: bits i in [align + SkipBits, align + SkipBits + WindowBits), seeded from the
+//   first seven of them; word checker: the deserialiser's words 0 .. WordsChecked-1.
+//
+// Bench: bench/logic/tb_top.py (training around the models, the loop-back, the reset test).
+
+module dq_logic_top #(
+  parameter int unsigned Width           = 16,   // bits a word (a multiple of 4, at least 8)
+  parameter int unsigned CodeWidth       = 6,
+  parameter int unsigned BitCntWidth     = 12,
+  parameter int unsigned CntWidth        = 16,
+  parameter int unsigned ZqSettleCycles  = 8,
+  parameter int unsigned ZqTimeoutCycles = 64,
+  parameter int unsigned CentreStepCodes = 4,
+  parameter int unsigned PrbsBits        = 127,  // the training burst's PRBS7 bits
+  parameter int unsigned SkipBits        = 8     // stream checker's margin at both ends
+) (
+  input  logic                   clk_i,
+  input  logic                   rst_ni,
+  input  logic                   clk_tx_i,
+  input  logic                   clk_rx_i,
+  // register bus
+  input  logic [3:0]             reg_addr_i,
+  input  logic                   reg_wr_i,
+  input  logic [15:0]            reg_wdata_i,
+  output logic [15:0]            reg_rdata_o,
+  // ZQ replica and comparator
+  input  logic                   zq_cmp_i,
+  output logic                   zq_cmp_en_o,
+  output logic                   zq_sel_pd_o,
+  output logic [CodeWidth-1:0]   zq_pu_o,
+  output logic [CodeWidth-1:0]   zq_pd_o,
+  // driver codes
+  output logic [CodeWidth-1:0]   pu_o,
+  output logic [CodeWidth-1:0]   pd_o,
+  output logic [CodeWidth-1:0]   tpu_o,
+  // transmit
+  input  logic                   wr_req_i,       // mission write burst (level)
+  input  logic [Width-1:0]       tx_word_i,
+  output logic                   tx_word_ready_o,
+  output logic                   tx_en_o,
+  output logic [3:0]             d_o,            // to tx_mux4: d_o[0] = d0, first
+  // receive
+  input  logic                   rd_req_i,       // mission read burst (level)
+  input  logic [3:0]             q_i,            // from rx_demux: q_i[0] = q0, earliest
+  output logic                   rx_en_o,
+  output logic [CodeWidth-1:0]   vref_o,
+  output logic [CodeWidth-1:0]   delay_o,
+  output logic [Width-1:0]       rx_word_o,
+  output logic                   rx_valid_o,
+  output logic [7:0]             rx_word_idx_o,
+  // status
+  output logic                   trained_o,
+  output logic                   fail_o,
+  output logic [2:0]             step_o,
+  output logic                   burst_ack_o
+);
+
+  localparam int unsigned WindowBits   = PrbsBits - 2 * SkipBits;
+  localparam int unsigned WordsChecked = PrbsBits / Width;
+  localparam int unsigned NibWidth     = BitCntWidth - 2;
+  // A burst's checks end DoneBits after the alignment in use: the stream window, the checked words.
+  localparam int unsigned DoneBits     = (SkipBits + WindowBits > WordsChecked * Width) ?
+                                         (SkipBits + WindowBits) : (WordsChecked * Width);
+
+  // ---------------------------------------------------------------- controller domain
+  logic                   start;
+  logic                   ovr_zq, ovr_read, tx_prbs;
+  logic [CodeWidth-1:0]   pu_ovr, pd_ovr, vref_ovr, delay_ovr, vref_init, delay_init;
+  logic [BitCntWidth-1:0] align_ovr;
+  logic                   zq_start, zq_busy, zq_done, zq_fail;
+  logic [2:0]             zq_why;
+  logic                   rc_start, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
+  logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
+  logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo;
+  logic [2:0]             seq_fstep;
+  logic [CodeWidth-1:0]   seq_vref, seq_delay;
+  logic [BitCntWidth-1:0] seq_aref;
+  logic [CodeWidth-1:0]   t_pu, t_pd, t_vref, t_delay;
+  logic [BitCntWidth-1:0] t_align;
+  logic [CntWidth-1:0]    l_errs, l_bits, l_werrs, l_wbits;
+  logic                   rx_en_q, tx_en_q;
+
+  // receive domain results
+  logic                   rx_done, rx_found;
+  logic [BitCntWidth-1:0] rx_align;
+  logic [CntWidth-1:0]    rx_errs, rx_bits, rx_werrs, rx_wbits;
+
+  reg_block #(
+    .CodeWidth   (CodeWidth),
+    .BitCntWidth (BitCntWidth),
+    .CntWidth    (CntWidth)
+  ) u_regs (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_ni),
+    .addr_i        (reg_addr_i),
+    .wr_i          (reg_wr_i),
+    .wdata_i       (reg_wdata_i),
+    .rdata_o       (reg_rdata_o),
+    .start_o       (start),
+    .ovr_zq_o      (ovr_zq),
+    .ovr_read_o    (ovr_read),
+    .tx_prbs_o     (tx_prbs),
+    .pu_ovr_o      (pu_ovr),
+    .pd_ovr_o      (pd_ovr),
+    .vref_ovr_o    (vref_ovr),
+    .delay_ovr_o   (delay_ovr),
+    .align_ovr_o   (align_ovr),
+    .vref_init_o   (vref_init),
+    .delay_init_o  (delay_init),
+    .busy_i        (seq_busy),
+    .done_i        (seq_done),
+    .fail_i        (seq_fail),
+    .fail_step_i   (seq_fstep),
+    .timeout_i     (seq_tmo),
+    .zq_fail_i     (zq_fail),
+    .zq_fail_why_i (zq_why),
+    .pu_i          (t_pu),
+    .pd_i          (t_pd),
+    .vref_i        (t_vref),
+    .delay_i       (t_delay),
+    .align_i       (t_align),
+    .errs_i        (l_errs),
+    .bits_i        (l_bits),
+    .werrs_i       (l_werrs),
+    .wbits_i       (l_wbits)
+  );
+
+  zq_cal #(
+    .CodeWidth     (CodeWidth),
+    .SettleCycles  (ZqSettleCycles),
+    .TimeoutCycles (ZqTimeoutCycles)
+  ) u_zq (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .start_i    (zq_start),
+    .cmp_i      (zq_cmp_i),
+    .cmp_en_o   (zq_cmp_en_o),
+    .sel_pd_o   (zq_sel_pd_o),
+    .pu_code_o  (zq_pu_o),
+    .pd_code_o  (zq_pd_o),
+    .busy_o     (zq_busy),
+    .done_o     (zq_done),
+    .fail_o     (zq_fail),
+    .fail_why_o (zq_why)
+  );
+
+  read_centre #(
+    .CodeWidth (CodeWidth),
+    .StepCodes (CentreStepCodes)
+  ) u_centre (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_ni),
+    .start_i       (rc_start),
+    .burst_req_o   (rc_req),
+    .burst_vref_o  (rc_vref),
+    .burst_delay_o (rc_delay),
+    .burst_ack_i   (rc_ack),
+    .burst_pass_i  (rc_pass),
+    .busy_o        (rc_busy),
+    .done_o        (rc_done),
+    .fail_o        (rc_fail),
+    .vref_o        (rc_vref_c),
+    .delay_o       (rc_delay_c)
+  );
+
+  sequencer #(
+    .CodeWidth       (CodeWidth),
+    .BitCntWidth     (BitCntWidth),
+    .CntWidth        (CntWidth),
+    .WindowBits      (WindowBits),
+    .WordBitsChecked (WordsChecked * Width)
+  ) u_seq (
+    .clk_i             (clk_i),
+    .rst_ni            (rst_ni),
+    .start_i           (start),
+    .zq_start_o        (zq_start),
+    .zq_done_i         (zq_done),
+    .zq_fail_i         (zq_fail),
+    .zq_pu_i           (zq_pu_o),
+    .zq_pd_i           (zq_pd_o),
+    .rc_start_o        (rc_start),
+    .rc_done_i         (rc_done),
+    .rc_fail_i         (rc_fail),
+    .rc_req_i          (rc_req),
+    .rc_vref_i         (rc_vref),
+    .rc_delay_i        (rc_delay),
+    .rc_ack_o          (rc_ack),
+    .rc_pass_o         (rc_pass),
+    .rc_vref_centre_i  (rc_vref_c),
+    .rc_delay_centre_i (rc_delay_c),
+    .vref_init_i       (vref_init),
+    .delay_init_i      (delay_init),
+    .rx_en_o           (seq_rx_en),
+    .vref_o            (seq_vref),
+    .delay_o           (seq_delay),
+    .align_ref_o       (seq_aref),
+    .rx_done_i         (rx_done),
+    .rx_found_i        (rx_found),
+    .rx_align_i        (rx_align),
+    .rx_errs_i         (rx_errs),
+    .rx_bits_i         (rx_bits),
+    .rx_werrs_i        (rx_werrs),
+    .rx_wbits_i        (rx_wbits),
+    .busy_o            (seq_busy),
+    .done_o            (seq_done),
+    .fail_o            (seq_fail),
+    .fail_step_o       (seq_fstep),
+    .timeout_o         (seq_tmo),
+    .step_o            (step_o),
+    .trained_pu_o      (t_pu),
+    .trained_pd_o      (t_pd),
+    .trained_vref_o    (t_vref),
+    .trained_delay_o   (t_delay),
+    .trained_align_o   (t_align),
+    .last_errs_o       (l_errs),
+    .last_bits_o       (l_bits),
+    .last_werrs_o      (l_werrs),
+    .last_wbits_o      (l_wbits),
+    .burst_ack_o       (burst_ack_o)
+  );
+
+  // rx_en and tx_en leave through flops: rx_en is also the receive side's reset.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rx_en_q <= 1'b0;
+      tx_en_q <= 1'b0;
+    end else begin
+      rx_en_q <= seq_rx_en || (rd_req_i && !seq_busy);
+      tx_en_q <= wr_req_i && !seq_busy;
+    end
+  end
+
+  assign pu_o      = ovr_zq ? pu_ovr : t_pu;
+  assign pd_o      = ovr_zq ? pd_ovr : t_pd;
+  assign tpu_o     = pu_o;
+  assign vref_o    = seq_busy ? seq_vref : (ovr_read ? vref_ovr : t_vref);
+  assign delay_o   = seq_busy ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+  assign rx_en_o   = rx_en_q;
+  assign tx_en_o   = tx_en_q;
+  assign trained_o = seq_done && !seq_fail;
+  assign fail_o    = seq_fail;
+
+  // ---------------------------------------------------------------- receive domain (clk2)
+  logic                   rst_rx_n;
+  logic [BitCntWidth-1:0] align_use;
+  logic [NibWidth-1:0]    nib_q;
+  logic [BitCntWidth-1:0] win_lo, win_hi;
+  logic [3:0]             win_mask;
+  logic                   w_valid;
+  logic [Width-1:0]       w_word;
+  logic [7:0]             w_idx;
+
+  assign rst_rx_n  = rst_ni && rx_en_q;
+  assign align_use = seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
+  assign win_lo    = align_use + BitCntWidth'(SkipBits);
+  assign win_hi    = win_lo + BitCntWidth'(WindowBits);
+
+  always_ff @(posedge clk_rx_i or negedge rst_rx_n) begin
+    if (!rst_rx_n) begin
+      nib_q <= '0;
+    end else if (nib_q != {NibWidth{1'b1}}) begin
+      nib_q <= nib_q + 1'b1;
+    end
+  end
+
+  // Done once the nibble holding the last checked bit has been taken (the strobe may stop then).
+  assign rx_done = ({nib_q, 2'b00} >= align_use + BitCntWidth'(DoneBits));
+
+  always_comb begin
+    for (int j = 0; j < 4; j++) begin
+      logic [BitCntWidth-1:0] idx;
+      idx = {nib_q, 2'b00} + BitCntWidth'(j);
+      win_mask[j] = (idx >= win_lo) && (idx < win_hi);
+    end
+  end
+
+  word_align #(
+    .BitCntWidth (BitCntWidth)
+  ) u_align (
+    .clk_i   (clk_rx_i),
+    .rst_ni  (rst_rx_n),
+    .q_i     (q_i),
+    .found_o (rx_found),
+    .align_o (rx_align)
+  );
+
+  prbs7_chk #(
+    .Width    (4),
+    .CntWidth (CntWidth)
+  ) u_chk_stream (
+    .clk_i       (clk_rx_i),
+    .rst_ni      (rst_rx_n),
+    .clear_i     (1'b0),
+    .valid_i     (!rx_done),
+    .word_i      (q_i),
+    .mask_i      (win_mask),
+    .bits_o      (rx_bits),
+    .errs_o      (rx_errs),
+    .locked_o    (),
+    .zero_seed_o ()
+  );
+
+  deserialiser #(
+    .Width       (Width),
+    .BitCntWidth (BitCntWidth)
+  ) u_deser (
+    .clk_i      (clk_rx_i),
+    .rst_ni     (rst_rx_n),
+    .q_i        (q_i),
+    .align_i    (align_use),
+    .word_o     (w_word),
+    .valid_o    (w_valid),
+    .word_idx_o (w_idx)
+  );
+
+  prbs7_chk #(
+    .Width    (Width),
+    .CntWidth (CntWidth)
+  ) u_chk_word (
+    .clk_i       (clk_rx_i),
+    .rst_ni      (rst_rx_n),
+    .clear_i     (1'b0),
+    .valid_i     (w_valid && (w_idx < 8'(WordsChecked))),
+    .word_i      (w_word),
+    .mask_i      ({Width{1'b1}}),
+    .bits_o      (rx_wbits),
+    .errs_o      (rx_werrs),
+    .locked_o    (),
+    .zero_seed_o ()
+  );
+
+  assign rx_word_o     = w_word;
+  assign rx_valid_o    = w_valid;
+  assign rx_word_idx_o = w_idx;
+
+  // ---------------------------------------------------------------- transmit domain (2 GHz)
+  logic       rst_tx_async_n;
+  logic [1:0] rst_tx_sync_q;
+  logic       rst_tx_n;
+  logic [Width-1:0] gen_word, ser_word;
+  logic       word_ready;
+
+  assign rst_tx_async_n = rst_ni && tx_en_q;
+
+  always_ff @(posedge clk_tx_i or negedge rst_tx_async_n) begin
+    if (!rst_tx_async_n) begin
+      rst_tx_sync_q <= '0;
+    end else begin
+      rst_tx_sync_q <= {rst_tx_sync_q[0], 1'b1};
+    end
+  end
+
+  assign rst_tx_n = rst_tx_sync_q[1];
+
+  prbs7_gen #(
+    .Width (Width)
+  ) u_gen (
+    .clk_i  (clk_tx_i),
+    .rst_ni (rst_tx_n),
+    .load_i (1'b0),
+    .next_i (word_ready),
+    .word_o (gen_word)
+  );
+
+  assign ser_word = tx_prbs ? gen_word : tx_word_i;
+
+  serialiser #(
+    .Width (Width)
+  ) u_ser (
+    .clk_i        (clk_tx_i),
+    .rst_ni       (rst_tx_n),
+    .word_i       (ser_word),
+    .word_ready_o (word_ready),
+    .d_o          (d_o)
+  );
+
+  assign tx_word_ready_o = word_ready && rst_tx_n;
+
+endmodule

@@ -1,0 +1,96 @@
+// prbs7_chk: self-seeding PRBS7 checker of the data slice's receive path (x^7 + x^6 + 1).
+//
+// After clear_i, the first seven bits it is given (valid_i and mask_i) are its seed: they load the
+// register of the last seven bits. From then on it is locked: each further bit is predicted as
+// b[n] = b[n-6] xor b[n-7] from its own register (which takes the prediction, not the received bit,
+// so one line error counts once), compared with the received bit, and counted in bits_o, and in
+// errs_o when it differs. A seed of seven zeros locks the register at zero, where a stuck line would
+// check clean: then every further bit counts as an error (zero_seed_o = 1). Counters saturate.
+// Within a word, bit 0 is first in time; mask_i selects the bits of the word that are checked (a
+// window of the stream at bit resolution).
+//
+// Bench: bench/logic/tb_blocks.py (known streams with counted errors), and the loop bench.
+
+module prbs7_chk #(
+  parameter int unsigned Width    = 16,    // bits a word
+  parameter int unsigned CntWidth = 16     // width of the bit and error counters
+) (
+  input  logic                clk_i,
+  input  logic                rst_ni,
+  input  logic                clear_i,     // zero the counts; the next seven bits are the seed
+  input  logic                valid_i,     // word_i holds a word this cycle
+  input  logic [Width-1:0]    word_i,      // bit 0 first in time
+  input  logic [Width-1:0]    mask_i,      // bits of word_i to take (1 = take)
+  output logic [CntWidth-1:0] bits_o,      // bits compared (the seed excluded)
+  output logic [CntWidth-1:0] errs_o,      // bits that differed from the prediction
+  output logic                locked_o,    // seeded
+  output logic                zero_seed_o  // the seed was all zero: every further bit is an error
+);
+
+  localparam logic [CntWidth-1:0] CntMax = {CntWidth{1'b1}};
+
+  logic [6:0]          last_d, last_q;     // last seven bits, last_q[0] the newest
+  logic [2:0]          nseed_d, nseed_q;   // seed bits taken, 0..7
+  logic                zero_d, zero_q;
+  logic [CntWidth-1:0] bits_d, bits_q;
+  logic [CntWidth-1:0] errs_d, errs_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      last_q  <= '0;
+      nseed_q <= '0;
+      zero_q  <= 1'b0;
+      bits_q  <= '0;
+      errs_q  <= '0;
+    end else begin
+      last_q  <= last_d;
+      nseed_q <= nseed_d;
+      zero_q  <= zero_d;
+      bits_q  <= bits_d;
+      errs_q  <= errs_d;
+    end
+  end
+
+  always_comb begin
+    logic pred;
+    last_d  = last_q;
+    nseed_d = nseed_q;
+    zero_d  = zero_q;
+    bits_d  = bits_q;
+    errs_d  = errs_q;
+    if (clear_i) begin
+      last_d  = '0;
+      nseed_d = '0;
+      zero_d  = 1'b0;
+      bits_d  = '0;
+      errs_d  = '0;
+    end else if (valid_i) begin
+      for (int unsigned i = 0; i < Width; i++) begin
+        if (mask_i[i]) begin
+          if (nseed_d < 3'd7) begin
+            last_d  = {last_d[5:0], word_i[i]};
+            nseed_d = nseed_d + 3'd1;
+            if (nseed_d == 3'd7 && last_d == 7'd0) begin
+              zero_d = 1'b1;
+            end
+          end else begin
+            pred   = last_d[6] ^ last_d[5];
+            last_d = {last_d[5:0], pred};
+            if (bits_d != CntMax) begin
+              bits_d = bits_d + 1'b1;
+            end
+            if ((pred != word_i[i] || zero_d) && errs_d != CntMax) begin
+              errs_d = errs_d + 1'b1;
+            end
+          end
+        end
+      end
+    end
+  end
+
+  assign bits_o      = bits_q;
+  assign errs_o      = errs_q;
+  assign locked_o    = (nseed_q == 3'd7);
+  assign zero_seed_o = zero_q;
+
+endmodule

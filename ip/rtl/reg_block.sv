@@ -1,0 +1,179 @@
+// reg_block: the data slice's register block: control, status, the trained codes (readable), their
+// overrides (writable), the initial codes of training, and the last burst's bit and error counts.
+//
+// A simple synchronous bus: a write of wdata_i to addr_i when wr_i = 1 at a rising edge of clk_i;
+// rdata_o is the register at addr_i (combinational). Unused bits read 0; unknown addresses read 0.
+//   0 CTRL      RW  [0] start (a write of 1 makes one start_o pulse; reads 0)
+//                   [1] ovr_zq (the driver takes ZQ_OVR), [2] ovr_read (the receive side takes
+//                   READ_OVR and ALIGN_OVR), [3] tx_prbs (the transmit words come from the PRBS7
+//                   generator, else from tx_word_i)
+//   1 STATUS    RO  [0] busy [1] done [2] fail [5:3] fail step [6] time-out [9:7] ZQ fail_why
+//                   [10] ZQ fail
+//   2 ZQ        RO  [5:0] trained pull-up code, [11:6] trained pull-down code
+//   3 ZQ_OVR    RW  [5:0] pull-up, [11:6] pull-down
+//   4 READ      RO  [5:0] trained Vref code, [11:6] trained strobe delay code
+//   5 READ_OVR  RW  [5:0] Vref, [11:6] delay
+//   6 ALIGN     RO  [11:0] trained word alignment, bits
+//   7 ALIGN_OVR RW  [11:0]
+//   8 ERRS      RO  last burst's stream-checker errors;  9 BITS  RO  its bits checked
+//  10 WERRS     RO  last burst's word-checker errors;   11 WBITS RO  its bits checked
+//  12 INIT      RW  [5:0] initial Vref code (reset 32), [11:6] initial delay code (reset 32)
+//
+// Bench: bench/logic/tb_top.py (register read-back and overrides) and the reset test.
+
+module reg_block #(
+  parameter int unsigned CodeWidth   = 6,
+  parameter int unsigned BitCntWidth = 12,
+  parameter int unsigned CntWidth    = 16
+) (
+  input  logic                   clk_i,
+  input  logic                   rst_ni,
+  input  logic [3:0]             addr_i,
+  input  logic                   wr_i,
+  input  logic [15:0]            wdata_i,
+  output logic [15:0]            rdata_o,
+  // control
+  output logic                   start_o,
+  output logic                   ovr_zq_o,
+  output logic                   ovr_read_o,
+  output logic                   tx_prbs_o,
+  output logic [CodeWidth-1:0]   pu_ovr_o,
+  output logic [CodeWidth-1:0]   pd_ovr_o,
+  output logic [CodeWidth-1:0]   vref_ovr_o,
+  output logic [CodeWidth-1:0]   delay_ovr_o,
+  output logic [BitCntWidth-1:0] align_ovr_o,
+  output logic [CodeWidth-1:0]   vref_init_o,
+  output logic [CodeWidth-1:0]   delay_init_o,
+  // status
+  input  logic                   busy_i,
+  input  logic                   done_i,
+  input  logic                   fail_i,
+  input  logic [2:0]             fail_step_i,
+  input  logic                   timeout_i,
+  input  logic                   zq_fail_i,
+  input  logic [2:0]             zq_fail_why_i,
+  input  logic [CodeWidth-1:0]   pu_i,
+  input  logic [CodeWidth-1:0]   pd_i,
+  input  logic [CodeWidth-1:0]   vref_i,
+  input  logic [CodeWidth-1:0]   delay_i,
+  input  logic [BitCntWidth-1:0] align_i,
+  input  logic [CntWidth-1:0]    errs_i,
+  input  logic [CntWidth-1:0]    bits_i,
+  input  logic [CntWidth-1:0]    werrs_i,
+  input  logic [CntWidth-1:0]    wbits_i
+);
+
+  localparam logic [3:0] AddrCtrl     = 4'd0;
+  localparam logic [3:0] AddrStatus   = 4'd1;
+  localparam logic [3:0] AddrZq       = 4'd2;
+  localparam logic [3:0] AddrZqOvr    = 4'd3;
+  localparam logic [3:0] AddrRead     = 4'd4;
+  localparam logic [3:0] AddrReadOvr  = 4'd5;
+  localparam logic [3:0] AddrAlign    = 4'd6;
+  localparam logic [3:0] AddrAlignOvr = 4'd7;
+  localparam logic [3:0] AddrErrs     = 4'd8;
+  localparam logic [3:0] AddrBits     = 4'd9;
+  localparam logic [3:0] AddrWerrs    = 4'd10;
+  localparam logic [3:0] AddrWbits    = 4'd11;
+  localparam logic [3:0] AddrInit     = 4'd12;
+  localparam logic [CodeWidth-1:0] InitCode = CodeWidth'(2 ** (CodeWidth - 1));
+
+  logic                   start_d, start_q;
+  logic [2:0]             ctrl_d, ctrl_q;              // tx_prbs, ovr_read, ovr_zq
+  logic [CodeWidth-1:0]   pu_ovr_d, pu_ovr_q, pd_ovr_d, pd_ovr_q;
+  logic [CodeWidth-1:0]   vref_ovr_d, vref_ovr_q, delay_ovr_d, delay_ovr_q;
+  logic [BitCntWidth-1:0] align_ovr_d, align_ovr_q;
+  logic [CodeWidth-1:0]   vref_init_d, vref_init_q, delay_init_d, delay_init_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      start_q      <= 1'b0;
+      ctrl_q       <= '0;
+      pu_ovr_q     <= '0;
+      pd_ovr_q     <= '0;
+      vref_ovr_q   <= '0;
+      delay_ovr_q  <= '0;
+      align_ovr_q  <= '0;
+      vref_init_q  <= InitCode;
+      delay_init_q <= InitCode;
+    end else begin
+      start_q      <= start_d;
+      ctrl_q       <= ctrl_d;
+      pu_ovr_q     <= pu_ovr_d;
+      pd_ovr_q     <= pd_ovr_d;
+      vref_ovr_q   <= vref_ovr_d;
+      delay_ovr_q  <= delay_ovr_d;
+      align_ovr_q  <= align_ovr_d;
+      vref_init_q  <= vref_init_d;
+      delay_init_q <= delay_init_d;
+    end
+  end
+
+  always_comb begin
+    start_d      = 1'b0;
+    ctrl_d       = ctrl_q;
+    pu_ovr_d     = pu_ovr_q;
+    pd_ovr_d     = pd_ovr_q;
+    vref_ovr_d   = vref_ovr_q;
+    delay_ovr_d  = delay_ovr_q;
+    align_ovr_d  = align_ovr_q;
+    vref_init_d  = vref_init_q;
+    delay_init_d = delay_init_q;
+    if (wr_i) begin
+      unique case (addr_i)
+        AddrCtrl: begin
+          start_d = wdata_i[0];
+          ctrl_d  = wdata_i[3:1];
+        end
+        AddrZqOvr: begin
+          pu_ovr_d = wdata_i[CodeWidth-1:0];
+          pd_ovr_d = wdata_i[2*CodeWidth-1:CodeWidth];
+        end
+        AddrReadOvr: begin
+          vref_ovr_d  = wdata_i[CodeWidth-1:0];
+          delay_ovr_d = wdata_i[2*CodeWidth-1:CodeWidth];
+        end
+        AddrAlignOvr: align_ovr_d = wdata_i[BitCntWidth-1:0];
+        AddrInit: begin
+          vref_init_d  = wdata_i[CodeWidth-1:0];
+          delay_init_d = wdata_i[2*CodeWidth-1:CodeWidth];
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  always_comb begin
+    rdata_o = '0;
+    unique case (addr_i)
+      AddrCtrl:     rdata_o[3:1] = ctrl_q;
+      AddrStatus:   rdata_o[10:0] = {zq_fail_i, zq_fail_why_i, timeout_i, fail_step_i, fail_i,
+                                     done_i, busy_i};
+      AddrZq:       rdata_o[2*CodeWidth-1:0] = {pd_i, pu_i};
+      AddrZqOvr:    rdata_o[2*CodeWidth-1:0] = {pd_ovr_q, pu_ovr_q};
+      AddrRead:     rdata_o[2*CodeWidth-1:0] = {delay_i, vref_i};
+      AddrReadOvr:  rdata_o[2*CodeWidth-1:0] = {delay_ovr_q, vref_ovr_q};
+      AddrAlign:    rdata_o[BitCntWidth-1:0] = align_i;
+      AddrAlignOvr: rdata_o[BitCntWidth-1:0] = align_ovr_q;
+      AddrErrs:     rdata_o[CntWidth-1:0] = errs_i;
+      AddrBits:     rdata_o[CntWidth-1:0] = bits_i;
+      AddrWerrs:    rdata_o[CntWidth-1:0] = werrs_i;
+      AddrWbits:    rdata_o[CntWidth-1:0] = wbits_i;
+      AddrInit:     rdata_o[2*CodeWidth-1:0] = {delay_init_q, vref_init_q};
+      default:      rdata_o = '0;
+    endcase
+  end
+
+  assign start_o      = start_q;
+  assign ovr_zq_o     = ctrl_q[0];
+  assign ovr_read_o   = ctrl_q[1];
+  assign tx_prbs_o    = ctrl_q[2];
+  assign pu_ovr_o     = pu_ovr_q;
+  assign pd_ovr_o     = pd_ovr_q;
+  assign vref_ovr_o   = vref_ovr_q;
+  assign delay_ovr_o  = delay_ovr_q;
+  assign align_ovr_o  = align_ovr_q;
+  assign vref_init_o  = vref_init_q;
+  assign delay_init_o = delay_init_q;
+
+endmodule

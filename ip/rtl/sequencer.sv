@@ -1,0 +1,434 @@
+// sequencer: brings the data slice up, step by step, each step with a time-out, and says which step
+// failed. It also runs the read bursts of training (its burst engine).
+//
+// Steps (fail_step_o when one fails; timeout_o = 1 when it failed by its time-out):
+//   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqTimeoutCycles and without
+//                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o).
+//   2 alignment   read bursts at a grid of points, from the initial codes (vref_init_i,
+//                 delay_init_i) in steps of AlignStepCodes (delay inner, Vref outer, modulo the code
+//                 range), until word_align finds the burst's start; at most AlignTries bursts.
+//   3 centring    read_centre maps the passing region and picks its centre; the checker's window
+//                 starts SkipBits after the alignment of step 2. Within CentreTimeoutCycles.
+//   4 re-alignment one burst at the centre: word_align must find the start again; its alignment is
+//                 the trained one (trained_align_o), set into the deserialiser.
+//   5 check       one burst at the centre: the aligner finds the same alignment, the stream checker
+//                 counts zero errors over its window of WindowBits bits, and the word checker on the
+//                 deserialiser's words zero errors over words 0 .. WordsChecked-1.
+// Every burst (burst engine): codes set, BurstSettleCycles for the DAC and the delay line, rx_en_o
+// high until the receive side says done (rx_done_i, synchronised here by two flops) or
+// BurstTimeoutCycles pass (a time-out of the step that asked for the burst), then rx_en_o low for
+// GapCycles (the receive side resets while rx_en = 0; its results, static once it is done, are taken
+// before rx_en falls).
+//
+// Bench: bench/logic/train.py (the whole sequence around the models) and the failure cases of
+// bench/logic/run.py.
+
+module sequencer #(
+  parameter int unsigned CodeWidth           = 6,
+  parameter int unsigned BitCntWidth         = 12,
+  parameter int unsigned CntWidth            = 16,
+  parameter int unsigned ZqTimeoutCycles     = 16384,
+  parameter int unsigned BurstSettleCycles   = 4,
+  parameter int unsigned BurstTimeoutCycles  = 256,
+  parameter int unsigned GapCycles           = 4,
+  parameter int unsigned AlignStepCodes      = 8,
+  parameter int unsigned AlignTries          = 64,
+  parameter int unsigned CentreTimeoutCycles = 262144,
+  parameter int unsigned WindowBits          = 111,  // stream checker's window (7 seed bits in it)
+  parameter int unsigned WordBitsChecked     = 112   // word checker's bits (7 seed bits in it)
+) (
+  input  logic                   clk_i,
+  input  logic                   rst_ni,
+  input  logic                   start_i,          // pulse: train
+  // ZQ calibration
+  output logic                   zq_start_o,
+  input  logic                   zq_done_i,
+  input  logic                   zq_fail_i,
+  input  logic [CodeWidth-1:0]   zq_pu_i,
+  input  logic [CodeWidth-1:0]   zq_pd_i,
+  // read centring
+  output logic                   rc_start_o,
+  input  logic                   rc_done_i,
+  input  logic                   rc_fail_i,
+  input  logic                   rc_req_i,
+  input  logic [CodeWidth-1:0]   rc_vref_i,
+  input  logic [CodeWidth-1:0]   rc_delay_i,
+  output logic                   rc_ack_o,
+  output logic                   rc_pass_o,
+  input  logic [CodeWidth-1:0]   rc_vref_centre_i,
+  input  logic [CodeWidth-1:0]   rc_delay_centre_i,
+  // initial codes of the alignment search
+  input  logic [CodeWidth-1:0]   vref_init_i,
+  input  logic [CodeWidth-1:0]   delay_init_i,
+  // read bursts
+  output logic                   rx_en_o,
+  output logic [CodeWidth-1:0]   vref_o,
+  output logic [CodeWidth-1:0]   delay_o,
+  output logic [BitCntWidth-1:0] align_ref_o,      // alignment in use by the receive side
+  input  logic                   rx_done_i,        // receive domain, level
+  input  logic                   rx_found_i,       // receive domain, static once done
+  input  logic [BitCntWidth-1:0] rx_align_i,
+  input  logic [CntWidth-1:0]    rx_errs_i,
+  input  logic [CntWidth-1:0]    rx_bits_i,
+  input  logic [CntWidth-1:0]    rx_werrs_i,
+  input  logic [CntWidth-1:0]    rx_wbits_i,
+  // results
+  output logic                   busy_o,
+  output logic                   done_o,
+  output logic                   fail_o,
+  output logic [2:0]             fail_step_o,      // 0 none, 1 ZQ, 2 alignment, 3 centring,
+                                                   // 4 re-alignment, 5 check
+  output logic                   timeout_o,
+  output logic [2:0]             step_o,           // the step running now (codes as fail_step_o)
+  output logic [CodeWidth-1:0]   trained_pu_o,
+  output logic [CodeWidth-1:0]   trained_pd_o,
+  output logic [CodeWidth-1:0]   trained_vref_o,
+  output logic [CodeWidth-1:0]   trained_delay_o,
+  output logic [BitCntWidth-1:0] trained_align_o,
+  output logic [CntWidth-1:0]    last_errs_o,      // last burst: stream checker's errors
+  output logic [CntWidth-1:0]    last_bits_o,
+  output logic [CntWidth-1:0]    last_werrs_o,     // last burst: word checker's errors
+  output logic [CntWidth-1:0]    last_wbits_o,
+  output logic                   burst_ack_o       // pulse: a burst ended (its results are out)
+);
+
+  localparam logic [2:0] StepNone    = 3'd0;
+  localparam logic [2:0] StepZq      = 3'd1;
+  localparam logic [2:0] StepAlign   = 3'd2;
+  localparam logic [2:0] StepCentre  = 3'd3;
+  localparam logic [2:0] StepRealign = 3'd4;
+  localparam logic [2:0] StepCheck   = 3'd5;
+  localparam int unsigned AlignN     = (2 ** CodeWidth) / AlignStepCodes;  // points an axis
+  localparam int unsigned TmoWidth   = 20;
+  localparam logic [CntWidth-1:0] StreamBitsExp = CntWidth'(WindowBits - 7);
+  localparam logic [CntWidth-1:0] WordBitsExp   = CntWidth'(WordBitsChecked - 7);
+
+  typedef enum logic [3:0] {
+    StIdle,
+    StZqGo,
+    StZq,
+    StAlign,
+    StCentreGo,
+    StCentre,
+    StRealign,
+    StCheck,
+    StDone,
+    StFail
+  } state_e;
+
+  typedef enum logic [2:0] {
+    StBIdle,
+    StBSettle,
+    StBRun,
+    StBGap,
+    StBAck
+  } bstate_e;
+
+  state_e                 state_d, state_q;
+  bstate_e                bst_d, bst_q;
+  logic [TmoWidth-1:0]    tmo_d, tmo_q;        // cycles in the current step
+  logic [15:0]            bcnt_d, bcnt_q;      // cycles in the current burst phase
+  logic [7:0]             try_d, try_q;
+  logic [2:0]             fstep_d, fstep_q;
+  logic                   ftmo_d, ftmo_q;
+  logic [CodeWidth-1:0]   vref_d, vref_q, delay_d, delay_q;
+  logic [BitCntWidth-1:0] aref_d, aref_q;
+  logic [CodeWidth-1:0]   tpu_d, tpu_q, tpd_d, tpd_q, tvref_d, tvref_q, tdelay_d, tdelay_q;
+  logic                   b_found_d, b_found_q, b_tmo_d, b_tmo_q;
+  logic [BitCntWidth-1:0] b_align_d, b_align_q;
+  logic [CntWidth-1:0]    b_errs_d, b_errs_q, b_bits_d, b_bits_q, b_werrs_d, b_werrs_q,
+                          b_wbits_d, b_wbits_q;
+  logic [1:0]             done_sync_q;         // rx_done_i through two flops
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= StIdle;
+      bst_q       <= StBIdle;
+      tmo_q       <= '0;
+      bcnt_q      <= '0;
+      try_q       <= '0;
+      fstep_q     <= StepNone;
+      ftmo_q      <= 1'b0;
+      vref_q      <= '0;
+      delay_q     <= '0;
+      aref_q      <= '0;
+      tpu_q       <= '0;
+      tpd_q       <= '0;
+      tvref_q     <= '0;
+      tdelay_q    <= '0;
+      b_found_q   <= 1'b0;
+      b_tmo_q     <= 1'b0;
+      b_align_q   <= '0;
+      b_errs_q    <= '0;
+      b_bits_q    <= '0;
+      b_werrs_q   <= '0;
+      b_wbits_q   <= '0;
+      done_sync_q <= '0;
+    end else begin
+      state_q     <= state_d;
+      bst_q       <= bst_d;
+      tmo_q       <= tmo_d;
+      bcnt_q      <= bcnt_d;
+      try_q       <= try_d;
+      fstep_q     <= fstep_d;
+      ftmo_q      <= ftmo_d;
+      vref_q      <= vref_d;
+      delay_q     <= delay_d;
+      aref_q      <= aref_d;
+      tpu_q       <= tpu_d;
+      tpd_q       <= tpd_d;
+      tvref_q     <= tvref_d;
+      tdelay_q    <= tdelay_d;
+      b_found_q   <= b_found_d;
+      b_tmo_q     <= b_tmo_d;
+      b_align_q   <= b_align_d;
+      b_errs_q    <= b_errs_d;
+      b_bits_q    <= b_bits_d;
+      b_werrs_q   <= b_werrs_d;
+      b_wbits_q   <= b_wbits_d;
+      done_sync_q <= {done_sync_q[0], rx_done_i};
+    end
+  end
+
+  // Burst requests: the sequencer's own (alignment, re-alignment, check) and read_centre's.
+  logic                 own_req, req;
+  logic [CodeWidth-1:0] req_vref, req_delay;
+  logic                 b_ack;                 // the burst engine's result is in b_*_q this cycle
+  logic [CodeWidth-1:0] try_vref, try_delay;
+  logic                 b_pass;                // stream checker clean over its whole window
+
+  assign own_req   = (state_q == StAlign) || (state_q == StRealign) || (state_q == StCheck);
+  assign req       = own_req || ((state_q == StCentre) && rc_req_i);
+  assign try_vref  = vref_init_i + CodeWidth'((try_q / AlignN) * AlignStepCodes);
+  assign try_delay = delay_init_i + CodeWidth'((try_q % AlignN) * AlignStepCodes);
+  assign b_ack     = (bst_q == StBAck);
+  assign b_pass    = !b_tmo_q && b_errs_q == '0 && b_bits_q == StreamBitsExp;
+
+  always_comb begin
+    unique case (state_q)
+      StAlign:   begin req_vref = try_vref;  req_delay = try_delay;  end
+      StCentre:  begin req_vref = rc_vref_i; req_delay = rc_delay_i; end
+      default:   begin req_vref = tvref_q;   req_delay = tdelay_q;   end
+    endcase
+  end
+
+  // The burst engine.
+  always_comb begin
+    bst_d     = bst_q;
+    bcnt_d    = (bcnt_q == 16'hFFFF) ? bcnt_q : bcnt_q + 1'b1;
+    vref_d    = vref_q;
+    delay_d   = delay_q;
+    b_found_d = b_found_q;
+    b_tmo_d   = b_tmo_q;
+    b_align_d = b_align_q;
+    b_errs_d  = b_errs_q;
+    b_bits_d  = b_bits_q;
+    b_werrs_d = b_werrs_q;
+    b_wbits_d = b_wbits_q;
+    unique case (bst_q)
+      StBIdle: begin
+        bcnt_d = '0;
+        if (req) begin
+          bst_d   = StBSettle;
+          vref_d  = req_vref;
+          delay_d = req_delay;
+        end
+      end
+      StBSettle: begin
+        if (bcnt_q >= 16'(BurstSettleCycles)) begin
+          bst_d  = StBRun;
+          bcnt_d = '0;
+        end
+      end
+      StBRun: begin
+        if (done_sync_q[1]) begin
+          bst_d     = StBGap;
+          bcnt_d    = '0;
+          b_tmo_d   = 1'b0;
+          b_found_d = rx_found_i;
+          b_align_d = rx_align_i;
+          b_errs_d  = rx_errs_i;
+          b_bits_d  = rx_bits_i;
+          b_werrs_d = rx_werrs_i;
+          b_wbits_d = rx_wbits_i;
+        end else if (bcnt_q >= 16'(BurstTimeoutCycles)) begin
+          bst_d     = StBGap;
+          bcnt_d    = '0;
+          b_tmo_d   = 1'b1;
+          b_found_d = 1'b0;
+        end
+      end
+      StBGap: begin
+        if (bcnt_q >= 16'(GapCycles) && !done_sync_q[1]) begin
+          bst_d = StBAck;
+        end
+      end
+      StBAck: begin
+        bst_d = StBIdle;
+      end
+      default: bst_d = StBIdle;
+    endcase
+  end
+
+  // The steps.
+  always_comb begin
+    state_d  = state_q;
+    tmo_d    = (tmo_q == {TmoWidth{1'b1}}) ? tmo_q : tmo_q + 1'b1;
+    try_d    = try_q;
+    fstep_d  = fstep_q;
+    ftmo_d   = ftmo_q;
+    aref_d   = aref_q;
+    tpu_d    = tpu_q;
+    tpd_d    = tpd_q;
+    tvref_d  = tvref_q;
+    tdelay_d = tdelay_q;
+
+    unique case (state_q)
+      StIdle, StDone, StFail: begin
+        tmo_d = '0;
+        if (start_i) begin
+          state_d = StZqGo;
+          fstep_d = StepNone;
+          ftmo_d  = 1'b0;
+          try_d   = '0;
+          aref_d  = '0;
+        end
+      end
+
+      StZqGo: begin
+        state_d = StZq;
+        tmo_d   = '0;
+      end
+
+      StZq: begin
+        if (zq_done_i) begin
+          if (zq_fail_i) begin
+            state_d = StFail;
+            fstep_d = StepZq;
+          end else begin
+            state_d = StAlign;
+            tpu_d   = zq_pu_i;
+            tpd_d   = zq_pd_i;
+            try_d   = '0;
+            tmo_d   = '0;
+          end
+        end else if (tmo_q >= TmoWidth'(ZqTimeoutCycles)) begin
+          state_d = StFail;
+          fstep_d = StepZq;
+          ftmo_d  = 1'b1;
+        end
+      end
+
+      StAlign: begin
+        if (b_ack) begin
+          if (b_tmo_q) begin
+            state_d = StFail;
+            fstep_d = StepAlign;
+            ftmo_d  = 1'b1;
+          end else if (b_found_q) begin
+            state_d = StCentreGo;
+            aref_d  = b_align_q;
+          end else if (try_q == 8'(AlignTries - 1)) begin
+            state_d = StFail;
+            fstep_d = StepAlign;
+          end else begin
+            try_d = try_q + 1'b1;
+          end
+        end
+      end
+
+      StCentreGo: begin
+        state_d = StCentre;
+        tmo_d   = '0;
+      end
+
+      StCentre: begin
+        if (b_ack && b_tmo_q) begin
+          state_d = StFail;
+          fstep_d = StepCentre;
+          ftmo_d  = 1'b1;
+        end else if (rc_done_i) begin
+          if (rc_fail_i) begin
+            state_d = StFail;
+            fstep_d = StepCentre;
+          end else begin
+            state_d  = StRealign;
+            tvref_d  = rc_vref_centre_i;
+            tdelay_d = rc_delay_centre_i;
+          end
+        end else if (tmo_q >= TmoWidth'(CentreTimeoutCycles)) begin
+          state_d = StFail;
+          fstep_d = StepCentre;
+          ftmo_d  = 1'b1;
+        end
+      end
+
+      StRealign: begin
+        if (b_ack) begin
+          if (b_found_q && !b_tmo_q) begin
+            state_d = StCheck;
+            aref_d  = b_align_q;
+          end else begin
+            state_d = StFail;
+            fstep_d = StepRealign;
+            ftmo_d  = b_tmo_q;
+          end
+        end
+      end
+
+      StCheck: begin
+        if (b_ack) begin
+          if (b_pass && b_found_q && b_align_q == aref_q && b_werrs_q == '0 &&
+              b_wbits_q == WordBitsExp) begin
+            state_d = StDone;
+          end else begin
+            state_d = StFail;
+            fstep_d = StepCheck;
+            ftmo_d  = b_tmo_q;
+          end
+        end
+      end
+
+      default: begin
+        state_d = StFail;
+        fstep_d = StepNone;
+      end
+    endcase
+  end
+
+  always_comb begin
+    unique case (state_q)
+      StZqGo, StZq:          step_o = StepZq;
+      StAlign:               step_o = StepAlign;
+      StCentreGo, StCentre:  step_o = StepCentre;
+      StRealign:             step_o = StepRealign;
+      StCheck:               step_o = StepCheck;
+      default:               step_o = StepNone;
+    endcase
+  end
+
+  assign zq_start_o      = (state_q == StZqGo);
+  assign rc_start_o      = (state_q == StCentreGo);
+  assign rc_ack_o        = (state_q == StCentre) && b_ack;
+  assign rc_pass_o       = b_pass;
+  assign rx_en_o         = (bst_q == StBRun);
+  assign vref_o          = vref_q;
+  assign delay_o         = delay_q;
+  assign align_ref_o     = aref_q;
+  assign busy_o          = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
+  assign done_o          = (state_q == StDone) || (state_q == StFail);
+  assign fail_o          = (state_q == StFail);
+  assign fail_step_o     = fstep_q;
+  assign timeout_o       = ftmo_q;
+  assign trained_pu_o    = tpu_q;
+  assign trained_pd_o    = tpd_q;
+  assign trained_vref_o  = tvref_q;
+  assign trained_delay_o = tdelay_q;
+  assign trained_align_o = aref_q;
+  assign last_errs_o     = b_errs_q;
+  assign last_bits_o     = b_bits_q;
+  assign last_werrs_o    = b_werrs_q;
+  assign last_wbits_o    = b_wbits_q;
+  assign burst_ack_o     = b_ack;
+
+endmodule
