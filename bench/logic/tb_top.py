@@ -26,7 +26,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
 """
 from __future__ import annotations
 
+import copy
 import json
+import pickle
 from pathlib import Path
 
 import cocotb
@@ -51,16 +53,23 @@ STEP_NAMES = {0: "", 1: "zq", 2: "read alignment", 3: "read centring", 4: "read 
 ADDR_CTRL, ADDR_STATUS, ADDR_ZQ, ADDR_READ, ADDR_ALIGN = 0, 1, 2, 4, 6
 
 
+def load_model(spec: dict, loader):
+    """A model from a pickle (train() passes objects) or from a spec of parameters."""
+    if "pickle" in spec:
+        return pickle.loads(Path(spec["pickle"]).read_bytes())
+    return loader(spec)
+
+
 class Bench:
     """One simulation's view of the slice: the models, the clocks and the record of bursts."""
 
     def __init__(self, dut, case: dict):
         self.dut = dut
         self.case = case
-        self.zq = load_zq(case["zq"])
+        self.zq = copy.deepcopy(load_model(case["zq"], load_zq))
         if case.get("r_zq") is not None:
             self.zq.r_zq = float(case["r_zq"])
-        self.lane = load_lane(case["lane"])
+        self.lane = load_model(case["lane"], load_lane)
         self.width = len(dut.rx_word_o)
         self.stuck = case.get("stuck")
         self.strobe_dead = bool(case.get("strobe_dead", False))

@@ -1,0 +1,161 @@
+"""The `logic` bench: the logic's self-checking cocotb benches in Icarus, around the models.
+
+    python -m bench.logic.run [--require-models] [--work DIR]
+
+Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or build/logic):
+  lane         dq_logic_top at 8-bit width around the ZQ and lane models: tests train, zq_codes
+               (ZQ at 240 ohm within one code of the model's best), read_centre (the centre inside
+               the model's passing region, the alignment equal to the model's offset),
+               serialiser_prbs (PRBS7 through the serialiser), lane_loopback (write through the
+               model, DRAM loop-back, read through the model and the deserialiser, zero errors)
+  zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
+  zq_high      R_zq at twice the pull-up's one-leg resistance: the same
+  cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
+  cmp_stuck_0  comparator stuck at 0: the same
+  strobe_dead  no clk2 from the receive side: a flagged time-out of the read alignment step
+  reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
+Figures, each parsed from the simulations' own results (cocotb's results files and the JSON
+results that the tests write):
+  failures         failed tests, all simulations
+  cases            tests run, all simulations
+  zq_fail_flagged  out-of-range resistor cases (zq_low, zq_high) that ended in a flagged failure
+  reset_unknowns   output bits unknown (x or z) after reset, all modules
+The models: tests/cases/zq_model_tt.json and tests/cases/lane_model_tt.json when they exist; while one
+is missing, its stand-in (bench/logic/standin.py, made up, judging nothing) and a detail line saying
+so; --require-models makes a missing file an error. Exit 1 when a simulation cannot run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from bench.logic import models, sim
+
+WIDTH = 8
+
+TOP_CASES = ["train", "zq_codes", "read_centre", "serialiser_prbs", "lane_loopback"]
+
+
+def zq_range_resistors(zq) -> tuple[float, float]:
+    """(too low, too high): half the all-on pull-up resistance, twice the one-leg resistance."""
+    r = np.asarray(zq.r_pu, dtype=float)
+    return 0.5 * float(r[-1]), 2.0 * float(r[1])
+
+
+def top_case(name: str, zq_spec: dict, lane_spec: dict, work: Path, expect: dict, **extra) -> dict:
+    case = {"zq": zq_spec, "lane": lane_spec, "expect": expect, "out": str(work / "result.json")}
+    case.update(extra)
+    return case
+
+
+def read_json(path: Path) -> dict:
+    if not path.is_file():
+        raise sim.SimError(f"simulation wrote no result {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise sim.SimError(f"result {path} is garbled: {e}") from e
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--require-models", action="store_true",
+                    help="a missing model parameter file is an error (no stand-in)")
+    ap.add_argument("--work", type=Path, default=None,
+                    help="work folder (default: $SIGNOFF_DIR/logic, else build/logic)")
+    args = ap.parse_args(argv)
+    work = (args.work or Path(os.environ.get("SIGNOFF_DIR", "build")) / "logic").resolve()
+    t0 = time.time()
+    try:
+        zq_spec = models.zq_spec(require=args.require_models)
+        lane_spec = models.lane_spec(require=args.require_models)
+    except models.ModelError as e:
+        print(f"logic: FAILED: {e}", file=sys.stderr)
+        return 1
+    for what, spec in (("ZQ", zq_spec), ("lane", lane_spec)):
+        if spec["kind"] == "standin":
+            print(f"detail: {what} model: STAND-IN from {spec['source']} (made-up figures; its "
+                  f"parameter file is missing, so this run judges nothing for sign-off)")
+        else:
+            print(f"detail: {what} model: parameters from {spec['source']}")
+    zq = models.load_zq(zq_spec)
+    r_low, r_high = zq_range_resistors(zq)
+
+    runs = []   # (name, top, sources, test module, case, parameters, testcase)
+    top_srcs = sim.RTL_FILES
+    def add_top(name, expect, testcase, **extra):
+        w = work / name
+        runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
+                     top_case(name, zq_spec, lane_spec, w, expect, **extra), {"Width": WIDTH},
+                     testcase))
+    add_top("lane", {"trained": True}, TOP_CASES)
+    add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
+            r_zq=r_low)
+    add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
+            r_zq=r_high)
+    add_top("cmp_stuck_1", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, "train",
+            stuck=1)
+    add_top("cmp_stuck_0", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, "train",
+            stuck=0)
+    add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, "train",
+            strobe_dead=True)
+    for f in sim.RTL_FILES:
+        mod = f[:-3]
+        w = work / f"reset_{mod}"
+        srcs = sim.RTL_FILES if mod == "dq_logic_top" else [f]
+        runs.append((f"reset_{mod}", mod, srcs, "tb_reset", w,
+                     {"rtl": f, "out": str(w / "result.json")}, None, None))
+
+    failures = cases = flagged = unknowns = 0
+    try:
+        for name, top, srcs, tmod, w, case, params, testcase in runs:
+            r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase)
+            cases += r.tests
+            failures += r.failed
+            bad = [n for n, ok in r.cases if not ok]
+            res = read_json(w / "result.json")
+            if tmod == "tb_reset":
+                unknowns += int(res["unknown_bits"])
+                line = f"{res['output_bits']} output bits, {res['unknown_bits']} unknown"
+            else:
+                line = (f"trained {res['trained']}, fail step '{res['fail_step']}', ZQ pu "
+                        f"{res['pu']} pd {res['pd']} (fail {res['zq_fail']} why "
+                        f"{res['zq_fail_why']}), vref {res['vref']} delay {res['delay']}, "
+                        f"align {res['align_bits']} bits, {res['bursts']} bursts, "
+                        f"{res['train_ns'] / 1000:.2f} us simulated")
+                if name in ("zq_low", "zq_high"):
+                    line += f", R_zq {case['r_zq']:.1f} ohm"
+                    if (dict(r.cases).get("train") and res["zq_fail"] == 1
+                            and res["zq_fail_why"] in (1, 2) and res["trained"] == 0):
+                        flagged += 1
+                if name == "lane":
+                    line += (f"; best pu {res.get('best_pu')} pd {res.get('best_pd')}, model "
+                             f"errors at centre {res.get('model_errors_at_centre')}, model "
+                             f"passing runs vref {res.get('model_vref_run')} delay "
+                             f"{res.get('model_delay_run')}, deserialiser latency "
+                             f"{res.get('deser_latency_cycles')} clk2 cycles, loop-back words "
+                             f"{res.get('read_words')} bad {res.get('bad_words')}, write errors "
+                             f"{res.get('write_errors')}, serialised bits {res.get('tx_bits')} "
+                             f"errors {res.get('tx_bit_errors')}")
+            status = "pass" if not bad else "FAIL " + ",".join(bad)
+            print(f"detail: {name}: {r.tests} tests, {status}; {line}")
+    except (sim.SimError, KeyError) as e:
+        print(f"logic: FAILED: a simulation could not run or its result is incomplete: {e}",
+              file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"zq_fail_flagged = {flagged}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"detail: {len(runs)} simulations in {time.time() - t0:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

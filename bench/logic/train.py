@@ -1,0 +1,97 @@
+"""Training: the slice's logic (ip/rtl, dq_logic_top) in Icarus via cocotb, around the models.
+
+train(zq, lane, work, width) builds the RTL at the given word width, runs the `train` test of
+bench/logic/tb_top.py (one simulation) and returns what the RTL found, read back through its
+register block: the ZQ codes, the read centre, the word alignment, the flags, and the deserialiser's
+latency counted in the simulation. The models reach the simulation as pickles in `work` (the
+simulation is another process); the bench gives the logic nothing but the comparator's level and
+the read streams, so every code and the alignment are the RTL's own.
+
+Cost: the whole sequence runs through the RTL, every burst bit by bit: ZQ (about 1,200 cycles of
+the 500 MHz clock), alignment (one burst a try), the read-centring map (16 x 16 coarse points, one
+burst each) and its refinement (one burst a code, 20 to 60), re-alignment and the check: about 300
+bursts of 34 clk2 cycles. On the stand-in models this takes about 10 s (build included); the real
+lane model's read_stream is called once a burst. Deterministic: the models are, the RTL is, and the
+cocotb seed is fixed.
+"""
+from __future__ import annotations
+
+import json
+import pickle
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bench.logic import sim
+
+TOP = "dq_logic_top"
+
+
+@dataclass
+class Trained:
+    pu: int
+    pd: int
+    tpu: int                   # ZQ codes (tpu = pu: the same legs terminate)
+    vref: int
+    delay: int                 # read centring's centre
+    align_bits: int            # word alignment that the deserialiser's training found
+    deser_latency_cycles: int  # clk2 cycles from q0..q3 in to the word out, counted in the RTL run
+    zq_fail: bool
+    zq_fail_why: int
+    read_fail: bool            # the read was not trained (its steps failed, or did not run)
+    fail_step: str             # '' when trained, else the step ('zq', 'read alignment', ...)
+    trace: list = field(default_factory=list)   # (step, vref, delay, errors) a burst
+    train_ns: float = 0.0      # simulated time from start to trained (or failed), ns
+    bursts: int = 0
+
+
+class TrainError(RuntimeError):
+    """The training simulation could not run or ended without its results."""
+
+
+def case_for(zq, lane, work: Path, expect: dict | None = None, **extra) -> dict:
+    """A tb_top case with the two model objects pickled into `work`."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    zp, lp = work / "zq_model.pkl", work / "lane_model.pkl"
+    zp.write_bytes(pickle.dumps(zq))
+    lp.write_bytes(pickle.dumps(lane))
+    case = {"zq": {"pickle": str(zp)}, "lane": {"pickle": str(lp)},
+            "expect": expect or {"trained": True}, "out": str(work / "result.json")}
+    case.update(extra)
+    return case
+
+
+def parse_result(path: Path) -> dict:
+    if not path.is_file():
+        raise TrainError(f"the training simulation wrote no result ({path})")
+    try:
+        res = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise TrainError(f"result {path} is garbled: {e}") from e
+    for k in ("trained", "pu", "pd", "tpu", "vref", "delay", "align_bits",
+              "deser_latency_cycles", "zq_fail", "zq_fail_why", "fail_step", "trace"):
+        if k not in res:
+            raise TrainError(f"result {path} lacks {k!r}")
+    return res
+
+
+def to_trained(res: dict) -> Trained:
+    return Trained(pu=res["pu"], pd=res["pd"], tpu=res["tpu"], vref=res["vref"],
+                   delay=res["delay"], align_bits=res["align_bits"],
+                   deser_latency_cycles=res["deser_latency_cycles"],
+                   zq_fail=bool(res["zq_fail"]), zq_fail_why=res["zq_fail_why"],
+                   read_fail=not bool(res["trained"]), fail_step=res["fail_step"],
+                   trace=[tuple(t) for t in res["trace"]], train_ns=res.get("train_ns", 0.0),
+                   bursts=res.get("bursts", 0))
+
+
+def train(zq, lane, work: Path, width: int = 16) -> Trained:
+    """Train the logic around the models; a simulation that cannot run raises TrainError."""
+    case = case_for(zq, lane, work, expect={"trained": True})
+    try:
+        sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+                testcase="train")
+    except sim.SimError as e:
+        raise TrainError(str(e)) from e
+    # A training that ends in a flagged failure is a result (the flags say so), not an error.
+    return to_trained(parse_result(Path(case["out"])))
