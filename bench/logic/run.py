@@ -13,6 +13,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
   cmp_stuck_0  comparator stuck at 0: the same
   strobe_dead  no clk2 from the receive side: a flagged time-out of the read alignment step
+  block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
+               serialiser and deserialiser at 8 and 16 bits, word alignment
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
 Figures, each parsed from the simulations' own results (cocotb's results files and the JSON
 results that the tests write):
@@ -105,6 +107,12 @@ def main(argv=None) -> int:
             stuck=0)
     add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, "train",
             strobe_dead=True)
+    for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("serialiser", 8), ("serialiser", 16),
+                       ("deserialiser", 8), ("deserialiser", 16), ("word_align", None)):
+        name = f"block_{mod}" + (f"_{width}" if width else "")
+        w = work / name
+        runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
+                     {"Width": width} if width else {}, f"block_{mod}"))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"
@@ -119,11 +127,14 @@ def main(argv=None) -> int:
             cases += r.tests
             failures += r.failed
             bad = [n for n, ok in r.cases if not ok]
-            res = read_json(w / "result.json")
-            if tmod == "tb_reset":
+            if tmod == "tb_blocks":
+                line = "known-answer test of the block"
+            elif tmod == "tb_reset":
+                res = read_json(w / "result.json")
                 unknowns += int(res["unknown_bits"])
                 line = f"{res['output_bits']} output bits, {res['unknown_bits']} unknown"
             else:
+                res = read_json(w / "result.json")
                 line = (f"trained {res['trained']}, fail step '{res['fail_step']}', ZQ pu "
                         f"{res['pu']} pd {res['pd']} (fail {res['zq_fail']} why "
                         f"{res['zq_fail_why']}), vref {res['vref']} delay {res['delay']}, "
