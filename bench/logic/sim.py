@@ -84,12 +84,20 @@ def run(top: str, sources: list[str], test_module: str, work: Path, case: dict,
     log = work / "sim.log"
     env = {"LOGIC_CASE": str(case_file),
            "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    # Under pytest the runner would judge the results itself (and exit on a failed test); the
+    # results are judged here in every case, so it runs as it does outside pytest.
+    under_pytest = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.test(test_module=f"bench.logic.{test_module}", hdl_toplevel=top,
                     build_dir=build_dir, test_dir=work, results_xml=str(xml), extra_env=env,
                     testcase=testcase, seed=1, log_file=log, timescale=("1ps", "1ps"))
+    except SystemExit as e:    # the simulator exited with an error code
+        raise SimError(f"simulation of {top} exited with code {e.code}; see {log}") from e
     except Exception as e:
         raise SimError(f"simulation of {top} failed to run ({e}); see {log}") from e
+    finally:
+        if under_pytest is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = under_pytest
     tests, failed, cases = parse_results(xml)
     return SimResult(tests, failed, xml, log, cases)
 

@@ -1,0 +1,149 @@
+"""Tests of the logic's harness: stand-in models, model loading, results parsing, port parsing,
+training's results, and two short Icarus runs (the reset test on a module with an unreset output;
+the ZQ FSM on the stand-in model)."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench.logic import models, ports, run, sim, standin, train
+from meas.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+HAVE_ICARUS = shutil.which("iverilog") is not None
+
+
+# ---------------------------------------------------------------- stand-in models
+def test_standin_zq_equations():
+    m = standin.StandinZqModel()
+    assert m.v_zq(0) == 0.0                                  # no leg on: the pin sits at ground
+    r10 = m.r_pu[10]
+    assert m.v_zq(10) == pytest.approx(0.7 * 240 / (240 + r10))
+    assert m.cmp(0, 0, 0) == 0 and m.cmp(0, 63, 0) == 1      # more pull-up legs raise v_zq
+    assert m.cmp(1, 30, 0) == 1 and m.cmp(1, 30, 63) == 0    # more pull-down legs lower zqmid
+    assert m.v_zqmid(30, 30) < m.v_zqmid(30, 20)             # order of the two pull-downs
+    back = standin.StandinZqModel.from_json(json.loads(json.dumps(m.to_json())))
+    assert np.isinf(back.r_pu[0]) and np.allclose(back.r_pu[1:], m.r_pu[1:])
+
+
+def test_standin_lane_stream():
+    m = standin.StandinLaneModel()
+    sent = prbs7(127, 0x7F)
+    s = m.read_stream(30, 26, sent)
+    off = m.read_offset_bits(26)
+    assert len(s) % 4 == 0
+    assert list(s[off:off + 127]) == sent
+    assert list(s[off - 8:off]) == standin.PREAMBLE
+    assert m.read_errors(30, 26, sent) == 0
+    assert m.read_errors(60, 60, sent) > 0 and m.read_errors(0, 0, sent) > 0
+    assert m.read_offset_bits(m.d_step) == m.read_offset_bits(m.d_step - 1) + 1
+    with pytest.raises(ValueError):
+        m.read_stream(30, 26, [0, 2, 1])
+
+
+# ---------------------------------------------------------------- model loading
+def test_models_standin_when_missing(tmp_path):
+    spec = models.zq_spec(path=tmp_path / "none.json")
+    assert spec["kind"] == "standin"
+    assert models.lane_spec(path=tmp_path / "none.json")["kind"] == "standin"
+    with pytest.raises(models.ModelError, match="missing"):
+        models.zq_spec(require=True, path=tmp_path / "none.json")
+    with pytest.raises(models.ModelError, match="missing"):
+        models.lane_spec(require=True, path=tmp_path / "none.json")
+
+
+def test_models_garbled_file_fails(tmp_path):
+    p = tmp_path / "zq.json"
+    p.write_text("{not json")
+    with pytest.raises(models.ModelError, match="not valid JSON"):
+        models.zq_spec(path=p)
+    with pytest.raises(models.ModelError):
+        models.load_zq({"kind": "other", "params": {}})
+
+
+# ---------------------------------------------------------------- results and ports
+def test_parse_results(tmp_path):
+    x = tmp_path / "r.xml"
+    x.write_text('<testsuites><testsuite name="s"><testcase name="a"/>'
+                 '<testcase name="b"><failure message="m"/></testcase></testsuite></testsuites>')
+    tests, failed, cases = sim.parse_results(x)
+    assert (tests, failed, cases) == (2, 1, [("a", True), ("b", False)])
+    with pytest.raises(sim.SimError, match="without its results"):
+        sim.parse_results(tmp_path / "none.xml")
+    x.write_text("<testsuites><testsuite>")
+    with pytest.raises(sim.SimError, match="garbled"):
+        sim.parse_results(x)
+    x.write_text("<testsuites></testsuites>")
+    with pytest.raises(sim.SimError, match="no test case"):
+        sim.parse_results(x)
+
+
+def test_ports_of_zq_cal_are_the_contracts():
+    got = [(p.direction, p.name) for p in
+           ports.module_ports((ROOT / "ip/rtl/zq_cal.sv").read_text())]
+    want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "cmp_i")] + \
+           [("output", n) for n in ("cmp_en_o", "sel_pd_o", "pu_code_o", "pd_code_o", "busy_o",
+                                    "done_o", "fail_o", "fail_why_o")]
+    assert got == want
+
+
+def test_ports_garbled():
+    with pytest.raises(ValueError, match="not understood"):
+        ports.module_ports("module m (\n  input logic a,\n  output wire b\n);\nendmodule")
+    with pytest.raises(ValueError, match="no module"):
+        ports.module_ports("nothing here")
+
+
+def test_zq_range_resistors():
+    class Z:
+        r_pu = np.array([np.inf, 6000.0, 3000.0, 100.0])
+    lo, hi = run.zq_range_resistors(Z())
+    assert (lo, hi) == (50.0, 12000.0)
+
+
+def test_train_result_parsing(tmp_path):
+    with pytest.raises(train.TrainError, match="no result"):
+        train.parse_result(tmp_path / "none.json")
+    p = tmp_path / "r.json"
+    p.write_text("{")
+    with pytest.raises(train.TrainError, match="garbled"):
+        train.parse_result(p)
+    p.write_text(json.dumps({"trained": 1}))
+    with pytest.raises(train.TrainError, match="lacks"):
+        train.parse_result(p)
+    res = {"trained": 0, "pu": 0, "pd": 0, "tpu": 0, "vref": 0, "delay": 0, "align_bits": 0,
+           "deser_latency_cycles": -1, "zq_fail": 1, "zq_fail_why": 3, "fail_step": "zq",
+           "trace": [["read centring", 1, 2, 3]]}
+    t = train.to_trained(res)
+    assert t.zq_fail and t.zq_fail_why == 3 and t.read_fail and t.fail_step == "zq"
+    assert t.trace == [("read centring", 1, 2, 3)]
+
+
+# ---------------------------------------------------------------- short Icarus runs
+@pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")
+def test_reset_test_counts_unknown_outputs(tmp_path):
+    src = str(ROOT / "tests/cases/rtl/unreset_out.sv")
+    r = sim.run("unreset_out", [src], "tb_reset", tmp_path, {"rtl": src,
+                                                              "out": str(tmp_path / "r.json")})
+    res = json.loads((tmp_path / "r.json").read_text())
+    assert r.failed == 1 and res["unknown_bits"] == 2 and res["unknown"] == {"q_o": [0, 1]}
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")
+def test_zq_cal_on_standin(tmp_path):
+    spec = models.zq_spec(path=tmp_path / "none.json")
+    case = {"zq": spec, "r_zq": None, "stuck": None, "expect": "good",
+            "out": str(tmp_path / "r.json")}
+    r = sim.run("zq_cal", ["zq_cal.sv"], "tb_zq", tmp_path, case)
+    res = json.loads((tmp_path / "r.json").read_text())
+    assert r.failed == 0 and res["fail"] == 0 and abs(res["pu"] - res["best_pu"]) <= 1
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")
+def test_missing_rtl_source_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="missing"):
+        sim.run("zq_cal", ["no_such.sv"], "tb_zq", tmp_path, {})
