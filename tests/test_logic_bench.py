@@ -147,3 +147,19 @@ def test_zq_cal_on_standin(tmp_path):
 def test_missing_rtl_source_fails(tmp_path):
     with pytest.raises(sim.SimError, match="missing"):
         sim.run("zq_cal", ["no_such.sv"], "tb_zq", tmp_path, {})
+
+
+# ---------------------------------------------------------------- reference checker
+def test_refcheck_known_answers():
+    from bench.logic.refcheck import window_counts
+    s = [1] * 9 + prbs7(127, 0x7F) + [1] * 4
+    assert window_counts(s, 9, 8, 111) == (104, 0)
+    bad = list(s)
+    bad[9 + 8 + 20] ^= 1                      # inside the window, after the seed
+    bad[9 + 3] ^= 1                           # before the window: not counted
+    assert window_counts(bad, 9, 8, 111) == (104, 1)
+    assert window_counts([0] * 200, 0, 8, 111) == (104, 104)   # zero seed: every bit an error
+    with pytest.raises(ValueError, match="past the stream"):
+        window_counts(s[:100], 9, 8, 111)
+    with pytest.raises(ValueError, match="not a bit"):
+        window_counts([2] * 200, 0, 8, 111)

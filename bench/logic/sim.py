@@ -17,6 +17,7 @@ BENCH = Path(__file__).resolve().parent
 
 # Every RTL file of the slice's logic, in dependency order (leaves first).
 RTL_FILES = ["zq_cal.sv", "prbs7_gen.sv", "prbs7_chk.sv", "serialiser.sv", "deserialiser.sv",
+             "error_map.sv",
              "word_align.sv", "read_centre.sv", "sequencer.sv", "reg_block.sv", "dq_logic_top.sv"]
 
 

@@ -95,3 +95,25 @@ def train(zq, lane, work: Path, width: int = 16) -> Trained:
         raise TrainError(str(e)) from e
     # A training that ends in a flagged failure is a result (the flags say so), not an error.
     return to_trained(parse_result(Path(case["out"])))
+
+
+def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2) -> dict:
+    """Train, then run the RTL's self-test error map (every 2^step_log2-th code of both axes).
+    Returns {'trained': Trained, 'points': [(vref, delay, errors, bits, model_errors)], 'map':
+    array [vref index, delay index] of the RTL's error counts}; the counts are the RTL's, each held
+    to a reference of its checker on the same stream by the bench (a mismatch fails the run)."""
+    import numpy as np
+    case = case_for(zq, lane, work, expect={"trained": True}, map_step_log2=step_log2)
+    try:
+        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+                    testcase=["train", "error_map"])
+    except sim.SimError as e:
+        raise TrainError(str(e)) from e
+    res = parse_result(Path(case["out"]))
+    if r.failed or "map" not in res:
+        raise TrainError(f"self-test map failed: {r.cases}; see {r.log}")
+    n = 64 >> step_log2
+    m = np.full((n, n), -1, dtype=np.int64)
+    for v, d, errs, _bits, _model in res["map"]:
+        m[v >> step_log2, d >> step_log2] = errs
+    return {"trained": to_trained(res), "points": [tuple(p) for p in res["map"]], "map": m}

@@ -1,9 +1,10 @@
 // dq_logic_top: the data slice's logic: sequencer, ZQ calibration, read training (alignment and
-// centring), PRBS7 generator and checkers, serialiser, deserialiser and register block, joined.
+// centring), self-test error map, PRBS7 generator and checkers, serialiser, deserialiser and
+// register block, joined.
 //
 // Clock domains:
 //   clk_i     controller (the word clock, 500 MHz for 16-bit words): registers, sequencer, zq_cal,
-//             read_centre.
+//             read_centre, error_map.
 //   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through two
 //             flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed.
 //   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): deserialiser, word_align and
@@ -15,7 +16,7 @@
 //             taken), which the sequencer takes through two flops before it reads them. In the
 //             alignment step the alignment in use is 0 (or the previous training's), so the
 //             burst's start must lie within the first DoneBits - 16 bits.
-// Codes to the slice: during training the sequencer's; afterwards the trained codes, or the
+// Codes to the slice: during training and the self-test map the sequencer's; afterwards the trained codes, or the
 // register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
 // the pull-up code (the same legs terminate).
 // Receive checks during a burst (stream index i counted from the first nibble after rx_en rises):
@@ -99,6 +100,13 @@ module dq_logic_top #(
   logic [CodeWidth-1:0]   t_pu, t_pd, t_vref, t_delay;
   logic [BitCntWidth-1:0] t_align;
   logic [CntWidth-1:0]    l_errs, l_bits, l_werrs, l_wbits;
+  logic                   map_start, map_go, map_ack_reg, map_req, map_ack, map_tmo;
+  logic                   map_busy_seq;
+  logic                   map_valid, map_busy, map_done, map_timeout;
+  logic [2:0]             map_step;
+  logic [CodeWidth-1:0]   map_vref, map_delay, map_pvref, map_pdelay;
+  logic [CntWidth-1:0]    map_errs, map_bits;
+  logic                   seq_codes;      // the sequencer drives the codes (training or map)
   logic                   rx_en_q, tx_en_q;
 
   // receive domain results
@@ -128,6 +136,17 @@ module dq_logic_top #(
     .align_ovr_o   (align_ovr),
     .vref_init_o   (vref_init),
     .delay_init_o  (delay_init),
+    .map_start_o     (map_start),
+    .map_step_log2_o (map_step),
+    .map_ack_o       (map_ack_reg),
+    .map_valid_i     (map_valid),
+    .map_vref_i      (map_pvref),
+    .map_delay_i     (map_pdelay),
+    .map_errs_i      (map_errs),
+    .map_bits_i      (map_bits),
+    .map_done_i      (map_done),
+    .map_tmo_i       (map_timeout),
+    .map_busy_i      (map_busy),
     .busy_i        (seq_busy),
     .done_i        (seq_done),
     .fail_i        (seq_fail),
@@ -209,6 +228,15 @@ module dq_logic_top #(
     .rc_pass_o         (rc_pass),
     .rc_vref_centre_i  (rc_vref_c),
     .rc_delay_centre_i (rc_delay_c),
+    .map_start_i       (map_start),
+    .map_done_i        (map_done),
+    .map_req_i         (map_req),
+    .map_vref_i        (map_vref),
+    .map_delay_i       (map_delay),
+    .map_go_o          (map_go),
+    .map_ack_o         (map_ack),
+    .map_tmo_o         (map_tmo),
+    .map_busy_o        (map_busy_seq),
     .vref_init_i       (vref_init),
     .delay_init_i      (delay_init),
     .rx_en_o           (seq_rx_en),
@@ -240,22 +268,49 @@ module dq_logic_top #(
     .burst_ack_o       (burst_ack_o)
   );
 
+  error_map #(
+    .CodeWidth (CodeWidth),
+    .CntWidth  (CntWidth)
+  ) u_map (
+    .clk_i         (clk_i),
+    .rst_ni        (rst_ni),
+    .start_i       (map_go),
+    .step_log2_i   (map_step),
+    .burst_req_o   (map_req),
+    .burst_vref_o  (map_vref),
+    .burst_delay_o (map_delay),
+    .burst_ack_i   (map_ack),
+    .burst_tmo_i   (map_tmo),
+    .burst_errs_i  (l_errs),
+    .burst_bits_i  (l_bits),
+    .point_valid_o (map_valid),
+    .point_vref_o  (map_pvref),
+    .point_delay_o (map_pdelay),
+    .point_errs_o  (map_errs),
+    .point_bits_o  (map_bits),
+    .point_ack_i   (map_ack_reg),
+    .busy_o        (map_busy),
+    .done_o        (map_done),
+    .timeout_o     (map_timeout)
+  );
+
   // rx_en and tx_en leave through flops: rx_en is also the receive side's reset.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       rx_en_q <= 1'b0;
       tx_en_q <= 1'b0;
     end else begin
-      rx_en_q <= seq_rx_en || (rd_req_i && !seq_busy);
-      tx_en_q <= wr_req_i && !seq_busy;
+      rx_en_q <= seq_rx_en || (rd_req_i && !seq_codes);
+      tx_en_q <= wr_req_i && !seq_codes;
     end
   end
 
   assign pu_o      = ovr_zq ? pu_ovr : t_pu;
   assign pd_o      = ovr_zq ? pd_ovr : t_pd;
   assign tpu_o     = pu_o;
-  assign vref_o    = seq_busy ? seq_vref : (ovr_read ? vref_ovr : t_vref);
-  assign delay_o   = seq_busy ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+  assign seq_codes = seq_busy || map_busy_seq;
+  assign vref_o    = seq_codes ? seq_vref : (ovr_read ? vref_ovr : t_vref);
+  assign delay_o   = seq_codes ? seq_delay : (ovr_read ? delay_ovr : t_delay);
   assign rx_en_o   = rx_en_q;
   assign tx_en_o   = tx_en_q;
   assign trained_o = seq_done && !seq_fail;

@@ -6,7 +6,8 @@
 //   0 CTRL      RW  [0] start (a write of 1 makes one start_o pulse; reads 0)
 //                   [1] ovr_zq (the driver takes ZQ_OVR), [2] ovr_read (the receive side takes
 //                   READ_OVR and ALIGN_OVR), [3] tx_prbs (the transmit words come from the PRBS7
-//                   generator, else from tx_word_i)
+//                   generator, else from tx_word_i), [4] map start (a write of 1 starts the
+//                   self-test map; reads 0)
 //   1 STATUS    RO  [0] busy [1] done [2] fail [5:3] fail step [6] time-out [9:7] ZQ fail_why
 //                   [10] ZQ fail
 //   2 ZQ        RO  [5:0] trained pull-up code, [11:6] trained pull-down code
@@ -17,7 +18,12 @@
 //   7 ALIGN_OVR RW  [11:0]
 //   8 ERRS      RO  last burst's stream-checker errors;  9 BITS  RO  its bits checked
 //  10 WERRS     RO  last burst's word-checker errors;   11 WBITS RO  its bits checked
-//  12 INIT      RW  [5:0] initial Vref code (reset 32), [11:6] initial delay code (reset 32)
+//  12 INIT      RW  [5:0] initial Vref code (reset 32), [11:6] initial delay code (reset 32),
+//                   [14:12] self-test map step, log2 of codes (reset 2: every 4th code)
+//  13 MAP_POINT RO  [5:0] Vref code, [11:6] delay code of the point held, [12] point valid,
+//                   [13] map done, [14] map time-out, [15] map busy; a write (any data) says the
+//                   point has been read, and the next point runs
+//  14 MAP_ERRS  RO  the point's errors;  15 MAP_BITS  RO  its bits checked
 //
 // Bench: bench/logic/tb_top.py (register read-back and overrides) and the reset test.
 
@@ -44,6 +50,17 @@ module reg_block #(
   output logic [BitCntWidth-1:0] align_ovr_o,
   output logic [CodeWidth-1:0]   vref_init_o,
   output logic [CodeWidth-1:0]   delay_init_o,
+  output logic                   map_start_o,
+  output logic [2:0]             map_step_log2_o,
+  output logic                   map_ack_o,
+  input  logic                   map_valid_i,
+  input  logic [CodeWidth-1:0]   map_vref_i,
+  input  logic [CodeWidth-1:0]   map_delay_i,
+  input  logic [CntWidth-1:0]    map_errs_i,
+  input  logic [CntWidth-1:0]    map_bits_i,
+  input  logic                   map_done_i,
+  input  logic                   map_tmo_i,
+  input  logic                   map_busy_i,
   // status
   input  logic                   busy_i,
   input  logic                   done_i,
@@ -76,9 +93,14 @@ module reg_block #(
   localparam logic [3:0] AddrWerrs    = 4'd10;
   localparam logic [3:0] AddrWbits    = 4'd11;
   localparam logic [3:0] AddrInit     = 4'd12;
+  localparam logic [3:0] AddrMapPoint = 4'd13;
+  localparam logic [3:0] AddrMapErrs  = 4'd14;
+  localparam logic [3:0] AddrMapBits  = 4'd15;
   localparam logic [CodeWidth-1:0] InitCode = CodeWidth'(2 ** (CodeWidth - 1));
 
   logic                   start_d, start_q;
+  logic                   mstart_d, mstart_q, mack_d, mack_q;
+  logic [2:0]             mstep_d, mstep_q;
   logic [2:0]             ctrl_d, ctrl_q;              // tx_prbs, ovr_read, ovr_zq
   logic [CodeWidth-1:0]   pu_ovr_d, pu_ovr_q, pd_ovr_d, pd_ovr_q;
   logic [CodeWidth-1:0]   vref_ovr_d, vref_ovr_q, delay_ovr_d, delay_ovr_q;
@@ -88,6 +110,9 @@ module reg_block #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       start_q      <= 1'b0;
+      mstart_q     <= 1'b0;
+      mack_q       <= 1'b0;
+      mstep_q      <= 3'd2;
       ctrl_q       <= '0;
       pu_ovr_q     <= '0;
       pd_ovr_q     <= '0;
@@ -98,6 +123,9 @@ module reg_block #(
       delay_init_q <= InitCode;
     end else begin
       start_q      <= start_d;
+      mstart_q     <= mstart_d;
+      mack_q       <= mack_d;
+      mstep_q      <= mstep_d;
       ctrl_q       <= ctrl_d;
       pu_ovr_q     <= pu_ovr_d;
       pd_ovr_q     <= pd_ovr_d;
@@ -111,6 +139,9 @@ module reg_block #(
 
   always_comb begin
     start_d      = 1'b0;
+    mstart_d     = 1'b0;
+    mack_d       = 1'b0;
+    mstep_d      = mstep_q;
     ctrl_d       = ctrl_q;
     pu_ovr_d     = pu_ovr_q;
     pd_ovr_d     = pd_ovr_q;
@@ -122,8 +153,9 @@ module reg_block #(
     if (wr_i) begin
       unique case (addr_i)
         AddrCtrl: begin
-          start_d = wdata_i[0];
-          ctrl_d  = wdata_i[3:1];
+          start_d  = wdata_i[0];
+          ctrl_d   = wdata_i[3:1];
+          mstart_d = wdata_i[4];
         end
         AddrZqOvr: begin
           pu_ovr_d = wdata_i[CodeWidth-1:0];
@@ -137,7 +169,9 @@ module reg_block #(
         AddrInit: begin
           vref_init_d  = wdata_i[CodeWidth-1:0];
           delay_init_d = wdata_i[2*CodeWidth-1:CodeWidth];
+          mstep_d      = wdata_i[14:12];
         end
+        AddrMapPoint: mack_d = 1'b1;
         default: ;
       endcase
     end
@@ -159,12 +193,19 @@ module reg_block #(
       AddrBits:     rdata_o[CntWidth-1:0] = bits_i;
       AddrWerrs:    rdata_o[CntWidth-1:0] = werrs_i;
       AddrWbits:    rdata_o[CntWidth-1:0] = wbits_i;
-      AddrInit:     rdata_o[2*CodeWidth-1:0] = {delay_init_q, vref_init_q};
+      AddrInit:     rdata_o[14:0] = {mstep_q, delay_init_q, vref_init_q};
+      AddrMapPoint: rdata_o = {map_busy_i, map_tmo_i, map_done_i, map_valid_i,
+                               map_delay_i, map_vref_i};
+      AddrMapErrs:  rdata_o[CntWidth-1:0] = map_errs_i;
+      AddrMapBits:  rdata_o[CntWidth-1:0] = map_bits_i;
       default:      rdata_o = '0;
     endcase
   end
 
   assign start_o      = start_q;
+  assign map_start_o     = mstart_q;
+  assign map_step_log2_o = mstep_q;
+  assign map_ack_o       = mack_q;
   assign ovr_zq_o     = ctrl_q[0];
   assign ovr_read_o   = ctrl_q[1];
   assign tx_prbs_o    = ctrl_q[2];

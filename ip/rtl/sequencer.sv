@@ -14,6 +14,9 @@
 //   5 check       one burst at the centre: the aligner finds the same alignment, the stream checker
 //                 counts zero errors over its window of WindowBits bits, and the word checker on the
 //                 deserialiser's words zero errors over words 0 .. WordsChecked-1.
+// Self-test map (not a training step): on map_start_i, from rest (idle, done or failed), the
+// bursts that error_map asks for run through the same engine at its codes, with the trained
+// alignment; map_busy_o is high meanwhile, and the sequencer returns to the rest state it left.
 // Every burst (burst engine): codes set, BurstSettleCycles for the DAC and the delay line, rx_en_o
 // high until the receive side says done (rx_done_i, synchronised here by two flops) or
 // BurstTimeoutCycles pass (a time-out of the step that asked for the burst), then rx_en_o low for
@@ -57,6 +60,16 @@ module sequencer #(
   output logic                   rc_pass_o,
   input  logic [CodeWidth-1:0]   rc_vref_centre_i,
   input  logic [CodeWidth-1:0]   rc_delay_centre_i,
+  // self-test map
+  input  logic                   map_start_i,
+  input  logic                   map_done_i,
+  input  logic                   map_req_i,
+  input  logic [CodeWidth-1:0]   map_vref_i,
+  input  logic [CodeWidth-1:0]   map_delay_i,
+  output logic                   map_go_o,         // pulse: error_map starts
+  output logic                   map_ack_o,
+  output logic                   map_tmo_o,
+  output logic                   map_busy_o,
   // initial codes of the alignment search
   input  logic [CodeWidth-1:0]   vref_init_i,
   input  logic [CodeWidth-1:0]   delay_init_i,
@@ -113,7 +126,9 @@ module sequencer #(
     StRealign,
     StCheck,
     StDone,
-    StFail
+    StFail,
+    StMapGo,     // one cycle: error_map sees its start
+    StMap
   } state_e;
 
   typedef enum logic [2:0] {
@@ -125,6 +140,7 @@ module sequencer #(
   } bstate_e;
 
   state_e                 state_d, state_q;
+  state_e                 rest_d, rest_q;      // the rest state a self-test map returns to
   bstate_e                bst_d, bst_q;
   logic [TmoWidth-1:0]    tmo_d, tmo_q;        // cycles in the current step
   logic [15:0]            bcnt_d, bcnt_q;      // cycles in the current burst phase
@@ -143,6 +159,7 @@ module sequencer #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= StIdle;
+      rest_q      <= StIdle;
       bst_q       <= StBIdle;
       tmo_q       <= '0;
       bcnt_q      <= '0;
@@ -166,6 +183,7 @@ module sequencer #(
       done_sync_q <= '0;
     end else begin
       state_q     <= state_d;
+      rest_q      <= rest_d;
       bst_q       <= bst_d;
       tmo_q       <= tmo_d;
       bcnt_q      <= bcnt_d;
@@ -198,7 +216,8 @@ module sequencer #(
   logic                 b_pass;                // stream checker clean over its whole window
 
   assign own_req   = (state_q == StAlign) || (state_q == StRealign) || (state_q == StCheck);
-  assign req       = own_req || ((state_q == StCentre) && rc_req_i);
+  assign req       = own_req || ((state_q == StCentre) && rc_req_i) ||
+                     ((state_q == StMap) && map_req_i);
   assign try_vref  = vref_init_i + CodeWidth'((try_q / AlignN) * AlignStepCodes);
   assign try_delay = delay_init_i + CodeWidth'((try_q % AlignN) * AlignStepCodes);
   assign b_ack     = (bst_q == StBAck);
@@ -208,6 +227,7 @@ module sequencer #(
     unique case (state_q)
       StAlign:   begin req_vref = try_vref;  req_delay = try_delay;  end
       StCentre:  begin req_vref = rc_vref_i; req_delay = rc_delay_i; end
+      StMap:     begin req_vref = map_vref_i; req_delay = map_delay_i; end
       default:   begin req_vref = tvref_q;   req_delay = tdelay_q;   end
     endcase
   end
@@ -273,6 +293,7 @@ module sequencer #(
   // The steps.
   always_comb begin
     state_d  = state_q;
+    rest_d   = rest_q;
     tmo_d    = (tmo_q == {TmoWidth{1'b1}}) ? tmo_q : tmo_q + 1'b1;
     try_d    = try_q;
     fstep_d  = fstep_q;
@@ -292,6 +313,19 @@ module sequencer #(
           ftmo_d  = 1'b0;
           try_d   = '0;
           aref_d  = '0;
+        end else if (map_start_i) begin
+          state_d = StMapGo;
+          rest_d  = state_q;
+        end
+      end
+
+      StMapGo: begin
+        state_d = StMap;
+      end
+
+      StMap: begin
+        if (map_done_i) begin
+          state_d = rest_q;
         end
       end
 
@@ -410,12 +444,17 @@ module sequencer #(
   assign zq_start_o      = (state_q == StZqGo);
   assign rc_start_o      = (state_q == StCentreGo);
   assign rc_ack_o        = (state_q == StCentre) && b_ack;
+  assign map_go_o        = (state_q == StMapGo);
+  assign map_ack_o       = (state_q == StMap) && b_ack;
+  assign map_tmo_o       = b_tmo_q;
+  assign map_busy_o      = (state_q == StMapGo) || (state_q == StMap);
   assign rc_pass_o       = b_pass;
   assign rx_en_o         = (bst_q == StBRun);
   assign vref_o          = vref_q;
   assign delay_o         = delay_q;
   assign align_ref_o     = aref_q;
-  assign busy_o          = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
+  assign busy_o          = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail) &&
+                           !map_busy_o;
   assign done_o          = (state_q == StDone) || (state_q == StFail);
   assign fail_o          = (state_q == StFail);
   assign fail_step_o     = fstep_q;
