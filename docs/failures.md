@@ -97,3 +97,21 @@ run where one was kept (the sign-off run of commit c8da564).
   every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
   training is to pick it. A line with more fixed delay would centre both phases at every corner.
 
+
+## logic (ip/rtl, bench/logic)
+- **A receive burst that never ends on the lane.** The first top declared a burst done after a fixed
+  64 clk2 cycles; clk2 runs only while the strobe does, about 37 cycles a read burst on the lane, so
+  every burst would have timed out there (the bench's harness first ran clk2 on while rx_en was
+  high and hid it). Fix: the receive side is done once the nibble holding its last checked bit is in
+  (DoneBits after the alignment in use), and the harness stops clk2 after the model's stream.
+- **A stuck comparator read as a resistor out of range.** Waiting only for the first level of each
+  pass (0 at pull-up all-off) lets a comparator stuck at 0 through, and the pull-up pass then ends
+  with no flip (fail_why 1, not a time-out). Fix: two level checks first (0 with the pull-up off, 1
+  with the pull-up on over the pull-down off), each with its time-out (cmp_stuck_0 and cmp_stuck_1
+  cases of the logic bench).
+- **Reset test checking 2 of 8 outputs.** The port list parser took the `);` inside a port's comment
+  in zq_cal.sv as the list's end. Fix: comments stripped before parsing; a pytest holds zq_cal's
+  parsed ports to the contract's list, and another feeds a module with an unreset output.
+- **Tests after the first stopped.** cocotb ends a test's clocks and coroutines when it ends, so the
+  state-carrying tests of tb_top ended with "simulation ended prematurely". Fix: each test starts
+  the clocks and the bench's processes again (the design keeps its state).

@@ -48,3 +48,13 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - DRAM termination on writes: 40 ohm to VDDQ.
 - Channel: 40 ohm board trace between the controller's package and the module connector, 200 fF of pad
   and ESD at each end; the victim runs between two coupled neighbours.
+
+## Logic (ip/rtl/dq_logic_top.sv)
+- Transmit: `d_o[0..3]` are tx_mux4's `d0..d3`, d0 sent first; word bit 0 is sent first. The 2 GHz
+  transmit clock launches them; the serialiser's word clock is that clock divided by Width / 4.
+- Receive: `q_i[0..3]` are rx_demux's `q0..q3`, q0 the earliest, taken at the rising edge of clk2
+  (`clk_rx_i`). `rx_en_o` resets the receive side while low and is the `rx_en` that holds the demux and
+  the strobe delay line; stream bit 0 is q0 of the first clk2 edge after rx_en rises.
+- Codes: `pu_o`, `pd_o`, `tpu_o` (= `pu_o`) to tx_driver; `vref_o` to vref_dac; `delay_o` to
+  strobe_delay; `zq_pu_o`, `zq_pd_o` to zq_replica; `zq_sel_pd_o` selects zq (0) or zqmid (1) for
+  zq_comparator, clocked while `zq_cmp_en_o` = 1; `zq_cmp_i` is its `out`.

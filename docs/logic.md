@@ -1,0 +1,152 @@
+# The slice's logic: RTL, training and its benches
+
+Synthesisable SystemVerilog in `ip/rtl/`, one module a file; cocotb benches in Icarus in `bench/logic/`;
+the training function `bench/logic/train.py`; the sign-off bench `python -m bench.logic.run` (`logic`).
+
+## Modules
+
+| module | what it does | parameters (default) |
+|---|---|---|
+| `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
+| `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `meas/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
+| `prbs7_chk` | self-seeding, locked PRBS7 checker: bits and errors counted over the masked bits; an all-zero seed counts every bit as an error | Width (16), CntWidth (16) |
+| `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
+| `deserialiser` | four bits a clk2 cycle (`q_i[0]` = q0 earliest) to words, framed by the alignment that training found (`align_i`) | Width (16), BitCntWidth (12) |
+| `word_align` | read training's alignment: finds the first 16 bits of the training burst's PRBS7 in the stream and gives the stream index of its first bit | BitCntWidth (12), PatBits (16), Seed (7'h7F) |
+| `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below) | CodeWidth (6), StepCodes (4) |
+| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time | CodeWidth (6), CntWidth (16) |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map | ZqTimeoutCycles (16384), BurstSettleCycles (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (8), AlignTries (64), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
+| `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
+| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127), SkipBits (8) |
+
+Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
+`clk_tx_i` (2 GHz; its reset is released through two flops after tx_en rises, so a write burst
+starts at the PRBS7 seed), `clk_rx_i` (clk2 from rx_demux). The receive side is held in reset while
+rx_en = 0; rx_demux is held by the same rx_en, so no clk2 edge comes near the release, and stream
+bit 0 is the first bit of the first nibble after rx_en rises. Its results are static once it is done
+(the nibble holding the last checked bit, DoneBits after the alignment in use, has been taken, so
+the strobe may stop then); the sequencer takes the done level through two flops before reading them.
+
+Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells, at
+commit 45eb692) maps the 16-bit top to 8,360 cells with 891 flip-flops; the timing is the flow's (not
+in this page).
+
+## ZQ calibration (`zq_cal`)
+
+After `start_i`, each code change is followed by SettleCycles cycles before the comparator is sampled:
+1. level check, low: `sel_pd` = 0, pull-up all-off: the ZQ pin is at ground; the comparator must read
+   0 within TimeoutCycles, else fail_why 3 (time-out);
+2. level check, high: `sel_pd` = 1, pull-up all-on, pull-down all-off: zqmid is at VDDQ; it must read 1
+   within TimeoutCycles, else fail_why 3. Together they make a comparator stuck at either level a
+   time-out (stuck at 0 would otherwise look like a resistor out of range);
+3. pull-up pass: codes 1, 2, ... until cmp = 1 (c_up); code 63 (must read 1), then 62, ... until cmp
+   = 0 (c_dn). No flip up to 63, a flip at the first step (c_up = 1, or c_dn = 62), all-on reading 0,
+   or a down pass reaching code 0: fail_why 1;
+4. pull-down pass at the calibrated pull-up: wait for cmp = 1 at pull-down all-off (else fail_why 3),
+   then the same two searches with the levels swapped; out of range: fail_why 2.
+Each code is (c_up + c_dn + 1) >> 1 (rounded half up; for a clean comparator c_dn = c_up - 1 and the
+code is c_up); |c_up - c_dn| > 4 is fail_why 4. On a failure both code outputs return to 0 (every leg
+off): no code at an end of the range is presented as a result. A calibration at 240 ohm takes 1,197
+cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 MHz).
+
+## Training sequence (`sequencer`), with its time-outs
+
+| step | what | ends | time-out / bound |
+|---|---|---|---|
+| 1 ZQ | `zq_cal` runs | its done without fail; codes become the driver's (tpu = pu) | 16,384 cycles (ZqTimeoutCycles) |
+| 2 read alignment | bursts at (vref_init + 8 i, delay_init + 8 j), delay inner, from the INIT register (32, 32) | `word_align` finds the burst's start | 64 bursts (AlignTries); each burst 256 cycles |
+| 3 read centring | `read_centre` maps and centres, the checker's window after step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
+| 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
+| 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
+
+A failure sets fail, the step (STATUS[5:3]: 1 ZQ, 2 alignment, 3 centring, 4 re-alignment, 5 check)
+and, when it was a time-out, STATUS[6]. Each burst: codes set, 4 cycles for the DAC and delay line,
+rx_en high until the receive side is done (or 256 cycles: a time-out of the step), rx_en low for 4
+cycles.
+
+The stream checker's window is stream bits [align + 8, align + 119): 111 bits, 7 of them its seed, so
+104 bits are compared a burst; the 8-bit margins keep the window inside the PRBS7 when the framing
+moves by up to 8 bits with the delay code. The word checker takes words 0 .. floor(127/Width) - 1.
+
+## Read centring (`read_centre`)
+
+1. Map: a coarse grid of 16 x 16 points, codes 2, 6, ..., 62 on both axes (StepCodes = 4), one burst
+   and one pass bit a point (pass: zero errors over the whole window).
+2. Centre of the map: for every passing cell, the passing run beyond it in each of the four
+   directions up to the first failing cell or the edge; its margin is the least of the four; the cell
+   of the largest margin wins (ties: the larger sum of the four runs, then the first in scan order).
+   No passing cell: failure.
+3. Refinement at full resolution: at the winner's Vref, the delay code steps up from the winner until a
+   point fails or the range ends, then down; the delay is the middle of that passing run, (lo + hi) >> 1.
+   At that delay, the same along Vref. The result is a point that passed, in the middle of its passing
+   run on each axis.
+
+## Registers (`reg_block`, 16-bit)
+
+0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR,
+4 READ (trained vref, delay), 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 ERRS, 9 BITS, 10 WERRS, 11 WBITS
+(last burst's counts), 12 INIT (initial codes, map step), 13 MAP_POINT (a write acknowledges the
+point), 14 MAP_ERRS, 15 MAP_BITS. The bit fields are in the header of `ip/rtl/reg_block.sv`.
+
+## Training function
+
+`bench.logic.train.train(zq, lane, work, width=16) -> Trained` builds `dq_logic_top` at `width` and runs
+the `train` test of `bench/logic/tb_top.py` in one Icarus simulation. The bench stands for the analog
+side and the DRAM through the models only: the comparator's level from `zq.cmp(...)`, and each read
+burst's stream from `lane.read_stream(vref, delay, sent)`, handed over four bits a clk2 cycle, with
+clk2 stopping after the stream's last whole nibble as the strobe does. Every bit of every burst goes
+through the RTL: there is no shortcut for the centring sweep. The codes, the alignment and the flags
+are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
+check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
+edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
+step_log2)` trains and then runs the RTL's self-test map.
+
+Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
+models (made up, bench/logic/standin.py) at commit 45eb692: pu 30, pd 29, vref 30, delay 26,
+alignment 9 bits, deserialiser latency 5 clk2 cycles (a 16-bit word starting at bit 1 of a nibble
+spans five nibbles; 4 when it starts at bit 0), 305 bursts, 18.7 us of simulated time from start to
+trained (ZQ about 2.4 us, the 256-point map most of the rest), 6.5 to 10 s of wall time with the
+build.
+The stretch row wake_us (5 us) is not reached by this sequence from cold: the map's 256 bursts alone
+take about 13 us.
+
+## The `logic` bench (`python -m bench.logic.run`)
+
+24 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
+models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
+stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
+
+| simulation | cases (cocotb tests) | checks |
+|---|---|---|
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream |
+| zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
+| cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
+| strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
+| block_* (7) | one each | known answers: PRBS7 generator; checker (clean, 5 flipped bits, masked, all-zero); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3; word alignment behind leads of 0 .. 40 bits |
+| reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
+
+Figures it prints, parsed from the simulations' own results files: `failures` (failed tests),
+`cases` (tests run), `zq_fail_flagged` (zq_low and zq_high ended flagged), `reset_unknowns` (output
+bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
+the command exit 1. A failing case stays in and is counted.
+
+Run on the stand-in models at commit 45eb692 (`python -m bench.logic.run`, and `signoff sim
+signoff/dataslice.toml logic --corner tt -j 1` for the rows): failures = 0, cases = 29,
+zq_fail_flagged = 2, reset_unknowns = 0, in 42 s of wall time. These figures come from stand-in models
+and judge nothing until the models' parameter files exist.
+
+## Commands
+
+    python -m bench.logic.run                       # the logic bench (figures as name = number)
+    signoff sim signoff/dataslice.toml logic --corner tt -j 1
+    .venv/bin/python -m pytest -q tests/test_logic_bench.py
+    python -c "from bench.logic.train import train; ..."   # from the model and lane benches
+
+## Known limits
+
+- Until the models' parameter files exist, every figure of the bench comes from stand-ins.
+- The receive side relies on clk2 being quiet while rx_en = 0 (rx_demux and strobe_delay held by
+  en = rx_en); the benches gate clk2 so, and do not model clk2 running through rx_en's fall.
+- The alignment step needs the training burst's start within the first 104 bits of the stream, and
+  the whole window within the strobe's burst (the lane's read burst: about 148 bits at 13 bits of lead).
+- The register layout assumes 6-bit codes.
