@@ -16,7 +16,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane blocks datasheet clean
+.PHONY: help test check lane blocks datasheet logic clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -42,6 +42,9 @@ blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (
 check: test ## the tests, then the whole sign-off run, as CI runs it
 	mkdir -p build
 	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; exit $${PIPESTATUS[0]}
+
+logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, and its reset test
+	$(PY) -m bench.logic.run
 
 datasheet: $(VENV)/stamp ## docs/datasheet.md and the README's results, from the last whole run
 	$(PY) -m model.datasheet $(RUN)

@@ -82,9 +82,10 @@ no low error rate: an error count is a count over those bits.
 
 ## What is not built yet
 
-The logic (serialiser, deserialiser, PRBS, sequencer, ZQ state machine, read centring, self-test map,
-registers), the model and its training, the ZQ replica and comparator, the offset bench, the four planted
-faults and the flow. Each stands in `signoff/pending` with its reason, as does every row that is not met.
+The model, the ZQ replica and comparator, the offset bench, the four planted faults and the flow. The
+logic (`ip/rtl/`: serialiser, deserialiser, PRBS7, sequencer, ZQ state machine, read centring, self-test
+map, registers; `docs/logic.md`) and its training function are built, but its bench runs on stand-in
+models until the models' parameter files exist, and the lane does not take the trained codes yet. Each stands in `signoff/pending` with its reason, as does every row that is not met.
 Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
 
@@ -130,6 +131,8 @@ at one corner while working.
 
 ```
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
+ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
+bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane bench command, its measurements, the channel generator, the datasheet
 signoff/        dataslice.toml, the locked limits, pending (the open list)

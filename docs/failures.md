@@ -100,7 +100,8 @@ run where one was kept (the sign-off run of commit c8da564).
 
 ## logic (ip/rtl, bench/logic)
 - **A receive burst that never ends on the lane.** The first top declared a burst done after a fixed
-  64 clk2 cycles; clk2 runs only while the strobe does, about 37 cycles a read burst on the lane, so
+  64 clk2 cycles; clk2 runs only while the strobe does, which in the lane bench's read burst (strobe
+  from 20 ns plus the flight time to the record's end at 39 ns) is about 37 cycles, so
   every burst would have timed out there (the bench's harness first ran clk2 on while rx_en was
   high and hid it). Fix: the receive side is done once the nibble holding its last checked bit is in
   (DoneBits after the alignment in use), and the harness stops clk2 after the model's stream.
