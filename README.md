@@ -125,7 +125,8 @@ at one corner while working.
   the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
   on the open list `signoff/pending`, each with its reason.
 - ngspice (with the ASAP7 BSIM-CMG model through OSDI, which `signoff` loads), GNU make, Python 3.11 with
-  numpy, scipy, matplotlib and pytest (installed by make).
+  numpy, scipy, matplotlib, pytest and cocotb (installed by make), and Icarus Verilog 13 (`iverilog`,
+  `vvp`) for the logic's benches.
 
 ## Layout of the project
 
