@@ -160,6 +160,8 @@ class Bench:
             await ReadOnly()
             if int(d.burst_ack_o.value):
                 step = STEP_NAMES.get(int(d.u_seq.step_o.value), "?")
+                if int(d.u_seq.map_busy_o.value):
+                    step = "self-test map"
                 self.trace.append((step, int(d.vref_o.value), int(d.delay_o.value),
                                    int(d.u_seq.last_errs_o.value)))
 

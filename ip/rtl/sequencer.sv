@@ -34,8 +34,8 @@ module sequencer #(
   parameter int unsigned BurstSettleCycles   = 4,
   parameter int unsigned BurstTimeoutCycles  = 256,
   parameter int unsigned GapCycles           = 4,
-  parameter int unsigned AlignStepCodes      = 8,
-  parameter int unsigned AlignTries          = 64,
+  parameter int unsigned AlignStepCodes      = 4,
+  parameter int unsigned AlignTries          = 256,  // at most 256 (an 8-bit count)
   parameter int unsigned CentreTimeoutCycles = 262144,
   parameter int unsigned WindowBits          = 111,  // stream checker's window (7 seed bits in it)
   parameter int unsigned WordBitsChecked     = 112   // word checker's bits (7 seed bits in it)

@@ -15,7 +15,7 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `word_align` | read training's alignment: finds the first 16 bits of the training burst's PRBS7 in the stream and gives the stream index of its first bit | BitCntWidth (12), PatBits (16), Seed (7'h7F) |
 | `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below) | CodeWidth (6), StepCodes (4) |
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time | CodeWidth (6), CntWidth (16) |
-| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map | ZqTimeoutCycles (16384), BurstSettleCycles (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (8), AlignTries (64), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map | ZqTimeoutCycles (16384), BurstSettleCycles (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
 | `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127), SkipBits (8) |
 
@@ -54,7 +54,7 @@ cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 M
 | step | what | ends | time-out / bound |
 |---|---|---|---|
 | 1 ZQ | `zq_cal` runs | its done without fail; codes become the driver's (tpu = pu) | 16,384 cycles (ZqTimeoutCycles) |
-| 2 read alignment | bursts at (vref_init + 8 i, delay_init + 8 j), delay inner, from the INIT register (32, 32) | `word_align` finds the burst's start | 64 bursts (AlignTries); each burst 256 cycles |
+| 2 read alignment | bursts at (vref_init + 4 i, delay_init + 4 j) modulo 64, delay inner, from the INIT register (32, 32): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
 | 3 read centring | `read_centre` maps and centres, the checker's window after step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
 | 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
