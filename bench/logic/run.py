@@ -7,7 +7,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                (ZQ at 240 ohm within one code of the model's best), read_centre (the centre inside
                the model's passing region, the alignment equal to the model's offset),
                error_map (the self-test map, 8 x 8 points, every count equal to a reference
-               checker's on the same stream), serialiser_prbs (PRBS7 through the serialiser), lane_loopback (write through the
+               checker's on the same stream), registers (trained codes readable, overrides in
+               force), serialiser_prbs (PRBS7 through the serialiser), lane_loopback (write through the
                model, DRAM loop-back, read through the model and the deserialiser, zero errors)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
@@ -42,7 +43,8 @@ from bench.logic import models, sim
 
 WIDTH = 8
 
-TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback"]
+TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
+             "registers"]
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:

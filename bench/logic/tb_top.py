@@ -23,6 +23,7 @@ Tests (run in this order in one simulation, state carried from one to the next):
   error_map       the self-test map over an 8 x 8 grid after training: each point's bit and error
                   counts equal those of the checker's reference (bench/logic/refcheck.py) on the
                   stream the bench handed over, zero-error points agree with the model
+  registers       trained codes readable; the ZQ, read and alignment overrides in force
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent, and the word checker's count zero
@@ -425,3 +426,61 @@ async def error_map(dut):
     # wrong; the reference above already holds the RTL to the stream bit for bit.
     b.res["map_model_disagree_list"] = disagree[:20]
     save(b)
+
+
+@cocotb.test()
+async def registers(dut):
+    """Trained codes readable, overrides writable and in force: ZQ codes on the driver, Vref and
+    delay codes on the slice, the alignment in the deserialiser (a read at the trained codes with
+    the trained alignment overridden by one bit gives words shifted by one bit)."""
+    b = await get_bench(dut)
+    d = b.dut
+    w = b.width
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    bad = []
+    await b.reg_write(3, 17 | (23 << 6))                         # ZQ_OVR
+    await b.reg_write(ADDR_CTRL, 1 << 1)                         # ovr_zq
+    await FallingEdge(d.clk_i)
+    if (int(d.pu_o.value), int(d.pd_o.value), int(d.tpu_o.value)) != (17, 23, 17):
+        bad.append("ZQ override not on the driver")
+    if await b.reg_read(3) != 17 | (23 << 6):
+        bad.append("ZQ_OVR does not read back")
+    if await b.reg_read(ADDR_ZQ) != r["pu"] | (r["pd"] << 6):
+        bad.append("trained ZQ codes changed by the override")
+    # Read override at the trained codes, alignment one bit later.
+    await b.reg_write(5, r["vref"] | (r["delay"] << 6))         # READ_OVR
+    await b.reg_write(7, r["align_bits"] + 1)                    # ALIGN_OVR
+    await b.reg_write(ADDR_CTRL, 1 << 2)                         # ovr_read
+    await FallingEdge(d.clk_i)
+    if (int(d.pu_o.value), int(d.pd_o.value)) != (r["pu"], r["pd"]):
+        bad.append("driver codes not back to the trained ones")
+    if (int(d.vref_o.value), int(d.delay_o.value)) != (r["vref"], r["delay"]):
+        bad.append("read override not on the slice")
+    b.dram = list(b.read_sent)
+    b.words = []
+    n_before = len(b.bursts)
+    d.rd_req_i.value = 1
+    for _ in range(2000):
+        await FallingEdge(d.clk_i)
+        if len(b.bursts) > n_before and len(b.words) >= 127 // w - 1:
+            break
+    await ClockCycles(d.clk_i, 40)
+    d.rd_req_i.value = 0
+    await ClockCycles(d.clk_i, 4)
+    got = {idx: word for _, idx, word in b.words}
+    stream = b.bursts[-1]["stream"]
+    a = r["align_bits"] + 1
+    for k in range(127 // w - 1):
+        want = sum(stream[a + k * w + i] << i for i in range(w))
+        if got.get(k) != want:
+            bad.append(f"word {k} with the alignment override")
+            break
+    await b.reg_write(7, 0)
+    await b.reg_write(ADDR_CTRL, 0)
+    await FallingEdge(d.clk_i)
+    if (int(d.vref_o.value), int(d.delay_o.value)) != (r["vref"], r["delay"]):
+        bad.append("read codes not back to the trained ones")
+    r["register_faults"] = bad
+    save(b)
+    assert not bad, "; ".join(bad)
