@@ -8,7 +8,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                the model's passing region, the alignment equal to the model's offset),
                error_map (the self-test map, 8 x 8 points, every count equal to a reference
                checker's on the same stream), registers (trained codes readable, overrides in
-               force), serialiser_prbs (PRBS7 through the serialiser), lane_loopback (write through the
+               force), wake (a warm start from the trained state), serialiser_prbs (PRBS7 through
+               the serialiser), lane_loopback (write through the
                model, DRAM loop-back, read through the model and the deserialiser, zero errors)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
@@ -44,7 +45,7 @@ from bench.logic import models, sim
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers"]
+             "registers", "wake"]
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:
@@ -156,7 +157,9 @@ def main(argv=None) -> int:
                              f"{res.get('deser_latency_cycles')} clk2 cycles, loop-back words "
                              f"{res.get('read_words')} bad {res.get('bad_words')}, self-test map "
                              f"{res.get('map_points')} points ({res.get('map_zero_points')} "
-                             f"error-free, {res.get('map_mismatched')} off the reference), write errors "
+                             f"error-free, {res.get('map_mismatched')} off the reference), wake "
+                             f"{res.get('wake_ns', 0) / 1000:.2f} us simulated in "
+                             f"{res.get('wake_bursts')} bursts, write errors "
                              f"{res.get('write_errors')}, serialised bits {res.get('tx_bits')} "
                              f"errors {res.get('tx_bit_errors')}")
             status = "pass" if not bad else "FAIL " + ",".join(bad)

@@ -24,6 +24,8 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   counts equal those of the checker's reference (bench/logic/refcheck.py) on the
                   stream the bench handed over, zero-error points agree with the model
   registers       trained codes readable; the ZQ, read and alignment overrides in force
+  wake            a warm start (CTRL.warm) from the trained state: trained again, ZQ codes as
+                  before, the centre error-free on the model; its simulated time is the wake time
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent, and the word checker's count zero
@@ -203,12 +205,12 @@ def save(b: Bench):
     Path(b.case["out"]).write_text(json.dumps(b.res))
 
 
-@cocotb.test()
-async def train(dut):
-    b = await get_bench(dut)
+async def run_training(b: Bench, ctrl: int) -> dict:
+    """Start training with CTRL = ctrl, wait for its end, read the results back."""
     d = b.dut
+    n_bursts = len(b.bursts)
     t0 = cocotb.utils.get_sim_time(unit="ns")
-    await b.reg_write(ADDR_CTRL, 1)
+    await b.reg_write(ADDR_CTRL, ctrl)
     cycles = 0
     while True:
         await FallingEdge(d.clk_i)
@@ -234,6 +236,7 @@ async def train(dut):
     }
     res["fail_step"] = STEP_NAMES.get(res["fail_step_code"], "?") + \
         (" time-out" if res["timeout"] else "")
+    res["train_bursts"] = len(b.bursts) - n_bursts
     # Deserialiser latency, from the training's last (check) burst: clk2 cycles from the rising
     # edge that takes the nibble holding word 0's first bit to the rising edge at which a clk2 flop
     # can take word 0 from word_o (the edge after the one that made it).
@@ -243,6 +246,13 @@ async def train(dut):
         res["deser_latency_cycles"] = k_made + 1 - (res["align_bits"] // 4)
     else:
         res["deser_latency_cycles"] = -1
+    return res
+
+
+@cocotb.test()
+async def train(dut):
+    b = await get_bench(dut)
+    res = await run_training(b, 1)
     b.res.update(res)
     save(b)
     exp = b.case["expect"]
@@ -484,3 +494,19 @@ async def registers(dut):
     r["register_faults"] = bad
     save(b)
     assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def wake(dut):
+    b = await get_bench(dut)
+    r = b.res
+    assert r.get("trained") == 1, "no trained state to wake from"
+    res = await run_training(b, 1 | (1 << 5))
+    r.update({"wake_ns": res["train_ns"], "wake_bursts": res["train_bursts"],
+              "wake_trained": res["trained"], "wake_vref": res["vref"], "wake_delay": res["delay"],
+              "wake_pu": res["pu"], "wake_pd": res["pd"], "wake_align": res["align_bits"]})
+    save(b)
+    assert res["trained"] == 1, f"the warm start failed at '{res['fail_step']}'"
+    assert (res["pu"], res["pd"]) == (r["pu"], r["pd"]), "ZQ codes moved on a static model"
+    errs = int(b.lane.read_errors(res["vref"], res["delay"], b.read_sent))
+    assert errs == 0, f"the warm centre ({res['vref']}, {res['delay']}) has {errs} model errors"

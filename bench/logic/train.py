@@ -117,3 +117,20 @@ def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2) -> 
     for v, d, errs, _bits, _model in res["map"]:
         m[v >> step_log2, d >> step_log2] = errs
     return {"trained": to_trained(res), "points": [tuple(p) for p in res["map"]], "map": m}
+
+
+def train_and_wake(zq, lane, work: Path, width: int = 16) -> tuple[Trained, float, int]:
+    """Train from cold, then start again warm (CTRL.warm: a wake from idle, from the trained codes).
+    Returns (the cold training, the wake's simulated time in ns, its bursts); a warm start that
+    fails raises TrainError. The wake time includes ZQ calibration and the bench's read latency of
+    3 ns a burst (tb_top.STROBE_LATENCY_PS)."""
+    case = case_for(zq, lane, work, expect={"trained": True})
+    try:
+        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+                    testcase=["train", "wake"])
+    except sim.SimError as e:
+        raise TrainError(str(e)) from e
+    res = parse_result(Path(case["out"]))
+    if r.failed or "wake_ns" not in res:
+        raise TrainError(f"the warm start failed: {r.cases}; see {r.log}")
+    return to_trained(res), float(res["wake_ns"]), int(res["wake_bursts"])

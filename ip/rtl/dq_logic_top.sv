@@ -86,12 +86,12 @@ module dq_logic_top #(
 
   // ---------------------------------------------------------------- controller domain
   logic                   start;
-  logic                   ovr_zq, ovr_read, tx_prbs;
+  logic                   ovr_zq, ovr_read, tx_prbs, warm;
   logic [CodeWidth-1:0]   pu_ovr, pd_ovr, vref_ovr, delay_ovr, vref_init, delay_init;
   logic [BitCntWidth-1:0] align_ovr;
   logic                   zq_start, zq_busy, zq_done, zq_fail;
   logic [2:0]             zq_why;
-  logic                   rc_start, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
+  logic                   rc_start, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
   logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo;
   logic [2:0]             seq_fstep;
@@ -129,6 +129,7 @@ module dq_logic_top #(
     .ovr_zq_o      (ovr_zq),
     .ovr_read_o    (ovr_read),
     .tx_prbs_o     (tx_prbs),
+    .warm_o        (warm),
     .pu_ovr_o      (pu_ovr),
     .pd_ovr_o      (pd_ovr),
     .vref_ovr_o    (vref_ovr),
@@ -191,6 +192,9 @@ module dq_logic_top #(
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
     .start_i       (rc_start),
+    .warm_i        (rc_warm),
+    .warm_vref_i   (t_vref),
+    .warm_delay_i  (t_delay),
     .burst_req_o   (rc_req),
     .burst_vref_o  (rc_vref),
     .burst_delay_o (rc_delay),
@@ -213,12 +217,14 @@ module dq_logic_top #(
     .clk_i             (clk_i),
     .rst_ni            (rst_ni),
     .start_i           (start),
+    .warm_i            (warm),
     .zq_start_o        (zq_start),
     .zq_done_i         (zq_done),
     .zq_fail_i         (zq_fail),
     .zq_pu_i           (zq_pu_o),
     .zq_pd_i           (zq_pd_o),
     .rc_start_o        (rc_start),
+    .rc_warm_o         (rc_warm),
     .rc_done_i         (rc_done),
     .rc_fail_i         (rc_fail),
     .rc_req_i          (rc_req),

@@ -17,6 +17,9 @@
 //      the middle of that passing run, (lo + hi) >> 1. At that delay code, the same along Vref.
 //      Each step is a burst; the result is a point that passed, in the middle of the passing run on
 //      each axis through it.
+// Warm start (warm_i = 1 at start_i, for a wake from idle with codes trained before): one burst at
+// (warm_vref_i, warm_delay_i); if it passes, step 3 starts there and steps 1 and 2 are skipped; if it
+// fails, the search runs cold from step 1.
 // Outputs vref_o, delay_o hold the centre once done_o = 1 (with fail_o = 0).
 //
 // Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region).
@@ -28,6 +31,9 @@ module read_centre #(
   input  logic                 clk_i,
   input  logic                 rst_ni,
   input  logic                 start_i,     // pulse
+  input  logic                 warm_i,      // with start_i: start from the warm codes
+  input  logic [CodeWidth-1:0] warm_vref_i,
+  input  logic [CodeWidth-1:0] warm_delay_i,
   output logic                 burst_req_o, // held until burst_ack_i
   output logic [CodeWidth-1:0] burst_vref_o,
   output logic [CodeWidth-1:0] burst_delay_o,
@@ -48,8 +54,9 @@ module read_centre #(
   localparam logic [CodeWidth-1:0] MaxCode = {CodeWidth{1'b1}};
   localparam logic [CellW-1:0] LastCell = CellW'(Cells - 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     StIdle,
+    StWarm,      // one burst at the warm codes
     StMap,       // one burst a coarse grid point
     StScan,      // next cell of the map
     StWalk,      // passing run from the cell in direction dir
@@ -190,13 +197,36 @@ module read_centre #(
     unique case (state_q)
       StIdle, StDone, StFail: begin
         if (start_i) begin
-          state_d = StMap;
+          if (warm_i) state_d = StWarm;
+          else state_d = StMap;
+          vc_d    = warm_vref_i;
+          dc_d    = warm_delay_i;
           map_d   = '0;
           iv_d    = '0;
           id_d    = '0;
           have_d  = 1'b0;
           best_m_d = '0;
           best_s_d = '0;
+        end
+      end
+
+      StWarm: begin
+        if (burst_ack_i) begin
+          if (burst_pass_i) begin
+            state_d = StFine;
+            axis_d  = 1'b0;
+            fdir_d  = 1'b0;
+            lo_d    = dc_q;
+            hi_d    = dc_q;
+            if (dc_q == MaxCode) begin
+              fdir_d = 1'b1;
+              code_d = dc_q - 1'b1;
+            end else begin
+              code_d = dc_q + 1'b1;
+            end
+          end else begin
+            state_d = StMap;
+          end
         end
       end
 
@@ -332,9 +362,11 @@ module read_centre #(
     end
   end
 
-  assign burst_req_o   = (state_q == StMap) || (state_q == StFine);
-  assign burst_vref_o  = (state_q == StMap) ? cell_code(iv_q) : (axis_q ? code_q : vc_q);
-  assign burst_delay_o = (state_q == StMap) ? cell_code(id_q) : (axis_q ? dc_q : code_q);
+  assign burst_req_o   = (state_q == StWarm) || (state_q == StMap) || (state_q == StFine);
+  assign burst_vref_o  = (state_q == StMap) ? cell_code(iv_q) :
+                         (state_q == StWarm) ? vc_q : (axis_q ? code_q : vc_q);
+  assign burst_delay_o = (state_q == StMap) ? cell_code(id_q) :
+                         (state_q == StWarm) ? dc_q : (axis_q ? dc_q : code_q);
   assign busy_o        = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
   assign done_o        = (state_q == StDone) || (state_q == StFail);
   assign fail_o        = (state_q == StFail);

@@ -7,7 +7,8 @@
 //                   [1] ovr_zq (the driver takes ZQ_OVR), [2] ovr_read (the receive side takes
 //                   READ_OVR and ALIGN_OVR), [3] tx_prbs (the transmit words come from the PRBS7
 //                   generator, else from tx_word_i), [4] map start (a write of 1 starts the
-//                   self-test map; reads 0)
+//                   self-test map; reads 0), [5] warm (a start with warm = 1, from a trained
+//                   state, re-trains from the trained codes: a wake from idle)
 //   1 STATUS    RO  [0] busy [1] done [2] fail [5:3] fail step [6] time-out [9:7] ZQ fail_why
 //                   [10] ZQ fail
 //   2 ZQ        RO  [5:0] trained pull-up code, [11:6] trained pull-down code
@@ -43,6 +44,7 @@ module reg_block #(
   output logic                   ovr_zq_o,
   output logic                   ovr_read_o,
   output logic                   tx_prbs_o,
+  output logic                   warm_o,
   output logic [CodeWidth-1:0]   pu_ovr_o,
   output logic [CodeWidth-1:0]   pd_ovr_o,
   output logic [CodeWidth-1:0]   vref_ovr_o,
@@ -101,7 +103,7 @@ module reg_block #(
   logic                   start_d, start_q;
   logic                   mstart_d, mstart_q, mack_d, mack_q;
   logic [2:0]             mstep_d, mstep_q;
-  logic [2:0]             ctrl_d, ctrl_q;              // tx_prbs, ovr_read, ovr_zq
+  logic [3:0]             ctrl_d, ctrl_q;              // warm, tx_prbs, ovr_read, ovr_zq
   logic [CodeWidth-1:0]   pu_ovr_d, pu_ovr_q, pd_ovr_d, pd_ovr_q;
   logic [CodeWidth-1:0]   vref_ovr_d, vref_ovr_q, delay_ovr_d, delay_ovr_q;
   logic [BitCntWidth-1:0] align_ovr_d, align_ovr_q;
@@ -154,7 +156,7 @@ module reg_block #(
       unique case (addr_i)
         AddrCtrl: begin
           start_d  = wdata_i[0];
-          ctrl_d   = wdata_i[3:1];
+          ctrl_d   = {wdata_i[5], wdata_i[3:1]};
           mstart_d = wdata_i[4];
         end
         AddrZqOvr: begin
@@ -180,7 +182,7 @@ module reg_block #(
   always_comb begin
     rdata_o = '0;
     unique case (addr_i)
-      AddrCtrl:     rdata_o[3:1] = ctrl_q;
+      AddrCtrl:     begin rdata_o[3:1] = ctrl_q[2:0]; rdata_o[5] = ctrl_q[3]; end
       AddrStatus:   rdata_o[10:0] = {zq_fail_i, zq_fail_why_i, timeout_i, fail_step_i, fail_i,
                                      done_i, busy_i};
       AddrZq:       rdata_o[2*CodeWidth-1:0] = {pd_i, pu_i};
@@ -209,6 +211,7 @@ module reg_block #(
   assign ovr_zq_o     = ctrl_q[0];
   assign ovr_read_o   = ctrl_q[1];
   assign tx_prbs_o    = ctrl_q[2];
+  assign warm_o       = ctrl_q[3];
   assign pu_ovr_o     = pu_ovr_q;
   assign pd_ovr_o     = pd_ovr_q;
   assign vref_ovr_o   = vref_ovr_q;

@@ -5,9 +5,11 @@
 //   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqTimeoutCycles and without
 //                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o).
 //   2 alignment   read bursts at a grid of points, from the initial codes (vref_init_i,
-//                 delay_init_i) in steps of AlignStepCodes (delay inner, Vref outer, modulo the code
-//                 range), until word_align finds the burst's start; at most AlignTries bursts.
-//   3 centring    read_centre maps the passing region and picks its centre; the checker's window
+//                 delay_init_i; for a warm start, the codes trained before) in steps of
+//                 AlignStepCodes (delay inner, Vref outer, modulo the code range), until word_align
+//                 finds the burst's start; at most AlignTries bursts.
+//   3 centring    read_centre maps the passing region and picks its centre (warm start: refines
+//                 around the codes trained before when they still pass); the checker's window
 //                 starts SkipBits after the alignment of step 2. Within CentreTimeoutCycles.
 //   4 re-alignment one burst at the centre: word_align must find the start again; its alignment is
 //                 the trained one (trained_align_o), set into the deserialiser.
@@ -43,6 +45,7 @@ module sequencer #(
   input  logic                   clk_i,
   input  logic                   rst_ni,
   input  logic                   start_i,          // pulse: train
+  input  logic                   warm_i,           // with start_i: a warm start (wake from idle)
   // ZQ calibration
   output logic                   zq_start_o,
   input  logic                   zq_done_i,
@@ -51,6 +54,7 @@ module sequencer #(
   input  logic [CodeWidth-1:0]   zq_pd_i,
   // read centring
   output logic                   rc_start_o,
+  output logic                   rc_warm_o,
   input  logic                   rc_done_i,
   input  logic                   rc_fail_i,
   input  logic                   rc_req_i,
@@ -145,6 +149,7 @@ module sequencer #(
   logic [TmoWidth-1:0]    tmo_d, tmo_q;        // cycles in the current step
   logic [15:0]            bcnt_d, bcnt_q;      // cycles in the current burst phase
   logic [7:0]             try_d, try_q;
+  logic                   warm_d, warm_q;
   logic [2:0]             fstep_d, fstep_q;
   logic                   ftmo_d, ftmo_q;
   logic [CodeWidth-1:0]   vref_d, vref_q, delay_d, delay_q;
@@ -164,6 +169,7 @@ module sequencer #(
       tmo_q       <= '0;
       bcnt_q      <= '0;
       try_q       <= '0;
+      warm_q      <= 1'b0;
       fstep_q     <= StepNone;
       ftmo_q      <= 1'b0;
       vref_q      <= '0;
@@ -188,6 +194,7 @@ module sequencer #(
       tmo_q       <= tmo_d;
       bcnt_q      <= bcnt_d;
       try_q       <= try_d;
+      warm_q      <= warm_d;
       fstep_q     <= fstep_d;
       ftmo_q      <= ftmo_d;
       vref_q      <= vref_d;
@@ -218,8 +225,11 @@ module sequencer #(
   assign own_req   = (state_q == StAlign) || (state_q == StRealign) || (state_q == StCheck);
   assign req       = own_req || ((state_q == StCentre) && rc_req_i) ||
                      ((state_q == StMap) && map_req_i);
-  assign try_vref  = vref_init_i + CodeWidth'((try_q / AlignN) * AlignStepCodes);
-  assign try_delay = delay_init_i + CodeWidth'((try_q % AlignN) * AlignStepCodes);
+  logic [CodeWidth-1:0] base_vref, base_delay;
+  assign base_vref  = warm_q ? tvref_q : vref_init_i;
+  assign base_delay = warm_q ? tdelay_q : delay_init_i;
+  assign try_vref   = base_vref + CodeWidth'((try_q / AlignN) * AlignStepCodes);
+  assign try_delay  = base_delay + CodeWidth'((try_q % AlignN) * AlignStepCodes);
   assign b_ack     = (bst_q == StBAck);
   assign b_pass    = !b_tmo_q && b_errs_q == '0 && b_bits_q == StreamBitsExp;
 
@@ -296,6 +306,7 @@ module sequencer #(
     rest_d   = rest_q;
     tmo_d    = (tmo_q == {TmoWidth{1'b1}}) ? tmo_q : tmo_q + 1'b1;
     try_d    = try_q;
+    warm_d   = warm_q;
     fstep_d  = fstep_q;
     ftmo_d   = ftmo_q;
     aref_d   = aref_q;
@@ -313,6 +324,7 @@ module sequencer #(
           ftmo_d  = 1'b0;
           try_d   = '0;
           aref_d  = '0;
+          warm_d  = warm_i && (state_q == StDone);   // warm only from a trained state
         end else if (map_start_i) begin
           state_d = StMapGo;
           rest_d  = state_q;
@@ -443,6 +455,7 @@ module sequencer #(
 
   assign zq_start_o      = (state_q == StZqGo);
   assign rc_start_o      = (state_q == StCentreGo);
+  assign rc_warm_o       = warm_q;
   assign rc_ack_o        = (state_q == StCentre) && b_ack;
   assign map_go_o        = (state_q == StMapGo);
   assign map_ack_o       = (state_q == StMap) && b_ack;
