@@ -142,7 +142,7 @@ def main(argv=None) -> int:
                 line = (f"trained {res['trained']}, fail step '{res['fail_step']}', ZQ pu "
                         f"{res['pu']} pd {res['pd']} (fail {res['zq_fail']} why "
                         f"{res['zq_fail_why']}), vref {res['vref']} delay {res['delay']}, "
-                        f"align {res['align_bits']} bits, {res['bursts']} bursts, "
+                        f"align {res['align_bits']} bits, {res.get('train_bursts', 0)} bursts, "
                         f"{res['train_ns'] / 1000:.2f} us simulated")
                 if name in ("zq_low", "zq_high"):
                     line += f", R_zq {case['r_zq']:.1f} ohm"

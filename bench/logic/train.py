@@ -82,7 +82,7 @@ def to_trained(res: dict) -> Trained:
                    zq_fail=bool(res["zq_fail"]), zq_fail_why=res["zq_fail_why"],
                    read_fail=not bool(res["trained"]), fail_step=res["fail_step"],
                    trace=[tuple(t) for t in res["trace"]], train_ns=res.get("train_ns", 0.0),
-                   bursts=res.get("bursts", 0))
+                   bursts=res.get("train_bursts", 0))
 
 
 def train(zq, lane, work: Path, width: int = 16) -> Trained:
