@@ -13,7 +13,7 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
 | `deserialiser` | four bits a clk2 cycle (`q_i[0]` = q0 earliest) to words, framed by the alignment that training found (`align_i`) | Width (16), BitCntWidth (12) |
 | `word_align` | read training's alignment: finds the first 16 bits of the training burst's PRBS7 in the stream and gives the stream index of its first bit | BitCntWidth (12), PatBits (16), Seed (7'h7F) |
-| `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below) | CodeWidth (6), StepCodes (4) |
+| `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below); a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time | CodeWidth (6), CntWidth (16) |
 | `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map | ZqTimeoutCycles (16384), BurstSettleCycles (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
@@ -28,7 +28,7 @@ bit 0 is the first bit of the first nibble after rx_en rises. Its results are st
 the strobe may stop then); the sequencer takes the done level through two flops before reading them.
 
 Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells, at
-commit 45eb692) maps the 16-bit top to 8,360 cells with 891 flip-flops; the timing is the flow's (not
+commit 2a410d1) maps the 16-bit top to 8,565 cells with 894 flip-flops; the timing is the flow's (not
 in this page).
 
 ## ZQ calibration (`zq_cal`)
@@ -59,6 +59,10 @@ cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 M
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
 | 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
 
+A warm start (CTRL.warm with start, from a trained state: a wake from idle) runs the same steps,
+but the alignment search starts at the trained codes, and the centring first tries one burst there:
+if it passes, only step 3's refinement runs from there; if not, the centring runs cold.
+
 A failure sets fail, the step (STATUS[5:3]: 1 ZQ, 2 alignment, 3 centring, 4 re-alignment, 5 check)
 and, when it was a time-out, STATUS[6]. Each burst: codes set, 4 cycles for the DAC and delay line,
 rx_en high until the receive side is done (or 256 cycles: a time-out of the step), rx_en low for 4
@@ -83,7 +87,7 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
 
 ## Registers (`reg_block`, 16-bit)
 
-0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR,
+0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR,
 4 READ (trained vref, delay), 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 ERRS, 9 BITS, 10 WERRS, 11 WBITS
 (last burst's counts), 12 INIT (initial codes, map step), 13 MAP_POINT (a write acknowledges the
 point), 14 MAP_ERRS, 15 MAP_BITS. The bit fields are in the header of `ip/rtl/reg_block.sv`.
@@ -99,16 +103,17 @@ through the RTL: there is no shortcut for the centring sweep. The codes, the ali
 are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
-step_log2)` trains and then runs the RTL's self-test map.
+step_log2)` trains and then runs the RTL's self-test map; `train_and_wake(zq, lane, work, width)`
+trains, then starts again warm, and gives the wake's simulated time.
 
 Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
-models (made up, bench/logic/standin.py) at commit 45eb692: pu 30, pd 29, vref 30, delay 26,
+models (made up, bench/logic/standin.py) at commit 2a410d1: pu 30, pd 29, vref 30, delay 26,
 alignment 9 bits, deserialiser latency 5 clk2 cycles (a 16-bit word starting at bit 1 of a nibble
 spans five nibbles; 4 when it starts at bit 0), 305 bursts, 18.7 us of simulated time from start to
-trained (ZQ about 2.4 us, the 256-point map most of the rest), 6.5 to 10 s of wall time with the
-build.
-The stretch row wake_us (5 us) is not reached by this sequence from cold: the map's 256 bursts alone
-take about 13 us.
+trained (ZQ about 2.4 us, the 256-point map most of the rest), 9.3 s of wall time with the build.
+The same run's warm start (`train_and_wake`, 16-bit) took 4.9 us of simulated time in 50 bursts
+(ZQ about 2.4 us, about 50 ns a burst with the bench's 3 ns read latency): a wake from idle, on
+stand-in models, under the stretch row wake_us (5 us) by 0.1 us; a cold training is not.
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
@@ -118,7 +123,7 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream; trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit) |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, wake | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream; trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
@@ -130,14 +135,18 @@ Figures it prints, parsed from the simulations' own results files: `failures` (f
 bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
 the command exit 1. A failing case stays in and is counted.
 
-Run on the stand-in models at commit 45eb692 (`python -m bench.logic.run`, and `signoff sim
-signoff/dataslice.toml logic --corner tt -j 1` for the rows): failures = 0, cases = 29,
-zq_fail_flagged = 2, reset_unknowns = 0, in 42 s of wall time. These figures come from stand-in models
+Run on the stand-in models at commit 2a410d1 (`python -m bench.logic.run`): failures = 0,
+cases = 31, zq_fail_flagged = 2, reset_unknowns = 0, in 44 s of wall time (24 simulations, one at a
+time). The planted fault `logic_unreset_word` (tests/faults/logic_unreset_word.patch: the
+deserialiser's word register without its reset), applied to a copy of commit 2a410d1 and run the
+same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the deserialiser's and
+the top's reset tests). These figures come from stand-in models
 and judge nothing until the models' parameter files exist.
 
 ## Commands
 
     python -m bench.logic.run                       # the logic bench (figures as name = number)
+    make logic                                      # the same
     signoff sim signoff/dataslice.toml logic --corner tt -j 1
     .venv/bin/python -m pytest -q tests/test_logic_bench.py
     python -c "from bench.logic.train import train; ..."   # from the model and lane benches
