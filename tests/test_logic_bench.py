@@ -163,3 +163,12 @@ def test_refcheck_known_answers():
         window_counts(s[:100], 9, 8, 111)
     with pytest.raises(ValueError, match="not a bit"):
         window_counts([2] * 200, 0, 8, 111)
+
+
+def test_run_fails_when_models_cannot_load(tmp_path, monkeypatch, capsys):
+    def refuse(require=False, path=None):
+        raise models.ModelError("ZQ model parameters are missing")
+    monkeypatch.setattr(models, "zq_spec", refuse)
+    assert run.main(["--require-models", "--work", str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert "FAILED" in out.err and " = " not in out.out     # no figure printed

@@ -23,7 +23,8 @@
 //   stream checker: bits i in [align + SkipBits, align + SkipBits + WindowBits), seeded from the
 //   first seven of them; word checker: the deserialiser's words 0 .. WordsChecked-1.
 //
-// Bench: bench/logic/tb_top.py (training around the models, the loop-back, the reset test).
+// Bench: bench/logic/tb_top.py (training around the models, the loop-back, the self-test map, the
+// registers, the warm start) and bench/logic/tb_reset.py (the reset test).
 
 module dq_logic_top #(
   parameter int unsigned Width           = 16,   // bits a word (a multiple of 4, at least 8)
