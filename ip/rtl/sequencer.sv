@@ -4,10 +4,11 @@
 // Steps (fail_step_o when one fails; timeout_o = 1 when it failed by its time-out):
 //   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqTimeoutCycles and without
 //                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o).
-//   2 alignment   read bursts at a grid of points, from the initial codes (vref_init_i,
-//                 delay_init_i; for a warm start, the codes trained before) in steps of
-//                 AlignStepCodes (delay inner, Vref outer, modulo the code range), until word_align
-//                 finds the burst's start; at most AlignTries bursts.
+//   2 alignment   read bursts at a grid of points around the initial codes (vref_init_i,
+//                 delay_init_i; for a warm start, the codes trained before), centre outwards in
+//                 steps of AlignStepCodes (offsets 0, -s, +s, -2s, +2s, ... modulo the code range;
+//                 delay inner, Vref outer), until word_align finds the burst's start; at most
+//                 AlignTries bursts.
 //   3 centring    read_centre maps the passing region and picks its centre (warm start: refines
 //                 around the codes trained before when they still pass); the checker's window
 //                 starts SkipBits after the alignment of step 2. Within CentreTimeoutCycles.
@@ -228,8 +229,14 @@ module sequencer #(
   logic [CodeWidth-1:0] base_vref, base_delay;
   assign base_vref  = warm_q ? tvref_q : vref_init_i;
   assign base_delay = warm_q ? tdelay_q : delay_init_i;
-  assign try_vref   = base_vref + CodeWidth'((try_q / AlignN) * AlignStepCodes);
-  assign try_delay  = base_delay + CodeWidth'((try_q % AlignN) * AlignStepCodes);
+  // Offset of the k-th point of an axis, centre outwards: 0, -s, +s, -2s, +2s, ...
+  function automatic logic [CodeWidth-1:0] centre_out(input int unsigned k);
+    logic [CodeWidth-1:0] mag;
+    mag = CodeWidth'(((k + 1) / 2) * AlignStepCodes);
+    return (k % 2 == 1) ? CodeWidth'(0) - mag : mag;
+  endfunction
+  assign try_vref   = base_vref + centre_out(int'(try_q) / AlignN);
+  assign try_delay  = base_delay + centre_out(int'(try_q) % AlignN);
   assign b_ack     = (bst_q == StBAck);
   assign b_pass    = !b_tmo_q && b_errs_q == '0 && b_bits_q == StreamBitsExp;
 

@@ -54,7 +54,7 @@ cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 M
 | step | what | ends | time-out / bound |
 |---|---|---|---|
 | 1 ZQ | `zq_cal` runs | its done without fail; codes become the driver's (tpu = pu) | 16,384 cycles (ZqTimeoutCycles) |
-| 2 read alignment | bursts at (vref_init + 4 i, delay_init + 4 j) modulo 64, delay inner, from the INIT register (32, 32): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
+| 2 read alignment | bursts around (vref_init, delay_init) from the INIT register (32, 32), centre outwards in steps of 4 codes (offsets 0, -4, +4, -8, ... modulo 64; delay inner): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
 | 3 read centring | `read_centre` maps and centres, the checker's window after step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
 | 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
