@@ -74,7 +74,7 @@ module deserialiser #(
     idx_out_d = idx_out_q;
     if (hit) begin
       // The word's last bit is bit e[1:0] of this nibble, at hist_d[HistBits-4+e[1:0]].
-      word_d    = hist_d[e[1:0] +: Width];
+      word_d    = hist_d[{3'b000, e[1:0]} +: Width];
       valid_d   = 1'b1;
       end_d     = e + BitCntWidth'(Width);
       idx_out_d = idx_q;

@@ -53,6 +53,7 @@ module prbs7_chk #(
 
   always_comb begin
     logic pred;
+    pred    = 1'b0;
     last_d  = last_q;
     nseed_d = nseed_q;
     zero_d  = zero_q;

@@ -62,6 +62,7 @@ module word_align #(
 
   always_comb begin
     logic [BitCntWidth-1:0] last_idx;
+    last_idx = '0;
     hist_d  = {q_i, hist_q[HistBits-1:4]};
     nib_d   = (nib_q == NibMax) ? nib_q : nib_q + 1'b1;
     found_d = found_q;
