@@ -28,7 +28,7 @@ bit 0 is the first bit of the first nibble after rx_en rises. Its results are st
 the strobe may stop then); the sequencer takes the done level through two flops before reading them.
 
 Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells, at
-commit 52b189d) maps the 16-bit top to 8,539 cells with 894 flip-flops; the timing is the flow's (not
+commit 072a505) maps the 16-bit top to 8,539 cells with 894 flip-flops; the timing is the flow's (not
 in this page).
 
 ## ZQ calibration (`zq_cal`)
@@ -107,10 +107,10 @@ step_log2)` trains and then runs the RTL's self-test map; `train_and_wake(zq, la
 trains, then starts again warm, and gives the wake's simulated time.
 
 Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
-models (made up, bench/logic/standin.py) at commit 52b189d: pu 30, pd 29, vref 30, delay 26,
+models (made up, bench/logic/standin.py) at commit 072a505: pu 30, pd 29, vref 30, delay 26,
 alignment 9 bits, deserialiser latency 5 clk2 cycles (a 16-bit word starting at bit 1 of a nibble
 spans five nibbles; 4 when it starts at bit 0), 305 bursts, 18.7 us of simulated time from start to
-trained (ZQ about 2.4 us, the 256-point map most of the rest), 8.9 s of wall time with the build.
+trained (ZQ about 2.4 us, the 256-point map most of the rest), 9 to 10 s of wall time with the build.
 The same run's warm start (`train_and_wake`, 16-bit) took 4.9 us of simulated time in 50 bursts
 (ZQ about 2.4 us, about 50 ns a burst with the bench's 3 ns read latency): a wake from idle, on
 stand-in models, under the stretch row wake_us (5 us) by 0.1 us; a cold training is not.
@@ -135,10 +135,10 @@ Figures it prints, parsed from the simulations' own results files: `failures` (f
 bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
 the command exit 1. A failing case stays in and is counted.
 
-Run on the stand-in models at commit 52b189d (`python -m bench.logic.run`): failures = 0,
-cases = 31, zq_fail_flagged = 2, reset_unknowns = 0, in 44 s of wall time (24 simulations, one at a
+Run on the stand-in models at commit 072a505 (`python -m bench.logic.run`): failures = 0,
+cases = 31, zq_fail_flagged = 2, reset_unknowns = 0, in 39 s of wall time (24 simulations, one at a
 time). The planted fault `logic_unreset_word` (tests/faults/logic_unreset_word.patch: the
-deserialiser's word register without its reset), applied to a copy of commit 52b189d and run the
+deserialiser's word register without its reset), applied to a copy of commit 072a505 and run the
 same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the deserialiser's and
 the top's reset tests). These figures come from stand-in models
 and judge nothing until the models' parameter files exist.
@@ -159,3 +159,7 @@ and judge nothing until the models' parameter files exist.
 - The alignment step needs the training burst's start within the first 104 bits of the stream, and
   the whole window within the strobe's burst (the lane's read burst: about 148 bits at 13 bits of lead).
 - The register layout assumes 6-bit codes.
+- Verilator's lint (`verilator --lint-only -Wall --top-module dq_logic_top ip/rtl/*.sv`, commit
+  072a505) reports only unused signal bits and the checkers' unconnected status outputs.
+- The refinement walks the passing run one code a burst, so a wide eye costs many bursts: the warm
+  start's time grows with the eye's width in codes.
