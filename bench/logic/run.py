@@ -8,7 +8,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                the model's passing region, the alignment equal to the model's offset),
                error_map (the self-test map, 8 x 8 points, every count equal to a reference
                checker's on the same stream), registers (trained codes readable, overrides in
-               force), wake (a warm start from the trained state), serialiser_prbs (PRBS7 through
+               force), wake (a warm start from the trained state), wake_moved (a warm start
+               after the passing region moved), serialiser_prbs (PRBS7 through
                the serialiser), lane_loopback (write through the
                model, DRAM loop-back, read through the model and the deserialiser, zero errors)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
@@ -45,7 +46,7 @@ from bench.logic import models, sim
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers", "wake"]
+             "registers", "wake", "wake_moved"]
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:

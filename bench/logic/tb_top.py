@@ -26,6 +26,8 @@ Tests (run in this order in one simulation, state carried from one to the next):
   registers       trained codes readable; the ZQ, read and alignment overrides in force
   wake            a warm start (CTRL.warm) from the trained state: trained again, ZQ codes as
                   before, the centre error-free on the model; its simulated time is the wake time
+  wake_moved      a warm start after the passing region moved (the model's codes shifted until
+                  the trained point fails): trained again at a point with no model errors
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent, and the word checker's count zero
@@ -510,3 +512,53 @@ async def wake(dut):
     assert (res["pu"], res["pd"]) == (r["pu"], r["pd"]), "ZQ codes moved on a static model"
     errs = int(b.lane.read_errors(res["vref"], res["delay"], b.read_sent))
     assert errs == 0, f"the warm centre ({res['vref']}, {res['delay']}) has {errs} model errors"
+
+
+class ShiftedLane:
+    """The lane model with its passing region moved by (dv, dd) codes (codes clipped to 0..63):
+    a lane whose eye drifted while idle."""
+
+    def __init__(self, lane, dv: int, dd: int):
+        self.lane, self.dv, self.dd = lane, dv, dd
+
+    def _c(self, code: int, shift: int) -> int:
+        return min(63, max(0, code - shift))
+
+    def read_stream(self, vref_code, delay_code, sent):
+        return self.lane.read_stream(self._c(vref_code, self.dv), self._c(delay_code, self.dd), sent)
+
+    def read_errors(self, vref_code, delay_code, sent):
+        return self.lane.read_errors(self._c(vref_code, self.dv), self._c(delay_code, self.dd), sent)
+
+    def read_offset_bits(self, delay_code):
+        return self.lane.read_offset_bits(self._c(delay_code, self.dd))
+
+
+@cocotb.test()
+async def wake_moved(dut):
+    """A warm start after the eye moved: the trained point may fail, and the centring then runs
+    cold; either way training must end trained at a point with no model errors."""
+    b = await get_bench(dut)
+    r = b.res
+    assert r.get("trained") == 1, "no trained state to wake from"
+    base = b.lane
+    errs_old = None
+    # Move the region by the least multiple of 8 codes (both axes) that makes the old centre fail.
+    for k in range(1, 8):
+        moved = ShiftedLane(base, 8 * k, 8 * k)
+        errs_old = int(moved.read_errors(r["vref"], r["delay"], b.read_sent))
+        if errs_old:
+            break
+    b.lane = moved
+    try:
+        res = await run_training(b, 1 | (1 << 5))
+    finally:
+        b.lane = base
+    errs = int(moved.read_errors(res["vref"], res["delay"], b.read_sent))
+    r.update({"moved_by": moved.dv, "moved_old_centre_errors": errs_old,
+              "moved_trained": res["trained"], "moved_vref": res["vref"],
+              "moved_delay": res["delay"], "moved_bursts": res["train_bursts"],
+              "moved_ns": res["train_ns"], "moved_errors": errs})
+    save(b)
+    assert res["trained"] == 1, f"the warm start after the move failed at '{res['fail_step']}'"
+    assert errs == 0, f"the new centre ({res['vref']}, {res['delay']}) has {errs} model errors"
