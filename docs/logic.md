@@ -135,8 +135,8 @@ Figures it prints, parsed from the simulations' own results files: `failures` (f
 bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
 the command exit 1. A failing case stays in and is counted.
 
-Run on the stand-in models at commit 072a505 (`python -m bench.logic.run`): failures = 0,
-cases = 31, zq_fail_flagged = 2, reset_unknowns = 0, in 39 s of wall time (24 simulations, one at a
+Run on the stand-in models at commit 9de3cae (`python -m bench.logic.run`): failures = 0,
+cases = 32, zq_fail_flagged = 2, reset_unknowns = 0, in 50 s of wall time (24 simulations, one at a
 time). The planted fault `logic_unreset_word` (tests/faults/logic_unreset_word.patch: the
 deserialiser's word register without its reset), applied to a copy of commit 072a505 and run the
 same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the deserialiser's and
