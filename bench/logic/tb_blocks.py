@@ -91,8 +91,8 @@ async def block_prbs7_chk(dut):
         dirty[i] ^= 1
     bits, errs, _ = await chk_feed(dut, dirty)
     assert (bits, errs) == (n - 7, 5), f"5 flipped bits: bits {bits} errs {errs}"
-    # Masked: only the even bits of each word are taken; they are PRBS7 bits taken two at a
-    # time ... so build the stream whose even bits are PRBS7 and odd bits are rubbish.
+    # Masked: only the even bits of each word are taken; the stream's even bits are PRBS7 and its
+    # odd bits their complements, which the checker must not see.
     half = prbs7(n // 2, 0x11)
     mixed = []
     for i in range(n // 2):
