@@ -118,6 +118,6 @@ run where one was kept (the sign-off run of commit c8da564).
   the clocks and the bench's processes again (the design keeps its state).
 - **Alignment missing a narrow eye.** The alignment search stepped every 8th code from (32, 32); on a
   stand-in lane whose passing Vref codes were 18 to 22, no point of its grid read the burst's start
-  intact and training
-  failed at the alignment step while the centring's grid (every 4th code) would have found the eye.
+  intact, and training failed at the alignment step while the centring's grid (every 4th code)
+  would have found the eye.
   Fix: the alignment searches every 4th code, centre outwards from the initial codes.
