@@ -82,11 +82,11 @@ no low error rate: an error count is a count over those bits.
 
 ## What is not built yet
 
-The logic (serialiser, deserialiser, PRBS, sequencer, ZQ state machine, read centring, self-test map,
-registers), the model and its training, the offset bench, the four planted faults and the flow. Each
-stands in `signoff/pending` with its reason, as does every row that is not met. The ZQ replica,
-comparator and VDDQ/2 divider (`ip/spice/zq_*.sp`) are built and judged by the `zq` bench
-(`bench/zq.py`), but not yet placed in `dq_slice`.
+The model, the offset bench, the four planted faults and the flow. The ZQ replica, comparator and
+VDDQ/2 divider (`ip/spice/zq_*.sp`) are built and judged by the `zq` bench (`bench/zq.py`). The
+logic (`ip/rtl/`: serialiser, deserialiser, PRBS7, sequencer, ZQ state machine, read centring, self-test
+map, registers; `docs/logic.md`) and its training function are built, but its bench runs on stand-in
+models until the models' parameter files exist, and the lane does not take the trained codes yet. Each stands in `signoff/pending` with its reason, as does every row that is not met.
 Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
 
@@ -127,12 +127,15 @@ at one corner while working.
   the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
   on the open list `signoff/pending`, each with its reason.
 - ngspice (with the ASAP7 BSIM-CMG model through OSDI, which `signoff` loads), GNU make, Python 3.11 with
-  numpy, scipy, matplotlib and pytest (installed by make).
+  numpy, scipy, matplotlib, pytest and cocotb (installed by make), and Icarus Verilog 13 (`iverilog`,
+  `vvp`) for the logic's benches.
 
 ## Layout of the project
 
 ```
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
+ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
+bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane bench command, its measurements, the channel generator, the datasheet
 signoff/        dataslice.toml, the locked limits, pending (the open list)
