@@ -3,8 +3,10 @@
 Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
   0 - 0.2 ns      power-up: every supply ramps from 0 to vdd; the transient starts from that powered-
                   down state (uic) rather than from an operating point, which ngspice does not find
-                  for the whole lane at every corner; only the Vref node starts at its code's value
-                  (.ic), standing for the DAC's settling over the microseconds before a burst
+                  for the whole lane at every corner; only the Vref DAC starts settled, every node
+                  of xdut.xvref at its own operating point at the corner and code (.ic from a short
+                  deck of the DAC alone, vref_op.sp), standing for its settling over the
+                  microseconds before a burst
   0 - 2 ns        settle: clocks run, data idle high, tx_en = 1, DRAM terminating, rx_en = 0
   2 - 19 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (3.0 - 18.875 ns), 1 idle bit,
                   the serialiser's bits as four 2 GHz PWL sources d0..d3 (100 ohm, 20 ps edges,
@@ -19,41 +21,50 @@ Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
                   4 GHz strobe from 20 ns + chan_flight, edge-aligned with the DRAM's bits
   37 - 39 ns      the demux empties
 Figures, each parsed from ngspice's own output (the wrdata file and its log):
-  write_bits, write errors: the write sampler at the DRAM pad, at the middle of the widest open span
-    of the write eye (single-ended, about its own vertical centre), against that centre as the
-    DRAM's Vref; decisions compared with the bits sent. When that eye is closed, at the delay of
-    the largest separation of the means of ones and zeros, against the mid-point of the means.
-  read_bits, read errors: q0..q3 sampled at each rising edge of clk2, words joined into a stream,
-    aligned to the sent PRBS7 by a search over bit offsets 0..MAX_ALIGN_BITS, every bit compared.
+  write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at a
+    phase and VrefDQ given from outside the waveform (WRITE_SAMPLER_BY_CORNER until the model's
+    write eye gives them); a bit is an error unless the pad stays outside VrefDQ +- h/2 over the
+    sampling instant +- a/2 (WRITE_MASK).
+  write_eye_height_mv, write_eye_width_ui: the write eye at that fixed phase and VrefDQ;
+    write_mask_margin_mv, write_mask_margin_ui: how far the mask could grow before a bit breaks it
+    (negative when broken); write_sampler_from_model: 1 when phase and VrefDQ came from the model.
+  read_bits, read errors: q0..q3 sampled at each rising edge of clk2 after rx_en rises, words
+    joined into a stream, checked at the given word alignment (--align-bits, from read training;
+    until training exists, interim_align_bits(): a bounded search over bit offsets).
   eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by meas.eye.
-  energy_pj_per_bit: integrated from the written supply currents (not by meas): the slice's vdd and
-    vddq sources over the write and the read burst's 127 UI (the read window shifted by
-    chan_flight), plus the DRAM's supply over the write burst (shifted by chan_flight), divided by
-    the 254 bits moved.
+  energy_pj_per_bit: integrated from the written supply currents: the slice's vdd and vddq
+    sources over the write and the read burst's 127 UI (the read window shifted by chan_flight),
+    plus the DRAM's supply over the write burst (shifted by chan_flight), over the 254 bits moved.
   latency_pad_to_demux_ns: worst over the read burst, from a bit's centre at the pad (the centre
     of the pad's own read eye) to the rising edge of clk2 at which the demux word holding it is
-    sampled: the transistors' part of the pad-to-word latency (latency_ns adds the deserialiser's
-    cycles, and is not printed until the deserialiser exists).
-  detail (not a figure): the delayed strobe's rising edges (xdut.sclk) against the read eye's
-    centre, median over the burst, for centring the delay code.
-  rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time / bits.
+    sampled: the transistors' part of the pad-to-word latency. latency_ns = that + the
+    deserialiser's cycles (--deser-cycles, from the RTL) x T_CLK2, printed in its place only when
+    the cycles are given.
+  details (not figures): the delayed strobe's rising edges (xdut.sclk) against the read eye's
+    centre; Vref at the read against the DAC's operating point.
+  rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
+    from its rusage) / bits.
+Cost: .options klu, `save` of exactly the written vectors, largest step MAX_STEP (docs/cost.md).
 """
 from __future__ import annotations
 
 import argparse
 import json
 import os
+import re
 import sys
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 import numpy as np
 
-from meas import eye, energy, ngspice, prbs
+from meas import dram_sampler, energy, eye, ngspice, prbs
 
 UI = 125e-12                 # s, 8 Gb/s
 T_CK = 4 * UI                # s, quarter-rate clock period
-STEP = 1e-12                 # s, transient time step and the fixed step of the written waveforms
+STEP = 1e-12                 # s, the tran's tstep and the fixed step of the written waveforms
+MAX_STEP = 1e-12             # s, largest internal step of the transient (docs/cost.md: 2 ps moved the
+                             # write mask margin by 21 %, so 1 ps stays)
 TR_DATA = 20e-12             # s, edge of the serialiser's data sources
 R_DATA = 100.0               # ohm, their source impedance
 TR_CLK = 20e-12              # s, clock edges (bench_clk)
@@ -133,11 +144,50 @@ def code_bits(code: int) -> list[int]:
 
 
 WAVES = ["v(d_dq)", "v(pad)", "v(xdut.outp)", "v(xdut.outn)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
-         "v(clk2)", "v(strobe)", "v(xdut.sclk)", "i(vvdd)", "i(vvddq)", "i(vdram)"]
+         "v(clk2)", "v(strobe)", "v(xdut.sclk)", "v(xdut.vref)", "i(vvdd)", "i(vvddq)", "i(vdram)"]
+
+
+def saved(wave: str) -> str:
+    """ngspice's `save` name of a written vector: v(node) -> node, i(vsrc) -> vsrc#branch."""
+    kind, name = wave[0], wave[2:-1]
+    if wave[1] != "(" or wave[-1] != ")" or kind not in "vi":
+        raise ValueError(f"not a v() or i() vector: {wave!r}")
+    return name if kind == "v" else f"{name}#branch"
+
+
+def vref_op_deck(header: Path, netlist: Path, sources: Path, code: int) -> str:
+    """The Vref DAC alone at the corner (the header's parameters) and the lane's Vref code: one
+    operating point, every node of the instance printed, to start the lane's DAC from."""
+    L = ["* lane start-up: operating point of vref_dac alone at the lane's Vref code",
+         f".include {header}", f".include {netlist}", f".include {sources}",
+         "Vvddq vddq 0 {vdd}"]
+    L += [f"xl_vr{k} vr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(code_bits(code))]
+    L += ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
+          ".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def vref_op_nodes(log_text: str) -> dict[str, float]:
+    """Node voltages of the DAC instance (and its output vref) from the operating point's
+    `print all`: {name inside the DAC: V}, names as the netlist has them (device-internal nodes,
+    which hold a '#', left out). No node, or a garbled value, is an error."""
+    out = {}
+    for m in re.finditer(r"^\s*(xvref\.[^\s#=]+|vref)\s*=\s*(\S+)\s*$", log_text, re.M | re.I):
+        name, raw = m.group(1).lower(), m.group(2)
+        try:
+            v = float(raw)
+        except ValueError:
+            raise ngspice.SimulationError(f"Vref operating point: garbled value {name} = {raw!r}")
+        if not np.isfinite(v):
+            raise ngspice.SimulationError(f"Vref operating point: {name} = {raw}")
+        out["vref" if name == "vref" else name[len("xvref."):]] = v
+    if "vref" not in out or len(out) < 2:
+        raise ngspice.SimulationError("Vref operating point: ngspice printed no node of xvref")
+    return out
 
 
 def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], vdd: float,
-         codes: dict[str, int]) -> str:
+         codes: dict[str, int], vref_start: dict[str, float], max_step: float = MAX_STEP) -> str:
     w = write_stream()
     r = read_stream()
     L = ["* lane: the data slice through pads, channel and DRAM; write, turnaround, read",
@@ -204,19 +254,57 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     L += ["", "* read strobe: 4 GHz, rising with each even bit's start at the DRAM, one channel "
           "flight later", f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} "
           f"td={{{T_R0 - TR_CLK / 2:.6e}+chan_flight}} tr={TR_CLK:.6e} rs=100"]
-    L += ["", "* the Vref node starts at its code's value: the DAC has settled before a burst",
-          f".ic v(xdut.vref)={vdd * (0.60 + 0.35 * codes['vr'] / 63):.6g}"]
+    L += ["", "* the Vref DAC starts settled (it has had microseconds before a burst): every node of",
+          "* xdut.xvref at its own operating point at this corner and code (vref_op.sp)"]
+    L += [f".ic v(xdut.{'' if n == 'vref' else 'xvref.'}{n})={v:.9g}" for n, v in vref_start.items()]
     L += ["* chan_flight as a node, so that ngspice prints it",
           "Vflight flight 0 {chan_flight}", "Rflight flight 0 1meg"]
-    L += ["", ".control", "set num_threads=1",
-          f"tran {STEP:.3e} {T_STOP:.6e} 0 {STEP:.3e} uic",
+    L += ["", ".options klu", ".control", "set num_threads=1",
+          "save flight " + " ".join(saved(w) for w in WAVES),
+          f"tran {STEP:.3e} {T_STOP:.6e} 0 {max_step:.3e} uic",
           "meas tran chan_flight_s find v(flight) at=1e-9",
-          "rusage all",
           "linearize " + " ".join(WAVES),
           "set wr_singlescale", "set wr_vecnames",
           "wrdata lane.dat " + " ".join(WAVES),
+          "rusage all",
           "quit", ".endc", ".end", ""]
     return "\n".join(L)
+
+
+# The DRAM's write sampler (meas.dram_sampler): its mask, and its phase and VrefDQ by corner.
+# Mask, as a DRAM designer would set it for a swing of about 350 mV (VDDQ against the 40 ohm
+# termination) at 8 Gb/s:
+#   h = 60 mV (VrefDQ +- 30 mV): the receiver's input offset after its VrefDQ training, taken as
+#     15 mV (the bound the specification sets for the controller's own slicers), half a VrefDQ step
+#     (0.65 % x 0.7 V / 2 = 2.3 mV), and about 13 mV for supply noise and crosstalk that the
+#     noiseless transient does not carry; about a sixth of the nominal swing.
+#   a = 25 ps (0.2 UI; the sampling instant +- 12.5 ps): the sampler's aperture (a few ps for a
+#     StrongARM at this node) and the DQS-to-DQ skew and jitter left after write levelling.
+WRITE_MASK = dram_sampler.Mask(height=60e-3, width=0.2 * UI)
+# Phase (from a write bit's window start at the mux to the DRAM's sampling instant) and VrefDQ
+# code, NOT YET FROM THE MODEL: the model's write eye, found before the transistor run, is to
+# replace this table (WRITE_SAMPLER_FROM_MODEL = 0 until then). Reasons:
+#   vrefdq_code 23 (0.7495 VDDQ): the middle of the DC levels at the DRAM pad, VDDQ and VDDQ x
+#     40 / (40 + 40) for the 40 ohm pull-down against the 40 ohm termination (0.75 VDDQ); the same
+#     share at every corner, since the DRAM's termination and the calibrated driver hold 40 ohm.
+#   phase_ps: tt, 444 ps, the centre of the write eye (about its own vertical centre, 444.5 ps) of
+#     an earlier lane run at tt on these blocks (build/lane_step1ps in docs/cost.md), rounded to
+#     the ps: a stand-in from an earlier run of the same lane, so at tt it is in effect that
+#     eye's own centre, which the model's write eye is to replace. ss and ff have had no lane run
+#     with this sampler and carry the tt value.
+WRITE_SAMPLER_BY_CORNER = {
+    "tt": {"phase_ps": 444.0, "vrefdq_code": 23},
+    "ss": {"phase_ps": 444.0, "vrefdq_code": 23},
+    "ff": {"phase_ps": 444.0, "vrefdq_code": 23},
+}
+WRITE_SAMPLER_FROM_MODEL = 0
+T_CLK2 = 4 * UI              # s, the demux's word clock (the 4 GHz strobe divided by two)
+
+
+@dataclass(frozen=True)
+class WriteSampler:
+    phase: float             # s, from a write bit's window start at the mux (T_W_PRBS + i UI)
+    vrefdq_code: int         # meas.dram_sampler VrefDQ code
 
 
 @dataclass
@@ -233,20 +321,61 @@ class LaneResult:
     eye_width_ui: float
     energy_pj_per_bit: float
     latency_pad_to_demux_ns: float
+    latency_ns: float | None          # None until the deserialiser's cycles are given
+    deser_latency_cycles: int | None
     cpu_s_per_bit: float
-    write_eye_height_mv: float
+    write_eye_height_mv: float        # at the DRAM sampler's fixed phase and VrefDQ
     write_eye_width_ui: float
-    write_sample_delay_ps: float
-    write_vref_v: float
+    write_mask_margin_mv: float
+    write_mask_margin_ui: float
+    write_sampler_from_model: int
+    write_phase_ps: float
+    write_vrefdq_v: float
+    write_worst_bit: int
+    write_centre_own_ps: float        # detail: the write eye's centre about its own vertical
+    write_level_own_v: float          # centre (the old sampler's phase and level), for the table
     read_sample_delay_ps: float
-    read_align_offset_bits: int
+    read_align_bits: int
     strobe_to_eye_centre_ps: float
     chan_flight_ps: float
+    vref_error_0p5ns_mv: float        # v(xdut.vref) less the DAC's own operating point: at 0.5 ns,
+    vref_error_rx_en_mv: float        # when rx_en rises (what is left of the start-up),
+    vref_read_low_mv: float           # and its lowest and highest over the read PRBS at the pad
+    vref_read_high_mv: float
     energy_pj: dict
 
 
-def measure(wf: ngspice.Waveforms, log_text: str, vdd: float) -> LaneResult:
-    """Every figure of the lane from its waveforms and ngspice log."""
+def demux_stream(wf: ngspice.Waveforms, vdd: float) -> tuple[np.ndarray, list[int]]:
+    """The bits the demux hands the deserialiser: q0..q3 at each rising edge of clk2 after rx_en
+    rises, q0 first, and the times of those edges."""
+    edges = eye.rising_edges(wf.t, wf["v(clk2)"], vdd / 2)
+    edges = edges[edges > T_RX_EN]
+    if edges.size < (N_PRBS + 3) // 4 + 1:
+        raise ngspice.SimulationError(f"clk2 rose {edges.size} times in the read burst, too few")
+    stream = []
+    for te in edges:
+        for q in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
+            stream.append(int(eye.sample(wf.t, wf[q], np.array([te]))[0] > vdd / 2))
+    return edges, stream
+
+
+def interim_align_bits(wf: ngspice.Waveforms, vdd: float) -> int:
+    """INTERIM, until read training supplies the word alignment: the bounded search of the bench
+    (the PRBS's start tried at every bit offset 0..MAX_ALIGN_BITS of the demux stream, the offset
+    of fewest errors kept). Returns the alignment as measure() takes it: the index in the demux
+    stream of the read burst's first bit (the first preamble bit; negative when the stream starts
+    inside the preamble)."""
+    _, stream = demux_stream(wf, vdd)
+    return prbs.align(stream, prbs.prbs7(N_PRBS, SEED_READ), MAX_ALIGN_BITS).offset - len(PREAMBLE)
+
+
+def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSampler,
+            align_bits: int, vref_op: float, deser_cycles: int | None = None) -> LaneResult:
+    """Every figure of the lane from its waveforms and ngspice log. The write burst is judged by
+    the DRAM's sampler at its given phase and VrefDQ code; the read words are checked at the given
+    alignment (the index in the demux stream of the read burst's first bit), with no search here;
+    latency_ns adds deser_cycles x T_CLK2 to the transistors' part when the cycles are given;
+    vref_op is the DAC's own operating point at the code, which Vref is compared with."""
     vals = ngspice.parse_values(log_text, ["chan_flight_s", "Transient analysis time"])
     flight = vals["chan_flight_s"]
     cpu = vals["Transient analysis time"]
@@ -255,14 +384,11 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float) -> LaneResult:
     bits_w = prbs.prbs7(N_PRBS, SEED_WRITE)
     bits_r = prbs.prbs7(N_PRBS, SEED_READ)
 
-    # write: the sampler in the DRAM
-    weye = eye.single_ended_eye(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)
-    if weye.height > MIN_OPEN_V and weye.width_ui > MIN_OPEN_UI:
-        w_delay, w_vref = weye.centre_delay, weye.threshold
-    else:   # closed: the sampler still needs a phase and a Vref to count the errors
-        w_delay, w_vref = eye.mean_centre(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)
-    dec_w = eye.decide(t, wf["v(d_dq)"], T_W_PRBS, UI, N_PRBS, w_delay, w_vref)
-    err_w = prbs.count_errors(bits_w, dec_w)
+    # write: the DRAM's sampler, phase and VrefDQ from outside this waveform
+    vref_w = dram_sampler.vrefdq(sampler.vrefdq_code, vdd)
+    wj = dram_sampler.judge(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, sampler.phase, vref_w,
+                            WRITE_MASK)
+    own = eye.single_ended_eye(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)   # detail only
 
     # read eye at the slicer input
     vdiff = wf["v(xdut.outp)"] - wf["v(xdut.outn)"]
@@ -277,23 +403,27 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float) -> LaneResult:
     else:
         strobe_off = float("nan")
 
-    # read data: the demux words at the rising edges of clk2
-    edges = eye.rising_edges(t, wf["v(clk2)"], vdd / 2)
-    edges = edges[edges > T_R0]
-    if edges.size < (N_PRBS + 3) // 4 + 1:
-        raise ngspice.SimulationError(f"clk2 rose {edges.size} times in the read burst, too few")
-    stream = []
-    for te in edges:
-        for q in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
-            stream.append(int(eye.sample(t, wf[q], np.array([te]))[0] > vdd / 2))
-    al = prbs.align(stream, bits_r, MAX_ALIGN_BITS)
+    # read data: the demux words at the given alignment
+    edges, stream = demux_stream(wf, vdd)
+    first = align_bits + len(PREAMBLE)          # index of the first PRBS bit in the stream
+    if first < 0 or first + N_PRBS > len(stream):
+        raise ValueError(f"alignment {align_bits} puts the read PRBS outside the demux stream of "
+                         f"{len(stream)} bits")
+    err_r = prbs.count_errors(bits_r, stream[first:first + N_PRBS])
 
     # latency: bit centre at the pad to the clk2 edge that presents its word
     peye = eye.single_ended_eye(t, wf["v(pad)"], T_R_PRBS, UI, bits_r, delays)
-    lat = 0.0
-    for i in range(N_PRBS):
-        t_centre = T_R_PRBS + i * UI + peye.centre_delay
-        lat = max(lat, edges[(al.offset + i) // 4] - t_centre)
+    lat = max(edges[(first + i) // 4] - (T_R_PRBS + i * UI + peye.centre_delay)
+              for i in range(N_PRBS))
+    if deser_cycles is not None and deser_cycles < 0:
+        raise ValueError(f"deserialiser latency of {deser_cycles} cycles")
+    lat_ns = None if deser_cycles is None else (lat + deser_cycles * T_CLK2) * 1e9
+
+    # Vref against the DAC's own operating point (the .ic the deck starts it from): at 0.5 ns (the
+    # supplies have just ramped), when rx_en rises, and over the read PRBS at the pad
+    vr = wf["v(xdut.vref)"] - vref_op
+    v_r = eye.sample(t, vr, np.array([0.5e-9, T_RX_EN]))
+    rd = (t >= T_R_PRBS + flight) & (t <= T_R_PRBS + flight + N_PRBS * UI)
 
     # energy
     tw = (T_W_PRBS, T_W_PRBS + N_PRBS * UI)
@@ -309,22 +439,42 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float) -> LaneResult:
     e_pj = {k: v * 1e12 for k, v in e.items()}
     n_bits = 2 * N_PRBS
     return LaneResult(
-        errors=err_w + al.errors, bits=n_bits, write_bits=N_PRBS, read_bits=N_PRBS,
-        write_errors=err_w, read_errors=al.errors, rate_gbps=1e-9 / UI,
+        errors=wj.errors + err_r, bits=n_bits, write_bits=N_PRBS, read_bits=N_PRBS,
+        write_errors=wj.errors, read_errors=err_r, rate_gbps=1e-9 / UI,
         trained_codes=TRAINED_CODES, eye_height_mv=reye.height * 1e3, eye_width_ui=reye.width_ui,
         energy_pj_per_bit=sum(e_pj.values()) / n_bits, latency_pad_to_demux_ns=lat * 1e9,
-        cpu_s_per_bit=cpu / n_bits, write_eye_height_mv=weye.height * 1e3,
-        write_eye_width_ui=weye.width_ui, write_sample_delay_ps=w_delay * 1e12,
-        write_vref_v=w_vref, read_sample_delay_ps=reye.best_delay * 1e12,
-        read_align_offset_bits=al.offset, strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12, energy_pj=e_pj)
+        latency_ns=lat_ns, deser_latency_cycles=deser_cycles, cpu_s_per_bit=cpu / n_bits,
+        write_eye_height_mv=wj.eye_height * 1e3, write_eye_width_ui=wj.eye_width_ui,
+        write_mask_margin_mv=wj.margin_v * 1e3, write_mask_margin_ui=wj.margin_ui,
+        write_sampler_from_model=WRITE_SAMPLER_FROM_MODEL, write_phase_ps=sampler.phase * 1e12,
+        write_vrefdq_v=vref_w, write_worst_bit=wj.worst_bit,
+        write_centre_own_ps=own.centre_delay * 1e12, write_level_own_v=own.threshold,
+        read_sample_delay_ps=reye.best_delay * 1e12, read_align_bits=align_bits,
+        strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12,
+        vref_error_0p5ns_mv=float(v_r[0]) * 1e3, vref_error_rx_en_mv=float(v_r[1]) * 1e3,
+        vref_read_low_mv=float(vr[rd].min()) * 1e3, vref_read_high_mv=float(vr[rd].max()) * 1e3,
+        energy_pj=e_pj)
 
 
-# latency_ns is the pad-to-word latency, which adds the deserialiser's cycles to the transistors'
-# pad-to-demux time; until the deserialiser exists the lane prints the transistors' part alone,
-# under its own name, and no latency_ns.
+# The figures the bench prints. latency_ns is the pad-to-word latency, the transistors' pad-to-demux
+# time plus the deserialiser's cycles (from the RTL); without those cycles the bench prints the
+# transistors' part alone, under its own name, and no latency_ns.
 FIGURES = ["errors", "bits", "write_bits", "read_bits", "rate_gbps", "trained_codes",
-           "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "latency_pad_to_demux_ns",
-           "cpu_s_per_bit"]
+           "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "latency",
+           "write_eye_height_mv", "write_eye_width_ui", "write_mask_margin_mv",
+           "write_mask_margin_ui", "write_sampler_from_model", "cpu_s_per_bit"]
+
+
+def figure_lines(res: LaneResult) -> list[str]:
+    """`name = value` lines of FIGURES."""
+    d = asdict(res)
+    out = []
+    for name in FIGURES:
+        if name == "latency":
+            name = "latency_pad_to_demux_ns" if res.latency_ns is None else "latency_ns"
+        v = d[name]
+        out.append(f"{name} = {v:.6g}" if isinstance(v, float) else f"{name} = {v}")
+    return out
 
 
 def parents(root: Path, netlist_text: str) -> list[Path]:
@@ -342,7 +492,18 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--channel", default="bench/models/channel.sp", help="channel model file")
     ap.add_argument("--dram", default="bench/models/dram.sp", help="DRAM model file")
+    ap.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                    help="largest internal time step of the transient, ps (output stays on 1 ps)")
+    ap.add_argument("--align-bits", type=int, default=None,
+                    help="word alignment from read training: index in the demux stream of the read "
+                    "burst's first bit (default: the interim bounded search)")
+    ap.add_argument("--deser-cycles", type=int, default=None,
+                    help="the deserialiser's latency in clk2 cycles, from the RTL (default: none, "
+                    "so latency_ns is not printed)")
     args = ap.parse_args(argv)
+    if not STEP * 1e12 <= args.max_step_ps <= 4.0:
+        print(f"lane: --max-step-ps {args.max_step_ps} is outside 1..4 ps", file=sys.stderr)
+        return 2
     root = Path.cwd()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -363,28 +524,39 @@ def main(argv: list[str] | None = None) -> int:
             print(f"lane: missing input file {f}", file=sys.stderr)
             return 2
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = run_dir / "run.sp"
-    deck_path.write_text(deck(header, netlist, parents(root, netlist.read_text()), models, vdd,
-                                   CODES_BY_CORNER[corner]))
+    codes = CODES_BY_CORNER[corner]
     try:
+        op_path = run_dir / "vref_op.sp"
+        op_path.write_text(vref_op_deck(header, netlist, models[0], codes["vr"]))
+        vref_start = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))
+        deck_path = run_dir / "run.sp"
+        deck_path.write_text(deck(header, netlist, parents(root, netlist.read_text()), models, vdd,
+                                  codes, vref_start, args.max_step_ps * 1e-12))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
-        res = measure(wf, text, vdd)
+        ws = WRITE_SAMPLER_BY_CORNER[corner]
+        sampler = WriteSampler(phase=ws["phase_ps"] * 1e-12, vrefdq_code=ws["vrefdq_code"])
+        align = interim_align_bits(wf, vdd) if args.align_bits is None else args.align_bits
+        res = measure(wf, text, vdd, sampler, align, vref_start["vref"], args.deser_cycles)
     except (ngspice.SimulationError, ValueError) as exc:
         print(f"lane: FAILED: {exc}", file=sys.stderr)
         return 1
     (run_dir / "lane.json").write_text(json.dumps(asdict(res), indent=1))
-    d = asdict(res)
-    for name in FIGURES:
-        v = d[name]
-        print(f"{name} = {v:.6g}" if isinstance(v, float) else f"{name} = {v}")
+    for line in figure_lines(res):
+        print(line)
     # details, not figures (no '=')
-    print(f"detail: write errors {res.write_errors}, read errors {res.read_errors}, "
-          f"write eye {res.write_eye_height_mv:.1f} mV x {res.write_eye_width_ui:.3f} UI, "
-          f"write Vref {res.write_vref_v:.4f} V at {res.write_sample_delay_ps:.1f} ps, "
-          f"read sample delay {res.read_sample_delay_ps:.1f} ps, word offset "
-          f"{res.read_align_offset_bits} bits, chan_flight {res.chan_flight_ps:.1f} ps, "
-          f"strobe edge minus read eye centre {res.strobe_to_eye_centre_ps:.1f} ps")
+    print(f"detail: write errors {res.write_errors}, read errors {res.read_errors}; write sampler "
+          f"{'from the model' if res.write_sampler_from_model else 'from the bench table'} at "
+          f"{res.write_phase_ps:.1f} ps, VrefDQ {res.write_vrefdq_v:.4f} V, worst bit "
+          f"{res.write_worst_bit}; the write eye's own centre {res.write_centre_own_ps:.1f} ps, "
+          f"{res.write_level_own_v:.4f} V")
+    print(f"detail: read sample delay {res.read_sample_delay_ps:.1f} ps, word alignment "
+          f"{res.read_align_bits} bits ({'interim search' if args.align_bits is None else 'given'}),"
+          f" chan_flight {res.chan_flight_ps:.1f} ps, strobe edge minus read eye centre "
+          f"{res.strobe_to_eye_centre_ps:.1f} ps")
+    print(f"detail: Vref less the DAC's operating point: {res.vref_error_0p5ns_mv:.2f} mV at "
+          f"0.5 ns, {res.vref_error_rx_en_mv:.2f} mV when rx_en rises, {res.vref_read_low_mv:.2f} "
+          f"to {res.vref_read_high_mv:.2f} mV over the read")
     print("detail: energy pJ " + ", ".join(f"{k} {v:.2f}" for k, v in res.energy_pj.items()))
     return 0
 

@@ -13,10 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 
 
-def _deck():
+VREF_START = {"vref": 0.5133317, "t0": 0.42, "s1_0": 0.4233, "cb0": 0.0}
+
+
+def _deck(max_step=1e-12):
     return lane.deck(Path("h.spice"), Path("c.spice"), [ROOT / "ip/spice/dq_slice.sp"],
                      [Path("sources.sp"), Path("channel.sp"), Path("dram.sp")], VDD,
-                     lane.CODES_BY_CORNER["tt"])
+                     lane.CODES_BY_CORNER["tt"], VREF_START, max_step)
 
 
 def _joined(text):
@@ -84,6 +87,52 @@ def test_codes_and_sequence():
         assert all(0 <= c < 64 for c in codes.values())
 
 
+def test_cost_options_and_saved_vectors():
+    d = _deck()
+    assert re.search(r"^\.options klu$", d, re.M)
+    saved = re.search(r"^save (.*)$", d, re.M).group(1).split()
+    # exactly what the bench writes, plus the node it measures chan_flight on
+    assert saved == ["flight"] + [lane.saved(w) for w in lane.WAVES]
+    assert "vvdd#branch" in saved and "xdut.outp" in saved and "xdut.vref" in saved
+    written = re.search(r"^wrdata lane\.dat (.*)$", d, re.M).group(1).split()
+    assert written == lane.WAVES
+    # tstep (the written grid) stays 1 ps whatever the largest step
+    assert re.search(r"^tran 1\.000e-12 3\.900000e-08 0 1\.000e-12 uic$", d, re.M)
+    assert re.search(r"^tran 1\.000e-12 3\.900000e-08 0 2\.000e-12 uic$", _deck(2e-12), re.M)
+
+
+def test_saved_names():
+    assert lane.saved("v(xdut.outp)") == "xdut.outp"
+    assert lane.saved("i(vvddq)") == "vvddq#branch"
+    for bad in ("xdut.outp", "q(x)", "v(x"):
+        with pytest.raises(ValueError):
+            lane.saved(bad)
+
+
+def test_vref_dac_starts_at_its_operating_point():
+    d = _deck()
+    ic = dict(re.findall(r"^\.ic v\((\S+)\)=(\S+)$", d, re.M))
+    assert ic == {"xdut.vref": "0.5133317", "xdut.xvref.t0": "0.42",
+                  "xdut.xvref.s1_0": "0.4233", "xdut.xvref.cb0": "0"}
+    op = lane.vref_op_deck(Path("h.spice"), Path("c.spice"), Path("sources.sp"), 24)
+    assert "xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac" in op
+    for k, b in enumerate([0, 0, 0, 1, 1, 0]):           # 24
+        assert f"xl_vr{k} vr{k} 0 bench_level level={{vdd*{b}}}" in op
+    assert re.search(r"^op$", op, re.M) and re.search(r"^print all$", op, re.M)
+
+
+def test_vref_op_nodes_read_from_the_log():
+    log = ("No. of Data Rows : 1\nn.xvref.ncb0_n#di = 1.2e-13\nvref = 5.1333167785e-01\n"
+           "vr0 = 0.0e+00\nxvref.cb0 = 6.9999909756e-01\nxvref.S5_1 = 6.3777564840e-01\n"
+           "xl_vr0.n = 0\n")
+    assert lane.vref_op_nodes(log) == {"vref": 0.51333167785, "cb0": 0.69999909756,
+                                       "s5_1": 0.6377756484}
+    with pytest.raises(ngspice.SimulationError, match="no node"):
+        lane.vref_op_nodes("vref = 0.5\n")
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        lane.vref_op_nodes("vref = 0.5\nxvref.t0 = 0.4x\n")
+
+
 def test_parents(tmp_path):
     (tmp_path / "ip/spice").mkdir(parents=True)
     (tmp_path / "ip/spice/dq_slice.sp").write_text("")
@@ -106,7 +155,15 @@ W_LAG = 300e-12      # mux window to DRAM pad
 P_LAG = 260e-12      # DRAM source to controller pad
 D_LAG = 280e-12      # DRAM source to slicer input
 FLIGHT = 250e-12
-WORD_OFFSET = 9      # index of the first PRBS read bit in the demux stream
+ALIGN = 1            # index in the demux stream of the read burst's first (preamble) bit
+W_HI, W_LO = 0.7, 0.38
+SAMPLER = lane.WriteSampler(phase=W_LAG + lane.UI / 2, vrefdq_code=23)   # VrefDQ 0.52465 V
+VREF_OP = 0.5133317
+VREF_SAG, VREF_TAU = 4e-3, 5e-9
+# write currents by supply, each only inside its own window (A, into the source's + node)
+I_VDD_W, I_VDDQ_W, I_VDD_R, I_VDDQ_R, I_DRAM = -1.0e-3, -2.0e-3, -1.5e-3, -2.5e-3, -3.0e-3
+# and other currents outside those windows, so that a window at the wrong place gains or loses
+I_VDD_OUT, I_VDDQ_OUT, I_DRAM_OUT = -0.3e-3, -0.6e-3, -7.0e-3
 
 
 def _nrz(t, bits, t0, lag, hi, lo, edge=20e-12):
@@ -120,6 +177,17 @@ def _nrz(t, bits, t0, lag, hi, lo, edge=20e-12):
     return np.interp(t, kt, kv)
 
 
+def _window(t, t1, t2, level):
+    return np.where((t >= t1 - 1e-15) & (t <= t2 + 1e-15), level, 0.0)
+
+
+def _outside(t, windows, level):
+    inside = np.zeros(t.shape, dtype=bool)
+    for t1, t2 in windows:
+        inside |= (t >= t1 - 1e-15) & (t <= t2 + 1e-15)
+    return np.where(inside, 0.0, level)
+
+
 def _synthetic(flip_write=None, flip_read=None):
     t = np.arange(0, int(round(lane.T_STOP / lane.STEP)) + 1) * lane.STEP
     bw = prbs.prbs7(127, lane.SEED_WRITE)
@@ -127,13 +195,13 @@ def _synthetic(flip_write=None, flip_read=None):
     bw_sent = list(bw)
     if flip_write is not None:
         bw_sent[flip_write] ^= 1
-    d_dq = _nrz(t, bw_sent, lane.T_W_PRBS, W_LAG, 0.7, 0.38)
+    d_dq = _nrz(t, bw_sent, lane.T_W_PRBS, W_LAG, W_HI, W_LO)
     pad = _nrz(t, br, lane.T_R_PRBS, P_LAG, 0.7, 0.32)
     vd = _nrz(t, br, lane.T_R_PRBS, D_LAG, 0.2, -0.2)
     # demux: words of 4 bits at clk2 rising edges every 500 ps from 0.7 ns after T_R0
-    stream = [1] * WORD_OFFSET + list(br) + [1] * 8
+    stream = [1] * ALIGN + lane.read_stream() + [1] * 8
     if flip_read is not None:
-        stream[WORD_OFFSET + flip_read] ^= 1
+        stream[ALIGN + len(lane.PREAMBLE) + flip_read] ^= 1
     n_words = len(stream) // 4
     edges = lane.T_R0 + 0.7e-9 + np.arange(n_words) * 500e-12
     clk2 = np.zeros_like(t)
@@ -143,52 +211,155 @@ def _synthetic(flip_write=None, flip_read=None):
         sel = (t >= te - 250e-12) & (t < te + 250e-12)
         for k in range(4):
             q[k][sel] = VDD * stream[4 * j + k]
+    tw1, tw2 = lane.T_W_PRBS, lane.T_W_PRBS + 127 * lane.UI
+    tr1, tr2 = lane.T_R_PRBS + FLIGHT, lane.T_R_PRBS + FLIGHT + 127 * lane.UI
     cols = {"time": t, "v(d_dq)": d_dq, "v(pad)": pad, "v(xdut.outp)": 0.45 + vd / 2,
             "v(xdut.outn)": 0.45 - vd / 2, "v(q0)": q[0], "v(q1)": q[1], "v(q2)": q[2],
             "v(q3)": q[3], "v(clk2)": clk2, "v(strobe)": np.zeros_like(t),
             "v(xdut.sclk)": np.zeros_like(t),
-            "i(vvdd)": np.full_like(t, -1e-3), "i(vvddq)": np.full_like(t, -2e-3),
-            "i(vdram)": np.full_like(t, -3e-3)}
+            "v(xdut.vref)": VREF_OP - VREF_SAG * np.exp(-t / VREF_TAU),
+            "i(vvdd)": _window(t, tw1, tw2, I_VDD_W) + _window(t, tr1, tr2, I_VDD_R)
+            + _outside(t, [(tw1, tw2), (tr1, tr2)], I_VDD_OUT),
+            "i(vvddq)": _window(t, tw1, tw2, I_VDDQ_W) + _window(t, tr1, tr2, I_VDDQ_R)
+            + _outside(t, [(tw1, tw2), (tr1, tr2)], I_VDDQ_OUT),
+            "i(vdram)": _window(t, tw1 + FLIGHT, tw2 + FLIGHT, I_DRAM)
+            + _outside(t, [(tw1 + FLIGHT, tw2 + FLIGHT)], I_DRAM_OUT)}
     wf = ngspice.Waveforms(names=list(cols), data=np.column_stack(list(cols.values())))
     log = "chan_flight_s = 2.5e-10\nTransient analysis time = 50.8\n"
     return wf, log, edges
 
 
+def _measure(wf, log, align=ALIGN, cycles=None, sampler=SAMPLER):
+    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, cycles)
+
+
 def test_measure_known_answers():
-    wf, log, edges = _synthetic()
-    r = lane.measure(wf, log, VDD)
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log)
     assert (r.errors, r.write_errors, r.read_errors) == (0, 0, 0)
     assert (r.bits, r.write_bits, r.read_bits) == (254, 127, 127)
     assert r.rate_gbps == pytest.approx(8.0)
     assert r.trained_codes == 0
     assert r.eye_height_mv == pytest.approx(200.0, rel=0.01)
     assert r.eye_width_ui == pytest.approx(1.0, abs=0.02)   # ideal edges cross at the boundary
-    assert r.write_vref_v == pytest.approx((0.7 + 0.38) / 2, abs=0.003)
-    assert r.write_sample_delay_ps == pytest.approx((W_LAG + lane.UI / 2) * 1e12, abs=2)
-    assert r.read_align_offset_bits == WORD_OFFSET
-    # energy: 0.7 V x (1 mA + 2 mA) x 2 bursts + 0.7 V x 3 mA x 1 burst, over 254 bits
-    e = 0.7 * (3e-3 * 2 + 3e-3) * 127 * lane.UI / 254 * 1e12
-    assert r.energy_pj_per_bit == pytest.approx(e, rel=1e-3)
-    # latency: the last word's bits; the worst is its first bit (earliest at the pad)
-    lat = max(edges[(WORD_OFFSET + i) // 4] - (lane.T_R_PRBS + i * lane.UI + P_LAG + lane.UI / 2)
-              for i in range(127))
-    assert r.latency_pad_to_demux_ns == pytest.approx(lat * 1e9, abs=0.003)
+    assert r.read_align_bits == ALIGN
     assert r.cpu_s_per_bit == pytest.approx(50.8 / 254)
     assert r.chan_flight_ps == pytest.approx(250.0)
+    assert r.vref_error_0p5ns_mv == pytest.approx(-4.0 * np.exp(-0.1), abs=1e-3)
+    assert r.vref_error_rx_en_mv == pytest.approx(-4.0 * np.exp(-19.0 / 5), abs=1e-3)
+    # over the read PRBS at the pad, 21.25 .. 37.125 ns: lowest at its start, highest at its end
+    assert r.vref_read_low_mv == pytest.approx(-4.0 * np.exp(-21.25 / 5), abs=1e-3)
+    assert r.vref_read_high_mv == pytest.approx(-4.0 * np.exp(-37.125 / 5), abs=1e-4)
+
+
+def test_write_sampler_fixed_phase_and_vrefdq():
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log)
+    vref = 0.7 * (0.60 + 0.0065 * 23)                      # 0.52465 V
+    assert r.write_vrefdq_v == pytest.approx(vref)
+    assert r.write_phase_ps == pytest.approx(362.5)
+    # height: the nearer level from VrefDQ (the 0s, 144.65 mV; the 1s are 175.35 mV away)
+    assert r.write_eye_height_mv == pytest.approx((vref - W_LO) * 1e3, abs=0.01)
+    # width: 20 ps linear edges of 320 mV cross VrefDQ 0.96 ps off each boundary
+    x0 = (0.54 - vref) / 0.32 * 20e-12
+    assert r.write_eye_width_ui == pytest.approx((lane.UI - 2 * x0) / lane.UI, abs=1e-3)
+    # mask 60 mV x 25 ps: height margin 2 x 144.65 - 60; width: the zeros after a one reach
+    # VrefDQ - 30 mV 2.83 ps after the boundary
+    assert r.write_mask_margin_mv == pytest.approx(2 * (vref - W_LO) * 1e3 - 60, abs=0.02)
+    x30 = (0.54 - (vref - 0.03)) / 0.32 * 20e-12
+    assert r.write_mask_margin_ui == pytest.approx((lane.UI - 2 * x30 - 25e-12) / lane.UI,
+                                                   abs=1e-3)
+    # the write eye's own centre (detail) sits at the lag plus half a UI, its level mid-swing
+    assert r.write_centre_own_ps == pytest.approx(362.5, abs=1.0)
+    assert r.write_level_own_v == pytest.approx(0.54, abs=1e-3)
+
+
+def test_write_sampler_late_phase_breaks_the_mask():
+    wf, log, _ = _synthetic()
+    late = lane.WriteSampler(phase=SAMPLER.phase + 60e-12, vrefdq_code=23)
+    r = _measure(wf, log, sampler=late)
+    assert r.write_errors > 20 and r.write_mask_margin_mv < 0 and r.write_mask_margin_ui < 0
+    early = lane.WriteSampler(phase=SAMPLER.phase - 40e-12, vrefdq_code=23)
+    r = _measure(wf, log, sampler=early)
+    assert r.write_errors == 0
+    assert r.write_mask_margin_ui == pytest.approx(
+        (2 * (lane.UI / 2 - 40e-12 - (0.54 - (0.52465 - 0.03)) / 0.32 * 20e-12) - 25e-12)
+        / lane.UI, abs=1e-3)
 
 
 @pytest.mark.parametrize("k", [0, 126])
 def test_one_write_error_counted(k):
     wf, log, _ = _synthetic(flip_write=k)
-    r = lane.measure(wf, log, VDD)
+    r = _measure(wf, log)
     assert (r.write_errors, r.read_errors, r.errors) == (1, 0, 1)
+    assert r.write_worst_bit == k and r.write_eye_height_mv < 0
 
 
 @pytest.mark.parametrize("k", [0, 126])
 def test_one_read_error_counted(k):
     wf, log, _ = _synthetic(flip_read=k)
-    r = lane.measure(wf, log, VDD)
+    r = _measure(wf, log)
     assert (r.write_errors, r.read_errors, r.errors) == (0, 1, 1)
+
+
+def test_read_checked_at_the_given_alignment_without_search():
+    wf, log, _ = _synthetic()
+    assert lane.interim_align_bits(wf, VDD) == ALIGN
+    # one bit off: the bench checks there, finds no better offset itself
+    assert _measure(wf, log, align=ALIGN + 1).read_errors > 30
+    assert _measure(wf, log, align=ALIGN - 1).read_errors > 30
+    with pytest.raises(ValueError, match="outside the demux stream"):
+        _measure(wf, log, align=-len(lane.PREAMBLE) - 1)
+    with pytest.raises(ValueError, match="outside the demux stream"):
+        _measure(wf, log, align=40)
+
+
+def test_energy_each_term_by_supply_and_window():
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log)
+    burst = 127 * lane.UI
+    want = {"slice_vdd_write": -0.7 * I_VDD_W * burst, "slice_vddq_write": -0.7 * I_VDDQ_W * burst,
+            "slice_vdd_read": -0.7 * I_VDD_R * burst, "slice_vddq_read": -0.7 * I_VDDQ_R * burst,
+            "dram_term_write": -0.7 * I_DRAM * burst}
+    assert set(r.energy_pj) == set(want)
+    for k, v in want.items():
+        # the currents stand only in their own (flight-shifted) windows: a swapped supply or an
+        # unshifted window (250 ps of 15.875 ns, 1.6 %) is outside this tolerance
+        assert r.energy_pj[k] == pytest.approx(v * 1e12, rel=2e-3), k
+    total = -0.7 * (I_VDD_W + I_VDDQ_W + I_VDD_R + I_VDDQ_R + I_DRAM) * burst
+    assert r.energy_pj_per_bit == pytest.approx(total / 254 * 1e12, rel=2e-3)   # 0.4375 pJ
+
+
+def test_latency_closed_form():
+    wf, log, _ = _synthetic()
+    # the first bit of each word is the worst (its word's clk2 edge is the same as for the later
+    # bits, its centre at the pad the earliest): clk2 edge j at T_R0 + 0.7 ns + j x 4 UI holds the
+    # stream's bits 4j..4j+3; PRBS bit i sits at stream index ALIGN + 8 + i and its centre reaches
+    # the pad at T_R0 + (8 + i) UI + P_LAG + UI/2, so for 4j = ALIGN + 8 + i the latency is
+    # 0.7 ns + ALIGN x UI - P_LAG - UI/2 = 0.7 + 0.125 - 0.26 - 0.0625 = 0.5025 ns.
+    r = _measure(wf, log)
+    assert r.latency_pad_to_demux_ns == pytest.approx(0.5025, abs=0.002)
+    assert r.latency_ns is None
+    lines = lane.figure_lines(r)
+    assert any(x.startswith("latency_pad_to_demux_ns = 0.50") for x in lines)
+    assert not any(x.startswith("latency_ns") for x in lines)
+    r = _measure(wf, log, cycles=3)                      # + 3 x 500 ps
+    assert r.latency_ns == pytest.approx(2.0025, abs=0.002)
+    lines = lane.figure_lines(r)
+    assert any(x.startswith("latency_ns = 2.00") for x in lines)
+    assert not any(x.startswith("latency_pad_to_demux_ns") for x in lines)
+    with pytest.raises(ValueError, match="cycles"):
+        _measure(wf, log, cycles=-1)
+
+
+def test_figures_printed():
+    wf, log, _ = _synthetic()
+    names = [x.split(" = ")[0] for x in lane.figure_lines(_measure(wf, log))]
+    for n in ("errors", "bits", "write_bits", "read_bits", "rate_gbps", "trained_codes",
+              "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "write_eye_height_mv",
+              "write_eye_width_ui", "write_mask_margin_mv", "write_mask_margin_ui",
+              "write_sampler_from_model", "cpu_s_per_bit"):
+        assert n in names
 
 
 def test_missing_vector_fails():
@@ -196,10 +367,17 @@ def test_missing_vector_fails():
     wf = ngspice.Waveforms(names=[n for n in wf.names if n != "v(clk2)"],
                            data=np.delete(wf.data, wf.names.index("v(clk2)"), axis=1))
     with pytest.raises(ngspice.SimulationError, match="clk2"):
-        lane.measure(wf, log, VDD)
+        _measure(wf, log)
 
 
 def test_missing_log_value_fails():
     wf, _, _ = _synthetic()
     with pytest.raises(ngspice.SimulationError, match="chan_flight_s"):
-        lane.measure(wf, "Transient analysis time = 1\n", VDD)
+        _measure(wf, "Transient analysis time = 1\n")
+
+
+def test_garbled_write_waveform_fails():
+    wf, log, _ = _synthetic()
+    wf.data[wf.data.shape[0] // 3, wf.names.index("v(d_dq)")] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        _measure(wf, log)
