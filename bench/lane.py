@@ -334,6 +334,8 @@ class LaneResult:
     write_worst_bit: int
     write_centre_own_ps: float        # detail: the write eye's centre about its own vertical
     write_level_own_v: float          # centre (the old sampler's phase and level), for the table
+    pad_rise_delay_ps: float          # write burst: mux window start to the pad's 0.75 VDDQ crossing,
+    pad_fall_delay_ps: float          # mean over its rising and over its falling edges
     read_sample_delay_ps: float
     read_align_bits: int
     strobe_to_eye_centre_ps: float
@@ -343,6 +345,29 @@ class LaneResult:
     vref_read_low_mv: float           # and its lowest and highest over the read PRBS at the pad
     vref_read_high_mv: float
     energy_pj: dict
+
+
+def edge_delays(t, v, t_first: float, ui: float, bits, level: float) -> tuple[float, float]:
+    """Mean delay (s) of a burst's rising and falling edges: from each bit boundary where the bits
+    change (t_first + i x UI) to the first crossing of level in that direction after it; the
+    delay must be under 2 UI (so that no earlier edge of the same direction can be taken). An edge
+    with no crossing inside 2 UI is an error."""
+    rises = eye.rising_edges(t, v, level)
+    falls = eye.rising_edges(t, -np.asarray(v, dtype=float), -level)
+    out = {1: [], 0: []}
+    for i in range(1, len(bits)):
+        if bits[i] == bits[i - 1]:
+            continue
+        tb = t_first + i * ui
+        cross = rises if bits[i] else falls
+        after = cross[(cross > tb) & (cross < tb + 2 * ui)]
+        if not after.size:
+            raise ValueError(f"no {'rising' if bits[i] else 'falling'} crossing of {level:.4g} V "
+                             f"within 2 UI of bit {i}")
+        out[bits[i]].append(after[0] - tb)
+    if not out[1] or not out[0]:
+        raise ValueError("edge delays need both rising and falling edges")
+    return float(np.mean(out[1])), float(np.mean(out[0]))
 
 
 def demux_stream(wf: ngspice.Waveforms, vdd: float) -> tuple[np.ndarray, list[int]]:
@@ -389,6 +414,10 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
     wj = dram_sampler.judge(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, sampler.phase, vref_w,
                             WRITE_MASK)
     own = eye.single_ended_eye(t, wf["v(d_dq)"], T_W_PRBS, UI, bits_w, delays)   # detail only
+    # the driver's edges at the controller pad over the whole write burst (preamble on)
+    # (the idle 1 before the burst as bit 0, so the first preamble bit's edge counts)
+    pad_rise, pad_fall = edge_delays(t, wf["v(pad)"], T_CK0 - UI, UI, [1] + write_stream(),
+                                     0.75 * vdd)
 
     # read eye at the slicer input
     vdiff = wf["v(xdut.outp)"] - wf["v(xdut.outn)"]
@@ -449,6 +478,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
         write_sampler_from_model=WRITE_SAMPLER_FROM_MODEL, write_phase_ps=sampler.phase * 1e12,
         write_vrefdq_v=vref_w, write_worst_bit=wj.worst_bit,
         write_centre_own_ps=own.centre_delay * 1e12, write_level_own_v=own.threshold,
+        pad_rise_delay_ps=pad_rise * 1e12, pad_fall_delay_ps=pad_fall * 1e12,
         read_sample_delay_ps=reye.best_delay * 1e12, read_align_bits=align_bits,
         strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12,
         vref_error_0p5ns_mv=float(v_r[0]) * 1e3, vref_error_rx_en_mv=float(v_r[1]) * 1e3,

@@ -155,6 +155,7 @@ W_LAG = 300e-12      # mux window to DRAM pad
 P_LAG = 260e-12      # DRAM source to controller pad
 D_LAG = 280e-12      # DRAM source to slicer input
 FLIGHT = 250e-12
+PAD_RISE, PAD_FALL = 100e-12, 140e-12   # mux window to the controller pad's mid-swing, by edge
 ALIGN = 1            # index in the demux stream of the read burst's first (preamble) bit
 W_HI, W_LO = 0.7, 0.38
 SAMPLER = lane.WriteSampler(phase=W_LAG + lane.UI / 2, vrefdq_code=23)   # VrefDQ 0.52465 V
@@ -166,10 +167,10 @@ I_VDD_W, I_VDDQ_W, I_VDD_R, I_VDDQ_R, I_DRAM = -1.0e-3, -2.0e-3, -1.5e-3, -2.5e-
 I_VDD_OUT, I_VDDQ_OUT, I_DRAM_OUT = -0.3e-3, -0.6e-3, -7.0e-3
 
 
-def _nrz(t, bits, t0, lag, hi, lo, edge=20e-12):
+def _nrz(t, bits, t0, lag, hi, lo, edge=20e-12, fall_extra=0.0):
     kt, kv = [0.0], [hi]
     for k, b in enumerate(bits):
-        tb = t0 + k * lane.UI + lag
+        tb = t0 + k * lane.UI + lag + (fall_extra if (not b and kv[-1] == hi) else 0.0)
         kt += [tb - edge / 2, tb + edge / 2]
         kv += [kv[-1], hi if b else lo]
     kt.append(t[-1] + 1e-9)
@@ -196,7 +197,10 @@ def _synthetic(flip_write=None, flip_read=None):
     if flip_write is not None:
         bw_sent[flip_write] ^= 1
     d_dq = _nrz(t, bw_sent, lane.T_W_PRBS, W_LAG, W_HI, W_LO)
-    pad = _nrz(t, br, lane.T_R_PRBS, P_LAG, 0.7, 0.32)
+    # the controller pad: the driver's write burst (its falling edges later), then the read burst
+    pad_w = _nrz(t, lane.write_stream(), lane.T_CK0, PAD_RISE, 0.7, 0.35,
+                 fall_extra=PAD_FALL - PAD_RISE)
+    pad = np.where(t < lane.T_TX_EN_FALL, pad_w, _nrz(t, br, lane.T_R_PRBS, P_LAG, 0.7, 0.32))
     vd = _nrz(t, br, lane.T_R_PRBS, D_LAG, 0.2, -0.2)
     # demux: words of 4 bits at clk2 rising edges every 500 ps from 0.7 ns after T_R0
     stream = [1] * ALIGN + lane.read_stream() + [1] * 8
@@ -272,6 +276,26 @@ def test_write_sampler_fixed_phase_and_vrefdq():
     # the write eye's own centre (detail) sits at the lag plus half a UI, its level mid-swing
     assert r.write_centre_own_ps == pytest.approx(362.5, abs=1.0)
     assert r.write_level_own_v == pytest.approx(0.54, abs=1e-3)
+
+
+def test_pad_edges_by_direction():
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log)
+    # 0.75 VDDQ is the middle of 0.7 V and 0.35 V: the crossings sit at the edges' centres
+    assert r.pad_rise_delay_ps == pytest.approx(100.0, abs=0.05)
+    assert r.pad_fall_delay_ps == pytest.approx(140.0, abs=0.05)
+
+
+def test_edge_delays_known_and_failing():
+    t = np.arange(0, 3001) * 1e-12
+    bits = [1, 0, 0, 1, 0, 1, 1, 0]
+    v = _nrz(t, bits, 0.5e-9, 30e-12, 0.7, 0.35, fall_extra=-10e-12)
+    rise, fall = lane.edge_delays(t, v, 0.5e-9, lane.UI, bits, 0.525)
+    assert (rise, fall) == (pytest.approx(30e-12, abs=1e-14), pytest.approx(20e-12, abs=1e-14))
+    with pytest.raises(ValueError, match="crossing"):
+        lane.edge_delays(t, np.full_like(t, 0.7), 0.5e-9, lane.UI, bits, 0.525)
+    with pytest.raises(ValueError, match="both"):
+        lane.edge_delays(t, v, 0.5e-9, lane.UI, [1, 0, 0, 0], 0.525)
 
 
 def test_write_sampler_late_phase_breaks_the_mask():
