@@ -189,7 +189,7 @@ def _outside(t, windows, level):
     return np.where(inside, 0.0, level)
 
 
-def _synthetic(flip_write=None, flip_read=None):
+def _synthetic(flip_write=None, flip_read=None, late_word=None):
     t = np.arange(0, int(round(lane.T_STOP / lane.STEP)) + 1) * lane.STEP
     bw = prbs.prbs7(127, lane.SEED_WRITE)
     br = prbs.prbs7(127, lane.SEED_READ)
@@ -208,6 +208,8 @@ def _synthetic(flip_write=None, flip_read=None):
         stream[ALIGN + len(lane.PREAMBLE) + flip_read] ^= 1
     n_words = len(stream) // 4
     edges = lane.T_R0 + 0.7e-9 + np.arange(n_words) * 500e-12
+    if late_word is not None:                 # (word index, delay): one clk2 edge comes late
+        edges[late_word[0]] += late_word[1]
     clk2 = np.zeros_like(t)
     q = [np.zeros_like(t) for _ in range(4)]
     for j, te in enumerate(edges):
@@ -374,6 +376,14 @@ def test_latency_closed_form():
     assert not any(x.startswith("latency_pad_to_demux_ns") for x in lines)
     with pytest.raises(ValueError, match="cycles"):
         _measure(wf, log, cycles=-1)
+
+
+@pytest.mark.parametrize("word", [3, 33])    # the first and the last whole word of the PRBS
+def test_latency_worst_word_either_end(word):
+    # one clk2 edge 30 ps late (less than the 250 ps its pulse is high): that word is the worst,
+    # whether it comes first or last
+    wf, log, _ = _synthetic(late_word=(word, 30e-12))
+    assert _measure(wf, log).latency_pad_to_demux_ns == pytest.approx(0.5325, abs=0.002)
 
 
 def test_figures_printed():
