@@ -64,7 +64,7 @@ UI = 125e-12                 # s, 8 Gb/s
 T_CK = 4 * UI                # s, quarter-rate clock period
 STEP = 1e-12                 # s, the tran's tstep and the fixed step of the written waveforms
 MAX_STEP = 1e-12             # s, largest internal step of the transient (docs/cost.md: 2 ps moved the
-                             # write mask margin by 21 %, so 1 ps stays)
+                             # write mask margin by up to 17 %, so 1 ps stays)
 TR_DATA = 20e-12             # s, edge of the serialiser's data sources
 R_DATA = 100.0               # ohm, their source impedance
 TR_CLK = 20e-12              # s, clock edges (bench_clk)

@@ -124,8 +124,9 @@ def render(a: Run, b: Run, commit: str) -> str:
         f"only, from commit {commit}:",
         "",
         f"- `signoff sim signoff/dataslice.toml lane --corner tt -j 2 --at cwire=0.15e-15 "
-        f"-D lane_max_step_ps={a.max_step_ps:g} --out ...` ({a.folder})",
-        f"- the same with `-D lane_max_step_ps={b.max_step_ps:g}` ({b.folder})",
+        f"--out ...` with lane_max_step_ps = {a.max_step_ps:g} ({a.folder})",
+        f"- the same with lane_max_step_ps = {b.max_step_ps:g} (`-D lane_max_step_ps="
+        f"{b.max_step_ps:g}`; {b.folder})",
         "",
         "CPU time and program size are ngspice's own (`rusage all`, after the transient and the",
         "written waveforms). Figures are the bench's (lane.json of each run); a change is against",

@@ -68,14 +68,19 @@ load doubled), was put on it after the run; the figures are those of the run.
 
 The `lane` bench (`bench/lane.py`, run by `signoff` at every corner) writes one ngspice transient of
 the whole slice (`ip/spice/dq_slice.sp` with every block as ASAP7 transistors) through the channel
-model to the DRAM model, 39 ns at a 1 ps step: the supplies ramp up (the transient starts powered down,
+model to the DRAM model, 39 ns at a largest step of 1 ps (a 2 ps step moved the write mask margin by
+up to 17 %, `docs/cost.md`): the supplies ramp up (the transient starts powered down,
 since ngspice finds no operating point of the whole lane at every corner), then a write burst of 8
 preamble bits and 127 bits of PRBS7 from the quarter-rate mux, the turnaround (tx_en falls and the
 pull-up legs become the 40 ohm termination), and the DRAM's read burst of 127 bits of PRBS7 with its 4 GHz
-strobe, while both neighbours carry PRBS of their own seeds. The bench counts write errors with a
-sampler in the DRAM at the write eye's centre, and read errors on the demux outputs after a bounded
-word alignment; it measures the read eye at the slicer input, the energy per bit from the supply
-currents, and the pad-to-demux time. Drive, termination, Vref and delay codes are set by hand for each
+strobe, while both neighbours carry PRBS of their own seeds. The bench judges the write burst with
+the DRAM's own sampler (`meas/dram_sampler.py`: a fixed phase and VrefDQ given from outside the
+waveform, and a mask of 60 mV x 0.2 UI that every bit must clear; `docs/datasheet.head.md`), and
+checks the read words on the demux outputs at a given word alignment (for now from an interim
+bounded search, until read training gives it); it measures the read eye at the slicer input, the
+write eye and mask margin at the DRAM, the energy per bit from the supply currents, and the
+pad-to-demux time (`latency_ns` once the deserialiser's cycles are given). The Vref DAC starts at its
+own operating point at the corner and code, from a short deck of the DAC alone. Drive, termination, Vref and delay codes are set by hand for each
 corner for now (their reasons are in `bench/lane.py`), so the bench prints `trained_codes = 0` and
 the row `lane_trained` stays open until the logic trains them on the model. 254 bits per corner prove
 no low error rate: an error count is a count over those bits.
@@ -96,8 +101,8 @@ Design failures met so far are in `docs/failures.md`; the levels and phases betw
   every bit there 19.7 ps early.
 - The slicers' kickback shows at the slicer input as a dip of some 50 mV just after each strobe edge
   (`docs/plots/read_eye_tt.png`).
-- Cost: the lane costs about 7 CPU s a bit (ngspice with BSIM-CMG on some 1,100 devices), and the
-  delay bench about 30 CPU minutes a point, so the whole sign-off run takes about an hour on 8 cores,
+- Cost: the lane costs about 6.5 CPU s a bit at tt (ngspice with BSIM-CMG on some 1,100 devices,
+  KLU, 46 MB; `docs/cost.md`), and the delay bench about 30 CPU minutes a point, so the whole sign-off run takes about an hour on 8 cores,
   over the 30 minutes aimed at. The delay line (450 devices) and the Vref DAC's tap tree (276) are
   most of the lane's devices.
 

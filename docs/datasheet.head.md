@@ -50,3 +50,21 @@ Each corner runs again with every wire load doubled (0.30 fF a net). Threshold m
 two-fin device, scaled by the square root of 2 / fins. The channel and the DRAM are the bench's own
 models (docs/interfaces.md); no compliance with a standard is claimed. A transient of 127 + 127 bits
 proves no low error rate: the error counts below are counts over the bits simulated.
+
+## The write burst's judge: the DRAM's receiver (the bench's own)
+
+The lane bench judges the write burst at the DRAM pad with a sampler as a DRAM has one
+(`meas/dram_sampler.py`): its phase and its VrefDQ come from outside the waveform it judges and stay
+fixed over the burst (a table in `bench/lane.py`, not yet from the model), VrefDQ in steps of
+0.65 % of VDDQ (60 % to 92.5 %). A write bit passes only when the pad stays on its side of VrefDQ
+and outside the mask VrefDQ +- h/2 over the sampling instant +- a/2:
+
+| mask | value | why |
+|---|---|---|
+| h | 60 mV (VrefDQ +- 30 mV) | the receiver's input offset after its VrefDQ training, taken as 15 mV (the bound the specification sets for the controller's own slicers), half a VrefDQ step (2.3 mV at 0.7 V), and about 13 mV for the supply noise and crosstalk that a noiseless transient does not carry; about a sixth of the 350 mV nominal write swing (VDDQ against the 40 ohm termination) |
+| a | 25 ps (0.2 UI at 8 Gb/s) | the sampler's aperture (a few ps) and the DQS-to-DQ skew and jitter left after write levelling |
+
+The write eye it reports is taken at that fixed phase and VrefDQ (height: the smallest distance
+of any bit from VrefDQ at the sampling instant; width: the span of phases about it over which every
+bit stays on its side), and the write mask margin says how far the mask could grow, in mV of height
+and in UI of width, before a bit breaks it (negative when one does).

@@ -96,4 +96,22 @@ run where one was kept (the sign-off run of commit c8da564).
   before the read eye's centre at ff, and the centre would need about code 67. The lane still reads
   every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
   training is to pick it. A line with more fixed delay would centre both phases at every corner.
-
+- **Vref 12 mV low at start-up.** Under `uic` the `.ic` on the Vref node alone did not hold: in the lane
+  run at tt before this change Vref read
+  12 mV low at 0.5 ns and 0.6 mV low when the read started. Cause: the DAC's tap tree started at
+  0 V and took its charge from Vref's 100 fF, and the supplies' 200 ps ramp from 0 pulls the string's
+  taps to ground while it lasts. Fix: a short operating point of the DAC alone at the corner and code
+  (`vref_op.sp`, its node names read from ngspice's own listing), and an `.ic` on every node of
+  `xdut.xvref`. Left (lane run at tt of commit 56c733c, `--out build/lane_final_1ps`): 7.3 mV low at
+  0.5 ns and 0.4 mV when rx_en rises, since the taps still follow the ramp; over the read Vref moves
+  -1.3 to +0.3 mV, from the preamp's coupling once rx_en rises.
+- **The write sampler hid the driver's duty-cycle distortion.** It sat at the write eye's own
+  centre with a threshold moved at every delay, so the eye read 79.8 mV x 0.79 UI (half-height, about
+  its own centre) at tt (a lane run at tt with that sampler, `--out build/lane_step1ps`). At a fixed
+  VrefDQ from the DC levels (0.7495 VDDQ, 0.525 V) and a fixed phase the same waveform's eye is
+  54.6 mV x 0.46 UI, and the 60 mV x 0.2 UI mask clears it by 21.3 mV and 0.075 UI (lane run at tt of
+  commit 56c733c, `--out build/lane_final_1ps`). Cause: the driver's falling edge reaches the pad
+  43 ps after its rising edge (133.2 against 90.5 ps from the mux window to 0.75 VDDQ, same run), and
+  the slow fall keeps the zeros from settling, which lifts the eye's centre to 0.547 V, 22 mV above
+  the mid-point of the DC levels. Change: the bench's write sampler is now a DRAM's (fixed phase and
+  VrefDQ, a mask), and prints the write eye and the mask margin; the driver itself is unchanged.
