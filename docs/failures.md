@@ -96,9 +96,9 @@ run where one was kept (the sign-off run of commit c8da564).
   before the read eye's centre at ff, and the centre would need about code 67. The lane still reads
   every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
   training is to pick it. A line with more fixed delay would centre both phases at every corner.
-- **Vref 12 mV low at start-up.** Under `uic` the `.ic` on the Vref node alone did not hold: in the lane
-  run at tt before this change Vref read
-  12 mV low at 0.5 ns and 0.6 mV low when the read started. Cause: the DAC's tap tree started at
+- **Vref 12 mV low at start-up.** Under `uic` the `.ic` on the Vref node alone did not hold: in the
+  lane run at tt before this change Vref read 12 mV low at 0.5 ns and 0.6 mV low when the read
+  started. Cause: the DAC's tap tree started at
   0 V and took its charge from Vref's 100 fF, and the supplies' 200 ps ramp from 0 pulls the string's
   taps to ground while it lasts. Fix: a short operating point of the DAC alone at the corner and code
   (`vref_op.sp`, its node names read from ngspice's own listing), and an `.ic` on every node of
