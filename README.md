@@ -101,6 +101,11 @@ Design failures met so far are in `docs/failures.md`; the levels and phases betw
   every bit there 19.7 ps early.
 - The slicers' kickback shows at the slicer input as a dip of some 50 mV just after each strobe edge
   (`docs/plots/read_eye_tt.png`).
+- Write eye at the DRAM (lane run at tt of commit 56c733c): at the DRAM sampler's fixed VrefDQ
+  (0.7495 VDDQ, the mid-point of the DC levels) and phase, 54.6 mV x 0.46 UI; the 60 mV x 0.2 UI mask
+  clears it by 21.3 mV and 0.075 UI. The driver's falling edge reaches the pad 43 ps after its rising
+  edge, which lifts the eye's centre 22 mV above that VrefDQ. The sampler's phase and VrefDQ are a
+  table in the bench (the tt values at ss and ff too) until the model's write eye gives them.
 - Cost: the lane costs about 6.5 CPU s a bit at tt (ngspice with BSIM-CMG on some 1,100 devices,
   KLU, 46 MB; `docs/cost.md`), and the delay bench about 30 CPU minutes a point, so the whole sign-off run takes about an hour on 8 cores,
   over the 30 minutes aimed at. The delay line (450 devices) and the Vref DAC's tap tree (276) are

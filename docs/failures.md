@@ -104,7 +104,9 @@ run where one was kept (the sign-off run of commit c8da564).
   (`vref_op.sp`, its node names read from ngspice's own listing), and an `.ic` on every node of
   `xdut.xvref`. Left (lane run at tt of commit 56c733c, `--out build/lane_final_1ps`): 7.3 mV low at
   0.5 ns and 0.4 mV when rx_en rises, since the taps still follow the ramp; over the read Vref moves
-  -1.3 to +0.3 mV, from the preamp's coupling once rx_en rises.
+  -1.3 to +0.3 mV, from the preamp's coupling once rx_en rises. A 2 ns trial of the same deck with
+  vddq present from t = 0 (not adopted) still read 2.3 mV low at 0.5 ns: that part is charge drawn by
+  the preamp's input devices on the vref net as they power up, outside the DAC.
 - **The write sampler hid the driver's duty-cycle distortion.** It sat at the write eye's own
   centre with a threshold moved at every delay, so the eye read 79.8 mV x 0.79 UI (half-height, about
   its own centre) at tt (a lane run at tt with that sampler, `--out build/lane_step1ps`). At a fixed
