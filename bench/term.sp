@@ -1,24 +1,29 @@
-* term bench: termination settling after tx_en falls (settle_ns)
+* term bench: termination settling after tx_en falls (settle_ns) and the crowbar current of the
+* turnaround (crowbar_peak_ma)
 *
 * The driver drives a 0 (tx_en = 1, din = 0, pull-down code pd) while the far end already holds the line
 * low, as a DRAM read begins: 34 ohm to vss (the DRAM's pull-down) with 200 fF, and 200 fF at the pad
 * (no channel between them: the far end sits at the pad). The pad is near 0 V. At 0.5 ns tx_en falls
 * (PWL behind 1 kohm, 20 ps edge, as a bench_level with a real edge): the pull-downs release and the
 * pull-up legs of code tpu turn on as the termination to VDDQ, so the pad rises to the divider
-* VDDQ x 34 / (34 + Z_term).
+* VDDQ x 34 / (34 + Z_term). With din low, this is the turnaround at which the termination could
+* overlap the pull-downs.
 * Measured: the pad voltage. settle_ns is the time from tx_en falling through vdd/2 until the pad stays
 * within 5 % of its final value (the value at 3.0 ns, where it is flat); pad_final_mv is that value and
 * term_ohm_est = 34 ohm x (VDDQ - v_final) / v_final the termination it implies (a large-signal estimate,
 * not the VDDQ/2 figure of the driver bench).
+* crowbar_peak_ma: the peak, from 0.4 ns to 3 ns, of the smaller of the pull-up block's current (vddq
+* to pad) and the pull-down block's current (pad to vss), each the sum of its six leg resistors'
+* currents: the current that flows from VDDQ to ground through both blocks at once.
 * Codes: picked by the corner's rspread (0.8: ff, 1.0: tt, 1.2: ss), each the pull-down and termination
-* codes that the driver bench found nearest 40 ohm at that corner.
+* codes that the driver bench (bench/blocks/tx_driver.sp) found nearest 40 ohm at that corner.
 
 .include bench/models/sources.sp
 .include ip/spice/tx_driver.sp
 
 * codes by corner (from the driver bench)
-.param pd_c = {rspread < 0.9 ? 28 : (rspread > 1.1 ? 45 : 36)}
-.param tpu_c = {rspread < 0.9 ? 27 : (rspread > 1.1 ? 45 : 35)}
+.param pd_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 41 : 33)}
+.param tpu_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 42 : 33)}
 
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
@@ -54,6 +59,9 @@ Cw2 pad 0 {cwire}
 
 .control
 set num_threads=1
+save v(tx_en) v(pad) v(vdd)
++ @r.xdut.xpu0.r1[i] @r.xdut.xpu1.r1[i] @r.xdut.xpu2.r1[i] @r.xdut.xpu3.r1[i] @r.xdut.xpu4.r1[i] @r.xdut.xpu5.r1[i]
++ @r.xdut.xpd0.r1[i] @r.xdut.xpd1.r1[i] @r.xdut.xpd2.r1[i] @r.xdut.xpd3.r1[i] @r.xdut.xpd4.r1[i] @r.xdut.xpd5.r1[i]
 tran 1p 3n
 let vd = v(vdd)[0]
 let vh = vd/2
@@ -64,7 +72,15 @@ let tl = vecmax(outside*time)
 let settle = (tl - ten)*1e9
 let vfm = vf*1000
 let zt = 34*(vd - vf)/vf
+* crowbar: the smaller of the pull-up block's current (vddq to pad) and the pull-down block's (pad to
+* vss), each the sum of its six leg resistors' currents; its peak over the turnaround
+let ipub = -(@r.xdut.xpu0.r1[i] + @r.xdut.xpu1.r1[i] + @r.xdut.xpu2.r1[i] + @r.xdut.xpu3.r1[i] + @r.xdut.xpu4.r1[i] + @r.xdut.xpu5.r1[i])
+let ipdb = @r.xdut.xpd0.r1[i] + @r.xdut.xpd1.r1[i] + @r.xdut.xpd2.r1[i] + @r.xdut.xpd3.r1[i] + @r.xdut.xpd4.r1[i] + @r.xdut.xpd5.r1[i]
+let icb = (ipub + ipdb - abs(ipub - ipdb))/2
+meas tran icbmax max icb from=0.4n to=3n
+let icbma = icbmax*1000
 echo "settle_ns = $&settle"
+echo "crowbar_peak_ma = $&icbma"
 echo "pad_final_mv = $&vfm"
 echo "term_ohm_est = $&zt"
 .endc

@@ -1,5 +1,6 @@
-* tx_driver block bench: impedance at VDDQ/2 over all codes, the codes nearest 40 ohm, and 8 Gb/s
-* edges into 40 ohm to VDDQ plus 200 fF.
+* tx_driver block bench: impedance at VDDQ/2 over all codes, the codes nearest 40 ohm, and at those
+* codes the 8 Gb/s edges into 40 ohm to VDDQ plus 200 fF: both din-to-pad delays, their skew, the dead
+* time, the overlap and the crowbar current.
 *
 * Impedance: three instances with the pad held at VDDQ/2 by a source each; the current through it gives
 *   Z = (VDDQ/2) / |I|:
@@ -11,14 +12,31 @@
 *   are 20 ps and the pad edges about 13 ps; not compared here with operating points).
 *   Printed: for each block the code nearest 40 ohm and its impedance, the impedance at codes 16, 32
 *   and 63, and the pull-down at its code with the pad at 0.2 and 0.8 VDDQ (linearity).
-* Edges: xtr, din from a PWL behind 100 ohm with 20 ps edges, 8 Gb/s pattern, tx_en = 1, the codes
-*   found, pad into 40 ohm to VDDQ plus 200 fF (the far end's termination and the pad's load).
-*   Printed: din-to-pad delay (mean of rise and fall), pad rise and fall times (20-80 % of the swing),
-*   the pad's low level, and bbm_overlap_mv, the largest overlap in time of the gate drives of the two
-*   blocks: the strongest pull-up drive of any leg (vddq - gate of its pmos) against the strongest
-*   pull-down drive (gate of its nmos); break-before-make holds while this stays well under a
-*   threshold voltage (no leg pair conducts at once).
-* Units: ohm, ps, mV.
+* Thresholds: two one-fin devices (nmos, pmos) at |Vds| = 50 mV whose gates ramp from off to on over
+*   the code sweep; the switch threshold of each type is the gate drive at which |Id| = 100 nA x W/L =
+*   352.5 nA (constant-current threshold; W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm).
+*   Printed: vth_n_mv, vth_p_mv.
+* Edges: xtr, din from a PWL behind 100 ohm with 20 ps edges, 8 Gb/s pattern
+*   0 1 0 1 1 0 0 1 1 1 0 0 0 1 0 0 (four rising and four falling edges), tx_en = 1, the codes found,
+*   pad into 40 ohm to VDDQ plus 200 fF (the far end's termination and the pad's load, as in the lane).
+*   Printed:
+*   t_dly_rise_ps, t_dly_fall_ps: din crossing vdd/2 to the pad crossing the middle of its swing
+*     (VDDQ and the pad's low level), mean over the four rising and the four falling edges;
+*   dly_skew_ps = t_dly_rise_ps - t_dly_fall_ps (the duty-cycle distortion the driver adds);
+*   the strongest switch of each block: at each instant, the largest gate drive over its six legs
+*     (pull-up: vddq - gate of the leg's pmos; pull-down: gate of the leg's nmos); a leg that its code
+*     leaves off keeps a drive of 0, so this is the strongest enabled switch;
+*   dead_rise_ps, dead_fall_ps: the time, in the bit after a din edge, that both blocks' strongest
+*     switches are below their thresholds (neither block conducts), largest over the rising and over
+*     the falling edges; dead_ps the larger of the two;
+*   overlap_ps: the time, in the bit after a din edge, that both are above their thresholds (both
+*     blocks conduct), largest over all eight edges;
+*   crowbar_ma: peak, from 300 ps to 2.2 ns, of the smaller of the pull-up block's current (vddq to
+*     pad) and the pull-down block's (pad to vss), each the sum of its six leg resistors' currents:
+*     the current that flows from VDDQ to ground through both blocks at once;
+*   t_rise_ps, t_fall_ps: the pad's 20-80 % times on its third rising and falling edges; vol_mv its
+*     low level.
+* Units: ohm, mV, ps, mA.
 
 .include bench/models/sources.sp
 .include ip/spice/tx_driver.sp
@@ -81,6 +99,16 @@ Cw_pad pad_tr 0 {cwire}
 rterm pad_tr vtt 40
 vtt vtt 0 {vdd}
 cpad pad_tr 0 200f
+
+* threshold devices (one fin each): gate ramped 0 to vdd over the code sweep, drain 50 mV off its
+* source; the constant-current threshold is read where |Id| = 100 nA x W/L = 352.5 nA
+* (W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm)
+vgn gvn 0 pwl(0 0 9.6n {vdd})
+vdn dvn 0 0.05
+Nvt_n dvn gvn 0 0 nmos_lvt nfin=1
+vgp gvp 0 pwl(0 {vdd} 9.6n 0)
+vdp dvp 0 {vdd-0.05}
+Nvt_p dvp gvp vddq vddq pmos_lvt nfin=1
 
 .control
 set num_threads=1
@@ -187,7 +215,26 @@ alter @v.xt_pd3.v1[dc] = $&l3
 alter @v.xt_pd4.v1[dc] = $&l4
 alter @v.xt_pd5.v1[dc] = $&l5
 
-* ======== edges (and the pull-down's linearity) at the codes found
+* the switches' thresholds, from the threshold devices during the sweep
+let idn = abs(i(vdn))
+let idp = abs(i(vdp))
+meas tran vtn find v(gvn) when idn=352.5e-9
+meas tran vgpt find v(gvp) when idp=352.5e-9
+let vthn = vtn
+let vthp = vq - vgpt
+let vthnmv = vthn*1000
+let vthpmv = vthp*1000
+echo "vth_n_mv = $&vthnmv"
+echo "vth_p_mv = $&vthpmv"
+set vthn_s = "$&vthn"
+set vthp_s = "$&vthp"
+
+* ======== edges, dead time, overlap (and the pull-down's linearity) at the codes found
+save v(din_t) v(pad_tr) v(vddq) i(vpl) i(vph)
++ v(xtr.xpu0.gp_b) v(xtr.xpu1.gp_b) v(xtr.xpu2.gp_b) v(xtr.xpu3.gp_b) v(xtr.xpu4.gp_b) v(xtr.xpu5.gp_b)
++ v(xtr.xpd0.on) v(xtr.xpd1.on) v(xtr.xpd2.on) v(xtr.xpd3.on) v(xtr.xpd4.on) v(xtr.xpd5.on)
++ @r.xtr.xpu0.r1[i] @r.xtr.xpu1.r1[i] @r.xtr.xpu2.r1[i] @r.xtr.xpu3.r1[i] @r.xtr.xpu4.r1[i] @r.xtr.xpu5.r1[i]
++ @r.xtr.xpd0.r1[i] @r.xtr.xpd1.r1[i] @r.xtr.xpd2.r1[i] @r.xtr.xpd3.r1[i] @r.xtr.xpd4.r1[i] @r.xtr.xpd5.r1[i]
 tran 0.5p 2.4n
 let vq = v(vddq)[0]
 meas tran ipl find i(vpl) at=2.3n
@@ -202,12 +249,20 @@ let v20 = vol + 0.2*swing
 let v80 = vol + 0.8*swing
 let v50 = vol + 0.5*swing
 let d50 = vq/2
-* din: 3rd rising edge at t0 + 7 UI = 1.075 ns, 3rd falling edge at t0 + 10 UI = 1.45 ns
-meas tran tdr trig v(din_t) val=$&d50 rise=3 targ v(pad_tr) val=$&v50 rise=3
-meas tran tdf trig v(din_t) val=$&d50 fall=3 targ v(pad_tr) val=$&v50 fall=3
+* din delays: every edge of the pattern (rising: bits 1, 3, 7, 13; falling: bits 2, 5, 10, 14)
+let k = 1
+let sr = 0
+let sf = 0
+while k le 4
+  meas tran tdr trig v(din_t) val=$&d50 rise=$&k targ v(pad_tr) val=$&v50 rise=$&k
+  meas tran tdf trig v(din_t) val=$&d50 fall=$&k targ v(pad_tr) val=$&v50 fall=$&k
+  let sr = sr + tdr
+  let sf = sf + tdf
+  let k = k + 1
+end
 meas tran trr trig v(pad_tr) val=$&v20 rise=3 targ v(pad_tr) val=$&v80 rise=3
 meas tran tff trig v(pad_tr) val=$&v80 fall=3 targ v(pad_tr) val=$&v20 fall=3
-* the strongest drive of any enabled leg on each side (a disabled leg's drive stays at 0)
+* the strongest gate drive of any enabled leg on each side (a disabled leg's drive stays at 0)
 let gpu = vq - v(xtr.xpu0.gp_b)
 let g = vq - v(xtr.xpu1.gp_b)
 let gpu = (gpu + g + abs(gpu - g))/2
@@ -230,16 +285,60 @@ let g = v(xtr.xpd4.on)
 let gpd = (gpd + g + abs(gpd - g))/2
 let g = v(xtr.xpd5.on)
 let gpd = (gpd + g + abs(gpd - g))/2
-let ovl = (gpu + gpd - abs(gpu - gpd))/2
-let ovmax = vecmax(ovl)*1000
-let tdly = (tdr + tdf)/2*1e12
+* block currents: the sum of the leg resistors' currents (pull-up: vddq to pad; pull-down: pad to vss)
+let ipub = -(@r.xtr.xpu0.r1[i] + @r.xtr.xpu1.r1[i] + @r.xtr.xpu2.r1[i] + @r.xtr.xpu3.r1[i] + @r.xtr.xpu4.r1[i] + @r.xtr.xpu5.r1[i])
+let ipdb = @r.xtr.xpd0.r1[i] + @r.xtr.xpd1.r1[i] + @r.xtr.xpd2.r1[i] + @r.xtr.xpd3.r1[i] + @r.xtr.xpd4.r1[i] + @r.xtr.xpd5.r1[i]
+let icb = (ipub + ipdb - abs(ipub - ipdb))/2
+let dead = (gpu lt $vthp_s)*(gpd lt $vthn_s)
+let both = (gpu gt $vthp_s)*(gpd gt $vthn_s)
+* per din edge, integrate each indicator over the bit that follows the edge (t0 + j UI, one UI)
+compose ebit values 1 2 3 5 7 10 13 14
+compose erise values 1 0 1 0 1 0 1 0
+let j = 0
+let dmr = 0
+let dmf = 0
+let ovm = 0
+while j lt 8
+  let ta = 200e-12 + ebit[$&j]*125e-12
+  let tb = ta + 125e-12
+  meas tran dj integ dead from=$&ta to=$&tb
+  meas tran oj integ both from=$&ta to=$&tb
+  if erise[$&j] = 1
+    if dj gt dmr
+      let dmr = dj
+    end
+  else
+    if dj gt dmf
+      let dmf = dj
+    end
+  end
+  if oj gt ovm
+    let ovm = oj
+  end
+  let j = j + 1
+end
+meas tran icbmax max icb from=300p to=2.2n
+let tdrp = sr/4*1e12
+let tdfp = sf/4*1e12
+let skew = tdrp - tdfp
+let deadr = dmr*1e12
+let deadf = dmf*1e12
+let deadm = (deadr + deadf + abs(deadr - deadf))/2
+let ovps = ovm*1e12
+let icbma = icbmax*1000
 let trise = trr*1e12
 let tfall = tff*1e12
 let volmv = vol*1000
-echo "t_dly_ps = $&tdly"
+echo "t_dly_rise_ps = $&tdrp"
+echo "t_dly_fall_ps = $&tdfp"
+echo "dly_skew_ps = $&skew"
+echo "dead_rise_ps = $&deadr"
+echo "dead_fall_ps = $&deadf"
+echo "dead_ps = $&deadm"
+echo "overlap_ps = $&ovps"
+echo "crowbar_ma = $&icbma"
 echo "t_rise_ps = $&trise"
 echo "t_fall_ps = $&tfall"
 echo "vol_mv = $&volmv"
-echo "bbm_overlap_mv = $&ovmax"
 .endc
 .end

@@ -2,18 +2,25 @@
 * pre-drivers and six plus six binary-weighted resistive legs; the pull-ups double as the receive
 * termination to VDDQ. It takes dout of tx_mux4 and drives the pad of the slice.
 *
-* Topology:
-*   din, tx_en -> NAND2 pair -> a_up = NOT(din AND tx_en), a_dn = NOT(NOT din AND tx_en)
-*   break-before-make lock (cross-coupled NOR2 through the leg buffers and a delay):
-*       upg = NOR(a_up, dnfb) -> 2 inverters -> upd  (pull-up phase, to the six pull-up legs)
-*       dng = NOR(a_dn, upfb) -> 2 inverters -> dnd  (pull-down phase, to the six pull-down legs)
-*       upfb, dnfb: upd, dnd through four inverters loaded by 12-fin gate capacitors
-*     a phase rises only after the other phase, buffered as the legs see it and delayed by about a leg
-*     pre-driver, has fallen, so one block's legs turn on only after the other's have turned off.
-*   tx_en -> 3 inverters -> txen_b (termination select of the pull-up legs); ten (buffered tx_en).
-*   xpu0..xpu5: tx_leg_pu, w = 1..32: on when (upd AND pu_k) OR (txen_b AND tpu_k)
-*   xpd0..xpd5: tx_leg_pd, w = 1..32: on when dnd AND pd_k
+* Topology (three stages from din to every switch gate on either side):
+*   tx_en -> INV -> ten_b -> INV -> ten
+*   pull-up phase:   upd  = din AND ten      (NAND2, INV)       -> upd of the six tx_leg_pu
+*   pull-down phase: dnd  = NOR(din, ten_b)  (NOR2)             -> dnd of the six tx_leg_pd
+*   termination:     tsel = NOR(ten, dnd)    (NOR2, interlock)  -> txen_b of the six tx_leg_pu
+*   xpu0..xpu5: tx_leg_pu, w = 1..32: AOI22 -> pmos gate: on when (upd AND pu_k) OR (tsel AND tpu_k)
+*   xpd0..xpd5: tx_leg_pd, w = 1..32: NAND2 -> INV -> nmos gate: on when dnd AND pd_k
 *   Each leg: a transmission-gate switch at its rail, in series with R = 1 kohm / w, to the pad.
+*   Break-before-make without a lock: each side's last two stages are skewed to turn their switches
+*   off fast and on slowly (tx_leg_pu: AOI22 with strong pmos, weak nmos; tx_leg_pd: inverter with
+*   strong nmos, weak pmos), and both sides have the same depth from din, so on every edge the side
+*   that turns off crosses its switches' threshold a few ps before the other side's crosses it.
+*   The first stages set the balance of the pad's rising and falling delays: upd's inverter falls
+*   fast (pull-up off), dnd's NOR rises and falls slowly (its weak nmos delays the pull-down's
+*   release, which sets the pad's rise, to match the pull-down's turn-on, which sets its fall).
+*   Turnaround: tsel rises only once ten is low AND dnd has fallen, and then goes through one AOI22
+*   as dnd goes through a NAND2 and an inverter, so the termination comes on after the pull-downs
+*   are off (interlocked, skewed the same way); when tx_en rises, dnd's rise pulls tsel low at once.
+*   Every pre-driver stage scales with the leg weight, so all legs of a side switch together.
 *
 * Ports:
 *   din          in   vdd, 8 Gb/s   serial data from tx_mux4 (1 drives the pad to VDDQ)
@@ -22,152 +29,100 @@
 *   pd0..pd5     in   vdd, static   pull-down drive code
 *   tpu0..tpu5   in   vdd, static   termination code (pull-up legs while tx_en = 0)
 *   pad          io   vddq          the DQ pad
-*   vddq         supply             leg supply (I/O)
+*   vddq         supply             leg supply (I/O): the pull-up switches only
 *   vdd          supply             pre-driver and logic supply
 *   vss          supply             ground
 *
-* Operating point: 1X leg about 1.4 kohm at pad = VDDQ/2 (tt), so code c gives about 1.4 kohm / c.
-* Codes nearest 40 ohm at VDDQ/2, measured by the driver bench on the schematic (all 63 codes swept):
-*   corner | pu (ohm)   | pd (ohm)   | tpu (ohm)
-*   tt     | 35 (39.8)  | 36 (39.4)  | 35 (39.8)
-*   ss     | 45 (40.2)  | 45 (39.7)  | 45 (40.2)
-*   ff     | 27 (40.3)  | 28 (40.4)  | 27 (40.3)
-* (ss: rspread 1.2, slow devices, 0.665 V, 100 C; ff: rspread 0.8, 0.735 V, 0 C.) The logic draws no
-* static current; the legs carry the pad's current.
-* Break-before-make: in the driver bench's 8 Gb/s transient the strongest pull-up and pull-down gate
-* drives overlap by at most 25 mV (tt), 27 mV (ss), 23 mV (ff), far under a threshold voltage. din to
-* pad: 52 ps rising, 95 ps falling (tt); the lock delay lengthens the falling edge's path.
+* Operating point: the logic draws no static current; the legs carry the pad's current. The switch
+* sizes are fixed so that the ZQ replica (zq_replica) is exactly one sixth of each leg: the driver's
+* pull-up leg is pmos 24 w, nmos 6 w, 1000 / w ohm (replica 4 w, 1 w, 6000 / w), its pull-down leg
+* nmos 18 w, pmos 6 w, 1000 / w ohm (replica 3 w, 1 w, 6000 / w).
+* Codes nearest 40 ohm at VDDQ/2, every code swept (schematic, transistors; bench/blocks/tx_driver.sp,
+* `signoff sim bench/blocks/blocks.toml blk_tx_driver --corner C -j 1 --at cwire=0.15e-15`). The
+* logic's ZQ calibration picks the lane's codes; these are the block benches' and bench/term.sp's:
+*   corner | pu (ohm)       | pd (ohm)       | tpu (ohm)
+*   tt     | 33 (40.09)     | 33 (39.94)     | 33 (40.10)
+*   ss     | 42 (40.41)     | 41 (40.06)     | 42 (40.41)
+*   ff     | 26 (39.90)     | 26 (40.42)     | 26 (39.90)
+* (ss: rspread 1.2, slow devices, 0.665 V, 100 C; ff: rspread 0.8, 0.735 V, 0 C.)
+* Edges at those codes, pad into 40 ohm to VDDQ plus 200 fF (same runs; defined in the bench):
+*   corner | din-pad rise | din-pad fall | skew     | dead time (rise / fall) | overlap | crowbar
+*   tt     | 35.20 ps     | 33.67 ps     | +1.53 ps | 3.56 / 3.56 ps         | 0 ps    | 6.1 uA
+*   ss     | 41.97 ps     | 42.14 ps     | -0.17 ps | 4.13 / 4.88 ps         | 0 ps    | 2.7 uA
+*   ff     | 30.83 ps     | 28.94 ps     | +1.88 ps | 4.50 / 2.63 ps         | 0 ps    | 7.7 uA
+* Switch thresholds used (constant-current, same runs): nmos 235 / 222 / 232 mV, pmos 241 / 211 / 247 mV
+* (tt / ss / ff). Pad 20-80 % edges 10.8 / 9.4 ps (tt rise / fall).
 *
-* Sizing (leg devices are in tx_leg_pu and tx_leg_pd):
-*   device             | nfin, m | role                     | why this size
-*   Nn_db, Np_db       | 2, 1    | din inverter             | din sees about 8 fins: light load on the mux
-*   Nn_au*, Np_au*     | 2, 1    | NAND2 din AND ten        | small: drives one NOR input
-*   Nn_ad*, Np_ad*     | 2, 1    | NAND2 din_b AND ten      | as above
-*   Nn_ug*, Np_ug*     | 2 / 4, 1 | NOR2 to upg (n / p)     | pmos pair in series, twice as wide
-*   Nn_u1, Np_u1       | 4, 1    | upg buffer, stage 1      | fan-out about 3
-*   Nn_u2, Np_u2       | 16, 1   | upg buffer, stage 2      | drives six AOI22 inputs (about 70 fins) and the lock
-*   Nn_d1.. Np_d2      | as upg  | dng buffer               | drives six NAND2 inputs (about 100 fins) and the lock
-*   Nn_uf*, Np_uf*, .. | 2, 1    | lock delay inverters     | slow on purpose: each drives a 12-fin gate load
-*   Nc_uf*, Nc_df*     | 12, 1   | lock delay load (MOS cap) | sets the lock delay near a leg pre-driver's (fan-out 6)
-*   Nn_t1.. Np_t3      | 2,4,12  | tx_en buffers            | txen_b drives six AOI22 inputs; ten drives two NANDs
-*   leg pre-driver s   | 1,1,1,2,4,8 | per leg, w = 1..32   | fan-out about 5 to 6 into the switch gates
+* Sizing (leg devices are in tx_leg_pu and tx_leg_pd, every one scaled by the leg weight w):
+*   device             | nfin, m | role                   | why this size
+*   Nn_t1, Np_t1       | 2, 1    | tx_en inverter (ten_b) | static: drives the NOR2 of dnd (10 fins)
+*   Nn_t2, Np_t2       | 4, 1    | ten                    | static: drives the NAND2 of upd and the NOR2 of tsel
+*   Nn_u1, Np_u1       | 20 / 16, 1 | NAND2 din AND ten   | drives upd's inverter (160 fins), fan-out about 4
+*   Nn_u3, Np_u3       | 120 / 40, 1 | upd inverter       | drives 630 fins of AOI22 inputs; strong nmos: fast fall (pull-up off), weak pmos: slower rise
+*   Nn_d1, Np_d1       | 10 / 30, 1 | NOR2 din, ten_b (dnd) | drives 266 fins (NAND2 inputs, tsel); both edges slow on purpose, to balance the pad's rise and fall delays
+*   Np_s1 / Np_s2      | 24 / 12, 1 | NOR2 tsel pmos (series) | drives 630 fins of AOI22 inputs: sets how fast the termination comes on; 12 fins on dnd
+*   Nn_s1              | 2, 1    | NOR2 tsel, dnd input   | dnd's own pull of tsel (tx_en already high then)
+*   Nn_s2              | 16, 1   | NOR2 tsel, ten input   | pulls tsel down as soon as tx_en rises: the termination turns off before the pull-downs can turn on
 *
 * Wire load: C... net 0 {cwire} on every net made here; the legs load their own nets.
 * Cells: the legs are the leaf cells tx_leg_pu and tx_leg_pd (their own files); a deck includes this file.
+* Device count: 18 here, 12 in each pull-up leg and 8 in each pull-down leg: 138 in all.
 * Known limits: pre-layout; no slew-rate control; legs are binary, so a code step near 40 ohm is about
 * 3 %; the switch makes the leg resistance rise with the voltage across it (pull-down at its tt code:
-* 38.6 ohm at 0.2 VDDQ, 41.1 ohm at 0.8 VDDQ). tpu equals pu at every corner measured, since the same legs
-* and switches serve both.
-* Benches: bench/blocks/tx_driver.sp (impedance at VDDQ/2, code search, edges), bench/term.sp.
+* 39.4 ohm at 0.2 VDDQ, 40.9 ohm at 0.8 VDDQ, same run). din loads tx_mux4 with 76 fins of gates. The
+* break-before-make margin rests on the skew of the pre-drivers, not on a feedback lock: it is
+* measured at the codes nearest 40 ohm, with nominal wire load.
+* Benches: bench/blocks/tx_driver.sp (impedance at VDDQ/2, code search, edges, dead time, overlap),
+* bench/term.sp (termination settling and crowbar current at the turnaround).
 
 .subckt tx_driver din tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss
-
-* tx_en buffers: ten = tx_en (to the data gates), txen_b = NOT tx_en (termination select)
-Np_t1 t1 tx_en vdd vdd pmos_lvt nfin=2
-Nn_t1 t1 tx_en vss vss nmos_lvt nfin=2
-Np_t2 ten t1 vdd vdd pmos_lvt nfin=4
-Nn_t2 ten t1 vss vss nmos_lvt nfin=4
-Np_t3 txen_b ten vdd vdd pmos_lvt nfin=12
-Nn_t3 txen_b ten vss vss nmos_lvt nfin=12
-
-* data: din_b, then a_up = NAND(din, ten), a_dn = NAND(din_b, ten)
-Np_db din_b din vdd vdd pmos_lvt nfin=2
-Nn_db din_b din vss vss nmos_lvt nfin=2
-Np_au1 a_up din vdd vdd pmos_lvt nfin=2
-Np_au2 a_up ten vdd vdd pmos_lvt nfin=2
-Nn_au1 a_up din xau vss nmos_lvt nfin=2
-Nn_au2 xau ten vss vss nmos_lvt nfin=2
-Np_ad1 a_dn din_b vdd vdd pmos_lvt nfin=2
-Np_ad2 a_dn ten vdd vdd pmos_lvt nfin=2
-Nn_ad1 a_dn din_b xad vss nmos_lvt nfin=2
-Nn_ad2 xad ten vss vss nmos_lvt nfin=2
-
-* break-before-make lock: upg = NOR(a_up, dnd), dng = NOR(a_dn, upd)
-Np_ug1 xug a_up vdd vdd pmos_lvt nfin=4
-Np_ug2 upg dnfb xug vdd pmos_lvt nfin=4
-Nn_ug1 upg a_up vss vss nmos_lvt nfin=2
-Nn_ug2 upg dnfb vss vss nmos_lvt nfin=2
-Np_dg1 xdg a_dn vdd vdd pmos_lvt nfin=4
-Np_dg2 dng upfb xdg vdd pmos_lvt nfin=4
-Nn_dg1 dng a_dn vss vss nmos_lvt nfin=2
-Nn_dg2 dng upfb vss vss nmos_lvt nfin=2
-
-* phase buffers to the legs
-Np_u1 upg_b upg vdd vdd pmos_lvt nfin=4
-Nn_u1 upg_b upg vss vss nmos_lvt nfin=4
-Np_u2 upd upg_b vdd vdd pmos_lvt nfin=16
-Nn_u2 upd upg_b vss vss nmos_lvt nfin=16
-Np_d1 dng_b dng vdd vdd pmos_lvt nfin=4
-Nn_d1 dng_b dng vss vss nmos_lvt nfin=4
-Np_d2 dnd dng_b vdd vdd pmos_lvt nfin=16
-Nn_d2 dnd dng_b vss vss nmos_lvt nfin=16
-
-* lock delay: each phase reaches the other side's NOR through four inverters loaded by gate capacitors
-* (about the delay of a leg's pre-driver plus margin), so one block's switches are off before the other
-* block's pre-drivers start
-Np_uf1 uf1 upd vdd vdd pmos_lvt nfin=2
-Nn_uf1 uf1 upd vss vss nmos_lvt nfin=2
-Nc_uf1 vss uf1 vss vss nmos_lvt nfin=12
-Np_uf2 uf2 uf1 vdd vdd pmos_lvt nfin=2
-Nn_uf2 uf2 uf1 vss vss nmos_lvt nfin=2
-Nc_uf2 vss uf2 vss vss nmos_lvt nfin=12
-Np_uf3 uf3 uf2 vdd vdd pmos_lvt nfin=2
-Nn_uf3 uf3 uf2 vss vss nmos_lvt nfin=2
-Nc_uf3 vss uf3 vss vss nmos_lvt nfin=12
-Np_uf4 upfb uf3 vdd vdd pmos_lvt nfin=2
-Nn_uf4 upfb uf3 vss vss nmos_lvt nfin=2
-Np_df1 df1 dnd vdd vdd pmos_lvt nfin=2
-Nn_df1 df1 dnd vss vss nmos_lvt nfin=2
-Nc_df1 vss df1 vss vss nmos_lvt nfin=12
-Np_df2 df2 df1 vdd vdd pmos_lvt nfin=2
-Nn_df2 df2 df1 vss vss nmos_lvt nfin=2
-Nc_df2 vss df2 vss vss nmos_lvt nfin=12
-Np_df3 df3 df2 vdd vdd pmos_lvt nfin=2
-Nn_df3 df3 df2 vss vss nmos_lvt nfin=2
-Nc_df3 vss df3 vss vss nmos_lvt nfin=12
-Np_df4 dnfb df3 vdd vdd pmos_lvt nfin=2
-Nn_df4 dnfb df3 vss vss nmos_lvt nfin=2
-
+* tx_en buffers: ten_b = NOT tx_en, ten = tx_en
+Np_t1 ten_b tx_en vdd vdd pmos_lvt nfin=2
+Nn_t1 ten_b tx_en vss vss nmos_lvt nfin=2
+Np_t2 ten ten_b vdd vdd pmos_lvt nfin=4
+Nn_t2 ten ten_b vss vss nmos_lvt nfin=4
+* pull-up phase: upd = din AND ten (NAND2 then inverter; the inverter's strong nmos turns the
+* pull-up off fast)
+Np_u1 up_b din vdd vdd pmos_lvt nfin=16
+Np_u2 up_b ten vdd vdd pmos_lvt nfin=16
+Nn_u1 up_b din xu vss nmos_lvt nfin=20
+Nn_u2 xu ten vss vss nmos_lvt nfin=20
+Np_u3 upd up_b vdd vdd pmos_lvt nfin=40
+Nn_u3 upd up_b vss vss nmos_lvt nfin=120
+* pull-down phase: dnd = NOR(din, ten_b) = NOT din AND tx_en
+Np_d1 xd ten_b vdd vdd pmos_lvt nfin=30
+Np_d2 dnd din xd vdd pmos_lvt nfin=30
+Nn_d1 dnd din vss vss nmos_lvt nfin=10
+Nn_d2 dnd ten_b vss vss nmos_lvt nfin=10
+* termination select, interlocked: tsel = NOR(ten, dnd) = NOT tx_en AND NOT dnd, so it rises only
+* after the pull-down phase has fallen
+Np_s1 xs ten vdd vdd pmos_lvt nfin=24
+Np_s2 tsel dnd xs vdd pmos_lvt nfin=12
+Nn_s1 tsel dnd vss vss nmos_lvt nfin=2
+Nn_s2 tsel ten vss vss nmos_lvt nfin=16
 * pull-up legs (drive and termination)
-xpu0 upd pu0 txen_b tpu0 pad vddq vdd vss tx_leg_pu w=1 s=1
-xpu1 upd pu1 txen_b tpu1 pad vddq vdd vss tx_leg_pu w=2 s=1
-xpu2 upd pu2 txen_b tpu2 pad vddq vdd vss tx_leg_pu w=4 s=1
-xpu3 upd pu3 txen_b tpu3 pad vddq vdd vss tx_leg_pu w=8 s=2
-xpu4 upd pu4 txen_b tpu4 pad vddq vdd vss tx_leg_pu w=16 s=4
-xpu5 upd pu5 txen_b tpu5 pad vddq vdd vss tx_leg_pu w=32 s=8
-
+xpu0 upd pu0 tsel tpu0 pad vddq vdd vss tx_leg_pu w=1
+xpu1 upd pu1 tsel tpu1 pad vddq vdd vss tx_leg_pu w=2
+xpu2 upd pu2 tsel tpu2 pad vddq vdd vss tx_leg_pu w=4
+xpu3 upd pu3 tsel tpu3 pad vddq vdd vss tx_leg_pu w=8
+xpu4 upd pu4 tsel tpu4 pad vddq vdd vss tx_leg_pu w=16
+xpu5 upd pu5 tsel tpu5 pad vddq vdd vss tx_leg_pu w=32
 * pull-down legs
-xpd0 dnd pd0 pad vdd vss tx_leg_pd w=1 s=1
-xpd1 dnd pd1 pad vdd vss tx_leg_pd w=2 s=1
-xpd2 dnd pd2 pad vdd vss tx_leg_pd w=4 s=1
-xpd3 dnd pd3 pad vdd vss tx_leg_pd w=8 s=2
-xpd4 dnd pd4 pad vdd vss tx_leg_pd w=16 s=4
-xpd5 dnd pd5 pad vdd vss tx_leg_pd w=32 s=8
-
+xpd0 dnd pd0 pad vdd vss tx_leg_pd w=1
+xpd1 dnd pd1 pad vdd vss tx_leg_pd w=2
+xpd2 dnd pd2 pad vdd vss tx_leg_pd w=4
+xpd3 dnd pd3 pad vdd vss tx_leg_pd w=8
+xpd4 dnd pd4 pad vdd vss tx_leg_pd w=16
+xpd5 dnd pd5 pad vdd vss tx_leg_pd w=32
 * wire load on every net made here
-C1 t1 0 {cwire}
+C1 ten_b 0 {cwire}
 C2 ten 0 {cwire}
-C3 txen_b 0 {cwire}
-C4 din_b 0 {cwire}
-C5 a_up 0 {cwire}
-C6 a_dn 0 {cwire}
-C7 xau 0 {cwire}
-C8 xad 0 {cwire}
-C9 xug 0 {cwire}
-C10 xdg 0 {cwire}
-C11 upg 0 {cwire}
-C12 dng 0 {cwire}
-C13 upg_b 0 {cwire}
-C14 dng_b 0 {cwire}
-C15 upd 0 {cwire}
-C16 dnd 0 {cwire}
-C17 uf1 0 {cwire}
-C18 uf2 0 {cwire}
-C19 uf3 0 {cwire}
-C20 upfb 0 {cwire}
-C21 df1 0 {cwire}
-C22 df2 0 {cwire}
-C23 df3 0 {cwire}
-C24 dnfb 0 {cwire}
+C3 up_b 0 {cwire}
+C4 xu 0 {cwire}
+C5 upd 0 {cwire}
+C6 xd 0 {cwire}
+C7 dnd 0 {cwire}
+C8 xs 0 {cwire}
+C9 tsel 0 {cwire}
 .ends tx_driver

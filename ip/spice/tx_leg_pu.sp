@@ -1,69 +1,75 @@
-* tx_leg_pu: one binary-weighted pull-up leg of tx_driver, with its pre-driver and code mux.
+* tx_leg_pu: one binary-weighted pull-up leg of tx_driver, with its code mux and pre-driver.
 *
 * Function: the leg connects pad to vddq through R = r1x / w behind a transmission-gate switch when
 * (upd = 1 and pu = 1) or (txen_b = 1 and tpu = 1): the first term drives a one on the pad, the second
 * is the receive termination to VDDQ while tx_en = 0. Six instances, w = 1..32, form the pull-up block.
+* The ZQ replica's pull-up leg k (zq_replica) is exactly one sixth of this leg: pmos 4 w, nmos 1 w,
+* 6000 / w ohm against pmos 24 w, nmos 6 w, 1000 / w ohm here.
 *
 * Topology:
-*   upd, pu, txen_b, tpu -> AOI22 -> en_b -> INV -> en --+--> gate of the TG's nmos (small)
-*                                                        +--> INV (large) -> gp_b -> gate of the TG's pmos
-*   vddq --[ TG: pmos nfin 20w || nmos nfin 2w ]-- sw --[ R = r1x/w ]-- pad
-*   The switch sits at the vddq side, where its pmos sees the full gate drive.
+*   upd, pu, txen_b, tpu -> AOI22 -> gp_b --+--> gate of the TG's pmos (main device)
+*                                           +--> INV -> en -> gate of the TG's nmos
+*   vddq --[ TG: pmos nfin 24w || nmos nfin 6w ]-- sw --[ R = r1x/w ]-- pad
+*   The switch sits at the vddq side, where its pmos sees the full gate drive. The AOI22 is skewed:
+*   its pmos pair pulls gp_b up fast (switch off), its nmos pair pulls it down slowly (switch on), so
+*   the pull-up turns off faster than it turns on (break-before-make with the pull-down legs, whose
+*   pre-drivers are skewed the same way).
 *
 * Ports:
-*   upd     in   vdd, 8 Gb/s   pull-up phase from the driver's break-before-make lock (1 = pull up)
+*   upd     in   vdd, 8 Gb/s   pull-up phase of the driver: din AND tx_en (1 = pull up)
 *   pu      in   vdd, static   this leg's bit of the pull-up (drive) code
-*   txen_b  in   vdd, static   inverse of tx_en: 1 while the pad is received and terminated
+*   txen_b  in   vdd, static   termination select: 1 while tx_en = 0 and the driver's pull-down phase
+*                              has fallen (the driver's interlock; the name is the port's of old)
 *   tpu     in   vdd, static   this leg's bit of the termination code
 *   pad     io   vddq          the DQ pad
-*   vddq    supply             I/O supply of the leg
+*   vddq    supply             I/O supply of the leg (the switch only)
 *   vdd     supply             pre-driver supply
 *   vss     supply             ground
 *
-* Parameters: w = leg weight (2^k), s = pre-driver size, r1x = resistor of the 1X leg.
+* Parameters: w = leg weight (2^k); r1x = resistor of the 1X leg (1000 ohm). Every pre-driver device
+* scales with w, so each leg switches at the same time (the same fan-out at every weight).
 *
-* Operating point: at pad = VDDQ/2 (tt) the 1X leg is about 1.39 kohm (code 35 gave 39.8 ohm in the
-* driver bench): 1 kohm of resistor and about 0.39 kohm of switch, under a third of the leg.
-* vddq and vdd are the same 0.7 V rail in this slice, so the pmos gate swings over the full vddq range.
+* Operating point: vddq and vdd are the same 0.7 V rail in this slice, so the pmos gate swings over
+* the full vddq range. At VDDQ/2 (tt) all 63 legs' worth (code 63) is 21.00 ohm, so the 1X leg is about 1.32 kohm: 1 kohm
+* of resistor and about 0.32 kohm of switch (driver bench, tt); the codes nearest 40 ohm at each corner
+* are in tx_driver's table.
 *
-* Sizing (w = leg weight, s = pre-driver size):
+* Sizing (w = leg weight):
 *   device        | nfin, m | role               | why this size
-*   Nsp           | 20w, 1  | switch pmos        | ~0.39 kohm at 1X (about 7.9 kohm per fin in this leg at tt), under a third of the leg
-*   Nsn           | 2w, 1   | switch nmos        | completes the TG; conducts little at the vddq side
-*   Nno1..Nno4    | 2s, 1   | AOI22 nmos         | two series pairs; drive en_b into one inverter
-*   Npo1..Npo4    | 2s, 1   | AOI22 pmos         | two series pairs
-*   Nna, Npa      | 3s, 1   | inverter en        | drives the switch nmos (2w) and the large inverter
-*   Nnb, Npb      | 6s, 1   | inverter gp_b      | fan-out about 7 into the switch pmos gate (20w fins, s = w/4)
+*   Nsp           | 24w, 1  | switch pmos        | fixed so that the ZQ replica (4 w) is exactly a sixth
+*   Nsn           | 6w, 1   | switch nmos        | fixed likewise (replica 1 w); conducts little at the vddq side
+*   Npo1..Npo4    | 7w, 1   | AOI22 pmos         | two in series: fast rise of gp_b (switch off) into about 25w fins
+*   Nno1..Nno4    | 3w, 1   | AOI22 nmos         | two in series, weak on purpose: slow fall of gp_b (switch on)
+*   Nna, Npa      | 1w, 1   | inverter en        | drives the 6w switch nmos (fan-out 3)
 *
 * Wire load: C... net 0 {cwire} on every net made here. The resistor carries {rspread}.
-* Known limits: pre-layout; no slew-rate control; the resistor is ideal.
-* Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2, edges), bench/term.sp (termination settling).
+* Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's phase
+* buffer by 10 w fins a leg.
+* Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
+* bench/term.sp (termination settling, crowbar current at the turnaround).
 
-.subckt tx_leg_pu upd pu txen_b tpu pad vddq vdd vss params: w=1 s=1 r1x=1000
-* code mux: en_b = NOT((upd AND pu) OR (txen_b AND tpu))
-Npo1 pa upd vdd vdd pmos_lvt nfin={2*s}
-Npo2 pa pu vdd vdd pmos_lvt nfin={2*s}
-Npo3 en_b txen_b pa vdd pmos_lvt nfin={2*s}
-Npo4 en_b tpu pa vdd pmos_lvt nfin={2*s}
-Nno1 en_b upd na1 vss nmos_lvt nfin={2*s}
-Nno2 na1 pu vss vss nmos_lvt nfin={2*s}
-Nno3 en_b txen_b na2 vss nmos_lvt nfin={2*s}
-Nno4 na2 tpu vss vss nmos_lvt nfin={2*s}
-* pre-driver inverters
-Npa en en_b vdd vdd pmos_lvt nfin={3*s}
-Nna en en_b vss vss nmos_lvt nfin={3*s}
-Npb gp_b en vdd vdd pmos_lvt nfin={6*s}
-Nnb gp_b en vss vss nmos_lvt nfin={6*s}
+.subckt tx_leg_pu upd pu txen_b tpu pad vddq vdd vss params: w=1 r1x=1000
+* code mux, AOI22: gp_b = NOT((upd AND pu) OR (txen_b AND tpu)); strong pmos (fast off), weak nmos
+Npo3 pa txen_b vdd vdd pmos_lvt nfin={7*w}
+Npo4 pa tpu vdd vdd pmos_lvt nfin={7*w}
+Npo1 gp_b upd pa vdd pmos_lvt nfin={7*w}
+Npo2 gp_b pu pa vdd pmos_lvt nfin={7*w}
+Nno1 gp_b upd na1 vss nmos_lvt nfin={3*w}
+Nno2 na1 pu vss vss nmos_lvt nfin={3*w}
+Nno3 gp_b txen_b na2 vss nmos_lvt nfin={3*w}
+Nno4 na2 tpu vss vss nmos_lvt nfin={3*w}
+* inverter to the switch nmos
+Npa en gp_b vdd vdd pmos_lvt nfin={1*w}
+Nna en gp_b vss vss nmos_lvt nfin={1*w}
 * transmission-gate switch at the vddq side
-Nsp sw gp_b vddq vddq pmos_lvt nfin={20*w}
-Nsn sw en vddq vss nmos_lvt nfin={2*w}
+Nsp sw gp_b vddq vddq pmos_lvt nfin={24*w}
+Nsn sw en vddq vss nmos_lvt nfin={6*w}
 * leg resistor
 R1 sw pad {r1x/w*rspread}
 C1 pa 0 {cwire}
-C2 en_b 0 {cwire}
+C2 gp_b 0 {cwire}
 C3 na1 0 {cwire}
 C4 na2 0 {cwire}
 C5 en 0 {cwire}
-C6 gp_b 0 {cwire}
-C7 sw 0 {cwire}
+C6 sw 0 {cwire}
 .ends tx_leg_pu

@@ -38,48 +38,49 @@
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss
 
 * clock buffers
-Np_c0a c0_b ck0 vdd vdd pmos_lvt nfin=1
-Nn_c0a c0_b ck0 vss vss nmos_lvt nfin=1
-Np_c0b c0 c0_b vdd vdd pmos_lvt nfin=3
+Np_c0a c0_b ck0 vdd vdd pmos_lvt nfin=2
+Nn_c0a c0_b ck0 vss vss nmos_lvt nfin=2
+Np_c0b c0 c0_b vdd vdd pmos_lvt nfin=2
 Nn_c0b c0 c0_b vss vss nmos_lvt nfin=3
-Np_c1a c90_b ck90 vdd vdd pmos_lvt nfin=1
-Nn_c1a c90_b ck90 vss vss nmos_lvt nfin=1
-Np_c1b c90 c90_b vdd vdd pmos_lvt nfin=3
+Np_c1a c90_b ck90 vdd vdd pmos_lvt nfin=2
+Nn_c1a c90_b ck90 vss vss nmos_lvt nfin=2
+Np_c1b c90 c90_b vdd vdd pmos_lvt nfin=2
 Nn_c1b c90 c90_b vss vss nmos_lvt nfin=3
-Np_c2a c180_b ck180 vdd vdd pmos_lvt nfin=1
-Nn_c2a c180_b ck180 vss vss nmos_lvt nfin=1
-Np_c2b c180 c180_b vdd vdd pmos_lvt nfin=3
+Np_c2a c180_b ck180 vdd vdd pmos_lvt nfin=2
+Nn_c2a c180_b ck180 vss vss nmos_lvt nfin=2
+Np_c2b c180 c180_b vdd vdd pmos_lvt nfin=2
 Nn_c2b c180 c180_b vss vss nmos_lvt nfin=3
-Np_c3a c270_b ck270 vdd vdd pmos_lvt nfin=1
-Nn_c3a c270_b ck270 vss vss nmos_lvt nfin=1
-Np_c3b c270 c270_b vdd vdd pmos_lvt nfin=3
+Np_c3a c270_b ck270 vdd vdd pmos_lvt nfin=2
+Nn_c3a c270_b ck270 vss vss nmos_lvt nfin=2
+Np_c3b c270 c270_b vdd vdd pmos_lvt nfin=2
 Nn_c3b c270 c270_b vss vss nmos_lvt nfin=3
 
-* pulse gates: sel_k_b = NAND(phase pair), sel_k = INV(sel_k_b)
+* window gates, rising edges only: window k opens when phase k rises and closes when the next phase
+* rises: sel_k_b = NAND(c_k, c_(k+90)_b), sel_k = INV(sel_k_b)
 Np_s0a sel0_b c0 vdd vdd pmos_lvt nfin=2
-Np_s0b sel0_b c270 vdd vdd pmos_lvt nfin=2
-Nn_s0a sel0_b c0 xs0 vss nmos_lvt nfin=2
-Nn_s0b xs0 c270 vss vss nmos_lvt nfin=2
-Np_s1a sel1_b c0 vdd vdd pmos_lvt nfin=2
-Np_s1b sel1_b c90 vdd vdd pmos_lvt nfin=2
-Nn_s1a sel1_b c90 xs1 vss nmos_lvt nfin=2
-Nn_s1b xs1 c0 vss vss nmos_lvt nfin=2
-Np_s2a sel2_b c90 vdd vdd pmos_lvt nfin=2
-Np_s2b sel2_b c180 vdd vdd pmos_lvt nfin=2
-Nn_s2a sel2_b c180 xs2 vss nmos_lvt nfin=2
-Nn_s2b xs2 c90 vss vss nmos_lvt nfin=2
-Np_s3a sel3_b c180 vdd vdd pmos_lvt nfin=2
-Np_s3b sel3_b c270 vdd vdd pmos_lvt nfin=2
-Nn_s3a sel3_b c270 xs3 vss nmos_lvt nfin=2
-Nn_s3b xs3 c180 vss vss nmos_lvt nfin=2
-Np_i0 sel0 sel0_b vdd vdd pmos_lvt nfin=2
-Nn_i0 sel0 sel0_b vss vss nmos_lvt nfin=2
-Np_i1 sel1 sel1_b vdd vdd pmos_lvt nfin=2
-Nn_i1 sel1 sel1_b vss vss nmos_lvt nfin=2
-Np_i2 sel2 sel2_b vdd vdd pmos_lvt nfin=2
-Nn_i2 sel2 sel2_b vss vss nmos_lvt nfin=2
-Np_i3 sel3 sel3_b vdd vdd pmos_lvt nfin=2
-Nn_i3 sel3 sel3_b vss vss nmos_lvt nfin=2
+Np_s0b sel0_b c90_b vdd vdd pmos_lvt nfin=2
+Nn_s0a sel0_b c0 xs0 vss nmos_lvt nfin=1
+Nn_s0b xs0 c90_b vss vss nmos_lvt nfin=1
+Np_s1a sel1_b c90 vdd vdd pmos_lvt nfin=2
+Np_s1b sel1_b c180_b vdd vdd pmos_lvt nfin=2
+Nn_s1a sel1_b c90 xs1 vss nmos_lvt nfin=1
+Nn_s1b xs1 c180_b vss vss nmos_lvt nfin=1
+Np_s2a sel2_b c180 vdd vdd pmos_lvt nfin=2
+Np_s2b sel2_b c270_b vdd vdd pmos_lvt nfin=2
+Nn_s2a sel2_b c180 xs2 vss nmos_lvt nfin=1
+Nn_s2b xs2 c270_b vss vss nmos_lvt nfin=1
+Np_s3a sel3_b c270 vdd vdd pmos_lvt nfin=2
+Np_s3b sel3_b c0_b vdd vdd pmos_lvt nfin=2
+Nn_s3a sel3_b c270 xs3 vss nmos_lvt nfin=1
+Nn_s3b xs3 c0_b vss vss nmos_lvt nfin=1
+Np_i0 sel0 sel0_b vdd vdd pmos_lvt nfin=1
+Nn_i0 sel0 sel0_b vss vss nmos_lvt nfin=3
+Np_i1 sel1 sel1_b vdd vdd pmos_lvt nfin=1
+Nn_i1 sel1 sel1_b vss vss nmos_lvt nfin=3
+Np_i2 sel2 sel2_b vdd vdd pmos_lvt nfin=1
+Nn_i2 sel2 sel2_b vss vss nmos_lvt nfin=3
+Np_i3 sel3 sel3_b vdd vdd pmos_lvt nfin=1
+Nn_i3 sel3 sel3_b vss vss nmos_lvt nfin=3
 
 * data inverters
 Np_d0 db0 d0 vdd vdd pmos_lvt nfin=2
