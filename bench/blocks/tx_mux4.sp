@@ -16,7 +16,7 @@
 *   driver bench) whose pad goes into 40 ohm to VDDQ plus 200 fF, as in the lane.
 * Printed, for each duty DC in 50, 53 (suffix _dDC):
 *   mux_dly_ps: from the clock edge that opens a window (the phase source crossing vdd/2) to dout
-*     crossing vdd/2, mean over every dout edge of bits 4..39 (23 edges); mux_dly_min_ps,
+*     crossing vdd/2, mean over every dout edge of bits 4..39 (22 edges); mux_dly_min_ps,
 *     mux_dly_max_ps: the earliest and latest of those edges;
 *   win_overlap_ps: the longest time, at any of the 36 window boundaries, that two adjacent windows
 *     are both open; a window is open while its TG conducts: its nmos gate sel_k above the nmos
@@ -75,7 +75,7 @@ xm53 d0_53 d1_53 d2_53 d3_53 ck0_53 ck90_53 ck180_53 ck270_53 dout53 vdd 0 tx_mu
 * load: tx_driver at the codes nearest 40 ohm that the driver bench found, picked by the corner's
 * rspread (0.8: ff, 1.0: tt, 1.2: ss), driving 40 ohm to VDDQ plus 200 fF
 .param pu_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 42 : 33)}
-.param pd_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 42 : 33)}
+.param pd_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 41 : 33)}
 xlo lo 0 bench_level level=0
 xhi hi 0 bench_level level={vdd}
 xpu0 pu0 0 bench_level level={vdd*(floor(pu_c/1) - 2*floor(pu_c/2))}

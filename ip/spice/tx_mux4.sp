@@ -2,38 +2,57 @@
 * It takes d0..d3 from the serialiser and drives din of tx_driver.
 *
 * Topology:
-*   clocks: each ck* -> 2 inverters (the source sees one small gate) -> c0 c90 c180 c270
-*   pulse gates: sel_k_b = NAND2 of the two phases of window k, sel_k = INV(sel_k_b)
-*       window 0: c0 AND c270, window 1: c0 AND c90, window 2: c90 AND c180, window 3: c180 AND c270
+*   clocks: each ck* -> INV -> c*_b -> INV -> c*   (the source sees one small gate)
+*   window gates, rising edges only: sel_k_b = NAND2(c_k, c_(k+90)_b), sel_k = INV(sel_k_b)
+*       window 0: c0 AND NOT c90, window 1: c90 AND NOT c180, window 2: c180 AND NOT c270,
+*       window 3: c270 AND NOT c0
+*     each window opens when its phase rises and closes when the next phase rises, so neither edge
+*     of a window comes from a falling clock edge and the clocks' duty does not move the data
+*     (it may lie anywhere between 25 % and 75 %; the phases' rising edges must be 125 ps apart).
+*     The closing input (c_(k+90)_b) is one inverter earlier than the opening input (c_k), and the
+*     gates close fast and open slowly (NAND2: strong pmos, one-fin series nmos; select inverter:
+*     strong nmos, one-fin pmos), so there is a short gap, not an overlap, between two windows.
 *   data: d_k -> INV -> db_k -> TG (sel_k, sel_k_b) -> mx   (the four TGs share mx)
 *   output: mx -> INV -> INV -> INV (large) -> dout         (non-inverting overall: dout = d_k)
 *   Each window is 125 ps long; d0 goes out first (the 125 ps after ck0 rises).
 *
 * Ports:
 *   d0..d3            in   vdd, 2 GHz    serialiser bits; each steady 125 ps either side of its window
-*   ck0 ck90 ck180 ck270  in   vdd, 2 GHz    quarter-rate phases, 125 ps apart, 50 % duty
+*   ck0 ck90 ck180 ck270  in   vdd, 2 GHz    quarter-rate phases, rising edges 125 ps apart
 *   dout              out  vdd, 8 Gb/s   serial stream to tx_driver.din
 *   vdd vss           supplies
 *
 * Operating point: full-swing CMOS on vdd; no static current. The TG node mx is driven by one data
 * inverter at a time and holds its charge in the short gaps between windows.
+* Timing (schematic, transistors; bench/blocks/tx_mux4.sp, `signoff sim bench/blocks/blocks.toml
+* blk_tx_mux4 --corner C -j 1 --at cwire=0.15e-15`), clock edge to dout, mean over 22 dout edges:
+*   corner | 50 % duty | 53 % duty | largest dout shift | windows overlapping | longest gap
+*   tt     | 48.86 ps  | 48.86 ps  | 0.003 ps           | 0 ps                | 3.0 ps
+*   ss     | 62.42 ps  | 62.42 ps  | 0.006 ps           | 0 ps                | 3.0 ps
+*   ff     | 40.50 ps  | 40.50 ps  | 0.004 ps           | 0 ps                | 2.6 ps
+* (edges spread over 47.8..49.9 ps at tt, rising against falling bits); 0 errors in 36 bits at dout
+* and at the pad, at either duty and every corner.
 *
 * Sizing:
 *   device              | nfin, m | role                 | why this size
-*   Nn_c*a, Np_c*a      | 1, 1    | clock input inverter | one small gate load on the bench's clock source
-*   Nn_c*b, Np_c*b      | 3, 1    | clock buffer         | each phase drives two NAND2 inputs (fan-out ~3)
-*   Nn_s*, Np_s*        | 2, 1    | NAND2 pulse gate     | drives the select inverter and the TG's pmos gate
-*   Nn_i*, Np_i*        | 2, 1    | select inverter      | drives the TG's nmos gate (2 fins)
+*   Nn_c*a, Np_c*a      | 2, 1    | clock input inverter | a small gate on the bench's source; drives c*b and one NAND2 input
+*   Nn_c*b / Np_c*b     | 3 / 2, 1 | clock buffer        | drives one NAND2 input; the weaker pmos delays the window's opening
+*   Np_s*               | 2, 1    | NAND2 pmos           | closes the window fast (sel_k_b rises)
+*   Nn_s*               | 1, 1    | NAND2 nmos (series)  | opens it slowly: the gap between windows
+*   Nn_i* / Np_i*       | 3 / 1, 1 | select inverter     | drives the TG's nmos gate (2 fins): fast off, slow on
 *   Nn_d*, Np_d*        | 2, 1    | data inverter        | drives the TG and mx (four TGs, one inverter)
 *   Nt*n, Nt*p          | 2, 1    | TG                   | on-resistance ~1.6 kohm (estimated from the fins), small against the 125 ps window
 *   Nn_o1, Np_o1        | 2, 1    | output stage 1       | light load on mx
 *   Nn_o2, Np_o2        | 4, 1    | output stage 2       | fan-out 2 to 3
-*   Nn_o3, Np_o3        | 8, 1    | output stage 3       | drives din of tx_driver (about 8 fins plus wire)
+*   Nn_o3, Np_o3        | 8, 1    | output stage 3       | drives din of tx_driver (76 fins plus wire)
 *
 * Wire load: C... net 0 {cwire} on every net made here.
-* Known limits: pre-layout; the windows' edges come from the buffered clocks, so clock skew inside
-* the cell moves the bit boundaries; adjacent windows may overlap by a few ps at their shared edge.
-* Bench: bench/blocks/tx_mux4.sp (mux delay, dout edges, bit check at 8 Gb/s into tx_driver).
+* Device count: 62.
+* Known limits: pre-layout; the windows' edges come from the buffered clocks, so skew between the
+* phases inside the cell or at its inputs moves the bit boundaries; mx floats for a few ps between
+* windows; din of tx_driver (76 fins) is a heavy load for the 8-fin output stage.
+* Bench: bench/blocks/tx_mux4.sp (mux delay at 50 % and 53 % duty, window overlap and gap, dout
+* edges, bit check at 8 Gb/s into tx_driver).
 
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss
 
