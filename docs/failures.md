@@ -19,6 +19,48 @@ run where one was kept (the sign-off run of commit c8da564).
   plot) and took 3 s a code. Fix: one transient with a 6-bit counter on the codes, read at each step.
 - **Wrong counts in the benches.** `>` inside `let` is output redirection in ngspice control, which wrote
   stray files and gave a mux error count of 5.4. Fix: `gt` and `lt`.
+- **Switches that the ZQ replica could not copy.** The 20-fin pmos / 2-fin nmos pull-up switch and
+  the 14 / 2-fin pull-down switch of the 1X leg have no integer one-sixth, so a replica at one sixth
+  of the conductance could not be built from the same devices. Fix: the switch sizes of the shared
+  contract (pull-up pmos 24 w, nmos 6 w; pull-down nmos 18 w, pmos 6 w; 1000 / w ohm), pre-drivers
+  resized for the larger gates; 40 ohm now falls at code 33 at tt (driver bench).
+- **Duty-cycle distortion and dead time hidden by a mean.** The driver bench printed only the mean of
+  the rising and falling din-to-pad delays; they differed by 43 / 54 / 37 ps (tt / ss / ff), 0.3 to
+  0.43 UI at the pad, and both leg blocks were off together for 31 to 66 ps. Cause: the open-loop
+  break-before-make lock (cross-coupled NOR2s fed through four loaded inverters) delayed every
+  turn-on by the length of its chain, and the two sides had different depths (8 stages to the
+  pull-up gate, 7 to the pull-down gate). Fix: no lock; three stages from din on either side, the
+  last two of each skewed to turn off fast and on slowly, the first stages sized to balance the
+  pad's rise against its fall; the bench now prints both delays, their skew, the dead time, the
+  overlap and the crowbar current. 186 devices became 138.
+- **Overlap on the falling edges in the first skewed cut** (scratch runs of the edge instance, tt):
+  with a 6-fin AOI22 pmos and a 60-fin phase inverter nmos, the pull-up turned off 6.7 ps after the
+  pull-down turned on (a 7 ps overlap at the switches' thresholds, 5 uA of crowbar). Cause: the
+  pull-up's phase drives 630 fins of AOI22 inputs, slower than the pull-down's 252. Fix: a stronger
+  upd inverter nmos (120 fins) and AOI22 pmos (7 w), a slower dnd NOR2 and a weaker NAND2 nmos in the
+  pull-down legs.
+- **Termination on before the pull-downs released.** tx_en's inverse went straight to the pull-up
+  legs' termination select, bypassing the lock: with din low the termination turned on 19 ps before
+  the pull-downs released, 7.2 mA from VDDQ to ground. Fix: the select is tsel = NOR(ten, dnd), so
+  it rises only after the pull-down phase has fallen and reaches the pull-up gates through as many
+  stages as dnd reaches the pull-down gates; bench/term.sp prints the crowbar peak.
+- **The interlocked termination came on slowly.** The first tsel NOR2, 2-fin series pmos into the
+  630 fins of AOI22 inputs, gave settle_ns = 0.53 ns at tt in bench/term.sp (0.074 ns before the
+  interlock), half the specification's 1 ns. Fix: 24 / 12-fin series pmos (12 fins on dnd):
+  0.15 ns at tt, 0.20 ns at ss, 0.13 ns at ff, crowbar peak 2.4 / 1.3 / 7.6 uA.
+- **The clock duty moved the mux's data.** Each window opened on one phase's rising edge and closed
+  on another's falling edge (window 0 = ck0 AND ck270), so at 53 % duty adjacent windows overlapped by
+  21 ps and dout came 8 to 11 ps late. Fix: windows from rising edges only (window k = ck_k AND NOT
+  ck_(k+90)), gates skewed to close fast and open slowly; the mux bench runs 50 % and 53 % duty side
+  by side and prints dout's shift and the windows' overlap.
+- **Thresholds lost between analyses.** In the driver bench the switch thresholds measured in the
+  code sweep's plot were not found after the edge transient opened a new plot ("vector vthp is not
+  available"), so the dead time and overlap measures failed. Fix: the values carried as control
+  variables (`set vthn_s = "$&vthn"`).
+- **Edge times not stored in the mux bench.** `let tw$dc[$&j] = te` read `$dc[...]` as an indexed
+  control variable and silently stored nothing, so the 53 % against 50 % shift printed 0. Fix: the
+  vector named in full in each branch (`let tw50[$&j] = te`); `vector(n)` also counts 0..n-1, so the
+  vectors start as `vector(40)*0`.
 
 ## rx_preamp, rx_slicer, rx_demux
 - **Slicer q stuck at 0 for +-5 mV.** The NAND latch loaded the two StrongARM outputs unequally,

@@ -19,8 +19,11 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - Quarter-rate clocks `ck0 ck90 ck180 ck270`: 2 GHz (500 ps), 50 % duty, ck90 lags ck0 by 125 ps,
   ck180 = not ck0, ck270 = not ck90. Each block that takes a clock buffers it inside, so that the bench's
   source sees only a gate.
-- tx_mux4 passes d0 while ck0 and ck270 are both high (the 125 ps after ck0 rises), d1 while ck0 and ck90
-  are high, d2 while ck90 and ck180 are, d3 while ck180 and ck270 are: d0 goes out first.
+- tx_mux4 passes d0 from the rising edge of ck0 to the rising edge of ck90 (the 125 ps after ck0 rises),
+  d1 from ck90's rise to ck180's, d2 from ck180's to ck270's, d3 from ck270's to ck0's: d0 goes out
+  first. Only rising edges bound the windows, so the clocks' duty does not move the data; what must
+  hold is the 125 ps between the four rising edges (a ck180 made as the complement of ck0 would carry
+  ck0's duty into its rising edge).
   The bench changes `d_k` 250 ps after the start of its window, so each input is steady for 125 ps on
   either side of its window (the serialiser's flops launch on the opposite phase).
 - `dout` is a full-swing serial bit stream at 8 Gb/s into `tx_driver.din`.
