@@ -19,7 +19,7 @@
 *   upd     in   vdd, 8 Gb/s   pull-up phase of the driver: din AND tx_en (1 = pull up)
 *   pu      in   vdd, static   this leg's bit of the pull-up (drive) code
 *   txen_b  in   vdd, static   termination select: 1 while tx_en = 0 and the driver's pull-down phase
-*                              has fallen (the driver's interlock; the name is the port's of old)
+*                              has fallen (the driver's interlock; the port keeps its earlier name)
 *   tpu     in   vdd, static   this leg's bit of the termination code
 *   pad     io   vddq          the DQ pad
 *   vddq    supply             I/O supply of the leg (the switch only)
@@ -38,7 +38,7 @@
 *   device        | nfin, m | role               | why this size
 *   Nsp           | 24w, 1  | switch pmos        | fixed so that the ZQ replica (4 w) is exactly a sixth
 *   Nsn           | 6w, 1   | switch nmos        | fixed likewise (replica 1 w); conducts little at the vddq side
-*   Npo1..Npo4    | 7w, 1   | AOI22 pmos         | two in series: fast rise of gp_b (switch off) into about 25w fins
+*   Npo1..Npo4    | 7w, 1   | AOI22 pmos         | two in series: fast rise of gp_b (switch off) into 26w fins
 *   Nno1..Nno4    | 3w, 1   | AOI22 nmos         | two in series, weak on purpose: slow fall of gp_b (switch on)
 *   Nna, Npa      | 1w, 1   | inverter en        | drives the 6w switch nmos (fan-out 3)
 *
