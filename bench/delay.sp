@@ -1,30 +1,51 @@
-strobe_delay: delay from in to out at all 64 codes; step, monotonicity, range, out/outb skew, duty
-* The strobe (4 GHz, 25 ps edges, 100 ohm source) drives the delay line; out and outb each clock
-* one rx_slicer, as in dq_slice. For each code (bits from bench_level sources, set by alterparam
-* and reset) a 0.9 ns transient measures the second rising edge of in to the second rising edge of
-* out at vdd/2 (the line starts from its DC state, so edge n of out answers edge n of in).
-* Prints step_ps (largest step between consecutive codes), monotonic, range_ps (code 63 minus 0),
-* step_min_ps, delay0_ps, delay63_ps, skew_ps (worst |outb rise - out rise - 125 ps|) and
-* duty_min_pct / duty_max_pct of out; one line per code in the log. Cost: 64 transients, 15 to 30
-* CPU minutes per corner on this machine (each DC point falls back to source stepping).
+strobe_delay: in to out and outb over all 64 codes in one transient; step, monotonicity, range, skew, duty
+* The strobe (4 GHz, 25 ps edges, 100 ohm source) drives the delay line with en held high; out
+* clocks the even rx_slicer and rx_demux, outb the odd rx_slicer, as in dq_slice.
+* The code counts up once, 0 to 63, one code every 500 ps: bit k is a pulse source of period
+* 2^(k+1) x 500 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance. In each code's
+* window the code lines change at its start; the strobe rises 75 ps and falls 200 ps later, and
+* those two edges (rise and fall number 3 + 2 code, counted from the start, so edge n of out
+* answers edge n of in; the line starts from its DC state with in low) are the code's samples:
+*   out_ps  = out's rising edge minus in's rising edge (the even slicer's clock),
+*   outb_ps = outb's rising edge minus in's falling edge (the odd slicer's clock),
+* both at vdd/2. An edge must leave the line before the next code's change at 500 ps, so out_ps
+* and outb_ps must stay under 300 ps; the bench fails (no figures) if any reaches that.
+* Prints one line a code ("code N out_ps X outb_ps Y skew_ps S duty_pct D"), then for each output
+* X (out, outb) step_X_ps (largest step between consecutive codes), step_min_X_ps (smallest),
+* monotonic_X (1 when every step is positive), range_X_ps (code 63 minus code 0), delay0_X_ps and
+* delay63_X_ps; then the worse of the two as
+* step_ps (the larger), monotonic (the smaller) and range_ps (the smaller); skew_ps, the largest
+* |outb_ps - out_ps| (outb's rise against half a period after out's), and duty_min_pct /
+* duty_max_pct of out (its high time over the 250 ps period).
+* Cost: one transient of 32.5 ns; 352 to 418 CPU s a point at tt, ss and ff, both wire loads
+* (ngspice's rusage at the end of the log; runs of 2026-12-19).
 .include bench/models/sources.sp
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 Vdd vdd 0 {vdd}
-xstb in 0 bench_clk per=250p td=50p tr=25p rs=100
-xc0 c0 0 bench_level level={b0*vdd}
-xc1 c1 0 bench_level level={b1*vdd}
-xc2 c2 0 bench_level level={b2*vdd}
-xc3 c3 0 bench_level level={b3*vdd}
-xc4 c4 0 bench_level level={b4*vdd}
-xc5 c5 0 bench_level level={b5*vdd}
-xdut in c0 c1 c2 c3 c4 c5 out outb vdd 0 strobe_delay
-* next stage: the two slicers, inputs held apart by 20 mV around 0.5 V
+xstb in 0 bench_clk per=250p td=62.5p tr=25p rs=100
+xen en 0 bench_level level={vdd}
+* binary count: c_k toggles every 2^k windows of 500 ps, from 500 ps on (window 0 is code 0)
+V0 c0s 0 pulse(0 {vdd} 990p 20p 20p 480p 1000p)
+V1 c1s 0 pulse(0 {vdd} 1490p 20p 20p 980p 2000p)
+V2 c2s 0 pulse(0 {vdd} 2490p 20p 20p 1980p 4000p)
+V3 c3s 0 pulse(0 {vdd} 4490p 20p 20p 3980p 8000p)
+V4 c4s 0 pulse(0 {vdd} 8490p 20p 20p 7980p 16000p)
+V5 c5s 0 pulse(0 {vdd} 16490p 20p 20p 15980p 32000p)
+R0 c0s c0 1k
+R1 c1s c1 1k
+R2 c2s c2 1k
+R3 c3s c3 1k
+R4 c4s c4 1k
+R5 c5s c5 1k
+xdut in c0 c1 c2 c3 c4 c5 out outb en vdd 0 strobe_delay
+* next stages: the two slicers (inputs held apart by 20 mV around 0.5 V) and the demux on out
 xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
 xse sp sn out qe qeb vdd 0 rx_slicer
 xso sp sn outb qo qob vdd 0 rx_slicer
-* wire load on the nets tied to the block's ports
+xdmx qe qo out q0 q1 q2 q3 clk2 vdd 0 rx_demux
+* wire load on the nets tied to the block's ports and the loads' outputs
 Cw_in in 0 {cwire}
+Cw_en en 0 {cwire}
 Cw_c0 c0 0 {cwire}
 Cw_c1 c1 0 {cwire}
 Cw_c2 c2 0 {cwire}
@@ -39,78 +60,135 @@ Cw_qe qe 0 {cwire}
 Cw_qeb qeb 0 {cwire}
 Cw_qo qo 0 {cwire}
 Cw_qob qob 0 {cwire}
+Cw_q0 q0 0 {cwire}
+Cw_q1 q1 0 {cwire}
+Cw_q2 q2 0 {cwire}
+Cw_q3 q3 0 {cwire}
+Cw_clk2 clk2 0 {cwire}
 .options method=gear
 .control
+set num_threads=1
+save in out outb vdd
 setplot const
-let dly = vector(64)
+let dro = vector(64)
+let drb = vector(64)
 let skw = vector(64)
 let dut = vector(64)
 let code = 0
+let n = 0
+tran 1p 32.5n
+meas tran vsup find v(vdd) at=10p
+let vh = vsup / 2
 while code < 64
-  let k0 = code - 2 * floor(code / 2)
-  let k1 = floor(code / 2) - 2 * floor(code / 4)
-  let k2 = floor(code / 4) - 2 * floor(code / 8)
-  let k3 = floor(code / 8) - 2 * floor(code / 16)
-  let k4 = floor(code / 16) - 2 * floor(code / 32)
-  let k5 = floor(code / 32)
-  alterparam b0 = $&k0
-  alterparam b1 = $&k1
-  alterparam b2 = $&k2
-  alterparam b3 = $&k3
-  alterparam b4 = $&k4
-  alterparam b5 = $&k5
-  reset
-  tran 1p 0.9n
-  meas tran vs find v(vdd) at=10p
-  let vh = vs / 2
-  meas tran tin when v(in) = $&vh rise=2
-  meas tran tout when v(out) = $&vh rise=2
-  meas tran toutf when v(out) = $&vh fall=2
-  meas tran toutb when v(outb) = $&vh rise=2
+  let n = 3 + 2 * code
+  meas tran tir when v(in) = $&vh rise=$&n
+  meas tran tif when v(in) = $&vh fall=$&n
+  meas tran tor when v(out) = $&vh rise=$&n
+  meas tran tof when v(out) = $&vh fall=$&n
+  meas tran tbr when v(outb) = $&vh rise=$&n
   set tp = $curplot
   setplot const
-  let dly[code] = ({$tp}.tout - {$tp}.tin) * 1e12
-  let skw[code] = ({$tp}.toutb - {$tp}.tout - 125e-12) * 1e12
-  let dut[code] = ({$tp}.toutf - {$tp}.tout) / 250e-12 * 100
-  destroy $tp
-  let d1 = dly[code]
+  let dro[code] = ({$tp}.tor - {$tp}.tir) * 1e12
+  let drb[code] = ({$tp}.tbr - {$tp}.tif) * 1e12
+  let skw[code] = drb[code] - dro[code]
+  let dut[code] = ({$tp}.tof - {$tp}.tor) / 250e-12 * 100
+  let d1 = dro[code]
+  let d2 = drb[code]
   let s1 = skw[code]
   let u1 = dut[code]
-  echo "code $&code delay_ps $&d1 skew_ps $&s1 duty_pct $&u1"
+  echo "code $&code out_ps $&d1 outb_ps $&d2 skew_ps $&s1 duty_pct $&u1"
+  setplot $tp
   let code = code + 1
 end
-let stp = dly[1] - dly[0]
-let stpmax = stp
-let stpmin = stp
-let i = 2
-while i < 64
-  let stp = dly[i] - dly[i - 1]
-  if stp > stpmax
-    let stpmax = stp
-  end
-  if stp < stpmin
-    let stpmin = stp
-  end
-  let i = i + 1
+setplot const
+let bad = 0
+if maximum(dro) >= 300
+  let bad = 1
 end
-let mono = 0
-if stpmin > 0
-  let mono = 1
+if maximum(drb) >= 300
+  let bad = 1
 end
-let rng = dly[63] - dly[0]
-let skmax = maximum(abs(skw))
-let dumin = minimum(dut)
-let dumax = maximum(dut)
-echo "step_ps = $&stpmax"
-echo "monotonic = $&mono"
-echo "range_ps = $&rng"
-echo "step_min_ps = $&stpmin"
-let dl0 = dly[0]
-let dl63 = dly[63]
-echo "delay0_ps = $&dl0"
-echo "delay63_ps = $&dl63"
-echo "skew_ps = $&skmax"
-echo "duty_min_pct = $&dumin"
-echo "duty_max_pct = $&dumax"
+if minimum(dro) <= 0
+  let bad = 1
+end
+if minimum(drb) <= 0
+  let bad = 1
+end
+if bad > 0
+  echo "ERROR: a delay outside 0 to 300 ps: a code's window does not hold its edge; no figures"
+else
+  let so = dro[1] - dro[0]
+  let somax = so
+  let somin = so
+  let sb = drb[1] - drb[0]
+  let sbmax = sb
+  let sbmin = sb
+  let i = 2
+  while i < 64
+    let so = dro[i] - dro[i - 1]
+    let sb = drb[i] - drb[i - 1]
+    if so > somax
+      let somax = so
+    end
+    if so < somin
+      let somin = so
+    end
+    if sb > sbmax
+      let sbmax = sb
+    end
+    if sb < sbmin
+      let sbmin = sb
+    end
+    let i = i + 1
+  end
+  let mo = 0
+  if somin > 0
+    let mo = 1
+  end
+  let mb = 0
+  if sbmin > 0
+    let mb = 1
+  end
+  let ro = dro[63] - dro[0]
+  let rb = drb[63] - drb[0]
+  let o0 = dro[0]
+  let o63 = dro[63]
+  let b0 = drb[0]
+  let b63 = drb[63]
+  echo "step_out_ps = $&somax"
+  echo "step_min_out_ps = $&somin"
+  echo "monotonic_out = $&mo"
+  echo "range_out_ps = $&ro"
+  echo "delay0_out_ps = $&o0"
+  echo "delay63_out_ps = $&o63"
+  echo "step_outb_ps = $&sbmax"
+  echo "step_min_outb_ps = $&sbmin"
+  echo "monotonic_outb = $&mb"
+  echo "range_outb_ps = $&rb"
+  echo "delay0_outb_ps = $&b0"
+  echo "delay63_outb_ps = $&b63"
+  let stw = somax
+  if sbmax > stw
+    let stw = sbmax
+  end
+  let mw = mo
+  if mb < mw
+    let mw = mb
+  end
+  let rw = ro
+  if rb < rw
+    let rw = rb
+  end
+  echo "step_ps = $&stw"
+  echo "monotonic = $&mw"
+  echo "range_ps = $&rw"
+  let skmax = maximum(abs(skw))
+  let dumin = minimum(dut)
+  let dumax = maximum(dut)
+  echo "skew_ps = $&skmax"
+  echo "duty_min_pct = $&dumin"
+  echo "duty_max_pct = $&dumax"
+end
+rusage
 .endc
 .end

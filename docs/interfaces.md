@@ -36,7 +36,8 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - rx_preamp: `outp` rises above `outn` when the pad is above `vref`. Its outputs are the slicers' inputs;
   the eye (height and width) is measured on `outp - outn`.
 - strobe_delay: `out` is the strobe delayed by the code's delay, `outb` its complement. Code 0 is the
-  shortest delay; every code step adds delay.
+  shortest delay; every code step adds delay. `en` (vdd level, tied to rx_en) = 0 holds both `out` and
+  `outb` low, so both slicers sit in precharge and the demux's clock is quiet; en = 1 runs them.
 - rx_slicer: samples `inp - inn` on the rising edge of its `clk`; `q` is 1 when `inp > inn`, held by the
   output latch for the whole clock period. The even slicer is clocked by `out`, the odd slicer by `outb`.
 - rx_demux: `clk` is the delayed strobe (`out`); it divides it by two into `clk2` (2 GHz) and hands the
