@@ -50,6 +50,26 @@ run where one was kept (the sign-off run of commit c8da564).
 - **Measures lost in the delay bench.** Vectors made after `op` vanish once `tran` switches plots, and
   `$&dly[i]` cannot be echoed. Fix: vdd/2 computed in the transient, results kept in the `const` plot,
   indexed values copied to scalars first.
+- **Merged per-stage binary loads were not monotonic** (trial netlist, hand run at tt with static codes,
+  not kept): each stage carried bits 0..5 as nets of 1..32 fins. Every net has its own wire load and
+  keeper, a constant that does not scale with the bit, and with a 1-fin LSB it outweighed the binary
+  step (the cause as reasoned, not isolated by a run): code 15 gave 130.4 ps and code 16 125.1 ps. Fix: one LSB net for the whole line, 36-fin units
+  (large against a net's wire), nets placed so that a carry loses at most two nets' constants.
+- **A bit once set stayed set** in the one-transient bench (trial netlist, hand run at tt: codes 16 to
+  31 all about 186 ps): the load gates' drains were on the code-complement line (to avoid a load with
+  drain and source on one net), and when the bit turned off, the loads, their gates still following
+  the stage, held that line low against its 2-fin buffer, so the switches never opened. Fix: the
+  drains on vss_ld, tied to vss by one always-on device.
+- **MOS-capacitor loads and the operating point** (trial netlists, hand `op` runs): loads with drain,
+  source and bulk on one net gave singular-matrix warnings on their internal nodes during gmin
+  stepping even with a driven gate; without keepers, the floating load gates made dynamic and true
+  gmin stepping fail (source stepping then converged). Gate-driven varactor loads (no floating node)
+  switched only as much capacitance as they kept when off (at tt, 32 fins: 6.7 ps on, 6.5 ps off
+  against a 3-fin stage), which would have doubled the code-0 delay. Fix: a keeper per net and the
+  vss_ld drain rail; dynamic gmin stepping completes at tt, ss and ff, with one singular-matrix
+  warning left at ss (a load's internal node).
+- **Shared-node loads (binary switches onto one load per stage) were far from linear** (trial netlist,
+  hand run at tt): the first code step was 43 ps and the later ones about 1.6 ps. Not used.
 
 ## channel and DRAM models
 - **`vm()` and `vdb()` not parsed in `.meas ac`** by ngspice-45, and `find v(x)` returned the real part.
