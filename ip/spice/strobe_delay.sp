@@ -67,6 +67,9 @@
 *   (skew: the largest |outb - out| over the codes, outb's rise against half a period after out's.)
 *   The operating point at code 0 converged by dynamic gmin stepping at all six points, with no
 *   singular-matrix warning in these runs.
+* Gating (bench/blocks/strobe_delay_en.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_delay_en
+* --corner C`, code 21, 2026-12-19): with en = 0, out and outb stayed below 1.7 mV at tt, ss and ff;
+* once en = 1, out swung rail to rail with a 250 ps period.
 * Phase placement: with the earlier line, the lane bench (sign-off run of commit c8da564) put the read
 * eye's centre about 230 ps (tt), 239 (ss), 221 (ff) from in to out's rising edge in the phase it
 * used, or 125 ps less, 105 / 114 / 96 ps, in the other, where the even and odd slicers swap (the
@@ -113,8 +116,8 @@
 * by a few ps, so their skew grows with the code (delay bench). The line keeps toggling while en = 0
 * (only the outputs are held). No layout; wire loads are estimates (the doubled-wire rows rerun the
 * bench).
-* Bench: bench/delay.sp (one transient over all 64 codes; both outputs' step, monotonicity, range,
-* code-0 delay, skew and duty; one line a code in the log).
+* Benches: bench/delay.sp (one transient over all 64 codes; both outputs' step, monotonicity, range,
+* code-0 delay, skew and duty; one line a code in the log); bench/blocks/strobe_delay_en.sp (en).
 .subckt strobe_delay in c0 c1 c2 c3 c4 c5 out outb en vdd vss
 * code buffers: cb<k> = not c<k> (pmos switch gates, keeper gates), ct<k> = c<k> (nmos switch gates)
 Ncb0_p cb0 c0 vdd vdd pmos_lvt nfin=2

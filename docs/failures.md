@@ -66,8 +66,9 @@ run where one was kept (the sign-off run of commit c8da564).
   gmin stepping fail (source stepping then converged). Gate-driven varactor loads (no floating node)
   switched only as much capacitance as they kept when off (at tt, 32 fins: 6.7 ps on, 6.5 ps off
   against a 3-fin stage), which would have doubled the code-0 delay. Fix: a keeper per net and the
-  vss_ld drain rail; dynamic gmin stepping completes at tt, ss and ff, with one singular-matrix
-  warning left at ss (a load's internal node).
+  vss_ld drain rail; in the delay bench dynamic gmin stepping completes at tt, ss and ff at both wire
+  loads with no singular-matrix warning (a hand `op` of the line alone at ss still showed one, on a
+  load's internal node).
 - **Shared-node loads (binary switches onto one load per stage) were far from linear** (trial netlist,
   hand run at tt): the first code step was 43 ps and the later ones about 1.6 ps. Not used.
 
