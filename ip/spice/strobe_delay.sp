@@ -73,8 +73,9 @@
 * Phase placement: with the earlier line, the lane bench (sign-off run of commit c8da564) put the read
 * eye's centre about 230 ps (tt), 239 (ss), 221 (ff) from in to out's rising edge in the phase it
 * used, or 125 ps less, 105 / 114 / 96 ps, in the other, where the even and odd slicers swap (the
-* logic's word alignment takes either). This line's code 63 (209.8 ps at tt, 182.2 at ff) lies below
-* the first set, so the second is the phase for every corner. Arithmetic, from the table:
+* logic's word alignment takes either). This line's code 63 lies below the first set at tt and ff
+* (209.8 ps against 230, 182.2 against 221), so the second is the one phase for every corner.
+* Arithmetic, from the table:
 *   tt: 105 - 50.9 = 54 ps above code 0, 209.8 - 105 = 105 ps below code 63 (about code 24);
 *       doubled wire 105 - 54.5 = 50 and 216.8 - 105 = 112 ps (about code 22);
 *   ss: 114 - 64.7 = 49 and 258.5 - 114 = 144 ps (code 18); doubled wire 44 and 154 ps (code 15);
