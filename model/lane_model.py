@@ -1,0 +1,248 @@
+"""The lane model: read and write bursts through the lane from its blocks' measured responses.
+
+Read path (bits b_i leave the DRAM at T_R0 + i x UI: the lane bench's read burst, PREAMBLE, then
+the bits `sent`, then one idle 1):
+    v_pad(t)  = superposition of the read path's rising and falling edge responses (DRAM driver
+                through the channel into the slice's termination, model.superposition);
+    v_d(t)    = h * F(v_pad(t), v_ref(code))            (rx_preamp, model.preamp);
+    strobe    the strobe pin's rising edges at T_R0 + chan_flight + 2k UI, falling edges UI later;
+    t_e(2k)   = T_R0 + chan_flight + 2k UI + t_out(code)        even slicer's clock (out) rising,
+    t_e(2k+1) = T_R0 + chan_flight + (2k+1) UI + t_outb(code)   odd slicer's clock (outb) rising;
+    b(n)      = [v_d(t_e(n) + t_sample) > offset]          the slicers' decisions;
+    at the slicer input the eye adds, in the UI after each clock edge t_e(n), the kickback
+    K_{b(n)}(t - t_e(n)) measured for that decision (model.params.Kickback), when a delay code is
+    given (read_eye(vref, delay)); the decisions are taken on v_d without it (the kick follows the
+    decision that causes it).
+    Framing (rx_demux): words q0..q3 = b(2m-1) b(2m) b(2m+1) b(2m+2), presented at the rising edge
+    of clk2 that follows clk's falling edge M = m + 2; clk2 rises after the falling edges
+    M = p, p + 2, ... where p is the divider's state when the strobe starts (FramingRule). The
+    stream is every word from the first clk2 rising edge after rx_en rises, so stream[i] =
+    b(i + 2p - 5); decisions before the first clock edge (b(n), n < 0) are the latches' state
+    before the burst, which the model sets to PRE_STROBE_BIT.
+Write path: v_dq(t) = superposition of the write path's edge responses (tx_mux4 + tx_driver
+through the channel into the DRAM's termination), bits from T_CK0 + i x UI as the lane bench's
+write burst; the DRAM's sampler decides as the lane bench's does (middle of the widest open span
+of the write eye, against its centre).
+Eyes by meas.eye (the definitions of the page of blocks and ports). Noise and jitter: none
+(LaneParams.noise_v_rms, jitter_s_rms, both 0, are stated with every eye).
+SI units: s, V.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from bench import lane as L
+from meas import eye, prbs
+from model import preamp, superposition
+from model.params import LaneParams
+
+PRE_STROBE_BIT = 0          # the slicers' latched state before their first clock edge (a choice)
+T_PRE = 1.0e-9              # s, record kept before the first bit of a burst
+
+
+@dataclass(frozen=True)
+class FramingRule:
+    """The demux's word framing after rx_en rises: clk2 rises after clk's falling edges
+    p, p + 2, ... (p = first_fall, counted from clk's first falling edge of the burst, 0 or 1).
+    The rx_demux without a reset powers up in either state; once its divider is reset by rx_en,
+    p is the state the reset sets."""
+    first_fall: int = 0
+
+    def stream_index_of(self, n: int) -> int:
+        """Position in the demux stream of decision b(n)."""
+        return n - 2 * self.first_fall + 5
+
+    def decision_of(self, i: int) -> int:
+        """Decision index b(n) at stream position i."""
+        return i + 2 * self.first_fall - 5
+
+
+class LaneModel:
+    def __init__(self, params: LaneParams, framing: FramingRule = FramingRule()):
+        self.p = params
+        self.framing = framing
+        if abs(params.ui - L.UI) > 1e-15:
+            raise ValueError(f"parameters were measured at UI {params.ui:.4g} s, the lane runs "
+                             f"{L.UI:.4g} s")
+        self.dt = params.read.dt
+
+    @property
+    def ui(self) -> float:
+        return self.p.ui
+
+    # --- read path -------------------------------------------------------------------------
+    def _read_bits(self, sent: Sequence[int]) -> list[int]:
+        s = [int(b) for b in sent]
+        if not s or any(b not in (0, 1) for b in s):
+            raise ValueError("sent must be a non-empty record of 0 and 1")
+        return list(L.PREAMBLE) + s + [1]
+
+    def v_pad_read(self, sent: Sequence[int]) -> tuple[np.ndarray, np.ndarray]:
+        bits = self._read_bits(sent)
+        t0 = L.T_R0 - T_PRE
+        t1 = max(L.T_STOP, L.T_R0 + (len(bits) + 16) * self.ui) + 0.2e-9
+        n = int(round((t1 - t0) / self.dt))
+        return superposition.v_pattern(self.p.read, bits, L.T_R0, self.ui, t0, n, idle=1)
+
+    def v_ref(self, vref_code: int) -> float:
+        if not 0 <= vref_code < 64:
+            raise ValueError(f"vref code {vref_code} is not a 6-bit code")
+        return float(self.p.v_ref[vref_code])
+
+    def v_d_read(self, vref_code: int, sent: Sequence[int]) -> tuple[np.ndarray, np.ndarray]:
+        """outp - outn without the slicers' kickback."""
+        t, vp = self.v_pad_read(sent)
+        return t, preamp.v_d(self.p.preamp, vp, self.v_ref(vref_code), self.dt)
+
+    def clock_edges(self, delay_code: int, t_end: float) -> np.ndarray:
+        """t_e(n), n = 0, 1, ...: the slicers' clock edges (vdd/2 at their clk pins) up to t_end."""
+        if not 0 <= delay_code < 64:
+            raise ValueError(f"delay code {delay_code} is not a 6-bit code")
+        t_s = L.T_R0 + self.p.chan_flight
+        n = int(np.ceil((t_end - t_s) / self.ui)) + 1
+        k = np.arange(n)
+        te = t_s + k * self.ui + np.where(k % 2 == 0, self.p.strobe.t_out[delay_code],
+                                          self.p.strobe.t_outb[delay_code])
+        return te[te <= t_end]
+
+    def sampling_instants(self, delay_code: int, t_end: float) -> np.ndarray:
+        return self.clock_edges(delay_code, t_end) + self.p.slicer.t_sample
+
+    def decisions(self, vref_code: int, delay_code: int, sent: Sequence[int]) -> np.ndarray:
+        """b(n) for every clock edge of the burst's record."""
+        t, vd = self.v_d_read(vref_code, sent)
+        ts = self.sampling_instants(delay_code, t[-1])
+        return (np.interp(ts, t, vd) > self.p.slicer.offset).astype(int)
+
+    def n_words(self, delay_code: int) -> int:
+        """Words that the lane bench reads: clk2 rising edges before the end of its record (clk2
+        rises about one falling edge of clk later than outb's rising edge)."""
+        te = self.clock_edges(delay_code, L.T_STOP - 50e-12)
+        falls = te[1::2]                      # outb rising = out falling
+        m = np.arange(falls.size)
+        return int(np.sum(m % 2 == self.framing.first_fall % 2))
+
+    def _stream_from(self, b: np.ndarray, n_words: int) -> np.ndarray:
+        out = np.full(4 * n_words, PRE_STROBE_BIT, dtype=int)
+        for i in range(out.size):
+            n = self.framing.decision_of(i)
+            if 0 <= n < b.size:
+                out[i] = b[n]
+        return out
+
+    def read_stream(self, vref_code: int, delay_code: int, sent: Sequence[int]) -> np.ndarray:
+        b = self.decisions(vref_code, delay_code, sent)
+        return self._stream_from(b, self.n_words(delay_code))
+
+    def read_errors(self, vref_code: int, delay_code: int, sent: Sequence[int]) -> int:
+        """Errors of the read stream against sent, aligned as the lane bench's checker does (the
+        fewest errors over bit offsets 0..MAX_ALIGN_BITS)."""
+        s = self.read_stream(vref_code, delay_code, sent)
+        return prbs.align(list(s), [int(x) for x in sent], L.MAX_ALIGN_BITS).errors
+
+    def read_error_map(self, sent: Sequence[int]) -> np.ndarray:
+        """[64 vref, 64 delay] errors (int)."""
+        sent = [int(x) for x in sent]
+        t, vp = self.v_pad_read(sent)
+        inst = [self.sampling_instants(d, t[-1]) for d in range(64)]
+        nw = [self.n_words(d) for d in range(64)]
+        ref = np.asarray(sent)
+        out = np.zeros((64, 64), dtype=int)
+        for v in range(64):
+            vd = preamp.v_d(self.p.preamp, vp, self.v_ref(v), self.dt)
+            for d in range(64):
+                b = (np.interp(inst[d], t, vd) > self.p.slicer.offset).astype(int)
+                s = self._stream_from(b, nw[d])
+                out[v, d] = _align_errors(s, ref, L.MAX_ALIGN_BITS)
+        return out
+
+    def read_offset_bits(self, delay_code: int, vref_code: int | None = None) -> int:
+        """Position in read_stream of sent[0]: the decision whose sampling instant lies nearest
+        the middle of sent[0]'s span at the slicer input (the read eye's centre delay after its
+        launch), through the framing rule."""
+        if vref_code is None:
+            vref_code = self.mid_vref_code()
+        e = self.read_eye(vref_code)
+        t_mid = L.T_R_PRBS + e.centre_delay
+        ts = self.sampling_instants(delay_code, L.T_STOP)
+        n = int(np.argmin(np.abs(ts - t_mid)))
+        return self.framing.stream_index_of(n)
+
+    def mid_vref_code(self) -> int:
+        """The Vref code nearest the middle of the pad's settled read levels."""
+        mid = 0.5 * (self.p.read.v_hi + self.p.read.v_lo)
+        return int(np.argmin(np.abs(self.p.v_ref - mid)))
+
+    def v_d_eye_waveform(self, vref_code: int, delay_code: int | None, sent: Sequence[int]
+                         ) -> tuple[np.ndarray, np.ndarray]:
+        """outp - outn with the kickback of the slicers clocked at delay_code (none when None)."""
+        t, vd = self.v_d_read(vref_code, sent)
+        if delay_code is None:
+            return t, vd
+        te = self.clock_edges(delay_code, t[-1])
+        b = (np.interp(te + self.p.slicer.t_sample, t, vd) > self.p.slicer.offset).astype(int)
+        k = self.p.kick
+        nk = k.k_one.size
+        out = vd.copy()
+        for tn, bn in zip(te, b):
+            i0 = int(np.ceil((tn - t[0]) / self.dt))
+            if i0 >= t.size:
+                break
+            i1 = min(i0 + nk, t.size)
+            tau = t[i0:i1] - tn
+            rec = k.k_one if bn else k.k_zero
+            out[i0:i1] += np.interp(tau, k.dt * np.arange(nk), rec)
+        return t, out
+
+    def read_eye(self, vref_code: int, delay_code: int | None = None,
+                 sent: Sequence[int] | None = None) -> eye.Eye:
+        """Eye at the slicer input over the sent bits (default: the lane's PRBS7 read bits), the
+        delays of the lane bench; with the slicers' kickback when a delay code is given."""
+        sent = prbs.prbs7(L.N_PRBS, L.SEED_READ) if sent is None else [int(x) for x in sent]
+        t, vd = self.v_d_eye_waveform(vref_code, delay_code, sent)
+        return eye.differential_eye(t, vd, L.T_R_PRBS, self.ui, sent, _delays())
+
+    # --- write path ------------------------------------------------------------------------
+    def v_dq_write(self, sent: Sequence[int]) -> tuple[np.ndarray, np.ndarray]:
+        bits = list(L.PREAMBLE) + [int(x) for x in sent] + [1]
+        t0 = L.T_CK0 - T_PRE
+        n = int(round((L.T_CK0 + (len(bits) + 16) * self.ui - t0) / self.dt))
+        return superposition.v_pattern(self.p.write, bits, L.T_CK0, self.ui, t0, n, idle=1)
+
+    def write_eye(self, sent: Sequence[int] | None = None) -> eye.Eye:
+        """Single-ended eye at the DRAM pin over the write bits (default: the lane's PRBS7)."""
+        sent = prbs.prbs7(L.N_PRBS, L.SEED_WRITE) if sent is None else [int(x) for x in sent]
+        t, v = self.v_dq_write(sent)
+        return eye.single_ended_eye(t, v, L.T_W_PRBS, self.ui, sent, _delays())
+
+    def write_stream(self, sent: Sequence[int]) -> np.ndarray:
+        """The DRAM sampler's decisions of the write burst's bits `sent`, by the lane bench's
+        sampler rule."""
+        sent = [int(x) for x in sent]
+        t, v = self.v_dq_write(sent)
+        we = eye.single_ended_eye(t, v, L.T_W_PRBS, self.ui, sent, _delays())
+        if we.height > L.MIN_OPEN_V and we.width_ui > L.MIN_OPEN_UI:
+            d, vth = we.centre_delay, we.threshold
+        else:
+            d, vth = eye.mean_centre(t, v, L.T_W_PRBS, self.ui, sent, _delays())
+        return np.asarray(eye.decide(t, v, L.T_W_PRBS, self.ui, len(sent), d, vth), dtype=int)
+
+
+def _delays() -> np.ndarray:
+    return np.arange(0.0, L.MAX_DELAY, L.STEP)
+
+
+def _align_errors(stream: np.ndarray, sent: np.ndarray, max_offset: int) -> int:
+    n = sent.size
+    best = None
+    for off in range(max_offset + 1):
+        if off + n > stream.size:
+            break
+        e = int(np.sum(stream[off:off + n] != sent))
+        best = e if best is None else min(best, e)
+    if best is None:
+        raise ValueError(f"stream of {stream.size} bits is shorter than the {n} bits sent")
+    return best

@@ -1,0 +1,171 @@
+"""Parameters of the lane model, as measured on the blocks at one corner (meas/characterise.py).
+
+Every field is in SI units (s, V). Waveform records are sampled on a uniform grid of dt seconds.
+LaneParams.to_json / from_json give a JSON-able dict; from_json checks every field and fails on a
+missing or misshapen one.
+"""
+from __future__ import annotations
+
+from dataclasses import MISSING, asdict, dataclass, fields
+
+import numpy as np
+
+
+class ParamsError(ValueError):
+    """A parameter record is missing a field or holds a value of the wrong shape."""
+
+
+@dataclass
+class EdgePair:
+    """Rising and falling edge responses of one path, on a grid of dt from the bit boundary at the
+    source (tau = 0). s_rise goes from 0 to v_hi - v_lo, s_fall from 0 to v_lo - v_hi; past the
+    end of the record each holds its last value."""
+    dt: float                 # s
+    s_rise: np.ndarray        # V
+    s_fall: np.ndarray        # V
+    v_hi: float               # V, settled level of a long run of ones
+    v_lo: float               # V, settled level of a long run of zeros
+
+
+@dataclass
+class PreampParams:
+    """rx_preamp as a Wiener model: a static transfer v_d = F(v_pad, v_ref) (DC sweep, table over
+    a grid) followed by a linear filter: delay t_d and two real poles tau1, tau2."""
+    v_pad: np.ndarray         # V, grid of the pad voltage
+    v_ref: np.ndarray         # V, grid of vref
+    v_d: np.ndarray           # V, outp - outn, shape (len(v_ref), len(v_pad))
+    tau1: float               # s
+    tau2: float               # s
+    t_d: float                # s
+    fit_rms: float            # V, rms residual of the filter fit on the read edges
+
+
+@dataclass
+class Kickback:
+    """The slicers' kickback onto outp - outn in the UI after a slicer's clock edge (the other
+    slicer entering precharge at the same instant), relative to the undisturbed level, for a
+    decision of 1 (k_one) and of 0 (k_zero); on a grid of dt from the clock's vdd/2 crossing."""
+    dt: float                 # s
+    k_one: np.ndarray         # V
+    k_zero: np.ndarray        # V
+
+
+@dataclass
+class StrobeParams:
+    """strobe_delay: out rising after the strobe's rising edge and outb rising after its falling
+    edge, per code, from the strobe source's 50 % instant to vdd/2 at the slicer's clock pin."""
+    t_out: np.ndarray         # s, 64 codes
+    t_outb: np.ndarray        # s, 64 codes
+
+
+@dataclass
+class SlicerParams:
+    t_sample: float           # s, effective sampling instant after the clock's vdd/2 crossing
+    offset: float             # V, input-referred trip point (decision 1 when v_d > offset)
+
+
+@dataclass
+class LaneParams:
+    corner: str
+    vdd: float                # V
+    ui: float                 # s
+    chan_flight: float        # s, strobe pin arrival after the DRAM's launch
+    pu: int                   # ZQ codes the paths were characterised at
+    pd: int
+    tpu: int
+    write: EdgePair           # at the DRAM pin (d_dq), from the mux's bit boundary
+    read: EdgePair            # at the slice's pad, from the DRAM's bit boundary
+    preamp: PreampParams
+    kick: Kickback
+    strobe: StrobeParams
+    v_ref: np.ndarray         # V, vref_dac at each of the 64 codes
+    slicer: SlicerParams
+    noise_v_rms: float = 0.0  # V, input-referred random noise assumed by the model (none)
+    jitter_s_rms: float = 0.0  # s, random jitter assumed by the model (none)
+    source: str = ""          # the command and run that made these parameters
+
+    def to_json(self) -> dict:
+        return _to_json(self)
+
+    @classmethod
+    def from_json(cls, d: dict) -> "LaneParams":
+        return _from_json(cls, d)
+
+
+_NESTED = {"write": EdgePair, "read": EdgePair, "preamp": PreampParams, "kick": Kickback,
+           "strobe": StrobeParams, "slicer": SlicerParams}
+_ARRAYS = {"s_rise", "s_fall", "v_pad", "v_ref", "v_d", "k_one", "k_zero", "t_out", "t_outb"}
+
+
+def _to_json(obj) -> dict:
+    out = {}
+    for f in fields(obj):
+        v = getattr(obj, f.name)
+        if f.name in _NESTED:
+            out[f.name] = _to_json(v)
+        elif isinstance(v, np.ndarray):
+            out[f.name] = v.tolist()
+        elif isinstance(v, (np.floating, np.integer)):
+            out[f.name] = v.item()
+        else:
+            out[f.name] = v
+    return out
+
+
+def _from_json(cls, d: dict):
+    if not isinstance(d, dict):
+        raise ParamsError(f"{cls.__name__}: expected an object, got {type(d).__name__}")
+    kw = {}
+    for f in fields(cls):
+        if f.name not in d:
+            if f.default is not MISSING or f.default_factory is not MISSING:
+                continue
+            raise ParamsError(f"{cls.__name__}: missing field {f.name}")
+        v = d[f.name]
+        if f.name in _NESTED and cls is LaneParams:
+            v = _from_json(_NESTED[f.name], v)
+        elif f.name in _ARRAYS:
+            v = np.asarray(v, dtype=float)
+            if v.size == 0 or not np.all(np.isfinite(v)):
+                raise ParamsError(f"{cls.__name__}.{f.name}: empty or not finite")
+        kw[f.name] = v
+    extra = set(d) - {f.name for f in fields(cls)}
+    if extra:
+        raise ParamsError(f"{cls.__name__}: unknown fields {sorted(extra)}")
+    obj = cls(**kw)
+    _check(obj)
+    return obj
+
+
+def _check(obj) -> None:
+    if isinstance(obj, EdgePair):
+        if obj.s_rise.shape != obj.s_fall.shape or obj.s_rise.ndim != 1 or obj.dt <= 0:
+            raise ParamsError("EdgePair: s_rise and s_fall must be 1-D records of one length")
+    if isinstance(obj, PreampParams):
+        if obj.v_d.shape != (obj.v_ref.size, obj.v_pad.size):
+            raise ParamsError(f"PreampParams: v_d has shape {obj.v_d.shape}, grid is "
+                              f"({obj.v_ref.size}, {obj.v_pad.size})")
+    if isinstance(obj, StrobeParams):
+        if obj.t_out.shape != (64,) or obj.t_outb.shape != (64,):
+            raise ParamsError("StrobeParams: t_out and t_outb need 64 codes each")
+    if isinstance(obj, Kickback):
+        if obj.k_one.shape != obj.k_zero.shape:
+            raise ParamsError("Kickback: k_one and k_zero differ in length")
+    if isinstance(obj, LaneParams):
+        if obj.v_ref.shape != (64,):
+            raise ParamsError("LaneParams: v_ref needs 64 codes")
+
+
+def as_dict(p: LaneParams) -> dict:
+    return asdict(p)
+
+
+def load_case(path) -> LaneParams:
+    """LaneParams from a case file written by bench.model_case ({"generated": ..., "params":
+    {...}}) or from a plain parameter record."""
+    import json
+    from pathlib import Path
+    d = json.loads(Path(path).read_text())
+    if isinstance(d, dict) and "params" in d and "generated" in d:
+        d = d["params"]
+    return LaneParams.from_json(d)
