@@ -8,13 +8,17 @@ any fatal line of the log. Sources are those of the lane bench (bench/models/sou
 behind 100 ohm with 20 ps edges, the channel and the DRAM model).
 
   write   tx_mux4 + tx_driver (tx_en = 1, codes pu/pd) through the channel into the DRAM's
-          termination (pod_end, 40 ohm): write stream 1 x 8, 0 x 16, 1 x 16, so one falling and
-          one rising edge, each followed by 16 UI of settling. v(d_dq) and v(pad).
+          termination (pod_end, 40 ohm): 8 ones, 127 bits of PRBS7 (a seed of its own, not the
+          lane's), 16 ones; v(d_dq). The rising and falling edge responses are the least-squares
+          fit of the superposition to this record (fit_edge_pair): the path is not linear (the
+          driver's and the termination's legs), and edges measured alone from settled levels
+          missed the pattern's levels by some 20 mV on the read path.
   read    the DRAM's driver (pod_end, 34 ohm) through the channel into the slice's termination
           (tx_driver at tx_en = 0, code tpu) and rx_preamp (vref from a bench source), loaded by
-          both rx_slicer instances; the same two edges with the slicers' clocks held low
-          (precharge), then a 4 GHz strobe on both slicers while the pad rests high and then low
-          (the slicers' kickback onto outp - outn, for each decision). v(pad), v(outp), v(outn).
+          both rx_slicer instances; the same kind of fitting pattern with the slicers' clocks held
+          low (precharge), then a 4 GHz strobe on both slicers while the pad rests high and then
+          low (the slicers' kickback onto outp - outn, for each decision). v(pad), v(outp),
+          v(outn).
   preamp  DC sweep of rx_preamp (both slicers as load, clocks low): outp - outn over the pad
           voltage for a set of vref voltages (the preamp's static transfer curve).
   strobe  strobe_delay (both slicers' clocks and the demux's clock as load) with the code stepped
@@ -37,15 +41,21 @@ from pathlib import Path
 import numpy as np
 
 from bench import lane
-from meas import ngspice
+from meas import ngspice, prbs
 from model.params import (EdgePair, LaneParams, Kickback, PreampParams, SlicerParams,
                           StrobeParams)
 
 STEP = 1e-12            # s, transient step and output grid
 UI = lane.UI
-N_SETTLE = 16           # UI of settling after each characterised edge
+N_TAPS = 24             # UI of each fitted edge response; older edges count with their
+                        # settled step
+N_TAIL = 16             # UI of ones after a fitting pattern
+FIT_SEED_WRITE = 0x35   # PRBS7 seeds of the fitting patterns: not the lane's seeds, so that the
+FIT_SEED_READ = 0x4B    # model is never fitted on the pattern it is compared on
 T_START = 2.0e-9        # s, first bit window after power-up (supplies ramp, then settle)
 TR_STROBE = 20e-12      # s, strobe source edges, as the lane's strobe
+TR_SCLK = 8e-12         # s, edges of the slicers' clocks where the delay line does not drive
+                        # them (its output drivers give edges of about 5 ps, 10-90 %, in the lane)
 STROBE_CODE_STEP = 500e-12   # s, one delay code per two strobe periods
 SLICER_SINE_PERIOD = 254e-12  # s, vernier against the 250 ps clock: 4 ps a clock period
 SLICER_SINE_AMP = 0.2   # V, differential amplitude of the vernier sine at t = 0 ...
@@ -140,9 +150,9 @@ def _supplies(names: list[str]) -> list[str]:
 
 
 def _control(t_stop: float, waves: list[str], out: str, extra: list[str] | None = None,
-             gear: bool = False) -> list[str]:
+             gear: bool = False, t_max: float = STEP) -> list[str]:
     L = [".options method=gear"] if gear else []
-    L += [".control", "set num_threads=1", f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e} uic"]
+    L += [".control", "set num_threads=1", f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]
     L += extra or []
     L += ["rusage all", "linearize " + " ".join(waves), "set wr_singlescale", "set wr_vecnames",
           f"wrdata {out} " + " ".join(waves), "quit", ".endc", ".end", ""]
@@ -159,10 +169,8 @@ def _netlist_text(c: Corner) -> str:
 # ---------------------------------------------------------------------------------------------
 # write path
 
-WRITE_BITS = [1] * 8 + [0] * N_SETTLE + [1] * N_SETTLE
-WRITE_T_FALL = T_START + 8 * UI                 # s, bit boundary of the falling edge at the mux
-WRITE_T_RISE = WRITE_T_FALL + N_SETTLE * UI     # s, bit boundary of the rising edge
-WRITE_T_STOP = WRITE_T_RISE + N_SETTLE * UI + 0.2e-9
+WRITE_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_WRITE) + [1] * N_TAIL
+WRITE_T_STOP = T_START + (len(WRITE_BITS) + 2) * UI
 
 
 def deck_write(c: Corner, pu: int, pd: int) -> str:
@@ -220,12 +228,10 @@ def _quiet_neighbours(drive_controller: bool) -> list[str]:
 # ---------------------------------------------------------------------------------------------
 # read path
 
-READ_BITS = [1] * 8 + [0] * N_SETTLE + [1] * N_SETTLE
-READ_T_FALL = T_START + 8 * UI                  # s, bit boundary at the DRAM's data source
-READ_T_RISE = READ_T_FALL + N_SETTLE * UI
-READ_T_CLK = READ_T_RISE + N_SETTLE * UI + 0.3e-9   # s, first strobe rising edge (kickback part)
+READ_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_READ) + [1] * N_TAIL
+READ_T_CLK = T_START + len(READ_BITS) * UI + 0.3e-9  # s, first strobe edge (kickback part)
 READ_T_LOW = READ_T_CLK + KICK_PERIODS * 2 * UI     # s, the pad is driven low again
-READ_T_CLK_LO = READ_T_LOW + N_SETTLE * UI + 0.3e-9  # s, start of the low kickback window
+READ_T_CLK_LO = READ_T_LOW + N_TAIL * UI + 0.3e-9   # s, start of the low kickback window
 READ_T_STOP = READ_T_CLK_LO + KICK_PERIODS * 2 * UI + 0.1e-9
 
 
@@ -265,12 +271,13 @@ def deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
     for a, b in hi + lo:
         ch += [(a, 1), (b, 0)]
         chb += [(b, 1), (b + UI, 0)]
-    L.append("Vsclk sclk_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in ch], TR_STROBE))
+    L.append("Vsclk sclk_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in ch], TR_SCLK))
     L.append("Rsclk sclk_s sclk 100")
-    L.append("Vsclkb sclkb_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in chb], TR_STROBE))
+    L.append("Vsclkb sclkb_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in chb], TR_SCLK))
     L.append("Rsclkb sclkb_s sclk_b 100")
-    times = [READ_T_FALL, READ_T_RISE, READ_T_LOW]
-    L.append("Vdram_data dram_data_s 0 " + lane.bits_to_pwl([0, 1, 0], times, 1, c.vdd,
+    bits = READ_BITS + [1] * int(round((READ_T_LOW - T_START) / UI) - len(READ_BITS)) + [0]
+    times = [T_START + i * UI for i in range(len(bits))]
+    L.append("Vdram_data dram_data_s 0 " + lane.bits_to_pwl(bits, times, 1, c.vdd,
                                                            lane.TR_DATA))
     L.append("Rdram_data dram_data_s dram_data 100")
     L += ["xch pad c_a1 c_a2 d_dq d_a1 d_a2 channel",
@@ -311,6 +318,7 @@ def deck_preamp_dc(c: Corner) -> str:
 # strobe line
 
 STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
+STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (output on the 1 ps grid)
 STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first rising edge
 STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
 
@@ -346,7 +354,8 @@ def deck_strobe(c: Corner) -> str:
               for n in range(1, 64)]
         L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, lane.TR_DATA))
         L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
-    L += _control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=True)
+    L += _control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=True,
+                  t_max=STROBE_T_MAX)
     return "\n".join(L)
 
 
@@ -402,10 +411,10 @@ def deck_slicer(c: Corner) -> str:
         L.append(f"Vin{name} in{name}_s 0 sin({SLICER_CM:g} {sgn * SLICER_SINE_AMP / 2:g} {f:.6e} "
                  f"0 {SLICER_THETA:.6e})")
         L.append(f"Rin{name} in{name}_s in{name} 4k")
-    L.append(f"xclk sclk 0 bench_clk per={2 * UI:.6e} td={SLICER_T0 - TR_STROBE / 2:.6e} "
-             f"tr={TR_STROBE:.6e} rs=100")
+    L.append(f"xclk sclk 0 bench_clk per={2 * UI:.6e} td={SLICER_T0 - TR_SCLK / 2:.6e} "
+             f"tr={TR_SCLK:.6e} rs=100")
     L.append(f"xclkb sclk_b 0 bench_clk per={2 * UI:.6e} "
-             f"td={SLICER_T0 + UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100")
+             f"td={SLICER_T0 + UI - TR_SCLK / 2:.6e} tr={TR_SCLK:.6e} rs=100")
     for inst, ck, q in (("xse", "sclk", "even"), ("xso", "sclk_b", "odd")):
         L.append(instance(inst, "rx_slicer", {"inp": "inp", "inn": "inn", "clk": ck, "q": q,
                                               "qb": q + "_b", "vdd": "vdd", "vss": "0"}, text))
@@ -457,6 +466,54 @@ def edge_pair(t: np.ndarray, v: np.ndarray, t_fall: float, t_rise: float, n_ui: 
                                         f"{target:.4f} V after {n_ui} UI")
         s *= target / end
     return EdgePair(dt=STEP, s_rise=s_rise, s_fall=s_fall, v_hi=v_hi, v_lo=v_lo)
+
+
+def fit_edge_pair(t: np.ndarray, v: np.ndarray, t_first: float, bits: list[int], idle: int,
+                  n_taps: int) -> EdgePair:
+    """Rising and falling edge responses (n_taps UI each) whose superposition (model.superposition)
+    best fits, in least squares, the record v of the pattern bits (bit i from t_first + i UI, the
+    line resting at idle before). Edges on the UI grid split the fit into one small problem per
+    sampling phase phi (0..UI/STEP-1):
+        v(t_first + j UI + phi) = v_idle + sum_m [r(j-m) a_m(phi) + f(j-m) g_m(phi)]
+                                  + (b(j-n_taps) - idle) D,
+    with r, f the rising and falling transitions at each bit boundary, a and g the responses, D the
+    settled step that older edges leave. v_idle and D are fitted per phase, then fixed at their
+    mean over the phases for a second fit of a and g. Past its n_taps UI each response holds D
+    (rising) or -D (falling), as model.superposition holds a record's last value."""
+    b = np.asarray(bits, dtype=int)
+    nb = b.size
+    k_ui = int(round(UI / STEP))
+    prev = np.concatenate([[idle], b[:-1]])
+    r = ((prev == 0) & (b == 1)).astype(float)
+    f = ((prev == 1) & (b == 0)).astype(float)
+
+    def lag(x, m, fill):
+        out = np.full(nb, fill, dtype=float)
+        out[m:] = x[:nb - m] if m else x
+        return out
+    R = np.column_stack([lag(r, m, 0.0) for m in range(n_taps)])
+    F = np.column_stack([lag(f, m, 0.0) for m in range(n_taps)])
+    old = lag(b.astype(float), n_taps, float(idle)) - idle
+    k0 = int(round((t_first - t[0]) / STEP))
+    if k0 < 0 or k0 + nb * k_ui > t.size:
+        raise CharacterisationError("fitting record does not cover the pattern")
+    V = np.asarray(v[k0:k0 + nb * k_ui], dtype=float).reshape(nb, k_ui)
+    A1 = np.column_stack([R, F, old, np.ones(nb)])
+    sol = np.linalg.lstsq(A1, V, rcond=None)[0]           # one column per phase
+    D = float(np.mean(sol[-2]))
+    c = float(np.mean(sol[-1]))
+    A2 = np.column_stack([R, F])
+    sol2, *_ = np.linalg.lstsq(A2, V - c - D * old[:, None], rcond=None)
+    resid = V - c - D * old[:, None] - A2 @ sol2
+    a = sol2[:n_taps].reshape(-1)          # (m, phi) row-major: tau = m UI + phi STEP
+    g = sol2[n_taps:].reshape(-1)
+    s_rise = np.concatenate([a, np.full(k_ui, D)])
+    s_fall = np.concatenate([g, np.full(k_ui, -D)])
+    v_hi, v_lo = (c, c - D) if idle else (c + D, c)
+    if D < 0.05:
+        raise CharacterisationError(f"fitted step {D:.4f} V is under 50 mV")
+    return EdgePair(dt=STEP, s_rise=s_rise, s_fall=s_fall, v_hi=v_hi, v_lo=v_lo,
+                    fit_rms=float(np.sqrt(np.mean(resid ** 2))))
 
 
 def rising_crossings(t: np.ndarray, v: np.ndarray, level: float, after: float) -> np.ndarray:
@@ -677,16 +734,16 @@ def characterise(c: Corner, pu: int, pd: int, tpu: int) -> tuple[LaneParams, lis
     _, wf = _run(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
     strobe = strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
     _, wf = _run(c, "write", deck_write(c, pu, pd), "write.dat", WRITE_T_STOP)
-    write = edge_pair(wf.t, wf["v(d_dq)"], WRITE_T_FALL, WRITE_T_RISE, N_SETTLE)
+    write = fit_edge_pair(wf.t, wf["v(d_dq)"], T_START, WRITE_BITS, 1, N_TAPS)
     vr_read = float(v_ref[VREF_CODE_READ])
     _, wf = _run(c, "read", deck_read(c, tpu, pu, pd, vr_read), "read.dat", READ_T_STOP)
-    read = edge_pair(wf.t, wf["v(pad)"], READ_T_FALL, READ_T_RISE, N_SETTLE)
+    read = fit_edge_pair(wf.t, wf["v(pad)"], T_START, READ_BITS, 1, N_TAPS)
     vd = wf["v(outp)"] - wf["v(outn)"]
     pp = PreampParams(v_pad=vp_grid, v_ref=vr_grid, v_d=vd_tab, tau1=0.0, tau2=0.0, t_d=0.0,
                       fit_rms=0.0)
     tau1, tau2, td, rms = fit_preamp_filter(wf.t, wf["v(pad)"], vd,
                                             lambda x: pre.F(pp, x, vr_read),
-                                            READ_T_FALL, READ_T_CLK - 20e-12)
+                                            T_START, READ_T_CLK - 20e-12)
     pp.tau1, pp.tau2, pp.t_d, pp.fit_rms = tau1, tau2, td, rms
     k_one, k_zero = kickback(wf.t, vd, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
     params = LaneParams(

@@ -25,6 +25,7 @@ class EdgePair:
     s_fall: np.ndarray        # V
     v_hi: float               # V, settled level of a long run of ones
     v_lo: float               # V, settled level of a long run of zeros
+    fit_rms: float = 0.0      # V, rms residual of the fit that made them (0: not fitted)
 
 
 @dataclass

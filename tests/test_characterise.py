@@ -224,3 +224,36 @@ def test_decks_include_the_corner_and_connect_the_blocks(tmp_path):
         assert f".include {c.header}" in text and f".include {netlist}" in text
         assert "set num_threads=1" in text
     assert "tx_driver.sp" in C.deck_write(c, 35, 36)
+
+
+@pytest.mark.parametrize("dcd", [15e-12, -15e-12])
+def test_fit_edge_pair_recovers_known_edges_from_a_prbs_record(dcd):
+    from _synth import edges
+    from meas import prbs
+    from model import superposition
+    e = edges(0.7, 0.33, 280e-12, 35e-12, dcd=dcd)
+    # a slow tail on both edges, settled inside the taps
+    tau = C.STEP * np.arange(e.s_rise.size)
+    tail = 0.06 * (1 - np.exp(-np.clip(tau - 300e-12, 0, None) / 0.2e-9))
+    e.s_rise = e.s_rise * 0.85 + tail * (0.37 * 0.15 / 0.06)
+    e.s_fall = -e.s_rise.copy()
+    e.s_fall = np.interp(tau - dcd, tau, e.s_fall)
+    bits = [1] * 8 + prbs.prbs7(127, 0x4B) + [1] * 16
+    t, v = superposition.v_pattern(e, bits, 2e-9, C.UI, 0.0, int(round((2e-9 + 160 * C.UI) / C.STEP)))
+    fit = C.fit_edge_pair(t, v, 2e-9, bits, 1, 16)
+    n = 16 * 125
+    assert np.max(np.abs(fit.s_rise[:n] - e.s_rise[:n])) < 2e-3
+    assert np.max(np.abs(fit.s_fall[:n] - e.s_fall[:n])) < 2e-3
+    assert fit.v_hi == pytest.approx(0.7, abs=1e-3)
+    assert fit.fit_rms < 1e-3
+    # the fitted pair reproduces the record
+    t2, v2 = superposition.v_pattern(fit, bits, 2e-9, C.UI, 0.0, t.size)
+    assert np.max(np.abs(v2 - v)) < 3e-3
+
+
+def test_fit_edge_pair_fails_on_a_record_too_short():
+    from meas import prbs
+    bits = [1] * 8 + prbs.prbs7(127, 0x4B)
+    t = np.arange(0.0, 5e-9, C.STEP)
+    with pytest.raises(C.CharacterisationError):
+        C.fit_edge_pair(t, np.zeros(t.size), 2e-9, bits, 1, 24)
