@@ -83,7 +83,8 @@ no low error rate: an error count is a count over those bits.
 ## What is not built yet
 
 The logic (serialiser, deserialiser, PRBS, sequencer, ZQ state machine, read centring, self-test map,
-registers), the model and its training, the ZQ replica and comparator, the offset bench, the four planted
+registers), the training of the codes by the logic on the model (the `model` bench trains them by an
+interim search in Python for now, and says so), the ZQ replica and comparator, the offset bench, the four planted
 faults and the flow. Each stands in `signoff/pending` with its reason, as does every row that is not met.
 Design failures met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
@@ -131,7 +132,9 @@ at one corner while working.
 ```
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
-model/          Python: the lane bench command, its measurements, the channel generator, the datasheet
+model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
+meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
+bench/*.py      the command benches (lane, model) and the generators
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
 docs/           datasheet.md, failures.md, interfaces.md, plots/

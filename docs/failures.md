@@ -97,3 +97,27 @@ run where one was kept (the sign-off run of commit c8da564).
   every bit at ff; the centre one UI earlier (about code 18, the other slicer's phase) is in range, and
   training is to pick it. A line with more fixed delay would centre both phases at every corner.
 
+
+## lane model (model/, meas/characterise.py, bench/model.py)
+The figures of these notes come from working runs at tt with the lane run's header and netlist
+(scratch, not kept) and the lane run `signoff sim signoff/dataslice.toml lane --corner tt -j 1
+--at cwire=0.15e-15` of commit 5ec070e.
+- **Read pad levels 20 mV high in the model.** Edge responses measured alone from settled levels (a
+  fall after 2 ns of ones, a rise after 2 ns of zeros) put the model's pad some 20 mV above the
+  transistors' in the lane's PRBS, for ones and zeros alike; a block run of the same read path driven
+  by the lane's PRBS matched the lane within 2.6 mV rms, so the superposition, not the block run, was
+  wrong: the path is not linear (the termination's legs), and the fall settles slowly (0.364 V 1 ns
+  after the edge, 0.331 V after 5 ns). The read eye at the slicer input came out 11 % low. Fix: the
+  two edge responses are fitted by least squares to a PRBS7 record of a seed of their own (24 UI
+  each, older edges as a settled step); the model's read eye is now within 1 % in height.
+- **Vref DAC sweep in Gray order failed.** To speed the DC sweep (40 s, gmin stepping at every code),
+  the code was stepped in Gray order; ngspice then failed ("Transient op failed") after 12 points.
+  Fix: back to the binary order.
+- **Slicer timing run took 327 s:** its input was a PWL of 12,500 points, each a breakpoint. Fix: a
+  damped SIN source (20 s).
+- **Strobe run over 10 minutes** with the demux as the load of out. Fix: the demux's input inverter
+  (2/2 fins) stands for it; and a largest step of 2 ps (317 s; delays 0.9 ps later on average than at
+  1 ps).
+- **Slicer offset changed sign with the clock's edge:** +2.9 mV with 20 ps clock edges, -2.9 mV with
+  8 ps. Not a design change: the model takes the figure of its run, whose clock edges are near those
+  of the delay line's outputs.

@@ -1,0 +1,104 @@
+# The lane model
+
+The lane model (`model/`) gives the read and write waveforms of the lane for any bit pattern, the
+slicers' decisions, the demux's word stream and the eyes, from the blocks' responses measured at the
+corner by short ngspice runs (`meas/characterise.py`). It holds no ngspice: numpy and scipy only.
+SI units throughout (s, V).
+
+## Modules
+
+| file | what it holds |
+|---|---|
+| `model/params.py` | the dataclasses of the measured parameters (`EdgePair`, `PreampParams`, `Kickback`, `StrobeParams`, `SlicerParams`, `LaneParams`), JSON to and from, `load_case` |
+| `model/superposition.py` | `v_pattern`: a bit pattern as the sum of rising and falling edge responses; `transitions`, `pulse_response` |
+| `model/preamp.py` | rx_preamp as a Wiener model: `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
+| `model/lane_model.py` | `LaneModel`: read and write waveforms, strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
+| `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
+| `bench/model.py` | the `model` command bench: characterise, train (interim), the model's eye |
+| `bench/model_compare.py` | the model against a lane run of the transistors |
+| `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
+
+## Equations
+
+Write path (bits b_i at the mux from T_CK0 + i UI, the lane bench's write burst) and read path (bits
+from the DRAM at T_R0 + i UI, PREAMBLE, the bits sent, one idle 1):
+
+    v(t) = v_idle + sum_k s_dir(k)(t - t_k)
+
+over the bit boundaries t_k where the level changes, s_rise for 0 -> 1, s_fall for 1 -> 0 (two
+responses, so the duty-cycle distortion of each path is in the model); each response holds its last
+value past its 24 UI record. The write waveform is v(d_dq) at the DRAM pin, the read waveform v(pad)
+at the slice.
+
+Slicer input: `v_d(t) = h * F(v_pad(t), v_ref)`, F the preamp's DC transfer (outp - outn) over the pad
+voltage and vref (a table, linear interpolation in both), h a delay t_d and two real poles tau1, tau2
+fitted to the read run. Vref is the Vref DAC's measured level at the code.
+
+Strobe: the strobe pin's rising edges at T_R0 + chan_flight + 2k UI; the even slicer's clock (out)
+rises t_out(code) later, the odd slicer's (outb) t_outb(code) after the falling edge UI later:
+
+    t_e(2k) = T_R0 + chan_flight + 2k UI + t_out(code)
+    t_e(2k+1) = T_R0 + chan_flight + (2k+1) UI + t_outb(code)
+    b(n) = [ v_d(t_e(n) + t_sample) > offset ]
+
+Kickback (eyes only, when a delay code is given): in the UI after each clock edge t_e(n) the slicer
+input carries K_b(n)(t - t_e(n)), measured for a decision of 1 and of 0.
+
+Framing (rx_demux): a word q0..q3 = b(2m-1) b(2m) b(2m+1) b(2m+2) is presented at the rising edge of
+clk2 after clk's falling edge m + 2; clk2 rises after the falling edges p, p + 2, ... (p, the divider's
+state when the strobe starts: `FramingRule.first_fall`, 0 by default). The stream is every word after
+rx_en rises: stream[i] = b(i + 2p - 5). Decisions before the first clock edge are the latches' state,
+set to 0 (`PRE_STROBE_BIT`). The lane run of tt (below), whose divider powered up as it did, read its
+first sent bit at stream position 12, as the model does with p = 0; once the demux's reset lands, p is
+the state that reset sets, and `FramingRule` is the one place to change.
+
+Eyes: `meas.eye` (the definitions of the page of blocks and ports), on the lane's PRBS7 bits, delays
+0 to 1.5 ns. Errors: the stream aligned to the bits sent as the lane bench's checker does (the fewest
+errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and printed by the bench).
+
+## Block runs (meas/characterise.py), each one deck in the run folder
+
+| run | what | extraction | CPU s at tt |
+|---|---|---|---|
+| vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 40 |
+| preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 6 |
+| slicer | both slicers, inputs behind 4 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 21 |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 317 |
+| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 218 |
+| read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 215 |
+
+About 14 CPU minutes a corner in all (the working runs of tt, scratch, with `SIGNOFF_HEADER` of the
+lane's run). The fitting patterns have seeds of their own, not the lane's, so the model is never
+fitted on the pattern it is compared on.
+
+## The model against the transistors at tt
+
+Transistors: `signoff sim signoff/dataslice.toml lane --corner tt -j 1 --at cwire=0.15e-15` (the
+lane's codes set by hand: pu 35, pd 36, tpu 35, Vref 24, delay 54). Model: the block runs of the same
+corner, evaluated at the same codes by `python -m bench.model_compare LANE_RUN MODEL_RUN`.
+
+| eye | transistors | model | model against transistors |
+|---|---|---|---|
+| read, slicer input, height | 192.7 mV | 194.5 mV | +0.9 % |
+| read, slicer input, width | 0.789 UI | 0.823 UI | +4.3 % |
+| write, DRAM pin, half height about its centre | 79.8 mV | 78.6 mV | -1.5 % |
+| write, DRAM pin, width | 0.793 UI | 0.840 UI | +5.9 % |
+
+Both read the first sent bit at stream position 12 with no error; the model's delayed strobe edges lie
+0.7 ps after the transistors' (median over the burst). Without the kickback the model's read eye is
+199.3 mV x 0.819 UI. These figures come from working runs in scratch; the model bench's own runs at
+each corner are in its run folders.
+
+## Known limits
+
+- The paths are fitted as linear with two edge responses on one pattern at one set of codes; the
+  level's dependence on the pattern's history beyond 24 UI is held as a settled step.
+- The neighbours are quiet in the block runs (crosstalk is not in the model); the read pad of a block
+  run with the neighbours driving the lane's PRBS differed from a quiet one by under 2 mV rms at the
+  sampling instants.
+- The kickback is taken by the decision of the slicer that fires; the other slicer's precharge is in
+  the record as measured with both deciding alike.
+- One sampling phase per mux window: the four windows of tx_mux4 are not told apart.
+- The slicer offset is a figure of the bench: -2.9 mV with 8 ps clock edges, +2.9 mV with 20 ps.
+- The strobe run takes a 2 ps largest step: its delays read 0.9 ps later on average (1.7 ps at most)
+  than at 1 ps (tt).
