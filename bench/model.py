@@ -120,6 +120,14 @@ def main(argv: list[str] | None = None) -> int:
             print(f"model: missing input file {f}", file=sys.stderr)
             return 2
     corner.run_dir.mkdir(parents=True, exist_ok=True)
+    # Where the interim parts go (steps 1 and 3 of the docstring). Once meas.zq_char and
+    # bench.logic.train exist:
+    #     zq = meas.zq_char.characterise_zq(...)              # ZqModel of this corner
+    #     pu, pd, tpu = the ZQ FSM's codes on zq (train()'s ZQ calibration: Trained.pu, .pd, .tpu)
+    #     params = characterise.characterise(corner, pu, pd, tpu); model = LaneModel(params)
+    #     tr = bench.logic.train.train(zq, model, corner.run_dir / "train")
+    #     vref, delay = tr.vref, tr.delay   (and the margins from model.read_error_map)
+    # and the two INTERIM flags below become False.
     pu, pd, tpu = zq_codes(corner.name)
     try:
         params, costs = characterise.characterise(corner, pu, pd, tpu)

@@ -318,7 +318,8 @@ def deck_preamp_dc(c: Corner) -> str:
 # strobe line
 
 STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
-STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (output on the 1 ps grid)
+STROBE_T_MAX = 1e-12        # s, largest time step of the strobe run (2 ps: "timestep too small"
+                            # at a code change at ff)
 STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first rising edge
 STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
 

@@ -116,8 +116,10 @@ The figures of these notes come from working runs at tt with the lane run's head
 - **Slicer timing run took 327 s:** its input was a PWL of 12,500 points, each a breakpoint. Fix: a
   damped SIN source (20 s).
 - **Strobe run over 10 minutes** with the demux as the load of out. Fix: the demux's input inverter
-  (2/2 fins) stands for it; and a largest step of 2 ps (317 s; delays 0.9 ps later on average than at
-  1 ps).
+  (2/2 fins) stands for it. A largest step of 2 ps cut the run to 317 s (delays 0.9 ps later on average
+  than at 1 ps, tt) but aborted at ff ("Timestep too small" on a code buffer node at the first code
+  change; model bench, `signoff sim signoff/dataslice.toml model -j 2`): back to 1 ps, as the delay
+  bench found for this line.
 - **Slicer offset changed sign with the clock's edge:** +2.9 mV with 20 ps clock edges, -2.9 mV with
   8 ps. Not a design change: the model takes the figure of its run, whose clock edges are near those
   of the delay line's outputs.

@@ -100,5 +100,3 @@ each corner are in its run folders.
   the record as measured with both deciding alike.
 - One sampling phase per mux window: the four windows of tx_mux4 are not told apart.
 - The slicer offset is a figure of the bench: -2.9 mV with 8 ps clock edges, +2.9 mV with 20 ps.
-- The strobe run takes a 2 ps largest step: its delays read 0.9 ps later on average (1.7 ps at most)
-  than at 1 ps (tt).
