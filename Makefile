@@ -8,6 +8,7 @@ BLOCKS := blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk
 VENV := .venv
 PY := $(VENV)/bin/python
 LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
+MODEL_TT := build/signoff/dataslice.sim.model/spec/model/tt
 RUN := build/signoff/dataslice
 
 ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
@@ -16,7 +17,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane blocks datasheet clean
+.PHONY: help test check lane blocks datasheet clean model
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -35,6 +36,16 @@ $(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
 
 lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, and its eye plots
 	$(PY) -m report.plots $(LANE_TT) docs/plots
+
+model: $(VENV)/stamp ## the model bench (block runs, interim training, the model's eye) at CORNER
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
+$(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
+	mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) model --corner tt -j 1 | tee build/model-tt.log
+
+tests/cases/lane_model_tt.json: $(MODEL_TT)/model_params.json ## the logic's lane model case, from the model bench at tt
+	$(PY) -m bench.model_case $(MODEL_TT) --commit $$(git rev-parse --short HEAD)
 
 blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
 	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
