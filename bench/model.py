@@ -134,8 +134,12 @@ def main(argv: list[str] | None = None) -> int:
     except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:
         print(f"model: FAILED: {exc}", file=sys.stderr)
         return 1
-    params.source = (f"python -m bench.model (signoff sim ... model --corner {corner.name}), "
-                     f"run folder {corner.run_dir}")
+    try:
+        where = corner.run_dir.resolve().relative_to(root.resolve())
+    except ValueError:
+        where = corner.run_dir
+    params.source = (f"python -m bench.model (signoff sim signoff/dataslice.toml model, corner "
+                     f"{corner.name}), run folder {where}")
     (corner.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
     model = LaneModel(params)
     vref, delay, mv, md, emap = train_codes(model)

@@ -58,36 +58,48 @@ errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and p
 
 ## Block runs (meas/characterise.py), each one deck in the run folder
 
-| run | what | extraction | CPU s at tt |
+| run | what | extraction | CPU s, tt |
 |---|---|---|---|
-| vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 40 |
-| preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 6 |
-| slicer | both slicers, inputs behind 4 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 21 |
-| strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 317 |
-| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 218 |
-| read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 215 |
+| vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 58 |
+| preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 7 |
+| slicer | both slicers, inputs behind 4 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 25 |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 524 |
+| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
+| read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
 
-About 14 CPU minutes a corner in all (the working runs of tt, scratch, with `SIGNOFF_HEADER` of the
-lane's run). The fitting patterns have seeds of their own, not the lane's, so the model is never
-fitted on the pattern it is compared on.
+About 18 CPU minutes a corner in all (1,085 s at tt, 1,054 s at ss: the model bench's run
+`signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd, two corners at a time on a shared
+machine; the interim training and the model's eye add a few seconds). The strobe run is half of it:
+64 codes of 500 ps each on the line's 385 devices at a 1 ps step. The fitting patterns have seeds of
+their own, not the lane's, so the model is never fitted on the pattern it is compared on.
 
 ## The model against the transistors at tt
 
-Transistors: `signoff sim signoff/dataslice.toml lane --corner tt -j 1 --at cwire=0.15e-15` (the
-lane's codes set by hand: pu 35, pd 36, tpu 35, Vref 24, delay 54). Model: the block runs of the same
-corner, evaluated at the same codes by `python -m bench.model_compare LANE_RUN MODEL_RUN`.
+Transistors: `signoff sim signoff/dataslice.toml lane --corner tt -j 1 --at cwire=0.15e-15` at commit
+5ec070e (the lane's codes set by hand: pu 35, pd 36, tpu 35, Vref 24, delay 54). Model: the block
+runs of the model bench's run at tt (above), evaluated at the same codes, pattern and bits by
+`python -m bench.model_compare LANE_RUN MODEL_RUN`.
 
 | eye | transistors | model | model against transistors |
 |---|---|---|---|
-| read, slicer input, height | 192.7 mV | 194.5 mV | +0.9 % |
+| read, slicer input, height | 192.7 mV | 192.3 mV | -0.2 % |
 | read, slicer input, width | 0.789 UI | 0.823 UI | +4.3 % |
 | write, DRAM pin, half height about its centre | 79.8 mV | 78.6 mV | -1.5 % |
 | write, DRAM pin, width | 0.793 UI | 0.840 UI | +5.9 % |
 
 Both read the first sent bit at stream position 12 with no error; the model's delayed strobe edges lie
-0.7 ps after the transistors' (median over the burst). Without the kickback the model's read eye is
-199.3 mV x 0.819 UI. These figures come from working runs in scratch; the model bench's own runs at
-each corner are in its run folders.
+0.2 ps after the transistors' (median over the burst). Without the kickback the model's read eye is
+199.3 mV x 0.819 UI.
+
+## The model bench's figures (model, on block runs of each corner; interim codes)
+
+`signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd. ZQ codes: the driver block bench's
+codes nearest 40 ohm (interim); Vref and delay: the interim search over the model's error map.
+
+| corner | codes pu / pd / tpu, Vref, delay | read eye at the slicer input | write eye at the DRAM pin | map margins Vref / delay |
+|---|---|---|---|---|
+| tt | 35 / 36 / 35, 27, 47 | 213.5 mV x 0.823 UI | 78.6 mV x 0.840 UI | 21 / 17 codes |
+| ss | 45 / 45 / 45, 26, 31 | 173.7 mV x 0.827 UI | 65.6 mV x 0.778 UI | 21 / 14 codes |
 
 ## Known limits
 
