@@ -146,7 +146,9 @@ ip/spice/       the blocks, one a file; dq_slice.sp is the top
 ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
 bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
-model/          Python: the lane bench command, its measurements, the channel generator, the datasheet
+model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
+meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
+bench/*.py      the command benches (lane, model) and the generators
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
 docs/           datasheet.md, failures.md, interfaces.md, plots/
