@@ -1,0 +1,83 @@
+"""Bring-up of the slice at one corner, on the model: what the `model` and `lane` benches share.
+
+Steps, each from the corner's own $SIGNOFF_HEADER and $SIGNOFF_NETLIST (no result is shared with
+another bench or kept between runs):
+  1. ZQ model: the replica's resistance at every code and the comparator's trip point, from their
+     transistor decks (meas.zq_char.characterise_zq).
+  2. ZQ codes: the ZQ state machine (ip/rtl/zq_cal.sv) in Icarus around that model
+     (bench.zq_fsm.run_fsm); the termination code is the pull-up code (the same legs terminate).
+  3. Lane model: every block of the data path measured at those codes (meas.characterise), the
+     model built from them (model.lane_model.LaneModel).
+  4. Training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models
+     (bench.logic.train.train): ZQ again, read alignment, read centring over Vref and strobe delay,
+     re-alignment and the check. Its ZQ codes must equal those of step 2, on which the model was
+     measured; a flagged failure of any step ends the bench.
+Raises BringUpError (with the step) when a simulation fails or training flags a failure.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+from bench.logic.train import Trained, TrainError, train
+from bench.zq_fsm import FsmError, FsmResult, run_fsm
+from meas import characterise, ngspice, zq_char
+from model.lane_model import LaneModel
+from model.params import LaneParams
+from model.zq import ZqModel
+
+WIDTH = 16   # the product's word width (the logic's loop bench runs at 8)
+
+
+class BringUpError(RuntimeError):
+    """A step of the bring-up could not run or ended in a flagged failure."""
+
+
+@dataclass
+class BringUp:
+    zq: ZqModel
+    fsm: FsmResult
+    params: LaneParams
+    model: LaneModel
+    trained: Trained
+    cpu_s: dict            # ngspice CPU seconds of each block run
+
+
+def bring_up(c: characterise.Corner) -> BringUp:
+    """Steps 1 to 4 of the module's docstring at the corner c; writes bringup.json in its folder."""
+    rtl = c.root / "ip/rtl/zq_cal.sv"
+    try:
+        zc = zq_char.characterise(c.header, c.netlist, c.run_dir / "zq", c.vdd, root=c.root)
+    except (ngspice.SimulationError, ValueError) as exc:
+        raise BringUpError(f"ZQ characterisation: {exc}") from exc
+    try:
+        fsm = run_fsm(zc.model, c.run_dir / "zq_fsm", rtl)
+    except FsmError as exc:
+        raise BringUpError(f"ZQ state machine: {exc}") from exc
+    if fsm.fail:
+        raise BringUpError(f"ZQ state machine flagged a failure (why {fsm.fail_why})")
+    pu, pd = fsm.pu, fsm.pd
+    try:
+        params, costs = characterise.characterise(c, pu, pd, pu)
+    except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:
+        raise BringUpError(f"block characterisation: {exc}") from exc
+    params.source = (f"block runs of the corner {c.name} in {c.run_dir.name}, at the ZQ codes "
+                     f"pu {pu}, pd {pd}, tpu {pu} of the ZQ state machine")
+    (c.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
+    model = LaneModel(params)
+    try:
+        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH)
+    except TrainError as exc:
+        raise BringUpError(f"training: {exc}") from exc
+    if tr.zq_fail or tr.read_fail or tr.fail_step:
+        raise BringUpError(f"training flagged a failure at the step {tr.fail_step!r} (ZQ why "
+                           f"{tr.zq_fail_why})")
+    if (tr.pu, tr.pd, tr.tpu) != (pu, pd, pu):
+        raise BringUpError(f"training's ZQ codes {tr.pu}/{tr.pd}/{tr.tpu} differ from those the "
+                           f"model was measured at ({pu}/{pd}/{pu})")
+    cpu = {"zq_" + k: v for k, v in zc.cpu_s.items()}
+    cpu.update({k.name: k.cpu_s for k in costs})
+    (c.run_dir / "bringup.json").write_text(json.dumps(
+        {"zq_fsm": asdict(fsm), "trained": asdict(tr), "cpu_s": cpu}, indent=1, default=str))
+    return BringUp(zq=zc.model, fsm=fsm, params=params, model=model, trained=tr, cpu_s=cpu)
