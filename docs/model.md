@@ -100,6 +100,11 @@ codes nearest 40 ohm (interim); Vref and delay: the interim search over the mode
 |---|---|---|---|---|
 | tt | 35 / 36 / 35, 27, 47 | 213.5 mV x 0.823 UI | 78.6 mV x 0.840 UI | 21 / 17 codes |
 | ss | 45 / 45 / 45, 26, 31 | 173.7 mV x 0.827 UI | 65.6 mV x 0.778 UI | 21 / 14 codes |
+| ff | 27 / 28 / 27, 25, 16 | 242.9 mV x 0.827 UI | 85.5 mV x 0.859 UI | 23 / 17 codes |
+
+The read eyes are with the slicers clocked at the trained delay code; without the kickback they are
+190.6 (tt), 156.6 (ss) and 228.4 mV (ff). The block runs cost 1,085 s (tt), 1,054 s (ss) and 960 s
+(ff) of CPU in that run.
 
 ## Known limits
 
