@@ -84,7 +84,7 @@ class Corner:
 
 
 # ---------------------------------------------------------------------------------------------
-# deck helpers
+# building the decks
 
 def subckt_ports(text: str, name: str) -> list[str]:
     """The port list of `.subckt name ...` in a netlist text (continuation lines joined)."""
