@@ -1,4 +1,15 @@
-"""The lane bench: the whole slice through pads, channel and DRAM in one ngspice transient.
+"""The lane bench: the bring-up on the model, then the whole slice through pads, channel and DRAM
+in one ngspice transient on the codes that the logic found, and the model against the transistors.
+
+First (bench.bringup, the same steps as the model bench, at this corner and wire load): the ZQ
+model and the ZQ state machine's codes, every block run, the lane model, and the logic's training
+in Icarus around the models (ZQ, read alignment, read centring). The transient then runs on those
+codes (pu, pd, tpu, Vref, strobe delay: trained_codes = 1), the read words are checked at the word
+alignment that training found, the DRAM's write sampler takes its phase and VrefDQ from the
+model's write eye, and latency_ns adds the deserialiser's cycles counted in the RTL run.
+height_error_pct and width_error_pct hold the model's read eye at the slicer input (same codes,
+pattern, bits and definitions, with the slicers' kickback at the trained delay code) against the
+transistors': |model - transistors| / transistors.
 
 Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
   0 - 0.2 ns      power-up: every supply ramps from 0 to vdd; the transient starts from that powered-
@@ -21,16 +32,14 @@ Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
                   4 GHz strobe from 20 ns + chan_flight, edge-aligned with the DRAM's bits
   37 - 39 ns      the demux empties
 Figures, each parsed from ngspice's own output (the wrdata file and its log):
-  write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at a
-    phase and VrefDQ given from outside the waveform (WRITE_SAMPLER_BY_CORNER until the model's
-    write eye gives them); a bit is an error unless the pad stays outside VrefDQ +- h/2 over the
+  write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at the
+    phase and VrefDQ of the model's write eye (write_sampler); a bit is an error unless the pad stays outside VrefDQ +- h/2 over the
     sampling instant +- a/2 (WRITE_MASK).
   write_eye_height_mv, write_eye_width_ui: the write eye at that fixed phase and VrefDQ;
     write_mask_margin_mv, write_mask_margin_ui: how far the mask could grow before a bit breaks it
     (negative when broken); write_sampler_from_model: 1 when phase and VrefDQ came from the model.
   read_bits, read errors: q0..q3 sampled at each rising edge of clk2 after rx_en rises, words
-    joined into a stream, checked at the given word alignment (--align-bits, from read training;
-    until training exists, interim_align_bits(): a bounded search over bit offsets).
+    joined into a stream, checked at the word alignment that read training found (no search).
   eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by meas.eye.
   energy_pj_per_bit: integrated from the written supply currents: the slice's vdd and vddq
     sources over the write and the read burst's 127 UI (the read window shifted by chan_flight),
@@ -38,8 +47,7 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   latency_pad_to_demux_ns: worst over the read burst, from a bit's centre at the pad (the centre
     of the pad's own read eye) to the rising edge of clk2 at which the demux word holding it is
     sampled: the transistors' part of the pad-to-word latency. latency_ns = that + the
-    deserialiser's cycles (--deser-cycles, from the RTL) x T_CLK2, printed in its place only when
-    the cycles are given.
+    deserialiser's cycles (counted in the RTL's training run) x T_CLK2.
   details (not figures): the delayed strobe's rising edges (xdut.sclk) against the read eye's
     centre; Vref at the read against the DAC's operating point.
   rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
@@ -87,26 +95,9 @@ MAX_ALIGN_BITS = 32          # bit offsets tried by the read word alignment
 MIN_OPEN_V = 1e-3            # V, a write eye lower than this counts as closed for the sampler ...
 MIN_OPEN_UI = 0.02           # UI, ... and so does one narrower than this (rounding dust is no eye)
 
-# Codes, set by hand for each corner until the logic trains them on the model (so
-# trained_codes = 0). Reasons:
-#   pu, pd, tpu: the codes nearest 40 ohm at VDDQ/2 in the driver's block bench
-#     (bench/blocks/tx_driver.sp, every code swept at each corner); one code set does not hold
-#     40 ohm +-10 % over the corners (code 35 is about 51 ohm at ss).
-#   vr: vref = VDDQ x (0.60 + 0.35 x 24 / 63) = 0.733 VDDQ, the middle of the read swing between
-#     VDDQ and the 34 ohm DRAM pull-down against the 40 ohm termination (0.46 VDDQ); a share of
-#     VDDQ, so the same code at every corner.
-#   dl: the delay code whose strobe edge lands nearest the read eye's centre at the slicer input:
-#     a first lane run at codes 47 (tt) and 30 (ss) put the delayed strobe 19.5 ps and 25.7 ps
-#     before that centre (the lane's strobe edge minus read eye centre), and the delay bench's mean
-#     step near those codes (2.7 ps at tt, 3.5 ps at ss) gives 7 codes more at both. The even
-#     slicer then samples the bits that start 125 ps after a strobe edge, and the odd one the
-#     others; the word alignment takes either order.
-CODES_BY_CORNER = {
-    "tt": {"pu": 35, "pd": 36, "tpu": 35, "vr": 24, "dl": 54},
-    "ss": {"pu": 45, "pd": 45, "tpu": 45, "vr": 24, "dl": 37},
-    "ff": {"pu": 27, "pd": 28, "tpu": 27, "vr": 24, "dl": 60},
-}
-TRAINED_CODES = 0
+# Codes: every code of the transistor run comes from the bring-up on the model at this corner
+# (bench.bringup: the ZQ state machine on the ZQ model, then the logic's read training on the lane
+# model), so the bench prints trained_codes = 1; it has no codes of its own.
 
 
 def write_stream() -> list[int]:
@@ -282,22 +273,9 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
 #     StrongARM at this node) and the DQS-to-DQ skew and jitter left after write levelling.
 WRITE_MASK = dram_sampler.Mask(height=60e-3, width=0.2 * UI)
 # Phase (from a write bit's window start at the mux to the DRAM's sampling instant) and VrefDQ
-# code, NOT YET FROM THE MODEL: the model's write eye, found before the transistor run, is to
-# replace this table (WRITE_SAMPLER_FROM_MODEL = 0 until then). Reasons:
-#   vrefdq_code 23 (0.7495 VDDQ): the middle of the DC levels at the DRAM pad, VDDQ and VDDQ x
-#     40 / (40 + 40) for the 40 ohm pull-down against the 40 ohm termination (0.75 VDDQ); the same
-#     share at every corner, since the DRAM's termination and the calibrated driver hold 40 ohm.
-#   phase_ps: tt, 444 ps, the centre of the write eye (about its own vertical centre, 444.5 ps) of
-#     an earlier lane run at tt on these blocks (build/lane_step1ps in docs/cost.md), rounded to
-#     the ps: a stand-in from an earlier run of the same lane, so at tt it is in effect that
-#     eye's own centre, which the model's write eye is to replace. ss and ff have had no lane run
-#     with this sampler and carry the tt value.
-WRITE_SAMPLER_BY_CORNER = {
-    "tt": {"phase_ps": 444.0, "vrefdq_code": 23},
-    "ss": {"phase_ps": 444.0, "vrefdq_code": 23},
-    "ff": {"phase_ps": 444.0, "vrefdq_code": 23},
-}
-WRITE_SAMPLER_FROM_MODEL = 0
+# code: from the MODEL's write eye at this corner, found before the transistor run (write_sampler):
+# the phase is the middle of its widest open span, VrefDQ the DRAM's code nearest its vertical
+# centre there, as a DRAM's VrefDQ training would place them; never from the waveform judged.
 T_CLK2 = 4 * UI              # s, the demux's word clock (the 4 GHz strobe divided by two)
 
 
@@ -384,18 +362,21 @@ def demux_stream(wf: ngspice.Waveforms, vdd: float) -> tuple[np.ndarray, list[in
     return edges, stream
 
 
-def interim_align_bits(wf: ngspice.Waveforms, vdd: float) -> int:
-    """INTERIM, until read training supplies the word alignment: the bounded search of the bench
-    (the PRBS's start tried at every bit offset 0..MAX_ALIGN_BITS of the demux stream, the offset
-    of fewest errors kept). Returns the alignment as measure() takes it: the index in the demux
-    stream of the read burst's first bit (the first preamble bit; negative when the stream starts
-    inside the preamble)."""
-    _, stream = demux_stream(wf, vdd)
-    return prbs.align(stream, prbs.prbs7(N_PRBS, SEED_READ), MAX_ALIGN_BITS).offset - len(PREAMBLE)
+def write_sampler(write_eye: eye.Eye, vdd: float) -> WriteSampler:
+    """The DRAM sampler's phase and VrefDQ from the model's write eye (meas.eye.Eye of the write
+    burst at the DRAM pin): the phase at the middle of its widest open span, VrefDQ the code nearest
+    the eye's vertical centre there. A closed model eye is an error (nothing to train on)."""
+    if write_eye.width_ui <= 0 or write_eye.height <= 0:
+        raise ValueError(f"the model's write eye is closed ({write_eye.height * 1e3:.1f} mV x "
+                         f"{write_eye.width_ui:.3f} UI): no phase or VrefDQ to train")
+    code = round((write_eye.threshold / vdd - dram_sampler.VREFDQ_MIN) / dram_sampler.VREFDQ_STEP)
+    code = int(min(max(code, 0), dram_sampler.VREFDQ_CODES - 1))
+    return WriteSampler(phase=float(write_eye.centre_delay), vrefdq_code=code)
 
 
 def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSampler,
-            align_bits: int, vref_op: float, deser_cycles: int | None = None) -> LaneResult:
+            align_bits: int, vref_op: float, deser_cycles: int | None = None,
+            trained: int = 0, sampler_from_model: int = 0) -> LaneResult:
     """Every figure of the lane from its waveforms and ngspice log. The write burst is judged by
     the DRAM's sampler at its given phase and VrefDQ code; the read words are checked at the given
     alignment (the index in the demux stream of the read burst's first bit), with no search here;
@@ -470,12 +451,12 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
     return LaneResult(
         errors=wj.errors + err_r, bits=n_bits, write_bits=N_PRBS, read_bits=N_PRBS,
         write_errors=wj.errors, read_errors=err_r, rate_gbps=1e-9 / UI,
-        trained_codes=TRAINED_CODES, eye_height_mv=reye.height * 1e3, eye_width_ui=reye.width_ui,
+        trained_codes=trained, eye_height_mv=reye.height * 1e3, eye_width_ui=reye.width_ui,
         energy_pj_per_bit=sum(e_pj.values()) / n_bits, latency_pad_to_demux_ns=lat * 1e9,
         latency_ns=lat_ns, deser_latency_cycles=deser_cycles, cpu_s_per_bit=cpu / n_bits,
         write_eye_height_mv=wj.eye_height * 1e3, write_eye_width_ui=wj.eye_width_ui,
         write_mask_margin_mv=wj.margin_v * 1e3, write_mask_margin_ui=wj.margin_ui,
-        write_sampler_from_model=WRITE_SAMPLER_FROM_MODEL, write_phase_ps=sampler.phase * 1e12,
+        write_sampler_from_model=sampler_from_model, write_phase_ps=sampler.phase * 1e12,
         write_vrefdq_v=vref_w, write_worst_bit=wj.worst_bit,
         write_centre_own_ps=own.centre_delay * 1e12, write_level_own_v=own.threshold,
         pad_rise_delay_ps=pad_rise * 1e12, pad_fall_delay_ps=pad_fall * 1e12,
@@ -524,12 +505,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dram", default="bench/models/dram.sp", help="DRAM model file")
     ap.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
                     help="largest internal time step of the transient, ps (output stays on 1 ps)")
-    ap.add_argument("--align-bits", type=int, default=None,
-                    help="word alignment from read training: index in the demux stream of the read "
-                    "burst's first bit (default: the interim bounded search)")
-    ap.add_argument("--deser-cycles", type=int, default=None,
-                    help="the deserialiser's latency in clk2 cycles, from the RTL (default: none, "
-                    "so latency_ns is not printed)")
     args = ap.parse_args(argv)
     if not STEP * 1e12 <= args.max_step_ps <= 4.0:
         print(f"lane: --max-step-ps {args.max_step_ps} is outside 1..4 ps", file=sys.stderr)
@@ -544,18 +519,29 @@ def main(argv: list[str] | None = None) -> int:
     except KeyError as exc:
         print(f"lane: environment variable {exc} is not set (run through signoff)", file=sys.stderr)
         return 2
-    if corner not in CODES_BY_CORNER:
-        print(f"lane: no codes for the corner {corner!r} (known: {', '.join(CODES_BY_CORNER)})",
-              file=sys.stderr)
-        return 2
     models = [root / "bench/models/sources.sp", root / args.channel, root / args.dram]
     for f in [header, netlist] + models:
         if not f.is_file():
             print(f"lane: missing input file {f}", file=sys.stderr)
             return 2
     run_dir.mkdir(parents=True, exist_ok=True)
-    codes = CODES_BY_CORNER[corner]
+    # here, not at the top: the block runs and the model import this module's constants
+    from bench import bringup
+    from meas import characterise
+    c = characterise.Corner(name=corner, vdd=vdd, header=header, netlist=netlist,
+                            run_dir=run_dir, root=root)
     try:
+        bu = bringup.bring_up(c)
+    except bringup.BringUpError as exc:
+        print(f"lane: FAILED in the bring-up on the model: {exc}", file=sys.stderr)
+        return 1
+    tr, model = bu.trained, bu.model
+    codes = {"pu": tr.pu, "pd": tr.pd, "tpu": tr.tpu, "vr": tr.vref, "dl": tr.delay}
+    align = tr.align_bits - len(PREAMBLE)   # training aligns on the PRBS; measure() on the burst
+    try:
+        m_weye = model.write_eye()
+        sampler = write_sampler(m_weye, vdd)
+        m_reye = model.read_eye(tr.vref, tr.delay)
         op_path = run_dir / "vref_op.sp"
         op_path.write_text(vref_op_deck(header, netlist, models[0], codes["vr"]))
         vref_start = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))
@@ -564,30 +550,47 @@ def main(argv: list[str] | None = None) -> int:
                                   codes, vref_start, args.max_step_ps * 1e-12))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
-        ws = WRITE_SAMPLER_BY_CORNER[corner]
-        sampler = WriteSampler(phase=ws["phase_ps"] * 1e-12, vrefdq_code=ws["vrefdq_code"])
-        align = interim_align_bits(wf, vdd) if args.align_bits is None else args.align_bits
-        res = measure(wf, text, vdd, sampler, align, vref_start["vref"], args.deser_cycles)
+        res = measure(wf, text, vdd, sampler, align, vref_start["vref"], tr.deser_latency_cycles,
+                      trained=1, sampler_from_model=1)
     except (ngspice.SimulationError, ValueError) as exc:
         print(f"lane: FAILED: {exc}", file=sys.stderr)
         return 1
-    (run_dir / "lane.json").write_text(json.dumps(asdict(res), indent=1))
+    h_err = abs(m_reye.height * 1e3 - res.eye_height_mv) / abs(res.eye_height_mv) * 100
+    w_err = (abs(m_reye.width_ui - res.eye_width_ui) / res.eye_width_ui * 100
+             if res.eye_width_ui > 0 else float("inf"))
+    (run_dir / "lane.json").write_text(json.dumps(
+        {**asdict(res), "codes": codes, "model_eye_height_mv": m_reye.height * 1e3,
+         "model_eye_width_ui": m_reye.width_ui, "height_error_pct": h_err,
+         "width_error_pct": w_err, "model_write_eye_height_mv": m_weye.height * 1e3,
+         "model_write_eye_width_ui": m_weye.width_ui, "bringup_cpu_s": bu.cpu_s}, indent=1))
     for line in figure_lines(res):
         print(line)
+    print(f"height_error_pct = {h_err:.6g}")
+    print(f"width_error_pct = {w_err:.6g}")
     # details, not figures (no '=')
+    print(f"detail: trained codes pu {tr.pu} pd {tr.pd} tpu {tr.tpu} vref {tr.vref} delay "
+          f"{tr.delay}, word alignment {tr.align_bits} bits into the demux stream for the first PRBS "
+          f"bit (the model's own: {model.read_offset_bits(tr.delay, tr.vref)}), deserialiser "
+          f"{tr.deser_latency_cycles} clk2 cycles (RTL run)")
+    print(f"detail: model read eye {m_reye.height * 1e3:.1f} mV x {m_reye.width_ui:.3f} UI, "
+          f"transistors {res.eye_height_mv:.1f} mV x {res.eye_width_ui:.3f} UI; model write eye "
+          f"at the DRAM pin {m_weye.height * 1e3:.1f} mV x {m_weye.width_ui:.3f} UI")
     print(f"detail: write errors {res.write_errors}, read errors {res.read_errors}; write sampler "
-          f"{'from the model' if res.write_sampler_from_model else 'from the bench table'} at "
-          f"{res.write_phase_ps:.1f} ps, VrefDQ {res.write_vrefdq_v:.4f} V, worst bit "
-          f"{res.write_worst_bit}; the write eye's own centre {res.write_centre_own_ps:.1f} ps, "
-          f"{res.write_level_own_v:.4f} V")
-    print(f"detail: read sample delay {res.read_sample_delay_ps:.1f} ps, word alignment "
-          f"{res.read_align_bits} bits ({'interim search' if args.align_bits is None else 'given'}),"
-          f" chan_flight {res.chan_flight_ps:.1f} ps, strobe edge minus read eye centre "
-          f"{res.strobe_to_eye_centre_ps:.1f} ps")
+          f"from the model's write eye at {res.write_phase_ps:.1f} ps, VrefDQ code "
+          f"{sampler.vrefdq_code} ({res.write_vrefdq_v:.4f} V), worst bit {res.write_worst_bit}; "
+          f"the transistors' write eye's own centre {res.write_centre_own_ps:.1f} ps, "
+          f"{res.write_level_own_v:.4f} V (not used)")
+    print(f"detail: read sample delay {res.read_sample_delay_ps:.1f} ps, chan_flight "
+          f"{res.chan_flight_ps:.1f} ps, strobe edge minus read eye centre "
+          f"{res.strobe_to_eye_centre_ps:.1f} ps; pad edges {res.pad_rise_delay_ps:.1f} ps rising, "
+          f"{res.pad_fall_delay_ps:.1f} ps falling")
     print(f"detail: Vref less the DAC's operating point: {res.vref_error_0p5ns_mv:.2f} mV at "
           f"0.5 ns, {res.vref_error_rx_en_mv:.2f} mV when rx_en rises, {res.vref_read_low_mv:.2f} "
           f"to {res.vref_read_high_mv:.2f} mV over the read")
     print("detail: energy pJ " + ", ".join(f"{k} {v:.2f}" for k, v in res.energy_pj.items()))
+    print("detail: bring-up block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in
+                                                             bu.cpu_s.items()))
+    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 
 

@@ -1,24 +1,23 @@
-"""The model bench: measure the blocks at the corner, train the codes on the model, and give the
-model's read eye at the slicer input on the trained codes.
+"""The model bench: measure the blocks at the corner, train the codes by the logic on the model,
+and give the model's read eye at the slicer input on the trained codes.
 
-Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  1. ZQ codes (pu, pd, tpu).  INTERIM: the codes nearest 40 ohm from the driver's block bench
-     (the table of bench/lane.py), until the ZQ calibration on the model (meas.zq_char) lands:
-     swap zq_codes() for it.
-  2. Block runs at those codes (meas.characterise): the write and read paths, the preamp's
+Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST): bench.bringup.bring_up, that is
+  1. the ZQ model from the replica's and comparator's transistor decks, and the ZQ codes (pu, pd;
+     tpu = pu) from the ZQ state machine (ip/rtl/zq_cal.sv) in Icarus on that model;
+  2. block runs at those codes (meas.characterise): the write and read paths, the preamp's
      transfer, the strobe line at every code, the Vref DAC at every code, the slicers' sampling
-     instant and offset. Their parameters go to model_params.json in the run folder.
-  3. Training: the Vref and delay codes.  INTERIM: a search in Python over the model's error map
-     (the read burst's PRBS7 at every Vref x delay code; the code pair deepest inside the
-     error-free region), until the logic's read centring in Icarus (bench.logic.train.train)
-     lands: swap train_codes() for it.
-  4. The model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
-     slicers clocked at the trained delay code, so with their kickback), by meas.eye.
+     instant and offset; their parameters go to model_params.json in the run folder;
+  3. training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models finds the
+     Vref and delay codes and the word alignment;
+then 4. the model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
+slicers clocked at the trained delay code, so with their kickback), by meas.eye, and the model's
+error map over every (Vref, delay) code pair with the margins of the trained point in it.
 Prints (figures, from the model on block runs of this corner): eye_height_mv, eye_width_ui,
 map_vref_margin_codes, map_delay_margin_codes, noise_mv_rms, jitter_ps_rms (both 0: the model
-assumes no random noise or jitter); and 'detail:' lines (not figures) with the codes, whether
-they are interim, the write eye at the DRAM pin and the cost of each block run.
-Exit 1 when a block run fails or gives no usable answer, 2 when run outside signoff.
+assumes no random noise or jitter); and 'detail:' lines (not figures) with the codes, the write eye
+at the DRAM pin and the cost of each block run.
+Exit 1 when a block run or a simulation of the logic fails or training flags a failure, 2 when run
+outside signoff.
 """
 from __future__ import annotations
 
@@ -31,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane
+from bench import bringup, lane
 from meas import characterise, ngspice, prbs
 from model.lane_model import LaneModel
 from model.params import LaneParams
@@ -50,53 +49,11 @@ class Codes:
     delay_margin: int       # codes from the trained point to the nearest erring delay code
 
 
-def zq_codes(corner: str) -> tuple[int, int, int]:
-    """INTERIM: the driver block bench's codes nearest 40 ohm at VDDQ/2 at this corner (the table
-    in bench/lane.py), not a ZQ calibration. To be replaced by the ZQ calibration on the ZQ
-    model: meas.zq_char.characterise_zq(...) and the logic's FSM (Trained.pu, .pd, .tpu)."""
-    c = lane.CODES_BY_CORNER[corner]
-    return c["pu"], c["pd"], c["tpu"]
-
-
-def centre_of_map(errors: np.ndarray) -> tuple[int, int, int, int]:
-    """(vref, delay, vref_margin, delay_margin): the error-free cell whose distance to the
-    nearest erring cell (or the map's edge), along its row and along its column, is largest in
-    the smaller of the two directions, then in their sum; ties to the lower codes. A margin is
-    the count of codes from the cell to the nearest erring code on either side (a side with no
-    erring code counts to the map's end plus one)."""
-    e = np.asarray(errors)
-    if e.ndim != 2 or e.size == 0:
-        raise ValueError("error map must be a 2-D array")
-    nv, nd = e.shape
-    best = None
-    for v in range(nv):
-        for d in range(nd):
-            if e[v, d] != 0:
-                continue
-            mv = _run_margin(e[:, d], v)
-            md = _run_margin(e[v, :], d)
-            key = (min(mv, md), mv + md)
-            if best is None or key > best[0]:
-                best = (key, v, d, mv, md)
-    if best is None:
-        raise ValueError("the error map has no error-free cell")
-    return best[1], best[2], best[3], best[4]
-
-
 def _run_margin(line: np.ndarray, k: int) -> int:
     n = line.size
     lo = next((k - j for j in range(k - 1, -1, -1) if line[j] != 0), k + 1)
     hi = next((j - k for j in range(k + 1, n) if line[j] != 0), n - k)
     return int(min(lo, hi))
-
-
-def train_codes(model: LaneModel) -> tuple[int, int, int, int, np.ndarray]:
-    """INTERIM: read centring as a Python search over the model's error map (the read burst's
-    PRBS7), to be replaced by bench.logic.train.train(zq, lane, work) (the logic in Icarus)."""
-    sent = prbs.prbs7(lane.N_PRBS, lane.SEED_READ)
-    emap = model.read_error_map(sent)
-    v, d, mv, md = centre_of_map(emap)
-    return v, d, mv, md, emap
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -112,40 +69,23 @@ def main(argv: list[str] | None = None) -> int:
         print(f"model: environment variable {exc} is not set (run through signoff)",
               file=sys.stderr)
         return 2
-    if corner.name not in lane.CODES_BY_CORNER:
-        print(f"model: no ZQ codes for the corner {corner.name!r}", file=sys.stderr)
-        return 2
     for f in (corner.header, corner.netlist):
         if not f.is_file():
             print(f"model: missing input file {f}", file=sys.stderr)
             return 2
     corner.run_dir.mkdir(parents=True, exist_ok=True)
-    # Where the interim parts go (steps 1 and 3 of the docstring). Once meas.zq_char and
-    # bench.logic.train exist:
-    #     zq = meas.zq_char.characterise_zq(...)              # ZqModel of this corner
-    #     pu, pd, tpu = the ZQ FSM's codes on zq (train()'s ZQ calibration: Trained.pu, .pd, .tpu)
-    #     params = characterise.characterise(corner, pu, pd, tpu); model = LaneModel(params)
-    #     tr = bench.logic.train.train(zq, model, corner.run_dir / "train")
-    #     vref, delay = tr.vref, tr.delay   (and the margins from model.read_error_map)
-    # and the two INTERIM flags below become False.
-    pu, pd, tpu = zq_codes(corner.name)
     try:
-        params, costs = characterise.characterise(corner, pu, pd, tpu)
-    except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:
+        bu = bringup.bring_up(corner)
+    except bringup.BringUpError as exc:
         print(f"model: FAILED: {exc}", file=sys.stderr)
         return 1
-    try:
-        where = corner.run_dir.resolve().relative_to(root.resolve())
-    except ValueError:
-        where = corner.run_dir
-    params.source = (f"python -m bench.model (signoff sim signoff/dataslice.toml model, corner "
-                     f"{corner.name}), run folder {where}")
-    (corner.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
-    model = LaneModel(params)
-    vref, delay, mv, md, emap = train_codes(model)
+    params, model, tr = bu.params, bu.model, bu.trained
+    pu, pd, tpu, vref, delay = tr.pu, tr.pd, tr.tpu, tr.vref, tr.delay
+    emap = model.read_error_map(prbs.prbs7(lane.N_PRBS, lane.SEED_READ))
     np.savetxt(corner.run_dir / "error_map.txt", emap, fmt="%d",
                header="read errors of the model, rows Vref code 0..63, columns delay code 0..63")
-    codes = Codes(pu, pd, tpu, vref, delay, zq_interim=True, train_interim=True,
+    mv, md = _run_margin(emap[:, delay], vref), _run_margin(emap[vref, :], delay)
+    codes = Codes(pu, pd, tpu, vref, delay, zq_interim=False, train_interim=False,
                   vref_margin=mv, delay_margin=md)
     reye = model.read_eye(vref, delay)
     reye_nokick = model.read_eye(vref)
@@ -159,12 +99,13 @@ def main(argv: list[str] | None = None) -> int:
         {**res, "codes": codes.__dict__, "write_eye_height_mv": weye.height * 1e3,
          "write_eye_width_ui": weye.width_ui, "read_centre_delay_ps": reye.centre_delay * 1e12,
          "read_offset_bits": model.read_offset_bits(delay, vref),
-         "costs_cpu_s": {c.name: c.cpu_s for c in costs}}, indent=1))
+         "costs_cpu_s": bu.cpu_s}, indent=1))
     for k, v in res.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    print(f"detail: codes pu {pu} pd {pd} tpu {tpu} vref {vref} delay {delay}; ZQ codes INTERIM "
-          "(the driver block bench's codes nearest 40 ohm, not a ZQ calibration); vref and delay "
-          "INTERIM (a Python search over the model's error map, not the logic's read centring)")
+    print(f"detail: codes pu {pu} pd {pd} tpu {tpu} (ZQ state machine on the ZQ model), vref {vref} "
+          f"delay {delay}, word alignment {tr.align_bits} bits (the logic's training in Icarus on "
+          f"the model: {tr.bursts} bursts, {tr.train_ns / 1e3:.2f} us simulated); the model's own "
+          f"offset of the first bit {model.read_offset_bits(delay, vref)}")
     print(f"detail: model read eye {reye.height * 1e3:.1f} mV x {reye.width_ui:.3f} UI with the "
           f"slicers' kickback at delay code {delay}, {reye_nokick.height * 1e3:.1f} mV x "
           f"{reye_nokick.width_ui:.3f} UI without; write eye at the DRAM pin "
@@ -175,8 +116,9 @@ def main(argv: list[str] | None = None) -> int:
           f"ps; preamp filter {params.preamp.tau1 * 1e12:.1f} / {params.preamp.tau2 * 1e12:.1f} "
           f"ps, delay {params.preamp.t_d * 1e12:.1f} ps, fit rms "
           f"{params.preamp.fit_rms * 1e3:.1f} mV")
-    print("detail: block runs CPU s " + ", ".join(f"{c.name} {c.cpu_s:.1f}" for c in costs)
-          + f", total {sum(c.cpu_s for c in costs):.1f}")
+    print("detail: block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in bu.cpu_s.items())
+          + f", total {sum(bu.cpu_s.values()):.1f}")
+    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 
 

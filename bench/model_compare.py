@@ -5,7 +5,7 @@ DRAM pin of one lane run, beside the model's on the same codes, pattern, bits an
 
 LANE_RUN_DIR holds lane.dat (bench/lane.py, the whole slice as transistors); MODEL_RUN_DIR holds
 model_params.json (bench/model.py, block runs at the same corner). The codes default to the lane
-bench's codes of that corner (CODES_BY_CORNER). Prints height_error_pct and width_error_pct
+run's own codes (the trained codes in its lane.json). Prints height_error_pct and width_error_pct
 (|model - transistors| / transistors, read eye) and details: both eyes, both write eyes, the
 read stream's word offset on both, and the delayed strobe's edges of the lane against the
 model's.
@@ -82,7 +82,7 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     try:
         params = LaneParams.from_json(json.loads((a.model_run / "model_params.json").read_text()))
-        codes = lane.CODES_BY_CORNER[params.corner]
+        codes = json.loads((a.lane_run / "lane.json").read_text())["codes"]
         vref = codes["vr"] if a.vref is None else a.vref
         delay = codes["dl"] if a.delay is None else a.delay
         wf = ngspice.read_wrdata(a.lane_run / "lane.dat", t_end=lane.T_STOP, step=lane.STEP)

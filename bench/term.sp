@@ -83,5 +83,6 @@ echo "settle_ns = $&settle"
 echo "crowbar_peak_ma = $&icbma"
 echo "pad_final_mv = $&vfm"
 echo "term_ohm_est = $&zt"
+rusage
 .endc
 .end

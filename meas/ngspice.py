@@ -127,3 +127,12 @@ def read_wrdata(path: Path, t_end: float | None = None, step: float | None = Non
     if t_end is not None and t[-1] < t_end * (1 - 1e-6) - (step or 0.0):
         raise SimulationError(f"transient stopped at {t[-1]:.4g} s, before its end {t_end:.4g} s")
     return Waveforms(names=names, data=data)
+
+
+def cpu_seconds() -> float:
+    """CPU seconds of this process and of every child it has waited for (ngspice, Icarus): the
+    cost of a command bench's point, printed by the benches as a detail."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime

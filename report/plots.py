@@ -62,12 +62,12 @@ def plot_run(run_dir: Path, out_dir: Path, suffix: str = "tt") -> list[Path]:
     p_read = out_dir / f"read_eye_{suffix}.png"
     eye_png(p_read, x, tr * 1e3, f"read eye at the slicer input, {suffix}: "
             f"{res['eye_height_mv']:.0f} mV, {res['eye_width_ui']:.2f} UI", "outp - outn (mV)", 0.0)
-    x, tr = _fold(t, wf["v(d_dq)"], lane.T_W_PRBS, res["write_sample_delay_ps"] * 1e-12,
+    x, tr = _fold(t, wf["v(d_dq)"], lane.T_W_PRBS, res["write_phase_ps"] * 1e-12,
                   lane.N_PRBS, lane.UI)
     p_write = out_dir / f"write_eye_{suffix}.png"
-    eye_png(p_write, x, tr, f"write eye at the DRAM, {suffix}: "
-            f"{2 * res['write_eye_height_mv']:.0f} mV, {res['write_eye_width_ui']:.2f} UI",
-            "DRAM pad (V)", res["write_vref_v"])
+    eye_png(p_write, x, tr, f"write eye at the DRAM, {suffix}: every bit {res['write_eye_height_mv']:.0f} mV "
+            f"or more from VrefDQ, {res['write_eye_width_ui']:.2f} UI",
+            "DRAM pad (V)", res["write_vrefdq_v"])
     return [p_read, p_write]
 
 

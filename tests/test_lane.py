@@ -14,12 +14,13 @@ VDD = 0.7
 
 
 VREF_START = {"vref": 0.5133317, "t0": 0.42, "s1_0": 0.4233, "cb0": 0.0}
+CODES = {"pu": 33, "pd": 34, "tpu": 33, "vr": 24, "dl": 21}   # as training hands them over
 
 
 def _deck(max_step=1e-12):
     return lane.deck(Path("h.spice"), Path("c.spice"), [ROOT / "ip/spice/dq_slice.sp"],
                      [Path("sources.sp"), Path("channel.sp"), Path("dram.sp")], VDD,
-                     lane.CODES_BY_CORNER["tt"], VREF_START, max_step)
+                     CODES, VREF_START, max_step)
 
 
 def _joined(text):
@@ -71,7 +72,7 @@ def test_data_edges_are_20ps_and_change_250ps_into_the_window():
 
 def test_codes_and_sequence():
     d = _deck()
-    for k, b in enumerate([1, 1, 0, 0, 0, 1]):           # 35
+    for k, b in enumerate([1, 0, 0, 0, 0, 1]):           # 33
         assert f"xl_pu{k} pu{k} 0 bench_level level={{vdd*{b}}}" in d
     for k, b in enumerate([0, 0, 0, 1, 1, 0]):           # 24
         assert f"xl_vr{k} vr{k} 0 bench_level level={{vdd*{b}}}" in d
@@ -82,9 +83,11 @@ def test_codes_and_sequence():
     assert "per=2.500000e-10" in re.search(r"^xstrobe .*$", d, re.M).group(0)
     assert lane.T_STOP <= 40e-9
     assert re.search(r"^tran 1\.000e-12 ", d, re.M)
-    for codes in lane.CODES_BY_CORNER.values():
-        assert set(codes) == {"pu", "pd", "tpu", "vr", "dl"}
-        assert all(0 <= c < 64 for c in codes.values())
+    # every code bit of the trained codes reaches its port: pu 33 = 100001b, dl 21 = 010101b
+    for name, code in CODES.items():
+        for k in range(6):
+            lvl = re.search(rf"^xl_{name}{k} {name}{k} 0 bench_level level={{vdd\*(\d)}}$", d, re.M)
+            assert lvl and int(lvl.group(1)) == (code >> k) & 1, (name, k)
 
 
 def test_cost_options_and_saved_vectors():
@@ -330,7 +333,6 @@ def test_one_read_error_counted(k):
 
 def test_read_checked_at_the_given_alignment_without_search():
     wf, log, _ = _synthetic()
-    assert lane.interim_align_bits(wf, VDD) == ALIGN
     # one bit off: the bench checks there, finds no better offset itself
     assert _measure(wf, log, align=ALIGN + 1).read_errors > 30
     assert _measure(wf, log, align=ALIGN - 1).read_errors > 30
@@ -415,3 +417,22 @@ def test_garbled_write_waveform_fails():
     wf.data[wf.data.shape[0] // 3, wf.names.index("v(d_dq)")] = np.nan
     with pytest.raises(ValueError, match="finite"):
         _measure(wf, log)
+
+
+def test_write_sampler_from_the_model_eye():
+    from meas import eye as E
+    vdd = 0.7
+    def e(h, w, centre, thr):
+        return E.Eye(height=h, width_ui=w, best_delay=centre, centre_delay=centre, threshold=thr,
+                     delays=np.zeros(1), margin=np.zeros(1))
+    # VrefDQ = 0.7 V x (0.60 + 0.0065 k): k = 28 gives 0.5474 V
+    s = lane.write_sampler(e(0.08, 0.8, 444e-12, 0.5474), vdd)
+    assert (s.phase, s.vrefdq_code) == (444e-12, 28)
+    # rounding to the nearer code, either side
+    assert lane.write_sampler(e(0.08, 0.8, 1e-10, 0.7 * (0.60 + 0.0065 * 10.4)), vdd).vrefdq_code == 10
+    assert lane.write_sampler(e(0.08, 0.8, 1e-10, 0.7 * (0.60 + 0.0065 * 10.6)), vdd).vrefdq_code == 11
+    # beyond the range: the end codes
+    assert lane.write_sampler(e(0.08, 0.8, 1e-10, 0.30), vdd).vrefdq_code == 0
+    assert lane.write_sampler(e(0.08, 0.8, 1e-10, 0.69), vdd).vrefdq_code == 50
+    with pytest.raises(ValueError, match="closed"):
+        lane.write_sampler(e(-0.01, 0.0, 1e-10, 0.55), vdd)

@@ -20,11 +20,18 @@ class ModelError(RuntimeError):
     pass
 
 
+def _unwrap(d):
+    """The parameters of a generated case file ({"generated": note, "params": {...}}), or d."""
+    if isinstance(d, dict) and "generated" in d and "params" in d:
+        return d["params"]
+    return d
+
+
 def zq_spec(require: bool = False, path: Path = ZQ_JSON) -> dict:
     """{'kind': 'real'|'standin', 'params': ..., 'source': ...} for passing into a simulation."""
     if path.is_file():
         try:
-            params = json.loads(path.read_text())
+            params = _unwrap(json.loads(path.read_text()))
         except json.JSONDecodeError as e:
             raise ModelError(f"{path} is not valid JSON: {e}") from e
         load_zq({"kind": "real", "params": params})   # fails here, clearly, if it does not load
@@ -51,7 +58,7 @@ def lane_spec(require: bool = False, path: Path = LANE_JSON) -> dict:
     """As zq_spec, for the lane model (model.lane_model.LaneModel built from LaneParams)."""
     if path.is_file():
         try:
-            params = json.loads(path.read_text())
+            params = _unwrap(json.loads(path.read_text()))
         except json.JSONDecodeError as e:
             raise ModelError(f"{path} is not valid JSON: {e}") from e
         load_lane({"kind": "real", "params": params})

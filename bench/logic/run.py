@@ -42,6 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.logic import models, sim
+from meas import ngspice
 
 WIDTH = 8
 
@@ -174,6 +175,7 @@ def main(argv=None) -> int:
     print(f"zq_fail_flagged = {flagged}")
     print(f"reset_unknowns = {unknowns}")
     print(f"detail: {len(runs)} simulations in {time.time() - t0:.0f} s wall")
+    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 
 

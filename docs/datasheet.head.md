@@ -18,7 +18,9 @@ runs with every wire load doubled stand in for layout).
 | strobe_delay | ip/spice/strobe_delay.sp | 6-bit strobe delay line of buffers with switched loads |
 | vref_dac | ip/spice/vref_dac.sp | 6-bit resistor-string DAC, 60 to 95 % of VDDQ |
 | dq_slice | ip/spice/dq_slice.sp | the top: every block above, wired |
-| zq_replica, zq_comparator | (not built yet) | ZQ calibration against 240 ohm |
+| zq_replica | ip/spice/zq_replica.sp | the driver's pull-up and pull-down legs at one sixth of their conductance, on the ZQ pin and on zqmid |
+| zq_comparator, zq_vref | ip/spice/zq_comparator.sp, zq_vref.sp | clocked comparator of the ZQ calibration against VDDQ/2 from a ratioed divider |
+| logic | ip/rtl/*.sv | serialiser, deserialiser, PRBS7, ZQ state machine, read centring, sequencer, registers (docs/logic.md) |
 
 ## Ports of dq_slice
 
@@ -29,7 +31,7 @@ runs with every wire load doubled stand in for layout).
 | tx_en | in | vdd, static | 1 drives the pad, 0 terminates it |
 | pu0..pu5, pd0..pd5 | in | vdd, static | pull-up and pull-down drive codes |
 | tpu0..tpu5 | in | vdd, static | termination code (pull-up legs) |
-| rx_en | in | vdd, static | 1 powers the preamp |
+| rx_en | in | vdd, static | 1 powers the preamp and runs the strobe line's outputs and the demux; 0 holds both slicer clocks low and resets the demux's divider |
 | vr0..vr5 | in | vdd, static | Vref code: Vref = VDDQ x (0.60 + 0.35 x code / 63) |
 | dl0..dl5 | in | vdd, static | strobe delay code |
 | strobe | in | vdd, 4 GHz | read strobe from the DRAM |
@@ -55,7 +57,9 @@ proves no low error rate: the error counts below are counts over the bits simula
 
 The lane bench judges the write burst at the DRAM pad with a sampler as a DRAM has one
 (`meas/dram_sampler.py`): its phase and its VrefDQ come from outside the waveform it judges and stay
-fixed over the burst (a table in `bench/lane.py`, not yet from the model), VrefDQ in steps of
+fixed over the burst (from the model's write eye at the corner, found before the transistor run:
+the phase at its widest open span's middle, VrefDQ the code nearest its vertical centre there),
+VrefDQ in steps of
 0.65 % of VDDQ (60 % to 92.5 %). A write bit passes only when the pad stays on its side of VrefDQ
 and outside the mask VrefDQ +- h/2 over the sampling instant +- a/2:
 
@@ -68,3 +72,32 @@ The write eye it reports is taken at that fixed phase and VrefDQ (height: the sm
 of any bit from VrefDQ at the sampling instant; width: the span of phases about it over which every
 bit stays on its side), and the write mask margin says how far the mask could grow, in mV of height
 and in UI of width, before a bit breaks it (negative when one does).
+
+## Bring-up: what the logic does, in order, with its time-outs
+
+Every lane point of the sign-off run and every model point bring the slice up on the model first
+(`bench/bringup.py`), and the transistor lane then runs on what the logic found (`trained_codes = 1`):
+
+1. ZQ model: the replica's pull-up and pull-down resistance at every code near VDDQ/2 and the
+   comparator's trip point, from their transistor decks at the corner (`meas/zq_char.py`).
+2. ZQ calibration (`zq_cal`, in Icarus around that model): level checks first (the comparator must read
+   0 with the pull-up off and 1 with zqmid at VDDQ, each within 64 cycles, else a flagged time-out),
+   then two passes each for the pull-up against the 240 ohm resistor and for the pull-down against the
+   calibrated pull-up: add legs from all-off until the comparator flips, remove legs from all-on until it
+   flips back, average the two codes. No flip over the range, or a flip at the first step, is a flagged
+   out-of-range failure; the codes then return to 0. The termination code is the pull-up code.
+3. Lane model: every block of the data path measured at those codes (`meas/characterise.py`).
+4. Training (`sequencer` of `dq_logic_top`, in Icarus around both models), each step with its bound:
+
+| step | what | time-out / bound |
+|---|---|---|
+| ZQ | as 2 (the sequencer runs zq_cal again; its codes must equal those the model was measured at) | 16,384 cycles |
+| read alignment | bursts on the centring's grid, centre outwards, until the word aligner finds the PRBS7's start | 256 bursts, each 256 cycles |
+| read centring | a 16 x 16 coarse map of Vref x delay (pass: zero errors in the window), the cell deepest inside the passing region, then a one-code walk along delay and then Vref taking the middle of each passing run | 262,144 cycles, each burst 256 cycles |
+| re-alignment | one burst at the centre | 256 cycles |
+| check | one burst at the centre: same alignment, zero errors in the stream and word checkers | 256 cycles |
+
+A failure names its step (STATUS) and says whether it was a time-out. The training's word alignment
+and the deserialiser's latency in clk2 cycles (counted in the RTL run) go to the lane bench, which
+checks the read words at that alignment and adds those cycles to the pad-to-demux time. Details:
+docs/logic.md.
