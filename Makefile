@@ -57,8 +57,9 @@ check: test ## the tests, then the whole sign-off run, as CI runs it
 logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, and its reset test
 	$(PY) -m bench.logic.run
 
-datasheet: $(VENV)/stamp ## docs/datasheet.md and the README's results, from the last whole run
-	$(PY) -m model.datasheet $(RUN)
+datasheet: $(VENV)/stamp ## docs/datasheet.md, the README's results and performance tables, from the last whole run
+	$(PY) -m report.datasheet $(RUN)
+	$(PY) -m report.perf $(RUN)
 
 clean: ## remove what the runs built
 	rm -rf build

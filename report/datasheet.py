@@ -28,14 +28,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 # The rows the README shows, in order; the datasheet shows every row.
-README_ROWS = ["prbs_tt", "prbs_all", "prbs_write_bits", "prbs_read_bits", "lane_rate", "eye_height",
-               "eye_width", "energy", "latency", "channel_loss", "delay_step", "delay_monotonic",
-               "delay_range", "term_settle", "zq_drive_pu", "zq_drive_pd", "zq_term", "slicer_offset",
-               "lane_trained", "model_height", "model_width"]
+README_ROWS = ["prbs_tt", "prbs_all", "prbs_all_wire2x", "prbs_write_bits", "prbs_read_bits",
+               "lane_rate", "lane_trained", "eye_height", "eye_width", "energy", "latency",
+               "latency_wire2x", "model_height", "model_width", "model_height_wire2x",
+               "model_width_wire2x", "model_eye_height", "model_eye_width", "channel_loss",
+               "delay_step", "delay_monotonic", "delay_range", "term_settle", "zq_drive_pu",
+               "zq_drive_pd", "zq_term", "logic_failures", "logic_cases", "logic_zq_flagged",
+               "logic_reset", "slicer_offset"]
 
 # Where each bench's figures come from (every figure says so).
-SOURCE = {"lane": "schematic, transistors", "channel": "bench model (RLGC)", "delay": "schematic, transistors",
-          "term": "schematic, transistors", "zq": "model and schematic", "offset": "schematic, mismatch",
+SOURCE = {"lane": "schematic, transistors (model_* rows: the model against them)", "channel": "bench model (RLGC)", "delay": "schematic, transistors",
+          "term": "schematic, transistors", "zq": "codes on the model, impedance on transistors", "offset": "schematic, mismatch",
           "model": "model", "logic": "logic around the model", "flow": "gate-level layout"}
 
 
