@@ -82,7 +82,7 @@ def test_parse_results(tmp_path):
         sim.parse_results(x)
 
 
-def test_ports_of_zq_cal_are_the_contracts():
+def test_ports_of_zq_cal_are_the_documented_ones():
     got = [(p.direction, p.name) for p in
            ports.module_ports((ROOT / "ip/rtl/zq_cal.sv").read_text())]
     want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "cmp_i")] + \

@@ -4,7 +4,7 @@
 * Function: out = in delayed by 50 ps + 2 ps x code, outb its complement (code 0 shortest).
 * Model: a threshold buffer, then six binary stages; stage k is a matched ideal line of
 * 2^k x 2 ps, bypassed when code bit k is 0; outputs behind 100 ohm with 20 fF (tau 2 ps).
-*        en = 0 holds both out and outb low (the block's port contract); en = 1 runs the line.
+*        en = 0 holds both out and outb low (the block's port list); en = 1 runs the line.
 * Ports: in (vdd, 4 GHz), c0..c5 (vdd, static code, c0 the LSB), out outb (vdd), en (vdd, static),
 * vdd vss.
 .subckt strobe_delay in c0 c1 c2 c3 c4 c5 out outb en vdd vss

@@ -18,7 +18,9 @@ runs with every wire load doubled stand in for layout).
 | strobe_delay | ip/spice/strobe_delay.sp | 6-bit strobe delay line of buffers with switched loads |
 | vref_dac | ip/spice/vref_dac.sp | 6-bit resistor-string DAC, 60 to 95 % of VDDQ |
 | dq_slice | ip/spice/dq_slice.sp | the top: every block above, wired |
-| zq_replica, zq_comparator | (not built yet) | ZQ calibration against 240 ohm |
+| zq_replica | ip/spice/zq_replica.sp | the driver's pull-up and pull-down legs at one sixth of their conductance, on the ZQ pin and on zqmid |
+| zq_comparator, zq_vref | ip/spice/zq_comparator.sp, zq_vref.sp | clocked comparator of the ZQ calibration against VDDQ/2 from a ratioed divider |
+| logic | ip/rtl/*.sv | serialiser, deserialiser, PRBS7, ZQ state machine, read centring, sequencer, registers (docs/logic.md) |
 
 ## Ports of dq_slice
 
@@ -29,7 +31,7 @@ runs with every wire load doubled stand in for layout).
 | tx_en | in | vdd, static | 1 drives the pad, 0 terminates it |
 | pu0..pu5, pd0..pd5 | in | vdd, static | pull-up and pull-down drive codes |
 | tpu0..tpu5 | in | vdd, static | termination code (pull-up legs) |
-| rx_en | in | vdd, static | 1 powers the preamp |
+| rx_en | in | vdd, static | 1 powers the preamp and runs the strobe line's outputs and the demux; 0 holds both slicer clocks low and resets the demux's divider |
 | vr0..vr5 | in | vdd, static | Vref code: Vref = VDDQ x (0.60 + 0.35 x code / 63) |
 | dl0..dl5 | in | vdd, static | strobe delay code |
 | strobe | in | vdd, 4 GHz | read strobe from the DRAM |
@@ -51,60 +53,109 @@ two-fin device, scaled by the square root of 2 / fins. The channel and the DRAM 
 models (docs/interfaces.md); no compliance with a standard is claimed. A transient of 127 + 127 bits
 proves no low error rate: the error counts below are counts over the bits simulated.
 
+## The write burst's judge: the DRAM's receiver (the bench's own)
+
+The lane bench judges the write burst at the DRAM pad with a sampler as a DRAM has one
+(`meas/dram_sampler.py`): its phase and its VrefDQ come from outside the waveform it judges and stay
+fixed over the burst (from the model's write eye at the corner, found before the transistor run:
+the phase at its widest open span's middle, VrefDQ the code nearest its vertical centre there),
+VrefDQ in steps of
+0.65 % of VDDQ (60 % to 92.5 %). A write bit passes only when the pad stays on its side of VrefDQ
+and outside the mask VrefDQ +- h/2 over the sampling instant +- a/2:
+
+| mask | value | why |
+|---|---|---|
+| h | 60 mV (VrefDQ +- 30 mV) | the receiver's input offset after its VrefDQ training, taken as 15 mV (the bound the specification sets for the controller's own slicers), half a VrefDQ step (2.3 mV at 0.7 V), and about 13 mV for the supply noise and crosstalk that a noiseless transient does not carry; about a sixth of the 350 mV nominal write swing (VDDQ against the 40 ohm termination) |
+| a | 25 ps (0.2 UI at 8 Gb/s) | the sampler's aperture (a few ps) and the DQS-to-DQ skew and jitter left after write levelling |
+
+The write eye it reports is taken at that fixed phase and VrefDQ (height: the smallest distance
+of any bit from VrefDQ at the sampling instant; width: the span of phases about it over which every
+bit stays on its side), and the write mask margin says how far the mask could grow, in mV of height
+and in UI of width, before a bit breaks it (negative when one does).
+
+## Bring-up: what the logic does, in order, with its time-outs
+
+Every lane point of the sign-off run and every model point bring the slice up on the model first
+(`bench/bringup.py`), and the transistor lane then runs on what the logic found (`trained_codes = 1`):
+
+1. ZQ model: the replica's pull-up and pull-down resistance at every code near VDDQ/2 and the
+   comparator's trip point, from their transistor decks at the corner (`meas/zq_char.py`).
+2. ZQ calibration (`zq_cal`, in Icarus around that model): level checks first (the comparator must read
+   0 with the pull-up off and 1 with zqmid at VDDQ, each within 64 cycles, else a flagged time-out),
+   then two passes each for the pull-up against the 240 ohm resistor and for the pull-down against the
+   calibrated pull-up: add legs from all-off until the comparator flips, remove legs from all-on until it
+   flips back, average the two codes. No flip over the range, or a flip at the first step, is a flagged
+   out-of-range failure; the codes then return to 0. The termination code is the pull-up code.
+3. Lane model: every block of the data path measured at those codes (`meas/characterise.py`).
+4. Training (`sequencer` of `dq_logic_top`, in Icarus around both models), each step with its bound:
+
+| step | what | time-out / bound |
+|---|---|---|
+| ZQ | as 2 (the sequencer runs zq_cal again; its codes must equal those the model was measured at) | 16,384 cycles |
+| read alignment | bursts on the centring's grid, centre outwards, until the word aligner finds the PRBS7's start | 256 bursts, each 256 cycles |
+| read centring | a 16 x 16 coarse map of Vref x delay (pass: zero errors in the window), the cell deepest inside the passing region, then a one-code walk along delay and then Vref taking the middle of each passing run | 262,144 cycles, each burst 256 cycles |
+| re-alignment | one burst at the centre | 256 cycles |
+| check | one burst at the centre: same alignment, zero errors in the stream and word checkers | 256 cycles |
+
+A failure names its step (STATUS) and says whether it was a time-out. The training's word alignment
+and the deserialiser's latency in clk2 cycles (counted in the RTL run) go to the lane bench, which
+checks the read words at that alignment and adds those cycles to the pad-to-demux time. Details:
+docs/logic.md.
+
 ## Results
 
-Generated by `python -m report.datasheet` from the run `signoff run signoff/dataslice.toml` at commit c8da564, 2026-12-19; that run ended SIGNOFF FAIL. Do not edit by hand.
+Generated by `python -m report.datasheet` from the run `signoff run signoff/dataslice.toml` at commit b3a891a, 2026-12-19; that run ended SIGNOFF OPEN. Do not edit by hand.
 
 | row | what | limit | worst | unit | corner | status | from |
 |---|---|---|---|---|---|---|---|
-| prbs_tt | PRBS7 errors, write and read bursts, whole lane as transistors, typical corner | at most 0 | 0 | bits | tt | met on the schematic | schematic, transistors |
-| prbs_all | PRBS7 errors, write and read bursts, whole lane as transistors | at most 0 | 0 | bits | tt | met on the schematic | schematic, transistors |
-| prbs_write_bits | bits of the write burst compared with those sent | at least 127 | 127 | bits | tt | met on the schematic | schematic, transistors |
-| prbs_read_bits | bits of the read burst compared with those sent | at least 127 | 127 | bits | tt | met on the schematic | schematic, transistors |
-| lane_rate | bit rate of the lane transient | at least 8 | 8 | Gb/s | tt | met on the schematic | schematic, transistors |
-| lane_trained | 1 when the lane runs on the codes that the logic found on the model at this corner, else 0 | at least 1 | 0 |  | tt | missed on the schematic | schematic, transistors |
-| eye_height | read eye height at the slicer input, transistors | at least 100 | 152.6 | mV | ss | met on the schematic | schematic, transistors |
-| eye_width | read eye width at the slicer input, transistors | at least 0.5 | 0.78581 | UI | ss | met on the schematic | schematic, transistors |
-| energy | energy per bit moved, equal write and read bursts: every supply of the slice, plus the DRAM termination's supply while it terminates writes | at most 1.5 | 0.38201 | pJ/bit | tt | met on the schematic | schematic, transistors |
-| latency | pad-to-word latency: transistors from pad to demux, plus the deserialiser's cycles | at most 12 | - | ns | - | not measured | schematic, transistors |
-| model_height | model against transistors, eye height at the slicer input: /model - transistors/ / transistors | at most 20 | - | % | - | not measured | schematic, transistors |
-| model_width | model against transistors, eye width at the slicer input: /model - transistors/ / transistors | at most 20 | - | % | - | not measured | schematic, transistors |
+| prbs_tt | PRBS7 errors, write and read bursts, whole lane as transistors, typical corner | at most 0 | 0 | bits | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| prbs_all | PRBS7 errors, write and read bursts, whole lane as transistors | at most 0 | 0 | bits | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| prbs_write_bits | bits of the write burst compared with those sent | at least 127 | 127 | bits | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| prbs_read_bits | bits of the read burst compared with those sent | at least 127 | 127 | bits | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| lane_rate | bit rate of the lane transient | at least 8 | 8 | Gb/s | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| lane_trained | 1 when the lane runs on the codes that the logic found on the model at this corner, else 0 | at least 1 | 1 |  | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| eye_height | read eye height at the slicer input, transistors | at least 100 | 159.1 | mV | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| eye_width | read eye width at the slicer input, transistors | at least 0.5 | 0.77732 | UI | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| energy | energy per bit moved, equal write and read bursts: every supply of the slice, plus the DRAM termination's supply while it terminates writes | at most 1.5 | 0.42531 | pJ/bit | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| latency | pad-to-word latency: transistors from pad to demux, plus the deserialiser's cycles | at most 12 | 3.3013 | ns | tt | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_height | model against transistors, eye height at the slicer input: /model - transistors/ / transistors | at most 20 | 7.2807 | % | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_width | model against transistors, eye width at the slicer input: /model - transistors/ / transistors | at most 20 | 4.6274 | % | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
 | channel_loss | insertion loss /S21/ at 4 GHz, pad to pad with the 200 fF at each end, in a 40 ohm reference | at least 5, at most 6 | 5.4719 | dB | tt | met | bench model (RLGC) |
-| zq_drive_pu | driver pull-up impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | - | ohm | - | not measured | model and schematic |
-| zq_drive_pd | driver pull-down impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | - | ohm | - | not measured | model and schematic |
-| zq_term | receive termination impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | - | ohm | - | not measured | model and schematic |
-| delay_step | largest step of the strobe delay line over all codes | at most 8 | 4.505 | ps | ss | met on the schematic | schematic, transistors |
+| zq_drive_pu | driver pull-up impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | 39.469 | ohm | ss | met on the schematic | codes on the model, impedance on transistors |
+| zq_drive_pd | driver pull-down impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | 38.761 | ohm | tt | met on the schematic | codes on the model, impedance on transistors |
+| zq_term | receive termination impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | 39.469 | ohm | ss | met on the schematic | codes on the model, impedance on transistors |
+| delay_step | largest step of the strobe delay line over all codes | at most 8 | 5.98 | ps | ss | met on the schematic | schematic, transistors |
 | delay_monotonic | 1 when every code step of the strobe delay line adds delay, else 0 | at least 1 | 1 |  | tt | met on the schematic | schematic, transistors |
-| delay_range | strobe delay line range, last code against first | at least 125 | 142.53 | ps | ff | met on the schematic | schematic, transistors |
-| term_settle | time from tx_en falling until the termination stays within 5 % of its final value | at most 1 | 0.090166 | ns | ss | met on the schematic | schematic, transistors |
+| delay_range | strobe delay line range, last code against first | at least 125 | 136.97 | ps | ff | met on the schematic | schematic, transistors |
+| term_settle | time from tx_en falling until the termination stays within 5 % of its final value | at most 1 | 0.19818 | ns | ss | met on the schematic | schematic, transistors |
 | slicer_offset | offset of either slicer, referred to its input, after Vref training, worst over the mismatch seeds | at most 15 | - | mV | - | not measured | schematic, mismatch |
 | offset_seeds | mismatch seeds simulated by the offset bench | at least 20 | - |  | - | not measured | schematic, mismatch |
 | offset_sigma | threshold sigma that the offset bench draws for a two-fin device | at least 12 | - | mV | - | not measured | schematic, mismatch |
-| model_eye_height | read eye height at the slicer input, model on trained codes | at least 100 | - | mV | - | not measured | model |
-| model_eye_width | read eye width at the slicer input, model on trained codes | at least 0.5 | - | UI | - | not measured | model |
+| model_eye_height | read eye height at the slicer input, model on trained codes | at least 100 | 170.68 | mV | ss | met on the schematic | model |
+| model_eye_width | read eye width at the slicer input, model on trained codes | at least 0.5 | 0.80329 | UI | ff | met on the schematic | model |
 | timing_margin | timing margin at a bit error rate of 1e-12, model estimate with its stated noise and jitter | at least 0.3 | - | UI | - | not measured (stretch) | model |
 | wake | wake from idle to trained, logic around the model | at most 5 | - | us | - | not measured (stretch) | model |
 | pda_height | worst-case eye height by peak-distortion analysis of block pulse responses | no limit | - | mV | - | not measured (stretch) | model |
 | pda_width | worst-case eye width by peak-distortion analysis of block pulse responses | no limit | - | UI | - | not measured (stretch) | model |
-| noise_assumed | input-referred random noise that the error-rate estimate assumes | no limit | - | mV | - | not measured (stretch) | model |
-| jitter_assumed | random jitter that the error-rate estimate assumes | no limit | - | ps | - | not measured (stretch) | model |
-| map_vref_margin | self-test error map: Vref codes from the trained point to the nearest erring point | no limit | - |  | - | not measured (stretch) | model |
-| map_delay_margin | self-test error map: delay codes from the trained point to the nearest erring point | no limit | - |  | - | not measured (stretch) | model |
-| prbs_all_wire2x | PRBS7 errors, write and read, every wire load doubled | at most 0 | 7 | bits | tt cwire=3e-16 | missed on the schematic | schematic, transistors |
-| eye_height_wire2x | read eye height at the slicer input, every wire load doubled | at least 100 | 153.67 | mV | ss cwire=3e-16 | met on the schematic | schematic, transistors |
-| eye_width_wire2x | read eye width at the slicer input, every wire load doubled | at least 0.5 | 0.76479 | UI | ss cwire=3e-16 | met on the schematic | schematic, transistors |
-| energy_wire2x | energy per bit moved, every wire load doubled | at most 1.5 | 0.38042 | pJ/bit | tt cwire=3e-16 | met on the schematic | schematic, transistors |
-| latency_wire2x | pad-to-word latency, every wire load doubled | at most 12 | - | ns | - | not measured | schematic, transistors |
-| model_height_wire2x | model against transistors, eye height, every wire load doubled | at most 20 | - | % | - | not measured | schematic, transistors |
-| model_width_wire2x | model against transistors, eye width, every wire load doubled | at most 20 | - | % | - | not measured | schematic, transistors |
-| delay_step_wire2x | largest strobe delay step, every wire load doubled | at most 8 | 5.6118 | ps | ss cwire=3e-16 | met on the schematic | schematic, transistors |
+| noise_assumed | input-referred random noise that the error-rate estimate assumes | no limit | 0 | mV | tt | measured on the schematic (stretch) | model |
+| jitter_assumed | random jitter that the error-rate estimate assumes | no limit | 0 | ps | tt | measured on the schematic (stretch) | model |
+| map_vref_margin | self-test error map: Vref codes from the trained point to the nearest erring point | no limit | 20 |  | tt | measured on the schematic (stretch) | model |
+| map_delay_margin | self-test error map: delay codes from the trained point to the nearest erring point | no limit | 17 |  | tt | measured on the schematic (stretch) | model |
+| prbs_all_wire2x | PRBS7 errors, write and read, every wire load doubled | at most 0 | 0 | bits | tt cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| eye_height_wire2x | read eye height at the slicer input, every wire load doubled | at least 100 | 163.55 | mV | ss cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| eye_width_wire2x | read eye width at the slicer input, every wire load doubled | at least 0.5 | 0.79724 | UI | ss cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| energy_wire2x | energy per bit moved, every wire load doubled | at most 1.5 | 0.42786 | pJ/bit | tt cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| latency_wire2x | pad-to-word latency, every wire load doubled | at most 12 | 3.3111 | ns | tt cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_height_wire2x | model against transistors, eye height, every wire load doubled | at most 20 | 5.9252 | % | ss cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_width_wire2x | model against transistors, eye width, every wire load doubled | at most 20 | 4.0605 | % | ff cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| delay_step_wire2x | largest strobe delay step, every wire load doubled | at most 8 | 5.51 | ps | ss cwire=3e-16 | met on the schematic | schematic, transistors |
 | delay_monotonic_wire2x | strobe delay line monotonic, every wire load doubled | at least 1 | 1 |  | tt cwire=3e-16 | met on the schematic | schematic, transistors |
-| delay_range_wire2x | strobe delay line range, every wire load doubled | at least 125 | 171.51 | ps | ff cwire=3e-16 | met on the schematic | schematic, transistors |
-| term_settle_wire2x | termination settling after tx_en falls, every wire load doubled | at most 1 | 0.10002 | ns | ss cwire=3e-16 | met on the schematic | schematic, transistors |
-| logic_failures | failed checks of the logic's self-checking bench around the model | at most 0 | - |  | - | not measured | logic around the model |
-| logic_cases | cases run: calibration and training that succeed, and ZQ resistors out of range both ways | at least 3 | - |  | - | not measured | logic around the model |
-| logic_zq_flagged | out-of-range ZQ resistor cases (too low, too high) that ended in a flagged failure | at least 2 | - |  | - | not measured | logic around the model |
-| logic_reset | output bits unknown (x or z) after reset in the Icarus reset test | at most 0 | - |  | - | not measured | logic around the model |
+| delay_range_wire2x | strobe delay line range, every wire load doubled | at least 125 | 139.36 | ps | ff cwire=3e-16 | met on the schematic | schematic, transistors |
+| term_settle_wire2x | termination settling after tx_en falls, every wire load doubled | at most 1 | 0.20203 | ns | ss cwire=3e-16 | met on the schematic | schematic, transistors |
+| logic_failures | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | met | logic around the model |
+| logic_cases | cases run: calibration and training that succeed, and ZQ resistors out of range both ways | at least 3 | 32 |  | tt | met | logic around the model |
+| logic_zq_flagged | out-of-range ZQ resistor cases (too low, too high) that ended in a flagged failure | at least 2 | 2 |  | tt | met | logic around the model |
+| logic_reset | output bits unknown (x or z) after reset in the Icarus reset test | at most 0 | 0 |  | tt | met | logic around the model |
 | flow_setup_ss | worst setup slack after routing, slow Liberty corner, 5 % derate | at least 0 | - | ns | - | not measured | gate-level layout |
 | flow_hold_ss | worst hold slack after routing, slow Liberty corner, 5 % derate | at least 0 | - | ns | - | not measured | gate-level layout |
 | flow_setup_ff | worst setup slack after routing, fast Liberty corner, 5 % derate | at least 0 | - | ns | - | not measured | gate-level layout |

@@ -21,8 +21,8 @@ run where one was kept (the sign-off run of commit c8da564).
   stray files and gave a mux error count of 5.4. Fix: `gt` and `lt`.
 - **Switches that the ZQ replica could not copy.** The 20-fin pmos / 2-fin nmos pull-up switch and
   the 14 / 2-fin pull-down switch of the 1X leg have no integer one-sixth, so a replica at one sixth
-  of the conductance could not be built from the same devices. Fix: the switch sizes of the shared
-  contract (pull-up pmos 24 w, nmos 6 w; pull-down nmos 18 w, pmos 6 w; 1000 / w ohm), pre-drivers
+  of the conductance could not be built from the same devices. Fix: the switch sizes fixed so that the
+  replica is exactly a sixth (pull-up pmos 24 w, nmos 6 w; pull-down nmos 18 w, pmos 6 w; 1000 / w ohm), pre-drivers
   resized for the larger gates; 40 ohm now falls at code 33 at tt (driver bench).
 - **Duty-cycle distortion and dead time hidden by a mean.** The driver bench printed only the mean of
   the rising and falling din-to-pad delays; they differed by 43 / 54 / 37 ps (tt / ss / ff), 0.3 to
@@ -219,7 +219,7 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   cases of the logic bench).
 - **Reset test checking 2 of 8 outputs.** The port list parser took the `);` inside a port's comment
   in zq_cal.sv as the list's end. Fix: comments stripped before parsing; a pytest holds zq_cal's
-  parsed ports to the contract's list, and another feeds a module with an unreset output.
+  parsed ports to its documented port list, and another feeds a module with an unreset output.
 - **Tests after the first stopped.** cocotb ends a test's clocks and coroutines when it ends, so the
   state-carrying tests of tb_top ended with "simulation ended prematurely". Fix: each test starts
   the clocks and the bench's processes again (the design keeps its state).
