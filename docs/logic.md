@@ -141,7 +141,15 @@ time). The planted fault `logic_unreset_word` (tests/faults/logic_unreset_word.p
 deserialiser's word register without its reset), applied to a copy of commit 072a505 and run the
 same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the deserialiser's and
 the top's reset tests). These figures come from stand-in models
-and judge nothing until the models' parameter files exist.
+and judge nothing.
+
+On the real models (the sign-off run of commit b3a891a: `signoff run signoff/dataslice.toml`, the
+`logic` point, `--require-models`, parameters from tests/cases/zq_model_tt.json and
+lane_model_tt.json, generated from the model bench's block runs at tt): failures = 0, cases = 32,
+zq_fail_flagged = 2, reset_unknowns = 0; trained at pu 33, pd 34, Vref 24, delay 16, alignment 13
+bits in 341 bursts (24.5 us simulated, 8-bit width), the model's passing runs Vref 5..48 and delay
+0..33 at the centre, 16 loop-back words and 144 serialised bits with no error, the warm start 6.75
+us in 87 bursts.
 
 ## Commands
 
@@ -153,7 +161,6 @@ and judge nothing until the models' parameter files exist.
 
 ## Known limits
 
-- Until the models' parameter files exist, every figure of the bench comes from stand-ins.
 - The receive side relies on clk2 being quiet while rx_en = 0 (rx_demux and strobe_delay held by
   en = rx_en); the benches gate clk2 so, and do not model clk2 running through rx_en's fall.
 - The alignment step needs the training burst's start within the first 104 bits of the stream, and

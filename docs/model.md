@@ -14,7 +14,7 @@ SI units throughout (s, V).
 | `model/preamp.py` | rx_preamp as a Wiener model: `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
 | `model/lane_model.py` | `LaneModel`: read and write waveforms, strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
-| `bench/model.py` | the `model` command bench: characterise, train (interim), the model's eye |
+| `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training), the model's eye |
 | `bench/model_compare.py` | the model against a lane run of the transistors |
 | `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
 
@@ -91,7 +91,27 @@ Both read the first sent bit at stream position 12 with no error; the model's de
 0.2 ps after the transistors' (median over the burst). Without the kickback the model's read eye is
 199.3 mV x 0.819 UI.
 
-## The model bench's figures (model, on block runs of each corner; interim codes)
+## The model on the trained codes, against the transistors (the sign-off run of commit b3a891a)
+
+Each lane point of `signoff run signoff/dataslice.toml` at commit b3a891a brought the slice up on the
+model at its own corner and wire load (ZQ codes from the ZQ state machine, Vref, delay and word
+alignment from the logic's training in Icarus), then ran the transistor lane on those codes. Read eye
+at the slicer input, same codes, pattern, bits and definitions (model with the slicers' kickback):
+
+| point | codes pu / pd / tpu, Vref, delay, alignment | model | transistors | height, width error |
+|---|---|---|---|---|
+| tt | 33 / 34 / 33, 24, 16, 13 | 221.9 mV x 0.822 UI | 213.9 mV x 0.790 UI | 3.7 %, 4.0 % |
+| ss | 43 / 42 / 43, 24, 45, 12 | 170.7 mV x 0.813 UI | 159.1 mV x 0.777 UI | 7.3 %, 4.6 % |
+| ff | 26 / 27 / 26, 23, 20, 13 | 234.2 mV x 0.803 UI | 226.3 mV x 0.768 UI | 3.5 %, 4.6 % |
+| tt, cwire 0.30 fF | 33 / 34 / 33, 24, 15, 13 | 215.3 mV x 0.821 UI | 211.4 mV x 0.791 UI | 1.9 %, 3.8 % |
+| ss, cwire 0.30 fF | 43 / 42 / 43, 25, 41, 12 | 173.2 mV x 0.821 UI | 163.6 mV x 0.797 UI | 5.9 %, 3.0 % |
+| ff, cwire 0.30 fF | 26 / 27 / 26, 24, 20, 13 | 245.4 mV x 0.821 UI | 239.0 mV x 0.789 UI | 2.7 %, 4.1 % |
+
+At every point the model's word alignment equals the one training found, and the transistor lane
+read its 127 bits at it with no error. The model's write eye at the DRAM pin (88.2 mV x 0.876 UI at
+tt) gave the DRAM sampler's phase and VrefDQ.
+
+## The model bench's figures before training was joined (model, on block runs of each corner; interim codes)
 
 `signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd. ZQ codes: the driver block bench's
 codes nearest 40 ohm (interim); Vref and delay: the interim search over the model's error map.
