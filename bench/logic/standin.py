@@ -73,7 +73,7 @@ class StandinLaneModel:
     (v0, d0) with semi-axes (av, ad) codes; outside it, a number of bits that grows with the distance
     are flipped, at positions drawn from a generator seeded by the point (fixed seeds). The read
     stream is a lead of idle ones and the preamble, the bits sent, one idle bit, and ones to the end
-    of the last nibble; the leading run is lead0 bits, one more from delay code d_step up (made up, to make
+    of the last nibble; the idle prefix is lead0 bits, one more from delay code d_step up (made up, to make
     the alignment depend on the delay code). Writes come back as sent."""
     v0: float = 30.0
     d0: float = 26.0

@@ -9,7 +9,7 @@ One test a block (block_NAME); run.py builds each block as its own top and runs 
   deserialiser  a fixed pseudo-random stream at every alignment 0 .. 2*Width+3: word k equals
                 stream bits align + k*Width ...
   word_align    the training burst behind leads of 0 .. 40 bits (idle ones and the preamble, or
-                pseudo-random bits): align_o equals the leading run's length
+                pseudo-random bits): align_o equals that prefix's length
 Inputs change at falling edges of clk_i; the design takes them at rising edges.
 """
 from __future__ import annotations
