@@ -1,15 +1,29 @@
-vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string current, settling
+vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string current, settling,
+* and how vref follows a fast step of VDDQ
 * Code bits come from pulse sources behind 1 kohm (real source impedance, 20 ps edges): their DC
 * level is bit k of the code under test (b_k), and for the settling runs they step to e_k at 1 ns.
+* VDDQ comes from its own source behind 1 ohm (the DAC draws about 20 uA, so 20 uV drop); in the
+* last run it steps by dq (35 mV) in 100 ps at tq (2 ns), at code 24 (the Vref code trained at tt
+* and ss; ff trained 23), with the code held.
 * vref drives the gate of rx_preamp, as in dq_slice (pad held at 0.5 V, preamp enabled).
 * Figures: inl_mv (worst |vref - formula|), dnl_mv (worst |step - ideal step|), step_min_mv,
 * step_max_mv, istring_ua (supply current of vddq at code 31), settle_up_ns / settle_dn_ns (code 0
 * to 63 and 63 to 0, from the code step until vref stays within 1 mV, either side, of its value at
 * the new code's operating point). A transient that ends with vref still more than 1 mV away exits
 * with code 1 and prints no settling figure.
+* VDDQ step: the read levels at the pad are VDDQ times ratios of resistances (the termination to
+* VDDQ against the far end's driver), so their fractional change is VDDQ's, at once. vq_follow_fast
+* and vq_follow_settled are vref's fractional change over VDDQ's, (dvref / vref) / (dvddq / vddq),
+* from 0.1 ns before the step to 0.1 ns after its edge ends (tq + 0.2 ns) and to the transient's
+* end (tq + 58 ns): 1 when vref follows VDDQ as the read levels do. vq_track_mv is the worst
+* |vref - vref0 x vddq / vddq0| from the step to the end (vref0, vddq0 before the step);
+* vq_step_mv the step of v(vddq) as measured. A run that ends with that error above 1 mV exits
+* with code 1.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0
-Vddq vddq 0 {vdd}
+.param dq=0 tq=2n
+Vddq vddqs 0 pwl(0 {vdd} {tq} {vdd} {tq+100p} {vdd+dq})
+Rddq vddqs vddq 1
 Vdd vdd 0 {vdd}
 Vc0 c0s 0 pulse({b0*vdd} {e0*vdd} 1n 20p 20p 1u 2u)
 Vc1 c1s 0 pulse({b1*vdd} {e1*vdd} 1n 20p 20p 1u 2u)
@@ -149,6 +163,42 @@ meas tran tdn when dev = 0.001 cross=LAST
 set tp = $curplot
 setplot const
 let tsd = ({$tp}.tdn - 1e-9) * 1e9
+destroy $tp
+* VDDQ step at code 24 (0b011000), the code held
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 1
+alterparam b4 = 1
+alterparam b5 = 0
+alterparam e0 = 0
+alterparam e1 = 0
+alterparam e2 = 0
+alterparam e3 = 1
+alterparam e4 = 1
+alterparam e5 = 0
+alterparam dq = 0.035
+reset
+tran 10p 60n
+meas tran vr0 find v(vref) at=1.9n
+meas tran vq0 find v(vddq) at=1.9n
+meas tran vr1 find v(vref) at=2.2n
+meas tran vq1 find v(vddq) at=2.2n
+meas tran vr2 find v(vref) at=59.9n
+meas tran vq2 find v(vddq) at=59.9n
+let trk = abs(v(vref) - vr0 * v(vddq) / vq0)
+meas tran trkend find trk at=59.9n
+if trkend > 0.001
+  echo "error: vref is $&trkend V from vref0 x vddq / vddq0 at the end of the VDDQ step run"
+  quit 1
+end
+meas tran trkmax max trk from=2n to=59.9n
+set tp = $curplot
+setplot const
+let vqf = (({$tp}.vr1 - {$tp}.vr0) / {$tp}.vr0) / (({$tp}.vq1 - {$tp}.vq0) / {$tp}.vq0)
+let vqs = (({$tp}.vr2 - {$tp}.vr0) / {$tp}.vr0) / (({$tp}.vq2 - {$tp}.vq0) / {$tp}.vq0)
+let vqtrk = {$tp}.trkmax * 1000
+let vqstp = ({$tp}.vq2 - {$tp}.vq0) * 1000
 echo "inl_mv = $&inl"
 echo "dnl_mv = $&dnl"
 echo "step_min_mv = $&stpmin"
@@ -157,5 +207,9 @@ echo "lsb_mv = $&lsb"
 echo "istring_ua = $&istr"
 echo "settle_up_ns = $&tsu"
 echo "settle_dn_ns = $&tsd"
+echo "vq_step_mv = $&vqstp"
+echo "vq_follow_fast = $&vqf"
+echo "vq_follow_settled = $&vqs"
+echo "vq_track_mv = $&vqtrk"
 .endc
 .end
