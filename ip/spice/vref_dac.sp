@@ -10,8 +10,14 @@
 *   on vddq) whose active-low select sk_bj turns on the switches of value j. pmos alone suffice,
 *   since every tap sits at 60 % of VDDQ or more: the on switch has 0.40 V (ss) or more of
 *   source-to-gate drive; an nmos half, as in a transmission gate, would have at most 0.3 V (ff) and
-*   add little but devices. A small decoupling capacitor on vref holds it against the preamp's
-*   kickback through its gate-drain capacitance.
+*   add little but devices. The decoupling on vref, 100 fF in all, holds it against the preamp's
+*   kickback through its gate-drain capacitance, and is split between vddq (Cdec_q, 76 fF) and vss
+*   (Cdec_s, 24 fF) so that vref follows VDDQ at high frequency as it does at DC: the read levels
+*   at the pad ride on VDDQ (the termination is to VDDQ), and with all of it to vss vref stopped
+*   following VDDQ above about 15 MHz (tens of kohm of tree and tap into 100 fF). With the split,
+*   vref's share of a fast VDDQ step is the capacitive divider's, (Cdec_q + the parasitics to
+*   vddq) / (all of vref's capacitance), made equal to the DC share at the trained codes: the
+*   resistive path and the capacitive one then agree, and vref moves with VDDQ at once and stays.
 *
 * Ports, in order:
 *   c0..c5      in   vdd (= vddq level), static   Vref code, c0 the LSB; each sees one inverter
@@ -27,15 +33,22 @@
 * ratios hold over the resistor spread, so vref tracks VDDQ at every corner; the output carries no
 * DC load (a gate), so the switches drop no DC voltage but for leakage.
 * Block bench figures (schematic, transistors; the preamp's gate as load; runs `signoff sim
-* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15` on this file):
+* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15 --out
+* /work/runs/vref_after_C` on this file at commit @COMMIT@):
 *   corner | inl_mv | dnl_mv | istring_ua | settle_up_ns (0 -> 63) | settle_dn_ns (63 -> 0)
-*   tt     | 0.0022 | 0.0011 | 19.4       | 7.6                    | 15.6
-*   ss     | 0.086  | 0.042  | 15.4       | 13.2                   | 26.2
-*   ff     | 0.0004 | 0.0002 | 25.5       | 4.6                    | 9.3
+@TAB1@
 * (settling: from the code step until vref stays within 1 mV, either side, of the new code's
 * operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff).)
+* VDDQ step of 35 mV in 100 ps behind 1 ohm at code 24, same runs: vref's fractional change over
+* VDDQ's 0.1 ns after the edge (fast) and 58 ns after the step (settled), and the worst error
+* against vref0 x vddq / vddq0 (the read levels' fractional change is VDDQ's, 1):
+*   corner | fast, all to vss | fast, split | settled, split | track_mv, all to vss | track_mv, split
+@TAB2@
+* ("all to vss": 100 fF from vref to vss, the same bench on the previous version of this file at
+* commit a1d1358, `--out /work/runs/vref_before_C`; its other figures equal the table above's
+* within @BEFDIFF@.)
 * The block took 276 devices with a six-level transmission-gate tree; it now takes 144 (84 switches,
-* 60 in the decoders).
+* 60 in the decoders), and two capacitors.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device          | nfin, m | role                  | why this size
@@ -51,15 +64,35 @@
 *   Ninv_c*         | 1/1, 1  | code complement       | static
 *   Nd*_* (NAND2)   | 1/1, 1  | select decoder        | static; each select drives 16 (level 1), 4
 *                   |         |                       | (level 2) or 1 (level 3) switch gates, a few fF
-*   Cdec            | 100 fF  | vref decoupling       | holds vref against the preamp's kickback (not
-*                   |         |                       | measured on its own here); time constant about
-*                   |         |                       | 3 ns at tt with the tree (settle_dn_ns / ln 245)
+*   Cdec_q, Cdec_s  | 76, 24 fF | vref decoupling     | 100 fF in all holds vref against the preamp's
+*                   |         |                       | kickback (not measured on its own here); time
+*                   |         |                       | constant about 3 ns at tt with the tree
+*                   |         |                       | (settle_dn_ns / ln 245). The split: vref's
+*                   |         |                       | fast share of VDDQ is (Cdec_q + Pq) / (100 fF
+*                   |         |                       | + Pq + Ps), to equal the DC share 0.60 + 0.35 x
+*                   |         |                       | 24 / 63 = 0.733 at code 24 (Vref trained 24 at
+*                   |         |                       | tt and ss, 23 at ff, sign-off run of commit
+*                   |         |                       | b3a891a; 0.719 to 0.739 over codes 23 to 25).
+*                   |         |                       | The parasitics, from the bench's fast figure
+*                   |         |                       | at tt on three splits: Pq about 3.7 fF (most
+*                   |         |                       | likely the level-3 switches' bodies and off
+*                   |         |                       | gates, on vddq; not isolated by a run), Ps
+*                   |         |                       | about 5.5 fF (the preamp's gate, the wires);
+*                   |         |                       | so 0.733 x 109 fF - 3.7 fF = 76 fF.
+*                   |         |                       | @SPLITS@
 *
 * Wire load: every net made here (taps, tree nodes, decoder nets and the NAND2 stack nodes) carries
 * C... net 0 {cwire}; vref is a port, loaded by the level above. Ideal resistors carry {rspread},
 * the capacitor {cspread}.
 * Known limits: the output resistance depends on the code (tap position and tree), tens of kohm;
 * fine for a gate, not for a resistive load. Code inputs are taken at vddq level (vdd = vddq).
+* The split matches the DC share at one code: away from the trained codes vref's fast share of a
+* VDDQ step stays about 0.73 while the DC share runs from 0.60 (code 0) to 0.95 (code 63), so the
+* fast figure would be about 1.22 to 0.77 there (the divider's arithmetic; only code 24 is run).
+* VDDQ noise above about 15 MHz now reaches vref at that share, as it reaches the read levels.
+* vref starts with VDDQ: from 0 V on every node it follows a VDDQ ramp; held at its operating
+* point (an initial condition) while VDDQ rises from 0, it is pushed up by about 0.73 x VDDQ and
+* relaxes through the tree (time constant a few ns).
 * While the code changes, a level's decoder may briefly select two switches or none; the settling
 * figures (all six bits stepping at once) include that.
 * inl_mv is highest at ss (hot), where the off switches leak most; the bench does not separate the
@@ -286,8 +319,9 @@ Nw3_0 m2_0 s2_b0 vref vddq pmos_lvt nfin=2
 Nw3_1 m2_1 s2_b1 vref vddq pmos_lvt nfin=2
 Nw3_2 m2_2 s2_b2 vref vddq pmos_lvt nfin=2
 Nw3_3 m2_3 s2_b3 vref vddq pmos_lvt nfin=2
-* decoupling on vref
-Cdec vref vss {100f*cspread}
+* decoupling on vref, split between vddq and vss (76 : 24, see the sizing table)
+Cdec_q vref vddq {76f*cspread}
+Cdec_s vref vss {24f*cspread}
 * wire load on every local net (vref is a port: the level above loads it)
 Cw_c0_b c0_b vss {cwire}
 Cw_c1_b c1_b vss {cwire}
