@@ -34,19 +34,23 @@
 * DC load (a gate), so the switches drop no DC voltage but for leakage.
 * Block bench figures (schematic, transistors; the preamp's gate as load; runs `signoff sim
 * bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15 --out
-* /work/runs/vref_after_C` on this file at commit @COMMIT@):
+* /work/runs/vref_after_C` on this file at commit 7e24744):
 *   corner | inl_mv | dnl_mv | istring_ua | settle_up_ns (0 -> 63) | settle_dn_ns (63 -> 0)
-@TAB1@
+*   tt     | 0.0022 | 0.0011 | 19.4       | 7.6                    | 15.6
+*   ss     | 0.086  | 0.042  | 15.4       | 13.2                   | 26.2
+*   ff     | 0.0004 | 0.0004 | 25.5       | 4.6                    | 9.3
 * (settling: from the code step until vref stays within 1 mV, either side, of the new code's
 * operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff).)
 * VDDQ step of 35 mV in 100 ps behind 1 ohm at code 24, same runs: vref's fractional change over
 * VDDQ's 0.1 ns after the edge (fast) and 58 ns after the step (settled), and the worst error
 * against vref0 x vddq / vddq0 (the read levels' fractional change is VDDQ's, 1):
-*   corner | fast, all to vss | fast, split | settled, split | track_mv, all to vss | track_mv, split
-@TAB2@
+*   corner | fast: all to vss, split | settled: all to vss, split | track_mv: all to vss, split
+*   tt     | 0.047, 0.997            | 1.000, 1.000               | 25.3, 0.27
+*   ss     | 0.026, 1.010            | 0.9999, 0.9999             | 25.5, 0.50
+*   ff     | 0.082, 0.982            | 1.000, 1.000               | 25.1, 0.50
 * ("all to vss": 100 fF from vref to vss, the same bench on the previous version of this file at
 * commit a1d1358, `--out /work/runs/vref_before_C`; its other figures equal the table above's
-* within @BEFDIFF@.)
+* within 0.001 ns and 0.2 uV.)
 * The block took 276 devices with a six-level transmission-gate tree; it now takes 144 (84 switches,
 * 60 in the decoders), and two capacitors.
 *
@@ -55,12 +59,12 @@
 *   Rbot, Rs*, Rtop | 108, 1, 9 x 200 ohm | string    | ratios set the taps; 36 kohm total sets 19.4 uA
 *   Nw1_*, Nw2_*, Nw3_* | 2, 1 | tree switch (pmos)  | no DC current flows, so only the settling time
 *                   |         |                       | counts: the weakest path (tap 0, 0.40 V of drive
-*                   |         |                       | at ss) into Cdec (120 fF at ss) settles in 26 ns
-*                   |         |                       | with 2 fins (table above), a margin of more than
-*                   |         |                       | 3x on 100 ns; wider switches add leakage and
-*                   |         |                       | node capacitance for a margin not needed (the
-*                   |         |                       | device count does not change with nfin; other
-*                   |         |                       | fin counts were not simulated)
+*                   |         |                       | at ss) into Cdec_* (120 fF at ss) settles in
+*                   |         |                       | 26 ns with 2 fins (table above), a margin of
+*                   |         |                       | more than 3x on 100 ns; wider switches add
+*                   |         |                       | leakage and node capacitance for a margin not
+*                   |         |                       | needed (the device count does not change with
+*                   |         |                       | nfin; other fin counts were not simulated)
 *   Ninv_c*         | 1/1, 1  | code complement       | static
 *   Nd*_* (NAND2)   | 1/1, 1  | select decoder        | static; each select drives 16 (level 1), 4
 *                   |         |                       | (level 2) or 1 (level 3) switch gates, a few fF
@@ -78,12 +82,18 @@
 *                   |         |                       | likely the level-3 switches' bodies and off
 *                   |         |                       | gates, on vddq; not isolated by a run), Ps
 *                   |         |                       | about 5.5 fF (the preamp's gate, the wires);
-*                   |         |                       | so 0.733 x 109 fF - 3.7 fF = 76 fF.
-*                   |         |                       | @SPLITS@
+*                   |         |                       | so 0.733 x 109 fF - 3.7 fF = 76 fF (below).
+* The splits tried (Cdec_q : Cdec_s, fF; the bench at tt; fast figure, track_mv): 0 : 100 gave
+* 0.047, 25.3 mV (commit a1d1358, /work/runs/vref_before_tt); 50 : 50 gave 0.672, 8.5 mV; 73 : 27 (the
+* DC share alone) 0.960, 1.06 mV (the deck of /work/runs/vref_after_tt with the two capacitors
+* edited in its copy of the cells, ngspice by hand, /work/runs/vref_splits_tt/half and .../dcshare);
+* 76 : 24 gives 0.997, 0.27 mV. Half and half is not close: vref would take only two thirds of
+* VDDQ's fractional change at first, and 8.5 mV of a 35 mV step would reach the read as an error
+* of vref against the read levels' middle for a few ns.
 *
 * Wire load: every net made here (taps, tree nodes, decoder nets and the NAND2 stack nodes) carries
 * C... net 0 {cwire}; vref is a port, loaded by the level above. Ideal resistors carry {rspread},
-* the capacitor {cspread}.
+* the capacitors {cspread}.
 * Known limits: the output resistance depends on the code (tap position and tree), tens of kohm;
 * fine for a gate, not for a resistive load. Code inputs are taken at vddq level (vdd = vddq).
 * The split matches the DC share at one code: away from the trained codes vref's fast share of a
@@ -97,7 +107,8 @@
 * figures (all six bits stepping at once) include that.
 * inl_mv is highest at ss (hot), where the off switches leak most; the bench does not separate the
 * leakage's share from the string's.
-* Bench: bench/blocks/vref_dac.sp (vref at all 64 codes: inl_mv, dnl_mv, istring_ua; settling).
+* Bench: bench/blocks/vref_dac.sp (vref at all 64 codes: inl_mv, dnl_mv, istring_ua; settling;
+* a VDDQ step at code 24: vq_follow_fast, vq_follow_settled, vq_track_mv).
 
 .subckt vref_dac c0 c1 c2 c3 c4 c5 vref vddq vss
 * code decoders on vddq: pair k = (c[2k+1], c[2k]) gives four active-low selects sk_b0..sk_b3;

@@ -114,6 +114,17 @@ run where one was kept (the sign-off run of commit c8da564).
   second-largest block. Fix: three levels of 4:1 pmos switches with 2-to-4 decoders, 144 devices
   (the taps sit at 60 % of VDDQ or more, so pmos alone pass them); settling 0 -> 63 / 63 -> 0 is now
   7.6 / 15.6 ns at tt, 13.2 / 26.2 at ss, 4.6 / 9.3 at ff (blk_vref_dac, each corner).
+- **Vref did not follow a fast VDDQ step as the read levels do.** All of Vref's 100 fF went to vss,
+  while the read levels at the pad ride on VDDQ (the termination is to VDDQ). On a 35 mV step of
+  VDDQ in 100 ps at code 24, Vref took 0.047 (tt), 0.026 (ss) and 0.082 (ff) of VDDQ's fractional
+  change 0.1 ns after the edge, and was up to 25.5 mV off VDDQ's share for several ns
+  (`signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15`, commit
+  a1d1358, `--out /work/runs/vref_before_C`). Cause: tens of kohm of tap and tree into a capacitor to
+  vss alone, so above about 15 MHz Vref held still. Fix: the decoupling split 76 fF to vddq, 24 fF
+  to vss, so that the capacitive share, with the parasitics (about 3.7 fF to vddq, 5.5 fF to vss),
+  equals the DC share at code 24 (0.733); half and half gave 0.67 at tt. Now 0.997 / 1.010 / 0.982,
+  at most 0.27 / 0.50 / 0.50 mV off, settling and DC figures unchanged (commit 7e24744, `--out
+  /work/runs/vref_after_C`).
 
 - **Merged per-stage binary loads were not monotonic** (trial netlist, hand run at tt with static codes,
   not kept): each stage carried bits 0..5 as nets of 1..32 fins. Every net has its own wire load and
