@@ -14,10 +14,9 @@ transistors': |model - transistors| / transistors.
 Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
   0 - 0.2 ns      power-up: every supply ramps from 0 to vdd; the transient starts from that powered-
                   down state (uic) rather than from an operating point, which ngspice does not find
-                  for the whole lane at every corner; only the Vref DAC starts settled, every node
-                  of xdut.xvref at its own operating point at the corner and code (.ic from a short
-                  deck of the DAC alone, vref_op.sp), standing for its settling over the
-                  microseconds before a burst
+                  for the whole lane at every corner; the Vref DAC rides the VDDQ ramp through its
+                  vddq-side decoupling and is within about 0.1 mV of its own operating point (vref_op.sp,
+                  a short deck of the DAC alone at the corner and code) by the time rx_en rises
   0 - 2 ns        settle: clocks run, data idle high, tx_en = 1, DRAM terminating, rx_en = 0
   2 - 19 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (3.0 - 18.875 ns), 1 idle bit,
                   the serialiser's bits as four 2 GHz PWL sources d0..d3 (100 ohm, 20 ps edges,
@@ -148,8 +147,9 @@ def saved(wave: str) -> str:
 
 def vref_op_deck(header: Path, netlist: Path, sources: Path, code: int) -> str:
     """The Vref DAC alone at the corner (the header's parameters) and the lane's Vref code: one
-    operating point, every node of the instance printed, to start the lane's DAC from."""
-    L = ["* lane start-up: operating point of vref_dac alone at the lane's Vref code",
+    operating point, every node of the instance printed: the reference that the lane's Vref is
+    compared with."""
+    L = ["* lane reference: operating point of vref_dac alone at the lane's Vref code",
          f".include {header}", f".include {netlist}", f".include {sources}",
          "Vvddq vddq 0 {vdd}"]
     L += [f"xl_vr{k} vr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(code_bits(code))]
@@ -178,7 +178,7 @@ def vref_op_nodes(log_text: str) -> dict[str, float]:
 
 
 def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], vdd: float,
-         codes: dict[str, int], vref_start: dict[str, float], max_step: float = MAX_STEP) -> str:
+         codes: dict[str, int], max_step: float = MAX_STEP) -> str:
     w = write_stream()
     r = read_stream()
     L = ["* lane: the data slice through pads, channel and DRAM; write, turnaround, read",
@@ -245,9 +245,6 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     L += ["", "* read strobe: 4 GHz, rising with each even bit's start at the DRAM, one channel "
           "flight later", f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} "
           f"td={{{T_R0 - TR_CLK / 2:.6e}+chan_flight}} tr={TR_CLK:.6e} rs=100"]
-    L += ["", "* the Vref DAC starts settled (it has had microseconds before a burst): every node of",
-          "* xdut.xvref at its own operating point at this corner and code (vref_op.sp)"]
-    L += [f".ic v(xdut.{'' if n == 'vref' else 'xvref.'}{n})={v:.9g}" for n, v in vref_start.items()]
     L += ["* chan_flight as a node, so that ngspice prints it",
           "Vflight flight 0 {chan_flight}", "Rflight flight 0 1meg"]
     L += ["", ".options klu", ".control", "set num_threads=1",
@@ -544,13 +541,13 @@ def main(argv: list[str] | None = None) -> int:
         m_reye = model.read_eye(tr.vref, tr.delay)
         op_path = run_dir / "vref_op.sp"
         op_path.write_text(vref_op_deck(header, netlist, models[0], codes["vr"]))
-        vref_start = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))
+        vref_op = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))["vref"]
         deck_path = run_dir / "run.sp"
         deck_path.write_text(deck(header, netlist, parents(root, netlist.read_text()), models, vdd,
-                                  codes, vref_start, args.max_step_ps * 1e-12))
+                                  codes, args.max_step_ps * 1e-12))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
-        res = measure(wf, text, vdd, sampler, align, vref_start["vref"], tr.deser_latency_cycles,
+        res = measure(wf, text, vdd, sampler, align, vref_op, tr.deser_latency_cycles,
                       trained=1, sampler_from_model=1)
     except (ngspice.SimulationError, ValueError) as exc:
         print(f"lane: FAILED: {exc}", file=sys.stderr)

@@ -13,14 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 
 
-VREF_START = {"vref": 0.5133317, "t0": 0.42, "s1_0": 0.4233, "cb0": 0.0}
 CODES = {"pu": 33, "pd": 34, "tpu": 33, "vr": 24, "dl": 21}   # as training hands them over
 
 
 def _deck(max_step=1e-12):
     return lane.deck(Path("h.spice"), Path("c.spice"), [ROOT / "ip/spice/dq_slice.sp"],
                      [Path("sources.sp"), Path("channel.sp"), Path("dram.sp")], VDD,
-                     CODES, VREF_START, max_step)
+                     CODES, max_step)
 
 
 def _joined(text):
@@ -112,11 +111,10 @@ def test_saved_names():
             lane.saved(bad)
 
 
-def test_vref_dac_starts_at_its_operating_point():
-    d = _deck()
-    ic = dict(re.findall(r"^\.ic v\((\S+)\)=(\S+)$", d, re.M))
-    assert ic == {"xdut.vref": "0.5133317", "xdut.xvref.t0": "0.42",
-                  "xdut.xvref.s1_0": "0.4233", "xdut.xvref.cb0": "0"}
+def test_vref_dac_starts_powered_down_with_the_lane():
+    # no .ic: the DAC rides the VDDQ ramp through its vddq-side decoupling; its own operating point
+    # (vref_op_deck) is only the reference that the bench compares Vref with
+    assert not re.search(r"^\.ic ", _deck(), re.M)
     op = lane.vref_op_deck(Path("h.spice"), Path("c.spice"), Path("sources.sp"), 24)
     assert "xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac" in op
     for k, b in enumerate([0, 0, 0, 1, 1, 0]):           # 24

@@ -84,7 +84,7 @@ the whole slice (`ip/spice/dq_slice.sp`, every block as ASAP7 transistors) on th
 (`trained_codes = 1`), through the channel model to the DRAM model, 39 ns at a largest step of 1 ps
 (a 2 ps step moved the write mask margin by up to 17 %, `docs/cost.md`): the supplies ramp up (the
 transient starts powered down, since ngspice finds no operating point of the whole lane at every
-corner; the Vref DAC starts at its own operating point), a write burst of 8 preamble bits and 127 bits
+corner; the Vref DAC rides the VDDQ ramp through its split decoupling), a write burst of 8 preamble bits and 127 bits
 of PRBS7 from the quarter-rate mux, the turnaround (tx_en falls and the pull-up legs become the
 termination), and the DRAM's read burst of 8 preamble bits and 127 bits of PRBS7 with its 4 GHz
 strobe, while both neighbours carry PRBS of their own seeds. The write burst is judged by the DRAM's
@@ -137,8 +137,9 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
   (about 57 minutes on 8 cores), a lane point about 33 CPU minutes (13 of them the bring-up's block
   runs and ZQ decks) and the lane transient 4.3 to 5.1 CPU s a bit: every cost target above is missed
   (`signoff/pending`, `cost_sign_off_run`); on two cores the run would not end within two hours.
-- Vref still starts 7.3 mV low at 0.5 ns into the lane transient (the supply ramp from 0 V pulls the
-  DAC's taps down; `docs/failures.md`); it is within about 1 mV of its operating point by the read.
+- Vref starts powered down with the rest of the lane and rides the VDDQ ramp through the 76 fF of its
+  decoupling that goes to vddq; the lane bench prints how far it is from the DAC's own operating point
+  when rx_en rises and over the read (`detail:` lines of each lane point).
 - The ZQ cells are not placed in `dq_slice`: the lane runs on the codes that calibration found on
   them, and the `zq` bench judges the driver at those codes; the selection between the two
   comparators and their clock gate are described in `docs/interfaces.md`, not built.
