@@ -90,6 +90,7 @@ SEED_WRITE = 0x7F
 SEED_READ = 0x7F
 SEED_NEIGHBOURS = {"a1": 0x25, "a2": 0x5B}       # own seed for each neighbour
 SEED_NEIGHBOURS_READ = {"a1": 0x13, "a2": 0x6E}
+MAX_NEIGHBOUR_OFFSET_UI = 1.0   # UI, the largest shift of the neighbours' bit times (--neighbour-offset-ui)
 MAX_DELAY = 1.5e-9           # s, delay search span of the eye measurements
 MAX_ALIGN_BITS = 32          # bit offsets tried by the read word alignment
 MIN_OPEN_V = 1e-3            # V, a write eye lower than this counts as closed for the sampler ...
@@ -178,7 +179,8 @@ def vref_op_nodes(log_text: str) -> dict[str, float]:
 
 
 def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], vdd: float,
-         codes: dict[str, int], vref_start: dict[str, float], max_step: float = MAX_STEP) -> str:
+         codes: dict[str, int], vref_start: dict[str, float], max_step: float = MAX_STEP,
+         neighbour_offset_ui: float = 0.0) -> str:
     w = write_stream()
     r = read_stream()
     L = ["* lane: the data slice through pads, channel and DRAM; write, turnaround, read",
@@ -227,8 +229,13 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     L.append("Vdram_drv dram_drv_s 0 " + pwl(0.0, [(T_DRV_ON, vdd)], TR_EN))
     L.append("Rdram_drv dram_drv_s dram_drv 100")
     L.append("xdram d_dq dram_data dram_drv vddq_dram 0 pod_end ron=34 rtt=40")
-    L += ["", "* neighbours: driven from the controller end on writes, from the DRAM end on reads"]
-    w_times = [T_CK0 + i * UI for i in range(len(w))]
+    L += ["", "* neighbours: driven from the controller end on writes, from the DRAM end on reads;",
+          f"* their bit times {neighbour_offset_ui:+g} UI from the victim's (0: bit-aligned)"]
+    if not abs(neighbour_offset_ui) <= MAX_NEIGHBOUR_OFFSET_UI:
+        raise ValueError(f"neighbour offset {neighbour_offset_ui} UI is outside "
+                         f"+-{MAX_NEIGHBOUR_OFFSET_UI} UI")
+    w_times = [T_CK0 + (i + neighbour_offset_ui) * UI for i in range(len(w))]
+    rn_times = [T_R0 + (i + neighbour_offset_ui) * UI for i in range(len(r))]
     for nb in ("a1", "a2"):
         bw = prbs.prbs7(len(w), SEED_NEIGHBOURS[nb])
         br = prbs.prbs7(len(r), SEED_NEIGHBOURS_READ[nb])
@@ -237,7 +244,7 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
         L.append(f"V{nb}c_drv {nb}c_drv_s 0 " + pwl(vdd, [(T_TX_EN_FALL, 0.0)], TR_EN))
         L.append(f"R{nb}c_drv {nb}c_drv_s {nb}c_drv 100")
         L.append(f"x{nb}c c_{nb} {nb}c_data {nb}c_drv vddq_nbc 0 pod_end ron=40 rtt=40")
-        L.append(f"V{nb}d_data {nb}d_data_s 0 " + bits_to_pwl(br, r_times, 1, vdd, TR_DATA))
+        L.append(f"V{nb}d_data {nb}d_data_s 0 " + bits_to_pwl(br, rn_times, 1, vdd, TR_DATA))
         L.append(f"R{nb}d_data {nb}d_data_s {nb}d_data 100")
         L.append(f"V{nb}d_drv {nb}d_drv_s 0 " + pwl(0.0, [(T_DRV_ON, vdd)], TR_EN))
         L.append(f"R{nb}d_drv {nb}d_drv_s {nb}d_drv 100")
@@ -505,10 +512,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dram", default="bench/models/dram.sp", help="DRAM model file")
     ap.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
                     help="largest internal time step of the transient, ps (output stays on 1 ps)")
+    ap.add_argument("--neighbour-offset-ui", type=float, default=0.0,
+                    help="shift of both neighbours' bit times against the victim's, UI (default 0, "
+                    "bit-aligned: the sign-off case; positive is later)")
     args = ap.parse_args(argv)
     if not STEP * 1e12 <= args.max_step_ps <= 4.0:
         print(f"lane: --max-step-ps {args.max_step_ps} is outside 1..4 ps", file=sys.stderr)
         return 2
+    if not abs(args.neighbour_offset_ui) <= MAX_NEIGHBOUR_OFFSET_UI:
+        print(f"lane: --neighbour-offset-ui {args.neighbour_offset_ui} is outside "
+              f"+-{MAX_NEIGHBOUR_OFFSET_UI:g} UI", file=sys.stderr)
+        return 2
+    print(f"detail: both neighbours' bit times {args.neighbour_offset_ui:+g} UI from the victim's "
+          f"(0: bit-aligned, the sign-off case)")
     root = Path.cwd()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -547,7 +563,8 @@ def main(argv: list[str] | None = None) -> int:
         vref_start = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))
         deck_path = run_dir / "run.sp"
         deck_path.write_text(deck(header, netlist, parents(root, netlist.read_text()), models, vdd,
-                                  codes, vref_start, args.max_step_ps * 1e-12))
+                                  codes, vref_start, args.max_step_ps * 1e-12,
+                                  args.neighbour_offset_ui))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
         res = measure(wf, text, vdd, sampler, align, vref_start["vref"], tr.deser_latency_cycles,
