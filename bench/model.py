@@ -6,7 +6,8 @@ Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST): bench.bringup.bri
      tpu = pu) from the ZQ state machine (ip/rtl/zq_cal.sv) in Icarus on that model;
   2. block runs at those codes (meas.characterise): the write and read paths, the preamp's
      transfer, the strobe line at every code, the Vref DAC at every code, the slicers' sampling
-     instant and offset; their parameters go to model_params.json in the run folder;
+     instant and offset, and each neighbour's crosstalk (the channel and the DRAM model alone);
+     their parameters go to model_params.json in the run folder;
   3. training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models finds the
      Vref and delay codes and the word alignment;
 then 4. the model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
@@ -14,8 +15,10 @@ slicers clocked at the trained delay code, so with their kickback), by meas.eye,
 error map over every (Vref, delay) code pair with the margins of the trained point in it.
 Prints (figures, from the model on block runs of this corner): eye_height_mv, eye_width_ui,
 map_vref_margin_codes, map_delay_margin_codes, noise_mv_rms, jitter_ps_rms (both 0: the model
-assumes no random noise or jitter); and 'detail:' lines (not figures) with the codes, the write eye
-at the DRAM pin and the cost of each block run.
+assumes no random noise or jitter), all with the neighbours bit-aligned as in the lane bench; and
+'detail:' lines (not figures) with the codes, the read eye with the neighbours bit-aligned, with
+both offset by half a UI and with both quiet, the crosstalk responses' peaks, the write eye at the
+DRAM pin and the cost of each block run.
 Exit 1 when a block run or a simulation of the logic fails or training flags a failure, 2 when run
 outside signoff.
 """
@@ -32,7 +35,7 @@ import numpy as np
 
 from bench import bringup, lane
 from meas import characterise, ngspice, prbs
-from model.lane_model import LaneModel
+from model.lane_model import ALIGNED, HALF_UI, QUIET, LaneModel
 from model.params import LaneParams
 
 
@@ -87,9 +90,16 @@ def main(argv: list[str] | None = None) -> int:
     mv, md = _run_margin(emap[:, delay], vref), _run_margin(emap[vref, :], delay)
     codes = Codes(pu, pd, tpu, vref, delay, zq_interim=False, train_interim=False,
                   vref_margin=mv, delay_margin=md)
+    if model.neighbours != ALIGNED:
+        print(f"model: FAILED: the model runs with {model.neighbours.describe()}, not bit-aligned "
+              "as the lane bench drives them", file=sys.stderr)
+        return 1
     reye = model.read_eye(vref, delay)
     reye_nokick = model.read_eye(vref)
     weye = model.write_eye()
+    cases = {"aligned": ALIGNED, "half_ui": HALF_UI, "quiet": QUIET}
+    xeyes = {k: (model.with_neighbours(n).read_eye(vref, delay),
+                 model.with_neighbours(n).write_eye()) for k, n in cases.items()}
     res = {
         "eye_height_mv": reye.height * 1e3, "eye_width_ui": reye.width_ui,
         "map_vref_margin_codes": mv, "map_delay_margin_codes": md,
@@ -99,6 +109,11 @@ def main(argv: list[str] | None = None) -> int:
         {**res, "codes": codes.__dict__, "write_eye_height_mv": weye.height * 1e3,
          "write_eye_width_ui": weye.width_ui, "read_centre_delay_ps": reye.centre_delay * 1e12,
          "read_offset_bits": model.read_offset_bits(delay, vref),
+         "neighbours": {k: {"offset_ui": cases[k].offset_ui, "quiet": cases[k].quiet,
+                            "read_eye_height_mv": r.height * 1e3, "read_eye_width_ui": r.width_ui,
+                            "write_eye_height_mv": w.height * 1e3,
+                            "write_eye_width_ui": w.width_ui}
+                        for k, (r, w) in xeyes.items()},
          "costs_cpu_s": bu.cpu_s}, indent=1))
     for k, v in res.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
@@ -110,6 +125,24 @@ def main(argv: list[str] | None = None) -> int:
           f"slicers' kickback at delay code {delay}, {reye_nokick.height * 1e3:.1f} mV x "
           f"{reye_nokick.width_ui:.3f} UI without; write eye at the DRAM pin "
           f"{weye.height * 1e3:.1f} mV x {weye.width_ui:.3f} UI; no noise or jitter assumed")
+    print("detail: model read eye at the slicer input on the trained codes, with the slicers' "
+          "kickback: " + "; ".join(f"{cases[k].describe()} {r.height * 1e3:.1f} mV x "
+                                   f"{r.width_ui:.3f} UI" for k, (r, _) in xeyes.items())
+          + "; write eye at the DRAM pin: " + "; ".join(
+              f"{cases[k].describe()} {w.height * 1e3:.1f} mV x {w.width_ui:.3f} UI"
+              for k, (_, w) in xeyes.items()) + " (model; no noise or jitter assumed)")
+    x = params.xtalk
+    peaks = []
+    for path in ("read", "write"):
+        for i, nb in enumerate(x.neighbours):
+            r, f = getattr(x, f"{path}_rise")[i], getattr(x, f"{path}_fall")[i]
+            peaks.append(f"{path} {nb} {r[np.argmax(np.abs(r))] * 1e3:+.2f} / "
+                         f"{f[np.argmax(np.abs(f))] * 1e3:+.2f} mV")
+    print(f"detail: crosstalk at the victim, peak of each neighbour's rising / falling edge (at the "
+          f"pad on reads, the DRAM pin on writes): {', '.join(peaks)}; the slice's ends as "
+          f"{x.r_term:.1f} ohm (termination) and {x.r_drive:.1f} ohm (driver) to VDDQ, whose own "
+          f"read edge differs from the read run's by {x.own_read_rms * 1e3:.1f} mV rms over "
+          f"{characterise.XTALK_OWN_UI} UI")
     print(f"detail: slicer sampling instant {params.slicer.t_sample * 1e12:.1f} ps after its "
           f"clock, offset {params.slicer.offset * 1e3:.2f} mV; strobe out delay code 0 "
           f"{params.strobe.t_out[0] * 1e12:.1f} ps, code 63 {params.strobe.t_out[63] * 1e12:.1f} "

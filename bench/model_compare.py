@@ -2,13 +2,16 @@
 DRAM pin of one lane run, beside the model's on the same codes, pattern, bits and definitions.
 
     python -m bench.model_compare LANE_RUN_DIR MODEL_RUN_DIR [--vref N --delay N]
+                                  [--neighbours aligned|quiet|OFFSET_UI]
 
 LANE_RUN_DIR holds lane.dat (bench/lane.py, the whole slice as transistors); MODEL_RUN_DIR holds
 model_params.json (bench/model.py, block runs at the same corner). The codes default to the lane
 run's own codes (the trained codes in its lane.json). Prints height_error_pct and width_error_pct
 (|model - transistors| / transistors, read eye) and details: both eyes, both write eyes, the
 read stream's word offset on both, and the delayed strobe's edges of the lane against the
-model's.
+model's. --neighbours sets the model's neighbours (model.lane_model.Neighbours): bit-aligned
+(default, as the lane bench drives them unless it ran with --neighbour-offset-ui), quiet, or both
+offset by OFFSET_UI UI; a parameter record without crosstalk takes only quiet.
 """
 from __future__ import annotations
 
@@ -21,7 +24,7 @@ import numpy as np
 
 from bench import lane
 from meas import eye, ngspice, prbs
-from model.lane_model import LaneModel
+from model.lane_model import ALIGNED, QUIET, LaneModel, Neighbours
 from model.params import LaneParams
 
 
@@ -79,6 +82,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("model_run", type=Path)
     ap.add_argument("--vref", type=int)
     ap.add_argument("--delay", type=int)
+    ap.add_argument("--neighbours", default="aligned",
+                    help="the model's neighbours: aligned, quiet or an offset in UI")
     a = ap.parse_args(argv)
     try:
         params = LaneParams.from_json(json.loads((a.model_run / "model_params.json").read_text()))
@@ -86,13 +91,20 @@ def main(argv: list[str] | None = None) -> int:
         vref = codes["vr"] if a.vref is None else a.vref
         delay = codes["dl"] if a.delay is None else a.delay
         wf = ngspice.read_wrdata(a.lane_run / "lane.dat", t_end=lane.T_STOP, step=lane.STEP)
-        res = compare(wf, LaneModel(params), vref, delay, params.vdd)
+        if a.neighbours == "aligned":
+            nbs = ALIGNED
+        elif a.neighbours == "quiet":
+            nbs = QUIET
+        else:
+            nbs = Neighbours(offset_ui=float(a.neighbours))
+        res = compare(wf, LaneModel(params, neighbours=nbs), vref, delay, params.vdd)
     except (OSError, ValueError, ngspice.SimulationError) as exc:
         print(f"model_compare: FAILED: {exc}", file=sys.stderr)
         return 1
     print(f"height_error_pct = {res.pop('height_error_pct'):.4g}")
     print(f"width_error_pct = {res.pop('width_error_pct'):.4g}")
-    print(f"detail: corner {params.corner}, vref code {vref}, delay code {delay}; " +
+    print(f"detail: corner {params.corner}, vref code {vref}, delay code {delay}, model with "
+          f"{nbs.describe()}; " +
           ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                     for k, v in res.items()))
     return 0

@@ -23,6 +23,13 @@ Write path: v_dq(t) = superposition of the write path's edge responses (tx_mux4 
 through the channel into the DRAM's termination), bits from T_CK0 + i x UI as the lane bench's
 write burst; the DRAM's sampler decides as the lane bench's does (middle of the widest open span
 of the write eye, against its centre).
+Crosstalk (Neighbours): each neighbour carries its own PRBS7 as in the lane bench (seeds
+SEED_NEIGHBOURS_READ on reads, SEED_NEIGHBOURS on writes, as many bits as the victim's burst,
+resting high before and holding its last bit after), its bit boundaries offset_ui UI after the
+victim's; its rising and falling edges at the victim (model.params.Crosstalk) add by superposition
+to v_pad(t) before the preamp, and to v_dq(t) at the DRAM pin:
+    v_pad(t) += sum_nb x_nb(t),  x_nb(t) = sum_k c_{nb,dir(k)}(t - T_R0 - (k + offset_ui) UI).
+Quiet neighbours rest high and add nothing.
 Eyes by meas.eye (the definitions of the page of blocks and ports). Noise and jitter: none
 (LaneParams.noise_v_rms, jitter_s_rms, both 0, are stated with every eye).
 SI units: s, V.
@@ -37,7 +44,7 @@ import numpy as np
 from bench import lane as L
 from meas import eye, prbs
 from model import preamp, superposition
-from model.params import LaneParams
+from model.params import EdgePair, LaneParams
 
 PRE_STROBE_BIT = 0          # the slicers' latched state before their first clock edge (a choice)
 T_PRE = 1.0e-9              # s, record kept before the first bit of a burst
@@ -60,14 +67,79 @@ class FramingRule:
         return i + 2 * self.first_fall - 5
 
 
+@dataclass(frozen=True)
+class Neighbours:
+    """What the two neighbours do: each its own PRBS7 with bit times offset_ui UI after the
+    victim's (the lane bench's --neighbour-offset-ui), or quiet (resting high)."""
+    offset_ui: float = 0.0
+    quiet: bool = False
+
+    def describe(self) -> str:
+        if self.quiet:
+            return "neighbours quiet"
+        if self.offset_ui == 0:
+            return "neighbours bit-aligned"
+        return f"neighbours offset by {self.offset_ui:+g} UI"
+
+
+ALIGNED = Neighbours()                  # as the lane bench drives them (the sign-off case)
+HALF_UI = Neighbours(offset_ui=0.5)
+QUIET = Neighbours(quiet=True)
+
+
 class LaneModel:
-    def __init__(self, params: LaneParams, framing: FramingRule = FramingRule()):
+    def __init__(self, params: LaneParams, framing: FramingRule = FramingRule(),
+                 neighbours: Neighbours | None = None):
+        """neighbours None: bit-aligned when the parameters hold crosstalk responses, else quiet
+        (a parameter record from before crosstalk was measured); self.neighbours says which."""
         self.p = params
         self.framing = framing
         if abs(params.ui - L.UI) > 1e-15:
             raise ValueError(f"parameters were measured at UI {params.ui:.4g} s, the lane runs "
                              f"{L.UI:.4g} s")
         self.dt = params.read.dt
+        if neighbours is None:
+            neighbours = ALIGNED if params.xtalk is not None else QUIET
+        if not neighbours.quiet:
+            if params.xtalk is None:
+                raise ValueError("the parameters hold no crosstalk responses: only quiet "
+                                 "neighbours can be modelled")
+            if abs(params.xtalk.dt - self.dt) > 1e-18:
+                raise ValueError(f"crosstalk records on a {params.xtalk.dt:.3g} s grid, the "
+                                 f"paths on {self.dt:.3g} s")
+            if not abs(neighbours.offset_ui) <= L.MAX_NEIGHBOUR_OFFSET_UI:
+                raise ValueError(f"neighbour offset {neighbours.offset_ui} UI is outside "
+                                 f"+-{L.MAX_NEIGHBOUR_OFFSET_UI} UI")
+        self.neighbours = neighbours
+        self._xt_cache: dict = {}
+
+    def with_neighbours(self, neighbours: Neighbours) -> "LaneModel":
+        return LaneModel(self.p, self.framing, neighbours)
+
+    def crosstalk(self, path: str, t0: float, n: int, n_bits: int) -> np.ndarray:
+        """The neighbours' crosstalk at the victim on the grid t0 + k dt (k < n): path 'read' (at
+        the pad) or 'write' (at the DRAM pin), each neighbour carrying n_bits of its own PRBS7
+        from the burst's first bit boundary plus the offset; zeros when they are quiet."""
+        if path not in ("read", "write"):
+            raise ValueError(f"path {path!r} is neither 'read' nor 'write'")
+        if self.neighbours.quiet:
+            return np.zeros(n)
+        key = (path, round(t0 / self.dt), n, n_bits)
+        if key not in self._xt_cache:
+            x = self.p.xtalk
+            seeds = L.SEED_NEIGHBOURS_READ if path == "read" else L.SEED_NEIGHBOURS
+            t_b = (L.T_R0 if path == "read" else L.T_CK0) + self.neighbours.offset_ui * self.ui
+            rise = x.read_rise if path == "read" else x.write_rise
+            fall = x.read_fall if path == "read" else x.write_fall
+            out = np.zeros(n)
+            for i, nb in enumerate(x.neighbours):
+                if nb not in seeds:
+                    raise ValueError(f"no PRBS seed for the neighbour {nb!r}")
+                e = EdgePair(dt=x.dt, s_rise=rise[i], s_fall=fall[i], v_hi=0.0, v_lo=0.0)
+                out += superposition.v_pattern_at(e, prbs.prbs7(n_bits, seeds[nb]), t_b,
+                                                  self.ui, t0, n, idle=1)[1]
+            self._xt_cache[key] = out
+        return self._xt_cache[key]
 
     @property
     def ui(self) -> float:
@@ -85,7 +157,8 @@ class LaneModel:
         t0 = L.T_R0 - T_PRE
         t1 = max(L.T_STOP, L.T_R0 + (len(bits) + 16) * self.ui) + 0.2e-9
         n = int(round((t1 - t0) / self.dt))
-        return superposition.v_pattern(self.p.read, bits, L.T_R0, self.ui, t0, n, idle=1)
+        t, v = superposition.v_pattern(self.p.read, bits, L.T_R0, self.ui, t0, n, idle=1)
+        return t, v + self.crosstalk("read", t0, n, len(bits))
 
     def v_ref(self, vref_code: int) -> float:
         if not 0 <= vref_code < 64:
@@ -210,7 +283,8 @@ class LaneModel:
         bits = list(L.PREAMBLE) + [int(x) for x in sent] + [1]
         t0 = L.T_CK0 - T_PRE
         n = int(round((L.T_CK0 + (len(bits) + 16) * self.ui - t0) / self.dt))
-        return superposition.v_pattern(self.p.write, bits, L.T_CK0, self.ui, t0, n, idle=1)
+        t, v = superposition.v_pattern(self.p.write, bits, L.T_CK0, self.ui, t0, n, idle=1)
+        return t, v + self.crosstalk("write", t0, n, len(bits))
 
     def write_eye(self, sent: Sequence[int] | None = None) -> eye.Eye:
         """Single-ended eye at the DRAM pin over the write bits (default: the lane's PRBS7)."""

@@ -29,6 +29,26 @@ class EdgePair:
 
 
 @dataclass
+class Crosstalk:
+    """Each neighbour's edges at the victim, on a grid of dt from the bit boundary at the
+    neighbour's source (tau = 0), one row a neighbour in the order of `neighbours`: on reads at the
+    slice's pad (the neighbour driven from its DRAM end), on writes at the DRAM pin (driven from
+    its controller end). Each record starts and ends at 0 (a neighbour's level does not move the
+    victim's settled level) and holds 0 past its end. Measured on the channel and the DRAM model
+    with the slice's ends as resistors to VDDQ: r_term on reads, r_drive on writes."""
+    dt: float                 # s
+    neighbours: list          # names of the neighbours, one a row
+    read_rise: np.ndarray     # V, (neighbours, samples)
+    read_fall: np.ndarray     # V
+    write_rise: np.ndarray    # V
+    write_fall: np.ndarray    # V
+    r_term: float             # ohm, the slice's termination's equivalent on reads
+    r_drive: float            # ohm, the slice's driver's equivalent on writes
+    own_read_rms: float = 0.0  # V, rms of the equivalent's own falling read edge less the read
+                               # run's fitted one (the check of r_term; meas.characterise)
+
+
+@dataclass
 class PreampParams:
     """rx_preamp as a Wiener model: a static transfer v_d = F(v_pad, v_ref) (DC sweep, table over
     a grid) followed by a linear filter: delay t_d and two real poles tau1, tau2."""
@@ -81,6 +101,7 @@ class LaneParams:
     strobe: StrobeParams
     v_ref: np.ndarray         # V, vref_dac at each of the 64 codes
     slicer: SlicerParams
+    xtalk: Crosstalk | None = None  # the neighbours' crosstalk (None: not measured)
     noise_v_rms: float = 0.0  # V, input-referred random noise assumed by the model (none)
     jitter_s_rms: float = 0.0  # s, random jitter assumed by the model (none)
     source: str = ""          # the command and run that made these parameters
@@ -94,8 +115,10 @@ class LaneParams:
 
 
 _NESTED = {"write": EdgePair, "read": EdgePair, "preamp": PreampParams, "kick": Kickback,
-           "strobe": StrobeParams, "slicer": SlicerParams}
-_ARRAYS = {"s_rise", "s_fall", "v_pad", "v_ref", "v_d", "k_one", "k_zero", "t_out", "t_outb"}
+           "strobe": StrobeParams, "slicer": SlicerParams, "xtalk": Crosstalk}
+_OPTIONAL = {"xtalk"}        # nested records that may be None (older records: not measured)
+_ARRAYS = {"s_rise", "s_fall", "v_pad", "v_ref", "v_d", "k_one", "k_zero", "t_out", "t_outb",
+           "read_rise", "read_fall", "write_rise", "write_fall"}
 
 
 def _to_json(obj) -> dict:
@@ -103,7 +126,7 @@ def _to_json(obj) -> dict:
     for f in fields(obj):
         v = getattr(obj, f.name)
         if f.name in _NESTED:
-            out[f.name] = _to_json(v)
+            out[f.name] = None if v is None and f.name in _OPTIONAL else _to_json(v)
         elif isinstance(v, np.ndarray):
             out[f.name] = v.tolist()
         elif isinstance(v, (np.floating, np.integer)):
@@ -124,9 +147,13 @@ def _from_json(cls, d: dict):
             raise ParamsError(f"{cls.__name__}: missing field {f.name}")
         v = d[f.name]
         if f.name in _NESTED and cls is LaneParams:
-            v = _from_json(_NESTED[f.name], v)
+            if not (v is None and f.name in _OPTIONAL):
+                v = _from_json(_NESTED[f.name], v)
         elif f.name in _ARRAYS:
-            v = np.asarray(v, dtype=float)
+            try:
+                v = np.asarray(v, dtype=float)
+            except (TypeError, ValueError) as exc:
+                raise ParamsError(f"{cls.__name__}.{f.name}: not an array of numbers") from exc
             if v.size == 0 or not np.all(np.isfinite(v)):
                 raise ParamsError(f"{cls.__name__}.{f.name}: empty or not finite")
         kw[f.name] = v
@@ -152,6 +179,17 @@ def _check(obj) -> None:
     if isinstance(obj, Kickback):
         if obj.k_one.shape != obj.k_zero.shape:
             raise ParamsError("Kickback: k_one and k_zero differ in length")
+    if isinstance(obj, Crosstalk):
+        names = list(obj.neighbours) if isinstance(obj.neighbours, (list, tuple)) else None
+        if not names or len(set(names)) != len(names) or obj.dt <= 0:
+            raise ParamsError("Crosstalk: neighbours must be a list of distinct names, dt > 0")
+        obj.neighbours = names
+        shape = obj.read_rise.shape
+        if len(shape) != 2 or shape[0] != len(names) or any(
+                a.shape != shape for a in (obj.read_fall, obj.write_rise, obj.write_fall)):
+            raise ParamsError(f"Crosstalk: every record must have shape ({len(names)}, samples)")
+        if not (obj.r_term > 0 and obj.r_drive > 0):
+            raise ParamsError("Crosstalk: r_term and r_drive must be positive")
     if isinstance(obj, LaneParams):
         if obj.v_ref.shape != (64,):
             raise ParamsError("LaneParams: v_ref needs 64 codes")

@@ -70,3 +70,21 @@ def pulse_response(edge: EdgePair, ui: float) -> np.ndarray:
     r = np.concatenate([edge.s_rise, np.full(k, edge.s_rise[-1])])
     f = np.concatenate([np.zeros(k), edge.s_fall])
     return r + f
+
+
+def v_pattern_at(edge: EdgePair, bits: Sequence[int], t_first: float, ui: float, t0: float,
+                 n: int, idle: int = 1) -> tuple[np.ndarray, np.ndarray]:
+    """As v_pattern, for a t_first that may lie between grid points (a neighbour offset by a
+    fraction of a sample): the pattern from the grid point at or before t_first, delayed by the
+    remainder f (0 <= f < 1 sample) by linear interpolation, v(j) = (1 - f) v'(j) + f v'(j - 1),
+    with the resting level before the record. All edges share that remainder (UI is on the grid),
+    so the result is each edge response delayed by the same fraction."""
+    dt = edge.dt
+    x = (t_first - t0) / dt
+    k = int(np.floor(x + 1e-6))
+    f = x - k
+    if abs(f) < 1e-6:
+        return v_pattern(edge, bits, t0 + k * dt, ui, t0, n, idle)
+    t, v = v_pattern(edge, bits, t0 + k * dt, ui, t0, n, idle)
+    prev = np.concatenate([[edge.v_hi if idle else edge.v_lo], v[:-1]])
+    return t, (1 - f) * v + f * prev

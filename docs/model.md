@@ -9,13 +9,13 @@ SI units throughout (s, V).
 
 | file | what it holds |
 |---|---|
-| `model/params.py` | the dataclasses of the measured parameters (`EdgePair`, `PreampParams`, `Kickback`, `StrobeParams`, `SlicerParams`, `LaneParams`), JSON to and from, `load_case` |
-| `model/superposition.py` | `v_pattern`: a bit pattern as the sum of rising and falling edge responses; `transitions`, `pulse_response` |
+| `model/params.py` | the dataclasses of the measured parameters (`EdgePair`, `Crosstalk`, `PreampParams`, `Kickback`, `StrobeParams`, `SlicerParams`, `LaneParams`), JSON to and from, `load_case` |
+| `model/superposition.py` | `v_pattern`: a bit pattern as the sum of rising and falling edge responses; `v_pattern_at` (a first boundary between grid points); `transitions`, `pulse_response` |
 | `model/preamp.py` | rx_preamp as a Wiener model: `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
-| `model/lane_model.py` | `LaneModel`: read and write waveforms, strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
+| `model/lane_model.py` | `LaneModel`: read and write waveforms with the neighbours' crosstalk (`Neighbours`: `ALIGNED`, `HALF_UI`, `QUIET`), strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
 | `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training), the model's eye |
-| `bench/model_compare.py` | the model against a lane run of the transistors |
+| `bench/model_compare.py` | the model against a lane run of the transistors (`--neighbours` for the model's neighbours) |
 | `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
 
 ## Equations
@@ -29,6 +29,22 @@ over the bit boundaries t_k where the level changes, s_rise for 0 -> 1, s_fall f
 responses, so the duty-cycle distortion of each path is in the model); each response holds its last
 value past its 24 UI record. The write waveform is v(d_dq) at the DRAM pin, the read waveform v(pad)
 at the slice.
+
+Crosstalk: each neighbour nb carries its own PRBS7 as the lane bench drives it (seeds
+`SEED_NEIGHBOURS_READ` on reads, `SEED_NEIGHBOURS` on writes, as many bits as the victim's burst from
+the burst's first bit boundary, resting high before), its boundaries offset by `offset_ui` UI:
+
+    v_pad(t) += sum_nb sum_k c_nb,dir(k)(t - T_R0 - (k + offset_ui) UI)
+
+with c_nb,rise and c_nb,fall the neighbour's edges measured at the victim's pad (reads) or at its
+DRAM pin (writes, added to the write waveform from T_CK0). Each record ends at 0 and holds 0 (a
+neighbour's level does not move the victim's settled level). An offset off the 1 ps grid (half a UI
+is 62.5 ps) is taken by linear interpolation between samples. `Neighbours` sets the case: bit-aligned
+(`ALIGNED`, the lane bench's sign-off case and the model's default), offset (`HALF_UI` = +0.5 UI,
+later than the victim), or quiet (`QUIET`, resting high). A parameter record without crosstalk (a case
+file from before it was measured) gives a model with quiet neighbours; asking it for any other case is
+an error. The crosstalk enters the pad before the preamp's Wiener model, so the preamp's limiting acts
+on it. The neighbours' own waveforms and the measurement are in `docs/crosstalk.md`.
 
 Slicer input: `v_d(t) = h * F(v_pad(t), v_ref)`, F the preamp's DC transfer (outp - outn) over the pad
 voltage and vref (a table, linear interpolation in both), h a delay t_d and two real poles tau1, tau2
@@ -66,6 +82,7 @@ errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and p
 | strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 524 |
 | write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
+| xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | about 6 |
 
 About 18 CPU minutes a corner in all (1,085 s at tt, 1,054 s at ss: the model bench's run
 `signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd, two corners at a time on a shared
@@ -130,9 +147,11 @@ The read eyes are with the slicers clocked at the trained delay code; without th
 
 - The paths are fitted as linear with two edge responses on one pattern at one set of codes; the
   level's dependence on the pattern's history beyond 24 UI is held as a settled step.
-- The neighbours are quiet in the block runs (crosstalk is not in the model); the read pad of a block
-  run with the neighbours driving the lane's PRBS differed from a quiet one by under 2 mV rms at the
-  sampling instants.
+- Crosstalk is measured on the channel with the slice's ends as resistors (`docs/crosstalk.md`): the
+  slice's own pad capacitance is not in it, and the victim's level is taken as not changing the
+  neighbours' edges (the channel is linear; the pod_end ends are linear at a fixed state). Each
+  record is 24 UI; the lines' slow loss branches leave a tail of a few % of the peak beyond it, which
+  is dropped.
 - The kickback is taken by the decision of the slicer that fires; the other slicer's precharge is in
   the record as measured with both deciding alike.
 - One sampling phase per mux window: the four windows of tx_mux4 are not told apart.
