@@ -276,3 +276,12 @@ The figures of these notes come from working runs at tt with the lane run's head
 - **Slicer offset changed sign with the clock's edge:** +2.9 mV with 20 ps clock edges, -2.9 mV with
   8 ps. Not a design change: the model takes the figure of its run, whose clock edges are near those
   of the delay line's outputs.
+- **Crosstalk records did not settle** (the first crosstalk run, channel and DRAM model only, at tt;
+  scratch, not kept). Started as the other block runs are, from the powered-down state (supplies
+  ramped from 0, `uic`), the lines were still 0.6 mV below VDDQ and rising at 2 ns, so each record's
+  rest level drifted, and a neighbour's falling edge left 0.7 mV after 24 UI of a 7 mV peak; the run
+  cost 26 CPU s. Cause: the channel's slow loss branches (time constants of 1 to 2 ns) settle the
+  power-up step slowly. Fix: the run starts from its operating point (it has no transistors), first
+  edge at 0.3 ns, largest step 2 ps (1 ps gave the same records within 0.01 mV, 5 ps peaks 4 % low),
+  one victim edge for the check instead of two, `.options klu`: about 6 CPU s. What the same slow
+  branches leave after 24 UI (0.13 to 0.22 mV, 2 to 3 % of the peak) is ramped out of each record.

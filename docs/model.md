@@ -128,6 +128,24 @@ At every point the model's word alignment equals the one training found, and the
 read its 127 bits at it with no error. The model's write eye at the DRAM pin (88.2 mV x 0.876 UI at
 tt) gave the DRAM sampler's phase and VrefDQ.
 
+## With the neighbours' crosstalk (model bench runs of commit 46c50cc)
+
+`signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/xtalk_model_tt` and the
+same at ss (`/work/runs/xtalk_model_ss`): the same trained codes as the sign-off run above (tt 33 /
+34 / 33, 24, 16, 13; ss 43 / 42 / 43, 24, 45, 12). Read eye at the slicer input with the slicers'
+kickback, model:
+
+| corner | neighbours bit-aligned (the bench's figures) | both offset by +0.5 UI | quiet |
+|---|---|---|---|
+| tt | 221.8 mV x 0.796 UI | 219.8 mV x 0.804 UI | 221.9 mV x 0.822 UI |
+| ss | 176.9 mV x 0.791 UI | 167.4 mV x 0.798 UI | 170.7 mV x 0.813 UI |
+
+Against the transistors with the neighbours bit-aligned: tt (the lane run of commit d0426e3, 213.9 mV
+x 0.790 UI, by `bench.model_compare`) 3.7 % and 0.7 % (quiet: 3.7 % and 4.0 %); ss (the sign-off
+run's 159.1 mV x 0.777 UI) 11.2 % and 1.8 % (quiet: 7.3 % and 4.6 %). The xtalk run costs 5.6 (tt)
+and 6.6 (ss) CPU s; the whole model bench point 409 and 408 CPU s in those runs. The half-UI case on
+the transistors and the measurement are in `docs/crosstalk.md`.
+
 ## The model bench's figures before training was joined (model, on block runs of each corner; interim codes)
 
 `signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd. ZQ codes: the driver block bench's
