@@ -145,8 +145,9 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
   comparators and their clock gate are described in `docs/interfaces.md`, not built.
 - The driver's break-before-make now rests on the pre-drivers' skew (no feedback lock); its smallest
   dead-time margin is 2.6 ps (ff, falling edges), measured at nominal wire load only.
-- The model leaves the neighbours' crosstalk out (under 2 mV rms at the pad in its block run) and
-  assumes no random noise or jitter; it holds one edge shape for all four mux windows.
+- The model adds the neighbours' crosstalk by superposition of their edge responses through the
+  channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
+  no random noise or jitter and holds one edge shape for all four mux windows.
 
 ## Use
 
