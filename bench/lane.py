@@ -50,6 +50,15 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     deserialiser's cycles (counted in the RTL's training run) x T_CLK2.
   details (not figures): the delayed strobe's rising edges (xdut.sclk) against the read eye's
     centre; Vref at the read against the DAC's operating point.
+  read_slicers (lane.json and details): for the even slicer (xdut.sclk) and the odd one
+    (xdut.sclk_b), the instants at which each really samples outp - outn, its clock's rising edge
+    in the transistors plus the sampling delay of the slicer block run (the model's t_sample),
+    each read bit to the decision that the trained word alignment gives it (read_instants); at
+    those instants, against the block run's trip point, the left and right timing margins (UI)
+    and the voltage margin (mV) over the bits of that slicer (meas.eye.instant_margins).
+  slicer_regen (lane.json and a detail): the slicer's clock-to-q over the input's size and its
+    regeneration time constant, from one short block run of rx_slicer at this corner after the
+    bring-up (meas.regeneration; about 20 CPU s at tt, against some 2,000 of the point).
   rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
     from its rusage) / bits.
 Cost: .options klu, `save` of exactly the written vectors, largest step MAX_STEP (docs/cost.md).
@@ -135,7 +144,8 @@ def code_bits(code: int) -> list[int]:
 
 
 WAVES = ["v(d_dq)", "v(pad)", "v(xdut.outp)", "v(xdut.outn)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
-         "v(clk2)", "v(strobe)", "v(xdut.sclk)", "v(xdut.vref)", "i(vvdd)", "i(vvddq)", "i(vdram)"]
+         "v(clk2)", "v(strobe)", "v(xdut.sclk)", "v(xdut.sclk_b)", "v(xdut.vref)", "i(vvdd)",
+         "i(vvddq)", "i(vdram)"]
 
 
 def saved(wave: str) -> str:
@@ -323,6 +333,9 @@ class LaneResult:
     vref_read_low_mv: float           # and its lowest and highest over the read PRBS at the pad
     vref_read_high_mv: float
     energy_pj: dict
+    read_t_sample_ps: float           # the slicers' sampling delay after their clock's vdd/2
+    read_threshold_mv: float          # crossing, and their trip point (block run: the model's)
+    read_slicers: dict                # {"even": {...}, "odd": {...}}: read_slicer_margins()
 
 
 def edge_delays(t, v, t_first: float, ui: float, bits, level: float) -> tuple[float, float]:
@@ -346,6 +359,67 @@ def edge_delays(t, v, t_first: float, ui: float, bits, level: float) -> tuple[fl
     if not out[1] or not out[0]:
         raise ValueError("edge delays need both rising and falling edges")
     return float(np.mean(out[1])), float(np.mean(out[0]))
+
+
+# The demux stream's position s holds the slicers' decision b(s - FRAME_LAG), b(2j) the even
+# slicer's at the j-th rising edge of its clock (xdut.sclk) after rx_en rises and b(2j + 1) the
+# odd slicer's at the next rising edge of xdut.sclk_b (the slice conventions, Read path: rx_demux;
+# the model's FramingRule with first_fall = 0).
+FRAME_LAG = 5
+
+
+def read_instants(t, sclk, sclk_b, vdd: float, align_bits: int, t_sample: float
+                  ) -> tuple[np.ndarray, np.ndarray]:
+    """(instants, slicer) for the read PRBS bits i = 0..N_PRBS-1: the instant (s) at which the
+    slicer that decides bit i samples its input, its clock's rising vdd/2 crossing plus t_sample,
+    and which slicer (0 even, 1 odd). Bit i is decision b(align_bits + len(PREAMBLE) + i -
+    FRAME_LAG), at the word alignment that training found (align_bits: the stream position of the
+    read burst's first bit). Too few clock edges, or edges that do not alternate, are an error."""
+    even = eye.rising_edges(t, sclk, vdd / 2)
+    even = even[even > T_RX_EN]
+    if even.size == 0:
+        raise ngspice.SimulationError("xdut.sclk never rose after rx_en")
+    odd = eye.rising_edges(t, sclk_b, vdd / 2)
+    odd = odd[odd > even[0]]
+    n = align_bits + len(PREAMBLE) + np.arange(N_PRBS) - FRAME_LAG
+    if n[0] < 0:
+        raise ValueError(f"alignment {align_bits} puts read bit 0 before the first clock edge")
+    j, par = n // 2, n % 2
+    for name, edges, need in (("xdut.sclk", even, j[par == 0].max() + 1),
+                              ("xdut.sclk_b", odd, j[par == 1].max() + 1)):
+        if edges.size < need:
+            raise ngspice.SimulationError(f"{name} rose {edges.size} times after rx_en, "
+                                          f"{need} needed for the read burst")
+    m = min(even.size, odd.size + 1)
+    if np.any(odd[:m - 1] <= even[:m - 1]) or np.any(odd[:m - 1] >= even[1:m]):
+        raise ngspice.SimulationError("xdut.sclk and xdut.sclk_b do not rise in turn")
+    inst = np.where(par == 0, even[np.minimum(j, even.size - 1)], odd[np.minimum(j, odd.size - 1)])
+    return inst + t_sample, par
+
+
+def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, centre: float
+                        ) -> dict:
+    """For each slicer (even, odd) over the read bits it decides: the margins at its real
+    instants (meas.eye.instant_margins, searched over 1 UI each way; timing in UI, voltage in mV,
+    each with the read PRBS index of the bit that sets it), and its instants as delays after each
+    bit's launch at the DRAM (T_R_PRBS + i UI, the read eye's axis): median, least, largest, and
+    the median less the read eye's centre (centre, s)."""
+    bits = np.asarray(bits)
+    out = {}
+    for k, name in ((0, "even"), (1, "odd")):
+        idx = np.nonzero(slicer == k)[0]
+        if idx.size == 0:
+            raise ValueError(f"the {name} slicer decides no read bit")
+        im = eye.instant_margins(t, vdiff, instants[idx], bits[idx], threshold, UI)
+        d = instants[idx] - (T_R_PRBS + idx * UI)
+        out[name] = {
+            "bits": int(idx.size), "instant_ps": float(np.median(d)) * 1e12,
+            "instant_min_ps": float(d.min()) * 1e12, "instant_max_ps": float(d.max()) * 1e12,
+            "from_eye_centre_ps": (float(np.median(d)) - centre) * 1e12,
+            "left_ui": im.left / UI, "right_ui": im.right / UI, "margin_mv": im.voltage * 1e3,
+            "left_bit": int(idx[im.left_bit]), "right_bit": int(idx[im.right_bit]),
+            "margin_bit": int(idx[im.voltage_bit])}
+    return out
 
 
 def demux_stream(wf: ngspice.Waveforms, vdd: float) -> tuple[np.ndarray, list[int]]:
@@ -375,13 +449,16 @@ def write_sampler(write_eye: eye.Eye, vdd: float) -> WriteSampler:
 
 
 def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSampler,
-            align_bits: int, vref_op: float, deser_cycles: int | None = None,
-            trained: int = 0, sampler_from_model: int = 0) -> LaneResult:
+            align_bits: int, vref_op: float, t_sample: float, slicer_threshold: float,
+            deser_cycles: int | None = None, trained: int = 0,
+            sampler_from_model: int = 0) -> LaneResult:
     """Every figure of the lane from its waveforms and ngspice log. The write burst is judged by
     the DRAM's sampler at its given phase and VrefDQ code; the read words are checked at the given
     alignment (the index in the demux stream of the read burst's first bit), with no search here;
     latency_ns adds deser_cycles x T_CLK2 to the transistors' part when the cycles are given;
-    vref_op is the DAC's own operating point at the code, which Vref is compared with."""
+    vref_op is the DAC's own operating point at the code, which Vref is compared with; t_sample
+    (s) and slicer_threshold (V) are the slicers' sampling delay and trip point from their block
+    run (the model's), at which the read margins are taken at the slicers' real instants."""
     vals = ngspice.parse_values(log_text, ["chan_flight_s", "Transient analysis time"])
     flight = vals["chan_flight_s"]
     cpu = vals["Transient analysis time"]
@@ -420,6 +497,13 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
         raise ValueError(f"alignment {align_bits} puts the read PRBS outside the demux stream of "
                          f"{len(stream)} bits")
     err_r = prbs.count_errors(bits_r, stream[first:first + N_PRBS])
+
+    # margins at the instants at which the slicers really sample: their clocks' edges in the
+    # transistors plus the block run's sampling delay, bits by the trained alignment
+    inst, which = read_instants(t, wf["v(xdut.sclk)"], wf["v(xdut.sclk_b)"], vdd, align_bits,
+                                t_sample)
+    slicers = read_slicer_margins(t, vdiff, inst, which, bits_r, slicer_threshold,
+                                  reye.centre_delay)
 
     # latency: bit centre at the pad to the clk2 edge that presents its word
     peye = eye.single_ended_eye(t, wf["v(pad)"], T_R_PRBS, UI, bits_r, delays)
@@ -464,7 +548,8 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
         strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12,
         vref_error_0p5ns_mv=float(v_r[0]) * 1e3, vref_error_rx_en_mv=float(v_r[1]) * 1e3,
         vref_read_low_mv=float(vr[rd].min()) * 1e3, vref_read_high_mv=float(vr[rd].max()) * 1e3,
-        energy_pj=e_pj)
+        energy_pj=e_pj, read_t_sample_ps=t_sample * 1e12,
+        read_threshold_mv=slicer_threshold * 1e3, read_slicers=slicers)
 
 
 # The figures the bench prints. latency_ns is the pad-to-word latency, the transistors' pad-to-demux
@@ -536,6 +621,12 @@ def main(argv: list[str] | None = None) -> int:
         print(f"lane: FAILED in the bring-up on the model: {exc}", file=sys.stderr)
         return 1
     tr, model = bu.trained, bu.model
+    from meas import regeneration
+    try:
+        regen, regen_cpu = regeneration.run(c, bu.params.slicer.offset)
+    except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:
+        print(f"lane: FAILED in the slicer's regeneration run: {exc}", file=sys.stderr)
+        return 1
     codes = {"pu": tr.pu, "pd": tr.pd, "tpu": tr.tpu, "vr": tr.vref, "dl": tr.delay}
     align = tr.align_bits - len(PREAMBLE)   # training aligns on the PRBS; measure() on the burst
     try:
@@ -550,8 +641,9 @@ def main(argv: list[str] | None = None) -> int:
                                   codes, vref_start, args.max_step_ps * 1e-12))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
-        res = measure(wf, text, vdd, sampler, align, vref_start["vref"], tr.deser_latency_cycles,
-                      trained=1, sampler_from_model=1)
+        res = measure(wf, text, vdd, sampler, align, vref_start["vref"],
+                      bu.params.slicer.t_sample, bu.params.slicer.offset,
+                      tr.deser_latency_cycles, trained=1, sampler_from_model=1)
     except (ngspice.SimulationError, ValueError) as exc:
         print(f"lane: FAILED: {exc}", file=sys.stderr)
         return 1
@@ -562,7 +654,12 @@ def main(argv: list[str] | None = None) -> int:
         {**asdict(res), "codes": codes, "model_eye_height_mv": m_reye.height * 1e3,
          "model_eye_width_ui": m_reye.width_ui, "height_error_pct": h_err,
          "width_error_pct": w_err, "model_write_eye_height_mv": m_weye.height * 1e3,
-         "model_write_eye_width_ui": m_weye.width_ui, "bringup_cpu_s": bu.cpu_s}, indent=1))
+         "model_write_eye_width_ui": m_weye.width_ui, "bringup_cpu_s": bu.cpu_s,
+         "slicer_regen": {"tau_ps": regen.tau * 1e12, "t_0_ps": regen.t_0 * 1e12,
+                          "fit_rms_ps": regen.fit_rms * 1e12,
+                          "v_half_ui_uv": regen.v_half_ui * 1e6,
+                          "t_cq_worst_ps_by_mv": regen.t_cq_by_mv, "cpu_s": regen_cpu}},
+        indent=1))
     for line in figure_lines(res):
         print(line)
     print(f"height_error_pct = {h_err:.6g}")
@@ -587,9 +684,21 @@ def main(argv: list[str] | None = None) -> int:
     print(f"detail: Vref less the DAC's operating point: {res.vref_error_0p5ns_mv:.2f} mV at "
           f"0.5 ns, {res.vref_error_rx_en_mv:.2f} mV when rx_en rises, {res.vref_read_low_mv:.2f} "
           f"to {res.vref_read_high_mv:.2f} mV over the read")
+    for name, m in res.read_slicers.items():
+        print(f"detail: {name} slicer at its real instants ({m['bits']} read bits; clock edge plus "
+              f"{res.read_t_sample_ps:.1f} ps, trip point {res.read_threshold_mv:.2f} mV, block "
+              f"run): {m['instant_ps']:.1f} ps after the bit leaves the DRAM (from "
+              f"{m['instant_min_ps']:.1f} to {m['instant_max_ps']:.1f}), "
+              f"{m['from_eye_centre_ps']:+.1f} ps from the read eye's centre; margins left "
+              f"{m['left_ui']:.3f} UI (bit {m['left_bit']}), right {m['right_ui']:.3f} UI (bit "
+              f"{m['right_bit']}), {m['margin_mv']:.1f} mV (bit {m['margin_bit']})")
     print("detail: energy pJ " + ", ".join(f"{k} {v:.2f}" for k, v in res.energy_pj.items()))
     print("detail: bring-up block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in
                                                              bu.cpu_s.items()))
+    print(f"detail: slicer regeneration run: clock-to-q (worst of q rising and falling) "
+          + ", ".join(f"{v:.1f} ps at {k} mV" for k, v in regen.t_cq_by_mv.items())
+          + f"; tau {regen.tau * 1e12:.2f} ps (fit rms {regen.fit_rms * 1e12:.2f} ps), smallest "
+          f"input resolved within half a UI {regen.v_half_ui * 1e6:.3g} uV (the fit, extrapolated)")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 

@@ -146,3 +146,64 @@ def rising_edges(t, v, level: float) -> np.ndarray:
     v = np.asarray(v, dtype=float)
     k = np.nonzero((v[:-1] <= level) & (v[1:] > level))[0]
     return t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
+
+
+@dataclass
+class InstantMargins:
+    """Margins of a sampler at the instants at which it really samples (one instant a bit).
+    Per bit k with s_k = +1 for a 1, -1 for a 0:
+      voltage:  s_k x (v(t_k) - threshold), V;
+      left:     the largest x <= span with s_k x (v(t_k - x') - threshold) > 0 for every x' in
+                [0, x], s (how far the instant can move earlier before the bit is on its wrong side);
+      right:    the same towards later instants.
+    A bit already on its wrong side at t_k has left = right = 0 (and a negative voltage margin); a
+    bit that stays right over the whole span has the span. The figures are the least over the bits,
+    each with the index of the bit that sets it (the earliest of equal ones)."""
+    left: float            # s
+    right: float           # s
+    voltage: float         # V
+    left_bit: int
+    right_bit: int
+    voltage_bit: int
+    left_each: np.ndarray  # s, one a bit
+    right_each: np.ndarray
+    voltage_each: np.ndarray
+
+
+def instant_margins(t, v, instants, bits, threshold: float, span: float,
+                    resolution: float = 0.25e-12) -> InstantMargins:
+    """InstantMargins of v sampled at instants[k] for bits[k], against threshold, searched over
+    span (s) on either side on a grid of resolution (s), each crossing interpolated linearly. The
+    instants +- span must lie inside the record."""
+    b = _check_bits(bits)
+    inst = np.asarray(instants, dtype=float)
+    if inst.shape != b.shape:
+        raise ValueError(f"{inst.size} instants for {b.size} bits")
+    if not np.all(np.isfinite(inst)):
+        raise ValueError("an instant is not finite")
+    if span <= 0 or resolution <= 0:
+        raise ValueError("span and resolution must be positive")
+    s = 2.0 * b - 1.0
+    x = np.linspace(0.0, span, int(np.ceil(span / resolution)) + 1)
+    v0 = s * (sample(t, v, inst) - threshold)
+
+    def side(sign: float) -> np.ndarray:
+        times = inst[:, None] + sign * x[None, :]
+        m = s[:, None] * (sample(t, v, times.ravel()).reshape(times.shape) - threshold)
+        out = np.empty(b.size)
+        for k in range(b.size):
+            bad = np.nonzero(m[k] <= 0)[0]
+            if bad.size == 0:
+                out[k] = span
+            elif bad[0] == 0:
+                out[k] = 0.0
+            else:
+                j = bad[0]
+                out[k] = x[j - 1] + (x[j] - x[j - 1]) * m[k, j - 1] / (m[k, j - 1] - m[k, j])
+        return out
+
+    left, right = side(-1.0), side(+1.0)
+    kl, kr, kv = int(np.argmin(left)), int(np.argmin(right)), int(np.argmin(v0))
+    return InstantMargins(left=float(left[kl]), right=float(right[kr]), voltage=float(v0[kv]),
+                          left_bit=kl, right_bit=kr, voltage_bit=kv, left_each=left,
+                          right_each=right, voltage_each=v0)

@@ -153,3 +153,67 @@ def test_mean_centre_survives_one_bad_bit():
     assert thr == pytest.approx(0.5, abs=0.01)
     dec = eye.decide(t, v, T0, UI, len(BITS), d, thr)
     assert prbs.count_errors(BITS, dec) == 1
+
+
+# ---- margins at given instants ------------------------------------------------------------------
+def _square(bits, t_end, lag=LAG, tr=TR, hi=0.2, lo=-0.2):
+    knots_t, knots_v = [0.0], [hi if bits[0] else lo]
+    for k in range(1, len(bits)):
+        tb = T0 + lag + k * UI
+        knots_t += [tb - tr / 2, tb + tr / 2]
+        knots_v += [knots_v[-1], hi if bits[k] else lo]
+    t = np.arange(0.0, t_end, STEP)
+    return t, np.interp(t, knots_t, knots_v)
+
+
+def test_instant_margins_known_answer():
+    bits = BITS[:40]
+    t, v = _square(bits, T0 + LAG + 45 * UI)
+    centre = T0 + LAG + np.arange(40) * UI + UI / 2
+    m = eye.instant_margins(t, v, centre + 20e-12, bits, 0.0, UI)
+    # 20 ps late: 82.5 ps to the left edge's zero, 42.5 ps to the right one's
+    assert m.left == pytest.approx(82.5e-12, abs=0.1e-12)
+    assert m.right == pytest.approx(42.5e-12, abs=0.1e-12)
+    assert m.voltage == pytest.approx(0.2)
+    # a bit with no change either side within the span keeps the whole span
+    assert m.left_each.max() == pytest.approx(UI)
+
+
+@pytest.mark.parametrize("k", [13, 37])    # isolated bits (both neighbours opposite)
+def test_instant_margins_worst_bit_either_end(k):
+    bits = BITS[:40]
+    t, v = _square(bits, T0 + LAG + 45 * UI)
+    inst = T0 + LAG + np.arange(40) * UI + UI / 2
+    inst[k] += 30e-12                   # one late instant
+    m = eye.instant_margins(t, v, inst, bits, 0.0, UI)
+    assert bits[k] != bits[k + 1] and bits[k] != bits[k - 1]
+    assert m.right == pytest.approx(32.5e-12, abs=0.1e-12) and m.right_bit == k
+    assert m.left_each[k] == pytest.approx(92.5e-12, abs=0.1e-12)
+    assert m.left == pytest.approx(62.5e-12, abs=0.1e-12)
+
+
+def test_instant_margins_wrong_side_and_threshold():
+    bits = BITS[:40]
+    t, v = _square(bits, T0 + LAG + 45 * UI)
+    centre = T0 + LAG + np.arange(40) * UI + UI / 2
+    flipped = list(bits)
+    flipped[5] ^= 1
+    m = eye.instant_margins(t, v, centre, flipped, 0.0, UI)
+    assert m.voltage == pytest.approx(-0.2) and m.voltage_bit == 5
+    assert m.left_each[5] == 0.0 and m.right_each[5] == 0.0 and m.left == 0.0
+    m = eye.instant_margins(t, v, centre, bits, 0.05, UI)
+    assert m.voltage == pytest.approx(0.15) and bits[m.voltage_bit] == 1
+
+
+def test_instant_margins_bad_input():
+    bits = BITS[:40]
+    t, v = _square(bits, T0 + LAG + 45 * UI)
+    centre = T0 + LAG + np.arange(40) * UI + UI / 2
+    with pytest.raises(ValueError, match="instants"):
+        eye.instant_margins(t, v, centre[:-1], bits, 0.0, UI)
+    with pytest.raises(ValueError, match="outside"):
+        eye.instant_margins(t, v, centre + 10 * UI, bits, 0.0, UI)
+    v2 = v.copy()
+    v2[100] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        eye.instant_margins(t, v2, centre, bits, 0.0, UI)

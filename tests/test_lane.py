@@ -192,7 +192,35 @@ def _outside(t, windows, level):
     return np.where(inside, 0.0, level)
 
 
-def _synthetic(flip_write=None, flip_read=None, late_word=None):
+T_SAMPLE = 14e-12    # the slicers' sampling delay after their clock edge (block run)
+DE, DO = 10e-12, -15e-12   # the even and odd slicers' instants against the bit centre
+
+
+def _clock(t, rises, high=60e-12, edge=4e-12):
+    """A clock of 0 and VDD rising through VDD/2 at rises, high for `high`."""
+    kt, kv = [0.0], [0.0]
+    for r in rises:
+        kt += [r - edge / 2, r + edge / 2, r + high - edge / 2, r + high + edge / 2]
+        kv += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, kt + [t[-1] + 1e-9], kv + [0.0])
+
+
+def _strobes(t, late=None, t_sample=T_SAMPLE):
+    """xdut.sclk and xdut.sclk_b for decisions b(n) at bit n - 4's centre at the slicer input
+    (ALIGN = 1: PRBS bit i is decision i + 1 + 8 - 5), the even ones DE late, the odd ones DO;
+    late = (n, s): decision n's clock edge s later. sclk_b also rises when rx_en does (its
+    strobe is low then), as the delay line's outb."""
+    shift = {} if late is None else {late[0]: late[1]}
+    def edge(n):
+        return (lane.T_R_PRBS + (n - 4) * lane.UI + D_LAG + lane.UI / 2
+                + (DE if n % 2 == 0 else DO) - t_sample + shift.get(n, 0.0))
+    even = [edge(2 * j) for j in range(70)]
+    odd = [edge(2 * j + 1) for j in range(69)]
+    sclk_b = np.maximum(_clock(t, odd), np.where((t > lane.T_RX_EN) & (t < even[0]), VDD, 0.0))
+    return _clock(t, even), sclk_b
+
+
+def _synthetic(flip_write=None, flip_read=None, late_word=None, late_edge=None, weak=None):
     t = np.arange(0, int(round(lane.T_STOP / lane.STEP)) + 1) * lane.STEP
     bw = prbs.prbs7(127, lane.SEED_WRITE)
     br = prbs.prbs7(127, lane.SEED_READ)
@@ -205,6 +233,11 @@ def _synthetic(flip_write=None, flip_read=None, late_word=None):
                  fall_extra=PAD_FALL - PAD_RISE)
     pad = np.where(t < lane.T_TX_EN_FALL, pad_w, _nrz(t, br, lane.T_R_PRBS, P_LAG, 0.7, 0.32))
     vd = _nrz(t, br, lane.T_R_PRBS, D_LAG, 0.2, -0.2)
+    if weak is not None:                      # (PRBS index, factor): one bit's level scaled
+        i, f = weak
+        mid = lane.T_R_PRBS + i * lane.UI + D_LAG + lane.UI / 2
+        vd = np.where(np.abs(t - mid) < 40e-12, vd * f, vd)
+    sclk, sclk_b = _strobes(t, late_edge)
     # demux: words of 4 bits at clk2 rising edges every 500 ps from 0.7 ns after T_R0
     stream = [1] * ALIGN + lane.read_stream() + [1] * 8
     if flip_read is not None:
@@ -225,7 +258,7 @@ def _synthetic(flip_write=None, flip_read=None, late_word=None):
     cols = {"time": t, "v(d_dq)": d_dq, "v(pad)": pad, "v(xdut.outp)": 0.45 + vd / 2,
             "v(xdut.outn)": 0.45 - vd / 2, "v(q0)": q[0], "v(q1)": q[1], "v(q2)": q[2],
             "v(q3)": q[3], "v(clk2)": clk2, "v(strobe)": np.zeros_like(t),
-            "v(xdut.sclk)": np.zeros_like(t),
+            "v(xdut.sclk)": sclk, "v(xdut.sclk_b)": sclk_b,
             "v(xdut.vref)": VREF_OP - VREF_SAG * np.exp(-t / VREF_TAU),
             "i(vvdd)": _window(t, tw1, tw2, I_VDD_W) + _window(t, tr1, tr2, I_VDD_R)
             + _outside(t, [(tw1, tw2), (tr1, tr2)], I_VDD_OUT),
@@ -238,8 +271,8 @@ def _synthetic(flip_write=None, flip_read=None, late_word=None):
     return wf, log, edges
 
 
-def _measure(wf, log, align=ALIGN, cycles=None, sampler=SAMPLER):
-    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, cycles)
+def _measure(wf, log, align=ALIGN, cycles=None, sampler=SAMPLER, t_sample=T_SAMPLE, thr=0.0):
+    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, t_sample, thr, cycles)
 
 
 def test_measure_known_answers():
@@ -436,3 +469,111 @@ def test_write_sampler_from_the_model_eye():
     assert lane.write_sampler(e(0.08, 0.8, 1e-10, 0.69), vdd).vrefdq_code == 50
     with pytest.raises(ValueError, match="closed"):
         lane.write_sampler(e(-0.01, 0.0, 1e-10, 0.55), vdd)
+
+
+# ---- margins at the slicers' real instants ---------------------------------------------------
+def test_framing_lag_is_the_models():
+    from model.lane_model import FramingRule
+    assert FramingRule().decision_of(0) == -lane.FRAME_LAG
+
+
+def test_slicer_margins_known_answers():
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log)
+    ev, od = r.read_slicers["even"], r.read_slicers["odd"]
+    assert (ev["bits"], od["bits"]) == (64, 63)       # PRBS bit i is decision i + 4
+    assert r.read_t_sample_ps == pytest.approx(14.0) and r.read_threshold_mv == 0.0
+    # instants: D_LAG + UI / 2 after each bit leaves the DRAM, plus DE or DO
+    assert ev["instant_ps"] == pytest.approx(280 + 62.5 + 10, abs=0.01)
+    assert od["instant_ps"] == pytest.approx(280 + 62.5 - 15, abs=0.01)
+    assert ev["instant_max_ps"] - ev["instant_min_ps"] == pytest.approx(0.0, abs=0.01)
+    # 20 ps linear edges cross 0 at the bit boundaries: the even slicer, 10 ps late, has
+    # 72.5 ps to the left and 52.5 ps to the right; the odd one, 15 ps early, 47.5 and 77.5 ps
+    assert ev["left_ui"] == pytest.approx(72.5 / 125, abs=2e-3)
+    assert ev["right_ui"] == pytest.approx(52.5 / 125, abs=2e-3)
+    assert od["left_ui"] == pytest.approx(47.5 / 125, abs=2e-3)
+    assert od["right_ui"] == pytest.approx(77.5 / 125, abs=2e-3)
+    assert ev["margin_mv"] == pytest.approx(200.0, abs=0.01)
+    assert od["margin_mv"] == pytest.approx(200.0, abs=0.01)
+    # the read eye's centre is the middle of the bit (D_LAG + UI / 2)
+    assert ev["from_eye_centre_ps"] == pytest.approx(10.0, abs=0.6)
+    assert od["from_eye_centre_ps"] == pytest.approx(-15.0, abs=0.6)
+
+
+def test_slicer_margins_follow_the_sampling_delay():
+    # the same clock edges with a sampling delay 10 ps longer: every instant 10 ps later
+    wf, log, _ = _synthetic()
+    ev = _measure(wf, log, t_sample=T_SAMPLE + 10e-12).read_slicers["even"]
+    assert ev["instant_ps"] == pytest.approx(280 + 62.5 + 20, abs=0.01)
+    assert ev["right_ui"] == pytest.approx(42.5 / 125, abs=2e-3)
+    assert ev["left_ui"] == pytest.approx(82.5 / 125, abs=2e-3)
+
+
+@pytest.mark.parametrize("thr, level", [(0.05, 1), (-0.05, 0)])
+def test_slicer_margins_against_the_trip_point(thr, level):
+    # a trip point of +50 mV leaves the ones 150 mV, the zeros 250 mV (and -50 mV the reverse);
+    # the 20 ps edges of 400 mV cross it 2.5 ps off the boundary, on the side of the worse bits
+    wf, log, _ = _synthetic()
+    r = _measure(wf, log, thr=thr)
+    br = prbs.prbs7(127, lane.SEED_READ)
+    for name, dt in (("even", 10.0), ("odd", -15.0)):
+        m = r.read_slicers[name]
+        assert m["margin_mv"] == pytest.approx(150.0, abs=0.01)
+        assert br[m["margin_bit"]] == level
+        assert m["right_ui"] == pytest.approx((62.5 - dt - 2.5) / 125, abs=2e-3)
+        assert m["left_ui"] == pytest.approx((62.5 + dt - 2.5) / 125, abs=2e-3)
+
+
+@pytest.mark.parametrize("i", [0, 126, 1, 125])   # first and last bits of each slicer
+def test_slicer_worst_bit_either_end(i):
+    # one weak bit (30 % of the level) sets its slicer's voltage margin wherever it lies; the
+    # other slicer keeps 200 mV
+    wf, log, _ = _synthetic(weak=(i, 0.3))
+    r = _measure(wf, log)
+    name, other = ("even", "odd") if (i + 4) % 2 == 0 else ("odd", "even")
+    assert r.read_slicers[name]["margin_mv"] == pytest.approx(60.0, abs=0.01)
+    assert r.read_slicers[name]["margin_bit"] == i
+    assert r.read_slicers[other]["margin_mv"] == pytest.approx(200.0, abs=0.01)
+
+
+@pytest.mark.parametrize("i", [6, 124])
+def test_slicer_late_edge_sets_the_right_margin(i):
+    # one clock edge 30 ps late (a bit followed by a change: 6 and 124 are both followed by
+    # one): that bit's right margin is the even slicer's, 52.5 - 30 ps, and its left margin grows
+    br = prbs.prbs7(127, lane.SEED_READ)
+    assert br[i] != br[i + 1]
+    wf, log, _ = _synthetic(late_edge=(i + 4, 30e-12))
+    ev = _measure(wf, log).read_slicers["even"]
+    assert ev["right_ui"] == pytest.approx(22.5 / 125, abs=2e-3)
+    assert ev["right_bit"] == i
+    assert ev["instant_max_ps"] - ev["instant_min_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_slicer_bit_wrong_at_its_instant():
+    # bit 2 (the even slicer's) on its wrong side around its instant: its margin is negative and
+    # both timing margins are 0
+    wf, log, _ = _synthetic(weak=(2, -1.0))
+    ev = _measure(wf, log).read_slicers["even"]
+    assert ev["margin_mv"] == pytest.approx(-200.0, abs=0.01) and ev["margin_bit"] == 2
+    assert ev["left_ui"] == 0.0 and ev["right_ui"] == 0.0
+
+
+def test_missing_complement_strobe_fails():
+    wf, log, _ = _synthetic()
+    k = wf.names.index("v(xdut.sclk_b)")
+    wf = ngspice.Waveforms(names=wf.names[:k] + wf.names[k + 1:], data=np.delete(wf.data, k, 1))
+    with pytest.raises(ngspice.SimulationError, match="sclk_b"):
+        _measure(wf, log)
+
+
+def test_read_instants_need_edges_in_turn():
+    t = np.arange(0, int(round(lane.T_STOP / lane.STEP)) + 1) * lane.STEP
+    sclk, sclk_b = _strobes(t)
+    with pytest.raises(ngspice.SimulationError, match="rose 0 times|never rose"):
+        lane.read_instants(t, np.zeros_like(t), sclk_b, VDD, ALIGN, T_SAMPLE)
+    short = np.where(t < 30e-9, sclk_b, 0.0)
+    with pytest.raises(ngspice.SimulationError, match="xdut.sclk_b rose"):
+        lane.read_instants(t, sclk, short, VDD, ALIGN, T_SAMPLE)
+    # the odd clock on the even clock's edges: they do not alternate
+    with pytest.raises(ngspice.SimulationError, match="in turn"):
+        lane.read_instants(t, sclk, sclk, VDD, ALIGN, T_SAMPLE)
