@@ -415,7 +415,7 @@ def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, cent
         out[name] = {
             "bits": int(idx.size), "instant_ps": float(np.median(d)) * 1e12,
             "instant_min_ps": float(d.min()) * 1e12, "instant_max_ps": float(d.max()) * 1e12,
-            "from_eye_centre_ps": (float(np.median(d)) - centre) * 1e12,
+            "from_eye_centre_ps": float(np.median(d) - centre) * 1e12,
             "left_ui": im.left / UI, "right_ui": im.right / UI, "margin_mv": im.voltage * 1e3,
             "left_bit": int(idx[im.left_bit]), "right_bit": int(idx[im.right_bit]),
             "margin_bit": int(idx[im.voltage_bit])}

@@ -32,20 +32,49 @@ def _fold(t, v, t_first, delay, n_bits, ui, span_ui=2.0, step=lane.STEP):
     return x / ui, np.array(traces)
 
 
-def eye_png(path: Path, x_ui, traces, title: str, ylabel: str, hline: float | None) -> None:
+def eye_png(path: Path, x_ui, traces, title: str, ylabel: str, hline: float | None,
+            marks: dict | None = None, xlabel: str = "time from the sampling instant (UI)"
+            ) -> None:
+    """marks: {name: x in UI} drawn as labelled vertical lines (the slicers' real instants)."""
     fig, ax = plt.subplots(figsize=(4.0, 3.0), dpi=90)
     for tr in traces:
         ax.plot(x_ui, tr, color="tab:blue", lw=0.5, alpha=0.35)
     if hline is not None:
         ax.axhline(hline, color="tab:red", lw=0.8, ls="--")
     ax.axvline(0.0, color="0.4", lw=0.6, ls=":")
-    ax.set_xlabel("time from the sampling instant (UI)")
+    for (name, x), colour in zip((marks or {}).items(), ("tab:green", "tab:orange")):
+        ax.axvline(x, color=colour, lw=0.9, label=f"{name} slicer's instant")
+    if marks:
+        ax.legend(fontsize=6, loc="lower right")
+    ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
     ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def read_eye_png(run_dir: Path, path: Path, label: str) -> Path:
+    """The read eye at the slicer input of one lane point, folded about its best instant, with
+    the median instants at which the even and odd slicers really sample (lane.json's
+    read_slicers, when the point has them) as vertical lines."""
+    run_dir, path = Path(run_dir), Path(path)
+    res_file = run_dir / "lane.json"
+    if not res_file.is_file():
+        raise ngspice.SimulationError(f"{res_file} is missing: run the lane bench first")
+    res = json.loads(res_file.read_text())
+    wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=lane.T_STOP, step=lane.STEP)
+    vdiff = wf["v(xdut.outp)"] - wf["v(xdut.outn)"]
+    best = res["read_sample_delay_ps"] * 1e-12
+    x, tr = _fold(wf.t, vdiff, lane.T_R_PRBS, best, lane.N_PRBS, lane.UI)
+    marks = {name: (m["instant_ps"] * 1e-12 - best) / lane.UI
+             for name, m in (res.get("read_slicers") or {}).items()}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    eye_png(path, x, tr * 1e3, f"read eye, {label}: {res['eye_height_mv']:.0f} mV, "
+            f"{res['eye_width_ui']:.2f} UI", "outp - outn at the slicers (mV)", 0.0,
+            marks, "time from the eye's best instant (UI)")
+    return path
 
 
 def plot_run(run_dir: Path, out_dir: Path, suffix: str = "tt") -> list[Path]:

@@ -84,6 +84,13 @@ run where one was kept (the sign-off run of commit c8da564).
 - **Slicer offset table wrong.** The header gave the 16-fin nmos latch 3.0 mV sigma, the input pair's
   figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
   factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
+- **Slicer trip point of the block run off by more than 2 mV.** In the regeneration run (one
+  rx_slicer and the demux, inputs stepped between decisions, tt, nominal wire load), an input 2 mV
+  below the trip point that the bring-up's vernier run gives (+2.48 mV) was decided as a 1, so the
+  trip point in that run lies below +0.48 mV. Cause not established: the vernier run fits one trip
+  point to a sine whose kickback and decision history it averages; the regeneration run steps the
+  input 150 ps before each edge. Fix: the regeneration run uses inputs of 5 mV and more about that
+  trip point (meas/regeneration.py); the read margins are taken against it and say so.
 
 ## strobe_delay and vref_dac
 - **Too much spread between corners with ideal load capacitors.** The capacitor spread (+-20 %) added to
