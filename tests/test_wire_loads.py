@@ -172,3 +172,12 @@ def test_bench_points_stand_alone(tmp_path):
     assert "| no point | 54.6 / 109.2 | - |" in rows[
         "trained code's delay above code 0 / below code 63, out, ps"]
     assert "| no point | 140.0 | - |" in rows["height at its best instant, mV"]
+
+
+def test_nominal_load_under_its_explicit_name(tmp_path):
+    # `signoff sim --at cwire=0.15e-15` names the nominal point tt_cwire_1.5e-16
+    run = _run(tmp_path)
+    (run / "spec/lane/tt").rename(run / "spec/lane/tt_cwire_1.5e-16")
+    figs, where = w.gather([run])
+    assert figs[("tt", "1x")]["eye_height_mv"] == 150.0
+    assert where[("lane", "tt", "1x")] == run / "spec/lane/tt_cwire_1.5e-16"
