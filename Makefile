@@ -60,6 +60,7 @@ logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, 
 datasheet: $(VENV)/stamp ## docs/datasheet.md, the README's results and performance tables, from the last whole run
 	$(PY) -m report.datasheet $(RUN)
 	$(PY) -m report.perf $(RUN)
+	$(PY) -m report.wire_loads $(RUN) --commit $$(git rev-parse --short HEAD)
 
 clean: ## remove what the runs built
 	rm -rf build
