@@ -29,7 +29,8 @@ Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
   19.6 ns         the DRAM and the neighbours' DRAM ends start driving (34 ohm), the controller ends
                   of the neighbours terminate (40 ohm)
   20 - 37 ns      read: 8 preamble bits, 127 bits of PRBS7 (21.0 - 36.875 ns), 1 idle bit, with the
-                  4 GHz strobe from 20 ns + chan_flight, edge-aligned with the DRAM's bits
+                  4 GHz strobe launched from 20 ns by the DRAM's strobe driver, edge-aligned with
+                  the DRAM's bits, through its own line to the slice's strobe pin
   37 - 39 ns      the demux empties
 Figures, each parsed from ngspice's own output (the wrdata file and its log):
   write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at the
@@ -242,9 +243,13 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
         L.append(f"V{nb}d_drv {nb}d_drv_s 0 " + pwl(0.0, [(T_DRV_ON, vdd)], TR_EN))
         L.append(f"R{nb}d_drv {nb}d_drv_s {nb}d_drv 100")
         L.append(f"x{nb}d d_{nb} {nb}d_data {nb}d_drv vddq_nbd 0 pod_end ron=34 rtt=40")
-    L += ["", "* read strobe: 4 GHz, rising with each even bit's start at the DRAM, one channel "
-          "flight later", f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} "
-          f"td={{{T_R0 - TR_CLK / 2:.6e}+chan_flight}} tr={TR_CLK:.6e} rs=100"]
+    L += ["", "* read strobe: the DRAM's strobe driver (dqs_end, 40 ohm push-pull, its own supply), "
+          "toggling at 4 GHz,", "* rising with each even bit's start at the DRAM (its input as the "
+          "DRAM's data input), through its own line", "* (strobe_line) to the slice's strobe pin, "
+          "unterminated", "Vdqs vddq_dqs 0 pwl(0 0 " + f"{T_RAMP:.3e}" + " {vdd})",
+          f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} td={T_R0 - TR_CLK / 2:.6e} "
+          f"tr={TR_CLK:.6e} rs=100", "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40",
+          "xsline strobe d_dqs strobe_line"]
     L += ["", "* the Vref DAC starts settled (it has had microseconds before a burst): every node of",
           "* xdut.xvref at its own operating point at this corner and code (vref_op.sp)"]
     L += [f".ic v(xdut.{'' if n == 'vref' else 'xvref.'}{n})={v:.9g}" for n, v in vref_start.items()]

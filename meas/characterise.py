@@ -21,9 +21,11 @@ behind 100 ohm with 20 ps edges, the channel and the DRAM model).
           v(outn).
   preamp  DC sweep of rx_preamp (both slicers as load, clocks low): outp - outn over the pad
           voltage for a set of vref voltages (the preamp's static transfer curve).
-  strobe  strobe_delay (both slicers' clocks and the demux's clock as load) with the code stepped
-          through 0..63 by PWL every 500 ps: the delay of out rising after the strobe's rising edge
-          and of outb rising after its falling edge, per code, from the strobe source's 50 % instant.
+  strobe  strobe_delay (both slicers' clocks and the demux's clock as load) driven as in the lane,
+          by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), with the
+          code stepped through 0..63 by PWL every 500 ps: the delay of out rising after the
+          strobe's rising edge and of outb rising after its falling edge, per code, from the 50 %
+          instant of the driver's input (the DRAM's launch), so that driver and line are in it.
   vref    vref_dac (the preamp's gate as load), DC sweep of a code source whose bits drive the
           code pins through 1 kohm: vref at each of the 64 codes.
   slicer  both rx_slicer instances (inputs behind 4 kohm, the preamp's load resistance, demux as
@@ -321,13 +323,17 @@ STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
 STROBE_T_MAX = 1e-12        # s, largest time step of the strobe run (2 ps: "timestep too small"
                             # at a code change at ff)
 STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first rising edge
+                             # reaches the strobe pin (a strobe_flight after its launch)
+STROBE_WARM = 2             # strobe periods launched before the first code window (unmeasured), so
+                            # that the measured edges see the line in its steady state
 STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
 
 
 def deck_strobe(c: Corner) -> str:
     text = _netlist_text(c)
     L = _head(c, "strobe_delay: out and outb delays at every code (code stepped every 500 ps), "
-              "slicers and demux as load", [c.root / "bench/models/sources.sp"])
+              "slicers and demux as load, the strobe from the DRAM's strobe driver through its "
+              "line", _models(c))
     L += _supplies(["vdd"])
     nets = {"in": "strobe", "out": "sclk", "outb": "sclk_b", "vdd": "vdd", "vss": "0",
             "en": "en"}
@@ -347,11 +353,17 @@ def deck_strobe(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en", "sp", "sn",
                                                "even", "even_b", "odd", "odd_b"]
           + [f"dl{k}" for k in range(6)]]
-    L.append(f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} td={STROBE_T0 - TR_STROBE / 2:.6e} "
-             f"tr={TR_STROBE:.6e} rs=100")
-    # code n holds from STROBE_T0 + n x 500 ps - 62.5 ps (changing while the strobe is low)
+    # the strobe as in the lane: the DRAM's strobe driver (dqs_end) launching at 4 GHz from
+    # STROBE_WARM periods before STROBE_T0, through strobe_line to the strobe pin (unterminated)
+    L += ["Vdqs vddq_dqs 0 pwl(0 0 " + f"{lane.T_RAMP:.3e}" + " {vdd})",
+          f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
+          f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
+          "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
+    # code n holds from STROBE_T0 + n x 500 ps - 62.5 ps + strobe_flight (changing while the strobe
+    # at the pin is low)
+    flight = strobe_flight(c.root)
     for k in range(6):
-        ch = [(STROBE_T0 + n * STROBE_CODE_STEP - STROBE_CODE_LEAD, ((n >> k) & 1) * c.vdd)
+        ch = [(STROBE_T0 + n * STROBE_CODE_STEP - STROBE_CODE_LEAD + flight, ((n >> k) & 1) * c.vdd)
               for n in range(1, 64)]
         L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, lane.TR_DATA))
         L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
@@ -361,9 +373,11 @@ def deck_strobe(c: Corner) -> str:
 
 
 def strobe_edge_times(n: int) -> tuple[float, float]:
-    """50 % instants of the strobe source's edges measured for code n: the first rising edge of
-    its window (62.5 ps after the code changed) and the falling edge after it; the next code
-    change comes 437.5 ps after the rising edge."""
+    """50 % instants of the strobe's launch (the DRAM strobe driver's input) for the edges measured
+    for code n: the first rising edge of its window (its edge reaches the strobe pin 62.5 ps after
+    the code changed, plus the driver's delay) and the falling edge after it; the next code change
+    comes 437.5 ps after the rising edge, at the pin. So t_out and t_outb count from the DRAM's
+    launch: the driver, the strobe's line and strobe_delay together."""
     t_rise = STROBE_T0 + n * STROBE_CODE_STEP
     return t_rise, t_rise + UI
 
@@ -526,16 +540,18 @@ def rising_crossings(t: np.ndarray, v: np.ndarray, level: float, after: float) -
 def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float
                   ) -> StrobeParams:
     """Edge i of out answers rising edge i of the strobe, edge i of outb its falling edge i (the
-    line starts at rest with the strobe low, so no edge is lost or added)."""
-    c_out = rising_crossings(t, sclk, vdd / 2, STROBE_T0)
-    c_outb = rising_crossings(t, sclk_b, vdd / 2, STROBE_T0)
-    need = 2 * 63 + 1
+    line starts at rest with the strobe low, so no edge is lost or added); the first STROBE_WARM
+    edges of each are the warm-up's."""
+    t0 = STROBE_T0 - STROBE_WARM * 2 * UI
+    c_out = rising_crossings(t, sclk, vdd / 2, t0)
+    c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
+    need = STROBE_WARM + 2 * 63 + 1
     if c_out.size < need or c_outb.size < need:
         raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
                                     f"rising edges, {need} expected")
     t_out, t_outb = np.zeros(64), np.zeros(64)
     for n in range(64):
-        i = 2 * n
+        i = STROBE_WARM + 2 * n
         tr, tf = strobe_edge_times(n)
         t_out[n] = c_out[i] - tr
         t_outb[n] = c_outb[i] - tf
@@ -709,13 +725,22 @@ def read_table(path: Path) -> ngspice.Waveforms:
     return ngspice.Waveforms(names=names, data=data)
 
 
-def chan_flight(root: Path) -> float:
-    """The channel model's flight time, from its generated file's .param line."""
+def _channel_param(root: Path, name: str) -> float:
     text = (root / "bench/models/channel.sp").read_text()
-    m = re.search(r"^\.param\s+chan_flight\s*=\s*(\S+)\s*$", text, re.M)
+    m = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M)
     if not m:
-        raise CharacterisationError("bench/models/channel.sp has no .param chan_flight line")
+        raise CharacterisationError(f"bench/models/channel.sp has no .param {name} line")
     return float(m.group(1))
+
+
+def chan_flight(root: Path) -> float:
+    """The channel model's flight time (DQ), from its generated file's .param line."""
+    return _channel_param(root, "chan_flight")
+
+
+def strobe_flight(root: Path) -> float:
+    """The strobe's line's flight time, from the channel model's generated file."""
+    return _channel_param(root, "strobe_flight")
 
 
 VREF_CODE_READ = 24   # the Vref code whose measured level the read run uses (mid read swing)
@@ -748,7 +773,8 @@ def characterise(c: Corner, pu: int, pd: int, tpu: int) -> tuple[LaneParams, lis
     pp.tau1, pp.tau2, pp.t_d, pp.fit_rms = tau1, tau2, td, rms
     k_one, k_zero = kickback(wf.t, vd, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
     params = LaneParams(
-        corner=c.name, vdd=vdd, ui=UI, chan_flight=chan_flight(c.root), pu=pu, pd=pd, tpu=tpu,
+        corner=c.name, vdd=vdd, ui=UI, chan_flight=chan_flight(c.root),
+        strobe_flight=strobe_flight(c.root), pu=pu, pd=pd, tpu=tpu,
         write=write, read=read, preamp=pp, kick=Kickback(dt=STEP, k_one=k_one, k_zero=k_zero),
         strobe=strobe, v_ref=v_ref, slicer=slicer)
     return params, list(_COSTS)

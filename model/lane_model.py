@@ -5,9 +5,11 @@ the bits `sent`, then one idle 1):
     v_pad(t)  = superposition of the read path's rising and falling edge responses (DRAM driver
                 through the channel into the slice's termination, model.superposition);
     v_d(t)    = h * F(v_pad(t), v_ref(code))            (rx_preamp, model.preamp);
-    strobe    the strobe pin's rising edges at T_R0 + chan_flight + 2k UI, falling edges UI later;
-    t_e(2k)   = T_R0 + chan_flight + 2k UI + t_out(code)        even slicer's clock (out) rising,
-    t_e(2k+1) = T_R0 + chan_flight + (2k+1) UI + t_outb(code)   odd slicer's clock (outb) rising;
+    strobe    launched by the DRAM's strobe driver with rising edges at T_R0 + 2k UI, falling
+              edges UI later; t_out and t_outb (model.params.StrobeParams) count from the launch,
+              so the driver, the strobe's own line (strobe_flight) and strobe_delay are in them;
+    t_e(2k)   = T_R0 + 2k UI + t_out(code)          even slicer's clock (out) rising,
+    t_e(2k+1) = T_R0 + (2k+1) UI + t_outb(code)     odd slicer's clock (outb) rising;
     b(n)      = [v_d(t_e(n) + t_sample) > offset]          the slicers' decisions;
     at the slicer input the eye adds, in the UI after each clock edge t_e(n), the kickback
     K_{b(n)}(t - t_e(n)) measured for that decision (model.params.Kickback), when a delay code is
@@ -101,7 +103,7 @@ class LaneModel:
         """t_e(n), n = 0, 1, ...: the slicers' clock edges (vdd/2 at their clk pins) up to t_end."""
         if not 0 <= delay_code < 64:
             raise ValueError(f"delay code {delay_code} is not a 6-bit code")
-        t_s = L.T_R0 + self.p.chan_flight
+        t_s = L.T_R0                # the DRAM's launch; t_out holds driver, line and delay
         n = int(np.ceil((t_end - t_s) / self.ui)) + 1
         k = np.arange(n)
         te = t_s + k * self.ui + np.where(k % 2 == 0, self.p.strobe.t_out[delay_code],

@@ -53,8 +53,10 @@ class Kickback:
 
 @dataclass
 class StrobeParams:
-    """strobe_delay: out rising after the strobe's rising edge and outb rising after its falling
-    edge, per code, from the strobe source's 50 % instant to vdd/2 at the slicer's clock pin."""
+    """The strobe path, per code of strobe_delay: out rising after the strobe's rising edge and
+    outb rising after its falling edge, from the 50 % instant of the DRAM strobe driver's input
+    (the DRAM's launch of the edge) to vdd/2 at the slicer's clock pin: the driver, the strobe's
+    line and strobe_delay together."""
     t_out: np.ndarray         # s, 64 codes
     t_outb: np.ndarray        # s, 64 codes
 
@@ -70,7 +72,8 @@ class LaneParams:
     corner: str
     vdd: float                # V
     ui: float                 # s
-    chan_flight: float        # s, strobe pin arrival after the DRAM's launch
+    chan_flight: float        # s, DQ's pad-to-pad flight time (the channel model's), for the record
+    strobe_flight: float      # s, the strobe's line's flight time; t_out and t_outb include it
     pu: int                   # ZQ codes the paths were characterised at
     pd: int
     tpu: int

@@ -25,7 +25,9 @@ def edges(v_hi, v_lo, lat, tr, dcd=0.0):
 def params(v_hi=0.7, v_lo=0.32, lat=300e-12, tr=40e-12, dcd=0.0, gain=2.0, t_out=None,
            t_sample=10e-12, offset=0.0, kick=0.0):
     """Read path: pad edges as ramps; preamp F = gain x (v_pad - v_ref), no filter; vref code k
-    at 0.4 + k x 5 mV; strobe delays t_out (s, all codes, default 100 ps + 2 ps a code)."""
+    at 0.4 + k x 5 mV; strobe delays t_out after the strobe reaches the slice (s, all codes,
+    default 100 ps + 2 ps a code), the strobe reaching it lat after its launch as the data do:
+    the record holds lat + t_out, counted from the launch as the strobe path's is."""
     v_pad = np.linspace(0.0, 1.0, 1001)
     v_ref_grid = np.linspace(0.3, 0.8, 51)
     vd = gain * (v_pad[None, :] - v_ref_grid[:, None])
@@ -33,7 +35,9 @@ def params(v_hi=0.7, v_lo=0.32, lat=300e-12, tr=40e-12, dcd=0.0, gain=2.0, t_out
     pre = PreampParams(v_pad=v_pad, v_ref=v_ref_grid, v_d=vd, tau1=0.0, tau2=0.0, t_d=0.0,
                        fit_rms=0.0)
     k = np.full(125, -kick)
-    return LaneParams(corner="synthetic", vdd=0.7, ui=UI, chan_flight=lat, pu=35, pd=36, tpu=35,
+    t_out = lat + np.asarray(t_out)
+    return LaneParams(corner="synthetic", vdd=0.7, ui=UI, chan_flight=lat, strobe_flight=lat,
+                      pu=35, pd=36, tpu=35,
                       write=edges(v_hi, v_lo, lat, tr, dcd), read=edges(v_hi, v_lo, lat, tr, dcd),
                       preamp=pre, kick=Kickback(dt=DT, k_one=k, k_zero=-k),
                       strobe=StrobeParams(t_out=np.asarray(t_out), t_outb=np.asarray(t_out)),

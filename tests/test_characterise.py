@@ -74,6 +74,13 @@ def test_strobe_delays_per_code_out_and_outb():
     d_out = 80e-12 + 3e-12 * np.arange(64) + 0.3e-12
     d_outb = d_out + 1.5e-12
     rises, falls, rb, fb = [], [], [], []
+    # the warm-up's periods before the first code window: edges that must not be counted as its
+    for k in range(C.STROBE_WARM, 0, -1):
+        tr = C.STROBE_T0 - k * 2 * C.UI
+        rises.append(tr + 90e-12)
+        falls.append(tr + C.UI + 90e-12)
+        fb.append(tr + 91e-12)
+        rb.append(tr + C.UI + 91e-12)
     for n in range(64):
         tr, tf = C.strobe_edge_times(n)
         rises.append(tr + d_out[n])
@@ -86,8 +93,8 @@ def test_strobe_delays_per_code_out_and_outb():
         fb.append(tr + 2 * C.UI + d_outb[n])
         rb.append(tf + 2 * C.UI + d_outb[n])
     sclk = _square(t, rises, falls)
-    sclkb = _square(t, rb, [0.5e-9] + fb)
-    sclkb[t < 0.5e-9] = VDD
+    sclkb = _square(t, rb, [0.3e-9] + fb)
+    sclkb[t < 0.3e-9] = VDD
     s = C.strobe_delays(t, sclk, sclkb, VDD)
     assert np.allclose(s.t_out, d_out, atol=1.01e-12)
     assert np.allclose(s.t_outb, d_outb, atol=1.01e-12)
@@ -192,10 +199,13 @@ def test_kickback_by_decision():
 
 def test_chan_flight_is_read_from_the_channel_file(tmp_path):
     assert 1e-10 < C.chan_flight(ROOT) < 1e-9
+    assert 1e-10 < C.strobe_flight(ROOT) < 1e-9
     (tmp_path / "bench/models").mkdir(parents=True)
     (tmp_path / "bench/models/channel.sp").write_text("* no parameter here\n")
-    with pytest.raises(C.CharacterisationError):
+    with pytest.raises(C.CharacterisationError, match="chan_flight"):
         C.chan_flight(tmp_path)
+    with pytest.raises(C.CharacterisationError, match="strobe_flight"):
+        C.strobe_flight(tmp_path)
 
 
 def test_read_table_fails_on_ragged_or_missing(tmp_path):

@@ -79,8 +79,12 @@ def test_codes_and_sequence():
     t, v = _pwl_of(d, "Vtxen")
     assert v[0] == VDD and v[-1] == 0.0 and t[-1] - t[-2] == pytest.approx(50e-12)
     assert lane.T_W_PRBS + 127 * lane.UI < lane.T_TX_EN_FALL < lane.T_DRV_ON < lane.T_R0
-    assert "+chan_flight}" in re.search(r"^xstrobe .*$", d, re.M).group(0)
-    assert "per=2.500000e-10" in re.search(r"^xstrobe .*$", d, re.M).group(0)
+    # the read strobe: launched at T_R0 by the DRAM's strobe driver, through its own line
+    xs = re.search(r"^xstrobe .*$", d, re.M).group(0)
+    assert xs.startswith("xstrobe dqs_data 0 bench_clk ") and "per=2.500000e-10" in xs
+    assert f"td={lane.T_R0 - lane.TR_CLK / 2:.6e}" in xs
+    assert re.search(r"^xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40$", d, re.M)
+    assert re.search(r"^xsline strobe d_dqs strobe_line$", d, re.M)
     assert lane.T_STOP <= 40e-9
     assert re.search(r"^tran 1\.000e-12 ", d, re.M)
     # every code bit of the trained codes reaches its port: pu 33 = 100001b, dl 21 = 010101b

@@ -51,3 +51,41 @@ Ce3 e3 vss {tau_pre/1k}
 Bpu vddq pin I = (V(e3,vss)*V(u3,vss)/{ron} + (1 - V(e3,vss))/{rtt}) * V(vddq,pin)
 Bpd pin vss I = V(e3,vss)*(1 - V(u3,vss))/{ron} * V(pin,vss)
 .ends pod_end
+
+* dqs_end pin data vddq vss params: ron=40 tedge=30p
+*   the DRAM's read strobe driver: push-pull, always driving, series-terminated in its own ron.
+*   pin    out    vddq    the DRAM's strobe pad (strobe_line's d_dqs port; the line holds the pad's
+*                         200 fF)
+*   data   in     vdd     0/vdd logic level of the strobe to drive (a bench clock behind a resistor)
+*   vddq   in     supply  the strobe driver's supply (its own port, as pod_end's)
+*   vss    in     supply  ground of the driver
+* Signalling: the strobe is single-ended, rail to rail on VDDQ. The driver's ron = 40 ohm matches
+*   the strobe's line (40 ohm board, a 48 ohm connector at this end), so it launches half the swing
+*   into the line; the slice's strobe pin is unterminated (its 200 fF of pad and the gate of
+*   strobe_delay's input inverter), so the wave doubles there to the full swing and its reflection
+*   is absorbed back in ron (source-series termination). No DC current flows once the line has
+*   settled; each edge draws the line's charge, C_line x VDDQ.
+* Topology: as pod_end's: data, as a share of vddq clamped to 0..1, gives the level u0 (linear, no
+*   threshold); two buffered RC poles of tau = tedge/3.36 round it (10-90 % edge of the level about
+*   tedge plus a third with a 20 ps input edge); a pull-up conductance u/ron from vddq to pin and a
+*   pull-down conductance (1-u)/ron from pin to vss (push-pull: the pin always sees ron, never an
+*   open or a short). The same pre-driver as pod_end's data path, so DQ and strobe leave the DRAM
+*   with the same delay and edges.
+* Operating point (VDDQ = 0.7 V): data low, pin at 0 V; data high, pin at VDDQ; nothing drawn at rest.
+* Inputs: data is read by the level alone (no current); 1 fF and 1 Mohm to vss keep it defined.
+* Bench that exercises it: tests/cases/channel_dqs_end.sp (levels, edges, the swing at the far end of
+*   strobe_line; tests/test_channel.py).
+
+.subckt dqs_end pin data vddq vss params: ron=40 tedge=30p
+.param tau_pre = {tedge/3.36}
+Cdata data vss 1f
+Rdata data vss 1meg
+Bu0 u0 vss V = min(max(V(data,vss)/V(vddq,vss), 0), 1)
+Ru1 u0 u1 1k
+Cu1 u1 vss {tau_pre/1k}
+Bu2 u2 vss V = V(u1,vss)
+Ru3 u2 u3 1k
+Cu3 u3 vss {tau_pre/1k}
+Bpu vddq pin I = V(u3,vss)/{ron} * V(vddq,pin)
+Bpd pin vss I = (1 - V(u3,vss))/{ron} * V(pin,vss)
+.ends dqs_end
