@@ -1,5 +1,7 @@
 """Tests of the bench's channel model (bench/models/channel.py, bench/models/channel.sp), of the `channel`
-bench's loss measurement (bench/channel.sp) and of the DRAM end (bench/models/dram.sp).
+bench's loss measurement (bench/channel.sp) and of the DRAM end (bench/models/dram.sp: pod_end and
+the strobe driver dqs_end). tests/test_channel_abcd.py holds the netlist against an independent
+cascade and the crosstalk; tests/test_channel_section.py one section against its laws.
 
 Every test runs ngspice in batch mode (`ngspice -b`) in a temporary folder with a .spiceinit of its
 own that loads no kit (the channel and the DRAM end have no transistors). A missing ngspice fails the
@@ -49,6 +51,7 @@ def test_netlist_file_is_the_generators_output():
     m = re.search(r"^\.param chan_flight = (\S+)$", text, re.MULTILINE)
     assert m and math.isclose(float(m.group(1)), ch.DEFAULT.chan_flight, rel_tol=1e-5)
     assert re.search(r"^\.subckt channel c_dq c_a1 c_a2 d_dq d_a1 d_a2$", text, re.MULTILINE)
+    assert re.search(r"^\.subckt strobe_line c_dqs d_dqs$", text, re.MULTILINE)
     assert not re.search(r"\beq\b", text), "a net named eq"
     for name in ("ltra", "txl", "cpl"):
         assert not re.search(rf"^\s*[^*].*\b{name}\b", text, re.IGNORECASE | re.MULTILINE)
@@ -56,35 +59,51 @@ def test_netlist_file_is_the_generators_output():
 
 @pytest.mark.parametrize("line", ["dq", "a1"])
 def test_section_follows_skin_and_dielectric_laws(line):
-    """Series resistance of a section grows as sqrt(f) and shunt conductance as f over 100 MHz to
-    20 GHz, within the fit error stated in the generator (5.1 % victim, 23 % neighbours), and the section
-    keeps Z0 and its delay at 4 GHz."""
+    """Series resistance of a board section follows the cross-section's R(f) over f_skin / 4 to
+    20 GHz and its shunt conductance G(f) = omega C tan d over 100 MHz to 20 GHz, within the fit
+    errors stated in the generator, and the section keeps Z0 and its delay at 4 GHz (numpy, from
+    the element values; tests/test_channel_section.py checks the netlist's section by ngspice)."""
     seg = ch.DEFAULT.segments[1]
     s = ch.section(seg, line)
-    f = np.logspace(8, math.log10(20e9), 60)
+    f = np.logspace(math.log10(ch.F_SKIN[0]), math.log10(20e9), 80)
     w = 2 * np.pi * f
-    Z = sum(R * 1j * w * L / (R + 1j * w * L) for R, L in s.skin) + 1j * w * s.L0
-    Y = sum(1j * w * C / (1 + 1j * w * R * C) for R, C in s.diel) + 1j * w * s.C_line
-    tol = 0.052 if line == "dq" else 0.235
-    R_want = seg.R_ac / seg.n * np.sqrt(f / ch.F_REF)
-    G_want = w * seg.T / seg.Z0 / seg.n * seg.tan_d
-    assert np.max(np.abs(Z.real / R_want - 1)) < tol
-    assert np.max(np.abs(Y.real / G_want - 1)) < tol
-    i4 = np.argmin(np.abs(f - ch.F_REF))
-    Z4 = 1j * 2 * np.pi * ch.F_REF * s.L0 + sum(
-        R * 2j * np.pi * ch.F_REF * L / (R + 2j * np.pi * ch.F_REF * L) for R, L in s.skin)
-    Y4 = 2j * np.pi * ch.F_REF * s.C_line + sum(
-        2j * np.pi * ch.F_REF * C / (1 + 2j * np.pi * ch.F_REF * R * C) for R, C in s.diel)
-    assert f[i4] > 3e9
+    Z = ch.series_z(s, f) + seg.R_dc / seg.n
+    Y = ch.shunt_y(s, f)
+    R_want = ch.segment_R(seg, f) / seg.n
+    G_want = ch.segment_G(seg, f) / seg.n
+    assert np.max(np.abs(Z.real / R_want - 1)) < ch.SKIN_ERR[("board", ch.kind(line))]
+    g = f >= ch.F_DIEL[0]
+    assert np.max(np.abs(Y.real[g] / G_want[g] - 1)) < ch.DIEL_ERR[ch.kind(line)]
+    w4 = 2 * np.pi * ch.F_REF
+    Z4, Y4 = ch.series_z(s, np.array([ch.F_REF]))[0], ch.shunt_y(s, np.array([ch.F_REF]))[0]
     assert math.isclose(math.sqrt(Z4.imag / Y4.imag), seg.Z0, rel_tol=1e-9)
-    assert math.isclose(math.sqrt(Z4.imag * Y4.imag) / (2 * np.pi * ch.F_REF), seg.T / seg.n, rel_tol=1e-9)
+    assert math.isclose(math.sqrt(Z4.imag * Y4.imag) / w4, seg.T / seg.n, rel_tol=1e-9)
 
 
 def test_sections_are_short_and_the_model_light():
     for seg in ch.DEFAULT.segments:
-        assert seg.T / seg.n <= 5.01e-12
-    m = re.search(r"^\* (\d+) nodes inside the subcircuit", ch.NETLIST.read_text(), re.MULTILINE)
+        assert seg.T / seg.n <= 5.1e-12
+    for seg in ch.DEFAULT.strobe_segments:
+        assert seg.T / seg.n <= 12e-12
+    text = ch.NETLIST.read_text()
+    m = re.search(r"^\* (\d+) nodes inside the subcircuit", text, re.MULTILINE)
     assert m and int(m.group(1)) < 1000
+    # no more elements than the channel had before its cross-sections (2048): the lane's cost
+    body = re.search(r"^\.subckt channel .*?^\.ends channel$", text, re.M | re.S).group(0)
+    assert len(re.findall(r"^[RLCK]", body, re.M)) <= 2048
+
+
+def test_flight_times_and_the_strobe_skew():
+    """chan_flight as before the cross-sections (268 ps) within 5 ps; the strobe's line 4 mm of
+    board shorter, its flight 26 ps less."""
+    text = ch.NETLIST.read_text()
+    m = re.search(r"^\.param strobe_flight = (\S+)$", text, re.MULTILINE)
+    assert m and math.isclose(float(m.group(1)), ch.DEFAULT.strobe_flight, rel_tol=1e-5)
+    assert abs(ch.DEFAULT.chan_flight - 268e-12) < 5e-12
+    board = ch.DEFAULT.segments[1]
+    skew = ch.DEFAULT.strobe_flight - ch.DEFAULT.chan_flight
+    assert skew == pytest.approx(ch.DEFAULT.strobe_extra * board.T / board.length, rel=1e-6)
+    assert skew == pytest.approx(-26e-12, abs=1e-12)
 
 
 # --- pulse response: transient against the FFT of S21 --------------------------------------------
@@ -148,7 +167,8 @@ def test_pulse_matches_fft_of_s21(pulses):
 
 
 def test_pulse_sums_to_the_dc_gain(pulses):
-    """The pulse's area over its source's area is the DC ratio, 40 / (80 + R_dc) with R_dc 0.45 ohm."""
+    """The pulse's area over its source's area is the DC ratio, 40 / (80 + R_dc), R_dc the segments'
+    DC resistances (2.1 ohm)."""
     t, y_tran, y_fft = pulses
     dt = t[1] - t[0]
     r_dc = sum(s.R_dc for s in ch.DEFAULT.segments)
@@ -166,30 +186,7 @@ def test_pulse_arrives_after_chan_flight(pulses):
     assert abs(lag - ch.DEFAULT.chan_flight) < 10e-12
 
 
-def test_crosstalk_is_a_few_percent(tmp_path):
-    """A 0.7 V step of 30 ps on the victim (40 ohm source, all ends in 40 ohm): the near- and far-end
-    noise on neighbour a1 peaks at a few % of the step that reaches the victim's far end."""
-    deck = "\n".join([
-        "channel crosstalk",
-        f".include {ch.NETLIST}",
-        ch.reference_terminations("Vs src 0 pwl(0 0 50p 0 80p 1.4)"),
-        ".control",
-        "tran 1p 2n 0 1p",
-        "meas tran vic find v(d_dq) at=2n",
-        "meas tran next_pk max v(c_a1)",
-        "meas tran fext_lo min v(d_a1)",
-        "meas tran fext_hi max v(d_a1)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    log = ch.run_ngspice(deck, tmp_path)
-    v = {k: float(x) for k, x in re.findall(r"^(vic|next_pk|fext_lo|fext_hi)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-    assert 0.6 < v["vic"] < 0.7
-    next_pct = 100 * v["next_pk"] / v["vic"]
-    fext_pct = 100 * max(-v["fext_lo"], v["fext_hi"]) / v["vic"]
-    assert 1 < next_pct < 6
-    assert 0.5 < fext_pct < 6
+# crosstalk, its sign and size against the weak-coupling law: tests/test_channel_abcd.py
 
 
 # --- the bench's loss measurement on lines of known loss -----------------------------------------
@@ -270,6 +267,32 @@ def test_pod_end_levels_and_edges(tmp_path):
     assert fig("rise_ps") == pytest.approx(30, abs=3)
     # through the channel the swing at the controller's pad is a little smaller (loss, slow tail)
     assert 0.3 < fig("far_swing_v") < vq * 40 / 74
+
+
+def test_dqs_end_levels_edges_and_far_end(tmp_path):
+    deck = (CASES / "channel_dqs_end.sp").read_text()
+    deck = deck.replace(".include bench/models/", f".include {ROOT}/bench/models/")
+    log = ch.run_ngspice(deck, tmp_path)
+
+    def fig(name):
+        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        assert m, f"no {name} in the output"
+        return float(m.group(1))
+
+    vq = 0.7
+    assert fig("a_high_v") == pytest.approx(vq * 40 / 80, abs=1e-3)  # ron 40 against 40 to ground
+    assert fig("a_low_v") == pytest.approx(0.0, abs=1e-3)
+    assert fig("b_low_v") == pytest.approx(vq * 40 / 80, abs=1e-3)   # against 40 to VDDQ
+    assert fig("b_high_v") == pytest.approx(vq, abs=1e-3)
+    assert fig("a_fall_ps") == pytest.approx(fig("a_rise_ps"), abs=0.5)
+    assert 25 < fig("a_rise_ps") < 40
+    # at the open end of the strobe's line: a 4 GHz clock of about two thirds of VDDQ around its
+    # middle, 50 % duty, arriving strobe_flight plus the pre-driver's delay after its launch
+    assert 0.55 * vq < fig("far_max_v") - fig("far_min_v") < 0.8 * vq
+    assert fig("far_max_v") + fig("far_min_v") == pytest.approx(vq, abs=0.03)
+    assert fig("far_duty_pct") == pytest.approx(50.0, abs=0.5)
+    delay = fig("far_delay_ps") * 1e-12 - ch.DEFAULT.strobe_flight
+    assert 10e-12 < delay < 35e-12
 
 
 def test_plot_is_small_png(tmp_path):

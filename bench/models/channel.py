@@ -41,11 +41,12 @@ its skin resistance with the board's shape of R(f). The coupling to the neighbou
 stated, not computed from the cross-section: k_L > k_C, as on every microstrip (part of the field is
 in air), so far-end crosstalk is negative for a rising edge on the aggressor.
 
-Ladder. Each line of each segment is cut into sections of equal delay (the nearest to 5 ps). A section is a series
-branch (the segment's DC resistance in its first section only, one node a segment instead of one a
-section; the skin ladder, a chain of parallel R-L pairs whose resistance rises as
-(f/fk)^2 / (1 + (f/fk)^2) around each corner fk; the external inductance L0, K-coupled to the
-neighbours' L0) and a shunt branch at its far node (capacitance to ground, coupling capacitance to
+Ladder. Each line of each segment is cut into sections of equal delay, the nearest to 5 ps. A
+section is a series branch (the segment's DC resistance in its first section only, one node a
+segment instead of one a section; the skin ladder, a chain of parallel R-L pairs whose resistance
+rises as (f/fk)^2 / (1 + (f/fk)^2) around each corner fk; the external inductance L0, K-coupled to
+the neighbours' L0 so that the mutual inductance is k_L times the section's inductance at F_REF,
+the internal inductance not coupling) and a shunt branch at its far node (capacitance to ground, coupling capacitance to
 each neighbour, and dielectric-loss series R-C branches with the same shape of conductance), with
 the shunt capacitances split half to each end node (a pi section). The pairs' amplitudes are fitted
 (non-negative least squares, error relative to R(f)) to R(f) - R_dc over f_skin / 4 to 20 GHz, the
@@ -56,9 +57,14 @@ two of each: under a thousand nodes in all, so that a 40 ns transient at 1 ps st
 to the lane's transistors.
 
 The strobe's line (`strobe_line`): one uncoupled line of the victim's segments and cross-sections,
-with the board trace STROBE_EXTRA longer (a negative value: shorter), sections of about 10 ps (its 4 GHz
-clock has nothing above its third harmonic worth a 5 ps section), the victim's fits, 200 fF of pad at
-each end. strobe_flight - chan_flight is the DQ-to-strobe skew of the routing.
+with the board trace STROBE_EXTRA longer (a negative value: shorter), sections of about 10 ps (its
+4 GHz clock has nothing above its third harmonic worth a 5 ps section), the victim's fits, 200 fF of
+pad at each end. strobe_flight - chan_flight is the DQ-to-strobe skew of the routing: STROBE_EXTRA =
+-4 mm, the strobe's trace 4 mm shorter than DQ's, 26 ps earlier. A routing choice: the strobe
+through its DRAM driver and line reaches strobe_delay's output about 25 ps later than the ideal
+bench strobe it replaces (which reached the pin at chan_flight with a 20 ps edge: the driver's
+pre-driver adds about 22 ps, the line's rounded edge a few ps in the delay line's first stage), so
+the shorter trace keeps the trained delay code about where it was, clear of code 0 at every corner.
 
 SI units throughout: ohm, henry, farad, siemens, second, hertz, metre.
 """
@@ -245,7 +251,7 @@ DIEL_GRID = np.logspace(math.log10(F_DIEL[0]), math.log10(F_DIEL[1]), 300)
 #     values, not a maker's data sheet);
 #   rough = 1.0 um rms: between reverse-treated and standard electro-deposited foil (a design value);
 #   h: the height at which Z0(4 GHz) is 40 ohm (Microstrip.height_for, rounded to 0.1 um).
-BOARD = Microstrip(w=27.0e-6, t=T_COPPER, h=9.8e-6, er=4.2, tan_d=0.02, rough=1.0e-6)
+BOARD = Microstrip(w=27e-6, t=T_COPPER, h=9.8e-6, er=4.2, tan_d=0.02, rough=1.0e-6)
 # The controller's package trace: a line on a package substrate's build-up dielectric, 45 ohm (a
 # little mismatched, as a package is).
 #   w = 20 um, t = 12 um (plated substrate copper); er = 3.4, tan_d = 0.01: values for an epoxy
@@ -365,7 +371,8 @@ class Segment:
     Z0: victim impedance at F_REF with the neighbours quiet (ohm); T: delay (s); R_dc: DC resistance of
     one line (ohm); R_ac: skin resistance of one line at F_REF above R_dc (ohm); tan_d: loss tangent
     (for a microstrip, the filling-factor weighted one); k_L: inductive coupling factor to each
-    neighbour; k_C: coupling capacitance as a share of a line's total capacitance, to each neighbour;
+    neighbour (mutual over self inductance at F_REF); k_C: coupling capacitance as a share of a
+    line's total capacitance, to each neighbour;
     n: number of sections; length: physical length (m); law: the trace whose R(f) shape the skin
     ladder follows (and whose cross-section gives every value, unless the segment is lumped).
     """
@@ -442,7 +449,7 @@ def _default() -> Channel:
     return Channel(
         segments=(
             Segment.trace("package", "package", length=4e-3, k_L=0.07, k_C=0.05),
-            Segment.trace("board", "board", length=34.0e-3, k_L=0.07, k_C=0.05),
+            Segment.trace("board", "board", length=34e-3, k_L=0.07, k_C=0.05),
             # the module connector: a pin and its vias, lumped: 48 ohm, 15 ps, 0.05 ohm DC and
             # 0.5 ohm of skin resistance at 4 GHz (the board's shape of R(f)), tan d 0.01
             Segment("connector", length=2.5e-3, Z0=48.0, T=15e-12, R_dc=0.05, R_ac=0.5, tan_d=0.01,
@@ -551,6 +558,15 @@ def loss_split_db(seg: Segment) -> tuple[float, float]:
     return 20 / math.log(10) * R / (2 * seg.Z0), 20 / math.log(10) * G * seg.Z0 / 2
 
 
+def k_element(seg: Segment, s1: Section, s2: Section, k: float) -> float:
+    """The K element's factor between two lines' L0 for a coupling factor k of the lines'
+    inductance at F_REF: the mutual inductance is k L_tot (L_tot = Z0 T / n, external and internal),
+    and only the external inductances L0 couple (the internal inductance is inside each conductor),
+    so K = k L_tot / sqrt(L0_1 L0_2)."""
+    L_tot = seg.Z0 * seg.T / seg.n
+    return k * L_tot / math.sqrt(s1.L0 * s2.L0)
+
+
 def fmt(x: float) -> str:
     return f"{x:.6g}"
 
@@ -611,9 +627,9 @@ def channel_body(ch: Channel) -> tuple[list[str], int]:
             for nb in ("a1", "a2"):
                 c_couple[nb][j - 1] += s.C_m / 2
                 c_couple[nb][j] += s.C_m / 2
-                body.append(f"K{nb}{j} Ldq{j} L{nb}{j} {fmt(s.k_L)}")
+                body.append(f"K{nb}{j} Ldq{j} L{nb}{j} {fmt(k_element(seg, sec['dq'], sec[nb], s.k_L))}")
             # the two neighbours, two pitches apart, couple by a third of the adjacent factor
-            body.append(f"Kaa{j} La1{j} La2{j} {fmt(s.k_L / 3)}")
+            body.append(f"Kaa{j} La1{j} La2{j} {fmt(k_element(seg, sec['a1'], sec['a2'], s.k_L / 3))}")
     for i in range(n_total + 1):
         for ln in LINES:
             body.append(f"C{ln}g{i} {node(ln, i)} 0 {fmt(c_ground[ln][i])}")
@@ -671,8 +687,8 @@ def header(ch: Channel, n_channel: int, n_strobe: int) -> list[str]:
         "* strobe_line: one uncoupled ladder of the same segments and cross-sections, 200 fF at each end.",
         "* Ports: c_dqs (controller side: the slice's strobe pin), d_dqs (the DRAM's strobe pin).",
         "* Section (each line): series [R_dc, first section of a segment] - skin R-L pairs - L0 (K-coupled",
-        "* to the neighbours' L0), shunt C and coupling C split half to each end node, dielectric R-C",
-        "* branches at the far node.",
+        "* to the neighbours' L0: K = k_L L_tot / L0, the mutual k_L times the section's whole inductance),",
+        "* shunt C and coupling C split half to each end node, dielectric R-C branches at the far node.",
         "*",
         "* Cross-sections (microstrip; h chosen for Z0 at 4 GHz; values and sources in the generator):",
         "* trace   | w um | t um | h um | er  | tan d | rough um | eeff  | f_skin MHz | K_i   | K_r 1/4/10 GHz",

@@ -145,6 +145,29 @@ run where one was kept (the sign-off run of commit c8da564).
   nodes and about 30 s.
 - **K elements warned of an incomplete set of couplings** with only victim-to-neighbour terms. Fix: the
   neighbour-to-neighbour coupling added.
+- **Skin law without a cross-section:** the board's R_ac was 172 times its R_dc at 4 GHz (1.2 kohm/m
+  against 7.1 ohm/m), so the sqrt(f) law held down to 100 MHz, and the skin ladder's internal
+  inductance lifted sqrt(L/C) to 74 ohm at DC and 58 ohm at 100 MHz. Cause: R_dc and R_ac set apart,
+  not from one trace. Fix: R_dc, R(f) and the internal inductance from one microstrip cross-section
+  per trace (bench/models/channel.py), the skin law leaving R_dc where the skin depth is half the
+  copper thickness.
+- **Hammerstad and Jensen's high-frequency resistance carried down to f_skin made the internal
+  inductance too large** (trial fits of the narrow board trace): a ladder fitted to 2 R_s K_i K_r / w
+  from 121 MHz had 490 to 600 nH/m of internal inductance at DC against 216 nH/m of external, and
+  sqrt(L/C) 70 ohm at 1 MHz; even held to the strip's own DC value (mu0 t / 3w) the ladder could not
+  follow the sqrt(f) law above 1 GHz. Cause: a causal R-L ladder's DC inductance is fixed by its
+  resistance's rise (the Kramers-Kronig relation), and that formula is for a skin depth well below
+  the thickness. Fix: the strip's own internal impedance with its current on both faces,
+  (kt/2) coth(kt/2), its excess over R_dc scaled by their factors; 46.6 ohm at DC, 40 ohm at 4 GHz.
+- **Far-end crosstalk near zero with k_L above k_C:** the K elements coupled only the external
+  inductance L0, so the effective inductive coupling was k_L L0 / L_tot = 0.057 against k_C = 0.05
+  once the internal inductance was in the ladder. Fix: K = k_L L_tot / L0, so that the mutual
+  inductance is k_L of the section's whole inductance (the internal inductance itself does not
+  couple).
+- **The pulse-against-FFT test passed with k_L and k_C swapped:** it compared ngspice with ngspice on
+  the victim alone. Fix: the netlist against a numpy cascade of the segment values, with NEXT and
+  FEXT as complex numbers, and far-end crosstalk against the weak-coupling law; both shown to fail on
+  swapped copies of the generator (tests/test_channel_abcd.py).
 - **The DRAM end's operating point failed** gmin and source stepping: its pre-driver read its inputs by a
   tanh threshold 10 mV wide, steep enough to make Newton's steps stiff. Fix: the inputs read as shares of
   VDDQ, clamped to 0..1, and rounded by the two pre-driver poles.

@@ -34,11 +34,13 @@ Slicer input: `v_d(t) = h * F(v_pad(t), v_ref)`, F the preamp's DC transfer (out
 voltage and vref (a table, linear interpolation in both), h a delay t_d and two real poles tau1, tau2
 fitted to the read run. Vref is the Vref DAC's measured level at the code.
 
-Strobe: the strobe pin's rising edges at T_R0 + chan_flight + 2k UI; the even slicer's clock (out)
-rises t_out(code) later, the odd slicer's (outb) t_outb(code) after the falling edge UI later:
+Strobe: the DRAM's strobe driver launches rising edges at T_R0 + 2k UI and falling edges UI later;
+t_out(code) and t_outb(code) are measured from the launch through the same driver, the strobe's own
+line (strobe_flight) and strobe_delay, so the even slicer's clock (out) rises t_out(code) after a
+rising launch and the odd slicer's (outb) t_outb(code) after a falling one:
 
-    t_e(2k) = T_R0 + chan_flight + 2k UI + t_out(code)
-    t_e(2k+1) = T_R0 + chan_flight + (2k+1) UI + t_outb(code)
+    t_e(2k) = T_R0 + 2k UI + t_out(code)
+    t_e(2k+1) = T_R0 + (2k+1) UI + t_outb(code)
     b(n) = [ v_d(t_e(n) + t_sample) > offset ]
 
 Kickback (eyes only, when a delay code is given): in the UI after each clock edge t_e(n) the slicer
