@@ -35,7 +35,7 @@ loss tangent tan_d, copper's conductivity sigma, the copper's rms roughness Delt
   G(f)       omega C tan_eff, tan_eff = tan_d (er / eeff) (eeff - 1) / (er - 1): the laminate's loss
              tangent weighted by the share of the field inside the laminate (the filling factor).
   Z0, T      at F_REF, from L_ext + L_int(F_REF) and C. Each cross-section's h was chosen
-             (`Microstrip.height_for`, rounded to 0.1 um) so that Z0(F_REF) is its segment's target.
+             (`height_for`, rounded to 0.1 um) so that Z0(F_REF) is its segment's target.
 The connector (a pin and its vias, no trace) is given by lumped values (Z0, delay, R_dc, R_ac, tan d),
 its skin resistance with the board's shape of R(f). The coupling to the neighbours (k_L, k_C) is
 stated, not computed from the cross-section: k_L > k_C, as on every microstrip (part of the field is
@@ -46,13 +46,14 @@ section is a series branch (the segment's DC resistance in its first section onl
 segment instead of one a section; the skin ladder, a chain of parallel R-L pairs whose resistance
 rises as (f/fk)^2 / (1 + (f/fk)^2) around each corner fk; the external inductance L0, K-coupled to
 the neighbours' L0 so that the mutual inductance is k_L times the section's inductance at F_REF,
-the internal inductance not coupling) and a shunt branch at its far node (capacitance to ground, coupling capacitance to
-each neighbour, and dielectric-loss series R-C branches with the same shape of conductance), with
-the shunt capacitances split half to each end node (a pi section). The pairs' amplitudes are fitted
-(non-negative least squares, error relative to R(f)) to R(f) - R_dc over f_skin / 4 to 20 GHz, the
-branches' to G(f) over 100 MHz to 20 GHz. What the pairs add to the inductance and the branches to
-the capacitance at F_REF is what Z0 and T count (L0 = L_ext for the victim; C is the cross-section's
-at F_REF). The victim has three skin pairs and three dielectric branches a section, each neighbour
+the internal inductance not coupling) and a shunt branch at its far node (capacitance to ground,
+coupling capacitance to each neighbour, and dielectric-loss series R-C branches with the same shape
+of conductance), with the shunt capacitances split half to each end node (a pi section). The pairs'
+amplitudes are fitted (non-negative least squares, error relative to R(f)) to R(f) - R_dc over
+f_skin / 4 to 20 GHz, the branches' to G(f) over 100 MHz to 20 GHz. At F_REF the section's
+inductance is L_ext plus the victim's pairs' L_int (so L0 = L_ext for the victim), and its
+capacitance is the cross-section's C (what the branches add there is taken off the main C). The
+victim has three skin pairs and three dielectric branches a section, each neighbour
 two of each: under a thousand nodes in all, so that a 40 ns transient at 1 ps steps stays light next
 to the lane's transistors.
 
@@ -60,11 +61,11 @@ The strobe's line (`strobe_line`): one uncoupled line of the victim's segments a
 with the board trace STROBE_EXTRA longer (a negative value: shorter), sections of about 10 ps (its
 4 GHz clock has nothing above its third harmonic worth a 5 ps section), the victim's fits, 200 fF of
 pad at each end. strobe_flight - chan_flight is the DQ-to-strobe skew of the routing: STROBE_EXTRA =
--4 mm, the strobe's trace 4 mm shorter than DQ's, 26 ps earlier. A routing choice: the strobe
-through its DRAM driver and line reaches strobe_delay's output about 25 ps later than the ideal
-bench strobe it replaces (which reached the pin at chan_flight with a 20 ps edge: the driver's
-pre-driver adds about 22 ps, the line's rounded edge a few ps in the delay line's first stage), so
-the shorter trace keeps the trained delay code about where it was, clear of code 0 at every corner.
+-4 mm, the strobe's trace 4 mm shorter than DQ's, 26 ps earlier. A routing choice: the DRAM's
+pre-driver, which the ideal bench strobe this line replaces did not have (that one reached the pin
+at chan_flight with a 20 ps edge), adds 22.7 ps to the strobe (tests/cases/channel_dqs_end.sp) and
+the line's rounded edge a little more in strobe_delay's input stage; the 26 ps shorter flight keeps
+the trained delay code near where it was (15 at tt, against 16 on the ideal strobe).
 
 SI units throughout: ohm, henry, farad, siemens, second, hertz, metre.
 """
@@ -241,8 +242,8 @@ F_SKIN = (f_skin(T_COPPER) / 4, F_TOP)  # Hz: the band of the skin fit
 SKIN_GRID = np.logspace(math.log10(F_SKIN[0]), math.log10(F_SKIN[1]), 300)
 DIEL_GRID = np.logspace(math.log10(F_DIEL[0]), math.log10(F_DIEL[1]), 300)
 
-# The board trace: a fine-line microstrip on an FR-4-class laminate. At the lane's flight time (about
-# 230 ps of board, 34 mm) FR-4's loss tangent gives some 0.4 dB at 4 GHz; the rest of the 5 to 6 dB of
+# The board trace: a fine-line microstrip on an FR-4-class laminate. At the lane's flight time (221
+# ps of board, 34 mm) FR-4's loss tangent gives some 0.4 dB at 4 GHz; the rest of the 5 to 6 dB of
 # the channel_loss row must be the conductor's, about 1.2 kohm/m at 4 GHz, which a 40 ohm microstrip
 # reaches only as a narrow line over a thin laminate, as on a fine-line build-up (HDI) layer.
 #   w = 27 um, a fine-line width (a design value, set with the length for the loss row);
@@ -250,7 +251,7 @@ DIEL_GRID = np.logspace(math.log10(F_DIEL[0]), math.log10(F_DIEL[1]), 300)
 #   er = 4.2, tan_d = 0.02 at a few GHz: typical of standard epoxy-glass FR-4-class laminates (design
 #     values, not a maker's data sheet);
 #   rough = 1.0 um rms: between reverse-treated and standard electro-deposited foil (a design value);
-#   h: the height at which Z0(4 GHz) is 40 ohm (Microstrip.height_for, rounded to 0.1 um).
+#   h: the height at which Z0(4 GHz) is 40 ohm (height_for, rounded to 0.1 um).
 BOARD = Microstrip(w=27e-6, t=T_COPPER, h=9.8e-6, er=4.2, tan_d=0.02, rough=1.0e-6)
 # The controller's package trace: a line on a package substrate's build-up dielectric, 45 ohm (a
 # little mismatched, as a package is).

@@ -34,8 +34,13 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 
 ## Read path
 - The DRAM sends its read data with a 4 GHz strobe, edge-aligned: each strobe edge leaves the DRAM with the
-  start of a bit. The bench's strobe reaches the slice's `strobe` input one channel flight time later, as
-  over a matched strobe trace, with its own edges and source impedance.
+  start of a bit. The strobe is single-ended, rail to rail on the DRAM's VDDQ: the DRAM's strobe driver
+  (bench/models/dram.sp, `dqs_end`: 40 ohm push-pull, the same pre-driver as its DQ driver's, always
+  driving) launches half the swing into its own line (`strobe_line` in bench/models/channel.sp: DQ's
+  package, board and connector cross-sections, uncoupled), and the slice's `strobe` pin is unterminated:
+  its 200 fF of pad, the wire load and strobe_delay's input inverter (4/4 fins). The wave doubles at the
+  open pin to the full swing, and its reflection is absorbed in the driver's ron (source-series
+  termination). Before the read burst the strobe is driven low.
 - rx_preamp: `outp` rises above `outn` when the pad is above `vref`. Its outputs are the slicers' inputs;
   the eye (height and width) is measured on `outp - outn`.
 - strobe_delay: `out` is the strobe delayed by the code's delay, `outb` its complement. Code 0 is the
@@ -52,11 +57,57 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   b(-1) b(0) b(1) b(2), and q0 always carries an odd slicer's bit (rx_demux's header has the rule).
 - vref_dac: `vref = VDDQ x (0.60 + 0.35 x code / 63)`, into the preamp's gate only.
 
+### Read timing
+- Flight times (bench/models/channel.sp at commit dec008a, `.param chan_flight` and `.param
+  strobe_flight`, written by bench/models/channel.py from its cross-sections): DQ 267.5 ps pad to pad,
+  the strobe 241.5 ps.
+- DQ-to-strobe skew: the strobe's board trace is 4 mm shorter than DQ's (`STROBE_EXTRA`, at 6.50 ps/mm
+  on the board), so the strobe reaches the slice 26.0 ps before the data bits it leaves the DRAM with.
+  A routing choice: both leave the DRAM through the same pre-driver (about 22 ps from its input to the
+  pad), which the ideal bench strobe that came before did not have, and the line's rounded edge adds a
+  few ps in strobe_delay's input stage; the shorter trace keeps the trained delay code where it was
+  (code 15 at tt, against 16 on the ideal strobe: the model bench, `signoff sim signoff/dataslice.toml
+  model --corner tt -j 1` at commit dec008a, run /work/runs/channel_model_tt2, against the logic's
+  model case of main's tt run).
+- The static part of the skew is absorbed by the trained strobe delay code: t_out(code) and t_outb(code)
+  of the lane model count from the DRAM's launch of a strobe edge through the same driver, line and
+  strobe_delay (meas/characterise.py, the strobe run), so training places the slicers' clocks in the
+  eye with the skew in them. What the timing budget must still hold is the skew's spread (length
+  matching, the two drivers' mismatch, the line's spread): the bench's channel and DRAM are one fixed
+  model with no spread, so none is modelled, and none is claimed.
+- At the strobe pin and strobe_delay's outputs (block bench bench/blocks/strobe_path.sp, `signoff sim
+  bench/blocks/blocks.toml blk_strobe_path --corner C --at cwire=0.15e-15 -j 1`, code 21, commit dec008a,
+  runs /work/runs/channel_stbpath_C; schematic of strobe_delay, slicers and demux on the bench's driver
+  and line):
+
+  | corner | pin low / high | pin swing | pin duty at vdd/2 | out duty | launch to out | outb against out | first edge |
+  |---|---|---|---|---|---|---|---|
+  | tt (0.700 V) | 115 / 584 mV | 469 mV | 49.97 % | 51.15 % | 370.6 ps | -0.17 ps | +6.4 ps |
+  | ss (0.665 V) | 110 / 555 mV | 445 mV | 49.97 % | 50.89 % | 398.0 ps | -1.91 ps | +6.4 ps |
+  | ff (0.735 V) | 121 / 613 mV | 492 mV | 49.97 % | 51.26 % | 354.6 ps | +0.59 ps | +6.4 ps |
+
+  The pin swings two thirds of VDDQ about its middle at every corner, and strobe_delay's outputs swing
+  rail to rail from it. The duty-cycle distortion that driver and line bring is 0.03 % of the period
+  at the pin (0.08 ps); out's duty stays within the 49.1 to 51.3 % that strobe_delay shows on an ideal
+  strobe (its header), and outb's edge against out's half a period later moves by under 2 ps; the lane
+  model carries both through t_out and t_outb. The first rising edge after the strobe has been low comes
+  6.4 ps later at the pin than the steady ones (the line's DC level still building up): the read
+  preamble's four strobe periods absorb it, and the characterisation's strobe run launches two periods
+  before its first code window.
+
 ## Far end (bench's own DRAM)
 - DRAM driver on reads: 34 ohm pull-up and pull-down (POD), edges from a pre-driver of finite rise time.
 - DRAM termination on writes: 40 ohm to VDDQ.
-- Channel: 40 ohm board trace between the controller's package and the module connector, 200 fF of pad
-  and ESD at each end; the victim runs between two coupled neighbours.
+- DRAM strobe driver on reads: 40 ohm push-pull, the DQ driver's pre-driver (read timing, above).
+- Channel: the controller's package trace (4 mm, 45 ohm), a 40 ohm board trace (34 mm) and the module
+  connector (48 ohm, lumped), 200 fF of pad and ESD at each end; the victim runs between two coupled
+  neighbours. The traces are microstrips from one cross-section each (bench/models/channel.py): the
+  board's 27 um x 12 um copper over 9.8 um of an FR-4-class laminate (er 4.2, tan d 0.02, 1 um rms
+  roughness), whose R(f), internal inductance and G(f) follow from it. Loss at 4 GHz 5.51 dB pad to pad
+  in a 40 ohm reference (`signoff sim signoff/dataslice.toml channel --corner tt -j 1` at commit
+  dec008a, run /work/runs/channel_ch); the board line's sqrt(L/C) 46.6 ohm at DC, 43.2 at 1 GHz, 40.0
+  at 4 GHz, 38.2 at 10 GHz (the generator's header). The strobe has its own line of the same segments
+  (read timing).
 
 ## ZQ calibration
 - `zq_replica` takes the state machine's codes `pu0..pu5`, `pd0..pd5` directly (vdd level; vddq-level

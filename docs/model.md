@@ -65,7 +65,7 @@ errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and p
 | vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 58 |
 | preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 7 |
 | slicer | both slicers, inputs behind 4 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 25 |
-| strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 524 |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (two periods before the first window unmeasured), the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge reaches the pin) | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 524 (108 in the model bench's run of commit dec008a, /work/runs/channel_model_tt2, with the driver and line) |
 | write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
 
