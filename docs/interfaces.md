@@ -94,6 +94,9 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   6.4 ps later at the pin than the steady ones (the line's DC level still building up): the read
   preamble's four strobe periods absorb it, and the characterisation's strobe run launches two periods
   before its first code window.
+- In the lane at tt on these codes (`signoff sim signoff/dataslice.toml lane --corner tt -j 1` at commit
+  dec008a, run /work/runs/channel_lane_tt; transistors): 0 errors in the 254 bits simulated, the
+  delayed strobe's rising edges 5.6 ps before the read eye's centre (median over the burst).
 
 ## Far end (bench's own DRAM)
 - DRAM driver on reads: 34 ohm pull-up and pull-down (POD), edges from a pre-driver of finite rise time.
