@@ -50,11 +50,13 @@ Slicer input: `v_d(t) = h * F(v_pad(t), v_ref)`, F the preamp's DC transfer (out
 voltage and vref (a table, linear interpolation in both), h a delay t_d and two real poles tau1, tau2
 fitted to the read run. Vref is the Vref DAC's measured level at the code.
 
-Strobe: the strobe pin's rising edges at T_R0 + chan_flight + 2k UI; the even slicer's clock (out)
-rises t_out(code) later, the odd slicer's (outb) t_outb(code) after the falling edge UI later:
+Strobe: the DRAM's strobe driver launches rising edges at T_R0 + 2k UI and falling edges UI later;
+t_out(code) and t_outb(code) are measured from the launch through the same driver, the strobe's own
+line (strobe_flight) and strobe_delay, so the even slicer's clock (out) rises t_out(code) after a
+rising launch and the odd slicer's (outb) t_outb(code) after a falling one:
 
-    t_e(2k) = T_R0 + chan_flight + 2k UI + t_out(code)
-    t_e(2k+1) = T_R0 + chan_flight + (2k+1) UI + t_outb(code)
+    t_e(2k) = T_R0 + 2k UI + t_out(code)
+    t_e(2k+1) = T_R0 + (2k+1) UI + t_outb(code)
     b(n) = [ v_d(t_e(n) + t_sample) > offset ]
 
 Kickback (eyes only, when a delay code is given): in the UI after each clock edge t_e(n) the slicer
@@ -79,7 +81,7 @@ errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and p
 | vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 58 |
 | preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 7 |
 | slicer | both slicers, inputs behind 4 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 25 |
-| strobe | strobe_delay with both slicers and the demux's input inverter as load, the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge) | out rising after the strobe's rising edge, outb rising after its falling edge, per code | 524 |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (two periods before the first window unmeasured), the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge reaches the pin) | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 524 (108 in the model bench's run of commit dec008a, /work/runs/channel_model_tt2, with the driver and line) |
 | write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
 | xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | about 6 |
