@@ -23,7 +23,7 @@ xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
 xse sp sn out qe qeb vdd 0 rx_slicer
 xso sp sn outb qo qob vdd 0 rx_slicer
-xdmx qe qo out q0 q1 q2 q3 clk2 vdd 0 rx_demux
+xdmx qe qo out q0 q1 q2 q3 clk2 en vdd 0 rx_demux
 Cw_in in 0 {cwire}
 Cw_en en 0 {cwire}
 Cw_c0 c0 0 {cwire}

@@ -23,7 +23,7 @@ at the far end are the bench's own models (`bench/models/`).
  └───────────┘ 2 GHz  └────▲─────┘      │ x2       │  └─────▲──────┘
                            │            └────▲─────┘        │ vref
                       strobe_delay ──────────┘        ┌─────┴─────┐
-                      ▲ 4 GHz strobe (bench)          │ vref_dac  │ 60-95 % VDDQ
+                      ▲ 4 GHz strobe (DRAM, own line) │ vref_dac  │ 60-95 % VDDQ
                       │ code c0..c5                   └───────────┘
 ```
 
