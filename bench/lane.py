@@ -18,19 +18,21 @@ Sequence (times at the bench's sources; UI = 125 ps, 8 Gb/s):
                   of xdut.xvref at its own operating point at the corner and code (.ic from a short
                   deck of the DAC alone, vref_op.sp), standing for its settling over the
                   microseconds before a burst
-  0 - 2 ns        settle: clocks run, data idle high, tx_en = 1, DRAM terminating, rx_en = 0
-  2 - 19 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (3.0 - 18.875 ns), 1 idle bit,
+  0 - 1 ns        settle: clocks run from 0.5 ns, data idle high, tx_en = 1, DRAM terminating,
+                  rx_en = 0
+  1 - 18 ns       write: 8 preamble bits 10101010, 127 bits of PRBS7 (2.0 - 17.875 ns), 1 idle bit,
                   the serialiser's bits as four 2 GHz PWL sources d0..d3 (100 ohm, 20 ps edges,
                   each changing 250 ps after the start of its window); neighbours driven from the
                   controller side (40 ohm), terminated at the DRAM (40 ohm)
-  19.0 ns         rx_en rises (50 ps edge behind 100 ohm)
-  19.3 ns         turnaround: tx_en falls (50 ps edge behind 100 ohm); the pull-ups of code tpu
+  18.0 ns         rx_en rises (50 ps edge behind 100 ohm)
+  18.3 ns         turnaround: tx_en falls (50 ps edge behind 100 ohm); the pull-ups of code tpu
                   become the termination
-  19.6 ns         the DRAM and the neighbours' DRAM ends start driving (34 ohm), the controller ends
+  18.6 ns         the DRAM and the neighbours' DRAM ends start driving (34 ohm), the controller ends
                   of the neighbours terminate (40 ohm)
-  20 - 37 ns      read: 8 preamble bits, 127 bits of PRBS7 (21.0 - 36.875 ns), 1 idle bit, with the
-                  4 GHz strobe from 20 ns + chan_flight, edge-aligned with the DRAM's bits
-  37 - 39 ns      the demux empties
+  19 - 36 ns      read: 8 preamble bits, 127 bits of PRBS7 (20.0 - 35.875 ns), 1 idle bit, with the
+                  4 GHz strobe from 19 ns + chan_flight, edge-aligned with the DRAM's bits
+  36 - 37.65 ns   the demux empties (the run ends where the read eye's delay search and the demux
+                  words of the read burst end, T_STOP)
 Figures, each parsed from ngspice's own output (the wrdata file and its log):
   write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at the
     phase and VrefDQ of the model's write eye (write_sampler); a bit is an error unless the pad stays outside VrefDQ +- h/2 over the
@@ -52,7 +54,8 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     centre; Vref at the read against the DAC's operating point.
   rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
     from its rusage) / bits.
-Cost: .options klu, `save` of exactly the written vectors, largest step MAX_STEP (docs/cost.md).
+Cost: .options klu and OPTIONS, `save` of exactly the written vectors, largest step MAX_STEP, a 1 ns
+settle before the write and the run's end at T_STOP (docs/cost.md).
 """
 from __future__ import annotations
 
@@ -71,19 +74,26 @@ from meas import dram_sampler, energy, eye, ngspice, prbs
 UI = 125e-12                 # s, 8 Gb/s
 T_CK = 4 * UI                # s, quarter-rate clock period
 STEP = 1e-12                 # s, the tran's tstep and the fixed step of the written waveforms
-MAX_STEP = 1e-12             # s, largest internal step of the transient (docs/cost.md: 2 ps moved the
-                             # write mask margin by up to 17 %, so 1 ps stays)
+OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 8 %
+                             # fewer iterations a time point; docs/cost.md has the figures' change
+MAX_STEP = 2e-12             # s, largest internal step of the transient (docs/cost.md: every figure
+                             # within 2 % of the 1 ps run's)
 TR_DATA = 20e-12             # s, edge of the serialiser's data sources
 R_DATA = 100.0               # ohm, their source impedance
 TR_CLK = 20e-12              # s, clock edges (bench_clk)
 TR_EN = 50e-12               # s, tx_en / rx_en / drv edges
 T_RAMP = 200e-12             # s, supply ramp at power-up
-T_CK0 = 2.0e-9               # s, start of ck0's first write window (cycle 0)
-T_RX_EN = 19.0e-9            # s, rx_en rises
-T_TX_EN_FALL = 19.3e-9       # s, tx_en falls
-T_DRV_ON = 19.6e-9           # s, the DRAM ends start driving
-T_R0 = 20.0e-9               # s, first read preamble bit leaves the DRAM
-T_STOP = 39.0e-9             # s
+T_CK0 = 1.0e-9               # s, start of ck0's first write window (cycle 0): 0.8 ns after the ramp
+                             # (docs/cost.md: the write figures within 2 % of a 2 ns settle's)
+T_RX_EN = 18.0e-9            # s, rx_en rises: one idle bit after the write burst's last bit
+T_TX_EN_FALL = 18.3e-9       # s, tx_en falls
+T_DRV_ON = 18.6e-9           # s, the DRAM ends start driving
+T_R0 = 19.0e-9               # s, first read preamble bit leaves the DRAM (rx_en leads the read PRBS
+                             # by 2 ns, for the preamp's and Vref's start)
+T_STOP = 37.65e-9            # s, end of the run, T_R0 + 18.65 ns: past the read eye's delay search
+                             # (T_R0 + 1 ns + 126 UI + MAX_DELAY = T_R0 + 18.25 ns) and, at tt, the
+                             # demux's 37th word after rx_en (clk2 at about T_R0 + 18.54 ns), the
+                             # words that the 39 ns run gave the alignment search (bench and model)
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
 N_PRBS = prbs.PERIOD
 SEED_WRITE = 0x7F
@@ -250,7 +260,7 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     L += [f".ic v(xdut.{'' if n == 'vref' else 'xvref.'}{n})={v:.9g}" for n, v in vref_start.items()]
     L += ["* chan_flight as a node, so that ngspice prints it",
           "Vflight flight 0 {chan_flight}", "Rflight flight 0 1meg"]
-    L += ["", ".options klu", ".control", "set num_threads=1",
+    L += ["", f".options klu {OPTIONS}", ".control", "set num_threads=1",
           "save flight " + " ".join(saved(w) for w in WAVES),
           f"tran {STEP:.3e} {T_STOP:.6e} 0 {max_step:.3e} uic",
           "meas tran chan_flight_s find v(flight) at=1e-9",

@@ -79,6 +79,9 @@ def test_codes_and_sequence():
     t, v = _pwl_of(d, "Vtxen")
     assert v[0] == VDD and v[-1] == 0.0 and t[-1] - t[-2] == pytest.approx(50e-12)
     assert lane.T_W_PRBS + 127 * lane.UI < lane.T_TX_EN_FALL < lane.T_DRV_ON < lane.T_R0
+    # rx_en rises after the write's energy window; the run covers the read eye's delay search
+    assert lane.T_W_PRBS + 127 * lane.UI < lane.T_RX_EN < lane.T_TX_EN_FALL
+    assert lane.T_R_PRBS + (lane.N_PRBS - 1) * lane.UI + lane.MAX_DELAY < lane.T_STOP
     assert "+chan_flight}" in re.search(r"^xstrobe .*$", d, re.M).group(0)
     assert "per=2.500000e-10" in re.search(r"^xstrobe .*$", d, re.M).group(0)
     assert lane.T_STOP <= 40e-9
@@ -92,7 +95,7 @@ def test_codes_and_sequence():
 
 def test_cost_options_and_saved_vectors():
     d = _deck()
-    assert re.search(r"^\.options klu$", d, re.M)
+    assert re.search(r"^\.options klu reltol=5e-3 abstol=1e-10$", d, re.M)
     saved = re.search(r"^save (.*)$", d, re.M).group(1).split()
     # exactly what the bench writes, plus the node it measures chan_flight on
     assert saved == ["flight"] + [lane.saved(w) for w in lane.WAVES]
@@ -100,8 +103,8 @@ def test_cost_options_and_saved_vectors():
     written = re.search(r"^wrdata lane\.dat (.*)$", d, re.M).group(1).split()
     assert written == lane.WAVES
     # tstep (the written grid) stays 1 ps whatever the largest step
-    assert re.search(r"^tran 1\.000e-12 3\.900000e-08 0 1\.000e-12 uic$", d, re.M)
-    assert re.search(r"^tran 1\.000e-12 3\.900000e-08 0 2\.000e-12 uic$", _deck(2e-12), re.M)
+    assert re.search(r"^tran 1\.000e-12 3\.765000e-08 0 1\.000e-12 uic$", d, re.M)
+    assert re.search(r"^tran 1\.000e-12 3\.765000e-08 0 2\.000e-12 uic$", _deck(2e-12), re.M)
 
 
 def test_saved_names():
@@ -255,10 +258,13 @@ def test_measure_known_answers():
     assert r.cpu_s_per_bit == pytest.approx(50.8 / 254)
     assert r.chan_flight_ps == pytest.approx(250.0)
     assert r.vref_error_0p5ns_mv == pytest.approx(-4.0 * np.exp(-0.1), abs=1e-3)
-    assert r.vref_error_rx_en_mv == pytest.approx(-4.0 * np.exp(-19.0 / 5), abs=1e-3)
-    # over the read PRBS at the pad, 21.25 .. 37.125 ns: lowest at its start, highest at its end
-    assert r.vref_read_low_mv == pytest.approx(-4.0 * np.exp(-21.25 / 5), abs=1e-3)
-    assert r.vref_read_high_mv == pytest.approx(-4.0 * np.exp(-37.125 / 5), abs=1e-4)
+    assert r.vref_error_rx_en_mv == pytest.approx(-4.0 * np.exp(-lane.T_RX_EN * 1e9 / 5), abs=1e-3)
+    # over the read PRBS at the pad, from T_R_PRBS + flight for 127 UI (20.25 .. 36.125 ns):
+    # lowest at its start, highest at its end
+    t_rd = lane.T_R_PRBS + 0.25e-9
+    assert r.vref_read_low_mv == pytest.approx(-4.0 * np.exp(-t_rd * 1e9 / 5), abs=1e-3)
+    assert r.vref_read_high_mv == pytest.approx(
+        -4.0 * np.exp(-(t_rd + 127 * lane.UI) * 1e9 / 5), abs=1e-4)
 
 
 def test_write_sampler_fixed_phase_and_vrefdq():
