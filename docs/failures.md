@@ -81,6 +81,14 @@ run where one was kept (the sign-off run of commit c8da564).
 - **Odd slicer in evaluation through every write.** With the strobe idle low, strobe_delay's outb (the
   complement of out) sat high, so the odd slicer stayed in its evaluation phase outside reads. Fix: dq_slice ties
   strobe_delay's new `en` to rx_en, which holds out and outb low (not simulated in the lane here).
+- **Demux too large for the lane's cost.** Eight master-slave flip-flops, every latch with a keeper
+  and five with reset gates, took 180 of the lane's 717 devices, the largest block (the lane's CPU
+  time goes with devices x time points x Newton iterations). Fix: the two flip-flops on clk2's rising
+  edge became latches open while clk2 is low, since their outputs are only taken while clk2 is high;
+  the divider takes c2_b as its input (no inverter of its own); keepers stay only on the latches that
+  the idle clocks (both low) leave undriven. 104 devices, the same framing (the block bench, with a
+  third en rise while the clock is stopped low: 21 words, 0 bits wrong at tt, ss, ff and tt with the
+  wires doubled, commit e4a2742, `--out /work/runs/lanecost_dmx_new2_C`).
 - **Slicer offset table wrong.** The header gave the 16-fin nmos latch 3.0 mV sigma, the input pair's
   figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
   factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
