@@ -88,7 +88,7 @@ run where one was kept (the sign-off run of commit c8da564).
   the divider takes c2_b as its input (no inverter of its own); keepers stay only on the latches that
   the idle clocks (both low) leave undriven. 104 devices, the same framing (the block bench, with a
   third en rise while the clock is stopped low: 21 words, 0 bits wrong at tt, ss, ff and tt with the
-  wires doubled, commit e4a2742, `--out /work/runs/lanecost_dmx_new2_C`).
+  wires doubled, commit 8b58d60, `--out /work/runs/lanecost_dmx_final_C`).
 - **Slicer offset table wrong.** The header gave the 16-fin nmos latch 3.0 mV sigma, the input pair's
   figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
   factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
@@ -175,6 +175,18 @@ run where one was kept (the sign-off run of commit c8da564).
   rounding, so the sampler took that eye's "centre" at a phase of no meaning. Fix: a write eye lower than
   1 mV or narrower than 0.02 UI counts as closed, and the sampler falls back to the means.
 - **CPU figure missing:** ngspice prints "Transient analysis time =" with no unit. Fix: the parsed name.
+- **Lane transient over its CPU budget:** 4.3 to 5.1 CPU s a bit in the sign-off run of commit
+  67bae2e (target 2). Cause: the transient's cost goes as devices x time points x Newton iterations
+  (717 BSIM-CMG devices, 41,736 time points at a 1 ps largest step, 3.15 iterations a point at tt);
+  Newton's tolerances barely matter (reltol 5e-3 and abstol 1e-10 A: 4 to 9 % fewer iterations in
+  scratch windows of the deck, waveforms within 0.3 mV), and a 2 ps step had moved the write mask
+  margins by 5.6 and 16.6 % when they were 21 mV and 0.075 UI. Fix: rx_demux on 104 devices
+  (its note above), the write burst from 1 ns (0.8 ns after the ramp), the run's end at 37.65 ns,
+  a 2 ps largest step and those tolerances; with the present driver's margins (68.7 mV, 0.448 UI)
+  every figure moved by less than 2 % against the lane of commit d0426e3 at tt, and the transient
+  took 0.48 of its CPU time, 21,384 time points and 70,459 iterations (docs/cost.md: 1.28 against
+  2.65 CPU s a bit, the two runs an hour apart on this machine with about seven cores busy). The same deck ran at ff without a time-step failure
+  (0 errors, 1.13 CPU s a bit, `--out /work/runs/lanecost_laneA_ff`).
 - **One flipped write bit counted as 64 errors:** in a closed eye the tied negative margins picked a
   wrongly aligned phase. Fix: the write sampler falls back to the phase of the largest separation of the
   means of ones and zeros; a test covers it.
