@@ -77,7 +77,8 @@ STEP = 1e-12                 # s, the tran's tstep and the fixed step of the wri
 OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 8 %
                              # fewer iterations a time point; docs/cost.md has the figures' change
 MAX_STEP = 2e-12             # s, largest internal step of the transient (docs/cost.md: every figure
-                             # within 2 % of the 1 ps run's)
+                             # within 2 % of the same deck's at 1 ps; the write mask margin's width
+                             # moved most, by -1.96 %, so a change that adds to it needs a new look)
 TR_DATA = 20e-12             # s, edge of the serialiser's data sources
 R_DATA = 100.0               # ohm, their source impedance
 TR_CLK = 20e-12              # s, clock edges (bench_clk)

@@ -1,15 +1,16 @@
-"""Write docs/cost.md: the lane's cost in two runs, a baseline deck and a cheaper one, with every
-figure side by side.
+"""Write docs/cost.md: the lane's cost in two or more runs, a baseline deck first and the cheaper
+deck judged last, with every figure side by side.
 
-Generator: `python -m report.lane_cost RUN_A RUN_B COMMIT_A COMMIT_B`, where each RUN is the folder
-of one lane point at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1
+Generator: `python -m report.lane_cost RUN_A COMMIT_A RUN_B COMMIT_B [RUN COMMIT ...]`, where each
+RUN is the folder of one lane point at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1
 --at cwire=0.15e-15 --out DIR`, that is DIR/spec/lane/tt_cwire_1.5e-16; or DIR/spec/lane/tt, the
-corner's own nominal wire load) and COMMIT_A, COMMIT_B the commits they ran from. It reads each
-run's lane.json (the bench's figures), run.log (ngspice's own rusage: CPU time of the transient,
-time points, iterations, program size), run.sp (the `tran` line: its stop time and largest step;
-the `.options` line; ck0's source: the write burst's start) and cells.spice (the devices of each cell), and writes the tables with each
-figure's change against the first run, judged against ADOPT_PCT. A missing or garbled input stops
-it with a message and writes nothing.
+corner's own nominal wire load) and each COMMIT the commit it ran from. It reads each run's
+lane.json (the bench's figures), run.log (ngspice's own rusage: CPU time of the transient, time
+points, iterations, program size), run.sp (the `tran` line: its stop time and largest step; the
+`.options` line; ck0's source: the write burst's start) and cells.spice (the devices of each
+cell), and writes the tables with the last run's change in each figure against every earlier run,
+each judged against ADOPT_PCT. A missing or garbled input stops it with a message and writes
+nothing.
 """
 from __future__ import annotations
 
@@ -154,17 +155,31 @@ def change_pct(a: float, b: float) -> float | None:
     return (b - a) / abs(a) * 100.0
 
 
-def table(a: Run, b: Run) -> tuple[list[str], bool]:
-    """Markdown rows of every judged figure, and whether every one moved by less than ADOPT_PCT."""
-    rows = [f"| figure | unit | A | B | change | under {ADOPT_PCT:g} % |", "|---|---|---|---|---|---|"]
+def _letter(i: int) -> str:
+    return "ABCDEFGH"[i]
+
+
+def table(runs: list[Run]) -> tuple[list[str], bool]:
+    """Markdown rows of every judged figure of every run, the last run's change against each
+    earlier one, and whether every change moved by less than ADOPT_PCT."""
+    *earlier, last = runs
+    z = _letter(len(runs) - 1)
+    cols = [_letter(i) for i in range(len(runs))]
+    rows = ["| figure | unit | " + " | ".join(cols) + " | "
+            + " | ".join(f"{z} against {_letter(i)}" for i in range(len(earlier)))
+            + f" | all under {ADOPT_PCT:g} % |",
+            "|---|---|" + "---|" * len(runs) + "---|" * len(earlier) + "---|"]
     ok = True
     for key, label, unit in FIGURES:
-        x, y = a.figures[key], b.figures[key]
-        p = change_pct(x, y)
-        good = p is not None and abs(p) < ADOPT_PCT
+        vals = [r.figures[key] for r in runs]
+        changes, good = [], True
+        for r in earlier:
+            p = change_pct(r.figures[key], last.figures[key])
+            good &= p is not None and abs(p) < ADOPT_PCT
+            changes.append("no ratio (0 before)" if p is None else f"{p:+.2f} %")
         ok &= good
-        ch = "no ratio (0 before)" if p is None else f"{p:+.2f} %"
-        rows.append(f"| {label} | {unit} | {x:.6g} | {y:.6g} | {ch} | {'yes' if good else 'NO'} |")
+        rows.append(f"| {label} | {unit} | " + " | ".join(f"{v:.6g}" for v in vals) + " | "
+                    + " | ".join(changes) + f" | {'yes' if good else 'NO'} |")
     return rows, ok
 
 
@@ -173,70 +188,93 @@ def _num(d: dict, key: str) -> str:
     return f"{v:.4g}" if isinstance(v, (int, float)) and not isinstance(v, bool) else "-"
 
 
-def details(a: Run, b: Run) -> list[str]:
-    rows = ["| detail (not judged) | unit | A | B |", "|---|---|---|---|"]
-    rows += [f"| {label} | {unit} | {_num(a.figures, k)} | {_num(b.figures, k)} |"
+def _head(title: str, runs: list[Run]) -> list[str]:
+    return ["| " + title + " | " + " | ".join(_letter(i) for i in range(len(runs))) + " |",
+            "|---|" + "---|" * len(runs)]
+
+
+def details(runs: list[Run]) -> list[str]:
+    rows = ["| detail (not judged) | unit | " + " | ".join(_letter(i) for i in range(len(runs)))
+            + " |", "|---|---|" + "---|" * len(runs)]
+    rows += [f"| {label} | {unit} | " + " | ".join(_num(r.figures, k) for r in runs) + " |"
              for k, label, unit in DETAILS]
     return rows
 
 
-def deck_rows(a: Run, b: Run) -> list[str]:
-    rows = ["| deck | A | B |", "|---|---|---|",
-            f"| largest time step | {a.max_step_ps:g} ps | {b.max_step_ps:g} ps |",
-            f"| write burst's first window at the mux | {a.write_start_ns:.4g} ns | "
-            f"{b.write_start_ns:.4g} ns |",
-            f"| end of the transient | {a.stop_ns:.4g} ns | {b.stop_ns:.4g} ns |",
-            f"| .options | {a.options or '-'} | {b.options or '-'} |"]
-    for cell in sorted(set(a.devices) | set(b.devices)):
-        da, db = a.devices.get(cell), b.devices.get(cell)
-        if da != db:
-            rows.append(f"| devices of {cell} | {'-' if da is None else da} | "
-                        f"{'-' if db is None else db} |")
+def deck_rows(runs: list[Run]) -> list[str]:
+    rows = _head("deck", runs)
+    rows.append("| largest time step | " + " | ".join(f"{r.max_step_ps:g} ps" for r in runs) + " |")
+    rows.append("| write burst's first window at the mux | "
+                + " | ".join(f"{r.write_start_ns:.4g} ns" for r in runs) + " |")
+    rows.append("| end of the transient | " + " | ".join(f"{r.stop_ns:.4g} ns" for r in runs) + " |")
+    rows.append("| .options | " + " | ".join(r.options or "-" for r in runs) + " |")
+    for cell in sorted(set().union(*(r.devices for r in runs))):
+        counts = [r.devices.get(cell) for r in runs]
+        if len(set(counts)) > 1:
+            rows.append(f"| devices of {cell} | "
+                        + " | ".join("-" if c is None else str(c) for c in counts) + " |")
     return rows
 
 
-def render(a: Run, b: Run, commit_a: str, commit_b: str) -> str:
-    rows, ok = table(a, b)
-    bits = a.figures["bits"]
-    cost = ["| cost | unit | A | B | B / A |", "|---|---|---|---|---|"]
+def cost_rows(runs: list[Run]) -> list[str]:
+    first, bits = runs[0], runs[0].figures["bits"]
+    z = _letter(len(runs) - 1)
+    rows = ["| cost | unit | " + " | ".join(_letter(i) for i in range(len(runs))) + f" | {z} / A |",
+            "|---|---|" + "---|" * len(runs) + "---|"]
+
+    def row(label, unit, vals, fmt):
+        ratio = f"{vals[-1] / vals[0]:.3f}" if vals[0] else "-"
+        rows.append(f"| {label} | {unit} | " + " | ".join(fmt(v) for v in vals) + f" | {ratio} |")
+
     for key, label, unit in COST:
-        x, y = a.cost[key], b.cost[key]
-        ratio = f"{y / x:.3f}" if x else "-"
-        cost.append(f"| {label} | {unit} | {x:.6g} | {y:.6g} | {ratio} |")
-    ia = a.cost["Transient iterations"] / a.cost["Transient timepoints"]
-    ib = b.cost["Transient iterations"] / b.cost["Transient timepoints"]
-    cost.append(f"| iterations a time point | | {ia:.3g} | {ib:.3g} | {ib / ia:.3f} |")
-    ca, cb = a.cost["Transient analysis time"], b.cost["Transient analysis time"]
-    cost.append(f"| CPU time a bit ({bits} bits) | s | {ca / bits:.3g} | {cb / bits:.3g} | "
-                f"{cb / ca:.3f} |")
-    verdict = (f"every judged figure moved by less than {ADOPT_PCT:g} %: deck B is adopted" if ok
-               else f"not every judged figure moved by less than {ADOPT_PCT:g} %: deck B is not "
-                    f"adopted")
+        row(label, unit, [r.cost[key] for r in runs], lambda v: f"{v:.6g}")
+    row("iterations a time point", "", [r.cost["Transient iterations"]
+                                         / r.cost["Transient timepoints"] for r in runs],
+        lambda v: f"{v:.3g}")
+    row("CPU time a Newton iteration", "ms", [r.cost["Transient analysis time"] * 1e3
+                                              / r.cost["Transient iterations"] for r in runs],
+        lambda v: f"{v:.3g}")
+    row(f"CPU time a bit ({bits} bits)", "s",
+        [r.cost["Transient analysis time"] / bits for r in runs], lambda v: f"{v:.3g}")
+    return rows
+
+
+def render(runs: list[Run], commits: list[str]) -> str:
+    if len(runs) < 2 or len(runs) != len(commits) or len(runs) > 8:
+        raise CostError("two to eight runs, each with its commit")
+    rows, ok = table(runs)
+    z = _letter(len(runs) - 1)
+    verdict = (f"every judged figure of {z} moved by less than {ADOPT_PCT:g} % against every "
+               f"other deck: deck {z} is adopted" if ok else
+               f"not every judged figure of {z} moved by less than {ADOPT_PCT:g} % against every "
+               f"other deck: deck {z} is not adopted")
+    args = " ".join(f"{r.folder} {c}" for r, c in zip(runs, commits))
     return "\n".join([
-        f"<!-- Generated by `python -m report.lane_cost {a.folder} {b.folder} {commit_a} "
-        f"{commit_b}`; do not edit by hand. -->",
-        "# The lane's cost: two decks",
+        f"<!-- Generated by `python -m report.lane_cost {args}`; do not edit by hand. -->",
+        "# The lane's cost: decks compared",
         "",
-        "Two lane points at tt (the schematic, every block as transistors, on the codes that the",
+        f"Lane points at tt, {len(runs)} of them (the schematic, every block as transistors, on the codes "
+        "that the",
         "bring-up trained at that point), each `signoff sim signoff/dataslice.toml lane --corner tt`",
         "at the nominal wire load:",
         "",
-        f"- A: commit {commit_a}, {a.folder}",
-        f"- B: commit {commit_b}, {b.folder}",
+        *(f"- {_letter(i)}: commit {c}, {r.folder}" for i, (r, c) in enumerate(zip(runs, commits))),
         "",
         "The decks differ as below (devices: the cells whose transistor count differs, from each",
         "run's netlist). CPU time, time points, iterations and program size are ngspice's own",
         "(`rusage all`, after the transient and the written waveforms); the CPU time also depends",
         "on the machine's load while it ran, the time points and iterations do not. Figures are",
-        "the bench's (lane.json of each run); a change is against A, in % of its value.",
+        f"the bench's (lane.json of each run); {z} is judged against each other run, a change in % "
+        "of",
+        "the other run's value.",
         "",
-        *deck_rows(a, b),
+        *deck_rows(runs),
         "",
-        *cost,
+        *cost_rows(runs),
         "",
         *rows,
         "",
-        *details(a, b),
+        *details(runs),
         "",
         f"Verdict: {verdict}.",
         "",
@@ -245,15 +283,17 @@ def render(a: Run, b: Run, commit_a: str, commit_b: str) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    if len(args) != 4:
-        print("usage: python -m report.lane_cost RUN_A RUN_B COMMIT_A COMMIT_B", file=sys.stderr)
+    if len(args) < 4 or len(args) % 2 or len(args) > 16:
+        print("usage: python -m report.lane_cost RUN_A COMMIT_A RUN_B COMMIT_B [RUN COMMIT ...]"
+              " (the last run is the deck judged)", file=sys.stderr)
         return 2
     try:
-        a, b = read_run(Path(args[0])), read_run(Path(args[1]))
+        runs = [read_run(Path(f)) for f in args[0::2]]
+        text = render(runs, list(args[1::2]))
     except CostError as exc:
         print(f"lane_cost: {exc}", file=sys.stderr)
         return 1
-    (ROOT / "docs" / "cost.md").write_text(render(a, b, args[2], args[3]))
+    (ROOT / "docs" / "cost.md").write_text(text)
     return 0
 
 

@@ -43,12 +43,12 @@ def test_all_under_2_pct_adopted(tmp_path):
     assert a.cost["Transient iterations"] == 129000          # not the last time point's line
     assert (a.devices, b.devices) == ({"rx_demux": 2, "rx_preamp": 1},
                                       {"rx_demux": 1, "rx_preamp": 1})
-    rows, ok = lane_cost.table(a, b)
+    rows, ok = lane_cost.table([a, b])
     assert ok and len(rows) == 2 + len(lane_cost.FIGURES)
-    text = lane_cost.render(a, b, "abc1234", "def5678")
+    text = lane_cost.render([a, b], ["abc1234", "def5678"])
     assert "deck B is adopted" in text
     assert "| CPU time a bit (254 bits) | s | 6.3 | 3.66 | 0.581 |" in text
-    assert "| iterations a time point | | 3.09 | 3.2 | 1.035 |" in text
+    assert "| iterations a time point |  | 3.09 | 3.2 | 1.035 |" in text
     assert "| devices of rx_demux | 2 | 1 |" in text and "devices of rx_preamp" not in text
     assert "| end of the transient | 39 ns | 37.65 ns |" in text
     assert "| write burst's first window at the mux | 2 ns | 1 ns |" in text
@@ -61,17 +61,17 @@ def test_all_under_2_pct_adopted(tmp_path):
 def test_one_figure_over_2_pct_refuses(tmp_path, key, sign):
     a = _run(tmp_path / "a", 1, 1600.0)
     b = _run(tmp_path / "b", 2, 930.0, **{key: BASE[key] * (1 + sign * 0.021)})
-    rows, ok = lane_cost.table(a, b)
+    rows, ok = lane_cost.table([a, b])
     assert not ok
     assert sum(r.endswith("| NO |") for r in rows) == 1
-    assert "deck B is not adopted" in lane_cost.render(a, b, "abc1234", "abc1234")
+    assert "deck B is not adopted" in lane_cost.render([a, b], ["abc1234", "abc1234"])
 
 
 def test_details_are_not_judged(tmp_path):
     a = _run(tmp_path / "a", 1, 1600.0)
     b = _run(tmp_path / "b", 2, 930.0, height_error_pct=5.0, vref_error_rx_en_mv=-3.0)
-    assert lane_cost.table(a, b)[1]
-    assert "deck B is adopted" in lane_cost.render(a, b, "x", "y")
+    assert lane_cost.table([a, b])[1]
+    assert "deck B is adopted" in lane_cost.render([a, b], ["x", "y"])
 
 
 def test_zero_figures():
@@ -83,7 +83,7 @@ def test_zero_figures():
 def test_errors_appearing_refuses(tmp_path):
     a = _run(tmp_path / "a", 1, 1600.0)
     b = _run(tmp_path / "b", 2, 930.0, errors=1, write_errors=1)
-    rows, ok = lane_cost.table(a, b)
+    rows, ok = lane_cost.table([a, b])
     assert not ok and "no ratio (0 before)" in "".join(rows)
 
 
@@ -133,6 +133,31 @@ def test_missing_and_garbled_runs_fail(tmp_path):
 def test_main_writes_nothing_on_error(tmp_path, monkeypatch):
     monkeypatch.setattr(lane_cost, "ROOT", tmp_path)
     (tmp_path / "docs").mkdir()
-    assert lane_cost.main([str(tmp_path / "none"), str(tmp_path / "none"), "a", "b"]) == 1
+    assert lane_cost.main([str(tmp_path / "none"), "a", str(tmp_path / "none"), "b"]) == 1
     assert not (tmp_path / "docs" / "cost.md").exists()
     assert lane_cost.main(["only", "two"]) == 2
+    assert lane_cost.main(["a", "1", "b", "2", "odd"]) == 2
+    _run(tmp_path / "a", 1, 1600.0)
+    _run(tmp_path / "b", 2, 930.0)
+    assert lane_cost.main([str(tmp_path / "a"), "c1", str(tmp_path / "b"), "c2"]) == 0
+    assert "deck B is adopted" in (tmp_path / "docs" / "cost.md").read_text()
+
+
+def test_last_run_judged_against_each_earlier(tmp_path):
+    # C within 2 % of A but 2.5 % off B (or the other way round): not adopted either way
+    a = _run(tmp_path / "a", 1, 1600.0)
+    b = _run(tmp_path / "b", 1, 1500.0, write_mask_margin_ui=0.06 * 1.01)
+    c = _run(tmp_path / "c", 2, 900.0, write_mask_margin_ui=0.06 * 1.01 * 0.975)
+    rows, ok = lane_cost.table([a, b, c])
+    assert not ok and sum(r.endswith("| NO |") for r in rows) == 1
+    row = next(r for r in rows if r.startswith("| write mask margin, width"))
+    assert "| -1.52 % | -2.50 % | NO |" in row
+    rows, ok = lane_cost.table([b, a, c])
+    assert not ok
+    c2 = _run(tmp_path / "c2", 2, 900.0, write_mask_margin_ui=0.06 * 1.005)
+    assert lane_cost.table([a, b, c2])[1]
+    text = lane_cost.render([a, b, c2], ["x", "y", "z"])
+    assert "deck C is adopted" in text and "| C against A | C against B |" in text
+    assert "| CPU time a bit (254 bits) | s | 6.3 | 5.91 | 3.54 | 0.562 |" in text
+    with pytest.raises(lane_cost.CostError, match="two to eight"):
+        lane_cost.render([a], ["x"])

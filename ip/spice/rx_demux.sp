@@ -102,8 +102,8 @@
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
 * Known limits: estimated from the clock arrangement, not swept: even and odd_rt are sampled about
 * half a strobe period after they change, which holds while the slicers' clk-to-q stays under
-* about 100 ps. The block must not be left with clk stopped high for longer than a few
-* nanoseconds (dynamic nodes above; dq_slice never does).
+* about 100 ps. The block is not meant to stop with clk high (the dynamic nodes above; how long
+* they hold was not simulated; dq_slice never stops it there).
 * Bench: bench/blocks/rx_demux.sp (framing after en rises, three times, one with the clock stopped;
 * reset levels); bench/blocks/rx_front.sp (the receive chain, bits and delay); bench/blocks/rx_slicer.sp
 * uses it as the slicer's load.

@@ -183,10 +183,13 @@ run where one was kept (the sign-off run of commit c8da564).
   margins by 5.6 and 16.6 % when they were 21 mV and 0.075 UI. Fix: rx_demux on 104 devices
   (its note above), the write burst from 1 ns (0.8 ns after the ramp), the run's end at 37.65 ns,
   a 2 ps largest step and those tolerances; with the present driver's margins (68.7 mV, 0.448 UI)
-  every figure moved by less than 2 % against the lane of commit d0426e3 at tt, and the transient
-  took 0.48 of its CPU time, 21,384 time points and 70,459 iterations (docs/cost.md: 1.28 against
-  2.65 CPU s a bit, the two runs an hour apart on this machine with about seven cores busy). The same deck ran at ff without a time-step failure
-  (0 errors, 1.13 CPU s a bit, `--out /work/runs/lanecost_laneA_ff`).
+  every figure moved by less than 2 % against the lane of commit d0426e3 at tt and against the same
+  deck at 1 ps (the 2 ps step alone moved the mask margin's width by -1.96 %, the most), and the
+  transient took 0.48 of its CPU time, 21,384 time points and 70,459 iterations (docs/cost.md: 1.28
+  against 2.65 CPU s a bit, runs an hour apart on this machine with about seven cores busy). The
+  same deck ran at ff and ss without a time-step failure, 0 errors at each (1.13 and 1.05 CPU s a
+  bit; at ss a read eye of 159.0 mV x 0.778 UI, where the 1 ps sign-off run of commit 67bae2e had
+  159.1 mV x 0.777 UI; `--out /work/runs/lanecost_laneA_ff`, `_ss`, commit 96b18e1).
 - **One flipped write bit counted as 64 errors:** in a closed eye the tied negative margins picked a
   wrongly aligned phase. Fix: the write sampler falls back to the phase of the largest separation of the
   means of ones and zeros; a test covers it.
