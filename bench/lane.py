@@ -74,8 +74,9 @@ from meas import dram_sampler, energy, eye, ngspice, prbs
 UI = 125e-12                 # s, 8 Gb/s
 T_CK = 4 * UI                # s, quarter-rate clock period
 STEP = 1e-12                 # s, the tran's tstep and the fixed step of the written waveforms
-OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 8 %
-                             # fewer iterations a time point; docs/cost.md has the figures' change
+OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 9 %
+                             # fewer iterations in scratch windows of this deck; docs/cost.md has
+                             # the figures' change
 MAX_STEP = 2e-12             # s, largest internal step of the transient (docs/cost.md: every figure
                              # within 2 % of the same deck's at 1 ps; the write mask margin's width
                              # moved most, by -1.96 %, so a change that adds to it needs a new look)
@@ -85,7 +86,7 @@ TR_CLK = 20e-12              # s, clock edges (bench_clk)
 TR_EN = 50e-12               # s, tx_en / rx_en / drv edges
 T_RAMP = 200e-12             # s, supply ramp at power-up
 T_CK0 = 1.0e-9               # s, start of ck0's first write window (cycle 0): 0.8 ns after the ramp
-                             # (docs/cost.md: the write figures within 2 % of a 2 ns settle's)
+                             # (docs/cost.md, deck B against A: the write figures within 0.9 %)
 T_RX_EN = 18.0e-9            # s, rx_en rises: one idle bit after the write burst's last bit
 T_TX_EN_FALL = 18.3e-9       # s, tx_en falls
 T_DRV_ON = 18.6e-9           # s, the DRAM ends start driving
