@@ -81,13 +81,13 @@ block of the data path is measured at those codes (`meas/characterise.py`) into 
 (`model/`), and the whole logic (`ip/rtl/dq_logic_top.sv`, in Icarus through cocotb) trains Vref, the
 strobe delay and the word alignment around that model. The bench then writes one ngspice transient of
 the whole slice (`ip/spice/dq_slice.sp`, every block as ASAP7 transistors) on those codes
-(`trained_codes = 1`), through the channel model to the DRAM model, 39 ns at a largest step of 1 ps
-(a 2 ps step moved the write mask margin by up to 17 %, `docs/cost.md`): the supplies ramp up (the
+(`trained_codes = 1`), through the channel model to the DRAM model, 37.65 ns at a largest step of
+2 ps (against the same deck at 1 ps every figure moved by less than 2 %, `docs/cost.md`): the supplies ramp up (the
 transient starts powered down, since ngspice finds no operating point of the whole lane at every
 corner; the Vref DAC rides the VDDQ ramp through its split decoupling), a write burst of 8 preamble bits and 127 bits
 of PRBS7 from the quarter-rate mux, the turnaround (tx_en falls and the pull-up legs become the
 termination), and the DRAM's read burst of 8 preamble bits and 127 bits of PRBS7 with its 4 GHz
-strobe, while both neighbours carry PRBS of their own seeds. The write burst is judged by the DRAM's
+strobe (sent by the DRAM's strobe driver through its own line), while both neighbours carry PRBS of their own seeds. The write burst is judged by the DRAM's
 own sampler (`meas/dram_sampler.py`) at the phase and VrefDQ of the model's write eye, with a mask of
 60 mV x 0.2 UI that every bit must clear; the read words on the demux outputs are checked at the word
 alignment that training found, with no search of the bench's own. The bench measures the read eye at
