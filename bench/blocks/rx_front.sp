@@ -16,7 +16,9 @@ rx_front chain bench: pad -> rx_preamp -> two rx_slicer -> rx_demux, bits and de
 * rxf_pre_delay_ps (pad crossing vref to outp - outn crossing zero, rising, bit 8),
 * rxf_slc_tcq_ps (sclk to even slicer q, the edge that carries bit 8), rxf_pad_to_q_ps (pad edge of
 * bit 8 to the first q0..q3 edge that carries it), rxf_word_ps (pad edge of bit 8 to the clk2 rising
-* edge at which the deserialiser takes its word), rxf_pre_i_ua (preamp supply current, average).
+* edge at which the deserialiser takes its word), rxf_pre_i_ua (preamp supply current, average),
+* rxf_kick_cm_mv and rxf_kick_mv (the slicers' kickback: the largest dip of the slicer inputs' common
+* mode, and of either input alone, within 60 ps after a rising edge of either strobe, 40 edges).
 .include bench/models/sources.sp
 .param tstr = 265p
 
@@ -137,5 +139,44 @@ let rxf_word_ps = (tword - tpad)*1e12
 meas tran ipre avg i(vpre) from=1n to=6.5n
 let rxf_pre_i_ua = -ipre*1e6
 print rxf_pre_delay_ps rxf_slc_tcq_ps rxf_pad_to_q_ps rxf_word_ps rxf_pre_i_ua
+* kickback: at each rising edge of either strobe from 1 ns on (20 of each), the dip of the slicers'
+* input common mode (outp + outn)/2 and of either input alone over the next 60 ps, against its
+* value at the edge; the largest of each over the 40 edges
+let vcm = (v(outp) + v(outn))/2
+let rxf_kick_cm_mv = 0
+let rxf_kick_mv = 0
+let kedge = 1
+repeat 20
+  set nes = $&kedge
+  meas tran tea when v(sclk)=$vh rise=$nes td=1n
+  meas tran teb when v(sclk_b)=$vh rise=$nes td=1n
+  let k2 = 0
+  repeat 2
+    let te = tea
+    if k2 > 0.5
+      let te = teb
+    end
+    let te2 = te + 60e-12
+    set tev = $&te
+    set te2v = $&te2
+    meas tran c0 find vcm at=$tev
+    meas tran cmin min vcm from=$tev to=$te2v
+    meas tran p0 find v(outp) at=$tev
+    meas tran pmin min v(outp) from=$tev to=$te2v
+    meas tran n0 find v(outn) at=$tev
+    meas tran nmin min v(outn) from=$tev to=$te2v
+    let dcm = (c0 - cmin)*1000
+    let dpn = max((p0 - pmin)*1000, (n0 - nmin)*1000)
+    if dcm > rxf_kick_cm_mv
+      let rxf_kick_cm_mv = dcm
+    end
+    if dpn > rxf_kick_mv
+      let rxf_kick_mv = dpn
+    end
+    let k2 = k2 + 1
+  end
+  let kedge = kedge + 1
+end
+print rxf_kick_cm_mv rxf_kick_mv
 .endc
 .end

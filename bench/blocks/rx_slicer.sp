@@ -17,8 +17,8 @@ vinp inp_src 0 pwl(0p 0.5525 190p 0.5525 210p 0.5475 440p 0.5475 460p 0.5600 690
 vinn inn_src 0 pwl(0p 0.5475 190p 0.5475 210p 0.5525 440p 0.5525 460p 0.5400 690p 0.5400 710p 0.5600
 + 940p 0.5600 960p 0.5525 1190p 0.5525 1210p 0.5475 1440p 0.5475 1460p 0.5600 1690p 0.5600 1710p
 + 0.5400 1940p 0.5400 1960p 0.5475 2190p 0.5475 2210p 0.5475)
-rinp inp_src inp {4k}
-rinn inn_src inn {4k}
+rinp inp_src inp {1k}
+rinn inn_src inn {1k}
 xclk clk 0 bench_clk per=250p td=90p tr=20p rs=100
 
 xdut inp inn clk q qb vdd_sl 0 rx_slicer

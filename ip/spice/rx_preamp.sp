@@ -4,7 +4,7 @@
 *   nmos differential pair (pad, vref) with resistor loads to vdd and an nmos tail current source.
 *   outp is the drain of the vref device and outn the drain of the pad device, so outp rises above
 *   outn when pad > vref. Bias made on chip: a pmos switch (gate en_b) and a resistor from vdd feed a
-*   diode-connected nmos, mirrored 1:4 into the tail. en = 0 opens the switch and an nmos clamps the
+*   diode-connected nmos, mirrored 1:16 into the tail. en = 0 opens the switch and an nmos clamps the
 *   mirror gate to vss: no static current. An inverter makes en_b from en.
 *
 * Ports, in order:
@@ -15,35 +15,57 @@
 *   outn  out  analog         to both slicers' inn
 *   vdd vss   supplies
 *
-* Operating point: the bias branch carries a fifth of the supply current (1:4 mirror into the tail,
-* about 19 uA and 76 uA at tt); 4 kohm loads.
-* The bias current scales as 1/R and the load drop as R, so the spread of R leaves the output
-* common mode and swing nearly unchanged. Simulated (block bench, both slicers as load):
+* Operating point: the bias branch carries 19 uA at tt, mirrored 1:16 into the tail (about 300 uA),
+* so each side carries about 150 uA through its 1 kohm load. The bias current scales as 1/R and the
+* load drop as R, so the spread of R leaves the output common mode and swing nearly unchanged.
+* Simulated (block bench, both slicers as load; `signoff sim bench/blocks/blocks.toml blk_rx_preamp
+* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit @COMMIT@, runs /work/runs/offset_blk_F_C):
 *   corner | supply current | output common mode | gain | -3 dB    | swing at pad 0.35 / 0.7 V
-*   tt     | 95 uA          | 0.550 V            | 2.53 | 9.3 GHz  | -268 / +304 mV
-*   ss     | 73 uA          | 0.527 V            | 2.08 | 9.2 GHz  | -233 / +260 mV
-*   ff     | 129 uA         | 0.573 V            | 2.76 | 9.4 GHz  | -292 / +334 mV
-*   en = 0: 2.5 nA (tt), 26 nA (ss) of leakage. Pad load 0.63 fF (tt) with its wire. Delay pad
-*   (crossing vref) to outp - outn (crossing 0): 9.9 ps (tt), 10.4 ps (ss), 9.4 ps (ff), chain bench.
+*   tt     | 320 uA         | 0.550 V            | 2.53 | 9.1 GHz  | -268 / +304 mV
+*   ss     | 245 uA         | 0.527 V            | 2.08 | 9.2 GHz  | -233 / +260 mV
+*   ff     | 433 uA         | 0.573 V            | 2.76 | 9.1 GHz  | -292 / +334 mV
+*   en = 0: 7.5 nA (tt), 71 nA (ss) of leakage. Pad load 2.1 fF (tt) with its wire. Delay pad
+*   (crossing vref) to outp - outn (crossing 0): 10.1 ps (tt), chain bench.
+*   The loads were 4 kohm with a 12-fin pair and a 16-fin tail (95 uA at tt), into slicers with a
+*   32-fin input pair: the same common mode, gain and swing, 9.3 GHz. The slicers' input pairs are
+*   now 128 fins (their offset, rx_slicer's header), four times the gate load, so the loads are a
+*   quarter and the current four times: the pole stays near 9 GHz, and gm x R (pair four times as
+*   wide at the same current per fin) keeps the gain.
+* Kickback (chain bench, bench/blocks/rx_front.sp at tt, rxf_kick_cm_mv and rxf_kick_mv: the
+* largest dip of the slicer inputs' common mode, and of either input, within 60 ps after a rising
+* strobe edge, 40 edges; runs /work/runs/offset_front_before_tt, offset_front_r2old_tt,
+* offset_front_F_tt): as a slicer's clock rises its input pair's channel forms and xp / xn fall,
+* pulling charge out of both preamp outputs for about 10 ps, faster than the outputs' RC can
+* supply it, so the dip is set mostly by the slicers' gate charge against the output nodes'
+* capacitance, and the load resistance sets how soon it recovers:
+*   loads, slicer pair                         | common-mode dip | either input
+*   4 kohm, 32 fins (before)                   | 98 mV           | 136 mV
+*   2 kohm and twice the current, 32 fins      | 78 mV           | 118 mV
+*   1 kohm and four times the current, 128 fins (this one) | 137 mV | 186 mV
+* The dip is common mode and lasts about 10 ps, while the kicking slicer integrates (its effect
+* on that decision is in the offset and clk-to-q figures, measured with it); the other slicer is
+* precharging then and samples 125 ps later, when the outputs have recovered (time constant about
+* 18 ps). The wider slicers make it larger than before: not cured (docs/failures.md).
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role               | why this size
-*   Nin_pad/_ref  | 12, 1   | input pair         | gm for a gain near 2.5 at ~3 uA per fin; small pad load
-*   Ntail         | 16, 1   | tail current       | 4 x the diode: ~75 uA at ~5 uA per fin, Vds headroom ~0.2 V
+*   Nin_pad/_ref  | 48, 1   | input pair         | gm for a gain near 2.5 at ~3 uA per fin, with 1 kohm loads
+*   Ntail         | 64, 1   | tail current       | 16 x the diode: ~300 uA at ~5 uA per fin, Vds headroom ~0.2 V
 *   Ndiode        | 4, 1    | bias diode         | sets the mirror gate from the bias resistor's current
 *   Nsw_p         | 4, 1    | bias switch (pmos) | on-resistance well below the bias resistor
 *   Nclamp        | 1, 1    | mirror gate clamp  | holds the tail off while en = 0
 *   Nen_p / Nen_n | 1, 1    | en inverter        | static logic, no speed needed
-*   Rload_p/_n    | 4 kohm  | loads              | gain and ~0.15 V common-mode drop; pole at ~9 GHz with both slicers
+*   Rload_p/_n    | 1 kohm  | loads              | gain and ~0.15 V common-mode drop; pole at ~9 GHz with both slicers
 *   Rbias         | 16 kohm | bias resistor      | about 20 uA from vdd less one Vgs
 *
 * Wire load: every net made here carries C... net 0 {cwire}; resistors carry {rspread}.
 * Known limits: a limiting preamp: the swing saturates at the values above for large pad swings, so
 * the slicers see a compressed eye; the tail current follows vdd, the threshold and temperature over
 * corners (-23 % at ss, +36 % at ff). Vref other than 0.5 V in .ac and 0.525 V in the chain bench
-* was not simulated.
+* was not simulated here (the offset bench runs it on the Vref DAC's codes 20 to 27, at tt, ss, ff).
+* Its own offset is common to both slicers and trained away with Vref (bench/offset.py).
 * Bench: bench/blocks/rx_preamp.sp (gain, bandwidth, output common mode, current, power-down);
-* bench/blocks/rx_front.sp (delay in the chain).
+* bench/blocks/rx_front.sp (delay in the chain, kickback); bench/offset.py (its gain at each trip).
 
 .subckt rx_preamp pad vref en outp outn vdd vss
 * enable inverter
@@ -55,11 +77,11 @@ Rbias bsw nbias {16k*rspread}
 Ndiode nbias nbias vss vss nmos_lvt nfin=4
 Nclamp nbias en_b vss vss nmos_lvt nfin=1
 * differential pair
-Ntail tail nbias vss vss nmos_lvt nfin=16
-Nin_pad outn pad tail vss nmos_lvt nfin=12
-Nin_ref outp vref tail vss nmos_lvt nfin=12
-Rload_p vdd outp {4k*rspread}
-Rload_n vdd outn {4k*rspread}
+Ntail tail nbias vss vss nmos_lvt nfin=64
+Nin_pad outn pad tail vss nmos_lvt nfin=48
+Nin_ref outp vref tail vss nmos_lvt nfin=48
+Rload_p vdd outp {1k*rspread}
+Rload_n vdd outn {1k*rspread}
 * wire load on every local net
 Cw_en_b en_b 0 {cwire}
 Cw_bsw bsw 0 {cwire}

@@ -20,67 +20,87 @@
 *
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). The input pair
 * works from the preamp's output common mode. Simulated (block bench, 4 GHz, 0.55 V common mode,
-* demux as load): clk-to-q 50 % to 50 % after a 5 mV input 43 ps (tt), 54 ps (ss), 36 ps (ff).
+* inputs behind 1 kohm, demux as load; `signoff sim bench/blocks/blocks.toml blk_rx_slicer --corner
+* C -j 1 --at cwire=0.15e-15`, netlist of commit @COMMIT@, runs /work/runs/offset_blk_F_C):
+* clk-to-q 50 % to 50 % after a 5 mV input 45.5 ps (tt), 57.4 ps (ss), 38.3 ps (ff); after 20 mV
+* 43.4, 54.6, 36.7 ps; 0 of 10 decisions wrong at each corner. The sizing before (32-fin pair,
+* 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt) in the same bench.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role                     | why this size
-*   Nin_p, Nin_n  | 32, 1   | input pair               | offset: 12 mV x sqrt(2/32) = 3.0 mV sigma each
-*   Ntail         | 24, 1   | clocked tail             | fast first phase with the wide pair
-*   Nlat_p/_n     | 16, 1   | cross-coupled nmos       | 12 mV x sqrt(2/16) = 4.2 mV sigma each, reaching the
-*                 |         |                          | input almost unattenuated: the largest share (below)
-*   Nplat_p/_n    | 8, 1    | cross-coupled pmos       | holds the losing side at vdd; 6.0 mV sigma each, a
-*                 |         |                          | small share at the input (below)
-*   Nppre_s*      | 6, 1    | precharge sp, sn         | resets sp/sn well within the 125 ps low phase
-*   Nppre_x*      | 4, 1    | precharge xp, xn         | removes the memory of the last decision
+*   Nin_p, Nin_n  | 128, 1  | input pair               | offset: the input pair's own 12 mV x sqrt(2/128) =
+*                 |         |                          | 1.5 mV sigma each, and it sets how far the nmos
+*                 |         |                          | latch's mismatch is divided down (below)
+*   Ntail         | 96, 1   | clocked tail             | a stronger first phase: with the 64-fin pair, 48
+*                 |         |                          | fins against 24 cut the latch's share (below)
+*   Nlat_p/_n     | 32, 1   | cross-coupled nmos       | its share hardly depends on its own size (below);
+*                 |         |                          | 32 fins regenerate fast on the wider pair
+*   Nplat_p/_n    | 24, 1   | cross-coupled pmos       | 12 mV x sqrt(2/24) = 3.5 mV sigma each, reaching
+*                 |         |                          | the input at about 0.44 (measured, below)
+*   Nppre_s*      | 8, 1    | precharge sp, sn         | resets sp/sn within the 125 ps low phase; 12 fins
+*                 |         |                          | (with a larger clock buffer) gave about twice
+*                 |         |                          | the hysteresis (below) and no faster decision
+*   Nppre_x*      | 8, 1    | precharge xp, xn         | removes the memory of the last decision
 *   Nbs_*, Nbr_*  | 2, 1    | sp/sn buffers            | equal, state-independent load on sp and sn
 *   NOR2 (n, p)   | 2, 4    | set-reset latch          | pmos stack doubled; drives the demux inputs and a wire
-*   clock buffer  | 3/4 then 8/12 (n/p) | clk to clk_i | one small gate on the strobe line, fan-out ~4
-* Offset budget (a calculation from the sizes, not a simulation): each device's threshold sigma is
-* 12 mV x sqrt(2 / nfin); it reaches the input multiplied by a referral factor a, the ratio of its
-* transconductance to the input pair's at the decision; the two devices of a pair add in variance.
-*   devices     | nfin | sigma_vt, mV | a    | at the input, mV | variance, mV^2 (2 devices) | share
-*   Nin_p/_n    | 32   | 3.0          | 1    | 3.0              | 18.0                       | 30.8 %
-*   Nlat_p/_n   | 16   | 4.24         | 1    | 4.24             | 36.0                       | 61.5 %
-*   Nplat_p/_n  | 8    | 6.0          | 1/4  | 1.5              | 4.5                        | 7.7 %
-*   sum                                                          | 58.5, so 7.6 mV sigma       |
-*   The factors: the nmos latch pair carries the input pair's drain current in series, and with
-*   gm taken to follow the current (as in weak to moderate inversion), its threshold shift acts on
-*   the decision as an equal shift at the input would: a = 1. The pmos latch pair conducts only once
-*   sp or sn has fallen a threshold below vdd, when the nmos latch has already amplified the
-*   imbalance; a = 1/4 (its fins over the input pair's) is an estimate, not derived. With a from
-*   0 to 1/2 the nmos latch's share goes from 67 % to 50 %. The tail, precharge, buffer and latch
-*   devices are left out: the tail is common to both sides, the precharge devices are off while
-*   the slicer decides, and the buffers and NOR latch see full-swing sp / sn.
-* Scratch runs at tt, not a project bench: 20 fixed seeds with delvtrand of 12 mV x sqrt(2/nfin)
-* sigma on every device gave an input-referred offset of 6 mV rms, worst 13 mV (2 mV steps), below
-* the 7.6 mV of the calculation (an rms of 20 samples is uncertain by about 16 %, and a = 1 for the
-* nmos latch is the upper end). With 16/8 fins for the pair/latch the same seeds gave 9 mV rms,
-* worst 17 mV.
+*   clock buffer  | 3/4 then 16/24 (n/p) | clk to clk_i | the strobe still sees the same 3/4-fin gate; the
+*                 |         |                          | second stage drives 96 + 32 fins of clocked gates
+* Offset (schematic, mismatch: the offset bench, `signoff sim signoff/dataslice.toml offset --corner
+* C -j 1`, 20 seeds, every device of the preamp and both slicers with delvtrand of 12 mV x
+* sqrt(2/nfin); the residual after Vref training, at the slicer's input):
+*   sizing (pair / nmos latch / pmos latch / tail; preamp load) | worst | rms  | one slicer's sigma | run
+*   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | /work/runs/offset_base_tt
+*   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, @SS@ at ss, @FF@ at ff | 4.2 mV (tt) | 4.1 mV | /work/runs/offset_F_C
+*   (one slicer's sigma: sqrt(2) x the rms of half the two slicers' difference; the rest of the
+*   residual is the Vref DAC's step: the trained code leaves the pair's mean up to half a code,
+*   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
+*   worst of 20 seeds over 15 mV, from a model of the residual (the slicers' difference normal,
+*   the DAC's step uniform), is about 31 % before and 0.14 % with this sizing: an estimate.)
+* Where the offset comes from (tt, the same 20 or first 10 seeds, mismatch on one device pair
+* only, working runs of the offset bench on a 64-fin pair, 48-fin tail, 1 or 2 kohm preamp,
+* not kept): the nmos latch pair gave 4.8 mV sigma at 64 fins, 4.5 at 32 and 5.2 at 16 (its
+* threshold reaches the input multiplied by 1.6, 1.1 and 0.9: the pair's gm falls as xp / xn
+* collapse, and a wider latch adds to their capacitance), 7.6 mV at 64 fins with a 24-fin tail,
+* 4.0 with a 96-fin tail and 3.1 with a 128-fin pair and 96-fin tail; the pmos latch pair 2.6 mV
+* at 16 fins (a = 0.44); the input pair 3.0 mV at 64 fins (a = 1). So the pair and the tail,
+* not the latch, cut the latch's share. The table of the sizing before (a calculation with a = 1
+* for the nmos latch) gave 7.6 mV sigma against the 7.3 mV measured.
+* Hysteresis: each slicer's threshold moves with the other slicer's last decision: the other's
+* precharge (its clock falls as this one's rises) kicks the shared preamp outputs through its
+* input pair while this one integrates, and the kick's differential part depends on which of its
+* sp / sn was low. Measured by the offset bench (a slicer's trip after the other's 0 less after
+* its 1, at the input): 4.2 to 6.0 mV before, 1.6 to 2.7 mV (tt) with this sizing: about +-1 mV
+* of threshold that follows the previous bit, not trained away, not in the offset above.
+* The same pair, latch and tail with 12-fin precharge pmos and a 4/6 then 24/36 clock buffer gave
+* 4.2 to 4.9 mV (20 seeds); adding equalising pmos between xp / xn and sp / sn during precharge to
+* that did not help (up to 5.5 mV, 10 seeds).
 *
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
-* Known limits: no offset trim inside (Vref training cancels the common part); the project's offset
-* bench, not the budget or the scratch runs above, is the measurement of record for the offset. Inputs below 5 mV and
-* common modes other than 0.55 V were not simulated in the block bench.
-* Bench: bench/blocks/rx_slicer.sp (decisions of both signs, clk-to-q at 4 GHz); bench/blocks/rx_front.sp.
+* Known limits: no offset trim inside (Vref training cancels the common part). Inputs below 5 mV and
+* common modes other than 0.55 V were not simulated in the block bench. The wide input pair loads
+* the preamp with four 128-fin gates: the preamp's loads are 1 kohm (rx_preamp's header), and the
+* kick of a slicer's first phase on its inputs is larger than before (rx_preamp's header).
+* Bench: bench/blocks/rx_slicer.sp (decisions of both signs, clk-to-q at 4 GHz); bench/blocks/rx_front.sp;
+* bench/offset.py (offset after Vref training, hysteresis).
 
 .subckt rx_slicer inp inn clk q qb vdd vss
 * clock buffer
 Nckb_p clk_b clk vdd vdd pmos_lvt nfin=4
 Nckb_n clk_b clk vss vss nmos_lvt nfin=3
-Ncki_p clk_i clk_b vdd vdd pmos_lvt nfin=12
-Ncki_n clk_i clk_b vss vss nmos_lvt nfin=8
+Ncki_p clk_i clk_b vdd vdd pmos_lvt nfin=24
+Ncki_n clk_i clk_b vss vss nmos_lvt nfin=16
 * StrongARM core
-Ntail tail clk_i vss vss nmos_lvt nfin=24
-Nin_p xp inp tail vss nmos_lvt nfin=32
-Nin_n xn inn tail vss nmos_lvt nfin=32
-Nlat_p sp sn xp vss nmos_lvt nfin=16
-Nlat_n sn sp xn vss nmos_lvt nfin=16
-Nplat_p sp sn vdd vdd pmos_lvt nfin=8
-Nplat_n sn sp vdd vdd pmos_lvt nfin=8
-Nppre_sp sp clk_i vdd vdd pmos_lvt nfin=6
-Nppre_sn sn clk_i vdd vdd pmos_lvt nfin=6
-Nppre_xp xp clk_i vdd vdd pmos_lvt nfin=4
-Nppre_xn xn clk_i vdd vdd pmos_lvt nfin=4
+Ntail tail clk_i vss vss nmos_lvt nfin=96
+Nin_p xp inp tail vss nmos_lvt nfin=128
+Nin_n xn inn tail vss nmos_lvt nfin=128
+Nlat_p sp sn xp vss nmos_lvt nfin=32
+Nlat_n sn sp xn vss nmos_lvt nfin=32
+Nplat_p sp sn vdd vdd pmos_lvt nfin=24
+Nplat_n sn sp vdd vdd pmos_lvt nfin=24
+Nppre_sp sp clk_i vdd vdd pmos_lvt nfin=8
+Nppre_sn sn clk_i vdd vdd pmos_lvt nfin=8
+Nppre_xp xp clk_i vdd vdd pmos_lvt nfin=8
+Nppre_xn xn clk_i vdd vdd pmos_lvt nfin=8
 * buffers: each StrongARM output sees one inverter whatever the latch holds
 Nbs_p set sp vdd vdd pmos_lvt nfin=2
 Nbs_n set sp vss vss nmos_lvt nfin=2
