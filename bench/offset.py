@@ -21,7 +21,8 @@ Deck of one seed (offset_sNN.sp), every stimulus a bench source through a real i
   1. DC sweep of the pad (slicer clocks low: precharge) at vref on code c0, the grid's code
      nearest the data's centre v_c: the preamp's DC trip point; the code c1 that would centre it
      (nearest to v_c less the preamp's pad-referred offset) becomes Vref for the rest.
-  2. DC sweep of the pad at vref(c1): the preamp's DC transfer, written for the gain.
+  2. DC sweep of the pad at vref(c1): the preamp's DC trip there (the searches' centre) and its DC
+     transfer, written for a comparison of gains.
   3. Transient: each slicer's trip point found by bisection on the pad's level, the deck's own
      control loop steering the pad once every half strobe period (ngspice's stop / alter /
      resume). A slicer's threshold depends on the other slicer's last decision (the other's
@@ -44,8 +45,11 @@ part of the offset). The forcing pulse's tail at the next measuring edge (about 
 at the pad) pulls the two conditional trips apart in opposite directions and leaves the mean.
 Training and referral (meas.offset.train): the Vref code whose threshold for the pair is nearest
 v_c, each slicer's residual at the pad times the preamp's small-signal differential gain at that
-slicer's trip point, measured on the same seed's netlist (the slope of the DC transfer of step 2,
-at vref(c1)). When the trained code differs from c1, the offsets measured at c1 stand for those at
+slicer's trip point, measured on the same seed's netlist in the same transient: the slope of
+v(outp) - v(outn) just ahead of the slicer's measuring edges against the pad's level there (its
+search's levels, a few mV about its trip). The DC transfer's slope (step 2) is printed beside it:
+in DC the slicers' floating tail nodes leak through their input gates, and at ss one seed's
+transfer jumped by up to 2 mV between points. When the trained code differs from c1, the offsets measured at c1 stand for those at
 the trained code (the preamp's input common mode moves by about 4 mV a code); the detail line
 names both codes.
 The data's centre v_c = VDDQ x (1 + 34 / (34 + 40)) / 2: the middle of the read levels with the
@@ -547,7 +551,8 @@ def main(argv: list[str] | None = None) -> int:
               f"trip {v['tpre0'] * 1e3:.3f} mV at Vref code "
               f"{om.nearest_code(data_centre(vdd), vdd)}; search on code {r.code_run}, trained "
               f"code {r.trained.code} ({r.trained.vref * 1e3:.3f} mV); gain even "
-              f"{r.gain_even:.4g}, odd {r.gain_odd:.4g}; residual at the pad even "
+              f"{r.gain_even:.4g}, odd {r.gain_odd:.4g} (DC transfer {r.gain_dc_even:.4g}, "
+              f"{r.gain_dc_odd:.4g}); residual at the pad even "
               f"{r.trained.residual_pad[0] * 1e3:.3f}, odd {r.trained.residual_pad[1] * 1e3:.3f} "
               f"mV; at the slicer input even {re_ * 1e3:.3f}, odd {ro * 1e3:.3f} mV; hysteresis "
               f"at the input even {te.hysteresis * r.gain_even * 1e3:.3f}, odd "

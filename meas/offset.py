@@ -27,8 +27,12 @@ is the one of the DAC's grid, vref(c) = VDDQ x (0.60 + 0.35 c / 63), c = 0..63, 
 for the pair, vref(c) + (o_e + o_o) / 2, is nearest the data's centre v_c at the pad. Each slicer's
 residual at the pad is vref(c) + o_i - v_c (its threshold at the trained code less the centre the
 training aims at), and at its own input that residual times the preamp's small-signal differential
-gain at its trip point (the slope of the DC transfer there, a least-squares line over
-+- GAIN_HALF_WIDTH of pad voltage).
+gain at its trip point: the slope of a least-squares line through v(outp) - v(outn), GAIN_LEAD
+ahead of each of the slicer's measuring edges, against the pad's level there (the levels of its
+search, a few mV either side of its trip). The DC transfer's slope at the trip (gain_at, over
++- GAIN_DC_HALF_WIDTH) is kept for comparison only: in the DC sweep the slicers sit in precharge
+with their tail nodes floating, and their input gates' leakage moved one seed's transfer (ss) by up
+to 2 mV between sweep points.
 Units: SI (V, s) unless a name ends in _mv.
 """
 from __future__ import annotations
@@ -43,7 +47,10 @@ from meas.ngspice import SimulationError, Waveforms
 LOGIC_HI = 0.8            # share of vdd above which q reads 1 ...
 LOGIC_LO = 0.2            # ... and below which it reads 0
 READ_BEFORE = 10e-12      # s, q is read this long before the slicer's next rising clock edge
-GAIN_HALF_WIDTH = 1e-3    # V of pad voltage either side of a trip point for the gain's line
+GAIN_HALF_WIDTH = 1e-3    # V of pad voltage either side of a trip point for a DC transfer's line
+GAIN_LEAD = 2e-12         # s, the preamp's output is taken this long before a measuring edge ...
+GAIN_MIN_POINTS = 5       # ... at this many measuring edges at least,
+GAIN_MIN_SPAN = 2e-3      # V, spread over this much pad voltage at least
 N_CODES = 64
 VREF_LO, VREF_SPAN = 0.60, 0.35   # the Vref DAC's grid: VDDQ x (0.60 + 0.35 code / 63)
 
@@ -192,6 +199,25 @@ def gain_at(pad: Sequence[float], vd: Sequence[float], v_at: float,
     return slope
 
 
+def gain_from_samples(v_pad: Sequence[float], v_d: Sequence[float], name: str) -> float:
+    """The slope d(vd)/d(pad) of a least-squares line through (pad, vd) pairs taken at a slicer's
+    sampling instants. At least GAIN_MIN_POINTS pairs spanning GAIN_MIN_SPAN of pad voltage."""
+    v_pad = np.asarray(v_pad, dtype=float)
+    v_d = np.asarray(v_d, dtype=float)
+    if v_pad.shape != v_d.shape or v_pad.ndim != 1:
+        raise SimulationError(f"{name}: pad and vd samples must be equal 1-d arrays")
+    if not (np.all(np.isfinite(v_pad)) and np.all(np.isfinite(v_d))):
+        raise SimulationError(f"{name}: a sample that is not finite")
+    if len(v_pad) < GAIN_MIN_POINTS or np.ptp(v_pad) < GAIN_MIN_SPAN:
+        raise SimulationError(f"{name}: {len(v_pad)} samples over {np.ptp(v_pad) * 1e3:.3f} mV "
+                              "of pad voltage, too few for the gain")
+    slope = float(np.polyfit(v_pad, v_d, 1)[0])
+    if not slope > 0:
+        raise SimulationError(f"{name}: the preamp's gain is {slope:.3g}: not positive "
+                              "(swapped outputs?)")
+    return slope
+
+
 @dataclass
 class Trained:
     code: int                   # the trained Vref code
@@ -226,6 +252,8 @@ class SeedResult:
     gain_even: float
     gain_odd: float
     trained: Trained
+    gain_dc_even: float = float("nan")   # the DC transfer's slope at the trip, for comparison
+    gain_dc_odd: float = float("nan")
 
     @property
     def worst_in(self) -> float:
@@ -240,6 +268,7 @@ class SeedResult:
         return d
 
 
+GAIN_DC_HALF_WIDTH = 5e-3  # V, the DC transfer's line for the comparison: +- 5 mV at the trip
 STEADY_WINDOW = 90e-12    # s, a decision counts when the pad's source held its level this long
 STEADY_TOL = 1e-9         # V, ... within this
 
@@ -249,22 +278,27 @@ def seed_result(seed: int, wf: Waveforms, dc_pad: np.ndarray, dc_vd: np.ndarray,
                 names: dict | None = None) -> SeedResult:
     """One seed's figures from its transient and DC transfer (names: the waveform columns)."""
     n = {"clk_even": "v(sclk)", "clk_odd": "v(sclk_b)", "q_even": "v(qe)", "q_odd": "v(qo)",
-         "pad": "v(pad)", "pad_src": "v(pad_s)"}
+         "pad": "v(pad)", "pad_src": "v(pad_s)", "outp": "v(outp)", "outn": "v(outn)"}
     n.update(names or {})
     dec = {}
     for side in ("even", "odd"):
         dec[side] = decisions(wf.t, wf[n[f"clk_{side}"]], wf[n["pad"]], wf[n[f"q_{side}"]], vdd)
-    trips = []
+    trips, gains = [], []
+    vd = wf[n["outp"]] - wf[n["outn"]]
     for x, y in (("even", "odd"), ("odd", "even")):
         e, v, d = dec[x]
         ok = steady(wf.t, wf[n["pad_src"]], e, STEADY_WINDOW, STEADY_TOL)
         prev = previous(e, dec[y][0], dec[y][2])
         trips.append(slicer_trip(v, d, ok, prev, f"{x} slicer"))
-    gains = [gain_at(dc_pad, dc_vd, tr.trip) for tr in trips]
+        m = ok & (prev >= 0)
+        gains.append(gain_from_samples(v[m], np.interp(e[m] - GAIN_LEAD, wf.t, vd),
+                                       f"{x} slicer's input"))
+    gains_dc = [gain_at(dc_pad, dc_vd, tr.trip, GAIN_DC_HALF_WIDTH) for tr in trips]
     offsets = [tr.trip - vref_run for tr in trips]
     tr = train(offsets, gains, v_centre, vddq)
     return SeedResult(seed=seed, trip_even=trips[0], trip_odd=trips[1], vref_run=vref_run,
-                      code_run=code_run, gain_even=gains[0], gain_odd=gains[1], trained=tr)
+                      code_run=code_run, gain_even=gains[0], gain_odd=gains[1], trained=tr,
+                      gain_dc_even=gains_dc[0], gain_dc_odd=gains_dc[1])
 
 
 def worst(results: Sequence[SeedResult]) -> tuple[float, int, str]:

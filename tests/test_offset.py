@@ -19,7 +19,8 @@ def clock(t, first, tr=20e-12):
     return VDD * np.where(ph < T_CLK / 2, up, 1 - down) * (t >= first - tr / 2)
 
 
-def synth(th_e, th_o, step=0.1e-3, span=1.2e-3, force=10e-3, pad_of=None, q_swap=False):
+def synth(th_e, th_o, step=0.1e-3, span=1.2e-3, force=10e-3, pad_of=None, q_swap=False,
+          gain=2.5):
     """A search like the bench's: the even slicer measures over a grid of levels around its trips,
     the odd one forced alternately low and high just ahead of each measuring edge, then the roles
     swap. th_e = (trip after the other's 0, after its 1) of the even slicer, th_o the odd's.
@@ -58,7 +59,8 @@ def synth(th_e, th_o, step=0.1e-3, span=1.2e-3, force=10e-3, pad_of=None, q_swap
         dcs = int(v > th[side][last[other]])
         q[side][t >= x + 40e-12] = VDD * dcs
         last[side] = dcs
-    cols = {"v(pad)": pad, "v(pad_s)": src, "v(sclk)": clock(t, T_E0), "v(sclk_b)": clock(t, T_E0 + T_CLK / 2),
+    vd = gain * (src - 0.51)
+    cols = {"v(outp)": 0.55 + vd / 2, "v(outn)": 0.55 - vd / 2, "v(pad)": pad, "v(pad_s)": src, "v(sclk)": clock(t, T_E0), "v(sclk_b)": clock(t, T_E0 + T_CLK / 2),
             "v(qe)": q["o"] if q_swap else q["e"], "v(qo)": q["e"] if q_swap else q["o"]}
     names = ["time"] + list(cols)
     return Waveforms(names=names, data=np.column_stack([t] + [cols[k] for k in names[1:]]))
@@ -96,6 +98,21 @@ def test_known_answer_trips_conditioned_on_the_other_slicer():
     assert te.hysteresis == pytest.approx(1.6e-3, abs=1e-7)
     assert te.resolution == pytest.approx(0.1e-3, abs=1e-7)
     assert r.gain_even == pytest.approx(2.5, rel=1e-6) and r.gain_odd == pytest.approx(2.5, rel=1e-6)
+    assert r.gain_dc_even == pytest.approx(2.5, rel=1e-6)
+
+
+def test_gain_from_the_sampling_instants_not_the_dc_line():
+    """The referral takes the preamp's output at the slicers' sampling instants: a transfer of 2.0
+    there against a DC line of 2.5 gives 2.0, and residuals scale with it."""
+    wf = synth(TH_E, TH_O, gain=2.0)
+    dc_pad, dc_vd = dc_line(gain=2.5)
+    r = om.seed_result(1, wf, dc_pad, dc_vd, VDD, VDD, 0.511, 25, 0.5108)
+    assert r.gain_even == pytest.approx(2.0, rel=1e-6) and r.gain_dc_even == pytest.approx(2.5)
+    assert r.trained.residual_in[0] == pytest.approx(2.0 * r.trained.residual_pad[0])
+    with pytest.raises(SimulationError, match="too few"):
+        om.gain_from_samples([0.51, 0.5101, 0.5102], [0, 1e-4, 2e-4], "x")
+    with pytest.raises(SimulationError, match="not positive"):
+        om.gain_from_samples(np.linspace(0.505, 0.515, 9), -np.linspace(-1, 1, 9) * 0.02, "x")
 
 
 def test_swapped_slicer_outputs_do_not_pass():

@@ -7,7 +7,9 @@ rx_front chain bench: pad -> rx_preamp -> two rx_slicer -> rx_demux, bits and de
 * (sclk_b: odd slicer). The parameter tstr is the 50 % point of the first sclk rising edge. A sweep
 * of tstr at tt (5 ps steps near the edges) moved the sampled bit by one (a UI slip, seen as a change
 * of the word offset) between 200 and 205 ps and between 325 and 330 ps; 265 ps is the middle, so the
-* slicers decide at the centre of the preamp's output eye. q0..q3 and clk2 each carry 0.5 fF
+* slicers decide at the centre of the preamp's output eye (that sweep was made with the 4 kohm
+* preamp and 32-fin slicer pairs; with the 1 kohm preamp and 128-fin pairs the preamp's delay moved
+* by 0.2 ps and 265 ps still read 0 errors, the sweep not repeated). q0..q3 and clk2 each carry 0.5 fF
 * standing for the deserialiser's flip-flop.
 * Reads q0..q3 at the rising edges 3 to 11 of clk2 (36 bits), finds the bit offset of the word
 * boundary (the divider powers up in either state) and counts errors against the pattern at that

@@ -1,5 +1,5 @@
 rx_slicer block bench: decisions at 4 GHz on +-5 mV and +-20 mV inputs, clk-to-q
-* inp/inn: PWL sources behind 4 kohm (the preamp's load resistance) around the preamp's output
+* inp/inn: PWL sources behind 1 kohm (the preamp's load resistance) around the preamp's output
 * common mode at the typical corner (0.55 V); the differential input steps 150 ps before each rising
 * clock edge through the sequence +5 -5 +20 -20 -5 +5 -20 +20 +5 +5 mV. clk: bench_clk, 4 GHz,
 * 20 ps edges, 100 ohm, 50 % points of its rising edges at 100 ps + n x 250 ps. q and qb load:

@@ -19,7 +19,7 @@
 * so each side carries about 150 uA through its 1 kohm load. The bias current scales as 1/R and the
 * load drop as R, so the spread of R leaves the output common mode and swing nearly unchanged.
 * Simulated (block bench, both slicers as load; `signoff sim bench/blocks/blocks.toml blk_rx_preamp
-* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit @COMMIT@, runs /work/runs/offset_blk_F_C):
+* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, runs /work/runs/offset_blk_F_C):
 *   corner | supply current | output common mode | gain | -3 dB    | swing at pad 0.35 / 0.7 V
 *   tt     | 320 uA         | 0.550 V            | 2.53 | 9.1 GHz  | -268 / +304 mV
 *   ss     | 245 uA         | 0.527 V            | 2.08 | 9.2 GHz  | -233 / +260 mV
@@ -46,6 +46,12 @@
 * on that decision is in the offset and clk-to-q figures, measured with it); the other slicer is
 * precharging then and samples 125 ps later, when the outputs have recovered (time constant about
 * 18 ps). The wider slicers make it larger than before: not cured (docs/failures.md).
+* In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit b854130,
+* /work/runs/offset_lane_tt): read eye at the slicer input 191.7 mV x 0.788 UI, the model 195.3 mV
+* x 0.825 UI, against 213.9 mV x 0.790 UI and 221.9 mV x 0.822 UI with the sizing before
+* (/work/base_lane); 0 errors of 254 bits; energy 0.439 against 0.425 pJ/bit (this preamp's
+* current). The 48-fin vref device carries the kick onto vref as well: over the read Vref moved
+* -3.3 to +1.8 mV about the DAC's operating point, against -0.8 to +0.4 mV before.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role               | why this size
@@ -62,7 +68,7 @@
 * Known limits: a limiting preamp: the swing saturates at the values above for large pad swings, so
 * the slicers see a compressed eye; the tail current follows vdd, the threshold and temperature over
 * corners (-23 % at ss, +36 % at ff). Vref other than 0.5 V in .ac and 0.525 V in the chain bench
-* was not simulated here (the offset bench runs it on the Vref DAC's codes 20 to 27, at tt, ss, ff).
+* was not simulated here (the offset bench runs it on the Vref DAC's codes 22 to 25, at tt, ss, ff).
 * Its own offset is common to both slicers and trained away with Vref (bench/offset.py).
 * Bench: bench/blocks/rx_preamp.sp (gain, bandwidth, output common mode, current, power-down);
 * bench/blocks/rx_front.sp (delay in the chain, kickback); bench/offset.py (its gain at each trip).

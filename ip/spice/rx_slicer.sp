@@ -21,7 +21,7 @@
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). The input pair
 * works from the preamp's output common mode. Simulated (block bench, 4 GHz, 0.55 V common mode,
 * inputs behind 1 kohm, demux as load; `signoff sim bench/blocks/blocks.toml blk_rx_slicer --corner
-* C -j 1 --at cwire=0.15e-15`, netlist of commit @COMMIT@, runs /work/runs/offset_blk_F_C):
+* C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, runs /work/runs/offset_blk_F_C):
 * clk-to-q 50 % to 50 % after a 5 mV input 45.5 ps (tt), 57.4 ps (ss), 38.3 ps (ff); after 20 mV
 * 43.4, 54.6, 36.7 ps; 0 of 10 decisions wrong at each corner. The sizing before (32-fin pair,
 * 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt) in the same bench.
@@ -34,7 +34,7 @@
 *   Ntail         | 96, 1   | clocked tail             | a stronger first phase: with the 64-fin pair, 48
 *                 |         |                          | fins against 24 cut the latch's share (below)
 *   Nlat_p/_n     | 32, 1   | cross-coupled nmos       | its share hardly depends on its own size (below);
-*                 |         |                          | 32 fins regenerate fast on the wider pair
+*                 |         |                          | 32 fins: the clk-to-q above
 *   Nplat_p/_n    | 24, 1   | cross-coupled pmos       | 12 mV x sqrt(2/24) = 3.5 mV sigma each, reaching
 *                 |         |                          | the input at about 0.44 (measured, below)
 *   Nppre_s*      | 8, 1    | precharge sp, sn         | resets sp/sn within the 125 ps low phase; 12 fins
@@ -56,24 +56,28 @@
 *   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
 *   worst of 20 seeds over 15 mV, from a model of the residual (the slicers' difference normal,
 *   the DAC's step uniform), is about 31 % before and 0.14 % with this sizing: an estimate.)
-* Where the offset comes from (tt, the same 20 or first 10 seeds, mismatch on one device pair
-* only, working runs of the offset bench on a 64-fin pair, 48-fin tail, 1 or 2 kohm preamp,
-* not kept): the nmos latch pair gave 4.8 mV sigma at 64 fins, 4.5 at 32 and 5.2 at 16 (its
-* threshold reaches the input multiplied by 1.6, 1.1 and 0.9: the pair's gm falls as xp / xn
-* collapse, and a wider latch adds to their capacitance), 7.6 mV at 64 fins with a 24-fin tail,
-* 4.0 with a 96-fin tail and 3.1 with a 128-fin pair and 96-fin tail; the pmos latch pair 2.6 mV
-* at 16 fins (a = 0.44); the input pair 3.0 mV at 64 fins (a = 1). So the pair and the tail,
-* not the latch, cut the latch's share. The table of the sizing before (a calculation with a = 1
-* for the nmos latch) gave 7.6 mV sigma against the 7.3 mV measured.
+* Where the offset comes from (tt, mismatch on one device pair only, the offset bench's code run
+* outside signoff on hand-made cell files, 20 or the first 10 seeds; runs /work/runs/offset_p2s1_nlat,
+* _plat, offset_p2s1_l32_nlat, _l16_nlat, offset_p2s2_nlat, offset_t96_nlat, offset_i128_nlat):
+* the nmos latch pair, on a 64-fin pair with a 48-fin tail and 2 kohm preamp loads, gave 4.8 mV
+* sigma at 64 fins, 4.5 at 32 and 5.2 at 16: its threshold reaches the input multiplied by 1.6,
+* 1.1 and 0.9, since the pair's gm falls as xp / xn collapse and a wider latch adds to their
+* capacitance; at 64 fins with a 24-fin tail 7.6 mV; at 32 fins with a 96-fin tail 4.0 mV, and
+* with a 128-fin pair as well 3.1 mV. The pmos latch pair gave 2.6 mV at 16 fins (a = 0.44). With
+* every device drawn, the 64-fin pair, 64 / 16-fin latch gave 6.2 mV: the rest, 3.0 mV, is what the
+* pair alone gives at a = 1. So the pair and the tail, not the latch, cut the latch's share. The
+* table of the sizing before (a calculation with a = 1 for the nmos latch) gave 7.6 mV sigma
+* against the 7.3 mV measured.
 * Hysteresis: each slicer's threshold moves with the other slicer's last decision: the other's
 * precharge (its clock falls as this one's rises) kicks the shared preamp outputs through its
 * input pair while this one integrates, and the kick's differential part depends on which of its
 * sp / sn was low. Measured by the offset bench (a slicer's trip after the other's 0 less after
-* its 1, at the input): 4.2 to 6.0 mV before, 1.6 to 2.7 mV (tt) with this sizing: about +-1 mV
-* of threshold that follows the previous bit, not trained away, not in the offset above.
+* its 1, at the input): 3.9 to 6.0 mV before (tt), 1.1 to 2.7 (tt), 0.9 to 2.5 (ss), 1.4 to 2.8 mV
+* (ff) with this sizing: about +-1 mV of threshold that follows the previous bit, not trained
+* away, not in the offset above.
 * The same pair, latch and tail with 12-fin precharge pmos and a 4/6 then 24/36 clock buffer gave
-* 4.2 to 4.9 mV (20 seeds); adding equalising pmos between xp / xn and sp / sn during precharge to
-* that did not help (up to 5.5 mV, 10 seeds).
+* up to 4.9 mV (mean 4.2, 20 seeds); adding equalising pmos between xp / xn and sp / sn during
+* precharge to that did not help (up to 5.5 mV, mean 4.9, 10 seeds).
 *
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
 * Known limits: no offset trim inside (Vref training cancels the common part). Inputs below 5 mV and

@@ -85,6 +85,51 @@ run where one was kept (the sign-off run of commit c8da564).
   figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
   factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
 
+- **A shared ramp measured the wrong threshold.** The first offset bench ramped the pad up and
+  down under both slicers and read a trip point and a hysteresis of 2 mV at the pad (about 5 mV
+  at the slicer input) per slicer; with the odd slicer's clock held low the even slicer showed no
+  hysteresis and a trip 1.5 mV away. Cause: each slicer's threshold follows the other slicer's
+  last decision (the other's precharge, as its clock falls while this one's rises, kicks the
+  shared preamp outputs through its input pair, and the kick's differential part depends on which
+  of its sp / sn was low), and on a common ramp the slicer that flips second always sees the other
+  already flipped, so its up and down trips are the same conditional one. Fix: the bench forces
+  the other slicer's decision just ahead of every measuring edge (a 65 ps step of the pad by 10 mV
+  or more, below or above) and finds each slicer's trip after the other's 0 and after its 1 by
+  bisection; the offset is their mean, the hysteresis their difference (bench/offset.py).
+- **Offset bench's time step.** With a largest step of 2 ps the odd slicer's trip on seed 1 moved
+  by 1.7 mV at the pad against 0.5 ps (1.5 ps: 0.4 mV, 1 ps: 0.05 mV); the bench runs at 1 ps.
+- **Slicer offset over the limit, and the latch not the lever.** The offset bench (20 seeds, tt)
+  gave 16.3 mV worst after Vref training (the row allows 15), one slicer's sigma 7.3 mV
+  (/work/runs/offset_base_tt, commit d0426e3's netlists). Runs with mismatch on one device pair
+  only showed the nmos latch pair's share nearly independent of its own size (4.5 to 5.2 mV sigma
+  at 16, 32 and 64 fins on a 64-fin pair): its threshold reaches the input multiplied by the ratio
+  of its gm to the input pair's, which falls as xp / xn collapse, and a wider latch adds to their
+  capacitance. A wider pair and a stronger tail divide it down (3.1 mV with a 128-fin pair and a
+  96-fin tail). Fix: 128-fin pair, 32-fin nmos and 24-fin pmos latch, 96-fin tail, 8-fin
+  precharge; 9.9 mV worst at tt, 10.2 mV at ss, @FF@ at ff, one slicer's sigma 4.1 mV
+  (/work/runs/offset_F_tt, _ss, _ff, commit b854130's netlists). Clk-to-q at 5 mV: 45.5 ps at tt
+  against 41.2 ps before in the same block bench.
+- **Cross-slicer hysteresis.** The same kick leaves each slicer's threshold lower after the other
+  slicer decided 1 than after it decided 0: 3.9 to 6.0 mV at its input with the sizing before
+  (tt), 1.1 to 2.7 mV now (tt; ss 0.9 to 2.5, ff 1.4 to 2.8): about +-1 mV of threshold that
+  follows the previous bit, which Vref training cannot remove. Equalising pmos between xp / xn
+  and sp / sn during precharge did not reduce it (10 seeds); 12-fin precharge pmos with a larger
+  clock buffer doubled it. Not fixed; the offset bench prints it (hysteresis_mv).
+- **Kickback dip not cured by the loads.** The chain bench's new kickback figures: the slicer
+  inputs' common mode dips by 98 mV (either input by 136 mV) within 60 ps after a strobe edge with
+  4 kohm loads and 32-fin slicer pairs; 2 kohm with twice the current cuts that to 78 / 118 mV
+  (`signoff sim bench/blocks/blocks.toml blk_rx_front --corner tt -j 1 --at cwire=0.15e-15`,
+  /work/runs/offset_front_before_tt on commit d0426e3's netlists, offset_front_r2old_tt). Cause: the dip comes from the
+  kicking slicer's input pair (its channel forms and xp / xn fall in about 10 ps), faster than the
+  outputs' RC, so it is set mostly by the slicers' gate charge against the output capacitance;
+  the load resistance sets the recovery. With the 128-fin slicer pairs (for the offset) and 1 kohm
+  loads at four times the current (the same 9 GHz and gain), the dip is 137 / 186 mV
+  (/work/runs/offset_front_F_tt, commit b854130's netlists). 500 ohm at eight times the current cut a working deck's dip by
+  a quarter (100 to 77 mV), and two 64-fin neutralising capacitors from the inputs to the slicer's
+  clock by a quarter too; neither was kept. Not cured: the dip lasts about 10 ps while the kicking
+  slicer integrates (its effect is in the measured offset and clk-to-q) and has recovered by the
+  other slicer's sampling edge, 125 ps later.
+
 ## strobe_delay and vref_dac
 - **Too much spread between corners with ideal load capacitors.** The capacitor spread (+-20 %) added to
   the devices' spread: the ss/ff delay ratio was 2.45, giving a 7.05 ps step at ss against a range of only
