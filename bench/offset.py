@@ -60,8 +60,9 @@ ngspice reports the first pause of the `tran` command as "Too many iterations wi
 Known limits: vref comes from a bench source behind 1 kohm, not from vref_dac (its 144 devices would
 triple the transient's cost; the DAC's 100 fF decoupling on vref is not in the deck); the DAC's
 grid is its nominal one (its INL is under 0.1 mV, its block bench).
-Cost: about 30 measuring decisions and 8 ns of transient a seed; 119 CPU s for the 20 seeds at tt
-(commit and run folder in rx_slicer.sp's table).
+Cost: about 22 to 30 measuring decisions and 6 to 8 ns of transient a seed; ngspice's analysis
+time over the 20 seeds 174 s (tt), 205 s (ss), 176 s (ff) in the runs of rx_slicer.sp's table,
+on a loaded machine (the same decks took 103 to 119 s on a quieter one).
 Figures (each parsed from ngspice's own output: its printed values and the written waveforms):
   worst_mv       the largest residual magnitude at a slicer's input, either slicer, every seed
   seeds          seeds simulated (every seed must succeed: one failed seed fails the bench)

@@ -106,8 +106,8 @@ run where one was kept (the sign-off run of commit c8da564).
   of its gm to the input pair's, which falls as xp / xn collapse, and a wider latch adds to their
   capacitance. A wider pair and a stronger tail divide it down (3.1 mV with a 128-fin pair and a
   96-fin tail). Fix: 128-fin pair, 32-fin nmos and 24-fin pmos latch, 96-fin tail, 8-fin
-  precharge; 9.9 mV worst at tt, 10.2 mV at ss, @FF@ at ff, one slicer's sigma 4.1 mV
-  (/work/runs/offset_F_tt, _ss, _ff, commit b854130's netlists). Clk-to-q at 5 mV: 45.5 ps at tt
+  precharge; 9.9 mV worst at tt, 10.2 mV at ss, 9.7 mV at ff, one slicer's sigma 4.1 mV
+  (/work/runs/offset_final_tt, _ss, _ff, commit cd487df). Clk-to-q at 5 mV: 45.5 ps at tt
   against 41.2 ps before in the same block bench.
 - **Cross-slicer hysteresis.** The same kick leaves each slicer's threshold lower after the other
   slicer decided 1 than after it decided 0: 3.9 to 6.0 mV at its input with the sizing before
