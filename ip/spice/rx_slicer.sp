@@ -48,7 +48,9 @@
 * Offset (schematic, mismatch: the offset bench, `signoff sim signoff/dataslice.toml offset --corner
 * C -j 1`, 20 seeds, every device of the preamp and both slicers with delvtrand of 12 mV x
 * sqrt(2/nfin); the residual after Vref training, at the slicer's input; before: commit d0426e3's
-* netlists with the bench of b854130, gains from the DC transfer; this one: commit cd487df):
+* netlists under a working version of the bench (the same conditioned bisection, each bracket
+* tested at both ends first; its waveforms read again with the meas/offset.py of cd487df give the
+* same 16.3 mV); this one: commit cd487df):
 *   sizing (pair / nmos latch / pmos latch / tail; preamp load) | worst | rms  | one slicer's sigma | run
 *   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | /work/runs/offset_base_tt
 *   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | /work/runs/offset_final_C
