@@ -1,5 +1,5 @@
 rx_slicer block bench: decisions at 4 GHz on +-5 mV and +-20 mV inputs, clk-to-q
-* inp/inn: PWL sources behind 4 kohm (the preamp's load resistance) around the preamp's output
+* inp/inn: PWL sources behind 1 kohm (the preamp's load resistance) around the preamp's output
 * common mode at the typical corner (0.55 V); the differential input steps 150 ps before each rising
 * clock edge through the sequence +5 -5 +20 -20 -5 +5 -20 +20 +5 +5 mV. clk: bench_clk, 4 GHz,
 * 20 ps edges, 100 ohm, 50 % points of its rising edges at 100 ps + n x 250 ps. q and qb load:
@@ -17,8 +17,8 @@ vinp inp_src 0 pwl(0p 0.5525 190p 0.5525 210p 0.5475 440p 0.5475 460p 0.5600 690
 vinn inn_src 0 pwl(0p 0.5475 190p 0.5475 210p 0.5525 440p 0.5525 460p 0.5400 690p 0.5400 710p 0.5600
 + 940p 0.5600 960p 0.5525 1190p 0.5525 1210p 0.5475 1440p 0.5475 1460p 0.5600 1690p 0.5600 1710p
 + 0.5400 1940p 0.5400 1960p 0.5475 2190p 0.5475 2210p 0.5475)
-rinp inp_src inp {4k}
-rinn inn_src inn {4k}
+rinp inp_src inp {1k}
+rinn inn_src inn {1k}
 xclk clk 0 bench_clk per=250p td=90p tr=20p rs=100
 
 xdut inp inn clk q qb vdd_sl 0 rx_slicer
