@@ -124,8 +124,7 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-The offset bench (mismatch seeds after Vref training), the report of how each margin moves with every
-wire load doubled, the logic's OpenROAD flow, the self-test map at five transistor points, the
+The logic's OpenROAD flow, the self-test map at five transistor points, the
 worst-case budget (peak-distortion analysis, the statistical eye) and three of the four planted
 faults (the logic's is built: `tests/faults/logic_unreset_word.patch`). Each stands in
 `signoff/pending` with its reason, as does every row that is not met. Design failures met so far are
@@ -148,6 +147,15 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
+- Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
+  a common-mode dip of 137 mV at tt (rx_front block bench, `signoff sim bench/blocks/blocks.toml
+  blk_rx_front --corner tt`, commit cd487df) after the slicers were widened for offset, against 98 mV
+  before. Tried: the preamp's load at a quarter (1 kohm) with four times the current (kept: on the old
+  slicers it took the dip from 98 to 78 mV), 500 ohm, and neutralising capacitors (each about a
+  quarter less in working decks; not kept). The dip lasts about 10 ps; the offset bench measures each
+  slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv` (up to
+  2.8 mV at the slicer input), which Vref training cannot remove. A buffer for each slicer would be the
+  cure; it is not built.
 
 ## Use
 
