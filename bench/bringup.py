@@ -41,7 +41,7 @@ class BringUp:
     params: LaneParams
     model: LaneModel
     trained: Trained
-    cpu_s: dict            # ngspice CPU seconds of each block run
+    cpu_s: dict            # CPU seconds (user + system) of each block run's ngspice process
 
 
 def bring_up(c: characterise.Corner) -> BringUp:
@@ -76,7 +76,7 @@ def bring_up(c: characterise.Corner) -> BringUp:
     if (tr.pu, tr.pd, tr.tpu) != (pu, pd, pu):
         raise BringUpError(f"training's ZQ codes {tr.pu}/{tr.pd}/{tr.tpu} differ from those the "
                            f"model was measured at ({pu}/{pd}/{pu})")
-    cpu = {"zq_" + k: v for k, v in zc.cpu_s.items()}
+    cpu = {"zq_" + k: v for k, v in zc.cpu_process_s.items()}
     cpu.update({k.name: k.cpu_s for k in costs})
     (c.run_dir / "bringup.json").write_text(json.dumps(
         {"zq_fsm": asdict(fsm), "trained": asdict(tr), "cpu_s": cpu}, indent=1, default=str))

@@ -37,12 +37,15 @@ R3 c3s c3 1k
 R4 c4s c4 1k
 R5 c5s c5 1k
 xdut in c0 c1 c2 c3 c4 c5 out outb en vdd 0 strobe_delay
-* next stages: the two slicers (inputs held apart by 20 mV around 0.5 V) and the demux on out
+* next stages: the two slicers (inputs held apart by 20 mV around 0.5 V) and, on out, the demux's
+* clock input: its first inverter (2/2 fins, as in rx_demux's clock buffer), the rest of the demux
+* left out (it loads out only through that gate)
 xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
 xse sp sn out qe qeb vdd 0 rx_slicer
 xso sp sn outb qo qob vdd 0 rx_slicer
-xdmx qe qo out q0 q1 q2 q3 clk2 en vdd 0 rx_demux
+Ndmx_p dmx_ck out vdd vdd pmos_lvt nfin=2
+Ndmx_n dmx_ck out 0 0 nmos_lvt nfin=2
 * wire load on the nets tied to the block's ports and the loads' outputs
 Cw_in in 0 {cwire}
 Cw_en en 0 {cwire}
@@ -60,11 +63,7 @@ Cw_qe qe 0 {cwire}
 Cw_qeb qeb 0 {cwire}
 Cw_qo qo 0 {cwire}
 Cw_qob qob 0 {cwire}
-Cw_q0 q0 0 {cwire}
-Cw_q1 q1 0 {cwire}
-Cw_q2 q2 0 {cwire}
-Cw_q3 q3 0 {cwire}
-Cw_clk2 clk2 0 {cwire}
+Cw_dmx_ck dmx_ck 0 {cwire}
 .options method=gear
 .control
 set num_threads=1

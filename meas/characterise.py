@@ -22,8 +22,9 @@ behind 100 ohm with 20 ps edges, the channel and the DRAM model).
   preamp  DC sweep of rx_preamp (both slicers as load, clocks low): outp - outn over the pad
           voltage for a set of vref voltages (the preamp's static transfer curve).
   strobe  strobe_delay (both slicers' clocks and the demux's clock as load) with the code stepped
-          through 0..63 by PWL every 500 ps: the delay of out rising after the strobe's rising edge
-          and of outb rising after its falling edge, per code, from the strobe source's 50 % instant.
+          through 0..63 by PWL, each code for three strobe edges (codes 0..31, 375 ps) or four
+          (32..63, 500 ps): the delay of out rising after the strobe's rising edge and of outb
+          rising after its falling edge, per code, from the strobe source's 50 % instant.
   vref    vref_dac (the preamp's gate as load), DC sweep of a code source whose bits drive the
           code pins through 1 kohm: vref at each of the 64 codes.
   slicer  both rx_slicer instances (inputs behind 4 kohm, the preamp's load resistance, demux as
@@ -46,6 +47,10 @@ from model.params import (EdgePair, LaneParams, Kickback, PreampParams, SlicerPa
                           StrobeParams)
 
 STEP = 1e-12            # s, transient step and output grid
+WRITE_T_MAX = 1.5e-12   # s, largest time step of the write run (its output still on the STEP
+                        # grid): against 1 ps it moved the model's write eye by at most 0.14 % in
+                        # height and 0.28 % in width at tt, ss and ff, and the read path's 1 ps
+                        # stays (its slicers' kickback moved by 5 %: docs/cost-bringup.md)
 UI = lane.UI
 N_TAPS = 24             # UI of each fitted edge response; older edges count with their
                         # settled step
@@ -56,7 +61,11 @@ T_START = 2.0e-9        # s, first bit window after power-up (supplies ramp, the
 TR_STROBE = 20e-12      # s, strobe source edges, as the lane's strobe
 TR_SCLK = 8e-12         # s, edges of the slicers' clocks where the delay line does not drive
                         # them (its output drivers give edges of about 5 ps, 10-90 %, in the lane)
-STROBE_CODE_STEP = 500e-12   # s, one delay code per two strobe periods
+STROBE_SHORT_CODES = 32   # codes 0..31 hold for three strobe edges (375 ps), the rest for four
+                          # (500 ps): a code's two sampled edges must leave the line before the
+                          # next code's change (strobe_window_bound), and codes 0..31 are fast
+                          # enough at every corner (about 165 ps at code 31 at ss with doubled
+                          # wire loads, against 187.5 ps)
 SLICER_SINE_PERIOD = 254e-12  # s, vernier against the 250 ps clock: 4 ps a clock period
 SLICER_SINE_AMP = 0.2   # V, differential amplitude of the vernier sine at t = 0 ...
 SLICER_SINE_AMP_END = 0.01   # V, ... decaying to this at its end (the small end resolves the offset)
@@ -152,7 +161,9 @@ def _supplies(names: list[str]) -> list[str]:
 def _control(t_stop: float, waves: list[str], out: str, extra: list[str] | None = None,
              gear: bool = False, t_max: float = STEP) -> list[str]:
     L = [".options method=gear"] if gear else []
-    L += [".control", "set num_threads=1", f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]
+    # only the written vectors are kept (ngspice keeps every node's otherwise)
+    L += [".control", "set num_threads=1", "save " + " ".join(lane.saved(w) for w in waves),
+          f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]
     L += extra or []
     L += ["rusage all", "linearize " + " ".join(waves), "set wr_singlescale", "set wr_vecnames",
           f"wrdata {out} " + " ".join(waves), "quit", ".endc", ".end", ""]
@@ -207,7 +218,7 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
           "xl_dd dram_data 0 bench_level level={vdd} rs=100",
           "xl_dv dram_drv 0 bench_level level=0 rs=100"]
     L += _quiet_neighbours(drive_controller=True)
-    L += _control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat")
+    L += _control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat", t_max=WRITE_T_MAX)
     return "\n".join(L)
 
 
@@ -306,7 +317,7 @@ def deck_preamp_dc(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["pad", "vref", "en", "outp", "outn", "sclk"]]
     p0, p1, dp = PREAMP_PAD
     r0, r1, dr = PREAMP_VREF
-    L += [".control", "set num_threads=1",
+    L += [".control", "set num_threads=1", "save pad vref outp outn",
           f"dc Vpad {p0:g} {p1:g} {dp:g} Vref {r0:g} {r1:g} {dr:g}",
           "let vd = v(outp) - v(outn)", "let vr = v(vref)", "let vp = v(pad)",
           "set wr_singlescale", "set wr_vecnames", "wrdata preamp.dat vp vr vd",
@@ -320,13 +331,31 @@ def deck_preamp_dc(c: Corner) -> str:
 STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
 STROBE_T_MAX = 1e-12        # s, largest time step of the strobe run (2 ps: "timestep too small"
                             # at a code change at ff)
-STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first rising edge
-STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
+STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first strobe edge
+
+
+def strobe_first_edge(n: int) -> int:
+    """Index of the strobe edge that opens code n's window (edge i crosses 50 % at STROBE_T0 +
+    i UI: even i rising, odd i falling); n = 64 gives the end of the last window."""
+    if not 0 <= n <= 64:
+        raise ValueError(f"code {n} is not a 6-bit code")
+    k = min(n, STROBE_SHORT_CODES)
+    return 3 * k + 4 * (n - k)
+
+
+def strobe_window_bound(n: int) -> float:
+    """s, the longest delay code n's window holds: its second sampled edge (one UI after the
+    first) must reach the output before the next code changes."""
+    width = (strobe_first_edge(n + 1) - strobe_first_edge(n)) * UI
+    return width - STROBE_CODE_LEAD - UI
+
+
+STROBE_T_STOP = STROBE_T0 + strobe_first_edge(64) * UI + 0.6e-9
 
 
 def deck_strobe(c: Corner) -> str:
     text = _netlist_text(c)
-    L = _head(c, "strobe_delay: out and outb delays at every code (code stepped every 500 ps), "
+    L = _head(c, "strobe_delay: out and outb delays at every code (code stepped every 375 or 500 ps), "
               "slicers and demux as load", [c.root / "bench/models/sources.sp"])
     L += _supplies(["vdd"])
     nets = {"in": "strobe", "out": "sclk", "outb": "sclk_b", "vdd": "vdd", "vss": "0",
@@ -349,9 +378,10 @@ def deck_strobe(c: Corner) -> str:
           + [f"dl{k}" for k in range(6)]]
     L.append(f"xstrobe strobe 0 bench_clk per={2 * UI:.6e} td={STROBE_T0 - TR_STROBE / 2:.6e} "
              f"tr={TR_STROBE:.6e} rs=100")
-    # code n holds from STROBE_T0 + n x 500 ps - 62.5 ps (changing while the strobe is low)
+    # code n holds from 62.5 ps before its first edge (the strobe between two edges) to 62.5 ps
+    # before the next code's first edge
     for k in range(6):
-        ch = [(STROBE_T0 + n * STROBE_CODE_STEP - STROBE_CODE_LEAD, ((n >> k) & 1) * c.vdd)
+        ch = [(STROBE_T0 + strobe_first_edge(n) * UI - STROBE_CODE_LEAD, ((n >> k) & 1) * c.vdd)
               for n in range(1, 64)]
         L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, lane.TR_DATA))
         L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
@@ -360,12 +390,18 @@ def deck_strobe(c: Corner) -> str:
     return "\n".join(L)
 
 
+def strobe_sampled_edges(n: int) -> tuple[int, int]:
+    """Indices of the strobe edges sampled for code n: (its rising edge, its falling edge), the
+    first two edges of its window in whichever order they come."""
+    j = strobe_first_edge(n)
+    return (j, j + 1) if j % 2 == 0 else (j + 1, j)
+
+
 def strobe_edge_times(n: int) -> tuple[float, float]:
-    """50 % instants of the strobe source's edges measured for code n: the first rising edge of
-    its window (62.5 ps after the code changed) and the falling edge after it; the next code
-    change comes 437.5 ps after the rising edge."""
-    t_rise = STROBE_T0 + n * STROBE_CODE_STEP
-    return t_rise, t_rise + UI
+    """50 % instants of the strobe source's edges measured for code n: its rising edge and its
+    falling edge, the first two of its window (the first 62.5 ps after the code changed)."""
+    jr, jf = strobe_sampled_edges(n)
+    return STROBE_T0 + jr * UI, STROBE_T0 + jf * UI
 
 
 # ---------------------------------------------------------------------------------------------
@@ -388,7 +424,10 @@ def deck_vref(c: Corner) -> str:
                                             "vss": "0"}, text))
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["vref", "pad", "en", "outp", "outn"]
           + [f"c{k}" for k in range(6)]]
-    L += [".control", "set num_threads=1", "dc Vcode 0 63 1", "let vc = v(code)",
+    # every code's point needs gmin stepping: a direct attempt of 10 iterations (not 50) before it,
+    # and none before the first point (the levels moved by 0.02 uV at tt, at 70 % of the CPU)
+    L += [".options noopiter itl2=10"]
+    L += [".control", "set num_threads=1", "save code vref", "dc Vcode 0 63 1", "let vc = v(code)",
           "let vr = v(vref)", "set wr_singlescale", "set wr_vecnames", "wrdata vref.dat vc vr",
           "quit", ".endc", ".end", ""]
     return "\n".join(L)
@@ -525,22 +564,33 @@ def rising_crossings(t: np.ndarray, v: np.ndarray, level: float, after: float) -
 
 def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float
                   ) -> StrobeParams:
-    """Edge i of out answers rising edge i of the strobe, edge i of outb its falling edge i (the
-    line starts at rest with the strobe low, so no edge is lost or added)."""
+    """Rising edge i of out answers rising edge i of the strobe (strobe edge 2i), rising edge i of
+    outb its falling edge i (strobe edge 2i + 1): the line starts at rest with the strobe low, so
+    no edge is lost or added. Each delay must lie within 0 and its window's bound
+    (strobe_window_bound), else a code change met an edge still in the line."""
     c_out = rising_crossings(t, sclk, vdd / 2, STROBE_T0)
     c_outb = rising_crossings(t, sclk_b, vdd / 2, STROBE_T0)
-    need = 2 * 63 + 1
-    if c_out.size < need or c_outb.size < need:
+    last_r, last_f = strobe_sampled_edges(63)
+    need_out, need_outb = last_r // 2 + 1, (last_f - 1) // 2 + 1
+    if c_out.size < need_out or c_outb.size < need_outb:
         raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
-                                    f"rising edges, {need} expected")
+                                    f"rising edges, {need_out} and {need_outb} expected")
     t_out, t_outb = np.zeros(64), np.zeros(64)
     for n in range(64):
-        i = 2 * n
+        jr, jf = strobe_sampled_edges(n)
         tr, tf = strobe_edge_times(n)
-        t_out[n] = c_out[i] - tr
-        t_outb[n] = c_outb[i] - tf
+        t_out[n] = c_out[jr // 2] - tr
+        t_outb[n] = c_outb[(jf - 1) // 2] - tf
     if np.any(t_out <= 0) or np.any(t_outb <= 0):
         raise CharacterisationError("strobe_delay: a delay at or below zero")
+    bound = np.array([strobe_window_bound(n) for n in range(64)])
+    late = np.nonzero((t_out >= bound) | (t_outb >= bound))[0]
+    if late.size:
+        n = int(late[0])
+        raise CharacterisationError(
+            f"strobe_delay: code {n} delays {t_out[n] * 1e12:.1f} / {t_outb[n] * 1e12:.1f} ps reach "
+            f"its window's bound {bound[n] * 1e12:.1f} ps (an edge still in the line at the next "
+            "code change)")
     return StrobeParams(t_out=t_out, t_outb=t_outb)
 
 

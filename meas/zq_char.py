@@ -16,15 +16,19 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     its resistance is taken as inf.
   comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
     behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
-    to VDDQ/2 + RAMP_SPAN, held, then down again, RAMP_STEP per clock cycle; the clock from a bench
+    to VDDQ/2 + RAMP_SPAN, held, then down again: RAMP_STEP per clock cycle inside the fine window
+    (FINE_LO to FINE_HI against VDDQ/2, where the trip points of every corner lie), RAMP_STEP_COARSE
+    outside it. The fine window's inputs at the clock edges are those of a ramp of RAMP_STEP over the
+    whole span (the same grid of inputs around the trip); a trip outside the window is found at the
+    coarse step, and its resolution says so. The clock from a bench
     source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
     held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
     standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
     the deck's own vddq) is paired with the output half a period later. The trip point of each ramp
     is the middle of the span between the highest input decided 0 and the lowest decided 1;
     offset = the mean of the up and down trips (input-referred, against the ideal VDDQ/2, so the
-    divider's own error is in it), hysteresis = up minus down, resolution = the larger of the ramp
-    step and the span.
+    divider's own error is in it), hysteresis = up minus down, resolution = the larger of the ramp's
+    step at the trip points and their spans.
 Units: SI (ohm, V, s).
 """
 from __future__ import annotations
@@ -50,7 +54,10 @@ R_ZQ = 240.0              # ohm, the ZQ resistor (a precision part off the chip:
 F_CLK = 500e6             # Hz, comparator clock (the calibration logic's clock)
 R_IN = 120.0              # ohm, source resistance of the ramp on inp
 RAMP_SPAN = 4e-3          # V, the ramp runs over VDDQ/2 +- RAMP_SPAN
-RAMP_STEP = 0.2e-3        # V per clock cycle
+RAMP_STEP = 0.2e-3        # V per clock cycle, inside the fine window
+RAMP_STEP_COARSE = 1e-3   # V per clock cycle, outside it
+FINE_LO = -3e-3           # V against VDDQ/2: the fine window, which holds the trip points of every
+FINE_HI = 1e-3            # corner (-1.6 to -0.3 mV in the zq bench's runs at tt, ss and ff)
 T_HOLD = 4e-9             # s, hold before the ramp, at its top and after it
 STEP_CMP = 10e-12         # s, written grid of the comparator deck
 TMAX_CMP = 2e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
@@ -65,7 +72,8 @@ class TripResult:
     trip_down: float      # V, where the down ramp flips 1 -> 0
     span_up: float        # V, width of the up ramp's undecided span (negative: no overlap)
     span_down: float      # V
-    step: float           # V, ramp step per clock cycle, as measured at the edges
+    step: float           # V, the ramp's step between the edges at the trip points (the larger
+                          # of the two ramps'), as measured
     edges: int            # clock edges judged
 
     @property
@@ -86,7 +94,8 @@ class ZqChar:
     model: ZqModel
     trip: TripResult
     vref_error: float                     # V, v(vref) - VDDQ/2 at the first clock edge
-    cpu_s: dict = field(default_factory=dict)
+    cpu_s: dict = field(default_factory=dict)          # ngspice's analysis time of each deck
+    cpu_process_s: dict = field(default_factory=dict)  # CPU time (user + system) of each deck
 
     def node_steps(self) -> dict:
         """V, the replica node's step of one code at the model's flip codes (pull-up pass: ZQ pin;
@@ -107,7 +116,8 @@ class ZqChar:
     def to_json(self) -> dict:
         d = {"model": self.model.to_json(), "trip": asdict(self.trip), "offset": self.trip.offset,
              "hysteresis": self.trip.hysteresis, "resolution": self.trip.resolution,
-             "vref_error": self.vref_error, "cpu_s": self.cpu_s, "node_steps": self.node_steps()}
+             "vref_error": self.vref_error, "cpu_s": self.cpu_s,
+             "cpu_process_s": self.cpu_process_s, "node_steps": self.node_steps()}
         return d
 
 
@@ -153,27 +163,61 @@ def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
     return "\n".join(L)
 
 
+def _cycles(dv: float, step: float) -> int:
+    n = dv / step
+    if n < 0.5 or abs(n - round(n)) > 1e-6:
+        raise ValueError(f"a ramp segment of {dv * 1e3:.4g} mV is not a whole number of "
+                         f"{step * 1e3:.4g} mV steps")
+    return int(round(n))
+
+
+def ramp_segments(up: bool = True) -> list[tuple[float, float]]:
+    """(input against VDDQ/2, V; time from the start of the ramp, s) at the corners of the up ramp
+    (coarse to FINE_LO, fine to FINE_HI, coarse to +RAMP_SPAN) or of the down ramp (coarse to
+    FINE_HI, fine to FINE_LO, coarse to -RAMP_SPAN). Each segment lasts a whole number of clock
+    cycles, so the edges inside the fine window meet the inputs of a ramp of RAMP_STEP over the
+    whole span."""
+    per = 1 / F_CLK
+    if up:
+        pts, legs = [(-RAMP_SPAN, 0.0)], ((FINE_LO, RAMP_STEP_COARSE), (FINE_HI, RAMP_STEP),
+                                         (RAMP_SPAN, RAMP_STEP_COARSE))
+    else:
+        pts, legs = [(RAMP_SPAN, 0.0)], ((FINE_HI, RAMP_STEP_COARSE), (FINE_LO, RAMP_STEP),
+                                        (-RAMP_SPAN, RAMP_STEP_COARSE))
+    for v, step in legs:
+        v0, t0 = pts[-1]
+        pts.append((v, t0 + _cycles(abs(v - v0), step) * per))
+    return pts
+
+
 def ramp_times() -> tuple[float, float, float, float, float]:
     """s: start of the up ramp, its end, start of the down ramp, its end, the stop time."""
-    t_ramp = 2 * RAMP_SPAN / RAMP_STEP / F_CLK
     t0 = T_HOLD
-    t1 = t0 + t_ramp
+    t1 = t0 + ramp_segments(True)[-1][1]
     t2 = t1 + T_HOLD
-    t3 = t2 + t_ramp
+    t3 = t2 + ramp_segments(False)[-1][1]
     return t0, t1, t2, t3, t3 + T_HOLD
 
 
+def ramp_pwl(vdd: float) -> str:
+    """The ramp source's PWL: held at VDDQ/2 - RAMP_SPAN, up, held at the top, down, held."""
+    t0, t1, t2, t3, _ = ramp_times()
+    mid = vdd / 2
+    pts = [(0.0, mid - RAMP_SPAN)]
+    pts += [(t0 + t, mid + v) for v, t in ramp_segments(True)]
+    pts += [(t2 + t, mid + v) for v, t in ramp_segments(False)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in pts) + ")"
+
+
 def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float) -> str:
-    t0, t1, t2, t3, t_stop = ramp_times()
-    lo, hi = vdd / 2 - RAMP_SPAN, vdd / 2 + RAMP_SPAN
+    t_stop = ramp_times()[4]
     per = 1 / F_CLK
     L = ["* zq_char comparator: trip point of zq_comparator against zq_vref, slow ramp up and down",
          f".include {header}", f".include {netlist}", f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
          "xref vref vddq 0 zq_vref",
          f"xck clk 0 bench_clk per={per:.6e} td={per / 2:.6e} tr={TR_SRC:.3e} rs=100",
-         f"Vin inp_s 0 pwl(0 {lo:.9g} {t0:.6e} {lo:.9g} {t1:.6e} {hi:.9g} {t2:.6e} {hi:.9g} "
-         f"{t3:.6e} {lo:.9g})",
+         f"Vin inp_s 0 {ramp_pwl(vdd)}",
          f"Rin inp_s inp {R_IN:g}",
          "Vin2 inp2_s 0 {0.4*vdd}", f"Rin2 inp2_s inp2 {R_IN:g}",
          "xc1 inp vref clk out vdd 0 zq_comparator",
@@ -261,13 +305,19 @@ def decisions(t: np.ndarray, clk: np.ndarray, vin: np.ndarray, out: np.ndarray, 
     return v, (o > vdd / 2).astype(int)
 
 
-def _trip(v: np.ndarray, d: np.ndarray, name: str) -> tuple[float, float]:
+def _trip(v: np.ndarray, d: np.ndarray, name: str) -> tuple[float, float, float]:
+    """(trip point, span, the ramp's step there): the step is the largest input difference between
+    consecutive edges of which one lies between the highest 0 and the lowest 1 (both included)."""
     ones, zeros = v[d == 1], v[d == 0]
     if len(ones) == 0 or len(zeros) == 0:
         raise ngspice.SimulationError(f"comparator: the {name} ramp never flips "
                                       f"({len(ones)} ones, {len(zeros)} zeros)")
     v0, v1 = zeros.max(), ones.min()
-    return 0.5 * (v0 + v1), v0 - v1
+    lo, hi = min(v0, v1), max(v0, v1)
+    inside = (v >= lo) & (v <= hi)
+    near = inside[:-1] | inside[1:]
+    dv = np.abs(np.diff(v))[near]
+    return 0.5 * (v0 + v1), v0 - v1, float(dv.max()) if dv.size else 0.0
 
 
 def trip_points(v: np.ndarray, d: np.ndarray) -> TripResult:
@@ -280,16 +330,26 @@ def trip_points(v: np.ndarray, d: np.ndarray) -> TripResult:
     top = int(np.argmax(v))
     up_v, up_d = v[:top + 1], d[:top + 1]
     dn_v, dn_d = v[top:], d[top:]
-    tu, su = _trip(up_v, up_d, "up")
-    td, sd = _trip(dn_v, dn_d, "down")
-    dv = np.abs(np.diff(v))
-    step = float(np.max(dv[dv > 0])) if np.any(dv > 0) else 0.0
-    return TripResult(trip_up=tu, trip_down=td, span_up=su, span_down=sd, step=step, edges=len(v))
+    tu, su, stu = _trip(up_v, up_d, "up")
+    td, sd, std = _trip(dn_v, dn_d, "down")
+    return TripResult(trip_up=tu, trip_down=td, span_up=su, span_down=sd, step=max(stu, std),
+                      edges=len(v))
 
 
 def _cpu(text: str) -> float:
+    """ngspice's own analysis time from a log (its clock, not the process's CPU time)."""
     hits = re.findall(r"^\s*Total analysis time\s*(?:\(seconds\))?\s*=\s*(\S+)", text, re.M)
     return float(hits[-1]) if hits else float("nan")
+
+
+def _run_cpu(deck: Path, log: Path) -> tuple[str, float]:
+    """Run one deck; (its log, the CPU seconds of the ngspice process: user plus system time of
+    the child, as meas.characterise counts its block runs)."""
+    import resource
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = ngspice.run(deck, log)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return text, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
 
 
 def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
@@ -302,11 +362,11 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
             raise ngspice.SimulationError(f"missing input file {f}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cpu = {}
+    cpu, cpu_process = {}, {}
 
     deck = run_dir / "zq_replica.sp"
     deck.write_text(replica_deck(Path(header), Path(netlist), sources))
-    text = ngspice.run(deck, run_dir / "zq_replica.log")
+    text, cpu_process["replica"] = _run_cpu(deck, run_dir / "zq_replica.log")
     cpu["replica"] = _cpu(text)
     wf = ngspice.read_wrdata(run_dir / "zq_replica.dat", t_end=N_CODES * T_CODE, step=STEP_REPLICA)
     vddq = float(np.median(wf["v(vddq)"]))
@@ -317,7 +377,7 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
 
     deck = run_dir / "zq_cmp.sp"
     deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd))
-    text = ngspice.run(deck, run_dir / "zq_cmp.log")
+    text, cpu_process["comparator"] = _run_cpu(deck, run_dir / "zq_cmp.log")
     cpu["comparator"] = _cpu(text)
     t_stop = ramp_times()[4]
     wc = ngspice.read_wrdata(run_dir / "zq_cmp.dat", t_end=t_stop, step=STEP_CMP)
@@ -328,7 +388,8 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     vref_error = float(np.interp(e0, wc.t, wc["v(vref)"] - vq / 2))
 
     model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ)
-    res = ZqChar(model=model, trip=trip, vref_error=vref_error, cpu_s=cpu)
+    res = ZqChar(model=model, trip=trip, vref_error=vref_error, cpu_s=cpu,
+                 cpu_process_s=cpu_process)
     (run_dir / "zq_char.json").write_text(json.dumps(res.to_json(), indent=1))
     return res
 

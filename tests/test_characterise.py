@@ -69,30 +69,59 @@ def _square(t, rises, falls):
     return v
 
 
+def _strobe_line(d_out, d_outb, t):
+    """A line whose out follows every strobe edge by the delay of the code it meets (out's rise
+    d_out, out's fall d_outb: outb is out's complement), the code stepped as deck_strobe steps it."""
+    first = np.array([C.strobe_first_edge(n) for n in range(65)])
+    n_edges = int(np.floor((t[-1] - C.STROBE_T0) / C.UI)) + 1
+    rises, falls = [], []
+    for i in range(n_edges):
+        te = C.STROBE_T0 + i * C.UI
+        code = int(np.searchsorted(first, i, side="right")) - 1
+        code = min(code, 63)
+        (rises if i % 2 == 0 else falls).append(te + (d_out[code] if i % 2 == 0 else d_outb[code]))
+    sclk = _square(t, rises, falls)
+    sclkb = VDD - sclk
+    return sclk, sclkb
+
+
+def test_strobe_windows_three_then_four_edges_and_their_bounds():
+    assert [C.strobe_first_edge(n) for n in (0, 1, 2, 31, 32, 33, 64)] == [0, 3, 6, 93, 96, 100, 224]
+    assert C.strobe_sampled_edges(0) == (0, 1) and C.strobe_sampled_edges(1) == (4, 3)
+    assert C.strobe_window_bound(0) == pytest.approx(187.5e-12)
+    assert C.strobe_window_bound(40) == pytest.approx(312.5e-12)
+    assert C.STROBE_T_STOP == pytest.approx(C.STROBE_T0 + 224 * C.UI + 0.6e-9)
+    with pytest.raises(ValueError):
+        C.strobe_first_edge(65)
+
+
 def test_strobe_delays_per_code_out_and_outb():
     t = np.arange(0.0, C.STROBE_T_STOP, C.STEP)
-    d_out = 80e-12 + 3e-12 * np.arange(64) + 0.3e-12
-    d_outb = d_out + 1.5e-12
-    rises, falls, rb, fb = [], [], [], []
-    for n in range(64):
-        tr, tf = C.strobe_edge_times(n)
-        rises.append(tr + d_out[n])
-        falls.append(tf + d_out[n])
-        fb.append(tr + d_outb[n] - 0.0)
-        rb.append(tf + d_outb[n])
-        # the window's second period
-        rises.append(tr + 2 * C.UI + d_out[n])
-        falls.append(tf + 2 * C.UI + d_out[n])
-        fb.append(tr + 2 * C.UI + d_outb[n])
-        rb.append(tf + 2 * C.UI + d_outb[n])
-    sclk = _square(t, rises, falls)
-    sclkb = _square(t, rb, [0.5e-9] + fb)
-    sclkb[t < 0.5e-9] = VDD
+    d_out = 80e-12 + 2.9e-12 * np.arange(64) + 0.3e-12
+    d_outb = d_out + 6e-12        # outb slower by 6 ps: a swap of the outputs shows
+    sclk, sclkb = _strobe_line(d_out, d_outb, t)
     s = C.strobe_delays(t, sclk, sclkb, VDD)
     assert np.allclose(s.t_out, d_out, atol=1.01e-12)
     assert np.allclose(s.t_outb, d_outb, atol=1.01e-12)
+    # the two outputs swapped: an error, or delays that are not out's
+    try:
+        s2 = C.strobe_delays(t, sclkb, sclk, VDD)
+    except C.CharacterisationError:
+        pass
+    else:
+        assert np.max(np.abs(s2.t_out - d_out)) > 3e-12
     with pytest.raises(C.CharacterisationError):
         C.strobe_delays(t, np.zeros(t.size), sclkb, VDD)
+
+
+def test_strobe_delays_fail_when_an_edge_outlasts_its_window():
+    t = np.arange(0.0, C.STROBE_T_STOP, C.STEP)
+    d_out = 80e-12 + 2.9e-12 * np.arange(64)
+    d_slow = d_out.copy()
+    d_slow[31] = 190e-12          # over code 31's 187.5 ps
+    sclk, sclkb = _strobe_line(d_slow, d_slow + 1e-12, t)
+    with pytest.raises(C.CharacterisationError, match="code 31"):
+        C.strobe_delays(t, sclk, sclkb, VDD)
 
 
 def test_vref_levels_and_preamp_table_check_their_grids():

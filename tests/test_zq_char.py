@@ -119,3 +119,55 @@ def test_decks_name_the_cells_and_the_sweep():
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(SimulationError):
         ngspice.read_wrdata(tmp_path / "zq_cmp.dat")
+
+
+def _ramp_inputs(pwl: str, n_edges: int) -> np.ndarray:
+    """Inputs of a PWL text at the comparator deck's clock edges (50 % instants), mV."""
+    f = pwl[len("pwl("):-1].split()
+    t, v = np.array(f[0::2], float), np.array(f[1::2], float)
+    per = 1 / zq_char.F_CLK
+    edges = per / 2 + zq_char.TR_SRC / 2 + per * np.arange(n_edges)
+    return np.interp(edges, t, v) * 1e3
+
+
+def test_ramp_fine_window_meets_the_inputs_of_a_uniform_ramp():
+    vdd = 0.7
+    t0, t1, t2, t3, t_stop = zq_char.ramp_times()
+    # a uniform ramp of RAMP_STEP a cycle over the whole span, up and down, with the same holds
+    t_u = 2 * zq_char.RAMP_SPAN / zq_char.RAMP_STEP / zq_char.F_CLK
+    lo, hi = vdd / 2 - zq_char.RAMP_SPAN, vdd / 2 + zq_char.RAMP_SPAN
+    h = zq_char.T_HOLD
+    uniform = (f"pwl(0 {lo} {h} {lo} {h + t_u} {hi} {2 * h + t_u} {hi} {2 * h + 2 * t_u} {lo})")
+    n_new = int(t_stop * zq_char.F_CLK) - 1
+    n_uni = int((3 * h + 2 * t_u) * zq_char.F_CLK) - 1
+    a = _ramp_inputs(zq_char.ramp_pwl(vdd), n_new) - vdd / 2 * 1e3
+    b = _ramp_inputs(uniform, n_uni) - vdd / 2 * 1e3
+    lo_w, hi_w = zq_char.FINE_LO * 1e3, zq_char.FINE_HI * 1e3
+    fine_a = np.round(a[(a > lo_w) & (a < hi_w)], 6)
+    fine_b = np.round(b[(b > lo_w) & (b < hi_w)], 6)
+    assert sorted(fine_a) == sorted(fine_b) and fine_a.size == 40
+    assert t_stop < 0.7 * (3 * h + 2 * t_u)
+    # both ramps reach the span's ends
+    assert a.min() == pytest.approx(-4.0, abs=1e-6) and a.max() == pytest.approx(4.0, abs=1e-6)
+
+
+def test_trip_step_is_the_ramp_step_at_the_trip():
+    # fine steps of 0.2 mV around an up trip at -1.0 mV, coarse steps of 1 mV elsewhere
+    up = np.concatenate([[-4.0], np.arange(-3.0, 1.0001, 0.2), [2.0, 3.0, 4.0]]) * 1e-3
+    dn = up[::-1]
+    v = np.concatenate([up, dn[1:]])
+    d = (v > -1.05e-3).astype(int)
+    tr = zq_char.trip_points(v, d)
+    assert tr.step == pytest.approx(0.2e-3, rel=1e-6)
+    assert tr.resolution == pytest.approx(0.2e-3, rel=1e-6)
+    # a trip in the coarse part (+2.5 mV): its resolution is the coarse step
+    d2 = (v > 2.5e-3).astype(int)
+    tr2 = zq_char.trip_points(v, d2)
+    assert tr2.trip_up == pytest.approx(2.5e-3, abs=1e-9)
+    assert tr2.resolution == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_ramp_segment_not_a_whole_number_of_steps_fails(monkeypatch):
+    monkeypatch.setattr(zq_char, "FINE_LO", -2.9e-3)
+    with pytest.raises(ValueError, match="whole number"):
+        zq_char.ramp_segments()
