@@ -16,11 +16,15 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     its resistance is taken as inf.
   comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
     behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
-    to VDDQ/2 + RAMP_SPAN, held, then down again: RAMP_STEP per clock cycle inside the fine window
-    (FINE_LO to FINE_HI against VDDQ/2, where the trip points of every corner lie), RAMP_STEP_COARSE
-    outside it. The fine window's inputs at the clock edges are those of a ramp of RAMP_STEP over the
-    whole span (the same grid of inputs around the trip); a trip outside the window is found at the
-    coarse step, and its resolution says so. The clock from a bench
+    to VDDQ/2 + RAMP_SPAN, held, then down again. The up ramp rises RAMP_STEP per clock cycle up to
+    FINE_HI and RAMP_STEP_COARSE above it; the down ramp falls RAMP_STEP_COARSE a cycle down to
+    FINE_HI, RAMP_STEP down to FINE_LO and RAMP_STEP_COARSE below (the trip points of every corner
+    lie between FINE_LO and FINE_HI). The up ramp is fine from its start because zq_vref's node
+    settles from the comparators' kickback over the first 60 ns or so (about 1.3 mV, a time constant
+    near 12 ns, at tt), so the up trip keeps the timing of a ramp of RAMP_STEP over the whole span;
+    the down ramp comes after the node has settled. The inputs at the clock edges between FINE_LO and
+    FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that window is found
+    at the coarse step, and its resolution says so. The clock from a bench
     source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
     held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
     standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
@@ -57,7 +61,7 @@ RAMP_SPAN = 4e-3          # V, the ramp runs over VDDQ/2 +- RAMP_SPAN
 RAMP_STEP = 0.2e-3        # V per clock cycle, inside the fine window
 RAMP_STEP_COARSE = 1e-3   # V per clock cycle, outside it
 FINE_LO = -3e-3           # V against VDDQ/2: the fine window, which holds the trip points of every
-FINE_HI = 1e-3            # corner (-1.6 to -0.3 mV in the zq bench's runs at tt, ss and ff)
+FINE_HI = 1e-3            # corner (-1.6 to -0.3 mV in the model bench's runs at tt, ss and ff)
 T_HOLD = 4e-9             # s, hold before the ramp, at its top and after it
 STEP_CMP = 10e-12         # s, written grid of the comparator deck
 TMAX_CMP = 2e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
@@ -173,14 +177,12 @@ def _cycles(dv: float, step: float) -> int:
 
 def ramp_segments(up: bool = True) -> list[tuple[float, float]]:
     """(input against VDDQ/2, V; time from the start of the ramp, s) at the corners of the up ramp
-    (coarse to FINE_LO, fine to FINE_HI, coarse to +RAMP_SPAN) or of the down ramp (coarse to
-    FINE_HI, fine to FINE_LO, coarse to -RAMP_SPAN). Each segment lasts a whole number of clock
-    cycles, so the edges inside the fine window meet the inputs of a ramp of RAMP_STEP over the
-    whole span."""
+    (fine to FINE_HI, coarse to +RAMP_SPAN) or of the down ramp (coarse to FINE_HI, fine to
+    FINE_LO, coarse to -RAMP_SPAN). Each segment lasts a whole number of clock cycles, so the edges
+    of the fine segments meet the inputs of a ramp of RAMP_STEP over the whole span."""
     per = 1 / F_CLK
     if up:
-        pts, legs = [(-RAMP_SPAN, 0.0)], ((FINE_LO, RAMP_STEP_COARSE), (FINE_HI, RAMP_STEP),
-                                         (RAMP_SPAN, RAMP_STEP_COARSE))
+        pts, legs = [(-RAMP_SPAN, 0.0)], ((FINE_HI, RAMP_STEP), (RAMP_SPAN, RAMP_STEP_COARSE))
     else:
         pts, legs = [(RAMP_SPAN, 0.0)], ((FINE_HI, RAMP_STEP_COARSE), (FINE_LO, RAMP_STEP),
                                         (-RAMP_SPAN, RAMP_STEP_COARSE))

@@ -146,6 +146,9 @@ def test_ramp_fine_window_meets_the_inputs_of_a_uniform_ramp():
     fine_a = np.round(a[(a > lo_w) & (a < hi_w)], 6)
     fine_b = np.round(b[(b > lo_w) & (b < hi_w)], 6)
     assert sorted(fine_a) == sorted(fine_b) and fine_a.size == 40
+    # the up ramp up to FINE_HI: the same input at the same edge as the uniform ramp
+    n_up = int(np.argmax(b > hi_w))
+    assert np.allclose(a[:n_up], b[:n_up], atol=1e-6)
     assert t_stop < 0.7 * (3 * h + 2 * t_u)
     # both ramps reach the span's ends
     assert a.min() == pytest.approx(-4.0, abs=1e-6) and a.max() == pytest.approx(4.0, abs=1e-6)
@@ -170,4 +173,7 @@ def test_trip_step_is_the_ramp_step_at_the_trip():
 def test_ramp_segment_not_a_whole_number_of_steps_fails(monkeypatch):
     monkeypatch.setattr(zq_char, "FINE_LO", -2.9e-3)
     with pytest.raises(ValueError, match="whole number"):
-        zq_char.ramp_segments()
+        zq_char.ramp_segments(up=False)
+    monkeypatch.setattr(zq_char, "FINE_HI", 1.1e-3)
+    with pytest.raises(ValueError, match="whole number"):
+        zq_char.ramp_segments(up=True)
