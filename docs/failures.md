@@ -205,6 +205,17 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   capacitors whatever drives the pins: the trip point moved to within +-0.5 mV for 0, 120 ohm and
   1 kohm of source resistance.
 
+- **A shorter comparator ramp moved the down trip at ss.** With the ramp coarse (1 mV a cycle)
+  outside -3..+1 mV both ways, the trip points at tt and ff came out as before but the down trip at
+  ss moved by one 0.2 mV step (offset -0.37 to -0.27 mV; codes unchanged). Cause: zq_vref's node
+  settles from the two comparators' kickback over the deck's first 60 to 150 ns (1.27 mV at tt,
+  0.89 mV at ss, a time constant of some 12 ns at tt and longer at ss), so a trip taken earlier sees
+  another Vref; the up trip is taken while it still settles (about 0.1 mV from its final value).
+  Fix: the up ramp keeps the fine step from its start (its trip at the same instant and input as
+  before); the down ramp is coarse outside the window. The down trip at ss still moves by that step
+  (docs/cost-bringup.md); a deck whose Vref had settled before either trip would measure both
+  without it. Runs: /work/runs/bringup_scratch/cmp (comparator decks of the base model runs' corners).
+
 ## logic (ip/rtl, bench/logic)
 - **A receive burst that never ends on the lane.** The first top declared a burst done after a fixed
   64 clk2 cycles; clk2 runs only while the strobe does, which in the lane bench's read burst (strobe
@@ -276,3 +287,14 @@ The figures of these notes come from working runs at tt with the lane run's head
 - **Slicer offset changed sign with the clock's edge:** +2.9 mV with 20 ps clock edges, -2.9 mV with
   8 ps. Not a design change: the model takes the figure of its run, whose clock edges are near those
   of the delay line's outputs.
+- **Delays short at the carries into bits 4 and 5 with a short code lead.** The delay bench with
+  codes 0 to 31 in 375 ps windows and the code changing 62.5 ps (not 75 ps) before the sampled edge
+  read out's delay up to 0.22 ps short at codes 16, 32 and 48 and up to 0.06 ps at code 8 (tt);
+  outb, sampled 125 ps later, moved by at most 0.01 ps (runs /work/runs/bringup_delayB_tt against
+  the sign-off deck). Cause: the lead (code 48 sits in a 500 ps window in both decks, and with the
+  75 ps lead the same deck's delays moved by at most 0.01 ps, /work/runs/bringup_delayC_tt); the
+  buffers of bits 4 and 5 drive 80 fins and more of switch gates, so those switches are probably
+  still turning when the edge enters the line (not probed). Fix: the delay bench keeps one code
+  every 500 ps with its 75 ps lead. The strobe block run changes its code 62.5 ps ahead, as before
+  (its delays are the earlier run's within 0.001 ps); its delays at those codes may carry the same
+  shortfall.
