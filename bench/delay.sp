@@ -1,6 +1,9 @@
 strobe_delay: in to out and outb over all 64 codes in one transient; step, monotonicity, range, skew, duty
 * The strobe (4 GHz, 25 ps edges, 100 ohm source) drives the delay line with en held high; out
-* clocks the even rx_slicer and rx_demux, outb the odd rx_slicer, as in dq_slice.
+* clocks the even rx_slicer and rx_demux, outb the odd rx_slicer, as in dq_slice. Of the demux only
+* its clock input is here: its first inverter (2/2 fins, rx_demux's own, held to it by a test), the
+* one gate through which the demux loads out; with the whole demux every code's delays were the same
+* within 0.011 ps at all six points, at twice the cost (docs/cost-bringup.md).
 * The code counts up once, 0 to 63, one code every 500 ps: bit k is a pulse source of period
 * 2^(k+1) x 500 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance. In each code's
 * window the code lines change at its start; the strobe rises 75 ps and falls 200 ps later, and
@@ -17,8 +20,9 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * step_ps (the larger), monotonic (the smaller) and range_ps (the smaller); skew_ps, the largest
 * |outb_ps - out_ps| (outb's rise against half a period after out's), and duty_min_pct /
 * duty_max_pct of out (its high time over the 250 ps period).
-* Cost: one transient of 32.5 ns; 352 to 418 CPU s a point at tt, ss and ff, both wire loads
-* (ngspice's rusage at the end of the log; runs of 2026-12-19).
+* Cost: one transient of 32.5 ns; 115 to 134 s a point at tt, ss and ff, both wire loads (ngspice's
+* analysis time at the end of the log, runs of 2026-12-19; 116 CPU s at tt against 337 s with the
+* whole demux, back to back: docs/cost-bringup.md).
 .include bench/models/sources.sp
 Vdd vdd 0 {vdd}
 xstb in 0 bench_clk per=250p td=62.5p tr=25p rs=100
@@ -38,8 +42,7 @@ R4 c4s c4 1k
 R5 c5s c5 1k
 xdut in c0 c1 c2 c3 c4 c5 out outb en vdd 0 strobe_delay
 * next stages: the two slicers (inputs held apart by 20 mV around 0.5 V) and, on out, the demux's
-* clock input: its first inverter (2/2 fins, as in rx_demux's clock buffer), the rest of the demux
-* left out (it loads out only through that gate)
+* clock input (its first inverter; the rest of the demux loads out only through that gate)
 xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
 xse sp sn out qe qeb vdd 0 rx_slicer

@@ -49,8 +49,8 @@ from model.params import (EdgePair, LaneParams, Kickback, PreampParams, SlicerPa
 STEP = 1e-12            # s, transient step and output grid
 WRITE_T_MAX = 1.5e-12   # s, largest time step of the write run (its output still on the STEP
                         # grid): against 1 ps it moved the model's write eye by at most 0.14 % in
-                        # height and 0.28 % in width at tt, ss and ff, and the read path's 1 ps
-                        # stays (its slicers' kickback moved by 5 %: docs/cost-bringup.md)
+                        # height and 0.28 % in width at tt, ss and ff; the read run keeps 1 ps (at
+                        # 1.5 ps its slicers' kickback moved by up to 5.3 mV: docs/cost-bringup.md)
 UI = lane.UI
 N_TAPS = 24             # UI of each fitted edge response; older edges count with their
                         # settled step
@@ -64,8 +64,8 @@ TR_SCLK = 8e-12         # s, edges of the slicers' clocks where the delay line d
 STROBE_SHORT_CODES = 32   # codes 0..31 hold for three strobe edges (375 ps), the rest for four
                           # (500 ps): a code's two sampled edges must leave the line before the
                           # next code's change (strobe_window_bound), and codes 0..31 are fast
-                          # enough at every corner (about 165 ps at code 31 at ss with doubled
-                          # wire loads, against 187.5 ps)
+                          # enough at every corner (code 31: 155 ps at ss, 164 ps in the delay
+                          # bench at ss with doubled wire loads, against 187.5 ps)
 SLICER_SINE_PERIOD = 254e-12  # s, vernier against the 250 ps clock: 4 ps a clock period
 SLICER_SINE_AMP = 0.2   # V, differential amplitude of the vernier sine at t = 0 ...
 SLICER_SINE_AMP_END = 0.01   # V, ... decaying to this at its end (the small end resolves the offset)
