@@ -177,3 +177,16 @@ def test_ramp_segment_not_a_whole_number_of_steps_fails(monkeypatch):
     monkeypatch.setattr(zq_char, "FINE_HI", 1.1e-3)
     with pytest.raises(ValueError, match="whole number"):
         zq_char.ramp_segments(up=True)
+
+
+def test_trip_step_takes_the_coarser_ramp_in_both_orders():
+    # up ramp fine around -1 mV, coarse above +1 mV; the down ramp the same inputs in reverse
+    up = np.concatenate([np.arange(-4.0, 1.0001, 0.2), [2.0, 3.0, 4.0]]) * 1e-3
+    v = np.concatenate([up, up[::-1][1:]])
+    top = int(np.argmax(v))
+    for th_up, th_dn in ((-1.05e-3, 2.5e-3), (2.5e-3, -1.05e-3)):
+        d = np.where(np.arange(v.size) <= top, v > th_up, v > th_dn).astype(int)
+        tr = zq_char.trip_points(v, d)
+        assert tr.step == pytest.approx(1e-3, rel=1e-6)
+        assert tr.trip_up == pytest.approx(th_up, abs=0.51e-3)
+        assert tr.trip_down == pytest.approx(th_dn, abs=0.51e-3)
