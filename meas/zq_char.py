@@ -22,7 +22,8 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     lie between FINE_LO and FINE_HI). The up ramp is fine from its start because zq_vref's node
     settles from the comparators' kickback over the first 60 ns or so (about 1.3 mV, a time constant
     near 12 ns, at tt), so the up trip keeps the timing of a ramp of RAMP_STEP over the whole span;
-    the down ramp comes after the node has settled. The inputs at the clock edges between FINE_LO and
+    the down ramp comes later, with the node nearly settled (at ss its trip came one RAMP_STEP higher
+    than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between FINE_LO and
     FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that window is found
     at the coarse step, and its resolution says so. The clock from a bench
     source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
