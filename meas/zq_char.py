@@ -22,10 +22,10 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     lie between FINE_LO and FINE_HI). The up ramp is fine from its start because zq_vref's node
     settles from the comparators' kickback over the first 60 ns or so (about 1.3 mV, a time constant
     near 12 ns, at tt), so the up trip keeps the timing of a ramp of RAMP_STEP over the whole span;
-    the down ramp comes later, with the node nearly settled (at ss its trip came one RAMP_STEP higher
-    than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between FINE_LO and
-    FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that window is found
-    at the coarse step, and its resolution says so. The clock from a bench
+    the down ramp comes later, with the node nearly settled (at ss its trip came one RAMP_STEP
+    higher than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between
+    FINE_LO and FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that
+    window is found at the coarse step, and its resolution says so. The clock from a bench
     source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
     held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
     standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
