@@ -28,7 +28,7 @@ behind 100 ohm with 20 ps edges, the channel and the DRAM model).
           instant of the driver's input (the DRAM's launch), so that driver and line are in it.
   vref    vref_dac (the preamp's gate as load), DC sweep of a code source whose bits drive the
           code pins through 1 kohm: vref at each of the 64 codes.
-  slicer  both rx_slicer instances (inputs behind 4 kohm, the preamp's load resistance, demux as
+  slicer  both rx_slicer instances (inputs behind 1 kohm, the preamp's load resistance, demux as
           load) on a 4 GHz clock: a differential sine of 254 ps period slides 4 ps a clock
           against the clock (vernier): the zero crossings of the decisions give the sampling
           instant after the clock's edge at vdd/2; then a slow differential ramp gives the offset.
@@ -53,6 +53,10 @@ from model.params import (Crosstalk, EdgePair, LaneParams, Kickback, PreampParam
                           SlicerParams, StrobeParams)
 
 STEP = 1e-12            # s, transient step and output grid
+WRITE_T_MAX = 1.5e-12   # s, largest time step of the write run (its output still on the STEP
+                        # grid): against 1 ps it moved the model's write eye by at most 0.14 % in
+                        # height and 0.28 % in width at tt, ss and ff; the read run keeps 1 ps (at
+                        # 1.5 ps its slicers' kickback moved by up to 5.3 mV: docs/cost-bringup.md)
 UI = lane.UI
 N_TAPS = 24             # UI of each fitted edge response; older edges count with their
                         # settled step
@@ -159,7 +163,9 @@ def _supplies(names: list[str]) -> list[str]:
 def _control(t_stop: float, waves: list[str], out: str, extra: list[str] | None = None,
              gear: bool = False, t_max: float = STEP) -> list[str]:
     L = [".options method=gear"] if gear else []
-    L += [".control", "set num_threads=1", f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]
+    # only the written vectors are kept (ngspice keeps every node's otherwise)
+    L += [".control", "set num_threads=1", "save " + " ".join(lane.saved(w) for w in waves),
+          f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]
     L += extra or []
     L += ["rusage all", "linearize " + " ".join(waves), "set wr_singlescale", "set wr_vecnames",
           f"wrdata {out} " + " ".join(waves), "quit", ".endc", ".end", ""]
@@ -214,7 +220,7 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
           "xl_dd dram_data 0 bench_level level={vdd} rs=100",
           "xl_dv dram_drv 0 bench_level level=0 rs=100"]
     L += _quiet_neighbours(drive_controller=True)
-    L += _control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat")
+    L += _control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat", t_max=WRITE_T_MAX)
     return "\n".join(L)
 
 
@@ -313,7 +319,7 @@ def deck_preamp_dc(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["pad", "vref", "en", "outp", "outn", "sclk"]]
     p0, p1, dp = PREAMP_PAD
     r0, r1, dr = PREAMP_VREF
-    L += [".control", "set num_threads=1",
+    L += [".control", "set num_threads=1", "save pad vref outp outn",
           f"dc Vpad {p0:g} {p1:g} {dp:g} Vref {r0:g} {r1:g} {dr:g}",
           "let vd = v(outp) - v(outn)", "let vr = v(vref)", "let vp = v(pad)",
           "set wr_singlescale", "set wr_vecnames", "wrdata preamp.dat vp vr vd",
@@ -407,7 +413,10 @@ def deck_vref(c: Corner) -> str:
                                             "vss": "0"}, text))
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["vref", "pad", "en", "outp", "outn"]
           + [f"c{k}" for k in range(6)]]
-    L += [".control", "set num_threads=1", "dc Vcode 0 63 1", "let vc = v(code)",
+    # every code's point needs gmin stepping: a direct attempt of 10 iterations (not 50) before it,
+    # and none before the first point (the levels moved by 0.02 uV at tt, at 70 % of the CPU)
+    L += [".options noopiter itl2=10"]
+    L += [".control", "set num_threads=1", "save code vref", "dc Vcode 0 63 1", "let vc = v(code)",
           "let vr = v(vref)", "set wr_singlescale", "set wr_vecnames", "wrdata vref.dat vc vr",
           "quit", ".endc", ".end", ""]
     return "\n".join(L)
@@ -430,7 +439,7 @@ def deck_slicer(c: Corner) -> str:
     for name, sgn in (("p", 1), ("n", -1)):
         L.append(f"Vin{name} in{name}_s 0 sin({SLICER_CM:g} {sgn * SLICER_SINE_AMP / 2:g} {f:.6e} "
                  f"0 {SLICER_THETA:.6e})")
-        L.append(f"Rin{name} in{name}_s in{name} 4k")
+        L.append(f"Rin{name} in{name}_s in{name} 1k")
     L.append(f"xclk sclk 0 bench_clk per={2 * UI:.6e} td={SLICER_T0 - TR_SCLK / 2:.6e} "
              f"tr={TR_SCLK:.6e} rs=100")
     L.append(f"xclkb sclk_b 0 bench_clk per={2 * UI:.6e} "

@@ -1,6 +1,6 @@
 """The slicer's regeneration: clock-to-q over the input's size, one short block run of rx_slicer.
 
-Deck (the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST): one rx_slicer, inputs behind 4 kohm
+Deck (the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST): one rx_slicer, inputs behind 1 kohm
 (the preamp's load resistance) about the preamp's output common mode, clocked at 4 GHz (8 ps
 edges behind 100 ohm, as the bring-up's slicer run), loaded by rx_demux (q and qb into its even
 and odd inputs) as in the block bench. The differential input steps 150 ps before each rising
@@ -64,7 +64,7 @@ def deck(c: ch.Corner, offset: float) -> str:
     for name, sgn in (("p", 0.5), ("n", -0.5)):
         ch_ = [(T0 + n * PERIOD - T_LEAD, CM + sgn * x) for n, x in enumerate(v)]
         L.append(f"Vin{name} in{name}_s 0 " + _pwl(CM + sgn * v[0], ch_))
-        L.append(f"Rin{name} in{name}_s in{name} 4k")
+        L.append(f"Rin{name} in{name}_s in{name} 1k")
     L.append(f"xclk clk 0 bench_clk per={PERIOD:.6e} td={T0 - ch.TR_SCLK / 2:.6e} "
              f"tr={ch.TR_SCLK:.6e} rs=100")
     L.append(ch.instance("xdut", "rx_slicer", {"inp": "inp", "inn": "inn", "clk": "clk", "q": "q",

@@ -99,7 +99,7 @@ def test_deck_connects_slicer_and_demux(tmp_path):
     d = rg.deck(c, OFFSET)
     assert "xdut inp inn clk q qb vdd 0 rx_slicer" in d
     assert "xdmx q qb clk l0 l1 l2 l3 lclk2 en vdd 0 rx_demux" in d
-    assert "Rinp inp_s inp 4k" in d and "Rinn inn_s inn 4k" in d
+    assert "Rinp inp_s inp 1k" in d and "Rinn inn_s inn 1k" in d
     # the first measured decision: +100 mV about the trip point, half on each side of 0.55 V
     m = [ln for ln in d.splitlines() if ln.startswith("Vinp")][0]
     levels = [float(x) for x in m[m.index("(") + 1:-1].split()][1::2]   # v0, then two a change
