@@ -30,7 +30,9 @@
 * VDDQ/2. The filters settle in 5 x 0.4 ns, within one 2 ns clock cycle.
 * Measured by the ZQ characterisation (meas/zq_char.py, run by the zq bench: `signoff sim
 * signoff/dataslice.toml zq --corner C`, records in build/signoff/dataslice.sim.zq/spec/zq/C/zq_char.json),
-* schematic, trip point against the ideal VDDQ/2 through zq_vref, ramp of 0.2 mV a cycle:
+* schematic, trip point against the ideal VDDQ/2 through zq_vref, ramp of 0.2 mV a cycle (these
+* figures from the ramp of 0.2 mV a cycle throughout; with today's ramp, 1 mV a cycle outside the fine
+* window, the down trip at ss is one 0.2 mV step higher, offset -0.27 mV: docs/cost-bringup.md):
 *   corner | offset (mV) | hysteresis (mV) | node step of one code at the pull-up flip (mV)
 *   tt     | -0.76       | 0.20            | 5.38
 *   ss     | -0.37       | 0.20            | 3.91
