@@ -249,8 +249,10 @@ def test_bench_loss_of_the_channel_is_in_its_row(tmp_path):
 
 # --- the DRAM end ----------------------------------------------------------------------------------
 
-def test_pod_end_levels_and_edges(tmp_path):
-    deck = (CASES / "channel_pod_end.sp").read_text()
+def _case_figures(case: str, tmp_path):
+    """Run a deck of tests/cases in ngspice; return a reader of its `name = value` lines (a name the
+    output lacks fails the test)."""
+    deck = (CASES / case).read_text()
     deck = deck.replace(".include bench/models/", f".include {ROOT}/bench/models/")
     log = ch.run_ngspice(deck, tmp_path)
 
@@ -258,6 +260,11 @@ def test_pod_end_levels_and_edges(tmp_path):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         assert m, f"no {name} in the output"
         return float(m.group(1))
+    return fig
+
+
+def test_pod_end_levels_and_edges(tmp_path):
+    fig = _case_figures("channel_pod_end.sp", tmp_path)
 
     vq = 0.7
     assert fig("high_v") == pytest.approx(vq, abs=1e-3)
@@ -270,14 +277,7 @@ def test_pod_end_levels_and_edges(tmp_path):
 
 
 def test_dqs_end_levels_edges_and_far_end(tmp_path):
-    deck = (CASES / "channel_dqs_end.sp").read_text()
-    deck = deck.replace(".include bench/models/", f".include {ROOT}/bench/models/")
-    log = ch.run_ngspice(deck, tmp_path)
-
-    def fig(name):
-        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        assert m, f"no {name} in the output"
-        return float(m.group(1))
+    fig = _case_figures("channel_dqs_end.sp", tmp_path)
 
     vq = 0.7
     assert fig("a_high_v") == pytest.approx(vq * 40 / 80, abs=1e-3)  # ron 40 against 40 to ground
