@@ -99,7 +99,14 @@ currents, and the pad-to-word latency (the transistors' pad-to-demux time plus t
 cycles counted in the RTL run), and compares the model's read eye with the transistors'
 (`height_error_pct`, `width_error_pct`). 254 bits per point prove no low error rate: an error count
 is a count over those bits. The bring-up's steps and time-outs are in `docs/datasheet.md`; the logic
-in `docs/logic.md`; the model in `docs/model.md`.
+in `docs/logic.md`; the model in `docs/model.md`; the crosstalk cases in `docs/crosstalk.md`.
+
+The `offset` bench (`bench/offset.py`) draws the threshold of every device of the preamp and both
+slicers with `delvtrand` (sigma_vt2 x sqrt(2 / fins), 12 mV for two fins) over 20 fixed seeds, in its
+own copy of the netlist; on each seed it finds each slicer's trip at the pad on the real preamp with
+both slicers clocked (after the other slicer's 0 and after its 1), trains one Vref for both on the
+Vref DAC's grid, and refers each slicer's residual to its own input by the preamp's gain measured in
+the same transient; `worst_mv` is the worst over the seeds.
 
 ## Performance
 
@@ -195,9 +202,9 @@ bench/logic/    the logic's cocotb benches (Icarus), the training function, the 
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
 meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
-bench/*.py      the command benches (lane, model, zq), the bring-up they share, the generators
+bench/*.py      the command benches (lane, model, zq, offset), the bring-up they share, the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
-docs/           datasheet.md, failures.md, interfaces.md, plots/
+docs/           datasheet.md, wire-loads.md, failures.md, interfaces.md, model.md, crosstalk.md, cost*.md, plots/
 ```
