@@ -29,12 +29,12 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 # The rows the README shows, in order; the datasheet shows every row.
 README_ROWS = ["prbs_tt", "prbs_all", "prbs_all_wire2x", "prbs_write_bits", "prbs_read_bits",
-               "lane_rate", "lane_trained", "eye_height", "eye_width", "energy", "latency",
-               "latency_wire2x", "model_height", "model_width", "model_height_wire2x",
+               "lane_rate", "lane_trained", "eye_height", "eye_width", "eye_height_wire2x",
+               "eye_width_wire2x", "energy", "energy_wire2x", "latency", "latency_wire2x", "model_height", "model_width", "model_height_wire2x",
                "model_width_wire2x", "model_eye_height", "model_eye_width", "channel_loss",
                "delay_step", "delay_monotonic", "delay_range", "term_settle", "zq_drive_pu",
                "zq_drive_pd", "zq_term", "logic_failures", "logic_cases", "logic_zq_flagged",
-               "logic_reset", "slicer_offset"]
+               "logic_reset", "slicer_offset", "offset_seeds", "offset_sigma"]
 
 # Where each bench's figures come from (every figure says so).
 SOURCE = {"lane": "schematic, transistors (model_* rows: the model against them)", "channel": "bench model (RLGC)", "delay": "schematic, transistors",

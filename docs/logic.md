@@ -143,13 +143,13 @@ same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the d
 the top's reset tests). These figures come from stand-in models
 and judge nothing.
 
-On the real models (the sign-off run of commit b3a891a: `signoff run signoff/dataslice.toml`, the
-`logic` point, `--require-models`, parameters from tests/cases/zq_model_tt.json and
-lane_model_tt.json, generated from the model bench's block runs at tt): failures = 0, cases = 32,
-zq_fail_flagged = 2, reset_unknowns = 0; trained at pu 33, pd 34, Vref 24, delay 16, alignment 13
-bits in 341 bursts (24.5 us simulated, 8-bit width), the model's passing runs Vref 5..48 and delay
-0..33 at the centre, 16 loop-back words and 144 serialised bits with no error, the warm start 6.75
-us in 87 bursts.
+On the real models (the clean-clone sign-off run of commit ba1b84a: `signoff run
+signoff/dataslice.toml`, the `logic` point, `--require-models`, parameters from
+tests/cases/zq_model_tt.json and lane_model_tt.json, generated from the model bench's block runs at
+tt at commit 3dd0613): failures = 0, cases = 32, zq_fail_flagged = 2, reset_unknowns = 0; trained at
+pu 33, pd 34, Vref 25, delay 14, alignment 13 bits in 341 bursts (24.47 us simulated, 8-bit width),
+the model's passing runs Vref 1..49 and delay 0..29 at the centre, 16 loop-back words and 144
+serialised bits with no error, the warm start 6.55 us in 83 bursts.
 
 ## Commands
 
