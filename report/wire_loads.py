@@ -80,6 +80,20 @@ def strobe_figures(t_out, t_outb, code: int) -> dict:
     return f
 
 
+def kick_figures(kick, t_sample: float) -> dict:
+    """The slicers' kickback onto outp - outn (model.params.Kickback: a record after a clock edge
+    for a decision of 1 and of 0), in mV: the largest excursion of each record, with its sign, and
+    its value t_sample after the edge, where the slicer clocked at that edge decides."""
+    grid = kick.dt * np.arange(kick.k_one.size)
+    out = {}
+    for name, rec in (("one", np.asarray(kick.k_one)), ("zero", np.asarray(kick.k_zero))):
+        if rec.size == 0 or not np.all(np.isfinite(rec)):
+            raise WireLoadError(f"kickback record for a {name} is empty or not finite")
+        out[f"kick_peak_{name}_mv"] = float(rec[np.argmax(np.abs(rec))]) * 1e3
+        out[f"kick_at_ts_{name}_mv"] = float(np.interp(t_sample, grid, rec)) * 1e3
+    return out
+
+
 def lane_point(folder: Path) -> dict:
     """Figures of a lane point folder (units as named: ps, mV, UI, ...)."""
     from model.params import LaneParams, ParamsError
@@ -100,6 +114,7 @@ def lane_point(folder: Path) -> dict:
     f.update({"m_" + k: v * 1e12 for k, v in
               strobe_figures(p.strobe.t_out, p.strobe.t_outb, code).items()})
     f["t_sample_ps"], f["offset_mv"] = p.slicer.t_sample * 1e12, p.slicer.offset * 1e3
+    f.update(kick_figures(p.kick, p.slicer.t_sample))
     gain, bw = preamp_figures(p.preamp, float(p.v_ref[vref]))
     f["gain"], f["bw_ghz"] = gain, bw * 1e-9
     for k, v in (r.get("slicer_regen") or {}).items():
@@ -160,6 +175,8 @@ ROWS = [
     ("", "smallest input resolved within half a UI, uV", "transistors (regeneration run, fit extrapolated)", ("regen_v_half_ui_uv",), ".3g"),
     ("", "sampling instant after the clock edge, ps", M, ("t_sample_ps",), ".1f"),
     ("", "trip point, mV", M, ("offset_mv",), ".2f"),
+    ("", "kickback on outp - outn after a clock edge, largest for a decision 1 / 0, mV", M, ("kick_peak_one_mv", "kick_peak_zero_mv"), ".1f"),
+    ("", "kickback at the sampling instant after that edge, for a 1 / 0, mV", M, ("kick_at_ts_one_mv", "kick_at_ts_zero_mv"), ".1f"),
     ("Preamp", "gain at the trained Vref, V/V", M, ("gain",), ".2f"),
     ("", "bandwidth (-3 dB), GHz", M, ("bw_ghz",), ".1f"),
     ("Read eye at the slicer input", "height at its best instant, mV", T, ("eye_height_mv",), ".1f"),

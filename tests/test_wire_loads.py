@@ -181,3 +181,23 @@ def test_nominal_load_under_its_explicit_name(tmp_path):
     figs, where = w.gather([run])
     assert figs[("tt", "1x")]["eye_height_mv"] == 150.0
     assert where[("lane", "tt", "1x")] == run / "spec/lane/tt_cwire_1.5e-16"
+
+
+def test_kick_figures_known_answer_and_sign():
+    from model.params import Kickback
+    dt = 1e-12
+    t = dt * np.arange(125)
+    # a dip of -40 mV at 10 ps for a 1, a rise of +25 mV at 20 ps for a 0 (unequal, both signs)
+    one = -0.040 * np.exp(-((t - 10e-12) / 4e-12) ** 2)
+    zero = 0.025 * np.exp(-((t - 20e-12) / 4e-12) ** 2)
+    f = w.kick_figures(Kickback(dt=dt, k_one=one, k_zero=zero), t_sample=10e-12)
+    assert f["kick_peak_one_mv"] == pytest.approx(-40.0, abs=0.01)
+    assert f["kick_peak_zero_mv"] == pytest.approx(25.0, abs=0.01)
+    assert f["kick_at_ts_one_mv"] == pytest.approx(-40.0, abs=0.01)
+    assert f["kick_at_ts_zero_mv"] == pytest.approx(25.0 * np.exp(-(10 / 4) ** 2), abs=0.01)
+    # swapped records swap the figures
+    g = w.kick_figures(Kickback(dt=dt, k_one=zero, k_zero=one), t_sample=10e-12)
+    assert g["kick_peak_one_mv"] == pytest.approx(25.0, abs=0.01)
+    assert g["kick_peak_zero_mv"] == pytest.approx(-40.0, abs=0.01)
+    with pytest.raises(w.WireLoadError, match="empty or not finite"):
+        w.kick_figures(Kickback(dt=dt, k_one=np.array([0.0, np.nan]), k_zero=zero), 10e-12)

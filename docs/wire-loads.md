@@ -39,6 +39,8 @@ The trip point is the fit of the bring-up's slicer run and moves by some mV betw
 |  | smallest input resolved within half a UI, uV | transistors (regeneration run, fit extrapolated) | 0.0121 | 0.383 | +0.371 |
 |  | sampling instant after the clock edge, ps | model (block runs) | 15.3 | 15.4 | +0.1 |
 |  | trip point, mV | model (block runs) | 0.95 | 0.97 | +0.02 |
+|  | kickback on outp - outn after a clock edge, largest for a decision 1 / 0, mV | model (block runs) | -109.5 / 95.4 | -107.3 / 93.5 | +2.2 / -1.9 |
+|  | kickback at the sampling instant after that edge, for a 1 / 0, mV | model (block runs) | -17.3 / 12.3 | -7.2 / 4.2 | +10.1 / -8.2 |
 | Preamp | gain at the trained Vref, V/V | model (block runs) | 2.53 | 2.53 | +0.00 |
 |  | bandwidth (-3 dB), GHz | model (block runs) | 18.7 | 18.4 | -0.3 |
 | Read eye at the slicer input | height at its best instant, mV | transistors | 210.2 | 210.2 | -0.1 |
@@ -82,6 +84,8 @@ The trip point is the fit of the bring-up's slicer run and moves by some mV betw
 |  | smallest input resolved within half a UI, uV | transistors (regeneration run, fit extrapolated) | 114 | 4.23e+03 | +4.12e+03 |
 |  | sampling instant after the clock edge, ps | model (block runs) | 19.8 | 20.0 | +0.2 |
 |  | trip point, mV | model (block runs) | -0.58 | -0.85 | -0.27 |
+|  | kickback on outp - outn after a clock edge, largest for a decision 1 / 0, mV | model (block runs) | -92.0 / 79.5 | -90.8 / 79.0 | +1.2 / -0.5 |
+|  | kickback at the sampling instant after that edge, for a 1 / 0, mV | model (block runs) | -35.5 / 30.5 | -15.7 / 12.3 | +19.9 / -18.2 |
 | Preamp | gain at the trained Vref, V/V | model (block runs) | 2.07 | 2.07 | +0.00 |
 |  | bandwidth (-3 dB), GHz | model (block runs) | 17.1 | 16.8 | -0.3 |
 | Read eye at the slicer input | height at its best instant, mV | transistors | 165.0 | 163.3 | -1.7 |
@@ -125,6 +129,8 @@ The trip point is the fit of the bring-up's slicer run and moves by some mV betw
 |  | smallest input resolved within half a UI, uV | transistors (regeneration run, fit extrapolated) | 1.9e-06 | 2.48e-05 | +2.29e-05 |
 |  | sampling instant after the clock edge, ps | model (block runs) | 13.3 | 13.4 | +0.1 |
 |  | trip point, mV | model (block runs) | -1.58 | 1.02 | +2.60 |
+|  | kickback on outp - outn after a clock edge, largest for a decision 1 / 0, mV | model (block runs) | -118.3 / 105.6 | -116.7 / 104.4 | +1.6 / -1.2 |
+|  | kickback at the sampling instant after that edge, for a 1 / 0, mV | model (block runs) | -29.0 / 22.0 | -16.9 / 11.7 | +12.1 / -10.3 |
 | Preamp | gain at the trained Vref, V/V | model (block runs) | 2.77 | 2.77 | +0.00 |
 |  | bandwidth (-3 dB), GHz | model (block runs) | 20.7 | 20.4 | -0.3 |
 | Read eye at the slicer input | height at its best instant, mV | transistors | 235.6 | 237.0 | +1.5 |
