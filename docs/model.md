@@ -86,10 +86,11 @@ errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and p
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
 | xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | about 6 |
 
-About 18 CPU minutes a corner in all (1,085 s at tt, 1,054 s at ss: the model bench's run
-`signoff sim signoff/dataslice.toml model -j 2` at commit e75f3fd, two corners at a time on a shared
-machine; the interim training and the model's eye add a few seconds). The strobe run is half of it:
-64 codes of 500 ps each on the line's 385 devices at a 1 ps step. The fitting patterns have seeds of
+In the clean-clone sign-off run of commit ba1b84a the block runs of a model point cost (CPU s at tt,
+the model bench's `detail:` line): ZQ replica 6.6, ZQ comparator 43.2, vref 11.7, preamp 2.8, slicer
+15.0, strobe 114.4, write 55.6, read 87.2, crosstalk 5.2, 341.7 in all; the whole model point 6.1 to
+6.6 CPU minutes a corner (README, Performance). The strobe run steps 64 codes of 500 ps each through
+the DRAM's strobe driver, its line and the 131 devices of strobe_delay at a 1 ps step. The fitting patterns have seeds of
 their own, not the lane's, so the model is never fitted on the pattern it is compared on.
 
 ## The model against the transistors at tt
