@@ -119,7 +119,7 @@ measured there), so that run keeps one code every 500 ps.
 | read run at a largest step of 1.5 ps | read eye within +0.06 % at tt, ss, ff; the slicers' kickback records 3.3 to 5.3 mV apart (peaks 72 to 104 mV); 3 or 4 of the model's 4,096 error-map cells changed | the kickback is not the same, and the map's edge moved (training reads that map); a 2 ps step aborted at ff in an earlier trial, in the kickback part |
 | ZQ comparator at a largest step of 5 or 10 ps (trapezoidal or gear, `trtol=1`, `xmu=0.4`) | "timestep too small" within the first 1 to 3 clock edges at tt | aborts |
 | ZQ comparator ramp coarse outside -3..+1 mV in both directions | 53 clock edges; at tt the same trip points, but the up trip taken 8 ns earlier while zq_vref still settles (Vref about 90 uV from its state at the uniform ramp's up trip, read from the before-run's record); not run at ss and ff | a trip taken at another Vref: at tt the pull-down code's node lies 66 uV from the trip point, so an offset 0.1 mV off would change that code |
-| delay bench with codes 0..31 in 375 ps windows and a code lead of 62.5 ps | out's delay up to 0.22 ps short at codes 16, 32 and 48 | the lead: with the bench's 75 ps the bound of a 375 ps window is 175 ps, 11 ps above code 31 at ss with doubled wire loads (163.7 ps); the bench keeps 500 ps and 75 ps |
+| delay bench with codes 0..31 in 375 ps windows and a code lead of 62.5 ps | out's delay up to 0.22 ps short at codes 16, 32 and 48 | the code lead: with the bench's 75 ps the bound of a 375 ps window is 175 ps, 11 ps above code 31 at ss with doubled wire loads (163.7 ps); the bench keeps 500 ps and 75 ps |
 | code windows of 250 ps (two edges) | not run: a code's rise and fall are 125 ps apart and each must leave the line (up to 270 ps at ss) before the next code changes, 62.5 ps ahead of the next window | cannot hold both edges |
 
 Earlier trials on a working branch (not merged, from the first version of this page, runs of

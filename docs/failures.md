@@ -409,7 +409,7 @@ The figures of these notes come from working runs at tt with the lane run's head
   codes 0 to 31 in 375 ps windows and the code changing 62.5 ps (not 75 ps) before the sampled edge
   read out's delay up to 0.22 ps short at codes 16, 32 and 48 and up to 0.06 ps at code 8 (tt);
   outb, sampled 125 ps later, moved by at most 0.01 ps (runs /work/runs/bringup_delayB_tt against
-  the sign-off deck). Cause: the lead (code 48 sits in a 500 ps window in both decks, and with the
+  the sign-off deck). Cause: the code lead (code 48 sits in a 500 ps window in both decks, and with the
   75 ps lead the same deck's delays moved by at most 0.01 ps, /work/runs/bringup_delayC_tt); the
   buffers of bits 4 and 5 drive 80 fins and more of switch gates, so those switches are probably
   still turning when the edge enters the line (not probed). Fix: the delay bench keeps one code
