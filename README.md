@@ -151,7 +151,8 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
 - Cost: the clean-clone sign-off run of commit ba1b84a (`bash .ci/run`, empty HOME, 8 cores) took
   109.5 CPU minutes in all (target 180), its largest point 11.7 CPU minutes (a lane point; target 15)
   and the lane transient 1.03 to 1.26 CPU s a bit (target 2); the spec group ran for 1,122 s on 8
-  cores. The cuts since the run of commit 67bae2e (308.6 CPU minutes): rx_demux on 104 devices, the
+  cores; a second clean-clone run, at commit 24a9713 (generated docs and report code since ba1b84a),
+  gave the same worst figure for every row and 108.3 CPU minutes. The cuts since the run of commit 67bae2e (308.6 CPU minutes): rx_demux on 104 devices, the
   lane's run 37.65 ns at a largest step of 2 ps with Newton tolerances reltol 5e-3 and abstol 1e-10
   (`docs/cost.md`: every figure within 2 % of the same deck at 1 ps), cheaper bring-up block runs
   and a delay bench loaded by the demux's clock input (`docs/cost-bringup.md`). CPU seconds of the
