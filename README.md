@@ -176,7 +176,7 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
   slicers it took the dip from 98 to 78 mV), 500 ohm, and neutralising capacitors (each about a
   quarter less in working decks; not kept). The dip lasts about 10 ps; the offset bench measures each
   slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv` (up to
-  2.8 mV at the slicer input), which Vref training cannot remove. On outp - outn the kick peaks at
+  2.8 mV at the slicer input: ff, in the sign-off run of commit ba1b84a), which Vref training cannot remove. On outp - outn the kick peaks at
   -110 / +95 mV after a decision of 1 / 0 at tt and is still -17 / +12 mV (ss: -36 / +31 mV) at the
   instant where the slicer clocked at that edge decides (the read block run, model parameters of the
   sign-off run's lane points, `docs/wire-loads.md`); the read margins at the slicers' instants count
