@@ -141,8 +141,8 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 ## What is not built yet
 
 The logic's OpenROAD flow, the self-test map at five transistor points, the
-worst-case budget (peak-distortion analysis, the statistical eye) and three of the four planted
-faults (the logic's is built: `tests/faults/logic_unreset_word.patch`). Each stands in
+worst-case budget (peak-distortion analysis, the statistical eye) and the layout's planted fault
+(the logic's and the two circuits' are built: `docs/faults.md`). Each stands in
 `signoff/pending` with its reason, as does every row that is not met. Design failures met so far are
 in `docs/failures.md`; the levels and phases between the blocks are in `docs/interfaces.md`.
 
@@ -221,5 +221,5 @@ bench/*.py      the command benches (lane, model, zq, offset), the bring-up they
 report/         the datasheet, README tables and plots, generated from a sign-off run
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
-docs/           datasheet.md, wire-loads.md, failures.md, interfaces.md, model.md, crosstalk.md, cost*.md, plots/
+docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md, plots/
 ```
