@@ -44,8 +44,10 @@ class BringUp:
     cpu_s: dict            # CPU seconds (user + system) of each block run's ngspice process
 
 
-def bring_up(c: characterise.Corner) -> BringUp:
-    """Steps 1 to 4 of the module's docstring at the corner c; writes bringup.json in its folder."""
+def bring_up(c: characterise.Corner, wake: bool = False) -> BringUp:
+    """Steps 1 to 4 of the module's docstring at the corner c; writes bringup.json in its folder.
+    With wake, step 4's simulation then starts the logic again warm (a wake from idle,
+    bench.logic.train.train), recorded in trained.wake."""
     rtl = c.root / "ip/rtl/zq_cal.sv"
     try:
         zc = zq_char.characterise(c.header, c.netlist, c.run_dir / "zq", c.vdd, root=c.root)
@@ -67,7 +69,7 @@ def bring_up(c: characterise.Corner) -> BringUp:
     (c.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
     model = LaneModel(params)
     try:
-        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH)
+        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH, wake=wake)
     except TrainError as exc:
         raise BringUpError(f"training: {exc}") from exc
     if tr.zq_fail or tr.read_fail or tr.fail_step:

@@ -9,18 +9,26 @@ Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST): bench.bringup.bri
      instant and offset, and each neighbour's crosstalk (the channel and the DRAM model alone);
      their parameters go to model_params.json in the run folder;
   3. training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models finds the
-     Vref and delay codes and the word alignment;
+     Vref and delay codes and the word alignment, then, in the same simulation, starts again warm
+     (a wake from idle);
 then 4. the model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
 slicers clocked at the trained delay code, so with their kickback), by meas.eye, and the model's
-error map over every (Vref, delay) code pair with the margins of the trained point in it.
-Prints (figures, from the model on block runs of this corner): eye_height_mv, eye_width_ui,
-map_vref_margin_codes, map_delay_margin_codes, noise_mv_rms, jitter_ps_rms (both 0: the model
-assumes no random noise or jitter), all with the neighbours bit-aligned as in the lane bench; and
-'detail:' lines (not figures) with the codes, the read eye with the neighbours bit-aligned, with
-both offset by half a UI and with both quiet, the crosstalk responses' peaks, the write eye at the
-DRAM pin and the cost of each block run.
-Exit 1 when a block run or a simulation of the logic fails or training flags a failure, 2 when run
-outside signoff.
+error map over every (Vref, delay) code pair with the margins of the trained point in it;
+5. the worst case (bench.worst_case): peak-distortion analysis of the read and write paths, the
+receive path's noise and jitter (ngspice .noise and transients of the preamp, the slicer and the
+strobe delay line at the trained codes), the statistical eye and the wake time.
+Prints (figures, from the model on block runs of this corner, all with the neighbours bit-aligned
+as in the lane bench): eye_height_mv, eye_width_ui, map_vref_margin_codes,
+map_delay_margin_codes; pda_height_mv, pda_width_ui (PDA at the slicer input, trained Vref,
+crosstalk and kickback at their worst), noise_mv_rms (at the slicer input, schematic),
+jitter_ps_rms (the strobe delay line's, schematic, with an assumed DRAM strobe jitter),
+timing_margin_ui (the statistical eye's opening at 1e-12: a model estimate with that noise and
+jitter), wake_us (the warm start's cycles in the RTL run at 500 MHz); and 'detail:' lines (not
+figures) with the codes, the read eye with the neighbours bit-aligned, with both offset by half a
+UI and with both quiet, the crosstalk responses' peaks, the write eye at the DRAM pin, the worst
+case's parts and the cost of each block run. The model's own eyes assume no noise or jitter.
+Exit 1 when a block run or a simulation of the logic or a worst-case run fails, training flags a
+failure or the PDA eye lies above the PRBS7 eye, 2 when run outside signoff.
 """
 from __future__ import annotations
 
@@ -33,8 +41,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import bringup, lane
-from meas import characterise, ngspice, prbs
+from bench import bringup, lane, worst_case
+from meas import characterise, ngspice, noise, prbs
+from model import pda, stateye
 from model.lane_model import ALIGNED, HALF_UI, QUIET, LaneModel
 from model.params import LaneParams
 
@@ -78,7 +87,7 @@ def main(argv: list[str] | None = None) -> int:
             return 2
     corner.run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        bu = bringup.bring_up(corner)
+        bu = bringup.bring_up(corner, wake=True)
     except bringup.BringUpError as exc:
         print(f"model: FAILED: {exc}", file=sys.stderr)
         return 1
@@ -100,11 +109,18 @@ def main(argv: list[str] | None = None) -> int:
     cases = {"aligned": ALIGNED, "half_ui": HALF_UI, "quiet": QUIET}
     xeyes = {k: (model.with_neighbours(n).read_eye(vref, delay),
                  model.with_neighbours(n).write_eye()) for k, n in cases.items()}
+    try:
+        wc = worst_case.evaluate(corner, bu, reye, reye_nokick, weye)
+    except (worst_case.WorstCaseError, noise.NoiseError, ngspice.SimulationError,
+            pda.PdaError, stateye.StatEyeError) as exc:
+        print(f"model: FAILED: worst case: {exc}", file=sys.stderr)
+        return 1
     res = {
         "eye_height_mv": reye.height * 1e3, "eye_width_ui": reye.width_ui,
         "map_vref_margin_codes": mv, "map_delay_margin_codes": md,
-        "noise_mv_rms": params.noise_v_rms * 1e3, "jitter_ps_rms": params.jitter_s_rms * 1e12,
+        **wc.figures,
     }
+    (corner.run_dir / "bathtub.json").write_text(json.dumps(wc.bathtub))
     (corner.run_dir / "model.json").write_text(json.dumps(
         {**res, "codes": codes.__dict__, "write_eye_height_mv": weye.height * 1e3,
          "write_eye_width_ui": weye.width_ui, "read_centre_delay_ps": reye.centre_delay * 1e12,
@@ -114,7 +130,8 @@ def main(argv: list[str] | None = None) -> int:
                             "write_eye_height_mv": w.height * 1e3,
                             "write_eye_width_ui": w.width_ui}
                         for k, (r, w) in xeyes.items()},
-         "costs_cpu_s": bu.cpu_s}, indent=1))
+         "costs_cpu_s": bu.cpu_s, "worst_case": wc.record, "worst_case_cpu_s": wc.cpu_s},
+        indent=1))
     for k, v in res.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     print(f"detail: codes pu {pu} pd {pd} tpu {tpu} (ZQ state machine on the ZQ model), vref {vref} "
@@ -124,7 +141,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"detail: model read eye {reye.height * 1e3:.1f} mV x {reye.width_ui:.3f} UI with the "
           f"slicers' kickback at delay code {delay}, {reye_nokick.height * 1e3:.1f} mV x "
           f"{reye_nokick.width_ui:.3f} UI without; write eye at the DRAM pin "
-          f"{weye.height * 1e3:.1f} mV x {weye.width_ui:.3f} UI; no noise or jitter assumed")
+          f"{weye.height * 1e3:.1f} mV x {weye.width_ui:.3f} UI; no noise or jitter assumed "
+          "in the eyes (the statistical eye below takes them)")
     print("detail: model read eye at the slicer input on the trained codes, with the slicers' "
           "kickback: " + "; ".join(f"{cases[k].describe()} {r.height * 1e3:.1f} mV x "
                                    f"{r.width_ui:.3f} UI" for k, (r, _) in xeyes.items())
@@ -149,8 +167,12 @@ def main(argv: list[str] | None = None) -> int:
           f"ps; preamp filter {params.preamp.tau1 * 1e12:.1f} / {params.preamp.tau2 * 1e12:.1f} "
           f"ps, delay {params.preamp.t_d * 1e12:.1f} ps, fit rms "
           f"{params.preamp.fit_rms * 1e3:.1f} mV")
+    for line in wc.details:
+        print(line)
     print("detail: block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in bu.cpu_s.items())
           + f", total {sum(bu.cpu_s.values()):.1f}")
+    print("detail: worst-case CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in wc.cpu_s.items())
+          + f", total {sum(wc.cpu_s.values()):.1f}")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 

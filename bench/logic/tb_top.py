@@ -87,7 +87,7 @@ class Bench:
         self.read_sent = prbs7(N_READ, SEED_READ)
         self.dram = None                 # what the DRAM stored from a write burst
         self.bursts = []                 # per read burst: vref, delay, nibbles, busy
-        self.trace = []                  # (step, vref, delay, errors) at each training burst's end
+        self.trace = []                  # (step, vref, delay, errors, ns) at each training burst's end
         self.words = []                  # (edge, idx, word) of mission read bursts
         self.latency = None              # clk2 cycles, word 0 of the last training check burst
         self.res = {}
@@ -168,7 +168,8 @@ class Bench:
                 if int(d.u_seq.map_busy_o.value):
                     step = "self-test map"
                 self.trace.append((step, int(d.vref_o.value), int(d.delay_o.value),
-                                   int(d.u_seq.last_errs_o.value)))
+                                   int(d.u_seq.last_errs_o.value),
+                                   float(cocotb.utils.get_sim_time(unit="ns"))))
 
     async def reg_write(self, addr: int, data: int):
         d = self.dut
@@ -234,7 +235,7 @@ async def run_training(b: Bench, ctrl: int) -> dict:
         "zq_fail_why": (status >> 7) & 7, "zq_fail": (status >> 10) & 1,
         "pu": zq & mask, "pd": (zq >> cw) & mask, "tpu": int(d.tpu_o.value),
         "vref": rd & mask, "delay": (rd >> cw) & mask, "align_bits": al,
-        "train_cycles": cycles, "train_ns": float(t1 - t0), "width": b.width,
+        "train_cycles": cycles, "train_ns": float(t1 - t0), "t0_ns": float(t0), "width": b.width,
     }
     res["fail_step"] = STEP_NAMES.get(res["fail_step_code"], "?") + \
         (" time-out" if res["timeout"] else "")
@@ -503,8 +504,10 @@ async def wake(dut):
     b = await get_bench(dut)
     r = b.res
     assert r.get("trained") == 1, "no trained state to wake from"
+    r["wake_trace_from"] = len(b.trace)       # the warm start's bursts follow the cold ones
     res = await run_training(b, 1 | (1 << 5))
-    r.update({"wake_ns": res["train_ns"], "wake_bursts": res["train_bursts"],
+    r.update({"wake_ns": res["train_ns"], "wake_cycles": res["train_cycles"],
+              "wake_bursts": res["train_bursts"],
               "wake_trained": res["trained"], "wake_vref": res["vref"], "wake_delay": res["delay"],
               "wake_pu": res["pu"], "wake_pd": res["pd"], "wake_align": res["align_bits"]})
     save(b)

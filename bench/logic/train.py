@@ -39,9 +39,13 @@ class Trained:
     zq_fail_why: int
     read_fail: bool            # the read was not trained (its steps failed, or did not run)
     fail_step: str             # '' when trained, else the step ('zq', 'read alignment', ...)
-    trace: list = field(default_factory=list)   # (step, vref, delay, errors) a burst
+    trace: list = field(default_factory=list)   # (step, vref, delay, errors[, ns]) a burst
     train_ns: float = 0.0      # simulated time from start to trained (or failed), ns
     bursts: int = 0
+    t0_ns: float = 0.0         # simulated time at which training started, ns (the trace's origin)
+    wake: dict | None = None   # the warm start after it, when asked for (train(..., wake=True)):
+                               # cycles (of the 500 MHz clock, counted in the RTL run), ns,
+                               # bursts, trained, trace; or {'error': why} when it failed
 
 
 class TrainError(RuntimeError):
@@ -76,25 +80,46 @@ def parse_result(path: Path) -> dict:
 
 
 def to_trained(res: dict) -> Trained:
+    """The cold training's result (the trace up to a warm start's first burst, when one ran)."""
+    n = res.get("wake_trace_from", len(res["trace"]))
     return Trained(pu=res["pu"], pd=res["pd"], tpu=res["tpu"], vref=res["vref"],
                    delay=res["delay"], align_bits=res["align_bits"],
                    deser_latency_cycles=res["deser_latency_cycles"],
                    zq_fail=bool(res["zq_fail"]), zq_fail_why=res["zq_fail_why"],
                    read_fail=not bool(res["trained"]), fail_step=res["fail_step"],
-                   trace=[tuple(t) for t in res["trace"]], train_ns=res.get("train_ns", 0.0),
-                   bursts=res.get("train_bursts", 0))
+                   trace=[tuple(t) for t in res["trace"][:n]], train_ns=res.get("train_ns", 0.0),
+                   bursts=res.get("train_bursts", 0), t0_ns=res.get("t0_ns", 0.0))
 
 
-def train(zq, lane, work: Path, width: int = 16) -> Trained:
-    """Train the logic around the models; a simulation that cannot run raises TrainError."""
+def wake_of(res: dict, failed_cases: list) -> dict:
+    """The warm start's record from a result that ran the `wake` test after `train`: its cycles,
+    time, bursts and trace, or {'error': ...} when it failed or left no record."""
+    if failed_cases or "wake_cycles" not in res or "wake_trace_from" not in res:
+        why = "failed" if failed_cases else "left no record"
+        return {"error": f"the warm start {why} (cases {failed_cases})"}
+    return {"cycles": int(res["wake_cycles"]), "ns": float(res["wake_ns"]),
+            "bursts": int(res["wake_bursts"]), "trained": bool(res["wake_trained"]),
+            "vref": res["wake_vref"], "delay": res["wake_delay"],
+            "trace": [tuple(t) for t in res["trace"][res["wake_trace_from"]:]]}
+
+
+def train(zq, lane, work: Path, width: int = 16, wake: bool = False) -> Trained:
+    """Train the logic around the models; a simulation that cannot run raises TrainError. With
+    wake, the same simulation then starts again warm (CTRL.warm: a wake from idle, from the
+    trained codes; tb_top's `wake` test) and Trained.wake holds its record. The logic runs as
+    it does without it: the warm start comes after the cold training has ended."""
     case = case_for(zq, lane, work, expect={"trained": True})
     try:
-        sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
-                testcase="train")
+        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+                    testcase=["train", "wake"] if wake else "train")
     except sim.SimError as e:
         raise TrainError(str(e)) from e
+    res = parse_result(Path(case["out"]))
     # A training that ends in a flagged failure is a result (the flags say so), not an error.
-    return to_trained(parse_result(Path(case["out"])))
+    tr = to_trained(res)
+    if wake:
+        tr.wake = wake_of(res, [n for n, ok in r.cases if not ok and n != "train"])
+    return tr
 
 
 def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2) -> dict:
