@@ -70,6 +70,10 @@ def trained_instants(model, delay_code: int, centre: float) -> dict:
     return {k: float(np.mean(v)) for k, v in out.items()}
 
 
+def _rate(x: float) -> str:
+    return "below 1e-30" if x < 1e-30 else f"{x:.2g}"
+
+
 def _fmt_eye(e) -> str:
     return f"{e.height * 1e3:.1f} mV x {e.width_ui:.3f} UI"
 
@@ -166,7 +170,8 @@ def evaluate(corner: characterise.Corner, bu, reye, reye_nokick, weye) -> WorstC
                           f"{span[1] * 1e12:.1f} ps after the bit leaves the DRAM)")
         + "; at the trained instants: " + "; ".join(
             f"{k} slicer {inst[k] * 1e12:.1f} ps, left {mg[k].left / model.ui:.3f} UI, right "
-            f"{mg[k].right / model.ui:.3f} UI, estimate {mg[k].ber:.2g}" for k in ("even", "odd")),
+            f"{mg[k].right / model.ui:.3f} UI, estimate {_rate(mg[k].ber)}"
+            for k in ("even", "odd")),
         f"detail: wake from idle to trained (logic around the model, warm start after training): "
         f"{wk['cycles']} cycles of the 500 MHz clock counted in the RTL run = "
         f"{wake_s * 1e6:.3f} us ({wk['bursts']} bursts; trained {wk['trained']} at Vref "

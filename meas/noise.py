@@ -673,7 +673,7 @@ def chain_slews(w: ngspice.Waveforms, chain: list[tuple[Stage, str, str]], t_lau
     for _, _, y in chain:
         v = w[f"v({_top(y)})"]
         s = v - vdd / 2
-        k = np.nonzero((s[:-1] * s[1:] < 0) & (t[:-1] > prev))[0]
+        k = np.nonzero(((s[:-1] < 0) != (s[1:] < 0)) & (t[:-1] > prev))[0]
         if k.size == 0:
             raise NoiseError(f"edge run: {y} does not cross vdd/2 after {prev:.4g} s")
         i = int(k[0])
