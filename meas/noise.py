@@ -9,9 +9,13 @@ Voltage noise, referred to the slicer input (outp - outn), the eye's own node:
   preamp  rx_preamp at its bias point with the pad at Vref: vref from the vref_dac at the trained
           code, both rx_slicer instances as load (clocks low, precharging), the pad behind the
           slice's termination and the DRAM's driver in parallel as one resistor (its thermal noise
-          counts). `.noise v(outp, outn)` from F_LO to 100 GHz: the output noise of the preamp,
-          the Vref DAC and the pad's source, which the preamp's output poles (near 9 GHz) band-limit
-          well inside the slicer's aperture (about 10 ps: a noise bandwidth near 50 GHz).
+          counts). `.noise v(outp, outn)` from F_LO to 1 THz: the output noise of the preamp, the
+          Vref DAC, the slicers' devices and the pad's source (ngspice's per-device totals give
+          each one's share). The band that matters is the one the slicer's aperture passes: the
+          output noise density is weighted by |H(f)|^2, H the Fourier transform of the input
+          pair's g_m(t) over its window (below) over its integral (H(0) = 1): a window of some
+          5 ps passes the preamp's output noise, which rolls off only slowly above its 20 GHz,
+          up to about 100 GHz.
   slicer  the StrongARM's input pair, integrating in saturation (first phase): with S_id =
           4 k T gamma g_m the channel noise of each input device, a window over which the pair
           integrates its differential current, and G = integral of g_m(t) dt over the window for
@@ -21,23 +25,27 @@ Voltage noise, referred to the slicer input (outp - outn), the eye's own node:
               sigma^2 = 2 k T gamma (G_p + G_n) / ((G_p + G_n) / 2)^2,
           (the noise charge 2 k T gamma G of each device against the signal charge G v_in / 2 on
           each side). The window: from the clock's edge while the device conducts in saturation
-          (v_ds > v_dssat, current above 1 % of its peak). gamma = S_id / (4 k T g_m) of the same
+          (v_ds >= v_dssat, current above 1 % of its peak). gamma = S_id / (4 k T g_m) of the same
           device alone, from `.noise` of its drain current at the bias of the window's largest
           g_m (white band, 3 to 30 GHz). Not in it: the latch's and the precharge's noise, which
           the first phase's gain divides down.
-  noise_mv_rms = sqrt(preamp^2 + slicer^2).
+  noise_mv_rms = sqrt(preamp^2 + slicer^2), at the slicer input.
 
 Jitter of the sampling clocks:
   delay line  strobe_delay at the trained code, stage by stage: its channel-connected stages from
           `in` to `out` (and to `outb`) are found from its netlist; each stage's input is held by a
-          bench source at the level that puts the stage's output at vdd/2 (a DC sweep), every third
-          stage in one deck, with a stage further on held at a rail wherever a free chain would be
-          three stages long (so that no long high-gain chain is left for the operating point);
-          `.noise` at the stage's output gives its own output noise (its input is held, so no
-          earlier stage's noise reaches it) from F_LO to 1 THz, and the stage's jitter is that
-          noise over its edge's slew at vdd/2, from one transient of the line at the code, driven
-          by the DRAM's strobe driver through the strobe's line as in the lane. The stages' jitter
-          adds in rss along the path (each edge passes each stage once).
+          bench source (a voltage source on the net, its name through the instance's hierarchy)
+          at the level that puts the stage's output at vdd/2, and `.noise` at the stage's output
+          gives its own output noise from F_LO to 1 THz (its input is held, so no earlier stage's
+          noise reaches it). Every third stage of each chain shares a deck; wherever a chain would
+          run three stages free after a held input, a stage's output is held at 0, so that no long
+          high-gain chain is left for the operating point. Each deck runs twice: first a DC sweep
+          of the held inputs' common base for the levels and the operating point at them
+          (wrnodev), then the noise runs from that operating point (.nodeset), each of which then
+          converges at once. The stage's jitter is its output noise over its edge's slew at
+          vdd/2, from one transient of the line at the code driven by the DRAM's strobe driver
+          through the strobe's line as in the lane; the stages' jitter adds in rss along the
+          chain (each edge passes each stage once).
   DRAM    the DRAM's strobe driver against its DQ drivers: DRAM_STROBE_JITTER_S, an assumption
           (the bench's DRAM model has no noise), not a measurement.
   jitter_ps_rms = sqrt(line^2 + DRAM^2), the worse of out and outb.

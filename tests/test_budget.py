@@ -65,9 +65,10 @@ def test_budget_terms_add_up_to_known_margins(tmp_path):
     # 0.5 - 0.05 - 0.02 - 0.03 = 0.4; less 2.5 ps, the worse skew 10 ps, 7 ps of jitter
     assert tt == pytest.approx([0.5, -0.05, -0.02, -0.03, 0.4, -0.02, -0.08, -0.056, 0.244])
     assert budget._v_rows(t["ff"]) is None
-    text = budget.section(t, run, "abc1234", {}, None)
+    text = budget.section(t, run, "abc1234", {})
     assert text.startswith(budget.BEGIN) and text.endswith(budget.END)
     assert "| **= margin left** | 201.0 | 199.0 | - |" in text
+    assert "| less the slicers' kickback at its worst (PDA) | -10.0 | -10.0 | - |" in text
     assert "holds no worst-case figures" in text and "abc1234" in text
 
 
@@ -80,13 +81,13 @@ def test_missing_or_garbled_input_stops_and_writes_nothing(tmp_path, monkeypatch
     run = _run(tmp_path)
     (run / "spec" / "lane" / "ss" / "lane.json").write_text("{")
     with pytest.raises(budget.BudgetError, match="garbled"):
-        budget.write(run, "abc", {}, None, "tt")
+        budget.write(run, "abc", {}, "tt")
     (run / "spec" / "lane" / "ss" / "lane.json").unlink()
     with pytest.raises(budget.BudgetError, match="missing"):
-        budget.write(run, "abc", {}, None, "tt")
+        budget.write(run, "abc", {}, "tt")
     run2 = _run(tmp_path / "b")
     with pytest.raises(budget.BudgetError, match="bathtub.json"):     # no plot data
-        budget.write(run2, "abc", {}, None, "tt")
+        budget.write(run2, "abc", {}, "tt")
     assert head.read_text() == f"# head\n\n{budget.BEGIN}\nold\n{budget.END}\n"
     assert list((root / "docs" / "plots").iterdir()) == []
     (run2 / "spec" / "values.csv").write_text("row,where,value\nslicer_offset,tt,ten\n")
@@ -110,7 +111,7 @@ def test_plots_from_a_run_folder(tmp_path, monkeypatch):
              ["read centring", 25, 14, 0], ["read check", 25, 14, 0]]
     (mdir / "bringup.json").write_text(json.dumps({"trained": {"trace": trace, "vref": 25,
                                                                "delay": 14}}))
-    budget.write(run, "abc", {}, None, "tt")
+    budget.write(run, "abc", {}, "tt")
     assert (root / "docs" / "plots" / "bathtub.png").stat().st_size > 1000
     assert (root / "docs" / "plots" / "training_trace.png").stat().st_size > 1000
     assert "margin left" in (root / "docs" / "datasheet.head.md").read_text()

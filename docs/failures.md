@@ -415,3 +415,21 @@ The figures of these notes come from working runs at tt with the lane run's head
   still turning when the edge enters the line (not probed). Fix: the delay bench keeps one code
   every 500 ps with its 75 ps lead. The strobe block run changes its code 62.5 ps ahead, as before,
   with one code every 500 ps; its delays at those codes may carry the same shortfall.
+- **The delay line's jitter from one `.noise` run of the whole line.** With the line biased at its
+  switching point by a slow feedback from outb to in, the operating point failed (gmin and source
+  stepping gave up, 25 s) or, with the feedback from n8, gave an output noise of 3.9e6 V at n8: every
+  stage linear at once multiplies the first stages' noise by the chain's gain, which no edge sees.
+  Fix: stage by stage (meas/noise.py), each stage's input held at its switching point and its own
+  output noise read over its own slew; 0.29 ps rms at tt over 12 stages. Holding inputs with a
+  stage two further on free still left long free chains, and each noise run's operating point took
+  gmin stepping (66 CPU s for the line); a stage held at a rail where a chain would run three stages
+  free, and the noise runs started from a first pass's operating point (.nodeset), took it to 18 s.
+- **The preamp's output noise not band-limited by 100 GHz.** With the slicers precharging (the
+  preamp's bias point) the output density was still 2.8 nV/sqrt(Hz) at 100 GHz, so an integral to
+  100 GHz depended on where it stopped. Fix: the sweep runs to 1 THz and the density is weighted by
+  the slicer's aperture (the transform of its input pair's g_m over its window): 1.77 mV against
+  2.05 mV unweighted at tt.
+- **The 1e-12 crossing of the bathtub off by a quarter of a ps.** The jitter's Gaussian sampled on
+  the 0.25 ps grid misplaced the crossing (its tail falls by a factor of six between samples at
+  7 sigma). Fix: a 0.05 ps grid, each point weighted by the jitter's probability over its bin; the
+  tests hold both ends within 0.05 ps of Q sigma.

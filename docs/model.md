@@ -14,7 +14,12 @@ SI units throughout (s, V).
 | `model/preamp.py` | rx_preamp as a Wiener model: `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
 | `model/lane_model.py` | `LaneModel`: read and write waveforms with the neighbours' crosstalk (`Neighbours`: `ALIGNED`, `HALF_UI`, `QUIET`), strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
-| `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training), the model's eye |
+| `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training and its warm start), the model's eye, the worst case |
+| `model/pda.py` | peak-distortion analysis, double-edge: `extremes` (the least and greatest waveform over every pattern), `crosstalk_extremes`, `read_eye` (slicer input), `write_eye` (DRAM pin), `pad_eye` |
+| `model/stateye.py` | the statistical eye: `bathtub` (the error rate over the sampling phase with Gaussian noise and jitter), `Bathtub.opening`, `margins` |
+| `meas/noise.py` | the noise and jitter runs: the preamp's `.noise` at its bias point, the slicer's integration window, the strobe delay line stage by stage, `measure` |
+| `bench/worst_case.py` | the model bench's worst case: PDA, noise and jitter, the statistical eye at the trained instants, the wake time, the budget's terms |
+| `report/budget.py` | the datasheet's voltage and timing budget and the bathtub and training-trace plots, from a sign-off run |
 | `bench/model_compare.py` | the model against a lane run of the transistors (`--neighbours` for the model's neighbours) |
 | `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
 
@@ -72,7 +77,9 @@ the state that reset sets, and `FramingRule` is the one place to change.
 
 Eyes: `meas.eye` (the definitions of the page of blocks and ports), on the lane's PRBS7 bits, delays
 0 to 1.5 ns. Errors: the stream aligned to the bits sent as the lane bench's checker does (the fewest
-errors over offsets 0..32). Noise and jitter: none (both 0 in `LaneParams` and printed by the bench).
+errors over offsets 0..32). Noise and jitter: none in the model's eyes (both 0 in `LaneParams`); the
+bench's `noise_mv_rms` and `jitter_ps_rms` are the worst case's (below), which the statistical eye
+takes.
 
 ## Block runs (meas/characterise.py), each one deck in the run folder
 
@@ -164,6 +171,92 @@ The read eyes are with the slicers clocked at the trained delay code; without th
 190.6 (tt), 156.6 (ss) and 228.4 mV (ff). The block runs cost 1,085 s (tt), 1,054 s (ss) and 960 s
 (ff) of CPU in that run.
 
+## The worst case (bench/worst_case.py, in the model bench)
+
+After the model's own eyes, the model bench makes the worst case on the same block runs and
+trained codes. Its figures are model figures (PDA, statistical eye, wake) or schematic figures
+(noise and jitter from ngspice runs of the blocks); none is a count of errors.
+
+Peak-distortion analysis (`model/pda.py`, double-edge). For an instant t after the cursor bit's
+boundary, v(t) = v_lo + b_-N D + sum_k e_k(t), where e_k is s_rise(t - k UI) for a 0 -> 1 change at
+boundary k, s_fall(t - k UI) for 1 -> 0, and 0 otherwise: each term depends on two adjacent bits,
+so the least and greatest v(t) over every pattern with the cursor fixed follow exactly from a
+recursion over the bits (dynamic programming over the two states of each bit). Included: the read
+path's two edge responses (the read run's fit, 24 UI), every other bit at its worst; each
+neighbour's crosstalk at its own worst pattern, bit-aligned as in the lane bench; the slicers'
+kickback at the trained delay code, the cursor's own edge by its decision and every other edge by
+its more harmful one, for the cursor on either slicer. The preamp enters as a bound: with h >= 0
+(a delay and two real poles) and F the static transfer, v_d(t) >= (h * F_dn(m1))(t) for a 1 and
+v_d(t) <= (h * F_up(M0))(t) for a 0, m1 and M0 the least and greatest pad voltage at each instant;
+it holds for every pattern and may be pessimistic by what the filter's few ps of memory let the
+worst patterns of nearby instants differ. `pda_height_mv` is the margin about the slicer's
+threshold (0) at the best phase at the trained Vref, as `eye_height_mv` is measured (not the full
+opening worst 1 - worst 0, which a detail line prints); `pda_width_ui` the span of phases with a
+margin above 0. The write path's PDA eye at the DRAM pin (about its own centre) is a detail. The
+bench fails when the PDA eye lies above the PRBS7 model eye at any delay. Tests: two known cursors
+give main - |pre| - |post| with either sign of either; unequal rise and fall in both orders against
+every pattern; a neighbour with a fractional offset against every pattern; no ISI gives the PRBS7
+eye exactly; garbled records fail.
+
+Noise and jitter (`meas/noise.py`, ngspice without KLU). At the slicer input: the preamp at its bias
+point (the pad at the Vref DAC's level at the trained code behind the termination and the DRAM's
+driver in parallel, vref from the real vref_dac, both slicers as load), `.noise v(outp, outn)` from
+1 MHz to 1 THz, weighted by the slicer's aperture |H(f)|^2 (H the Fourier transform of the input
+pair's g_m(t) over its window, H(0) = 1); and the slicer's own input-referred noise from its input
+pair's channel noise over the window in which it integrates in saturation, sigma^2 = 2 k T gamma
+(G_p + G_n) / ((G_p + G_n) / 2)^2 with G the integral of g_m over the window (one transient of the
+slicer, g_m from BSIM-CMG's operating variables) and gamma from `.noise` of one input device's drain
+current at the window's peak bias. `noise_mv_rms` is their rss at the slicer input. Jitter: the strobe
+delay line at the trained code stage by stage, each stage's own output noise with its input held at
+its switching point (`.noise`, 1 MHz to 1 THz) over its edge's slew in a transient of the line driven
+by the DRAM's strobe driver through the strobe's line, in rss along the chain to `out` and to
+`outb`; and an ASSUMED 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's
+DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
+
+Statistical eye (`model/stateye.py`): the PRBS7 model eye at the slicer input on the trained codes
+(with the kick), each bit's error probability with that Gaussian noise against the slicer's trip
+point (the slicer run's offset) and that Gaussian jitter of the sampling instant, averaged over the
+127 bits: BER(d) = (g * q)(d). `timing_margin_ui` is the bathtub's opening at 1e-12 (Q = 7.03);
+detail lines give the margins left and right of each slicer's trained instant (the clock edge at
+the trained delay code plus the slicer's sampling instant). An estimate with that noise and jitter,
+not a count.
+
+Wake (`wake_us`): the warm start that follows the cold training in the same Icarus simulation
+(CTRL.warm, tb_top's `wake` test), its cycles of the 500 MHz clock counted in the RTL run x 2 ns.
+The settling the sequence waits for is inside those cycles: zq_cal's SettleCycles (8) after each ZQ
+code step, the sequencer's BurstSettleCycles (4) after each burst's codes are set, and each burst's
+read latency (3 ns, the bench's DRAM).
+
+Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/budget_model_tt` at
+commit 93ad4a7 and the same at ss (`--out /work/runs/budget_model_ss`) at commit 9642658 (between
+them: the edge-crossing search also finds a sample that lands exactly on vdd/2, and a detail line's
+format). Trained codes tt: Vref 25, delay 14; ss: Vref 25, delay 41.
+
+| figure | tt | ss |
+|---|---|---|
+| PRBS7 model read eye (the bench's eye_height_mv, eye_width_ui) | 217.8 mV x 0.838 UI | 171.3 mV x 0.824 UI |
+| PDA read eye, crosstalk and kick at their worst (pda_height_mv, pda_width_ui) | 199.6 mV x 0.780 UI | 149.1 mV x 0.767 UI |
+| PDA read eye without crosstalk / without the kick / without either | 211.6 x 0.867 / 199.6 x 0.766 / 211.9 mV x 0.860 UI | 172.2 x 0.856 / 154.2 x 0.759 / 164.5 mV x 0.853 UI |
+| PDA opening, worst 1 - worst 0 | 400.1 mV | 301.5 mV |
+| PDA write eye at the DRAM pin, with / without crosstalk (PRBS7 model) | 87.0 / 96.6 mV (96.3 mV) | 87.3 / 90.8 mV (94.4 mV) |
+| preamp output noise through the aperture (1 MHz to 1 THz without it) | 1.77 mV (2.05 mV) | 1.90 mV (2.20 mV) |
+| of it, without the aperture: preamp / Vref DAC / slicers / pad source | 1.87 / 0.50 / 0.61 / 0.30 mV | 2.03 / 0.42 / 0.68 / 0.26 mV |
+| slicer input pair (gamma, window, integral of g_m) | 1.11 mV (1.60, 4.8 ps, 21.6 fF) | 1.32 mV (1.34, 5.4 ps, 16.0 fF) |
+| noise_mv_rms (slicer input) | 2.08 mV | 2.31 mV |
+| strobe delay line's jitter, out / outb | 0.290 / 0.310 ps | 0.550 / 0.552 ps |
+| jitter_ps_rms (with the assumed 1.0 ps of the DRAM) | 1.05 ps | 1.14 ps |
+| timing_margin_ui (bathtub at 1e-12, estimate) | 0.730 UI | 0.700 UI |
+| even / odd slicer at the trained instant, left and right at 1e-12 | 0.452, 0.278 / 0.474, 0.256 UI | 0.330, 0.370 / 0.315, 0.385 UI |
+| wake_us (cycles, bursts) | 6.552 us (3,276, 83) | 6.752 us (3,376, 87) |
+
+The wake misses the specification's 5 us at both corners (a stretch row): the warm start reruns ZQ
+calibration (about 2.4 us) and then refines the centre one code a burst (docs/logic.md). The
+preamp's gain falls to 1/sqrt(2) at 24.0 GHz (tt) and 21.2 GHz (ss) in these decks, where the
+slicers precharge and load the outputs lightly. The worst case cost 24.0 CPU s (tt, a loaded
+machine) and 17.9 CPU s (ss), of which the delay line's stage runs 18.9 and 10.0 s; the warm start
+added about 6 CPU s to the training's simulation; the whole model point 576.5 (tt) and 416.3 CPU s
+(ss), against 6.1 to 6.6 CPU minutes in the sign-off run of commit ba1b84a.
+
 ## Known limits
 
 - The paths are fitted as linear with two edge responses on one pattern at one set of codes; the
@@ -177,3 +270,10 @@ The read eyes are with the slicers clocked at the trained delay code; without th
   the record as measured with both deciding alike.
 - One sampling phase per mux window: the four windows of tx_mux4 are not told apart.
 - The slicer offset is a figure of the bench: -2.9 mV with 8 ps clock edges, +2.9 mV with 20 ps.
+- The worst case's jitter holds an assumed 1.0 ps rms for the DRAM's strobe driver, and its noise
+  leaves out the slicers' latch and precharge, the slicers' clock buffers and any supply noise; the
+  statistical eye takes both as Gaussian and the PRBS7 bits as the only patterns.
+- The model takes the Vref DAC and the delay line as settled at every burst. The sequencer waits
+  4 cycles (8 ns) after a burst's codes change and the strobe comes 3 ns after rx_en, 11 ns in all,
+  against the DAC's full-scale settling to 1 mV of 15.6 ns at tt and 26.2 ns at ss (its block bench,
+  vref_dac's header); the centring's map steps Vref by up to 60 codes between rows. Not simulated.
