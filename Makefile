@@ -57,7 +57,8 @@ check: test ## the tests, then the whole sign-off run, as CI runs it
 logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, and its reset test
 	$(PY) -m bench.logic.run
 
-datasheet: $(VENV)/stamp ## docs/datasheet.md, the README's results and performance tables, from the last whole run
+datasheet: $(VENV)/stamp ## docs/datasheet.md (with its budget and plots), the README's results and performance tables, from the last whole run
+	$(PY) -m report.budget $(RUN) $$(git rev-parse --short HEAD)
 	$(PY) -m report.datasheet $(RUN)
 	$(PY) -m report.perf $(RUN)
 	$(PY) -m report.wire_loads $(RUN) --commit $$(git rev-parse --short HEAD)

@@ -40,9 +40,9 @@ Jitter of the sampling clocks:
           noise reaches it). Every third stage of each chain shares a deck; wherever a chain would
           run three stages free after a held input, a stage's output is held at 0, so that no long
           high-gain chain is left for the operating point. Each deck runs twice: first a DC sweep
-          of the held inputs' common base for the levels and the operating point at them
-          (wrnodev), then the noise runs from that operating point (.nodeset), each of which then
-          converges at once. The stage's jitter is its output noise over its edge's slew at
+          of the held inputs' common base for the levels and a second sweep that reaches the
+          operating point at them by continuation (wrnodev), then the noise runs from that
+          operating point (.nodeset), each of which then converges at once. The stage's jitter is its output noise over its edge's slew at
           vdd/2, from one transient of the line at the code driven by the DRAM's strobe driver
           through the strobe's line as in the lane; the stages' jitter adds in rss along the
           chain (each edge passes each stage once).
@@ -75,6 +75,7 @@ SLICER_CLK_T0 = 0.5e-9       # s, the slicer window run's clock edge (after the 
 SLICER_T_STOP = SLICER_CLK_T0 + 0.12e-9
 SLICER_STEP = 0.2e-12        # s, its step and output grid (the window lasts some 5 ps)
 STAGE_SWEEP = (0.3, 0.7, 1 / 100)    # x vdd: the held inputs' common sweep, start, stop, step
+STAGE_STEPS_TO_LEVEL = 40            # steps of the second sweep, from the start to the levels
 EDGE_T0 = 0.5e-9             # s, the slew run's measured launch (one period of warm-up before)
 
 
@@ -558,9 +559,9 @@ def _held(group: dict) -> list[str]:
 
 def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | None) -> list[str]:
     """The stage decks' circuit: strobe_delay at the code with its loads; each held input a
-    source Vh<k> (ac 1, the noise runs' input) on a common base Vb (at the sweep's start, or at
-    0 with each Vh<k> at its level when levels are given); `in` at 0 unless it is held; the
-    group's rail nets at 0."""
+    source Vh<k> (ac 1, the noise runs' input) on a common base Vb: Vb at the sweep's start and
+    every Vh<k> at 0, or, with the levels, Vb at the first level and each Vh<k> at its level less
+    that; `in` at 0 unless it is held; the group's rail nets at 0."""
     text = ch._netlist_text(c)
     held = _held(group)
     L = ch._head(c, f"strobe_delay stage noise at code {code}: held inputs " + ", ".join(held)
@@ -570,18 +571,22 @@ def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | N
     L += _code_levels("dl", code)
     if "in" not in held:
         L.append("Vin strobe 0 dc 0")
-    L.append(f"Vb hb 0 dc {0.0 if levels else STAGE_SWEEP[0] * c.vdd:.6g}")
+    base = levels[0] if levels else STAGE_SWEEP[0] * c.vdd
+    L.append(f"Vb hb 0 dc {base:.9g}")
     for k, x in enumerate(held):
-        L.append(f"Vh{k} {_top(x)} hb dc {levels[k] if levels else 0.0:.9g} ac 1")
+        L.append(f"Vh{k} {_top(x)} hb dc {levels[k] - base if levels else 0.0:.9g} ac 1")
     for k, y in enumerate(group["rail"]):
         L.append(f"Vr{k} {_top(y)} 0 dc 0")
     return L
 
 
 def deck_stage_levels(c: ch.Corner, code: int, group: dict) -> str:
-    """The first pass: one DC sweep of the base Vb gives, for each held input, the level at which
-    its stage's first output crosses vdd/2 (`meas`); then the operating point at those levels,
-    its node voltages written by wrnodev (the second pass's .nodeset)."""
+    """The first pass: a DC sweep of the base Vb (every held input on it) gives, for each held
+    input, the level at which its stage's first output crosses vdd/2 (`meas`); a second sweep,
+    with each Vh<k> at its level less the first one's, runs the base from the start up to the
+    first level, so that its last point (reached by continuation from inputs at rest, where an
+    operating point from scratch may fail) is the operating point at every level, which wrnodev
+    writes for the second pass's .nodeset."""
     held = _held(group)
     first_y = {x: next(y for xx, y in group["measure"] if xx == x) for x in held}
     a, b, st = STAGE_SWEEP
@@ -591,23 +596,18 @@ def deck_stage_levels(c: ch.Corner, code: int, group: dict) -> str:
     for k, x in enumerate(held):
         L.append(f"meas dc vh{k} when v({_top(first_y[x])})={c.vdd / 2:.6g} cross=1")
     for k in range(len(held)):
-        L.append(f"alter Vh{k} dc = $&vh{k}")
-    L += ["alter Vb dc = 0", "op",
-          "print " + " ".join(f"v({_top(y)})" for _, y in group["measure"]),
+        L += [f"let off{k} = vh{k} - vh0", f"alter Vh{k} dc = $&off{k}"]
+    L += [f"let step2 = (vh0 - {a * c.vdd:.6g}) / {STAGE_STEPS_TO_LEVEL}",
+          f"dc Vb {a * c.vdd:.6g} $&vh0 $&step2",
           "wrnodev nodes.txt", "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
-def stage_levels(r: Run, group: dict, vdd: float) -> tuple[list[float], list[str]]:
-    """The held levels of the first pass and its operating point as .nodeset lines (the
-    circuit's own nodes; the devices' inner nodes left to the solver). Every measured output
-    must sit within 10 % of vdd of vdd/2."""
+def stage_levels(r: Run, group: dict) -> tuple[list[float], list[str]]:
+    """The held levels of the first pass, and its last operating point as .nodeset lines (the
+    circuit's own nodes; the devices' inner nodes are left to the solver)."""
     held = _held(group)
     lv = ngspice.parse_values(r.log, [f"vh{k}" for k in range(len(held))])
-    outs = ngspice.parse_values(r.log, [f"v({_top(y)})" for _, y in group["measure"]])
-    for name, v in outs.items():
-        if abs(v - vdd / 2) > 0.1 * vdd:
-            raise NoiseError(f"stage run {r.name}: {name} = {v:.4f} V, not at vdd/2")
     p = r.folder / "nodes.txt"
     if not p.is_file():
         raise NoiseError(f"stage run {r.name} wrote no node voltages")
@@ -624,11 +624,13 @@ def stage_levels(r: Run, group: dict, vdd: float) -> tuple[list[float], list[str
 def deck_stages(c: ch.Corner, code: int, group: dict, levels: list[float],
                 nodeset: list[str]) -> str:
     """The second pass: the held inputs at their levels, the first pass's operating point as
-    .nodeset (so that each noise run's operating point converges at once), and `.noise` at each
-    measured output with its held input as the input source."""
+    .nodeset (so that each run's operating point converges at once), the measured outputs
+    printed at it, and `.noise` at each measured output with its held input as the input
+    source."""
     held = _held(group)
     L = _stage_circuit(c, code, group, levels) + nodeset
-    L += [".control", "set num_threads=1"]
+    L += [".control", "set num_threads=1", "op", "echo outputs",
+          "print " + " ".join(f"v({_top(y)})" for _, y in group["measure"]), "echo end outputs"]
     for x, y in group["measure"]:
         k = held.index(x)
         L += [f"echo stage {x} {y}",
@@ -638,8 +640,15 @@ def deck_stages(c: ch.Corner, code: int, group: dict, levels: list[float],
     return "\n".join(L)
 
 
-def stage_noise(r: Run, group: dict) -> dict[tuple[str, str], float]:
-    """V rms at each measured stage's output."""
+def stage_noise(r: Run, group: dict, vdd: float) -> dict[tuple[str, str], float]:
+    """V rms at each measured stage's output, which must sit within 10 % of vdd of vdd/2."""
+    m = re.search(r"^outputs\s*$(.*?)^end outputs\s*$", r.log, re.M | re.S)
+    if not m:
+        raise NoiseError(f"stage noise run {r.name}: no operating point printed")
+    outs = ngspice.parse_values(m.group(1), [f"v({_top(y)})" for _, y in group["measure"]])
+    for name, v in outs.items():
+        if abs(v - vdd / 2) > 0.1 * vdd:
+            raise NoiseError(f"stage run {r.name}: {name} = {v:.4f} V, not at vdd/2")
     out = {}
     for x, y in group["measure"]:
         m = re.search(rf"^stage {re.escape(x)} {re.escape(y)}\s*$(.*?)^end {re.escape(x)} "
@@ -754,10 +763,10 @@ def measure(c: ch.Corner, vref_code: int, delay_code: int, v_pad: float, r_pad: 
     for k, gr in enumerate(stage_groups(list(chains.values()))):
         r = _run(c, f"stages{k}_op", deck_stage_levels(c, delay_code, gr))
         cpu["line stages"] += r.cpu_s
-        levels, nodeset = stage_levels(r, gr, c.vdd)
+        levels, nodeset = stage_levels(r, gr)
         r = _run(c, f"stages{k}", deck_stages(c, delay_code, gr, levels, nodeset))
         cpu["line stages"] += r.cpu_s
-        noise_at.update(stage_noise(r, gr))
+        noise_at.update(stage_noise(r, gr, c.vdd))
     nets = sorted({y for ch_ in chains.values() for _, _, y in ch_})
     t_stop = EDGE_T0 + ch.UI + max(t_out, t_outb) + 60e-12
     r = _run(c, "edges", deck_edges(c, delay_code, nets, t_stop))

@@ -42,6 +42,16 @@ SOURCE = {"lane": "schematic, transistors (model_* rows: the model against them)
           "model": "model", "logic": "logic around the model", "flow": "gate-level layout"}
 
 
+# Rows of a bench whose figure comes from elsewhere than the bench's usual source.
+ROW_SOURCE = {"noise_assumed": "schematic (.noise of the preamp, the slicer's window)",
+              "jitter_assumed": "schematic (the strobe delay line's stages) and an assumed DRAM "
+                                "strobe jitter",
+              "timing_margin": "model estimate (statistical eye, stated noise and jitter)",
+              "pda_height": "model (peak-distortion analysis)",
+              "pda_width": "model (peak-distortion analysis)",
+              "wake": "logic around the model"}
+
+
 class DatasheetError(RuntimeError):
     """An input of the generator is missing or garbled."""
 
@@ -104,7 +114,8 @@ def table(rows: list[Row], names: list[str] | None = None) -> str:
     out = ["| row | what | limit | worst | unit | corner | status | from |", "|---|---|---|---|---|---|---|---|"]
     for row in chosen:
         out.append(f"| {row.name} | {row.about.replace('|', '/')} | {row.limit} | {row.worst or '-'} | {row.unit} | "
-                   f"{row.where or '-'} | {row.status} | {SOURCE.get(row.bench, row.bench)} |")
+                   f"{row.where or '-'} | {row.status} | "
+                   f"{ROW_SOURCE.get(row.name, SOURCE.get(row.bench, row.bench))} |")
     return "\n".join(out)
 
 

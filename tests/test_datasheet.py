@@ -40,3 +40,12 @@ def test_unknown_row_fails(tmp_path):
     folder = _run(tmp_path, HEAD + "| a row of no limit | at most 1 | 0 | x | tt | 0 | 0 | met |\n")
     with pytest.raises(datasheet.DatasheetError, match="not in the locked limits"):
         datasheet.read_run(folder)
+
+
+def test_a_model_row_from_the_schematic_says_so():
+    rows = [datasheet.Row("noise_assumed", "noise", "", "2.1", "mV", "tt", "measured", "model"),
+            datasheet.Row("model_eye_height", "eye", "at least 100", "171", "mV", "ss", "met",
+                          "model")]
+    t = datasheet.table(rows)
+    assert "| schematic (.noise of the preamp, the slicer's window) |" in t
+    assert t.splitlines()[-1].endswith("| model |")

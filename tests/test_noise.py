@@ -203,3 +203,18 @@ def test_chain_slews_follow_the_edge_down_the_chain(tmp_path):
                                                                                  rel=1e-6)
     with pytest.raises(noise.NoiseError, match="does not cross"):
         noise.chain_slews(w, chain, 300e-12, 0.7)
+
+
+def test_stage_noise_reads_each_output_and_checks_its_level(tmp_path):
+    group = {"measure": [("n3", "n4"), ("a1", "a2")], "rail": []}
+    log = ("Circuit: * strobe_delay stage noise\noutputs\nv(xdly.n4) = 3.52e-01\n"
+           "v(xdly.a2) = 3.40e-01\nend outputs\nstage n3 n4\nonoise_total = 4.7e-03\nend n3 n4\n"
+           "stage a1 a2\nonoise_total = 6.8e-03\nend a1 a2\n")
+    out = noise.stage_noise(noise.Run("s", log, tmp_path, 0.0), group, 0.7)
+    assert out == {("n3", "n4"): 4.7e-3, ("a1", "a2"): 6.8e-3}
+    bad = log.replace("v(xdly.a2) = 3.40e-01", "v(xdly.a2) = 6.90e-01")
+    with pytest.raises(noise.NoiseError, match="not at vdd/2"):
+        noise.stage_noise(noise.Run("s", bad, tmp_path, 0.0), group, 0.7)
+    with pytest.raises(noise.NoiseError, match="no output"):
+        noise.stage_noise(noise.Run("s", log.replace("stage a1 a2\n", ""), tmp_path, 0.0), group,
+                          0.7)
