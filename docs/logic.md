@@ -104,7 +104,10 @@ are read back through the register block. `deser_latency_cycles` is counted in t
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
 step_log2)` trains and then runs the RTL's self-test map; `train_and_wake(zq, lane, work, width)`
-trains, then starts again warm, and gives the wake's simulated time.
+trains, then starts again warm, and gives the wake's simulated time. `train(..., wake=True)` runs
+the same warm start in the training's own simulation and keeps its cycles, time, bursts and trace
+apart from the cold training's (`Trained.wake`): the model bench's `wake_us` (docs/model.md). Each
+trace entry is (step, Vref code, delay code, errors, simulated ns at the burst's end).
 
 Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
 models (made up, bench/logic/standin.py) at commit 072a505: pu 30, pd 29, vref 30, delay 26,

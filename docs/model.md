@@ -227,10 +227,10 @@ The settling the sequence waits for is inside those cycles: zq_cal's SettleCycle
 code step, the sequencer's BurstSettleCycles (4) after each burst's codes are set, and each burst's
 read latency (3 ns, the bench's DRAM).
 
-Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/budget_model_tt` at
-commit 93ad4a7 and the same at ss (`--out /work/runs/budget_model_ss`) at commit 9642658 (between
-them: the edge-crossing search also finds a sample that lands exactly on vdd/2, and a detail line's
-format). Trained codes tt: Vref 25, delay 14; ss: Vref 25, delay 41.
+Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/budget_model_tt2`
+and the same at ss (`--out /work/runs/budget_model_ss2`), both at commit 38a92a9 (the runs of
+commits 93ad4a7 and 9642658, `/work/runs/budget_model_tt` and `budget_model_ss`, gave the same
+figures with the stage runs' operating points found from scratch). Trained codes tt: Vref 25, delay 14; ss: Vref 25, delay 41.
 
 | figure | tt | ss |
 |---|---|---|
@@ -252,10 +252,12 @@ format). Trained codes tt: Vref 25, delay 14; ss: Vref 25, delay 41.
 The wake misses the specification's 5 us at both corners (a stretch row): the warm start reruns ZQ
 calibration (about 2.4 us) and then refines the centre one code a burst (docs/logic.md). The
 preamp's gain falls to 1/sqrt(2) at 24.0 GHz (tt) and 21.2 GHz (ss) in these decks, where the
-slicers precharge and load the outputs lightly. The worst case cost 24.0 CPU s (tt, a loaded
-machine) and 17.9 CPU s (ss), of which the delay line's stage runs 18.9 and 10.0 s; the warm start
-added about 6 CPU s to the training's simulation; the whole model point 576.5 (tt) and 416.3 CPU s
-(ss), against 6.1 to 6.6 CPU minutes in the sign-off run of commit ba1b84a.
+slicers precharge and load the outputs lightly. The worst case cost 13.2 CPU s (tt) and 16.8 CPU s
+(ss), of which the delay line's stage runs 8.3 and 12.2 s and its edge run 2.8 and 2.9 s; the warm
+start adds its 83 or 87 bursts to the training's 341 or 340 in the same simulation (about 6 CPU s,
+estimated from a run outside signoff, /work/runs/budget_scratch/wake1: 28.9 CPU s for both); the
+whole model point took 361.4 (tt) and 307.5 CPU s (ss), against 6.1 and 6.3 CPU minutes in the
+sign-off run of commit ba1b84a (the machine's load moves these by tens of %).
 
 ## Known limits
 
