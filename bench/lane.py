@@ -63,6 +63,15 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     bring-up (meas.regeneration; about 20 CPU s at tt, against some 2,000 of the point).
   rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
     from its rusage) / bits.
+Self-test map points (--map-point, `make selftest-map`; none, the default, is the sign-off run):
+the model's error map of this bring-up (model.read_error_map, every code pair, the 127 read bits)
+gives five points (bench.selftest_map.pick_points): the trained centre, and the last passing code
+of the passing run through it at each end along the trained delay line (vref_low, vref_high) and
+along the trained Vref line (delay_low, delay_high). The transient runs at the chosen point's Vref
+and delay codes (the ZQ codes and the word alignment stay the trained ones; trained_codes is 1
+only at the centre), and map_point.json holds the point, the map, the model's read errors at that
+point over the same 127 bits at the trained alignment, and, once the transient has run, the
+transistors' read errors (or the failure's reason).
 Cost: .options klu and OPTIONS, `save` of exactly the written vectors, largest step MAX_STEP, a 1 ns
 settle before the write and the run's end at T_STOP (docs/cost.md).
 """
@@ -611,6 +620,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dram", default="bench/models/dram.sp", help="DRAM model file")
     ap.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
                     help="largest internal time step of the transient, ps (output stays on 1 ps)")
+    ap.add_argument("--map-point", default="none",
+                    help="run at a point of the model's self-test map: none (the trained codes, the "
+                    "sign-off run), centre, vref_low, vref_high, delay_low or delay_high")
     ap.add_argument("--neighbour-offset-ui", type=float, default=0.0,
                     help="shift of both neighbours' bit times against the victim's, UI (default 0, "
                     "bit-aligned: the sign-off case; positive is later)")
@@ -621,6 +633,11 @@ def main(argv: list[str] | None = None) -> int:
     if not abs(args.neighbour_offset_ui) <= MAX_NEIGHBOUR_OFFSET_UI:
         print(f"lane: --neighbour-offset-ui {args.neighbour_offset_ui} is outside "
               f"+-{MAX_NEIGHBOUR_OFFSET_UI:g} UI", file=sys.stderr)
+        return 2
+    from bench import selftest_map
+    if args.map_point not in ("none",) + selftest_map.POINTS:
+        print(f"lane: --map-point {args.map_point!r} is none or one of "
+              f"{', '.join(selftest_map.POINTS)}", file=sys.stderr)
         return 2
     print(f"detail: both neighbours' bit times {args.neighbour_offset_ui:+g} UI from the victim's "
           f"(0: bit-aligned, the sign-off case)")
@@ -664,10 +681,20 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     codes = {"pu": tr.pu, "pd": tr.pd, "tpu": tr.tpu, "vr": tr.vref, "dl": tr.delay}
     align = tr.align_bits - len(PREAMBLE)   # training aligns on the PRBS; measure() on the burst
+    mp = None
+    if args.map_point != "none":
+        try:
+            mp = selftest_map.MapPoint.at(model, tr, args.map_point)
+        except ValueError as exc:
+            print(f"lane: FAILED in picking the self-test map point: {exc}", file=sys.stderr)
+            return 1
+        codes["vr"], codes["dl"] = mp.vref, mp.delay
+        mp.save(run_dir / "map_point.json")
+        print(mp.describe())
     try:
         m_weye = model.write_eye()
         sampler = write_sampler(m_weye, vdd)
-        m_reye = model.read_eye(tr.vref, tr.delay)
+        m_reye = model.read_eye(codes["vr"], codes["dl"])
         op_path = run_dir / "vref_op.sp"
         op_path.write_text(vref_op_deck(header, netlist, models[0], codes["vr"]))
         vref_op = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))["vref"]
@@ -679,10 +706,18 @@ def main(argv: list[str] | None = None) -> int:
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
         res = measure(wf, text, vdd, sampler, align, vref_op,
                       bu.params.slicer.t_sample, bu.params.slicer.offset,
-                      tr.deser_latency_cycles, trained=1, sampler_from_model=1)
+                      tr.deser_latency_cycles, sampler_from_model=1,
+                      trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)))
     except (ngspice.SimulationError, ValueError) as exc:
+        if mp is not None:
+            mp.failed(str(exc))
+            mp.save(run_dir / "map_point.json")
         print(f"lane: FAILED: {exc}", file=sys.stderr)
         return 1
+    if mp is not None:
+        mp.done(res.read_errors, res.read_bits, res.write_errors, res.eye_height_mv,
+                res.eye_width_ui, m_reye.height * 1e3, m_reye.width_ui, ngspice.cpu_seconds())
+        mp.save(run_dir / "map_point.json")
     h_err = abs(m_reye.height * 1e3 - res.eye_height_mv) / abs(res.eye_height_mv) * 100
     w_err = (abs(m_reye.width_ui - res.eye_width_ui) / res.eye_width_ui * 100
              if res.eye_width_ui > 0 else float("inf"))
@@ -701,8 +736,10 @@ def main(argv: list[str] | None = None) -> int:
     print(f"height_error_pct = {h_err:.6g}")
     print(f"width_error_pct = {w_err:.6g}")
     # details, not figures (no '=')
+    if mp is not None:
+        print(mp.describe())
     print(f"detail: trained codes pu {tr.pu} pd {tr.pd} tpu {tr.tpu} vref {tr.vref} delay "
-          f"{tr.delay}, word alignment {tr.align_bits} bits into the demux stream for the first PRBS "
+          f"{tr.delay}, the run's vref {codes['vr']} delay {codes['dl']}, word alignment {tr.align_bits} bits into the demux stream for the first PRBS "
           f"bit (the model's own: {model.read_offset_bits(tr.delay, tr.vref)}), deserialiser "
           f"{tr.deser_latency_cycles} clk2 cycles (RTL run)")
     print(f"detail: model read eye {m_reye.height * 1e3:.1f} mV x {m_reye.width_ui:.3f} UI, "

@@ -11,16 +11,18 @@ Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST): bench.bringup.bri
   3. training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models finds the
      Vref and delay codes and the word alignment;
 then 4. the model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
-slicers clocked at the trained delay code, so with their kickback), by meas.eye, and the model's
-error map over every (Vref, delay) code pair with the margins of the trained point in it.
+slicers clocked at the trained delay code, so with their kickback), by meas.eye, and the
+self-test error map over every (Vref, delay) code pair (bench.selftest_map: the logic's error_map
+in Icarus around the model after training, held to the model's Python map at every code pair)
+with the margins of the trained point in it.
 Prints (figures, from the model on block runs of this corner): eye_height_mv, eye_width_ui,
 map_vref_margin_codes, map_delay_margin_codes, noise_mv_rms, jitter_ps_rms (both 0: the model
 assumes no random noise or jitter), all with the neighbours bit-aligned as in the lane bench; and
 'detail:' lines (not figures) with the codes, the read eye with the neighbours bit-aligned, with
 both offset by half a UI and with both quiet, the crosstalk responses' peaks, the write eye at the
 DRAM pin and the cost of each block run.
-Exit 1 when a block run or a simulation of the logic fails or training flags a failure, 2 when run
-outside signoff.
+Exit 1 when a block run or a simulation of the logic fails, training flags a failure, or the
+self-test map differs from the model's Python map, 2 when run outside signoff.
 """
 from __future__ import annotations
 
@@ -33,8 +35,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import bringup, lane
-from meas import characterise, ngspice, prbs
+from bench import bringup, selftest_map
+from meas import characterise, ngspice
 from model.lane_model import ALIGNED, HALF_UI, QUIET, LaneModel
 from model.params import LaneParams
 
@@ -50,13 +52,6 @@ class Codes:
     train_interim: bool
     vref_margin: int        # codes from the trained point to the nearest erring Vref code
     delay_margin: int       # codes from the trained point to the nearest erring delay code
-
-
-def _run_margin(line: np.ndarray, k: int) -> int:
-    n = line.size
-    lo = next((k - j for j in range(k - 1, -1, -1) if line[j] != 0), k + 1)
-    hi = next((j - k for j in range(k + 1, n) if line[j] != 0), n - k)
-    return int(min(lo, hi))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -84,10 +79,12 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     params, model, tr = bu.params, bu.model, bu.trained
     pu, pd, tpu, vref, delay = tr.pu, tr.pd, tr.tpu, tr.vref, tr.delay
-    emap = model.read_error_map(prbs.prbs7(lane.N_PRBS, lane.SEED_READ))
-    np.savetxt(corner.run_dir / "error_map.txt", emap, fmt="%d",
-               header="read errors of the model, rows Vref code 0..63, columns delay code 0..63")
-    mv, md = _run_margin(emap[:, delay], vref), _run_margin(emap[vref, :], delay)
+    try:
+        smap = selftest_map.model_map(bu.zq, model, tr, corner.run_dir, bringup.WIDTH)
+    except (selftest_map.MapError, ValueError) as exc:
+        print(f"model: FAILED: the self-test map: {exc}", file=sys.stderr)
+        return 1
+    mv, md = smap.vref_margin, smap.delay_margin
     codes = Codes(pu, pd, tpu, vref, delay, zq_interim=False, train_interim=False,
                   vref_margin=mv, delay_margin=md)
     if model.neighbours != ALIGNED:
@@ -149,6 +146,8 @@ def main(argv: list[str] | None = None) -> int:
           f"ps; preamp filter {params.preamp.tau1 * 1e12:.1f} / {params.preamp.tau2 * 1e12:.1f} "
           f"ps, delay {params.preamp.t_d * 1e12:.1f} ps, fit rms "
           f"{params.preamp.fit_rms * 1e3:.1f} mV")
+    for line in smap.details:
+        print(line)
     print("detail: block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in bu.cpu_s.items())
           + f", total {sum(bu.cpu_s.values()):.1f}")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")

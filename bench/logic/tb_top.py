@@ -97,8 +97,9 @@ class Bench:
         its state, so every test starts them again."""
         d = self.dut
         Clock(d.clk_i, CLK_PS, unit="ps").start()
-        Clock(d.clk_tx_i, CLK_TX_PS, unit="ps").start()
-        cocotb.start_soon(self.comparator())
+        self.clk_tx = Clock(d.clk_tx_i, CLK_TX_PS, unit="ps")
+        self.clk_tx.start()
+        self.cmp_task = cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.strobe())
         cocotb.start_soon(self.burst_watch())
 
@@ -403,6 +404,12 @@ async def error_map(dut):
     b = await get_bench(dut)
     assert b.res.get("trained") == 1, "no trained alignment for the map"
     step_log2 = int(b.case.get("map_step_log2", MAP_STEP_LOG2))
+    if b.case.get("map_tx_quiet"):
+        # The map's cost (bench.selftest_map): the transmit clock and the ZQ comparator's process
+        # stop while the map runs; the transmit side is held in reset (tx_en low) and the
+        # comparator is not enabled then, which every point checks.
+        b.clk_tx.stop()
+        b.cmp_task.cancel()
     await b.reg_write(ADDR_INIT, (step_log2 << 12) | (32 << 6) | 32)
     await b.reg_write(ADDR_CTRL, 1 << 4)
     points, mismatched, disagree = [], [], []
@@ -414,6 +421,8 @@ async def error_map(dut):
             bits = await b.reg_read(ADDR_MAP_BITS)
             rec = b.bursts[-1]
             assert (rec["vref"], rec["delay"]) == (v, dly), "map point and last burst differ"
+            assert not int(b.dut.tx_en_o.value) and not int(b.dut.zq_cmp_en_o.value), \
+                "tx_en or the ZQ comparator's enable is high during the self-test map"
             ref = window_counts(rec["stream"], b.res["align_bits"], SKIP_BITS, WINDOW_BITS)
             if (bits, errs) != ref:
                 mismatched.append((v, dly, bits, errs, ref))

@@ -97,13 +97,16 @@ def train(zq, lane, work: Path, width: int = 16) -> Trained:
     return to_trained(parse_result(Path(case["out"])))
 
 
-def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2) -> dict:
-    """Train, then run the RTL's self-test error map (every 2^step_log2-th code of both axes).
-    Returns {'trained': Trained, 'points': [(vref, delay, errors, bits, model_errors)], 'map':
+def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2,
+                  tx_quiet: bool = False) -> dict:
+    """Train, then run the RTL's self-test error map (every 2^step_log2-th code of both axes);
+    tx_quiet stops the bench's transmit clock and ZQ comparator process while the map runs (both
+    idle then; it saves about a third of the map's CPU time). Returns {'trained': Trained, 'points': [(vref, delay, errors, bits, model_errors)], 'map':
     array [vref index, delay index] of the RTL's error counts}; the counts are the RTL's, each held
     to a reference of its checker on the same stream by the bench (a mismatch fails the run)."""
     import numpy as np
-    case = case_for(zq, lane, work, expect={"trained": True}, map_step_log2=step_log2)
+    case = case_for(zq, lane, work, expect={"trained": True}, map_step_log2=step_log2,
+                    map_tx_quiet=bool(tx_quiet))
     try:
         r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
                     testcase=["train", "error_map"])
