@@ -10,6 +10,8 @@ PY := $(VENV)/bin/python
 LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
 MODEL_TT := build/signoff/dataslice.sim.model/spec/model/tt
 RUN := build/signoff/dataslice
+MAP_POINTS := centre vref_low vref_high delay_low delay_high
+SELFTEST_OUT ?= build/selftest_map        # run folders of `make selftest-map`, one a point
 
 ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
 $(error CORNER must be tt, ss or ff, not '$(CORNER)')
@@ -17,7 +19,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane blocks datasheet logic model clean
+.PHONY: help test check lane blocks datasheet logic model selftest-map clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -61,6 +63,13 @@ datasheet: $(VENV)/stamp ## docs/datasheet.md, the README's results and performa
 	$(PY) -m report.datasheet $(RUN)
 	$(PY) -m report.perf $(RUN)
 	$(PY) -m report.wire_loads $(RUN) --commit $$(git rev-parse --short HEAD)
+
+selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the model's self-test map at tt (two at a time), then docs/selftest-map.md
+	mkdir -p $(SELFTEST_OUT)
+	printf '%s\n' $(MAP_POINTS) | xargs -P 2 -I{} bash -c 'signoff sim $(CONFIG) lane --corner tt -j 1 \
+	  -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
+	  echo "selftest-map: point {}: signoff sim exit $$? (at points off the trained codes the lane_trained row fails by design)"'
+	$(PY) -m report.selftest_map $(addprefix $(SELFTEST_OUT)/,$(MAP_POINTS)) --commit $$(git rev-parse --short HEAD)
 
 clean: ## remove what the runs built
 	rm -rf build

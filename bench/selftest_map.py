@@ -393,6 +393,11 @@ def model_map(zq, model, trained, run_dir: Path, width: int, step_log2: int = MA
 
 # --- a transistor point of the map (the lane bench's --map-point) -------------------------------
 
+def _today() -> str:
+    import datetime
+    return datetime.date.today().isoformat()
+
+
 POINT_WHAT = {
     "centre": "the trained point",
     "vref_low": "the lowest passing Vref code of the passing run through the trained point, at "
@@ -431,6 +436,7 @@ class MapPoint:
     model_eye_height_mv: float | None = None  # the model's at the same codes
     model_eye_width_ui: float | None = None
     cpu_s_point: float | None = None
+    date: str = ""                # the day the transistor run ended (or failed)
 
     @classmethod
     def at(cls, model, trained, name: str) -> "MapPoint":
@@ -466,9 +472,11 @@ class MapPoint:
         self.eye_height_mv, self.eye_width_ui = float(eye_h), float(eye_w)
         self.model_eye_height_mv, self.model_eye_width_ui = float(m_eye_h), float(m_eye_w)
         self.cpu_s_point = float(cpu_s)
+        self.date = _today()
 
     def failed(self, reason: str) -> None:
         self.status, self.reason = "failed", reason
+        self.date = _today()
 
     def save(self, path: Path) -> None:
         from dataclasses import asdict

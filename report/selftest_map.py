@@ -1,0 +1,296 @@
+"""The self-test map's five transistor points: docs/selftest-map.md and docs/plots/selftest_map.png.
+
+Usage: python -m report.selftest_map RUN [RUN ...] --commit SHA [--out PAGE] [--plot PNG]
+Each RUN is the --out folder of one lane point of `make selftest-map`,
+`signoff sim signoff/dataslice.toml lane --corner tt -j 1 -D map_point=NAME --out RUN`: its
+spec/lane/tt/map_point.json (written by bench.lane through bench.selftest_map.MapPoint) and
+spec/lane/tt/command.log.cmd (signoff's command line of the bench). The five points (centre,
+vref_low, vref_high, delay_low, delay_high) must each come once, from bring-ups that found the
+same model map, trained point and points. Every point is listed, a failed transistor run or a
+count that differs from the model's among them. A missing or garbled run folder, file or field is
+an error, and then nothing is written (page and plot are written to temporary files first and
+moved into place only when both are made).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from bench.selftest_map import N_CODES, POINT_WHAT, POINTS
+
+POINT_FILE = Path("spec/lane/tt/map_point.json")
+CMD_FILE = Path("spec/lane/tt/command.log.cmd")
+REQUIRED = {"name": str, "vref": int, "delay": int, "trained_vref": int, "trained_delay": int,
+            "align_bits": int, "points": dict, "vref_run": list, "delay_run": list,
+            "at_range_end": bool, "model_read_errors": int, "model_map_errors": int,
+            "model_map": list, "read_bits": int, "status": str, "reason": str, "date": str}
+DONE_FIELDS = {"transistor_read_errors": int, "transistor_write_errors": int,
+               "eye_height_mv": (int, float), "eye_width_ui": (int, float),
+               "model_eye_height_mv": (int, float), "model_eye_width_ui": (int, float),
+               "cpu_s_point": (int, float)}
+
+
+class ReportError(RuntimeError):
+    """A run folder, file or field is missing or garbled."""
+
+
+def _typed(d: dict, key: str, typ, where: str):
+    if key not in d:
+        raise ReportError(f"{where}: no {key!r}")
+    v = d[key]
+    types = typ if isinstance(typ, tuple) else (typ,)
+    if not isinstance(v, types) or (isinstance(v, bool) and bool not in types):
+        raise ReportError(f"{where}: {key!r} is {v!r}, not {' or '.join(t.__name__ for t in types)}")
+    return v
+
+
+def load_point(run: Path) -> dict:
+    """map_point.json of one run folder, checked field by field, with the bench's command."""
+    run = Path(run)
+    if not run.is_dir():
+        raise ReportError(f"run folder {run} does not exist")
+    f = run / POINT_FILE
+    if not f.is_file():
+        raise ReportError(f"{run}: no {POINT_FILE} (the lane bench did not reach its map point)")
+    try:
+        d = json.loads(f.read_text())
+    except json.JSONDecodeError as exc:
+        raise ReportError(f"{f} is garbled: {exc}") from exc
+    if not isinstance(d, dict):
+        raise ReportError(f"{f} holds no record")
+    for k, t in REQUIRED.items():
+        _typed(d, k, t, str(f))
+    if d["name"] not in POINTS:
+        raise ReportError(f"{f}: point {d['name']!r} is not one of {', '.join(POINTS)}")
+    if d["status"] not in ("running", "done", "failed"):
+        raise ReportError(f"{f}: status {d['status']!r}")
+    if d["status"] == "done":
+        for k, t in DONE_FIELDS.items():
+            _typed(d, k, t, str(f))
+    m = np.asarray(d["model_map"])
+    if m.shape != (N_CODES, N_CODES) or m.dtype.kind not in "iu" or np.any(m < 0):
+        raise ReportError(f"{f}: the model's map is not {N_CODES} x {N_CODES} error counts")
+    for k in POINTS:
+        p = d["points"].get(k)
+        if not (isinstance(p, list) and len(p) == 2 and all(isinstance(x, int) and
+                                                           0 <= x < N_CODES for x in p)):
+            raise ReportError(f"{f}: point {k!r} is {p!r}, not two codes")
+    if d["points"][d["name"]] != [d["vref"], d["delay"]]:
+        raise ReportError(f"{f}: the run's codes {d['vref']}, {d['delay']} are not its point's")
+    c = run / CMD_FILE
+    if not c.is_file():
+        raise ReportError(f"{run}: no {CMD_FILE}")
+    cmd = c.read_text().strip()
+    mp = re.search(r"--map-point\s+(\w+)", cmd)
+    if not mp:
+        raise ReportError(f"{c}: the bench's command has no --map-point")
+    if mp.group(1) != d["name"]:
+        raise ReportError(f"{c}: the command ran --map-point {mp.group(1)}, its map_point.json "
+                          f"is {d['name']!r}")
+    d["run"] = str(run)
+    d["bench_command"] = cmd
+    return d
+
+
+def load_runs(runs: list[Path]) -> dict[str, dict]:
+    """The five points by name, from bring-ups that agree (same map, trained point, points)."""
+    got: dict[str, dict] = {}
+    for r in runs:
+        d = load_point(r)
+        if d["name"] in got:
+            raise ReportError(f"point {d['name']} comes twice: {got[d['name']]['run']} and {r}")
+        got[d["name"]] = d
+    missing = [k for k in POINTS if k not in got]
+    if missing:
+        raise ReportError(f"no run of the point(s) {', '.join(missing)}")
+    ref = got["centre"]
+    for k, d in got.items():
+        for key in ("model_map", "points", "trained_vref", "trained_delay", "align_bits",
+                    "vref_run", "delay_run"):
+            if d[key] != ref[key]:
+                raise ReportError(f"the bring-ups of {k} ({d['run']}) and centre ({ref['run']}) "
+                                  f"differ in {key}: the points were not picked from one map")
+    return got
+
+
+def _bench_part(cmd: str) -> str:
+    """The bench's own command inside signoff's `cd ... && bash ... -c '...'` line."""
+    m = re.search(r"-c '(.*)'\s*$", cmd)
+    return m.group(1) if m else cmd
+
+
+def agreement(d: dict) -> str:
+    if d["status"] == "failed":
+        return "no result: the transistor run failed"
+    if d["status"] == "running":
+        return "no result: the run ended before the transistor run's result"
+    t, m = d["transistor_read_errors"], d["model_read_errors"]
+    return "agree" if t == m else f"differ ({t - m:+d})"
+
+
+def page(pts: dict[str, dict], commit: str, out_png: str, argv: list[str]) -> str:
+    c = pts["centre"]
+    emap = np.asarray(c["model_map"])
+    tv, td = c["trained_vref"], c["trained_delay"]
+    dates = sorted({d["date"] for d in pts.values() if d["date"]})
+    n_agree = sum(1 for d in pts.values() if agreement(d) == "agree")
+    n_done = sum(1 for d in pts.values() if d["status"] == "done")
+    cmds = sorted({_bench_part(d["bench_command"]).replace(f"--map-point {k}", "--map-point NAME")
+                   for k, d in pts.items()})
+    L = [
+        "# Self-test map at five transistor points (tt)",
+        "",
+        f"Generated by `python -m report.selftest_map {' '.join(argv)}` (`make selftest-map`) from "
+        f"the five lane runs below, at commit {commit}; do not edit by hand.",
+        "",
+        "Each point is one run of the lane bench at the typical corner, `signoff sim "
+        "signoff/dataslice.toml lane --corner tt -j 1 -D map_point=NAME --out RUN`: its own "
+        "bring-up on the model (ZQ, block runs, the logic's training in Icarus), the model's error "
+        "map of that bring-up over every (Vref, delay) code pair (`model.read_error_map`: read "
+        "errors over the 127 read bits of the PRBS7 burst), five points picked from it "
+        "(`bench.selftest_map.pick_points`), then the whole slice as transistors through pads, "
+        "channel and DRAM model at the point's Vref and delay codes, with the trained ZQ codes and "
+        "the trained word alignment. The transistors' read errors are counted over the 127 read "
+        "bits at that alignment (no search), and the model's over the same bits at the same "
+        "alignment. The bench's command, as signoff ran it (each run's command.log.cmd): "
+        + "; ".join(f"`{c}`" for c in cmds) + ".",
+        "",
+        f"Runs: {', '.join(d['run'] for d in pts.values())}; ended {', '.join(dates) or 'unknown'}.",
+        "",
+        "| point | how it was picked | Vref code | delay code | transistors: read errors (of 127 "
+        "bits) | model: read errors, same bits | model's map there | agreement | read eye, "
+        "transistors / model | CPU min | run folder |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for k in POINTS:
+        d = pts[k]
+        what = POINT_WHAT[k] + ("; the code range ends there" if d["at_range_end"] else "")
+        if d["status"] == "done":
+            t = str(d["transistor_read_errors"])
+            eyes = (f"{d['eye_height_mv']:.1f} mV x {d['eye_width_ui']:.3f} UI / "
+                    f"{d['model_eye_height_mv']:.1f} mV x {d['model_eye_width_ui']:.3f} UI")
+            cpu = f"{d['cpu_s_point'] / 60:.1f}"
+        else:
+            t = "FAILED: " + (d["reason"] or "the run ended before its result")
+            eyes, cpu = "none", "none"
+        L.append(f"| {k} | {what} | {d['vref']} | {d['delay']} | {t} | {d['model_read_errors']} "
+                 f"| {d['model_map_errors']} | {agreement(d)} | {eyes} | {cpu} | {d['run']} |")
+    mv = min(tv - c["vref_run"][0] + 1, c["vref_run"][1] - tv + 1)
+    md = min(td - c["delay_run"][0] + 1, c["delay_run"][1] - td + 1)
+    L += [
+        "",
+        f"{n_done} of 5 transistor runs gave a result; at {n_agree} of 5 points the "
+        "transistors' count equals the model's.",
+        "",
+        f"The model's map at tt (this bring-up): the trained point is Vref {tv}, delay {td} "
+        f"(word alignment {c['align_bits']} bits); the passing run through it is Vref "
+        f"{c['vref_run'][0]}..{c['vref_run'][1]} along the trained delay and delay "
+        f"{c['delay_run'][0]}..{c['delay_run'][1]} along the trained Vref, so its margins to the "
+        f"nearest erring code (or one past the code range's end) are {mv} Vref and {md} delay "
+        f"codes; {int(np.sum(emap == 0))} of {emap.size} code pairs have no error. Each edge "
+        "point is the last passing code of that run; where the run reaches code 0 or 63 the "
+        "point is the range's end and no erring edge lies beyond it.",
+        "",
+        f"![the model's error map at tt with the five points]({out_png})",
+        "",
+        "The plot: the model's read errors at every code pair (white: none; log scale), the "
+        "edges of the passing regions in blue, the trained point (x) and the five points, green "
+        "where the transistors read the 127 bits with no error and red where they did not or "
+        "gave no result.",
+        "",
+        "127 read bits a point prove no low error rate: each count is a count over those bits, "
+        "from the schematic (transistors) or the model, as its column says. The model's counts "
+        "assume no random noise or jitter.",
+        "",
+    ]
+    return "\n".join(L)
+
+
+def plot(pts: dict[str, dict], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.colors import LogNorm
+    c = pts["centre"]
+    emap = np.asarray(c["model_map"], dtype=float)
+    fig, ax = plt.subplots(figsize=(4.4, 4.0), dpi=90)
+    shown = np.where(emap > 0, emap, np.nan)
+    im = ax.imshow(shown, origin="lower", cmap="Reds", norm=LogNorm(vmin=1, vmax=127),
+                   interpolation="nearest", aspect="auto")
+    cb = fig.colorbar(im, ax=ax, ticks=[1, 10, 100])
+    cb.ax.set_yticklabels(["1", "10", "100"])
+    cb.set_label("model's read errors (of 127)", fontsize=7)
+    ax.contour(np.arange(N_CODES), np.arange(N_CODES), (emap == 0).astype(float), levels=[0.5],
+               colors="tab:blue", linewidths=0.8)
+    marks = {"centre": "o", "vref_low": "v", "vref_high": "^", "delay_low": "<",
+             "delay_high": ">"}
+    for k in POINTS:
+        d = pts[k]
+        ok = d["status"] == "done" and d["transistor_read_errors"] == 0
+        ax.plot(d["delay"], d["vref"], marks[k], ms=6, mfc="tab:green" if ok else "tab:red",
+                mec="black", mew=0.6, label=k)
+    ax.plot(c["trained_delay"], c["trained_vref"], "x", color="black", ms=8, mew=1.2,
+            label="trained")
+    ax.set_xlabel("strobe delay code")
+    ax.set_ylabel("Vref code")
+    ax.set_title("model's read error map, tt; points: transistors\n(green 0 errors, red otherwise)",
+                 fontsize=8)
+    ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=3,
+              framealpha=0.9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def write(pts: dict[str, dict], commit: str, out: Path, png: Path, argv: list[str]) -> None:
+    """Make both files in temporary files next to their targets, then move both into place."""
+    out, png = Path(out), Path(png)
+    for p in (out, png):
+        if not p.parent.is_dir():
+            raise ReportError(f"folder {p.parent} does not exist")
+    rel = os.path.relpath(png, out.parent)
+    text = page(pts, commit, rel, argv)
+    fd1, t_png = tempfile.mkstemp(suffix=".png", dir=png.parent)
+    fd2, t_md = tempfile.mkstemp(suffix=".md", dir=out.parent)
+    os.close(fd1)
+    os.close(fd2)
+    try:
+        plot(pts, Path(t_png))
+        Path(t_md).write_text(text)
+        for t in (t_png, t_md):
+            os.chmod(t, 0o644)
+        os.replace(t_png, png)
+        os.replace(t_md, out)
+    finally:
+        for t in (t_png, t_md):
+            if os.path.exists(t):
+                os.unlink(t)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("runs", nargs="+", type=Path, help="the five lane runs' --out folders")
+    ap.add_argument("--commit", required=True, help="the commit the runs were made at")
+    ap.add_argument("--out", type=Path, default=Path("docs/selftest-map.md"))
+    ap.add_argument("--plot", type=Path, default=Path("docs/plots/selftest_map.png"))
+    args = ap.parse_args(argv)
+    try:
+        pts = load_runs(args.runs)
+        write(pts, args.commit, args.out, args.plot, argv)
+    except ReportError as exc:
+        print(f"selftest_map: {exc}; nothing written", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out} and {args.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
