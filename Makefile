@@ -64,10 +64,12 @@ datasheet: $(VENV)/stamp ## docs/datasheet.md, the README's results and performa
 	$(PY) -m report.perf $(RUN)
 	$(PY) -m report.wire_loads $(RUN) --commit $$(git rev-parse --short HEAD)
 
+# One lane point a map point: `--at cwire=0.15e-15` keeps tt's own wire load and leaves out the
+# doubled-wire point that `--corner tt` adds for the wire2x rows (it would double the cost).
 selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the model's self-test map at tt (two at a time), then docs/selftest-map.md
 	mkdir -p $(SELFTEST_OUT)
-	printf '%s\n' $(MAP_POINTS) | xargs -P 2 -I{} bash -c 'signoff sim $(CONFIG) lane --corner tt -j 1 \
-	  -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
+	printf '%s\n' $(MAP_POINTS) | xargs -P 2 -I{} bash -c 'signoff sim $(CONFIG) lane --corner tt \
+	  --at cwire=0.15e-15 -j 1 -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
 	  echo "selftest-map: point {}: signoff sim exit $$? (at points off the trained codes the lane_trained row fails by design)"'
 	$(PY) -m report.selftest_map $(addprefix $(SELFTEST_OUT)/,$(MAP_POINTS)) --commit $$(git rev-parse --short HEAD)
 

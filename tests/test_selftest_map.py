@@ -152,7 +152,7 @@ def _runs(tmp_path, emap=None, trained=(30, 12), status=None, t_errs=None):
         elif st == "failed":
             mp.failed("ngspice aborted (timestep too small)")
         run = tmp_path / "runs" / k
-        (run / "spec/lane/tt").mkdir(parents=True)
+        (run / R.POINT_DIR).mkdir(parents=True)
         mp.save(run / R.POINT_FILE)
         (run / R.CMD_FILE).write_text(f"cd /x && bash -e -o pipefail -c '.venv/bin/python -m "
                                       f"bench.lane --max-step-ps 2 --map-point {k}'\n")
@@ -207,7 +207,7 @@ def test_a_garbled_or_incomplete_run_folder_is_an_error_and_nothing_is_written(t
     assert _main(runs, md, png) == 1
     (runs[1] / R.POINT_FILE).unlink()
     assert _main(runs, md, png) == 1
-    assert "no spec/lane/tt/map_point.json" in capsys.readouterr().err
+    assert f"no {R.POINT_FILE}" in capsys.readouterr().err
     assert not md.exists() and not png.exists()
 
 

@@ -103,8 +103,11 @@ through the RTL: there is no shortcut for the centring sweep. The codes, the ali
 are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
-step_log2)` trains and then runs the RTL's self-test map; `train_and_wake(zq, lane, work, width)`
-trains, then starts again warm, and gives the wake's simulated time.
+step_log2, tx_quiet)` trains and then runs the RTL's self-test map (tx_quiet stops the bench's
+transmit clock and ZQ comparator process while the map runs: both are idle then, which each point
+checks, and the map costs about a third less); `train_and_wake(zq, lane, work, width)`
+trains, then starts again warm, and gives the wake's simulated time. The model bench's map over
+every code pair (`bench/selftest_map.py`) is in the model's page.
 
 Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
 models (made up, bench/logic/standin.py) at commit 072a505: pu 30, pd 29, vref 30, delay 26,
@@ -168,5 +171,11 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
 - The register layout assumes 6-bit codes.
 - Verilator's lint (`verilator --lint-only -Wall --top-module dq_logic_top ip/rtl/*.sv`, commit
   072a505) reports only unused signal bits and the checkers' unconnected status outputs.
+- The stream checker compares stream bits [align + 8, align + 119) only (seeded from the first
+  seven: 104 of the 127 bits), so neither training nor the self-test map looks at the burst's
+  first eight or last eight bits. Bit 7 of the burst (the first 0 after the PRBS7's seven 1s) is
+  its hardest on the model: at tt, 28 of the 4,096 code pairs err at that bit alone, and there the
+  map passes while the whole burst (the lane's count) does not (the model bench's map, the model's
+  page).
 - The refinement walks the passing run one code a burst, so a wide eye costs many bursts: the warm
   start's time grows with the eye's width in codes.
