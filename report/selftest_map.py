@@ -5,7 +5,11 @@ Each RUN is the --out folder of one lane point of `make selftest-map`, `signoff 
 signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1 -D map_point=NAME --out RUN` (tt
 at its own wire load, one point): its spec/lane/tt_cwire_1.5e-16/map_point.json (written by
 bench.lane through bench.selftest_map.MapPoint) and command.log.cmd (signoff's command line of
-the bench). The five points (centre,
+the bench); for each point whose transistor run ended, also lane.dat (the lane's waveforms) and
+model_params.json (the bring-up's model): the read bits that err, on the transistors (the demux's
+words at the trained alignment, bench.lane.demux_stream, recounted against map_point.json's
+count) and on the model (at the point and at the first erring code beyond an edge point along its
+line). The five points (centre,
 vref_low, vref_high, delay_low, delay_high) must each come once, from bring-ups that found the
 same model map, trained point and points. Every point is listed, a failed transistor run or a
 count that differs from the model's among them. A missing or garbled run folder, file or field is
@@ -119,7 +123,66 @@ def load_runs(runs: list[Path]) -> dict[str, dict]:
             if d[key] != ref[key]:
                 raise ReportError(f"the bring-ups of {k} ({d['run']}) and centre ({ref['run']}) "
                                   f"differ in {key}: the points were not picked from one map")
+    for d in got.values():
+        if d["status"] == "done":
+            d["error_bits"] = error_bits(d)
     return got
+
+
+def _model(point_dir: Path):
+    from model.lane_model import LaneModel
+    from model.params import LaneParams
+    f = point_dir / "model_params.json"
+    if not f.is_file():
+        raise ReportError(f"{point_dir}: no model_params.json")
+    try:
+        return LaneModel(LaneParams.from_json(json.loads(f.read_text())))
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+        raise ReportError(f"{f} does not load: {exc}") from exc
+
+
+def _bad_bits(stream, first: int, sent: list) -> list:
+    got = [int(b) for b in stream[first:first + len(sent)]]
+    if len(got) != len(sent):
+        raise ReportError(f"the stream of {len(stream)} bits holds no {len(sent)} read bits from "
+                          f"{first}")
+    return [i for i in range(len(sent)) if got[i] != sent[i]]
+
+
+def error_bits(d: dict) -> dict:
+    """The erring read bits (positions in the 127 sent bits) of a point whose transistor run
+    ended: 'transistors', 'model', and 'beyond': (code pair, bits) of the model at the first
+    erring code beyond an edge point along its line (None for the centre or a range end)."""
+    from bench import lane
+    from meas import ngspice, prbs
+    point_dir = Path(d["run"]) / POINT_DIR
+    sent = prbs.prbs7(lane.N_PRBS, lane.SEED_READ)
+    model = _model(point_dir)
+    try:
+        wf = ngspice.read_wrdata(point_dir / "lane.dat", t_end=lane.T_STOP, step=lane.STEP)
+        _, stream = lane.demux_stream(wf, model.p.vdd)
+    except ngspice.SimulationError as exc:
+        raise ReportError(f"{point_dir}: the lane's waveforms: {exc}") from exc
+    t_bits = _bad_bits(stream, d["align_bits"], sent)
+    if len(t_bits) != d["transistor_read_errors"]:
+        raise ReportError(f"{point_dir}: lane.dat gives {len(t_bits)} read errors, map_point.json "
+                          f"{d['transistor_read_errors']}")
+    m_bits = _bad_bits(model.read_stream(d["vref"], d["delay"], sent), d["align_bits"], sent)
+    if len(m_bits) != d["model_read_errors"]:
+        raise ReportError(f"{point_dir}: the model gives {len(m_bits)} read errors, "
+                          f"map_point.json {d['model_read_errors']}")
+    beyond = None
+    step = {"vref_low": (-1, 0), "vref_high": (1, 0), "delay_low": (0, -1),
+            "delay_high": (0, 1)}.get(d["name"])
+    if step and not d["at_range_end"]:
+        v, dl = d["vref"] + step[0], d["delay"] + step[1]
+        if 0 <= v < N_CODES and 0 <= dl < N_CODES:
+            beyond = ((v, dl), _bad_bits(model.read_stream(v, dl, sent), d["align_bits"], sent))
+    return {"transistors": t_bits, "model": m_bits, "beyond": beyond}
+
+
+def _bits(b: list) -> str:
+    return ", ".join(str(i) for i in b) if b else "none"
 
 
 def _bench_part(cmd: str) -> str:
@@ -168,9 +231,10 @@ def page(pts: dict[str, dict], commit: str, out_png: str, argv: list[str]) -> st
         f"Runs: {', '.join(d['run'] for d in pts.values())}; ended {', '.join(dates) or 'unknown'}.",
         "",
         "| point | how it was picked | Vref code | delay code | transistors: read errors (of 127 "
-        "bits) | model: read errors, same bits | model's map there | agreement | read eye, "
-        "transistors / model | CPU min | run folder |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "bits) | model: read errors, same bits | model's map there | agreement | erring bits, "
+        "transistors; model | read eye at the slicer input, transistors / model | CPU min | run "
+        "folder |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for k in POINTS:
         d = pts[k]
@@ -180,17 +244,31 @@ def page(pts: dict[str, dict], commit: str, out_png: str, argv: list[str]) -> st
             eyes = (f"{d['eye_height_mv']:.1f} mV x {d['eye_width_ui']:.3f} UI / "
                     f"{d['model_eye_height_mv']:.1f} mV x {d['model_eye_width_ui']:.3f} UI")
             cpu = f"{d['cpu_s_point'] / 60:.1f}"
+            eb = d["error_bits"]
+            bits = f"{_bits(eb['transistors'])}; {_bits(eb['model'])}"
         else:
             t = "FAILED: " + (d["reason"] or "the run ended before its result")
-            eyes, cpu = "none", "none"
+            eyes, cpu, bits = "none", "none", "none"
         L.append(f"| {k} | {what} | {d['vref']} | {d['delay']} | {t} | {d['model_read_errors']} "
-                 f"| {d['model_map_errors']} | {agreement(d)} | {eyes} | {cpu} | {d['run']} |")
+                 f"| {d['model_map_errors']} | {agreement(d)} | {bits} | {eyes} | {cpu} | "
+                 f"{d['run']} |")
     mv = min(tv - c["vref_run"][0] + 1, c["vref_run"][1] - tv + 1)
     md = min(td - c["delay_run"][0] + 1, c["delay_run"][1] - td + 1)
     L += [
         "",
         f"{n_done} of 5 transistor runs gave a result; at {n_agree} of 5 points the "
-        "transistors' count equals the model's.",
+        "transistors' count equals the model's. Erring bits are positions in the 127 read bits "
+        "(0 first).",
+        "",
+    ]
+    for k in POINTS:
+        d = pts[k]
+        if d["status"] != "done" or d["error_bits"]["beyond"] is None:
+            continue
+        (v, dl), bb = d["error_bits"]["beyond"]
+        L.append(f"- {k}: the model's first code pair beyond it along its line, Vref {v}, delay "
+                 f"{dl}, errs at bit{'s' if len(bb) != 1 else ''} {_bits(bb)} (the model).")
+    L += [
         "",
         f"The model's map at tt (this bring-up): the trained point is Vref {tv}, delay {td} "
         f"(word alignment {c['align_bits']} bits); the passing run through it is Vref "

@@ -2,6 +2,7 @@
 answers, the RTL-against-Python check on a made-up table, and the page's generator on good, failed,
 missing and garbled run folders."""
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -170,7 +171,15 @@ def _main(runs, md, png):
                                             "--plot", str(png)])
 
 
-def test_page_lists_every_point_failures_and_disagreements_too(tmp_path):
+def _fake_bits(d):
+    """Erring bits as the waveforms would give them (the made-up runs have no lane.dat)."""
+    t = list(range(d["transistor_read_errors"]))
+    beyond = None if d["name"] == "centre" else ((d["vref"] + 1, d["delay"]), [13, 25])
+    return {"transistors": t, "model": [], "beyond": beyond}
+
+
+def test_page_lists_every_point_failures_and_disagreements_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(R, "error_bits", _fake_bits)
     runs = _runs(tmp_path, status={"vref_low": "failed"}, t_errs={"delay_high": 3})
     md, png = _outs(tmp_path)
     assert _main(runs, md, png) == 0
@@ -183,6 +192,26 @@ def test_page_lists_every_point_failures_and_disagreements_too(tmp_path):
     assert "3 of 5 points" in text              # centre, vref_high, delay_low agree
     assert "prove no low error rate" in text and "abc1234" in text
     assert "Vref 10..40" in text and "delay 5..30" in text
+    assert "| 0, 1, 2; none |" in text                 # delay_high's three erring bits
+    assert "errs at bits 13, 25" in text
+
+
+def test_a_done_point_without_its_model_or_waveforms_is_an_error_and_nothing_is_written(
+        tmp_path, capsys):
+    runs = _runs(tmp_path)
+    md, png = _outs(tmp_path)
+    assert _main(runs, md, png) == 1
+    assert "no model_params.json" in capsys.readouterr().err
+    for r in runs:
+        (r / R.POINT_DIR / "model_params.json").write_text("{}")
+    assert _main(runs, md, png) == 1
+    assert "does not load" in capsys.readouterr().err
+    case = json.loads((Path(__file__).parent / "cases/lane_model_tt.json").read_text())
+    for r in runs:
+        (r / R.POINT_DIR / "model_params.json").write_text(json.dumps(case["params"]))
+    assert _main(runs, md, png) == 1
+    assert "lane.dat" in capsys.readouterr().err
+    assert not md.exists() and not png.exists()
 
 
 def test_a_missing_run_folder_is_an_error_and_nothing_is_written(tmp_path, capsys):
