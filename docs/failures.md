@@ -415,3 +415,11 @@ The figures of these notes come from working runs at tt with the lane run's head
   still turning when the edge enters the line (not probed). Fix: the delay bench keeps one code
   every 500 ps with its 75 ps lead. The strobe block run changes its code 62.5 ps ahead, as before,
   with one code every 500 ps; its delays at those codes may carry the same shortfall.
+- **Model one Vref code optimistic at the top of the read eye.** The self-test map's transistor
+  points at tt (`make selftest-map` at commit 74fd699, runs /work/runs/map_selftest/NAME, page
+  `docs/selftest-map.md`): at Vref 49, delay 14 (the highest passing Vref code of the model's map
+  at the trained delay) the transistors read bit 25 wrong, 1 of 127 bits, where the model reads all
+  127; the model errs from Vref 50 (bits 13 and 25). The other four points agree (0 and 0). Cause:
+  not found; the model's eye at the slicer input there is 10.6 mV x 0.111 UI against the
+  transistors' 4.0 mV x 0.085 UI, so a few mV of model error move the edge by a code. No fix yet:
+  the map's edges on the model are good to about a code, not exactly.

@@ -174,8 +174,8 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
 - The stream checker compares stream bits [align + 8, align + 119) only (seeded from the first
   seven: 104 of the 127 bits), so neither training nor the self-test map looks at the burst's
   first eight or last eight bits. Bit 7 of the burst (the first 0 after the PRBS7's seven 1s) is
-  its hardest on the model: at tt, 28 of the 4,096 code pairs err at that bit alone, and there the
-  map passes while the whole burst (the lane's count) does not (the model bench's map, the model's
-  page).
+  its hardest on the model: 28 of the 4,096 code pairs at tt (20 at ss, 30 at ff) err at that bit
+  alone, and there the map passes while the whole burst (the lane's count) does not (the model
+  bench's map, the model's page); at ss the map's delay margin is one code wider for it.
 - The refinement walks the passing run one code a burst, so a wide eye costs many bursts: the warm
   start's time grows with the eye's width in codes.

@@ -15,6 +15,7 @@ SI units throughout (s, V).
 | `model/lane_model.py` | `LaneModel`: read and write waveforms with the neighbours' crosstalk (`Neighbours`: `ALIGNED`, `HALF_UI`, `QUIET`), strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
 | `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training), the model's eye |
+| `bench/selftest_map.py` | the self-test error map on the model: the logic's map in Icarus around the model over every code pair, held to `read_error_map`; the margins (`run_margin`) and the five transistor points (`pick_points`, `MapPoint`) |
 | `bench/model_compare.py` | the model against a lane run of the transistors (`--neighbours` for the model's neighbours) |
 | `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
 
@@ -163,6 +164,55 @@ codes nearest 40 ohm (interim); Vref and delay: the interim search over the mode
 The read eyes are with the slicers clocked at the trained delay code; without the kickback they are
 190.6 (tt), 156.6 (ss) and 228.4 mV (ff). The block runs cost 1,085 s (tt), 1,054 s (ss) and 960 s
 (ff) of CPU in that run.
+
+## The self-test error map on the model
+
+After the bring-up, the model bench runs the logic's self-test map (`ip/rtl/error_map.sv`,
+started and read through `dq_logic_top`'s registers: INIT's map step 0, CTRL's map start,
+MAP_POINT, MAP_ERRS, MAP_BITS) in Icarus around the lane model, after the same training in the
+same simulation, over all 4,096 (Vref, delay) code pairs, one read burst a pair
+(`bench/selftest_map.py`). Each point's count is the RTL's stream checker's: PRBS7 errors over the
+104 bits it compares (stream bits align + 8 to align + 118, seeded from the first seven).
+`error_map.txt` in the run folder holds those counts, `error_map_model.txt` the model's Python
+map (`read_error_map`: the whole 127-bit burst at the best bit offset), `selftest_map.json` the
+checks and costs. The margins `map_vref_margin_codes` and `map_delay_margin_codes` are those of
+the trained point on the RTL's map.
+
+The model's streams reach the simulation as a table made once by the model's own steps (a call of
+`read_stream` would cost about 26 ms a burst); before it is used, its whole-burst counts must equal
+`read_error_map` at every code pair and its streams `read_stream` at six code pairs. The bench
+fails, printing how many points differ, unless at every point (1) the RTL's bits and errors equal
+the checker's reference (`bench/logic/refcheck.py`) on the stream handed over, and (2) the RTL and
+the Python map both pass or both fail once the Python map's count is taken over the bits that the
+checker compares. Points that pass in the RTL while the whole burst errs only in bits outside the
+checker's window are counted and printed, not failed: the checker does not look at those bits.
+
+At tt (`signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/map_model_tt`,
+commit 651b92c; from the model, on block runs of tt): trained at Vref 25, delay 14, alignment 13;
+104 bits compared at each of the 4,096 points; 0 points differ from the reference and 0 from the
+Python map; 2,033 points pass in the RTL, 2,005 in the Python map over the whole burst; the 28
+between them err at bit 7 of the burst alone (the first 0 after the PRBS7's seven 1s, before the
+checker's window). The margins are Vref 25 and delay 15 codes on the RTL's map, as on the Python
+map that gave them before (the clean-clone sign-off run of commit ba1b84a: 25 and 15). The map
+cost 54.2 CPU s (the Python map 1.3, the table 1.0, Icarus 51.4 with the training again, about
+12 s of it, the checks 0.4); the whole bench point 478.5 CPU s.
+
+At every corner (tt as above; ss and ff by the same command with `--corner ss` and `--corner ff`,
+runs /work/runs/map_model_ss and /work/runs/map_model_ff, commit 74fd699; between it and 651b92c only
+the lane's map points changed):
+
+| corner | trained Vref, delay, alignment | points passing: RTL / Python map, whole burst | passing in the RTL only, all at bit 7 | margins Vref / delay: RTL's map (the figures) | Python map, whole burst (the figures before) | map CPU s (Icarus) | bench point CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 25, 14, 13 | 2,033 / 2,005 | 28 | 25 / 15 | 25 / 15 | 54.2 (51.4) | 478.5 |
+| ss | 25, 41, 12 | 1,706 / 1,686 | 20 | 24 / 17 | 24 / 16 | 38.6 (36.9) | 453.9 |
+| ff | 25, 19, 13 | 1,828 / 1,798 | 30 | 26 / 20 | 26 / 20 | 48.5 (46.4) | 402.7 |
+
+At every corner 0 points differ from the checker's reference and 0 from the Python map over the
+checker's bits. At ss the delay margin on the RTL's map is one code wider than the whole burst's:
+the delay code beyond the whole burst's edge errs at bit 7 alone, which the checker does not
+compare. The map adds 39 to 54 CPU s a corner (the CPU figures are rusage's on a shared machine;
+the same bench point cost 6.1 to 6.6 CPU minutes in the sign-off run of commit ba1b84a without the
+map).
 
 ## Known limits
 
