@@ -12,7 +12,7 @@ The lane model's read streams reach the simulation as a table (TabulatedLane): e
 stream made once, by the model's own steps in the order of LaneModel.read_error_map (the pad's read
 waveform once, the preamp's output once a Vref code, the slicers' decisions at every delay code's
 sampling instants, the demux's framing). A call to LaneModel.read_stream costs about 26 ms (it
-makes the pad's waveform again), the table about 0.3 ms a code pair; the table is held to the
+makes the pad's waveform again), the table about 0.25 ms a code pair; the table is held to the
 model twice before it is used (check_table): its whole-burst error counts must equal
 model.read_error_map at every code pair, and its streams model.read_stream at CHECK_POINTS.
 
@@ -54,7 +54,7 @@ N_CODES = 64
 SKIP_BITS = 8                 # dq_logic_top's SkipBits: the checker's margin at both ends
 WINDOW_BITS = 127 - 2 * SKIP_BITS   # its WindowBits (PrbsBits - 2 SkipBits)
 SEED_BITS = 7                 # the checker seeds itself from the window's first seven bits
-MAP_STEP_LOG2 = 0             # the model bench's map: every code pair (about 45 CPU s at tt)
+MAP_STEP_LOG2 = 0             # the model bench's map: every code pair (39 to 54 CPU s a corner)
 POINTS = ("centre", "vref_low", "vref_high", "delay_low", "delay_high")
 # Code pairs at which the table's streams are held to model.read_stream itself (the grid's four
 # corners and its middle; the trained point is added by check_table).
