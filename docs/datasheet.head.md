@@ -150,3 +150,17 @@ No spread of the DQ-to-strobe skew (length matching, the two drivers' mismatch) 
 
 ![bathtub](plots/bathtub.png) ![training trace](plots/training_trace.png)
 <!-- budget:end -->
+
+## Plots
+
+Each plot is written by its generator from a run that its page names; none is drawn by hand.
+
+| plot | what | generator, and the page that names its run |
+|---|---|---|
+| ![channel loss](plots/channel_loss.png) | the channel's insertion loss, pad to pad (bench model) | `python -m report.plots` (README, results) |
+| ![read eye](plots/read_eye_tt.png) | the read eye at the slicer input, transistors and model, tt | `python -m report.plots` (README, results) |
+| ![write eye](plots/write_eye_tt.png) | the write eye at the DRAM pin with its mask, tt | `python -m report.plots` (README, results) |
+| ![read eye at ss, every wire load doubled](plots/wire_read_eye_ss_2x.png) | the read eye at ss with every wire load doubled, the slicers' actual instants marked | `python -m report.wire_loads` (docs/wire-loads.md) |
+| ![bathtub](plots/bathtub.png) | the statistical eye's bathtub at the trained Vref (model estimate, with its noise and jitter) | `python -m report.budget` (the budget above) |
+| ![error map](plots/selftest_map.png) | the self-test error map on the model at tt, with the five transistor points | `python -m report.selftest_map` (docs/selftest-map.md) |
+| ![training trace](plots/training_trace.png) | the read-centring search of the training at tt, code by code | `python -m report.budget` (the budget above) |
