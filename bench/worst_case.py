@@ -21,9 +21,11 @@ jitter, the statistical eye, and the wake time, on the corner's block runs and t
   wake     the warm start after training in the same simulation (bench.logic.train, tb_top's
            `wake` test): wake_us = its cycles of the 500 MHz controller clock counted in the RTL
            run x 2 ns. The analog settling that the sequence waits for is inside those cycles:
-           zq_cal's SettleCycles after every ZQ code step, the sequencer's BurstSettleCycles after
-           the codes of every burst are set, and each burst's read latency (the bench's DRAM: 3 ns
-           from rx_en to the strobe); nothing else is waited for.
+           zq_cal's SettleCycles after every ZQ code step (its tracking calibration on a warm
+           start), the sequencer's settle wait after the codes of every burst are set
+           (BurstSettleCycles, or BurstSettleLongCycles after a Vref step of more than
+           SettleStepCodes and for the first burst of a start), and each burst's read latency (the
+           bench's DRAM: 3 ns from rx_en to the strobe); nothing else is waited for.
 SI units inside; the figures in mV, ps, UI and us.
 """
 from __future__ import annotations
@@ -38,7 +40,8 @@ from model import pda, preamp, stateye
 
 CLK_S = 2e-9                 # s, the controller clock (500 MHz) that the sequencer counts
 BER = 1e-12
-SEQ_SETTLE = {"zq_cal SettleCycles": 8, "sequencer BurstSettleCycles": 4}   # cycles (ip/rtl)
+SEQ_SETTLE = {"zq_cal SettleCycles": 8, "sequencer BurstSettleCycles": 9,
+              "sequencer BurstSettleLongCycles (Vref steps over 4 codes)": 19}   # cycles (ip/rtl)
 READ_LATENCY_S = 3e-9        # s, the bench's DRAM read latency (bench/logic/tb_top.py)
 
 

@@ -43,6 +43,9 @@ async def zq_cal_on_model(dut):
     Clock(dut.clk_i, clk_ns, unit="ns").start()
     dut.rst_ni.value = 0
     dut.start_i.value = 0
+    dut.track_i.value = 0          # the full calibration (no stored codes to track from)
+    dut.pu_from_i.value = 0
+    dut.pd_from_i.value = 0
     dut.cmp_i.value = 0
     for _ in range(4):
         await RisingEdge(dut.clk_i)

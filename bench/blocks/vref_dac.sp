@@ -11,6 +11,14 @@ vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string 
 * to 63 and 63 to 0, from the code step until vref stays within 1 mV, either side, of its value at
 * the new code's operating point). A transient that ends with vref still more than 1 mV away exits
 * with code 1 and prints no settling figure.
+* Small steps, the same measure: four codes at the bottom of the range, where the taps sit lowest
+* (the least drive on the pmos tree) and the string's source resistance is highest: 4 -> 0 and
+* 0 -> 4 (one level's select changes), and 16 -> 12 and 12 -> 16 (all three levels change: vref
+* moves to a level-2 node that sat 16 codes away, a charge-sharing step); settle_s4_dn_ns,
+* settle_s4_up_ns, settle_s4x_dn_ns, settle_s4x_up_ns, and settle_small_ns their worst. The
+* sequencer's burst engine sizes its short wait on these and its long wait on the full-scale pair.
+* A small-step run whose vref did not start at least 10 mV from its final value (no step) exits
+* with code 1.
 * VDDQ step: the read levels at the pad are VDDQ times ratios of resistances (the termination to
 * VDDQ against the far end's driver), so their fractional change is VDDQ's, at once. vq_follow_fast
 * and vq_follow_settled are vref's fractional change over VDDQ's, (dvref / vref) / (dvddq / vddq),
@@ -164,6 +172,74 @@ set tp = $curplot
 setplot const
 let tsd = ({$tp}.tdn - 1e-9) * 1e9
 destroy $tp
+* small steps of four codes: from code sfrom[i] to sto[i], the step at 1 ns
+let sfrom = vector(4)
+let sto = vector(4)
+let sfrom[0] = 4
+let sto[0] = 0
+let sfrom[1] = 0
+let sto[1] = 4
+let sfrom[2] = 16
+let sto[2] = 12
+let sfrom[3] = 12
+let sto[3] = 16
+let tsm = vector(4)
+let i = 0
+while i < 4
+  let cf = sfrom[i]
+  let ct = sto[i]
+  let k0 = cf - 2 * floor(cf / 2)
+  let k1 = floor(cf / 2) - 2 * floor(cf / 4)
+  let k2 = floor(cf / 4) - 2 * floor(cf / 8)
+  let k3 = floor(cf / 8) - 2 * floor(cf / 16)
+  let k4 = floor(cf / 16) - 2 * floor(cf / 32)
+  let k5 = floor(cf / 32)
+  alterparam b0 = $&k0
+  alterparam b1 = $&k1
+  alterparam b2 = $&k2
+  alterparam b3 = $&k3
+  alterparam b4 = $&k4
+  alterparam b5 = $&k5
+  let k0 = ct - 2 * floor(ct / 2)
+  let k1 = floor(ct / 2) - 2 * floor(ct / 4)
+  let k2 = floor(ct / 4) - 2 * floor(ct / 8)
+  let k3 = floor(ct / 8) - 2 * floor(ct / 16)
+  let k4 = floor(ct / 16) - 2 * floor(ct / 32)
+  let k5 = floor(ct / 32)
+  alterparam e0 = $&k0
+  alterparam e1 = $&k1
+  alterparam e2 = $&k2
+  alterparam e3 = $&k3
+  alterparam e4 = $&k4
+  alterparam e5 = $&k5
+  let vfin = vr[ct]
+  reset
+  tran 20p 60n
+  let dev = abs(v(vref) - vfin)
+  meas tran devbeg find dev at=0.95n
+  meas tran devend find dev at=59.9n
+  if devbeg < 0.01
+    echo "error: small step $&cf -> $&ct: vref starts $&devbeg V from its final value"
+    quit 1
+  end
+  if devend > 0.001
+    echo "error: small step $&cf -> $&ct: vref is $&devend V from the value of code $&ct at the end"
+    quit 1
+  end
+  meas tran tsmall when dev = 0.001 cross=LAST
+  set tp = $curplot
+  setplot const
+  let tsm[i] = ({$tp}.tsmall - 1e-9) * 1e9
+  destroy $tp
+  let ts1 = tsm[i]
+  echo "small step $&cf -> $&ct settles in $&ts1 ns"
+  let i = i + 1
+end
+let ts4dn = tsm[0]
+let ts4up = tsm[1]
+let ts4xdn = tsm[2]
+let ts4xup = tsm[3]
+let tsmax = maximum(tsm)
 * VDDQ step at code 24 (0b011000), the code held
 alterparam b0 = 0
 alterparam b1 = 0
@@ -207,6 +283,11 @@ echo "lsb_mv = $&lsb"
 echo "istring_ua = $&istr"
 echo "settle_up_ns = $&tsu"
 echo "settle_dn_ns = $&tsd"
+echo "settle_s4_dn_ns = $&ts4dn"
+echo "settle_s4_up_ns = $&ts4up"
+echo "settle_s4x_dn_ns = $&ts4xdn"
+echo "settle_s4x_up_ns = $&ts4xup"
+echo "settle_small_ns = $&tsmax"
 echo "vq_step_mv = $&vqstp"
 echo "vq_follow_fast = $&vqf"
 echo "vq_follow_settled = $&vqs"

@@ -11,12 +11,19 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                force), wake (a warm start from the trained state), wake_moved (a warm start
                after the passing region moved), serialiser_prbs (PRBS7 through
                the serialiser), lane_loopback (write through the
-               model, DRAM loop-back, read through the model and the deserialiser, zero errors)
+               model, DRAM loop-back, read through the model and the deserialiser, zero errors),
+               wake_zq_drift (a warm start with R_zq at zq_low's: a flagged ZQ failure, codes 0)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
   cmp_stuck_0  comparator stuck at 0: the same
   strobe_dead  no clk2 from the receive side: a flagged time-out of the read alignment step
+  zq_track     zq_cal alone (tb_zq): a full calibration, then the tracking calibration of a warm
+               start from its codes: the same codes as a full calibration
+  zq_track_drift  the same with R_zq 10 % low at the tracking calibration (codes move): the same
+               codes as a full calibration at that resistor
+  zq_track_low, zq_track_high  the tracking calibration with R_zq at zq_low's and zq_high's:
+               a flagged failure (fail_why 1 or 2), codes 0
   block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
                serialiser and deserialiser at 8 and 16 bits, word alignment
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
@@ -24,7 +31,9 @@ Figures, each parsed from the simulations' own results (cocotb's results files a
 results that the tests write):
   failures         failed tests, all simulations
   cases            tests run, all simulations
-  zq_fail_flagged  out-of-range resistor cases (zq_low, zq_high) that ended in a flagged failure
+  zq_fail_flagged  out-of-range resistor cases that ended in a flagged failure: zq_low and zq_high
+                   (full calibration), zq_track_low and zq_track_high (tracking), and the lane's
+                   wake_zq_drift (a warm start of the whole logic)
   reset_unknowns   output bits unknown (x or z) after reset, all modules
 The models: tests/cases/zq_model_tt.json and tests/cases/lane_model_tt.json when they exist; while one
 is missing, its stand-in (bench/logic/standin.py, made up, judging nothing) and a detail line saying
@@ -47,7 +56,8 @@ from meas import ngspice
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers", "wake", "wake_moved"]
+             "registers", "wake", "wake_moved", "wake_zq_drift"]
+ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:
@@ -102,7 +112,7 @@ def main(argv=None) -> int:
         runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
                      top_case(name, zq_spec, lane_spec, w, expect, **extra), {"Width": WIDTH},
                      testcase))
-    add_top("lane", {"trained": True}, TOP_CASES)
+    add_top("lane", {"trained": True}, TOP_CASES, r_zq_drift=r_low)
     add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
             r_zq=r_low)
     add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
@@ -113,6 +123,13 @@ def main(argv=None) -> int:
             stuck=0)
     add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, "train",
             strobe_dead=True)
+    for name, r_zq, expect in (("zq_track", None, "good"),
+                               ("zq_track_drift", ZQ_DRIFT * float(zq.r_zq), "good"),
+                               ("zq_track_low", r_low, "range"), ("zq_track_high", r_high, "range")):
+        w = work / name
+        runs.append((name, "zq_cal", ["zq_cal.sv"], "tb_zq", w,
+                     {"zq": zq_spec, "r_zq": r_zq, "r_zq_before": None, "stuck": None,
+                      "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
     for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("serialiser", 8), ("serialiser", 16),
                        ("deserialiser", 8), ("deserialiser", 16), ("word_align", None)):
         name = f"block_{mod}" + (f"_{width}" if width else "")
@@ -135,6 +152,17 @@ def main(argv=None) -> int:
             bad = [n for n, ok in r.cases if not ok]
             if tmod == "tb_blocks":
                 line = "known-answer test of the block"
+            elif tmod == "tb_zq":
+                res = read_json(w / "result.json")
+                bef = res["before"]
+                line = (f"full calibration pu {bef['pu']} pd {bef['pd']} in {bef['cycles']} "
+                        f"cycles; tracking at R_zq {res['r_zq']:.1f} ohm: fail {res['fail']} why "
+                        f"{res['why']}, pu {res['pu']} pd {res['pd']} in {res['cycles']} cycles")
+                if "full" in res:
+                    line += f"; full calibration there pu {res['full']['pu']} pd {res['full']['pd']}"
+                if (case["expect"] == "range" and dict(r.cases).get("zq_case")
+                        and res["fail"] == 1 and res["why"] in (1, 2)):
+                    flagged += 1
             elif tmod == "tb_reset":
                 res = read_json(w / "result.json")
                 unknowns += int(res["unknown_bits"])
@@ -152,6 +180,9 @@ def main(argv=None) -> int:
                             and res["zq_fail_why"] in (1, 2) and res["trained"] == 0):
                         flagged += 1
                 if name == "lane":
+                    if (dict(r.cases).get("wake_zq_drift") and res.get("drift_fail") == 1
+                            and res.get("drift_zq_fail_why") in (1, 2)):
+                        flagged += 1
                     line += (f"; best pu {res.get('best_pu')} pd {res.get('best_pd')}, model "
                              f"errors at centre {res.get('model_errors_at_centre')}, model "
                              f"passing runs vref {res.get('model_vref_run')} delay "
@@ -161,7 +192,12 @@ def main(argv=None) -> int:
                              f"{res.get('map_points')} points ({res.get('map_zero_points')} "
                              f"error-free, {res.get('map_mismatched')} off the reference), wake "
                              f"{res.get('wake_ns', 0) / 1000:.2f} us simulated in "
-                             f"{res.get('wake_bursts')} bursts, write errors "
+                             f"{res.get('wake_bursts')} bursts ({res.get('wake_cycles')} "
+                             f"cycles), moved region's wake {res.get('moved_ns', 0) / 1000:.2f} us "
+                             f"in {res.get('moved_bursts')} bursts, wake after R_zq drifted to "
+                             f"{res.get('drift_r_zq', 0):.1f} ohm: fail step "
+                             f"{res.get('drift_fail_step_code')} why {res.get('drift_zq_fail_why')}"
+                             f" pu {res.get('drift_pu')} pd {res.get('drift_pd')}, write errors "
                              f"{res.get('write_errors')}, serialised bits {res.get('tx_bits')} "
                              f"errors {res.get('tx_bit_errors')}")
             status = "pass" if not bad else "FAIL " + ",".join(bad)

@@ -28,6 +28,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   before, the centre error-free on the model; its simulated time is the wake time
   wake_moved      a warm start after the passing region moved (the model's codes shifted until
                   the trained point fails): trained again at a point with no model errors
+  wake_zq_drift   a warm start after the ZQ resistor drifted below the range (the case's
+                  r_zq_drift, else half the all-on pull-up resistance): the tracking calibration
+                  ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent, and the word checker's count zero
@@ -565,3 +568,31 @@ async def wake_moved(dut):
     save(b)
     assert res["trained"] == 1, f"the warm start after the move failed at '{res['fail_step']}'"
     assert errs == 0, f"the new centre ({res['vref']}, {res['delay']}) has {errs} model errors"
+
+
+@cocotb.test()
+async def wake_zq_drift(dut):
+    """A warm start after the ZQ resistor drifted out of range while idle: the tracking
+    calibration must still end in a flagged ZQ failure, and leave no code on the driver."""
+    b = await get_bench(dut)
+    r = b.res
+    assert r.get("trained") == 1 or r.get("moved_trained") == 1, "no trained state to wake from"
+    r_drift = b.case.get("r_zq_drift")
+    r_drift = float(r_drift) if r_drift is not None else 0.5 * float(b.zq.r_pu[-1])
+    saved = b.zq.r_zq
+    b.zq.r_zq = r_drift
+    try:
+        res = await run_training(b, 1 | (1 << 5))
+    finally:
+        b.zq.r_zq = saved
+    r.update({"drift_r_zq": r_drift, "drift_trained": res["trained"], "drift_fail": res["fail"],
+              "drift_fail_step_code": res["fail_step_code"], "drift_zq_fail": res["zq_fail"],
+              "drift_zq_fail_why": res["zq_fail_why"], "drift_pu": res["pu"],
+              "drift_pd": res["pd"], "drift_cycles": res["train_cycles"]})
+    save(b)
+    assert res["trained"] == 0 and res["fail"] == 1 and res["fail_step_code"] == 1, \
+        f"the warm start with R_zq {r_drift:.1f} ohm did not fail at the ZQ step: {res}"
+    assert res["zq_fail"] == 1 and res["zq_fail_why"] in (1, 2), \
+        f"ZQ fail_why {res['zq_fail_why']}, expected out of range (1 or 2)"
+    assert res["pu"] == 0 and res["pd"] == 0, \
+        f"the failed tracking calibration left codes {res['pu']}, {res['pd']} on the driver"

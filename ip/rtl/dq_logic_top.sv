@@ -90,7 +90,8 @@ module dq_logic_top #(
   logic                   ovr_zq, ovr_read, tx_prbs, warm;
   logic [CodeWidth-1:0]   pu_ovr, pd_ovr, vref_ovr, delay_ovr, vref_init, delay_init;
   logic [BitCntWidth-1:0] align_ovr;
-  logic                   zq_start, zq_busy, zq_done, zq_fail;
+  logic                   zq_start, zq_busy, zq_done, zq_fail, zq_track;
+  logic [CodeWidth-1:0]   zq_pu_from, zq_pd_from;
   logic [2:0]             zq_why;
   logic                   rc_start, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
@@ -175,6 +176,9 @@ module dq_logic_top #(
     .clk_i      (clk_i),
     .rst_ni     (rst_ni),
     .start_i    (zq_start),
+    .track_i    (zq_track),
+    .pu_from_i  (zq_pu_from),
+    .pd_from_i  (zq_pd_from),
     .cmp_i      (zq_cmp_i),
     .cmp_en_o   (zq_cmp_en_o),
     .sel_pd_o   (zq_sel_pd_o),
@@ -220,6 +224,9 @@ module dq_logic_top #(
     .start_i           (start),
     .warm_i            (warm),
     .zq_start_o        (zq_start),
+    .zq_track_o        (zq_track),
+    .zq_pu_from_o      (zq_pu_from),
+    .zq_pd_from_o      (zq_pd_from),
     .zq_done_i         (zq_done),
     .zq_fail_i         (zq_fail),
     .zq_pu_i           (zq_pu_o),

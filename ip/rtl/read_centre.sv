@@ -12,14 +12,22 @@
 //      margin is the least of the four runs; the cell of the largest margin wins, a tie goes to the
 //      larger sum of the four runs, then to the first in scan order (Vref outer, delay inner). No
 //      passing cell: fail_o.
-//   3. Refinement at full resolution: at the winner's Vref code, the delay code steps up from the
-//      winner's delay code until a point fails (or the code range ends), then down; the delay code is
-//      the middle of that passing run, (lo + hi) >> 1. At that delay code, the same along Vref.
-//      Each step is a burst; the result is a point that passed, in the middle of the passing run on
-//      each axis through it.
+//   3. Refinement at full resolution: at the winner's Vref code, the upper edge of the passing run
+//      along delay from the winner's delay code, then its lower edge, and the delay code becomes the
+//      middle of that run, (lo + hi) >> 1; at that delay code, the same along Vref. Each edge is
+//      found in coarse steps, then by bisection: from the last passing code p, the code p +- StepCodes
+//      (clipped to the code range) is tried, one burst each, until one fails (f) or the range's end
+//      passes (the edge is the end); then the code midway between p and f, (p + f) >> 1, replaces
+//      whichever of them it agrees with, until they are one code apart, and the edge is p. An edge
+//      takes about (run / StepCodes) + log2(StepCodes) bursts, against one a code for a walk of one
+//      code a step. It finds the same edge as that walk (the last passing code before the first
+//      failing one) whenever no code within StepCodes beyond that first failing code passes, that
+//      is, when the run has no failing hole narrower than a step next to its edge; a hole narrower
+//      than a step may be stepped over, and the edge found lies beyond it. The result is a point
+//      that passed, in the middle of the run found on each axis through it.
 // Warm start (warm_i = 1 at start_i, for a wake from idle with codes trained before): one burst at
 // (warm_vref_i, warm_delay_i); if it passes, step 3 starts there and steps 1 and 2 are skipped; if it
-// fails, the search runs cold from step 1.
+// fails, the search runs cold from step 1. The cold and warm starts share step 3.
 // Outputs vref_o, delay_o hold the centre once done_o = 1 (with fail_o = 0).
 //
 // Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region).
@@ -60,6 +68,7 @@ module read_centre #(
     StMap,       // one burst a coarse grid point
     StScan,      // next cell of the map
     StWalk,      // passing run from the cell in direction dir
+    StEdge,      // refinement: an edge's search starts from pass_q (no burst)
     StFine,      // one burst a code of the refinement
     StDone,
     StFail
@@ -77,8 +86,11 @@ module read_centre #(
   logic [CellW-1:0]       best_iv_d, best_iv_q, best_id_d, best_id_q;
   logic                   axis_d, axis_q;                  // refinement: 0 delay, 1 Vref
   logic                   fdir_d, fdir_q;                  // 0 up, 1 down
+  logic                   bis_d, bis_q;                    // bisecting (a failing code found)
   logic [CodeWidth-1:0]   code_d, code_q;                  // code under test
-  logic [CodeWidth-1:0]   lo_d, lo_q, hi_d, hi_q;
+  logic [CodeWidth-1:0]   pass_d, pass_q;                  // last passing code of the edge
+  logic [CodeWidth-1:0]   fail_d, fail_q;                  // first failing code (bisecting)
+  logic [CodeWidth-1:0]   hi_d, hi_q;                      // upper edge of the axis's run
   logic [CodeWidth-1:0]   vc_d, vc_q, dc_d, dc_q;          // centre
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -97,8 +109,10 @@ module read_centre #(
       best_id_q <= '0;
       axis_q    <= 1'b0;
       fdir_q    <= 1'b0;
+      bis_q     <= 1'b0;
       code_q    <= '0;
-      lo_q      <= '0;
+      pass_q    <= '0;
+      fail_q    <= '0;
       hi_q      <= '0;
       vc_q      <= '0;
       dc_q      <= '0;
@@ -117,8 +131,10 @@ module read_centre #(
       best_id_q <= best_id_d;
       axis_q    <= axis_d;
       fdir_q    <= fdir_d;
+      bis_q     <= bis_d;
       code_q    <= code_d;
-      lo_q      <= lo_d;
+      pass_q    <= pass_d;
+      fail_q    <= fail_d;
       hi_q      <= hi_d;
       vc_q      <= vc_d;
       dc_q      <= dc_d;
@@ -163,14 +179,27 @@ module read_centre #(
 
   // The axis under refinement: its centre code.
   logic [CodeWidth-1:0] centre_now;
-  logic [CodeWidth:0]   mid_sum;
   assign centre_now = axis_q ? vc_q : dc_q;
-  assign mid_sum    = {1'b0, lo_q} + {1'b0, hi_q};
+
+  // Refinement: the coarse step from the last passing code in the edge's direction (clipped to the
+  // range; at_end: the last passing code is the range's end already), and the bisection's midpoint
+  // between the last passing and the first failing code (one_apart: the edge is found).
+  logic [CodeWidth:0]   up_sum, mid_wide;
+  logic [CodeWidth-1:0] coarse, mid;
+  logic                 at_end, one_apart;
+  assign up_sum    = {1'b0, pass_q} + (CodeWidth+1)'(StepCodes);
+  assign coarse    = fdir_q ? ((pass_q >= CodeWidth'(StepCodes)) ? pass_q - CodeWidth'(StepCodes)
+                                                                 : '0)
+                            : (up_sum[CodeWidth] ? MaxCode : up_sum[CodeWidth-1:0]);
+  assign at_end    = fdir_q ? (pass_q == '0) : (pass_q == MaxCode);
+  assign mid_wide  = {1'b0, pass_q} + {1'b0, fail_q};
+  assign mid       = mid_wide[CodeWidth:1];
+  assign one_apart = fdir_q ? (pass_q == fail_q + 1'b1) : (fail_q == pass_q + 1'b1);
 
   always_comb begin
-    logic next_cell;
-    logic end_axis;
-    logic go_down;
+    logic                 next_cell;
+    logic                 edge_done;   // the edge under search is found: pass_q
+    logic [CodeWidth:0]   run_sum;
     state_d   = state_q;
     map_d     = map_q;
     iv_d      = iv_q;
@@ -185,14 +214,16 @@ module read_centre #(
     best_id_d = best_id_q;
     axis_d    = axis_q;
     fdir_d    = fdir_q;
+    bis_d     = bis_q;
     code_d    = code_q;
-    lo_d      = lo_q;
+    pass_d    = pass_q;
+    fail_d    = fail_q;
     hi_d      = hi_q;
     vc_d      = vc_q;
     dc_d      = dc_q;
     next_cell = 1'b0;
-    end_axis  = 1'b0;
-    go_down   = 1'b0;
+    edge_done = 1'b0;
+    run_sum   = '0;
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
@@ -213,17 +244,11 @@ module read_centre #(
       StWarm: begin
         if (burst_ack_i) begin
           if (burst_pass_i) begin
-            state_d = StFine;
+            state_d = StEdge;           // the delay axis's upper edge, from the warm codes
             axis_d  = 1'b0;
             fdir_d  = 1'b0;
-            lo_d    = dc_q;
-            hi_d    = dc_q;
-            if (dc_q == MaxCode) begin
-              fdir_d = 1'b1;
-              code_d = dc_q - 1'b1;
-            end else begin
-              code_d = dc_q + 1'b1;
-            end
+            bis_d   = 1'b0;
+            pass_d  = dc_q;
           end else begin
             state_d = StMap;
           end
@@ -276,21 +301,27 @@ module read_centre #(
         end
       end
 
+      // An edge's next burst from pass_q (and fail_q once bisecting), or the edge is found: a
+      // coarse step while no code has failed (the range's end passing is the edge), else the
+      // midpoint until the passing and failing codes are one apart (the edge is the passing one).
+      StEdge: begin
+        if (bis_q ? one_apart : at_end) begin
+          edge_done = 1'b1;
+        end else begin
+          state_d = StFine;
+          code_d  = bis_q ? mid : coarse;
+        end
+      end
+
+      // One burst of an edge's search, at code_q.
       StFine: begin
         if (burst_ack_i) begin
+          state_d = StEdge;
           if (burst_pass_i) begin
-            if (!fdir_q) begin
-              hi_d = code_q;
-              if (code_q == MaxCode) go_down = 1'b1;
-              else code_d = code_q + 1'b1;
-            end else begin
-              lo_d = code_q;
-              if (code_q == '0) end_axis = 1'b1;
-              else code_d = code_q - 1'b1;
-            end
+            pass_d = code_q;
           end else begin
-            if (!fdir_q) go_down = 1'b1;
-            else end_axis = 1'b1;
+            fail_d = code_q;
+            bis_d  = 1'b1;
           end
         end
       end
@@ -307,19 +338,13 @@ module read_centre #(
         id_d = '0;
         if (iv_q == LastCell) begin
           if (have_d) begin
-            state_d = StFine;
+            state_d = StEdge;          // the delay axis's upper edge, from the best cell
             vc_d    = cell_code(best_iv_d);
             dc_d    = cell_code(best_id_d);
             axis_d  = 1'b0;
             fdir_d  = 1'b0;
-            lo_d    = cell_code(best_id_d);
-            hi_d    = cell_code(best_id_d);
-            if (cell_code(best_id_d) == MaxCode) begin
-              fdir_d = 1'b1;
-              code_d = cell_code(best_id_d) - 1'b1;
-            end else begin
-              code_d = cell_code(best_id_d) + 1'b1;
-            end
+            bis_d   = 1'b0;
+            pass_d  = cell_code(best_id_d);
           end else begin
             state_d = StFail;
           end
@@ -331,33 +356,29 @@ module read_centre #(
       end
     end
 
-    // Refinement: turn from the upward to the downward walk of the axis.
-    if (go_down) begin
-      if (centre_now == '0) begin
-        end_axis = 1'b1;
+    // Refinement: an edge found. After the upper edge, the lower edge from the axis's centre; after
+    // the lower edge, the axis's centre is the middle of the run, and the Vref axis follows (from
+    // the new delay code), or the search ends.
+    if (edge_done) begin
+      if (!fdir_q) begin
+        hi_d    = pass_q;
+        fdir_d  = 1'b1;
+        bis_d   = 1'b0;
+        pass_d  = centre_now;
+        state_d = StEdge;
       end else begin
-        fdir_d = 1'b1;
-        code_d = centre_now - 1'b1;
-      end
-    end
-
-    // Refinement: the axis ends at the middle of its passing run.
-    if (end_axis) begin
-      if (!axis_q) begin
-        dc_d   = mid_sum[CodeWidth:1];
-        axis_d = 1'b1;
-        fdir_d = 1'b0;
-        lo_d   = vc_q;
-        hi_d   = vc_q;
-        if (vc_q == MaxCode) begin
-          fdir_d = 1'b1;
-          code_d = vc_q - 1'b1;
+        run_sum = {1'b0, pass_q} + {1'b0, hi_q};
+        if (!axis_q) begin
+          dc_d    = run_sum[CodeWidth:1];
+          axis_d  = 1'b1;
+          fdir_d  = 1'b0;
+          bis_d   = 1'b0;
+          pass_d  = vc_q;
+          state_d = StEdge;
         end else begin
-          code_d = vc_q + 1'b1;
+          vc_d    = run_sum[CodeWidth:1];
+          state_d = StDone;
         end
-      end else begin
-        vc_d    = mid_sum[CodeWidth:1];
-        state_d = StDone;
       end
     end
   end

@@ -3,7 +3,9 @@
 //
 // Steps (fail_step_o when one fails; timeout_o = 1 when it failed by its time-out):
 //   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqTimeoutCycles and without
-//                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o).
+//                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o); on
+//                 a failure the driver's codes return to 0. A warm start runs zq_cal's tracking
+//                 calibration from the trained codes instead of its full sweep.
 //   2 alignment   read bursts at a grid of points around the initial codes (vref_init_i,
 //                 delay_init_i; for a warm start, the codes trained before), centre outwards in
 //                 steps of AlignStepCodes (offsets 0, -s, +s, -2s, +2s, ... modulo the code range;
@@ -20,11 +22,29 @@
 // Self-test map (not a training step): on map_start_i, from rest (idle, done or failed), the
 // bursts that error_map asks for run through the same engine at its codes, with the trained
 // alignment; map_busy_o is high meanwhile, and the sequencer returns to the rest state it left.
-// Every burst (burst engine): codes set, BurstSettleCycles for the DAC and the delay line, rx_en_o
-// high until the receive side says done (rx_done_i, synchronised here by two flops) or
+// Every burst (burst engine): codes set, a settle wait for the Vref DAC and the delay line (below),
+// rx_en_o high until the receive side says done (rx_done_i, synchronised here by two flops) or
 // BurstTimeoutCycles pass (a time-out of the step that asked for the burst), then rx_en_o low for
 // GapCycles (the receive side resets while rx_en = 0; its results, static once it is done, are taken
 // before rx_en falls).
+// Settle wait: rx_en reaches the slice W + 2 cycles after the burst's codes (one cycle from the
+// count's end to rx_en_o, one in the top's rx_en flop), W = BurstSettleCycles when the Vref code
+// moves by at most SettleStepCodes from the previous burst's, else BurstSettleLongCycles; the first
+// burst after the sequencer leaves rest (a training or a self-test map starting) always takes the
+// long wait, since the codes on the slice before it were the registers' (trained or overridden).
+// Why these figures: the Vref DAC (vref_dac, rx_preamp's gate as its load) settles to 1 mV of its
+// new level in at most 13.9 ns after a four-code step and 26.5 ns after a full-scale step (63 -> 0)
+// at ss, the slow corner (13.9 and 26.6 ns with every wire load doubled; 8.4 and 15.8 ns at tt; the
+// vref_dac block bench, `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner ss --at
+// cwire=0.15e-15 -j 1`, four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
+// range, where the tree has the least drive). At 500 MHz, 9 + 2 cycles = 22 ns covers the
+// four-code step by 1.58x and 19 + 2 cycles = 42 ns the full-scale step by 1.58x, counted to rx_en
+// alone: the DRAM's read latency (3 ns in the bench) and the checker's first SkipBits bits add to
+// that margin and are not counted on. The strobe delay line takes a new code within 75 ps (its
+// delays moved by at most 0.01 ps with the code set 75 ps ahead of the edge, delay bench at tt),
+// far inside the short wait. The map's rows, the refinement's coarse steps and its bisection move
+// Vref by at most four codes; the alignment search's rows, the refinement's turns and the jumps
+// between steps take the long wait.
 //
 // Bench: bench/logic/train.py (the whole sequence around the models) and the failure cases of
 // bench/logic/run.py.
@@ -34,7 +54,9 @@ module sequencer #(
   parameter int unsigned BitCntWidth         = 12,
   parameter int unsigned CntWidth            = 16,
   parameter int unsigned ZqTimeoutCycles     = 16384,
-  parameter int unsigned BurstSettleCycles   = 4,
+  parameter int unsigned BurstSettleCycles   = 9,   // Vref step <= SettleStepCodes (above)
+  parameter int unsigned BurstSettleLongCycles = 19, // a larger Vref step, or the first burst
+  parameter int unsigned SettleStepCodes     = 4,
   parameter int unsigned BurstTimeoutCycles  = 256,
   parameter int unsigned GapCycles           = 4,
   parameter int unsigned AlignStepCodes      = 4,
@@ -49,6 +71,9 @@ module sequencer #(
   input  logic                   warm_i,           // with start_i: a warm start (wake from idle)
   // ZQ calibration
   output logic                   zq_start_o,
+  output logic                   zq_track_o,       // with zq_start_o: tracking from the stored
+  output logic [CodeWidth-1:0]   zq_pu_from_o,     // codes (a warm start)
+  output logic [CodeWidth-1:0]   zq_pd_from_o,
   input  logic                   zq_done_i,
   input  logic                   zq_fail_i,
   input  logic [CodeWidth-1:0]   zq_pu_i,
@@ -161,6 +186,8 @@ module sequencer #(
   logic [CntWidth-1:0]    b_errs_d, b_errs_q, b_bits_d, b_bits_q, b_werrs_d, b_werrs_q,
                           b_wbits_d, b_wbits_q;
   logic [1:0]             done_sync_q;         // rx_done_i through two flops
+  logic                   long_d, long_q;      // this burst waits BurstSettleLongCycles
+  logic                   fresh_d, fresh_q;    // no burst yet since the sequencer left rest
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -188,6 +215,8 @@ module sequencer #(
       b_werrs_q   <= '0;
       b_wbits_q   <= '0;
       done_sync_q <= '0;
+      long_q      <= 1'b1;
+      fresh_q     <= 1'b1;
     end else begin
       state_q     <= state_d;
       rest_q      <= rest_d;
@@ -213,6 +242,8 @@ module sequencer #(
       b_werrs_q   <= b_werrs_d;
       b_wbits_q   <= b_wbits_d;
       done_sync_q <= {done_sync_q[0], rx_done_i};
+      long_q      <= long_d;
+      fresh_q     <= fresh_d;
     end
   end
 
@@ -249,9 +280,14 @@ module sequencer #(
     endcase
   end
 
+  // The Vref step of the burst asked for, against the codes of the last one (on the slice now).
+  logic [CodeWidth-1:0] vstep;
+  assign vstep = (req_vref >= vref_q) ? (req_vref - vref_q) : (vref_q - req_vref);
+
   // The burst engine.
   always_comb begin
     bst_d     = bst_q;
+    long_d    = long_q;
     bcnt_d    = (bcnt_q == 16'hFFFF) ? bcnt_q : bcnt_q + 1'b1;
     vref_d    = vref_q;
     delay_d   = delay_q;
@@ -269,10 +305,11 @@ module sequencer #(
           bst_d   = StBSettle;
           vref_d  = req_vref;
           delay_d = req_delay;
+          long_d  = fresh_q || (vstep > CodeWidth'(SettleStepCodes));
         end
       end
       StBSettle: begin
-        if (bcnt_q >= 16'(BurstSettleCycles)) begin
+        if (bcnt_q >= (long_q ? 16'(BurstSettleLongCycles) : 16'(BurstSettleCycles))) begin
           bst_d  = StBRun;
           bcnt_d = '0;
         end
@@ -321,10 +358,13 @@ module sequencer #(
     tpd_d    = tpd_q;
     tvref_d  = tvref_q;
     tdelay_d = tdelay_q;
+    fresh_d  = fresh_q;
+    if (bst_q == StBIdle && req) fresh_d = 1'b0;
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
         tmo_d = '0;
+        if (start_i || map_start_i) fresh_d = 1'b1;
         if (start_i) begin
           state_d = StZqGo;
           fstep_d = StepNone;
@@ -358,6 +398,8 @@ module sequencer #(
           if (zq_fail_i) begin
             state_d = StFail;
             fstep_d = StepZq;
+            tpu_d   = '0;                 // no calibrated codes: every leg off, as zq_cal's
+            tpd_d   = '0;
           end else begin
             state_d = StAlign;
             tpu_d   = zq_pu_i;
@@ -369,6 +411,8 @@ module sequencer #(
           state_d = StFail;
           fstep_d = StepZq;
           ftmo_d  = 1'b1;
+          tpu_d   = '0;
+          tpd_d   = '0;
         end
       end
 
@@ -461,6 +505,9 @@ module sequencer #(
   end
 
   assign zq_start_o      = (state_q == StZqGo);
+  assign zq_track_o      = warm_q;
+  assign zq_pu_from_o    = tpu_q;
+  assign zq_pd_from_o    = tpd_q;
   assign rc_start_o      = (state_q == StCentreGo);
   assign rc_warm_o       = warm_q;
   assign rc_ack_o        = (state_q == StCentre) && b_ack;

@@ -26,6 +26,26 @@
 //   of the trip point. Comparator hysteresis or noise moves c_up and c_dn apart in opposite
 //   directions; the average sits between them. When |c_up - c_dn| > DisagreeCodes the passes
 //   disagree -> fail_why = 4.
+// Tracking calibration (track_i = 1 with start_i; a warm start, from the codes calibrated before,
+// pu_from_i and pd_from_i): the same level checks 1 and 2 and the same pull-down wait of step 4,
+// but each pass starts at its stored code instead of sweeping from all-off and all-on:
+//   first:  the stored code (code 0 is taken as 1), read the comparator;
+//   out:    step away from it, one code a step, towards the other side of the trip point (weaker
+//           when the stored code reads strong, stronger when it reads weak) until the comparator
+//           flips: the first flip code;
+//   back:   step back, one code a step, from the code next to the first flip until the
+//           comparator flips again: the second flip code.
+//   "Strong" is cmp = 1 in the pull-up pass (R_pu < R_zq) and cmp = 0 in the pull-down pass. The
+//   two flip codes are the c_up and c_dn of the full sweep (the weakest strong code coming from
+//   the weak side and the strongest weak code coming from the strong side), so for a comparator
+//   without memory the result is the full sweep's, from 3 comparator reads a pass when nothing
+//   drifted (about 90 cycles for both passes with SettleCycles = 8, against about 1,200).
+//   Out of range, as in the full sweep (fail_why 1 pull-up, 2 pull-down): strong at code 1 (one
+//   leg is already strong: the full sweep's flip at its first step), weak at MaxCode (all-on does
+//   not reach the trip point), or a strong flip code of MaxCode (the full sweep's down pass
+//   flipping back at its first step). The flip codes disagreeing by more than DisagreeCodes:
+//   fail_why 4. The tracking walk never visits code 0, and a drift of any size is followed, one
+//   code a step, up to the end of the range.
 // End: done_o = 1 (held until the next start_i). On success pu_code_o / pd_code_o hold the codes.
 // On a failure fail_o = 1, fail_why_o says why, and both code outputs return to 0 (every leg off), so
 // that no code at an end of the range is ever presented as a result.
@@ -43,6 +63,9 @@ module zq_cal #(
   input  logic                 clk_i,
   input  logic                 rst_ni,
   input  logic                 start_i,     // pulse: run pull-up then pull-down calibration
+  input  logic                 track_i,     // with start_i: tracking from pu_from_i, pd_from_i
+  input  logic [CodeWidth-1:0] pu_from_i,   // stored codes (tracking only)
+  input  logic [CodeWidth-1:0] pd_from_i,
   input  logic                 cmp_i,       // comparator out (1 = selected node above VDDQ/2)
   output logic                 cmp_en_o,    // 1 while the comparator is to be clocked
   output logic                 sel_pd_o,    // 0: ZQ pin (pull-up vs 240 ohm); 1: zqmid
@@ -79,6 +102,7 @@ module zq_cal #(
     StPdUp,      // add pull-down legs until cmp = 0
     StPdAllOn,   // pull-down all-on: must read 0
     StPdDn,      // remove pull-down legs until cmp = 1
+    StTrk,       // tracking: a pass from its stored code (tph_q: the phase)
     StDone,
     StFail
   } state_e;
@@ -90,6 +114,15 @@ module zq_cal #(
   logic [CodeWidth-1:0] pd_d, pd_q;
   logic [CodeWidth-1:0] c_up_d, c_up_q;
   logic [2:0]           why_d, why_q;
+  logic                 trk_d, trk_q;       // tracking calibration
+  logic                 tup_d, tup_q;       // tracking: stepping stronger (1) or weaker (0)
+  logic [CodeWidth-1:0] pdf_d, pdf_q;       // tracking: the pull-down pass's stored code
+  typedef enum logic [1:0] {
+    TrkFirst,    // the stored code
+    TrkOut,      // away from it until cmp flips
+    TrkBack      // back until cmp flips again
+  } tph_e;
+  tph_e                 tph_d, tph_q;
 
   // The state register: nothing but reset and the next state.
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -101,6 +134,10 @@ module zq_cal #(
       pd_q     <= '0;
       c_up_q   <= '0;
       why_q    <= WhyNone;
+      trk_q    <= 1'b0;
+      tup_q    <= 1'b0;
+      pdf_q    <= '0;
+      tph_q    <= TrkFirst;
     end else begin
       state_q  <= state_d;
       cnt_q    <= cnt_d;
@@ -109,6 +146,10 @@ module zq_cal #(
       pd_q     <= pd_d;
       c_up_q   <= c_up_d;
       why_q    <= why_d;
+      trk_q    <= trk_d;
+      tup_q    <= tup_d;
+      pdf_q    <= pdf_d;
+      tph_q    <= tph_d;
     end
   end
 
@@ -130,7 +171,26 @@ module zq_cal #(
   assign spread   = (c_up_q >= code_now) ? (c_up_q - code_now) : (code_now - c_up_q);
   assign disagree = (spread > CodeWidth'(DisagreeCodes));
 
+  // Tracking: the comparator reads the strong side of the trip point (cmp = 1 on the pull-up pass,
+  // 0 on the pull-down pass); the strong flip code (of the two, the one that read strong).
+  logic                 is_strong;
+  logic [CodeWidth-1:0] strong_flip;
+  assign is_strong   = sel_pd_q ? !cmp_i : cmp_i;
+  assign strong_flip = tup_q ? code_now : c_up_q;   // back stepping stronger: this code
+
+  // One incrementer and one decrementer of the code under test, shared by every search.
+  logic [CodeWidth-1:0] code_up, code_dn;
+  logic                 at_max, at_one;
+  assign code_up = code_now + 1'b1;
+  assign code_dn = code_now - 1'b1;
+  assign at_max  = (code_now == MaxCode);
+  assign at_one  = (code_now == OneCode);
+
   always_comb begin
+    logic trk_step;   // tracking: step the code under test one code ...
+    logic trk_dir;    // ... stronger (1) or weaker (0)
+    trk_step = 1'b0;
+    trk_dir  = 1'b0;
     // Defaults: hold everything, count settle cycles.
     state_d  = state_q;
     cnt_d    = (cnt_q == CntWidth'(CntMax + 1)) ? cnt_q : cnt_q + 1'b1;
@@ -139,6 +199,10 @@ module zq_cal #(
     pd_d     = pd_q;
     c_up_d   = c_up_q;
     why_d    = why_q;
+    trk_d    = trk_q;
+    tup_d    = tup_q;
+    pdf_d    = pdf_q;
+    tph_d    = tph_q;
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
@@ -148,8 +212,12 @@ module zq_cal #(
           sel_pd_d = 1'b0;
           pu_d     = ZeroCode;
           pd_d     = ZeroCode;
-          c_up_d   = ZeroCode;
           why_d    = WhyNone;
+          trk_d    = track_i;
+          // Tracking: c_up holds the pull-up pass's stored code until its first flip, pdf the
+          // pull-down pass's; code 0 is taken as 1 (the walk never visits code 0).
+          c_up_d   = !track_i ? ZeroCode : (pu_from_i == ZeroCode) ? OneCode : pu_from_i;
+          pdf_d    = (pd_from_i == ZeroCode) ? OneCode : pd_from_i;
         end
       end
 
@@ -172,9 +240,11 @@ module zq_cal #(
         if (settled) begin
           if (cmp_i) begin
             state_d  = StPuUp;
+            if (trk_q) state_d = StTrk;
             cnt_d    = '0;
             sel_pd_d = 1'b0;
-            pu_d     = OneCode;
+            pu_d     = trk_q ? c_up_q : OneCode;   // tracking: the stored pull-up code
+            tph_d    = TrkFirst;
             pd_d     = ZeroCode;
           end else if (timed_out) begin
             state_d = StFail;
@@ -199,7 +269,7 @@ module zq_cal #(
             state_d = StFail;
             why_d   = WhyPuRange;
           end else begin
-            pu_d = pu_q + 1'b1;
+            pu_d = code_up;
           end
         end
       end
@@ -237,7 +307,7 @@ module zq_cal #(
             state_d = StFail;
             why_d   = WhyPuRange;
           end else begin
-            pu_d = pu_q - 1'b1;
+            pu_d = code_dn;
           end
         end
       end
@@ -246,8 +316,10 @@ module zq_cal #(
         if (settled) begin
           if (cmp_i) begin
             state_d = StPdUp;
+            if (trk_q) state_d = StTrk;
             cnt_d   = '0;
-            pd_d    = OneCode;
+            pd_d    = trk_q ? pdf_q : OneCode;      // tracking: the stored pull-down code
+            tph_d   = TrkFirst;
           end else if (timed_out) begin
             state_d = StFail;
             why_d   = WhyTimeout;
@@ -271,7 +343,7 @@ module zq_cal #(
             state_d = StFail;
             why_d   = WhyPdRange;
           end else begin
-            pd_d = pd_q + 1'b1;
+            pd_d = code_up;
           end
         end
       end
@@ -307,7 +379,45 @@ module zq_cal #(
             state_d = StFail;
             why_d   = WhyPdRange;
           end else begin
-            pd_d = pd_q - 1'b1;
+            pd_d = code_dn;
+          end
+        end
+      end
+
+      // Tracking (both passes; sel_pd_q says which): code_now is the code under test. Each
+      // search step goes one code in the direction trk_dir (1 stronger, 0 weaker), or is out of
+      // range when the code is already at that end (MaxCode, or code 1).
+      StTrk: begin
+        if (settled) begin
+          cnt_d = '0;
+          if (tph_q == TrkFirst) begin         // the stored code: weak steps stronger,
+            tup_d    = !is_strong;             // strong steps weaker
+            tph_d    = TrkOut;
+            trk_step = 1'b1;
+            trk_dir  = !is_strong;
+          end else if (is_strong != tup_q) begin  // not flipped yet: keep stepping
+            trk_step = 1'b1;
+            trk_dir  = tup_q;
+          end else if (tph_q == TrkOut) begin  // the first flip: turn back (the code next to
+            c_up_d   = code_now;               // the flip on the start's side exists: the
+            tup_d    = !tup_q;                 // walk came from there)
+            tph_d    = TrkBack;
+            trk_step = 1'b1;
+            trk_dir  = !tup_q;
+          end else if (strong_flip == MaxCode) begin
+            state_d = StFail;                  // only all-on reaches the trip point
+            why_d   = sel_pd_q ? WhyPdRange : WhyPuRange;
+          end else if (disagree) begin
+            state_d = StFail;
+            why_d   = WhyDisagree;
+          end else if (!sel_pd_q) begin        // pull-up done: on to the pull-down pass
+            state_d  = StPdWait;
+            pu_d     = avg_code;
+            sel_pd_d = 1'b1;
+            pd_d     = ZeroCode;
+          end else begin
+            state_d = StDone;
+            pd_d    = avg_code;
           end
         end
       end
@@ -317,6 +427,18 @@ module zq_cal #(
         why_d   = WhyTimeout;
       end
     endcase
+
+    // Tracking: one step of the pass under test, or out of range on its side.
+    if (trk_step) begin
+      if (trk_dir ? at_max : at_one) begin
+        state_d = StFail;
+        why_d   = sel_pd_q ? WhyPdRange : WhyPuRange;
+      end else if (sel_pd_q) begin
+        pd_d = trk_dir ? code_up : code_dn;
+      end else begin
+        pu_d = trk_dir ? code_up : code_dn;
+      end
+    end
 
     // A failure leaves every leg off: no end-of-range code is presented as a result.
     if (state_d == StFail && state_q != StFail) begin
