@@ -1,6 +1,7 @@
 """Tests of the logic's harness: stand-in models, model loading, results parsing, port parsing,
-training's results, and two short Icarus runs (the reset test on a module with an unreset output;
-the ZQ FSM on the stand-in model)."""
+training's results, the worst case's settle figures against the RTL's parameters, and short Icarus
+runs (the reset test on a module with an unreset output; the ZQ FSM on the stand-in model, its full
+and its tracking calibration)."""
 from __future__ import annotations
 
 import json
@@ -85,7 +86,8 @@ def test_parse_results(tmp_path):
 def test_ports_of_zq_cal_are_the_documented_ones():
     got = [(p.direction, p.name) for p in
            ports.module_ports((ROOT / "ip/rtl/zq_cal.sv").read_text())]
-    want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "cmp_i")] + \
+    want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "track_i", "pu_from_i",
+                                    "pd_from_i", "cmp_i")] + \
            [("output", n) for n in ("cmp_en_o", "sel_pd_o", "pu_code_o", "pd_code_o", "busy_o",
                                     "done_o", "fail_o", "fail_why_o")]
     assert got == want
@@ -141,6 +143,44 @@ def test_zq_cal_on_standin(tmp_path):
     r = sim.run("zq_cal", ["zq_cal.sv"], "tb_zq", tmp_path, case)
     res = json.loads((tmp_path / "r.json").read_text())
     assert r.failed == 0 and res["fail"] == 0 and abs(res["pu"] - res["best_pu"]) <= 1
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")
+@pytest.mark.parametrize("r_zq, expect", [(None, "good"), (200.0, "good"), (20.0, "range"),
+                                          (1e6, "range")])
+def test_zq_cal_tracking_on_standin(tmp_path, r_zq, expect):
+    """The tracking calibration from a full calibration's codes: the same codes as a full
+    calibration at the same resistor (also after a drift within range), and a resistor out of
+    range either way flagged with the codes at 0."""
+    spec = models.zq_spec(path=tmp_path / "none.json")
+    case = {"zq": spec, "r_zq": r_zq, "r_zq_before": None, "stuck": None, "track": True,
+            "expect": expect, "out": str(tmp_path / "r.json")}
+    r = sim.run("zq_cal", ["zq_cal.sv"], "tb_zq", tmp_path, case)
+    res = json.loads((tmp_path / "r.json").read_text())
+    assert r.failed == 0
+    if expect == "good":
+        assert (res["pu"], res["pd"]) == (res["full"]["pu"], res["full"]["pd"])
+        assert res["cycles"] < res["full"]["cycles"]
+    else:
+        assert res["fail"] == 1 and res["why"] in (1, 2) and (res["pu"], res["pd"]) == (0, 0)
+
+
+def test_worst_case_settle_figures_are_the_rtl_parameters():
+    """The wake's detail line names the RTL's settle parameters: they must be the RTL's defaults."""
+    import re
+    from bench import worst_case
+    src = {f: (ROOT / "ip/rtl" / f).read_text() for f in ("zq_cal.sv", "sequencer.sv")}
+    def param(f, name):
+        m = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", src[f])
+        assert m, f"{name} not found in {f}"
+        return int(m.group(1))
+    got = {k.split(" (")[0]: v for k, v in worst_case.SEQ_SETTLE.items()}
+    assert got == {"zq_cal SettleCycles": param("zq_cal.sv", "SettleCycles"),
+                   "sequencer BurstSettleCycles": param("sequencer.sv", "BurstSettleCycles"),
+                   "sequencer BurstSettleLongCycles":
+                       param("sequencer.sv", "BurstSettleLongCycles")}
+    assert "over 4 codes" in next(k for k in worst_case.SEQ_SETTLE if "Long" in k)
+    assert param("sequencer.sv", "SettleStepCodes") == 4
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")

@@ -25,7 +25,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
   zq_track_low, zq_track_high  the tracking calibration with R_zq at zq_low's and zq_high's:
                a flagged failure (fail_why 1 or 2), codes 0
   block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
-               serialiser and deserialiser at 8 and 16 bits, word alignment
+               serialiser and deserialiser at 8 and 16 bits, word alignment, read centring around
+               made-up passing regions against a reference of its refinement
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
 Figures, each parsed from the simulations' own results (cocotb's results files and the JSON
 results that the tests write):
@@ -131,7 +132,8 @@ def main(argv=None) -> int:
                      {"zq": zq_spec, "r_zq": r_zq, "r_zq_before": None, "stuck": None,
                       "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
     for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("serialiser", 8), ("serialiser", 16),
-                       ("deserialiser", 8), ("deserialiser", 16), ("word_align", None)):
+                       ("deserialiser", 8), ("deserialiser", 16), ("word_align", None),
+                       ("read_centre", None)):
         name = f"block_{mod}" + (f"_{width}" if width else "")
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},

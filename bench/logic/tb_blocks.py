@@ -10,6 +10,13 @@ One test a block (block_NAME); run.py builds each block as its own top and runs 
                 stream bits align + k*Width ...
   word_align    the training burst behind leads of 0 .. 40 bits (idle ones and the preamble, or
                 pseudo-random bits): align_o equals that prefix's length
+  read_centre   the centring around made-up passing regions (a burst a cycle or two, its pass bit
+                from the region): warm starts on rectangles, a diamond, the whole range and a
+                region with a one-code failing hole; the centre and the burst count equal those of
+                a reference of the refinement's coarse steps and bisection (refine_ref), and, but
+                for the hole, the centre of a reference walk of one code a step (walk_ref); the
+                hole is stepped over, as documented; a warm start that fails and a cold start
+                (the map) on a rectangle end at its centre
 Inputs change at falling edges of clk_i; the design takes them at rising edges.
 """
 from __future__ import annotations
@@ -172,3 +179,120 @@ async def block_word_align(dut):
             if not found or got != lead:
                 bad.append((lead_kind, lead, found, got))
     assert not bad, f"alignment not found or wrong (lead kind, lead, found, align): {bad[:10]}"
+
+
+# ---------------------------------------------------------------- read_centre
+MAX_CODE = 63
+
+
+def _edge_walk(ok, c: int, up: bool) -> tuple[int, int]:
+    """The one-code walk from a passing code c: the last passing code before the first failing one
+    (or the range's end), and its bursts."""
+    n, p = 0, c
+    while (p < MAX_CODE) if up else (p > 0):
+        q = p + 1 if up else p - 1
+        n += 1
+        if not ok(q):
+            break
+        p = q
+    return p, n
+
+
+def _edge_coarse(ok, c: int, up: bool, step: int) -> tuple[int, int]:
+    """The refinement's edge search (ip/rtl/read_centre.sv, step 3): coarse steps of `step` codes
+    from a passing code c until one fails or the range's end passes, then bisection."""
+    n, p, f = 0, c, None
+    while True:
+        if f is None:
+            if p == (MAX_CODE if up else 0):
+                return p, n
+            q = min(p + step, MAX_CODE) if up else max(p - step, 0)
+        else:
+            if abs(f - p) == 1:
+                return p, n
+            q = (p + f) // 2
+        n += 1
+        if ok(q):
+            p = q
+        else:
+            f = q
+
+
+def refine_ref(passes, v: int, d: int, step: int = 4, walk: bool = False) -> tuple[int, int, int]:
+    """(vref, delay, bursts) of the refinement from a passing point (v, d): the delay axis's
+    upper and lower edges at v, its centre (lo + hi) // 2, then the same along Vref there."""
+    edge = _edge_walk if walk else (lambda ok, c, up: _edge_coarse(ok, c, up, step))
+    hi, n1 = edge(lambda x: passes(v, x), d, True)
+    lo, n2 = edge(lambda x: passes(v, x), d, False)
+    d = (lo + hi) // 2
+    hi, n3 = edge(lambda x: passes(x, d), v, True)
+    lo, n4 = edge(lambda x: passes(x, d), v, False)
+    return (lo + hi) // 2, d, n1 + n2 + n3 + n4
+
+
+async def centre_run(dut, passes, warm: bool, v0: int = 0, d0: int = 0) -> tuple[int, int, int, int]:
+    """One read_centre search around `passes`: (fail, vref, delay, bursts)."""
+    await FallingEdge(dut.clk_i)
+    dut.warm_i.value = int(warm)
+    dut.warm_vref_i.value = v0
+    dut.warm_delay_i.value = d0
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    bursts = 0
+    for _ in range(20000):
+        await FallingEdge(dut.clk_i)
+        if int(dut.done_o.value):
+            return int(dut.fail_o.value), int(dut.vref_o.value), int(dut.delay_o.value), bursts
+        if int(dut.burst_req_o.value):
+            ok = passes(int(dut.burst_vref_o.value), int(dut.burst_delay_o.value))
+            bursts += 1
+            await FallingEdge(dut.clk_i)
+            dut.burst_pass_i.value = int(ok)
+            dut.burst_ack_i.value = 1
+            await FallingEdge(dut.clk_i)
+            dut.burst_ack_i.value = 0
+            dut.burst_pass_i.value = 0
+    raise AssertionError("read_centre did not end within 20000 cycles")
+
+
+def rect(v0, v1, d0, d1):
+    return lambda v, d: v0 <= v <= v1 and d0 <= d <= d1
+
+
+@cocotb.test()
+async def block_read_centre(dut):
+    Clock(dut.clk_i, CLK_PS, unit="ps").start()
+    await reset(dut, start_i=0, warm_i=0, warm_vref_i=0, warm_delay_i=0, burst_ack_i=0,
+                burst_pass_i=0)
+    step = 4
+    hole = lambda v, d: rect(8, 50, 3, 40)(v, d) and d != 22     # a one-code failing hole
+    diamond = lambda v, d: abs(v - 30) + abs(d - 25) <= 20
+    cases = [("rectangle", rect(1, 49, 0, 29), 25, 14, True),
+             ("rectangle, off-centre start", rect(10, 50, 5, 40), 47, 6, True),
+             ("diamond", diamond, 36, 22, True),
+             ("whole range", lambda v, d: True, 5, 60, True),
+             ("one-code hole", hole, 30, 20, False)]
+    bad = []
+    for name, passes, v, d, same_as_walk in cases:
+        fail, rv, rd, n = await centre_run(dut, passes, True, v, d)
+        want_v, want_d, want_n = refine_ref(passes, v, d, step)
+        walk_v, walk_d, _ = refine_ref(passes, v, d, step, walk=True)
+        if fail or (rv, rd) != (want_v, want_d) or n != want_n + 1:   # + the warm start's burst
+            bad.append(f"{name}: RTL fail {fail} ({rv}, {rd}) in {n} bursts, reference "
+                       f"({want_v}, {want_d}) in {want_n} + 1")
+        if same_as_walk != ((want_v, want_d) == (walk_v, walk_d)):
+            bad.append(f"{name}: coarse ({want_v}, {want_d}) against the walk's ({walk_v}, "
+                       f"{walk_d}): expected {'equal' if same_as_walk else 'apart'}")
+    # A warm start whose point fails runs cold; a cold start maps first. On a rectangle both end at
+    # its centre, whichever passing cell the map's centre picks.
+    for name, warm in (("warm start failing", True), ("cold start", False)):
+        passes = rect(12, 44, 7, 33)
+        fail, rv, rd, n = await centre_run(dut, passes, warm, 60, 60)
+        if fail or (rv, rd) != ((12 + 44) // 2, (7 + 33) // 2) or n < 256:
+            bad.append(f"{name}: RTL fail {fail} ({rv}, {rd}) in {n} bursts, expected "
+                       f"({(12 + 44) // 2}, {(7 + 33) // 2}) after the 256-point map")
+    fail, _, _, n = await centre_run(dut, lambda v, d: False, False)
+    if not fail or n != 256:
+        bad.append(f"no passing point: fail {fail} after {n} bursts (expected 1 after 256)")
+    assert not bad, "; ".join(bad)

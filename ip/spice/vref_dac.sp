@@ -41,6 +41,21 @@
 *   ff     | 0.0004 | 0.0004 | 25.5       | 4.6                    | 9.3
 * (settling: from the code step until vref stays within 1 mV, either side, of the new code's
 * operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff).)
+* The same bench with rx_preamp's present input pair (48-fin gates, 12 before) as the load and the
+* four-code steps added (4 -> 0, 0 -> 4, 16 -> 12, 12 -> 16; settle_small_ns the worst), `--out
+* /work/runs/wake_vref_C` at commit 130afce (this file unchanged; ss_2x: every wire load doubled,
+* `--at cwire=0.30e-15 --out /work/runs/wake_vref_ss2x`):
+*   corner | settle_up_ns | settle_dn_ns | settle_small_ns | vq_follow_fast | vq_track_mv
+*   tt     | 7.6          | 15.8         | 8.4 (4 -> 0)    | 0.984          | 0.45
+*   ss     | 13.3         | 26.5         | 13.9 (4 -> 0)   | 1.000          | 0.24
+*   ss_2x  | 13.3         | 26.6         | 13.9 (4 -> 0)   | 0.988          | 0.59
+*   ff     | 4.7          | 9.4          | 5.0 (4 -> 0)    | 0.965          | 0.90
+* inl, dnl and the string current as in the table above. The sequencer's burst engine waits 22 ns
+* after a Vref step of up to four codes and 42 ns after a larger one (ip/rtl/sequencer.sv), 1.58x
+* the ss figures. With the present preamp as the load, vq_follow_fast moved from 0.997 / 1.010 /
+* 0.982 (tt / ss / ff, table above) to 0.984 / 1.000 / 0.965 and vq_track_mv to at most 0.90 mV
+* (ff); which of the preamp's changes moved them was not isolated, and the split decoupling was not
+* resized for it.
 * VDDQ step of 35 mV in 100 ps behind 1 ohm at code 24, same runs: vref's fractional change over
 * VDDQ's 0.1 ns after the edge (fast) and 58 ns after the step (settled), and the worst error
 * against vref0 x vddq / vddq0 (the read levels' fractional change is VDDQ's, 1):

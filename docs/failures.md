@@ -371,6 +371,31 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   the mid-point of the DC levels. Change: the bench's write sampler is now a DRAM's (fixed phase and
   VrefDQ, a mask), and prints the write eye and the mask margin; the driver itself is unchanged.
 
+- **The wake from idle took 6.55 us (tt) and 6.75 us (ss) against the specification's 5 us.** The
+  warm start reran the whole ZQ sweep from all-off and all-on (about 1,200 cycles, 2.4 us) and the
+  read centring's refinement walked each passing run one code a burst, 83 and 87 bursts of about
+  50 ns (model bench runs of commit 38a92a9, /work/runs/budget_model_tt2 and budget_model_ss2).
+  Fix: on a warm start zq_cal runs a tracking calibration from the stored codes (three comparator
+  reads a pass when nothing drifted: 81 cycles against 1,197), and the refinement, cold and warm,
+  finds each edge in steps of 4 codes and then by bisection (about n / 4 + 2 bursts for a run of n
+  codes). The figures after it are in docs/model.md (the worst case).
+- **Bursts started before the Vref DAC settled.** The burst engine waited 4 cycles after setting the
+  codes, so rx_en rose 12 ns after them (and the strobe 3 ns later in the bench), while the DAC,
+  loaded by the preamp's 48-fin gate, takes 13.9 ns to settle to 1 mV after a four-code step and
+  26.5 ns after a full-scale step at ss (`signoff sim bench/blocks/blocks.toml blk_vref_dac --corner
+  ss --at cwire=0.15e-15 -j 1 --out /work/runs/wake_vref_ss`, commit 130afce), and training moved
+  Vref by up to 60 codes between bursts (the alignment search's rows, the jump from the map's last
+  row to its centre). The lane model takes the DAC as settled, so the logic bench could not see it.
+  Fix: a short wait (rx_en 22 ns after the codes) for Vref steps of at most 4 codes and a long one
+  (42 ns) for larger steps and the first burst of a start, 1.58x the settling at ss each; the cold
+  training at 8-bit width on the tt case model went from 24.47 to 24.85 us with 288 bursts instead
+  of 341 (the refinement above).
+- **The refinement's centre one code high when a run reached code 0.** When the downward walk passed
+  at code 0, the centre (lo + hi) >> 1 was taken from lo's register before it held 0 (the code
+  before it, 1): the warm start of the tt model run of commit 38a92a9 ended at delay 15 for the run
+  0..29, whose middle is 14 (its trace). Fix: the new refinement takes the centre from the edge
+  just found; that warm start now ends at delay 14, as the cold training.
+
 ## lane model (model/, meas/characterise.py, bench/model.py)
 The figures of these notes come from working runs at tt with the lane run's header and netlist
 (scratch, not kept) and the lane run `signoff sim signoff/dataslice.toml lane --corner tt -j 1

@@ -55,7 +55,10 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   slicer's half a period later, the deserialiser finds 0 0 0 0 at clk2's first rising edge and
   q0..q3 = b(4n-5) b(4n-4) b(4n-3) b(4n-2) at its rising edge n >= 1: the first word is
   b(-1) b(0) b(1) b(2), and q0 always carries an odd slicer's bit (rx_demux's header has the rule).
-- vref_dac: `vref = VDDQ x (0.60 + 0.35 x code / 63)`, into the preamp's gate only.
+- vref_dac: `vref = VDDQ x (0.60 + 0.35 x code / 63)`, into the preamp's gate only. After a code
+  change it settles to 1 mV in at most 13.9 ns for a step of four codes and 26.5 ns for a full-scale
+  step at ss (8.4 and 15.8 ns at tt; its block bench); the sequencer raises rx_en 22 ns or 42 ns
+  after the codes (ip/rtl/sequencer.sv).
 
 ### Read timing
 - Flight times (bench/models/channel.sp at commit dec008a, `.param chan_flight` and `.param
@@ -132,6 +135,9 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - Receive: `q_i[0..3]` are rx_demux's `q0..q3`, q0 the earliest, taken at the rising edge of clk2
   (`clk_rx_i`). `rx_en_o` resets the receive side while low and is the `rx_en` that holds the demux and
   the strobe delay line; stream bit 0 is q0 of the first clk2 edge after rx_en rises.
+- Codes: during training and the self-test map, `vref_o` and `delay_o` change only while rx_en is
+  low, at least 22 ns (Vref steps of up to four codes) or 42 ns (larger steps, and the first burst
+  of a start) before rx_en rises.
 - Codes: `pu_o`, `pd_o`, `tpu_o` (= `pu_o`) to tx_driver; `vref_o` to vref_dac; `delay_o` to
   strobe_delay; `zq_pu_o`, `zq_pd_o` to zq_replica; `zq_sel_pd_o` selects zq (0) or zqmid (1) for
   zq_comparator, clocked while `zq_cmp_en_o` = 1; `zq_cmp_i` is its `out`.

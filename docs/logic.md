@@ -7,15 +7,15 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 
 | module | what it does | parameters (default) |
 |---|---|---|
-| `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
+| `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up; on a warm start a tracking calibration from the stored codes | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
 | `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `meas/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
 | `prbs7_chk` | self-seeding, locked PRBS7 checker: bits and errors counted over the masked bits; an all-zero seed counts every bit as an error | Width (16), CntWidth (16) |
 | `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
 | `deserialiser` | four bits a clk2 cycle (`q_i[0]` = q0 earliest) to words, framed by the alignment that training found (`align_i`) | Width (16), BitCntWidth (12) |
 | `word_align` | read training's alignment: finds the first 16 bits of the training burst's PRBS7 in the stream and gives the stream index of its first bit | BitCntWidth (12), PatBits (16), Seed (7'h7F) |
-| `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below); a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
+| `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below), each axis's edges found in coarse steps and bisection; a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time | CodeWidth (6), CntWidth (16) |
-| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map | ZqTimeoutCycles (16384), BurstSettleCycles (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
 | `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127), SkipBits (8) |
 
@@ -27,9 +27,11 @@ bit 0 is the first bit of the first nibble after rx_en rises. Its results are st
 (the nibble holding the last checked bit, DoneBits after the alignment in use, has been taken, so
 the strobe may stop then); the sequencer takes the done level through two flops before reading them.
 
-Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells, at
-commit 072a505) maps the 16-bit top to 8,539 cells with 894 flip-flops; the timing is the flow's (not
-in this page).
+Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells)
+maps the 16-bit top to 8,936 cells with 914 flip-flops at commit 130afce (8,539 and 894 at commit
+153ae8f, before the tracking ZQ calibration, the refinement's coarse steps and the settle waits: zq_cal
+554 -> 952 cells, read_centre 3,226 -> 3,156, sequencer 801 -> 878, each synthesised alone); the
+timing is the flow's (not in this page). The new logic sits in the 500 MHz domain only.
 
 ## ZQ calibration (`zq_cal`)
 
@@ -49,24 +51,56 @@ code is c_up); |c_up - c_dn| > 4 is fail_why 4. On a failure both code outputs r
 off): no code at an end of the range is presented as a result. A calibration at 240 ohm takes 1,197
 cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 MHz).
 
+Tracking calibration (`track_i` with `start_i`, from `pu_from_i` and `pd_from_i`: the sequencer's
+warm start, from the trained codes). Steps 1 and 2 and step 4's wait at pull-down all-off are the
+same; each pass then starts at its stored code (code 0 taken as 1), reads the comparator, steps one
+code at a time away from it towards the other side of the trip point (weaker when the stored code
+reads strong, stronger when it reads weak; strong is cmp = 1 on the pull-up pass and cmp = 0 on
+the pull-down pass) until the comparator flips, then back from the code next to that flip until it
+flips again. The two flip codes are the full sweep's c_up and c_dn (each found coming from the same
+side as there), averaged and checked for disagreement the same way, so on a comparator without
+memory the codes are the full sweep's. Out of range, fail_why 1 or 2 as in the full sweep: strong at
+code 1 (the full sweep's flip at its first step), weak at code 63 (all-on short of the trip point),
+or a strong flip at code 63 (its down pass flipping back at its first step). A drift of any size is
+followed a code a step; the walk never visits code 0. When nothing drifted a pass takes three
+comparator reads: 81 cycles for both passes on the real model at tt (0.16 us; the logic bench's
+`zq_track`), 135 after R_zq moved by 10 % (`zq_track_drift`, 4 codes), and 297 or 315 cycles to
+the flagged failure when R_zq is out of range low or high (`zq_track_low`, `zq_track_high`).
+
 ## Training sequence (`sequencer`), with its time-outs
 
 | step | what | ends | time-out / bound |
 |---|---|---|---|
-| 1 ZQ | `zq_cal` runs | its done without fail; codes become the driver's (tpu = pu) | 16,384 cycles (ZqTimeoutCycles) |
+| 1 ZQ | `zq_cal` runs: the full sweep, or on a warm start the tracking calibration from the trained codes | its done without fail; codes become the driver's (tpu = pu); a failure sets them to 0 | 16,384 cycles (ZqTimeoutCycles) |
 | 2 read alignment | bursts around (vref_init, delay_init) from the INIT register (32, 32), centre outwards in steps of 4 codes (offsets 0, -4, +4, -8, ... modulo 64; delay inner): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
 | 3 read centring | `read_centre` maps and centres, the checker's window after step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
 | 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
 
-A warm start (CTRL.warm with start, from a trained state: a wake from idle) runs the same steps,
-but the alignment search starts at the trained codes, and the centring first tries one burst there:
-if it passes, only step 3's refinement runs from there; if not, the centring runs cold.
+A warm start (CTRL.warm with start, from a trained state: a wake from idle) runs the same steps
+with the same time-outs, but ZQ is the tracking calibration from the trained codes, the alignment
+search starts at the trained codes, and the centring first tries one burst there: if it passes,
+only step 3's refinement runs from there; if not, the centring runs cold.
 
 A failure sets fail, the step (STATUS[5:3]: 1 ZQ, 2 alignment, 3 centring, 4 re-alignment, 5 check)
-and, when it was a time-out, STATUS[6]. Each burst: codes set, 4 cycles for the DAC and delay line,
-rx_en high until the receive side is done (or 256 cycles: a time-out of the step), rx_en low for 4
-cycles.
+and, when it was a time-out, STATUS[6]. Each burst: codes set, a settle wait, rx_en high until the
+receive side is done (or 256 cycles: a time-out of the step), rx_en low for 4 cycles. The settle
+wait: rx_en reaches the slice 11 cycles (22 ns) after the codes when Vref moves by at most 4 codes
+(SettleStepCodes) from the previous burst's code, else 21 cycles (42 ns), and the first burst of a
+training or a self-test map always takes the long one (the codes on the slice before it were the
+registers'). Why: the Vref DAC, loaded by the preamp's gate, settles to 1 mV in at most 13.9 ns
+after a four-code step and 26.5 ns after a full-scale step at ss (13.9 and 26.6 ns with every wire
+load doubled; 8.4 and 15.8 ns at tt; 5.0 and 9.4 ns at ff), so the waits cover them by 1.58x counted
+to rx_en alone, before the DRAM's read latency (3 ns in the bench) and the checker's first 8 bits
+(runs: `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C --at cwire=0.15e-15 -j 1 --out
+/work/runs/wake_vref_C` and `--corner ss --at cwire=0.30e-15 --out /work/runs/wake_vref_ss2x`, at
+commit 130afce; the four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
+range, where the switch tree has the least drive). The strobe delay line takes a new code within
+75 ps. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
+by at most 4 codes (short waits); the alignment search's Vref rows, the refinement's turns and the
+jumps between steps take the long wait. Before these waits the engine waited 4 cycles (12 ns to
+rx_en), less than a four-code step's settling at ss, with up to 60 codes of Vref step between
+bursts (docs/failures.md).
 
 The stream checker's window is stream bits [align + 8, align + 119): 111 bits, 7 of them its seed, so
 104 bits are compared a burst; the 8-bit margins keep the window inside the PRBS7 when the framing
@@ -80,10 +114,18 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    directions up to the first failing cell or the edge; its margin is the least of the four; the cell
    of the largest margin wins (ties: the larger sum of the four runs, then the first in scan order).
    No passing cell: failure.
-3. Refinement at full resolution: at the winner's Vref, the delay code steps up from the winner until a
-   point fails or the range ends, then down; the delay is the middle of that passing run, (lo + hi) >> 1.
-   At that delay, the same along Vref. The result is a point that passed, in the middle of its passing
-   run on each axis.
+3. Refinement at full resolution: at the winner's Vref, the upper and then the lower edge of the
+   passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1. At
+   that delay, the same along Vref. Each edge is found in coarse steps and then by bisection: from
+   the last passing code p, p +- 4 codes (StepCodes, clipped to 0..63) one burst each until one fails
+   (f) or the range's end passes; then the midpoint (p + f) >> 1 replaces whichever of p and f it
+   agrees with until they are one code apart, and the edge is p. An edge of a run of n codes takes
+   about n / 4 + 2 bursts instead of n + 1. The edge is the one a walk of one code a burst would find
+   (the last passing code before the first failing one) whenever no code within 4 codes beyond that
+   first failing code passes: a failing hole in the run narrower than a step next to the edge may be
+   stepped over, and the edge found lies beyond it (`block_read_centre` of the logic bench shows both
+   on made-up regions). The cold and the warm start share this refinement. The result is a point
+   that passed, in the middle of the run found on each axis.
 
 ## Registers (`reg_block`, 16-bit)
 
@@ -109,32 +151,37 @@ the same warm start in the training's own simulation and keeps its cycles, time,
 apart from the cold training's (`Trained.wake`): the model bench's `wake_us` (docs/model.md). Each
 trace entry is (step, Vref code, delay code, errors, simulated ns at the burst's end).
 
-Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16)` on the stand-in
-models (made up, bench/logic/standin.py) at commit 072a505: pu 30, pd 29, vref 30, delay 26,
+Figures of one run, `train(StandinZqModel(), StandinLaneModel(), work, width=16, wake=True)` on the
+stand-in models (made up, bench/logic/standin.py) at commit 130afce: pu 30, pd 29, vref 30, delay 26,
 alignment 9 bits, deserialiser latency 5 clk2 cycles (a 16-bit word starting at bit 1 of a nibble
-spans five nibbles; 4 when it starts at bit 0), 305 bursts, 18.7 us of simulated time from start to
-trained (ZQ about 2.4 us, the 256-point map most of the rest), 9 to 10 s of wall time with the build.
-The same run's warm start (`train_and_wake`, 16-bit) took 4.9 us of simulated time in 50 bursts
-(ZQ about 2.4 us, about 50 ns a burst with the bench's 3 ns read latency): a wake from idle, on
-stand-in models, under the stretch row wake_us (5 us) by 0.1 us; a cold training is not.
+spans five nibbles; 4 when it starts at bit 0), 281 bursts, 20.4 us of simulated time from start to
+trained (ZQ about 2.4 us, the 256-point map most of the rest), about 6 s of wall time with the build.
+The same run's warm start took 921 cycles (1.84 us of simulated time) in 26 bursts: the tracking
+calibration about 0.16 us and about 62 ns a burst (22 ns of settle wait, the bench's 3 ns read
+latency, the stream and the gap), 82 ns for a burst after a long wait. At commit 072a505 (the full
+ZQ sweep, the one-code walk and 4 cycles of settle) the same models gave 305 bursts and 18.7 us
+cold, and a warm start of 4.9 us in 50 bursts.
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-24 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
+29 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
 models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, wake, wake_moved | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream; trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, wake, wake_moved, wake_zq_drift | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream; trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
-| block_* (7) | one each | known answers: PRBS7 generator; checker (clean, 5 flipped bits, masked, all-zero); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3; word alignment behind leads of 0 .. 40 bits |
+| zq_track, zq_track_drift | zq_case (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it |
+| zq_track_low, zq_track_high | zq_case | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
+| block_* (8) | one each | known answers: PRBS7 generator; checker (clean, 5 flipped bits, masked, all-zero); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3; word alignment behind leads of 0 .. 40 bits; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 
 Figures it prints, parsed from the simulations' own results files: `failures` (failed tests),
-`cases` (tests run), `zq_fail_flagged` (zq_low and zq_high ended flagged), `reset_unknowns` (output
+`cases` (tests run), `zq_fail_flagged` (out-of-range resistor cases that ended flagged: zq_low,
+zq_high, zq_track_low, zq_track_high and the lane's wake_zq_drift), `reset_unknowns` (output
 bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
 the command exit 1. A failing case stays in and is counted.
 
@@ -171,5 +218,11 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
 - The register layout assumes 6-bit codes.
 - Verilator's lint (`verilator --lint-only -Wall --top-module dq_logic_top ip/rtl/*.sv`, commit
   072a505) reports only unused signal bits and the checkers' unconnected status outputs.
-- The refinement walks the passing run one code a burst, so a wide eye costs many bursts: the warm
-  start's time grows with the eye's width in codes.
+- The refinement's coarse steps (4 codes) may step over a failing hole in a passing run narrower
+  than a step, next to its edge, and then find an edge beyond it (read centring, step 3); the
+  one-code walk it replaced would have stopped at the hole. The warm start's time still grows with
+  the eye's width, by one burst for every 4 codes of each run.
+- A warm start whose trained point fails runs the cold centring (the 256-point map): about 24 us
+  on the tt case model (`wake_moved`), not the wake's 2 us.
+- The tracking ZQ calibration follows a drift a code a step; a large drift (the out-of-range
+  cases walk to an end of the range) takes up to 63 steps of 9 cycles a pass.

@@ -224,8 +224,10 @@ not a count.
 Wake (`wake_us`): the warm start that follows the cold training in the same Icarus simulation
 (CTRL.warm, tb_top's `wake` test), its cycles of the 500 MHz clock counted in the RTL run x 2 ns.
 The settling the sequence waits for is inside those cycles: zq_cal's SettleCycles (8) after each ZQ
-code step, the sequencer's BurstSettleCycles (4) after each burst's codes are set, and each burst's
-read latency (3 ns, the bench's DRAM).
+code step of its tracking calibration, the sequencer's settle wait after each burst's codes are set
+(BurstSettleCycles, 9, or BurstSettleLongCycles, 19, after a Vref step of more than 4 codes and for
+a start's first burst: rx_en 22 or 42 ns after the codes), and each burst's read latency (3 ns, the
+bench's DRAM).
 
 Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/budget_model_tt2`
 and the same at ss (`--out /work/runs/budget_model_ss2`), both at commit 38a92a9 (the runs of
@@ -247,10 +249,27 @@ figures with the stage runs' operating points found from scratch). Trained codes
 | jitter_ps_rms (with the assumed 1.0 ps of the DRAM) | 1.05 ps | 1.14 ps |
 | timing_margin_ui (bathtub at 1e-12, estimate) | 0.730 UI | 0.700 UI |
 | even / odd slicer at the trained instant, left and right at 1e-12 | 0.452, 0.278 / 0.474, 0.256 UI | 0.330, 0.370 / 0.315, 0.385 UI |
-| wake_us (cycles, bursts) | 6.552 us (3,276, 83) | 6.752 us (3,376, 87) |
+| wake_us (cycles, bursts), with the full ZQ sweep and a one-code walk | 6.552 us (3,276, 83) | 6.752 us (3,376, 87) |
 
-The wake misses the specification's 5 us at both corners (a stretch row): the warm start reruns ZQ
-calibration (about 2.4 us) and then refines the centre one code a burst (docs/logic.md). The
+In those runs the wake missed the specification's 5 us at both corners (a stretch row): the warm
+start reran the whole ZQ calibration (about 2.4 us) and then refined the centre one code a burst.
+With the tracking ZQ calibration, the refinement's coarse steps and bisection and the settle waits
+sized for the Vref DAC (docs/logic.md), at commit 130afce (`signoff sim signoff/dataslice.toml
+model --corner tt -j 1 --out /work/runs/wake_model_tt`, and `--corner ss --out
+/work/runs/wake_model_ss`):
+
+| figure | tt | ss |
+|---|---|---|
+| wake_us (cycles, bursts) | 2.090 us (1,045, 30) | 2.400 us (1,200, 35) |
+| the warm start's centre | Vref 25, delay 14 (6.552 us run: 24, 15) | Vref 25, delay 41 (the same) |
+| cold training: bursts, simulated time | 288, 24.86 us (341, 24.47 us before) | 288, 23.99 us (340, 23.55 us before) |
+| trained codes pu / pd / tpu, Vref, delay, alignment | 33 / 34 / 33, 25, 14, 13 (as before) | 43 / 42 / 43, 25, 41, 12 (as before) |
+| model point, CPU s (the command's own figure) | 365.7 | 345.5 |
+
+Every other figure of those runs equals the table above to its last printed digit (the same codes:
+the refinement found the same edges as the one-code walk on these models). The cold training is
+longer in time although shorter in bursts, since every burst now waits 22 ns instead of 12 ns
+before rx_en. The
 preamp's gain falls to 1/sqrt(2) at 24.0 GHz (tt) and 21.2 GHz (ss) in these decks, where the
 slicers precharge and load the outputs lightly. The worst case cost 13.2 CPU s (tt) and 16.8 CPU s
 (ss), of which the delay line's stage runs 8.3 and 12.2 s and its edge run 2.8 and 2.9 s; the warm
@@ -275,7 +294,18 @@ sign-off run of commit ba1b84a (the machine's load moves these by tens of %).
 - The worst case's jitter holds an assumed 1.0 ps rms for the DRAM's strobe driver, and its noise
   leaves out the slicers' latch and precharge, the slicers' clock buffers and any supply noise; the
   statistical eye takes both as Gaussian and the PRBS7 bits as the only patterns.
-- The model takes the Vref DAC and the delay line as settled at every burst. The sequencer waits
-  4 cycles (8 ns) after a burst's codes change and the strobe comes 3 ns after rx_en, 11 ns in all,
-  against the DAC's full-scale settling to 1 mV of 15.6 ns at tt and 26.2 ns at ss (its block bench,
-  vref_dac's header); the centring's map steps Vref by up to 60 codes between rows. Not simulated.
+- The model takes the Vref DAC and the delay line as settled at every burst: `read_stream` sees a
+  code's settled Vref however soon after the code change the burst starts, so the logic's bench
+  cannot see a burst started too early. The sequencer's waits are sized from the DAC's block bench
+  instead: rx_en rises 22 ns after a Vref step of up to 4 codes and 42 ns after a larger one,
+  against 13.9 and 26.5 ns of settling to 1 mV at ss (docs/logic.md, the training sequence). How the
+  model could carry it: the vref block run (a DC sweep today) would add the block bench's two
+  settling transients (a full-scale and a four-code step), LaneParams would hold the settling time
+  by step size, and tb_top's strobe process, which sees each burst's codes and the simulated time,
+  would count a burst whose rx_en rose before the DAC settled from the last code change as a
+  failure (or hand `read_stream` the Vref still in transit). The block bench's whole run (64
+  operating points and about 540 ns of transients) took 67 CPU s at ss, so those two transients
+  would add some 10 to 20 CPU s to each of the nine bring-ups of a sign-off run (three model and
+  six lane points; an estimate, not run), and tests/cases/lane_model_tt.json would have to be
+  regenerated; not built. The preamp's own pull on the vref net when rx_en powers it (the lane
+  run's -1.3 to +0.3 mV over the read, docs/failures.md) is not in the model either.
