@@ -9,8 +9,8 @@ the read streams, so every code and the alignment are the RTL's own.
 
 Cost: the whole sequence runs through the RTL, every burst bit by bit: ZQ (about 1,200 cycles of
 the 500 MHz clock), alignment (one burst a try), the read-centring map (16 x 16 coarse points, one
-burst each) and its refinement (one burst a code, 20 to 60), re-alignment and the check: about 300
-bursts of 34 clk2 cycles. On the stand-in models this takes about 10 s (build included); the real
+burst each) and its refinement (coarse steps and bisection, about 30 bursts), re-alignment and the
+check: about 290 bursts of 34 clk2 cycles; a warm start about 30 bursts more. On the stand-in models this takes about 10 s (build included); the real
 lane model's read_stream is called once a burst. Deterministic: the models are, the RTL is, and the
 cocotb seed is fixed.
 """

@@ -161,6 +161,10 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
 - Vref starts powered down with the rest of the lane and rides the VDDQ ramp through the 76 fF of its
   decoupling that goes to vddq; the lane bench prints how far it is from the DAC's own operating point
   when rx_en rises and over the read (`detail:` lines of each lane point).
+- The model takes the Vref DAC as settled at every read burst, so the logic's bench cannot see a
+  burst started too early; the sequencer's settle waits (rx_en 22 ns after a Vref step of up to four
+  codes, 42 ns after a larger one) are sized from the DAC's block bench, 1.58x its settling at ss
+  (`docs/logic.md`, `docs/model.md`).
 - The ZQ cells are not placed in `dq_slice`: the lane runs on the codes that calibration found on
   them, and the `zq` bench judges the driver at those codes; the selection between the two
   comparators and their clock gate are described in `docs/interfaces.md`, not built.

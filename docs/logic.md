@@ -193,7 +193,16 @@ same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the d
 the top's reset tests). These figures come from stand-in models
 and judge nothing.
 
-On the real models (the clean-clone sign-off run of commit ba1b84a: `signoff run
+On the real models at commit 2668d93 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1
+--out /work/runs/wake_logic`, `--require-models`, the same parameter files): failures = 0, cases =
+38, zq_fail_flagged = 5, reset_unknowns = 0, 29 simulations, 74.4 CPU s; trained at pu 33, pd 34,
+Vref 25, delay 14, alignment 13 bits in 288 bursts (24.86 us simulated, 8-bit width); the warm start
+2.09 us (1,045 cycles) in 30 bursts, back at Vref 25, delay 14; after the region moved, 24.27 us in
+298 bursts (the cold centring); after R_zq drifted to 63.0 ohm, a ZQ failure, fail_why 1, codes 0.
+The tracking calibration: 81 cycles at the same R_zq, 135 at 216 ohm (pu 37, pd 38, as the full
+sweep), 297 and 315 cycles to the flagged failure at 63.0 and 15,868 ohm.
+
+Before (the clean-clone sign-off run of commit ba1b84a: `signoff run
 signoff/dataslice.toml`, the `logic` point, `--require-models`, parameters from
 tests/cases/zq_model_tt.json and lane_model_tt.json, generated from the model bench's block runs at
 tt at commit 3dd0613): failures = 0, cases = 32, zq_fail_flagged = 2, reset_unknowns = 0; trained at

@@ -266,8 +266,8 @@ model --corner tt -j 1 --out /work/runs/wake_model_tt`, and `--corner ss --out
 | trained codes pu / pd / tpu, Vref, delay, alignment | 33 / 34 / 33, 25, 14, 13 (as before) | 43 / 42 / 43, 25, 41, 12 (as before) |
 | model point, CPU s (the command's own figure) | 365.7 | 345.5 |
 
-Every other figure of those runs equals the table above to its last printed digit (the same codes:
-the refinement found the same edges as the one-code walk on these models). The cold training is
+Every other figure and detail line of those runs equals those of the runs of commit 38a92a9 to the
+last printed digit: the cold training ended at the same codes with the new refinement. The cold training is
 longer in time although shorter in bursts, since every burst now waits 22 ns instead of 12 ns
 before rx_en. The
 preamp's gain falls to 1/sqrt(2) at 24.0 GHz (tt) and 21.2 GHz (ss) in these decks, where the
