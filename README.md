@@ -140,11 +140,16 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-The logic's OpenROAD flow, the self-test map at five transistor points, the
-worst-case budget (peak-distortion analysis, the statistical eye) and the layout's planted fault
-(the logic's and the two circuits' are built: `docs/faults.md`). Each stands in
-`signoff/pending` with its reason, as does every row that is not met. Design failures met so far are
-in `docs/failures.md`; the levels and phases between the blocks are in `docs/interfaces.md`.
+The logic's OpenROAD flow and the layout's planted fault. Built since the last whole run: the
+self-test error map (the model bench runs the logic's map, `ip/rtl/error_map.sv`, in Icarus around
+the model over every Vref and delay code pair and holds it to the model's Python map; `make
+selftest-map` runs the lane as transistors at five points of that map at tt, `docs/selftest-map.md`:
+no read error at four of them, 1 of 127 at the top Vref edge, where the model reads none), the worst
+case (peak-distortion analysis, the statistical eye with the noise and jitter it assumes, the wake
+time; `docs/model.md` and the datasheet's voltage and timing budget), and three of the four planted
+faults (`docs/faults.md`). Each item not built stands in `signoff/pending` with its reason, as does
+every row that is not met. Design failures met so far are in `docs/failures.md`; the levels and
+phases between the blocks are in `docs/interfaces.md`.
 
 ## Known limits
 
@@ -173,6 +178,14 @@ in `docs/failures.md`; the levels and phases between the blocks are in `docs/int
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
+- The error-rate figures of the worst case are model estimates: the statistical eye takes the
+  PRBS7 model eye with 2.0 to 2.3 mV rms of noise at the slicer input and 1.0 to 1.1 ps rms of jitter
+  (from `.noise` runs of the preamp, slicer and strobe delay line on the schematic, plus 1.0 ps rms
+  assumed for the DRAM's strobe driver, whose model in the bench has no noise); no run counts errors
+  at a low rate.
+- The PRBS7 checker compares 104 of the 127 bits of a burst (8 skipped at each end, seeded from the
+  first seven), so training and the self-test map do not see the burst's bit 7, its hardest on the
+  model; the lane bench counts all 127 (`docs/logic.md`).
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 137 mV at tt (rx_front block bench, `signoff sim bench/blocks/blocks.toml
   blk_rx_front --corner tt`, commit cd487df) after the slicers were widened for offset, against 98 mV
