@@ -51,21 +51,21 @@ module prbs7_chk #(
     end
   end
 
+  // Bits of this word that are compared (chk) and that differed (err); the counts add their ones
+  // at once, saturating, which is what one saturating count a bit gives: min(count + n, CntMax).
+  // Every compared bit follows the seed, so the zero-seed flag it sees is the word's final one.
+  logic [Width-1:0]    chk, err;
+  logic [CntWidth:0]   bits_sum, errs_sum;
+
   always_comb begin
     logic pred;
     pred    = 1'b0;
     last_d  = last_q;
     nseed_d = nseed_q;
     zero_d  = zero_q;
-    bits_d  = bits_q;
-    errs_d  = errs_q;
-    if (clear_i) begin
-      last_d  = '0;
-      nseed_d = '0;
-      zero_d  = 1'b0;
-      bits_d  = '0;
-      errs_d  = '0;
-    end else if (valid_i) begin
+    chk     = '0;
+    err     = '0;
+    if (!clear_i && valid_i) begin
       for (int unsigned i = 0; i < Width; i++) begin
         if (mask_i[i]) begin
           if (nseed_d < 3'd7) begin
@@ -77,17 +77,24 @@ module prbs7_chk #(
           end else begin
             pred   = last_d[6] ^ last_d[5];
             last_d = {last_d[5:0], pred};
-            if (bits_d != CntMax) begin
-              bits_d = bits_d + 1'b1;
-            end
-            if ((pred != word_i[i] || zero_d) && errs_d != CntMax) begin
-              errs_d = errs_d + 1'b1;
-            end
+            chk[i] = 1'b1;
+            err[i] = (pred != word_i[i]);
           end
         end
       end
     end
+    err = chk & (err | {Width{zero_d}});
+    if (clear_i) begin
+      last_d  = '0;
+      nseed_d = '0;
+      zero_d  = 1'b0;
+    end
   end
+
+  assign bits_sum = {1'b0, bits_q} + (CntWidth + 1)'($countones(chk));
+  assign errs_sum = {1'b0, errs_q} + (CntWidth + 1)'($countones(err));
+  assign bits_d   = clear_i ? '0 : (bits_sum[CntWidth] ? CntMax : bits_sum[CntWidth-1:0]);
+  assign errs_d   = clear_i ? '0 : (errs_sum[CntWidth] ? CntMax : errs_sum[CntWidth-1:0]);
 
   assign bits_o      = bits_q;
   assign errs_o      = errs_q;
