@@ -1,0 +1,185 @@
+"""The `flow` bench: the logic through the stock OpenROAD flow on asap7, and the figures of its reports.
+
+    python -m bench.flow [--work DIR]
+
+Runs flow/Makefile (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7 flow: floorplan,
+place, CTS, route, finish, and the layout's PNG) in DIR, which is emptied first (default
+$SIGNOFF_DIR/flow, else build/flow-bench). Nothing is kept from an earlier run. Figures, each parsed
+from the flow's own reports (meas/flow_reports.py):
+  setup_slack_ss_ns  hold_slack_ss_ns  worst setup and hold slack at the slow Liberty corner (ss:
+                                       the kit's SS tables, 0.63 V, 100 C), after routing, with the
+                                       extracted parasitics and the SDC's derate in force
+  setup_slack_ff_ns  hold_slack_ff_ns  the same at the fast corner (ff: the FF tables, 0.77 V, 0 C)
+  route_violations                     violations left by the detailed router
+  derate_pct                           the least early or late derate on cell and net delays that
+                                       the final timing applied, read back from its session
+Detail lines give the CPU time of the flow (user and system of every process it ran), the cell
+count and the area. Exit 1, with the reason, when the flow fails or a report is missing, cut short
+or unreadable.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from meas import flow_reports as fr
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = "dq_logic"
+CORNERS = {"ss": "slow", "ff": "fast"}      # the figure's tag: the flow's corner
+# The flow's steps, each with its log; every one must have run to its end.
+STEP_LOGS = ["1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell",
+             "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp",
+             "3_4_place_resized", "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route",
+             "5_3_fillcell", "6_1_fill", "6_report"]
+_DONE = re.compile(r"^Elapsed time: .*CPU time: user")
+_AREA = re.compile(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.")
+_CELLS = re.compile(r"^\s*Cell type report:\s+Count\s+Area\s*$")
+_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+([0-9.]+)\s*$")
+_DRC_ENTRY = re.compile(r"^\s*violation type:", re.I)
+
+
+def folders(work: Path) -> tuple[Path, Path, Path]:
+    base = Path("asap7") / DESIGN / "base"
+    return work / "logs" / base, work / "reports" / base, work / "results" / base
+
+
+def check_steps(logs: Path) -> None:
+    """Every step's log is there and ends with ORFS's timing line (a step that stopped has none)."""
+    for step in STEP_LOGS:
+        log = logs / f"{step}.log"
+        text = fr.read(log)
+        if not any(_DONE.match(line) for line in text.splitlines()):
+            raise fr.FlowReportError(f"{log}: the step did not run to its end")
+
+
+def drc_count(report: Path) -> int:
+    """Violations listed in the detailed router's DRC report (an empty report lists none)."""
+    if not report.is_file():
+        raise fr.FlowReportError(f"{report}: missing")
+    return sum(1 for line in report.read_text(errors="replace").splitlines() if _DRC_ENTRY.match(line))
+
+
+def design_size(report_log: str, where: str) -> tuple[dict, float]:
+    """({cell type: count} and the design area in um^2) from the final report's report_cell_usage
+    and report_design_area; the types include 'Total', and 'Fill cell' and 'Tap cell' where placed."""
+    area = None
+    types: dict = {}
+    in_usage = False
+    for line in report_log.splitlines():
+        m = _AREA.match(line)
+        if m:
+            area = float(m.group(1))
+        if _CELLS.match(line):
+            in_usage, types = True, {}
+        elif in_usage:
+            m = _ROW.match(line)
+            if not m:
+                raise fr.FlowReportError(f"{where}: unreadable line in the cell type report: {line.strip()!r}")
+            types[m.group(1)] = int(m.group(2))
+            if m.group(1) == "Total":
+                in_usage = False
+    if in_usage or "Total" not in types:
+        raise fr.FlowReportError(f"{where}: no cell type report with its total in the final report")
+    if area is None:
+        raise fr.FlowReportError(f"{where}: no design area in the final report")
+    return types, area
+
+
+def figures(work: Path) -> dict:
+    """Every figure of a finished flow in work, read from its reports; raises FlowReportError."""
+    logs, reports, _ = folders(work)
+    check_steps(logs)
+    timing = fr.parse_corners(fr.read(reports / "6_corners.rpt"), tuple(CORNERS.values()),
+                              str(reports / "6_corners.rpt"))
+    routed = fr.route_violations(fr.read(logs / "5_2_route.log"), str(logs / "5_2_route.log"))
+    listed = drc_count(reports / "5_route_drc.rpt")
+    if listed != routed:
+        raise fr.FlowReportError(f"the router's log says {routed} violations, its DRC report lists {listed}")
+    types, area = design_size(fr.read(logs / "6_report.log"), str(logs / "6_report.log"))
+    cells = types["Total"] - types.get("Fill cell", 0) - types.get("Tap cell", 0)
+    out = {}
+    for tag, corner in CORNERS.items():
+        out[f"setup_slack_{tag}_ns"] = timing.slack_ns[(corner, "setup")]
+        out[f"hold_slack_{tag}_ns"] = timing.slack_ns[(corner, "hold")]
+    out["route_violations"] = routed
+    out["derate_pct"] = fr.derate_pct(timing.derates)
+    out["_cells"] = cells
+    out["_types"] = types
+    out["_area_um2"] = area
+    out["_paths"] = timing.paths
+    return out
+
+
+def run_flow(work: Path) -> tuple[int, float, float]:
+    """make -f flow/Makefile in work: (exit code, user s, system s of all its processes)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(work / "flow.log", "w") as log:
+        proc = subprocess.run(["make", "-f", "flow/Makefile", f"WORK={work}",
+                               f"PNG={work / 'flow_layout.png'}"],
+                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return proc.returncode, after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime
+
+
+def failed_step(work: Path) -> str:
+    """The first step whose log holds an error line, for the message of a failed flow."""
+    logs, _, _ = folders(work)
+    for step in STEP_LOGS:
+        for log in (logs / f"{step}.log", logs / f"{step}.tmp.log"):
+            if log.is_file():
+                for line in log.read_text(errors="replace").splitlines():
+                    if re.search(r"\bERROR\b|^Error:", line):
+                        return f"{step}: {line.strip()}"
+    return "no step's log names an error (see flow.log)"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--work", type=Path, default=None,
+                    help="work folder, emptied first (default $SIGNOFF_DIR/flow, else build/flow-bench)")
+    args = ap.parse_args(argv)
+    if args.work is not None:
+        work = args.work
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    else:
+        work = ROOT / "build" / "flow-bench"
+    work = work.resolve()
+    if not os.environ.get("FLOW_HOME"):
+        print("flow: FAILED: FLOW_HOME is not set, so the ORFS flow cannot run", file=sys.stderr)
+        return 1
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    t0 = time.time()
+    rc, user, system = run_flow(work)
+    print(f"detail: flow in {work}, {time.time() - t0:.0f} s wall, CPU {user + system:.0f} s "
+          f"(user {user:.0f} s, system {system:.0f} s, every process of the flow)")
+    if rc != 0:
+        print(f"flow: FAILED: the flow exited with code {rc}; {failed_step(work)}", file=sys.stderr)
+        return 1
+    try:
+        fig = figures(work)
+    except fr.FlowReportError as e:
+        print(f"flow: FAILED: {e}", file=sys.stderr)
+        return 1
+    paths = ", ".join(f"{c} {k} {n}" for (c, k), n in sorted(fig["_paths"].items()))
+    kinds = ", ".join(f"{k.lower()} {n}" for k, n in fig["_types"].items() if k != "Total")
+    print(f"detail: {fig['_cells']} cells without fill and tap cells, design area "
+          f"{fig['_area_um2']:.1f} um^2 (the final report; {kinds}); path groups read: {paths}")
+    for name, value in fig.items():
+        if not name.startswith("_"):
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

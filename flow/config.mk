@@ -1,0 +1,50 @@
+# ORFS design configuration of the data slice's logic on asap7 (read by flow/Makefile, which sets
+# DQ_ROOT to the project's root). Every product goes under WORK_HOME, which flow/Makefile points
+# into build/.
+export PLATFORM        = asap7
+export DESIGN_NAME     = dq_logic_top
+export DESIGN_NICKNAME = dq_logic
+
+# Synthesis: every RTL file through the slang front end built into Yosys, at Width 16.
+export VERILOG_FILES      = $(sort $(wildcard $(DQ_ROOT)/ip/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = Width 16
+export SDC_FILE           = $(DQ_ROOT)/flow/dq_logic.sdc
+
+# Corners: synthesis maps on the slow (WC) Liberty; placement, repair and the final timing load
+# the slow and the fast Liberty together.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan and placement: 40 % of the core in cells, a site of space either side of each cell.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Timing repair after the clock tree runs in flow/post_cts.tcl, once the port budgets count from
+# the built tree; hold is repaired with a margin of 10 ps at both corners. Setup repair works on
+# the worst 10 % of the violating endpoints, without its last-gasp pass (the rows judge the worst
+# slack; the rest only costs time).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DQ_ROOT)/flow/post_cts.tcl
+export DQ_SDC                 = $(SDC_FILE)
+export HOLD_SLACK_MARGIN      = 10
+export TNS_END_PERCENT        = 10
+export SKIP_LAST_GASP         = 1
+
+# The final report's session also writes each corner's slack and the derate in force.
+export POST_FINAL_REPORT_TCL = $(DQ_ROOT)/flow/final_corners.tcl
+
+# ABC maps for the fastest clock (2 GHz), not for the first one in the SDC; adders are left to
+# Yosys's own carry-lookahead mapping and ABC (the platform's map makes ripple chains of HA cells).
+export ABC_CLOCK_PERIOD_IN_PS = 500
+export ADDER_MAP_FILE =
+
+# The kit's LVT cells (the threshold flavour of the slice's devices), and its SLVT cells where
+# timing needs them: synthesis and repair choose among both.
+export ASAP7_USE_VT = LVT SLVT

@@ -1,0 +1,88 @@
+# Constraints of the data slice's logic (dq_logic_top, Width 16) on asap7: times in ps, loads in fF.
+# Read by the flow at synthesis, sourced again after the clock tree (flow/post_cts.tcl), so that
+# the port budgets count from the tree's mean clock arrival at the registers.
+
+current_design dq_logic_top
+
+# ------------------------------------------------------------------ clocks, as they run
+# clk_i: the controller's word clock, 500 MHz.
+create_clock -name clk_i -period 2000 [get_ports clk_i]
+# clk_tx_i: the 2 GHz transmit clock (prbs7_gen, serialiser).
+create_clock -name clk_tx_i -period 500 [get_ports clk_tx_i]
+# clk_rx_i: clk2 from rx_demux, 2 GHz while the strobe runs (deserialiser, word_align, checkers).
+create_clock -name clk_rx_i -period 500 [get_ports clk_rx_i]
+
+# Jitter and the tree's residual uncertainty, a budget for every clock.
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+
+# 5 % on-chip variation, early and late, on cells and nets; it stays in force through repair and
+# the final timing.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ------------------------------------------------------------------ drivers and loads
+set clock_ports [get_ports {clk_i clk_tx_i clk_rx_i}]
+set ctl_inputs  [get_ports {rst_ni reg_addr_i[*] reg_wr_i reg_wdata_i[*] zq_cmp_i wr_req_i rd_req_i}]
+set ctl_outputs [get_ports {reg_rdata_o[*] zq_cmp_en_o zq_sel_pd_o zq_pu_o[*] zq_pd_o[*] pu_o[*] pd_o[*]
+                            tpu_o[*] tx_en_o rx_en_o vref_o[*] delay_o[*] trained_o fail_o step_o[*]
+                            burst_ack_o}]
+set tx_inputs   [get_ports {tx_word_i[*]}]
+set tx_outputs  [get_ports {tx_word_ready_o d_o[*]}]
+set rx_inputs   [get_ports {q_i[*]}]
+set rx_outputs  [get_ports {rx_word_o[*] rx_valid_o rx_word_idx_o[*]}]
+
+# The driver: the kit's BUFx4, of the first threshold flavour by name among those loaded.
+set driver [lindex [lsort [lmap cell [get_lib_cells */BUFx4_ASAP7_75t_*] {get_property $cell name}]] 0]
+set_driving_cell -lib_cell $driver -pin Y [concat $clock_ports $ctl_inputs $tx_inputs $rx_inputs]
+set_load 3 [concat $ctl_outputs $tx_outputs $rx_outputs]
+
+# ------------------------------------------------------------------ port budgets
+# Each port's delay counts from the mean clock arrival at its domain's registers
+# ('-clock CLK' before the tree, '-clock CLK -reference_pin PIN' after it).
+source /opt/signoff/sdc.tcl
+
+# Controller side (2000 ps): 30 % of the period outside, each way (the register read is
+# combinational from reg_addr_i to reg_rdata_o and keeps 40 % inside); inputs hold 50 ps.
+set at_ctl [at_mean_arrival clk_i]
+set_input_delay  {*}$at_ctl -max 600 $ctl_inputs
+set_input_delay  {*}$at_ctl -min 50  $ctl_inputs
+set_output_delay {*}$at_ctl -max 600 $ctl_outputs
+set_output_delay {*}$at_ctl -min 0   $ctl_outputs
+
+# Transmit side (500 ps): tx_mux4 takes d_o, and the controller tx_word_i, on the same clock;
+# 40 % of the period outside, each way.
+set at_tx [at_mean_arrival clk_tx_i]
+set_input_delay  {*}$at_tx -max 200 $tx_inputs
+set_input_delay  {*}$at_tx -min 50  $tx_inputs
+set_output_delay {*}$at_tx -max 200 $tx_outputs
+set_output_delay {*}$at_tx -min 0   $tx_outputs
+
+# Receive side (500 ps): rx_demux holds q0..q3 steady around clk2's rising edge and changes them
+# about half a period after it: they settle at most 250 ps and change at least 100 ps after the edge.
+set at_rx [at_mean_arrival clk_rx_i]
+set_input_delay  {*}$at_rx -max 250 $rx_inputs
+set_input_delay  {*}$at_rx -min 100 $rx_inputs
+set_output_delay {*}$at_rx -max 200 $rx_outputs
+set_output_delay {*}$at_rx -min 0   $rx_outputs
+
+# ------------------------------------------------------------------ crossings
+# Controller to receive side: rx_en_q is the receive side's reset (rst_rx_n), released while
+# rx_demux is held by the same rx_en, so no clk2 edge comes near the release; the alignment in use
+# (align_use: the sequencer's, the trained or the register's alignment, and the window bounds
+# from it) is static while the receive side runs. Both are bounded to one controller period, and
+# carry no hold check.
+set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_i] -to [get_clocks clk_rx_i]
+set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_rx_i]
+
+# Receive side to controller: rx_done passes two flops in the sequencer (done_sync_q); the results
+# (found, alignment, counts) are static once rx_done is set, and are read after the two flops.
+# Bounded to one controller period, no hold check.
+set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
+set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
+
+# Controller to transmit side: tx_en_q (with rst_ni) resets the transmit side's reset
+# synchroniser (rst_tx_sync_q), whose release passes two flops of clk_tx_i; tx_prbs (CTRL, a
+# register of clk_i) is static through a burst. Bounded to one controller period, no hold check.
+set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_i] -to [get_clocks clk_tx_i]
+set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_tx_i]

@@ -1,0 +1,38 @@
+# Hook at the end of the flow's final report (POST_FINAL_REPORT_TCL): the session has the routed
+# layout with its extracted SPEF read and the SDC in force. It writes 6_corners.rpt: the session's
+# units, each corner's worst setup and hold paths (one path a path group), the worst slack over
+# all corners, and the session's SDC as OpenSTA holds it (write_sdc), whose set_timing_derate
+# lines are the derates that this timing applied.
+set dq_rpt $::env(REPORTS_DIR)/6_corners.rpt
+set dq_sdc $::env(REPORTS_DIR)/6_corners.sdc
+set fh [open $dq_rpt w]
+puts $fh "== units"
+close $fh
+sta::redirect_file_append_begin $dq_rpt
+report_units
+sta::redirect_file_end
+foreach dq_corner $::env(CORNERS) {
+  foreach {dq_check dq_side} {setup max hold min} {
+    set fh [open $dq_rpt a]
+    puts $fh "== corner $dq_corner $dq_check"
+    close $fh
+    report_checks -path_delay $dq_side -scenes $dq_corner -group_path_count 1 \
+      -format full_clock_expanded -digits 4 >> $dq_rpt
+  }
+}
+foreach {dq_check dq_side} {setup max hold min} {
+  set fh [open $dq_rpt a]
+  puts $fh "== all corners $dq_check"
+  close $fh
+  report_worst_slack -$dq_side -digits 4 >> $dq_rpt
+}
+write_sdc -no_timestamp $dq_sdc
+set fh [open $dq_rpt a]
+puts $fh "== derate (write_sdc of this session)"
+set sdc_in [open $dq_sdc r]
+foreach line [split [read $sdc_in] "\n"] {
+  if {[string match "set_timing_derate*" $line]} { puts $fh $line }
+}
+close $sdc_in
+puts $fh "== end"
+close $fh

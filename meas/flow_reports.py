@@ -1,0 +1,231 @@
+"""Reading the logic flow's own reports: each corner's slack, the derate in force, the router's violations.
+
+The flow's final report session (flow/final_corners.tcl, run by ORFS after the routed layout's SPEF is
+read) writes one file, 6_corners.rpt, in sections:
+
+    == units                      OpenSTA's report_units
+    == corner NAME setup          report_checks -path_delay max -scenes NAME (a path a path group)
+    == corner NAME hold           report_checks -path_delay min -scenes NAME
+    == all corners setup          report_worst_slack -max over every corner
+    == all corners hold           report_worst_slack -min
+    == derate (...)               the set_timing_derate lines of the session's write_sdc
+    == end
+
+parse_corners() reads it; each path's 'Corner:' and 'Path Type:' line must name the section's corner
+and side, and the worst of the corners' slacks must be the session's own worst slack, so that a
+swapped or missing section fails. derate_pct() turns the derate lines into the least early or late
+derate on cell and net delays, in percent. route_violations() reads the detailed router's log.
+Every reader raises FlowReportError, with the file and line, on anything missing or unreadable.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class FlowReportError(RuntimeError):
+    """A flow report is missing, incomplete or garbled."""
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SLACK = re.compile(rf"^\s*({_NUM})\s+slack \((MET|VIOLATED)\)\s*$")
+_CORNER = re.compile(r"^Corner:\s*(\S+)\s*$")
+_PATH_TYPE = re.compile(r"^Path Type:\s*(\S+)\s*$")
+_WORST = re.compile(rf"^worst slack (max|min) ({_NUM})\s*$")
+_UNIT = re.compile(r"^\s*time\s+1(f|p|n|u|m)?s\s*$")
+_HEADER = re.compile(r"^== (.*)$")
+
+_TO_NS = {"f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3, "m": 1e6, None: 1e9}
+SIDES = {"setup": "max", "hold": "min"}
+# The derates that must be in force: the early and late derate of cell delays and of net delays.
+DERATE_KINDS = ("cell_delay", "net_delay")
+
+
+@dataclass
+class CornerTiming:
+    """The final timing as the flow's report gives it, times in ns."""
+    slack_ns: dict = field(default_factory=dict)      # {(corner, "setup"|"hold"): worst slack}
+    worst_ns: dict = field(default_factory=dict)      # {"setup"|"hold": the session's worst slack}
+    paths: dict = field(default_factory=dict)         # {(corner, check): paths read}
+    derates: list = field(default_factory=list)       # [(kind|None, early|late, clock|data|None, rise|fall|None, factor)]
+
+
+def _sections(text: str, where: str) -> list[tuple[str, int, list[str]]]:
+    out: list[tuple[str, int, list[str]]] = []
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _HEADER.match(line)
+        if m:
+            out.append((m.group(1).strip(), n, []))
+        elif out:
+            out[-1][2].append(line)
+        elif line.strip():
+            raise FlowReportError(f"{where}:{n}: text before the first section: {line.strip()!r}")
+    if not out or out[-1][0] != "end":
+        raise FlowReportError(f"{where}: no '== end' line: the report is cut short")
+    return out
+
+
+def _time_scale(lines: list[str], where: str) -> float:
+    for line in lines:
+        m = _UNIT.match(line)
+        if m:
+            return _TO_NS[m.group(1)]
+    raise FlowReportError(f"{where}: the units section gives no time unit")
+
+
+def _paths(lines: list[str], corner: str, side: str, scale: float, where: str, start: int) -> list[float]:
+    """Slacks (ns) of the paths of one report_checks section, each checked for its corner and side."""
+    slacks: list[float] = []
+    corner_seen = side_seen = None
+    for k, line in enumerate(lines, start + 1):
+        m = _CORNER.match(line)
+        if m:
+            corner_seen = m.group(1)
+            if corner_seen != corner:
+                raise FlowReportError(f"{where}:{k}: a path of corner {corner_seen} in the section of corner {corner}")
+            continue
+        m = _PATH_TYPE.match(line)
+        if m:
+            side_seen = m.group(1)
+            if side_seen != side:
+                raise FlowReportError(f"{where}:{k}: a path of type {side_seen} in a section of {side} paths")
+            continue
+        if "slack" in line:
+            m = _SLACK.match(line)
+            if not m:
+                raise FlowReportError(f"{where}:{k}: unreadable slack line {line.strip()!r}")
+            if corner_seen is None or side_seen is None:
+                raise FlowReportError(f"{where}:{k}: a slack with no 'Corner:' or 'Path Type:' line before it")
+            slacks.append(float(m.group(1)) * scale)
+            corner_seen = side_seen = None
+    if not slacks:
+        raise FlowReportError(f"{where}:{start}: no path in the section of corner {corner}, {side} paths")
+    return slacks
+
+
+def parse_derate(line: str, where: str) -> tuple:
+    """One set_timing_derate line of write_sdc: (kind, early|late, clock|data|None, rise|fall|None, factor).
+    A line with no kind (OpenSTA writes one when cell and net delays share the factor) has kind None,
+    which stands for cell and net delays both."""
+    words = line.split()
+    if not words or words[0] != "set_timing_derate" or len(words) < 3:
+        raise FlowReportError(f"{where}: unreadable derate line {line.strip()!r}")
+    try:
+        factor = float(words[-1])
+    except ValueError:
+        raise FlowReportError(f"{where}: a derate line with no factor at its end: {line.strip()!r}") from None
+    kind = side = path = edge = None
+    for w in words[1:-1]:
+        if w in ("-cell_delay", "-net_delay", "-cell_check"):
+            kind = w[1:]
+        elif w in ("-early", "-late"):
+            side = w[1:]
+        elif w in ("-clock", "-data"):
+            path = w[1:]
+        elif w in ("-rise", "-fall"):
+            edge = w[1:]
+        else:
+            raise FlowReportError(f"{where}: unknown option {w!r} in derate line {line.strip()!r}")
+    if side is None:
+        raise FlowReportError(f"{where}: a derate line without -early or -late: {line.strip()!r}")
+    if not 0.5 < factor < 2.0:
+        raise FlowReportError(f"{where}: derate factor {factor} out of any sensible range: {line.strip()!r}")
+    return kind, side, path, edge, factor
+
+
+def parse_corners(text: str, corners: tuple[str, ...], where: str = "6_corners.rpt") -> CornerTiming:
+    """Read the corners report; every corner named must have its setup and hold section."""
+    out = CornerTiming()
+    sections = _sections(text, where)
+    names = [s[0] for s in sections]
+    if "units" not in names:
+        raise FlowReportError(f"{where}: no units section")
+    scale = _time_scale(sections[names.index("units")][2], where)
+    seen_derate = False
+    for title, line_no, lines in sections:
+        words = title.split()
+        if title == "units" or title == "end":
+            continue
+        if len(words) == 3 and words[0] == "corner" and words[2] in SIDES:
+            corner, check = words[1], words[2]
+            if corner not in corners:
+                raise FlowReportError(f"{where}:{line_no}: corner {corner} is not one of {', '.join(corners)}")
+            if (corner, check) in out.slack_ns:
+                raise FlowReportError(f"{where}:{line_no}: a second section for corner {corner}, {check}")
+            slacks = _paths(lines, corner, SIDES[check], scale, where, line_no)
+            out.slack_ns[(corner, check)] = min(slacks)
+            out.paths[(corner, check)] = len(slacks)
+        elif len(words) == 3 and words[:2] == ["all", "corners"] and words[2] in SIDES:
+            check = words[2]
+            found = [(m.group(1), float(m.group(2))) for m in map(_WORST.match, lines) if m]
+            if len(found) != 1 or found[0][0] != SIDES[check]:
+                raise FlowReportError(f"{where}:{line_no}: no single 'worst slack {SIDES[check]}' line "
+                                      f"in the section of all corners, {check}")
+            out.worst_ns[check] = found[0][1] * scale
+        elif title.startswith("derate"):
+            seen_derate = True
+            for k, line in enumerate(lines, line_no + 1):
+                if line.strip():
+                    out.derates.append(parse_derate(line, f"{where}:{k}"))
+        else:
+            raise FlowReportError(f"{where}:{line_no}: unknown section {title!r}")
+    for corner in corners:
+        for check in SIDES:
+            if (corner, check) not in out.slack_ns:
+                raise FlowReportError(f"{where}: no section for corner {corner}, {check}")
+    for check in SIDES:
+        if check not in out.worst_ns:
+            raise FlowReportError(f"{where}: no section for all corners, {check}")
+        worst = min(out.slack_ns[(c, check)] for c in corners)
+        # report_checks and report_worst_slack both print 4 digits of the time unit.
+        if abs(worst - out.worst_ns[check]) > 1e-3 * scale:
+            raise FlowReportError(f"{where}: the corners' worst {check} slack {worst:.4f} ns is not the "
+                                  f"session's {out.worst_ns[check]:.4f} ns: a corner or a path group is missing")
+    if not seen_derate:
+        raise FlowReportError(f"{where}: no derate section")
+    return out
+
+
+def derate_pct(derates: list) -> float:
+    """The least derate in force, in percent: early (1 - factor) and late (factor - 1) of cell and net
+    delays, clock and data paths, rising and falling. A kind or side with no line has no derate (0)."""
+    least = None
+    for kind in DERATE_KINDS:
+        for side in ("early", "late"):
+            for path in ("clock", "data"):
+                for edge in ("rise", "fall"):
+                    factors = [f for k, s, p, e, f in derates
+                               if k in (None, kind) and s == side and p in (None, path) and e in (None, edge)]
+                    if not factors:
+                        pct = 0.0
+                    else:
+                        # a later, narrower line wins in the SDC; the least of them is the bound here
+                        pct = min((1.0 - f) if side == "early" else (f - 1.0) for f in factors) * 100.0
+                    least = pct if least is None else min(least, pct)
+    return round(least, 6)
+
+
+_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
+_ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
+
+
+def route_violations(log_text: str, where: str = "5_2_route.log") -> int:
+    """The violations left by the detailed router: its last 'Number of violations' line, read once
+    the router says that detail routing is complete."""
+    counts = [int(m.group(1)) for m in map(_VIOLATIONS.search, log_text.splitlines()) if m]
+    if not counts:
+        raise FlowReportError(f"{where}: no 'Number of violations' line: detailed routing did not report")
+    if not any(_ROUTE_DONE.search(line) for line in log_text.splitlines()):
+        raise FlowReportError(f"{where}: the router never says 'Complete detail routing'")
+    return counts[-1]
+
+
+def read(path: Path) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FlowReportError(f"{path}: empty")
+    return text
