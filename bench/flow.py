@@ -12,7 +12,7 @@ from the flow's own reports (meas/flow_reports.py):
   setup_slack_ff_ns  hold_slack_ff_ns  the same at the fast corner (ff: the FF tables, 0.77 V, 0 C)
   route_violations                     violations left by the detailed router
   derate_pct                           the least early or late derate on cell and net delays that
-                                       the final timing applied, read back from its session
+                                       the final timing applied, read back from its own write_sdc
 Detail lines give the CPU time of the flow (user and system of every process it ran), the cell
 count and the area. Exit 1, with the reason, when the flow fails or a report is missing, cut short
 or unreadable.

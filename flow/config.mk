@@ -37,7 +37,7 @@ export HOLD_SLACK_MARGIN      = 10
 export TNS_END_PERCENT        = 10
 export SKIP_LAST_GASP         = 1
 
-# The final report's session also writes each corner's slack and the derate in force.
+# The final report's OpenROAD run also writes each corner's slack and the derate in force.
 export POST_FINAL_REPORT_TCL = $(DQ_ROOT)/flow/final_corners.tcl
 
 # ABC maps for the fastest clock (2 GHz), not for the first one in the SDC; adders are left to

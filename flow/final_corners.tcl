@@ -1,7 +1,7 @@
-# Hook at the end of the flow's final report (POST_FINAL_REPORT_TCL): the session has the routed
-# layout with its extracted SPEF read and the SDC in force. It writes 6_corners.rpt: the session's
+# Hook at the end of the flow's final report (POST_FINAL_REPORT_TCL): the OpenROAD run has the
+# routed layout with its extracted SPEF read and the SDC in force. It writes 6_corners.rpt: the run's
 # units, each corner's worst setup and hold paths (one path a path group), the worst slack over
-# all corners, and the session's SDC as OpenSTA holds it (write_sdc), whose set_timing_derate
+# all corners, and the run's SDC as OpenSTA holds it (write_sdc), whose set_timing_derate
 # lines are the derates that this timing applied.
 set dq_rpt $::env(REPORTS_DIR)/6_corners.rpt
 set dq_sdc $::env(REPORTS_DIR)/6_corners.sdc
@@ -28,7 +28,7 @@ foreach {dq_check dq_side} {setup max hold min} {
 }
 write_sdc -no_timestamp $dq_sdc
 set fh [open $dq_rpt a]
-puts $fh "== derate (write_sdc of this session)"
+puts $fh "== derate (write_sdc of the final timing)"
 set sdc_in [open $dq_sdc r]
 foreach line [split [read $sdc_in] "\n"] {
   if {[string match "set_timing_derate*" $line]} { puts $fh $line }

@@ -1,18 +1,18 @@
 """Reading the logic flow's own reports: each corner's slack, the derate in force, the router's violations.
 
-The flow's final report session (flow/final_corners.tcl, run by ORFS after the routed layout's SPEF is
-read) writes one file, 6_corners.rpt, in sections:
+The flow's final report (flow/final_corners.tcl, run by ORFS in its last OpenROAD run, after the routed
+layout's SPEF is read) writes one file, 6_corners.rpt, in sections:
 
     == units                      OpenSTA's report_units
     == corner NAME setup          report_checks -path_delay max -scenes NAME (a path a path group)
     == corner NAME hold           report_checks -path_delay min -scenes NAME
     == all corners setup          report_worst_slack -max over every corner
     == all corners hold           report_worst_slack -min
-    == derate (...)               the set_timing_derate lines of the session's write_sdc
+    == derate (...)               the set_timing_derate lines of that run's write_sdc
     == end
 
 parse_corners() reads it; each path's 'Corner:' and 'Path Type:' line must name the section's corner
-and side, and the worst of the corners' slacks must be the session's own worst slack, so that a
+and side, and the worst of the corners' slacks must be the run's own worst slack, so that a
 swapped or missing section fails. derate_pct() turns the derate lines into the least early or late
 derate on cell and net delays, in percent. route_violations() reads the detailed router's log.
 Every reader raises FlowReportError, with the file and line, on anything missing or unreadable.
@@ -46,7 +46,7 @@ DERATE_KINDS = ("cell_delay", "net_delay")
 class CornerTiming:
     """The final timing as the flow's report gives it, times in ns."""
     slack_ns: dict = field(default_factory=dict)      # {(corner, "setup"|"hold"): worst slack}
-    worst_ns: dict = field(default_factory=dict)      # {"setup"|"hold": the session's worst slack}
+    worst_ns: dict = field(default_factory=dict)      # {"setup"|"hold": the final timing's worst slack}
     paths: dict = field(default_factory=dict)         # {(corner, check): paths read}
     derates: list = field(default_factory=list)       # [(kind|None, early|late, clock|data|None, rise|fall|None, factor)]
 
@@ -181,7 +181,7 @@ def parse_corners(text: str, corners: tuple[str, ...], where: str = "6_corners.r
         # report_checks and report_worst_slack both print 4 digits of the time unit.
         if abs(worst - out.worst_ns[check]) > 1e-3 * scale:
             raise FlowReportError(f"{where}: the corners' worst {check} slack {worst:.4f} ns is not the "
-                                  f"session's {out.worst_ns[check]:.4f} ns: a corner or a path group is missing")
+                                  f"final timing's {out.worst_ns[check]:.4f} ns: a corner or a path group is missing")
     if not seen_derate:
         raise FlowReportError(f"{where}: no derate section")
     return out

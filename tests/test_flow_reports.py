@@ -75,12 +75,12 @@ def test_missing_corner_fails():
 
 
 def test_missing_path_group_fails():
-    """A section that lost its worst path no longer matches the session's worst slack."""
+    """A section that lost its worst path no longer matches the final timing's worst slack."""
     text = ok_text()
     i = text.index("== corner slow setup")
     j = text.index("Startpoint", text.index("Startpoint", i) + 1)    # the second, worse path
     k = text.index("== corner slow hold")
-    with pytest.raises(fr.FlowReportError, match="not the session's"):
+    with pytest.raises(fr.FlowReportError, match="not the final timing's"):
         fr.parse_corners(text[:j] + text[k:], CORNERS)
 
 
@@ -204,4 +204,4 @@ def test_bench_fails_on_missing_or_unfinished(tmp_path):
 
 
 # The worst slacks of the real cut, in ns, as its report prints them in ps.
-REAL = {"slow_setup": -0.4468920, "slow_hold": 0.0333377, "fast_setup": -0.0653854, "fast_hold": 0.0122189}
+REAL = {"slow_setup": -0.1888453, "slow_hold": 0.0291707, "fast_setup": 0.0062390, "fast_hold": 0.0116025}

@@ -371,6 +371,51 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   the mid-point of the DC levels. Change: the bench's write sampler is now a DRAM's (fixed phase and
   VrefDQ, a mask), and prints the write eye and the mask margin; the driver itself is unchanged.
 
+- **The checkers' counts too deep for 2 GHz.** In the first run of the logic flow (logic flow,
+  attempt 1, below) the word checker's bit count at Width 16 was a path of about 8 ns against
+  clk2's 500 ps: prbs7_chk counted each compared bit with a saturating increment of its own, so a
+  word made a chain of 16 increments of 16 bits (4 in the stream checker). Fix: the loop marks the
+  compared and the differing bits, and each count adds their ones at once, saturating
+  (min(count + n, CntMax), which is what n saturating increments give). Checked against the version
+  before: Yosys's equivalence check (equiv_make, equiv_simple, equiv_induct) proves the two equal at
+  Width 4 with 6-bit counters; at Width 16 it had not finished after 15 minutes and was stopped;
+  300,000 random cycles in Icarus (clear, valid, masks and all-zero words at random) at Widths 16,
+  8 and 4, with 16-, 6- and 5-bit counters (the short ones saturating), gave no mismatch of any
+  output; the logic bench passes (32 cases, 0 failures: `signoff sim signoff/dataslice.toml logic
+  --corner tt -j 1 --out /work/runs/flow_logic_chk`, on the tree of commit 6764ef1).
+
+## logic flow (flow/, bench/flow.py)
+Attempts at the rows flow_setup_ss and flow_setup_ff (worst setup slack after routing, slow and
+fast Liberty, 5 % derate; both at least 0). Attempts 1 to 5 ran flow/Makefile from this branch's
+working tree before the flow's first commit, each in a build folder of its own; the reports of
+attempts 4 and 5 are kept in /work/runs/flow_attempts (expB, expC). In every attempt hold was met
+at both corners (at least 11.2 ps), the router left 0 violations and the derate read back was 5 %.
+1. RTL of commit aac53d0, the kit's RVT cells, the platform's adder map, 45 % utilisation,
+   density 0.60, repair at ORFS's defaults, port budgets of 40 % (controller) and 50 % (2 GHz
+   ports) outside: ss -6.673 ns, ff -2.798 ns (the chain of increments in prbs7_chk, above).
+   71 CPU minutes, 36 of them in detailed routing after the repair had buffered the hopeless
+   paths. Its final report stopped in the corners hook (report_units takes no redirection; fixed),
+   so its figures come from the same hook run afterwards on its final layout and SPEF.
+2. prbs7_chk counting at once (commit 6764ef1), LVT cells, Yosys's own adders, the port budgets
+   of the committed SDC: ss -0.447 ns, ff -0.065 ns; 45 CPU minutes.
+3. As 2, 35 % utilisation, density 0.50, setup repair on the worst 10 % of the violating endpoints
+   without its last gasp: ss -0.453 ns, ff -0.080 ns; 39 CPU minutes.
+4. As 3 with a site of padding either side of each cell (35 % and 0.50 with two sites in global
+   placement: ss -0.462, ff -0.082; 40 % and 0.55 with one: ss -0.463, ff -0.081); 33 CPU minutes
+   each. Padding and utilisation hardly move the detailed router's first two passes (about 10
+   CPU minutes each, some 1,700 to 2,000 violations after the first).
+5. As 4 (40 %, 0.55), LVT and SLVT cells: ss -0.189 ns, ff +0.006 ns; 34 CPU minutes. This is the
+   configuration of the committed flow (figures of its own run in docs/flow.md).
+What is left at ss after attempt 5 (72 endpoints, all on clk2): the word checker (15 endpoints,
+worst -189 ps: last_q to the prediction, the compared bits' count and the saturating add in one
+clk2 cycle), the stream checker (43, -187 ps: the window mask from the 12-bit compares of the
+nibble count, then the same count), a register of the receive side named by synthesis (-175 ps),
+and word_align (13, -130 ps: q_i, 250 ps after the edge by the port budget, through the four
+16-bit pattern compares to the alignment). Closing them needs the receive side's RTL pipelined for
+clk2 (the window mask and the done flag a cycle ahead, the checkers' per-word counts registered
+before they are added, the aligner comparing a registered history), which moves the cycle at
+which the results settle; kept pending.
+
 ## lane model (model/, meas/characterise.py, bench/model.py)
 The figures of these notes come from working runs at tt with the lane run's header and netlist
 (scratch, not kept) and the lane run `signoff sim signoff/dataslice.toml lane --corner tt -j 1

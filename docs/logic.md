@@ -28,8 +28,7 @@ bit 0 is the first bit of the first nibble after rx_en rises. Its results are st
 the strobe may stop then); the sequencer takes the done level through two flops before reading them.
 
 Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells, at
-commit 072a505) maps the 16-bit top to 8,539 cells with 894 flip-flops; the timing is the flow's (not
-in this page).
+commit 072a505) maps the 16-bit top to 8,539 cells with 894 flip-flops; the timing is the flow's (docs/flow.md).
 
 ## ZQ calibration (`zq_cal`)
 

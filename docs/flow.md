@@ -1,0 +1,125 @@
+# The logic through the stock OpenROAD flow (asap7)
+
+`make -f flow/Makefile [WORK=DIR]` takes the slice's logic (`ip/rtl/*.sv`, top `dq_logic_top` at
+Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform and draws the routed layout.
+The sign-off bench `flow` (`python -m bench.flow`) runs it afresh in its own run folder and prints
+the figures of the `flow_*` rows.
+
+## What the script does
+
+| file | what |
+|---|---|
+| `flow/Makefile` | calls the ORFS Makefile (`make -C $FLOW_HOME ... finish`) with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=2`, then `flow/layout_png.py` |
+| `flow/config.mk` | the ORFS design configuration (below) |
+| `flow/dq_logic.sdc` | the constraints (below) |
+| `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
+| `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, and the `set_timing_derate` lines of that run's own `write_sdc` |
+| `flow/layout_png.py` | the final GDS drawn by KLayout (`$PYTHON_EXE`), metals M2 to M7, 700 x 700 pixels |
+| `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`) |
+
+Steps, all stock ORFS: Yosys synthesis (slang front end built into Yosys, `VERILOG_TOP_PARAMS =
+Width 16`, mapping on the slow Liberty: `CORNER = WC`), floorplan (with its own setup repair),
+tap cells, power grid, global placement, resizing, detailed placement, clock tree (its own repair
+skipped: `SKIP_CTS_REPAIR_TIMING = 1`, and `flow/post_cts.tcl` in its place), global route with
+its repair, detailed route, fill, and the final report. From the floorplan on, every OpenROAD run
+loads the slow and the fast Liberty as two corners (`CORNERS = slow fast`, `SLOW_LIB_FILES =
+$(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)`), so repair sees both.
+
+Choices in `flow/config.mk`, each for a reason:
+- The kit's LVT cells, the threshold flavour of the slice's devices, and its SLVT cells where
+  timing needs them (`ASAP7_USE_VT = LVT SLVT`: synthesis and repair choose among both); RVT
+  cells made the receive side's worst paths about 1.4 times as long as LVT cells in a comparison
+  of synthesis alone, and LVT alone left the fast corner 80 ps short after routing
+  (docs/failures.md, logic flow).
+- `ADDER_MAP_FILE` empty: Yosys maps adders and comparators itself and ABC restructures them; the
+  platform's map makes ripple chains of half adders (the deserialiser's 12-bit add and compare
+  was a chain of about 20 cells). `ABC_CLOCK_PERIOD_IN_PS = 500`, the fastest clock.
+- 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell.
+- `HOLD_SLACK_MARGIN = 10` (ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on
+  the worst tenth of the violating endpoints, without its last-gasp pass; the rows judge the worst
+  slack, and the rest of the repair cost CPU time and gained nothing on it (attempts in
+  docs/failures.md, logic flow).
+
+Kit traps met: the fast Liberty's XOR, XNOR and half-adder cells carry a non-unate arc with no
+condition that the slow Liberty lacks, and OpenSTA warns that it finds no match for it
+(STA-1111); the conditional arcs, which both corners have, remain. Every asynchronous-reset register is the kit's
+DFFASRHQNx1, whose unused set input takes a tie cell of its own (896 tie cells).
+
+## The constraints (`flow/dq_logic.sdc`, ps and fF)
+
+- Clocks, as they run: `clk_i` 2000 ps (the controller's 500 MHz), `clk_tx_i` and `clk_rx_i`
+  500 ps (2 GHz); uncertainty 20 ps for setup and 10 ps for hold on each.
+- Derate: `set_timing_derate -early 0.95` and `-late 1.05`, on cell and net delays; it is carried
+  in every stage's SDC, so repair works with it and the final timing applies it (the bench reads it
+  back from the final timing's own `write_sdc`).
+- Drivers and loads: every input driven by the kit's BUFx4, every output loaded with 3 fF.
+- Port budgets, each counted from the mean clock arrival at its domain's registers
+  (`at_mean_arrival` of `/opt/signoff/sdc.tcl`: '-clock CLK' before the tree, a reference pin
+  after it, which is why the SDC is sourced again after the tree):
+  - controller ports: 600 ps outside each way (30 %); the register read is combinational from
+    `reg_addr_i` to `reg_rdata_o` and keeps 800 ps inside; inputs hold 50 ps;
+  - transmit ports (`tx_word_i`; `d_o` to tx_mux4, `tx_word_ready_o`): 200 ps outside each way
+    (40 %);
+  - receive ports: `q_i` from rx_demux, which holds q0..q3 steady around clk2's rising edge and
+    changes them about half a period after it: arriving at most 250 ps and at least 100 ps after the
+    edge; `rx_word_o`, `rx_valid_o`, `rx_word_idx_o`: 200 ps outside.
+- Crossings, each bounded to one controller period (`set_max_delay 2000 -ignore_clock_latency`)
+  with no hold check (`set_false_path -hold`), as the design makes them safe:
+  - controller to receive side: `rx_en_q` (with `rst_ni`) is the receive side's reset, released
+    while rx_demux is held by the same rx_en, so no clk2 edge comes near the release; the alignment
+    in use (the sequencer's, the trained or the register's) and the window bounds from it are
+    static while the receive side runs;
+  - receive side to controller: `rx_done` passes two flops in the sequencer (`done_sync_q`); the
+    results (found, alignment, counts) are static once it is set and are read after the two flops;
+  - controller to transmit side: `tx_en_q` (with `rst_ni`) resets the transmit side's reset
+    synchroniser, released through two flops of `clk_tx_i`; `tx_prbs` (CTRL) is static through a
+    burst.
+  A bound, not a clock group, so that a crossing path that grows shows up as a failing path.
+
+## Figures
+
+The flow bench's run of commit e70df0a: `signoff sim signoff/dataslice.toml flow --corner tt -j 1
+--out /work/runs/flow_bench_e70df0a` (the flow itself in `/work/runs/flow_bench_e70df0a/spec/flow/tt/flow`).
+Each figure is the flow's own (OpenSTA in the final report's OpenROAD run, with the extracted SPEF of the
+routed layout and the 5 % derate in force; the router's log), not a sign-off timing of its own.
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | -0.1888 | flow_setup_ss: missed (at least 0) |
+| hold_slack_ss_ns | 0.0292 | flow_hold_ss: met |
+| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | 0.0062 | flow_setup_ff: met |
+| hold_slack_ff_ns | 0.0116 | flow_hold_ff: met |
+| route_violations | 0 | flow_violations: met |
+| derate_pct | 5 | flow_derate: met |
+
+The worst setup paths at ss are all on clk2, in the receive side: the word checker (last_q to the
+prediction, the count of the compared bits and its saturating add in one cycle, -189 ps), the
+stream checker (the window mask from the nibble count, then the same count, -187 ps) and
+word_align (q_i through the pattern compares, -130 ps); 72 endpoints miss in all (counted in
+attempt 5 of docs/failures.md, logic flow, whose corners report is the same as this run's; that
+note holds every attempt and what would close the rest). Every controller and transmit path
+meets at both corners; the worst transmit path (the serialiser's count to `tx_word_ready_o`) has
+77 ps at ss.
+
+Size (the final report): 8,632 cells without fill and tap cells (894 registers, 896 tie cells,
+710 timing-repair buffers, 77 clock buffers; 7,072 LVT and 1,560 SLVT), a design area of
+1,086 um^2 in a core of 2,449 um^2 (40 % utilisation), a die of 51.6 x 51.6 um.
+`docs/plots/flow_layout.png` is that run's layout (metals M2 to M7), drawn by `flow/layout_png.py`.
+
+The planted slip (`tests/faults/flow_derate_slip.patch`: the derate written as 0.995 and 1.005),
+run on a patched copy of the tree of commit e70df0a: `signoff sim signoff/dataslice.toml flow
+--corner tt -j 1 --out /work/runs/flow_fault_derate_e70df0a` prints derate_pct = 0.5, and row
+flow_derate is missed (0.5 %, at least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns,
+ff setup 0.0242 and hold 0.0108 ns, 0 violations.
+
+## Cost
+
+One flow run (the bench's run above, its own count: user and system time of every process that
+`make` started): 2,268 CPU seconds (37.8 CPU minutes; 1,299 s wall at 2 threads). The detailed
+router takes 1,665 s of it: its first two passes reroute the whole design at about 10 CPU minutes
+each (1,924 violations after the first, then 205, 57 and 0). Clock tree with its repair
+144 s, global route with its repair 113 s, placement 140 s, synthesis 39 s, the final report 61 s.
+The fault reruns the flow once more (41 CPU minutes in its run above), so the two together add
+about 79 CPU minutes to a sign-off run. Both limits of the project's cost are passed: a bench
+point of 38 CPU minutes is over the 15 allowed, and with the rest of the sign-off run (109.5 CPU
+minutes in the README's last whole run) the total, about 188, is over the 180.
