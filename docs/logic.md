@@ -31,7 +31,7 @@ Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat
 maps the 16-bit top to 8,936 cells with 914 flip-flops at commit 130afce (8,539 and 894 at commit
 153ae8f, before the tracking ZQ calibration, the refinement's coarse steps and the settle waits: zq_cal
 554 -> 952 cells, read_centre 3,226 -> 3,156, sequencer 801 -> 878, each synthesised alone); the
-timing is the flow's (not in this page). The new logic sits in the 500 MHz domain only.
+timing is the flow's (docs/flow.md). The new logic sits in the 500 MHz domain only.
 
 ## ZQ calibration (`zq_cal`)
 
