@@ -169,3 +169,4 @@ Each plot is written by its generator from a run that its page names; none is dr
 | ![bathtub](plots/bathtub.png) | the statistical eye's bathtub at the trained Vref (model estimate, with its noise and jitter) | `python -m report.budget` (the budget above) |
 | ![error map](plots/selftest_map.png) | the self-test error map on the model at tt, with the five transistor points | `python -m report.selftest_map` (docs/selftest-map.md) |
 | ![training trace](plots/training_trace.png) | the read-centring search of the training at tt, code by code | `python -m report.budget` (the budget above) |
+| ![layout of the logic](plots/flow_layout.png) | the logic placed and routed by the kit's stock OpenROAD flow, metals M2 to M7 | `flow/layout_png.py`, run by `flow/Makefile` (docs/flow.md) |
