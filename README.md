@@ -140,16 +140,19 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-The logic's OpenROAD flow and the layout's planted fault. Built since the last whole run: the
-self-test error map (the model bench runs the logic's map, `ip/rtl/error_map.sv`, in Icarus around
-the model over every Vref and delay code pair and holds it to the model's Python map; `make
-selftest-map` runs the lane as transistors at five points of that map at tt, `docs/selftest-map.md`:
-no read error at four of them, 1 of 127 at the top Vref edge, where the model reads none), the worst
-case (peak-distortion analysis, the statistical eye with the noise and jitter it assumes, the wake
-time; `docs/model.md` and the datasheet's voltage and timing budget), and three of the four planted
-faults (`docs/faults.md`). Each item not built stands in `signoff/pending` with its reason, as does
-every row that is not met. Design failures met so far are in `docs/failures.md`; the levels and
-phases between the blocks are in `docs/interfaces.md`.
+Nothing of the specification is left unbuilt. Built since the clean-clone run of commit 24a9713:
+the logic's layout by the kit's stock OpenROAD flow (`make -f flow/Makefile`, the `flow` bench,
+`docs/flow.md`), the self-test error map (the model bench runs the logic's map,
+`ip/rtl/error_map.sv`, in Icarus around the model over every Vref and delay code pair and holds it
+to the model's Python map; `make selftest-map` runs the lane as transistors at five points of that
+map at tt, `docs/selftest-map.md`: no read error at four of them, 1 of 127 at the top Vref edge,
+where the model reads none), the worst case (peak-distortion analysis, the statistical eye with the
+noise and jitter it assumes, the wake time; `docs/model.md` and the datasheet's voltage and timing
+budget), a fast warm start (tracking ZQ calibration, a stepped edge search) and the four planted
+faults (`docs/faults.md`). What is not met stands in `signoff/pending` with its reason and its
+attempts: the flow's setup slack at the slow Liberty corner, and the flow's cost. Design failures
+met so far are in `docs/failures.md`; the levels and phases between the blocks are in
+`docs/interfaces.md`.
 
 ## Known limits
 
