@@ -227,12 +227,15 @@ at one corner while working.
 - ngspice (with the ASAP7 BSIM-CMG model through OSDI, which `signoff` loads), GNU make, Python 3.11 with
   numpy, scipy, matplotlib, pytest and cocotb (installed by make), and Icarus Verilog 13 (`iverilog`,
   `vvp`) for the logic's benches.
+- The OpenROAD flow scripts in `$FLOW_HOME` (asap7 platform) with OpenROAD and Yosys (read_slang built
+  in) for the logic's layout, and KLayout's Python module (`$PYTHON_EXE`) for its PNG.
 
 ## Layout of the project
 
 ```
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
 ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
+flow/           the logic's layout: the stock ORFS asap7 flow's configuration, SDC, hooks and the layout PNG script
 bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
