@@ -150,7 +150,7 @@ where the model reads none), the worst case (peak-distortion analysis, the stati
 noise and jitter it assumes, the wake time; `docs/model.md` and the datasheet's voltage and timing
 budget), a fast warm start (tracking ZQ calibration, a stepped edge search) and the four planted
 faults (`docs/faults.md`). What is not met stands in `signoff/pending` with its reason and its
-attempts: the flow's setup slack at the slow Liberty corner, and the flow's cost. Design failures
+attempts: the flow's setup slack at both Liberty corners, and the flow's cost. Design failures
 met so far are in `docs/failures.md`; the levels and phases between the blocks are in
 `docs/interfaces.md`.
 
@@ -189,6 +189,12 @@ met so far are in `docs/failures.md`; the levels and phases between the blocks a
 - The PRBS7 checker compares 104 of the 127 bits of a burst (8 skipped at each end, seeded from the
   first seven), so training and the self-test map do not see the burst's bit 7, its hardest on the
   model; the lane bench counts all 127 (`docs/logic.md`).
+- The logic's layout (the stock ORFS asap7 flow, `docs/flow.md`) misses setup at both Liberty
+  corners with the 5 % derate: -0.262 ns (slow) and -0.035 ns (fast) in the clean-clone run of
+  commit ea71869, on clk2 paths of the receive side's checkers and word aligner, which need their RTL
+  pipelined for 2 GHz; hold is met (+0.028 / +0.003 ns) and the router leaves 0 violations. One flow
+  run costs about 37 CPU minutes, over the 15 a point of the cost targets, and its planted fault
+  reruns it (both on `signoff/pending`).
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 137 mV at tt (rx_front block bench, `signoff sim bench/blocks/blocks.toml
   blk_rx_front --corner tt`, commit cd487df) after the slicers were widened for offset, against 98 mV

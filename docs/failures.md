@@ -440,6 +440,11 @@ and word_align (13, -130 ps: q_i, 250 ps after the edge by the port budget, thro
 clk2 (the window mask and the done flag a cycle ahead, the checkers' per-word counts registered
 before they are added, the aligner comparing a registered history), which moves the cycle at
 which the results settle; kept pending.
+On the logic as merged with the warm start (a larger zq_cal, read_centre and sequencer, all in
+the 500 MHz domain), the clean-clone sign-off run of commit ea71869 gave ss -0.262 ns and ff
+-0.035 ns of setup slack (hold +0.028 and +0.003 ns, 0 violations, derate 5 %): the placement
+moved, and the fast corner's 6 ps of margin went. Both rows are pending; the same clk2 paths of the
+receive side are the cause.
 
 ## lane model (model/, meas/characterise.py, bench/model.py)
 The figures of these notes come from working runs at tt with the lane run's header and netlist
