@@ -33,7 +33,7 @@ Only `SIGNOFF PASS` is signed off. The run below (clean clone of commit ea71869,
 empty HOME) ended SIGNOFF FAIL on two items that were not on the open list then and stand on
 `signoff/pending` now: the flow's setup slack at the fast Liberty corner (-0.035 ns) and the planted
 fault `circuit_preamp_half_load`, not caught because the model bench's worst case stopped on the
-patched copy (a DC sweep of the strobe delay line's stages that did not converge). No run has been
+patched copy (its DC sweep of the strobe delay line's held stages at delay code 40 found no trip point). No run has been
 made since with those rows listed. Each figure comes from the schematic (transistors) unless its row says otherwise; an
 error count is a count over the bits simulated, not an error rate. How each margin moves with every
 wire load doubled, corner by corner (the strobe delay line and the slicers first, the read margins at
