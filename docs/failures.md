@@ -517,3 +517,11 @@ The figures of these notes come from working runs at tt with the lane run's head
   not found; the model's eye at the slicer input there is 10.6 mV x 0.111 UI against the
   transistors' 4.0 mV x 0.085 UI, so a few mV of model error move the edge by a code. No fix yet:
   the map's edges on the model are good to about a code, not exactly.
+
+## worst case in the model bench (meas/noise.py)
+- **A planted fault not caught.** In the clean-clone sign-off run of commit ea71869 the fault
+  circuit_preamp_half_load trained the ss corner to delay code 40 (41 unpatched); there the DC sweep
+  of the strobe delay line's held stages (stages1_op) found no trip point in its range, all five of its
+  measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
+  as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
+  yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
