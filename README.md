@@ -161,7 +161,8 @@ met so far are in `docs/failures.md`; the levels and phases between the blocks a
 ## Known limits
 
 - Cost: the clean-clone run of commit ea71869 took about 184 CPU minutes in its spec group (2,467 s
-  on 8 cores) and about 62 more in its four faults (1,478 s), over the 180-minute target: the flow
+  on 8 cores) and about 62 more in its four faults (1,478 s), over the 180-minute target, so on 2 cores
+  it would take about two hours and likely miss CI's 120-minute limit: the flow
   bench costs 36.5 CPU minutes a run and its planted fault reruns it (`signoff/pending`,
   cost_sign_off_run). The performance table below is still that of commit ba1b84a: `report.perf`
   reads no CPU line from the flow bench yet.
