@@ -87,44 +87,24 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import dram_sampler, energy, eye, ngspice, prbs
+from bench import bringup
+from meas import characterise, dram_sampler, energy, eye, ngspice, prbs, regeneration
+from model.lane_model import Neighbours
+from model.timing import (MAX_ALIGN_BITS, MAX_DELAY, MAX_NEIGHBOUR_OFFSET_UI, MIN_OPEN_UI,  # noqa: F401
+                          MIN_OPEN_V, N_PRBS, PREAMBLE, R_DATA, SEED_NEIGHBOURS,
+                          SEED_NEIGHBOURS_READ, SEED_READ, SEED_WRITE, STEP, T_CK, T_CK0, T_CLK2,
+                          T_DRV_ON, T_R0, T_R_PRBS, T_RAMP, T_RX_EN, T_STOP, T_TX_EN_FALL,
+                          T_W_PRBS, TR_CLK, TR_DATA, TR_EN, UI, bits_to_pwl, code_bits, pwl, saved)
 
-UI = 125e-12                 # s, 8 Gb/s
-T_CK = 4 * UI                # s, quarter-rate clock period
-STEP = 1e-12                 # s, the tran's tstep and the fixed step of the written waveforms
+# The lane's times, patterns and PWL writer are in model.timing (the lowest module, shared with the
+# model and the block runs); the names above stay importable from here for the benches that read
+# them. What follows is the lane deck's own: its simulator settings.
 OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 9 %
                              # fewer iterations in scratch windows of this deck; docs/cost.md has
                              # the figures' change
 MAX_STEP = 2e-12             # s, largest internal step of the transient (docs/cost.md: every figure
                              # within 2 % of the same deck's at 1 ps; the write mask margin's width
                              # moved most, by -1.96 %, so a change that adds to it needs a new look)
-TR_DATA = 20e-12             # s, edge of the serialiser's data sources
-R_DATA = 100.0               # ohm, their source impedance
-TR_CLK = 20e-12              # s, clock edges (bench_clk)
-TR_EN = 50e-12               # s, tx_en / rx_en / drv edges
-T_RAMP = 200e-12             # s, supply ramp at power-up
-T_CK0 = 1.0e-9               # s, start of ck0's first write window (cycle 0): 0.8 ns after the ramp
-                             # (docs/cost.md, deck B against A: the write figures within 0.9 %)
-T_RX_EN = 18.0e-9            # s, rx_en rises: one idle bit after the write burst's last bit
-T_TX_EN_FALL = 18.3e-9       # s, tx_en falls
-T_DRV_ON = 18.6e-9           # s, the DRAM ends start driving
-T_R0 = 19.0e-9               # s, first read preamble bit leaves the DRAM (rx_en leads the read PRBS
-                             # by 2 ns, for the preamp's and Vref's start)
-T_STOP = 37.65e-9            # s, end of the run, T_R0 + 18.65 ns: past the read eye's delay search
-                             # (T_R0 + 1 ns + 126 UI + MAX_DELAY = T_R0 + 18.25 ns) and, at tt, the
-                             # demux's 37th word after rx_en (clk2 at about T_R0 + 18.54 ns), the
-                             # words that the 39 ns run gave the alignment search (bench and model)
-PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
-N_PRBS = prbs.PERIOD
-SEED_WRITE = 0x7F
-SEED_READ = 0x7F
-SEED_NEIGHBOURS = {"a1": 0x25, "a2": 0x5B}       # own seed for each neighbour
-SEED_NEIGHBOURS_READ = {"a1": 0x13, "a2": 0x6E}
-MAX_NEIGHBOUR_OFFSET_UI = 1.0   # UI, the largest shift of the neighbours' bit times (--neighbour-offset-ui)
-MAX_DELAY = 1.5e-9           # s, delay search span of the eye measurements
-MAX_ALIGN_BITS = 32          # bit offsets tried by the read word alignment
-MIN_OPEN_V = 1e-3            # V, a write eye lower than this counts as closed for the sampler ...
-MIN_OPEN_UI = 0.02           # UI, ... and so does one narrower than this (rounding dust is no eye)
 
 # Codes: every code of the transistor run comes from the bring-up on the model at this corner
 # (bench.bringup: the ZQ state machine on the ZQ model, then the logic's read training on the lane
@@ -139,43 +119,9 @@ def read_stream() -> list[int]:
     return PREAMBLE + prbs.prbs7(N_PRBS, SEED_READ) + [1]
 
 
-T_W_PRBS = T_CK0 + len(PREAMBLE) * UI     # s, first PRBS write bit's window at the mux
-T_R_PRBS = T_R0 + len(PREAMBLE) * UI      # s, first PRBS read bit leaves the DRAM
-
-
-def pwl(initial: float, changes: list[tuple[float, float]], edge: float) -> str:
-    """PWL text: initial level, then each (time, level) change as a linear edge centred on time."""
-    pts = [(0.0, initial)]
-    level = initial
-    for t, v in changes:
-        if v == level:
-            continue
-        pts += [(t - edge / 2, level), (t + edge / 2, v)]
-        level = v
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
-
-
-def bits_to_pwl(bits: list[int], times: list[float], idle: int, vdd: float, edge: float) -> str:
-    return pwl(idle * vdd, [(t, b * vdd) for t, b in zip(times, bits)], edge)
-
-
-def code_bits(code: int) -> list[int]:
-    if not 0 <= code < 64:
-        raise ValueError(f"code {code} is not a 6-bit code")
-    return [(code >> k) & 1 for k in range(6)]
-
-
 WAVES = ["v(d_dq)", "v(pad)", "v(xdut.outp)", "v(xdut.outn)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
          "v(clk2)", "v(strobe)", "v(xdut.sclk)", "v(xdut.sclk_b)", "v(xdut.vref)", "i(vvdd)",
          "i(vvddq)", "i(vdram)"]
-
-
-def saved(wave: str) -> str:
-    """ngspice's `save` name of a written vector: v(node) -> node, i(vsrc) -> vsrc#branch."""
-    kind, name = wave[0], wave[2:-1]
-    if wave[1] != "(" or wave[-1] != ")" or kind not in "vi":
-        raise ValueError(f"not a v() or i() vector: {wave!r}")
-    return name if kind == "v" else f"{name}#branch"
 
 
 def vref_op_deck(header: Path, netlist: Path, sources: Path, code: int) -> str:
@@ -316,7 +262,6 @@ WRITE_MASK = dram_sampler.Mask(height=60e-3, width=0.2 * UI)
 # code: from the MODEL's write eye at this corner, found before the transistor run (write_sampler):
 # the phase is the middle of its widest open span, VrefDQ the DRAM's code nearest its vertical
 # centre there, as a DRAM's VrefDQ training would place them; never from the waveform judged.
-T_CLK2 = 4 * UI              # s, the demux's word clock (the 4 GHz strobe divided by two)
 
 
 @dataclass(frozen=True)
@@ -634,7 +579,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"lane: --neighbour-offset-ui {args.neighbour_offset_ui} is outside "
               f"+-{MAX_NEIGHBOUR_OFFSET_UI:g} UI", file=sys.stderr)
         return 2
-    from bench import selftest_map
+    from bench import selftest_map   # here, not at the top: it reads this module's names
     if args.map_point not in ("none",) + selftest_map.POINTS:
         print(f"lane: --map-point {args.map_point!r} is none or one of "
               f"{', '.join(selftest_map.POINTS)}", file=sys.stderr)
@@ -657,9 +602,6 @@ def main(argv: list[str] | None = None) -> int:
             print(f"lane: missing input file {f}", file=sys.stderr)
             return 2
     run_dir.mkdir(parents=True, exist_ok=True)
-    # here, not at the top: the block runs and the model import this module's constants
-    from bench import bringup
-    from meas import characterise
     c = characterise.Corner(name=corner, vdd=vdd, header=header, netlist=netlist,
                             run_dir=run_dir, root=root)
     try:
@@ -671,9 +613,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.neighbour_offset_ui:
         # the model against the transistors with the same neighbours (training stays on the
         # sign-off case, bit-aligned neighbours)
-        from model.lane_model import Neighbours
         model = model.with_neighbours(Neighbours(offset_ui=args.neighbour_offset_ui))
-    from meas import regeneration
     try:
         regen, regen_cpu = regeneration.run(c, bu.params.slicer.offset)
     except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:

@@ -47,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane
+from model import timing as lane
 from meas import ngspice, prbs
 from model.params import (Crosstalk, EdgePair, LaneParams, Kickback, PreampParams,
                           SlicerParams, StrobeParams)

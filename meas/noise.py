@@ -59,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane
+from model import timing as lane
 from meas import characterise as ch
 from meas import ngspice
 

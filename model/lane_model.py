@@ -43,7 +43,7 @@ from typing import Sequence
 
 import numpy as np
 
-from bench import lane as L
+from model import timing as L
 from meas import eye, prbs
 from model import preamp, superposition
 from model.params import EdgePair, LaneParams

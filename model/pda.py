@@ -61,7 +61,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bench import lane as L
+from model import timing as L
 from meas import eye
 from model import preamp
 from model.params import EdgePair

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from bench import lane
+from model import timing as lane
 from meas import ngspice  # noqa: E402
 
 

@@ -255,6 +255,7 @@ flow/           the logic's layout: the stock ORFS asap7 flow's configuration, S
 bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
+model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer): the lowest module
 meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
 bench/*.py      the command benches (lane, model, zq, offset), the bring-up they share, the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
@@ -262,3 +263,10 @@ signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
 docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md, plots/
 ```
+
+Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> `model/timing.py`, which imports
+nothing of the project. The model uses two waveform measures, `meas/eye.py` and `meas/prbs.py`, that
+import nothing of the project either; no module of `model/` or `meas/` imports `bench/` or `report/`.
+`tests/test_imports.py` reads every import of the four folders from the source and holds them to
+this; one cycle stands inside `bench/` and is listed there with its reason (`bench/lane.py` and
+`bench/selftest_map.py`).
