@@ -12,6 +12,8 @@ MODEL_TT := build/signoff/dataslice.sim.model/spec/model/tt
 RUN := build/signoff/dataslice
 MAP_POINTS := centre vref_low vref_high delay_low delay_high
 SELFTEST_OUT ?= build/selftest_map        # run folders of `make selftest-map`, one a point
+PLOT_RUN ?= $(LANE_TT)                    # lane point folder that `make plots` draws (its lane.dat, lane.json)
+PLOT_OUT ?= docs/plots                    # folder of the PNGs of `make plots` (read_eye_tt.png, write_eye_tt.png)
 
 ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
 $(error CORNER must be tt, ss or ff, not '$(CORNER)')
@@ -19,7 +21,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane blocks datasheet logic model selftest-map clean
+.PHONY: help test check lane plots blocks datasheet logic model selftest-map clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -33,11 +35,19 @@ test: $(VENV)/stamp ## the pytest tests of the measurements, the channel and the
 	$(PY) -m pytest -q tests
 
 $(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
-	signoff sim $(CONFIG) lane --corner tt -j $(JOBS) | tee build/lane-tt.log
+	mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) lane --corner tt -j $(JOBS) | tee build/lane-tt.log
 	grep -E '^lane tt:' build/lane-tt.log > $@
 
-lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, and its eye plots
-	$(PY) -m report.plots $(LANE_TT) docs/plots
+# The main job's plotting step, one recipe for lane, plots and check: $(call plot_eyes,RUN,OUT) draws
+# the read eye at the slicer input and the write eye at the DRAM of the lane point folder RUN into OUT.
+plot_eyes = $(PY) -m report.plots $(1) $(2)
+
+lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, then its eye plots in docs/plots
+	$(call plot_eyes,$(LANE_TT),docs/plots)
+
+plots: $(VENV)/stamp ## the read and write eye plots of one lane point, PLOT_RUN into PLOT_OUT (the last step of lane and of check)
+	$(call plot_eyes,$(PLOT_RUN),$(PLOT_OUT))
 
 model: $(VENV)/stamp ## the model bench (block runs, interim training, the model's eye) at CORNER
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
@@ -52,9 +62,14 @@ tests/cases/lane_model_tt.json: $(MODEL_TT)/model_params.json ## the logic's lan
 blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
 	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
 
-check: test ## the tests, then the whole sign-off run, as CI runs it
+# The plots of the run's own lane point at tt go to build/plots, not docs/plots: CI exercises the
+# main job's plotting step on every landing and commits nothing. They are drawn whatever the
+# verdict; a failed plot fails the target, and otherwise it ends with signoff's status.
+check: test ## the tests, then the whole sign-off run, then the eye plots of its lane point at tt (build/plots), as CI runs it
 	mkdir -p build
-	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; exit $${PIPESTATUS[0]}
+	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; status=$${PIPESTATUS[0]}; \
+	$(call plot_eyes,$(RUN)/spec/lane/tt,build/plots) || exit 1; \
+	exit $$status
 
 logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, and its reset test
 	$(PY) -m bench.logic.run
