@@ -10,14 +10,23 @@ figure does not count as a catch. No fault is a switch in the product.
 | fault | slip | caught by | figures with the patch |
 |---|---|---|---|
 | `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | on the stand-in models at commit 072a505: failures = 2, reset_unknowns = 32 (`docs/logic.md`) |
-| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV); tt 112.6 mV, ff 128.6 mV still meet it |
+| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | **not caught in the last whole run** (the clean-clone run of commit ea71869): at ss the model bench stopped (exit 1) in its worst case's DC sweep of the strobe delay line's held stages at the trained delay code 40, before it printed model_eye_height (`signoff/pending`); before the worst case was in the model bench (model bench runs on a patched copy of commit aac53d0): model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV |
 | `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss); tt unchanged, 40.09 ohm |
-| layout fault | not built yet: it comes from the layout flow, and stands in `signoff/pending` (`fault_layout`) | | |
+| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | the flow's final timing applies derate_pct = 0.5 (limit at least 5): the flow bench on a patched copy of the tree of commit e70df0a (`docs/flow.md`); in the clean-clone run of commit ea71869 it was not among the failed items (README, Results), so it was caught there |
 
 ## circuit_preamp_half_load
 
-With loads of half the value, the preamp's static transfer (the model bench's DC sweep at tt,
-`/work/runs/faults_model_tt`, the slope at pad = vref = 0.5 V) has a gain of 1.31 against 2.53 in
+**Last whole run: not caught.** In the clean-clone sign-off run of commit ea71869 (`bash .ci/run`,
+empty HOME) the patched copy trained the ss corner to delay code 40 (41 unpatched); there the
+model bench's worst case (`meas/noise.py`) sweeps the strobe delay line's held stages at DC to find
+their trip points, found none in its swept range (all five of its measures failed), and the bench
+stopped with exit 1 before it printed model_eye_height, so the row did not turn from met to failed
+by a figure: a crash is no catch. The fault stands in `signoff/pending` until the sweep is mended
+and a whole run catches it (`docs/failures.md`, worst case in the model bench). The figures below
+are from before the worst case was added to the model bench.
+
+With loads of half the value, the preamp's static transfer (the model bench's DC sweep at tt, the
+slope at pad = vref = 0.5 V) has a gain of 1.31 against 2.53 in
 the preamp's header, and its output limits at about -0.14 / +0.17 V at that vref. The model
 bench measures the preamp at the corner, so the model's eye shrinks with it, while the ZQ
 calibration, the block runs and the logic's training all run to the end at every corner (the
@@ -33,8 +42,8 @@ point). At ss, where the unpatched preamp's gain is lowest (2.08, its header), t
 Unpatched, the worst model eye height over the three corners is 171.3 mV at ss (the sign-off run
 of commit ba1b84a; no file of ip/, bench/, meas/ or model/ changed since). The model_eye_width row
 is not moved (0.82 UI and more at every corner). Runs:
-`signoff sim signoff/dataslice.toml model --corner C -j 1 --out /work/runs/faults_model_C`, from a
-copy of commit aac53d0 with the patch applied (`/work/runs/faults_copy_model`), C = tt, ss, ff. The
+`signoff sim signoff/dataslice.toml model --corner C -j 1`, C = tt, ss, ff, each from a copy of
+the tree of commit aac53d0 with the patch applied (`patch -p1`). The
 fault's rerun costs 1,325 CPU s (22 CPU minutes) over its three corners, each point's
 `cpu_s_point`.
 
@@ -57,6 +66,27 @@ Limits: 36 to 44 ohm for each. The fault names row zq_drive_pu (0.66 ohm over at
 under at ff); zq_drive_pd and zq_term miss as well. Unpatched (the codes and impedances in the
 header of `ip/spice/zq_replica.sp`): codes 33 / 34 at tt, 43 / 42 at ss, 26 / 27 at ff, every
 impedance 38.7 to 40.1 ohm; worst pull-up 39.469 ohm at ss in the sign-off run of commit ba1b84a.
-Runs: `signoff sim signoff/dataslice.toml zq --corner C -j 1 --out /work/runs/faults_zq_C`, from a
-copy of commit aac53d0 with the patch applied (`/work/runs/faults_copy_zq`), C = tt, ss, ff. The
+Runs: `signoff sim signoff/dataslice.toml zq --corner C -j 1`, C = tt, ss, ff, each from a copy of
+the tree of commit aac53d0 with the patch applied (`patch -p1`). The
 fault's rerun costs 160 CPU s over its three corners.
+
+## flow_derate_slip
+
+The layout's SDC (`flow/dq_logic.sdc`) sets the on-chip-variation derate that the flow keeps
+through repair and the final timing; the patch writes half a percent where five were meant, so
+every setup and hold slack that the flow reports is easier than the specification's. The flow
+bench reads the derate that the final timing applied from the flow's own report and prints it as
+derate_pct; row flow_derate (at least 5 %) then fails. Run: `signoff sim signoff/dataslice.toml
+flow --corner tt -j 1` on a copy of the tree of commit e70df0a with the patch applied: derate_pct
+= 0.5, and its other figures ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 and hold
+0.0108 ns, 0 violations (`docs/flow.md`). The flow's rows have one point (no analog corner bears
+on them), so the fault's rerun is one more whole flow run: 41 CPU minutes in that run, the largest
+rerun of the four faults.
+
+## Cost of the faults
+
+Each fault reruns its row's bench on a patched copy, at every corner of the row. signoff writes
+each rerun under the run's folder as `faults/NAME/run/spec/BENCH/POINT/` (the rerun is a
+`signoff run --out faults/NAME/run` of that row alone), and `python -m report.perf` reads those
+points beside the spec group's, so the README's performance table has a line for each fault's
+rerun and the totals of the spec group, the faults and the whole run.

@@ -6,7 +6,7 @@ Inputs of tests/test_flow_reports.py.
   two made-up paths a section with known slacks (ps), the worse one first in some sections and
   second in others.
 - `corners_real_cut.rpt`: cut from the 6_corners.rpt of the flow bench's run of commit e70df0a
-  (`signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out /work/runs/flow_bench_e70df0a`):
+  (`signoff sim signoff/dataslice.toml flow --corner tt -j 1`):
   every section kept, and in each corner section only the worst path and the first other path of
   the report; the derate section's title line is given as flow/final_corners.tcl words it since
   (the parser reads only its first word).
