@@ -161,3 +161,15 @@ def test_last_run_judged_against_each_earlier(tmp_path):
     assert "| CPU time a bit (254 bits) | s | 6.3 | 5.91 | 3.54 | 0.562 |" in text
     with pytest.raises(lane_cost.CostError, match="two to eight"):
         lane_cost.render([a], ["x"])
+
+
+def test_page_names_runs_by_commit_and_point_not_folder(tmp_path):
+    for d in ("keep", "other"):
+        (tmp_path / d / "spec" / "lane").mkdir(parents=True)
+    a = _run(tmp_path / "keep" / "spec" / "lane" / "tt", 1.0, 900.0)
+    b = _run(tmp_path / "other" / "spec" / "lane" / "tt_cwire_1.5e-16", 2.0, 500.0)
+    text = lane_cost.render([a, b], ["abc1234", "def5678"])
+    assert str(tmp_path) not in text
+    assert "- A: commit abc1234, its lane point tt\n" in text
+    assert "- B: commit def5678, its lane point tt_cwire_1.5e-16\n" in text
+    assert "`python -m report.lane_cost RUN_A abc1234 RUN_B def5678`" in text

@@ -13,16 +13,14 @@ Before: a worktree of commit d0426e3; after: this tree at commit 8b6a827 (the be
 files of those runs; later commits change comments and documents only). At most two ngspice
 processes of this work at a time, one thread each, on a machine shared with other work.
 
-- model bench, each corner C of tt, ss, ff: `signoff sim signoff/dataslice.toml model --corner C -j 1
-  --out /work/runs/bringup_base_model_C` (before) and `... --out /work/runs/bringup_new_model_C`
-  (after); at tt again before, `/work/runs/bringup_base2_model_tt`, and once more back to back,
-  before then after: `/work/runs/bringup_pair_base_model_tt` and `/work/runs/bringup_pair_new_model_tt`.
+- model bench, each corner C of tt, ss, ff: `signoff sim signoff/dataslice.toml model --corner C -j 1`
+  on each tree (before, after); at tt once more before, and once more back to back on both trees,
+  before then after.
 - delay bench, both wire loads at each corner: `signoff sim signoff/dataslice.toml delay --corner C
-  -j 1 --out /work/runs/bringup_base_delay_C` and `/work/runs/bringup_new_delay_C`; at tt the two
-  decks of those runs once more back to back under `/usr/bin/time` (`/work/runs/bringup_pair_base_delay_tt`,
-  `/work/runs/bringup_pair_new_delay_tt`).
-- single decks of the runs above with one change each (the trials below), in
-  `/work/runs/bringup_scratch`, run with `SPICE_USERINIT_DIR` on the run's `spice/` folder; the
+  -j 1` on each tree; at tt the two decks of those runs once more back to back under the `time`
+  command.
+- single decks of the runs above with one change each (the trials below), run by hand with
+  `ngspice -b` and `SPICE_USERINIT_DIR` on the run's `spice/` folder (not kept in the project); the
   model's eyes of a trial are the model bench's `LaneModel` on the run's `model_params.json` with the
   trial's block refitted as `meas/characterise.py` fits it, at the run's trained codes.
 
@@ -85,7 +83,7 @@ delay 17 / 15 / 21 codes at tt / ss / ff) are equal. The only moves are the writ
 run's largest step, below) and the down trip at ss (one 0.2 mV step: the ZQ offset -0.367 mV before,
 -0.267 mV after; the codes' smallest margin at ss is 1.2 mV). With every wire load doubled the ZQ
 decks of both trees gave the same trip points and codes at tt, ss and ff (33/34, 43/42, 26/27;
-`/work/runs/bringup_scratch/zq2x_*`).
+the ZQ decks of the model bench's runs above, rerun by hand with every `{cwire}` doubled).
 
 Delay bench: step, range and monotonicity equal at all six points (tt 4.82 / 155.218 ps, tt doubled
 wire 4.76 / 158.583, ss 5.98 / 188.613, ss doubled 5.51 / 193.009, ff 4.43 / 136.965, ff doubled
