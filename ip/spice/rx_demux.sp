@@ -79,8 +79,8 @@
 * doubled); q0..q3 change 263 ps (tt), 268 (ss), 260 (ff), 267 (tt, wires doubled) after a rising
 * edge of clk2, so the deserialiser has 232 to 240 ps of setup and 260 to 268 ps of hold at its
 * pins (clk2 period 500 ps); q0..q3 and clk2 stayed below 1.9 mV while en = 0 (clock running or
-* stopped) and with en = 1 before the clock restarted. Runs of commit 8b58d60, folders
-* /work/runs/lanecost_dmx_final_tt, _ss, _ff and _tt2x (the version before: clk2 44 ps after clk at
+* stopped) and with en = 1 before the clock restarted. Runs of commit 8b58d60 at tt, ss, ff and at
+* tt with every wire load doubled (the version before: clk2 44 ps after clk at
 * tt, 55 at ss, 37 at ff; q0..q3 269, 277, 265 ps after clk2).
 *
 * Sizing (ASAP7, l = 20 nm):

@@ -19,7 +19,7 @@
 * so each side carries about 150 uA through its 1 kohm load. The bias current scales as 1/R and the
 * load drop as R, so the spread of R leaves the output common mode and swing nearly unchanged.
 * Simulated (block bench, both slicers as load; `signoff sim bench/blocks/blocks.toml blk_rx_preamp
-* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, runs /work/runs/offset_blk_F_C):
+* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, C = tt, ss, ff):
 *   corner | supply current | output common mode | gain | -3 dB    | swing at pad 0.35 / 0.7 V
 *   tt     | 320 uA         | 0.550 V            | 2.53 | 9.1 GHz  | -268 / +304 mV
 *   ss     | 245 uA         | 0.527 V            | 2.08 | 9.2 GHz  | -233 / +260 mV
@@ -33,8 +33,9 @@
 *   wide at the same current per fin) keeps the gain.
 * Kickback (chain bench, bench/blocks/rx_front.sp at tt, rxf_kick_cm_mv and rxf_kick_mv: the
 * largest dip of the slicer inputs' common mode, and of either input, within 60 ps after a rising
-* strobe edge, 40 edges; runs /work/runs/offset_front_before_tt, offset_front_r2old_tt,
-* offset_front_F_tt): as a slicer's clock rises its input pair's channel forms and xp / xn fall,
+* strobe edge, 40 edges; `signoff sim bench/blocks/blocks.toml blk_rx_front --corner tt -j 1
+* --at cwire=0.15e-15` on the netlists of commit d0426e3, on them with 2 kohm loads at twice the
+* current, and on those of commit b854130): as a slicer's clock rises its input pair's channel forms and xp / xn fall,
 * pulling charge out of both preamp outputs for about 10 ps, faster than the outputs' RC can
 * supply it, so the dip is set mostly by the slicers' gate charge against the output nodes'
 * capacitance, and the load resistance sets how soon it recovers:
@@ -46,10 +47,10 @@
 * on that decision is in the offset and clk-to-q figures, measured with it); the other slicer is
 * precharging then and samples 125 ps later, when the outputs have recovered (time constant about
 * 18 ps). The wider slicers make it larger than before: not cured (docs/failures.md).
-* In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit b854130,
-* /work/runs/offset_lane_tt): read eye at the slicer input 191.7 mV x 0.788 UI, the model 195.3 mV
+* In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit b854130):
+* read eye at the slicer input 191.7 mV x 0.788 UI, the model 195.3 mV
 * x 0.825 UI, against 213.9 mV x 0.790 UI and 221.9 mV x 0.822 UI with the sizing before
-* (/work/base_lane); 0 errors of 254 bits; energy 0.439 against 0.425 pJ/bit (this preamp's
+* (the same command at commit d0426e3); 0 errors of 254 bits; energy 0.439 against 0.425 pJ/bit (this preamp's
 * current). The 48-fin vref device carries the kick onto vref as well: over the read Vref moved
 * -3.3 to +1.8 mV about the DAC's operating point, against -0.8 to +0.4 mV before.
 *

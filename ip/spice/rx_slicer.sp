@@ -21,7 +21,7 @@
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). The input pair
 * works from the preamp's output common mode. Simulated (block bench, 4 GHz, 0.55 V common mode,
 * inputs behind 1 kohm, demux as load; `signoff sim bench/blocks/blocks.toml blk_rx_slicer --corner
-* C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, runs /work/runs/offset_blk_F_C):
+* C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, C = tt, ss, ff):
 * clk-to-q 50 % to 50 % after a 5 mV input 45.5 ps (tt), 57.4 ps (ss), 38.3 ps (ff); after 20 mV
 * 43.4, 54.6, 36.7 ps; 0 of 10 decisions wrong at each corner. The sizing before (32-fin pair,
 * 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt) in the same bench.
@@ -52,16 +52,16 @@
 * tested at both ends first; its waveforms read again with the meas/offset.py of cd487df give the
 * same 16.3 mV); this one: commit cd487df):
 *   sizing (pair / nmos latch / pmos latch / tail; preamp load) | worst | rms  | one slicer's sigma | run
-*   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | /work/runs/offset_base_tt
-*   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | /work/runs/offset_final_C
+*   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | offset bench at tt, d0426e3
+*   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | offset bench, cd487df
 *   (one slicer's sigma: sqrt(2) x the rms of half the two slicers' difference; the rest of the
 *   residual is the Vref DAC's step: the trained code leaves the pair's mean up to half a code,
 *   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
 *   worst of 20 seeds over 15 mV, from a model of the residual (the slicers' difference normal,
 *   the DAC's step uniform), is about 31 % before and 0.14 % with this sizing: an estimate.)
 * Where the offset comes from (tt, mismatch on one device pair only, the offset bench's code run
-* outside signoff on hand-made cell files, 20 or the first 10 seeds; runs /work/runs/offset_p2s1_nlat,
-* _plat, offset_p2s1_l32_nlat, _l16_nlat, offset_p2s2_nlat, offset_t96_nlat, offset_i128_nlat):
+* outside signoff on hand-made cell files, 20 or the first 10 seeds; seven runs, one a sizing, not
+* kept in the project):
 * the nmos latch pair, on a 64-fin pair with a 48-fin tail and 2 kohm preamp loads, gave 4.8 mV
 * sigma at 64 fins, 4.5 at 32 and 5.2 at 16: its threshold reaches the input multiplied by 1.6,
 * 1.1 and 0.9, since the pair's gm falls as xp / xn collapse and a wider latch adds to their

@@ -33,8 +33,8 @@
 * ratios hold over the resistor spread, so vref tracks VDDQ at every corner; the output carries no
 * DC load (a gate), so the switches drop no DC voltage but for leakage.
 * Block bench figures (schematic, transistors; the preamp's gate as load; runs `signoff sim
-* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15 --out
-* /work/runs/vref_after_C` on this file at commit 7e24744):
+* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15` on this file at
+* commit 7e24744):
 *   corner | inl_mv | dnl_mv | istring_ua | settle_up_ns (0 -> 63) | settle_dn_ns (63 -> 0)
 *   tt     | 0.0022 | 0.0011 | 19.4       | 7.6                    | 15.6
 *   ss     | 0.086  | 0.042  | 15.4       | 13.2                   | 26.2
@@ -42,9 +42,8 @@
 * (settling: from the code step until vref stays within 1 mV, either side, of the new code's
 * operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff).)
 * The same bench with rx_preamp's present input pair (48-fin gates, 12 before) as the load and the
-* four-code steps added (4 -> 0, 0 -> 4, 16 -> 12, 12 -> 16; settle_small_ns the worst), `--out
-* /work/runs/wake_vref_C` at commit 130afce (this file unchanged; ss_2x: every wire load doubled,
-* `--at cwire=0.30e-15 --out /work/runs/wake_vref_ss2x`):
+* four-code steps added (4 -> 0, 0 -> 4, 16 -> 12, 12 -> 16; settle_small_ns the worst), at commit
+* 130afce (this file unchanged; ss_2x: every wire load doubled, `--at cwire=0.30e-15`):
 *   corner | settle_up_ns | settle_dn_ns | settle_small_ns | vq_follow_fast | vq_track_mv
 *   tt     | 7.6          | 15.8         | 8.4 (4 -> 0)    | 0.984          | 0.45
 *   ss     | 13.3         | 26.5         | 13.9 (4 -> 0)   | 1.000          | 0.24
@@ -64,7 +63,7 @@
 *   ss     | 0.026, 1.010            | 0.9999, 0.9999             | 25.5, 0.50
 *   ff     | 0.082, 0.982            | 1.000, 1.000               | 25.1, 0.50
 * ("all to vss": 100 fF from vref to vss, the same bench on the previous version of this file at
-* commit a1d1358, `--out /work/runs/vref_before_C`; its other figures equal the table above's
+* commit a1d1358; its other figures equal the table above's
 * within 0.001 ns and 0.2 uV.)
 * The block took 276 devices with a six-level transmission-gate tree; it now takes 144 (84 switches,
 * 60 in the decoders), and two capacitors.
@@ -99,9 +98,9 @@
 *                   |         |                       | about 5.5 fF (the preamp's gate, the wires);
 *                   |         |                       | so 0.733 x 109 fF - 3.7 fF = 76 fF (below).
 * The splits tried (Cdec_q : Cdec_s, fF; the bench at tt; fast figure, track_mv): 0 : 100 gave
-* 0.047, 25.3 mV (commit a1d1358, /work/runs/vref_before_tt); 50 : 50 gave 0.672, 8.5 mV; 73 : 27 (the
-* DC share alone) 0.960, 1.06 mV (the deck of /work/runs/vref_after_tt with the two capacitors
-* edited in its copy of the cells, ngspice by hand, /work/runs/vref_splits_tt/half and .../dcshare);
+* 0.047, 25.3 mV (commit a1d1358); 50 : 50 gave 0.672, 8.5 mV; 73 : 27 (the
+* DC share alone) 0.960, 1.06 mV (the bench's deck at tt of commit 7e24744 with the two capacitors
+* edited in its copy of the cells, ngspice by hand);
 * 76 : 24 gives 0.997, 0.27 mV. Half and half is not close: vref would take only two thirds of
 * VDDQ's fractional change at first, and 8.5 mV of a 35 mV step would reach the read as an error
 * of vref against the read levels' middle for a few ns.

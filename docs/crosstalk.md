@@ -55,9 +55,8 @@ The run starts from its operating point, at a largest step of 2 ps, output on th
 | tt | 37.1 ohm | 40.0 ohm | 9.8 mV rms (of a 365 mV step) | -6.80 / +6.79 mV | -6.44 / +6.43 mV | 5.6 |
 | ss | 36.4 ohm | 40.3 ohm | 9.2 mV rms | -6.40 / +6.40 mV | -6.11 / +6.11 mV | 6.6 |
 
-Runs: the model bench, `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out
-/work/runs/xtalk_model_tt` and the same with `--corner ss` and `--out /work/runs/xtalk_model_ss`, at
-commit 46c50cc. a2's peaks equal a1's within 0.01 mV (the channel is symmetric). The equivalent's own
+Runs: the model bench, `signoff sim signoff/dataslice.toml model --corner tt -j 1` and the same
+with `--corner ss`, at commit 46c50cc. a2's peaks equal a1's within 0.01 mV (the channel is symmetric). The equivalent's own
 read edge is 3.1 to 4.1 % smaller than the read run's fitted edge over its first 8 UI, at both
 corners; a termination a few % off the line's 40 ohm changes the crosstalk at the pad by about half
 as much.
@@ -104,9 +103,9 @@ than aligned. The ff corner was not run.
 eye on the lane run's codes, pattern and bits; |model - transistors| / transistors).
 
 At tt, the transistor lane of commit d0426e3 (`signoff sim
-signoff/dataslice.toml lane --corner tt -j 1 --out /work/base_lane`, point tt, neighbours bit-aligned,
-transistors 213.9 mV x 0.790 UI, write eye 87.35 mV x 0.877 UI) against the model of
-`/work/runs/xtalk_model_tt`:
+signoff/dataslice.toml lane --corner tt -j 1`, point tt, neighbours bit-aligned,
+transistors 213.9 mV x 0.790 UI, write eye 87.35 mV x 0.877 UI) against the model of the model
+bench's run at tt above:
 
 | model | read eye | height, width error | write eye | height, width error |
 |---|---|---|---|---|
@@ -122,7 +121,7 @@ widens the height error, since the model's neighbour edge helps its worst bit.
 ## Both neighbours half a UI late, on the transistors (ss)
 
 `signoff sim signoff/dataslice.toml lane --corner ss --at cwire=0.15e-15 -j 1 -D 'lane_max_step_ps=1
---neighbour-offset-ui 0.5' --out /work/runs/xtalk_lane_ss_half` at commit b459de2: the sign-off
+--neighbour-offset-ui 0.5'` at commit b459de2: the sign-off
 command unchanged, with the `[vars]` entry `lane_max_step_ps` set on the command line so that the
 bench's command reads `.venv/bin/python -m bench.lane --max-step-ps 1 --neighbour-offset-ui 0.5`
 (its `command.log.cmd` holds that line); `--at cwire=0.15e-15` keeps to the nominal wire load (point
@@ -133,11 +132,12 @@ and 127 read bits; the point cost 1,415 CPU s, its transient 823 CPU s (3.24 CPU
 | ss, transistors | read eye at the slicer input | write eye at the DRAM pin (own centre) |
 |---|---|---|
 | neighbours bit-aligned (sign-off run of commit 67bae2e) | 159.1 mV x 0.777 UI | not compared (waveforms not kept) |
-| both neighbours +0.5 UI (`/work/runs/xtalk_lane_ss_half`) | 146.9 mV x 0.780 UI | 78.7 mV x 0.874 UI |
+| both neighbours +0.5 UI (the run above) | 146.9 mV x 0.780 UI | 78.7 mV x 0.874 UI |
 | change | -12.2 mV (-7.7 %), +0.003 UI | |
 
-The model on the same codes (`bench.model_compare /work/runs/xtalk_lane_ss_half/spec/lane/ss_cwire_1.5e-16
-/work/runs/xtalk_model_ss/spec/model/ss --neighbours 0.5`): 167.4 mV x 0.798 UI, 14.0 % and 2.3 %
+The model on the same codes (`python -m bench.model_compare LANE_RUN MODEL_RUN --neighbours 0.5`,
+LANE_RUN the point ss_cwire_1.5e-16 of the run above, MODEL_RUN the point ss of the model bench's
+run at ss above): 167.4 mV x 0.798 UI, 14.0 % and 2.3 %
 against the transistors; write eye 78.0 mV x 0.872 UI, 0.9 % and 0.2 % (quiet neighbours: 82.9 mV,
 5.4 %). The model puts the half-UI case 9.5 mV below the aligned one where the transistors put it
 12.2 mV below, and its width change +0.007 UI against +0.003 UI. The lane's own model rows of that

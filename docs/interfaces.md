@@ -70,7 +70,7 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   pad), which the ideal bench strobe that came before did not have, and the line's rounded edge adds a
   few ps in strobe_delay's input stage; the shorter trace keeps the trained delay code where it was
   (code 15 at tt, against 16 on the ideal strobe: the model bench, `signoff sim signoff/dataslice.toml
-  model --corner tt -j 1` at commit dec008a, run /work/runs/channel_model_tt2, against the logic's
+  model --corner tt -j 1` at commit dec008a, against the logic's
   model case of main's tt run).
 - The static part of the skew is absorbed by the trained strobe delay code: t_out(code) and t_outb(code)
   of the lane model count from the DRAM's launch of a strobe edge through the same driver, line and
@@ -80,7 +80,7 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   model with no spread, so none is modelled, and none is claimed.
 - At the strobe pin and strobe_delay's outputs (block bench bench/blocks/strobe_path.sp, `signoff sim
   bench/blocks/blocks.toml blk_strobe_path --corner C --at cwire=0.15e-15 -j 1`, code 21, commit dec008a,
-  runs /work/runs/channel_stbpath_C; schematic of strobe_delay, slicers and demux on the bench's driver
+  C = tt, ss, ff; schematic of strobe_delay, slicers and demux on the bench's driver
   and line):
 
   | corner | pin low / high | pin swing | pin duty at vdd/2 | out duty | launch to out | outb against out | first edge |
@@ -98,7 +98,7 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   preamble's four strobe periods absorb it, and the characterisation's strobe run launches two periods
   before its first code window.
 - In the lane at tt on these codes (`signoff sim signoff/dataslice.toml lane --corner tt -j 1` at commit
-  dec008a, run /work/runs/channel_lane_tt; transistors): 0 errors in the 254 bits simulated, the
+  dec008a; transistors): 0 errors in the 254 bits simulated, the
   delayed strobe's rising edges 5.6 ps before the read eye's centre (median over the burst).
 
 ## Far end (bench's own DRAM)
@@ -111,7 +111,7 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   board's 27 um x 12 um copper over 9.8 um of an FR-4-class laminate (er 4.2, tan d 0.02, 1 um rms
   roughness), whose R(f), internal inductance and G(f) follow from it. Loss at 4 GHz 5.51 dB pad to pad
   in a 40 ohm reference (`signoff sim signoff/dataslice.toml channel --corner tt -j 1` at commit
-  dec008a, run /work/runs/channel_ch); the board line's sqrt(L/C) 46.6 ohm at DC, 43.2 at 1 GHz, 40.0
+  dec008a); the board line's sqrt(L/C) 46.6 ohm at DC, 43.2 at 1 GHz, 40.0
   at 4 GHz, 38.2 at 10 GHz (the generator's header). The strobe has its own line of the same segments
   (read timing).
 
