@@ -41,6 +41,8 @@ import json
 import sys
 from pathlib import Path
 
+from report.paths import shown
+
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- budget:begin -->", "<!-- budget:end -->"
 CORNERS = ("tt", "ss", "ff")
@@ -188,11 +190,11 @@ def section(terms: dict, run: Path, commit: str, models: dict) -> str:
     missing = [c for c in CORNERS if terms[c]["wc"] is None]
     today = datetime.date.today().isoformat()
     src = (f"the sign-off run `signoff run signoff/dataslice.toml` of commit {commit} "
-           f"({run}: the offset, delay and lane figures")
+           f"({shown(run)}: the offset, delay and lane figures")
     if models:
         src += "; the model's figures of " + ", ".join(
             f"{c} from `signoff sim signoff/dataslice.toml model --corner {c} -j 1` at commit "
-            f"{models[c][1]} ({models[c][0]})" for c in CORNERS if c in models)
+            f"{models[c][1]} ({shown(models[c][0])})" for c in CORNERS if c in models)
         rest = [c for c in CORNERS if c not in models]
         if rest:
             src += "; those of " + ", ".join(rest) + " from the sign-off run"

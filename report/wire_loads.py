@@ -28,6 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import ngspice
+from report.paths import shown
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff"]
@@ -277,7 +278,7 @@ def render(figs: dict, where: dict, command: str, commit: str, plots: list[str],
          "| bench | corner | 1x point read | 2x point read |", "|---|---|---|---|"]
     for bench in ("lane", "delay", "term"):
         for corner in CORNERS:
-            cells = [f"`{where[(bench, corner, load)]}`" if where[(bench, corner, load)] else
+            cells = [f"`{shown(where[(bench, corner, load)])}`" if where[(bench, corner, load)] else
                      "none in these runs" for load, _ in LOADS]
             L.append(f"| {bench} | {corner} | " + " | ".join(cells) + " |")
     for corner in CORNERS:
@@ -328,7 +329,7 @@ def main(argv: list[str] | None = None) -> int:
     except (WireLoadError, ngspice.SimulationError, ValueError, OSError) as exc:
         print(f"wire_loads: {exc}", file=sys.stderr)
         return 1
-    command = "python -m report.wire_loads " + " ".join(str(r) for r in a.runs)
+    command = "python -m report.wire_loads " + " ".join(shown(r) for r in a.runs)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(render(figs, where, command, commit, plots, a.plot_corner))
     print(f"wrote {a.out}" + "".join(f", {p}" for p in plots))

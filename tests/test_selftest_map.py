@@ -194,6 +194,7 @@ def test_page_lists_every_point_failures_and_disagreements_too(tmp_path, monkeyp
     assert "Vref 10..40" in text and "delay 5..30" in text
     assert "| 0, 1, 2; none |" in text                 # delay_high's three erring bits
     assert "errs at bits 13, 25" in text
+    assert str(tmp_path) not in text          # runs outside the project are named RUN, never by path
 
 
 def test_a_done_point_without_its_model_or_waveforms_is_an_error_and_nothing_is_written(
