@@ -27,19 +27,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
-# The rows the README shows, in order; the datasheet shows every row.
+# The rows the README shows, in order; the datasheet shows every row. Stretch rows (marked so in
+# the table) and the flow's rows are in it too, each with its source.
 README_ROWS = ["prbs_tt", "prbs_all", "prbs_all_wire2x", "prbs_write_bits", "prbs_read_bits",
                "lane_rate", "lane_trained", "eye_height", "eye_width", "eye_height_wire2x",
-               "eye_width_wire2x", "energy", "energy_wire2x", "latency", "latency_wire2x", "model_height", "model_width", "model_height_wire2x",
-               "model_width_wire2x", "model_eye_height", "model_eye_width", "channel_loss",
-               "delay_step", "delay_monotonic", "delay_range", "term_settle", "zq_drive_pu",
-               "zq_drive_pd", "zq_term", "logic_failures", "logic_cases", "logic_zq_flagged",
-               "logic_reset", "slicer_offset", "offset_seeds", "offset_sigma"]
+               "eye_width_wire2x", "energy", "energy_wire2x", "latency", "latency_wire2x",
+               "model_height", "model_width", "model_height_wire2x", "model_width_wire2x",
+               "model_eye_height", "model_eye_width", "channel_loss",
+               "delay_step", "delay_monotonic", "delay_range", "delay_step_wire2x",
+               "delay_monotonic_wire2x", "delay_range_wire2x", "term_settle",
+               "term_settle_wire2x", "zq_drive_pu", "zq_drive_pd", "zq_term", "logic_failures",
+               "logic_cases", "logic_zq_flagged", "logic_reset", "slicer_offset", "offset_seeds",
+               "offset_sigma",
+               "timing_margin", "noise_assumed", "jitter_assumed", "pda_height", "pda_width",
+               "wake", "map_vref_margin", "map_delay_margin",
+               "flow_setup_ss", "flow_hold_ss", "flow_setup_ff", "flow_hold_ff",
+               "flow_violations", "flow_derate"]
 
 # Where each bench's figures come from (every figure says so).
 SOURCE = {"lane": "schematic, transistors (model_* rows: the model against them)", "channel": "bench model (RLGC)", "delay": "schematic, transistors",
           "term": "schematic, transistors", "zq": "codes on the model, impedance on transistors", "offset": "schematic, mismatch",
-          "model": "model", "logic": "logic around the model", "flow": "gate-level layout"}
+          "model": "model", "logic": "logic around the model",
+          "flow": "the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty)"}
 
 
 # Rows of a bench whose figure comes from elsewhere than the bench's usual source.
@@ -49,7 +58,9 @@ ROW_SOURCE = {"noise_assumed": "schematic (.noise of the preamp, the slicer's wi
               "timing_margin": "model estimate (statistical eye, stated noise and jitter)",
               "pda_height": "model (peak-distortion analysis)",
               "pda_width": "model (peak-distortion analysis)",
-              "wake": "logic around the model"}
+              "wake": "logic around the model",
+              "map_vref_margin": "the logic's self-test map in Icarus around the model",
+              "map_delay_margin": "the logic's self-test map in Icarus around the model"}
 
 
 class DatasheetError(RuntimeError):
@@ -66,6 +77,7 @@ class Row:
     where: str
     status: str
     bench: str
+    stretch: bool = False     # a stretch row of the specification (its own target, not binding)
 
 
 def read_run(folder: Path) -> tuple[str, list[Row]]:
@@ -92,7 +104,8 @@ def read_run(folder: Path) -> tuple[str, list[Row]]:
         spec = by_about.get(about)
         if spec is None:
             raise DatasheetError(f"{table}: the row '{about}' is not in the locked limits")
-        rows.append(Row(spec["name"], about, limit, worst, unit, where, status, spec["figure"].split(".")[0]))
+        rows.append(Row(spec["name"], about, limit, worst, unit, where, status,
+                        spec["figure"].split(".")[0], bool(spec.get("stretch"))))
     return verdict, rows
 
 
@@ -113,7 +126,8 @@ def table(rows: list[Row], names: list[str] | None = None) -> str:
     chosen = rows if names is None else [row for name in names for row in rows if row.name == name]
     out = ["| row | what | limit | worst | unit | corner | status | from |", "|---|---|---|---|---|---|---|---|"]
     for row in chosen:
-        out.append(f"| {row.name} | {row.about.replace('|', '/')} | {row.limit} | {row.worst or '-'} | {row.unit} | "
+        name = f"{row.name} (stretch)" if row.stretch else row.name
+        out.append(f"| {name} | {row.about.replace('|', '/')} | {row.limit} | {row.worst or '-'} | {row.unit} | "
                    f"{row.where or '-'} | {row.status} | "
                    f"{ROW_SOURCE.get(row.name, SOURCE.get(row.bench, row.bench))} |")
     return "\n".join(out)

@@ -49,3 +49,26 @@ def test_a_model_row_from_the_schematic_says_so():
     t = datasheet.table(rows)
     assert "| schematic (.noise of the preamp, the slicer's window) |" in t
     assert t.splitlines()[-1].endswith("| model |")
+
+
+def test_readme_rows_are_rows_of_the_limits_with_stretch_and_flow():
+    names = [row["name"] for row in datasheet._limits()]
+    assert set(datasheet.README_ROWS) <= set(names)
+    assert len(set(datasheet.README_ROWS)) == len(datasheet.README_ROWS)
+    stretch = [row["name"] for row in datasheet._limits() if row.get("stretch")]
+    flow = [n for n in names if n.startswith("flow_")]
+    assert stretch and flow
+    assert set(stretch) | set(flow) <= set(datasheet.README_ROWS)
+
+
+def test_stretch_and_flow_rows_name_their_source(tmp_path):
+    folder = _run(tmp_path, HEAD +
+                  "| worst setup slack after routing, slow Liberty corner, 5 % derate | at least 0 "
+                  "| -0.262 | ns | tt | -0.262 | -0.262 | failed |\n")
+    _, rows = datasheet.read_run(folder)
+    assert [(r.name, r.bench, r.stretch) for r in rows] == [("flow_setup_ss", "flow", False)]
+    t = datasheet.table(rows + [datasheet.Row("timing_margin", "t", "at least 0.3", "0.4", "UI",
+                                              "ss", "met", "model", True)])
+    assert "| flow_setup_ss |" in t and "stock OpenROAD flow" in t
+    assert "| timing_margin (stretch) |" in t
+    assert t.splitlines()[-1].endswith("| model estimate (statistical eye, stated noise and jitter) |")
