@@ -225,13 +225,18 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
 
 - `make lane`: the main job. The bring-up on the model, then the whole lane as transistors at the
   typical corner (and again with every wire load doubled) on the trained codes, through pads, channel
-  and the DRAM model: a write burst, the turnaround, a read burst, 127 bits of PRBS7 each; then small PNGs of the read eye at the slicer input and the write eye at
-  the DRAM in `docs/plots/`.
+  and the DRAM model: a write burst, the turnaround, a read burst, 127 bits of PRBS7 each; then small
+  PNGs of the read eye at the slicer input and the write eye at the DRAM of the typical point in
+  `docs/plots/` (`read_eye_tt.png`, `write_eye_tt.png`). Two lane points: about 24 CPU minutes;
+  `JOBS=1` runs them one after the other on one core. signoff's log is in `build/lane-tt.log`.
 - `make check`: the test command, as CI runs it: the pytest tests, then `signoff run
   signoff/dataslice.toml` whole (every bench at the typical, slow and fast corners, and with every wire
-  load doubled).
+  load doubled, then the planted faults), then the main job's plotting step on that run's own lane
+  point at tt, into `build/plots/` (so every landing runs the recipe of `make lane`'s plots; nothing
+  in `docs/` changes). It ends with signoff's status, or fails if the plots fail.
 
-`make help` lists the other targets. `signoff sim signoff/dataslice.toml BENCH --corner tt` runs one bench
+`make help` lists the other targets; `make plots PLOT_RUN=FOLDER PLOT_OUT=DIR` draws the eyes of any
+lane point folder. `signoff sim signoff/dataslice.toml BENCH --corner tt` runs one bench
 at one corner while working.
 
 ## Tools this project needs
