@@ -525,3 +525,23 @@ The figures of these notes come from working runs at tt with the lane run's head
   measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
   as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
+
+## main job, cost report and imports (Makefile, report/perf.py, model/timing.py)
+- **`make lane` stopped on a fresh clone before its plots.** Its recipe piped signoff's output into
+  `build/lane-tt.log` before anything had made `build/`, so `tee` failed, make stopped after the lane
+  had run, and the plots were never drawn; without `pipefail` a failed `signoff sim` would not have
+  stopped it either. Fix: `mkdir -p build` and `set -o pipefail` in the recipe; the plotting step is
+  one recipe (`plot_eyes`) that `lane`, `plots` and `check` share, and `check` draws its own run's
+  lane point at tt into `build/plots`, so CI runs the main job's plotting on every landing.
+- **A trap of `make -n`.** A recipe line that holds `$(MAKE)` runs even under `make -n`; a first
+  version of `check` called the plots through `$(MAKE)` on the same line as `signoff run`, and
+  `make -n check` started the whole run (stopped at once: its `tee` had no `build/`). Fix: no
+  recursive make in `check`; the shared recipe is a `call`.
+- **Imports in a circle.** The lane model, the block characterisation and the noise runs imported
+  the lane bench for its times and PWL writer, and the lane bench imported them back. Fix: the
+  lane's timing and stimulus in `model/timing.py`, which imports nothing of the project;
+  `tests/test_imports.py` holds the direction. One cycle is left inside `bench/`: `bench/lane.py`
+  imports `bench/selftest_map.py` in its `main()`, and that module reads the lane's constants from
+  `bench.lane` (they are in `model.timing`; its import line is not changed here). The behavioural
+  stand-ins of `bench/standins/` (in no run and no test) are removed, so the note above that
+  `bench/standins/standins.toml` keeps them runnable no longer holds.
