@@ -39,10 +39,15 @@ Jitter of the sampling clocks:
           gives its own output noise from F_LO to 1 THz (its input is held, so no earlier stage's
           noise reaches it). Every third stage of each chain shares a deck; wherever a chain would
           run three stages free after a held input, a stage's output is held at 0, so that no long
-          high-gain chain is left for the operating point. Each deck runs twice: first a DC sweep
-          of the held inputs' common base for the levels and a second sweep that reaches the
-          operating point at them by continuation (wrnodev), then the noise runs from that
-          operating point (.nodeset), each of which then converges at once. The stage's jitter is its output noise over its edge's slew at
+          high-gain chain is left for the operating point. Each deck runs three times: first
+          with the output of the stage after each measured stage (its follower) held at 0, a DC
+          sweep of the held inputs' common base in 0.01 x vdd steps gives the levels (each
+          measured output is then one stage's, so no chain of stages turns within a step; a gate
+          draws no DC current, so its level is that of the circuit without the rail); then, on
+          the circuit of the noise runs (no follower held), a sweep that reaches the operating
+          point at those levels by continuation (wrnodev); then the noise runs from that
+          operating point (.nodeset), each of which then converges at once. The followers are
+          not held in the noise runs: a held follower moves a stage's output noise by 2 to 68 %. The stage's jitter is its output noise over its edge's slew at
           vdd/2, from one transient of the line at the code driven by the DRAM's strobe driver
           through the strobe's line as in the lane; the stages' jitter adds in rss along the
           chain (each edge passes each stage once).
@@ -557,57 +562,103 @@ def _held(group: dict) -> list[str]:
     return held
 
 
-def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | None) -> list[str]:
+def follower_rails(chains: list[list[tuple[Stage, str, str]]], group: dict) -> list[str]:
+    """The nets held at 0 while the levels are found: along every chain, the output of the stage
+    that follows each measured stage (the stage its output drives), left out where that net is
+    held, railed or measured anyway. With them each measured output is one stage's, driven by its
+    held input and loaded by its follower's gate, so the common sweep turns no chain of stages
+    (whose gains multiply) at once; at DC a gate draws no current, so the level at which the
+    output crosses vdd/2 is the same as in the circuit without these rails."""
+    held = set(_held(group))
+    measured = set(group["measure"])
+    outputs = {y for _, y in group["measure"]}
+    out = []
+    for chain in chains:
+        for k, (_, x, y) in enumerate(chain[:-1]):
+            if (x, y) not in measured:
+                continue
+            z = chain[k + 1][2]
+            if z in held or z in outputs or z in group["rail"] or z in out:
+                continue
+            out.append(z)
+    return out
+
+
+def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | None,
+                   base: float | None = None, extra_rail: list[str] = ()) -> list[str]:
     """The stage decks' circuit: strobe_delay at the code with its loads; each held input a
-    source Vh<k> (ac 1, the noise runs' input) on a common base Vb: Vb at the sweep's start and
-    every Vh<k> at 0, or, with the levels, Vb at the first level and each Vh<k> at its level less
-    that; `in` at 0 unless it is held; the group's rail nets at 0."""
+    source Vh<k> (ac 1, the noise runs' input) on a common base Vb: without levels, Vb at the
+    sweep's start and every Vh<k> at 0; with the levels, each Vh<k> at its level less the first
+    one's and Vb at base (the first level unless given: every input then at its level); `in` at 0 unless it is held; the group's rail
+    nets and extra_rail at 0."""
     text = ch._netlist_text(c)
     held = _held(group)
+    rail = list(group["rail"]) + [y for y in extra_rail if y not in group["rail"]]
     L = ch._head(c, f"strobe_delay stage noise at code {code}: held inputs " + ", ".join(held)
-                 + ("; held at 0: " + ", ".join(group["rail"]) if group["rail"] else ""),
+                 + ("; held at 0: " + ", ".join(rail) if rail else ""),
                  [c.root / "bench/models/sources.sp"])
     L += ["Vdd vdd 0 {vdd}", _delay_instance(text)] + _strobe_delay_loads(text)
     L += _code_levels("dl", code)
     if "in" not in held:
         L.append("Vin strobe 0 dc 0")
-    base = levels[0] if levels else STAGE_SWEEP[0] * c.vdd
+    if levels:
+        base = levels[0] if base is None else base
+    else:
+        base = STAGE_SWEEP[0] * c.vdd
     L.append(f"Vb hb 0 dc {base:.9g}")
     for k, x in enumerate(held):
-        L.append(f"Vh{k} {_top(x)} hb dc {levels[k] - base if levels else 0.0:.9g} ac 1")
-    for k, y in enumerate(group["rail"]):
+        L.append(f"Vh{k} {_top(x)} hb dc {levels[k] - levels[0] if levels else 0.0:.9g} ac 1")
+    for k, y in enumerate(rail):
         L.append(f"Vr{k} {_top(y)} 0 dc 0")
     return L
 
 
-def deck_stage_levels(c: ch.Corner, code: int, group: dict) -> str:
-    """The first pass: a DC sweep of the base Vb (every held input on it) gives, for each held
-    input, the level at which its stage's first output crosses vdd/2 (`meas`); a second sweep,
-    with each Vh<k> at its level less the first one's, runs the base from the start up to the
-    first level, so that its last point (reached by continuation from inputs at rest, where an
-    operating point from scratch may fail) is the operating point at every level, which wrnodev
-    writes for the second pass's .nodeset."""
+def deck_stage_levels(c: ch.Corner, code: int, group: dict, followers: list[str]) -> str:
+    """The first pass: with the followers' outputs (follower_rails) held at 0, a DC sweep of the
+    base Vb (every held input on it) gives, for each held input, the level at which its stage's
+    first output crosses vdd/2 (`meas`, printed as vh<k>)."""
     held = _held(group)
     first_y = {x: next(y for xx, y in group["measure"] if xx == x) for x in held}
     a, b, st = STAGE_SWEEP
-    L = _stage_circuit(c, code, group, None)
+    L = _stage_circuit(c, code, group, None, extra_rail=followers)
     L += [".control", "set num_threads=1",
           f"dc Vb {a * c.vdd:.6g} {b * c.vdd:.6g} {st * c.vdd:.6g}"]
     for k, x in enumerate(held):
         L.append(f"meas dc vh{k} when v({_top(first_y[x])})={c.vdd / 2:.6g} cross=1")
-    for k in range(len(held)):
-        L += [f"let off{k} = vh{k} - vh0", f"alter Vh{k} dc = $&off{k}"]
-    L += [f"let step2 = (vh0 - {a * c.vdd:.6g}) / {STAGE_STEPS_TO_LEVEL}",
-          f"dc Vb {a * c.vdd:.6g} $&vh0 $&step2",
+    L += ["rusage all", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def stage_levels(r: Run, group: dict) -> list[float]:
+    """The held levels of the first pass, V: vh<k> of each held input, which must lie inside the
+    sweep (a failed measure prints none, and is an error)."""
+    held = _held(group)
+    try:
+        lv = ngspice.parse_values(r.log, [f"vh{k}" for k in range(len(held))])
+    except ngspice.SimulationError as exc:
+        raise NoiseError(f"stage run {r.name}: no level found for every held input "
+                         f"({', '.join(held)}): {exc}") from exc
+    return [lv[f"vh{k}"] for k in range(len(held))]
+
+
+def deck_stage_op(c: ch.Corner, code: int, group: dict, levels: list[float]) -> str:
+    """The second pass, on the circuit of the noise runs (no follower held): each Vh<k> at its
+    level less the first one's, a DC sweep runs the base from the sweep's start up to the first
+    level in STAGE_STEPS_TO_LEVEL steps, so that its last point (reached by continuation from
+    inputs at rest, where an operating point from scratch may fail) is the operating point at
+    every level, which wrnodev writes for the noise runs' .nodeset."""
+    start = min(STAGE_SWEEP[0] * c.vdd, levels[0] - 0.05 * c.vdd)
+    L = _stage_circuit(c, code, group, levels, base=start)
+    step = (levels[0] - start) / STAGE_STEPS_TO_LEVEL
+    L += [".control", "set num_threads=1",
+          f"dc Vb {start:.9g} {levels[0]:.9g} {step:.9g}",
           "wrnodev nodes.txt", "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
-def stage_levels(r: Run, group: dict) -> tuple[list[float], list[str]]:
-    """The held levels of the first pass, and its last operating point as .nodeset lines (the
-    circuit's own nodes; the devices' inner nodes are left to the solver)."""
-    held = _held(group)
-    lv = ngspice.parse_values(r.log, [f"vh{k}" for k in range(len(held))])
+def stage_nodeset(r: Run) -> list[str]:
+    """The second pass's last operating point as .nodeset lines (the circuit's own nodes; the
+    devices' inner nodes are left to the solver)."""
     p = r.folder / "nodes.txt"
     if not p.is_file():
         raise NoiseError(f"stage run {r.name} wrote no node voltages")
@@ -618,7 +669,7 @@ def stage_levels(r: Run, group: dict) -> tuple[list[float], list[str]]:
             ns.append(f".nodeset v({m.group(1)})={float(m.group(2)):.9g}")
     if not ns:
         raise NoiseError(f"stage run {r.name}: no node voltages in {p}")
-    return [lv[f"vh{k}"] for k in range(len(held))], ns
+    return ns
 
 
 def deck_stages(c: ch.Corner, code: int, group: dict, levels: list[float],
@@ -726,12 +777,18 @@ class NoiseResult:
     cpu_s: dict
 
 
-def measure(c: ch.Corner, vref_code: int, delay_code: int, v_pad: float, r_pad: float,
-            t_out: float, t_outb: float) -> NoiseResult:
-    """Every run above at the corner c, at the trained Vref and delay codes; v_pad the Vref DAC's
-    level at the code (the preamp's bias point), r_pad the pad's source resistance, t_out and
-    t_outb the line's delays at the code from the strobe's launch (the lane model's; they set
-    how long the edge run lasts)."""
+@dataclass
+class Front:
+    """The receive front's noise, which the delay code does not touch (at one Vref code)."""
+    preamp: PreampNoise
+    preamp_aperture_rms: float   # V
+    slicer: SlicerNoise
+    cpu_s: dict
+
+
+def front(c: ch.Corner, vref_code: int, v_pad: float, r_pad: float) -> Front:
+    """The preamp's, the slicer's and gamma's runs at the corner c and the Vref code; v_pad the
+    Vref DAC's level at the code (the preamp's bias point), r_pad the pad's source resistance."""
     text = ch._netlist_text(c)
     cpu = {}
     temp = temperature_k(c.header)
@@ -755,15 +812,34 @@ def measure(c: ch.Corner, vref_code: int, delay_code: int, v_pad: float, r_pad: 
                      window=wp.length, gm_peak=float(w[f"@n.xse.{dp.name}[gm]"][k_pk]),
                      temp_k=temp)
     h_ap = aperture(wp.t, wp.gm, pre.f)
-    pre_ap = band_rms(pre.f, pre.density, h_ap)
+    return Front(preamp=pre, preamp_aperture_rms=band_rms(pre.f, pre.density, h_ap), slicer=sl,
+                 cpu_s=cpu)
+
+
+def measure(c: ch.Corner, vref_code: int, delay_code: int, v_pad: float, r_pad: float,
+            t_out: float, t_outb: float, fr: Front | None = None) -> NoiseResult:
+    """Every run above at the corner c, at the trained Vref and delay codes; v_pad the Vref DAC's
+    level at the code (the preamp's bias point), r_pad the pad's source resistance, t_out and
+    t_outb the line's delays at the code from the strobe's launch (the lane model's; they set
+    how long the edge run lasts). fr: the front's runs (front()) at the same corner, Vref code,
+    v_pad and r_pad, when made already (a sweep over the delay codes makes them once)."""
+    text = ch._netlist_text(c)
+    if fr is None:
+        fr = front(c, vref_code, v_pad, r_pad)
+    cpu = dict(fr.cpu_s)
+    pre, pre_ap, sl = fr.preamp, fr.preamp_aperture_rms, fr.slicer
     sts = stages(text)
     chains = {o: path(sts, "in", o) for o in ("out", "outb")}
     noise_at = {}
     cpu["line stages"] = 0.0
     for k, gr in enumerate(stage_groups(list(chains.values()))):
-        r = _run(c, f"stages{k}_op", deck_stage_levels(c, delay_code, gr))
+        fol = follower_rails(list(chains.values()), gr)
+        r = _run(c, f"stages{k}_levels", deck_stage_levels(c, delay_code, gr, fol))
         cpu["line stages"] += r.cpu_s
-        levels, nodeset = stage_levels(r, gr)
+        levels = stage_levels(r, gr)
+        r = _run(c, f"stages{k}_op", deck_stage_op(c, delay_code, gr, levels))
+        cpu["line stages"] += r.cpu_s
+        nodeset = stage_nodeset(r)
         r = _run(c, f"stages{k}", deck_stages(c, delay_code, gr, levels, nodeset))
         cpu["line stages"] += r.cpu_s
         noise_at.update(stage_noise(r, gr, c.vdd))

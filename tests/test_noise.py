@@ -1,4 +1,5 @@
 """The noise and jitter measurement's parts on inputs with known answers, and on garbled ones."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -218,3 +219,50 @@ def test_stage_noise_reads_each_output_and_checks_its_level(tmp_path):
     with pytest.raises(noise.NoiseError, match="no output"):
         noise.stage_noise(noise.Run("s", log.replace("stage a1 a2\n", ""), tmp_path, 0.0), group,
                           0.7)
+
+
+def _corner(tmp_path):
+    from meas import characterise as ch
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join((ROOT / f"ip/spice/{b}.sp").read_text()
+                             for b in ("strobe_delay", "rx_slicer")))
+    return ch.Corner("tt", 0.7, tmp_path / "header.spice", net, tmp_path, ROOT)
+
+
+def test_follower_rails_hold_the_stage_after_each_measured_one():
+    text = (ROOT / "ip/spice/strobe_delay.sp").read_text()
+    sts = noise.stages(text)
+    chains = [noise.path(sts, "in", o) for o in ("out", "outb")]
+    for g in noise.stage_groups(chains):
+        fol = noise.follower_rails(chains, g)
+        held = {x for x, _ in g["measure"]}
+        outs = {y for _, y in g["measure"]}
+        assert not set(fol) & (held | outs | set(g["rail"]))
+        for ch_ in chains:                  # each measured output drives a held, railed or end net
+            ys = [y for _, _, y in ch_]
+            for k, (_, x, y) in enumerate(ch_[:-1]):
+                if (x, y) in g["measure"]:
+                    z = ys[k + 1]
+                    assert z in fol or z in held or z in outs or z in g["rail"]
+    g = {"measure": [("n0", "n1"), ("n3", "n4")], "rail": []}
+    chain = [(None, "in", "n0"), (None, "n0", "n1"), (None, "n1", "n2"), (None, "n2", "n3"),
+             (None, "n3", "n4"), (None, "n4", "out")]
+    assert noise.follower_rails([chain], g) == ["n2", "out"]
+
+
+def test_stage_decks_hold_followers_only_while_the_levels_are_found(tmp_path):
+    c = _corner(tmp_path)
+    g = {"measure": [("n0", "n1"), ("n3", "n4")], "rail": ["n6"]}
+    lv = noise.deck_stage_levels(c, 5, g, ["n2", "n5"])
+    assert "Vr1 xdly.n2 0 dc 0" in lv and "Vr2 xdly.n5 0 dc 0" in lv and "Vr0 xdly.n6" in lv
+    assert "meas dc vh0 when v(xdly.n1)=0.35 cross=1" in lv
+    op = noise.deck_stage_op(c, 5, g, [0.30, 0.36])
+    assert "xdly.n2 0" not in op and "Vr0 xdly.n6 0 dc 0" in op
+    assert "Vh1 xdly.n3 hb dc 0.06 ac 1" in op           # its level less the first one's
+    assert re.search(r"^dc Vb \S+ 0\.3 ", op, re.M) and "wrnodev nodes.txt" in op
+    nz = noise.deck_stages(c, 5, g, [0.30, 0.36], [".nodeset v(x)=0.1"])
+    assert "Vb hb 0 dc 0.3" in nz and "xdly.n2 0" not in nz
+    with pytest.raises(noise.NoiseError, match="no level"):
+        noise.stage_levels(noise.Run("s", "vh0 = 3.1e-01\n", tmp_path, 0.0), g)
+    assert noise.stage_levels(noise.Run("s", "vh0 = 3.1e-01\nvh1 = 3.3e-01\n", tmp_path, 0.0),
+                              g) == [0.31, 0.33]
