@@ -19,7 +19,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane blocks datasheet logic model selftest-map clean
+.PHONY: help test check lane blocks datasheet logic model worst-case-codes selftest-map clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -41,6 +41,20 @@ lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical cor
 
 model: $(VENV)/stamp ## the model bench (block runs, interim training, the model's eye) at CORNER
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+
+# The model bench's worst case at every delay code: each corner's model bench in its own folder,
+# then bench.worst_case's sweep over the 64 codes on it (two corners at a time), then the page.
+WC_CORNERS ?= tt ss ff            # corners of `make worst-case-codes`
+WC_OUT ?= build/worst_case_codes  # its run folders, logs and records
+worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay codes at each of WC_CORNERS, then docs/worst-case-codes.md
+	mkdir -p $(WC_OUT)
+	printf '%s\n' $(WC_CORNERS) | xargs -P 2 -I{} bash -c 'rm -f $(WC_OUT)/{}.json; \
+	  signoff sim $(CONFIG) model --corner {} -j 1 --out $(WC_OUT)/{} > $(WC_OUT)/{}.model.log 2>&1; \
+	  echo "worst-case-codes: corner {}: model bench exit $$?"; \
+	  $(PY) -m bench.worst_case sweep $(WC_OUT)/{}/spec/model/{} --out $(WC_OUT)/{}.json \
+	    > $(WC_OUT)/{}.log 2>&1; echo "worst-case-codes: corner {}: sweep exit $$?"'
+	$(PY) -m bench.worst_case page --corners $(WC_CORNERS) --records $(WC_OUT) \
+	  --run "make worst-case-codes WC_CORNERS='$(strip $(WC_CORNERS))'" --commit $$(git rev-parse --short HEAD)
 
 $(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
 	mkdir -p build

@@ -24,8 +24,9 @@ as in the lane bench): eye_height_mv, eye_width_ui, map_vref_margin_codes,
 map_delay_margin_codes (from the logic's self-test map); pda_height_mv, pda_width_ui (PDA at the
 slicer input, trained Vref, crosstalk and kickback at their worst), noise_mv_rms (at the slicer
 input, schematic), jitter_ps_rms (the strobe delay line's, schematic, with an assumed DRAM strobe
-jitter), timing_margin_ui (the statistical eye's opening at 1e-12: a model estimate with that
-noise and jitter), wake_us (the warm start's cycles in the RTL run at 500 MHz); and 'detail:'
+jitter), timing_margin_ui (the statistical eye's smaller side, left or right, at the slicers'
+trained sampling instants at 1e-12: a model estimate with that noise and jitter),
+bathtub_opening_ui (the same bathtub's whole opening at 1e-12), wake_us (the warm start's cycles in the RTL run at 500 MHz); and 'detail:'
 lines (not figures) with the codes, the read eye with the neighbours bit-aligned, with both
 offset by half a UI and with both quiet, the crosstalk responses' peaks, the write eye at the
 DRAM pin, the self-test map's checks, the worst case's parts and the cost of each block run. The
