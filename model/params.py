@@ -50,8 +50,8 @@ class Crosstalk:
 
 @dataclass
 class PreampParams:
-    """rx_preamp as a Wiener model: a static transfer v_d = F(v_pad, v_ref) (DC sweep, table over
-    a grid) followed by a linear filter: delay t_d and two real poles tau1, tau2."""
+    """rx_preamp as a Hammerstein model: a static transfer v_d = F(v_pad, v_ref) (DC sweep, table
+    over a grid) followed by a linear filter: delay t_d and two real poles tau1, tau2."""
     v_pad: np.ndarray         # V, grid of the pad voltage
     v_ref: np.ndarray         # V, grid of vref
     v_d: np.ndarray           # V, outp - outn, shape (len(v_ref), len(v_pad))

@@ -45,7 +45,9 @@ nearby instants differ. The slicers' kickback (model.params.Kickback), when a de
 is added in the UI after each clock edge as in the model's eye: the kick of the cursor's own edge
 by the cursor's decision, every other edge's by its worst decision (kick_one or kick_zero, the
 more harmful one at each instant), for the cursor sampled by the even slicer and by the odd one
-(the worse of the two at each instant).
+(the worse of the two at each instant). That eye over the delays counts the own edge's kick
+before its decision, which the deciding slicer cannot see: at the trained sampling instants
+(read_at_instants) the bounds take the kicks of the earlier decisions only, each at its worst.
 
 Eyes, as meas.eye defines them over the delay d after the cursor leaves its source:
   differential (slicer input, threshold 0): margin(d) = min(worst one, -worst zero);
@@ -293,11 +295,75 @@ def _kick_bounds(model, delay_code: int, delays: np.ndarray, centre: float
     return out
 
 
-def read_eye(model, vref_code: int, delay_code: int | None = None, crosstalk: bool = True
-             ) -> PdaEye:
-    """The read path's PDA eye at the slicer input (outp - outn, threshold 0) at the Vref code,
-    with the neighbours' crosstalk at its worst unless crosstalk is False, and with the slicers'
-    kickback at its worst when a delay code is given (the module's docstring)."""
+@dataclass
+class InstantMargin:
+    """The PDA bounds at one slicer's trained sampling instant, with the kicks of the earlier
+    decisions only (read_at_instants)."""
+    instant: float            # s after the cursor bit leaves its source
+    worst_one: float          # V
+    worst_zero: float         # V
+    kick_one: float           # V, the earlier decisions' kicks added to the worst one
+    kick_zero: float          # V, ... to the worst zero
+    margin: float             # V, min(worst one, -worst zero), kicks included
+
+
+def earlier_kicks(model, delay_code: int, slicer: str, instant: float) -> tuple[float, float]:
+    """At the instant s (after the cursor leaves its source) at which the slicer ('even' on out,
+    'odd' on outb) decides the cursor at the delay code: the sum of the kicks of every earlier
+    clock edge of either slicer at s, each at its worst decision (added to a worst one, added to
+    a worst zero). The deciding slicer's own edge (at s - t_sample) is left out: its kick follows
+    its decision, so it cannot move the decision it follows from; later edges' kicks start after
+    s."""
+    p = model.p
+    k = p.kick
+    if not 0 <= delay_code < 64:
+        raise PdaError(f"delay code {delay_code} is not a 6-bit code")
+    if slicer not in ("even", "odd"):
+        raise PdaError(f"no slicer {slicer!r} (even or odd)")
+    par = 0 if slicer == "even" else 1
+    t_par = (float(p.strobe.t_out[delay_code]), float(p.strobe.t_outb[delay_code]))
+    nk = k.k_one.size
+    tau_k = k.dt * np.arange(nk)
+    lo_k = np.minimum(k.k_one, k.k_zero)
+    hi_k = np.maximum(k.k_one, k.k_zero)
+    t_c = instant - p.slicer.t_sample           # the deciding slicer's own edge
+    add1 = add0 = 0.0
+    j = -1
+    while True:
+        t_j = t_c + j * model.ui + t_par[(par + j) % 2] - t_par[par]
+        tau = instant - t_j
+        if tau >= tau_k[-1]:
+            break
+        if tau >= 0:
+            add1 += float(np.interp(tau, tau_k, lo_k))
+            add0 += float(np.interp(tau, tau_k, hi_k))
+        j -= 1
+    return add1, add0
+
+
+def read_at_instants(model, vref_code: int, delay_code: int, instants: dict,
+                     crosstalk: bool = True) -> dict:
+    """The read path's PDA margin at each slicer's trained sampling instant ({'even': s,
+    'odd': s}, after the cursor leaves its source): the worst one and worst zero there (the
+    module's bounds, crosstalk at its worst unless crosstalk is False) plus the kicks of the
+    earlier decisions only (earlier_kicks). {slicer: InstantMargin}."""
+    d, one, zero = read_bounds(model, vref_code, crosstalk)
+    out = {}
+    for name, s in instants.items():
+        if not d[0] <= s <= d[-1]:
+            raise PdaError(f"the {name} slicer's instant {s * 1e12:.1f} ps lies outside the "
+                           f"analysed delays")
+        w1, w0 = float(np.interp(s, d, one)), float(np.interp(s, d, zero))
+        k1, k0 = earlier_kicks(model, delay_code, name, s)
+        out[name] = InstantMargin(instant=float(s), worst_one=w1, worst_zero=w0, kick_one=k1,
+                                  kick_zero=k0, margin=min(w1 + k1, -(w0 + k0)))
+    return out
+
+
+def read_bounds(model, vref_code: int, crosstalk: bool = True
+                ) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(delays, worst one, worst zero) of the read path at the slicer input at the Vref code,
+    without the slicers' kickback (the module's bounds)."""
     p = model.p
     _check_edge(p.read, "read path")
     dt = p.read.dt
@@ -313,6 +379,15 @@ def read_eye(model, vref_code: int, delay_code: int | None = None, crosstalk: bo
     pp = p.preamp
     one = preamp.lowpass2(_envelope(pp, v_ref, "dn")(m1), dt, pp.tau1, pp.tau2, pp.t_d)[n_lead:]
     zero = preamp.lowpass2(_envelope(pp, v_ref, "up")(m0), dt, pp.tau1, pp.tau2, pp.t_d)[n_lead:]
+    return d, one, zero
+
+
+def read_eye(model, vref_code: int, delay_code: int | None = None, crosstalk: bool = True
+             ) -> PdaEye:
+    """The read path's PDA eye at the slicer input (outp - outn, threshold 0) at the Vref code,
+    with the neighbours' crosstalk at its worst unless crosstalk is False, and with the slicers'
+    kickback at its worst when a delay code is given (the module's docstring)."""
+    d, one, zero = read_bounds(model, vref_code, crosstalk)
     if delay_code is not None:
         base = _finish(d, one, zero, np.minimum(one, -zero), model.ui, "differential")
         bounds = _kick_bounds(model, delay_code, d, base.centre_delay)

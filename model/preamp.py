@@ -1,4 +1,4 @@
-"""rx_preamp as a Wiener model: a static transfer curve followed by a linear filter.
+"""rx_preamp as a Hammerstein model: a static transfer curve followed by a linear filter.
 
     v_d(t) = h * F(v_pad(t), v_ref),   h: delay t_d, then two real poles tau1, tau2,
 

@@ -11,7 +11,7 @@ SI units throughout (s, V).
 |---|---|
 | `model/params.py` | the dataclasses of the measured parameters (`EdgePair`, `Crosstalk`, `PreampParams`, `Kickback`, `StrobeParams`, `SlicerParams`, `LaneParams`), JSON to and from, `load_case` |
 | `model/superposition.py` | `v_pattern`: a bit pattern as the sum of rising and falling edge responses; `v_pattern_at` (a first boundary between grid points); `transitions`, `pulse_response` |
-| `model/preamp.py` | rx_preamp as a Wiener model: `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
+| `model/preamp.py` | rx_preamp as a Hammerstein model (a static curve, then a linear filter): `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
 | `model/lane_model.py` | `LaneModel`: read and write waveforms with the neighbours' crosstalk (`Neighbours`: `ALIGNED`, `HALF_UI`, `QUIET`), strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
 | `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training and its warm start), the model's eye, the self-test map, the worst case |
@@ -49,7 +49,7 @@ is 62.5 ps) is taken by linear interpolation between samples. `Neighbours` sets 
 (`ALIGNED`, the lane bench's sign-off case and the model's default), offset (`HALF_UI` = +0.5 UI,
 later than the victim), or quiet (`QUIET`, resting high). A parameter record without crosstalk (a case
 file from before it was measured) gives a model with quiet neighbours; asking it for any other case is
-an error. The crosstalk enters the pad before the preamp's Wiener model, so the preamp's limiting acts
+an error. The crosstalk enters the pad before the preamp's Hammerstein model, so the preamp's limiting acts
 on it. The neighbours' own waveforms and the measurement are in `docs/crosstalk.md`.
 
 Slicer input: `v_d(t) = h * F(v_pad(t), v_ref)`, F the preamp's DC transfer (outp - outn) over the pad
