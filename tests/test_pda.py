@@ -170,3 +170,49 @@ def test_garbled_input_fails_clearly_and_changes_nothing():
     with pytest.raises(pda.PdaError, match="6-bit"):
         pda.read_eye(m, 20, 64)
     assert lane.MAX_DELAY > 0
+
+
+def test_earlier_kicks_leave_out_the_own_edge_and_take_each_earlier_one_at_its_worst():
+    """Kick records of 125 ps (one UI): k_one a ramp from -10 mV at the edge to 0, k_zero +20 mV.
+    At an instant t_sample after its own edge the earlier edge lies UI + t_sample before it: its
+    kick there (the ramp's value, or the +20 mV) counts; the own edge's does not."""
+    from model.params import Kickback
+    p = params(t_out=60e-12 + np.zeros(64), t_sample=10e-12)
+    n = 125
+    p.kick = Kickback(dt=1e-12, k_one=-0.010 * (1 - np.arange(n) / n), k_zero=np.full(n, 0.020))
+    m = LaneModel(p)
+    s = 200e-12
+    add1, add0 = pda.earlier_kicks(m, 5, "even", s)
+    tau = 125e-12 + 10e-12                    # the earlier edge's age at s: past its record
+    assert add1 == 0.0 and add0 == 0.0
+    p.kick = Kickback(dt=1e-12, k_one=-0.010 * (1 - np.arange(2 * n) / (2 * n)),
+                      k_zero=np.full(2 * n, 0.020))
+    add1, add0 = pda.earlier_kicks(m, 5, "even", s)
+    assert add1 == pytest.approx(-0.010 * (1 - tau / 250e-12), abs=1e-6)   # worst for a one
+    assert add0 == pytest.approx(0.020)                                      # worst for a zero
+    p.kick = Kickback(dt=1e-12, k_one=np.full(2 * n, 0.020),                # the roles swapped
+                      k_zero=-0.010 * (1 - np.arange(2 * n) / (2 * n)))
+    add1, add0 = pda.earlier_kicks(m, 5, "odd", s)
+    assert add1 == pytest.approx(-0.010 * (1 - tau / 250e-12), abs=1e-6)
+    assert add0 == pytest.approx(0.020)
+    with pytest.raises(pda.PdaError):
+        pda.earlier_kicks(m, 64, "even", s)
+    with pytest.raises(pda.PdaError):
+        pda.earlier_kicks(m, 5, "both", s)
+
+
+def test_margin_at_the_instants_adds_only_earlier_kicks():
+    """No ISI (ramps settle within a UI), kick records of 1 UI: at an instant t_sample after the
+    own edge no earlier kick is left, so the margin is the kick-free bound there."""
+    m = LaneModel(params(v_hi=0.7, v_lo=0.3, kick=0.05, t_out=60e-12 + 1e-12 * np.arange(64)))
+    from bench import worst_case
+    e = m.read_eye(30, 20)
+    inst = worst_case.trained_instants(m, 20, e.centre_delay)
+    at = pda.read_at_instants(m, 30, 20, inst, crosstalk=False)
+    d, one, zero = pda.read_bounds(m, 30, crosstalk=False)
+    for k, mg in at.items():
+        assert mg.kick_one == 0.0 and mg.kick_zero == 0.0
+        assert mg.margin == pytest.approx(min(np.interp(mg.instant, d, one),
+                                              -np.interp(mg.instant, d, zero)))
+    with pytest.raises(pda.PdaError, match="outside"):
+        pda.read_at_instants(m, 30, 20, {"even": -1e-9}, crosstalk=False)
