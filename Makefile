@@ -46,15 +46,17 @@ model: $(VENV)/stamp ## the model bench (block runs, interim training, the model
 # then bench.worst_case's sweep over the 64 codes on it (two corners at a time), then the page.
 WC_CORNERS ?= tt ss ff            # corners of `make worst-case-codes`
 WC_OUT ?= build/worst_case_codes  # its run folders, logs and records
+WC_DIR := $(strip $(WC_OUT))
+WC_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the runs start on, read once
 worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay codes at each of WC_CORNERS, then docs/worst-case-codes.md
-	mkdir -p $(WC_OUT)
-	printf '%s\n' $(WC_CORNERS) | xargs -P 2 -I{} bash -c 'rm -f $(WC_OUT)/{}.json; \
-	  signoff sim $(CONFIG) model --corner {} -j 1 --out $(WC_OUT)/{} > $(WC_OUT)/{}.model.log 2>&1; \
+	mkdir -p $(WC_DIR)
+	printf '%s\n' $(WC_CORNERS) | xargs -P 2 -I{} bash -c 'rm -f $(WC_DIR)/{}.json; \
+	  signoff sim $(CONFIG) model --corner {} -j 1 --out $(WC_DIR)/{} > $(WC_DIR)/{}.model.log 2>&1; \
 	  echo "worst-case-codes: corner {}: model bench exit $$?"; \
-	  $(PY) -m bench.worst_case sweep $(WC_OUT)/{}/spec/model/{} --out $(WC_OUT)/{}.json \
-	    > $(WC_OUT)/{}.log 2>&1; echo "worst-case-codes: corner {}: sweep exit $$?"'
-	$(PY) -m bench.worst_case page --corners $(WC_CORNERS) --records $(WC_OUT) \
-	  --run "make worst-case-codes WC_CORNERS='$(strip $(WC_CORNERS))'" --commit $$(git rev-parse --short HEAD)
+	  $(PY) -m bench.worst_case sweep $(WC_DIR)/{}/spec/model/{} --out $(WC_DIR)/{}.json \
+	    > $(WC_DIR)/{}.log 2>&1; echo "worst-case-codes: corner {}: sweep exit $$?"'
+	$(PY) -m bench.worst_case page --corners $(WC_CORNERS) --records $(WC_DIR) \
+	  --run "make worst-case-codes WC_CORNERS='$(strip $(WC_CORNERS))'" --commit $(WC_COMMIT)
 
 $(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
 	mkdir -p build

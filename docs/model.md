@@ -16,10 +16,10 @@ SI units throughout (s, V).
 | `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
 | `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training and its warm start), the model's eye, the self-test map, the worst case |
 | `bench/selftest_map.py` | the self-test error map on the model: the logic's map in Icarus around the model over every code pair, held to `read_error_map`; the margins (`run_margin`) and the five transistor points (`pick_points`, `MapPoint`) |
-| `model/pda.py` | peak-distortion analysis, double-edge: `extremes` (the least and greatest waveform over every pattern), `crosstalk_extremes`, `read_eye` (slicer input), `write_eye` (DRAM pin), `pad_eye` |
+| `model/pda.py` | peak-distortion analysis, double-edge: `extremes` (the least and greatest waveform over every pattern), `crosstalk_extremes`, `read_bounds`, `read_eye` (slicer input), `read_at_instants` and `earlier_kicks` (the margin at the trained instants), `write_eye` (DRAM pin), `pad_eye` |
 | `model/stateye.py` | the statistical eye: `bathtub` (the error rate over the sampling phase with Gaussian noise and jitter), `Bathtub.opening`, `margins` |
 | `meas/noise.py` | the noise and jitter runs: the preamp's `.noise` at its bias point, the slicer's integration window, the strobe delay line stage by stage, `measure` |
-| `bench/worst_case.py` | the model bench's worst case: PDA, noise and jitter, the statistical eye at the trained instants, the wake time, the budget's terms |
+| `bench/worst_case.py` | the model bench's worst case: PDA, noise and jitter, the statistical eye at the trained instants, the wake time, the budget's terms; `sweep` (every delay code of a model run) and `page` (`docs/worst-case-codes.md`) |
 | `report/budget.py` | the datasheet's voltage and timing budget and the bathtub and training-trace plots, from a sign-off run |
 | `bench/model_compare.py` | the model against a lane run of the transistors (`--neighbours` for the model's neighbours) |
 | `bench/model_case.py` | the generator of `tests/cases/lane_model_tt.json` |
@@ -89,7 +89,7 @@ takes.
 | vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 58 |
 | preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 7 |
 | slicer | both slicers, inputs behind 1 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 25 |
-| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (two periods before the first window unmeasured), the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge reaches the pin) | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 524 (108 in the model bench's run of commit dec008a, /work/runs/channel_model_tt2, with the driver and line) |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (two periods before the first window unmeasured), the code stepped every 500 ps through 0..63 (62.5 ps before the window's rising edge reaches the pin) | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 524 (108 in the model bench's run of commit dec008a, with the driver and line) |
 | write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
 | xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | about 6 |
@@ -141,8 +141,8 @@ tt) gave the DRAM sampler's phase and VrefDQ.
 
 ## With the neighbours' crosstalk (model bench runs of commit 46c50cc)
 
-`signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/xtalk_model_tt` and the
-same at ss (`/work/runs/xtalk_model_ss`): the same trained codes as the sign-off run above (tt 33 /
+`signoff sim signoff/dataslice.toml model --corner tt -j 1` and the
+same at ss: the same trained codes as the sign-off run above (tt 33 /
 34 / 33, 24, 16, 13; ss 43 / 42 / 43, 24, 45, 12). Read eye at the slicer input with the slicers'
 kickback, model:
 
@@ -191,9 +191,14 @@ its more harmful one, for the cursor on either slicer. The preamp enters as a bo
 v_d(t) <= (h * F_up(M0))(t) for a 0, m1 and M0 the least and greatest pad voltage at each instant;
 it holds for every pattern and may be pessimistic by what the filter's few ps of memory let the
 worst patterns of nearby instants differ. `pda_height_mv` is the margin about the slicer's
-threshold (0) at the best phase at the trained Vref, as `eye_height_mv` is measured (not the full
-opening worst 1 - worst 0, which a detail line prints); `pda_width_ui` the span of phases with a
-margin above 0. The write path's PDA eye at the DRAM pin (about its own centre) is a detail. The
+threshold (0) at the slicers' trained sampling instants (the smaller of the even and the odd
+slicer's; `model.pda.read_at_instants`): the worst one and the worst zero there plus the kicks of
+the earlier decisions only, each at its worst (`earlier_kicks`). The deciding slicer's own edge is
+left out there: its kick follows its decision and cannot move it, and over the delays the eye
+counts the part of it before the decision (which, at ss in the runs of commit 38a92a9 below, raised
+the PDA eye without crosstalk from 164.5 to 172.2 mV). The PDA eye over the delays (with the kicks
+as described above, the own edge's included) gives `pda_width_ui`, the span of phases with a
+margin above 0, and the check against the PRBS7 eye; its height is a detail line. The write path's PDA eye at the DRAM pin (about its own centre) is a detail. The
 bench fails when the PDA eye lies above the PRBS7 model eye at any delay. Tests: two known cursors
 give main - |pre| - |post| with either sign of either; unequal rise and fall in both orders against
 every pattern; a neighbour with a fractional offset against every pattern; no ISI gives the PRBS7
@@ -207,20 +212,36 @@ pair's g_m(t) over its window, H(0) = 1); and the slicer's own input-referred no
 pair's channel noise over the window in which it integrates in saturation, sigma^2 = 2 k T gamma
 (G_p + G_n) / ((G_p + G_n) / 2)^2 with G the integral of g_m over the window (one transient of the
 slicer, g_m from BSIM-CMG's operating variables) and gamma from `.noise` of one input device's drain
-current at the window's peak bias. `noise_mv_rms` is their rss at the slicer input. Jitter: the strobe
+current at the window's peak bias. `noise_mv_rms` is their rss at the slicer input; a detail line
+gives the same referred to the pad (over the preamp's gain at its bias point) and the preamp run's
+own input-referred total. Jitter: the strobe
 delay line at the trained code stage by stage, each stage's own output noise with its input held at
 its switching point (`.noise`, 1 MHz to 1 THz) over its edge's slew in a transient of the line driven
 by the DRAM's strobe driver through the strobe's line, in rss along the chain to `out` and to
-`outb`; and an ASSUMED 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's
+`outb`. The switching points come from a DC sweep (0.3 to 0.7 x vdd in 0.01 x vdd steps) of the held
+inputs together, in a deck where the output of the stage after each measured stage is held at 0, so
+that no chain of high-gain stages turns within one step (with the chains free, Newton failed at 13
+of the 64 codes at tt and at codes 40 and 51 at ss); the operating point at those levels is then
+reached by continuation on the circuit without those holds, and the noise runs start from it (a
+held follower would move a stage's noise by 2 to 68 %, so the noise runs hold none); and an ASSUMED 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's
 DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
 
 Statistical eye (`model/stateye.py`): the PRBS7 model eye at the slicer input on the trained codes
 (with the kick), each bit's error probability with that Gaussian noise against the slicer's trip
 point (the slicer run's offset) and that Gaussian jitter of the sampling instant, averaged over the
-127 bits: BER(d) = (g * q)(d). `timing_margin_ui` is the bathtub's opening at 1e-12 (Q = 7.03);
-detail lines give the margins left and right of each slicer's trained instant (the clock edge at
-the trained delay code plus the slicer's sampling instant). An estimate with that noise and jitter,
-not a count.
+127 bits: BER(d) = (g * q)(d). `timing_margin_ui` is the smallest of the margins left and right of
+each slicer's trained instant at 1e-12 (Q = 7.03; the trained instant is the clock edge at the
+trained delay code plus the slicer's sampling instant), the side it is on in a detail line;
+`bathtub_opening_ui` the bathtub's whole opening at 1e-12 wherever it lies (what
+`timing_margin_ui` was before: 0.730 UI at tt and 0.700 UI at ss in the runs below, whose smallest
+sides at the trained instants were 0.256 and 0.315 UI). An estimate with that noise and jitter, not
+a count.
+
+Every delay code: `make worst-case-codes` (corners `WC_CORNERS`, default tt ss ff) runs each
+corner's model bench in its own folder, then `python -m bench.worst_case sweep` on it: the worst
+case above at each of the 64 delay codes with the trained Vref code (the preamp's and slicer's
+noise runs once, the delay line's at every code), each code's result or the error that stopped
+it; `python -m bench.worst_case page` writes `docs/worst-case-codes.md` from those records.
 
 Wake (`wake_us`): the warm start that follows the cold training in the same Icarus simulation
 (CTRL.warm, tb_top's `wake` test), its cycles of the 500 MHz clock counted in the RTL run x 2 ns.
@@ -230,9 +251,9 @@ code step of its tracking calibration, the sequencer's settle wait after each bu
 a start's first burst: rx_en 22 or 42 ns after the codes), and each burst's read latency (3 ns, the
 bench's DRAM).
 
-Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/budget_model_tt2`
-and the same at ss (`--out /work/runs/budget_model_ss2`), both at commit 38a92a9 (the runs of
-commits 93ad4a7 and 9642658, `/work/runs/budget_model_tt` and `budget_model_ss`, gave the same
+Runs: `signoff sim signoff/dataslice.toml model --corner tt -j 1`
+and the same at ss, both at commit 38a92a9 (the runs of
+commits 93ad4a7 and 9642658 gave the same
 figures with the stage runs' operating points found from scratch). Trained codes tt: Vref 25, delay 14; ss: Vref 25, delay 41.
 
 | figure | tt | ss |
@@ -256,8 +277,7 @@ In those runs the wake missed the specification's 5 us at both corners (a stretc
 start reran the whole ZQ calibration (about 2.4 us) and then refined the centre one code a burst.
 With the tracking ZQ calibration, the refinement's coarse steps and bisection and the settle waits
 sized for the Vref DAC (docs/logic.md), at commit 130afce (`signoff sim signoff/dataslice.toml
-model --corner tt -j 1 --out /work/runs/wake_model_tt`, and `--corner ss --out
-/work/runs/wake_model_ss`):
+model --corner tt -j 1`, and the same with `--corner ss`):
 
 | figure | tt | ss |
 |---|---|---|
@@ -275,7 +295,7 @@ preamp's gain falls to 1/sqrt(2) at 24.0 GHz (tt) and 21.2 GHz (ss) in these dec
 slicers precharge and load the outputs lightly. The worst case cost 13.2 CPU s (tt) and 16.8 CPU s
 (ss), of which the delay line's stage runs 8.3 and 12.2 s and its edge run 2.8 and 2.9 s; the warm
 start adds its 83 or 87 bursts to the training's 341 or 340 in the same simulation (about 6 CPU s,
-estimated from a run outside signoff, /work/runs/budget_scratch/wake1: 28.9 CPU s for both); the
+estimated from a run outside signoff: 28.9 CPU s for both); the
 whole model point took 361.4 (tt) and 307.5 CPU s (ss), against 6.1 and 6.3 CPU minutes in the
 sign-off run of commit ba1b84a (the machine's load moves these by tens of %).
 
@@ -301,7 +321,7 @@ the Python map both pass or both fail once the Python map's count is taken over 
 checker compares. Points that pass in the RTL while the whole burst errs only in bits outside the
 checker's window are counted and printed, not failed: the checker does not look at those bits.
 
-At tt (`signoff sim signoff/dataslice.toml model --corner tt -j 1 --out /work/runs/map_model_tt`,
+At tt (`signoff sim signoff/dataslice.toml model --corner tt -j 1`,
 commit 651b92c; from the model, on block runs of tt): trained at Vref 25, delay 14, alignment 13;
 104 bits compared at each of the 4,096 points; 0 points differ from the reference and 0 from the
 Python map; 2,033 points pass in the RTL, 2,005 in the Python map over the whole burst; the 28
@@ -312,7 +332,7 @@ cost 54.2 CPU s (the Python map 1.3, the table 1.0, Icarus 51.4 with the trainin
 12 s of it, the checks 0.4); the whole bench point 478.5 CPU s.
 
 At every corner (tt as above; ss and ff by the same command with `--corner ss` and `--corner ff`,
-runs /work/runs/map_model_ss and /work/runs/map_model_ff, commit 74fd699; between it and 651b92c only
+commit 74fd699; between it and 651b92c only
 the lane's map points changed):
 
 | corner | trained Vref, delay, alignment | points passing: RTL / Python map, whole burst | passing in the RTL only, all at bit 7 | margins Vref / delay: RTL's map (the figures) | Python map, whole burst (the figures before) | map CPU s (Icarus) | bench point CPU s |
