@@ -30,3 +30,45 @@ def test_timing_margin_is_not_the_opening_and_goes_negative_outside_it():
     assert worst_case.timing_margin(m, UI)[0] == pytest.approx(-0.05)
     with pytest.raises(worst_case.WorstCaseError):
         worst_case.timing_margin({}, UI)
+
+
+def test_load_run_names_what_is_missing(tmp_path):
+    with pytest.raises(worst_case.WorstCaseError, match="header.spice"):
+        worst_case.load_run(tmp_path, tmp_path)
+
+
+def _record(corner, codes):
+    rows = []
+    for d, ok in codes:
+        if ok:
+            rows.append({"code": d, "ok": True, "eye_height_mv": 170.0, "eye_width_ui": 0.82,
+                         "figures": {"pda_height_mv": 149.0, "pda_width_ui": 0.77,
+                                     "noise_mv_rms": 2.3, "jitter_ps_rms": 1.14,
+                                     "timing_margin_ui": 0.315, "bathtub_opening_ui": 0.70}})
+        else:
+            rows.append({"code": d, "ok": False, "error": "NoiseError: no level | found"})
+    return {"corner": corner, "trained": {"vref": 25, "delay": 41}, "codes": rows}
+
+
+def test_page_lists_failures_and_missing_corners(tmp_path):
+    import json
+    (tmp_path / "ss.json").write_text(json.dumps(_record("ss", [(40, False), (41, True)])))
+    out = tmp_path / "page.md"
+    rc = worst_case.main(["page", "--corners", "ss", "tt", "--records", str(tmp_path), "--run",
+                          "make worst-case-codes", "--commit", "abc1234", "--page", str(out)])
+    text = out.read_text()
+    assert rc == 1                                     # a corner without its record fails
+    assert "abc1234" in text and "Do not edit by hand" in text
+    assert "2 codes run, 1 ended with their figures, 1 failed: codes 40" in text
+    assert "| 40 | failed: NoiseError: no level / found |" in text
+    assert "| 41 (trained) | ok | 170.0 x 0.820 | 149.0 x 0.770 | 2.300 | 1.140 | 0.315 | 0.700 |" \
+        in text
+    assert "## tt" in text and "Failed: no record" in text
+    (tmp_path / "tt.json").write_text(json.dumps(_record("ss", [(0, True)])))   # wrong corner
+    assert worst_case.main(["page", "--corners", "tt", "--records", str(tmp_path), "--run", "x",
+                            "--commit", "y", "--page", str(out)]) == 1
+
+
+def test_sweep_refuses_bad_codes(tmp_path):
+    assert worst_case.main(["sweep", str(tmp_path), "--out", str(tmp_path / "r.json"),
+                            "--codes", "10-70"]) == 2

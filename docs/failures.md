@@ -525,3 +525,36 @@ The figures of these notes come from working runs at tt with the lane run's head
   measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
   as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
+
+## model bench: the worst case at every delay code and the preamp's filter (meas/noise.py, meas/characterise.py)
+- **The strobe delay line's stage sweep lost Newton at some codes.** The DC sweep of the five held
+  stage inputs of a deck on one base (0.01 x vdd steps) turned four high-gain chains (a held input,
+  its stage, then up to two free stages) within one step; Newton failed at 13 of the 64 delay codes
+  at tt and at codes 40 and 51 at ss, and so the planted fault circuit_preamp_half_load (trained to
+  code 40 at ss) stopped the model bench before its figures. Fix: the levels come from a deck in
+  which the output of the stage after each measured stage is held at 0 (each measured output is
+  one stage's; a gate draws no DC current, so the level is the same), then the operating point of
+  the circuit without those holds is reached by continuation at those levels, and the noise runs
+  start from it as before (holding the followers in the noise runs moved the stage noise by 2 to
+  68 %, so they hold none). The stage runs alone (outside signoff, on the header and netlist of the
+  model bench's ss run of commit 4705b6e) converged at all 64 codes at ss, 9 to 19 s a code;
+  `make worst-case-codes` runs the whole worst case at every code (docs/worst-case-codes.md).
+- **The preamp's filter fitted with the slicers clocked: not adopted.** The filter (a delay and two
+  real poles after the static curve) is fitted with both slicers idle (ss: 6.0 / 6.0 ps, delay
+  -3.0 ps, fit 1.4 mV rms). Tried on the read run with a 4 GHz strobe on both slicers over the
+  fitting pattern (edges near the bits' centres), at ss on the block runs of the model bench's ss
+  run of commit 4705b6e (trained Vref 25, delay 41; scratch runs, not kept): (1) fitted to outp -
+  outn less the kicks as the model adds them (each edge's resting kick record by its decision):
+  8.94 / 8.94 ps, delay -4.48 ps, fit 5.6 mV rms; the model's read eye with the kick 173.3 mV x
+  0.818 UI (171.3 x 0.824 with the idle fit; the transistors' 165.0 mV in the sign-off run of
+  commit ea71869), without the kick 165.2 mV (169.6); (2) fitted to outp - outn with the kicks in
+  it: 11.93 / 0.06 ps, delay +2.39 ps (near the 11.8 ps of one pole that a fit to the transistor
+  lane's own waveform gives; that fit was not rerun here), fit 16.4 mV rms;
+  eye 177.9 mV with the model's kick added on top (the kick then counts twice), 166.5 mV without;
+  (3) one pole of 11.8 ps, no delay: 173.5 mV with the kick. A slower filter lowers the eye without
+  the kick by 3 to 4 mV but raises the eye with the kick by 2 to 7 mV, since the kick records
+  (measured with the pad at rest) then add more at the eye's best phase; so none brings the
+  model's read eye at ss nearer the transistors', and the idle fit stays. Cause, as far as found:
+  the kick that the slicers leave during data is not the resting kick the model superposes (the
+  fit's residual with the kicks taken out is four times that of the idle fit). Not tried: fitting
+  the filter and a scale of the kick records together, or kick records measured during data.
