@@ -72,3 +72,17 @@ def test_page_lists_failures_and_missing_corners(tmp_path):
 def test_sweep_refuses_bad_codes(tmp_path):
     assert worst_case.main(["sweep", str(tmp_path), "--out", str(tmp_path / "r.json"),
                             "--codes", "10-70"]) == 2
+
+
+def test_page_names_each_corners_run_and_commit(tmp_path):
+    import json
+    for c in ("tt", "ff"):
+        (tmp_path / f"{c}.json").write_text(json.dumps(_record(c, [(41, True)])))
+    out = tmp_path / "page.md"
+    assert worst_case.main(["page", "--corners", "tt", "ff", "--records", str(tmp_path),
+                            "--run", "tt=make a", "--run", "ff=make b", "--commit", "tt=111",
+                            "--commit", "ff=222", "--page", str(out)]) == 0
+    head = out.read_text().splitlines()[2]
+    assert "`make a` at commit 111 (tt)" in head and "`make b` at commit 222 (ff)" in head
+    assert worst_case.main(["page", "--corners", "tt", "ff", "--records", str(tmp_path),
+                            "--run", "tt=make a", "--commit", "111", "--page", str(out)]) == 2
