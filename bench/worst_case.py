@@ -5,25 +5,26 @@ jitter, the statistical eye, and the wake time, on the corner's block runs and t
            of the two), the worst one and zero there plus the kicks of the earlier decisions
            only (model.pda.read_at_instants); pda_width_ui and the check below on the PDA eye
            over every delay.
-           model.pda on the model's own edge responses (the read path's at the pad through the
-           preamp's Hammerstein model to the slicer input; the write path's at the DRAM pin), at the
-           trained Vref code: with the neighbours' crosstalk at its worst, bit-aligned as in the
-           lane bench, and the slicers' kickback at the trained delay code at its worst (figures);
-           without crosstalk, and without the kick (details, and the budget's terms). The PDA eye
-           must lie at or below the PRBS7 model eye at every delay (a worst case): else an error.
+           model.pda on the model's own edge responses (the read path's at the pad through
+           the preamp's Hammerstein model to the slicer input; the write path's at the DRAM
+           pin), at the trained Vref code: with the neighbours' crosstalk at its worst,
+           bit-aligned as in the lane bench, and the slicers' kickback at the trained delay code
+           at its worst (figures); without crosstalk, and without the kick (details, and the
+           budget's terms). The PDA eye must lie at or below the PRBS7 model eye at every delay
+           (a worst case): else an error.
   noise    meas.noise at the trained codes: noise_mv_rms at the slicer input (the preamp's output
            noise through the slicer's aperture and the slicer's own, in rss), and the same
-           referred to the pad over the preamp's gain at its bias point (a detail), jitter_ps_rms (the
-           strobe delay line's own, from its stages' noise over their slews, and the assumed
-           jitter of the DRAM's strobe driver, in rss).
+           referred to the pad over the preamp's gain at its bias point (a detail),
+           jitter_ps_rms (the strobe delay line's own, from its stages' noise over their slews,
+           and the assumed jitter of the DRAM's strobe driver, in rss).
   stateye  model.stateye on the PRBS7 model eye at the slicer input (the trained codes, the
            slicers' kickback) with that noise and jitter: the bathtub over the sampling phase
            against the slicer's trip point (the slicer run's offset); the margins left and
            right of each slicer's trained sampling instant at 1e-12 (the clock edge at the
            trained delay code plus the slicer's sampling instant, the instant at which the
            circuit samples), timing_margin_ui the smallest of them (timing_margin), and
-           bathtub_opening_ui the bathtub's whole opening at 1e-12 wherever it lies. An estimate with that noise and jitter, over
-           the 127 PRBS7 bits, not a count.
+           bathtub_opening_ui the bathtub's whole opening at 1e-12 wherever it lies. An
+           estimate with that noise and jitter, over the 127 PRBS7 bits, not a count.
   wake     the warm start after training in the same simulation (bench.logic.train, tb_top's
            `wake` test): wake_us = its cycles of the 500 MHz controller clock counted in the RTL
            run x 2 ns. The analog settling that the sequence waits for is inside those cycles:
@@ -214,8 +215,9 @@ def evaluate(corner: characterise.Corner, bu, reye, reye_nokick, weye,
         f"and {nz.jitter_s_rms * 1e12:.3f} ps rms of jitter, over the {L.N_PRBS} PRBS7 bits, "
         f"threshold the slicer's trip point {p.slicer.offset * 1e3:.2f} mV): timing margin at "
         f"1e-12 {tm:.3f} UI (the {tm_at}, the smallest side at a trained instant); bathtub "
-        f"opening at 1e-12 {opening:.3f} UI" + ("" if span is None else f" ({span[0] * 1e12:.1f} to "
-                          f"{span[1] * 1e12:.1f} ps after the bit leaves the DRAM)")
+        f"opening at 1e-12 {opening:.3f} UI"
+        + ("" if span is None else f" ({span[0] * 1e12:.1f} to {span[1] * 1e12:.1f} ps after "
+                                   "the bit leaves the DRAM)")
         + "; at the trained instants: " + "; ".join(
             f"{k} slicer {inst[k] * 1e12:.1f} ps, left {mg[k].left / model.ui:.3f} UI, right "
             f"{mg[k].right / model.ui:.3f} UI, estimate {_rate(mg[k].ber)}"

@@ -47,7 +47,8 @@ Jitter of the sampling clocks:
           the circuit of the noise runs (no follower held), a sweep that reaches the operating
           point at those levels by continuation (wrnodev); then the noise runs from that
           operating point (.nodeset), each of which then converges at once. The followers are
-          not held in the noise runs: a held follower moves a stage's output noise by 2 to 68 %. The stage's jitter is its output noise over its edge's slew at
+          not held in the noise runs: a held follower moves a stage's output noise by 2 to 68 %.
+          The stage's jitter is its output noise over its edge's slew at
           vdd/2, from one transient of the line at the code driven by the DRAM's strobe driver
           through the strobe's line as in the lane; the stages' jitter adds in rss along the
           chain (each edge passes each stage once).
@@ -589,7 +590,8 @@ def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | N
     """The stage decks' circuit: strobe_delay at the code with its loads; each held input a
     source Vh<k> (ac 1, the noise runs' input) on a common base Vb: without levels, Vb at the
     sweep's start and every Vh<k> at 0; with the levels, each Vh<k> at its level less the first
-    one's and Vb at base (the first level unless given: every input then at its level); `in` at 0 unless it is held; the group's rail
+    one's and Vb at base (the first level unless given: every input then at its level); `in` at
+    0 unless it is held; the group's rail
     nets and extra_rail at 0."""
     text = ch._netlist_text(c)
     held = _held(group)
