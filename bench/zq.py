@@ -13,9 +13,12 @@ Steps, at the corner of $SIGNOFF_HEADER / $SIGNOFF_NETLIST, all in $SIGNOFF_DIR:
 Figures (each parsed from ngspice's or the RTL simulation's own output): drive_pu_ohm, drive_pd_ohm,
 term_ohm (transistors), and pu_code, pd_code, tpu_code, zq_fail, zq_fail_why (the RTL's outputs),
 cmp_offset_mv, cmp_hysteresis_mv, cmp_resolution_mv (the comparator's deck), replica_pu_ohm,
-replica_pd_ohm (the replica deck at the codes found), replica_ratio_pu, replica_ratio_pd (replica
-over driver: six by construction), node_step_mv (the ZQ pin's step of one code at the pull-up flip),
-cpu_s (ngspice's analysis time over the three decks).
+replica_pd_ohm (the replica deck at the codes found, the code's legs alone), replica_ratio_pu,
+replica_ratio_pd (replica over driver: six by construction), half_weight_pu, half_weight_pd (the
+half-weight legs' conductance over the 1X leg's, from the replica deck: 0.5 by design), best_pu_code,
+best_pd_code (the model's nearest codes: |R_pu - R_zq| least, and |R_pd - R_pu| least at the pull-up
+code found), node_step_mv (the ZQ pin's step of one code at the pull-up flip), cpu_s (ngspice's
+analysis time over the three decks).
 A flagged calibration failure, a failed simulation or an unparsed output exits non-zero.
 """
 from __future__ import annotations
@@ -124,6 +127,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"cmp_offset_mv = {char.trip.offset * 1e3:.6g}")
     print(f"cmp_hysteresis_mv = {char.trip.hysteresis * 1e3:.6g}")
     print(f"cmp_resolution_mv = {char.trip.resolution * 1e3:.6g}")
+    print(f"half_weight_pu = {model.half_weight_pu:.6g}")
+    print(f"half_weight_pd = {model.half_weight_pd:.6g}")
     if "pu_step" in steps:
         print(f"node_step_mv = {steps['pu_step'] * 1e3:.6g}")
     if fsm.fail:
@@ -157,6 +162,12 @@ def main(argv: list[str] | None = None) -> int:
     print(f"replica_pd_ohm = {r_pd:.6g}")
     print(f"replica_ratio_pu = {r_pu / z['drive_pu_ohm']:.6g}")
     print(f"replica_ratio_pd = {r_pd / z['drive_pd_ohm']:.6g}")
+    best_pu, best_pd = model.best_pu(), model.best_pd(pu)
+    print(f"best_pu_code = {best_pu}")
+    print(f"best_pd_code = {best_pd}")
+    print(f"detail: the model's nearest codes: pu {best_pu} ({float(model.r_pu[best_pu]):.2f} ohm "
+          f"against R_zq {model.r_zq:g}), pd {best_pd} ({float(model.r_pd[best_pd]):.2f} ohm against "
+          f"the pull-up's {r_pu:.2f}); the state machine's pu {pu}, pd {pd}")
     print(f"cpu_s = {cpu:.4g}")
     (run_dir / "zq.json").write_text(json.dumps(
         {"codes": {"pu": pu, "pd": pd, "tpu": tpu}, "fsm": fsm.__dict__, "impedance_ohm": z,

@@ -1,7 +1,7 @@
 """ZQ characterisation: the replica's resistance per code and the comparator's trip point, on
 transistors at the corner, made into model.zq.ZqModel.
 
-Two ngspice decks, written into the run folder and run one after the other, each through
+Three ngspice decks, written into the run folder and run one after the other, each through
 $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
 
   replica (zq_replica.sp in the deck's folder): two zq_replica instances, each with one code counted
@@ -11,16 +11,26 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
            R_pu(n) = (VDDQ - VDDQ/2) / I, I flowing out of the replica into the source;
       xrb: the pull-down code counted, pull-up off (its ZQ pin on the 240 ohm resistor), zqmid forced
            to VDDQ/2: R_pd(n) = (VDDQ/2) / I, I flowing from the source into the replica.
+      xra and xrb hold half = 0: the tables are the code's legs alone, as the driver has them.
+
     Each current is read T_READ before the end of its step; the code bits are read there too and must
-    spell the counted code (a swapped bit fails). Code 0 must carry under I_OFF_MAX (every leg off):
-    its resistance is taken as inf.
+    spell the counted code (a swapped bit fails). Code 0 must carry under I_OFF_MAX (every leg off,
+    the half legs too): its resistance is taken as inf.
+  half (zq_half.sp): an operating point of two static zq_replica instances, both codes at 1 (a half
+    leg is on only while its side's code is not 0), the ZQ pin and zqmid forced to VDDQ/2, half = 1
+    in xrh and 0 in xrh0: the difference of their currents is the half-weight leg's alone,
+    R_h,pu = (VDDQ - VDDQ/2) / (I_h - I_h0) (into the ZQ pin's sources) and R_h,pd = (VDDQ/2) /
+    (I_h - I_h0) (out of zqmid's sources; the 1X legs and replica B's 1X leg cancel in the
+    difference). The model takes each half leg in parallel with its side's code (model/zq.py);
+    its weight against the 1X leg is printed by the zq bench.
   comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
     behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
     to VDDQ/2 + RAMP_SPAN, held, then down again. The up ramp rises RAMP_STEP per clock cycle up to
     FINE_HI and RAMP_STEP_COARSE above it; the down ramp falls RAMP_STEP_COARSE a cycle down to
     FINE_HI, RAMP_STEP down to FINE_LO and RAMP_STEP_COARSE below (the trip points of every corner
     lie between FINE_LO and FINE_HI). The up ramp is fine from its start because zq_vref's node
-    settles from the comparators' kickback over the first 60 ns or so (about 1.3 mV, a time constant
+    settles from the comparators' kickback over the first 60 ns or so (at its sampling edges about
+    0.16 mV with today's 1 kohm and 10 pF, 1.3 mV with the earlier 10 kohm and 1 pF, a time constant
     near 12 ns, at tt), so the up trip keeps the timing of a ramp of RAMP_STEP over the whole span;
     the down ramp comes later, with the node nearly settled (at ss its trip came one RAMP_STEP
     higher than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between
@@ -62,7 +72,7 @@ RAMP_SPAN = 4e-3          # V, the ramp runs over VDDQ/2 +- RAMP_SPAN
 RAMP_STEP = 0.2e-3        # V per clock cycle, inside the fine window
 RAMP_STEP_COARSE = 1e-3   # V per clock cycle, outside it
 FINE_LO = -3e-3           # V against VDDQ/2: the fine window, which holds the trip points of every
-FINE_HI = 1e-3            # corner (-1.6 to -0.3 mV in the model bench's runs at tt, ss and ff)
+FINE_HI = 1e-3            # corner (-0.23 to -0.06 mV in the zq bench's runs at tt, ss and ff)
 T_HOLD = 4e-9             # s, hold before the ramp, at its top and after it
 STEP_CMP = 10e-12         # s, written grid of the comparator deck
 TMAX_CMP = 2e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
@@ -148,11 +158,12 @@ def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
          "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
     L += _counter_sources("c")
-    L += ["* pull-up: code counted, pull-down off, ZQ pin forced to VDDQ/2",
-          "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica",
+    L += ["* pull-up: code counted, pull-down and half legs off, ZQ pin forced to VDDQ/2",
+          "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica",
           "Vfa zqa 0 {vdd/2}",
-          "* pull-down: code counted, pull-up off (ZQ pin on the ZQ resistor), zqmid forced to VDDQ/2",
-          "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 zqb zqmidb vddq 0 zq_replica",
+          "* pull-down: code counted, pull-up and half legs off (ZQ pin on the ZQ resistor), zqmid",
+          "* forced to VDDQ/2",
+          "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo zqb zqmidb vddq 0 zq_replica",
           "Vfb zqmidb 0 {vdd/2}",
           f"Rzqb zqb 0 {R_ZQ:g}",
           "Cw_zqa zqa 0 {cwire}", "Cw_zqmida zqmida 0 {cwire}", "Cw_zqb zqb 0 {cwire}",
@@ -166,6 +177,52 @@ def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
           "v(c4) v(c5)",
           "quit", ".endc", ".end", ""]
     return "\n".join(L)
+
+
+HALF_VALUES = ["v_q", "v_zqh", "v_zqmidh", "i_pu_on", "i_pu_off", "i_pd_on", "i_pd_off"]
+
+
+def half_deck(header: Path, netlist: Path, sources: Path) -> str:
+    L = ["* zq_char half: the half-weight legs' resistance, an operating point at VDDQ/2",
+         f".include {header}", f".include {netlist}", f".include {sources}", "",
+         "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}",
+         "* both codes at 1, half on (xrh) and off (xrh0), both pins forced to VDDQ/2",
+         "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi zqh zqmidh vddq 0 zq_replica",
+         "Vfh zqh 0 {vdd/2}", "Vfhm zqmidh 0 {vdd/2}",
+         "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo zqh0 zqmidh0 vddq 0 zq_replica",
+         "Vfh0 zqh0 0 {vdd/2}", "Vfhm0 zqmidh0 0 {vdd/2}",
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("zqh", "zqmidh", "zqh0", "zqmidh0")),
+         "", ".control", "set num_threads=1", "op", "rusage all",
+         "let v_q = v(vddq)", "let v_zqh = v(zqh)", "let v_zqmidh = v(zqmidh)",
+         "let i_pu_on = i(vfh)", "let i_pu_off = i(vfh0)",
+         "let i_pd_on = i(vfhm)", "let i_pd_off = i(vfhm0)",
+         *(f'echo "{n} = $&{n}"' for n in HALF_VALUES),
+         "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def half_resistances(vals: dict) -> tuple[float, float]:
+    """ohm, (R_h,pu, R_h,pd) from the half deck's values: the ZQ pin's source current with half on
+    less that with half off, VDDQ - v(zqh) across the pull-up half leg (current into the source:
+    positive), and zqmid's, v(zqmidh) across the pull-down half leg (current out of the source:
+    negative). A wrong sign, no current or a missing value fails."""
+    missing = [n for n in HALF_VALUES if n not in vals]
+    if missing:
+        raise ngspice.SimulationError(f"half deck: no value for {', '.join(missing)}")
+    i_pu = vals["i_pu_on"] - vals["i_pu_off"]
+    i_pd = -(vals["i_pd_on"] - vals["i_pd_off"])
+    out = []
+    for name, i, v in (("pull-up", i_pu, vals["v_q"] - vals["v_zqh"]),
+                       ("pull-down", i_pd, vals["v_zqmidh"])):
+        if not i > I_OFF_MAX:
+            raise ngspice.SimulationError(
+                f"{name} half leg carries {i:.3g} A: wrong sign or no current")
+        if not v > 0:
+            raise ngspice.SimulationError(f"{name} half leg has {v:.3g} V across it")
+        out.append(v / i)
+    return out[0], out[1]
 
 
 def _cycles(dv: float, step: float) -> int:
@@ -378,6 +435,12 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     r_pu = resistance_table(wf, "i(vfa)", "v(zqa)", "up")
     r_pd = resistance_table(wf, "i(vfb)", "v(zqmidb)", "down")
 
+    deck = run_dir / "zq_half.sp"
+    deck.write_text(half_deck(Path(header), Path(netlist), sources))
+    text, cpu_process["half"] = _run_cpu(deck, run_dir / "zq_half.log")
+    cpu["half"] = _cpu(text)
+    r_half_pu, r_half_pd = half_resistances(ngspice.parse_values(text, HALF_VALUES))
+
     deck = run_dir / "zq_cmp.sp"
     deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd))
     text, cpu_process["comparator"] = _run_cpu(deck, run_dir / "zq_cmp.log")
@@ -390,7 +453,8 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     e0 = _crossings(wc.t, wc["v(clk)"], vdd / 2, True)[0]
     vref_error = float(np.interp(e0, wc.t, wc["v(vref)"] - vq / 2))
 
-    model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ)
+    model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ,
+                    r_half_pu=r_half_pu, r_half_pd=r_half_pd)
     res = ZqChar(model=model, trip=trip, vref_error=vref_error, cpu_s=cpu,
                  cpu_process_s=cpu_process)
     (run_dir / "zq_char.json").write_text(json.dumps(res.to_json(), indent=1))

@@ -110,6 +110,15 @@ def test_decks_name_the_cells_and_the_sweep():
     from pathlib import Path
     rd = zq_char.replica_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"))
     assert "zq_replica" in rd and "Vfa zqa 0 {vdd/2}" in rd and "Vfb zqmidb 0 {vdd/2}" in rd
+    # the counted replicas with the half legs off (port 13, half); the half legs' own instance
+    assert "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica" in rd
+    assert "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo zqb zqmidb vddq 0 zq_replica" in rd
+    hd = zq_char.half_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"))
+    assert "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi zqh zqmidh vddq 0 zq_replica" in hd
+    assert "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo zqh0 zqmidh0 vddq 0 zq_replica" in hd
+    assert "Vfh zqh 0 {vdd/2}" in hd and "Vfhm zqmidh 0 {vdd/2}" in hd
+    assert "Vfh0 zqh0 0 {vdd/2}" in hd and "Vfhm0 zqmidh0 0 {vdd/2}" in hd
+    assert "let i_pu_off = i(vfh0)" in hd and "set num_threads=1" in hd
     assert "set num_threads=1" in rd
     cd = zq_char.comparator_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), VDD)
     assert "xc1 inp vref clk out vdd 0 zq_comparator" in cd and "zq_vref" in cd
@@ -190,3 +199,32 @@ def test_trip_step_takes_the_coarser_ramp_in_both_orders():
         assert tr.step == pytest.approx(1e-3, rel=1e-6)
         assert tr.trip_up == pytest.approx(th_up, abs=0.51e-3)
         assert tr.trip_down == pytest.approx(th_dn, abs=0.51e-3)
+
+
+def half_values(r_up, r_down, r_1x=8000.0):
+    """The half deck's values: pins at VDD/2; with half off the 1X legs' currents (on zqmid replica
+    B's pull-up 1X leg against the pull-down's, which cancel but for 1 %), with half on those plus
+    the half legs' of r_up (into the ZQ pin's source) and r_down (out of zqmid's source)."""
+    i_up0 = (VDD / 2) / r_1x
+    i_dn0 = -0.01 * (VDD / 2) / r_1x
+    return {"v_q": VDD, "v_zqh": VDD / 2, "v_zqmidh": VDD / 2, "i_pu_on": i_up0 + (VDD / 2) / r_up,
+            "i_pu_off": i_up0, "i_pd_on": i_dn0 - (VDD / 2) / r_down, "i_pd_off": i_dn0}
+
+
+def test_half_resistances_known_answer_in_both_orders():
+    assert zq_char.half_resistances(half_values(16000.0, 15000.0)) == \
+        pytest.approx((16000.0, 15000.0), rel=1e-9)
+    assert zq_char.half_resistances(half_values(15000.0, 16000.0)) == \
+        pytest.approx((15000.0, 16000.0), rel=1e-9)
+
+
+def test_half_resistances_fail_on_sign_swap_and_missing_value():
+    v = half_values(16000.0, 15000.0)
+    with pytest.raises(SimulationError, match="pull-up half leg"):      # on and off swapped
+        zq_char.half_resistances({**v, "i_pu_on": v["i_pu_off"], "i_pu_off": v["i_pu_on"]})
+    with pytest.raises(SimulationError, match="pull-down half leg"):    # a current of the wrong sign
+        zq_char.half_resistances({**v, "i_pd_on": -v["i_pd_on"]})
+    with pytest.raises(SimulationError, match="i_pd_off"):
+        zq_char.half_resistances({k: x for k, x in v.items() if k != "i_pd_off"})
+    with pytest.raises(SimulationError, match="V across"):
+        zq_char.half_resistances({**v, "v_zqh": VDD})

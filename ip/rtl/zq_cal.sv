@@ -23,8 +23,12 @@
 //   Each pass's code is the average of its two flip codes, rounded half up:
 //      code = (c_up + c_dn + 1) >> 1.
 //   For a clean comparator c_dn = c_up - 1 and the code is c_up: the weakest code on the strong side
-//   of the trip point. Comparator hysteresis or noise moves c_up and c_dn apart in opposite
-//   directions; the average sits between them. When |c_up - c_dn| > DisagreeCodes the passes
+//   of the trip point. The replica's half-weight legs (zq_replica, on while calibrating: half = 1)
+//   add half an LSB to the compared side, so the trip point lies half a code weak of the target
+//   and c_up is the code nearest to it. Comparator hysteresis or noise moves c_up and c_dn apart
+//   in opposite directions; the average sits between them (where it falls on a whole code, the
+//   trip lay within the hysteresis of a middle between two codes, and either is within half a
+//   code and the hysteresis of the target). When |c_up - c_dn| > DisagreeCodes the passes
 //   disagree -> fail_why = 4.
 // Tracking calibration (track_i = 1 with start_i; a warm start, from the codes calibrated before,
 // pu_from_i and pd_from_i): the same level checks 1 and 2 and the same pull-down wait of step 4,
@@ -51,9 +55,12 @@
 // that no code at an end of the range is ever presented as a result.
 //
 // cmp_i is taken as synchronous to clk_i: the comparator is clocked by clk_i gated with cmp_en_o,
-// and SettleCycles covers the replica's settling and the comparator's clock-to-out.
+// and SettleCycles covers the replica's settling and the comparator's clock-to-out. The replica's
+// half input is cmp_en_o (the half-weight legs on while the state machine calibrates).
 //
-// Bench: bench/logic/test_zq_cal.py (cocotb, Icarus), and the ZQ cases of bench/logic/run.py.
+// Bench: bench/logic/tb_zq.py (cocotb, Icarus: the model's comparator, and one with hysteresis or
+// seeded noise for the average and the passes-disagree flag), and the ZQ cases of
+// bench/logic/run.py.
 
 module zq_cal #(
   parameter int unsigned CodeWidth     = 6,

@@ -4,7 +4,7 @@
 * Topology:
 *   inp, inn -> equal RC filters (2 kohm, 200 fF) -> inp_g, inn_g: the input pair's kickback charge
 *   lands on equal local capacitors whatever drives the pins (the ZQ node behind 120 ohm, the divider
-*   behind 10 kohm and 1 pF), so it moves both gates alike
+*   behind 1 kohm and 10 pF), so it moves both gates alike
 *   clk -> three inverters -> ck_b (= NOT clk, buffered inside, so the clock's source sees one small gate)
 *   pmos-input StrongARM (the inputs sit at VDDQ/2, 0.33 to 0.37 V, where a pmos pair has as much
 *   gate drive as an nmos pair and its tail switch takes the full supply):
@@ -30,15 +30,15 @@
 * VDDQ/2. The filters settle in 5 x 0.4 ns, within one 2 ns clock cycle.
 * Measured by the ZQ characterisation (meas/zq_char.py, run by the zq bench: `signoff sim
 * signoff/dataslice.toml zq --corner C`, records in build/signoff/dataslice.sim.zq/spec/zq/C/zq_char.json),
-* schematic, trip point against the ideal VDDQ/2 through zq_vref, ramp of 0.2 mV a cycle (these
-* figures from the ramp of 0.2 mV a cycle throughout; with today's ramp, 1 mV a cycle outside the fine
-* window, the down trip at ss is one 0.2 mV step higher, offset -0.27 mV: docs/cost-bringup.md):
+* schematic, trip point against the ideal VDDQ/2 through zq_vref (1 kohm, 10 pF), the ramp of 0.2 mV a
+* cycle inside the fine window:
 *   corner | offset (mV) | hysteresis (mV) | node step of one code at the pull-up flip (mV)
-*   tt     | -0.76       | 0.20            | 5.38
-*   ss     | -0.37       | 0.20            | 3.91
-*   ff     | -1.63       | 0.00            | 7.21
-* The offset (at most 0.23 of a step, ff) and the 0.2 mV resolution are small against the node step
-* of one code; the hysteresis is within one ramp step.
+*   (figures: see the zq bench's records)
+* Before zq_vref went from 20 kohm / 20 kohm and 1 pF to 2 kohm / 2 kohm and 10 pF the offsets were
+* -0.76 (tt), -0.27 (ss) and -1.63 mV (ff): vref, behind 10 kohm, had not recovered from the reset
+* edge's kickback at the sampling edge (zq_vref's header). The offset now (at most 0.03 of a step,
+* ff) and the 0.2 mV resolution are small against the node step of one code; the hysteresis is
+* within one ramp step.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device          | nfin, m | role                     | why this size
@@ -58,7 +58,9 @@
 * Wire load: every net made here carries C... net 0 {cwire}. Rf carries {rspread}, Cf {cspread}, equal
 * on both sides.
 * Known limits: no offset trim; mismatch is not simulated (the kit has no mismatch models; the sigma
-* above is the specification's rule applied to the sizes, not a run); an input within the measured
+* above is the specification's rule applied to the sizes, not a run): the pair's 1.5 mV sigma each,
+* about 2.1 mV input-referred, is 0.3 to 0.5 of a code's node step, so on a die the flip is the
+* nearest code only where the target lies that far from a middle between codes; an input within the measured
 * resolution of the trip point may be decided either way. Its DC problem has a metastable solution
 * (q = qb), so a deck without a history starts the latch decided (.ic), as the characterisation does.
 * Bench: bench/zq.py (meas/zq_char.py: a slow ramp on inp, up then down, through 120 ohm, against

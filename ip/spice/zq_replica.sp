@@ -1,39 +1,63 @@
 * zq_replica: the driver's pull-up and pull-down legs at one sixth of its conductance, for ZQ
 * calibration against the 240 ohm resistor on the ZQ pin (sits beside tx_driver in the slice; the code
-* that makes a replica 240 ohm makes the driver 40 ohm).
+* that makes a replica 240 ohm makes the driver 40 ohm), and a half-weight leg on each compared node
+* that moves the comparator's flip by half a code, so that calibration lands on the nearest code.
 *
 * Topology:
-*   pu0..pu5 -> vddq inverters -> pu_b0..pu_b5 (the pmos gates); pd0..pd5 -> vddq inverters -> pd_b0..pd_b5
+*   pu0..pu5, pd0..pd5 -> vddq inverters -> pu_b0..pu_b5, pd_b0..pd_b5 (the pmos gates)
+*   half and each side's code -> static vddq gates -> hpu = half AND (pu code not 0), hpd = half AND
+*   (pd code not 0), and their complements hpu_b, hpd_b (two NOR3, a NAND2, a NAND2 and an inverter
+*   a side): a half leg is off while its side's code is all-off, so the level checks of the state
+*   machine (the ZQ pin at ground with the pull-up all-off, zqmid at VDDQ with the pull-down
+*   all-off) see no half leg whatever R_zq is (the pull-up half leg alone against a ZQ resistor of
+*   its own 15.8 kohm would hold the pin at VDDQ/2)
 *   pull-up replica A (on the ZQ pin), leg k, w = 2^k:
 *     vddq --[ TG: pmos nfin 4w (gate pu_b_k) || nmos nfin 1w (gate pu_k) ]-- sa_k --[ 6000/w ohm ]-- zq
 *   pull-up replica B (over the pull-down replica), the same legs on the same code:
 *     vddq --[ TG: pmos 4w || nmos 1w ]-- sb_k --[ 6000/w ohm ]-- zqmid
 *   pull-down replica, leg k:
 *     vss --[ TG: nmos nfin 3w (gate pd_k) || pmos nfin 1w (gate pd_b_k) ]-- sd_k --[ 6000/w ohm ]-- zqmid
+*   half-weight legs, on while hpu / hpd = 1, each the 1X leg's own switch twice in series and twice
+*   its resistor, so half its conductance:
+*     pull-up, on the ZQ pin:  vddq --[ TG 4 || 1 ]-- mha --[ TG 4 || 1 ]-- sha --[ 12000 ohm ]-- zq
+*     pull-down, on zqmid:     vss  --[ TG 3 || 1 ]-- mhd --[ TG 3 || 1 ]-- shd --[ 12000 ohm ]-- zqmid
 *   Each leg is tx_driver's leg (tx_leg_pu: pmos 24w, nmos 6w, 1000/w ohm; tx_leg_pd: nmos 18w,
 *   pmos 6w, 1000/w ohm) with every fin count divided by six and the resistor multiplied by six, with
 *   the switch at the rail and the resistor at the pin as there: at the same pin voltage every node
 *   of a replica leg sits at the voltage of the driver's, and its current is one sixth.
 *
+* Why the half-weight legs: the comparator tells only on which side of R_zq (pull-up pass) or of
+* the pull-up (pull-down pass) a code lies, so without them the state machine finds the weakest code
+* on the strong side of the trip point, up to one code (one LSB) strong. With half an LSB of
+* conductance G_h added to the compared node, the pull-up pass flips at the first code with
+* G(c) + G_h > 1 / R_zq, that is G(c) > 1 / R_zq - G_1 / 2 (G_1 the 1X leg), and that code is the one
+* nearest to 1 / R_zq; likewise the pull-down pass against the pull-up at its code. The driver has no
+* half leg, and replica B none either, so the pull-down pass compares the pull-down with the pull-up
+* code as the driver will use it. A reference moved by half a step instead would be a fixed voltage,
+* while the node's step of one code runs from 3.9 mV (ss) to 7.2 mV (ff); the half leg's conductance
+* follows the 1X leg's over the corners. The half legs' own resistance is measured at every corner
+* (zq bench, half_weight_pu / half_weight_pd: the 1X leg's resistance over the half leg's).
+*
 * Ports:
 *   pu0..pu5  in   vdd, static    pull-up code, binary, pu0 = the 1X leg (1 = leg on); both pull-up replicas
 *   pd0..pd5  in   vdd, static    pull-down code
-*   zq        io   vddq, analog   the ZQ pin: pull-up replica A; 240 ohm to vss outside (bench)
-*   zqmid     out  vddq, analog   pull-up replica B over the pull-down replica
+*   half      in   vdd, static    1 = each half-weight leg on while its side's code is not 0 (while
+*                                 calibration runs: the state machine's cmp_en_o), 0 = both off
+*   zq        io   vddq, analog   the ZQ pin: pull-up replica A and its half leg; 240 ohm to vss outside (bench)
+*   zqmid     out  vddq, analog   pull-up replica B over the pull-down replica and its half leg
 *   vddq      supply              legs and code inverters (vdd = vddq in this slice, so the code levels
 *                                 from the vdd logic drive these gates fully)
 *   vss       supply              ground
 *
 * Operating point: no static current but the legs' own: at zq = VDDQ/2 near the calibrated code a
 * replica carries VDDQ/2 / 240 ohm, 1.46 mA at tt; two replicas and the ZQ resistor draw about 2.9 mA
-* from vddq while calibration runs (the codes can be set to 0 afterwards: no current then).
+* from vddq while calibration runs, the half legs about 22 uA each (the codes and half can be set to 0
+* afterwards: no current then; the enable gates are static CMOS).
 * Replica against driver near VDDQ/2, schematic, at the codes the ZQ state machine found on the model
 * (zq bench: `signoff sim signoff/dataslice.toml zq --corner C`, records in
-* build/signoff/dataslice.sim.zq/spec/zq/C/zq.json; tx_leg_pu's switch 24w / 6w, tx_leg_pd's 18w / 6w):
-*   corner | pu code | replica R_pu | driver pu  | ratio  | pd code | replica R_pd | driver pd  | ratio
-*   tt     | 33      | 240.55 ohm   | 40.094 ohm| 5.9997 | 34      | 232.56 ohm   | 38.761 ohm| 5.9998
-*   ss     | 43      | 236.76 ohm   | 39.466 ohm| 5.9992 | 42      | 234.60 ohm   | 39.102 ohm| 5.9998
-*   ff     | 26      | 239.41 ohm   | 39.902 ohm| 5.9999 | 27      | 233.51 ohm   | 38.920 ohm| 5.9999
+* build/signoff/dataslice.sim.zq/spec/zq/C/zq.json; tx_leg_pu's switch 24w / 6w, tx_leg_pd's 18w / 6w;
+* the replica's resistance is its code's legs alone, without the half leg):
+*   (figures: see the zq bench's records)
 * One code near these steps the ZQ pin by 5.4 mV (tt), 3.9 mV (ss), 7.2 mV (ff).
 *
 * Sizing (w = 2^k, k = 0..5):
@@ -44,19 +68,36 @@
 *   Nd_n          | 3w, 1   | pull-down switch nmos     | tx_leg_pd's 18w / 6
 *   Nd_p          | 1w, 1   | pull-down switch pmos     | tx_leg_pd's 6w / 6
 *   Rd            | 6000/w  | pull-down leg resistor    | tx_leg_pd's 1000/w x 6
+*   Nha1/Nha2 p,n | 4 / 1   | pull-up half leg switches | the 1X pull-up leg's TG, two in series: half its conductance
+*                 |         |                           | from devices of the 1X leg's own size (no fin count halves
+*                 |         |                           | 1 or 3 fins); the upper TG sees its source 40 mV off the rail,
+*                 |         |                           | so the pair is 0.4 % strong of half at tt (0.2 % of an LSB)
+*   Rha           | 12000   | pull-up half leg resistor | the 1X leg's 6000 x 2
+*   Nhd1/Nhd2 n,p | 3 / 1   | pull-down half leg switches | the 1X pull-down leg's TG, two in series (0.7 % strong at tt)
+*   Rhd           | 12000   | pull-down half leg resistor | the 1X leg's 6000 x 2
 *   Niu/Nid (n,p) | 2s, 1   | code inverters (vddq)     | s = 1 up to 8X, 2 at 16X, 4 at 32X: static codes, each drives
 *                 |         |                           | the pmos gates of its legs (up to 2 x 128 fins) well within a cycle
+*   half enables  | 2, 1    | NOR3, NAND2, NAND2, INV   | static gates at vddq: each drives at most 8 fins of a
+*                 |         | a side (vddq)             | half leg's switch, settling far within a 2 ns cycle
 * The pull-down leg's pmos has its bulk on vddq (tx_leg_pd puts it on vdd, the same rail here); a FinFET's
 * bulk terminal barely acts on it.
 *
-* Wire load: C... net 0 {cwire} on every net made here (the complements and every switch node). The leg
-* resistors carry {rspread}, as the driver's do, so that the ratio of six holds at every corner.
+* Wire load: C... net 0 {cwire} on every net made here (the complements, every switch node, the
+* half legs' middle nodes and every node of their enable gates). Every leg resistor, the half legs' too, carries {rspread}, as the driver's
+* do, so that the ratio of six and the half weight hold at every corner. Junctions: no device here
+* carries source/drain junction geometry, as no device of the driver's legs does, so that each
+* replica leg stays the driver's leg at one sixth.
 * Known limits: pre-layout; replica and driver match by construction and by the device model's scaling
 * with nfin, not by a drawn layout (no mismatch models on this kit); the replica sits at a DC pin, so
-* its edges are not characterised. The pull-up pass loads zq with the comparator's gate only.
-* Bench: bench/zq.py (meas/zq_char.py: each replica's resistance at every code with its pin at VDDQ/2).
+* its edges are not characterised. The pull-up pass loads zq with the comparator's gate only. The
+* half leg moves the flip by half an LSB of conductance, so the code found is the nearest in
+* conductance; the nearest in resistance differs from it only where 1 / R_zq lies within 1 % of an
+* LSB of the middle between two codes, and the comparator's offset (up to 0.23 of a code's step, ff)
+* moves the flip further.
+* Bench: bench/zq.py (meas/zq_char.py: each replica's resistance at every code with its pin at VDDQ/2,
+* and each half leg's from two static instances at code 1 with half on and off).
 
-.subckt zq_replica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 zq zqmid vddq vss
+.subckt zq_replica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 half zq zqmid vddq vss
 
 * code complements: vddq-level inverters
 Niu0_p pu_b0 pu0 vddq vddq pmos_lvt nfin=2
@@ -83,6 +124,52 @@ Nid4_p pd_b4 pd4 vddq vddq pmos_lvt nfin=4
 Nid4_n pd_b4 pd4 vss vss nmos_lvt nfin=4
 Nid5_p pd_b5 pd5 vddq vddq pmos_lvt nfin=8
 Nid5_n pd_b5 pd5 vss vss nmos_lvt nfin=8
+* pu half leg's enable: hpu = half AND (pu0..pu5 not all 0), hpu_b its complement
+Nnpua1_p npua_1 pu0 vddq vddq pmos_lvt nfin=2
+Nnpua2_p npua_2 pu1 npua_1 vddq pmos_lvt nfin=2
+Nnpua3_p zpua_b pu2 npua_2 vddq pmos_lvt nfin=2
+Nnpua1_n zpua_b pu0 vss vss nmos_lvt nfin=2
+Nnpua2_n zpua_b pu1 vss vss nmos_lvt nfin=2
+Nnpua3_n zpua_b pu2 vss vss nmos_lvt nfin=2
+Nnpub1_p npub_1 pu3 vddq vddq pmos_lvt nfin=2
+Nnpub2_p npub_2 pu4 npub_1 vddq pmos_lvt nfin=2
+Nnpub3_p zpub_b pu5 npub_2 vddq pmos_lvt nfin=2
+Nnpub1_n zpub_b pu3 vss vss nmos_lvt nfin=2
+Nnpub2_n zpub_b pu4 vss vss nmos_lvt nfin=2
+Nnpub3_n zpub_b pu5 vss vss nmos_lvt nfin=2
+Napu_pa any_pu zpua_b vddq vddq pmos_lvt nfin=2
+Napu_pb any_pu zpub_b vddq vddq pmos_lvt nfin=2
+Napu_na any_pu zpua_b apu_m vss nmos_lvt nfin=2
+Napu_nb apu_m zpub_b vss vss nmos_lvt nfin=2
+Nhpu_pa hpu_b half vddq vddq pmos_lvt nfin=2
+Nhpu_pb hpu_b any_pu vddq vddq pmos_lvt nfin=2
+Nhpu_na hpu_b half hpu_m vss nmos_lvt nfin=2
+Nhpu_nb hpu_m any_pu vss vss nmos_lvt nfin=2
+Nipu_p hpu hpu_b vddq vddq pmos_lvt nfin=2
+Nipu_n hpu hpu_b vss vss nmos_lvt nfin=2
+* pd half leg's enable: hpd = half AND (pd0..pd5 not all 0), hpd_b its complement
+Nnpda1_p npda_1 pd0 vddq vddq pmos_lvt nfin=2
+Nnpda2_p npda_2 pd1 npda_1 vddq pmos_lvt nfin=2
+Nnpda3_p zpda_b pd2 npda_2 vddq pmos_lvt nfin=2
+Nnpda1_n zpda_b pd0 vss vss nmos_lvt nfin=2
+Nnpda2_n zpda_b pd1 vss vss nmos_lvt nfin=2
+Nnpda3_n zpda_b pd2 vss vss nmos_lvt nfin=2
+Nnpdb1_p npdb_1 pd3 vddq vddq pmos_lvt nfin=2
+Nnpdb2_p npdb_2 pd4 npdb_1 vddq pmos_lvt nfin=2
+Nnpdb3_p zpdb_b pd5 npdb_2 vddq pmos_lvt nfin=2
+Nnpdb1_n zpdb_b pd3 vss vss nmos_lvt nfin=2
+Nnpdb2_n zpdb_b pd4 vss vss nmos_lvt nfin=2
+Nnpdb3_n zpdb_b pd5 vss vss nmos_lvt nfin=2
+Napd_pa any_pd zpda_b vddq vddq pmos_lvt nfin=2
+Napd_pb any_pd zpdb_b vddq vddq pmos_lvt nfin=2
+Napd_na any_pd zpda_b apd_m vss nmos_lvt nfin=2
+Napd_nb apd_m zpdb_b vss vss nmos_lvt nfin=2
+Nhpd_pa hpd_b half vddq vddq pmos_lvt nfin=2
+Nhpd_pb hpd_b any_pd vddq vddq pmos_lvt nfin=2
+Nhpd_na hpd_b half hpd_m vss nmos_lvt nfin=2
+Nhpd_nb hpd_m any_pd vss vss nmos_lvt nfin=2
+Nipd_p hpd hpd_b vddq vddq pmos_lvt nfin=2
+Nipd_n hpd hpd_b vss vss nmos_lvt nfin=2
 
 * pull-up replica A on the ZQ pin
 Nua0_p sa0 pu_b0 vddq vddq pmos_lvt nfin=4
@@ -144,6 +231,20 @@ Nd5_n sd5 pd5 vss vss nmos_lvt nfin=96
 Nd5_p sd5 pd_b5 vss vddq pmos_lvt nfin=32
 Rd5 sd5 zqmid {187.5*rspread}
 
+* half-weight pull-up leg on the ZQ pin: the 1X leg's TG twice in series, twice its resistor
+Nha1_p mha hpu_b vddq vddq pmos_lvt nfin=4
+Nha1_n mha hpu vddq vss nmos_lvt nfin=1
+Nha2_p sha hpu_b mha vddq pmos_lvt nfin=4
+Nha2_n sha hpu mha vss nmos_lvt nfin=1
+Rha sha zq {12000*rspread}
+
+* half-weight pull-down leg on zqmid: the 1X leg's TG twice in series, twice its resistor
+Nhd1_n mhd hpd vss vss nmos_lvt nfin=3
+Nhd1_p mhd hpd_b vss vddq pmos_lvt nfin=1
+Nhd2_n shd hpd mhd vss nmos_lvt nfin=3
+Nhd2_p shd hpd_b mhd vddq pmos_lvt nfin=1
+Rhd shd zqmid {12000*rspread}
+
 * wire load on every net made here
 Cw_pub0 pu_b0 0 {cwire}
 Cw_pub1 pu_b1 0 {cwire}
@@ -175,4 +276,30 @@ Cw_sd2 sd2 0 {cwire}
 Cw_sd3 sd3 0 {cwire}
 Cw_sd4 sd4 0 {cwire}
 Cw_sd5 sd5 0 {cwire}
+Cw_npua_1 npua_1 0 {cwire}
+Cw_npua_2 npua_2 0 {cwire}
+Cw_zpua_b zpua_b 0 {cwire}
+Cw_npub_1 npub_1 0 {cwire}
+Cw_npub_2 npub_2 0 {cwire}
+Cw_zpub_b zpub_b 0 {cwire}
+Cw_any_pu any_pu 0 {cwire}
+Cw_apu_m apu_m 0 {cwire}
+Cw_hpu_b hpu_b 0 {cwire}
+Cw_hpu_m hpu_m 0 {cwire}
+Cw_hpu hpu 0 {cwire}
+Cw_npda_1 npda_1 0 {cwire}
+Cw_npda_2 npda_2 0 {cwire}
+Cw_zpda_b zpda_b 0 {cwire}
+Cw_npdb_1 npdb_1 0 {cwire}
+Cw_npdb_2 npdb_2 0 {cwire}
+Cw_zpdb_b zpdb_b 0 {cwire}
+Cw_any_pd any_pd 0 {cwire}
+Cw_apd_m apd_m 0 {cwire}
+Cw_hpd_b hpd_b 0 {cwire}
+Cw_hpd_m hpd_m 0 {cwire}
+Cw_hpd hpd 0 {cwire}
+Cw_mha mha 0 {cwire}
+Cw_sha sha 0 {cwire}
+Cw_mhd mhd 0 {cwire}
+Cw_shd shd 0 {cwire}
 .ends zq_replica

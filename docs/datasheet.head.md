@@ -18,7 +18,7 @@ runs with every wire load doubled stand in for layout).
 | strobe_delay | ip/spice/strobe_delay.sp | 6-bit strobe delay line of buffers with switched loads |
 | vref_dac | ip/spice/vref_dac.sp | 6-bit resistor-string DAC, 60 to 95 % of VDDQ |
 | dq_slice | ip/spice/dq_slice.sp | the top: every block above, wired |
-| zq_replica | ip/spice/zq_replica.sp | the driver's pull-up and pull-down legs at one sixth of their conductance, on the ZQ pin and on zqmid |
+| zq_replica | ip/spice/zq_replica.sp | the driver's pull-up and pull-down legs at one sixth of their conductance, on the ZQ pin and on zqmid, with a half-weight leg on each compared side that puts calibration on the nearest code |
 | zq_comparator, zq_vref | ip/spice/zq_comparator.sp, zq_vref.sp | clocked comparator of the ZQ calibration against VDDQ/2 from a ratioed divider |
 | logic | ip/rtl/*.sv | serialiser, deserialiser, PRBS7, ZQ state machine, read centring, sequencer, registers (docs/logic.md) |
 
@@ -78,13 +78,17 @@ and in UI of width, before a bit breaks it (negative when one does).
 Every lane point of the sign-off run and every model point bring the slice up on the model first
 (`bench/bringup.py`), and the transistor lane then runs on what the logic found (`trained_codes = 1`):
 
-1. ZQ model: the replica's pull-up and pull-down resistance at every code near VDDQ/2 and the
-   comparator's trip point, from their transistor decks at the corner (`meas/zq_char.py`).
+1. ZQ model: the replica's pull-up and pull-down resistance at every code near VDDQ/2, its two
+   half-weight legs' resistance, and the comparator's trip point, from their transistor decks at the
+   corner (`meas/zq_char.py`).
 2. ZQ calibration (`zq_cal`, in Icarus around that model): level checks first (the comparator must read
    0 with the pull-up off and 1 with zqmid at VDDQ, each within 64 cycles, else a flagged time-out),
    then two passes each for the pull-up against the 240 ohm resistor and for the pull-down against the
    calibrated pull-up: add legs from all-off until the comparator flips, remove legs from all-on until it
-   flips back, average the two codes. No flip over the range, or a flip at the first step, is a flagged
+   flips back, average the two codes (rounded half up); the two flip codes more than 4 apart are a
+   flagged failure (passes disagree). The replica's half-weight legs, on while calibration runs, move
+   each flip by half a code, so a clean comparator's flip is the code nearest to the target and the
+   average returns it. No flip over the range, or a flip at the first step, is a flagged
    out-of-range failure; the codes then return to 0. The termination code is the pull-up code.
 3. Lane model: every block of the data path measured at those codes (`meas/characterise.py`).
 4. Training (`sequencer` of `dq_logic_top`, in Icarus around both models), each step with its bound:
