@@ -6,12 +6,16 @@
 // (burst_pass_i). The search:
 //   1. Map: a coarse grid of Cells x Cells points, codes k*StepCodes + StepCodes/2 on both axes
 //      (Cells = 2^CodeWidth / StepCodes; for 6-bit codes and StepCodes = 4: 16 x 16 points, codes
-//      2, 6, ..., 62), one pass bit a point.
-//   2. Centre of the map: for every passing cell, the passing run beyond it in each of the four
-//      directions (+Vref, -Vref, +delay, -delay), up to the first failing cell or the map's edge. Its
-//      margin is the least of the four runs; the cell of the largest margin wins, a tie goes to the
-//      larger sum of the four runs, then to the first in scan order (Vref outer, delay inner). No
-//      passing cell: fail_o.
+//      2, 6, ..., 62), Vref outer, delay inner. Each Vref row keeps one passing run of cells along
+//      delay, its longest (the first of equal ones): its first and last cell and whether it has one
+//      (2 x CellW + 1 bits a row, in place of a pass bit a point). A row's other, shorter runs are
+//      dropped: to the centring they fail.
+//   2. Centre of the map: for every cell in its row's run, the passing run beyond it in each of the
+//      four directions (+Vref, -Vref, +delay, -delay), up to the first cell outside its row's run
+//      or the map's edge. Its margin is the least of the four runs; the cell of the largest margin
+//      wins, a tie goes to the larger sum of the four runs, then to the first in scan order (Vref
+//      outer, delay inner). No passing cell: fail_o. On a map whose rows hold one passing run each,
+//      this is the centre of the whole map's pass bits.
 //   3. Refinement at full resolution: at the winner's Vref code, the upper edge of the passing run
 //      along delay from the winner's delay code, then its lower edge, and the delay code becomes the
 //      middle of that run, (lo + hi) >> 1; at that delay code, the same along Vref. Each edge is
@@ -57,7 +61,6 @@ module read_centre #(
   localparam int unsigned NCodes  = 2 ** CodeWidth;
   localparam int unsigned Cells   = NCodes / StepCodes;
   localparam int unsigned CellW   = $clog2(Cells);
-  localparam int unsigned MapBits = Cells * Cells;
   localparam int unsigned Half    = StepCodes / 2;
   localparam logic [CodeWidth-1:0] MaxCode = {CodeWidth{1'b1}};
   localparam logic [CellW-1:0] LastCell = CellW'(Cells - 1);
@@ -75,7 +78,13 @@ module read_centre #(
   } state_e;
 
   state_e                 state_d, state_q;
-  logic [MapBits-1:0]     map_d, map_q;
+  logic [Cells-1:0][CellW-1:0] rlo_d, rlo_q;           // each row's kept run: first cell,
+  logic [Cells-1:0][CellW-1:0] rhi_d, rhi_q;           // last cell,
+  logic [Cells-1:0]       rhas_d, rhas_q;                // and whether it has one
+  logic [CellW-1:0]       cur_lo_d, cur_lo_q;            // mapping: start of the run in progress
+  logic                   in_run_d, in_run_q;            // the last cell passed
+  logic [CellW-1:0]       blo_d, blo_q, bhi_d, bhi_q;    // the row's longest run so far
+  logic                   bhas_d, bhas_q;
   logic [CellW-1:0]       iv_d, iv_q, id_d, id_q;          // cell (Vref, delay)
   logic [1:0]             dir_d, dir_q;
   logic [CellW:0]         k_d, k_q;                        // walk step
@@ -96,7 +105,14 @@ module read_centre #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
-      map_q     <= '0;
+      rlo_q     <= '0;
+      rhi_q     <= '0;
+      rhas_q    <= '0;
+      cur_lo_q  <= '0;
+      in_run_q  <= 1'b0;
+      blo_q     <= '0;
+      bhi_q     <= '0;
+      bhas_q    <= 1'b0;
       iv_q      <= '0;
       id_q      <= '0;
       dir_q     <= '0;
@@ -118,7 +134,14 @@ module read_centre #(
       dc_q      <= '0;
     end else begin
       state_q   <= state_d;
-      map_q     <= map_d;
+      rlo_q     <= rlo_d;
+      rhi_q     <= rhi_d;
+      rhas_q    <= rhas_d;
+      cur_lo_q  <= cur_lo_d;
+      in_run_q  <= in_run_d;
+      blo_q     <= blo_d;
+      bhi_q     <= bhi_d;
+      bhas_q    <= bhas_d;
       iv_q      <= iv_d;
       id_q      <= id_d;
       dir_q     <= dir_d;
@@ -146,6 +169,14 @@ module read_centre #(
     return CodeWidth'(c) * CodeWidth'(StepCodes) + CodeWidth'(Half);
   endfunction
 
+  // Whether cell (row r, delay cell c) lies in row r's kept run.
+  function automatic logic in_run(input logic [CellW-1:0] r, input logic [CellW-1:0] c,
+                                  input logic [Cells-1:0][CellW-1:0] lo,
+                                  input logic [Cells-1:0][CellW-1:0] hi,
+                                  input logic [Cells-1:0] has);
+    return has[r] && (c >= lo[r]) && (c <= hi[r]);
+  endfunction
+
   // The neighbour k cells away in direction dir, and whether it is on the map and passing.
   logic           nb_pass;
   always_comb begin
@@ -161,7 +192,7 @@ module read_centre #(
     if (nv < 0 || nv >= int'(Cells) || nd < 0 || nd >= int'(Cells)) begin
       nb_pass = 1'b0;
     end else begin
-      nb_pass = map_q[nv * int'(Cells) + nd];
+      nb_pass = in_run(CellW'(nv), CellW'(nd), rlo_q, rhi_q, rhas_q);
     end
   end
 
@@ -200,8 +231,16 @@ module read_centre #(
     logic                 next_cell;
     logic                 edge_done;   // the edge under search is found: pass_q
     logic [CodeWidth:0]   run_sum;
+    logic [CellW-1:0]     run_lo;      // mapping: the first cell of the run this cell ends
     state_d   = state_q;
-    map_d     = map_q;
+    rlo_d     = rlo_q;
+    rhi_d     = rhi_q;
+    rhas_d    = rhas_q;
+    cur_lo_d  = cur_lo_q;
+    in_run_d  = in_run_q;
+    blo_d     = blo_q;
+    bhi_d     = bhi_q;
+    bhas_d    = bhas_q;
     iv_d      = iv_q;
     id_d      = id_q;
     dir_d     = dir_q;
@@ -224,6 +263,7 @@ module read_centre #(
     next_cell = 1'b0;
     edge_done = 1'b0;
     run_sum   = '0;
+    run_lo    = '0;
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
@@ -232,7 +272,9 @@ module read_centre #(
           else state_d = StMap;
           vc_d    = warm_vref_i;
           dc_d    = warm_delay_i;
-          map_d   = '0;
+          rhas_d  = '0;
+          in_run_d = 1'b0;
+          bhas_d  = 1'b0;
           iv_d    = '0;
           id_d    = '0;
           have_d  = 1'b0;
@@ -257,8 +299,21 @@ module read_centre #(
 
       StMap: begin
         if (burst_ack_i) begin
-          map_d[{iv_q, id_q}] = burst_pass_i;
+          // The row's longest run, with this cell's result.
+          run_lo   = in_run_q ? cur_lo_q : id_q;
+          in_run_d = burst_pass_i;
+          cur_lo_d = run_lo;
+          if (burst_pass_i && (!bhas_q || (id_q - run_lo > bhi_q - blo_q))) begin
+            bhas_d = 1'b1;
+            blo_d  = run_lo;
+            bhi_d  = id_q;
+          end
           if (id_q == LastCell) begin
+            rhas_d[iv_q] = bhas_d;
+            rlo_d[iv_q]  = blo_d;
+            rhi_d[iv_q]  = bhi_d;
+            in_run_d     = 1'b0;
+            bhas_d       = 1'b0;
             id_d = '0;
             if (iv_q == LastCell) begin
               iv_d    = '0;
@@ -273,7 +328,7 @@ module read_centre #(
       end
 
       StScan: begin
-        if (map_q[{iv_q, id_q}]) begin
+        if (in_run(iv_q, id_q, rlo_q, rhi_q, rhas_q)) begin
           state_d = StWalk;
           dir_d   = 2'd0;
           k_d     = (CellW+1)'(1);

@@ -109,11 +109,22 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
 ## Read centring (`read_centre`)
 
 1. Map: a coarse grid of 16 x 16 points, codes 2, 6, ..., 62 on both axes (StepCodes = 4), one burst
-   and one pass bit a point (pass: zero errors over the whole window).
-2. Centre of the map: for every passing cell, the passing run beyond it in each of the four
-   directions up to the first failing cell or the edge; its margin is the least of the four; the cell
-   of the largest margin wins (ties: the larger sum of the four runs, then the first in scan order).
-   No passing cell: failure.
+   a point (pass: zero errors over the whole window), Vref outer, delay inner. Each Vref row keeps
+   one passing run of cells along delay, its longest (the first of equal ones): its first and last
+   cell and a flag, 9 bits a row (144 in all) in place of a pass bit a point (256), and a 16:1
+   multiplexer of a row's 9 bits in place of the map's 256:1. A row's other, shorter runs are
+   dropped (to the centring they fail): on the model's maps a row holds two runs where the delay
+   line reaches the next eye, and the longer is the eye that the map's centre picks.
+2. Centre of the map: for every cell in its row's run, the passing run beyond it in each of the four
+   directions up to the first cell outside its row's run or the edge; its margin is the least of the
+   four; the cell of the largest margin wins (ties: the larger sum of the four runs, then the first
+   in scan order). No passing cell: failure. When every row holds at most one run this is the centre
+   of the whole map's pass bits. The cut to per-row runs made no difference on the logic bench
+   (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`, tt case model): the same 680 bursts,
+   burst for burst (Vref, delay, errors), through the cold training, the wake and the moved region's
+   wake, and the same centres (25, 14) and (46, 26), as the whole map's search of commit 4705b6e;
+   Yosys's generic synthesis of `read_centre` alone (`synth -flatten`) gave 1,757 cells against
+   3,156 (252 flops against 350).
 3. Refinement at full resolution: at the winner's Vref, the upper and then the lower edge of the
    passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1. At
    that delay, the same along Vref. Each edge is found in coarse steps and then by bisection: from
