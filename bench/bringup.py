@@ -10,7 +10,9 @@ another bench or kept between runs):
      model built from them (model.lane_model.LaneModel).
   4. Training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models
      (bench.logic.train.train): ZQ again, read alignment, read centring over Vref and strobe delay,
-     re-alignment and the check. Its ZQ codes must equal those of step 2, on which the model was
+     re-alignment and the check. The read centring is given the strobe delay line's codes per UI
+     measured in step 3 (codes_per_ui_q4: the line's delay at every code on the transistors at
+     this corner), as firmware would write it into the CENTRE register. Its ZQ codes must equal those of step 2, on which the model was
      measured; a flagged failure of any step ends the bench.
 Raises BringUpError (with the step) when a simulation fails or training flags a failure.
 """
@@ -20,6 +22,8 @@ import json
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
+import numpy as np
+
 from bench.logic.train import Trained, TrainError, train
 from bench.zq_fsm import FsmError, FsmResult, run_fsm
 from meas import characterise, ngspice, zq_char
@@ -28,6 +32,33 @@ from model.params import LaneParams
 from model.zq import ZqModel
 
 WIDTH = 16   # the product's word width (the logic's loop bench runs at 8)
+
+
+class CodesPerUiError(ValueError):
+    """The strobe line's record gives no usable codes per UI."""
+
+
+def codes_per_ui_q4(params) -> int:
+    """The strobe delay line's codes per UI in quarter codes, for the CENTRE register:
+    4 UI / s, with s the line's mean step (s) over its codes, (t(63) - t(0)) / 63, averaged
+    over both clock edges' lines (t_out and t_outb of model.params.StrobeParams, measured on the
+    transistors at the corner by meas.characterise). Raises CodesPerUiError on a record of other
+    than 64 codes, a line that does not rise, or one shorter than a UI (more than 63.75 codes
+    a UI does not fit the register's 8 bits)."""
+    spans = []
+    for name in ("t_out", "t_outb"):
+        t = np.asarray(getattr(params.strobe, name), dtype=float)
+        if t.shape != (64,) or not np.all(np.isfinite(t)):
+            raise CodesPerUiError(f"strobe line {name}: {t.size} codes recorded, 64 expected")
+        if not t[-1] > t[0]:
+            raise CodesPerUiError(f"strobe line {name} does not rise from code 0 to 63")
+        spans.append(float(t[-1] - t[0]))
+    step = float(np.mean(spans)) / 63.0
+    q4 = int(round(4.0 * float(params.ui) / step))
+    if not 1 <= q4 <= 255:
+        raise CodesPerUiError(f"{q4 / 4:.2f} codes per UI ({step * 1e12:.2f} ps a code): the "
+                              "line is shorter than a UI, or the register cannot hold it")
+    return q4
 
 
 class BringUpError(RuntimeError):
@@ -69,7 +100,12 @@ def bring_up(c: characterise.Corner, wake: bool = False) -> BringUp:
     (c.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
     model = LaneModel(params)
     try:
-        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH, wake=wake)
+        cpui = codes_per_ui_q4(params)
+    except CodesPerUiError as exc:
+        raise BringUpError(f"codes per UI: {exc}") from exc
+    try:
+        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH, wake=wake,
+                   codes_per_ui_q4=cpui)
     except TrainError as exc:
         raise BringUpError(f"training: {exc}") from exc
     if tr.zq_fail or tr.read_fail or tr.fail_step:

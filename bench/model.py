@@ -133,6 +133,23 @@ def main(argv: list[str] | None = None) -> int:
         indent=1))
     for k, v in res.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    wd = tr.wake_drift
+    if not isinstance(wd, list) or not wd:
+        print(f"model: FAILED: no drifted wake: {wd.get('error') if isinstance(wd, dict) else wd}",
+              file=sys.stderr)
+        return 1
+    print(f"wake_drift_us = {max(w['cycles'] for w in wd) * worst_case.CLK_S * 1e6:.6g}")
+    print("detail: wake_drift_us, the longer of two warm starts with the lane model's passing "
+          "region moved after training (logic around the model, cycles of the 500 MHz clock "
+          "counted in the RTL run): " + "; ".join(
+              f"moved to ({w['dv']:+d} Vref, {w['dd']:+d} delay) codes from the trained model "
+              f"(from the centre ({w['from_vref']}, {w['from_delay']})): "
+              f"{w['cycles'] * worst_case.CLK_S * 1e6:.3f} us, {w['bursts']} bursts, trained "
+              f"{w['trained']} at ({w['vref']}, {w['delay']}), {w['model_errors']} model errors"
+              for w in wd)
+          + f"; read centring with {tr.codes_per_ui_q4 / 4:.2f} strobe delay codes per UI "
+          f"(the line's delays at every code, block run), delay centre found by "
+          f"{['the middle of its run', 'the crossing to the next eye less half a UI', 'the crossing to the last eye plus half a UI', '?'][tr.centre_how]}")
     print(f"detail: codes pu {pu} pd {pd} tpu {tpu} (ZQ state machine on the ZQ model), vref {vref} "
           f"delay {delay}, word alignment {tr.align_bits} bits (the logic's training in Icarus on "
           f"the model: {tr.bursts} bursts, {tr.train_ns / 1e3:.2f} us simulated); the model's own "

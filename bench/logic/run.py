@@ -138,6 +138,7 @@ def main(argv=None) -> int:
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
                      {"Width": width} if width else {}, f"block_{mod}"))
+    runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre", work / "centre_whole_eye", {"out": str(work / "centre_whole_eye" / "result.json")}, {}, ["centre_cuts", "centre_local", "cpui_known_answer"]))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"

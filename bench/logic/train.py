@@ -46,6 +46,11 @@ class Trained:
     wake: dict | None = None   # the warm start after it, when asked for (train(..., wake=True)):
                                # cycles (of the 500 MHz clock, counted in the RTL run), ns,
                                # bursts, trained, trace; or {'error': why} when it failed
+    wake_drift: list | dict | None = None  # with wake: the warm starts with the region moved
+                               # (tb_centre's wake_drift: dv, dd, cycles, ns, bursts, trained,
+                               # vref, delay, model_errors each), or {'error': why}
+    codes_per_ui_q4: int = 0   # the CENTRE register's value the training ran with (0: unknown)
+    centre_how: int = 0        # how the delay centre was found (reg_block CENTRE [9:8])
 
 
 class TrainError(RuntimeError):
@@ -103,22 +108,43 @@ def wake_of(res: dict, failed_cases: list) -> dict:
             "trace": [tuple(t) for t in res["trace"][res["wake_trace_from"]:]]}
 
 
-def train(zq, lane, work: Path, width: int = 16, wake: bool = False) -> Trained:
+def drift_of(res: dict, failed_cases: list) -> list | dict:
+    """The drifted warm starts' records (tb_centre's wake_drift), or {'error': ...}."""
+    if "wake_drift" in failed_cases or "wake_drift" not in res:
+        why = "failed" if "wake_drift" in failed_cases else "left no record"
+        return {"error": f"the drifted warm starts {why} (cases {failed_cases})"}
+    return list(res["wake_drift"])
+
+
+def train(zq, lane, work: Path, width: int = 16, wake: bool = False,
+          codes_per_ui_q4: int = 0) -> Trained:
     """Train the logic around the models; a simulation that cannot run raises TrainError. With
     wake, the same simulation then starts again warm (CTRL.warm: a wake from idle, from the
-    trained codes; tb_top's `wake` test) and Trained.wake holds its record. The logic runs as
-    it does without it: the warm start comes after the cold training has ended."""
+    trained codes; tb_top's `wake` test) and Trained.wake holds its record, then twice more with
+    the region moved (tb_centre's `wake_drift`: Trained.wake_drift). The logic runs as it does
+    without them: the warm starts come after the cold training has ended. codes_per_ui_q4 is
+    the CENTRE register's value (the strobe delay line's codes per UI in quarter codes,
+    bench.bringup.codes_per_ui_q4; 0: unknown, and a run cut by the delay range is centred on its
+    middle): the logic is built with it as the register's reset value (CentreCodesPerUiQ4), since
+    tb_top writes no CENTRE register."""
     case = case_for(zq, lane, work, expect={"trained": True})
+    params = {"Width": width, "CentreCodesPerUiQ4": int(codes_per_ui_q4)}
+    # tb_top's tests, then tb_centre's wake_drift (which drives tb_top's bench), in one simulation.
+    modules = "tb_top,bench.logic.tb_centre" if wake else "tb_top"
     try:
-        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
-                    testcase=["train", "wake"] if wake else "train")
+        r = sim.run(TOP, sim.RTL_FILES, modules, Path(work), case, parameters=params,
+                    testcase=["train", "wake", "wake_drift"] if wake else "train")
     except sim.SimError as e:
         raise TrainError(str(e)) from e
     res = parse_result(Path(case["out"]))
     # A training that ends in a flagged failure is a result (the flags say so), not an error.
     tr = to_trained(res)
+    tr.codes_per_ui_q4 = int(codes_per_ui_q4)
+    tr.centre_how = int(res.get("centre_how", 0))
     if wake:
-        tr.wake = wake_of(res, [n for n, ok in r.cases if not ok and n != "train"])
+        failed = [n for n, ok in r.cases if not ok and n != "train"]
+        tr.wake = wake_of(res, [n for n in failed if n != "wake_drift"])
+        tr.wake_drift = drift_of(res, failed)
     return tr
 
 

@@ -34,6 +34,9 @@ module dq_logic_top #(
   parameter int unsigned ZqSettleCycles  = 8,
   parameter int unsigned ZqTimeoutCycles = 64,
   parameter int unsigned CentreStepCodes = 4,
+  parameter int unsigned CentreLocalRings = 3,   // a failing warm start's local search, rings
+  parameter int unsigned CentreCodesPerUiQ4 = 0, // CENTRE's reset: the strobe delay codes per UI
+                                                 // in quarter codes (0: not known)
   parameter int unsigned PrbsBits        = 127,  // the training burst's PRBS7 bits
   parameter int unsigned SkipBits        = 8     // stream checker's margin at both ends
 ) (
@@ -42,7 +45,7 @@ module dq_logic_top #(
   input  logic                   clk_tx_i,
   input  logic                   clk_rx_i,
   // register bus
-  input  logic [3:0]             reg_addr_i,
+  input  logic [4:0]             reg_addr_i,
   input  logic                   reg_wr_i,
   input  logic [15:0]            reg_wdata_i,
   output logic [15:0]            reg_rdata_o,
@@ -95,6 +98,8 @@ module dq_logic_top #(
   logic [2:0]             zq_why;
   logic                   rc_start, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
+  logic [7:0]             rc_cpui;
+  logic [1:0]             rc_how;
   logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo;
   logic [2:0]             seq_fstep;
   logic [CodeWidth-1:0]   seq_vref, seq_delay;
@@ -119,7 +124,8 @@ module dq_logic_top #(
   reg_block #(
     .CodeWidth   (CodeWidth),
     .BitCntWidth (BitCntWidth),
-    .CntWidth    (CntWidth)
+    .CntWidth    (CntWidth),
+    .CodesPerUiQ4Reset (CentreCodesPerUiQ4)
   ) u_regs (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
@@ -139,6 +145,8 @@ module dq_logic_top #(
     .align_ovr_o   (align_ovr),
     .vref_init_o   (vref_init),
     .delay_init_o  (delay_init),
+    .codes_per_ui_o (rc_cpui),
+    .centre_how_i   (rc_how),
     .map_start_o     (map_start),
     .map_step_log2_o (map_step),
     .map_ack_o       (map_ack_reg),
@@ -192,7 +200,9 @@ module dq_logic_top #(
 
   read_centre #(
     .CodeWidth (CodeWidth),
-    .StepCodes (CentreStepCodes)
+    .StepCodes  (CentreStepCodes),
+    .LocalRings (CentreLocalRings),
+    .CpuiWidth  (8)
   ) u_centre (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
@@ -200,6 +210,7 @@ module dq_logic_top #(
     .warm_i        (rc_warm),
     .warm_vref_i   (t_vref),
     .warm_delay_i  (t_delay),
+    .codes_per_ui_i (rc_cpui),
     .burst_req_o   (rc_req),
     .burst_vref_o  (rc_vref),
     .burst_delay_o (rc_delay),
@@ -209,7 +220,8 @@ module dq_logic_top #(
     .done_o        (rc_done),
     .fail_o        (rc_fail),
     .vref_o        (rc_vref_c),
-    .delay_o       (rc_delay_c)
+    .delay_o       (rc_delay_c),
+    .how_o         (rc_how)
   );
 
   sequencer #(

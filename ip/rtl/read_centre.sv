@@ -38,7 +38,9 @@
 
 module read_centre #(
   parameter int unsigned CodeWidth = 6,
-  parameter int unsigned StepCodes = 4      // coarse grid step, codes (a power of 2, >= 2)
+  parameter int unsigned StepCodes = 4,     // coarse grid step, codes (a power of 2, >= 2)
+  parameter int unsigned LocalRings = 3,    // warm start: rings of the local search (0 to 7)
+  parameter int unsigned CpuiWidth = 8      // codes per UI, in quarter codes
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
@@ -46,6 +48,7 @@ module read_centre #(
   input  logic                 warm_i,      // with start_i: start from the warm codes
   input  logic [CodeWidth-1:0] warm_vref_i,
   input  logic [CodeWidth-1:0] warm_delay_i,
+  input  logic [CpuiWidth-1:0] codes_per_ui_i, // strobe delay codes per UI, quarter codes; 0: unknown
   output logic                 burst_req_o, // held until burst_ack_i
   output logic [CodeWidth-1:0] burst_vref_o,
   output logic [CodeWidth-1:0] burst_delay_o,
@@ -55,7 +58,9 @@ module read_centre #(
   output logic                 done_o,      // ended, either way; holds until the next start_i
   output logic                 fail_o,      // no passing point
   output logic [CodeWidth-1:0] vref_o,      // the centre
-  output logic [CodeWidth-1:0] delay_o
+  output logic [CodeWidth-1:0] delay_o,
+  output logic [1:0]           how_o        // the delay centre: 0 middle of the run, 1 crossing
+                                            // less half a UI, 2 crossing plus half a UI
 );
 
   localparam int unsigned NCodes  = 2 ** CodeWidth;
@@ -68,11 +73,14 @@ module read_centre #(
   typedef enum logic [3:0] {
     StIdle,
     StWarm,      // one burst at the warm codes
+    StLocal,     // warm start failed: next point of the local search (no burst)
+    StLocalB,    // one burst at a point of the local search
     StMap,       // one burst a coarse grid point
     StScan,      // next cell of the map
     StWalk,      // passing run from the cell in direction dir
     StEdge,      // refinement: an edge's search starts from pass_q (no burst)
     StFine,      // one burst a code of the refinement
+    StVerify,    // one burst at the delay centre from the crossing
     StDone,
     StFail
   } state_e;
@@ -101,6 +109,12 @@ module read_centre #(
   logic [CodeWidth-1:0]   fail_d, fail_q;                  // first failing code (bisecting)
   logic [CodeWidth-1:0]   hi_d, hi_q;                      // upper edge of the axis's run
   logic [CodeWidth-1:0]   vc_d, vc_q, dc_d, dc_q;          // centre
+  logic                   seek_d, seek_q;                  // searching the next eye's opening
+                                                           // (up) or the last eye's closure (down)
+  logic [CodeWidth-1:0]   lo_d, lo_q;                      // lower edge of the delay run
+  logic [1:0]             how_d, how_q;
+  logic [2:0]             lk_d, lk_q;                      // local search: ring,
+  logic signed [3:0]      lv_d, lv_q, ld_d, ld_q;          // and offsets in steps (Vref, delay)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -132,6 +146,12 @@ module read_centre #(
       hi_q      <= '0;
       vc_q      <= '0;
       dc_q      <= '0;
+      seek_q    <= 1'b0;
+      lo_q      <= '0;
+      how_q     <= 2'd0;
+      lk_q      <= '0;
+      lv_q      <= '0;
+      ld_q      <= '0;
     end else begin
       state_q   <= state_d;
       rlo_q     <= rlo_d;
@@ -161,6 +181,12 @@ module read_centre #(
       hi_q      <= hi_d;
       vc_q      <= vc_d;
       dc_q      <= dc_d;
+      seek_q    <= seek_d;
+      lo_q      <= lo_d;
+      how_q     <= how_d;
+      lk_q      <= lk_d;
+      lv_q      <= lv_d;
+      ld_q      <= ld_d;
     end
   end
 
@@ -227,11 +253,77 @@ module read_centre #(
   assign mid       = mid_wide[CodeWidth:1];
   assign one_apart = fdir_q ? (pass_q == fail_q + 1'b1) : (fail_q == pass_q + 1'b1);
 
+  // A cut run's centre from the crossing between two eyes. Seeking up (the run starts at code 0),
+  // pass_q is the last failing code above the run, so the next eye opens at pass_q + 1 (64 when
+  // none passes up to the range's end); seeking down (the run ends at the top code), the last eye
+  // closes at pass_q - 1 (-1 when none passes). The crossing is midway between that and the
+  // run's own edge, x2 / 2 codes; the eye's centre lies half a UI from it, before it seeking up
+  // (est_m) and after it seeking down (est_p); the other eye's centre is taken when that one falls
+  // outside the codes. Quarter codes throughout, rounded to the nearest code at the end.
+  logic [CodeWidth:0]   x2;                                // the crossing, twice in codes
+  logic [CodeWidth+2:0] c4m, c4p;                          // centres, quarter codes (+ 2)
+  logic                 ok_m, ok_p, est_ok;
+  logic [CodeWidth-1:0] est;
+  logic [1:0]           est_how;
+  always_comb begin
+    logic [CodeWidth+2:0] x4, half4;
+    x2    = fdir_q ? ({1'b0, lo_q} + {1'b0, pass_q} - 1'b1)
+                   : ({1'b0, hi_q} + {1'b0, pass_q} + 1'b1);
+    x4    = (CodeWidth+3)'(x2) << 1;
+    half4 = (CodeWidth+3)'(codes_per_ui_i >> 1);
+    ok_m  = (x4 + 3'd2) >= half4;
+    c4m   = x4 + 3'd2 - half4;
+    c4p   = x4 + 3'd2 + half4;
+    ok_p  = c4p[CodeWidth+2:2] <= (CodeWidth+1)'(MaxCode);
+    est_ok  = 1'b1;
+    est     = '0;
+    est_how = 2'd0;
+    if ((!fdir_q && ok_m) || (fdir_q && !ok_p && ok_m)) begin
+      est     = c4m[CodeWidth+1:2];
+      est_how = 2'd1;
+    end else if (ok_p) begin
+      est     = c4p[CodeWidth+1:2];
+      est_how = 2'd2;
+    end else begin
+      est_ok  = 1'b0;
+    end
+  end
+
+  // The local search's point: the warm codes plus (lv, ld) coarse steps, on ring lk and inside
+  // the codes; and the next point in ring order (delay inner), or the search's end.
+  int                   lpv, lpd;
+  logic                 lp_ok, l_last;
+  logic [2:0]           lk_n;
+  logic signed [3:0]    lv_n, ld_n;
+  always_comb begin
+    lpv   = int'(vc_q) + int'(lv_q) * int'(StepCodes);
+    lpd   = int'(dc_q) + int'(ld_q) * int'(StepCodes);
+    lp_ok = (lpv >= 0) && (lpv <= int'(MaxCode)) && (lpd >= 0) && (lpd <= int'(MaxCode)) &&
+            ((lv_q == $signed({1'b0, lk_q})) || (lv_q == -$signed({1'b0, lk_q})) ||
+             (ld_q == $signed({1'b0, lk_q})) || (ld_q == -$signed({1'b0, lk_q})));
+    lk_n   = lk_q;
+    lv_n   = lv_q;
+    ld_n   = ld_q + 4'sd1;
+    l_last = 1'b0;
+    if (ld_q == $signed({1'b0, lk_q})) begin
+      ld_n = -$signed({1'b0, lk_q});
+      lv_n = lv_q + 4'sd1;
+      if (lv_q == $signed({1'b0, lk_q})) begin
+        lk_n = lk_q + 1'b1;
+        lv_n = -$signed({1'b0, lk_n});
+        ld_n = -$signed({1'b0, lk_n});
+        l_last = (lk_q >= 3'(LocalRings));
+      end
+    end
+  end
+
   always_comb begin
     logic                 next_cell;
     logic                 edge_done;   // the edge under search is found: pass_q
     logic [CodeWidth:0]   run_sum;
     logic [CellW-1:0]     run_lo;      // mapping: the first cell of the run this cell ends
+    logic                 agree;       // refinement: the burst agrees with pass_q's result
+    logic                 vref_axis;   // the Vref axis's refinement starts (from vc_q, dc_d)
     state_d   = state_q;
     rlo_d     = rlo_q;
     rhi_d     = rhi_q;
@@ -260,6 +352,14 @@ module read_centre #(
     hi_d      = hi_q;
     vc_d      = vc_q;
     dc_d      = dc_q;
+    seek_d    = seek_q;
+    lo_d      = lo_q;
+    how_d     = how_q;
+    lk_d      = lk_q;
+    lv_d      = lv_q;
+    ld_d      = ld_q;
+    agree     = burst_pass_i ^ seek_q;
+    vref_axis = 1'b0;
     next_cell = 1'b0;
     edge_done = 1'b0;
     run_sum   = '0;
@@ -280,6 +380,8 @@ module read_centre #(
           have_d  = 1'b0;
           best_m_d = '0;
           best_s_d = '0;
+          seek_d  = 1'b0;
+          how_d   = 2'd0;
         end
       end
 
@@ -291,8 +393,44 @@ module read_centre #(
             fdir_d  = 1'b0;
             bis_d   = 1'b0;
             pass_d  = dc_q;
+          end else if (LocalRings > 0) begin
+            state_d = StLocal;          // the local search around the warm codes
+            lk_d    = 3'd1;
+            lv_d    = -4'sd1;
+            ld_d    = -4'sd1;
           end else begin
             state_d = StMap;
+          end
+        end
+      end
+
+      StLocal: begin
+        if (lp_ok) begin
+          state_d = StLocalB;
+        end else begin
+          lk_d = lk_n;
+          lv_d = lv_n;
+          ld_d = ld_n;
+          if (l_last) state_d = StMap;
+        end
+      end
+
+      StLocalB: begin
+        if (burst_ack_i) begin
+          if (burst_pass_i) begin
+            state_d = StEdge;           // the delay axis's upper edge, from the point found
+            vc_d    = CodeWidth'(lpv);
+            dc_d    = CodeWidth'(lpd);
+            axis_d  = 1'b0;
+            fdir_d  = 1'b0;
+            bis_d   = 1'b0;
+            pass_d  = CodeWidth'(lpd);
+          end else begin
+            if (l_last) state_d = StMap;
+            else state_d = StLocal;
+            lk_d    = lk_n;
+            lv_d    = lv_n;
+            ld_d    = ld_n;
           end
         end
       end
@@ -368,15 +506,28 @@ module read_centre #(
         end
       end
 
-      // One burst of an edge's search, at code_q.
+      // One burst of an edge's search, at code_q (seeking, a failing burst agrees).
       StFine: begin
         if (burst_ack_i) begin
           state_d = StEdge;
-          if (burst_pass_i) begin
+          if (agree) begin
             pass_d = code_q;
           end else begin
             fail_d = code_q;
             bis_d  = 1'b1;
+          end
+        end
+      end
+
+      // The delay centre from the crossing, tried once at the run's Vref; if it fails, the run's
+      // middle.
+      StVerify: begin
+        if (burst_ack_i) begin
+          vref_axis = 1'b1;
+          if (!burst_pass_i) begin
+            run_sum = {1'b0, lo_q} + {1'b0, hi_q};
+            dc_d    = run_sum[CodeWidth:1];
+            how_d   = 2'd0;
           end
         end
       end
@@ -411,11 +562,27 @@ module read_centre #(
       end
     end
 
-    // Refinement: an edge found. After the upper edge, the lower edge from the axis's centre; after
-    // the lower edge, the axis's centre is the middle of the run, and the Vref axis follows (from
-    // the new delay code), or the search ends.
+    // Refinement: an edge found. After the upper edge, the lower edge from the axis's centre. After
+    // the delay axis's lower edge: a run that touches code 0 (or the top code) but not both, with
+    // the codes per UI known, is cut by the delay line's range, and the next eye's opening above it
+    // (or the last eye's closure below it) is sought; the delay centre is half a UI from the
+    // crossing (est), tried once (StVerify); otherwise, and when no estimate falls inside the
+    // codes, the middle of the run. Then the Vref axis follows (from the new delay code); after
+    // its lower edge, Vref is the middle of its run and the search ends.
     if (edge_done) begin
-      if (!fdir_q) begin
+      if (seek_q) begin
+        seek_d = 1'b0;
+        if (est_ok) begin
+          dc_d    = est;
+          how_d   = est_how;
+          state_d = StVerify;
+        end else begin
+          run_sum   = {1'b0, lo_q} + {1'b0, hi_q};
+          dc_d      = run_sum[CodeWidth:1];
+          how_d     = 2'd0;
+          vref_axis = 1'b1;
+        end
+      end else if (!fdir_q) begin
         hi_d    = pass_q;
         fdir_d  = 1'b1;
         bis_d   = 1'b0;
@@ -424,29 +591,56 @@ module read_centre #(
       end else begin
         run_sum = {1'b0, pass_q} + {1'b0, hi_q};
         if (!axis_q) begin
-          dc_d    = run_sum[CodeWidth:1];
-          axis_d  = 1'b1;
-          fdir_d  = 1'b0;
-          bis_d   = 1'b0;
-          pass_d  = vc_q;
-          state_d = StEdge;
+          lo_d = pass_q;
+          if ((codes_per_ui_i != '0) && (pass_q == '0) && (hi_q != MaxCode)) begin
+            seek_d  = 1'b1;             // the next eye's opening, up from the failing hi + 1
+            fdir_d  = 1'b0;
+            bis_d   = 1'b0;
+            pass_d  = hi_q + 1'b1;
+            state_d = StEdge;
+          end else if ((codes_per_ui_i != '0) && (hi_q == MaxCode) && (pass_q != '0)) begin
+            seek_d  = 1'b1;             // the last eye's closure, down from the failing lo - 1
+            fdir_d  = 1'b1;
+            bis_d   = 1'b0;
+            pass_d  = pass_q - 1'b1;
+            state_d = StEdge;
+          end else begin
+            dc_d      = run_sum[CodeWidth:1];
+            how_d     = 2'd0;
+            vref_axis = 1'b1;
+          end
         end else begin
           vc_d    = run_sum[CodeWidth:1];
           state_d = StDone;
         end
       end
     end
+
+    if (vref_axis) begin
+      axis_d  = 1'b1;
+      fdir_d  = 1'b0;
+      bis_d   = 1'b0;
+      seek_d  = 1'b0;
+      pass_d  = vc_q;
+      state_d = StEdge;
+    end
   end
 
-  assign burst_req_o   = (state_q == StWarm) || (state_q == StMap) || (state_q == StFine);
+  assign burst_req_o   = (state_q == StWarm) || (state_q == StLocalB) || (state_q == StMap) ||
+                         (state_q == StFine) || (state_q == StVerify);
   assign burst_vref_o  = (state_q == StMap) ? cell_code(iv_q) :
-                         (state_q == StWarm) ? vc_q : (axis_q ? code_q : vc_q);
+                         (state_q == StLocalB) ? CodeWidth'(lpv) :
+                         (state_q == StWarm || state_q == StVerify) ? vc_q :
+                         (axis_q ? code_q : vc_q);
   assign burst_delay_o = (state_q == StMap) ? cell_code(id_q) :
-                         (state_q == StWarm) ? dc_q : (axis_q ? dc_q : code_q);
+                         (state_q == StLocalB) ? CodeWidth'(lpd) :
+                         (state_q == StWarm || state_q == StVerify) ? dc_q :
+                         (axis_q ? dc_q : code_q);
   assign busy_o        = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
   assign done_o        = (state_q == StDone) || (state_q == StFail);
   assign fail_o        = (state_q == StFail);
   assign vref_o        = vc_q;
   assign delay_o       = dc_q;
+  assign how_o         = how_q;
 
 endmodule

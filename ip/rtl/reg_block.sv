@@ -25,17 +25,23 @@
 //                   [13] map done, [14] map time-out, [15] map busy; a write (any data) says the
 //                   point has been read, and the next point runs
 //  14 MAP_ERRS  RO  the point's errors;  15 MAP_BITS  RO  its bits checked
+//  16 CENTRE    RW  [7:0] the strobe delay line's codes per UI, in quarter codes (reset
+//                   CodesPerUiQ4Reset; 0: not known, and read centring takes a cut run's middle);
+//                   RO [9:8] how the trained delay centre was found (0 the middle of the run, 1 the
+//                   crossing to the next eye less half a UI, 2 the crossing to the last eye plus
+//                   half a UI)
 //
 // Bench: bench/logic/tb_top.py (register read-back and overrides) and the reset test.
 
 module reg_block #(
   parameter int unsigned CodeWidth   = 6,
   parameter int unsigned BitCntWidth = 12,
-  parameter int unsigned CntWidth    = 16
+  parameter int unsigned CntWidth    = 16,
+  parameter int unsigned CodesPerUiQ4Reset = 0   // CENTRE's reset value
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
-  input  logic [3:0]             addr_i,
+  input  logic [4:0]             addr_i,
   input  logic                   wr_i,
   input  logic [15:0]            wdata_i,
   output logic [15:0]            rdata_o,
@@ -52,6 +58,8 @@ module reg_block #(
   output logic [BitCntWidth-1:0] align_ovr_o,
   output logic [CodeWidth-1:0]   vref_init_o,
   output logic [CodeWidth-1:0]   delay_init_o,
+  output logic [7:0]             codes_per_ui_o,
+  input  logic [1:0]             centre_how_i,
   output logic                   map_start_o,
   output logic [2:0]             map_step_log2_o,
   output logic                   map_ack_o,
@@ -82,22 +90,23 @@ module reg_block #(
   input  logic [CntWidth-1:0]    wbits_i
 );
 
-  localparam logic [3:0] AddrCtrl     = 4'd0;
-  localparam logic [3:0] AddrStatus   = 4'd1;
-  localparam logic [3:0] AddrZq       = 4'd2;
-  localparam logic [3:0] AddrZqOvr    = 4'd3;
-  localparam logic [3:0] AddrRead     = 4'd4;
-  localparam logic [3:0] AddrReadOvr  = 4'd5;
-  localparam logic [3:0] AddrAlign    = 4'd6;
-  localparam logic [3:0] AddrAlignOvr = 4'd7;
-  localparam logic [3:0] AddrErrs     = 4'd8;
-  localparam logic [3:0] AddrBits     = 4'd9;
-  localparam logic [3:0] AddrWerrs    = 4'd10;
-  localparam logic [3:0] AddrWbits    = 4'd11;
-  localparam logic [3:0] AddrInit     = 4'd12;
-  localparam logic [3:0] AddrMapPoint = 4'd13;
-  localparam logic [3:0] AddrMapErrs  = 4'd14;
-  localparam logic [3:0] AddrMapBits  = 4'd15;
+  localparam logic [4:0] AddrCtrl     = 5'd0;
+  localparam logic [4:0] AddrStatus   = 5'd1;
+  localparam logic [4:0] AddrZq       = 5'd2;
+  localparam logic [4:0] AddrZqOvr    = 5'd3;
+  localparam logic [4:0] AddrRead     = 5'd4;
+  localparam logic [4:0] AddrReadOvr  = 5'd5;
+  localparam logic [4:0] AddrAlign    = 5'd6;
+  localparam logic [4:0] AddrAlignOvr = 5'd7;
+  localparam logic [4:0] AddrErrs     = 5'd8;
+  localparam logic [4:0] AddrBits     = 5'd9;
+  localparam logic [4:0] AddrWerrs    = 5'd10;
+  localparam logic [4:0] AddrWbits    = 5'd11;
+  localparam logic [4:0] AddrInit     = 5'd12;
+  localparam logic [4:0] AddrMapPoint = 5'd13;
+  localparam logic [4:0] AddrMapErrs  = 5'd14;
+  localparam logic [4:0] AddrMapBits  = 5'd15;
+  localparam logic [4:0] AddrCentre   = 5'd16;
   localparam logic [CodeWidth-1:0] InitCode = CodeWidth'(2 ** (CodeWidth - 1));
 
   logic                   start_d, start_q;
@@ -108,6 +117,7 @@ module reg_block #(
   logic [CodeWidth-1:0]   vref_ovr_d, vref_ovr_q, delay_ovr_d, delay_ovr_q;
   logic [BitCntWidth-1:0] align_ovr_d, align_ovr_q;
   logic [CodeWidth-1:0]   vref_init_d, vref_init_q, delay_init_d, delay_init_q;
+  logic [7:0]             cpui_d, cpui_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -123,6 +133,7 @@ module reg_block #(
       align_ovr_q  <= '0;
       vref_init_q  <= InitCode;
       delay_init_q <= InitCode;
+      cpui_q       <= 8'(CodesPerUiQ4Reset);
     end else begin
       start_q      <= start_d;
       mstart_q     <= mstart_d;
@@ -136,6 +147,7 @@ module reg_block #(
       align_ovr_q  <= align_ovr_d;
       vref_init_q  <= vref_init_d;
       delay_init_q <= delay_init_d;
+      cpui_q       <= cpui_d;
     end
   end
 
@@ -152,6 +164,7 @@ module reg_block #(
     align_ovr_d  = align_ovr_q;
     vref_init_d  = vref_init_q;
     delay_init_d = delay_init_q;
+    cpui_d       = cpui_q;
     if (wr_i) begin
       unique case (addr_i)
         AddrCtrl: begin
@@ -174,6 +187,7 @@ module reg_block #(
           mstep_d      = wdata_i[14:12];
         end
         AddrMapPoint: mack_d = 1'b1;
+        AddrCentre:   cpui_d = wdata_i[7:0];
         default: ;
       endcase
     end
@@ -200,6 +214,7 @@ module reg_block #(
                                map_delay_i, map_vref_i};
       AddrMapErrs:  rdata_o[CntWidth-1:0] = map_errs_i;
       AddrMapBits:  rdata_o[CntWidth-1:0] = map_bits_i;
+      AddrCentre:   rdata_o[9:0] = {centre_how_i, cpui_q};
       default:      rdata_o = '0;
     endcase
   end
@@ -219,5 +234,6 @@ module reg_block #(
   assign align_ovr_o  = align_ovr_q;
   assign vref_init_o  = vref_init_q;
   assign delay_init_o = delay_init_q;
+  assign codes_per_ui_o = cpui_q;
 
 endmodule
