@@ -153,7 +153,7 @@ def main(argv=None) -> int:
             cases += r.tests
             failures += r.failed
             bad = [n for n, ok in r.cases if not ok]
-            if tmod == "tb_blocks":
+            if tmod in ("tb_blocks", "tb_centre"):
                 line = "known-answer test of the block"
             elif tmod == "tb_zq":
                 res = read_json(w / "result.json")
