@@ -22,9 +22,7 @@ import json
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-import numpy as np
-
-from bench.logic.train import Trained, TrainError, train
+from bench.logic.train import CodesPerUiError, Trained, TrainError, codes_per_ui_q4, train
 from bench.zq_fsm import FsmError, FsmResult, run_fsm
 from meas import characterise, ngspice, zq_char
 from model.lane_model import LaneModel
@@ -32,33 +30,6 @@ from model.params import LaneParams
 from model.zq import ZqModel
 
 WIDTH = 16   # the product's word width (the logic's loop bench runs at 8)
-
-
-class CodesPerUiError(ValueError):
-    """The strobe line's record gives no usable codes per UI."""
-
-
-def codes_per_ui_q4(params) -> int:
-    """The strobe delay line's codes per UI in quarter codes, for the CENTRE register:
-    4 UI / s, with s the line's mean step (s) over its codes, (t(63) - t(0)) / 63, averaged
-    over both clock edges' lines (t_out and t_outb of model.params.StrobeParams, measured on the
-    transistors at the corner by meas.characterise). Raises CodesPerUiError on a record of other
-    than 64 codes, a line that does not rise, or one shorter than a UI (more than 63.75 codes
-    a UI does not fit the register's 8 bits)."""
-    spans = []
-    for name in ("t_out", "t_outb"):
-        t = np.asarray(getattr(params.strobe, name), dtype=float)
-        if t.shape != (64,) or not np.all(np.isfinite(t)):
-            raise CodesPerUiError(f"strobe line {name}: {t.size} codes recorded, 64 expected")
-        if not t[-1] > t[0]:
-            raise CodesPerUiError(f"strobe line {name} does not rise from code 0 to 63")
-        spans.append(float(t[-1] - t[0]))
-    step = float(np.mean(spans)) / 63.0
-    q4 = int(round(4.0 * float(params.ui) / step))
-    if not 1 <= q4 <= 255:
-        raise CodesPerUiError(f"{q4 / 4:.2f} codes per UI ({step * 1e12:.2f} ps a code): the "
-                              "line is shorter than a UI, or the register cannot hold it")
-    return q4
 
 
 class BringUpError(RuntimeError):

@@ -18,6 +18,8 @@ from __future__ import annotations
 
 import json
 import pickle
+
+import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -51,6 +53,44 @@ class Trained:
                                # vref, delay, model_errors each), or {'error': why}
     codes_per_ui_q4: int = 0   # the CENTRE register's value the training ran with (0: unknown)
     centre_how: int = 0        # how the delay centre was found (reg_block CENTRE [9:8])
+
+
+class CodesPerUiError(ValueError):
+    """The strobe line's record gives no usable codes per UI."""
+
+
+def codes_per_ui_q4(params) -> int:
+    """The strobe delay line's codes per UI in quarter codes, for the CENTRE register:
+    4 UI / s, with s the line's mean step (s) over its codes, (t(63) - t(0)) / 63, averaged
+    over both clock edges' lines (t_out and t_outb of model.params.StrobeParams, measured on the
+    transistors at the corner by meas.characterise). Raises CodesPerUiError on a record of other
+    than 64 codes, a line that does not rise, or one shorter than a UI (more than 63.75 codes
+    a UI does not fit the register's 8 bits)."""
+    spans = []
+    for name in ("t_out", "t_outb"):
+        t = np.asarray(getattr(params.strobe, name), dtype=float)
+        if t.shape != (64,) or not np.all(np.isfinite(t)):
+            raise CodesPerUiError(f"strobe line {name}: {t.size} codes recorded, 64 expected")
+        if not t[-1] > t[0]:
+            raise CodesPerUiError(f"strobe line {name} does not rise from code 0 to 63")
+        spans.append(float(t[-1] - t[0]))
+    step = float(np.mean(spans)) / 63.0
+    q4 = int(round(4.0 * float(params.ui) / step))
+    if not 1 <= q4 <= 255:
+        raise CodesPerUiError(f"{q4 / 4:.2f} codes per UI ({step * 1e12:.2f} ps a code): the "
+                              "line is shorter than a UI, or the register cannot hold it")
+    return q4
+
+
+def codes_per_ui_of(lane) -> int:
+    """codes_per_ui_q4 of a lane model's measured strobe line (lane.p, or lane.model.p for a
+    wrapper such as bench.selftest_map.TabulatedLane); 0 (not known) for a model without one,
+    such as the stand-in."""
+    for obj in (lane, getattr(lane, "model", None)):
+        p = getattr(obj, "p", None)
+        if p is not None and getattr(p, "strobe", None) is not None:
+            return codes_per_ui_q4(p)
+    return 0
 
 
 class TrainError(RuntimeError):
@@ -117,7 +157,7 @@ def drift_of(res: dict, failed_cases: list) -> list | dict:
 
 
 def train(zq, lane, work: Path, width: int = 16, wake: bool = False,
-          codes_per_ui_q4: int = 0) -> Trained:
+          codes_per_ui_q4: int | None = None) -> Trained:
     """Train the logic around the models; a simulation that cannot run raises TrainError. With
     wake, the same simulation then starts again warm (CTRL.warm: a wake from idle, from the
     trained codes; tb_top's `wake` test) and Trained.wake holds its record, then twice more with
@@ -149,17 +189,20 @@ def train(zq, lane, work: Path, width: int = 16, wake: bool = False,
 
 
 def self_test_map(zq, lane, work: Path, width: int = 16, step_log2: int = 2,
-                  tx_quiet: bool = False) -> dict:
+                  tx_quiet: bool = False, codes_per_ui_q4: int | None = None) -> dict:
     """Train, then run the RTL's self-test error map (every 2^step_log2-th code of both axes);
     tx_quiet stops the bench's transmit clock and ZQ comparator process while the map runs (both
     idle then; it saves about a third of the map's CPU time). Returns {'trained': Trained, 'points': [(vref, delay, errors, bits, model_errors)], 'map':
     array [vref index, delay index] of the RTL's error counts}; the counts are the RTL's, each held
     to a reference of its checker on the same stream by the bench (a mismatch fails the run)."""
     import numpy as np
+    if codes_per_ui_q4 is None:            # the read centring as train() runs it
+        codes_per_ui_q4 = codes_per_ui_of(lane)
     case = case_for(zq, lane, work, expect={"trained": True}, map_step_log2=step_log2,
                     map_tx_quiet=bool(tx_quiet))
     try:
-        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case,
+                    parameters={"Width": width, "CentreCodesPerUiQ4": int(codes_per_ui_q4)},
                     testcase=["train", "error_map"])
     except sim.SimError as e:
         raise TrainError(str(e)) from e
@@ -179,8 +222,9 @@ def train_and_wake(zq, lane, work: Path, width: int = 16) -> tuple[Trained, floa
     fails raises TrainError. The wake time includes ZQ calibration and the bench's read latency of
     3 ns a burst (tb_top.STROBE_LATENCY_PS)."""
     case = case_for(zq, lane, work, expect={"trained": True})
+    params = {"Width": width, "CentreCodesPerUiQ4": codes_per_ui_of(lane)}
     try:
-        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters={"Width": width},
+        r = sim.run(TOP, sim.RTL_FILES, "tb_top", Path(work), case, parameters=params,
                     testcase=["train", "wake"])
     except sim.SimError as e:
         raise TrainError(str(e)) from e

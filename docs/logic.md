@@ -80,7 +80,8 @@ the flagged failure when R_zq is out of range low or high (`zq_track_low`, `zq_t
 A warm start (CTRL.warm with start, from a trained state: a wake from idle) runs the same steps
 with the same time-outs, but ZQ is the tracking calibration from the trained codes, the alignment
 search starts at the trained codes, and the centring first tries one burst there: if it passes,
-only step 3's refinement runs from there; if not, the centring runs cold.
+only the refinement runs from there; if not, a local search around the trained codes (read
+centring, step 5), and the centring runs cold only when that finds no passing point.
 
 A failure sets fail, the step (STATUS[5:3]: 1 ZQ, 2 alignment, 3 centring, 4 re-alignment, 5 check)
 and, when it was a time-out, STATUS[6]. Each burst: codes set, a settle wait, rx_en high until the
@@ -119,31 +120,87 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    directions up to the first cell outside its row's run or the edge; its margin is the least of the
    four; the cell of the largest margin wins (ties: the larger sum of the four runs, then the first
    in scan order). No passing cell: failure. When every row holds at most one run this is the centre
-   of the whole map's pass bits. The cut to per-row runs made no difference on the logic bench
-   (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`, tt case model): the same 680 bursts,
-   burst for burst (Vref, delay, errors), through the cold training, the wake and the moved region's
-   wake, and the same centres (25, 14) and (46, 26), as the whole map's search of commit 4705b6e;
-   Yosys's generic synthesis of `read_centre` alone (`synth -flatten`) gave 1,757 cells against
-   3,156 (252 flops against 350).
+   of the whole map's pass bits. The cut to per-row runs made no difference to the bursts on the
+   logic bench's tt case model (`signoff sim signoff/dataslice.toml logic --corner tt -j 1` at
+   commit a86bbc5, whose top cases run with CENTRE 0, against the whole map's search in the same
+   bench at commit 4705b6e): the cold training's and the wake's 382 bursts the same burst for
+   burst (Vref, delay, errors), the same centre (25, 14); the cold training's scan walks fewer
+   cells (a row's shorter run is gone), 22.88 us of simulated training against 24.86 us. Yosys's
+   generic synthesis of `read_centre` alone (`synth -flatten`, no Liberty) gave 1,757 cells (252
+   flops) for the cut of commit 13351be against 3,156 (350 flops) for the whole map, and 2,303 (272
+   flops) with the whole-eye centring and the local search below (commit a86bbc5).
 3. Refinement at full resolution: at the winner's Vref, the upper and then the lower edge of the
-   passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1. At
-   that delay, the same along Vref. Each edge is found in coarse steps and then by bisection: from
-   the last passing code p, p +- 4 codes (StepCodes, clipped to 0..63) one burst each until one fails
-   (f) or the range's end passes; then the midpoint (p + f) >> 1 replaces whichever of p and f it
-   agrees with until they are one code apart, and the edge is p. An edge of a run of n codes takes
-   about n / 4 + 2 bursts instead of n + 1. The edge is the one a walk of one code a burst would find
-   (the last passing code before the first failing one) whenever no code within 4 codes beyond that
-   first failing code passes: a failing hole in the run narrower than a step next to the edge may be
-   stepped over, and the edge found lies beyond it (`block_read_centre` of the logic bench shows both
-   on made-up regions). The cold and the warm start share this refinement. The result is a point
-   that passed, in the middle of the run found on each axis.
+   passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1,
+   unless the run is cut by the delay line's range (step 4). At that delay, the same along Vref.
+   Each edge is found in coarse steps and then by bisection: from the last passing code p, p +- 4
+   codes (StepCodes, clipped to 0..63) one burst each until one fails (f) or the range's end passes;
+   then the midpoint (p + f) >> 1 replaces whichever of p and f it agrees with until they are one
+   code apart, and the edge is p. An edge of a run of n codes takes about n / 4 + 2 bursts instead
+   of n + 1. The edge is the one a walk of one code a burst would find (the last passing code before
+   the first failing one) whenever no code within 4 codes beyond that first failing code passes: a
+   failing hole in the run narrower than a step next to the edge may be stepped over, and the edge
+   found lies beyond it (`block_read_centre` of the logic bench shows both on made-up regions). The
+   cold and the warm start share this refinement. The result is a point that passed, in the middle
+   of the run found on each axis (on the delay axis, of the whole eye: step 4).
+4. The whole eye along delay. A delay run that touches code 0 but not 63 (or 63 but not 0) is cut
+   by the line's range: its other edge lies outside the codes, and its middle is not the eye's. The
+   centring then finds, with the same coarse steps and bisection, the next eye's opening above the
+   run (the first passing code above hi, 64 when none passes up to 63), or the last eye's closure
+   below it (the last passing code below lo, -1 when none), at the same Vref. Midway between the
+   run's own edge and that one is the crossing between the two eyes; the eye's centre is half a UI
+   before it (a run cut at 0) or after it (cut at 63): delay = round(crossing -+ U / 2), with U the
+   line's codes per UI from the CENTRE register. When that falls outside 0..63 the other eye's
+   centre, half a UI on the other side of the crossing, is taken (the word alignment that follows
+   finds the burst's start again). The code found is tried once (one burst at the run's Vref); if it
+   fails, or the register holds 0 (codes per UI not known), the delay is the run's middle as before.
+   CENTRE[9:8] reads how the centre was found (0 the middle, 1 the crossing less half a UI, 2 the
+   crossing plus half a UI). It costs about 5 to 9 bursts more when the run is cut.
+   Why this and not another: the passing runs at the trained Vref reach code 0 at tt and ff (the
+   strobe line's first code already samples after the eye opens), so the middle of the cut run
+   samples late by half the missing part. Swapping to the other strobe edge moves nothing, since
+   both edges are used, one slicer each, and the line's range or a selectable half-UI stage is a
+   change of the strobe line's circuit, which is not made here. Centring on the closure alone
+   (closure less half the eye's width) needs the eye's width, which a cut run does not give; the
+   crossing to the next eye needs only the line's codes per UI, and the delay line reaches the next
+   eye's opening at every corner (its range is more than a UI, the delay range row's limit of
+   125 ps). The eye is taken as symmetric about its centre in time: the crossing's estimate is the
+   midpoint of the failing gap between the two eyes, at the trained Vref.
+   What is measured and where: the codes per UI come from the strobe line's delay at every code,
+   measured on the transistors at the corner by the bring-up's block runs (meas/characterise.py;
+   `t_out` and `t_outb` of the lane model's strobe parameters, both edges' lines):
+   U = 4 UI / s quarter codes, s = (t(63) - t(0)) / 63 averaged over both lines
+   (`bench.bringup.codes_per_ui_q4`, which fails on a record of other than 64 codes, a falling
+   line or one shorter than a UI). As a DDR PHY's master delay line measures its codes per clock,
+   firmware writes it into CENTRE (address 16, [7:0], quarter codes, up to 63.75 codes a UI); in
+   the benches the logic is built with it as the register's reset value (parameter
+   CentreCodesPerUiQ4 of `dq_logic_top`, 0 by default), since the top bench writes no CENTRE
+   register (`bench.logic.train.train(..., codes_per_ui_q4=...)`, called so by the bring-up). The
+   logic bench's top cases run with 0 (the run's middle, as before); its `centre_whole_eye`
+   simulation (`bench/logic/tb_centre.py`) holds the whole-eye centring to hand-worked answers
+   around made-up periodic eyes: a run cut at 0 (centre 10 = the eye's own), the same with the
+   register at 0 (the middle, 14), a run cut at 63 (55), a cut run whose eye centre lies below code
+   0 (the next eye's centre, 55), one eye with no opening in range (the opening taken as 64: 18),
+   an estimate that fails its burst (the middle, 14), and a cold start (10); and the codes per UI
+   on a made-up line (50 codes a UI, 200 quarter codes, for 2.5 ps a code at 125 ps; both lines
+   averaged in either order; a short line and a short record fail).
+5. Warm start (a wake from idle, CTRL.warm). One burst at the trained codes; if it passes, the
+   refinement (3, 4) runs from there. If it fails, a local search: the points of square rings of
+   4 codes (StepCodes) around the trained codes, ring 1 (8 points), ring 2 (16), ring 3 (24)
+   (LocalRings = 3: up to 12 codes on either axis), points outside 0..63 skipped, one burst each,
+   delay inner; the first that passes starts the refinement. Only when none of them passes does
+   the centring run cold (the map). tb_centre's `centre_local` holds it to two made-up cases: the
+   cut-at-0 region moved by +24 Vref codes (the trained point fails; found at ring 1's sixth
+   point, centre (48, 10) in 34 bursts against 321 for the cold path) and moved by +40 (no
+   passing point within 12 codes: the map runs, 321 bursts, centre (56, 10)).
 
 ## Registers (`reg_block`, 16-bit)
 
 0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR,
 4 READ (trained vref, delay), 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 ERRS, 9 BITS, 10 WERRS, 11 WBITS
 (last burst's counts), 12 INIT (initial codes, map step), 13 MAP_POINT (a write acknowledges the
-point), 14 MAP_ERRS, 15 MAP_BITS. The bit fields are in the header of `ip/rtl/reg_block.sv`.
+point), 14 MAP_ERRS, 15 MAP_BITS, 16 CENTRE (the strobe delay line's codes per UI in quarter codes,
+and how the delay centre was found: read centring, step 4); the address is 5 bits. The bit fields
+are in the header of `ip/rtl/reg_block.sv`.
 
 ## Training function
 
@@ -251,7 +308,8 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
   than a step, next to its edge, and then find an edge beyond it (read centring, step 3); the
   one-code walk it replaced would have stopped at the hole. The warm start's time still grows with
   the eye's width, by one burst for every 4 codes of each run.
-- A warm start whose trained point fails runs the cold centring (the 256-point map): about 24 us
-  on the tt case model (`wake_moved`), not the wake's 2 us.
+- A warm start whose trained point fails searches up to 48 points within 12 codes of it before it
+  runs the cold centring (the 256-point map): the region moved by more than that (and the trained
+  point failing) still takes the cold path's time, about 24 us on the tt case model.
 - The tracking ZQ calibration follows a drift a code a step; a large drift (the out-of-range
   cases walk to an end of the range) takes up to 63 steps of 9 cycles a pass.
