@@ -18,6 +18,8 @@ a few cycles, its pass bit from a made-up passing region):
                                   taken as 64, the crossing at 42, the centre 42 - 24 = 18, how_o 1;
                     cut at 0, the estimate fails (a failing code at 10 inside the run [0, 28]):
                                   the run's middle 14, how_o 0;
+                    not cut, the run [5, 30]: its middle 17.5 rounded to the nearest code, 18,
+                                  with the codes per UI known; 17, (lo + hi) >> 1 as before, without;
                   every case from a warm start (one burst there, then the refinement), Vref
                   centre 30; and a cold start (the map) on the cut-at-0 region.
   centre_local    a warm start whose point fails: the local search around it (rings of 4 codes,
@@ -117,6 +119,10 @@ async def centre_cuts(dut):
         ("cut at 0, estimate fails", eyes(10, 18, 48, hole=10), True, 30, 16, 4 * 48,
          (30, 14, 0)),
         ("cut at 0, cold start", eyes(10, 18, 48), False, 0, 0, 4 * 48, (30, 10, 1)),
+        ("not cut, odd sum", lambda v, d: 10 <= v <= 50 and 5 <= d <= 30, True, 30, 20, 4 * 48,
+         (30, 18, 0)),
+        ("not cut, odd sum, codes per UI unknown", lambda v, d: 10 <= v <= 50 and 5 <= d <= 30,
+         True, 30, 20, 0, (30, 17, 0)),
     ]
     bad, log = [], []
     for name, passes, warm, v0, d0, q4, want in cases:

@@ -48,7 +48,7 @@ module read_centre #(
   input  logic                 warm_i,      // with start_i: start from the warm codes
   input  logic [CodeWidth-1:0] warm_vref_i,
   input  logic [CodeWidth-1:0] warm_delay_i,
-  input  logic [CpuiWidth-1:0] codes_per_ui_i, // strobe delay codes per UI, quarter codes; 0: unknown
+  input  logic [CpuiWidth-1:0] codes_per_ui_i, // codes per UI, quarter codes; 0: unknown
   output logic                 burst_req_o, // held until burst_ack_i
   output logic [CodeWidth-1:0] burst_vref_o,
   output logic [CodeWidth-1:0] burst_delay_o,
@@ -233,6 +233,17 @@ module read_centre #(
     if (run3 < margin) margin = run3;
     rsum = (CellW+3)'(run_q[0]) + (CellW+3)'(run_q[1]) + (CellW+3)'(run_q[2]) + (CellW+3)'(run3);
   end
+
+  // The delay run's middle: with the codes per UI known (whole-eye centring), rounded to the
+  // nearest code (half up), as the cut run's centre is; else (lo + hi) >> 1, as before.
+  function automatic logic [CodeWidth-1:0] d_middle(input logic [CodeWidth-1:0] lo,
+                                                    input logic [CodeWidth-1:0] hi,
+                                                    input logic whole_eye);
+    logic [CodeWidth:0] sum;
+    if (whole_eye) sum = {1'b0, lo} + {1'b0, hi} + 1'b1;
+    else sum = {1'b0, lo} + {1'b0, hi};
+    return sum[CodeWidth:1];
+  endfunction
 
   // The axis under refinement: its centre code.
   logic [CodeWidth-1:0] centre_now;
@@ -525,8 +536,7 @@ module read_centre #(
         if (burst_ack_i) begin
           vref_axis = 1'b1;
           if (!burst_pass_i) begin
-            run_sum = {1'b0, lo_q} + {1'b0, hi_q};
-            dc_d    = run_sum[CodeWidth:1];
+            dc_d    = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
             how_d   = 2'd0;
           end
         end
@@ -577,8 +587,7 @@ module read_centre #(
           how_d   = est_how;
           state_d = StVerify;
         end else begin
-          run_sum   = {1'b0, lo_q} + {1'b0, hi_q};
-          dc_d      = run_sum[CodeWidth:1];
+          dc_d      = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
           how_d     = 2'd0;
           vref_axis = 1'b1;
         end
@@ -605,7 +614,7 @@ module read_centre #(
             pass_d  = pass_q - 1'b1;
             state_d = StEdge;
           end else begin
-            dc_d      = run_sum[CodeWidth:1];
+            dc_d      = d_middle(pass_q, hi_q, codes_per_ui_i != '0);
             how_d     = 2'd0;
             vref_axis = 1'b1;
           end

@@ -218,7 +218,15 @@ transmit clock and ZQ comparator process while the map runs: both are idle then,
 checks, and the map costs about a third less); `train_and_wake(zq, lane, work, width)`
 trains, then starts again warm, and gives the wake's simulated time. `train(..., wake=True)` runs
 the same warm start in the training's own simulation and keeps its cycles, time, bursts and trace
-apart from the cold training's (`Trained.wake`): the model bench's `wake_us` (docs/model.md). Each
+apart from the cold training's (`Trained.wake`): the model bench's `wake_us` (docs/model.md); then,
+in the same simulation, `bench/logic/tb_centre.py`'s `wake_drift` starts it warm twice more, with
+the lane model's passing region moved by +2 Vref and +4 delay codes after training and then moved
+back (a drift of -2 and -4 from the first's centre), each required to end trained at a point
+with no model errors (`Trained.wake_drift`): the model bench's `wake_drift_us` is the longer of
+the two, with a `detail:` line that states the drift. `train(..., codes_per_ui_q4=None)` builds
+the logic with the CENTRE register's reset value set to the strobe line's codes per UI measured in
+the lane model (`codes_per_ui_of`; the bring-up passes its own, the same figure), and the
+self-test map's training does the same, so both train alike. Each
 trace entry is (step, Vref code, delay code, errors, simulated ns at the burst's end). The model
 bench's map over every code pair (`bench/selftest_map.py`) is in the model's page.
 
