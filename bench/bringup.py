@@ -10,7 +10,9 @@ another bench or kept between runs):
      model built from them (model.lane_model.LaneModel).
   4. Training: the whole logic (ip/rtl/dq_logic_top.sv) in Icarus around both models
      (bench.logic.train.train): ZQ again, read alignment, read centring over Vref and strobe delay,
-     re-alignment and the check. Its ZQ codes must equal those of step 2, on which the model was
+     re-alignment and the check. The read centring is given the strobe delay line's codes per UI
+     measured in step 3 (codes_per_ui_q4: the line's delay at every code on the transistors at
+     this corner), as firmware would write it into the CENTRE register. Its ZQ codes must equal those of step 2, on which the model was
      measured; a flagged failure of any step ends the bench.
 Raises BringUpError (with the step) when a simulation fails or training flags a failure.
 """
@@ -20,7 +22,7 @@ import json
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-from bench.logic.train import Trained, TrainError, train
+from bench.logic.train import CodesPerUiError, Trained, TrainError, codes_per_ui_q4, train
 from bench.zq_fsm import FsmError, FsmResult, run_fsm
 from meas import characterise, ngspice, zq_char
 from model.lane_model import LaneModel
@@ -69,7 +71,12 @@ def bring_up(c: characterise.Corner, wake: bool = False) -> BringUp:
     (c.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))
     model = LaneModel(params)
     try:
-        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH, wake=wake)
+        cpui = codes_per_ui_q4(params)
+    except CodesPerUiError as exc:
+        raise BringUpError(f"codes per UI: {exc}") from exc
+    try:
+        tr = train(zc.model, model, c.run_dir / "train", width=WIDTH, wake=wake,
+                   codes_per_ui_q4=cpui)
     except TrainError as exc:
         raise BringUpError(f"training: {exc}") from exc
     if tr.zq_fail or tr.read_fail or tr.fail_step:

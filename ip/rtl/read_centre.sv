@@ -6,12 +6,16 @@
 // (burst_pass_i). The search:
 //   1. Map: a coarse grid of Cells x Cells points, codes k*StepCodes + StepCodes/2 on both axes
 //      (Cells = 2^CodeWidth / StepCodes; for 6-bit codes and StepCodes = 4: 16 x 16 points, codes
-//      2, 6, ..., 62), one pass bit a point.
-//   2. Centre of the map: for every passing cell, the passing run beyond it in each of the four
-//      directions (+Vref, -Vref, +delay, -delay), up to the first failing cell or the map's edge. Its
-//      margin is the least of the four runs; the cell of the largest margin wins, a tie goes to the
-//      larger sum of the four runs, then to the first in scan order (Vref outer, delay inner). No
-//      passing cell: fail_o.
+//      2, 6, ..., 62), Vref outer, delay inner. Each Vref row keeps one passing run of cells along
+//      delay, its longest (the first of equal ones): its first and last cell and whether it has one
+//      (2 x CellW + 1 bits a row, in place of a pass bit a point). A row's other, shorter runs are
+//      dropped: to the centring they fail.
+//   2. Centre of the map: for every cell in its row's run, the passing run beyond it in each of the
+//      four directions (+Vref, -Vref, +delay, -delay), up to the first cell outside its row's run
+//      or the map's edge. Its margin is the least of the four runs; the cell of the largest margin
+//      wins, a tie goes to the larger sum of the four runs, then to the first in scan order (Vref
+//      outer, delay inner). No passing cell: fail_o. On a map whose rows hold one passing run each,
+//      this is the centre of the whole map's pass bits.
 //   3. Refinement at full resolution: at the winner's Vref code, the upper edge of the passing run
 //      along delay from the winner's delay code, then its lower edge, and the delay code becomes the
 //      middle of that run, (lo + hi) >> 1; at that delay code, the same along Vref. Each edge is
@@ -34,7 +38,9 @@
 
 module read_centre #(
   parameter int unsigned CodeWidth = 6,
-  parameter int unsigned StepCodes = 4      // coarse grid step, codes (a power of 2, >= 2)
+  parameter int unsigned StepCodes = 4,     // coarse grid step, codes (a power of 2, >= 2)
+  parameter int unsigned LocalRings = 3,    // warm start: rings of the local search (0 to 7)
+  parameter int unsigned CpuiWidth = 8      // codes per UI, in quarter codes
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
@@ -42,6 +48,7 @@ module read_centre #(
   input  logic                 warm_i,      // with start_i: start from the warm codes
   input  logic [CodeWidth-1:0] warm_vref_i,
   input  logic [CodeWidth-1:0] warm_delay_i,
+  input  logic [CpuiWidth-1:0] codes_per_ui_i, // codes per UI, quarter codes; 0: unknown
   output logic                 burst_req_o, // held until burst_ack_i
   output logic [CodeWidth-1:0] burst_vref_o,
   output logic [CodeWidth-1:0] burst_delay_o,
@@ -51,13 +58,14 @@ module read_centre #(
   output logic                 done_o,      // ended, either way; holds until the next start_i
   output logic                 fail_o,      // no passing point
   output logic [CodeWidth-1:0] vref_o,      // the centre
-  output logic [CodeWidth-1:0] delay_o
+  output logic [CodeWidth-1:0] delay_o,
+  output logic [1:0]           how_o        // the delay centre: 0 middle of the run, 1 crossing
+                                            // less half a UI, 2 crossing plus half a UI
 );
 
   localparam int unsigned NCodes  = 2 ** CodeWidth;
   localparam int unsigned Cells   = NCodes / StepCodes;
   localparam int unsigned CellW   = $clog2(Cells);
-  localparam int unsigned MapBits = Cells * Cells;
   localparam int unsigned Half    = StepCodes / 2;
   localparam logic [CodeWidth-1:0] MaxCode = {CodeWidth{1'b1}};
   localparam logic [CellW-1:0] LastCell = CellW'(Cells - 1);
@@ -65,17 +73,26 @@ module read_centre #(
   typedef enum logic [3:0] {
     StIdle,
     StWarm,      // one burst at the warm codes
+    StLocal,     // warm start failed: next point of the local search (no burst)
+    StLocalB,    // one burst at a point of the local search
     StMap,       // one burst a coarse grid point
     StScan,      // next cell of the map
     StWalk,      // passing run from the cell in direction dir
     StEdge,      // refinement: an edge's search starts from pass_q (no burst)
     StFine,      // one burst a code of the refinement
+    StVerify,    // one burst at the delay centre from the crossing
     StDone,
     StFail
   } state_e;
 
   state_e                 state_d, state_q;
-  logic [MapBits-1:0]     map_d, map_q;
+  logic [Cells-1:0][CellW-1:0] rlo_d, rlo_q;           // each row's kept run: first cell,
+  logic [Cells-1:0][CellW-1:0] rhi_d, rhi_q;           // last cell,
+  logic [Cells-1:0]       rhas_d, rhas_q;                // and whether it has one
+  logic [CellW-1:0]       cur_lo_d, cur_lo_q;            // mapping: start of the run in progress
+  logic                   in_run_d, in_run_q;            // the last cell passed
+  logic [CellW-1:0]       blo_d, blo_q, bhi_d, bhi_q;    // the row's longest run so far
+  logic                   bhas_d, bhas_q;
   logic [CellW-1:0]       iv_d, iv_q, id_d, id_q;          // cell (Vref, delay)
   logic [1:0]             dir_d, dir_q;
   logic [CellW:0]         k_d, k_q;                        // walk step
@@ -92,11 +109,24 @@ module read_centre #(
   logic [CodeWidth-1:0]   fail_d, fail_q;                  // first failing code (bisecting)
   logic [CodeWidth-1:0]   hi_d, hi_q;                      // upper edge of the axis's run
   logic [CodeWidth-1:0]   vc_d, vc_q, dc_d, dc_q;          // centre
+  logic                   seek_d, seek_q;                  // searching the next eye's opening
+                                                           // (up) or the last eye's closure (down)
+  logic [CodeWidth-1:0]   lo_d, lo_q;                      // lower edge of the delay run
+  logic [1:0]             how_d, how_q;
+  logic [2:0]             lk_d, lk_q;                      // local search: ring,
+  logic signed [3:0]      lv_d, lv_q, ld_d, ld_q;          // and offsets in steps (Vref, delay)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
-      map_q     <= '0;
+      rlo_q     <= '0;
+      rhi_q     <= '0;
+      rhas_q    <= '0;
+      cur_lo_q  <= '0;
+      in_run_q  <= 1'b0;
+      blo_q     <= '0;
+      bhi_q     <= '0;
+      bhas_q    <= 1'b0;
       iv_q      <= '0;
       id_q      <= '0;
       dir_q     <= '0;
@@ -116,9 +146,22 @@ module read_centre #(
       hi_q      <= '0;
       vc_q      <= '0;
       dc_q      <= '0;
+      seek_q    <= 1'b0;
+      lo_q      <= '0;
+      how_q     <= 2'd0;
+      lk_q      <= '0;
+      lv_q      <= '0;
+      ld_q      <= '0;
     end else begin
       state_q   <= state_d;
-      map_q     <= map_d;
+      rlo_q     <= rlo_d;
+      rhi_q     <= rhi_d;
+      rhas_q    <= rhas_d;
+      cur_lo_q  <= cur_lo_d;
+      in_run_q  <= in_run_d;
+      blo_q     <= blo_d;
+      bhi_q     <= bhi_d;
+      bhas_q    <= bhas_d;
       iv_q      <= iv_d;
       id_q      <= id_d;
       dir_q     <= dir_d;
@@ -138,12 +181,26 @@ module read_centre #(
       hi_q      <= hi_d;
       vc_q      <= vc_d;
       dc_q      <= dc_d;
+      seek_q    <= seek_d;
+      lo_q      <= lo_d;
+      how_q     <= how_d;
+      lk_q      <= lk_d;
+      lv_q      <= lv_d;
+      ld_q      <= ld_d;
     end
   end
 
   // Coarse code of a cell.
   function automatic logic [CodeWidth-1:0] cell_code(input logic [CellW-1:0] c);
     return CodeWidth'(c) * CodeWidth'(StepCodes) + CodeWidth'(Half);
+  endfunction
+
+  // Whether cell (row r, delay cell c) lies in row r's kept run.
+  function automatic logic in_run(input logic [CellW-1:0] r, input logic [CellW-1:0] c,
+                                  input logic [Cells-1:0][CellW-1:0] lo,
+                                  input logic [Cells-1:0][CellW-1:0] hi,
+                                  input logic [Cells-1:0] has);
+    return has[r] && (c >= lo[r]) && (c <= hi[r]);
   endfunction
 
   // The neighbour k cells away in direction dir, and whether it is on the map and passing.
@@ -161,7 +218,7 @@ module read_centre #(
     if (nv < 0 || nv >= int'(Cells) || nd < 0 || nd >= int'(Cells)) begin
       nb_pass = 1'b0;
     end else begin
-      nb_pass = map_q[nv * int'(Cells) + nd];
+      nb_pass = in_run(CellW'(nv), CellW'(nd), rlo_q, rhi_q, rhas_q);
     end
   end
 
@@ -176,6 +233,17 @@ module read_centre #(
     if (run3 < margin) margin = run3;
     rsum = (CellW+3)'(run_q[0]) + (CellW+3)'(run_q[1]) + (CellW+3)'(run_q[2]) + (CellW+3)'(run3);
   end
+
+  // The delay run's middle: with the codes per UI known (whole-eye centring), rounded to the
+  // nearest code (half up), as the cut run's centre is; else (lo + hi) >> 1, as before.
+  function automatic logic [CodeWidth-1:0] d_middle(input logic [CodeWidth-1:0] lo,
+                                                    input logic [CodeWidth-1:0] hi,
+                                                    input logic whole_eye);
+    logic [CodeWidth:0] sum;
+    if (whole_eye) sum = {1'b0, lo} + {1'b0, hi} + 1'b1;
+    else sum = {1'b0, lo} + {1'b0, hi};
+    return sum[CodeWidth:1];
+  endfunction
 
   // The axis under refinement: its centre code.
   logic [CodeWidth-1:0] centre_now;
@@ -196,12 +264,86 @@ module read_centre #(
   assign mid       = mid_wide[CodeWidth:1];
   assign one_apart = fdir_q ? (pass_q == fail_q + 1'b1) : (fail_q == pass_q + 1'b1);
 
+  // A cut run's centre from the crossing between two eyes. Seeking up (the run starts at code 0),
+  // pass_q is the last failing code above the run, so the next eye opens at pass_q + 1 (64 when
+  // none passes up to the range's end); seeking down (the run ends at the top code), the last eye
+  // closes at pass_q - 1 (-1 when none passes). The crossing is midway between that and the
+  // run's own edge, x2 / 2 codes; the eye's centre lies half a UI from it, before it seeking up
+  // (est_m) and after it seeking down (est_p); the other eye's centre is taken when that one falls
+  // outside the codes. Quarter codes throughout, rounded to the nearest code at the end.
+  logic [CodeWidth:0]   x2;                                // the crossing, twice in codes
+  logic [CodeWidth+2:0] c4m, c4p;                          // centres, quarter codes (+ 2)
+  logic                 ok_m, ok_p, est_ok;
+  logic [CodeWidth-1:0] est;
+  logic [1:0]           est_how;
+  always_comb begin
+    logic [CodeWidth+2:0] x4, half4;
+    x2    = fdir_q ? ({1'b0, lo_q} + {1'b0, pass_q} - 1'b1)
+                   : ({1'b0, hi_q} + {1'b0, pass_q} + 1'b1);
+    x4    = (CodeWidth+3)'(x2) << 1;
+    half4 = (CodeWidth+3)'(codes_per_ui_i >> 1);
+    ok_m  = (x4 + 3'd2) >= half4;
+    c4m   = x4 + 3'd2 - half4;
+    c4p   = x4 + 3'd2 + half4;
+    ok_p  = c4p[CodeWidth+2:2] <= (CodeWidth+1)'(MaxCode);
+    est_ok  = 1'b1;
+    est     = '0;
+    est_how = 2'd0;
+    if ((!fdir_q && ok_m) || (fdir_q && !ok_p && ok_m)) begin
+      est     = c4m[CodeWidth+1:2];
+      est_how = 2'd1;
+    end else if (ok_p) begin
+      est     = c4p[CodeWidth+1:2];
+      est_how = 2'd2;
+    end else begin
+      est_ok  = 1'b0;
+    end
+  end
+
+  // The local search's point: the warm codes plus (lv, ld) coarse steps, on ring lk and inside
+  // the codes; and the next point in ring order (delay inner), or the search's end.
+  int                   lpv, lpd;
+  logic                 lp_ok, l_last;
+  logic [2:0]           lk_n;
+  logic signed [3:0]    lv_n, ld_n;
+  always_comb begin
+    lpv   = int'(vc_q) + int'(lv_q) * int'(StepCodes);
+    lpd   = int'(dc_q) + int'(ld_q) * int'(StepCodes);
+    lp_ok = (lpv >= 0) && (lpv <= int'(MaxCode)) && (lpd >= 0) && (lpd <= int'(MaxCode)) &&
+            ((lv_q == $signed({1'b0, lk_q})) || (lv_q == -$signed({1'b0, lk_q})) ||
+             (ld_q == $signed({1'b0, lk_q})) || (ld_q == -$signed({1'b0, lk_q})));
+    lk_n   = lk_q;
+    lv_n   = lv_q;
+    ld_n   = ld_q + 4'sd1;
+    l_last = 1'b0;
+    if (ld_q == $signed({1'b0, lk_q})) begin
+      ld_n = -$signed({1'b0, lk_q});
+      lv_n = lv_q + 4'sd1;
+      if (lv_q == $signed({1'b0, lk_q})) begin
+        lk_n = lk_q + 1'b1;
+        lv_n = -$signed({1'b0, lk_n});
+        ld_n = -$signed({1'b0, lk_n});
+        l_last = (lk_q >= 3'(LocalRings));
+      end
+    end
+  end
+
   always_comb begin
     logic                 next_cell;
     logic                 edge_done;   // the edge under search is found: pass_q
     logic [CodeWidth:0]   run_sum;
+    logic [CellW-1:0]     run_lo;      // mapping: the first cell of the run this cell ends
+    logic                 agree;       // refinement: the burst agrees with pass_q's result
+    logic                 vref_axis;   // the Vref axis's refinement starts (from vc_q, dc_d)
     state_d   = state_q;
-    map_d     = map_q;
+    rlo_d     = rlo_q;
+    rhi_d     = rhi_q;
+    rhas_d    = rhas_q;
+    cur_lo_d  = cur_lo_q;
+    in_run_d  = in_run_q;
+    blo_d     = blo_q;
+    bhi_d     = bhi_q;
+    bhas_d    = bhas_q;
     iv_d      = iv_q;
     id_d      = id_q;
     dir_d     = dir_q;
@@ -221,9 +363,18 @@ module read_centre #(
     hi_d      = hi_q;
     vc_d      = vc_q;
     dc_d      = dc_q;
+    seek_d    = seek_q;
+    lo_d      = lo_q;
+    how_d     = how_q;
+    lk_d      = lk_q;
+    lv_d      = lv_q;
+    ld_d      = ld_q;
+    agree     = burst_pass_i ^ seek_q;
+    vref_axis = 1'b0;
     next_cell = 1'b0;
     edge_done = 1'b0;
     run_sum   = '0;
+    run_lo    = '0;
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
@@ -232,12 +383,16 @@ module read_centre #(
           else state_d = StMap;
           vc_d    = warm_vref_i;
           dc_d    = warm_delay_i;
-          map_d   = '0;
+          rhas_d  = '0;
+          in_run_d = 1'b0;
+          bhas_d  = 1'b0;
           iv_d    = '0;
           id_d    = '0;
           have_d  = 1'b0;
           best_m_d = '0;
           best_s_d = '0;
+          seek_d  = 1'b0;
+          how_d   = 2'd0;
         end
       end
 
@@ -249,16 +404,65 @@ module read_centre #(
             fdir_d  = 1'b0;
             bis_d   = 1'b0;
             pass_d  = dc_q;
+          end else if (LocalRings > 0) begin
+            state_d = StLocal;          // the local search around the warm codes
+            lk_d    = 3'd1;
+            lv_d    = -4'sd1;
+            ld_d    = -4'sd1;
           end else begin
             state_d = StMap;
           end
         end
       end
 
+      StLocal: begin
+        if (lp_ok) begin
+          state_d = StLocalB;
+        end else begin
+          lk_d = lk_n;
+          lv_d = lv_n;
+          ld_d = ld_n;
+          if (l_last) state_d = StMap;
+        end
+      end
+
+      StLocalB: begin
+        if (burst_ack_i) begin
+          if (burst_pass_i) begin
+            state_d = StEdge;           // the delay axis's upper edge, from the point found
+            vc_d    = CodeWidth'(lpv);
+            dc_d    = CodeWidth'(lpd);
+            axis_d  = 1'b0;
+            fdir_d  = 1'b0;
+            bis_d   = 1'b0;
+            pass_d  = CodeWidth'(lpd);
+          end else begin
+            if (l_last) state_d = StMap;
+            else state_d = StLocal;
+            lk_d    = lk_n;
+            lv_d    = lv_n;
+            ld_d    = ld_n;
+          end
+        end
+      end
+
       StMap: begin
         if (burst_ack_i) begin
-          map_d[{iv_q, id_q}] = burst_pass_i;
+          // The row's longest run, with this cell's result.
+          run_lo   = in_run_q ? cur_lo_q : id_q;
+          in_run_d = burst_pass_i;
+          cur_lo_d = run_lo;
+          if (burst_pass_i && (!bhas_q || (id_q - run_lo > bhi_q - blo_q))) begin
+            bhas_d = 1'b1;
+            blo_d  = run_lo;
+            bhi_d  = id_q;
+          end
           if (id_q == LastCell) begin
+            rhas_d[iv_q] = bhas_d;
+            rlo_d[iv_q]  = blo_d;
+            rhi_d[iv_q]  = bhi_d;
+            in_run_d     = 1'b0;
+            bhas_d       = 1'b0;
             id_d = '0;
             if (iv_q == LastCell) begin
               iv_d    = '0;
@@ -273,7 +477,7 @@ module read_centre #(
       end
 
       StScan: begin
-        if (map_q[{iv_q, id_q}]) begin
+        if (in_run(iv_q, id_q, rlo_q, rhi_q, rhas_q)) begin
           state_d = StWalk;
           dir_d   = 2'd0;
           k_d     = (CellW+1)'(1);
@@ -313,15 +517,27 @@ module read_centre #(
         end
       end
 
-      // One burst of an edge's search, at code_q.
+      // One burst of an edge's search, at code_q (seeking, a failing burst agrees).
       StFine: begin
         if (burst_ack_i) begin
           state_d = StEdge;
-          if (burst_pass_i) begin
+          if (agree) begin
             pass_d = code_q;
           end else begin
             fail_d = code_q;
             bis_d  = 1'b1;
+          end
+        end
+      end
+
+      // The delay centre from the crossing, tried once at the run's Vref; if it fails, the run's
+      // middle.
+      StVerify: begin
+        if (burst_ack_i) begin
+          vref_axis = 1'b1;
+          if (!burst_pass_i) begin
+            dc_d    = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
+            how_d   = 2'd0;
           end
         end
       end
@@ -356,11 +572,26 @@ module read_centre #(
       end
     end
 
-    // Refinement: an edge found. After the upper edge, the lower edge from the axis's centre; after
-    // the lower edge, the axis's centre is the middle of the run, and the Vref axis follows (from
-    // the new delay code), or the search ends.
+    // Refinement: an edge found. After the upper edge, the lower edge from the axis's centre. After
+    // the delay axis's lower edge: a run that touches code 0 (or the top code) but not both, with
+    // the codes per UI known, is cut by the delay line's range, and the next eye's opening above it
+    // (or the last eye's closure below it) is sought; the delay centre is half a UI from the
+    // crossing (est), tried once (StVerify); otherwise, and when no estimate falls inside the
+    // codes, the middle of the run. Then the Vref axis follows (from the new delay code); after
+    // its lower edge, Vref is the middle of its run and the search ends.
     if (edge_done) begin
-      if (!fdir_q) begin
+      if (seek_q) begin
+        seek_d = 1'b0;
+        if (est_ok) begin
+          dc_d    = est;
+          how_d   = est_how;
+          state_d = StVerify;
+        end else begin
+          dc_d      = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
+          how_d     = 2'd0;
+          vref_axis = 1'b1;
+        end
+      end else if (!fdir_q) begin
         hi_d    = pass_q;
         fdir_d  = 1'b1;
         bis_d   = 1'b0;
@@ -369,29 +600,56 @@ module read_centre #(
       end else begin
         run_sum = {1'b0, pass_q} + {1'b0, hi_q};
         if (!axis_q) begin
-          dc_d    = run_sum[CodeWidth:1];
-          axis_d  = 1'b1;
-          fdir_d  = 1'b0;
-          bis_d   = 1'b0;
-          pass_d  = vc_q;
-          state_d = StEdge;
+          lo_d = pass_q;
+          if ((codes_per_ui_i != '0) && (pass_q == '0) && (hi_q != MaxCode)) begin
+            seek_d  = 1'b1;             // the next eye's opening, up from the failing hi + 1
+            fdir_d  = 1'b0;
+            bis_d   = 1'b0;
+            pass_d  = hi_q + 1'b1;
+            state_d = StEdge;
+          end else if ((codes_per_ui_i != '0) && (hi_q == MaxCode) && (pass_q != '0)) begin
+            seek_d  = 1'b1;             // the last eye's closure, down from the failing lo - 1
+            fdir_d  = 1'b1;
+            bis_d   = 1'b0;
+            pass_d  = pass_q - 1'b1;
+            state_d = StEdge;
+          end else begin
+            dc_d      = d_middle(pass_q, hi_q, codes_per_ui_i != '0);
+            how_d     = 2'd0;
+            vref_axis = 1'b1;
+          end
         end else begin
           vc_d    = run_sum[CodeWidth:1];
           state_d = StDone;
         end
       end
     end
+
+    if (vref_axis) begin
+      axis_d  = 1'b1;
+      fdir_d  = 1'b0;
+      bis_d   = 1'b0;
+      seek_d  = 1'b0;
+      pass_d  = vc_q;
+      state_d = StEdge;
+    end
   end
 
-  assign burst_req_o   = (state_q == StWarm) || (state_q == StMap) || (state_q == StFine);
+  assign burst_req_o   = (state_q == StWarm) || (state_q == StLocalB) || (state_q == StMap) ||
+                         (state_q == StFine) || (state_q == StVerify);
   assign burst_vref_o  = (state_q == StMap) ? cell_code(iv_q) :
-                         (state_q == StWarm) ? vc_q : (axis_q ? code_q : vc_q);
+                         (state_q == StLocalB) ? CodeWidth'(lpv) :
+                         (state_q == StWarm || state_q == StVerify) ? vc_q :
+                         (axis_q ? code_q : vc_q);
   assign burst_delay_o = (state_q == StMap) ? cell_code(id_q) :
-                         (state_q == StWarm) ? dc_q : (axis_q ? dc_q : code_q);
+                         (state_q == StLocalB) ? CodeWidth'(lpd) :
+                         (state_q == StWarm || state_q == StVerify) ? dc_q :
+                         (axis_q ? dc_q : code_q);
   assign busy_o        = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
   assign done_o        = (state_q == StDone) || (state_q == StFail);
   assign fail_o        = (state_q == StFail);
   assign vref_o        = vc_q;
   assign delay_o       = dc_q;
+  assign how_o         = how_q;
 
 endmodule
