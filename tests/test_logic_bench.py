@@ -191,18 +191,23 @@ def test_missing_rtl_source_fails(tmp_path):
 
 # ---------------------------------------------------------------- reference checker
 def test_refcheck_known_answers():
-    from bench.logic.refcheck import window_counts
+    from bench.logic.refcheck import burst_counts
     s = [1] * 9 + prbs7(127, 0x7F) + [1] * 4
-    assert window_counts(s, 9, 8, 111) == (104, 0)
+    assert burst_counts(s, 9) == (127, 0)
     bad = list(s)
-    bad[9 + 8 + 20] ^= 1                      # inside the window, after the seed
-    bad[9 + 3] ^= 1                           # before the window: not counted
-    assert window_counts(bad, 9, 8, 111) == (104, 1)
-    assert window_counts([0] * 200, 0, 8, 111) == (104, 104)   # zero seed: every bit an error
+    bad[9 + 0] ^= 1                           # the burst's first bit: compared (a known seed)
+    bad[9 + 126] ^= 1                         # its last: compared
+    bad[9 + 127] ^= 1                         # past the burst: not counted
+    bad[9 - 1] ^= 1                           # before it: not counted
+    assert burst_counts(bad, 9) == (127, 2)
+    ones = sum(prbs7(127, 0x7F))
+    assert burst_counts([0] * 200, 0) == (127, ones)          # a line stuck low
+    assert burst_counts([1] * 200, 0) == (127, 127 - ones)    # stuck high
+    assert burst_counts(s, 8)[1] > 40                         # one bit early: not PRBS7 from 0x7F
     with pytest.raises(ValueError, match="past the stream"):
-        window_counts(s[:100], 9, 8, 111)
+        burst_counts(s[:135], 9)
     with pytest.raises(ValueError, match="not a bit"):
-        window_counts([2] * 200, 0, 8, 111)
+        burst_counts([2] * 200, 0)
 
 
 def test_run_fails_when_models_cannot_load(tmp_path, monkeypatch, capsys):

@@ -1,32 +1,27 @@
-"""Reference of the receive side's stream checker, for judging the RTL's counts bit for bit.
+"""Reference of the receive side's checker, for judging the RTL's counts bit for bit.
 
-The RTL (dq_logic_top: prbs7_chk on the stream from rx_demux) checks the stream bits i with
-align + skip <= i < align + skip + window, seeds itself from the first seven of them, then predicts
-each further bit as b[n-6] xor b[n-7] from its own register (locked: the register takes the
-prediction) and counts the bits and the differences; a seed of seven zeros makes every further bit
-an error. window_counts does the same in Python."""
+The RTL (dq_logic_top: prbs7_chk on the words of the deserialiser's bank, at the alignment in use)
+compares all n bits of the training burst, stream bits align .. align + n - 1, with PRBS7 from the
+burst's known seed, and counts the bits and the differences. burst_counts does the same in Python.
+The RTL makes its last word only once the stream has run one whole word past the alignment (its
+bank holds ceil(n / width) words), which the caller's stream must allow for."""
 from __future__ import annotations
 
 from typing import Sequence
 
+from meas.prbs import prbs7
 
-def window_counts(stream: Sequence[int], align: int, skip: int, window: int) -> tuple[int, int]:
-    """(bits checked, errors) over the window of `stream`; a window past the stream's end, or a
-    value that is not a bit, is an error."""
-    lo, hi = align + skip, align + skip + window
-    if align < 0 or skip < 0 or window < 8:
-        raise ValueError(f"bad window: align {align}, skip {skip}, window {window}")
-    if hi > len(stream):
-        raise ValueError(f"window ends at bit {hi}, past the stream's {len(stream)} bits")
-    bits = [int(b) for b in stream[lo:hi]]
+
+def burst_counts(stream: Sequence[int], align: int, n: int = 127, seed: int = 0x7F
+                 ) -> tuple[int, int]:
+    """(bits compared, errors) of stream[align:align + n] against prbs7(n, seed); a burst past the
+    stream's end, or a value that is not a bit, is an error."""
+    if align < 0 or n < 8:
+        raise ValueError(f"bad burst: align {align}, {n} bits")
+    if align + n > len(stream):
+        raise ValueError(f"burst ends at bit {align + n}, past the stream's {len(stream)} bits")
+    bits = [int(b) for b in stream[align:align + n]]
     if any(b not in (0, 1) for b in bits):
         raise ValueError("stream holds a value that is not a bit")
-    last = bits[:7]                 # oldest first
-    zero = not any(last)
-    n = errs = 0
-    for b in bits[7:]:
-        pred = last[-7] ^ last[-6]  # b[n-7] xor b[n-6]
-        last = last[1:] + [pred]
-        n += 1
-        errs += int(pred != b or zero)
-    return n, errs
+    want = prbs7(n, seed)
+    return n, sum(int(a != b) for a, b in zip(bits, want))

@@ -8,7 +8,9 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                the model's passing region, the alignment equal to the model's offset),
                error_map (the self-test map, 8 x 8 points, every count equal to a reference
                checker's on the same stream), registers (trained codes readable, overrides in
-               force), wake (a warm start from the trained state), wake_moved (a warm start
+               force), map_align_wrap (the map with ALIGN_OVR = 3977 on the read override
+               and a grid step of 2^7: it must end, flagged as a time-out), wake (a warm start
+               from the trained state), wake_moved (a warm start
                after the passing region moved), serialiser_prbs (PRBS7 through
                the serialiser), lane_loopback (write through the
                model, DRAM loop-back, read through the model and the deserialiser, zero errors),
@@ -57,7 +59,7 @@ from meas import ngspice
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers", "wake", "wake_moved", "wake_zq_drift"]
+             "registers", "map_align_wrap", "wake", "wake_moved", "wake_zq_drift"]
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 
 
@@ -131,9 +133,9 @@ def main(argv=None) -> int:
         runs.append((name, "zq_cal", ["zq_cal.sv"], "tb_zq", w,
                      {"zq": zq_spec, "r_zq": r_zq, "r_zq_before": None, "stuck": None,
                       "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
-    for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("serialiser", 8), ("serialiser", 16),
-                       ("deserialiser", 8), ("deserialiser", 16), ("word_align", None),
-                       ("read_centre", None)):
+    for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("prbs7_chk", 16), ("serialiser", 8),
+                       ("serialiser", 16), ("deserialiser", 8), ("deserialiser", 16),
+                       ("word_align", 8), ("word_align", 16), ("read_centre", None)):
         name = f"block_{mod}" + (f"_{width}" if width else "")
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},

@@ -63,6 +63,7 @@ class StandinZqModel:
 
 
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
+TAIL_BITS = 8            # idle bits after the read burst (its last bit, then the idle line)
 
 
 @dataclass
@@ -95,7 +96,9 @@ class StandinLaneModel:
             if b not in (0, 1):
                 raise ValueError(f"sent holds a value that is not a bit: {b!r}")
         off = self.read_offset_bits(delay_code)
-        bits = [1] * (off - len(PREAMBLE)) + PREAMBLE + list(sent) + [1]
+        # The line idles high for TAIL_BITS after the burst, as the lane model's stream runs on
+        # past it to the end of the lane's run (about 10 bits at tt).
+        bits = [1] * (off - len(PREAMBLE)) + PREAMBLE + list(sent) + [1] * TAIL_BITS
         bits += [1] * ((-len(bits)) % 4)
         out = np.array(bits, dtype=np.int64)
         r = self._radius(vref_code, delay_code)

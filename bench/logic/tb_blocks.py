@@ -2,14 +2,20 @@
 
 One test a block (block_NAME); run.py builds each block as its own top and runs its test:
   prbs7_gen     20 words from reset, then a restart by load_i: equal to meas.prbs.prbs7 from 0x7F
-  prbs7_chk     PRBS7 from another seed (self-seeding: zero errors, bits = all but the seven seed
-                bits); the same with 5 flipped bits (5 errors); a masked half-word stream; an all-zero
-                stream (zero seed: every bit an error)
+  prbs7_chk     the 127-bit burst from its known seed 0x7F in words (all 127 bits compared, zero
+                errors; the bits of the last word past the burst do not count); the same with 5
+                flipped bits, two of them among the first seven (5 errors), and with the bits past
+                the burst flipped (0 errors); all-zero and all-one streams (64 and 63 errors: the
+                burst's ones and zeros); PRBS7 from another seed (errors)
   serialiser    known words in, d_o out: the stream is the words' bits, bit 0 first, d0 first
   deserialiser  a fixed pseudo-random stream at every alignment 0 .. 2*Width+3: word k equals
-                stream bits align + k*Width ...
+                stream bits align + k*Width ... (the stream's first nibble is the one on q_i at the
+                last edge of reset: the entry register's); the bank holds words 0 .. BankWords-2
+                and the Width bits that end at the burst's bit 126, and done_o rises at the edge
+                that takes that bit into the history, not before
   word_align    the training burst behind leads of 0 .. 40 bits (idle ones and the preamble, or
-                pseudo-random bits): align_o equals that prefix's length
+                pseudo-random bits), in words from a base of 0 or 5: align_o equals the base plus
+                that prefix's length; a stream with no burst: found_o stays 0
   read_centre   the centring around made-up passing regions (a burst a cycle or two, its pass bit
                 from the region): warm starts on rectangles, a diamond, the whole range and a
                 region with a one-code failing hole; the centre and the burst count equal those of
@@ -69,46 +75,57 @@ async def block_prbs7_gen(dut):
     assert bits_of(int(dut.word_o.value), w) == want[:w], "load_i does not restart at the seed"
 
 
-async def chk_feed(dut, bits, mask_bits=None):
+async def chk_feed(dut, bits):
     w = len(dut.word_i)
     dut.clear_i.value = 1
     await FallingEdge(dut.clk_i)
     dut.clear_i.value = 0
     for k in range(len(bits) // w):
         dut.word_i.value = word_of(bits[k * w:(k + 1) * w])
-        dut.mask_i.value = (1 << w) - 1 if mask_bits is None else mask_bits
         dut.valid_i.value = 1
         await FallingEdge(dut.clk_i)
     dut.valid_i.value = 0
     await FallingEdge(dut.clk_i)
-    return int(dut.bits_o.value), int(dut.errs_o.value), int(dut.zero_seed_o.value)
+    return int(dut.bits_o.value), int(dut.errs_o.value)
 
 
 @cocotb.test()
 async def block_prbs7_chk(dut):
     w = len(dut.word_i)
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
-    await reset(dut, clear_i=0, valid_i=0, word_i=0, mask_i=0)
-    n = 16 * w
-    clean = prbs7(n, 0x25)
-    bits, errs, zero = await chk_feed(dut, clean)
-    assert (bits, errs, zero) == (n - 7, 0, 0), f"clean stream: bits {bits} errs {errs} zero {zero}"
+    await reset(dut, clear_i=0, valid_i=0, word_i=0)
+    n_words = (127 + w - 1) // w
+    n = n_words * w + 2 * w                       # two words more than the burst's: not counted
+    clean = prbs7(n, 0x7F)
+    bad = []
+    got = await chk_feed(dut, clean)
+    if got != (127, 0):
+        bad.append(f"clean burst: bits, errs {got}, expected (127, 0)")
     dirty = list(clean)
-    for i in (9, 30, 31, 77, n - 1):
+    for i in (0, 6, 30, 77, 126):
         dirty[i] ^= 1
-    bits, errs, _ = await chk_feed(dut, dirty)
-    assert (bits, errs) == (n - 7, 5), f"5 flipped bits: bits {bits} errs {errs}"
-    # Masked: only the even bits of each word are taken; the stream's even bits are PRBS7 and its
-    # odd bits their complements, which the checker must not see.
-    half = prbs7(n // 2, 0x11)
-    mixed = []
-    for i in range(n // 2):
-        mixed += [half[i], 1 - half[i]]
-    even = sum(1 << i for i in range(0, w, 2))
-    bits, errs, _ = await chk_feed(dut, mixed, mask_bits=even)
-    assert (bits, errs) == (n // 2 - 7, 0), f"masked stream: bits {bits} errs {errs}"
-    bits, errs, zero = await chk_feed(dut, [0] * n)
-    assert zero == 1 and errs == bits == n - 7, f"zero stream: bits {bits} errs {errs} zero {zero}"
+    got = await chk_feed(dut, dirty)
+    if got != (127, 5):
+        bad.append(f"5 flipped bits: {got}, expected (127, 5)")
+    tail = list(clean)
+    for i in range(127, n):
+        tail[i] ^= 1
+    got = await chk_feed(dut, tail)
+    if got != (127, 0):
+        bad.append(f"bits past the burst flipped: {got}, expected (127, 0)")
+    ones = sum(clean[:127])
+    got = await chk_feed(dut, [0] * n)
+    if got != (127, ones):
+        bad.append(f"all zeros: {got}, expected (127, {ones})")
+    got = await chk_feed(dut, [1] * n)
+    if got != (127, 127 - ones):
+        bad.append(f"all ones: {got}, expected (127, {127 - ones})")
+    other = prbs7(n, 0x25)
+    want = sum(int(a != b) for a, b in zip(other[:127], clean[:127]))
+    got = await chk_feed(dut, other)
+    if got != (127, want):
+        bad.append(f"another seed: {got}, expected (127, {want})")
+    assert not bad, "; ".join(bad)
 
 
 @cocotb.test()
@@ -135,50 +152,82 @@ async def block_serialiser(dut):
 @cocotb.test()
 async def block_deserialiser(dut):
     w = len(dut.word_o)
+    n_bank = len(dut.bank_o) // w
+    burst = 127                                    # the deserialiser's BurstBits (its default)
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     rng = np.random.default_rng(11)
-    stream = [int(x) for x in rng.integers(0, 2, size=8 * w + 48)]
+    stream = [int(x) for x in rng.integers(0, 2, size=max(8 * w + 48, burst + 2 * w + 24))]
+    n_nib = len(stream) // 4
     bad = []
     for align in range(0, 2 * w + 4):
-        await reset(dut, q_i=0, align_i=align)
-        words = {}
-        for k in range(len(stream) // 4):
-            dut.q_i.value = word_of(stream[4 * k:4 * k + 4])
+        # The entry register takes nibble 0 at reset's last edge: the stream's first nibble.
+        await reset(dut, q_i=word_of(stream[0:4]), align_i=align)
+        words, done_seen = {}, []
+        for k in range(1, n_nib + 1):              # one edge more: the last nibble's framing
+            dut.q_i.value = word_of(stream[4 * k:4 * k + 4]) if k < n_nib else 0
             await FallingEdge(dut.clk_i)
             if int(dut.valid_o.value):
                 words.setdefault(int(dut.word_idx_o.value), int(dut.word_o.value))
-        n_words = (len(stream) // 4 * 4 - align) // w
+            done_seen.append(int(dut.done_o.value))
+        n_words = (n_nib * 4 - align) // w
         for j in range(n_words):
             if words.get(j) != word_of(stream[align + j * w:align + (j + 1) * w]):
                 bad.append((align, j))
         if len(words) != n_words:
             bad.append((align, "count", len(words), n_words))
+        # done_o rises after the edge that takes the burst's last bit from the entry register
+        # into the history: iteration (align + burst - 1) // 4 + 1 (index from 0: one less).
+        k_done = (align + burst - 1) // 4 + 1
+        want = [int(k >= k_done) for k in range(1, n_nib + 1)]
+        if done_seen != want:
+            bad.append((align, "done", done_seen.index(1) + 1 if 1 in done_seen else None, k_done))
+        bank = int(dut.bank_o.value)
+        for j in range(n_bank):
+            lo = align + j * w if j < n_bank - 1 else align + burst - w
+            if (bank >> (j * w)) & ((1 << w) - 1) != word_of(stream[lo:lo + w]):
+                bad.append((align, "bank", j))
     assert not bad, f"wrong words (alignment, index): {bad[:10]}"
 
 
 @cocotb.test()
 async def block_word_align(dut):
+    w = len(dut.word_i)
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     burst = prbs7(127, 0x7F)
     rng = np.random.default_rng(5)
     pre = [1, 0, 1, 0, 1, 0, 1, 0]
     bad = []
-    for lead_kind in ("idle", "random"):
-        for lead in range(0, 41):
-            if lead_kind == "idle":
-                head = ([1] * max(0, lead - 8) + pre)[-lead:] if lead else []
-            else:
-                head = [int(x) for x in rng.integers(0, 2, size=lead)]
-            stream = head + burst + [1] * 8
-            stream += [1] * ((-len(stream)) % 4)
-            await reset(dut, q_i=0)
-            for k in range(len(stream) // 4):
-                dut.q_i.value = word_of(stream[4 * k:4 * k + 4])
-                await FallingEdge(dut.clk_i)
-            found, got = int(dut.found_o.value), int(dut.align_o.value)
-            if not found or got != lead:
-                bad.append((lead_kind, lead, found, got))
-    assert not bad, f"alignment not found or wrong (lead kind, lead, found, align): {bad[:10]}"
+    await reset(dut, clear_i=0, valid_i=0, word_i=0, base_i=0)
+
+    async def feed(stream, base):
+        dut.base_i.value = base
+        dut.clear_i.value = 1
+        await FallingEdge(dut.clk_i)
+        dut.clear_i.value = 0
+        for k in range(len(stream) // w):
+            dut.word_i.value = word_of(stream[k * w:(k + 1) * w])
+            dut.valid_i.value = 1
+            await FallingEdge(dut.clk_i)
+        dut.valid_i.value = 0
+        await FallingEdge(dut.clk_i)
+        return int(dut.found_o.value), int(dut.align_o.value)
+
+    for base in (0, 5):
+        for lead_kind in ("idle", "random"):
+            for lead in range(0, 41):
+                if lead_kind == "idle":
+                    head = ([1] * max(0, lead - 8) + pre)[-lead:] if lead else []
+                else:
+                    head = [int(x) for x in rng.integers(0, 2, size=lead)]
+                stream = head + burst + [1] * 8
+                stream += [1] * ((-len(stream)) % w)
+                found, got = await feed(stream, base)
+                if not found or got != base + lead:
+                    bad.append((base, lead_kind, lead, found, got))
+    found, _ = await feed([1] * (8 * w), 0)
+    if found:
+        bad.append(("idle line", "found"))
+    assert not bad, f"alignment not found or wrong (base, lead kind, lead, found, align): {bad[:10]}"
 
 
 # ---------------------------------------------------------------- read_centre

@@ -21,9 +21,13 @@ Tests (run in this order in one simulation, state carried from one to the next):
   read_centre     the trained (Vref, delay) inside the model's passing region (zero model errors)
   serialiser_prbs the serialiser's first bits after tx_en are PRBS7 from seed 0x7F, bit for bit
   error_map       the self-test map over an 8 x 8 grid after training: each point's bit and error
-                  counts equal those of the checker's reference (bench/logic/refcheck.py) on the
-                  stream the bench handed over, zero-error points agree with the model
+                  counts equal those of the checker's reference (bench/logic/refcheck.py: all 127
+                  bits of the burst) on the stream the bench handed over, zero-error points agree
+                  with the model
   registers       trained codes readable; the ZQ, read and alignment overrides in force
+  map_align_wrap  the self-test map with the read override and ALIGN_OVR = 3977 (a first word that
+                  would end past the stream index's range) and a grid step of 2^7 (clamped to 2^6,
+                  one point): the map must end within MAP_WRAP_CYCLES, flagged as a time-out
   wake            a warm start (CTRL.warm) from the trained state: trained again, ZQ codes as
                   before, the centre error-free on the model; its simulated time is the wake time
   wake_moved      a warm start after the passing region moved (the model's codes shifted until
@@ -33,7 +37,11 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
-                  bits sent, and the word checker's count zero
+                  bits sent (a mission read: the checker runs on training and map bursts only)
+Alignments: the RTL counts its stream from the demux's second nibble of a burst (its clk2 reset
+synchroniser takes the first, RX_LEAD_BITS), so the bench's align_bits (the demux stream's index of
+the burst's first bit, as the models and the lane bench count it) is the RTL's ALIGN register plus
+RX_LEAD_BITS; rtl_align is the register's own value.
 """
 from __future__ import annotations
 
@@ -64,7 +72,8 @@ STEP_NAMES = {0: "", 1: "zq", 2: "read alignment", 3: "read centring", 4: "read 
 ADDR_CTRL, ADDR_STATUS, ADDR_ZQ, ADDR_READ, ADDR_ALIGN = 0, 1, 2, 4, 6
 ADDR_INIT, ADDR_MAP_POINT, ADDR_MAP_ERRS, ADDR_MAP_BITS = 12, 13, 14, 15
 MAP_STEP_LOG2 = 3        # the self-test map's grid in the bench: every 8th code, 8 x 8 points
-SKIP_BITS, WINDOW_BITS = 8, 127 - 2 * 8   # the top's stream-checker window
+RX_LEAD_BITS = 4         # demux bits before the RTL's stream index 0 (dq_logic_top, clk2 reset)
+MAP_WRAP_CYCLES = 20000  # map_align_wrap: cycles of clk_i within which the map must end
 
 
 def load_model(spec: dict, loader):
@@ -238,7 +247,8 @@ async def run_training(b: Bench, ctrl: int) -> dict:
         "fail_step_code": (status >> 3) & 7, "timeout": (status >> 6) & 1,
         "zq_fail_why": (status >> 7) & 7, "zq_fail": (status >> 10) & 1,
         "pu": zq & mask, "pd": (zq >> cw) & mask, "tpu": int(d.tpu_o.value),
-        "vref": rd & mask, "delay": (rd >> cw) & mask, "align_bits": al,
+        "vref": rd & mask, "delay": (rd >> cw) & mask, "align_bits": al + RX_LEAD_BITS,
+        "rtl_align": al,
         "train_cycles": cycles, "train_ns": float(t1 - t0), "t0_ns": float(t0), "width": b.width,
     }
     res["fail_step"] = STEP_NAMES.get(res["fail_step_code"], "?") + \
@@ -379,7 +389,6 @@ async def lane_loopback(dut):
         if len(b.bursts) > n_before and len(b.words) * w >= (N_READ // w) * w:
             break
     await ClockCycles(d.clk_i, 40)
-    chk_errs, chk_bits = int(d.u_chk_word.errs_o.value), int(d.u_chk_word.bits_o.value)
     d.rd_req_i.value = 0
     await ClockCycles(d.clk_i, 4)
     n_words = N_READ // w
@@ -389,8 +398,7 @@ async def lane_loopback(dut):
         want = sum(b.dram[k * w + i] << i for i in range(w))
         if got.get(k) != want:
             bad_words += 1
-    b.res.update({"write_errors": wr_errs, "read_words": len(got), "bad_words": bad_words,
-                  "word_chk_errs": chk_errs, "word_chk_bits": chk_bits})
+    b.res.update({"write_errors": wr_errs, "read_words": len(got), "bad_words": bad_words})
     rec = b.bursts[-1]
     if 0 in rec["valid_edges"]:
         b.res["loop_deser_latency_cycles"] = rec["valid_edges"][0] + 1 - b.res["align_bits"] // 4
@@ -398,13 +406,11 @@ async def lane_loopback(dut):
     assert wr_errs == 0, f"{wr_errs} write errors at the DRAM (model)"
     assert len(got) >= n_words, f"{len(got)} words out of the deserialiser, {n_words} expected"
     assert bad_words == 0, f"{bad_words} of {n_words} words differ from the bits sent"
-    assert b.res["word_chk_errs"] == 0 and b.res["word_chk_bits"] == n_words * w - 7, \
-        f"word checker: {b.res['word_chk_errs']} errors over {b.res['word_chk_bits']} bits"
 
 
 @cocotb.test()
 async def error_map(dut):
-    from bench.logic.refcheck import window_counts
+    from bench.logic.refcheck import burst_counts
     b = await get_bench(dut)
     assert b.res.get("trained") == 1, "no trained alignment for the map"
     step_log2 = int(b.case.get("map_step_log2", MAP_STEP_LOG2))
@@ -427,7 +433,7 @@ async def error_map(dut):
             assert (rec["vref"], rec["delay"]) == (v, dly), "map point and last burst differ"
             assert not int(b.dut.tx_en_o.value) and not int(b.dut.zq_cmp_en_o.value), \
                 "tx_en or the ZQ comparator's enable is high during the self-test map"
-            ref = window_counts(rec["stream"], b.res["align_bits"], SKIP_BITS, WINDOW_BITS)
+            ref = burst_counts(rec["stream"], b.res["align_bits"], N_READ, SEED_READ)
             if (bits, errs) != ref:
                 mismatched.append((v, dly, bits, errs, ref))
             model_errs = int(b.lane.read_errors(v, dly, b.read_sent))
@@ -446,9 +452,9 @@ async def error_map(dut):
     assert tmo == 0, "the self-test map timed out"
     assert len(points) == n, f"{len(points)} map points, {n} expected"
     assert not mismatched, f"RTL counts differ from the reference: {mismatched[:5]}"
-    # Errors outside the checker's window (lead, seed, tail) are the model's and not the RTL's,
-    # so only a point that the RTL passes while the model counts errors in the window would be
-    # wrong; the reference above already holds the RTL to the stream bit for bit.
+    # The RTL compares all 127 bits at the trained alignment, the model at its best alignment
+    # (read_errors), so the two can differ where the model's best alignment moves; the reference
+    # above holds the RTL to the stream bit for bit.
     b.res["map_model_disagree_list"] = disagree[:20]
     save(b)
 
@@ -475,7 +481,7 @@ async def registers(dut):
         bad.append("trained ZQ codes changed by the override")
     # Read override at the trained codes, alignment one bit later.
     await b.reg_write(5, r["vref"] | (r["delay"] << 6))         # READ_OVR
-    await b.reg_write(7, r["align_bits"] + 1)                    # ALIGN_OVR
+    await b.reg_write(7, r["rtl_align"] + 1)                     # ALIGN_OVR
     await b.reg_write(ADDR_CTRL, 1 << 2)                         # ovr_read
     await FallingEdge(d.clk_i)
     if (int(d.pu_o.value), int(d.pd_o.value)) != (r["pu"], r["pd"]):
@@ -509,6 +515,43 @@ async def registers(dut):
     r["register_faults"] = bad
     save(b)
     assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def map_align_wrap(dut):
+    """The self-test map on the read override with ALIGN_OVR = 3977: the deserialiser's first word
+    would end at stream bit 3992 and its bank past the 12-bit index's range, so no burst can end
+    done; each burst must end by its time-out and the map flagged, within MAP_WRAP_CYCLES. The
+    grid step asked for is 2^7, which the map clamps to 2^6 (one point)."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    await b.reg_write(5, r["vref"] | (r["delay"] << 6))         # READ_OVR: the trained codes
+    await b.reg_write(7, 3977)                                   # ALIGN_OVR
+    await b.reg_write(ADDR_INIT, (7 << 12) | (32 << 6) | 32)     # step_log2 7
+    await b.reg_write(ADDR_CTRL, (1 << 2) | (1 << 4))            # ovr_read, map start
+    await ClockCycles(d.clk_i, 4)                                # the last map's done flag clears
+    points, p, cycles = 0, 0, 4
+    while cycles < MAP_WRAP_CYCLES:
+        p = await b.reg_read(ADDR_MAP_POINT)
+        cycles += 1
+        if p & (1 << 12):
+            points += 1
+            await b.reg_write(ADDR_MAP_POINT, 1)
+            cycles += 2
+        elif p & (1 << 13):
+            break
+    done, tmo = (p >> 13) & 1, (p >> 14) & 1
+    await b.reg_write(7, 0)
+    await b.reg_write(ADDR_CTRL, 0)
+    await b.reg_write(ADDR_INIT, (MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    r.update({"wrap_map_done": done, "wrap_map_timeout": tmo, "wrap_map_points": points,
+              "wrap_map_cycles": cycles})
+    save(b)
+    assert done == 1, f"the map did not end within {MAP_WRAP_CYCLES} cycles"
+    assert tmo == 1, "the map ended without its time-out flag"
+    assert points <= 1, f"{points} points from a grid clamped to one"
 
 
 @cocotb.test()

@@ -4,24 +4,30 @@
 //
 // Clock domains:
 //   clk_i     controller (the word clock, 500 MHz for 16-bit words): registers, sequencer, zq_cal,
-//             read_centre, error_map.
+//             read_centre, error_map, and the receive side's word checks: word_align and prbs7_chk
+//             on the words of a burst's bank, one a cycle (the sequencer's scan).
 //   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through two
 //             flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed.
-//   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): deserialiser, word_align and
-//             the checkers. The receive side is held in reset while rx_en = 0 (rx_en_o is a flop of
-//             clk_i); rx_demux is held by the same rx_en, so no clk2 edge comes near the reset's
-//             release, and the stream's bit 0 is the first bit of the first nibble after it.
-//             Its results (found, alignment, counts) are static once rx_done is set (the
-//             nibble holding the last checked bit, DoneBits after the alignment in use, has been
-//             taken), which the sequencer takes through two flops before it reads them. In the
+//   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): the deserialiser alone (q_i
+//             registered on entry, the history shift, the nibble counter and the framing). The
+//             receive side is held in reset while rx_en = 0 (rx_en_o is a flop of clk_i); the
+//             reset is released through two flops of clk2 (rst_rx_sync_q), which take the first
+//             two clk2 edges of a burst: the deserialiser's stream index 0 is the first bit of the
+//             demux's second nibble (RxLeadBits = 4 bits, a fixed shift that the alignment
+//             absorbs). The deserialiser's bank holds words 0 .. PrbsWords-1 at the alignment in
+//             use and its done flag (a register) is set once they are in; the sequencer takes the
+//             flag through two flops and then scans the bank, static from then on (the bank's
+//             last word is framed at the burst's last bit, so the burst needs no clk2 edge but
+//             its own and the one after it that the entry register costs). In the
 //             alignment step the alignment in use is 0 (or the previous training's), so the
-//             burst's start must lie within the first DoneBits - 16 bits.
+//             burst's start must lie within its first (PrbsWords - 1) * Width bits.
 // Codes to the slice: during training and the self-test map the sequencer's; afterwards the trained codes, or the
 // register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
 // the pull-up code (the same legs terminate).
-// Receive checks during a burst (stream index i counted from the first nibble after rx_en rises):
-//   stream checker: bits i in [align + SkipBits, align + SkipBits + WindowBits), seeded from the
-//   first seven of them; word checker: the deserialiser's words 0 .. WordsChecked-1.
+// Receive checks of a burst: prbs7_chk compares all PrbsBits bits of the words at the alignment
+//   in use (stream bits align .. align + PrbsBits - 1) with PRBS7 from the training burst's known
+//   seed, through a fixed mask a word (the bits past PrbsBits do not count). Its counts feed both
+//   the sequencer's burst result (errs, bits) and the word counts (werrs, wbits).
 //
 // Bench: bench/logic/tb_top.py (training around the models, the loop-back, the self-test map, the
 // registers, the warm start) and bench/logic/tb_reset.py (the reset test).
@@ -34,8 +40,7 @@ module dq_logic_top #(
   parameter int unsigned ZqSettleCycles  = 8,
   parameter int unsigned ZqTimeoutCycles = 64,
   parameter int unsigned CentreStepCodes = 4,
-  parameter int unsigned PrbsBits        = 127,  // the training burst's PRBS7 bits
-  parameter int unsigned SkipBits        = 8     // stream checker's margin at both ends
+  parameter int unsigned PrbsBits        = 127   // the training burst's PRBS7 bits, all compared
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -78,12 +83,8 @@ module dq_logic_top #(
   output logic                   burst_ack_o
 );
 
-  localparam int unsigned WindowBits   = PrbsBits - 2 * SkipBits;
-  localparam int unsigned WordsChecked = PrbsBits / Width;
-  localparam int unsigned NibWidth     = BitCntWidth - 2;
-  // A burst's checks end DoneBits after the alignment in use: the stream window, the checked words.
-  localparam int unsigned DoneBits     = (SkipBits + WindowBits > WordsChecked * Width) ?
-                                         (SkipBits + WindowBits) : (WordsChecked * Width);
+  localparam int unsigned PrbsWords = (PrbsBits + Width - 1) / Width;  // words of a burst's bank
+  localparam int unsigned ScanWidth = 5;                                // PrbsWords < 32
 
   // ---------------------------------------------------------------- controller domain
   logic                   start;
@@ -115,6 +116,8 @@ module dq_logic_top #(
   logic                   rx_done, rx_found;
   logic [BitCntWidth-1:0] rx_align;
   logic [CntWidth-1:0]    rx_errs, rx_bits, rx_werrs, rx_wbits;
+  logic                   scan_clear, scan_valid;
+  logic [ScanWidth-1:0]   scan_idx;
 
   reg_block #(
     .CodeWidth   (CodeWidth),
@@ -216,8 +219,9 @@ module dq_logic_top #(
     .CodeWidth       (CodeWidth),
     .BitCntWidth     (BitCntWidth),
     .CntWidth        (CntWidth),
-    .WindowBits      (WindowBits),
-    .WordBitsChecked (WordsChecked * Width)
+    .PrbsBits        (PrbsBits),
+    .PrbsWords       (PrbsWords),
+    .ScanWidth       (ScanWidth)
   ) u_seq (
     .clk_i             (clk_i),
     .rst_ni            (rst_ni),
@@ -258,6 +262,9 @@ module dq_logic_top #(
     .delay_o           (seq_delay),
     .align_ref_o       (seq_aref),
     .rx_done_i         (rx_done),
+    .scan_clear_o      (scan_clear),
+    .scan_valid_o      (scan_valid),
+    .scan_idx_o        (scan_idx),
     .rx_found_i        (rx_found),
     .rx_align_i        (rx_align),
     .rx_errs_i         (rx_errs),
@@ -331,68 +338,34 @@ module dq_logic_top #(
   assign fail_o    = seq_fail;
 
   // ---------------------------------------------------------------- receive domain (clk2)
+  localparam int unsigned BankBits = PrbsWords * Width;
+  logic                   rst_rx_async_n;
+  logic [1:0]             rst_rx_sync_q;
   logic                   rst_rx_n;
   logic [BitCntWidth-1:0] align_use;
-  logic [NibWidth-1:0]    nib_q;
-  logic [BitCntWidth-1:0] win_lo, win_hi;
-  logic [3:0]             win_mask;
   logic                   w_valid;
   logic [Width-1:0]       w_word;
   logic [7:0]             w_idx;
+  logic [BankBits-1:0]    bank;
 
-  assign rst_rx_n  = rst_ni && rx_en_q;
-  assign align_use = seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
-  assign win_lo    = align_use + BitCntWidth'(SkipBits);
-  assign win_hi    = win_lo + BitCntWidth'(WindowBits);
+  assign rst_rx_async_n = rst_ni && rx_en_q;
+  assign align_use      = seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
 
-  always_ff @(posedge clk_rx_i or negedge rst_rx_n) begin
-    if (!rst_rx_n) begin
-      nib_q <= '0;
-    end else if (nib_q != {NibWidth{1'b1}}) begin
-      nib_q <= nib_q + 1'b1;
+  // The reset's release passes two flops of clk2.
+  always_ff @(posedge clk_rx_i or negedge rst_rx_async_n) begin
+    if (!rst_rx_async_n) begin
+      rst_rx_sync_q <= '0;
+    end else begin
+      rst_rx_sync_q <= {rst_rx_sync_q[0], 1'b1};
     end
   end
 
-  // Done once the nibble holding the last checked bit has been taken (the strobe may stop then).
-  assign rx_done = ({nib_q, 2'b00} >= align_use + BitCntWidth'(DoneBits));
-
-  always_comb begin
-    for (int j = 0; j < 4; j++) begin
-      logic [BitCntWidth-1:0] idx;
-      idx = {nib_q, 2'b00} + BitCntWidth'(j);
-      win_mask[j] = (idx >= win_lo) && (idx < win_hi);
-    end
-  end
-
-  word_align #(
-    .BitCntWidth (BitCntWidth)
-  ) u_align (
-    .clk_i   (clk_rx_i),
-    .rst_ni  (rst_rx_n),
-    .q_i     (q_i),
-    .found_o (rx_found),
-    .align_o (rx_align)
-  );
-
-  prbs7_chk #(
-    .Width    (4),
-    .CntWidth (CntWidth)
-  ) u_chk_stream (
-    .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_n),
-    .clear_i     (1'b0),
-    .valid_i     (!rx_done),
-    .word_i      (q_i),
-    .mask_i      (win_mask),
-    .bits_o      (rx_bits),
-    .errs_o      (rx_errs),
-    .locked_o    (),
-    .zero_seed_o ()
-  );
+  assign rst_rx_n = rst_rx_sync_q[1];
 
   deserialiser #(
     .Width       (Width),
-    .BitCntWidth (BitCntWidth)
+    .BitCntWidth (BitCntWidth),
+    .BurstBits   (PrbsBits)
   ) u_deser (
     .clk_i      (clk_rx_i),
     .rst_ni     (rst_rx_n),
@@ -400,28 +373,58 @@ module dq_logic_top #(
     .align_i    (align_use),
     .word_o     (w_word),
     .valid_o    (w_valid),
-    .word_idx_o (w_idx)
-  );
-
-  prbs7_chk #(
-    .Width    (Width),
-    .CntWidth (CntWidth)
-  ) u_chk_word (
-    .clk_i       (clk_rx_i),
-    .rst_ni      (rst_rx_n),
-    .clear_i     (1'b0),
-    .valid_i     (w_valid && (w_idx < 8'(WordsChecked))),
-    .word_i      (w_word),
-    .mask_i      ({Width{1'b1}}),
-    .bits_o      (rx_wbits),
-    .errs_o      (rx_werrs),
-    .locked_o    (),
-    .zero_seed_o ()
+    .word_idx_o (w_idx),
+    .bank_o     (bank),
+    .done_o     (rx_done)
   );
 
   assign rx_word_o     = w_word;
   assign rx_valid_o    = w_valid;
   assign rx_word_idx_o = w_idx;
+
+  // ---------------------------------------------------------------- receive checks (clk_i)
+  // The bank is static while the sequencer scans it (after rx_done has passed two flops of clk_i).
+  // Its last word ends at the burst's last bit: shifted down by LastShift, it is word
+  // PrbsWords-1 at the alignment, its bits past the burst zero (the checker's mask drops them).
+  localparam int unsigned LastShift = PrbsWords * Width - PrbsBits;
+  logic [Width-1:0] scan_word;
+  always_comb begin
+    scan_word = bank[scan_idx * Width +: Width];
+    if (scan_idx == ScanWidth'(PrbsWords - 1)) begin
+      scan_word = bank[BankBits-1 -: Width] >> LastShift;
+    end
+  end
+
+  word_align #(
+    .Width       (Width),
+    .BitCntWidth (BitCntWidth)
+  ) u_align (
+    .clk_i   (clk_i),
+    .rst_ni  (rst_ni),
+    .clear_i (scan_clear),
+    .valid_i (scan_valid),
+    .word_i  (scan_word),
+    .base_i  (align_use),
+    .found_o (rx_found),
+    .align_o (rx_align)
+  );
+
+  prbs7_chk #(
+    .Width    (Width),
+    .CntWidth (CntWidth),
+    .Bits     (PrbsBits)
+  ) u_chk (
+    .clk_i   (clk_i),
+    .rst_ni  (rst_ni),
+    .clear_i (scan_clear),
+    .valid_i (scan_valid),
+    .word_i  (scan_word),
+    .bits_o  (rx_bits),
+    .errs_o  (rx_errs)
+  );
+
+  assign rx_wbits = rx_bits;
+  assign rx_werrs = rx_errs;
 
   // ---------------------------------------------------------------- transmit domain (2 GHz)
   logic       rst_tx_async_n;

@@ -3,7 +3,8 @@
 // time.
 //
 // After start_i, points run in order, Vref outer, delay inner, codes k*Step + Step/2 on both axes
-// (Step = 2^step_log2_i; step_log2_i = 0 maps every code). Each point is one burst of the
+// (Step = 2^step_log2_i; step_log2_i = 0 maps every code; a step_log2_i above MaxStepLog2 = 6, one
+// point at the middle of both 64-code axes, is taken as 6). Each point is one burst of the
 // sequencer's burst engine (burst_req_o held until burst_ack_i); its result is then held on
 // point_*_o with point_valid_o = 1 until point_ack_i (the host has read it), and only then does the
 // next point run, so no result is lost however slowly the host reads. A burst that times out ends
@@ -69,12 +70,17 @@ module error_map #(
     end
   end
 
+  // The step, clamped to the code range (a larger one would wrap the grid's index arithmetic).
+  localparam logic [2:0] MaxStepLog2 = 3'(CodeWidth);
+  logic [2:0] step_log2;
+  assign step_log2 = (step_log2_i > MaxStepLog2) ? MaxStepLog2 : step_log2_i;
+
   // Codes of the grid point; the last index of an axis.
   logic [CodeWidth-1:0] v_code, d_code, last_idx, half;
-  assign half     = CodeWidth'((1 << step_log2_i) >> 1);
-  assign v_code   = CodeWidth'(iv_q << step_log2_i) + half;
-  assign d_code   = CodeWidth'(id_q << step_log2_i) + half;
-  assign last_idx = CodeWidth'(((1 << CodeWidth) >> step_log2_i) - 1);
+  assign half     = CodeWidth'((1 << step_log2) >> 1);
+  assign v_code   = CodeWidth'(iv_q << step_log2) + half;
+  assign d_code   = CodeWidth'(id_q << step_log2) + half;
+  assign last_idx = CodeWidth'(((1 << CodeWidth) >> step_log2) - 1);
 
   always_comb begin
     state_d = state_q;

@@ -12,21 +12,23 @@
 //                 delay inner, Vref outer), until word_align finds the burst's start; at most
 //                 AlignTries bursts.
 //   3 centring    read_centre maps the passing region and picks its centre (warm start: refines
-//                 around the codes trained before when they still pass); the checker's window
-//                 starts SkipBits after the alignment of step 2. Within CentreTimeoutCycles.
+//                 around the codes trained before when they still pass); the checker compares the
+//                 burst's PrbsBits bits from the alignment of step 2. Within CentreTimeoutCycles.
 //   4 re-alignment one burst at the centre: word_align must find the start again; its alignment is
 //                 the trained one (trained_align_o), set into the deserialiser.
-//   5 check       one burst at the centre: the aligner finds the same alignment, the stream checker
-//                 counts zero errors over its window of WindowBits bits, and the word checker on the
-//                 deserialiser's words zero errors over words 0 .. WordsChecked-1.
+//   5 check       one burst at the centre: the aligner finds the same alignment, and the checker
+//                 counts zero errors over all PrbsBits bits of the burst.
 // Self-test map (not a training step): on map_start_i, from rest (idle, done or failed), the
 // bursts that error_map asks for run through the same engine at its codes, with the trained
 // alignment; map_busy_o is high meanwhile, and the sequencer returns to the rest state it left.
-// Every burst (burst engine): codes set, a settle wait for the Vref DAC and the delay line (below),
-// rx_en_o high until the receive side says done (rx_done_i, synchronised here by two flops) or
-// BurstTimeoutCycles pass (a time-out of the step that asked for the burst), then rx_en_o low for
-// GapCycles (the receive side resets while rx_en = 0; its results, static once it is done, are taken
-// before rx_en falls).
+// Every burst (burst engine): codes set (the word checks cleared), a settle wait for the Vref DAC
+// and the delay line (below), rx_en_o high until the receive side says done (rx_done_i, a register
+// of clk2 set once the deserialiser's bank holds the burst's PrbsWords words, synchronised here by
+// two flops) or BurstTimeoutCycles pass (a time-out of the step that asked for the burst); then the
+// scan: the bank's words, static once done, one a cycle (scan_valid_o, scan_idx_o) into word_align
+// and prbs7_chk, whose results are taken the cycle after the last; then rx_en_o low for at least
+// GapCycles, until the receive side's done flag has gone (it resets while rx_en = 0), or
+// GapTimeoutCycles pass: a done flag that does not fall ends the burst as a time-out.
 // Settle wait: rx_en reaches the slice W + 2 cycles after the burst's codes (one cycle from the
 // count's end to rx_en_o, one in the top's rx_en flop), W = BurstSettleCycles when the Vref code
 // moves by at most SettleStepCodes from the previous burst's, else BurstSettleLongCycles; the first
@@ -59,11 +61,13 @@ module sequencer #(
   parameter int unsigned SettleStepCodes     = 4,
   parameter int unsigned BurstTimeoutCycles  = 256,
   parameter int unsigned GapCycles           = 4,
+  parameter int unsigned GapTimeoutCycles    = 64,
   parameter int unsigned AlignStepCodes      = 4,
   parameter int unsigned AlignTries          = 256,  // at most 256 (an 8-bit count)
   parameter int unsigned CentreTimeoutCycles = 262144,
-  parameter int unsigned WindowBits          = 111,  // stream checker's window (7 seed bits in it)
-  parameter int unsigned WordBitsChecked     = 112   // word checker's bits (7 seed bits in it)
+  parameter int unsigned PrbsBits            = 127,  // bits of the training burst, all compared
+  parameter int unsigned PrbsWords           = 8,    // words that hold them (the bank's words)
+  parameter int unsigned ScanWidth           = 5     // width of the scan index (PrbsWords < 32)
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -108,7 +112,10 @@ module sequencer #(
   output logic [CodeWidth-1:0]   vref_o,
   output logic [CodeWidth-1:0]   delay_o,
   output logic [BitCntWidth-1:0] align_ref_o,      // alignment in use by the receive side
-  input  logic                   rx_done_i,        // receive domain, level
+  input  logic                   rx_done_i,        // receive domain, a register
+  output logic                   scan_clear_o,     // the word checks forget the last burst
+  output logic                   scan_valid_o,     // the bank's word scan_idx_o to the checks
+  output logic [ScanWidth-1:0]   scan_idx_o,
   input  logic                   rx_found_i,       // receive domain, static once done
   input  logic [BitCntWidth-1:0] rx_align_i,
   input  logic [CntWidth-1:0]    rx_errs_i,
@@ -128,9 +135,9 @@ module sequencer #(
   output logic [CodeWidth-1:0]   trained_vref_o,
   output logic [CodeWidth-1:0]   trained_delay_o,
   output logic [BitCntWidth-1:0] trained_align_o,
-  output logic [CntWidth-1:0]    last_errs_o,      // last burst: stream checker's errors
+  output logic [CntWidth-1:0]    last_errs_o,      // last burst: the checker's errors
   output logic [CntWidth-1:0]    last_bits_o,
-  output logic [CntWidth-1:0]    last_werrs_o,     // last burst: word checker's errors
+  output logic [CntWidth-1:0]    last_werrs_o,     // last burst: rx_werrs_i, rx_wbits_i
   output logic [CntWidth-1:0]    last_wbits_o,
   output logic                   burst_ack_o       // pulse: a burst ended (its results are out)
 );
@@ -143,8 +150,8 @@ module sequencer #(
   localparam logic [2:0] StepCheck   = 3'd5;
   localparam int unsigned AlignN     = (2 ** CodeWidth) / AlignStepCodes;  // points an axis
   localparam int unsigned TmoWidth   = 20;
-  localparam logic [CntWidth-1:0] StreamBitsExp = CntWidth'(WindowBits - 7);
-  localparam logic [CntWidth-1:0] WordBitsExp   = CntWidth'(WordBitsChecked - 7);
+  localparam logic [CntWidth-1:0] StreamBitsExp = CntWidth'(PrbsBits);
+  localparam logic [CntWidth-1:0] WordBitsExp   = CntWidth'(PrbsBits);
 
   typedef enum logic [3:0] {
     StIdle,
@@ -165,6 +172,8 @@ module sequencer #(
     StBIdle,
     StBSettle,
     StBRun,
+    StBScan,
+    StBTake,
     StBGap,
     StBAck
   } bstate_e;
@@ -174,6 +183,7 @@ module sequencer #(
   bstate_e                bst_d, bst_q;
   logic [TmoWidth-1:0]    tmo_d, tmo_q;        // cycles in the current step
   logic [15:0]            bcnt_d, bcnt_q;      // cycles in the current burst phase
+  logic [ScanWidth-1:0]   scan_d, scan_q;      // the bank's word being scanned
   logic [7:0]             try_d, try_q;
   logic                   warm_d, warm_q;
   logic [2:0]             fstep_d, fstep_q;
@@ -196,6 +206,7 @@ module sequencer #(
       bst_q       <= StBIdle;
       tmo_q       <= '0;
       bcnt_q      <= '0;
+      scan_q      <= '0;
       try_q       <= '0;
       warm_q      <= 1'b0;
       fstep_q     <= StepNone;
@@ -223,6 +234,7 @@ module sequencer #(
       bst_q       <= bst_d;
       tmo_q       <= tmo_d;
       bcnt_q      <= bcnt_d;
+      scan_q      <= scan_d;
       try_q       <= try_d;
       warm_q      <= warm_d;
       fstep_q     <= fstep_d;
@@ -252,7 +264,7 @@ module sequencer #(
   logic [CodeWidth-1:0] req_vref, req_delay;
   logic                 b_ack;                 // the burst engine's result is in b_*_q this cycle
   logic [CodeWidth-1:0] try_vref, try_delay;
-  logic                 b_pass;                // stream checker clean over its whole window
+  logic                 b_pass;                // the checker clean over the whole burst
 
   assign own_req   = (state_q == StAlign) || (state_q == StRealign) || (state_q == StCheck);
   assign req       = own_req || ((state_q == StCentre) && rc_req_i) ||
@@ -289,6 +301,7 @@ module sequencer #(
     bst_d     = bst_q;
     long_d    = long_q;
     bcnt_d    = (bcnt_q == 16'hFFFF) ? bcnt_q : bcnt_q + 1'b1;
+    scan_d    = '0;
     vref_d    = vref_q;
     delay_d   = delay_q;
     b_found_d = b_found_q;
@@ -316,15 +329,8 @@ module sequencer #(
       end
       StBRun: begin
         if (done_sync_q[1]) begin
-          bst_d     = StBGap;
-          bcnt_d    = '0;
-          b_tmo_d   = 1'b0;
-          b_found_d = rx_found_i;
-          b_align_d = rx_align_i;
-          b_errs_d  = rx_errs_i;
-          b_bits_d  = rx_bits_i;
-          b_werrs_d = rx_werrs_i;
-          b_wbits_d = rx_wbits_i;
+          bst_d  = StBScan;
+          bcnt_d = '0;
         end else if (bcnt_q >= 16'(BurstTimeoutCycles)) begin
           bst_d     = StBGap;
           bcnt_d    = '0;
@@ -332,9 +338,30 @@ module sequencer #(
           b_found_d = 1'b0;
         end
       end
+      StBScan: begin
+        scan_d = scan_q + 1'b1;
+        if (scan_q == ScanWidth'(PrbsWords - 1)) begin
+          bst_d = StBTake;
+        end
+      end
+      StBTake: begin
+        bst_d     = StBGap;
+        bcnt_d    = '0;
+        b_tmo_d   = 1'b0;
+        b_found_d = rx_found_i;
+        b_align_d = rx_align_i;
+        b_errs_d  = rx_errs_i;
+        b_bits_d  = rx_bits_i;
+        b_werrs_d = rx_werrs_i;
+        b_wbits_d = rx_wbits_i;
+      end
       StBGap: begin
         if (bcnt_q >= 16'(GapCycles) && !done_sync_q[1]) begin
           bst_d = StBAck;
+        end else if (bcnt_q >= 16'(GapTimeoutCycles)) begin
+          bst_d     = StBAck;              // the done flag did not fall: the burst is not trusted
+          b_tmo_d   = 1'b1;
+          b_found_d = 1'b0;
         end
       end
       StBAck: begin
@@ -516,7 +543,10 @@ module sequencer #(
   assign map_tmo_o       = b_tmo_q;
   assign map_busy_o      = (state_q == StMapGo) || (state_q == StMap);
   assign rc_pass_o       = b_pass;
-  assign rx_en_o         = (bst_q == StBRun);
+  assign rx_en_o         = (bst_q == StBRun) || (bst_q == StBScan) || (bst_q == StBTake);
+  assign scan_clear_o    = (bst_q == StBSettle);
+  assign scan_valid_o    = (bst_q == StBScan);
+  assign scan_idx_o      = scan_q;
   assign vref_o          = vref_q;
   assign delay_o         = delay_q;
   assign align_ref_o     = aref_q;

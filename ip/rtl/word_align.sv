@@ -1,31 +1,36 @@
 // word_align: read training's word alignment: finds where the training burst's PRBS7 starts in the
-// stream that rx_demux hands over, four bits a clk2 cycle.
+// words of a burst, one word a cycle of the controller clock (the 500 MHz word domain).
 //
 // The DRAM's training burst is PRBS7 from seed Seed (1111111 000000 1 ... for 7'h7F) behind a lead
-// (preamble and idle bits) whose length follows from the lane's latency and the demux's framing. The
-// aligner keeps the last PatBits+3 bits and, at every cycle, compares the PatBits-bit windows that
-// end at each of the four new bits with the first PatBits bits of the burst. The first match (the
-// earliest bit) sets found_o and align_o = the stream index (counted from the first nibble after
-// reset) of the burst's first bit. PatBits = 16 holds the run of six zeros that no idle line or
-// preamble has, and a 16-bit window is unique within a PRBS7 period. No match: found_o stays 0.
+// (preamble and idle bits) whose length follows from the lane's latency and the demux's framing.
+// The words come from the deserialiser's bank, framed at base_i (the alignment in use): word k
+// holds stream bits base_i + k*Width ... + Width-1. The aligner keeps the last PatBits+Width-1 bits
+// and, at each word, compares the PatBits-bit windows that end at each of its Width bits with the
+// first PatBits bits of the burst. The first match (the earliest bit) sets found_o and align_o =
+// the stream index of the burst's first bit; the aligner then freezes (no further word moves it)
+// until clear_i. PatBits = 16 holds the run of six zeros that no idle line or preamble has, and a
+// 16-bit window is unique within a PRBS7 period. No match: found_o stays 0. A window that would
+// start before the first word is not compared.
 //
 // Bench: bench/logic/tb_blocks.py (every lead length), and the training in bench/logic/train.py.
 
 module word_align #(
+  parameter int unsigned Width       = 16,      // bits a word
   parameter int unsigned BitCntWidth = 12,      // width of stream bit indices
   parameter int unsigned PatBits     = 16,      // bits of the burst's start that must match
   parameter logic [6:0]  Seed        = 7'h7F    // the training burst's PRBS7 seed
 ) (
-  input  logic                   clk_i,         // clk2 from rx_demux
-  input  logic                   rst_ni,        // receive reset (low while rx_en = 0)
-  input  logic [3:0]             q_i,           // q_i[0] = q0, earliest
+  input  logic                   clk_i,         // controller clock (the word domain)
+  input  logic                   rst_ni,
+  input  logic                   clear_i,       // a new burst: forget the last one's words
+  input  logic                   valid_i,       // word_i holds the burst's next word
+  input  logic [Width-1:0]       word_i,        // bit 0 first in time
+  input  logic [BitCntWidth-1:0] base_i,        // stream index of word 0's first bit (static)
   output logic                   found_o,
   output logic [BitCntWidth-1:0] align_o        // stream index of the burst's first bit
 );
 
-  localparam int unsigned HistBits = PatBits + 3;
-  localparam int unsigned NibWidth = BitCntWidth - 2;
-  localparam logic [NibWidth-1:0] NibMax = {NibWidth{1'b1}};
+  localparam int unsigned HistBits = PatBits + Width - 1;
 
   function automatic logic [PatBits-1:0] prbs7_start(input logic [6:0] seed);
     logic [6:0] s;
@@ -42,37 +47,44 @@ module word_align #(
   localparam logic [PatBits-1:0] Pattern = prbs7_start(Seed);
 
   logic [HistBits-1:0]    hist_d, hist_q;       // newest bit at the top
-  logic [NibWidth-1:0]    nib_d, nib_q;
+  logic [BitCntWidth:0]   pos_d, pos_q;         // offset from base_i of the next word's first bit
   logic                   found_d, found_q;
   logic [BitCntWidth-1:0] align_d, align_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       hist_q  <= '0;
-      nib_q   <= '0;
+      pos_q   <= '0;
       found_q <= 1'b0;
       align_q <= '0;
     end else begin
       hist_q  <= hist_d;
-      nib_q   <= nib_d;
+      pos_q   <= pos_d;
       found_q <= found_d;
       align_q <= align_d;
     end
   end
 
   always_comb begin
-    logic [BitCntWidth-1:0] last_idx;
-    last_idx = '0;
-    hist_d  = {q_i, hist_q[HistBits-1:4]};
-    nib_d   = (nib_q == NibMax) ? nib_q : nib_q + 1'b1;
-    found_d = found_q;
-    align_d = align_q;
-    if (!found_q && nib_q != NibMax) begin
-      for (int j = 3; j >= 0; j--) begin       // the earliest match wins: j = 0 last assigned
-        last_idx = {nib_q, 2'b00} + BitCntWidth'(j);
-        if (last_idx >= BitCntWidth'(PatBits - 1) && hist_d[j +: PatBits] == Pattern) begin
+    logic [BitCntWidth:0] last_off;             // offset of the window's last bit
+    last_off = '0;
+    hist_d   = hist_q;
+    pos_d    = pos_q;
+    found_d  = found_q;
+    align_d  = align_q;
+    if (clear_i) begin
+      hist_d  = '0;
+      pos_d   = '0;
+      found_d = 1'b0;
+      align_d = '0;
+    end else if (valid_i && !found_q) begin
+      hist_d = {word_i, hist_q[HistBits-1:Width]};
+      pos_d  = pos_q + (BitCntWidth + 1)'(Width);
+      for (int j = Width - 1; j >= 0; j--) begin  // the earliest match wins: j = 0 last assigned
+        last_off = pos_q + (BitCntWidth + 1)'(j);
+        if (last_off >= (BitCntWidth + 1)'(PatBits - 1) && hist_d[j +: PatBits] == Pattern) begin
           found_d = 1'b1;
-          align_d = last_idx - BitCntWidth'(PatBits - 1);
+          align_d = base_i + BitCntWidth'(last_off - (BitCntWidth + 1)'(PatBits - 1));
         end
       end
     end
