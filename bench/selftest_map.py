@@ -4,9 +4,10 @@ The map: after training, the logic's self-test map (ip/rtl/error_map.sv, started
 dq_logic_top's registers: INIT's map step, CTRL's map start, MAP_POINT, MAP_ERRS, MAP_BITS) runs in
 Icarus around the lane model (the error_map test of bench/logic/tb_top.py, after its train test, in
 one simulation), one read burst a (Vref, delay) code pair, Vref outer and delay inner. At each
-point the RTL's stream checker counts PRBS7 errors over its window of the burst: stream bits
-[align + SKIP_BITS, align + SKIP_BITS + WINDOW_BITS), seeded from the first seven, so 104 of the
-127 bits are compared (dq_logic_top's header has the rule).
+point the RTL's checker compares all 127 bits of the burst at the trained alignment, stream bits
+[align, align + 127), with PRBS7 from the burst's known seed (dq_logic_top's header has the rule).
+So a point whose framing differs from the trained one (the strobe delay moved the burst's first
+bit to another demux slot) fails, as a mission read there would.
 
 The lane model's read streams reach the simulation as a table (TabulatedLane): every code pair's
 stream made once, by the model's own steps in the order of LaneModel.read_error_map (the pad's read
@@ -20,17 +21,17 @@ Checks of the RTL's map (compare), each over every point the map ran:
   1. every point's bits and errors equal those of the checker's reference (bench/logic/refcheck.py)
      on the stream handed to the RTL (the error_map test asserts it too);
   2. the RTL's map against the model's Python map (model.read_error_map: errors over the whole
-     burst, at the best of the bit offsets 0..lane.MAX_ALIGN_BITS): at every point both pass (no
-     error) or both fail, once the burst's bits that the checker does not compare are left out of
-     the Python map's count (its errors at the model's own alignment, in the stream bits of the
-     checker's window). A point where the two differ fails the map.
-  Points where the RTL passes while the Python map counts errors in bits outside the checker's
-  window are counted and reported with those bits' positions (not a failure: the checker does not
-  look at them; the map's margins can be wider than the whole burst's there).
+     burst, at the best of the bit offsets 0..lane.MAX_ALIGN_BITS): at every point whose best
+     offset is the trained alignment, both pass (no error) or both fail; at every other point the
+     RTL must fail (its framing is not the burst's). A point where this does not hold fails the
+     map. Points of the second kind that pass in the Python map (the next bit's eye, at another
+     framing) are counted and reported.
 
 Margins (run_margin): along the trained delay and the trained Vref lines, the codes from the
 trained point to the nearest erring point; a line with no erring point beyond the trained one on a
-side counts to one past the code range's end.
+side counts to one past the code range's end. Such a margin reaches the end of the code range: it
+is a lower bound (>= N), not a margin, and the model bench's detail lines flag it so (the figure
+printed is still the number, N).
 
 The five points (pick_points), from a map and its trained point: the centre (the trained point),
 and one code inside each edge of the passing run through it along the trained delay line (Vref
@@ -47,13 +48,11 @@ from typing import Sequence
 import numpy as np
 
 from bench import lane as L
-from bench.logic.refcheck import window_counts
+from bench.logic.refcheck import burst_counts
 from meas import ngspice, prbs
 
 N_CODES = 64
-SKIP_BITS = 8                 # dq_logic_top's SkipBits: the checker's margin at both ends
-WINDOW_BITS = 127 - 2 * SKIP_BITS   # its WindowBits (PrbsBits - 2 SkipBits)
-SEED_BITS = 7                 # the checker seeds itself from the window's first seven bits
+BURST_BITS = 127              # dq_logic_top's PrbsBits: the checker compares all of them
 MAP_STEP_LOG2 = 0             # the model bench's map: every code pair (39 to 54 CPU s a corner)
 POINTS = ("centre", "vref_low", "vref_high", "delay_low", "delay_high")
 # Code pairs at which the table's streams are held to model.read_stream itself (the grid's four
@@ -78,6 +77,30 @@ def run_margin(line: np.ndarray, k: int) -> int:
     lo = next((k - j for j in range(k - 1, -1, -1) if line[j] != 0), k + 1)
     hi = next((j - k for j in range(k + 1, n) if line[j] != 0), n - k)
     return int(min(lo, hi))
+
+
+def margin_reaches_end(line: np.ndarray, k: int) -> bool:
+    """Whether run_margin(line, k) comes from a side with no erring code: the passing run reaches
+    the end of the code range there, and the margin is only a lower bound."""
+    line = np.asarray(line)
+    n = line.size
+    if not 0 <= k < n:
+        raise ValueError(f"code {k} is outside the line's {n} codes")
+    lo = next((k - j for j in range(k - 1, -1, -1) if line[j] != 0), None)
+    hi = next((j - k for j in range(k + 1, n) if line[j] != 0), None)
+    m = run_margin(line, k)
+    low_end = lo is None and m == k + 1 and (hi is None or hi > m)
+    high_end = hi is None and m == n - k and (lo is None or lo > m)
+    return low_end or high_end
+
+
+def margin_text(name: str, line: np.ndarray, k: int, axis: str) -> str | None:
+    """The flag line for a margin that reaches the end of its code range, else None."""
+    if not margin_reaches_end(line, k):
+        return None
+    return (f"detail: FLAG {name} >= {run_margin(line, k)}: the passing run through the trained "
+            f"point reaches the end of the {axis} code range with no erring code, so this figure "
+            "is a lower bound, not a margin")
 
 
 def passing_run(line: np.ndarray, k: int) -> tuple[int, int]:
@@ -212,43 +235,33 @@ class MapResult:
     rtl_errors: np.ndarray       # [vref index, delay index]: the RTL's errors (-1: not mapped)
     rtl_bits: np.ndarray         # its bits checked
     ref_mismatch: list           # (vref, delay, rtl (bits, errs), reference (bits, errs))
-    disagree: list               # (vref, delay, rtl errs, Python errs in the checker's bits)
-    outside_only: list           # (vref, delay, Python whole-burst errs, [sent bit positions])
+    disagree: list               # (vref, delay, rtl errs, Python errs, Python's best offset)
+    other_framing: list          # (vref, delay): passing in the Python map at another framing
     trained: object              # bench.logic.train.Trained of the map's own training
     bursts: int                  # read bursts of the simulation (training and map)
     cpu_s: dict = field(default_factory=dict)
 
 
-def window_errors_python(tab: TabulatedLane, v: int, d: int, align: int) -> tuple[int, list]:
-    """The Python map's errors at (v, d) over the stream bits of the checker's window, at the
-    model's own alignment, and the positions (in the sent bits) of its errors outside that window.
-    """
-    s = tab.streams[v][d]
-    off = int(tab.offsets[v, d])
-    n = len(tab.sent)
-    bad = np.nonzero(s[off:off + n] != np.asarray(tab.sent))[0]
-    lo, hi = align + SKIP_BITS - off, align + SKIP_BITS + WINDOW_BITS - off   # in sent bits
-    inside = [int(j) for j in bad if lo <= j < hi]
-    outside = [int(j) for j in bad if not lo <= j < hi]
-    return len(inside), outside
-
-
 def compare(tab: TabulatedLane, points: Sequence[tuple], align: int) -> tuple[list, list, list]:
     """Checks 1 and 2 of the module's docstring over the RTL's points (vref, delay, errs, bits,
-    ...): (reference mismatches, disagreements with the Python map, points passing in the RTL
-    whose Python errors all lie outside the checker's window)."""
-    mism, dis, outside_only = [], [], []
+    ...): (reference mismatches, disagreements with the Python map, points that pass in the
+    Python map at a framing other than the trained one)."""
+    mism, dis, other = [], [], []
     for p in points:
         v, d, errs, bits = (int(x) for x in p[:4])
-        ref = window_counts(tab.streams[v][d].tolist(), align, SKIP_BITS, WINDOW_BITS)
+        ref = burst_counts(tab.streams[v][d].tolist(), align, BURST_BITS, L.SEED_READ)
         if (bits, errs) != ref:
             mism.append((v, d, (bits, errs), ref))
-        e_in, out = window_errors_python(tab, v, d, align)
-        if (errs == 0) != (e_in == 0):
-            dis.append((v, d, errs, e_in))
-        elif errs == 0 and out:
-            outside_only.append((v, d, int(tab.errors[v, d]), out))
-    return mism, dis, outside_only
+        off, e_py = int(tab.offsets[v, d]), int(tab.errors[v, d])
+        if off == align:
+            if (errs == 0) != (e_py == 0):
+                dis.append((v, d, errs, e_py, off))
+        else:
+            if errs == 0:
+                dis.append((v, d, errs, e_py, off))
+            elif e_py == 0:
+                other.append((v, d))
+    return mism, dis, other
 
 
 def rtl_map(zq, model, work: Path, trained, width: int, step_log2: int = 0,
@@ -257,8 +270,8 @@ def rtl_map(zq, model, work: Path, trained, width: int, step_log2: int = 0,
     it (module docstring); raises MapError when it cannot run, when its training differs from
     `trained` (the bring-up's), or when a check fails. CPU seconds of its parts in cpu_s."""
     from bench.logic.train import TrainError, self_test_map
-    if not 0 <= step_log2 <= 5:
-        raise ValueError(f"map step 2^{step_log2} is outside the RTL's 1..32 codes")
+    if not 0 <= step_log2 <= 6:
+        raise ValueError(f"map step 2^{step_log2} is outside the RTL's 1..64 codes")
     sent = prbs.prbs7(L.N_PRBS, L.SEED_READ)
     cpu = {}
     c0 = ngspice.cpu_seconds()
@@ -291,10 +304,10 @@ def rtl_map(zq, model, work: Path, trained, width: int, step_log2: int = 0,
     if np.any(errs < 0):
         raise MapError(f"the RTL's map holds {int(np.sum(errs < 0))} of {n * n} points only "
                        "partly or not at all")
-    mism, dis, outside = compare(tab, r["points"], tr.align_bits)
+    mism, dis, other = compare(tab, r["points"], tr.align_bits)
     cpu["checks"] = ngspice.cpu_seconds() - c2
     res = MapResult(step_log2=step_log2, codes=codes, rtl_errors=errs, rtl_bits=bits,
-                    ref_mismatch=mism, disagree=dis, outside_only=outside, trained=tr,
+                    ref_mismatch=mism, disagree=dis, other_framing=other, trained=tr,
                     bursts=len(tr.trace), cpu_s=cpu)
     return res
 
@@ -306,14 +319,6 @@ class ModelMap:
     vref_margin: int
     delay_margin: int
     details: list
-
-
-def _positions(outside_only: list) -> str:
-    pos: dict[int, int] = {}
-    for *_, out in outside_only:
-        for j in out:
-            pos[j] = pos.get(j, 0) + 1
-    return ", ".join(f"bit {j} at {n}" for j, n in sorted(pos.items())) or "none"
 
 
 def model_map(zq, model, trained, run_dir: Path, width: int, step_log2: int = MAP_STEP_LOG2
@@ -337,8 +342,8 @@ def model_map(zq, model, trained, run_dir: Path, width: int, step_log2: int = MA
     step = 1 << step_log2
     np.savetxt(run_dir / "error_map.txt", rtl, fmt="%d",
                header=f"read errors of the logic's self-test map (ip/rtl/error_map.sv in Icarus "
-               f"around the lane model, after training), over the stream checker's "
-               f"{WINDOW_BITS - SEED_BITS} compared bits; rows Vref codes {res.codes[0]}.."
+               f"around the lane model, after training), over all {BURST_BITS} bits of the "
+               f"burst at the trained alignment; rows Vref codes {res.codes[0]}.."
                f"{res.codes[-1]}, columns delay codes the same, step {step}")
     tv, td = trained.vref >> step_log2, trained.delay >> step_log2
     if (res.codes[tv], res.codes[td]) != (trained.vref, trained.delay):
@@ -359,18 +364,18 @@ def model_map(zq, model, trained, run_dir: Path, width: int, step_log2: int = MA
         "python_passing_points": int(np.sum(emap_model[np.ix_(res.codes, res.codes)] == 0)),
         "bits_checked_min": int(bits.min()), "bits_checked_max": int(bits.max()),
         "reference_mismatches": len(res.ref_mismatch), "python_disagreements": len(res.disagree),
-        "outside_window_only": len(res.outside_only),
+        "other_framing_passing": len(res.other_framing),
         "reference_mismatch_list": [list(map(str, m)) for m in res.ref_mismatch[:20]],
         "python_disagreement_list": res.disagree[:20],
-        "outside_window_only_list": [[v, d, e, o] for v, d, e, o in res.outside_only],
+        "other_framing_passing_list": [[v, d] for v, d in res.other_framing],
         "map_bursts": res.bursts, "cpu_s": res.cpu_s,
     }
     (run_dir / "selftest_map.json").write_text(json.dumps(summary, indent=1))
     if res.ref_mismatch or res.disagree:
         raise MapError(
             f"the RTL's self-test map differs from the checker's reference at "
-            f"{len(res.ref_mismatch)} of {n_pts} points and from the model's Python map (over "
-            f"the checker's bits) at {len(res.disagree)} of {n_pts} points; first: "
+            f"{len(res.ref_mismatch)} of {n_pts} points and from the model's Python map (at "
+            f"the trained framing) at {len(res.disagree)} of {n_pts} points; first: "
             f"{(res.ref_mismatch or res.disagree)[0]} (selftest_map.json)")
     cpu = res.cpu_s
     details = [
@@ -378,16 +383,22 @@ def model_map(zq, model, trained, run_dir: Path, width: int, step_log2: int = MA
         f"training, {n_pts} points (step {step} code{'s' if step > 1 else ''}), "
         f"{bits.min()} to {bits.max()} bits compared a point; the RTL's counts equal the "
         f"checker's reference at every point, and pass or fail as the model's Python map "
-        f"(over the checker's bits) at every point; {summary['rtl_passing_points']} points pass "
-        f"in the RTL, {summary['python_passing_points']} in the Python map over the whole burst",
-        f"detail: self-test map: {len(res.outside_only)} points pass in the RTL while the Python "
-        f"map counts errors over the whole burst only in bits that the checker does not compare "
-        f"(positions in the 127 sent bits: {_positions(res.outside_only)}); margins of the "
-        f"trained point on the RTL's map Vref {mv}, delay {md} codes, on the Python map over "
-        f"the whole burst Vref {mv_py}, delay {md_py} codes",
+        f"at every point of the trained framing (and fail at every other); "
+        f"{summary['rtl_passing_points']} points pass in the RTL, "
+        f"{summary['python_passing_points']} in the Python map at its best framing",
+        f"detail: self-test map: {len(res.other_framing)} points pass in the Python map at a "
+        f"framing other than the trained one (the next bit's eye) and fail in the RTL; margins "
+        f"of the trained point on the RTL's map Vref {mv}, delay {md} codes, on the Python map "
+        f"at its best framing Vref {mv_py}, delay {md_py} codes",
         "detail: self-test map CPU s: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items())
         + f", total {sum(cpu.values()):.1f}",
     ]
+    for flag in (margin_text("map_vref_margin_codes", rtl[:, td], tv, "Vref"),
+                 margin_text("map_delay_margin_codes", rtl[tv, :], td, "delay")):
+        if flag is not None:
+            details.append(flag + (f" (step {step} codes: the grid's last code is "
+                                   f"{res.codes[-1]}, its first {res.codes[0]})" if step > 1
+                                   else ""))
     return ModelMap(vref_margin=int(mv), delay_margin=int(md), details=details)
 
 

@@ -115,21 +115,46 @@ class _Table:
 
 
 def test_compare_finds_each_kind_of_point():
-    from bench.logic.refcheck import window_counts
+    from bench.logic.refcheck import burst_counts
     from meas import prbs
     sent = prbs.prbs7(127, 0x7F)
     lead = 13
     t = _Table(sent, lead, {(0, 0): [], (0, 1): [7], (1, 0): [60], (1, 1): [60]})
     pts = []
     for v, d in ((0, 0), (0, 1), (1, 0), (1, 1)):
-        bits, errs = window_counts(t.streams[v][d].tolist(), lead, S.SKIP_BITS, S.WINDOW_BITS)
+        bits, errs = burst_counts(t.streams[v][d].tolist(), lead)
         pts.append((v, d, errs, bits))
     pts[3] = (1, 1, 0, pts[3][3])           # an RTL that missed the error at bit 60
-    mism, dis, outside = S.compare(t, pts, lead)
+    mism, dis, other = S.compare(t, pts, lead)
     assert [m[:2] for m in mism] == [(1, 1)]          # its counts are not the reference's
     assert [x[:2] for x in dis] == [(1, 1)]           # and it passes where the model errs
-    assert outside == [(0, 1, 1, [7])]                # bit 7 lies before the checker's window
-    assert pts[2][2] == 1                             # bit 60 is inside: counted once
+    assert other == []                                # every point at the trained framing
+    assert pts[1][2] == 1 and pts[2][2] == 1          # bits 7 and 60: each counted once
+    # A point framed one bit later on the model (its best offset 14): the RTL must fail there; a
+    # pass is a disagreement, a failure where the model passes is the next bit's eye.
+    t.offsets[0, 0] = lead + 1
+    mism, dis, other = S.compare(t, [(0, 0, 0, 127)], lead)
+    assert [x[:2] for x in dis] == [(0, 0)]
+    _, dis, other = S.compare(t, [(0, 0, 5, 127)], lead)
+    assert dis == [] and other == [(0, 0)]
+
+
+def test_margin_reaching_the_range_end_is_flagged():
+    line = np.zeros(64, dtype=int)
+    line[40:] = 3                                      # errors from code 40 up; none below
+    assert S.run_margin(line, 10) == 11                # to one past code 0: a lower bound
+    assert S.margin_reaches_end(line, 10)
+    assert "map_delay_margin_codes >= 11" in S.margin_text("map_delay_margin_codes", line, 10,
+                                                           "delay")
+    assert S.run_margin(line, 35) == 5 and not S.margin_reaches_end(line, 35)
+    assert S.margin_text("m", line, 35, "delay") is None
+    line2 = np.zeros(64, dtype=int)
+    line2[:5] = 1                                      # errors below only; the top is clean
+    assert S.run_margin(line2, 60) == 4 and S.margin_reaches_end(line2, 60)
+    assert S.run_margin(line2, 10) == 6 and not S.margin_reaches_end(line2, 10)
+    line3 = np.zeros(8, dtype=int)
+    line3[0] = 1                                       # a tie: 3 codes to the error and the end
+    assert S.run_margin(line3, 3) == 3 and not S.margin_reaches_end(line3, 3)
 
 
 # --- the generator ------------------------------------------------------------------------------
