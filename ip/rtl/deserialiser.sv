@@ -121,7 +121,6 @@ module deserialiser #(
     end
   end
 
-
   always_comb begin
     hist_d    = {q_q, hist_q[HistBits-1:4]};
     nib_d     = (nib_q == NibMax) ? nib_q : nib_q + 1'b1;
