@@ -14,8 +14,11 @@ from the flow's own reports (meas/flow_reports.py):
   derate_pct                           the least early or late derate on cell and net delays that
                                        the final timing applied, read back from its own write_sdc
 Detail lines give the CPU time of the flow (user and system of every process it ran), the cell
-count and the area. Exit 1, with the reason, when the flow fails or a report is missing, cut short
-or unreadable.
+count and the area, the final report's max slew, max capacitance and max fanout violation counts
+(6_finish.rpt) and the unconstrained endpoints (the corners report's check_setup section), and
+`detail: cpu_s_point X`, the CPU seconds (user + system) of this command and every process it ran.
+Exit 1, with the reason, when the flow fails, a report is missing, cut short or unreadable, or a
+violation count or the unconstrained endpoints are not zero.
 """
 from __future__ import annotations
 
@@ -30,6 +33,7 @@ import time
 from pathlib import Path
 
 from meas import flow_reports as fr
+from meas import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "dq_logic"
@@ -104,6 +108,9 @@ def figures(work: Path) -> dict:
     if listed != routed:
         raise fr.FlowReportError(f"the router's log says {routed} violations, its DRC report lists {listed}")
     types, area = design_size(fr.read(logs / "6_report.log"), str(logs / "6_report.log"))
+    counts = fr.check_counts(fr.read(reports / "6_finish.rpt"), str(reports / "6_finish.rpt"))
+    unconstrained = fr.unconstrained_endpoints(fr.read(reports / "6_corners.rpt"),
+                                               str(reports / "6_corners.rpt"))
     cells = types["Total"] - types.get("Fill cell", 0) - types.get("Tap cell", 0)
     out = {}
     for tag, corner in CORNERS.items():
@@ -115,7 +122,21 @@ def figures(work: Path) -> dict:
     out["_types"] = types
     out["_area_um2"] = area
     out["_paths"] = timing.paths
+    out["_counts"] = counts
+    out["_unconstrained"] = unconstrained
     return out
+
+
+def check_failures(fig: dict) -> list[str]:
+    """Why the flow's final checks fail: each design-rule count that is not zero, and the
+    unconstrained endpoints when there are any (empty when all is clean)."""
+    why = [f"{n} max {k} violation{'s' if n != 1 else ''} in the final report"
+           for k, n in fig["_counts"].items() if n != 0]
+    unc = fig["_unconstrained"]
+    if unc:
+        why.append(f"{len(unc)} unconstrained endpoint{'s' if len(unc) != 1 else ''} "
+                   f"({', '.join(unc[:5])}{', ...' if len(unc) > 5 else ''})")
+    return why
 
 
 def run_flow(work: Path) -> tuple[int, float, float]:
@@ -164,20 +185,31 @@ def main(argv=None) -> int:
     print(f"detail: flow in {work}, {time.time() - t0:.0f} s wall, CPU {user + system:.0f} s "
           f"(user {user:.0f} s, system {system:.0f} s, every process of the flow)")
     if rc != 0:
+        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
         print(f"flow: FAILED: the flow exited with code {rc}; {failed_step(work)}", file=sys.stderr)
         return 1
     try:
         fig = figures(work)
     except fr.FlowReportError as e:
+        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
         print(f"flow: FAILED: {e}", file=sys.stderr)
         return 1
     paths = ", ".join(f"{c} {k} {n}" for (c, k), n in sorted(fig["_paths"].items()))
     kinds = ", ".join(f"{k.lower()} {n}" for k, n in fig["_types"].items() if k != "Total")
     print(f"detail: {fig['_cells']} cells without fill and tap cells, design area "
           f"{fig['_area_um2']:.1f} um^2 (the final report; {kinds}); path groups read: {paths}")
+    c = fig["_counts"]
+    print(f"detail: final report's checks: max slew violations {c['slew']}, max capacitance "
+          f"violations {c['cap']}, max fanout violations {c['fanout']}; unconstrained endpoints "
+          f"{len(fig['_unconstrained'])} (check_setup)")
     for name, value in fig.items():
         if not name.startswith("_"):
             print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+    why = check_failures(fig)
+    if why:
+        print(f"flow: FAILED: {'; '.join(why)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -27,13 +27,13 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing repair after the clock tree runs in flow/post_cts.tcl, once the port budgets count from
-# the built tree; hold is repaired with a margin of 10 ps at both corners. Setup repair works on
+# the built tree; hold is repaired with a margin of 25 ps at both corners. Setup repair works on
 # the worst 10 % of the violating endpoints, without its last-gasp pass (the rows judge the worst
 # slack; the rest only costs time).
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DQ_ROOT)/flow/post_cts.tcl
 export DQ_SDC                 = $(SDC_FILE)
-export HOLD_SLACK_MARGIN      = 10
+export HOLD_SLACK_MARGIN      = 25
 export TNS_END_PERCENT        = 10
 export SKIP_LAST_GASP         = 1
 

@@ -163,6 +163,8 @@ def parse_corners(text: str, corners: tuple[str, ...], where: str = "6_corners.r
                 raise FlowReportError(f"{where}:{line_no}: no single 'worst slack {SIDES[check]}' line "
                                       f"in the section of all corners, {check}")
             out.worst_ns[check] = found[0][1] * scale
+        elif title == "unconstrained endpoints":
+            continue                     # read by unconstrained_endpoints()
         elif title.startswith("derate"):
             seen_derate = True
             for k, line in enumerate(lines, line_no + 1):
@@ -229,3 +231,80 @@ def read(path: Path) -> str:
     if not text.strip():
         raise FlowReportError(f"{path}: empty")
     return text
+
+
+# ---------------------------------------------------------------- design-rule checks and endpoints
+# The final report of ORFS (6_finish.rpt) prints each count on a line of its own, under a heading
+# line of the check's name ('finish max_slew_violation_count' and so on).
+CHECK_COUNTS = {"slew": "max slew violation count", "cap": "max cap violation count",
+                "fanout": "max fanout violation count"}
+_COUNT = re.compile(r"^(max (?:slew|cap|fanout) violation count)\s+(\S+)\s*$")
+
+
+def check_counts(text: str, where: str = "6_finish.rpt") -> dict:
+    """{'slew'|'cap'|'fanout': violations} from the final report: each count's line must be there
+    once, with a whole number."""
+    found: dict = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _COUNT.match(line)
+        if not m:
+            if re.match(r"^\s*max (slew|cap|fanout) violation count", line):
+                raise FlowReportError(f"{where}:{n}: unreadable count line {line.strip()!r}")
+            continue
+        label, value = m.group(1), m.group(2)
+        if not re.fullmatch(r"\d+", value):
+            raise FlowReportError(f"{where}:{n}: count {value!r} is not a whole number: {line.strip()!r}")
+        if label in found:
+            raise FlowReportError(f"{where}:{n}: a second {label!r} line")
+        found[label] = int(value)
+    out = {}
+    for key, label in CHECK_COUNTS.items():
+        if label not in found:
+            raise FlowReportError(f"{where}: no {label!r} line: the final report's checks are missing")
+        out[key] = found[label]
+    return out
+
+
+_UNC_HEAD = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.\s*$")
+_UNC_NONE = re.compile(r"^unconstrained endpoints 0\s*$")
+
+
+def unconstrained_endpoints(text: str, where: str = "6_corners.rpt") -> list[str]:
+    """The unconstrained endpoints that the corners report's 'unconstrained endpoints' section lists
+    (flow/final_corners.tcl: OpenSTA's check_setup -verbose -unconstrained_endpoints, then a line
+    'unconstrained endpoints N' of its own count). The section must be there, its count line must
+    agree with the endpoints listed, and no other line may stand in it."""
+    sections = [s for s in _sections(text, where) if s[0] == "unconstrained endpoints"]
+    if len(sections) != 1:
+        raise FlowReportError(f"{where}: {len(sections)} 'unconstrained endpoints' sections, not one")
+    _, line_no, lines = sections[0]
+    listed: list[str] = []
+    head = count = None
+    for k, line in enumerate(lines, line_no + 1):
+        if not line.strip():
+            continue
+        m = _UNC_HEAD.match(line.strip())
+        if m:
+            if head is not None:
+                raise FlowReportError(f"{where}:{k}: a second unconstrained endpoints warning")
+            head = int(m.group(1))
+            continue
+        m = re.match(r"^unconstrained endpoints (\d+)\s*$", line.strip())
+        if m:
+            if count is not None:
+                raise FlowReportError(f"{where}:{k}: a second count line")
+            count = int(m.group(1))
+            continue
+        if head is not None and line.startswith(" ") and len(line.split()) == 1 and count is None:
+            listed.append(line.strip())
+            continue
+        raise FlowReportError(f"{where}:{k}: unreadable line in the unconstrained endpoints "
+                              f"section: {line.strip()!r}")
+    if count is None:
+        raise FlowReportError(f"{where}:{line_no}: the unconstrained endpoints section has no count line")
+    if head is None and count != 0:
+        raise FlowReportError(f"{where}:{line_no}: count {count} with no endpoint listed")
+    if head is not None and not (head == count == len(listed)):
+        raise FlowReportError(f"{where}:{line_no}: the warning names {head} endpoints, the list "
+                              f"holds {len(listed)}, the count says {count}")
+    return listed

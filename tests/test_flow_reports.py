@@ -156,7 +156,8 @@ def test_route_violations():
 
 
 # ---------------------------------------------------------------- the bench's reading of a flow folder
-def fake_flow(tmp_path: Path, drc: str = "", route: str | None = None) -> Path:
+def fake_flow(tmp_path: Path, drc: str = "", route: str | None = None, finish: str | None = None
+              ) -> Path:
     logs, reports, _ = flow.folders(tmp_path)
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
@@ -172,6 +173,8 @@ def fake_flow(tmp_path: Path, drc: str = "", route: str | None = None) -> Path:
         "  Total                                  1234     311.00\n"
         "Design area 321.5 um^2 45% utilization.\n" + done)
     (reports / "6_corners.rpt").write_text(ok_text())
+    (reports / "6_finish.rpt").write_text(finish or (CASES / "finish_ok.rpt").read_text()
+                                          .replace("count 2", "count 0").replace("count 1", "count 0"))
     (reports / "5_route_drc.rpt").write_text(drc)
     return tmp_path
 
@@ -185,6 +188,50 @@ def test_bench_figures(tmp_path):
     assert fig["route_violations"] == 0
     assert fig["derate_pct"] == pytest.approx(5.0)
     assert (fig["_cells"], fig["_area_um2"]) == (1100, 321.5)      # fill and tap cells left out
+    assert fig["_counts"] == {"slew": 0, "cap": 0, "fanout": 0}
+    assert fig["_unconstrained"] == []
+    assert flow.check_failures(fig) == []
+
+
+def test_bench_fails_on_violation_counts_and_unconstrained(tmp_path):
+    fig = flow.figures(fake_flow(tmp_path / "a", finish=(CASES / "finish_ok.rpt").read_text()))
+    assert fig["_counts"] == {"slew": 0, "cap": 1, "fanout": 2}
+    why = flow.check_failures(fig)
+    assert len(why) == 2 and any("1 max cap" in w for w in why) and any("2 max fanout" in w for w in why)
+    fig["_counts"] = {"slew": 0, "cap": 0, "fanout": 0}
+    fig["_unconstrained"] = ["rx_valid_o"]
+    assert flow.check_failures(fig) == ["1 unconstrained endpoint (rx_valid_o)"]
+
+
+def test_check_counts():
+    text = (CASES / "finish_ok.rpt").read_text()
+    assert fr.check_counts(text) == {"slew": 0, "fanout": 2, "cap": 1}
+    with pytest.raises(fr.FlowReportError, match="no 'max cap violation count'"):
+        fr.check_counts(text.replace("max cap violation count 1", ""))
+    with pytest.raises(fr.FlowReportError, match="not a whole number"):
+        fr.check_counts(text.replace("max slew violation count 0", "max slew violation count x"))
+    with pytest.raises(fr.FlowReportError, match="a second"):
+        fr.check_counts(text + "max slew violation count 0\n")
+    with pytest.raises(fr.FlowReportError, match="unreadable"):
+        fr.check_counts(text.replace("max slew violation count 0", "max slew violation count"))
+
+
+def test_unconstrained_endpoints():
+    assert fr.unconstrained_endpoints(ok_text()) == []
+    two = (CASES / "unconstrained_two.rpt").read_text()
+    assert fr.unconstrained_endpoints(two) == ["rx_valid_o", "u_deser.word_q[3]$_DFF_PN0_/D"]
+    with pytest.raises(fr.FlowReportError, match="holds 1"):          # a pin lost
+        fr.unconstrained_endpoints(two.replace("  rx_valid_o\n", ""))
+    with pytest.raises(fr.FlowReportError, match="count 2 with no endpoint"):
+        fr.unconstrained_endpoints(ok_text().replace("unconstrained endpoints 0",
+                                                     "unconstrained endpoints 2"))
+    with pytest.raises(fr.FlowReportError, match="no count line"):
+        fr.unconstrained_endpoints(two.replace("unconstrained endpoints 2\n", ""))
+    with pytest.raises(fr.FlowReportError, match="unreadable line"):
+        fr.unconstrained_endpoints(ok_text().replace("unconstrained endpoints 0",
+                                                     "unconstrained endpoints 0\nError: x"))
+    with pytest.raises(fr.FlowReportError, match="0 'unconstrained endpoints' sections"):
+        fr.unconstrained_endpoints(ok_text().replace("== unconstrained endpoints\n", ""))
 
 
 def test_bench_fails_on_missing_or_unfinished(tmp_path):

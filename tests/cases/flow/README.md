@@ -12,3 +12,11 @@ Inputs of tests/test_flow_reports.py.
   (the parser reads only its first word).
 - `route_ok.log`: written here, the lines of the detailed router's log (5_2_route.log) that the
   reader uses, with counts falling to 0.
+- `corners_ok.rpt` also holds the section 'unconstrained endpoints' as flow/final_corners.tcl
+  writes it when OpenSTA's check_setup lists none: the count line alone.
+- `unconstrained_two.rpt`: written here, that section with two endpoints listed, in the layout
+  that OpenSTA's `check_setup -verbose -unconstrained_endpoints` prints (its warning line, then one
+  endpoint a line, indented by two spaces), then the count line.
+- `finish_ok.rpt`: written here, in the layout of ORFS's final report (6_finish.rpt, its
+  report_metrics): the three design-rule count sections among others, with known counts 0, 2, 1
+  (slew, fanout, capacitance).
