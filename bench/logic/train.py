@@ -33,7 +33,8 @@ class Trained:
     tpu: int                   # ZQ codes (tpu = pu: the same legs terminate)
     vref: int
     delay: int                 # read centring's centre
-    align_bits: int            # word alignment that the deserialiser's training found
+    align_bits: int            # word alignment that training found: the demux stream's index of
+                               # the burst's first bit (the ALIGN register plus tb_top.RX_LEAD_BITS)
     deser_latency_cycles: int  # clk2 cycles from q0..q3 in to the word out, counted in the RTL run
     zq_fail: bool
     zq_fail_why: int

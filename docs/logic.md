@@ -9,23 +9,45 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 |---|---|---|
 | `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up; on a warm start a tracking calibration from the stored codes | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
 | `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `meas/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
-| `prbs7_chk` | self-seeding, locked PRBS7 checker: bits and errors counted over the masked bits; an all-zero seed counts every bit as an error | Width (16), CntWidth (16) |
+| `prbs7_chk` | PRBS7 checker of a burst's words from the known seed, one word a cycle of the controller clock: all Bits bits compared (a fixed mask a word drops the bits past the burst), bits and errors counted | Width (16), CntWidth (16), Bits (127), Seed (7'h7F) |
 | `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
-| `deserialiser` | four bits a clk2 cycle (`q_i[0]` = q0 earliest) to words, framed by the alignment that training found (`align_i`) | Width (16), BitCntWidth (12) |
-| `word_align` | read training's alignment: finds the first 16 bits of the training burst's PRBS7 in the stream and gives the stream index of its first bit | BitCntWidth (12), PatBits (16), Seed (7'h7F) |
+| `deserialiser` | the receive side's only clk2 logic: q_i registered on entry, the history shift, the nibble counter and the framing of words at the alignment in use (`align_i`); a bank of a training burst's words (the last framed at the burst's last bit) and a registered done flag | Width (16), BitCntWidth (12), BurstBits (127) |
+| `word_align` | read training's alignment on a burst's words, one a cycle of the controller clock: finds the first 16 bits of the training burst's PRBS7 and gives the stream index of its first bit; frozen once found | Width (16), BitCntWidth (12), PatBits (16), Seed (7'h7F) |
 | `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below), each axis's edges found in coarse steps and bisection; a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
-| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time | CodeWidth (6), CntWidth (16) |
-| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), WindowBits, WordBitsChecked |
+| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6 | CodeWidth (6), CntWidth (16) |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
-| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127), SkipBits (8) |
+| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127) |
 
 Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
 `clk_tx_i` (2 GHz; its reset is released through two flops after tx_en rises, so a write burst
-starts at the PRBS7 seed), `clk_rx_i` (clk2 from rx_demux). The receive side is held in reset while
-rx_en = 0; rx_demux is held by the same rx_en, so no clk2 edge comes near the release, and stream
-bit 0 is the first bit of the first nibble after rx_en rises. Its results are static once it is done
-(the nibble holding the last checked bit, DoneBits after the alignment in use, has been taken, so
-the strobe may stop then); the sequencer takes the done level through two flops before reading them.
+starts at the PRBS7 seed), `clk_rx_i` (clk2 from rx_demux). Only what must run at 2 GHz runs on
+clk2: q_i registered on entry, the deserialiser's history shift and framing, its nibble counter
+(and, on the transmit side, the serialiser). The receive side is held in reset while rx_en = 0, and
+its reset is released through two flops of clk2, which take the first two clk2 edges of a burst;
+rx_demux is held by the same rx_en. The entry register keeps the nibble taken at the second edge,
+so the deserialiser's stream index 0 is the first bit of the demux's second nibble: a fixed shift of
+4 bits (RX_LEAD_BITS in the benches) that the alignment absorbs. The benches and the lane count the
+demux stream from its first nibble, so their alignment (`Trained.align_bits`) is the ALIGN
+register plus 4.
+
+Receive checks (a training or self-test map burst): the deserialiser frames words at the alignment
+in use and keeps words 0 .. PrbsWords - 2 of the burst in a bank, and one more word framed at the
+burst's last bit (stream bit align + 126), so that the burst needs no clk2 edge after its own but
+the one that the entry register costs; a register, done, is set at the edge that takes that last
+word. The sequencer takes done through two flops of `clk_i` and then scans the bank, static from
+then on, a word a cycle (8 cycles at Width 16) into `word_align` and `prbs7_chk`, both in the
+500 MHz domain on 16-bit words: the checker compares all 127 bits with PRBS7 from the burst's known
+seed 0x7F through a fixed mask a word (the last word's bit past the burst does not count), and the
+aligner finds the burst's start and freezes. Their results are taken the cycle after the scan. In
+the alignment step the alignment in use is 0 (or the training's before), so the burst's start must
+lie within the first 112 bits of the stream. The stream checker of 4 bits a clk2 cycle with its
+window compares, and the combinational done compare fed to the sequencer's synchroniser, are gone.
+Because the checker compares the whole burst at the alignment in use, a point whose framing moves
+(the strobe delay takes the burst's first bit to another demux slot) fails, as a mission read there
+would: on the tt lane model (tests/cases/lane_model_tt.json, read_stream at Vref 24, 32 and 40)
+the delays that pass at alignment 13 are codes 0 to 29 (to 22 at Vref 40), and the next bit's eye,
+from code 40 (47) up at alignment 12, fails there, where the self-seeded window passed it.
 
 Yosys (`read_slang ip/rtl/*.sv --top dq_logic_top; synth -top dq_logic_top; stat`, generic cells)
 maps the 16-bit top to 8,936 cells with 914 flip-flops at commit 130afce (8,539 and 894 at commit
@@ -73,9 +95,9 @@ the flagged failure when R_zq is out of range low or high (`zq_track_low`, `zq_t
 |---|---|---|---|
 | 1 ZQ | `zq_cal` runs: the full sweep, or on a warm start the tracking calibration from the trained codes | its done without fail; codes become the driver's (tpu = pu); a failure sets them to 0 | 16,384 cycles (ZqTimeoutCycles) |
 | 2 read alignment | bursts around (vref_init, delay_init) from the INIT register (32, 32), centre outwards in steps of 4 codes (offsets 0, -4, +4, -8, ... modulo 64; delay inner): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
-| 3 read centring | `read_centre` maps and centres, the checker's window after step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
+| 3 read centring | `read_centre` maps and centres, the checker at step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
-| 5 check | a burst at the centre | same alignment, stream checker 0 errors over its window, word checker 0 errors over the deserialiser's words | one burst, 256 cycles |
+| 5 check | a burst at the centre | same alignment, the checker 0 errors over all 127 bits | one burst, 256 cycles |
 
 A warm start (CTRL.warm with start, from a trained state: a wake from idle) runs the same steps
 with the same time-outs, but ZQ is the tracking calibration from the trained codes, the alignment
@@ -102,14 +124,21 @@ jumps between steps take the long wait. Before these waits the engine waited 4 c
 rx_en), less than a four-code step's settling at ss, with up to 60 codes of Vref step between
 bursts (docs/failures.md).
 
-The stream checker's window is stream bits [align + 8, align + 119): 111 bits, 7 of them its seed, so
-104 bits are compared a burst; the 8-bit margins keep the window inside the PRBS7 when the framing
-moves by up to 8 bits with the delay code. The word checker takes words 0 .. floor(127/Width) - 1.
+The checker compares all 127 bits of a burst, stream bits [align, align + 127), from the known seed.
+A burst's gap state (rx_en low after its results are taken) waits at least 4 cycles and until the
+receive side's done flag has fallen, at most GapTimeoutCycles = 64 cycles: a flag that does not
+fall ends the burst as a time-out of the step (or the self-test map) that asked for it. The done
+flag is a register of the receive side, reset with it, and the first word's and the last word's
+framing compares are one bit wider than the stream index, so an alignment near the index's end
+(ALIGN_OVR = 3977 with the read override: the bank would end past bit 4095) makes no word and no
+done, and the burst ends by its 256-cycle time-out; before, the 12-bit done sum wrapped there (3977
++ 119 = 4096, so done was always true) and a self-test map sat in the gap state for good (the logic
+bench's `map_align_wrap` now ends it flagged).
 
 ## Read centring (`read_centre`)
 
 1. Map: a coarse grid of 16 x 16 points, codes 2, 6, ..., 62 on both axes (StepCodes = 4), one burst
-   and one pass bit a point (pass: zero errors over the whole window).
+   and one pass bit a point (pass: zero errors over the whole burst).
 2. Centre of the map: for every passing cell, the passing run beyond it in each of the four
    directions up to the first failing cell or the edge; its margin is the least of the four; the cell
    of the largest margin wins (ties: the larger sum of the four runs, then the first in scan order).
@@ -225,17 +254,16 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
 
 - The receive side relies on clk2 being quiet while rx_en = 0 (rx_demux and strobe_delay held by
   en = rx_en); the benches gate clk2 so, and do not model clk2 running through rx_en's fall.
-- The alignment step needs the training burst's start within the first 104 bits of the stream, and
-  the whole window within the strobe's burst (the lane's read burst: about 148 bits at 13 bits of lead).
+- The alignment step needs the training burst's start within the first 112 bits of the
+  deserialiser's stream, and the burst's last bit within the strobe's burst with one clk2 edge after
+  the nibble that holds it (the lane model's stream: 148 bits, 37 nibbles, at 12 or 13 bits of lead;
+  144 bits at delay codes 62 and 63, where that edge is the stream's last).
 - The register layout assumes 6-bit codes.
 - Verilator's lint (`verilator --lint-only -Wall --top-module dq_logic_top ip/rtl/*.sv`, commit
   072a505) reports only unused signal bits and the checkers' unconnected status outputs.
-- The stream checker compares stream bits [align + 8, align + 119) only (seeded from the first
-  seven: 104 of the 127 bits), so neither training nor the self-test map looks at the burst's
-  first eight or last eight bits. Bit 7 of the burst (the first 0 after the PRBS7's seven 1s) is
-  its hardest on the model: 28 of the 4,096 code pairs at tt (20 at ss, 30 at ff) err at that bit
-  alone, and there the map passes while the whole burst (the lane's count) does not (the model
-  bench's map, the model's page); at ss the map's delay margin is one code wider for it.
+- The checker compares the whole burst at the alignment in use, so the map and the centring see
+  one framing only: a delay code whose framing differs fails (the model bench's map counts the
+  points that pass in the Python map at another framing).
 - The refinement's coarse steps (4 codes) may step over a failing hole in a passing run narrower
   than a step, next to its edge, and then find an edge beyond it (read centring, step 3); the
   one-code walk it replaced would have stopped at the hole. The warm start's time still grows with
