@@ -41,7 +41,7 @@
 // cwire=0.15e-15 -j 1`, four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
 // range, where the tree has the least drive). At 500 MHz, 9 + 2 cycles = 22 ns covers the
 // four-code step by 1.58x and 19 + 2 cycles = 42 ns the full-scale step by 1.58x, counted to rx_en
-// alone: the DRAM's read latency (3 ns in the bench) and the checker's first SkipBits bits add to
+// alone: the DRAM's read latency (3 ns in the bench) and the read preamble's bits add to
 // that margin and are not counted on. The strobe delay line takes a new code within 75 ps (its
 // delays moved by at most 0.01 ps with the code set 75 ps ahead of the edge, delay bench at tt),
 // far inside the short wait. The map's rows, the refinement's coarse steps and its bisection move
