@@ -26,6 +26,10 @@ export PLACE_DENSITY     = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Global routing: the layers and the per-layer capacity adjustments of flow/fastroute.tcl (M2 and
+# M3 derated further than the platform's 25 %, to move wire up to M4 and M5).
+export FASTROUTE_TCL = $(DQ_ROOT)/flow/fastroute.tcl
+
 # Timing repair after the clock tree runs in flow/post_cts.tcl, once the port budgets count from
 # the built tree; hold is repaired with a margin of 25 ps at both corners. Setup repair works on
 # the worst 10 % of the violating endpoints, without its last-gasp pass (the rows judge the worst
