@@ -9,7 +9,8 @@ current_design dq_logic_top
 create_clock -name clk_i -period 2000 [get_ports clk_i]
 # clk_tx_i: the 2 GHz transmit clock (prbs7_gen, serialiser).
 create_clock -name clk_tx_i -period 500 [get_ports clk_tx_i]
-# clk_rx_i: clk2 from rx_demux, 2 GHz while the strobe runs (deserialiser, word_align, checkers).
+# clk_rx_i: clk2 from rx_demux, 2 GHz while the strobe runs (the deserialiser alone; word_align and
+# prbs7_chk run on clk_i, on the deserialiser's bank of a burst's words).
 create_clock -name clk_rx_i -period 500 [get_ports clk_rx_i]
 
 # Jitter and the tree's residual uncertainty, a budget for every clock.
@@ -67,17 +68,18 @@ set_output_delay {*}$at_rx -max 200 $rx_outputs
 set_output_delay {*}$at_rx -min 0   $rx_outputs
 
 # ------------------------------------------------------------------ crossings
-# Controller to receive side: rx_en_q is the receive side's reset (rst_rx_n), released while
-# rx_demux is held by the same rx_en, so no clk2 edge comes near the release; the alignment in use
-# (align_use: the sequencer's, the trained or the register's alignment, and the window bounds
+# Controller to receive side: rx_en_q (with rst_ni) resets the receive side's reset synchroniser
+# (rst_rx_sync_q), whose release passes two flops of clk_rx_i; the alignment in use (align_use: the
+# sequencer's, the trained or the register's alignment, and the framing compares' static values
 # from it) is static while the receive side runs. Both are bounded to one controller period, and
 # carry no hold check.
 set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_i] -to [get_clocks clk_rx_i]
 set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_rx_i]
 
-# Receive side to controller: rx_done passes two flops in the sequencer (done_sync_q); the results
-# (found, alignment, counts) are static once rx_done is set, and are read after the two flops.
-# Bounded to one controller period, no hold check.
+# Receive side to controller: rx_done (a register of clk_rx_i) passes two flops in the sequencer
+# (done_sync_q); the deserialiser's bank is static once rx_done is set, and the sequencer's scan
+# reads it (through the scan's word multiplexer into word_align and prbs7_chk) only after the two
+# flops. Bounded to one controller period, no hold check.
 set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 

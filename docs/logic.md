@@ -264,19 +264,19 @@ cold, and a warm start of 4.9 us in 50 bursts.
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-29 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
+31 Icarus simulations (32 with logic-ctl's centre_whole_eye) at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
 models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, wake, wake_moved, wake_zq_drift | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent, word checker 0 errors; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`) on the same stream; trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, map_align_wrap, wake, wake_moved, wake_zq_drift | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
 | zq_track, zq_track_drift | zq_case (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it |
 | zq_track_low, zq_track_high | zq_case | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
-| block_* (8) | one each | known answers: PRBS7 generator; checker (clean, 5 flipped bits, masked, all-zero); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3; word alignment behind leads of 0 .. 40 bits; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
+| block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 
 Figures it prints, parsed from the simulations' own results files: `failures` (failed tests),
@@ -292,6 +292,19 @@ deserialiser's word register without its reset), applied to a copy of commit 072
 same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the deserialiser's and
 the top's reset tests). These figures come from stand-in models
 and judge nothing.
+
+On the real models at commit 3f0e18e (the receive side of this page merged with the read
+centring of branch logic-ctl; `signoff sim signoff/dataslice.toml logic --corner tt -j 1 --out
+build/logic-merged`, parameters from tests/cases/zq_model_tt.json and lane_model_tt.json):
+failures = 0, cases = 44, zq_fail_flagged = 5, reset_unknowns = 0; trained at pu 33, pd 34, Vref
+25, delay 14, alignment 13 bits (the ALIGN register 9) in 288 bursts (33.25 us simulated at 8-bit
+width: each burst now waits for the bank's scan and the done flag's fall), the model's passing
+runs Vref 1..49 and delay 0..29 at the centre, deserialiser latency 4 clk2 cycles at 8-bit width
+(one more than before: the entry register), 16 loop-back words with none bad, the 8 x 8 map's 64
+points equal to the reference (18 error-free), the warm start 3.17 us in 30 bursts, after the
+region moved 6.11 us in 60 bursts; map_align_wrap ended flagged. At 16-bit width on the stand-in
+models (a one-off run of tb_top's training, lead 9) word 0 came out at the demux's edge 7 and
+every further word 4 edges later: 6 clk2 cycles from its first bit's nibble (5 before).
 
 On the real models at commit 2668d93 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1
 --out /work/runs/wake_logic`, `--require-models`, the same parameter files): failures = 0, cases =
