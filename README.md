@@ -227,8 +227,10 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
   typical corner (and again with every wire load doubled) on the trained codes, through pads, channel
   and the DRAM model: a write burst, the turnaround, a read burst, 127 bits of PRBS7 each; then small
   PNGs of the read eye at the slicer input and the write eye at the DRAM of the typical point in
-  `docs/plots/` (`read_eye_tt.png`, `write_eye_tt.png`). Two lane points: about 24 CPU minutes;
-  `JOBS=1` runs them one after the other on one core. signoff's log is in `build/lane-tt.log`.
+  `docs/plots/` (`read_eye_tt.png`, `write_eye_tt.png`). Two lane points, one after the other
+  with `JOBS=1`: 44.6 CPU minutes (1,404 and 1,273 CPU s, 2.28 and 2.29 CPU s a bit) and about 50
+  minutes on a loaded machine, in a clean clone of commit fc62eac with an empty HOME; a quiet machine
+  takes about half the CPU. signoff's log is in `build/lane-tt.log`.
 - `make check`: the test command, as CI runs it: the pytest tests, then `signoff run
   signoff/dataslice.toml` whole (every bench at the typical, slow and fast corners, and with every wire
   load doubled, then the planted faults), then the main job's plotting step on that run's own lane
