@@ -321,11 +321,13 @@ def load_run(run_dir: Path, root: Path):
     return corner, bu
 
 
-def sweep_codes(run_dir: Path, out_dir: Path, codes: list[int], root: Path) -> dict:
+def sweep_codes(run_dir: Path, out_dir: Path, codes: list[int], root: Path,
+                record: Path | None = None) -> dict:
     """evaluate at each delay code in codes (the trained Vref code kept) on the run folder's
     corner, each code's runs in out_dir/code<d>; the receive front's runs made once. Each code's
     record holds its figures, or the error that stopped it (a failure is recorded, not
-    skipped)."""
+    skipped); with record, the record so far is written there after every code, so that a
+    stop keeps the codes done ('done': false until the last)."""
     corner, bu = load_run(run_dir, root)
     model, p, tr = bu.model, bu.params, bu.trained
     out_dir = Path(out_dir)
@@ -347,14 +349,18 @@ def sweep_codes(run_dir: Path, out_dir: Path, codes: list[int], root: Path) -> d
                         "cpu_s": {k: v for k, v in wc.cpu_s.items()
                                   if k not in {f"noise {q}" for q in fr.cpu_s}},
                         "eye_height_mv": reye.height * 1e3, "eye_width_ui": reye.width_ui})
-        except (WorstCaseError, noise.NoiseError, ngspice_errors()) as exc:
+        except (WorstCaseError, noise.NoiseError) + ngspice_errors() as exc:
             row.update({"ok": False, "error": f"{type(exc).__name__}: {exc}"})
         print(f"worst_case {corner.name} code {d}: "
               + ("ok " + " ".join(f"{k} {v:.4g}" for k, v in row["figures"].items())
                  if row["ok"] else "FAILED " + row["error"]), flush=True)
         rows.append(row)
-    return {"corner": corner.name, "trained": {"vref": tr.vref, "delay": tr.delay},
-            "front_cpu_s": fr.cpu_s, "codes": rows}
+        rec = {"corner": corner.name, "trained": {"vref": tr.vref, "delay": tr.delay},
+               "front_cpu_s": fr.cpu_s, "codes": rows, "done": d == codes[-1]}
+        if record is not None:
+            Path(record).parent.mkdir(parents=True, exist_ok=True)
+            Path(record).write_text(json.dumps(rec, indent=1))
+    return rec
 
 
 def ngspice_errors():
@@ -471,12 +477,10 @@ def main(argv: list[str] | None = None) -> int:
         try:
             rec = sweep_codes(a.run_dir, a.out.with_suffix(""), list(range(int(m.group(1)),
                                                                             int(m.group(2)) + 1)),
-                              Path.cwd())
+                              Path.cwd(), a.out)
         except (WorstCaseError, noise.NoiseError, OSError) + ngspice_errors() as exc:
             print(f"worst_case: FAILED: {exc}", file=sys.stderr)
             return 1
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(json.dumps(rec, indent=1))
         bad = [r["code"] for r in rec["codes"] if not r["ok"]]
         print(f"worst_case {rec['corner']}: {len(rec['codes'])} codes, failed {len(bad)}"
               + (f": {bad}" if bad else ""))
