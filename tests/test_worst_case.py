@@ -86,3 +86,35 @@ def test_page_names_each_corners_run_and_commit(tmp_path):
     assert "`make a` at commit 111 (tt)" in head and "`make b` at commit 222 (ff)" in head
     assert worst_case.main(["page", "--corners", "tt", "ff", "--records", str(tmp_path),
                             "--run", "tt=make a", "--commit", "111", "--page", str(out)]) == 2
+
+
+def test_sweep_records_a_failed_code_and_goes_on(tmp_path, monkeypatch):
+    """A code whose worst case fails is recorded with its error, the next code still runs, and
+    the record on disk holds every code done so far."""
+    import json
+    from types import SimpleNamespace
+    from _synth import params
+    from meas import noise
+    from model.lane_model import LaneModel
+    p = params()
+    bu = SimpleNamespace(params=p, model=LaneModel(p),
+                         trained=SimpleNamespace(vref=30, delay=20, wake={"cycles": 1}))
+    corner = worst_case.characterise.Corner("tt", 0.7, tmp_path / "h", tmp_path / "n", tmp_path,
+                                            tmp_path)
+    monkeypatch.setattr(worst_case, "load_run", lambda run_dir, root: (corner, bu))
+    monkeypatch.setattr(noise, "front", lambda *a: SimpleNamespace(cpu_s={"preamp": 1.0}))
+    monkeypatch.setattr(worst_case, "r_pad_of", lambda p: 20.0)
+
+    def evaluate(c, b, reye, nk, weye, fr):
+        if b.trained.delay == 3:
+            raise noise.NoiseError("no level found")
+        return SimpleNamespace(figures={"pda_height_mv": 1.0}, cpu_s={"noise preamp": 1.0,
+                                                                       "pda": 0.1})
+    monkeypatch.setattr(worst_case, "evaluate", evaluate)
+    rec = worst_case.sweep_codes(tmp_path, tmp_path / "out", [3, 4], tmp_path,
+                                 tmp_path / "r.json")
+    assert [r["ok"] for r in rec["codes"]] == [False, True]
+    assert "NoiseError: no level found" in rec["codes"][0]["error"]
+    assert rec["codes"][1]["cpu_s"] == {"pda": 0.1}      # the front's runs counted once, apart
+    disk = json.loads((tmp_path / "r.json").read_text())
+    assert disk["done"] and len(disk["codes"]) == 2
