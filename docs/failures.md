@@ -528,17 +528,17 @@ The figures of these notes come from working runs at tt with the lane run's head
 
 ## model bench: the worst case at every delay code and the preamp's filter (meas/noise.py, meas/characterise.py)
 - **The strobe delay line's stage sweep lost Newton at some codes.** The DC sweep of the five held
-  stage inputs of a deck on one base (0.01 x vdd steps) turned four high-gain chains (a held input,
-  its stage, then up to two free stages) within one step; Newton failed at 13 of the 64 delay codes
-  at tt and at codes 40 and 51 at ss, and so the planted fault circuit_preamp_half_load (trained to
-  code 40 at ss) stopped the model bench before its figures. Fix: the levels come from a deck in
-  which the output of the stage after each measured stage is held at 0 (each measured output is
-  one stage's; a gate draws no DC current, so the level is the same), then the operating point of
-  the circuit without those holds is reached by continuation at those levels, and the noise runs
-  start from it as before (holding the followers in the noise runs moved the stage noise by 2 to
-  68 %, so they hold none). The stage runs alone (outside signoff, on the header and netlist of the
-  model bench's ss run of commit 4705b6e) converged at all 64 codes at ss, 9 to 19 s a code;
-  `make worst-case-codes` runs the whole worst case at every code (docs/worst-case-codes.md).
+  stage inputs of a deck on one base (0.01 x vdd steps) turns several high-gain chains (a held
+  input, its stage, then up to two free stages) within one step; at code 40 at ss (the planted
+  fault circuit_preamp_half_load's trained code, above) Newton lost the sweep and the model bench
+  stopped before its figures. Fix: the levels come from a deck in which the output of the stage
+  after each measured stage is held at 0 (each measured output is one stage's; a gate draws no DC
+  current, so the level is the same), then the operating point of the circuit without those holds
+  is reached by continuation at those levels, and the noise runs start from it as before (they
+  hold no follower: a held follower has no gain, so its gate would lose its Miller part). The stage
+  runs alone (outside signoff, on the header and netlist of the model bench's ss run of commit
+  4705b6e) converged at all 64 codes at ss, 9 to 19 s a code; `make worst-case-codes` runs the
+  whole worst case at every code (docs/worst-case-codes.md).
 - **The preamp's filter fitted with the slicers clocked: not adopted.** The filter (a delay and two
   real poles after the static curve) is fitted with both slicers idle (ss: 6.0 / 6.0 ps, delay
   -3.0 ps, fit 1.4 mV rms). Tried on the read run with a 4 GHz strobe on both slicers over the

@@ -220,11 +220,12 @@ its switching point (`.noise`, 1 MHz to 1 THz) over its edge's slew in a transie
 by the DRAM's strobe driver through the strobe's line, in rss along the chain to `out` and to
 `outb`. The switching points come from a DC sweep (0.3 to 0.7 x vdd in 0.01 x vdd steps) of the held
 inputs together, in a deck where the output of the stage after each measured stage is held at 0, so
-that no chain of high-gain stages turns within one step (with the chains free, Newton failed at 13
-of the 64 codes at tt and at codes 40 and 51 at ss); the operating point at those levels is then
-reached by continuation on the circuit without those holds, and the noise runs start from it (a
-held follower would move a stage's noise by 2 to 68 %, so the noise runs hold none); and an ASSUMED 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's
-DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
+that no chain of high-gain stages turns within one step (with the chains free, Newton lost the
+sweep at some codes: code 40 at ss on the planted fault's copy in the clean-clone sign-off run of
+commit ea71869); the operating point at those levels is then reached by continuation on the
+circuit without those holds, and the noise runs start from it (a held follower has no gain, so its
+gate, the stage's load, would lose its Miller part: the noise runs hold none); and an ASSUMED
+1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
 
 Statistical eye (`model/stateye.py`): the PRBS7 model eye at the slicer input on the trained codes
 (with the kick), each bit's error probability with that Gaussian noise against the slicer's trip
