@@ -547,17 +547,17 @@ The figures of these notes come from working runs at tt with the lane run's head
   `bench/standins/standins.toml` keeps them runnable no longer holds.
 ## model bench: the worst case at every delay code and the preamp's filter (meas/noise.py, meas/characterise.py)
 - **The strobe delay line's stage sweep lost Newton at some codes.** The DC sweep of the five held
-  stage inputs of a deck on one base (0.01 x vdd steps) turned four high-gain chains (a held input,
-  its stage, then up to two free stages) within one step; Newton failed at 13 of the 64 delay codes
-  at tt and at codes 40 and 51 at ss, and so the planted fault circuit_preamp_half_load (trained to
-  code 40 at ss) stopped the model bench before its figures. Fix: the levels come from a deck in
-  which the output of the stage after each measured stage is held at 0 (each measured output is
-  one stage's; a gate draws no DC current, so the level is the same), then the operating point of
-  the circuit without those holds is reached by continuation at those levels, and the noise runs
-  start from it as before (holding the followers in the noise runs moved the stage noise by 2 to
-  68 %, so they hold none). The stage runs alone (outside signoff, on the header and netlist of the
-  model bench's ss run of commit 4705b6e) converged at all 64 codes at ss, 9 to 19 s a code;
-  `make worst-case-codes` runs the whole worst case at every code (docs/worst-case-codes.md).
+  stage inputs of a deck on one base (0.01 x vdd steps) turns several high-gain chains (a held
+  input, its stage, then up to two free stages) within one step; at code 40 at ss (the planted
+  fault circuit_preamp_half_load's trained code, above) Newton lost the sweep and the model bench
+  stopped before its figures. Fix: the levels come from a deck in which the output of the stage
+  after each measured stage is held at 0 (each measured output is one stage's; a gate draws no DC
+  current, so the level is the same), then the operating point of the circuit without those holds
+  is reached by continuation at those levels, and the noise runs start from it as before (they
+  hold no follower: a held follower has no gain, so its gate would lose its Miller part). The stage
+  runs alone (outside signoff, on the header and netlist of the model bench's ss run of commit
+  4705b6e) converged at all 64 codes at ss, 9 to 19 s a code; `make worst-case-codes` runs the
+  whole worst case at every code (docs/worst-case-codes.md).
 - **The preamp's filter fitted with the slicers clocked: not adopted.** The filter (a delay and two
   real poles after the static curve) is fitted with both slicers idle (ss: 6.0 / 6.0 ps, delay
   -3.0 ps, fit 1.4 mV rms). Tried on the read run with a 4 GHz strobe on both slicers over the
@@ -577,3 +577,16 @@ The figures of these notes come from working runs at tt with the lane run's head
   the kick that the slicers leave during data is not the resting kick the model superposes (the
   fit's residual with the kicks taken out is four times that of the idle fit). Not tried: fitting
   the filter and a scale of the kick records together, or kick records measured during data.
+- **The PDA eye above the PRBS7 model eye at delay codes far from the trained one.** In the sweep
+  of `make worst-case-codes WC_CORNERS='tt ss'` at commit 7376cdb (docs/worst-case-codes.md; model,
+  on the block runs of each corner's model bench) the stage noise runs converged at all 64 codes at
+  tt and at ss, and the worst case ended with its figures at 55 codes at tt and 51 at ss; at the
+  others (tt 30 to 38; ss 19 to 25 and 58 to 63) it stopped on its own check: the PDA eye with the
+  kick lay above the PRBS7 model eye at one delay, by 31 to 48 mV at 317 to 445 ps (outside the
+  eye's open span, whose edges lie near 313 and 403 ps) and by 7.3 mV at 813 ps (ss, code 61). The
+  trained codes (tt 14, ss 41) pass. Cause, not proven: the PDA takes each cursor's own clock edge
+  as the one whose sampling instant lies nearest the eye's centre and gives that edge's kick the
+  cursor's decision; at these codes the instants lie near the bits' edges, where the slicer's
+  decision in the PRBS7 eye need not be the cursor's value, so the kick that the PRBS7 eye carries
+  there is not the one the bound assumes. Not mended; the check stays (it fails the model bench
+  only at a trained code, and no corner has trained to one of these codes).
