@@ -31,9 +31,11 @@
 * Measured by the ZQ characterisation (meas/zq_char.py, run by the zq bench: `signoff sim
 * signoff/dataslice.toml zq --corner C`, records in build/signoff/dataslice.sim.zq/spec/zq/C/zq_char.json),
 * schematic, trip point against the ideal VDDQ/2 through zq_vref (1 kohm, 10 pF), the ramp of 0.2 mV a
-* cycle inside the fine window:
+* cycle inside the fine window (runs of the zq bench at commit f9b2a10):
 *   corner | offset (mV) | hysteresis (mV) | node step of one code at the pull-up flip (mV)
-*   (figures: see the zq bench's records)
+*   tt     | -0.056      | -0.003          | 5.30
+*   ss     | -0.067      | -0.004          | 3.96
+*   ff     | -0.233      | -0.002          | 7.07
 * Before zq_vref went from 20 kohm / 20 kohm and 1 pF to 2 kohm / 2 kohm and 10 pF the offsets were
 * -0.76 (tt), -0.27 (ss) and -1.63 mV (ff): vref, behind 10 kohm, had not recovered from the reset
 * edge's kickback at the sampling edge (zq_vref's header). The offset now (at most 0.03 of a step,

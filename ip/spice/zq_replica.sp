@@ -57,7 +57,17 @@
 * (zq bench: `signoff sim signoff/dataslice.toml zq --corner C`, records in
 * build/signoff/dataslice.sim.zq/spec/zq/C/zq.json; tx_leg_pu's switch 24w / 6w, tx_leg_pd's 18w / 6w;
 * the replica's resistance is its code's legs alone, without the half leg):
-*   (figures: see the zq bench's records)
+*   corner | pu code | replica R_pu | driver pu  | ratio  | pd code | replica R_pd | driver pd  | ratio
+*   tt     | 33      | 240.55 ohm   | 40.094 ohm | 5.9997 | 33      | 239.61 ohm   | 39.936 ohm | 5.9998
+*   ss     | 42      | 242.40 ohm   | 40.409 ohm | 5.9986 | 41      | 240.33 ohm   | 40.056 ohm | 5.9998
+*   ff     | 26      | 239.41 ohm   | 39.902 ohm | 5.9999 | 26      | 242.50 ohm   | 40.417 ohm | 5.9999
+* (runs of the zq bench at commit f9b2a10, codes from the ZQ state machine on the model, impedances and
+* replica resistances on transistors). Every code is the model's nearest (best_pu_code, best_pd_code:
+* |R_pu - 240 ohm| least, |R_pd - R_pu| least). Without the half legs (commit 4705b6e, the same bench)
+* the codes were the strong side of each flip: 33 / 34 at tt (pull-down 38.761 ohm), 43 / 42 at ss
+* (39.466 / 39.102 ohm), 26 / 27 at ff (39.902 / 38.920 ohm).
+* Half weights (the half leg's conductance over the 1X leg's, same runs): pull-up 0.5015 (tt),
+* 0.4948 (ss), 0.5015 (ff); pull-down 0.5035, 0.5091, 0.5031: within 2 % of half, 1 % of an LSB.
 * One code near these steps the ZQ pin by 5.4 mV (tt), 3.9 mV (ss), 7.2 mV (ff).
 *
 * Sizing (w = 2^k, k = 0..5):
@@ -71,9 +81,9 @@
 *   Nha1/Nha2 p,n | 4 / 1   | pull-up half leg switches | the 1X pull-up leg's TG, two in series: half its conductance
 *                 |         |                           | from devices of the 1X leg's own size (no fin count halves
 *                 |         |                           | 1 or 3 fins); the upper TG sees its source 40 mV off the rail,
-*                 |         |                           | so the pair is 0.4 % strong of half at tt (0.2 % of an LSB)
+*                 |         |                           | so the pair is not exactly half (the half weights above)
 *   Rha           | 12000   | pull-up half leg resistor | the 1X leg's 6000 x 2
-*   Nhd1/Nhd2 n,p | 3 / 1   | pull-down half leg switches | the 1X pull-down leg's TG, two in series (0.7 % strong at tt)
+*   Nhd1/Nhd2 n,p | 3 / 1   | pull-down half leg switches | the 1X pull-down leg's TG, two in series
 *   Rhd           | 12000   | pull-down half leg resistor | the 1X leg's 6000 x 2
 *   Niu/Nid (n,p) | 2s, 1   | code inverters (vddq)     | s = 1 up to 8X, 2 at 16X, 4 at 32X: static codes, each drives
 *                 |         |                           | the pmos gates of its legs (up to 2 x 128 fins) well within a cycle
@@ -92,8 +102,13 @@
 * its edges are not characterised. The pull-up pass loads zq with the comparator's gate only. The
 * half leg moves the flip by half an LSB of conductance, so the code found is the nearest in
 * conductance; the nearest in resistance differs from it only where 1 / R_zq lies within 1 % of an
-* LSB of the middle between two codes, and the comparator's offset (up to 0.23 of a code's step, ff)
-* moves the flip further.
+* LSB of the middle between two codes; the comparator's offset (up to 0.03 of a code's step, ff) and
+* the half weights' error (up to 1 % of an LSB) move the flip by as much again. Over R_zq = 200 to
+* 280 ohm in 0.5 ohm steps (161 values) on the models of those runs the pull-up pass's flip is off
+* the nearest code by one at 5 values at tt, 3 at ss and 5 at ff, and the pull-down pass's at 0, 9
+* (R_zq 214.5 to 218.5 ohm: pull-up code 47, 216.62 ohm, lies 0.04 ohm off the middle of pull-down
+* codes 45 and 46 in resistance, and on the other side of their middle in conductance) and 0
+* (a check in Python on those models' tables, not kept as a test). The comparator's mismatch is not simulated (its header).
 * Bench: bench/zq.py (meas/zq_char.py: each replica's resistance at every code with its pin at VDDQ/2,
 * and each half leg's from two static instances at code 1 with half on and off).
 

@@ -14,7 +14,8 @@
 * Operating point: 175 uA from vddq at 0.7 V (tt), while calibration runs (beside the replicas'
 * 2.9 mA); source resistance 1 kohm, time constant 10 ns.
 * vref minus VDDQ/2 at the first clock edge of the comparator deck of the zq bench (schematic, two
-* comparators on it): see the zq bench's records (zq_char.json, vref_error); the trip points of the comparator's
+* comparators on it): -0.004 uV (tt), -0.009 uV (ss), -0.003 uV (ff) (zq bench at commit
+* f9b2a10); the trip points of the comparator's
 * header are taken against the ideal VDDQ/2, so they hold this error too.
 * Why this impedance: the two comparators' kickback takes charge from vref at each reset edge (the
 * input pair's gates couple to its drains as they are pulled to vss), and vref gets it back only

@@ -525,3 +525,47 @@ The figures of these notes come from working runs at tt with the lane run's head
   measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
   as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
+
+## ZQ to the nearest code (zq_replica's half-weight legs, zq_vref's impedance)
+Figures from the zq bench (`signoff sim signoff/dataslice.toml zq --corner C -j 1`): codes from the
+ZQ state machine on the model, impedances on transistors; "before" at commit 4705b6e, "after" at
+commit f9b2a10; trial decks as named.
+- **Calibration one code strong.** The comparator tells only on which side of the target a code
+  lies, so the two searches of a clean comparator flip at c_up and c_up - 1 and their average is
+  c_up, the weakest code on the strong side: at tt the pull-down landed on 34 (232.56 ohm at the
+  replica against the pull-up's 240.55; 33 gives 239.61), the driver's pull-down 38.761 ohm; at ff on
+  27 (233.51 against 239.41; 26 gives 242.50). Fix: a half-weight leg on each compared side
+  (zq_replica: the 1X leg's switch twice in series and twice its resistor), on while calibrating,
+  which puts each flip half a code weak of the target. A reference half a step off was not tried:
+  the node's step of one code runs from 3.9 mV (ss) to 7.2 mV (ff), and the half leg follows the
+  legs over the corners. Trial deck of the half leg at tt (operating point, schematic): pmos 2 fins
+  with nmos 1 fin gave 1.99998 times the 1X leg's resistance, the stacked 1X switch 1.9928 (pull-down:
+  1.9863); the stacked switch was kept, built from the 1X leg's own devices.
+- **The comparator's offset moved a flip off the nearest code.** With the half legs alone (a working
+  run of the same design before the next fix) ff's pull-down still landed on 27 against the model's
+  nearest 26: the comparator's offset against VDDQ/2, -1.63 mV at ff (-0.76 tt, -0.27 ss), is 0.23 of
+  a code's step there. Cause: vref, behind 10 kohm and 1 pF, sat 1.29 mV (tt) to 1.89 mV (ff) below
+  VDDQ/2 at the sampling edges after the reset edge's kickback, while the ZQ node behind 120 ohm
+  recovered within the reset phase. Fix: zq_vref at 2 kohm / 2 kohm and 10 pF (the same time
+  constant, a tenth of the dip): trial decks of the comparator deck gave -0.056 mV (tt) and -0.233 mV
+  (ff), the zq bench then -0.056, -0.067 and -0.233 mV; every corner's codes are now the model's
+  nearest (tt 33 / 33, ss 42 / 41, ff 26 / 26).
+- **The level check timed out on a very high ZQ resistor.** The pull-up half leg alone (15.8 kohm at
+  tt) against the logic bench's zq_high resistor (15.9 kohm) held the ZQ pin at VDDQ/2 with the
+  pull-up all-off, so the first level check timed out (fail_why 3) where an out-of-range flag
+  (1 or 2) is due (tb_zq, zq_track_high, on a working model). Fix: each half leg is on only while its
+  side's code is not 0 (static gates in zq_replica), so code 0 is every leg off as before; the half
+  legs' resistance is then measured as the difference of two static instances at code 1 with half
+  on and off (an operating point). That measure also shows what the earlier measure at code 0 held:
+  the off legs' leakage at ss (pull-up half weight 0.510 at code 0, 0.4948 as the difference).
+- **Known limit, not a failure of a row.** Nearest in conductance is what the half leg gives; the
+  model's best is the nearest in resistance; the two differ within about 1 % of an LSB of a middle,
+  and with the offset and the half weights' error (up to 1 % of an LSB) a flip can still land one
+  off where the target lies within some 3 % of an LSB of a middle (R_zq swept 200 to 280 ohm on the
+  runs' models: header of zq_replica). The comparator's mismatch (about 2.1 mV sigma by the
+  specification's rule) is not simulated and would move flips far more; there is no offset trim.
+- **Cost.** The replica deck grew from 68 to 112 devices a replica (the half legs and their gates)
+  and the half legs' operating-point deck was added: the zq bench read cpu_s 121 / 125 / 137 at
+  tt / ss / ff against 77 / 84 / 93 before, on a machine with a load average near 8 during the
+  after-runs (the comparator deck, the same in a working run and in the run of f9b2a10, read 74 and
+  85 CPU s at tt).

@@ -121,13 +121,15 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   stays inside the slice.
 - `zq_replica`'s `half` (vdd level) is the state machine's `cmp_en_o` (`zq_cmp_en_o` of the logic's
   top): 1 while calibration runs, when a half-weight pull-up leg on `zq` and a half-weight pull-down
-  leg on `zqmid` are on. Each moves its pass's trip point by half a code (half the 1X leg's
+  leg on `zqmid` are on, each while its side's code is not 0 (static gates inside the replica), so
+  code 0 is every leg off as the level checks need. Each moves its pass's trip point by half a code (half the 1X leg's
   conductance), so the flip of a clean comparator is the code nearest to the target (R_zq for the
   pull-up, the calibrated pull-up for the pull-down) and the state machine's average of its two flip
   codes returns it unchanged. The driver and the second pull-up replica (over the pull-down) have no
   half leg, so the code's legs are what the driver uses. The model takes each half leg in parallel
   with its side's code (`model/zq.py`); the zq bench prints its weight against the 1X leg
-  (`half_weight_pu`, `half_weight_pd`: 0.502 and 0.503 at tt, run of the zq bench, schematic).
+  (`half_weight_pu`, `half_weight_pd`: 0.5015 and 0.5035 at tt, schematic, the zq bench at commit
+  f9b2a10).
 - `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 1 kohm source, 10 pF).
 - Two `zq_comparator` instances, `inp` on `zq` and on `zqmid`, both with `inn` on the one `zq_vref`.
   Both are clocked by the calibration clock (the logic's 500 MHz clock, gated by `cmp_en`); the state
