@@ -149,7 +149,7 @@ def main(argv: list[str] | None = None) -> int:
               for w in wd)
           + f"; read centring with {tr.codes_per_ui_q4 / 4:.2f} strobe delay codes per UI "
           f"(the line's delays at every code, block run), delay centre found by "
-          f"{['the middle of its run', 'the crossing to the next eye less half a UI', 'the crossing to the last eye plus half a UI', '?'][tr.centre_how]}")
+          f"{['the middle of its run', 'the crossing to the next eye less half a UI', 'the crossing to the last eye plus half a UI', '?'][tr.centre_how if tr.centre_how is not None else 3]} (the undrifted wake's)")
     print(f"detail: codes pu {pu} pd {pd} tpu {tpu} (ZQ state machine on the ZQ model), vref {vref} "
           f"delay {delay}, word alignment {tr.align_bits} bits (the logic's training in Icarus on "
           f"the model: {tr.bursts} bursts, {tr.train_ns / 1e3:.2f} us simulated); the model's own "

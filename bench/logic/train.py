@@ -52,7 +52,8 @@ class Trained:
                                # (tb_centre's wake_drift: dv, dd, cycles, ns, bursts, trained,
                                # vref, delay, model_errors each), or {'error': why}
     codes_per_ui_q4: int = 0   # the CENTRE register's value the training ran with (0: unknown)
-    centre_how: int = 0        # how the delay centre was found (reg_block CENTRE [9:8])
+    centre_how: int | None = None  # how the wake's delay centre was found (reg_block CENTRE
+                               # [9:8], read by tb_centre's wake_drift; None without wake)
 
 
 class CodesPerUiError(ValueError):
@@ -180,7 +181,7 @@ def train(zq, lane, work: Path, width: int = 16, wake: bool = False,
     # A training that ends in a flagged failure is a result (the flags say so), not an error.
     tr = to_trained(res)
     tr.codes_per_ui_q4 = int(codes_per_ui_q4)
-    tr.centre_how = int(res.get("centre_how", 0))
+    tr.centre_how = int(res["centre_how"]) if "centre_how" in res else None
     if wake:
         failed = [n for n, ok in r.cases if not ok and n != "train"]
         tr.wake = wake_of(res, [n for n in failed if n != "wake_drift"])

@@ -130,8 +130,9 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    flops) for the cut of commit 13351be against 3,156 (350 flops) for the whole map, and 2,303 (272
    flops) with the whole-eye centring and the local search below (commit a86bbc5).
 3. Refinement at full resolution: at the winner's Vref, the upper and then the lower edge of the
-   passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1,
-   unless the run is cut by the delay line's range (step 4). At that delay, the same along Vref.
+   passing run along delay from the winner; the delay is the middle of that run, (lo + hi) >> 1
+   with CENTRE at 0 and rounded to the nearest code (half up, (lo + hi + 1) >> 1) with the codes
+   per UI known, unless the run is cut by the delay line's range (step 4). At that delay, the same along Vref.
    Each edge is found in coarse steps and then by bisection: from the last passing code p, p +- 4
    codes (StepCodes, clipped to 0..63) one burst each until one fails (f) or the range's end passes;
    then the midpoint (p + f) >> 1 replaces whichever of p and f it agrees with until they are one
@@ -192,6 +193,20 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    cut-at-0 region moved by +24 Vref codes (the trained point fails; found at ring 1's sixth
    point, centre (48, 10) in 34 bursts against 321 for the cold path) and moved by +40 (no
    passing point within 12 codes: the map runs, 321 bursts, centre (56, 10)).
+
+Figures on the model (the model bench, `signoff sim signoff/dataslice.toml model --corner C -j 1`;
+the model's eyes and the logic in Icarus around it; margins at the slicers' instants on the model
+computed as the lane bench takes them, each slicer's clock edge plus its sampling delay on the
+model's outp - outn with the kickback, against the trip point, noise-free):
+- tt (commit d16c5c1): 50.00 codes per UI (200 quarter codes, from the line's 160.5 / 154.8 ps
+  over 63 codes); the delay run at the map's Vref 22 is [0, 28], the next eye opens at 39, the
+  crossing 33.5, the centre 8.5 -> 9 (CENTRE[9:8] 1); trained Vref 24, delay 9 (before: 25, 14)
+  in 293 bursts. On the model at (24, 9): even slicer left 0.426 / right 0.413 UI, odd 0.406 /
+  0.409 UI, each within 0.004 UI of the eye's centre; at (25, 14), the centring before: 0.528 /
+  0.334 and 0.528 / 0.312 UI, 0.086 and 0.108 UI late. The model bench's statistical eye (its own
+  noise and jitter, at 1e-12) at the trained instants: 0.349 / 0.357 and 0.351 / 0.355 UI.
+  wake_us = 2.4 (35 bursts), wake_drift_us = 2.462 (moved by +2 Vref, +4 delay: 36 bursts, centre
+  (25, 13); moved back: 36 bursts, (24, 9)).
 
 ## Registers (`reg_block`, 16-bit)
 
