@@ -525,3 +525,25 @@ The figures of these notes come from working runs at tt with the lane run's head
   measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
   as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
+
+## read centring on the whole eye (ip/rtl/read_centre.sv)
+- **The read margins at the slicers' instants under 0.40 UI at tt on the transistors.** Before:
+  the delay run at the trained Vref reaches code 0 at tt and ff, its middle sampled late (tt lane
+  point of the sign-off run of commit ea71869: odd slicer 0.491 / 0.335 UI left / right, 9.7 ps
+  late). Fix built: a cut run is centred half a UI from the crossing to the next eye (docs/logic.md,
+  read centring, step 4). On the model it centres both slicers within 0.004 UI at tt (commit
+  d16c5c1, trained Vref 24, delay 9: 0.426 / 0.413 and 0.406 / 0.409 UI, noise-free, the lane's
+  way of taking them on the model's waveform). On the transistors, the lane point
+  `signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1` at commit 80352d8
+  (the same codes, 24 and 9): 0 errors of 254 bits, lane_trained 1, even slicer left 0.393 / right
+  0.438 UI, odd 0.367 / 0.435 UI, 4.4 and 4.2 ps (0.035 UI) early of the transistors' read eye's
+  centre, so within 0.05 UI but under 0.40 UI. Cause: the transistors' eye centre lies about
+  4.3 ps (1.7 delay codes) later than the model's at tt, and the odd slicer's left margin is set
+  by bit 7 of the burst, which the stream checker does not compare (its window skips the first 8
+  bits), so no passing run the logic sees holds it. Tried: (1) the crossing estimate with the
+  run's middle rounded down (as before) when not cut; (2) the middle rounded to the nearest code;
+  (3) the delay axis once more at the trained Vref (ss on the model: the run at the map's Vref 22
+  is [26, 56], middle 41, 2 to 4 ps early at the trained Vref 25). Not tried: a checker window
+  that holds bit 7 (the receive checkers are not this block's), or an offset for the model's
+  timing error (a sampler phase would then come from a comparison with the transistors, not from
+  training).
