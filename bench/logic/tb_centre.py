@@ -17,18 +17,15 @@ a few cycles, its pass bit from a made-up passing region):
                     cut at 0, one eye only (no opening up to 63): the run [0, 20], the opening
                                   taken as 64, the crossing at 42, the centre 42 - 24 = 18, how_o 1;
                     cut at 0, the estimate fails (a failing code at 10 inside the run [0, 28]):
-                                  the run's middle 14, how_o 0; then the final delay pass from 14
-                                  stops at the hole (its first coarse step, 10, fails): the run
-                                  [11, 28], not cut, its middle 19.5 -> 20;
+                                  the run's middle 14, how_o 0;
                     not cut, the run [5, 30]: its middle 17.5 rounded to the nearest code, 18,
                                   with the codes per UI known; 17, (lo + hi) >> 1 as before, without;
-                  every case from a warm start (one burst there, then the refinement: delay, Vref,
-                  and with the codes per UI known the delay once more at the Vref found), Vref
+                  every case from a warm start (one burst there, then the refinement), Vref
                   centre 30; and a cold start (the map) on the cut-at-0 region.
   centre_local    a warm start whose point fails: the local search around it (rings of 4 codes,
                   LocalRings = 3) finds a passing point and the refinement starts there: the
                   region of the cut-at-0 case moved by +24 Vref codes (Vref [34, 74], clipped to
-                  63): found in ring 1, centre (48, 10), 50 bursts against 337;
+                  63): found in ring 1, centre (48, 10), 34 bursts against 321;
                   moved by +40 (Vref [50, 63]): no passing point within 12 codes, so the map runs
                   (more than 256 bursts), centre (56, 10).
   cpui_known_answer  bench.bringup.codes_per_ui_q4 on a made-up linear line: 2.5 ps a code at a
@@ -120,7 +117,7 @@ async def centre_cuts(dut):
         ("cut at 0, centre below 0", eyes(-5, 20, 60), True, 30, 8, 4 * 60, (30, 55, 2)),
         ("cut at 0, one eye", one_eye, True, 30, 10, 4 * 48, (30, 18, 1)),
         ("cut at 0, estimate fails", eyes(10, 18, 48, hole=10), True, 30, 16, 4 * 48,
-         (30, 20, 0)),
+         (30, 14, 0)),
         ("cut at 0, cold start", eyes(10, 18, 48), False, 0, 0, 4 * 48, (30, 10, 1)),
         ("not cut, odd sum", lambda v, d: 10 <= v <= 50 and 5 <= d <= 30, True, 30, 20, 4 * 48,
          (30, 18, 0)),
@@ -153,7 +150,7 @@ async def centre_local(dut):
             bad.append(f"{name}: fail {fail}, ({v}, {d}) how {how}, expected {want} how 1")
         # Ring 1 has 8 points, the first passing at its sixth (Vref 34, delay 6); the 3 rings
         # hold 48 points, 41 of them inside the codes around (30, 10).
-        if near and not n < 60:
+        if near and not n < 40:
             bad.append(f"{name}: {n} bursts, the local search should find it in ring 1")
         if not near and not n > 1 + 41 + 256:
             bad.append(f"{name}: {n} bursts, expected the warm burst, 41 local and the map")

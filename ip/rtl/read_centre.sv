@@ -109,7 +109,6 @@ module read_centre #(
   logic [CodeWidth-1:0]   fail_d, fail_q;                  // first failing code (bisecting)
   logic [CodeWidth-1:0]   hi_d, hi_q;                      // upper edge of the axis's run
   logic [CodeWidth-1:0]   vc_d, vc_q, dc_d, dc_q;          // centre
-  logic                   final_d, final_q;                // the final delay pass (whole eye)
   logic                   seek_d, seek_q;                  // searching the next eye's opening
                                                            // (up) or the last eye's closure (down)
   logic [CodeWidth-1:0]   lo_d, lo_q;                      // lower edge of the delay run
@@ -148,7 +147,6 @@ module read_centre #(
       vc_q      <= '0;
       dc_q      <= '0;
       seek_q    <= 1'b0;
-      final_q   <= 1'b0;
       lo_q      <= '0;
       how_q     <= 2'd0;
       lk_q      <= '0;
@@ -184,7 +182,6 @@ module read_centre #(
       vc_q      <= vc_d;
       dc_q      <= dc_d;
       seek_q    <= seek_d;
-      final_q   <= final_d;
       lo_q      <= lo_d;
       how_q     <= how_d;
       lk_q      <= lk_d;
@@ -367,7 +364,6 @@ module read_centre #(
     vc_d      = vc_q;
     dc_d      = dc_q;
     seek_d    = seek_q;
-    final_d   = final_q;
     lo_d      = lo_q;
     how_d     = how_q;
     lk_d      = lk_q;
@@ -396,7 +392,6 @@ module read_centre #(
           best_m_d = '0;
           best_s_d = '0;
           seek_d  = 1'b0;
-          final_d = 1'b0;
           how_d   = 2'd0;
         end
       end
@@ -626,31 +621,17 @@ module read_centre #(
         end else begin
           vc_d    = run_sum[CodeWidth:1];
           state_d = StDone;
-          if ((codes_per_ui_i != '0) && !final_q) begin
-            // Whole-eye centring: the delay axis once more, at the Vref just found, whose
-            // passing run is the eye the slicers see at the trained Vref.
-            final_d = 1'b1;
-            axis_d  = 1'b0;
-            fdir_d  = 1'b0;
-            bis_d   = 1'b0;
-            pass_d  = dc_q;
-            state_d = StEdge;
-          end
         end
       end
     end
 
     if (vref_axis) begin
-      if (final_q) begin
-        state_d = StDone;            // the final delay pass ends the search
-      end else begin
-        axis_d  = 1'b1;
-        fdir_d  = 1'b0;
-        bis_d   = 1'b0;
-        seek_d  = 1'b0;
-        pass_d  = vc_q;
-        state_d = StEdge;
-      end
+      axis_d  = 1'b1;
+      fdir_d  = 1'b0;
+      bis_d   = 1'b0;
+      seek_d  = 1'b0;
+      pass_d  = vc_q;
+      state_d = StEdge;
     end
   end
 

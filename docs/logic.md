@@ -155,13 +155,10 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    finds the burst's start again). The code found is tried once (one burst at the run's Vref); if it
    fails, or the register holds 0 (codes per UI not known), the delay is the run's middle as before.
    CENTRE[9:8] reads how the centre was found (0 the middle, 1 the crossing less half a UI, 2 the
-   crossing plus half a UI). With the codes per UI known, the delay axis is then refined once
-   more (its edges, and the whole eye when cut) at the Vref just found, from the delay just found:
-   the map's winner's Vref is a coarse cell's, and the eye's run along delay moves with Vref (at
-   ss on the model the run at the map's Vref 22 is [26, 56], whose middle 41 samples the eye
-   2 to 4 ps early at the trained Vref 25; the whole burst's run at Vref 25 is [26, 57]). The
-   whole-eye centring costs about 16 bursts more than the run's middle (tb_centre's cases: 49
-   bursts against 33 for a cut run's warm start).
+   crossing plus half a UI). The whole-eye centring costs about 4 to 6 bursts more than the
+   run's middle when the run is cut (tb_centre's cases: 33 bursts against 27 for a cut run's warm
+   start; the tt model's warm start 35 bursts against 30 with CENTRE at 0). A delay pass once more
+   at the trained Vref was tried and taken out (docs/failures.md, read centring on the whole eye).
    Why this and not another: the passing runs at the trained Vref reach code 0 at tt and ff (the
    strobe line's first code already samples after the eye opens), so the middle of the cut run
    samples late by half the missing part. Swapping to the other strobe edge moves nothing, since
