@@ -545,9 +545,9 @@ The figures of these notes come from working runs at tt with the lane run's head
   (3) the delay axis once more at the trained Vref (commit 626e1cb; at ss on the model the run at
   the map's Vref 22 is [26, 56], middle 41, and the slicers sample 2 to 4 ps early at the trained
   Vref 25): the run at Vref 25 on the checker's window is [25, 57] (the whole burst's is
-  [26, 57]), its middle 41 again, while the wake grew from 2.40 to 3.28 us (49 bursts; model
+  [26, 57]), its middle 41 again, while the wake grew from 2.40 to 3.27 us (49 bursts; model
   bench at ss, `signoff sim signoff/dataslice.toml model --corner ss -j 1`), so it was taken out
-  (commit after 74c8a60). At ss on the model the trained point (25, 41) gives, noise-free at the
+  (commit b8f058e). At ss on the model the trained point (25, 41) gives, noise-free at the
   slicers' instants, 0.392 / 0.431 UI (even) and 0.399 / 0.447 UI (odd): under 0.40 UI, and code
   42 would give 0.408; the statistical eye at 1e-12 there: 0.330 / 0.370 and 0.315 / 0.385 UI. Not tried: a checker window
   that holds bit 7 (the receive checkers are not this block's), or an offset for the model's

@@ -195,7 +195,10 @@ moves by up to 8 bits with the delay code. The word checker takes words 0 .. flo
    the centring run cold (the map). tb_centre's `centre_local` holds it to two made-up cases: the
    cut-at-0 region moved by +24 Vref codes (the trained point fails; found at ring 1's sixth
    point, centre (48, 10) in 34 bursts against 321 for the cold path) and moved by +40 (no
-   passing point within 12 codes: the map runs, 321 bursts, centre (56, 10)).
+   passing point within 12 codes: the map runs, 321 bursts, centre (56, 10)). On the logic bench's
+   tt case model (`wake_moved`: the region moved by 24 codes on both axes, the trained point
+   failing) the wake took 3.95 us in 60 bursts, against 24.27 us in 298 bursts for the cold path
+   (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`, commit a86bbc5 against 4705b6e).
 
 Figures on the model (the model bench, `signoff sim signoff/dataslice.toml model --corner C -j 1`;
 the model's eyes and the logic in Icarus around it; margins at the slicers' instants on the model
