@@ -25,7 +25,7 @@ a few cycles, its pass bit from a made-up passing region):
   centre_local    a warm start whose point fails: the local search around it (rings of 4 codes,
                   LocalRings = 3) finds a passing point and the refinement starts there: the
                   region of the cut-at-0 case moved by +24 Vref codes (Vref [34, 74], clipped to
-                  63): found in ring 1, centre (48, 10), far fewer bursts than the 256-point map;
+                  63): found in ring 1, centre (48, 10), 34 bursts against 321;
                   moved by +40 (Vref [50, 63]): no passing point within 12 codes, so the map runs
                   (more than 256 bursts), centre (56, 10).
   cpui_known_answer  bench.bringup.codes_per_ui_q4 on a made-up linear line: 2.5 ps a code at a

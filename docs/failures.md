@@ -633,3 +633,30 @@ commit f9b2a10; trial decks as named.
   tt / ss / ff against 77 / 84 / 93 before, on a machine with a load average near 8 during the
   after-runs (the comparator deck, the same in a working run and in the run of f9b2a10, read 74 and
   85 CPU s at tt).
+## read centring on the whole eye (ip/rtl/read_centre.sv)
+- **The read margins at the slicers' instants under 0.40 UI at tt on the transistors.** Before:
+  the delay run at the trained Vref reaches code 0 at tt and ff, its middle sampled late (tt lane
+  point of the sign-off run of commit ea71869: odd slicer 0.491 / 0.335 UI left / right, 9.7 ps
+  late). Fix built: a cut run is centred half a UI from the crossing to the next eye (docs/logic.md,
+  read centring, step 4). On the model it centres both slicers within 0.004 UI at tt (commit
+  d16c5c1, trained Vref 24, delay 9: 0.426 / 0.413 and 0.406 / 0.409 UI, noise-free, the lane's
+  way of taking them on the model's waveform). On the transistors, the lane point
+  `signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1` at commit 80352d8
+  (the same codes, 24 and 9): 0 errors of 254 bits, lane_trained 1, even slicer left 0.393 / right
+  0.438 UI, odd 0.367 / 0.435 UI, 4.4 and 4.2 ps (0.035 UI) early of the transistors' read eye's
+  centre, so within 0.05 UI but under 0.40 UI. Cause: the transistors' eye centre lies about
+  4.3 ps (1.7 delay codes) later than the model's at tt, and the odd slicer's left margin is set
+  by bit 7 of the burst, which the stream checker does not compare (its window skips the first 8
+  bits), so no passing run the logic sees holds it. Tried: (1) the crossing estimate with the
+  run's middle rounded down (as before) when not cut; (2) the middle rounded to the nearest code;
+  (3) the delay axis once more at the trained Vref (commit 626e1cb; at ss on the model the run at
+  the map's Vref 22 is [26, 56], middle 41, and the slicers sample 2 to 4 ps early at the trained
+  Vref 25): the run at Vref 25 on the checker's window is [25, 57] (the whole burst's is
+  [26, 57]), its middle 41 again, while the wake grew from 2.40 to 3.27 us (49 bursts; model
+  bench at ss, `signoff sim signoff/dataslice.toml model --corner ss -j 1`), so it was taken out
+  (commit b8f058e). At ss on the model the trained point (25, 41) gives, noise-free at the
+  slicers' instants, 0.392 / 0.431 UI (even) and 0.399 / 0.447 UI (odd): under 0.40 UI, and code
+  42 would give 0.408; the statistical eye at 1e-12 there: 0.330 / 0.370 and 0.315 / 0.385 UI. Not tried: a checker window
+  that holds bit 7 (the receive checkers are not this block's), or an offset for the model's
+  timing error (a sampler phase would then come from a comparison with the transistors, not from
+  training).
