@@ -8,8 +8,8 @@
 // sequencer's burst engine (burst_req_o held until burst_ack_i); its result is then held on
 // point_*_o with point_valid_o = 1 until point_ack_i (the host has read it), and only then does the
 // next point run, so no result is lost however slowly the host reads. A burst that times out ends
-// the map with timeout_o = 1. The map uses the alignment that training found (the checker's window
-// follows it), so it is run after training.
+// the map with timeout_o = 1. The map uses the alignment that training found (the checker compares
+// the burst's bits from it), so it is run after training.
 //
 // Bench: the error_map test of bench/logic/tb_top.py (every point's counts against a reference of
 // the checker run on the same stream, bench/logic/refcheck.py).

@@ -13,7 +13,8 @@ the figures of the `flow_*` rows.
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
-| `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, and the `set_timing_derate` lines of that run's own `write_sdc` |
+| `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, the unconstrained endpoints as OpenSTA's `check_setup -verbose -unconstrained_endpoints` lists them with a count line of their own, and the `set_timing_derate` lines of that run's own `write_sdc` |
+| `flow/fastroute.tcl` | ORFS's `FASTROUTE_TCL`, sourced at the floorplan: the global router's layers and per-layer capacity adjustments (M2 0.55, M3 0.45, M4 to M7 0.25, where the platform's script derates every layer by 0.25) |
 | `flow/layout_png.py` | the final GDS drawn by KLayout (`$PYTHON_EXE`), metals M2 to M7, 700 x 700 pixels |
 | `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`) |
 
@@ -35,7 +36,12 @@ Choices in `flow/config.mk`, each for a reason:
   platform's map makes ripple chains of half adders (the deserialiser's 12-bit add and compare
   was a chain of about 20 cells). `ABC_CLOCK_PERIOD_IN_PS = 500`, the fastest clock.
 - 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell.
-- `HOLD_SLACK_MARGIN = 10` (ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on
+- `FASTROUTE_TCL = flow/fastroute.tcl`: with the platform's uniform 25 % the global router put 92 %
+  of the wire on M2 and M3 and the detailed router met its violations there (1,053 at 80 % of its
+  first pass in a trial run of commit 1fb5d39); M2 and M3 derated further move wire to M4 and M5
+  (figures below).
+- `HOLD_SLACK_MARGIN = 25` (ps; 10 before, when the fast corner's hold slack after routing was
+  +3 ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on
   the worst tenth of the violating endpoints, without its last-gasp pass; the rows judge the worst
   slack, and the rest of the repair cost CPU time and gained nothing on it (attempts in
   docs/failures.md, logic flow).
@@ -65,12 +71,14 @@ DFFASRHQNx1, whose unused set input takes a tie cell of its own (896 tie cells).
     edge; `rx_word_o`, `rx_valid_o`, `rx_word_idx_o`: 200 ps outside.
 - Crossings, each bounded to one controller period (`set_max_delay 2000 -ignore_clock_latency`)
   with no hold check (`set_false_path -hold`), as the design makes them safe:
-  - controller to receive side: `rx_en_q` (with `rst_ni`) is the receive side's reset, released
-    while rx_demux is held by the same rx_en, so no clk2 edge comes near the release; the alignment
-    in use (the sequencer's, the trained or the register's) and the window bounds from it are
-    static while the receive side runs;
-  - receive side to controller: `rx_done` passes two flops in the sequencer (`done_sync_q`); the
-    results (found, alignment, counts) are static once it is set and are read after the two flops;
+  - controller to receive side: `rx_en_q` (with `rst_ni`) resets the receive side's reset
+    synchroniser, released through two flops of `clk_rx_i`; the alignment in use (the sequencer's,
+    the trained or the register's) and the framing compares' static values from it are static
+    while the receive side runs;
+  - receive side to controller: `rx_done`, a register of `clk_rx_i`, passes two flops in the
+    sequencer (`done_sync_q`); the deserialiser's bank is static once it is set, and the
+    sequencer's scan reads it into word_align and prbs7_chk (both on `clk_i`) only after the two
+    flops;
   - controller to transmit side: `tx_en_q` (with `rst_ni`) resets the transmit side's reset
     synchroniser, released through two flops of `clk_tx_i`; `tx_prbs` (CTRL) is static through a
     burst.
