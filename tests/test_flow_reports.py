@@ -252,3 +252,10 @@ def test_bench_fails_on_missing_or_unfinished(tmp_path):
 
 # The worst slacks of the real cut, in ns, as its report prints them in ps.
 REAL = {"slow_setup": -0.1888453, "slow_hold": 0.0291707, "fast_setup": 0.0062390, "fast_hold": 0.0116025}
+
+
+def test_real_cuts_of_the_checks():
+    """Cut from the flow bench's run of commit 5b6e03f (see cases/flow/README.md)."""
+    assert fr.check_counts((CASES / "finish_real_cut.rpt").read_text()) == \
+        {"slew": 0, "cap": 0, "fanout": 0}
+    assert fr.unconstrained_endpoints((CASES / "corners_real_unconstrained_cut.rpt").read_text()) == []

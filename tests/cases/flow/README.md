@@ -20,3 +20,8 @@ Inputs of tests/test_flow_reports.py.
 - `finish_ok.rpt`: written here, in the layout of ORFS's final report (6_finish.rpt, its
   report_metrics): the three design-rule count sections among others, with known counts 0, 2, 1
   (slew, fanout, capacitance).
+- `finish_real_cut.rpt`: cut from the 6_finish.rpt of the flow bench's run of commit 5b6e03f
+  (`signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-final1`, its lines
+  960 to 1016: the checks' slack and limit sections and the five violation counts, all 0).
+- `corners_real_unconstrained_cut.rpt`: cut from the 6_corners.rpt of the same run: its units,
+  its unconstrained endpoints section (check_setup listed none) and its end line.
