@@ -86,48 +86,60 @@ DFFASRHQNx1, whose unused set input takes a tie cell of its own (896 tie cells).
 
 ## Figures
 
-The flow bench's run of commit e70df0a: `signoff sim signoff/dataslice.toml flow --corner tt -j 1
---out /work/runs/flow_bench_e70df0a` (the flow itself in `/work/runs/flow_bench_e70df0a/spec/flow/tt/flow`).
-Each figure is the flow's own (OpenSTA in the final report's OpenROAD run, with the extracted SPEF of the
-routed layout and the 5 % derate in force; the router's log), not a sign-off timing of its own.
+The flow bench's run of commit 5b6e03f (the receive side at its clocks, docs/logic.md, merged
+with branch logic-ctl's read centring; the per-layer adjustments of flow/fastroute.tcl; hold
+repaired with a margin of 25 ps): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out
+build/flow-final1` (the flow itself in build/flow-final1/spec/flow/tt/flow). Each figure is the
+flow's own (OpenSTA in the final report's OpenROAD run, with the extracted SPEF of the routed
+layout and the 5 % derate in force; the router's log), not a sign-off timing of its own.
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | -0.1888 | flow_setup_ss: missed (at least 0) |
-| hold_slack_ss_ns | 0.0292 | flow_hold_ss: met |
-| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | 0.0062 | flow_setup_ff: met |
-| hold_slack_ff_ns | 0.0116 | flow_hold_ff: met |
+| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | +0.0679 | flow_setup_ss: met (at least 0) |
+| hold_slack_ss_ns | +0.0308 | flow_hold_ss: met |
+| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | +0.1803 | flow_setup_ff: met |
+| hold_slack_ff_ns | +0.0227 | flow_hold_ff: met |
 | route_violations | 0 | flow_violations: met |
 | derate_pct | 5 | flow_derate: met |
 
-The worst setup paths at ss are all on clk2, in the receive side: the word checker (last_q to the
-prediction, the count of the compared bits and its saturating add in one cycle, -189 ps), the
-stream checker (the window mask from the nibble count, then the same count, -187 ps) and
-word_align (q_i through the pattern compares, -130 ps); 72 endpoints miss in all (counted in
-attempt 5 of docs/failures.md, logic flow, whose corners report is the same as this run's; that
-note holds every attempt and what would close the rest). Every controller and transmit path
-meets at both corners; the worst transmit path (the serialiser's count to `tx_word_ready_o`) has
-77 ps at ss.
+The final report's checks (6_finish.rpt): 0 max slew, 0 max capacitance and 0 max fanout
+violations; check_setup lists no unconstrained endpoint. The worst setup path at ss is on clk2:
+the deserialiser's nibble counter through the last word's framing compare to its flag
+(`nib_q` to `last_hit_q`, +67.9 ps); at ff the serialiser's count to `tx_word_ready_o` (+180 ps;
+the worst clk2 path there is `q_i` into the entry register, +206 ps). The worst hold paths: ff
++22.7 ps (a controller register, the sequencer's alignment), +23.2 ps (a bank register's hold of
+its own value), +23.2 ps (the serialiser); ss +30.8 ps. So hold after routing is 2.3 to 2.8 ps
+short of the repair's 25 ps margin at ff (the row's limit is 0). Before (the clean-clone sign-off
+run of commit ea71869, the old receive side): ss -0.262 ns, ff -0.035 ns of setup, hold +0.028
+and +0.003 ns.
 
-Size (the final report): 8,632 cells without fill and tap cells (894 registers, 896 tie cells,
-710 timing-repair buffers, 77 clock buffers; 7,072 LVT and 1,560 SLVT), a design area of
-1,086 um^2 in a core of 2,449 um^2 (40 % utilisation), a die of 51.6 x 51.6 um.
-`docs/plots/flow_layout.png` is that run's layout (metals M2 to M7), drawn by `flow/layout_png.py`.
+Size (the final report): 8,873 cells without fill and tap cells (913 registers, 911 tie cells,
+478 timing-repair buffers, 86 clock buffers and 38 clock inverters), a design area of 1,121 um^2.
+`docs/plots/flow_layout.png` is still the layout of the run of commit e70df0a (not redrawn).
+
+Of the earlier run of commit e70df0a (`--out /work/runs/flow_bench_e70df0a`): ss setup -0.1888,
+hold +0.0292, ff setup +0.0062, hold +0.0116 ns, 0 violations, derate 5 %; 8,632 cells, 1,086 um^2.
 
 The planted slip (`tests/faults/flow_derate_slip.patch`: the derate written as 0.995 and 1.005),
 run on a patched copy of the tree of commit e70df0a: `signoff sim signoff/dataslice.toml flow
 --corner tt -j 1 --out /work/runs/flow_fault_derate_e70df0a` prints derate_pct = 0.5, and row
 flow_derate is missed (0.5 %, at least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns,
-ff setup 0.0242 and hold 0.0108 ns, 0 violations.
+ff setup 0.0242 and hold 0.0108 ns, 0 violations. The patch still applies to the SDC of commit
+5b6e03f (`git apply --check`); the fault was not rerun on it.
 
 ## Cost
 
-One flow run (the bench's run above, its own count: user and system time of every process that
-`make` started): 2,268 CPU seconds (37.8 CPU minutes; 1,299 s wall at 2 threads). The detailed
-router takes 1,665 s of it: its first two passes reroute the whole design at about 10 CPU minutes
-each (1,924 violations after the first, then 205, 57 and 0). Clock tree with its repair
-144 s, global route with its repair 113 s, placement 140 s, synthesis 39 s, the final report 61 s.
-The fault reruns the flow once more (41 CPU minutes in its run above), so the two together add
-about 79 CPU minutes to a sign-off run. Both limits of the project's cost are passed: a bench
-point of 38 CPU minutes is over the 15 allowed, and with the rest of the sign-off run (109.5 CPU
-minutes in the README's last whole run) the total, about 188, is over the 180.
+The run of commit 5b6e03f, its own count (user and system time of every process that `make`
+started, `detail: cpu_s_point 4111.9`): 4,112 CPU seconds (68.5 CPU minutes; 2,547 s wall at 2
+threads), on a machine loaded by other work (load average about 8.8 on 8 cores; CPU seconds of
+the same deck moved by up to 2x with the load here). The detailed router took 3,184 s of it (50.8
+CPU minutes; its passes 17.7, 21.7, 5.2, 1.0, 0.1 and 5.2 CPU minutes, with 1,638 violations
+after the first, against 1,914 in the run of commit e70df0a, then 119, 61, 1, 1, 0), the clock tree 130 s,
+global route with its repair 182 s, placement 260 s, the floorplan's steps 95 s, synthesis 71 s,
+the final report 102 s. Everything but the detailed router took 885 s (14.8 CPU minutes), so even
+a router that cost nothing would not bring a run to the 12 CPU minutes asked for: about 15 steps
+each load both Liberty corners (about 13 CPU s each) before they start. The global router's
+per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 92 %
+to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed router's cost where
+it was; the comparison without them (the same commit, `FASTROUTE_TCL` the platform's) is in
+docs/failures.md (logic at its clocks). The fault reruns the flow once more.
