@@ -525,3 +525,42 @@ The figures of these notes come from working runs at tt with the lane run's head
   measures failed, and the model bench stopped before printing model_eye_height, so the fault counted
   as not caught. Cause: the sweep's fixed range does not hold every code's trip points. Not mended
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
+
+## logic at its clocks (the receive side's RTL, flow/, bench/flow.py)
+- **A self-test map stuck in the burst engine's gap state.** With the read override and ALIGN_OVR
+  = 3977, the old top's combinational done compare summed the alignment and its 119 bits in 12
+  bits (3977 + 119 = 4096 = 0), so done was true even in reset, and the gap state, which waited
+  for the synchronised done to fall with no limit, never ended. Fix: done is a register of the
+  receive side (reset with it), the framing compares are a bit wider than the stream index (a
+  first or last word past its end is never made, so the burst ends by its time-out), the gap state
+  ends after at most 64 cycles as a time-out, and the map's step is clamped to 2^6. The logic
+  bench's `map_align_wrap` (commit fd9d6ba on) ends flagged.
+- **Read centring time-outs at the top delay codes.** The first run of the logic bench on the
+  receive side of commit fd9d6ba's first form (every bank word framed at its own last bit, the
+  last at the burst's bit 127) failed training with a read centring time-out after 20 bursts: with
+  q_i registered on entry a word needs the clk2 edge after the nibble that holds its last bit, and
+  the lane model's stream at delay codes 62 and 63 has 36 nibbles, one too few at an alignment of
+  13 bits. Fix: the bank's last word is framed at the burst's last bit (126), one bit earlier, and
+  shifted into place by the scan; the stream then needs no edge but its own and the entry
+  register's (tests/cases/lane_model_tt.json: 0 nibbles to spare at delay 62 and 63).
+- **The flow's cost, not met (12 CPU minutes a run asked for).** Attempts, each a flow bench run
+  (or flow/Makefile) at 2 threads on this machine, loaded by other work throughout (load average
+  about 8.8 on 8 cores):
+  1. Commit 1fb5d39 (the receive side at its clocks, before the merge of logic-ctl), the
+     platform's uniform layer adjustment: stopped in its detailed router's first pass (to free the
+     cores for the merged logic) after 11.4 CPU minutes of steps before it; the global router put
+     92 % of its usage on M2 and M3, the detailed router had 1,053 violations at 80 % of its
+     first pass; its global-route timing already met setup (worst +30.6 ps over both corners).
+  2. Commit 5b6e03f (merged with logic-ctl), M2 and M3 derated to 0.55 and 0.45 in the global
+     router (flow/fastroute.tcl): every flow row met (ss setup +0.0679, ff +0.1803, hold +0.0308
+     and +0.0227 ns, 0 violations, derate 5 %; docs/flow.md), 68.5 CPU minutes, 50.8 of them in
+     the detailed router (1,638 violations after its first pass, against 1,914 in the run of
+     commit e70df0a; M2 and M3 77 % of the global routes' usage). The rest of the flow alone is
+     14.8 CPU minutes: about 15 steps each load both Liberty corners before they start.
+  3. The same commit without the adjustments (`make -f flow/Makefile
+     FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, in build/flow-noadj): see below.
+  Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,121 of
+  the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
+  per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
+  placement's five each load the libraries), a detailed router limited in passes (it would leave
+  violations). Kept pending.
