@@ -536,8 +536,8 @@ The figures of these notes come from working runs at tt with the lane run's head
   ends after at most 64 cycles as a time-out, and the map's step is clamped to 2^6. The logic
   bench's `map_align_wrap` (commit fd9d6ba on) ends flagged.
 - **Read centring time-outs at the top delay codes.** The first run of the logic bench on the
-  receive side of commit fd9d6ba's first form (every bank word framed at its own last bit, the
-  last at the burst's bit 127) failed training with a read centring time-out after 20 bursts: with
+  new receive side in the working tree before commit fd9d6ba (every bank word framed at its own
+  last bit, the last at the burst's bit 127) failed training with a read centring time-out after 20 bursts: with
   q_i registered on entry a word needs the clk2 edge after the nibble that holds its last bit, and
   the lane model's stream at delay codes 62 and 63 has 36 nibbles, one too few at an alignment of
   13 bits. Fix: the bank's last word is framed at the burst's last bit (126), one bit earlier, and
@@ -559,7 +559,7 @@ The figures of these notes come from working runs at tt with the lane run's head
      14.8 CPU minutes: about 15 steps each load both Liberty corners before they start.
   3. The same commit without the adjustments (`make -f flow/Makefile
      FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, in build/flow-noadj): see below.
-  Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,121 of
+  Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
   placement's five each load the libraries), a detailed router limited in passes (it would leave
