@@ -306,6 +306,19 @@ region moved 6.11 us in 60 bursts; map_align_wrap ended flagged. At 16-bit width
 models (a one-off run of tb_top's training, lead 9) word 0 came out at the demux's edge 7 and
 every further word 4 edges later: 6 clk2 cycles from its first bit's nibble (5 before).
 
+The model and lane benches on the same logic (their training runs the whole dq_logic_top at
+Width 16 in Icarus around the lane model): `signoff sim signoff/dataslice.toml model --corner tt
+-j 1 --out build/model-merged` at commit 5b6e03f (model figures): trained at pu 33, pd 34, Vref 25,
+delay 21 (logic-ctl's whole-eye centring), alignment 13 bits (the model's own offset 13), 296
+bursts, 29.30 us simulated; the self-test map over all 4,096 code pairs, 127 bits compared at every
+point, every count equal to the reference and every point of the trained framing passing or
+failing as the Python map, 1,131 points passing in the RTL, 874 that pass in the Python map at
+another framing failing; map_vref_margin_codes 19 and map_delay_margin_codes 9 (neither reaches a
+range end); wake_us 3.346. `signoff sim signoff/dataslice.toml lane --corner tt --at
+cwire=0.15e-15 -j 1 --out build/lane-merged` at commit 552bff9 (the same RTL; schematic figures):
+0 errors of 254 bits (127 written, 127 read at the trained alignment), lane_trained 1, deserialiser
+6 clk2 cycles in the RTL run, latency_ns 3.814, cpu_s_point 1,365.8.
+
 On the real models at commit 2668d93 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1
 --out /work/runs/wake_logic`, `--require-models`, the same parameter files): failures = 0, cases =
 38, zq_fail_flagged = 5, reset_unknowns = 0, 29 simulations, 74.4 CPU s; trained at pu 33, pd 34,
