@@ -558,16 +558,17 @@ The figures of these notes come from working runs at tt with the lane run's head
   the kick that the slicers leave during data is not the resting kick the model superposes (the
   fit's residual with the kicks taken out is four times that of the idle fit). Not tried: fitting
   the filter and a scale of the kick records together, or kick records measured during data.
-- **The PDA eye above the PRBS7 model eye at delay codes far from the trained one.** In the sweep
-  of `make worst-case-codes WC_CORNERS='tt ss'` at commit 7376cdb (docs/worst-case-codes.md; model,
-  on the block runs of each corner's model bench) the stage noise runs converged at all 64 codes at
-  tt and at ss, and the worst case ended with its figures at 55 codes at tt and 51 at ss; at the
-  others (tt 30 to 38; ss 19 to 25 and 58 to 63) it stopped on its own check: the PDA eye with the
-  kick lay above the PRBS7 model eye at one delay, by 31 to 48 mV at 317 to 445 ps (outside the
-  eye's open span, whose edges lie near 313 and 403 ps) and by 7.3 mV at 813 ps (ss, code 61). The
-  trained codes (tt 14, ss 41) pass. Cause, not proven: the PDA takes each cursor's own clock edge
-  as the one whose sampling instant lies nearest the eye's centre and gives that edge's kick the
-  cursor's decision; at these codes the instants lie near the bits' edges, where the slicer's
-  decision in the PRBS7 eye need not be the cursor's value, so the kick that the PRBS7 eye carries
-  there is not the one the bound assumes. Not mended; the check stays (it fails the model bench
-  only at a trained code, and no corner has trained to one of these codes).
+- **The PDA eye above the PRBS7 model eye at delay codes far from the trained one.** In the sweeps
+  of `make -o .venv/stamp worst-case-codes WC_CORNERS='tt ss'` at commit 7376cdb and `... WC_CORNERS=ff`
+  at commit 4ce82bb (docs/worst-case-codes.md; model, on the block runs of each corner's model
+  bench) the stage noise runs converged at all 64 codes at tt, ss and ff, and the worst case ended
+  with its figures at 55 codes at tt, 51 at ss and 55 at ff; at the others (tt 30 to 38; ss 19 to
+  25 and 58 to 63; ff 39 to 47) it stopped on its own check: the PDA eye with the kick lay above
+  the PRBS7 model eye at one delay, by 31 to 50 mV at 313 to 445 ps (about the edges of the eye's
+  open span, near 312 and 403 ps), by 7.3 mV at 813 ps (ss, code 61) and by 18.0 mV at 56 ps (ff,
+  code 42). The trained codes (tt 14, ss 41, ff 18; 40 on the planted fault's copy at ss) pass.
+  Cause, not proven: the PDA takes each cursor's own clock edge as the one whose sampling instant
+  lies nearest the eye's centre and gives that edge's kick the cursor's decision; at these codes
+  the instants lie near the bits' edges, where the slicer's decision in the PRBS7 eye need not be
+  the cursor's value, so the kick that the PRBS7 eye carries there is not the one the bound
+  assumes. Not mended; the check stays (in the model bench it runs at the trained code only).

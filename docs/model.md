@@ -301,18 +301,20 @@ whole model point took 361.4 (tt) and 307.5 CPU s (ss), against 6.1 and 6.3 CPU 
 sign-off run of commit ba1b84a (the machine's load moves these by tens of %).
 
 With the PDA height and the timing margin taken at the trained instants (`make worst-case-codes
-WC_CORNERS='tt ss'` at commit 7376cdb: its model bench runs, `signoff sim signoff/dataslice.toml
-model --corner C -j 1` in their own folders; the trained codes and every other figure as above):
+WC_CORNERS='tt ss'` at commit 7376cdb and `make worst-case-codes WC_CORNERS=ff` at commit 4ce82bb:
+their model bench runs, `signoff sim signoff/dataslice.toml model --corner C -j 1` in their own
+folders; at tt and ss the trained codes and every other figure as above; ff trained Vref 25, delay
+18):
 
-| figure | tt | ss |
-|---|---|---|
-| pda_height_mv: PDA margin at the trained instants, even / odd slicer (model) | 194.7 / 189.7 mV | 151.4 / 149.6 mV |
-| the same without crosstalk, even / odd (model) | 211.5 / 209.8 mV | 158.0 / 155.7 mV |
-| the earlier decisions' kicks at those instants (model; the kick records last one UI) | 0.0 mV | 0.0 mV |
-| timing_margin_ui: smallest side at a trained instant at 1e-12 (model estimate) | 0.256 UI (odd slicer, right) | 0.315 UI (odd slicer, left) |
-| bathtub_opening_ui (model estimate) | 0.730 UI | 0.700 UI |
-| noise at the pad: noise_mv_rms over the preamp's gain (schematic) | 0.821 mV (2.082 / 2.54) | 1.112 mV (2.307 / 2.08) |
-| the preamp run's own input-referred total, no aperture, no slicer (schematic) | 3.380 mV | 4.254 mV |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pda_height_mv: PDA margin at the trained instants, even / odd slicer (model) | 194.7 / 189.7 mV | 151.4 / 149.6 mV | 227.2 / 226.7 mV |
+| the same without crosstalk, even / odd (model) | 211.5 / 209.8 mV | 158.0 / 155.7 mV | 238.2 / 240.0 mV |
+| the earlier decisions' kicks at those instants (model; the kick records last one UI) | 0.0 mV | 0.0 mV | 0.0 mV |
+| timing_margin_ui: smallest side at a trained instant at 1e-12 (model estimate) | 0.256 UI (odd slicer, right) | 0.315 UI (odd slicer, left) | 0.306 UI (odd slicer, right) |
+| bathtub_opening_ui (model estimate) | 0.730 UI | 0.700 UI | 0.722 UI |
+| noise at the pad: noise_mv_rms over the preamp's gain (schematic) | 0.821 mV (2.082 / 2.54) | 1.112 mV (2.307 / 2.08) | 0.724 mV (2.007 / 2.77) |
+| the preamp run's own input-referred total, no aperture, no slicer (schematic) | 3.380 mV | 4.254 mV | 2.957 mV |
 
 ## The self-test error map on the model
 
