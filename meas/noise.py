@@ -48,7 +48,8 @@ Jitter of the sampling clocks:
           point at those levels by continuation (wrnodev); then the noise runs from that
           operating point (.nodeset), each of which then converges at once. The followers are
           not held in the noise runs: a held follower has no gain, so its gate (the stage's load)
-          would lose its Miller part and change the band of the stage's noise.
+          loses its Miller part; held, they moved the stages' output noise by +1.7 to +68 % (ss,
+          delay code 41).
           The stage's jitter is its output noise over its edge's slew at
           vdd/2, from one transient of the line at the code driven by the DRAM's strobe driver
           through the strobe's line as in the lane; the stages' jitter adds in rss along the

@@ -535,7 +535,9 @@ The figures of these notes come from working runs at tt with the lane run's head
   after each measured stage is held at 0 (each measured output is one stage's; a gate draws no DC
   current, so the level is the same), then the operating point of the circuit without those holds
   is reached by continuation at those levels, and the noise runs start from it as before (they
-  hold no follower: a held follower has no gain, so its gate would lose its Miller part). The stage
+  hold no follower: a held follower has no gain, so its gate loses its Miller part; held there
+  too, they moved the stages' output noise by +1.7 to +68 % at ss, code 41, stage runs outside
+  signoff on the ss model run of commit 7376cdb). The stage
   runs alone (outside signoff, on the header and netlist of the model bench's ss run of commit
   4705b6e) converged at all 64 codes at ss, 9 to 19 s a code; `make worst-case-codes` runs the
   whole worst case at every code (docs/worst-case-codes.md).

@@ -224,7 +224,9 @@ that no chain of high-gain stages turns within one step (with the chains free, N
 sweep at some codes: code 40 at ss on the planted fault's copy in the clean-clone sign-off run of
 commit ea71869); the operating point at those levels is then reached by continuation on the
 circuit without those holds, and the noise runs start from it (a held follower has no gain, so its
-gate, the stage's load, would lose its Miller part: the noise runs hold none); and an ASSUMED
+gate, the stage's load, loses its Miller part: held in the noise runs too, they moved the stages'
+output noise by +1.7 to +68 % at ss, delay code 41, in stage runs outside signoff on the block
+runs of the ss model run of commit 7376cdb; so the noise runs hold none); and an ASSUMED
 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
 
 Statistical eye (`model/stateye.py`): the PRBS7 model eye at the slicer input on the trained codes
