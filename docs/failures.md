@@ -554,7 +554,9 @@ The figures of these notes come from working runs at tt with the lane run's head
   after each measured stage is held at 0 (each measured output is one stage's; a gate draws no DC
   current, so the level is the same), then the operating point of the circuit without those holds
   is reached by continuation at those levels, and the noise runs start from it as before (they
-  hold no follower: a held follower has no gain, so its gate would lose its Miller part). The stage
+  hold no follower: a held follower has no gain, so its gate loses its Miller part; held there
+  too, they moved the stages' output noise by +1.7 to +68 % at ss, code 41, stage runs outside
+  signoff on the ss model run of commit 7376cdb). The stage
   runs alone (outside signoff, on the header and netlist of the model bench's ss run of commit
   4705b6e) converged at all 64 codes at ss, 9 to 19 s a code; `make worst-case-codes` runs the
   whole worst case at every code (docs/worst-case-codes.md).
@@ -698,3 +700,17 @@ commit f9b2a10; trial decks as named.
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
   placement's five each load the libraries), a detailed router limited in passes (it would leave
   violations). Kept pending.
+- **The PDA eye above the PRBS7 model eye at delay codes far from the trained one.** In the sweeps
+  of `make -o .venv/stamp worst-case-codes WC_CORNERS='tt ss'` at commit 7376cdb and `... WC_CORNERS=ff`
+  at commit 4ce82bb (docs/worst-case-codes.md; model, on the block runs of each corner's model
+  bench) the stage noise runs converged at all 64 codes at tt, ss and ff, and the worst case ended
+  with its figures at 55 codes at tt, 51 at ss and 55 at ff; at the others (tt 30 to 38; ss 19 to
+  25 and 58 to 63; ff 39 to 47) it stopped on its own check: the PDA eye with the kick lay above
+  the PRBS7 model eye at one delay, by 31 to 50 mV at 313 to 445 ps (about the edges of the eye's
+  open span, near 312 and 403 ps), by 7.3 mV at 813 ps (ss, code 61) and by 18.0 mV at 56 ps (ff,
+  code 42). The trained codes (tt 14, ss 41, ff 18; 40 on the planted fault's copy at ss) pass.
+  Cause, not proven: the PDA takes each cursor's own clock edge as the one whose sampling instant
+  lies nearest the eye's centre and gives that edge's kick the cursor's decision; at these codes
+  the instants lie near the bits' edges, where the slicer's decision in the PRBS7 eye need not be
+  the cursor's value, so the kick that the PRBS7 eye carries there is not the one the bound
+  assumes. Not mended; the check stays (in the model bench it runs at the trained code only).

@@ -224,7 +224,9 @@ that no chain of high-gain stages turns within one step (with the chains free, N
 sweep at some codes: code 40 at ss on the planted fault's copy in the clean-clone sign-off run of
 commit ea71869); the operating point at those levels is then reached by continuation on the
 circuit without those holds, and the noise runs start from it (a held follower has no gain, so its
-gate, the stage's load, would lose its Miller part: the noise runs hold none); and an ASSUMED
+gate, the stage's load, loses its Miller part: held in the noise runs too, they moved the stages'
+output noise by +1.7 to +68 % at ss, delay code 41, in stage runs outside signoff on the block
+runs of the ss model run of commit 7376cdb; so the noise runs hold none); and an ASSUMED
 1.0 ps rms of the DRAM's strobe driver against its DQ drivers (the bench's DRAM has no noise). `jitter_ps_rms` is their rss (the worse output).
 
 Statistical eye (`model/stateye.py`): the PRBS7 model eye at the slicer input on the trained codes
@@ -299,6 +301,22 @@ start adds its 83 or 87 bursts to the training's 341 or 340 in the same simulati
 estimated from a run outside signoff: 28.9 CPU s for both); the
 whole model point took 361.4 (tt) and 307.5 CPU s (ss), against 6.1 and 6.3 CPU minutes in the
 sign-off run of commit ba1b84a (the machine's load moves these by tens of %).
+
+With the PDA height and the timing margin taken at the trained instants (`make worst-case-codes
+WC_CORNERS='tt ss'` at commit 7376cdb and `make worst-case-codes WC_CORNERS=ff` at commit 4ce82bb:
+their model bench runs, `signoff sim signoff/dataslice.toml model --corner C -j 1` in their own
+folders; at tt and ss the trained codes and every other figure as above; ff trained Vref 25, delay
+18):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pda_height_mv: PDA margin at the trained instants, even / odd slicer (model) | 194.7 / 189.7 mV | 151.4 / 149.6 mV | 227.2 / 226.7 mV |
+| the same without crosstalk, even / odd (model) | 211.5 / 209.8 mV | 158.0 / 155.7 mV | 238.2 / 240.0 mV |
+| the earlier decisions' kicks at those instants (model; the kick records last one UI) | 0.0 mV | 0.0 mV | 0.0 mV |
+| timing_margin_ui: smallest side at a trained instant at 1e-12 (model estimate) | 0.256 UI (odd slicer, right) | 0.315 UI (odd slicer, left) | 0.306 UI (odd slicer, right) |
+| bathtub_opening_ui (model estimate) | 0.730 UI | 0.700 UI | 0.722 UI |
+| noise at the pad: noise_mv_rms over the preamp's gain (schematic) | 0.821 mV (2.082 / 2.54) | 1.112 mV (2.307 / 2.08) | 0.724 mV (2.007 / 2.77) |
+| the preamp run's own input-referred total, no aperture, no slicer (schematic) | 3.380 mV | 4.254 mV | 2.957 mV |
 
 ## The self-test error map on the model
 
