@@ -213,6 +213,26 @@ model's outp - outn with the kickback, against the trip point, noise-free):
   noise and jitter, at 1e-12) at the trained instants: 0.349 / 0.357 and 0.351 / 0.355 UI.
   wake_us = 2.4 (35 bursts), wake_drift_us = 2.462 (moved by +2 Vref, +4 delay: 36 bursts, centre
   (25, 13); moved back: 36 bursts, (24, 9)).
+- ss (commit 80352d8): 41.00 codes per UI (164 quarter codes); the run at the map's Vref 22 is
+  [26, 56], not cut: delay 41 (CENTRE[9:8] 0), trained Vref 25, as before. On the model at
+  (25, 41): 0.392 / 0.431 UI (even) and 0.399 / 0.447 UI (odd), 2 to 4 ps early; the
+  statistical eye at 1e-12 0.330 / 0.370 and 0.315 / 0.385 UI. Not centred within the aim of
+  0.40 UI (docs/failures.md). wake_us = 2.4, wake_drift_us = 2.338.
+- ff (commit b8f058e): 56.75 codes per UI (227 quarter codes); the run at the map's Vref 22 is
+  [0, 37], the next eye opens at 48, the crossing 42.5, the centre 14.1 -> 14 (CENTRE[9:8] 1);
+  trained Vref 25, delay 14 (before: 18). On the model at (25, 14): 0.403 / 0.449 UI (even) and
+  0.411 / 0.417 UI (odd), 0.034 and 0.003 UI early (the even slicer's clock runs 3.9 ps before
+  the odd's at ff, so no one code centres both); at (25, 18), the centring before: 0.468 / 0.385
+  and 0.470 / 0.360 UI. The statistical eye at 1e-12: 0.327 / 0.394 and 0.358 / 0.363 UI.
+  wake_us = 2.648 (39 bursts, back at (25, 15): the warm start's delay run at the trained Vref 25
+  gives 15), wake_drift_us = 2.71.
+- The lane as transistors at tt (`signoff sim signoff/dataslice.toml lane --corner tt --at
+  cwire=0.15e-15 -j 1`, commit 80352d8, the same read centring as now): trained Vref 24, delay 9;
+  0 errors of 254 bits, lane_trained 1; even slicer at its real instants left 0.393 / right
+  0.438 UI, 4.4 ps early of the transistors' read eye's centre; odd slicer 0.367 / 0.435 UI,
+  4.2 ps early (before, the sign-off run of commit ea71869: 0.497 / 0.357 and 0.491 / 0.335 UI,
+  7.1 and 9.7 ps late). Within 0.05 UI of the eye's centre; the smaller margin 0.367 UI, under
+  the 0.40 aimed at (docs/failures.md).
 
 ## Registers (`reg_block`, 16-bit)
 
