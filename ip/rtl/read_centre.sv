@@ -18,23 +18,40 @@
 //      this is the centre of the whole map's pass bits.
 //   3. Refinement at full resolution: at the winner's Vref code, the upper edge of the passing run
 //      along delay from the winner's delay code, then its lower edge, and the delay code becomes the
-//      middle of that run, (lo + hi) >> 1; at that delay code, the same along Vref. Each edge is
-//      found in coarse steps, then by bisection: from the last passing code p, the code p +- StepCodes
-//      (clipped to the code range) is tried, one burst each, until one fails (f) or the range's end
-//      passes (the edge is the end); then the code midway between p and f, (p + f) >> 1, replaces
-//      whichever of them it agrees with, until they are one code apart, and the edge is p. An edge
-//      takes about (run / StepCodes) + log2(StepCodes) bursts, against one a code for a walk of one
-//      code a step. It finds the same edge as that walk (the last passing code before the first
-//      failing one) whenever no code within StepCodes beyond that first failing code passes, that
-//      is, when the run has no failing hole narrower than a step next to its edge; a hole narrower
-//      than a step may be stepped over, and the edge found lies beyond it. The result is a point
-//      that passed, in the middle of the run found on each axis through it.
+//      middle of that run: (lo + hi) >> 1 with codes_per_ui_i = 0, rounded to the nearest code
+//      (lo + hi + 1) >> 1 with it known, or the whole eye's centre of step 4; at that delay code,
+//      the same along Vref ((lo + hi) >> 1). Each edge is found in coarse steps, then by bisection:
+//      from the last passing code p, the code p +- StepCodes (clipped to the code range) is tried,
+//      one burst each, until one fails (f) or the range's end passes (the edge is the end); then the
+//      code midway between p and f, (p + f) >> 1, replaces whichever of them it agrees with, until
+//      they are one code apart, and the edge is p. An edge takes about (run / StepCodes) +
+//      log2(StepCodes) bursts, against one a code for a walk of one code a step. It finds the same
+//      edge as that walk (the last passing code before the first failing one) whenever no code
+//      within StepCodes beyond that first failing code passes, that is, when the run has no failing
+//      hole narrower than a step next to its edge; a hole narrower than a step may be stepped over,
+//      and the edge found lies beyond it. The result is a point that passed, in the middle of the
+//      run found on each axis through it.
+//   4. The whole eye (codes_per_ui_i, the strobe delay line's codes per UI in quarter codes, not
+//      0): a delay run that touches code 0 but not the top code (or the top code but not 0) is cut
+//      by the line's range. The same edge search, with a failing burst agreeing (seek), finds the
+//      next eye's opening above the run (the first passing code, 64 when none) or the last eye's
+//      closure below it (the last passing code, -1 when none); midway between it and the run's own
+//      edge is the crossing between the eyes, and the delay centre is half a UI before it (cut at
+//      0) or after it (cut at the top), rounded to the nearest code; when that falls outside the
+//      codes, the other eye's centre, half a UI on the other side. That code is tried once
+//      (StVerify); if it fails, or no estimate falls inside the codes, the run's middle. how_o says
+//      which (0 the middle, 1 the crossing less half a UI, 2 the crossing plus half a UI).
 // Warm start (warm_i = 1 at start_i, for a wake from idle with codes trained before): one burst at
-// (warm_vref_i, warm_delay_i); if it passes, step 3 starts there and steps 1 and 2 are skipped; if it
-// fails, the search runs cold from step 1. The cold and warm starts share step 3.
+// (warm_vref_i, warm_delay_i); if it passes, step 3 starts there and steps 1 and 2 are skipped. If
+// it fails, a local search: the points of square rings 1 .. LocalRings of StepCodes around the warm
+// codes (8 k points in ring k, those outside the codes skipped; delay inner), one burst each; the
+// first that passes starts step 3, and only when none does the search runs cold from step 1. The
+// cold and warm starts share steps 3 and 4.
 // Outputs vref_o, delay_o hold the centre once done_o = 1 (with fail_o = 0).
 //
-// Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region).
+// Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region),
+// block_read_centre of bench/logic/tb_blocks.py (the refinement against a reference), and
+// bench/logic/tb_centre.py (the whole eye and the local search, with answers worked out by hand).
 
 module read_centre #(
   parameter int unsigned CodeWidth = 6,
