@@ -299,9 +299,9 @@ module read_centre #(
                    : ({1'b0, hi_q} + {1'b0, pass_q} + 1'b1);
     x4    = (CodeWidth+3)'(x2) << 1;
     half4 = (CodeWidth+3)'(codes_per_ui_i >> 1);
-    ok_m  = (x4 + 3'd2) >= half4;
-    c4m   = x4 + 3'd2 - half4;
-    c4p   = x4 + 3'd2 + half4;
+    ok_m  = (x4 + (CodeWidth+3)'(2)) >= half4;
+    c4m   = x4 + (CodeWidth+3)'(2) - half4;
+    c4p   = x4 + (CodeWidth+3)'(2) + half4;
     ok_p  = c4p[CodeWidth+2:2] <= (CodeWidth+1)'(MaxCode);
     est_ok  = 1'b1;
     est     = '0;
