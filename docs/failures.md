@@ -537,8 +537,12 @@ The figures of these notes come from working runs at tt with the lane run's head
   `signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1` at commit 80352d8
   (the same codes, 24 and 9): 0 errors of 254 bits, lane_trained 1, even slicer left 0.393 / right
   0.438 UI, odd 0.367 / 0.435 UI, 4.4 and 4.2 ps (0.035 UI) early of the transistors' read eye's
-  centre, so within 0.05 UI but under 0.40 UI. Cause: the transistors' eye centre lies about
-  4.3 ps (1.7 delay codes) later than the model's at tt, and the odd slicer's left margin is set
+  centre, so within 0.05 UI but under 0.40 UI. At ff (the same command at `--corner ff`, commit
+  074e49c, trained 25 and 14, the model's centre within 0.034 UI for both slicers): 0 errors of
+  254 bits, even slicer 0.369 / 0.476 UI, 8.2 ps (0.066 UI) early, odd 0.373 / 0.443 UI, 4.4 ps
+  early: worse than the run's middle before (delay 18: smallest 0.386 UI). Cause: the transistors' eye centre lies about
+  4.3 ps (1.7 delay codes) later than the model's at tt and 4 to 8 ps later at ff (and the even
+  and odd slicers' clocks differ by 3.9 ps at ff, so no one code centres both), and the odd slicer's left margin is set
   by bit 7 of the burst, which the stream checker does not compare (its window skips the first 8
   bits), so no passing run the logic sees holds it. Tried: (1) the crossing estimate with the
   run's middle rounded down (as before) when not cut; (2) the middle rounded to the nearest code;

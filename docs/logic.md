@@ -233,6 +233,13 @@ model's outp - outn with the kickback, against the trip point, noise-free):
   4.2 ps early (before, the sign-off run of commit ea71869: 0.497 / 0.357 and 0.491 / 0.335 UI,
   7.1 and 9.7 ps late). Within 0.05 UI of the eye's centre; the smaller margin 0.367 UI, under
   the 0.40 aimed at (docs/failures.md).
+- The lane as transistors at ff (`signoff sim signoff/dataslice.toml lane --corner ff --at
+  cwire=0.15e-15 -j 1`, commit 074e49c, the same read centring): trained Vref 25, delay 14; 0
+  errors of 254 bits, lane_trained 1; even slicer left 0.369 / right 0.476 UI, 8.2 ps (0.066 UI)
+  early; odd slicer 0.373 / 0.443 UI, 4.4 ps early (before, the sign-off run of commit ea71869 at
+  delay 18: 0.435 / 0.411 and 0.431 / 0.386 UI, 0.1 ps early and 2.9 ps late). Worse than
+  before at ff on the transistors, though centred on the model (docs/failures.md). The other
+  lane points (ss, and every point at doubled wire load) were not run with this centring.
 
 ## Registers (`reg_block`, 16-bit)
 
