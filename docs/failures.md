@@ -527,7 +527,7 @@ The figures of these notes come from working runs at tt with the lane run's head
   yet (signoff/pending); the same could stop an unpatched corner that trains to such a code.
 
 ## read centring on the whole eye (ip/rtl/read_centre.sv)
-- **The read margins at the slicers' instants under 0.40 UI at tt on the transistors.** Before:
+- **The read margins at the slicers' instants under 0.40 UI: tt and ff on the transistors, ss on the model.** Before:
   the delay run at the trained Vref reaches code 0 at tt and ff, its middle sampled late (tt lane
   point of the sign-off run of commit ea71869: odd slicer 0.491 / 0.335 UI left / right, 9.7 ps
   late). Fix built: a cut run is centred half a UI from the crossing to the next eye (docs/logic.md,
