@@ -558,7 +558,12 @@ The figures of these notes come from working runs at tt with the lane run's head
      commit e70df0a; M2 and M3 77 % of the global routes' usage). The rest of the flow alone is
      14.8 CPU minutes: about 15 steps each load both Liberty corners before they start.
   3. The same commit without the adjustments (`make -f flow/Makefile
-     FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, in build/flow-noadj): see below.
+     FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, the platform's script, in
+     build/flow-noadj, at the same machine load): the steps before the detailed router 11.8 CPU
+     minutes (708 s; 12.0 with the adjustments), M2 and M3 92 % of the global routes' usage; the
+     detailed router's first pass 18.4 CPU minutes with 1,880 violations after it (1,338 on M2),
+     against 17.7 and 1,638 with the adjustments. So the adjustments cut the first pass's
+     violations by 13 % and its time by 4 %: far from the cost asked for.
   Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
