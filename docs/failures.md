@@ -560,7 +560,7 @@ The figures of these notes come from working runs at tt with the lane run's head
   3. The same commit without the adjustments (`make -f flow/Makefile
      FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, the platform's script, in
      build/flow-noadj, at the same machine load): the steps before the detailed router 11.8 CPU
-     minutes (708 s; 12.3, 737 s, with the adjustments), M2 and M3 92 % of the global routes' usage; the
+     minutes (708 s; 12.3, 737 s, with the adjustments), M2 and M3 90 % of the global routes' usage; the
      detailed router's first pass 18.4 CPU minutes with 1,880 violations after it (1,410 on M2),
      against 17.7 and 1,638 with the adjustments. So the adjustments cut the first pass's
      violations by 13 % and its time by 4 %: far from the cost asked for.
