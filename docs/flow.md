@@ -139,7 +139,7 @@ global route with its repair 182 s, placement 260 s, the floorplan's steps 95 s,
 the final report 102 s. Everything but the detailed router took 885 s (14.8 CPU minutes), so even
 a router that cost nothing would not bring a run to the 12 CPU minutes asked for: about 15 steps
 each load both Liberty corners (about 13 CPU s each) before they start. The global router's
-per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 92 %
-to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed router's cost where
+per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 90 %
+without them to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed router's cost where
 it was; the comparison without them (the same commit, `FASTROUTE_TCL` the platform's) is in
 docs/failures.md (logic at its clocks). The fault reruns the flow once more.
