@@ -2,7 +2,7 @@
 # floorplan, whose database keeps them for the global route step). The platform's own script
 # derates every layer by 25 %; with it the global router put 92 % of the wire on M2 and M3 (36 %
 # and 27 % of their derated capacity used, M4 4 %, M5 1 %: the flow bench's trial run on the
-# logic of commit 1fb5d39, before the merge of the read centring's cut) and the detailed router
+# working tree before commit fd9d6ba, before the merge of the read centring's cut) and the detailed router
 # had 1,053 violations at 80 % of its first pass, on a design of about 1,075 um^2. M2 and M3 are derated further here, so that the global routes, and the
 # detailed router's guides, take M4 and M5 for more of the longer connections.
 set_global_routing_layer_adjustment M2 0.55

@@ -546,7 +546,8 @@ The figures of these notes come from working runs at tt with the lane run's head
 - **The flow's cost, not met (12 CPU minutes a run asked for).** Attempts, each a flow bench run
   (or flow/Makefile) at 2 threads on this machine, loaded by other work throughout (load average
   about 8.8 on 8 cores):
-  1. Commit 1fb5d39 (the receive side at its clocks, before the merge of logic-ctl), the
+  1. The working tree before commit fd9d6ba (an earlier form of the receive side at its clocks:
+     its bank unreset and its last word framed at bit 127; before the merge of logic-ctl), the
      platform's uniform layer adjustment: stopped in its detailed router's first pass (to free the
      cores for the merged logic) after 11.4 CPU minutes of steps before it; the global router put
      92 % of its usage on M2 and M3, the detailed router had 1,053 violations at 80 % of its

@@ -38,7 +38,7 @@ Choices in `flow/config.mk`, each for a reason:
 - 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell.
 - `FASTROUTE_TCL = flow/fastroute.tcl`: with the platform's uniform 25 % the global router put 92 %
   of the wire on M2 and M3 and the detailed router met its violations there (1,053 at 80 % of its
-  first pass in a trial run of commit 1fb5d39); M2 and M3 derated further move wire to M4 and M5
+  first pass in a trial run on the working tree before commit fd9d6ba); M2 and M3 derated further move wire to M4 and M5
   (figures below).
 - `HOLD_SLACK_MARGIN = 25` (ps; 10 before, when the fast corner's hold slack after routing was
   +3 ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on

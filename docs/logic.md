@@ -293,8 +293,8 @@ same way, gave failures = 2 and reset_unknowns = 32 (16 bits of word_o, in the d
 the top's reset tests). These figures come from stand-in models
 and judge nothing.
 
-On the real models at commit 3f0e18e (the receive side of this page merged with the read
-centring of branch logic-ctl; `signoff sim signoff/dataslice.toml logic --corner tt -j 1 --out
+On the real models at commit 5b6e03f (the receive side of this page merged with the read
+centring of branch logic-ctl, commit 3f0e18e, and the flow's layer adjustments; `signoff sim signoff/dataslice.toml logic --corner tt -j 1 --out
 build/logic-merged`, parameters from tests/cases/zq_model_tt.json and lane_model_tt.json):
 failures = 0, cases = 44, zq_fail_flagged = 5, reset_unknowns = 0; trained at pu 33, pd 34, Vref
 25, delay 14, alignment 13 bits (the ALIGN register 9) in 288 bursts (33.25 us simulated at 8-bit
