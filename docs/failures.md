@@ -563,8 +563,9 @@ The figures of these notes come from working runs at tt with the lane run's head
      build/flow-noadj, at the same machine load): the steps before the detailed router 11.8 CPU
      minutes (708 s; 12.3, 737 s, with the adjustments), M2 and M3 90 % of the global routes' usage; the
      detailed router's first pass 18.4 CPU minutes with 1,880 violations after it (1,410 on M2),
-     against 17.7 and 1,638 with the adjustments. So the adjustments cut the first pass's
-     violations by 13 % and its time by 4 %: far from the cost asked for.
+     against 17.7 and 1,638 with the adjustments; its second pass 21.1 CPU minutes with 159
+     left (21.7 and 119 with them). So the adjustments cut the first pass's violations by 13 %
+     and left the router's time where it was: far from the cost asked for.
   Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
