@@ -564,8 +564,14 @@ The figures of these notes come from working runs at tt with the lane run's head
      minutes (708 s; 12.3, 737 s, with the adjustments), M2 and M3 90 % of the global routes' usage; the
      detailed router's first pass 18.4 CPU minutes with 1,880 violations after it (1,410 on M2),
      against 17.7 and 1,638 with the adjustments; its second pass 21.1 CPU minutes with 159
-     left (21.7 and 119 with them). So the adjustments cut the first pass's violations by 13 %
-     and left the router's time where it was: far from the cost asked for.
+     left (21.7 and 119 with them), then 49, 1, 1, 0; the detailed router 50.8 CPU minutes in all
+     (50.8 with them) and the whole run 4,077 CPU s, 67.9 CPU minutes (`/usr/bin/time` of the
+     make; 4,112 s for the bench's run with them, its Python included); every row met as well (ss
+     setup +0.0667, ff +0.1803, hold +0.0316 and +0.0229 ns, 0 violations, the final report's
+     checks 0, no unconstrained endpoint, read by bench.flow.figures from its folder). So the
+     adjustments cut the first pass's violations by 13 % and left the router's time where it was:
+     far from the cost asked for. They stay in the flow, whose committed figures are the run's
+     with them.
   Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
