@@ -1,9 +1,12 @@
 # The data slice: simulate, test and sign off.  `make help` lists the targets.
 SHELL := bash
-PYTHON ?= python3                 # interpreter that makes the project's virtual environment
-JOBS ?= $(shell nproc)            # cores that signoff may use
+# interpreter that makes the project's virtual environment
+PYTHON ?= python3
+# cores that signoff may use
+JOBS ?= $(shell nproc)
 CONFIG := signoff/dataslice.toml
-CORNER ?= tt                      # corner of `make blocks`: tt, ss or ff
+# corner of `make blocks`: tt, ss or ff
+CORNER ?= tt
 BLOCKS := blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk_rx_demux blk_vref_dac blk_strobe_delay_en
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -11,9 +14,12 @@ LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
 MODEL_TT := build/signoff/dataslice.sim.model/spec/model/tt
 RUN := build/signoff/dataslice
 MAP_POINTS := centre vref_low vref_high delay_low delay_high
-SELFTEST_OUT ?= build/selftest_map        # run folders of `make selftest-map`, one a point
-PLOT_RUN ?= $(LANE_TT)                    # lane point folder that `make plots` draws (its lane.dat, lane.json)
-PLOT_OUT ?= docs/plots                    # folder of the PNGs of `make plots` (read_eye_tt.png, write_eye_tt.png)
+# run folders of `make selftest-map`, one a point
+SELFTEST_OUT ?= build/selftest_map
+# lane point folder that `make plots` draws (its lane.dat, lane.json)
+PLOT_RUN ?= $(LANE_TT)
+# folder of the PNGs of `make plots` (read_eye_tt.png, write_eye_tt.png)
+PLOT_OUT ?= docs/plots
 
 ifeq ($(filter $(strip $(CORNER)),tt ss ff),)
 $(error CORNER must be tt, ss or ff, not '$(CORNER)')
@@ -54,8 +60,10 @@ model: $(VENV)/stamp ## the model bench (block runs, interim training, the model
 
 # The model bench's worst case at every delay code: each corner's model bench in its own folder,
 # then bench.worst_case's sweep over the 64 codes on it (two corners at a time), then the page.
-WC_CORNERS ?= tt ss ff            # corners of `make worst-case-codes`
-WC_OUT ?= build/worst_case_codes  # its run folders, logs and records
+# corners of `make worst-case-codes`
+WC_CORNERS ?= tt ss ff
+# its run folders, logs and records
+WC_OUT ?= build/worst_case_codes
 WC_DIR := $(strip $(WC_OUT))
 WC_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the runs start on, read once
 worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay codes at each of WC_CORNERS, then docs/worst-case-codes.md

@@ -144,7 +144,8 @@ V_TERMS = [
     ("less ISI, every pattern (PDA, no crosstalk, no kickback)", "model"),
     ("less the neighbours' crosstalk at its worst (PDA)", "model"),
     ("less the slicers' kickback at its worst (PDA)", "model"),
-    ("= PDA eye height (pda_height)", "model"),
+    ("= PDA eye height, over every delay (the row pda_height is the margin at the trained "
+     "instants)", "model"),
     ("less the slicer's offset after Vref training, worst of the mismatch seeds "
      "(slicer_offset)", "offset bench, schematic with mismatch"),
     ("less half a Vref step: the DAC's step at the trained code x the preamp's gain / 2",
@@ -215,7 +216,10 @@ def section(terms: dict, run: Path, commit: str, models: dict) -> str:
         s, n = wc["stateye"], wc["noise"]
         inst = s["instants"]
         worst = min(min(v["left_ui"], v["right_ui"]) for v in inst.values())
-        se.append(f"{c}: {s['timing_margin_ui']:.3f} UI open at 1e-12, the worse side at the "
+        opening = s.get("bathtub_opening_ui")
+        if opening is None:
+            raise BudgetError(f"{c}: the worst case's statistical eye states no bathtub_opening_ui")
+        se.append(f"{c}: {opening:.3f} UI open at 1e-12, the worse side at the "
                   f"trained instants {worst:.3f} UI, with {n['noise_mv_rms']:.2f} mV and "
                   f"{n['jitter_ps_rms']:.2f} ps rms")
     if se:

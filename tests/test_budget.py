@@ -25,7 +25,7 @@ def _wc(h_ideal=280.0, pda=(250.0, 240.0, 230.0), widths=(0.9, 0.86, 0.8), noise
             "budget_terms": {"ideal_mv": h_ideal, "preamp_gain_at_vref": 2.5,
                              "vref_step_mv": 4.0},
             "noise": {"noise_mv_rms": noise_mv, "jitter_ps_rms": jit_ps},
-            "stateye": {"q": 7.0, "timing_margin_ui": 0.7,
+            "stateye": {"q": 7.0, "timing_margin_ui": 0.3, "bathtub_opening_ui": 0.7,
                         "instants": {"even": {"left_ui": 0.4, "right_ui": 0.3},
                                      "odd": {"left_ui": 0.45, "right_ui": 0.25}}}}
 
@@ -114,7 +114,11 @@ def test_plots_from_a_run_folder(tmp_path, monkeypatch):
     budget.write(run, "abc", {}, "tt")
     assert (root / "docs" / "plots" / "bathtub.png").stat().st_size > 1000
     assert (root / "docs" / "plots" / "training_trace.png").stat().st_size > 1000
-    assert "margin left" in (root / "docs" / "datasheet.head.md").read_text()
+    text = (root / "docs" / "datasheet.head.md").read_text()
+    assert "margin left" in text
+    # the bathtub's opening (0.7) and the worse side at the trained instants (0.25), not the
+    # timing margin row's figure (0.3) as the opening
+    assert "tt: 0.700 UI open at 1e-12, the worse side at the trained instants 0.250 UI" in text
 
 
 def test_trained_instants_are_the_clock_edge_plus_the_sampling_instant():

@@ -73,7 +73,7 @@ if it is over 5 %, and what is left is ramped out, so that each record ends at 0
 
 `model/lane_model.py`: each neighbour's own PRBS7, with the seeds above and bit times offset by
 `Neighbours.offset_ui`, is superposed from its two records and added to the victim's pad waveform
-before the preamp's Wiener model (reads), and to the DRAM pin's waveform (writes); equations in
+before the preamp's Hammerstein model (a static curve, then a filter) (reads), and to the DRAM pin's waveform (writes); equations in
 `docs/model.md`. `ALIGNED` (the default when the parameters hold crosstalk, as the lane drives them),
 `HALF_UI` (+0.5 UI) and `QUIET`. The model bench prints its three read eyes and write eyes as
 `detail:` lines; its figures and the lane's model rows are those with the neighbours bit-aligned.
