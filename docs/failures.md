@@ -88,7 +88,7 @@ run where one was kept (the sign-off run of commit c8da564).
   the divider takes c2_b as its input (no inverter of its own); keepers stay only on the latches that
   the idle clocks (both low) leave undriven. 104 devices, the same framing (the block bench, with a
   third en rise while the clock is stopped low: 21 words, 0 bits wrong at tt, ss, ff and tt with the
-  wires doubled, commit 8b58d60, `--out /work/runs/lanecost_dmx_final_C`).
+  wires doubled, commit 8b58d60).
 - **Slicer offset table wrong.** The header gave the 16-fin nmos latch 3.0 mV sigma, the input pair's
   figure; 12 mV x sqrt(2/16) = 4.2 mV. Fix: the table recomputed from the sizes with referral
   factors, the nmos latch pair 61.5 % of the variance (a calculation; the offset bench is not built).
@@ -115,14 +115,14 @@ run where one was kept (the sign-off run of commit c8da564).
   by 1.7 mV at the pad against 0.5 ps (1.5 ps: 0.4 mV, 1 ps: 0.05 mV); the bench runs at 1 ps.
 - **Slicer offset over the limit, and the latch not the lever.** The offset bench (20 seeds, tt)
   gave 16.3 mV worst after Vref training (the row allows 15), one slicer's sigma 7.3 mV
-  (/work/runs/offset_base_tt, commit d0426e3's netlists). Runs with mismatch on one device pair
+  (the offset bench at tt on commit d0426e3's netlists). Runs with mismatch on one device pair
   only showed the nmos latch pair's share nearly independent of its own size (4.5 to 5.2 mV sigma
   at 16, 32 and 64 fins on a 64-fin pair): its threshold reaches the input multiplied by the ratio
   of its gm to the input pair's, which falls as xp / xn collapse, and a wider latch adds to their
   capacitance. A wider pair and a stronger tail divide it down (3.1 mV with a 128-fin pair and a
   96-fin tail). Fix: 128-fin pair, 32-fin nmos and 24-fin pmos latch, 96-fin tail, 8-fin
   precharge; 9.9 mV worst at tt, 10.2 mV at ss, 9.7 mV at ff, one slicer's sigma 4.1 mV
-  (/work/runs/offset_final_tt, _ss, _ff, commit cd487df). Clk-to-q at 5 mV: 45.5 ps at tt
+  (the offset bench at tt, ss and ff, commit cd487df). Clk-to-q at 5 mV: 45.5 ps at tt
   against 41.2 ps before in the same block bench.
 - **Cross-slicer hysteresis.** The same kick leaves each slicer's threshold lower after the other
   slicer decided 1 than after it decided 0: 3.9 to 6.0 mV at its input with the sizing before
@@ -134,12 +134,12 @@ run where one was kept (the sign-off run of commit c8da564).
   inputs' common mode dips by 98 mV (either input by 136 mV) within 60 ps after a strobe edge with
   4 kohm loads and 32-fin slicer pairs; 2 kohm with twice the current cuts that to 78 / 118 mV
   (`signoff sim bench/blocks/blocks.toml blk_rx_front --corner tt -j 1 --at cwire=0.15e-15`,
-  /work/runs/offset_front_before_tt on commit d0426e3's netlists, offset_front_r2old_tt). Cause: the dip comes from the
+  on commit d0426e3's netlists, before and with the old 2 kohm loads). Cause: the dip comes from the
   kicking slicer's input pair (its channel forms and xp / xn fall in about 10 ps), faster than the
   outputs' RC, so it is set mostly by the slicers' gate charge against the output capacitance;
   the load resistance sets the recovery. With the 128-fin slicer pairs (for the offset) and 1 kohm
   loads at four times the current (the same 9 GHz and gain), the dip is 137 / 186 mV
-  (/work/runs/offset_front_F_tt, commit b854130's netlists). 500 ohm at eight times the current cut a working deck's dip by
+  (the same block bench, commit b854130's netlists). 500 ohm at eight times the current cut a working deck's dip by
   a quarter (100 to 77 mV), and two 64-fin neutralising capacitors from the inputs to the slicer's
   clock by a quarter too; neither was kept. Not cured: the dip lasts about 10 ps while the kicking
   slicer integrates (its effect is in the measured offset and clk-to-q) and has recovered by the
@@ -179,12 +179,12 @@ run where one was kept (the sign-off run of commit c8da564).
   VDDQ in 100 ps at code 24, Vref took 0.047 (tt), 0.026 (ss) and 0.082 (ff) of VDDQ's fractional
   change 0.1 ns after the edge, and was up to 25.5 mV off VDDQ's share for several ns
   (`signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15`, commit
-  a1d1358, `--out /work/runs/vref_before_C`). Cause: tens of kohm of tap and tree into a capacitor to
+  a1d1358). Cause: tens of kohm of tap and tree into a capacitor to
   vss alone, so above about 15 MHz Vref held still. Fix: the decoupling split 76 fF to vddq, 24 fF
   to vss, so that the capacitive share, with the parasitics (about 3.7 fF to vddq, 5.5 fF to vss),
   equals the DC share at code 24 (0.733); half and half gave 0.67 at tt. Now 0.997 / 1.010 / 0.982,
-  at most 0.27 / 0.50 / 0.50 mV off, settling and DC figures unchanged (commit 7e24744, `--out
-  /work/runs/vref_after_C`).
+  at most 0.27 / 0.50 / 0.50 mV off, settling and DC figures unchanged (the same block bench at commit
+  7e24744).
 
 - **Merged per-stage binary loads were not monotonic** (trial netlist, hand run at tt with static codes,
   not kept): each stage carried bits 0..5 as nets of 1..32 fins. Every net has its own wire load and
@@ -275,7 +275,7 @@ run where one was kept (the sign-off run of commit c8da564).
   against 2.65 CPU s a bit, runs an hour apart on this machine with about seven cores busy). The
   same deck ran at ff and ss without a time-step failure, 0 errors at each (1.13 and 1.05 CPU s a
   bit; at ss a read eye of 159.0 mV x 0.778 UI, where the 1 ps sign-off run of commit 67bae2e had
-  159.1 mV x 0.777 UI; `--out /work/runs/lanecost_laneA_ff`, `_ss`, commit 96b18e1).
+  159.1 mV x 0.777 UI; lane points at ff and ss, commit 96b18e1).
 - **One flipped write bit counted as 64 errors:** in a closed eye the tied negative margins picked a
   wrongly aligned phase. Fix: the write sampler falls back to the phase of the largest separation of the
   means of ones and zeros; a test covers it.
@@ -323,7 +323,7 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   Fix: the up ramp keeps the fine step from its start (its trip at the same instant and input as
   before); the down ramp is coarse outside the window. The down trip at ss still moves by that step
   (docs/cost-bringup.md); a deck whose Vref had settled before either trip would measure both
-  without it. Runs: /work/runs/bringup_scratch/cmp (comparator decks of the base model runs' corners).
+  without it. Runs: the comparator decks of the base model runs' corners, run again outside signoff; not kept.
 
 ## logic (ip/rtl, bench/logic)
 - **A receive burst that never ends on the lane.** The first top declared a burst done after a fixed
@@ -374,7 +374,7 @@ The figures of these notes come from working runs of the ZQ characterisation dec
 - **The wake from idle took 6.55 us (tt) and 6.75 us (ss) against the specification's 5 us.** The
   warm start reran the whole ZQ sweep from all-off and all-on (about 1,200 cycles, 2.4 us) and the
   read centring's refinement walked each passing run one code a burst, 83 and 87 bursts of about
-  50 ns (model bench runs of commit 38a92a9, /work/runs/budget_model_tt2 and budget_model_ss2).
+  50 ns (model bench runs of commit 38a92a9, at tt and ss).
   Fix: on a warm start zq_cal runs a tracking calibration from the stored codes (three comparator
   reads a pass when nothing drifted: 81 cycles against 1,197), and the refinement, cold and warm,
   finds each edge in steps of 4 codes and then by bisection (about n / 4 + 2 bursts for a run of n
@@ -383,7 +383,7 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   codes, so rx_en rose 12 ns after them (and the strobe 3 ns later in the bench), while the DAC,
   loaded by the preamp's 48-fin gate, takes 13.9 ns to settle to 1 mV after a four-code step and
   26.5 ns after a full-scale step at ss (`signoff sim bench/blocks/blocks.toml blk_vref_dac --corner
-  ss --at cwire=0.15e-15 -j 1 --out /work/runs/wake_vref_ss`, commit 130afce), and training moved
+  ss --at cwire=0.15e-15 -j 1`, commit 130afce), and training moved
   Vref by up to 60 codes between bursts (the alignment search's rows, the jump from the map's last
   row to its centre). The lane model takes the DAC as settled, so the logic bench could not see it.
   Fix: a short wait (rx_en 22 ns after the codes) for Vref steps of at most 4 codes and a long one
@@ -407,13 +407,13 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   300,000 random cycles in Icarus (clear, valid, masks and all-zero words at random) at Widths 16,
   8 and 4, with 16-, 6- and 5-bit counters (the short ones saturating), gave no mismatch of any
   output; the logic bench passes (32 cases, 0 failures: `signoff sim signoff/dataslice.toml logic
-  --corner tt -j 1 --out /work/runs/flow_logic_chk`, on the tree of commit 6764ef1).
+  --corner tt -j 1`, on the tree of commit 6764ef1).
 
 ## logic flow (flow/, bench/flow.py)
 Attempts at the rows flow_setup_ss and flow_setup_ff (worst setup slack after routing, slow and
 fast Liberty, 5 % derate; both at least 0). Attempts 1 to 5 ran flow/Makefile from this branch's
 working tree before the flow's first commit, each in a build folder of its own; the reports of
-attempts 4 and 5 are kept in /work/runs/flow_attempts (expB, expC). In every attempt hold was met
+attempts 4 and 5 were not kept in the project. In every attempt hold was met
 at both corners (at least 11.2 ps), the router left 0 violations and the derate read back was 5 %.
 1. RTL of commit aac53d0, the kit's RVT cells, the platform's adder map, 45 % utilisation,
    density 0.60, repair at ORFS's defaults, port budgets of 40 % (controller) and 50 % (2 GHz
@@ -483,9 +483,9 @@ The figures of these notes come from working runs at tt with the lane run's head
 - **Delays short at the carries into bits 4 and 5 with a short code lead.** The delay bench with
   codes 0 to 31 in 375 ps windows and the code changing 62.5 ps (not 75 ps) before the sampled edge
   read out's delay up to 0.22 ps short at codes 16, 32 and 48 and up to 0.06 ps at code 8 (tt);
-  outb, sampled 125 ps later, moved by at most 0.01 ps (runs /work/runs/bringup_delayB_tt against
-  the sign-off deck). Cause: the code lead (code 48 sits in a 500 ps window in both decks, and with the
-  75 ps lead the same deck's delays moved by at most 0.01 ps, /work/runs/bringup_delayC_tt); the
+  outb, sampled 125 ps later, moved by at most 0.01 ps (a copy of the delay
+  deck with the code lead changed, against the sign-off deck; not kept). Cause: the code lead (code 48 sits in a 500 ps window in both decks, and with the
+  75 ps lead the same deck's delays moved by at most 0.01 ps, a second copy of the deck; not kept); the
   buffers of bits 4 and 5 drive 80 fins and more of switch gates, so those switches are probably
   still turning when the edge enters the line (not probed). Fix: the delay bench keeps one code
   every 500 ps with its 75 ps lead. The strobe block run changes its code 62.5 ps ahead, as before,
@@ -510,7 +510,7 @@ The figures of these notes come from working runs at tt with the lane run's head
   tests hold both ends within 0.05 ps of Q sigma.
 
 - **Model one Vref code optimistic at the top of the read eye.** The self-test map's transistor
-  points at tt (`make selftest-map` at commit 74fd699, runs /work/runs/map_selftest/NAME, page
+  points at tt (`make selftest-map` at commit 74fd699, one run folder a point, page
   `docs/selftest-map.md`): at Vref 49, delay 14 (the highest passing Vref code of the model's map
   at the trained delay) the transistors read bit 25 wrong, 1 of 127 bits, where the model reads all
   127; the model errs from Vref 50 (bits 13 and 25). The other four points agree (0 and 0). Cause:

@@ -117,12 +117,12 @@ Size (the final report): 8,873 cells without fill and tap cells (913 registers, 
 478 timing-repair buffers, 86 clock buffers and 38 clock inverters), a design area of 1,121 um^2.
 `docs/plots/flow_layout.png` is still the layout of the run of commit e70df0a (not redrawn).
 
-Of the earlier run of commit e70df0a (`--out /work/runs/flow_bench_e70df0a`): ss setup -0.1888,
+Of the earlier run of commit e70df0a (`signoff sim signoff/dataslice.toml flow --corner tt -j 1`): ss setup -0.1888,
 hold +0.0292, ff setup +0.0062, hold +0.0116 ns, 0 violations, derate 5 %; 8,632 cells, 1,086 um^2.
 
 The planted slip (`tests/faults/flow_derate_slip.patch`: the derate written as 0.995 and 1.005),
 run on a patched copy of the tree of commit e70df0a: `signoff sim signoff/dataslice.toml flow
---corner tt -j 1 --out /work/runs/flow_fault_derate_e70df0a` prints derate_pct = 0.5, and row
+--corner tt -j 1` prints derate_pct = 0.5, and row
 flow_derate is missed (0.5 %, at least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns,
 ff setup 0.0242 and hold 0.0108 ns, 0 violations. The patch still applies to the SDC of commit
 5b6e03f (`git apply --check`); the fault was not rerun on it.

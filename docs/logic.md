@@ -115,8 +115,8 @@ registers'). Why: the Vref DAC, loaded by the preamp's gate, settles to 1 mV in 
 after a four-code step and 26.5 ns after a full-scale step at ss (13.9 and 26.6 ns with every wire
 load doubled; 8.4 and 15.8 ns at tt; 5.0 and 9.4 ns at ff), so the waits cover them by 1.58x counted
 to rx_en alone, before the DRAM's read latency (3 ns in the bench) and the checker's first 8 bits
-(runs: `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C --at cwire=0.15e-15 -j 1 --out
-/work/runs/wake_vref_C` and `--corner ss --at cwire=0.30e-15 --out /work/runs/wake_vref_ss2x`, at
+(runs: `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C --at cwire=0.15e-15 -j 1` and
+`--corner ss --at cwire=0.30e-15`, at
 commit 130afce; the four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
 range, where the switch tree has the least drive). The strobe delay line takes a new code within
 75 ps. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
@@ -375,8 +375,8 @@ cwire=0.15e-15 -j 1 --out build/lane-merged` at commit 552bff9 (the same RTL; sc
 0 errors of 254 bits (127 written, 127 read at the trained alignment), lane_trained 1, deserialiser
 6 clk2 cycles in the RTL run, latency_ns 3.814, cpu_s_point 1,365.8.
 
-On the real models at commit 2668d93 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1
---out /work/runs/wake_logic`, `--require-models`, the same parameter files): failures = 0, cases =
+On the real models at commit 2668d93 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`,
+`--require-models`, the same parameter files): failures = 0, cases =
 38, zq_fail_flagged = 5, reset_unknowns = 0, 29 simulations, 74.4 CPU s; trained at pu 33, pd 34,
 Vref 25, delay 14, alignment 13 bits in 288 bursts (24.86 us simulated, 8-bit width); the warm start
 2.09 us (1,045 cycles) in 30 bursts, back at Vref 25, delay 14; after the region moved, 24.27 us in
