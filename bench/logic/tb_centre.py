@@ -21,7 +21,30 @@ a few cycles, its pass bit from a made-up passing region):
                     not cut, the run [5, 30]: its middle 17.5 rounded to the nearest code, 18,
                                   with the codes per UI known; 17, (lo + hi) >> 1 as before, without;
                   every case from a warm start (one burst there, then the refinement), Vref
-                  centre 30; and a cold start (the map) on the cut-at-0 region.
+                  centre 30; and a cold start (the map) on the cut-at-0 region. These regions
+                  pass at any alignment offset (as the old receive checker, seeded from the
+                  first bits received, passed in every eye).
+  centre_cuts, aligned cases: the same periodic eyes as the receive checker sees them now (it
+                  compares the burst at the alignment in use): eye n (the delay code within w
+                  of c0 + n U) passes only at an alignment offset of -n bits (burst_align_o: the
+                  strobe n UI later finds the burst n bits earlier in the stream); each answer
+                  worked out by hand:
+                    cut at 0:     as above, the next eye [40, 63] passes at -1 only: its opening
+                                  40, the crossing (28 + 40) / 2 = 34, centre 10, how_o 1 (at
+                                  offset 0 throughout, the opening is never seen, taken as 64,
+                                  the crossing 46 and the centre 22);
+                    cut at 0, cold start: the same, from the map: (30, 10), how_o 1;
+                    cut at 63:    as above, the last eye [0, 21] passes at +1 only: its closure
+                                  21, the crossing (21 + 41) / 2 = 31, centre 55, how_o 2 (at 0,
+                                  the closure taken as -1, the crossing 20, the centre 44);
+                    cut at 0, its centre below code 0: c0 -5, w 20, U 60: the crossing at 25,
+                                  the next eye's centre 55 (how_o 2), tried and refined along
+                                  Vref at offset -1: (30, 55);
+                    cut at 63, its centre above code 63: c0 68, w 20, U 60: runs [0, 28] (eye
+                                  -1, at +1) and [48, 63]: the crossing (28 + 48) / 2 = 38,
+                                  38 + 30 > 63, so the last eye's centre 38 - 30 = 8 (how_o 1),
+                                  tried and refined along Vref at offset +1: (30, 8);
+                  a burst in the own eye passes only at offset 0.
   centre_local    a warm start whose point fails: the local search around it (rings of 4 codes,
                   LocalRings = 3) finds a passing point and the refinement starts there: the
                   region of the cut-at-0 case moved by +24 Vref codes (Vref [34, 74], clipped to
@@ -62,9 +85,11 @@ async def reset(dut):
     dut.rst_ni.value = 1
 
 
-async def centre_run(dut, passes, warm: bool, v0: int, d0: int, cpui_q4: int
-                     ) -> tuple[int, int, int, int, int]:
-    """One read_centre search around `passes`: (fail, vref, delay, how, bursts)."""
+async def centre_run(dut, passes, warm: bool, v0: int, d0: int, cpui_q4: int,
+                     aligned: bool = False) -> tuple[int, int, int, int, int]:
+    """One read_centre search around `passes`: (fail, vref, delay, how, bursts). With aligned,
+    passes(v, d, a) also takes the burst's alignment offset (burst_align_o, signed); else
+    passes(v, d), whatever the offset."""
     await FallingEdge(dut.clk_i)
     dut.codes_per_ui_i.value = cpui_q4
     dut.warm_i.value = int(warm)
@@ -80,7 +105,9 @@ async def centre_run(dut, passes, warm: bool, v0: int, d0: int, cpui_q4: int
             return (int(dut.fail_o.value), int(dut.vref_o.value), int(dut.delay_o.value),
                     int(dut.how_o.value), bursts)
         if int(dut.burst_req_o.value):
-            ok = passes(int(dut.burst_vref_o.value), int(dut.burst_delay_o.value))
+            v, d = int(dut.burst_vref_o.value), int(dut.burst_delay_o.value)
+            a = int(dut.burst_align_o.value.to_signed())
+            ok = passes(v, d, a) if aligned else passes(v, d)
             bursts += 1
             await FallingEdge(dut.clk_i)
             dut.burst_pass_i.value = int(ok)
@@ -98,6 +125,17 @@ def eyes(c0: float, w: float, u: float, v_lo: int = 10, v_hi: int = 50, hole: in
             return False
         n = round((d - c0) / u)
         return abs(d - (c0 + n * u)) <= w
+    return passes
+
+
+def aligned_eyes(c0: float, w: float, u: float, v_lo: int = 10, v_hi: int = 50):
+    """As eyes, with the receive checker at the alignment in use: eye n (n = 0 the own eye)
+    passes only at an alignment offset of -n bits."""
+    def passes(v: int, d: int, a: int) -> bool:
+        if not v_lo <= v <= v_hi:
+            return False
+        n = round((d - c0) / u)
+        return abs(d - (c0 + n * u)) <= w and a == -n
     return passes
 
 
@@ -132,8 +170,33 @@ async def centre_cuts(dut):
             bad.append(f"{name}: fail {fail}, ({v}, {d}) how {how}, expected {want}")
         if not passes(v, d):
             bad.append(f"{name}: the centre ({v}, {d}) fails")
+    a_log, a_bad = await centre_aligned(dut)
+    log += [f"aligned, {x}" for x in a_log]
+    bad += [f"aligned, {x}" for x in a_bad]
     dut._log.info("; ".join(log))
     assert not bad, "; ".join(bad)
+
+
+async def centre_aligned(dut) -> tuple[list[str], list[str]]:
+    """The centre_aligned cases (run within centre_cuts): (log lines, misses)."""
+    # (name, c0, w, U, warm, start delay, expected (v, d, how), offset of the centre's eye)
+    cases = [
+        ("cut at 0", 10, 18, 48, True, 14, (30, 10, 1), 0),
+        ("cut at 0, cold start", 10, 18, 48, False, 0, (30, 10, 1), 0),
+        ("cut at 63", 55, 14, 48, True, 52, (30, 55, 2), 0),
+        ("cut at 0, centre below 0", -5, 20, 60, True, 8, (30, 55, 2), -1),
+        ("cut at 63, centre above 63", 68, 20, 60, True, 56, (30, 8, 1), 1),
+    ]
+    bad, log = [], []
+    for name, c0, w, u, warm, d0, want, a_want in cases:
+        passes = aligned_eyes(c0, w, u)
+        fail, v, d, how, n = await centre_run(dut, passes, warm, 30, d0, 4 * u, aligned=True)
+        log.append(f"{name}: ({v}, {d}) how {how} in {n} bursts")
+        if fail or (v, d, how) != want:
+            bad.append(f"{name}: fail {fail}, ({v}, {d}) how {how}, expected {want}")
+        if not passes(v, d, a_want):
+            bad.append(f"{name}: the centre ({v}, {d}) fails at offset {a_want}")
+    return log, bad
 
 
 @cocotb.test()

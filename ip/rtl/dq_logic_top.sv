@@ -99,6 +99,7 @@ module dq_logic_top #(
   logic [2:0]             zq_why;
   logic                   rc_start, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
+  logic [1:0]             rc_align;
   logic [7:0]             rc_cpui;
   logic [1:0]             rc_how;
   logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo;
@@ -217,6 +218,7 @@ module dq_logic_top #(
     .burst_req_o   (rc_req),
     .burst_vref_o  (rc_vref),
     .burst_delay_o (rc_delay),
+    .burst_align_o (rc_align),
     .burst_ack_i   (rc_ack),
     .burst_pass_i  (rc_pass),
     .busy_o        (rc_busy),
@@ -254,6 +256,7 @@ module dq_logic_top #(
     .rc_req_i          (rc_req),
     .rc_vref_i         (rc_vref),
     .rc_delay_i        (rc_delay),
+    .rc_align_i        (rc_align),
     .rc_ack_o          (rc_ack),
     .rc_pass_o         (rc_pass),
     .rc_vref_centre_i  (rc_vref_c),

@@ -41,6 +41,11 @@
 //      codes, the other eye's centre, half a UI on the other side. That code is tried once
 //      (StVerify); if it fails, or no estimate falls inside the codes, the run's middle. how_o says
 //      which (0 the middle, 1 the crossing less half a UI, 2 the crossing plus half a UI).
+//      The receive checker compares the burst at the alignment in use, and in the eye above the
+//      strobe samples each bit one UI later (the burst starts one bit earlier in the stream; one
+//      bit later in the eye below): the other eye's bursts (the seek, and the other eye's centre
+//      with its tried burst and the Vref axis after it) ask for that eye's alignment offset,
+//      burst_align_o, -1 above and +1 below; the sequencer's re-alignment then finds the start.
 // Warm start (warm_i = 1 at start_i, for a wake from idle with codes trained before): one burst at
 // (warm_vref_i, warm_delay_i); if it passes, step 3 starts there and steps 1 and 2 are skipped. If
 // it fails, a local search: the points of square rings 1 .. LocalRings of StepCodes around the warm
@@ -48,6 +53,9 @@
 // first that passes starts step 3, and only when none does the search runs cold from step 1. The
 // cold and warm starts share steps 3 and 4.
 // Outputs vref_o, delay_o hold the centre once done_o = 1 (with fail_o = 0).
+// burst_align_o: each burst's alignment offset in bits, two's complement (0, or -1 / +1 for a burst
+// in the eye above / below the run's own); the sequencer adds it to the alignment in use for that
+// burst only.
 //
 // Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region),
 // block_read_centre of bench/logic/tb_blocks.py (the refinement against a reference), and
@@ -69,6 +77,7 @@ module read_centre #(
   output logic                 burst_req_o, // held until burst_ack_i
   output logic [CodeWidth-1:0] burst_vref_o,
   output logic [CodeWidth-1:0] burst_delay_o,
+  output logic [1:0]           burst_align_o, // the burst's alignment offset, bits, signed (below)
   input  logic                 burst_ack_i, // pulse: burst_pass_i holds the burst's result
   input  logic                 burst_pass_i,
   output logic                 busy_o,
@@ -130,6 +139,7 @@ module read_centre #(
                                                            // (up) or the last eye's closure (down)
   logic [CodeWidth-1:0]   lo_d, lo_q;                      // lower edge of the delay run
   logic [1:0]             how_d, how_q;
+  logic signed [1:0]      aoff_d, aoff_q;                  // the centre's eye: alignment offset
   logic [2:0]             lk_d, lk_q;                      // local search: ring,
   logic signed [3:0]      lv_d, lv_q, ld_d, ld_q;          // and offsets in steps (Vref, delay)
 
@@ -166,6 +176,7 @@ module read_centre #(
       seek_q    <= 1'b0;
       lo_q      <= '0;
       how_q     <= 2'd0;
+      aoff_q    <= '0;
       lk_q      <= '0;
       lv_q      <= '0;
       ld_q      <= '0;
@@ -201,6 +212,7 @@ module read_centre #(
       seek_q    <= seek_d;
       lo_q      <= lo_d;
       how_q     <= how_d;
+      aoff_q    <= aoff_d;
       lk_q      <= lk_d;
       lv_q      <= lv_d;
       ld_q      <= ld_d;
@@ -288,6 +300,7 @@ module read_centre #(
   // run's own edge, x2 / 2 codes; the eye's centre lies half a UI from it, before it seeking up
   // (est_m) and after it seeking down (est_p); the other eye's centre is taken when that one falls
   // outside the codes. Quarter codes throughout, rounded to the nearest code at the end.
+  logic signed [1:0]    seek_off;                          // the other eye's alignment offset
   logic [CodeWidth:0]   x2;                                // the crossing, twice in codes
   logic [CodeWidth+2:0] c4m, c4p;                          // centres, quarter codes (+ 2)
   logic                 ok_m, ok_p, est_ok;
@@ -383,6 +396,7 @@ module read_centre #(
     seek_d    = seek_q;
     lo_d      = lo_q;
     how_d     = how_q;
+    aoff_d    = aoff_q;
     lk_d      = lk_q;
     lv_d      = lv_q;
     ld_d      = ld_q;
@@ -410,6 +424,7 @@ module read_centre #(
           best_s_d = '0;
           seek_d  = 1'b0;
           how_d   = 2'd0;
+          aoff_d  = '0;
         end
       end
 
@@ -555,6 +570,7 @@ module read_centre #(
           if (!burst_pass_i) begin
             dc_d    = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
             how_d   = 2'd0;
+            aoff_d  = '0;
           end
         end
       end
@@ -603,6 +619,9 @@ module read_centre #(
           dc_d    = est;
           how_d   = est_how;
           state_d = StVerify;
+          // The other eye's centre (seeking up, the crossing plus half a UI; seeking down, less
+          // half a UI) is judged at that eye's alignment, as the search for its edge was.
+          if (est_how == (fdir_q ? 2'd1 : 2'd2)) aoff_d = seek_off;
         end else begin
           dc_d      = d_middle(lo_q, hi_q, codes_per_ui_i != '0);
           how_d     = 2'd0;
@@ -651,6 +670,16 @@ module read_centre #(
       state_d = StEdge;
     end
   end
+
+  // The burst's alignment offset, added to the alignment in use by the sequencer for this burst
+  // only. A delay code one UI later (the eye above) samples each bit one UI later, so the burst
+  // starts one bit earlier in the received stream: -1; in the eye below, one bit later: +1. The
+  // search for the other eye's edge (seeking) takes its eye's offset; the delay centre taken in
+  // the other eye keeps that eye's offset for its tried burst and the Vref axis's bursts
+  // (aoff_q); every other burst, 0. The strobe line's range is under 2 UI (at most one eye on
+  // either side of the run).
+  assign seek_off      = fdir_q ? 2'sd1 : -2'sd1;
+  assign burst_align_o = seek_q ? seek_off : aoff_q;
 
   assign burst_req_o   = (state_q == StWarm) || (state_q == StLocalB) || (state_q == StMap) ||
                          (state_q == StFine) || (state_q == StVerify);

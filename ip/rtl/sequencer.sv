@@ -90,6 +90,7 @@ module sequencer #(
   input  logic                   rc_req_i,
   input  logic [CodeWidth-1:0]   rc_vref_i,
   input  logic [CodeWidth-1:0]   rc_delay_i,
+  input  logic [1:0]             rc_align_i,       // read_centre's burst: alignment offset (signed)
   output logic                   rc_ack_o,
   output logic                   rc_pass_o,
   input  logic [CodeWidth-1:0]   rc_vref_centre_i,
@@ -549,7 +550,10 @@ module sequencer #(
   assign scan_idx_o      = scan_q;
   assign vref_o          = vref_q;
   assign delay_o         = delay_q;
-  assign align_ref_o     = aref_q;
+  // A centring burst's alignment: the alignment in use plus read_centre's offset for that burst
+  // (held with its request until the burst's end).
+  assign align_ref_o     = (state_q == StCentre) ?
+                           aref_q + {{(BitCntWidth-2){rc_align_i[1]}}, rc_align_i} : aref_q;
   assign busy_o          = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail) &&
                            !map_busy_o;
   assign done_o          = (state_q == StDone) || (state_q == StFail);
