@@ -184,9 +184,24 @@ bench's `map_align_wrap` now ends it flagged).
    finds the burst's start again). The code found is tried once (one burst at the run's Vref); if it
    fails, or the register holds 0 (codes per UI not known), the delay is the run's middle as before.
    CENTRE[9:8] reads how the centre was found (0 the middle, 1 the crossing less half a UI, 2 the
-   crossing plus half a UI). The whole-eye centring costs about 4 to 6 bursts more than the
-   run's middle when the run is cut (tb_centre's cases: 33 bursts against 27 for a cut run's warm
-   start; the tt model's warm start 35 bursts against 30 with CENTRE at 0). A delay pass once more
+   crossing plus half a UI). Each burst of the search for the other eye's edge is judged at the
+   alignment that eye needs: the receive checker compares all 127 bits against the known PRBS7
+   at the alignment in use (the sequencer's `align_ref` while it trains), and in the eye above
+   the strobe samples each bit one UI later, so the burst starts one bit earlier in the stream
+   (one bit later in the eye below). read_centre gives each burst an alignment offset
+   (`burst_align_o`: -1 seeking above a run cut at 0, +1 seeking below a run cut at 63, else 0),
+   which the sequencer adds to `align_ref` for that burst only; a delay centre taken in the
+   other eye keeps that eye's offset for its tried burst and for the Vref axis's bursts that
+   follow, and the re-alignment step then finds the burst's start there (the trained alignment).
+   The sign is the lane model's (tests/cases/lane_model_tt.json, at Vref 25: the delay codes 0 to
+   28 read 0 errors at alignment 13, the codes 40 to 62 at 12, 64 errors a bit off either way)
+   and the deserialiser's (its align input is the stream index of the burst's first bit). An
+   offset of one bit takes the strobe line's range as under 2 UI (64 codes are 1.28 UI at tt, 50
+   codes a UI), so that one eye at most lies on either side of the run. Before, at offset 0 the
+   next eye never passed with this checker: its opening was taken as 64 and the centre landed
+   late (failure notes, read centring on the whole eye). The whole-eye centring costs about 4 to
+   6 bursts more than the run's middle when the run is cut (tb_centre's cases: 33 bursts against
+   27 for a cut run's warm start; the tt model's warm start 35 bursts against 30 with CENTRE at 0). A delay pass once more
    at the trained Vref was tried and taken out (docs/failures.md, read centring on the whole eye).
    Why this and not another: the passing runs at the trained Vref reach code 0 at tt and ff (the
    strobe line's first code already samples after the eye opens), so the middle of the cut run
@@ -213,7 +228,11 @@ bench's `map_align_wrap` now ends it flagged).
    around made-up periodic eyes: a run cut at 0 (centre 10 = the eye's own), the same with the
    register at 0 (the middle, 14), a run cut at 63 (55), a cut run whose eye centre lies below code
    0 (the next eye's centre, 55), one eye with no opening in range (the opening taken as 64: 18),
-   an estimate that fails its burst (the middle, 14), and a cold start (10); and the codes per UI
+   an estimate that fails its burst (the middle, 14), and a cold start (10), each passing at any
+   alignment (the old checker); the same eyes as the checker sees them now, eye n passing only at
+   an alignment offset of -n (cut at 0: 10, and from a cold start; cut at 63: 55; cut at 0 with
+   its centre below 0: the next eye's 55; cut at 63 with its centre above 63: the last eye's 8;
+   at offset 0 throughout these give 22, 22, 44, 10 and 54); and the codes per UI
    on a made-up line (50 codes a UI, 200 quarter codes, for 2.5 ps a code at 125 ps; both lines
    averaged in either order; a short line and a short record fail).
 5. Warm start (a wake from idle, CTRL.warm). One burst at the trained codes; if it passes, the
