@@ -660,6 +660,43 @@ commit f9b2a10; trial decks as named.
   that holds bit 7 (the receive checkers are not this block's), or an offset for the model's
   timing error (a sampler phase would then come from a comparison with the transistors, not from
   training).
+- **A cut run centred late on the receive side's known-seed checker.** Seen: on the merged logic
+  (the receive checker comparing all 127 bits against the known PRBS7 at the alignment in use)
+  the model bench at tt trained delay code 21 from the run [0, 28], and the tt lane point
+  (`signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1`, schematic)
+  printed the even slicer 23.6 ps late of the read eye's centre, margins 0.629 / 0.227 UI left /
+  right, odd 0.602 / 0.226 UI, and the model's timing margin at the trained instant 0.157 UI at
+  1e-12 (the timing_margin row: at least 0.3, missed). Cause: the search for the next eye's
+  opening judged its bursts at the alignment of the run's own eye. In the eye above the strobe
+  samples each bit one UI later, so the burst starts one bit earlier in the stream (the lane
+  model of tests/cases/lane_model_tt.json at Vref 25: alignment 13 at delay codes 0 to 28, 12 at
+  40 to 62, 64 errors a bit off either way); the old checker, seeded from the first bits
+  received, passed there at any alignment, the new one failed every burst, so the opening was
+  taken as 64, the crossing at (hi + 64) / 2 and the centre half a UI before it, late. Fix
+  (commit 391da6f): read_centre gives each burst an alignment offset (burst_align_o: -1 while
+  seeking the eye above a run cut at 0, +1 while seeking the eye below a run cut at 63, else 0),
+  which the sequencer adds to `align_ref` for that burst only; a centre taken in the other eye
+  keeps its eye's offset for the tried burst and the Vref axis that follows, and the
+  re-alignment step finds the burst's start there as before. tb_centre's known-answer cases now
+  hold eyes that pass only at their own offset (both cuts, and both cases of a centre outside the
+  codes); at offset 0 throughout they give the late answers (22 for 10, 44 for 55).
+  Figures after the fix, on commit 967dbde (the fix and its docs): the logic bench (`signoff sim
+  signoff/dataslice.toml logic --corner tt -j 1`, on the working tree of commit 391da6f less two
+  comment edits): 0 failures of 48 cases. The model bench (`signoff sim signoff/dataslice.toml model
+  --corner C -j 1`, model figures): tt trained Vref 24, delay 9 (the crossing to the next eye less
+  half a UI; before the fix 21), the statistical eye at 1e-12 at the trained instants 0.349 / 0.357
+  UI (even) and 0.351 / 0.355 UI (odd), timing margin 0.349 UI (row timing_margin met), the PDA read
+  margin 191.3 and 191.5 mV; ss Vref 25, delay 41 (the run not cut: its middle, as before), the
+  statistical eye at 1e-12 at the trained instants 0.336 / 0.375 UI (even, left / right) and 0.320 /
+  0.391 UI (odd), timing margin 0.320 UI, the PDA read margin 154.9 and 153.1 mV; ff Vref 25, delay
+  15 (the wake's delay centre from the crossing to the next eye), 0.348 / 0.372 and 0.370 / 0.351
+  UI, timing margin 0.348 UI, PDA 223.7 and 226.0 mV. The tt lane point (schematic): trained Vref
+  24, delay 9, 0 errors of 254 bits, lane_trained 1; even slicer 4.4 ps early of the transistors'
+  read eye's centre, margins 0.393 / 0.438 UI; odd 4.2 ps early, 0.367 / 0.435 UI: the same codes
+  and figures as the whole-eye centring's on the old checker (the note above). So each slicer is within
+  0.05 UI (0.035) of the eye's centre, but the smaller margin, 0.367 UI, stays under the 0.40 UI
+  aimed at, for the cause in the note above (the transistors' eye centre about 4.3 ps later than the
+  model's, which training sees); not mended here.
 ## logic at its clocks (the receive side's RTL, flow/, bench/flow.py)
 - **A self-test map stuck in the burst engine's gap state.** With the read override and ALIGN_OVR
   = 3977, the old top's combinational done compare summed the alignment and its 119 bits in 12

@@ -281,6 +281,16 @@ model's outp - outn with the kickback, against the trip point, noise-free):
   4.2 ps early (before, the sign-off run of commit ea71869: 0.497 / 0.357 and 0.491 / 0.335 UI,
   7.1 and 9.7 ps late). Within 0.05 UI of the eye's centre; the smaller margin 0.367 UI, under
   the 0.40 aimed at (docs/failures.md).
+- On the receive side's known-seed checker, with the other eye's bursts at that eye's alignment
+  (step 4), commit 967dbde (model figures; the statistical eye at 1e-12 at the trained instants,
+  even then odd slicer, left / right): tt trained Vref 24, delay 9 (21 before the fix, when the
+  next eye never passed at the run's own alignment), 0.349 / 0.357 and 0.351 / 0.355 UI, timing
+  margin 0.349 UI, PDA read margin 191.3 and 191.5 mV, wake_us 3.182, wake_drift_us 3.264; ss
+  Vref 25, delay 41 (not cut), 0.336 / 0.375 and 0.320 / 0.391 UI, 0.320 UI, 154.9 and 153.1 mV,
+  wake_us 2.936; ff Vref 25, delay 15, 0.348 / 0.372 and 0.370 / 0.351 UI, 0.348 UI, 223.7 and
+  226.0 mV, wake_us 3.346. The tt lane point (schematic, the same commit): Vref 24, delay 9, 0
+  errors of 254 bits, lane_trained 1, even slicer 0.393 / 0.438 UI and 4.4 ps early, odd 0.367 /
+  0.435 UI and 4.2 ps early: the figures of the line above; the smaller margin under 0.40 UI.
 
 ## Registers (`reg_block`, 16-bit)
 
