@@ -119,75 +119,66 @@ module read_centre #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
-      rlo_q     <= '0;
-      rhi_q     <= '0;
-      rhas_q    <= '0;
-      cur_lo_q  <= '0;
       in_run_q  <= 1'b0;
-      blo_q     <= '0;
-      bhi_q     <= '0;
       bhas_q    <= 1'b0;
       iv_q      <= '0;
       id_q      <= '0;
       dir_q     <= '0;
-      k_q       <= '0;
-      for (int i = 0; i < 4; i++) run_q[i] <= '0;
       have_q    <= 1'b0;
-      best_m_q  <= '0;
-      best_s_q  <= '0;
-      best_iv_q <= '0;
-      best_id_q <= '0;
       axis_q    <= 1'b0;
       fdir_q    <= 1'b0;
       bis_q     <= 1'b0;
-      code_q    <= '0;
-      pass_q    <= '0;
-      fail_q    <= '0;
-      hi_q      <= '0;
       vc_q      <= '0;
       dc_q      <= '0;
       seek_q    <= 1'b0;
-      lo_q      <= '0;
       how_q     <= 2'd0;
-      lk_q      <= '0;
-      lv_q      <= '0;
-      ld_q      <= '0;
+      code_q    <= '0;
     end else begin
       state_q   <= state_d;
-      rlo_q     <= rlo_d;
-      rhi_q     <= rhi_d;
-      rhas_q    <= rhas_d;
-      cur_lo_q  <= cur_lo_d;
       in_run_q  <= in_run_d;
-      blo_q     <= blo_d;
-      bhi_q     <= bhi_d;
       bhas_q    <= bhas_d;
       iv_q      <= iv_d;
       id_q      <= id_d;
       dir_q     <= dir_d;
-      k_q       <= k_d;
-      for (int i = 0; i < 4; i++) run_q[i] <= run_d[i];
       have_q    <= have_d;
-      best_m_q  <= best_m_d;
-      best_s_q  <= best_s_d;
-      best_iv_q <= best_iv_d;
-      best_id_q <= best_id_d;
       axis_q    <= axis_d;
       fdir_q    <= fdir_d;
       bis_q     <= bis_d;
-      code_q    <= code_d;
-      pass_q    <= pass_d;
-      fail_q    <= fail_d;
-      hi_q      <= hi_d;
       vc_q      <= vc_d;
       dc_q      <= dc_d;
       seek_q    <= seek_d;
-      lo_q      <= lo_d;
       how_q     <= how_d;
-      lk_q      <= lk_d;
-      lv_q      <= lv_d;
-      ld_q      <= ld_d;
+      code_q    <= code_d;
     end
+  end
+
+  // Datapath registers, written before they are read in every search, so without reset: the map's
+  // kept runs (cleared at start_i, each row written at its last cell), the run in progress (read
+  // only while in_run_q, which start_i clears), the row's longest run (read only while bhas_q),
+  // the lookup's step and the walk's runs (set on entering the scan and the walk), the best cell
+  // (read only while have_q), the refinement's edges (set before the state that reads them) and
+  // the local search's ring and offsets (set in StWarm). code_q keeps its reset: it feeds
+  // burst_vref_o and burst_delay_o.
+  always_ff @(posedge clk_i) begin
+    rlo_q     <= rlo_d;
+    rhi_q     <= rhi_d;
+    rhas_q    <= rhas_d;
+    cur_lo_q  <= cur_lo_d;
+    blo_q     <= blo_d;
+    bhi_q     <= bhi_d;
+    k_q       <= k_d;
+    for (int i = 0; i < 4; i++) run_q[i] <= run_d[i];
+    best_m_q  <= best_m_d;
+    best_s_q  <= best_s_d;
+    best_iv_q <= best_iv_d;
+    best_id_q <= best_id_d;
+    pass_q    <= pass_d;
+    fail_q    <= fail_d;
+    hi_q      <= hi_d;
+    lo_q      <= lo_d;
+    lk_q      <= lk_d;
+    lv_q      <= lv_d;
+    ld_q      <= ld_d;
   end
 
   // Coarse code of a cell.
@@ -203,7 +194,8 @@ module read_centre #(
     return has[r] && (c >= lo[r]) && (c <= hi[r]);
   endfunction
 
-  // The neighbour k cells away in direction dir, and whether it is on the map and passing.
+  // The neighbour k cells away in direction dir, and whether it is on the map and passing (with
+  // k = 0, in the scan: the cell itself).
   logic           nb_pass;
   always_comb begin
     int nv, nd;
@@ -466,6 +458,7 @@ module read_centre #(
             id_d = '0;
             if (iv_q == LastCell) begin
               iv_d    = '0;
+              k_d     = '0;
               state_d = StScan;
             end else begin
               iv_d = iv_q + 1'b1;
@@ -476,8 +469,9 @@ module read_centre #(
         end
       end
 
+      // k_q = 0 here: nb_pass is the cell itself (the walk's lookup serves the scan too).
       StScan: begin
-        if (in_run(iv_q, id_q, rlo_q, rhi_q, rhas_q)) begin
+        if (nb_pass) begin
           state_d = StWalk;
           dir_d   = 2'd0;
           k_d     = (CellW+1)'(1);
@@ -550,6 +544,7 @@ module read_centre #(
     // Next cell of the scan; after the last, the refinement starts at the best cell (or fails).
     if (next_cell) begin
       state_d = StScan;
+      k_d     = '0;
       if (id_q == LastCell) begin
         id_d = '0;
         if (iv_q == LastCell) begin
