@@ -81,15 +81,18 @@ module deserialiser #(
   logic [Width-1:0]     last_d, last_q;    // the bank's last word
   logic                 done_d, done_q;
 
-  // The entry register needs no reset: its first value after reset is the burst's first nibble
-  // that the synchroniser leaves, and nothing reads it before the history does.
+  // Datapath registers without reset. The entry register: its first value after reset is the
+  // burst's first nibble that the synchroniser leaves, and nothing reads it before the history
+  // does. The history: a word is taken from it only at its framing flag, and every bit of a word
+  // (from align_i on) is a stream bit shifted in after reset. The word register, the bank and its
+  // last word keep their reset: they feed word_o and bank_o directly.
   always_ff @(posedge clk_i) begin
-    q_q <= q_i;
+    q_q    <= q_i;
+    hist_q <= hist_d;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      hist_q    <= '0;
       nib_q     <= '0;
       hit_q     <= 1'b0;
       cnt_q     <= '0;
@@ -104,7 +107,6 @@ module deserialiser #(
       last_q    <= '0;
       done_q    <= 1'b0;
     end else begin
-      hist_q    <= hist_d;
       nib_q     <= nib_d;
       hit_q     <= hit_d;
       cnt_q     <= cnt_d;
