@@ -51,41 +51,59 @@ module word_align #(
   logic                   found_d, found_q;
   logic [BitCntWidth-1:0] align_d, align_q;
 
+  // The history is datapath without reset, and clear_i leaves it as it is: a window that would
+  // reach before the first word after clear_i is not compared.
+  always_ff @(posedge clk_i) begin
+    hist_q <= hist_d;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      hist_q  <= '0;
       pos_q   <= '0;
       found_q <= 1'b0;
       align_q <= '0;
     end else begin
-      hist_q  <= hist_d;
       pos_q   <= pos_d;
       found_q <= found_d;
       align_q <= align_d;
     end
   end
 
+  // The windows that end at each bit of the new word: a match, counted only when the window starts
+  // at or after the first word's first bit (its last bit's offset pos_q + j at least PatBits - 1, a
+  // compare of pos_q with a constant for each j), and the earliest of them.
+  logic [HistBits-1:0]      hist_new;           // the history with the new word
+  logic [Width-1:0]         hit;
+  logic [$clog2(Width)-1:0] first_j;
+  assign hist_new = {word_i, hist_q[HistBits-1:Width]};
   always_comb begin
-    logic [BitCntWidth:0] last_off;             // offset of the window's last bit
-    last_off = '0;
+    for (int j = 0; j < Width; j++) begin
+      hit[j] = ((j >= int'(PatBits) - 1) ||
+                (pos_q >= (BitCntWidth + 1)'(int'(PatBits) - 1 - j))) &&
+               (hist_new[j +: PatBits] == Pattern);
+    end
+    first_j = '0;
+    for (int j = Width - 1; j >= 0; j--) begin  // the earliest match wins: j = 0 last assigned
+      if (hit[j]) first_j = ($clog2(Width))'(j);
+    end
+  end
+
+  always_comb begin
     hist_d   = hist_q;
     pos_d    = pos_q;
     found_d  = found_q;
     align_d  = align_q;
     if (clear_i) begin
-      hist_d  = '0;
       pos_d   = '0;
       found_d = 1'b0;
       align_d = '0;
     end else if (valid_i && !found_q) begin
-      hist_d = {word_i, hist_q[HistBits-1:Width]};
+      hist_d = hist_new;
       pos_d  = pos_q + (BitCntWidth + 1)'(Width);
-      for (int j = Width - 1; j >= 0; j--) begin  // the earliest match wins: j = 0 last assigned
-        last_off = pos_q + (BitCntWidth + 1)'(j);
-        if (last_off >= (BitCntWidth + 1)'(PatBits - 1) && hist_d[j +: PatBits] == Pattern) begin
-          found_d = 1'b1;
-          align_d = base_i + BitCntWidth'(last_off - (BitCntWidth + 1)'(PatBits - 1));
-        end
+      if (hit != '0) begin
+        found_d = 1'b1;
+        align_d = base_i + BitCntWidth'(pos_q + (BitCntWidth + 1)'(first_j) -
+                                        (BitCntWidth + 1)'(PatBits - 1));
       end
     end
   end
