@@ -150,6 +150,12 @@ module sequencer #(
   localparam logic [2:0] StepCheck   = 3'd5;
   localparam int unsigned AlignN     = (2 ** CodeWidth) / AlignStepCodes;  // points an axis
   localparam int unsigned TmoWidth   = 20;
+  // The burst engine's cycle count needs to reach the longest of its waits only (it saturates).
+  localparam int unsigned BcntWaitMax = (BurstTimeoutCycles > GapTimeoutCycles) ?
+                                        BurstTimeoutCycles : GapTimeoutCycles;
+  localparam int unsigned BcntMax    = (BurstSettleLongCycles > BcntWaitMax) ?
+                                       BurstSettleLongCycles : BcntWaitMax;
+  localparam int unsigned BcntWidth  = $clog2(BcntMax + 1);
   localparam logic [CntWidth-1:0] StreamBitsExp = CntWidth'(PrbsBits);
   localparam logic [CntWidth-1:0] WordBitsExp   = CntWidth'(PrbsBits);
 
@@ -182,7 +188,7 @@ module sequencer #(
   state_e                 rest_d, rest_q;      // the rest state a self-test map returns to
   bstate_e                bst_d, bst_q;
   logic [TmoWidth-1:0]    tmo_d, tmo_q;        // cycles in the current step
-  logic [15:0]            bcnt_d, bcnt_q;      // cycles in the current burst phase
+  logic [BcntWidth-1:0]   bcnt_d, bcnt_q;      // cycles in the current burst phase
   logic [ScanWidth-1:0]   scan_d, scan_q;      // the bank's word being scanned
   logic [7:0]             try_d, try_q;
   logic                   warm_d, warm_q;
@@ -300,7 +306,7 @@ module sequencer #(
   always_comb begin
     bst_d     = bst_q;
     long_d    = long_q;
-    bcnt_d    = (bcnt_q == 16'hFFFF) ? bcnt_q : bcnt_q + 1'b1;
+    bcnt_d    = (bcnt_q == {BcntWidth{1'b1}}) ? bcnt_q : bcnt_q + 1'b1;
     scan_d    = '0;
     vref_d    = vref_q;
     delay_d   = delay_q;
@@ -322,7 +328,7 @@ module sequencer #(
         end
       end
       StBSettle: begin
-        if (bcnt_q >= (long_q ? 16'(BurstSettleLongCycles) : 16'(BurstSettleCycles))) begin
+        if (bcnt_q >= (long_q ? BcntWidth'(BurstSettleLongCycles) : BcntWidth'(BurstSettleCycles))) begin
           bst_d  = StBRun;
           bcnt_d = '0;
         end
@@ -331,7 +337,7 @@ module sequencer #(
         if (done_sync_q[1]) begin
           bst_d  = StBScan;
           bcnt_d = '0;
-        end else if (bcnt_q >= 16'(BurstTimeoutCycles)) begin
+        end else if (bcnt_q >= BcntWidth'(BurstTimeoutCycles)) begin
           bst_d     = StBGap;
           bcnt_d    = '0;
           b_tmo_d   = 1'b1;
@@ -356,9 +362,9 @@ module sequencer #(
         b_wbits_d = rx_wbits_i;
       end
       StBGap: begin
-        if (bcnt_q >= 16'(GapCycles) && !done_sync_q[1]) begin
+        if (bcnt_q >= BcntWidth'(GapCycles) && !done_sync_q[1]) begin
           bst_d = StBAck;
-        end else if (bcnt_q >= 16'(GapTimeoutCycles)) begin
+        end else if (bcnt_q >= BcntWidth'(GapTimeoutCycles)) begin
           bst_d     = StBAck;              // the done flag did not fall: the burst is not trusted
           b_tmo_d   = 1'b1;
           b_found_d = 1'b0;
