@@ -28,12 +28,16 @@ module prbs7_chk #(
   output logic [CntWidth-1:0] errs_o       // bits that differed from the sequence
 );
 
-  localparam logic [CntWidth-1:0] CntMax = {CntWidth{1'b1}};
+  // The counts never pass Bits, so the counters are $clog2(Bits + 1) bits wide (CntWidth if that is
+  // narrower, and then they saturate); the outputs are CntWidth bits wide.
+  localparam int unsigned BitsW = $clog2(Bits + 1);
+  localparam int unsigned CntW  = (CntWidth < BitsW) ? CntWidth : BitsW;
+  localparam logic [CntW-1:0] CntMax = {CntW{1'b1}};
 
   logic [6:0]          state_d, state_q;   // the next seven expected bits, state_q[6] first
   logic [7:0]          rem_d, rem_q;       // bits of the burst still to come
-  logic [CntWidth-1:0] bits_d, bits_q;
-  logic [CntWidth-1:0] errs_d, errs_q;
+  logic [CntW-1:0]     bits_d, bits_q;
+  logic [CntW-1:0]     errs_d, errs_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -67,9 +71,9 @@ module prbs7_chk #(
 
   assign err = (word_i ^ expect_w) & mask;
 
-  logic [CntWidth:0] bits_sum, errs_sum;
-  assign bits_sum = {1'b0, bits_q} + (CntWidth + 1)'($countones(mask));
-  assign errs_sum = {1'b0, errs_q} + (CntWidth + 1)'($countones(err));
+  logic [CntW:0] bits_sum, errs_sum;
+  assign bits_sum = {1'b0, bits_q} + (CntW + 1)'($countones(mask));
+  assign errs_sum = {1'b0, errs_q} + (CntW + 1)'($countones(err));
 
   always_comb begin
     state_d = state_q;
@@ -84,12 +88,12 @@ module prbs7_chk #(
     end else if (valid_i) begin
       state_d = state_next;
       rem_d   = (rem_q > 8'(Width)) ? rem_q - 8'(Width) : 8'd0;
-      bits_d  = bits_sum[CntWidth] ? CntMax : bits_sum[CntWidth-1:0];
-      errs_d  = errs_sum[CntWidth] ? CntMax : errs_sum[CntWidth-1:0];
+      bits_d  = bits_sum[CntW] ? CntMax : bits_sum[CntW-1:0];
+      errs_d  = errs_sum[CntW] ? CntMax : errs_sum[CntW-1:0];
     end
   end
 
-  assign bits_o = bits_q;
-  assign errs_o = errs_q;
+  assign bits_o = CntWidth'(bits_q);
+  assign errs_o = CntWidth'(errs_q);
 
 endmodule
