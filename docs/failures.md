@@ -698,3 +698,34 @@ commit f9b2a10; trial decks as named.
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the
   placement's five each load the libraries), a detailed router limited in passes (it would leave
   violations). Kept pending.
+
+## The flow's cost at fewer cells (ip/rtl resets and widths, flow/)
+- **Not met: 12 CPU minutes a flow run asked for.** Attempts, each measured on this machine,
+  loaded by other work (load average about 7 on 8 cores):
+  1. Datapath registers without reset, a shared lookup in read_centre, one adder in word_align,
+     narrower counters in the sequencer and prbs7_chk (commit b6d805a; docs/logic.md, resets and
+     the logic's size). Synthesis alone: 7,882 to 6,871 cells, resets 909 to 587 (the flow's own
+     synthesis, a copy of each commit's tree). The logic bench at tt on it: 0 failures of 48
+     cases, reset_unknowns 0; the model bench at tt: trained at pu 33, pd 33, Vref 25, delay 21,
+     alignment 13 bits in 296 bursts (as before). The flow bench (`signoff sim
+     signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-a`): every flow row met (ss
+     setup +0.0773, ff +0.1784, hold +0.0286 and +0.0225 ns, 0 violations, derate 5 %), 7,501
+     cells, 53.5 CPU minutes (68.5 at commit 5b6e03f), 39.8 of them in the detailed router (50.8
+     before): its first pass still ends with 1,519 violations (1,638 before), 1,096 of them on M2
+     (645 eolKeepOut, 366 rechecks, 85 shorts), and the first two passes cost 16.3 and 16.2 CPU
+     minutes. The rest of the flow: 13.7 CPU minutes (14.8 before).
+  2. A first try of attempt 1 also left the deserialiser's bank and last word and read_centre's
+     code under test without reset: the logic bench's reset test counted 134 unknown output bits
+     (128 of bank_o at 8-bit width, 6 of the burst codes) and 2 failures; those registers feed
+     module outputs, so they keep their reset.
+  3. Flow knob on the tree of commit b6d805a: a core utilisation of 30 % and a placement density
+     of 0.45 (the copy's ORFS call of flow/Makefile at one thread, `CORE_UTILIZATION=30
+     PLACE_DENSITY=0.45` added): see below.
+  Cause: the router's first two passes on M2 pin access (eolKeepOut, rechecks and shorts), which
+  the cell count moves little; and every step loads both Liberty corners (about 13 CPU s each, about
+  15 steps), and the flow bench requires every step's log, so no step can be dropped from flow/
+  alone. With padding, the placer's utilisation was 57 % against a target density of 0.55
+  (GPL-0302: the target too low for the free area), so the density alone does not spread the cells
+  at 40 % core utilisation. Not tried: the kit's smaller flop without reset (DFFHQNx1 in place of
+  Yosys's DFFHQx4: 22 um^2 less in a synthesis alone, 83 cells more), a detailed router limited in
+  passes (it would leave violations). Kept pending.

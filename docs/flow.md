@@ -49,7 +49,9 @@ Choices in `flow/config.mk`, each for a reason:
 Kit traps met: the fast Liberty's XOR, XNOR and half-adder cells carry a non-unate arc with no
 condition that the slow Liberty lacks, and OpenSTA warns that it finds no match for it
 (STA-1111); the conditional arcs, which both corners have, remain. Every asynchronous-reset register is the kit's
-DFFASRHQNx1, whose unused set input takes a tie cell of its own (896 tie cells).
+DFFASRHQNx1, whose unused set input takes a tie cell of its own (589 tie cells in the run of
+commit b6d805a, 911 in that of commit 5b6e03f); datapath registers without reset map to DFFHQx4
+(Yosys's choice; docs/logic.md, resets and the logic's size).
 
 ## The constraints (`flow/dq_logic.sdc`, ps and fF)
 
@@ -86,59 +88,75 @@ DFFASRHQNx1, whose unused set input takes a tie cell of its own (896 tie cells).
 
 ## Figures
 
-The flow bench's run of commit 5b6e03f (the receive side at its clocks, docs/logic.md, merged
-with branch logic-ctl's read centring; the per-layer adjustments of flow/fastroute.tcl; hold
-repaired with a margin of 25 ps): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out
-build/flow-final1` (the flow itself in build/flow-final1/spec/flow/tt/flow). Each figure is the
-flow's own (OpenSTA in the final report's OpenROAD run, with the extracted SPEF of the routed
-layout and the 5 % derate in force; the router's log), not a sign-off timing of its own.
+The flow bench's run of commit b6d805a (the logic's datapath registers without reset and its
+counters and word aligner narrowed, docs/logic.md, resets and the logic's size; flow/ as in commit
+5b6e03f): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-a` (the flow
+itself in build/flow-a/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
+report's OpenROAD run, with the extracted SPEF of the routed layout and the 5 % derate in force;
+the router's log), not a sign-off timing of its own.
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | +0.0679 | flow_setup_ss: met (at least 0) |
-| hold_slack_ss_ns | +0.0308 | flow_hold_ss: met |
-| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | +0.1803 | flow_setup_ff: met |
-| hold_slack_ff_ns | +0.0227 | flow_hold_ff: met |
+| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | +0.0773 | flow_setup_ss: met (at least 0) |
+| hold_slack_ss_ns | +0.0286 | flow_hold_ss: met |
+| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | +0.1784 | flow_setup_ff: met |
+| hold_slack_ff_ns | +0.0225 | flow_hold_ff: met |
 | route_violations | 0 | flow_violations: met |
 | derate_pct | 5 | flow_derate: met |
 
-The final report's checks (6_finish.rpt): 0 max slew, 0 max capacitance and 0 max fanout
-violations; check_setup lists no unconstrained endpoint. The worst setup path at ss is on clk2:
-the deserialiser's nibble counter through the last word's framing compare to its flag
-(`nib_q` to `last_hit_q`, +67.9 ps); at ff the serialiser's count to `tx_word_ready_o` (+180 ps;
-the worst clk2 path there is `q_i` into the entry register, +206 ps). The worst hold paths: ff
-+22.7 ps (a controller register, the sequencer's alignment), +23.2 ps (a bank register's hold of
-its own value), +23.2 ps (the serialiser); ss +30.8 ps. So hold after routing is 2.3 to 2.8 ps
-short of the repair's 25 ps margin at ff (the row's limit is 0). Before (the clean-clone sign-off
-run of commit ea71869, the old receive side): ss -0.262 ns, ff -0.035 ns of setup, hold +0.028
-and +0.003 ns.
+The final report's checks: 0 max slew, 0 max capacitance and 0 max fanout violations; check_setup
+lists no unconstrained endpoint. The worst setup path at ss: the serialiser's count to
+`tx_word_ready_o` (+77.3 ps); the worst on clk2 the deserialiser's nibble counter to its framing
+flag (`nib_q` to `hit_q`, +91.5 ps). At ff the same output path (+178.4 ps; on clk2 `q_i` into the
+entry register, +205.7 ps). The worst hold paths: ff +22.5 ps (the sequencer's alignment), +23.8 ps
+(the serialiser), +24.0 ps (a bank register's hold of its own value); ss +28.6 ps (`rst_ni` into the
+error map). Size (the final report): 7,501 cells without fill and tap cells (852 registers, 589 tie
+cells, 398 timing-repair buffers, 76 clock buffers and 39 clock inverters), a design area of
+974.0 um^2; global placement saw 25,451 pins and 7,180 nets, the detailed router 7,498 nets. `docs/plots/flow_layout.png` is still the layout of
+the run of commit e70df0a (not redrawn).
 
-Size (the final report): 8,873 cells without fill and tap cells (913 registers, 911 tie cells,
-478 timing-repair buffers, 86 clock buffers and 38 clock inverters), a design area of 1,121 um^2.
-`docs/plots/flow_layout.png` is still the layout of the run of commit e70df0a (not redrawn).
+Before, the flow bench's run of commit 5b6e03f (the same flow/, every register with its reset):
+`signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-final1`: ss setup
++0.0679, hold +0.0308, ff setup +0.1803, hold +0.0227 ns, 0 violations, derate 5 %; 8,873 cells
+(913 registers, 911 tie cells, 478 timing-repair buffers, 86 clock buffers, 38 clock inverters),
+1,121 um^2, 8,865 nets and 29,855 pins in the router. Its worst setup path at ss was on clk2, the
+deserialiser's nibble counter through the last word's framing compare to its flag (`nib_q` to
+`last_hit_q`, +67.9 ps). Before that, the clean-clone sign-off run of commit ea71869 (the old
+receive side): ss -0.262 ns, ff -0.035 ns of setup, hold +0.028 and +0.003 ns.
 
-Of the earlier run of commit e70df0a (`--out /work/runs/flow_bench_e70df0a`): ss setup -0.1888,
-hold +0.0292, ff setup +0.0062, hold +0.0116 ns, 0 violations, derate 5 %; 8,632 cells, 1,086 um^2.
+Of the earlier run of commit e70df0a: ss setup -0.1888, hold +0.0292, ff setup +0.0062, hold
++0.0116 ns, 0 violations, derate 5 %; 8,632 cells, 1,086 um^2.
 
 The planted slip (`tests/faults/flow_derate_slip.patch`: the derate written as 0.995 and 1.005),
-run on a patched copy of the tree of commit e70df0a: `signoff sim signoff/dataslice.toml flow
---corner tt -j 1 --out /work/runs/flow_fault_derate_e70df0a` prints derate_pct = 0.5, and row
-flow_derate is missed (0.5 %, at least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns,
-ff setup 0.0242 and hold 0.0108 ns, 0 violations. The patch still applies to the SDC of commit
-5b6e03f (`git apply --check`); the fault was not rerun on it.
+run on a patched copy of the tree of commit e70df0a (`signoff sim signoff/dataslice.toml flow
+--corner tt -j 1` in that copy) printed derate_pct = 0.5, and row flow_derate was missed (0.5 %, at
+least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 and hold
+0.0108 ns, 0 violations. The patch still applies to the SDC of commit b6d805a (`git apply
+--check`); the fault was not rerun on it.
 
 ## Cost
 
-The run of commit 5b6e03f, its own count (user and system time of every process that `make`
-started, `detail: cpu_s_point 4111.9`): 4,112 CPU seconds (68.5 CPU minutes; 2,547 s wall at 2
-threads), on a machine loaded by other work (load average about 8.8 on 8 cores; CPU seconds of
-the same deck moved by up to 2x with the load here). The detailed router took 3,184 s of it (50.8
-CPU minutes; its passes 17.7, 21.7, 5.2, 1.0, 0.1 and 5.2 CPU minutes, with 1,638 violations
-after the first, against 1,914 in the run of commit e70df0a, then 119, 61, 1, 1, 0), the clock tree 130 s,
-global route with its repair 182 s, placement 260 s, the floorplan's steps 95 s, synthesis 71 s,
-the final report 102 s. Everything but the detailed router took 885 s (14.8 CPU minutes), so even
-a router that cost nothing would not bring a run to the 12 CPU minutes asked for: about 15 steps
-each load both Liberty corners (about 13 CPU s each) before they start. The global router's
+The run of commit b6d805a (above), its own count (user and system time of every process that
+`make` started, `detail: cpu_s_point 3210.8`): 3,211 CPU seconds (53.5 CPU minutes; 1,968 s wall
+at 2 threads), on a machine loaded by other work (load average about 7 on 8 cores). The detailed
+router took 2,390 s of it (39.8 CPU minutes; its passes 16.3, 16.2, 4.8 and 0.5 CPU minutes, with
+1,519 violations after the first, 645 of them M2 eolKeepOut, 366 M2 rechecks and 85 M2 shorts,
+then 111, 50, 0), the clock tree 109 s, global route with its repair 158 s, placement 230 s, the
+floorplan's steps 90 s, synthesis 67 s, fill and the final report 125 s, the layout's picture
+about 40 s. Everything but the detailed router took 821 s (13.7 CPU minutes). Still over the 12
+CPU minutes asked for (docs/failures.md, the flow's cost at fewer cells).
+
+The run before, of commit 5b6e03f (every register with its reset), `detail: cpu_s_point 4111.9`:
+4,112 CPU seconds (68.5 CPU minutes; 2,547 s wall at 2 threads, load average about 8.8; CPU
+seconds of the same deck moved by up to 2x with the load here). The detailed router took 3,184 s
+of it (50.8 CPU minutes; its passes 17.7, 21.7, 5.2, 1.0, 0.1 and 5.2 CPU minutes, with 1,638
+violations after the first, against 1,914 in the run of commit e70df0a, then 119, 61, 1, 1, 0),
+the clock tree 130 s, global route with its repair 182 s, placement 260 s, the floorplan's steps
+95 s, synthesis 71 s, the final report 102 s; everything but the detailed router 885 s (14.8 CPU
+minutes). So the cut of 1,372 cells (16 %) and 1,367 nets took 11.0 CPU minutes off the router and
+1.1 off the rest; the router's first two passes cost nearly what they did. About 15 steps each
+load both Liberty corners (about 13 CPU s each) before they start, and the flow bench requires
+every step's log (bench/flow.py), so no step can be left out from flow/. The global router's
 per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 92 %
 to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed router's cost where
 it was; the comparison without them (the same commit, `FASTROUTE_TCL` the platform's) is in

@@ -291,6 +291,54 @@ latency, the stream and the gap), 82 ns for a burst after a long wait. At commit
 ZQ sweep, the one-code walk and 4 cycles of settle) the same models gave 305 bursts and 18.7 us
 cold, and a warm start of 4.9 us in 50 bursts.
 
+### Resets and the logic's size
+
+Every control register, every register that feeds a module's output and the deserialiser's word
+register keep their asynchronous reset (the kit's only such flop, DFFASRHQNx1, takes a tie cell for
+its set input). Datapath registers that a state machine always writes before it reads them have
+none, as the lowRISC style allows, and map to the kit's flop without reset:
+- `read_centre`: the map's kept runs (first and last cell and the has-a-run bit of each of the 16
+  rows: cleared at start, each row written at its last cell), the run in progress and the row's
+  longest run (read only under in_run_q and bhas_q, both reset), the lookup's step and the walk's
+  four runs, the best cell's margin, sum and codes (read only under have_q), the refinement's
+  passing, failing and edge codes, and the local search's ring and offsets. code_q keeps its reset
+  (it feeds the burst codes). The map scan's own lookup of a cell is the walk's lookup at step 0,
+  so the row table is read through one set of 16-to-1 multiplexers, not two.
+- `deserialiser`: the history (its bits below a word's first are never taken). The word, the bank
+  and its last word keep their reset: they feed `word_o` and `bank_o` (the logic bench's reset test
+  checks every module's outputs).
+- `word_align`: the history, which clear_i no longer empties (a window reaching before the first
+  word after clear_i is not compared); each window's start test is a compare of the word offset
+  with a constant, and one adder makes the alignment from the first matching window (a priority
+  pick) in place of one adder a window.
+- Narrower counters: the sequencer's burst-phase count is as wide as its longest wait (9 bits for
+  a burst time-out of 256 cycles, 16 before); prbs7_chk's bit and error counters are as wide as a
+  burst's bits need (7 bits for 127), the outputs still CntWidth wide, so the sequencer's and the
+  error map's copies of the counts lose their constant upper bits in synthesis.
+
+Cell counts (synthesis figures), the flow's own synthesis alone (`make -C $FLOW_HOME -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY WORK_HOME=COPY/work NUM_CORES=1
+synth`, COPY a copy of the commit's ip/rtl and flow; about 80 CPU s; the instances of 1_2_yosys.v
+counted by type and by name): commit 9d89871 7,882 cells with 913 flops (909 DFFASRHQNx1, 4
+without reset); commit b6d805a 6,871 cells with 852 flops (587 DFFASRHQNx1, 265 without reset,
+which Yosys maps to DFFHQx4: u_centre 231 of its 280, u_deser 19, u_align 15). By instance, the
+same synthesis kept hierarchical (`SYNTH_HIERARCHICAL=1 SYNTH_MINIMUM_KEEP_SIZE=0` added; the
+hierarchy keeps constant bits across module ports, so the total is above the flat count):
+
+| instance | cells, commit 9d89871 | cells, commit b6d805a |
+|---|---|---|
+| u_centre (read_centre) | 2,892 | 2,611 |
+| u_seq (sequencer) | 1,187 | 1,151 |
+| u_deser (deserialiser) | 999 | 991 |
+| u_zq (zq_cal) | 831 | 832 |
+| u_align (word_align) | 799 | 437 |
+| u_regs (reg_block) | 597 | 597 |
+| u_chk (prbs7_chk) | 499 | 350 |
+| dq_logic_top itself | 409 | 409 |
+| u_map (error_map) | 372 | 372 |
+| u_ser, u_gen | 56, 52 | 56, 52 |
+| all | 8,693 | 7,858 |
+
 ## The `logic` bench (`python -m bench.logic.run`)
 
 31 Icarus simulations (32 with logic-ctl's centre_whole_eye) at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
