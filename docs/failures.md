@@ -726,6 +726,7 @@ commit f9b2a10; trial decks as named.
   15 steps), and the flow bench requires every step's log, so no step can be dropped from flow/
   alone. With padding, the placer's utilisation was 57 % against a target density of 0.55
   (GPL-0302: the target too low for the free area), so the density alone does not spread the cells
-  at 40 % core utilisation. Not tried: the kit's smaller flop without reset (DFFHQNx1 in place of
-  Yosys's DFFHQx4: 22 um^2 less in a synthesis alone, 83 cells more), a detailed router limited in
-  passes (it would leave violations). Kept pending.
+  at 40 % core utilisation. Not tried in the flow: the kit's smaller flop without reset (DFFHQNx1
+  in place of Yosys's DFFHQx4, `DFFHQx4*` added to DONT_USE_CELLS: in a synthesis alone of commit
+  b6d805a 6,861 cells and 894.1 um^2 against 6,871 and 906.9), a detailed router limited in passes
+  (it would leave violations). Kept pending.

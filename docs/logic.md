@@ -339,6 +339,16 @@ hierarchy keeps constant bits across module ports, so the total is above the fla
 | u_ser, u_gen | 56, 52 | 56, 52 |
 | all | 8,693 | 7,858 |
 
+The logic bench at tt on commit b6d805a (`signoff sim signoff/dataslice.toml logic --corner tt -j 1
+--out build/logic4`, `--require-models`): failures = 0, cases = 48, zq_fail_flagged = 5,
+reset_unknowns = 0. The planted fault `logic_unreset_word` (its patch regenerated for the moved
+lines), applied to a copy of the tree of commit b6d805a and run the same way: failures = 2,
+reset_unknowns = 32, row logic_reset missed. The model bench at tt on commit b6d805a (`signoff sim
+signoff/dataslice.toml model --corner tt -j 1 --out build/model1`, model figures): trained at pu 33,
+pd 33, Vref 25, delay 21, alignment 13 bits in 296 bursts (29.30 us simulated), as before; the
+self-test map's 4,096 points equal to the reference, map margins Vref 19 and delay 9 codes, wake_us
+3.346; cpu_s_point 918.4.
+
 ## The `logic` bench (`python -m bench.logic.run`)
 
 31 Icarus simulations (32 with logic-ctl's centre_whole_eye) at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
