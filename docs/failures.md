@@ -680,7 +680,8 @@ commit f9b2a10; trial decks as named.
 - **The flow's cost, not met (12 CPU minutes a run asked for).** Attempts, each a flow bench run
   (or flow/Makefile) at 2 threads on this machine, loaded by other work throughout (load average
   about 8.8 on 8 cores):
-  1. Commit 1fb5d39 (the receive side at its clocks, before the merge of logic-ctl), the
+  1. The working tree before commit fd9d6ba (an earlier form of the receive side at its clocks:
+     its bank unreset and its last word framed at bit 127; before the merge of logic-ctl), the
      platform's uniform layer adjustment: stopped in its detailed router's first pass (to free the
      cores for the merged logic) after 11.4 CPU minutes of steps before it; the global router put
      92 % of its usage on M2 and M3, the detailed router had 1,053 violations at 80 % of its
@@ -692,7 +693,19 @@ commit f9b2a10; trial decks as named.
      commit e70df0a; M2 and M3 77 % of the global routes' usage). The rest of the flow alone is
      14.8 CPU minutes: about 15 steps each load both Liberty corners before they start.
   3. The same commit without the adjustments (`make -f flow/Makefile
-     FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, in build/flow-noadj): see below.
+     FASTROUTE_TCL=$FLOW_HOME/platforms/asap7/fastroute.tcl`, the platform's script, in
+     build/flow-noadj, at the same machine load): the steps before the detailed router 11.8 CPU
+     minutes (708 s; 12.3, 737 s, with the adjustments), M2 and M3 90 % of the global routes' usage; the
+     detailed router's first pass 18.4 CPU minutes with 1,880 violations after it (1,410 on M2),
+     against 17.7 and 1,638 with the adjustments; its second pass 21.1 CPU minutes with 159
+     left (21.7 and 119 with them), then 49, 1, 1, 0; the detailed router 50.8 CPU minutes in all
+     (50.8 with them) and the whole run 4,077 CPU s, 67.9 CPU minutes (`/usr/bin/time` of the
+     make; 4,112 s for the bench's run with them, its Python included); every row met as well (ss
+     setup +0.0667, ff +0.1803, hold +0.0316 and +0.0229 ns, 0 violations, the final report's
+     checks 0, no unconstrained endpoint, read by bench.flow.figures from its folder). So the
+     adjustments cut the first pass's violations by 13 % and left the router's time where it was:
+     far from the cost asked for. They stay in the flow, whose committed figures are the run's
+     with them.
   Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
   per-step cost of loading Liberty. Not tried: fewer ORFS steps (the floorplan's four and the

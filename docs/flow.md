@@ -38,7 +38,7 @@ Choices in `flow/config.mk`, each for a reason:
 - 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell.
 - `FASTROUTE_TCL = flow/fastroute.tcl`: with the platform's uniform 25 % the global router put 92 %
   of the wire on M2 and M3 and the detailed router met its violations there (1,053 at 80 % of its
-  first pass in a trial run of commit 1fb5d39); M2 and M3 derated further move wire to M4 and M5
+  first pass in a trial run on the working tree before commit fd9d6ba); M2 and M3 derated further move wire to M4 and M5
   (figures below).
 - `HOLD_SLACK_MARGIN = 25` (ps; 10 before, when the fast corner's hold slack after routing was
   +3 ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on
@@ -157,7 +157,7 @@ minutes). So the cut of 1,372 cells (16 %) and 1,367 nets took 11.0 CPU minutes 
 1.1 off the rest; the router's first two passes cost nearly what they did. About 15 steps each
 load both Liberty corners (about 13 CPU s each) before they start, and the flow bench requires
 every step's log (bench/flow.py), so no step can be left out from flow/. The global router's
-per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 92 %
-to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed router's cost where
-it was; the comparison without them (the same commit, `FASTROUTE_TCL` the platform's) is in
+per-layer adjustments moved wire from M2 and M3 (their share of the global routes' usage from 90 %
+without them to 77 %: M4 14 % of its derated capacity used, M5 3 %) and left the detailed
+router's cost where it was; the comparison without them (the same commit, `FASTROUTE_TCL` the platform's) is in
 docs/failures.md (logic at its clocks). The fault reruns the flow once more.
