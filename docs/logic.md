@@ -374,7 +374,10 @@ reset_unknowns = 32, row logic_reset missed. The model bench at tt on commit b6d
 signoff/dataslice.toml model --corner tt -j 1 --out build/model1`, model figures): trained at pu 33,
 pd 33, Vref 25, delay 21, alignment 13 bits in 296 bursts (29.30 us simulated), as before; the
 self-test map's 4,096 points equal to the reference, map margins Vref 19 and delay 9 codes, wake_us
-3.346; cpu_s_point 918.4.
+3.346; cpu_s_point 918.4. After the merge of branches logic-rx and logic-ctl (commit 3e9e5cf: in
+ip/rtl only read_centre's comments and the widths of three constants), the logic bench at tt
+(`--out build/logic5`): failures = 0, cases = 48, zq_fail_flagged = 5, reset_unknowns = 0; the
+flow's synthesis alone gives the netlist of commit b6d805a but for its source-location attributes.
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
