@@ -735,9 +735,17 @@ commit f9b2a10; trial decks as named.
      code under test without reset: the logic bench's reset test counted 134 unknown output bits
      (128 of bank_o at 8-bit width, 6 of the burst codes) and 2 failures; those registers feed
      module outputs, so they keep their reset.
-  3. Flow knob on the tree of commit b6d805a: a core utilisation of 30 % and a placement density
-     of 0.45 (the copy's ORFS call of flow/Makefile at one thread, `CORE_UTILIZATION=30
-     PLACE_DENSITY=0.45` added): see below.
+  3. Flow knob on a copy of the tree of commit b6d805a: a core utilisation of 30 % and a placement
+     density of 0.45 (flow/Makefile's ORFS call, `make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+     DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY WORK_HOME=COPY/work NUM_CORES=1
+     CORE_UTILIZATION=30 PLACE_DENSITY=0.45 finish`, one thread, since the run of attempt 1 held
+     two cores): the placer's utilisation 41.9 % with padding (core 3,010 um^2, 2,261 in attempt 1),
+     global routes 41.3 mm (39.2 mm); the steps before the detailed router 477.5 CPU s (655 s in
+     attempt 1 at two threads, so part of that is the second thread's overhead, not the knob). The
+     router's first pass: 15.7 CPU minutes (16.3) and 1,432 violations after it (1,519): M2 603
+     eolKeepOut, 291 rechecks, 86 shorts (645, 366, 85). The rest of that run had not ended by the
+     last commit's time; its slacks are not known. The knob does not touch the first pass's cost,
+     so it is not taken into flow/config.mk.
   Cause: the router's first two passes on M2 pin access (eolKeepOut, rechecks and shorts), which
   the cell count moves little; and every step loads both Liberty corners (about 13 CPU s each, about
   15 steps), and the flow bench requires every step's log, so no step can be dropped from flow/
