@@ -377,7 +377,10 @@ self-test map's 4,096 points equal to the reference, map margins Vref 19 and del
 3.346; cpu_s_point 918.4. After the merge of branches logic-rx and logic-ctl (commit 3e9e5cf: in
 ip/rtl only read_centre's comments and the widths of three constants), the logic bench at tt
 (`--out build/logic5`): failures = 0, cases = 48, zq_fail_flagged = 5, reset_unknowns = 0; the
-flow's synthesis alone gives the netlist of commit b6d805a but for its source-location attributes.
+flow's synthesis alone gives the netlist of commit b6d805a but for its source-location attributes;
+the model bench at tt (`--out build/model2`, model figures): the same training (pu 33, pd 33, Vref
+25, delay 21, alignment 13 bits, 296 bursts) and every figure as at commit b6d805a, cpu_s_point
+810.6.
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
