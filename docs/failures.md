@@ -743,8 +743,9 @@ commit f9b2a10; trial decks as named.
      global routes 41.3 mm (39.2 mm); the steps before the detailed router 477.5 CPU s (655 s in
      attempt 1 at two threads, so part of that is the second thread's overhead, not the knob). The
      router's first pass: 15.7 CPU minutes (16.3) and 1,432 violations after it (1,519): M2 603
-     eolKeepOut, 291 rechecks, 86 shorts (645, 366, 85). The run was stopped in the router's second
-     pass (704 violations at 60 % of it), so its slacks and its whole cost are not known. The knob does not touch the first pass's cost,
+     eolKeepOut, 291 rechecks, 86 shorts (645, 366, 85). Its second pass: 16.1 CPU minutes (16.2) and 101
+     violations after it (111). The run was stopped in the router's third pass, so its slacks and
+     its whole cost are not known. The knob does not touch the first pass's cost,
      so it is not taken into flow/config.mk.
   Cause: the router's first two passes on M2 pin access (eolKeepOut, rechecks and shorts), which
   the cell count moves little; and every step loads both Liberty corners (about 13 CPU s each, about
