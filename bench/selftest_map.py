@@ -47,7 +47,7 @@ from typing import Sequence
 
 import numpy as np
 
-from bench import lane as L
+from model import timing as L
 from bench.logic.refcheck import burst_counts
 from meas import ngspice, prbs
 

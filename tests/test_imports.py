@@ -10,12 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PACKAGES = ("model", "meas", "bench", "report")
 # The lowest module: the lane's timing and stimulus. It imports nothing of the project.
 TIMING = "model.timing"
-# Import cycles that stand today, each with its reason; a new one fails.
-KNOWN_CYCLES = {
-    frozenset({"bench.lane", "bench.selftest_map"}):
-        "bench.selftest_map reads the lane's constants from bench.lane (model.timing has them), "
-        "and bench.lane's main() imports bench.selftest_map for the map points",
-}
+# Import cycles that stand today, each with its reason (none); a new one fails.
+KNOWN_CYCLES: dict = {}
 
 
 def module_name(path: Path, root: Path = ROOT) -> str:

@@ -144,28 +144,34 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-Nothing of the specification is left unbuilt. Built since the clean-clone run of commit 24a9713:
-the logic's layout by the kit's stock OpenROAD flow (`make -f flow/Makefile`, the `flow` bench,
-`docs/flow.md`), the self-test error map (the model bench runs the logic's map,
-`ip/rtl/error_map.sv`, in Icarus around the model over every Vref and delay code pair and holds it
-to the model's Python map; `make selftest-map` runs the lane as transistors at five points of that
-map at tt, `docs/selftest-map.md`: no read error at four of them, 1 of 127 at the top Vref edge,
-where the model reads none), the worst case (peak-distortion analysis, the statistical eye with the
-noise and jitter it assumes, the wake time; `docs/model.md` and the datasheet's voltage and timing
-budget), a fast warm start (tracking ZQ calibration, a stepped edge search) and the four planted
-faults (`docs/faults.md`). What is not met stands in `signoff/pending` with its reason and its
-attempts: the flow's setup slack at both Liberty corners, and the flow's cost. Design failures
-met so far are in `docs/failures.md`; the levels and phases between the blocks are in
-`docs/interfaces.md`.
+Nothing of the specification is left unbuilt. Built since the clean-clone run of commit ea71869:
+the receive logic at its clocks (only the deserialiser's entry register, history, nibble counter and
+framing run on clk2; word alignment and the PRBS7 checker of all 127 bits of a burst run on the
+500 MHz word clock; clk2's reset is released through two flops), which meets setup at both Liberty
+corners of the flow with the 5 % derate; bounded waits in the burst engine; the read centring on
+per-row runs of its coarse map, centring a delay run cut by the line's range half a UI from the
+crossing to the next eye (found at that eye's own alignment), with the strobe line's codes per UI
+measured on the transistors by the bring-up (`docs/logic.md`); a local search on a failing warm start
+and the wake under a stated drift (`wake_drift_us`); ZQ calibration to the nearest code (half-weight
+replica legs, `ip/spice/zq_replica.sp`); the model bench's stage levels found with each follower held
+railed, then the operating point of the unchanged circuit by continuation, and `make
+worst-case-codes` over every delay code (`docs/worst-case-codes.md`); the timing margin at the
+trained instants (`timing_margin_ui`) beside the bathtub's opening (`bathtub_opening_ui`); datapath
+registers without reset (13 % fewer cells in the flow); one-way imports (bench -> meas -> model,
+with the lane's timing and stimulus in `model/timing.py`). What is not met stands in
+`signoff/pending` with its reason and its attempts: the cost of the flow and so of the whole run,
+the preamp filter fitted with the slicers clocked, and the read margin aimed at the slicers'
+instants. Design failures met so far are in `docs/failures.md`; the levels and phases between the
+blocks are in `docs/interfaces.md`.
 
 ## Known limits
 
-- Cost: the clean-clone run of commit ea71869 took about 184 CPU minutes in its spec group (2,467 s
-  on 8 cores) and about 62 more in its four faults (1,478 s), over the 180-minute target, so on 2 cores
-  it would take about two hours and likely miss CI's 120-minute limit: the flow
-  bench costs 36.5 CPU minutes a run and its planted fault reruns it (`signoff/pending`,
-  cost_sign_off_run). The performance table below is still that of commit ba1b84a: `report.perf`
-  reads no CPU line from the flow bench yet.
+- Cost: one run of the logic's flow costs 53.5 CPU minutes (the flow bench's run of commit b6d805a
+  at 2 threads on a machine loaded by other work; 39.8 of them in the detailed router, whose first
+  two passes on M2 cost about 16 each), over the 15 a point and the 180 of the whole run with its
+  faults, since the planted layout fault reruns the flow (`signoff/pending`, cost_sign_off_run, with
+  its attempts). The performance table below gives the points of the last whole run, faults
+  included.
 - Cost: the clean-clone sign-off run of commit ba1b84a (`bash .ci/run`, empty HOME, 8 cores) took
   109.5 CPU minutes in all (target 180), its largest point 11.7 CPU minutes (a lane point; target 15)
   and the lane transient 1.03 to 1.26 CPU s a bit (target 2); the spec group ran for 1,122 s on 8
@@ -196,15 +202,19 @@ met so far are in `docs/failures.md`; the levels and phases between the blocks a
   (from `.noise` runs of the preamp, slicer and strobe delay line on the schematic, plus 1.0 ps rms
   assumed for the DRAM's strobe driver, whose model in the bench has no noise); no run counts errors
   at a low rate.
-- The PRBS7 checker compares 104 of the 127 bits of a burst (8 skipped at each end, seeded from the
-  first seven), so training and the self-test map do not see the burst's bit 7, its hardest on the
-  model; the lane bench counts all 127 (`docs/logic.md`).
-- The logic's layout (the stock ORFS asap7 flow, `docs/flow.md`) misses setup at both Liberty
-  corners with the 5 % derate: -0.262 ns (slow) and -0.035 ns (fast) in the clean-clone run of
-  commit ea71869, on clk2 paths of the receive side's checkers and word aligner, which need their RTL
-  pipelined for 2 GHz; hold is met (+0.028 / +0.003 ns) and the router leaves 0 violations. One flow
-  run costs about 37 CPU minutes, over the 15 a point of the cost targets, and its planted fault
-  reruns it (both on `signoff/pending`).
+- The PRBS7 checker compares all 127 bits of a burst against PRBS7 from its known seed at the
+  alignment in use; a self-test map margin that reaches the end of a code range prints a flag line
+  (`>= N`) beside its figure (`docs/logic.md`).
+- Read centring is trained on the model, whose read eye's centre lies about 4 ps (tt) to 4 to 8 ps
+  (ff) earlier than the transistors'; at the lane point of tt the slicers sample 0.035 UI early of
+  the transistors' read eye's centre, and the smaller margin at their instants is 0.367 UI against
+  the 0.40 aimed at (`signoff/pending`, read_centre_instant_margin).
+- ZQ lands on the nearest code in conductance by its half-weight replica legs; where the target lies
+  within a fraction of an ohm of the middle between two codes, the code found may be one off the
+  nearest in resistance (a sweep of the ZQ resistor on each corner's model, `ip/spice/zq_replica.sp`).
+- The logic's layout (the stock ORFS asap7 flow, `docs/flow.md`) meets setup and hold at both
+  Liberty corners with the 5 % derate and leaves 0 router violations; `docs/plots/flow_layout.png`
+  is still the layout of the flow's run of commit e70df0a.
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 137 mV at tt (rx_front block bench, `signoff sim bench/blocks/blocks.toml
   blk_rx_front --corner tt`, commit cd487df) after the slicers were widened for offset, against 98 mV
