@@ -209,6 +209,11 @@ blocks are in `docs/interfaces.md`.
   (ff) earlier than the transistors'; at the lane point of tt the slicers sample 0.035 UI early of
   the transistors' read eye's centre, and the smaller margin at their instants is 0.367 UI against
   the 0.40 aimed at (`signoff/pending`, read_centre_instant_margin).
+- The self-test map's five transistor points (`docs/selftest-map.md`) are those of `make
+  selftest-map` at commit 74fd699, on the logic before its receive side moved to the word clock and
+  its checker to all 127 bits; they were not run again on the logic as it is now (a run of five lane
+  points costs about 60 CPU minutes). The model bench runs the logic's map on the model at every
+  sign-off run.
 - ZQ lands on the nearest code in conductance by its half-weight replica legs; where the target lies
   within a fraction of an ohm of the middle between two codes, the code found may be one off the
   nearest in resistance (a sweep of the ZQ resistor on each corner's model, `ip/spice/zq_replica.sp`).
