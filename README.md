@@ -205,10 +205,11 @@ blocks are in `docs/interfaces.md`.
 - The PRBS7 checker compares all 127 bits of a burst against PRBS7 from its known seed at the
   alignment in use; a self-test map margin that reaches the end of a code range prints a flag line
   (`>= N`) beside its figure (`docs/logic.md`).
-- Read centring is trained on the model, whose read eye's centre lies about 4 ps (tt) to 4 to 8 ps
-  (ff) earlier than the transistors'; at the lane point of tt the slicers sample 0.035 UI early of
-  the transistors' read eye's centre, and the smaller margin at their instants is 0.367 UI against
-  the 0.40 aimed at (`signoff/pending`, read_centre_instant_margin).
+- Read centring is trained on the model, whose read eye's centre lies earlier than the
+  transistors' (about 4 ps at tt): in the clean-clone run of commit ef54c29 every slicer samples 2.6
+  to 8.2 ps early of the transistors' read eye's centre, and the smaller margin at the slicers'
+  instants is 0.360 to 0.385 UI at the six lane points against the 0.40 aimed at
+  (`signoff/pending`, read_centre_instant_margin).
 - The self-test map's five transistor points (`docs/selftest-map.md`) are those of `make
   selftest-map` at commit 74fd699, on the logic before its receive side moved to the word clock and
   its checker to all 127 bits; they were not run again on the logic as it is now (a run of five lane
