@@ -47,8 +47,8 @@ xvp sp 0 bench_level level=0.51
 xvn sn 0 bench_level level=0.49
 xse sp sn out qe qeb vdd 0 rx_slicer
 xso sp sn outb qo qob vdd 0 rx_slicer
-Ndmx_p dmx_ck out vdd vdd pmos_lvt nfin=2
-Ndmx_n dmx_ck out 0 0 nmos_lvt nfin=2
+Ndmx_p dmx_ck out vdd vdd pmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8
+Ndmx_n dmx_ck out 0 0 nmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8
 * wire load on the nets tied to the block's ports and the loads' outputs
 Cw_in in 0 {cwire}
 Cw_en en 0 {cwire}

@@ -359,7 +359,8 @@ def deck_strobe(c: Corner) -> str:
                                               "qb": q + "_b", "vdd": "vdd", "vss": "0"}, text))
         L += [f"Cl_{q} {q} 0 {Q_LOAD:g}", f"Cl_{q}_b {q}_b 0 {Q_LOAD:g}"]
     # the demux's clock input: its first inverter (2/2 fins), the rest of the demux left out
-    L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2", "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2",
+    L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
+    "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
           "Cl_dmx dmx_ck 0 {cwire}"]
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en", "sp", "sn",
                                                "even", "even_b", "odd", "odd_b"]

@@ -9,6 +9,23 @@ from pathlib import Path
 import numpy as np
 
 
+# Source/drain junction geometry a fin, by the house style's rule (docs/house-style.md, junction
+# geometry): the area of one diffusion is the fin pitch by the diffusion's length between gates
+# (27 nm x (54 - 21) nm), its perimeter one fin pitch.
+JUNCTION_AREA_M2_PER_FIN = 27e-9 * 33e-9
+JUNCTION_PERIMETER_M_PER_FIN = 27e-9
+
+
+def junction(nfin: int) -> str:
+    """The instance parameters of a device of nfin fins with its own source and drain diffusion
+    (no diffusion shared with a neighbour), led by a space, to append to a device line."""
+    if not isinstance(nfin, int) or nfin < 1:
+        raise ValueError(f"junction: nfin must be a positive integer, not {nfin!r}")
+    a = f"{nfin * JUNCTION_AREA_M2_PER_FIN:.6g}"
+    p = f"{nfin * JUNCTION_PERIMETER_M_PER_FIN:.6g}"
+    return f" adej={a} pdej={p} asej={a} psej={p}"
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, aborted, or left a missing or garbled output."""
 

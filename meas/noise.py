@@ -308,7 +308,7 @@ def deck_gamma(c: ch.Corner, nfin: int, v_g: float, v_s: float, v_d: float) -> s
     L = [f"* channel noise of one nmos_lvt, {nfin} fins, at vg {v_g:.4f} vs {v_s:.4f} "
          f"vd {v_d:.4f} V", f".include {c.header}"]
     L += [f"Vg g 0 dc {v_g:.6g} ac 1", f"Vs s 0 dc {v_s:.6g}", f"Vd dr 0 dc {v_d:.6g}",
-          "Vm dr d 0", f"N1 d g s 0 nmos_lvt nfin={nfin}", "H1 hout 0 Vm 1"]
+          "Vm dr d 0", f"N1 d g s 0 nmos_lvt nfin={nfin}" + ngspice.junction(nfin), "H1 hout 0 Vm 1"]
     L += [".control", "set num_threads=1", "op", "print @n1[gm] @n1[ids]",
           "noise v(hout) Vg dec 10 3e9 3e10", "setplot previous", "set wr_singlescale",
           "set wr_vecnames", "wrdata spectrum.dat onoise_spectrum", "rusage all", "quit", ".endc",
@@ -501,7 +501,7 @@ def _strobe_delay_loads(text: str) -> list[str]:
                                                  "qb": q + "_b", "vdd": "vdd", "vss": "0"},
                              text))
         L += [f"Cl_{q} {q} 0 {ch.Q_LOAD:g}", f"Cl_{q}_b {q}_b 0 {ch.Q_LOAD:g}"]
-    L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2", "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2",
+    L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8", "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8",
           "Cl_dmx dmx_ck 0 {cwire}", "xl_en en 0 bench_level level={vdd} rs=100",
           "xl_sp sp 0 bench_level level=0.56", "xl_sn sn 0 bench_level level=0.54"]
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en", "sp", "sn", "even",

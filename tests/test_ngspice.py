@@ -101,3 +101,24 @@ def test_short_transient_fails():
 def test_wrong_step_fails():
     with pytest.raises(ngspice.SimulationError, match="fixed"):
         ngspice.read_wrdata(CASES / "ngspice_ok.dat", step=2e-12)
+
+
+def test_junction_geometry_scales_with_fins():
+    """Two fins: area 2 x 27 nm x 33 nm, perimeter 2 x 27 nm, the same at drain and source."""
+    j = ngspice.junction(2)
+    parts = dict(p.split("=") for p in j.split())
+    assert set(parts) == {"adej", "pdej", "asej", "psej"}
+    assert float(parts["adej"]) == pytest.approx(1.782e-15, rel=1e-6)
+    assert float(parts["asej"]) == pytest.approx(1.782e-15, rel=1e-6)
+    assert float(parts["pdej"]) == pytest.approx(5.4e-8, rel=1e-6)
+    assert float(parts["psej"]) == pytest.approx(5.4e-8, rel=1e-6)
+    assert j.startswith(" ")
+    # four times the fins, four times each figure (not twice: the perimeter is not the rectangle's)
+    assert float(dict(p.split("=") for p in ngspice.junction(8).split())["pdej"]) == \
+        pytest.approx(4 * 5.4e-8, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [0, -3, 2.5, "2", None])
+def test_junction_geometry_rejects_a_bad_fin_count(bad):
+    with pytest.raises(ValueError):
+        ngspice.junction(bad)

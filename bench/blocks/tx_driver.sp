@@ -105,10 +105,10 @@ cpad pad_tr 0 200f
 * (W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm)
 vgn gvn 0 pwl(0 0 9.6n {vdd})
 vdn dvn 0 0.05
-Nvt_n dvn gvn 0 0 nmos_lvt nfin=1
+Nvt_n dvn gvn 0 0 nmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 psej=2.7e-8
 vgp gvp 0 pwl(0 {vdd} 9.6n 0)
 vdp dvp 0 {vdd-0.05}
-Nvt_p dvp gvp vddq vddq pmos_lvt nfin=1
+Nvt_p dvp gvp vddq vddq pmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 psej=2.7e-8
 
 .control
 set num_threads=1

@@ -101,10 +101,10 @@ vtt vtt 0 {vdd}
 * threshold devices (one fin each), gates ramped over the run, drain 50 mV off the source
 vgn gvn 0 pwl(0 0 5.3n {vdd})
 vdn dvn 0 0.05
-Nvt_n dvn gvn 0 0 nmos_lvt nfin=1
+Nvt_n dvn gvn 0 0 nmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 psej=2.7e-8
 vgp gvp 0 pwl(0 {vdd} 5.3n 0)
 vdp dvp 0 {vdd-0.05}
-Nvt_p dvp gvp vdd vdd pmos_lvt nfin=1
+Nvt_p dvp gvp vdd vdd pmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 psej=2.7e-8
 
 * wire load on the nets this bench ties to the cells' ports
 Cw1 d0_50 0 {cwire}

@@ -100,6 +100,10 @@
 *   leave undriven keep a keeper).
 *
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: estimated from the clock arrangement, not swept: even and odd_rt are sampled about
 * half a strobe period after they change, which holds while the slicers' clk-to-q stays under
 * about 100 ps. The block is not meant to stop with clk high (the dynamic nodes above; how long
@@ -109,123 +113,126 @@
 * uses it as the slicer's load.
 
 .subckt rx_demux even odd clk q0 q1 q2 q3 clk2 en vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * enable buffer: en_b and en_t hold the divider and the output flip-flops in reset while en = 0
-Nen1_p en_b en vdd vdd pmos_lvt nfin=2
-Nen1_n en_b en vss vss nmos_lvt nfin=2
-Nen2_p en_t en_b vdd vdd pmos_lvt nfin=2
-Nen2_n en_t en_b vss vss nmos_lvt nfin=2
+Nen1_p en_b en vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nen1_n en_b en vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nen2_p en_t en_b vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nen2_n en_t en_b vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * clock buffer of the strobe
-Nck1_p ck_b clk vdd vdd pmos_lvt nfin=2
-Nck1_n ck_b clk vss vss nmos_lvt nfin=2
-Nck2_p ck_t ck_b vdd vdd pmos_lvt nfin=4
-Nck2_n ck_t ck_b vss vss nmos_lvt nfin=4
+Nck1_p ck_b clk vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nck1_n ck_b clk vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nck2_p ck_t ck_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nck2_n ck_t ck_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 * ffo: odd retimed onto the rising edge of clk -> odd_rt (master open while clk is low, slave
 * open while clk is high, the slave kept while clk is low)
-Nffo_tm_n odd ck_b ffo_a vss nmos_lvt nfin=1
-Nffo_tm_p odd ck_t ffo_a vdd pmos_lvt nfin=1
-Nffo_im_p ffo_b ffo_a vdd vdd pmos_lvt nfin=1
-Nffo_im_n ffo_b ffo_a vss vss nmos_lvt nfin=1
-Nffo_ts_n ffo_b ck_t ffo_x vss nmos_lvt nfin=1
-Nffo_ts_p ffo_b ck_b ffo_x vdd pmos_lvt nfin=1
-Nffo_is_p odd_rt ffo_x vdd vdd pmos_lvt nfin=2
-Nffo_is_n odd_rt ffo_x vss vss nmos_lvt nfin=2
-Nffo_fs_p ffo_z odd_rt vdd vdd pmos_lvt nfin=1
-Nffo_fs_n ffo_z odd_rt vss vss nmos_lvt nfin=1
-Nffo_tsf_n ffo_z ck_b ffo_x vss nmos_lvt nfin=1
-Nffo_tsf_p ffo_z ck_t ffo_x vdd pmos_lvt nfin=1
+Nffo_tm_n odd ck_b ffo_a vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nffo_tm_p odd ck_t ffo_a vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nffo_im_p ffo_b ffo_a vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffo_im_n ffo_b ffo_a vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffo_ts_n ffo_b ck_t ffo_x vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffo_ts_p ffo_b ck_b ffo_x vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffo_is_p odd_rt ffo_x vdd vdd pmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nffo_is_n odd_rt ffo_x vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nffo_fs_p ffo_z odd_rt vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffo_fs_n ffo_z odd_rt vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffo_tsf_n ffo_z ck_b ffo_x vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffo_tsf_p ffo_z ck_t ffo_x vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
 * fdiv: divide-by-two, toggles on the falling edge of clk (master open while clk is high, kept
 * while clk is low; slave open while clk is low); its input is c2_b, the complement of div_q
-Nfdiv_tm_n c2_b ck_t fdiv_a vss nmos_lvt nfin=1
-Nfdiv_tm_p c2_b ck_b fdiv_a vdd pmos_lvt nfin=1
-Nfdiv_im_pa fdiv_b fdiv_a vdd vdd pmos_lvt nfin=1
-Nfdiv_im_pb fdiv_b en_t vdd vdd pmos_lvt nfin=1
-Nfdiv_im_na fdiv_b fdiv_a fdiv_bm vss nmos_lvt nfin=2
-Nfdiv_im_nb fdiv_bm en_t vss vss nmos_lvt nfin=2
-Nfdiv_fm_p fdiv_c fdiv_b vdd vdd pmos_lvt nfin=1
-Nfdiv_fm_n fdiv_c fdiv_b vss vss nmos_lvt nfin=1
-Nfdiv_tmf_n fdiv_c ck_b fdiv_a vss nmos_lvt nfin=1
-Nfdiv_tmf_p fdiv_c ck_t fdiv_a vdd pmos_lvt nfin=1
-Nfdiv_ts_n fdiv_b ck_b fdiv_x vss nmos_lvt nfin=1
-Nfdiv_ts_p fdiv_b ck_t fdiv_x vdd pmos_lvt nfin=1
-Nfdiv_o_p div_q fdiv_x vdd vdd pmos_lvt nfin=2
-Nfdiv_o_n div_q fdiv_x vss vss nmos_lvt nfin=2
+Nfdiv_tm_n c2_b ck_t fdiv_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nfdiv_tm_p c2_b ck_b fdiv_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nfdiv_im_pa fdiv_b fdiv_a vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_im_pb fdiv_b en_t vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_im_na fdiv_b fdiv_a fdiv_bm vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nfdiv_im_nb fdiv_bm en_t vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nfdiv_fm_p fdiv_c fdiv_b vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_fm_n fdiv_c fdiv_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_tmf_n fdiv_c ck_b fdiv_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nfdiv_tmf_p fdiv_c ck_t fdiv_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nfdiv_ts_n fdiv_b ck_b fdiv_x vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_ts_p fdiv_b ck_t fdiv_x vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nfdiv_o_p div_q fdiv_x vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nfdiv_o_n div_q fdiv_x vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * word clock: internal c2_t / c2_b and the clk2 port, each one inverter after c2_b
-Nc2a_p c2_b div_q vdd vdd pmos_lvt nfin=2
-Nc2a_n c2_b div_q vss vss nmos_lvt nfin=2
-Nc2b_p c2_t c2_b vdd vdd pmos_lvt nfin=4
-Nc2b_n c2_t c2_b vss vss nmos_lvt nfin=4
-Nc2o_p clk2 c2_b vdd vdd pmos_lvt nfin=4
-Nc2o_n clk2 c2_b vss vss nmos_lvt nfin=4
+Nc2a_p c2_b div_q vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nc2a_n c2_b div_q vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nc2b_p c2_t c2_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nc2b_n c2_t c2_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nc2o_p clk2 c2_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nc2o_n clk2 c2_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 * lae: even held from the rising edge of clk2 (open while clk2 is low) -> even_rb (inverted)
-Nlae_t_n even c2_b lae_a vss nmos_lvt nfin=1
-Nlae_t_p even c2_t lae_a vdd pmos_lvt nfin=1
-Nlae_i_p even_rb lae_a vdd vdd pmos_lvt nfin=1
-Nlae_i_n even_rb lae_a vss vss nmos_lvt nfin=1
+Nlae_t_n even c2_b lae_a vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nlae_t_p even c2_t lae_a vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nlae_i_p even_rb lae_a vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nlae_i_n even_rb lae_a vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * lao: odd_rt held from the rising edge of clk2 (open while clk2 is low) -> odd_rb (inverted)
-Nlao_t_n odd_rt c2_b lao_a vss nmos_lvt nfin=1
-Nlao_t_p odd_rt c2_t lao_a vdd pmos_lvt nfin=1
-Nlao_i_p odd_rb lao_a vdd vdd pmos_lvt nfin=1
-Nlao_i_n odd_rb lao_a vss vss nmos_lvt nfin=1
+Nlao_t_n odd_rt c2_b lao_a vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nlao_t_p odd_rt c2_t lao_a vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nlao_i_p odd_rb lao_a vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nlao_i_n odd_rb lao_a vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * ffq0: q0 = odd bit held from the rising edge of clk2, inverting (NOR2 master)
-Nffq0_tm_n odd_rb c2_t ffq0_a vss nmos_lvt nfin=1
-Nffq0_tm_p odd_rb c2_b ffq0_a vdd pmos_lvt nfin=1
-Nffq0_im_pa ffq0_bm en_b vdd vdd pmos_lvt nfin=2
-Nffq0_im_pb ffq0_b ffq0_a ffq0_bm vdd pmos_lvt nfin=2
-Nffq0_im_na ffq0_b ffq0_a vss vss nmos_lvt nfin=1
-Nffq0_im_nb ffq0_b en_b vss vss nmos_lvt nfin=1
-Nffq0_fm_p ffq0_c ffq0_b vdd vdd pmos_lvt nfin=1
-Nffq0_fm_n ffq0_c ffq0_b vss vss nmos_lvt nfin=1
-Nffq0_tmf_n ffq0_c c2_b ffq0_a vss nmos_lvt nfin=1
-Nffq0_tmf_p ffq0_c c2_t ffq0_a vdd pmos_lvt nfin=1
-Nffq0_ts_n ffq0_c c2_b ffq0_x vss nmos_lvt nfin=1
-Nffq0_ts_p ffq0_c c2_t ffq0_x vdd pmos_lvt nfin=1
-Nffq0_o_p q0 ffq0_x vdd vdd pmos_lvt nfin=2
-Nffq0_o_n q0 ffq0_x vss vss nmos_lvt nfin=2
+Nffq0_tm_n odd_rb c2_t ffq0_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq0_tm_p odd_rb c2_b ffq0_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq0_im_pa ffq0_bm en_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nffq0_im_pb ffq0_b ffq0_a ffq0_bm vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nffq0_im_na ffq0_b ffq0_a vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_im_nb ffq0_b en_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_fm_p ffq0_c ffq0_b vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_fm_n ffq0_c ffq0_b vss vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_tmf_n ffq0_c c2_b ffq0_a vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq0_tmf_p ffq0_c c2_t ffq0_a vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq0_ts_n ffq0_c c2_b ffq0_x vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_ts_p ffq0_c c2_t ffq0_x vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq0_o_p q0 ffq0_x vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nffq0_o_n q0 ffq0_x vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * ffq1: q1 = even bit held from the rising edge of clk2, inverting (NOR2 master)
-Nffq1_tm_n even_rb c2_t ffq1_a vss nmos_lvt nfin=1
-Nffq1_tm_p even_rb c2_b ffq1_a vdd pmos_lvt nfin=1
-Nffq1_im_pa ffq1_bm en_b vdd vdd pmos_lvt nfin=2
-Nffq1_im_pb ffq1_b ffq1_a ffq1_bm vdd pmos_lvt nfin=2
-Nffq1_im_na ffq1_b ffq1_a vss vss nmos_lvt nfin=1
-Nffq1_im_nb ffq1_b en_b vss vss nmos_lvt nfin=1
-Nffq1_fm_p ffq1_c ffq1_b vdd vdd pmos_lvt nfin=1
-Nffq1_fm_n ffq1_c ffq1_b vss vss nmos_lvt nfin=1
-Nffq1_tmf_n ffq1_c c2_b ffq1_a vss nmos_lvt nfin=1
-Nffq1_tmf_p ffq1_c c2_t ffq1_a vdd pmos_lvt nfin=1
-Nffq1_ts_n ffq1_c c2_b ffq1_x vss nmos_lvt nfin=1
-Nffq1_ts_p ffq1_c c2_t ffq1_x vdd pmos_lvt nfin=1
-Nffq1_o_p q1 ffq1_x vdd vdd pmos_lvt nfin=2
-Nffq1_o_n q1 ffq1_x vss vss nmos_lvt nfin=2
+Nffq1_tm_n even_rb c2_t ffq1_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq1_tm_p even_rb c2_b ffq1_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq1_im_pa ffq1_bm en_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nffq1_im_pb ffq1_b ffq1_a ffq1_bm vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nffq1_im_na ffq1_b ffq1_a vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_im_nb ffq1_b en_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_fm_p ffq1_c ffq1_b vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_fm_n ffq1_c ffq1_b vss vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_tmf_n ffq1_c c2_b ffq1_a vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq1_tmf_p ffq1_c c2_t ffq1_a vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq1_ts_n ffq1_c c2_b ffq1_x vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_ts_p ffq1_c c2_t ffq1_x vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq1_o_p q1 ffq1_x vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nffq1_o_n q1 ffq1_x vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * ffq2: q2 = odd bit at the falling edge of clk2 (NAND2 master)
-Nffq2_tm_n odd_rt c2_t ffq2_a vss nmos_lvt nfin=1
-Nffq2_tm_p odd_rt c2_b ffq2_a vdd pmos_lvt nfin=1
-Nffq2_im_pa ffq2_b ffq2_a vdd vdd pmos_lvt nfin=1
-Nffq2_im_pb ffq2_b en_t vdd vdd pmos_lvt nfin=1
-Nffq2_im_na ffq2_b ffq2_a ffq2_bm vss nmos_lvt nfin=2
-Nffq2_im_nb ffq2_bm en_t vss vss nmos_lvt nfin=2
-Nffq2_fm_p ffq2_c ffq2_b vdd vdd pmos_lvt nfin=1
-Nffq2_fm_n ffq2_c ffq2_b vss vss nmos_lvt nfin=1
-Nffq2_tmf_n ffq2_c c2_b ffq2_a vss nmos_lvt nfin=1
-Nffq2_tmf_p ffq2_c c2_t ffq2_a vdd pmos_lvt nfin=1
-Nffq2_ts_n ffq2_b c2_b ffq2_x vss nmos_lvt nfin=1
-Nffq2_ts_p ffq2_b c2_t ffq2_x vdd pmos_lvt nfin=1
-Nffq2_o_p q2 ffq2_x vdd vdd pmos_lvt nfin=2
-Nffq2_o_n q2 ffq2_x vss vss nmos_lvt nfin=2
+Nffq2_tm_n odd_rt c2_t ffq2_a vss nmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq2_tm_p odd_rt c2_b ffq2_a vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq2_im_pa ffq2_b ffq2_a vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_im_pb ffq2_b en_t vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_im_na ffq2_b ffq2_a ffq2_bm vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nffq2_im_nb ffq2_bm en_t vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nffq2_fm_p ffq2_c ffq2_b vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_fm_n ffq2_c ffq2_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_tmf_n ffq2_c c2_b ffq2_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq2_tmf_p ffq2_c c2_t ffq2_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq2_ts_n ffq2_b c2_b ffq2_x vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_ts_p ffq2_b c2_t ffq2_x vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq2_o_p q2 ffq2_x vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nffq2_o_n q2 ffq2_x vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * ffq3: q3 = even bit at the falling edge of clk2 (NAND2 master)
-Nffq3_tm_n even c2_t ffq3_a vss nmos_lvt nfin=1
-Nffq3_tm_p even c2_b ffq3_a vdd pmos_lvt nfin=1
-Nffq3_im_pa ffq3_b ffq3_a vdd vdd pmos_lvt nfin=1
-Nffq3_im_pb ffq3_b en_t vdd vdd pmos_lvt nfin=1
-Nffq3_im_na ffq3_b ffq3_a ffq3_bm vss nmos_lvt nfin=2
-Nffq3_im_nb ffq3_bm en_t vss vss nmos_lvt nfin=2
-Nffq3_fm_p ffq3_c ffq3_b vdd vdd pmos_lvt nfin=1
-Nffq3_fm_n ffq3_c ffq3_b vss vss nmos_lvt nfin=1
-Nffq3_tmf_n ffq3_c c2_b ffq3_a vss nmos_lvt nfin=1
-Nffq3_tmf_p ffq3_c c2_t ffq3_a vdd pmos_lvt nfin=1
-Nffq3_ts_n ffq3_b c2_b ffq3_x vss nmos_lvt nfin=1
-Nffq3_ts_p ffq3_b c2_t ffq3_x vdd pmos_lvt nfin=1
-Nffq3_o_p q3 ffq3_x vdd vdd pmos_lvt nfin=2
-Nffq3_o_n q3 ffq3_x vss vss nmos_lvt nfin=2
+Nffq3_tm_n even c2_t ffq3_a vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq3_tm_p even c2_b ffq3_a vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq3_im_pa ffq3_b ffq3_a vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_im_pb ffq3_b en_t vdd vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_im_na ffq3_b ffq3_a ffq3_bm vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nffq3_im_nb ffq3_bm en_t vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nffq3_fm_p ffq3_c ffq3_b vdd vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_fm_n ffq3_c ffq3_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_tmf_n ffq3_c c2_b ffq3_a vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq3_tmf_p ffq3_c c2_t ffq3_a vdd pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nffq3_ts_n ffq3_b c2_b ffq3_x vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_ts_p ffq3_b c2_t ffq3_x vdd pmos_lvt nfin=1 adej={2/3*1*ja} pdej={2/3*1*jp} asej={1*ja} psej={1*jp}
+Nffq3_o_p q3 ffq3_x vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nffq3_o_n q3 ffq3_x vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * wire load on every local net
 Cw_en_b en_b 0 {cwire}
 Cw_en_t en_t 0 {cwire}

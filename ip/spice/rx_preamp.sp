@@ -66,6 +66,10 @@
 *   Rbias         | 16 kohm | bias resistor      | about 20 uA from vdd less one Vgs
 *
 * Wire load: every net made here carries C... net 0 {cwire}; resistors carry {rspread}.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: a limiting preamp: the swing saturates at the values above for large pad swings, so
 * the slicers see a compressed eye; the tail current follows vdd, the threshold and temperature over
 * corners (-23 % at ss, +36 % at ff). Vref other than 0.5 V in .ac and 0.525 V in the chain bench
@@ -75,18 +79,21 @@
 * bench/blocks/rx_front.sp (delay in the chain, kickback); bench/offset.py (its gain at each trip).
 
 .subckt rx_preamp pad vref en outp outn vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * enable inverter
-Nen_p en_b en vdd vdd pmos_lvt nfin=1
-Nen_n en_b en vss vss nmos_lvt nfin=1
+Nen_p en_b en vdd vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nen_n en_b en vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
 * bias: switch, resistor, diode; clamp while disabled
-Nsw_p bsw en_b vdd vdd pmos_lvt nfin=4
+Nsw_p bsw en_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Rbias bsw nbias {16k*rspread}
-Ndiode nbias nbias vss vss nmos_lvt nfin=4
-Nclamp nbias en_b vss vss nmos_lvt nfin=1
+Ndiode nbias nbias vss vss nmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nclamp nbias en_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * differential pair
-Ntail tail nbias vss vss nmos_lvt nfin=64
-Nin_pad outn pad tail vss nmos_lvt nfin=48
-Nin_ref outp vref tail vss nmos_lvt nfin=48
+Ntail tail nbias vss vss nmos_lvt nfin=64 adej={2/3*64*ja} pdej={2/3*64*jp} asej={64*ja} psej={64*jp}
+Nin_pad outn pad tail vss nmos_lvt nfin=48 adej={48*ja} pdej={48*jp} asej={2/3*48*ja} psej={2/3*48*jp}
+Nin_ref outp vref tail vss nmos_lvt nfin=48 adej={48*ja} pdej={48*jp} asej={2/3*48*ja} psej={2/3*48*jp}
 Rload_p vdd outp {1k*rspread}
 Rload_n vdd outn {1k*rspread}
 * wire load on every local net

@@ -83,6 +83,10 @@
 * precharge to that did not help (up to 5.5 mV, mean 4.9, 10 seeds).
 *
 * Wire load: every net made here carries C... net 0 {cwire}. No ideal R or C in this block.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: no offset trim inside (Vref training cancels the common part). Inputs below 5 mV and
 * common modes other than 0.55 V were not simulated in the block bench. The wide input pair loads
 * the preamp with four 128-fin gates: the preamp's loads are 1 kohm (rx_preamp's header), and the
@@ -91,37 +95,40 @@
 * bench/offset.py (offset after Vref training, hysteresis).
 
 .subckt rx_slicer inp inn clk q qb vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * clock buffer
-Nckb_p clk_b clk vdd vdd pmos_lvt nfin=4
-Nckb_n clk_b clk vss vss nmos_lvt nfin=3
-Ncki_p clk_i clk_b vdd vdd pmos_lvt nfin=24
-Ncki_n clk_i clk_b vss vss nmos_lvt nfin=16
+Nckb_p clk_b clk vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nckb_n clk_b clk vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Ncki_p clk_i clk_b vdd vdd pmos_lvt nfin=24 adej={24*ja} pdej={24*jp} asej={24*ja} psej={24*jp}
+Ncki_n clk_i clk_b vss vss nmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
 * StrongARM core
-Ntail tail clk_i vss vss nmos_lvt nfin=96
-Nin_p xp inp tail vss nmos_lvt nfin=128
-Nin_n xn inn tail vss nmos_lvt nfin=128
-Nlat_p sp sn xp vss nmos_lvt nfin=32
-Nlat_n sn sp xn vss nmos_lvt nfin=32
-Nplat_p sp sn vdd vdd pmos_lvt nfin=24
-Nplat_n sn sp vdd vdd pmos_lvt nfin=24
-Nppre_sp sp clk_i vdd vdd pmos_lvt nfin=8
-Nppre_sn sn clk_i vdd vdd pmos_lvt nfin=8
-Nppre_xp xp clk_i vdd vdd pmos_lvt nfin=8
-Nppre_xn xn clk_i vdd vdd pmos_lvt nfin=8
+Ntail tail clk_i vss vss nmos_lvt nfin=96 adej={2/3*96*ja} pdej={2/3*96*jp} asej={96*ja} psej={96*jp}
+Nin_p xp inp tail vss nmos_lvt nfin=128 adej={0.5*128*ja} pdej={0.5*128*jp} asej={2/3*128*ja} psej={2/3*128*jp}
+Nin_n xn inn tail vss nmos_lvt nfin=128 adej={0.5*128*ja} pdej={0.5*128*jp} asej={2/3*128*ja} psej={2/3*128*jp}
+Nlat_p sp sn xp vss nmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={0.5*32*ja} psej={0.5*32*jp}
+Nlat_n sn sp xn vss nmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={0.5*32*ja} psej={0.5*32*jp}
+Nplat_p sp sn vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nplat_n sn sp vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nppre_sp sp clk_i vdd vdd pmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
+Nppre_sn sn clk_i vdd vdd pmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
+Nppre_xp xp clk_i vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nppre_xn xn clk_i vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 * buffers: each StrongARM output sees one inverter whatever the latch holds
-Nbs_p set sp vdd vdd pmos_lvt nfin=2
-Nbs_n set sp vss vss nmos_lvt nfin=2
-Nbr_p rst sn vdd vdd pmos_lvt nfin=2
-Nbr_n rst sn vss vss nmos_lvt nfin=2
+Nbs_p set sp vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nbs_n set sp vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nbr_p rst sn vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nbr_n rst sn vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * NOR2 set-reset latch: q = nor(rst, qb), qb = nor(set, q)
-Nq_pa q_m rst vdd vdd pmos_lvt nfin=4
-Nq_pb q qb q_m vdd pmos_lvt nfin=4
-Nq_na q rst vss vss nmos_lvt nfin=2
-Nq_nb q qb vss vss nmos_lvt nfin=2
-Nqb_pa qb_m set vdd vdd pmos_lvt nfin=4
-Nqb_pb qb q qb_m vdd pmos_lvt nfin=4
-Nqb_na qb set vss vss nmos_lvt nfin=2
-Nqb_nb qb q vss vss nmos_lvt nfin=2
+Nq_pa q_m rst vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nq_pb q qb q_m vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={0.5*4*ja} psej={0.5*4*jp}
+Nq_na q rst vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nq_nb q qb vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nqb_pa qb_m set vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nqb_pb qb q qb_m vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={0.5*4*ja} psej={0.5*4*jp}
+Nqb_na qb set vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nqb_nb qb q vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * wire load on every local net
 Cw_clk_b clk_b 0 {cwire}
 Cw_clk_i clk_i 0 {cwire}

@@ -112,6 +112,10 @@
 * Wire load: every net made here (code nets, vss_ld, stage nodes, unit nets, split and gate nodes)
 * carries C... net 0 {cwire}. No ideal R or C in this block: the loads are transistor gates, so the
 * ideal capacitor spread does not widen the spread of the step between corners.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: the step is not uniform (the units on even nodes weigh differently from those on odd
 * nodes, and the carries into bits 3 and 4 move load along the line); out's and outb's ranges differ
 * by a few ps, so their skew grows with the code (delay bench). The line keeps toggling while en = 0
@@ -120,153 +124,156 @@
 * Benches: bench/delay.sp (one transient over all 64 codes; both outputs' step, monotonicity, range,
 * code-0 delay, skew and duty; one line a code in the log); bench/blocks/strobe_delay_en.sp (en).
 .subckt strobe_delay in c0 c1 c2 c3 c4 c5 out outb en vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * code buffers: cb<k> = not c<k> (pmos switch gates, keeper gates), ct<k> = c<k> (nmos switch gates)
-Ncb0_p cb0 c0 vdd vdd pmos_lvt nfin=2
-Ncb0_n cb0 c0 vss vss nmos_lvt nfin=2
-Nct0_p ct0 cb0 vdd vdd pmos_lvt nfin=2
-Nct0_n ct0 cb0 vss vss nmos_lvt nfin=2
-Ncb1_p cb1 c1 vdd vdd pmos_lvt nfin=2
-Ncb1_n cb1 c1 vss vss nmos_lvt nfin=2
-Nct1_p ct1 cb1 vdd vdd pmos_lvt nfin=2
-Nct1_n ct1 cb1 vss vss nmos_lvt nfin=2
-Ncb2_p cb2 c2 vdd vdd pmos_lvt nfin=2
-Ncb2_n cb2 c2 vss vss nmos_lvt nfin=2
-Nct2_p ct2 cb2 vdd vdd pmos_lvt nfin=2
-Nct2_n ct2 cb2 vss vss nmos_lvt nfin=2
-Ncb3_p cb3 c3 vdd vdd pmos_lvt nfin=4
-Ncb3_n cb3 c3 vss vss nmos_lvt nfin=4
-Nct3_p ct3 cb3 vdd vdd pmos_lvt nfin=2
-Nct3_n ct3 cb3 vss vss nmos_lvt nfin=2
-Ncb4_p cb4 c4 vdd vdd pmos_lvt nfin=8
-Ncb4_n cb4 c4 vss vss nmos_lvt nfin=8
-Nct4_p ct4 cb4 vdd vdd pmos_lvt nfin=4
-Nct4_n ct4 cb4 vss vss nmos_lvt nfin=4
-Ncb5_p cb5 c5 vdd vdd pmos_lvt nfin=16
-Ncb5_n cb5 c5 vss vss nmos_lvt nfin=16
-Nct5_p ct5 cb5 vdd vdd pmos_lvt nfin=8
-Nct5_n ct5 cb5 vss vss nmos_lvt nfin=8
+Ncb0_p cb0 c0 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb0_n cb0 c0 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct0_p ct0 cb0 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct0_n ct0 cb0 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb1_p cb1 c1 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb1_n cb1 c1 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct1_p ct1 cb1 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct1_n ct1 cb1 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb2_p cb2 c2 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb2_n cb2 c2 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct2_p ct2 cb2 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct2_n ct2 cb2 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb3_p cb3 c3 vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Ncb3_n cb3 c3 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nct3_p ct3 cb3 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nct3_n ct3 cb3 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Ncb4_p cb4 c4 vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Ncb4_n cb4 c4 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nct4_p ct4 cb4 vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nct4_n ct4 cb4 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Ncb5_p cb5 c5 vdd vdd pmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
+Ncb5_n cb5 c5 vss vss nmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
+Nct5_p ct5 cb5 vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nct5_n ct5 cb5 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 * the load gates' drain rail: vss through one always-on device, so that no load has drain and source on one net
-Ntie vss_ld vdd vss vss nmos_lvt nfin=8
+Ntie vss_ld vdd vss vss nmos_lvt nfin=8 adej={0.5263*8*ja} pdej={0.5263*8*jp} asej={8*ja} psej={8*jp}
 * input inverter: the strobe pin sees one 4/4-fin gate
-Ni_p n0 in vdd vdd pmos_lvt nfin=4
-Ni_n n0 in vss vss nmos_lvt nfin=4
+Ni_p n0 in vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Ni_n n0 in vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 * 8 delay stages: inverter s drives node n<s>
-Ns1_p n1 n0 vdd vdd pmos_lvt nfin=12
-Ns1_n n1 n0 vss vss nmos_lvt nfin=12
-Ns2_p n2 n1 vdd vdd pmos_lvt nfin=12
-Ns2_n n2 n1 vss vss nmos_lvt nfin=12
-Ns3_p n3 n2 vdd vdd pmos_lvt nfin=12
-Ns3_n n3 n2 vss vss nmos_lvt nfin=12
-Ns4_p n4 n3 vdd vdd pmos_lvt nfin=12
-Ns4_n n4 n3 vss vss nmos_lvt nfin=12
-Ns5_p n5 n4 vdd vdd pmos_lvt nfin=12
-Ns5_n n5 n4 vss vss nmos_lvt nfin=12
-Ns6_p n6 n5 vdd vdd pmos_lvt nfin=12
-Ns6_n n6 n5 vss vss nmos_lvt nfin=12
-Ns7_p n7 n6 vdd vdd pmos_lvt nfin=12
-Ns7_n n7 n6 vss vss nmos_lvt nfin=12
-Ns8_p n8 n7 vdd vdd pmos_lvt nfin=12
-Ns8_n n8 n7 vss vss nmos_lvt nfin=12
+Ns1_p n1 n0 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns1_n n1 n0 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns2_p n2 n1 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns2_n n2 n1 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns3_p n3 n2 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns3_n n3 n2 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns4_p n4 n3 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns4_n n4 n3 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns5_p n5 n4 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns5_n n5 n4 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns6_p n6 n5 vdd vdd pmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns6_n n6 n5 vss vss nmos_lvt nfin=12 adej={2/3*12*ja} pdej={2/3*12*jp} asej={12*ja} psej={12*jp}
+Ns7_p n7 n6 vdd vdd pmos_lvt nfin=12 adej={0.5*12*ja} pdej={0.5*12*jp} asej={12*ja} psej={12*jp}
+Ns7_n n7 n6 vss vss nmos_lvt nfin=12 adej={0.5*12*ja} pdej={0.5*12*jp} asej={12*ja} psej={12*jp}
+Ns8_p n8 n7 vdd vdd pmos_lvt nfin=12 adej={0.6*12*ja} pdej={0.6*12*jp} asej={12*ja} psej={12*jp}
+Ns8_n n8 n7 vss vss nmos_lvt nfin=12 adej={0.6*12*ja} pdej={0.6*12*jp} asej={12*ja} psej={12*jp}
 * switched loads: one net u<k>_<s> for bit k on stage s, m units (nfin = m x 5 per switch device, m x 36 load)
 *   switch (TG, gates ct<k> / cb<k>) from n<s> to u<k>_<s>; load gate (nmos, channel from vss_ld to vss);
 *   keeper (gate cb<k>) holds u<k>_<s> at vss while the bit is 0
 * bit 0: 1 unit
-Nt0_8_n n8 ct0 u0_8 vss nmos_lvt nfin=5
-Nt0_8_p n8 cb0 u0_8 vdd pmos_lvt nfin=5
-Ng0_8 vss_ld u0_8 vss vss nmos_lvt nfin=36
-Nk0_8 u0_8 cb0 vss vss nmos_lvt nfin=1
+Nt0_8_n n8 ct0 u0_8 vss nmos_lvt nfin=5 adej={0.6*5*ja} pdej={0.6*5*jp} asej={0.5*5*ja} psej={0.5*5*jp}
+Nt0_8_p n8 cb0 u0_8 vdd pmos_lvt nfin=5 adej={0.6*5*ja} pdej={0.6*5*jp} asej={5*ja} psej={5*jp}
+Ng0_8 vss_ld u0_8 vss vss nmos_lvt nfin=36 adej={0.5263*36*ja} pdej={0.5263*36*jp} asej={36*ja} psej={36*jp}
+Nk0_8 u0_8 cb0 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * bit 1: 2 units
-Nt1_7_n n7 ct1 u1_7 vss nmos_lvt nfin=10
-Nt1_7_p n7 cb1 u1_7 vdd pmos_lvt nfin=10
-Ng1_7 vss_ld u1_7 vss vss nmos_lvt nfin=72
-Nk1_7 u1_7 cb1 vss vss nmos_lvt nfin=1
+Nt1_7_n n7 ct1 u1_7 vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={0.5*10*ja} psej={0.5*10*jp}
+Nt1_7_p n7 cb1 u1_7 vdd pmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
+Ng1_7 vss_ld u1_7 vss vss nmos_lvt nfin=72 adej={0.5263*72*ja} pdej={0.5263*72*jp} asej={72*ja} psej={72*jp}
+Nk1_7 u1_7 cb1 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * bit 2: 4 units
-Nt2_7_n n7 ct2 u2_7 vss nmos_lvt nfin=10
-Nt2_7_p n7 cb2 u2_7 vdd pmos_lvt nfin=10
-Ng2_7 vss_ld u2_7 vss vss nmos_lvt nfin=72
-Nk2_7 u2_7 cb2 vss vss nmos_lvt nfin=1
-Nt2_8_n n8 ct2 u2_8 vss nmos_lvt nfin=10
-Nt2_8_p n8 cb2 u2_8 vdd pmos_lvt nfin=10
-Ng2_8 vss_ld u2_8 vss vss nmos_lvt nfin=72
-Nk2_8 u2_8 cb2 vss vss nmos_lvt nfin=1
+Nt2_7_n n7 ct2 u2_7 vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={0.5*10*ja} psej={0.5*10*jp}
+Nt2_7_p n7 cb2 u2_7 vdd pmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
+Ng2_7 vss_ld u2_7 vss vss nmos_lvt nfin=72 adej={0.5263*72*ja} pdej={0.5263*72*jp} asej={72*ja} psej={72*jp}
+Nk2_7 u2_7 cb2 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt2_8_n n8 ct2 u2_8 vss nmos_lvt nfin=10 adej={0.6*10*ja} pdej={0.6*10*jp} asej={0.5*10*ja} psej={0.5*10*jp}
+Nt2_8_p n8 cb2 u2_8 vdd pmos_lvt nfin=10 adej={0.6*10*ja} pdej={0.6*10*jp} asej={10*ja} psej={10*jp}
+Ng2_8 vss_ld u2_8 vss vss nmos_lvt nfin=72 adej={0.5263*72*ja} pdej={0.5263*72*jp} asej={72*ja} psej={72*jp}
+Nk2_8 u2_8 cb2 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * bit 3: 8 units
-Nt3_5_n n5 ct3 u3_5 vss nmos_lvt nfin=20
-Nt3_5_p n5 cb3 u3_5 vdd pmos_lvt nfin=20
-Ng3_5 vss_ld u3_5 vss vss nmos_lvt nfin=144
-Nk3_5 u3_5 cb3 vss vss nmos_lvt nfin=1
-Nt3_6_n n6 ct3 u3_6 vss nmos_lvt nfin=20
-Nt3_6_p n6 cb3 u3_6 vdd pmos_lvt nfin=20
-Ng3_6 vss_ld u3_6 vss vss nmos_lvt nfin=144
-Nk3_6 u3_6 cb3 vss vss nmos_lvt nfin=1
+Nt3_5_n n5 ct3 u3_5 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt3_5_p n5 cb3 u3_5 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng3_5 vss_ld u3_5 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk3_5 u3_5 cb3 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt3_6_n n6 ct3 u3_6 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt3_6_p n6 cb3 u3_6 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng3_6 vss_ld u3_6 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk3_6 u3_6 cb3 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * bit 4: 16 units
-Nt4_1_n n1 ct4 u4_1 vss nmos_lvt nfin=20
-Nt4_1_p n1 cb4 u4_1 vdd pmos_lvt nfin=20
-Ng4_1 vss_ld u4_1 vss vss nmos_lvt nfin=144
-Nk4_1 u4_1 cb4 vss vss nmos_lvt nfin=1
-Nt4_2_n n2 ct4 u4_2 vss nmos_lvt nfin=20
-Nt4_2_p n2 cb4 u4_2 vdd pmos_lvt nfin=20
-Ng4_2 vss_ld u4_2 vss vss nmos_lvt nfin=144
-Nk4_2 u4_2 cb4 vss vss nmos_lvt nfin=1
-Nt4_3_n n3 ct4 u4_3 vss nmos_lvt nfin=20
-Nt4_3_p n3 cb4 u4_3 vdd pmos_lvt nfin=20
-Ng4_3 vss_ld u4_3 vss vss nmos_lvt nfin=144
-Nk4_3 u4_3 cb4 vss vss nmos_lvt nfin=1
-Nt4_4_n n4 ct4 u4_4 vss nmos_lvt nfin=20
-Nt4_4_p n4 cb4 u4_4 vdd pmos_lvt nfin=20
-Ng4_4 vss_ld u4_4 vss vss nmos_lvt nfin=144
-Nk4_4 u4_4 cb4 vss vss nmos_lvt nfin=1
+Nt4_1_n n1 ct4 u4_1 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt4_1_p n1 cb4 u4_1 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng4_1 vss_ld u4_1 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk4_1 u4_1 cb4 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt4_2_n n2 ct4 u4_2 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt4_2_p n2 cb4 u4_2 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng4_2 vss_ld u4_2 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk4_2 u4_2 cb4 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt4_3_n n3 ct4 u4_3 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt4_3_p n3 cb4 u4_3 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng4_3 vss_ld u4_3 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk4_3 u4_3 cb4 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt4_4_n n4 ct4 u4_4 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt4_4_p n4 cb4 u4_4 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng4_4 vss_ld u4_4 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk4_4 u4_4 cb4 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * bit 5: 32 units
-Nt5_1_n n1 ct5 u5_1 vss nmos_lvt nfin=20
-Nt5_1_p n1 cb5 u5_1 vdd pmos_lvt nfin=20
-Ng5_1 vss_ld u5_1 vss vss nmos_lvt nfin=144
-Nk5_1 u5_1 cb5 vss vss nmos_lvt nfin=1
-Nt5_2_n n2 ct5 u5_2 vss nmos_lvt nfin=20
-Nt5_2_p n2 cb5 u5_2 vdd pmos_lvt nfin=20
-Ng5_2 vss_ld u5_2 vss vss nmos_lvt nfin=144
-Nk5_2 u5_2 cb5 vss vss nmos_lvt nfin=1
-Nt5_3_n n3 ct5 u5_3 vss nmos_lvt nfin=20
-Nt5_3_p n3 cb5 u5_3 vdd pmos_lvt nfin=20
-Ng5_3 vss_ld u5_3 vss vss nmos_lvt nfin=144
-Nk5_3 u5_3 cb5 vss vss nmos_lvt nfin=1
-Nt5_4_n n4 ct5 u5_4 vss nmos_lvt nfin=20
-Nt5_4_p n4 cb5 u5_4 vdd pmos_lvt nfin=20
-Ng5_4 vss_ld u5_4 vss vss nmos_lvt nfin=144
-Nk5_4 u5_4 cb5 vss vss nmos_lvt nfin=1
-Nt5_5_n n5 ct5 u5_5 vss nmos_lvt nfin=20
-Nt5_5_p n5 cb5 u5_5 vdd pmos_lvt nfin=20
-Ng5_5 vss_ld u5_5 vss vss nmos_lvt nfin=144
-Nk5_5 u5_5 cb5 vss vss nmos_lvt nfin=1
-Nt5_6_n n6 ct5 u5_6 vss nmos_lvt nfin=20
-Nt5_6_p n6 cb5 u5_6 vdd pmos_lvt nfin=20
-Ng5_6 vss_ld u5_6 vss vss nmos_lvt nfin=144
-Nk5_6 u5_6 cb5 vss vss nmos_lvt nfin=1
-Nt5_7_n n7 ct5 u5_7 vss nmos_lvt nfin=20
-Nt5_7_p n7 cb5 u5_7 vdd pmos_lvt nfin=20
-Ng5_7 vss_ld u5_7 vss vss nmos_lvt nfin=144
-Nk5_7 u5_7 cb5 vss vss nmos_lvt nfin=1
-Nt5_8_n n8 ct5 u5_8 vss nmos_lvt nfin=20
-Nt5_8_p n8 cb5 u5_8 vdd pmos_lvt nfin=20
-Ng5_8 vss_ld u5_8 vss vss nmos_lvt nfin=144
-Nk5_8 u5_8 cb5 vss vss nmos_lvt nfin=1
+Nt5_1_n n1 ct5 u5_1 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_1_p n1 cb5 u5_1 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_1 vss_ld u5_1 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_1 u5_1 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_2_n n2 ct5 u5_2 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_2_p n2 cb5 u5_2 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_2 vss_ld u5_2 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_2 u5_2 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_3_n n3 ct5 u5_3 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_3_p n3 cb5 u5_3 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_3 vss_ld u5_3 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_3 u5_3 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_4_n n4 ct5 u5_4 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_4_p n4 cb5 u5_4 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_4 vss_ld u5_4 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_4 u5_4 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_5_n n5 ct5 u5_5 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_5_p n5 cb5 u5_5 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_5 vss_ld u5_5 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_5 u5_5 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_6_n n6 ct5 u5_6 vss nmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_6_p n6 cb5 u5_6 vdd pmos_lvt nfin=20 adej={2/3*20*ja} pdej={2/3*20*jp} asej={20*ja} psej={20*jp}
+Ng5_6 vss_ld u5_6 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_6 u5_6 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_7_n n7 ct5 u5_7 vss nmos_lvt nfin=20 adej={0.5*20*ja} pdej={0.5*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_7_p n7 cb5 u5_7 vdd pmos_lvt nfin=20 adej={0.5*20*ja} pdej={0.5*20*jp} asej={20*ja} psej={20*jp}
+Ng5_7 vss_ld u5_7 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_7 u5_7 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nt5_8_n n8 ct5 u5_8 vss nmos_lvt nfin=20 adej={0.6*20*ja} pdej={0.6*20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nt5_8_p n8 cb5 u5_8 vdd pmos_lvt nfin=20 adej={0.6*20*ja} pdej={0.6*20*jp} asej={20*ja} psej={20*jp}
+Ng5_8 vss_ld u5_8 vss vss nmos_lvt nfin=144 adej={0.5263*144*ja} pdej={0.5263*144*jp} asej={144*ja} psej={144*jp}
+Nk5_8 u5_8 cb5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * output split: a1 = not n8 (inverter), b1 = n8 (always-on TG, about one inverter's delay)
-Na1_p a1 n8 vdd vdd pmos_lvt nfin=4
-Na1_n a1 n8 vss vss nmos_lvt nfin=4
-Nb1_n n8 vdd b1 vss nmos_lvt nfin=4
-Nb1_p n8 vss b1 vdd pmos_lvt nfin=4
+Na1_p a1 n8 vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Na1_n a1 n8 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nb1_n n8 vdd b1 vss nmos_lvt nfin=4 adej={0.6*4*ja} pdej={0.6*4*jp} asej={4*ja} psej={4*jp}
+Nb1_p n8 vss b1 vdd pmos_lvt nfin=4 adej={0.6*4*ja} pdej={0.6*4*jp} asej={4*ja} psej={4*jp}
 * gating: a2 = nand(a1, en), b2 = nand(b1, en); en = 0 holds a2 and b2 high, so out and outb low
-Na2_pa a2 a1 vdd vdd pmos_lvt nfin=4
-Na2_pe a2 en vdd vdd pmos_lvt nfin=4
-Na2_na a2 a1 a2x vss nmos_lvt nfin=8
-Na2_ne a2x en vss vss nmos_lvt nfin=8
-Nb2_pa b2 b1 vdd vdd pmos_lvt nfin=4
-Nb2_pe b2 en vdd vdd pmos_lvt nfin=4
-Nb2_na b2 b1 b2x vss nmos_lvt nfin=8
-Nb2_ne b2x en vss vss nmos_lvt nfin=8
+Na2_pa a2 a1 vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Na2_pe a2 en vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Na2_na a2 a1 a2x vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={0.5*8*ja} psej={0.5*8*jp}
+Na2_ne a2x en vss vss nmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
+Nb2_pa b2 b1 vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nb2_pe b2 en vdd vdd pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nb2_na b2 b1 b2x vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={0.5*8*ja} psej={0.5*8*jp}
+Nb2_ne b2x en vss vss nmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
 * output drivers: out = not a2 (follows in), outb = not b2 (its complement)
-Nout_p out a2 vdd vdd pmos_lvt nfin=8
-Nout_n out a2 vss vss nmos_lvt nfin=8
-Noutb_p outb b2 vdd vdd pmos_lvt nfin=8
-Noutb_n outb b2 vss vss nmos_lvt nfin=8
+Nout_p out a2 vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nout_n out a2 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Noutb_p outb b2 vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Noutb_n outb b2 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 * wire load on every local net
 Cw_cb0 cb0 vss {cwire}
 Cw_cb1 cb1 vss {cwire}

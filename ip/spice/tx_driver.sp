@@ -65,6 +65,10 @@
 *   Nn_s2              | 16, 1   | NOR2 tsel, ten input   | pulls tsel down as soon as tx_en rises: the termination turns off before the pull-downs can turn on
 *
 * Wire load: C... net 0 {cwire} on every net made here; the legs load their own nets.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Cells: the legs are the leaf cells tx_leg_pu and tx_leg_pd (their own files); a deck includes this file.
 * Device count: 18 here, 12 in each pull-up leg and 8 in each pull-down leg: 138 in all.
 * Known limits: pre-layout; no slew-rate control; legs are binary, so a code step near 40 ohm is about
@@ -77,30 +81,33 @@
 
 .subckt tx_driver din tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * tx_en buffers: ten_b = NOT tx_en, ten = tx_en
-Np_t1 ten_b tx_en vdd vdd pmos_lvt nfin=2
-Nn_t1 ten_b tx_en vss vss nmos_lvt nfin=2
-Np_t2 ten ten_b vdd vdd pmos_lvt nfin=4
-Nn_t2 ten ten_b vss vss nmos_lvt nfin=4
+Np_t1 ten_b tx_en vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_t1 ten_b tx_en vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_t2 ten ten_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nn_t2 ten ten_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 * pull-up phase: upd = din AND ten (NAND2 then inverter; the inverter's strong nmos turns the
 * pull-up off fast)
-Np_u1 up_b din vdd vdd pmos_lvt nfin=16
-Np_u2 up_b ten vdd vdd pmos_lvt nfin=16
-Nn_u1 up_b din xu vss nmos_lvt nfin=20
-Nn_u2 xu ten vss vss nmos_lvt nfin=20
-Np_u3 upd up_b vdd vdd pmos_lvt nfin=40
-Nn_u3 upd up_b vss vss nmos_lvt nfin=120
+Np_u1 up_b din vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Np_u2 up_b ten vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Nn_u1 up_b din xu vss nmos_lvt nfin=20 adej={20*ja} pdej={20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
+Nn_u2 xu ten vss vss nmos_lvt nfin=20 adej={0.5*20*ja} pdej={0.5*20*jp} asej={20*ja} psej={20*jp}
+Np_u3 upd up_b vdd vdd pmos_lvt nfin=40 adej={40*ja} pdej={40*jp} asej={40*ja} psej={40*jp}
+Nn_u3 upd up_b vss vss nmos_lvt nfin=120 adej={120*ja} pdej={120*jp} asej={120*ja} psej={120*jp}
 * pull-down phase: dnd = NOR(din, ten_b) = NOT din AND tx_en
-Np_d1 xd ten_b vdd vdd pmos_lvt nfin=30
-Np_d2 dnd din xd vdd pmos_lvt nfin=30
-Nn_d1 dnd din vss vss nmos_lvt nfin=10
-Nn_d2 dnd ten_b vss vss nmos_lvt nfin=10
+Np_d1 xd ten_b vdd vdd pmos_lvt nfin=30 adej={0.5*30*ja} pdej={0.5*30*jp} asej={30*ja} psej={30*jp}
+Np_d2 dnd din xd vdd pmos_lvt nfin=30 adej={30*ja} pdej={30*jp} asej={0.5*30*ja} psej={0.5*30*jp}
+Nn_d1 dnd din vss vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
+Nn_d2 dnd ten_b vss vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
 * termination select, interlocked: tsel = NOR(ten, dnd) = NOT tx_en AND NOT dnd, so it rises only
 * after the pull-down phase has fallen
-Np_s1 xs ten vdd vdd pmos_lvt nfin=24
-Np_s2 tsel dnd xs vdd pmos_lvt nfin=12
-Nn_s1 tsel dnd vss vss nmos_lvt nfin=2
-Nn_s2 tsel ten vss vss nmos_lvt nfin=16
+Np_s1 xs ten vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Np_s2 tsel dnd xs vdd pmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={0.5*12*ja} psej={0.5*12*jp}
+Nn_s1 tsel dnd vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_s2 tsel ten vss vss nmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
 * pull-up legs (drive and termination)
 xpu0 upd pu0 tsel tpu0 pad vddq vdd vss tx_leg_pu w=1
 xpu1 upd pu1 tsel tpu1 pad vddq vdd vss tx_leg_pu w=2

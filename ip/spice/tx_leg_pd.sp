@@ -38,22 +38,29 @@
 *   Npi       | 2w, 1   | inverter pmos        | weak on purpose: slow rise of on (switch on)
 *
 * Wire load: C... net 0 {cwire} on every net made here (on_b, on, sw, na). The resistor carries {rspread}.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: pre-layout; no slew-rate control; the resistor is ideal.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
 * bench/term.sp (termination settling, crowbar current at the turnaround).
 
 .subckt tx_leg_pd dnd pd pad vdd vss params: w=1 r1x=1000
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * code gate: on_b = NAND(dnd, pd); dnd nearest the output
-Npa1 on_b dnd vdd vdd pmos_lvt nfin={2*w}
-Npa2 on_b pd vdd vdd pmos_lvt nfin={2*w}
-Nna1 on_b dnd na vss nmos_lvt nfin={2*w}
-Nna2 na pd vss vss nmos_lvt nfin={2*w}
+Npa1 on_b dnd vdd vdd pmos_lvt nfin={2*w} adej={0.5*(2*w)*ja} pdej={0.5*(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
+Npa2 on_b pd vdd vdd pmos_lvt nfin={2*w} adej={0.5*(2*w)*ja} pdej={0.5*(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
+Nna1 on_b dnd na vss nmos_lvt nfin={2*w} adej={(2*w)*ja} pdej={(2*w)*jp} asej={0.5*(2*w)*ja} psej={0.5*(2*w)*jp}
+Nna2 na pd vss vss nmos_lvt nfin={2*w} adej={0.5*(2*w)*ja} pdej={0.5*(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
 * pre-driver inverter to the switch nmos: strong nmos (fast off), weak pmos (slow on)
-Npi on on_b vdd vdd pmos_lvt nfin={2*w}
-Nni on on_b vss vss nmos_lvt nfin={4*w}
+Npi on on_b vdd vdd pmos_lvt nfin={2*w} adej={(2*w)*ja} pdej={(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
+Nni on on_b vss vss nmos_lvt nfin={4*w} adej={(4*w)*ja} pdej={(4*w)*jp} asej={(4*w)*ja} psej={(4*w)*jp}
 * transmission-gate switch at the vss side
-Nsn sw on vss vss nmos_lvt nfin={18*w}
-Nsp sw on_b vss vdd pmos_lvt nfin={6*w}
+Nsn sw on vss vss nmos_lvt nfin={18*w} adej={(18*w)*ja} pdej={(18*w)*jp} asej={(18*w)*ja} psej={(18*w)*jp}
+Nsp sw on_b vss vdd pmos_lvt nfin={6*w} adej={(6*w)*ja} pdej={(6*w)*jp} asej={(6*w)*ja} psej={(6*w)*jp}
 * leg resistor
 R1 sw pad {r1x/w*rspread}
 C1 on_b 0 {cwire}

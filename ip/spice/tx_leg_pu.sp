@@ -43,27 +43,34 @@
 *   Nna, Npa      | 1w, 1   | inverter en        | drives the 6w switch nmos (fan-out 3)
 *
 * Wire load: C... net 0 {cwire} on every net made here. The resistor carries {rspread}.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's phase
 * buffer by 10 w fins a leg.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
 * bench/term.sp (termination settling, crowbar current at the turnaround).
 
 .subckt tx_leg_pu upd pu txen_b tpu pad vddq vdd vss params: w=1 r1x=1000
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * code mux, AOI22: gp_b = NOT((upd AND pu) OR (txen_b AND tpu)); strong pmos (fast off), weak nmos
-Npo3 pa txen_b vdd vdd pmos_lvt nfin={7*w}
-Npo4 pa tpu vdd vdd pmos_lvt nfin={7*w}
-Npo1 gp_b upd pa vdd pmos_lvt nfin={7*w}
-Npo2 gp_b pu pa vdd pmos_lvt nfin={7*w}
-Nno1 gp_b upd na1 vss nmos_lvt nfin={3*w}
-Nno2 na1 pu vss vss nmos_lvt nfin={3*w}
-Nno3 gp_b txen_b na2 vss nmos_lvt nfin={3*w}
-Nno4 na2 tpu vss vss nmos_lvt nfin={3*w}
+Npo3 pa txen_b vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={(7*w)*ja} psej={(7*w)*jp}
+Npo4 pa tpu vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={(7*w)*ja} psej={(7*w)*jp}
+Npo1 gp_b upd pa vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={0.5*(7*w)*ja} psej={0.5*(7*w)*jp}
+Npo2 gp_b pu pa vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={0.5*(7*w)*ja} psej={0.5*(7*w)*jp}
+Nno1 gp_b upd na1 vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={0.5*(3*w)*ja} psej={0.5*(3*w)*jp}
+Nno2 na1 pu vss vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
+Nno3 gp_b txen_b na2 vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={0.5*(3*w)*ja} psej={0.5*(3*w)*jp}
+Nno4 na2 tpu vss vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
 * inverter to the switch nmos
-Npa en gp_b vdd vdd pmos_lvt nfin={1*w}
-Nna en gp_b vss vss nmos_lvt nfin={1*w}
+Npa en gp_b vdd vdd pmos_lvt nfin={1*w} adej={(1*w)*ja} pdej={(1*w)*jp} asej={(1*w)*ja} psej={(1*w)*jp}
+Nna en gp_b vss vss nmos_lvt nfin={1*w} adej={(1*w)*ja} pdej={(1*w)*jp} asej={(1*w)*ja} psej={(1*w)*jp}
 * transmission-gate switch at the vddq side
-Nsp sw gp_b vddq vddq pmos_lvt nfin={24*w}
-Nsn sw en vddq vss nmos_lvt nfin={6*w}
+Nsp sw gp_b vddq vddq pmos_lvt nfin={24*w} adej={(24*w)*ja} pdej={(24*w)*jp} asej={(24*w)*ja} psej={(24*w)*jp}
+Nsn sw en vddq vss nmos_lvt nfin={6*w} adej={(6*w)*ja} pdej={(6*w)*jp} asej={(6*w)*ja} psej={(6*w)*jp}
 * leg resistor
 R1 sw pad {r1x/w*rspread}
 C1 pa 0 {cwire}

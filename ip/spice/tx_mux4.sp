@@ -47,6 +47,10 @@
 *   Nn_o3, Np_o3        | 8, 1    | output stage 3       | drives din of tx_driver (76 fins plus wire)
 *
 * Wire load: C... net 0 {cwire} on every net made here.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Device count: 62.
 * Known limits: pre-layout; the windows' edges come from the buffered clocks, so skew between the
 * phases inside the cell or at its inputs moves the bit boundaries; mx floats for a few ps between
@@ -55,79 +59,82 @@
 * edges, bit check at 8 Gb/s into tx_driver).
 
 .subckt tx_mux4 d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 
 * clock buffers
-Np_c0a c0_b ck0 vdd vdd pmos_lvt nfin=2
-Nn_c0a c0_b ck0 vss vss nmos_lvt nfin=2
-Np_c0b c0 c0_b vdd vdd pmos_lvt nfin=2
-Nn_c0b c0 c0_b vss vss nmos_lvt nfin=3
-Np_c1a c90_b ck90 vdd vdd pmos_lvt nfin=2
-Nn_c1a c90_b ck90 vss vss nmos_lvt nfin=2
-Np_c1b c90 c90_b vdd vdd pmos_lvt nfin=2
-Nn_c1b c90 c90_b vss vss nmos_lvt nfin=3
-Np_c2a c180_b ck180 vdd vdd pmos_lvt nfin=2
-Nn_c2a c180_b ck180 vss vss nmos_lvt nfin=2
-Np_c2b c180 c180_b vdd vdd pmos_lvt nfin=2
-Nn_c2b c180 c180_b vss vss nmos_lvt nfin=3
-Np_c3a c270_b ck270 vdd vdd pmos_lvt nfin=2
-Nn_c3a c270_b ck270 vss vss nmos_lvt nfin=2
-Np_c3b c270 c270_b vdd vdd pmos_lvt nfin=2
-Nn_c3b c270 c270_b vss vss nmos_lvt nfin=3
+Np_c0a c0_b ck0 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c0a c0_b ck0 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_c0b c0 c0_b vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c0b c0 c0_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_c1a c90_b ck90 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c1a c90_b ck90 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_c1b c90 c90_b vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c1b c90 c90_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_c2a c180_b ck180 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c2a c180_b ck180 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_c2b c180 c180_b vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c2b c180 c180_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_c3a c270_b ck270 vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c3a c270_b ck270 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_c3b c270 c270_b vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c3b c270 c270_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
 
 * window gates, rising edges only: window k opens when phase k rises and closes when the next phase
 * rises: sel_k_b = NAND(c_k, c_(k+90)_b), sel_k = INV(sel_k_b)
-Np_s0a sel0_b c0 vdd vdd pmos_lvt nfin=2
-Np_s0b sel0_b c90_b vdd vdd pmos_lvt nfin=2
-Nn_s0a sel0_b c0 xs0 vss nmos_lvt nfin=1
-Nn_s0b xs0 c90_b vss vss nmos_lvt nfin=1
-Np_s1a sel1_b c90 vdd vdd pmos_lvt nfin=2
-Np_s1b sel1_b c180_b vdd vdd pmos_lvt nfin=2
-Nn_s1a sel1_b c90 xs1 vss nmos_lvt nfin=1
-Nn_s1b xs1 c180_b vss vss nmos_lvt nfin=1
-Np_s2a sel2_b c180 vdd vdd pmos_lvt nfin=2
-Np_s2b sel2_b c270_b vdd vdd pmos_lvt nfin=2
-Nn_s2a sel2_b c180 xs2 vss nmos_lvt nfin=1
-Nn_s2b xs2 c270_b vss vss nmos_lvt nfin=1
-Np_s3a sel3_b c270 vdd vdd pmos_lvt nfin=2
-Np_s3b sel3_b c0_b vdd vdd pmos_lvt nfin=2
-Nn_s3a sel3_b c270 xs3 vss nmos_lvt nfin=1
-Nn_s3b xs3 c0_b vss vss nmos_lvt nfin=1
-Np_i0 sel0 sel0_b vdd vdd pmos_lvt nfin=1
-Nn_i0 sel0 sel0_b vss vss nmos_lvt nfin=3
-Np_i1 sel1 sel1_b vdd vdd pmos_lvt nfin=1
-Nn_i1 sel1 sel1_b vss vss nmos_lvt nfin=3
-Np_i2 sel2 sel2_b vdd vdd pmos_lvt nfin=1
-Nn_i2 sel2 sel2_b vss vss nmos_lvt nfin=3
-Np_i3 sel3 sel3_b vdd vdd pmos_lvt nfin=1
-Nn_i3 sel3 sel3_b vss vss nmos_lvt nfin=3
+Np_s0a sel0_b c0 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_s0b sel0_b c90_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_s0a sel0_b c0 xs0 vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nn_s0b xs0 c90_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Np_s1a sel1_b c90 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_s1b sel1_b c180_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_s1a sel1_b c90 xs1 vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nn_s1b xs1 c180_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Np_s2a sel2_b c180 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_s2b sel2_b c270_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_s2a sel2_b c180 xs2 vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nn_s2b xs2 c270_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Np_s3a sel3_b c270 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_s3b sel3_b c0_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_s3a sel3_b c270 xs3 vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nn_s3b xs3 c0_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Np_i0 sel0 sel0_b vdd vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nn_i0 sel0 sel0_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_i1 sel1 sel1_b vdd vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nn_i1 sel1 sel1_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_i2 sel2 sel2_b vdd vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nn_i2 sel2 sel2_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Np_i3 sel3 sel3_b vdd vdd pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nn_i3 sel3 sel3_b vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
 
 * data inverters
-Np_d0 db0 d0 vdd vdd pmos_lvt nfin=2
-Nn_d0 db0 d0 vss vss nmos_lvt nfin=2
-Np_d1 db1 d1 vdd vdd pmos_lvt nfin=2
-Nn_d1 db1 d1 vss vss nmos_lvt nfin=2
-Np_d2 db2 d2 vdd vdd pmos_lvt nfin=2
-Nn_d2 db2 d2 vss vss nmos_lvt nfin=2
-Np_d3 db3 d3 vdd vdd pmos_lvt nfin=2
-Nn_d3 db3 d3 vss vss nmos_lvt nfin=2
+Np_d0 db0 d0 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_d0 db0 d0 vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_d1 db1 d1 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_d1 db1 d1 vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_d2 db2 d2 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_d2 db2 d2 vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_d3 db3 d3 vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_d3 db3 d3 vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
 
 * transmission gates onto mx
-Nt0n mx sel0 db0 vss nmos_lvt nfin=2
-Nt0p mx sel0_b db0 vdd pmos_lvt nfin=2
-Nt1n mx sel1 db1 vss nmos_lvt nfin=2
-Nt1p mx sel1_b db1 vdd pmos_lvt nfin=2
-Nt2n mx sel2 db2 vss nmos_lvt nfin=2
-Nt2p mx sel2_b db2 vdd pmos_lvt nfin=2
-Nt3n mx sel3 db3 vss nmos_lvt nfin=2
-Nt3p mx sel3_b db3 vdd pmos_lvt nfin=2
+Nt0n mx sel0 db0 vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt0p mx sel0_b db0 vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt1n mx sel1 db1 vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt1p mx sel1_b db1 vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt2n mx sel2 db2 vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt2p mx sel2_b db2 vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt3n mx sel3 db3 vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nt3p mx sel3_b db3 vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
 
 * output buffer: three inverters (mx carries the inverted bit)
-Np_o1 o1 mx vdd vdd pmos_lvt nfin=2
-Nn_o1 o1 mx vss vss nmos_lvt nfin=2
-Np_o2 o2 o1 vdd vdd pmos_lvt nfin=4
-Nn_o2 o2 o1 vss vss nmos_lvt nfin=4
-Np_o3 dout o2 vdd vdd pmos_lvt nfin=8
-Nn_o3 dout o2 vss vss nmos_lvt nfin=8
+Np_o1 o1 mx vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_o1 o1 mx vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_o2 o2 o1 vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nn_o2 o2 o1 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Np_o3 dout o2 vdd vdd pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nn_o3 dout o2 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 
 * wire load on every net made here
 C1 c0_b 0 {cwire}

@@ -108,6 +108,10 @@
 * Wire load: every net made here (taps, tree nodes, decoder nets and the NAND2 stack nodes) carries
 * C... net 0 {cwire}; vref is a port, loaded by the level above. Ideal resistors carry {rspread},
 * the capacitors {cspread}.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: the output resistance depends on the code (tap position and tree), tens of kohm;
 * fine for a gate, not for a resistive load. Code inputs are taken at vddq level (vdd = vddq).
 * The split matches the DC share at one code: away from the trained codes vref's fast share of a
@@ -125,71 +129,74 @@
 * a VDDQ step at code 24: vq_follow_fast, vq_follow_settled, vq_track_mv).
 
 .subckt vref_dac c0 c1 c2 c3 c4 c5 vref vddq vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * code decoders on vddq: pair k = (c[2k+1], c[2k]) gives four active-low selects sk_b0..sk_b3;
 * sk_bj is low when the pair's value is j (NAND2 of the true or complement bits)
 * decoder 0: c0 c1
-Ninv_c0_p c0_b c0 vddq vddq pmos_lvt nfin=1
-Ninv_c0_n c0_b c0 vss vss nmos_lvt nfin=1
-Ninv_c1_p c1_b c1 vddq vddq pmos_lvt nfin=1
-Ninv_c1_n c1_b c1 vss vss nmos_lvt nfin=1
-Nd0_0_pa s0_b0 c0_b vddq vddq pmos_lvt nfin=1
-Nd0_0_pb s0_b0 c1_b vddq vddq pmos_lvt nfin=1
-Nd0_0_na s0_b0 c0_b d0_0_m vss nmos_lvt nfin=1
-Nd0_0_nb d0_0_m c1_b vss vss nmos_lvt nfin=1
-Nd0_1_pa s0_b1 c0 vddq vddq pmos_lvt nfin=1
-Nd0_1_pb s0_b1 c1_b vddq vddq pmos_lvt nfin=1
-Nd0_1_na s0_b1 c0 d0_1_m vss nmos_lvt nfin=1
-Nd0_1_nb d0_1_m c1_b vss vss nmos_lvt nfin=1
-Nd0_2_pa s0_b2 c0_b vddq vddq pmos_lvt nfin=1
-Nd0_2_pb s0_b2 c1 vddq vddq pmos_lvt nfin=1
-Nd0_2_na s0_b2 c0_b d0_2_m vss nmos_lvt nfin=1
-Nd0_2_nb d0_2_m c1 vss vss nmos_lvt nfin=1
-Nd0_3_pa s0_b3 c0 vddq vddq pmos_lvt nfin=1
-Nd0_3_pb s0_b3 c1 vddq vddq pmos_lvt nfin=1
-Nd0_3_na s0_b3 c0 d0_3_m vss nmos_lvt nfin=1
-Nd0_3_nb d0_3_m c1 vss vss nmos_lvt nfin=1
+Ninv_c0_p c0_b c0 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c0_n c0_b c0 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c1_p c1_b c1 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c1_n c1_b c1 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nd0_0_pa s0_b0 c0_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_0_pb s0_b0 c1_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_0_na s0_b0 c0_b d0_0_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd0_0_nb d0_0_m c1_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_1_pa s0_b1 c0 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_1_pb s0_b1 c1_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_1_na s0_b1 c0 d0_1_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd0_1_nb d0_1_m c1_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_2_pa s0_b2 c0_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_2_pb s0_b2 c1 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_2_na s0_b2 c0_b d0_2_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd0_2_nb d0_2_m c1 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_3_pa s0_b3 c0 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_3_pb s0_b3 c1 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd0_3_na s0_b3 c0 d0_3_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd0_3_nb d0_3_m c1 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * decoder 1: c2 c3
-Ninv_c2_p c2_b c2 vddq vddq pmos_lvt nfin=1
-Ninv_c2_n c2_b c2 vss vss nmos_lvt nfin=1
-Ninv_c3_p c3_b c3 vddq vddq pmos_lvt nfin=1
-Ninv_c3_n c3_b c3 vss vss nmos_lvt nfin=1
-Nd1_0_pa s1_b0 c2_b vddq vddq pmos_lvt nfin=1
-Nd1_0_pb s1_b0 c3_b vddq vddq pmos_lvt nfin=1
-Nd1_0_na s1_b0 c2_b d1_0_m vss nmos_lvt nfin=1
-Nd1_0_nb d1_0_m c3_b vss vss nmos_lvt nfin=1
-Nd1_1_pa s1_b1 c2 vddq vddq pmos_lvt nfin=1
-Nd1_1_pb s1_b1 c3_b vddq vddq pmos_lvt nfin=1
-Nd1_1_na s1_b1 c2 d1_1_m vss nmos_lvt nfin=1
-Nd1_1_nb d1_1_m c3_b vss vss nmos_lvt nfin=1
-Nd1_2_pa s1_b2 c2_b vddq vddq pmos_lvt nfin=1
-Nd1_2_pb s1_b2 c3 vddq vddq pmos_lvt nfin=1
-Nd1_2_na s1_b2 c2_b d1_2_m vss nmos_lvt nfin=1
-Nd1_2_nb d1_2_m c3 vss vss nmos_lvt nfin=1
-Nd1_3_pa s1_b3 c2 vddq vddq pmos_lvt nfin=1
-Nd1_3_pb s1_b3 c3 vddq vddq pmos_lvt nfin=1
-Nd1_3_na s1_b3 c2 d1_3_m vss nmos_lvt nfin=1
-Nd1_3_nb d1_3_m c3 vss vss nmos_lvt nfin=1
+Ninv_c2_p c2_b c2 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c2_n c2_b c2 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c3_p c3_b c3 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c3_n c3_b c3 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nd1_0_pa s1_b0 c2_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_0_pb s1_b0 c3_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_0_na s1_b0 c2_b d1_0_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd1_0_nb d1_0_m c3_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_1_pa s1_b1 c2 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_1_pb s1_b1 c3_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_1_na s1_b1 c2 d1_1_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd1_1_nb d1_1_m c3_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_2_pa s1_b2 c2_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_2_pb s1_b2 c3 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_2_na s1_b2 c2_b d1_2_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd1_2_nb d1_2_m c3 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_3_pa s1_b3 c2 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_3_pb s1_b3 c3 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd1_3_na s1_b3 c2 d1_3_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd1_3_nb d1_3_m c3 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * decoder 2: c4 c5
-Ninv_c4_p c4_b c4 vddq vddq pmos_lvt nfin=1
-Ninv_c4_n c4_b c4 vss vss nmos_lvt nfin=1
-Ninv_c5_p c5_b c5 vddq vddq pmos_lvt nfin=1
-Ninv_c5_n c5_b c5 vss vss nmos_lvt nfin=1
-Nd2_0_pa s2_b0 c4_b vddq vddq pmos_lvt nfin=1
-Nd2_0_pb s2_b0 c5_b vddq vddq pmos_lvt nfin=1
-Nd2_0_na s2_b0 c4_b d2_0_m vss nmos_lvt nfin=1
-Nd2_0_nb d2_0_m c5_b vss vss nmos_lvt nfin=1
-Nd2_1_pa s2_b1 c4 vddq vddq pmos_lvt nfin=1
-Nd2_1_pb s2_b1 c5_b vddq vddq pmos_lvt nfin=1
-Nd2_1_na s2_b1 c4 d2_1_m vss nmos_lvt nfin=1
-Nd2_1_nb d2_1_m c5_b vss vss nmos_lvt nfin=1
-Nd2_2_pa s2_b2 c4_b vddq vddq pmos_lvt nfin=1
-Nd2_2_pb s2_b2 c5 vddq vddq pmos_lvt nfin=1
-Nd2_2_na s2_b2 c4_b d2_2_m vss nmos_lvt nfin=1
-Nd2_2_nb d2_2_m c5 vss vss nmos_lvt nfin=1
-Nd2_3_pa s2_b3 c4 vddq vddq pmos_lvt nfin=1
-Nd2_3_pb s2_b3 c5 vddq vddq pmos_lvt nfin=1
-Nd2_3_na s2_b3 c4 d2_3_m vss nmos_lvt nfin=1
-Nd2_3_nb d2_3_m c5 vss vss nmos_lvt nfin=1
+Ninv_c4_p c4_b c4 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c4_n c4_b c4 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c5_p c5_b c5 vddq vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Ninv_c5_n c5_b c5 vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nd2_0_pa s2_b0 c4_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_0_pb s2_b0 c5_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_0_na s2_b0 c4_b d2_0_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd2_0_nb d2_0_m c5_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_1_pa s2_b1 c4 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_1_pb s2_b1 c5_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_1_na s2_b1 c4 d2_1_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd2_1_nb d2_1_m c5_b vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_2_pa s2_b2 c4_b vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_2_pb s2_b2 c5 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_2_na s2_b2 c4_b d2_2_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd2_2_nb d2_2_m c5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_3_pa s2_b3 c4 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_3_pb s2_b3 c5 vddq vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nd2_3_na s2_b3 c4 d2_3_m vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
+Nd2_3_nb d2_3_m c5 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
 * resistor string: 108 units below tap 0, 63 units between taps 0 and 63, 9 units above tap 63
 Rbot vss t0 {21600*rspread}
 Rs0 t0 t1 {200*rspread}
@@ -258,92 +265,92 @@ Rs62 t62 t63 {200*rspread}
 Rtop t63 vddq {1800*rspread}
 * switch tree, three levels of 4:1 pmos switches; a switch conducts while its select is low
 * level 1 (c1 c0): taps 4g..4g+3 to node m1_g
-Nw1_0_0 t0 s0_b0 m1_0 vddq pmos_lvt nfin=2
-Nw1_0_1 t1 s0_b1 m1_0 vddq pmos_lvt nfin=2
-Nw1_0_2 t2 s0_b2 m1_0 vddq pmos_lvt nfin=2
-Nw1_0_3 t3 s0_b3 m1_0 vddq pmos_lvt nfin=2
-Nw1_1_0 t4 s0_b0 m1_1 vddq pmos_lvt nfin=2
-Nw1_1_1 t5 s0_b1 m1_1 vddq pmos_lvt nfin=2
-Nw1_1_2 t6 s0_b2 m1_1 vddq pmos_lvt nfin=2
-Nw1_1_3 t7 s0_b3 m1_1 vddq pmos_lvt nfin=2
-Nw1_2_0 t8 s0_b0 m1_2 vddq pmos_lvt nfin=2
-Nw1_2_1 t9 s0_b1 m1_2 vddq pmos_lvt nfin=2
-Nw1_2_2 t10 s0_b2 m1_2 vddq pmos_lvt nfin=2
-Nw1_2_3 t11 s0_b3 m1_2 vddq pmos_lvt nfin=2
-Nw1_3_0 t12 s0_b0 m1_3 vddq pmos_lvt nfin=2
-Nw1_3_1 t13 s0_b1 m1_3 vddq pmos_lvt nfin=2
-Nw1_3_2 t14 s0_b2 m1_3 vddq pmos_lvt nfin=2
-Nw1_3_3 t15 s0_b3 m1_3 vddq pmos_lvt nfin=2
-Nw1_4_0 t16 s0_b0 m1_4 vddq pmos_lvt nfin=2
-Nw1_4_1 t17 s0_b1 m1_4 vddq pmos_lvt nfin=2
-Nw1_4_2 t18 s0_b2 m1_4 vddq pmos_lvt nfin=2
-Nw1_4_3 t19 s0_b3 m1_4 vddq pmos_lvt nfin=2
-Nw1_5_0 t20 s0_b0 m1_5 vddq pmos_lvt nfin=2
-Nw1_5_1 t21 s0_b1 m1_5 vddq pmos_lvt nfin=2
-Nw1_5_2 t22 s0_b2 m1_5 vddq pmos_lvt nfin=2
-Nw1_5_3 t23 s0_b3 m1_5 vddq pmos_lvt nfin=2
-Nw1_6_0 t24 s0_b0 m1_6 vddq pmos_lvt nfin=2
-Nw1_6_1 t25 s0_b1 m1_6 vddq pmos_lvt nfin=2
-Nw1_6_2 t26 s0_b2 m1_6 vddq pmos_lvt nfin=2
-Nw1_6_3 t27 s0_b3 m1_6 vddq pmos_lvt nfin=2
-Nw1_7_0 t28 s0_b0 m1_7 vddq pmos_lvt nfin=2
-Nw1_7_1 t29 s0_b1 m1_7 vddq pmos_lvt nfin=2
-Nw1_7_2 t30 s0_b2 m1_7 vddq pmos_lvt nfin=2
-Nw1_7_3 t31 s0_b3 m1_7 vddq pmos_lvt nfin=2
-Nw1_8_0 t32 s0_b0 m1_8 vddq pmos_lvt nfin=2
-Nw1_8_1 t33 s0_b1 m1_8 vddq pmos_lvt nfin=2
-Nw1_8_2 t34 s0_b2 m1_8 vddq pmos_lvt nfin=2
-Nw1_8_3 t35 s0_b3 m1_8 vddq pmos_lvt nfin=2
-Nw1_9_0 t36 s0_b0 m1_9 vddq pmos_lvt nfin=2
-Nw1_9_1 t37 s0_b1 m1_9 vddq pmos_lvt nfin=2
-Nw1_9_2 t38 s0_b2 m1_9 vddq pmos_lvt nfin=2
-Nw1_9_3 t39 s0_b3 m1_9 vddq pmos_lvt nfin=2
-Nw1_10_0 t40 s0_b0 m1_10 vddq pmos_lvt nfin=2
-Nw1_10_1 t41 s0_b1 m1_10 vddq pmos_lvt nfin=2
-Nw1_10_2 t42 s0_b2 m1_10 vddq pmos_lvt nfin=2
-Nw1_10_3 t43 s0_b3 m1_10 vddq pmos_lvt nfin=2
-Nw1_11_0 t44 s0_b0 m1_11 vddq pmos_lvt nfin=2
-Nw1_11_1 t45 s0_b1 m1_11 vddq pmos_lvt nfin=2
-Nw1_11_2 t46 s0_b2 m1_11 vddq pmos_lvt nfin=2
-Nw1_11_3 t47 s0_b3 m1_11 vddq pmos_lvt nfin=2
-Nw1_12_0 t48 s0_b0 m1_12 vddq pmos_lvt nfin=2
-Nw1_12_1 t49 s0_b1 m1_12 vddq pmos_lvt nfin=2
-Nw1_12_2 t50 s0_b2 m1_12 vddq pmos_lvt nfin=2
-Nw1_12_3 t51 s0_b3 m1_12 vddq pmos_lvt nfin=2
-Nw1_13_0 t52 s0_b0 m1_13 vddq pmos_lvt nfin=2
-Nw1_13_1 t53 s0_b1 m1_13 vddq pmos_lvt nfin=2
-Nw1_13_2 t54 s0_b2 m1_13 vddq pmos_lvt nfin=2
-Nw1_13_3 t55 s0_b3 m1_13 vddq pmos_lvt nfin=2
-Nw1_14_0 t56 s0_b0 m1_14 vddq pmos_lvt nfin=2
-Nw1_14_1 t57 s0_b1 m1_14 vddq pmos_lvt nfin=2
-Nw1_14_2 t58 s0_b2 m1_14 vddq pmos_lvt nfin=2
-Nw1_14_3 t59 s0_b3 m1_14 vddq pmos_lvt nfin=2
-Nw1_15_0 t60 s0_b0 m1_15 vddq pmos_lvt nfin=2
-Nw1_15_1 t61 s0_b1 m1_15 vddq pmos_lvt nfin=2
-Nw1_15_2 t62 s0_b2 m1_15 vddq pmos_lvt nfin=2
-Nw1_15_3 t63 s0_b3 m1_15 vddq pmos_lvt nfin=2
+Nw1_0_0 t0 s0_b0 m1_0 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_0_1 t1 s0_b1 m1_0 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_0_2 t2 s0_b2 m1_0 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_0_3 t3 s0_b3 m1_0 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_1_0 t4 s0_b0 m1_1 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_1_1 t5 s0_b1 m1_1 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_1_2 t6 s0_b2 m1_1 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_1_3 t7 s0_b3 m1_1 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_2_0 t8 s0_b0 m1_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_2_1 t9 s0_b1 m1_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_2_2 t10 s0_b2 m1_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_2_3 t11 s0_b3 m1_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_3_0 t12 s0_b0 m1_3 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_3_1 t13 s0_b1 m1_3 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_3_2 t14 s0_b2 m1_3 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_3_3 t15 s0_b3 m1_3 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_4_0 t16 s0_b0 m1_4 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_4_1 t17 s0_b1 m1_4 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_4_2 t18 s0_b2 m1_4 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_4_3 t19 s0_b3 m1_4 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_5_0 t20 s0_b0 m1_5 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_5_1 t21 s0_b1 m1_5 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_5_2 t22 s0_b2 m1_5 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_5_3 t23 s0_b3 m1_5 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_6_0 t24 s0_b0 m1_6 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_6_1 t25 s0_b1 m1_6 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_6_2 t26 s0_b2 m1_6 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_6_3 t27 s0_b3 m1_6 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_7_0 t28 s0_b0 m1_7 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_7_1 t29 s0_b1 m1_7 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_7_2 t30 s0_b2 m1_7 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_7_3 t31 s0_b3 m1_7 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_8_0 t32 s0_b0 m1_8 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_8_1 t33 s0_b1 m1_8 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_8_2 t34 s0_b2 m1_8 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_8_3 t35 s0_b3 m1_8 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_9_0 t36 s0_b0 m1_9 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_9_1 t37 s0_b1 m1_9 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_9_2 t38 s0_b2 m1_9 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_9_3 t39 s0_b3 m1_9 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_10_0 t40 s0_b0 m1_10 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_10_1 t41 s0_b1 m1_10 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_10_2 t42 s0_b2 m1_10 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_10_3 t43 s0_b3 m1_10 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_11_0 t44 s0_b0 m1_11 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_11_1 t45 s0_b1 m1_11 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_11_2 t46 s0_b2 m1_11 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_11_3 t47 s0_b3 m1_11 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_12_0 t48 s0_b0 m1_12 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_12_1 t49 s0_b1 m1_12 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_12_2 t50 s0_b2 m1_12 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_12_3 t51 s0_b3 m1_12 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_13_0 t52 s0_b0 m1_13 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_13_1 t53 s0_b1 m1_13 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_13_2 t54 s0_b2 m1_13 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_13_3 t55 s0_b3 m1_13 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_14_0 t56 s0_b0 m1_14 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_14_1 t57 s0_b1 m1_14 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_14_2 t58 s0_b2 m1_14 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_14_3 t59 s0_b3 m1_14 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_15_0 t60 s0_b0 m1_15 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_15_1 t61 s0_b1 m1_15 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_15_2 t62 s0_b2 m1_15 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw1_15_3 t63 s0_b3 m1_15 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
 * level 2 (c3 c2): nodes m1_4h..m1_4h+3 to node m2_h
-Nw2_0_0 m1_0 s1_b0 m2_0 vddq pmos_lvt nfin=2
-Nw2_0_1 m1_1 s1_b1 m2_0 vddq pmos_lvt nfin=2
-Nw2_0_2 m1_2 s1_b2 m2_0 vddq pmos_lvt nfin=2
-Nw2_0_3 m1_3 s1_b3 m2_0 vddq pmos_lvt nfin=2
-Nw2_1_0 m1_4 s1_b0 m2_1 vddq pmos_lvt nfin=2
-Nw2_1_1 m1_5 s1_b1 m2_1 vddq pmos_lvt nfin=2
-Nw2_1_2 m1_6 s1_b2 m2_1 vddq pmos_lvt nfin=2
-Nw2_1_3 m1_7 s1_b3 m2_1 vddq pmos_lvt nfin=2
-Nw2_2_0 m1_8 s1_b0 m2_2 vddq pmos_lvt nfin=2
-Nw2_2_1 m1_9 s1_b1 m2_2 vddq pmos_lvt nfin=2
-Nw2_2_2 m1_10 s1_b2 m2_2 vddq pmos_lvt nfin=2
-Nw2_2_3 m1_11 s1_b3 m2_2 vddq pmos_lvt nfin=2
-Nw2_3_0 m1_12 s1_b0 m2_3 vddq pmos_lvt nfin=2
-Nw2_3_1 m1_13 s1_b1 m2_3 vddq pmos_lvt nfin=2
-Nw2_3_2 m1_14 s1_b2 m2_3 vddq pmos_lvt nfin=2
-Nw2_3_3 m1_15 s1_b3 m2_3 vddq pmos_lvt nfin=2
+Nw2_0_0 m1_0 s1_b0 m2_0 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_0_1 m1_1 s1_b1 m2_0 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_0_2 m1_2 s1_b2 m2_0 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_0_3 m1_3 s1_b3 m2_0 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_1_0 m1_4 s1_b0 m2_1 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_1_1 m1_5 s1_b1 m2_1 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_1_2 m1_6 s1_b2 m2_1 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_1_3 m1_7 s1_b3 m2_1 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_2_0 m1_8 s1_b0 m2_2 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_2_1 m1_9 s1_b1 m2_2 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_2_2 m1_10 s1_b2 m2_2 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_2_3 m1_11 s1_b3 m2_2 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_3_0 m1_12 s1_b0 m2_3 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_3_1 m1_13 s1_b1 m2_3 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_3_2 m1_14 s1_b2 m2_3 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
+Nw2_3_3 m1_15 s1_b3 m2_3 vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={0.6*2*ja} psej={0.6*2*jp}
 * level 3 (c5 c4): nodes m2_0..m2_3 to vref
-Nw3_0 m2_0 s2_b0 vref vddq pmos_lvt nfin=2
-Nw3_1 m2_1 s2_b1 vref vddq pmos_lvt nfin=2
-Nw3_2 m2_2 s2_b2 vref vddq pmos_lvt nfin=2
-Nw3_3 m2_3 s2_b3 vref vddq pmos_lvt nfin=2
+Nw3_0 m2_0 s2_b0 vref vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={2*ja} psej={2*jp}
+Nw3_1 m2_1 s2_b1 vref vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={2*ja} psej={2*jp}
+Nw3_2 m2_2 s2_b2 vref vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={2*ja} psej={2*jp}
+Nw3_3 m2_3 s2_b3 vref vddq pmos_lvt nfin=2 adej={0.6*2*ja} pdej={0.6*2*jp} asej={2*ja} psej={2*jp}
 * decoupling on vref, split between vddq and vss (76 : 24, see the sizing table)
 Cdec_q vref vddq {76f*cspread}
 Cdec_s vref vss {24f*cspread}

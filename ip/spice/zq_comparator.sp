@@ -59,6 +59,10 @@
 *
 * Wire load: every net made here carries C... net 0 {cwire}. Rf carries {rspread}, Cf {cspread}, equal
 * on both sides.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: no offset trim; mismatch is not simulated (the kit has no mismatch models; the sigma
 * above is the specification's rule applied to the sizes, not a run): the pair's 1.5 mV sigma each,
 * about 2.1 mV input-referred, is 0.3 to 0.5 of a code's node step, so on a die the flip is the
@@ -69,47 +73,50 @@
 * zq_vref shared with a second comparator, the clock from a bench source at 500 MHz).
 
 .subckt zq_comparator inp inn clk out vdd vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 * input filters: equal on both sides, so the pair's kickback charge lands on equal local capacitors
 Rf_p inp inp_g {2k*rspread}
 Rf_n inn inn_g {2k*rspread}
 Cf_p inp_g vss {200f*cspread}
 Cf_n inn_g vss {200f*cspread}
 * clock chain: ck_b = NOT clk
-Np_c1 ck1 clk vdd vdd pmos_lvt nfin=2
-Nn_c1 ck1 clk vss vss nmos_lvt nfin=2
-Np_c2 ck2 ck1 vdd vdd pmos_lvt nfin=6
-Nn_c2 ck2 ck1 vss vss nmos_lvt nfin=6
-Np_c3 ck_b ck2 vdd vdd pmos_lvt nfin=24
-Nn_c3 ck_b ck2 vss vss nmos_lvt nfin=24
+Np_c1 ck1 clk vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_c1 ck1 clk vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_c2 ck2 ck1 vdd vdd pmos_lvt nfin=6 adej={6*ja} pdej={6*jp} asej={6*ja} psej={6*jp}
+Nn_c2 ck2 ck1 vss vss nmos_lvt nfin=6 adej={6*ja} pdej={6*jp} asej={6*ja} psej={6*jp}
+Np_c3 ck_b ck2 vdd vdd pmos_lvt nfin=24 adej={24*ja} pdej={24*jp} asej={24*ja} psej={24*jp}
+Nn_c3 ck_b ck2 vss vss nmos_lvt nfin=24 adej={24*ja} pdej={24*jp} asej={24*ja} psej={24*jp}
 * pmos-input StrongARM
-Np_tail tail ck_b vdd vdd pmos_lvt nfin=64
-Np_in_p xp inp_g tail vdd pmos_lvt nfin=128
-Np_in_n xn inn_g tail vdd pmos_lvt nfin=128
-Np_lat_p sp sn xp vdd pmos_lvt nfin=32
-Np_lat_n sn sp xn vdd pmos_lvt nfin=32
-Nn_lat_p sp sn vss vss nmos_lvt nfin=16
-Nn_lat_n sn sp vss vss nmos_lvt nfin=16
-Nn_rs_sp sp ck_b vss vss nmos_lvt nfin=8
-Nn_rs_sn sn ck_b vss vss nmos_lvt nfin=8
-Nn_rs_xp xp ck_b vss vss nmos_lvt nfin=8
-Nn_rs_xn xn ck_b vss vss nmos_lvt nfin=8
+Np_tail tail ck_b vdd vdd pmos_lvt nfin=64 adej={2/3*64*ja} pdej={2/3*64*jp} asej={64*ja} psej={64*jp}
+Np_in_p xp inp_g tail vdd pmos_lvt nfin=128 adej={0.5*128*ja} pdej={0.5*128*jp} asej={2/3*128*ja} psej={2/3*128*jp}
+Np_in_n xn inn_g tail vdd pmos_lvt nfin=128 adej={0.5*128*ja} pdej={0.5*128*jp} asej={2/3*128*ja} psej={2/3*128*jp}
+Np_lat_p sp sn xp vdd pmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={0.5*32*ja} psej={0.5*32*jp}
+Np_lat_n sn sp xn vdd pmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={0.5*32*ja} psej={0.5*32*jp}
+Nn_lat_p sp sn vss vss nmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Nn_lat_n sn sp vss vss nmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Nn_rs_sp sp ck_b vss vss nmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
+Nn_rs_sn sn ck_b vss vss nmos_lvt nfin=8 adej={0.5*8*ja} pdej={0.5*8*jp} asej={8*ja} psej={8*jp}
+Nn_rs_xp xp ck_b vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nn_rs_xn xn ck_b vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 * sp/sn inverters: set_b = NOT sn (inp > inn), rst_b = NOT sp
-Np_bs set_b sn vdd vdd pmos_lvt nfin=2
-Nn_bs set_b sn vss vss nmos_lvt nfin=2
-Np_br rst_b sp vdd vdd pmos_lvt nfin=2
-Nn_br rst_b sp vss vss nmos_lvt nfin=2
+Np_bs set_b sn vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_bs set_b sn vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Np_br rst_b sp vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_br rst_b sp vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * NAND2 set-reset latch: q = nand(set_b, qb), qb = nand(rst_b, q)
-Np_qa q set_b vdd vdd pmos_lvt nfin=2
-Np_qb q qb vdd vdd pmos_lvt nfin=2
-Nn_qa q set_b q_m vss nmos_lvt nfin=4
-Nn_qb q_m qb vss vss nmos_lvt nfin=4
-Np_qba qb rst_b vdd vdd pmos_lvt nfin=2
-Np_qbb qb q vdd vdd pmos_lvt nfin=2
-Nn_qba qb rst_b qb_m vss nmos_lvt nfin=4
-Nn_qbb qb_m q vss vss nmos_lvt nfin=4
+Np_qa q set_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_qb q qb vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_qa q set_b q_m vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={0.5*4*ja} psej={0.5*4*jp}
+Nn_qb q_m qb vss vss nmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Np_qba qb rst_b vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_qbb qb q vdd vdd pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_qba qb rst_b qb_m vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={0.5*4*ja} psej={0.5*4*jp}
+Nn_qbb qb_m q vss vss nmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
 * output inverter: out = NOT qb = q
-Np_o out qb vdd vdd pmos_lvt nfin=2
-Nn_o out qb vss vss nmos_lvt nfin=2
+Np_o out qb vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_o out qb vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * wire load on every local net
 Cw_inp_g inp_g 0 {cwire}
 Cw_inn_g inn_g 0 {cwire}

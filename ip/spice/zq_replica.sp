@@ -97,6 +97,10 @@
 * do, so that the ratio of six and the half weight hold at every corner. Junctions: no device here
 * carries source/drain junction geometry, as no device of the driver's legs does, so that each
 * replica leg stays the driver's leg at one sixth.
+* Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
+* psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
+* and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
+* inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: pre-layout; replica and driver match by construction and by the device model's scaling
 * with nfin, not by a drawn layout (no mismatch models on this kit); the replica sits at a DC pin, so
 * its edges are not characterised. The pull-up pass loads zq with the comparator's gate only. The
@@ -113,151 +117,154 @@
 * and each half leg's from two static instances at code 1 with half on and off).
 
 .subckt zq_replica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 half zq zqmid vddq vss
+* source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
+* length (27 nm x 33 nm), perimeter one fin pitch
+.param ja=8.91e-16 jp=27e-9
 
 * code complements: vddq-level inverters
-Niu0_p pu_b0 pu0 vddq vddq pmos_lvt nfin=2
-Niu0_n pu_b0 pu0 vss vss nmos_lvt nfin=2
-Niu1_p pu_b1 pu1 vddq vddq pmos_lvt nfin=2
-Niu1_n pu_b1 pu1 vss vss nmos_lvt nfin=2
-Niu2_p pu_b2 pu2 vddq vddq pmos_lvt nfin=2
-Niu2_n pu_b2 pu2 vss vss nmos_lvt nfin=2
-Niu3_p pu_b3 pu3 vddq vddq pmos_lvt nfin=2
-Niu3_n pu_b3 pu3 vss vss nmos_lvt nfin=2
-Niu4_p pu_b4 pu4 vddq vddq pmos_lvt nfin=4
-Niu4_n pu_b4 pu4 vss vss nmos_lvt nfin=4
-Niu5_p pu_b5 pu5 vddq vddq pmos_lvt nfin=8
-Niu5_n pu_b5 pu5 vss vss nmos_lvt nfin=8
-Nid0_p pd_b0 pd0 vddq vddq pmos_lvt nfin=2
-Nid0_n pd_b0 pd0 vss vss nmos_lvt nfin=2
-Nid1_p pd_b1 pd1 vddq vddq pmos_lvt nfin=2
-Nid1_n pd_b1 pd1 vss vss nmos_lvt nfin=2
-Nid2_p pd_b2 pd2 vddq vddq pmos_lvt nfin=2
-Nid2_n pd_b2 pd2 vss vss nmos_lvt nfin=2
-Nid3_p pd_b3 pd3 vddq vddq pmos_lvt nfin=2
-Nid3_n pd_b3 pd3 vss vss nmos_lvt nfin=2
-Nid4_p pd_b4 pd4 vddq vddq pmos_lvt nfin=4
-Nid4_n pd_b4 pd4 vss vss nmos_lvt nfin=4
-Nid5_p pd_b5 pd5 vddq vddq pmos_lvt nfin=8
-Nid5_n pd_b5 pd5 vss vss nmos_lvt nfin=8
+Niu0_p pu_b0 pu0 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu0_n pu_b0 pu0 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu1_p pu_b1 pu1 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu1_n pu_b1 pu1 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu2_p pu_b2 pu2 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu2_n pu_b2 pu2 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu3_p pu_b3 pu3 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu3_n pu_b3 pu3 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Niu4_p pu_b4 pu4 vddq vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Niu4_n pu_b4 pu4 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Niu5_p pu_b5 pu5 vddq vddq pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Niu5_n pu_b5 pu5 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nid0_p pd_b0 pd0 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid0_n pd_b0 pd0 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid1_p pd_b1 pd1 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid1_n pd_b1 pd1 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid2_p pd_b2 pd2 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid2_n pd_b2 pd2 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid3_p pd_b3 pd3 vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid3_n pd_b3 pd3 vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nid4_p pd_b4 pd4 vddq vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nid4_n pd_b4 pd4 vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nid5_p pd_b5 pd5 vddq vddq pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nid5_n pd_b5 pd5 vss vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 * pu half leg's enable: hpu = half AND (pu0..pu5 not all 0), hpu_b its complement
-Nnpua1_p npua_1 pu0 vddq vddq pmos_lvt nfin=2
-Nnpua2_p npua_2 pu1 npua_1 vddq pmos_lvt nfin=2
-Nnpua3_p zpua_b pu2 npua_2 vddq pmos_lvt nfin=2
-Nnpua1_n zpua_b pu0 vss vss nmos_lvt nfin=2
-Nnpua2_n zpua_b pu1 vss vss nmos_lvt nfin=2
-Nnpua3_n zpua_b pu2 vss vss nmos_lvt nfin=2
-Nnpub1_p npub_1 pu3 vddq vddq pmos_lvt nfin=2
-Nnpub2_p npub_2 pu4 npub_1 vddq pmos_lvt nfin=2
-Nnpub3_p zpub_b pu5 npub_2 vddq pmos_lvt nfin=2
-Nnpub1_n zpub_b pu3 vss vss nmos_lvt nfin=2
-Nnpub2_n zpub_b pu4 vss vss nmos_lvt nfin=2
-Nnpub3_n zpub_b pu5 vss vss nmos_lvt nfin=2
-Napu_pa any_pu zpua_b vddq vddq pmos_lvt nfin=2
-Napu_pb any_pu zpub_b vddq vddq pmos_lvt nfin=2
-Napu_na any_pu zpua_b apu_m vss nmos_lvt nfin=2
-Napu_nb apu_m zpub_b vss vss nmos_lvt nfin=2
-Nhpu_pa hpu_b half vddq vddq pmos_lvt nfin=2
-Nhpu_pb hpu_b any_pu vddq vddq pmos_lvt nfin=2
-Nhpu_na hpu_b half hpu_m vss nmos_lvt nfin=2
-Nhpu_nb hpu_m any_pu vss vss nmos_lvt nfin=2
-Nipu_p hpu hpu_b vddq vddq pmos_lvt nfin=2
-Nipu_n hpu hpu_b vss vss nmos_lvt nfin=2
+Nnpua1_p npua_1 pu0 vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nnpua2_p npua_2 pu1 npua_1 vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpua3_p zpua_b pu2 npua_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpua1_n zpua_b pu0 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpua2_n zpua_b pu1 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpua3_n zpua_b pu2 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpub1_p npub_1 pu3 vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nnpub2_p npub_2 pu4 npub_1 vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpub3_p zpub_b pu5 npub_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpub1_n zpub_b pu3 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpub2_n zpub_b pu4 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpub3_n zpub_b pu5 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Napu_pa any_pu zpua_b vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Napu_pb any_pu zpub_b vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Napu_na any_pu zpua_b apu_m vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Napu_nb apu_m zpub_b vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpu_pa hpu_b half vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpu_pb hpu_b any_pu vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpu_na hpu_b half hpu_m vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nhpu_nb hpu_m any_pu vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nipu_p hpu hpu_b vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nipu_n hpu hpu_b vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 * pd half leg's enable: hpd = half AND (pd0..pd5 not all 0), hpd_b its complement
-Nnpda1_p npda_1 pd0 vddq vddq pmos_lvt nfin=2
-Nnpda2_p npda_2 pd1 npda_1 vddq pmos_lvt nfin=2
-Nnpda3_p zpda_b pd2 npda_2 vddq pmos_lvt nfin=2
-Nnpda1_n zpda_b pd0 vss vss nmos_lvt nfin=2
-Nnpda2_n zpda_b pd1 vss vss nmos_lvt nfin=2
-Nnpda3_n zpda_b pd2 vss vss nmos_lvt nfin=2
-Nnpdb1_p npdb_1 pd3 vddq vddq pmos_lvt nfin=2
-Nnpdb2_p npdb_2 pd4 npdb_1 vddq pmos_lvt nfin=2
-Nnpdb3_p zpdb_b pd5 npdb_2 vddq pmos_lvt nfin=2
-Nnpdb1_n zpdb_b pd3 vss vss nmos_lvt nfin=2
-Nnpdb2_n zpdb_b pd4 vss vss nmos_lvt nfin=2
-Nnpdb3_n zpdb_b pd5 vss vss nmos_lvt nfin=2
-Napd_pa any_pd zpda_b vddq vddq pmos_lvt nfin=2
-Napd_pb any_pd zpdb_b vddq vddq pmos_lvt nfin=2
-Napd_na any_pd zpda_b apd_m vss nmos_lvt nfin=2
-Napd_nb apd_m zpdb_b vss vss nmos_lvt nfin=2
-Nhpd_pa hpd_b half vddq vddq pmos_lvt nfin=2
-Nhpd_pb hpd_b any_pd vddq vddq pmos_lvt nfin=2
-Nhpd_na hpd_b half hpd_m vss nmos_lvt nfin=2
-Nhpd_nb hpd_m any_pd vss vss nmos_lvt nfin=2
-Nipd_p hpd hpd_b vddq vddq pmos_lvt nfin=2
-Nipd_n hpd hpd_b vss vss nmos_lvt nfin=2
+Nnpda1_p npda_1 pd0 vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nnpda2_p npda_2 pd1 npda_1 vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpda3_p zpda_b pd2 npda_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpda1_n zpda_b pd0 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpda2_n zpda_b pd1 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpda3_n zpda_b pd2 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpdb1_p npdb_1 pd3 vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nnpdb2_p npdb_2 pd4 npdb_1 vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpdb3_p zpdb_b pd5 npdb_2 vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nnpdb1_n zpdb_b pd3 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpdb2_n zpdb_b pd4 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Nnpdb3_n zpdb_b pd5 vss vss nmos_lvt nfin=2 adej={2/3*2*ja} pdej={2/3*2*jp} asej={2*ja} psej={2*jp}
+Napd_pa any_pd zpda_b vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Napd_pb any_pd zpdb_b vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Napd_na any_pd zpda_b apd_m vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Napd_nb apd_m zpdb_b vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpd_pa hpd_b half vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpd_pb hpd_b any_pd vddq vddq pmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nhpd_na hpd_b half hpd_m vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={0.5*2*ja} psej={0.5*2*jp}
+Nhpd_nb hpd_m any_pd vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nipd_p hpd hpd_b vddq vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nipd_n hpd hpd_b vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 
 * pull-up replica A on the ZQ pin
-Nua0_p sa0 pu_b0 vddq vddq pmos_lvt nfin=4
-Nua0_n sa0 pu0 vddq vss nmos_lvt nfin=1
+Nua0_p sa0 pu_b0 vddq vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nua0_n sa0 pu0 vddq vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
 Rua0 sa0 zq {6000*rspread}
-Nua1_p sa1 pu_b1 vddq vddq pmos_lvt nfin=8
-Nua1_n sa1 pu1 vddq vss nmos_lvt nfin=2
+Nua1_p sa1 pu_b1 vddq vddq pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nua1_n sa1 pu1 vddq vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 Rua1 sa1 zq {3000*rspread}
-Nua2_p sa2 pu_b2 vddq vddq pmos_lvt nfin=16
-Nua2_n sa2 pu2 vddq vss nmos_lvt nfin=4
+Nua2_p sa2 pu_b2 vddq vddq pmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
+Nua2_n sa2 pu2 vddq vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Rua2 sa2 zq {1500*rspread}
-Nua3_p sa3 pu_b3 vddq vddq pmos_lvt nfin=32
-Nua3_n sa3 pu3 vddq vss nmos_lvt nfin=8
+Nua3_p sa3 pu_b3 vddq vddq pmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={32*ja} psej={32*jp}
+Nua3_n sa3 pu3 vddq vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 Rua3 sa3 zq {750*rspread}
-Nua4_p sa4 pu_b4 vddq vddq pmos_lvt nfin=64
-Nua4_n sa4 pu4 vddq vss nmos_lvt nfin=16
+Nua4_p sa4 pu_b4 vddq vddq pmos_lvt nfin=64 adej={64*ja} pdej={64*jp} asej={64*ja} psej={64*jp}
+Nua4_n sa4 pu4 vddq vss nmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
 Rua4 sa4 zq {375*rspread}
-Nua5_p sa5 pu_b5 vddq vddq pmos_lvt nfin=128
-Nua5_n sa5 pu5 vddq vss nmos_lvt nfin=32
+Nua5_p sa5 pu_b5 vddq vddq pmos_lvt nfin=128 adej={128*ja} pdej={128*jp} asej={128*ja} psej={128*jp}
+Nua5_n sa5 pu5 vddq vss nmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={32*ja} psej={32*jp}
 Rua5 sa5 zq {187.5*rspread}
 
 * pull-up replica B over the pull-down replica
-Nub0_p sb0 pu_b0 vddq vddq pmos_lvt nfin=4
-Nub0_n sb0 pu0 vddq vss nmos_lvt nfin=1
+Nub0_p sb0 pu_b0 vddq vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nub0_n sb0 pu0 vddq vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
 Rub0 sb0 zqmid {6000*rspread}
-Nub1_p sb1 pu_b1 vddq vddq pmos_lvt nfin=8
-Nub1_n sb1 pu1 vddq vss nmos_lvt nfin=2
+Nub1_p sb1 pu_b1 vddq vddq pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
+Nub1_n sb1 pu1 vddq vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 Rub1 sb1 zqmid {3000*rspread}
-Nub2_p sb2 pu_b2 vddq vddq pmos_lvt nfin=16
-Nub2_n sb2 pu2 vddq vss nmos_lvt nfin=4
+Nub2_p sb2 pu_b2 vddq vddq pmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
+Nub2_n sb2 pu2 vddq vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Rub2 sb2 zqmid {1500*rspread}
-Nub3_p sb3 pu_b3 vddq vddq pmos_lvt nfin=32
-Nub3_n sb3 pu3 vddq vss nmos_lvt nfin=8
+Nub3_p sb3 pu_b3 vddq vddq pmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={32*ja} psej={32*jp}
+Nub3_n sb3 pu3 vddq vss nmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 Rub3 sb3 zqmid {750*rspread}
-Nub4_p sb4 pu_b4 vddq vddq pmos_lvt nfin=64
-Nub4_n sb4 pu4 vddq vss nmos_lvt nfin=16
+Nub4_p sb4 pu_b4 vddq vddq pmos_lvt nfin=64 adej={64*ja} pdej={64*jp} asej={64*ja} psej={64*jp}
+Nub4_n sb4 pu4 vddq vss nmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
 Rub4 sb4 zqmid {375*rspread}
-Nub5_p sb5 pu_b5 vddq vddq pmos_lvt nfin=128
-Nub5_n sb5 pu5 vddq vss nmos_lvt nfin=32
+Nub5_p sb5 pu_b5 vddq vddq pmos_lvt nfin=128 adej={128*ja} pdej={128*jp} asej={128*ja} psej={128*jp}
+Nub5_n sb5 pu5 vddq vss nmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={32*ja} psej={32*jp}
 Rub5 sb5 zqmid {187.5*rspread}
 
 * pull-down replica
-Nd0_n sd0 pd0 vss vss nmos_lvt nfin=3
-Nd0_p sd0 pd_b0 vss vddq pmos_lvt nfin=1
+Nd0_n sd0 pd0 vss vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={3*ja} psej={3*jp}
+Nd0_p sd0 pd_b0 vss vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
 Rd0 sd0 zqmid {6000*rspread}
-Nd1_n sd1 pd1 vss vss nmos_lvt nfin=6
-Nd1_p sd1 pd_b1 vss vddq pmos_lvt nfin=2
+Nd1_n sd1 pd1 vss vss nmos_lvt nfin=6 adej={6*ja} pdej={6*jp} asej={6*ja} psej={6*jp}
+Nd1_p sd1 pd_b1 vss vddq pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 Rd1 sd1 zqmid {3000*rspread}
-Nd2_n sd2 pd2 vss vss nmos_lvt nfin=12
-Nd2_p sd2 pd_b2 vss vddq pmos_lvt nfin=4
+Nd2_n sd2 pd2 vss vss nmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={12*ja} psej={12*jp}
+Nd2_p sd2 pd_b2 vss vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Rd2 sd2 zqmid {1500*rspread}
-Nd3_n sd3 pd3 vss vss nmos_lvt nfin=24
-Nd3_p sd3 pd_b3 vss vddq pmos_lvt nfin=8
+Nd3_n sd3 pd3 vss vss nmos_lvt nfin=24 adej={24*ja} pdej={24*jp} asej={24*ja} psej={24*jp}
+Nd3_p sd3 pd_b3 vss vddq pmos_lvt nfin=8 adej={8*ja} pdej={8*jp} asej={8*ja} psej={8*jp}
 Rd3 sd3 zqmid {750*rspread}
-Nd4_n sd4 pd4 vss vss nmos_lvt nfin=48
-Nd4_p sd4 pd_b4 vss vddq pmos_lvt nfin=16
+Nd4_n sd4 pd4 vss vss nmos_lvt nfin=48 adej={48*ja} pdej={48*jp} asej={48*ja} psej={48*jp}
+Nd4_p sd4 pd_b4 vss vddq pmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={16*ja} psej={16*jp}
 Rd4 sd4 zqmid {375*rspread}
-Nd5_n sd5 pd5 vss vss nmos_lvt nfin=96
-Nd5_p sd5 pd_b5 vss vddq pmos_lvt nfin=32
+Nd5_n sd5 pd5 vss vss nmos_lvt nfin=96 adej={96*ja} pdej={96*jp} asej={96*ja} psej={96*jp}
+Nd5_p sd5 pd_b5 vss vddq pmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={32*ja} psej={32*jp}
 Rd5 sd5 zqmid {187.5*rspread}
 
 * half-weight pull-up leg on the ZQ pin: the 1X leg's TG twice in series, twice its resistor
-Nha1_p mha hpu_b vddq vddq pmos_lvt nfin=4
-Nha1_n mha hpu vddq vss nmos_lvt nfin=1
-Nha2_p sha hpu_b mha vddq pmos_lvt nfin=4
-Nha2_n sha hpu mha vss nmos_lvt nfin=1
+Nha1_p mha hpu_b vddq vddq pmos_lvt nfin=4 adej={0.5*4*ja} pdej={0.5*4*jp} asej={4*ja} psej={4*jp}
+Nha1_n mha hpu vddq vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nha2_p sha hpu_b mha vddq pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={0.5*4*ja} psej={0.5*4*jp}
+Nha2_n sha hpu mha vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
 Rha sha zq {12000*rspread}
 
 * half-weight pull-down leg on zqmid: the 1X leg's TG twice in series, twice its resistor
-Nhd1_n mhd hpd vss vss nmos_lvt nfin=3
-Nhd1_p mhd hpd_b vss vddq pmos_lvt nfin=1
-Nhd2_n shd hpd mhd vss nmos_lvt nfin=3
-Nhd2_p shd hpd_b mhd vddq pmos_lvt nfin=1
+Nhd1_n mhd hpd vss vss nmos_lvt nfin=3 adej={0.5*3*ja} pdej={0.5*3*jp} asej={3*ja} psej={3*jp}
+Nhd1_p mhd hpd_b vss vddq pmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nhd2_n shd hpd mhd vss nmos_lvt nfin=3 adej={3*ja} pdej={3*jp} asej={0.5*3*ja} psej={0.5*3*jp}
+Nhd2_p shd hpd_b mhd vddq pmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={0.5*1*ja} psej={0.5*1*jp}
 Rhd shd zqmid {12000*rspread}
 
 * wire load on every net made here
