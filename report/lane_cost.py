@@ -30,7 +30,7 @@ FIGURES = [
     ("read_errors", "read errors", "bits"),
     ("eye_height_mv", "read eye height at the slicer input", "mV"),
     ("eye_width_ui", "read eye width at the slicer input", "UI"),
-    ("write_eye_height_mv", "write eye height at the DRAM's VrefDQ and phase", "mV"),
+    ("write_eye_height_mv", "write eye one-sided height: a bit's smallest distance from VrefDQ at the DRAM's phase", "mV"),
     ("write_eye_width_ui", "write eye width at the DRAM's VrefDQ", "UI"),
     ("write_mask_margin_mv", "write mask margin, height", "mV"),
     ("write_mask_margin_ui", "write mask margin, width", "UI"),

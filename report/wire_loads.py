@@ -190,7 +190,7 @@ ROWS = [
     ("", "odd slicer (sclk_b): instant after the bit leaves the DRAM, ps; from the eye's centre, ps", T, ("odd_instant_ps", "odd_from_eye_centre_ps"), ".1f"),
     ("", "odd slicer: timing margin left / right, UI", T, ("odd_left_ui", "odd_right_ui"), ".3f"),
     ("", "odd slicer: voltage margin at its instant, mV", T, ("odd_margin_mv",), ".1f"),
-    ("Write eye at the DRAM", "height at the DRAM's fixed VrefDQ and phase, mV", MT, ("write_eye_height_mv",), ".1f"),
+    ("Write eye at the DRAM", "one-sided height: a bit's smallest distance from VrefDQ at the fixed phase, mV", MT, ("write_eye_height_mv",), ".1f"),
     ("", "width, UI", MT, ("write_eye_width_ui",), ".3f"),
     ("", "mask margin (mask 60 mV x 0.2 UI), mV", MT, ("write_mask_margin_mv",), ".1f"),
     ("", "mask margin, UI", MT, ("write_mask_margin_ui",), ".3f"),

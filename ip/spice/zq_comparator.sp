@@ -31,7 +31,9 @@
 * Measured by the ZQ characterisation (meas/zq_char.py, run by the zq bench: `signoff sim
 * signoff/dataslice.toml zq --corner C`, records in build/signoff/dataslice.sim.zq/spec/zq/C/zq_char.json),
 * schematic, trip point against the ideal VDDQ/2 through zq_vref (1 kohm, 10 pF), the ramp of 0.2 mV a
-* cycle inside the fine window (runs of the zq bench at commit f9b2a10):
+* cycle inside the fine window (runs of the zq bench at commit f9b2a10; run again at commit fd62d5a,
+* every device with its junction geometry: offsets -0.056 / -0.067 / -0.233 mV and hysteresis
+* -0.003 / -0.004 / -0.002 mV at tt / ss / ff, the same to the digits shown):
 *   corner | offset (mV) | hysteresis (mV) | node step of one code at the pull-up flip (mV)
 *   tt     | -0.056      | -0.003          | 5.30
 *   ss     | -0.067      | -0.004          | 3.96
@@ -63,6 +65,10 @@
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
+* Mismatch: none is drawn on this block in any bench: the zq bench's comparator deck runs every
+* device at its nominal threshold (no delvtrand), so the offsets above are those of a matched pair
+* (its systematic offset from the clock's kick and the filters), and the logic's ZQ benches
+* (bench/logic/tb_zq.py) draw hysteresis and noise on the ZQ model, not here.
 * Known limits: no offset trim; mismatch is not simulated (the kit has no mismatch models; the sigma
 * above is the specification's rule applied to the sizes, not a run): the pair's 1.5 mV sigma each,
 * about 2.1 mV input-referred, is 0.3 to 0.5 of a code's node step, so on a die the flip is the

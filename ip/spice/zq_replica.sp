@@ -62,7 +62,9 @@
 *   ss     | 42      | 242.40 ohm   | 40.409 ohm | 5.9986 | 41      | 240.33 ohm   | 40.056 ohm | 5.9998
 *   ff     | 26      | 239.41 ohm   | 39.902 ohm | 5.9999 | 26      | 242.50 ohm   | 40.417 ohm | 5.9999
 * (runs of the zq bench at commit f9b2a10, codes from the ZQ state machine on the model, impedances and
-* replica resistances on transistors). Every code is the model's nearest (best_pu_code, best_pd_code:
+* replica resistances on transistors; run again at commit fd62d5a, every device with its junction
+* geometry, at tt, ss and ff: the same codes and the same figures to the digits shown, as the
+* calibration is a DC measure). Every code is the model's nearest (best_pu_code, best_pd_code:
 * |R_pu - 240 ohm| least, |R_pd - R_pu| least). Without the half legs (commit 4705b6e, the same bench)
 * the codes were the strong side of each flip: 33 / 34 at tt (pull-down 38.761 ohm), 43 / 42 at ss
 * (39.466 / 39.102 ohm), 26 / 27 at ff (39.902 / 38.920 ohm).
@@ -94,13 +96,18 @@
 *
 * Wire load: C... net 0 {cwire} on every net made here (the complements, every switch node, the
 * half legs' middle nodes and every node of their enable gates). Every leg resistor, the half legs' too, carries {rspread}, as the driver's
-* do, so that the ratio of six and the half weight hold at every corner. Junctions: no device here
-* carries source/drain junction geometry, as no device of the driver's legs does, so that each
-* replica leg stays the driver's leg at one sixth.
+* do, so that the ratio of six and the half weight hold at every corner. Junctions: as the
+* driver's legs (below), by the same rule, so that each replica leg stays the driver's leg at one sixth
+* (a sixth of the fins, a sixth of the junction).
 * Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
+* Mismatch: none is drawn on this block in any bench. The zq bench runs every device at its nominal
+* threshold (the kit has no mismatch models, and the zq bench gives no device a delvtrand), so the
+* ratio of six above is that of nominal devices; a die's replica-to-driver ratio under threshold
+* mismatch is not measured. The logic's ZQ benches (bench/logic/tb_zq.py) draw comparator hysteresis
+* and noise on the ZQ model, not on these transistors.
 * Known limits: pre-layout; replica and driver match by construction and by the device model's scaling
 * with nfin, not by a drawn layout (no mismatch models on this kit); the replica sits at a DC pin, so
 * its edges are not characterised. The pull-up pass loads zq with the comparator's gate only. The

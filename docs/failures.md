@@ -80,7 +80,9 @@ run where one was kept (the sign-off run of commit c8da564).
   blk_rx_demux --corner C -j 1 --at cwire=0.15e-15`).
 - **Odd slicer in evaluation through every write.** With the strobe idle low, strobe_delay's outb (the
   complement of out) sat high, so the odd slicer stayed in its evaluation phase outside reads. Fix: dq_slice ties
-  strobe_delay's new `en` to rx_en, which holds out and outb low (not simulated in the lane here).
+  strobe_delay's new `en` to rx_en, which holds out and outb low. The lane runs it: rx_en is 0 through
+  the write and rises at 18.0 ns (bench/lane.py), and the gating is measured on its own by
+  bench/blocks/strobe_delay_en.sp.
 - **Demux too large for the lane's cost.** Eight master-slave flip-flops, every latch with a keeper
   and five with reset gates, took 180 of the lane's 717 devices, the largest block (the lane's CPU
   time goes with devices x time points x Newton iterations). Fix: the two flip-flops on clk2's rising
