@@ -50,6 +50,9 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     of the pad's own read eye) to the rising edge of clk2 at which the demux word holding it is
     sampled: the transistors' part of the pad-to-word latency. latency_ns = that + the
     deserialiser's cycles (counted in the RTL's training run) x T_CLK2.
+  vref_pp_mv: Vref at the preamp's reference input (v(xdut.vref)) at the instants at which the
+    slicers really sample the read PRBS bits (read_instants, below), largest less smallest
+    (vref_pp_at_instants).
   details (not figures): the delayed strobe's rising edges (xdut.sclk) against the read eye's
     centre; Vref at the read against the DAC's operating point.
   read_slicers (lane.json and details): for the even slicer (xdut.sclk) and the odd one
@@ -307,6 +310,8 @@ class LaneResult:
     vref_error_rx_en_mv: float        # when rx_en rises (what is left of the start-up),
     vref_read_low_mv: float           # and its lowest and highest over the read PRBS at the pad
     vref_read_high_mv: float
+    vref_pp_mv: float                 # Vref's peak to peak over the slicers' real instants of the
+                                      # read PRBS (vref_pp_at_instants)
     energy_pj: dict
     read_t_sample_ps: float           # the slicers' sampling delay after their clock's vdd/2
     read_threshold_mv: float          # crossing, and their trip point (block run: the model's)
@@ -370,6 +375,20 @@ def read_instants(t, sclk, sclk_b, vdd: float, align_bits: int, t_sample: float
         raise ngspice.SimulationError("xdut.sclk and xdut.sclk_b do not rise in turn")
     inst = np.where(par == 0, even[np.minimum(j, even.size - 1)], odd[np.minimum(j, odd.size - 1)])
     return inst + t_sample, par
+
+
+def vref_pp_at_instants(t, vref, instants) -> float:
+    """Peak to peak (V) of Vref at the given instants (s): v(xdut.vref), the preamp's reference
+    input, interpolated at each instant at which a slicer samples a read bit (read_instants), the
+    largest less the smallest. No instant, an instant that is not finite or lies outside the
+    record, or a Vref record that is not finite is an error."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0:
+        raise ValueError("Vref peak to peak: no sampling instant given")
+    if not np.all(np.isfinite(instants)):
+        raise ValueError("Vref peak to peak: a sampling instant is not finite")
+    v = eye.sample(t, vref, instants)
+    return float(v.max() - v.min())
 
 
 def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, centre: float
@@ -479,6 +498,8 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
                                 t_sample)
     slicers = read_slicer_margins(t, vdiff, inst, which, bits_r, slicer_threshold,
                                   reye.centre_delay)
+    # Vref at the preamp's reference input at those same instants
+    vref_pp = vref_pp_at_instants(t, wf["v(xdut.vref)"], inst)
 
     # latency: bit centre at the pad to the clk2 edge that presents its word
     peye = eye.single_ended_eye(t, wf["v(pad)"], T_R_PRBS, UI, bits_r, delays)
@@ -523,6 +544,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
         strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12,
         vref_error_0p5ns_mv=float(v_r[0]) * 1e3, vref_error_rx_en_mv=float(v_r[1]) * 1e3,
         vref_read_low_mv=float(vr[rd].min()) * 1e3, vref_read_high_mv=float(vr[rd].max()) * 1e3,
+        vref_pp_mv=vref_pp * 1e3,
         energy_pj=e_pj, read_t_sample_ps=t_sample * 1e12,
         read_threshold_mv=slicer_threshold * 1e3, read_slicers=slicers)
 
@@ -533,7 +555,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
 FIGURES = ["errors", "bits", "write_bits", "read_bits", "rate_gbps", "trained_codes",
            "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "latency",
            "write_eye_height_mv", "write_eye_width_ui", "write_mask_margin_mv",
-           "write_mask_margin_ui", "write_sampler_from_model", "cpu_s_per_bit"]
+           "write_mask_margin_ui", "write_sampler_from_model", "vref_pp_mv", "cpu_s_per_bit"]
 
 
 def figure_lines(res: LaneResult) -> list[str]:
