@@ -7,7 +7,11 @@ vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string 
 * and ss; ff trained 23), with the code held.
 * vref drives the gate of rx_preamp, as in dq_slice (pad held at 0.5 V, preamp enabled).
 * Figures: inl_mv (worst |vref - formula|), dnl_mv (worst |step - ideal step|), step_min_mv,
-* step_max_mv, istring_ua (supply current of vddq at code 31), settle_up_ns / settle_dn_ns (code 0
+* step_max_mv, istring_ua (supply current of vddq at code 31: the string, the decoders and every
+* leakage, all the block draws), offset_mv (vref less the formula at code 24, signed: the error at
+* the trained codes), rout_c0_kohm, rout_c24_kohm, rout_c63_kohm and rout_kohm (their largest: the
+* output resistance at codes 0, 24 and 63, from two operating points each with 1 uA into and out
+* of vref from a test current source, rout = dv / 2 uA), settle_up_ns / settle_dn_ns (code 0
 * to 63 and 63 to 0, from the code step until vref stays within 1 mV, either side, of its value at
 * the new code's operating point). A transient that ends with vref still more than 1 mV away exits
 * with code 1 and prints no settling figure.
@@ -30,6 +34,7 @@ vref_dac: vref at all 64 codes against VDDQ x (0.60 + 0.35 x code / 63), string 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0
 .param dq=0 tq=2n
+.param iinj=0
 Vddq vddqs 0 pwl(0 {vdd} {tq} {vdd} {tq+100p} {vdd+dq})
 Rddq vddqs vddq 1
 Vdd vdd 0 {vdd}
@@ -46,6 +51,8 @@ Rc3 c3s c3 1k
 Rc4 c4s c4 1k
 Rc5 c5s c5 1k
 xdut c0 c1 c2 c3 c4 c5 vref vddq 0 vref_dac
+* test current into vref for the output resistance (0 but in those operating points)
+Iinj 0 vref dc {iinj}
 * next stage: the preamp's vref gate
 .include bench/models/sources.sp
 xpad pad 0 bench_level level=0.5
@@ -114,6 +121,53 @@ while i < 64
   let i = i + 1
 end
 let inl = maximum(abs(err))
+let off24 = err[24]
+* output resistance: +1 uA and -1 uA into vref at codes 0, 24 and 63, an operating point each;
+* rout = (v+ - v-) / 2 uA
+let rcode = vector(3)
+let rcode[0] = 0
+let rcode[1] = 24
+let rcode[2] = 63
+let rout = vector(3)
+let i = 0
+while i < 3
+  let cf = rcode[i]
+  let k0 = cf - 2 * floor(cf / 2)
+  let k1 = floor(cf / 2) - 2 * floor(cf / 4)
+  let k2 = floor(cf / 4) - 2 * floor(cf / 8)
+  let k3 = floor(cf / 8) - 2 * floor(cf / 16)
+  let k4 = floor(cf / 16) - 2 * floor(cf / 32)
+  let k5 = floor(cf / 32)
+  alterparam b0 = $&k0
+  alterparam b1 = $&k1
+  alterparam b2 = $&k2
+  alterparam b3 = $&k3
+  alterparam b4 = $&k4
+  alterparam b5 = $&k5
+  alterparam iinj = 1e-6
+  reset
+  op
+  set tp = $curplot
+  setplot const
+  let vplus = {$tp}.v(vref)
+  destroy $tp
+  alterparam iinj = -1e-6
+  reset
+  op
+  set tp = $curplot
+  setplot const
+  let vminus = {$tp}.v(vref)
+  destroy $tp
+  let rout[i] = (vplus - vminus) / 2e-6 / 1000
+  let r1 = rout[i]
+  echo "code $&cf output resistance $&r1 kohm"
+  let i = i + 1
+end
+alterparam iinj = 0
+let rout0 = rout[0]
+let rout24 = rout[1]
+let rout63 = rout[2]
+let routmax = maximum(rout)
 let dnl = abs(stpmax - lsb)
 let dnl2 = abs(stpmin - lsb)
 if dnl2 > dnl
@@ -281,6 +335,11 @@ echo "step_min_mv = $&stpmin"
 echo "step_max_mv = $&stpmax"
 echo "lsb_mv = $&lsb"
 echo "istring_ua = $&istr"
+echo "offset_mv = $&off24"
+echo "rout_c0_kohm = $&rout0"
+echo "rout_c24_kohm = $&rout24"
+echo "rout_c63_kohm = $&rout63"
+echo "rout_kohm = $&routmax"
 echo "settle_up_ns = $&tsu"
 echo "settle_dn_ns = $&tsd"
 echo "settle_s4_dn_ns = $&ts4dn"
