@@ -46,9 +46,32 @@
 * over the bursts' 31.75 ns, from 136 uW; not simulated apart). The ratios hold over the resistor
 * spread, so vref tracks VDDQ at every corner; the output carries no DC load (a gate), so the
 * switches drop no DC voltage but for leakage.
-* Block bench figures (schematic, transistors; the preamp's gate as load): not yet run on this
-* version; the version before (2-fin switches, Ru 200 ohm, 100 fF) settled in 15.6 / 26.2 / 9.3 ns
-* (63 -> 0, tt / ss / ff, commit 7e24744).
+* Block bench figures (schematic, transistors; rx_preamp's gate as load; runs `signoff sim
+* bench/blocks/blocks.toml blk_vref_dac --corner C -j 1 --at cwire=0.15e-15` at commit 3e0fb56,
+* C = tt, ss, ff; ss_2x: every wire load doubled, `--at cwire=0.30e-15`):
+*   corner | inl_mv | dnl_mv | offset_mv | istring_ua | rout_kohm at code 0 / 24 / 63
+*   tt     | 0.0046 | 0.0031 | 0.0007    | 194.4      | 2.11 / 1.60 / 0.83
+*   ss     | 0.178  | 0.114  | 0.047     | 153.9      | 2.91 / 2.22 / 1.20
+*   ss_2x  | 0.178  | 0.114  | 0.047     | 153.9      | 2.91 / 2.22 / 1.20
+*   ff     | 0.0009 | 0.0006 | 0.00001   | 255.1      | 1.55 / 1.20 / 0.63
+*   corner | settle_up_ns (0 -> 63) | settle_dn_ns (63 -> 0) | settle_small_ns | vq_follow_fast | vq_track_mv
+*   tt     | 7.5                    | 16.8                   | 8.9 (4 -> 0)    | 0.997          | 0.15
+*   ss     | 12.7                   | 27.4                   | 14.3 (4 -> 0)   | 0.998          | 0.10
+*   ss_2x  | 12.7                   | 27.4                   | 14.3 (4 -> 0)   | 0.996          | 0.14
+*   ff     | 4.6                    | 10.2                   | 5.4 (4 -> 0)    | 0.994          | 0.24
+* (settling: from the code step until vref stays within 1 mV, either side, of the new code's
+* operating-point value; one code step, lsb_mv, is 3.69 (ss) to 4.08 mV (ff). offset_mv: vref less
+* VDDQ x (0.60 + 0.35 x 24 / 63) at code 24; no buffer, so no offset of one: the figure is the
+* string's and the leakage's error. istring_ua: all that the block draws from vddq, at code 31.
+* vq_follow_settled 0.9997 to 1.000.) The sequencer's burst engine waits 22 ns after a Vref step of
+* up to four codes and 42 ns after a larger one (ip/rtl/sequencer.sv): 1.54x and 1.53x the ss
+* figures. The version before (2-fin switches, Ru 200 ohm, 76 + 24 fF; the same bench at commit
+* 130afce, before the junction geometry) settled in 15.8 / 26.5 / 9.4 ns (63 -> 0, tt / ss / ff)
+* and 8.4 / 13.9 / 5.0 ns (4 -> 0), drew 19.4 / 15.4 / 25.5 uA, and tracked VDDQ with
+* vq_follow_fast 0.984 / 1.000 / 0.965. Its output resistance, from this bench's deck at tt of
+* commit 3e0fb56 with the vref_dac of commit fd62d5a in its copy of the cells (ngspice by hand):
+* 30.3 / 22.4 / 13.0 kohm at codes 0 / 24 / 63 (settle_dn_ns 15.9, settle_small_ns 8.4,
+* vq_follow_fast 0.988, istring_ua 19.4): 14 times this version's at code 24.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device          | nfin, m | role                  | why this size
