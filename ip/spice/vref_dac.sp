@@ -15,8 +15,11 @@
 *   48-fin vref device couples its source (the tail node, which follows the pad's data) and its
 *   drain (outp, which carries the data and the slicers' kickback) onto its gate, so each bit
 *   moves a charge onto vref, and vref moves by that charge over vref's capacitance: with 100 fF
-*   it moved by several mV at the slicers' instants in the lane (vref_pp_mv, below); at 1.5 pF the
-*   same charge moves it 15 times less.
+*   vref spanned 4.05 mV over the slicers' instants of the read burst at tt and 4.14 mV with every
+*   wire load doubled (vref_pp_mv; `signoff sim signoff/dataslice.toml lane --corner tt -j 1` with
+*   the circuits of commit fd62d5a, schematic, 127 read bits; the doubled-wire point's figure
+*   computed after the run by bench/lane.py's vref_pp_at_instants from its waveforms); at 1.5 pF
+*   the same charge moves it 15 times less (lane figures of this version below).
 *   The decoupling is split between vddq (Cdec_q, 1100 fF) and vss (Cdec_s, 400 fF) so that vref
 *   follows VDDQ at high frequency as it does at DC: the read levels at the pad ride on VDDQ (the
 *   termination is to VDDQ), so vref's share of a fast VDDQ step, the capacitive divider's
@@ -72,6 +75,15 @@
 * commit 3e0fb56 with the vref_dac of commit fd62d5a in its copy of the cells (ngspice by hand):
 * 30.3 / 22.4 / 13.0 kohm at codes 0 / 24 / 63 (settle_dn_ns 15.9, settle_small_ns 8.4,
 * vq_follow_fast 0.988, istring_ua 19.4): 14 times this version's at code 24.
+*
+* In the lane (schematic, transistors; 254 bits, 127 of them read; `signoff sim
+* signoff/dataslice.toml lane --corner tt -j 1 --at cwire=0.15e-15` at commit 292850e, against the
+* same point with the circuits of commit fd62d5a, above): vref_pp_mv 0.276 (4.05 before); Vref
+* less the DAC's own operating point -0.54 mV at 0.5 ns (8.93 before), 0.01 mV when rx_en rises
+* (0.18), -0.22 to +0.12 mV over the read (-3.22 to +1.88); 0 errors; read eye 199.1 mV x 0.805 UI
+* (196.7 x 0.800); energy 0.4623 pJ/bit (0.4470): the slice's vddq source, which the energy figure
+* integrates and which feeds this block, gave 2.00 and 52.89 pJ over the write and the read burst
+* (0.05 and 50.95), 1.95 and 1.94 pJ more, the string's extra 175 uA x 0.7 V x 15.875 ns.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device          | nfin, m | role                  | why this size
