@@ -85,7 +85,7 @@
 * integrates and which feeds this block, gave 2.00 and 52.89 pJ over the write and the read burst
 * (0.05 and 50.95), 1.95 and 1.94 pJ more, the string's extra 175 uA x 0.7 V x 15.875 ns.
 * At ff (`signoff sim signoff/dataslice.toml lane --corner ff -j 1 --at cwire=0.15e-15`, commit
-* dc2a75a, the same circuits): vref_pp_mv 0.377; Vref less its operating point -1.22 mV at 0.5 ns,
+* 292850e with this header's comments edited): vref_pp_mv 0.377; Vref less its operating point -1.22 mV at 0.5 ns,
 * 0.02 mV when rx_en rises, -0.28 to +0.20 mV over the read; 0 errors; read eye 240.2 mV x 0.804
 * UI; energy 0.5085 pJ/bit. The ff point was not run with the circuits before. Not run on this
 * version: the lane at ss and every doubled-wire lane point (tt, ss, ff), so the aim of at most
