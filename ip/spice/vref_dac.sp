@@ -24,8 +24,8 @@
 *   follows VDDQ at high frequency as it does at DC: the read levels at the pad ride on VDDQ (the
 *   termination is to VDDQ), so vref's share of a fast VDDQ step, the capacitive divider's
 *   (Cdec_q + the parasitics to vddq) / (all of vref's capacitance), is made equal to the DC share
-*   at the trained codes, 0.733 at code 24 (1100 / 1500; the parasitics, about 10 fF, are now
-*   below 1 % of it). The string (Ru 20 ohm, ten times less than before) and the wide switches
+*   at the trained codes, 0.733 at code 24 (1100 / 1500; the parasitics, some 10 fF by estimate,
+*   not isolated by a run, are below 1 % of it). The string (Ru 20 ohm, ten times less than before) and the wide switches
 *   keep the output resistance at 0.8 to 2.1 kohm (tt), so that the 15 times larger capacitance
 *   settles a code step about as fast as the 100 fF did behind tens of kohm.
 *   Why no buffer: the block runs from vddq alone (0.665 V at ss) and vref reaches 95 % of VDDQ; an
