@@ -27,7 +27,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -85,6 +85,14 @@ tests/cases/lane_model_tt.json: $(MODEL_TT)/model_params.json ## the logic's lan
 
 blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
 	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
+
+# The delay bench at ss with every wire load at 1 fF (no row sits there: a margin of the line's
+# monotonicity), then docs/delay-1ff.md from its point, a failure too; the target fails with the bench.
+DELAY_1FF_OUT := build/signoff/delay_1ff
+delay-heavy-wire: $(VENV)/stamp ## the strobe delay line at ss with every wire load at 1 fF, then docs/delay-1ff.md
+	signoff sim $(CONFIG) delay --corner ss --at cwire=1e-15 -j 1 --out $(DELAY_1FF_OUT); status=$$?; \
+	$(PY) -m report.delay_1ff $(DELAY_1FF_OUT)/spec/delay/ss_cwire_1e-15 --commit $$(git rev-parse --short HEAD) || exit 1; \
+	exit $$status
 
 # The plots of the run's own lane point at tt go to build/plots, not docs/plots: CI exercises the
 # main job's plotting step on every landing and commits nothing. They are drawn whatever the
