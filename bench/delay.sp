@@ -4,15 +4,18 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * its clock input is here: its first inverter (2/2 fins, rx_demux's own, held to it by a test), the
 * one gate through which the demux loads out; with the whole demux every code's delays were the same
 * within 0.011 ps at all six points, at twice the cost (docs/cost-bringup.md).
-* The code counts up once, 0 to 63, one code every 500 ps: bit k is a pulse source of period
-* 2^(k+1) x 500 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance. In each code's
-* window the code lines change at its start; the strobe rises 75 ps and falls 200 ps later, and
-* those two edges (rise and fall number 3 + 2 code, counted from the start, so edge n of out
-* answers edge n of in; the line starts from its DC state with in low) are the code's samples:
+* The code counts up once, 0 to 63, one code every 750 ps (three strobe periods): bit k is a pulse
+* source of period 2^(k+1) x 750 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance.
+* In each code's window the code lines change at its start; the strobe rises 75 ps and falls 200 ps
+* after it, and those two edges (rise and fall number 4 + 3 code, counted from the start, so edge
+* n of out answers edge n of in; the line starts from its DC state with in low) are the code's
+* samples:
 *   out_ps  = out's rising edge minus in's rising edge (the even slicer's clock),
 *   outb_ps = outb's rising edge minus in's falling edge (the odd slicer's clock),
-* both at vdd/2. An edge must leave the line before the next code's change at 500 ps, so out_ps
-* and outb_ps must stay under 300 ps; the bench fails (no figures) if any reaches that.
+* both at vdd/2. An edge must leave the line before the next code's change at 750 ps, so out_ps
+* and outb_ps must stay under 550 ps; the bench fails (no figures) if any reaches that. (With
+* windows of 500 ps the bound was 300 ps, and with the junction geometry the binary line's code 63
+* reached 282.8 ps at ss: too close for the doubled and the 1 fF wire loads.)
 * Prints one line a code ("code N out_ps X outb_ps Y skew_ps S duty_pct D"), then for each output
 * X (out, outb) step_X_ps (largest step between consecutive codes), step_min_X_ps (smallest),
 * monotonic_X (1 when every step is positive), range_X_ps (code 63 minus code 0), delay0_X_ps and
@@ -27,13 +30,13 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 Vdd vdd 0 {vdd}
 xstb in 0 bench_clk per=250p td=62.5p tr=25p rs=100
 xen en 0 bench_level level={vdd}
-* binary count: c_k toggles every 2^k windows of 500 ps, from 500 ps on (window 0 is code 0)
-V0 c0s 0 pulse(0 {vdd} 990p 20p 20p 480p 1000p)
-V1 c1s 0 pulse(0 {vdd} 1490p 20p 20p 980p 2000p)
-V2 c2s 0 pulse(0 {vdd} 2490p 20p 20p 1980p 4000p)
-V3 c3s 0 pulse(0 {vdd} 4490p 20p 20p 3980p 8000p)
-V4 c4s 0 pulse(0 {vdd} 8490p 20p 20p 7980p 16000p)
-V5 c5s 0 pulse(0 {vdd} 16490p 20p 20p 15980p 32000p)
+* binary count: c_k toggles every 2^k windows of 750 ps, from 750 ps on (window 0 is code 0)
+V0 c0s 0 pulse(0 {vdd} 1490p 20p 20p 730p 1500p)
+V1 c1s 0 pulse(0 {vdd} 2240p 20p 20p 1480p 3000p)
+V2 c2s 0 pulse(0 {vdd} 3740p 20p 20p 2980p 6000p)
+V3 c3s 0 pulse(0 {vdd} 6740p 20p 20p 5980p 12000p)
+V4 c4s 0 pulse(0 {vdd} 12740p 20p 20p 11980p 24000p)
+V5 c5s 0 pulse(0 {vdd} 24740p 20p 20p 23980p 48000p)
 R0 c0s c0 1k
 R1 c1s c1 1k
 R2 c2s c2 1k
@@ -78,11 +81,11 @@ let skw = vector(64)
 let dut = vector(64)
 let code = 0
 let n = 0
-tran 1p 32.5n
+tran 1p 48.75n
 meas tran vsup find v(vdd) at=10p
 let vh = vsup / 2
 while code < 64
-  let n = 3 + 2 * code
+  let n = 4 + 3 * code
   meas tran tir when v(in) = $&vh rise=$&n
   meas tran tif when v(in) = $&vh fall=$&n
   meas tran tor when v(out) = $&vh rise=$&n
@@ -104,10 +107,10 @@ while code < 64
 end
 setplot const
 let bad = 0
-if maximum(dro) >= 300
+if maximum(dro) >= 550
   let bad = 1
 end
-if maximum(drb) >= 300
+if maximum(drb) >= 550
   let bad = 1
 end
 if minimum(dro) <= 0
@@ -117,7 +120,7 @@ if minimum(drb) <= 0
   let bad = 1
 end
 if bad > 0
-  echo "ERROR: a delay outside 0 to 300 ps: a code's window does not hold its edge; no figures"
+  echo "ERROR: a delay outside 0 to 550 ps: a code's window does not hold its edge; no figures"
 else
   let so = dro[1] - dro[0]
   let somax = so

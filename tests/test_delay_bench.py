@@ -1,6 +1,6 @@
 """The delay bench's deck (bench/delay.sp) and the strobe block run: the demux's clock input that
 stands for the whole demux as the load of out must be the demux's own (a change to rx_demux's
-clock input fails here), and the deck's code count must cover 64 codes of 500 ps."""
+clock input fails here), and the deck's code count must cover 64 codes of 750 ps."""
 import re
 from pathlib import Path
 
@@ -50,7 +50,7 @@ def test_demux_clock_input_is_the_stand_in_of_both_decks(tmp_path):
     assert _clock_input(_devices(C.deck_strobe(c)), "sclk") == own
 
 
-def test_delay_bench_counts_64_codes_of_500_ps():
+def test_delay_bench_counts_64_codes_of_750_ps():
     bench = (ROOT / "bench/delay.sp").read_text()
     periods = {}
     for line in bench.splitlines():
@@ -59,7 +59,9 @@ def test_delay_bench_counts_64_codes_of_500_ps():
             periods[int(m.group(1))] = (float(m.group(2)), float(m.group(4)))
     assert sorted(periods) == list(range(6))
     for k, (td, per) in periods.items():
-        assert per == pytest.approx(2 ** (k + 1) * 500)
-        assert td == pytest.approx(500 + 2 ** k * 500 - 10)     # bit k rises at code 2^k
+        assert per == pytest.approx(2 ** (k + 1) * 750)
+        assert td == pytest.approx(750 + 2 ** k * 750 - 10)     # bit k rises at code 2^k
     m = re.search(r"^tran 1p (\S+)n", bench, re.M)
-    assert m and float(m.group(1)) == pytest.approx(0.5 + 64 * 0.5)
+    assert m and float(m.group(1)) == pytest.approx(0.75 + 64 * 0.75)
+    # code n's edges: rise and fall number 4 + 3 n, 75 and 200 ps into its window
+    assert re.search(r"^\s*let n = 4 \+ 3 \* code$", bench, re.M)
