@@ -23,9 +23,11 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * step_ps (the larger), monotonic (the smaller) and range_ps (the smaller); skew_ps, the largest
 * |outb_ps - out_ps| (outb's rise against half a period after out's), and duty_min_pct /
 * duty_max_pct of out (its high time over the 250 ps period).
-* Cost: one transient of 32.5 ns; 115 to 134 s a point at tt, ss and ff, both wire loads (ngspice's
-* analysis time at the end of the log, runs of 2026-12-19; 116 CPU s at tt against 337 s with the
-* whole demux, back to back: docs/cost-bringup.md).
+* Cost: one transient of 48.75 ns; 417 to 529 s a point at tt, ss and ff, both wire loads (ngspice's
+* analysis time at the end of the log, runs of 2026-12-20 on commit dbee47f's circuit, with every
+* core of the machine busy; 223 devices in the line against 131 before, and windows of 750 ps
+* against 500). The binary line's runs of 2026-12-19: 115 to 134 s a point, 32.5 ns (116 CPU s at
+* tt against 337 s with the whole demux, back to back: docs/cost-bringup.md).
 .include bench/models/sources.sp
 Vdd vdd 0 {vdd}
 xstb in 0 bench_clk per=250p td=62.5p tr=25p rs=100

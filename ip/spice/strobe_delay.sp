@@ -41,13 +41,14 @@
 *   the wire load being small against a unit. In the binary line before this one the carries into
 *   bits 3, 4 and 5 switched out two nets more than they switched in and moved load to earlier
 *   stages, and with 1 fF a net its step 7 to 8 went negative at ss (-0.09 ps on out, -0.17 on
-*   outb; docs/delay-1ff.md names that run). What remains first-order: that a unit weighs about the
+*   outb; docs/failures.md names that run). What remains first-order: that a unit weighs about the
 *   same on nodes of one kind along the line (at a carry into segments 1 to 6 the lower bits' units
 *   move to earlier nodes), and at the 1-to-2 kind that two units on n7 outweigh one on n8 for both
 *   edges. Bit 0 and the lower bits' even units sit on n8 because a unit there weighs least for
-*   outb (its TG into b1; a draft of this line with bit 0 on n7 and bit 1 on n8 gave outb steps of
-*   0.01 ps at tt at the 1-to-2 kind: delay bench at tt, this commit's parent's worktree, not
-*   committed). The delay bench measures every step of both outputs (table below).
+*   outb (its TG into b1): a draft of this line with bit 0 on n7 and bit 1 on n8 gave outb steps
+*   of 0.01 ps at tt at the 1-to-2 kind (`signoff sim signoff/dataslice.toml delay --corner tt -j 1`
+*   on an uncommitted draft over commit fd62d5a; docs/failures.md). The delay bench measures every
+*   step of both outputs (table below).
 *
 * Ports, in order:
 *   in          in   vdd, 4 GHz     read strobe (from the strobe pin), one 4/4-fin gate
@@ -63,7 +64,38 @@
 * Operating point: vdd 0.7 V, CMOS, no static current but leakage. A unit's delay is set by the
 * 12-fin stage inverter's drive against the unit's gate behind its switch: about 2.5 ps a code at
 * tt (range over 63 codes in the table below).
-* Figures: PENDING
+* Figures (schematic, transistors; delay bench, `signoff sim signoff/dataslice.toml delay --corner C
+* -j 1` on the circuit of commit dbee47f, 2026-12-20; tt and ff one point at a time, with `--at
+* cwire=0.15e-15` and `--at cwire=0.30e-15`; out: in's rising edge to out's, outb: in's falling
+* edge to outb's rising edge, both at vdd/2; steps and ranges the worse of the two outputs; every
+* step of both outputs positive at all six points):
+*   corner cwire  | code 0 out/outb | code 63 out/outb | range  | step max | step min | skew | out duty
+*   tt  0.15 fF   |  60.6 /  59.8   | 228.9 / 224.3   | 164.5  | 4.80     | 1.45     | 5.7  | 49.2-51.3
+*   tt  0.30 fF   |  64.2 /  63.3   | 238.2 / 233.4   | 170.1  | 4.82     | 1.46     | 5.9  | 49.3-51.3
+*   ss  0.15 fF   |  78.7 /  77.7   | 284.6 / 278.2   | 200.5  | 6.05     | 1.86     | 6.6  | 49.3-51.3
+*   ss  0.30 fF   |  83.8 /  82.5   | 297.0 / 290.4   | 207.8  | 6.19     | 1.75     | 7.0  | 49.4-51.4
+*   ff  0.15 fF   |  49.3 /  48.8   | 196.0 / 192.3   | 143.5  | 4.56     | 0.95     | 5.0  | 49.2-51.3
+*   ff  0.30 fF   |  51.9 /  51.3   | 202.8 / 199.0   | 147.7  | 4.56     | 0.95     | 5.3  | 49.2-51.3
+*   (skew: the largest |outb - out| over the codes, outb's rise against half a period after out's.)
+*   Smallest steps: out's at the 1-to-2 kind at tt and ff (code 2: 1.45 ps at tt, 0.95 at ff) and
+*   where bit 0 alone is added at ss (code 49: 1.86 ps); outb's 1.34 to 2.36 ps (codes 1, 12, 20).
+*   The delay rows (delay_step, delay_monotonic, delay_range, each also with every wire load
+*   doubled) were met at all six points. The operating point at code 0 converged by dynamic gmin
+*   stepping at every point.
+*   With every wire load at 1 fF (ss, `make delay-heavy-wire`): ONEFF
+*   The binary line before this one, with the junction geometry (commit fd62d5a, delay bench at ss,
+*   500 ps windows): code 0 79.8 / 79.0 ps, code 63 282.8 / 276.4, range 197.4, steps 1.81 to 5.97
+*   ps (0.15 fF); at 0.30 fF code 63 reached 292.2 ps, steps 1.76 to 5.5; at 1 fF out's code 63
+*   took 333.6 ps, past that bench's 300 ps bound (no figures), and its code lines showed steps
+*   7 to 8 of -0.09 ps (out) and -0.17 ps (outb).
+* Gating (bench/blocks/strobe_delay_en.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_delay_en
+* --corner C --at cwire=0.15e-15` on commit dbee47f, code 21): GATING
+* Strobe path (bench/blocks/strobe_path.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_path
+* --corner C --at cwire=0.15e-15` on commit dbee47f, code 21): PATH
+* Phase placement, from what training chooses (the model bench's bring-up: the logic trains the
+* codes in Icarus on the model, whose strobe delays per code come from this line's block run, so
+* t_out below counts from the DRAM's strobe launch: its driver, the strobe's line and this line):
+PHASE
 * Sizing (ASAP7, l = 20 nm):
 *   device            | nfin, m         | role                 | why this size
 *   Ncb<k>_p/_n       | 2, 1 (k = 0..2) | code complement cb_k | static; drives the pmos switch gates and

@@ -809,3 +809,20 @@ commit f9b2a10; trial decks as named.
   in place of Yosys's DFFHQx4, `DFFHQx4*` added to DONT_USE_CELLS: in a synthesis alone of commit
   b6d805a 6,861 cells and 894.1 um^2 against 6,871 and 906.9), a detailed router limited in passes
   (it would leave violations). Kept pending.
+
+## The strobe delay line's monotonic margin (ip/spice/strobe_delay.sp, bench/delay.sp)
+- **The binary line's carries at heavy wire load.** With the junction geometry, the binary line of
+  commit fd62d5a at ss with every wire load at 1 fF (`signoff sim signoff/dataslice.toml delay
+  --corner ss --at cwire=1e-15 -j 1` on that commit) took 333.6 ps at code 63 on out, past the
+  bench's bound of 300 ps (then windows of 500 ps), so the bench gave no figures; its code lines
+  showed the step 7 to 8 at -0.09 ps (out) and -0.17 ps (outb), and 15 to 16 at +0.07 ps (out).
+  Cause: the carries into bits 3, 4 and 5 switched out two nets (each with its wire load and
+  keeper) more than they switched in, and moved load to earlier stages. Fix: the three upper bits
+  thermometer coded inside the block, segments of 4 nets, so no step removes a segment and no carry
+  switches out more nets than it switches in (strobe_delay's header); the bench's windows 750 ps.
+- **A draft of the thermometer line with bit 0 on n7 and bit 1 on n8** (the 1-to-2 kind of step
+  moving one unit off an odd node and two onto n8): outb's steps at codes 42, 50 and 58 were 0.01
+  to 0.02 ps at tt and 0.66 ps at ss (delay bench at tt and ss on an uncommitted draft over commit
+  fd62d5a); out's were 2.6 to 3.1 ps. Cause: a unit on n8, the node before the split's TG into b1,
+  weighs least for outb. Fix: bit 0 on n8 and bit 1 on n7, so the 1-to-2 kind moves one unit off
+  n8 and two onto n7 (commit dbee47f: outb's smallest step 1.70 ps at tt).
