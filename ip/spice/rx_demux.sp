@@ -72,16 +72,19 @@
 *
 * Operating point: vdd 0.7 V, static CMOS, no static current but leakage. Block bench
 * (bench/blocks/rx_demux.sp, schematic, transistors, run `signoff sim bench/blocks/blocks.toml
-* blk_rx_demux --corner C -j 1 --at cwire=0.15e-15`, and at tt with --at cwire=0.30e-15):
+* blk_rx_demux --corner C -j 1 --at cwire=0.15e-15`, and at tt with --at cwire=0.30e-15, runs of
+* 2026-12-20 at commits 1b23631 and 91933ea, whose rx_demux and bench are those of commit fd62d5a,
+* every device with its junction geometry):
 * the framing above held at all three en rises (the third with the clock stopped low through en = 0
 * and for 2.2 ns after en rose), 21 words, 0 bits wrong, at tt, ss, ff and tt with the wire loads
-* doubled; clk falling edge to clk2 rising 36.8 ps (tt), 46.5 (ss), 30.7 (ff), 43.7 (tt, wires
-* doubled); q0..q3 change 263 ps (tt), 268 (ss), 260 (ff), 267 (tt, wires doubled) after a rising
-* edge of clk2, so the deserialiser has 232 to 240 ps of setup and 260 to 268 ps of hold at its
-* pins (clk2 period 500 ps); q0..q3 and clk2 stayed below 1.9 mV while en = 0 (clock running or
-* stopped) and with en = 1 before the clock restarted. Runs of commit 8b58d60 at tt, ss, ff and at
-* tt with every wire load doubled (the version before: clk2 44 ps after clk at
-* tt, 55 at ss, 37 at ff; q0..q3 269, 277, 265 ps after clk2).
+* doubled; clk falling edge to clk2 rising 38.9 ps (tt), 49.6 (ss), 32.2 (ff), 45.8 (tt, wires
+* doubled); q0..q3 change 263.7 ps (tt), 269.3 (ss), 260.3 (ff), 267.4 (tt, wires doubled) after a
+* rising edge of clk2, so the deserialiser has 230.7 to 239.7 ps of setup and 260.3 to 269.3 ps of
+* hold at its pins (clk2 period 500 ps); q0..q3 and clk2 stayed below 1.8 mV (1.18 to 1.76) while
+* en = 0 (clock running or stopped) and with en = 1 before the clock restarted. Before the junction
+* geometry (runs of commit 8b58d60 at the same four points): clk2 36.8, 46.5, 30.7, 43.7 ps after
+* clk's fall; q0..q3 263, 268, 260, 267 ps after clk2; below 1.9 mV while reset. The version before
+* that: clk2 44 ps after clk at tt, 55 at ss, 37 at ff; q0..q3 269, 277, 265 ps after clk2.
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device                | nfin (n/p), m | role                  | why this size

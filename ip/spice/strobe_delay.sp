@@ -82,20 +82,57 @@
 *   The delay rows (delay_step, delay_monotonic, delay_range, each also with every wire load
 *   doubled) were met at all six points. The operating point at code 0 converged by dynamic gmin
 *   stepping at every point.
-*   With every wire load at 1 fF (ss, `make delay-heavy-wire`): ONEFF
+*   With every wire load at 1 fF (ss; `signoff sim signoff/dataslice.toml delay --corner ss --at
+*   cwire=1e-15 -j 1` on commit dbee47f, the command of `make delay-heavy-wire`; docs/delay-1ff.md):
+*   monotonic on both outputs; out's steps 0.13 to 8.28 ps, outb's 2.45 to 7.13; range 239.5 ps;
+*   code 0 107.1 / 105.1 ps, code 63 351.4 / 344.6. out's extremes come in pairs at the carries into
+*   segments 4, 5 and 6: codes 40/41, 48/49 (8.28 then 0.13 ps), 56/57 (7.91 then 0.83); at ss with
+*   the nominal load the same pairs read 5.10/2.65, 5.88/1.86, 5.75/1.90, against about 3.2 ps for
+*   the other carries. Each pair sums to about two ordinary steps and outb, sampled 200 ps after the
+*   code change, shows no such pair, while out is sampled 75 ps after it; the likely cause is that
+*   those three segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs) have not settled
+*   when out's edge passes, so at those codes out's step is partly a settling figure of the bench,
+*   not the line's static step (in the lane the code is static while a read runs). Not separated by
+*   a run: sampling out's edge in the window's second strobe period, or wider decoder stacks.
 *   The binary line before this one, with the junction geometry (commit fd62d5a, delay bench at ss,
 *   500 ps windows): code 0 79.8 / 79.0 ps, code 63 282.8 / 276.4, range 197.4, steps 1.81 to 5.97
 *   ps (0.15 fF); at 0.30 fF code 63 reached 292.2 ps, steps 1.76 to 5.5; at 1 fF out's code 63
 *   took 333.6 ps, past that bench's 300 ps bound (no figures), and its code lines showed steps
 *   7 to 8 of -0.09 ps (out) and -0.17 ps (outb).
 * Gating (bench/blocks/strobe_delay_en.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_delay_en
-* --corner C --at cwire=0.15e-15` on commit dbee47f, code 21): GATING
+* --corner C --at cwire=0.15e-15 -j 1` on the circuit of commit dbee47f, 2026-12-20, code 21): with en = 0, out and
+* outb stayed below 0.82 mV (tt), 0.71 (ss), 0.96 (ff); once en = 1, out ran from -22.0 to 729.1 mV
+* at tt (ss -18.2 to 690.7, ff -26.6 to 767.2: its lowest and highest levels), with four rising
+* edges 250 ps apart at every corner.
 * Strobe path (bench/blocks/strobe_path.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_path
-* --corner C --at cwire=0.15e-15` on commit dbee47f, code 21): PATH
+* --corner C --at cwire=0.15e-15 -j 1` on the circuit of commit dbee47f, 2026-12-20, code 21; the
+* DRAM's strobe driver through the strobe's line): the pin swings 468.6 mV (tt; 115.4 to 584.0 mV),
+* 445.2 (ss), 492.0 (ff) with a duty of 49.97 % at every corner; out's duty 50.88 % (tt), 50.73
+* (ss), 51.01 (ff); launch to out 385.5 ps (tt), 418.1 (ss), 365.5 (ff), launch to outb 384.0,
+* 414.8, 365.0, so outb's edge against out's (stb_dcd_ps) -1.49, -3.38, -0.56 ps; the first edge
+* out of a long low 6.37 ps late at every corner.
 * Phase placement, from what training chooses (the model bench's bring-up: the logic trains the
 * codes in Icarus on the model, whose strobe delays per code come from this line's block run, so
 * t_out below counts from the DRAM's strobe launch: its driver, the strobe's line and this line):
-PHASE
+*   corner | run (schematic; nominal wire load)           | trained code | t_out there | above code 0 | below code 63
+*   tt     | lane bench's bring-up (its model bench part)  | 52           | 469.8 ps    | 139.2 ps, 52 | 30.6 ps, 11
+*   ss     | model bench                                   | 35           | 463.8       | 112.9, 35    | 94.0, 28
+*   ff     | model bench                                   | 11           | 342.4       | 24.8, 11     | 123.4, 52
+*   (margins in ps and in codes; commands `signoff sim signoff/dataslice.toml lane --corner tt -j 1
+*   --at cwire=0.15e-15` and `signoff sim signoff/dataslice.toml model --corner C -j 1 --at
+*   cwire=0.15e-15`, C = ss, ff, on commit dbee47f, 2026-12-20; the lane bench's first part is the
+*   model bench's script, so its training at tt is the model bench's; t_out(0) and t_out(63): tt
+*   330.6 / 500.4 ps, ss 350.9 / 557.8, ff 317.6 / 465.8; codes per UI as the logic took them:
+*   47.25 at tt, 38.75 at ss, 54 at ff.)
+*   The smallest margin is 24.8 ps (ff, to code 0; 11 codes); at tt the other phase, a UI earlier,
+*   would sit 14.2 ps above code 0 (469.8 - 125 - 330.6), and at ff a UI later it would lie 1.6 ps
+*   past code 63, so training took the phase with the larger margin at both. The trained codes moved
+*   from the line before the junction geometry (tt code 9 in the clean-clone run of commit ef54c29):
+*   this line's code 0 is 9.7 ps slower at tt than the binary line's before the junctions (60.6
+*   against 50.9 ps), and the junctions load every other block of the lane too; the lane was not
+*   run on commit fd62d5a with the binary line, so how much of the move is this line's is not
+*   separated. At ff the range (143.5 ps) exceeds a UI by only 18.5 ps, so whatever the eye's
+*   phase, one of the two phases lies inside with at least about 9 ps (half that excess).
 * Sizing (ASAP7, l = 20 nm):
 *   device            | nfin, m         | role                 | why this size
 *   Ncb<k>_p/_n       | 2, 1 (k = 0..2) | code complement cb_k | static; drives the pmos switch gates and
