@@ -6,16 +6,19 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * within 0.011 ps at all six points, at twice the cost (docs/cost-bringup.md).
 * The code counts up once, 0 to 63, one code every 750 ps (three strobe periods): bit k is a pulse
 * source of period 2^(k+1) x 750 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance.
-* In each code's window the code lines change at its start; the strobe rises 75 ps and falls 200 ps
-* after it, and those two edges (rise and fall number 4 + 3 code, counted from the start, so edge
-* n of out answers edge n of in; the line starts from its DC state with in low) are the code's
-* samples:
+* In each code's window the code lines change at its start; the strobe falls 200 ps and rises
+* 325 ps after it, and those two edges are the code's samples: in's fall number 4 + 3 code and its
+* rise number 5 + 3 code, counted from the start (edge n of out answers edge n of in; the line
+* starts from its DC state with in low):
 *   out_ps  = out's rising edge minus in's rising edge (the even slicer's clock),
 *   outb_ps = outb's rising edge minus in's falling edge (the odd slicer's clock),
 * both at vdd/2. An edge must leave the line before the next code's change at 750 ps, so out_ps
-* and outb_ps must stay under 550 ps; the bench fails (no figures) if any reaches that. (With
-* windows of 500 ps the bound was 300 ps, and with the junction geometry the binary line's code 63
-* reached 282.8 ps at ss: too close for the doubled and the 1 fF wire loads.)
+* must stay under 425 ps and outb_ps under 550 ps; the bench fails (no figures) if one reaches its
+* bound. (With windows of 500 ps the bound was 300 ps, and with the junction geometry the binary
+* line's code 63 reached 282.8 ps at ss: too close for the doubled and the 1 fF wire loads. out's
+* rise was sampled 75 ps after the code change before: at the carries into segments 4 to 6 the
+* thermometer line's decoder had not settled by then, and out's steps came in pairs, 8.28 then
+* 0.13 ps at codes 48 and 49 at ss with 1 fF a net; sampled at 325 ps they read 2.63 to 4.85 ps.)
 * Prints one line a code ("code N out_ps X outb_ps Y skew_ps S duty_pct D"), then for each output
 * X (out, outb) step_X_ps (largest step between consecutive codes), step_min_X_ps (smallest),
 * monotonic_X (1 when every step is positive), range_X_ps (code 63 minus code 0), delay0_X_ps and
@@ -88,10 +91,11 @@ meas tran vsup find v(vdd) at=10p
 let vh = vsup / 2
 while code < 64
   let n = 4 + 3 * code
-  meas tran tir when v(in) = $&vh rise=$&n
+  let nr = 5 + 3 * code
+  meas tran tir when v(in) = $&vh rise=$&nr
   meas tran tif when v(in) = $&vh fall=$&n
-  meas tran tor when v(out) = $&vh rise=$&n
-  meas tran tof when v(out) = $&vh fall=$&n
+  meas tran tor when v(out) = $&vh rise=$&nr
+  meas tran tof when v(out) = $&vh fall=$&nr
   meas tran tbr when v(outb) = $&vh rise=$&n
   set tp = $curplot
   setplot const
@@ -109,7 +113,7 @@ while code < 64
 end
 setplot const
 let bad = 0
-if maximum(dro) >= 550
+if maximum(dro) >= 425
   let bad = 1
 end
 if maximum(drb) >= 550
@@ -122,7 +126,7 @@ if minimum(drb) <= 0
   let bad = 1
 end
 if bad > 0
-  echo "ERROR: a delay outside 0 to 550 ps: a code's window does not hold its edge; no figures"
+  echo "ERROR: a delay outside its window (out 0 to 425 ps, outb 0 to 550 ps): a code's window does not hold its edge; no figures"
 else
   let so = dro[1] - dro[0]
   let somax = so

@@ -63,5 +63,9 @@ def test_delay_bench_counts_64_codes_of_750_ps():
         assert td == pytest.approx(750 + 2 ** k * 750 - 10)     # bit k rises at code 2^k
     m = re.search(r"^tran 1p (\S+)n", bench, re.M)
     assert m and float(m.group(1)) == pytest.approx(0.75 + 64 * 0.75)
-    # code n's edges: rise and fall number 4 + 3 n, 75 and 200 ps into its window
+    # code n's edges: in's fall number 4 + 3 n (200 ps into its window, outb's sample) and its
+    # rise number 5 + 3 n (325 ps, out's: after the decoder has settled)
     assert re.search(r"^\s*let n = 4 \+ 3 \* code$", bench, re.M)
+    assert re.search(r"^\s*let nr = 5 \+ 3 \* code$", bench, re.M)
+    assert re.search(r"^\s*meas tran tor when v\(out\) = \$&vh rise=\$&nr$", bench, re.M)
+    assert re.search(r"^\s*meas tran tbr when v\(outb\) = \$&vh rise=\$&n$", bench, re.M)
