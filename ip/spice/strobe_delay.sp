@@ -82,18 +82,18 @@
 *   The delay rows (delay_step, delay_monotonic, delay_range, each also with every wire load
 *   doubled) were met at all six points. The operating point at code 0 converged by dynamic gmin
 *   stepping at every point.
+*   The table's runs sampled out's rise 75 ps after each code change (the bench before commit
+*   ccb69bb): at the carries into segments 4, 5 and 6 out's steps came in pairs, large then small
+*   (ss: 5.10/2.65, 5.88/1.86, 5.75/1.90 ps at codes 40/41, 48/49, 56/57, against about 3.2 ps at the
+*   other carries), since those segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs)
+*   had not settled by then; outb, sampled at 200 ps, showed no pair. The bench of commit ccb69bb
+*   samples out's rise at 325 ps; on it ss (0.15 fF, same command) reads out's steps 2.37 to 4.43
+*   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's).
 *   With every wire load at 1 fF (ss; `signoff sim signoff/dataslice.toml delay --corner ss --at
-*   cwire=1e-15 -j 1` on commit dbee47f, the command of `make delay-heavy-wire`; docs/delay-1ff.md):
-*   monotonic on both outputs; out's steps 0.13 to 8.28 ps, outb's 2.45 to 7.13; range 239.5 ps;
-*   code 0 107.1 / 105.1 ps, code 63 351.4 / 344.6. out's extremes come in pairs at the carries into
-*   segments 4, 5 and 6: codes 40/41, 48/49 (8.28 then 0.13 ps), 56/57 (7.91 then 0.83); at ss with
-*   the nominal load the same pairs read 5.10/2.65, 5.88/1.86, 5.75/1.90, against about 3.2 ps for
-*   the other carries. Each pair sums to about two ordinary steps and outb, sampled 200 ps after the
-*   code change, shows no such pair, while out is sampled 75 ps after it; the likely cause is that
-*   those three segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs) have not settled
-*   when out's edge passes, so at those codes out's step is partly a settling figure of the bench,
-*   not the line's static step (in the lane the code is static while a read runs). Not separated by
-*   a run: sampling out's edge in the window's second strobe period, or wider decoder stacks.
+*   cwire=1e-15 -j 1`, the command of `make delay-heavy-wire`, on the bench of commit ccb69bb;
+*   docs/delay-1ff.md): monotonic on both outputs; out's steps 2.63 to 4.85 ps, outb's 2.45 to
+*   7.13; range 239.5 ps; code 0 107.1 / 105.1 ps, code 63 351.4 / 344.6. (On the bench before, out
+*   read 0.13 ps at code 49 and 8.28 ps at code 48: the pairs above.)
 *   The binary line before this one, with the junction geometry (commit fd62d5a, delay bench at ss,
 *   500 ps windows): code 0 79.8 / 79.0 ps, code 63 282.8 / 276.4, range 197.4, steps 1.81 to 5.97
 *   ps (0.15 fF); at 0.30 fF code 63 reached 292.2 ps, steps 1.76 to 5.5; at 1 fF out's code 63

@@ -826,13 +826,12 @@ commit f9b2a10; trial decks as named.
   fd62d5a); out's were 2.6 to 3.1 ps. Cause: a unit on n8, the node before the split's TG into b1,
   weighs least for outb. Fix: bit 0 on n8 and bit 1 on n7, so the 1-to-2 kind moves one unit off
   n8 and two onto n7 (commit dbee47f: outb's smallest step 1.70 ps at tt).
-- **out's steps in pairs at the carries into segments 4, 5 and 6 (not fixed).** In the delay bench
-  on commit dbee47f out's step is large at codes 40, 48 and 56 and small at 41, 49 and 57: at ss
-  5.10/2.65, 5.88/1.86, 5.75/1.90 ps (nominal wire load) and 6.05/2.38, 8.28/0.13, 7.91/0.83 ps with
-  every wire load at 1 fF (docs/delay-1ff.md), against about 3.2 ps (nominal) at the other carries;
-  outb shows no such pair. Likely cause, not separated by a run: those segments' decoder outputs
-  (oai21, nand2, nand3, with stacked pull-downs) settle after out's sampled edge, which the bench
-  launches 75 ps after the code change (outb's 200 ps). The rows hold at 0.15 and 0.30 fF (largest
-  step 6.19 ps); at 1 fF out's largest step, 8.28 ps, is over the 8 ps that the step row asks at
-  the nominal and doubled loads. To try: sample out's rising edge in the window's second strobe
-  period (325 ps after the change; out's bound then 425 ps), or widen the decoder's stacks.
+- **out's steps in pairs at the carries into segments 4, 5 and 6.** In the delay bench on commit
+  dbee47f out's step was large at codes 40, 48 and 56 and small at 41, 49 and 57: at ss 5.10/2.65,
+  5.88/1.86, 5.75/1.90 ps (nominal wire load) and 6.05/2.38, 8.28/0.13, 7.91/0.83 ps with every wire
+  load at 1 fF, against about 3.2 ps (nominal) at the other carries; outb showed no such pair.
+  Cause: those segments' decoder outputs (oai21, nand2, nand3, with stacked pull-downs) settled
+  after out's sampled edge, which the bench launched 75 ps after the code change (outb's 200 ps).
+  Fix (commit ccb69bb): out's rise sampled 325 ps after the change; at ss out's steps then read
+  2.37 to 4.43 ps (nominal) and 2.63 to 4.85 ps (1 fF), and the 1 fF point's largest step 7.13 ps
+  (outb) against 8.28 before. Not tried: wider decoder stacks (the code is static in the lane).
