@@ -84,8 +84,8 @@
 *   stepping at every point.
 *   The table's runs sampled out's rise 75 ps after each code change (the bench before commit
 *   ccb69bb): at the carries into segments 4, 5 and 6 out's steps came in pairs, large then small
-*   (ss: 5.10/2.65, 5.88/1.86, 5.75/1.90 ps at codes 40/41, 48/49, 56/57, against about 3.2 ps at the
-*   other carries), since those segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs)
+*   (ss: 5.10/2.65, 5.88/1.86, 5.75/1.90 ps at codes 40/41, 48/49, 56/57, against about 3.2 ps at
+*   the other carries), since those segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs)
 *   had not settled by then; outb, sampled at 200 ps, showed no pair. The bench of commit ccb69bb
 *   samples out's rise at 325 ps; on it ss (0.15 fF, same command) reads out's steps 2.37 to 4.43
 *   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's).
@@ -100,10 +100,10 @@
 *   took 333.6 ps, past that bench's 300 ps bound (no figures), and its code lines showed steps
 *   7 to 8 of -0.09 ps (out) and -0.17 ps (outb).
 * Gating (bench/blocks/strobe_delay_en.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_delay_en
-* --corner C --at cwire=0.15e-15 -j 1` on the circuit of commit dbee47f, 2026-12-20, code 21): with en = 0, out and
-* outb stayed below 0.82 mV (tt), 0.71 (ss), 0.96 (ff); once en = 1, out ran from -22.0 to 729.1 mV
-* at tt (ss -18.2 to 690.7, ff -26.6 to 767.2: its lowest and highest levels), with four rising
-* edges 250 ps apart at every corner.
+* --corner C --at cwire=0.15e-15 -j 1` on the circuit of commit dbee47f, 2026-12-20, code 21):
+* with en = 0, out and outb stayed below 0.82 mV (tt), 0.71 (ss), 0.96 (ff); once en = 1, out ran
+* from -22.0 to 729.1 mV at tt (ss -18.2 to 690.7, ff -26.6 to 767.2: its lowest and highest
+* levels), with four rising edges 250 ps apart at every corner.
 * Strobe path (bench/blocks/strobe_path.sp, `signoff sim bench/blocks/blocks.toml blk_strobe_path
 * --corner C --at cwire=0.15e-15 -j 1` on the circuit of commit dbee47f, 2026-12-20, code 21; the
 * DRAM's strobe driver through the strobe's line): the pin swings 468.6 mV (tt; 115.4 to 584.0 mV),
@@ -126,13 +126,18 @@
 *   47.25 at tt, 38.75 at ss, 54 at ff.)
 *   The smallest margin is 24.8 ps (ff, to code 0; 11 codes); at tt the other phase, a UI earlier,
 *   would sit 14.2 ps above code 0 (469.8 - 125 - 330.6), and at ff a UI later it would lie 1.6 ps
-*   past code 63, so training took the phase with the larger margin at both. The trained codes moved
+*   past code 63, so at both the phase trained is the one with the larger margin. The trained codes moved
 *   from the line before the junction geometry (tt code 9 in the clean-clone run of commit ef54c29):
 *   this line's code 0 is 9.7 ps slower at tt than the binary line's before the junctions (60.6
 *   against 50.9 ps), and the junctions load every other block of the lane too; the lane was not
 *   run on commit fd62d5a with the binary line, so how much of the move is this line's is not
 *   separated. At ff the range (143.5 ps) exceeds a UI by only 18.5 ps, so whatever the eye's
 *   phase, one of the two phases lies inside with at least about 9 ps (half that excess).
+*   The lane on this line at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1 --at
+*   cwire=0.15e-15` on commit dbee47f; schematic, 127 write and 127 read bits): 0 errors (prbs_all
+*   met), read eye 193.4 mV x 0.800 UI (eye_height, eye_width met; the model's 207.4 mV x 0.816 UI),
+*   both slicers 0.8 to 0.9 ps early of the read eye's centre, smallest margin at their instants
+*   0.396 UI (even slicer, left), trained delay code 52 (code 9 in the run of commit ef54c29).
 * Sizing (ASAP7, l = 20 nm):
 *   device            | nfin, m         | role                 | why this size
 *   Ncb<k>_p/_n       | 2, 1 (k = 0..2) | code complement cb_k | static; drives the pmos switch gates and
