@@ -88,7 +88,8 @@
 *   the other carries), since those segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs)
 *   had not settled by then; outb, sampled at 200 ps, showed no pair. The bench of commit ccb69bb
 *   samples out's rise at 325 ps; on it ss (0.15 fF, same command) reads out's steps 2.37 to 4.43
-*   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's).
+*   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's), and tt
+*   and ff (0.15 fF, `--at cwire=0.15e-15`) read their rows exactly as in the table.
 *   With every wire load at 1 fF (ss; `signoff sim signoff/dataslice.toml delay --corner ss --at
 *   cwire=1e-15 -j 1`, the command of `make delay-heavy-wire`, on the bench of commit ccb69bb;
 *   docs/delay-1ff.md): monotonic on both outputs; out's steps 2.63 to 4.85 ps, outb's 2.45 to
