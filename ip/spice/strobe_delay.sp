@@ -88,8 +88,10 @@
 *   the other carries), since those segments' decoder outputs (oai21, nand2, nand3: stacked pull-downs)
 *   had not settled by then; outb, sampled at 200 ps, showed no pair. The bench of commit ccb69bb
 *   samples out's rise at 325 ps; on it ss (0.15 fF, same command) reads out's steps 2.37 to 4.43
-*   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's), and tt
-*   and ff (0.15 fF, `--at cwire=0.15e-15`) read their rows exactly as in the table.
+*   ps, the row otherwise as in the table (smallest step of both outputs 2.30 ps, outb's); ss at
+*   0.30 fF (`--at cwire=0.30e-15`) reads out's steps 2.44 to 4.38 ps, the worse of both 2.36 to
+*   6.19, range 207.8 ps; tt and ff at 0.15 fF and ff at 0.30 fF read their rows exactly as in the
+*   table; tt at 0.30 fF was not run on that bench.
 *   With every wire load at 1 fF (ss; `signoff sim signoff/dataslice.toml delay --corner ss --at
 *   cwire=1e-15 -j 1`, the command of `make delay-heavy-wire`, on the bench of commit ccb69bb;
 *   docs/delay-1ff.md): monotonic on both outputs; out's steps 2.63 to 4.85 ps, outb's 2.45 to
