@@ -14,13 +14,18 @@ delvtrand already set) is an error. The IP's files are never touched.
 
 Deck of one seed (offset_sNN.sp), every stimulus a bench source through a real impedance:
   pad: a level source behind 40 ohm (the order of the DRAM driver and the channel) into the pad's
-    200 fF; vref: a level source behind 1 kohm (the level of the Vref DAC at a code of its grid);
-    en: bench_level at vdd; the strobe: two complementary bench_clk at 4 GHz (20 ps edges, 100
+    200 fF; vref: the Vref DAC (ip/spice/vref_dac.sp as that file stands, included by the deck),
+    instantiated as dq_slice instantiates it (xvref vr0..vr5 vref vddq vss), on the slice's vddq
+    (a source at vdd, as in the lane), its six code bits from level sources behind 1 kohm
+    (bench_level's), vref with its wire load and the preamp's gate as its only load; en: bench_level at vdd; the strobe: two complementary bench_clk at 4 GHz (20 ps edges, 100
     ohm), sclk clocking the even slicer and sclk_b the odd one, as strobe_delay's out and outb do;
     each slicer's q into a 2/2-fin inverter (the demux's inputs), every bench net with {cwire}.
-  1. DC sweep of the pad (slicer clocks low: precharge) at vref on code c0, the grid's code
+  1. DC sweep of the pad (slicer clocks low: precharge) with the DAC on code c0, the grid's code
      nearest the data's centre v_c: the preamp's DC trip point; the code c1 that would centre it
-     (nearest to v_c less the preamp's pad-referred offset) becomes Vref for the rest.
+     (nearest to v_c less the preamp's pad-referred offset from the DAC's own level at c0) is set
+     on the DAC's code bits for the rest. Before that, one operating point at each code from
+     c1 - N_LEVELS to c1 + N_LEVELS reads the DAC's own level there (its grid and INL at the
+     corner): the levels that training picks from.
   2. DC sweep of the pad at vref(c1): the preamp's DC trip there (the searches' centre) and its DC
      transfer, written for a comparison of gains.
   3. Transient: each slicer's trip point found by bisection on the pad's level, the deck's own
@@ -57,12 +62,17 @@ DRAM's 34 ohm driver against the 40 ohm termination to VDDQ.
 
 ngspice reports the first pause of the `tran` command as "Too many iterations without convergence"
 (the later ones as "pause requested"); check_pauses accepts exactly that one line at the first stop.
-Known limits: vref comes from a bench source behind 1 kohm, not from vref_dac (its 144 devices would
-triple the transient's cost; the DAC's 100 fF decoupling on vref is not in the deck); the DAC's
-grid is its nominal one (its INL is under 0.1 mV, its block bench).
-Cost: about 22 to 30 measuring decisions and 6 to 8 ns of transient a seed; ngspice's analysis
-time over the 20 seeds 174 s (tt), 205 s (ss), 176 s (ff) in the runs of rx_slicer.sp's table,
-on a loaded machine (the same decks took 103 to 119 s on a quieter one).
+Known limits: the DAC's levels are its operating points with the slicers in precharge; the
+trip points (and so the offsets) are measured on code c1 only and stand for those at the trained
+code when it differs (the detail line names both). Vref moves with the slicers' kicks through the
+DAC's own output impedance and decoupling, inside every transient decision.
+Seeds: --seeds N (default N_SEEDS = 20, the sign-off count) runs seeds SEED0 .. SEED0 + N - 1, and
+-j J runs J of them at once (default 1); the seed count is a count, never a time, and a seed's
+figures do not depend on N or J.
+Cost: about 22 to 30 measuring decisions and 6 to 8 ns of transient a seed. With the DAC's 144
+devices in the deck each iteration costs about five times the 62 devices' alone: seed 1 at ss took
+89 s of ngspice analysis time against 16 s with the 1 kohm source it replaced (the same 6,636
+time points; two runs at once on a loaded machine).
 Figures (each parsed from ngspice's own output: its printed values and the written waveforms):
   worst_mv       the largest residual magnitude at a slicer's input, either slicer, every seed
   seeds          seeds simulated (every seed must succeed: one failed seed fails the bench)
@@ -75,12 +85,14 @@ and one `detail:` line per seed.
 """
 from __future__ import annotations
 
+import argparse
 import json
 import math
 import os
 import re
 import sys
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -88,13 +100,15 @@ import numpy as np
 from meas import ngspice
 from meas import offset as om
 
-N_SEEDS = 20
+N_SEEDS = 20              # the sign-off count; --seeds sets another
+DAC_FILE = "ip/spice/vref_dac.sp"   # the Vref DAC, as it stands (dq_slice includes the same)
 SEED0 = 1                 # seeds SEED0 .. SEED0 + N_SEEDS - 1
 BLOCKS = {"xpre": ("rx_preamp", "rx_preamp_mm"), "xse": ("rx_slicer", "rx_slicer_me"),
           "xso": ("rx_slicer", "rx_slicer_mo")}
 R_PAD = 40.0              # ohm
 C_PAD = 200e-15           # F, times {cspread}
-R_VREF = 1e3              # ohm
+R_CODE = 1e3              # ohm, the code bits' source impedance (bench_level's)
+N_LEVELS = 3              # the DAC's levels are read at c1 - N_LEVELS .. c1 + N_LEVELS
 T_CLK = 250e-12           # s, 4 GHz strobe
 TD_EVEN = 290e-12         # s, start of the first rising edge of sclk (50 % at 300 ps)
 TR_CLK = 20e-12           # s
@@ -217,23 +231,44 @@ def header_sigma(header_text: str) -> float | None:
 # ---------------------------------------------------------------------------------------------
 # the deck
 
-def deck(header: Path, cells: Path, sources: Path, vddq: float, seed: int) -> str:
+def code_bits(code: int) -> list[int]:
+    """The six bits of a Vref code, least significant first."""
+    if not 0 <= int(code) < om.N_CODES:
+        raise ValueError(f"Vref code {code} is not a 6-bit code")
+    return [(int(code) >> k) & 1 for k in range(6)]
+
+
+def set_code_lines(var: str) -> list[str]:
+    """Control lines that put the code held in the vector var on the DAC's six code sources."""
+    L = [f"let cw = {var}"]
+    for k in range(6):
+        L += ["let bk = cw - 2 * floor(cw / 2)", "let cw = floor(cw / 2)",
+              "let vb = bk * $vdds", "set vbs = \"$&vb\"", f"alter vb{k} dc = $vbs"]
+    return L
+
+
+def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed: int) -> str:
     vc = data_centre(vddq)
     c0 = om.nearest_code(vc, vddq)
-    vr0 = float(om.vref_level(c0, vddq))
     lsb = vddq * om.VREF_SPAN / (om.N_CODES - 1)
     v60 = vddq * om.VREF_LO
     t_end = T_REF0 + (N_STOPS_MAX + 4) * T_CLK
     nets = ["pad", "vref", "en", "sclk", "sclk_b", "outp", "outn", "qe", "qeb", "qo", "qob",
-            "qel", "qol"]
-    L = [f"* offset bench, seed {seed}: rx_preamp and both rx_slicer with mismatch",
-         f".include {header}", f".include {cells}", f".include {sources}", "",
+            "qel", "qol"] + [f"vr{k}" for k in range(6)]
+    L = [f"* offset bench, seed {seed}: rx_preamp and both rx_slicer with mismatch, Vref from vref_dac",
+         f".include {header}", f".include {cells}", f".include {sources}", f".include {dac}", "",
          "Vdd vdd 0 {vdd}",
+         "* the DAC's supply, as the lane's vddq",
+         "Vvddq vddq 0 {vdd}",
          "* the header's sigma_vt2, for ngspice to print",
          "Vsig sig 0 {sigma_vt2}", "Rsig sig 0 1meg",
          f"Vlvl pad_s 0 dc {vc:.9g}", f"Rpad pad_s pad {R_PAD:g}",
          f"Cpad pad 0 {{{C_PAD:.4g}*cspread}}",
-         f"Vvr vref_s 0 dc {vr0:.9g}", f"Rvr vref_s vref {R_VREF:g}",
+         "* the Vref DAC as dq_slice instantiates it, its code bits from level sources behind "
+         f"{R_CODE:g} ohm",
+         *(f"Vb{k} vr{k}_s 0 dc {{vdd*{b}}}" for k, b in enumerate(code_bits(c0))),
+         *(f"Rb{k} vr{k}_s vr{k} {R_CODE:g}" for k in range(6)),
+         "xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
          "xen en 0 bench_level level={vdd}",
          f"xsclk sclk 0 bench_clk per={T_CLK:.4g} td={TD_EVEN:.4g} tr={TR_CLK:.3g} rs=100",
          f"xsclkb sclk_b 0 bench_clk per={T_CLK:.4g} td={TD_EVEN + T_CLK / 2:.4g} "
@@ -255,18 +290,31 @@ def deck(header: Path, cells: Path, sources: Path, vddq: float, seed: int) -> st
          "op",
          "let sigma_vt2_mv = v(sig) * 1000",
          "let vdd_v = v(vdd)",
-         "print sigma_vt2_mv vdd_v",
+         "let vref_c0 = v(vref)",
+         "print sigma_vt2_mv vdd_v vref_c0",
+         "* values that later plots need travel as variables",
+         "set vdds = \"$&vdd_v\"", "set vref_c0s = \"$&vref_c0\"",
          f"dc vlvl {vc - DC1_SPAN:.9g} {vc + DC1_SPAN:.9g} {DC1_STEP:.6g}",
          "let vd = v(outp) - v(outn)",
          "meas dc tpre0 when vd=0 cross=1",
-         f"let opre = tpre0 - {vr0:.9g}",
+         "let opre = tpre0 - $vref_c0s",
          f"let c1 = floor(({vc:.9g} - opre - {v60:.9g}) / {lsb:.9g} + 0.5)",
          "if c1 lt 0", "  let c1 = 0", "end",
          f"if c1 gt {om.N_CODES - 1}", f"  let c1 = {om.N_CODES - 1}", "end",
-         f"let vr1 = {v60:.9g} + c1 * {lsb:.9g}",
-         "print tpre0 c1 vr1",
-         "set vr1s = \"$&vr1\"",
-         "alter vvr dc = $vr1s",
+         "print tpre0 c1",
+         "set c1s = \"$&c1\"",
+         "* the DAC's own levels at the codes about c1 (its grid and INL), for the training",
+         *[x for k in range(-N_LEVELS, N_LEVELS + 1) for x in (
+             f"let ck = $c1s + {k}", "if ck lt 0", "  let ck = 0", "end",
+             f"if ck gt {om.N_CODES - 1}", f"  let ck = {om.N_CODES - 1}", "end",
+             "set cks = \"$&ck\"", *set_code_lines("ck"), "op",
+             f"let lvl_code_{'m' if k < 0 else 'p'}{abs(k)} = $cks",
+             f"let lvl_vref_{'m' if k < 0 else 'p'}{abs(k)} = v(vref)",
+             f"print lvl_code_{'m' if k < 0 else 'p'}{abs(k)} lvl_vref_{'m' if k < 0 else 'p'}{abs(k)}")],
+         *set_code_lines("$c1s"),
+         "op",
+         "let vr1 = v(vref)",
+         "print vr1",
          f"dc vlvl {vc - DC2_SPAN:.9g} {vc + DC2_SPAN:.9g} {DC2_STEP:.6g}",
          "let vd = v(outp) - v(outn)",
          "meas dc tpre1 when vd=0 cross=1",
@@ -471,17 +519,41 @@ def check_pauses(text: str) -> None:
             raise ngspice.SimulationError(f"ngspice log: {lines[k]} (not at the first pause)")
 
 
-def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, run_dir: Path,
+def level_names() -> list[tuple[str, str]]:
+    """(code, level) names that the deck prints for the DAC's levels about c1."""
+    out = []
+    for k in range(-N_LEVELS, N_LEVELS + 1):
+        tag = f"{'m' if k < 0 else 'p'}{abs(k)}"
+        out.append((f"lvl_code_{tag}", f"lvl_vref_{tag}"))
+    return out
+
+
+def dac_levels(v: dict) -> dict[int, float]:
+    """{code: V} from the printed levels; a code printed twice (clipped at 0 or 63) must agree."""
+    out: dict[int, float] = {}
+    for nc, nv in level_names():
+        c = v[nc]
+        if c != int(c):
+            raise ngspice.SimulationError(f"the deck printed code {c:g} for {nc}")
+        c = int(c)
+        if c in out and abs(out[c] - v[nv]) > 1e-9:
+            raise ngspice.SimulationError(f"the DAC's level at code {c} read twice differs")
+        out[c] = v[nv]
+    return out
+
+
+def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, dac: Path, run_dir: Path,
              vdd: float, sigma_vt2: float) -> tuple[om.SeedResult, dict, float, dict]:
     cells_text, devs = mismatch_netlist(netlist_text, seed, sigma_vt2)
     cells = run_dir / f"offset_s{seed:02d}_cells.sp"
     cells.write_text(cells_text)
     d = run_dir / f"offset_s{seed:02d}.sp"
-    d.write_text(deck(header, cells, sources, vdd, seed))
+    d.write_text(deck(header, cells, sources, dac, vdd, seed))
     text = ngspice.run(d, run_dir / f"offset_s{seed:02d}.log")
     check_pauses(text)
-    v = ngspice.parse_values(text, ["sigma_vt2_mv", "vdd_v", "tpre0", "c1", "vr1", "phase_end",
-                                    "n_stops"])
+    names = ["sigma_vt2_mv", "vdd_v", "vref_c0", "tpre0", "c1", "vr1", "phase_end", "n_stops"]
+    names += [x for pair in level_names() for x in pair]
+    v = ngspice.parse_values(text, names)
     if abs(v["vdd_v"] - vdd) > 1e-6:
         raise ngspice.SimulationError(f"the deck ran at vdd {v['vdd_v']:.6g} V, not {vdd:.6g} V")
     if abs(v["sigma_vt2_mv"] - sigma_vt2 * 1e3) > 1e-6:
@@ -492,18 +564,40 @@ def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, run_dir:
             f"seed {seed}: the search did not end (phase {v['phase_end']:g} after "
             f"{v['n_stops']:g} stops, limit {N_STOPS_MAX})")
     vc = data_centre(vdd)
-    c0 = om.nearest_code(vc, vdd)
-    c1 = om.nearest_code(vc - (v["tpre0"] - float(om.vref_level(c0, vdd))), vdd)
-    if c1 != int(v["c1"]) or abs(float(om.vref_level(c1, vdd)) - v["vr1"]) > 1e-9:
-        raise ngspice.SimulationError(f"seed {seed}: the deck put Vref on code {v['c1']:g} "
-                                      f"({v['vr1']:.6g} V); the grid gives code {c1}")
+    c1 = int(v["c1"])
+    lsb = vdd * om.VREF_SPAN / (om.N_CODES - 1)
+    c1_want = int(np.clip(math.floor((vc - (v["tpre0"] - v["vref_c0"]) - vdd * om.VREF_LO) / lsb
+                                     + 0.5), 0, om.N_CODES - 1))
+    if c1 != v["c1"] or c1 != c1_want:
+        raise ngspice.SimulationError(f"seed {seed}: the deck put Vref on code {v['c1']:g}; "
+                                      f"its DC trip gives code {c1_want}")
+    levels = dac_levels(v)
+    if c1 not in levels or abs(levels[c1] - v["vr1"]) > 1e-6:
+        raise ngspice.SimulationError(f"seed {seed}: Vref at code {c1} read {v['vr1']:.6g} V in "
+                                      "the run and otherwise among the DAC's levels")
     wf = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}.dat")
     dc = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}_dc.dat")
-    res = om.seed_result(seed, wf, dc.t, dc["vd"], vdd, vdd, v["vr1"], c1, vc)
+    res = om.seed_result(seed, wf, dc.t, dc["vd"], vdd, vdd, v["vr1"], c1, vc, levels=levels)
     return res, devs, _cpu(text), v
 
 
+def parse_args(argv: list[str] | None) -> argparse.Namespace:
+    ap = argparse.ArgumentParser(prog="bench.offset", description="the slicers' offset after "
+                                 "Vref training over fixed mismatch seeds")
+    ap.add_argument("--seeds", type=int, default=N_SEEDS,
+                    help=f"mismatch seeds, {SEED0} .. {SEED0} + SEEDS - 1 (default {N_SEEDS})")
+    ap.add_argument("-j", "--jobs", type=int, default=1,
+                    help="ngspice runs at once (default 1; each runs one thread)")
+    a = ap.parse_args(argv)
+    if a.seeds < 1:
+        ap.error(f"--seeds {a.seeds}: at least 1")
+    if a.jobs < 1:
+        ap.error(f"--jobs {a.jobs}: at least 1")
+    return a
+
+
 def main(argv: list[str] | None = None) -> int:
+    args = parse_args(argv)
     root = Path.cwd()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -515,7 +609,8 @@ def main(argv: list[str] | None = None) -> int:
               file=sys.stderr)
         return 2
     sources = root / "bench/models/sources.sp"
-    for f in (header, netlist, sources):
+    dac = root / DAC_FILE
+    for f in (header, netlist, sources, dac):
         if not f.is_file():
             print(f"offset: missing input file {f}", file=sys.stderr)
             return 2
@@ -535,12 +630,20 @@ def main(argv: list[str] | None = None) -> int:
     run_dir.mkdir(parents=True, exist_ok=True)
     text = netlist.read_text()
     results, cpu, z_all, sig_read = [], 0.0, [], []
-    for seed in range(SEED0, SEED0 + N_SEEDS):
-        try:
-            r, devs, c, v = run_seed(seed, header, text, sources, run_dir, vdd, sigma)
-        except (ngspice.SimulationError, NetlistError, ValueError) as exc:
-            print(f"offset: FAILED at seed {seed}: {exc}", file=sys.stderr)
-            return 1
+    seeds = list(range(SEED0, SEED0 + args.seeds))
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futs = [pool.submit(run_seed, seed, header, text, sources, dac, run_dir, vdd, sigma)
+                for seed in seeds]
+        done = []
+        for seed, fu in zip(seeds, futs):
+            try:
+                done.append(fu.result())
+            except (ngspice.SimulationError, NetlistError, ValueError) as exc:
+                for other in futs:
+                    other.cancel()
+                print(f"offset: FAILED at seed {seed}: {exc}", file=sys.stderr)
+                return 1
+    for seed, (r, devs, c, v) in zip(seeds, done):
         results.append(r)
         cpu += c
         sig_read.append(v["sigma_vt2_mv"])

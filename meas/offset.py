@@ -23,8 +23,9 @@ difference (after a 0 less after a 1) is its hysteresis.
 
 Training: the logic trains one Vref code for both slicers. With o_e, o_o the two slicers' trip
 points at the pad less the Vref the search ran on (their pad-referred offsets), the trained code
-is the one of the DAC's grid, vref(c) = VDDQ x (0.60 + 0.35 c / 63), c = 0..63, whose threshold
-for the pair, vref(c) + (o_e + o_o) / 2, is nearest the data's centre v_c at the pad. Each slicer's
+is the one whose threshold for the pair, vref(c) + (o_e + o_o) / 2, is nearest the data's centre
+v_c at the pad, vref(c) being the DAC's own level at code c as the bench simulated it (its grid
+and INL), or, when no levels are given, the nominal grid VDDQ x (0.60 + 0.35 c / 63), c = 0..63. Each slicer's
 residual at the pad is vref(c) + o_i - v_c (its threshold at the trained code less the centre the
 training aims at), and at its own input that residual times the preamp's small-signal differential
 gain at its trip point: the slope of a least-squares line through v(outp) - v(outn), GAIN_LEAD
@@ -226,17 +227,39 @@ class Trained:
     residual_in: tuple          # V, the same referred to each slicer's input
 
 
-def train(offsets_pad: Sequence[float], gains: Sequence[float], v_centre: float, vddq: float
-          ) -> Trained:
-    """The code the logic trains for the pair, and each slicer's residual (see the module's text)."""
+def train(offsets_pad: Sequence[float], gains: Sequence[float], v_centre: float, vddq: float,
+          levels: dict | None = None) -> Trained:
+    """The code the logic trains for the pair, and each slicer's residual (see the module's text).
+    levels: {code: V}, the DAC's own levels (its grid and INL, as simulated) at the codes the
+    training may pick; without it the nominal grid. The trained code is the one of those whose
+    threshold for the pair is nearest v_centre; one at the edge of the levels given (unless it is
+    code 0 or 63) is an error, since a code beyond might be nearer."""
     o = np.asarray(offsets_pad, dtype=float)
     g = np.asarray(gains, dtype=float)
     if o.shape != g.shape or len(o) != 2:
         raise ValueError("train: two offsets and two gains (even, odd)")
     if not (np.all(np.isfinite(o)) and np.all(np.isfinite(g)) and np.all(g > 0)):
         raise ValueError("train: offsets must be finite and gains finite and positive")
-    code = nearest_code(v_centre - float(o.mean()), vddq)
-    vr = float(vref_level(code, vddq))
+    if levels is None:
+        code = nearest_code(v_centre - float(o.mean()), vddq)
+        vr = float(vref_level(code, vddq))
+    else:
+        if not levels:
+            raise ValueError("train: no DAC levels")
+        codes = sorted(int(c) for c in levels)
+        if any(not 0 <= c < N_CODES for c in codes):
+            raise ValueError(f"train: a DAC level at a code outside 0..{N_CODES - 1}")
+        if codes != list(range(codes[0], codes[-1] + 1)):
+            raise ValueError(f"train: the DAC's levels skip a code ({codes})")
+        lv = np.array([float(levels[c]) for c in codes])
+        if not np.all(np.isfinite(lv)) or np.any(np.diff(lv) <= 0):
+            raise ValueError("train: the DAC's levels do not rise with the code")
+        k = int(np.argmin(np.abs(lv + float(o.mean()) - v_centre)))
+        code = codes[k]
+        if (k == 0 and code != 0) or (k == len(codes) - 1 and code != N_CODES - 1):
+            raise ValueError(f"train: the nearest code {code} is the last of the levels given "
+                             f"({codes[0]}..{codes[-1]}); one beyond may be nearer")
+        vr = float(lv[k])
     r = vr + o - v_centre
     return Trained(code=code, vref=vr, residual_pad=tuple(float(x) for x in r),
                    residual_in=tuple(float(x) for x in r * g))
@@ -275,7 +298,7 @@ STEADY_TOL = 1e-9         # V, ... within this
 
 def seed_result(seed: int, wf: Waveforms, dc_pad: np.ndarray, dc_vd: np.ndarray, vdd: float,
                 vddq: float, vref_run: float, code_run: int, v_centre: float,
-                names: dict | None = None) -> SeedResult:
+                names: dict | None = None, levels: dict | None = None) -> SeedResult:
     """One seed's figures from its transient and DC transfer (names: the waveform columns)."""
     n = {"clk_even": "v(sclk)", "clk_odd": "v(sclk_b)", "q_even": "v(qe)", "q_odd": "v(qo)",
          "pad": "v(pad)", "pad_src": "v(pad_s)", "outp": "v(outp)", "outn": "v(outn)"}
@@ -295,7 +318,7 @@ def seed_result(seed: int, wf: Waveforms, dc_pad: np.ndarray, dc_vd: np.ndarray,
                                        f"{x} slicer's input"))
     gains_dc = [gain_at(dc_pad, dc_vd, tr.trip, GAIN_DC_HALF_WIDTH) for tr in trips]
     offsets = [tr.trip - vref_run for tr in trips]
-    tr = train(offsets, gains, v_centre, vddq)
+    tr = train(offsets, gains, v_centre, vddq, levels)
     return SeedResult(seed=seed, trip_even=trips[0], trip_odd=trips[1], vref_run=vref_run,
                       code_run=code_run, gain_even=gains[0], gain_odd=gains[1], trained=tr,
                       gain_dc_even=gains_dc[0], gain_dc_odd=gains_dc[1])
