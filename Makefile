@@ -27,7 +27,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean offset-200
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -115,3 +115,11 @@ selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the mod
 
 clean: ## remove what the runs built
 	rm -rf build
+
+# The offset bench at 200 seeds at ss, three runs at once (bench/offset_stats.toml), then its page.
+OFFSET_STATS_RUN := build/signoff/offset_stats.sim.offset_stats/spec/offset_stats/ss
+offset-200: $(VENV)/stamp ## the offset bench at 200 mismatch seeds at ss, then docs/offset-statistics.md
+	git diff --quiet HEAD -- ip bench meas || { echo "offset-200: commit the circuits and benches first" >&2; exit 1; }
+	mkdir -p build
+	set -o pipefail; signoff sim bench/offset_stats.toml offset_stats --corner ss -j 1 | tee build/offset-200.log
+	$(PY) -m report.offset_stats $(OFFSET_STATS_RUN) --commit $$(git rev-parse --short HEAD) --command "make offset-200"

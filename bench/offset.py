@@ -80,6 +80,10 @@ Figures (each parsed from ngspice's own output: its printed values and the writt
   rms_mv         rms of the residuals at the slicers' inputs (both slicers, every seed)
   hysteresis_mv  the largest difference of a slicer's two conditional trips, at its input
   resolution_mv  the largest bracket (or overlap) that a trip was found in, at the slicer's input
+  sigma_mv, sigma_one_mv, worst_hyst_mv, est999_mv, sigma_u95_mv, est999_u95_mv
+                 meas.offset.offset_stats over the seeds (its comment block): the residuals' rms,
+                 one slicer's own sigma, the worst residual plus half its slicer's hysteresis, the
+                 99.9 % estimate, the sigma's upper 95 % bound and the estimate on it
   cpu_s          ngspice's analysis time over every deck
 and one `detail:` line per seed.
 """
@@ -680,6 +684,15 @@ def main(argv: list[str] | None = None) -> int:
     print(f"rms_mv = {float(np.sqrt(np.mean(res_in ** 2))) * 1e3:.6g}")
     print(f"hysteresis_mv = {hyst * 1e3:.6g}")
     print(f"resolution_mv = {resol * 1e3:.6g}")
+    st = om.offset_stats([r.trained.residual_in for r in results],
+                         [(r.trip_even.hysteresis * r.gain_even, r.trip_odd.hysteresis * r.gain_odd)
+                          for r in results], [r.seed for r in results])
+    print(f"sigma_mv = {st.sigma * 1e3:.6g}")
+    print(f"sigma_one_mv = {st.sigma_one * 1e3:.6g}")
+    print(f"worst_hyst_mv = {st.worst_with_hyst * 1e3:.6g}")
+    print(f"est999_mv = {st.est_999 * 1e3:.6g}")
+    print(f"sigma_u95_mv = {st.sigma_u95 * 1e3:.6g}")
+    print(f"est999_u95_mv = {st.est_999_u95 * 1e3:.6g}")
     print(f"cpu_s = {cpu:.4g}")
     (run_dir / "offset.json").write_text(json.dumps(
         {"sigma_vt2": sigma, "vdd": vdd, "seeds": [r.to_json() for r in results]}, indent=1))

@@ -334,3 +334,87 @@ def worst(results: Sequence[SeedResult]) -> tuple[float, int, str]:
             if abs(x) > best[0]:
                 best = (abs(x), r.seed, side)
     return best
+
+
+# ---------------------------------------------------------------------------------------------
+# statistics over many seeds
+#
+# The residual r of a slicer (at its input) is taken as normal about zero with sigma the rms of
+# every residual of the run (both slicers, every seed: the slicers' own mismatch and the trained
+# code's step together). The 99.9 % estimate is the level that |r| exceeds with a chance of 0.1 %,
+# Z_999 x sigma (Z_999 the two-sided 99.9 % point of the standard normal), plus half the largest
+# hysteresis of the run: the threshold for random data sits midway between a slicer's two
+# conditional trips, so a decision after the unfavourable previous bit sees half the hysteresis
+# more. The sigma's upper 95 % bound: sigma x sqrt(nu / chi2_0.05(nu)), nu = the seed count (a
+# seed's two residuals share the trained code, so the seeds, not the residuals, are counted as
+# the independent draws), and the estimate on it.
+
+Z_999 = 3.2905267        # P(|N(0, 1)| > Z_999) = 0.001
+CONFIDENCE = 0.95        # the sigma's one-sided upper bound
+
+
+def chi2_lower_quantile(p: float, nu: int) -> float:
+    """The p quantile of the chi-square distribution with nu degrees of freedom."""
+    from scipy.stats import chi2
+    if not 0 < p < 1 or nu < 1 or int(nu) != nu:
+        raise ValueError(f"chi-square quantile: p = {p}, nu = {nu}")
+    return float(chi2.ppf(p, int(nu)))
+
+
+def sigma_upper(sigma: float, nu: int, confidence: float = CONFIDENCE) -> float:
+    """The one-sided upper confidence bound on a sigma estimated with nu degrees of freedom."""
+    if not (np.isfinite(sigma) and sigma >= 0):
+        raise ValueError(f"sigma_upper: sigma = {sigma}")
+    return float(sigma * np.sqrt(nu / chi2_lower_quantile(1.0 - confidence, nu)))
+
+
+def one_slicer_sigma(residuals_in: np.ndarray) -> float:
+    """V, one slicer's own sigma from the two slicers' difference of each seed (rows: even, odd):
+    the rms of (r_e - r_o) / sqrt(2), the part that the common training cannot remove."""
+    r = np.asarray(residuals_in, dtype=float)
+    if r.ndim != 2 or r.shape[1] != 2 or r.shape[0] < 2:
+        raise ValueError("one_slicer_sigma: an (n, 2) array of residuals, n >= 2")
+    d = (r[:, 0] - r[:, 1]) / np.sqrt(2.0)
+    return float(np.sqrt(np.mean(d ** 2)))
+
+
+@dataclass
+class OffsetStats:
+    seeds: int
+    worst: float            # V, the largest |residual| at a slicer's input
+    worst_seed: int
+    worst_side: str
+    worst_with_hyst: float  # V, the largest |residual| + half that slicer's hysteresis
+    hyst_max: float         # V, the largest hysteresis at a slicer's input
+    sigma: float            # V, rms of every residual at the input
+    sigma_one: float        # V, one slicer's own sigma (the slicers' difference)
+    est_999: float          # V, Z_999 x sigma + hyst_max / 2
+    sigma_u95: float        # V, sigma's upper 95 % bound
+    est_999_u95: float      # V, the estimate on it
+
+
+def offset_stats(residuals_in: Sequence[Sequence[float]], hysteresis_in: Sequence[Sequence[float]],
+                 seeds: Sequence[int]) -> OffsetStats:
+    """The run's statistics (the block above) from each seed's (even, odd) residuals and
+    hysteresis at the slicers' inputs."""
+    r = np.asarray(residuals_in, dtype=float)
+    h = np.abs(np.asarray(hysteresis_in, dtype=float))
+    s = list(seeds)
+    if r.ndim != 2 or r.shape[1] != 2 or r.shape != h.shape or len(s) != r.shape[0]:
+        raise ValueError("offset_stats: residuals and hysteresis as (n, 2), one seed each")
+    if r.shape[0] < 2:
+        raise ValueError("offset_stats: at least two seeds")
+    if len(set(s)) != len(s):
+        raise ValueError("offset_stats: a seed given twice")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(h))):
+        raise ValueError("offset_stats: a value that is not finite")
+    k, j = np.unravel_index(int(np.argmax(np.abs(r))), r.shape)
+    sigma = float(np.sqrt(np.mean(r ** 2)))
+    hmax = float(h.max())
+    su = sigma_upper(sigma, r.shape[0])
+    return OffsetStats(seeds=r.shape[0], worst=float(abs(r[k, j])), worst_seed=int(s[k]),
+                       worst_side=("even", "odd")[j],
+                       worst_with_hyst=float(np.max(np.abs(r) + h / 2)), hyst_max=hmax,
+                       sigma=sigma, sigma_one=one_slicer_sigma(r),
+                       est_999=Z_999 * sigma + hmax / 2, sigma_u95=su,
+                       est_999_u95=Z_999 * su + hmax / 2)
