@@ -57,7 +57,10 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     in the transistors plus the sampling delay of the slicer block run (the model's t_sample),
     each read bit to the decision that the trained word alignment gives it (read_instants); at
     those instants, against the block run's trip point, the left and right timing margins (UI)
-    and the voltage margin (mV) over the bits of that slicer (meas.eye.instant_margins).
+    and the voltage margin (mV) over the bits of that slicer (meas.eye.instant_margins); beside
+    it margin_nokick_mv, the voltage margin with the deciding slicer's own kick at its instant
+    taken out (the bring-up block run's kickback record at t_sample, for the bit's decision:
+    kick_free_margin), the input's margin without the kick that follows the decision.
   slicer_regen (lane.json and a detail): the slicer's clock-to-q over the input's size and its
     regeneration time constant, from one short block run of rx_slicer at this corner after the
     bring-up (meas.regeneration; about 20 CPU s at tt, against some 2,000 of the point).
@@ -372,8 +375,39 @@ def read_instants(t, sclk, sclk_b, vdd: float, align_bits: int, t_sample: float
     return inst + t_sample, par
 
 
-def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, centre: float
-                        ) -> dict:
+def own_kick(kick, t_sample: float, bits) -> np.ndarray:
+    """V, the deciding slicer's own kick on outp - outn at its sampling instant for each bit: the
+    block run's kickback record (model.params.Kickback, a grid of kick.dt from the clock's vdd/2
+    crossing) at t_sample, k_one for a bit 1 and k_zero for a 0 (with the bit decided right, the
+    bit is the decision the kick follows). An instant outside the record is an error."""
+    b = np.asarray(bits)
+    n = len(kick.k_one)
+    if len(kick.k_zero) != n or n < 2 or not kick.dt > 0:
+        raise ValueError("own_kick: the kick record's two halves differ or are empty")
+    x = t_sample / kick.dt
+    if not 0 <= x <= n - 1:
+        raise ValueError(f"own_kick: t_sample {t_sample * 1e12:.2f} ps is outside the kick "
+                         f"record (0 to {(n - 1) * kick.dt * 1e12:.2f} ps)")
+    g = np.arange(n)
+    k1 = float(np.interp(x, g, kick.k_one))
+    k0 = float(np.interp(x, g, kick.k_zero))
+    return np.where(b == 1, k1, k0)
+
+
+def kick_free_margin(t, vdiff, instants, bits, threshold: float, kick, t_sample: float
+                     ) -> tuple[float, int]:
+    """(V, bit index) the voltage margin at the instants with the deciding slicer's own kick taken
+    out: min over the bits of s x (vdiff(instant) - own_kick - threshold), s = +1 for a 1 and -1
+    for a 0, and the bit that sets it."""
+    b = np.asarray(bits)
+    v = eye.sample(t, vdiff, np.asarray(instants, dtype=float)) - own_kick(kick, t_sample, b)
+    m = (2.0 * b - 1.0) * (v - threshold)
+    k = int(np.argmin(m))
+    return float(m[k]), k
+
+
+def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, centre: float,
+                        kick=None, t_sample: float | None = None) -> dict:
     """For each slicer (even, odd) over the read bits it decides: the margins at its real
     instants (meas.eye.instant_margins, searched over 1 UI each way; timing in UI, voltage in mV,
     each with the read PRBS index of the bit that sets it), and its instants as delays after each
@@ -394,6 +428,10 @@ def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, cent
             "left_ui": im.left / UI, "right_ui": im.right / UI, "margin_mv": im.voltage * 1e3,
             "left_bit": int(idx[im.left_bit]), "right_bit": int(idx[im.right_bit]),
             "margin_bit": int(idx[im.voltage_bit])}
+        if kick is not None:
+            mk, kb = kick_free_margin(t, vdiff, instants[idx], bits[idx], threshold, kick,
+                                      t_sample)
+            out[name].update(margin_nokick_mv=mk * 1e3, margin_nokick_bit=int(idx[kb]))
     return out
 
 
@@ -426,7 +464,7 @@ def write_sampler(write_eye: eye.Eye, vdd: float) -> WriteSampler:
 def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSampler,
             align_bits: int, vref_op: float, t_sample: float, slicer_threshold: float,
             deser_cycles: int | None = None, trained: int = 0,
-            sampler_from_model: int = 0) -> LaneResult:
+            sampler_from_model: int = 0, kick=None) -> LaneResult:
     """Every figure of the lane from its waveforms and ngspice log. The write burst is judged by
     the DRAM's sampler at its given phase and VrefDQ code; the read words are checked at the given
     alignment (the index in the demux stream of the read burst's first bit), with no search here;
@@ -478,7 +516,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
     inst, which = read_instants(t, wf["v(xdut.sclk)"], wf["v(xdut.sclk_b)"], vdd, align_bits,
                                 t_sample)
     slicers = read_slicer_margins(t, vdiff, inst, which, bits_r, slicer_threshold,
-                                  reye.centre_delay)
+                                  reye.centre_delay, kick, t_sample)
 
     # latency: bit centre at the pad to the clk2 edge that presents its word
     peye = eye.single_ended_eye(t, wf["v(pad)"], T_R_PRBS, UI, bits_r, delays)
@@ -647,7 +685,8 @@ def main(argv: list[str] | None = None) -> int:
         res = measure(wf, text, vdd, sampler, align, vref_op,
                       bu.params.slicer.t_sample, bu.params.slicer.offset,
                       tr.deser_latency_cycles, sampler_from_model=1,
-                      trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)))
+                      trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)),
+                      kick=bu.params.kick)
     except (ngspice.SimulationError, ValueError) as exc:
         if mp is not None:
             mp.failed(str(exc))
@@ -704,7 +743,10 @@ def main(argv: list[str] | None = None) -> int:
               f"{m['instant_min_ps']:.1f} to {m['instant_max_ps']:.1f}), "
               f"{m['from_eye_centre_ps']:+.1f} ps from the read eye's centre; margins left "
               f"{m['left_ui']:.3f} UI (bit {m['left_bit']}), right {m['right_ui']:.3f} UI (bit "
-              f"{m['right_bit']}), {m['margin_mv']:.1f} mV (bit {m['margin_bit']})")
+              f"{m['right_bit']}), {m['margin_mv']:.1f} mV (bit {m['margin_bit']})"
+              + (f"; without its own kick (the block run's record at the instant) "
+                 f"{m['margin_nokick_mv']:.1f} mV (bit {m['margin_nokick_bit']})"
+                 if "margin_nokick_mv" in m else ""))
     print("detail: energy pJ " + ", ".join(f"{k} {v:.2f}" for k, v in res.energy_pj.items()))
     print("detail: bring-up block runs CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in
                                                              bu.cpu_s.items()))
