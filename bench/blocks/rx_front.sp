@@ -20,7 +20,22 @@ rx_front chain bench: pad -> rx_preamp -> two rx_slicer -> rx_demux, bits and de
 * bit 8 to the first q0..q3 edge that carries it), rxf_word_ps (pad edge of bit 8 to the clk2 rising
 * edge at which the deserialiser takes its word), rxf_pre_i_ua (preamp supply current, average),
 * rxf_kick_cm_mv and rxf_kick_mv (the slicers' kickback: the largest dip of the slicer inputs' common
-* mode, and of either input alone, within 60 ps after a rising edge of either strobe, 40 edges).
+* mode, and of either input alone, within 60 ps after a rising edge of either strobe, 40 edges);
+* the kick at the deciding slicer's instant (rxf_kick_res1_mv, rxf_kick_res0_mv, rxf_kick_win_mv,
+* rxf_kick_edges), defined exactly as follows. On each of eight clock edges at which the pad's
+* source has held its level from at least 150 ps before the edge to 45 ps after it (the pattern's
+* low run from 0 to 1185 ps: the even slicer's edges at 515, 765, 1015 ps and the odd one's at 390,
+* 640, 890 ps; its high run from 4590 to 5060 ps: the even slicer's edge at 4765 ps and the odd
+* one's at 4890 ps; pad low means a decision 0 and pad high a decision 1), let te be the deciding
+* slicer's clock crossing vdd/2 at its pin and tr the first instant after te at which that slicer
+* resolves, |v(sp) - v(sn)| of its StrongARM outputs reaching vdd/2. The disturbance is
+* vd(t) - vd(te - 5 ps), vd = v(outp) - v(outn), against its value just before the edge (the pad
+* steady, the other slicer's last kick decayed 120 ps earlier). rxf_kick_res1_mv (pad high) and
+* rxf_kick_res0_mv (pad low): the disturbance at tr, the signed value of the largest magnitude over
+* that level's edges; rxf_kick_win_mv: the largest magnitude of the disturbance anywhere from te
+* to tr over all eight edges (the instant at which the decision is taken lies in that window);
+* rxf_kick_edges: the edges measured (8). The block between the "kick-at-instant" comments is
+* tested on synthetic waveforms by tests/test_rx_front_kick.py.
 .include bench/models/sources.sp
 .param tstr = 265p
 
@@ -180,5 +195,65 @@ repeat 20
   let kedge = kedge + 1
 end
 print rxf_kick_cm_mv rxf_kick_mv
+* kick-at-instant: begin (the differential kick at the deciding slicer's instant; see the header)
+let vdk = v(outp) - v(outn)
+let dse = abs(v(xse.sp) - v(xse.sn))
+let dso = abs(v(xso.sp) - v(xso.sn))
+let rxf_kick_res1_mv = 0
+let rxf_kick_res0_mv = 0
+let rxf_kick_win_mv = 0
+let rxf_kick_edges = 0
+compose kedges values 515e-12 765e-12 1015e-12 4765e-12 390e-12 640e-12 890e-12 4890e-12
+compose kslc values 0 0 0 0 1 1 1 1
+compose klvl values 0 0 0 1 0 0 1 1
+let kk = 0
+repeat 8
+  let tg = kedges[kk] - 30e-12
+  set tgv = $&tg
+  if kslc[kk] < 0.5
+    meas tran tek when v(sclk)=$vh rise=1 td=$tgv
+  else
+    meas tran tek when v(sclk_b)=$vh rise=1 td=$tgv
+  end
+  set tekv = $&tek
+  * a failed search keeps the last value: start each below the edge, so that an edge whose
+  * slicer never resolves is not counted (rxf_kick_edges then reads less than 8)
+  let trk = 0
+  if kslc[kk] < 0.5
+    meas tran trk when dse=$vh rise=1 td=$tekv
+  else
+    meas tran trk when dso=$vh rise=1 td=$tekv
+  end
+  if trk > tek
+    set trkv = $&trk
+    let tb = tek - 5e-12
+    set tbv = $&tb
+    meas tran kb find vdk at=$tbv
+    meas tran kr find vdk at=$trkv
+    meas tran kmx max vdk from=$tekv to=$trkv
+    meas tran kmn min vdk from=$tekv to=$trkv
+    let kres = (kr - kb)*1000
+    let kwin = abs(kmx - kb)*1000
+    if abs(kmn - kb)*1000 > kwin
+      let kwin = abs(kmn - kb)*1000
+    end
+    if klvl[kk] > 0.5
+      if abs(kres) > abs(rxf_kick_res1_mv)
+        let rxf_kick_res1_mv = kres
+      end
+    else
+      if abs(kres) > abs(rxf_kick_res0_mv)
+        let rxf_kick_res0_mv = kres
+      end
+    end
+    if kwin > rxf_kick_win_mv
+      let rxf_kick_win_mv = kwin
+    end
+    let rxf_kick_edges = rxf_kick_edges + 1
+  end
+  let kk = kk + 1
+end
+print rxf_kick_res1_mv rxf_kick_res0_mv rxf_kick_win_mv rxf_kick_edges
+* kick-at-instant: end
 .endc
 .end
