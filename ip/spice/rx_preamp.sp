@@ -18,14 +18,19 @@
 * Operating point: the bias branch carries 19 uA at tt, mirrored 1:16 into the tail (about 300 uA),
 * so each side carries about 150 uA through its 1 kohm load. The bias current scales as 1/R and the
 * load drop as R, so the spread of R leaves the output common mode and swing nearly unchanged.
-* Simulated (block bench, both slicers as load; `signoff sim bench/blocks/blocks.toml blk_rx_preamp
-* --corner C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, C = tt, ss, ff):
+* Simulated (schematic, with every device's junctions: block bench, both slicers as load; `signoff
+* sim bench/blocks/blocks.toml blk_rx_preamp --corner C -j 1 --at cwire=0.15e-15`, C = tt, ss, ff,
+* on this file as it stands at commit fd62d5a):
 *   corner | supply current | output common mode | gain | -3 dB    | swing at pad 0.35 / 0.7 V
-*   tt     | 320 uA         | 0.550 V            | 2.53 | 9.1 GHz  | -268 / +304 mV
-*   ss     | 245 uA         | 0.527 V            | 2.08 | 9.2 GHz  | -233 / +260 mV
-*   ff     | 433 uA         | 0.573 V            | 2.76 | 9.1 GHz  | -292 / +334 mV
-*   en = 0: 7.5 nA (tt), 71 nA (ss) of leakage. Pad load 2.1 fF (tt) with its wire. Delay pad
-*   (crossing vref) to outp - outn (crossing 0): 10.1 ps (tt), chain bench.
+*   tt     | 320 uA         | 0.550 V            | 2.53 | 8.78 GHz | -268 / +304 mV
+*   ss     | 245 uA         | 0.527 V            | 2.08 | 8.82 GHz | -233 / +260 mV
+*   ff     | 433 uA         | 0.573 V            | 2.76 | 8.85 GHz | -292 / +334 mV
+*   en = 0: 7.5 nA (tt), 71 nA (ss), 3.8 nA (ff) of leakage. Pad load 2.09 fF (tt) with its wire.
+*   The same bench at commit b854130 (before the junction geometry, and before the other changes
+*   up to fd62d5a, which were not run apart) gave -3 dB points of 9.1 (tt), 9.2 (ss) and 9.1 GHz
+*   (ff), the rest as above to the digits shown, and 10.1 ps of delay (tt). Delay pad (crossing vref) to outp -
+*   outn (crossing 0): 10.5 ps (tt), 11.3 ps (ss), 10.1 ps (ff), chain bench (`signoff sim
+*   bench/blocks/blocks.toml blk_rx_front --corner C -j 1 --at cwire=0.15e-15`, commit fd62d5a).
 *   The loads were 4 kohm with a 12-fin pair and a 16-fin tail (95 uA at tt), into slicers with a
 *   32-fin input pair: the same common mode, gain and swing, 9.3 GHz. The slicers' input pairs are
 *   now 128 fins (their offset, rx_slicer's header), four times the gate load, so the loads are a

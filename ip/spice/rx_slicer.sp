@@ -19,13 +19,15 @@
 *   vdd vss   supplies
 *
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). The input pair
-* works from the preamp's output common mode. Simulated (block bench, 4 GHz, 0.55 V common mode,
-* inputs behind 1 kohm, demux as load; `signoff sim bench/blocks/blocks.toml blk_rx_slicer --corner
-* C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, C = tt, ss, ff):
-* clk-to-q 50 % to 50 % after a 5 mV input 45.5 ps (tt), 57.4 ps (ss), 38.3 ps (ff); after 20 mV
-* 43.4, 54.6, 36.7 ps; 0 of 10 decisions wrong at each corner. The sizing before (32-fin pair,
-* 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt) in the same bench.
-*
+* works from the preamp's output common mode. Simulated (schematic, with every device's junctions:
+* block bench, 4 GHz, 0.55 V common mode, inputs behind 1 kohm, demux as load; `signoff sim
+* bench/blocks/blocks.toml blk_rx_slicer --corner C -j 1 --at cwire=0.15e-15`, C = tt, ss, ff, on
+* this file as it stands at commit fd62d5a):
+* clk-to-q 50 % to 50 % after a 5 mV input 50.4 ps (tt), 64.2 ps (ss), 42.1 ps (ff); after 20 mV
+* 48.2, 61.2, 40.4 ps; 0 of 10 decisions wrong at each corner. The same bench at commit b854130
+* (before the junction geometry, and before the other changes up to fd62d5a, the demux load's
+* among them, which were not run apart): 45.5, 57.4, 38.3 ps after 5 mV and 43.4, 54.6, 36.7 after
+* 20 mV. The sizing before that (32-fin pair, 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt).
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role                     | why this size
 *   Nin_p, Nin_n  | 128, 1  | input pair               | offset: the input pair's own 12 mV x sqrt(2/128) =
