@@ -132,7 +132,9 @@ N_STOPS_MAX = 240         # stops allowed a seed (two a strobe period)
 T_MAX_STEP = 1e-12        # s, largest time step: on seed 1 (tt) 2 ps moved the odd slicer's trip by
                           # 1.7 mV at the pad, 1.5 ps by 0.4 mV, 1 ps by 0.05 mV against 0.5 ps
                           # (5 ps fails to converge as the slicers fire)
-OPTIONS = [".options klu"]   # KLU: the same trip points as Sparse on seed 1, 20 % faster
+OPTIONS: list[str] = []   # Sparse: with the Vref DAC in the deck, KLU lost the operating point
+                          # at a code change on seed 28 (ss; singular matrix), Sparse did not,
+                          # in 51 s of analysis against about 65 s with KLU
 DC1_SPAN, DC1_STEP = 60e-3, 0.5e-3     # V, first DC sweep: v_c +- span
 DC2_SPAN, DC2_STEP = 25e-3, 0.25e-3    # V, second DC sweep (the gain)
 R_DRAM, R_TERM = 34.0, 40.0            # ohm, the read levels' divider
