@@ -48,6 +48,16 @@
 *   4 kohm, 32 fins (before)                   | 98 mV           | 136 mV
 *   2 kohm and twice the current, 32 fins      | 78 mV           | 118 mV
 *   1 kohm and four times the current, 128 fins (this one) | 137 mV | 186 mV
+*   the same with every device's junctions (commit fd62d5a) | 116 mV (tt), 107 (ss), 124 (ff) | 164, 147, 175 mV
+* (the last row: `signoff sim bench/blocks/blocks.toml blk_rx_front --corner C -j 1 --at
+* cwire=0.15e-15`, C = tt, ss, ff, on the netlists of commit fd62d5a and the bench of commit
+* f62d21a.) On outp - outn, the differential kick at the deciding slicer's instant (the chain
+* bench's rxf_kick_res1_mv / rxf_kick_res0_mv, its header: the disturbance, pad held steady, when
+* the slicer's StrongARM outputs have split by vdd/2) is -71.9 / +60.1 mV at tt, -52.7 / +41.1 at
+* ss, -86.3 / +75.0 at ff (pad high / low), and up to 105.6, 90.1 and 114.3 mV anywhere from the
+* clock edge to that instant (rxf_kick_win_mv): about a quarter of the preamp's swing, each in the
+* sense that shrinks the input's differential. Not cured (docs/failures.md, the slicers' kick at
+* the deciding instant).
 * The dip is common mode and lasts about 10 ps, while the kicking slicer integrates (its effect
 * on that decision is in the offset and clk-to-q figures, measured with it); the other slicer is
 * precharging then and samples 125 ps later, when the outputs have recovered (time constant about

@@ -809,3 +809,37 @@ commit f9b2a10; trial decks as named.
   in place of Yosys's DFFHQx4, `DFFHQx4*` added to DONT_USE_CELLS: in a synthesis alone of commit
   b6d805a 6,861 cells and 894.1 um^2 against 6,871 and 906.9), a detailed router limited in passes
   (it would leave violations). Kept pending.
+
+## The slicers' kick at the deciding instant, and the offset bench on the Vref DAC (rx_slicer, rx_preamp, bench/offset.py)
+
+- **Kick at the deciding slicer's instant not brought to 5 mV.** The measure (the chain bench,
+  bench/blocks/rx_front.sp, its header): the disturbance of outp - outn, with the pad held steady,
+  at the instant the deciding slicer's StrongARM outputs have split by vdd/2, against its value 5 ps
+  before the clock edge; and its largest magnitude anywhere from the edge to that instant. On the
+  netlists of commit fd62d5a (every device's junctions), `signoff sim bench/blocks/blocks.toml
+  blk_rx_front --corner C -j 1 --at cwire=0.15e-15` with the bench of commit f62d21a (schematic):
+  -71.9 / +60.1 mV (pad high / low) at tt, -52.7 / +41.1 at ss, -86.3 / +75.0 at ff; up to 105.6,
+  90.1, 114.3 mV in the window. Cause: as the slicer's tail turns on, its 128-fin input pair's
+  channel forms and its drains xp / xn fall, the side with the larger input first; the charge drawn
+  through the pair's gate-to-channel and gate-to-drain capacitance from the preamp's outputs (1 kohm,
+  about 18 ps of time constant) is larger on the side that is more on, so the kick shrinks the
+  differential by about a quarter of its size, within some 10 ps. Tried (a hand-written deck of the
+  preamp and both slicers, pad at 0.70 V or 0.35 V behind 40 ohm with its 200 fF, Vref 0.525 V
+  behind 1 kohm, the chain bench's clocks, ngspice run outside signoff on the netlists of commit
+  fd62d5a with the devices added in its copy of rx_slicer; the same measure, read from its
+  waveforms; not kept in the project):
+  1. Cross-coupled neutralising capacitors, inp to xn and inn to xp (ideal C): 2 fF -60.8 / +36.9
+     mV at tt; 3 fF -46.7 / +16.0 (tt), -45.7 / +9.0 (ss), -54.5 / +30.5 (ff); 4 fF -32.3 / -4.3
+     (tt), -33.0 / -9.8 (ss), -39.7 / +10.7 (ff), window 32.2, 33.0, 38.9 mV; 8 fF +15.7 / -66.5 and
+     16 fF +69.5 / -124.5 (tt). The first 5 ps of the kick cancel near 4 fF, but the pair's two
+     drains fall at different times, so the capacitor on the later side kicks after the pair's
+     own; the pad-high side is left with about -32 mV at every value that helps the low side.
+  2. Dummy devices as the neutralising capacitance (nmos, gate on inp, drain and source on xn, and
+     the mirror; the pair's own gate-channel charge, turning on as xn falls): 16 fins -71.2 / +58.4,
+     32 fins -66.8 / +52.6, 64 fins -54.4 / +37.2 mV (tt).
+  3. (Before, README and the section on the kickback dip above: the preamp's loads and current,
+     which set how soon the outputs recover, not the kick at the instant.)
+  What is left to try: an input stage for each slicer (a source follower or a small differential
+  stage between the preamp and the pair), or a cascode between the pair and xp / xn together with
+  neutralisation of the pair's own channel charge. Its cost in power and the preamp's bandwidth was
+  not measured, since no attempt was kept.
