@@ -70,9 +70,11 @@ Seeds: --seeds N (default N_SEEDS = 20, the sign-off count) runs seeds SEED0 .. 
 -j J runs J of them at once (default 1); the seed count is a count, never a time, and a seed's
 figures do not depend on N or J.
 Cost: about 22 to 30 measuring decisions and 6 to 8 ns of transient a seed. With the DAC's 144
-devices in the deck each iteration costs about five times the 62 devices' alone: seed 1 at ss took
-89 s of ngspice analysis time against 16 s with the 1 kohm source it replaced (the same 6,636
-time points; two runs at once on a loaded machine).
+devices in the deck each iteration costs several times the 62 devices' alone: the 20 seeds at tt
+took 1,098 s of ngspice analysis time (`signoff sim signoff/dataslice.toml offset --corner tt -j 1`,
+commit b8920d9, Sparse, on a loaded machine; 55 s a seed) against 174 s with the 1 kohm source it
+replaced (the runs of rx_slicer.sp's table, KLU); at 20 seeds and three corners about 55 CPU
+minutes against 13 (signoff/dataslice.toml gives the bench 45 minutes).
 Figures (each parsed from ngspice's own output: its printed values and the written waveforms):
   worst_mv       the largest residual magnitude at a slicer's input, either slicer, every seed
   seeds          seeds simulated (every seed must succeed: one failed seed fails the bench)

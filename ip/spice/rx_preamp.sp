@@ -62,12 +62,16 @@
 * on that decision is in the offset and clk-to-q figures, measured with it); the other slicer is
 * precharging then and samples 125 ps later, when the outputs have recovered (time constant about
 * 18 ps). The wider slicers make it larger than before: not cured (docs/failures.md).
-* In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit b854130):
-* read eye at the slicer input 191.7 mV x 0.788 UI, the model 195.3 mV
-* x 0.825 UI, against 213.9 mV x 0.790 UI and 221.9 mV x 0.822 UI with the sizing before
-* (the same command at commit d0426e3); 0 errors of 254 bits; energy 0.439 against 0.425 pJ/bit (this preamp's
-* current). The 48-fin vref device carries the kick onto vref as well: over the read Vref moved
-* -3.3 to +1.8 mV about the DAC's operating point, against -0.8 to +0.4 mV before.
+* In the lane at tt (schematic; `signoff sim signoff/dataslice.toml lane --corner tt -j 1`, its tt
+* point, commit 39ac7ed, every device with its junctions): read eye at the slicer input 196.7 mV x
+* 0.800 UI, the model 205.7 mV x 0.816 UI; 0 errors of 254 bits; energy 0.447 pJ/bit; the read
+* margin at the slicers' real instants 163.6 mV (even) and 163.2 mV (odd), and 199.2 / 198.9 mV
+* with the deciding slicer's own kick at its instant taken out (the bring-up block run's kickback
+* record at t_sample, 17.5 ps: bench/lane.py, kick_free_margin). Before the junctions (commit
+* b854130): 191.7 mV x 0.788 UI, the model 195.3 mV x 0.825 UI, 0.439 pJ/bit; with the sizing before
+* (commit d0426e3) 213.9 mV x 0.790 UI and 221.9 mV x 0.822 UI, 0.425 pJ/bit. The 48-fin vref
+* device carries the kick onto vref as well: over the read Vref moved -3.22 to +1.88 mV about the
+* DAC's operating point (-3.3 to +1.8 at commit b854130, -0.8 to +0.4 mV with the sizing before).
 *
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role               | why this size
@@ -88,7 +92,7 @@
 * Known limits: a limiting preamp: the swing saturates at the values above for large pad swings, so
 * the slicers see a compressed eye; the tail current follows vdd, the threshold and temperature over
 * corners (-23 % at ss, +36 % at ff). Vref other than 0.5 V in .ac and 0.525 V in the chain bench
-* was not simulated here (the offset bench runs it on the Vref DAC's codes 22 to 25, at tt, ss, ff).
+* was not simulated here (the offset bench runs it from the Vref DAC at its trained codes).
 * Its own offset is common to both slicers and trained away with Vref (bench/offset.py).
 * Bench: bench/blocks/rx_preamp.sp (gain, bandwidth, output common mode, current, power-down);
 * bench/blocks/rx_front.sp (delay in the chain, kickback); bench/offset.py (its gain at each trip).

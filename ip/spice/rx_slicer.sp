@@ -56,6 +56,7 @@
 *   sizing (pair / nmos latch / pmos latch / tail; preamp load) | worst | rms  | one slicer's sigma | run
 *   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | offset bench at tt, d0426e3
 *   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | offset bench, cd487df
+*   the same, every device's junctions, Vref from the Vref DAC | 9.0 mV at tt | 3.6 mV (tt) | 3.6 mV | offset bench at tt, b8920d9
 *   (one slicer's sigma: sqrt(2) x the rms of half the two slicers' difference; the rest of the
 *   residual is the Vref DAC's step: the trained code leaves the pair's mean up to half a code,
 *   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
