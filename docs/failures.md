@@ -839,6 +839,12 @@ commit f9b2a10; trial decks as named.
      32 fins -66.8 / +52.6, 64 fins -54.4 / +37.2 mV (tt).
   3. (Before, README and the section on the kickback dip above: the preamp's loads and current,
      which set how soon the outputs recover, not the kick at the instant.)
+  In the lane model's own record (the bring-up's read block run, model parameters of the lane's tt
+  point, `signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit 39ac7ed) the kick at
+  the slicers' sampling instant (17.5 ps after the clock edge) is -41.8 / +35.7 mV for a decision
+  1 / 0, against -17.3 / +12.3 mV at 15.3 ps before the junctions: the instant moved 2.2 ps later,
+  further up the kick's steep edge. The lane's read margin at the slicers' instants, 163.6 / 163.2
+  mV (even / odd), is 199.2 / 198.9 mV with that kick taken out.
   What is left to try: an input stage for each slicer (a source follower or a small differential
   stage between the preamp and the pair), or a cascode between the pair and xp / xn together with
   neutralisation of the pair's own channel charge. Its cost in power and the preamp's bandwidth was
