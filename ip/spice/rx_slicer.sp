@@ -80,7 +80,8 @@
 * sp / sn was low. Measured by the offset bench (a slicer's trip after the other's 0 less after
 * its 1, at the input): 3.9 to 6.0 mV before (tt), 1.1 to 2.7 (tt), 0.9 to 2.5 (ss), 1.4 to 2.8 mV
 * (ff) with this sizing: about +-1 mV of threshold that follows the previous bit, not trained
-* away, not in the offset above.
+* away, not in the offset above. With every device's junctions and Vref from the Vref DAC (the
+* offset bench at tt, 20 seeds, commit b8920d9): 1.1 to 2.5 mV (mean 1.9) at the input.
 * The same pair, latch and tail with 12-fin precharge pmos and a 4/6 then 24/36 clock buffer gave
 * up to 4.9 mV (mean 4.2, 20 seeds); adding equalising pmos between xp / xn and sp / sn during
 * precharge to that did not help (up to 5.5 mV, mean 4.9, 10 seeds).
