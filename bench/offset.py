@@ -558,6 +558,15 @@ def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, dac: Pat
     d = run_dir / f"offset_s{seed:02d}.sp"
     d.write_text(deck(header, cells, sources, dac, vdd, seed))
     text = ngspice.run(d, run_dir / f"offset_s{seed:02d}.log")
+    res, cpu, v = read_seed(seed, text, run_dir, vdd, sigma_vt2)
+    return res, devs, cpu, v
+
+
+def read_seed(seed: int, text: str, run_dir: Path, vdd: float, sigma_vt2: float
+              ) -> tuple[om.SeedResult, float, dict]:
+    """One seed's result from its ngspice output (text) and the waveforms it wrote in run_dir:
+    (result, ngspice's analysis time, the printed values). Every check of the run is made here."""
+    ngspice.check_log(text)
     check_pauses(text)
     names = ["sigma_vt2_mv", "vdd_v", "vref_c0", "tpre0", "c1", "vr1", "phase_end", "n_stops"]
     names += [x for pair in level_names() for x in pair]
@@ -586,7 +595,7 @@ def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, dac: Pat
     wf = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}.dat")
     dc = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}_dc.dat")
     res = om.seed_result(seed, wf, dc.t, dc["vd"], vdd, vdd, v["vr1"], c1, vc, levels=levels)
-    return res, devs, _cpu(text), v
+    return res, _cpu(text), v
 
 
 def parse_args(argv: list[str] | None) -> argparse.Namespace:

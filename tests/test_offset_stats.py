@@ -134,3 +134,18 @@ def test_page_refuses_disagreeing_or_missing_inputs(tmp_path):
                      .splitlines())
     assert rs.main([str(p3), "--commit", "x", "--command", "c", "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_stopped_run_needs_its_header_and_complete_seeds(tmp_path):
+    p = tmp_path / "stopped"
+    p.mkdir()
+    out = tmp_path / "page.md"
+    # no header: an error, nothing written
+    assert rs.main([str(p), "--commit", "x", "--command", "c", "--stopped", "200",
+                    "--out", str(out)]) == 1
+    (p / "header.spice").write_text("* ss\n.param vdd=0.665\n.param sigma_vt2=0.012\n")
+    # a header but no complete seed (a log without its analysis time, no waveforms)
+    (p / "offset_s01.log").write_text("ngspice output, cut short\n")
+    assert rs.main([str(p), "--commit", "x", "--command", "c", "--stopped", "200",
+                    "--out", str(out)]) == 1
+    assert not out.exists()
