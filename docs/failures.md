@@ -849,3 +849,12 @@ commit f9b2a10; trial decks as named.
   stage between the preamp and the pair), or a cascode between the pair and xp / xn together with
   neutralisation of the pair's own channel charge. Its cost in power and the preamp's bandwidth was
   not measured, since no attempt was kept.
+- **The offset bench at 200 seeds at ss, first run lost at seed 28.** With the Vref DAC in the deck
+  (commit 60f8eaa, `signoff sim bench/offset_stats.toml offset_stats --corner ss -j 1`), seed 28's
+  operating point after a change of the DAC's code failed under KLU (a singular matrix at the
+  slicers' output latches; gmin and source stepping failed) and so did its transient's, and the
+  bench stopped (one failed seed fails it). Fix: the Sparse solver (commit b8920d9): seed 28
+  then ran in 51 s of analysis. Cost: 55 to 62 s of ngspice analysis a seed with the DAC (three
+  runs at once on a loaded machine), so 200 seeds take about 65 minutes on three cores; the
+  20-seed sign-off bench about 18 CPU minutes a corner, against 4 to 5 before the DAC. The second
+  run's figures: docs/offset-statistics.md.
