@@ -57,6 +57,10 @@
 *   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | offset bench at tt, d0426e3
 *   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | offset bench, cd487df
 *   the same, every device's junctions, Vref from the Vref DAC | 9.0 mV at tt | 3.6 mV (tt) | 3.6 mV | offset bench at tt, b8920d9
+*   the same at ss, 200 seeds | 9.47 mV | 3.11 mV | 3.10 mV | offset_stats at ss, cab1c31
+*   (the 200 seeds at ss: hysteresis up to 2.53 mV at the input; the 99.9 % estimate, 3.29 sigma plus half the
+*   largest hysteresis, 11.49 mV, 12.41 mV on sigma's upper 95 % bound of 3.39 mV: docs/offset-statistics.md,
+*   `signoff sim bench/offset_stats.toml offset_stats --corner ss -j 1`, commit cab1c31)
 *   (one slicer's sigma: sqrt(2) x the rms of half the two slicers' difference; the rest of the
 *   residual is the Vref DAC's step: the trained code leaves the pair's mean up to half a code,
 *   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
