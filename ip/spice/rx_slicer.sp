@@ -19,13 +19,15 @@
 *   vdd vss   supplies
 *
 * Operating point: vdd 0.7 V; no static current (dynamic comparator, CMOS latch). The input pair
-* works from the preamp's output common mode. Simulated (block bench, 4 GHz, 0.55 V common mode,
-* inputs behind 1 kohm, demux as load; `signoff sim bench/blocks/blocks.toml blk_rx_slicer --corner
-* C -j 1 --at cwire=0.15e-15`, netlist of commit b854130, C = tt, ss, ff):
-* clk-to-q 50 % to 50 % after a 5 mV input 45.5 ps (tt), 57.4 ps (ss), 38.3 ps (ff); after 20 mV
-* 43.4, 54.6, 36.7 ps; 0 of 10 decisions wrong at each corner. The sizing before (32-fin pair,
-* 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt) in the same bench.
-*
+* works from the preamp's output common mode. Simulated (schematic, with every device's junctions:
+* block bench, 4 GHz, 0.55 V common mode, inputs behind 1 kohm, demux as load; `signoff sim
+* bench/blocks/blocks.toml blk_rx_slicer --corner C -j 1 --at cwire=0.15e-15`, C = tt, ss, ff, on
+* this file as it stands at commit fd62d5a):
+* clk-to-q 50 % to 50 % after a 5 mV input 50.4 ps (tt), 64.2 ps (ss), 42.1 ps (ff); after 20 mV
+* 48.2, 61.2, 40.4 ps; 0 of 10 decisions wrong at each corner. The same bench at commit b854130
+* (before the junction geometry, and before the other changes up to fd62d5a, the demux load's
+* among them, which were not run apart): 45.5, 57.4, 38.3 ps after 5 mV and 43.4, 54.6, 36.7 after
+* 20 mV. The sizing before that (32-fin pair, 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt).
 * Sizing (ASAP7, l = 20 nm):
 *   device        | nfin, m | role                     | why this size
 *   Nin_p, Nin_n  | 128, 1  | input pair               | offset: the input pair's own 12 mV x sqrt(2/128) =
@@ -54,6 +56,11 @@
 *   sizing (pair / nmos latch / pmos latch / tail; preamp load) | worst | rms  | one slicer's sigma | run
 *   32 / 16 / 8 / 24; 4 kohm (before)     | 16.3 mV (over 15) | 5.8 mV | 7.3 mV | offset bench at tt, d0426e3
 *   128 / 32 / 24 / 96; 1 kohm (this one) | 9.9 mV at tt, 10.2 at ss, 9.7 at ff | 4.1 mV (tt) | 4.1 mV | offset bench, cd487df
+*   the same, every device's junctions, Vref from the Vref DAC | 9.0 mV at tt | 3.6 mV (tt) | 3.6 mV | offset bench at tt, b8920d9
+*   the same at ss, 200 seeds | 9.47 mV | 3.11 mV | 3.10 mV | offset_stats at ss, cab1c31
+*   (the 200 seeds at ss: hysteresis up to 2.53 mV at the input; the 99.9 % estimate, 3.29 sigma plus half the
+*   largest hysteresis, 11.49 mV, 12.41 mV on sigma's upper 95 % bound of 3.39 mV: docs/offset-statistics.md,
+*   `signoff sim bench/offset_stats.toml offset_stats --corner ss -j 1`, commit cab1c31)
 *   (one slicer's sigma: sqrt(2) x the rms of half the two slicers' difference; the rest of the
 *   residual is the Vref DAC's step: the trained code leaves the pair's mean up to half a code,
 *   2 mV at the pad, 4.9 mV at the slicer's input, from the data's centre. The row's chance of a
@@ -77,7 +84,8 @@
 * sp / sn was low. Measured by the offset bench (a slicer's trip after the other's 0 less after
 * its 1, at the input): 3.9 to 6.0 mV before (tt), 1.1 to 2.7 (tt), 0.9 to 2.5 (ss), 1.4 to 2.8 mV
 * (ff) with this sizing: about +-1 mV of threshold that follows the previous bit, not trained
-* away, not in the offset above.
+* away, not in the offset above. With every device's junctions and Vref from the Vref DAC (the
+* offset bench at tt, 20 seeds, commit b8920d9): 1.1 to 2.5 mV (mean 1.9) at the input.
 * The same pair, latch and tail with 12-fin precharge pmos and a 4/6 then 24/36 clock buffer gave
 * up to 4.9 mV (mean 4.2, 20 seeds); adding equalising pmos between xp / xn and sp / sn during
 * precharge to that did not help (up to 5.5 mV, mean 4.9, 10 seeds).
