@@ -27,7 +27,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map driver-mismatch clean
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -75,6 +75,24 @@ worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay 
 	    > $(WC_DIR)/{}.log 2>&1; echo "worst-case-codes: corner {}: sweep exit $$?"'
 	$(PY) -m bench.worst_case page --corners $(WC_CORNERS) --records $(WC_DIR) \
 	  --run "make worst-case-codes WC_CORNERS='$(strip $(WC_CORNERS))'" --commit $(WC_COMMIT)
+
+# The driver fed from the mux over fixed mismatch seeds at each corner, every wire load doubled
+# (bench/driver_edges.toml), two corners at a time, then docs/driver-mismatch.md. The codes are the
+# ones nearest 40 ohm at each corner (tx_driver's header).
+# run folders and logs of `make driver-mismatch`
+DM_OUT ?= build/driver_mismatch
+# mismatch seeds a corner
+DM_SEEDS ?= 30
+DM_DIR := $(strip $(DM_OUT))
+DM_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the runs start on, read once
+driver-mismatch: $(VENV)/stamp ## the driver's dead time, overlap and pad skew over DM_SEEDS mismatch seeds at tt, ss and ff with doubled wire, then docs/driver-mismatch.md
+	mkdir -p $(DM_DIR)
+	printf '%s\n' 'tt 33 33' 'ss 42 41' 'ff 26 26' | xargs -P 2 -L 1 bash -c 'rm -rf $(DM_DIR)/$$0; \
+	  signoff sim bench/driver_edges.toml drv_edges --corner $$0 --at cwire=0.30e-15 -j 1 \
+	    -D pu=$$1 -D pd=$$2 -D seeds=$(DM_SEEDS) --out $(DM_DIR)/$$0 > $(DM_DIR)/$$0.log 2>&1; \
+	  echo "driver-mismatch: corner $$0: signoff sim exit $$?"'
+	$(PY) -m bench.driver_mismatch_page --logs $(DM_DIR) --corners tt ss ff --seeds $(DM_SEEDS) \
+	  --run "make driver-mismatch DM_SEEDS=$(DM_SEEDS)" --commit $(DM_COMMIT)
 
 $(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
 	mkdir -p build

@@ -80,7 +80,7 @@
 * bench/term.sp (termination settling and crowbar current at the turnaround).
 
 .subckt tx_driver din tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+ tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss
++ tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss params: ntrunk=40
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
 * length (27 nm x 33 nm), perimeter one fin pitch
 .param ja=8.91e-16 jp=27e-9
@@ -89,47 +89,78 @@ Np_t1 ten_b tx_en vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} ps
 Nn_t1 ten_b tx_en vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 Np_t2 ten ten_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Nn_t2 ten ten_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
-* pull-up phase: upd = din AND ten (NAND2 then inverter; the inverter's strong nmos turns the
-* pull-up off fast)
-Np_u1 up_b din vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
-Np_u2 up_b ten vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
-Nn_u1 up_b din xu vss nmos_lvt nfin=20 adej={20*ja} pdej={20*jp} asej={0.5*20*ja} psej={0.5*20*jp}
-Nn_u2 xu ten vss vss nmos_lvt nfin=20 adej={0.5*20*ja} pdej={0.5*20*jp} asej={20*ja} psej={20*jp}
-Np_u3 upd up_b vdd vdd pmos_lvt nfin=40 adej={40*ja} pdej={40*jp} asej={40*ja} psej={40*jp}
-Nn_u3 upd up_b vss vss nmos_lvt nfin=120 adej={120*ja} pdej={120*jp} asej={120*ja} psej={120*jp}
-* pull-down phase: dnd = NOR(din, ten_b) = NOT din AND tx_en
-Np_d1 xd ten_b vdd vdd pmos_lvt nfin=30 adej={0.5*30*ja} pdej={0.5*30*jp} asej={30*ja} psej={30*jp}
-Np_d2 dnd din xd vdd pmos_lvt nfin=30 adej={30*ja} pdej={30*jp} asej={0.5*30*ja} psej={0.5*30*jp}
-Nn_d1 dnd din vss vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
-Nn_d2 dnd ten_b vss vss nmos_lvt nfin=10 adej={0.5*10*ja} pdej={0.5*10*jp} asej={10*ja} psej={10*jp}
-* termination select, interlocked: tsel = NOR(ten, dnd) = NOT tx_en AND NOT dnd, so it rises only
-* after the pull-down phase has fallen
+* lock senses on the legs' own gates (legs 16X and 32X):
+*   pu_on = NAND(gp_b of xpu4, gp_b of xpu5): 1 while either pull-up switch pmos is on
+*   pd_on = NAND(on_b of xpd4, on_b of xpd5): 1 while either pull-down leg is on (its switch nmos's
+*           gate is on = NOT on_b, one inverter later)
+Np_k1 pu_on gpb4 vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Np_k2 pu_on gpb5 vdd vdd pmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Nn_k1 pu_on gpb4 xk vss nmos_lvt nfin=16 adej={16*ja} pdej={16*jp} asej={0.5*16*ja} psej={0.5*16*jp}
+Nn_k2 xk gpb5 vss vss nmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
+Np_m1 pd_on onb4 vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Np_m2 pd_on onb5 vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nn_m1 pd_on onb4 xm vss nmos_lvt nfin=32 adej={32*ja} pdej={32*jp} asej={0.5*32*ja} psej={0.5*32*jp}
+Nn_m2 xm onb5 vss vss nmos_lvt nfin=32 adej={0.5*32*ja} pdej={0.5*32*jp} asej={32*ja} psej={32*jp}
+* pull-up phase: upd = NOR(up_b, pd_on), up_b = NAND(din, ten): din AND tx_en AND no pull-down on;
+* the NOR's parallel nmos turn the pull-up off fast
+Np_u1 up_b din vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Np_u2 up_b ten vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nn_u1 up_b din xu vss nmos_lvt nfin=48 adej={48*ja} pdej={48*jp} asej={0.5*48*ja} psej={0.5*48*jp}
+Nn_u2 xu ten vss vss nmos_lvt nfin=48 adej={0.5*48*ja} pdej={0.5*48*jp} asej={48*ja} psej={48*jp}
+Np_v1 xv up_b vdd vdd pmos_lvt nfin=120 adej={0.5*120*ja} pdej={0.5*120*jp} asej={120*ja} psej={120*jp}
+Np_v2 upd pd_on xv vdd pmos_lvt nfin=120 adej={120*ja} pdej={120*jp} asej={0.5*120*ja} psej={0.5*120*jp}
+Nn_v1 upd up_b vss vss nmos_lvt nfin=60 adej={0.5*60*ja} pdej={0.5*60*jp} asej={60*ja} psej={60*jp}
+Nn_v2 upd pd_on vss vss nmos_lvt nfin=40 adej={0.5*40*ja} pdej={0.5*40*jp} asej={40*ja} psej={40*jp}
+* pull-down phase: dnd = NOR(din_d, ten_b, pu_on) = NOT din AND tx_en AND no pull-up on; din_d is din
+* through two inverters, which sets the pad's rise (pull-down release) against its fall
+Np_e1 din_b din vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
+Nn_e1 din_b din vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Np_e2 din_d din_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Nn_e2 din_d din_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
+Np_d1 xd ten_b vdd vdd pmos_lvt nfin=90 adej={0.5*90*ja} pdej={0.5*90*jp} asej={90*ja} psej={90*jp}
+Np_d3 xd2 pu_on xd vdd pmos_lvt nfin=90 adej={0.5*90*ja} pdej={0.5*90*jp} asej={0.5*90*ja} psej={0.5*90*jp}
+Np_d2 dnd din_d xd2 vdd pmos_lvt nfin=90 adej={90*ja} pdej={90*jp} asej={0.5*90*ja} psej={0.5*90*jp}
+Nn_d1 dnd din_d vss vss nmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nn_d2 dnd ten_b vss vss nmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+Nn_d3 dnd pu_on vss vss nmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
+* termination select, interlocked on the pull-downs' gates: tsel = NOR(ten, pd_on) = NOT tx_en AND
+* both large pull-down switches off
 Np_s1 xs ten vdd vdd pmos_lvt nfin=24 adej={0.5*24*ja} pdej={0.5*24*jp} asej={24*ja} psej={24*jp}
-Np_s2 tsel dnd xs vdd pmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={0.5*12*ja} psej={0.5*12*jp}
-Nn_s1 tsel dnd vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Np_s2 tsel pd_on xs vdd pmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={0.5*12*ja} psej={0.5*12*jp}
+Nn_s1 tsel pd_on vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
 Nn_s2 tsel ten vss vss nmos_lvt nfin=16 adej={0.5*16*ja} pdej={0.5*16*jp} asej={16*ja} psej={16*jp}
 * pull-up legs (drive and termination)
-xpu0 upd pu0 tsel tpu0 pad vddq vdd vss tx_leg_pu w=1
-xpu1 upd pu1 tsel tpu1 pad vddq vdd vss tx_leg_pu w=2
-xpu2 upd pu2 tsel tpu2 pad vddq vdd vss tx_leg_pu w=4
-xpu3 upd pu3 tsel tpu3 pad vddq vdd vss tx_leg_pu w=8
-xpu4 upd pu4 tsel tpu4 pad vddq vdd vss tx_leg_pu w=16
-xpu5 upd pu5 tsel tpu5 pad vddq vdd vss tx_leg_pu w=32
+xpu0 upd pu0 tsel tpu0 pad gpb0 vddq vdd vss tx_leg_pu w=1
+xpu1 upd pu1 tsel tpu1 pad gpb1 vddq vdd vss tx_leg_pu w=2
+xpu2 upd pu2 tsel tpu2 pad gpb2 vddq vdd vss tx_leg_pu w=4
+xpu3 upd pu3 tsel tpu3 pad gpb3 vddq vdd vss tx_leg_pu w=8
+xpu4 upd pu4 tsel tpu4 pad gpb4 vddq vdd vss tx_leg_pu w=16
+xpu5 upd pu5 tsel tpu5 pad gpb5 vddq vdd vss tx_leg_pu w=32
 * pull-down legs
-xpd0 dnd pd0 pad vdd vss tx_leg_pd w=1
-xpd1 dnd pd1 pad vdd vss tx_leg_pd w=2
-xpd2 dnd pd2 pad vdd vss tx_leg_pd w=4
-xpd3 dnd pd3 pad vdd vss tx_leg_pd w=8
-xpd4 dnd pd4 pad vdd vss tx_leg_pd w=16
-xpd5 dnd pd5 pad vdd vss tx_leg_pd w=32
+xpd0 dnd pd0 pad onb0 vdd vss tx_leg_pd w=1
+xpd1 dnd pd1 pad onb1 vdd vss tx_leg_pd w=2
+xpd2 dnd pd2 pad onb2 vdd vss tx_leg_pd w=4
+xpd3 dnd pd3 pad onb3 vdd vss tx_leg_pd w=8
+xpd4 dnd pd4 pad onb4 vdd vss tx_leg_pd w=16
+xpd5 dnd pd5 pad onb5 vdd vss tx_leg_pd w=32
 * wire load on every net made here
 C1 ten_b 0 {cwire}
 C2 ten 0 {cwire}
 C3 up_b 0 {cwire}
 C4 xu 0 {cwire}
-C5 upd 0 {cwire}
+C10 xv 0 {cwire}
 C6 xd 0 {cwire}
-C7 dnd 0 {cwire}
 C8 xs 0 {cwire}
-C9 tsel 0 {cwire}
+C11 xd2 0 {cwire}
+C12 xk 0 {cwire}
+C13 xm 0 {cwire}
+C15 din_b 0 {cwire}
+C16 din_d 0 {cwire}
+* the trunks: upd, dnd and tsel run along all 63 units of legs, and the lock's senses run back from
+* the 16X and 32X legs: each carries ntrunk local nets' worth of wire
+C5 upd 0 {ntrunk*cwire}
+C7 dnd 0 {ntrunk*cwire}
+C9 tsel 0 {ntrunk*cwire}
+C17 pu_on 0 {0.5*ntrunk*cwire}
+C18 pd_on 0 {0.5*ntrunk*cwire}
 .ends tx_driver

@@ -52,7 +52,7 @@
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
 * bench/term.sp (termination settling, crowbar current at the turnaround).
 
-.subckt tx_leg_pu upd pu txen_b tpu pad vddq vdd vss params: w=1 r1x=1000
+.subckt tx_leg_pu upd pu txen_b tpu pad gp_b vddq vdd vss params: w=1 r1x=1000
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
 * length (27 nm x 33 nm), perimeter one fin pitch
 .param ja=8.91e-16 jp=27e-9
@@ -61,10 +61,10 @@ Npo3 pa txen_b vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*j
 Npo4 pa tpu vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={(7*w)*ja} psej={(7*w)*jp}
 Npo1 gp_b upd pa vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={0.5*(7*w)*ja} psej={0.5*(7*w)*jp}
 Npo2 gp_b pu pa vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={0.5*(7*w)*ja} psej={0.5*(7*w)*jp}
-Nno1 gp_b upd na1 vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={0.5*(3*w)*ja} psej={0.5*(3*w)*jp}
-Nno2 na1 pu vss vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
-Nno3 gp_b txen_b na2 vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={0.5*(3*w)*ja} psej={0.5*(3*w)*jp}
-Nno4 na2 tpu vss vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
+Nno1 gp_b upd na1 vss nmos_lvt nfin={4*w} adej={0.5*(4*w)*ja} pdej={0.5*(4*w)*jp} asej={0.5*(4*w)*ja} psej={0.5*(4*w)*jp}
+Nno2 na1 pu vss vss nmos_lvt nfin={4*w} adej={0.5*(4*w)*ja} pdej={0.5*(4*w)*jp} asej={(4*w)*ja} psej={(4*w)*jp}
+Nno3 gp_b txen_b na2 vss nmos_lvt nfin={4*w} adej={0.5*(4*w)*ja} pdej={0.5*(4*w)*jp} asej={0.5*(4*w)*ja} psej={0.5*(4*w)*jp}
+Nno4 na2 tpu vss vss nmos_lvt nfin={4*w} adej={0.5*(4*w)*ja} pdej={0.5*(4*w)*jp} asej={(4*w)*ja} psej={(4*w)*jp}
 * inverter to the switch nmos
 Npa en gp_b vdd vdd pmos_lvt nfin={1*w} adej={(1*w)*ja} pdej={(1*w)*jp} asej={(1*w)*ja} psej={(1*w)*jp}
 Nna en gp_b vss vss nmos_lvt nfin={1*w} adej={(1*w)*ja} pdej={(1*w)*jp} asej={(1*w)*ja} psej={(1*w)*jp}
