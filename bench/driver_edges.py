@@ -19,9 +19,13 @@ Measures (measure(), from the written waveforms):
     L = 20 nm); a leg's switch threshold is that plus its own main device's delvtrand;
   a block conducts while the strongest switch of its enabled legs is above its threshold
     (pull-up: vddq - gate of the leg's pmos; pull-down: gate of the leg's nmos);
-  dead_rise_ps, dead_fall_ps: for each dout edge, the time within [crossing - 20 ps, crossing +
-    105 ps] that neither block conducts, least over the rising and over the falling edges (the
-    margin: the smallest dead time); overlap_ps: the longest time both conduct, any edge;
+  dead_rise_ps, dead_fall_ps: for each dout edge, the time that neither block conducts within its
+    window (from 20 ps before its crossing to 20 ps before the next edge's, at most 4 UI), least
+    over the rising and over the falling edges (the margin: the smallest dead time); overlap_ps:
+    the longest time both conduct in any edge's window;
+  pu_on_min_ps, pd_on_min_ps: the shortest time that the block an edge turns on conducts before
+    the next edge turns it off (counted up to 40 ps after that edge): the pull-up's in a 1, the
+    pull-down's in a 0;
   pad_rise_delay_ps, pad_fall_delay_ps: the window's opening (its clock phase's source crossing
     vdd/2) to the pad crossing the middle of its swing, mean over the rising and over the falling
     edges; pad_skew_ps their difference's magnitude; dout_pad_rise_ps, dout_pad_fall_ps from dout;
@@ -58,7 +62,9 @@ T_END = T_CK0 + len(STREAM) * UI   # s, the stream's end: edges after it are lef
 T_STOP = T_END + 100e-12
 T_STEP = 1e-12           # s, the transient's step
 I_VT = 352.5e-9           # A, constant-current threshold of a one-fin device
-W_BEFORE, W_AFTER = 20e-12, 105e-12
+W_BEFORE = 20e-12         # s, an edge's window starts this much before its dout crossing
+W_MAX = 4 * UI            # s, and ends before the next edge, at most this long after it
+W_OFF = 40e-12            # s, a block's on-time is counted up to this much after the next edge
 LEGS = 6
 N_SEEDS = 30
 SEED0 = 1
@@ -289,6 +295,8 @@ class EdgeResult:
     dout_pad_rise_ps: float
     dout_pad_fall_ps: float
     crowbar_ma: float
+    pu_on_min_ps: float
+    pd_on_min_ps: float
     ipd_low_ma: float
     ipu_peak_ma: float
     ipu_min_ma: float
@@ -373,15 +381,21 @@ def measure(wf: ngspice.Waveforms, vdd: float, pu: int, pd: int,
     i_pu, i_pd = block_currents(wf)
     cb = crowbar(i_pu, i_pd)
     deads = {"r": [], "f": []}
+    on_time = {"r": [], "f": []}
     ovl = 0.0
     cbmax = 0.0
-    for kind, edges in (("r", d_rise), ("f", d_fall)):
-        for te in edges:
-            a, b = te - W_BEFORE, te + W_AFTER
-            deads[kind].append(integ(t, dead, a, b))
-            ovl = max(ovl, integ(t, both, a, b))
-            m = (t >= a) & (t <= b)
-            cbmax = max(cbmax, float(cb[m].max()))
+    edges = sorted([(te, "r") for te in d_rise] + [(te, "f") for te in d_fall])
+    for n, (te, kind) in enumerate(edges):
+        # the edge's window: from just before it to just before the next edge (the bit or run
+        # that follows), at most W_MAX
+        nxt = edges[n + 1][0] if n + 1 < len(edges) else te + W_MAX
+        a, b = te - W_BEFORE, min(nxt - W_BEFORE, te + W_MAX)
+        deads[kind].append(integ(t, dead, a, b))
+        # the time the block that this edge turns on conducts before the next edge turns it off
+        on_time[kind].append(integ(t, pu_on if kind == "r" else pd_on, a, min(nxt + W_OFF, T_STOP)))
+        ovl = max(ovl, integ(t, both, a, b))
+        m = (t >= a) & (t <= b)
+        cbmax = max(cbmax, float(cb[m].max()))
     # the pad: its low level on the longest run of zeros, the middle of its swing
     j0 = _longest_zero_run(STREAM)
     tl = t_open(j0) + 2.5 * UI
@@ -414,7 +428,8 @@ def measure(wf: ngspice.Waveforms, vdd: float, pu: int, pd: int,
         vth_n_mv=vthn * 1e3, vth_p_mv=vthp * 1e3, dead_rise_ps=dmr * 1e12, dead_fall_ps=dmf * 1e12,
         dead_ps=min(dmr, dmf) * 1e12, overlap_ps=ovl * 1e12, pad_rise_delay_ps=pr * 1e12,
         pad_fall_delay_ps=pf * 1e12, pad_skew_ps=abs(pr - pf) * 1e12, dout_pad_rise_ps=dr * 1e12,
-        dout_pad_fall_ps=dfl * 1e12, crowbar_ma=cbmax * 1e3, ipd_low_ma=ipd_low * 1e3,
+        dout_pad_fall_ps=dfl * 1e12, crowbar_ma=cbmax * 1e3,
+        pu_on_min_ps=min(on_time['r']) * 1e12, pd_on_min_ps=min(on_time['f']) * 1e12, ipd_low_ma=ipd_low * 1e3,
         ipu_peak_ma=pk * 1e3, ipu_min_ma=lo * 1e3, edges=len(d_rise) + len(d_fall))
 
 
@@ -511,6 +526,8 @@ def main(argv: list[str] | None = None) -> int:
               "dout_pad_fall_ps", "crowbar_ma"):
         print(f"nominal_{k} = {getattr(nom, k):.6g}")
     print(f"worst_pad_skew_ps = {max(r.pad_skew_ps for r in results):.6g}")
+    print(f"worst_pu_on_min_ps = {min(r.pu_on_min_ps for r in results):.6g}")
+    print(f"worst_pd_on_min_ps = {min(r.pd_on_min_ps for r in results):.6g}")
     print(f"cpu_s = {cpu:.4g}")
     return 0
 

@@ -114,7 +114,7 @@ Nn_v2 upd pd_on vss vss nmos_lvt nfin=40 adej={0.5*40*ja} pdej={0.5*40*jp} asej=
 * pull-down phase: dnd = NOR(din_d, ten_b, pu_on) = NOT din AND tx_en AND no pull-up on; din_d is din
 * through two inverters, which sets the pad's rise (pull-down release) against its fall
 Np_e1 din_b din vdd vdd pmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
-Nn_e1 din_b din vss vss nmos_lvt nfin=1 adej={1*ja} pdej={1*jp} asej={1*ja} psej={1*jp}
+Nn_e1 din_b din vss vss nmos_lvt nfin=2 adej={2*ja} pdej={2*jp} asej={2*ja} psej={2*jp}
 Np_e2 din_d din_b vdd vdd pmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Nn_e2 din_d din_b vss vss nmos_lvt nfin=4 adej={4*ja} pdej={4*jp} asej={4*ja} psej={4*jp}
 Np_d1 xd ten_b vdd vdd pmos_lvt nfin=90 adej={0.5*90*ja} pdej={0.5*90*jp} asej={90*ja} psej={90*jp}

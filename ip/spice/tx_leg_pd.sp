@@ -51,13 +51,13 @@
 * length (27 nm x 33 nm), perimeter one fin pitch
 .param ja=8.91e-16 jp=27e-9
 * code gate: on_b = NAND(dnd, pd); dnd nearest the output
-Npa1 on_b dnd vdd vdd pmos_lvt nfin={2*w} adej={0.5*(2*w)*ja} pdej={0.5*(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
-Npa2 on_b pd vdd vdd pmos_lvt nfin={2*w} adej={0.5*(2*w)*ja} pdej={0.5*(2*w)*jp} asej={(2*w)*ja} psej={(2*w)*jp}
+Npa1 on_b dnd vdd vdd pmos_lvt nfin={2*w+2} adej={0.5*(2*w+2)*ja} pdej={0.5*(2*w+2)*jp} asej={(2*w+2)*ja} psej={(2*w+2)*jp}
+Npa2 on_b pd vdd vdd pmos_lvt nfin={2*w+2} adej={0.5*(2*w+2)*ja} pdej={0.5*(2*w+2)*jp} asej={(2*w+2)*ja} psej={(2*w+2)*jp}
 Nna1 on_b dnd na vss nmos_lvt nfin={3*w} adej={(3*w)*ja} pdej={(3*w)*jp} asej={0.5*(3*w)*ja} psej={0.5*(3*w)*jp}
 Nna2 na pd vss vss nmos_lvt nfin={3*w} adej={0.5*(3*w)*ja} pdej={0.5*(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
 * pre-driver inverter to the switch nmos: strong nmos (fast off), weak pmos (slow on)
 Npi on on_b vdd vdd pmos_lvt nfin={3*w} adej={(3*w)*ja} pdej={(3*w)*jp} asej={(3*w)*ja} psej={(3*w)*jp}
-Nni on on_b vss vss nmos_lvt nfin={4*w} adej={(4*w)*ja} pdej={(4*w)*jp} asej={(4*w)*ja} psej={(4*w)*jp}
+Nni on on_b vss vss nmos_lvt nfin={4*w+2} adej={(4*w+2)*ja} pdej={(4*w+2)*jp} asej={(4*w+2)*ja} psej={(4*w+2)*jp}
 * transmission-gate switch at the vss side
 Nsn sw on vss vss nmos_lvt nfin={18*w} adej={(18*w)*ja} pdej={(18*w)*jp} asej={(18*w)*ja} psej={(18*w)*jp}
 Nsp sw on_b vss vdd pmos_lvt nfin={6*w} adej={(6*w)*ja} pdej={(6*w)*jp} asej={(6*w)*ja} psej={(6*w)*jp}
