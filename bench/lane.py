@@ -299,6 +299,7 @@ class LaneResult:
     write_level_own_v: float          # centre (the old sampler's phase and level), for the table
     pad_rise_delay_ps: float          # write burst: mux window start to the pad's 0.75 VDDQ crossing,
     pad_fall_delay_ps: float          # mean over its rising and over its falling edges
+    pad_skew_ps: float                # |pad_rise_delay_ps - pad_fall_delay_ps|: the pad's rise/fall skew
     read_sample_delay_ps: float
     read_align_bits: int
     strobe_to_eye_centre_ps: float
@@ -519,6 +520,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
         write_vrefdq_v=vref_w, write_worst_bit=wj.worst_bit,
         write_centre_own_ps=own.centre_delay * 1e12, write_level_own_v=own.threshold,
         pad_rise_delay_ps=pad_rise * 1e12, pad_fall_delay_ps=pad_fall * 1e12,
+        pad_skew_ps=abs(pad_rise - pad_fall) * 1e12,
         read_sample_delay_ps=reye.best_delay * 1e12, read_align_bits=align_bits,
         strobe_to_eye_centre_ps=strobe_off * 1e12, chan_flight_ps=flight * 1e12,
         vref_error_0p5ns_mv=float(v_r[0]) * 1e3, vref_error_rx_en_mv=float(v_r[1]) * 1e3,
@@ -533,7 +535,7 @@ def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSamp
 FIGURES = ["errors", "bits", "write_bits", "read_bits", "rate_gbps", "trained_codes",
            "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "latency",
            "write_eye_height_mv", "write_eye_width_ui", "write_mask_margin_mv",
-           "write_mask_margin_ui", "write_sampler_from_model", "cpu_s_per_bit"]
+           "write_mask_margin_ui", "write_sampler_from_model", "pad_skew_ps", "cpu_s_per_bit"]
 
 
 def figure_lines(res: LaneResult) -> list[str]:

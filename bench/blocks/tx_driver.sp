@@ -16,24 +16,32 @@
 *   the code sweep; the switch threshold of each type is the gate drive at which |Id| = 100 nA x W/L =
 *   352.5 nA (constant-current threshold; W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm).
 *   Printed: vth_n_mv, vth_p_mv.
-* Edges: xtr, din from a PWL behind 100 ohm with 20 ps edges, 8 Gb/s pattern
+* Edges: xtr fed from tx_mux4 as in the lane (its four 2 GHz bits from PWL sources behind 100 ohm with
+*   20 ps edges, its clocks from bench_clk, 20 ps edges behind 100 ohm), 8 Gb/s pattern
 *   0 1 0 1 1 0 0 1 1 1 0 0 0 1 0 0 (four rising and four falling edges), tx_en = 1, the codes found,
 *   pad into 40 ohm to VDDQ plus 200 fF (the far end's termination and the pad's load, as in the lane).
 *   Printed:
-*   t_dly_rise_ps, t_dly_fall_ps: din crossing vdd/2 to the pad crossing the middle of its swing
-*     (VDDQ and the pad's low level), mean over the four rising and the four falling edges;
-*   dly_skew_ps = t_dly_rise_ps - t_dly_fall_ps (the duty-cycle distortion the driver adds);
+*   t_dly_rise_ps, t_dly_fall_ps: dout of the mux (din of the driver) crossing vdd/2 to the pad
+*     crossing the middle of its swing (VDDQ and the pad's low level), mean over the four rising and
+*     the four falling edges; dly_skew_ps = t_dly_rise_ps - t_dly_fall_ps;
+*   pad_rise_delay_ps, pad_fall_delay_ps: the bit's window opening (its phase's source crossing vdd/2)
+*     to the pad's middle, mean over the same edges; pad_skew_ps the magnitude of their difference;
 *   the strongest switch of each block: at each instant, the largest gate drive over its six legs
 *     (pull-up: vddq - gate of the leg's pmos; pull-down: gate of the leg's nmos); a leg that its code
 *     leaves off keeps a drive of 0, so this is the strongest enabled switch;
-*   dead_rise_ps, dead_fall_ps: the time, in the bit after a din edge, that both blocks' strongest
-*     switches are below their thresholds (neither block conducts), largest over the rising and over
-*     the falling edges; dead_ps the larger of the two;
-*   overlap_ps: the time, in the bit after a din edge, that both are above their thresholds (both
-*     blocks conduct), largest over all eight edges;
-*   crowbar_ma: peak, from 300 ps to 2.2 ns, of the smaller of the pull-up block's current (vddq to
-*     pad) and the pull-down block's (pad to vss), each the sum of its six leg resistors' currents:
-*     the current that flows from VDDQ to ground through both blocks at once;
+*   dead_rise_ps, dead_fall_ps: the time, in the UI from 40 ps after a bit's window opens, that both
+*     blocks' strongest switches are below their thresholds (neither block conducts), smallest over
+*     the rising and over the falling edges (the margin); dead_ps the smaller of the two;
+*   overlap_ps: the time, in the same UI, that both are above their thresholds (both blocks conduct),
+*     largest over all eight edges;
+*   crowbar_ma: peak, from 300 ps to 2.2 ns, of min(I_pu, I_pd) (0 where either is negative): I_pu the
+*     current from VDDQ into the pull-up switches, I_pd the current out of the pull-down switches to
+*     vss, each at the switches' rail terminals (the channel currents ids of every leg's pmos and nmos:
+*     a pull-up switch's source is on vddq, a pull-down's on vss): the current that flows from VDDQ to
+*     ground through both blocks at once;
+*   sign_check_pu, sign_check_pd: at code 63 of the sweep, those rail-terminal sums of the pull-up and
+*     pull-down instances over the current of their pad's source in its known direction (into the
+*     source from the pull-up, out of it into the pull-down): 1 when the signs and names are right;
 *   t_rise_ps, t_fall_ps: the pad's 20-80 % times on its third rising and falling edges; vol_mv its
 *     low level.
 * Units: ohm, mV, ps, mA.
@@ -85,15 +93,35 @@ xt_pd2 l_pd2 0 bench_level level=0
 xt_pd3 l_pd3 0 bench_level level=0
 xt_pd4 l_pd4 0 bench_level level=0
 xt_pd5 l_pd5 0 bench_level level=0
-* data: 0 1 0 1 1 0 0 1 1 1 0 0 0 1 0 0 at 125 ps a bit, 20 ps edges, behind 100 ohm
+* data: 0 1 0 1 1 0 0 1 1 1 0 0 0 1 0 0 at 125 ps a bit, out of tx_mux4 as in the lane: d0..d3
+* from PWL sources behind 100 ohm with 20 ps edges, each bit changing 250 ps after its window opens,
+* the four 2 GHz phases from bench_clk (20 ps edges, 100 ohm), ck0 rising from 200 ps; bit j goes out
+* in window j (from 200 ps + j x 125 ps)
 .param ui=125p tr=20p t0=200p
-vdin din_s 0 pwl(0 0 {t0+1*ui} 0 {t0+1*ui+tr} {vdd} {t0+2*ui} {vdd} {t0+2*ui+tr} 0
-+ {t0+3*ui} 0 {t0+3*ui+tr} {vdd} {t0+5*ui} {vdd} {t0+5*ui+tr} 0
-+ {t0+7*ui} 0 {t0+7*ui+tr} {vdd} {t0+10*ui} {vdd} {t0+10*ui+tr} 0
-+ {t0+13*ui} 0 {t0+13*ui+tr} {vdd} {t0+14*ui} {vdd} {t0+14*ui+tr} 0)
-rdin din_s din_t 100
-Cw_din din_t 0 {cwire}
-xtr din_t hi l_pu0 l_pu1 l_pu2 l_pu3 l_pu4 l_pu5 l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5
+vd0 d0_s 0 pwl(0 {0*vdd} 450p {0*vdd} 470p {1*vdd} 950p {1*vdd} 970p {1*vdd} 1450p {1*vdd} 1470p {0*vdd})
+rd0 d0_s d0 100
+Cw_d0 d0 0 {cwire}
+vd1 d1_s 0 pwl(0 {1*vdd} 575p {1*vdd} 595p {0*vdd} 1075p {0*vdd} 1095p {1*vdd} 1575p {1*vdd} 1595p {1*vdd})
+rd1 d1_s d1 100
+Cw_d1 d1 0 {cwire}
+vd2 d2_s 0 pwl(0 {0*vdd} 700p {0*vdd} 720p {0*vdd} 1200p {0*vdd} 1220p {0*vdd} 1700p {0*vdd} 1720p {0*vdd})
+rd2 d2_s d2 100
+Cw_d2 d2 0 {cwire}
+vd3 d3_s 0 pwl(0 {1*vdd} 825p {1*vdd} 845p {1*vdd} 1325p {1*vdd} 1345p {0*vdd} 1825p {0*vdd} 1845p {0*vdd})
+rd3 d3_s d3 100
+Cw_d3 d3 0 {cwire}
+xck0 ck0 0 bench_clk td=200p
+Cw_ck0 ck0 0 {cwire}
+xck90 ck90 0 bench_clk td=325p
+Cw_ck90 ck90 0 {cwire}
+xck180 ck180 0 bench_clk td=450p
+Cw_ck180 ck180 0 {cwire}
+xck270 ck270 0 bench_clk td=575p
+Cw_ck270 ck270 0 {cwire}
+xmux d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout_t vdd 0 tx_mux4
+Cw_dout dout_t 0 {cwire}
+
+xtr dout_t hi l_pu0 l_pu1 l_pu2 l_pu3 l_pu4 l_pu5 l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5
 + lo lo lo lo lo lo pad_tr vddq vdd 0 tx_driver
 Cw_pad pad_tr 0 {cwire}
 rterm pad_tr vtt 40
@@ -113,6 +141,8 @@ Nvt_p dvp gvp vddq vddq pmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 
 .control
 set num_threads=1
 * ======== code sweep: one transient, 64 steps of 150 ps
+save all @n.xpu.xpu0.nsp[ids] @n.xpu.xpu0.nsn[ids] @n.xpu.xpu1.nsp[ids] @n.xpu.xpu1.nsn[ids] @n.xpu.xpu2.nsp[ids] @n.xpu.xpu2.nsn[ids] @n.xpu.xpu3.nsp[ids] @n.xpu.xpu3.nsn[ids] @n.xpu.xpu4.nsp[ids] @n.xpu.xpu4.nsn[ids] @n.xpu.xpu5.nsp[ids] @n.xpu.xpu5.nsn[ids]
++ @n.xpd.xpd0.nsn[ids] @n.xpd.xpd0.nsp[ids] @n.xpd.xpd1.nsn[ids] @n.xpd.xpd1.nsp[ids] @n.xpd.xpd2.nsn[ids] @n.xpd.xpd2.nsp[ids] @n.xpd.xpd3.nsn[ids] @n.xpd.xpd3.nsp[ids] @n.xpd.xpd4.nsn[ids] @n.xpd.xpd4.nsp[ids] @n.xpd.xpd5.nsn[ids] @n.xpd.xpd5.nsp[ids]
 tran 1p 9.6n
 let vq = v(vddq)[0]
 let vh = vq/2
@@ -177,6 +207,20 @@ echo "zpu_c63_ohm = $&zpu63"
 echo "zpd_c16_ohm = $&zpd16"
 echo "zpd_c32_ohm = $&zpd32"
 echo "zpd_c63_ohm = $&zpd63"
+* sign check (known direction): at code 63, the pull-up instance pushes current into its pad's source
+* (i(vpu) > 0) and the pull-down instance draws it out of its pad's source (i(vpd) < 0); the currents at
+* the switches' rail terminals, as the edge instance's crowbar takes them, must read the same (ratio 1)
+let ts = 64*150e-12 - 5e-12
+let rpu = -(@n.xpu.xpu0.nsp[ids] + @n.xpu.xpu0.nsn[ids] + @n.xpu.xpu1.nsp[ids] + @n.xpu.xpu1.nsn[ids] + @n.xpu.xpu2.nsp[ids] + @n.xpu.xpu2.nsn[ids] + @n.xpu.xpu3.nsp[ids] + @n.xpu.xpu3.nsn[ids] + @n.xpu.xpu4.nsp[ids] + @n.xpu.xpu4.nsn[ids] + @n.xpu.xpu5.nsp[ids] + @n.xpu.xpu5.nsn[ids])
+let rpd = @n.xpd.xpd0.nsn[ids] + @n.xpd.xpd0.nsp[ids] + @n.xpd.xpd1.nsn[ids] + @n.xpd.xpd1.nsp[ids] + @n.xpd.xpd2.nsn[ids] + @n.xpd.xpd2.nsp[ids] + @n.xpd.xpd3.nsn[ids] + @n.xpd.xpd3.nsp[ids] + @n.xpd.xpd4.nsn[ids] + @n.xpd.xpd4.nsp[ids] + @n.xpd.xpd5.nsn[ids] + @n.xpd.xpd5.nsp[ids]
+meas tran rpu63 find rpu at=$&ts
+meas tran rpd63 find rpd at=$&ts
+meas tran ipu63 find i(vpu) at=$&ts
+meas tran ipd63 find i(vpd) at=$&ts
+let spu = rpu63/ipu63
+let spd = rpd63/(0 - ipd63)
+echo "sign_check_pu = $&spu"
+echo "sign_check_pd = $&spd"
 * codes to the edge and linearity instances
 let b0 = cpu - 2*floor(cpu/2)
 let b1 = floor(cpu/2) - 2*floor(cpu/4)
@@ -230,11 +274,11 @@ set vthn_s = "$&vthn"
 set vthp_s = "$&vthp"
 
 * ======== edges, dead time, overlap (and the pull-down's linearity) at the codes found
-save v(din_t) v(pad_tr) v(vddq) i(vpl) i(vph)
-+ v(xtr.xpu0.gp_b) v(xtr.xpu1.gp_b) v(xtr.xpu2.gp_b) v(xtr.xpu3.gp_b) v(xtr.xpu4.gp_b) v(xtr.xpu5.gp_b)
+save v(dout_t) v(pad_tr) v(vddq) i(vpl) i(vph)
++ v(xtr.gpb0) v(xtr.gpb1) v(xtr.gpb2) v(xtr.gpb3) v(xtr.gpb4) v(xtr.gpb5)
 + v(xtr.xpd0.on) v(xtr.xpd1.on) v(xtr.xpd2.on) v(xtr.xpd3.on) v(xtr.xpd4.on) v(xtr.xpd5.on)
-+ @r.xtr.xpu0.r1[i] @r.xtr.xpu1.r1[i] @r.xtr.xpu2.r1[i] @r.xtr.xpu3.r1[i] @r.xtr.xpu4.r1[i] @r.xtr.xpu5.r1[i]
-+ @r.xtr.xpd0.r1[i] @r.xtr.xpd1.r1[i] @r.xtr.xpd2.r1[i] @r.xtr.xpd3.r1[i] @r.xtr.xpd4.r1[i] @r.xtr.xpd5.r1[i]
++ @n.xtr.xpu0.nsp[ids] @n.xtr.xpu0.nsn[ids] @n.xtr.xpu1.nsp[ids] @n.xtr.xpu1.nsn[ids] @n.xtr.xpu2.nsp[ids] @n.xtr.xpu2.nsn[ids] @n.xtr.xpu3.nsp[ids] @n.xtr.xpu3.nsn[ids] @n.xtr.xpu4.nsp[ids] @n.xtr.xpu4.nsn[ids] @n.xtr.xpu5.nsp[ids] @n.xtr.xpu5.nsn[ids]
++ @n.xtr.xpd0.nsn[ids] @n.xtr.xpd0.nsp[ids] @n.xtr.xpd1.nsn[ids] @n.xtr.xpd1.nsp[ids] @n.xtr.xpd2.nsn[ids] @n.xtr.xpd2.nsp[ids] @n.xtr.xpd3.nsn[ids] @n.xtr.xpd3.nsp[ids] @n.xtr.xpd4.nsn[ids] @n.xtr.xpd4.nsp[ids] @n.xtr.xpd5.nsn[ids] @n.xtr.xpd5.nsp[ids]
 tran 0.5p 2.4n
 let vq = v(vddq)[0]
 meas tran ipl find i(vpl) at=2.3n
@@ -254,25 +298,45 @@ let k = 1
 let sr = 0
 let sf = 0
 while k le 4
-  meas tran tdr trig v(din_t) val=$&d50 rise=$&k targ v(pad_tr) val=$&v50 rise=$&k
-  meas tran tdf trig v(din_t) val=$&d50 fall=$&k targ v(pad_tr) val=$&v50 fall=$&k
+  meas tran tdr trig v(dout_t) val=$&d50 rise=$&k targ v(pad_tr) val=$&v50 rise=$&k
+  meas tran tdf trig v(dout_t) val=$&d50 fall=$&k targ v(pad_tr) val=$&v50 fall=$&k
   let sr = sr + tdr
   let sf = sf + tdf
   let k = k + 1
 end
+* from the window's opening (its phase's source at vdd/2: 210 ps + j x 125 ps) to the pad's middle
+compose rbit values 1 3 7 13
+compose fbit values 2 5 10 14
+let k = 0
+let wr = 0
+let wf = 0
+while k lt 4
+  let kk = k + 1
+  meas tran tpr when v(pad_tr)=$&v50 rise=$&kk
+  meas tran tpf when v(pad_tr)=$&v50 fall=$&kk
+  let wr = wr + tpr - (210e-12 + rbit[$&k]*125e-12)
+  let wf = wf + tpf - (210e-12 + fbit[$&k]*125e-12)
+  let k = k + 1
+end
+let padr = wr/4*1e12
+let padf = wf/4*1e12
+let pskew = abs(padr - padf)
+echo "pad_rise_delay_ps = $&padr"
+echo "pad_fall_delay_ps = $&padf"
+echo "pad_skew_ps = $&pskew"
 meas tran trr trig v(pad_tr) val=$&v20 rise=3 targ v(pad_tr) val=$&v80 rise=3
 meas tran tff trig v(pad_tr) val=$&v80 fall=3 targ v(pad_tr) val=$&v20 fall=3
 * the strongest gate drive of any enabled leg on each side (a disabled leg's drive stays at 0)
-let gpu = vq - v(xtr.xpu0.gp_b)
-let g = vq - v(xtr.xpu1.gp_b)
+let gpu = vq - v(xtr.gpb0)
+let g = vq - v(xtr.gpb1)
 let gpu = (gpu + g + abs(gpu - g))/2
-let g = vq - v(xtr.xpu2.gp_b)
+let g = vq - v(xtr.gpb2)
 let gpu = (gpu + g + abs(gpu - g))/2
-let g = vq - v(xtr.xpu3.gp_b)
+let g = vq - v(xtr.gpb3)
 let gpu = (gpu + g + abs(gpu - g))/2
-let g = vq - v(xtr.xpu4.gp_b)
+let g = vq - v(xtr.gpb4)
 let gpu = (gpu + g + abs(gpu - g))/2
-let g = vq - v(xtr.xpu5.gp_b)
+let g = vq - v(xtr.gpb5)
 let gpu = (gpu + g + abs(gpu - g))/2
 let gpd = v(xtr.xpd0.on)
 let g = v(xtr.xpd1.on)
@@ -285,30 +349,32 @@ let g = v(xtr.xpd4.on)
 let gpd = (gpd + g + abs(gpd - g))/2
 let g = v(xtr.xpd5.on)
 let gpd = (gpd + g + abs(gpd - g))/2
-* block currents: the sum of the leg resistors' currents (pull-up: vddq to pad; pull-down: pad to vss)
-let ipub = -(@r.xtr.xpu0.r1[i] + @r.xtr.xpu1.r1[i] + @r.xtr.xpu2.r1[i] + @r.xtr.xpu3.r1[i] + @r.xtr.xpu4.r1[i] + @r.xtr.xpu5.r1[i])
-let ipdb = @r.xtr.xpd0.r1[i] + @r.xtr.xpd1.r1[i] + @r.xtr.xpd2.r1[i] + @r.xtr.xpd3.r1[i] + @r.xtr.xpd4.r1[i] + @r.xtr.xpd5.r1[i]
+* block currents at the switches' rail terminals: ids runs from drain to source; a pull-up switch
+* has its source on vddq (current from VDDQ = -ids), a pull-down switch on vss (current to vss = +ids)
+let ipub = -(@n.xtr.xpu0.nsp[ids] + @n.xtr.xpu0.nsn[ids] + @n.xtr.xpu1.nsp[ids] + @n.xtr.xpu1.nsn[ids] + @n.xtr.xpu2.nsp[ids] + @n.xtr.xpu2.nsn[ids] + @n.xtr.xpu3.nsp[ids] + @n.xtr.xpu3.nsn[ids] + @n.xtr.xpu4.nsp[ids] + @n.xtr.xpu4.nsn[ids] + @n.xtr.xpu5.nsp[ids] + @n.xtr.xpu5.nsn[ids])
+let ipdb = @n.xtr.xpd0.nsn[ids] + @n.xtr.xpd0.nsp[ids] + @n.xtr.xpd1.nsn[ids] + @n.xtr.xpd1.nsp[ids] + @n.xtr.xpd2.nsn[ids] + @n.xtr.xpd2.nsp[ids] + @n.xtr.xpd3.nsn[ids] + @n.xtr.xpd3.nsp[ids] + @n.xtr.xpd4.nsn[ids] + @n.xtr.xpd4.nsp[ids] + @n.xtr.xpd5.nsn[ids] + @n.xtr.xpd5.nsp[ids]
 let icb = (ipub + ipdb - abs(ipub - ipdb))/2
+let icb = (icb + abs(icb))/2
 let dead = (gpu lt $vthp_s)*(gpd lt $vthn_s)
 let both = (gpu gt $vthp_s)*(gpd gt $vthn_s)
-* per din edge, integrate each indicator over the bit that follows the edge (t0 + j UI, one UI)
+* per edge, integrate each indicator over the UI from 40 ps after the bit's window opens
 compose ebit values 1 2 3 5 7 10 13 14
 compose erise values 1 0 1 0 1 0 1 0
 let j = 0
-let dmr = 0
-let dmf = 0
+let dmr = 1
+let dmf = 1
 let ovm = 0
 while j lt 8
-  let ta = 200e-12 + ebit[$&j]*125e-12
+  let ta = 200e-12 + ebit[$&j]*125e-12 + 40e-12
   let tb = ta + 125e-12
   meas tran dj integ dead from=$&ta to=$&tb
   meas tran oj integ both from=$&ta to=$&tb
   if erise[$&j] = 1
-    if dj gt dmr
+    if dj lt dmr
       let dmr = dj
     end
   else
-    if dj gt dmf
+    if dj lt dmf
       let dmf = dj
     end
   end
@@ -323,7 +389,7 @@ let tdfp = sf/4*1e12
 let skew = tdrp - tdfp
 let deadr = dmr*1e12
 let deadf = dmf*1e12
-let deadm = (deadr + deadf + abs(deadr - deadf))/2
+let deadm = (deadr + deadf - abs(deadr - deadf))/2
 let ovps = ovm*1e12
 let icbma = icbmax*1000
 let trise = trr*1e12
