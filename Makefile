@@ -77,22 +77,28 @@ worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay 
 	  --run "make worst-case-codes WC_CORNERS='$(strip $(WC_CORNERS))'" --commit $(WC_COMMIT)
 
 # The driver fed from the mux over fixed mismatch seeds at each corner, every wire load doubled
-# (bench/driver_edges.toml), two corners at a time, then docs/driver-mismatch.md. The codes are the
-# ones nearest 40 ohm at each corner (tx_driver's header).
+# (bench/driver_edges.toml), two corners at a time, then docs/driver-mismatch.md from the runs of all
+# three corners in DM_OUT (each corner's run records the commit it ran on). The codes are the ones
+# nearest 40 ohm at each corner (tx_driver's header).
 # run folders and logs of `make driver-mismatch`
 DM_OUT ?= build/driver_mismatch
 # mismatch seeds a corner
 DM_SEEDS ?= 30
+# corners to run (the page reads tt, ss and ff from DM_OUT whichever ran)
+DM_CORNERS ?= tt ss ff
 DM_DIR := $(strip $(DM_OUT))
 DM_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the runs start on, read once
-driver-mismatch: $(VENV)/stamp ## the driver's dead time, overlap and pad skew over DM_SEEDS mismatch seeds at tt, ss and ff with doubled wire, then docs/driver-mismatch.md
+DM_CODES := tt:33:33 ss:42:41 ff:26:26
+driver-mismatch: $(VENV)/stamp ## the driver's dead time, overlap and pad skew over DM_SEEDS mismatch seeds at DM_CORNERS with doubled wire, then docs/driver-mismatch.md
+	$(if $(filter-out tt ss ff,$(DM_CORNERS)),$(error DM_CORNERS must be among tt ss ff))
 	mkdir -p $(DM_DIR)
-	printf '%s\n' 'tt 33 33' 'ss 42 41' 'ff 26 26' | xargs -P 2 -L 1 bash -c 'rm -rf $(DM_DIR)/$$0; \
+	printf '%s\n' $(foreach c,$(DM_CORNERS),$(subst :, ,$(filter $(c):%,$(DM_CODES)))) | xargs -P 2 -n 3 bash -c \
+	  'rm -rf $(DM_DIR)/$$0; echo $(DM_COMMIT) > $(DM_DIR)/$$0.commit; \
 	  signoff sim bench/driver_edges.toml drv_edges --corner $$0 --at cwire=0.30e-15 -j 1 \
 	    -D pu=$$1 -D pd=$$2 -D seeds=$(DM_SEEDS) --out $(DM_DIR)/$$0 > $(DM_DIR)/$$0.log 2>&1; \
 	  echo "driver-mismatch: corner $$0: signoff sim exit $$?"'
 	$(PY) -m bench.driver_mismatch_page --logs $(DM_DIR) --corners tt ss ff --seeds $(DM_SEEDS) \
-	  --run "make driver-mismatch DM_SEEDS=$(DM_SEEDS)" --commit $(DM_COMMIT)
+	  --run "make driver-mismatch DM_SEEDS=$(DM_SEEDS)"
 
 $(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
 	mkdir -p build

@@ -163,6 +163,7 @@ def _page_run(tmp_path, corner, seeds=2, dead=(20.0, 40.0), overlap=0.0):
             "nominal_pad_skew_ps=2.5, worst_pad_skew_ps=3.5, nominal_pad_rise_delay_ps=140, "
             "nominal_pad_fall_delay_ps=142.5, cpu_s=600")
     (tmp_path / f"{corner}.log").write_text(line + "\n")
+    (tmp_path / f"{corner}.commit").write_text("abc1234\n")
     d = tmp_path / corner / "spec/drv_edges" / f"{corner}_cwire_3e-16"
     d.mkdir(parents=True)
     (d / "command.log").write_text("".join(f"detail: seed {s}: x\n" for s in range(seeds + 1)))
@@ -173,17 +174,21 @@ def test_mismatch_page_known_and_failing(tmp_path):
     _page_run(tmp_path, "ss", dead=(4.5, 40.0))
     out = tmp_path / "page.md"
     assert dmp.main(["--logs", str(tmp_path), "--corners", "tt", "ss", "--seeds", "2",
-                     "--run", "make x", "--commit", "abc1234", "--out", str(out)]) == 0
+                     "--run", "make x", "--out", str(out)]) == 0
     text = out.read_text()
     tt_row = [l for l in text.splitlines() if l.startswith("| tt ")][0]
     ss_row = [l for l in text.splitlines() if l.startswith("| ss ")][0]
     assert tt_row.endswith("| met |") and "20.0 / 19.0" in tt_row
     assert ss_row.endswith("| not met |")                 # 3.5 ps worst rise, under 5
     # a seed count that is not the one asked for, or a missing corner, fails
+    assert "tt at commit abc1234" in text
     assert dmp.main(["--logs", str(tmp_path), "--corners", "tt", "--seeds", "3", "--run", "x",
-                     "--commit", "a", "--out", str(out)]) == 1
+                     "--out", str(out)]) == 1
     assert dmp.main(["--logs", str(tmp_path), "--corners", "ff", "--seeds", "2", "--run", "x",
-                     "--commit", "a", "--out", str(out)]) == 1
+                     "--out", str(out)]) == 1
+    (tmp_path / "tt.commit").unlink()
+    assert dmp.main(["--logs", str(tmp_path), "--corners", "tt", "--seeds", "2", "--run", "x",
+                     "--out", str(out)]) == 1
 
 
 def test_lane_pad_skew_is_the_magnitude():

@@ -1,26 +1,37 @@
 * tx_driver: voltage-mode pseudo-open-drain (POD) DQ driver with its code mux, break-before-make
-* pre-drivers and six plus six binary-weighted resistive legs; the pull-ups double as the receive
-* termination to VDDQ. It takes dout of tx_mux4 and drives the pad of the slice.
+* pre-drivers locked against each other, and six plus six binary-weighted resistive legs; the pull-ups
+* double as the receive termination to VDDQ. It takes dout of tx_mux4 and drives the pad of the slice.
 *
-* Topology (three stages from din to every switch gate on either side):
+* Topology:
 *   tx_en -> INV -> ten_b -> INV -> ten
-*   pull-up phase:   upd  = din AND ten      (NAND2, INV)       -> upd of the six tx_leg_pu
-*   pull-down phase: dnd  = NOR(din, ten_b)  (NOR2)             -> dnd of the six tx_leg_pd
-*   termination:     tsel = NOR(ten, dnd)    (NOR2, interlock)  -> txen_b of the six tx_leg_pu
+*   pull-up trunk:   up_b = NAND2(din, ten); upd = NOR2(up_b, pd_on)      -> upd of the six tx_leg_pu
+*   pull-down trunk: din -> INV -> din_b -> INV -> din_d; dnd = NOR3(din_d, ten_b, pu_on)
+*                                                                         -> dnd of the six tx_leg_pd
+*   termination:     tsel = NOR2(ten, pd_on)                              -> txen_b of the six tx_leg_pu
+*   lock senses on the legs' own gates (the 16X and 32X legs):
+*     pu_on = NAND2(gp_b of xpu4, gp_b of xpu5): 1 while either of their switch pmos is on
+*     pd_on = NAND2(on_b of xpd4, on_b of xpd5): 1 while either of their pull-down legs is on
 *   xpu0..xpu5: tx_leg_pu, w = 1..32: AOI22 -> pmos gate: on when (upd AND pu_k) OR (tsel AND tpu_k)
 *   xpd0..xpd5: tx_leg_pd, w = 1..32: NAND2 -> INV -> nmos gate: on when dnd AND pd_k
 *   Each leg: a transmission-gate switch at its rail, in series with R = 1 kohm / w, to the pad.
-*   Break-before-make without a lock: each side's last two stages are skewed to turn their switches
-*   off fast and on slowly (tx_leg_pu: AOI22 with strong pmos, weak nmos; tx_leg_pd: inverter with
-*   strong nmos, weak pmos), and both sides have the same depth from din, so on every edge the side
-*   that turns off crosses its switches' threshold a few ps before the other side's crosses it.
-*   The first stages set the balance of the pad's rising and falling delays: upd's inverter falls
-*   fast (pull-up off), dnd's NOR rises and falls slowly (its weak nmos delays the pull-down's
-*   release, which sets the pad's rise, to match the pull-down's turn-on, which sets its fall).
-*   Turnaround: tsel rises only once ten is low AND dnd has fallen, and then goes through one AOI22
-*   as dnd goes through a NAND2 and an inverter, so the termination comes on after the pull-downs
-*   are off (interlocked, skewed the same way); when tx_en rises, dnd's rise pulls tsel low at once.
-*   Every pre-driver stage scales with the leg weight, so all legs of a side switch together.
+*   Break-before-make by a non-overlap lock: each block's trunk waits for the other block's switch
+*   gates to be off. On a rising din the pull-downs release (dnd falls), their on_b rise, pd_on
+*   falls and only then upd rises; on a falling din the pull-ups release (upd falls, gp_b rises),
+*   pu_on falls and only then dnd rises. The termination waits the same way at both turnarounds:
+*   tsel rises (tx_en falling) only once pd_on has fallen, and dnd rises (tx_en rising) only once
+*   the termination's legs are off (pu_on low: the termination drives the same gp_b). din_d, din
+*   through two small inverters, delays the pull-downs' release on a rising din by about as much
+*   as the lock delays their turn-on on a falling din, so the pad's rise and fall delays match
+*   (the pad's rise is the pull-downs' release, its fall their turn-on, in POD against the far
+*   end's termination to VDDQ).
+*   Why a lock and not a retune: the skew-only break-before-make left 2.8 to 3.6 ps of dead time
+*   at ff and none with the trunks loaded (design review, from before the junction geometry); a
+*   lock's dead time is the delay of its own path (sense, trunk, leg stage: three to four gates)
+*   and so follows the corner, the wire and the mismatch instead of a difference of two delays.
+*   Why the 16X and 32X legs: every code of the calibrated range (16 and up, 82 ohm and down at tt)
+*   enables one of them; the smaller legs switch with them (every pre-driver device scales with w,
+*   and each pull-down leg's off path carries two fins more, so that its fixed wire load does not
+*   make the small legs lag).
 *
 * Ports:
 *   din          in   vdd, 8 Gb/s   serial data from tx_mux4 (1 drives the pad to VDDQ)
@@ -36,48 +47,47 @@
 * Operating point: the logic draws no static current; the legs carry the pad's current. The switch
 * sizes are fixed so that the ZQ replica (zq_replica) is exactly one sixth of each leg: the driver's
 * pull-up leg is pmos 24 w, nmos 6 w, 1000 / w ohm (replica 4 w, 1 w, 6000 / w), its pull-down leg
-* nmos 18 w, pmos 6 w, 1000 / w ohm (replica 3 w, 1 w, 6000 / w).
-* Codes nearest 40 ohm at VDDQ/2, every code swept (schematic, transistors; bench/blocks/tx_driver.sp,
-* `signoff sim bench/blocks/blocks.toml blk_tx_driver --corner C -j 1 --at cwire=0.15e-15`). The
-* logic's ZQ calibration picks the lane's codes; these are the block benches' and bench/term.sp's:
-*   corner | pu (ohm)       | pd (ohm)       | tpu (ohm)
-*   tt     | 33 (40.09)     | 33 (39.94)     | 33 (40.10)
-*   ss     | 42 (40.41)     | 41 (40.06)     | 42 (40.41)
-*   ff     | 26 (39.90)     | 26 (40.42)     | 26 (39.90)
-* (ss: rspread 1.2, slow devices, 0.665 V, 100 C; ff: rspread 0.8, 0.735 V, 0 C.)
-* Edges at those codes, pad into 40 ohm to VDDQ plus 200 fF (same runs; defined in the bench):
-*   corner | din-pad rise | din-pad fall | skew     | dead time (rise / fall) | overlap | crowbar
-*   tt     | 35.20 ps     | 33.67 ps     | +1.53 ps | 3.56 / 3.56 ps         | 0 ps    | 6.1 uA
-*   ss     | 41.97 ps     | 42.14 ps     | -0.17 ps | 4.13 / 4.88 ps         | 0 ps    | 2.7 uA
-*   ff     | 30.83 ps     | 28.94 ps     | +1.88 ps | 4.50 / 2.63 ps         | 0 ps    | 7.7 uA
-* Switch thresholds used (constant-current, same runs): nmos 235 / 222 / 232 mV, pmos 241 / 211 / 247 mV
-* (tt / ss / ff). Pad 20-80 % edges 10.8 / 9.4 ps (tt rise / fall).
+* nmos 18 w, pmos 6 w, 1000 / w ohm (replica 3 w, 1 w, 6000 / w); the lock changed no switch or
+* resistor, so zq_replica is unchanged.
+* FIGURES-PENDING
 *
 * Sizing (leg devices are in tx_leg_pu and tx_leg_pd, every one scaled by the leg weight w):
-*   device             | nfin, m | role                   | why this size
-*   Nn_t1, Np_t1       | 2, 1    | tx_en inverter (ten_b) | static: drives the NOR2 of dnd (10 fins)
-*   Nn_t2, Np_t2       | 4, 1    | ten                    | static: drives the NAND2 of upd and the NOR2 of tsel
-*   Nn_u1, Np_u1       | 20 / 16, 1 | NAND2 din AND ten   | drives upd's inverter (160 fins), fan-out about 4
-*   Nn_u3, Np_u3       | 120 / 40, 1 | upd inverter       | drives 630 fins of AOI22 inputs; strong nmos: fast fall (pull-up off), weak pmos: slower rise
-*   Nn_d1, Np_d1       | 10 / 30, 1 | NOR2 din, ten_b (dnd) | drives 266 fins (NAND2 inputs, tsel); both edges slow on purpose, to balance the pad's rise and fall delays
-*   Np_s1 / Np_s2      | 24 / 12, 1 | NOR2 tsel pmos (series) | drives 630 fins of AOI22 inputs: sets how fast the termination comes on; 12 fins on dnd
-*   Nn_s1              | 2, 1    | NOR2 tsel, dnd input   | dnd's own pull of tsel (tx_en already high then)
-*   Nn_s2              | 16, 1   | NOR2 tsel, ten input   | pulls tsel down as soon as tx_en rises: the termination turns off before the pull-downs can turn on
+*   device             | nfin, m | role                    | why this size
+*   Nn_t1, Np_t1       | 2, 1    | tx_en inverter (ten_b)  | static: drives the NOR3 of dnd (16 fins)
+*   Nn_t2, Np_t2       | 4, 1    | ten                     | static: drives the NAND2 of up_b and the NOR2 of tsel
+*   Np_u1,2 / Nn_u1,2  | 24 / 48, 1 | NAND2 din, ten (up_b) | drives the trunk NOR2's up_b input (180 fins), fan-out about 3
+*   Np_v1,2 / Nn_v1,2  | 120 / 60, 40, 1 | NOR2 up_b, pd_on (upd) | drives 693 fins of AOI22 inputs and the trunk's wire; two series pmos of 120 for the pull-up's turn-on, parallel nmos for its fast release
+*   Np_e1 / Nn_e1      | 2 / 2, 1 | din_b                 | a light load on din
+*   Np_e2 / Nn_e2      | 4 / 4, 1 | din_d                 | drives the NOR3's din_d input (76 fins) slowly on purpose: the delay that matches the pad's rise to its fall
+*   Np_d1..3 / Nn_d1..3 | 60 / 16, 1 | NOR3 (dnd)          | drives 327 fins of NAND2 inputs and the trunk's wire; three series pmos for the pull-downs' turn-on (after the lock), parallel nmos for their release
+*   Np_k1,2 / Nn_k1,2  | 16 / 16, 1 | NAND2 pu_on (sense)  | drives the NOR3's pu_on input (76 fins) and its return wire; loads gp_b of the 16X and 32X legs by 32 fins (against 400 and 800)
+*   Np_m1,2 / Nn_m1,2  | 24 / 32, 1 | NAND2 pd_on (sense)  | drives the trunk NOR2's pd_on input (160 fins), tsel's NOR2 and its return wire; its series nmos set how soon the pull-ups may turn on
+*   Np_s1 / Np_s2      | 24 / 12, 1 | NOR2 tsel pmos (series) | drives 693 fins of AOI22 inputs: sets how fast the termination comes on; 12 fins on pd_on
+*   Nn_s1              | 2, 1    | NOR2 tsel, pd_on input  | pd_on's own pull of tsel (tx_en already high then)
+*   Nn_s2              | 16, 1   | NOR2 tsel, ten input    | pulls tsel down as soon as tx_en rises
 *
-* Wire load: C... net 0 {cwire} on every net made here; the legs load their own nets.
+* Wire load: C... net 0 {cwire} on every local net made here; the trunks upd, dnd and tsel, which run
+* along all 63 units of legs, carry ntrunk = 40 local nets' worth ({ntrunk*cwire}, 6 fF at cwire =
+* 0.15 fF), and the senses' outputs pu_on and pd_on, which run back from the 16X and 32X legs, half
+* that. The estimate: a leg unit about 1 um long (its switch, resistor and pre-driver), so a trunk
+* of about 63 um, against about 1.5 um for a local net; the legs load their own nets.
 * Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Cells: the legs are the leaf cells tx_leg_pu and tx_leg_pd (their own files); a deck includes this file.
-* Device count: 18 here, 12 in each pull-up leg and 8 in each pull-down leg: 138 in all.
+* Device count: 34 here (18 before the lock: 16 added), 12 in each pull-up leg and 8 in each
+* pull-down leg: 154 in all.
 * Known limits: pre-layout; no slew-rate control; legs are binary, so a code step near 40 ohm is about
-* 3 %; the switch makes the leg resistance rise with the voltage across it (pull-down at its tt code:
-* 39.4 ohm at 0.2 VDDQ, 40.9 ohm at 0.8 VDDQ, same run). din loads tx_mux4 with 76 fins of gates. The
-* break-before-make margin rests on the skew of the pre-drivers, not on a feedback lock: it is
-* measured at the codes nearest 40 ohm, with nominal wire load.
-* Benches: bench/blocks/tx_driver.sp (impedance at VDDQ/2, code search, edges, dead time, overlap),
-* bench/term.sp (termination settling and crowbar current at the turnaround).
+* 3 %; the switch makes the leg resistance rise with the voltage across it. The lock senses the 16X
+* and 32X legs only: a code below 16 (above about 82 ohm) leaves it blind and falls back on the
+* pre-drivers' skew. The lock's path sets the dead time and adds to the pad's delay: din to pad is
+* about 75 ps at tt (about 35 ps before the lock). din_d is a delay of small inverters that tracks
+* the lock's gates only roughly over the corners (the pad skew in the figures above).
+* Benches: bench/blocks/tx_driver.sp (impedance at VDDQ/2, code search, edges fed from tx_mux4, dead
+* time, overlap, crowbar at the switches' rail terminals), bench/driver_edges.py with
+* bench/driver_edges.toml (`make driver-mismatch`: dead time over mismatch seeds, docs/driver-mismatch.md),
+* bench/term.py (the termination at both turnarounds on the ZQ calibration's codes).
 
 .subckt tx_driver din tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 + tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss params: ntrunk=40

@@ -7,17 +7,23 @@
 * pmos 6 w, 1000 / w ohm here.
 *
 * Topology:
-*   dnd, pd -> NAND2 -> on_b --+--> gate of the TG's pmos
+*   dnd, pd -> NAND2 -> on_b --+--> gate of the TG's pmos; a port: the driver's lock senses it
+*                              |    (the 16X and 32X legs)
 *                              +--> INV --> on --> gate of the TG's nmos (main device)
 *   vss --[ TG: nmos nfin 18w || pmos nfin 6w ]-- sw --[ R = r1x/w ]-- pad
 *   The switch sits at the vss side, where its nmos sees the full gate drive (Vgs = vdd); the pmos half
 *   carries little current there. The inverter is skewed: its nmos pulls on down fast (switch off),
-*   its pmos pulls it up slowly (switch on), so the leg turns off faster than it turns on.
+*   its pmos pulls it up more slowly (switch on), so the leg turns off faster than it turns on; the
+*   break-before-make itself is the driver's lock (tx_driver), which holds dnd low until the pull-up
+*   legs are off. The off path (NAND2 pmos, inverter nmos) carries two fins more than its w share, so
+*   that the small legs, whose fixed wire load weighs most, turn off with the 16X and 32X legs that
+*   the lock senses.
 *
 * Ports:
 *   dnd   in   vdd, 8 Gb/s   pull-down phase from the driver: NOT din AND tx_en (1 = pull down)
 *   pd    in   vdd, static   this leg's bit of the pull-down code
 *   pad   io   vddq          the DQ pad
+*   on_b  out  vdd           the code gate's output (1 = leg off), for the driver's lock
 *   vdd   supply             pre-driver supply
 *   vss   supply             ground
 *
@@ -32,10 +38,10 @@
 *   device    | nfin, m | role                 | why this size
 *   Nsn       | 18w, 1  | switch nmos          | fixed so that the ZQ replica (3 w) is exactly a sixth
 *   Nsp       | 6w, 1   | switch pmos          | fixed likewise (replica 1 w); conducts little at vss
-*   Nna1,Nna2 | 2w, 1   | NAND2 nmos (series)  | pulls on_b down (switch on) into about 12w fins; weak, part of the slow turn-on
-*   Npa1,Npa2 | 2w, 1   | NAND2 pmos           | pulls on_b up (switch off) fast
-*   Nni       | 4w, 1   | inverter nmos        | fast fall of on (switch off) into the 18w switch gate
-*   Npi       | 2w, 1   | inverter pmos        | weak on purpose: slow rise of on (switch on)
+*   Nna1,Nna2 | 3w, 1   | NAND2 nmos (series)  | pulls on_b down (switch on) into about 13w fins (2w before the lock: the turn-on after the lock must stay within a UI at ss)
+*   Npa1,Npa2 | 2w+2, 1 | NAND2 pmos           | pulls on_b up (switch off) fast; two fins more than the w share for the small legs' wire load
+*   Nni       | 4w+2, 1 | inverter nmos        | fast fall of on (switch off) into the 18w switch gate; two fins more likewise
+*   Npi       | 3w, 1   | inverter pmos        | weaker than Nni: on rises (switch on) slower than it falls (2w before the lock)
 *
 * Wire load: C... net 0 {cwire} on every net made here (on_b, on, sw, na). The resistor carries {rspread}.
 * Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,

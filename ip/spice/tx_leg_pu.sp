@@ -7,13 +7,14 @@
 * 6000 / w ohm against pmos 24 w, nmos 6 w, 1000 / w ohm here.
 *
 * Topology:
-*   upd, pu, txen_b, tpu -> AOI22 -> gp_b --+--> gate of the TG's pmos (main device)
+*   upd, pu, txen_b, tpu -> AOI22 -> gp_b --+--> gate of the TG's pmos (main device); a port: the
+*                                           |    driver's lock senses it (the 16X and 32X legs)
 *                                           +--> INV -> en -> gate of the TG's nmos
 *   vddq --[ TG: pmos nfin 24w || nmos nfin 6w ]-- sw --[ R = r1x/w ]-- pad
 *   The switch sits at the vddq side, where its pmos sees the full gate drive. The AOI22 is skewed:
 *   its pmos pair pulls gp_b up fast (switch off), its nmos pair pulls it down slowly (switch on), so
-*   the pull-up turns off faster than it turns on (break-before-make with the pull-down legs, whose
-*   pre-drivers are skewed the same way).
+*   the pull-up turns off faster than it turns on; the break-before-make itself is the driver's
+*   lock (tx_driver), which holds upd and txen_b low until the pull-down legs are off.
 *
 * Ports:
 *   upd     in   vdd, 8 Gb/s   pull-up phase of the driver: din AND tx_en (1 = pull up)
@@ -22,6 +23,7 @@
 *                              has fallen (the driver's interlock; the port keeps its earlier name)
 *   tpu     in   vdd, static   this leg's bit of the termination code
 *   pad     io   vddq          the DQ pad
+*   gp_b    out  vddq          the switch pmos's gate (0 = on), for the driver's lock
 *   vddq    supply             I/O supply of the leg (the switch only)
 *   vdd     supply             pre-driver supply
 *   vss     supply             ground
@@ -39,7 +41,7 @@
 *   Nsp           | 24w, 1  | switch pmos        | fixed so that the ZQ replica (4 w) is exactly a sixth
 *   Nsn           | 6w, 1   | switch nmos        | fixed likewise (replica 1 w); conducts little at the vddq side
 *   Npo1..Npo4    | 7w, 1   | AOI22 pmos         | two in series: fast rise of gp_b (switch off) into 26w fins
-*   Nno1..Nno4    | 3w, 1   | AOI22 nmos         | two in series, weak on purpose: slow fall of gp_b (switch on)
+*   Nno1..Nno4    | 4w, 1   | AOI22 nmos         | two in series, weaker than the pmos: gp_b falls (switch on) slower than it rises; 4w (3w before the lock) so that the turn-on after the lock stays within a UI at ss
 *   Nna, Npa      | 1w, 1   | inverter en        | drives the 6w switch nmos (fan-out 3)
 *
 * Wire load: C... net 0 {cwire} on every net made here. The resistor carries {rspread}.
@@ -47,8 +49,8 @@
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
-* Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's phase
-* buffer by 10 w fins a leg.
+* Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's trunk
+* by 11 w fins a leg.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
 * bench/term.sp (termination settling, crowbar current at the turnaround).
 

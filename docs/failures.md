@@ -809,3 +809,36 @@ commit f9b2a10; trial decks as named.
   in place of Yosys's DFFHQx4, `DFFHQx4*` added to DONT_USE_CELLS: in a synthesis alone of commit
   b6d805a 6,861 cells and 894.1 um^2 against 6,871 and 906.9), a detailed router limited in passes
   (it would leave violations). Kept pending.
+
+## tx_driver's lock and its turnarounds (ip/spice/tx_driver.sp, tx_leg_pu.sp, tx_leg_pd.sp)
+Working runs of bench/driver_edges.py (tx_mux4 into tx_driver into 40 ohm to VDDQ plus 200 fF, the
+nominal netlist, codes 33/33 at tt and 42/41 at ss), on working copies before commit cf3792e; their
+folders were not kept. Every figure is the schematic's.
+- **The crowbar figures measured nothing.** The driver and term benches took min(ipub, ipdb) of the
+  legs' resistor currents, which read negative whenever both blocks conduct (`@r[i]` runs from the
+  resistor's first node, sw, to the pad), so the printed microamps were a sign error. Fix: the
+  crowbar is now min(I_pu, I_pd) of the switches' own channel currents at their rail terminals
+  (ids: a pull-up switch's source on vddq, a pull-down's on vss), 0 where either is negative, with
+  guards of known direction: the term bench holds each side's steady current to its legs' resistors
+  within 2 %, the driver benches hold the pull-down's current on a steady 0 to VDDQ / 80 ohm and the
+  pull-up's to one direction, and the block bench prints the ratio to its pad source's current.
+  A first guard that compared the pull-up's charge with the VDDQ source's, or with its resistors'
+  over the run, did not hold: the switch recharges its own drain (about 12 fF on the 32X leg) each
+  time it turns on, so the channel carries about four times the resistors' charge.
+- **The lock, first form (commit cf3792e's working copy before its sizing): too slow.** Senses
+  NOR2(on4, on5) and NAND2(gp_b4, gp_b5), the pull-up trunk a NAND3 and an inverter, din_d through
+  two weak inverters (1 and 3 fins): at tt the dead time was 49.5 / 53.5 ps (rise / fall) and the
+  pad's skew 19.6 ps. Larger trunk and leg devices (the AOI22's nmos 4w, the pull-down NAND2's
+  nmos and its inverter's pmos 3w) gave 35 / 39 ps and a skew of 0.5 ps at tt, but 20.4 ps at ss,
+  where the pull-up did not turn on within an isolated 1 (the lock's rising path was four gates
+  behind the pull-downs' gates, about 50 ps at ss). Fix: the pull-down sense on on_b (one inverter
+  before the switch gate) and the pull-up trunk as one NOR2 of up_b and pd_on, one gate less in the
+  lock's path: 19.1 / 35.0 ps and 3.4 ps of skew at tt, 19.5 / 47.0 ps and 4.3 ps at ss.
+- **din_d is a steep knob.** Its second inverter's pmos at 3 fins in place of 4 moved the skew by
+  8.5 ps at tt; its first inverter's nmos at 1 fin in place of 2 moved it by 5.5 ps at tt and, at
+  ss with every wire doubled, made the pull-downs' release 105 ps after dout (the dead time of a
+  rising edge 0.5 ps in a window of 105 ps). Kept: 2 and 4 fins, the skew left at a few ps.
+- **The small legs lagged the lock.** At ss with every wire doubled, the smallest rising-edge dead
+  time was 6.5 ps: the lock sees the 16X and 32X legs, and a 1X or 2X pull-down leg, whose fixed
+  wire load weighs most, turned off later. Fix: two fins more on each pull-down leg's off path (its
+  NAND2 pmos and inverter nmos): 11.5 ps; four fins more gave 11.5 ps too, so two are kept.
