@@ -49,9 +49,11 @@ def page(rows: dict[str, dict[str, float]], run: str, commits: dict[str, str], w
          f"Do not edit by hand. Every figure is the schematic's (transistors: tx_mux4 into "
          f"tx_driver, bench/driver_edges.py), with every wire load at {wire} (doubled) and the "
          "driver's trunk load (ntrunk = 40 local nets' worth on upd, dnd and tsel, 20 on the lock's "
-         "senses).", "",
+         "senses), at the codes nearest 40 ohm of each corner (the Makefile's DM_CODES: pu / pd "
+         "33 / 33 at tt, 42 / 41 at ss, 26 / 26 at ff).", "",
          "Each seed draws BSIM-CMG's delvtrand on every device of tx_driver and of each of its twelve "
-         "legs, sigma = sigma_vt2 x sqrt(2 / nfin) (sigma_vt2 = 12 mV, the corner's own), from "
+         "legs, sigma = sigma_vt2 x sqrt(2 / nfin) (sigma_vt2 the corner's own, as the offset bench "
+         "takes it), from "
          "fixed seeds 1..N; seed 0 is the nominal netlist. Dead time: for each dout edge, the time "
          "that neither block's strongest enabled switch is above its threshold (its own delvtrand "
          "added), least over the edges; overlap: the longest time both are; crowbar: the peak of "
