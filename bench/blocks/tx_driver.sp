@@ -29,7 +29,7 @@
 *   the strongest switch of each block: at each instant, the largest gate drive over its six legs
 *     (pull-up: vddq - gate of the leg's pmos; pull-down: gate of the leg's nmos); a leg that its code
 *     leaves off keeps a drive of 0, so this is the strongest enabled switch;
-*   dead_rise_ps, dead_fall_ps: the time, in the UI from 40 ps after a bit's window opens, that both
+*   dead_rise_ps, dead_fall_ps: the time, in the UI from 20 ps before dout crosses vdd/2, that both
 *     blocks' strongest switches are below their thresholds (neither block conducts), smallest over
 *     the rising and over the falling edges (the margin); dead_ps the smaller of the two;
 *   overlap_ps: the time, in the same UI, that both are above their thresholds (both blocks conduct),
@@ -357,15 +357,25 @@ let icb = (ipub + ipdb - abs(ipub - ipdb))/2
 let icb = (icb + abs(icb))/2
 let dead = (gpu lt $vthp_s)*(gpd lt $vthn_s)
 let both = (gpu gt $vthp_s)*(gpd gt $vthn_s)
-* per edge, integrate each indicator over the UI from 40 ps after the bit's window opens
+* per edge, integrate each indicator over the UI from 20 ps before its dout crossing
 compose ebit values 1 2 3 5 7 10 13 14
 compose erise values 1 0 1 0 1 0 1 0
 let j = 0
+let nr = 0
+let nf = 0
 let dmr = 1
 let dmf = 1
 let ovm = 0
 while j lt 8
-  let ta = 200e-12 + ebit[$&j]*125e-12 + 40e-12
+  * the edge's window: from 20 ps before dout crosses vdd/2 for one UI
+  if erise[$&j] = 1
+    let nr = nr + 1
+    meas tran tc when v(dout_t)=$&d50 rise=$&nr
+  else
+    let nf = nf + 1
+    meas tran tc when v(dout_t)=$&d50 fall=$&nf
+  end
+  let ta = tc - 20e-12
   let tb = ta + 125e-12
   meas tran dj integ dead from=$&ta to=$&tb
   meas tran oj integ both from=$&ta to=$&tb

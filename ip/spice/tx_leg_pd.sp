@@ -30,8 +30,10 @@
 * Parameters: w = leg weight (2^k); r1x = resistor of the 1X leg (1000 ohm). Every pre-driver device
 * scales with w, so each leg switches at the same time.
 *
-* Operating point: at VDDQ/2 (tt) all 63 legs' worth (code 63) is 20.92 ohm, so the 1X leg is about 1.32 kohm: 1 kohm of
-* resistor and about 0.32 kohm of switch (driver bench, tt); the codes nearest 40 ohm at each corner
+* Operating point: at VDDQ/2 (tt) all 63 legs' worth (code 63) is 20.92 ohm, so the 1X leg is about
+* 1.32 kohm: 1 kohm of resistor and about 0.32 kohm of switch
+* (bench/blocks/tx_driver.sp, `signoff sim bench/blocks/blocks.toml blk_tx_driver --corner tt --at
+* cwire=0.15e-15 -j 1`, commit 5744b7e, schematic); the codes nearest 40 ohm at each corner
 * are in tx_driver's table.
 *
 * Sizing (w = leg weight):
@@ -50,7 +52,8 @@
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Known limits: pre-layout; no slew-rate control; the resistor is ideal.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
-* bench/term.sp (termination settling, crowbar current at the turnaround).
+* bench/driver_edges.py (dead time over mismatch seeds), bench/term.py (termination settling and
+* crowbar at both turnarounds).
 
 .subckt tx_leg_pd dnd pd pad on_b vdd vss params: w=1 r1x=1000
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion

@@ -32,8 +32,10 @@
 * scales with w, so each leg switches at the same time (the same fan-out at every weight).
 *
 * Operating point: vddq and vdd are the same 0.7 V rail in this slice, so the pmos gate swings over
-* the full vddq range. At VDDQ/2 (tt) all 63 legs' worth (code 63) is 21.00 ohm, so the 1X leg is about 1.32 kohm: 1 kohm
-* of resistor and about 0.32 kohm of switch (driver bench, tt); the codes nearest 40 ohm at each corner
+* the full vddq range. At VDDQ/2 (tt) all 63 legs' worth (code 63) is 21.00 ohm, so the 1X leg is
+* about 1.32 kohm: 1 kohm of resistor and about 0.32 kohm of switch
+* (bench/blocks/tx_driver.sp, `signoff sim bench/blocks/blocks.toml blk_tx_driver --corner tt --at
+* cwire=0.15e-15 -j 1`, commit 5744b7e, schematic); the codes nearest 40 ohm at each corner
 * are in tx_driver's table.
 *
 * Sizing (w = leg weight):
@@ -52,7 +54,8 @@
 * Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's trunk
 * by 11 w fins a leg.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
-* bench/term.sp (termination settling, crowbar current at the turnaround).
+* bench/driver_edges.py (dead time over mismatch seeds), bench/term.py (termination settling and
+* crowbar at both turnarounds).
 
 .subckt tx_leg_pu upd pu txen_b tpu pad gp_b vddq vdd vss params: w=1 r1x=1000
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion

@@ -842,3 +842,16 @@ folders were not kept. Every figure is the schematic's.
   time was 6.5 ps: the lock sees the 16X and 32X legs, and a 1X or 2X pull-down leg, whose fixed
   wire load weighs most, turned off later. Fix: two fins more on each pull-down leg's off path (its
   NAND2 pmos and inverter nmos): 11.5 ps; four fins more gave 11.5 ps too, so two are kept.
+- **The pad's rise/fall skew is not at 3 ps.** The lane's own pad-edge figures (window opening to the
+  pad's 0.75 VDDQ crossing, write burst) at tt, commit 5744b7e (`signoff sim signoff/dataslice.toml
+  lane --corner tt --at cwire=0.15e-15 -j 1`, schematic, 254 bits, 0 errors): 125.4 ps rising,
+  130.0 ps falling, pad_skew_ps 4.54 against the 3 ps aimed at (5.2 to 5.9 ps before the lock, the
+  design review's runs). The driver edges bench (40 ohm to VDDQ plus 200 fF, every wire doubled,
+  nominal devices) reads 4.9 ps at tt, 2.3 ps at ss and 4.1 ps at ff, and up to 7.0 ps over 30
+  mismatch seeds (docs/driver-mismatch.md). Cause: the rise is the pull-downs' release through
+  din_d's two small inverters, the fall their turn-on behind the lock's three gates, and the two
+  paths do not track over corners and loads; the knob that balances them (din_d's inverters) moves
+  the skew by 5.5 to 8.5 ps a fin (above). Tried: din_d at 1 / 3 fins (tt skew -0.5 ps, ss 20.4 ps
+  on the first form of the lock), 2 / 3, 1 / 4 and 2 / 4 fins (the last kept). Not tried: a
+  balancing delay made of the same gates as the lock's path (a NAND2 and a NOR-type stage), which
+  would track it over the corners.
