@@ -298,8 +298,8 @@ let k = 1
 let sr = 0
 let sf = 0
 while k le 4
-  meas tran tdr trig v(dout_t) val=$&d50 rise=$&k targ v(pad_tr) val=$&v50 rise=$&k
-  meas tran tdf trig v(dout_t) val=$&d50 fall=$&k targ v(pad_tr) val=$&v50 fall=$&k
+  meas tran tdr trig v(dout_t) val=$&d50 td=300p rise=$&k targ v(pad_tr) val=$&v50 td=300p rise=$&k
+  meas tran tdf trig v(dout_t) val=$&d50 td=300p fall=$&k targ v(pad_tr) val=$&v50 td=300p fall=$&k
   let sr = sr + tdr
   let sf = sf + tdf
   let k = k + 1
@@ -312,8 +312,8 @@ let wr = 0
 let wf = 0
 while k lt 4
   let kk = k + 1
-  meas tran tpr when v(pad_tr)=$&v50 rise=$&kk
-  meas tran tpf when v(pad_tr)=$&v50 fall=$&kk
+  meas tran tpr when v(pad_tr)=$&v50 rise=$&kk from=300p
+  meas tran tpf when v(pad_tr)=$&v50 fall=$&kk from=300p
   let wr = wr + tpr - (210e-12 + rbit[$&k]*125e-12)
   let wf = wf + tpf - (210e-12 + fbit[$&k]*125e-12)
   let k = k + 1

@@ -28,6 +28,8 @@
 *     + mux delay + UI/2; the pad one driver delay later, against the midpoint of its swing).
 *   Then dout_shift_ps: the largest |t(53 %) - t(50 %)| over the same dout edges; and for the 50 %
 *   copy dout_rise_ps, dout_fall_ps (20-80 % of vdd) and drv_dly_ps (dout to pad).
+* The run ends at 5.5 ns, so that the last bit's pad sample (its window + mux delay + UI/2 + the
+* driver's delay, about 5.31 ns at ss with the driver's lock) lies inside it.
 * Units: ps.
 
 .include bench/models/sources.sp
@@ -135,7 +137,7 @@ save v(vdd) v(dout50) v(dout53) v(pad50) v(pad53) v(gvn) v(gvp) i(vdn) i(vdp)
 + v(xm50.sel0_b) v(xm50.sel1_b) v(xm50.sel2_b) v(xm50.sel3_b)
 + v(xm53.sel0) v(xm53.sel1) v(xm53.sel2) v(xm53.sel3)
 + v(xm53.sel0_b) v(xm53.sel1_b) v(xm53.sel2_b) v(xm53.sel3_b)
-tran 0.5p 5.3n
+tran 0.5p 5.5n
 let vd = v(vdd)[0]
 let vh = vd/2
 let v20 = 0.2*vd
