@@ -49,7 +49,50 @@
 * pull-up leg is pmos 24 w, nmos 6 w, 1000 / w ohm (replica 4 w, 1 w, 6000 / w), its pull-down leg
 * nmos 18 w, pmos 6 w, 1000 / w ohm (replica 3 w, 1 w, 6000 / w); the lock changed no switch or
 * resistor, so zq_replica is unchanged.
-* FIGURES-PENDING
+* Figures (schematic, transistors), each from the run named with it:
+* Dead time, over 30 mismatch seeds (delvtrand on every device of the driver and its legs, sigma =
+* sigma_vt2 x sqrt(2 / nfin)), every wire load doubled (cwire = 0.3 fF) and the trunk load below, fed
+* from tx_mux4, pad into 40 ohm to VDDQ plus 200 fF (`make driver-mismatch DM_SEEDS=30`: tt and ss at
+* commit dd59385, ff at commit 5d1451d; docs/driver-mismatch.md):
+*   corner | codes pu/pd | dead rise, nominal / worst | dead fall, nominal / worst | overlap | crowbar
+*   tt     | 33 / 33     | 23.0 / 23.0 ps            | 42.0 / 41.0 ps            | 0 ps    | 0.20 uA
+*   ss     | 42 / 41     | 11.5 / 9.5 ps             | 56.0 / 55.0 ps            | 0 ps    | 3.7 uA
+*   ff     | 26 / 26     | 18.0 / 18.0 ps            | 33.0 / 33.0 ps            | 0 ps    | 0.069 uA
+*   (pad skew, window opening to the pad's middle, nominal / worst: 4.9 / 6.3, 2.3 / 7.0, 4.1 / 5.0 ps;
+*   the pull-up's shortest on-time in an isolated 1: 62, 35, 75 ps at tt, ss, ff.)
+* Turnarounds, din low, on the ZQ calibration's codes (bench/term.py, `signoff sim
+* signoff/dataslice.toml term --corner C -j 1`, commit 5d1451d; nominal / doubled wire):
+*   corner | codes pu/pd/tpu | settle, tx_en falling | settle, tx_en rising | crowbar peak, falling / rising
+*   tt     | 33 / 33 / 33    | 0.208 / 0.225 ns      | 0.179 / 0.191 ns     | 0.20 / 0.19 uA
+*   ss     | 42 / 41 / 42    | 0.273 / 0.298 ns      | 0.222 / 0.239 ns     | 3.6 / 3.6 uA
+*   ff     | 26 / 26 / 26    | 0.176 / 0.188 ns      | 0.154 / 0.164 ns     | 0.066 / 0.054 uA
+*   (crowbar: min of the current from VDDQ into the pull-up switches and out of the pull-down
+*   switches to vss, at their rail terminals; the design review read 2.9 to 3.3 mA at tx_en rising
+*   on the driver before the lock, tt.)
+* In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1`,
+* commit 5d1451d, 254 bits, 0 errors): pad edges 125.4 ps rising, 130.0 ps falling from the mux
+* window's start to 0.75 VDDQ, pad_skew_ps 4.54 (aimed at 3); energy 0.4436 pJ/bit.
+* Codes nearest 40 ohm at VDDQ/2, every code swept (bench/blocks/tx_driver.sp, `signoff sim
+* bench/blocks/blocks.toml blk_tx_driver --corner C --at cwire=0.15e-15 -j 1 --out DIR`, commit 47cc9e4;
+* the codes by which the block benches and the driver edges bench run; the lane and the term bench
+* run on the ZQ calibration's):
+*   corner | pu (ohm)       | pd (ohm)       | tpu (ohm)
+*   tt     | 33 (40.09)     | 33 (39.94)     | 33 (40.10)
+*   ss     | 42 (40.41)     | 41 (40.06)     | 42 (40.41)
+*   ff     | 26 (39.90)     | 26 (40.42)     | 26 (39.90)
+* Edges at those codes, fed from tx_mux4, pad into 40 ohm to VDDQ plus 200 fF, nominal devices and wire
+* (same runs; dead time in the UI from 20 ps before each dout crossing, smallest over the edges):
+*   corner | dout-pad rise | dout-pad fall | window-pad rise / fall | pad skew | dead rise / fall | overlap | crowbar
+*   tt     | 69.75 ps     | 74.13 ps     | 123.2 / 127.2 ps        | 3.92 ps  | 20.0 / 36.1 ps    | 0 ps    | 0.19 uA
+*   ss     | 89.36 ps     | 95.36 ps     | 158.4 / 163.5 ps        | 5.09 ps  | 22.0 / 47.4 ps    | 0 ps    | 3.7 uA
+*   ff     | 58.53 ps     | 61.78 ps     | n.a.                   | n.a.     | 15.9 / 28.9 ps    | 0 ps    | 0.067 uA
+* (ff's window-to-pad delays and skew are not given: that run's count of the pad's crossings took in
+* one before the first bit; the bench now counts from 300 ps, not run again at ff.)
+* (ss: rspread 1.2, slow devices, 0.665 V, 100 C; ff: rspread 0.8, 0.735 V, 0 C.)
+* thresholds nmos 235 / 222 / 232 mV, pmos 241 / 211 / 247 mV (tt / ss / ff, the same runs);
+* pad 20-80 % edges 16.7 / 9.6 ps (tt rise / fall); pull-down at its tt code 39.4 ohm at 0.2 VDDQ, 40.9 at 0.8 VDDQ;
+* sign checks (rail-terminal currents over the pad source's, code 63) 0.9999 / 0.9999, 0.9993 / 0.9989, 1.0000 / 1.0000
+* zpu/zpd at codes 16, 32, 63 (tt): 82.69, 41.35, 21.00 / 82.37, 41.18, 20.92
 *
 * Sizing (leg devices are in tx_leg_pu and tx_leg_pd, every one scaled by the leg weight w):
 *   device             | nfin, m | role                    | why this size
