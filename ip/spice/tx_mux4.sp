@@ -25,13 +25,16 @@
 * Operating point: full-swing CMOS on vdd; no static current. The TG node mx is driven by one data
 * inverter at a time and holds its charge in the short gaps between windows.
 * Timing (schematic, transistors; bench/blocks/tx_mux4.sp, `signoff sim bench/blocks/blocks.toml
-* blk_tx_mux4 --corner C -j 1 --at cwire=0.15e-15`), clock edge to dout, mean over 22 dout edges:
-*   corner | 50 % duty | 53 % duty | largest dout shift | windows overlapping | longest gap
-*   tt     | 48.86 ps  | 48.86 ps  | 0.003 ps           | 0 ps                | 3.0 ps
-*   ss     | 62.42 ps  | 62.42 ps  | 0.006 ps           | 0 ps                | 3.0 ps
-*   ff     | 40.50 ps  | 40.50 ps  | 0.004 ps           | 0 ps                | 2.6 ps
-* (edges spread over 47.8..49.9 ps at tt, rising against falling bits); 0 errors in 36 bits at dout
-* and at the pad, at either duty and every corner.
+* blk_tx_mux4 --corner C --at cwire=0.15e-15 -j 1 --out DIR`, commit 5d1137e, loaded by the locked
+* tx_driver at the codes nearest 40 ohm), clock edge to dout, mean over 22 dout edges:
+*   corner | 50 % duty | 53 % duty | largest dout shift | windows overlapping | longest gap | dout to pad
+*   tt     | 53.25 ps  | 53.25 ps  | 0.003 ps           | 0 ps                | 3.0 ps      | 71.9 ps
+*   ss     | 68.63 ps  | 68.63 ps  | 0.007 ps           | 0 ps                | 3.0 ps      | 92.0 ps
+*   ff     | 43.72 ps  | 43.72 ps  | 0.003 ps           | 0 ps                | 2.4 ps      | 60.1 ps
+* (edges spread over 53.02..53.48 ps at tt, rising against falling bits); 0 errors in 36 bits at dout
+* and at the pad, at either duty and every corner (same runs). The mux delay is 4.4 ps longer at tt than
+* before the driver's lock (48.86 ps): din's load is still 76 fins, now 26 of pmos and 50 of nmos
+* (46 and 30 before); the cause was not isolated.
 *
 * Sizing:
 *   device              | nfin, m | role                 | why this size
@@ -54,7 +57,8 @@
 * Device count: 62.
 * Known limits: pre-layout; the windows' edges come from the buffered clocks, so skew between the
 * phases inside the cell or at its inputs moves the bit boundaries; mx floats for a few ps between
-* windows; din of tx_driver (76 fins) is a heavy load for the 8-fin output stage.
+* windows; din of tx_driver (76 fins) is a heavy load for the 8-fin output stage. The bench's load
+* codes are typed in by corner (rspread), not read from the ZQ calibration.
 * Bench: bench/blocks/tx_mux4.sp (mux delay at 50 % and 53 % duty, window overlap and gap, dout
 * edges, bit check at 8 Gb/s into tx_driver).
 
