@@ -855,3 +855,12 @@ folders were not kept. Every figure is the schematic's.
   on the first form of the lock), 2 / 3, 1 / 4 and 2 / 4 fins (the last kept). Not tried: a
   balancing delay made of the same gates as the lock's path (a NAND2 and a NOR-type stage), which
   would track it over the corners.
+- **Not done: the mux block bench on the ZQ calibration's codes.** bench/blocks/tx_mux4.sp still picks
+  its load's codes by the corner's rspread (33/33, 42/41, 26/26, the codes nearest 40 ohm of the
+  driver's block bench); a bench that runs the calibration must be a command bench, and the block
+  benches' configuration (bench/blocks/blocks.toml) lists it as a deck. The term bench does run the
+  calibration (bench/term.py) and lands on the same codes at every corner.
+- **Not run again: the driver block bench at ff after its crossing count was fixed.** Its run of
+  commit 47cc9e4 at ff counted one pad crossing before the first bit, so its window-to-pad delays
+  read -333 ps; the bench now counts from 300 ps (commit 5d1137e), and tx_driver's header leaves
+  those two ff figures out.
