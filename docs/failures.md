@@ -886,3 +886,58 @@ commit f9b2a10; trial decks as named.
   runs at once on a loaded machine), so 200 seeds take about 65 minutes on three cores; the
   20-seed sign-off bench about 18 CPU minutes a corner, against 4 to 5 before the DAC. The second
   run's figures: docs/offset-statistics.md.
+
+## tx_driver's lock and its turnarounds (ip/spice/tx_driver.sp, tx_leg_pu.sp, tx_leg_pd.sp)
+Working runs of bench/driver_edges.py (tx_mux4 into tx_driver into 40 ohm to VDDQ plus 200 fF, the
+nominal netlist, codes 33/33 at tt and 42/41 at ss), on working copies before commit cf3792e; their
+folders were not kept. Every figure is the schematic's.
+- **The crowbar figures measured nothing.** The driver and term benches took min(ipub, ipdb) of the
+  legs' resistor currents, which read negative whenever both blocks conduct (`@r[i]` runs from the
+  resistor's first node, sw, to the pad), so the printed microamps were a sign error. Fix: the
+  crowbar is now min(I_pu, I_pd) of the switches' own channel currents at their rail terminals
+  (ids: a pull-up switch's source on vddq, a pull-down's on vss), 0 where either is negative, with
+  guards of known direction: the term bench holds each side's steady current to its legs' resistors
+  within 2 %, the driver benches hold the pull-down's current on a steady 0 to VDDQ / 80 ohm and the
+  pull-up's to one direction, and the block bench prints the ratio to its pad source's current.
+  A first guard that compared the pull-up's charge with the VDDQ source's, or with its resistors'
+  over the run, did not hold: the switch recharges its own drain (about 12 fF on the 32X leg) each
+  time it turns on, so the channel carries about four times the resistors' charge.
+- **The lock, first form (commit cf3792e's working copy before its sizing): too slow.** Senses
+  NOR2(on4, on5) and NAND2(gp_b4, gp_b5), the pull-up trunk a NAND3 and an inverter, din_d through
+  two weak inverters (1 and 3 fins): at tt the dead time was 49.5 / 53.5 ps (rise / fall) and the
+  pad's skew 19.6 ps. Larger trunk and leg devices (the AOI22's nmos 4w, the pull-down NAND2's
+  nmos and its inverter's pmos 3w) gave 35 / 39 ps and a skew of 0.5 ps at tt, but 20.4 ps at ss,
+  where the pull-up did not turn on within an isolated 1 (the lock's rising path was four gates
+  behind the pull-downs' gates, about 50 ps at ss). Fix: the pull-down sense on on_b (one inverter
+  before the switch gate) and the pull-up trunk as one NOR2 of up_b and pd_on, one gate less in the
+  lock's path: 19.1 / 35.0 ps and 3.4 ps of skew at tt, 19.5 / 47.0 ps and 4.3 ps at ss.
+- **din_d is a steep knob.** Its second inverter's pmos at 3 fins in place of 4 moved the skew by
+  8.5 ps at tt; its first inverter's nmos at 1 fin in place of 2 moved it by 5.5 ps at tt and, at
+  ss with every wire doubled, made the pull-downs' release 105 ps after dout (the dead time of a
+  rising edge 0.5 ps in a window of 105 ps). Kept: 2 and 4 fins, the skew left at a few ps.
+- **The small legs lagged the lock.** At ss with every wire doubled, the smallest rising-edge dead
+  time was 6.5 ps: the lock sees the 16X and 32X legs, and a 1X or 2X pull-down leg, whose fixed
+  wire load weighs most, turned off later. Fix: two fins more on each pull-down leg's off path (its
+  NAND2 pmos and inverter nmos): 11.5 ps; four fins more gave 11.5 ps too, so two are kept.
+- **The pad's rise/fall skew is not at 3 ps.** The lane's own pad-edge figures (window opening to the
+  pad's 0.75 VDDQ crossing, write burst) at tt, commit 5744b7e (`signoff sim signoff/dataslice.toml
+  lane --corner tt --at cwire=0.15e-15 -j 1`, schematic, 254 bits, 0 errors): 125.4 ps rising,
+  130.0 ps falling, pad_skew_ps 4.54 against the 3 ps aimed at (5.2 to 5.9 ps before the lock, the
+  design review's runs). The driver edges bench (40 ohm to VDDQ plus 200 fF, every wire doubled,
+  nominal devices) reads 4.9 ps at tt, 2.3 ps at ss and 4.1 ps at ff, and up to 7.0 ps over 30
+  mismatch seeds (docs/driver-mismatch.md). Cause: the rise is the pull-downs' release through
+  din_d's two small inverters, the fall their turn-on behind the lock's three gates, and the two
+  paths do not track over corners and loads; the knob that balances them (din_d's inverters) moves
+  the skew by 5.5 to 8.5 ps a fin (above). Tried: din_d at 1 / 3 fins (tt skew -0.5 ps, ss 20.4 ps
+  on the first form of the lock), 2 / 3, 1 / 4 and 2 / 4 fins (the last kept). Not tried: a
+  balancing delay made of the same gates as the lock's path (a NAND2 and a NOR-type stage), which
+  would track it over the corners.
+- **Not done: the mux block bench on the ZQ calibration's codes.** bench/blocks/tx_mux4.sp still picks
+  its load's codes by the corner's rspread (33/33, 42/41, 26/26, the codes nearest 40 ohm of the
+  driver's block bench); a bench that runs the calibration must be a command bench, and the block
+  benches' configuration (bench/blocks/blocks.toml) lists it as a deck. The term bench does run the
+  calibration (bench/term.py) and lands on the same codes at every corner.
+- **Not run again: the driver block bench at ff after its crossing count was fixed.** Its run of
+  commit 47cc9e4 at ff counted one pad crossing before the first bit, so its window-to-pad delays
+  read -333 ps; the bench now counts from 300 ps (commit 5d1137e), and tx_driver's header leaves
+  those two ff figures out.
