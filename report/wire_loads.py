@@ -9,7 +9,7 @@ corner_cwire_1.5e-16 as `signoff sim --at cwire=0.15e-15` names it) and doubled
   lane   lane.json (the bench's figures, its codes, the slicer's regeneration run) and
          model_params.json (the lane model's parameters from the point's own bring-up block runs);
   delay  run.log (the delay bench: one line a code, then its figures);
-  term   run.log (settle_ns, term_ohm_est).
+  term   command.log (settle_ns, term_ohm_est).
 A point folder without its file, or a file that does not parse, is an error (nothing is
 written); a point no RUN holds, or a figure that an older lane.json lacks, is written as such.
 With the corner PLOT_CORNER's lane points at hand it also writes the read eye of each load to
@@ -147,12 +147,13 @@ def delay_point(folder: Path, code: int | None) -> dict:
 
 
 def term_point(folder: Path) -> dict:
-    text = _read(folder / "run.log")
+    """The term bench's figures from its command's output (the bench is a command: command.log)."""
+    text = _read(folder / "command.log")
     f = {}
     for k in ("settle_ns", "term_ohm_est"):
         m = re.findall(rf"^{k} = {_NUM}", text, re.M)
         if not m:
-            raise WireLoadError(f"{folder / 'run.log'}: no `{k} = ` line")
+            raise WireLoadError(f"{folder / 'command.log'}: no `{k} = ` line")
         f[k] = float(m[-1])
     return f
 

@@ -43,7 +43,7 @@ def _delay(folder, d0=50.0, step=2.5, jump_at=None):
 
 def _term(folder, settle):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"settle_ns = {settle}\nterm_ohm_est = 40.2\n")
+    (folder / "command.log").write_text(f"settle_ns = {settle}\nterm_ohm_est = 40.2\n")
 
 
 def _run(tmp_path):
@@ -141,7 +141,7 @@ def test_missing_or_garbled_input_fails(tmp_path, broken, capsys):
         log = run / "spec/delay/tt/run.log"
         log.write_text("\n".join(ln for ln in log.read_text().splitlines() if not ln.startswith("code 40 ")))
     elif broken == "term":
-        (run / "spec/term/tt/run.log").write_text("term_ohm_est = 40\n")
+        (run / "spec/term/tt/command.log").write_text("term_ohm_est = 40\n")
     else:
         (run / "spec/lane/tt/lane.json").write_text("{not json")
     out = tmp_path / "w.md"
