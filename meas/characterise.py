@@ -23,7 +23,9 @@ behind 100 ohm with 20 ps edges, the channel and the DRAM model).
           voltage for a set of vref voltages (the preamp's static transfer curve).
   strobe  strobe_delay (both slicers' clocks and the demux's clock as load) driven as in the lane,
           by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), with the
-          code stepped through 0..63 by PWL every 500 ps: the delay of out rising after the
+          code stepped through 0..63 by PWL every 750 ps (three strobe periods; the code changes
+          312.5 ps ahead of its window's first edge, so strobe_delay's decoder has settled): the
+          delay of out rising after the
           strobe's rising edge and of outb rising after its falling edge, per code, from the 50 %
           instant of the driver's input (the DRAM's launch), so that driver and line are in it.
   vref    vref_dac (the preamp's gate as load), DC sweep of a code source whose bits drive the
@@ -67,7 +69,8 @@ T_START = 2.0e-9        # s, first bit window after power-up (supplies ramp, the
 TR_STROBE = 20e-12      # s, strobe source edges, as the lane's strobe
 TR_SCLK = 8e-12         # s, edges of the slicers' clocks where the delay line does not drive
                         # them (its output drivers give edges of about 5 ps, 10-90 %, in the lane)
-STROBE_CODE_STEP = 500e-12   # s, one delay code per two strobe periods
+STROBE_PERIODS_PER_CODE = 3  # strobe periods a delay code holds in the strobe run
+STROBE_CODE_STEP = STROBE_PERIODS_PER_CODE * 2 * UI   # s, 750 ps: one delay code per three periods
 SLICER_SINE_PERIOD = 254e-12  # s, vernier against the 250 ps clock: 4 ps a clock period
 SLICER_SINE_AMP = 0.2   # V, differential amplitude of the vernier sine at t = 0 ...
 SLICER_SINE_AMP_END = 0.01   # V, ... decaying to this at its end (the small end resolves the offset)
@@ -333,8 +336,14 @@ def deck_preamp_dc(c: Corner) -> str:
 STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
 STROBE_T_MAX = 1e-12        # s, largest time step of the strobe run (2 ps: "timestep too small"
                             # at a code change at ff)
-STROBE_CODE_LEAD = 0.5 * UI  # s, a code changes this long before its window's first rising edge
-                             # reaches the strobe pin (a strobe_flight after its launch)
+STROBE_CODE_LEAD = STROBE_CODE_STEP - 3.5 * UI  # s, 312.5 ps: a code changes this long before its
+                             # window's first rising edge reaches the strobe pin (a strobe_flight
+                             # after its launch), while the strobe there is low: 437.5 ps after the
+                             # window before began, when its measured edges are through (outb's
+                             # rising edge comes up to about 300 ps after its strobe edge at ss),
+                             # and long enough ahead for strobe_delay's thermometer decoder to
+                             # settle (it took more than 75 ps at the carries into segments 4 to 6
+                             # in the delay bench) before the measured edge enters the line
 STROBE_WARM = 2             # strobe periods launched before the first code window (unmeasured), so
                             # that the measured edges see the line in its steady state
 STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
@@ -342,7 +351,8 @@ STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
 
 def deck_strobe(c: Corner) -> str:
     text = _netlist_text(c)
-    L = _head(c, "strobe_delay: out and outb delays at every code (code stepped every 500 ps), "
+    L = _head(c, f"strobe_delay: out and outb delays at every code (code stepped every "
+              f"{STROBE_CODE_STEP * 1e12:.0f} ps), "
               "slicers and demux as load, the strobe from the DRAM's strobe driver through its "
               "line", _models(c))
     L += _supplies(["vdd"])
@@ -371,8 +381,8 @@ def deck_strobe(c: Corner) -> str:
           f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
           f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
           "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
-    # code n holds from STROBE_T0 + n x 500 ps - 62.5 ps + strobe_flight (changing while the strobe
-    # at the pin is low)
+    # code n holds from STROBE_T0 + n x STROBE_CODE_STEP - STROBE_CODE_LEAD + strobe_flight
+    # (changing while the strobe at the pin is low)
     flight = strobe_flight(c.root)
     for k in range(6):
         ch = [(STROBE_T0 + n * STROBE_CODE_STEP - STROBE_CODE_LEAD + flight, ((n >> k) & 1) * c.vdd)
@@ -386,9 +396,10 @@ def deck_strobe(c: Corner) -> str:
 
 def strobe_edge_times(n: int) -> tuple[float, float]:
     """50 % instants of the strobe's launch (the DRAM strobe driver's input) for the edges measured
-    for code n: the first rising edge of its window (its edge reaches the strobe pin 62.5 ps after
-    the code changed, plus the driver's delay) and the falling edge after it; the next code change
-    comes 437.5 ps after the rising edge, at the pin. So t_out and t_outb count from the DRAM's
+    for code n: the first rising edge of its window (its edge reaches the strobe pin
+    STROBE_CODE_LEAD after the code changed, plus the driver's delay) and the falling edge after it;
+    the next code change comes STROBE_CODE_STEP - STROBE_CODE_LEAD (437.5 ps) after the rising
+    edge, at the pin. So t_out and t_outb count from the DRAM's
     launch: the driver, the strobe's line and strobe_delay together."""
     t_rise = STROBE_T0 + n * STROBE_CODE_STEP
     return t_rise, t_rise + UI
@@ -705,13 +716,13 @@ def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: floa
     t0 = STROBE_T0 - STROBE_WARM * 2 * UI
     c_out = rising_crossings(t, sclk, vdd / 2, t0)
     c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
-    need = STROBE_WARM + 2 * 63 + 1
+    need = STROBE_WARM + STROBE_PERIODS_PER_CODE * 63 + 1
     if c_out.size < need or c_outb.size < need:
         raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
                                     f"rising edges, {need} expected")
     t_out, t_outb = np.zeros(64), np.zeros(64)
     for n in range(64):
-        i = STROBE_WARM + 2 * n
+        i = STROBE_WARM + STROBE_PERIODS_PER_CODE * n
         tr, tf = strobe_edge_times(n)
         t_out[n] = c_out[i] - tr
         t_outb[n] = c_outb[i] - tf

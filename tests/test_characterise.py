@@ -87,11 +87,12 @@ def test_strobe_delays_per_code_out_and_outb():
         falls.append(tf + d_out[n])
         fb.append(tr + d_outb[n] - 0.0)
         rb.append(tf + d_outb[n])
-        # the window's second period
-        rises.append(tr + 2 * C.UI + d_out[n])
-        falls.append(tf + 2 * C.UI + d_out[n])
-        fb.append(tr + 2 * C.UI + d_outb[n])
-        rb.append(tf + 2 * C.UI + d_outb[n])
+        # the window's later periods
+        for j in range(1, C.STROBE_PERIODS_PER_CODE):
+            rises.append(tr + 2 * j * C.UI + d_out[n])
+            falls.append(tf + 2 * j * C.UI + d_out[n])
+            fb.append(tr + 2 * j * C.UI + d_outb[n])
+            rb.append(tf + 2 * j * C.UI + d_outb[n])
     sclk = _square(t, rises, falls)
     sclkb = _square(t, rb, [0.3e-9] + fb)
     sclkb[t < 0.3e-9] = VDD

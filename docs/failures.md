@@ -941,3 +941,15 @@ folders were not kept. Every figure is the schematic's.
   commit 47cc9e4 at ff counted one pad crossing before the first bit, so its window-to-pad delays
   read -333 ps; the bench now counts from 300 ps (commit 5d1137e), and tx_driver's header leaves
   those two ff figures out.
+
+## The model's strobe table at the thermometer line's carries (meas/characterise.py)
+- **Three codes read late.** With the thermometer-coded strobe line, the characterisation's strobe
+  run (codes stepped every 500 ps, each change 62.5 ps before its window's first edge reached the
+  pin) read out's delay at codes 40, 48 and 56, the carries into segments 5, 6 and 7, 0.42, 1.77
+  and 2.24 ps off the settled figure, so the model's largest step read 6.52 ps against 4.36 ps:
+  the decoder had not settled when the measured edge went through (working runs of the strobe deck
+  at ss, on the netlists of the merge of the strobe line, outside signoff; folders not kept).
+  Fix: windows of three strobe periods (750 ps) with the code changed 312.5 ps ahead of the
+  measured edge, still 437.5 ps after the window before began; out's other codes move by at most
+  0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
+  against 314 s at ss).
