@@ -74,8 +74,10 @@ rd3_53 d3_s d3_53 100
 xm50 d0_50 d1_50 d2_50 d3_50 ck0_50 ck90_50 ck180_50 ck270_50 dout50 vdd 0 tx_mux4
 xm53 d0_53 d1_53 d2_53 d3_53 ck0_53 ck90_53 ck180_53 ck270_53 dout53 vdd 0 tx_mux4
 
-* load: tx_driver at the codes nearest 40 ohm that the driver bench found, picked by the corner's
-* rspread (0.8: ff, 1.0: tt, 1.2: ss), driving 40 ohm to VDDQ plus 200 fF
+* load: tx_driver at the ZQ calibration's codes, driving 40 ohm to VDDQ plus 200 fF. The block
+* benches run this deck through bench/block_codes.py, which runs the ZQ calibration at the corner and
+* sets the two code lines below to the codes it found; run alone, the deck keeps the codes written
+* here, the calibration's at each corner as the zq bench found them (0.8: ff, 1.0: tt, 1.2: ss)
 .param pu_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 42 : 33)}
 .param pd_c = {rspread < 0.9 ? 26 : (rspread > 1.1 ? 41 : 33)}
 xlo lo 0 bench_level level=0
