@@ -37,7 +37,9 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   write_bits, write errors: the DRAM's write sampler (meas.dram_sampler) at the DRAM pad, at the
     phase and VrefDQ of the model's write eye (write_sampler); a bit is an error unless the pad stays outside VrefDQ +- h/2 over the
     sampling instant +- a/2 (WRITE_MASK).
-  write_eye_height_mv, write_eye_width_ui: the write eye at that fixed phase and VrefDQ;
+  write_eye_height_mv, write_eye_width_ui: the write eye at that fixed phase and VrefDQ; its height
+    is one-sided, the smallest distance of any bit from VrefDQ on its own side (meas.dram_sampler),
+    not the distance between the eye's upper and lower edges;
     write_mask_margin_mv, write_mask_margin_ui: how far the mask could grow before a bit breaks it
     (negative when broken); write_sampler_from_model: 1 when phase and VrefDQ came from the model.
   read_bits, read errors: q0..q3 sampled at each rising edge of clk2 after rx_en rises, words
