@@ -132,9 +132,12 @@ in `docs/logic.md`; the model in `docs/model.md`; the crosstalk cases in `docs/c
 The `offset` bench (`bench/offset.py`) draws the threshold of every device of the preamp and both
 slicers with `delvtrand` (sigma_vt2 x sqrt(2 / fins), 12 mV for two fins) over 20 fixed seeds, in its
 own copy of the netlist; on each seed it finds each slicer's trip at the pad on the real preamp with
-both slicers clocked (after the other slicer's 0 and after its 1), trains one Vref for both on the
-Vref DAC's grid, and refers each slicer's residual to its own input by the preamp's gain measured in
-the same transient; `worst_mv` is the worst over the seeds.
+both slicers clocked (after the other slicer's 0 and after its 1), with Vref from the Vref DAC itself
+in the deck (`ip/spice/vref_dac.sp`, as the slice instantiates it), trains one Vref code for both on
+the DAC's simulated levels, and refers each slicer's residual to its own input by the preamp's gain
+measured in the same transient; `worst_mv` is the worst over the seeds. The seed count is a
+parameter: `make offset-200` runs 200 seeds at ss and pages the residuals' statistics
+(`docs/offset-statistics.md`).
 
 ## Performance
 
@@ -208,18 +211,27 @@ blocks are in `docs/interfaces.md`.
   and a delay bench loaded by the demux's clock input (`docs/cost-bringup.md`). CPU seconds of the
   same deck moved by up to 2x with the machine's load in working runs, so a loaded machine may read
   higher.
-- Vref starts powered down with the rest of the lane and rides the VDDQ ramp through the 76 fF of its
-  decoupling that goes to vddq; the lane bench prints how far it is from the DAC's own operating point
-  when rx_en rises and over the read (`detail:` lines of each lane point).
+- Vref starts powered down with the rest of the lane and rides the VDDQ ramp through the 1.1 pF of its
+  decoupling that goes to vddq (1.5 pF in all, split by the DC share at code 24); the lane bench
+  prints how far it is from the DAC's own operating point when rx_en rises and over the read
+  (`detail:` lines of each lane point) and its peak to peak at the slicers' instants (`vref_pp_mv`).
+  There is no Vref buffer: the block's only supply is VDDQ and Vref reaches 95 % of it, so the DAC
+  holds Vref with a low-resistance string (3.6 kohm, about 194 uA at tt) and its decoupling instead
+  (`ip/spice/vref_dac.sp`).
 - The model takes the Vref DAC as settled at every read burst, so the logic's bench cannot see a
   burst started too early; the sequencer's settle waits (rx_en 22 ns after a Vref step of up to four
-  codes, 42 ns after a larger one) are sized from the DAC's block bench, 1.58x its settling at ss
-  (`docs/logic.md`, `docs/model.md`).
+  codes, 42 ns after a larger one) are sized from the DAC's block bench, 1.54x and 1.53x its settling
+  at ss (`docs/logic.md`, `docs/model.md`).
 - The ZQ cells are not placed in `dq_slice`: the lane runs on the codes that calibration found on
   them, and the `zq` bench judges the driver at those codes; the selection between the two
   comparators and their clock gate are described in `docs/interfaces.md`, not built.
-- The driver's break-before-make now rests on the pre-drivers' skew (no feedback lock); its smallest
-  dead-time margin is 2.6 ps (ff, falling edges), measured at nominal wire load only.
+- The driver's break-before-make rests on a non-overlap lock fed back from the 16X and 32X legs' own
+  switch gates (each block's trunk waits for the other block's switches to be off, the termination
+  for the pull-downs' at both turnarounds): over 30 mismatch seeds with every wire load doubled and an
+  estimated trunk load, its dead time is at least 9.5 ps with no overlap at tt, ss and ff
+  (`docs/driver-mismatch.md`, `make driver-mismatch`); codes below 16 leave the lock blind (no sensed
+  leg is on). The pad's rise/fall skew (`pad_skew_ps`) is over the 3 ps aimed at
+  (`signoff/pending`, driver_pad_skew).
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
@@ -248,17 +260,28 @@ blocks are in `docs/interfaces.md`.
   Liberty corners with the 5 % derate and leaves 0 router violations; `docs/plots/flow_layout.png`
   is still the layout of the flow's run of commit e70df0a.
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
-  a common-mode dip of 137 mV at tt (rx_front block bench, `signoff sim bench/blocks/blocks.toml
-  blk_rx_front --corner tt`, commit cd487df) after the slicers were widened for offset, against 98 mV
-  before. Tried: the preamp's load at a quarter (1 kohm) with four times the current (kept: on the old
+  a common-mode dip of 116 mV at tt with the junction geometry (rx_front block bench, `signoff sim
+  bench/blocks/blocks.toml blk_rx_front --corner tt`, commit b8920d9; 137 mV before it, commit
+  cd487df), and at the instant the deciding slicer's outputs resolve, -71.9 / +60.1 mV on
+  outp - outn at tt (pad high / low; ss -52.7 / +41.1, ff -86.3 / +75.0) against the 5 mV aimed at
+  (`signoff/pending`, slicer_kick_at_instant, with the neutralisation attempts). The lane prints its
+  read margin at the slicers' instants both with the kick and without the deciding slicer's own kick
+  (`margin_nokick_mv`). Tried before: the preamp's load at a quarter (1 kohm) with four times the current (kept: on the old
   slicers it took the dip from 98 to 78 mV), 500 ohm, and neutralising capacitors (each about a
   quarter less in working decks; not kept). The dip lasts about 10 ps; the offset bench measures each
-  slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv` (up to
-  2.8 mV at the slicer input: ff, in the sign-off run of commit ba1b84a), which Vref training cannot remove. On outp - outn the kick peaks at
-  -110 / +95 mV after a decision of 1 / 0 at tt and is still -17 / +12 mV (ss: -36 / +31 mV) at the
-  instant where the slicer clocked at that edge decides (the read block run, model parameters of the
-  sign-off run's lane points, `docs/wire-loads.md`); the read margins at the slicers' instants count
-  it. A buffer for each slicer would be the cure; it is not built.
+  slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv` (2.52
+  mV at tt, 2.53 mV at ss at the slicer input with the junction geometry and the Vref DAC in the
+  bench), which Vref training cannot remove. The model's kick record at the slicers' sampling instant
+  is -41.8 / +35.7 mV at tt (lane run of commit 39ac7ed). A buffer for each slicer, or an input
+  stage in the slicer, would be the cure; it is not built.
+- Every device carries its source/drain junction area and perimeter since commit fd62d5a, by the
+  rule of `docs/house-style.md` (0.0126 fF a fin at a drain against 0.0129 fF in the kit's extracted
+  INVx1); the figures of runs before it, where a page still cites one, come from circuits without
+  it.
+- The offset bench runs with the Vref DAC in its deck and trains on its simulated levels; `make
+  offset-200` runs it at 200 seeds at ss (`docs/offset-statistics.md`: worst 9.47 mV, 99.9 %
+  estimate 11.49 mV with half the hysteresis, 12.41 mV on the sigma's upper 95 % bound, against the
+  15 mV of the slicer_offset row; schematic, commit cab1c31).
 
 ## Use
 
@@ -302,15 +325,18 @@ ip/spice/       the blocks, one a file; dq_slice.sp is the top
 ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
 flow/           the logic's layout: the stock ORFS asap7 flow's configuration, SDC, hooks and the layout PNG script
 bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
-bench/          ngspice decks (channel, delay, term, blocks/), bench/models/ (channel, DRAM, sources)
+bench/          ngspice decks (channel, delay, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
 model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer): the lowest module
 meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
-bench/*.py      the command benches (lane, model, zq, offset), the bring-up they share, the generators
+bench/*.py      the command benches (lane, model, zq, term, offset), the bring-up they share, the
+                driver's mismatch edges, the block benches on ZQ codes (block_codes), the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
-docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md, plots/
+docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md,
+                house-style.md (the circuits' rules: wire load, junction geometry), delay-1ff.md,
+                driver-mismatch.md, offset-statistics.md (pages of make targets), plots/
 ```
 
 Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> `model/timing.py`, which imports

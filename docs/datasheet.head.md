@@ -103,8 +103,8 @@ Every lane point of the sign-off run and every model point bring the slice up on
 
 Every burst sets its codes and waits before rx_en rises: 22 ns when Vref moves by at most 4 codes,
 42 ns after a larger step and for the first burst of a training or a self-test map, against the Vref
-DAC's settling to 1 mV at ss of 13.9 ns after a four-code step and 26.5 ns after a full-scale step
-(its block bench, rx_preamp's gate as the load; 1.58x on each, before the DRAM's read latency). A
+DAC's settling to 1 mV at ss of 14.3 ns after a four-code step and 27.4 ns after a full-scale step
+(its block bench, rx_preamp's gate as the load; 1.54x and 1.53x, before the DRAM's read latency). A
 warm start (CTRL.warm: a wake from idle) runs the same steps with the same time-outs. A failure
 names its step (STATUS) and says whether it was a time-out. The training's word alignment
 and the deserialiser's latency in clk2 cycles (counted in the RTL run) go to the lane bench, which

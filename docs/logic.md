@@ -111,15 +111,16 @@ receive side is done (or 256 cycles: a time-out of the step), rx_en low for 4 cy
 wait: rx_en reaches the slice 11 cycles (22 ns) after the codes when Vref moves by at most 4 codes
 (SettleStepCodes) from the previous burst's code, else 21 cycles (42 ns), and the first burst of a
 training or a self-test map always takes the long one (the codes on the slice before it were the
-registers'). Why: the Vref DAC, loaded by the preamp's gate, settles to 1 mV in at most 13.9 ns
-after a four-code step and 26.5 ns after a full-scale step at ss (13.9 and 26.6 ns with every wire
-load doubled; 8.4 and 15.8 ns at tt; 5.0 and 9.4 ns at ff), so the waits cover them by 1.58x counted
-to rx_en alone, before the DRAM's read latency (3 ns in the bench) and the checker's first 8 bits
+registers'). Why: the Vref DAC, loaded by the preamp's gate, settles to 1 mV in at most 14.3 ns
+after a four-code step and 27.4 ns after a full-scale step at ss (the same with every wire load
+doubled; 8.9 and 16.8 ns at tt; 5.4 and 10.2 ns at ff), so the waits cover them by 1.54x and 1.53x
+counted to rx_en alone, before the DRAM's read latency (3 ns in the bench) and the checker's first 8 bits
 (runs: `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C --at cwire=0.15e-15 -j 1` and
 `--corner ss --at cwire=0.30e-15`, at
-commit 130afce; the four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
-range, where the switch tree has the least drive). The strobe delay line takes a new code within
-75 ps. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
+commit 3e0fb56, the DAC with its 1.5 pF of decoupling; the four-code step 4 -> 0 at the bottom of
+the range, where the switch tree has the least drive). The strobe delay line takes a new code
+within about 300 ps (its thermometer decoder: the delay bench times out's edge 325 ps after each
+code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
 by at most 4 codes (short waits); the alignment search's Vref rows, the refinement's turns and the
 jumps between steps take the long wait. Before these waits the engine waited 4 cycles (12 ns to
 rx_en), less than a four-code step's settling at ss, with up to 60 codes of Vref step between

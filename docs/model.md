@@ -391,7 +391,7 @@ map).
   code's settled Vref however soon after the code change the burst starts, so the logic's bench
   cannot see a burst started too early. The sequencer's waits are sized from the DAC's block bench
   instead: rx_en rises 22 ns after a Vref step of up to 4 codes and 42 ns after a larger one,
-  against 13.9 and 26.5 ns of settling to 1 mV at ss (docs/logic.md, the training sequence). How the
+  against 14.3 and 27.4 ns of settling to 1 mV at ss (docs/logic.md, the training sequence). How the
   model could carry it: the vref block run (a DC sweep today) would add the block bench's two
   settling transients (a full-scale and a four-code step), LaneParams would hold the settling time
   by step size, and tb_top's strobe process, which sees each burst's codes and the simulated time,
