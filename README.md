@@ -281,7 +281,9 @@ blocks are in `docs/interfaces.md`.
 - The offset bench runs with the Vref DAC in its deck and trains on its simulated levels; `make
   offset-200` runs it at 200 seeds at ss (`docs/offset-statistics.md`: worst 9.47 mV, 99.9 %
   estimate 11.49 mV with half the hysteresis, 12.41 mV on the sigma's upper 95 % bound, against the
-  15 mV of the slicer_offset row; schematic, commit cab1c31).
+  15 mV of the slicer_offset row; schematic, commit cab1c31, whose Vref DAC is the one before its
+  1.5 pF of decoupling: the 200 seeds were not run again on the DAC as it is now; the sign-off
+  run's 20 seeds are).
 
 ## Use
 
