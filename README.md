@@ -172,7 +172,17 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-Nothing of the specification is left unbuilt. Built since the clean-clone run of commit ea71869:
+Nothing of the specification is left unbuilt. Built since the clean-clone run of commit ef54c29:
+source/drain junction geometry on every device (`docs/house-style.md`); the driver's non-overlap
+lock at both turnarounds, with the term bench on the ZQ calibration's codes at both turnarounds and
+the crowbar measured at the switches' rail terminals, the driver's block bench fed from tx_mux4 and
+`make driver-mismatch` (`docs/driver-mismatch.md`); the strobe line's three upper code bits
+thermometer coded, monotonic at ss with every wire at 1 fF (`make delay-heavy-wire`,
+`docs/delay-1ff.md`); the Vref DAC's 1.5 pF of decoupling behind a low-resistance string, and the
+lane's `vref_pp_mv`; the offset bench on the Vref DAC, with `make offset-200`
+(`docs/offset-statistics.md`); the kick at the deciding slicer's instant in the chain bench and the
+lane's margin without it; the mux block bench on the ZQ calibration's codes. Built before, since the
+clean-clone run of commit ea71869:
 the receive logic at its clocks (only the deserialiser's entry register, history, nibble counter and
 framing run on clk2; word alignment and the PRBS7 checker of all 127 bits of a burst run on the
 500 MHz word clock; clk2's reset is released through two flops), which meets setup at both Liberty
