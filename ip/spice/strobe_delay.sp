@@ -126,7 +126,9 @@
 *   cwire=0.15e-15`, C = ss, ff, on commit dbee47f, 2026-12-20; the lane bench's first part is the
 *   model bench's script, so its training at tt is the model bench's; t_out(0) and t_out(63): tt
 *   330.6 / 500.4 ps, ss 350.9 / 557.8, ff 317.6 / 465.8; codes per UI as the logic took them:
-*   47.25 at tt, 38.75 at ss, 54 at ff.)
+*   47.25 at tt, 38.75 at ss, 54 at ff.) The clean-clone sign-off run of commit 32ed6cb (`bash .ci/run`)
+*   trained the same codes, 52, 35 and 11, and with every wire load doubled 48 (tt), 31 (ss) and 9
+*   (ff: 9 codes above code 0, the smallest margin in codes); every lane point 0 errors of 254 bits.
 *   The smallest margin is 24.8 ps (ff, to code 0; 11 codes); at tt the other phase, a UI earlier,
 *   would sit 14.2 ps above code 0 (469.8 - 125 - 330.6), and at ff a UI later it would lie 1.6 ps
 *   past code 63, so at both the phase trained is the one with the larger margin. The trained codes moved
