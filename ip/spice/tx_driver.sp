@@ -25,7 +25,8 @@
 *   (the pad's rise is the pull-downs' release, its fall their turn-on, in POD against the far
 *   end's termination to VDDQ).
 *   Why a lock and not a retune: the skew-only break-before-make left 2.8 to 3.6 ps of dead time
-*   at ff and none with the trunks loaded (design review, from before the junction geometry); a
+*   at ff and none with the trunks loaded (working runs of the driver bench on the driver of commit
+*   ef54c29, before the junction geometry; their folders were not kept); a
 *   lock's dead time is the delay of its own path (sense, trunk, leg stage: three to four gates)
 *   and so follows the corner, the wire and the mismatch instead of a difference of two delays.
 *   Why the 16X and 32X legs: every code of the calibrated range (16 and up, 82 ohm and down at tt)
@@ -67,8 +68,8 @@
 *   ss     | 42 / 41 / 42    | 0.273 / 0.298 ns      | 0.222 / 0.239 ns     | 3.6 / 3.6 uA
 *   ff     | 26 / 26 / 26    | 0.176 / 0.188 ns      | 0.154 / 0.164 ns     | 0.066 / 0.054 uA
 *   (crowbar: min of the current from VDDQ into the pull-up switches and out of the pull-down
-*   switches to vss, at their rail terminals; the design review read 2.9 to 3.3 mA at tx_en rising
-*   on the driver before the lock, tt.)
+*   switches to vss, at their rail terminals; working runs on the driver of commit ef54c29, before
+*   the lock, read 2.9 to 3.3 mA at tx_en rising, tt; their folders were not kept.)
 * In the lane at tt (`signoff sim signoff/dataslice.toml lane --corner tt --at cwire=0.15e-15 -j 1`,
 * commit 5d1451d, 254 bits, 0 errors): pad edges 125.4 ps rising, 130.0 ps falling from the mux
 * window's start to 0.75 VDDQ, pad_skew_ps 4.54 (aimed at 3); energy 0.4436 pJ/bit.

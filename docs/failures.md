@@ -922,8 +922,9 @@ folders were not kept. Every figure is the schematic's.
 - **The pad's rise/fall skew is not at 3 ps.** The lane's own pad-edge figures (window opening to the
   pad's 0.75 VDDQ crossing, write burst) at tt, commit 5744b7e (`signoff sim signoff/dataslice.toml
   lane --corner tt --at cwire=0.15e-15 -j 1`, schematic, 254 bits, 0 errors): 125.4 ps rising,
-  130.0 ps falling, pad_skew_ps 4.54 against the 3 ps aimed at (5.2 to 5.9 ps before the lock, the
-  design review's runs). The driver edges bench (40 ohm to VDDQ plus 200 fF, every wire doubled,
+  130.0 ps falling, pad_skew_ps 4.54 against the 3 ps aimed at (before the lock, in the clean-clone
+  sign-off run of commit ef54c29: 5.5 ps at tt, 5.6 at ss, 4.8 at ff, 6.0 to 7.6 with every wire
+  doubled, from its lane points' pad-edge detail lines). The driver edges bench (40 ohm to VDDQ plus 200 fF, every wire doubled,
   nominal devices) reads 4.9 ps at tt, 2.3 ps at ss and 4.1 ps at ff, and up to 7.0 ps over 30
   mismatch seeds (docs/driver-mismatch.md). Cause: the rise is the pull-downs' release through
   din_d's two small inverters, the fall their turn-on behind the lock's three gates, and the two
