@@ -362,6 +362,10 @@ The figures of these notes come from working runs of the ZQ characterisation dec
   -1.3 to +0.3 mV, from the preamp's coupling once rx_en rises. A 2 ns trial of the same deck with
   vddq present from t = 0 (not adopted) still read 2.3 mV low at 0.5 ns: that part is charge drawn by
   the preamp's input devices on the vref net as they power up, outside the DAC.
+  No longer so: since the DAC's 1.5 pF of decoupling behind its low-resistance string (commit
+  3e0fb56), the same `.ic` start reads -0.54 mV at 0.5 ns, 0.00 mV when rx_en rises and -0.22 to
+  +0.12 mV over the read at tt (the clean-clone sign-off run of commit 32ed6cb, its lane point's
+  `detail:` line); the `.ic` on every node of the DAC stays.
 - **The write sampler hid the driver's duty-cycle distortion.** It sat at the write eye's own
   centre with a threshold moved at every delay, so the eye read 79.8 mV x 0.79 UI (half-height, about
   its own centre) at tt (a lane run at tt with that sampler, `--out build/lane_step1ps`). At a fixed
