@@ -45,12 +45,12 @@ import math
 import os
 import re
 import sys
-import zlib
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 import numpy as np
 
+from bench import offset as offset_bench
 from meas import ngspice
 
 UI = 125e-12
@@ -88,29 +88,17 @@ def t_open(j: int) -> float:
 # ---------------------------------------------------------------------------------------------
 # netlist copies with mismatch
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def subckt_block(text: str, name: str) -> list[str]:
-    lines = _logical_lines(text)
-    start = [k for k, l in enumerate(lines) if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", l, re.I)]
-    if len(start) != 1:
-        raise BenchError(f"the netlist holds {len(start)} definitions of {name}")
-    for k in range(start[0] + 1, len(lines)):
-        if re.match(r"^\s*\.ends\b", lines[k], re.I):
-            return lines[start[0]:k + 1]
-    raise BenchError(f"{name} has no .ends")
+    """The logical lines of .subckt name ... .ends (the offset bench's reader)."""
+    try:
+        return offset_bench.subckt_block(text, name)
+    except offset_bench.NetlistError as exc:
+        raise BenchError(str(exc)) from exc
 
 
-def draw(seed: int, key: str) -> float:
-    return float(np.random.default_rng([seed, zlib.crc32(key.encode())]).standard_normal())
+# each device's standard normal draw, keyed by (seed, CRC-32 of "instance.device"): the offset
+# bench's, so one seed draws the same z for a device in both benches
+draw = offset_bench.draw
 
 
 def _params(block: list[str], given: dict[str, float]) -> dict[str, float]:
