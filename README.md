@@ -175,7 +175,13 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 
 ## What is not built yet
 
-Nothing of the specification is left unbuilt. Built since the clean-clone run of commit ef54c29:
+The specification's part two (its later work, with rows added to the locked limits on 2026-12-20) is
+not built yet, and every one of its rows stands in `signoff/pending` with its reason: the read margin
+and the model's centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`),
+the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`), slew-rate control and
+its bench (`slew_*`, key `slew_rate_control`), the overstress of the lane's devices (`lane_overstress`)
+and the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
+verdict is SIGNOFF OPEN. Of part one nothing is left unbuilt. Built since the clean-clone run of commit ef54c29:
 source/drain junction geometry on every device (`docs/house-style.md`); the driver's non-overlap
 lock at both turnarounds, with the term bench on the ZQ calibration's codes at both turnarounds and
 the crowbar measured at the switches' rail terminals, the driver's block bench fed from tx_mux4 and
