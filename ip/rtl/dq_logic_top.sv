@@ -5,7 +5,10 @@
 // Clock domains:
 //   clk_i     controller (the word clock, 500 MHz for 16-bit words): registers, sequencer, zq_cal,
 //             read_centre, error_map, and the receive side's word checks: word_align and prbs7_chk
-//             on the words of a burst's bank, one a cycle (the sequencer's scan).
+//             on the words of a burst's bank, one a cycle (the sequencer's scan). Its reset:
+//             rst_ni asserts it at once and its release passes two flops of clk_i (rst_sync_q,
+//             asynchronous assertion, synchronous release); every other flop of the domain takes
+//             that reset (rst_n) synchronously.
 //   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through two
 //             flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed.
 //   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): the deserialiser alone (q_i
@@ -125,6 +128,22 @@ module dq_logic_top #(
   logic                   scan_clear, scan_valid;
   logic [ScanWidth-1:0]   scan_idx;
 
+  // The controller domain's reset: rst_ni asserts it at once (asynchronously) and its release
+  // passes two flops of clk_i (rst_sync_q, the domain's only asynchronous-reset flops); every
+  // other flop of clk_i takes rst_n as a synchronous reset.
+  logic [1:0] rst_sync_q;
+  logic       rst_n;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rst_sync_q <= '0;
+    end else begin
+      rst_sync_q <= {rst_sync_q[0], 1'b1};
+    end
+  end
+
+  assign rst_n = rst_sync_q[1];
+
   reg_block #(
     .CodeWidth   (CodeWidth),
     .BitCntWidth (BitCntWidth),
@@ -132,7 +151,7 @@ module dq_logic_top #(
     .CodesPerUiQ4Reset (CentreCodesPerUiQ4)
   ) u_regs (
     .clk_i         (clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_n),
     .addr_i        (reg_addr_i),
     .wr_i          (reg_wr_i),
     .wdata_i       (reg_wdata_i),
@@ -186,7 +205,7 @@ module dq_logic_top #(
     .TimeoutCycles (ZqTimeoutCycles)
   ) u_zq (
     .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
+    .rst_ni     (rst_n),
     .start_i    (zq_start),
     .track_i    (zq_track),
     .pu_from_i  (zq_pu_from),
@@ -209,7 +228,7 @@ module dq_logic_top #(
     .CpuiWidth  (8)
   ) u_centre (
     .clk_i         (clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_n),
     .start_i       (rc_start),
     .warm_i        (rc_warm),
     .warm_vref_i   (t_vref),
@@ -238,7 +257,7 @@ module dq_logic_top #(
     .ScanWidth       (ScanWidth)
   ) u_seq (
     .clk_i             (clk_i),
-    .rst_ni            (rst_ni),
+    .rst_ni            (rst_n),
     .start_i           (start),
     .warm_i            (warm),
     .zq_start_o        (zq_start),
@@ -309,7 +328,7 @@ module dq_logic_top #(
     .CntWidth  (CntWidth)
   ) u_map (
     .clk_i         (clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_n),
     .start_i       (map_go),
     .step_log2_i   (map_step),
     .burst_req_o   (map_req),
@@ -331,8 +350,8 @@ module dq_logic_top #(
   );
 
   // rx_en and tx_en leave through flops: rx_en is also the receive side's reset.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk_i) begin
+    if (!rst_n) begin
       rx_en_q <= 1'b0;
       tx_en_q <= 1'b0;
     end else begin
@@ -415,7 +434,7 @@ module dq_logic_top #(
     .BitCntWidth (BitCntWidth)
   ) u_align (
     .clk_i   (clk_i),
-    .rst_ni  (rst_ni),
+    .rst_ni  (rst_n),
     .clear_i (scan_clear),
     .valid_i (scan_valid),
     .word_i  (scan_word),
@@ -430,7 +449,7 @@ module dq_logic_top #(
     .Bits     (PrbsBits)
   ) u_chk (
     .clk_i   (clk_i),
-    .rst_ni  (rst_ni),
+    .rst_ni  (rst_n),
     .clear_i (scan_clear),
     .valid_i (scan_valid),
     .word_i  (scan_word),

@@ -52,7 +52,7 @@ module error_map #(
   logic [CntWidth-1:0]  errs_d, errs_q, bits_d, bits_q;
   logic                 tmo_d, tmo_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q <= StIdle;
       iv_q    <= '0;

@@ -39,7 +39,7 @@ module prbs7_chk #(
   logic [CntW-1:0]     bits_d, bits_q;
   logic [CntW-1:0]     errs_d, errs_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q <= Seed;
       rem_q   <= 8'(Bits);

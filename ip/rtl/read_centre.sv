@@ -143,7 +143,7 @@ module read_centre #(
   logic [2:0]             lk_d, lk_q;                      // local search: ring,
   logic signed [3:0]      lv_d, lv_q, ld_d, ld_q;          // and offsets in steps (Vref, delay)
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q   <= StIdle;
       in_run_q  <= 1'b0;

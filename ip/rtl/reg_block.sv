@@ -119,7 +119,7 @@ module reg_block #(
   logic [CodeWidth-1:0]   vref_init_d, vref_init_q, delay_init_d, delay_init_q;
   logic [7:0]             cpui_d, cpui_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       start_q      <= 1'b0;
       mstart_q     <= 1'b0;

@@ -206,7 +206,7 @@ module sequencer #(
   logic                   long_d, long_q;      // this burst waits BurstSettleLongCycles
   logic                   fresh_d, fresh_q;    // no burst yet since the sequencer left rest
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q     <= StIdle;
       rest_q      <= StIdle;

@@ -57,7 +57,7 @@ module word_align #(
     hist_q <= hist_d;
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       pos_q   <= '0;
       found_q <= 1'b0;

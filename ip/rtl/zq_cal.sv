@@ -132,7 +132,7 @@ module zq_cal #(
   tph_e                 tph_d, tph_q;
 
   // The state register: nothing but reset and the next state.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q  <= StIdle;
       cnt_q    <= '0;

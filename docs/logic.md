@@ -350,9 +350,26 @@ cold, and a warm start of 4.9 us in 50 bursts.
 
 ### Resets and the logic's size
 
+The controller domain (`clk_i`) has its own reset synchroniser in `dq_logic_top`: rst_ni clears
+two flops of clk_i at once (asynchronous assertion) and their output, rst_n, rises two clk_i edges
+after rst_ni does (synchronous release); every other flop of clk_i takes rst_n as a synchronous
+reset, so the two synchroniser flops are that domain's only asynchronous-reset flops. The receive
+side (clk2) and the transmit side (clk_tx_i) keep their own two-flop synchronisers and their
+asynchronous resets (their clocks run only during bursts). Yosys's generic synthesis of the top at
+Width 16 as the flow reads it (`read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs
+--ignore-assertions --top dq_logic_top ip/rtl/*.sv -G Width=16; synth -top dq_logic_top -flatten;
+stat`): asynchronous-reset flops 589 at commit df6edee, 208 after (the clk2 and clk_tx_i domains'
+and the two synchroniser flops), 5,945 and 5,949 cells. The reset test
+(`bench/logic/tb_reset.py`) samples from the second rising edge of clk_i with rst_ni low, since a
+synchronous reset acts at an edge; the logic bench gave the same figures as before the change
+(failures 0, cases 48, zq_fail_flagged 5, reset_unknowns 0, the lane case trained at pu 33, pd 33,
+Vref 25, delay 14, alignment 13 bits in 288 bursts), and the planted fault `logic_unreset_word`
+still gives reset_unknowns = 32 (`python -m bench.logic.run --require-models`, on the tree of the
+commit that made the change and on a copy of it with the patch).
+
 Every control register, every register that feeds a module's output and the deserialiser's word
-register keep their asynchronous reset (the kit's only such flop, DFFASRHQNx1, takes a tie cell for
-its set input). Datapath registers that a state machine always writes before it reads them have
+register keep a reset (asynchronous in the clk2 and clk_tx_i domains, where the kit's only such
+flop, DFFASRHQNx1, takes a tie cell for its set input; synchronous in the clk_i domain). Datapath registers that a state machine always writes before it reads them have
 none, as the lowRISC style allows, and map to the kit's flop without reset:
 - `read_centre`: the map's kept runs (first and last cell and the has-a-run bit of each of the 16
   rows: cleared at start, each row written at its last cell), the run in progress and the row's
