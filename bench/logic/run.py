@@ -90,6 +90,9 @@ def main(argv=None) -> int:
                     help="a missing model parameter file is an error (no stand-in)")
     ap.add_argument("--work", type=Path, default=None,
                     help="work folder (default: $SIGNOFF_DIR/logic, else build/logic)")
+    ap.add_argument("--only", default=None,
+                    help="comma-separated simulation names to run (while working: a partial run "
+                         "prints its figures but exits 2, never a pass)")
     args = ap.parse_args(argv)
     work = (args.work or Path(os.environ.get("SIGNOFF_DIR", "build")) / "logic").resolve()
     t0 = time.time()
@@ -148,6 +151,13 @@ def main(argv=None) -> int:
         runs.append((f"reset_{mod}", mod, srcs, "tb_reset", w,
                      {"rtl": f, "out": str(w / "result.json")}, None, None))
 
+    if args.only:
+        keep = set(args.only.split(","))
+        unknown = keep - {r[0] for r in runs}
+        if unknown:
+            print(f"logic: FAILED: --only names no simulation {sorted(unknown)}", file=sys.stderr)
+            return 1
+        runs = [r for r in runs if r[0] in keep]
     failures = cases = flagged = unknowns = 0
     try:
         for name, top, srcs, tmod, w, case, params, testcase in runs:
@@ -217,6 +227,10 @@ def main(argv=None) -> int:
     print(f"reset_unknowns = {unknowns}")
     print(f"detail: {len(runs)} simulations in {time.time() - t0:.0f} s wall")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    if args.only:
+        print("logic: PARTIAL: --only ran some simulations; these figures judge nothing",
+              file=sys.stderr)
+        return 2
     return 0
 
 
