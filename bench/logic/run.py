@@ -20,6 +20,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
   cmp_stuck_0  comparator stuck at 0: the same
   strobe_dead  no clk2 from the receive side: a flagged time-out of the read alignment step
+  centre_retry clk2 stops after three bursts of read centring: a flagged centring time-out; with
+               the strobe back, a new start trains from the beginning and ends trained
   zq_track     zq_cal alone (tb_zq): a full calibration, then the tracking calibration of a warm
                start from its codes: the same codes as a full calibration
   zq_track_drift  the same with R_zq 10 % low at the tracking calibration (codes move): the same
@@ -129,6 +131,7 @@ def main(argv=None) -> int:
             stuck=0)
     add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, "train",
             strobe_dead=True)
+    add_top("centre_retry", {"trained": True}, "centre_retry", strobe_die_centre_after=3)
     for name, r_zq, expect in (("zq_track", None, "good"),
                                ("zq_track_drift", ZQ_DRIFT * float(zq.r_zq), "good"),
                                ("zq_track_low", r_low, "range"), ("zq_track_high", r_high, "range")):
@@ -143,7 +146,7 @@ def main(argv=None) -> int:
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
                      {"Width": width} if width else {}, f"block_{mod}"))
-    runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre", work / "centre_whole_eye", {"out": str(work / "centre_whole_eye" / "result.json")}, {}, ["centre_cuts", "centre_local", "cpui_known_answer"]))
+    runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre", work / "centre_whole_eye", {"out": str(work / "centre_whole_eye" / "result.json")}, {}, ["centre_cuts", "centre_local", "centre_restart", "cpui_known_answer"]))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"
@@ -189,6 +192,12 @@ def main(argv=None) -> int:
                         f"{res['zq_fail_why']}), vref {res['vref']} delay {res['delay']}, "
                         f"align {res['align_bits']} bits, {res.get('train_bursts', 0)} bursts, "
                         f"{res['train_ns'] / 1000:.2f} us simulated")
+                if name == "centre_retry":
+                    line += (f"; first attempt: fail step {res.get('first_fail_step_code')} "
+                             f"time-out {res.get('first_timeout')} after "
+                             f"{res.get('first_bursts')} bursts, retry's start as the first's "
+                             f"{res.get('retry_same_start')}, model errors at its centre "
+                             f"{res.get('model_errors_at_centre')}")
                 if name in ("zq_low", "zq_high"):
                     line += f", R_zq {case['r_zq']:.1f} ohm"
                     if (dict(r.cases).get("train") and res["zq_fail"] == 1

@@ -313,8 +313,8 @@ def rect(v0, v1, d0, d1):
 async def block_read_centre(dut):
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     # codes per UI 0 (not known): the refinement's run middle, the search that these cases hold
-    await reset(dut, start_i=0, warm_i=0, codes_per_ui_i=0, warm_vref_i=0, warm_delay_i=0,
-                burst_ack_i=0, burst_pass_i=0)
+    await reset(dut, start_i=0, abort_i=0, warm_i=0, codes_per_ui_i=0, warm_vref_i=0,
+                warm_delay_i=0, burst_ack_i=0, burst_pass_i=0)
     step = 4
     hole = lambda v, d: rect(8, 50, 3, 40)(v, d) and d != 22     # a one-code failing hole
     diamond = lambda v, d: abs(v - 30) + abs(d - 25) <= 20

@@ -51,6 +51,10 @@ a few cycles, its pass bit from a made-up passing region):
                   63): found in ring 1, centre (48, 10), 34 bursts against 321;
                   moved by +40 (Vref [50, 63]): no passing point within 12 codes, so the map runs
                   (more than 256 bursts), centre (56, 10).
+  centre_restart  a search that the sequencer abandons: after three bursts of a cold start and
+                  a stop, a warm start at (40, 20) asks first for its own burst and ends as
+                  alone; an abort_i pulse mid-map leaves read_centre idle, and a cold start
+                  then ends as alone.
   cpui_known_answer  bench.bringup.codes_per_ui_q4 on a made-up linear line: 2.5 ps a code at a
                   125 ps UI is 50 codes per UI, 200 quarter codes; both clock edges' lines
                   averaged; a line shorter than a UI, or too short a record, fails clearly.
@@ -76,8 +80,8 @@ ADDR_CENTRE = 16            # reg_block's CENTRE    # wake_drift: the region's s
 
 
 async def reset(dut):
-    for k in ("start_i", "warm_i", "warm_vref_i", "warm_delay_i", "burst_ack_i", "burst_pass_i",
-              "codes_per_ui_i"):
+    for k in ("start_i", "abort_i", "warm_i", "warm_vref_i", "warm_delay_i", "burst_ack_i",
+              "burst_pass_i", "codes_per_ui_i"):
         getattr(dut, k).value = 0
     dut.rst_ni.value = 0
     await ClockCycles(dut.clk_i, 2)
@@ -218,6 +222,93 @@ async def centre_local(dut):
         if not near and not n > 1 + 41 + 256:
             bad.append(f"{name}: {n} bursts, expected the warm burst, 41 local and the map")
     dut._log.info("; ".join(log))
+    assert not bad, "; ".join(bad)
+
+
+async def serve(dut, passes, n: int) -> list[tuple[int, int]]:
+    """Serve read_centre's next n burst requests (as centre_run does) and stop: the sequencer
+    abandoning the search. Returns the (Vref, delay) of each burst served."""
+    served = []
+    for _ in range(4000):
+        if len(served) >= n:
+            return served
+        await FallingEdge(dut.clk_i)
+        if int(dut.burst_req_o.value):
+            v, d = int(dut.burst_vref_o.value), int(dut.burst_delay_o.value)
+            served.append((v, d))
+            await FallingEdge(dut.clk_i)
+            dut.burst_pass_i.value = int(passes(v, d))
+            dut.burst_ack_i.value = 1
+            await FallingEdge(dut.clk_i)
+            dut.burst_ack_i.value = 0
+            dut.burst_pass_i.value = 0
+    raise AssertionError(f"read_centre asked for {len(served)} of {n} bursts")
+
+
+async def first_request(dut) -> tuple[int, int]:
+    """(Vref, delay) of read_centre's next burst request."""
+    for _ in range(100):
+        await FallingEdge(dut.clk_i)
+        if int(dut.burst_req_o.value):
+            return int(dut.burst_vref_o.value), int(dut.burst_delay_o.value)
+    raise AssertionError("read_centre asked for no burst within 100 cycles")
+
+
+@cocotb.test()
+async def centre_restart(dut):
+    """A search abandoned by the sequencer is restarted: after three bursts of a cold start
+    and a stop, a warm start at (40, 20) asks first for its own burst at (40, 20) and ends at
+    the centre of the same warm start run alone; after an abort_i pulse in the middle of a
+    search, read_centre is idle (no request, not busy, not done) and a cold start ends at the
+    centre of a cold start run alone. Region: the cut-at-0 eyes of centre_cuts, codes per UI
+    known (48, 192 quarter codes)."""
+    Clock(dut.clk_i, CLK_PS, unit="ps").start()
+    await reset(dut)
+    passes = eyes(10, 18, 48)
+    cpui = 4 * 48
+    bad = []
+    ref_warm = await centre_run(dut, passes, True, 40, 20, cpui)
+    ref_cold = await centre_run(dut, passes, False, 0, 0, cpui)
+    # Three bursts of a cold start, then the sequencer serves no more; a warm start at (40, 20).
+    await FallingEdge(dut.clk_i)
+    dut.warm_i.value = 0
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    got = await serve(dut, passes, 3)
+    await ClockCycles(dut.clk_i, 20)
+    await FallingEdge(dut.clk_i)
+    dut.warm_i.value = 1
+    dut.warm_vref_i.value = 40
+    dut.warm_delay_i.value = 20
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    first = await first_request(dut)
+    if first != (40, 20):
+        bad.append(f"after 3 bursts {got} and a stop, the warm start asked first for {first}")
+    res = await centre_run(dut, passes, True, 40, 20, cpui)
+    if res[:4] != ref_warm[:4]:
+        bad.append(f"warm start after a stop: {res}, alone {ref_warm}")
+    # An abort in the middle of a cold start's map.
+    await FallingEdge(dut.clk_i)
+    dut.warm_i.value = 0
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    await serve(dut, passes, 5)
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 0
+    await FallingEdge(dut.clk_i)
+    state = (int(dut.burst_req_o.value), int(dut.busy_o.value), int(dut.done_o.value))
+    if state != (0, 0, 0):
+        bad.append(f"after abort_i: burst_req {state[0]}, busy {state[1]}, done {state[2]}")
+    res = await centre_run(dut, passes, False, 0, 0, cpui)
+    if res[:4] != ref_cold[:4]:
+        bad.append(f"cold start after an abort: {res}, alone {ref_cold}")
+    dut._log.info(f"warm alone {ref_warm}, cold alone {ref_cold}")
     assert not bad, "; ".join(bad)
 
 

@@ -32,6 +32,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   before, the centre error-free on the model; its simulated time is the wake time
   wake_moved      a warm start after the passing region moved (the model's codes shifted until
                   the trained point fails): trained again at a point with no model errors
+  centre_retry    (its own simulation) the strobe dies during read centring: a flagged centring
+                  time-out; with the strobe back, a new start trains again from the beginning
+                  (the same bursts as the first attempt up to the death) and ends trained
   wake_zq_drift   a warm start after the ZQ resistor drifted below the range (the case's
                   r_zq_drift, else half the all-on pull-up resistance): the tracking calibration
                   ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0
@@ -96,6 +99,9 @@ class Bench:
         self.width = len(dut.rx_word_o)
         self.stuck = case.get("stuck")
         self.strobe_dead = bool(case.get("strobe_dead", False))
+        # centre_retry: clk2 stops after this many bursts of the centring step (None: never)
+        self.die_after = case.get("strobe_die_centre_after")
+        self.centre_bursts = 0
         self.read_sent = prbs7(N_READ, SEED_READ)
         self.dram = None                 # what the DRAM stored from a write burst
         self.bursts = []                 # per read burst: vref, delay, nibbles, busy
@@ -157,6 +163,10 @@ class Bench:
             self.bursts.append(rec)
             if self.strobe_dead:
                 continue
+            if training and int(d.u_seq.step_o.value) == 3:
+                self.centre_bursts += 1
+                if self.die_after is not None and self.centre_bursts > int(self.die_after):
+                    continue
             for k in range(n_nib):
                 nib = stream[4 * k:4 * k + 4]
                 d.q_i.value = int(nib[0] | (nib[1] << 1) | (nib[2] << 2) | (nib[3] << 3))
@@ -648,3 +658,34 @@ async def wake_zq_drift(dut):
         f"ZQ fail_why {res['zq_fail_why']}, expected out of range (1 or 2)"
     assert res["pu"] == 0 and res["pd"] == 0, \
         f"the failed tracking calibration left codes {res['pu']}, {res['pd']} on the driver"
+
+
+@cocotb.test()
+async def centre_retry(dut):
+    """The strobe dies during read centring (clk2 stops after the case's strobe_die_centre_after
+    bursts of the centring step): training must fail at the centring step by a burst's time-out;
+    with the strobe back, a new (cold) start must train again from the beginning (its bursts up
+    to the strobe's death the same, codes and errors, as the first attempt's) and end trained
+    at a point with no model errors."""
+    b = await get_bench(dut)
+    first = await run_training(b, 1)
+    n_first = len(b.trace)
+    b.die_after = None
+    retry = await run_training(b, 1)
+    t1 = [t[1:4] for t in b.trace[:n_first]]
+    t2 = [t[1:4] for t in b.trace[n_first:]]
+    # the first attempt's last burst is the one that timed out (its errors are the engine's)
+    same = t2[:n_first - 1] == t1[:n_first - 1]
+    errs = int(b.lane.read_errors(retry["vref"], retry["delay"], b.read_sent)) \
+        if retry["trained"] else -1
+    b.res.update(retry)
+    b.res.update({"first_fail_step_code": first["fail_step_code"],
+                  "first_timeout": first["timeout"], "first_bursts": first["train_bursts"],
+                  "retry_same_start": same, "model_errors_at_centre": errs})
+    save(b)
+    assert first["trained"] == 0 and first["fail_step_code"] == 3 and first["timeout"] == 1, \
+        f"the strobe's death in centring did not end in a centring time-out: {first}"
+    assert same, (f"the retry's first {n_first - 1} bursts differ from the first attempt's: "
+                  f"{t2[:n_first - 1]} against {t1[:n_first - 1]}")
+    assert retry["trained"] == 1, f"the retry failed at '{retry['fail_step']}'"
+    assert errs == 0, f"the retry's centre ({retry['vref']}, {retry['delay']}) has {errs} errors"

@@ -100,7 +100,7 @@ module dq_logic_top #(
   logic                   zq_start, zq_busy, zq_done, zq_fail, zq_track;
   logic [CodeWidth-1:0]   zq_pu_from, zq_pd_from;
   logic [2:0]             zq_why;
-  logic                   rc_start, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
+  logic                   rc_start, rc_abort, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
   logic [1:0]             rc_align;
   logic [7:0]             rc_cpui;
@@ -230,6 +230,7 @@ module dq_logic_top #(
     .clk_i         (clk_i),
     .rst_ni        (rst_n),
     .start_i       (rc_start),
+    .abort_i       (rc_abort),
     .warm_i        (rc_warm),
     .warm_vref_i   (t_vref),
     .warm_delay_i  (t_delay),
@@ -269,6 +270,7 @@ module dq_logic_top #(
     .zq_pu_i           (zq_pu_o),
     .zq_pd_i           (zq_pd_o),
     .rc_start_o        (rc_start),
+    .rc_abort_o        (rc_abort),
     .rc_warm_o         (rc_warm),
     .rc_done_i         (rc_done),
     .rc_fail_i         (rc_fail),

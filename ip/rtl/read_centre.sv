@@ -52,6 +52,9 @@
 // codes (8 k points in ring k, those outside the codes skipped; delay inner), one burst each; the
 // first that passes starts step 3, and only when none does the search runs cold from step 1. The
 // cold and warm starts share steps 3 and 4.
+// Restart: start_i begins a new search from any state (a search in progress is dropped), and
+// abort_i (the sequencer left its centring step, by a time-out) drops a search in progress and
+// waits in idle; done and failed searches keep their result for the sequencer.
 // Outputs vref_o, delay_o hold the centre once done_o = 1 (with fail_o = 0).
 // burst_align_o: each burst's alignment offset in bits, two's complement (0, or -1 / +1 for a burst
 // in the eye above / below the run's own); the sequencer adds it to the alignment in use for that
@@ -69,7 +72,8 @@ module read_centre #(
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
-  input  logic                 start_i,     // pulse
+  input  logic                 start_i,     // pulse: a new search, from any state
+  input  logic                 abort_i,     // pulse: drop a search in progress (to idle)
   input  logic                 warm_i,      // with start_i: start from the warm codes
   input  logic [CodeWidth-1:0] warm_vref_i,
   input  logic [CodeWidth-1:0] warm_delay_i,
@@ -400,25 +404,7 @@ module read_centre #(
     run_lo    = '0;
 
     unique case (state_q)
-      StIdle, StDone, StFail: begin
-        if (start_i) begin
-          if (warm_i) state_d = StWarm;
-          else state_d = StMap;
-          vc_d    = warm_vref_i;
-          dc_d    = warm_delay_i;
-          rhas_d  = '0;
-          in_run_d = 1'b0;
-          bhas_d  = 1'b0;
-          iv_d    = '0;
-          id_d    = '0;
-          have_d  = 1'b0;
-          best_m_d = '0;
-          best_s_d = '0;
-          seek_d  = 1'b0;
-          how_d   = 2'd0;
-          aoff_d  = '0;
-        end
-      end
+      StIdle, StDone, StFail: ;     // start_i (below) leaves these states
 
       StWarm: begin
         if (burst_ack_i) begin
@@ -663,6 +649,35 @@ module read_centre #(
       seek_d  = 1'b0;
       pass_d  = vc_q;
       state_d = StEdge;
+    end
+
+    // A start, from any state, begins a new search (a search in progress is dropped: the
+    // sequencer abandoned it, say by a burst's time-out, and trains again); an abort (the
+    // sequencer left its centring step) drops a search in progress and waits in idle.
+    if (start_i) begin
+      if (warm_i) state_d = StWarm;
+      else state_d = StMap;
+      vc_d     = warm_vref_i;
+      dc_d     = warm_delay_i;
+      rhas_d   = '0;
+      in_run_d = 1'b0;
+      bhas_d   = 1'b0;
+      iv_d     = '0;
+      id_d     = '0;
+      k_d      = '0;
+      have_d   = 1'b0;
+      best_m_d = '0;
+      best_s_d = '0;
+      axis_d   = 1'b0;
+      fdir_d   = 1'b0;
+      bis_d    = 1'b0;
+      seek_d   = 1'b0;
+      how_d    = 2'd0;
+      aoff_d   = '0;
+    end else if (abort_i && (state_q != StDone) && (state_q != StFail)) begin
+      state_d = StIdle;
+      seek_d  = 1'b0;
+      aoff_d  = '0;
     end
   end
 

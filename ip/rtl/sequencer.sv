@@ -84,6 +84,8 @@ module sequencer #(
   input  logic [CodeWidth-1:0]   zq_pd_i,
   // read centring
   output logic                   rc_start_o,
+  output logic                   rc_abort_o,       // pulse: the centring step is left (read_centre
+                                                   // drops a search in progress)
   output logic                   rc_warm_o,
   input  logic                   rc_done_i,
   input  logic                   rc_fail_i,
@@ -543,6 +545,7 @@ module sequencer #(
   assign zq_pu_from_o    = tpu_q;
   assign zq_pd_from_o    = tpd_q;
   assign rc_start_o      = (state_q == StCentreGo);
+  assign rc_abort_o      = (state_q == StCentre) && (state_d != StCentre);
   assign rc_warm_o       = warm_q;
   assign rc_ack_o        = (state_q == StCentre) && b_ack;
   assign map_go_o        = (state_q == StMapGo);

@@ -249,6 +249,22 @@ bench's `map_align_wrap` now ends it flagged).
    failing) the wake took 3.95 us in 60 bursts, against 24.27 us in 298 bursts for the cold path
    (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`, commit a86bbc5 against 4705b6e).
 
+6. Restart. A start (start_i) begins a new search from any state, dropping a search in
+   progress, and an abort (abort_i: the sequencer leaves its centring step, as on a burst's
+   time-out) drops a search in progress and leaves read_centre idle; a done or failed search
+   keeps its result. Before, read_centre took a start only in its idle, done and failed states:
+   after a centring time-out the sequencer served no more bursts and read_centre kept its request
+   for good, so a new start was ignored and the next centring step went on with the old search
+   (tb_centre's `centre_restart` on the read_centre of commit df6edee: after three bursts of a cold
+   start and a stop, a warm start at (40, 20) asked first for map cell (2, 14)). Cases:
+   `centre_restart` (read_centre alone: the warm start after a stop asks first for (40, 20) and
+   ends as it does alone, at (30, 10); an abort mid-map leaves it idle, and a cold start then ends
+   as alone) and the logic bench's `centre_retry` (the whole logic: clk2 stops after three bursts
+   of centring; training fails at the centring step by a time-out; with the strobe back a new
+   start trains from the beginning, its first seven bursts as the first attempt's, and ends trained
+   at pu 33, pd 33, Vref 25, delay 14 in 288 bursts, as the lane case, with no model errors; on
+   the old read_centre the retry's centring went on from map cell (2, 18) and the case fails).
+
 Figures on the model (the model bench, `signoff sim signoff/dataslice.toml model --corner C -j 1`;
 the model's eyes and the logic in Icarus around it; margins at the slicers' instants on the model
 computed as the lane bench takes them, each slicer's clock edge plus its sampling delay on the
@@ -441,6 +457,7 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
+| centre_retry | centre_retry | clk2 stops after three bursts of the centring step: a flagged centring time-out (step 3); with the strobe back, a new start trains again from the beginning (its bursts up to the death the same as the first attempt's) and ends trained with no model errors at its centre |
 | zq_track, zq_track_drift | zq_case (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it |
 | zq_track_low, zq_track_high | zq_case | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
 | block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
