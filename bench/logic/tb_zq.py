@@ -7,7 +7,7 @@ expect ('good', 'range' or 'timeout'), out (result file), and for a tracking cal
 start) track = True with r_zq_before (ohm, None: the model's own): first a full calibration at
 r_zq_before, which must succeed, then the tracking calibration (track_i = 1) from its codes at r_zq.
 
-Two tests run on every case:
+Three tests run on every case (the third, zq_cmp_registered, drives cmp_i itself):
   zq_case: self-checking against the model's clean comparator:
     good:    no failure; the pull-up code equal to the model's best (|R_pu - R_zq| least) and the
              pull-down code equal to the model's best against the calibrated pull-up's resistance
@@ -33,6 +33,10 @@ Two tests run on every case:
       NOISE_RMS    full calibrations over NOISE_SEEDS: each the average of its walk or flagged 4;
                    an unflagged one within one of the model's best.
     For a range case every one of those calibrations must end flagged 1 or 2 with codes 0.
+  zq_cmp_registered: cmp_i held at 1 in the low level check, then dropped at a falling edge: the
+    state machine leaves the check at the second rising edge after it (cmp_i's flop, then the
+    state register); cmp_en_o high in exactly the cycles that busy_o is (every calibration of
+    the other tests checks that too, at every cycle).
 """
 from __future__ import annotations
 
@@ -42,7 +46,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ClockCycles
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from bench.logic.models import load_zq
 from bench.logic.sim import read_case
@@ -118,6 +122,9 @@ async def calibrate(dut, model, stuck=None, track: bool = False, pu_from: int = 
             break
         if cycles > MAX_CYCLES:
             raise AssertionError(f"zq_cal did not end within {MAX_CYCLES} cycles")
+        if int(dut.cmp_en_o.value) != int(dut.busy_o.value):
+            raise AssertionError(f"cmp_en_o {int(dut.cmp_en_o.value)} while busy_o "
+                                 f"{int(dut.busy_o.value)}, cycle {cycles}")
         if int(dut.cmp_en_o.value):
             sel, pu, pd = (int(dut.sel_pd_o.value), int(dut.pu_code_o.value),
                            int(dut.pd_code_o.value))
@@ -328,3 +335,39 @@ async def zq_comparator_memory(dut):
             assert (r["fail"], r["why"]) == (1, 4), f"{r['name']}: not the disagree flag: {got}"
     out.write_text(json.dumps({"node_step_v": step, "best_pu": best_pu, "clean": clean,
                                "runs": runs}))
+
+
+@cocotb.test()
+async def zq_cmp_registered(dut):
+    """The comparator's output passes one flop before the state machine's next-state logic: in
+    the low level check (sel_pd 0, all legs off, cmp_i held at 1 past the settle wait), cmp_i
+    falling at a falling edge moves the state machine to the high level check (sel_pd_o, a flop,
+    rises) at the second rising edge after it, not the first; cmp_en_o (a flop) is high in
+    exactly the cycles that busy_o is."""
+    Clock(dut.clk_i, CLK_PS, unit="ps").start()
+    dut.rst_ni.value = 0
+    for k in ("start_i", "track_i", "pu_from_i", "pd_from_i"):
+        getattr(dut, k).value = 0
+    dut.cmp_i.value = 1
+    await ClockCycles(dut.clk_i, 3)
+    dut.rst_ni.value = 1
+    await ClockCycles(dut.clk_i, 2)
+    await FallingEdge(dut.clk_i)
+    assert int(dut.cmp_en_o.value) == 0 and int(dut.busy_o.value) == 0, "busy before start_i"
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    for _ in range(12):                      # past SettleCycles (8), short of the time-out (64)
+        await FallingEdge(dut.clk_i)
+        assert int(dut.cmp_en_o.value) == 1 == int(dut.busy_o.value), "not busy in the check"
+        assert int(dut.sel_pd_o.value) == 0, "left the low level check with cmp_i at 1"
+    dut.cmp_i.value = 0
+    edges = 0
+    for _ in range(4):
+        await RisingEdge(dut.clk_i)
+        edges += 1
+        await ReadOnly()
+        if int(dut.sel_pd_o.value) == 1:
+            break
+    assert edges == 2, (f"sel_pd_o rose {edges} rising edge(s) after cmp_i fell (2 expected: "
+                        "the comparator's flop, then the state register)")

@@ -55,8 +55,11 @@
 // that no code at an end of the range is ever presented as a result.
 //
 // cmp_i is taken as synchronous to clk_i: the comparator is clocked by clk_i gated with cmp_en_o,
-// and SettleCycles covers the replica's settling and the comparator's clock-to-out. The replica's
-// half input is cmp_en_o (the half-weight legs on while the state machine calibrates).
+// a flop (the busy decode of the next state, so high in the same cycles as the state machine is
+// busy). cmp_i passes one flop (cmp_q) before the next-state logic; SettleCycles, counted from a
+// code change to the sample of cmp_q, covers the replica's settling, the comparator's
+// clock-to-out and that cycle. The replica's half input is cmp_en_o (the half-weight legs on
+// while the state machine calibrates).
 //
 // Bench: bench/logic/tb_zq.py (cocotb, Icarus: the model's comparator, and one with hysteresis or
 // seeded noise for the average and the passes-disagree flag), and the ZQ cases of
@@ -130,6 +133,21 @@ module zq_cal #(
     TrkBack      // back until cmp flips again
   } tph_e;
   tph_e                 tph_d, tph_q;
+  logic                 cmp_q;              // the comparator's output, registered once
+  logic                 cmp_en_q;           // the comparator's enable, a flop
+
+  // The comparator's output passes one flop before the next-state logic (its SettleCycles wait
+  // absorbs the cycle), and its clock enable leaves from a flop: the busy decode of the next
+  // state, so it is high in exactly the cycles that the state register is out of rest.
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      cmp_q    <= 1'b0;
+      cmp_en_q <= 1'b0;
+    end else begin
+      cmp_q    <= cmp_i;
+      cmp_en_q <= (state_d != StIdle) && (state_d != StDone) && (state_d != StFail);
+    end
+  end
 
   // The state register: nothing but reset and the next state.
   always_ff @(posedge clk_i) begin
@@ -182,7 +200,7 @@ module zq_cal #(
   // 0 on the pull-down pass); the strong flip code (of the two, the one that read strong).
   logic                 is_strong;
   logic [CodeWidth-1:0] strong_flip;
-  assign is_strong   = sel_pd_q ? !cmp_i : cmp_i;
+  assign is_strong   = sel_pd_q ? !cmp_q : cmp_q;
   assign strong_flip = tup_q ? code_now : c_up_q;   // back stepping stronger: this code
 
   // One incrementer and one decrementer of the code under test, shared by every search.
@@ -230,7 +248,7 @@ module zq_cal #(
 
       StChkLo: begin
         if (settled) begin
-          if (!cmp_i) begin
+          if (!cmp_q) begin
             state_d  = StChkHi;
             cnt_d    = '0;
             sel_pd_d = 1'b1;
@@ -245,7 +263,7 @@ module zq_cal #(
 
       StChkHi: begin
         if (settled) begin
-          if (cmp_i) begin
+          if (cmp_q) begin
             state_d  = StPuUp;
             if (trk_q) state_d = StTrk;
             cnt_d    = '0;
@@ -263,7 +281,7 @@ module zq_cal #(
       StPuUp: begin
         if (settled) begin
           cnt_d = '0;
-          if (cmp_i) begin
+          if (cmp_q) begin
             if (pu_q == OneCode) begin        // flipped at the first step
               state_d = StFail;
               why_d   = WhyPuRange;
@@ -284,7 +302,7 @@ module zq_cal #(
       StPuAllOn: begin
         if (settled) begin
           cnt_d = '0;
-          if (cmp_i) begin
+          if (cmp_q) begin
             state_d = StPuDn;
             pu_d    = MaxCode - 1'b1;
           end else begin
@@ -297,7 +315,7 @@ module zq_cal #(
       StPuDn: begin
         if (settled) begin
           cnt_d = '0;
-          if (!cmp_i) begin
+          if (!cmp_q) begin
             if (pu_q == MaxCode - 1'b1) begin // flipped back at the first step
               state_d = StFail;
               why_d   = WhyPuRange;
@@ -321,7 +339,7 @@ module zq_cal #(
 
       StPdWait: begin
         if (settled) begin
-          if (cmp_i) begin
+          if (cmp_q) begin
             state_d = StPdUp;
             if (trk_q) state_d = StTrk;
             cnt_d   = '0;
@@ -337,7 +355,7 @@ module zq_cal #(
       StPdUp: begin
         if (settled) begin
           cnt_d = '0;
-          if (!cmp_i) begin
+          if (!cmp_q) begin
             if (pd_q == OneCode) begin
               state_d = StFail;
               why_d   = WhyPdRange;
@@ -358,7 +376,7 @@ module zq_cal #(
       StPdAllOn: begin
         if (settled) begin
           cnt_d = '0;
-          if (!cmp_i) begin
+          if (!cmp_q) begin
             state_d = StPdDn;
             pd_d    = MaxCode - 1'b1;
           end else begin
@@ -371,7 +389,7 @@ module zq_cal #(
       StPdDn: begin
         if (settled) begin
           cnt_d = '0;
-          if (cmp_i) begin
+          if (cmp_q) begin
             if (pd_q == MaxCode - 1'b1) begin
               state_d = StFail;
               why_d   = WhyPdRange;
@@ -455,8 +473,8 @@ module zq_cal #(
     end
   end
 
-  assign cmp_en_o   = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
-  assign busy_o     = cmp_en_o;
+  assign cmp_en_o   = cmp_en_q;
+  assign busy_o     = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
   assign done_o     = (state_q == StDone) || (state_q == StFail);
   assign fail_o     = (state_q == StFail);
   assign fail_why_o = why_q;

@@ -68,6 +68,16 @@ After `start_i`, each code change is followed by SettleCycles cycles before the 
    or a down pass reaching code 0: fail_why 1;
 4. pull-down pass at the calibrated pull-up: wait for cmp = 1 at pull-down all-off (else fail_why 3),
    then the same two searches with the levels swapped; out of range: fail_why 2.
+The comparator's output (zq_cmp_i) passes one flop of clk_i before the state machine's
+next-state logic; the settle wait (SettleCycles, counted from a code change to the sample) absorbs
+that cycle, so every decision falls on the same cycle as before and the calibrations' codes and
+cycle counts are unchanged (the logic bench's zq_* cases: 1,197 cycles for the full calibration at
+tt, 81 / 135 / 297 / 315 for the tracking cases, as before). The comparator's clock enable
+(zq_cmp_en_o) leaves from a flop: the busy decode of the next state, so it is high in exactly the
+cycles that the state machine is busy (before, a combinational decode of the state register).
+tb_zq's `zq_cmp_registered` holds cmp_i at 1 in the low level check and drops it: the state
+machine moves on at the second rising edge after it (one at commit df6edee); every calibration of
+tb_zq checks cmp_en_o against busy_o at every cycle.
 Each code is (c_up + c_dn + 1) >> 1 (rounded half up; for a clean comparator c_dn = c_up - 1 and the
 code is c_up); |c_up - c_dn| > 4 is fail_why 4. On a failure both code outputs return to 0 (every leg
 off): no code at an end of the range is presented as a result. A calibration at 240 ohm takes 1,197
@@ -458,8 +468,8 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
 | centre_retry | centre_retry | clk2 stops after three bursts of the centring step: a flagged centring time-out (step 3); with the strobe back, a new start trains again from the beginning (its bursts up to the death the same as the first attempt's) and ends trained with no model errors at its centre |
-| zq_track, zq_track_drift | zq_case (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it |
-| zq_track_low, zq_track_high | zq_case | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
+| zq_track, zq_track_drift | zq_case, zq_comparator_memory, zq_cmp_registered (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it; in every zq_* case, the comparator's output registered once (zq_cmp_registered: the state machine moves at the second rising edge after cmp_i changes) and cmp_en_o high exactly while busy |
+| zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
 | block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 
