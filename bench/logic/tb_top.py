@@ -25,6 +25,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   bits of the burst) on the stream the bench handed over, zero-error points agree
                   with the model
   registers       trained codes readable; the ZQ, read and alignment overrides in force
+  quasi_static    READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst take effect after
+                  it: the read's words keep the framing of its start and the codes hold until
+                  rx_en falls; the write burst stays PRBS7 with tx_prbs cleared during it
   map_align_wrap  the self-test map with the read override and ALIGN_OVR = 3977 (a first word that
                   would end past the stream index's range) and a grid step of 2^7 (clamped to 2^6,
                   one point): the map must end within MAP_WRAP_CYCLES, flagged as a time-out
@@ -38,6 +41,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
   wake_zq_drift   a warm start after the ZQ resistor drifted below the range (the case's
                   r_zq_drift, else half the all-on pull-up resistance): the tracking calibration
                   ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0
+  codes_idle      (last) over the whole simulation the read codes changed only while rx_en was
+                  low and the strobe idle, the delay code DELAY_SETTLE_PS or more before the
+                  strobe's first edge (the train test checks the same over the training)
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent (a mission read: the checker runs on training and map bursts only)
@@ -77,6 +83,11 @@ ADDR_INIT, ADDR_MAP_POINT, ADDR_MAP_ERRS, ADDR_MAP_BITS = 12, 13, 14, 15
 MAP_STEP_LOG2 = 3        # the self-test map's grid in the bench: every 8th code, 8 x 8 points
 RX_LEAD_BITS = 4         # demux bits before the RTL's stream index 0 (dq_logic_top, clk2 reset)
 MAP_WRAP_CYCLES = 20000  # map_align_wrap: cycles of clk_i within which the map must end
+# The strobe delay line's code must be on the line this long before the strobe's first edge: the
+# delay bench samples out's rise 325 ps after each code change, by when its thermometer decoder
+# has settled at ss (at 75 ps the carries into segments 4 to 6 had not: ip/spice/strobe_delay.sp's
+# header).
+DELAY_SETTLE_PS = 325
 
 
 def load_model(spec: dict, loader):
@@ -109,6 +120,10 @@ class Bench:
         self.words = []                  # (edge, idx, word) of mission read bursts
         self.latency = None              # clk2 cycles, word 0 of the last training check burst
         self.res = {}
+        # The read codes change only while the strobe is idle: (ps, what) of each breach
+        self.strobe_running = False
+        self.delay_at = -10 ** 12       # ps, the delay code's last change
+        self.code_faults = []
 
     def resume(self):
         """Clocks and the bench's processes; cocotb ends them with each test, the design keeps
@@ -120,6 +135,21 @@ class Bench:
         self.cmp_task = cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.strobe())
         cocotb.start_soon(self.burst_watch())
+        cocotb.start_soon(self.code_watch(self.dut.delay_o, "delay"))
+        cocotb.start_soon(self.code_watch(self.dut.vref_o, "vref"))
+
+    async def code_watch(self, sig, name: str):
+        """Every change of a read code: while rx_en is low and the strobe idle, else a breach."""
+        d = self.dut
+        while True:
+            await sig.value_change
+            t = cocotb.utils.get_sim_time(unit="ps")
+            if name == "delay":
+                self.delay_at = t
+            if int(d.rx_en_o.value) or self.strobe_running:
+                self.code_faults.append((int(t), f"{name} code changed to {sig.value} while "
+                                         f"rx_en {d.rx_en_o.value}, strobe running "
+                                         f"{self.strobe_running}"))
 
     async def start(self):
         d = self.dut
@@ -167,6 +197,11 @@ class Bench:
                 self.centre_bursts += 1
                 if self.die_after is not None and self.centre_bursts > int(self.die_after):
                     continue
+            self.strobe_running = True
+            settled = cocotb.utils.get_sim_time(unit="ps") + CLK2_PS // 2 - self.delay_at
+            if settled < DELAY_SETTLE_PS:
+                self.code_faults.append((int(self.delay_at), f"the strobe's first edge {settled} "
+                                         f"ps after the delay code's change"))
             for k in range(n_nib):
                 nib = stream[4 * k:4 * k + 4]
                 d.q_i.value = int(nib[0] | (nib[1] << 1) | (nib[2] << 2) | (nib[3] << 3))
@@ -179,6 +214,7 @@ class Bench:
                     rec["valid_edges"].setdefault(idx, k)
                     if not training and not mapping:
                         self.words.append((k, idx, int(d.rx_word_o.value)))
+            self.strobe_running = False
             # The word made at the last edge is on word_o for one more (absent) clk2 cycle only.
 
     async def burst_watch(self):
@@ -283,6 +319,9 @@ async def train(dut):
     b.res.update(res)
     save(b)
     exp = b.case["expect"]
+    b.res["code_faults"] = b.code_faults[:10]
+    save(b)
+    assert not b.code_faults, f"read codes changed with the strobe running: {b.code_faults[:5]}"
     if exp.get("trained", True):
         assert res["trained"] == 1, f"training failed at step '{res['fail_step']}': {res}"
     else:
@@ -355,9 +394,14 @@ async def serialiser_prbs(dut):
     await b.reg_write(ADDR_CTRL, 1 << 3)                    # tx_prbs
     await FallingEdge(d.clk_i)
     d.wr_req_i.value = 1
-    bits, running = [], 0
+    bits, running, ready_bad = [], 0, 0
     for _ in range(100000):
         await FallingEdge(d.clk_tx_i)
+        # tx_word_ready_o (a flop) is high in exactly the cycles in which the serialiser, out of
+        # reset, takes its word
+        if int(d.tx_word_ready_o.value) != (int(d.u_ser.word_ready_o.value) and
+                                            int(d.u_ser.rst_ni.value)):
+            ready_bad += 1
         if not int(d.u_ser.rst_ni.value):
             continue
         running += 1
@@ -369,6 +413,7 @@ async def serialiser_prbs(dut):
             break
     await FallingEdge(d.clk_i)
     d.wr_req_i.value = 0
+    assert ready_bad == 0, f"tx_word_ready_o off the serialiser's word cycles {ready_bad} times"
     want = prbs7(len(bits), SEED_READ)
     n_bad = sum(1 for a, c in zip(bits, want) if a != c)
     b.res["tx_bits"] = len(bits)
@@ -482,6 +527,10 @@ async def registers(dut):
     bad = []
     await b.reg_write(3, 17 | (23 << 6))                         # ZQ_OVR
     await b.reg_write(ADDR_CTRL, 1 << 1)                         # ovr_zq
+    # The driver's codes leave from flops behind the register block: at the falling edge after
+    # the edge that takes CTRL they are still the trained ones, one edge later the override.
+    if (int(d.pu_o.value), int(d.pd_o.value), int(d.tpu_o.value)) != (r["pu"], r["pd"], r["pu"]):
+        bad.append("driver codes changed at the edge that took CTRL (no output register)")
     await FallingEdge(d.clk_i)
     if (int(d.pu_o.value), int(d.pd_o.value), int(d.tpu_o.value)) != (17, 23, 17):
         bad.append("ZQ override not on the driver")
@@ -493,6 +542,9 @@ async def registers(dut):
     await b.reg_write(5, r["vref"] | (r["delay"] << 6))         # READ_OVR
     await b.reg_write(7, r["rtl_align"] + 1)                     # ALIGN_OVR
     await b.reg_write(ADDR_CTRL, 1 << 2)                         # ovr_read
+    if (int(d.pu_o.value), int(d.pd_o.value)) != (17, 23):
+        bad.append("driver codes left the override at the edge that took CTRL (no output "
+                   "register)")
     await FallingEdge(d.clk_i)
     if (int(d.pu_o.value), int(d.pd_o.value)) != (r["pu"], r["pd"]):
         bad.append("driver codes not back to the trained ones")
@@ -523,6 +575,106 @@ async def registers(dut):
     if (int(d.vref_o.value), int(d.delay_o.value)) != (r["vref"], r["delay"]):
         bad.append("read codes not back to the trained ones")
     r["register_faults"] = bad
+    save(b)
+    assert not bad, "; ".join(bad)
+
+
+async def tx_bits(b: Bench, n_nib: int, mid=None, mid_after: int = 8) -> list[int]:
+    """The serialiser's bits of a write burst (wr_req_i high, d_o at falling edges of clk_tx_i
+    once out of reset, its first cycle skipped): n_nib nibbles; `mid`, a coroutine function,
+    is started after mid_after nibbles (a register write during the burst)."""
+    d = b.dut
+    await FallingEdge(d.clk_i)
+    d.wr_req_i.value = 1
+    bits, running = [], 0
+    for _ in range(100000):
+        await FallingEdge(d.clk_tx_i)
+        if not int(d.u_ser.rst_ni.value):
+            continue
+        running += 1
+        if running == 1:                                    # its first edge has not come yet
+            continue
+        v = int(d.d_o.value)
+        bits += [(v >> i) & 1 for i in range(4)]
+        if mid is not None and len(bits) == 4 * mid_after:
+            cocotb.start_soon(mid())
+        if len(bits) >= 4 * n_nib:
+            break
+    await FallingEdge(d.clk_i)
+    d.wr_req_i.value = 0
+    await ClockCycles(d.clk_i, 4)
+    return bits
+
+
+@cocotb.test()
+async def quasi_static(dut):
+    """Fields written during a burst take effect after it: during a read at the trained codes
+    with the read override and ALIGN_OVR one bit late, READ_OVR and ALIGN_OVR are written again
+    (the codes 8 higher, the alignment 3 bits late) and CTRL.ovr_read stays: the burst's words
+    keep the framing of its start (one bit late) and vref_o and delay_o hold until rx_en falls,
+    then take the new READ_OVR; during a write burst from the PRBS7 generator (CTRL.tx_prbs),
+    CTRL is written with tx_prbs cleared (tx_word_i is 0): every bit of the burst is PRBS7."""
+    b = await get_bench(dut)
+    d = b.dut
+    w = b.width
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    bad = []
+    v0, d0 = r["vref"], r["delay"]
+    await b.reg_write(5, v0 | (d0 << 6))                        # READ_OVR: the trained codes
+    await b.reg_write(7, r["rtl_align"] + 1)                     # ALIGN_OVR: one bit late
+    await b.reg_write(ADDR_CTRL, 1 << 2)                         # ovr_read
+    await ClockCycles(d.clk_i, 4)
+    b.dram = list(b.read_sent)
+    b.words = []
+    n_before = len(b.bursts)
+    d.rd_req_i.value = 1
+    codes_in_burst = set()
+    for _ in range(2000):
+        await FallingEdge(d.clk_i)
+        if len(b.bursts) > n_before:
+            break
+    assert int(d.rx_en_o.value) == 1, "the read burst did not start"
+    await b.reg_write(5, (v0 + 8) | ((d0 + 8) << 6))            # during the burst
+    await b.reg_write(7, r["rtl_align"] + 3)
+    for _ in range(2000):
+        await FallingEdge(d.clk_i)
+        codes_in_burst.add((int(d.vref_o.value), int(d.delay_o.value)))
+        if len(b.words) >= 127 // w - 1:
+            break
+    await ClockCycles(d.clk_i, 40)
+    codes_in_burst.add((int(d.vref_o.value), int(d.delay_o.value)))
+    d.rd_req_i.value = 0
+    await ClockCycles(d.clk_i, 4)
+    after = (int(d.vref_o.value), int(d.delay_o.value))
+    got = {idx: word for _, idx, word in b.words}
+    stream = b.bursts[-1]["stream"]
+    a = r["align_bits"] + 1
+    for k in range(127 // w - 1):
+        want = sum(stream[a + k * w + i] << i for i in range(w))
+        if got.get(k) != want:
+            bad.append(f"read word {k}: not at the framing of the burst's start (ALIGN_OVR "
+                       "written during the burst took effect)")
+            break
+    if codes_in_burst != {(v0, d0)}:
+        bad.append(f"codes during the read burst {sorted(codes_in_burst)}, {(v0, d0)} expected")
+    if after != (v0 + 8, d0 + 8):
+        bad.append(f"codes after the burst {after}, READ_OVR's {(v0 + 8, d0 + 8)} expected")
+    await b.reg_write(7, 0)
+    await b.reg_write(5, 0)
+    await b.reg_write(ADDR_CTRL, 0)
+    # A write burst from the generator; tx_prbs cleared during it.
+    await b.reg_write(ADDR_CTRL, 1 << 3)                         # tx_prbs
+    await FallingEdge(d.clk_i)
+    d.tx_word_i.value = 0
+    n_nib = (N_READ + 2 * w) // 4 + 1
+    bits = await tx_bits(b, n_nib, mid=lambda: b.reg_write(ADDR_CTRL, 0))
+    want = prbs7(len(bits), SEED_READ)
+    n_bad = sum(1 for x, y in zip(bits, want) if x != y)
+    if len(bits) < 4 * n_nib or n_bad:
+        bad.append(f"write burst: {n_bad} of {len(bits)} bits differ from PRBS7 after tx_prbs "
+                   "was cleared during it")
+    r["quasi_static_faults"] = bad
     save(b)
     assert not bad, "; ".join(bad)
 
@@ -689,3 +841,16 @@ async def centre_retry(dut):
                   f"{t2[:n_first - 1]} against {t1[:n_first - 1]}")
     assert retry["trained"] == 1, f"the retry failed at '{retry['fail_step']}'"
     assert errs == 0, f"the retry's centre ({retry['vref']}, {retry['delay']}) has {errs} errors"
+
+
+@cocotb.test()
+async def codes_idle(dut):
+    """Over the whole simulation (training, the map, mission reads, register writes during
+    bursts, the warm starts): the strobe delay and Vref codes changed only while rx_en was low
+    and the strobe idle, and the delay code at least DELAY_SETTLE_PS before the strobe's first
+    edge."""
+    b = await get_bench(dut)
+    b.res["code_faults"] = b.code_faults[:10]
+    b.res["code_fault_count"] = len(b.code_faults)
+    save(b)
+    assert not b.code_faults, f"{len(b.code_faults)} breaches: {b.code_faults[:5]}"

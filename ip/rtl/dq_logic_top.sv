@@ -26,7 +26,9 @@
 //             burst's start must lie within its first (PrbsWords - 1) * Width bits.
 // Codes to the slice: during training and the self-test map the sequencer's; afterwards the trained codes, or the
 // register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
-// the pull-up code (the same legs terminate).
+// the pull-up code (the same legs terminate). Every code, trained_o and tx_word_ready_o leave
+// from flops; the read codes, the alignment in use and the transmit source load only while their
+// burst's enable is low (below).
 // Receive checks of a burst: prbs7_chk compares all PrbsBits bits of the words at the alignment
 //   in use (stream bits align .. align + PrbsBits - 1) with PRBS7 from the training burst's known
 //   seed, through a fixed mask a word (the bits past PrbsBits do not count). Its counts feed both
@@ -105,7 +107,7 @@ module dq_logic_top #(
   logic [1:0]             rc_align;
   logic [7:0]             rc_cpui;
   logic [1:0]             rc_how;
-  logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo;
+  logic                   seq_rx_en, seq_busy, seq_done, seq_fail, seq_tmo, seq_trained;
   logic [2:0]             seq_fstep;
   logic [CodeWidth-1:0]   seq_vref, seq_delay;
   logic [BitCntWidth-1:0] seq_aref;
@@ -310,6 +312,7 @@ module dq_logic_top #(
     .busy_o            (seq_busy),
     .done_o            (seq_done),
     .fail_o            (seq_fail),
+    .trained_o         (seq_trained),
     .fail_step_o       (seq_fstep),
     .timeout_o         (seq_tmo),
     .step_o            (step_o),
@@ -352,25 +355,64 @@ module dq_logic_top #(
   );
 
   // rx_en and tx_en leave through flops: rx_en is also the receive side's reset.
+  logic rx_en_d, tx_en_d;
+  assign rx_en_d = seq_rx_en || (rd_req_i && !seq_codes);
+  assign tx_en_d = wr_req_i && !seq_codes;
+
+  // What reaches the slice and the fast domains leaves from flops of clk_i:
+  //   - the driver's codes (pu_q, pd_q, tpu_q: the trained ones or ZQ_OVR);
+  //   - the read codes (vref_q, delay_q: the sequencer's while it trains or maps, else the
+  //     trained ones or READ_OVR) and the alignment in use by the receive side (align_q), which
+  //     load only while rx_en is low, now and in the next cycle: a burst's codes and the clk2
+  //     framing compares' alignment hold still from before rx_en rises until after it falls, so
+  //     the strobe delay line's code changes only while the strobe is idle, and a register written
+  //     during a burst (READ_OVR, ALIGN_OVR, CTRL.ovr_read) takes effect after it;
+  //   - the transmit words' source (tx_prbs_q, CTRL.tx_prbs), which loads only while tx_en is low
+  //     now and in the next cycle.
+  logic [CodeWidth-1:0]   pu_q, pd_q, tpu_q, vref_q, delay_q;
+  logic [BitCntWidth-1:0] align_q;
+  logic                   tx_prbs_q;
+  logic                   rx_idle, tx_idle;
+  assign rx_idle = !rx_en_q && !rx_en_d;
+  assign tx_idle = !tx_en_q && !tx_en_d;
+
   always_ff @(posedge clk_i) begin
     if (!rst_n) begin
-      rx_en_q <= 1'b0;
-      tx_en_q <= 1'b0;
+      rx_en_q   <= 1'b0;
+      tx_en_q   <= 1'b0;
+      pu_q      <= '0;
+      pd_q      <= '0;
+      tpu_q     <= '0;
+      vref_q    <= '0;
+      delay_q   <= '0;
+      align_q   <= '0;
+      tx_prbs_q <= 1'b0;
     end else begin
-      rx_en_q <= seq_rx_en || (rd_req_i && !seq_codes);
-      tx_en_q <= wr_req_i && !seq_codes;
+      rx_en_q <= rx_en_d;
+      tx_en_q <= tx_en_d;
+      pu_q    <= ovr_zq ? pu_ovr : t_pu;
+      pd_q    <= ovr_zq ? pd_ovr : t_pd;
+      tpu_q   <= ovr_zq ? pu_ovr : t_pu;
+      if (rx_idle) begin
+        vref_q  <= seq_codes ? seq_vref : (ovr_read ? vref_ovr : t_vref);
+        delay_q <= seq_codes ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+        align_q <= seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
+      end
+      if (tx_idle) begin
+        tx_prbs_q <= tx_prbs;
+      end
     end
   end
 
-  assign pu_o      = ovr_zq ? pu_ovr : t_pu;
-  assign pd_o      = ovr_zq ? pd_ovr : t_pd;
-  assign tpu_o     = pu_o;
   assign seq_codes = seq_busy || map_busy_seq;
-  assign vref_o    = seq_codes ? seq_vref : (ovr_read ? vref_ovr : t_vref);
-  assign delay_o   = seq_codes ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+  assign pu_o      = pu_q;
+  assign pd_o      = pd_q;
+  assign tpu_o     = tpu_q;
+  assign vref_o    = vref_q;
+  assign delay_o   = delay_q;
   assign rx_en_o   = rx_en_q;
   assign tx_en_o   = tx_en_q;
-  assign trained_o = seq_done && !seq_fail;
+  assign trained_o = seq_trained;
   assign fail_o    = seq_fail;
 
   // ---------------------------------------------------------------- receive domain (clk2)
@@ -385,7 +427,7 @@ module dq_logic_top #(
   logic [BankBits-1:0]    bank;
 
   assign rst_rx_async_n = rst_ni && rx_en_q;
-  assign align_use      = seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
+  assign align_use      = align_q;
 
   // The reset's release passes two flops of clk2.
   always_ff @(posedge clk_rx_i or negedge rst_rx_async_n) begin
@@ -467,7 +509,7 @@ module dq_logic_top #(
   logic [1:0] rst_tx_sync_q;
   logic       rst_tx_n;
   logic [Width-1:0] gen_word, ser_word;
-  logic       word_ready;
+  logic       word_ready, word_ready_next, tx_ready_q;
 
   assign rst_tx_async_n = rst_ni && tx_en_q;
 
@@ -491,18 +533,31 @@ module dq_logic_top #(
     .word_o (gen_word)
   );
 
-  assign ser_word = tx_prbs ? gen_word : tx_word_i;
+  assign ser_word = tx_prbs_q ? gen_word : tx_word_i;
 
   serialiser #(
     .Width (Width)
   ) u_ser (
-    .clk_i        (clk_tx_i),
-    .rst_ni       (rst_tx_n),
-    .word_i       (ser_word),
-    .word_ready_o (word_ready),
-    .d_o          (d_o)
+    .clk_i             (clk_tx_i),
+    .rst_ni            (rst_tx_n),
+    .word_i            (ser_word),
+    .word_ready_o      (word_ready),
+    .word_ready_next_o (word_ready_next),
+    .d_o               (d_o)
   );
 
-  assign tx_word_ready_o = word_ready && rst_tx_n;
+  // tx_word_ready_o from a flop of clk_tx_i: high in the cycles in which the serialiser, out of
+  // reset, takes tx_word_i (word_ready and rst_tx_n, one cycle ahead: rst_tx_sync_q[0] is the
+  // synchroniser's next output; while the serialiser is held in reset its counter stays at 0, so
+  // it takes a word in its first cycle out of reset).
+  always_ff @(posedge clk_tx_i or negedge rst_tx_async_n) begin
+    if (!rst_tx_async_n) begin
+      tx_ready_q <= 1'b0;
+    end else begin
+      tx_ready_q <= rst_tx_sync_q[0] && (!rst_tx_n || word_ready_next);
+    end
+  end
+
+  assign tx_word_ready_o = tx_ready_q;
 
 endmodule

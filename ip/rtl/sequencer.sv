@@ -29,24 +29,33 @@
 // and prbs7_chk, whose results are taken the cycle after the last; then rx_en_o low for at least
 // GapCycles, until the receive side's done flag has gone (it resets while rx_en = 0), or
 // GapTimeoutCycles pass: a done flag that does not fall ends the burst as a time-out.
-// Settle wait: rx_en reaches the slice W + 2 cycles after the burst's codes (one cycle from the
+// Settle wait: rx_en reaches the slice W + 2 cycles after the burst's codes do (the top passes the
+// codes through one more flop, CodeRegCycles, which the count includes; one cycle from the
 // count's end to rx_en_o, one in the top's rx_en flop), W = BurstSettleCycles when the Vref code
 // moves by at most SettleStepCodes from the previous burst's, else BurstSettleLongCycles; the first
 // burst after the sequencer leaves rest (a training or a self-test map starting) always takes the
 // long wait, since the codes on the slice before it were the registers' (trained or overridden).
 // Why these figures: the Vref DAC (vref_dac, rx_preamp's gate as its load) settles to 1 mV of its
-// new level in at most 13.9 ns after a four-code step and 26.5 ns after a full-scale step (63 -> 0)
-// at ss, the slow corner (13.9 and 26.6 ns with every wire load doubled; 8.4 and 15.8 ns at tt; the
-// vref_dac block bench, `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner ss --at
-// cwire=0.15e-15 -j 1`, four-code steps 4 -> 0, 0 -> 4, 16 -> 12 and 12 -> 16 at the bottom of the
-// range, where the tree has the least drive). At 500 MHz, 9 + 2 cycles = 22 ns covers the
-// four-code step by 1.58x and 19 + 2 cycles = 42 ns the full-scale step by 1.58x, counted to rx_en
-// alone: the DRAM's read latency (3 ns in the bench) and the read preamble's bits add to
-// that margin and are not counted on. The strobe delay line takes a new code within 75 ps (its
-// delays moved by at most 0.01 ps with the code set 75 ps ahead of the edge, delay bench at tt),
-// far inside the short wait. The map's rows, the refinement's coarse steps and its bisection move
-// Vref by at most four codes; the alignment search's rows, the refinement's turns and the jumps
-// between steps take the long wait.
+// new level in at most 14.3 ns after a four-code step (4 -> 0, at the bottom of the range, where
+// the switch tree has the least drive) and 27.4 ns after a full-scale step (63 -> 0) at ss, the
+// slow corner (the same with every wire load doubled; 8.9 and 16.8 ns at tt, 5.4 and 10.2 ns at
+// ff): the vref_dac block bench, `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C
+// --at cwire=0.15e-15 -j 1` and, at ss, `--at cwire=0.30e-15`, at commit 3e0fb56 (the DAC with
+// its 1.5 pF of decoupling; the table of ip/spice/vref_dac.sp's header). At 500 MHz, 9 + 2
+// cycles = 22 ns covers the four-code step by 1.54x and 19 + 2 cycles = 42 ns the full-scale step
+// by 1.53x, counted to rx_en alone: the DRAM's read latency (3 ns in the bench) and the read
+// preamble's bits add to that margin and are not counted on. The strobe delay line's code changes
+// only while the strobe is idle: the top loads its code register only while rx_en is low (now and
+// in the next cycle), so a burst's delay code is on the line at least W + 2 cycles (22 ns) and the
+// read latency before the strobe's first edge. Its thermometer decoder needs more than 75 ps at ss
+// (the delay bench, sampling out's rise 75 ps after each code change, read the carries into
+// segments 4 to 6 unsettled: steps in pairs, 5.10 / 2.65 ps at codes 40 / 41 against about 3.2 ps
+// at the other carries; it samples 325 ps after the change since commit ccb69bb:
+// ip/spice/strobe_delay.sp's header), far inside the wait. The logic bench asserts it
+// (bench/logic/tb_top.py: every change of the delay and Vref codes while rx_en is low and the
+// strobe idle, the delay code 325 ps or more before the strobe's first edge). The map's rows, the
+// refinement's coarse steps and its bisection move Vref by at most four codes; the alignment
+// search's rows, the refinement's turns and the jumps between steps take the long wait.
 //
 // Bench: bench/logic/train.py (the whole sequence around the models) and the failure cases of
 // bench/logic/run.py.
@@ -129,6 +138,7 @@ module sequencer #(
   output logic                   busy_o,
   output logic                   done_o,
   output logic                   fail_o,
+  output logic                   trained_o,        // a flop: done without failure
   output logic [2:0]             fail_step_o,      // 0 none, 1 ZQ, 2 alignment, 3 centring,
                                                    // 4 re-alignment, 5 check
   output logic                   timeout_o,
@@ -153,11 +163,15 @@ module sequencer #(
   localparam logic [2:0] StepCheck   = 3'd5;
   localparam int unsigned AlignN     = (2 ** CodeWidth) / AlignStepCodes;  // points an axis
   localparam int unsigned TmoWidth   = 20;
+  // The top registers the codes once more on their way to the slice (dq_logic_top: vref_o,
+  // delay_o): the settle wait counts that cycle too, so that rx_en still reaches the slice
+  // W + 2 cycles after the codes do.
+  localparam int unsigned CodeRegCycles = 1;
   // The burst engine's cycle count needs to reach the longest of its waits only (it saturates).
   localparam int unsigned BcntWaitMax = (BurstTimeoutCycles > GapTimeoutCycles) ?
                                         BurstTimeoutCycles : GapTimeoutCycles;
-  localparam int unsigned BcntMax    = (BurstSettleLongCycles > BcntWaitMax) ?
-                                       BurstSettleLongCycles : BcntWaitMax;
+  localparam int unsigned BcntMax    = (BurstSettleLongCycles + CodeRegCycles > BcntWaitMax) ?
+                                       BurstSettleLongCycles + CodeRegCycles : BcntWaitMax;
   localparam int unsigned BcntWidth  = $clog2(BcntMax + 1);
   localparam logic [CntWidth-1:0] StreamBitsExp = CntWidth'(PrbsBits);
   localparam logic [CntWidth-1:0] WordBitsExp   = CntWidth'(PrbsBits);
@@ -207,6 +221,7 @@ module sequencer #(
   logic [1:0]             done_sync_q;         // rx_done_i through two flops
   logic                   long_d, long_q;      // this burst waits BurstSettleLongCycles
   logic                   fresh_d, fresh_q;    // no burst yet since the sequencer left rest
+  logic                   trained_q;           // state_q == StDone, as a flop of its own
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
@@ -237,6 +252,7 @@ module sequencer #(
       done_sync_q <= '0;
       long_q      <= 1'b1;
       fresh_q     <= 1'b1;
+      trained_q   <= 1'b0;
     end else begin
       state_q     <= state_d;
       rest_q      <= rest_d;
@@ -265,6 +281,7 @@ module sequencer #(
       done_sync_q <= {done_sync_q[0], rx_done_i};
       long_q      <= long_d;
       fresh_q     <= fresh_d;
+      trained_q   <= (state_d == StDone);
     end
   end
 
@@ -331,7 +348,8 @@ module sequencer #(
         end
       end
       StBSettle: begin
-        if (bcnt_q >= (long_q ? BcntWidth'(BurstSettleLongCycles) : BcntWidth'(BurstSettleCycles))) begin
+        if (bcnt_q >= (long_q ? BcntWidth'(BurstSettleLongCycles + CodeRegCycles)
+                              : BcntWidth'(BurstSettleCycles + CodeRegCycles))) begin
           bst_d  = StBRun;
           bcnt_d = '0;
         end
@@ -567,6 +585,7 @@ module sequencer #(
                            !map_busy_o;
   assign done_o          = (state_q == StDone) || (state_q == StFail);
   assign fail_o          = (state_q == StFail);
+  assign trained_o       = trained_q;
   assign fail_step_o     = fstep_q;
   assign timeout_o       = ftmo_q;
   assign trained_pu_o    = tpu_q;

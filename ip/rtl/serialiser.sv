@@ -15,6 +15,7 @@ module serialiser #(
   input  logic             rst_ni,
   input  logic [Width-1:0] word_i,         // bit 0 first in time
   output logic             word_ready_o,   // word_i is taken at this cycle's rising edge
+  output logic             word_ready_next_o, // word_ready_o of the next cycle (out of reset)
   output logic [3:0]       d_o             // d_o[0] = d0 (first), d_o[3] = d3
 );
 
@@ -49,7 +50,8 @@ module serialiser #(
     end
   end
 
-  assign word_ready_o = (cnt_q == '0);
+  assign word_ready_o      = (cnt_q == '0);
+  assign word_ready_next_o = (cnt_d == '0);
   assign d_o          = d_q;
 
 endmodule

@@ -31,6 +31,22 @@ so the deserialiser's stream index 0 is the first bit of the demux's second nibb
 demux stream from its first nibble, so their alignment (`Trained.align_bits`) is the ALIGN
 register plus 4.
 
+Outputs: the codes to the analog blocks (pu_o, pd_o, tpu_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
+zq_sel_pd_o from zq_cal's registers), zq_cmp_en_o, rx_en_o, tx_en_o, trained_o and
+tx_word_ready_o leave from flops (tests/test_logic_outputs.py reads the RTL with Yosys as the flow
+does and holds every bit of them to a flip-flop's output; at commit df6edee pu_o to delay_o were
+multiplexers, zq_cmp_en_o, trained_o and tx_word_ready_o gates). The read codes (vref_o,
+delay_o), the alignment in use by the receive side (the clk2 framing compares' and the word
+aligner's base) and the transmit words' source (CTRL.tx_prbs) are held in registers that load only
+while their burst's enable (rx_en, tx_en) is low, now and in the next cycle: READ_OVR, ALIGN_OVR
+and CTRL's ovr_read and tx_prbs written during a burst take effect after it (tb_top's
+`quasi_static`: a read burst keeps the framing and the codes of its start while READ_OVR and
+ALIGN_OVR are written, and takes the new codes once rx_en falls; a write burst from the PRBS7
+generator stays PRBS7 through a write of CTRL that clears tx_prbs; at commit df6edee the read's
+word 4 came out at the new alignment, the codes moved mid-burst and 47 of the write's 144 bits
+were not PRBS7). The driver's codes follow CTRL and ZQ_OVR one edge later than before (tb_top's
+`registers`).
+
 Receive checks (a training or self-test map burst): the deserialiser frames words at the alignment
 in use and keeps words 0 .. PrbsWords - 2 of the burst in a bank, and one more word framed at the
 burst's last bit (stream bit align + 126), so that the burst needs no clk2 edge after its own but
@@ -130,7 +146,15 @@ counted to rx_en alone, before the DRAM's read latency (3 ns in the bench) and t
 commit 3e0fb56, the DAC with its 1.5 pF of decoupling; the four-code step 4 -> 0 at the bottom of
 the range, where the switch tree has the least drive). The strobe delay line takes a new code
 within about 300 ps (its thermometer decoder: the delay bench times out's edge 325 ps after each
-code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
+code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits;
+its code changes only while the strobe is idle (the top's code register loads only while rx_en is
+low, now and in the next cycle), and the logic bench asserts that over every simulation of the top
+(tb_top: each change of delay_o and vref_o while rx_en_o is low and the strobe idle, delay_o's at
+least 325 ps before the strobe's first edge; the `train` case and, over the lane simulation's
+whole run, `codes_idle`). The codes reach the slice through that register, one cycle after the
+sequencer sets them, and the settle count includes the cycle (CodeRegCycles), so the waits on the
+slice are as before; each burst is one cycle (2 ns) longer, the lane case's training 33.82 us
+simulated against 33.25 (288 bursts) and its wake 3.23 us against 3.17. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
 by at most 4 codes (short waits); the alignment search's Vref rows, the refinement's turns and the
 jumps between steps take the long wait. Before these waits the engine waited 4 cycles (12 ns to
 rx_en), less than a four-code step's settling at ss, with up to 60 codes of Vref step between
