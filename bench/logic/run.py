@@ -61,8 +61,8 @@ from meas import ngspice
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers", "quasi_static", "map_align_wrap", "wake", "wake_moved",
-             "wake_zq_drift", "codes_idle"]
+             "registers", "quasi_static", "map_align_wrap", "map_point_timeout", "wake",
+             "wake_moved", "wake_zq_drift", "codes_idle"]
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 
 

@@ -31,6 +31,9 @@ Tests (run in this order in one simulation, state carried from one to the next):
   map_align_wrap  the self-test map with the read override and ALIGN_OVR = 3977 (a first word that
                   would end past the stream index's range) and a grid step of 2^7 (clamped to 2^6,
                   one point): the map must end within MAP_WRAP_CYCLES, flagged as a time-out
+  map_point_timeout  the self-test map with a host that never acknowledges its first point: it
+                  ends flagged as a time-out MAP_POINT_TIMEOUT_CYCLES after the point began, and
+                  the sequencer returns to its trained rest
   wake            a warm start (CTRL.warm) from the trained state: trained again, ZQ codes as
                   before, the centre error-free on the model; its simulated time is the wake time
   wake_moved      a warm start after the passing region moved (the model's codes shifted until
@@ -83,6 +86,7 @@ ADDR_INIT, ADDR_MAP_POINT, ADDR_MAP_ERRS, ADDR_MAP_BITS = 12, 13, 14, 15
 MAP_STEP_LOG2 = 3        # the self-test map's grid in the bench: every 8th code, 8 x 8 points
 RX_LEAD_BITS = 4         # demux bits before the RTL's stream index 0 (dq_logic_top, clk2 reset)
 MAP_WRAP_CYCLES = 20000  # map_align_wrap: cycles of clk_i within which the map must end
+MAP_POINT_TIMEOUT_CYCLES = 16384  # dq_logic_top's MapPointTimeoutCycles (default)
 # The strobe delay line's code must be on the line this long before the strobe's first edge: the
 # delay bench samples out's rise 325 ps after each code change, by when its thermometer decoder
 # has settled at ss (at 75 ps the carries into segments 4 to 6 had not: ip/spice/strobe_delay.sp's
@@ -714,6 +718,47 @@ async def map_align_wrap(dut):
     assert done == 1, f"the map did not end within {MAP_WRAP_CYCLES} cycles"
     assert tmo == 1, "the map ended without its time-out flag"
     assert points <= 1, f"{points} points from a grid clamped to one"
+
+
+@cocotb.test()
+async def map_point_timeout(dut):
+    """The self-test map with a host that never acknowledges its first point: the map must end,
+    flagged as a time-out, MAP_POINT_TIMEOUT_CYCLES after the point began (the map's start), and
+    the sequencer return to its rest state (trained, not busy). The transmit clock and the ZQ
+    comparator's process stop meanwhile (both idle during a map, as error_map checks)."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    b.clk_tx.stop()
+    b.cmp_task.cancel()
+    await b.reg_write(ADDR_INIT, (MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    await b.reg_write(ADDR_CTRL, 1 << 4)                         # map start
+    t0 = cocotb.utils.get_sim_time(unit="ns")
+    await ClockCycles(d.clk_i, 4)                                # the last map's done flag clears
+    p, seen, cycles = 0, 0, 4
+    bound = MAP_POINT_TIMEOUT_CYCLES + 64
+    while cycles < bound:
+        p = await b.reg_read(ADDR_MAP_POINT)
+        cycles += 1
+        seen |= (p >> 12) & 1
+        if p & (1 << 13):
+            break
+    t1 = cocotb.utils.get_sim_time(unit="ns")
+    done, tmo = (p >> 13) & 1, (p >> 14) & 1
+    status = await b.reg_read(ADDR_STATUS)
+    map_cycles = int(round((t1 - t0) / (CLK_PS / 1000)))
+    r.update({"point_tmo_done": done, "point_tmo_flag": tmo, "point_tmo_cycles": map_cycles,
+              "point_tmo_seen_valid": seen})
+    save(b)
+    assert seen, "the map's first point never became valid"
+    assert done == 1, f"the map did not end within {bound} cycles of a point left unread"
+    assert tmo == 1, "the map ended without its time-out flag"
+    assert MAP_POINT_TIMEOUT_CYCLES - 8 <= map_cycles <= bound, \
+        f"the map ended {map_cycles} cycles after its start, its point bound is " \
+        f"{MAP_POINT_TIMEOUT_CYCLES}"
+    assert int(d.trained_o.value) == 1 and not (status & 1), \
+        f"the sequencer did not return to its trained rest (STATUS {status:#x})"
 
 
 @cocotb.test()

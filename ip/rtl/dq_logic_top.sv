@@ -48,6 +48,8 @@ module dq_logic_top #(
   parameter int unsigned CentreLocalRings = 3,   // a failing warm start's local search, rings
   parameter int unsigned CentreCodesPerUiQ4 = 0, // CENTRE's reset: the strobe delay codes per UI
                                                  // in quarter codes (0: not known)
+  parameter int unsigned MapPointTimeoutCycles = 16384, // a self-test map point's bound (its
+                                                 // burst and the host's read), cycles of clk_i
   parameter int unsigned PrbsBits        = 127   // the training burst's PRBS7 bits, all compared
 ) (
   input  logic                   clk_i,
@@ -330,7 +332,8 @@ module dq_logic_top #(
 
   error_map #(
     .CodeWidth (CodeWidth),
-    .CntWidth  (CntWidth)
+    .CntWidth  (CntWidth),
+    .PointTimeoutCycles (MapPointTimeoutCycles)
   ) u_map (
     .clk_i         (clk_i),
     .rst_ni        (rst_n),

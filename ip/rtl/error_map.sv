@@ -7,8 +7,11 @@
 // point at the middle of both 64-code axes, is taken as 6). Each point is one burst of the
 // sequencer's burst engine (burst_req_o held until burst_ack_i); its result is then held on
 // point_*_o with point_valid_o = 1 until point_ack_i (the host has read it), and only then does the
-// next point run, so no result is lost however slowly the host reads. A burst that times out ends
-// the map with timeout_o = 1. The map uses the alignment that training found (the checker compares
+// next point run, so no result is lost however slowly the host reads it within the point's bound:
+// a point whose burst and read take PointTimeoutCycles cycles or more (counted from the point's
+// start: the map's start or the last point's acknowledgement) ends the map with timeout_o = 1,
+// as does a burst that times out. So the map always ends, and the sequencer, which leaves its map
+// state on done_o, with it. The map uses the alignment that training found (the checker compares
 // the burst's bits from it), so it is run after training.
 //
 // Bench: the error_map test of bench/logic/tb_top.py (every point's counts against a reference of
@@ -16,7 +19,8 @@
 
 module error_map #(
   parameter int unsigned CodeWidth = 6,
-  parameter int unsigned CntWidth  = 16
+  parameter int unsigned CntWidth  = 16,
+  parameter int unsigned PointTimeoutCycles = 16384  // a point's bound: its burst and its read
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
@@ -51,6 +55,8 @@ module error_map #(
   logic [CodeWidth-1:0] iv_d, iv_q, id_d, id_q;     // grid indices
   logic [CntWidth-1:0]  errs_d, errs_q, bits_d, bits_q;
   logic                 tmo_d, tmo_q;
+  localparam int unsigned PtWidth = $clog2(PointTimeoutCycles + 1);
+  logic [PtWidth-1:0]   pt_d, pt_q;                 // cycles since the point began
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
@@ -60,6 +66,7 @@ module error_map #(
       errs_q  <= '0;
       bits_q  <= '0;
       tmo_q   <= 1'b0;
+      pt_q    <= '0;
     end else begin
       state_q <= state_d;
       iv_q    <= iv_d;
@@ -67,6 +74,7 @@ module error_map #(
       errs_q  <= errs_d;
       bits_q  <= bits_d;
       tmo_q   <= tmo_d;
+      pt_q    <= pt_d;
     end
   end
 
@@ -89,8 +97,10 @@ module error_map #(
     errs_d  = errs_q;
     bits_d  = bits_q;
     tmo_d   = tmo_q;
+    pt_d    = (pt_q == PtWidth'(PointTimeoutCycles)) ? pt_q : pt_q + 1'b1;
     unique case (state_q)
       StIdle, StDone: begin
+        pt_d = '0;
         if (start_i) begin
           state_d = StBurst;
           iv_d    = '0;
@@ -113,6 +123,7 @@ module error_map #(
       StPoint: begin
         if (point_ack_i) begin
           state_d = StBurst;
+          pt_d    = '0;
           if (id_q == last_idx) begin
             id_d = '0;
             if (iv_q == last_idx) begin
@@ -127,6 +138,12 @@ module error_map #(
       end
       default: state_d = StIdle;
     endcase
+    // A point's bound: its burst and the host's read together within PointTimeoutCycles, else
+    // the map ends flagged as a time-out (a host that never acknowledges, a burst never served).
+    if ((state_q == StBurst || state_q == StPoint) && pt_q >= PtWidth'(PointTimeoutCycles)) begin
+      state_d = StDone;
+      tmo_d   = 1'b1;
+    end
   end
 
   assign burst_req_o   = (state_q == StBurst);

@@ -14,7 +14,7 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `deserialiser` | the receive side's only clk2 logic: q_i registered on entry, the history shift, the nibble counter and the framing of words at the alignment in use (`align_i`); a bank of a training burst's words (the last framed at the burst's last bit) and a registered done flag | Width (16), BitCntWidth (12), BurstBits (127) |
 | `word_align` | read training's alignment on a burst's words, one a cycle of the controller clock: finds the first 16 bits of the training burst's PRBS7 and gives the stream index of its first bit; frozen once found | Width (16), BitCntWidth (12), PatBits (16), Seed (7'h7F) |
 | `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below), each axis's edges found in coarse steps and bisection; a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
-| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6 | CodeWidth (6), CntWidth (16) |
+| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
 | `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
 | `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127) |
@@ -170,6 +170,15 @@ framing compares are one bit wider than the stream index, so an alignment near t
 done, and the burst ends by its 256-cycle time-out; before, the 12-bit done sum wrapped there (3977
 + 119 = 4096, so done was always true) and a self-test map sat in the gap state for good (the logic
 bench's `map_align_wrap` now ends it flagged).
+
+Self-test map: each point has a bound, MapPointTimeoutCycles = 16,384 cycles of clk_i (32.8 us at
+500 MHz) from its start (the map's start or the last point's acknowledgement) through its burst and
+the host's read: a point that takes longer ends the map flagged as a time-out (MAP_POINT[14]), and
+the sequencer, which leaves its map state on the map's done, returns to the rest state it left.
+Before, error_map waited for the host's acknowledgement without a bound, and the sequencer with it.
+tb_top's `map_point_timeout` (a host that never acknowledges the first point) ends done and
+flagged 16,387 cycles after the map's start, the sequencer back at its trained rest; on the logic
+of commit df6edee the same case had not ended within its bound of 16,448 cycles (the map held its first point).
 
 ## Read centring (`read_centre`)
 
