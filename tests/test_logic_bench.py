@@ -183,6 +183,31 @@ def test_worst_case_settle_figures_are_the_rtl_parameters():
     assert param("sequencer.sv", "SettleStepCodes") == 4
 
 
+def test_missing_verilator_fails(tmp_path, monkeypatch):
+    """The logic bench's Verilator runs fail, never pass, without Verilator on PATH."""
+    real = shutil.which
+    monkeypatch.setattr(sim.shutil, "which",
+                        lambda name, *a, **k: None if name == "verilator" else real(name, *a, **k))
+    with pytest.raises(sim.SimError, match="verilator not on PATH"):
+        sim.run("dq_logic_top", sim.RTL_FILES, "tb_top", tmp_path, {}, simulator="verilator")
+
+
+def test_verilator_run_without_its_build_fails(tmp_path):
+    """A run of a Verilator build that this process never made fails (no silent rebuild)."""
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not on PATH")
+    with pytest.raises(sim.SimError, match="build it first"):
+        sim.run("dq_logic_top", sim.RTL_FILES, "tb_top", tmp_path, {}, simulator="verilator",
+                build_dir=tmp_path / "none", build=False)
+
+
+def test_verilator_plusargs():
+    assert sim.verilator_plusargs(3) == ["+verilator+seed+3", "+verilator+rand+reset+2"]
+    assert "--x-initial" in sim.VERILATOR_BUILD_ARGS
+    assert sim.VERILATOR_BUILD_ARGS[sim.VERILATOR_BUILD_ARGS.index("--x-initial") + 1] == "unique"
+    assert run.VERILATOR_SEEDS == (1, 2, 3, 4)
+
+
 @pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")
 def test_missing_rtl_source_fails(tmp_path):
     with pytest.raises(sim.SimError, match="missing"):

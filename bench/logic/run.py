@@ -31,6 +31,11 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
   block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
                serialiser and deserialiser at 8 and 16 bits, word alignment, read centring around
                made-up passing regions against a reference of its refinement
+  verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once with
+               --x-initial unique and run with every variable initialised from seed 1, 2, 3 and 4:
+               trained, and the trained codes (pu, pd, tpu, vref, delay, alignment) equal to
+               Icarus's lane case's; a difference is a failed case. A missing Verilator, a build
+               that fails or a run that ends without its results makes the command exit 1.
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
 Figures, each parsed from the simulations' own results (cocotb's results files and the JSON
 results that the tests write):
@@ -64,6 +69,8 @@ TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs",
              "registers", "quasi_static", "map_align_wrap", "map_point_timeout", "wake",
              "wake_moved", "wake_zq_drift", "codes_idle"]
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
+VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator, one build, these seeds
+TRAINED_KEYS = ("pu", "pd", "tpu", "vref", "delay", "align_bits")
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:
@@ -148,6 +155,16 @@ def main(argv=None) -> int:
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
                      {"Width": width} if width else {}, f"block_{mod}"))
     runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre", work / "centre_whole_eye", {"out": str(work / "centre_whole_eye" / "result.json")}, {}, ["centre_cuts", "centre_local", "centre_restart", "cpui_known_answer"]))
+    # The lane case's training in Verilator with every variable initialised from a seed (one
+    # build, VERILATOR_SEEDS): its trained codes must equal Icarus's lane case's.
+    vl_seeds = {}
+    for seed in VERILATOR_SEEDS:
+        name = f"verilator_seed{seed}"
+        w = work / name
+        vl_seeds[name] = seed
+        runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
+                     top_case(name, zq_spec, lane_spec, w, {"trained": True},
+                              r_zq_drift=r_low), {"Width": WIDTH}, "train"))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"
@@ -163,13 +180,32 @@ def main(argv=None) -> int:
             return 1
         runs = [r for r in runs if r[0] in keep]
     failures = cases = flagged = unknowns = 0
+    vl_build, vl_built = work / "verilator_build", False
     try:
         for name, top, srcs, tmod, w, case, params, testcase in runs:
-            r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase)
+            if name in vl_seeds:
+                r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase,
+                            simulator="verilator", build_dir=vl_build, build=not vl_built,
+                            plusargs=sim.verilator_plusargs(vl_seeds[name]))
+                vl_built = True
+            else:
+                r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase)
             cases += r.tests
             failures += r.failed
             bad = [n for n, ok in r.cases if not ok]
-            if tmod in ("tb_blocks", "tb_centre"):
+            if name in vl_seeds:
+                res = read_json(w / "result.json")
+                ref = read_json(work / "lane" / "result.json")
+                diff = [k for k in TRAINED_KEYS if res[k] != ref[k]]
+                if diff and not bad:
+                    failures += 1
+                    bad.append("codes differ from Icarus's")
+                line = (f"Verilator, --x-initial unique, seed {vl_seeds[name]}: trained "
+                        f"{res['trained']}, " + ", ".join(f"{k} {res[k]}" for k in TRAINED_KEYS)
+                        + f", {res.get('train_bursts', 0)} bursts; Icarus's lane case: "
+                        + ", ".join(f"{k} {ref[k]}" for k in TRAINED_KEYS)
+                        + ("; the same" if not diff else f"; DIFFERENT in {', '.join(diff)}"))
+            elif tmod in ("tb_blocks", "tb_centre"):
                 line = "known-answer test of the block"
             elif tmod == "tb_zq":
                 res = read_json(w / "result.json")

@@ -39,6 +39,29 @@ def _iverilog_check() -> None:
         raise SimError("iverilog/vvp not on PATH: the logic's simulations cannot run")
 
 
+def _verilator_check() -> None:
+    if shutil.which("verilator") is None:
+        raise SimError("verilator not on PATH: the logic's Verilator runs cannot run")
+
+
+# Verilator: every variable starts at a value drawn from the run's seed (--x-initial unique at
+# the build, +verilator+rand+reset+2 and +verilator+seed+N at the run), so a flop read before it
+# is written shows up as a seed-dependent result, where Icarus's x resolves optimistically under
+# `if`. Warnings (two WIDTHTRUNC of the deserialiser at 8-bit width) stay in build.log and do not
+# stop the build. The model is compiled without optimisation and one job at a time: the runs'
+# time goes to the Python bench, not to the model.
+VERILATOR_BUILD_ARGS = ["--x-initial", "unique", "-Wno-fatal"]
+VERILATOR_MAKEFLAGS = "OPT_FAST=-O0 OPT_GLOBAL=-O0"
+
+
+_BUILT: dict = {}    # (simulator, build folder, top) -> the runner that built it
+
+
+def verilator_plusargs(seed: int) -> list[str]:
+    """The run-time arguments of a Verilator run with its variables initialised from `seed`."""
+    return [f"+verilator+seed+{int(seed)}", "+verilator+rand+reset+2"]
+
+
 def parse_results(xml: Path) -> tuple[int, int, list]:
     """Tests, failures and (name, passed) from a cocotb results file; a missing or garbled file raises."""
     if not xml.is_file():
@@ -57,28 +80,61 @@ def parse_results(xml: Path) -> tuple[int, int, list]:
 
 
 def run(top: str, sources: list[str], test_module: str, work: Path, case: dict,
-        parameters: dict | None = None, testcase: str | None = None) -> SimResult:
+        parameters: dict | None = None, testcase: str | None = None,
+        simulator: str = "icarus", build_dir: Path | None = None, build: bool = True,
+        plusargs: list[str] | None = None) -> SimResult:
     """Build `top` from ip/rtl `sources` (file names) and run cocotb `test_module` (in bench.logic)
-    with `case` passed as a JSON file (env LOGIC_CASE). Returns the parsed results."""
+    with `case` passed as a JSON file (env LOGIC_CASE). Returns the parsed results. simulator:
+    "icarus" or "verilator" (VERILATOR_BUILD_ARGS); build_dir (default work/build) may be shared
+    by runs of one build: build=False runs the model built there before (a missing one fails).
+    plusargs go to the simulation (verilator_plusargs for a seed)."""
+    import cocotb_tools.runner as cocotb_runner
     from cocotb_tools.runner import get_runner
-    _iverilog_check()
+    if simulator == "icarus":
+        _iverilog_check()
+    elif simulator == "verilator":
+        _verilator_check()
+        cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
+    else:
+        raise SimError(f"unknown simulator {simulator!r}")
     work = Path(work).resolve()
-    build_dir = work / "build"
+    work.mkdir(parents=True, exist_ok=True)
+    build_dir = Path(build_dir).resolve() if build_dir is not None else work / "build"
     build_dir.mkdir(parents=True, exist_ok=True)
     case_file = work / "case.json"
     case_file.write_text(json.dumps(case))
-    runner = get_runner("icarus")
+    runner = get_runner(simulator)
     srcs = [RTL / s for s in sources]
     for s in srcs:
         if not s.is_file():
             raise SimError(f"RTL source {s} is missing")
     log_build = work / "build.log"
-    try:
-        runner.build(sources=srcs, hdl_toplevel=top, build_dir=build_dir, always=True,
-                     parameters=parameters or {}, build_args=["-g2012"],
-                     timescale=("1ps", "1ps"), log_file=log_build)
-    except Exception as e:  # the runner raises on a compile error
-        raise SimError(f"build of {top} failed ({e}); see {log_build}") from e
+    if build:
+        args = ["-g2012"] if simulator == "icarus" else list(VERILATOR_BUILD_ARGS)
+        saved = os.environ.get("MAKEFLAGS")
+        if simulator == "verilator":
+            os.environ["MAKEFLAGS"] = VERILATOR_MAKEFLAGS
+        try:
+            runner.build(sources=srcs, hdl_toplevel=top, build_dir=build_dir, always=True,
+                         parameters=parameters or {}, build_args=args,
+                         timescale=("1ps", "1ps"), log_file=log_build)
+        except BaseException as e:  # the runner raises (or exits) on a compile error
+            if isinstance(e, KeyboardInterrupt):
+                raise
+            raise SimError(f"build of {top} failed ({e}); see {log_build}") from e
+        finally:
+            if simulator == "verilator":
+                if saved is None:
+                    os.environ.pop("MAKEFLAGS", None)
+                else:
+                    os.environ["MAKEFLAGS"] = saved
+    else:
+        # a run of an earlier build (of this process) takes the runner that built it: the runner
+        # object holds its build's settings
+        runner = _BUILT.get((simulator, str(build_dir), top))
+        if runner is None or (simulator == "verilator" and not (build_dir / top).is_file()):
+            raise SimError(f"no {simulator} build of {top} in {build_dir}: build it first")
+    _BUILT[(simulator, str(build_dir), top)] = runner
     xml = work / "results.xml"
     if xml.exists():
         xml.unlink()
@@ -91,7 +147,8 @@ def run(top: str, sources: list[str], test_module: str, work: Path, case: dict,
     try:
         runner.test(test_module=f"bench.logic.{test_module}", hdl_toplevel=top,
                     build_dir=build_dir, test_dir=work, results_xml=str(xml), extra_env=env,
-                    testcase=testcase, seed=1, log_file=log, timescale=("1ps", "1ps"))
+                    testcase=testcase, seed=1, log_file=log, timescale=("1ps", "1ps"),
+                    plusargs=list(plusargs or []))
     except SystemExit as e:    # the simulator exited with an error code
         raise SimError(f"simulation of {top} exited with code {e.code}; see {log}") from e
     except Exception as e:

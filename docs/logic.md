@@ -505,6 +505,20 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
 | block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
+| verilator_seed1 .. 4 | train (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's; a difference is a failed case |
+
+Why the Verilator runs: the reset test holds every input at 0, so no state machine leaves idle
+there, and the datapath flops without reset (read_centre's, the deserialiser's history, the word
+aligner's) are read under `if`, which Icarus resolves optimistically for an x; in Verilator every
+variable starts at a value drawn from the run's seed, so a flop read before it is written makes
+the training depend on the seed. The build takes the RTL as Icarus does, at the lane case's
+8-bit width, with warnings kept in its build.log (two WIDTHTRUNC of the deserialiser's bit
+selects at 8-bit width) and the model compiled without optimisation, one job (the runs' time
+goes to the Python bench). A missing Verilator, a build that fails or a run that ends without its
+results makes the command exit 1. On this tree (`signoff sim signoff/dataslice.toml logic
+--corner tt -j 1`): all four seeds trained at pu 33, pd 33, tpu 33, Vref 25, delay 14, alignment
+13 bits in 288 bursts, as Icarus; the build about 25 CPU s and each seed 17 to 21 s, about 1.6
+CPU minutes together.
 
 Figures it prints, parsed from the simulations' own results files: `failures` (failed tests),
 `cases` (tests run), `zq_fail_flagged` (out-of-range resistor cases that ended flagged: zq_low,
