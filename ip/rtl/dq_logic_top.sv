@@ -43,7 +43,8 @@ module dq_logic_top #(
   parameter int unsigned BitCntWidth     = 12,
   parameter int unsigned CntWidth        = 16,
   parameter int unsigned ZqSettleCycles  = 8,
-  parameter int unsigned ZqTimeoutCycles = 64,
+  parameter int unsigned ZqCmpTimeoutCycles = 64,  // zq_cal: cycles to wait for a level check's
+                                                   // and the pull-down pass's first level
   parameter int unsigned CentreStepCodes = 4,
   parameter int unsigned CentreLocalRings = 3,   // a failing warm start's local search, rings
   parameter int unsigned CentreCodesPerUiQ4 = 0, // CENTRE's reset: the strobe delay codes per UI
@@ -206,7 +207,7 @@ module dq_logic_top #(
   zq_cal #(
     .CodeWidth     (CodeWidth),
     .SettleCycles  (ZqSettleCycles),
-    .TimeoutCycles (ZqTimeoutCycles)
+    .TimeoutCycles (ZqCmpTimeoutCycles)
   ) u_zq (
     .clk_i      (clk_i),
     .rst_ni     (rst_n),

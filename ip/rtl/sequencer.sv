@@ -2,7 +2,7 @@
 // failed. It also runs the read bursts of training (its burst engine).
 //
 // Steps (fail_step_o when one fails; timeout_o = 1 when it failed by its time-out):
-//   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqTimeoutCycles and without
+//   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqStepTimeoutCycles and without
 //                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o); on
 //                 a failure the driver's codes return to 0. A warm start runs zq_cal's tracking
 //                 calibration from the trained codes instead of its full sweep.
@@ -64,7 +64,9 @@ module sequencer #(
   parameter int unsigned CodeWidth           = 6,
   parameter int unsigned BitCntWidth         = 12,
   parameter int unsigned CntWidth            = 16,
-  parameter int unsigned ZqTimeoutCycles     = 16384,
+  parameter int unsigned ZqStepTimeoutCycles = 16384,  // the ZQ step's bound (zq_cal's own wait
+                                                       // for a level is dq_logic_top's
+                                                       // ZqCmpTimeoutCycles)
   parameter int unsigned BurstSettleCycles   = 9,   // Vref step <= SettleStepCodes (above)
   parameter int unsigned BurstSettleLongCycles = 19, // a larger Vref step, or the first burst
   parameter int unsigned SettleStepCodes     = 4,
@@ -461,7 +463,7 @@ module sequencer #(
             try_d   = '0;
             tmo_d   = '0;
           end
-        end else if (tmo_q >= TmoWidth'(ZqTimeoutCycles)) begin
+        end else if (tmo_q >= TmoWidth'(ZqStepTimeoutCycles)) begin
           state_d = StFail;
           fstep_d = StepZq;
           ftmo_d  = 1'b1;

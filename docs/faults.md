@@ -10,20 +10,23 @@ figure does not count as a catch. No fault is a switch in the product.
 | fault | slip | caught by | figures with the patch |
 |---|---|---|---|
 | `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | on the stand-in models at commit 072a505: failures = 2, reset_unknowns = 32 (`docs/logic.md`) |
-| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | **not caught in the last whole run** (the clean-clone run of commit ea71869): at ss the model bench stopped (exit 1) in its worst case's DC sweep of the strobe delay line's held stages at the trained delay code 40, before it printed model_eye_height (`signoff/pending`); before the worst case was in the model bench (model bench runs on a patched copy of commit aac53d0): model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV |
+| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | caught in the last whole run (the clean-clone run of commit 32ed6cb, `bash .ci/run`, SIGNOFF PASS: 4 of 4 planted faults passed; its rerun of the model bench cost 18.9 / 18.6 / 17.3 CPU minutes at tt / ss / ff, README's cost table); the patched eye height of that run is not recorded in the project's pages. Not caught in the clean-clone run of commit ea71869 (the model bench stopped in its worst case's DC sweep at ss; below). Before the worst case was in the model bench (patched copy of commit aac53d0): model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV |
 | `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss); tt unchanged, 40.09 ohm |
 | `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | the flow's final timing applies derate_pct = 0.5 (limit at least 5): the flow bench on a patched copy of the tree of commit e70df0a (`docs/flow.md`); in the clean-clone run of commit ea71869 it was not among the failed items (README, Results), so it was caught there |
 
 ## circuit_preamp_half_load
 
-**Last whole run: not caught.** In the clean-clone sign-off run of commit ea71869 (`bash .ci/run`,
-empty HOME) the patched copy trained the ss corner to delay code 40 (41 unpatched); there the
-model bench's worst case (`meas/noise.py`) sweeps the strobe delay line's held stages at DC to find
+**Last whole run: caught.** In the clean-clone sign-off run of commit 32ed6cb (`bash .ci/run`,
+empty HOME, 8 cores; SIGNOFF PASS, 4 of 4 planted faults passed) the patched copy's model bench
+missed row model_eye_height at ss, the row this fault names; that run's pages do not record the
+patched figure itself. Before it, in the clean-clone sign-off run of commit ea71869, the fault was
+not caught: the patched copy trained the ss corner to delay code 40 (41 unpatched); there the
+model bench's worst case (`meas/noise.py`) swept the strobe delay line's held stages at DC to find
 their trip points, found none in its swept range (all five of its measures failed), and the bench
 stopped with exit 1 before it printed model_eye_height, so the row did not turn from met to failed
-by a figure: a crash is no catch. The fault stands in `signoff/pending` until the sweep is mended
-and a whole run catches it (`docs/failures.md`, worst case in the model bench). The figures below
-are from before the worst case was added to the model bench.
+by a figure: a crash is no catch. The sweep was mended after that run (`docs/failures.md`, the
+model bench's worst case at every delay code). The figures below are from before the worst case
+was added to the model bench.
 
 With loads of half the value, the preamp's static transfer (the model bench's DC sweep at tt, the
 slope at pad = vref = 0.5 V) has a gain of 1.31 against 2.53 in

@@ -15,9 +15,9 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `word_align` | read training's alignment on a burst's words, one a cycle of the controller clock: finds the first 16 bits of the training burst's PRBS7 and gives the stream index of its first bit; frozen once found | Width (16), BitCntWidth (12), PatBits (16), Seed (7'h7F) |
 | `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below), each axis's edges found in coarse steps and bisection; a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
-| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqStepTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
-| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqTimeoutCycles, CentreStepCodes, PrbsBits (127) |
+| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127) |
 
 Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
 `clk_tx_i` (2 GHz; its reset is released through two flops after tx_en rises, so a write burst
@@ -119,7 +119,7 @@ the flagged failure when R_zq is out of range low or high (`zq_track_low`, `zq_t
 
 | step | what | ends | time-out / bound |
 |---|---|---|---|
-| 1 ZQ | `zq_cal` runs: the full sweep, or on a warm start the tracking calibration from the trained codes | its done without fail; codes become the driver's (tpu = pu); a failure sets them to 0 | 16,384 cycles (ZqTimeoutCycles) |
+| 1 ZQ | `zq_cal` runs: the full sweep, or on a warm start the tracking calibration from the trained codes | its done without fail; codes become the driver's (tpu = pu); a failure sets them to 0 | 16,384 cycles (ZqStepTimeoutCycles; zq_cal's own wait for each level, 64 cycles, is the top's ZqCmpTimeoutCycles, before one name stood for both) |
 | 2 read alignment | bursts around (vref_init, delay_init) from the INIT register (32, 32), centre outwards in steps of 4 codes (offsets 0, -4, +4, -8, ... modulo 64; delay inner): the centring's grid resolution | `word_align` finds the burst's start | 256 bursts (AlignTries); each burst 256 cycles |
 | 3 read centring | `read_centre` maps and centres, the checker at step 2's alignment | done without fail | 262,144 cycles; each burst 256 cycles |
 | 4 re-alignment | a burst at the centre | found: the trained alignment | one burst, 256 cycles |
