@@ -105,7 +105,8 @@ module dq_logic_top #(
   logic                   zq_start, zq_busy, zq_done, zq_fail, zq_track;
   logic [CodeWidth-1:0]   zq_pu_from, zq_pd_from;
   logic [2:0]             zq_why;
-  logic                   rc_start, rc_abort, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done, rc_fail;
+  logic                   rc_start, rc_abort, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done,
+                          rc_fail;
   logic [CodeWidth-1:0]   rc_vref, rc_delay, rc_vref_c, rc_delay_c;
   logic [1:0]             rc_align;
   logic [7:0]             rc_cpui;

@@ -2,10 +2,10 @@
 // failed. It also runs the read bursts of training (its burst engine).
 //
 // Steps (fail_step_o when one fails; timeout_o = 1 when it failed by its time-out):
-//   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqStepTimeoutCycles and without
-//                 its failure flag. The codes it found become the driver's (trained_pu_o/pd_o); on
-//                 a failure the driver's codes return to 0. A warm start runs zq_cal's tracking
-//                 calibration from the trained codes instead of its full sweep.
+//   1 ZQ          zq_cal runs (pull-up, then pull-down); must end within ZqStepTimeoutCycles and
+//                 without its failure flag. The codes it found become the driver's (trained_pu_o/
+//                 pd_o); on a failure the driver's codes return to 0. A warm start runs zq_cal's
+//                 tracking calibration from the trained codes instead of its full sweep.
 //   2 alignment   read bursts at a grid of points around the initial codes (vref_init_i,
 //                 delay_init_i; for a warm start, the codes trained before), centre outwards in
 //                 steps of AlignStepCodes (offsets 0, -s, +s, -2s, +2s, ... modulo the code range;

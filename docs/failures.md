@@ -958,3 +958,20 @@ folders were not kept. Every figure is the schematic's.
   measured edge, still 437.5 ps after the window before began; out's other codes move by at most
   0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
   against 314 s at ss).
+
+## Logic design review: resets, restarts, registered outputs, Verilator (ip/rtl, bench/logic)
+- **The reset test read unknowns on the synchronous reset.** With the controller domain's flops on
+  a synchronous reset behind its synchroniser, the reset test of dq_logic_top counted 48 unknown
+  output bits (the codes, reg_rdata_o, rx_en_o): it sampled at the first falling edge after the
+  clock's first rising edge, which comes at time 0 with rst_ni and the flops still unknown, before
+  any edge with the reset low. Fix: the test samples from the second rising edge of clk_i with
+  rst_ni low (a synchronous reset acts at an edge); the planted fault logic_unreset_word still gives
+  reset_unknowns = 32 (`python -m bench.logic.run --require-models`, a copy with the patch).
+- **The point time-out case first saw the last map's flag.** map_point_timeout read MAP_POINT at
+  once after its map start and found the done flag of the map before it (map_align_wrap's), so it
+  ended at once, 1 cycle, unflagged by its own point. Fix: it waits 4 cycles for the old flag to
+  clear, as map_align_wrap does.
+- **A second Verilator run without its build failed to start.** cocotb's runner keeps its build's
+  settings in the runner object, so a fresh runner's test() of an earlier build stopped ("no
+  attribute '_vhdl_sources'"). Fix: bench.logic.sim keeps the runner that built each model and
+  runs the later seeds on it; a run with no such build fails (SimError), never rebuilds silently.

@@ -375,7 +375,9 @@ the `train` test of `bench/logic/tb_top.py` in one Icarus simulation. The bench 
 side and the DRAM through the models only: the comparator's level from `zq.cmp(...)`, and each read
 burst's stream from `lane.read_stream(vref, delay, sent)`, handed over four bits a clk2 cycle, with
 clk2 stopping after the stream's last whole nibble as the strobe does. Every bit of every burst goes
-through the RTL: there is no shortcut for the centring sweep. The codes, the alignment and the flags
+through the RTL: there is no shortcut for the centring sweep. The `train` test also fails when a
+read code changed with the strobe running or the delay code less than 325 ps before the strobe's
+first edge (tb_top's DELAY_SETTLE_PS), so every training of the model and lane benches checks it. The codes, the alignment and the flags
 are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
@@ -490,19 +492,20 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-31 Icarus simulations (32 with logic-ctl's centre_whole_eye) at 8-bit width (the top) and at the blocks' own widths, around the ZQ and lane
+33 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, and 4 Verilator runs of one build of the top, around the ZQ and lane
 models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, map_align_wrap, wake, wake_moved, wake_zq_drift | trained; ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, map_align_wrap, map_point_timeout, wake, wake_moved, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
 | centre_retry | centre_retry | clk2 stops after three bursts of the centring step: a flagged centring time-out (step 3); with the strobe back, a new start trains again from the beginning (its bursts up to the death the same as the first attempt's) and ends trained with no model errors at its centre |
 | zq_track, zq_track_drift | zq_case, zq_comparator_memory, zq_cmp_registered (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it; in every zq_* case, the comparator's output registered once (zq_cmp_registered: the state machine moves at the second rising edge after cmp_i changes) and cmp_en_o high exactly while busy |
 | zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
+| centre_whole_eye | centre_cuts, centre_local, centre_restart, cpui_known_answer (`tb_centre`, read_centre alone) | the whole-eye centring, the local search and the codes per UI against hand-worked answers (read centring, step 4); a search abandoned by the sequencer restarts on a start, and an abort leaves it idle (centre_restart) |
 | block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 | verilator_seed1 .. 4 | train (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's; a difference is a failed case |
