@@ -420,7 +420,16 @@ asynchronous resets (their clocks run only during bursts). Yosys's generic synth
 Width 16 as the flow reads it (`read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs
 --ignore-assertions --top dq_logic_top ip/rtl/*.sv -G Width=16; synth -top dq_logic_top -flatten;
 stat`): asynchronous-reset flops 589 at commit df6edee, 208 after (the clk2 and clk_tx_i domains'
-and the two synchroniser flops), 5,945 and 5,949 cells. The reset test
+and the two synchroniser flops), 5,945 and 5,949 cells. The flow's own synthesis alone (`make -C
+$FLOW_HOME -f $FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY
+WORK_HOME=COPY/work NUM_CORES=1 synth`, COPY a copy of ip/rtl and flow; the cells of 1_2_yosys.v
+counted by type), after the review's later changes too (output registers, hold registers, the
+map's point bound): commit df6edee 6,862 cells, 589 DFFASRHQNx1 and 265 DFFHQx4; this branch
+7,388 cells, 209 DFFASRHQNx1 and 716 DFFHQx4. The 380 asynchronous-reset flops fewer take 380 tie
+cells fewer in the layout (a tie cell each for its set input), but the synchronous reset costs a
+gate in front of each flop's input: AND2x2 and AND3x1 +463 between the two netlists, so the cell
+count rises by 526 before the ties (the layout's own figures are the flow's, docs/flow.md; no
+layout of this branch was run here). The reset test
 (`bench/logic/tb_reset.py`) samples from the second rising edge of clk_i with rst_ni low, since a
 synchronous reset acts at an edge; the logic bench gave the same figures as before the change
 (failures 0, cases 48, zq_fail_flagged 5, reset_unknowns 0, the lane case trained at pu 33, pd 33,
@@ -579,6 +588,33 @@ tt at commit 3dd0613): failures = 0, cases = 32, zq_fail_flagged = 2, reset_unkn
 pu 33, pd 34, Vref 25, delay 14, alignment 13 bits in 341 bursts (24.47 us simulated, 8-bit width),
 the model's passing runs Vref 1..49 and delay 0..29 at the centre, 16 loop-back words and 144
 serialised bits with no error, the warm start 6.55 us in 83 bursts.
+
+### The design review's runs (the logic bench and the model bench, before and after)
+
+The logic bench, back to back on a loaded machine (`signoff sim signoff/dataslice.toml logic
+--corner tt -j 1`): commit df6edee failures = 0, cases = 48, zq_fail_flagged = 5,
+reset_unknowns = 0, 32 simulations, cpu_s_point 107.5; commit a1e3216 (this page's logic)
+failures = 0, cases = 61, zq_fail_flagged = 5, reset_unknowns = 0, 37 simulations, cpu_s_point
+220.4, of which the four Verilator seeds take 77 s of simulation and their one build about 25 s.
+The planted fault `logic_unreset_word`, applied to a copy of the tree of commit a1e3216 and run
+the same way: failures = 2, reset_unknowns = 32, row logic_reset missed (the Verilator seeds
+trained as Icarus on it).
+
+The model bench at each corner (`signoff sim signoff/dataslice.toml model --corner C -j 1`, model
+figures; commit df6edee and commit a1e3216 each from a copy of its tree): the trained codes are
+the same at every corner, and so is every figure of the model's eyes, the map and the statistical
+eye; the simulated times grow by one cycle of the 500 MHz clock a burst (the code register on the
+way to the slice, which the settle count includes):
+
+| corner | pu, pd, tpu | Vref, delay | alignment | bursts | training, us simulated | wake_us | wake_drift_us | cpu_s_point |
+|---|---|---|---|---|---|---|---|---|
+| tt | 33, 33, 33 (both) | 24, 52 (both) | 12 bits (both) | 293 (both) | 28.98 -> 29.57 | 3.100 -> 3.170 | 3.182 -> 3.254 | 685.9 -> 598.4 |
+| ss | 42, 41, 42 (both) | 24, 35 (both) | 12 bits (both) | 286 (both) | 28.13 -> 28.70 | 3.018 -> 3.086 | 2.936 -> 3.002 | 556.0 -> 638.8 |
+| ff | 26, 26, 26 (both) | 24, 11 (both) | 13 bits (both) | 293 (both) | 29.45 -> 30.03 | 3.182 -> 3.254 | 3.346 -> 3.422 | 640.5 -> 644.5 |
+
+(The delay codes are those of the clean-clone run of commit 32ed6cb, 52 / 35 / 11; the wake row's
+worst, ff, moves from 3.182 to 3.254 us against its limit of at most 5; CPU seconds move with the
+machine's load, every run here under a load of about 7 on 8 cores.)
 
 ## Commands
 
