@@ -424,7 +424,7 @@ and the two synchroniser flops), 5,945 and 5,949 cells. The flow's own synthesis
 $FLOW_HOME -f $FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY
 WORK_HOME=COPY/work NUM_CORES=1 synth`, COPY a copy of ip/rtl and flow; the cells of 1_2_yosys.v
 counted by type), after the review's later changes too (output registers, hold registers, the
-map's point bound): commit df6edee 6,862 cells, 589 DFFASRHQNx1 and 265 DFFHQx4; this branch
+map's point bound): commit df6edee 6,862 cells, 589 DFFASRHQNx1 and 265 DFFHQx4; commit 20d7e58
 7,388 cells, 209 DFFASRHQNx1 and 716 DFFHQx4. The 380 asynchronous-reset flops fewer take 380 tie
 cells fewer in the layout (a tie cell each for its set input), but the synchronous reset costs a
 gate in front of each flop's input: AND2x2 and AND3x1 +463 between the two netlists, so the cell
@@ -593,10 +593,10 @@ serialised bits with no error, the warm start 6.55 us in 83 bursts.
 
 The logic bench, back to back on a loaded machine (`signoff sim signoff/dataslice.toml logic
 --corner tt -j 1`): commit df6edee failures = 0, cases = 48, zq_fail_flagged = 5,
-reset_unknowns = 0, 32 simulations, cpu_s_point 107.5; commit a1e3216 (this page's logic)
-failures = 0, cases = 61, zq_fail_flagged = 5, reset_unknowns = 0, 37 simulations, cpu_s_point
+reset_unknowns = 0, 32 simulations, cpu_s_point 107.5; commit 20d7e58 (the logic of commit
+a1e3216 with two declarations' line breaks moved) failures = 0, cases = 61, zq_fail_flagged = 5, reset_unknowns = 0, 37 simulations, cpu_s_point
 220.4, of which the four Verilator seeds take 77 s of simulation and their one build about 25 s.
-The planted fault `logic_unreset_word`, applied to a copy of the tree of commit a1e3216 and run
+The planted fault `logic_unreset_word`, applied to a copy of the tree of commit 20d7e58 and run
 the same way: failures = 2, reset_unknowns = 32, row logic_reset missed (the Verilator seeds
 trained as Icarus on it).
 
