@@ -434,8 +434,8 @@ layout of this branch was run here). The reset test
 synchronous reset acts at an edge; the logic bench gave the same figures as before the change
 (failures 0, cases 48, zq_fail_flagged 5, reset_unknowns 0, the lane case trained at pu 33, pd 33,
 Vref 25, delay 14, alignment 13 bits in 288 bursts), and the planted fault `logic_unreset_word`
-still gives reset_unknowns = 32 (`python -m bench.logic.run --require-models`, on the tree of the
-commit that made the change and on a copy of it with the patch).
+still gives reset_unknowns = 32 (`python -m bench.logic.run --require-models`, on the tree of
+commit b1c75d3, which made the change, and on a copy of it with the patch).
 
 Every control register, every register that feeds a module's output and the deserialiser's word
 register keep a reset (asynchronous in the clk2 and clk_tx_i domains, where the kit's only such
