@@ -42,12 +42,21 @@ README_ROWS = ["prbs_tt", "prbs_all", "prbs_all_wire2x", "prbs_write_bits", "prb
                "timing_margin", "noise_assumed", "jitter_assumed", "pda_height", "pda_width",
                "wake", "map_vref_margin", "map_delay_margin",
                "flow_setup_ss", "flow_hold_ss", "flow_setup_ff", "flow_hold_ff",
-               "flow_violations", "flow_derate"]
+               "flow_violations", "flow_derate",
+               # the specification's part two (its later work)
+               "read_margin", "read_margin_wire2x", "model_centre", "model_centre_wire2x",
+               "term_crowbar", "term_crowbar_wire2x", "slew_write_errors", "slew_write_bits",
+               "slew_monotonic", "slew_range", "slew_impedance", "slew_ssn", "lane_overstress",
+               "ddr3_prbs", "ddr3_write_bits", "ddr3_read_bits", "ddr3_rate", "ddr3_trained",
+               "ddr3_drive_pu", "ddr3_drive_pd", "ddr3_ctt", "ddr3_vtt", "ddr3_vref_low",
+               "ddr3_vref_high", "ddr3_eye_height", "ddr3_eye_width", "ddr3_energy", "ddr3_latency",
+               "ddr3_model_height", "ddr3_model_width", "ddr3_overstress"]
 
 # Where each bench's figures come from (every figure says so).
 SOURCE = {"lane": "schematic, transistors (model_* rows: the model against them)", "channel": "bench model (RLGC)", "delay": "schematic, transistors",
           "term": "schematic, transistors", "zq": "codes on the model, impedance on transistors", "offset": "schematic, mismatch",
           "model": "model", "logic": "logic around the model",
+          "slew": "schematic, transistors", "ddr3": "schematic, transistors",
           "flow": "the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty)"}
 
 
