@@ -7,7 +7,7 @@ expect ('good', 'range' or 'timeout'), out (result file), and for a tracking cal
 start) track = True with r_zq_before (ohm, None: the model's own): first a full calibration at
 r_zq_before, which must succeed, then the tracking calibration (track_i = 1) from its codes at r_zq.
 
-Three tests run on every case (the third, zq_cmp_registered, drives cmp_i itself):
+Four tests run on every case (the third, zq_cmp_registered, drives cmp_i itself):
   zq_case: self-checking against the model's clean comparator:
     good:    no failure; the pull-up code equal to the model's best (|R_pu - R_zq| least) and the
              pull-down code equal to the model's best against the calibrated pull-up's resistance
@@ -37,6 +37,13 @@ Three tests run on every case (the third, zq_cmp_registered, drives cmp_i itself
     state machine leaves the check at the second rising edge after it (cmp_i's flop, then the
     state register); cmp_en_o high in exactly the cycles that busy_o is (every calibration of
     the other tests checks that too, at every cycle).
+  zq_restart: a start and an abort in the middle of a calibration (the case's resistor, the
+    model's clean comparator, a full calibration): a calibration alone first; then a start, and
+    halfway through its cycles a second start: from the second start the calibration must equal
+    the one alone (codes, flag, fail_why, cycles and the walk of codes); then a start and, halfway,
+    an abort_i pulse: at the falling edge after the rising edge that takes it busy_o, done_o,
+    cmp_en_o, sel_pd_o and both codes 0, and 40 cycles later still; a start then gives the
+    calibration alone again.
 """
 from __future__ import annotations
 
@@ -212,6 +219,7 @@ async def zq_case(dut):
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     dut.rst_ni.value = 0
     dut.start_i.value = 0
+    dut.abort_i.value = 0
     dut.track_i.value = 0
     dut.pu_from_i.value = 0
     dut.pd_from_i.value = 0
@@ -281,6 +289,7 @@ async def zq_comparator_memory(dut):
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     dut.rst_ni.value = 0
     dut.start_i.value = 0
+    dut.abort_i.value = 0
     dut.track_i.value = 0
     dut.pu_from_i.value = 0
     dut.pd_from_i.value = 0
@@ -346,7 +355,7 @@ async def zq_cmp_registered(dut):
     exactly the cycles that busy_o is."""
     Clock(dut.clk_i, CLK_PS, unit="ps").start()
     dut.rst_ni.value = 0
-    for k in ("start_i", "track_i", "pu_from_i", "pd_from_i"):
+    for k in ("start_i", "abort_i", "track_i", "pu_from_i", "pd_from_i"):
         getattr(dut, k).value = 0
     dut.cmp_i.value = 1
     await ClockCycles(dut.clk_i, 3)
@@ -371,3 +380,65 @@ async def zq_cmp_registered(dut):
             break
     assert edges == 2, (f"sel_pd_o rose {edges} rising edge(s) after cmp_i fell (2 expected: "
                         "the comparator's flop, then the state register)")
+
+
+async def run_cycles(dut, model, n: int) -> None:
+    """A start, then n cycles of the calibration with the model's comparator served (no wait for
+    its end)."""
+    cmp = ModelComparator(model)
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.start_i.value = 0
+    for _ in range(n):
+        await FallingEdge(dut.clk_i)
+        if int(dut.cmp_en_o.value):
+            dut.cmp_i.value = cmp(int(dut.sel_pd_o.value), int(dut.pu_code_o.value),
+                                  int(dut.pd_code_o.value))
+
+
+@cocotb.test()
+async def zq_restart(dut):
+    case = read_case()
+    model = load_zq(case["zq"])
+    if case.get("r_zq") is not None:
+        model.r_zq = float(case["r_zq"])
+    Clock(dut.clk_i, CLK_PS, unit="ps").start()
+    dut.rst_ni.value = 0
+    for k in ("start_i", "abort_i", "track_i", "pu_from_i", "pd_from_i", "cmp_i"):
+        getattr(dut, k).value = 0
+    await ClockCycles(dut.clk_i, 3)
+    dut.rst_ni.value = 1
+    await ClockCycles(dut.clk_i, 2)
+    keys = ("pu", "pd", "fail", "why", "cycles", "walk")
+    alone = await calibrate(dut, model)
+    half = max(2, alone["cycles"] // 2)
+    await run_cycles(dut, model, half)
+    assert int(dut.busy_o.value) == 1, f"not busy {half} cycles into a calibration"
+    again = await calibrate(dut, model)
+    diff = [k for k in keys if again[k] != alone[k]]
+    res = {"alone": {k: alone[k] for k in keys[:5]}, "restart_after": half,
+           "restarted": {k: again[k] for k in keys[:5]}, "restart_differs_in": diff}
+    out = Path(case["out"]).with_name("restart_result.json")
+    out.write_text(json.dumps(res))
+    assert not diff, (f"a start {half} cycles into a calibration: from it {res['restarted']}, "
+                      f"alone {res['alone']} (differs in {diff})")
+    await run_cycles(dut, model, half)
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 0
+    outs = ("busy_o", "done_o", "cmp_en_o", "sel_pd_o", "pu_code_o", "pd_code_o")
+    seen = []
+    for n in (0, 40):                        # the edge that took abort_i, and 40 later
+        if n:
+            await ClockCycles(dut.clk_i, n, rising=False)
+        seen.append({k: int(getattr(dut, k).value) for k in outs})
+    res["after_abort"] = seen
+    out.write_text(json.dumps(res))
+    assert all(v == 0 for s in seen for v in s.values()), f"after abort_i: {seen}"
+    after = await calibrate(dut, model)
+    diff = [k for k in keys if after[k] != alone[k]]
+    res["after_abort_start_differs_in"] = diff
+    out.write_text(json.dumps(res))
+    assert not diff, f"a start after the abort differs from the calibration alone in {diff}"

@@ -213,6 +213,7 @@ module dq_logic_top #(
     .clk_i      (clk_i),
     .rst_ni     (rst_n),
     .start_i    (zq_start),
+    .abort_i    (1'b0),
     .track_i    (zq_track),
     .pu_from_i  (zq_pu_from),
     .pd_from_i  (zq_pd_from),

@@ -53,6 +53,11 @@
 // End: done_o = 1 (held until the next start_i). On success pu_code_o / pd_code_o hold the codes.
 // On a failure fail_o = 1, fail_why_o says why, and both code outputs return to 0 (every leg off), so
 // that no code at an end of the range is ever presented as a result.
+// Restart: start_i begins a new calibration from any state (one in progress is dropped: the codes
+// and sel_pd start again from the level check's, all-off); abort_i (the sequencer left its ZQ
+// step, by its time-out or a new start or map) drops a calibration in progress and waits in idle
+// with every leg off, sel_pd = 0 and cmp_en_o low; done and failed calibrations keep their result.
+// Every wait is bounded: a level by TimeoutCycles, a search by the code range.
 //
 // cmp_i is taken as synchronous to clk_i: the comparator is clocked by clk_i gated with cmp_en_o,
 // a flop (the busy decode of the next state, so high in the same cycles as the state machine is
@@ -73,6 +78,8 @@ module zq_cal #(
   input  logic                 clk_i,
   input  logic                 rst_ni,
   input  logic                 start_i,     // pulse: run pull-up then pull-down calibration
+                                            // (from any state: one in progress is dropped)
+  input  logic                 abort_i,     // pulse: drop a calibration in progress (to idle)
   input  logic                 track_i,     // with start_i: tracking from pu_from_i, pd_from_i
   input  logic [CodeWidth-1:0] pu_from_i,   // stored codes (tracking only)
   input  logic [CodeWidth-1:0] pd_from_i,
@@ -231,19 +238,7 @@ module zq_cal #(
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
-        cnt_d = '0;
-        if (start_i) begin
-          state_d  = StChkLo;
-          sel_pd_d = 1'b0;
-          pu_d     = ZeroCode;
-          pd_d     = ZeroCode;
-          why_d    = WhyNone;
-          trk_d    = track_i;
-          // Tracking: c_up holds the pull-up pass's stored code until its first flip, pdf the
-          // pull-down pass's; code 0 is taken as 1 (the walk never visits code 0).
-          c_up_d   = !track_i ? ZeroCode : (pu_from_i == ZeroCode) ? OneCode : pu_from_i;
-          pdf_d    = (pd_from_i == ZeroCode) ? OneCode : pd_from_i;
-        end
+        cnt_d = '0;                   // start_i (below) leaves these states
       end
 
       StChkLo: begin
@@ -470,6 +465,29 @@ module zq_cal #(
       pu_d     = ZeroCode;
       pd_d     = ZeroCode;
       sel_pd_d = 1'b0;
+    end
+
+    // A start, from any state, begins a new calibration (one in progress is dropped); an abort
+    // (the sequencer left its ZQ step) drops one in progress and waits in idle with every leg
+    // off and the comparator's enable low. Done and failed calibrations keep their result.
+    if (start_i) begin
+      state_d  = StChkLo;
+      cnt_d    = '0;
+      sel_pd_d = 1'b0;
+      pu_d     = ZeroCode;
+      pd_d     = ZeroCode;
+      why_d    = WhyNone;
+      trk_d    = track_i;
+      // Tracking: c_up holds the pull-up pass's stored code until its first flip, pdf the
+      // pull-down pass's; code 0 is taken as 1 (the walk never visits code 0).
+      c_up_d   = !track_i ? ZeroCode : (pu_from_i == ZeroCode) ? OneCode : pu_from_i;
+      pdf_d    = (pd_from_i == ZeroCode) ? OneCode : pd_from_i;
+    end else if (abort_i && busy_o) begin
+      state_d  = StIdle;
+      cnt_d    = '0;
+      sel_pd_d = 1'b0;
+      pu_d     = ZeroCode;
+      pd_d     = ZeroCode;
     end
   end
 
