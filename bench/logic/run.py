@@ -30,7 +30,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                a flagged failure (fail_why 1 or 2), codes 0
   block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
                serialiser and deserialiser at 8 and 16 bits, word alignment, read centring around
-               made-up passing regions against a reference of its refinement
+               made-up passing regions against a reference of its refinement, the self-test map
+               alone with its restarts (a start while a point is under way, an abort)
   verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once with
                --x-initial unique and run with every variable initialised from seed 1, 2, 3 and 4:
                trained, and the trained codes (pu, pd, tpu, vref, delay, alignment) equal to
@@ -149,7 +150,8 @@ def main(argv=None) -> int:
                       "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
     for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("prbs7_chk", 16), ("serialiser", 8),
                        ("serialiser", 16), ("deserialiser", 8), ("deserialiser", 16),
-                       ("word_align", 8), ("word_align", 16), ("read_centre", None)):
+                       ("word_align", 8), ("word_align", 16), ("read_centre", None),
+                       ("error_map", None)):
         name = f"block_{mod}" + (f"_{width}" if width else "")
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},

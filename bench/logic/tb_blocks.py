@@ -23,6 +23,15 @@ One test a block (block_NAME); run.py builds each block as its own top and runs 
                 for the hole, the centre of a reference walk of one code a step (walk_ref); the
                 hole is stepped over, as documented; a warm start that fails and a cold start
                 (the map) on a rectangle end at its centre
+  error_map     the self-test map alone (grid step 2^3: 8 x 8 points), each burst served a few
+                cycles after its request with counts made up from its codes: the points, Vref outer
+                and delay inner at codes 8k + 4, each with its burst's counts, then done_o without
+                timeout_o; restarts: a start while a point's burst is asked for (the bench never
+                serves that burst, as the sequencer's burst engine drops it) and a start while a
+                point waits to be read, each after three points, must give the whole map alone
+                again (64 points from (4, 4)); an abort_i pulse while a burst is asked for leaves
+                busy_o, done_o, burst_req_o and point_valid_o at 0 (at once and 20 cycles later),
+                and a start then gives the whole map again
 Inputs change at falling edges of clk_i; the design takes them at rising edges.
 """
 from __future__ import annotations
@@ -345,4 +354,92 @@ async def block_read_centre(dut):
     fail, _, _, n = await centre_run(dut, lambda v, d: False, False)
     if not fail or n != 256:
         bad.append(f"no passing point: fail {fail} after {n} bursts (expected 1 after 256)")
+    assert not bad, "; ".join(bad)
+
+
+def map_counts(v: int, d: int) -> tuple[int, int]:
+    """Made-up counts of the burst at (v, d): (errors, bits), unequal at every point."""
+    return (v * 3 + d) % 17, 100 + (v + 2 * d) % 27
+
+
+async def map_serve(dut, stop=None, limit: int = 20000) -> list:
+    """Serve error_map's bursts and read its points until done_o (or until `stop(points, phase)`,
+    phase 'req' while a burst is asked for and 'valid' while a point waits, says so): the points
+    read, (vref, delay, errs, bits), and a final ('done', timeout_o) or ('stopped', phase)."""
+    points = []
+    for _ in range(limit):
+        await FallingEdge(dut.clk_i)
+        if int(dut.done_o.value):
+            return points + [("done", int(dut.timeout_o.value))]
+        if int(dut.burst_req_o.value):
+            if stop is not None and stop(points, "req"):
+                return points + [("stopped", "req")]
+            v, d = int(dut.burst_vref_o.value), int(dut.burst_delay_o.value)
+            errs, bits = map_counts(v, d)
+            await ClockCycles(dut.clk_i, 3, rising=False)
+            dut.burst_errs_i.value = errs
+            dut.burst_bits_i.value = bits
+            dut.burst_ack_i.value = 1
+            await FallingEdge(dut.clk_i)
+            dut.burst_ack_i.value = 0
+        elif int(dut.point_valid_o.value):
+            if stop is not None and stop(points, "valid"):
+                return points + [("stopped", "valid")]
+            points.append((int(dut.point_vref_o.value), int(dut.point_delay_o.value),
+                           int(dut.point_errs_o.value), int(dut.point_bits_o.value)))
+            await FallingEdge(dut.clk_i)
+            dut.point_ack_i.value = 1
+            await FallingEdge(dut.clk_i)
+            dut.point_ack_i.value = 0
+    raise AssertionError(f"error_map did not end within {limit} cycles")
+
+
+async def map_pulse(dut, name: str):
+    await FallingEdge(dut.clk_i)
+    getattr(dut, name).value = 1
+    await FallingEdge(dut.clk_i)
+    getattr(dut, name).value = 0
+
+
+@cocotb.test()
+async def block_error_map(dut):
+    Clock(dut.clk_i, CLK_PS, unit="ps").start()
+    await reset(dut, start_i=0, abort_i=0, step_log2_i=3, burst_ack_i=0, burst_tmo_i=0,
+                burst_errs_i=0, burst_bits_i=0, point_ack_i=0)
+    want = [(8 * i + 4, 8 * j + 4) + map_counts(8 * i + 4, 8 * j + 4)
+            for i in range(8) for j in range(8)]
+    want = want + [("done", 0)]
+    bad = []
+    await map_pulse(dut, "start_i")
+    alone = await map_serve(dut)
+    if alone != want:
+        bad.append(f"the map alone: {len(alone) - 1} points, {alone[-1]}; first differences "
+                   f"{[(k, a, b) for k, (a, b) in enumerate(zip(alone, want)) if a != b][:3]}")
+    for phase in ("req", "valid"):
+        await map_pulse(dut, "start_i")
+        part = await map_serve(dut, stop=lambda pts, ph: len(pts) >= 3 and ph == phase)
+        if part[-1] != ("stopped", phase):
+            bad.append(f"restart while '{phase}': the map ended before its fourth point {part}")
+            continue
+        await map_pulse(dut, "start_i")            # that burst is never served
+        again = await map_serve(dut)
+        if again != want:
+            bad.append(f"a start while '{phase}' after three points: then {len(again) - 1} "
+                       f"points from {again[0]}, ended {again[-1]} (alone: 64 from {want[0]})")
+    await map_pulse(dut, "start_i")
+    part = await map_serve(dut, stop=lambda pts, ph: len(pts) >= 2 and ph == "req")
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 1
+    await FallingEdge(dut.clk_i)
+    dut.abort_i.value = 0
+    outs = ("busy_o", "done_o", "burst_req_o", "point_valid_o")
+    seen = [{k: int(getattr(dut, k).value) for k in outs}]
+    await ClockCycles(dut.clk_i, 20, rising=False)
+    seen.append({k: int(getattr(dut, k).value) for k in outs})
+    if any(v for x in seen for v in x.values()):
+        bad.append(f"after abort_i: {seen}")
+    await map_pulse(dut, "start_i")
+    after = await map_serve(dut)
+    if after != want:
+        bad.append(f"a start after the abort: {len(after) - 1} points, ended {after[-1]}")
     assert not bad, "; ".join(bad)

@@ -341,6 +341,7 @@ module dq_logic_top #(
     .clk_i         (clk_i),
     .rst_ni        (rst_n),
     .start_i       (map_go),
+    .abort_i       (1'b0),
     .step_log2_i   (map_step),
     .burst_req_o   (map_req),
     .burst_vref_o  (map_vref),

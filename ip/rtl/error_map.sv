@@ -13,6 +13,10 @@
 // as does a burst that times out. So the map always ends, and the sequencer, which leaves its map
 // state on done_o, with it. The map uses the alignment that training found (the checker compares
 // the burst's bits from it), so it is run after training.
+// Restart: start_i begins a new map from any state (a map in progress is dropped; the parent ends
+// the burst in flight first: the sequencer's burst engine drops it without an acknowledgement),
+// and abort_i (the sequencer leaves its map for a new start) drops a map in progress and waits in
+// idle, neither busy nor done; a map that has ended keeps its result (done_o, timeout_o).
 //
 // Bench: the error_map test of bench/logic/tb_top.py (every point's counts against a reference of
 // the checker run on the same stream, bench/logic/refcheck.py).
@@ -24,7 +28,8 @@ module error_map #(
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
-  input  logic                 start_i,        // pulse
+  input  logic                 start_i,        // pulse: a new map, from any state
+  input  logic                 abort_i,        // pulse: drop a map in progress (to idle)
   input  logic [2:0]           step_log2_i,    // grid step 2^step_log2_i codes (static while busy)
   output logic                 burst_req_o,
   output logic [CodeWidth-1:0] burst_vref_o,
@@ -100,13 +105,7 @@ module error_map #(
     pt_d    = (pt_q == PtWidth'(PointTimeoutCycles)) ? pt_q : pt_q + 1'b1;
     unique case (state_q)
       StIdle, StDone: begin
-        pt_d = '0;
-        if (start_i) begin
-          state_d = StBurst;
-          iv_d    = '0;
-          id_d    = '0;
-          tmo_d   = 1'b0;
-        end
+        pt_d = '0;                    // start_i (below) leaves these states
       end
       StBurst: begin
         if (burst_ack_i) begin
@@ -143,6 +142,18 @@ module error_map #(
     if ((state_q == StBurst || state_q == StPoint) && pt_q >= PtWidth'(PointTimeoutCycles)) begin
       state_d = StDone;
       tmo_d   = 1'b1;
+    end
+    // A start, from any state, begins a new map at its first point; an abort drops a map in
+    // progress (to idle).
+    if (start_i) begin
+      state_d = StBurst;
+      iv_d    = '0;
+      id_d    = '0;
+      tmo_d   = 1'b0;
+      pt_d    = '0;
+    end else if (abort_i && (state_q == StBurst || state_q == StPoint)) begin
+      state_d = StIdle;
+      pt_d    = '0;
     end
   end
 
