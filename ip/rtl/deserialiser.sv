@@ -144,12 +144,12 @@ module deserialiser #(
     last_d    = last_q;
     done_d    = done_q;
     if (last_hit_q) begin
-      last_d = hist_d[{3'b000, end_sel} +: Width];
+      last_d = Width'(hist_d >> end_sel);     // hist_d[end_sel +: Width]
       done_d = 1'b1;
     end
     if (hit_q) begin
       // The word's last bit is bit sel of the nibble in q_q, at hist_d[HistBits-4+sel].
-      word_d    = hist_d[{3'b000, sel} +: Width];
+      word_d    = Width'(hist_d >> sel);      // hist_d[sel +: Width]
       idx_out_d = idx_q;
       idx_d     = (idx_q == 8'hFF) ? idx_q : idx_q + 1'b1;
       if (!full_q) begin
