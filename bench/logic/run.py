@@ -68,7 +68,8 @@ WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
              "registers", "quasi_static", "map_align_wrap", "map_point_timeout", "wake",
-             "wake_moved", "wake_zq_drift", "codes_idle"]
+             "wake_moved", "map_restart", "map_in_training", "train_restart", "wake_zq_drift",
+             "codes_idle"]
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator, one build, these seeds
 TRAINED_KEYS = ("pu", "pd", "tpu", "vref", "delay", "align_bits")

@@ -38,6 +38,21 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   before, the centre error-free on the model; its simulated time is the wake time
   wake_moved      a warm start after the passing region moved (the model's codes shifted until
                   the trained point fails): trained again at a point with no model errors
+  map_restart     a map start during a self-test map (4 x 4 points, RESTART_MAP_STEP_LOG2), in
+                  the third point's burst with the strobe running: rx_en falls within
+                  RESTART_RX_EN_CYCLES, the map begins anew and ends mapped (16 points from the
+                  grid's first, each count equal to the reference checker's on its own burst, no
+                  time-out) and the sequencer returns to its trained rest
+  map_in_training a map start during a cold training's centring burst: the training ends (rx_en
+                  low within RESTART_RX_EN_CYCLES, read_centre dropped), the map runs and ends
+                  mapped (16 points, each equal to the reference at the alignment the sequencer
+                  holds), and the sequencer rests idle (not trained, not done, not failed)
+  train_restart   a training start during a map's burst (the map dropped: not busy, not done), a
+                  start again in its ZQ step (the replica's codes back to the level check's, and
+                  the ZQ step as long as a whole calibration's), and again in a centring burst:
+                  the training from the last start ends trained with the codes of the train test
+                  (pu, pd, tpu, Vref, delay, alignment) through the same bursts (step, codes and
+                  errors of each)
   centre_retry    (its own simulation) the strobe dies during read centring: a flagged centring
                   time-out; with the strobe back, a new start trains again from the beginning
                   (the same bursts as the first attempt up to the death) and ends trained
@@ -92,6 +107,11 @@ MAP_POINT_TIMEOUT_CYCLES = 16384  # dq_logic_top's MapPointTimeoutCycles (defaul
 # has settled at ss (at 75 ps the carries into segments 4 to 6 had not: ip/spice/strobe_delay.sp's
 # header).
 DELAY_SETTLE_PS = 325
+RESTART_MAP_STEP_LOG2 = 4  # the restart cases' maps: every 16th code, 4 x 4 points
+RESTART_RX_EN_CYCLES = 3   # a start ends the burst in flight: rx_en_o low within these falling
+                           # edges of clk_i after the register write (the register, the sequencer's
+                           # drop, the top's rx_en flop)
+RESTART_WAIT_CYCLES = 40000  # bound on each wait of the restart cases (a 16-point map, a step)
 
 
 def load_model(spec: dict, loader):
@@ -207,6 +227,11 @@ class Bench:
                 self.code_faults.append((int(self.delay_at), f"the strobe's first edge {settled} "
                                          f"ps after the delay code's change"))
             for k in range(n_nib):
+                if not int(d.rx_en_o.value):
+                    # rx_en fell during the burst (a start dropped it): rx_demux and the strobe
+                    # delay line are held by rx_en, so clk2 stops
+                    rec["cut_at_nibble"] = k
+                    break
                 nib = stream[4 * k:4 * k + 4]
                 d.q_i.value = int(nib[0] | (nib[1] << 1) | (nib[2] << 2) | (nib[3] << 3))
                 await Timer(CLK2_PS // 2, unit="ps")
@@ -827,6 +852,196 @@ async def wake_moved(dut):
     save(b)
     assert res["trained"] == 1, f"the warm start after the move failed at '{res['fail_step']}'"
     assert errs == 0, f"the new centre ({res['vref']}, {res['delay']}) has {errs} model errors"
+
+
+async def wait_for(b: Bench, what: str, cond, limit: int = RESTART_WAIT_CYCLES) -> int:
+    """Falling edges of clk_i until cond() holds; its count. Bounded: past `limit` it fails."""
+    d = b.dut
+    for n in range(limit):
+        await FallingEdge(d.clk_i)
+        if cond():
+            return n + 1
+    raise AssertionError(f"{what}: not within {limit} cycles")
+
+
+async def start_mid_burst(b: Bench, ctrl: int, cond=lambda: True) -> tuple[int, int]:
+    """Write CTRL = ctrl in the middle of a burst (4 cycles after rx_en_o rises with cond() true,
+    the strobe then running): (len(b.trace) once the start is taken, falling edges from the
+    write to rx_en_o low)."""
+    d = b.dut
+    await wait_for(b, "a burst", lambda: int(d.rx_en_o.value) == 1 and cond())
+    await ClockCycles(d.clk_i, 4, rising=False)
+    running = b.strobe_running
+    await b.reg_write(ADDR_CTRL, ctrl)
+    n = 0
+    while int(d.rx_en_o.value) and n < 20:
+        await FallingEdge(d.clk_i)
+        n += 1
+    assert running, "the start was not written with the strobe running"
+    return len(b.trace), n
+
+
+async def read_map(b: Bench, align_bits: int, n_points=None) -> dict:
+    """Read the self-test map's points (each acknowledged) until it is done, or until n_points
+    have been read: each point (vref, delay, errs, bits) with the reference checker's counts on
+    its own burst at align_bits; done and time-out flags."""
+    from bench.logic.refcheck import burst_counts
+    pts, bad, p = [], [], 0
+    for _ in range(RESTART_WAIT_CYCLES):
+        p = await b.reg_read(ADDR_MAP_POINT)
+        if p & (1 << 12):
+            v, dly = p & 63, (p >> 6) & 63
+            errs = await b.reg_read(ADDR_MAP_ERRS)
+            bits = await b.reg_read(ADDR_MAP_BITS)
+            rec = b.bursts[-1]
+            ref = burst_counts(rec["stream"], align_bits, N_READ, SEED_READ)
+            if (rec["vref"], rec["delay"]) != (v, dly) or (bits, errs) != ref:
+                bad.append((v, dly, bits, errs, rec["vref"], rec["delay"], ref))
+            pts.append((v, dly, errs, bits))
+            await b.reg_write(ADDR_MAP_POINT, 1)
+            if n_points is not None and len(pts) >= n_points:
+                break
+        elif p & (1 << 13):
+            break
+    return {"points": pts, "bad": bad, "done": (p >> 13) & 1, "timeout": (p >> 14) & 1}
+
+
+def restart_grid() -> list[tuple[int, int]]:
+    step = 1 << RESTART_MAP_STEP_LOG2
+    return [(i * step + step // 2, j * step + step // 2)
+            for i in range(64 // step) for j in range(64 // step)]
+
+
+async def map_start(b: Bench):
+    await b.reg_write(ADDR_INIT, (RESTART_MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    await b.reg_write(ADDR_CTRL, 1 << 4)
+    await ClockCycles(b.dut.clk_i, 4)                            # the last map's done flag clears
+
+
+@cocotb.test()
+async def map_restart(dut):
+    """A map start in the middle of a map's burst: the map begins anew and ends mapped."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no trained alignment for the map"
+    await map_start(b)
+    first = await read_map(b, r["align_bits"], n_points=2)
+    _, rx_off = await start_mid_burst(b, 1 << 4)
+    await ClockCycles(d.clk_i, 4)
+    m = await read_map(b, r["align_bits"])
+    status = await b.reg_read(ADDR_STATUS)
+    await b.reg_write(ADDR_INIT, (MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    got = [q[:2] for q in m["points"]]
+    r.update({"map_restart_first": first["points"], "map_restart_points": m["points"],
+              "map_restart_rx_en_cycles": rx_off, "map_restart_done": m["done"],
+              "map_restart_timeout": m["timeout"], "map_restart_bad": m["bad"][:5]})
+    save(b)
+    assert len(first["points"]) == 2, f"the map before its restart gave {first['points']}"
+    assert rx_off <= RESTART_RX_EN_CYCLES, f"rx_en fell {rx_off} cycles after the start"
+    assert got == restart_grid(), (f"after the restart the map gave {len(got)} points from "
+                                   f"{got[:1]}, the grid {len(restart_grid())} from (8, 8)")
+    assert m["done"] == 1 and m["timeout"] == 0, \
+        f"the map ended done {m['done']} time-out {m['timeout']}"
+    assert not m["bad"], f"points off their bursts' reference: {m['bad'][:5]}"
+    assert int(d.trained_o.value) == 1 and not (status & 1), \
+        f"the sequencer did not return to its trained rest (STATUS {status:#x})"
+
+
+@cocotb.test()
+async def map_in_training(dut):
+    """A map start during a cold training's centring burst: the training ends, the map runs and
+    ends mapped, and the sequencer rests idle."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    await b.reg_write(ADDR_INIT, (RESTART_MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    await b.reg_write(ADDR_CTRL, 1)
+    _, rx_off = await start_mid_burst(b, 1 << 4, lambda: int(d.step_o.value) == 3)
+    await ClockCycles(d.clk_i, 2)
+    seq_busy, rc_busy = int(d.u_seq.busy_o.value), int(d.u_centre.busy_o.value)
+    align = await b.reg_read(ADDR_ALIGN)
+    m = await read_map(b, align + RX_LEAD_BITS)
+    status = await b.reg_read(ADDR_STATUS)
+    await b.reg_write(ADDR_INIT, (MAP_STEP_LOG2 << 12) | (32 << 6) | 32)
+    got = [q[:2] for q in m["points"]]
+    r.update({"map_in_training_points": len(got), "map_in_training_rx_en_cycles": rx_off,
+              "map_in_training_status": status, "map_in_training_bad": m["bad"][:5]})
+    save(b)
+    assert rx_off <= RESTART_RX_EN_CYCLES, f"rx_en fell {rx_off} cycles after the map start"
+    assert seq_busy == 0 and rc_busy == 0, \
+        f"after the map start the training busy {seq_busy}, read_centre busy {rc_busy}"
+    assert got == restart_grid(), f"the map gave {len(got)} points from {got[:1]}"
+    assert m["done"] == 1 and m["timeout"] == 0, f"the map ended done {m['done']} time-out " \
+                                                 f"{m['timeout']}"
+    assert not m["bad"], f"points off their bursts' reference: {m['bad'][:5]}"
+    assert int(d.trained_o.value) == 0 and (status & 7) == 0, \
+        f"after the map the sequencer is not at rest in idle (STATUS {status:#x})"
+
+
+@cocotb.test()
+async def train_restart(dut):
+    """A training start during a map's burst, again in its ZQ step and again in a centring burst:
+    trained at the train test's codes through its bursts."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no codes of the train test to compare with"
+    bad = []
+    await map_start(b)
+    await read_map(b, r["align_bits"], n_points=1)
+    _, rx_off = await start_mid_burst(b, 1)
+    await ClockCycles(d.clk_i, 2)
+    p = await b.reg_read(ADDR_MAP_POINT)
+    if p & ((1 << 15) | (1 << 13) | (1 << 12)) or int(d.u_map.busy_o.value):
+        bad.append(f"the map not dropped by the training's start (MAP_POINT {p:#x})")
+    if rx_off > RESTART_RX_EN_CYCLES:
+        bad.append(f"rx_en fell {rx_off} cycles after the start in the map")
+    # In the ZQ step: a start again; the replica's codes return to the level check's.
+    await wait_for(b, "the ZQ step", lambda: int(d.step_o.value) == 1)
+    await ClockCycles(d.clk_i, 300, rising=False)
+    zq_codes_before = (int(d.zq_pu_o.value), int(d.zq_pd_o.value), int(d.zq_sel_pd_o.value))
+    await b.reg_write(ADDR_CTRL, 1)
+    await ClockCycles(d.clk_i, 2, rising=False)
+    zq_codes_after = (int(d.zq_pu_o.value), int(d.zq_pd_o.value), int(d.zq_sel_pd_o.value))
+    zq_first = 2 + await wait_for(b, "the end of the ZQ step", lambda: int(d.step_o.value) == 2)
+    # In a centring burst: a start again; from it, the whole training.
+    n0, rx_off2 = await start_mid_burst(b, 1, lambda: int(d.step_o.value) == 3)
+    t_start = len(b.bursts)
+    zq_last = await wait_for(b, "the end of the ZQ step", lambda: int(d.step_o.value) == 2)
+    await wait_for(b, "the training's end",
+                   lambda: int(d.trained_o.value) or int(d.fail_o.value), MAX_TRAIN_CYCLES)
+    zq = await b.reg_read(ADDR_ZQ)
+    rd = await b.reg_read(ADDR_READ)
+    al = await b.reg_read(ADDR_ALIGN)
+    got = {"trained": int(d.trained_o.value), "pu": zq & 63, "pd": (zq >> 6) & 63,
+           "tpu": int(d.tpu_o.value), "vref": rd & 63, "delay": (rd >> 6) & 63,
+           "align_bits": al + RX_LEAD_BITS}
+    trace = [list(t[:4]) for t in b.trace[n0:]]
+    ref = [list(t[:4]) for t in b.trace[:r["train_bursts"]]]
+    r.update({"restart_codes": got, "restart_bursts": len(b.bursts) - t_start,
+              "restart_zq_cycles": [zq_first, rx_off2 + zq_last],
+              "restart_zq_codes": [zq_codes_before, zq_codes_after],
+              "restart_rx_en_cycles": [rx_off, rx_off2], "restart_same_bursts": trace == ref})
+    save(b)
+    want = {k: r[k] for k in ("pu", "pd", "tpu", "vref", "delay", "align_bits")}
+    want["trained"] = 1
+    if got != want:
+        bad.append(f"trained {got}, the train test {want}")
+    if trace != ref:
+        diffs = [(k, x, y) for k, (x, y) in enumerate(zip(trace, ref)) if x != y]
+        bad.append(f"{len(trace)} bursts from the last start, the train test's {len(ref)}; "
+                   f"first differences {diffs[:3]}")
+    if zq_codes_after != (0, 0, 0):
+        bad.append(f"the replica's codes {zq_codes_after} two cycles after the start in the ZQ "
+                   f"step (from {zq_codes_before}), the level check's (0, 0, 0) expected")
+    # both counted from the register write's return (the second's burst wait included)
+    if zq_first != rx_off2 + zq_last:
+        bad.append(f"the ZQ step after the start in it took {zq_first} cycles, a whole one "
+                   f"{rx_off2 + zq_last}")
+    if rx_off2 > RESTART_RX_EN_CYCLES:
+        bad.append(f"rx_en fell {rx_off2} cycles after the start in a centring burst")
+    assert not bad, "; ".join(bad)
 
 
 @cocotb.test()

@@ -102,7 +102,7 @@ module dq_logic_top #(
   logic                   ovr_zq, ovr_read, tx_prbs, warm;
   logic [CodeWidth-1:0]   pu_ovr, pd_ovr, vref_ovr, delay_ovr, vref_init, delay_init;
   logic [BitCntWidth-1:0] align_ovr;
-  logic                   zq_start, zq_busy, zq_done, zq_fail, zq_track;
+  logic                   zq_start, zq_abort, zq_busy, zq_done, zq_fail, zq_track;
   logic [CodeWidth-1:0]   zq_pu_from, zq_pd_from;
   logic [2:0]             zq_why;
   logic                   rc_start, rc_abort, rc_warm, rc_req, rc_ack, rc_pass, rc_busy, rc_done,
@@ -118,7 +118,7 @@ module dq_logic_top #(
   logic [CodeWidth-1:0]   t_pu, t_pd, t_vref, t_delay;
   logic [BitCntWidth-1:0] t_align;
   logic [CntWidth-1:0]    l_errs, l_bits, l_werrs, l_wbits;
-  logic                   map_start, map_go, map_ack_reg, map_req, map_ack, map_tmo;
+  logic                   map_start, map_go, map_abort, map_ack_reg, map_req, map_ack, map_tmo;
   logic                   map_busy_seq;
   logic                   map_valid, map_busy, map_done, map_timeout;
   logic [2:0]             map_step;
@@ -213,7 +213,7 @@ module dq_logic_top #(
     .clk_i      (clk_i),
     .rst_ni     (rst_n),
     .start_i    (zq_start),
-    .abort_i    (1'b0),
+    .abort_i    (zq_abort),
     .track_i    (zq_track),
     .pu_from_i  (zq_pu_from),
     .pd_from_i  (zq_pd_from),
@@ -269,6 +269,7 @@ module dq_logic_top #(
     .start_i           (start),
     .warm_i            (warm),
     .zq_start_o        (zq_start),
+    .zq_abort_o        (zq_abort),
     .zq_track_o        (zq_track),
     .zq_pu_from_o      (zq_pu_from),
     .zq_pd_from_o      (zq_pd_from),
@@ -295,6 +296,7 @@ module dq_logic_top #(
     .map_vref_i        (map_vref),
     .map_delay_i       (map_delay),
     .map_go_o          (map_go),
+    .map_abort_o       (map_abort),
     .map_ack_o         (map_ack),
     .map_tmo_o         (map_tmo),
     .map_busy_o        (map_busy_seq),
@@ -341,7 +343,7 @@ module dq_logic_top #(
     .clk_i         (clk_i),
     .rst_ni        (rst_n),
     .start_i       (map_go),
-    .abort_i       (1'b0),
+    .abort_i       (map_abort),
     .step_log2_i   (map_step),
     .burst_req_o   (map_req),
     .burst_vref_o  (map_vref),

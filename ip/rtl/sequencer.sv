@@ -18,9 +18,20 @@
 //                 the trained one (trained_align_o), set into the deserialiser.
 //   5 check       one burst at the centre: the aligner finds the same alignment, and the checker
 //                 counts zero errors over all PrbsBits bits of the burst.
-// Self-test map (not a training step): on map_start_i, from rest (idle, done or failed), the
-// bursts that error_map asks for run through the same engine at its codes, with the trained
-// alignment; map_busy_o is high meanwhile, and the sequencer returns to the rest state it left.
+// Self-test map (not a training step): on map_start_i the bursts that error_map asks for run
+// through the same engine at its codes, with the trained alignment; map_busy_o is high meanwhile,
+// and the sequencer returns to the rest state it left (idle, done or failed; idle when the map
+// ended a training).
+// Restart from any state: start_i (train) and map_start_i (map) are taken in every state, start_i
+// first when both come. What runs is ended cleanly first, in the cycle that takes the start: a
+// burst in flight is dropped (rx_en_o low at once, the engine's drop phase then waits, as its gap,
+// at least GapCycles and until the receive side's done flag has gone, at most GapTimeoutCycles,
+// and gives no acknowledgement), the step's child is aborted (zq_abort_o for zq_cal, which leaves
+// the replica's legs off and its comparator disabled; rc_abort_o for read_centre; map_abort_o for
+// error_map) and no child's start of that cycle goes out; then the new training or map begins as
+// from rest (a warm start needs the trained state: done, or a map left from done). The first
+// burst after a start takes the long settle wait. There is no abort from the host: a new start
+// is the way to end a training or a map.
 // Every burst (burst engine): codes set (the word checks cleared), a settle wait for the Vref DAC
 // and the delay line (below), rx_en_o high until the receive side says done (rx_done_i, a register
 // of clk2 set once the deserialiser's bank holds the burst's PrbsWords words, synchronised here by
@@ -86,6 +97,8 @@ module sequencer #(
   input  logic                   warm_i,           // with start_i: a warm start (wake from idle)
   // ZQ calibration
   output logic                   zq_start_o,
+  output logic                   zq_abort_o,       // pulse: the ZQ step is left (zq_cal drops a
+                                                   // calibration in progress)
   output logic                   zq_track_o,       // with zq_start_o: tracking from the stored
   output logic [CodeWidth-1:0]   zq_pu_from_o,     // codes (a warm start)
   output logic [CodeWidth-1:0]   zq_pd_from_o,
@@ -115,6 +128,8 @@ module sequencer #(
   input  logic [CodeWidth-1:0]   map_vref_i,
   input  logic [CodeWidth-1:0]   map_delay_i,
   output logic                   map_go_o,         // pulse: error_map starts
+  output logic                   map_abort_o,      // pulse: the map is left (error_map drops a
+                                                   // map in progress)
   output logic                   map_ack_o,
   output logic                   map_tmo_o,
   output logic                   map_busy_o,
@@ -200,7 +215,8 @@ module sequencer #(
     StBScan,
     StBTake,
     StBGap,
-    StBAck
+    StBAck,
+    StBDrop      // a burst left by a restart: rx_en low, as the gap, then idle without an ack
   } bstate_e;
 
   state_e                 state_d, state_q;
@@ -224,6 +240,8 @@ module sequencer #(
   logic                   long_d, long_q;      // this burst waits BurstSettleLongCycles
   logic                   fresh_d, fresh_q;    // no burst yet since the sequencer left rest
   logic                   trained_q;           // state_q == StDone, as a flop of its own
+  logic                   restart;             // a start (training or map) this cycle
+  logic                   in_map;              // the sequencer runs a self-test map
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
@@ -309,6 +327,8 @@ module sequencer #(
   assign try_vref   = base_vref + centre_out(int'(try_q) / AlignN);
   assign try_delay  = base_delay + centre_out(int'(try_q) % AlignN);
   assign b_ack     = (bst_q == StBAck);
+  assign restart   = start_i || map_start_i;
+  assign in_map    = (state_q == StMapGo) || (state_q == StMap);
   assign b_pass    = !b_tmo_q && b_errs_q == '0 && b_bits_q == StreamBitsExp;
 
   always_comb begin
@@ -339,65 +359,79 @@ module sequencer #(
     b_bits_d  = b_bits_q;
     b_werrs_d = b_werrs_q;
     b_wbits_d = b_wbits_q;
-    unique case (bst_q)
-      StBIdle: begin
-        bcnt_d = '0;
-        if (req) begin
-          bst_d   = StBSettle;
-          vref_d  = req_vref;
-          delay_d = req_delay;
-          long_d  = fresh_q || (vstep > CodeWidth'(SettleStepCodes));
-        end
-      end
-      StBSettle: begin
-        if (bcnt_q >= (long_q ? BcntWidth'(BurstSettleLongCycles + CodeRegCycles)
-                              : BcntWidth'(BurstSettleCycles + CodeRegCycles))) begin
-          bst_d  = StBRun;
+    if (restart) begin
+      // A start drops the burst in flight (none starts in this cycle); its results are not
+      // taken, and the last burst's stay.
+      if (bst_q == StBIdle || bst_q == StBAck) bst_d = StBIdle;
+      else bst_d = StBDrop;
+      bcnt_d = '0;
+    end else begin
+      unique case (bst_q)
+        StBIdle: begin
           bcnt_d = '0;
+          if (req) begin
+            bst_d   = StBSettle;
+            vref_d  = req_vref;
+            delay_d = req_delay;
+            long_d  = fresh_q || (vstep > CodeWidth'(SettleStepCodes));
+          end
         end
-      end
-      StBRun: begin
-        if (done_sync_q[1]) begin
-          bst_d  = StBScan;
-          bcnt_d = '0;
-        end else if (bcnt_q >= BcntWidth'(BurstTimeoutCycles)) begin
+        StBSettle: begin
+          if (bcnt_q >= (long_q ? BcntWidth'(BurstSettleLongCycles + CodeRegCycles)
+                                : BcntWidth'(BurstSettleCycles + CodeRegCycles))) begin
+            bst_d  = StBRun;
+            bcnt_d = '0;
+          end
+        end
+        StBRun: begin
+          if (done_sync_q[1]) begin
+            bst_d  = StBScan;
+            bcnt_d = '0;
+          end else if (bcnt_q >= BcntWidth'(BurstTimeoutCycles)) begin
+            bst_d     = StBGap;
+            bcnt_d    = '0;
+            b_tmo_d   = 1'b1;
+            b_found_d = 1'b0;
+          end
+        end
+        StBScan: begin
+          scan_d = scan_q + 1'b1;
+          if (scan_q == ScanWidth'(PrbsWords - 1)) begin
+            bst_d = StBTake;
+          end
+        end
+        StBTake: begin
           bst_d     = StBGap;
           bcnt_d    = '0;
-          b_tmo_d   = 1'b1;
-          b_found_d = 1'b0;
+          b_tmo_d   = 1'b0;
+          b_found_d = rx_found_i;
+          b_align_d = rx_align_i;
+          b_errs_d  = rx_errs_i;
+          b_bits_d  = rx_bits_i;
+          b_werrs_d = rx_werrs_i;
+          b_wbits_d = rx_wbits_i;
         end
-      end
-      StBScan: begin
-        scan_d = scan_q + 1'b1;
-        if (scan_q == ScanWidth'(PrbsWords - 1)) begin
-          bst_d = StBTake;
+        StBGap: begin
+          if (bcnt_q >= BcntWidth'(GapCycles) && !done_sync_q[1]) begin
+            bst_d = StBAck;
+          end else if (bcnt_q >= BcntWidth'(GapTimeoutCycles)) begin
+            bst_d     = StBAck;              // the done flag did not fall: the burst is not trusted
+            b_tmo_d   = 1'b1;
+            b_found_d = 1'b0;
+          end
         end
-      end
-      StBTake: begin
-        bst_d     = StBGap;
-        bcnt_d    = '0;
-        b_tmo_d   = 1'b0;
-        b_found_d = rx_found_i;
-        b_align_d = rx_align_i;
-        b_errs_d  = rx_errs_i;
-        b_bits_d  = rx_bits_i;
-        b_werrs_d = rx_werrs_i;
-        b_wbits_d = rx_wbits_i;
-      end
-      StBGap: begin
-        if (bcnt_q >= BcntWidth'(GapCycles) && !done_sync_q[1]) begin
-          bst_d = StBAck;
-        end else if (bcnt_q >= BcntWidth'(GapTimeoutCycles)) begin
-          bst_d     = StBAck;              // the done flag did not fall: the burst is not trusted
-          b_tmo_d   = 1'b1;
-          b_found_d = 1'b0;
+        StBAck: begin
+          bst_d = StBIdle;
         end
-      end
-      StBAck: begin
-        bst_d = StBIdle;
-      end
-      default: bst_d = StBIdle;
-    endcase
+        StBDrop: begin
+          if ((bcnt_q >= BcntWidth'(GapCycles) && !done_sync_q[1]) ||
+              bcnt_q >= BcntWidth'(GapTimeoutCycles)) begin
+            bst_d = StBIdle;
+          end
+        end
+        default: bst_d = StBIdle;
+      endcase
+    end
   end
 
   // The steps.
@@ -419,19 +453,7 @@ module sequencer #(
 
     unique case (state_q)
       StIdle, StDone, StFail: begin
-        tmo_d = '0;
-        if (start_i || map_start_i) fresh_d = 1'b1;
-        if (start_i) begin
-          state_d = StZqGo;
-          fstep_d = StepNone;
-          ftmo_d  = 1'b0;
-          try_d   = '0;
-          aref_d  = '0;
-          warm_d  = warm_i && (state_q == StDone);   // warm only from a trained state
-        end else if (map_start_i) begin
-          state_d = StMapGo;
-          rest_d  = state_q;
-        end
+        tmo_d = '0;                   // start_i and map_start_i (below) leave these states
       end
 
       StMapGo: begin
@@ -547,6 +569,26 @@ module sequencer #(
         fstep_d = StepNone;
       end
     endcase
+
+    // A start, from any state (what runs is ended: the burst engine drops its burst, the
+    // outputs below abort the step's child): training first, else a map.
+    if (start_i) begin
+      state_d = StZqGo;
+      fresh_d = 1'b1;
+      fstep_d = StepNone;
+      ftmo_d  = 1'b0;
+      try_d   = '0;
+      aref_d  = '0;
+      // warm only from a trained state: done, or a map that left it
+      warm_d  = warm_i && (state_q == StDone || (in_map && rest_q == StDone));
+    end else if (map_start_i) begin
+      state_d = StMapGo;
+      fresh_d = 1'b1;
+      if (!in_map) begin            // a map restarted keeps the rest its first start left
+        if (state_q == StDone || state_q == StFail) rest_d = state_q;
+        else rest_d = StIdle;
+      end
+    end
   end
 
   always_comb begin
@@ -560,18 +602,23 @@ module sequencer #(
     endcase
   end
 
-  assign zq_start_o      = (state_q == StZqGo);
+  // A child's start goes out only when the sequencer moves on to that step (not in a cycle that
+  // takes a new start); a child is aborted whenever the sequencer leaves its step (it ignores the
+  // abort when it has ended).
+  assign zq_start_o      = (state_q == StZqGo) && (state_d == StZq);
+  assign zq_abort_o      = (state_q == StZq) && (state_d != StZq);
   assign zq_track_o      = warm_q;
   assign zq_pu_from_o    = tpu_q;
   assign zq_pd_from_o    = tpd_q;
-  assign rc_start_o      = (state_q == StCentreGo);
+  assign rc_start_o      = (state_q == StCentreGo) && (state_d == StCentre);
   assign rc_abort_o      = (state_q == StCentre) && (state_d != StCentre);
   assign rc_warm_o       = warm_q;
   assign rc_ack_o        = (state_q == StCentre) && b_ack;
-  assign map_go_o        = (state_q == StMapGo);
+  assign map_go_o        = (state_q == StMapGo) && (state_d == StMap);
+  assign map_abort_o     = (state_q == StMap) && (state_d != StMap);
   assign map_ack_o       = (state_q == StMap) && b_ack;
   assign map_tmo_o       = b_tmo_q;
-  assign map_busy_o      = (state_q == StMapGo) || (state_q == StMap);
+  assign map_busy_o      = in_map;
   assign rc_pass_o       = b_pass;
   assign rx_en_o         = (bst_q == StBRun) || (bst_q == StBScan) || (bst_q == StBTake);
   assign scan_clear_o    = (bst_q == StBSettle);
