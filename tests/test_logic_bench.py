@@ -86,8 +86,8 @@ def test_parse_results(tmp_path):
 def test_ports_of_zq_cal_are_the_documented_ones():
     got = [(p.direction, p.name) for p in
            ports.module_ports((ROOT / "ip/rtl/zq_cal.sv").read_text())]
-    want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "track_i", "pu_from_i",
-                                    "pd_from_i", "cmp_i")] + \
+    want = [("input", n) for n in ("clk_i", "rst_ni", "start_i", "abort_i", "track_i",
+                                    "pu_from_i", "pd_from_i", "cmp_i")] + \
            [("output", n) for n in ("cmp_en_o", "sel_pd_o", "pu_code_o", "pd_code_o", "busy_o",
                                     "done_o", "fail_o", "fail_why_o")]
     assert got == want

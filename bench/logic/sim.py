@@ -47,8 +47,7 @@ def _verilator_check() -> None:
 # Verilator: every variable starts at a value drawn from the run's seed (--x-initial unique at
 # the build, +verilator+rand+reset+2 and +verilator+seed+N at the run), so a flop read before it
 # is written shows up as a seed-dependent result, where Icarus's x resolves optimistically under
-# `if`. Warnings (two WIDTHTRUNC of the deserialiser at 8-bit width) stay in build.log and do not
-# stop the build. The model is compiled without optimisation and one job at a time: the runs'
+# `if`. Any warning stays in build.log and does not stop the build. The model is compiled without optimisation and one job at a time: the runs'
 # time goes to the Python bench, not to the model.
 VERILATOR_BUILD_ARGS = ["--x-initial", "unique", "-Wno-fatal"]
 VERILATOR_MAKEFLAGS = "OPT_FAST=-O0 OPT_GLOBAL=-O0"

@@ -5,9 +5,11 @@ The bench stands for the slice's analog side and the DRAM, through the models on
     zq.cmp(zq_sel_pd_o, zq_pu_o, zq_pd_o) (or the case's stuck level);
   - read bursts: STROBE_LATENCY_PS after rx_en_o rises, the stream lane.read_stream(vref_o, delay_o,
     sent) is handed over four bits a clk2 cycle (q_i set while clk2 is low, taken at its rising
-    edge), and clk2 stops after the stream's last whole nibble, as the strobe does. `sent` is the
-    DRAM's read training burst, PRBS7 of 127 bits from seed 0x7F, or, after a write burst, what the
-    DRAM's sampler decided (lane.write_stream of the bits the serialiser sent): a DRAM loop-back;
+    edge), and clk2 stops after the stream's last whole nibble, as the strobe does, or at the
+    first nibble after rx_en_o falls (a start that drops a burst: rx_demux is held by rx_en).
+    `sent` is the DRAM's read training burst, PRBS7 of 127 bits from seed 0x7F, or, after a write
+    burst, what the DRAM's sampler decided (lane.write_stream of the bits the serialiser sent): a
+    DRAM loop-back;
   - write bursts: d_o is taken at each falling edge of clk_tx_i while the serialiser runs.
 Nothing the bench records is handed back to the logic: the alignment, the codes and the centre are
 the RTL's own. The bench only judges them against the models.

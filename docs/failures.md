@@ -975,3 +975,20 @@ folders were not kept. Every figure is the schematic's.
   settings in the runner object, so a fresh runner's test() of an earlier build stopped ("no
   attribute '_vhdl_sources'"). Fix: bench.logic.sim keeps the runner that built each model and
   runs the later seeds on it; a run with no such build fails (SimError), never rebuilds silently.
+
+## Restarts from any state: sequencer, error_map, zq_cal (ip/rtl, bench/logic)
+- **The sequencer's drop did not build in Icarus.** The burst engine's drop and the map's rest
+  were first written as conditional expressions of enum values (`cond ? StBIdle : StBDrop`);
+  Icarus 13 stops at elaboration ("This assignment requires an explicit cast"). Fix: if/else
+  assignments (no change of logic).
+- **The bench's strobe ran on through a dropped burst.** tb_top's strobe process handed over the
+  whole stream of a burst once it began, so after a start dropped a burst clk2 kept running with
+  rx_en low, and the read codes, which the top loads once rx_en has been low a cycle, would have
+  changed under a running strobe (a breach of codes_idle). In the slice rx_demux and the strobe
+  delay line are held by rx_en, so clk2 stops with it: the bench now stops clk2 at the first nibble
+  after rx_en falls (a burst's record notes where). No earlier case changes: every other burst's
+  stream ends before its rx_en falls.
+- **The ZQ restart's length was first counted from two origins.** train_restart compared the ZQ
+  step after the start in it (counted from the register write) with the one after the last start
+  (counted from rx_en's fall, 2 cycles after its write) and found 1,200 against 1,198 cycles.
+  Fix: both counted from the register write's return.

@@ -7,15 +7,15 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 
 | module | what it does | parameters (default) |
 |---|---|---|
-| `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up; on a warm start a tracking calibration from the stored codes | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
+| `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up; on a warm start a tracking calibration from the stored codes; a start from any state begins anew, an abort drops a calibration in progress | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
 | `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `meas/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
 | `prbs7_chk` | PRBS7 checker of a burst's words from the known seed, one word a cycle of the controller clock: all Bits bits compared (a fixed mask a word drops the bits past the burst), bits and errors counted | Width (16), CntWidth (16), Bits (127), Seed (7'h7F) |
 | `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
 | `deserialiser` | the receive side's only clk2 logic: q_i registered on entry, the history shift, the nibble counter and the framing of words at the alignment in use (`align_i`); a bank of a training burst's words (the last framed at the burst's last bit) and a registered done flag | Width (16), BitCntWidth (12), BurstBits (127) |
 | `word_align` | read training's alignment on a burst's words, one a cycle of the controller clock: finds the first 16 bits of the training burst's PRBS7 and gives the stream index of its first bit; frozen once found | Width (16), BitCntWidth (12), PatBits (16), Seed (7'h7F) |
 | `read_centre` | read centring, a 2-D search over Vref and strobe delay codes together (below), each axis's edges found in coarse steps and bisection; a warm start refines around codes trained before | CodeWidth (6), StepCodes (4) |
-| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
-| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC | ZqStepTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
+| `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged; a start from any state begins anew, an abort drops a map in progress | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
+| `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC; a start (training or map) from any state ends what runs (the burst dropped, the step's child aborted) and begins anew | ZqStepTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
 | `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127) |
 
@@ -71,6 +71,30 @@ maps the 16-bit top to 8,936 cells with 914 flip-flops at commit 130afce (8,539 
 554 -> 952 cells, read_centre 3,226 -> 3,156, sequencer 801 -> 878, each synthesised alone); the
 timing is the flow's (docs/flow.md). The new logic sits in the 500 MHz domain only.
 
+## State machines and how each restarts
+
+The project's rule: every wait in the logic is bounded, and every state machine restarts from any
+state. Each state machine of `ip/rtl/`, read in full for this table, and how it restarts:
+
+| state machine | restarts from any state by | its waits, each bounded by |
+|---|---|---|
+| `sequencer`, steps | start_i (CTRL.start) and map_start_i (CTRL bit 4) in every state, start_i first: what runs ends in the cycle that takes the start (the burst engine drops its burst, the step's child is aborted, no child's start goes out in that cycle), then the training or the map begins as from rest; a map started during a training ends it, and the sequencer rests idle after that map | the ZQ step 16,384 cycles, the alignment 256 bursts, the centring 262,144 cycles, each burst its own bounds, the map by error_map's point bound |
+| `sequencer`, burst engine | a start: a burst in flight goes to the drop phase (rx_en low at once; at least GapCycles and until the receive side's done flag has gone, at most GapTimeoutCycles = 64 cycles; no acknowledgement, the last burst's results kept), a burst not begun does not begin | settle 10 or 20 cycles, rx_en 256 cycles (BurstTimeoutCycles), gap and drop 64 cycles |
+| `zq_cal` | start_i from any state (the codes and sel_pd from the level check's, all-off); abort_i (the sequencer leaves its ZQ step: its time-out, a new start or a map) drops a calibration in progress: idle, every leg off, sel_pd 0, the comparator's enable low; done and failed keep their result | each level TimeoutCycles (64), each search the code range |
+| `read_centre` | start_i from any state; abort_i (the sequencer leaves its centring step) drops a search in progress (to idle); done and failed keep their result (read centring, step 6) | none of its own: each burst is the sequencer's |
+| `error_map` | start_i from any state (a new map at its first point; the parent drops the burst in flight, as the sequencer's engine does); abort_i (the sequencer leaves its map for a new start) drops a map in progress: idle, neither busy nor done; an ended map keeps done and its time-out flag | each point PointTimeoutCycles (16,384) |
+| `deserialiser` (nibble count, framing, bank, done flag) | its reset, which is rx_en low: every burst starts from reset, and a dropped burst's rx_en fall resets it at once | none: it follows clk2; the count saturates |
+| `word_align`, `prbs7_chk` | clear_i from any state (the sequencer's settle phase of every burst): count, found flag and alignment, or the checker's state and counts, start again | none |
+| `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through two flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
+| `reg_block` | no state machine: registers, and one-cycle pulses (start, map start, a point's acknowledgement) that end by themselves | none |
+| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds) |
+
+There is no abort from the host: a new start (CTRL.start or the map start) is the way to end a
+training or a map, and reset the way to end everything. Before this change the sequencer took
+start_i and map_start_i only at rest (idle, done, failed), error_map its start only at rest and
+zq_cal its start only at rest, with no abort: a start during a training or a map was ignored
+(each case below failed on the logic of commit f3a9000 and passes since commit 1d8be18).
+
 ## ZQ calibration (`zq_cal`)
 
 After `start_i`, each code change is followed by SettleCycles cycles before the comparator is sampled:
@@ -98,6 +122,14 @@ Each code is (c_up + c_dn + 1) >> 1 (rounded half up; for a clean comparator c_d
 code is c_up); |c_up - c_dn| > 4 is fail_why 4. On a failure both code outputs return to 0 (every leg
 off): no code at an end of the range is presented as a result. A calibration at 240 ohm takes 1,197
 cycles of `clk_i` on the stand-in model (`bench/logic/tb_zq.py`; 2.4 us at 500 MHz).
+Restart: start_i begins a new calibration from any state (the one in progress dropped), and
+abort_i, the sequencer's when it leaves its ZQ step, drops one in progress and leaves zq_cal idle
+with every leg off, sel_pd 0 and the comparator's enable low; a done or failed calibration keeps
+its result. tb_zq's `zq_restart` (every zq_track* simulation, the case's resistor): a start
+halfway through a full calibration gives from it the calibration alone (at 240 ohm: pu 33, pd 33,
+1,197 cycles, the same walk of codes; at 63 ohm fail_why 1 in 585 cycles), an abort halfway leaves
+busy, done, cmp_en, sel_pd and both codes 0, and a start then calibrates as alone; on the zq_cal
+of commit f3a9000 the second start was ignored and the calibration ended 597 cycles after it.
 
 Tracking calibration (`track_i` with `start_i`, from `pu_from_i` and `pd_from_i`: the sequencer's
 warm start, from the trained codes). Steps 1 and 2 and step 4's wait at pull-down all-off are the
@@ -179,6 +211,39 @@ Before, error_map waited for the host's acknowledgement without a bound, and the
 tb_top's `map_point_timeout` (a host that never acknowledges the first point) ends done and
 flagged 16,387 cycles after the map's start, the sequencer back at its trained rest; on the logic
 of commit df6edee the same case had not ended within its bound of 16,448 cycles (the map held its first point).
+
+Restart from any state: the sequencer takes start_i and map_start_i in every state (start_i
+first when both come). In the cycle that takes a start it ends what runs: a burst in flight goes to
+the burst engine's drop phase (rx_en low at once; then, as a gap, at least 4 cycles and until the
+receive side's done flag has gone, at most 64; no acknowledgement reaches the step or the child
+that asked for the burst, and the last burst's results stay), the step's child is aborted
+(zq_abort to zq_cal, rc_abort to read_centre, map_abort to error_map: each is sent whenever the
+sequencer leaves that step, and a child that has ended ignores it) and no child's start goes out in
+that cycle; then the training (from ZQ) or the map begins as from rest, its first burst with the
+long settle wait. A warm start needs the trained state: done, or a map that left done. A map
+started during a training ends that training; the sequencer rests idle after the map (not
+trained, neither done nor failed). The analog blocks meanwhile: rx_en falls within three cycles of
+the register write (the register, the sequencer's drop, the top's rx_en flop), the read codes
+change only once rx_en has been low a cycle (the top's code register), the replica's codes return
+to all-off and sel_pd to 0 (zq_cal's abort or its new start), and tx_en stays low as in every
+training or map. Cases (tb_top, the lane simulation, after wake_moved): `map_restart`,
+`map_in_training` and `train_restart` (the bench's table below). On the logic of commit 1d8be18
+(`signoff sim signoff/dataslice.toml logic --corner tt -j 1`): map_restart, a map start in the
+third point's burst of a 4 x 4 map: rx_en low 2 cycles after the write, then 16 points from (8, 8),
+each equal to the reference on its own burst, done without time-out, the sequencer back at its
+trained rest; map_in_training: rx_en low 2 cycles after the map start, the training and
+read_centre ended, 16 points mapped, the sequencer idle (STATUS 0); train_restart: the map dropped
+by the training's start, rx_en low 2 cycles after each start, 300 cycles into ZQ the replica's
+codes (32, 0, sel_pd 0) back to (0, 0, 0) and the ZQ step then 1,200 cycles from the write, as
+a whole one's; from the start in a centring burst trained at pu 33, pd 33, tpu 33, Vref 25,
+delay 14, alignment 13 through the train case's 288 bursts (step, codes and errors of each). On
+the logic of commit f3a9000 the three cases failed: rx_en was still high 20 cycles after the map
+start (map_restart went on with 14 points from (8, 40); map_in_training got no map point, the
+training ran on) and the training start during a map was ignored (train_restart: no ZQ step
+within 40,000 cycles). error_map alone (tb_blocks' `block_error_map`): a start while a point's
+burst is asked for, and one while a point waits to be read, after three points, each give the
+whole 8 x 8 map again, and an abort leaves it idle; on the error_map of commit f3a9000 the map went
+on with 61 points from (4, 28) and stayed busy after the abort.
 
 ## Read centring (`read_centre`)
 
@@ -501,21 +566,21 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-33 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, and 4 Verilator runs of one build of the top, around the ZQ and lane
+34 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, and 4 Verilator runs of one build of the top, around the ZQ and lane
 models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, map_align_wrap, map_point_timeout, wake, wake_moved, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
 | centre_retry | centre_retry | clk2 stops after three bursts of the centring step: a flagged centring time-out (step 3); with the strobe back, a new start trains again from the beginning (its bursts up to the death the same as the first attempt's) and ends trained with no model errors at its centre |
-| zq_track, zq_track_drift | zq_case, zq_comparator_memory, zq_cmp_registered (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it; in every zq_* case, the comparator's output registered once (zq_cmp_registered: the state machine moves at the second rising edge after cmp_i changes) and cmp_en_o high exactly while busy |
-| zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
+| zq_track, zq_track_drift | zq_case, zq_comparator_memory, zq_cmp_registered, zq_restart (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it; in every zq_* case, the comparator's output registered once (zq_cmp_registered: the state machine moves at the second rising edge after cmp_i changes) and cmp_en_o high exactly while busy; a start halfway through a calibration gives from it the calibration alone, an abort leaves it idle with every output 0 (zq_restart) |
+| zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered, zq_restart | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
 | centre_whole_eye | centre_cuts, centre_local, centre_restart, cpui_known_answer (`tb_centre`, read_centre alone) | the whole-eye centring, the local search and the codes per UI against hand-worked answers (read centring, step 4); a search abandoned by the sequencer restarts on a start, and an abort leaves it idle (centre_restart) |
-| block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
+| block_* (11) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's; the self-test map alone (8 x 8 points with made-up counts; a start while a point's burst is asked for, and one while a point waits to be read, each give the whole map again; an abort leaves it idle) |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 | verilator_seed1 .. 4 | train (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's; a difference is a failed case |
 
@@ -524,9 +589,11 @@ there, and the datapath flops without reset (read_centre's, the deserialiser's h
 aligner's) are read under `if`, which Icarus resolves optimistically for an x; in Verilator every
 variable starts at a value drawn from the run's seed, so a flop read before it is written makes
 the training depend on the seed. The build takes the RTL as Icarus does, at the lane case's
-8-bit width, with warnings kept in its build.log (two WIDTHTRUNC of the deserialiser's bit
-selects at 8-bit width) and the model compiled without optimisation, one job (the runs' time
-goes to the Python bench). A missing Verilator, a build that fails or a run that ends without its
+8-bit width, with any warning kept in its build.log: on the tree of commit 1d8be18 it holds none (the
+deserialiser's two bit selects, each a 5-bit index into the 11-bit history at 8-bit width, were
+Verilator's two WIDTHTRUNC on the tree of commit f3a9000; they are written as shifts cut to Width,
+the same bits), and the model compiled without optimisation, one job (the runs' time goes to the
+Python bench). A missing Verilator, a build that fails or a run that ends without its
 results makes the command exit 1. On this tree (`signoff sim signoff/dataslice.toml logic
 --corner tt -j 1`): all four seeds trained at pu 33, pd 33, tpu 33, Vref 25, delay 14, alignment
 13 bits in 288 bursts, as Icarus; the build about 25 CPU s and each seed 17 to 21 s, about 1.6
@@ -616,6 +683,21 @@ way to the slice, which the settle count includes):
 worst, ff, moves from 3.182 to 3.254 us against its limit of at most 5; CPU seconds move with the
 machine's load, every run here under a load of about 7 on 8 cores.)
 
+### The restart change's runs (the logic bench, before and after)
+
+The logic bench, both runs at the same time on the same machine (`signoff sim
+signoff/dataslice.toml logic --corner tt -j 1`): commit f3a9000 failures = 0, cases = 61,
+zq_fail_flagged = 5, reset_unknowns = 0, 37 simulations, cpu_s_point 251.3; commit 1d8be18
+failures = 0, cases = 69 (the lane's map_restart, map_in_training and train_restart, zq_restart in
+each of the four tb_zq simulations, block_error_map), zq_fail_flagged = 5, reset_unknowns = 0, 38
+simulations, cpu_s_point 263.0 (4.7 % more; train_restart's whole training is most of it). The
+lane case trained at pu 33, pd 33, tpu 33, Vref 25, delay 14, alignment 13 bits in 288 bursts
+(33.82 us simulated), its wake 3.23 us in 30 bursts and the moved region's 6.23 us in 60 bursts,
+as before, and so did the four Verilator seeds. The planted fault `logic_unreset_word`
+(tests/faults/logic_unreset_word.patch, unchanged: its lines did not move), applied to a copy of
+the tree of commit 1d8be18 and run the same way: failures = 2, cases = 69, reset_unknowns = 32,
+rows logic_failures and logic_reset missed.
+
 ## Commands
 
     python -m bench.logic.run                       # the logic bench (figures as name = number)
@@ -627,7 +709,10 @@ machine's load, every run here under a load of about 7 on 8 cores.)
 ## Known limits
 
 - The receive side relies on clk2 being quiet while rx_en = 0 (rx_demux and strobe_delay held by
-  en = rx_en); the benches gate clk2 so, and do not model clk2 running through rx_en's fall.
+  en = rx_en); the benches gate clk2 so, and do not model clk2 running through rx_en's fall. A start
+  that drops a burst lowers rx_en while the DRAM's strobe still runs: tb_top stops clk2 at the
+  first nibble after rx_en falls; the analog side of a strobe cut mid-burst (a runt clk2 edge at
+  en's fall) is not simulated, and the receive side is in reset then.
 - The alignment step needs the training burst's start within the first 112 bits of the
   deserialiser's stream, and the burst's last bit within the strobe's burst with one clk2 edge after
   the nibble that holds it (the lane model's stream: 148 bits, 37 nibbles, at 12 or 13 bits of lead;
