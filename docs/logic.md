@@ -696,7 +696,11 @@ lane case trained at pu 33, pd 33, tpu 33, Vref 25, delay 14, alignment 13 bits 
 as before, and so did the four Verilator seeds. The planted fault `logic_unreset_word`
 (tests/faults/logic_unreset_word.patch, unchanged: its lines did not move), applied to a copy of
 the tree of commit 1d8be18 and run the same way: failures = 2, cases = 69, reset_unknowns = 32,
-rows logic_failures and logic_reset missed.
+rows logic_failures and logic_reset missed. The model bench at tt on the same logic (`signoff sim
+signoff/dataslice.toml model --corner tt -j 1`, commit 2a1cae1, model figures; its training runs
+the whole dq_logic_top at Width 16 around the lane model): pu 33, pd 33, tpu 33, Vref 24, delay 52,
+alignment 12 bits in 293 bursts (29.57 us simulated), wake_us 3.170, wake_drift_us 3.254, map
+margins 25 and 12 codes, as at commit a1e3216 (the table above); ss and ff were not run.
 
 ## Commands
 
