@@ -30,7 +30,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                a flagged failure (fail_why 1 or 2), codes 0
   block_*      known-answer tests of the data-path blocks (tb_blocks): PRBS7 generator and checker,
                serialiser and deserialiser at 8 and 16 bits, word alignment, read centring around
-               made-up passing regions against a reference of its refinement
+               made-up passing regions against a reference of its refinement, the self-test map
+               alone with its restarts (a start while a point is under way, an abort)
   verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once with
                --x-initial unique and run with every variable initialised from seed 1, 2, 3 and 4:
                trained, and the trained codes (pu, pd, tpu, vref, delay, alignment) equal to
@@ -67,7 +68,8 @@ WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
              "registers", "quasi_static", "map_align_wrap", "map_point_timeout", "wake",
-             "wake_moved", "wake_zq_drift", "codes_idle"]
+             "wake_moved", "map_restart", "map_in_training", "train_restart", "wake_zq_drift",
+             "codes_idle"]
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator, one build, these seeds
 TRAINED_KEYS = ("pu", "pd", "tpu", "vref", "delay", "align_bits")
@@ -149,7 +151,8 @@ def main(argv=None) -> int:
                       "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
     for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("prbs7_chk", 16), ("serialiser", 8),
                        ("serialiser", 16), ("deserialiser", 8), ("deserialiser", 16),
-                       ("word_align", 8), ("word_align", 16), ("read_centre", None)):
+                       ("word_align", 8), ("word_align", 16), ("read_centre", None),
+                       ("error_map", None)):
         name = f"block_{mod}" + (f"_{width}" if width else "")
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
