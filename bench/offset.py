@@ -22,12 +22,11 @@ Deck of one seed (offset_sNN.sp), every stimulus a bench source through a real i
     each slicer's q into a 2/2-fin inverter (the demux's inputs), every bench net with {cwire}.
   1. DC sweep of the pad (slicer clocks low: precharge) with the DAC on code c0, the grid's code
      nearest the data's centre v_c: the preamp's DC trip point; the code c1 that would centre it
-     (nearest to v_c less the preamp's pad-referred offset from the DAC's own level at c0) is set
-     on the DAC's code bits for the rest. Before that, one operating point at each code from
-     c1 - N_LEVELS to c1 + N_LEVELS reads the DAC's own level there (its grid and INL at the
-     corner): the levels that training picks from.
+     (nearest to v_c less the preamp's pad-referred offset from the DAC's own level at c0, vref at
+     the sweep's point at v_c) is set on the DAC's code bits for the rest.
   2. DC sweep of the pad at vref(c1): the preamp's DC trip there (the searches' centre) and its DC
-     transfer, written for a comparison of gains.
+     transfer, written for a comparison of gains; vref at its point at v_c is the Vref the search
+     runs on. Each sweep's first point is an operating point (the deck runs no other).
   3. Transient: each slicer's trip point found by bisection on the pad's level, the deck's own
      control loop steering the pad once every half strobe period (ngspice's stop / alter /
      resume). A slicer's threshold depends on the other slicer's last decision (the other's
@@ -62,6 +61,13 @@ DRAM's 34 ohm driver against the 40 ohm termination to VDDQ.
 
 ngspice reports the first pause of the `tran` command as "Too many iterations without convergence"
 (the later ones as "pause requested"); check_pauses accepts exactly that one line at the first stop.
+The DAC's levels (the levels that training picks from, its grid and INL at the corner): the DAC
+carries no mismatch in the bench and its only load is the preamp's gate, so they are simulated
+once a corner, not in every seed: a levels deck (offset_levels_first.sp) of the same circuit with
+nominal cells runs one operating point at each code c0 - LEVELS_FIRST .. c0 + LEVELS_FIRST before
+the seeds; a seed whose c1 - N_LEVELS .. c1 + N_LEVELS reaches beyond them gets them from a second
+deck (offset_levels_more.sp) after the seeds. Each seed's own vref at c0 and at c1 (steps 1 and 2)
+must agree with the levels deck's within LEVEL_TOL (10 uV), or the bench fails.
 Known limits: the DAC's levels are its operating points with the slicers in precharge; the
 trip points (and so the offsets) are measured on code c1 only and stand for those at the trained
 code when it differs (the detail line names both). Vref moves with the slicers' kicks through the
@@ -74,7 +80,9 @@ devices in the deck each iteration costs several times the 62 devices' alone: th
 took 1,098 s of ngspice analysis time (`signoff sim signoff/dataslice.toml offset --corner tt -j 1`,
 commit b8920d9, Sparse, on a loaded machine; 55 s a seed) against 174 s with the 1 kohm source it
 replaced (the runs of rx_slicer.sp's table, KLU); at 20 seeds and three corners about 55 CPU
-minutes against 13 (signoff/dataslice.toml gives the bench 45 minutes).
+minutes against 13 (signoff/dataslice.toml gives the bench 45 minutes). Where a seed's time went
+and what was cut (the DAC's levels once a corner, the seed deck's nine other operating points,
+the quiet start, the second search's bracket, the tolerances): docs/cost-offset-delay.md.
 Figures (each parsed from ngspice's own output: its printed values and the written waveforms):
   worst_mv       the largest residual magnitude at a slicer's input, either slicer, every seed
   seeds          seeds simulated (every seed must succeed: one failed seed fails the bench)
@@ -114,11 +122,16 @@ BLOCKS = {"xpre": ("rx_preamp", "rx_preamp_mm"), "xse": ("rx_slicer", "rx_slicer
 R_PAD = 40.0              # ohm
 C_PAD = 200e-15           # F, times {cspread}
 R_CODE = 1e3              # ohm, the code bits' source impedance (bench_level's)
-N_LEVELS = 3              # the DAC's levels are read at c1 - N_LEVELS .. c1 + N_LEVELS
+N_LEVELS = 3              # training picks from the DAC's levels at c1 - N_LEVELS .. c1 + N_LEVELS
+LEVELS_FIRST = N_LEVELS + 4   # the levels deck before the seeds: codes c0 +- LEVELS_FIRST; a
+                          # seed whose c1 +- N_LEVELS reaches beyond gets them in a second deck
+LEVEL_TOL = 10e-6         # V, Vref at c0 and at c1 in a seed's deck against the levels deck's
 T_CLK = 250e-12           # s, 4 GHz strobe
-TD_EVEN = 290e-12         # s, start of the first rising edge of sclk (50 % at 300 ps)
+TD_EVEN = 40e-12          # s, start of the first rising edge of sclk (50 % at 50 ps); the
+                          # transient starts from its operating point, so the time before the
+                          # first edge is quiet (290 ps before: 250 time points of nothing)
 TR_CLK = 20e-12           # s
-T_REF0 = 300e-12          # s, the first even edge (50 %): the search's first reference edge
+T_REF0 = 50e-12           # s, the first even edge (50 %): the search's first reference edge
 T_FORCE = 85e-12          # s, after a measuring edge, the pad moves to the forcing level ...
 T_BACK = 150e-12          # s, ... and back to the next measuring level (25 ps after the forced
                           # slicer's edge, 100 ps ahead of the next measuring edge)
@@ -126,18 +139,29 @@ T_TAIL = 20e-12           # s, after the last measuring edge's next edge
 F_FORCE = 10e-3           # V at the pad, forcing level's distance from the measuring level,
 F_MAX = 80e-3             # doubled each time the forced slicer did not decide as intended
 B0 = 6e-3                 # V at the pad: a slicer's first bracket, the DC trip +- B0; its
-B1 = 3e-3                 # second, the first trip +- B1. A search whose decisions all come out
+B1 = 1.5e-3               # second, the first trip +- B1. A search whose decisions all come out
 N_WIDEN_MAX = 6           # alike moves to the next bracket over, at most N_WIDEN_MAX times a seed
-N_BISECT = 6              # halvings of the first bracket (12 mV / 2^6 = 0.19 mV at the pad), one
-                          # fewer of the second (6 mV / 2^5, the same)
+N_BISECT = 6              # halvings of the first bracket (12 mV / 2^6 = 0.1875 mV at the pad)
+N_BISECT1 = 4             # halvings of the second (3 mV / 2^4, the same cells: its bracket is
+                          # cut on the grid of the first trip +- k x 0.1875 mV). B1 was 3 mV
+                          # with 5 halvings, whose first test (the first trip +- 1.5 mV) always
+                          # came out towards the first trip: a slicer's hysteresis at the pad is
+                          # under 1.1 mV (docs/cost-offset-delay.md)
 N_STOPS_MAX = 240         # stops allowed a seed (two a strobe period)
 T_MAX_STEP = 1e-12        # s, largest time step: on seed 1 (tt) 2 ps moved the odd slicer's trip by
                           # 1.7 mV at the pad, 1.5 ps by 0.4 mV, 1 ps by 0.05 mV against 0.5 ps
                           # (5 ps fails to converge as the slicers fire)
-OPTIONS: list[str] = []   # Sparse: with the Vref DAC in the deck, KLU lost the operating point
-                          # at a code change on seed 28 (ss; singular matrix), Sparse did not,
-                          # in 51 s of analysis against about 65 s with KLU
-DC1_SPAN, DC1_STEP = 60e-3, 0.5e-3     # V, first DC sweep: v_c +- span
+OPTIONS = [".options noopiter reltol=5e-3 abstol=1e-10"]
+                          # noopiter: every operating point of this deck needs gmin stepping, so
+                          # the direct attempt before it (100 iterations) is skipped; reltol and
+                          # abstol as the lane's deck (docs/cost-offset-delay.md: the trip points
+                          # of every seed against the default tolerances). Sparse: with the Vref
+                          # DAC in the deck, KLU lost the operating point at a code change on seed
+                          # 28 (ss; singular matrix), Sparse did not, in 51 s of analysis against
+                          # about 65 s with KLU
+DC1_SPAN, DC1_STEP = 60e-3, 2e-3       # V, first DC sweep: v_c +- span (its trip picks c1 only;
+                                       # linear between 2 mV points it lies within 0.1 uV of
+                                       # that at 0.25 mV, on the second sweeps of 20 seeds)
 DC2_SPAN, DC2_STEP = 25e-3, 0.25e-3    # V, second DC sweep (the gain)
 R_DRAM, R_TERM = 34.0, 40.0            # ohm, the read levels' divider
 
@@ -231,6 +255,19 @@ def mismatch_netlist(text: str, seed: int, sigma_vt2: float) -> tuple[str, dict]
     return "\n".join(parts) + "\n", devs
 
 
+def nominal_netlist(text: str) -> str:
+    """The bench's cells without mismatch (for the DAC's levels deck): each block of BLOCKS under
+    its bench name, its device lines as the IP has them."""
+    parts = ["* cells of the offset bench's levels deck: nominal, no mismatch "
+             "(written by bench/offset.py)"]
+    for inst, (cell, new) in BLOCKS.items():
+        block = subckt_block(text, cell)
+        f = block[0].split()
+        f[1] = new
+        parts += [" ".join(f)] + block[1:] + [""]
+    return "\n".join(parts) + "\n"
+
+
 def header_sigma(header_text: str) -> float | None:
     hits = re.findall(r"^\s*\.param\s+sigma_vt2\s*=\s*(\S+)", header_text, re.M | re.I)
     return float(hits[-1]) if hits else None
@@ -255,15 +292,16 @@ def set_code_lines(var: str) -> list[str]:
     return L
 
 
-def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed: int) -> str:
+def bench_lines(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, title: str
+                ) -> list[str]:
+    """The bench's circuit (everything ahead of .control), shared by a seed's deck and the DAC's
+    levels deck: cells holds rx_preamp_mm, rx_slicer_me and rx_slicer_mo (with a seed's mismatch,
+    or nominal for the levels)."""
     vc = data_centre(vddq)
     c0 = om.nearest_code(vc, vddq)
-    lsb = vddq * om.VREF_SPAN / (om.N_CODES - 1)
-    v60 = vddq * om.VREF_LO
-    t_end = T_REF0 + (N_STOPS_MAX + 4) * T_CLK
     nets = ["pad", "vref", "en", "sclk", "sclk_b", "outp", "outn", "qe", "qeb", "qo", "qob",
             "qel", "qol"] + [f"vr{k}" for k in range(6)]
-    L = [f"* offset bench, seed {seed}: rx_preamp and both rx_slicer with mismatch, Vref from vref_dac",
+    return [title,
          f".include {header}", f".include {cells}", f".include {sources}", f".include {dac}", "",
          "Vdd vdd 0 {vdd}",
          "* the DAC's supply, as the lane's vddq",
@@ -292,17 +330,89 @@ def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed:
          *(f"Cw_{n} {n} 0 {{cwire}}" for n in nets),
          "* the output latches start decided (their DC problem also has the metastable state)",
          ".ic v(qe)=0 v(qeb)={vdd} v(qo)=0 v(qob)={vdd}",
-         *OPTIONS,
+         *OPTIONS]
+
+
+def levels_deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float,
+                codes: list[int], tag: str) -> str:
+    """The DAC's levels deck: the bench's circuit with nominal cells (no mismatch: the DAC carries
+    none in the bench, and its only load is the preamp's gate), one operating point at each code
+    of codes, the code set on the DAC's code sources (slicer clocks low: precharge, as in a seed's
+    DC sweeps), each printed as lvl_code_K / lvl_vref_K."""
+    codes = [int(c) for c in codes]
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError(f"levels deck: codes {codes}: none, or one given twice")
+    L = bench_lines(header, cells, sources, dac, vddq,
+                    f"* offset bench, the Vref DAC's levels ({tag}): nominal rx_preamp and "
+                    "rx_slicer, vref from vref_dac")
+    L += ["", ".control", "set num_threads=1", "save v(vref) v(vdd) v(sig)"]
+    for k, c in enumerate(codes):
+        L += [f"alter vb{j} dc = {vddq * b:.9g}" for j, b in enumerate(code_bits(c))]
+        L += ["op", f"let lvl_code_{k} = {c}", f"let lvl_vref_{k} = v(vref)",
+              f"let lvl_vdd_{k} = v(vdd)", f"print lvl_code_{k} lvl_vref_{k} lvl_vdd_{k}"]
+    L += ["rusage all", "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def read_levels(text: str, codes: list[int], vdd: float) -> dict[int, float]:
+    """{code: V} from a levels deck's output: every code asked for, printed once, at vdd."""
+    ngspice.check_log(text)
+    names = [f"lvl_{x}_{k}" for k in range(len(codes)) for x in ("code", "vref", "vdd")]
+    v = ngspice.parse_values(text, names)
+    out: dict[int, float] = {}
+    for k, c in enumerate(codes):
+        if v[f"lvl_code_{k}"] != c:
+            raise ngspice.SimulationError(f"the levels deck printed code {v[f'lvl_code_{k}']:g} "
+                                          f"for its level {k}, code {c} asked")
+        if abs(v[f"lvl_vdd_{k}"] - vdd) > 1e-6:
+            raise ngspice.SimulationError(f"the levels deck ran at vdd {v[f'lvl_vdd_{k}']:.6g} V, "
+                                          f"not {vdd:.6g} V")
+        out[int(c)] = v[f"lvl_vref_{k}"]
+    return out
+
+
+def levels_first(vddq: float) -> list[int]:
+    """The codes whose levels are simulated before the seeds: c0 +- LEVELS_FIRST (clipped to the
+    code range), c0 the grid's code nearest the data's centre."""
+    c0 = om.nearest_code(data_centre(vddq), vddq)
+    return list(range(max(0, c0 - LEVELS_FIRST), min(om.N_CODES - 1, c0 + LEVELS_FIRST) + 1))
+
+
+def codes_for(c1: int) -> list[int]:
+    """The codes whose levels training may pick from for a seed searched on code c1."""
+    return sorted({min(max(c1 + k, 0), om.N_CODES - 1) for k in range(-N_LEVELS, N_LEVELS + 1)})
+
+
+def levels_about(levels: dict[int, float], c1: int) -> dict[int, float]:
+    """The levels of codes_for(c1), each of which must have been simulated."""
+    miss = [c for c in codes_for(c1) if c not in levels]
+    if miss:
+        raise ngspice.SimulationError(f"no simulated DAC level at code(s) {miss}")
+    return {c: levels[c] for c in codes_for(c1)}
+
+
+def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed: int) -> str:
+    vc = data_centre(vddq)
+    lsb = vddq * om.VREF_SPAN / (om.N_CODES - 1)
+    v60 = vddq * om.VREF_LO
+    t_end = T_REF0 + (N_STOPS_MAX + 4) * T_CLK
+    k1 = int(round(DC1_SPAN / DC1_STEP))     # the DC sweeps' points at the data's centre
+    k2 = int(round(DC2_SPAN / DC2_STEP))
+    L = bench_lines(header, cells, sources, dac, vddq,
+                    f"* offset bench, seed {seed}: rx_preamp and both rx_slicer with mismatch, "
+                    "Vref from vref_dac")
+    L += [
          "", ".control", "set num_threads=1",
          "save v(pad) v(pad_s) v(vref) v(outp) v(outn) v(sclk) v(sclk_b) v(qe) v(qo) v(vdd) v(sig)",
-         "op",
-         "let sigma_vt2_mv = v(sig) * 1000",
-         "let vdd_v = v(vdd)",
-         "let vref_c0 = v(vref)",
+         "* the first DC sweep's first point is the deck's first operating point (code c0)",
+         f"dc vlvl {vc - DC1_SPAN:.9g} {vc + DC1_SPAN:.9g} {DC1_STEP:.6g}",
+         "let sigma_vt2_mv = v(sig)[0] * 1000",
+         "let vdd_v = v(vdd)[0]",
+         "* the DAC's level at c0 in this deck: vref at the sweep's point at the data's centre",
+         f"let vref_c0 = v(vref)[{k1}]",
          "print sigma_vt2_mv vdd_v vref_c0",
          "* values that later plots need travel as variables",
          "set vdds = \"$&vdd_v\"", "set vref_c0s = \"$&vref_c0\"",
-         f"dc vlvl {vc - DC1_SPAN:.9g} {vc + DC1_SPAN:.9g} {DC1_STEP:.6g}",
          "let vd = v(outp) - v(outn)",
          "meas dc tpre0 when vd=0 cross=1",
          "let opre = tpre0 - $vref_c0s",
@@ -311,21 +421,14 @@ def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed:
          f"if c1 gt {om.N_CODES - 1}", f"  let c1 = {om.N_CODES - 1}", "end",
          "print tpre0 c1",
          "set c1s = \"$&c1\"",
-         "* the DAC's own levels at the codes about c1 (its grid and INL), for the training",
-         *[x for k in range(-N_LEVELS, N_LEVELS + 1) for x in (
-             f"let ck = $c1s + {k}", "if ck lt 0", "  let ck = 0", "end",
-             f"if ck gt {om.N_CODES - 1}", f"  let ck = {om.N_CODES - 1}", "end",
-             "set cks = \"$&ck\"", *set_code_lines("ck"), "op",
-             f"let lvl_code_{'m' if k < 0 else 'p'}{abs(k)} = $cks",
-             f"let lvl_vref_{'m' if k < 0 else 'p'}{abs(k)} = v(vref)",
-             f"print lvl_code_{'m' if k < 0 else 'p'}{abs(k)} lvl_vref_{'m' if k < 0 else 'p'}{abs(k)}")],
          *set_code_lines("$c1s"),
-         "op",
-         "let vr1 = v(vref)",
-         "print vr1",
+         "* the second DC sweep's first point is the operating point at code c1",
          f"dc vlvl {vc - DC2_SPAN:.9g} {vc + DC2_SPAN:.9g} {DC2_STEP:.6g}",
          "let vd = v(outp) - v(outn)",
          "meas dc tpre1 when vd=0 cross=1",
+         "* Vref the search runs on: vref at the sweep's point at the data's centre (code c1)",
+         f"let vr1 = v(vref)[{k2}]",
+         "print vr1",
          "set wr_singlescale", "set wr_vecnames",
          f"wrdata offset_s{seed:02d}_dc.dat v(pad) vd",
          "set lvs = \"$&tpre1\"",
@@ -417,7 +520,7 @@ def deck(header: Path, cells: Path, sources: Path, dac: Path, vddq: float, seed:
          "            * the slicer's other condition: around the trip just found",
          f"            let lo0 = c2 - {B1:.6e}",
          f"            let hi0 = c2 + {B1:.6e}",
-         f"            let nbmax = {N_BISECT - 1}",
+         f"            let nbmax = {N_BISECT1}",
          "          else",
          f"            let lo0 = c - {B0:.6e}",
          f"            let hi0 = c + {B0:.6e}",
@@ -527,49 +630,79 @@ def check_pauses(text: str) -> None:
             raise ngspice.SimulationError(f"ngspice log: {lines[k]} (not at the first pause)")
 
 
-def level_names() -> list[tuple[str, str]]:
-    """(code, level) names that the deck prints for the DAC's levels about c1."""
-    out = []
-    for k in range(-N_LEVELS, N_LEVELS + 1):
-        tag = f"{'m' if k < 0 else 'p'}{abs(k)}"
-        out.append((f"lvl_code_{tag}", f"lvl_vref_{tag}"))
-    return out
-
-
-def dac_levels(v: dict) -> dict[int, float]:
-    """{code: V} from the printed levels; a code printed twice (clipped at 0 or 63) must agree."""
-    out: dict[int, float] = {}
-    for nc, nv in level_names():
-        c = v[nc]
-        if c != int(c):
-            raise ngspice.SimulationError(f"the deck printed code {c:g} for {nc}")
-        c = int(c)
-        if c in out and abs(out[c] - v[nv]) > 1e-9:
-            raise ngspice.SimulationError(f"the DAC's level at code {c} read twice differs")
-        out[c] = v[nv]
-    return out
-
-
 def run_seed(seed: int, header: Path, netlist_text: str, sources: Path, dac: Path, run_dir: Path,
-             vdd: float, sigma_vt2: float) -> tuple[om.SeedResult, dict, float, dict]:
+             vdd: float, sigma_vt2: float) -> tuple[str, dict]:
+    """One seed's deck run: (ngspice's output, the draws {instance: [(device, fins, V)]})."""
     cells_text, devs = mismatch_netlist(netlist_text, seed, sigma_vt2)
     cells = run_dir / f"offset_s{seed:02d}_cells.sp"
     cells.write_text(cells_text)
     d = run_dir / f"offset_s{seed:02d}.sp"
     d.write_text(deck(header, cells, sources, dac, vdd, seed))
-    text = ngspice.run(d, run_dir / f"offset_s{seed:02d}.log")
-    res, cpu, v = read_seed(seed, text, run_dir, vdd, sigma_vt2)
-    return res, devs, cpu, v
+    return ngspice.run(d, run_dir / f"offset_s{seed:02d}.log"), devs
 
 
-def read_seed(seed: int, text: str, run_dir: Path, vdd: float, sigma_vt2: float
-              ) -> tuple[om.SeedResult, float, dict]:
-    """One seed's result from its ngspice output (text) and the waveforms it wrote in run_dir:
-    (result, ngspice's analysis time, the printed values). Every check of the run is made here."""
+def run_levels(codes: list[int], tag: str, header: Path, netlist_text: str, sources: Path,
+               dac: Path, run_dir: Path, vdd: float) -> tuple[dict[int, float], float]:
+    """The DAC's levels at codes from one levels deck (offset_levels_TAG.sp, nominal cells):
+    ({code: V}, ngspice's analysis time)."""
+    cells = run_dir / "offset_nominal_cells.sp"
+    cells.write_text(nominal_netlist(netlist_text))
+    d = run_dir / f"offset_levels_{tag}.sp"
+    d.write_text(levels_deck(header, cells, sources, dac, vdd, codes, tag))
+    text = ngspice.run(d, run_dir / f"offset_levels_{tag}.log")
+    return read_levels(text, codes, vdd), _cpu(text)
+
+
+def levels_from_logs(run_dir: Path, vdd: float) -> dict[int, float]:
+    """Every DAC level that the levels decks of a run folder printed (offset_levels_*.log, each
+    read against its own deck's codes); a code read twice must agree within 1 nV."""
+    out: dict[int, float] = {}
+    logs = sorted(run_dir.glob("offset_levels_*.log"))
+    if not logs:
+        raise ngspice.SimulationError(f"{run_dir}: no levels deck's log (offset_levels_*.log)")
+    for log in logs:
+        deck_text = log.with_suffix(".sp").read_text()
+        codes = [int(c) for c in re.findall(r"^let lvl_code_\d+ = (\d+)$", deck_text, re.M)]
+        for c, x in read_levels(log.read_text(), codes, vdd).items():
+            if c in out and abs(out[c] - x) > 1e-9:
+                raise ngspice.SimulationError(f"the DAC's level at code {c} read twice differs")
+            out[c] = x
+    return out
+
+
+def check_levels(seed: int, v: dict, levels: dict[int, float], vdd: float) -> dict[int, float]:
+    """A seed's Vref at c0 (v["vref_c0"]) and at c1 (v["vr1"], code v["c1"]), read in its own
+    deck, against the levels decks' levels (each within LEVEL_TOL); the levels training picks
+    from (codes_for(c1)), each of which must have been simulated."""
+    c0 = om.nearest_code(data_centre(vdd), vdd)
+    c1 = int(v["c1"])
+    for c, name in ((c0, "vref_c0"), (c1, "vr1")):
+        if c not in levels:
+            raise ngspice.SimulationError(f"seed {seed}: no simulated DAC level at code {c}")
+        if not abs(levels[c] - v[name]) <= LEVEL_TOL:
+            raise ngspice.SimulationError(
+                f"seed {seed}: Vref at code {c} read {v[name] * 1e3:.6f} mV in the seed's deck "
+                f"and {levels[c] * 1e3:.6f} mV in the levels deck (more than "
+                f"{LEVEL_TOL * 1e6:g} uV apart)")
+    return levels_about(levels, c1)
+
+
+def seed_code(text: str) -> int:
+    """The Vref code c1 that a seed's deck searched on, from its output."""
+    c = ngspice.parse_values(text, ["c1"])["c1"]
+    if c != int(c) or not 0 <= c < om.N_CODES:
+        raise ngspice.SimulationError(f"the deck printed code {c:g} for c1")
+    return int(c)
+
+
+def read_seed(seed: int, text: str, run_dir: Path, vdd: float, sigma_vt2: float,
+              levels: dict[int, float]) -> tuple[om.SeedResult, float, dict]:
+    """One seed's result from its ngspice output (text) and the waveforms it wrote in run_dir,
+    trained on levels ({code: V}, the levels decks' DAC levels): (result, ngspice's analysis
+    time, the printed values). Every check of the run is made here."""
     ngspice.check_log(text)
     check_pauses(text)
     names = ["sigma_vt2_mv", "vdd_v", "vref_c0", "tpre0", "c1", "vr1", "phase_end", "n_stops"]
-    names += [x for pair in level_names() for x in pair]
     v = ngspice.parse_values(text, names)
     if abs(v["vdd_v"] - vdd) > 1e-6:
         raise ngspice.SimulationError(f"the deck ran at vdd {v['vdd_v']:.6g} V, not {vdd:.6g} V")
@@ -588,10 +721,7 @@ def read_seed(seed: int, text: str, run_dir: Path, vdd: float, sigma_vt2: float
     if c1 != v["c1"] or c1 != c1_want:
         raise ngspice.SimulationError(f"seed {seed}: the deck put Vref on code {v['c1']:g}; "
                                       f"its DC trip gives code {c1_want}")
-    levels = dac_levels(v)
-    if c1 not in levels or abs(levels[c1] - v["vr1"]) > 1e-6:
-        raise ngspice.SimulationError(f"seed {seed}: Vref at code {c1} read {v['vr1']:.6g} V in "
-                                      "the run and otherwise among the DAC's levels")
+    levels = check_levels(seed, v, levels, vdd)
     wf = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}.dat")
     dc = ngspice.read_wrdata(run_dir / f"offset_s{seed:02d}_dc.dat")
     res = om.seed_result(seed, wf, dc.t, dc["vd"], vdd, vdd, v["vr1"], c1, vc, levels=levels)
@@ -648,18 +778,44 @@ def main(argv: list[str] | None = None) -> int:
     text = netlist.read_text()
     results, cpu, z_all, sig_read = [], 0.0, [], []
     seeds = list(range(SEED0, SEED0 + args.seeds))
+    try:
+        levels, cpu_lv = run_levels(levels_first(vdd), "first", header, text, sources, dac,
+                                    run_dir, vdd)
+    except (ngspice.SimulationError, NetlistError, ValueError) as exc:
+        print(f"offset: FAILED in the DAC's levels deck: {exc}", file=sys.stderr)
+        return 1
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futs = [pool.submit(run_seed, seed, header, text, sources, dac, run_dir, vdd, sigma)
                 for seed in seeds]
-        done = []
+        runs = []
         for seed, fu in zip(seeds, futs):
             try:
-                done.append(fu.result())
+                runs.append(fu.result())
             except (ngspice.SimulationError, NetlistError, ValueError) as exc:
                 for other in futs:
                     other.cancel()
                 print(f"offset: FAILED at seed {seed}: {exc}", file=sys.stderr)
                 return 1
+    try:
+        more = sorted({c for (t, _) in runs for c in codes_for(seed_code(t))} - set(levels))
+        if more:
+            lv2, c2 = run_levels(more, "more", header, text, sources, dac, run_dir, vdd)
+            levels.update(lv2)
+            cpu_lv += c2
+    except (ngspice.SimulationError, ValueError) as exc:
+        print(f"offset: FAILED in the DAC's second levels deck: {exc}", file=sys.stderr)
+        return 1
+    done = []
+    for seed, (t, devs) in zip(seeds, runs):
+        try:
+            r, c, v = read_seed(seed, t, run_dir, vdd, sigma, levels)
+        except (ngspice.SimulationError, ValueError) as exc:
+            print(f"offset: FAILED at seed {seed}: {exc}", file=sys.stderr)
+            return 1
+        done.append((r, devs, c, v))
+    cpu += cpu_lv
+    print(f"detail: the DAC's levels (levels decks, nominal cells; ngspice {cpu_lv:.1f} s), "
+          f"code: mV: " + ", ".join(f"{c}: {levels[c] * 1e3:.4f}" for c in sorted(levels)))
     for seed, (r, devs, c, v) in zip(seeds, done):
         results.append(r)
         cpu += c
@@ -708,7 +864,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"est999_u95_mv = {st.est_999_u95 * 1e3:.6g}")
     print(f"cpu_s = {cpu:.4g}")
     (run_dir / "offset.json").write_text(json.dumps(
-        {"sigma_vt2": sigma, "vdd": vdd, "seeds": [r.to_json() for r in results]}, indent=1))
+        {"sigma_vt2": sigma, "vdd": vdd, "dac_levels": {str(c): levels[c] for c in sorted(levels)},
+         "seeds": [r.to_json() for r in results]}, indent=1))
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 

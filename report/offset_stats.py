@@ -13,7 +13,8 @@ nothing is written. A missing file, a seed the json lacks or a figure the log la
 With --stopped N (a run stopped before its end, which wrote no offset.json), the page is made from
 the seeds 1, 2, ... whose own files are complete (the seed's ngspice log with its analysis time,
 and both waveform files), up to the first that is not, each read by bench.offset.read_seed (the
-bench's own reading and checks of a seed), at the header's vdd and sigma_vt2; N is the seed count
+bench's own reading and checks of a seed) on the DAC's levels that the run's levels decks printed
+(offset_levels_*.log), at the header's vdd and sigma_vt2; N is the seed count
 the run was started with, and the page says that it was stopped and how many seeds it holds.
 """
 from __future__ import annotations
@@ -70,6 +71,10 @@ def read_stopped(point: Path) -> tuple[dict, dict]:
     if not mv or sigma is None:
         raise StatsError(f"{shown(head)} gives no vdd or no sigma_vt2")
     vdd = float(mv[-1])
+    try:
+        levels = bo.levels_from_logs(point, vdd)
+    except (bo.ngspice.SimulationError, ValueError, OSError) as exc:
+        raise StatsError(f"the DAC's levels: {exc}") from exc
     seeds, cpu = [], 0.0
     k = bo.SEED0
     while True:
@@ -81,7 +86,7 @@ def read_stopped(point: Path) -> tuple[dict, dict]:
         if "Total analysis time" not in text:
             break
         try:
-            res, c, _ = bo.read_seed(k, text, point, vdd, sigma)
+            res, c, _ = bo.read_seed(k, text, point, vdd, sigma, levels)
         except (bo.ngspice.SimulationError, ValueError) as exc:
             raise StatsError(f"seed {k}: {exc}") from exc
         seeds.append(res.to_json())

@@ -1,7 +1,8 @@
 """bench.offset with the Vref DAC in its deck: the DAC instantiated as dq_slice instantiates it,
 the code bits (known answers, the order of the bits), the control lines that set a code, the
-DAC's levels read back from ngspice's output (a clipped code printed twice must agree), and the
-seed count and runs at once as parameters."""
+DAC's levels deck (each code set and read back in order, garbled output fails), the codes whose
+levels are simulated, a seed's Vref against the levels deck's, the seed deck's own Vref readings,
+the two searches' common cells, and the seed count and runs at once as parameters."""
 import re
 from pathlib import Path
 
@@ -56,34 +57,126 @@ def test_deck_instantiates_the_dac_as_dq_slice_does(tmp_path):
     assert "Cw_vref vref 0 {cwire}" in d
 
 
-def _levels_text(codes, volts):
+def _levels_text(codes, volts, vdd=0.7):
     out = []
-    for (nc, nv), c, v in zip(bo.level_names(), codes, volts):
-        out += [f"{nc} = {c:.10e}", f"{nv} = {v:.10e}"]
-    return "\n".join(out)
+    for k, (c, v) in enumerate(zip(codes, volts)):
+        out += [f"lvl_code_{k} = {c:.10e}", f"lvl_vref_{k} = {v:.10e}", f"lvl_vdd_{k} = {vdd:.10e}"]
+    return "\n".join(out) + "\n"
 
 
-def test_dac_levels_read_back_and_clipped_codes_agree():
-    n = 2 * bo.N_LEVELS + 1
-    codes = list(range(20, 20 + n))
-    volts = [0.47 + 0.0037 * k for k in range(n)]
-    from meas import ngspice
-    names = [x for p in bo.level_names() for x in p]
-    v = ngspice.parse_values(_levels_text(codes, volts), names)
-    lv = bo.dac_levels(v)
-    assert sorted(lv) == codes and lv[20 + n - 1] == pytest.approx(volts[-1])
-    # clipped at code 0: the same code printed for several offsets, with the same level
-    v2 = dict(v)
-    for k, (nc, nv) in enumerate(bo.level_names()[:3]):
-        v2[nc], v2[nv] = 0.0, 0.42
-    assert bo.dac_levels(v2)[0] == pytest.approx(0.42)
-    v2[bo.level_names()[1][1]] = 0.43
+def test_levels_deck_sets_each_code_and_reads_back(tmp_path):
+    d = bo.levels_deck(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "s.sp",
+                       ROOT / "ip" / "spice" / "vref_dac.sp", 0.7, [38, 1], "first")
+    lines = d.splitlines()
+    # the same circuit as a seed's deck, nominal cells
+    seed = bo.deck(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "s.sp",
+                   ROOT / "ip" / "spice" / "vref_dac.sp", 0.7, 5)
+    circuit = lambda t: [l for l in t.splitlines()[1:t.splitlines().index(".control")]]
+    assert circuit(d) == circuit(seed)
+    # code 38 = bits 0,1,1,0,0,1 (LSB first) on vb0..vb5, then an operating point; then code 1
+    k = lines.index("let lvl_code_0 = 38")
+    assert lines[k - 7:k] == [f"alter vb{j} dc = {0.7 * b:.9g}" for j, b in
+                              enumerate([0, 1, 1, 0, 0, 1])] + ["op"]
+    assert "alter vb1 dc = 0.7" in lines[k - 7:k] and "alter vb0 dc = 0" in lines[k - 7:k]
+    k1 = lines.index("let lvl_code_1 = 1")
+    assert lines[k1 - 7:k1 - 1] == [f"alter vb{j} dc = {0.7 * b:.9g}" for j, b in
+                                    enumerate([1, 0, 0, 0, 0, 0])]
+    with pytest.raises(ValueError):
+        bo.levels_deck(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "s.sp",
+                       ROOT / "ip" / "spice" / "vref_dac.sp", 0.7, [3, 3], "x")
+    lv = bo.read_levels(_levels_text([38, 1], [0.5757, 0.4238]), [38, 1], 0.7)
+    assert lv == {38: pytest.approx(0.5757), 1: pytest.approx(0.4238)}
+    # the other order: the printed k-th level belongs to the k-th code asked
+    with pytest.raises(SimulationError, match="code 1 for its level 0"):
+        bo.read_levels(_levels_text([1, 38], [0.4238, 0.5757]), [38, 1], 0.7)
+    with pytest.raises(SimulationError, match="vdd"):
+        bo.read_levels(_levels_text([38, 1], [0.5757, 0.4238], vdd=0.665), [38, 1], 0.7)
     with pytest.raises(SimulationError):
-        bo.dac_levels(v2)
-    v3 = dict(v)
-    v3[bo.level_names()[0][0]] = 20.5
+        bo.read_levels(_levels_text([38], [0.5757]), [38, 1], 0.7)
+
+
+def test_the_codes_whose_levels_are_simulated():
+    c0 = om.nearest_code(bo.data_centre(0.7), 0.7)
+    assert c0 == 23
+    assert bo.levels_first(0.7) == list(range(23 - bo.LEVELS_FIRST, 23 + bo.LEVELS_FIRST + 1))
+    assert bo.codes_for(25) == [22, 23, 24, 25, 26, 27, 28]
+    assert bo.codes_for(1) == [0, 1, 2, 3, 4]              # clipped at the ends
+    assert bo.codes_for(62) == [59, 60, 61, 62, 63]
+    lv = {c: 0.42 + 0.0039 * c for c in range(16, 31)}
+    assert sorted(bo.levels_about(lv, 25)) == [22, 23, 24, 25, 26, 27, 28]
+    with pytest.raises(SimulationError, match=r"\[31\]"):
+        bo.levels_about(lv, 28)
+
+
+def test_a_seeds_vref_against_the_levels_deck():
+    lv = {c: 0.42 + 0.0039 * c for c in range(16, 31)}
+    v = {"c1": 25, "vref_c0": lv[23] + 3e-6, "vr1": lv[25] - 3e-6}
+    assert sorted(bo.check_levels(7, v, lv, 0.7)) == list(range(22, 29))
+    for name, code in (("vr1", 25), ("vref_c0", 23)):
+        for sign in (+1, -1):
+            bad = dict(v, **{name: lv[code] + sign * 11e-6})
+            with pytest.raises(SimulationError, match=f"code {code} read"):
+                bo.check_levels(7, bad, lv, 0.7)
+    with pytest.raises(SimulationError, match="no simulated DAC level at code 31"):
+        bo.check_levels(7, dict(v, c1=31, vr1=0.54), lv, 0.7)
+
+
+def test_levels_from_the_run_folders_logs(tmp_path):
+    for tag, codes, volts in (("first", [22, 23], [0.5055, 0.5094]), ("more", [24], [0.5133])):
+        (tmp_path / f"offset_levels_{tag}.sp").write_text("\n".join(
+            f"let lvl_code_{k} = {c}" for k, c in enumerate(codes)) + "\n")
+        (tmp_path / f"offset_levels_{tag}.log").write_text(_levels_text(codes, volts))
+    assert bo.levels_from_logs(tmp_path, 0.7) == {22: pytest.approx(0.5055),
+                                                  23: pytest.approx(0.5094),
+                                                  24: pytest.approx(0.5133)}
+    (tmp_path / "offset_levels_more.sp").write_text("let lvl_code_0 = 23\n")
+    (tmp_path / "offset_levels_more.log").write_text(_levels_text([23], [0.5095]))
+    with pytest.raises(SimulationError, match="read twice"):
+        bo.levels_from_logs(tmp_path, 0.7)
+    with pytest.raises(SimulationError, match="no levels deck"):
+        bo.levels_from_logs(tmp_path / "none", 0.7)
+    assert bo.seed_code("c1 = 2.5000000000e+01\n") == 25
     with pytest.raises(SimulationError):
-        bo.dac_levels(v3)
+        bo.seed_code("c1 = 2.5500000000e+01\n")
+
+
+def test_seed_deck_reads_vref_at_the_data_centre_and_runs_no_op(tmp_path):
+    d = bo.deck(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "s.sp",
+                ROOT / "ip" / "spice" / "vref_dac.sp", 0.7, 5)
+    lines = d.splitlines()
+    assert "op" not in lines            # the sweeps' first points are the operating points
+    vc = bo.data_centre(0.7)
+    sweeps = [l.split() for l in lines if l.startswith("dc vlvl ")]
+    assert len(sweeps) == 2
+    for (_, _, a, b, st), name in zip(sweeps, ("vref_c0", "vr1")):
+        k = int(re.search(rf"^let {name} = v\(vref\)\[(\d+)\]$", d, re.M).group(1))
+        assert float(a) + k * float(st) == pytest.approx(vc, abs=1e-9)
+        assert float(a) + 2 * k * float(st) == pytest.approx(float(b), abs=1e-9)
+    # the code c1 set before the second sweep, which reads vr1
+    i_c1 = lines.index('set c1s = "$&c1"')
+    assert lines[i_c1 + 1] == "let cw = $c1s"
+    assert lines.index("dc " + " ".join(sweeps[1][1:])) > i_c1
+
+
+def test_both_searches_cut_the_same_cells():
+    cell0 = 2 * bo.B0 / 2 ** bo.N_BISECT
+    cell1 = 2 * bo.B1 / 2 ** bo.N_BISECT1
+    assert cell0 == pytest.approx(0.1875e-3) and cell1 == pytest.approx(cell0)
+    d = bo.deck(Path("h"), Path("c"), Path("s"), ROOT / "ip" / "spice" / "vref_dac.sp", 0.7, 1)
+    assert f"            let nbmax = {bo.N_BISECT1}" in d.splitlines()
+    assert f"            let lo0 = c2 - {bo.B1:.6e}" in d.splitlines()
+
+
+def test_nominal_cells_carry_no_mismatch():
+    text = (ROOT / "ip" / "spice" / "rx_preamp.sp").read_text() + \
+        (ROOT / "ip" / "spice" / "rx_slicer.sp").read_text()
+    nom = bo.nominal_netlist(text)
+    assert "delvtrand" not in nom
+    for new in ("rx_preamp_mm", "rx_slicer_me", "rx_slicer_mo"):
+        assert re.search(rf"^\.subckt {new} ", nom, re.M)
+    mm, _ = bo.mismatch_netlist(text, 3, 0.012)
+    strip = lambda t: [re.sub(r" delvtrand=\S+", "", l) for l in t.splitlines()[1:]]
+    assert strip(nom) == strip(mm)
 
 
 def test_seed_count_and_jobs_are_parameters():
