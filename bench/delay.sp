@@ -3,7 +3,14 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * clocks the even rx_slicer and rx_demux, outb the odd rx_slicer, as in dq_slice. Of the demux only
 * its clock input is here: its first inverter (2/2 fins, rx_demux's own, held to it by a test), the
 * one gate through which the demux loads out; with the whole demux every code's delays were the same
-* within 0.011 ps at all six points, at twice the cost (docs/cost-bringup.md).
+* within 0.011 ps at all six points, at twice the cost (docs/cost-bringup.md). Of each slicer only its
+* clock buffer is here: rx_slicer's own two inverters (clk to clk_b, 4/3 fins, then clk_i, 24/16;
+* held to it by a test), the one path through which a slicer loads its clock; with both whole slicers
+* every code's delays of out and outb were the same within 0.01 ps (the print's resolution) at tt
+* with doubled wire loads, at 18 % fewer device evaluations (docs/cost-offset-delay.md).
+* Largest time step 1.2 ps (it was 1 ps, tran's step) and the lane's tolerances (reltol 5e-3,
+* abstol 1e-10); against 1 ps and the default tolerances every figure at the six points moved by
+* less than 2 % (docs/cost-offset-delay.md).
 * The code counts up once, 0 to 63, one code every 750 ps (three strobe periods): bit k is a pulse
 * source of period 2^(k+1) x 750 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance.
 * In each code's window the code lines change at its start; the strobe falls 200 ps and rises
@@ -30,7 +37,9 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * analysis time at the end of the log, runs of 2026-12-20 on commit dbee47f's circuit, with every
 * core of the machine busy; 223 devices in the line against 131 before, and windows of 750 ps
 * against 500). The binary line's runs of 2026-12-19: 115 to 134 s a point, 32.5 ns (116 CPU s at
-* tt against 337 s with the whole demux, back to back: docs/cost-bringup.md).
+* tt against 337 s with the whole demux, back to back: docs/cost-bringup.md). The deck's time
+* points, iterations and CPU before and after the slicers' stand-in, the 1.2 ps step and the
+* tolerances: docs/cost-offset-delay.md (`rusage all` prints the counts at the end of the log).
 .include bench/models/sources.sp
 Vdd vdd 0 {vdd}
 xstb in 0 bench_clk per=250p td=62.5p tr=25p rs=100
@@ -49,12 +58,18 @@ R3 c3s c3 1k
 R4 c4s c4 1k
 R5 c5s c5 1k
 xdut in c0 c1 c2 c3 c4 c5 out outb en vdd 0 strobe_delay
-* next stages: the two slicers (inputs held apart by 20 mV around 0.5 V) and, on out, the demux's
-* clock input (its first inverter; the rest of the demux loads out only through that gate)
-xvp sp 0 bench_level level=0.51
-xvn sn 0 bench_level level=0.49
-xse sp sn out qe qeb vdd 0 rx_slicer
-xso sp sn outb qo qob vdd 0 rx_slicer
+* next stages: each slicer's clock buffer (rx_slicer's own two inverters, clk to clk_b to
+* clk_i, 4/3 then 24/16 fins, each net with its wire load; held to rx_slicer by a test), the
+* one path through which a slicer loads its clock, and, on out, the demux's clock input (its
+* first inverter; the rest of the demux loads out only through that gate)
+Nse_ckb_p se_clk_b out vdd vdd pmos_lvt nfin=4 adej=3.564e-15 pdej=1.08e-07 asej=3.564e-15 psej=1.08e-07
+Nse_ckb_n se_clk_b out 0 0 nmos_lvt nfin=3 adej=2.673e-15 pdej=8.1e-08 asej=2.673e-15 psej=8.1e-08
+Nse_cki_p se_clk_i se_clk_b vdd vdd pmos_lvt nfin=24 adej=2.1384e-14 pdej=6.48e-07 asej=2.1384e-14 psej=6.48e-07
+Nse_cki_n se_clk_i se_clk_b 0 0 nmos_lvt nfin=16 adej=1.4256e-14 pdej=4.32e-07 asej=1.4256e-14 psej=4.32e-07
+Nso_ckb_p so_clk_b outb vdd vdd pmos_lvt nfin=4 adej=3.564e-15 pdej=1.08e-07 asej=3.564e-15 psej=1.08e-07
+Nso_ckb_n so_clk_b outb 0 0 nmos_lvt nfin=3 adej=2.673e-15 pdej=8.1e-08 asej=2.673e-15 psej=8.1e-08
+Nso_cki_p so_clk_i so_clk_b vdd vdd pmos_lvt nfin=24 adej=2.1384e-14 pdej=6.48e-07 asej=2.1384e-14 psej=6.48e-07
+Nso_cki_n so_clk_i so_clk_b 0 0 nmos_lvt nfin=16 adej=1.4256e-14 pdej=4.32e-07 asej=1.4256e-14 psej=4.32e-07
 Ndmx_p dmx_ck out vdd vdd pmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8
 Ndmx_n dmx_ck out 0 0 nmos_lvt nfin=2 adej=1.782e-15 pdej=5.4e-8 asej=1.782e-15 psej=5.4e-8
 * wire load on the nets tied to the block's ports and the loads' outputs
@@ -68,14 +83,12 @@ Cw_c4 c4 0 {cwire}
 Cw_c5 c5 0 {cwire}
 Cw_out out 0 {cwire}
 Cw_outb outb 0 {cwire}
-Cw_sp sp 0 {cwire}
-Cw_sn sn 0 {cwire}
-Cw_qe qe 0 {cwire}
-Cw_qeb qeb 0 {cwire}
-Cw_qo qo 0 {cwire}
-Cw_qob qob 0 {cwire}
+Cw_se_clk_b se_clk_b 0 {cwire}
+Cw_se_clk_i se_clk_i 0 {cwire}
+Cw_so_clk_b so_clk_b 0 {cwire}
+Cw_so_clk_i so_clk_i 0 {cwire}
 Cw_dmx_ck dmx_ck 0 {cwire}
-.options method=gear
+.options method=gear reltol=5e-3 abstol=1e-10
 .control
 set num_threads=1
 save in out outb vdd
@@ -86,7 +99,7 @@ let skw = vector(64)
 let dut = vector(64)
 let code = 0
 let n = 0
-tran 1p 48.75n
+tran 1p 48.75n 0 1.2p
 meas tran vsup find v(vdd) at=10p
 let vh = vsup / 2
 while code < 64
@@ -200,6 +213,6 @@ else
   echo "duty_min_pct = $&dumin"
   echo "duty_max_pct = $&dumax"
 end
-rusage
+rusage all
 .endc
 .end
