@@ -8,7 +8,7 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * held to it by a test), the one path through which a slicer loads its clock; with both whole slicers
 * every code's delays of out and outb were the same within 0.01 ps (the print's resolution) at tt
 * with doubled wire loads, at 18 % fewer device evaluations (docs/cost-offset-delay.md).
-* Largest time step 1.2 ps (it was 1 ps, tran's step) and the lane's tolerances (reltol 5e-3,
+* Largest time step 1.1 ps (it was 1 ps, tran's step) and the lane's tolerances (reltol 5e-3,
 * abstol 1e-10); against 1 ps and the default tolerances every figure at the six points moved by
 * less than 2 % (docs/cost-offset-delay.md).
 * The code counts up once, 0 to 63, one code every 750 ps (three strobe periods): bit k is a pulse
@@ -38,7 +38,7 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * core of the machine busy; 223 devices in the line against 131 before, and windows of 750 ps
 * against 500). The binary line's runs of 2026-12-19: 115 to 134 s a point, 32.5 ns (116 CPU s at
 * tt against 337 s with the whole demux, back to back: docs/cost-bringup.md). The deck's time
-* points, iterations and CPU before and after the slicers' stand-in, the 1.2 ps step and the
+* points, iterations and CPU before and after the slicers' stand-in, the 1.1 ps step and the
 * tolerances: docs/cost-offset-delay.md (`rusage all` prints the counts at the end of the log).
 .include bench/models/sources.sp
 Vdd vdd 0 {vdd}
@@ -99,7 +99,7 @@ let skw = vector(64)
 let dut = vector(64)
 let code = 0
 let n = 0
-tran 1p 48.75n 0 1.2p
+tran 1p 48.75n 0 1.1p
 meas tran vsup find v(vdd) at=10p
 let vh = vsup / 2
 while code < 64
