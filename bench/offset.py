@@ -36,10 +36,10 @@ Deck of one seed (offset_sNN.sp), every stimulus a bench source through a real i
      the other slicer's edge, and back to the next measuring level T_BACK after it, 100 ps ahead
      of the next measuring edge. Four searches in turn: the even slicer after the odd one's 0, after
      its 1, then the odd slicer after the even one's 0 and 1; each halves its bracket N_BISECT times
-     (the second of a slicer one time fewer, in a bracket around its first trip); a search whose
-     decisions all came out alike moves to the next bracket over. The control loop reads each
-     forced decision 210 ps after its edge: one that did not go as intended doubles F_FORCE (up to
-     F_MAX) and the measuring decision after it steers nothing. The loop only steers the stimulus:
+     (the second of a slicer N_BISECT1 times, in a bracket around its first trip cut on the same
+     cells); a search whose decisions all came out alike moves to the next bracket over. The
+     control loop reads each forced decision 210 ps after its edge: one that did not go as
+     intended doubles F_FORCE (up to F_MAX) and the measuring decision after it steers nothing. The loop only steers the stimulus:
      every decision is read afterwards from the written waveforms (meas.offset), each measuring
      decision classed by the other slicer's actual last decision; decisions on a pad that moved
      within STEADY_WINDOW before the edge (the forced ones) are left out.

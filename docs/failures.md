@@ -958,3 +958,31 @@ folders were not kept. Every figure is the schematic's.
   measured edge, still 437.5 ps after the window before began; out's other codes move by at most
   0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
   against 314 s at ss).
+
+## The offset and delay benches' cost (bench/offset.py, bench/delay.sp)
+Every attempt, kept or not, with its runs: `docs/cost-offset-delay.md`.
+- **The offset bench's target not met.** At most 6 CPU minutes a point was aimed at (5 hoped for);
+  after the cuts the points took 6.5 (tt), 7.0 (ss) and 6.7 (ff) CPU minutes, against 11.3, 9.4 and
+  9.8 on the tree before, on a machine with a load average of 5 to 7 (`signoff sim
+  signoff/dataslice.toml offset --corner C -j 1`, commits df6edee and 892d4a1; back to back at tt
+  once more, 12.5 and 8.7 minutes at a load average of about 7). Cause: the
+  transient is 87 % of a seed's iterations after the cuts, at the 1 ps step the trips need, and
+  every iteration evaluates the Vref DAC's 144 devices beside the 66 others. Not done: a shorter
+  search (it changes which levels are tried, and a trip within some uV of a level changes its
+  0.19 mV cell; at ss one seed's trip moved by one cell even with the search kept).
+- **The delay bench at a largest step of 1.5 and 2 ps** (hand runs of the tt point with doubled wire
+  loads of the before-run): 1.5 ps moved outb's smallest step by -2.15 % and out's delays by +0.21
+  ps on average (0.47 at most), 2 ps outb's smallest step by -3.28 %, the skew by +1.87 % and code
+  0's delay by +1.45 %; with `trtol=1` at 2 ps about the same (-2.15 %, +2.04 % on the skew, +1.45
+  %: the step is held at its largest, not by the truncation error). A step of 1.2 ps, with the
+  slicers' clock buffers and the lane's tolerances, read out's smallest step at ff with doubled
+  wire loads 0.927 ps against 0.948 (-2.22 %; `signoff sim signoff/dataslice.toml delay --corner ff
+  -j 1`, commit b9f9b32). Fix: 1.1 ps (commit 9da24ca), every figure at the six points within
+  1.7 %.
+- **The delay bench's target met at two points of six.** At most 3.5 CPU minutes a point was aimed
+  at; after the cuts the points took 3.3 to 4.0 minutes of analysis (3.5 at tt, 3.3 at ss, 3.9 to
+  4.0 at the other four) on a loaded machine, 27.7 % fewer device evaluations by the counts.
+  Cause: 48.75 ns at a step that the smallest code steps need, over the line's 223 devices.
+- **KLU and the tolerances alone in the delay bench**: KLU gave the same figures and iterations
+  (factor and solve are 4 % of its time); the lane's tolerances alone 3.7 % fewer iterations. Kept
+  the tolerances, not KLU.
