@@ -210,7 +210,12 @@ million, -27.7 %).
 
 The figures are the bench's, before / after (commits df6edee / 9da24ca). delay_step, the row's
 figure, moved by at most 0.02 ps (6.19 to 6.17 ps at ss with doubled wire loads; 6.05 to 6.04 at
-ss).
+ss). Back to back at tt once more (the same two commands, before then after, 15:38 to 15:57):
+298.8 and 297.4 s of analysis at the nominal and doubled wire loads before (598.5 CPU s for the
+command), 294.1 and 221.5 s after (516.1 CPU s), with the same counts and figures as the runs
+above: the machine's load moved the CPU of an iteration by a third between the two after-points
+of that pair (2.08 against 1.58 ms), so the CPU figures of single runs here are firm to no better
+than that, and the counts are the measure.
 
 ### Not met
 
