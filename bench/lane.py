@@ -44,7 +44,7 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     (negative when broken); write_sampler_from_model: 1 when phase and VrefDQ came from the model.
   read_bits, read errors: q0..q3 sampled at each rising edge of clk2 after rx_en rises, words
     joined into a stream, checked at the word alignment that read training found (no search).
-  eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by meas.eye.
+  eye_height_mv, eye_width_ui: read burst, v(xdut.outp) - v(xdut.outn), by model.eye.
   energy_pj_per_bit: integrated from the written supply currents: the slice's vdd and vddq
     sources over the write and the read burst's 127 UI (the read window shifted by chan_flight),
     plus the DRAM's supply over the write burst (shifted by chan_flight), over the 254 bits moved.
@@ -62,7 +62,7 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
     in the transistors plus the sampling delay of the slicer block run (the model's t_sample),
     each read bit to the decision that the trained word alignment gives it (read_instants); at
     those instants, against the block run's trip point, the left and right timing margins (UI)
-    and the voltage margin (mV) over the bits of that slicer (meas.eye.instant_margins); beside
+    and the voltage margin (mV) over the bits of that slicer (model.eye.instant_margins); beside
     it margin_nokick_mv, the voltage margin with the deciding slicer's own kick at its instant
     taken out (the bring-up block run's kickback record at t_sample, for the bit's decision:
     kick_free_margin), the input's margin without the kick that follows the decision.
@@ -96,7 +96,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import bringup
-from meas import characterise, dram_sampler, energy, eye, ngspice, prbs, regeneration
+from meas import characterise, dram_sampler, energy, ngspice, regeneration
+from model import eye, prbs
 from model.lane_model import Neighbours
 from model.timing import (MAX_ALIGN_BITS, MAX_DELAY, MAX_NEIGHBOUR_OFFSET_UI, MIN_OPEN_UI,  # noqa: F401
                           MIN_OPEN_V, N_PRBS, PREAMBLE, R_DATA, SEED_NEIGHBOURS,
@@ -431,7 +432,7 @@ def kick_free_margin(t, vdiff, instants, bits, threshold: float, kick, t_sample:
 def read_slicer_margins(t, vdiff, instants, slicer, bits, threshold: float, centre: float,
                         kick=None, t_sample: float | None = None) -> dict:
     """For each slicer (even, odd) over the read bits it decides: the margins at its real
-    instants (meas.eye.instant_margins, searched over 1 UI each way; timing in UI, voltage in mV,
+    instants (model.eye.instant_margins, searched over 1 UI each way; timing in UI, voltage in mV,
     each with the read PRBS index of the bit that sets it), and its instants as delays after each
     bit's launch at the DRAM (T_R_PRBS + i UI, the read eye's axis): median, least, largest, and
     the median less the read eye's centre (centre, s)."""
@@ -472,7 +473,7 @@ def demux_stream(wf: ngspice.Waveforms, vdd: float) -> tuple[np.ndarray, list[in
 
 
 def write_sampler(write_eye: eye.Eye, vdd: float) -> WriteSampler:
-    """The DRAM sampler's phase and VrefDQ from the model's write eye (meas.eye.Eye of the write
+    """The DRAM sampler's phase and VrefDQ from the model's write eye (model.eye.Eye of the write
     burst at the DRAM pin): the phase at the middle of its widest open span, VrefDQ the code nearest
     the eye's vertical centre there. A closed model eye is an error (nothing to train on)."""
     if write_eye.width_ui <= 0 or write_eye.height <= 0:

@@ -12,7 +12,7 @@ Steps (one corner, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST): bench.bringup.bri
      Vref and delay codes and the word alignment, then, in the same simulation, starts again warm
      (a wake from idle);
 then 4. the model's eye at the slicer input on those codes (the lane's PRBS7 read bits, the
-slicers clocked at the trained delay code, so with their kickback), by meas.eye, and the
+slicers clocked at the trained delay code, so with their kickback), by model.eye, and the
 self-test error map over every (Vref, delay) code pair (bench.selftest_map: the logic's error_map
 in Icarus around the model after training, held to the model's Python map at every code pair)
 with the margins of the trained point in it;
@@ -48,6 +48,7 @@ import numpy as np
 
 from bench import bringup, selftest_map, worst_case
 from meas import characterise, ngspice, noise
+from meas.blocks import xtalk
 from model import pda, stateye
 from model.lane_model import ALIGNED, HALF_UI, QUIET, LaneModel
 from model.params import LaneParams
@@ -177,7 +178,7 @@ def main(argv: list[str] | None = None) -> int:
           f"pad on reads, the DRAM pin on writes): {', '.join(peaks)}; the slice's ends as "
           f"{x.r_term:.1f} ohm (termination) and {x.r_drive:.1f} ohm (driver) to VDDQ, whose own "
           f"read edge differs from the read run's by {x.own_read_rms * 1e3:.1f} mV rms over "
-          f"{characterise.XTALK_OWN_UI} UI")
+          f"{xtalk.XTALK_OWN_UI} UI")
     print(f"detail: slicer sampling instant {params.slicer.t_sample * 1e12:.1f} ps after its "
           f"clock, offset {params.slicer.offset * 1e3:.2f} mV; strobe out delay code 0 "
           f"{params.strobe.t_out[0] * 1e12:.1f} ps, code 63 {params.strobe.t_out[63] * 1e12:.1f} "

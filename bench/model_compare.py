@@ -23,7 +23,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import lane
-from meas import eye, ngspice, prbs
+from meas import ngspice
+from model import eye, prbs
 from model.lane_model import ALIGNED, QUIET, LaneModel, Neighbours
 from model.params import LaneParams
 

@@ -49,7 +49,8 @@ import numpy as np
 
 from model import timing as L
 from bench.logic.refcheck import burst_counts
-from meas import ngspice, prbs
+from meas import ngspice
+from model import prbs
 
 N_CODES = 64
 BURST_BITS = 127              # dq_logic_top's PrbsBits: the checker compares all of them
@@ -192,7 +193,7 @@ class TabulatedLane:
 def best_alignment(stream: np.ndarray, sent: np.ndarray, max_offset: int = L.MAX_ALIGN_BITS
                    ) -> tuple[int, int]:
     """(offset, errors): the first bit offset 0..max_offset of `sent` in `stream` with the fewest
-    errors (as meas.prbs.align); a stream shorter than `sent` is an error."""
+    errors (as model.prbs.align); a stream shorter than `sent` is an error."""
     n = sent.size
     best = None
     for off in range(max_offset + 1):

@@ -48,7 +48,9 @@ from pathlib import Path
 import numpy as np
 
 from bench import lane as L
-from meas import characterise, noise, prbs
+from meas import characterise, noise
+from model import prbs
+from meas.blocks import xtalk
 from model import pda, preamp, stateye
 
 CLK_S = 2e-9                 # s, the controller clock (500 MHz) that the sequencer counts
@@ -289,7 +291,7 @@ SWEEP_PAGE = Path("docs/worst-case-codes.md")
 def r_pad_of(p) -> float:
     """The pad's source resistance in the noise runs (ohm): the slice's termination and the
     DRAM's driver in parallel."""
-    return 1.0 / (1.0 / p.xtalk.r_term + 1.0 / characterise.R_DRAM_ON)
+    return 1.0 / (1.0 / p.xtalk.r_term + 1.0 / xtalk.R_DRAM_ON)
 
 
 def load_run(run_dir: Path, root: Path):

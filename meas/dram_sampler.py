@@ -33,7 +33,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from meas import eye
+from model import eye
 
 VREFDQ_MIN = 0.60        # share of VDDQ at code 0
 VREFDQ_STEP = 0.0065     # share of VDDQ a code

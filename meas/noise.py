@@ -68,7 +68,7 @@ from pathlib import Path
 import numpy as np
 
 from model import timing as lane
-from meas import characterise as ch
+from meas.blocks import common as ch
 from meas import ngspice
 
 K_B = 1.380649e-23           # J/K
@@ -176,8 +176,8 @@ def _spectrum(path: Path) -> ngspice.Waveforms:
 # preamp
 
 def deck_preamp(c: ch.Corner, vref_code: int, v_pad: float, r_pad: float) -> str:
-    text = ch._netlist_text(c)
-    L = ch._head(c, f"rx_preamp noise at its bias point: pad at {v_pad:.4f} V behind {r_pad:.2f} "
+    text = ch.netlist_text(c)
+    L = ch.head(c, f"rx_preamp noise at its bias point: pad at {v_pad:.4f} V behind {r_pad:.2f} "
                  f"ohm, vref from vref_dac at code {vref_code}, both slicers (clocks low) as load",
                  [c.root / "bench/models/sources.sp"])
     L += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}",
@@ -279,10 +279,10 @@ def slicer_pair(text: str) -> tuple[PairDevice, PairDevice]:
 
 
 def deck_slicer(c: ch.Corner, v_cm: float, pair: tuple[PairDevice, PairDevice]) -> str:
-    text = ch._netlist_text(c)
-    L = ch._head(c, f"rx_slicer: the input pair's g_m over one evaluation, inputs at {v_cm:.4f} V "
+    text = ch.netlist_text(c)
+    L = ch.head(c, f"rx_slicer: the input pair's g_m over one evaluation, inputs at {v_cm:.4f} V "
                  "behind 1 kohm", [c.root / "bench/models/sources.sp"])
-    L += ch._supplies(["vdd"])
+    L += ch.supplies(["vdd"])
     L += [f"Vcm cm 0 {v_cm:.6g}", "Rinp cm inp 1k", "Rinn cm inn 1k",
           f"xclk sclk 0 bench_clk per={2 * ch.UI:.6e} td={SLICER_CLK_T0 - ch.TR_SCLK / 2:.6e} "
           f"tr={ch.TR_SCLK:.6e} rs=100"]
@@ -595,10 +595,10 @@ def _stage_circuit(c: ch.Corner, code: int, group: dict, levels: list[float] | N
     one's and Vb at base (the first level unless given: every input then at its level); `in` at
     0 unless it is held; the group's rail
     nets and extra_rail at 0."""
-    text = ch._netlist_text(c)
+    text = ch.netlist_text(c)
     held = _held(group)
     rail = list(group["rail"]) + [y for y in extra_rail if y not in group["rail"]]
-    L = ch._head(c, f"strobe_delay stage noise at code {code}: held inputs " + ", ".join(held)
+    L = ch.head(c, f"strobe_delay stage noise at code {code}: held inputs " + ", ".join(held)
                  + ("; held at 0: " + ", ".join(rail) if rail else ""),
                  [c.root / "bench/models/sources.sp"])
     L += ["Vdd vdd 0 {vdd}", _delay_instance(text)] + _strobe_delay_loads(text)
@@ -718,10 +718,10 @@ def deck_edges(c: ch.Corner, code: int, nets: list[str], t_stop: float) -> str:
     """strobe_delay at the code with its loads, the strobe from the DRAM's strobe driver through
     its line (as the characterisation's strobe run): one period of warm-up, then the launch at
     EDGE_T0 (rising) and UI later (falling); the output on the 1 ps grid."""
-    text = ch._netlist_text(c)
-    L = ch._head(c, f"strobe_delay edges at code {code}: slews along the chains",
-                 ch._models(c))
-    L += ch._supplies(["vdd"]) + [_delay_instance(text)] + _strobe_delay_loads(text)
+    text = ch.netlist_text(c)
+    L = ch.head(c, f"strobe_delay edges at code {code}: slews along the chains",
+                 ch.models(c))
+    L += ch.supplies(["vdd"]) + [_delay_instance(text)] + _strobe_delay_loads(text)
     L += _code_levels("dl", code)
     L += ["Vdqs vddq_dqs 0 pwl(0 0 " + f"{lane.T_RAMP:.3e}" + " {vdd})",
           f"xstrobe dqs_data 0 bench_clk per={2 * ch.UI:.6e} "
@@ -793,7 +793,7 @@ class Front:
 def front(c: ch.Corner, vref_code: int, v_pad: float, r_pad: float) -> Front:
     """The preamp's, the slicer's and gamma's runs at the corner c and the Vref code; v_pad the
     Vref DAC's level at the code (the preamp's bias point), r_pad the pad's source resistance."""
-    text = ch._netlist_text(c)
+    text = ch.netlist_text(c)
     cpu = {}
     temp = temperature_k(c.header)
     r = _run(c, "preamp", deck_preamp(c, vref_code, v_pad, r_pad))
@@ -827,7 +827,7 @@ def measure(c: ch.Corner, vref_code: int, delay_code: int, v_pad: float, r_pad: 
     t_outb the line's delays at the code from the strobe's launch (the lane model's; they set
     how long the edge run lasts). fr: the front's runs (front()) at the same corner, Vref code,
     v_pad and r_pad, when made already (a sweep over the delay codes makes them once)."""
-    text = ch._netlist_text(c)
+    text = ch.netlist_text(c)
     if fr is None:
         fr = front(c, vref_code, v_pad, r_pad)
     cpu = dict(fr.cpu_s)

@@ -25,8 +25,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from meas import characterise as ch
-from meas import eye, ngspice
+from meas import ngspice
+from model import eye
+from meas.blocks import common as ch
+from meas.blocks.slicer import SLICER_CM
 
 MAGNITUDES = [100e-3, 50e-3, 20e-3, 10e-3, 5e-3]  # V, each with both signs (2 mV: a decision
                            # against the trip point that the block run gives is not sure)
@@ -35,7 +37,7 @@ FIT_MAX = 20e-3            # V, the largest input of the fit (above it the first
 T0 = 1.0e-9                # s, 50 % instant of the first rising clock edge
 T_LEAD = 150e-12           # s, the input settles this long before its edge
 T_IN = 20e-12              # s, input edges
-CM = ch.SLICER_CM          # V
+CM = SLICER_CM          # V
 PERIOD = 2 * ch.UI         # s, 4 GHz
 WARMUP = 2                 # decisions at +-MAGNITUDES[0] before the measured ones
 T_BEFORE = 10e-12          # s, the input is read this long before the clock's edge
@@ -56,11 +58,11 @@ def t_stop(n: int) -> float:
 
 
 def deck(c: ch.Corner, offset: float) -> str:
-    text = ch._netlist_text(c)
+    text = ch.netlist_text(c)
     v = inputs(offset)
-    L = ch._head(c, "rx_slicer regeneration: clock-to-q over input magnitudes, demux as load",
+    L = ch.head(c, "rx_slicer regeneration: clock-to-q over input magnitudes, demux as load",
                  [c.root / "bench/models/sources.sp"])
-    L += ch._supplies(["vdd"])
+    L += ch.supplies(["vdd"])
     for name, sgn in (("p", 0.5), ("n", -0.5)):
         ch_ = [(T0 + n * PERIOD - T_LEAD, CM + sgn * x) for n, x in enumerate(v)]
         L.append(f"Vin{name} in{name}_s 0 " + _pwl(CM + sgn * v[0], ch_))
@@ -74,7 +76,7 @@ def deck(c: ch.Corner, offset: float) -> str:
                                                "q1": "l1", "q2": "l2", "q3": "l3", "clk2": "lclk2",
                                                "en": "en", "vdd": "vdd", "vss": "0"}, text))
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["inp", "inn", "clk", "q", "qb", "en"]]
-    L += ch._control(t_stop(len(v)), ["v(clk)", "v(q)", "v(inp)", "v(inn)"], "regen.dat")
+    L += ch.control(t_stop(len(v)), ["v(clk)", "v(q)", "v(inp)", "v(inn)"], "regen.dat")
     return "\n".join(L)
 
 
@@ -151,7 +153,7 @@ def run(c: ch.Corner, offset: float) -> tuple[Regeneration, float]:
     """The deck at the corner c, in c.run_dir/char/regen; (result, ngspice CPU s)."""
     n = len(inputs(0.0))
     (c.run_dir / "char" / "regen").mkdir(parents=True, exist_ok=True)
-    log, wf = ch._run(c, "regen", deck(c, offset), "regen.dat", t_stop(n))
-    cpu = ch._COSTS[-1].cpu_s
+    log, wf, cost = ch.run_block(c, "regen", deck(c, offset), "regen.dat", t_stop(n))
+    cpu = cost.cpu_s
     vd = wf["v(inp)"] - wf["v(inn)"]
     return measure(wf.t, wf["v(clk)"], wf["v(q)"], vd, c.vdd, offset, n), cpu

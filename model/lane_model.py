@@ -32,7 +32,7 @@ victim's; its rising and falling edges at the victim (model.params.Crosstalk) ad
 to v_pad(t) before the preamp, and to v_dq(t) at the DRAM pin:
     v_pad(t) += sum_nb x_nb(t),  x_nb(t) = sum_k c_{nb,dir(k)}(t - T_R0 - (k + offset_ui) UI).
 Quiet neighbours rest high and add nothing.
-Eyes by meas.eye (the definitions of the page of blocks and ports). Noise and jitter: none
+Eyes by model.eye (the definitions of the page of blocks and ports). Noise and jitter: none
 (LaneParams.noise_v_rms, jitter_s_rms, both 0, are stated with every eye).
 SI units: s, V.
 """
@@ -44,7 +44,7 @@ from typing import Sequence
 import numpy as np
 
 from model import timing as L
-from meas import eye, prbs
+from model import eye, prbs
 from model import preamp, superposition
 from model.params import EdgePair, LaneParams
 

@@ -49,7 +49,7 @@ more harmful one at each instant), for the cursor sampled by the even slicer and
 before its decision, which the deciding slicer cannot see: at the trained sampling instants
 (read_at_instants) the bounds take the kicks of the earlier decisions only, each at its worst.
 
-Eyes, as meas.eye defines them over the delay d after the cursor leaves its source:
+Eyes, as model.eye defines them over the delay d after the cursor leaves its source:
   differential (slicer input, threshold 0): margin(d) = min(worst one, -worst zero);
   single-ended (own centre):                margin(d) = (worst one - worst zero) / 2;
 height = the largest margin (at the best delay), width = the widest span of delays with margin > 0.
@@ -64,7 +64,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import timing as L
-from meas import eye
+from model import eye
 from model import preamp
 from model.params import EdgePair
 

@@ -24,7 +24,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import ndtr, ndtri
 
-from meas import eye
+from model import eye
 
 Q_1E12 = float(-ndtri(1e-12))   # 7.034: one Gaussian tail holds 1e-12 beyond Q_1E12 sigma
 FINE = 0.05e-12                 # s, the bathtub's delay grid

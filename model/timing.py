@@ -38,7 +38,7 @@ T_STOP = 37.65e-9            # s, end of the run, T_R0 + 18.65 ns: past the read
                              # demux's 37th word after rx_en (clk2 at about T_R0 + 18.54 ns), the
                              # words that the 39 ns run gave the alignment search (bench and model)
 
-# Patterns: 8 preamble bits, then one period of PRBS7 (meas.prbs, x^7 + x^6 + 1) from each seed
+# Patterns: 8 preamble bits, then one period of PRBS7 (model.prbs, x^7 + x^6 + 1) from each seed
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
 N_PRBS = 2 ** 7 - 1          # bits, one period of PRBS7
 SEED_WRITE = 0x7F

@@ -155,7 +155,8 @@ def error_bits(d: dict) -> dict:
     ended: 'transistors', 'model', and 'beyond': (code pair, bits) of the model at the first
     erring code beyond an edge point along its line (None for the centre or a range end)."""
     from bench import lane
-    from meas import ngspice, prbs
+    from meas import ngspice
+    from model import prbs
     point_dir = Path(d["run"]) / POINT_DIR
     sent = prbs.prbs7(lane.N_PRBS, lane.SEED_READ)
     model = _model(point_dir)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from bench import lane
-from meas import prbs
+from model import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
@@ -63,8 +63,9 @@ def test_lane_offset_out_of_range_fails():
 
 import json                                             # noqa: E402
 
-from meas import characterise as C                      # noqa: E402
-from meas import eye                                    # noqa: E402
+from meas.blocks import common                           # noqa: E402
+from meas.blocks import xtalk as C                       # noqa: E402
+from model import eye                                    # noqa: E402
 from model import lane_model as LM, superposition       # noqa: E402
 from model.params import Crosstalk, EdgePair, LaneParams, ParamsError   # noqa: E402
 from tests._synth import params                         # noqa: E402
@@ -220,7 +221,7 @@ def _corner(tmp_path):
     for f in ("bench/models/sources.sp", "bench/models/channel.sp", "bench/models/dram.sp"):
         (tmp_path / f).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / f).write_text("* stand-in\n")
-    return C.Corner(name="tt", vdd=VDD, header=tmp_path / "h.spice",
+    return common.Corner(name="tt", vdd=VDD, header=tmp_path / "h.spice",
                     netlist=tmp_path / "cells.spice", run_dir=tmp_path, root=tmp_path)
 
 
@@ -231,9 +232,9 @@ def test_slice_equivalents_known_answers():
     r_term, r_drive = C.slice_equivalents(ep(VDD * 34 / 64), ep(VDD * 50 / 90), VDD)
     assert r_term == pytest.approx(30.0, rel=1e-9)
     assert r_drive == pytest.approx(50.0, rel=1e-9)
-    with pytest.raises(C.CharacterisationError):
+    with pytest.raises(common.CharacterisationError):
         C.slice_equivalents(ep(0.0), ep(0.35), VDD)
-    with pytest.raises(C.CharacterisationError, match="plausible"):
+    with pytest.raises(common.CharacterisationError, match="plausible"):
         C.slice_equivalents(ep(0.69), ep(0.35), VDD)
 
 
@@ -320,12 +321,12 @@ def test_crosstalk_small_tail_is_ramped_out_and_a_large_one_fails():
     x, _ = C.crosstalk_responses(t, vr, vw, 37.0, 40.0)
     assert np.all(x.read_rise[:, -1] == 0) and np.all(x.write_fall[:, -1] == 0)
     t, vr, vw = _synthetic_run(AMPS, tail=20e-3)
-    with pytest.raises(C.CharacterisationError, match="not settled"):
+    with pytest.raises(common.CharacterisationError, match="not settled"):
         C.crosstalk_responses(t, vr, vw, 37.0, 40.0)
 
 
 def test_crosstalk_responses_short_record_fails():
     t, vr, vw = _synthetic_run(AMPS)
     n = int(0.8 * t.size)
-    with pytest.raises(C.CharacterisationError):
+    with pytest.raises(common.CharacterisationError):
         C.crosstalk_responses(t[:n], vr[:n], vw[:n], 37.0, 40.0)

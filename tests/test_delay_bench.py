@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import characterise as C
+from meas.blocks import common, strobe
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -46,8 +46,8 @@ def test_demux_clock_input_is_the_stand_in_of_both_decks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join((cells / f"{c}.sp").read_text()
                                  for c in ["rx_slicer", "rx_demux", "strobe_delay"]))
-    c = C.Corner("tt", 0.7, tmp_path / "header.spice", netlist, tmp_path, ROOT)
-    assert _clock_input(_devices(C.deck_strobe(c)), "sclk") == own
+    c = common.Corner("tt", 0.7, tmp_path / "header.spice", netlist, tmp_path, ROOT)
+    assert _clock_input(_devices(strobe.deck_strobe(c)), "sclk") == own
 
 
 def test_delay_bench_counts_64_codes_of_750_ps():

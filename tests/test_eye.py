@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from meas import eye, prbs
+from model import eye, prbs
 
 UI = 125e-12
 STEP = 1e-12

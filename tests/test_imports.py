@@ -1,6 +1,7 @@
 """The direction of the project's imports (README, "Layout of the project"): report -> bench ->
-meas -> model -> model.timing. Every import of the project's Python packages is read from the
-source (module level and inside functions alike); no module is imported to find them."""
+meas -> model -> the lowest modules (model.timing, model.prbs, model.eye). Every import of the
+project's Python packages is read from the source (module level and inside functions alike); no
+module is imported to find them."""
 import ast
 from pathlib import Path
 
@@ -8,8 +9,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGES = ("model", "meas", "bench", "report")
-# The lowest module: the lane's timing and stimulus. It imports nothing of the project.
-TIMING = "model.timing"
+# The lowest modules, which every layer imports downward: the lane's timing and stimulus, the PRBS7
+# generator and checker, the eye definitions. They import nothing of the project.
+LOWEST = ("model.timing", "model.prbs", "model.eye")
+# meas.prbs: PRBS7 under its former name, for the logic's benches (bench/logic), which import it
+# from there; it hands on model.prbs's names and imports nothing else.
+FORMER_NAMES = {"meas.prbs": {"model.prbs"}}
 # Import cycles that stand today, each with its reason (none); a new one fails.
 KNOWN_CYCLES: dict = {}
 
@@ -103,10 +108,17 @@ def test_graph_reads_the_tree():
     # the four packages are there and the lane bench's known imports are found
     assert {package(m) for m in GRAPH} == set(PACKAGES)
     assert {"bench.bringup", "meas.characterise", "model.timing"} <= GRAPH["bench.lane"]
+    assert {"meas.blocks.read", "meas.blocks.strobe"} <= GRAPH["meas.characterise"]
 
 
-def test_timing_imports_nothing_of_the_project():
-    assert GRAPH[TIMING] == set()
+@pytest.mark.parametrize("low", LOWEST)
+def test_the_lowest_modules_import_nothing_of_the_project(low):
+    assert GRAPH[low] == set()
+
+
+@pytest.mark.parametrize("name", sorted(FORMER_NAMES))
+def test_a_former_name_hands_on_only_its_new_module(name):
+    assert GRAPH[name] == FORMER_NAMES[name]
 
 
 @pytest.mark.parametrize("low", ["model", "meas"])
@@ -122,15 +134,18 @@ def test_benches_never_import_reports():
     assert {m: d for m, d in bad.items() if d} == {}
 
 
-def test_model_imports_only_the_lowest_measures():
-    # the model uses the waveform measures (eye, PRBS) that import nothing of the project; no
-    # module of model/ imports a measure that reaches back into the project
-    for m, deps in GRAPH.items():
-        if package(m) != "model":
-            continue
-        for d in deps:
-            if package(d) == "meas":
-                assert GRAPH[d] == set(), f"{m} imports {d}, which imports {sorted(GRAPH[d])}"
+def test_model_imports_nothing_above_it():
+    # the model's modules import only each other (the eye and PRBS7 definitions are model/'s own)
+    bad = {m: sorted(d for d in deps if package(d) != "model")
+           for m, deps in GRAPH.items() if package(m) == "model"}
+    assert {m: d for m, d in bad.items() if d} == {}
+
+
+def test_only_the_logic_benches_import_a_former_name():
+    # every module of the four folders but bench/logic imports the new names
+    bad = {m: sorted(d for d in deps if d in FORMER_NAMES)
+           for m, deps in GRAPH.items() if not m.startswith("bench.logic.")}
+    assert {m: d for m, d in bad.items() if d} == {}
 
 
 def test_no_new_import_cycle():

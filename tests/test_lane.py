@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from bench import lane
-from meas import ngspice, prbs
+from meas import ngspice
+from model import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
@@ -461,7 +462,7 @@ def test_garbled_write_waveform_fails():
 
 
 def test_write_sampler_from_the_model_eye():
-    from meas import eye as E
+    from model import eye as E
     vdd = 0.7
     def e(h, w, centre, thr):
         return E.Eye(height=h, width_ui=w, best_delay=centre, centre_delay=centre, threshold=thr,

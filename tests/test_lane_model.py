@@ -6,7 +6,7 @@ import pytest
 
 from _synth import UI, params
 from bench import lane
-from meas import prbs
+from model import prbs
 from model.lane_model import FramingRule, LaneModel
 from model.params import LaneParams, ParamsError
 

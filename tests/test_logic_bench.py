@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from bench.logic import models, ports, run, sim, standin, train
-from meas.prbs import prbs7
+from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 HAVE_ICARUS = shutil.which("iverilog") is not None

@@ -6,7 +6,8 @@ import pytest
 from _synth import params
 from bench import lane
 from bench.model_compare import compare
-from meas import ngspice, prbs
+from meas import ngspice
+from model import prbs
 from model.lane_model import LaneModel
 
 VDD = 0.7

@@ -222,7 +222,7 @@ def test_stage_noise_reads_each_output_and_checks_its_level(tmp_path):
 
 
 def _corner(tmp_path):
-    from meas import characterise as ch
+    from meas.blocks import common as ch
     net = tmp_path / "cells.spice"
     net.write_text("\n".join((ROOT / f"ip/spice/{b}.sp").read_text()
                              for b in ("strobe_delay", "rx_slicer")))

@@ -1,7 +1,7 @@
 """PRBS7 generator and checker: known sequence, counting, alignment, bad records."""
 import pytest
 
-from meas import prbs
+from model import prbs
 
 # x^7 + x^6 + 1 from the all-ones seed: a[n] = a[n-6] xor a[n-7]; first 28 bits typed in.
 KNOWN_28 = "1111111000000100000110000101"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import characterise as ch
+from meas.blocks import common as ch
 from meas import ngspice, regeneration as rg
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -116,7 +116,7 @@ class _Table:
 
 def test_compare_finds_each_kind_of_point():
     from bench.logic.refcheck import burst_counts
-    from meas import prbs
+    from model import prbs
     sent = prbs.prbs7(127, 0x7F)
     lead = 13
     t = _Table(sent, lead, {(0, 0): [], (0, 1): [7], (1, 0): [60], (1, 1): [60]})

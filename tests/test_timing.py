@@ -3,7 +3,7 @@ the block runs and the lane bench."""
 import pytest
 
 from bench import lane
-from meas import prbs
+from model import prbs
 from model import timing
 
 

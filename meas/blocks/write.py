@@ -1,0 +1,68 @@
+"""The write run: tx_mux4 + tx_driver (tx_en = 1, codes pu/pd) through the channel into the DRAM's
+termination (pod_end, 40 ohm): 8 ones, 127 bits of PRBS7 (a seed of its own, not the lane's), 16
+ones; v(d_dq). The rising and falling edge responses are the least-squares fit of the superposition
+to this record (meas.blocks.edges.fit_edge_pair).
+"""
+from __future__ import annotations
+
+from model import prbs
+from meas.blocks.common import (N_TAIL, N_TAPS, T_START, UI, control, Corner, head, instance,
+                                levels, models, netlist_text, quiet_neighbours, run_block,
+                                RunCost, supplies, tx_driver_file)
+from meas.blocks.edges import fit_edge_pair
+from model import timing as lane
+from model.params import EdgePair
+
+
+FIT_SEED_WRITE = 0x35   # PRBS7 seed of the fitting pattern: not the lane's seeds, so that the model
+                        # is never fitted on the pattern it is compared on (the read run's: 0x4B)
+WRITE_T_MAX = 1.5e-12   # s, largest time step of the write run (its output still on the STEP
+                        # grid): against 1 ps it moved the model's write eye by at most 0.14 % in
+                        # height and 0.28 % in width at tt, ss and ff; the read run keeps 1 ps (at
+                        # 1.5 ps its slicers' kickback moved by up to 5.3 mV: docs/cost-bringup.md)
+WRITE_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_WRITE) + [1] * N_TAIL
+WRITE_T_STOP = T_START + (len(WRITE_BITS) + 2) * UI
+
+
+def deck_write(c: Corner, pu: int, pd: int) -> str:
+    text = netlist_text(c)
+    L = head(c, f"write path: tx_mux4 + tx_driver (pu {pu}, pd {pd}) through the channel into "
+             "the DRAM's 40 ohm termination", tx_driver_file(c) + models(c))
+    L += supplies(["vdd", "vddq", "vddq_dram", "vddq_nb"])
+    L.append(instance("xmux", "tx_mux4", {"d0": "d0", "d1": "d1", "d2": "d2", "d3": "d3",
+                                          "ck0": "ck0", "ck90": "ck90", "ck180": "ck180",
+                                          "ck270": "ck270", "dout": "dout", "vdd": "vdd",
+                                          "vss": "0"}, text))
+    nets = {"din": "dout", "tx_en": "tx_en", "pad": "pad", "vddq": "vddq", "vdd": "vdd", "vss": "0"}
+    nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
+    nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
+    nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
+    L.append(instance("xdrv", "tx_driver", nets, text))
+    L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180",
+                                               "ck270", "dout", "tx_en", "pad"]
+          + [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]]
+    L += levels("pu", pu) + levels("pd", pd)
+    L.append("xtxen tx_en 0 bench_level level={vdd} rs=100")
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        td = T_START - lane.T_CK - lane.TR_CLK / 2 + k * UI
+        L.append(f"x{name} {name} 0 bench_clk per={lane.T_CK:.6e} td={td:.6e} "
+                 f"tr={lane.TR_CLK:.6e} rs=100")
+    w = WRITE_BITS + [1] * ((-len(WRITE_BITS)) % 4)
+    for k in range(4):
+        times = [T_START + n * lane.T_CK + k * UI - 2 * UI for n in range(len(w) // 4)]
+        bits = [w[4 * n + k] for n in range(len(w) // 4)]
+        L.append(f"Vd{k} d{k}_s 0 " + lane.bits_to_pwl(bits, times, 1, c.vdd, lane.TR_DATA))
+        L.append(f"Rd{k} d{k}_s d{k} {lane.R_DATA:g}")
+    L += ["xch pad c_a1 c_a2 d_dq d_a1 d_a2 channel",
+          "xdram d_dq dram_data dram_drv vddq_dram 0 pod_end ron=34 rtt=40",
+          "xl_dd dram_data 0 bench_level level={vdd} rs=100",
+          "xl_dv dram_drv 0 bench_level level=0 rs=100"]
+    L += quiet_neighbours(drive_controller=True)
+    L += control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat", t_max=WRITE_T_MAX)
+    return "\n".join(L)
+
+
+def measure(c: Corner, pu: int, pd: int) -> tuple[EdgePair, RunCost]:
+    """The write path's edge pair at the driver's codes pu, pd."""
+    _, wf, cost = run_block(c, "write", deck_write(c, pu, pd), "write.dat", WRITE_T_STOP)
+    return fit_edge_pair(wf.t, wf["v(d_dq)"], T_START, WRITE_BITS, 1, N_TAPS), cost

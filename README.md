@@ -353,8 +353,10 @@ flow/           the logic's layout: the stock ORFS asap7 flow's configuration, S
 bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
-model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer): the lowest module
-meas/           Python: ngspice runner and reader, PRBS, eyes, energy, the block characterisation
+model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer), and beside it
+model/prbs.py   PRBS7 (generator, checker, alignment) and model/eye.py, the eye definitions: the lowest modules
+meas/           Python: ngspice runner and reader, energy, the DRAM's sampler, the noise runs, the block
+                characterisation (meas/characterise.py, which runs meas/blocks/: one block's deck and fit a module)
 bench/*.py      the command benches (lane, model, zq, term, offset), the bring-up they share, the
                 driver's mismatch edges, the block benches on ZQ codes (block_codes), the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
@@ -365,9 +367,11 @@ docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.
                 driver-mismatch.md, offset-statistics.md (pages of make targets), plots/
 ```
 
-Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> `model/timing.py`, which imports
-nothing of the project. The model uses two waveform measures, `meas/eye.py` and `meas/prbs.py`, that
-import nothing of the project either; no module of `model/` or `meas/` imports `bench/` or `report/`.
+Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> the lowest modules
+`model/timing.py`, `model/prbs.py` and `model/eye.py`, which import nothing of the project, so every
+layer takes the lane's timing, PRBS7 and the eye definitions from below it. No module of `model/`
+imports `meas/`, `bench/` or `report/`, and no module of `meas/` imports `bench/` or `report/`.
+`meas/prbs.py` keeps PRBS7's former name for the logic's benches (`bench/logic/`), which import it
+from there; it only hands on `model/prbs.py`'s names, and no other module imports it.
 `tests/test_imports.py` reads every import of the four folders from the source and holds them to
-this; one cycle stands inside `bench/` and is listed there with its reason (`bench/lane.py` and
-`bench/selftest_map.py`).
+this, and fails on any import cycle (none stands).

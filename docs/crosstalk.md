@@ -26,7 +26,7 @@ either way) and changes nothing else; the bench prints the offset as a `detail:`
 
 ## The crosstalk responses (block run `xtalk`, model)
 
-`meas/characterise.py`, `deck_crosstalk` and `crosstalk_responses`: one transient of the channel and
+`meas/blocks/xtalk.py`, `deck_crosstalk` and `crosstalk_responses`: one transient of the channel and
 the DRAM model alone (no transistors), run after the read and write block runs at the corner. Two
 copies of the channel, one wired as on a read and one as on a write:
 - read copy: the victim's DRAM end drives a steady 1 (34 ohm); each neighbour is driven from its DRAM

@@ -74,7 +74,7 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   model case of main's tt run).
 - The static part of the skew is absorbed by the trained strobe delay code: t_out(code) and t_outb(code)
   of the lane model count from the DRAM's launch of a strobe edge through the same driver, line and
-  strobe_delay (meas/characterise.py, the strobe run), so training places the slicers' clocks in the
+  strobe_delay (meas/blocks/strobe.py, the strobe run), so training places the slicers' clocks in the
   eye with the skew in them. What the timing budget must still hold is the skew's spread (length
   matching, the two drivers' mismatch, the line's spread): the bench's channel and DRAM are one fixed
   model with no spread, so none is modelled, and none is claimed.

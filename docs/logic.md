@@ -8,7 +8,7 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | module | what it does | parameters (default) |
 |---|---|---|
 | `zq_cal` | ZQ calibration: level checks, then the two-pass search of the pull-up against 240 ohm and of the pull-down against the calibrated pull-up; on a warm start a tracking calibration from the stored codes | CodeWidth (6), SettleCycles (8), TimeoutCycles (64) |
-| `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `meas/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
+| `prbs7_gen` | PRBS7 words (x^7 + x^6 + 1, seed 0x7F starts 1111111 000000 1, as `model/prbs.py`), bit 0 first | Width (16), Seed (7'h7F) |
 | `prbs7_chk` | PRBS7 checker of a burst's words from the known seed, one word a cycle of the controller clock: all Bits bits compared (a fixed mask a word drops the bits past the burst), bits and errors counted | Width (16), CntWidth (16), Bits (127), Seed (7'h7F) |
 | `serialiser` | a word at the word clock (the 2 GHz clock divided by Width/4, `word_ready_o`) to four bits a 2 GHz cycle, `d_o[0]` = d0 first | Width (16) |
 | `deserialiser` | the receive side's only clk2 logic: q_i registered on entry, the history shift, the nibble counter and the framing of words at the alignment in use (`align_i`); a bank of a training burst's words (the last framed at the burst's last bit) and a registered done flag | Width (16), BitCntWidth (12), BurstBits (127) |

@@ -2,8 +2,8 @@
 
 The lane model (`model/`) gives the read and write waveforms of the lane for any bit pattern, the
 slicers' decisions, the demux's word stream and the eyes, from the blocks' responses measured at the
-corner by short ngspice runs (`meas/characterise.py`). It holds no ngspice: numpy and scipy only.
-SI units throughout (s, V).
+corner by short ngspice runs (`meas/characterise.py`, which runs the block modules of
+`meas/blocks/`). It holds no ngspice: numpy and scipy only. SI units throughout (s, V).
 
 ## Modules
 
@@ -13,7 +13,9 @@ SI units throughout (s, V).
 | `model/superposition.py` | `v_pattern`: a bit pattern as the sum of rising and falling edge responses; `v_pattern_at` (a first boundary between grid points); `transitions`, `pulse_response` |
 | `model/preamp.py` | rx_preamp as a Hammerstein model (a static curve, then a linear filter): `F` (static transfer), `lowpass1`, `lowpass2`, `v_d` |
 | `model/lane_model.py` | `LaneModel`: read and write waveforms with the neighbours' crosstalk (`Neighbours`: `ALIGNED`, `HALF_UI`, `QUIET`), strobe edges and sampling instants, decisions, the framing rule (`FramingRule`), `read_stream`, `read_errors`, `read_error_map`, `read_offset_bits`, `read_eye`, `write_stream`, `write_eye` |
-| `meas/characterise.py` | the block runs and their extraction (`characterise(corner, pu, pd, tpu)`) |
+| `model/eye.py`, `model/prbs.py` | the eye definitions (`differential_eye`, `single_ended_eye`, `instant_margins`) and PRBS7 (`prbs7`, `align`): with `model/timing.py` the lowest modules, which every layer imports |
+| `meas/characterise.py` | the block runs in turn (`characterise(corner, pu, pd, tpu)`) |
+| `meas/blocks/` | one module a block run, its deck and its extraction: `vref`, `preamp`, `slicer`, `strobe`, `write`, `read`, `xtalk`; `edges` (the edge fit of the write and read runs) and `common` (the corner, the decks' parts, the runner) |
 | `bench/model.py` | the `model` command bench: the bring-up (`bench/bringup.py`: ZQ, block runs, the logic's training and its warm start), the model's eye, the self-test map, the worst case |
 | `bench/selftest_map.py` | the self-test error map on the model: the logic's map in Icarus around the model over every code pair, held to `read_error_map`; the margins (`run_margin`) and the five transistor points (`pick_points`, `MapPoint`) |
 | `model/pda.py` | peak-distortion analysis, double-edge: `extremes` (the least and greatest waveform over every pattern), `crosstalk_extremes`, `read_bounds`, `read_eye` (slicer input), `read_at_instants` and `earlier_kicks` (the margin at the trained instants), `write_eye` (DRAM pin), `pad_eye` |
@@ -76,13 +78,13 @@ set to 0 (`PRE_STROBE_BIT`). The lane run of tt (below), whose divider powered u
 first sent bit at stream position 12, as the model does with p = 0; once the demux's reset lands, p is
 the state that reset sets, and `FramingRule` is the one place to change.
 
-Eyes: `meas.eye` (the definitions of the page of blocks and ports), on the lane's PRBS7 bits, delays
+Eyes: `model.eye` (the definitions of the page of blocks and ports), on the lane's PRBS7 bits, delays
 0 to 1.5 ns. Errors: the stream aligned to the bits sent as the lane bench's checker does (the fewest
 errors over offsets 0..32). Noise and jitter: none in the model's eyes (both 0 in `LaneParams`); the
 bench's `noise_mv_rms` and `jitter_ps_rms` are the worst case's (below), which the statistical eye
 takes.
 
-## Block runs (meas/characterise.py), each one deck in the run folder
+## Block runs (meas/blocks/, run by meas/characterise.py), each one deck in the run folder
 
 | run | what | extraction | CPU s, tt |
 |---|---|---|---|
