@@ -31,8 +31,8 @@ def characterise(c: Corner, pu: int, pd: int, tpu: int) -> tuple[LaneParams, lis
     costs.append(cost)
     wr, cost = write.measure(c, pu, pd)
     costs.append(cost)
-    rd, pp, kick, cost = read.measure(c, tpu, pu, pd, pp, float(v_ref[VREF_CODE_READ]))
-    costs.append(cost)
+    rd, pp, kick, cost_read = read.measure(c, tpu, pu, pd, pp, float(v_ref[VREF_CODE_READ]))
+    costs += cost_read
     xt, cost = xtalk.measure(c, rd, wr)
     costs.append(cost)
     params = LaneParams(

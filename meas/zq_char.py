@@ -61,7 +61,8 @@ from model.zq import ZqModel, N_CODES
 
 T_CODE = 250e-12          # s, each code of the replica sweep
 T_READ = 10e-12           # s, read this long before the end of a code's step
-STEP_REPLICA = 5e-12      # s, time step (and written grid) of the replica deck
+STEP_REPLICA = 10e-12     # s, time step (and written grid) of the replica deck (against 5 ps
+                          # the resistances within 1e-5 of themselves at tt: docs/cost-bringup.md)
 TR_SRC = 20e-12           # s, edges of the bench sources
 I_OFF_MAX = 1e-6          # A, largest current of a replica with every leg off
 R_ZQ = 240.0              # ohm, the ZQ resistor (a precision part off the chip: no spread)
@@ -75,8 +76,10 @@ FINE_LO = -3e-3           # V against VDDQ/2: the fine window, which holds the t
 FINE_HI = 1e-3            # corner (-0.23 to -0.06 mV in the zq bench's runs at tt, ss and ff)
 T_HOLD = 4e-9             # s, hold before the ramp, at its top and after it
 STEP_CMP = 10e-12         # s, written grid of the comparator deck
-TMAX_CMP = 2e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
-                          # fail to converge as the StrongARM fires: "timestep too small")
+TMAX_CMP = 3e-12          # s, largest time step of the comparator deck (at 5 ps the BSIM-CMG devices
+                          # fail to converge as the StrongARM fires, "timestep too small" at tt;
+                          # 3 ps gave the same decisions as 2 ps at tt, ss and ff, both wire
+                          # loads: docs/cost-bringup.md)
 LOGIC_HI = 0.8            # share of vdd above which an output reads 1 ...
 LOGIC_LO = 0.2            # ... and below which it reads 0
 

@@ -16,7 +16,8 @@ def test_decks_include_the_corner_and_connect_the_blocks(tmp_path):
                                  ["tx_mux4", "tx_leg_pu", "tx_leg_pd", "vref_dac", "rx_preamp",
                                   "rx_slicer", "rx_demux", "strobe_delay"]))
     c = common.Corner("tt", VDD, tmp_path / "header.spice", netlist, tmp_path, ROOT)
-    for text in (write.deck_write(c, 35, 36), read.deck_read(c, 35, 35, 36, 0.51),
+    for text in (write.deck_write(c, 35, 36), read.deck_read_fit(c, 35, 35, 36, 0.51),
+                 read.deck_read_kick(c, 35, 35, 36, 0.51),
                  strobe.deck_strobe(c), vref.deck_vref(c), slicer.deck_slicer(c),
                  preamp.deck_preamp_dc(c)):
         assert f".include {c.header}" in text and f".include {netlist}" in text

@@ -113,8 +113,12 @@ def supplies(names: list[str]) -> list[str]:
 
 
 def control(t_stop: float, waves: list[str], out: str, extra: list[str] | None = None,
-            gear: bool = False, t_max: float = STEP) -> list[str]:
+            gear: bool = False, t_max: float = STEP, options: str = "") -> list[str]:
+    """The deck's .control block: a transient to t_stop at a largest step of t_max from the
+    initial conditions (uic), the waves linearized onto the STEP grid and written to out; gear
+    for method=gear, options for an .options line of the run's own."""
     L = [".options method=gear"] if gear else []
+    L += [f".options {options}"] if options else []
     # only the written vectors are kept (ngspice keeps every node's otherwise)
     L += [".control", "set num_threads=1", "save " + " ".join(lane.saved(w) for w in waves),
           f"tran {STEP:.3e} {t_stop:.6e} 0 {t_max:.3e} uic"]

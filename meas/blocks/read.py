@@ -25,16 +25,32 @@ FIT_SEED_READ = 0x4B    # PRBS7 seed of the fitting pattern: not the lane's seed
                         # is never fitted on the pattern it is compared on (the write run's: 0x35)
 KICK_PERIODS = 4        # strobe periods at each resting level (the first one is not used)
 READ_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_READ) + [1] * N_TAIL
-READ_T_CLK = T_START + len(READ_BITS) * UI + 0.3e-9  # s, first strobe edge (kickback part)
-READ_T_LOW = READ_T_CLK + KICK_PERIODS * 2 * UI     # s, the pad is driven low again
-READ_T_CLK_LO = READ_T_LOW + N_TAIL * UI + 0.3e-9   # s, start of the low kickback window
+# The fitting part: the pattern with the slicers' clocks held low, to READ_FIT_T_STOP
+READ_FIT_T_STOP = T_START + len(READ_BITS) * UI + 0.3e-9  # s, end of the fitting part's run
+READ_FIT_T_MAX = 2e-12  # s, largest time step of the fitting part (its output on the STEP grid;
+                        # against 1 ps the model's read eye moved by under 1 % at tt, ss and ff:
+                        # docs/cost-bringup.md)
+# The kickback part: a run of its own, the pad resting high from the start, then low
+KICK_REST = 0.5e-9      # s, the pad rests high from T_START this long before the first strobe edge
+KICK_REST_LO = N_TAIL * UI + 0.3e-9  # s, and low from its falling edge before the low window
+READ_T_CLK = T_START + KICK_REST                    # s, first strobe edge of the high window
+READ_T_LOW = READ_T_CLK + KICK_PERIODS * 2 * UI     # s, the pad is driven low
+READ_T_CLK_LO = READ_T_LOW + KICK_REST_LO           # s, start of the low kickback window
 READ_T_STOP = READ_T_CLK_LO + KICK_PERIODS * 2 * UI + 0.1e-9
+READ_KICK_T_MAX = STEP  # s, largest time step of the kickback part (at 1.5 ps in one run with
+                        # the fitting part the kickback moved by up to 5.3 mV: docs/cost-bringup.md)
 
 
-def deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
+def _deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float, title: str,
+               bits: list[int], clock: list[tuple[float, float]], t_stop: float, t_max: float,
+               waves: list[str], out: str) -> str:
+    """The read path's deck: the DRAM sends bits from T_START (resting high before and after
+    them); both slicers are clocked over each (first edge, last edge + 1 UI) window of clock, a
+    4 GHz strobe (sclk rising at each period's start, sclk_b half a period later), and held low
+    (precharged) everywhere else."""
     text = netlist_text(c)
-    L = head(c, f"read path: DRAM driver through the channel into the termination (tpu {tpu}) "
-             f"and rx_preamp (vref {v_ref:.4f} V), both slicers as load",
+    L = head(c, f"read path, {title}: DRAM driver through the channel into the termination "
+             f"(tpu {tpu}) and rx_preamp (vref {v_ref:.4f} V), both slicers as load",
              tx_driver_file(c) + models(c))
     L += supplies(["vdd", "vddq", "vddq_dram", "vddq_nb"])
     nets = {"din": "din", "tx_en": "tx_en", "pad": "pad", "vddq": "vddq", "vdd": "vdd", "vss": "0"}
@@ -57,21 +73,16 @@ def deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["din", "tx_en", "pad", "en", "vref", "outp", "outn",
                                                "sclk", "sclk_b", "even", "even_b", "odd", "odd_b"]
           + [f"{p}{k}" for p in ("pu", "pd", "tpu") for k in range(6)]]
-    # strobe on both slicers in the two resting windows only: the edges see precharged slicers
-    hi = [(READ_T_CLK + 2 * UI * n, READ_T_CLK + 2 * UI * n + UI)
-          for n in range(KICK_PERIODS)]
-    lo = [(READ_T_CLK_LO + 2 * UI * n, READ_T_CLK_LO + 2 * UI * n + UI)
-          for n in range(KICK_PERIODS)]
     ch = []
     chb = []
-    for a, b in hi + lo:
-        ch += [(a, 1), (b, 0)]
-        chb += [(b, 1), (b + UI, 0)]
-    L.append("Vsclk sclk_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in ch], TR_SCLK))
-    L.append("Rsclk sclk_s sclk 100")
-    L.append("Vsclkb sclkb_s 0 " + lane.pwl(0.0, [(t, v * c.vdd) for t, v in chb], TR_SCLK))
-    L.append("Rsclkb sclkb_s sclk_b 100")
-    bits = READ_BITS + [1] * int(round((READ_T_LOW - T_START) / UI) - len(READ_BITS)) + [0]
+    for t0, t1 in clock:
+        for n in range(int(round((t1 - t0) / (2 * UI)))):
+            a, b = t0 + 2 * UI * n, t0 + 2 * UI * n + UI
+            ch += [(a, 1), (b, 0)]
+            chb += [(b, 1), (b + UI, 0)]
+    for src, node, changes in (("Vsclk", "sclk", ch), ("Vsclkb", "sclk_b", chb)):
+        wave = lane.pwl(0.0, [(t, v * c.vdd) for t, v in changes], TR_SCLK) if changes else "0"
+        L += [f"{src} {node}_s 0 {wave}", f"R{src[1:]} {node}_s {node} 100"]
     times = [T_START + i * UI for i in range(len(bits))]
     L.append("Vdram_data dram_data_s 0 " + lane.bits_to_pwl(bits, times, 1, c.vdd,
                                                            lane.TR_DATA))
@@ -80,9 +91,28 @@ def deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
           "xdram d_dq dram_data dram_drv vddq_dram 0 pod_end ron=34 rtt=40",
           "xl_dv dram_drv 0 bench_level level={vdd} rs=100"]
     L += quiet_neighbours(drive_controller=False)
-    L += control(READ_T_STOP, ["v(pad)", "v(outp)", "v(outn)", "v(sclk)", "v(sclk_b)"],
-                 "read.dat")
+    L += control(t_stop, waves, out, t_max=t_max)
     return "\n".join(L)
+
+
+def deck_read_fit(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
+    """The fitting part: READ_BITS with the slicers' clocks held low (precharge), to
+    READ_FIT_T_STOP at a largest step of READ_FIT_T_MAX; v(pad), v(outp), v(outn)."""
+    return _deck_read(c, tpu, pu, pd, v_ref, "fitting pattern", READ_BITS, [], READ_FIT_T_STOP,
+                      READ_FIT_T_MAX, ["v(pad)", "v(outp)", "v(outn)"], "read.dat")
+
+
+def deck_read_kick(c: Corner, tpu: int, pu: int, pd: int, v_ref: float) -> str:
+    """The kickback part: the pad resting high from the start, a 4 GHz strobe on both slicers
+    over KICK_PERIODS periods from READ_T_CLK, the pad driven low at READ_T_LOW, the strobe again
+    from READ_T_CLK_LO; at a largest step of READ_KICK_T_MAX. v(outp), v(outn), v(sclk),
+    v(sclk_b)."""
+    bits = [1] * int(round((READ_T_LOW - T_START) / UI)) + [0]
+    clock = [(READ_T_CLK, READ_T_CLK + KICK_PERIODS * 2 * UI),
+             (READ_T_CLK_LO, READ_T_CLK_LO + KICK_PERIODS * 2 * UI)]
+    return _deck_read(c, tpu, pu, pd, v_ref, "slicers' kickback", bits, clock, READ_T_STOP,
+                      READ_KICK_T_MAX, ["v(outp)", "v(outn)", "v(sclk)", "v(sclk_b)"],
+                      "kick.dat")
 
 
 def fit_preamp_filter(t: np.ndarray, v_pad: np.ndarray, v_d: np.ndarray, f_static,
@@ -125,15 +155,20 @@ def kickback(t: np.ndarray, v_d: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarra
 
 
 def measure(c: Corner, tpu: int, pu: int, pd: int, pp: PreampParams, v_ref: float
-            ) -> tuple[EdgePair, PreampParams, Kickback, RunCost]:
+            ) -> tuple[EdgePair, PreampParams, Kickback, list[RunCost]]:
     """The read path's edge pair, the preamp pp with its filter fitted (pp's static table from the
-    preamp run; vref at v_ref) and the kickback, from one read run at the termination code tpu."""
-    _, wf, cost = run_block(c, "read", deck_read(c, tpu, pu, pd, v_ref), "read.dat", READ_T_STOP)
+    preamp run; vref at v_ref) and the kickback, from the read run's two parts (deck_read_fit,
+    deck_read_kick) at the termination code tpu."""
+    _, wf, cost_fit = run_block(c, "read", deck_read_fit(c, tpu, pu, pd, v_ref), "read.dat",
+                                READ_FIT_T_STOP)
     read = fit_edge_pair(wf.t, wf["v(pad)"], T_START, READ_BITS, 1, N_TAPS)
     vd = wf["v(outp)"] - wf["v(outn)"]
     tau1, tau2, td, rms = fit_preamp_filter(wf.t, wf["v(pad)"], vd,
                                             lambda x: pre.F(pp, x, v_ref),
-                                            T_START, READ_T_CLK - 20e-12)
+                                            T_START, READ_FIT_T_STOP - 20e-12)
     pp.tau1, pp.tau2, pp.t_d, pp.fit_rms = tau1, tau2, td, rms
-    k_one, k_zero = kickback(wf.t, vd, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd)
-    return read, pp, Kickback(dt=STEP, k_one=k_one, k_zero=k_zero), cost
+    _, wk, cost_kick = run_block(c, "read_kick", deck_read_kick(c, tpu, pu, pd, v_ref),
+                                 "kick.dat", READ_T_STOP)
+    k_one, k_zero = kickback(wk.t, wk["v(outp)"] - wk["v(outn)"], wk["v(sclk)"], wk["v(sclk_b)"],
+                             c.vdd)
+    return read, pp, Kickback(dt=STEP, k_one=k_one, k_zero=k_zero), [cost_fit, cost_kick]

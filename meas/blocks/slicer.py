@@ -18,6 +18,9 @@ SLICER_SINE_AMP = 0.2   # V, differential amplitude of the vernier sine at t = 0
 SLICER_SINE_AMP_END = 0.01   # V, ... decaying to this at its end (the small end resolves the offset)
 SLICER_N_SINE = 64      # clock periods of the vernier sine
 SLICER_CM = 0.55        # V, input common mode (the preamp's output common mode at tt)
+SLICER_T_MAX = 1.5e-12              # s, largest time step of the slicer run (its output on the
+                                    # STEP grid): against 1 ps the same sampling instant and
+                                    # offset at tt, ss and ff; at 3 ps "timestep too small" at tt
 SLICER_T0 = 1.0e-9                  # s, 50 % instant of the first rising clock edge
 SLICER_T_STOP = SLICER_T0 + SLICER_N_SINE * 2 * UI + 0.2e-9
 SLICER_THETA = np.log(SLICER_SINE_AMP / SLICER_SINE_AMP_END) / (SLICER_N_SINE * 2 * UI)  # 1/s
@@ -44,7 +47,7 @@ def deck_slicer(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["inp", "inn", "sclk", "sclk_b", "even", "even_b",
                                                "odd", "odd_b"]]
     L += control(SLICER_T_STOP, ["v(even)", "v(odd)", "v(sclk)", "v(sclk_b)", "v(inp)",
-                                  "v(inn)"], "slicer.dat")
+                                  "v(inn)"], "slicer.dat", t_max=SLICER_T_MAX)
     return "\n".join(L)
 
 

@@ -7,6 +7,8 @@ instant of the driver's input (the DRAM's launch), so that driver and line are i
 """
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 from meas import ngspice
@@ -17,30 +19,75 @@ from model import timing as lane
 from model.params import StrobeParams
 
 
-STROBE_PERIODS_PER_CODE = 3  # strobe periods a delay code holds in the strobe run
-STROBE_CODE_STEP = STROBE_PERIODS_PER_CODE * 2 * UI   # s, 750 ps: one delay code per three periods
-STROBE_T0 = 1.0e-9          # s, first code window (after the ramp and settling)
-STROBE_T_MAX = 1e-12        # s, largest time step of the strobe run (2 ps: "timestep too small"
-                            # at a code change at ff)
-STROBE_CODE_LEAD = STROBE_CODE_STEP - 3.5 * UI  # s, 312.5 ps: a code changes this long before its
-                             # window's first rising edge reaches the strobe pin (a strobe_flight
-                             # after its launch), while the strobe there is low: 437.5 ps after the
-                             # window before began, when its measured edges are through (outb's
-                             # rising edge comes up to about 300 ps after its strobe edge at ss),
-                             # and long enough ahead for strobe_delay's thermometer decoder to
-                             # settle (it took more than 75 ps at the carries into segments 4 to 6
-                             # in the delay bench) before the measured edge enters the line
-STROBE_WARM = 2             # strobe periods launched before the first code window (unmeasured), so
-                            # that the measured edges see the line in its steady state
-STROBE_T_STOP = STROBE_T0 + 64 * STROBE_CODE_STEP + 0.6e-9
+STROBE_T0 = 2.5e-9          # s, launch of the first code's first measured edge (after the ramp
+                            # and STROBE_WARM periods of the strobe)
+STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (its output on the STEP
+                            # grid), trapezoidal: against 1 ps and gear the delays about 0.1 ps
+                            # later on average (gear at 1.5 ps: 0.2 to 0.35 ps), the model's eyes
+                            # within 1 % and the trained codes the same (docs/cost-bringup.md)
+# The code schedule (strobe_schedule): each code holds from its change until both its measured
+# edges (the first strobe edge launched STROBE_LEAD or more after the change reaches the strobe
+# pin, rising or falling, and the opposite edge after it) have left strobe_delay, a bound of
+# strobe_delay's own delay later; the next code changes then, and its first measured edge is the
+# next strobe edge at least its lead after that change.
+STROBE_LEAD = 125e-12       # s, a change of the lower bits only (c0..c2, each a switch's gate
+                            # behind 1 kohm) comes this long before the measured edge reaches the
+                            # strobe pin
+STROBE_LEAD_CARRY = 312.5e-12  # s, the same at a carry into the upper bits (codes 8, 16, .. 56):
+                            # strobe_delay's thermometer decoder settles first (it took more than
+                            # 75 ps at the carries into segments 4 to 6 in the delay bench)
+STROBE_DMAX0 = 135e-12      # s, the bound of a measured edge's delay from its arrival at the
+STROBE_DMAX_PER_CODE = 3.5e-12  # strobe pin, as the schedule reckons it (launch + strobe_flight),
+                            # to out or outb at code n: STROBE_DMAX0 + n x this; over strobe_delay's
+                            # own 83.8 to 297.0 ps at ss with every wire load doubled (its header)
+                            # and the DRAM driver's delay (about 30 ps at ss: t_out(0) less
+                            # strobe_flight and strobe_delay's delay); strobe_delays fails when an
+                            # edge comes later
+STROBE_GEAR = False         # method=gear when True (else ngspice's default, trapezoidal)
+STROBE_CODE_EDGE = 100e-12  # s, edges of the code sources (behind 1 kohm), slower than the data
+                            # sources' 20 ps (at a largest step of 2 ps and 20 ps edges, "timestep
+                            # too small" at a code change at ff)
+STROBE_WARM = 8             # strobe periods launched before the first code window (unmeasured), so
+                            # that the measured edges see the strobe's line in its steady state: at
+                            # code 0 out's delay still grew by 1.0, 0.5, 0.2 ps a period over the
+                            # 3rd to 6th period after the strobe's start (its line's slow loss
+                            # branches), so a code measured 2 periods in read 1.7 ps early
+                            # (docs/cost-bringup.md)
+
+
+def strobe_lead(n: int) -> float:
+    """s, how long code n's change comes before its first measured edge reaches the strobe pin."""
+    return STROBE_LEAD_CARRY if n % 8 == 0 else STROBE_LEAD
+
+
+def strobe_dmax(n: int) -> float:
+    """s, the bound of strobe_delay's own delay at code n that the schedule leaves."""
+    return STROBE_DMAX0 + n * STROBE_DMAX_PER_CODE
+
+
+def strobe_schedule() -> list[float]:
+    """s, the launch instant (the DRAM strobe driver's input at 50 %) of each code's first
+    measured edge: a rising edge when it lies an even number of UI after STROBE_T0, else a falling
+    one. Code n + 1's first measured edge is the first strobe edge launched at least
+    strobe_lead(n + 1) after code n's second measured edge (UI after its first) plus
+    strobe_dmax(n)."""
+    out = [STROBE_T0]
+    for n in range(1, 64):
+        earliest = out[-1] + UI + strobe_dmax(n - 1) + strobe_lead(n)
+        out.append(STROBE_T0 + UI * math.ceil((earliest - STROBE_T0) / UI - 1e-9))
+    return out
+
+
+STROBE_SCHEDULE = strobe_schedule()
+STROBE_T_STOP = STROBE_SCHEDULE[-1] + 1.0e-9   # s, past the last code's edges (driver, line and
+                                               # strobe_delay at ss: under 0.75 ns)
 
 
 def deck_strobe(c: Corner) -> str:
     text = netlist_text(c)
-    L = head(c, f"strobe_delay: out and outb delays at every code (code stepped every "
-             f"{STROBE_CODE_STEP * 1e12:.0f} ps), "
-             "slicers and demux as load, the strobe from the DRAM's strobe driver through its "
-             "line", models(c))
+    L = head(c, "strobe_delay: out and outb delays at every code (each code held until its two "
+             "measured edges are through), slicers and demux as load, the strobe from the DRAM's "
+             "strobe driver through its line", models(c))
     L += supplies(["vdd"])
     nets = {"in": "strobe", "out": "sclk", "outb": "sclk_b", "vdd": "vdd", "vss": "0",
             "en": "en"}
@@ -67,48 +114,61 @@ def deck_strobe(c: Corner) -> str:
           f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
           f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
           "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
-    # code n holds from STROBE_T0 + n x STROBE_CODE_STEP - STROBE_CODE_LEAD + strobe_flight
-    # (changing while the strobe at the pin is low)
+    # code n holds from its change, strobe_lead(n) before its first measured edge reaches the
+    # strobe pin (a strobe_flight after its launch), to the next code's change
     flight = strobe_flight(c.root)
     for k in range(6):
-        ch = [(STROBE_T0 + n * STROBE_CODE_STEP - STROBE_CODE_LEAD + flight, ((n >> k) & 1) * c.vdd)
+        ch = [(STROBE_SCHEDULE[n] - strobe_lead(n) + flight, ((n >> k) & 1) * c.vdd)
               for n in range(1, 64)]
-        L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, lane.TR_DATA))
+        L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, STROBE_CODE_EDGE))
         L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
-    L += control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=True,
+    L += control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=STROBE_GEAR,
                  t_max=STROBE_T_MAX)
     return "\n".join(L)
 
 
 def strobe_edge_times(n: int) -> tuple[float, float]:
-    """50 % instants of the strobe's launch (the DRAM strobe driver's input) for the edges measured
-    for code n: the first rising edge of its window (its edge reaches the strobe pin
-    STROBE_CODE_LEAD after the code changed, plus the driver's delay) and the falling edge after it;
-    the next code change comes STROBE_CODE_STEP - STROBE_CODE_LEAD (437.5 ps) after the rising
-    edge, at the pin. So t_out and t_outb count from the DRAM's
-    launch: the driver, the strobe's line and strobe_delay together."""
-    t_rise = STROBE_T0 + n * STROBE_CODE_STEP
-    return t_rise, t_rise + UI
+    """(rising, falling): the launch instants (the DRAM strobe driver's input at 50 %) of the
+    edges measured for code n, the first of them at STROBE_SCHEDULE[n] and the other UI later. So
+    t_out and t_outb count from the DRAM's launch: the driver, the strobe's line and strobe_delay
+    together."""
+    e = STROBE_SCHEDULE[n]
+    q = int(round((e - STROBE_T0) / UI))
+    return (e, e + UI) if q % 2 == 0 else (e + UI, e)
 
 
-def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float
-                  ) -> StrobeParams:
+def _edge_index(t_launch: float) -> int:
+    """The index, from the first warm-up edge, of the rising (or falling) strobe edge launched at
+    t_launch, among the rising (or falling) ones."""
+    return int(round((t_launch - STROBE_T0) / (2 * UI))) + STROBE_WARM
+
+
+def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float,
+                  flight: float) -> StrobeParams:
     """Edge i of out answers rising edge i of the strobe, edge i of outb its falling edge i (the
     line starts at rest with the strobe low, so no edge is lost or added); the first STROBE_WARM
-    edges of each are the warm-up's."""
+    edges of each are the warm-up's. A measured edge that leaves strobe_delay after the next
+    code's change reaches it (flight: the strobe's line's, s) is an error: the schedule's bound of
+    strobe_delay's delay did not hold."""
     t0 = STROBE_T0 - STROBE_WARM * 2 * UI
     c_out = rising_crossings(t, sclk, vdd / 2, t0)
     c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
-    need = STROBE_WARM + STROBE_PERIODS_PER_CODE * 63 + 1
+    need = _edge_index(max(strobe_edge_times(63))) + 1
     if c_out.size < need or c_outb.size < need:
         raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
                                     f"rising edges, {need} expected")
     t_out, t_outb = np.zeros(64), np.zeros(64)
     for n in range(64):
-        i = STROBE_WARM + STROBE_PERIODS_PER_CODE * n
         tr, tf = strobe_edge_times(n)
-        t_out[n] = c_out[i] - tr
-        t_outb[n] = c_outb[i] - tf
+        t_out[n] = c_out[_edge_index(tr)] - tr
+        t_outb[n] = c_outb[_edge_index(tf - UI)] - tf
+        if n < 63:
+            change = STROBE_SCHEDULE[n + 1] - strobe_lead(n + 1) + flight
+            late = max(tr + t_out[n], tf + t_outb[n]) - change
+            if late > 0:
+                raise CharacterisationError(
+                    f"strobe_delay: code {n}'s edge left the line {late * 1e12:.1f} ps after code "
+                    f"{n + 1}'s change reached it (strobe_dmax too short)")
     if np.any(t_out <= 0) or np.any(t_outb <= 0):
         raise CharacterisationError("strobe_delay: a delay at or below zero")
     return StrobeParams(t_out=t_out, t_outb=t_outb)
@@ -117,4 +177,4 @@ def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: floa
 def measure(c: Corner) -> tuple[StrobeParams, RunCost]:
     """The strobe table (t_out, t_outb at every code) at the corner."""
     _, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
-    return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd), cost
+    return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd, strobe_flight(c.root)), cost

@@ -16,10 +16,9 @@ from model.params import EdgePair
 
 FIT_SEED_WRITE = 0x35   # PRBS7 seed of the fitting pattern: not the lane's seeds, so that the model
                         # is never fitted on the pattern it is compared on (the read run's: 0x4B)
-WRITE_T_MAX = 1.5e-12   # s, largest time step of the write run (its output still on the STEP
-                        # grid): against 1 ps it moved the model's write eye by at most 0.14 % in
-                        # height and 0.28 % in width at tt, ss and ff; the read run keeps 1 ps (at
-                        # 1.5 ps its slicers' kickback moved by up to 5.3 mV: docs/cost-bringup.md)
+WRITE_T_MAX = 2e-12     # s, largest time step of the write run (its output still on the STEP
+                        # grid); against 1.5 ps the model's write eye moved by under 1 % at tt, ss
+                        # and ff (docs/cost-bringup.md)
 WRITE_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_WRITE) + [1] * N_TAIL
 WRITE_T_STOP = T_START + (len(WRITE_BITS) + 2) * UI
 
