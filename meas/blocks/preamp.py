@@ -33,7 +33,7 @@ def deck_preamp_dc(c: Corner) -> str:
     p0, p1, dp = PREAMP_PAD
     r0, r1, dr = PREAMP_VREF
     L += [".control", "set num_threads=1", "save pad vref outp outn",
-          f"dc Vpad {p0:g} {p1:g} {dp:g} Vref {r0:g} {r1:g} {dr:g}",
+          f"dc Vpad {p0:g} {p1:g} {dp:g} Vref {r0:g} {r1:g} {dr:g}", "rusage all",
           "let vd = v(outp) - v(outn)", "let vr = v(vref)", "let vp = v(pad)",
           "set wr_singlescale", "set wr_vecnames", "wrdata preamp.dat vp vr vd",
           "quit", ".endc", ".end", ""]

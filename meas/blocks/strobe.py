@@ -1,9 +1,12 @@
 """The strobe run: strobe_delay (both slicers' clocks and the demux's clock as load) driven as in
-the lane, by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), with the
-code stepped through 0..63 by PWL every 750 ps (three strobe periods; the code changes 312.5 ps
-ahead of its window's first edge, so strobe_delay's decoder has settled): the delay of out rising
-after the strobe's rising edge and of outb rising after its falling edge, per code, from the 50 %
-instant of the driver's input (the DRAM's launch), so that driver and line are in it.
+the lane, by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), a 4 GHz
+strobe from STROBE_WARM periods before the first code on, with the code stepped through 0..63 by
+PWL on a schedule (strobe_schedule): each code changes 125 ps before its first measured edge reaches
+the strobe pin (312.5 ps at a carry into the upper bits, so that strobe_delay's thermometer decoder
+has settled) and holds until both its measured edges (that edge and the opposite one UI later) are
+through, 375 to 625 ps. From the record: the delay of out rising after the strobe's rising edge and
+of outb rising after its falling edge, per code, from the 50 % instant of the driver's input (the
+DRAM's launch), so that driver and line are in it.
 """
 from __future__ import annotations
 

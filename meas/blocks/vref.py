@@ -9,6 +9,9 @@ from meas.blocks.common import (CharacterisationError, Corner, head, instance, n
                                 run_block, RunCost)
 
 
+VREF_OPTIONS = "noopiter itl2=10"   # the sweep's .options (below)
+
+
 def deck_vref(c: Corner) -> str:
     text = netlist_text(c)
     L = head(c, "vref_dac: vref at each code (DC sweep of the code), preamp gate as load",
@@ -28,8 +31,9 @@ def deck_vref(c: Corner) -> str:
           + [f"c{k}" for k in range(6)]]
     # every code's point needs gmin stepping: a direct attempt of 10 iterations (not 50) before it,
     # and none before the first point (the levels moved by 0.02 uV at tt, at 70 % of the CPU)
-    L += [".options noopiter itl2=10"]
-    L += [".control", "set num_threads=1", "save code vref", "dc Vcode 0 63 1", "let vc = v(code)",
+    L += [f".options {VREF_OPTIONS}"]
+    L += [".control", "set num_threads=1", "save code vref", "dc Vcode 0 63 1", "rusage all",
+          "let vc = v(code)",
           "let vr = v(vref)", "set wr_singlescale", "set wr_vecnames", "wrdata vref.dat vc vr",
           "quit", ".endc", ".end", ""]
     return "\n".join(L)

@@ -958,3 +958,32 @@ folders were not kept. Every figure is the schematic's.
   measured edge, still 437.5 ps after the window before began; out's other codes move by at most
   0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
   against 314 s at ss).
+
+## The bring-up's cost, second round (meas/blocks/, meas/zq_char.py)
+Trials on the block runs of the model bench's runs of commit df6edee (`signoff sim
+signoff/dataslice.toml model --corner C -j 1`), each block rerun by hand with one change; the
+figures and counts are in docs/cost-bringup.md.
+- **The strobe's first nanoseconds.** Stepping the codes faster moved codes 1 to 7 by up to
+  0.156 ps against the same codes in 750 ps windows. Cause: the strobe's line settles from its
+  start (code 0 held: out's delay rose 1.0, 0.5 and 0.2 ps a period over the strobe's 3rd to 6th
+  period), so the codes measured in the first 2 ns read early; the before-run's code 0, on the 3rd
+  period, read out 1.8 ps early and outb 1.0 to 1.2 ps late at tt, ss and ff. Fix: 8 warm-up
+  periods; the codes per UI that training takes moved by a quarter code at ff (54.25 for 54.00),
+  the trained codes not.
+- **Larger steps that aborted.** ZQ comparator at 5 ps ("timestep too small" at 21.04 ns at tt),
+  slicer at 3 ps (at 8.02 ns at tt). Fix: 3 and 1.5 ps, a step below the largest that ran (4 and
+  2 ps) for margin.
+- **Larger steps that moved the figures.** Strobe trapezoidal at 3 ps (delays 0.67 ps later on
+  average, the codes per UI a quarter code up at tt), write at 3 ps (responses 4.5 mV apart, write
+  eye -0.57 %), the read's fitting part at 2.5 ps with the kickback's low rest at 1 ns (a decision
+  0's kick 1.88 mV apart: the pad had not settled low). Not kept: 2 ps trapezoidal, 2 ps, 2 ps with
+  2.3 ns.
+- **The Vref sweep stays as it was.** Eight points a code (each bit ramped over the middle half of
+  its step): gmin and source stepping failed at an intermediate code. Gray order (one bit a step),
+  `rshunt=1e12`, or no `noopiter` (itl2 10 or 30): every one of the 64 points still went through
+  gmin stepping (23,512 to 33,924 iterations against 23,641). Cause not found.
+- **No `reltol` saving.** The strobe run with `reltol=5e-3`: 6 % fewer iterations. Not kept.
+- **A strobe table from fewer codes.** On the before-runs' full tables the lower bits' weight
+  depends on the segments switched in: an additive table from 15 codes misses outb by up to 4.47 ps
+  at tt, one from 34 codes (the lower bits at segments 0, 1 and 7, the top lower code at every
+  segment) by 0.27 ps at tt and 0.20 ps at ss. Not built.

@@ -88,24 +88,27 @@ takes.
 
 | run | what | extraction | CPU s, tt |
 |---|---|---|---|
-| vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 58 |
-| preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 7 |
-| slicer | both slicers, inputs behind 1 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges) | the (sampling instant, offset) pair that fits every decision | 25 |
-| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (two periods before the first window unmeasured), the code stepped every 750 ps through 0..63 (312.5 ps before the window's rising edge reaches the pin, so that the line's thermometer decoder has settled) | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 524 (108 in the model bench's run of commit dec008a, with the driver and line) |
-| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones | least-squares fit of the two edge responses (24 UI) | 231 |
-| read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low, then a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 240 |
-| xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | about 6 |
+| vref | vref_dac, DC sweep of a code source whose bits drive the code pins behind 1 kohm; the preamp's gate as load | vref at each code | 18.3 |
+| preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 3.7 |
+| slicer | both slicers, inputs behind 1 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges); largest step 1.5 ps | the (sampling instant, offset) pair that fits every decision | 9.8 |
+| strobe | strobe_delay with both slicers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (eight periods before the first code unmeasured), the code stepped through 0..63, each 125 ps (at a carry into the upper bits 312.5 ps, so that the line's thermometer decoder has settled) before its first measured edge reaches the pin and held until both measured edges are through; trapezoidal, largest step 2 ps | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 109.0 |
+| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones; largest step 2 ps | least-squares fit of the two edge responses (24 UI) | 48.3 |
+| read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low (largest step 2 ps); then, in a run of its own from rest at 1 ps (`read_kick`), a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 53.7 + 30.5 |
+| xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | 6.4 |
 
-In the clean-clone sign-off run of commit ba1b84a the block runs of a model point cost (CPU s at tt,
-the model bench's `detail:` line): ZQ replica 6.6, ZQ comparator 43.2, vref 11.7, preamp 2.8, slicer
-15.0, strobe 114.4, write 55.6, read 87.2, crosstalk 5.2, 341.7 in all; the whole model point 6.1 to
-6.6 CPU minutes a corner (README, Performance), all of them before the junction geometry and the
-thermometer-coded strobe line. The strobe run now steps 64 codes of 750 ps each through the DRAM's
-strobe driver, its line and the 223 devices of strobe_delay at a 1 ps step: 408 s of analysis at ss
-against 314 s with 500 ps windows, where the windows of 500 ps read the carries into the upper
-segments (codes 40, 48, 56) 0.4 to 2.2 ps late, before the decoder had settled (working runs of the
-strobe deck at ss on the merged netlists). The fitting patterns have seeds of
-their own, not the lane's, so the model is never fitted on the pattern it is compared on.
+CPU s at tt: the model bench's run `signoff sim signoff/dataslice.toml model --corner tt -j 1` at
+commit bc97cbb (the ZQ decks: replica 8.6, comparator 32.1; 320.7 in all, against 608.9 at commit
+df6edee on the same machine: docs/cost-bringup.md). In the clean-clone sign-off run of commit
+ba1b84a the block runs of a model point cost (CPU s at tt, the model bench's `detail:` line): ZQ
+replica 6.6, ZQ comparator 43.2, vref 11.7, preamp 2.8, slicer 15.0, strobe 114.4, write 55.6, read
+87.2, crosstalk 5.2, 341.7 in all; the whole model point 6.1 to 6.6 CPU minutes a corner (README,
+Performance), all of them before the junction geometry and the thermometer-coded strobe line.
+Windows of 500 ps with the code changed 62.5 ps ahead of the measured edge read the carries into the
+upper segments (codes 40, 48, 56) 0.4 to 2.2 ps late, before the decoder had settled (working runs
+of the strobe deck at ss on the merged netlists); the strobe run now gives a carry 312.5 ps and any
+other change 125 ps, and holds each code only until its edges are through (docs/cost-bringup.md).
+The fitting patterns have seeds of their own, not the lane's, so the model is never fitted on the
+pattern it is compared on.
 
 ## The model against the transistors at tt
 
