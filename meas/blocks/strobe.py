@@ -4,7 +4,7 @@ strobe from STROBE_WARM periods before the first code on, with the code stepped 
 PWL on a schedule (strobe_schedule): each code changes 125 ps before its first measured edge reaches
 the strobe pin (312.5 ps at a carry into the upper bits, so that strobe_delay's thermometer decoder
 has settled) and holds until both its measured edges (that edge and the opposite one UI later) are
-through, 375 to 625 ps. From the record: the delay of out rising after the strobe's rising edge and
+through, 500 to 875 ps. From the record: the delay of out rising after the strobe's rising edge and
 of outb rising after its falling edge, per code, from the 50 % instant of the driver's input (the
 DRAM's launch), so that driver and line are in it.
 """
