@@ -167,7 +167,7 @@ Verdict: at every corner the trained codes are equal and every eye moved by less
 | the same, the fitting part at 2.5 ps and the kickback's low rest 1.0 ns (for 2.3 ns) | 8,871 + 5,729, 23,836 + 13,842 | the kickback of a decision 0 1.88 mV apart (the pad not settled low); read eye +0.59 %, +0.35 % | no |
 | slicer at 2 ps | 9,331, 26,388 (17,995, 49,327) | sampling instant and offset equal | no: 3 ps aborts ("timestep too small" at 8.02 ns), so 1.5 ps for margin |
 | slicer at 1.5 ps, tt, ss, ff | 12,219; 32,852, 33,441, 32,777 | sampling instant and offset equal at all three | yes |
-| ZQ comparator at 3 ps, tt, ss, ff and each with every wire load doubled | 39,440; 84,440 at tt (58,696, 124,058) | every decision equal; trip points within 0.01 uV; the state machine's codes equal with doubled wire loads (33/33, 42/41, 26/26) | yes |
+| ZQ comparator at 3 ps, tt, ss, ff and each with every wire load doubled | 39,440; 84,440 at tt (58,696, 124,058) | every decision equal; trip points within 0.02 uV; the state machine's codes equal with doubled wire loads (33/33, 42/41, 26/26) | yes |
 | ZQ comparator at 4 ps | 29,697, 64,575 | decisions equal at tt | no: 5 ps aborts at tt ("timestep too small" at 21.04 ns), so 3 ps for margin |
 | ZQ replica at 10 ps | 1,986, 5,846 (3,586, 9,588) | resistances within 1.05e-5 of themselves; the state machine's codes equal at tt, ss, ff, with both wire loads | yes |
 | Vref sweep, 8 points a code (each bit ramped over the middle half of its step) | - | gmin and source stepping failed at an intermediate code ("Transient op failed") | no |
