@@ -160,6 +160,7 @@ Verdict: at every corner the trained codes are equal and every eye moved by less
 | trapezoidal at 2 ps (schedule, 4 warm-up periods) | 21,647, 77,316 | codes 1 to 63: out 0.12 ps later on average (0.24 at most), outb 0.06 (0.12) | yes |
 | the kept strobe run (trapezoidal, 2 ps, 8 warm-up periods), tt, ss, ff | 22,191; 79,301, 75,245, 80,753 | codes 1 to 63 as the row above at tt; code 0 (out) 1.80, 1.79, 1.85 ps later and outb's 1.16, 1.14, 0.99 ps earlier (the warm-up, below); read eye +0.002, +0.001, -0.25 % in height; trained codes equal at all three; the line's codes per UI (the CENTRE register) 54.25 for 54.00 at ff | yes |
 | the kept strobe run at tt, ss and ff with every wire load doubled | 22,191 points | no abort; every measured edge out of the line before the next code's change, at the least 53.5, 22.4 and 72.9 ps ahead (code 15); t_out(63) 510.2, 570.8, 473.2 ps | (the bound holds) |
+| every block run of commit bc97cbb at ss and ff with every wire load doubled (`meas.characterise` at those points' ZQ codes, 42/41 and 26/26) | - | every run through, none aborted | (the larger steps hold there) |
 | trapezoidal at 3 ps | 15,929, 60,865 | delays 0.67 (out) and 0.42 ps (outb) later on average; codes per UI 47.5 for 47.25 at tt | no: four times the step's error at 2 ps |
 | write at 2 ps | 11,445, 35,372 (14,992, 44,649) | responses within 1.4 mV; write eye -0.17 % in height, +0.09 % in width | yes |
 | write at 3 ps | 8,107, 26,373, 43 points rejected | responses 3.3 (rising) and 4.5 mV (falling) apart; write eye -0.57 %, +0.35 % | no |
