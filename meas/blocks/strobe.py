@@ -48,8 +48,9 @@ STROBE_DMAX_PER_CODE = 3.5e-12  # strobe pin, as the schedule reckons it (launch
                             # edge comes later
 STROBE_GEAR = False         # method=gear when True (else ngspice's default, trapezoidal)
 STROBE_CODE_EDGE = 100e-12  # s, edges of the code sources (behind 1 kohm), slower than the data
-                            # sources' 20 ps (at a largest step of 2 ps and 20 ps edges, "timestep
-                            # too small" at a code change at ff)
+                            # sources' 20 ps: gear at 2 ps with 20 ps edges gave "timestep too
+                            # small" at a code change at ff in an earlier trial (trapezoidal at
+                            # 2 ps with 20 ps edges was not run)
 STROBE_WARM = 8             # strobe periods launched before the first code window (unmeasured), so
                             # that the measured edges see the strobe's line in its steady state: at
                             # code 0 out's delay still grew by 1.0, 0.5, 0.2 ps a period over the
@@ -64,7 +65,8 @@ def strobe_lead(n: int) -> float:
 
 
 def strobe_dmax(n: int) -> float:
-    """s, the bound of strobe_delay's own delay at code n that the schedule leaves."""
+    """s, the bound that the schedule leaves at code n for a measured edge's delay from its
+    arrival at the strobe pin (launch + strobe_flight) to out or outb."""
     return STROBE_DMAX0 + n * STROBE_DMAX_PER_CODE
 
 
