@@ -1,6 +1,7 @@
 """The delay bench's deck (bench/delay.sp) and the strobe block run: the demux's clock input that
 stands for the whole demux as the load of out must be the demux's own (a change to rx_demux's
-clock input fails here), and the deck's code count must cover 64 codes of 750 ps."""
+clock input fails here), the slicers' clock inputs in the strobe run their own clock buffers, and
+the deck's code count must cover 64 codes of 750 ps."""
 import re
 from pathlib import Path
 
@@ -47,7 +48,31 @@ def test_demux_clock_input_is_the_stand_in_of_both_decks(tmp_path):
     netlist.write_text("\n".join((cells / f"{c}.sp").read_text()
                                  for c in ["rx_slicer", "rx_demux", "strobe_delay"]))
     c = common.Corner("tt", 0.7, tmp_path / "header.spice", netlist, tmp_path, ROOT)
-    assert _clock_input(_devices(strobe.deck_strobe(c)), "sclk") == own
+    slicer = _subckt((cells / "rx_slicer.sp").read_text(), "rx_slicer")
+    # on sclk: the demux's clock input and the even slicer's (its clock buffer's first inverter)
+    assert _clock_input(_devices(strobe.deck_strobe(c)), "sclk") == sorted(
+        own + _clock_input(_devices(slicer), "clk"))
+
+
+def test_slicer_clock_input_is_the_slicers_own_buffer(tmp_path):
+    text = (ROOT / "ip/spice/rx_slicer.sp").read_text()
+    slicer = _devices(_subckt(text, "rx_slicer"))
+    own = sorted((d[4], d[5]) for d in slicer if d[2] in ("clk", "clk_b"))
+    assert own == [("nmos_lvt", 3), ("nmos_lvt", 16), ("pmos_lvt", 4), ("pmos_lvt", 24)]
+    lines = strobe.slicer_clock_input(text, "se", "sclk")
+    devs = _devices("\n".join(lines))
+    assert sorted((d[4], d[5]) for d in devs) == own
+    assert sorted((d[4], d[5]) for d in devs if d[2] == "sclk") == [("nmos_lvt", 3),
+                                                                     ("pmos_lvt", 4)]
+    # the junctions as the slicer's: 4 fins x 8.91e-16 m2 on the first pmos
+    assert "adej=3.564e-15" in next(ln for ln in lines if ln.startswith("Nckb_p_se"))
+    assert {ln.split()[1] for ln in lines if ln.startswith("Cw_")} == {"se_clk_b", "se_clk_i"}
+    # a slicer whose clk pin reaches a drain, or that no device is gated by, fails
+    bad = text.replace("Nckb_p clk_b clk vdd", "Nckb_p clk clk_b vdd", 1)
+    with pytest.raises(common.CharacterisationError):
+        strobe.slicer_clock_input(bad, "se", "sclk")
+    with pytest.raises(common.CharacterisationError):
+        strobe.slicer_clock_input(".subckt foo a\n.ends\n", "se", "sclk")
 
 
 def test_delay_bench_counts_64_codes_of_750_ps():

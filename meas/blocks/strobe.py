@@ -1,4 +1,4 @@
-"""The strobe run: strobe_delay (both slicers' clocks and the demux's clock as load) driven as in
+"""The strobe run: strobe_delay (both slicers' clock inputs and the demux's as load) driven as in
 the lane, by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), a 4 GHz
 strobe from STROBE_WARM periods before the first code on, with the code stepped through 0..63 by
 PWL on a schedule (strobe_schedule): each code changes 125 ps before its first measured edge reaches
@@ -11,12 +11,13 @@ DRAM's launch), so that driver and line are in it.
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 
 from meas import ngspice
-from meas.blocks.common import (Q_LOAD, TR_STROBE, UI, CharacterisationError, control, Corner,
-                                head, instance, models, netlist_text, rising_crossings, run_block,
+from meas.blocks.common import (TR_STROBE, UI, CharacterisationError, control, Corner, head,
+                                instance, models, netlist_text, rising_crossings, run_block,
                                 RunCost, strobe_flight, subckt_ports, supplies)
 from model import timing as lane
 from model.params import StrobeParams
@@ -88,6 +89,58 @@ STROBE_T_STOP = STROBE_SCHEDULE[-1] + 1.0e-9   # s, past the last code's edges (
                                                # strobe_delay at ss: under 0.75 ns)
 
 
+SLICER_CLOCK_GATES = ("clk", "clk_b")   # rx_slicer's clock buffer: its devices gated by these
+
+
+def slicer_clock_input(text: str, inst: str, clk: str) -> list[str]:
+    """rx_slicer's clock buffer as it stands in the netlist text (its devices gated by clk and by
+    clk_b, the two inverters clk -> clk_b -> clk_i, with their junction geometry, and the wire
+    loads of clk_b and clk_i), its clk on the net clk and its inner nets named inst_NET: it stands
+    for the slicer as the load of clk, whose only load in the slicer is the buffer's first
+    inverter; the StrongARM behind the second inverter (clk_i's gates) is left out (against both
+    whole slicers, every code's delays within 0.005 ps at tt: docs/cost-bringup.md). A pin clk
+    that reaches a device other than by its gate is an error."""
+    m = re.search(r"^\s*\.subckt\s+rx_slicer\b(.*?)^\s*\.ends", re.sub(r"\n\+", " ", text),
+                  re.M | re.S | re.I)
+    if not m:
+        raise CharacterisationError("the netlist holds no subcircuit rx_slicer")
+    body = m.group(1).splitlines()
+    ports = subckt_ports(text, "rx_slicer")
+    params = {}
+    for ln in body:
+        if ln.strip().lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", ln):
+                params[k] = float(v)
+    nets = {"clk": clk, "vdd": "vdd", "vss": "0"}
+
+    def net(n: str) -> str:
+        n = n.lower()
+        if n in nets:
+            return nets[n]
+        if n in ports:
+            raise CharacterisationError(f"rx_slicer's clock buffer reaches its port {n}")
+        return f"{inst}_{n}"
+
+    def value(m_: re.Match) -> str:
+        return f"{eval(m_.group(1), {'__builtins__': {}}, params):.6g}"
+    out, inner = [], []
+    for ln in body:
+        f = ln.split()
+        if not f or not f[0].upper().startswith("N"):
+            continue
+        d, g, src, b = (x.lower() for x in f[1:5])
+        if "clk" in (d, src, b):
+            raise CharacterisationError(f"rx_slicer's clk reaches {f[0]} other than by its gate")
+        if g not in SLICER_CLOCK_GATES:
+            continue
+        rest = re.sub(r"\{([^}]*)\}", value, " ".join(f[5:]))
+        out.append(f"{f[0]}_{inst} {net(d)} {net(g)} {net(src)} {net(b)} {rest}")
+        inner += [n for n in (d, g) if n not in nets and n not in inner]
+    if not any(ln.split()[2] == clk for ln in out):
+        raise CharacterisationError("no device of rx_slicer is gated by clk")
+    return out + [f"Cw_{inst}_{n} {inst}_{n} 0 {{cwire}}" for n in inner]
+
+
 def deck_strobe(c: Corner) -> str:
     text = netlist_text(c)
     L = head(c, "strobe_delay: out and outb delays at every code (each code held until its two "
@@ -100,18 +153,15 @@ def deck_strobe(c: Corner) -> str:
     if "en" not in subckt_ports(text, "strobe_delay"):
         del nets["en"]
     L.append(instance("xdly", "strobe_delay", nets, text))
-    L += ["xl_en en 0 bench_level level={vdd} rs=100",
-          "xl_sp sp 0 bench_level level=0.56", "xl_sn sn 0 bench_level level=0.54"]
-    for inst, ck, q in (("xse", "sclk", "even"), ("xso", "sclk_b", "odd")):
-        L.append(instance(inst, "rx_slicer", {"inp": "sp", "inn": "sn", "clk": ck, "q": q,
-                                              "qb": q + "_b", "vdd": "vdd", "vss": "0"}, text))
-        L += [f"Cl_{q} {q} 0 {Q_LOAD:g}", f"Cl_{q}_b {q}_b 0 {Q_LOAD:g}"]
+    L.append("xl_en en 0 bench_level level={vdd} rs=100")
+    # each slicer's clock input: its clock buffer (slicer_clock_input), the rest of it left out
+    for inst, ck in (("se", "sclk"), ("so", "sclk_b")):
+        L += slicer_clock_input(text, inst, ck)
     # the demux's clock input: its first inverter (2/2 fins), the rest of the demux left out
     L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
     "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
           "Cl_dmx dmx_ck 0 {cwire}"]
-    L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en", "sp", "sn",
-                                               "even", "even_b", "odd", "odd_b"]
+    L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en"]
           + [f"dl{k}" for k in range(6)]]
     # the strobe as in the lane: the DRAM's strobe driver (dqs_end) launching at 4 GHz from
     # STROBE_WARM periods before STROBE_T0, through strobe_line to the strobe pin (unterminated)
