@@ -98,10 +98,11 @@ takes.
 
 CPU s at tt: the model bench's run `signoff sim signoff/dataslice.toml model --corner tt -j 1` at
 commit bc97cbb (the ZQ decks: replica 8.6, comparator 32.1; 320.7 in all, against 608.9 at commit
-df6edee on the same machine: docs/cost-bringup.md). In the clean-clone sign-off run of commit
-ba1b84a the block runs of a model point cost (CPU s at tt, the model bench's `detail:` line): ZQ
-replica 6.6, ZQ comparator 43.2, vref 11.7, preamp 2.8, slicer 15.0, strobe 114.4, write 55.6, read
-87.2, crosstalk 5.2, 341.7 in all; the whole model point 6.1 to 6.6 CPU minutes a corner (README,
+df6edee on the same machine: docs/cost-bringup.md; the strobe run then with both whole slicers,
+since commit 82a0e93 with their clock buffers). In the clean-clone sign-off run of commit ba1b84a
+the block runs of a model point cost (CPU s at tt, the model bench's `detail:` line): ZQ replica
+6.6, ZQ comparator 43.2, vref 11.7, preamp 2.8, slicer 15.0, strobe 114.4, write 55.6, read 87.2,
+crosstalk 5.2, 341.7 in all; the whole model point 6.1 to 6.6 CPU minutes a corner (README,
 Performance), all of them before the junction geometry and the thermometer-coded strobe line.
 Windows of 500 ps with the code changed 62.5 ps ahead of the measured edge read the carries into the
 upper segments (codes 40, 48, 56) 0.4 to 2.2 ps late, before the decoder had settled (working runs
