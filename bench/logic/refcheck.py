@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from typing import Sequence
 
-from meas.prbs import prbs7
+from model.prbs import prbs7
 
 
 def burst_counts(stream: Sequence[int], align: int, n: int = 127, seed: int = 0x7F

@@ -1,7 +1,7 @@
 """cocotb benches of the logic's data-path blocks, each against a known answer (Icarus).
 
 One test a block (block_NAME); run.py builds each block as its own top and runs its test:
-  prbs7_gen     20 words from reset, then a restart by load_i: equal to meas.prbs.prbs7 from 0x7F
+  prbs7_gen     20 words from reset, then a restart by load_i: equal to model.prbs.prbs7 from 0x7F
   prbs7_chk     the 127-bit burst from its known seed 0x7F in words (all 127 bits compared, zero
                 errors; the bits of the last word past the burst do not count); the same with 5
                 flipped bits, two of them among the first seven (5 errors), and with the bits past
@@ -41,7 +41,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
-from meas.prbs import prbs7
+from model.prbs import prbs7
 
 CLK_PS = 500
 
@@ -75,7 +75,7 @@ async def block_prbs7_gen(dut):
         await Timer(1, unit="ps")
         got += bits_of(int(dut.word_o.value), w)
         await FallingEdge(dut.clk_i)
-    assert got == want, "PRBS7 words differ from meas.prbs.prbs7(seed 0x7F)"
+    assert got == want, "PRBS7 words differ from model.prbs.prbs7(seed 0x7F)"
     dut.next_i.value = 0
     dut.load_i.value = 1
     await FallingEdge(dut.clk_i)

@@ -86,7 +86,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 
 from bench.logic.models import load_lane, load_zq
 from bench.logic.sim import read_case
-from meas.prbs import prbs7
+from model.prbs import prbs7
 
 CLK_PS = 2000            # controller (word) clock, 500 MHz
 CLK_TX_PS = 500          # 2 GHz

@@ -1,0 +1,235 @@
+"""The strobe run: strobe_delay (both slicers' clock inputs and the demux's as load) driven as in
+the lane, by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), a 4 GHz
+strobe from STROBE_WARM periods before the first code on, with the code stepped through 0..63 by
+PWL on a schedule (strobe_schedule): each code changes 125 ps before its first measured edge reaches
+the strobe pin (312.5 ps at a carry into the upper bits, so that strobe_delay's thermometer decoder
+has settled) and holds until both its measured edges (that edge and the opposite one UI later) are
+through, 500 to 875 ps. From the record: the delay of out rising after the strobe's rising edge and
+of outb rising after its falling edge, per code, from the 50 % instant of the driver's input (the
+DRAM's launch), so that driver and line are in it.
+"""
+from __future__ import annotations
+
+import math
+import re
+
+import numpy as np
+
+from meas import ngspice
+from meas.blocks.common import (TR_STROBE, UI, CharacterisationError, control, Corner, head,
+                                instance, models, netlist_text, rising_crossings, run_block,
+                                RunCost, strobe_flight, subckt_ports, supplies)
+from model import timing as lane
+from model.params import StrobeParams
+
+
+STROBE_T0 = 2.5e-9          # s, launch of the first code's first measured edge (after the ramp
+                            # and STROBE_WARM periods of the strobe)
+STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (its output on the STEP
+                            # grid), trapezoidal: against 1 ps and gear the delays about 0.1 ps
+                            # later on average (gear at 1.5 ps: 0.2 to 0.35 ps), the model's eyes
+                            # within 1 % and the trained codes the same (docs/cost-bringup.md)
+# The code schedule (strobe_schedule): each code holds from its change until both its measured
+# edges (the first strobe edge launched STROBE_LEAD or more after the change reaches the strobe
+# pin, rising or falling, and the opposite edge after it) have left strobe_delay, a bound of
+# strobe_delay's own delay later; the next code changes then, and its first measured edge is the
+# next strobe edge at least its lead after that change.
+STROBE_LEAD = 125e-12       # s, a change of the lower bits only (c0..c2, each a switch's gate
+                            # behind 1 kohm) comes this long before the measured edge reaches the
+                            # strobe pin
+STROBE_LEAD_CARRY = 312.5e-12  # s, the same at a carry into the upper bits (codes 8, 16, .. 56):
+                            # strobe_delay's thermometer decoder settles first (it took more than
+                            # 75 ps at the carries into segments 4 to 6 in the delay bench)
+STROBE_DMAX0 = 135e-12      # s, the bound of a measured edge's delay from its arrival at the
+STROBE_DMAX_PER_CODE = 3.5e-12  # strobe pin, as the schedule reckons it (launch + strobe_flight),
+                            # to out or outb at code n: STROBE_DMAX0 + n x this; over strobe_delay's
+                            # own 83.8 to 297.0 ps at ss with every wire load doubled (its header)
+                            # and the DRAM driver's delay (about 30 ps at ss: t_out(0) less
+                            # strobe_flight and strobe_delay's delay); strobe_delays fails when an
+                            # edge comes later
+STROBE_GEAR = False         # method=gear when True (else ngspice's default, trapezoidal)
+STROBE_CODE_EDGE = 100e-12  # s, edges of the code sources (behind 1 kohm), slower than the data
+                            # sources' 20 ps: gear at 2 ps with 20 ps edges gave "timestep too
+                            # small" at a code change at ff in an earlier trial (trapezoidal at
+                            # 2 ps with 20 ps edges was not run)
+STROBE_WARM = 8             # strobe periods launched before the first code window (unmeasured), so
+                            # that the measured edges see the strobe's line in its steady state: at
+                            # code 0 out's delay still grew by 1.0, 0.5, 0.2 ps a period over the
+                            # 3rd to 6th period after the strobe's start (its line's slow loss
+                            # branches), so a code measured 2 periods in read 1.7 ps early
+                            # (docs/cost-bringup.md)
+
+
+def strobe_lead(n: int) -> float:
+    """s, how long code n's change comes before its first measured edge reaches the strobe pin."""
+    return STROBE_LEAD_CARRY if n % 8 == 0 else STROBE_LEAD
+
+
+def strobe_dmax(n: int) -> float:
+    """s, the bound that the schedule leaves at code n for a measured edge's delay from its
+    arrival at the strobe pin (launch + strobe_flight) to out or outb."""
+    return STROBE_DMAX0 + n * STROBE_DMAX_PER_CODE
+
+
+def strobe_schedule() -> list[float]:
+    """s, the launch instant (the DRAM strobe driver's input at 50 %) of each code's first
+    measured edge: a rising edge when it lies an even number of UI after STROBE_T0, else a falling
+    one. Code n + 1's first measured edge is the first strobe edge launched at least
+    strobe_lead(n + 1) after code n's second measured edge (UI after its first) plus
+    strobe_dmax(n)."""
+    out = [STROBE_T0]
+    for n in range(1, 64):
+        earliest = out[-1] + UI + strobe_dmax(n - 1) + strobe_lead(n)
+        out.append(STROBE_T0 + UI * math.ceil((earliest - STROBE_T0) / UI - 1e-9))
+    return out
+
+
+STROBE_SCHEDULE = strobe_schedule()
+STROBE_T_STOP = STROBE_SCHEDULE[-1] + 1.0e-9   # s, past the last code's edges (driver, line and
+                                               # strobe_delay at ss: under 0.75 ns)
+
+
+SLICER_CLOCK_GATES = ("clk", "clk_b")   # rx_slicer's clock buffer: its devices gated by these
+
+
+def slicer_clock_input(text: str, inst: str, clk: str) -> list[str]:
+    """rx_slicer's clock buffer as it stands in the netlist text (its devices gated by clk and by
+    clk_b, the two inverters clk -> clk_b -> clk_i, with their junction geometry, and the wire
+    loads of clk_b and clk_i), its clk on the net clk and its inner nets named inst_NET: it stands
+    for the slicer as the load of clk, whose only load in the slicer is the buffer's first
+    inverter; the StrongARM behind the second inverter (clk_i's gates) is left out (against both
+    whole slicers, every code's delays within 0.005 ps at tt: docs/cost-bringup.md). A pin clk
+    that reaches a device other than by its gate is an error."""
+    m = re.search(r"^\s*\.subckt\s+rx_slicer\b(.*?)^\s*\.ends", re.sub(r"\n\+", " ", text),
+                  re.M | re.S | re.I)
+    if not m:
+        raise CharacterisationError("the netlist holds no subcircuit rx_slicer")
+    body = m.group(1).splitlines()
+    ports = subckt_ports(text, "rx_slicer")
+    params = {}
+    for ln in body:
+        if ln.strip().lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", ln):
+                params[k] = float(v)
+    nets = {"clk": clk, "vdd": "vdd", "vss": "0"}
+
+    def net(n: str) -> str:
+        n = n.lower()
+        if n in nets:
+            return nets[n]
+        if n in ports:
+            raise CharacterisationError(f"rx_slicer's clock buffer reaches its port {n}")
+        return f"{inst}_{n}"
+
+    def value(m_: re.Match) -> str:
+        return f"{eval(m_.group(1), {'__builtins__': {}}, params):.6g}"
+    out, inner = [], []
+    for ln in body:
+        f = ln.split()
+        if not f or not f[0].upper().startswith("N"):
+            continue
+        d, g, src, b = (x.lower() for x in f[1:5])
+        if "clk" in (d, src, b):
+            raise CharacterisationError(f"rx_slicer's clk reaches {f[0]} other than by its gate")
+        if g not in SLICER_CLOCK_GATES:
+            continue
+        rest = re.sub(r"\{([^}]*)\}", value, " ".join(f[5:]))
+        out.append(f"{f[0]}_{inst} {net(d)} {net(g)} {net(src)} {net(b)} {rest}")
+        inner += [n for n in (d, g) if n not in nets and n not in inner]
+    if not any(ln.split()[2] == clk for ln in out):
+        raise CharacterisationError("no device of rx_slicer is gated by clk")
+    return out + [f"Cw_{inst}_{n} {inst}_{n} 0 {{cwire}}" for n in inner]
+
+
+def deck_strobe(c: Corner) -> str:
+    text = netlist_text(c)
+    L = head(c, "strobe_delay: out and outb delays at every code (each code held until its two "
+             "measured edges are through), slicers and demux as load, the strobe from the DRAM's "
+             "strobe driver through its line", models(c))
+    L += supplies(["vdd"])
+    nets = {"in": "strobe", "out": "sclk", "outb": "sclk_b", "vdd": "vdd", "vss": "0",
+            "en": "en"}
+    nets.update({f"c{k}": f"dl{k}" for k in range(6)})
+    if "en" not in subckt_ports(text, "strobe_delay"):
+        del nets["en"]
+    L.append(instance("xdly", "strobe_delay", nets, text))
+    L.append("xl_en en 0 bench_level level={vdd} rs=100")
+    # each slicer's clock input: its clock buffer (slicer_clock_input), the rest of it left out
+    for inst, ck in (("se", "sclk"), ("so", "sclk_b")):
+        L += slicer_clock_input(text, inst, ck)
+    # the demux's clock input: its first inverter (2/2 fins), the rest of the demux left out
+    L += ["Ndmx_p dmx_ck sclk vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
+    "Ndmx_n dmx_ck sclk 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
+          "Cl_dmx dmx_ck 0 {cwire}"]
+    L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["strobe", "sclk", "sclk_b", "en"]
+          + [f"dl{k}" for k in range(6)]]
+    # the strobe as in the lane: the DRAM's strobe driver (dqs_end) launching at 4 GHz from
+    # STROBE_WARM periods before STROBE_T0, through strobe_line to the strobe pin (unterminated)
+    L += ["Vdqs vddq_dqs 0 pwl(0 0 " + f"{lane.T_RAMP:.3e}" + " {vdd})",
+          f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
+          f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
+          "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
+    # code n holds from its change, strobe_lead(n) before its first measured edge reaches the
+    # strobe pin (a strobe_flight after its launch), to the next code's change
+    flight = strobe_flight(c.root)
+    for k in range(6):
+        ch = [(STROBE_SCHEDULE[n] - strobe_lead(n) + flight, ((n >> k) & 1) * c.vdd)
+              for n in range(1, 64)]
+        L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, STROBE_CODE_EDGE))
+        L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
+    L += control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=STROBE_GEAR,
+                 t_max=STROBE_T_MAX)
+    return "\n".join(L)
+
+
+def strobe_edge_times(n: int) -> tuple[float, float]:
+    """(rising, falling): the launch instants (the DRAM strobe driver's input at 50 %) of the
+    edges measured for code n, the first of them at STROBE_SCHEDULE[n] and the other UI later. So
+    t_out and t_outb count from the DRAM's launch: the driver, the strobe's line and strobe_delay
+    together."""
+    e = STROBE_SCHEDULE[n]
+    q = int(round((e - STROBE_T0) / UI))
+    return (e, e + UI) if q % 2 == 0 else (e + UI, e)
+
+
+def _edge_index(t_launch: float) -> int:
+    """The index, from the first warm-up edge, of the rising (or falling) strobe edge launched at
+    t_launch, among the rising (or falling) ones."""
+    return int(round((t_launch - STROBE_T0) / (2 * UI))) + STROBE_WARM
+
+
+def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float,
+                  flight: float) -> StrobeParams:
+    """Edge i of out answers rising edge i of the strobe, edge i of outb its falling edge i (the
+    line starts at rest with the strobe low, so no edge is lost or added); the first STROBE_WARM
+    edges of each are the warm-up's. A measured edge that leaves strobe_delay after the next
+    code's change reaches it (flight: the strobe's line's, s) is an error: the schedule's bound of
+    strobe_delay's delay did not hold."""
+    t0 = STROBE_T0 - STROBE_WARM * 2 * UI
+    c_out = rising_crossings(t, sclk, vdd / 2, t0)
+    c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
+    need = _edge_index(max(strobe_edge_times(63))) + 1
+    if c_out.size < need or c_outb.size < need:
+        raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
+                                    f"rising edges, {need} expected")
+    t_out, t_outb = np.zeros(64), np.zeros(64)
+    for n in range(64):
+        tr, tf = strobe_edge_times(n)
+        t_out[n] = c_out[_edge_index(tr)] - tr
+        t_outb[n] = c_outb[_edge_index(tf - UI)] - tf
+        if n < 63:
+            change = STROBE_SCHEDULE[n + 1] - strobe_lead(n + 1) + flight
+            late = max(tr + t_out[n], tf + t_outb[n]) - change
+            if late > 0:
+                raise CharacterisationError(
+                    f"strobe_delay: code {n}'s edge left the line {late * 1e12:.1f} ps after code "
+                    f"{n + 1}'s change reached it (strobe_dmax too short)")
+    if np.any(t_out <= 0) or np.any(t_outb <= 0):
+        raise CharacterisationError("strobe_delay: a delay at or below zero")
+    return StrobeParams(t_out=t_out, t_outb=t_outb)
+
+
+def measure(c: Corner) -> tuple[StrobeParams, RunCost]:
+    """The strobe table (t_out, t_outb at every code) at the corner."""
+    _, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
+    return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd, strobe_flight(c.root)), cost
