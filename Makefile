@@ -27,7 +27,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -144,6 +144,16 @@ selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the mod
 	  --at cwire=0.15e-15 -j 1 -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
 	  echo "selftest-map: point {}: signoff sim exit $$? (at points off the trained codes the lane_trained row fails by design)"'
 	$(PY) -m report.selftest_map $(addprefix $(SELFTEST_OUT)/,$(MAP_POINTS)) --commit $$(git rev-parse --short HEAD)
+
+# The layout's PNG, drawn from the final GDS of a finished flow (flow/Makefile's png target, KLayout
+# through $(PYTHON_EXE)); the flow bench does not draw it. FLOW_WORK is the flow's folder: by default
+# that of `signoff sim $(CONFIG) flow --corner tt -j 1` (build/signoff/dataslice.sim.flow/...).
+# flow folder whose routed layout `make flow-png` draws
+FLOW_WORK ?= build/signoff/dataslice.sim.flow/spec/flow/tt/flow
+# the PNG that `make flow-png` writes
+FLOW_PNG ?= docs/plots/flow_layout.png
+flow-png: ## the PNG of the logic's routed layout (docs/plots/flow_layout.png) from a finished flow bench run in FLOW_WORK
+	$(MAKE) --no-print-directory -f flow/Makefile png WORK=$(FLOW_WORK) PNG=$(FLOW_PNG)
 
 clean: ## remove what the runs built
 	rm -rf build

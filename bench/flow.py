@@ -2,10 +2,11 @@
 
     python -m bench.flow [--work DIR]
 
-Runs flow/Makefile (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7 flow: floorplan,
-place, CTS, route, finish, and the layout's PNG) in DIR, which is emptied first (default
-$SIGNOFF_DIR/flow, else build/flow-bench). Nothing is kept from an earlier run. Figures, each parsed
-from the flow's own reports (meas/flow_reports.py):
+Runs flow/Makefile's `flow` target (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7 flow:
+floorplan, place, CTS, route, finish; not the layout's PNG, a make target of its own that the bench
+does not need) in DIR, which is emptied first (default $SIGNOFF_DIR/flow, else build/flow-bench).
+Nothing is kept from an earlier run. Figures, each parsed from the flow's own reports
+(meas/flow_reports.py):
   setup_slack_ss_ns  hold_slack_ss_ns  worst setup and hold slack at the slow Liberty corner (ss:
                                        the kit's SS tables, 0.63 V, 100 C), after routing, with the
                                        extracted parasitics and the SDC's derate in force
@@ -140,11 +141,10 @@ def check_failures(fig: dict) -> list[str]:
 
 
 def run_flow(work: Path) -> tuple[int, float, float]:
-    """make -f flow/Makefile in work: (exit code, user s, system s of all its processes)."""
+    """make -f flow/Makefile flow in work: (exit code, user s, system s of all its processes)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(work / "flow.log", "w") as log:
-        proc = subprocess.run(["make", "-f", "flow/Makefile", f"WORK={work}",
-                               f"PNG={work / 'flow_layout.png'}"],
+        proc = subprocess.run(["make", "-f", "flow/Makefile", "flow", f"WORK={work}"],
                               cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return proc.returncode, after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime

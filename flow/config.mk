@@ -49,6 +49,6 @@ export POST_FINAL_REPORT_TCL = $(DQ_ROOT)/flow/final_corners.tcl
 export ABC_CLOCK_PERIOD_IN_PS = 500
 export ADDER_MAP_FILE =
 
-# The kit's LVT cells (the threshold flavour of the slice's devices), and its SLVT cells where
-# timing needs them: synthesis and repair choose among both.
-export ASAP7_USE_VT = LVT SLVT
+# The kit's LVT cells alone, the threshold flavour of the slice's devices: synthesis and repair
+# choose among them, and every OpenROAD step loads ten Liberty files (five a corner), not twenty.
+export ASAP7_USE_VT = LVT
