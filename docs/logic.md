@@ -31,6 +31,22 @@ so the deserialiser's stream index 0 is the first bit of the demux's second nibb
 demux stream from its first nibble, so their alignment (`Trained.align_bits`) is the ALIGN
 register plus 4.
 
+Outputs: the codes to the analog blocks (pu_o, pd_o, tpu_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
+zq_sel_pd_o from zq_cal's registers), zq_cmp_en_o, rx_en_o, tx_en_o, trained_o and
+tx_word_ready_o leave from flops (tests/test_logic_outputs.py reads the RTL with Yosys as the flow
+does and holds every bit of them to a flip-flop's output; at commit df6edee pu_o to delay_o were
+multiplexers, zq_cmp_en_o, trained_o and tx_word_ready_o gates). The read codes (vref_o,
+delay_o), the alignment in use by the receive side (the clk2 framing compares' and the word
+aligner's base) and the transmit words' source (CTRL.tx_prbs) are held in registers that load only
+while their burst's enable (rx_en, tx_en) is low, now and in the next cycle: READ_OVR, ALIGN_OVR
+and CTRL's ovr_read and tx_prbs written during a burst take effect after it (tb_top's
+`quasi_static`: a read burst keeps the framing and the codes of its start while READ_OVR and
+ALIGN_OVR are written, and takes the new codes once rx_en falls; a write burst from the PRBS7
+generator stays PRBS7 through a write of CTRL that clears tx_prbs; at commit df6edee the read's
+word 4 came out at the new alignment, the codes moved mid-burst and 47 of the write's 144 bits
+were not PRBS7). The driver's codes follow CTRL and ZQ_OVR one edge later than before (tb_top's
+`registers`).
+
 Receive checks (a training or self-test map burst): the deserialiser frames words at the alignment
 in use and keeps words 0 .. PrbsWords - 2 of the burst in a bank, and one more word framed at the
 burst's last bit (stream bit align + 126), so that the burst needs no clk2 edge after its own but
@@ -68,6 +84,16 @@ After `start_i`, each code change is followed by SettleCycles cycles before the 
    or a down pass reaching code 0: fail_why 1;
 4. pull-down pass at the calibrated pull-up: wait for cmp = 1 at pull-down all-off (else fail_why 3),
    then the same two searches with the levels swapped; out of range: fail_why 2.
+The comparator's output (zq_cmp_i) passes one flop of clk_i before the state machine's
+next-state logic; the settle wait (SettleCycles, counted from a code change to the sample) absorbs
+that cycle, so every decision falls on the same cycle as before and the calibrations' codes and
+cycle counts are unchanged (the logic bench's zq_* cases: 1,197 cycles for the full calibration at
+tt, 81 / 135 / 297 / 315 for the tracking cases, as before). The comparator's clock enable
+(zq_cmp_en_o) leaves from a flop: the busy decode of the next state, so it is high in exactly the
+cycles that the state machine is busy (before, a combinational decode of the state register).
+tb_zq's `zq_cmp_registered` holds cmp_i at 1 in the low level check and drops it: the state
+machine moves on at the second rising edge after it (one at commit df6edee); every calibration of
+tb_zq checks cmp_en_o against busy_o at every cycle.
 Each code is (c_up + c_dn + 1) >> 1 (rounded half up; for a clean comparator c_dn = c_up - 1 and the
 code is c_up); |c_up - c_dn| > 4 is fail_why 4. On a failure both code outputs return to 0 (every leg
 off): no code at an end of the range is presented as a result. A calibration at 240 ohm takes 1,197
@@ -120,7 +146,15 @@ counted to rx_en alone, before the DRAM's read latency (3 ns in the bench) and t
 commit 3e0fb56, the DAC with its 1.5 pF of decoupling; the four-code step 4 -> 0 at the bottom of
 the range, where the switch tree has the least drive). The strobe delay line takes a new code
 within about 300 ps (its thermometer decoder: the delay bench times out's edge 325 ps after each
-code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
+code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits;
+its code changes only while the strobe is idle (the top's code register loads only while rx_en is
+low, now and in the next cycle), and the logic bench asserts that over every simulation of the top
+(tb_top: each change of delay_o and vref_o while rx_en_o is low and the strobe idle, delay_o's at
+least 325 ps before the strobe's first edge; the `train` case and, over the lane simulation's
+whole run, `codes_idle`). The codes reach the slice through that register, one cycle after the
+sequencer sets them, and the settle count includes the cycle (CodeRegCycles), so the waits on the
+slice are as before; each burst is one cycle (2 ns) longer, the lane case's training 33.82 us
+simulated against 33.25 (288 bursts) and its wake 3.23 us against 3.17. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
 by at most 4 codes (short waits); the alignment search's Vref rows, the refinement's turns and the
 jumps between steps take the long wait. Before these waits the engine waited 4 cycles (12 ns to
 rx_en), less than a four-code step's settling at ss, with up to 60 codes of Vref step between
@@ -249,6 +283,22 @@ bench's `map_align_wrap` now ends it flagged).
    failing) the wake took 3.95 us in 60 bursts, against 24.27 us in 298 bursts for the cold path
    (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`, commit a86bbc5 against 4705b6e).
 
+6. Restart. A start (start_i) begins a new search from any state, dropping a search in
+   progress, and an abort (abort_i: the sequencer leaves its centring step, as on a burst's
+   time-out) drops a search in progress and leaves read_centre idle; a done or failed search
+   keeps its result. Before, read_centre took a start only in its idle, done and failed states:
+   after a centring time-out the sequencer served no more bursts and read_centre kept its request
+   for good, so a new start was ignored and the next centring step went on with the old search
+   (tb_centre's `centre_restart` on the read_centre of commit df6edee: after three bursts of a cold
+   start and a stop, a warm start at (40, 20) asked first for map cell (2, 14)). Cases:
+   `centre_restart` (read_centre alone: the warm start after a stop asks first for (40, 20) and
+   ends as it does alone, at (30, 10); an abort mid-map leaves it idle, and a cold start then ends
+   as alone) and the logic bench's `centre_retry` (the whole logic: clk2 stops after three bursts
+   of centring; training fails at the centring step by a time-out; with the strobe back a new
+   start trains from the beginning, its first seven bursts as the first attempt's, and ends trained
+   at pu 33, pd 33, Vref 25, delay 14 in 288 bursts, as the lane case, with no model errors; on
+   the old read_centre the retry's centring went on from map cell (2, 18) and the case fails).
+
 Figures on the model (the model bench, `signoff sim signoff/dataslice.toml model --corner C -j 1`;
 the model's eyes and the logic in Icarus around it; margins at the slicers' instants on the model
 computed as the lane bench takes them, each slicer's clock edge plus its sampling delay on the
@@ -350,9 +400,26 @@ cold, and a warm start of 4.9 us in 50 bursts.
 
 ### Resets and the logic's size
 
+The controller domain (`clk_i`) has its own reset synchroniser in `dq_logic_top`: rst_ni clears
+two flops of clk_i at once (asynchronous assertion) and their output, rst_n, rises two clk_i edges
+after rst_ni does (synchronous release); every other flop of clk_i takes rst_n as a synchronous
+reset, so the two synchroniser flops are that domain's only asynchronous-reset flops. The receive
+side (clk2) and the transmit side (clk_tx_i) keep their own two-flop synchronisers and their
+asynchronous resets (their clocks run only during bursts). Yosys's generic synthesis of the top at
+Width 16 as the flow reads it (`read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs
+--ignore-assertions --top dq_logic_top ip/rtl/*.sv -G Width=16; synth -top dq_logic_top -flatten;
+stat`): asynchronous-reset flops 589 at commit df6edee, 208 after (the clk2 and clk_tx_i domains'
+and the two synchroniser flops), 5,945 and 5,949 cells. The reset test
+(`bench/logic/tb_reset.py`) samples from the second rising edge of clk_i with rst_ni low, since a
+synchronous reset acts at an edge; the logic bench gave the same figures as before the change
+(failures 0, cases 48, zq_fail_flagged 5, reset_unknowns 0, the lane case trained at pu 33, pd 33,
+Vref 25, delay 14, alignment 13 bits in 288 bursts), and the planted fault `logic_unreset_word`
+still gives reset_unknowns = 32 (`python -m bench.logic.run --require-models`, on the tree of the
+commit that made the change and on a copy of it with the patch).
+
 Every control register, every register that feeds a module's output and the deserialiser's word
-register keep their asynchronous reset (the kit's only such flop, DFFASRHQNx1, takes a tie cell for
-its set input). Datapath registers that a state machine always writes before it reads them have
+register keep a reset (asynchronous in the clk2 and clk_tx_i domains, where the kit's only such
+flop, DFFASRHQNx1, takes a tie cell for its set input; synchronous in the clk_i domain). Datapath registers that a state machine always writes before it reads them have
 none, as the lowRISC style allows, and map to the kit's flop without reset:
 - `read_centre`: the map's kept runs (first and last cell and the has-a-run bit of each of the 16
   rows: cleared at start, each row written at its last cell), the run in progress and the row's
@@ -424,8 +491,9 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
-| zq_track, zq_track_drift | zq_case (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it |
-| zq_track_low, zq_track_high | zq_case | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
+| centre_retry | centre_retry | clk2 stops after three bursts of the centring step: a flagged centring time-out (step 3); with the strobe back, a new start trains again from the beginning (its bursts up to the death the same as the first attempt's) and ends trained with no model errors at its centre |
+| zq_track, zq_track_drift | zq_case, zq_comparator_memory, zq_cmp_registered (`tb_zq`, zq_cal alone) | a full calibration, then the tracking calibration from its codes, at the same R_zq and at R_zq 10 % low: the same codes as a full calibration at that resistor, run after it; in every zq_* case, the comparator's output registered once (zq_cmp_registered: the state machine moves at the second rising edge after cmp_i changes) and cmp_en_o high exactly while busy |
+| zq_track_low, zq_track_high | zq_case, zq_comparator_memory, zq_cmp_registered | the tracking calibration with R_zq at zq_low's and zq_high's values: a flagged failure (fail_why 1 or 2), codes 0 |
 | block_* (10) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 
