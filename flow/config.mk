@@ -29,6 +29,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Global routing: the layers and the per-layer capacity adjustments of flow/fastroute.tcl (M2 and
 # M3 derated further than the platform's 25 %, to move wire up to M4 and M5).
 export FASTROUTE_TCL = $(DQ_ROOT)/flow/fastroute.tcl
+# Routing on M2 to M5 (signals; the clock on M4 and M5), not up to the platform's M7: M6 and M7
+# held 0.2 % of the global routes' usage with M7 on top, and the detailed router searches two
+# layers fewer without them.
+export MAX_ROUTING_LAYER = M5
 
 # Timing repair after the clock tree runs in flow/post_cts.tcl, once the port budgets count from
 # the built tree; hold is repaired with a margin of 25 ps at both corners. Setup repair works on
@@ -48,6 +52,12 @@ export POST_FINAL_REPORT_TCL = $(DQ_ROOT)/flow/final_corners.tcl
 # Yosys's own carry-lookahead mapping and ABC (the platform's map makes ripple chains of HA cells).
 export ABC_CLOCK_PERIOD_IN_PS = 500
 export ADDER_MAP_FILE =
+
+# Cells left out: the platform's list (asap7 config.mk: the sub-1x cells, scan flops and clock
+# gates), and DFFHQx4, which Yosys takes for every register without reset (the only flop with a
+# true Q output); the kit's DFFHQNx1 takes its place, a fifth smaller, ABC merging most of its
+# output inversions into the logic. 'override', since the platform's config.mk, read after this file, sets the list.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_*
 
 # The kit's LVT cells alone, the threshold flavour of the slice's devices: synthesis and repair
 # choose among them, and every OpenROAD step loads ten Liberty files (five a corner), not twenty.
