@@ -282,7 +282,9 @@ blocks are in `docs/interfaces.md`.
   nearest in resistance (a sweep of the ZQ resistor on each corner's model, `ip/spice/zq_replica.sp`).
 - The logic's layout (the stock ORFS asap7 flow, `docs/flow.md`) meets setup and hold at both
   Liberty corners with the 5 % derate and leaves 0 router violations; `docs/plots/flow_layout.png`
-  is still the layout of the flow's run of commit e70df0a.
+  is the layout of the flow bench's run of commit c75a035 (`make flow-png`). That run cost 26.8
+  CPU minutes, and one before it of the same settings 22.4, over the 20 a point asked for; most of
+  it is the detailed router's first two passes (`docs/flow.md`, Cost).
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 116 mV at tt with the junction geometry (rx_front block bench, `signoff sim
   bench/blocks/blocks.toml blk_rx_front --corner tt`, commit b8920d9; 137 mV before it, commit

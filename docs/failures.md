@@ -958,3 +958,66 @@ folders were not kept. Every figure is the schematic's.
   measured edge, still 437.5 ps after the window before began; out's other codes move by at most
   0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
   against 314 s at ss).
+
+## The flow's cost at 20 CPU minutes a point (flow/, bench/flow.py)
+- **Not met on the merged logic: at most 20 CPU minutes a flow point asked for (15 aimed at),
+  every flow check as before.** Attempts, each on this machine at 2 threads while other work ran
+  (load average 5 to 8 on 8 cores; CPU seconds of one deck move by up to 2x with the load, so runs
+  far apart in time compare loosely). Each flow bench run is `signoff sim signoff/dataslice.toml
+  flow --corner tt -j 1 --out build/flow-X` on the tree of the commit named (attempts 3 and 5:
+  the working tree that was then committed as it ran, save two comments reworded in attempt 5;
+  attempt 6: that tree with its change, not committed); its figure is the bench's own
+  `cpu_s_point`.
+  1. ABC for area, synthesis alone (not taken). The flow's synthesis on commit df6edee (`make -C
+     $FLOW_HOME -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk DQ_ROOT=. WORK_HOME=build/syn-X
+     NUM_CORES=2 [ABC_AREA=1] [ASAP7_USE_VT=LVT] synth`): as committed (ABC for speed, LVT and
+     SLVT) 6,862 cells and 903.5 um^2 in 46 CPU s; ABC_AREA=1 7,465 cells and 917.2 um^2 (31 s);
+     LVT alone 6,944 and 909.9 (33 s); both 7,433 and 918.5 (25 s). ABC's area script gives more
+     cells and more area here, so more for the placer and the router, not less.
+  2. Liberty loads, measured alone (decompression not taken). OpenROAD reading both corners'
+     Liberty and nothing else (`read_liberty -corner`, `openroad -no_init`): the 20 files of LVT
+     and SLVT 11.3 CPU s, the 10 of LVT 5.4 s, the same 10 decompressed beforehand 5.4 s. The
+     parse costs, not the gzip; only fewer files help.
+  3. LVT alone, ORFS's report_metrics left out before the final report, the PNG out of the bench
+     (kept, commit 17e085a; the logic of commit df6edee). build/flow-A, load about 6:
+     cpu_s_point 1254.3 (20.9 CPU minutes, 735 s wall); every flow row met (ss setup +0.0648,
+     hold +0.0287, ff setup +0.1730, hold +0.0229 ns, 0 violations, derate 5 %), the final
+     report's checks 0, no unconstrained endpoint; 7,552 cells. The steps before the detailed
+     router 230 s, the router 951 s (passes 355, 418, 123 and 15 s; 1,305 violations after the
+     first, then 104, 26, 0), fill and the final report 50 s. The PNG itself costs 0.8 s (`make
+     flow-png` on that run's folder): it is out of the bench because the bench does not need it.
+  4. The logic's reset synchroniser (merge commit 57bc169, flow/ as in attempt 3). The merge
+     brings 209 asynchronous-reset flops against 589 (212 tie cells against 591), and the logic's
+     outputs from flops (910 registers against 854): synthesis 7,518 cells, 974.8 um^2. build/flow-B,
+     load about 6: cpu_s_point 1446.5 (24.1 CPU minutes, 837 s wall); the router 1,144 s (passes
+     421, 495, 149, 30 s; 1,427 violations after the first, then 78, 53, 0); every flow row met (ss
+     setup +0.0466, hold +0.0231, ff setup +0.2055, hold +0.0243 ns, 0 violations, derate 5 %);
+     7,533 cells, 1,010.0 um^2. The tie cells went, the grown logic took their place, and the
+     router's first pass met more violations.
+  5. Routing on M2 to M5 and DFFHQNx1 in place of DFFHQx4 (kept, commit c75a035). build/flow-C,
+     load about 7: cpu_s_point 1346.6 (22.4 CPU minutes, 778 s wall); the router 1,081 s (passes
+     399, 456, 140, 34, 2 s; 1,470 violations after the first, then 113, 48, 3, 0); the rest 266 s;
+     every flow row met (ss setup +0.0348, hold +0.0246, ff setup +0.2035, hold +0.0223 ns, 0
+     violations, derate 5 %); synthesis 7,462 cells and 917.7 um^2, the final report 7,482 cells
+     and 955.0 um^2.
+  6. A smaller core (not taken): 55 % of the core in cells, placement density 0.62, no padding,
+     on the tree of commit c75a035 (build/flow-D, load about 7). Core 1,651 um^2 against 2,286,
+     global routes 35.6 mm against 40.0 mm; the router's first pass 357 s with 1,526 violations
+     (399 s, 1,470), its second 534 s with 145 left (456 s, 113), then 253 s (96 left) and 65 s
+     (3 left); its stubborn-tiles pass still held one violation after about 2 minutes, and the run
+     was stopped there, the router at more than 1,210 s against 1,081 with the padding. The
+     router's cost follows its violations, not the core's area.
+  7. The same settings again, on commit c75a035 itself (build/flow-E, load about 6 to 7; the
+     run of docs/flow.md's figures): every figure of attempt 5 to the last digit and the same
+     violations pass by pass, at cpu_s_point 1608.4 (26.8 CPU minutes, 933 s wall; the router
+     1,293 s, passes 453, 583, 157, 42, 1 s): the same work cost 19 % more with the machine's
+     load.
+  Cause: the detailed router's first two passes (400 to 580 CPU s each: the second costs as much
+  as the first however few violations the first left) over a logic of about 7,500 cells, at 0.14
+  to 0.17 CPU s a cell in the router (the stock asap7 gcd design on this machine: 0.18,
+  docs/flow.md, Cost), most of the first pass's violations M2 end-of-line keep-outs at pin
+  access; the rest of the flow is 4.4 to 5.3 CPU minutes. Not tried: a detailed-router schedule
+  of the flow's own in place of OpenROAD's fixed one; ORFS's single-run floorplan-to-place target
+  (its results do not enter the Makefile's chain of steps, which would then run the floorplan and
+  the placement again); leaving out the final report's pictures (ORFS draws them after the
+  corners hook, about a dozen, with no switch to turn them off). Kept pending.

@@ -1,15 +1,18 @@
 # The logic through the stock OpenROAD flow (asap7)
 
-`make -f flow/Makefile [WORK=DIR]` takes the slice's logic (`ip/rtl/*.sv`, top `dq_logic_top` at
-Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform and draws the routed layout.
-The sign-off bench `flow` (`python -m bench.flow`) runs it afresh in its own run folder and prints
-the figures of the `flow_*` rows.
+`make -f flow/Makefile flow [WORK=DIR]` takes the slice's logic (`ip/rtl/*.sv`, top `dq_logic_top`
+at Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform. The sign-off bench `flow`
+(`python -m bench.flow`) runs that target afresh in its own run folder and prints the figures of the
+`flow_*` rows; it draws no picture and needs none. The routed layout's PNG is a make target of its
+own: `make flow-png [FLOW_WORK=DIR]` (flow/Makefile's `png` on a finished flow's folder, by default
+that of `signoff sim signoff/dataslice.toml flow --corner tt -j 1`) writes
+`docs/plots/flow_layout.png`.
 
 ## What the script does
 
 | file | what |
 |---|---|
-| `flow/Makefile` | calls the ORFS Makefile (`make -C $FLOW_HOME ... finish`) with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=2`, then `flow/layout_png.py` |
+| `flow/Makefile` | `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=2`: `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
@@ -24,14 +27,26 @@ tap cells, power grid, global placement, resizing, detailed placement, clock tre
 skipped: `SKIP_CTS_REPAIR_TIMING = 1`, and `flow/post_cts.tcl` in its place), global route with
 its repair, detailed route, fill, and the final report. From the floorplan on, every OpenROAD run
 loads the slow and the fast Liberty as two corners (`CORNERS = slow fast`, `SLOW_LIB_FILES =
-$(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)`), so repair sees both.
+$(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)`), so repair sees both. ORFS's
+`report_metrics`, which times the design at the end of most steps for ORFS's own stage reports
+(`2_floorplan_final.rpt` and the like; no row reads them), is left out up to the routed layout
+(`SKIP_REPORT_METRICS=1` in flow/Makefile's first call); the final report's step runs it, and its
+`6_finish.rpt` gives the bench the slew, capacitance and fanout counts.
 
 Choices in `flow/config.mk`, each for a reason:
-- The kit's LVT cells, the threshold flavour of the slice's devices, and its SLVT cells where
-  timing needs them (`ASAP7_USE_VT = LVT SLVT`: synthesis and repair choose among both); RVT
-  cells made the receive side's worst paths about 1.4 times as long as LVT cells in a comparison
-  of synthesis alone, and LVT alone left the fast corner 80 ps short after routing
+- The kit's LVT cells alone, the threshold flavour of the slice's devices (`ASAP7_USE_VT = LVT`):
+  every OpenROAD step then loads ten Liberty files, not the twenty of LVT and SLVT (5.4 against
+  11.3 CPU s a step, measured alone), and timing closes at both corners without SLVT since the
+  receive side was pipelined for clk2 (figures below); RVT cells made the receive side's worst
+  paths about 1.4 times as long as LVT cells in a comparison of synthesis alone, and on the
+  receive side before its pipelining LVT alone left the fast corner 80 ps short after routing
   (docs/failures.md, logic flow).
+- `DONT_USE_CELLS`: the platform's list (sub-1x cells, scan flops, clock gates) and `DFFHQx4`,
+  which Yosys took for every register without reset (the kit's only flop with a true Q output):
+  the kit's DFFHQNx1 takes its place, a fifth smaller (synthesis 917.7 against 974.8 um^2 at
+  commit 57bc169's logic; inverters 580 against 494, ABC merging most of the output inversions
+  into the logic). Set with `override`, since the platform's config.mk, read after the design's,
+  sets the list itself.
 - `ADDER_MAP_FILE` empty: Yosys maps adders and comparators itself and ABC restructures them; the
   platform's map makes ripple chains of half adders (the deserialiser's 12-bit add and compare
   was a chain of about 20 cells). `ABC_CLOCK_PERIOD_IN_PS = 500`, the fastest clock.
@@ -40,6 +55,10 @@ Choices in `flow/config.mk`, each for a reason:
   of the wire on M2 and M3 and the detailed router met its violations there (1,053 at 80 % of its
   first pass in a trial run on the working tree before commit fd9d6ba); M2 and M3 derated further move wire to M4 and M5
   (figures below).
+- `MAX_ROUTING_LAYER = M5`: signals on M2 to M5 and the clock on M4 and M5, not up to the
+  platform's M7; with M7 on top, M6 and M7 held 0.2 % of the global routes' usage (the flow
+  bench's run of commit 17e085a), and the detailed router searches two layers fewer without them
+  (docs/failures.md, the flow's cost at 20 CPU minutes a point).
 - `HOLD_SLACK_MARGIN = 25` (ps; 10 before, when the fast corner's hold slack after routing was
   +3 ps), `TNS_END_PERCENT = 10` and `SKIP_LAST_GASP = 1`: setup repair on
   the worst tenth of the violating endpoints, without its last-gasp pass; the rows judge the worst
@@ -49,9 +68,10 @@ Choices in `flow/config.mk`, each for a reason:
 Kit traps met: the fast Liberty's XOR, XNOR and half-adder cells carry a non-unate arc with no
 condition that the slow Liberty lacks, and OpenSTA warns that it finds no match for it
 (STA-1111); the conditional arcs, which both corners have, remain. Every asynchronous-reset register is the kit's
-DFFASRHQNx1, whose unused set input takes a tie cell of its own (589 tie cells in the run of
-commit b6d805a, 911 in that of commit 5b6e03f); datapath registers without reset map to DFFHQx4
-(Yosys's choice; docs/logic.md, resets and the logic's size).
+DFFASRHQNx1, whose unused set input takes a tie cell of its own: 212 tie cells since the
+controller domain's registers take a synchronous reset behind its reset synchroniser (merge
+commit 57bc169; docs/logic.md), 591 in the run of commit 17e085a, 911 in that of commit 5b6e03f.
+Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left out, above).
 
 ## The constraints (`flow/dq_logic.sdc`, ps and fF)
 
@@ -88,7 +108,49 @@ commit b6d805a, 911 in that of commit 5b6e03f); datapath registers without reset
 
 ## Figures
 
-The flow bench's run of commit b6d805a (the logic's datapath registers without reset and its
+The flow bench's run of commit c75a035 (the logic of merge commit 57bc169: the controller
+domain's reset synchroniser and the logic's outputs from flops, docs/logic.md; flow/ as in commit
+c75a035): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-E` (the flow
+itself in build/flow-E/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
+report's OpenROAD run, with the extracted SPEF of the routed layout and the 5 % derate in force;
+the router's log), not a sign-off timing of its own.
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | +0.0348 | flow_setup_ss: met (at least 0) |
+| hold_slack_ss_ns | +0.0246 | flow_hold_ss: met |
+| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | +0.2035 | flow_setup_ff: met |
+| hold_slack_ff_ns | +0.0223 | flow_hold_ff: met |
+| route_violations | 0 | flow_violations: met |
+| derate_pct | 5 | flow_derate: met |
+
+The final report's checks: 0 max slew, 0 max capacitance and 0 max fanout violations; check_setup
+lists no unconstrained endpoint. The worst setup path at ss is on clk2, the deserialiser's nibble
+counter to its framing flag (`nib_q` to `hit_q`, +34.8 ps); the transmit input `tx_word_i` into
+the serialiser +131.1 ps, the register read +350.7 ps. At ff the worst is the transmit input into
+the serialiser (+203.5 ps; on clk2 `q_i` into the entry register, +206.3 ps). The worst hold
+paths: ff +22.3 ps (the sequencer's trained Vref into read_centre's), +23.6 ps (the serialiser),
++24.9 ps (the deserialiser's history); ss +24.6 ps (`rst_ni` into the reset synchroniser). Size
+(the final report): 7,482 cells without fill and tap cells (910 registers, 212 tie cells, 464
+timing-repair buffers, 583 inverters, 87 clock buffers and 35 clock inverters), a design area of
+955.0 um^2 in a core of 2,286 um^2; global placement saw 25,339 pins, the detailed router 7,475
+nets (27.9 mm of wire; M2 and M3 83 % of the global routes' usage, M4 9.6 % and M5 2.7 % of
+their derated capacity used). An earlier run of the same settings (build/flow-C, on the tree of
+commit c75a035 before two of config.mk's comments were reworded) gave every figure above to the
+last digit and the same violations pass by pass. `docs/plots/flow_layout.png` is this run's layout
+(`make flow-png FLOW_WORK=build/flow-E/spec/flow/tt/flow`; M2 to M6, the power grid's straps on
+M5 and M6).
+
+Before, on the way there (docs/failures.md, the flow's cost at 20 CPU minutes a point, for each
+run's cost):
+- commit 17e085a (LVT alone, the stage metrics left out; the logic of commit df6edee),
+  build/flow-A: ss setup +0.0648, hold +0.0287, ff setup +0.1730, hold +0.0229 ns, 0 violations,
+  derate 5 %; 7,552 cells (591 tie cells), 975.0 um^2;
+- merge commit 57bc169 (the logic's reset synchroniser and outputs from flops, flow/ as in commit
+  17e085a), build/flow-B: ss setup +0.0466, hold +0.0231, ff setup +0.2055, hold +0.0243 ns, 0
+  violations, derate 5 %; 7,533 cells, 1,010.0 um^2.
+
+Before those, the flow bench's run of commit b6d805a (the logic's datapath registers without reset and its
 counters and word aligner narrowed, docs/logic.md, resets and the logic's size; flow/ as in commit
 5b6e03f): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-a` (the flow
 itself in build/flow-a/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
@@ -112,8 +174,7 @@ entry register, +205.7 ps). The worst hold paths: ff +22.5 ps (the sequencer's a
 (the serialiser), +24.0 ps (a bank register's hold of its own value); ss +28.6 ps (`rst_ni` into the
 error map). Size (the final report): 7,501 cells without fill and tap cells (852 registers, 589 tie
 cells, 398 timing-repair buffers, 76 clock buffers and 39 clock inverters), a design area of
-974.0 um^2; global placement saw 25,451 pins and 7,180 nets, the detailed router 7,498 nets. `docs/plots/flow_layout.png` is still the layout of
-the run of commit e70df0a (not redrawn).
+974.0 um^2; global placement saw 25,451 pins and 7,180 nets, the detailed router 7,498 nets.
 
 Before, the flow bench's run of commit 5b6e03f (the same flow/, every register with its reset):
 `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-final1`: ss setup
@@ -136,7 +197,44 @@ least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns, ff setup 0.024
 
 ## Cost
 
-The run of commit b6d805a (above), its own count (user and system time of every process that
+Asked for: at most 20 CPU minutes a flow point (15 aimed at), every flow check as before. Not met
+on the merged logic; attempts in docs/failures.md (the flow's cost at 20 CPU minutes a point).
+
+The run of commit c75a035 (above), its own count (`detail: cpu_s_point 1608.4`, user and system
+time of the bench and every process that `make` started): 1,608 CPU seconds (26.8 CPU minutes;
+933 s wall at 2 threads), load average about 6 to 7 on 8 cores from other work. The detailed
+router took 1,293 s of it (its passes 453, 583, 157, 42 and 1 CPU s, with 1,470 violations after
+the first, 690 of them M2 eolKeepOut, 267 M2 rechecks and 55 M2 shorts, then 113, 48, 3, 0); global
+route with its repair 54 s, the clock tree with flow/post_cts.tcl's repair 40 s, the placement's
+five steps 74 s, the floorplan's four 24 s, synthesis 30 s, fill and the final report 63 s:
+everything but the detailed router 316 s (5.3 CPU minutes; the steps' own logs 286 s of it, the
+rest make, ORFS's helper runs and the bench itself). The same settings' run just before
+(build/flow-C, above) counted 1,346.6 CPU s (22.4 CPU minutes; the router 1,081 s, passes 399,
+456, 140, 34 and 2 s; everything else 266 s) for the same work, pass for pass: the 19 % between
+the two runs is the machine's load, not the flow.
+
+The router's own rate here, from the stock asap7 gcd design of `$FLOW_HOME` run once on this
+machine in a folder outside the project (`make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$FLOW_HOME/designs/asap7/gcd/config.mk WORK_HOME=DIR NUM_CORES=2 finish`, load
+average rising from about 1 to 5 during it; its whole flow 159 CPU s): its detailed-route step
+took 66.7 CPU s for 376 cells without fill and tap cells, 0.177 CPU s a cell (the detailed_route
+command alone 50 s; passes 15, 17, 14 and 2 s, 441 nets). This logic's detailed-route step, the
+same count: 0.173 CPU s a cell in the run of commit c75a035 (1,293 s, 7,482 cells) and 0.144 in
+the run before it (1,081 s). So the router works here at gcd's rate a cell; what costs is the
+logic's 7,500 cells and the router's first two passes over all of them, the second as dear as the
+first.
+
+Where the 50.2 CPU minutes of a flow point in the clean-clone sign-off run of commit 32ed6cb went
+(that run on 8 busy cores; the figures here at a load of 6 to 7, so the comparison is loose): the
+kit's LVT cells alone (every step loads 10 Liberty files, 5.4 CPU s, against 20, 11.3 s), the
+stage metrics left out before the final report, and the layout's PNG out of the bench (0.8 s)
+brought the logic of commit df6edee to 20.9 CPU minutes (commit 17e085a, build/flow-A; steps
+before the router 230 s, the router 951 s); the logic merged since (the reset synchroniser, the
+outputs from flops: 910 registers against 854, 212 tie cells against 591) came to 24.1 (merge
+commit 57bc169, build/flow-B); routing on M2 to M5 and DFFHQNx1 for DFFHQx4 to 22.4 and 26.8 in
+two runs of the same settings (commit c75a035). The planted fault reruns the flow once more.
+
+Earlier, the run of commit b6d805a (figures above), its own count (user and system time of every process that
 `make` started, `detail: cpu_s_point 3210.8`): 3,211 CPU seconds (53.5 CPU minutes; 1,968 s wall
 at 2 threads), on a machine loaded by other work (load average about 7 on 8 cores). The detailed
 router took 2,390 s of it (39.8 CPU minutes; its passes 16.3, 16.2, 4.8 and 0.5 CPU minutes, with
