@@ -12,7 +12,7 @@ figure does not count as a catch. No fault is a switch in the product.
 | `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | on the stand-in models at commit 072a505: failures = 2, reset_unknowns = 32 (`docs/logic.md`) |
 | `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | **not caught in the last whole run** (the clean-clone run of commit ea71869): at ss the model bench stopped (exit 1) in its worst case's DC sweep of the strobe delay line's held stages at the trained delay code 40, before it printed model_eye_height (`signoff/pending`); before the worst case was in the model bench (model bench runs on a patched copy of commit aac53d0): model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV |
 | `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss); tt unchanged, 40.09 ohm |
-| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | the flow's final timing applies derate_pct = 0.5 (limit at least 5): the flow bench on a patched copy of the tree of commit e70df0a (`docs/flow.md`); in the clean-clone run of commit ea71869 it was not among the failed items (README, Results), so it was caught there |
+| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | the flow's final timing applies derate_pct = 0.5 (limit at least 5): the flow bench on a patched copy of the tree of commit c75a035, and before on one of commit e70df0a (`docs/flow.md`); in the clean-clone run of commit ea71869 it was not among the failed items (README, Results), so it was caught there |
 
 ## circuit_preamp_half_load
 
@@ -77,11 +77,12 @@ through repair and the final timing; the patch writes half a percent where five 
 every setup and hold slack that the flow reports is easier than the specification's. The flow
 bench reads the derate that the final timing applied from the flow's own report and prints it as
 derate_pct; row flow_derate (at least 5 %) then fails. Run: `signoff sim signoff/dataslice.toml
-flow --corner tt -j 1` on a copy of the tree of commit e70df0a with the patch applied: derate_pct
-= 0.5, and its other figures ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 and hold
-0.0108 ns, 0 violations (`docs/flow.md`). The flow's rows have one point (no analog corner bears
-on them), so the fault's rerun is one more whole flow run: 41 CPU minutes in that run, the largest
-rerun of the four faults.
+flow --corner tt -j 1` on a copy of the tree of commit c75a035 with the patch applied: derate_pct
+= 0.5 and row flow_derate missed, its other figures ss setup 0.0546 and hold 0.0330 ns, ff setup
+0.2095 and hold 0.0230 ns, 0 violations (`docs/flow.md`); on a copy of the tree of commit e70df0a
+before, derate_pct = 0.5 as well. The flow's rows have one point (no analog corner bears on them),
+so the fault's rerun is one more whole flow run: 26.4 CPU minutes in the run of commit c75a035's
+copy (41 in that of commit e70df0a).
 
 ## Cost of the faults
 

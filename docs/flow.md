@@ -189,11 +189,13 @@ Of the earlier run of commit e70df0a: ss setup -0.1888, hold +0.0292, ff setup +
 +0.0116 ns, 0 violations, derate 5 %; 8,632 cells, 1,086 um^2.
 
 The planted slip (`tests/faults/flow_derate_slip.patch`: the derate written as 0.995 and 1.005),
-run on a patched copy of the tree of commit e70df0a (`signoff sim signoff/dataslice.toml flow
---corner tt -j 1` in that copy) printed derate_pct = 0.5, and row flow_derate was missed (0.5 %, at
-least 5); its other figures: ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 and hold
-0.0108 ns, 0 violations. The patch still applies to the SDC of commit b6d805a (`git apply
---check`); the fault was not rerun on it.
+run on a patched copy of the tree of commit c75a035 (`signoff sim signoff/dataslice.toml flow
+--corner tt -j 1` in that copy; the SDC is unchanged since, and the patch applies as it stands),
+printed derate_pct = 0.5, and row flow_derate was missed (0.5 %, at least 5); its other figures:
+ss setup 0.0546 and hold 0.0330 ns, ff setup 0.2095 and hold 0.0230 ns, 0 violations, at
+cpu_s_point 1583.4. Before, on a patched copy of the tree of commit e70df0a, it printed
+derate_pct = 0.5 as well (ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 and hold 0.0108 ns,
+0 violations).
 
 ## Cost
 
