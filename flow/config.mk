@@ -54,9 +54,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 500
 export ADDER_MAP_FILE =
 
 # Cells left out: the platform's list (asap7 config.mk: the sub-1x cells, scan flops and clock
-# gates), and DFFHQx4, which Yosys takes for every register without reset (the only flop with a
-# true Q output); the kit's DFFHQNx1 takes its place, a fifth smaller, ABC merging most of its
-# output inversions into the logic. 'override', since the platform's config.mk, read after this file, sets the list.
+# gates), and DFFHQx4, which Yosys takes for every register without reset (the kit's only
+# rising-edge flop with a true Q output); the kit's DFFHQNx1 takes its place, a fifth smaller, ABC
+# merging most of its output inversions into the logic. 'override', since the platform's
+# config.mk, read after this file, sets the list.
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_*
 
 # The kit's LVT cells alone, the threshold flavour of the slice's devices: synthesis and repair

@@ -17,7 +17,7 @@ that of `signoff sim signoff/dataslice.toml flow --corner tt -j 1`) writes
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
 | `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, the unconstrained endpoints as OpenSTA's `check_setup -verbose -unconstrained_endpoints` lists them with a count line of their own, and the `set_timing_derate` lines of that run's own `write_sdc` |
-| `flow/fastroute.tcl` | ORFS's `FASTROUTE_TCL`, sourced at the floorplan: the global router's layers and per-layer capacity adjustments (M2 0.55, M3 0.45, M4 to M7 0.25, where the platform's script derates every layer by 0.25) |
+| `flow/fastroute.tcl` | ORFS's `FASTROUTE_TCL`, sourced at the floorplan: the global router's layers and per-layer capacity adjustments (M2 0.55, M3 0.45, M4 up to the top routing layer, M5, 0.25, where the platform's script derates every layer by 0.25) |
 | `flow/layout_png.py` | the final GDS drawn by KLayout (`$PYTHON_EXE`), metals M2 to M7, 700 x 700 pixels |
 | `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`) |
 
@@ -42,7 +42,8 @@ Choices in `flow/config.mk`, each for a reason:
   receive side before its pipelining LVT alone left the fast corner 80 ps short after routing
   (docs/failures.md, logic flow).
 - `DONT_USE_CELLS`: the platform's list (sub-1x cells, scan flops, clock gates) and `DFFHQx4`,
-  which Yosys took for every register without reset (the kit's only flop with a true Q output):
+  which Yosys took for every register without reset (the kit's only rising-edge flop with a true Q
+  output):
   the kit's DFFHQNx1 takes its place, a fifth smaller (synthesis 917.7 against 974.8 um^2 at
   commit 57bc169's logic; inverters 580 against 494, ABC merging most of the output inversions
   into the logic). Set with `override`, since the platform's config.mk, read after the design's,
@@ -50,7 +51,9 @@ Choices in `flow/config.mk`, each for a reason:
 - `ADDER_MAP_FILE` empty: Yosys maps adders and comparators itself and ABC restructures them; the
   platform's map makes ripple chains of half adders (the deserialiser's 12-bit add and compare
   was a chain of about 20 cells). `ABC_CLOCK_PERIOD_IN_PS = 500`, the fastest clock.
-- 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell.
+- 40 % of the core in cells, placement density 0.55, a site of padding either side of each cell
+  (a core of 55 % with density 0.62 and no padding made the detailed router dearer: docs/failures.md,
+  the flow's cost at 20 CPU minutes a point).
 - `FASTROUTE_TCL = flow/fastroute.tcl`: with the platform's uniform 25 % the global router put 92 %
   of the wire on M2 and M3 and the detailed router met its violations there (1,053 at 80 % of its
   first pass in a trial run on the working tree before commit fd9d6ba); M2 and M3 derated further move wire to M4 and M5
