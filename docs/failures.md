@@ -983,7 +983,7 @@ folders were not kept. Every figure is the schematic's.
      cpu_s_point 1254.3 (20.9 CPU minutes, 735 s wall); every flow row met (ss setup +0.0648,
      hold +0.0287, ff setup +0.1730, hold +0.0229 ns, 0 violations, derate 5 %), the final
      report's checks 0, no unconstrained endpoint; 7,552 cells. The steps before the detailed
-     router 230 s, the router 951 s (passes 355, 418, 123 and 15 s; 1,305 violations after the
+     router 225 s, the router 951 s (passes 355, 418, 123 and 15 s; 1,305 violations after the
      first, then 104, 26, 0), fill and the final report 50 s. The PNG itself costs 0.8 s (`make
      flow-png` on that run's folder): it is out of the bench because the bench does not need it.
   4. The logic's reset synchroniser (merge commit 57bc169, flow/ as in attempt 3). The merge
@@ -1012,6 +1012,11 @@ folders were not kept. Every figure is the schematic's.
      violations pass by pass, at cpu_s_point 1608.4 (26.8 CPU minutes, 933 s wall; the router
      1,293 s, passes 453, 583, 157, 42, 1 s): the same work cost 19 % more with the machine's
      load.
+  8. The flow as it stood, back to back (commit df6edee, its own bench on a copy of its tree
+     outside the project, load falling from about 5 to 1): cpu_s_point 1810.1 (30.2 CPU minutes,
+     1,087 s wall), every figure as in the sign-off run of commit 32ed6cb; steps before the router
+     379 s, the router 1,321 s (passes 501, 626, 125, 17 s; 1,284 violations after the first),
+     fill and the final report 79 s. Against attempt 3 on the same logic: 20.9 CPU minutes, -31 %.
   Cause: the detailed router's first two passes (400 to 580 CPU s each: the second costs as much
   as the first however few violations the first left) over a logic of about 7,500 cells, at 0.14
   to 0.17 CPU s a cell in the router (the stock asap7 gcd design on this machine: 0.18,

@@ -113,8 +113,9 @@ Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left ou
 
 The flow bench's run of commit c75a035 (the logic of merge commit 57bc169: the controller
 domain's reset synchroniser and the logic's outputs from flops, docs/logic.md; flow/ as in commit
-c75a035): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-E` (the flow
-itself in build/flow-E/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
+c75a035; the commits after it change comments and docs only): `signoff sim
+signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-E` (the flow itself in
+build/flow-E/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
 report's OpenROAD run, with the extracted SPEF of the routed layout and the 5 % derate in force;
 the router's log), not a sign-off timing of its own.
 
@@ -234,10 +235,24 @@ Where the 50.2 CPU minutes of a flow point in the clean-clone sign-off run of co
 kit's LVT cells alone (every step loads 10 Liberty files, 5.4 CPU s, against 20, 11.3 s), the
 stage metrics left out before the final report, and the layout's PNG out of the bench (0.8 s)
 brought the logic of commit df6edee to 20.9 CPU minutes (commit 17e085a, build/flow-A; steps
-before the router 230 s, the router 951 s); the logic merged since (the reset synchroniser, the
+before the router 225 s, the router 951 s); the logic merged since (the reset synchroniser, the
 outputs from flops: 910 registers against 854, 212 tie cells against 591) came to 24.1 (merge
 commit 57bc169, build/flow-B); routing on M2 to M5 and DFFHQNx1 for DFFHQx4 to 22.4 and 26.8 in
 two runs of the same settings (commit c75a035). The planted fault reruns the flow once more.
+
+Back to back on this machine, the flow as it stood before (commit df6edee: LVT and SLVT cells,
+every stage's metrics, the PNG drawn in the bench), its own bench on a copy of that commit's tree
+outside the project (`signoff sim signoff/dataslice.toml flow --corner tt -j 1` in the copy),
+right after the runs above at a load average falling from about 5 to 1: cpu_s_point 1810.1 (30.2
+CPU minutes, 1,087 s wall), every figure as in the sign-off run of commit 32ed6cb to the last
+digit (ss setup +0.076, hold +0.0362, ff setup +0.1775, hold +0.0209 ns, 0 violations, derate
+5 %). Its steps before the router 379 s (against 225 s in the run of commit 17e085a on the same
+logic: the floorplan's four 57 s against 24, the placement's five 150 s against 80, the clock tree
+59 s against 39, global route 75 s against 52), the router 1,321 s (passes 501, 626, 125 and 17 s
+with 1,284, 111, 39 and 0 violations; 337 unique instances in pin access against 210 with LVT
+alone) against 951 s, fill and the final report 79 s against 50. So on the same logic the
+levers of commit 17e085a took 30.2 CPU minutes to 20.9 (-31 %, that run at the higher load); the
+50.2 of the sign-off run was the same work on 8 busy cores.
 
 Earlier, the run of commit b6d805a (figures above), its own count (user and system time of every process that
 `make` started, `detail: cpu_s_point 3210.8`): 3,211 CPU seconds (53.5 CPU minutes; 1,968 s wall
