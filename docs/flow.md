@@ -214,7 +214,8 @@ the first, 690 of them M2 eolKeepOut, 267 M2 rechecks and 55 M2 shorts, then 113
 route with its repair 54 s, the clock tree with flow/post_cts.tcl's repair 40 s, the placement's
 five steps 74 s, the floorplan's four 24 s, synthesis 30 s, fill and the final report 63 s:
 everything but the detailed router 316 s (5.3 CPU minutes; the steps' own logs 286 s of it, the
-rest make, ORFS's own no-op and timing-summary runs around each step, and the bench itself). The same settings' run just before
+rest make, ORFS's own no-op and timing-summary runs around each step, and the bench itself).
+The same settings' run just before
 (build/flow-C, above) counted 1,346.6 CPU s (22.4 CPU minutes; the router 1,081 s, passes 399,
 456, 140, 34 and 2 s; everything else 266 s) for the same work, pass for pass: the 19 % between
 the two runs is the machine's load, not the flow.
