@@ -341,10 +341,13 @@ at one corner while working.
   the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
   on the open list `signoff/pending`, each with its reason.
 - ngspice (with the ASAP7 BSIM-CMG model through OSDI, which `signoff` loads), GNU make, Python 3.11 with
-  numpy, scipy, matplotlib, pytest and cocotb (installed by make), and Icarus Verilog 13 (`iverilog`,
-  `vvp`) for the logic's benches.
+  numpy, scipy, matplotlib, pytest and cocotb (installed by make), Icarus Verilog 13 (`iverilog`,
+  `vvp`) for the logic's benches, and Verilator 5 for the logic bench's runs with unknown initial
+  values (`--x-initial unique`).
 - The OpenROAD flow scripts in `$FLOW_HOME` (asap7 platform) with OpenROAD and Yosys (read_slang built
-  in) for the logic's layout, and KLayout's Python module (`$PYTHON_EXE`) for its PNG.
+  in) for the logic's layout (Yosys also reads the RTL in the test that every code output leaves
+  a flop), and KLayout's Python module (`$PYTHON_EXE`) for its PNG (`make flow-png`, not part of
+  the sign-off run).
 
 ## Layout of the project
 
