@@ -1,4 +1,5 @@
-"""Made-up lane parameters with closed-form eyes, for the model's tests."""
+"""Made-up lane parameters with closed-form eyes, for the model's tests, and made-up clock records
+for the block runs' extraction tests."""
 import numpy as np
 
 from model.params import (EdgePair, Kickback, LaneParams, PreampParams, SlicerParams,
@@ -7,6 +8,16 @@ from model.params import (EdgePair, Kickback, LaneParams, PreampParams, SlicerPa
 DT = 1e-12
 UI = 125e-12
 N = 2000          # samples of each edge record (16 UI)
+
+
+def square(t, rises, falls, vdd=0.7):
+    """A record on the times t: 0 V before the first event, then vdd from each rise and 0 V from each
+    fall, in time order (ideal edges; the extraction's tests need the crossings' times exact)."""
+    v = np.zeros(t.size)
+    ev = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    for x, lev in ev:
+        v[t >= x] = lev * vdd
+    return v
 
 
 def ramp(swing, lat, tr, n=N, dt=DT):

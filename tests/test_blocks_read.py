@@ -3,6 +3,8 @@ slicers' kickback by decision on a record with known kicks."""
 import numpy as np
 import pytest
 
+from _synth import square
+
 from meas.blocks import common
 from meas.blocks import read
 from model import preamp
@@ -11,11 +13,7 @@ VDD = 0.7
 
 
 def _square(t, rises, falls):
-    v = np.zeros(t.size)
-    ev = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
-    for x, lev in ev:
-        v[t >= x] = lev * VDD
-    return v
+    return square(t, rises, falls, VDD)
 
 
 def test_preamp_filter_fit_recovers_known_poles_and_delay():

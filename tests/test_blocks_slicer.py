@@ -3,6 +3,8 @@ signs, and the failure on decisions that fit none."""
 import numpy as np
 import pytest
 
+from _synth import square
+
 from meas.blocks import common
 from meas.blocks import slicer
 
@@ -10,11 +12,7 @@ VDD = 0.7
 
 
 def _square(t, rises, falls):
-    v = np.zeros(t.size)
-    ev = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
-    for x, lev in ev:
-        v[t >= x] = lev * VDD
-    return v
+    return square(t, rises, falls, VDD)
 
 
 class _WF(dict):

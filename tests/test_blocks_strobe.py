@@ -4,6 +4,8 @@ edges, with swapped outputs, or with an edge that leaves the line after the next
 import numpy as np
 import pytest
 
+from _synth import square
+
 from meas.blocks import common
 from meas.blocks import strobe
 
@@ -11,11 +13,7 @@ VDD = 0.7
 
 
 def _square(t, rises, falls):
-    v = np.zeros(t.size)
-    ev = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
-    for x, lev in ev:
-        v[t >= x] = lev * VDD
-    return v
+    return square(t, rises, falls, VDD)
 
 
 def _record(d_out, d_outb):
