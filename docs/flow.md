@@ -141,9 +141,14 @@ timing-repair buffers, 583 inverters, 87 clock buffers and 35 clock inverters), 
 nets (27.9 mm of wire; M2 and M3 83 % of the global routes' usage, M4 9.6 % and M5 2.7 % of
 their derated capacity used). An earlier run of the same settings (build/flow-C, on the tree of
 commit c75a035 before two of config.mk's comments were reworded) gave every figure above to the
-last digit and the same violations pass by pass. `docs/plots/flow_layout.png` is this run's layout
-(`make flow-png FLOW_WORK=build/flow-E/spec/flow/tt/flow`; M2 to M6, the power grid's straps on
-M5 and M6).
+last digit and the same violations pass by pass.
+
+The clean-clone sign-off run of commit fb89b88 (`bash .ci/run`, empty HOME, 8 cores; the same flow
+settings, on the logic with every state machine restarting from any state) gave: setup +0.0426 ns
+and hold +0.0237 ns at the slow corner, setup +0.2018 ns and hold +0.0228 ns at the fast corner,
+0 router violations, derate 5 %, 26.6 CPU minutes (25.5 in the planted derate slip's rerun, which
+missed row flow_derate as it should). `docs/plots/flow_layout.png` is that run's layout (`make
+flow-png` on its flow folder; M2 to M6, the power grid's straps on M5 and M6).
 
 Before, on the way there (docs/failures.md, the flow's cost at 20 CPU minutes a point, for each
 run's cost):
