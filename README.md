@@ -411,7 +411,7 @@ at one corner while working.
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
 ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
 flow/           the logic's layout: the stock ORFS asap7 flow's configuration, SDC, hooks and the layout PNG script
-bench/logic/    the logic's cocotb benches (Icarus), the training function, the `logic` bench command
+bench/logic/    the logic's cocotb benches (Icarus; the lane case in Verilator too), the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
 model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer), and beside it
