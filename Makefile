@@ -10,8 +10,24 @@ CORNER ?= tt
 BLOCKS := blk_junction blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk_rx_demux blk_vref_dac blk_strobe_delay_en
 VENV := .venv
 PY := $(VENV)/bin/python
-LANE_TT := build/signoff/dataslice.sim.lane/spec/lane/tt
+# the sign-off command (a test of the recipes puts a stand-in that replays a recorded output here)
+SIGNOFF ?= signoff
+# run folder of the main job's `signoff sim` (its lane point at tt in $(LANE_OUT)/spec/lane/tt)
+LANE_OUT ?= build/signoff/dataslice.sim.lane
+# what the main job's `signoff sim` printed
+LANE_LOG ?= build/lane-tt.log
+# folder of the main job's PNGs
+LANE_PLOTS ?= docs/plots
+# folder of the other targets' signoff logs
+LOGS ?= build
+LANE_TT := $(LANE_OUT)/spec/lane/tt
 MODEL_TT := build/signoff/dataslice.sim.model/spec/model/tt
+# Whether a job of `signoff sim` ran, from what it printed and its exit status ($(call sim_job,LOG,
+# STATUS,BENCH,POINTS)): every point printed its figures, and signoff itself did not stop. signoff
+# sim exits 1 whenever a row of its bench is not met or not measured, open-listed or not (only
+# `signoff run` reads signoff/pending), so that status alone cannot say whether the job ran; its rows
+# stand in its output as it printed them (bench/sim_job.py).
+sim_job = $(PY) -m bench.sim_job $(1) --status $(2) --bench $(3) $(4)
 RUN := build/signoff/dataslice
 MAP_POINTS := centre vref_low vref_high delay_low delay_high
 # run folders of `make selftest-map`, one a point
@@ -40,23 +56,28 @@ $(VENV)/stamp: requirements.txt ## the Python environment (numpy, scipy, matplot
 test: $(VENV)/stamp ## the pytest tests of the measurements, the channel and the generators
 	$(PY) -m pytest -q tests
 
+# The main job's simulation: both lane points (tt, and tt with every wire load doubled). It ends 0
+# when both printed their figures (then in figures.txt), whatever signoff judged of the rows, and
+# non-zero when a point or the bring-up failed; signoff's rows are in its log as it printed them.
 $(LANE_TT)/figures.txt: $(VENV)/stamp $(SOURCES)
-	mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) lane --corner tt -j $(JOBS) | tee build/lane-tt.log
-	grep -E '^lane tt:' build/lane-tt.log > $@
+	rm -f $@; mkdir -p $(dir $(LANE_LOG))
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j $(JOBS) --out $(LANE_OUT) 2>&1 | tee $(LANE_LOG); \
+	$(call sim_job,$(LANE_LOG),$${PIPESTATUS[0]},lane,--point tt --point 'tt cwire=3e-16' --figures $@)
 
 # The main job's plotting step, one recipe for lane, plots and check: $(call plot_eyes,RUN,OUT) draws
 # the read eye at the slicer input and the write eye at the DRAM of the lane point folder RUN into OUT.
 plot_eyes = $(PY) -m report.plots $(1) $(2)
 
-lane: $(LANE_TT)/figures.txt ## the whole lane as transistors at the typical corner, then its eye plots in docs/plots
-	$(call plot_eyes,$(LANE_TT),docs/plots)
+lane: $(LANE_TT)/figures.txt ## the main job: the whole lane as transistors at the typical corner, then its eye plots in docs/plots
+	$(call plot_eyes,$(LANE_TT),$(LANE_PLOTS))
 
 plots: $(VENV)/stamp ## the read and write eye plots of one lane point, PLOT_RUN into PLOT_OUT (the last step of lane and of check)
 	$(call plot_eyes,$(PLOT_RUN),$(PLOT_OUT))
 
 model: $(VENV)/stamp ## the model bench (block runs, interim training, the model's eye) at CORNER
-	signoff sim $(CONFIG) model --corner $(CORNER) -j 1
+	mkdir -p $(LOGS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j 1 2>&1 | tee $(LOGS)/model-$(CORNER).log; \
+	$(call sim_job,$(LOGS)/model-$(CORNER).log,$${PIPESTATUS[0]},model,--points 1)
 
 # The model bench's worst case at every delay code: each corner's model bench in its own folder,
 # then bench.worst_case's sweep over the 64 codes on it (two corners at a time), then the page.
@@ -69,8 +90,8 @@ WC_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the runs start o
 worst-case-codes: $(VENV)/stamp ## the model bench's worst case at all 64 delay codes at each of WC_CORNERS, then docs/worst-case-codes.md
 	mkdir -p $(WC_DIR)
 	printf '%s\n' $(WC_CORNERS) | xargs -P 2 -I{} bash -c 'rm -f $(WC_DIR)/{}.json; \
-	  signoff sim $(CONFIG) model --corner {} -j 1 --out $(WC_DIR)/{} > $(WC_DIR)/{}.model.log 2>&1; \
-	  echo "worst-case-codes: corner {}: model bench exit $$?"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner {} -j 1 --out $(WC_DIR)/{} > $(WC_DIR)/{}.model.log 2>&1; \
+	  $(call sim_job,$(WC_DIR)/{}.model.log,$$?,model,--points 1) || exit 1; \
 	  $(PY) -m bench.worst_case sweep $(WC_DIR)/{}/spec/model/{} --out $(WC_DIR)/{}.json \
 	    > $(WC_DIR)/{}.log 2>&1; echo "worst-case-codes: corner {}: sweep exit $$?"'
 	$(PY) -m bench.worst_case page --corners $(WC_CORNERS) --records $(WC_DIR) \
@@ -94,36 +115,40 @@ driver-mismatch: $(VENV)/stamp ## the driver's dead time, overlap and pad skew o
 	mkdir -p $(DM_DIR)
 	printf '%s\n' $(foreach c,$(DM_CORNERS),$(subst :, ,$(filter $(c):%,$(DM_CODES)))) | xargs -P 2 -n 3 bash -c \
 	  'rm -rf $(DM_DIR)/$$0; echo $(DM_COMMIT) > $(DM_DIR)/$$0.commit; \
-	  signoff sim bench/driver_edges.toml drv_edges --corner $$0 --at cwire=0.30e-15 -j 1 \
+	  $(SIGNOFF) sim bench/driver_edges.toml drv_edges --corner $$0 --at cwire=0.30e-15 -j 1 \
 	    -D pu=$$1 -D pd=$$2 -D seeds=$(DM_SEEDS) --out $(DM_DIR)/$$0 > $(DM_DIR)/$$0.log 2>&1; \
-	  echo "driver-mismatch: corner $$0: signoff sim exit $$?"'
+	  $(call sim_job,$(DM_DIR)/$$0.log,$$?,drv_edges,--points 1)'
 	$(PY) -m bench.driver_mismatch_page --logs $(DM_DIR) --corners tt ss ff --seeds $(DM_SEEDS) \
 	  --run "make driver-mismatch DM_SEEDS=$(DM_SEEDS)"
 
 $(MODEL_TT)/model_params.json: $(VENV)/stamp $(SOURCES)
 	mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) model --corner tt -j 1 | tee build/model-tt.log
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 2>&1 | tee build/model-tt.log; \
+	$(call sim_job,build/model-tt.log,$${PIPESTATUS[0]},model,--points 1)
 
 tests/cases/lane_model_tt.json: $(MODEL_TT)/model_params.json ## the logic's lane model case, from the model bench at tt
 	$(PY) -m bench.model_case $(MODEL_TT) --commit $$(git rev-parse --short HEAD)
 
 blocks: $(VENV)/stamp ## each block on its own bench, loaded by its next stage (no rows; characterisation)
-	signoff sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
+	$(SIGNOFF) sim bench/blocks/blocks.toml $(BLOCKS) --corner $(CORNER) --at cwire=0.15e-15 -j $(JOBS)
 
 # The delay bench at ss with every wire load at 1 fF (no row sits there: a margin of the line's
-# monotonicity), then docs/delay-1ff.md from its point, a failure too; the target fails with the bench.
+# monotonicity), then docs/delay-1ff.md from its point, a failure too; the target fails when the
+# bench did not print its figures (bench/sim_job.py) or the page fails, not on signoff's verdict of a row.
 DELAY_1FF_OUT := build/signoff/delay_1ff
 delay-heavy-wire: $(VENV)/stamp ## the strobe delay line at ss with every wire load at 1 fF, then docs/delay-1ff.md
-	signoff sim $(CONFIG) delay --corner ss --at cwire=1e-15 -j 1 --out $(DELAY_1FF_OUT); status=$$?; \
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) delay --corner ss --at cwire=1e-15 -j 1 --out $(DELAY_1FF_OUT) 2>&1 | tee build/delay-1ff.log; \
+	status=$${PIPESTATUS[0]}; \
 	$(PY) -m report.delay_1ff $(DELAY_1FF_OUT)/spec/delay/ss_cwire_1e-15 --commit $$(git rev-parse --short HEAD) || exit 1; \
-	exit $$status
+	$(call sim_job,build/delay-1ff.log,$$status,delay,--points 1)
 
 # The plots of the run's own lane point at tt go to build/plots, not docs/plots: CI exercises the
 # main job's plotting step on every landing and commits nothing. They are drawn whatever the
 # verdict; a failed plot fails the target, and otherwise it ends with signoff's status.
 check: test ## the tests, then the whole sign-off run, then the eye plots of its lane point at tt (build/plots), as CI runs it
 	mkdir -p build
-	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; status=$${PIPESTATUS[0]}; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff-run.log; status=$${PIPESTATUS[0]}; \
 	$(call plot_eyes,$(RUN)/spec/lane/tt,build/plots) || exit 1; \
 	exit $$status
 
@@ -140,9 +165,9 @@ datasheet: $(VENV)/stamp ## docs/datasheet.md (with its budget and plots), the R
 # doubled-wire point that `--corner tt` adds for the wire2x rows (it would double the cost).
 selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the model's self-test map at tt (two at a time), then docs/selftest-map.md
 	mkdir -p $(SELFTEST_OUT)
-	printf '%s\n' $(MAP_POINTS) | xargs -P 2 -I{} bash -c 'signoff sim $(CONFIG) lane --corner tt \
+	printf '%s\n' $(MAP_POINTS) | xargs -P 2 -I{} bash -c '$(SIGNOFF) sim $(CONFIG) lane --corner tt \
 	  --at cwire=0.15e-15 -j 1 -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
-	  echo "selftest-map: point {}: signoff sim exit $$? (at points off the trained codes the lane_trained row fails by design)"'
+	  $(call sim_job,$(SELFTEST_OUT)/{}.log,$$?,lane,--points 1)'
 	$(PY) -m report.selftest_map $(addprefix $(SELFTEST_OUT)/,$(MAP_POINTS)) --commit $$(git rev-parse --short HEAD)
 
 # The layout's PNG, drawn from the final GDS of a finished flow (flow/Makefile's png target, KLayout
@@ -163,5 +188,6 @@ OFFSET_STATS_RUN := build/signoff/offset_stats.sim.offset_stats/spec/offset_stat
 offset-200: $(VENV)/stamp ## the offset bench at 200 mismatch seeds at ss, then docs/offset-statistics.md
 	git diff --quiet HEAD -- ip bench meas || { echo "offset-200: commit the circuits and benches first" >&2; exit 1; }
 	mkdir -p build
-	set -o pipefail; signoff sim bench/offset_stats.toml offset_stats --corner ss -j 1 | tee build/offset-200.log
+	$(SIGNOFF) sim bench/offset_stats.toml offset_stats --corner ss -j 1 2>&1 | tee build/offset-200.log; \
+	$(call sim_job,build/offset-200.log,$${PIPESTATUS[0]},offset_stats,--points 1)
 	$(PY) -m report.offset_stats $(OFFSET_STATS_RUN) --commit $$(git rev-parse --short HEAD) --command "make offset-200"
