@@ -130,11 +130,12 @@ check: test ## the tests, then the whole sign-off run, then the eye plots of its
 logic: $(VENV)/stamp ## the logic's cocotb benches in Icarus around the models, and its reset test
 	$(PY) -m bench.logic.run
 
-datasheet: $(VENV)/stamp ## docs/datasheet.md (with its budget and plots), the README's results and performance tables, from the last whole run
+datasheet: $(VENV)/stamp ## docs/datasheet.md (with its budget and plots), the README's results and performance tables, docs/wire-loads.md and the faults table of docs/faults.md, from the last whole run
 	$(PY) -m report.budget $(RUN) $$(git rev-parse --short HEAD)
 	$(PY) -m report.datasheet $(RUN)
 	$(PY) -m report.perf $(RUN)
 	$(PY) -m report.wire_loads $(RUN) --commit $$(git rev-parse --short HEAD)
+	$(PY) -m report.faults $(RUN) $$(git rev-parse --short HEAD)
 
 # One lane point a map point: `--at cwire=0.15e-15` keeps tt's own wire load and leaves out the
 # doubled-wire point that `--corner tt` adds for the wire2x rows (it would double the cost).

@@ -6,7 +6,7 @@ On writes, a quarter-rate transmission-gate mux serialises four 2 GHz bits onto 
 pseudo-open-drain (POD) driver of six plus six binary-weighted resistive legs; on reads, the same pull-up
 legs turn into the 40 ohm termination to VDDQ, and a preamp compares the pad with a trained Vref and feeds
 two StrongARM slicers on both edges of a delayed 4 GHz strobe, then a 1:2 demux hands four bits at 2 GHz to
-the logic. Every block is hand-written SPICE at transistor level (`ip/spice/`); the channel and the DRAM
+the logic. Every block is a SPICE netlist at transistor level, written as source (`ip/spice/`); the channel and the DRAM
 at the far end are the bench's own models (`bench/models/`).
 
 ```
@@ -34,16 +34,30 @@ empty HOME, 8 cores) ended SIGNOFF OPEN: every row of the specification's part o
 its 46 items) and 4 of 4 planted faults were caught, with the spec group in 1,922 s and the faults
 in 959 s; what failed is the 30 items of the part-two rows, not built yet, each on the open list
 (`signoff/pending`) with the project's own rows. Against the run of commit 32ed6cb (SIGNOFF PASS,
-the same circuits): every transistor figure of the lane, the term, zq and channel benches is the
-same to its last digit; the model's, the delay line's and the offset's figures are within 0.5 %
-(the bring-up's cheaper block runs, `docs/cost-bringup.md`, and the cheaper delay and offset
-benches, `docs/cost-offset-delay.md`), but for two of the model-against-transistors error figures,
-which are differences: model_width 1.82 % for 1.75 % and model_height_wire2x 4.08 % for 4.30 %,
-from model eyes that moved by 0.08 % and 0.23 % of the transistors' eye; the trained codes are equal at every point; `wake` reads 3.254 us for
-3.182 (one cycle a burst more, since the codes to the analog blocks now leave from registers); the
-logic bench runs 69 cases for 48; the flow's slacks moved with its new settings (`docs/flow.md`).
-The commits after it change docs, the open list and one test helper, none of which the sign-off
-run runs.
+the same circuits; its tables are those of commit df65e13), row by row of the table below: the
+rows that moved by more than 0.5 % are three of the model's agreement figures, model_width 1.8204 %
+for 1.7457 % (+4.3 %), model_height_wire2x 4.0766 % for 4.3026 % (-5.3 %) and model_width_wire2x
+1.8087 % for 1.7277 % (+4.7 %) (differences of two eyes: the model eyes moved by at most 0.4 %;
+at single points more, so that the height error at ff with nominal wire, worked out from the
+wire-load pages' eye heights, went from 2.84 % to 2.47 %, -13 %); `wake` 3.254 us for 3.182 (+2.3
+%; one cycle a burst more, since the codes to the analog blocks now leave from registers);
+logic_cases 69 for 48; and the flow's slacks, with its new settings (`docs/flow.md`): ss setup
+0.0426 ns for 0.076 and hold 0.0237 for 0.0362, ff setup 0.2018 for 0.1775 and hold 0.0228 for
+0.0209. Every other row moved by less than 0.5 % (model_height 7.3355 % for 7.3015 %, +0.47 %;
+slicer_offset 9.166 mV for 9.1457; the delay line's, the model eyes' and the stretch rows' within
+0.3 %) or not at all: every row of the lane's transistors and of the term, zq and channel benches
+is the same to its last digit, and the trained codes are equal at every point. The causes: the
+bring-up's cheaper block runs (`docs/cost-bringup.md`) and the cheaper delay and offset benches
+(`docs/cost-offset-delay.md`). Beyond the rows (`docs/wire-loads.md`, the same two runs): the write
+eye at the DRAM, which is transistors judged by a sampler whose phase and VrefDQ come from the
+model, moved by up to 1.1 % (its mask margin at ff 91.1 mV for 90.2 and 0.380 UI for 0.376, with
+every wire doubled 98.5 mV for 98.0 and 0.410 UI for 0.407; at ss doubled 0.274 UI for 0.276; at
+tt doubled 0.439 UI for 0.436); the model's strobe line from its block runs by up to 7.4 % (the
+trained code's delay above code 0 at ff 23.1 ps for 24.8 and 19.9 for 21.5 doubled; its other
+figures up to 3.1 %); the budget's model terms by up to 0.6 % but for its small kick and crosstalk
+terms (the datasheet's budget). The commits after it change the docs, the open list, comments of
+the configuration, tests and the page generators of `report/`, none of which the sign-off run
+runs.
 Each figure comes from the schematic (transistors) unless its row says otherwise; an error count is
 a count over the bits simulated, not an error rate. How each margin moves with every wire load
 doubled, corner by corner (the strobe delay line and the slicers first, the read margins at the
@@ -218,8 +232,13 @@ and the model's centre at the slicers' instants (`read_margin`, `model_centre`, 
 the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`), slew-rate control and
 its bench (`slew_*`, key `slew_rate_control`), the overstress of the lane's devices (`lane_overstress`)
 and the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
-verdict is SIGNOFF OPEN. Of part one nothing is left unbuilt. Built since the clean-clone run of
-commit 32ed6cb: the logic after a design review (`docs/logic.md`): clk_i's reset through a two-flop
+verdict is SIGNOFF OPEN. Of part one, the ZQ cells are not in the top: the specification's page of
+blocks has `dq_slice` instantiate every block, and its later-work table gives `dq_slice` the ZQ
+cells (zq_replica, zq_comparator, zq_vref) with a zq port, but `ip/spice/dq_slice.sp` holds neither
+(`signoff/pending`, key `zq_in_top`); the ZQ cells are exercised today on decks of their own, by the
+zq bench, the term bench's calibration and the bring-up of every model and lane point, and the lane
+runs on the codes found there. Built since the clean-clone run of commit 32ed6cb: the logic's
+resets, restarts and registered outputs (`docs/logic.md`): clk_i's reset through a two-flop
 synchroniser (asynchronous assert, synchronous release) with every other clk_i flop on a synchronous
 reset behind it (209 asynchronous-reset flops in the flow's synthesis for 589); every state machine
 restarts from any state (the sequencer, zq_cal, read_centre and error_map on a start or an abort,
@@ -259,7 +278,8 @@ trained instants (`timing_margin_ui`) beside the bathtub's opening (`bathtub_ope
 registers without reset (13 % fewer cells in the flow); one-way imports (bench -> meas -> model,
 with the lane's timing and stimulus in `model/timing.py`). What is not met stands in
 `signoff/pending` with its reason and its attempts: the cost of the whole run (248.1 CPU minutes
-and 48 minutes on 8 cores in the run of commit fb89b88, against 240 and 45), the preamp filter
+and 48 minutes on 8 cores in the run of commit fb89b88, against the specification's aim of 30
+minutes and the budget of 180 CPU minutes in Performance above), the preamp filter
 fitted with the slicers clocked, the read margin aimed at the slicers' instants, the pad's
 rise/fall skew and the kick at the deciding slicer's instant. Design failures met so far are in `docs/failures.md`; the levels and phases between the
 blocks are in `docs/interfaces.md`.
@@ -269,8 +289,11 @@ blocks are in `docs/interfaces.md`.
 - Cost: the clean-clone run of commit fb89b88 took 248.1 CPU minutes by each point's own output
   (190.8 in the spec group, 57.3 in the faults) and 2,881 s of signoff's run on 8 cores (49 min 24 s
   for the whole of `.ci/run`), against 472.9 CPU minutes and 5,862 s in the run of commit 32ed6cb:
-  over the 180 CPU minutes of the target above and this round's bar of 240 CPU minutes and 45
-  minutes (`signoff/pending`, cost_sign_off_run, with its attempts). Its largest point is a flow
+  over the budget in Performance above (180 CPU minutes) and the specification's aim for CI of 30
+  minutes (about 200 CPU minutes would no longer end within CI's 120 minutes on 2 cores:
+  `signoff/pending`, cost_sign_off_run, with its attempts). On a machine of this kind about 1.6
+  times slower, the clean-clone run of commit cb624d9 (the same command) took 400.6 CPU minutes
+  and 81.6 minutes (its pages are not committed). Its largest point is a flow
   point, 26.6 CPU minutes (25.5 in its planted fault), over the 15 a point; the lane points 12.8 to
   13.9 CPU minutes and 1.53 to 1.72 CPU s a bit; the model points 7.5 to 8.3; the offset points
   7.4 to 7.9. signoff starts the commands that simulate no corner (the logic and the flow) after
@@ -290,40 +313,49 @@ blocks are in `docs/interfaces.md`.
   decoupling that goes to vddq (1.5 pF in all, split by the DC share at code 24); the lane bench
   prints how far it is from the DAC's own operating point when rx_en rises and over the read
   (`detail:` lines of each lane point) and its peak to peak at the slicers' instants (`vref_pp_mv`:
-  0.21 to 0.38 mV at the six lane points of the run of commit 32ed6cb, against the 1 mV aimed at;
-  4.05 mV at tt before the decoupling, a lane run at tt on commit 070cff2).
+  0.21 to 0.38 mV at the six lane points of the clean-clone run of commit 32ed6cb, each point's
+  lane.json, against the 1 mV aimed at; the committed pages of the run of commit fb89b88, on the
+  same circuits, do not hold it, and `docs/wire-loads.md` does from the next run on; 4.05 mV at tt
+  before the decoupling, a lane run at tt on commit 070cff2).
   There is no Vref buffer: the block's only supply is VDDQ and Vref reaches 95 % of it, so the DAC
   holds Vref with a low-resistance string (3.6 kohm, about 194 uA at tt) and its decoupling instead
   (`ip/spice/vref_dac.sp`).
 - The model takes the Vref DAC as settled at every read burst, so the logic's bench cannot see a
   burst started too early; the sequencer's settle waits (rx_en 22 ns after a Vref step of up to four
   codes, 42 ns after a larger one) are sized from the DAC's block bench, 1.54x and 1.53x its settling
-  at ss (`docs/logic.md`, `docs/model.md`).
-- The ZQ cells are not placed in `dq_slice`: the lane runs on the codes that calibration found on
-  them, and the `zq` bench judges the driver at those codes; the selection between the two
-  comparators and their clock gate are described in `docs/interfaces.md`, not built.
+  to 1 mV at ss, 14.3 and 27.4 ns (schematic, transistors: `signoff sim bench/blocks/blocks.toml
+  blk_vref_dac --corner ss -j 1 --at cwire=0.15e-15` at commit 3e0fb56, the table in
+  `ip/spice/vref_dac.sp`; `docs/logic.md`, `docs/interfaces.md`, `docs/model.md`).
+- The ZQ cells are not placed in `dq_slice` (`signoff/pending`, zq_in_top): the lane runs on the
+  codes that calibration found on them, and the `zq` bench judges the driver at those codes; the
+  selection between the two comparators and their clock gate are described in
+  `docs/interfaces.md`, not built.
 - The driver's break-before-make rests on a non-overlap lock fed back from the 16X and 32X legs' own
   switch gates (each block's trunk waits for the other block's switches to be off, the termination
   for the pull-downs' at both turnarounds): over 30 mismatch seeds with every wire load doubled and an
   estimated trunk load, its dead time is at least 9.5 ps with no overlap at tt, ss and ff
   (`docs/driver-mismatch.md`, `make driver-mismatch`); codes below 16 leave the lock blind (no sensed
   leg is on). The pad's rise/fall skew (`pad_skew_ps`) is 0.33 to 6.36 ps at the six lane points
-  of the run of commit 32ed6cb, over the 3 ps aimed at at four of them (`signoff/pending`,
-  driver_pad_skew). The term bench's crowbar at both turnarounds, at the switches' rail terminals,
-  peaks at 0.2 uA (tt), 3.6 uA (ss) and 0.07 uA (ff) in that run, against 0.3 mA.
+  of the clean-clone run of commit 32ed6cb (each point's lane.json), over the 3 ps aimed at at four
+  of them (`signoff/pending`, driver_pad_skew). The term bench's crowbar at both turnarounds, at the
+  switches' rail terminals, peaks at 0.2 uA (tt), 3.6 uA (ss) and 0.07 uA (ff) in that run (its
+  command.log), against 0.3 mA. The committed pages of the run of commit fb89b88, on the same
+  circuits, hold neither figure; `docs/wire-loads.md` holds both from the next run on.
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
 - The error-rate figures of the worst case are model estimates: the statistical eye takes the
-  PRBS7 model eye with 2.0 to 2.3 mV rms of noise at the slicer input and 1.0 to 1.1 ps rms of jitter
-  (from `.noise` runs of the preamp, slicer and strobe delay line on the schematic, plus 1.0 ps rms
-  assumed for the DRAM's strobe driver, whose model in the bench has no noise); no run counts errors
-  at a low rate.
+  PRBS7 model eye with 1.75 to 2.02 mV rms of noise at the slicer input and 1.03 to 1.14 ps rms of
+  jitter (from `.noise` runs of the preamp, slicer and strobe delay line on the schematic, plus 1.0
+  ps rms assumed for the DRAM's strobe driver, whose model in the bench has no noise: the model
+  bench's points at tt, ss and ff of the clean-clone sign-off run of commit fb89b88, rows
+  noise_assumed and jitter_assumed and the datasheet's budget); no run counts errors at a low rate.
 - The PRBS7 checker compares all 127 bits of a burst against PRBS7 from its known seed at the
   alignment in use; a self-test map margin that reaches the end of a code range prints a flag line
   (`>= N`) beside its figure (`docs/logic.md`).
 - Read centring is trained on the model, whose read eye's centre lies earlier than the
-  transistors': in the clean-clone run of commit 32ed6cb every slicer samples 0.7 to 10.4 ps early
+  transistors': in the clean-clone run of commit fb89b88 (`docs/wire-loads.md`; the same figures as
+  in the run of commit 32ed6cb) every slicer samples 0.7 to 10.4 ps early
   of the transistors' read eye's centre (0.7 ps at tt, 10.4 ps for the odd slicer at ss with every
   wire doubled), and the smaller margin at the slicers' instants is 0.345 to 0.399 UI at the six
   lane points against the 0.40 aimed at (`signoff/pending`, read_centre_instant_margin).
@@ -339,7 +371,7 @@ blocks are in `docs/interfaces.md`.
   Liberty corners with the 5 % derate and leaves 0 router violations; `docs/plots/flow_layout.png`
   is the layout of the clean-clone sign-off run of commit fb89b88 (`make flow-png` on its flow
   folder). That point cost 26.6 CPU minutes (the flow bench alone at commit c75a035: 26.8, and 22.4
-  in a run before it of the same settings), over the 20 a point asked for; most of it is the
+  in a run before it of the same settings), over the budget's 15 a point (Performance); most of it is the
   detailed router's first two passes (`docs/flow.md`, Cost).
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 116 mV at tt with the junction geometry (rx_front block bench, `signoff sim
@@ -351,10 +383,14 @@ blocks are in `docs/interfaces.md`.
   (`margin_nokick_mv`). Tried before: the preamp's load at a quarter (1 kohm) with four times the current (kept: on the old
   slicers it took the dip from 98 to 78 mV), 500 ohm, and neutralising capacitors (each about a
   quarter less in working decks; not kept). The dip lasts about 10 ps; the offset bench measures each
-  slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv` (2.52
-  mV at tt, 2.53 mV at ss at the slicer input with the junction geometry and the Vref DAC in the
-  bench), which Vref training cannot remove. The model's kick record at the slicers' sampling instant
-  is -41.8 / +35.7 mV at tt (lane run of commit 39ac7ed). A buffer for each slicer, or an input
+  slicer's trip after the other slicer's 0 and 1 and prints the difference as `hysteresis_mv`, which
+  Vref training cannot remove: at the slicer input, the largest over 20 seeds (schematic with
+  mismatch, the junction geometry and the Vref DAC in the bench), 2.564 mV at tt, 2.100 at ss and
+  2.757 at ff (`signoff sim signoff/dataslice.toml offset --corner C -j 1` on a tree of commit
+  892d4a1, `docs/cost-offset-delay.md`), and 2.53 mV over 200 seeds at ss (`make offset-200` at
+  commit cab1c31, `docs/offset-statistics.md`); no sign-off run's page records it. The model's kick
+  record at the slicers' sampling instant is -41.7 / +35.7 mV at tt (model, the block runs of the tt
+  lane point of the clean-clone sign-off run of commit fb89b88, `docs/wire-loads.md`). A buffer for each slicer, or an input
   stage in the slicer, would be the cure; it is not built.
 - Every device carries its source/drain junction area and perimeter since commit fd62d5a, by the
   rule of `docs/house-style.md` (0.0126 fF a fin at a drain against 0.0129 fF in the kit's extracted

@@ -7,19 +7,38 @@ reruns the bench of the named row at every corner of that row, and the row must 
 failed by a printed figure that misses its limit; a crash, a bench that exits non-zero or a missing
 figure does not count as a catch. No fault is a switch in the product.
 
-| fault | slip | caught by | figures with the patch |
+## In the last whole run
+
+The table between the markers is written by `python -m report.faults` (`make datasheet`) from a
+whole run's report.json: each fault's result and signoff's own words.
+
+<!-- faults:begin -->
+Not generated yet: the generator came after the last whole run, the clean-clone sign-off run of
+commit fb89b88 (`bash .ci/run`, empty HOME, 8 cores), whose pages say that 4 of 4 planted faults
+were caught (README, Results); `make datasheet` writes this table from the next whole run.
+<!-- faults:end -->
+
+## The slips, and their figures in runs of their own
+
+The last column is a record of runs of each fault on a patched copy of an older tree, each named by
+its command and commit; none was rerun on the tree as it is now, and none of these figures comes
+from a whole sign-off run.
+
+| fault | slip | caught by | figures with the patch, in its own runs |
 |---|---|---|---|
-| `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | on the stand-in models at commit 072a505: failures = 2, reset_unknowns = 32 (`docs/logic.md`) |
-| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | caught in the last whole run (the clean-clone run of commit 32ed6cb, `bash .ci/run`, SIGNOFF PASS: 4 of 4 planted faults passed; its rerun of the model bench cost 18.9 / 18.6 / 17.3 CPU minutes at tt / ss / ff, README's cost table); the patched eye height of that run is not recorded in the project's pages. Not caught in the clean-clone run of commit ea71869 (the model bench stopped in its worst case's DC sweep at ss; below). Before the worst case was in the model bench (patched copy of commit aac53d0): model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV |
-| `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss); tt unchanged, 40.09 ohm |
-| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | the flow's final timing applies derate_pct = 0.5 (limit at least 5): the flow bench on a patched copy of the tree of commit c75a035, and before on one of commit e70df0a (`docs/flow.md`); in the clean-clone run of commit ea71869 it was not among the failed items (README, Results), so it was caught there |
+| `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | `signoff sim signoff/dataslice.toml logic --corner tt -j 1` on a patched copy of commit 1d8be18: failures = 2, reset_unknowns = 32, rows logic_failures and logic_reset missed (`docs/logic.md`, the restart change's runs); before, on the stand-in models at commit 072a505, the same two counts |
+| `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | `signoff sim signoff/dataslice.toml model --corner C -j 1`, C = tt, ss, ff, on a patched copy of commit aac53d0, before the worst case was in the model bench and before the junction geometry: model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV (below) |
+| `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | `signoff sim signoff/dataslice.toml zq --corner C -j 1` on a patched copy of commit aac53d0: pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss in the sign-off run of commit ba1b84a); tt unchanged, 40.09 ohm (below) |
+| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | `signoff sim signoff/dataslice.toml flow --corner tt -j 1` on a patched copy of commit c75a035, and before on one of commit e70df0a: the flow's final timing applies derate_pct = 0.5 (limit at least 5) (`docs/flow.md`) |
 
 ## circuit_preamp_half_load
 
-**Last whole run: caught.** In the clean-clone sign-off run of commit 32ed6cb (`bash .ci/run`,
-empty HOME, 8 cores; SIGNOFF PASS, 4 of 4 planted faults passed) the patched copy's model bench
-missed row model_eye_height at ss, the row this fault names; that run's pages do not record the
-patched figure itself. Before it, in the clean-clone sign-off run of commit ea71869, the fault was
+**Caught in the last two whole runs**: the clean-clone sign-off runs of commit fb89b88 (`bash
+.ci/run`, empty HOME, 8 cores; SIGNOFF OPEN, 4 of 4 planted faults caught; README, Results) and of
+commit 32ed6cb (the same command; SIGNOFF PASS, 4 of 4 planted faults passed). In the run of commit
+32ed6cb the patched copy's model bench missed row model_eye_height at ss, the row this fault names;
+neither run's committed pages record the patched figure itself. Before them, in the clean-clone
+sign-off run of commit ea71869, the fault was
 not caught: the patched copy trained the ss corner to delay code 40 (41 unpatched); there the
 model bench's worst case (`meas/noise.py`) swept the strobe delay line's held stages at DC to find
 their trip points, found none in its swept range (all five of its measures failed), and the bench
@@ -34,7 +53,8 @@ the preamp's header, and its output limits at about -0.14 / +0.17 V at that vref
 bench measures the preamp at the corner, so the model's eye shrinks with it, while the ZQ
 calibration, the block runs and the logic's training all run to the end at every corner (the
 model's error map leaves 25 to 26 Vref codes and 14 to 19 delay codes of margin about the trained
-point). At ss, where the unpatched preamp's gain is lowest (2.08, its header), the row is missed:
+point). At ss, where the unpatched preamp's gain is lowest (2.08, its header), the row is missed.
+A record of the runs named below the table (a patched copy of commit aac53d0), not rerun:
 
 | corner | eye height (model) | eye width (model) | trained Vref, delay | CPU s |
 |---|---|---|---|---|
@@ -43,12 +63,13 @@ point). At ss, where the unpatched preamp's gain is lowest (2.08, its header), t
 | ff | 128.6 mV | 0.832 UI | 25, 18 | 484.5 |
 
 Unpatched, the worst model eye height over the three corners is 171.3 mV at ss (the sign-off run
-of commit ba1b84a; no file of ip/, bench/, meas/ or model/ changed since). The model_eye_width row
+of commit ba1b84a; no file of ip/, bench/, meas/ or model/ changed between it and commit aac53d0). The model_eye_width row
 is not moved (0.82 UI and more at every corner). Runs:
 `signoff sim signoff/dataslice.toml model --corner C -j 1`, C = tt, ss, ff, each from a copy of
 the tree of commit aac53d0 with the patch applied (`patch -p1`). The
-fault's rerun costs 1,325 CPU s (22 CPU minutes) over its three corners, each point's
-`cpu_s_point`.
+fault's rerun cost 1,325 CPU s (22 CPU minutes) over its three corners in those runs, each point's
+`cpu_s_point`; in the clean-clone sign-off run of commit fb89b88 it cost 24.3 CPU minutes (README,
+Performance).
 
 ## circuit_zq_replica_no_spread
 
@@ -57,7 +78,8 @@ at the same pin voltage, the resistors carrying `{rspread}` as the driver's do. 
 values, the replica's resistors stay nominal while the driver's move by +20 % (ss) or -20 % (ff),
 so the code that makes a replica 240 ohm no longer makes the driver 40 ohm. The ZQ state machine
 still ends without a flag at every corner (its up and down passes agree: the replica stays
-monotonic in its code):
+monotonic in its code). A record of the runs named below the table (a patched copy of commit
+aac53d0), not rerun:
 
 | corner | pu code | pd code | drive_pu_ohm | drive_pd_ohm | term_ohm | replica / driver (pu) | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +93,8 @@ header of `ip/spice/zq_replica.sp`): codes 33 / 34 at tt, 43 / 42 at ss, 26 / 27
 impedance 38.7 to 40.1 ohm; worst pull-up 39.469 ohm at ss in the sign-off run of commit ba1b84a.
 Runs: `signoff sim signoff/dataslice.toml zq --corner C -j 1`, C = tt, ss, ff, each from a copy of
 the tree of commit aac53d0 with the patch applied (`patch -p1`). The
-fault's rerun costs 160 CPU s over its three corners.
+fault's rerun cost 160 CPU s over its three corners in those runs; 2.9 CPU minutes in the
+clean-clone sign-off run of commit fb89b88 (README, Performance).
 
 ## flow_derate_slip
 
@@ -85,7 +108,8 @@ flow --corner tt -j 1` on a copy of the tree of commit c75a035 with the patch ap
 0.2095 and hold 0.0230 ns, 0 violations (`docs/flow.md`); on a copy of the tree of commit e70df0a
 before, derate_pct = 0.5 as well. The flow's rows have one point (no analog corner bears on them),
 so the fault's rerun is one more whole flow run: 26.4 CPU minutes in the run of commit c75a035's
-copy (41 in that of commit e70df0a).
+copy (41 in that of commit e70df0a), 25.5 in the clean-clone sign-off run of commit fb89b88
+(README, Performance).
 
 ## Cost of the faults
 

@@ -56,9 +56,16 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   q0..q3 = b(4n-5) b(4n-4) b(4n-3) b(4n-2) at its rising edge n >= 1: the first word is
   b(-1) b(0) b(1) b(2), and q0 always carries an odd slicer's bit (rx_demux's header has the rule).
 - vref_dac: `vref = VDDQ x (0.60 + 0.35 x code / 63)`, into the preamp's gate only. After a code
-  change it settles to 1 mV in at most 13.9 ns for a step of four codes and 26.5 ns for a full-scale
-  step at ss (8.4 and 15.8 ns at tt; its block bench); the sequencer raises rx_en 22 ns or 42 ns
-  after the codes (ip/rtl/sequencer.sv).
+  change it settles to 1 mV in at most 14.3 ns for a step of four codes (4 -> 0) and 27.4 ns for a
+  full-scale step (63 -> 0) at ss, the same with every wire load doubled (8.9 and 16.8 ns at tt, 5.4
+  and 10.2 ns at ff; schematic, transistors, its block bench with the preamp's gate as load, the DAC
+  with its 1.5 pF of decoupling: `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner C -j 1
+  --at cwire=0.15e-15`, C = tt, ss, ff, and `--corner ss --at cwire=0.30e-15`, at commit 3e0fb56;
+  the table in `ip/spice/vref_dac.sp`). The sequencer raises rx_en 22 ns after a Vref step of up to
+  four codes and 42 ns after a larger one or at a training's or map's first burst
+  (ip/rtl/sequencer.sv; `docs/logic.md`, Training sequence): 1.54x and 1.53x the ss figures.
+  The figures before (13.9 and 26.5 ns at ss, 8.4 and 15.8 ns at tt) were those of the DAC before
+  its decoupling and before the junction geometry (the same bench at commit 130afce).
 
 ### Read timing
 - Flight times (bench/models/channel.sp at commit dec008a, `.param chan_flight` and `.param
