@@ -9,7 +9,7 @@ corner_cwire_1.5e-16 as `signoff sim --at cwire=0.15e-15` names it) and doubled
   lane   lane.json (the bench's figures, its codes, the slicer's regeneration run) and
          model_params.json (the lane model's parameters from the point's own bring-up block runs);
   delay  run.log (the delay bench: one line a code, then its figures);
-  term   command.log (settle_ns, term_ohm_est).
+  term   command.log (settle_ns, term_ohm_est; crowbar_wr_ma, crowbar_rw_ma where printed).
 A point folder without its file, or a file that does not parse, is an error (nothing is
 written); a point no RUN holds, or a figure that an older lane.json lacks, is written as such.
 With the corner PLOT_CORNER's lane points at hand it also writes the read eye of each load to
@@ -111,6 +111,9 @@ def lane_point(folder: Path) -> dict:
                                "energy_pj_per_bit", "latency_ns", "errors", "bits")}
     except (KeyError, TypeError, ValueError) as exc:
         raise WireLoadError(f"{folder / 'lane.json'}: no {exc}") from None
+    # figures that an older lane.json may lack: written "not in this run"
+    for k in ("height_error_pct", "width_error_pct", "pad_skew_ps", "vref_pp_mv"):
+        f[k] = r.get(k)
     f["code"], f["code_hi"] = code, 63 - code
     f.update({"m_" + k: v * 1e12 for k, v in
               strobe_figures(p.strobe.t_out, p.strobe.t_outb, code).items()})
@@ -147,7 +150,10 @@ def delay_point(folder: Path, code: int | None) -> dict:
 
 
 def term_point(folder: Path) -> dict:
-    """The term bench's figures from its command's output (the bench is a command: command.log)."""
+    """The term bench's figures from its command's output (the bench is a command: command.log):
+    settle_ns and term_ohm_est, which every term bench printed, and the crowbar peaks at both
+    turnarounds (crowbar_wr_ma, crowbar_rw_ma, taken in uA), which an older one did not print
+    (None: written "not in this run")."""
     text = _read(folder / "command.log")
     f = {}
     for k in ("settle_ns", "term_ohm_est"):
@@ -155,8 +161,13 @@ def term_point(folder: Path) -> dict:
         if not m:
             raise WireLoadError(f"{folder / 'command.log'}: no `{k} = ` line")
         f[k] = float(m[-1])
+    for k in ("crowbar_wr", "crowbar_rw"):
+        m = re.findall(rf"^{k}_ma = {_NUM}", text, re.M)
+        f[k + "_ua"] = float(m[-1]) * 1e3 if m else None
     return f
 
+
+TERM_KEYS = ("settle_ns", "term_ohm_est", "crowbar_wr_ua", "crowbar_rw_ua")
 
 # (group, figure, from, key, format); every key of the points above, in the report's order
 ROWS = [
@@ -191,12 +202,17 @@ ROWS = [
     ("", "odd slicer (sclk_b): instant after the bit leaves the DRAM, ps; from the eye's centre, ps", T, ("odd_instant_ps", "odd_from_eye_centre_ps"), ".1f"),
     ("", "odd slicer: timing margin left / right, UI", T, ("odd_left_ui", "odd_right_ui"), ".3f"),
     ("", "odd slicer: voltage margin at its instant, mV", T, ("odd_margin_mv",), ".1f"),
+    ("", "even / odd slicer: voltage margin without the deciding slicer's own kick, mV", T, ("even_margin_nokick_mv", "odd_margin_nokick_mv"), ".1f"),
+    ("", "model against transistors: height / width error (height_error_pct, width_error_pct), %", "model against transistors", ("height_error_pct", "width_error_pct"), ".2f"),
+    ("Pad and Vref", "pad rise/fall skew (pad_skew_ps), ps", T, ("pad_skew_ps",), ".2f"),
+    ("", "Vref peak to peak at the slicers' instants over the read (vref_pp_mv), mV", T, ("vref_pp_mv",), ".2f"),
     ("Write eye at the DRAM", "one-sided height: a bit's smallest distance from VrefDQ at the fixed phase, mV", MT, ("write_eye_height_mv",), ".1f"),
     ("", "width, UI", MT, ("write_eye_width_ui",), ".3f"),
     ("", "mask margin (mask 60 mV x 0.2 UI), mV", MT, ("write_mask_margin_mv",), ".1f"),
     ("", "mask margin, UI", MT, ("write_mask_margin_ui",), ".3f"),
     ("Termination", "settling after tx_en falls, ns", "transistors (term bench)", ("settle_ns",), ".3f"),
     ("", "termination, large-signal estimate, ohm", "transistors (term bench)", ("term_ohm_est",), ".1f"),
+    ("", "crowbar peak at the turnarounds, write to read / read to write, uA", "transistors (term bench)", ("crowbar_wr_ua", "crowbar_rw_ua"), ".3g"),
     ("Energy and latency", "energy per bit, pJ/bit", T, ("energy_pj_per_bit",), ".3f"),
     ("", "pad-to-word latency, ns", "transistors and the RTL's cycles", ("latency_ns",), ".3f"),
     ("", "errors / bits compared (write and read)", T, ("errors", "bits"), "d"),
@@ -207,8 +223,7 @@ def benches_of(key: str) -> set[str]:
     """The points a figure needs (the delay bench's figures at the trained code need the lane's)."""
     if key in ("d_above_0", "d_below_63"):
         return {"delay", "lane"}
-    return {"delay"} if key.startswith("d_") else {"term"} if key in ("settle_ns", "term_ohm_est") \
-        else {"lane"}
+    return {"delay"} if key.startswith("d_") else {"term"} if key in TERM_KEYS else {"lane"}
 
 
 def _cell(f: dict, keys, fmt: str) -> str:

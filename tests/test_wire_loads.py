@@ -203,3 +203,43 @@ def test_kick_figures_known_answer_and_sign():
     assert g["kick_peak_zero_mv"] == pytest.approx(-40.0, abs=0.01)
     with pytest.raises(w.WireLoadError, match="empty or not finite"):
         w.kick_figures(Kickback(dt=dt, k_one=np.array([0.0, np.nan]), k_zero=zero), 10e-12)
+
+
+def _add_lane_figures(folder, skew, vpp, h_err, w_err, nokick):
+    r = json.loads((folder / "lane.json").read_text())
+    r.update(pad_skew_ps=skew, vref_pp_mv=vpp, height_error_pct=h_err, width_error_pct=w_err)
+    r["read_slicers"]["even"]["margin_nokick_mv"] = nokick
+    r["read_slicers"]["odd"]["margin_nokick_mv"] = nokick + 1.0
+    (folder / "lane.json").write_text(json.dumps(r))
+
+
+def test_pad_vref_model_error_and_crowbar_rows(tmp_path):
+    run = _run(tmp_path)
+    _add_lane_figures(run / "spec/lane/tt", 4.53, 0.21, 7.3, 1.8, 140.0)
+    _add_lane_figures(run / "spec/lane/tt_cwire_3e-16", 5.47, 0.38, 4.1, 1.7, 150.0)
+    (run / "spec/term/tt/command.log").write_text(
+        "settle_ns = 0.153\nterm_ohm_est = 40.2\ncrowbar_wr_ma = 0.0002\ncrowbar_rw_ma = 0.0036\n")
+    (run / "spec/term/tt_cwire_3e-16/command.log").write_text(
+        "settle_ns = 0.156\nterm_ohm_est = 40.2\ncrowbar_wr_ma = 0.0003\ncrowbar_rw_ma = 0.0036\n")
+    out = tmp_path / "w.md"
+    assert w.main([str(run), "--commit", "x", "--out", str(out)]) == 0
+    rows = {ln.split(" | ")[1]: ln for ln in out.read_text().splitlines() if ln.startswith("| ")}
+    assert "| 4.53 | 5.47 | +0.94 |" in rows["pad rise/fall skew (pad_skew_ps), ps"]
+    assert "| 0.21 | 0.38 | +0.17 |" in rows["Vref peak to peak at the slicers' instants over the read (vref_pp_mv), mV"]
+    assert "| 7.30 / 1.80 | 4.10 / 1.70 | -3.20 / -0.10 |" in rows[
+        "model against transistors: height / width error (height_error_pct, width_error_pct), %"]
+    assert "| 140.0 / 141.0 | 150.0 / 151.0 |" in rows[
+        "even / odd slicer: voltage margin without the deciding slicer's own kick, mV"]
+    # the term bench prints mA: the page writes uA (0.0036 mA is 3.6 uA, not 0.0036 or 3,600)
+    assert "| 0.2 / 3.6 | 0.3 / 3.6 | +0.1 / +0 |" in rows[
+        "crowbar peak at the turnarounds, write to read / read to write, uA"]
+
+
+def test_figures_an_older_point_lacks_are_written_as_such(tmp_path):
+    run = _run(tmp_path)
+    out = tmp_path / "w.md"
+    assert w.main([str(run), "--commit", "x", "--out", str(out)]) == 0
+    rows = {ln.split(" | ")[1]: ln for ln in out.read_text().splitlines() if ln.startswith("| ")}
+    for label in ("pad rise/fall skew (pad_skew_ps), ps",
+                  "crowbar peak at the turnarounds, write to read / read to write, uA"):
+        assert "| not in this run | not in this run | - |" in rows[label]
