@@ -5,7 +5,7 @@ Tests around read_centre alone (the `centre_whole_eye` simulation of bench/logic
 a few cycles, its pass bit from a made-up passing region):
   centre_cuts     periodic eyes along delay (passing where the delay code lies within w codes of
                   c0 + n U, any integer n; Vref inside [10, 50]), with U codes per UI given on
-                  codes_per_ui_i in quarter codes; each case's answer worked out by hand below:
+                  codes_per_ui_i in quarter codes; each case's expected answer, derived from the rule, below:
                     cut at 0:     c0 10, w 18, U 48: runs [0, 28] and [40, 63]: the crossing at 34,
                                   the centre 34 - 24 = 10 (the eye's own centre), how_o 1;
                     cut at 0, codes per UI not known (0): the run's middle 14, how_o 0;
@@ -28,7 +28,7 @@ a few cycles, its pass bit from a made-up passing region):
                   compares the burst at the alignment in use): eye n (the delay code within w
                   of c0 + n U) passes only at an alignment offset of -n bits (burst_align_o: the
                   strobe n UI later finds the burst n bits earlier in the stream); each answer
-                  worked out by hand:
+                  derived from the rule:
                     cut at 0:     as above, the next eye [40, 63] passes at -1 only: its opening
                                   40, the crossing (28 + 40) / 2 = 34, centre 10, how_o 1 (at
                                   offset 0 throughout, the opening is never seen, taken as 64,

@@ -62,7 +62,7 @@
 //
 // Bench: the read-centring case of bench/logic/run.py (centre inside the model's passing region),
 // block_read_centre of bench/logic/tb_blocks.py (the refinement against a reference), and
-// bench/logic/tb_centre.py (the whole eye and the local search, with answers worked out by hand).
+// bench/logic/tb_centre.py (the whole eye and the local search, with expected answers derived from the rule in its comments).
 
 module read_centre #(
   parameter int unsigned CodeWidth = 6,

@@ -72,7 +72,7 @@
 * 130afce, before the junction geometry) settled in 15.8 / 26.5 / 9.4 ns (63 -> 0, tt / ss / ff)
 * and 8.4 / 13.9 / 5.0 ns (4 -> 0), drew 19.4 / 15.4 / 25.5 uA, and tracked VDDQ with
 * vq_follow_fast 0.984 / 1.000 / 0.965. Its output resistance, from this bench's deck at tt of
-* commit 3e0fb56 with the vref_dac of commit fd62d5a in its copy of the cells (ngspice by hand):
+* commit 3e0fb56 with the vref_dac of commit fd62d5a in its copy of the cells (ngspice -b outside signoff):
 * 30.3 / 22.4 / 13.0 kohm at codes 0 / 24 / 63 (settle_dn_ns 15.9, settle_small_ns 8.4,
 * vq_follow_fast 0.988, istring_ua 19.4): 14 times this version's at code 24.
 *

@@ -4,7 +4,9 @@ The `offset` bench (`bench/offset.py`: the preamp and both slicers with threshol
 fixed seeds, each slicer's trip with both slicers clocked, Vref from the Vref DAC in the deck) and
 the `delay` bench (`bench/delay.sp`: the strobe delay line over all 64 codes, both outputs, one
 transient) at tt, ss and ff. This page records where their time went, the cuts measured on them,
-and which were kept. Every figure is the schematic's (transistors).
+and which were kept. Every figure is the schematic's (transistors). Every table below is a record
+of the runs named under Runs (each with its command and commit), typed in from their output; none
+comes from a whole sign-off run, and none will be rerun.
 
 ## Runs
 
@@ -22,18 +24,18 @@ not move with the machine's load.
   0.30 fF) of the delay rows.
 - delay, after: the same command on a tree of commit 9da24ca (largest step 1.1 ps), and before it
   on a tree of commit b9f9b32 (1.2 ps, not kept).
-- single decks of those runs with one change each (the trials below), run by hand with `ngspice
+- single decks of those runs with one change each (the trials below), run outside signoff with `ngspice
   -b` and `SPICE_USERINIT_DIR` on the run's `spice/` folder (decks not kept in the project).
 
 The before-runs' delay decks print ngspice's analysis time only (`rusage`); their counts are those
-of the tt point with doubled wire loads, rerun by hand with `rusage all`. The after-decks print
+of the tt point with doubled wire loads, rerun with `ngspice -b` outside signoff with `rusage all`. The after-decks print
 the counts themselves (`rusage all`).
 
 ## Offset bench
 
 ### Where a seed's time went
 
-Seed 1 at tt, the deck of the before-run with `rusage all` after each analysis (a hand run; 25,254
+Seed 1 at tt, the deck of the before-run with `rusage all` after each analysis (`ngspice -b` outside signoff; 25,254
 iterations, as in the run itself):
 
 | part | iterations | share |
@@ -59,9 +61,9 @@ through its output impedance and decoupling), so it stays.
 | the DAC's levels once a corner: a levels deck of the same circuit with nominal cells runs one operating point at each code c0 - 7 .. c0 + 7 before the seeds (5,533 iterations, 5.5 s at tt), a second deck after them for any code a seed needs beyond; each seed's own vref at c0 and at c1 must agree with it within 10 uV | the seven level operating points of every seed gone | the seeds' vref against the levels deck's: at most 1.3 nV apart at tt (its levels against the seeds' own in the before-run, seeds 1, 11 and 12: within 1 nV) |
 | no other operating point in the seed deck: vref at c0 and at c1 read from the DC sweeps' points at the data's centre, sigma and vdd from the first sweep's first point | two operating points a seed gone (the sweeps' first points are the operating points) | - |
 | first DC sweep at 2 mV steps (0.5 before; it only picks the code c1) | 61 points for 241 | its trip, linear between 2 mV points, within 0.06 uV of that between 0.25 mV points (the second sweeps of the 20 seeds of the before-run at tt, subsampled) |
-| the transient's first clock edge at 50 ps (300 before): it starts from its operating point, so the 250 ps before were quiet | 250 time points | trips equal (seeds 11 and 12 at tt, hand runs) |
+| the transient's first clock edge at 50 ps (300 before): it starts from its operating point, so the 250 ps before were quiet | 250 time points | trips equal (seeds 11 and 12 at tt, `ngspice -b` outside signoff) |
 | the second search's bracket the first trip +- 1.5 mV with 4 halvings (+- 3 mV with 5 before): the same 0.1875 mV cells; the test it drops, at the first trip +- 1.5 mV, always came out towards it, since a slicer's hysteresis at the pad is at most 1.03 mV (before-runs) | 2 strobe periods a seed | trips equal; the gains, fitted through fewer search levels, 0.09 to 0.24 % higher |
-| `.options noopiter reltol=5e-3 abstol=1e-10` (the lane's tolerances; noopiter skips the direct attempt that every operating point failed) | about 160 iterations an operating point; the transient 2.50 iterations a time point for 2.78 at the default tolerances (seed 12 at tt, hand runs) | trips within 0.1 uV (seeds 11 and 12, the same runs) |
+| `.options noopiter reltol=5e-3 abstol=1e-10` (the lane's tolerances; noopiter skips the direct attempt that every operating point failed) | about 160 iterations an operating point; the transient 2.50 iterations a time point for 2.78 at the default tolerances (seed 12 at tt, `ngspice -b` outside signoff) | trips within 0.1 uV (seeds 11 and 12, the same runs) |
 
 A seed at tt: 16,364 iterations for 25,254 (the transient 14,476 for 18,212, 5,850 time points for
 6,636).
@@ -112,7 +114,7 @@ way), which moves that slicer's residual at its input from -5.214 to -5.033 mV; 
 
 ### Not met
 
-The target, at most 6 CPU minutes a point (5 aimed at), is not met in these runs: 6.5, 7.0 and
+This work's aim, at most 6 CPU minutes a point (5 hoped for), is not met in these runs: 6.5, 7.0 and
 6.7 CPU minutes at tt, ss and ff. What is left is the transient, 87 % of a seed's iterations:
 5,850 time points at the 1 ps that the trips need, about 2.5 iterations each, over the 210
 devices of which the Vref DAC's 144 do nothing but hold Vref. Shorter searches move the trips:
@@ -128,7 +130,7 @@ pulse whose tail is part of today's hysteresis. None of those was run.
 One transient of 48.75 ns: a warm-up window and 64 code windows of 750 ps (three strobe periods:
 each code's two sampled edges come 200 and 325 ps after its change, so that the thermometer
 decoder has settled, and each must leave the line before the next change). At tt with doubled wire
-loads (the before-run's deck by hand with `rusage all`): 51,416 time points (the largest step was
+loads (the before-run's deck with `rusage all`, `ngspice -b` outside signoff): 51,416 time points (the largest step was
 tran's step, 1 ps, everywhere, and about 2,700 more at the sources' corners), 162,215 iterations
 (3.16 a point), 232.7 s of analysis, of which 93 % in evaluating the devices: the line's 223, the
 two slicers' 54 and the demux input's 2. The windows cannot be shorter: the later sampled edge,
@@ -137,7 +139,7 @@ out at ss with doubled wire loads (351 ps at 1 fF a net, `make delay-heavy-wire`
 500 ps would leave it 175 ps, one of 625 ps (two and a half periods, so the edges' order
 alternates) 300 ps. Not run.
 
-### Trials (hand runs of the tt point with doubled wire loads, against the before-run's deck)
+### Trials (`ngspice -b` outside signoff on the tt point with doubled wire loads, against the before-run's deck)
 
 | change | time points | iterations | largest change of a figure | delays, code by code |
 |---|---|---|---|---|
@@ -160,7 +162,7 @@ clock buffer and the step to 1.1 ps):
 
 | change | effect on the cost | effect on the figures |
 |---|---|---|
-| each slicer as its clock buffer, rx_slicer's own two inverters (clk to clk_b, 4/3 fins, to clk_i, 24/16), each net with its wire load: the one path through which a slicer loads its clock, as the demux's clock input already stood for the demux | 233 devices for 279 | delays within 0.01 ps, figures equal (tt with doubled wire, hand run) |
+| each slicer as its clock buffer, rx_slicer's own two inverters (clk to clk_b, 4/3 fins, to clk_i, 24/16), each net with its wire load: the one path through which a slicer loads its clock, as the demux's clock input already stood for the demux | 233 devices for 279 | delays within 0.01 ps, figures equal (tt with doubled wire, `ngspice -b` outside signoff) |
 | the lane's tolerances, reltol 5e-3 and abstol 1e-10 | 3.7 % fewer iterations | within 0.21 % (the same trial) |
 | largest step 1.1 ps (tran's step, 1 ps, before) | 47,189 time points for 51,416 | below, at the six points |
 | `rusage all` at the end of the deck | - | the counts in every log |
@@ -219,7 +221,7 @@ than that, and the counts are the measure.
 
 ### Not met
 
-The target, at most 3.5 CPU minutes a point (3 aimed at), is met at tt and ss (3.5 and 3.3
+This work's aim, at most 3.5 CPU minutes a point (3 hoped for), is met at tt and ss (3.5 and 3.3
 minutes of analysis) and not at the four others (3.9 to 4.0) in these runs on a loaded machine;
 by the counts the point costs 27.7 % less. What is left is 47,189 time points at a step the
 smallest steps need (at 1.2 ps one moved by 2.2 %), each about 3 iterations over 233 devices, 223

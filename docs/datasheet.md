@@ -164,18 +164,23 @@ No spread of the DQ-to-strobe skew (length matching, the two drivers' mismatch) 
 
 ## Plots
 
-Each plot is written by its generator from a run that its page names; none is drawn by hand.
+Each plot is written by its generator from a run; the last column names the commit that last
+changed the file and the run it was drawn from. A PNG that a later run's pages did not change
+(equal bytes, or not redrawn) keeps the earlier commit: the pages of the clean-clone sign-off run
+of commit fb89b88 (commit 6e8f720) changed the bathtub, the write eye and the layout, and left the
+read eyes and the training trace as the pages of the run of commit 32ed6cb (commit df65e13) wrote
+them.
 
-| plot | what | generator, and the page that names its run |
-|---|---|---|
-| ![channel loss](plots/channel_loss.png) | the channel's insertion loss, pad to pad (bench model) | `python -m report.plots` (README, results) |
-| ![read eye](plots/read_eye_tt.png) | the read eye at the slicer input, transistors and model, tt | `python -m report.plots` (README, results) |
-| ![write eye](plots/write_eye_tt.png) | the write eye at the DRAM pin with its mask, tt | `python -m report.plots` (README, results) |
-| ![read eye at ss, every wire load doubled](plots/wire_read_eye_ss_2x.png) | the read eye at ss with every wire load doubled, the slicers' actual instants marked | `python -m report.wire_loads` (docs/wire-loads.md) |
-| ![bathtub](plots/bathtub.png) | the statistical eye's bathtub at the trained Vref (model estimate, with its noise and jitter) | `python -m report.budget` (the budget above) |
-| ![error map](plots/selftest_map.png) | the self-test error map on the model at tt, with the five transistor points | `python -m report.selftest_map` (docs/selftest-map.md) |
-| ![training trace](plots/training_trace.png) | the read-centring search of the training at tt, code by code | `python -m report.budget` (the budget above) |
-| ![layout of the logic](plots/flow_layout.png) | the logic placed and routed by the kit's stock OpenROAD flow, metals M2 to M7 | `flow/layout_png.py`, run by `flow/Makefile` (docs/flow.md) |
+| plot | what | generator | last changed in, from the run |
+|---|---|---|---|
+| ![channel loss](plots/channel_loss.png) | the channel's insertion loss, pad to pad (bench model) | `python -m bench.models.channel --plot` (an `.ac` run of `bench/models/channel.sp`) | commit dec008a, from that commit's channel model |
+| ![read eye](plots/read_eye_tt.png) | the read eye at the slicer input, transistors and model, tt | `python -m report.plots` (`make lane`, `make plots`) | commit df65e13, the lane point at tt of the clean-clone sign-off run of commit 32ed6cb |
+| ![write eye](plots/write_eye_tt.png) | the write eye at the DRAM pin with its mask, tt | `python -m report.plots` (`make lane`, `make plots`) | commit 6e8f720, the lane point at tt of the clean-clone sign-off run of commit fb89b88 |
+| ![read eye at ss, every wire load doubled](plots/wire_read_eye_ss_2x.png) | the read eye at ss with every wire load doubled, the slicers' actual instants marked | `python -m report.wire_loads` (docs/wire-loads.md) | commit df65e13, the lane point ss_cwire_3e-16 of the clean-clone sign-off run of commit 32ed6cb (so is `wire_read_eye_ss_1x.png`, its point ss) |
+| ![bathtub](plots/bathtub.png) | the statistical eye's bathtub at the trained Vref (model estimate, with its noise and jitter) | `python -m report.budget` (the budget above) | commit 6e8f720, the model point at tt of the clean-clone sign-off run of commit fb89b88 |
+| ![error map](plots/selftest_map.png) | the self-test error map on the model at tt, with the five transistor points | `python -m report.selftest_map` (docs/selftest-map.md) | commit 44b294d, the five lane runs of `make selftest-map` at commit 74fd699 |
+| ![training trace](plots/training_trace.png) | the read-centring search of the training at tt, code by code | `python -m report.budget` (the budget above) | commit df65e13, the model point at tt of the clean-clone sign-off run of commit 32ed6cb (the trained codes of the run of commit fb89b88 are equal) |
+| ![layout of the logic](plots/flow_layout.png) | the logic placed and routed by the kit's stock OpenROAD flow, metals M2 to M7 | `flow/layout_png.py`, run by `flow/Makefile` (`make flow-png`; docs/flow.md) | commit 6e8f720, the flow point of the clean-clone sign-off run of commit fb89b88 |
 
 ## Results
 

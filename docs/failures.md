@@ -104,7 +104,7 @@ run where one was kept (the sign-off run of commit c8da564).
 
 - **A shared ramp measured the wrong threshold.** The first offset bench ramped the pad up and
   down under both slicers and read a trip point and a hysteresis of 2 mV at the pad (about 5 mV
-  at the slicer input) per slicer; with the odd slicer's clock held low the even slicer showed no
+  at the slicer input) per slicer (working runs of that first bench; no run of it is recorded); with the odd slicer's clock held low the even slicer showed no
   hysteresis and a trip 1.5 mV away. Cause: each slicer's threshold follows the other slicer's
   last decision (the other's precharge, as its clock falls while this one's rises, kicks the
   shared preamp outputs through its input pair, and the kick's differential part depends on which
@@ -128,7 +128,10 @@ run where one was kept (the sign-off run of commit c8da564).
   against 41.2 ps before in the same block bench.
 - **Cross-slicer hysteresis.** The same kick leaves each slicer's threshold lower after the other
   slicer decided 1 than after it decided 0: 3.9 to 6.0 mV at its input with the sizing before
-  (tt), 1.1 to 2.7 mV now (tt; ss 0.9 to 2.5, ff 1.4 to 2.8): about +-1 mV of threshold that
+  (tt), 1.1 to 2.7 mV with this sizing (tt; ss 0.9 to 2.5, ff 1.4 to 2.8; the offset bench,
+  `signoff sim signoff/dataslice.toml offset --corner C -j 1`, at commit cd487df, before the
+  junction geometry and the Vref DAC in the bench; the sizing before on commit d0426e3's
+  netlists; today's figures: README, Known limits, kickback): about +-1 mV of threshold that
   follows the previous bit, which Vref training cannot remove. Equalising pmos between xp / xn
   and sp / sn during precharge did not reduce it (10 seeds); 12-fin precharge pmos with a larger
   clock buffer doubled it. Not fixed; the offset bench prints it (hysteresis_mv).
@@ -168,7 +171,7 @@ run where one was kept (the sign-off run of commit c8da564).
   indexed values copied to scalars first.
 - **Vref DAC's DNL read only one side.** In bench/blocks/vref_dac.sp, `maximum(abs(a), abs(b))`
   makes one complex number of its two arguments in ngspice, and echo printed its real part: dnl_mv
-  took the largest step's error and never the smallest step's. At ss the pmos tree's first run (ngspice by hand on a copy of the
+  took the largest step's error and never the smallest step's. At ss the pmos tree's first run (`ngspice -b` outside signoff on a copy of the
   sign-off deck) printed dnl_mv 0.0057 with step_min_mv 0.042 mV under lsb_mv. Fix: both errors
   compared with `if`; the settling measure now also counts a departure on either side of the final
   value and fails the run when vref has not settled by the end of a longer (120 ns) transient.
@@ -188,12 +191,12 @@ run where one was kept (the sign-off run of commit c8da564).
   at most 0.27 / 0.50 / 0.50 mV off, settling and DC figures unchanged (the same block bench at commit
   7e24744).
 
-- **Merged per-stage binary loads were not monotonic** (trial netlist, hand run at tt with static codes,
+- **Merged per-stage binary loads were not monotonic** (trial netlist, a run of `ngspice -b` outside signoff at tt with static codes,
   not kept): each stage carried bits 0..5 as nets of 1..32 fins. Every net has its own wire load and
   keeper, a constant that does not scale with the bit, and with a 1-fin LSB it outweighed the binary
   step (the cause as reasoned, not isolated by a run): code 15 gave 130.4 ps and code 16 125.1 ps. Fix: one LSB net for the whole line, 36-fin units
   (large against a net's wire), nets placed so that a carry loses at most two nets' constants.
-- **A bit once set stayed set** in the one-transient bench (trial netlist, hand run at tt: codes 16 to
+- **A bit once set stayed set** in the one-transient bench (trial netlist, `ngspice -b` outside signoff at tt: codes 16 to
   31 all about 186 ps): the load gates' drains were on the code-complement line (to avoid a load with
   drain and source on one net), and when the bit turned off, the loads, their gates still following
   the stage, held that line low against its 2-fin buffer, so the switches never opened. Fix: the
@@ -208,7 +211,7 @@ run where one was kept (the sign-off run of commit c8da564).
   loads with no singular-matrix warning (a hand `op` of the line alone at ss still showed one, on a
   load's internal node).
 - **Shared-node loads (binary switches onto one load per stage) were far from linear** (trial netlist,
-  hand run at tt): the first code step was 43 ps and the later ones about 1.6 ps. Not used.
+  `ngspice -b` outside signoff at tt): the first code step was 43 ps and the later ones about 1.6 ps. Not used.
 
 ## channel and DRAM models
 - **`vm()` and `vdb()` not parsed in `.meas ac`** by ngspice-45, and `find v(x)` returned the real part.
@@ -285,7 +288,7 @@ run where one was kept (the sign-off run of commit c8da564).
   lifted the worst case. Fix: the test's weak bit is isolated and wide.
 - **Read errors with every wire load doubled** (sign-off run of commit c8da564): 7 of 127 read bits at
   tt and 1 at ss. Cause: the strobe delay line carries a wire load on each of its stage and unit nodes,
-  so doubling them slows every code; at the delay codes set by hand for nominal wires the strobe lands
+  so doubling them slows every code; at the delay codes fixed in the deck for nominal wires the strobe lands
   51 ps (tt) and 53 ps (ss) after the read eye's centre, near its edge, while the eye itself moves
   little (192.7 to 195.7 mV and 0.789 to 0.780 UI at tt). Not fixed yet: read centring by the logic
   retrains the code at each point; the row stays open (signoff/pending).
@@ -501,7 +504,9 @@ The figures of these notes come from working runs at tt with the lane run's head
   stepping gave up, 25 s) or, with the feedback from n8, gave an output noise of 3.9e6 V at n8: every
   stage linear at once multiplies the first stages' noise by the chain's gain, which no edge sees.
   Fix: stage by stage (meas/noise.py), each stage's input held at its switching point and its own
-  output noise read over its own slew; 0.29 ps rms at tt over 12 stages. Holding inputs with a
+  output noise read over its own slew; 0.29 ps rms at tt over 12 stages (the model bench,
+  `signoff sim signoff/dataslice.toml model --corner tt -j 1` at commit 93ad4a7; docs/model.md,
+  The worst case). Holding inputs with a
   stage two further on free still left long free chains, and each noise run's operating point took
   gmin stepping (66 CPU s for the line); a stage held at a rail where a chain would run three stages
   free, and the noise runs started from a first pass's operating point (.nodeset), took it to 18 s.
@@ -509,7 +514,8 @@ The figures of these notes come from working runs at tt with the lane run's head
   preamp's bias point) the output density was still 2.8 nV/sqrt(Hz) at 100 GHz, so an integral to
   100 GHz depended on where it stopped. Fix: the sweep runs to 1 THz and the density is weighted by
   the slicer's aperture (the transform of its input pair's g_m over its window): 1.77 mV against
-  2.05 mV unweighted at tt.
+  2.05 mV unweighted at tt (the model bench at tt, `signoff sim signoff/dataslice.toml model
+  --corner tt -j 1` at commit 93ad4a7; docs/model.md, The worst case).
 - **The 1e-12 crossing of the bathtub off by a quarter of a ps.** The jitter's Gaussian sampled on
   the 0.25 ps grid misplaced the crossing (its tail falls by a factor of six between samples at
   7 sigma). Fix: a 0.05 ps grid, each point weighted by the jitter's probability over its bin; the
@@ -726,7 +732,7 @@ commit f9b2a10; trial decks as named.
   13 bits. Fix: the bank's last word is framed at the burst's last bit (126), one bit earlier, and
   shifted into place by the scan; the stream then needs no edge but its own and the entry
   register's (tests/cases/lane_model_tt.json: 0 nibbles to spare at delay 62 and 63).
-- **The flow's cost, not met (12 CPU minutes a run asked for).** Attempts, each a flow bench run
+- **The flow's cost, not met (12 CPU minutes a run aimed at).** Attempts, each a flow bench run
   (or flow/Makefile) at 2 threads on this machine, loaded by other work throughout (load average
   about 8.8 on 8 cores):
   1. The working tree before commit fd9d6ba (an earlier form of the receive side at its clocks:
@@ -753,7 +759,7 @@ commit f9b2a10; trial decks as named.
      setup +0.0667, ff +0.1803, hold +0.0316 and +0.0229 ns, 0 violations, the final report's
      checks 0, no unconstrained endpoint, read by bench.flow.figures from its folder). So the
      adjustments cut the first pass's violations by 13 % and left the router's time where it was:
-     far from the cost asked for. They stay in the flow, whose committed figures are the run's
+     far from the cost aimed at. They stay in the flow, whose committed figures are the run's
      with them.
   Cause: the detailed router's first two passes on M2 (eolKeepOut, shorts and rechecks, 1,217 of
   the first pass's 1,638 violations), which the layer adjustments do not remove, plus the
@@ -776,7 +782,7 @@ commit f9b2a10; trial decks as named.
   assumes. Not mended; the check stays (in the model bench it runs at the trained code only).
 
 ## The flow's cost at fewer cells (ip/rtl resets and widths, flow/)
-- **Not met: 12 CPU minutes a flow run asked for.** Attempts, each measured on this machine,
+- **Not met: 12 CPU minutes a flow run aimed at.** Attempts, each measured on this machine,
   loaded by other work (load average about 7 on 8 cores):
   1. Datapath registers without reset, a shared lookup in read_centre, one adder in word_align,
      narrower counters in the sequencer and prbs7_chk (commit b6d805a; docs/logic.md, resets and
@@ -855,7 +861,7 @@ commit f9b2a10; trial decks as named.
   channel forms and its drains xp / xn fall, the side with the larger input first; the charge drawn
   through the pair's gate-to-channel and gate-to-drain capacitance from the preamp's outputs (1 kohm,
   about 18 ps of time constant) is larger on the side that is more on, so the kick shrinks the
-  differential by about a quarter of its size, within some 10 ps. Tried (a hand-written deck of the
+  differential by about a quarter of its size, within some 10 ps. Tried (a deck written for the trial, of the
   preamp and both slicers, pad at 0.70 V or 0.35 V behind 40 ohm with its 200 fF, Vref 0.525 V
   behind 1 kohm, the chain bench's clocks, ngspice run outside signoff on the netlists of commit
   fd62d5a with the devices added in its copy of rx_slicer; the same measure, read from its
@@ -959,7 +965,7 @@ folders were not kept. Every figure is the schematic's.
   0.3 ps and outb's by at most 0.11 ps, at 30 % more analysis time for that run (408
   against 314 s at ss).
 
-## Logic design review: resets, restarts, registered outputs, Verilator (ip/rtl, bench/logic)
+## Logic: resets, restarts, registered outputs, Verilator (ip/rtl, bench/logic)
 - **The reset test read unknowns on the synchronous reset.** With the controller domain's flops on
   a synchronous reset behind its synchroniser, the reset test of dq_logic_top counted 48 unknown
   output bits (the codes, reg_rdata_o, rx_en_o): it sampled at the first falling edge after the
@@ -1004,7 +1010,7 @@ Every attempt, kept or not, with its runs: `docs/cost-offset-delay.md`.
   every iteration evaluates the Vref DAC's 144 devices beside the 66 others. Not done: a shorter
   search (it changes which levels are tried, and a trip within some uV of a level changes its
   0.19 mV cell; at ss one seed's trip moved by one cell even with the search kept).
-- **The delay bench at a largest step of 1.5 and 2 ps** (hand runs of the tt point with doubled wire
+- **The delay bench at a largest step of 1.5 and 2 ps** (runs of `ngspice -b` outside signoff on the deck of the tt point with doubled wire
   loads of the before-run): 1.5 ps moved outb's smallest step by -2.15 % and out's delays by +0.21
   ps on average (0.47 at most), 2 ps outb's smallest step by -3.28 %, the skew by +1.87 % and code
   0's delay by +1.45 %; with `trtol=1` at 2 ps about the same (-2.15 %, +2.04 % on the skew, +1.45
@@ -1023,7 +1029,7 @@ Every attempt, kept or not, with its runs: `docs/cost-offset-delay.md`.
 
 ## The bring-up's cost, second round (meas/blocks/, meas/zq_char.py)
 Trials on the block runs of the model bench's runs of commit df6edee (`signoff sim
-signoff/dataslice.toml model --corner C -j 1`), each block rerun by hand with one change; the
+signoff/dataslice.toml model --corner C -j 1`), each block's deck rerun with `ngspice -b` outside signoff with one change; the
 figures and counts are in docs/cost-bringup.md.
 - **The strobe's first nanoseconds.** Stepping the codes faster moved codes 1 to 7 by up to
   0.156 ps against the same codes in 750 ps windows. Cause: the strobe's line settles from its
@@ -1051,7 +1057,7 @@ figures and counts are in docs/cost-bringup.md.
   segment) by 0.27 ps at tt and 0.20 ps at ss. Not built.
 
 ## The flow's cost at 20 CPU minutes a point (flow/, bench/flow.py)
-- **Not met on the merged logic: at most 20 CPU minutes a flow point asked for (15 aimed at),
+- **Not met on the merged logic: at most 20 CPU minutes a flow point aimed at (15 hoped for),
   every flow check as before.** Attempts, each on this machine at 2 threads while other work ran
   (load average 5 to 8 on 8 cores; CPU seconds of one deck move by up to 2x with the load, so runs
   far apart in time compare loosely). Each flow bench run is `signoff sim signoff/dataslice.toml

@@ -114,7 +114,7 @@ pattern it is compared on.
 ## The model against the transistors at tt
 
 Transistors: `signoff sim signoff/dataslice.toml lane --corner tt -j 1 --at cwire=0.15e-15` at commit
-5ec070e (the lane's codes set by hand: pu 35, pd 36, tpu 35, Vref 24, delay 54). Model: the block
+5ec070e (the lane's codes fixed in the deck, not trained: pu 35, pd 36, tpu 35, Vref 24, delay 54). Model: the block
 runs of the model bench's run at tt (above), evaluated at the same codes, pattern and bits by
 `python -m bench.model_compare LANE_RUN MODEL_RUN`.
 
@@ -134,7 +134,10 @@ Both read the first sent bit at stream position 12 with no error; the model's de
 Each lane point of `signoff run signoff/dataslice.toml` at commit b3a891a brought the slice up on the
 model at its own corner and wire load (ZQ codes from the ZQ state machine, Vref, delay and word
 alignment from the logic's training in Icarus), then ran the transistor lane on those codes. Read eye
-at the slicer input, same codes, pattern, bits and definitions (model with the slicers' kickback):
+at the slicer input, same codes, pattern, bits and definitions (model with the slicers' kickback).
+A record of that one run (`signoff run signoff/dataslice.toml` at commit b3a891a, before the
+junction geometry), typed in from its lane points and not rerun; the same figures of the last whole
+run are in `docs/wire-loads.md` (each lane point's model and transistor eyes and their errors):
 
 | point | codes pu / pd / tpu, Vref, delay, alignment | model | transistors | height, width error |
 |---|---|---|---|---|
