@@ -128,8 +128,10 @@ bench's command reads `.venv/bin/python -m bench.lane --max-step-ps 1 --neighbou
 `ss_cwire_1.5e-16`). The bring-up of that commit trained on the model without crosstalk and found the
 sign-off run's codes (pu/pd/tpu 43/42/43, Vref 24, delay 45, word alignment 12). 0 errors in 127 write
 and 127 read bits; the point cost 1,415 CPU s, its transient 823 CPU s (3.24 CPU s a bit).
-A record of two runs, not rerun: the run above, and the lane point at ss of the sign-off run of
-commit 67bae2e (`signoff run signoff/dataslice.toml`), typed in from its figures:
+A record of two runs, not rerun: the run above (`signoff sim signoff/dataslice.toml lane --corner
+ss --at cwire=0.15e-15 -j 1 -D 'lane_max_step_ps=1 --neighbour-offset-ui 0.5'` at commit b459de2),
+and the lane point at ss of the sign-off run of commit 67bae2e (`signoff run
+signoff/dataslice.toml`), typed in from its figures:
 
 | ss, transistors | read eye at the slicer input | write eye at the DRAM pin (own centre) |
 |---|---|---|

@@ -54,7 +54,8 @@ bench measures the preamp at the corner, so the model's eye shrinks with it, whi
 calibration, the block runs and the logic's training all run to the end at every corner (the
 model's error map leaves 25 to 26 Vref codes and 14 to 19 delay codes of margin about the trained
 point). At ss, where the unpatched preamp's gain is lowest (2.08, its header), the row is missed.
-A record of the runs named below the table (a patched copy of commit aac53d0), not rerun:
+A record of the runs `signoff sim signoff/dataslice.toml model --corner C -j 1`, C = tt, ss, ff,
+on a patched copy of commit aac53d0, not rerun:
 
 | corner | eye height (model) | eye width (model) | trained Vref, delay | CPU s |
 |---|---|---|---|---|
@@ -78,8 +79,8 @@ at the same pin voltage, the resistors carrying `{rspread}` as the driver's do. 
 values, the replica's resistors stay nominal while the driver's move by +20 % (ss) or -20 % (ff),
 so the code that makes a replica 240 ohm no longer makes the driver 40 ohm. The ZQ state machine
 still ends without a flag at every corner (its up and down passes agree: the replica stays
-monotonic in its code). A record of the runs named below the table (a patched copy of commit
-aac53d0), not rerun:
+monotonic in its code). A record of the runs `signoff sim signoff/dataslice.toml zq --corner C -j
+1`, C = tt, ss, ff, on a patched copy of commit aac53d0, not rerun:
 
 | corner | pu code | pd code | drive_pu_ohm | drive_pd_ohm | term_ohm | replica / driver (pu) | CPU s |
 |---|---|---|---|---|---|---|---|
