@@ -44,9 +44,9 @@ wire-load pages' eye heights, went from 2.84 % to 2.47 %, -13 %); `wake` 3.254 u
 logic_cases 69 for 48; and the flow's slacks, with its new settings (`docs/flow.md`): ss setup
 0.0426 ns for 0.076 and hold 0.0237 for 0.0362, ff setup 0.2018 for 0.1775 and hold 0.0228 for
 0.0209. Every other row moved by less than 0.5 % (model_height 7.3355 % for 7.3015 %, +0.47 %;
-slicer_offset 9.166 mV for 9.1457; the delay line's, the model eyes' and the stretch rows' within
-0.3 %) or not at all: every row of the lane's transistors and of the term, zq and channel benches
-is the same to its last digit, and the trained codes are equal at every point. The causes: the
+slicer_offset 9.166 mV for 9.1457; the delay line's, the model eyes' and the other stretch rows'
+within 0.35 %, delay_step_wire2x 6.17 ps for 6.19 the most) or not at all: every row of the
+lane's transistors and of the term, zq and channel benches is the same to its last digit, and the trained codes are equal at every point. The causes: the
 bring-up's cheaper block runs (`docs/cost-bringup.md`) and the cheaper delay and offset benches
 (`docs/cost-offset-delay.md`). Beyond the rows (`docs/wire-loads.md`, the same two runs): the write
 eye at the DRAM, which is transistors judged by a sampler whose phase and VrefDQ come from the
@@ -55,9 +55,10 @@ every wire doubled 98.5 mV for 98.0 and 0.410 UI for 0.407; at ss doubled 0.274 
 tt doubled 0.439 UI for 0.436); the model's strobe line from its block runs by up to 7.4 % (the
 trained code's delay above code 0 at ff 23.1 ps for 24.8 and 19.9 for 21.5 doubled; its other
 figures up to 3.1 %); the budget's model terms by up to 0.6 % but for its small kick and crosstalk
-terms (the datasheet's budget). The commits after it change the docs, the open list, comments of
-the configuration, tests and the page generators of `report/`, none of which the sign-off run
-runs.
+terms (the datasheet's budget). The commits after it change the docs, the open list, comments
+(the configuration's, and those of `ip/rtl/read_centre.sv`, `ip/spice/vref_dac.sp` and
+`bench/logic/tb_centre.py`), tests and the page generators of `report/`; none changes what the
+sign-off run simulates.
 Each figure comes from the schematic (transistors) unless its row says otherwise; an error count is
 a count over the bits simulated, not an error rate. How each margin moves with every wire load
 doubled, corner by corner (the strobe delay line and the slicers first, the read margins at the
