@@ -413,10 +413,24 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
   typical corner (and again with every wire load doubled) on the trained codes, through pads, channel
   and the DRAM model: a write burst, the turnaround, a read burst, 127 bits of PRBS7 each; then small
   PNGs of the read eye at the slicer input and the write eye at the DRAM of the typical point in
-  `docs/plots/` (`read_eye_tt.png`, `write_eye_tt.png`). Two lane points, one after the other
-  with `JOBS=1`: 44.6 CPU minutes (1,404 and 1,273 CPU s, 2.28 and 2.29 CPU s a bit) and about 50
-  minutes on a loaded machine, in a clean clone of commit fc62eac with an empty HOME; a quiet machine
-  takes about half the CPU. signoff's log is in `build/lane-tt.log`.
+  `docs/plots/` (`read_eye_tt.png`, `write_eye_tt.png`). It shows what signoff printed, every row as
+  signoff printed it (met, failed or not measured), and judges no row itself: signoff judges rows,
+  and only `SIGNOFF PASS` of `signoff run` signs them off. Its exit says whether the job ran: 0 when
+  both lane points printed their figures and the plots were drawn, non-zero when a lane point did
+  not print its figures (a simulation or the bring-up failed), signoff itself stopped, or the plots
+  failed (`bench/sim_job.py` reads signoff's output and exit status; `signoff sim` exits 1 whenever a
+  row of its bench is not met or not measured, whether or not the open list holds it). Five lane
+  rows read "not measured" today, each on the open list (`signoff/pending`) as not built yet: the
+  read margin at the slicers' instants and the model's centre error (`read_margin`, `model_centre`,
+  each with `_wire2x`; the lane bench prints neither figure yet) and the devices' overstress
+  (`lane_overstress`; no overstress measure yet). In a fresh clone of commit 8e81dbb with an empty
+  HOME, `make lane JOBS=2` ended 0 with both PNGs drawn, every row of part one met and those five
+  not measured, in 24 minutes of wall time and 46.2 CPU minutes (user and system of the whole make,
+  the venv's set-up included; the points' own 1,369.6 CPU s at tt and 1,349.0 at tt with doubled
+  wire, 2.66 and 2.55 CPU s a bit) on a machine loaded by other runs beside it (load 6 to 8.5 on 8
+  cores). signoff's log is in `build/lane-tt.log`. The other targets that call `signoff sim`
+  (`model`, `worst-case-codes`, `driver-mismatch`, `delay-heavy-wire`, `selftest-map`,
+  `offset-200`) judge their jobs the same way; `blocks` runs benches that hold no row.
 - `make check`: the test command, as CI runs it: the pytest tests, then `signoff run
   signoff/dataslice.toml` whole (every bench at the typical, slow and fast corners, and with every wire
   load doubled, then the planted faults), then the main job's plotting step on that run's own lane

@@ -1123,3 +1123,18 @@ figures and counts are in docs/cost-bringup.md.
   (its results do not enter the Makefile's chain of steps, which would then run the floorplan and
   the placement again); leaving out the final report's pictures (ORFS draws them after the
   corners hook, about a dozen, with no switch to turn them off). Kept pending.
+
+## The main job's exit status (Makefile, bench/sim_job.py)
+- **`make lane` failed on a fresh clone though both lane points ran.** On commit cb624d9 (fresh
+  clone, empty HOME) make exited 2 and drew no eye plot, with 0 errors in 254 bits at both points:
+  `signoff sim` exits 1 whenever a row of its bench is not measured, whether or not the open list
+  holds it (only `signoff run` reads `signoff/pending`), and the lane bench carries the
+  specification's part-two rows `read_margin`, `model_centre` and `lane_overstress`, not built yet;
+  the recipe's `set -o pipefail` then stopped make. The fix of the note above (pipefail) had made
+  the main job's exit follow signoff's verdict of its rows, which breaks as soon as a row is locked
+  before it is built. Fix: the recipe keeps signoff's output as it printed it and
+  `bench/sim_job.py` decides from it and from signoff's exit status whether the job ran (both points
+  printed their figures, signoff did not stop); the other make targets that call `signoff sim` use
+  it too. tests/test_main_job.py runs the recipes with a stand-in for signoff that replays recorded
+  outputs of each kind (every row met; the open list's rows not measured; a point without figures).
+  `make lane JOBS=2` in a fresh clone of commit 8e81dbb with an empty HOME: exit 0, both PNGs drawn.
