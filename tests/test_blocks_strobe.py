@@ -1,6 +1,9 @@
 """The strobe run's schedule and extraction: each code's lead and bound, the delay of out and outb at
 every code on a record with known delays and warm-up edges, and the failures on a record without
-edges, with swapped outputs, or with an edge that leaves the line after the next code's change."""
+edges, with swapped outputs, or with an edge that leaves the line after the next code's sources
+begin to move (the guard: known answers just before and just after that instant, for out and for
+outb, and the later of the two taken in both orders); the code sources' PWL against the guard's
+instant; the strobe run's command line helpers."""
 import numpy as np
 import pytest
 
@@ -75,3 +78,113 @@ def test_strobe_delays_fail_on_an_edge_past_the_next_code_change():
     t, sclk, sclkb = _record(d_out, d_out + 1e-12)
     with pytest.raises(common.CharacterisationError, match="code 20"):
         strobe.strobe_delays(t, sclk, sclkb, VDD, 0.0)
+
+
+def _pwl_points(line):
+    nums = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+def test_code_sources_begin_to_move_half_an_edge_before_the_change():
+    flight = 0.123e-9
+    lines = strobe.code_sources(flight, VDD)
+    assert len(lines) == 12 and lines[1] == "Rdl0 dl0_s dl0 1k"
+    pts = _pwl_points(lines[0])            # c0 changes at every code
+    assert pts[0] == (0.0, 0.0) and len(pts) == 1 + 2 * 63
+    for n in range(1, 64):
+        (ta, va), (tb, vb) = pts[2 * n - 1], pts[2 * n]
+        assert ta == pytest.approx(strobe.strobe_move_start(n, flight), abs=1e-14)
+        assert tb - ta == pytest.approx(strobe.STROBE_CODE_EDGE, abs=1e-14)
+        assert (ta + tb) / 2 == pytest.approx(strobe.strobe_change(n, flight), abs=1e-14)
+        assert (va, vb) == ((n - 1) % 2 * VDD, n % 2 * VDD)
+    # every other bit moves at some of these instants and at no other
+    starts = {round(strobe.strobe_move_start(n, flight), 14) for n in range(1, 64)}
+    for k in range(1, 6):
+        pk = _pwl_points(lines[2 * k])
+        assert {round(t, 14) for t, _ in pk[1::2]} <= starts
+    assert strobe.strobe_move_start(5, 0.0) == pytest.approx(
+        strobe.STROBE_SCHEDULE[5] - strobe.STROBE_LEAD - strobe.STROBE_CODE_EDGE / 2)
+
+
+def _move_start(n, flight):
+    """The known answer: code n's sources begin to move half a code edge before its change, which
+    comes strobe_lead(n) before its first measured edge reaches the strobe pin."""
+    return strobe.STROBE_SCHEDULE[n] - strobe.strobe_lead(n) + flight - strobe.STROBE_CODE_EDGE / 2
+
+
+def _late_record(n, which, late):
+    """A record in which code n's second measured edge (out's or outb's, which) leaves the line
+    late s after code n + 1's sources begin to move (negative: before), the other edges on time."""
+    d_out = 80e-12 + 3e-12 * np.arange(64)
+    d_outb = d_out + 1e-12
+    tr, tf = strobe.strobe_edge_times(n)
+    start = _move_start(n + 1, 0.0)
+    if which == "out":
+        assert tr > tf                      # out's edge is code n's second
+        d_out[n] = start + late - tr
+    else:
+        assert tf > tr
+        d_outb[n] = start + late - tf
+    return d_out, d_outb, _record(d_out, d_outb)
+
+
+@pytest.mark.parametrize("n, which", [(12, "out"), (20, "outb")])
+def test_strobe_guard_known_answer_at_the_move_start(n, which):
+    # 3 ps before the next code's sources begin to move: a table, the late edge's delay as set
+    d_out, d_outb, (t, sclk, sclkb) = _late_record(n, which, -3e-12)
+    s = strobe.strobe_delays(t, sclk, sclkb, VDD, 0.0)
+    assert np.allclose(s.t_out, d_out, atol=1.01e-12)
+    assert np.allclose(s.t_outb, d_outb, atol=1.01e-12)
+    margins, later = strobe.strobe_leave_margins(s.t_out, s.t_outb, 0.0)
+    assert margins[n] == pytest.approx(3e-12, abs=1.01e-12) and later[n] == which
+    # 3 ps after: an error naming the code, its output and how late, although the edge still
+    # leaves 47 ps before the change's centre (the anchor the guard had before)
+    d_out, d_outb, (t, sclk, sclkb) = _late_record(n, which, 3e-12)
+    assert strobe.STROBE_CODE_EDGE / 2 > 3e-12
+    with pytest.raises(common.CharacterisationError,
+                       match=rf"code {n}'s {which} edge left the line (2\.\d|3\.\d) ps after "
+                             rf"code {n + 1}'s sources began to move \(1 codes late"):
+        strobe.strobe_delays(t, sclk, sclkb, VDD, 0.0)
+
+
+@pytest.mark.parametrize("late_out, late_outb", [(4e-12, 9e-12), (9e-12, 4e-12)])
+def test_strobe_guard_takes_the_later_of_out_and_outb(late_out, late_outb):
+    flight = 0.2e-9
+    n = 30
+    tr, tf = strobe.strobe_edge_times(n)
+    start = _move_start(n + 1, flight)
+    t_out = np.full(64, 150e-12)
+    t_outb = np.full(64, 150e-12)
+    t_out[n] = start + late_out - tr
+    t_outb[n] = start + late_outb - tf
+    margins, later = strobe.strobe_leave_margins(t_out, t_outb, flight)
+    worst = "out" if late_out > late_outb else "outb"
+    assert margins[n] == pytest.approx(-max(late_out, late_outb), abs=1e-15)
+    assert later[n] == worst
+    assert np.all(np.delete(margins, n) > 0)
+    with pytest.raises(common.CharacterisationError,
+                       match=rf"code {n}'s {worst} edge left the line 9\.0 ps after code {n + 1}"):
+        strobe.check_leave(t_out, t_outb, flight)
+    # the guard counts from the line's far end: without the flight the same edges are far late
+    margins0, _ = strobe.strobe_leave_margins(t_out, t_outb, 0.0)
+    assert margins0[n] == pytest.approx(margins[n] - flight, abs=1e-15)
+
+
+def test_point_header_sets_a_param_and_fails_on_a_missing_one(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.63\n.param cwire=1.5e-16\n")
+    name, vdd, text = strobe.point_header(tmp_path, {"cwire": "0.30e-15"})
+    assert (name, vdd) == ("ss", 0.63)
+    assert ".param cwire=0.30e-15" in text and "1.5e-16" not in text
+    with pytest.raises(common.CharacterisationError, match="sigma"):
+        strobe.point_header(tmp_path, {"sigma": "1"})
+    with pytest.raises(ValueError):
+        strobe.point_header(tmp_path, {"cwire": "x"})
+    with pytest.raises(common.CharacterisationError, match="missing"):
+        strobe.point_header(tmp_path / "none", {})
+
+
+def test_run_counts_read_the_log_and_fail_without_them():
+    log = "  Transient timepoints = 22191\n  Total iterations = 75665\n"
+    assert strobe.run_counts(log) == (22191, 75665)
+    with pytest.raises(common.CharacterisationError, match="Total iterations"):
+        strobe.run_counts("  Transient timepoints = 22191\n")

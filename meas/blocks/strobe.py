@@ -12,11 +12,13 @@ from __future__ import annotations
 
 import math
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
 from meas import ngspice
-from meas.blocks.common import (TR_STROBE, UI, CharacterisationError, control, Corner, head,
+from meas.blocks.common import (STEP, TR_STROBE, UI, CharacterisationError, control, Corner, head,
                                 instance, models, netlist_text, rising_crossings, run_block,
                                 RunCost, strobe_flight, subckt_ports, supplies)
 from model import timing as lane
@@ -33,7 +35,10 @@ STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (its output
 # edges (the first strobe edge launched STROBE_LEAD or more after the change reaches the strobe
 # pin, rising or falling, and the opposite edge after it) have left strobe_delay, a bound of
 # strobe_delay's own delay later; the next code changes then, and its first measured edge is the
-# next strobe edge at least its lead after that change.
+# next strobe edge at least its lead after that change. The guard (check_leave, on every record)
+# holds each code's measured edges to the instant the next code's sources begin to move
+# (strobe_move_start: the code sources' PWL edges, STROBE_CODE_EDGE long, are centred on the
+# change, so they start half an edge before it), not to the change itself.
 STROBE_LEAD = 125e-12       # s, a change of the lower bits only (c0..c2, each a switch's gate
                             # behind 1 kohm) comes this long before the measured edge reaches the
                             # strobe pin
@@ -45,8 +50,8 @@ STROBE_DMAX_PER_CODE = 3.5e-12  # strobe pin, as the schedule reckons it (launch
                             # to out or outb at code n: STROBE_DMAX0 + n x this; over strobe_delay's
                             # own 83.8 to 297.0 ps at ss with every wire load doubled (its header)
                             # and the DRAM driver's delay (about 30 ps at ss: t_out(0) less
-                            # strobe_flight and strobe_delay's delay); strobe_delays fails when an
-                            # edge comes later
+                            # strobe_flight and strobe_delay's delay); check_leave fails when an
+                            # edge leaves after the next code's sources begin to move
 STROBE_GEAR = False         # method=gear when True (else ngspice's default, trapezoidal)
 STROBE_CODE_EDGE = 100e-12  # s, edges of the code sources (behind 1 kohm), slower than the data
                             # sources' 20 ps: gear at 2 ps with 20 ps edges gave "timestep too
@@ -141,6 +146,30 @@ def slicer_clock_input(text: str, inst: str, clk: str) -> list[str]:
     return out + [f"Cw_{inst}_{n} {inst}_{n} 0 {{cwire}}" for n in inner]
 
 
+def strobe_change(n: int, flight: float) -> float:
+    """s, the instant of code n's change (n >= 1) at its sources, the centre of their edges:
+    strobe_lead(n) before its first measured edge reaches the strobe pin (a strobe_flight, flight,
+    after its launch)."""
+    return STROBE_SCHEDULE[n] - strobe_lead(n) + flight
+
+
+def strobe_move_start(n: int, flight: float) -> float:
+    """s, the instant at which code n's sources begin to move (n >= 1): lane.pwl centres each edge
+    of STROBE_CODE_EDGE on strobe_change(n), so its first point is half an edge before that."""
+    return strobe_change(n, flight) - STROBE_CODE_EDGE / 2
+
+
+def code_sources(flight: float, vdd: float) -> list[str]:
+    """The code's sources c0..c5 (PWL, each behind 1 kohm to strobe_delay's pin dlK): code 0 from
+    the start, code n from strobe_change(n) on, each edge STROBE_CODE_EDGE long and centred there."""
+    L = []
+    for k in range(6):
+        ch = [(strobe_change(n, flight), ((n >> k) & 1) * vdd) for n in range(1, 64)]
+        L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, STROBE_CODE_EDGE))
+        L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
+    return L
+
+
 def deck_strobe(c: Corner) -> str:
     text = netlist_text(c)
     L = head(c, "strobe_delay: out and outb delays at every code (each code held until its two "
@@ -169,14 +198,7 @@ def deck_strobe(c: Corner) -> str:
           f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
           f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
           "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
-    # code n holds from its change, strobe_lead(n) before its first measured edge reaches the
-    # strobe pin (a strobe_flight after its launch), to the next code's change
-    flight = strobe_flight(c.root)
-    for k in range(6):
-        ch = [(STROBE_SCHEDULE[n] - strobe_lead(n) + flight, ((n >> k) & 1) * c.vdd)
-              for n in range(1, 64)]
-        L.append(f"Vdl{k} dl{k}_s 0 " + lane.pwl(0.0, ch, STROBE_CODE_EDGE))
-        L.append(f"Rdl{k} dl{k}_s dl{k} 1k")
+    L += code_sources(strobe_flight(c.root), c.vdd)
     L += control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=STROBE_GEAR,
                  t_max=STROBE_T_MAX)
     return "\n".join(L)
@@ -198,13 +220,13 @@ def _edge_index(t_launch: float) -> int:
     return int(round((t_launch - STROBE_T0) / (2 * UI))) + STROBE_WARM
 
 
-def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float,
-                  flight: float) -> StrobeParams:
-    """Edge i of out answers rising edge i of the strobe, edge i of outb its falling edge i (the
-    line starts at rest with the strobe low, so no edge is lost or added); the first STROBE_WARM
-    edges of each are the warm-up's. A measured edge that leaves strobe_delay after the next
-    code's change reaches it (flight: the strobe's line's, s) is an error: the schedule's bound of
-    strobe_delay's delay did not hold."""
+def strobe_edges(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float
+                 ) -> tuple[np.ndarray, np.ndarray]:
+    """(t_out, t_outb), s, per code: edge i of out answers rising edge i of the strobe, edge i of
+    outb its falling edge i (the line starts at rest with the strobe low, so no edge is lost or
+    added); the first STROBE_WARM edges of each are the warm-up's. Each delay counts from its
+    edge's launch (strobe_edge_times) to out's or outb's rising vdd/2 crossing. Too few edges is
+    an error; the schedule is not checked here (strobe_leave_margins)."""
     t0 = STROBE_T0 - STROBE_WARM * 2 * UI
     c_out = rising_crossings(t, sclk, vdd / 2, t0)
     c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
@@ -217,13 +239,45 @@ def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: floa
         tr, tf = strobe_edge_times(n)
         t_out[n] = c_out[_edge_index(tr)] - tr
         t_outb[n] = c_outb[_edge_index(tf - UI)] - tf
-        if n < 63:
-            change = STROBE_SCHEDULE[n + 1] - strobe_lead(n + 1) + flight
-            late = max(tr + t_out[n], tf + t_outb[n]) - change
-            if late > 0:
-                raise CharacterisationError(
-                    f"strobe_delay: code {n}'s edge left the line {late * 1e12:.1f} ps after code "
-                    f"{n + 1}'s change reached it (strobe_dmax too short)")
+    return t_out, t_outb
+
+
+def strobe_leave_margins(t_out: np.ndarray, t_outb: np.ndarray, flight: float
+                         ) -> tuple[np.ndarray, list[str]]:
+    """For codes 0..62, s: how long before code n + 1's sources begin to move
+    (strobe_move_start) the later of code n's two measured edges leaves strobe_delay (out or
+    outb at vdd/2, its launch plus its delay); negative when it leaves after. And which of the two
+    is the later ('out' or 'outb'), code by code."""
+    margins, which = np.zeros(63), []
+    for n in range(63):
+        tr, tf = strobe_edge_times(n)
+        leave_out, leave_outb = tr + t_out[n], tf + t_outb[n]
+        margins[n] = strobe_move_start(n + 1, flight) - max(leave_out, leave_outb)
+        which.append("out" if leave_out >= leave_outb else "outb")
+    return margins, which
+
+
+def check_leave(t_out: np.ndarray, t_outb: np.ndarray, flight: float) -> None:
+    """The schedule's guard: a measured edge of code n that leaves strobe_delay after code n + 1's
+    sources begin to move is an error (the schedule's bound of strobe_delay's delay, strobe_dmax,
+    did not hold), naming the first such code, its output and how late it left."""
+    margins, which = strobe_leave_margins(t_out, t_outb, flight)
+    late = np.nonzero(margins < 0)[0]
+    if late.size:
+        n = int(late[0])
+        raise CharacterisationError(
+            f"strobe_delay: code {n}'s {which[n]} edge left the line {-margins[n] * 1e12:.1f} ps "
+            f"after code {n + 1}'s sources began to move ({late.size} codes late, "
+            f"{-margins.min() * 1e12:.1f} ps at most; strobe_dmax too short)")
+
+
+def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float,
+                  flight: float) -> StrobeParams:
+    """The strobe table from the record (strobe_edges), held to the schedule (check_leave, with
+    flight the strobe's line's, s): a measured edge that leaves strobe_delay after the next code's
+    sources begin to move is an error, and so is a delay at or below zero."""
+    t_out, t_outb = strobe_edges(t, sclk, sclk_b, vdd)
+    check_leave(t_out, t_outb, flight)
     if np.any(t_out <= 0) or np.any(t_outb <= 0):
         raise CharacterisationError("strobe_delay: a delay at or below zero")
     return StrobeParams(t_out=t_out, t_outb=t_outb)
@@ -233,3 +287,124 @@ def measure(c: Corner) -> tuple[StrobeParams, RunCost]:
     """The strobe table (t_out, t_outb at every code) at the corner."""
     _, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
     return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd, strobe_flight(c.root)), cost
+
+
+# The strobe run alone, outside the model bench: `python -m meas.blocks.strobe POINT [--at
+# NAME=VALUE ...] --out DIR` on a model (or lane) point folder of signoff, with SPICE_USERINIT_DIR
+# on that run's spice/ folder (its .spiceinit loads the ASAP7 OSDI), or `--record` to read the
+# point's own strobe run again (no simulation).
+
+def point_header(point: Path, at: dict[str, str]) -> tuple[str, float, str]:
+    """(corner name, vdd, header text) of a signoff point folder's header.spice, each `.param
+    NAME=...` of at set to its value; a name that the header does not set is an error, and so is
+    a header without its corner's name or vdd."""
+    path = point / "header.spice"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharacterisationError(f"missing {path}") from None
+    m = re.match(r"\*\s*(\w+)", text)
+    if not m:
+        raise CharacterisationError(f"{path}: no corner name in its first line")
+    for name, value in at.items():
+        float(value)    # a garbled value fails here (ValueError)
+        text, k = re.subn(rf"^(\s*\.param\s+{re.escape(name)}\s*=\s*)\S+", rf"\g<1>{value}",
+                          text, flags=re.M | re.I)
+        if k != 1:
+            raise CharacterisationError(f"{path}: {k} lines '.param {name}=...', 1 expected")
+    v = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I)
+    if len(v) != 1:
+        raise CharacterisationError(f"{path}: {len(v)} lines '.param vdd=...', 1 expected")
+    return m.group(1), float(v[0]), text
+
+
+def run_counts(log: str) -> tuple[int, int]:
+    """(time points, iterations) from an ngspice log's `rusage all` lines."""
+    out = []
+    for key in ("Transient timepoints", "Total iterations"):
+        hits = re.findall(rf"^\s*{key}\s*=\s*(\d+)\s*$", log, re.M)
+        if not hits:
+            raise CharacterisationError(f"the strobe run's log has no '{key} = N' line")
+        out.append(int(hits[-1]))
+    return out[0], out[1]
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(description="The strobe run alone at a signoff point: the "
+                                 "strobe table, each code's margin to the next code's move and "
+                                 "the run's counts.")
+    ap.add_argument("point", type=Path, help="a model or lane point folder of signoff (its "
+                    "header.spice and cells.spice)")
+    ap.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                    help="set a .param of the point's header in this run's copy of it "
+                    "(cwire=0.30e-15: every wire load doubled)")
+    ap.add_argument("--out", type=Path, help="folder of this run (its header.spice, "
+                    "char/strobe/ and strobe.json)")
+    ap.add_argument("--record", action="store_true", help="no simulation: read the point's own "
+                    "strobe run (char/strobe/), made on this schedule and these code sources")
+    args = ap.parse_args(argv)
+    root = Path.cwd()
+    try:
+        at = dict(a.split("=", 1) for a in args.at)
+    except ValueError:
+        print(f"strobe: --at takes NAME=VALUE, not {args.at}", file=sys.stderr)
+        return 2
+    try:
+        flight = strobe_flight(root)
+        if args.record:
+            if at or args.out:
+                raise CharacterisationError("--record reads the point's own run: no --at, --out")
+            name, vdd, _ = point_header(args.point, {})
+            d = args.point / "char" / "strobe"
+            deck = (d / "run.sp").read_text()
+            missing = [ln for ln in code_sources(flight, vdd) if ln not in deck.splitlines()]
+            if missing:
+                raise CharacterisationError(f"{d}/run.sp was not made on this schedule and these "
+                                            f"code sources ({missing[0][:60]}...)")
+            log = (d / "run.log").read_text()
+            wf = ngspice.read_wrdata(d / "strobe.dat", t_end=STROBE_T_STOP, step=STEP)
+            cpu, out = None, args.point
+        else:
+            if not args.out:
+                raise CharacterisationError("--out is needed for a run")
+            name, vdd, text = point_header(args.point, at)
+            args.out.mkdir(parents=True, exist_ok=True)
+            (args.out / "header.spice").write_text(text)
+            c = Corner(name=name, vdd=vdd, header=(args.out / "header.spice").resolve(),
+                       netlist=(args.point / "cells.spice").resolve(),
+                       run_dir=args.out.resolve(), root=root)
+            log, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
+            cpu, out = cost.cpu_s, args.out
+        points, iterations = run_counts(log)
+        t_out, t_outb = strobe_edges(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
+    except (CharacterisationError, FileNotFoundError, ValueError, ngspice.SimulationError) as exc:
+        print(f"strobe: {exc}", file=sys.stderr)
+        return 2
+    margins, which = strobe_leave_margins(t_out, t_outb, flight)
+    for n in range(64):
+        m = f", margin {margins[n] * 1e12:.1f} ps ({which[n]})" if n < 63 else ""
+        print(f"strobe code {n}: t_out {t_out[n] * 1e12:.3f} ps, t_outb {t_outb[n] * 1e12:.3f} ps{m}")
+    k = int(np.argmin(margins))
+    late = int(np.sum(margins < 0))
+    print(f"strobe {name} {' '.join(args.at)}: least margin {margins[k] * 1e12:.1f} ps at code {k} "
+          f"({which[k]}), codes late {late}, {-min(0.0, margins.min()) * 1e12:.1f} ps at most; "
+          f"time points {points}, iterations {iterations}"
+          + (f", cpu_s {cpu:.1f}" if cpu is not None else ""))
+    (out / "strobe.json").write_text(json.dumps({
+        "corner": name, "at": at, "code_edge_s": STROBE_CODE_EDGE, "t_stop_s": STROBE_T_STOP,
+        "t_out_s": t_out.tolist(), "t_outb_s": t_outb.tolist(), "margins_s": margins.tolist(),
+        "later": which, "codes_late": late, "time_points": points, "iterations": iterations,
+        "cpu_s": cpu}, indent=1))
+    if late:
+        try:
+            check_leave(t_out, t_outb, flight)
+        except CharacterisationError as exc:
+            print(f"strobe: FAILED: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
