@@ -47,9 +47,11 @@ def test_strobe_schedule_leaves_each_code_its_lead_and_bound():
     s = strobe.STROBE_SCHEDULE
     assert len(s) == 64 and s[0] == strobe.STROBE_T0
     for n in range(1, 64):
-        change = s[n] - strobe.strobe_lead(n)
-        assert change >= s[n - 1] + common.UI + strobe.strobe_dmax(n - 1) - 1e-15
-        assert change - common.UI < s[n - 1] + common.UI + strobe.strobe_dmax(n - 1)  # no slack
+        # code n's sources begin to move (half a code edge before its change) a bound after code
+        # n - 1's second measured edge, and no strobe edge earlier
+        start = s[n] - strobe.strobe_lead(n) - strobe.STROBE_CODE_EDGE / 2
+        assert start >= s[n - 1] + common.UI + strobe.strobe_dmax(n - 1) - 1e-15
+        assert start - common.UI < s[n - 1] + common.UI + strobe.strobe_dmax(n - 1)  # no slack
     # both edges of a code: one rising and one falling, the first at the schedule's instant
     for n in (0, 1, 7, 8, 63):
         tr, tf = strobe.strobe_edge_times(n)
@@ -115,8 +117,7 @@ def _move_start(n, flight):
 def _late_record(n, which, late):
     """A record in which code n's second measured edge (out's or outb's, which) leaves the line
     late s after code n + 1's sources begin to move (negative: before), the other edges on time."""
-    d_out = 80e-12 + 3e-12 * np.arange(64)
-    d_outb = d_out + 1e-12
+    d_out, d_outb = _base_delays()
     tr, tf = strobe.strobe_edge_times(n)
     start = _move_start(n + 1, 0.0)
     if which == "out":
@@ -128,8 +129,27 @@ def _late_record(n, which, late):
     return d_out, d_outb, _record(d_out, d_outb)
 
 
-@pytest.mark.parametrize("n, which", [(12, "out"), (20, "outb")])
-def test_strobe_guard_known_answer_at_the_move_start(n, which):
+def _base_delays():
+    d_out = 80e-12 + 3e-12 * np.arange(64)
+    return d_out, d_out + 1e-12
+
+
+def _second_edge_code(which):
+    """The first code from 10 on whose second measured edge is out's (a falling first edge) or
+    outb's (a rising one), and whose late delay lies less than 100 ps above the next code's (so
+    that the made-up record keeps its edges in order)."""
+    d_out, _ = _base_delays()
+    for n in range(10, 63):
+        tr, tf = strobe.strobe_edge_times(n)
+        late = _move_start(n + 1, 0.0) - max(tr, tf)
+        if (tr > tf) == (which == "out") and late - d_out[n + 1] < 100e-12:
+            return n
+    raise AssertionError(f"no code with {which}'s edge second")
+
+
+@pytest.mark.parametrize("which", ["out", "outb"])
+def test_strobe_guard_known_answer_at_the_move_start(which):
+    n = _second_edge_code(which)
     # 3 ps before the next code's sources begin to move: a table, the late edge's delay as set
     d_out, d_outb, (t, sclk, sclkb) = _late_record(n, which, -3e-12)
     s = strobe.strobe_delays(t, sclk, sclkb, VDD, 0.0)
@@ -138,7 +158,7 @@ def test_strobe_guard_known_answer_at_the_move_start(n, which):
     margins, later = strobe.strobe_leave_margins(s.t_out, s.t_outb, 0.0)
     assert margins[n] == pytest.approx(3e-12, abs=1.01e-12) and later[n] == which
     # 3 ps after: an error naming the code, its output and how late, although the edge still
-    # leaves 47 ps before the change's centre (the anchor the guard had before)
+    # leaves before the change's centre (the anchor the guard had before)
     d_out, d_outb, (t, sclk, sclkb) = _late_record(n, which, 3e-12)
     assert strobe.STROBE_CODE_EDGE / 2 > 3e-12
     with pytest.raises(common.CharacterisationError,

@@ -53,10 +53,10 @@ STROBE_DMAX_PER_CODE = 3.5e-12  # strobe pin, as the schedule reckons it (launch
                             # strobe_flight and strobe_delay's delay); check_leave fails when an
                             # edge leaves after the next code's sources begin to move
 STROBE_GEAR = False         # method=gear when True (else ngspice's default, trapezoidal)
-STROBE_CODE_EDGE = 100e-12  # s, edges of the code sources (behind 1 kohm), slower than the data
-                            # sources' 20 ps: gear at 2 ps with 20 ps edges gave "timestep too
-                            # small" at a code change at ff in an earlier trial (trapezoidal at
-                            # 2 ps with 20 ps edges was not run)
+STROBE_CODE_EDGE = 20e-12   # s, edges of the code sources (behind 1 kohm), as the data sources'
+                            # (gear at 2 ps with 20 ps edges gave "timestep too small" at a code
+                            # change at ff in an earlier trial; trapezoidal, in use, runs through
+                            # at tt, ss and ff with both wire loads)
 STROBE_WARM = 8             # strobe periods launched before the first code window (unmeasured), so
                             # that the measured edges see the strobe's line in its steady state: at
                             # code 0 out's delay still grew by 1.0, 0.5, 0.2 ps a period over the
@@ -80,11 +80,13 @@ def strobe_schedule() -> list[float]:
     """s, the launch instant (the DRAM strobe driver's input at 50 %) of each code's first
     measured edge: a rising edge when it lies an even number of UI after STROBE_T0, else a falling
     one. Code n + 1's first measured edge is the first strobe edge launched at least
-    strobe_lead(n + 1) after code n's second measured edge (UI after its first) plus
-    strobe_dmax(n)."""
+    strobe_lead(n + 1) + STROBE_CODE_EDGE / 2 after code n's second measured edge (UI after its
+    first) plus strobe_dmax(n): so code n + 1's sources begin to move (strobe_move_start, half a
+    code edge before its change) no earlier than strobe_dmax(n) after code n's second measured
+    edge reaches the strobe pin, the instant that check_leave holds the record to."""
     out = [STROBE_T0]
     for n in range(1, 64):
-        earliest = out[-1] + UI + strobe_dmax(n - 1) + strobe_lead(n)
+        earliest = out[-1] + UI + strobe_dmax(n - 1) + STROBE_CODE_EDGE / 2 + strobe_lead(n)
         out.append(STROBE_T0 + UI * math.ceil((earliest - STROBE_T0) / UI - 1e-9))
     return out
 
@@ -341,7 +343,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="set a .param of the point's header in this run's copy of it "
                     "(cwire=0.30e-15: every wire load doubled)")
     ap.add_argument("--out", type=Path, help="folder of this run (its header.spice, "
-                    "char/strobe/ and strobe.json)")
+                    "char/strobe/ and strobe.json; with --record, of strobe.json alone)")
     ap.add_argument("--record", action="store_true", help="no simulation: read the point's own "
                     "strobe run (char/strobe/), made on this schedule and these code sources")
     args = ap.parse_args(argv)
@@ -354,8 +356,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         flight = strobe_flight(root)
         if args.record:
-            if at or args.out:
-                raise CharacterisationError("--record reads the point's own run: no --at, --out")
+            if at:
+                raise CharacterisationError("--record reads the point's own run: no --at")
             name, vdd, _ = point_header(args.point, {})
             d = args.point / "char" / "strobe"
             deck = (d / "run.sp").read_text()
@@ -365,7 +367,7 @@ def main(argv: list[str] | None = None) -> int:
                                             f"code sources ({missing[0][:60]}...)")
             log = (d / "run.log").read_text()
             wf = ngspice.read_wrdata(d / "strobe.dat", t_end=STROBE_T_STOP, step=STEP)
-            cpu, out = None, args.point
+            cpu = None
         else:
             if not args.out:
                 raise CharacterisationError("--out is needed for a run")
@@ -376,7 +378,7 @@ def main(argv: list[str] | None = None) -> int:
                        netlist=(args.point / "cells.spice").resolve(),
                        run_dir=args.out.resolve(), root=root)
             log, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
-            cpu, out = cost.cpu_s, args.out
+            cpu = cost.cpu_s
         points, iterations = run_counts(log)
         t_out, t_outb = strobe_edges(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
     except (CharacterisationError, FileNotFoundError, ValueError, ngspice.SimulationError) as exc:
@@ -388,15 +390,19 @@ def main(argv: list[str] | None = None) -> int:
         print(f"strobe code {n}: t_out {t_out[n] * 1e12:.3f} ps, t_outb {t_outb[n] * 1e12:.3f} ps{m}")
     k = int(np.argmin(margins))
     late = int(np.sum(margins < 0))
-    print(f"strobe {name} {' '.join(args.at)}: least margin {margins[k] * 1e12:.1f} ps at code {k} "
-          f"({which[k]}), codes late {late}, {-min(0.0, margins.min()) * 1e12:.1f} ps at most; "
-          f"time points {points}, iterations {iterations}"
+    print(f"strobe {' '.join([name] + args.at)}: least margin {margins[k] * 1e12:.1f} ps at code "
+          f"{k} ({which[k]}), codes late {late}"
+          + (f", {-margins.min() * 1e12:.1f} ps at most" if late else "")
+          + f"; time points {points}, iterations {iterations}"
           + (f", cpu_s {cpu:.1f}" if cpu is not None else ""))
-    (out / "strobe.json").write_text(json.dumps({
-        "corner": name, "at": at, "code_edge_s": STROBE_CODE_EDGE, "t_stop_s": STROBE_T_STOP,
-        "t_out_s": t_out.tolist(), "t_outb_s": t_outb.tolist(), "margins_s": margins.tolist(),
-        "later": which, "codes_late": late, "time_points": points, "iterations": iterations,
-        "cpu_s": cpu}, indent=1))
+    if args.out:
+        args.out.mkdir(parents=True, exist_ok=True)
+        (args.out / "strobe.json").write_text(json.dumps({
+            "corner": name, "at": at, "record": bool(args.record),
+            "code_edge_s": STROBE_CODE_EDGE, "t_stop_s": STROBE_T_STOP, "t_out_s": t_out.tolist(),
+            "t_outb_s": t_outb.tolist(), "margins_s": margins.tolist(), "later": which,
+            "codes_late": late, "time_points": points, "iterations": iterations, "cpu_s": cpu},
+            indent=1))
     if late:
         try:
             check_leave(t_out, t_outb, flight)
