@@ -1,12 +1,21 @@
 """The strobe run: strobe_delay (both slicers' clock inputs and the demux's as load) driven as in
 the lane, by the DRAM's strobe driver (dqs_end) through the strobe's line (strobe_line), a 4 GHz
 strobe from STROBE_WARM periods before the first code on, with the code stepped through 0..63 by
-PWL on a schedule (strobe_schedule): each code changes 125 ps before its first measured edge reaches
-the strobe pin (312.5 ps at a carry into the upper bits, so that strobe_delay's thermometer decoder
-has settled) and holds until both its measured edges (that edge and the opposite one UI later) are
-through, 500 to 875 ps. From the record: the delay of out rising after the strobe's rising edge and
-of outb rising after its falling edge, per code, from the 50 % instant of the driver's input (the
-DRAM's launch), so that driver and line are in it.
+PWL sources (behind 1 kohm, edges of STROBE_CODE_EDGE centred on each change) on a schedule
+(strobe_schedule): each code changes 125 ps before its first measured edge reaches the strobe pin
+(312.5 ps at a carry into the upper bits, so that strobe_delay's thermometer decoder has settled)
+and holds until both its measured edges (that edge and the opposite one UI later) are through, 500
+to 875 ps. From the record: the delay of out rising after the strobe's rising edge and of outb
+rising after its falling edge, per code, from the 50 % instant of the driver's input (the DRAM's
+launch), so that driver and line are in it.
+
+The guard (check_leave, on every record): a measured edge that leaves strobe_delay after the next
+code's sources begin to move (strobe_move_start, half a code edge before the change) is an error.
+Held to the change itself, with edges of 100 ps, it let 9 codes at ss with every wire load doubled
+leave up to 27.6 ps after the next code's sources had begun to move (3 codes, 19.9 ps, at ss);
+with edges of 20 ps and the schedule's bound reckoned to that instant every point of tt, ss and ff
+with both wire loads keeps each code clear of the next (the bring-up's cost page, section The
+schedule's guard). Run alone: `python -m meas.blocks.strobe POINT --out DIR` (main).
 """
 from __future__ import annotations
 
@@ -34,11 +43,11 @@ STROBE_T_MAX = 2e-12        # s, largest time step of the strobe run (its output
 # The code schedule (strobe_schedule): each code holds from its change until both its measured
 # edges (the first strobe edge launched STROBE_LEAD or more after the change reaches the strobe
 # pin, rising or falling, and the opposite edge after it) have left strobe_delay, a bound of
-# strobe_delay's own delay later; the next code changes then, and its first measured edge is the
-# next strobe edge at least its lead after that change. The guard (check_leave, on every record)
-# holds each code's measured edges to the instant the next code's sources begin to move
-# (strobe_move_start: the code sources' PWL edges, STROBE_CODE_EDGE long, are centred on the
-# change, so they start half an edge before it), not to the change itself.
+# strobe_delay's own delay later; the next code's sources begin to move then (strobe_move_start:
+# their PWL edges, STROBE_CODE_EDGE long, are centred on the change, so they start half an edge
+# before it), and its first measured edge is the next strobe edge at least its lead after its
+# change. The guard (check_leave, on every record) holds each code's measured edges to that
+# instant, not to the change itself.
 STROBE_LEAD = 125e-12       # s, a change of the lower bits only (c0..c2, each a switch's gate
                             # behind 1 kohm) comes this long before the measured edge reaches the
                             # strobe pin
@@ -56,7 +65,13 @@ STROBE_GEAR = False         # method=gear when True (else ngspice's default, tra
 STROBE_CODE_EDGE = 20e-12   # s, edges of the code sources (behind 1 kohm), as the data sources'
                             # (gear at 2 ps with 20 ps edges gave "timestep too small" at a code
                             # change at ff in an earlier trial; trapezoidal, in use, runs through
-                            # at tt, ss and ff with both wire loads)
+                            # at tt, ss and ff with both wire loads). With 100 ps edges 9 codes
+                            # at ss with every wire load doubled left up to 27.6 ps after the next
+                            # code's sources began to move; with 20 ps and the schedule's bound
+                            # taken to that instant, none (24.6 ps to spare at the least), the
+                            # table within 0.069 ps, 0.36 % more time points. Edges of 100 ps
+                            # with the bound taken there hold too, at 6.7 % more time points
+                            # (the bring-up's cost page, section The schedule's guard)
 STROBE_WARM = 8             # strobe periods launched before the first code window (unmeasured), so
                             # that the measured edges see the strobe's line in its steady state: at
                             # code 0 out's delay still grew by 1.0, 0.5, 0.2 ps a period over the

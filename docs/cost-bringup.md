@@ -8,8 +8,9 @@ planted preamp fault's model bench at tt, ss and ff); the ZQ decks run 9 times m
 at three corners, the term bench at six points). In the clean-clone sign-off run of commit 32ed6cb
 the model bench's points cost 15.9 to 17.2 CPU minutes (README, Performance). This page records the
 second round of cuts, before (commit df6edee) against after (commit 82a0e93; the back-to-back pair
-at tt against commit bc97cbb, the same but for the slicers' clock inputs in the strobe run), and
-below it the first round.
+at tt against commit bc97cbb, the same but for the slicers' clock inputs in the strobe run), then
+the strobe run's schedule guard (commit 20cbb17 against commit cb624d9), and below them the first
+round.
 
 ## Runs
 
@@ -143,7 +144,7 @@ Verdict: at every corner the trained codes are equal and every eye moved by less
 
 | block run | before | after | where |
 |---|---|---|---|
-| strobe | a code every 750 ps (three strobe periods), the change 312.5 ps ahead of the measured edge at the strobe pin; 2 warm-up periods; gear, largest step 1 ps; the code sources' edges 20 ps; 49.6 ns | each code held until both its measured edges are through (strobe_delay's delay bound, 135 ps + 3.5 ps a code, over the 83.8 to 297.0 ps of ss with doubled wire loads and the driver's delay; a record that breaks it fails), the change 125 ps ahead (312.5 ps at a carry into the upper bits), code windows of 500 or 625 ps (625 to 875 ps before a carry); 8 warm-up periods; trapezoidal, largest step 2 ps; code edges 100 ps; 40.0 ns; each slicer's clock input (its own clock buffer, clk -> clk_b -> clk_i, with their wire loads) stands for the slicer, as the demux's first inverter for the demux: 233 devices for 279 (commit 82a0e93) | meas/blocks/strobe.py |
+| strobe | a code every 750 ps (three strobe periods), the change 312.5 ps ahead of the measured edge at the strobe pin; 2 warm-up periods; gear, largest step 1 ps; the code sources' edges 20 ps; 49.6 ns | each code held until both its measured edges are through (strobe_delay's delay bound, 135 ps + 3.5 ps a code, over the 83.8 to 297.0 ps of ss with doubled wire loads and the driver's delay; a record that breaks it fails), the change 125 ps ahead (312.5 ps at a carry into the upper bits), code windows of 500 or 625 ps (625 to 875 ps before a carry); 8 warm-up periods; trapezoidal, largest step 2 ps; code edges 100 ps; 40.0 ns (since commit 20cbb17 code edges of 20 ps and 40.25 ns: section The schedule's guard); each slicer's clock input (its own clock buffer, clk -> clk_b -> clk_i, with their wire loads) stands for the slicer, as the demux's first inverter for the demux: 233 devices for 279 (commit 82a0e93) | meas/blocks/strobe.py |
 | read | one run: the fitting pattern with the slicers' clocks low, then the kickback windows, largest step 1 ps, 25.5 ns | two runs: the fitting part to 21.2 ns at 2 ps; the kickback part from rest (the pad high 0.5 ns after the start, then low; each window as before), 6.9 ns at 1 ps | meas/blocks/read.py |
 | write | largest step 1.5 ps | 2 ps | meas/blocks/write.py |
 | slicer | largest step 1 ps | 1.5 ps | meas/blocks/slicer.py |
@@ -161,7 +162,7 @@ Verdict: at every corner the trained codes are equal and every eye moved by less
 | trapezoidal at 2 ps (schedule, 4 warm-up periods) | 21,647, 77,316 | codes 1 to 63: out 0.12 ps later on average (0.24 at most), outb 0.06 (0.12) | yes |
 | the kept strobe run (trapezoidal, 2 ps, 8 warm-up periods), tt, ss, ff | 22,191; 79,301, 75,245, 80,753 | codes 1 to 63 as the row above at tt; code 0 (out) 1.80, 1.79, 1.85 ps later and outb's 1.16, 1.14, 0.99 ps earlier (the warm-up, below); read eye +0.002, +0.001, -0.25 % in height; trained codes equal at all three; the line's codes per UI (the CENTRE register) 54.25 for 54.00 at ff | yes |
 | each slicer's clock buffer standing for the slicer (commit 82a0e93), tt, ss, ff | 22,191; 75,664, 73,556, 77,454 (79,301, 75,245, 80,753 with the slicers) | every code's delays within 0.005, 0.002 and 0.005 ps of those with both whole slicers | yes |
-| the strobe run of commit bc97cbb at tt, ss and ff with every wire load doubled | 22,191 points | no abort; every measured edge out of the line before the next code's change, at the least 53.5, 22.4 and 72.9 ps ahead (code 15); t_out(63) 510.2, 570.8, 473.2 ps | (the bound holds) |
+| the strobe run of commit bc97cbb at tt, ss and ff with every wire load doubled | 22,191 points | no abort; every measured edge out of the line before the next code's change, at the least 53.5, 22.4 and 72.9 ps ahead (code 15); t_out(63) 510.2, 570.8, 473.2 ps | (the bound holds to the change's centre; not to the instant the next code's sources begin to move, 50 ps earlier: 9 codes late at ss, section The schedule's guard) |
 | every block run of commit bc97cbb at ss and ff with every wire load doubled (`meas.characterise` at those points' ZQ codes, 42/41 and 26/26) | - | every run through, none aborted | (the larger steps hold there) |
 | trapezoidal at 3 ps | 15,929, 60,865 | delays 0.67 (out) and 0.42 ps (outb) later on average; codes per UI 47.5 for 47.25 at tt | no: four times the step's error at 2 ps |
 | write at 2 ps | 11,445, 35,372 (14,992, 44,649) | responses within 1.4 mV; write eye -0.17 % in height, +0.09 % in width | yes |
@@ -209,6 +210,147 @@ the Vref sweep, whose every code goes through gmin stepping (23,641 iterations f
 levers not taken are in the trials above: a larger step in the strobe, write and read runs moves
 their figures, a larger one in the ZQ comparator and the slicer aborts, and fewer strobe codes miss
 the table.
+
+## The schedule's guard (commit 20cbb17 against commit cb624d9)
+
+The strobe run (`meas/blocks/strobe.py`) holds each code only until its two measured edges are
+through (its schedule, `strobe_schedule`), and its extraction fails a record that breaks this: a
+measured edge of code n that leaves strobe_delay (out or outb at vdd/2) after code n + 1 has
+begun to change. Up to commit cb624d9 the guard, and the schedule's bound `strobe_dmax` with it,
+took the change's own instant, the centre of the code sources' PWL edges; the PWL that
+`model.timing.pwl` writes puts each edge's first point half an edge, 50 ps of 100 ps, before that
+instant. So the next code's sources could already move while a measured edge left, and the guard
+said nothing.
+
+- The guard (commit ff8e4db) is held to the instant at which the next code's sources begin to move
+  (`strobe_move_start`: the change less half a code edge). A test reads that instant from the PWL
+  text of the deck's code sources, and known answers hold the guard there: an edge 3 ps before it
+  passes and 3 ps after it fails, for out's edge and for outb's, and of two late edges the later
+  one is named, in both orders. The deck of that commit is the text of commit cb624d9's, so its
+  guard on cb624d9's records gives what the guard found before.
+- What it found before (the table below): at ss 3 codes late (19.9 ps at most, code 15), at ss
+  with every wire load doubled 9 codes (27.6 ps at most, code 15); none at tt and ff, with 3.5 ps
+  to spare at tt with doubled wire loads.
+- The fix (commit 20cbb17): code edges of 20 ps for 100 ps (as the data sources' edges), and the
+  schedule takes its bound to the same instant as the guard, half a code edge (10 ps) more a code:
+  40.25 ns for 40.0 ns, windows of 500 to 875 ps as before. Trapezoidal integration at 2 ps runs
+  through at all six points with these edges (the "timestep too small" of an earlier trial was
+  gear's).
+- The other fix, a longer window alone (100 ps edges, the bound taken to the instant the sources
+  begin to move: 50 ps more a code, 42.875 ns), on a copy of commit 20cbb17 with
+  `STROBE_CODE_EDGE` = 100 ps, the strobe run alone at ss with every wire load doubled: no code
+  late (26.3 ps to spare, code 18), at 23,755 time points and 77,667 iterations (186.8 CPU s)
+  against 22,271 and 72,961 (208.0 CPU s, a run at another hour) with the quicker edges: 6.7 % more
+  time points, 6.4 % more iterations. Not kept.
+
+Runs:
+
+- The whole model bench, before (commit cb624d9) and after (commit 20cbb17) at tt, ss and ff:
+  `signoff sim signoff/dataslice.toml model --corner C -j 1` on a clean tree of each commit, two
+  simulations at a time on a machine shared with other work (load average 4 to 9).
+- Their strobe records read again by `python -m meas.blocks.strobe POINT --record` (POINT the
+  run's `spec/model/C` folder), with the strobe module of commit ff8e4db on the before-runs (its
+  code sources are those of commit cb624d9's deck, which it checks) and of commit 20cbb17 on the
+  after-runs.
+- With every wire load doubled, the strobe run alone (not the whole bench):
+  `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, with `SPICE_USERINIT_DIR` on
+  the point's run's `spice/` folder, on the points of the before-runs (their cells, their header
+  with `cwire` at 0.30 fF), at commit ff8e4db (before) and at commit 20cbb17 (after).
+
+The guard at the six points, and the strobe table before against after:
+
+<!-- strobe-guard:begin -->
+Generated by `python -m report.strobe_guard` from the runs named below. Do not edit by hand.
+
+- tt: before, the strobe run of the model bench's point at commit cb624d9, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 100 ps, 40.00 ns; after, the strobe run of the model bench's point at commit 20cbb17, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 20 ps, 40.25 ns
+- ss: before, the strobe run of the model bench's point at commit cb624d9, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 100 ps, 40.00 ns; after, the strobe run of the model bench's point at commit 20cbb17, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 20 ps, 40.25 ns
+- ff: before, the strobe run of the model bench's point at commit cb624d9, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 100 ps, 40.00 ns; after, the strobe run of the model bench's point at commit 20cbb17, its record read again by `python -m meas.blocks.strobe POINT --record`, code edges 20 ps, 40.25 ns
+- tt, every wire load doubled: before, the strobe run alone at commit ff8e4db, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 100 ps, 40.00 ns; after, the strobe run alone at commit 20cbb17, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 20 ps, 40.25 ns
+- ss, every wire load doubled: before, the strobe run alone at commit ff8e4db, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 100 ps, 40.00 ns; after, the strobe run alone at commit 20cbb17, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 20 ps, 40.25 ns
+- ff, every wire load doubled: before, the strobe run alone at commit ff8e4db, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 100 ps, 40.00 ns; after, the strobe run alone at commit 20cbb17, `python -m meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR`, code edges 20 ps, 40.25 ns
+
+Margin: how long before the next code's sources begin to move the later of a code's two measured edges leaves strobe_delay (negative: after; a code late is an error of the strobe run). Change: after less before, the largest over the 64 codes.
+
+| point | codes late, before | least margin, before | codes late, after | least margin, after | time points, before | after | iterations, before | after | CPU s, before | after | t_out's largest change | t_outb's largest change | after on time, table within 0.5 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 9.2 ps (code 15, out) | 0 | 68.9 ps (code 7, outb) | 22,191 | 22,271 | 75,665 | 76,128 | - | - | -0.003 ps (code 22) | -0.002 ps (code 51) | yes |
+| ss | 3: 19.9 ps at most (code 15, out) | -19.9 ps (code 15, out) | 0 | 34.2 ps (code 30, out) | 22,191 | 22,271 | 73,552 | 73,984 | - | - | +0.049 ps (code 47) | +0.035 ps (code 30) | yes |
+| ff | 0 | 27.1 ps (code 15, out) | 0 | 83.1 ps (code 7, outb) | 22,191 | 22,271 | 77,458 | 77,957 | - | - | -0.002 ps (code 22) | -0.002 ps (code 5) | yes |
+| tt, every wire load doubled | 0 | 3.5 ps (code 15, out) | 0 | 64.3 ps (code 7, outb) | 22,191 | 22,271 | 75,134 | 75,539 | 213.2 | 217.6 | -0.004 ps (code 22) | -0.002 ps (code 61) | yes |
+| ss, every wire load doubled | 9: 27.6 ps at most (code 15, out) | -27.6 ps (code 15, out) | 0 | 24.6 ps (code 30, out) | 22,191 | 22,271 | 72,557 | 72,961 | 187.9 | 208.0 | +0.069 ps (code 62) | +0.036 ps (code 7) | yes |
+| ff, every wire load doubled | 0 | 22.9 ps (code 15, out) | 0 | 79.8 ps (code 7, outb) | 22,191 | 22,271 | 76,743 | 77,232 | 200.9 | 192.5 | +0.004 ps (code 58) | +0.003 ps (code 58) | yes |
+
+Verdict: after, at every point no code is late and every code's t_out and t_outb lie within 0.5 ps of before's.
+<!-- strobe-guard:end -->
+
+The model bench before and after at tt, ss and ff (the strobe run's own counts and CPU are its row
+in the block runs' table):
+
+<!-- bringup-guard:begin -->
+Generated by `python -m report.bringup_cost` from the runs named below. Do not edit by hand.
+
+- tt: before `signoff sim signoff/dataslice.toml model --corner tt -j 1` at commit cb624d9, after the same at commit 20cbb17
+- ss: before `signoff sim signoff/dataslice.toml model --corner ss -j 1` at commit cb624d9, after the same at commit 20cbb17
+- ff: before `signoff sim signoff/dataslice.toml model --corner ff -j 1` at commit cb624d9, after the same at commit 20cbb17
+
+Cost: CPU seconds (user and system) as each run states them (they move with the machine's load); time points and Newton iterations, ngspice's own counts, do not.
+
+| corner | block runs' CPU s, before | after | after / before | after at before's CPU an iteration | / before | model point's CPU s, before | after | after / before | time points, before | after | after / before | iterations, before | after | after / before |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 643.3 | 573.7 | 0.892 | 637.1 | 0.990 | 860.0 | 727.3 | 0.846 | 112,009 | 112,089 | 1.001 | 293,129 | 293,592 | 1.002 |
+| ss | 604.1 | 435.4 | 0.721 | 597.1 | 0.988 | 806.6 | 576.8 | 0.715 | 112,009 | 112,089 | 1.001 | 291,941 | 292,373 | 1.001 |
+| ff | 624.4 | 410.4 | 0.657 | 612.2 | 0.980 | 822.1 | 604.2 | 0.735 | 112,009 | 112,089 | 1.001 | 295,229 | 295,728 | 1.002 |
+
+Each block run, time points / iterations (CPU s):
+
+| block run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| zq_replica | 1,986 / 5,846 (15.8) | 1,986 / 5,846 (15.0) | 1,986 / 5,691 (15.8) | 1,986 / 5,691 (12.4) | 1,986 / 5,487 (11.2) | 1,986 / 5,487 (11.5) |
+| zq_half | - / - (0.7) | - / - (0.3) | - / - (0.4) | - / - (0.5) | - / - (0.3) | - / - (0.4) |
+| zq_comparator | 39,440 / 84,440 (64.2) | 39,440 / 84,440 (66.8) | 39,440 / 85,322 (64.4) | 39,440 / 85,322 (52.7) | 39,440 / 84,880 (68.6) | 39,440 / 84,880 (48.5) |
+| vref | - / - (37.9) | - / - (31.1) | - / - (31.7) | - / - (25.0) | - / - (36.7) | - / - (24.9) |
+| preamp | - / - (7.9) | - / - (7.5) | - / - (6.6) | - / - (5.1) | - / - (6.9) | - / - (5.1) |
+| slicer | 12,219 / 32,852 (19.8) | 12,219 / 32,852 (19.2) | 12,219 / 33,441 (22.8) | 12,219 / 33,441 (14.2) | 12,219 / 32,777 (20.2) | 12,219 / 32,777 (11.7) |
+| strobe | 22,191 / 75,665 (222.6) | 22,271 / 76,128 (200.4) | 22,191 / 73,552 (204.1) | 22,271 / 73,984 (141.1) | 22,191 / 77,458 (189.2) | 22,271 / 77,957 (131.2) |
+| write | 11,445 / 35,372 (119.5) | 11,445 / 35,372 (102.3) | 11,445 / 35,400 (114.8) | 11,445 / 35,400 (64.6) | 11,445 / 35,555 (123.2) | 11,445 / 35,555 (77.4) |
+| read | 10,960 / 28,786 (89.8) | 10,960 / 28,786 (74.4) | 10,960 / 28,195 (81.0) | 10,960 / 28,195 (62.9) | 10,960 / 29,016 (98.7) | 10,960 / 29,016 (57.3) |
+| read_kick | 7,029 / 16,444 (53.2) | 7,029 / 16,444 (47.4) | 7,029 / 16,616 (49.4) | 7,029 / 16,616 (47.7) | 7,029 / 16,332 (57.4) | 7,029 / 16,332 (33.0) |
+| xtalk | 6,739 / 13,724 (12.0) | 6,739 / 13,724 (9.4) | 6,739 / 13,724 (13.0) | 6,739 / 13,724 (9.2) | 6,739 / 13,724 (12.0) | 6,739 / 13,724 (9.5) |
+
+Figures (the model's, on the trained codes: the bench's eye_height_mv, eye_width_ui, write_eye_height_mv, write_eye_width_ui):
+
+| corner | trained codes pu, pd, tpu, vref, delay, alignment: before | after | equal | read eye height, before | after | change | read eye width, before | after | change | write eye height, before | after | change | write eye width, before | after | change | codes equal, eyes within 1 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 33, 33, 33, 24, 52, 12 | 33, 33, 33, 24, 52, 12 | yes | 207.15 mV | 207.15 mV | -0.000 % | 0.81688 UI | 0.81688 UI | -0.000 % | 98.862 mV | 98.862 mV | +0.000 % | 0.83074 UI | 0.83074 UI | +0.000 % | yes |
+| ss | 42, 41, 42, 24, 35, 12 | 42, 41, 42, 24, 35, 12 | yes | 161.81 mV | 161.81 mV | -0.000 % | 0.82147 UI | 0.82147 UI | +0.000 % | 78.809 mV | 78.809 mV | +0.000 % | 0.86321 UI | 0.86321 UI | +0.000 % | yes |
+| ff | 26, 26, 26, 24, 11, 13 | 26, 26, 26, 24, 11, 13 | yes | 249.04 mV | 249.04 mV | -0.000 % | 0.81328 UI | 0.81328 UI | +0.000 % | 102.71 mV | 102.71 mV | +0.000 % | 0.84979 UI | 0.84979 UI | +0.000 % | yes |
+
+The model bench's other figures on the same block runs (not judged here):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| self-test map's Vref margin (codes) | 25 | 25 | 25 | 25 | 25 | 25 |
+| self-test map's delay margin (codes) | 12 | 12 | 15 | 15 | 12 | 12 |
+| PDA height (mV) | 191.45 | 191.45 | 150.53 | 150.53 | 217.85 | 217.85 |
+| PDA width (UI) | 0.76258 | 0.76258 | 0.76643 | 0.76643 | 0.75653 | 0.75653 |
+| timing margin at 1e-12 (UI) | 0.32845 | 0.32846 | 0.34312 | 0.3431 | 0.3452 | 0.3452 |
+| wake (us) | 3.17 | 3.17 | 3.086 | 3.086 | 3.254 | 3.254 |
+| noise (mV) | 1.8194 | 1.8194 | 2.0172 | 2.0172 | 1.7472 | 1.7472 |
+| jitter (ps) | 1.0963 | 1.0963 | 1.1378 | 1.1378 | 1.0345 | 1.0345 |
+
+Verdict: at every corner the trained codes are equal and every eye moved by less than 1 %.
+<!-- bringup-guard:end -->
+
+What moved (the model's figures, from the block runs on transistors): at tt, ss and ff the trained
+codes are equal; the read eye's height moved by -0.00006, -0.0000003 and -0.00012 %, its width by
+-0.00009, +0.00007 and +0.00001 %, and the write eye not at all (the write run does not use the
+strobe table); every code's t_out and t_outb lies within 0.003 ps of before at tt and ff and
+within 0.049 ps at ss (t_out, code 47), and within 0.004, 0.069 (t_out, code 62) and 0.004 ps with
+every wire load doubled. The strobe run's cost at tt, ss and ff: 22,271 time points for 22,191
+(+0.36 %, the 0.25 ns more), 76,128, 73,984 and 77,957 iterations for 75,665, 73,552 and 77,458
+(+0.6 % at each); its CPU, 200.4, 141.1 and 131.2 s for 222.6, 204.1 and 189.2 s, moved with the
+machine's load (the before-runs at tt and ss ran at a load average of 7 to 9), so the counts are
+the measure.
 
 ## The first round (commit d0426e3 against commit 8b6a827)
 

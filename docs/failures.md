@@ -1050,6 +1050,25 @@ figures and counts are in docs/cost-bringup.md.
   at tt, one from 34 codes (the lower bits at segments 0, 1 and 7, the top lower code at every
   segment) by 0.27 ps at tt and 0.20 ps at ss. Not built.
 
+## The strobe run's schedule guard (meas/blocks/strobe.py)
+The figures and runs are in the bring-up's cost page, section The schedule's guard.
+- **A guard held to the wrong instant.** The strobe run's extraction failed a record only when a
+  measured edge left strobe_delay after the next code's change, the centre of the code sources'
+  100 ps PWL edges, while those sources begin to move 50 ps earlier. Held to that earlier instant
+  (commit ff8e4db), the model bench's strobe run of commit cb624d9 at ss had 3 codes late (19.9 ps
+  at most, code 15: `signoff sim signoff/dataslice.toml model --corner ss -j 1` at commit cb624d9,
+  its record read again by `python -m meas.blocks.strobe POINT --record` at commit ff8e4db), and the
+  strobe run alone at ss with every wire load doubled 9 codes (27.6 ps at most: `python -m
+  meas.blocks.strobe POINT --at cwire=0.30e-15 --out DIR` at commit ff8e4db). Cause: the guard and
+  the schedule's bound strobe_dmax both took the change's centre, and the slow code edges spent half
+  their length before it. Fix (commit 20cbb17): the guard at the instant the sources begin to move,
+  the schedule's bound taken to the same instant, code edges of 20 ps: no code late at tt, ss and ff
+  with both wire loads (24.6 ps to spare at the least, ss with doubled wire loads), the strobe
+  table within 0.069 ps, the trained codes equal and the model's eyes within 0.0002 %.
+- **The longer window alone** (100 ps edges, the bound taken to the instant the sources begin to
+  move: 42.875 ns for 40.0 ns), on a copy of commit 20cbb17 at ss with every wire load doubled: no
+  code late, but 6.7 % more time points and 6.4 % more iterations than the quicker edges. Not kept.
+
 ## The flow's cost at 20 CPU minutes a point (flow/, bench/flow.py)
 - **Not met on the merged logic: at most 20 CPU minutes a flow point asked for (15 aimed at),
   every flow check as before.** Attempts, each on this machine at 2 threads while other work ran
