@@ -19,12 +19,12 @@ round.
   tt and ss together, then ff; after at tt and ss, then ff).
 - Back to back at tt, before and after at once (the same load on both): the same command on the
   trees of commits df6edee and bc97cbb, started together.
-- Trials: single block runs of the before-runs with one change each, run by hand through the
+- Trials: single block runs of the before-runs with one change each, run outside signoff through the
   modules of `meas/blocks/` (`ngspice -b` with `SPICE_USERINIT_DIR` on the run's `spice/` folder;
   not kept in the project). The model's eyes of a trial are the model bench's `LaneModel` on the
   run's `model_params.json` with the trial's block refitted, at the run's trained codes; its
   trained codes those of `bench.logic.train.train` on that model (Icarus), against the run's. With
-  every wire load doubled the ZQ decks ran by hand on the run's header with `cwire` doubled, the
+  every wire load doubled the ZQ decks ran outside signoff on the run's header with `cwire` doubled, the
   ZQ state machine (`bench.zq_fsm.run_fsm`) on their models.
 
 The CPU seconds move with the machine's load (the after-run at ff: 2.06 ms an iteration of the
@@ -373,7 +373,7 @@ processes of this work at a time, one thread each, on a machine shared with othe
 - delay bench, both wire loads at each corner: `signoff sim signoff/dataslice.toml delay --corner C
   -j 1` on each tree; at tt the two decks of those runs once more back to back under the `time`
   command.
-- single decks of the runs above with one change each (the trials below), run by hand with
+- single decks of the runs above with one change each (the trials below), run outside signoff with
   `ngspice -b` and `SPICE_USERINIT_DIR` on the run's `spice/` folder (not kept in the project); the
   model's eyes of a trial are the model bench's `LaneModel` on the run's `model_params.json` with the
   trial's block refitted as `meas/characterise.py` fits it, at the run's trained codes.
@@ -437,7 +437,7 @@ delay 17 / 15 / 21 codes at tt / ss / ff) are equal. The only moves are the writ
 run's largest step, below) and the down trip at ss (one 0.2 mV step: the ZQ offset -0.367 mV before,
 -0.267 mV after; the codes' smallest margin at ss is 1.2 mV). With every wire load doubled the ZQ
 decks of both trees gave the same trip points and codes at tt, ss and ff (33/34, 43/42, 26/27;
-the ZQ decks of the model bench's runs above, rerun by hand with every `{cwire}` doubled).
+the ZQ decks of the model bench's runs above, rerun outside signoff with every `{cwire}` doubled).
 
 Delay bench: step, range and monotonicity equal at all six points (tt 4.82 / 155.218 ps, tt doubled
 wire 4.76 / 158.583, ss 5.98 / 188.613, ss doubled 5.51 / 193.009, ff 4.43 / 136.965, ff doubled
