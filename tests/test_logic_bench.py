@@ -206,6 +206,8 @@ def test_verilator_plusargs():
     assert "--x-initial" in sim.VERILATOR_BUILD_ARGS
     assert sim.VERILATOR_BUILD_ARGS[sim.VERILATOR_BUILD_ARGS.index("--x-initial") + 1] == "unique"
     assert run.VERILATOR_SEEDS == (1, 2, 3, 4)
+    assert set(run.VERILATOR_RESTART_SEEDS) <= set(run.VERILATOR_SEEDS)
+    assert run.VERILATOR_RETRY_SEEDS and set(run.VERILATOR_RETRY_SEEDS) <= set(run.VERILATOR_SEEDS)
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="iverilog not on PATH")

@@ -14,7 +14,11 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                after the passing region moved), serialiser_prbs (PRBS7 through
                the serialiser), lane_loopback (write through the
                model, DRAM loop-back, read through the model and the deserialiser, zero errors),
-               wake_zq_drift (a warm start with R_zq at zq_low's: a flagged ZQ failure, codes 0)
+               wake_zq_drift (a warm start with R_zq at zq_low's: a flagged ZQ failure, codes 0),
+               quasi_static and driver_codes_hold (registers written during a burst act after
+               it: the read codes, the alignment and the transmit source; the driver's and the
+               termination's codes), the restart cases (map_restart, map_in_training,
+               train_restart) and codes_idle (tb_top's header)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
@@ -32,12 +36,31 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                serialiser and deserialiser at 8 and 16 bits, word alignment, read centring around
                made-up passing regions against a reference of its refinement, the self-test map
                alone with its restarts (a start while a point is under way, an abort)
-  verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once with
-               --x-initial unique and run with every variable initialised from seed 1, 2, 3 and 4:
-               trained, and the trained codes (pu, pd, tpu, vref, delay, alignment) equal to
-               Icarus's lane case's; a difference is a failed case. A missing Verilator, a build
-               that fails or a run that ends without its results makes the command exit 1.
+  verilator_lint  Verilator's lint pass (--lint-only -Wall) of the whole logic at widths 8 and 16
+               (bench/logic/lint.py): cases lint_w8 and lint_w16 fail on any warning that the
+               waivers of ip/rtl/lint_waivers.vlt (one a line, each with its reason) leave, and
+               lint_waivers on a waiver that matches no warning (stale) or a line that is not a
+               waiver with its reason
+  structure    the top as Yosys reads it (bench/logic/structure.py, width 16): outputs_async_flops
+               (every output bit but reg_rdata_o from a flop with an asynchronous clear, those of
+               clk_i cleared by its reset synchroniser) and clk_async_flops (no other
+               asynchronous-clear flop on clk_i than the synchroniser's and those)
+  verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once
+               with --x-initial unique and the lint waivers (any other warning fails the build)
+               and run with every variable initialised from seed 1, 2, 3 and 4: trained, and the
+               trained codes (pu, pd, tpu, vref, delay, alignment) equal to Icarus's lane case's
+               (a difference is a failed case); on seeds 1 and 2 train_restart follows it in the
+               same run (its own checks: trained at train's codes through train's bursts)
+  verilator_centre_retry_seed3, 4  centre_retry in the same build on seeds 3 and 4: the retry's
+               codes equal to Icarus's centre_retry's. A missing Verilator, a build that fails or
+               a run that ends without its results makes the command exit 1.
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
+  reset_no_clock  reset with every clock held (tb_reset_noclk, dq_logic_top): at power-up, in a
+               write and a read burst on the overrides, in the ZQ step and after a failed
+               training, every output but reg_rdata_o at its reset value 1 and 5 ns after rst_ni
+               falls
+Every simulation's cocotb tests are named: a test asked for that did not run (renamed, missing)
+and one that ran unasked each count as a failed case.
 Figures, each parsed from the simulations' own results (cocotb's results files and the JSON
 results that the tests write):
   failures         failed tests, all simulations
@@ -45,7 +68,8 @@ results that the tests write):
   zq_fail_flagged  out-of-range resistor cases that ended in a flagged failure: zq_low and zq_high
                    (full calibration), zq_track_low and zq_track_high (tracking), and the lane's
                    wake_zq_drift (a warm start of the whole logic)
-  reset_unknowns   output bits unknown (x or z) after reset, all modules
+  reset_unknowns   output bits unknown (x or z) after reset, all modules, and during reset with
+                   every clock held (reset_no_clock)
 The models: tests/cases/zq_model_tt.json and tests/cases/lane_model_tt.json when they exist; while one
 is missing, its stand-in (bench/logic/standin.py, made up, judging nothing) and a detail line saying
 so; --require-models makes a missing file an error. Exit 1 when a simulation cannot run.
@@ -61,18 +85,76 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.logic import models, sim
+from bench.logic import lint, models, sim, structure
 from meas import ngspice
 
 WIDTH = 8
 
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
-             "registers", "quasi_static", "map_align_wrap", "map_point_timeout", "wake",
-             "wake_moved", "map_restart", "map_in_training", "train_restart", "wake_zq_drift",
-             "codes_idle"]
+             "registers", "quasi_static", "driver_codes_hold", "map_align_wrap",
+             "map_point_timeout", "wake", "wake_moved", "map_restart", "map_in_training",
+             "train_restart", "wake_zq_drift", "codes_idle"]
+ZQ_CASES = ["zq_case", "zq_comparator_memory", "zq_cmp_registered", "zq_restart"]   # tb_zq's
+NOCLK_CASES = ["power_up", "mission", "zq_step", "zq_failed"]                       # tb_reset_noclk's
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
-VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator, one build, these seeds
+VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator (one build), these seeds
+VERILATOR_RESTART_SEEDS = (1, 2) # ... and train_restart after it in the same run, these seeds
+VERILATOR_RETRY_SEEDS = (3, 4)   # centre_retry in Verilator, these seeds
 TRAINED_KEYS = ("pu", "pd", "tpu", "vref", "delay", "align_bits")
+
+
+STRUCTURE_CASES = ["outputs_async_flops", "clk_async_flops"]
+STRUCTURE_WIDTH = 16     # the flow's
+
+
+def run_structure_case(asked) -> tuple[sim.SimResult, str]:
+    """The top's structure as Yosys reads it (bench/logic/structure.py), as two cases:
+    outputs_async_flops (every output bit but the register bus's read data from a flop with an
+    asynchronous clear, those of clk_i cleared by its reset synchroniser) and clk_async_flops
+    (no other asynchronous-clear flop on clk_i than the synchroniser's and those)."""
+    st = structure.check(structure.netlist(STRUCTURE_WIDTH))
+    cases = [("outputs_async_flops", not st.unregistered and not st.off_sync),
+             ("clk_async_flops", st.sync_bits == structure.SYNC_STAGES
+              and st.clk_async_bits == st.clk_output_bits + st.sync_bits)]
+    line = (f"Yosys at width {STRUCTURE_WIDTH}: {len(st.outputs)} outputs, "
+            f"{sum(st.outputs.values())} bits; not from an asynchronous-clear flop: "
+            + (", ".join(f"{k} ({'/'.join(v)})" for k, v in st.unregistered.items()) or "none")
+            + f" (not judged: {', '.join(structure.NOT_REGISTERED)}); on clk_i cleared off the "
+            f"synchroniser: {', '.join(st.off_sync) or 'none'}; asynchronous-clear flop bits on "
+            f"clk_i {st.clk_async_bits}: the synchroniser's {st.sync_bits}, driving outputs "
+            f"{st.clk_output_bits}")
+    return sim.SimResult(len(cases), sum(1 for _, ok in cases if not ok), None, None, cases), line
+
+
+def cases_missing(asked, ran) -> tuple[list, list]:
+    """(the tests asked for that did not run, the tests that ran but were not asked for), from
+    the asked names and a results file's (name, passed) pairs: each is a failed case."""
+    names = [n for n, _ in ran]
+    return [n for n in asked if n not in names], [n for n in names if n not in asked]
+
+
+def run_lint_case(asked) -> tuple[sim.SimResult, str]:
+    """The lint pass as cases: one a width (no warning left with the waivers, and the waivers'
+    matching and Verilator's the same) and lint_waivers (the file well-formed, no waiver
+    stale). A file line that is not a waiver with its reason fails lint_waivers and leaves the
+    widths unrun (they count as missing)."""
+    try:
+        waivers, results, stale = lint.lint_all()
+    except ValueError as e:
+        return sim.SimResult(1, 1, None, None, [("lint_waivers", False)]), f"waiver file: {e}"
+    cases, parts = [], []
+    for r in results:
+        ok = not r.left and not r.disagree
+        cases.append((f"lint_w{r.width}", ok))
+        parts.append(f"width {r.width}: {len(r.raw)} warnings without the waivers, {len(r.left)} "
+                     f"left with them" + ("" if not r.left else ": " + "; ".join(
+                         x.short() for x in r.left[:6]))
+                     + ("" if not r.disagree else f", {len(r.disagree)} matched apart"))
+    cases.append(("lint_waivers", not stale))
+    parts.append(f"{len(waivers)} waivers ({lint.WAIVERS.name}), stale "
+                 + (", ".join(f"line {v.line} {v.rule} {v.match}" for v in stale) or "none"))
+    return (sim.SimResult(len(cases), sum(1 for _, ok in cases if not ok), None, None, cases),
+            "Verilator --lint-only -Wall: " + "; ".join(parts))
 
 
 def zq_range_resistors(zq) -> tuple[float, float]:
@@ -123,32 +205,35 @@ def main(argv=None) -> int:
     zq = models.load_zq(zq_spec)
     r_low, r_high = zq_range_resistors(zq)
 
-    runs = []   # (name, top, sources, test module, case, parameters, testcase)
+    # Each simulation: (name, top, sources, test module, work folder, case, parameters, the
+    # cocotb tests it runs: every one must run and report, under its own name).
+    runs = []
     top_srcs = sim.RTL_FILES
     def add_top(name, expect, testcase, **extra):
         w = work / name
         runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
                      top_case(name, zq_spec, lane_spec, w, expect, **extra), {"Width": WIDTH},
-                     testcase))
+                     list(testcase)))
     add_top("lane", {"trained": True}, TOP_CASES, r_zq_drift=r_low)
-    add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
+    add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
             r_zq=r_low)
-    add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, "train",
+    add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
             r_zq=r_high)
-    add_top("cmp_stuck_1", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, "train",
+    add_top("cmp_stuck_1", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, ["train"],
             stuck=1)
-    add_top("cmp_stuck_0", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, "train",
+    add_top("cmp_stuck_0", {"trained": False, "fail_step_code": 1, "zq_fail_why": [3]}, ["train"],
             stuck=0)
-    add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, "train",
+    add_top("strobe_dead", {"trained": False, "fail_step_code": 2, "timeout": 1}, ["train"],
             strobe_dead=True)
-    add_top("centre_retry", {"trained": True}, "centre_retry", strobe_die_centre_after=3)
+    add_top("centre_retry", {"trained": True}, ["centre_retry"], strobe_die_centre_after=3)
     for name, r_zq, expect in (("zq_track", None, "good"),
                                ("zq_track_drift", ZQ_DRIFT * float(zq.r_zq), "good"),
                                ("zq_track_low", r_low, "range"), ("zq_track_high", r_high, "range")):
         w = work / name
         runs.append((name, "zq_cal", ["zq_cal.sv"], "tb_zq", w,
                      {"zq": zq_spec, "r_zq": r_zq, "r_zq_before": None, "stuck": None,
-                      "track": True, "expect": expect, "out": str(w / "result.json")}, None, None))
+                      "track": True, "expect": expect, "out": str(w / "result.json")}, None,
+                     list(ZQ_CASES)))
     for mod, width in (("prbs7_gen", 8), ("prbs7_chk", 8), ("prbs7_chk", 16), ("serialiser", 8),
                        ("serialiser", 16), ("deserialiser", 8), ("deserialiser", 16),
                        ("word_align", 8), ("word_align", 16), ("read_centre", None),
@@ -156,24 +241,46 @@ def main(argv=None) -> int:
         name = f"block_{mod}" + (f"_{width}" if width else "")
         w = work / name
         runs.append((name, mod, [f"{mod}.sv"], "tb_blocks", w, {"out": str(w / "result.json")},
-                     {"Width": width} if width else {}, f"block_{mod}"))
-    runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre", work / "centre_whole_eye", {"out": str(work / "centre_whole_eye" / "result.json")}, {}, ["centre_cuts", "centre_local", "centre_restart", "cpui_known_answer"]))
-    # The lane case's training in Verilator with every variable initialised from a seed (one
-    # build, VERILATOR_SEEDS): its trained codes must equal Icarus's lane case's.
+                     {"Width": width} if width else {}, [f"block_{mod}"]))
+    runs.append(("centre_whole_eye", "read_centre", ["read_centre.sv"], "tb_centre",
+                 work / "centre_whole_eye",
+                 {"out": str(work / "centre_whole_eye" / "result.json")}, {},
+                 ["centre_cuts", "centre_local", "centre_restart", "cpui_known_answer"]))
+    # The lint pass (bench/logic/lint.py): Verilator's -Wall at each width, the waivers' file.
+    runs.append(("verilator_lint", None, None, "lint", work / "verilator_lint", {}, None,
+                 [f"lint_w{w}" for w in lint.WIDTHS] + ["lint_waivers"]))
+    # The top's structure (bench/logic/structure.py): its outputs from flops with an asynchronous
+    # clear, the controller domain's asynchronous flops those and its synchroniser's.
+    runs.append(("structure", None, None, "structure", work / "structure", {}, None,
+                 list(STRUCTURE_CASES)))
+    # Verilator with every variable initialised from a seed (one build): the lane case's training
+    # on every seed of VERILATOR_SEEDS, train_restart after it on VERILATOR_RESTART_SEEDS,
+    # centre_retry on VERILATOR_RETRY_SEEDS; the trained codes must equal Icarus's.
     vl_seeds = {}
     for seed in VERILATOR_SEEDS:
         name = f"verilator_seed{seed}"
         w = work / name
-        vl_seeds[name] = seed
+        vl_seeds[name] = (seed, "lane")
         runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
                      top_case(name, zq_spec, lane_spec, w, {"trained": True},
-                              r_zq_drift=r_low), {"Width": WIDTH}, "train"))
+                              r_zq_drift=r_low), {"Width": WIDTH},
+                     ["train"] + (["train_restart"] if seed in VERILATOR_RESTART_SEEDS else [])))
+    for seed in VERILATOR_RETRY_SEEDS:
+        name = f"verilator_centre_retry_seed{seed}"
+        w = work / name
+        vl_seeds[name] = (seed, "centre_retry")
+        runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
+                     top_case(name, zq_spec, lane_spec, w, {"trained": True},
+                              strobe_die_centre_after=3), {"Width": WIDTH}, ["centre_retry"]))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"
         srcs = sim.RTL_FILES if mod == "dq_logic_top" else [f]
         runs.append((f"reset_{mod}", mod, srcs, "tb_reset", w,
-                     {"rtl": f, "out": str(w / "result.json")}, None, None))
+                     {"rtl": f, "out": str(w / "result.json")}, None, ["reset_outputs"]))
+    w = work / "reset_no_clock"
+    runs.append(("reset_no_clock", "dq_logic_top", top_srcs, "tb_reset_noclk", w,
+                 {"out": str(w / "result.json")}, None, list(NOCLK_CASES)))
 
     if args.only:
         keep = set(args.only.split(","))
@@ -186,28 +293,45 @@ def main(argv=None) -> int:
     vl_build, vl_built = work / "verilator_build", False
     try:
         for name, top, srcs, tmod, w, case, params, testcase in runs:
-            if name in vl_seeds:
+            if tmod == "lint":
+                r, line = run_lint_case(testcase)
+            elif tmod == "structure":
+                r, line = run_structure_case(testcase)
+            elif name in vl_seeds:
                 r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase,
                             simulator="verilator", build_dir=vl_build, build=not vl_built,
-                            plusargs=sim.verilator_plusargs(vl_seeds[name]))
+                            plusargs=sim.verilator_plusargs(vl_seeds[name][0]))
                 vl_built = True
             else:
                 r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase)
-            cases += r.tests
-            failures += r.failed
+            missing, extra = cases_missing(testcase, r.cases)
+            cases += r.tests + len(missing)
+            failures += r.failed + len(missing) + len(extra)
             bad = [n for n, ok in r.cases if not ok]
-            if name in vl_seeds:
+            bad += [f"{n} did not run" for n in missing] + [f"{n} not asked for" for n in extra]
+            if tmod in ("lint", "structure"):
+                pass
+            elif name in vl_seeds:
+                seed, ref_name = vl_seeds[name]
                 res = read_json(w / "result.json")
-                ref = read_json(work / "lane" / "result.json")
+                ref = read_json(work / ref_name / "result.json")
                 diff = [k for k in TRAINED_KEYS if res[k] != ref[k]]
                 if diff and not bad:
                     failures += 1
                     bad.append("codes differ from Icarus's")
-                line = (f"Verilator, --x-initial unique, seed {vl_seeds[name]}: trained "
+                what = "the lane case's training" if ref_name == "lane" else "centre_retry's retry"
+                line = (f"Verilator, --x-initial unique, seed {seed}, {what}: trained "
                         f"{res['trained']}, " + ", ".join(f"{k} {res[k]}" for k in TRAINED_KEYS)
-                        + f", {res.get('train_bursts', 0)} bursts; Icarus's lane case: "
+                        + f", {res.get('train_bursts', 0)} bursts; Icarus's {ref_name} case: "
                         + ", ".join(f"{k} {ref[k]}" for k in TRAINED_KEYS)
                         + ("; the same" if not diff else f"; DIFFERENT in {', '.join(diff)}"))
+                if ref_name == "lane" and "train_restart" in testcase:
+                    line += (f"; train_restart: trained {res.get('restart_codes')}, the same "
+                             f"bursts as train {res.get('restart_same_bursts')}")
+                else:
+                    line += (f"; first attempt: fail step {res.get('first_fail_step_code')} "
+                             f"time-out {res.get('first_timeout')}, the retry's start as the "
+                             f"first's {res.get('retry_same_start')}")
             elif tmod in ("tb_blocks", "tb_centre"):
                 line = "known-answer test of the block"
             elif tmod == "tb_zq":
@@ -225,6 +349,17 @@ def main(argv=None) -> int:
                 res = read_json(w / "result.json")
                 unknowns += int(res["unknown_bits"])
                 line = f"{res['output_bits']} output bits, {res['unknown_bits']} unknown"
+            elif tmod == "tb_reset_noclk":
+                res = read_json(w / "result.json")
+                unknowns += int(res["unknown_bits"])
+                line = (f"every clock held, {len(res['tests'])} resets: {res['outputs']} outputs "
+                        f"checked (not {', '.join(res['exempt'])}), {res['unknown_bits']} bits "
+                        f"unknown and {res['wrong_bits']} away from reset "
+                        f"{res['samples_ps']} ps after rst_ni fell; " + "; ".join(
+                            f"{k}: {v['unknown_bits']} unknown, {v['wrong_bits']} away"
+                            + (f" ({', '.join(sorted(set(v['unknown']) | set(v['wrong'])))})"
+                               if v["unknown_bits"] or v["wrong_bits"] else "")
+                            for k, v in res["tests"].items()))
             else:
                 res = read_json(w / "result.json")
                 line = (f"trained {res['trained']}, fail step '{res['fail_step']}', ZQ pu "
@@ -266,7 +401,7 @@ def main(argv=None) -> int:
                              f"errors {res.get('tx_bit_errors')}")
             status = "pass" if not bad else "FAIL " + ",".join(bad)
             print(f"detail: {name}: {r.tests} tests, {status}; {line}")
-    except (sim.SimError, KeyError) as e:
+    except (sim.SimError, lint.LintError, structure.StructureError, KeyError) as e:
         print(f"logic: FAILED: a simulation could not run or its result is incomplete: {e}",
               file=sys.stderr)
         return 1

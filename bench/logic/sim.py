@@ -47,9 +47,12 @@ def _verilator_check() -> None:
 # Verilator: every variable starts at a value drawn from the run's seed (--x-initial unique at
 # the build, +verilator+rand+reset+2 and +verilator+seed+N at the run), so a flop read before it
 # is written shows up as a seed-dependent result, where Icarus's x resolves optimistically under
-# `if`. Any warning stays in build.log and does not stop the build. The model is compiled without optimisation and one job at a time: the runs'
-# time goes to the Python bench, not to the model.
-VERILATOR_BUILD_ARGS = ["--x-initial", "unique", "-Wno-fatal"]
+# `if`. The build reads the lint waivers (ip/rtl/lint_waivers.vlt, bench/logic/lint.py) and any
+# other warning fails it (Verilator's warnings are fatal: no -Wno-fatal). The model is compiled
+# without optimisation and one job at a time: the runs' time goes to the Python bench, not to
+# the model.
+VERILATOR_WAIVERS = RTL / "lint_waivers.vlt"
+VERILATOR_BUILD_ARGS = ["--x-initial", "unique", str(VERILATOR_WAIVERS)]
 VERILATOR_MAKEFLAGS = "OPT_FAST=-O0 OPT_GLOBAL=-O0"
 
 
@@ -71,7 +74,8 @@ def parse_results(xml: Path) -> tuple[int, int, list]:
         raise SimError(f"results file {xml} is garbled: {e}") from e
     cases = []
     for tc in root.iter("testcase"):
-        bad = tc.find("failure") is not None or tc.find("error") is not None
+        # a skipped test did not run: never a pass
+        bad = any(tc.find(k) is not None for k in ("failure", "error", "skipped"))
         cases.append((tc.get("name"), not bad))
     if not cases:
         raise SimError(f"results file {xml} holds no test case")
@@ -93,6 +97,8 @@ def run(top: str, sources: list[str], test_module: str, work: Path, case: dict,
         _iverilog_check()
     elif simulator == "verilator":
         _verilator_check()
+        if not VERILATOR_WAIVERS.is_file():
+            raise SimError(f"the lint waivers {VERILATOR_WAIVERS} are missing")
         cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
     else:
         raise SimError(f"unknown simulator {simulator!r}")

@@ -30,6 +30,10 @@ Tests (run in this order in one simulation, state carried from one to the next):
   quasi_static    READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst take effect after
                   it: the read's words keep the framing of its start and the codes hold until
                   rx_en falls; the write burst stays PRBS7 with tx_prbs cleared during it
+  driver_codes_hold  the driver's and termination's codes hold through bursts: ZQ_OVR and
+                  CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o once
+                  tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst
+                  returns them to the trained codes once rx_en_o has fallen
   map_align_wrap  the self-test map with the read override and ALIGN_OVR = 3977 (a first word that
                   would end past the stream index's range) and a grid step of 2^7 (clamped to 2^6,
                   one point): the map must end within MAP_WRAP_CYCLES, flagged as a time-out
@@ -114,6 +118,10 @@ RESTART_RX_EN_CYCLES = 3   # a start ends the burst in flight: rx_en_o low withi
                            # edges of clk_i after the register write (the register, the sequencer's
                            # drop, the top's rx_en flop)
 RESTART_WAIT_CYCLES = 40000  # bound on each wait of the restart cases (a 16-point map, a step)
+HOLD_CHECK_CYCLES = 16     # driver_codes_hold: falling edges of clk_i watched after the register
+                           # writes in a burst, before the burst is ended
+HOLD_AFTER_CYCLES = 3      # ... and after its enable fell: the code register loads once the
+                           # enable has been low a cycle
 
 
 def load_model(spec: dict, loader):
@@ -706,6 +714,81 @@ async def quasi_static(dut):
         bad.append(f"write burst: {n_bad} of {len(bits)} bits differ from PRBS7 after tx_prbs "
                    "was cleared during it")
     r["quasi_static_faults"] = bad
+    save(b)
+    assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def driver_codes_hold(dut):
+    """The driver's and termination's codes (pu_o, pd_o, tpu_o) hold through bursts: ZQ_OVR and
+    CTRL.ovr_zq written during a write burst take effect once tx_en_o has fallen (the trained
+    codes on the legs through the whole burst), and CTRL written with ovr_zq cleared during a
+    read burst (the pull-up legs terminate) takes effect once rx_en_o has fallen."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    bad = []
+    trained = (r["pu"], r["pd"], r["pu"])
+    ovr = (17, 23, 17)
+
+    def codes():
+        return (int(d.pu_o.value), int(d.pd_o.value), int(d.tpu_o.value))
+
+    async def burst_codes(en, stop):
+        """The codes at each falling edge of clk_i while `en` is high (from the register
+        writes on); stop() ends the burst after HOLD_CHECK_CYCLES of them; the codes
+        HOLD_AFTER_CYCLES after `en` fell."""
+        seen = []
+        for _ in range(HOLD_CHECK_CYCLES):
+            await FallingEdge(d.clk_i)
+            seen.append(codes())
+        stop()
+        n = 0
+        while int(en.value):
+            seen.append(codes())
+            await FallingEdge(d.clk_i)
+            n += 1
+            assert n < 200, "the burst's enable did not fall"
+        await ClockCycles(d.clk_i, HOLD_AFTER_CYCLES, rising=False)
+        return set(seen), codes()
+
+    # A write burst; ZQ_OVR and ovr_zq written during it.
+    if codes() != trained:
+        bad.append(f"codes {codes()} before the write burst, the trained {trained} expected")
+    await FallingEdge(d.clk_i)
+    d.wr_req_i.value = 1
+    await wait_for(b, "the write burst", lambda: int(d.tx_en_o.value) == 1)
+    at_start = codes()
+    await b.reg_write(3, ovr[0] | (ovr[1] << 6))                 # ZQ_OVR
+    await b.reg_write(ADDR_CTRL, 1 << 1)                         # ovr_zq
+    in_write, after_write = await burst_codes(d.tx_en_o,
+                                              lambda: setattr(d.wr_req_i, "value", 0))
+    in_write.add(at_start)
+    if in_write != {trained}:
+        bad.append(f"codes during the write burst {sorted(in_write)}, the trained {trained} "
+                   "throughout expected")
+    if after_write != ovr:
+        bad.append(f"codes after the write burst {after_write}, ZQ_OVR's {ovr} expected")
+    # A read burst at the trained codes; ovr_zq cleared during it.
+    b.dram = list(b.read_sent)
+    b.words = []
+    await FallingEdge(d.clk_i)
+    d.rd_req_i.value = 1
+    await wait_for(b, "the read burst", lambda: int(d.rx_en_o.value) == 1)
+    at_start = codes()
+    await b.reg_write(ADDR_CTRL, 0)
+    in_read, after_read = await burst_codes(d.rx_en_o,
+                                            lambda: setattr(d.rd_req_i, "value", 0))
+    in_read.add(at_start)
+    if in_read != {ovr}:
+        bad.append(f"codes during the read burst {sorted(in_read)}, ZQ_OVR's {ovr} "
+                   "throughout expected")
+    if after_read != trained:
+        bad.append(f"codes after the read burst {after_read}, the trained {trained} expected")
+    await b.reg_write(3, 0)
+    r["driver_hold"] = {"in_write": sorted(in_write), "after_write": after_write,
+                        "in_read": sorted(in_read), "after_read": after_read, "faults": bad}
     save(b)
     assert not bad, "; ".join(bad)
 
