@@ -7,10 +7,12 @@
 //             read_centre, error_map, and the receive side's word checks: word_align and prbs7_chk
 //             on the words of a burst's bank, one a cycle (the sequencer's scan). Its reset:
 //             rst_ni asserts it at once and its release passes two flops of clk_i (rst_sync_q,
-//             asynchronous assertion, synchronous release); every other flop of the domain takes
-//             that reset (rst_n) synchronously.
-//   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through two
-//             flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed.
+//             asynchronous assertion, synchronous release). Its output rst_n clears the flops
+//             whose outputs leave the logic asynchronously (below: reset needs no clock) and is
+//             every other flop's synchronous reset; both leave reset at the same clk_i edge.
+//   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through
+//             three flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed
+//             (the third stage gives tx_word_ready_o's flop a settled look-ahead, below).
 //   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): the deserialiser alone (q_i
 //             registered on entry, the history shift, the nibble counter and the framing). The
 //             receive side is held in reset while rx_en = 0 (rx_en_o is a flop of clk_i); the
@@ -26,16 +28,22 @@
 //             burst's start must lie within its first (PrbsWords - 1) * Width bits.
 // Codes to the slice: during training and the self-test map the sequencer's; afterwards the trained codes, or the
 // register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
-// the pull-up code (the same legs terminate). Every code, trained_o and tx_word_ready_o leave
-// from flops; the read codes, the alignment in use and the transmit source load only while their
-// burst's enable is low (below).
+// the pull-up code (the same legs terminate). Every output but the register bus's read data
+// (reg_rdata_o, a multiplexer of the register file) leaves from a flop with an asynchronous clear:
+// with rst_ni low every leg is off, both enables and the comparator's clock enable low, every
+// code 0, whether or not any clock runs (at power-up the pad is not driven before the clock
+// starts). The driver's and termination's codes load only while both bursts' enables are low,
+// the read codes, the alignment in use and the transmit source only while their burst's enable
+// is low (below).
 // Receive checks of a burst: prbs7_chk compares all PrbsBits bits of the words at the alignment
 //   in use (stream bits align .. align + PrbsBits - 1) with PRBS7 from the training burst's known
 //   seed, through a fixed mask a word (the bits past PrbsBits do not count). Its counts feed both
 //   the sequencer's burst result (errs, bits) and the word counts (werrs, wbits).
 //
 // Bench: bench/logic/tb_top.py (training around the models, the loop-back, the self-test map, the
-// registers, the warm start) and bench/logic/tb_reset.py (the reset test).
+// registers, the warm start), bench/logic/tb_reset.py (the reset test), bench/logic/
+// tb_reset_noclk.py (reset with every clock held) and bench/logic/structure.py (every output
+// from an asynchronous-clear flop, as Yosys reads the RTL).
 
 module dq_logic_top #(
   parameter int unsigned Width           = 16,   // bits a word (a multiple of 4, at least 8)
@@ -135,8 +143,10 @@ module dq_logic_top #(
   logic [ScanWidth-1:0]   scan_idx;
 
   // The controller domain's reset: rst_ni asserts it at once (asynchronously) and its release
-  // passes two flops of clk_i (rst_sync_q, the domain's only asynchronous-reset flops); every
-  // other flop of clk_i takes rst_n as a synchronous reset.
+  // passes two flops of clk_i (rst_sync_q). rst_n is the asynchronous clear of the flops whose
+  // outputs leave the logic (here, in zq_cal and in the sequencer: 52 bits at CodeWidth 6) and
+  // the synchronous reset of every other flop of clk_i; the domain's asynchronous flops are
+  // those and these two (each asynchronous flop takes a tie cell in the layout).
   logic [1:0] rst_sync_q;
   logic       rst_n;
 
@@ -369,7 +379,10 @@ module dq_logic_top #(
   assign tx_en_d = wr_req_i && !seq_codes;
 
   // What reaches the slice and the fast domains leaves from flops of clk_i:
-  //   - the driver's codes (pu_q, pd_q, tpu_q: the trained ones or ZQ_OVR);
+  //   - the driver's and termination's codes (pu_q, pd_q, tpu_q: the trained ones or ZQ_OVR),
+  //     which load only while both bursts' enables are low, now and in the next cycle: the legs
+  //     hold still through a write burst (they drive) and a read burst (the pull-up legs
+  //     terminate), so that ZQ_OVR or CTRL.ovr_zq written during a burst takes effect after it;
   //   - the read codes (vref_q, delay_q: the sequencer's while it trains or maps, else the
   //     trained ones or READ_OVR) and the alignment in use by the receive side (align_q), which
   //     load only while rx_en is low, now and in the next cycle: a burst's codes and the clk2
@@ -378,6 +391,13 @@ module dq_logic_top #(
   //     during a burst (READ_OVR, ALIGN_OVR, CTRL.ovr_read) takes effect after it;
   //   - the transmit words' source (tx_prbs_q, CTRL.tx_prbs), which loads only while tx_en is low
   //     now and in the next cycle.
+  // Reset without a clock: the flops whose outputs leave the logic (the bursts' enables and the
+  // codes to the analog blocks) take rst_n as an asynchronous clear. rst_n is the synchroniser's
+  // output, itself cleared at once by rst_ni, so with rst_ni low they clear whether clk_i runs or
+  // not (at power-up, before the clock starts, the driver is off and the receiver disabled), and
+  // they leave reset at the same clk_i edge as every other flop of the domain. align_q and
+  // tx_prbs_q stay internal (they reach only the receive and transmit sides, both held in reset
+  // while their enable is low) and keep the synchronous reset.
   logic [CodeWidth-1:0]   pu_q, pd_q, tpu_q, vref_q, delay_q;
   logic [BitCntWidth-1:0] align_q;
   logic                   tx_prbs_q;
@@ -385,7 +405,7 @@ module dq_logic_top #(
   assign rx_idle = !rx_en_q && !rx_en_d;
   assign tx_idle = !tx_en_q && !tx_en_d;
 
-  always_ff @(posedge clk_i) begin
+  always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       rx_en_q   <= 1'b0;
       tx_en_q   <= 1'b0;
@@ -394,17 +414,27 @@ module dq_logic_top #(
       tpu_q     <= '0;
       vref_q    <= '0;
       delay_q   <= '0;
-      align_q   <= '0;
-      tx_prbs_q <= 1'b0;
     end else begin
       rx_en_q <= rx_en_d;
       tx_en_q <= tx_en_d;
-      pu_q    <= ovr_zq ? pu_ovr : t_pu;
-      pd_q    <= ovr_zq ? pd_ovr : t_pd;
-      tpu_q   <= ovr_zq ? pu_ovr : t_pu;
+      if (rx_idle && tx_idle) begin
+        pu_q  <= ovr_zq ? pu_ovr : t_pu;
+        pd_q  <= ovr_zq ? pd_ovr : t_pd;
+        tpu_q <= ovr_zq ? pu_ovr : t_pu;
+      end
       if (rx_idle) begin
         vref_q  <= seq_codes ? seq_vref : (ovr_read ? vref_ovr : t_vref);
         delay_q <= seq_codes ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_n) begin
+      align_q   <= '0;
+      tx_prbs_q <= 1'b0;
+    end else begin
+      if (rx_idle) begin
         align_q <= seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
       end
       if (tx_idle) begin
@@ -438,7 +468,8 @@ module dq_logic_top #(
   assign rst_rx_async_n = rst_ni && rx_en_q;
   assign align_use      = align_q;
 
-  // The reset's release passes two flops of clk2.
+  // The reset's release passes two flops of clk2; nothing reads their first stage but the
+  // second. rst_ni clears them at once (so the deserialiser's outputs clear with no clk2 edge).
   always_ff @(posedge clk_rx_i or negedge rst_rx_async_n) begin
     if (!rst_rx_async_n) begin
       rst_rx_sync_q <= '0;
@@ -514,8 +545,12 @@ module dq_logic_top #(
   assign rx_werrs = rx_errs;
 
   // ---------------------------------------------------------------- transmit domain (2 GHz)
+  // The transmit side's reset: cleared at once by rst_ni or tx_en low, released through three
+  // flops of clk_tx_i (rst_tx_sync_q): stage 0 may go metastable as tx_en rises and is read by
+  // nothing else; stage 2 is the serialiser's and the generator's reset (rst_tx_n); stage 1, one
+  // cycle ahead of it, is the look-ahead that tx_word_ready_o's flop reads (below).
   logic       rst_tx_async_n;
-  logic [1:0] rst_tx_sync_q;
+  logic [2:0] rst_tx_sync_q;
   logic       rst_tx_n;
   logic [Width-1:0] gen_word, ser_word;
   logic       word_ready, word_ready_next, tx_ready_q;
@@ -526,11 +561,11 @@ module dq_logic_top #(
     if (!rst_tx_async_n) begin
       rst_tx_sync_q <= '0;
     end else begin
-      rst_tx_sync_q <= {rst_tx_sync_q[0], 1'b1};
+      rst_tx_sync_q <= {rst_tx_sync_q[1:0], 1'b1};
     end
   end
 
-  assign rst_tx_n = rst_tx_sync_q[1];
+  assign rst_tx_n = rst_tx_sync_q[2];
 
   prbs7_gen #(
     .Width (Width)
@@ -556,14 +591,16 @@ module dq_logic_top #(
   );
 
   // tx_word_ready_o from a flop of clk_tx_i: high in the cycles in which the serialiser, out of
-  // reset, takes tx_word_i (word_ready and rst_tx_n, one cycle ahead: rst_tx_sync_q[0] is the
-  // synchroniser's next output; while the serialiser is held in reset its counter stays at 0, so
-  // it takes a word in its first cycle out of reset).
+  // reset, takes tx_word_i (word_ready and rst_tx_n, one cycle ahead). It reads the
+  // synchroniser's settled stages only: stage 1 is rst_tx_n's next value, and stage 2 low means
+  // the serialiser is still held in reset, where its counter stays at 0, so that it takes a word
+  // in its first cycle out of reset. Stage 2 is rst_tx_n itself read as data; it changes only at
+  // clk_tx_i's rising edges but for its asynchronous assertion, which clears this flop too.
   always_ff @(posedge clk_tx_i or negedge rst_tx_async_n) begin
     if (!rst_tx_async_n) begin
       tx_ready_q <= 1'b0;
     end else begin
-      tx_ready_q <= rst_tx_sync_q[0] && (!rst_tx_n || word_ready_next);
+      tx_ready_q <= rst_tx_sync_q[1] && (!rst_tx_sync_q[2] || word_ready_next);
     end
   end
 

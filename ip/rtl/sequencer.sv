@@ -154,12 +154,13 @@ module sequencer #(
   // results
   output logic                   busy_o,
   output logic                   done_o,
-  output logic                   fail_o,
+  output logic                   fail_o,           // a flop: failed
   output logic                   trained_o,        // a flop: done without failure
   output logic [2:0]             fail_step_o,      // 0 none, 1 ZQ, 2 alignment, 3 centring,
                                                    // 4 re-alignment, 5 check
   output logic                   timeout_o,
-  output logic [2:0]             step_o,           // the step running now (codes as fail_step_o)
+  output logic [2:0]             step_o,           // a flop: the step running now (codes as
+                                                   // fail_step_o)
   output logic [CodeWidth-1:0]   trained_pu_o,
   output logic [CodeWidth-1:0]   trained_pd_o,
   output logic [CodeWidth-1:0]   trained_vref_o,
@@ -169,7 +170,8 @@ module sequencer #(
   output logic [CntWidth-1:0]    last_bits_o,
   output logic [CntWidth-1:0]    last_werrs_o,     // last burst: rx_werrs_i, rx_wbits_i
   output logic [CntWidth-1:0]    last_wbits_o,
-  output logic                   burst_ack_o       // pulse: a burst ended (its results are out)
+  output logic                   burst_ack_o       // a flop, a pulse: a burst ended (its results
+                                                   // are out)
 );
 
   localparam logic [2:0] StepNone    = 3'd0;
@@ -239,7 +241,11 @@ module sequencer #(
   logic [1:0]             done_sync_q;         // rx_done_i through two flops
   logic                   long_d, long_q;      // this burst waits BurstSettleLongCycles
   logic                   fresh_d, fresh_q;    // no burst yet since the sequencer left rest
-  logic                   trained_q;           // state_q == StDone, as a flop of its own
+  // The status outputs, each a flop of the next state's decode (so in step with the state
+  // register, and free of the decode's glitches): trained_q is state_q == StDone, fail_q
+  // state_q == StFail, step_q the step of state_q, ack_q bst_q == StBAck.
+  logic                   trained_q, fail_q, ack_q;
+  logic [2:0]             step_d, step_q;
   logic                   restart;             // a start (training or map) this cycle
   logic                   in_map;              // the sequencer runs a self-test map
 
@@ -272,7 +278,6 @@ module sequencer #(
       done_sync_q <= '0;
       long_q      <= 1'b1;
       fresh_q     <= 1'b1;
-      trained_q   <= 1'b0;
     end else begin
       state_q     <= state_d;
       rest_q      <= rest_d;
@@ -301,7 +306,6 @@ module sequencer #(
       done_sync_q <= {done_sync_q[0], rx_done_i};
       long_q      <= long_d;
       fresh_q     <= fresh_d;
-      trained_q   <= (state_d == StDone);
     end
   end
 
@@ -592,14 +596,32 @@ module sequencer #(
   end
 
   always_comb begin
-    unique case (state_q)
-      StZqGo, StZq:          step_o = StepZq;
-      StAlign:               step_o = StepAlign;
-      StCentreGo, StCentre:  step_o = StepCentre;
-      StRealign:             step_o = StepRealign;
-      StCheck:               step_o = StepCheck;
-      default:               step_o = StepNone;
+    unique case (state_d)
+      StZqGo, StZq:          step_d = StepZq;
+      StAlign:               step_d = StepAlign;
+      StCentreGo, StCentre:  step_d = StepCentre;
+      StRealign:             step_d = StepRealign;
+      StCheck:               step_d = StepCheck;
+      default:               step_d = StepNone;
     endcase
+  end
+
+  // These flops leave the logic (trained_o, fail_o, step_o and burst_ack_o reach the top's
+  // ports): rst_ni, the top's reset synchroniser's output, clears them asynchronously, so they
+  // are known during reset without a clock (dq_logic_top's header); they leave reset at the
+  // same edge as the state register.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      trained_q <= 1'b0;
+      fail_q    <= 1'b0;
+      step_q    <= StepNone;
+      ack_q     <= 1'b0;
+    end else begin
+      trained_q <= (state_d == StDone);
+      fail_q    <= (state_d == StFail);
+      step_q    <= step_d;
+      ack_q     <= (bst_d == StBAck);
+    end
   end
 
   // A child's start goes out only when the sequencer moves on to that step (not in a cycle that
@@ -633,8 +655,9 @@ module sequencer #(
   assign busy_o          = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail) &&
                            !map_busy_o;
   assign done_o          = (state_q == StDone) || (state_q == StFail);
-  assign fail_o          = (state_q == StFail);
+  assign fail_o          = fail_q;
   assign trained_o       = trained_q;
+  assign step_o          = step_q;
   assign fail_step_o     = fstep_q;
   assign timeout_o       = ftmo_q;
   assign trained_pu_o    = tpu_q;
@@ -646,6 +669,6 @@ module sequencer #(
   assign last_bits_o     = b_bits_q;
   assign last_werrs_o    = b_werrs_q;
   assign last_wbits_o    = b_wbits_q;
-  assign burst_ack_o     = b_ack;
+  assign burst_ack_o     = ack_q;
 
 endmodule

@@ -149,10 +149,27 @@ module zq_cal #(
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       cmp_q    <= 1'b0;
-      cmp_en_q <= 1'b0;
     end else begin
       cmp_q    <= cmp_i;
+    end
+  end
+
+  // The flops whose outputs leave the logic (to the ZQ replica and comparator: cmp_en_o,
+  // sel_pd_o, pu_code_o, pd_code_o): rst_ni, the top's reset synchroniser's output, clears them
+  // asynchronously, so the replica's legs are off and the comparator's clock disabled during
+  // reset whether clk_i runs or not (dq_logic_top's header); they leave reset at the same edge as
+  // the state register, which keeps the synchronous reset.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cmp_en_q <= 1'b0;
+      sel_pd_q <= 1'b0;
+      pu_q     <= '0;
+      pd_q     <= '0;
+    end else begin
       cmp_en_q <= (state_d != StIdle) && (state_d != StDone) && (state_d != StFail);
+      sel_pd_q <= sel_pd_d;
+      pu_q     <= pu_d;
+      pd_q     <= pd_d;
     end
   end
 
@@ -161,9 +178,6 @@ module zq_cal #(
     if (!rst_ni) begin
       state_q  <= StIdle;
       cnt_q    <= '0;
-      sel_pd_q <= 1'b0;
-      pu_q     <= '0;
-      pd_q     <= '0;
       c_up_q   <= '0;
       why_q    <= WhyNone;
       trk_q    <= 1'b0;
@@ -173,9 +187,6 @@ module zq_cal #(
     end else begin
       state_q  <= state_d;
       cnt_q    <= cnt_d;
-      sel_pd_q <= sel_pd_d;
-      pu_q     <= pu_d;
-      pd_q     <= pd_d;
       c_up_q   <= c_up_d;
       why_q    <= why_d;
       trk_q    <= trk_d;
