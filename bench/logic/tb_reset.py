@@ -3,11 +3,11 @@
 Case JSON (env LOGIC_CASE): rtl (the module's file under ip/rtl), out (result JSON). The output ports
 come from the module's own port list (bench.logic.ports). Sequence: from time 0 every input at 0 and
 rst_ni low, each clock input (name starting clk) toggling at 2 GHz; after two rising edges of clk_i
-(a synchronous reset acts at an edge: the controller domain's flops take theirs from the top's
-reset synchroniser, whose asynchronous assertion reaches them at once), outputs sampled at 8
+(a synchronous reset acts at an edge: the controller domain's internal flops take theirs from the
+top's reset synchroniser, whose asynchronous assertion reaches them at once), outputs sampled at 8
 falling edges of clk_i during reset, then rst_ni high and 32 more samples with the inputs idle. The
 figure is the number of distinct output bits found unknown in any sample; the test fails when it
-is not 0."""
+is not 0. Reset with every clock held is bench/logic/tb_reset_noclk.py's (the top's outputs)."""
 from __future__ import annotations
 
 import json

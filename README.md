@@ -233,7 +233,13 @@ LVT cells alone, routed on M2 to M5, its layout PNG a make target of its own (`m
 `docs/flow.md`). The bring-up's block runs one block a module (`meas/blocks/`), with PRBS7 and the
 eye definitions in `model/`, and cut to 0.62 of their time points at every corner with the trained
 codes equal (`docs/cost-bringup.md`); the offset and delay benches cut by 30 and 28 % of their
-iterations (`docs/cost-offset-delay.md`). Built since the clean-clone run of commit ef54c29:
+iterations (`docs/cost-offset-delay.md`). Built since the clean-clone run of commit fb89b88:
+the logic's reset without a clock (the flops whose outputs leave the logic cleared at once by
+clk_i's reset synchroniser, every other clk_i flop still on its synchronous reset), the driver's
+and termination's codes held through bursts, fail_o, step_o and burst_ack_o from flops, a third
+stage in the transmit reset synchroniser, and in the logic bench Verilator's lint pass with its
+listed waivers, the structure case, the restart cases in Verilator and a check that every case
+asked for ran (`docs/logic.md`). Built since the clean-clone run of commit ef54c29:
 source/drain junction geometry on every device (`docs/house-style.md`); the driver's non-overlap
 lock at both turnarounds, with the term bench on the ZQ calibration's codes at both turnarounds and
 the crowbar measured at the switches' rail terminals, the driver's block bench fed from tx_mux4 and
@@ -398,12 +404,12 @@ at one corner while working.
   on the open list `signoff/pending`, each with its reason.
 - ngspice (with the ASAP7 BSIM-CMG model through OSDI, which `signoff` loads), GNU make, Python 3.11 with
   numpy, scipy, matplotlib, pytest and cocotb (installed by make), Icarus Verilog 13 (`iverilog`,
-  `vvp`) for the logic's benches, and Verilator 5 for the logic bench's runs with unknown initial
-  values (`--x-initial unique`).
+  `vvp`) for the logic's benches, and Verilator 5 for the logic bench's lint pass and its runs with
+  unknown initial values (`--x-initial unique`).
 - The OpenROAD flow scripts in `$FLOW_HOME` (asap7 platform) with OpenROAD and Yosys (read_slang built
-  in) for the logic's layout (Yosys also reads the RTL in the test that every code output leaves
-  a flop), and KLayout's Python module (`$PYTHON_EXE`) for its PNG (`make flow-png`, not part of
-  the sign-off run).
+  in) for the logic's layout (Yosys also reads the RTL in the logic bench's `structure` case and its
+  test: every output leaves a flop with an asynchronous clear), and KLayout's Python module
+  (`$PYTHON_EXE`) for its PNG (`make flow-png`, not part of the sign-off run).
 
 ## Layout of the project
 
@@ -411,7 +417,7 @@ at one corner while working.
 ip/spice/       the blocks, one a file; dq_slice.sp is the top
 ip/rtl/         the logic, SystemVerilog, one module a file; dq_logic_top.sv is its top
 flow/           the logic's layout: the stock ORFS asap7 flow's configuration, SDC, hooks and the layout PNG script
-bench/logic/    the logic's cocotb benches (Icarus; the lane case in Verilator too), the training function, the `logic` bench command
+bench/logic/    the logic's cocotb benches (Icarus; the lane case and the restarts in Verilator too), its lint pass and structure check, the training function, the `logic` bench command
 bench/          ngspice decks (channel, delay, blocks/), bench/models/ (channel, DRAM, sources)
 model/          Python: the lane model alone (equations over the blocks' measured responses; docs/model.md)
 model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer), and beside it

@@ -1117,3 +1117,35 @@ figures and counts are in docs/cost-bringup.md.
   (its results do not enter the Makefile's chain of steps, which would then run the floorplan and
   the placement again); leaving out the final report's pictures (ORFS draws them after the
   corners hook, about a dozen, with no switch to turn them off). Kept pending.
+
+## Logic design check of commit cb624d9: reset without a clock and other repairs (ip/rtl, bench/logic)
+- **Reset needed a running clock.** tx_en_o, rx_en_o, the driver's, termination's and read codes
+  and zq_cal's outputs were synchronous-reset flops behind clk_i's reset synchroniser: with clk_i
+  stopped and rst_ni low they kept their values (tx_en_o = 1 and rx_en_o = 1 in a burst) or, at
+  power-up, stayed unknown, so the pad could be driven before the clock ran. The reset test
+  sampled from the second clock edge and could not see it. Fix: those flops (and trained_o,
+  fail_o, step_o, burst_ack_o: every flop whose output leaves the logic, 52 bits) take the
+  synchroniser's output as an asynchronous clear; the internal flops keep the synchronous reset.
+  Case: reset_no_clock (every clock held): on the logic of commit cb624d9 4 of 4 failed, 49 bits
+  unknown at power-up and 32 bits away from reset in the other three resets.
+- **tx_word_ready_o's flop read the transmit synchroniser's first stage** (and the reset net as
+  data: Verilator's SYNCASYNCNET on rst_tx_n), which may go metastable as tx_en rises. Fix: a
+  third stage; the flop reads stages 1 and 2, never 0. Case: verilator_lint.
+- **The driver's codes loaded in every cycle**, so ZQ_OVR or CTRL.ovr_zq written during a burst
+  moved the legs mid-burst. Fix: pu, pd and tpu load only while both enables are low. Case:
+  driver_codes_hold (failed on commit cb624d9: the override on the legs during the write burst,
+  the trained codes back during the read burst).
+- **fail_o, step_o and burst_ack_o were decodes of the sequencer's state**, fail_o free to
+  glitch on Check to Done and Map to Done. Fix: flops of the next state's decode (in step with
+  the decodes, so no cycle moves). Case: structure (outputs_async_flops).
+- **The Verilator build ran with -Wno-fatal and nothing read its log.** Fix: the lint pass
+  (verilator_lint, -Wall at widths 8 and 16) with its waivers listed one a line with a reason
+  (ip/rtl/lint_waivers.vlt; a stale waiver fails), the build reads the same waivers and any other
+  warning fails it; the bench also fails a case asked for that did not run.
+- While building the cases: reset_no_clock's burst precondition first asked for rx_valid_o and
+  tx_word_ready_o seen high at clk_i's falling edges, where those 2 GHz pulses never are (the
+  precondition failed on the new logic); it asks for the held d_o and rx_word_o non-zero instead.
+  The waiver file's first comment began with the tool's name, which Verilator took for a
+  directive (a syntax error); the comments avoid it. Yosys's read_slang gives an asynchronous
+  reset as an asynchronous load of a constant ($aldff): the structure check first knew only
+  $adff and flagged every output; it takes both.
