@@ -20,32 +20,47 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127) |
 
 Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
-`clk_tx_i` (2 GHz; its reset is released through two flops after tx_en rises, so a write burst
-starts at the PRBS7 seed), `clk_rx_i` (clk2 from rx_demux). Only what must run at 2 GHz runs on
-clk2: q_i registered on entry, the deserialiser's history shift and framing, its nibble counter
-(and, on the transmit side, the serialiser). The receive side is held in reset while rx_en = 0, and
-its reset is released through two flops of clk2, which take the first two clk2 edges of a burst;
-rx_demux is held by the same rx_en. The entry register keeps the nibble taken at the second edge,
-so the deserialiser's stream index 0 is the first bit of the demux's second nibble: a fixed shift of
-4 bits (RX_LEAD_BITS in the benches) that the alignment absorbs. The benches and the lane count the
-demux stream from its first nibble, so their alignment (`Trained.align_bits`) is the ALIGN
-register plus 4.
+`clk_tx_i` (2 GHz; its reset is released through three flops after tx_en rises, so a write burst
+starts at the PRBS7 seed; tx_word_ready_o's flop reads the second and third as its look-ahead,
+never the first, which may go metastable), `clk_rx_i` (clk2 from rx_demux). Only what must run at
+2 GHz runs on clk2: q_i registered on entry, the deserialiser's history shift and framing, its
+nibble counter (and, on the transmit side, the serialiser). The receive side is held in reset
+while rx_en = 0, and its reset is released through two flops of clk2, which take the first two
+clk2 edges of a burst; rx_demux is held by the same rx_en. The entry register keeps the nibble
+taken at the second edge, so the deserialiser's stream index 0 is the first bit of the demux's
+second nibble: a fixed shift of 4 bits (RX_LEAD_BITS in the benches) that the alignment absorbs.
+The benches and the lane count the demux stream from its first nibble, so their alignment
+(`Trained.align_bits`) is the ALIGN register plus 4.
 
-Outputs: the codes to the analog blocks (pu_o, pd_o, tpu_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
-zq_sel_pd_o from zq_cal's registers), zq_cmp_en_o, rx_en_o, tx_en_o, trained_o and
-tx_word_ready_o leave from flops (tests/test_logic_outputs.py reads the RTL with Yosys as the flow
-does and holds every bit of them to a flip-flop's output; at commit df6edee pu_o to delay_o were
-multiplexers, zq_cmp_en_o, trained_o and tx_word_ready_o gates). The read codes (vref_o,
-delay_o), the alignment in use by the receive side (the clk2 framing compares' and the word
-aligner's base) and the transmit words' source (CTRL.tx_prbs) are held in registers that load only
-while their burst's enable (rx_en, tx_en) is low, now and in the next cycle: READ_OVR, ALIGN_OVR
-and CTRL's ovr_read and tx_prbs written during a burst take effect after it (tb_top's
-`quasi_static`: a read burst keeps the framing and the codes of its start while READ_OVR and
-ALIGN_OVR are written, and takes the new codes once rx_en falls; a write burst from the PRBS7
-generator stays PRBS7 through a write of CTRL that clears tx_prbs; at commit df6edee the read's
-word 4 came out at the new alignment, the codes moved mid-burst and 47 of the write's 144 bits
-were not PRBS7). The driver's codes follow CTRL and ZQ_OVR one edge later than before (tb_top's
-`registers`).
+Outputs: every output but the register bus's read data (reg_rdata_o, a multiplexer of the
+register file that the host reads at clk_i's edges) leaves from a flop with an asynchronous clear:
+the codes to the analog blocks (pu_o, pd_o, tpu_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
+zq_sel_pd_o, zq_cmp_en_o from zq_cal's flops), rx_en_o, tx_en_o, the status (trained_o, fail_o,
+step_o, burst_ack_o, the sequencer's flops of its next state's decode), and the fast domains'
+(tx_word_ready_o, d_o, rx_word_o, rx_valid_o, rx_word_idx_o). The logic bench's `structure` case
+(bench/logic/structure.py; tests/test_logic_outputs.py runs it too) reads the RTL with Yosys as
+the flow does and holds every bit of them to such a flop, those of clk_i cleared by its reset
+synchroniser (Resets, below); at commit df6edee pu_o to delay_o were multiplexers, zq_cmp_en_o,
+trained_o and tx_word_ready_o gates, and at commit cb624d9 fail_o, step_o and burst_ack_o were
+still decodes of the sequencer's state (an equality, a multiplexer and an equality in that
+reading), fail_o free to glitch between the state codes of Check and Done or Map and Done.
+fail_o, step_o and burst_ack_o from their flops are in step with the decodes they replace (each
+flop takes the decode of the next state), so the lane case's training, its trace of bursts and
+every cycle count of the bench are as before.
+The read codes (vref_o, delay_o), the alignment in use by the receive side (the clk2 framing
+compares' and the word aligner's base) and the transmit words' source (CTRL.tx_prbs) are held in
+registers that load only while their burst's enable (rx_en, tx_en) is low, now and in the next
+cycle: READ_OVR, ALIGN_OVR and CTRL's ovr_read and tx_prbs written during a burst take effect
+after it (tb_top's `quasi_static`: a read burst keeps the framing and the codes of its start while
+READ_OVR and ALIGN_OVR are written, and takes the new codes once rx_en falls; a write burst from
+the PRBS7 generator stays PRBS7 through a write of CTRL that clears tx_prbs; at commit df6edee the
+read's word 4 came out at the new alignment, the codes moved mid-burst and 47 of the write's 144
+bits were not PRBS7). The driver's and termination's codes (pu_o, pd_o, tpu_o) load only while
+both enables are low, now and in the next cycle: the legs hold still through a write burst, where
+they drive, and through a read burst, where the pull-up legs terminate, and ZQ_OVR or
+CTRL.ovr_zq written during a burst takes effect after it (tb_top's `driver_codes_hold`, figures
+below; at commit cb624d9 the codes loaded in every cycle and changed mid-burst). Outside bursts
+they follow CTRL and ZQ_OVR one edge after the register (tb_top's `registers`).
 
 Receive checks (a training or self-test map burst): the deserialiser frames words at the alignment
 in use and keeps words 0 .. PrbsWords - 2 of the burst in a bank, and one more word framed at the
@@ -74,20 +89,20 @@ timing is the flow's (docs/flow.md). The new logic sits in the 500 MHz domain on
 ## State machines and how each restarts
 
 The project's rule: every wait in the logic is bounded, and every state machine restarts from any
-state. Each state machine of `ip/rtl/`, read in full for this table, and how it restarts:
+state. Each state machine of `ip/rtl/` and how it restarts:
 
 | state machine | restarts from any state by | its waits, each bounded by |
 |---|---|---|
-| `sequencer`, steps | start_i (CTRL.start) and map_start_i (CTRL bit 4) in every state, start_i first: what runs ends in the cycle that takes the start (the burst engine drops its burst, the step's child is aborted, no child's start goes out in that cycle), then the training or the map begins as from rest; a map started during a training ends it, and the sequencer rests idle after that map | the ZQ step 16,384 cycles, the alignment 256 bursts, the centring 262,144 cycles, each burst its own bounds, the map by error_map's point bound |
+| `sequencer`, steps | start_i (CTRL.start) and map_start_i (CTRL bit 4) in every state, start_i first: what runs ends in the cycle that takes the start (the burst engine drops its burst, the step's child is aborted, no child's start goes out in that cycle), then the training or the map begins as from rest; a map started during a training ends it, and the sequencer rests idle after that map; reset (rst_n, synchronous) to idle, its status outputs (trained_o, fail_o, step_o, burst_ack_o: flops of the next state's decode) cleared at once with no clock | the ZQ step 16,384 cycles, the alignment 256 bursts, the centring 262,144 cycles, each burst its own bounds, the map by error_map's point bound |
 | `sequencer`, burst engine | a start: a burst in flight goes to the drop phase (rx_en low at once; at least GapCycles and until the receive side's done flag has gone, at most GapTimeoutCycles = 64 cycles; no acknowledgement, the last burst's results kept), a burst not begun does not begin | settle 10 or 20 cycles, rx_en 256 cycles (BurstTimeoutCycles), gap and drop 64 cycles |
-| `zq_cal` | start_i from any state (the codes and sel_pd from the level check's, all-off); abort_i (the sequencer leaves its ZQ step: its time-out, a new start or a map) drops a calibration in progress: idle, every leg off, sel_pd 0, the comparator's enable low; done and failed keep their result | each level TimeoutCycles (64), each search the code range |
+| `zq_cal` | start_i from any state (the codes and sel_pd from the level check's, all-off); abort_i (the sequencer leaves its ZQ step: its time-out, a new start or a map) drops a calibration in progress: idle, every leg off, sel_pd 0, the comparator's enable low; done and failed keep their result; reset to idle, its outputs to the replica and comparator (codes, sel_pd, cmp_en) cleared at once with no clock | each level TimeoutCycles (64), each search the code range |
 | `read_centre` | start_i from any state; abort_i (the sequencer leaves its centring step) drops a search in progress (to idle); done and failed keep their result (read centring, step 6) | none of its own: each burst is the sequencer's |
 | `error_map` | start_i from any state (a new map at its first point; the parent drops the burst in flight, as the sequencer's engine does); abort_i (the sequencer leaves its map for a new start) drops a map in progress: idle, neither busy nor done; an ended map keeps done and its time-out flag | each point PointTimeoutCycles (16,384) |
 | `deserialiser` (nibble count, framing, bank, done flag) | its reset, which is rx_en low: every burst starts from reset, and a dropped burst's rx_en fall resets it at once | none: it follows clk2; the count saturates |
 | `word_align`, `prbs7_chk` | clear_i from any state (the sequencer's settle phase of every burst): count, found flag and alignment, or the checker's state and counts, start again | none |
-| `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through two flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
+| `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through three flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
 | `reg_block` | no state machine: registers, and one-cycle pulses (start, map start, a point's acknowledgement) that end by themselves | none |
-| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds) |
+| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds); tx_en the host's mission write (wr_req_i, a level) |
 
 There is no abort from the host: a new start (CTRL.start or the map start) is the way to end a
 training or a map, and reset the way to end everything. Before this change the sequencer took
@@ -478,29 +493,50 @@ cold, and a warm start of 4.9 us in 50 bursts.
 
 The controller domain (`clk_i`) has its own reset synchroniser in `dq_logic_top`: rst_ni clears
 two flops of clk_i at once (asynchronous assertion) and their output, rst_n, rises two clk_i edges
-after rst_ni does (synchronous release); every other flop of clk_i takes rst_n as a synchronous
-reset, so the two synchroniser flops are that domain's only asynchronous-reset flops. The receive
-side (clk2) and the transmit side (clk_tx_i) keep their own two-flop synchronisers and their
-asynchronous resets (their clocks run only during bursts). Yosys's generic synthesis of the top at
-Width 16 as the flow reads it (`read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs
+after rst_ni does (synchronous release). Reset needs no clock: rst_n is the asynchronous clear of
+every flop whose output leaves the logic, 52 bits at CodeWidth 6 (in the top the enables rx_en_q
+and tx_en_q and the codes pu_q, pd_q, tpu_q, vref_q and delay_q; in zq_cal cmp_en_q, sel_pd_q,
+pu_q and pd_q, the replica's and comparator's; in the sequencer trained_q, fail_q, step_q and
+ack_q, the status), so that with rst_ni low every leg of the driver is off and tx_en low, the
+receiver and its strobe line disabled (rx_en low), the replica's legs off and the comparator's
+clock disabled at once, whether clk_i runs or not. Every other flop of clk_i keeps rst_n as a
+synchronous reset; both kinds leave reset at the same clk_i edge (at the edge that raises rst_n
+the asynchronous ones still see it low), so no cycle after reset moves. The top's align_q and
+tx_prbs_q stay synchronous: they reach only the receive and transmit sides, which are held in
+reset while rx_en and tx_en are low. The receive side (clk2) and the transmit side (clk_tx_i)
+keep their asynchronous resets, cleared by rst_ni or their enable low and released through two
+flops of clk2 and three of clk_tx_i (the third gives tx_word_ready_o's flop a settled
+look-ahead; before, it read the first stage, which may go metastable as tx_en rises), so their
+outputs clear at once too; at commit cb624d9 they already did (reset_no_clock's power_up and
+mission there: d_o, tx_word_ready_o, rx_word_o, rx_valid_o and rx_word_idx_o at 0, as now).
+The register bus's read data, reg_rdata_o, a multiplexer of the synchronous-reset register file,
+is known from clk_i's second edge in reset (the clocked reset test) but not without a clock; it
+reaches the host, which reads it at clk_i's edges, and no block of the slice.
+
+The reset test (`bench/logic/tb_reset.py`) samples from the second rising edge of clk_i with
+rst_ni low, since a synchronous reset acts at an edge; `bench/logic/tb_reset_noclk.py` (the logic
+bench's `reset_no_clock`) holds every clock and samples the top's outputs 1 and 5 ns after rst_ni
+falls: at power-up (no clock ever started), in a write and a read burst on the overrides, in the
+ZQ step's high level check and after a failed training. On the logic of commit cb624d9 (a copy of
+commit 3bf6c00's tree with ip/rtl/*.sv of commit cb624d9, `python -m bench.logic.run
+--require-models`): all four failed; at power-up 49 bits unknown (tx_en_o, rx_en_o, every code
+to the analog blocks, zq_cal's four outputs, trained_o, fail_o, burst_ack_o), in the bursts 22
+bits away from 0 (tx_en_o = 1 and rx_en_o = 1, pu_o, pd_o, tpu_o, vref_o and delay_o at the
+overrides), in the ZQ step 9 (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1) and after the
+failure 1 (fail_o); reset_unknowns = 49. On commit 2a7d0e3: 0 unknown and 0 away in all four.
+
+Before (commit b1c75d3, the change to the synchronous reset): Yosys's generic synthesis of the
+top at Width 16 as the flow reads it (`read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs
 --ignore-assertions --top dq_logic_top ip/rtl/*.sv -G Width=16; synth -top dq_logic_top -flatten;
-stat`): asynchronous-reset flops 589 at commit df6edee, 208 after (the clk2 and clk_tx_i domains'
-and the two synchroniser flops), 5,945 and 5,949 cells. The flow's own synthesis alone (`make -C
-$FLOW_HOME -f $FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY
+stat`) had 589 asynchronous-reset flops at commit df6edee and 208 after; the flow's own synthesis
+alone (`make -C $FLOW_HOME -f $FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY
 WORK_HOME=COPY/work NUM_CORES=1 synth`, COPY a copy of ip/rtl and flow; the cells of 1_2_yosys.v
-counted by type), after the review's later changes too (output registers, hold registers, the
-map's point bound): commit df6edee 6,862 cells, 589 DFFASRHQNx1 and 265 DFFHQx4; commit 20d7e58
-7,388 cells, 209 DFFASRHQNx1 and 716 DFFHQx4. The 380 asynchronous-reset flops fewer take 380 tie
-cells fewer in the layout (a tie cell each for its set input), but the synchronous reset costs a
-gate in front of each flop's input: AND2x2 and AND3x1 +463 between the two netlists, so the cell
-count rises by 526 before the ties (the layout's own figures are the flow's, docs/flow.md; no
-layout of this branch was run here). The reset test
-(`bench/logic/tb_reset.py`) samples from the second rising edge of clk_i with rst_ni low, since a
-synchronous reset acts at an edge; the logic bench gave the same figures as before the change
-(failures 0, cases 48, zq_fail_flagged 5, reset_unknowns 0, the lane case trained at pu 33, pd 33,
-Vref 25, delay 14, alignment 13 bits in 288 bursts), and the planted fault `logic_unreset_word`
-still gives reset_unknowns = 32 (`python -m bench.logic.run --require-models`, on the tree of
-commit b1c75d3, which made the change, and on a copy of it with the patch).
+counted by type) 6,862 cells, 589 DFFASRHQNx1 and 265 DFFHQx4 at commit df6edee against 7,388
+cells, 209 DFFASRHQNx1 and 716 DFFHQx4 at commit 20d7e58 (the synchronous reset costs a gate in
+front of each flop, AND2x2 and AND3x1 +463, and saves a tie cell each for the set input of the
+asynchronous flops). The asynchronous clears of this change add 52 DFFASRHQNx1 on clk_i and the
+third transmit stage one, each with its tie cell; the flow's figures are below (The reset change's
+runs).
 
 Every control register, every register that feeds a module's output and the deserialiser's word
 register keep a reset (asynchronous in the clk2 and clk_tx_i domains, where the kit's only such
@@ -566,13 +602,13 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-34 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, and 4 Verilator runs of one build of the top, around the ZQ and lane
-models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
+35 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 6 Verilator runs of one build of the
+top, Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
@@ -582,28 +618,49 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | centre_whole_eye | centre_cuts, centre_local, centre_restart, cpui_known_answer (`tb_centre`, read_centre alone) | the whole-eye centring, the local search and the codes per UI against hand-worked answers (read centring, step 4); a search abandoned by the sequencer restarts on a start, and an abort leaves it idle (centre_restart) |
 | block_* (11) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's; the self-test map alone (8 x 8 points with made-up counts; a start while a point's burst is asked for, and one while a point waits to be read, each give the whole map again; an abort leaves it idle) |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
-| verilator_seed1 .. 4 | train (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's; a difference is a failed case |
+| reset_no_clock | power_up, mission, zq_step, zq_failed (`tb_reset_noclk`, dq_logic_top) | reset with every clock held: rst_ni falls with clk_i, clk_tx_i and clk_rx_i stopped where they stand, and 1 ns and 5 ns later every output but reg_rdata_o (the register bus's combinational read data) is at its reset value 0: at power-up (no clock ever started, every input 0), in a write and a read burst held on the overrides (tx_en_o, rx_en_o, the driver's and read codes, d_o and a deserialised word non-zero first), in the ZQ step's high level check (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1 first) and after the training failed (fail_o 1 first); its unknown bits add to reset_unknowns |
+| verilator_lint | lint_w8, lint_w16, lint_waivers (`bench/logic/lint.py`) | Verilator's `--lint-only -Wall` of every file of ip/rtl, top dq_logic_top, at widths 8 and 16, with and without the waivers of `ip/rtl/lint_waivers.vlt` (one a line: rule, file, message and its reason): a warning left with the waivers fails its width, and so does one that the bench's reading of the waivers and Verilator's treat apart; a waiver that matches no warning at either width (stale) or a line that is not a waiver with its reason fails lint_waivers |
+| structure | outputs_async_flops, clk_async_flops (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear, those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other |
+| verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2 |
+| verilator_centre_retry_seed3, 4 | centre_retry (Verilator) | centre_retry in the same build on seeds 3 and 4: its own checks, and the retry's codes equal to the Icarus centre_retry's |
 
 Why the Verilator runs: the reset test holds every input at 0, so no state machine leaves idle
 there, and the datapath flops without reset (read_centre's, the deserialiser's history, the word
 aligner's) are read under `if`, which Icarus resolves optimistically for an x; in Verilator every
 variable starts at a value drawn from the run's seed, so a flop read before it is written makes
-the training depend on the seed. The build takes the RTL as Icarus does, at the lane case's
-8-bit width, with any warning kept in its build.log: on the tree of commit 1d8be18 it holds none (the
-deserialiser's two bit selects, each a 5-bit index into the 11-bit history at 8-bit width, were
-Verilator's two WIDTHTRUNC on the tree of commit f3a9000; they are written as shifts cut to Width,
-the same bits), and the model compiled without optimisation, one job (the runs' time goes to the
-Python bench). A missing Verilator, a build that fails or a run that ends without its
-results makes the command exit 1. On this tree (`signoff sim signoff/dataslice.toml logic
---corner tt -j 1`): all four seeds trained at pu 33, pd 33, tpu 33, Vref 25, delay 14, alignment
-13 bits in 288 bursts, as Icarus; the build about 25 CPU s and each seed 17 to 21 s, about 1.6
-CPU minutes together.
+the training depend on the seed. The restart cases run there too (train_restart after train on
+seeds 1 and 2, centre_retry on seeds 3 and 4): a start from the middle of a burst, a ZQ step or a
+centring step must not depend on a flop that the new training reads before it writes. The build
+takes the RTL as Icarus does, at the lane case's 8-bit width, with the lint pass's waivers
+(`ip/rtl/lint_waivers.vlt`) and Verilator's warnings fatal (before, `-Wno-fatal` kept any warning
+in a build.log that nothing read; the deserialiser's two bit selects, Verilator's two WIDTHTRUNC
+on the tree of commit f3a9000, are written as shifts cut to Width, the same bits), and the model
+compiled without optimisation, one job (the runs' time goes to the Python bench). A missing
+Verilator, a build that fails or a run that ends without its results makes the command exit 1.
+
+The lint pass (`verilator_lint`) reads every file at `-Wall`. Its waivers, one a line with its
+reason: SYNCASYNCNET on rst_n (by design the asynchronous clear of the flops that leave the logic
+and the synchronous reset of the rest, released at one edge), and ten UNUSEDSIGNAL: two children's
+busy outputs that the top leaves unread (zq_cal's and read_centre's), the low bits that a halving
+drops (zq_cal's average; read_centre's run middle, bisection midpoint and run sum), the quarter-code
+fractions and borrow of read_centre's centre estimates, the register bus's bit 15 (no field) and
+the deserialiser's oldest history nibble (shifted out unread). On the logic of commit cb624d9 the
+lint left one warning at each width, SYNCASYNCNET on rst_tx_n (the transmit reset read both as the
+serialiser's asynchronous reset and as tx_word_ready_o's data, with the synchroniser's first stage:
+the third stage mends both), and the rst_n waiver was stale there.
 
 Figures it prints, parsed from the simulations' own results files: `failures` (failed tests),
 `cases` (tests run), `zq_fail_flagged` (out-of-range resistor cases that ended flagged: zq_low,
 zq_high, zq_track_low, zq_track_high and the lane's wake_zq_drift), `reset_unknowns` (output
-bits unknown after reset). A simulation that cannot build or run, or ends without its results, makes
-the command exit 1. A failing case stays in and is counted.
+bits unknown after reset, and during reset with every clock held). Every simulation names the
+cocotb tests it asks for, and a test asked for that did not run (renamed or missing) or one that
+ran unasked counts as a failed case, as does a skipped one; before, a renamed test of a
+simulation that ran all its module's tests (tb_zq's, tb_reset's) still ran and passed, and one
+left out only lowered `cases` (a copy of commit 2a7d0e3 with tb_zq's zq_restart renamed,
+`python -m bench.logic.run --require-models --only zq_track`: failures = 1, "zq_restart did not
+run"; the same rename on the bench of commit cb624d9: 4 tests, pass). A simulation that cannot
+build or run, or ends without its results, makes the command exit 1. A failing case stays in
+and is counted.
 
 Run on the stand-in models at commit 9de3cae (`python -m bench.logic.run`): failures = 0,
 cases = 32, zq_fail_flagged = 2, reset_unknowns = 0, in 50 s of wall time (24 simulations, one at a
@@ -702,6 +759,85 @@ the whole dq_logic_top at Width 16 around the lane model): pu 33, pd 33, tpu 33,
 alignment 12 bits in 293 bursts (29.57 us simulated), wake_us 3.170, wake_drift_us 3.254, map
 margins 25 and 12 codes, as at commit a1e3216 (the table above); ss and ff were not run.
 
+### The reset change's runs (the logic bench, its planted fault and the flow)
+
+A design check of commit cb624d9 found five things to repair, each now with a case of the logic
+bench that fails on that logic and passes on commit 2a7d0e3 (Resets, Outputs and the bench's
+table above): reset needed a running clock (`reset_no_clock`); tx_word_ready_o's flop read the
+transmit synchroniser's first stage, and the reset net as data (`verilator_lint`: SYNCASYNCNET on
+rst_tx_n); the driver's codes loaded in every cycle (`driver_codes_hold`); the Verilator build ran
+with `-Wno-fatal` and nothing read its log (`verilator_lint`, the build's waivers, and the check
+that every case asked for ran); fail_o, step_o and burst_ack_o were decodes of state
+(`structure`).
+
+The new bench on the old logic (a copy of commit 3bf6c00's tree with ip/rtl/*.sv of commit
+cb624d9, `python -m bench.logic.run --require-models`): failures = 9, cases = 83,
+zq_fail_flagged = 5, reset_unknowns = 49, cpu_s_point 598.6 (under a load of about 6 on 8 cores).
+The failed cases: driver_codes_hold (during the write burst the legs went from the trained
+(33, 33, 33) to ZQ_OVR's (17, 23, 17), during the read burst back), lint_w8 and lint_w16 (one
+warning left at each width, SYNCASYNCNET on rst_tx_n), lint_waivers (the rst_n waiver stale
+there), outputs_async_flops (15 outputs not from an asynchronous-clear flop: zq_cal's four, pu_o,
+pd_o, tpu_o, tx_en_o, rx_en_o, vref_o, delay_o and trained_o synchronous-reset flops, fail_o and
+burst_ack_o equalities, step_o a multiplexer) and reset_no_clock's four (Resets, above). The
+lane case, the Verilator seeds and the restart cases in Verilator passed there, as every other
+case did.
+
+On commit 2a7d0e3 (`signoff sim signoff/dataslice.toml logic --corner tt -j 1`): failures = 0,
+cases = 83, zq_fail_flagged = 5, reset_unknowns = 0, rows logic_failures, logic_cases,
+logic_zq_flagged and logic_reset met; 43 simulations (35 Icarus, 6 Verilator runs of one build,
+the lint pass and the structure), cpu_s_point 467.3. The lane case trained at pu 33, pd 33,
+tpu 33, Vref 25, delay 14, alignment 13 bits in 288 bursts (33.82 us simulated), its wake 3.23 us
+in 30 bursts (1,615 cycles) and the moved region's 6.23 us in 60 bursts, deserialiser latency 4
+clk2 cycles, 16 loop-back words and 144 serialised bits with no error: every figure as at commit
+cb624d9 (the status flops take the next state's decode, so no cycle moved; the third transmit
+stage delays a write burst's first bit by one 2 GHz cycle, which no training or wake figure
+counts). The four Verilator seeds trained as Icarus; train_restart on seeds 1 and 2 trained at
+the train case's codes through its bursts; centre_retry on seeds 3 and 4 retrained at the Icarus
+case's codes. driver_codes_hold: the trained (33, 33, 33) on the legs through the write burst and
+ZQ_OVR's (17, 23, 17) once tx_en fell, (17, 23, 17) through the read burst and the trained codes
+once rx_en fell. The lint: 11 warnings at each width without the waivers, none left with them,
+no waiver stale. The structure: 52 output bits on clk_i from asynchronous-clear flops, cleared by
+the synchroniser, and 54 asynchronous-clear flop bits on clk_i in all.
+
+Cost, both benches at once on one machine (`python -m bench.logic.run --require-models`, a load
+of about 6 on 8 cores): commit cb624d9 cpu_s_point 415.6 (69 cases, 38 simulations), commit
+2a7d0e3 534.3 (83 cases, 43 simulations): 118.7 CPU s more (+29 %). Of it the restart cases in
+Verilator about 104 s (train_restart after train on two seeds, 51 s a run against 30 s for train
+alone; centre_retry on two seeds, 30 and 31 s), and the lint pass, the structure, reset_no_clock
+and driver_codes_hold about 15 s together.
+
+The planted fault `logic_unreset_word` (tests/faults/logic_unreset_word.patch, which applies
+unchanged), applied to a copy of commit 2a7d0e3's tree (`signoff sim signoff/dataslice.toml
+logic --corner tt -j 1`): failures = 7 (reset_deserialiser, reset_dq_logic_top, the structure's
+outputs_async_flops: rx_word_o from a flop without a clear, and reset_no_clock's four), cases =
+83, reset_unknowns = 48 (16 bits of word_o in each of the deserialiser's and the top's reset
+tests and in reset_no_clock's power-up), rows logic_failures and logic_reset missed,
+cpu_s_point 470.4.
+
+The flow bench on commit 2a7d0e3 (`signoff sim signoff/dataslice.toml flow --corner tt -j 1`,
+the layout's figures; this machine under a load of about 5 to 6 from other work): every flow row
+met, setup +0.0787 ns and hold +0.0429 ns at the slow Liberty corner, setup +0.2018 ns and hold
++0.0218 ns at the fast, 0 router violations, derate 5 % (the sign-off run of commit fb89b88:
++0.0426, +0.0237, +0.2018, +0.0228 ns). The worst setup path at ss is on clk2 (the deserialiser's
+framing flag into its bank, +78.7 ps); the worst hold at ss zq_cmp_i into zq_cal's input flop
+(+42.9 ps), at ff read_centre's Vref code into its passing code (+21.8 ps); the asynchronous
+clears' recovery and removal checks at least +229.4 ps at ss and +31.3 ps at ff (the transmit
+synchroniser's third stage into the serialiser). Size (the final report): 7,703 cells without
+fill and tap cells, 920 sequential cells, 259 tie cells, 421 timing-repair buffers, a design area
+of 987.0 um^2. The flow's synthesis alone gave 7,663 cells with 256 DFFASRHQNx1 and 664 DFFHQNx1,
+against 7,423 cells, 209 and 702 for commit cb624d9 (the same synthesis, `make -C $FLOW_HOME -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=COPY/flow/config.mk DQ_ROOT=COPY WORK_HOME=COPY/work
+NUM_CORES=1 synth` on a copy of that commit's tree, 46 CPU s): 47 asynchronous flops more (the 52
+output bits and the third transmit stage, less the six of tpu_q that Yosys merges with pu_q, whose
+inputs are the same), each with its tie cell, and 240 cells more. Its cost: cpu_s_point 3,085.2
+(51.4 CPU minutes, 1,733 s of wall time at two threads; the detailed router 2,575 CPU s, its passes
+828, 966, 360 and 41 s with 1,611, 112, 39 and 2 violations left, then 282 s to none), against
+26.6 CPU minutes in the sign-off run of commit fb89b88 on another machine. The logic bench of
+commit cb624d9 cost 1.7 times here (415.6 CPU s) what it cost in that run (4.0 CPU minutes), so
+much of the difference is the machine and its load; the flow of commit cb624d9 was not run here
+back to back, so the share of the larger logic (1,611 violations after the router's first pass,
+against 1,284 to 1,470 in the runs of docs/flow.md) is not measured.
+
 ## Commands
 
     python -m bench.logic.run                       # the logic bench (figures as name = number)
@@ -722,8 +858,10 @@ margins 25 and 12 codes, as at commit a1e3216 (the table above); ss and ff were 
   the nibble that holds it (the lane model's stream: 148 bits, 37 nibbles, at 12 or 13 bits of lead;
   144 bits at delay codes 62 and 63, where that edge is the stream's last).
 - The register layout assumes 6-bit codes.
-- Verilator's lint (`verilator --lint-only -Wall --top-module dq_logic_top ip/rtl/*.sv`, commit
-  072a505) reports only unused signal bits and the checkers' unconnected status outputs.
+- With rst_ni low and no clock running, reg_rdata_o (the register bus's combinational read of the
+  register file, whose flops keep the synchronous reset) is unknown until clk_i's second edge in
+  reset; every other output is known at once (reset_no_clock). The asynchronous clears make rst_ni
+  a signal that must not glitch: a pulse on it clears the driver's codes and enables at once.
 - The checker compares the whole burst at the alignment in use, so the map and the centring see
   one framing only: a delay code whose framing differs fails (the model bench's map counts the
   points that pass in the Python map at another framing).
