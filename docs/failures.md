@@ -1149,7 +1149,8 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
   `signoff sim` exits 1 whenever a row of its bench is not measured, whether or not the open list
   holds it (only `signoff run` reads `signoff/pending`), and the lane bench carries the
   specification's part-two rows `read_margin`, `model_centre` and `lane_overstress`, not built yet;
-  the recipe's `set -o pipefail` then stopped make. The fix of the note above (pipefail) had made
+  the recipe's `set -o pipefail` then stopped make. The pipefail of the note "main job, cost report
+  and imports" had made
   the main job's exit follow signoff's verdict of its rows, which breaks as soon as a row is locked
   before it is built. Fix: the recipe keeps signoff's output as it printed it and
   `bench/sim_job.py` decides from it and from signoff's exit status whether the job ran (both points
@@ -1157,3 +1158,35 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
   it too. tests/test_main_job.py runs the recipes with a stand-in for signoff that replays recorded
   outputs of each kind (every row met; the open list's rows not measured; a point without figures).
   `make lane JOBS=2` in a fresh clone of commit 8e81dbb with an empty HOME: exit 0, both PNGs drawn.
+
+## Logic design check of commit cb624d9: reset without a clock and other repairs (ip/rtl, bench/logic)
+- **Reset needed a running clock.** tx_en_o, rx_en_o, the driver's, termination's and read codes
+  and zq_cal's outputs were synchronous-reset flops behind clk_i's reset synchroniser: with clk_i
+  stopped and rst_ni low they kept their values (tx_en_o = 1 and rx_en_o = 1 in a burst) or, at
+  power-up, stayed unknown, so the pad could be driven before the clock ran. The reset test
+  sampled from the second clock edge and could not see it. Fix: those flops (and trained_o,
+  fail_o, step_o, burst_ack_o: every flop whose output leaves the logic, 52 bits) take the
+  synchroniser's output as an asynchronous clear; the internal flops keep the synchronous reset.
+  Case: reset_no_clock (every clock held): on the logic of commit cb624d9 4 of 4 failed, 49 bits
+  unknown at power-up and 32 bits away from reset in the other three resets.
+- **tx_word_ready_o's flop read the transmit synchroniser's first stage** (and the reset net as
+  data: Verilator's SYNCASYNCNET on rst_tx_n), which may go metastable as tx_en rises. Fix: a
+  third stage; the flop reads stages 1 and 2, never 0. Case: verilator_lint.
+- **The driver's codes loaded in every cycle**, so ZQ_OVR or CTRL.ovr_zq written during a burst
+  moved the legs mid-burst. Fix: pu, pd and tpu load only while both enables are low. Case:
+  driver_codes_hold (failed on commit cb624d9: the override on the legs during the write burst,
+  the trained codes back during the read burst).
+- **fail_o, step_o and burst_ack_o were decodes of the sequencer's state**, fail_o free to
+  glitch on Check to Done and Map to Done. Fix: flops of the next state's decode (in step with
+  the decodes, so no cycle moves). Case: structure (outputs_async_flops).
+- **The Verilator build ran with -Wno-fatal and nothing read its log.** Fix: the lint pass
+  (verilator_lint, -Wall at widths 8 and 16) with its waivers listed one a line with a reason
+  (ip/rtl/lint_waivers.vlt; a stale waiver fails), the build reads the same waivers and any other
+  warning fails it; the bench also fails a case asked for that did not run.
+- While building the cases: reset_no_clock's burst precondition first asked for rx_valid_o and
+  tx_word_ready_o seen high at clk_i's falling edges, where those 2 GHz pulses never are (the
+  precondition failed on the new logic); it asks for the held d_o and rx_word_o non-zero instead.
+  The waiver file's first comment began with the tool's name, which Verilator took for a
+  directive (a syntax error); the comments avoid it. Yosys's read_slang gives an asynchronous
+  reset as an asynchronous load of a constant ($aldff): the structure check first knew only
+  $adff and flagged every output; it takes both.
