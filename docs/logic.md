@@ -713,7 +713,7 @@ pu 33, pd 34, Vref 25, delay 14, alignment 13 bits in 341 bursts (24.47 us simul
 the model's passing runs Vref 1..49 and delay 0..29 at the centre, 16 loop-back words and 144
 serialised bits with no error, the warm start 6.55 us in 83 bursts.
 
-### The design review's runs (the logic bench and the model bench, before and after)
+### The runs of the logic's repairs at commit 20d7e58 (the logic bench and the model bench, before and after)
 
 The logic bench, back to back on a loaded machine (`signoff sim signoff/dataslice.toml logic
 --corner tt -j 1`): commit df6edee failures = 0, cases = 48, zq_fail_flagged = 5,
