@@ -3,8 +3,9 @@
     python -m bench.flow [--work DIR]
 
 Runs flow/Makefile's `flow` target (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7 flow:
-floorplan, place, CTS, route, finish; not the layout's PNG, a make target of its own that the bench
-does not need) in DIR, which is emptied first (default $SIGNOFF_DIR/flow, else build/flow-bench).
+floorplan, place, CTS, route, finish, each OpenROAD step at flow/Makefile's fixed 4 threads; not the
+layout's PNG, a make target of its own that the bench does not need) in DIR, which is emptied first
+(default $SIGNOFF_DIR/flow, else build/flow-bench).
 Nothing is kept from an earlier run. Figures, each parsed from the flow's own reports
 (meas/flow_reports.py):
   setup_slack_ss_ns  hold_slack_ss_ns  worst setup and hold slack at the slow Liberty corner (ss:

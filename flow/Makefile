@@ -6,9 +6,12 @@
 #   make -f flow/Makefile clean             remove WORK
 #
 # WORK (default build/flow) becomes the flow's WORK_HOME: results, logs, reports and objects all
-# stay there, outside git. The flow runs at most 2 threads. The flow bench (bench/flow.py) runs the
-# `flow` target alone; the PNG is not part of it. `png` draws WORK's final GDS with KLayout
-# (flow/layout_png.py) into PNG (default docs/plots/flow_layout.png); the project Makefile's
+# stay there, outside git. Every OpenROAD step runs with FLOW_THREADS threads (ORFS's NUM_CORES):
+# 4, a fixed count, never the machine's core count; the detailed router is the step that uses them
+# (docs/flow.md, Cost: the detailed route at 2, 4 and 8 threads on one global route gave the same
+# route at each). The flow bench (bench/flow.py) runs the `flow` target alone; the PNG is not part
+# of it. `png` draws WORK's final GDS with KLayout (flow/layout_png.py) into PNG (default
+# docs/plots/flow_layout.png); the project Makefile's
 # `flow-png` calls it on the folder of a flow bench run.
 #
 # The steps up to the routed layout run with SKIP_REPORT_METRICS=1: ORFS's report_metrics, which
@@ -19,9 +22,10 @@ WORK   ?= build/flow
 PNG    ?= docs/plots/flow_layout.png
 WORKA  := $(abspath $(WORK))
 RESULTS = $(WORKA)/results/asap7/dq_logic/base
+FLOW_THREADS := 4
 
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) -f $(FLOW_HOME)/Makefile \
-       DESIGN_CONFIG=$(ROOT)/flow/config.mk DQ_ROOT=$(ROOT) WORK_HOME=$(WORKA) NUM_CORES=2
+       DESIGN_CONFIG=$(ROOT)/flow/config.mk DQ_ROOT=$(ROOT) WORK_HOME=$(WORKA) NUM_CORES=$(FLOW_THREADS)
 
 .PHONY: all flow png clean
 all: flow
