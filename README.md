@@ -274,8 +274,10 @@ blocks are in `docs/interfaces.md`.
   point, 26.6 CPU minutes (25.5 in its planted fault), over the 15 a point; the lane points 12.8 to
   13.9 CPU minutes and 1.53 to 1.72 CPU s a bit; the model points 7.5 to 8.3; the offset points
   7.4 to 7.9. signoff starts the commands that simulate no corner (the logic and the flow) after
-  every corner point, so the flow's 15 minutes at 2 threads end the spec group, and the flow's
-  planted fault sets the faults group's time. On 2 cores the run would need at least 124 minutes.
+  every corner point, so the flow's 15 minutes (at 2 threads in that run; the flow runs 4 since
+  commit 4a3b74f, its detailed route 650 s of wall against 1,124 s at 2 threads on one global
+  route, `docs/flow.md`, Cost) end the spec group, and the flow's planted fault sets the faults
+  group's time. On 2 cores the run would need at least 124 minutes.
 - Cost: the clean-clone sign-off run of commit ba1b84a (`bash .ci/run`, empty HOME, 8 cores) took
   109.5 CPU minutes in all (target 180), its largest point 11.7 CPU minutes (a lane point; target 15)
   and the lane transient 1.03 to 1.26 CPU s a bit (target 2); the spec group ran for 1,122 s on 8

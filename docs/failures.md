@@ -1117,3 +1117,17 @@ figures and counts are in docs/cost-bringup.md.
   (its results do not enter the Makefile's chain of steps, which would then run the floorplan and
   the placement again); leaving out the final report's pictures (ORFS draws them after the
   corners hook, about a dozen, with no switch to turn them off). Kept pending.
+
+## The flow's hold slack under its own repair margin (flow/config.mk, flow/post_cts.tcl)
+- **Missed: the flow's own hold-repair margin of 25 ps (`HOLD_SLACK_MARGIN = 25`) after routing.**
+  The flow bench on commit cb624d9's logic (`signoff sim signoff/dataslice.toml flow --corner tt
+  -j 1 --out build/flow-t2`, commit cb624d9; and at 4 threads, `--out build/flow-t4`, commit
+  4a3b74f) ends with hold +23.7 ps at ss and +22.8 ps at ff; the rows (at least 0) are met.
+  Cause, from that run's logs and `flow/hold_stages.tcl` on its databases (docs/flow.md, hold
+  slack under the flow's own repair margin): the repair after the clock tree reached +25.015 ps
+  on placement-estimated parasitics and stopped at its margin (no setup violation, no RSZ-0064,
+  no buffer cap: 191 buffers), the global route's repair found no endpoint under 25 ps (worst
+  +25.76 ps), and no step repairs after the detailed route, whose extracted parasitics make the
+  short hold paths 3 to 4 ps faster than the global route's estimate. Fix, not tried (it would
+  move the figures): a hold repair on the extracted parasitics after the detailed route, or a
+  margin larger by what the paths lose after routing.

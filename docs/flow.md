@@ -1,18 +1,117 @@
 # The logic through the stock OpenROAD flow (asap7)
 
 `make -f flow/Makefile flow [WORK=DIR]` takes the slice's logic (`ip/rtl/*.sv`, top `dq_logic_top`
-at Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform. The sign-off bench `flow`
-(`python -m bench.flow`) runs that target afresh in its own run folder and prints the figures of the
-`flow_*` rows; it draws no picture and needs none. The routed layout's PNG is a make target of its
-own: `make flow-png [FLOW_WORK=DIR]` (flow/Makefile's `png` on a finished flow's folder, by default
-that of `signoff sim signoff/dataslice.toml flow --corner tt -j 1`) writes
-`docs/plots/flow_layout.png`.
+at Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform, every OpenROAD step at a
+fixed 4 threads. The sign-off bench `flow` (`python -m bench.flow`) runs that target afresh in its
+own run folder and prints the figures of the `flow_*` rows; it draws no picture and needs none. The
+routed layout's PNG is a make target of its own: `make flow-png [FLOW_WORK=DIR]` (flow/Makefile's
+`png` on a finished flow's folder, by default that of `signoff sim signoff/dataslice.toml flow
+--corner tt -j 1`) writes `docs/plots/flow_layout.png`.
+
+The figures of the newest run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
+commit). The logic changes after it; a later ip/rtl gives figures of its own, and the older runs
+further down are each of the logic that they name.
+
+## The newest run: the flow bench at 4 threads (commit 4a3b74f, the logic of commit cb624d9)
+
+`signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-t4` on commit 4a3b74f
+(ip/rtl as at commit cb624d9; flow/ with the settings of commit c75a035, its comments since and the
+thread count of commit 4a3b74f; the flow itself in build/flow-t4/spec/flow/tt/flow). Each figure is
+the flow's own (OpenSTA in the final report's OpenROAD run, with the extracted SPEF of the routed
+layout and the 5 % derate in force; the router's log), not a sign-off timing of its own.
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ss_ns (slow Liberty: SS, 0.63 V, 100 C) | +0.0426 | flow_setup_ss: met (at least 0) |
+| hold_slack_ss_ns | +0.0237 | flow_hold_ss: met |
+| setup_slack_ff_ns (fast Liberty: FF, 0.77 V, 0 C) | +0.2018 | flow_setup_ff: met |
+| hold_slack_ff_ns | +0.0228 | flow_hold_ff: met |
+| route_violations | 0 | flow_violations: met |
+| derate_pct | 5 | flow_derate: met |
+
+The same bench at 2 threads on commit cb624d9 (`signoff sim signoff/dataslice.toml flow --corner tt
+-j 1 --out build/flow-t2`, flow/Makefile's `NUM_CORES=2` of that commit) gave every figure above to
+the last digit: its 6_corners.rpt is the same as this run's line for line, its final DEF the same
+byte for byte, its SPEF the same but for the date line. So did the clean-clone sign-off run of
+commit fb89b88, whose ip/rtl and flow settings are those of commit cb624d9 (older runs, below).
+This run's cost: cpu_s_point 3253.5 (54.2 CPU minutes), 1,144 s of wall, its detailed route 739 s
+of wall and 2,674 CPU s (Cost, below, beside the run at 2 threads).
+
+The final report's checks: 0 max slew, 0 max capacitance and 0 max fanout violations; check_setup
+lists no unconstrained endpoint. The worst setup path at ss is on clk2 (`clk_rx_i`), the
+deserialiser's nibble counter to its last word's framing flag (`nib_q[0]` to `last_hit_q`,
++42.6 ps); the transmit input `tx_word_i` into the serialiser +129.2 ps, the register read
++378.5 ps. At ff the worst is the transmit input into the serialiser (+201.8 ps; on clk2 `q_i`
+into the entry register, +206.9 ps). The worst hold paths: ss +23.7 ps (`rst_ni` into the reset
+synchroniser, a removal check), +41.6 ps (`zq_cmp_i` into ZQ's comparator register); ff +22.8 ps
+(the deserialiser's `idx_q[6]` through an AOI21 into itself), +23.5 ps (the PRBS checker's
+`errs_q[6]` into itself), +29.8 ps (the transmit side's reset synchroniser into the serialiser, a
+removal check). Size (the final report): 7,429 cells without fill and tap cells (911 registers,
+212 tie cells, 458 timing-repair buffers, 572 inverters, 83 clock buffers and 36 clock
+inverters), a design area of 952.0 um^2 at 42 % utilisation; the detailed router: 7,424 nets,
+27,927 um of wire (M2 10,057, M3 13,255, M4 3,939, M5 675 um) and 69,307 vias, with 1,457, 132,
+47, 1, 1 and 0 violations after its six passes.
+
+## Hold slack under the flow's own repair margin
+
+The flow's cost cuts (the kit's LVT cells alone, commit 17e085a; routing on M2 to M5 and DFFHQNx1
+in place of DFFHQx4, commit c75a035), with the logic's changes since, took the slow corner's setup
+slack from +76 ps (the sign-off run of commit 32ed6cb) to +42.6 ps, and the hold slack after
+routing is +23.7 ps at ss and +22.8 ps at ff (the newest run): under the flow's own hold-repair
+margin of 25 ps (`HOLD_SLACK_MARGIN = 25` in flow/config.mk). The rows ask for at least 0 and are
+met; the margin is the flow's own aim, and it is not kept after routing. (The sign-off run of
+commit 32ed6cb had +20.9 ps at ff, under it as well.)
+
+Why the repair stops short of it, from the logs of the flow bench's run at 2 threads on commit
+cb624d9 (build/flow-t2: 4_1_cts.log, 5_1_grt.log) and from `flow/hold_stages.tcl` (a diagnostic:
+the hold slack as each repair saw it; `make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk DQ_ROOT=$PWD WORK_HOME=build/dr-2 NUM_CORES=1
+HOLD_STAGE=cts|grt|final RUN_SCRIPT=$PWD/flow/hold_stages.tcl RUN_LOG_NAME_STEM=hold_STAGE run` with
+the script of commit b485b0d, build/dr-2 being the same run's folder with its detailed
+route rerun at 2 threads, the same route to the last via):
+
+1. The repair after the clock tree (flow/post_cts.tcl: `repair_timing -setup_margin 0
+   -hold_margin 25 -repair_tns 10 -skip_last_gasp -verbose`, placement-estimated parasitics)
+   found no setup violation (RSZ-0098) and 199 endpoints under the hold margin (RSZ-0046), and
+   inserted 191 hold buffers with one resize (RSZ-0032); its last line gives the worst hold slack
+   as +25.015 ps, at `u_deser.idx_q[6]/D`. No RSZ-0064 ("Unable to repair all hold checks within
+   margin") and no RSZ-0060 ("Max buffer count reached"): it did not stop for setup or at its
+   buffer cap (ORFS's helper passes no `-max_buffer_percent`; 191 buffers are 2.6 % of the 7,429
+   cells). It reached its margin and stopped there, as it is made to.
+2. The global route's repair (the same command, global-route parasitics) found no setup and no
+   hold violation (RSZ-0098, RSZ-0033: no endpoint under 25 ps); `hold_stages.tcl` at that stage
+   gives a worst hold slack of +25.76 ps (`u_deser.hist_q[17]/D`, ff).
+3. No repair runs after the detailed route in the stock flow: the final report times the routed
+   layout with the SPEF that OpenRCX extracts, and on it the same endpoints lose 3 to 4 ps:
+
+| endpoint (corner) | post-CTS repair's view (ps) | global route's view (ps) | final report (ps) |
+|---|---|---|---|
+| `rst_sync_q[0]/RESETN`, removal (ss) | +27.97 | +27.98 | +23.68 |
+| `u_deser.idx_q[6]/D` (ff) | +25.02 | +26.11 | +22.83 |
+| `u_chk.errs_q[6]/D` (ff) | +26.13 | +26.78 | +23.54 |
+| worst over both corners | +25.02 | +25.76 | +22.83 |
+
+Path by path (`hold_stages.tcl`'s clock-expanded paths, global route against final): on
+`idx_q[6]` (launched and captured by the same flop) the data path is 3.9 ps shorter with the
+extracted parasitics (the flop's clock to QN 39.61 against 37.00 ps, the AOI21 8.11 against
+6.91 ps, the D pin's wire 0.07 against 0), and the hold time 0.6 ps less; the clock paths cancel
+(the reconvergence credit, -10.63 against -8.01 ps, takes back the early and late spread of the
+shorter clock path at both stages). On `rst_ni` into `rst_sync_q[0]` the input buffer (36.78
+against 31.24 ps) and its wire (5.53 against 4.26 ps) are 7.1 ps shorter, the reference and
+capture clocks give the path 1.9 ps back and the removal time 0.9 ps.
+
+Cause: the paths under the margin are post-route only. The repair meets its margin on estimated
+wire loads (the last time on the global route's), which for these short paths are larger than
+the extraction after detailed routing, and no step repairs hold on the extracted parasitics. Not
+changed here, since it would move the figures: a hold repair after the detailed route on the
+extracted parasitics (an incremental detailed route after it), or a margin larger by what these
+paths lose after routing (4 ps here); neither is tried.
 
 ## What the script does
 
 | file | what |
 |---|---|
-| `flow/Makefile` | `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=2`: `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
+| `flow/Makefile` | `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=$(FLOW_THREADS)`, a fixed 4 threads for every OpenROAD step (Cost: the thread count): `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
@@ -20,6 +119,8 @@ that of `signoff sim signoff/dataslice.toml flow --corner tt -j 1`) writes
 | `flow/fastroute.tcl` | ORFS's `FASTROUTE_TCL`, sourced at the floorplan: the global router's layers and per-layer capacity adjustments (M2 0.55, M3 0.45, M4 up to the top routing layer, M5, 0.25, where the platform's script derates every layer by 0.25) |
 | `flow/layout_png.py` | the final GDS drawn by KLayout (`$PYTHON_EXE`), metals M2 to M7, 700 x 700 pixels |
 | `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`) |
+| `meas/route_log.py` | `python -m meas.route_log LOG`: a detailed route's wall and CPU seconds, its passes' violations and times, wire length, vias and thread count from its ORFS step log (tests: `tests/test_route_log.py`); not run by the bench |
+| `flow/hold_stages.tcl` | a diagnostic through ORFS's `run` target on a finished flow folder, not run by the flow or the bench: the hold slack as the repair after the clock tree (placement parasitics), the global route's repair (global-route parasitics) and the final report (extracted SPEF) see it (hold slack under the flow's own repair margin, above) |
 
 Steps, all stock ORFS: Yosys synthesis (slang front end built into Yosys, `VERILOG_TOP_PARAMS =
 Width 16`, mapping on the slow Liberty: `CORNER = WC`), floorplan (with its own setup repair),
@@ -109,15 +210,25 @@ Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left ou
     burst.
   A bound, not a clock group, so that a crossing path that grows shows up as a failing path.
 
-## Figures
+## Older runs (history: each superseded by the newest run above)
 
-The flow bench's run of commit c75a035 (the logic of merge commit 57bc169: the controller
-domain's reset synchroniser and the logic's outputs from flops, docs/logic.md; flow/ as in commit
-c75a035; the commits after it change comments and docs only): `signoff sim
-signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-E` (the flow itself in
-build/flow-E/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the final
-report's OpenROAD run, with the extracted SPEF of the routed layout and the 5 % derate in force;
-the router's log), not a sign-off timing of its own.
+Each run below is of the logic and the flow/ that it names, older than the newest run's; none is
+the page's current figure.
+
+The clean-clone sign-off run of commit fb89b88 (`bash .ci/run`, empty HOME, 8 cores; the same flow
+settings at 2 threads, on the logic with every state machine restarting from any state, ip/rtl as
+at commit cb624d9) gave: setup +0.0426 ns and hold +0.0237 ns at the slow corner, setup +0.2018 ns
+and hold +0.0228 ns at the fast corner, 0 router violations, derate 5 %, 26.6 CPU minutes (25.5 in
+the planted derate slip's rerun, which missed row flow_derate as it should).
+`docs/plots/flow_layout.png` is that run's layout (`make flow-png` on its flow folder; M2 to M6,
+the power grid's straps on M5 and M6).
+
+Before it, the flow bench's run of commit c75a035 (the logic of merge commit 57bc169: the
+controller domain's reset synchroniser and the logic's outputs from flops, docs/logic.md; flow/ as
+in commit c75a035): `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-E`
+(the flow itself in build/flow-E/spec/flow/tt/flow). Each figure is the flow's own (OpenSTA in the
+final report's OpenROAD run, with the extracted SPEF of the routed layout and the 5 % derate in
+force; the router's log), not a sign-off timing of its own.
 
 | figure | value | row |
 |---|---|---|
@@ -142,13 +253,6 @@ nets (27.9 mm of wire; M2 and M3 83 % of the global routes' usage, M4 9.6 % and 
 their derated capacity used). An earlier run of the same settings (build/flow-C, on the tree of
 commit c75a035 before two of config.mk's comments were reworded) gave every figure above to the
 last digit and the same violations pass by pass.
-
-The clean-clone sign-off run of commit fb89b88 (`bash .ci/run`, empty HOME, 8 cores; the same flow
-settings, on the logic with every state machine restarting from any state) gave: setup +0.0426 ns
-and hold +0.0237 ns at the slow corner, setup +0.2018 ns and hold +0.0228 ns at the fast corner,
-0 router violations, derate 5 %, 26.6 CPU minutes (25.5 in the planted derate slip's rerun, which
-missed row flow_derate as it should). `docs/plots/flow_layout.png` is that run's layout (`make
-flow-png` on its flow folder; M2 to M6, the power grid's straps on M5 and M6).
 
 Before, on the way there (docs/failures.md, the flow's cost at 20 CPU minutes a point, for each
 run's cost):
@@ -207,6 +311,62 @@ derate_pct = 0.5 as well (ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 a
 0 violations).
 
 ## Cost
+
+### The thread count (the logic of commit cb624d9)
+
+signoff starts the commands that simulate no corner (logic, flow) after every corner point has
+started, and the planted layout fault `flow_derate_slip` reruns the flow in the faults group: twice
+a sign-off run the flow runs alone at the end of its group, and its detailed route (ORFS step
+5_2_route, the bulk of its time) ran there on two threads while six cores idled (15 to 20 minutes
+each on the machines of the sign-off runs so far). The detailed route was measured at 2, 4 and 8
+threads on one global route: the flow bench at 2 threads on commit cb624d9 (`signoff sim
+signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-t2`) ran the whole flow; its flow
+folder was copied to build/dr-N with the detailed route's products and everything after them
+removed, and in each copy, one at a time, `make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk DQ_ROOT=$PWD WORK_HOME=$PWD/build/dr-N NUM_CORES=N
+SKIP_REPORT_METRICS=1 do-5_2_route` ran the detailed route alone from the same 5_1_grt.odb, then
+fill and the final report ran at 2 threads as flow/Makefile runs them (`do-5_3_fillcell do-5_route
+do-5_route.sdc`, then `finish`), on the tree of commit cb624d9. Wall and CPU seconds (user and
+system) are the step's own, from ORFS's closing line of its 5_2_route.log (`python -m
+meas.route_log`); a whole bench's are its `cpu_s_point` and its `detail: flow in ..., N s wall`.
+The load is `uptime`'s 1-minute load average before and after, and its mean over the 30 s
+samples taken during the step; it counts the run's own threads, and four other workers shared the
+8 cores throughout.
+
+| run (command, commit) | threads | wall s | CPU s | the route and the final figures | load: before, after, mean |
+|---|---|---|---|---|---|
+| the detailed route in the flow bench, build/flow-t2 (above, commit cb624d9) | 2 | 1,376 | 2,619 | 0 violations (after each pass 1,457, 132, 47, 1, 1, 0), 27,927 um, 69,307 vias; ss setup +0.0426, hold +0.0237, ff setup +0.2018, hold +0.0228 ns, derate 5 % | 7.27, 5.78, 7.71 |
+| the detailed route rerun, build/dr-2 (commit cb624d9) | 2 | 1,124 | 2,181 | the same, every pass's count; the same final figures to the last digit | 4.43, 5.83, 5.45 |
+| the detailed route rerun, build/dr-4 (commit cb624d9) | 4 | 650 | 2,355 | the same | 5.37, 5.03, 5.37 |
+| the detailed route rerun, build/dr-8 (commit cb624d9) | 8 | 478 | 2,471 | the same | 4.39, 8.18, 8.41 |
+| the whole flow bench, build/flow-t2 (commit cb624d9) | 2 | 1,848 | 3,218.8 | as the first row | 3.18, 4.43, 7.20 |
+| the whole flow bench, build/flow-t4 (`signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-t4`, commit 4a3b74f) | 4 | 1,144 | 3,253.5 | the same route (its detailed route 739 s of wall, 2,674 CPU s, load 3.93, 3.85, 4.73) and the same final figures | 2.73, 1.55, 4.25 |
+
+The same route at every count: each rerun's final DEF is build/flow-t2's byte for byte, its SPEF
+the same but for the date line and its 6_corners.rpt the same line for line; so are those of the
+whole bench at 4 threads, where every OpenROAD step (placement, the clock tree, the repairs, the
+global route) ran at 4 threads too. On the same global route, at about the same load, 4 threads
+took the router's wall time from 1,124 to 650 s (-42 %) for 8 % more CPU time, and 8 threads to
+478 s (-57 %) for 13 % more, at a mean load of 8.4 on 8 cores (the router's own threads
+counted). The two whole benches ran at different loads (7.2 and 4.3), so their 1,848 s and
+1,144 s of wall compare loosely; their CPU seconds are within 1.1 %. Both are about twice the
+26.6 CPU minutes a point of the clean-clone sign-off run of commit fb89b88 for the same work (the
+same logic and settings, the same figures): this machine and its load, not the flow.
+
+Chosen: a fixed 4 threads (flow/Makefile's `FLOW_THREADS`), a count, not a share of the machine's
+cores, so that a point's work and its figures do not follow the machine. At the flow's start up
+to seven simulations may still run beside it: 4 threads then ask for 11 of 8 cores, 8 threads
+for 15, and the router's threads would take CPU time from the simulations that are still the
+group's tail; once the flow runs alone, 4 threads use four of the six idle cores. The router's
+wall time, about three quarters of the flow's (1,376 of 1,848 s in the bench at 2 threads), falls
+by about 40 % at 4 threads for about 8 % more of its CPU time; the cost in CPU seconds a flow
+point, the figure that the sign-off budget counts, stays where it was within the load's spread.
+Not measured: a whole sign-off run at 4 threads (`signoff run` was not run here), so the minutes
+that it takes off the tails of the spec and the faults groups are not known; the ratio above
+(build/dr-2 against build/dr-4) puts it at about 40 % of the router's share of the flow's 15
+minutes, each of the two times, as an estimate.
+
+### Older cost records (history: the flow at 2 threads, each of the logic that it names)
 
 Asked for: at most 20 CPU minutes a flow point (15 aimed at), every flow check as before. Not met
 on the merged logic; attempts in docs/failures.md (the flow's cost at 20 CPU minutes a point).
