@@ -84,7 +84,7 @@ set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_rx_i] -to [get_cl
 set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 
 # Controller to transmit side: tx_en_q (with rst_ni) resets the transmit side's reset
-# synchroniser (rst_tx_sync_q), whose release passes two flops of clk_tx_i; tx_prbs (CTRL, a
+# synchroniser (rst_tx_sync_q), whose release passes three flops of clk_tx_i; tx_prbs (CTRL, a
 # register of clk_i) is static through a burst. Bounded to one controller period, no hold check.
 set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_i] -to [get_clocks clk_tx_i]
 set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_tx_i]

@@ -172,9 +172,11 @@ Choices in `flow/config.mk`, each for a reason:
 Kit traps met: the fast Liberty's XOR, XNOR and half-adder cells carry a non-unate arc with no
 condition that the slow Liberty lacks, and OpenSTA warns that it finds no match for it
 (STA-1111); the conditional arcs, which both corners have, remain. Every asynchronous-reset register is the kit's
-DFFASRHQNx1, whose unused set input takes a tie cell of its own: 212 tie cells since the
-controller domain's registers take a synchronous reset behind its reset synchroniser (merge
-commit 57bc169; docs/logic.md), 591 in the run of commit 17e085a, 911 in that of commit 5b6e03f.
+DFFASRHQNx1, whose unused set input takes a tie cell of its own: 259 tie cells in the flow bench's
+run at commit 2a7d0e3 (`signoff sim signoff/dataslice.toml flow --corner tt -j 1`; 256
+DFFASRHQNx1 in synthesis), since the flops whose outputs leave the logic take an asynchronous clear
+from clk_i's reset synchroniser again (docs/logic.md); 212 from merge commit 57bc169, when the
+controller domain's registers took a synchronous reset behind that synchroniser, 591 in the run of commit 17e085a, 911 in that of commit 5b6e03f.
 Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left out, above).
 
 ## The constraints (`flow/dq_logic.sdc`, ps and fF)
@@ -206,7 +208,7 @@ Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left ou
     sequencer's scan reads it into word_align and prbs7_chk (both on `clk_i`) only after the two
     flops;
   - controller to transmit side: `tx_en_q` (with `rst_ni`) resets the transmit side's reset
-    synchroniser, released through two flops of `clk_tx_i`; `tx_prbs` (CTRL) is static through a
+    synchroniser, released through three flops of `clk_tx_i` (two before commit 2a7d0e3); `tx_prbs` (CTRL) is static through a
     burst.
   A bound, not a clock group, so that a crossing path that grows shows up as a failing path.
 
