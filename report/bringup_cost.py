@@ -22,6 +22,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from report.pages import replace_part
+
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "docs/cost-bringup.md"
 PART = "bringup-cost"
@@ -214,13 +216,7 @@ def tables(before: dict[str, Point], after: dict[str, Point]) -> tuple[str, bool
 
 
 def write_page(page: Path, text: str, part: str = PART) -> None:
-    begin, end = f"<!-- {part}:begin -->", f"<!-- {part}:end -->"
-    src = page.read_text()
-    if src.count(begin) != 1 or src.count(end) != 1 or src.index(begin) > src.index(end):
-        raise CostError(f"{page}: needs one {begin} before one {end}")
-    head, rest = src.split(begin)
-    _, tail = rest.split(end)
-    page.write_text(head + begin + "\n" + text + "\n" + end + tail)
+    replace_part(page, text, part, CostError)
 
 
 def _spec(s: str) -> tuple[str, Path, str]:

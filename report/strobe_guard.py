@@ -21,6 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
+from report.pages import replace_part
+
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "docs/cost-bringup.md"
 PART = "strobe-guard"
@@ -143,16 +145,7 @@ def tables(points: list[tuple[str, Run, Run]]) -> tuple[str, bool]:
 
 
 def write_page(page: Path, text: str, part: str = PART) -> None:
-    begin, end = f"<!-- {part}:begin -->", f"<!-- {part}:end -->"
-    try:
-        src = page.read_text()
-    except FileNotFoundError:
-        raise GuardError(f"missing {page}") from None
-    if src.count(begin) != 1 or src.count(end) != 1 or src.index(begin) > src.index(end):
-        raise GuardError(f"{page}: needs one {begin} before one {end}")
-    head, rest = src.split(begin)
-    _, tail = rest.split(end)
-    page.write_text(head + begin + "\n" + text + "\n" + end + tail)
+    replace_part(page, text, part, GuardError)
 
 
 def main(argv: list[str] | None = None) -> int:
