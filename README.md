@@ -29,36 +29,25 @@ at the far end are the bench's own models (`bench/models/`).
 
 ## Results
 
-Only `SIGNOFF PASS` is signed off. The run below (clean clone of commit fb89b88, `bash .ci/run`,
-empty HOME, 8 cores) ended SIGNOFF OPEN: every row of the specification's part one passed (46 of
-its 46 items) and 4 of 4 planted faults were caught, with the spec group in 1,922 s and the faults
-in 959 s; what failed is the 30 items of the part-two rows, not built yet, each on the open list
-(`signoff/pending`) with the project's own rows. Against the run of commit 32ed6cb (SIGNOFF PASS,
-the same circuits; its tables are those of commit df65e13), row by row of the table below: the
-rows that moved by more than 0.5 % are three of the model's agreement figures, model_width 1.8204 %
-for 1.7457 % (+4.3 %), model_height_wire2x 4.0766 % for 4.3026 % (-5.3 %) and model_width_wire2x
-1.8087 % for 1.7277 % (+4.7 %) (differences of two eyes: the model eyes moved by at most 0.4 %;
-at single points more, so that the height error at ff with nominal wire, worked out from the
-wire-load pages' eye heights, went from 2.84 % to 2.47 %, -13 %); `wake` 3.254 us for 3.182 (+2.3
-%; one cycle a burst more, since the codes to the analog blocks now leave from registers);
-logic_cases 69 for 48; and the flow's slacks, with its new settings (`docs/flow.md`): ss setup
-0.0426 ns for 0.076 and hold 0.0237 for 0.0362, ff setup 0.2018 for 0.1775 and hold 0.0228 for
-0.0209. Every other row moved by less than 0.5 % (model_height 7.3355 % for 7.3015 %, +0.47 %;
-slicer_offset 9.166 mV for 9.1457; the delay line's, the model eyes' and the other stretch rows'
-within 0.35 %, delay_step_wire2x 6.17 ps for 6.19 the most) or not at all: every row of the
-lane's transistors and of the term, zq and channel benches is the same to its last digit, and the trained codes are equal at every point. The causes: the
-bring-up's cheaper block runs (`docs/cost-bringup.md`) and the cheaper delay and offset benches
-(`docs/cost-offset-delay.md`). Beyond the rows (`docs/wire-loads.md`, the same two runs): the write
-eye at the DRAM, which is transistors judged by a sampler whose phase and VrefDQ come from the
-model, moved by up to 1.1 % (its mask margin at ff 91.1 mV for 90.2 and 0.380 UI for 0.376, with
-every wire doubled 98.5 mV for 98.0 and 0.410 UI for 0.407; at ss doubled 0.274 UI for 0.276; at
-tt doubled 0.439 UI for 0.436); the model's strobe line from its block runs by up to 7.4 % (the
-trained code's delay above code 0 at ff 23.1 ps for 24.8 and 19.9 for 21.5 doubled; its other
-figures up to 3.1 %); the budget's model terms by up to 0.6 % but for its small kick and crosstalk
-terms (the datasheet's budget). The commits after it change the docs, the open list, comments
-(the configuration's, and those of `ip/rtl/read_centre.sv`, `ip/spice/vref_dac.sp` and
-`bench/logic/tb_centre.py`), tests and the page generators of `report/`; none changes what the
-sign-off run simulates.
+Only `SIGNOFF PASS` is signed off. The run below (clean clone of commit 8289ce0, `bash .ci/run`,
+CI=true, empty HOME, 8 cores, nothing else running) ended SIGNOFF OPEN: every row of the
+specification's part one passed (46 of its 46 items) and 4 of 4 planted faults were caught, with
+the spec group in 2,976 s and the faults in 1,650 s (the whole of `.ci/run` 79.5 minutes, exit 0);
+what failed is the 30 items of the part-two rows, not built yet, each on the open list
+(`signoff/pending`) with the project's own rows. Against the clean-clone run of commit fb89b88
+(its tables are those of commit 6e8f720), row by row of the table below: every row of the lane's
+transistors and of the term, zq, channel, delay and offset benches is the same to its last digit,
+and the trained codes are equal at every point; the model's rows moved by at most 0.011 %
+(model_width_wire2x 1.8085 % for 1.8087; model_width 1.8205 for 1.8204, model_height_wire2x
+4.0765 for 4.0766, timing_margin 0.32846 UI for 0.32845), from the strobe run's quicker code edges
+(`docs/cost-bringup.md`, The schedule's guard); logic_cases 83 for 69 (the logic's new cases,
+`docs/logic.md`); and the flow's slacks, on the logic whose output flops now clear without a clock
+(`docs/flow.md`): ss setup 0.0787 ns for 0.0426 and hold 0.0429 for 0.0237, ff setup 0.2018 as
+before and hold 0.0218 for 0.0228. `wake` is 3.254 us as before. The CPU figures of this run
+are about 1.8 times those of the run of commit fb89b88 for the same work (448.4 CPU minutes
+against 248.1; the lane points 21.8 to 25.6 CPU minutes against 12.8 to 13.9): this machine is
+slower than the one that ran commit fb89b88 (Known limits, Cost). The commits after it change the
+generated pages, the docs and the open list; none changes what the sign-off run simulates.
 Each figure comes from the schematic (transistors) unless its row says otherwise; an error count is
 a count over the bits simulated, not an error rate. How each margin moves with every wire load
 doubled, corner by corner (the strobe delay line and the slicers first, the read margins at the
@@ -66,7 +55,7 @@ slicers' actual sampling instants), is in `docs/wire-loads.md`, generated by `py
 report.wire_loads` from the same sign-off run as this table.
 
 <!-- results:begin -->
-Generated by `python -m report.datasheet` from the run `signoff run signoff/dataslice.toml` at commit fb89b88, 2026-12-20; that run ended SIGNOFF OPEN. Do not edit by hand.
+Generated by `python -m report.datasheet` from the run `signoff run signoff/dataslice.toml` at commit 8289ce0, 2026-12-20; that run ended SIGNOFF OPEN. Do not edit by hand.
 
 | row | what | limit | worst | unit | corner | status | from |
 |---|---|---|---|---|---|---|---|
@@ -86,9 +75,9 @@ Generated by `python -m report.datasheet` from the run `signoff run signoff/data
 | latency | pad-to-word latency: transistors from pad to demux, plus the deserialiser's cycles | at most 12 | 3.7807 | ns | ff | met on the schematic | schematic, transistors (model_* rows: the model against them) |
 | latency_wire2x | pad-to-word latency, every wire load doubled | at most 12 | 3.7843 | ns | ff cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
 | model_height | model against transistors, eye height at the slicer input: /model - transistors/ / transistors | at most 20 | 7.3355 | % | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
-| model_width | model against transistors, eye width at the slicer input: /model - transistors/ / transistors | at most 20 | 1.8204 | % | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
-| model_height_wire2x | model against transistors, eye height, every wire load doubled | at most 20 | 4.0766 | % | ff cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
-| model_width_wire2x | model against transistors, eye width, every wire load doubled | at most 20 | 1.8087 | % | ss cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_width | model against transistors, eye width at the slicer input: /model - transistors/ / transistors | at most 20 | 1.8205 | % | ss | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_height_wire2x | model against transistors, eye height, every wire load doubled | at most 20 | 4.0765 | % | ff cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
+| model_width_wire2x | model against transistors, eye width, every wire load doubled | at most 20 | 1.8085 | % | ss cwire=3e-16 | met on the schematic | schematic, transistors (model_* rows: the model against them) |
 | model_eye_height | read eye height at the slicer input, model on trained codes | at least 100 | 161.81 | mV | ss | met on the schematic | model |
 | model_eye_width | read eye width at the slicer input, model on trained codes | at least 0.5 | 0.81329 | UI | ff | met on the schematic | model |
 | channel_loss | insertion loss /S21/ at 4 GHz, pad to pad with the 200 fF at each end, in a 40 ohm reference | at least 5, at most 6 | 5.5104 | dB | tt | met | bench model (RLGC) |
@@ -104,13 +93,13 @@ Generated by `python -m report.datasheet` from the run `signoff run signoff/data
 | zq_drive_pd | driver pull-down impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | 40.417 | ohm | ff | met on the schematic | codes on the model, impedance on transistors |
 | zq_term | receive termination impedance at VDDQ/2 after ZQ calibration | at least 36, at most 44 | 40.408 | ohm | ss | met on the schematic | codes on the model, impedance on transistors |
 | logic_failures | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | met | logic around the model |
-| logic_cases | cases run: calibration and training that succeed, and ZQ resistors out of range both ways | at least 3 | 69 |  | tt | met | logic around the model |
+| logic_cases | cases run: calibration and training that succeed, and ZQ resistors out of range both ways | at least 3 | 83 |  | tt | met | logic around the model |
 | logic_zq_flagged | out-of-range ZQ resistor cases (too low, too high) that ended in a flagged failure | at least 2 | 5 |  | tt | met | logic around the model |
 | logic_reset | output bits unknown (x or z) after reset in the Icarus reset test | at most 0 | 0 |  | tt | met | logic around the model |
 | slicer_offset | offset of either slicer, referred to its input, after Vref training, worst over the mismatch seeds | at most 15 | 9.166 | mV | tt | met on the schematic | schematic, mismatch |
 | offset_seeds | mismatch seeds simulated by the offset bench | at least 20 | 20 |  | tt | met on the schematic | schematic, mismatch |
 | offset_sigma | threshold sigma that the offset bench draws for a two-fin device | at least 12 | 12 | mV | tt | met on the schematic | schematic, mismatch |
-| timing_margin (stretch) | timing margin at a bit error rate of 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.32845 | UI | tt | met on the schematic (stretch) | model estimate (statistical eye, stated noise and jitter) |
+| timing_margin (stretch) | timing margin at a bit error rate of 1e-12, model estimate with its stated noise and jitter | at least 0.3 | 0.32846 | UI | tt | met on the schematic (stretch) | model estimate (statistical eye, stated noise and jitter) |
 | noise_assumed (stretch) | input-referred random noise that the error-rate estimate assumes | no limit | 1.8194 | mV | tt | measured on the schematic (stretch) | schematic (.noise of the preamp, the slicer's window) |
 | jitter_assumed (stretch) | random jitter that the error-rate estimate assumes | no limit | 1.0963 | ps | tt | measured on the schematic (stretch) | schematic (the strobe delay line's stages) and an assumed DRAM strobe jitter |
 | pda_height (stretch) | worst-case eye height by peak-distortion analysis of block pulse responses | no limit | 191.46 | mV | tt | measured on the schematic (stretch) | model (peak-distortion analysis) |
@@ -118,10 +107,10 @@ Generated by `python -m report.datasheet` from the run `signoff run signoff/data
 | wake (stretch) | wake from idle to trained, logic around the model | at most 5 | 3.254 | us | ff | met on the schematic (stretch) | logic around the model |
 | map_vref_margin (stretch) | self-test error map: Vref codes from the trained point to the nearest erring point | no limit | 25 |  | tt | measured on the schematic (stretch) | the logic's self-test map in Icarus around the model |
 | map_delay_margin (stretch) | self-test error map: delay codes from the trained point to the nearest erring point | no limit | 12 |  | tt | measured on the schematic (stretch) | the logic's self-test map in Icarus around the model |
-| flow_setup_ss | worst setup slack after routing, slow Liberty corner, 5 % derate | at least 0 | 0.0426 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
-| flow_hold_ss | worst hold slack after routing, slow Liberty corner, 5 % derate | at least 0 | 0.0237 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
+| flow_setup_ss | worst setup slack after routing, slow Liberty corner, 5 % derate | at least 0 | 0.0787 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
+| flow_hold_ss | worst hold slack after routing, slow Liberty corner, 5 % derate | at least 0 | 0.0429 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
 | flow_setup_ff | worst setup slack after routing, fast Liberty corner, 5 % derate | at least 0 | 0.2018 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
-| flow_hold_ff | worst hold slack after routing, fast Liberty corner, 5 % derate | at least 0 | 0.0228 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
+| flow_hold_ff | worst hold slack after routing, fast Liberty corner, 5 % derate | at least 0 | 0.0218 | ns | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
 | flow_violations | violations left by the detailed router | at most 0 | 0 |  | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
 | flow_derate | on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | met | the logic's layout (stock OpenROAD flow, the kit's slow and fast Liberty) |
 | read_margin | read timing margin at the slicers' actual sampling instants: the smaller of the left and right margins of each slicer, the smaller slicer, transistors | at least 0.35 | - | UI | - | not measured | schematic, transistors (model_* rows: the model against them) |
@@ -202,27 +191,27 @@ the lane at most 2 CPU seconds a bit, no bench point over 15 CPU minutes, the wh
 CPU minutes (so that it ends within two hours on two cores).
 
 <!-- perf:begin -->
-Generated by `python -m report.perf` from the run `signoff run signoff/dataslice.toml` at commit fb89b88; CPU seconds as each point's own output states them. Do not edit by hand.
+Generated by `python -m report.perf` from the run `signoff run signoff/dataslice.toml` at commit 8289ce0; CPU seconds as each point's own output states them. Do not edit by hand.
 
 | bench | points | CPU minutes, each point | largest point | bench total |
 |---|---|---|---|---|
 | channel | 1 | tt 0.0 | 0.0 | 0.0 |
-| delay | 6 | ff 3.2, ff_cwire_3e-16 4.3, ss 3.5, ss_cwire_3e-16 4.0, tt 3.6, tt_cwire_3e-16 3.8 | 4.3 | 22.5 |
-| flow | 1 | tt 26.6 | 26.6 | 26.6 |
-| lane | 6 | ff 13.2, ff_cwire_3e-16 13.9, ss 12.8, ss_cwire_3e-16 13.3, tt 13.9, tt_cwire_3e-16 13.5 | 13.9 | 80.6 |
-| logic | 1 | tt 4.0 | 4.0 | 4.0 |
-| model | 3 | ff 8.3, ss 7.6, tt 7.5 | 8.3 | 23.4 |
-| offset | 3 | ff 7.9, ss 7.9, tt 7.4 | 7.9 | 23.1 |
-| term | 6 | ff 0.9, ff_cwire_3e-16 1.3, ss 1.0, ss_cwire_3e-16 1.4, tt 0.9, tt_cwire_3e-16 1.3 | 1.4 | 6.8 |
-| zq | 3 | ff 1.1, ss 1.2, tt 1.3 | 1.3 | 3.7 |
-| fault logic_unreset_word: logic | 1 | tt 4.6 | 4.6 | 4.6 |
-| fault circuit_preamp_half_load: model | 3 | ff 7.8, ss 8.1, tt 8.4 | 8.4 | 24.3 |
-| fault circuit_zq_replica_no_spread: zq | 3 | ff 0.9, ss 1.0, tt 0.9 | 1.0 | 2.9 |
-| fault flow_derate_slip: flow | 1 | tt 25.5 | 25.5 | 25.5 |
+| delay | 6 | ff 5.8, ff_cwire_3e-16 6.9, ss 6.3, ss_cwire_3e-16 6.8, tt 5.9, tt_cwire_3e-16 6.9 | 6.9 | 38.7 |
+| flow | 1 | tt 56.7 | 56.7 | 56.7 |
+| lane | 6 | ff 23.4, ff_cwire_3e-16 25.6, ss 21.8, ss_cwire_3e-16 25.0, tt 22.0, tt_cwire_3e-16 24.9 | 25.6 | 142.8 |
+| logic | 1 | tt 8.1 | 8.1 | 8.1 |
+| model | 3 | ff 15.2, ss 13.4, tt 13.2 | 15.2 | 41.7 |
+| offset | 3 | ff 13.7, ss 12.9, tt 12.6 | 13.7 | 39.1 |
+| term | 6 | ff 1.4, ff_cwire_3e-16 2.1, ss 1.8, ss_cwire_3e-16 2.0, tt 1.9, tt_cwire_3e-16 2.0 | 2.1 | 11.1 |
+| zq | 3 | ff 1.5, ss 1.6, tt 1.7 | 1.7 | 4.8 |
+| fault logic_unreset_word: logic | 1 | tt 7.9 | 7.9 | 7.9 |
+| fault circuit_preamp_half_load: model | 3 | ff 13.7, ss 13.3, tt 13.4 | 13.7 | 40.4 |
+| fault circuit_zq_replica_no_spread: zq | 3 | ff 1.7, ss 1.7, tt 1.8 | 1.8 | 5.2 |
+| fault flow_derate_slip: flow | 1 | tt 51.8 | 51.8 | 51.8 |
 
-Spec group: 190.8 CPU minutes over 30 points. Faults: 57.3 CPU minutes over 8 points of 4 reruns.
-Whole run: 248.1 CPU minutes over 38 points.
-Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits): ff 1.56, ff_cwire_3e-16 1.61, ss 1.56, ss_cwire_3e-16 1.53, tt 1.72, tt_cwire_3e-16 1.58.
+Spec group: 343.1 CPU minutes over 30 points. Faults: 105.2 CPU minutes over 8 points of 4 reruns.
+Whole run: 448.4 CPU minutes over 38 points.
+Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits): ff 2.94, ff_cwire_3e-16 2.97, ss 2.68, ss_cwire_3e-16 2.83, tt 2.72, tt_cwire_3e-16 2.95.
 <!-- perf:end -->
 
 ## What is not built yet
@@ -253,13 +242,17 @@ LVT cells alone, routed on M2 to M5, its layout PNG a make target of its own (`m
 `docs/flow.md`). The bring-up's block runs one block a module (`meas/blocks/`), with PRBS7 and the
 eye definitions in `model/`, and cut to 0.62 of their time points at every corner with the trained
 codes equal (`docs/cost-bringup.md`); the offset and delay benches cut by 30 and 28 % of their
-iterations (`docs/cost-offset-delay.md`). Built since the clean-clone run of commit fb89b88:
-the logic's reset without a clock (the flops whose outputs leave the logic cleared at once by
+iterations (`docs/cost-offset-delay.md`). Built since the clean-clone run of commit fb89b88, and
+run in that of commit 8289ce0: the main job's exit status, which says whether both lane points ran
+and leaves the rows to signoff (`make lane`, Use below; `bench/sim_job.py`); the logic's reset
+without a clock (the flops whose outputs leave the logic cleared at once by
 clk_i's reset synchroniser, every other clk_i flop still on its synchronous reset), the driver's
 and termination's codes held through bursts, fail_o, step_o and burst_ack_o from flops, a third
 stage in the transmit reset synchroniser, and in the logic bench Verilator's lint pass with its
 listed waivers, the structure case, the restart cases in Verilator and a check that every case
-asked for ran (`docs/logic.md`). Built since the clean-clone run of commit ef54c29:
+asked for ran (`docs/logic.md`); the strobe run's schedule guard held to the instant the next
+code's sources begin to move, with 20 ps code edges (`docs/cost-bringup.md`, The schedule's guard);
+the flow at a fixed 4 threads (`docs/flow.md`, Cost). Built since the clean-clone run of commit ef54c29:
 source/drain junction geometry on every device (`docs/house-style.md`); the driver's non-overlap
 lock at both turnarounds, with the term bench on the ZQ calibration's codes at both turnarounds and
 the crowbar measured at the switches' rail terminals, the driver's block bench fed from tx_mux4 and
@@ -284,8 +277,9 @@ worst-case-codes` over every delay code (`docs/worst-case-codes.md`); the timing
 trained instants (`timing_margin_ui`) beside the bathtub's opening (`bathtub_opening_ui`); datapath
 registers without reset (13 % fewer cells in the flow); one-way imports (bench -> meas -> model,
 with the lane's timing and stimulus in `model/timing.py`). What is not met stands in
-`signoff/pending` with its reason and its attempts: the cost of the whole run (248.1 CPU minutes
-and 48 minutes on 8 cores in the run of commit fb89b88, against the specification's aim of 30
+`signoff/pending` with its reason and its attempts: the cost of the whole run (448.4 CPU minutes
+and 79.5 minutes on 8 cores in the run of commit 8289ce0 on this machine; 248.1 and 48 in the run
+of commit fb89b88 on a faster one; against the specification's aim of 30
 minutes and the budget of 180 CPU minutes in Performance above), the preamp filter
 fitted with the slicers clocked, the read margin aimed at the slicers' instants, the pad's
 rise/fall skew and the kick at the deciding slicer's instant. Design failures met so far are in `docs/failures.md`; the levels and phases between the
@@ -293,21 +287,23 @@ blocks are in `docs/interfaces.md`.
 
 ## Known limits
 
-- Cost: the clean-clone run of commit fb89b88 took 248.1 CPU minutes by each point's own output
-  (190.8 in the spec group, 57.3 in the faults) and 2,881 s of signoff's run on 8 cores (49 min 24 s
-  for the whole of `.ci/run`), against 472.9 CPU minutes and 5,862 s in the run of commit 32ed6cb:
-  over the budget in Performance above (180 CPU minutes) and the specification's aim for CI of 30
-  minutes (about 200 CPU minutes would no longer end within CI's 120 minutes on 2 cores:
-  `signoff/pending`, cost_sign_off_run, with its attempts). On a machine of this kind about 1.6
-  times slower, the clean-clone run of commit cb624d9 (the same command) took 400.6 CPU minutes
-  and 81.6 minutes (its pages are not committed). Its largest point is a flow
-  point, 26.6 CPU minutes (25.5 in its planted fault), over the 15 a point; the lane points 12.8 to
-  13.9 CPU minutes and 1.53 to 1.72 CPU s a bit; the model points 7.5 to 8.3; the offset points
-  7.4 to 7.9. signoff starts the commands that simulate no corner (the logic and the flow) after
-  every corner point, so the flow's 15 minutes (at 2 threads in that run; the flow runs 4 since
-  commit 4a3b74f, its detailed route 650 s of wall against 1,124 s at 2 threads on one global
-  route, `docs/flow.md`, Cost) end the spec group, and the flow's planted fault sets the faults
-  group's time. On 2 cores the run would need at least 124 minutes.
+- Cost: the clean-clone run of commit 8289ce0 (`bash .ci/run`, CI=true, empty HOME, 8 cores,
+  nothing else running) took 448.4 CPU minutes by each point's own output (343.1 in the spec group,
+  105.2 in the faults; 451.9 CPU minutes of user and system time for the whole of `.ci/run`) and
+  2,976 s plus 1,650 s of signoff's run (79.5 minutes for the whole of `.ci/run`). This machine is
+  slower than the one that ran commit fb89b88 (248.1 CPU minutes, 2,881 s, 49 min 24 s): the same
+  lane point took 21.8 to 25.6 CPU minutes here against 12.8 to 13.9 there, and the clean-clone
+  run of commit cb624d9 on a machine of this kind about 1.6 times slower took 400.6 CPU minutes and
+  81.6 minutes (its pages are not committed). Both are over the budget in Performance above (180 CPU
+  minutes) and the specification's aim for CI of 30 minutes (about 200 CPU minutes would no longer
+  end within CI's 120 minutes on 2 cores: `signoff/pending`, cost_sign_off_run, with its attempts).
+  The largest point is a flow point, 56.7 CPU minutes (51.8 in its planted fault), over the 15 a
+  point; the lane points 21.8 to 25.6 CPU minutes and 2.68 to 2.97 CPU s a bit; the model points
+  13.2 to 15.2; the offset points 12.6 to 13.7. signoff starts the commands that simulate no corner
+  (the logic and the flow) after every corner point, so the flow ends the spec group, and the flow's
+  planted fault sets the faults group's time; the flow runs 4 threads since commit 4a3b74f (its
+  detailed route 650 s of wall against 1,124 s at 2 threads on one global route, `docs/flow.md`,
+  Cost).
 - Cost: the clean-clone sign-off run of commit ba1b84a (`bash .ci/run`, empty HOME, 8 cores) took
   109.5 CPU minutes in all (target 180), its largest point 11.7 CPU minutes (a lane point; target 15)
   and the lane transient 1.03 to 1.26 CPU s a bit (target 2); the spec group ran for 1,122 s on 8
@@ -322,9 +318,8 @@ blocks are in `docs/interfaces.md`.
   decoupling that goes to vddq (1.5 pF in all, split by the DC share at code 24); the lane bench
   prints how far it is from the DAC's own operating point when rx_en rises and over the read
   (`detail:` lines of each lane point) and its peak to peak at the slicers' instants (`vref_pp_mv`:
-  0.21 to 0.38 mV at the six lane points of the clean-clone run of commit 32ed6cb, each point's
-  lane.json, against the 1 mV aimed at; the committed pages of the run of commit fb89b88, on the
-  same circuits, do not hold it, and `docs/wire-loads.md` does from the next run on; 4.05 mV at tt
+  0.21 to 0.38 mV at the six lane points of the clean-clone run of commit 8289ce0,
+  `docs/wire-loads.md`, as in that of commit 32ed6cb, against the 1 mV aimed at; 4.05 mV at tt
   before the decoupling, a lane run at tt on commit 070cff2).
   There is no Vref buffer: the block's only supply is VDDQ and Vref reaches 95 % of it, so the DAC
   holds Vref with a low-resistance string (3.6 kohm, about 194 uA at tt) and its decoupling instead
@@ -345,11 +340,10 @@ blocks are in `docs/interfaces.md`.
   estimated trunk load, its dead time is at least 9.5 ps with no overlap at tt, ss and ff
   (`docs/driver-mismatch.md`, `make driver-mismatch`); codes below 16 leave the lock blind (no sensed
   leg is on). The pad's rise/fall skew (`pad_skew_ps`) is 0.33 to 6.36 ps at the six lane points
-  of the clean-clone run of commit 32ed6cb (each point's lane.json), over the 3 ps aimed at at four
-  of them (`signoff/pending`, driver_pad_skew). The term bench's crowbar at both turnarounds, at the
-  switches' rail terminals, peaks at 0.2 uA (tt), 3.6 uA (ss) and 0.07 uA (ff) in that run (its
-  command.log), against 0.3 mA. The committed pages of the run of commit fb89b88, on the same
-  circuits, hold neither figure; `docs/wire-loads.md` holds both from the next run on.
+  of the clean-clone run of commit 8289ce0 (`docs/wire-loads.md`; the same as in the run of commit
+  32ed6cb), over the 3 ps aimed at at four of them (`signoff/pending`, driver_pad_skew). The term
+  bench's crowbar at both turnarounds, at the switches' rail terminals, peaks at 0.2 uA (tt), 3.6
+  uA (ss) and 0.07 uA (ff) in that run, against 0.3 mA.
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
@@ -357,14 +351,14 @@ blocks are in `docs/interfaces.md`.
   PRBS7 model eye with 1.75 to 2.02 mV rms of noise at the slicer input and 1.03 to 1.14 ps rms of
   jitter (from `.noise` runs of the preamp, slicer and strobe delay line on the schematic, plus 1.0
   ps rms assumed for the DRAM's strobe driver, whose model in the bench has no noise: the model
-  bench's points at tt, ss and ff of the clean-clone sign-off run of commit fb89b88, rows
+  bench's points at tt, ss and ff of the clean-clone sign-off run of commit 8289ce0, rows
   noise_assumed and jitter_assumed and the datasheet's budget); no run counts errors at a low rate.
 - The PRBS7 checker compares all 127 bits of a burst against PRBS7 from its known seed at the
   alignment in use; a self-test map margin that reaches the end of a code range prints a flag line
   (`>= N`) beside its figure (`docs/logic.md`).
 - Read centring is trained on the model, whose read eye's centre lies earlier than the
-  transistors': in the clean-clone run of commit fb89b88 (`docs/wire-loads.md`; the same figures as
-  in the run of commit 32ed6cb) every slicer samples 0.7 to 10.4 ps early
+  transistors': in the clean-clone run of commit 8289ce0 (`docs/wire-loads.md`; the same figures as
+  in the runs of commits fb89b88 and 32ed6cb) every slicer samples 0.7 to 10.4 ps early
   of the transistors' read eye's centre (0.7 ps at tt, 10.4 ps for the odd slicer at ss with every
   wire doubled), and the smaller margin at the slicers' instants is 0.345 to 0.399 UI at the six
   lane points against the 0.40 aimed at (`signoff/pending`, read_centre_instant_margin).
@@ -378,9 +372,9 @@ blocks are in `docs/interfaces.md`.
   nearest in resistance (a sweep of the ZQ resistor on each corner's model, `ip/spice/zq_replica.sp`).
 - The logic's layout (the stock ORFS asap7 flow, `docs/flow.md`) meets setup and hold at both
   Liberty corners with the 5 % derate and leaves 0 router violations; `docs/plots/flow_layout.png`
-  is the layout of the clean-clone sign-off run of commit fb89b88 (`make flow-png` on its flow
-  folder). That point cost 26.6 CPU minutes (the flow bench alone at commit c75a035: 26.8, and 22.4
-  in a run before it of the same settings), over the budget's 15 a point (Performance); most of it is the
+  is the layout of the clean-clone sign-off run of commit 8289ce0 (`make flow-png` on its flow
+  folder). That point cost 56.7 CPU minutes on this machine (26.6 in the run of commit fb89b88 on
+  a faster one), over the budget's 15 a point (Performance); most of it is the
   detailed router's first two passes (`docs/flow.md`, Cost).
 - Kickback is not cured. Each slicer's clock edges kick the preamp's outputs, which both slicers share:
   a common-mode dip of 116 mV at tt with the junction geometry (rx_front block bench, `signoff sim
@@ -399,7 +393,7 @@ blocks are in `docs/interfaces.md`.
   892d4a1, `docs/cost-offset-delay.md`), and 2.53 mV over 200 seeds at ss (`make offset-200` at
   commit cab1c31, `docs/offset-statistics.md`); no sign-off run's page records it. The model's kick
   record at the slicers' sampling instant is -41.7 / +35.7 mV at tt (model, the block runs of the tt
-  lane point of the clean-clone sign-off run of commit fb89b88, `docs/wire-loads.md`). A buffer for each slicer, or an input
+  lane point of the clean-clone sign-off run of commit 8289ce0, `docs/wire-loads.md`). A buffer for each slicer, or an input
   stage in the slicer, would be the cure; it is not built.
 - Every device carries its source/drain junction area and perimeter since commit fd62d5a, by the
   rule of `docs/house-style.md` (0.0126 fF a fin at a drain against 0.0129 fF in the kit's extracted

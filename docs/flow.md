@@ -8,11 +8,26 @@ routed layout's PNG is a make target of its own: `make flow-png [FLOW_WORK=DIR]`
 `png` on a finished flow's folder, by default that of `signoff sim signoff/dataslice.toml flow
 --corner tt -j 1`) writes `docs/plots/flow_layout.png`.
 
-The figures of the newest run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
+The figures of the thread-count run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
 commit). The logic changes after it; a later ip/rtl gives figures of its own, and the older runs
 further down are each of the logic that they name.
 
-## The newest run: the flow bench at 4 threads (commit 4a3b74f, the logic of commit cb624d9)
+## The sign-off run of commit 8289ce0 (the logic with its outputs cleared without a clock)
+
+The flow point of the clean-clone sign-off run of commit 8289ce0 (`bash .ci/run`, empty HOME, 8
+cores; the flow at 4 threads, on the logic of commit 2a7d0e3, whose flops that drive the logic's
+outputs take an asynchronous clear, `docs/logic.md`): ss setup +0.0787 ns, hold +0.0429 ns; ff
+setup +0.2018 ns, hold +0.0218 ns; 0 router violations; derate 5 %; max slew, capacitance and
+fanout violations 0, unconstrained endpoints 0; 7,703 cells without fill and tap cells (259 tie
+cells, 920 sequential cells, 421 timing-repair buffers), 987.0 um^2; 1,241 s of wall time and
+3,403 CPU s (cpu_s_point 3403.4, 56.7 CPU minutes) on a machine slower than the one of the runs
+below (the same run's lane points took 1.7 to 1.8 times the CPU of the run of commit fb89b88).
+Every flow row met. The ff hold slack, +21.8 ps, still ends under the repair's 25 ps margin for the
+reason of the section "Hold slack under the flow's own repair margin" below (found on the logic of
+commit cb624d9; the hold stages were not printed again on this logic). The section after this one
+is the thread-count run on the logic of commit cb624d9.
+
+## The thread-count run: the flow bench at 4 threads (commit 4a3b74f, the logic of commit cb624d9)
 
 `signoff sim signoff/dataslice.toml flow --corner tt -j 1 --out build/flow-t4` on commit 4a3b74f
 (ip/rtl as at commit cb624d9; flow/ with the settings of commit c75a035, its comments since and the
@@ -57,7 +72,7 @@ inverters), a design area of 952.0 um^2 at 42 % utilisation; the detailed router
 The flow's cost cuts (the kit's LVT cells alone, commit 17e085a; routing on M2 to M5 and DFFHQNx1
 in place of DFFHQx4, commit c75a035), with the logic's changes since, took the slow corner's setup
 slack from +76 ps (the sign-off run of commit 32ed6cb) to +42.6 ps, and the hold slack after
-routing is +23.7 ps at ss and +22.8 ps at ff (the newest run): under the flow's own hold-repair
+routing is +23.7 ps at ss and +22.8 ps at ff (the thread-count run, logic of commit cb624d9): under the flow's own hold-repair
 margin of 25 ps (`HOLD_SLACK_MARGIN = 25` in flow/config.mk). The rows ask for at least 0 and are
 met; the margin is the flow's own aim, and it is not kept after routing. (The sign-off run of
 commit 32ed6cb had +20.9 ps at ff, under it as well.)
@@ -212,9 +227,9 @@ Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left ou
     burst.
   A bound, not a clock group, so that a crossing path that grows shows up as a failing path.
 
-## Older runs (history: each superseded by the newest run above)
+## Older runs (history: each superseded by the runs above)
 
-Each run below is of the logic and the flow/ that it names, older than the newest run's; none is
+Each run below is of the logic and the flow/ that it names, older than the runs above; none is
 the page's current figure.
 
 The clean-clone sign-off run of commit fb89b88 (`bash .ci/run`, empty HOME, 8 cores; the same flow
