@@ -425,12 +425,13 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
   rows read "not measured" today, each on the open list (`signoff/pending`) as not built yet: the
   read margin at the slicers' instants and the model's centre error (`read_margin`, `model_centre`,
   each with `_wire2x`; the lane bench prints neither figure yet) and the devices' overstress
-  (`lane_overstress`; no overstress measure yet). In a fresh clone of commit 8e81dbb with an empty
+  (`lane_overstress`; no overstress measure yet). In a fresh clone of commit 5a8c969 with an empty
   HOME, `make lane JOBS=2` ended 0 with both PNGs drawn, every row of part one met and those five
-  not measured, in 24 minutes of wall time and 46.2 CPU minutes (user and system of the whole make,
-  the venv's set-up included; the points' own 1,369.6 CPU s at tt and 1,349.0 at tt with doubled
-  wire, 2.66 and 2.55 CPU s a bit) on a machine loaded by other runs beside it (load 6 to 8.5 on 8
-  cores). signoff's log is in `build/lane-tt.log`. The other targets that call `signoff sim`
+  not measured, in 23.3 minutes of wall time and 45.4 CPU minutes (user and system of the whole
+  make, the venv's set-up included; the points' own 1,342.5 CPU s at tt and 1,331.0 at tt with
+  doubled wire) with nothing else running on the 8 cores of the machine that ran the sign-off run
+  of commit 8289ce0 (Known limits, Cost: slower than the one of commit fb89b88); a fresh clone of
+  commit 8e81dbb, before the logic's and the strobe run's repairs, had ended the same way. signoff's log is in `build/lane-tt.log`. The other targets that call `signoff sim`
   (`model`, `worst-case-codes`, `driver-mismatch`, `delay-heavy-wire`, `selftest-map`,
   `offset-200`) judge their jobs the same way; `blocks` runs benches that hold no row.
 - `make check`: the test command, as CI runs it: the pytest tests, then `signoff run

@@ -1157,7 +1157,8 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
   printed their figures, signoff did not stop); the other make targets that call `signoff sim` use
   it too. tests/test_main_job.py runs the recipes with a stand-in for signoff that replays recorded
   outputs of each kind (every row met; the open list's rows not measured; a point without figures).
-  `make lane JOBS=2` in a fresh clone of commit 8e81dbb with an empty HOME: exit 0, both PNGs drawn.
+  `make lane JOBS=2` in fresh clones of commits 8e81dbb and 5a8c969 with an empty HOME: exit 0,
+  both PNGs drawn, the five open-list rows not measured.
 
 ## Logic design check of commit cb624d9: reset without a clock and other repairs (ip/rtl, bench/logic)
 - **Reset needed a running clock.** tx_en_o, rx_en_o, the driver's, termination's and read codes
