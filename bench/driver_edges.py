@@ -58,6 +58,8 @@ T_CK0 = 200e-12           # s, ck0's source starts its first rising edge here (5
 TR = 20e-12
 STREAM = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1, 0, 1, 0, 0, 1, 0, 0]
 FIRST_BIT = 4
+SENSES = ("xsu", "xsd", "xdd")   # tx_driver's dummy legs: the lock's two senses and din_d's delay
+SLEW_FAST = 3             # the slew code of the lane: the fastest
 T_END = T_CK0 + len(STREAM) * UI   # s, the stream's end: edges after it are left out
 T_STOP = T_END + 100e-12
 T_STEP = 1e-12           # s, the transient's step
@@ -120,10 +122,11 @@ def _params(block: list[str], given: dict[str, float]) -> dict[str, float]:
 
 def _eval(expr: str, env: dict[str, float]) -> float:
     e = expr.strip().strip("{}")
-    if not re.fullmatch(r"[\w.+\-*/() ]+", e):
+    if not re.fullmatch(r"[\w.+\-*/(), ]+", e):
         raise BenchError(f"cannot evaluate {expr!r}")
     try:
-        return float(eval(e, {"__builtins__": {}}, dict(env)))  # noqa: S307 (arithmetic only)
+        # arithmetic, and the two functions the cells use (max, floor: ngspice's own)
+        return float(eval(e, {"__builtins__": {}}, {"max": max, "floor": math.floor, **env}))  # noqa: S307
     except Exception as exc:  # a name the block does not define
         raise BenchError(f"cannot evaluate {expr!r}: {exc}") from exc
 
@@ -183,8 +186,10 @@ def leg_weights(driver: list[str]) -> dict[str, tuple[str, float]]:
             if cell not in ("tx_leg_pu", "tx_leg_pd") or not m:
                 raise BenchError(f"tx_driver: unexpected call {line.strip()}")
             out[f[0].lower()] = (cell, float(m.group(1)))
-    if sorted(out) != sorted([f"xpu{k}" for k in range(LEGS)] + [f"xpd{k}" for k in range(LEGS)]):
-        raise BenchError(f"tx_driver's legs are {sorted(out)}")
+    legs = sorted([f"xpu{k}" for k in range(LEGS)] + [f"xpd{k}" for k in range(LEGS)])
+    if sorted(k for k in out if k not in SENSES) != legs or not set(SENSES) <= set(out):
+        raise BenchError(f"tx_driver's legs are {sorted(out)}, not the twelve legs and the lock's "
+                         f"dummies {', '.join(SENSES)}")
     return out
 
 
@@ -227,7 +232,7 @@ def data_pwl(k: int) -> str:
 def saves() -> list[str]:
     v = ["v(dout)", "v(pad)", "v(vddq)", "v(gvn)", "v(gvp)", "i(vdn)", "i(vdp)", "i(vddq)"]
     for k in range(LEGS):
-        v += [f"v(xdrv.gpb{k})", f"v(xdrv.xpd{k}.on)",
+        v += [f"v(xdrv.gpb{k})", f"v(xdrv.on{k})",
               f"@n.xdrv.xpu{k}.nsp[ids]", f"@n.xdrv.xpu{k}.nsn[ids]",
               f"@n.xdrv.xpd{k}.nsn[ids]", f"@n.xdrv.xpd{k}.nsp[ids]",
               f"@r.xdrv.xpu{k}.r1[i]", f"@r.xdrv.xpd{k}.r1[i]"]
@@ -235,15 +240,17 @@ def saves() -> list[str]:
 
 
 def deck(header: Path, netlist: Path, parents: list[Path], sources: Path, cells: Path | None,
-         pu: int, pd: int, out: str) -> str:
+         pu: int, pd: int, out: str, slew: int = SLEW_FAST) -> str:
     cell = "tx_driver_mm" if cells is not None else "tx_driver"
     L = ["* driver edges: tx_mux4 into tx_driver into 40 ohm to VDDQ plus 200 fF (bench/driver_edges.py)",
          f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
          *([f".include {cells}"] if cells is not None else []), f".include {sources}", "",
          "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}",
          "xlo lo 0 bench_level level=0", "xhi hi 0 bench_level level={vdd}"]
-    for name, code in (("pu", pu), ("pd", pd)):
-        for k, b in enumerate(bits(code)):
+    if not 0 <= slew <= 3:
+        raise ValueError(f"slew code {slew} is not a 2-bit code")
+    for name, code in (("pu", pu), ("pd", pd), ("sr", slew)):
+        for k, b in enumerate(bits(code)[:2] if name == "sr" else bits(code)):
             L.append(f"x{name}{k} {name}{k} 0 bench_level level={{{b}*vdd}}")
     for k in range(4):
         L += [f"vd{k} d{k}_s 0 pwl({data_pwl(k)})", f"rd{k} d{k}_s d{k} 100", f"Cw_d{k} d{k} 0 {{cwire}}"]
@@ -251,7 +258,7 @@ def deck(header: Path, netlist: Path, parents: list[Path], sources: Path, cells:
         L += [f"x{ph} {ph} 0 bench_clk td={(T_CK0 + k * UI) * 1e12:.1f}p", f"Cw_{ph} {ph} 0 {{cwire}}"]
     L += ["xmux d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd 0 tx_mux4", "Cw_dout dout 0 {cwire}",
           f"xdrv dout hi {' '.join(f'pu{k}' for k in range(6))} {' '.join(f'pd{k}' for k in range(6))}"
-          f" lo lo lo lo lo lo pad vddq vdd 0 {cell}",
+          f" lo lo lo lo lo lo sr0 sr1 pad vddq vdd 0 {cell}",
           "Cw_pad pad 0 {cwire}", "rterm pad vtt 40", "vtt vtt 0 {vdd}", "cpad pad 0 200f",
           "* threshold devices (one fin each), gates ramped over the run, drain 50 mV off the source",
           f"vgn gvn 0 pwl(0 0 {T_STOP:.4e} {{vdd}})", "vdn dvn 0 0.05",
@@ -280,6 +287,8 @@ class EdgeResult:
     pad_rise_delay_ps: float
     pad_fall_delay_ps: float
     pad_skew_ps: float
+    t_rise_ps: float
+    t_fall_ps: float
     dout_pad_rise_ps: float
     dout_pad_fall_ps: float
     crowbar_ma: float
@@ -354,7 +363,7 @@ def measure(wf: ngspice.Waveforms, vdd: float, pu: int, pd: int,
             d = vq - wf[f"v(xdrv.gpb{k})"] - (vthp + dv.get(f"xpu{k}", {}).get("nsp", 0.0))
             gpu = np.maximum(gpu, d)
         if dnk[k]:
-            d = wf[f"v(xdrv.xpd{k}.on)"] - (vthn + dv.get(f"xpd{k}", {}).get("nsn", 0.0))
+            d = wf[f"v(xdrv.on{k})"] - (vthn + dv.get(f"xpd{k}", {}).get("nsn", 0.0))
             gpd = np.maximum(gpd, d)
     pu_on, pd_on = gpu > 0, gpd > 0
     dead = (~pu_on) & (~pd_on)
@@ -411,14 +420,50 @@ def measure(wf: ngspice.Waveforms, vdd: float, pu: int, pd: int,
     if not (0.02 * vq / 40.0 < pk < 1.5 * vq / 40.0 and lo > -0.05 * pk):
         raise BenchError(f"I_pu runs from {lo * 1e3:.4g} to {pk * 1e3:.4g} mA: a sign or a device "
                          "name is wrong")
+    # the pad's 20-80 % transition times, on the edges between two runs of at least two equal bits
+    # (so that the pad starts from and reaches its levels)
+    er = [j for j in range(FIRST_BIT, len(STREAM)) if STREAM[j] and not STREAM[j - 1]]
+    ef = [j for j in range(FIRST_BIT, len(STREAM)) if not STREAM[j] and STREAM[j - 1]]
+    tr = transition_times(t, wf["v(pad)"], vol, vq, [p for p, j in zip(p_rise, er) if settled(j)], True)
+    tf = transition_times(t, wf["v(pad)"], vol, vq, [p for p, j in zip(p_fall, ef) if settled(j)], False)
     dmr, dmf = min(deads["r"]), min(deads["f"])
     return EdgeResult(
         vth_n_mv=vthn * 1e3, vth_p_mv=vthp * 1e3, dead_rise_ps=dmr * 1e12, dead_fall_ps=dmf * 1e12,
         dead_ps=min(dmr, dmf) * 1e12, overlap_ps=ovl * 1e12, pad_rise_delay_ps=pr * 1e12,
-        pad_fall_delay_ps=pf * 1e12, pad_skew_ps=abs(pr - pf) * 1e12, dout_pad_rise_ps=dr * 1e12,
+        pad_fall_delay_ps=pf * 1e12, pad_skew_ps=abs(pr - pf) * 1e12,
+        t_rise_ps=tr * 1e12, t_fall_ps=tf * 1e12, dout_pad_rise_ps=dr * 1e12,
         dout_pad_fall_ps=dfl * 1e12, crowbar_ma=cbmax * 1e3,
         pu_on_min_ps=min(on_time['r']) * 1e12, pd_on_min_ps=min(on_time['f']) * 1e12, ipd_low_ma=ipd_low * 1e3,
         ipu_peak_ma=pk * 1e3, ipu_min_ma=lo * 1e3, edges=len(d_rise) + len(d_fall))
+
+
+def settled(j: int) -> bool:
+    """The edge into bit j of STREAM has two equal bits before it and two after it."""
+    return (j >= 2 and j + 1 < len(STREAM) and STREAM[j - 2] == STREAM[j - 1]
+            and STREAM[j] == STREAM[j + 1])
+
+
+def transition_times(t: np.ndarray, v: np.ndarray, lo: float, hi: float, mids: list[float],
+                     rising: bool, half: float = UI) -> float:
+    """Mean 20-80 % time of the edges whose middle crossings are `mids`: for each, the last
+    crossing of the 20 % level (rising; the 80 % level falling) before the middle and the first
+    crossing of the other level after it, each within `half` of the middle."""
+    if not mids:
+        raise BenchError("no edge follows two equal bits")
+    if not hi > lo:
+        raise BenchError(f"the pad's swing is {lo:.4g} to {hi:.4g} V")
+    l20, l80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+    first, second = (l20, l80) if rising else (l80, l20)
+    out = []
+    for m in mids:
+        r1, f1 = crossings(t, v, first, m - half, m)
+        r2, f2 = crossings(t, v, second, m, m + half)
+        a, b = (r1, r2) if rising else (f1, f2)
+        if not a or not b:
+            raise BenchError(f"the pad's edge at {m * 1e12:.1f} ps does not cross 20 and 80 % "
+                             f"within {half * 1e12:.0f} ps of its middle")
+        out.append(b[0] - a[-1])
+    return float(np.mean(out))
 
 
 def _longest_zero_run(s: list[int]) -> int:
@@ -445,7 +490,7 @@ def parents(root: Path, netlist_text: str) -> list[Path]:
 
 
 def run_seed(seed: int, header: Path, netlist: Path, root: Path, run_dir: Path, vdd: float,
-             sigma: float, pu: int, pd: int) -> tuple[EdgeResult, float]:
+             sigma: float, pu: int, pd: int, slew: int = SLEW_FAST) -> tuple[EdgeResult, float]:
     ntext = netlist.read_text()
     par = parents(root, ntext)
     cells = None
@@ -457,7 +502,7 @@ def run_seed(seed: int, header: Path, netlist: Path, root: Path, run_dir: Path, 
         cells.write_text(text)
     out = f"edges_s{seed:02d}.dat"
     dk = run_dir / f"edges_s{seed:02d}.sp"
-    dk.write_text(deck(header, netlist, par, root / "bench/models/sources.sp", cells, pu, pd, out))
+    dk.write_text(deck(header, netlist, par, root / "bench/models/sources.sp", cells, pu, pd, out, slew))
     text = ngspice.run(dk, run_dir / f"edges_s{seed:02d}.log")
     wf = ngspice.read_wrdata(run_dir / out, t_end=T_STOP)
     return measure(wf, vdd, pu, pd, dv), _cpu(text)
@@ -475,6 +520,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--pu", type=int, required=True, help="pull-up code")
     ap.add_argument("--pd", type=int, required=True, help="pull-down code")
     ap.add_argument("--seeds", type=int, default=N_SEEDS, help="mismatch seeds (0: nominal only)")
+    ap.add_argument("--slew", type=int, default=SLEW_FAST, choices=range(4),
+                    help="slew code (3, the lane's, the fastest)")
     a = ap.parse_args(argv)
     root = Path.cwd()
     try:
@@ -494,7 +541,7 @@ def main(argv: list[str] | None = None) -> int:
     cpu = 0.0
     try:
         for seed in [0] + list(range(SEED0, SEED0 + a.seeds)):
-            r, c = run_seed(seed, header, netlist, root, run_dir, vdd, sigma, a.pu, a.pd)
+            r, c = run_seed(seed, header, netlist, root, run_dir, vdd, sigma, a.pu, a.pd, a.slew)
             cpu += c
             results.append(r)
             print(f"detail: seed {seed}: " + ", ".join(f"{k} {v:.4g}" for k, v in asdict(r).items()),
@@ -510,7 +557,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"worst_{k} = {min(getattr(r, k) for r in mm):.6g}")
     print(f"worst_overlap_ps = {max(r.overlap_ps for r in results):.6g}")
     print(f"worst_crowbar_ma = {max(r.crowbar_ma for r in results):.6g}")
-    for k in ("pad_rise_delay_ps", "pad_fall_delay_ps", "pad_skew_ps", "dout_pad_rise_ps",
+    print(f"slew = {a.slew}")
+    for k in ("pad_rise_delay_ps", "pad_fall_delay_ps", "pad_skew_ps", "t_rise_ps", "t_fall_ps",
+              "dout_pad_rise_ps",
               "dout_pad_fall_ps", "crowbar_ma"):
         print(f"nominal_{k} = {getattr(nom, k):.6g}")
     print(f"worst_pad_skew_ps = {max(r.pad_skew_ps for r in results):.6g}")

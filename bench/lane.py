@@ -108,6 +108,7 @@ from model.timing import (MAX_ALIGN_BITS, MAX_DELAY, MAX_NEIGHBOUR_OFFSET_UI, MI
 # The lane's times, patterns and PWL writer are in model.timing (the lowest module, shared with the
 # model and the block runs); the names above stay importable from here for the benches that read
 # them. What follows is the lane deck's own: its simulator settings.
+SLEW_BITS = (1, 1)          # sr0, sr1: slew code 3, the fastest, the lane's setting (tx_driver)
 OPTIONS = "reltol=5e-3 abstol=1e-10"   # Newton's tolerances (defaults 1e-3 and 1e-12 A): 4 to 9 %
                              # fewer iterations in scratch windows of this deck; docs/cost.md has
                              # the figures' change
@@ -179,7 +180,7 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
              ("nbd", "vddq_nbd")))]
     ports = (["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180", "ck270", "tx_en"]
              + [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]
-             + [f"tpu{k}" for k in range(6)] + ["rx_en"] + [f"vr{k}" for k in range(6)]
+             + [f"tpu{k}" for k in range(6)] + ["sr0", "sr1"] + ["rx_en"] + [f"vr{k}" for k in range(6)]
              + [f"dl{k}" for k in range(6)] + ["strobe", "q0", "q1", "q2", "q3", "clk2", "pad"])
     L += ["", "xdut " + " ".join(ports) + " vddq vdd 0 dq_slice"]
     L += ["* wire load on each net the bench ties to the slice"]
@@ -207,6 +208,8 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     for name, code in codes.items():
         for k, b in enumerate(code_bits(code)):
             L.append(f"xl_{name}{k} {name}{k} 0 bench_level level={{vdd*{b}}}")
+    L += ["* the slew code: 3, the fastest, the lane's setting (the register's reset value)"]
+    L += [f"xl_sr{k} sr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(SLEW_BITS)]
     L += ["", "* channel: victim between two neighbours",
           "xch pad c_a1 c_a2 d_dq d_a1 d_a2 channel"]
     L += ["", "* DRAM: driver (34 ohm) on reads, termination (40 ohm) on writes"]

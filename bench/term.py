@@ -83,7 +83,8 @@ def deck(header: Path, netlist: Path, parents: list[Path], sources: Path, pu: in
     L = ["* term bench: the termination's settling and the crowbar at both turnarounds (bench/term.py)",
          f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
          f".include {sources}", "",
-         "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}", "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
+         "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}", "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "* the slew code at 3, the lane's (the fastest)", "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}"]
     nets = {}
     for name, code in (("pu", pu), ("pd", pd), ("tp", tpu)):
         for k, b in enumerate(bits(code)):
@@ -92,11 +93,11 @@ def deck(header: Path, netlist: Path, parents: list[Path], sources: Path, pu: in
     t0, t1 = T_TURN, T_TURN + 20e-12
     L += ["* write to read: tx_en falls; the far end holds the line low (the DRAM's pull-down)",
           f"ven_wr en_s_wr 0 pwl(0 {{vdd}} {t0:.4e} {{vdd}} {t1:.4e} 0)", "ren_wr en_s_wr en_xwr 1k",
-          f"xwr lo en_xwr {nets['pu']} {nets['pd']} {nets['tp']} pad_xwr vddq vdd 0 tx_driver",
+          f"xwr lo en_xwr {nets['pu']} {nets['pd']} {nets['tp']} hi hi pad_xwr vddq vdd 0 tx_driver",
           "cpad_wr pad_xwr 0 200f", "cfar_wr pad_xwr 0 200f", f"rdram_wr pad_xwr 0 {R_DRAM:g}",
           "* read to write: tx_en rises; the far end terminates to VDDQ (the DRAM's termination)",
           f"ven_rw en_s_rw 0 pwl(0 0 {t0:.4e} 0 {t1:.4e} {{vdd}})", "ren_rw en_s_rw en_xrw 1k",
-          f"xrw lo en_xrw {nets['pu']} {nets['pd']} {nets['tp']} pad_xrw vddq vdd 0 tx_driver",
+          f"xrw lo en_xrw {nets['pu']} {nets['pd']} {nets['tp']} hi hi pad_xrw vddq vdd 0 tx_driver",
           "cpad_rw pad_xrw 0 200f", "cfar_rw pad_xrw 0 200f", f"rodt_rw pad_xrw vddq {R_ODT:g}"]
     for x in INSTANCES:
         L += [f"Cw_en_{x} en_{x} 0 {{cwire}}", f"Cw_pad_{x} pad_{x} 0 {{cwire}}"]

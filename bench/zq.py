@@ -58,7 +58,7 @@ def driver_deck(header: Path, netlist: Path, parents: list[Path], sources: Path,
         code_nets.append(" ".join(f"{name}{k}" for k in range(6)))
     codes = " ".join(code_nets)
     for inst, din, en in (("dpu", "hi", "hi"), ("dpd", "lo", "hi"), ("dtm", "lo", "lo")):
-        L += [f"x{inst} {din} {en} {codes} pad_{inst} vddq vdd 0 tx_driver",
+        L += [f"x{inst} {din} {en} {codes} hi hi pad_{inst} vddq vdd 0 tx_driver",
               f"V{inst} pad_{inst} 0 {{vdd/2}}", f"Cw_pad_{inst} pad_{inst} 0 {{cwire}}"]
     t_read = 0.95 * T_DRV
     L += ["", ".control", "set num_threads=1",

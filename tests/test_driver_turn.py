@@ -116,7 +116,11 @@ def test_mismatch_draws_scale_with_fins_and_reach_every_leg():
     drv = open("ip/spice/tx_driver.sp").read()
     cells = open("ip/spice/tx_leg_pu.sp").read() + open("ip/spice/tx_leg_pd.sp").read()
     text, dv = de.mismatch_cells(drv, cells, 7, 0.012)
-    assert sorted(dv) == sorted(["xdrv"] + [f"xpu{k}" for k in range(6)] + [f"xpd{k}" for k in range(6)])
+    assert sorted(dv) == sorted(["xdrv", "xsu", "xsd", "xdd"] + [f"xpu{k}" for k in range(6)]
+                                + [f"xpd{k}" for k in range(6)])
+    # the pull-down leg's slew footer, rounded to whole fins: 7.2 x 32 -> 230 fins at w = 32
+    assert dv["xpd5"]["nfd"] == pytest.approx(0.012 * math.sqrt(2 / 230) * de.draw(7, "xdrv.xpd5.nfd"),
+                                              rel=1e-9)
     # every device line of the copies carries its draw, and the driver calls the legs' copies
     dev_lines = [l for l in text.splitlines() if l[:1] in ("N", "n")]
     assert dev_lines and all("delvtrand=" in l for l in dev_lines)

@@ -45,9 +45,10 @@ def test_driver_deck_wires_each_code_bit_in_order():
     assert "xpd0 pd0 0 bench_level level={0*vdd}" in d and "xpd1 pd1 0 bench_level level={1*vdd}" in d
     assert "xtp2 tp2 0 bench_level level={1*vdd}" in d and "xtp5 tp5 0 bench_level level={0*vdd}" in d
     codes = " ".join(f"{n}{k}" for n in ("pu", "pd", "tp") for k in range(6))
-    assert f"xdpu hi hi {codes} pad_dpu vddq vdd 0 tx_driver" in d
-    assert f"xdpd lo hi {codes} pad_dpd vddq vdd 0 tx_driver" in d
-    assert f"xdtm lo lo {codes} pad_dtm vddq vdd 0 tx_driver" in d
+    # the slew code at 3 (hi hi), the lane's
+    assert f"xdpu hi hi {codes} hi hi pad_dpu vddq vdd 0 tx_driver" in d
+    assert f"xdpd lo hi {codes} hi hi pad_dpd vddq vdd 0 tx_driver" in d
+    assert f"xdtm lo lo {codes} hi hi pad_dtm vddq vdd 0 tx_driver" in d
     assert "let z_pd = v_pd / (0 - i_pd)" in d and "let z_pu = (v_q - v_pu) / i_pu" in d
     with pytest.raises(ValueError):
         zq.bits(64)

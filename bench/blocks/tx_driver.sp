@@ -62,16 +62,16 @@ xb3 b3 0 bench_clk per=2400p td=1200p tr=20p rs=100
 xb4 b4 0 bench_clk per=4800p td=2400p tr=20p rs=100
 xb5 b5 0 bench_clk per=9600p td=4800p tr=20p rs=100
 
-xpu hi hi b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo lo lo lo lo lo lo pad_pu vddq vdd 0 tx_driver
+xpu hi hi b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo lo lo lo lo lo lo hi hi pad_pu vddq vdd 0 tx_driver
 vpu pad_pu 0 {vdd/2}
-xpd lo hi lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo pad_pd vddq vdd 0 tx_driver
+xpd lo hi lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 lo lo lo lo lo lo hi hi pad_pd vddq vdd 0 tx_driver
 vpd pad_pd 0 {vdd/2}
-xtp lo lo lo lo lo lo lo lo lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 pad_tp vddq vdd 0 tx_driver
+xtp lo lo lo lo lo lo lo lo lo lo lo lo lo lo b0 b1 b2 b3 b4 b5 hi hi pad_tp vddq vdd 0 tx_driver
 vtp pad_tp 0 {vdd/2}
 * the pull-down at pad = 0.2 and 0.8 VDDQ, codes set after the search
-xpl lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo pad_pl vddq vdd 0 tx_driver
+xpl lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo hi hi pad_pl vddq vdd 0 tx_driver
 vpl pad_pl 0 {0.2*vdd}
-xph lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo pad_ph vddq vdd 0 tx_driver
+xph lo hi lo lo lo lo lo lo l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5 lo lo lo lo lo lo hi hi pad_ph vddq vdd 0 tx_driver
 vph pad_ph 0 {0.8*vdd}
 Cw_b0 b0 0 {cwire}
 Cw_b1 b1 0 {cwire}
@@ -122,7 +122,7 @@ xmux d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout_t vdd 0 tx_mux4
 Cw_dout dout_t 0 {cwire}
 
 xtr dout_t hi l_pu0 l_pu1 l_pu2 l_pu3 l_pu4 l_pu5 l_pd0 l_pd1 l_pd2 l_pd3 l_pd4 l_pd5
-+ lo lo lo lo lo lo pad_tr vddq vdd 0 tx_driver
++ lo lo lo lo lo lo hi hi pad_tr vddq vdd 0 tx_driver
 Cw_pad pad_tr 0 {cwire}
 rterm pad_tr vtt 40
 vtt vtt 0 {vdd}
@@ -276,7 +276,7 @@ set vthp_s = "$&vthp"
 * ======== edges, dead time, overlap (and the pull-down's linearity) at the codes found
 save v(dout_t) v(pad_tr) v(vddq) i(vpl) i(vph)
 + v(xtr.gpb0) v(xtr.gpb1) v(xtr.gpb2) v(xtr.gpb3) v(xtr.gpb4) v(xtr.gpb5)
-+ v(xtr.xpd0.on) v(xtr.xpd1.on) v(xtr.xpd2.on) v(xtr.xpd3.on) v(xtr.xpd4.on) v(xtr.xpd5.on)
++ v(xtr.on0) v(xtr.on1) v(xtr.on2) v(xtr.on3) v(xtr.on4) v(xtr.on5)
 + @n.xtr.xpu0.nsp[ids] @n.xtr.xpu0.nsn[ids] @n.xtr.xpu1.nsp[ids] @n.xtr.xpu1.nsn[ids] @n.xtr.xpu2.nsp[ids] @n.xtr.xpu2.nsn[ids] @n.xtr.xpu3.nsp[ids] @n.xtr.xpu3.nsn[ids] @n.xtr.xpu4.nsp[ids] @n.xtr.xpu4.nsn[ids] @n.xtr.xpu5.nsp[ids] @n.xtr.xpu5.nsn[ids]
 + @n.xtr.xpd0.nsn[ids] @n.xtr.xpd0.nsp[ids] @n.xtr.xpd1.nsn[ids] @n.xtr.xpd1.nsp[ids] @n.xtr.xpd2.nsn[ids] @n.xtr.xpd2.nsp[ids] @n.xtr.xpd3.nsn[ids] @n.xtr.xpd3.nsp[ids] @n.xtr.xpd4.nsn[ids] @n.xtr.xpd4.nsp[ids] @n.xtr.xpd5.nsn[ids] @n.xtr.xpd5.nsp[ids]
 tran 0.5p 2.4n
@@ -338,16 +338,16 @@ let g = vq - v(xtr.gpb4)
 let gpu = (gpu + g + abs(gpu - g))/2
 let g = vq - v(xtr.gpb5)
 let gpu = (gpu + g + abs(gpu - g))/2
-let gpd = v(xtr.xpd0.on)
-let g = v(xtr.xpd1.on)
+let gpd = v(xtr.on0)
+let g = v(xtr.on1)
 let gpd = (gpd + g + abs(gpd - g))/2
-let g = v(xtr.xpd2.on)
+let g = v(xtr.on2)
 let gpd = (gpd + g + abs(gpd - g))/2
-let g = v(xtr.xpd3.on)
+let g = v(xtr.on3)
 let gpd = (gpd + g + abs(gpd - g))/2
-let g = v(xtr.xpd4.on)
+let g = v(xtr.on4)
 let gpd = (gpd + g + abs(gpd - g))/2
-let g = v(xtr.xpd5.on)
+let g = v(xtr.on5)
 let gpd = (gpd + g + abs(gpd - g))/2
 * block currents at the switches' rail terminals: ids runs from drain to source; a pull-up switch
 * has its source on vddq (current from VDDQ = -ids), a pull-down switch on vss (current to vss = +ids)

@@ -94,10 +94,10 @@ xpd2 pd2 0 bench_level level={vdd*(floor(pd_c/4) - 2*floor(pd_c/8))}
 xpd3 pd3 0 bench_level level={vdd*(floor(pd_c/8) - 2*floor(pd_c/16))}
 xpd4 pd4 0 bench_level level={vdd*(floor(pd_c/16) - 2*floor(pd_c/32))}
 xpd5 pd5 0 bench_level level={vdd*(floor(pd_c/32) - 2*floor(pd_c/64))}
-xdrv50 dout50 hi pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 lo lo lo lo lo lo pad50 vddq vdd 0 tx_driver
+xdrv50 dout50 hi pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 lo lo lo lo lo lo hi hi pad50 vddq vdd 0 tx_driver
 rterm50 pad50 vtt 40
 cpad50 pad50 0 200f
-xdrv53 dout53 hi pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 lo lo lo lo lo lo pad53 vddq vdd 0 tx_driver
+xdrv53 dout53 hi pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 lo lo lo lo lo lo hi hi pad53 vddq vdd 0 tx_driver
 rterm53 pad53 vtt 40
 cpad53 pad53 0 200f
 vtt vtt 0 {vdd}

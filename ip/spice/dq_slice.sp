@@ -14,6 +14,7 @@
 *   pu0..pu5      in   vdd, static  pull-up drive code
 *   pd0..pd5      in   vdd, static  pull-down drive code
 *   tpu0..tpu5    in   vdd, static  termination (pull-up) code
+*   sr0, sr1      in   vdd, static  slew code of tx_driver (sr0 the LSB; 3 the fastest, the lane's)
 *   rx_en         in   vdd, static  1 powers the preamp and runs strobe_delay and rx_demux; 0 holds
 *                                    both slicer clocks low (both slicers in precharge, also through
 *                                    every write) and resets the demux's divide-by-two, so the word
@@ -30,14 +31,14 @@
 * Benches: the lane bench (bench/lane.py) runs it whole.
 
 .subckt dq_slice d0 d1 d2 d3 ck0 ck90 ck180 ck270 tx_en
-+ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 tpu0 tpu1 tpu2 tpu3 tpu4 tpu5
++ pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 sr0 sr1
 + rx_en vr0 vr1 vr2 vr3 vr4 vr5 dl0 dl1 dl2 dl3 dl4 dl5 strobe
 + q0 q1 q2 q3 clk2 pad vddq vdd vss
 
 * transmit
 xmux d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss tx_mux4
 xdrv dout tx_en pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+ tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 pad vddq vdd vss tx_driver
++ tpu0 tpu1 tpu2 tpu3 tpu4 tpu5 sr0 sr1 pad vddq vdd vss tx_driver
 
 * receive
 xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq vss vref_dac

@@ -8,7 +8,7 @@
 *
 * Topology:
 *   upd, pu, txen_b, tpu -> AOI22 -> gp_b --+--> gate of the TG's pmos (main device); a port: the
-*                                           |    driver's lock senses it (the 16X and 32X legs)
+*                                           |    driver's lock senses it on its dummy (xsu)
 *                                           +--> INV -> en -> gate of the TG's nmos
 *   vddq --[ TG: pmos nfin 24w || nmos nfin 6w ]-- sw --[ R = r1x/w ]-- pad
 *   The switch sits at the vddq side, where its pmos sees the full gate drive. The AOI22 is skewed:
@@ -46,12 +46,15 @@
 *   Nno1..Nno4    | 4w, 1   | AOI22 nmos         | two in series, weaker than the pmos: gp_b falls (switch on) slower than it rises; 4w (3w before the lock) so that the turn-on after the lock stays within a UI at ss
 *   Nna, Npa      | 1w, 1   | inverter en        | drives the 6w switch nmos (fan-out 3)
 *
-* Wire load: C... net 0 {cwire} on every net made here. The resistor carries {rspread}.
+* Wire load: C... net 0 {kw*cwire} on every net made here: a leg of weight w is about w leg units
+* long (tx_driver: a unit about 1 um, a local net about 1.5 um), so each of its nets carries
+* kw = w / 1.5 local nets' worth, at least one (21 at w = 32). The resistor carries {rspread}.
 * Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
-* Known limits: pre-layout; no slew-rate control; the resistor is ideal; upd loads the driver's trunk
+* Known limits: pre-layout; no slew control of its own (tx_driver's slew code acts on the pull-down
+* legs); the resistor is ideal; upd loads the driver's trunk
 * by 11 w fins a leg.
 * Bench: bench/blocks/tx_driver.sp (impedance at VDDQ/2 over every code, edges, dead time),
 * bench/driver_edges.py (dead time over mismatch seeds), bench/term.py (termination settling and
@@ -61,6 +64,7 @@
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion
 * length (27 nm x 33 nm), perimeter one fin pitch
 .param ja=8.91e-16 jp=27e-9
+.param kw={max(1,w/1.5)}
 * code mux, AOI22: gp_b = NOT((upd AND pu) OR (txen_b AND tpu)); strong pmos (fast off), weak nmos
 Npo3 pa txen_b vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={(7*w)*ja} psej={(7*w)*jp}
 Npo4 pa tpu vdd vdd pmos_lvt nfin={7*w} adej={0.5*(7*w)*ja} pdej={0.5*(7*w)*jp} asej={(7*w)*ja} psej={(7*w)*jp}
@@ -78,10 +82,10 @@ Nsp sw gp_b vddq vddq pmos_lvt nfin={24*w} adej={(24*w)*ja} pdej={(24*w)*jp} ase
 Nsn sw en vddq vss nmos_lvt nfin={6*w} adej={(6*w)*ja} pdej={(6*w)*jp} asej={(6*w)*ja} psej={(6*w)*jp}
 * leg resistor
 R1 sw pad {r1x/w*rspread}
-C1 pa 0 {cwire}
-C2 gp_b 0 {cwire}
-C3 na1 0 {cwire}
-C4 na2 0 {cwire}
-C5 en 0 {cwire}
-C6 sw 0 {cwire}
+C1 pa 0 {kw*cwire}
+C2 gp_b 0 {kw*cwire}
+C3 na1 0 {kw*cwire}
+C4 na2 0 {kw*cwire}
+C5 en 0 {kw*cwire}
+C6 sw 0 {kw*cwire}
 .ends tx_leg_pu
