@@ -4,12 +4,13 @@ the switches' rail terminals, on the nominal devices or over fixed mismatch seed
 Deck (one a seed, written into $SIGNOFF_DIR): tx_mux4 driven as the slice drives it (d0..d3 from
 PWL sources behind 100 ohm with 20 ps edges, each bit steady around its window; ck0..ck270 from
 bench_clk, 2 GHz, 20 ps edges, 100 ohm, rising edges 125 ps apart, ck0's first at T_CK0), its dout
-into din of tx_driver (tx_en = 1, codes pu and pd from bench_level sources, tpu = 0), the pad into
+into din of tx_driver (tx_en = 1, codes pu and pd and the slew code (--slew, 3 the lane's) from
+bench_level sources, tpu = 0), the pad into
 40 ohm to VDDQ plus 200 fF (the far end's termination and the pad's load, as in the lane), {cwire}
 on every net the bench ties to a cell's port. The serial stream is STREAM; its first cycle starts
 from the sources' initial levels, so the edges of bits FIRST_BIT and on are measured.
-Mismatch: with a seed, every device of tx_driver and of each of its twelve legs (each leg instance
-its own copy, so that each has its own draw) gets BSIM-CMG's delvtrand = sigma x z, sigma =
+Mismatch: with a seed, every device of tx_driver and of each of its twelve legs and three dummy legs
+(xsu, xsd, xdd; each leg instance its own copy, so that each has its own draw) gets BSIM-CMG's delvtrand = sigma x z, sigma =
 sigma_vt2 x sqrt(2 / nfin), z a standard normal from numpy's generator seeded by (seed, CRC-32 of
 "instance.device"), as the offset bench draws them (bench/offset.py). The IP's files are never
 touched. Seed 0 is the nominal netlist (no delvtrand).
@@ -26,6 +27,8 @@ Measures (measure(), from the written waveforms):
   pu_on_min_ps, pd_on_min_ps: the shortest time that the block an edge turns on conducts before
     the next edge turns it off (counted up to 40 ps after that edge): the pull-up's in a 1, the
     pull-down's in a 0;
+  t_rise_ps, t_fall_ps: the pad's 20-80 % transition times (its low level and VDDQ), mean over
+    the edges between two runs of at least two equal bits (transition_times);
   pad_rise_delay_ps, pad_fall_delay_ps: the window's opening (its clock phase's source crossing
     vdd/2) to the pad crossing the middle of its swing, mean over the rising and over the falling
     edges; pad_skew_ps their difference's magnitude; dout_pad_rise_ps, dout_pad_fall_ps from dout;
@@ -188,14 +191,15 @@ def leg_weights(driver: list[str]) -> dict[str, tuple[str, float]]:
             out[f[0].lower()] = (cell, float(m.group(1)))
     legs = sorted([f"xpu{k}" for k in range(LEGS)] + [f"xpd{k}" for k in range(LEGS)])
     if sorted(k for k in out if k not in SENSES) != legs or not set(SENSES) <= set(out):
-        raise BenchError(f"tx_driver's legs are {sorted(out)}, not the twelve legs and the lock's "
-                         f"dummies {', '.join(SENSES)}")
+        raise BenchError(f"tx_driver's legs are {sorted(out)}, not the twelve legs and the dummies "
+                         f"{', '.join(SENSES)}")
     return out
 
 
 def mismatch_cells(driver_text: str, netlist_text: str, seed: int, sigma_vt2: float
                    ) -> tuple[str, dict[str, dict[str, float]]]:
-    """tx_driver_mm and its twelve leg copies with delvtrand; {instance: {device: delvtrand}}."""
+    """tx_driver_mm and its fifteen leg copies (twelve legs, three dummies) with delvtrand;
+    {instance: {device: delvtrand}}."""
     drv = subckt_block(driver_text, "tx_driver")
     legs = leg_weights(drv)
     parts = [f"* tx_driver and its legs, mismatch seed {seed}: every device with delvtrand = "

@@ -52,7 +52,7 @@ def page(rows: dict[str, dict[str, float]], run: str, commits: dict[str, str], w
          "senses), at the codes nearest 40 ohm of each corner (the Makefile's DM_CODES: pu / pd "
          "33 / 33 at tt, 42 / 41 at ss, 26 / 26 at ff).", "",
          "Each seed draws BSIM-CMG's delvtrand on every device of tx_driver and of each of its twelve "
-         "legs, sigma = sigma_vt2 x sqrt(2 / nfin) (sigma_vt2 the corner's own, as the offset bench "
+         "legs and three dummy legs (the lock's senses xsu and xsd, din_d's xdd), at slew code 3 (the lane's), sigma = sigma_vt2 x sqrt(2 / nfin) (sigma_vt2 the corner's own, as the offset bench "
          "takes it), from "
          "fixed seeds 1..N; seed 0 is the nominal netlist. Dead time: for each dout edge, the time "
          "that neither block's strongest enabled switch is above its threshold (its own delvtrand "

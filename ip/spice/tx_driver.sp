@@ -127,7 +127,7 @@ Nn_u1 up_b din xu vss nmos_lvt nfin=48 adej={48*ja} pdej={48*jp} asej={0.5*48*ja
 Nn_u2 xu ten vss vss nmos_lvt nfin=48 adej={0.5*48*ja} pdej={0.5*48*jp} asej={48*ja} psej={48*jp}
 Np_v1 xv up_b vdd vdd pmos_lvt nfin=120 adej={0.5*120*ja} pdej={0.5*120*jp} asej={120*ja} psej={120*jp}
 Np_v2 upd pd_on xv vdd pmos_lvt nfin=120 adej={120*ja} pdej={120*jp} asej={0.5*120*ja} psej={0.5*120*jp}
-Nn_v1 upd up_b xvs vss nmos_lvt nfin=60 adej={0.5*60*ja} pdej={0.5*60*jp} asej={60*ja} psej={60*jp}
+Nn_v1 upd up_b xvs vss nmos_lvt nfin=60 adej={0.5*60*ja} pdej={0.5*60*jp} asej={0.5*60*ja} psej={0.5*60*jp}
 Nn_va xvs vdd vss vss nmos_lvt nfin=30 adej={0.5*30*ja} pdej={0.5*30*jp} asej={30*ja} psej={30*jp}
 Nn_vb xvs t1 vss vss nmos_lvt nfin=15 adej={0.5*15*ja} pdej={0.5*15*jp} asej={15*ja} psej={15*jp}
 Nn_vc xvs t2 vss vss nmos_lvt nfin=30 adej={0.5*30*ja} pdej={0.5*30*jp} asej={30*ja} psej={30*jp}

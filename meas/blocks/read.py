@@ -57,6 +57,7 @@ def _deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float, title: str,
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"tpu{k}" for k in range(6)})
+    nets.update({"sr0": "vdd", "sr1": "vdd"})   # the slew code at 3, the lane's (the fastest)
     L.append(instance("xdrv", "tx_driver", nets, text))
     L += levels("pu", pu) + levels("pd", pd) + levels("tpu", tpu)
     L += ["xl_din din 0 bench_level level={vdd} rs=100",

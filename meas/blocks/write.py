@@ -36,6 +36,7 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
+    nets.update({"sr0": "vdd", "sr1": "vdd"})   # the slew code at 3, the lane's (the fastest)
     L.append(instance("xdrv", "tx_driver", nets, text))
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180",
                                                "ck270", "dout", "tx_en", "pad"]

@@ -1205,3 +1205,38 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
   short hold paths 3 to 4 ps faster than the global route's estimate. Fix, not tried (it would
   move the figures): a hold repair on the extracted parasitics after the detailed route, or a
   margin larger by what the paths lose after routing.
+
+## tx_driver's slew code and its lock on dummies (ip/spice/tx_driver.sp, tx_leg_pd.sp)
+Trials: the driver edges bench's deck and measures (bench/driver_edges.py `deck` and `measure`,
+tx_mux4 into tx_driver, pad into 40 ohm to VDDQ plus 200 fF, codes 33 / 33) run by `ngspice -b`
+on variant netlists of commit e309dc5's parents, with the headers of `signoff sim
+bench/driver_edges.toml drv_edges --corner C -D seeds=0 -j 1` at tt, ss and ff (not kept in the
+project); the kept design's figures are docs/driver.md's.
+- **Missed: a slew footer on the pull-up legs' AOI22 and a footer and header on the pull-down
+  legs' inverter, 1, 2, 4, 10 strengths.** At code 0 the pad's fall slowed from 11 to 22 ps at tt
+  and its rise not at all (17.8 to 18.1 ps). Cause: the pad's rise in POD is the pull-downs'
+  release against the far end's 40 ohm into the pad's load, an RC of its own; the legs'
+  resistors (1 kohm / w against 0.32 kohm of switch) make the conductance fall in a step when
+  the gate passes the threshold, whatever its slope. Fix: footer weights that leave the rise's
+  steps apart (0.4, 0.55, 0.8, 8 fins a unit of w) and the fall's header at 0.5, 1, 2, 8.
+- **Missed: the rise not monotonic** with the footer at 0.5, 1, 2, 8: 22.2, 18.1, 17.3, 17.8 ps
+  (codes 0 to 3, tt). Cause as above: at 2 fins a unit the release is still under the pad's RC.
+  Fix: the weights above (24.9, 21.3, 19.0, 17.8 ps).
+- **Missed: at code 0 the pull-up legs never conducted in an isolated 1, and the pad's rise came
+  40 ps after its fall** with the footer at 0.25 of a unit (tt; the 32X leg's gate took 110 ps to
+  fall). Cause: too weak a footer. With a footer on the pull-up legs as well, their turn-on was
+  later still. Fix: the pull-up legs are not starved; their trunk's release (upd falling) runs
+  through a slew footer of its own (Nn_va..Nn_vd), which delays the pad's fall at the slow codes
+  as the starved release delays its rise. With 15, 8, 14, 200 fins that footer gave 51 ps of
+  overlap and 2.9 mA of crowbar at ss, code 0: the pull-downs turned on too late to finish in an
+  isolated 0, and the dummy xsd, loaded 1.6 times a leg's gate, released from a lower level than
+  the legs and let the pull-up in while they still conducted. With 30, 15, 30, 200 fins: no
+  overlap, 4.7 uA of crowbar at ss, code 0; the pad's rise and fall delays differ by up to 14.7 ps
+  at tt, code 0 (docs/driver.md), the price of that margin.
+- **Missed: a range of 1.97 at ff** (slowest over fastest, mean of rise and fall, in this deck)
+  with the header's always-on device at 0.5 of a unit; 0.4 made it 2.26 but left the fall at ss,
+  code 0, unable to reach 20 % of its swing within one UI (the edge after three 1s into an
+  isolated 0). Kept: 0.5; the slew bench judges the range through the channel (docs/slew.md).
+- The first din_d of the lock's gate types (NAND2, INV, xdd, INV at 24 / 12 fins) made the pad's
+  rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
+  1.5 ps at tt, ss and ff (code 3).
