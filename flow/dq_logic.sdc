@@ -26,8 +26,8 @@ set_timing_derate -late 1.05
 set clock_ports [get_ports {clk_i clk_tx_i clk_rx_i}]
 set ctl_inputs  [get_ports {rst_ni reg_addr_i[*] reg_wr_i reg_wdata_i[*] zq_cmp_i wr_req_i rd_req_i}]
 set ctl_outputs [get_ports {reg_rdata_o[*] zq_cmp_en_o zq_sel_pd_o zq_pu_o[*] zq_pd_o[*] pu_o[*] pd_o[*]
-                            tpu_o[*] tx_en_o rx_en_o vref_o[*] delay_o[*] trained_o fail_o step_o[*]
-                            burst_ack_o}]
+                            tpu_o[*] slew_o[*] tx_en_o rx_en_o vref_o[*] delay_o[*] trained_o fail_o
+                            step_o[*] burst_ack_o}]
 set tx_inputs   [get_ports {tx_word_i[*]}]
 set tx_outputs  [get_ports {tx_word_ready_o d_o[*]}]
 set rx_inputs   [get_ports {q_i[*]}]

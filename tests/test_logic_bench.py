@@ -244,3 +244,18 @@ def test_run_fails_when_models_cannot_load(tmp_path, monkeypatch, capsys):
     assert run.main(["--require-models", "--work", str(tmp_path)]) == 1
     out = capsys.readouterr()
     assert "FAILED" in out.err and " = " not in out.out     # no figure printed
+
+
+# ---------------------------------------------------------------- reset with every clock held
+def test_noclk_wrong_bits_against_reset_value():
+    """A known bit counts as wrong where it differs from the output's reset value (the slew
+    code's 3, every other output's 0); unknown bits are counted apart."""
+    from bench.logic import tb_reset_noclk as nc
+    assert nc.RESET_VALUES == {"slew_o": 3}
+    assert nc.wrong_bits(0, set(), 3) == {0, 1}          # cleared where it should be set
+    assert nc.wrong_bits(3, set(), 3) == set()
+    assert nc.wrong_bits(1, set(), 3) == {1}
+    assert nc.wrong_bits(2, set(), 3) == {0}
+    assert nc.wrong_bits(2, set(), 0) == {1}             # an output whose reset value is 0
+    assert nc.wrong_bits(0, {1}, 3) == {0}               # bit 1 unknown: not also wrong
+    assert nc.bits_of("1x") == ({0}, 2)

@@ -25,18 +25,19 @@ def test_outputs_from_async_clear_flops(top):
     assert not top.unregistered, f"outputs not driven by an asynchronous-clear flop: " \
                                  f"{top.unregistered}"
     assert not top.off_sync, f"clk_i outputs cleared off the synchroniser: {top.off_sync}"
-    want = {"zq_cmp_en_o", "zq_sel_pd_o", "zq_pu_o", "zq_pd_o", "pu_o", "pd_o", "tpu_o",
+    want = {"zq_cmp_en_o", "zq_sel_pd_o", "zq_pu_o", "zq_pd_o", "pu_o", "pd_o", "tpu_o", "slew_o",
             "rx_en_o", "tx_en_o", "vref_o", "delay_o", "trained_o", "fail_o", "step_o",
             "burst_ack_o", "tx_word_ready_o", "d_o", "rx_word_o", "rx_valid_o", "rx_word_idx_o"}
     assert want <= set(top.outputs) and set(top.outputs) - want == {"reg_rdata_o"}
 
 
 def test_controller_domain_async_flops(top):
-    """On clk_i: the synchroniser's two flops and the 52 output bits' flops (zq_cal's 14, the
-    driver's and read codes' 30, the two enables, the status's 6), no other."""
+    """On clk_i: the synchroniser's two flops and the 54 output bits' flops (zq_cal's 14, the
+    driver's and read codes' 30, the slew code's 2 (set, not cleared), the two enables, the
+    status's 6), no other."""
     assert top.sync_bits == 2
-    assert top.clk_output_bits == 52
-    assert top.clk_async_bits == 54
+    assert top.clk_output_bits == 54
+    assert top.clk_async_bits == 56
 
 
 def _check_case(tmp_path, text: str) -> structure.Structure:
@@ -88,6 +89,27 @@ endmodule
 endmodule
 """)
     assert "a_o" in gate.unregistered and gate.off_sync == ["b_o[0]"]
+
+
+def test_known_answer_set_flop(tmp_path):
+    """An output from a flop that the synchroniser sets (reset value 1, as the slew code's)
+    passes; the same value stored inverted in a cleared flop with an inverter to the output
+    fails, the gate's type named."""
+    setf = _check_case(tmp_path, TOP_HEAD + """
+  always_ff @(posedge clk_i or negedge rst_n) if (!rst_n) begin a_o <= 1; b_o <= 0; end
+    else begin a_o <= d_i; b_o <= !d_i; end
+endmodule
+""")
+    assert setf.ok and setf.clk_async_bits == 4 and setf.clk_output_bits == 2
+    inv = _check_case(tmp_path, TOP_HEAD + """
+  logic an_q;
+  always_ff @(posedge clk_i or negedge rst_n) if (!rst_n) begin an_q <= 0; b_o <= 0; end
+    else begin an_q <= !d_i; b_o <= d_i; end
+  assign a_o = !an_q;
+endmodule
+""")
+    assert not inv.ok and set(inv.unregistered) == {"a_o"}
+    assert inv.unregistered["a_o"] == ["$logic_not"] or inv.unregistered["a_o"] == ["$not"]
 
 
 def test_no_yosys_fails(monkeypatch):

@@ -19,6 +19,9 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                it: the read codes, the alignment and the transmit source; the driver's and the
                termination's codes), the restart cases (map_restart, map_in_training,
                train_restart) and codes_idle (tb_top's header)
+  slew         dq_logic_top at 8-bit width, untrained: test slew_code (the driver's slew code,
+               ZQ_OVR bits 13:12 and slew_o: its reset value 3 with and without a clock edge,
+               write and read-back of each code, the code held through a write and a read burst)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
@@ -215,6 +218,7 @@ def main(argv=None) -> int:
                      top_case(name, zq_spec, lane_spec, w, expect, **extra), {"Width": WIDTH},
                      list(testcase)))
     add_top("lane", {"trained": True}, TOP_CASES, r_zq_drift=r_low)
+    add_top("slew", {}, ["slew_code"])
     add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
             r_zq=r_low)
     add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
@@ -332,6 +336,18 @@ def main(argv=None) -> int:
                     line += (f"; first attempt: fail step {res.get('first_fail_step_code')} "
                              f"time-out {res.get('first_timeout')}, the retry's start as the "
                              f"first's {res.get('retry_same_start')}")
+            elif name == "slew":
+                sl = read_json(w / "result.json")["slew"]
+                wb, rb = sl["write_burst"], sl["read_burst"]
+                line = (f"slew_o and ZQ_OVR after reset {sl['after_bench_reset']}; with 0 "
+                        f"written, rst_ni low: {sl['reset_no_edge']} before a clock edge, "
+                        f"{sl['in_reset']} through it, {sl['after_reset']} after it; written "
+                        + ", ".join(f"{x['code']} -> read {x['read']:#06x}, slew_o {x['after']}"
+                                    for x in sl["writes"])
+                        + f"; write burst {wb['before']} -> {wb['in_burst']} in it ("
+                        f"{wb['edges']} edges, ZQ_OVR {wb['read']:#06x}) -> {wb['after']} "
+                        f"after; read burst {rb['before']} -> {rb['in_burst']} in it ("
+                        f"{rb['edges']} edges, ZQ_OVR {rb['read']:#06x}) -> {rb['after']} after")
             elif tmod in ("tb_blocks", "tb_centre"):
                 line = "known-answer test of the block"
             elif tmod == "tb_zq":

@@ -8,17 +8,19 @@ receive and transmit sides are cleared by rst_ni directly. Every output port is 
 reg_rdata_o, the register bus's read data: a multiplexer of the register file (synchronous
 reset) that the host reads at clk_i's edges; nothing of the slice hangs on it. Every output's
 reset value is 0 (every leg off, the comparator's clock disabled, both enables low, the codes and
-words 0, no status).
+words 0, no status) but the driver's slew code slew_o's, 3 (RESET_VALUES: the fastest edges, the
+lane's setting, from flops with an asynchronous set).
 
 Tests (one simulation, in this order; each ends with every clock stopped and rst_ni low):
   power_up   from time 0 every clock held at 0 and never started, every input 0, rst_ni low:
              sampled SAMPLE_PS after time 0
   mission    clocks running, out of reset: ZQ_OVR and READ_OVR written with codes of ones and
-             zeros and CTRL.ovr_zq and ovr_read set, then a write burst and a read burst held
-             (wr_req_i, rd_req_i high, tx_word_i and q_i changing each cycle) until tx_en_o,
-             rx_en_o, the driver's and the read codes, d_o and a deserialised word are all
-             non-zero (a precondition: unmet, the case fails); then every clock stops where it
-             is and rst_ni falls
+             zeros (and ZQ_OVR's slew code 0, both bits away from their reset value) and
+             CTRL.ovr_zq and ovr_read set, then a write burst and a read burst held (wr_req_i,
+             rd_req_i high, tx_word_i and q_i changing each cycle) until tx_en_o, rx_en_o, the
+             driver's and the read codes, d_o and a deserialised word are all non-zero and
+             slew_o is 0 (a precondition: unmet, the case fails); then every clock stops where
+             it is and rst_ni falls
   zq_step    a training started (CTRL.start) with the comparator reading 0: once the ZQ step is
              in its high level check (zq_sel_pd_o 1, zq_pu_o all-on, zq_cmp_en_o 1, step_o 1;
              a precondition), the clocks stop and rst_ni falls
@@ -26,8 +28,8 @@ Tests (one simulation, in this order; each ends with every clock stopped and rst
              precondition); the clocks stop and rst_ni falls
 In each, the outputs are sampled at each of SAMPLE_PS after rst_ni falls. The figures (result
 JSON, out): unknown_bits (distinct output bits found x or z in any sample: the logic bench's
-reset_unknowns adds them) and wrong_bits (known bits away from their reset value); each test
-fails when either is not 0."""
+reset_unknowns adds them) and wrong_bits (known bits away from their reset value: RESET_VALUES,
+else 0); each test fails when either is not 0."""
 from __future__ import annotations
 
 import json
@@ -43,6 +45,8 @@ from bench.logic.sim import RTL, read_case
 SAMPLE_PS = (1000, 5000)     # after rst_ni falls, clocks held
 CLK_PS, CLK_FAST_PS = 2000, 500
 EXEMPT = {"reg_rdata_o"}     # the register bus's combinational read data (above)
+RESET_VALUES = {"slew_o": 3} # outputs whose reset value is not 0
+SLEW_LSB = 12                # ZQ_OVR's slew field, bits 13:12
 ADDR_CTRL, ADDR_ZQ_OVR, ADDR_READ_OVR, ADDR_ALIGN_OVR = 0, 3, 5, 7
 PRECONDITION_CYCLES = 400    # clk_i cycles within which a test's precondition must be met
 
@@ -61,6 +65,12 @@ def bits_of(value) -> tuple[set[int], int]:
     unk = {n - 1 - i for i, ch in enumerate(s) if ch not in "01"}
     v = int("".join(ch if ch in "01" else "0" for ch in s), 2) if s else 0
     return unk, v
+
+
+def wrong_bits(value: int, unknown: set[int], reset: int) -> set[int]:
+    """Bit positions of a known value away from the reset value (unknown bits are counted apart)."""
+    diff = value ^ reset
+    return {i for i in range(diff.bit_length()) if diff >> i & 1 and i not in unknown}
 
 
 def snapshot(dut, names) -> dict:
@@ -114,7 +124,7 @@ async def reset_held_clocks(dut, name: str, before: dict | None = None) -> dict:
     t0 = cocotb.utils.get_sim_time(unit="ps")
     dut.rst_ni.value = 0
     unknown: dict[str, set[int]] = {}
-    wrong: dict[str, set[int]] = {}          # bits known and away from the reset value 0
+    wrong: dict[str, set[int]] = {}          # bits known and away from the reset value
     values: dict[str, list] = {}
     last = 0
     for t in SAMPLE_PS:
@@ -122,11 +132,12 @@ async def reset_held_clocks(dut, name: str, before: dict | None = None) -> dict:
         last = t
         for n in names:
             unk, v = bits_of(getattr(dut, n).value)
+            away = wrong_bits(v, unk, RESET_VALUES.get(n, 0))
             if unk:
                 unknown.setdefault(n, set()).update(unk)
-            if v:
-                wrong.setdefault(n, set()).update(i for i in range(v.bit_length()) if v >> i & 1)
-            if unk or v:
+            if away:
+                wrong.setdefault(n, set()).update(away)
+            if unk or away:
                 values.setdefault(n, []).append((t, str(getattr(dut, n).value)))
     res = {"clocks_held_at": held, "reset_at_ps": int(t0), "samples_ps": list(SAMPLE_PS),
            "before": before or {}, "unknown": {k: sorted(v) for k, v in unknown.items()},
@@ -171,7 +182,8 @@ async def power_up(dut):
 async def mission(dut):
     await out_of_reset(dut)
     pu, pd, vref, delay = 0b101011, 0b110101, 0b011011, 0b100111
-    await reg_write(dut, ADDR_ZQ_OVR, pu | (pd << 6))
+    slew = 0                                                  # both bits away from reset's 3
+    await reg_write(dut, ADDR_ZQ_OVR, pu | (pd << 6) | (slew << SLEW_LSB))
     await reg_write(dut, ADDR_READ_OVR, vref | (delay << 6))
     await reg_write(dut, ADDR_CTRL, (1 << 1) | (1 << 2))       # ovr_zq, ovr_read
     await ClockCycles(dut.clk_i, 4)
@@ -192,9 +204,10 @@ async def mission(dut):
         return (int(dut.tx_en_o.value) and int(dut.rx_en_o.value)
                 and (int(dut.pu_o.value), int(dut.pd_o.value), int(dut.tpu_o.value),
                      int(dut.vref_o.value), int(dut.delay_o.value)) == (pu, pd, pu, vref, delay)
-                and int(dut.d_o.value) != 0 and int(dut.rx_word_o.value) != 0)
+                and int(dut.d_o.value) != 0 and int(dut.rx_word_o.value) != 0
+                and int(dut.slew_o.value) == slew)
     await wait_until(dut, "both bursts running on the overrides, a serialised nibble and a "
-                          "deserialised word non-zero", ready)
+                          "deserialised word non-zero, the slew code 0", ready)
     await Timer(CLK_PS // 4, unit="ps")            # stop the clocks between their edges
     task.cancel()
     res = await reset_held_clocks(dut, "mission", snapshot(dut, outputs(dut)))

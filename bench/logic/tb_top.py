@@ -34,6 +34,16 @@ Tests (run in this order in one simulation, state carried from one to the next):
                   CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o once
                   tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst
                   returns them to the trained codes once rx_en_o has fallen
+  slew_code       (its own simulation, untrained) the driver's slew code, ZQ_OVR bits 13:12 and
+                  slew_o: 3 and ZQ_OVR reading 3 << 12 after the bench's reset; with 0 written,
+                  rst_ni low sets slew_o to 3 at once with no clock edge, through the reset and
+                  after it, and the register reads 3 again; each code 1, 2, 0, 3 written with the
+                  pull-up and pull-down fields and the unused bits 15:14 set reads back as
+                  written (bits 15:14 as 0) and reaches slew_o one edge after the register, and
+                  a CTRL write leaves it; the code written during a write burst (2 to 1) and
+                  during a read burst (1 to 0) reads back at once but reaches slew_o only once
+                  the burst's enable has fallen, slew_o the same at every falling edge of clk_i
+                  from the burst's start
   map_align_wrap  the self-test map with the read override and ALIGN_OVR = 3977 (a first word that
                   would end past the stream index's range) and a grid step of 2^7 (clamped to 2^6,
                   one point): the map must end within MAP_WRAP_CYCLES, flagged as a time-out
@@ -102,7 +112,7 @@ SEED_READ = 0x7F
 STEP_NAMES = {0: "", 1: "zq", 2: "read alignment", 3: "read centring", 4: "read re-alignment",
               5: "read check"}
 
-ADDR_CTRL, ADDR_STATUS, ADDR_ZQ, ADDR_READ, ADDR_ALIGN = 0, 1, 2, 4, 6
+ADDR_CTRL, ADDR_STATUS, ADDR_ZQ, ADDR_ZQ_OVR, ADDR_READ, ADDR_ALIGN = 0, 1, 2, 3, 4, 6
 ADDR_INIT, ADDR_MAP_POINT, ADDR_MAP_ERRS, ADDR_MAP_BITS = 12, 13, 14, 15
 MAP_STEP_LOG2 = 3        # the self-test map's grid in the bench: every 8th code, 8 x 8 points
 RX_LEAD_BITS = 4         # demux bits before the RTL's stream index 0 (dq_logic_top, clk2 reset)
@@ -122,6 +132,8 @@ HOLD_CHECK_CYCLES = 16     # driver_codes_hold: falling edges of clk_i watched a
                            # writes in a burst, before the burst is ended
 HOLD_AFTER_CYCLES = 3      # ... and after its enable fell: the code register loads once the
                            # enable has been low a cycle
+SLEW_LSB = 12              # ZQ_OVR's slew field, bits 13:12
+SLEW_RESET = 3             # its reset value and slew_o's: the fastest edges, the lane's setting
 
 
 def load_model(spec: dict, loader):
@@ -789,6 +801,147 @@ async def driver_codes_hold(dut):
     await b.reg_write(3, 0)
     r["driver_hold"] = {"in_write": sorted(in_write), "after_write": after_write,
                         "in_read": sorted(in_read), "after_read": after_read, "faults": bad}
+    save(b)
+    assert not bad, "; ".join(bad)
+
+
+def known(sig):
+    """A signal's value as an int, or its text when a bit is not 0 or 1."""
+    s = str(sig.value)
+    return int(s, 2) if s and set(s) <= {"0", "1"} else s
+
+
+@cocotb.test()
+async def slew_code(dut):
+    """The driver's slew code (ZQ_OVR bits 13:12, slew_o): its reset value 3, with and without
+    a clock edge; write and read-back of each code; the code held through a write and a read
+    burst (it loads as the driver's codes do, only while both enables are low)."""
+    b = await get_bench(dut)
+    d = b.dut
+    bad = []
+    rec = {}
+
+    def slew():
+        return known(d.slew_o)
+
+    async def zq_ovr():
+        return await b.reg_read(ADDR_ZQ_OVR)
+
+    # The reset value after the bench's reset (rst_ni low 4 cycles, then 2 cycles).
+    rec["after_bench_reset"] = (slew(), await zq_ovr())
+    if rec["after_bench_reset"] != (SLEW_RESET, SLEW_RESET << SLEW_LSB):
+        bad.append(f"after reset slew_o and ZQ_OVR {rec['after_bench_reset']}, "
+                   f"{(SLEW_RESET, SLEW_RESET << SLEW_LSB)} expected")
+    # Code 0, then rst_ni low between clk_i's edges: slew_o back to 3 before the next edge.
+    await b.reg_write(ADDR_ZQ_OVR, 0)
+    await ClockCycles(d.clk_i, 2, rising=False)
+    rec["before_reset"] = slew()
+    if rec["before_reset"] != 0:
+        bad.append(f"slew_o {rec['before_reset']} with 0 written")
+    await FallingEdge(d.clk_i)
+    await Timer(CLK_PS // 8, unit="ps")
+    d.rst_ni.value = 0
+    await Timer(CLK_PS // 4, unit="ps")                 # before clk_i's next rising edge
+    rec["reset_no_edge"] = slew()
+    in_reset = set()
+    for _ in range(4):
+        await FallingEdge(d.clk_i)
+        in_reset.add(slew())
+    d.rst_ni.value = 1
+    await ClockCycles(d.clk_i, 2, rising=False)
+    rec["in_reset"] = sorted(in_reset, key=str)
+    rec["after_reset"] = (slew(), await zq_ovr())
+    if rec["reset_no_edge"] != SLEW_RESET:
+        bad.append(f"slew_o {rec['reset_no_edge']} with rst_ni low before a clock edge, "
+                   f"{SLEW_RESET} expected")
+    if in_reset != {SLEW_RESET}:
+        bad.append(f"slew_o {rec['in_reset']} through the reset, {SLEW_RESET} expected")
+    if rec["after_reset"] != (SLEW_RESET, SLEW_RESET << SLEW_LSB):
+        bad.append(f"after the second reset slew_o and ZQ_OVR {rec['after_reset']}, "
+                   f"{(SLEW_RESET, SLEW_RESET << SLEW_LSB)} expected")
+    # Write and read-back: each code with the pull-up and pull-down fields and bits 15:14 set.
+    codes = 0b101011 | (0b010110 << 6)
+    pu0, pd0 = known(d.pu_o), known(d.pd_o)
+    rec["writes"] = []
+    prev = slew()
+    for code in (1, 2, 0, 3):
+        await b.reg_write(ADDR_ZQ_OVR, 0xC000 | (code << SLEW_LSB) | codes)
+        at_edge = slew()                      # the falling edge after the edge that took it
+        await FallingEdge(d.clk_i)
+        after = slew()
+        back = await zq_ovr()
+        rec["writes"].append({"code": code, "at_edge": at_edge, "after": after, "read": back})
+        if at_edge != prev:
+            bad.append(f"code {code}: slew_o {at_edge} at the edge that took the register, the "
+                       f"previous {prev} expected (an output register)")
+        if after != code:
+            bad.append(f"code {code}: slew_o {after} one edge later")
+        if back != (code << SLEW_LSB) | codes:
+            bad.append(f"code {code}: ZQ_OVR reads {back:#06x}, "
+                       f"{(code << SLEW_LSB) | codes:#06x} expected")
+        prev = code
+    if (known(d.pu_o), known(d.pd_o)) != (pu0, pd0):
+        bad.append("the driver's codes moved with ZQ_OVR written and CTRL.ovr_zq clear")
+    await b.reg_write(ADDR_CTRL, (1 << 2) | (1 << 3) | (1 << 5))  # ovr_read, tx_prbs, warm
+    await b.reg_write(ADDR_CTRL, 0)
+    await FallingEdge(d.clk_i)
+    rec["after_ctrl"] = (slew(), await zq_ovr())
+    if rec["after_ctrl"] != (3, (3 << SLEW_LSB) | codes):
+        bad.append(f"after CTRL writes slew_o and ZQ_OVR {rec['after_ctrl']}")
+
+    async def held(en, req, start: int, new: int) -> dict:
+        """A burst (req high until HOLD_CHECK_CYCLES after the write), slew code `new` written
+        in it: slew_o at every falling edge of clk_i from the burst's start to its enable's
+        fall, the register read in the burst, slew_o HOLD_AFTER_CYCLES after the fall."""
+        await b.reg_write(ADDR_ZQ_OVR, start << SLEW_LSB)
+        await ClockCycles(d.clk_i, 2, rising=False)
+        before = slew()
+        await FallingEdge(d.clk_i)
+        req.value = 1
+        await wait_for(b, "the burst", lambda: int(en.value) == 1)
+        seen = [slew()]
+        await b.reg_write(ADDR_ZQ_OVR, new << SLEW_LSB)
+        seen.append(slew())
+        read = await zq_ovr()
+        seen.append(slew())
+        for _ in range(HOLD_CHECK_CYCLES):
+            await FallingEdge(d.clk_i)
+            seen.append(slew())
+        req.value = 0
+        n = 0
+        while int(en.value):
+            seen.append(slew())
+            await FallingEdge(d.clk_i)
+            n += 1
+            assert n < 200, "the burst's enable did not fall"
+        await ClockCycles(d.clk_i, HOLD_AFTER_CYCLES, rising=False)
+        return {"before": before, "in_burst": sorted(set(seen), key=str), "read": read,
+                "after": slew(), "edges": len(seen)}
+
+    d.tx_word_i.value = 0x5A & ((1 << b.width) - 1)
+    rec["write_burst"] = await held(d.tx_en_o, d.wr_req_i, 2, 1)
+    b.dram = list(b.read_sent)
+    b.words = []
+    rec["read_burst"] = await held(d.rx_en_o, d.rd_req_i, 1, 0)
+    for what, r, start, new in (("write", rec["write_burst"], 2, 1),
+                                ("read", rec["read_burst"], 1, 0)):
+        if r["before"] != start:
+            bad.append(f"{what} burst: slew_o {r['before']} before it, {start} expected")
+        if r["in_burst"] != [start]:
+            bad.append(f"{what} burst: slew_o {r['in_burst']} in it, {start} throughout "
+                       "expected")
+        if r["read"] != new << SLEW_LSB:
+            bad.append(f"{what} burst: ZQ_OVR reads {r['read']:#06x} in it, "
+                       f"{new << SLEW_LSB:#06x} expected")
+        if r["after"] != new:
+            bad.append(f"{what} burst: slew_o {r['after']} after it, {new} expected")
+    await b.reg_write(ADDR_ZQ_OVR, SLEW_RESET << SLEW_LSB)
+    await ClockCycles(d.clk_i, 2, rising=False)
+    rec["end"] = slew()
+    if rec["end"] != SLEW_RESET:
+        bad.append(f"slew_o {rec['end']} at the end, {SLEW_RESET} expected")
+    rec["faults"] = bad
+    b.res["slew"] = rec
     save(b)
     assert not bad, "; ".join(bad)
 

@@ -28,13 +28,15 @@
 //             burst's start must lie within its first (PrbsWords - 1) * Width bits.
 // Codes to the slice: during training and the self-test map the sequencer's; afterwards the trained codes, or the
 // register block's overrides (CTRL.ovr_zq, CTRL.ovr_read). The driver's termination code tpu_o is
-// the pull-up code (the same legs terminate). Every output but the register bus's read data
-// (reg_rdata_o, a multiplexer of the register file) leaves from a flop with an asynchronous clear:
-// with rst_ni low every leg is off, both enables and the comparator's clock enable low, every
-// code 0, whether or not any clock runs (at power-up the pad is not driven before the clock
-// starts). The driver's and termination's codes load only while both bursts' enables are low,
-// the read codes, the alignment in use and the transmit source only while their burst's enable
-// is low (below).
+// the pull-up code (the same legs terminate). The driver's slew code slew_o (its sr1 sr0, 3 the
+// fastest) is the register block's ZQ_OVR.slew, always in force. Every output but the register
+// bus's read data (reg_rdata_o, a multiplexer of the register file) leaves from a flop with an
+// asynchronous clear (the slew code's from a flop with an asynchronous set, below): with rst_ni
+// low every leg is off, both enables and the comparator's clock enable low, every code 0 but
+// the slew code at 3 (the fastest, the lane's setting), whether or not any clock runs (at
+// power-up the pad is not driven before the clock starts). The driver's and termination's codes
+// and the slew code load only while both bursts' enables are low, the read codes, the alignment
+// in use and the transmit source only while their burst's enable is low (below).
 // Receive checks of a burst: prbs7_chk compares all PrbsBits bits of the words at the alignment
 //   in use (stream bits align .. align + PrbsBits - 1) with PRBS7 from the training burst's known
 //   seed, through a fixed mask a word (the bits past PrbsBits do not count). Its counts feed both
@@ -80,6 +82,8 @@ module dq_logic_top #(
   output logic [CodeWidth-1:0]   pu_o,
   output logic [CodeWidth-1:0]   pd_o,
   output logic [CodeWidth-1:0]   tpu_o,
+  output logic [1:0]             slew_o,         // the driver's slew code: slew_o[1] = sr1,
+                                                 // slew_o[0] = sr0; 3 the fastest (reset)
   // transmit
   input  logic                   wr_req_i,       // mission write burst (level)
   input  logic [Width-1:0]       tx_word_i,
@@ -109,6 +113,7 @@ module dq_logic_top #(
   logic                   start;
   logic                   ovr_zq, ovr_read, tx_prbs, warm;
   logic [CodeWidth-1:0]   pu_ovr, pd_ovr, vref_ovr, delay_ovr, vref_init, delay_init;
+  logic [1:0]             slew_reg;
   logic [BitCntWidth-1:0] align_ovr;
   logic                   zq_start, zq_abort, zq_busy, zq_done, zq_fail, zq_track;
   logic [CodeWidth-1:0]   zq_pu_from, zq_pd_from;
@@ -144,7 +149,8 @@ module dq_logic_top #(
 
   // The controller domain's reset: rst_ni asserts it at once (asynchronously) and its release
   // passes two flops of clk_i (rst_sync_q). rst_n is the asynchronous clear of the flops whose
-  // outputs leave the logic (here, in zq_cal and in the sequencer: 52 bits at CodeWidth 6) and
+  // outputs leave the logic (here, in zq_cal and in the sequencer: 54 bits at CodeWidth 6, the
+  // slew code's two of them set rather than cleared, its reset value being 3) and
   // the synchronous reset of every other flop of clk_i; the domain's asynchronous flops are
   // those and these two (each asynchronous flop takes a tie cell in the layout).
   logic [1:0] rst_sync_q;
@@ -179,6 +185,7 @@ module dq_logic_top #(
     .warm_o        (warm),
     .pu_ovr_o      (pu_ovr),
     .pd_ovr_o      (pd_ovr),
+    .slew_o        (slew_reg),
     .vref_ovr_o    (vref_ovr),
     .delay_ovr_o   (delay_ovr),
     .align_ovr_o   (align_ovr),
@@ -383,6 +390,8 @@ module dq_logic_top #(
   //     which load only while both bursts' enables are low, now and in the next cycle: the legs
   //     hold still through a write burst (they drive) and a read burst (the pull-up legs
   //     terminate), so that ZQ_OVR or CTRL.ovr_zq written during a burst takes effect after it;
+  //   - the driver's slew code (slew_q, ZQ_OVR.slew), which loads as the driver's codes do: a
+  //     slew code written during a burst takes effect after it;
   //   - the read codes (vref_q, delay_q: the sequencer's while it trains or maps, else the
   //     trained ones or READ_OVR) and the alignment in use by the receive side (align_q), which
   //     load only while rx_en is low, now and in the next cycle: a burst's codes and the clk2
@@ -395,10 +404,17 @@ module dq_logic_top #(
   // codes to the analog blocks) take rst_n as an asynchronous clear. rst_n is the synchroniser's
   // output, itself cleared at once by rst_ni, so with rst_ni low they clear whether clk_i runs or
   // not (at power-up, before the clock starts, the driver is off and the receiver disabled), and
-  // they leave reset at the same clk_i edge as every other flop of the domain. align_q and
+  // they leave reset at the same clk_i edge as every other flop of the domain. The slew code's
+  // reset value is 3 (the fastest edges, the lane's setting), so its two flops take rst_n as an
+  // asynchronous set rather than a clear. Storing the inverse in cleared flops would put an
+  // inverter between the flop and slew_o, a gate on an output to the analog blocks, which the
+  // logic's rule (every output bit from a flop, bench/logic/structure.py) does not allow; a
+  // set flop is the same cell in the layout (the kit's asynchronous flop has a set and a clear
+  // pin: the clear pin takes the tie cell instead of the set pin). align_q and
   // tx_prbs_q stay internal (they reach only the receive and transmit sides, both held in reset
   // while their enable is low) and keep the synchronous reset.
   logic [CodeWidth-1:0]   pu_q, pd_q, tpu_q, vref_q, delay_q;
+  logic [1:0]             slew_q;
   logic [BitCntWidth-1:0] align_q;
   logic                   tx_prbs_q;
   logic                   rx_idle, tx_idle;
@@ -429,6 +445,14 @@ module dq_logic_top #(
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      slew_q <= 2'd3;
+    end else if (rx_idle && tx_idle) begin
+      slew_q <= slew_reg;
+    end
+  end
+
   always_ff @(posedge clk_i) begin
     if (!rst_n) begin
       align_q   <= '0;
@@ -447,6 +471,7 @@ module dq_logic_top #(
   assign pu_o      = pu_q;
   assign pd_o      = pd_q;
   assign tpu_o     = tpu_q;
+  assign slew_o    = slew_q;
   assign vref_o    = vref_q;
   assign delay_o   = delay_q;
   assign rx_en_o   = rx_en_q;

@@ -12,7 +12,11 @@
 //   1 STATUS    RO  [0] busy [1] done [2] fail [5:3] fail step [6] time-out [9:7] ZQ fail_why
 //                   [10] ZQ fail
 //   2 ZQ        RO  [5:0] trained pull-up code, [11:6] trained pull-down code
-//   3 ZQ_OVR    RW  [5:0] pull-up, [11:6] pull-down
+//   3 ZQ_OVR    RW  [5:0] pull-up, [11:6] pull-down (the driver takes them with CTRL.ovr_zq),
+//                   [13:12] slew: the driver's slew code (sr1 sr0, 3 the fastest, 0 the
+//                   slowest; reset 3, the lane's setting), always in force: no override bit,
+//                   and no start or pulse bit shares the register (a field of CTRL would take
+//                   the slew code of every start's write)
 //   4 READ      RO  [5:0] trained Vref code, [11:6] trained strobe delay code
 //   5 READ_OVR  RW  [5:0] Vref, [11:6] delay
 //   6 ALIGN     RO  [11:0] trained word alignment, bits
@@ -53,6 +57,7 @@ module reg_block #(
   output logic                   warm_o,
   output logic [CodeWidth-1:0]   pu_ovr_o,
   output logic [CodeWidth-1:0]   pd_ovr_o,
+  output logic [1:0]             slew_o,          // ZQ_OVR.slew
   output logic [CodeWidth-1:0]   vref_ovr_o,
   output logic [CodeWidth-1:0]   delay_ovr_o,
   output logic [BitCntWidth-1:0] align_ovr_o,
@@ -108,12 +113,15 @@ module reg_block #(
   localparam logic [4:0] AddrMapBits  = 5'd15;
   localparam logic [4:0] AddrCentre   = 5'd16;
   localparam logic [CodeWidth-1:0] InitCode = CodeWidth'(2 ** (CodeWidth - 1));
+  localparam logic [1:0]           SlewReset = 2'd3;     // the fastest edges: the lane's setting
+  localparam int unsigned          SlewLsb   = 12;       // ZQ_OVR's slew field, bits 13:12
 
   logic                   start_d, start_q;
   logic                   mstart_d, mstart_q, mack_d, mack_q;
   logic [2:0]             mstep_d, mstep_q;
   logic [3:0]             ctrl_d, ctrl_q;              // warm, tx_prbs, ovr_read, ovr_zq
   logic [CodeWidth-1:0]   pu_ovr_d, pu_ovr_q, pd_ovr_d, pd_ovr_q;
+  logic [1:0]             slew_d, slew_q;
   logic [CodeWidth-1:0]   vref_ovr_d, vref_ovr_q, delay_ovr_d, delay_ovr_q;
   logic [BitCntWidth-1:0] align_ovr_d, align_ovr_q;
   logic [CodeWidth-1:0]   vref_init_d, vref_init_q, delay_init_d, delay_init_q;
@@ -128,6 +136,7 @@ module reg_block #(
       ctrl_q       <= '0;
       pu_ovr_q     <= '0;
       pd_ovr_q     <= '0;
+      slew_q       <= SlewReset;
       vref_ovr_q   <= '0;
       delay_ovr_q  <= '0;
       align_ovr_q  <= '0;
@@ -142,6 +151,7 @@ module reg_block #(
       ctrl_q       <= ctrl_d;
       pu_ovr_q     <= pu_ovr_d;
       pd_ovr_q     <= pd_ovr_d;
+      slew_q       <= slew_d;
       vref_ovr_q   <= vref_ovr_d;
       delay_ovr_q  <= delay_ovr_d;
       align_ovr_q  <= align_ovr_d;
@@ -159,6 +169,7 @@ module reg_block #(
     ctrl_d       = ctrl_q;
     pu_ovr_d     = pu_ovr_q;
     pd_ovr_d     = pd_ovr_q;
+    slew_d       = slew_q;
     vref_ovr_d   = vref_ovr_q;
     delay_ovr_d  = delay_ovr_q;
     align_ovr_d  = align_ovr_q;
@@ -175,6 +186,7 @@ module reg_block #(
         AddrZqOvr: begin
           pu_ovr_d = wdata_i[CodeWidth-1:0];
           pd_ovr_d = wdata_i[2*CodeWidth-1:CodeWidth];
+          slew_d   = wdata_i[SlewLsb+1:SlewLsb];
         end
         AddrReadOvr: begin
           vref_ovr_d  = wdata_i[CodeWidth-1:0];
@@ -200,7 +212,7 @@ module reg_block #(
       AddrStatus:   rdata_o[10:0] = {zq_fail_i, zq_fail_why_i, timeout_i, fail_step_i, fail_i,
                                      done_i, busy_i};
       AddrZq:       rdata_o[2*CodeWidth-1:0] = {pd_i, pu_i};
-      AddrZqOvr:    rdata_o[2*CodeWidth-1:0] = {pd_ovr_q, pu_ovr_q};
+      AddrZqOvr:    rdata_o[SlewLsb+1:0] = {slew_q, pd_ovr_q, pu_ovr_q};
       AddrRead:     rdata_o[2*CodeWidth-1:0] = {delay_i, vref_i};
       AddrReadOvr:  rdata_o[2*CodeWidth-1:0] = {delay_ovr_q, vref_ovr_q};
       AddrAlign:    rdata_o[BitCntWidth-1:0] = align_i;
@@ -229,6 +241,7 @@ module reg_block #(
   assign warm_o       = ctrl_q[3];
   assign pu_ovr_o     = pu_ovr_q;
   assign pd_ovr_o     = pd_ovr_q;
+  assign slew_o       = slew_q;
   assign vref_ovr_o   = vref_ovr_q;
   assign delay_ovr_o  = delay_ovr_q;
   assign align_ovr_o  = align_ovr_q;
