@@ -45,8 +45,8 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                lint_waivers on a waiver that matches no warning (stale) or a line that is not a
                waiver with its reason
   structure    the top as Yosys reads it (bench/logic/structure.py, width 16): outputs_async_flops
-               (every output bit but reg_rdata_o from a flop with an asynchronous clear, those of
-               clk_i cleared by its reset synchroniser) and clk_async_flops (no other
+               (every output bit but reg_rdata_o from a flop with an asynchronous clear or set,
+               those of clk_i cleared by its reset synchroniser) and clk_async_flops (no other
                asynchronous-clear flop on clk_i than the synchroniser's and those)
   verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once
                with --x-initial unique and the lint waivers (any other warning fails the build)

@@ -6,7 +6,8 @@ flatten; opt_clean`, and writes its netlist as JSON (no optimisation that would 
 flops). The rules (`check`):
   - every output bit but the register bus's read data (reg_rdata_o, a multiplexer of the register
     file read at clk_i's edges) is driven by a flip-flop with an asynchronous clear, so that it is
-    known at reset with every clock stopped;
+    known at reset with every clock stopped (a clear or a set: an asynchronous load of a
+    constant, as the slew code's flops, whose reset value is 3, take);
   - on clk_i, those flops take their clear from the controller domain's reset synchroniser's
     output (a flop whose own clear is rst_ni), and the domain's asynchronous-clear flops are the
     synchroniser's two and those that drive outputs: no other (the internal flops keep the

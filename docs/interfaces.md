@@ -159,3 +159,16 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
 - Codes: `pu_o`, `pd_o`, `tpu_o` (= `pu_o`) to tx_driver; `vref_o` to vref_dac; `delay_o` to
   strobe_delay; `zq_pu_o`, `zq_pd_o` to zq_replica; `zq_sel_pd_o` selects zq (0) or zqmid (1) for
   zq_comparator, clocked while `zq_cmp_en_o` = 1; `zq_cmp_i` is its `out`.
+- Slew code: `slew_o[1:0]` to tx_driver's (and dq_slice's) `sr1 sr0`, `slew_o[0]` = `sr0`, binary:
+  3 the fastest edges (the lane's setting), 0 the slowest. It is the register block's ZQ_OVR bits
+  13:12 (reset 3), always in force, and leaves from two flops that the controller domain's reset
+  synchroniser sets: 3 while rst_ni is low, whether or not a clock runs. Like `pu_o`, `pd_o` and
+  `tpu_o` it loads only while `tx_en_o` and `rx_en_o` are both low, now and in the next cycle, so it
+  is static through every write and read burst and a code written during one reaches the driver
+  after it. It sets the strength of the legs' switch pre-drivers, not the legs' impedance.
+- Registers (`reg_block`, 16-bit words, 5-bit address; the bit fields are in the header of
+  `ip/rtl/reg_block.sv`): 0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS,
+  2 ZQ (trained pu, pd), 3 ZQ_OVR (override pu in bits 5:0 and pd in 11:6, in force with
+  CTRL.ovr_zq; the slew code in bits 13:12, reset 3, always in force: a write of the override
+  codes writes it too), 4 READ, 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 to 11 the last burst's counts,
+  12 INIT, 13 to 15 the self-test map's point, 16 CENTRE.

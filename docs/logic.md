@@ -33,8 +33,9 @@ The benches and the lane count the demux stream from its first nibble, so their 
 (`Trained.align_bits`) is the ALIGN register plus 4.
 
 Outputs: every output but the register bus's read data (reg_rdata_o, a multiplexer of the
-register file that the host reads at clk_i's edges) leaves from a flop with an asynchronous clear:
-the codes to the analog blocks (pu_o, pd_o, tpu_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
+register file that the host reads at clk_i's edges) leaves from a flop with an asynchronous clear
+(slew_o from flops with an asynchronous set, its reset value being 3: Resets, below):
+the codes to the analog blocks (pu_o, pd_o, tpu_o, slew_o, vref_o, delay_o; zq_pu_o, zq_pd_o,
 zq_sel_pd_o, zq_cmp_en_o from zq_cal's flops), rx_en_o, tx_en_o, the status (trained_o, fail_o,
 step_o, burst_ack_o, the sequencer's flops of its next state's decode), and the fast domains'
 (tx_word_ready_o, d_o, rx_word_o, rx_valid_o, rx_word_idx_o). The logic bench's `structure` case
@@ -61,6 +62,15 @@ they drive, and through a read burst, where the pull-up legs terminate, and ZQ_O
 CTRL.ovr_zq written during a burst takes effect after it (tb_top's `driver_codes_hold`, figures
 below; at commit cb624d9 the codes loaded in every cycle and changed mid-burst). Outside bursts
 they follow CTRL and ZQ_OVR one edge after the register (tb_top's `registers`).
+The driver's slew code (slew_o, to tx_driver's sr1 sr0: 3 the fastest edges, the lane's setting,
+0 the slowest) is ZQ_OVR's bits 13:12 (reset 3), always in force (no override bit: it is not a
+trained code), and loads as the driver's codes do, only while both enables are low, now and in
+the next cycle: a slew code written during a burst reads back at once and reaches the driver
+after the burst (tb_top's `slew_code`, its own simulation `slew`; The slew code's runs, below).
+It sits in ZQ_OVR, the driver's register, rather than in CTRL, whose start and map start bits
+are written at every start: there every start's write would also have to carry the slew code,
+and a start written as 1 would set the slowest edges. A write of the override codes writes the
+slew code too, so a host that sets the overrides reads ZQ_OVR first and keeps bits 13:12.
 
 Receive checks (a training or self-test map burst): the deserialiser frames words at the alignment
 in use and keeps words 0 .. PrbsWords - 2 of the burst in a bank, and one more word framed at the
@@ -102,7 +112,7 @@ state. Each state machine of `ip/rtl/` and how it restarts:
 | `word_align`, `prbs7_chk` | clear_i from any state (the sequencer's settle phase of every burst): count, found flag and alignment, or the checker's state and counts, start again | none |
 | `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through three flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
 | `reg_block` | no state machine: registers, and one-cycle pulses (start, map start, a point's acknowledgement) that end by themselves | none |
-| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds); tx_en the host's mission write (wr_req_i, a level) |
+| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes and the slew code only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser, the slew code's an asynchronous set) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds); tx_en the host's mission write (wr_req_i, a level) |
 
 There is no abort from the host: a new start (CTRL.start or the map start) is the way to end a
 training or a map, and reset the way to end everything. Before this change the sequencer took
@@ -441,8 +451,9 @@ model's outp - outn with the kickback, against the trip point, noise-free):
 
 ## Registers (`reg_block`, 16-bit)
 
-0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR,
-4 READ (trained vref, delay), 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 ERRS, 9 BITS, 10 WERRS, 11 WBITS
+0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS, 2 ZQ (trained pu, pd), 3 ZQ_OVR
+(the override pu and pd in bits 11:0, in force with CTRL.ovr_zq; the driver's slew code in bits
+13:12, reset 3, always in force), 4 READ (trained vref, delay), 5 READ_OVR, 6 ALIGN, 7 ALIGN_OVR, 8 ERRS, 9 BITS, 10 WERRS, 11 WBITS
 (last burst's counts), 12 INIT (initial codes, map step), 13 MAP_POINT (a write acknowledges the
 point), 14 MAP_ERRS, 15 MAP_BITS, 16 CENTRE (the strobe delay line's codes per UI in quarter codes,
 and how the delay centre was found: read centring, step 4); the address is 5 bits. The bit fields
@@ -494,10 +505,16 @@ cold, and a warm start of 4.9 us in 50 bursts.
 The controller domain (`clk_i`) has its own reset synchroniser in `dq_logic_top`: rst_ni clears
 two flops of clk_i at once (asynchronous assertion) and their output, rst_n, rises two clk_i edges
 after rst_ni does (synchronous release). Reset needs no clock: rst_n is the asynchronous clear of
-every flop whose output leaves the logic, 52 bits at CodeWidth 6 (in the top the enables rx_en_q
+every flop whose output leaves the logic, 54 bits at CodeWidth 6 (in the top the enables rx_en_q
 and tx_en_q and the codes pu_q, pd_q, tpu_q, vref_q and delay_q; in zq_cal cmp_en_q, sel_pd_q,
 pu_q and pd_q, the replica's and comparator's; in the sequencer trained_q, fail_q, step_q and
-ack_q, the status), so that with rst_ni low every leg of the driver is off and tx_en low, the
+ack_q, the status), the slew code's two (slew_q) set rather than cleared: its reset value is 3,
+the fastest edges, the lane's setting. The inverse stored in cleared flops would have put an
+inverter between the flop and slew_o, a gate on an output to the analog blocks, which the
+structure case does not allow (tests/test_logic_outputs.py's known answer: such an output fails,
+a set flop's passes); the set flop is the same cell in the layout, the kit's one asynchronous
+flop DFFASRHQNx1 with its clear pin tied in place of its set pin. With rst_ni low every leg of
+the driver is off and tx_en low, the
 receiver and its strobe line disabled (rx_en low), the replica's legs off and the comparator's
 clock disabled at once, whether clk_i runs or not. Every other flop of clk_i keeps rst_n as a
 synchronous reset; both kinds leave reset at the same clk_i edge (at the edge that raises rst_n
@@ -602,13 +619,14 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-35 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 6 Verilator runs of one build of the
+36 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 6 Verilator runs of one build of the
 top, Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
 | lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| slew | slew_code | the driver's slew code on the untrained top (ZQ_OVR bits 13:12, slew_o): 3 and ZQ_OVR reading 0x3000 after reset; with 0 written, rst_ni low between clk_i's edges sets slew_o to 3 before the next edge, it stays 3 through the reset and the register reads 0x3000 after it; codes 1, 2, 0 and 3 written with the pull-up and pull-down fields and bits 15:14 set read back as written (bits 15:14 as 0) and reach slew_o one edge after the register (an output register), the driver's codes unmoved with CTRL.ovr_zq clear, and CTRL written leaves the code; 1 written during a write burst at 2 and 0 during a read burst at 1 read back at once and reach slew_o only once the burst's enable has fallen, slew_o the same at every falling edge of clk_i from the burst's start |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
 | strobe_dead | train | no clk2: a flagged time-out of the read alignment step |
@@ -618,9 +636,9 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | centre_whole_eye | centre_cuts, centre_local, centre_restart, cpui_known_answer (`tb_centre`, read_centre alone) | the whole-eye centring, the local search and the codes per UI against hand-worked answers (read centring, step 4); a search abandoned by the sequencer restarts on a start, and an abort leaves it idle (centre_restart) |
 | block_* (11) | one each | known answers: PRBS7 generator; checker at 8 and 16 bits (the 127-bit burst clean, 5 flipped bits two of them among the first seven, the bits past the burst flipped and not counted, all-zero and all-one lines, another seed); serialiser at 8 and 16 bits; deserialiser at 8 and 16 bits at every alignment 0 .. 2 Width + 3 (words, the bank, the done flag's edge); word alignment at 8 and 16 bits behind leads of 0 .. 40 bits from bases 0 and 5, and an idle line that it must not match; read centring around made-up regions (rectangles, a diamond, the whole range, a one-code failing hole; warm starts, a failing warm start and a cold start), the centre and the burst count equal to a reference of the refinement, and, but for the hole, the centre equal to a one-code walk's; the self-test map alone (8 x 8 points with made-up counts; a start while a point's burst is asked for, and one while a point waits to be read, each give the whole map again; an abort leaves it idle) |
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
-| reset_no_clock | power_up, mission, zq_step, zq_failed (`tb_reset_noclk`, dq_logic_top) | reset with every clock held: rst_ni falls with clk_i, clk_tx_i and clk_rx_i stopped where they stand, and 1 ns and 5 ns later every output but reg_rdata_o (the register bus's combinational read data) is at its reset value 0: at power-up (no clock ever started, every input 0), in a write and a read burst held on the overrides (tx_en_o, rx_en_o, the driver's and read codes, d_o and a deserialised word non-zero first), in the ZQ step's high level check (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1 first) and after the training failed (fail_o 1 first); its unknown bits add to reset_unknowns |
+| reset_no_clock | power_up, mission, zq_step, zq_failed (`tb_reset_noclk`, dq_logic_top) | reset with every clock held: rst_ni falls with clk_i, clk_tx_i and clk_rx_i stopped where they stand, and 1 ns and 5 ns later every output but reg_rdata_o (the register bus's combinational read data) is at its reset value, 0 but slew_o's 3: at power-up (no clock ever started, every input 0), in a write and a read burst held on the overrides (tx_en_o, rx_en_o, the driver's and read codes, d_o and a deserialised word non-zero and the slew code 0 first), in the ZQ step's high level check (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1 first) and after the training failed (fail_o 1 first); its unknown bits add to reset_unknowns |
 | verilator_lint | lint_w8, lint_w16, lint_waivers (`bench/logic/lint.py`) | Verilator's `--lint-only -Wall` of every file of ip/rtl, top dq_logic_top, at widths 8 and 16, with and without the waivers of `ip/rtl/lint_waivers.vlt` (one a line: rule, file, message and its reason): a warning left with the waivers fails its width, and so does one that the bench's reading of the waivers and Verilator's treat apart; a waiver that matches no warning at either width (stale) or a line that is not a waiver with its reason fails lint_waivers |
-| structure | outputs_async_flops, clk_async_flops (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear, those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other |
+| structure | outputs_async_flops, clk_async_flops (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear (or set: an asynchronous load of a constant, the slew code's), those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other |
 | verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2 |
 | verilator_centre_retry_seed3, 4 | centre_retry (Verilator) | centre_retry in the same build on seeds 3 and 4: its own checks, and the retry's codes equal to the Icarus centre_retry's |
 
@@ -837,6 +855,37 @@ commit cb624d9 cost 1.7 times here (415.6 CPU s) what it cost in that run (4.0 C
 much of the difference is the machine and its load; the flow of commit cb624d9 was not run here
 back to back, so the share of the larger logic (1,611 violations after the router's first pass,
 against 1,284 to 1,470 in the runs of docs/flow.md) is not measured.
+
+### The slew code's runs (commit 192f5f4)
+
+The logic bench on commit 192f5f4 (`signoff sim signoff/dataslice.toml logic -j 1`, the models of
+tests/cases/zq_model_tt.json and lane_model_tt.json): failures = 0, cases = 84 (83 and the slew
+simulation's slew_code), zq_fail_flagged = 5, reset_unknowns = 0, rows logic_failures,
+logic_cases, logic_zq_flagged and logic_reset met; 44 simulations, 857 s of wall time and
+cpu_s_point 641.1 under a load of 9 to 13 on 8 cores (other work). slew_code: slew_o 3 and ZQ_OVR
+0x3000 after reset; with 0 written, slew_o 3 a quarter period after rst_ni fell (before a clock
+edge), 3 at each of the reset's four falling edges and 0x3000 read after it; 1, 2, 0 and 3 read
+back as 0x15ab, 0x25ab, 0x05ab and 0x35ab with 0xc000 set in the write, each on slew_o one edge
+after the register; through the write burst slew_o 2 at all 20 falling edges with ZQ_OVR already
+reading 0x1000, then 1; through the read burst 1 at all 20, then 0. The lane case trained at pu 33,
+pd 33, Vref 25, delay 14, alignment 13 bits in 288 bursts (33.82 us simulated), its wake 3.23 us
+in 30 bursts (1,615 cycles): as on commit 2a7d0e3 (above), so the new field moved no cycle. The
+structure: 54 output bits on clk_i from asynchronous-clear or set flops, cleared or set by the
+synchroniser, and 56 such flop bits on clk_i in all; the lint: 11 warnings at each width without
+the waivers, none left with them, no waiver stale. reset_no_clock: 0 unknown and 0 away from
+reset in all four (slew_o at 3).
+
+The new checks on the same tree with ip/rtl/dq_logic_top.sv edited (not committed; `python -m
+bench.logic.run --only slew,reset_no_clock,structure`): slew_q loaded in every cycle: slew_code
+failed (slew_o 1 and 2 in the write burst, 0 and 1 in the read), reset_no_clock and the
+structure passed; slew_q's reset value 0: slew_code and all four of reset_no_clock failed
+(2 bits away from reset in each); slew_q with a synchronous set: slew_code failed (slew_o 0 a quarter period after rst_ni fell),
+reset_no_clock's power_up (2 bits unknown) and mission (2 away), and the structure's
+outputs_async_flops (slew_o from a `$dff`).
+
+The flow's synthesis of commit 192f5f4 (the flow bench's run, docs/flow.md) maps the
+two slew flops to DFFASRHQNx1 with SETN on the synchroniser's output and RESETN tied, and the
+register block's field to two DFFHQNx1 behind the synchronous set.
 
 ## Commands
 
