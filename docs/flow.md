@@ -8,9 +8,44 @@ routed layout's PNG is a make target of its own: `make flow-png [FLOW_WORK=DIR]`
 `png` on a finished flow's folder, by default that of `signoff sim signoff/dataslice.toml flow
 --corner tt -j 1`) writes `docs/plots/flow_layout.png`.
 
-The figures of the thread-count run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
+The newest run, the first section below, is of the logic of commit 192f5f4 (the slew code). The
+figures of the thread-count run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
 commit). The logic changes after it; a later ip/rtl gives figures of its own, and the older runs
 further down are each of the logic that they name.
+
+## The slew code's run (commit 192f5f4)
+
+`signoff sim signoff/dataslice.toml flow -j 4` on commit 192f5f4 (the logic with the driver's slew
+code: two register flops and two output flops set by the reset synchroniser, `docs/logic.md`;
+flow/ as at commit 9cf2d4f but `slew_o[*]` among the SDC's controller outputs; the flow in that
+run's folder spec/flow/tt/flow). The figures are the flow's own (OpenSTA in the final report's
+run, on the extracted parasitics of the routed layout, the 5 % derate in force; the router's log):
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ss_ns | +0.0324 | flow_setup_ss: met (at least 0) |
+| hold_slack_ss_ns | +0.0303 | flow_hold_ss: met |
+| setup_slack_ff_ns | +0.2022 | flow_setup_ff: met |
+| hold_slack_ff_ns | +0.0220 | flow_hold_ff: met |
+| route_violations | 0 | flow_violations: met |
+| derate_pct | 5 | flow_derate: met |
+
+The final report's checks: 0 max slew, 0 max capacitance and 0 max fanout violations, no
+unconstrained endpoint. Size: 7,708 cells without fill and tap cells (924 sequential cells, 261
+tie cells, 446 timing-repair buffers), a design area of 982.0 um^2; against the sign-off run of
+commit 8289ce0 (below): 5 cells, 4 sequential cells and 2 tie cells more (the output flops'
+clear pins, tied where the other output flops tie their set pins). The synthesis maps the two
+output flops to DFFASRHQNx1 with SETN on the synchroniser's output. The worst setup path at ss is
+on clk2, the deserialiser's nibble counter into its last word's framing flag (`nib_q[2]` to
+`last_hit_q`, +32.4 ps; +42.6 ps in the thread-count run below, from `nib_q[0]`); the four new
+flops are on clk_i, off that path. The worst hold paths: ss `rst_ni` into the reset synchroniser
+(a removal check, +30.3 ps); ff the transmit synchroniser's third stage into the serialiser (a
+removal check, +22.0 ps), under the repair's 25 ps margin as before (Hold slack under the flow's
+own repair margin, below). Cost: 1,600 s of wall time and 3,272 CPU s (cpu_s_point 3272.1) under
+a load of 9 to 13 on 8 cores from other work; the detailed route (`python -m meas.route_log` on
+its 5_2_route.log) at 4 threads 1,064 s of wall and 2,614 CPU s, 1,415, 123, 36 and 0 violations
+after its four passes, 27,852 um of wire and 70,866 vias. The layout PNG
+(`docs/plots/flow_layout.png`) is still that of the sign-off run of commit 8289ce0.
 
 ## The sign-off run of commit 8289ce0 (the logic with its outputs cleared without a clock)
 
