@@ -227,7 +227,10 @@ blocks has `dq_slice` instantiate every block, and its later-work table gives `d
 cells (zq_replica, zq_comparator, zq_vref) with a zq port, but `ip/spice/dq_slice.sp` holds neither
 (`signoff/pending`, key `zq_in_top`); the ZQ cells are exercised today on decks of their own, by the
 zq bench, the term bench's calibration and the bring-up of every model and lane point, and the lane
-runs on the codes found there. Built since the clean-clone run of commit 32ed6cb: the logic's
+runs on the codes found there. Built since the clean-clone run of commit 8289ce0: the driver's
+slew code as a register of the logic (ZQ_OVR bits 13:12, reset 3, the fastest; `slew_o` from
+flops that the reset synchroniser sets, held through bursts; `docs/logic.md`,
+`docs/interfaces.md`). Built since the clean-clone run of commit 32ed6cb: the logic's
 resets, restarts and registered outputs (`docs/logic.md`): clk_i's reset through a two-flop
 synchroniser (asynchronous assert, synchronous release) with every other clk_i flop on a synchronous
 reset behind it (209 asynchronous-reset flops in the flow's synthesis for 589); every state machine
