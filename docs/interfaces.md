@@ -165,7 +165,9 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   synchroniser sets: 3 while rst_ni is low, whether or not a clock runs. Like `pu_o`, `pd_o` and
   `tpu_o` it loads only while `tx_en_o` and `rx_en_o` are both low, now and in the next cycle, so it
   is static through every write and read burst and a code written during one reaches the driver
-  after it. It sets the strength of the legs' switch pre-drivers, not the legs' impedance.
+  after it. In tx_driver it starves the pull-down legs' last pre-driver stage (the header of
+  `ip/spice/tx_driver.sp`); the legs' impedance does not depend on it. The lane bench ties `sr0`
+  and `sr1` to vdd (code 3, the register's reset value) and does not take them from the logic.
 - Registers (`reg_block`, 16-bit words, 5-bit address; the bit fields are in the header of
   `ip/rtl/reg_block.sv`): 0 CTRL (start, ovr_zq, ovr_read, tx_prbs, map start, warm), 1 STATUS,
   2 ZQ (trained pu, pd), 3 ZQ_OVR (override pu in bits 5:0 and pd in 11:6, in force with
