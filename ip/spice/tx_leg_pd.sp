@@ -52,7 +52,7 @@
 *   Npa1,Npa2 | 2w+2, 1 | NAND2 pmos           | pulls on_b up (switch off) fast; two fins more than the w share for the small legs' wire load
 *   Nni       | 4w+2, 1 | inverter nmos        | fast fall of on (switch off) into the 18w switch gate; two fins more likewise
 *   Npi       | 3w, 1   | inverter pmos        | weaker than Nni: on rises (switch on) slower than it falls
-*   Nfa..Nfd  | 0.4w, 0.15w, 0.25w, 7.2w (rounded, at least 1) | footer: always on, t1, t2, t3 | 0.4, 0.55, 0.8 and 8 fins a unit of w at codes 0..3: the rise's steps stay apart where the pad's own RC (40 ohm into its load) sets most of the edge (driver edges bench runs at tt, ss and ff, docs/driver.md)
+*   Nfa..Nfd  | 0.3w, 0.2w, 0.25w, 7.2w (rounded, at least 1) | footer: always on, t1, t2, t3 | 0.3, 0.5, 0.75 and 7.95 fins a unit of w at codes 0..3: the rise's steps stay apart where the pad's own RC (40 ohm into its load) sets most of the edge (driver edges bench runs at tt, ss and ff, docs/driver.md)
 *   Nha..Nhd  | 0.5w, 0.5w, w, 6w (rounded, at least 1) | header: always on, tb1, tb2, tb3 | 0.5, 1, 2 and 8 a unit of w: the fall doubles at each step from 3 to 1; 0.5 at code 0 is as slow as the turn-on may be and still end within a UI at ss
 *
 * Wire load: C... net 0 {kw*cwire} on every net made here (on_b, on, sw, na, vsl, vdh): a leg of weight
@@ -71,8 +71,8 @@
 .subckt tx_leg_pd dnd pd t1 t2 t3 tb1 tb2 tb3 pad on vdd vss params: w=1 r1x=1000
 .param ja=8.91e-16 jp=27e-9
 .param kw={max(1,w/1.5)}
-.param nfa={max(1,floor(0.4*w+0.5))}
-.param nfb={max(1,floor(0.15*w+0.5))}
+.param nfa={max(1,floor(0.3*w+0.5))}
+.param nfb={max(1,floor(0.2*w+0.5))}
 .param nfc={max(1,floor(0.25*w+0.5))}
 .param nfd={max(1,floor(7.2*w+0.5))}
 .param nha={max(1,floor(0.5*w+0.5))}

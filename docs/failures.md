@@ -1236,7 +1236,14 @@ project); the kept design's figures are docs/driver.md's.
 - **Missed: a range of 1.97 at ff** (slowest over fastest, mean of rise and fall, in this deck)
   with the header's always-on device at 0.5 of a unit; 0.4 made it 2.26 but left the fall at ss,
   code 0, unable to reach 20 % of its swing within one UI (the edge after three 1s into an
-  isolated 0). Kept: 0.5; the slew bench judges the range through the channel (docs/slew.md).
+  isolated 0). Kept: 0.5. The driver edges bench's runs of commit 1fc99f5 (docs/driver.md's
+  first table) read 1.98 at ff with the footer's always-on device at 0.4 of a unit; at 0.3 (and
+  the t1 device at 0.2, so that code 1 keeps its step) the trials read 2.11 at ff, 2.37 at tt and
+  3.0 at ss, the rise at code 0 later than the fall by 22 ps at tt (14 ps before). Cause of that
+  skew: at the fall dnd waits for din_d's own fall, not the lock's pu_on, so the trunk footer
+  (Nn_va..Nn_vd) no longer delays the fall unless it is weak enough to make the lock the later
+  input again (15 fins: the overlap at ss above). Kept: 0.3 and 0.2, the range before the skew;
+  the slew bench prints the pad skew at each code (docs/slew.md).
 - The first din_d of the lock's gate types (NAND2, INV, xdd, INV at 24 / 12 fins) made the pad's
   rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
   1.5 ps at tt, ss and ff (code 3).
