@@ -15,7 +15,7 @@
 *     pd_on = on of xsd (a pull-down leg, w = 16): its switch nmos's own gate, 1 while the pull-down
 *             switches are on
 *   slew decoder: sr1 sr0 -> thermometer t1 t2 t3 (tb1 tb2 tb3) -> the pull-down legs' pre-driver
-*     header and footer, and the footer of upd's release (Nn_va..Nn_vd)
+*     header and footer, the footer of upd's release (Nn_va..Nn_vd) and of din_d's fall (Nn_ef*)
 *   xpu0..xpu5: tx_leg_pu, w = 1..32: AOI22 -> pmos gate: on when (upd AND pu_k) OR (tsel AND tpu_k)
 *   xpd0..xpd5: tx_leg_pd, w = 1..32: NAND2 -> INV (slew-starved) -> nmos gate: on when dnd AND pd_k
 *   Each leg: a transmission-gate switch at its rail, in series with R = 1 kohm / w, to the pad.
@@ -73,6 +73,7 @@
 *   Np_e3 / Nn_e3       | 24 / 12   | INV dd1 (dd2)               | as upd's NOR2, into xdd's AOI22 inputs (44 fins)
 *   xdd                 | leg w = 4 | tx_leg_pu, pu = 1, tpu = 0  | the legs' own AOI22 and switch gate (dd3)
 *   Np_e4 / Nn_e4       | 7 / 12    | INV dd3 (din_d)             | as pu_on's high-threshold inverter, into the NOR3's din_d input (114 fins); 7 fins set the pad's rise against its fall at code 3 (driver edges bench, tt, ss and ff)
+*   Nn_efa, _efc, _efd  | 2, 1, 100 | slew footer of Nn_e4 (vdd, t2, t3) | din_d's fall, and so the pad's fall, later at codes 0 and 1 (3 fins at code 2) by about the starved release's delay of the rise; 103 at code 3 leave it unstarved
 *   Np_d1..3 / Nn_d1..3 | 90 / 24   | NOR3 din_d, ten_b, pu_on (dnd) | drives the seven pull-down legs' NAND2 inputs (409 fins) and the trunk's wire; three series pmos for the pull-downs' turn-on (after the lock), parallel nmos for their release
 *   Np_k1 / Nn_k1       | 24 / 12   | INV gpbs (pu_on)            | high threshold (pmos twice the nmos): pu_on falls once gpbs is near vddq; drives the NOR3's pu_on input (114 fins) and its return wire
 *   xsu                 | leg w = 8 | tx_leg_pu, pu = tpu = 1     | the pull-up legs' own pre-driver and switch gate; gpbs loaded by its switch and the 36-fin sense (5 % more than an 8X leg's gate)
@@ -92,8 +93,8 @@
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions (a stack's
 * inner node: half each); a drain adds about 0.013 fF a fin (bench/blocks/junction.sp).
 * Cells: the legs are the leaf cells tx_leg_pu and tx_leg_pd (their own files); a deck includes this file.
-* Device count: 52 here, 12 in each pull-up leg (eight with the dummies xsu and xdd) and 16 in each
-* pull-down leg (seven with xsd): 52 + 8 x 12 + 7 x 16 = 260 in all (154 before the slew code and the
+* Device count: 55 here, 12 in each pull-up leg (eight with the dummies xsu and xdd) and 16 in each
+* pull-down leg (seven with xsd): 55 + 8 x 12 + 7 x 16 = 263 in all (154 before the slew code and the
 * dummies).
 * Known limits: pre-layout; legs are binary, so a code step near 40 ohm is about 3 %; the switch makes
 * the leg resistance rise with the voltage across it. The slew code acts on the pull-downs only; at the
@@ -145,7 +146,13 @@ Np_e3 dd2 dd1 vdd vdd pmos_lvt nfin=24 adej={24*ja} pdej={24*jp} asej={24*ja} ps
 Nn_e3 dd2 dd1 vss vss nmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={12*ja} psej={12*jp}
 xdd dd2 vdd vss vss vddq dd3 vddq vdd vss tx_leg_pu w=4
 Np_e4 din_d dd3 vdd vdd pmos_lvt nfin=7 adej={7*ja} pdej={7*jp} asej={7*ja} psej={7*jp}
-Nn_e4 din_d dd3 vss vss nmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={12*ja} psej={12*jp}
+Nn_e4 din_d dd3 xef vss nmos_lvt nfin=12 adej={12*ja} pdej={12*jp} asej={0.5*12*ja} psej={0.5*12*jp}
+* din_d's fall through a slew footer (2 fins always, 1 more at codes 2 and 3, 100 more at code 3): at the
+* slow codes the pull-downs' turn-on (the pad's fall) waits as long as their starved release (its
+* rise) does on the other edge, so the slew code moves both pad delays alike
+Nn_efa xef vdd vss vss nmos_lvt nfin=2 adej={0.5*2*ja} pdej={0.5*2*jp} asej={2*ja} psej={2*jp}
+Nn_efc xef t2 vss vss nmos_lvt nfin=1 adej={0.5*1*ja} pdej={0.5*1*jp} asej={1*ja} psej={1*jp}
+Nn_efd xef t3 vss vss nmos_lvt nfin=100 adej={0.5*100*ja} pdej={0.5*100*jp} asej={100*ja} psej={100*jp}
 Np_d1 xd ten_b vdd vdd pmos_lvt nfin=90 adej={0.5*90*ja} pdej={0.5*90*jp} asej={90*ja} psej={90*jp}
 Np_d3 xd2 pu_on xd vdd pmos_lvt nfin=90 adej={0.5*90*ja} pdej={0.5*90*jp} asej={0.5*90*ja} psej={0.5*90*jp}
 Np_d2 dnd din_d xd2 vdd pmos_lvt nfin=90 adej={90*ja} pdej={90*jp} asej={0.5*90*ja} psej={0.5*90*jp}
@@ -227,6 +234,7 @@ C15 dd1 0 {cwire}
 C14 dd2 0 {cwire}
 C31 dd3 0 {cwire}
 C32 xe 0 {cwire}
+C33 xef 0 {cwire}
 C16 din_d 0 {cwire}
 * the trunks: upd, dnd and tsel run along all 63 units of legs and the dummies, and the lock's senses run
 * back from the dummies at the trunks' far end: each trunk carries ntrunk local nets' worth of wire, a

@@ -1243,7 +1243,12 @@ project); the kept design's figures are docs/driver.md's.
   skew: at the fall dnd waits for din_d's own fall, not the lock's pu_on, so the trunk footer
   (Nn_va..Nn_vd) no longer delays the fall unless it is weak enough to make the lock the later
   input again (15 fins: the overlap at ss above). Kept: 0.3 and 0.2, the range before the skew;
-  the slew bench prints the pad skew at each code (docs/slew.md).
+  the slew bench prints the pad skew at each code (docs/slew.md). Fix of that skew: a slew footer
+  under din_d's falling inverter (Nn_e4: 2 fins always on, 1 at code 2 and up, 100 at code 3), so
+  the fall waits at the slow codes on the path that limits it; trials read 5.8 / 3.8 / 3.8 ps at
+  codes 0 / 1 / 2 at tt (25.1 / 21.6 / 6.4 before), 8.7 / 3.2 / 5.0 at ss, 14.9 / 6.0 / 6.4 at ff.
+  With 1 fin always on the fall came 20 ps after the rise at tt, code 0; with a device at code 1
+  too (2 + 1 fins) code 1 kept 10.7 ps.
 - The first din_d of the lock's gate types (NAND2, INV, xdd, INV at 24 / 12 fins) made the pad's
   rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
   1.5 ps at tt, ss and ff (code 3).
