@@ -43,7 +43,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png sizing
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -170,6 +170,13 @@ selftest-map: $(VENV)/stamp ## the lane as transistors at five points of the mod
 	  --at cwire=0.15e-15 -j 1 -D map_point={} --out $(SELFTEST_OUT)/{} > $(SELFTEST_OUT)/{}.log 2>&1; \
 	  $(call sim_job,$(SELFTEST_OUT)/{}.log,$$?,lane,--points 1)'
 	$(PY) -m report.selftest_map $(addprefix $(SELFTEST_OUT)/,$(MAP_POINTS)) --commit $$(git rev-parse --short HEAD)
+
+# The sizing tables in the headers of the netlists: every file of ip/spice that carries the
+# `* <!-- sizing:begin -->` and `* <!-- sizing:end -->` lines or a `* size:` tag gets the table of its
+# tagged devices (report/sizing.py; docs/house-style.md, Sizing tables); a file with a tag but no
+# markers, an untagged device or a garbled device line fails the target.
+sizing: $(VENV)/stamp ## the sizing tables of the ip/spice files that carry the sizing markers, from their `* size:` tags
+	$(PY) -m report.sizing --all
 
 # The layout's PNG, drawn from the final GDS of a finished flow (flow/Makefile's png target, KLayout
 # through $(PYTHON_EXE)); the flow bench does not draw it. FLOW_WORK is the flow's folder: by default

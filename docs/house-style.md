@@ -42,3 +42,28 @@ stands in for.
 
 The benches' own devices (load inverters, threshold probes, the noise bench's single device) carry
 the same geometry, one diffusion a terminal (`meas.ngspice.junction`).
+
+## Sizing tables
+A block's header may carry its sizing table as a generated part: the lines between
+`* <!-- sizing:begin -->` and `* <!-- sizing:end -->` (each once, above the `.subckt` line) are
+written by `python -m report.sizing FILE` (`make sizing` for every file of `ip/spice` that carries
+them) from the netlist's own device lines and a tag beside each group of devices:
+
+```
+* size: NAND2 din, ten (up_b) | drives the trunk NOR2's up_b input (180 fins), fan-out about 3
+* size+: (a longer reason goes on over as many `size+:` lines as it needs)
+Np_u1 up_b din vdd vdd pmos_lvt nfin=24 ...
+Np_u2 up_b ten vdd vdd pmos_lvt nfin=24 ...
+Nn_u1 up_b din xu vss nmos_lvt nfin=48 ...
+Nn_u2 xu ten vss vss nmos_lvt nfin=48 ...
+```
+
+A tag names the gate that the transistor lines right below it form (the part before `|`, which
+holds no `|` of its own) and the reason for their sizes; its group ends at the first line that is
+not a transistor line or its `+` continuation (a comment, a blank line, a capacitor, another tag).
+Every transistor of the subcircuit stands in one group. The table gives each group's devices
+with their model, nfin as the netlist writes it (`{24*w}` as `24w`) and m, split by size in the
+order of the lines (`Np_u1, Np_u2 / Nn_u1, Nn_u2 | pmos_lvt / nmos_lvt | 24 / 48`), then the gate
+and the reason. The subcircuit is the one named as the file, or the file's only one. The test
+`tests/test_sizing.py` holds every such file's table to what the generator makes of its netlist
+and fails on a device missing from the table, a size that differs and an untagged device.
