@@ -15,8 +15,9 @@ sigma_vt2 x sqrt(2 / nfin), z a standard normal from numpy's generator seeded by
 touched. Seed 0 is the nominal netlist (no delvtrand).
 Measures (measure(), from the written waveforms):
   the switches' thresholds: two one-fin devices at |Vds| = 50 mV whose gates ramp over the run, the
-    gate drive at which |Id| = 100 nA x W/L = 352.5 nA (constant-current threshold; W = 70.5 nm,
-    L = 20 nm); a leg's switch threshold is that plus its own main device's delvtrand;
+    gate drive at which |Id| = 100 nA x W/L = 335.7 nA (constant-current threshold; W = 2 hfin +
+    tfin = 70.5 nm of the kit's typical model cards nmos_lvt and pmos_lvt, L = l = 21 nm of its
+    cards at every corner); a leg's switch threshold is that plus its own main device's delvtrand;
   a block conducts while the strongest switch of its enabled legs is above its threshold
     (pull-up: vddq - gate of the leg's pmos; pull-down: gate of the leg's nmos);
   dead_rise_ps, dead_fall_ps: for each dout edge, the time that neither block conducts within its
@@ -61,7 +62,14 @@ FIRST_BIT = 4
 T_END = T_CK0 + len(STREAM) * UI   # s, the stream's end: edges after it are left out
 T_STOP = T_END + 100e-12
 T_STEP = 1e-12           # s, the transient's step
-I_VT = 352.5e-9           # A, constant-current threshold of a one-fin device
+# Constant-current threshold of a one-fin device: |Id| = 100 nA x W/L, W = 2 hfin + tfin of the
+# kit's typical model cards nmos_lvt and pmos_lvt (their slow and fast cards give 66 and 75 nm; the
+# criterion keeps the typical width at every corner) and L = l of its cards, 21 nm at every corner
+# (tests/test_gate_length.py reads them); the decks bench/blocks/tx_mux4.sp and tx_driver.sp carry
+# the same current
+W_FIN = 70.5e-9           # m, 2 x 32 nm + 6.5 nm
+L_GATE = 21e-9            # m
+I_VT = 100e-9 * W_FIN / L_GATE   # A, 335.7 nA (352.5 nA before, from an L of 20 nm)
 W_BEFORE = 20e-12         # s, an edge's window starts this much before its dout crossing
 W_MAX = 4 * UI            # s, and ends before the next edge, at most this long after it
 W_OFF = 40e-12            # s, a block's on-time is counted up to this much after the next edge

@@ -151,7 +151,7 @@ def test_crossings_and_threshold():
     assert f == pytest.approx([1.0], abs=1e-3)
     vg = np.linspace(0, 0.7, 701)
     i_d = 1e-9 * np.exp(vg / 0.04)
-    assert de.threshold(vg, i_d) == pytest.approx(0.04 * math.log(352.5), abs=1e-3)
+    assert de.threshold(vg, i_d) == pytest.approx(0.04 * math.log(100 * 70.5 / 21), abs=1e-3)
     with pytest.raises(de.BenchError):
         de.threshold(vg, np.zeros_like(vg))
 

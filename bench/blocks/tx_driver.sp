@@ -14,7 +14,8 @@
 *   and 63, and the pull-down at its code with the pad at 0.2 and 0.8 VDDQ (linearity).
 * Thresholds: two one-fin devices (nmos, pmos) at |Vds| = 50 mV whose gates ramp from off to on over
 *   the code sweep; the switch threshold of each type is the gate drive at which |Id| = 100 nA x W/L =
-*   352.5 nA (constant-current threshold; W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm).
+*   335.7 nA (constant-current threshold; W = 2 hfin + tfin = 70.5 nm of the kit's typical model
+*   cards nmos_lvt and pmos_lvt, at every corner; L = l = 21 nm of its cards at every corner).
 *   Printed: vth_n_mv, vth_p_mv.
 * Edges: xtr fed from tx_mux4 as in the lane (its four 2 GHz bits from PWL sources behind 100 ohm with
 *   20 ps edges, its clocks from bench_clk, 20 ps edges behind 100 ohm), 8 Gb/s pattern
@@ -129,8 +130,9 @@ vtt vtt 0 {vdd}
 cpad pad_tr 0 200f
 
 * threshold devices (one fin each): gate ramped 0 to vdd over the code sweep, drain 50 mV off its
-* source; the constant-current threshold is read where |Id| = 100 nA x W/L = 352.5 nA
-* (W = 2 hfin + tfin = 70.5 nm of the model card, L = 20 nm)
+* source; the constant-current threshold is read where |Id| = 100 nA x W/L = 335.7 nA
+* (W = 2 hfin + tfin = 70.5 nm of the kit's typical model cards nmos_lvt and pmos_lvt, L = l =
+* 21 nm of its cards at every corner)
 vgn gvn 0 pwl(0 0 9.6n {vdd})
 vdn dvn 0 0.05
 Nvt_n dvn gvn 0 0 nmos_lvt nfin=1 adej=8.91e-16 pdej=2.7e-8 asej=8.91e-16 psej=2.7e-8
@@ -262,8 +264,8 @@ alter @v.xt_pd5.v1[dc] = $&l5
 * the switches' thresholds, from the threshold devices during the sweep
 let idn = abs(i(vdn))
 let idp = abs(i(vdp))
-meas tran vtn find v(gvn) when idn=352.5e-9
-meas tran vgpt find v(gvp) when idp=352.5e-9
+meas tran vtn find v(gvn) when idn=335.7e-9
+meas tran vgpt find v(gvp) when idp=335.7e-9
 let vthn = vtn
 let vthp = vq - vgpt
 let vthnmv = vthn*1000

@@ -21,7 +21,9 @@
 *   win_overlap_ps: the longest time, at any of the 36 window boundaries, that two adjacent windows
 *     are both open; a window is open while its TG conducts: its nmos gate sel_k above the nmos
 *     threshold, or its pmos gate sel_k_b below vdd minus the pmos threshold (constant-current
-*     thresholds, |Id| = 100 nA x W/L = 352.5 nA per fin at |Vds| = 50 mV, read from two one-fin
+*     thresholds, |Id| = 100 nA x W/L = 335.7 nA per fin at |Vds| = 50 mV, W = 2 hfin + tfin =
+*     70.5 nm of the kit's typical model cards nmos_lvt and pmos_lvt at every corner, L = l = 21 nm
+*     of its cards at every corner, read from two one-fin
 *     devices whose gates ramp over the run);
 *   win_gap_ps: the longest time at a boundary that neither window is open (mx holds its charge);
 *   dout_errors, pad_errors out of dout_bits: bits read wrong at the middle of each bit (window start
@@ -147,8 +149,8 @@ let v80 = 0.8*vd
 * thresholds
 let idn = abs(i(vdn))
 let idp = abs(i(vdp))
-meas tran vtn find v(gvn) when idn=352.5e-9
-meas tran vgpt find v(gvp) when idp=352.5e-9
+meas tran vtn find v(gvn) when idn=335.7e-9
+meas tran vgpt find v(gvp) when idp=335.7e-9
 let vthn = vtn
 let vthp = vd - vgpt
 let vthnmv = vthn*1000

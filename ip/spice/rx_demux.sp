@@ -86,7 +86,7 @@
 * clk's fall; q0..q3 263, 268, 260, 267 ps after clk2; below 1.9 mV while reset. The version before
 * that: clk2 44 ps after clk at tt, 55 at ss, 37 at ff; q0..q3 269, 277, 265 ps after clk2.
 *
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device                | nfin (n/p), m | role                  | why this size
 *   ck1 / c2a             | 2/2, 1        | first clock inverter  | small gate on the strobe and divider outputs
 *   ck2 / c2b             | 4/4, 1        | clock drivers         | ck_t, ck_b: 6 transmission gates; c2_t, c2_b: 14

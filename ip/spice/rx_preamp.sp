@@ -73,7 +73,7 @@
 * device carries the kick onto vref as well: over the read Vref moved -3.22 to +1.88 mV about the
 * DAC's operating point (-3.3 to +1.8 at commit b854130, -0.8 to +0.4 mV with the sizing before).
 *
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device        | nfin, m | role               | why this size
 *   Nin_pad/_ref  | 48, 1   | input pair         | gm for a gain near 2.5 at ~3 uA per fin, with 1 kohm loads
 *   Ntail         | 64, 1   | tail current       | 16 x the diode: ~300 uA at ~5 uA per fin, Vds headroom ~0.2 V

@@ -28,7 +28,7 @@
 * (before the junction geometry, and before the other changes up to fd62d5a, the demux load's
 * among them, which were not run apart): 45.5, 57.4, 38.3 ps after 5 mV and 43.4, 54.6, 36.7 after
 * 20 mV. The sizing before that (32-fin pair, 16 / 8-fin latch, 24-fin tail) gave 41.2 ps (tt).
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device        | nfin, m | role                     | why this size
 *   Nin_p, Nin_n  | 128, 1  | input pair               | offset: the input pair's own 12 mV x sqrt(2/128) =
 *                 |         |                          | 1.5 mV sigma each, and it sets how far the nmos

@@ -143,7 +143,7 @@
 *   met), read eye 193.4 mV x 0.800 UI (eye_height, eye_width met; the model's 207.4 mV x 0.816 UI),
 *   both slicers 0.8 to 0.9 ps early of the read eye's centre, smallest margin at their instants
 *   0.396 UI (even slicer, left), trained delay code 52 (code 9 in the run of commit ef54c29).
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device            | nfin, m         | role                 | why this size
 *   Ncb<k>_p/_n       | 2, 1 (k = 0..2) | code complement cb_k | static; drives the pmos switch gates and
 *                     |                 |                      | keepers of bit k (6 to 22 fins)

@@ -91,7 +91,7 @@
 * version: the lane at ss and every doubled-wire lane point (tt, ss, ff), so the aim of at most
 * 1 mV is shown at tt and ff with nominal wire only.
 *
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device          | nfin, m | role                  | why this size
 *   Rbot, Rs*, Rtop | 108, 1, 9 x 20 ohm | string     | ratios set the taps; 3.6 kohm in all sets
 *                   |         |                       | 194 uA and at most 0.86 kohm at a tap

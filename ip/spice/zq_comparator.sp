@@ -44,7 +44,7 @@
 * ff) and the 0.2 mV resolution are small against the node step of one code; the hysteresis is
 * within one ramp step.
 *
-* Sizing (ASAP7, l = 20 nm):
+* Sizing (ASAP7, l = 21 nm: the `l` of the kit's model cards nmos_lvt and pmos_lvt):
 *   device          | nfin, m | role                     | why this size
 *   Np_in_p/_n      | 128, 1  | input pair               | offset: 12 mV x sqrt(2/128) = 1.5 mV sigma each (the
 *                   |         |                          | specification's mismatch rule), small against the ~4 to 5 mV node step

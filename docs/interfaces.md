@@ -8,8 +8,8 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   from `{vdd}` (0.7 V at tt, 0.665 V at ss, 0.735 V at ff) through their own sources. `vss` is 0.
 - Every digital signal swings rail to rail on `vdd`. Codes are binary, bit 0 the least significant
   (`pu0`, `c0`); a code bit at 1 turns its leg or step on. Codes are static during a burst.
-- Analog device: `nmos_lvt` and `pmos_lvt` only, sized by `nfin` (ASAP7: l = 20 nm fixed by the model
-  card; `nfin` and `m` are the sizes).
+- Analog device: `nmos_lvt` and `pmos_lvt` only, sized by `nfin` (ASAP7: l = 21 nm fixed by the kit's
+  model cards nmos_lvt and pmos_lvt at every corner; `nfin` and `m` are the sizes).
 - Ideal resistors carry `{rspread}` and ideal capacitors `{cspread}` (R = nominal * rspread).
 - Wire load: every subcircuit puts `C... net 0 {cwire}` on each net it makes inside itself; the level that
   joins two blocks puts it on the net that joins them (dq_slice on its inner nets, a bench on the nets it
