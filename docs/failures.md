@@ -38,16 +38,23 @@ run where one was kept (the sign-off run of commit c8da564).
   pull-down turned on (a 7 ps overlap at the switches' thresholds, 5 uA of crowbar). Cause: the
   pull-up's phase drives 630 fins of AOI22 inputs, slower than the pull-down's 252. Fix: a stronger
   upd inverter nmos (120 fins) and AOI22 pmos (7 w), a slower dnd NOR2 and a weaker NAND2 nmos in the
-  pull-down legs.
+  pull-down legs. (The 5 uA carries a sign error: the driver bench then took min(ipub, ipdb) of
+  the legs' resistor currents, which reads negative while both blocks conduct; see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below.
+  The overlap in ps is a timing measure and stands.)
 - **Termination on before the pull-downs released.** tx_en's inverse went straight to the pull-up
   legs' termination select, bypassing the lock: with din low the termination turned on 19 ps before
   the pull-downs released, 7.2 mA from VDDQ to ground. Fix: the select is tsel = NOR(ten, dnd), so
   it rises only after the pull-down phase has fallen and reaches the pull-up gates through as many
-  stages as dnd reaches the pull-down gates; bench/term.sp prints the crowbar peak.
+  stages as dnd reaches the pull-down gates; bench/term.sp prints the crowbar peak. (How the
+  7.2 mA was read is not recorded; the crowbar peak that bench/term.sp printed from then on took
+  min(ipub, ipdb) of the legs' resistor currents and carries a sign error: see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below.)
 - **The interlocked termination came on slowly.** The first tsel NOR2, 2-fin series pmos into the
   630 fins of AOI22 inputs, gave settle_ns = 0.53 ns at tt in bench/term.sp (0.074 ns before the
   interlock), half the specification's 1 ns. Fix: 24 / 12-fin series pmos (12 fins on dnd):
-  0.15 ns at tt, 0.20 ns at ss, 0.13 ns at ff, crowbar peak 2.4 / 1.3 / 7.6 uA.
+  0.15 ns at tt, 0.20 ns at ss, 0.13 ns at ff, crowbar peak 2.4 / 1.3 / 7.6 uA. (The crowbar peaks
+  carry a sign error: min(ipub, ipdb) of the legs' resistor currents, which reads negative while
+  both blocks conduct; see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below, and the term
+  bench's figures at the switches' rail terminals in tx_driver's header. The settling times stand.)
 - **The clock duty moved the mux's data.** Each window opened on one phase's rising edge and closed
   on another's falling edge (window 0 = ck0 AND ck270), so at 53 % duty adjacent windows overlapped by
   21 ps and dout came 8 to 11 ps late. Fix: windows from rising edges only (window k = ck_k AND NOT
