@@ -48,6 +48,9 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   energy_pj_per_bit: integrated from the written supply currents: the slice's vdd and vddq
     sources over the write and the read burst's 127 UI (the read window shifted by chan_flight),
     plus the DRAM's supply over the write burst (shifted by chan_flight), over the 254 bits moved.
+    Not counted (docs/datasheet.md, What the energy per bit counts): the ZQ calibration (not in the
+    transient), the bench's own sources (clock phases, d0..d3, enables, codes, the DRAM's strobe
+    driver), the DRAM's supply on the read, the neighbours, and the logic (not in the transient).
   latency_pad_to_demux_ns: worst over the read burst, from a bit's centre at the pad (the centre
     of the pad's own read eye) to the rising edge of clk2 at which the demux word holding it is
     sampled: the transistors' part of the pad-to-word latency. latency_ns = that + the

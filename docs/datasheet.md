@@ -53,6 +53,34 @@ two-fin device, scaled by the square root of 2 / fins. The channel and the DRAM 
 models (docs/interfaces.md); no compliance with a standard is claimed. A transient of 127 + 127 bits
 proves no low error rate: the error counts below are counts over the bits simulated.
 
+## What the energy per bit counts
+
+The rows energy and energy_wire2x are the lane bench's `energy_pj_per_bit` (`bench/lane.py`; the
+energy of each supply is its voltage times the charge it delivers, integrated from the supply
+currents that ngspice writes, `meas/energy.py`), on the schematic (transistors). It counts five
+terms, which each lane point prints on its `detail: energy pJ` line, and divides their sum by the
+254 PRBS bits of the two bursts (127 written, 127 read):
+
+| term | source | window |
+|---|---|---|
+| slice_vdd_write, slice_vdd_read | the slice's vdd: the mux (its clock buffers too), the driver's pre-drivers and code logic, the preamp, both slicers, the demux with its divider and the 2 fF loads on q0..q3 and clk2, the strobe delay line | the 127 UI of the write's PRBS bits at the slice; the 127 UI of the read's PRBS bits, one channel flight later |
+| slice_vddq_write, slice_vddq_read | the slice's vddq: the driver's pull-up legs (on the read, the termination's current into the DRAM's driver), the Vref DAC's string (about 194 uA at tt) | the same two windows |
+| dram_term_write | the DRAM model's supply: its 40 ohm termination to VDDQ while it terminates the write | the write's 127 UI, one channel flight later |
+
+It leaves out:
+- the ZQ calibration: its replica, comparator and reference are not in `dq_slice` and do not run
+  in the lane transient (the bring-up calibrates on decks of their own before it);
+- what the bench's own sources drive: the four 2 GHz clock phases (`bench_clk` sources behind
+  100 ohm), the serialiser's bits d0..d3 (PWL sources behind 100 ohm), the enables and the static
+  code levels, so the charge of the slice's input gates and of the wire loads on those ports is
+  not counted; and the read strobe, sent by the DRAM's strobe driver from a supply of its own;
+- the logic (`ip/rtl`: serialiser, deserialiser, PRBS checker, training, ZQ state machine,
+  sequencer), which is not in the transient; no run gives its power;
+- the DRAM's supply while it drives the read, the neighbours' supplies and the channel;
+- the preambles, the turnaround and the time before, between and after the bursts' PRBS bits.
+
+No run has measured the terms left out.
+
 ## The write burst's judge: the DRAM's receiver (the bench's own)
 
 The lane bench judges the write burst at the DRAM pad with a sampler as a DRAM has one
