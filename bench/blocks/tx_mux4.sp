@@ -12,8 +12,8 @@
 *   The serial stream (40 bits, 10 cycles of 500 ps, bit j in window j from 200 ps + j x 125 ps):
 *   1 0 1 1 0 0 1 0 1 1 1 0 1 0 0 0 0 1 1 0 1 0 1 0 0 1 0 0 1 1 0 1 1 0 0 1 0 1 1 1
 *   Bits 4..39 are checked (the first cycle starts from the sources' initial levels): 36 bits.
-* Load: each dout drives din of a tx_driver (tx_en = 1, the corner's codes nearest 40 ohm from the
-*   driver bench) whose pad goes into 40 ohm to VDDQ plus 200 fF, as in the lane.
+* Load: each dout drives din of a tx_driver (tx_en = 1, on the ZQ calibration's codes at the corner,
+*   set by bench/block_codes.py; below) whose pad goes into 40 ohm to VDDQ plus 200 fF, as in the lane.
 * Printed, for each duty DC in 50, 53 (suffix _dDC):
 *   mux_dly_ps: from the clock edge that opens a window (the phase source crossing vdd/2) to dout
 *     crossing vdd/2, mean over every dout edge of bits 4..39 (22 edges); mux_dly_min_ps,

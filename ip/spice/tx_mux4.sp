@@ -57,8 +57,9 @@
 * Device count: 62.
 * Known limits: pre-layout; the windows' edges come from the buffered clocks, so skew between the
 * phases inside the cell or at its inputs moves the bit boundaries; mx floats for a few ps between
-* windows; din of tx_driver (76 fins) is a heavy load for the 8-fin output stage. The bench's load
-* codes are typed in by corner (rspread), not read from the ZQ calibration.
+* windows; din of tx_driver (76 fins) is a heavy load for the 8-fin output stage. The block bench
+* loads it with tx_driver on the ZQ calibration's codes at the corner (bench/block_codes.py runs the
+* calibration first); the deck run alone keeps codes typed in by corner (rspread).
 * Bench: bench/blocks/tx_mux4.sp (mux delay at 50 % and 53 % duty, window overlap and gap, dout
 * edges, bit check at 8 Gb/s into tx_driver).
 

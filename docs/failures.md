@@ -954,7 +954,9 @@ folders were not kept. Every figure is the schematic's.
   its load's codes by the corner's rspread (33/33, 42/41, 26/26, the codes nearest 40 ohm of the
   driver's block bench); a bench that runs the calibration must be a command bench, and the block
   benches' configuration (bench/blocks/blocks.toml) lists it as a deck. The term bench does run the
-  calibration (bench/term.py) and lands on the same codes at every corner.
+  calibration (bench/term.py) and lands on the same codes at every corner. (Done since: commit
+  b31908c runs the mux bench through bench/block_codes.py, which runs the ZQ calibration at the
+  corner first; tx_mux4's header gives its figures on those codes.)
 - **Not run again: the driver block bench at ff after its crossing count was fixed.** Its run of
   commit 47cc9e4 at ff counted one pad crossing before the first bit, so its window-to-pad delays
   read -333 ps; the bench now counts from 300 ps (commit 5d1137e), and tx_driver's header leaves
