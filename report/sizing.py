@@ -15,7 +15,9 @@ group is every transistor line that follows it (an instance whose name starts wi
 kit's OSDI devices do, or M; with its `+` continuation lines), up to the first line that is
 neither: a comment, a blank line, a `.param`, a capacitor or another tag ends it. Every
 transistor of the subcircuit must stand in one group, and every tag must head one transistor at
-least; GATE holds no `|`.
+least; GATE holds no `|`. A later tag `* size: GATE` alone (no reason) for a gate that an earlier
+tag gave with its reason adds its devices to that gate's row (the same gate in four places, one
+row); the same gate with another reason is an error.
 
 Table. Between the header's marker lines `* <!-- sizing:begin -->` and `* <!-- sizing:end -->`
 (each once, above the `.subckt` line), a line that says which command made it, then one row a
@@ -49,6 +51,7 @@ TAG_MORE = re.compile(r"^\*\s*size\+:\s*(.*)$", re.I)
 PARAM = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 HEAD = ("device", "model", "nfin", "m", "gate", "why this size")
 ROW_LEAD = "*   "
+PAD = 48            # characters: the widest that a column is padded to
 
 
 class SizingError(RuntimeError):
@@ -182,13 +185,20 @@ def groups(text: str, where: str, subckt: str | None = None,
     while k < end and lines[k].startswith("+"):
         k += 1          # the .subckt line's continuations
 
+    known: dict[str, str] = {}      # gate: its reason, from the first tag that gave it
+
     def close() -> None:
         nonlocal tag, devices
         if tag is not None:
             if not devices:
                 raise SizingError(f"{where}:{tag[2]}: the tag `size: {tag[0]}` heads no device "
                                   f"line")
-            out.append(Group(tag[0], " ".join(tag[1]), tuple(devices), tag[2]))
+            gate, reason = tag[0], " ".join(tag[1])
+            if gate in known and reason and reason != known[gate]:
+                raise SizingError(f"{where}:{tag[2]}: the gate `{gate}` tagged again with another "
+                                  f"reason (tag it again as `* size: {gate}` alone)")
+            known.setdefault(gate, reason)
+            out.append(Group(gate, known[gate], tuple(devices), tag[2]))
         tag, devices = None, []
 
     while k < end:
@@ -197,8 +207,8 @@ def groups(text: str, where: str, subckt: str | None = None,
         more = TAG_MORE.match(t)
         mt = TAG.match(t)
         if more:
-            if tag is None or devices:
-                raise SizingError(f"{where}:{k + 1}: `size+:` follows no tag line")
+            if tag is None or devices or not tag[1]:
+                raise SizingError(f"{where}:{k + 1}: `size+:` follows no tag line with a reason")
             tag[1].append(more.group(1).strip())
             k += 1
             continue
@@ -206,11 +216,17 @@ def groups(text: str, where: str, subckt: str | None = None,
             close()
             body = mt.group(1)
             if "|" not in body:
-                raise SizingError(f"{where}:{k + 1}: a tag is `* size: GATE | REASON`: {raw!r}")
-            gate, reason = (s.strip() for s in body.split("|", 1))
-            if not gate or not reason:
-                raise SizingError(f"{where}:{k + 1}: a tag needs a gate and a reason: {raw!r}")
-            tag = (gate, [reason], k + 1)
+                gate = body.strip()
+                if gate not in known:
+                    raise SizingError(f"{where}:{k + 1}: a tag is `* size: GATE | REASON`, or "
+                                      f"`* size: GATE` for a gate that an earlier tag gave with "
+                                      f"its reason: {raw!r}")
+                tag = (gate, [], k + 1)
+            else:
+                gate, reason = (s.strip() for s in body.split("|", 1))
+                if not gate or not reason:
+                    raise SizingError(f"{where}:{k + 1}: a tag needs a gate and a reason: {raw!r}")
+                tag = (gate, [reason], k + 1)
             k += 1
             continue
         if is_device(raw):
@@ -238,7 +254,11 @@ def groups(text: str, where: str, subckt: str | None = None,
             if d.name.lower() in seen:
                 raise SizingError(f"{where}:{d.line}: device {d.name} twice")
             seen[d.name.lower()] = d.line
-    return name, out
+    merged: dict[str, Group] = {}   # the groups of one gate as one, where its first tag stands
+    for g in out:
+        m = merged.get(g.gate)
+        merged[g.gate] = g if m is None else Group(m.gate, m.reason, m.devices + g.devices, m.line)
+    return name, list(merged.values())
 
 
 def parts(g: Group) -> list[tuple[tuple[str, str, str], list[str]]]:
@@ -266,7 +286,9 @@ def table(path: Path, text: str | None = None, subckt: str | None = None) -> str
         text = _read(path)
     name, gs = groups(text, where, subckt, Path(path).stem)
     body = [HEAD] + rows(gs)
-    widths = [max(len(r[c]) for r in body) for c in range(len(HEAD) - 1)]
+    # each column as wide as its widest cell, up to PAD: a longer cell (a gate of many devices)
+    # stands out of line rather than widen every row
+    widths = [min(PAD, max(len(r[c]) for r in body)) for c in range(len(HEAD) - 1)]
     lines = [f"* Sizing of {name}, generated by `python -m report.sizing {where}`",
              "* from the `* size:` tags beside its devices (nfin as the netlist writes it); do not "
              "edit by hand."]

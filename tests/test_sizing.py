@@ -172,3 +172,28 @@ def test_main_check_exit_status(tmp_path, capsys):
     assert "nfin 4w, the netlist 8w" in capsys.readouterr().err
     assert sizing.main(["--check", str(CASES / "buf2_untagged.sp")]) == 1
     assert sizing.main(["--check", str(tmp_path / "none.sp")]) == 1
+
+
+def test_a_gate_tagged_again_alone_joins_its_row(tmp_path):
+    p = _copy(tmp_path)
+    p.write_text(p.read_text().replace("C1 x 0 {cwire}", "* size: NAND2 a, b (x)\n"
+                                       "Nn_3 x a xs3 vss nmos_lvt nfin=4\n"
+                                       "Np_3 x b vdd vdd pmos_lvt nfin=2\nC1 x 0 {cwire}"))
+    rows = sizing.table(p).splitlines()[3:]
+    assert len(rows) == 2
+    assert rows[0].startswith("*   Np_1, Np_2, Np_3 / Nn_1, Nn_2, Nn_3 | pmos_lvt / nmos_lvt | "
+                              "2 / 4 ")
+    assert rows[0].endswith("| NAND2 a, b (x)      | a light load on a and b")
+
+
+@pytest.mark.parametrize("tag, message", [
+    ("* size: NAND2 a, b (x) | another reason", "tagged again with another reason"),
+    ("* size: NOR2 a, b (x)", "for a gate that an earlier tag gave"),
+    ("* size: NAND2 a, b (x)\n* size+: more", "follows no tag line with a reason"),
+])
+def test_a_gate_tagged_again_wrongly_fails(tmp_path, tag, message):
+    p = _copy(tmp_path)
+    p.write_text(p.read_text().replace("C1 x 0 {cwire}", tag + "\n"
+                                       "Nn_3 x a xs3 vss nmos_lvt nfin=4\nC1 x 0 {cwire}"))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.table(p)

@@ -61,9 +61,12 @@ Nn_u2 xu ten vss vss nmos_lvt nfin=48 ...
 A tag names the gate that the transistor lines right below it form (the part before `|`, which
 holds no `|` of its own) and the reason for their sizes; its group ends at the first line that is
 not a transistor line or its `+` continuation (a comment, a blank line, a capacitor, another tag).
-Every transistor of the subcircuit stands in one group. The table gives each group's devices
+Every transistor of the subcircuit stands in one group. A gate that stands in several places (the
+mux's four window gates) is tagged with its reason once and then as `* size: GATE` alone before
+each other group, and the table gives it one row. The table gives each group's devices
 with their model, nfin as the netlist writes it (`{24*w}` as `24w`) and m, split by size in the
 order of the lines (`Np_u1, Np_u2 / Nn_u1, Nn_u2 | pmos_lvt / nmos_lvt | 24 / 48`), then the gate
 and the reason. The subcircuit is the one named as the file, or the file's only one. The test
 `tests/test_sizing.py` holds every such file's table to what the generator makes of its netlist
 and fails on a device missing from the table, a size that differs and an untagged device.
+`ip/spice/tx_mux4.sp` carries its table so.
