@@ -1219,19 +1219,19 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
 - **The constant-current threshold took an L of 20 nm.** The mux, driver and driver edges benches
   read a switch's threshold where |Id| = 100 nA x W/L a fin, and took L = 20 nm (352.5 nA); the
   kit's model cards nmos_lvt and pmos_lvt give l = 21 nm at every corner (335.7 nA), and six
-  blocks' sizing notes and the interfaces page said 20 nm too. Cause: the node's nominal name
-  taken for the card's length. Fix: 21 nm everywhere, with W = 2 hfin + tfin of the typical card
+  blocks' sizing notes and the interfaces page said 20 nm too. Cause: the length was typed in, not
+  read from the cards. Fix: 21 nm everywhere, with W = 2 hfin + tfin of the typical card
   (70.5 nm; the slow and fast cards' fins give 66 and 75 nm, and the criterion keeps the typical
   width at every corner); `tests/test_gate_length.py` reads the cards and holds the constant and
   the decks to them. What moved (schematic, transistors): the thresholds only, 1.6 mV lower for
   the nmos and 2.0 mV for the pmos at tt. The mux bench (`signoff sim bench/blocks/blocks.toml
   blk_tx_mux4 --corner tt -j 1` at commits 9cf2d4f and 6e21c6c): 234.93 / 240.94 mV to 233.32 /
   238.95 mV, every other figure the same to its last printed digit (windows' overlap 0 ps, gap
-  3 ps). The driver bench (the same command with blk_tx_driver, at commit 6e21c6c): 233.24 /
+  3 ps). The driver bench (the same command with blk_tx_driver, at commit 456b7e0): 233.24 /
   238.83 mV against 235 / 241 mV in tx_driver's header (commit 47cc9e4, the same circuits), dead
   time 20 / 36.06 ps, overlap 0 ps and every impedance as in the header. The driver edges bench
   on the nominal devices (`signoff sim bench/driver_edges.toml drv_edges --corner tt --at
-  cwire=0.30e-15 -j 1 -D pu=33 -D pd=33 -D seeds=0` at commit 6e21c6c), its waveforms measured
+  cwire=0.30e-15 -j 1 -D pu=33 -D pd=33 -D seeds=0` at commit 456b7e0), its waveforms measured
   with both currents: thresholds 235.00 / 241.04 mV to 233.39 / 239.05 mV, dead time 23 / 42 ps,
   overlap, pad delays, crowbar and on-times unchanged. Not run again with 21 nm: the driver bench
   at ss and ff and `make driver-mismatch` (30 seeds at each corner).
