@@ -1217,7 +1217,7 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
 
 ## The benches' gate length (bench/blocks/tx_mux4.sp, bench/blocks/tx_driver.sp, bench/driver_edges.py)
 - **The constant-current threshold took an L of 20 nm.** The mux, driver and driver edges benches
-  read a switch's threshold where |Id| = 100 nA x W/L a fin, and took L = 20 nm (352.5 nA); the
+  read a switch's threshold where |Id| = 100 nA x W/L a fin, and took an L of 20 nm (352.5 nA); the
   kit's model cards nmos_lvt and pmos_lvt give l = 21 nm at every corner (335.7 nA), and six
   blocks' sizing notes and the interfaces page said 20 nm too. Cause: the length was typed in, not
   read from the cards. Fix: 21 nm everywhere, with W = 2 hfin + tfin of the typical card
