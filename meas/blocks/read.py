@@ -54,6 +54,7 @@ def _deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float, title: str,
              tx_driver_file(c) + models(c))
     L += supplies(["vdd", "vddq", "vddq_dram", "vddq_nb"])
     nets = {"din": "din", "tx_en": "tx_en", "pad": "pad", "vddq": "vddq", "vdd": "vdd", "vss": "0"}
+    nets.update({"sr0": "vdd", "sr1": "vdd"})     # slew code 3, the fastest: the lane's setting
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"tpu{k}" for k in range(6)})

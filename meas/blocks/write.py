@@ -33,6 +33,7 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
                                           "ck270": "ck270", "dout": "dout", "vdd": "vdd",
                                           "vss": "0"}, text))
     nets = {"din": "dout", "tx_en": "tx_en", "pad": "pad", "vddq": "vddq", "vdd": "vdd", "vss": "0"}
+    nets.update({"sr0": "vdd", "sr1": "vdd"})     # slew code 3, the fastest: the lane's setting
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
