@@ -13,7 +13,9 @@ Tags. Inside the subcircuit's body, a tag line
 names the gate that the device lines right below it form and why they have their sizes. Its
 group is every transistor line that follows it (an instance whose name starts with N, as the
 kit's OSDI devices do, or M; with its `+` continuation lines), up to the first line that is
-neither: a comment, a blank line, a `.param`, a capacitor or another tag ends it. Every
+neither: a comment, a blank line, a `.param`, a capacitor or another tag ends it. A subcircuit
+instance (a dummy leg) that stands in a tag's group joins it, shown with its cell as the model and
+its parameters as its size (`tx_leg_pu | w=4`); an instance under no tag needs none. Every
 transistor of the subcircuit must stand in one group, and every tag must head one transistor at
 least; GATE holds no `|`. A later tag `* size: GATE` alone (no reason) for a gate that an earlier
 tag gave with its reason adds its devices to that gate's row (the same gate in four places, one
@@ -78,6 +80,34 @@ class Group:
 
 def is_device(line: str) -> bool:
     return line[:1] in ("N", "n", "M", "m") and len(line.split()) > 1
+
+
+def is_instance(line: str) -> bool:
+    return line[:1] in ("X", "x") and len(line.split()) > 1
+
+
+def parse_instance(text: str, line: int, where: str) -> Device:
+    """A subcircuit instance line (its continuations joined): NAME NETS... CELL key=value ...,
+    shown with its cell as the model and its parameters as written (w=4) as its size."""
+    name, _, rest = text.partition(" ")
+    first = re.search(r"[A-Za-z_]\w*\s*=", rest)
+    positional = (rest[:first.start()] if first else rest).split()
+    keys = rest[first.start():] if first else ""
+    if positional and positional[-1].lower() == "params:":
+        positional = positional[:-1]
+    if len(positional) < 2:
+        raise SizingError(f"{where}:{line}: instance {name}: no nets and cell: {text!r}")
+    found, pos = [], 0
+    for mt in PARAM.finditer(keys):
+        if mt.start() != pos:
+            break
+        found.append(f"{mt.group(1)}={size_shown(mt.group(2), ())}")
+        pos = mt.end()
+    if keys[pos:].strip():
+        raise SizingError(f"{where}:{line}: instance {name}: garbled parameters at "
+                          f"{keys[pos:].strip()!r}")
+    return Device(name=name, nets=tuple(positional[:-1]), model=positional[-1],
+                  nfin=" ".join(found) if found else "-", m="1", line=line)
 
 
 def size_shown(raw: str, params: tuple[str, ...]) -> str:
@@ -229,12 +259,14 @@ def groups(text: str, where: str, subckt: str | None = None,
                 tag = (gate, [reason], k + 1)
             k += 1
             continue
-        if is_device(raw):
+        if is_device(raw) or (is_instance(raw) and tag is not None):
             full, j = raw.strip(), k + 1
             while j < end and lines[j].startswith("+"):
                 full += " " + lines[j][1:].strip()
                 j += 1
-            dev = parse_device(" ".join(full.split()), k + 1, params, where)
+            full = " ".join(full.split())
+            dev = (parse_device(full, k + 1, params, where) if is_device(raw)
+                   else parse_instance(full, k + 1, where))
             if tag is None:
                 untagged.append(dev.name)
             else:

@@ -197,3 +197,14 @@ def test_a_gate_tagged_again_wrongly_fails(tmp_path, tag, message):
                                        "Nn_3 x a xs3 vss nmos_lvt nfin=4\nC1 x 0 {cwire}"))
     with pytest.raises(sizing.SizingError, match=message):
         sizing.table(p)
+
+
+def test_an_instance_in_a_tag_group_joins_it_and_an_untagged_one_needs_none(tmp_path):
+    p = _copy(tmp_path)
+    p.write_text(p.read_text().replace("C1 x 0 {cwire}", "* size: dummy leg (xd) | loads x as a "
+                                       "leg does\nxd x y vdd vss leg w=4\n* the real legs\n"
+                                       "xl0 x y vdd vss leg w=1\nC1 x 0 {cwire}"))
+    rows = sizing.table(p).splitlines()[3:]
+    assert len(rows) == 3
+    assert rows[2].startswith("*   xd ") and "| leg " in rows[2] and "| w=4 " in rows[2]
+    assert "xl0" not in sizing.table(p)

@@ -61,6 +61,8 @@ Nn_u2 xu ten vss vss nmos_lvt nfin=48 ...
 A tag names the gate that the transistor lines right below it form (the part before `|`, which
 holds no `|` of its own) and the reason for their sizes; its group ends at the first line that is
 not a transistor line or its `+` continuation (a comment, a blank line, a capacitor, another tag).
+A subcircuit instance inside a tag's group (a dummy leg) joins it, with its cell as the model and
+its parameters as written as its size (`tx_leg_pu | w=4`); an instance under no tag needs none.
 Every transistor of the subcircuit stands in one group. A gate that stands in several places (the
 mux's four window gates) is tagged with its reason once and then as `* size: GATE` alone before
 each other group, and the table gives it one row. The table gives each group's devices
