@@ -33,10 +33,10 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
                                           "ck270": "ck270", "dout": "dout", "vdd": "vdd",
                                           "vss": "0"}, text))
     nets = {"din": "dout", "tx_en": "tx_en", "pad": "pad", "vddq": "vddq", "vdd": "vdd", "vss": "0"}
-    nets.update({"sr0": "vdd", "sr1": "vdd"})     # slew code 3, the fastest: the lane's setting
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
+    nets.update({"sr0": "vdd", "sr1": "vdd"})   # the slew code at 3, the lane's (the fastest)
     L.append(instance("xdrv", "tx_driver", nets, text))
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180",
                                                "ck270", "dout", "tx_en", "pad"]
