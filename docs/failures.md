@@ -38,16 +38,23 @@ run where one was kept (the sign-off run of commit c8da564).
   pull-down turned on (a 7 ps overlap at the switches' thresholds, 5 uA of crowbar). Cause: the
   pull-up's phase drives 630 fins of AOI22 inputs, slower than the pull-down's 252. Fix: a stronger
   upd inverter nmos (120 fins) and AOI22 pmos (7 w), a slower dnd NOR2 and a weaker NAND2 nmos in the
-  pull-down legs.
+  pull-down legs. (The 5 uA carries a sign error: the driver bench then took min(ipub, ipdb) of
+  the legs' resistor currents, which reads negative while both blocks conduct; see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below.
+  The overlap in ps is a timing measure and stands.)
 - **Termination on before the pull-downs released.** tx_en's inverse went straight to the pull-up
   legs' termination select, bypassing the lock: with din low the termination turned on 19 ps before
   the pull-downs released, 7.2 mA from VDDQ to ground. Fix: the select is tsel = NOR(ten, dnd), so
   it rises only after the pull-down phase has fallen and reaches the pull-up gates through as many
-  stages as dnd reaches the pull-down gates; bench/term.sp prints the crowbar peak.
+  stages as dnd reaches the pull-down gates; bench/term.sp prints the crowbar peak. (How the
+  7.2 mA was read is not recorded; the crowbar peak that bench/term.sp printed from then on took
+  min(ipub, ipdb) of the legs' resistor currents and carries a sign error: see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below.)
 - **The interlocked termination came on slowly.** The first tsel NOR2, 2-fin series pmos into the
   630 fins of AOI22 inputs, gave settle_ns = 0.53 ns at tt in bench/term.sp (0.074 ns before the
   interlock), half the specification's 1 ns. Fix: 24 / 12-fin series pmos (12 fins on dnd):
-  0.15 ns at tt, 0.20 ns at ss, 0.13 ns at ff, crowbar peak 2.4 / 1.3 / 7.6 uA.
+  0.15 ns at tt, 0.20 ns at ss, 0.13 ns at ff, crowbar peak 2.4 / 1.3 / 7.6 uA. (The crowbar peaks
+  carry a sign error: min(ipub, ipdb) of the legs' resistor currents, which reads negative while
+  both blocks conduct; see the note 'The crowbar figures measured nothing' under tx_driver's lock and its turnarounds, below, and the term
+  bench's figures at the switches' rail terminals in tx_driver's header. The settling times stand.)
 - **The clock duty moved the mux's data.** Each window opened on one phase's rising edge and closed
   on another's falling edge (window 0 = ck0 AND ck270), so at 53 % duty adjacent windows overlapped by
   21 ps and dout came 8 to 11 ps late. Fix: windows from rising edges only (window k = ck_k AND NOT
@@ -947,7 +954,9 @@ folders were not kept. Every figure is the schematic's.
   its load's codes by the corner's rspread (33/33, 42/41, 26/26, the codes nearest 40 ohm of the
   driver's block bench); a bench that runs the calibration must be a command bench, and the block
   benches' configuration (bench/blocks/blocks.toml) lists it as a deck. The term bench does run the
-  calibration (bench/term.py) and lands on the same codes at every corner.
+  calibration (bench/term.py) and lands on the same codes at every corner. (Done since: commit
+  b31908c runs the mux bench through bench/block_codes.py, which runs the ZQ calibration at the
+  corner first; tx_mux4's header gives its figures on those codes.)
 - **Not run again: the driver block bench at ff after its crossing count was fixed.** Its run of
   commit 47cc9e4 at ff counted one pad crossing before the first bit, so its window-to-pad delays
   read -333 ps; the bench now counts from 300 ps (commit 5d1137e), and tx_driver's header leaves
@@ -1252,3 +1261,24 @@ project); the kept design's figures are docs/driver.md's.
 - The first din_d of the lock's gate types (NAND2, INV, xdd, INV at 24 / 12 fins) made the pad's
   rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
   1.5 ps at tt, ss and ff (code 3).
+
+## The benches' gate length (bench/blocks/tx_mux4.sp, bench/blocks/tx_driver.sp, bench/driver_edges.py)
+- **The constant-current threshold took an L of 20 nm.** The mux, driver and driver edges benches
+  read a switch's threshold where |Id| = 100 nA x W/L a fin, and took an L of 20 nm (352.5 nA); the
+  kit's model cards nmos_lvt and pmos_lvt give l = 21 nm at every corner (335.7 nA), and six
+  blocks' sizing notes and the interfaces page said 20 nm too. Cause: the length was typed in, not
+  read from the cards. Fix: 21 nm everywhere, with W = 2 hfin + tfin of the typical card
+  (70.5 nm; the slow and fast cards' fins give 66 and 75 nm, and the criterion keeps the typical
+  width at every corner); `tests/test_gate_length.py` reads the cards and holds the constant and
+  the decks to them. What moved (schematic, transistors): the thresholds only, 1.6 mV lower for
+  the nmos and 2.0 mV for the pmos at tt. The mux bench (`signoff sim bench/blocks/blocks.toml
+  blk_tx_mux4 --corner tt -j 1` at commits 9cf2d4f and 6e21c6c): 234.93 / 240.94 mV to 233.32 /
+  238.95 mV, every other figure the same to its last printed digit (windows' overlap 0 ps, gap
+  3 ps). The driver bench (the same command with blk_tx_driver, at commit 456b7e0): 233.24 /
+  238.83 mV against 235 / 241 mV in tx_driver's header (commit 47cc9e4, the same circuits), dead
+  time 20 / 36.06 ps, overlap 0 ps and every impedance as in the header. The driver edges bench
+  on the nominal devices (`signoff sim bench/driver_edges.toml drv_edges --corner tt --at
+  cwire=0.30e-15 -j 1 -D pu=33 -D pd=33 -D seeds=0` at commit 456b7e0), its waveforms measured
+  with both currents: thresholds 235.00 / 241.04 mV to 233.39 / 239.05 mV, dead time 23 / 42 ps,
+  overlap, pad delays, crowbar and on-times unchanged. Not run again with 21 nm: the driver bench
+  at ss and ff and `make driver-mismatch` (30 seeds at each corner).
