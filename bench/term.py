@@ -1,5 +1,6 @@
 """The term bench: the termination's settling and the crowbar current at both turnarounds, on the
-codes that the ZQ calibration finds at the corner.
+codes that the ZQ calibration finds at the corner and at the termination codes of the
+specification's later work (section 2, break-before-make at every termination code).
 
 Steps, at the corner of $SIGNOFF_HEADER / $SIGNOFF_NETLIST, all in $SIGNOFF_DIR:
   1. the ZQ calibration, as the zq bench runs it (bench/zq.py): meas.zq_char.characterise (the
@@ -7,29 +8,49 @@ Steps, at the corner of $SIGNOFF_HEADER / $SIGNOFF_NETLIST, all in $SIGNOFF_DIR:
      (ip/rtl/zq_cal.sv) in Icarus on that model (bench.zq_fsm.run_fsm) -> the pull-down code pd and
      the pull-up code pu; the termination code tpu = pu (the same legs terminate). A flagged
      calibration fails the bench.
-  2. the deck (term_turn.sp): two tx_driver instances at those codes, din held low, every control
-     through a bench source with a real edge, the pad loaded by its 200 fF and the far end's 200 fF:
-       xwr, write to read: tx_en falls at T_TURN (PWL behind 1 kohm, 20 ps edge); the far end holds
-         the line low as a DRAM read begins (34 ohm to vss): the pull-downs release and the pull-up
-         legs of code tpu turn on as the termination, and the pad rises to VDDQ x 34 / (34 + Z);
-       xrw, read to write: tx_en rises at T_TURN; the far end is the DRAM's termination while it is
-         written (40 ohm to VDDQ): the termination turns off and the pull-downs turn on, and the pad
-         falls from VDDQ to VDDQ x Z_pd / (40 + Z_pd).
+  2. one transient (term_turn.sp) of one tx_driver instance, din held low, drive codes pu and pd
+     of the ZQ calibration, the slew code at 3 (sr1 sr0 at vdd, the lane's setting), every control
+     through a bench source with a real edge (1 kohm into the driver, 100 ohm into the far end as
+     the lane bench drives it; tx_en, the termination code's bits and the far end's drive enable
+     from PWL sources with 20 ps edges), the pad loaded by its 200 fF, the far end's 200 fF and the
+     far end, the bench's DRAM pin (bench/models/dram.sp, pod_end: 34 ohm to vss while it drives a
+     0, 40 ohm to VDDQ while it terminates). For each termination code of entries() (the ZQ
+     calibration's tpu first, then 1, 2, 4, 8, 16, 32, 63), in turn:
+       write to read: tx_en falls while the far end holds the line low (a DRAM read begins): the
+         pull-downs release and the pull-up legs of the code turn on as the termination, and the
+         pad rises to VDDQ x 34 / (34 + Z); after the hold the far end turns to its termination;
+       read to write: tx_en rises while the far end terminates to VDDQ (the DRAM is written): the
+         termination turns off and the pull-downs turn on, and the pad falls to VDDQ x Z_pd /
+         (40 + Z_pd); after the hold, while tx_en = 1, the termination code steps to the next one
+         and the far end turns back to driving a 0.
+     Each edge comes T_QUIET after the last step of the far end or the code (the first at T_TURN);
+     the hold, from an edge to the next step, is T_HOLD_ZQ at the ZQ code (long enough for its
+     settling figures' final value) and T_HOLD at the others (their currents settle to 1 % within
+     about 0.25 ns at tt).
 Measures (from the written waveforms; measure()):
-  settle_ns (write to read; the row's figure) and settle_rw_ns (read to write): from tx_en crossing
-    vdd/2 until the pad stays within 5 % of its final value (its value at T_STOP, where it is flat);
-  pad_final_mv, term_ohm_est = 34 ohm x (VDDQ - v_final) / v_final (write to read: a large-signal
-    estimate of the termination, not the VDDQ/2 figure of the zq bench);
-  crowbar_wr_ma, crowbar_rw_ma: for each turnaround, the peak from T_TURN - 0.1 ns to T_STOP of
-    min(I_pu, I_pd), I_pu the current from VDDQ into the pull-up switches (the channel currents of
-    every pull-up leg's pmos and nmos at their vddq terminal: -ids, a pmos's and an nmos's source
-    being on vddq), I_pd the current out of the pull-down switches to vss (+ids): the current that
-    flows from VDDQ to ground through both blocks at once; crowbar_peak_ma the larger of the two;
-  sign guards (known direction): at T_STOP, where every current is steady, the write-to-read
-    instance's I_pu must carry the current of its legs' resistors (R1 sw pad: @r[i] is positive
-    from sw to the pad) within 2 % and more than 1 mA, and the read-to-write instance's I_pd the
-    current of its legs' resistors from the pad within 2 % and more than 1 mA; otherwise the bench
-    fails.
+  each turnaround's window runs from T_PRE before its edge to the end of its hold; in it tx_en must
+    cross vdd/2 once, the way the schedule says, and not the other way, and the pad must be steady
+    (within STEADY_V) over the T_PRE before the edge;
+  crowbar: min(I_pu, I_pd), I_pu the current from VDDQ into the pull-up switches (the channel
+    currents of every pull-up leg's pmos and nmos at their vddq terminal: -ids, a pmos's and an
+    nmos's source being on vddq), I_pd the current out of the pull-down switches to vss (+ids):
+    the current that flows from VDDQ to ground through both blocks at once, 0 where either is
+    negative; its peak in each turnaround's window (crowbar_<entry>_fall_ua, _rise_ua);
+  crowbar_all_codes_ua, the row's figure: the largest of those peaks over every entry and both
+    turnarounds; crowbar_worst_code the termination code where it is; crowbar_steps_ua the peak
+    between the windows (the far end's and the code's steps, no turnaround), printed to be seen;
+  on the ZQ code, as before: settle_ns (write to read) and settle_rw_ns (read to write), from tx_en
+    crossing vdd/2 until the pad stays within 5 % of its final value (its value at the end of the
+    hold, where it is flat); pad_final_mv, pad_final_rw_mv; term_ohm_est = 34 ohm x (VDDQ -
+    v_final) / v_final (write to read: a large-signal estimate of the termination, not the VDDQ/2
+    figure of the zq bench); crowbar_wr_ma, crowbar_rw_ma, crowbar_peak_ma its two peaks and the
+    larger;
+  sign guards (known direction), at the end of every hold, where every current is steady: after
+    tx_en falls, I_pu must carry the current of the pull-up legs' resistors (R1 sw pad: @r[i] is
+    positive from sw to the pad) within 2 % and more than GUARD_MIN_A (GUARD_MIN_ROW_A at the
+    row's codes, whose weakest leg, 1 kohm, carries about 0.6 mA into the far end's 34 ohm); after
+    tx_en rises, I_pd the current of the pull-down legs' resistors from the pad within 2 % and
+    more than GUARD_MIN_A; otherwise the bench fails. guard_pu_ma, guard_pd_ma are the ZQ code's.
 Figures printed as `name = value`, each parsed from ngspice's own output or the RTL simulation's;
 a failed simulation, a missing or garbled output or a failed guard exits non-zero.
 """
@@ -38,7 +59,7 @@ from __future__ import annotations
 import os
 import re
 import sys
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -46,15 +67,25 @@ import numpy as np
 from bench.zq_fsm import FsmError, run_fsm
 from meas import ngspice, zq_char
 
-T_TURN = 0.5e-9           # s, tx_en starts its edge
-T_STOP = 3.0e-9           # s
+ROW_CODES = (1, 2, 4, 8, 16, 32, 63)   # the termination codes of row term_crowbar
+T_TURN = 0.5e-9           # s, tx_en starts its first edge
+T_HOLD_ZQ = 1.0e-9        # s, from an edge of the ZQ code to the far end's or the code's next step
+T_HOLD = 0.4e-9           # s, the same at the row's codes
+T_QUIET = 0.25e-9         # s, from a step of the far end or the code to the next edge
+T_PRE = 0.1e-9            # s, a turnaround's window starts this long before its edge
+T_EDGE = 20e-12           # s, every PWL source's edge (0 to 100 %)
 T_STEP = 1e-12            # s
 SETTLE_BAND = 0.05
+STEADY_V = 2e-3           # V, the pad's largest move over the T_PRE before an edge
 R_DRAM = 34.0             # ohm, the DRAM's pull-down while it reads
 R_ODT = 40.0              # ohm, the DRAM's termination to VDDQ while it is written
+R_SRC = "1k"              # the impedance of the bench's sources into the driver's inputs
+R_FAR_SRC = "100"         # into the far end's inputs, as the lane bench drives them (pod_end reads
+                          # its inputs as a share of VDDQ across its own 1 Mohm: 1 kohm would leave
+                          # 0.1 % of its termination on while it drives)
 LEGS = 6
-INSTANCES = ("xwr", "xrw")
-GUARD_REL, GUARD_MIN_A = 0.02, 1e-3
+X = "xt"                  # the driver's instance
+GUARD_REL, GUARD_MIN_A, GUARD_MIN_ROW_A = 0.02, 1e-3, 0.2e-3
 
 
 class BenchError(RuntimeError):
@@ -67,44 +98,177 @@ def bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(LEGS)]
 
 
+@dataclass(frozen=True)
+class Turn:
+    """One turnaround of the schedule."""
+    label: str          # the entry: "zq" (the ZQ calibration's code) or "c<code>"
+    code: int           # the termination code
+    rising: bool        # tx_en rising (read to write) or falling (write to read)
+    t_edge: float       # s, tx_en's source starts its edge
+    t_hold: float       # s, end of the hold and of the window: the far end (and after a rising
+                        # edge the code) steps
+
+    @property
+    def name(self) -> str:
+        return f"crowbar_{self.label}_{'rise' if self.rising else 'fall'}_ua"
+
+    @property
+    def t_start(self) -> float:
+        return self.t_edge - T_PRE
+
+
+@dataclass(frozen=True)
+class Plan:
+    turns: tuple[Turn, ...]
+    t_stop: float
+
+
+def entries(tpu: int) -> list[tuple[str, int]]:
+    """(label, code): the ZQ calibration's termination code first, then the row's codes."""
+    bits(tpu)
+    return [("zq", tpu)] + [(f"c{c}", c) for c in ROW_CODES]
+
+
+def plan(ents: list[tuple[str, int]], hold_zq: float = T_HOLD_ZQ, hold: float = T_HOLD,
+         quiet: float = T_QUIET, t_first: float = T_TURN) -> Plan:
+    """The schedule: for each entry a falling then a rising edge of tx_en, each held, each after
+    T_QUIET of quiet."""
+    if not ents:
+        raise ValueError("no termination code to run")
+    if quiet <= T_PRE or min(hold, hold_zq) <= 0 or t_first <= T_PRE:
+        raise ValueError("the schedule's quiet spans must be longer than a window's lead")
+    turns = []
+    t = t_first
+    for label, code in ents:
+        bits(code)
+        h = hold_zq if label == "zq" else hold
+        for rising in (False, True):
+            turns.append(Turn(label, code, rising, t, t + h))
+            t += h + quiet
+    return Plan(tuple(turns), turns[-1].t_hold)
+
+
+def pwl(steps: list[tuple[float, int]], first: int) -> str:
+    """A PWL of 0 / vdd levels: `first` at 0, each (t, level) a T_EDGE ramp from t."""
+    lv = lambda b: "{vdd}" if b else "0"
+    pts, cur = [f"0 {lv(first)}"], first
+    for t, b in steps:
+        if b == cur:
+            continue
+        pts += [f"{t:.5e} {lv(cur)}", f"{t + T_EDGE:.5e} {lv(b)}"]
+        cur = b
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def sources(p: Plan) -> dict[str, str]:
+    """The PWLs of tx_en, the far end's drive enable (1: drives a 0, 0: terminates) and the
+    termination code's bits tp0..tp5."""
+    t = p.turns
+    en = [(x.t_edge, 1 if x.rising else 0) for x in t]
+    drv = [(x.t_hold, 0 if not x.rising else 1) for x in t if x.t_hold < p.t_stop]
+    out = {"en": pwl(en, 1), "drv": pwl(drv, 1)}
+    codes = [(x.t_hold, t[i + 1].code) for i, x in enumerate(t) if x.rising and i + 1 < len(t)]
+    for k in range(LEGS):
+        out[f"tp{k}"] = pwl([(tc, bits(c)[k]) for tc, c in codes], bits(t[0].code)[k])
+    return out
+
+
+def driver_ports(text: str) -> list[str]:
+    """The ports of .subckt tx_driver in a netlist's text, in order."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if re.match(r"^\s*\.subckt\s+tx_driver\s", line, re.I):
+            toks = line.split()[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                toks += nxt[1:].split()
+            ports = []
+            for tok in toks:
+                if tok.lower().startswith("params:") or "=" in tok:
+                    break
+                ports.append(tok)
+            return ports
+    raise BenchError("no .subckt tx_driver in the driver's netlist")
+
+
+def port_nets(ports: list[str]) -> dict[str, str]:
+    """The bench's net on each of tx_driver's ports; a port the bench does not know fails."""
+    fixed = {"din": "lo", "tx_en": f"en_{X}", "pad": f"pad_{X}", "vddq": "vddq", "vdd": "vdd",
+             "vss": "0", "sr0": "sr0", "sr1": "sr1"}
+    for k in range(LEGS):
+        fixed.update({f"pu{k}": f"pu{k}", f"pd{k}": f"pd{k}", f"tpu{k}": f"tp{k}"})
+    unknown = [p for p in ports if p.lower() not in fixed]
+    if unknown:
+        raise BenchError(f"tx_driver has ports this bench does not know: {', '.join(unknown)}")
+    for need in ("din", "tx_en", "pad", "vddq", "vdd", "vss", *(f"tpu{k}" for k in range(LEGS))):
+        if need not in [p.lower() for p in ports]:
+            raise BenchError(f"tx_driver has no port {need}")
+    return {p: fixed[p.lower()] for p in ports}
+
+
 def saves() -> list[str]:
-    v = ["v(vdd)"]
-    for x in INSTANCES:
-        v += [f"v(en_{x})", f"v(pad_{x})"]
-        for k in range(LEGS):
-            v += [f"@n.{x}.xpu{k}.nsp[ids]", f"@n.{x}.xpu{k}.nsn[ids]",
-                  f"@n.{x}.xpd{k}.nsn[ids]", f"@n.{x}.xpd{k}.nsp[ids]",
-                  f"@r.{x}.xpu{k}.r1[i]", f"@r.{x}.xpd{k}.r1[i]"]
+    v = ["v(vdd)", f"v(en_{X})", f"v(pad_{X})"]
+    for k in range(LEGS):
+        v += [f"@n.{X}.xpu{k}.nsp[ids]", f"@n.{X}.xpu{k}.nsn[ids]",
+              f"@n.{X}.xpd{k}.nsn[ids]", f"@n.{X}.xpd{k}.nsp[ids]",
+              f"@r.{X}.xpu{k}.r1[i]", f"@r.{X}.xpd{k}.r1[i]"]
     return v
 
 
-def deck(header: Path, netlist: Path, parents: list[Path], sources: Path, pu: int, pd: int,
-         tpu: int, out: str) -> str:
-    L = ["* term bench: the termination's settling and the crowbar at both turnarounds (bench/term.py)",
-         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
-         f".include {sources}", "",
+def _wrap(head: str, body: str, width: int = 100) -> list[str]:
+    """A long source line split into ngspice continuation lines."""
+    out, cur = [], head
+    for tok in body.split(" "):
+        if len(cur) + len(tok) + 1 > width:
+            out.append(cur)
+            cur = "+"
+        cur += " " + tok
+    return out + [cur]
+
+
+def deck(header: Path, netlist: Path, parents: list[Path], sources_sp: Path, dram: Path,
+         ports: list[str], pu: int, pd: int, p: Plan, out: str) -> str:
+    nets = port_nets(ports)
+    src = sources(p)
+    L = ["* term bench: the termination's settling and the crowbar at both turnarounds, each code",
+         f".include {header}", f".include {netlist}", *(f".include {q}" for q in parents),
+         f".include {sources_sp}", f".include {dram}", "",
          "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}", "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
-    nets = {}
-    for name, code in (("pu", pu), ("pd", pd), ("tp", tpu)):
+    for name, code in (("pu", pu), ("pd", pd)):
         for k, b in enumerate(bits(code)):
             L += [f"x{name}{k} {name}{k} 0 bench_level level={{{b}*vdd}}", f"Cw_{name}{k} {name}{k} 0 {{cwire}}"]
-        nets[name] = " ".join(f"{name}{k}" for k in range(LEGS))
-    t0, t1 = T_TURN, T_TURN + 20e-12
-    L += ["* write to read: tx_en falls; the far end holds the line low (the DRAM's pull-down)",
-          f"ven_wr en_s_wr 0 pwl(0 {{vdd}} {t0:.4e} {{vdd}} {t1:.4e} 0)", "ren_wr en_s_wr en_xwr 1k",
-          f"xwr lo en_xwr {nets['pu']} {nets['pd']} {nets['tp']} pad_xwr vddq vdd 0 tx_driver",
-          "cpad_wr pad_xwr 0 200f", "cfar_wr pad_xwr 0 200f", f"rdram_wr pad_xwr 0 {R_DRAM:g}",
-          "* read to write: tx_en rises; the far end terminates to VDDQ (the DRAM's termination)",
-          f"ven_rw en_s_rw 0 pwl(0 0 {t0:.4e} 0 {t1:.4e} {{vdd}})", "ren_rw en_s_rw en_xrw 1k",
-          f"xrw lo en_xrw {nets['pu']} {nets['pd']} {nets['tp']} pad_xrw vddq vdd 0 tx_driver",
-          "cpad_rw pad_xrw 0 200f", "cfar_rw pad_xrw 0 200f", f"rodt_rw pad_xrw vddq {R_ODT:g}"]
-    for x in INSTANCES:
-        L += [f"Cw_en_{x} en_{x} 0 {{cwire}}", f"Cw_pad_{x} pad_{x} 0 {{cwire}}"]
+    if "sr0" in nets.values():
+        L += ["* slew code 3 (sr1 sr0 both at vdd): the fastest, the lane's setting"]
+        for k in range(2):
+            L += [f"xsr{k} sr{k} 0 bench_level level={{vdd}}", f"Cw_sr{k} sr{k} 0 {{cwire}}"]
+    L += ["* the termination code's bits, stepped while tx_en = 1"]
+    for k in range(LEGS):
+        L += _wrap(f"vtp{k} tp_s{k} 0", src[f"tp{k}"]) + [f"rtp{k} tp_s{k} tp{k} {R_SRC}",
+                                                         f"Cw_tp{k} tp{k} 0 {{cwire}}"]
+    L += ["* tx_en: a falling and a rising turnaround at each code"]
+    L += _wrap("ven en_s 0", src["en"]) + [f"ren en_s en_{X} {R_SRC}", f"Cw_en en_{X} 0 {{cwire}}"]
+    L += _wrap(X, " ".join(nets[q] for q in ports) + " tx_driver")
+    L += [f"cpad pad_{X} 0 200f", f"cfar pad_{X} 0 200f", f"Cw_pad pad_{X} 0 {{cwire}}",
+          "* the far end, the DRAM's pin: drives a 0 (34 ohm to vss) at each falling turnaround,",
+          "* terminates (40 ohm to VDDQ) at each rising one",
+          f"xfdata fdata 0 bench_level level=0 rs={R_FAR_SRC}", "Cw_fdata fdata 0 {cwire}"]
+    L += _wrap("vdrv drv_s 0", src["drv"]) + [f"rdrv drv_s drv {R_FAR_SRC}", "Cw_drv drv 0 {cwire}",
+          f"xfar pad_{X} fdata drv vddq 0 pod_end ron={R_DRAM:g} rtt={R_ODT:g}"]
     L += ["", ".control", "set num_threads=1", "save " + " ".join(saves()),
-          f"tran {T_STEP * 1e12:g}p {T_STOP:.4e}", "rusage all",
+          f"tran {T_STEP * 1e12:g}p {p.t_stop:.5e}", "rusage all",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"wrdata {out} " + " ".join(saves()), "quit", ".endc", ".end", ""]
     return "\n".join(L)
+
+
+@dataclass
+class TurnPeak:
+    turn: Turn
+    crowbar_ua: float     # peak of min(I_pu, I_pd) in the window
+    t_peak_s: float
+    guard_ma: float       # the steady current of the block that the turnaround turned on
+    guard_r_ma: float     # its legs' resistors' current in the known direction
 
 
 @dataclass
@@ -119,17 +283,28 @@ class TermResult:
     crowbar_peak_ma: float
     guard_pu_ma: float
     guard_pd_ma: float
+    crowbar_all_codes_ua: float
+    crowbar_worst_code: int
+    crowbar_steps_ua: float
+    worst: TurnPeak
+    peaks: list[TurnPeak]
+
+    def figures(self) -> list[tuple[str, float]]:
+        f = [(k, getattr(self, k)) for k in ("settle_ns", "settle_rw_ns", "pad_final_mv",
+             "pad_final_rw_mv", "term_ohm_est", "crowbar_wr_ma", "crowbar_rw_ma", "crowbar_peak_ma",
+             "guard_pu_ma", "guard_pd_ma", "crowbar_all_codes_ua")]
+        f += [(q.turn.name, q.crowbar_ua) for q in self.peaks]
+        return f + [("crowbar_worst_code", self.crowbar_worst_code),
+                    ("crowbar_steps_ua", self.crowbar_steps_ua)]
 
 
-def first_crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float) -> float:
+def crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[list[float], list[float]]:
+    """(rising, falling) crossings of level, linearly interpolated."""
     s = v - level
-    ok = (s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] >= 0) & (s[1:] < 0)
-    idx = np.nonzero(ok & (t[1:] > after))[0]
-    if idx.size == 0:
-        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after "
-                         f"{after:.4g} s")
-    i = idx[0]
-    return float(t[i] + (t[i + 1] - t[i]) * (-s[i]) / (s[i + 1] - s[i]))
+    up = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    dn = np.nonzero((s[:-1] >= 0) & (s[1:] < 0))[0]
+    at = lambda i: float(t[i] + (t[i + 1] - t[i]) * (-s[i]) / (s[i + 1] - s[i]))
+    return [at(i) for i in up], [at(i) for i in dn]
 
 
 def settle_time(t: np.ndarray, v: np.ndarray, t_start: float, band: float = SETTLE_BAND) -> tuple[float, float]:
@@ -155,40 +330,81 @@ def crowbar(i_pu: np.ndarray, i_pd: np.ndarray) -> np.ndarray:
     return np.maximum(np.minimum(i_pu, i_pd), 0.0)
 
 
-def guard(name: str, i_sw: float, i_r: float) -> None:
+def guard(name: str, i_sw: float, i_r: float, i_min: float = GUARD_MIN_A) -> None:
     """A switch current against its legs' resistors' current in the known direction, both steady."""
-    if not (i_r > GUARD_MIN_A and abs(i_sw - i_r) <= GUARD_REL * i_r):
+    if not (i_r > i_min and abs(i_sw - i_r) <= GUARD_REL * i_r):
         raise BenchError(f"{name} reads {i_sw * 1e3:.4g} mA at the end, its legs' resistors "
-                         f"{i_r * 1e3:.4g} mA in the known direction: a sign or a device name is wrong")
+                         f"{i_r * 1e3:.4g} mA in the known direction (at least {i_min * 1e3:.3g} mA "
+                         "expected): a sign or a device name is wrong")
 
 
-def measure(wf: ngspice.Waveforms, vdd: float) -> TermResult:
+def _at(t: np.ndarray, when: float) -> int:
+    """Index of the last sample at or before when."""
+    i = int(np.searchsorted(t, when * (1 + 1e-9), side="right")) - 1
+    if i < 0:
+        raise BenchError(f"no sample at or before {when:.4g} s")
+    return i
+
+
+def measure(wf: ngspice.Waveforms, vdd: float, p: Plan, x: str = X) -> TermResult:
     t = wf.t
-    if t[-1] < T_STOP * (1 - 1e-6):
-        raise BenchError(f"the transient stopped at {t[-1]:.4g} s, before {T_STOP:.4g} s")
+    if t[-1] < p.t_stop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {t[-1]:.4g} s, before {p.t_stop:.4g} s")
     vd = float(wf["v(vdd)"][0])
-    ten_f = first_crossing(t, wf["v(en_xwr)"], vd / 2, rising=False, after=0.0)
-    ten_r = first_crossing(t, wf["v(en_xrw)"], vd / 2, rising=True, after=0.0)
-    s_wr, vf = settle_time(t, wf["v(pad_xwr)"], ten_f)
-    s_rw, vf_rw = settle_time(t, wf["v(pad_xrw)"], ten_r)
-    win = t >= T_TURN - 0.1e-9
-    cb = {}
-    for x in INSTANCES:
-        i_pu, i_pd = block_currents(wf, x)
-        cb[x] = float(crowbar(i_pu, i_pd)[win].max())
-    # known directions at the end: the write-to-read instance terminates (its pull-ups carry the
-    # current into the pad), the read-to-write one drives a 0 into the DRAM's termination
-    pu_end = float(block_currents(wf, "xwr")[0][-1])
-    r_pu = float(sum(wf[f"@r.xwr.xpu{k}.r1[i]"][-1] for k in range(LEGS)))
-    guard("the write-to-read instance's I_pu", pu_end, r_pu)
-    pd_end = float(block_currents(wf, "xrw")[1][-1])
-    r_pd = -float(sum(wf[f"@r.xrw.xpd{k}.r1[i]"][-1] for k in range(LEGS)))
-    guard("the read-to-write instance's I_pd", pd_end, r_pd)
+    en, pad = wf[f"v(en_{x})"], wf[f"v(pad_{x})"]
+    i_pu, i_pd = block_currents(wf, x)
+    cb = crowbar(i_pu, i_pd)
+    r_pu = sum(wf[f"@r.{x}.xpu{k}.r1[i]"] for k in range(LEGS))
+    r_pd = -sum(wf[f"@r.{x}.xpd{k}.r1[i]"] for k in range(LEGS))
+    peaks, settle = [], {}
+    for turn in p.turns:
+        what = f"code {turn.code} ({turn.label}), tx_en {'rising' if turn.rising else 'falling'}"
+        win = (t >= turn.t_start) & (t <= turn.t_hold)
+        if win.sum() < 2:
+            raise BenchError(f"{what}: no samples in its window")
+        up, dn = crossings(t[win], en[win], vd / 2)
+        want, other = (up, dn) if turn.rising else (dn, up)
+        if len(want) != 1 or other:
+            raise BenchError(f"{what}: tx_en crosses vdd/2 {len(up)} times rising and {len(dn)} "
+                             "falling in its window, not once the way the schedule has it")
+        pre = (t >= turn.t_start) & (t <= turn.t_edge)
+        move = float(np.ptp(pad[pre])) if pre.any() else float("inf")
+        if move > STEADY_V:
+            raise BenchError(f"{what}: the pad moves {move * 1e3:.3g} mV in the {T_PRE * 1e12:.0f} "
+                             "ps before the edge: the state before the turnaround is not steady")
+        j = int(np.argmax(np.where(win, cb, -1.0)))
+        h = _at(t, turn.t_hold)
+        i_min = GUARD_MIN_A if turn.label == "zq" else GUARD_MIN_ROW_A
+        if turn.rising:
+            guard(f"{what}: I_pd", float(i_pd[h]), float(r_pd[h]), GUARD_MIN_A)
+            g, gr = float(i_pd[h]), float(r_pd[h])
+        else:
+            guard(f"{what}: I_pu", float(i_pu[h]), float(r_pu[h]), i_min)
+            g, gr = float(i_pu[h]), float(r_pu[h])
+        peaks.append(TurnPeak(turn, float(cb[j]) * 1e6, float(t[j]), g * 1e3, gr * 1e3))
+        if turn.label == "zq":
+            sel = (t >= turn.t_start) & (t <= t[h])
+            settle[turn.rising] = settle_time(t[sel], pad[sel], want[0])
+    zq = {q.turn.rising: q for q in peaks if q.turn.label == "zq"}
+    if set(zq) != {False, True}:
+        raise BenchError("the schedule holds no turnaround of the ZQ calibration's code")
+    gaps = np.zeros_like(t, dtype=bool)
+    for a, b in zip(p.turns[:-1], p.turns[1:]):
+        gaps |= (t > a.t_hold) & (t < b.t_start)
+    steps = float(cb[gaps].max()) if gaps.any() else 0.0
+    worst = peaks[0]
+    for q in peaks[1:]:
+        if q.crowbar_ua > worst.crowbar_ua:
+            worst = q
+    (s_wr, vf), (s_rw, vf_rw) = settle[False], settle[True]
     return TermResult(settle_ns=s_wr * 1e9, settle_rw_ns=s_rw * 1e9, pad_final_mv=vf * 1e3,
                       pad_final_rw_mv=vf_rw * 1e3, term_ohm_est=R_DRAM * (vd - vf) / vf,
-                      crowbar_wr_ma=cb["xwr"] * 1e3, crowbar_rw_ma=cb["xrw"] * 1e3,
-                      crowbar_peak_ma=max(cb.values()) * 1e3, guard_pu_ma=pu_end * 1e3,
-                      guard_pd_ma=pd_end * 1e3)
+                      crowbar_wr_ma=zq[False].crowbar_ua * 1e-3, crowbar_rw_ma=zq[True].crowbar_ua * 1e-3,
+                      crowbar_peak_ma=max(zq[False].crowbar_ua, zq[True].crowbar_ua) * 1e-3,
+                      guard_pu_ma=zq[False].guard_ma, guard_pd_ma=zq[True].guard_ma,
+                      crowbar_all_codes_ua=worst.crowbar_ua, crowbar_worst_code=worst.turn.code,
+                      crowbar_steps_ua=steps * 1e6,
+                      worst=worst, peaks=peaks)
 
 
 def parents(root: Path, netlist_text: str) -> list[Path]:
@@ -207,6 +423,22 @@ def _cpu(text: str) -> float:
     return float(m[-1])
 
 
+def report(r: TermResult, pu: int, pd: int, tpu: int) -> list[str]:
+    """The bench's output lines: figures as `name = value`, then the detail lines."""
+    out = [f"{k} = {v:.6g}" for k, v in r.figures()]
+    out += [f"pu_code = {pu}", f"pd_code = {pd}", f"tpu_code = {tpu}"]
+    for q in r.peaks:
+        side = "I_pd" if q.turn.rising else "I_pu"
+        out.append(f"detail: termination code {q.turn.code} ({q.turn.label}), tx_en "
+                   f"{'rising (read to write)' if q.turn.rising else 'falling (write to read)'}: "
+                   f"crowbar peak {q.crowbar_ua:.4g} uA at {q.t_peak_s * 1e9:.4f} ns; steady {side} "
+                   f"{q.guard_ma:.4g} mA, its legs' resistors {q.guard_r_ma:.4g} mA")
+    w = r.worst
+    out.append(f"detail: worst crowbar {w.crowbar_ua:.4g} uA at termination code {w.turn.code} "
+               f"({w.turn.label}), tx_en {'rising' if w.turn.rising else 'falling'}")
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     root = Path.cwd()
     try:
@@ -218,8 +450,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"term: environment variable {exc} is not set (run through signoff)", file=sys.stderr)
         return 2
     rtl = root / "ip/rtl/zq_cal.sv"
-    sources = root / "bench/models/sources.sp"
-    for f in (header, netlist, rtl, sources):
+    sources_sp = root / "bench/models/sources.sp"
+    dram = root / "bench/models/dram.sp"
+    for f in (header, netlist, rtl, sources_sp, dram):
         if not f.is_file():
             print(f"term: missing input file {f}", file=sys.stderr)
             return 2
@@ -238,19 +471,19 @@ def main(argv: list[str] | None = None) -> int:
     print(f"detail: ZQ state machine (Icarus) on the ZQ model: codes pu {pu}, pd {pd}, tpu {tpu}")
     dk = run_dir / "term_turn.sp"
     try:
-        dk.write_text(deck(header, netlist, parents(root, netlist.read_text()), sources, pu, pd,
-                           tpu, "term_turn.dat"))
+        netlist_text = netlist.read_text()
+        par = parents(root, netlist_text)
+        ports = driver_ports("\n".join([netlist_text] + [q.read_text() for q in par]))
+        p = plan(entries(tpu))
+        dk.write_text(deck(header, netlist, par, sources_sp, dram, ports, pu, pd, p, "term_turn.dat"))
         text = ngspice.run(dk, run_dir / "term_turn.log")
-        wf = ngspice.read_wrdata(run_dir / "term_turn.dat", t_end=T_STOP)
-        r = measure(wf, vdd)
+        wf = ngspice.read_wrdata(run_dir / "term_turn.dat", t_end=p.t_stop)
+        r = measure(wf, vdd, p)
     except (ngspice.SimulationError, BenchError, ValueError) as exc:
         print(f"term: FAILED: {exc}", file=sys.stderr)
         return 1
-    for k, v in asdict(r).items():
-        print(f"{k} = {v:.6g}")
-    print(f"pu_code = {pu}")
-    print(f"pd_code = {pd}")
-    print(f"tpu_code = {tpu}")
+    for line in report(r, pu, pd, tpu):
+        print(line)
     print(f"cpu_s = {sum(char.cpu_s.values()) + _cpu(text):.4g}")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0

@@ -1,7 +1,8 @@
 """The driver's crowbar, dead-time and turnaround measures (bench/driver_edges.py, bench/term.py),
 the mismatch page (bench/driver_mismatch_page.py) and the lane's pad skew, on made-up waveforms with
 known answers: a swapped sign, a factor of 2 or a swapped edge fails here, and a missing or garbled
-input fails with a clear error."""
+input fails with a clear error. The term bench's schedule and its crowbar at every termination
+code: tests/test_term.py."""
 import math
 
 import numpy as np
@@ -59,6 +60,10 @@ def test_term_guard_catches_a_swapped_sign():
         term.guard("I_pu", 9.4e-3, -9.4e-3)
     with pytest.raises(term.BenchError):
         term.guard("I_pu", 2 * 9.4e-3, 9.4e-3)          # a factor of 2
+    # the row's weakest code carries about 0.6 mA: its own floor, and the ZQ code's 1 mA floor
+    term.guard("I_pu", 0.6e-3, 0.6e-3, term.GUARD_MIN_ROW_A)
+    with pytest.raises(term.BenchError, match="sign"):
+        term.guard("I_pu", 0.6e-3, 0.6e-3)
 
 
 def test_settle_time_of_an_exponential():
@@ -70,46 +75,6 @@ def test_settle_time_of_an_exponential():
     assert s == pytest.approx(tau * math.log(20), rel=0.01)        # within 5 % after ln 20 tau
     with pytest.raises(term.BenchError):
         term.settle_time(t, np.zeros_like(t), t0)
-
-
-def test_term_measure_on_made_up_turnarounds():
-    t = np.arange(0, term.T_STOP + 0.5e-12, 1e-12)
-    vd = 0.7
-    en_f = np.clip((t - term.T_TURN) / 20e-12, 0, 1)
-    tau = 30e-12
-    grow = np.where(t < term.T_TURN + 10e-12, 0, 1 - np.exp(-(t - term.T_TURN - 10e-12) / tau))
-    pad_wr = 0.32 * grow + 1e-3
-    pad_rw = 0.7 - 0.35 * grow
-    # write to read: the pull-down decays as the termination grows, 1 mA of both at once at the
-    # turn; read to write the other way round, 0.5 mA
-    bump = np.exp(-((t - term.T_TURN - 30e-12) / 10e-12) ** 2)
-    c = {"time": t, "v(vdd)": np.full_like(t, vd)}
-    wr = _legs(t, "xwr", -(9.4e-3 * grow + 1e-3 * bump), 1e-3 * bump, r_pu=9.4e-3 * grow)
-    rw = _legs(t, "xrw", -0.5e-3 * bump, 8.75e-3 * grow + 0.5e-3 * bump, r_pd=-8.75e-3 * grow)
-    for d in (wr, rw):
-        d.pop("time")
-    c.update(wr)
-    c.update(rw)
-    c.update({"v(en_xwr)": vd * (1 - en_f), "v(pad_xwr)": pad_wr, "v(en_xrw)": vd * en_f,
-              "v(pad_xrw)": pad_rw})
-    r = term.measure(_wf(c), vd)
-    assert r.crowbar_wr_ma == pytest.approx(1.0, rel=0.01)
-    assert r.crowbar_rw_ma == pytest.approx(0.5, rel=0.01)
-    assert r.crowbar_peak_ma == pytest.approx(1.0, rel=0.01)
-    assert r.settle_ns == pytest.approx((10e-12 + tau * math.log(0.32 / (0.05 * 0.321)) - 10e-12) * 1e9
-                                        + 0.0, abs=0.01)
-    assert r.pad_final_mv == pytest.approx(321.0, abs=0.5)
-    # the same waveforms with the pull-up's ids of the wrong sign fail the guard
-    c2 = dict(c)
-    for k in range(6):
-        c2[f"@n.xwr.xpu{k}.nsp[ids]"] = -c[f"@n.xwr.xpu{k}.nsp[ids]"]
-    with pytest.raises(term.BenchError, match="sign"):
-        term.measure(_wf(c2), vd)
-    # a missing vector is a clear error
-    c3 = dict(c)
-    c3.pop("v(pad_xrw)")
-    with pytest.raises(ngspice.SimulationError, match="no vector"):
-        term.measure(_wf(c3), vd)
 
 
 def test_mismatch_draws_scale_with_fins_and_reach_every_leg():

@@ -1205,3 +1205,15 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
   short hold paths 3 to 4 ps faster than the global route's estimate. Fix, not tried (it would
   move the figures): a hold repair on the extracted parasitics after the detailed route, or a
   margin larger by what the paths lose after routing.
+
+## The crowbar at every termination code (bench/term.py, rows term_crowbar and _wire2x)
+- **Missed on the driver of commit 9cf2d4f: 1.76 mA at termination code 8 against 300 uA.** The
+  term bench's run over the termination codes (`signoff sim signoff/dataslice.toml term --corner
+  tt -j 1`, the bench of this section's first commit on the netlists of commit 9cf2d4f;
+  schematic, transistors) reads at tx_en rising (read to write) 238 uA at code 1, 469 at 2, 917
+  at 4 and 1,757 at 8 (1,769 with every wire load doubled), and at most 0.25 uA at codes 16, 32,
+  63 and the ZQ code (33) and at every tx_en falling edge. Cause: the driver's lock senses only
+  the 16X and 32X legs' gates (pu_on, pd_on), so at a code below 16 pu_on never rises: the
+  pull-downs turn on as soon as tx_en does, while the termination's legs are still on. The peak
+  doubles with each code step, as the termination's width does. Fix: in the driver (the lock's
+  sense on an always-enabled dummy leg, tx_driver's redesign); this bench does not change it.
