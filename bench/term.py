@@ -32,10 +32,13 @@ Measures (from the written waveforms; measure()):
     cross vdd/2 once, the way the schedule says, and not the other way, and the pad must be steady
     (within STEADY_V) over the T_PRE before the edge;
   crowbar: min(I_pu, I_pd), I_pu the current from VDDQ into the pull-up switches (the channel
-    currents of every pull-up leg's pmos and nmos at their vddq terminal: -ids, a pmos's and an
-    nmos's source being on vddq), I_pd the current out of the pull-down switches to vss (+ids):
-    the current that flows from VDDQ to ground through both blocks at once, 0 where either is
-    negative; its peak in each turnaround's window (crowbar_<entry>_fall_ua, _rise_ua);
+    currents of every pull-up leg's switch devices at their vddq terminal: -ids where a device's
+    source is on vddq), I_pd the current out of the pull-down switches to vss (+ids where the
+    source is on vss): the current that flows from VDDQ to ground through both blocks at once, 0
+    where either is negative; its peak in each turnaround's window (crowbar_<entry>_fall_ua,
+    _rise_ua). The switches and the legs' pad resistors are read from the netlists
+    (switch_probes: every tx_leg_pu and tx_leg_pd instance of tx_driver, each device between its
+    rail and a node that a resistor joins to the pad), so that no leg is left out;
   crowbar_all_codes_ua, the row's figure: the largest of those peaks over every entry and both
     turnarounds; crowbar_worst_code the termination code where it is; crowbar_steps_ua the peak
     between the windows (the far end's and the code's steps, no turnaround), printed to be seen;
@@ -46,8 +49,8 @@ Measures (from the written waveforms; measure()):
     figure of the zq bench); crowbar_wr_ma, crowbar_rw_ma, crowbar_peak_ma its two peaks and the
     larger;
   sign guards (known direction), at the end of every hold, where every current is steady: after
-    tx_en falls, I_pu must carry the current of the pull-up legs' resistors (R1 sw pad: @r[i] is
-    positive from sw to the pad) within 2 % and more than GUARD_MIN_A (GUARD_MIN_ROW_A at the
+    tx_en falls, I_pu must carry the current of the pull-up legs' resistors into the pad (R1 sw
+    pad: @r[i] is positive from sw to the pad) within 2 % and more than GUARD_MIN_A (GUARD_MIN_ROW_A at the
     row's codes, whose weakest leg, 1 kohm, carries about 0.6 mA into the far end's 34 ohm); after
     tx_en rises, I_pd the current of the pull-down legs' resistors from the pad within 2 % and
     more than GUARD_MIN_A; otherwise the bench fails. guard_pu_ma, guard_pd_ma are the ZQ code's.
@@ -64,6 +67,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bench import offset as offset_bench
 from bench.zq_fsm import FsmError, run_fsm
 from meas import ngspice, zq_char
 
@@ -207,13 +211,99 @@ def port_nets(ports: list[str]) -> dict[str, str]:
     return {p: fixed[p.lower()] for p in ports}
 
 
-def saves() -> list[str]:
+@dataclass(frozen=True)
+class Probe:
+    """A saved vector and the sign that turns it into a block's current in its known direction."""
+    vector: str
+    sign: float
+
+
+@dataclass(frozen=True)
+class Probes:
+    """What the crowbar and the guards read, derived from the netlists (switch_probes)."""
+    pu: tuple[Probe, ...]      # the pull-up switches' channel currents from VDDQ
+    pd: tuple[Probe, ...]      # the pull-down switches' channel currents into vss
+    r_pu: tuple[Probe, ...]    # the pull-up legs' resistors' current into the pad
+    r_pd: tuple[Probe, ...]    # the pull-down legs' resistors' current from the pad
+
+
+def _fields(line: str) -> list[str]:
+    return [f for f in line.split() if "=" not in f and not f.lower().startswith("params:")]
+
+
+def _ports(block: list[str]) -> list[str]:
+    return _fields(block[0])[2:]
+
+
+def switch_probes(text: str, x: str = X) -> Probes:
+    """The switches and pad resistors of every tx_leg_pu and tx_leg_pd instance of tx_driver.
+    A leg's switches are its devices with a channel terminal on its rail port (vddq for a pull-up
+    leg, vss for a pull-down leg) and the other on a node that a resistor joins to its pad port;
+    ids runs from drain to source, so a switch whose source is on the rail reads -ids from VDDQ
+    (pull-up) and +ids into vss (pull-down), one whose drain is the other way; @r[i] runs from a
+    resistor's first node to its second. Every device of a pull-up leg on vddq must be such a
+    switch, every leg's instance must join its pad and rail ports to the driver's own, and each
+    block must have switches: a netlist that the measure would read short fails here."""
+    try:
+        drv = offset_bench.subckt_block(text, "tx_driver")
+        cells = {c: offset_bench.subckt_block(text, c) for c in ("tx_leg_pu", "tx_leg_pd")}
+    except offset_bench.NetlistError as exc:
+        raise BenchError(f"the driver's netlist: {exc}") from exc
+    dports = _ports(drv)
+    out: dict[str, list[Probe]] = {"pu": [], "pd": [], "r_pu": [], "r_pd": []}
+    for line in drv[1:]:
+        f = _fields(line)
+        if not f or f[0][:1].lower() != "x" or f[-1] not in cells:
+            continue
+        cell, inst = f[-1], f[0].lower()
+        block = "pu" if cell == "tx_leg_pu" else "pd"
+        rail = "vddq" if block == "pu" else "vss"
+        cports = _ports(cells[cell])
+        if len(f) - 2 != len(cports):
+            raise BenchError(f"tx_driver's {f[0]} has {len(f) - 2} nets for {cell}'s {len(cports)} ports")
+        conn = dict(zip(cports, f[1:-1]))
+        for port in ("pad", rail):
+            if conn.get(port) != port or port not in dports:
+                raise BenchError(f"tx_driver's {f[0]} joins {cell}'s {port} to {conn.get(port)}, "
+                                 f"not to the driver's own {port}")
+        res = {}
+        for cl in cells[cell][1:]:
+            g = _fields(cl)
+            if g and g[0][:1].lower() == "r" and "pad" in g[1:3] and g[1] != g[2]:
+                node = g[2] if g[1] == "pad" else g[1]
+                res.setdefault(node, []).append((g[0].lower(), 1.0 if g[2] == "pad" else -1.0))
+        n_sw = 0
+        for cl in cells[cell][1:]:
+            g = _fields(cl)
+            if not g or g[0][:1].lower() != "n" or len(g) < 5:
+                continue
+            d, s_ = g[1], g[3]
+            if rail not in (d, s_):
+                continue
+            other = d if s_ == rail else s_
+            if other not in res:
+                if block == "pu":
+                    raise BenchError(f"{cell}'s {g[0]} joins vddq to {other}, no pad resistor's "
+                                     "node: the bench does not know what it carries")
+                continue
+            # from VDDQ into the device (pull-up) or out of it into vss (pull-down)
+            sign = (-1.0 if s_ == rail else 1.0) * (1.0 if block == "pu" else -1.0)
+            out[block].append(Probe(f"@n.{x}.{inst}.{g[0].lower()}[ids]", sign))
+            n_sw += 1
+        if n_sw == 0:
+            raise BenchError(f"{cell} ({f[0]}) has no switch from {rail} to a pad resistor")
+        for node, rs in res.items():
+            for name, into_pad in rs:
+                out["r_" + block].append(Probe(f"@r.{x}.{inst}.{name}[i]",
+                                               into_pad if block == "pu" else -into_pad))
+    if not out["pu"] or not out["pd"]:
+        raise BenchError("tx_driver instantiates no tx_leg_pu or no tx_leg_pd")
+    return Probes(*(tuple(out[k]) for k in ("pu", "pd", "r_pu", "r_pd")))
+
+
+def saves(pr: Probes) -> list[str]:
     v = ["v(vdd)", f"v(en_{X})", f"v(pad_{X})"]
-    for k in range(LEGS):
-        v += [f"@n.{X}.xpu{k}.nsp[ids]", f"@n.{X}.xpu{k}.nsn[ids]",
-              f"@n.{X}.xpd{k}.nsn[ids]", f"@n.{X}.xpd{k}.nsp[ids]",
-              f"@r.{X}.xpu{k}.r1[i]", f"@r.{X}.xpd{k}.r1[i]"]
-    return v
+    return v + [q.vector for q in pr.pu + pr.pd + pr.r_pu + pr.r_pd]
 
 
 def _wrap(head: str, body: str, width: int = 100) -> list[str]:
@@ -228,7 +318,7 @@ def _wrap(head: str, body: str, width: int = 100) -> list[str]:
 
 
 def deck(header: Path, netlist: Path, parents: list[Path], sources_sp: Path, dram: Path,
-         ports: list[str], pu: int, pd: int, p: Plan, out: str) -> str:
+         ports: list[str], probes: Probes, pu: int, pd: int, p: Plan, out: str) -> str:
     nets = port_nets(ports)
     src = sources(p)
     L = ["* term bench: the termination's settling and the crowbar at both turnarounds, each code",
@@ -255,10 +345,10 @@ def deck(header: Path, netlist: Path, parents: list[Path], sources_sp: Path, dra
           f"xfdata fdata 0 bench_level level=0 rs={R_FAR_SRC}", "Cw_fdata fdata 0 {cwire}"]
     L += _wrap("vdrv drv_s 0", src["drv"]) + [f"rdrv drv_s drv {R_FAR_SRC}", "Cw_drv drv 0 {cwire}",
           f"xfar pad_{X} fdata drv vddq 0 pod_end ron={R_DRAM:g} rtt={R_ODT:g}"]
-    L += ["", ".control", "set num_threads=1", "save " + " ".join(saves()),
+    L += ["", ".control", "set num_threads=1", "save " + " ".join(saves(probes)),
           f"tran {T_STEP * 1e12:g}p {p.t_stop:.5e}", "rusage all",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"wrdata {out} " + " ".join(saves()), "quit", ".endc", ".end", ""]
+          f"wrdata {out} " + " ".join(saves(probes)), "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -317,12 +407,14 @@ def settle_time(t: np.ndarray, v: np.ndarray, t_start: float, band: float = SETT
     return max(last - t_start, 0.0), vf
 
 
-def block_currents(wf: ngspice.Waveforms, x: str) -> tuple[np.ndarray, np.ndarray]:
-    """I_pu: from VDDQ into the pull-up switches (-ids: their sources sit on vddq); I_pd: out of
-    the pull-down switches to vss (+ids: their sources sit on vss). ids runs from drain to source."""
-    i_pu = -sum(wf[f"@n.{x}.xpu{k}.nsp[ids]"] + wf[f"@n.{x}.xpu{k}.nsn[ids]"] for k in range(LEGS))
-    i_pd = sum(wf[f"@n.{x}.xpd{k}.nsn[ids]"] + wf[f"@n.{x}.xpd{k}.nsp[ids]"] for k in range(LEGS))
-    return i_pu, i_pd
+def total(wf: ngspice.Waveforms, probes: tuple[Probe, ...]) -> np.ndarray:
+    """The sum of the probes' vectors, each in its known direction."""
+    return sum(q.sign * wf[q.vector] for q in probes)
+
+
+def block_currents(wf: ngspice.Waveforms, pr: Probes) -> tuple[np.ndarray, np.ndarray]:
+    """I_pu: from VDDQ into the pull-up switches; I_pd: out of the pull-down switches into vss."""
+    return total(wf, pr.pu), total(wf, pr.pd)
 
 
 def crowbar(i_pu: np.ndarray, i_pd: np.ndarray) -> np.ndarray:
@@ -346,16 +438,15 @@ def _at(t: np.ndarray, when: float) -> int:
     return i
 
 
-def measure(wf: ngspice.Waveforms, vdd: float, p: Plan, x: str = X) -> TermResult:
+def measure(wf: ngspice.Waveforms, vdd: float, p: Plan, pr: Probes) -> TermResult:
     t = wf.t
     if t[-1] < p.t_stop * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {t[-1]:.4g} s, before {p.t_stop:.4g} s")
     vd = float(wf["v(vdd)"][0])
-    en, pad = wf[f"v(en_{x})"], wf[f"v(pad_{x})"]
-    i_pu, i_pd = block_currents(wf, x)
+    en, pad = wf[f"v(en_{X})"], wf[f"v(pad_{X})"]
+    i_pu, i_pd = block_currents(wf, pr)
     cb = crowbar(i_pu, i_pd)
-    r_pu = sum(wf[f"@r.{x}.xpu{k}.r1[i]"] for k in range(LEGS))
-    r_pd = -sum(wf[f"@r.{x}.xpd{k}.r1[i]"] for k in range(LEGS))
+    r_pu, r_pd = total(wf, pr.r_pu), total(wf, pr.r_pd)
     peaks, settle = [], {}
     for turn in p.turns:
         what = f"code {turn.code} ({turn.label}), tx_en {'rising' if turn.rising else 'falling'}"
@@ -473,12 +564,15 @@ def main(argv: list[str] | None = None) -> int:
     try:
         netlist_text = netlist.read_text()
         par = parents(root, netlist_text)
-        ports = driver_ports("\n".join([netlist_text] + [q.read_text() for q in par]))
+        all_text = "\n".join([netlist_text] + [q.read_text() for q in par])
+        ports = driver_ports(all_text)
+        probes = switch_probes(all_text)
         p = plan(entries(tpu))
-        dk.write_text(deck(header, netlist, par, sources_sp, dram, ports, pu, pd, p, "term_turn.dat"))
+        dk.write_text(deck(header, netlist, par, sources_sp, dram, ports, probes, pu, pd, p,
+                           "term_turn.dat"))
         text = ngspice.run(dk, run_dir / "term_turn.log")
         wf = ngspice.read_wrdata(run_dir / "term_turn.dat", t_end=p.t_stop)
-        r = measure(wf, vdd, p)
+        r = measure(wf, vdd, p, probes)
     except (ngspice.SimulationError, BenchError, ValueError) as exc:
         print(f"term: FAILED: {exc}", file=sys.stderr)
         return 1

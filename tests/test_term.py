@@ -39,6 +39,14 @@ def _pwl_at(src: str, t: float, vdd: float = VD) -> float:
     return float(np.interp(t, ts, vs))
 
 
+def _ip_probes() -> term.Probes:
+    return term.switch_probes("\n".join(open(f"ip/spice/{c}.sp").read()
+                                        for c in ("tx_driver", "tx_leg_pu", "tx_leg_pd")))
+
+
+PR = _ip_probes()
+
+
 def _synthetic(p: term.Plan, peaks: dict, x: str = term.X, swap_en: bool = False) -> dict:
     """Columns of one driver through the plan: each turnaround's crowbar a Gaussian bump of
     peaks[(label, rising)] A on both blocks 60 ps after its edge, where the block it turns off
@@ -77,16 +85,11 @@ def _synthetic(p: term.Plan, peaks: dict, x: str = term.X, swap_en: bool = False
         bump += peaks[(tr.label, tr.rising)] * np.exp(-((t - tr.t_edge - 60e-12) / 10e-12) ** 2)
     z = np.zeros_like(t)
     c = {"time": t, "v(vdd)": np.full_like(t, VD), f"v(en_{x})": en, f"v(pad_{x})": pad}
-    for k in range(6):
-        # a pull-up switch carrying current from VDDQ reads ids < 0 (its source on vddq); a
-        # pull-down switch carrying current to vss reads ids > 0; the resistors R1 sw pad read
-        # + from sw to the pad
-        c[f"@n.{x}.xpu{k}.nsp[ids]"] = -(i_pu + bump) if k == 5 else z
-        c[f"@n.{x}.xpu{k}.nsn[ids]"] = z
-        c[f"@n.{x}.xpd{k}.nsn[ids]"] = (i_pd + bump) if k == 5 else z
-        c[f"@n.{x}.xpd{k}.nsp[ids]"] = z
-        c[f"@r.{x}.xpu{k}.r1[i]"] = i_pu if k == 5 else z
-        c[f"@r.{x}.xpd{k}.r1[i]"] = -i_pd if k == 5 else z
+    # each block's whole current in its last switch and resistor (the largest leg), written in
+    # the vector's own direction (a pull-up switch whose source is on vddq reads ids < 0)
+    for probes, cur in ((PR.pu, i_pu + bump), (PR.pd, i_pd + bump), (PR.r_pu, i_pu), (PR.r_pd, i_pd)):
+        for q in probes:
+            c[q.vector] = cur / q.sign if q is probes[-1] else z
     return c
 
 
@@ -142,7 +145,7 @@ def test_sources_step_the_code_and_far_end_between_turnarounds():
 def test_measure_known_peaks_per_code_and_turnaround():
     p = _plan()
     vals = [150e-6, 40e-6, 7e-6, 220e-6, 90e-6, 310e-6]     # zq fall, zq rise, c1 ..., c8 rise
-    r = term.measure(_wf(_synthetic(p, _peaks(p, vals))), VD, p)
+    r = term.measure(_wf(_synthetic(p, _peaks(p, vals))), VD, p, PR)
     got = {(q.turn.label, q.turn.rising): q.crowbar_ua for q in r.peaks}
     for (key, v) in _peaks(p, vals).items():
         assert got[key] == pytest.approx(v * 1e6, rel=1e-3), key       # uA, not mA or twice
@@ -173,18 +176,18 @@ def test_measure_picks_the_worst_in_either_order():
     p = _plan()
     up = [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 60e-6]          # worst last: c8 rising
     down = [60e-6, 5e-6, 4e-6, 3e-6, 2e-6, 1e-6]        # worst first: the ZQ code falling
-    r = term.measure(_wf(_synthetic(p, _peaks(p, up))), VD, p)
+    r = term.measure(_wf(_synthetic(p, _peaks(p, up))), VD, p, PR)
     assert r.crowbar_all_codes_ua == pytest.approx(60.0, rel=1e-3)
     assert (r.crowbar_worst_code, r.worst.turn.label, r.worst.turn.rising) == (8, "c8", True)
-    r = term.measure(_wf(_synthetic(p, _peaks(p, down))), VD, p)
+    r = term.measure(_wf(_synthetic(p, _peaks(p, down))), VD, p, PR)
     assert r.crowbar_all_codes_ua == pytest.approx(60.0, rel=1e-3)
     assert (r.crowbar_worst_code, r.worst.turn.label, r.worst.turn.rising) == (33, "zq", False)
     # one code's two turnarounds swapped in value: the worst follows the edge
     mid = [1e-6, 2e-6, 80e-6, 3e-6, 4e-6, 5e-6]
-    r = term.measure(_wf(_synthetic(p, _peaks(p, mid))), VD, p)
+    r = term.measure(_wf(_synthetic(p, _peaks(p, mid))), VD, p, PR)
     assert (r.crowbar_worst_code, r.worst.turn.rising) == (1, False)
     mid = [1e-6, 2e-6, 3e-6, 80e-6, 4e-6, 5e-6]
-    r = term.measure(_wf(_synthetic(p, _peaks(p, mid))), VD, p)
+    r = term.measure(_wf(_synthetic(p, _peaks(p, mid))), VD, p, PR)
     assert (r.crowbar_worst_code, r.worst.turn.rising) == (1, True)
 
 
@@ -195,9 +198,10 @@ def test_the_smaller_block_current_is_the_crowbar():
     t = c["time"]
     tr = p.turns[2]                                    # code 1, tx_en falling
     extra = np.exp(-((t - tr.t_edge - 60e-12) / 10e-12) ** 2)
-    c[f"@n.{term.X}.xpu5.nsp[ids]"] = c[f"@n.{term.X}.xpu5.nsp[ids]"] - 2 * 50e-6 * extra
-    c[f"@n.{term.X}.xpd5.nsn[ids]"] = c[f"@n.{term.X}.xpd5.nsn[ids]"] + 50e-6 * extra
-    r = term.measure(_wf(c), VD, p)
+    up, dn = PR.pu[-1], PR.pd[-1]
+    c[up.vector] = c[up.vector] + 2 * 50e-6 * extra / up.sign
+    c[dn.vector] = c[dn.vector] + 50e-6 * extra / dn.sign
+    r = term.measure(_wf(c), VD, p, PR)
     q = [q for q in r.peaks if q.turn is tr][0]
     assert q.crowbar_ua == pytest.approx(50.0, rel=1e-2)
 
@@ -206,32 +210,32 @@ def test_measure_fails_on_a_swapped_turnaround_a_sign_a_gap_or_a_missing_vector(
     p = _plan()
     vals = [1e-6] * 6
     with pytest.raises(term.BenchError, match="schedule"):
-        term.measure(_wf(_synthetic(p, _peaks(p, vals), swap_en=True)), VD, p)
+        term.measure(_wf(_synthetic(p, _peaks(p, vals), swap_en=True)), VD, p, PR)
     c = _synthetic(p, _peaks(p, vals))
     c2 = dict(c)
-    c2[f"@n.{term.X}.xpu5.nsp[ids]"] = -c[f"@n.{term.X}.xpu5.nsp[ids]"]
+    c2[PR.pu[-1].vector] = -c[PR.pu[-1].vector]
     with pytest.raises(term.BenchError, match="sign"):
-        term.measure(_wf(c2), VD, p)
+        term.measure(_wf(c2), VD, p, PR)
     c2 = dict(c)
-    c2[f"@n.{term.X}.xpd5.nsn[ids]"] = -c[f"@n.{term.X}.xpd5.nsn[ids]"]
+    c2[PR.pd[-1].vector] = -c[PR.pd[-1].vector]
     with pytest.raises(term.BenchError, match="sign"):
-        term.measure(_wf(c2), VD, p)
+        term.measure(_wf(c2), VD, p, PR)
     # the pad still moving before an edge: the state before that turnaround is not steady
     c2 = dict(c)
     tr = p.turns[3]
     c2[f"v(pad_{term.X})"] = c[f"v(pad_{term.X})"] + np.where(
         (c["time"] > tr.t_start) & (c["time"] < tr.t_edge), 5e-3, 0.0)
     with pytest.raises(term.BenchError, match="steady"):
-        term.measure(_wf(c2), VD, p)
+        term.measure(_wf(c2), VD, p, PR)
     # a run that stopped short, and a vector that is not there
     short = {k: v[: len(v) // 2] for k, v in c.items()}
     with pytest.raises(term.BenchError, match="stopped"):
-        term.measure(_wf(short), VD, p)
-    for name in (f"v(pad_{term.X})", f"@n.{term.X}.xpd3.nsn[ids]", f"@r.{term.X}.xpu0.r1[i]"):
+        term.measure(_wf(short), VD, p, PR)
+    for name in (f"v(pad_{term.X})", PR.pd[3].vector, PR.r_pu[0].vector):
         c2 = dict(c)
         c2.pop(name)
         with pytest.raises(ngspice.SimulationError, match="no vector"):
-            term.measure(_wf(c2), VD, p)
+            term.measure(_wf(c2), VD, p, PR)
 
 
 def test_driver_ports_and_their_nets():
@@ -259,7 +263,7 @@ def test_deck_wires_the_driver_in_its_port_order(tmp_path):
            + " " + " ".join(f"tpu{k}" for k in range(6)) + " sr0 sr1 pad vddq vdd vss").split()
     p = term.plan(term.entries(33))
     d = term.deck(tmp_path / "h.sp", tmp_path / "n.sp", [], tmp_path / "s.sp", tmp_path / "d.sp",
-                  new, 33, 41, p, "out.dat")
+                  new, PR, 33, 41, p, "out.dat")
     joined = re.sub(r"\n\+", " ", d)                   # continuation lines joined
     inst = [ln for ln in joined.splitlines() if ln.startswith(f"{term.X} ")]
     assert len(inst) == 1
@@ -273,4 +277,56 @@ def test_deck_wires_the_driver_in_its_port_order(tmp_path):
     assert f"tran 1p {p.t_stop:.5e}" in d
     # every continuation line of the long PWLs stays short and the deck names no vector twice
     assert all(len(ln) <= 110 for ln in d.splitlines() if not ln.startswith(("save", "wrdata", ".include")))
-    assert len(set(term.saves())) == len(term.saves())
+    assert len(set(term.saves(PR))) == len(term.saves(PR))
+    assert f"save {' '.join(term.saves(PR))}" in d
+
+
+MINI = """
+.subckt tx_driver din tx_en pad vddq vdd vss
+xpu0 g pad vddq vss tx_leg_pu
+xpu1 g pad vddq vss tx_leg_pu
+xpd0 g pad vss tx_leg_pd
+Nx a b vss vss nmos_lvt nfin=2
+.ends tx_driver
+.subckt tx_leg_pu g pad vddq vss
+Nsp sw g vddq vddq pmos_lvt nfin=24
+Nsn vddq g sw vss nmos_lvt nfin=6
+R1 sw pad 1k
+.ends tx_leg_pu
+.subckt tx_leg_pd g pad vss
+Npre a g vss vss nmos_lvt nfin=2
+Nsn sw g vss vss nmos_lvt nfin=18
+R1 pad sw 1k
+.ends tx_leg_pd
+"""
+
+
+def test_switch_probes_read_the_netlist_in_its_own_directions():
+    pr = term.switch_probes(MINI, "xt")
+    # a source on vddq reads -ids from VDDQ, a drain on vddq +ids; the pre-driver's device on vss
+    # is no switch (no pad resistor on its node)
+    assert pr.pu == (term.Probe("@n.xt.xpu0.nsp[ids]", -1.0), term.Probe("@n.xt.xpu0.nsn[ids]", 1.0),
+                     term.Probe("@n.xt.xpu1.nsp[ids]", -1.0), term.Probe("@n.xt.xpu1.nsn[ids]", 1.0))
+    assert pr.pd == (term.Probe("@n.xt.xpd0.nsn[ids]", 1.0),)
+    # R1 sw pad reads + into the pad; R1 pad sw reads + from the pad
+    assert pr.r_pu == (term.Probe("@r.xt.xpu0.r1[i]", 1.0), term.Probe("@r.xt.xpu1.r1[i]", 1.0))
+    assert pr.r_pd == (term.Probe("@r.xt.xpd0.r1[i]", 1.0),)
+    # a leg whose pad goes elsewhere, a device on vddq the bench cannot place, no pull-down leg,
+    # or a missing cell fails
+    with pytest.raises(term.BenchError, match="not to the driver's own pad"):
+        term.switch_probes(MINI.replace("xpu1 g pad vddq", "xpu1 g padx vddq"))
+    with pytest.raises(term.BenchError, match="joins vddq"):
+        term.switch_probes(MINI.replace("R1 sw pad 1k\n.ends tx_leg_pu", "R1 sw pad 1k\nNk k g vddq vddq pmos_lvt nfin=1\n.ends tx_leg_pu"))
+    with pytest.raises(term.BenchError, match="no tx_leg_pu or no tx_leg_pd"):
+        term.switch_probes(MINI.replace("xpd0 g pad vss tx_leg_pd", ""))
+    with pytest.raises(term.BenchError, match="definitions of tx_leg_pd"):
+        term.switch_probes(MINI.split(".subckt tx_leg_pd")[0])
+
+
+def test_switch_probes_of_the_ip_cover_every_leg():
+    insts = {q.vector.split(".")[2] for q in PR.pu + PR.pd}
+    assert {f"xpu{k}" for k in range(6)} | {f"xpd{k}" for k in range(6)} <= insts
+    for k in range(6):
+        assert any(q.vector.startswith(f"@r.{term.X}.xpu{k}.") for q in PR.r_pu)
+        assert any(q.vector.startswith(f"@r.{term.X}.xpd{k}.") for q in PR.r_pd)
+    assert all(q.sign in (1.0, -1.0) for q in PR.pu + PR.pd + PR.r_pu + PR.r_pd)

@@ -1209,7 +1209,7 @@ The figures and runs are in the bring-up's cost page, section The schedule's gua
 ## The crowbar at every termination code (bench/term.py, rows term_crowbar and _wire2x)
 - **Missed on the driver of commit 9cf2d4f: 1.76 mA at termination code 8 against 300 uA.** The
   term bench's run over the termination codes (`signoff sim signoff/dataslice.toml term --corner
-  tt -j 1`, the bench of this section's first commit on the netlists of commit 9cf2d4f;
+  tt -j 1`, the bench of commit 3862ad2 on the netlists of commit 9cf2d4f;
   schematic, transistors) reads at tx_en rising (read to write) 238 uA at code 1, 469 at 2, 917
   at 4 and 1,757 at 8 (1,769 with every wire load doubled), and at most 0.25 uA at codes 16, 32,
   63 and the ZQ code (33) and at every tx_en falling edge. Cause: the driver's lock senses only
