@@ -242,8 +242,10 @@ def switch_probes(text: str, x: str = X) -> Probes:
     ids runs from drain to source, so a switch whose source is on the rail reads -ids from VDDQ
     (pull-up) and +ids into vss (pull-down), one whose drain is the other way; @r[i] runs from a
     resistor's first node to its second. Every device of a pull-up leg on vddq must be such a
-    switch, every leg's instance must join its pad and rail ports to the driver's own, and each
-    block must have switches: a netlist that the measure would read short fails here."""
+    switch, every leg's instance must join its rail port to the driver's own and its pad port to
+    the driver's pad (a dummy leg, its pad port on its own rail, carries nothing from VDDQ to vss
+    and is left out), and each block must have switches: a netlist that the measure would read
+    short fails here."""
     try:
         drv = offset_bench.subckt_block(text, "tx_driver")
         cells = {c: offset_bench.subckt_block(text, c) for c in ("tx_leg_pu", "tx_leg_pd")}
@@ -262,10 +264,16 @@ def switch_probes(text: str, x: str = X) -> Probes:
         if len(f) - 2 != len(cports):
             raise BenchError(f"tx_driver's {f[0]} has {len(f) - 2} nets for {cell}'s {len(cports)} ports")
         conn = dict(zip(cports, f[1:-1]))
-        for port in ("pad", rail):
-            if conn.get(port) != port or port not in dports:
-                raise BenchError(f"tx_driver's {f[0]} joins {cell}'s {port} to {conn.get(port)}, "
-                                 f"not to the driver's own {port}")
+        if conn.get(rail) != rail or rail not in dports:
+            raise BenchError(f"tx_driver's {f[0]} joins {cell}'s {rail} to {conn.get(rail)}, "
+                             f"not to the driver's own {rail}")
+        if conn.get("pad") == rail:
+            # a dummy leg (the lock's sense or a delay) with its pad on its own rail: its switch
+            # and resistor join the rail to itself, no path through the pad
+            continue
+        if conn.get("pad") != "pad" or "pad" not in dports:
+            raise BenchError(f"tx_driver's {f[0]} joins {cell}'s pad to {conn.get('pad')}, "
+                             "not to the driver's own pad nor to its own rail")
         res = {}
         for cl in cells[cell][1:]:
             g = _fields(cl)

@@ -286,6 +286,8 @@ MINI = """
 xpu0 g pad vddq vss tx_leg_pu
 xpu1 g pad vddq vss tx_leg_pu
 xpd0 g pad vss tx_leg_pd
+xsu g vddq vddq vss tx_leg_pu
+xsd g vss vss tx_leg_pd
 Nx a b vss vss nmos_lvt nfin=2
 .ends tx_driver
 .subckt tx_leg_pu g pad vddq vss
@@ -304,7 +306,8 @@ R1 pad sw 1k
 def test_switch_probes_read_the_netlist_in_its_own_directions():
     pr = term.switch_probes(MINI, "xt")
     # a source on vddq reads -ids from VDDQ, a drain on vddq +ids; the pre-driver's device on vss
-    # is no switch (no pad resistor on its node)
+    # is no switch (no pad resistor on its node); the dummies xsu and xsd, their pads on their
+    # own rails, carry nothing through the pad and are left out
     assert pr.pu == (term.Probe("@n.xt.xpu0.nsp[ids]", -1.0), term.Probe("@n.xt.xpu0.nsn[ids]", 1.0),
                      term.Probe("@n.xt.xpu1.nsp[ids]", -1.0), term.Probe("@n.xt.xpu1.nsn[ids]", 1.0))
     assert pr.pd == (term.Probe("@n.xt.xpd0.nsn[ids]", 1.0),)
@@ -315,6 +318,10 @@ def test_switch_probes_read_the_netlist_in_its_own_directions():
     # or a missing cell fails
     with pytest.raises(term.BenchError, match="not to the driver's own pad"):
         term.switch_probes(MINI.replace("xpu1 g pad vddq", "xpu1 g padx vddq"))
+    with pytest.raises(term.BenchError, match="not to the driver's own pad"):
+        term.switch_probes(MINI.replace("xsd g vss vss", "xsd g vddq vss"))
+    with pytest.raises(term.BenchError, match="not to the driver's own vddq"):
+        term.switch_probes(MINI.replace("xpu1 g pad vddq", "xpu1 g pad vdd"))
     with pytest.raises(term.BenchError, match="joins vddq"):
         term.switch_probes(MINI.replace("R1 sw pad 1k\n.ends tx_leg_pu", "R1 sw pad 1k\nNk k g vddq vddq pmos_lvt nfin=1\n.ends tx_leg_pu"))
     with pytest.raises(term.BenchError, match="no tx_leg_pu or no tx_leg_pd"):
@@ -325,8 +332,15 @@ def test_switch_probes_read_the_netlist_in_its_own_directions():
 
 def test_switch_probes_of_the_ip_cover_every_leg():
     insts = {q.vector.split(".")[2] for q in PR.pu + PR.pd}
-    assert {f"xpu{k}" for k in range(6)} | {f"xpd{k}" for k in range(6)} <= insts
+    assert insts == {f"xpu{k}" for k in range(6)} | {f"xpd{k}" for k in range(6)}   # no dummy
     for k in range(6):
         assert any(q.vector.startswith(f"@r.{term.X}.xpu{k}.") for q in PR.r_pu)
         assert any(q.vector.startswith(f"@r.{term.X}.xpd{k}.") for q in PR.r_pd)
     assert all(q.sign in (1.0, -1.0) for q in PR.pu + PR.pd + PR.r_pu + PR.r_pd)
+
+
+def test_the_ip_driver_has_the_slew_code_and_the_bench_ties_it_to_3():
+    ports = term.driver_ports(open("ip/spice/tx_driver.sp").read())
+    assert ports.index("sr0") == ports.index("tpu5") + 1 and ports.index("sr1") == ports.index("sr0") + 1
+    nets = term.port_nets(ports)
+    assert nets["sr0"] == "sr0" and nets["sr1"] == "sr1"
