@@ -75,7 +75,9 @@ ROW_CODES = (1, 2, 4, 8, 16, 32, 63)   # the termination codes of row term_crowb
 T_TURN = 0.5e-9           # s, tx_en starts its first edge
 T_HOLD_ZQ = 1.0e-9        # s, from an edge of the ZQ code to the far end's or the code's next step
 T_HOLD = 0.4e-9           # s, the same at the row's codes
-T_QUIET = 0.25e-9         # s, from a step of the far end or the code to the next edge
+T_QUIET = 0.3e-9          # s, from a step of the far end or the code to the next edge (the pad
+                          # reaches VDDQ within 0.2 mV 0.2 ns after the far end turns to its
+                          # termination at code 1, tt with every wire load doubled)
 T_PRE = 0.1e-9            # s, a turnaround's window starts this long before its edge
 T_EDGE = 20e-12           # s, every PWL source's edge (0 to 100 %)
 T_STEP = 1e-12            # s
