@@ -12,8 +12,8 @@
 *   The serial stream (40 bits, 10 cycles of 500 ps, bit j in window j from 200 ps + j x 125 ps):
 *   1 0 1 1 0 0 1 0 1 1 1 0 1 0 0 0 0 1 1 0 1 0 1 0 0 1 0 0 1 1 0 1 1 0 0 1 0 1 1 1
 *   Bits 4..39 are checked (the first cycle starts from the sources' initial levels): 36 bits.
-* Load: each dout drives din of a tx_driver (tx_en = 1, the corner's codes nearest 40 ohm from the
-*   driver bench) whose pad goes into 40 ohm to VDDQ plus 200 fF, as in the lane.
+* Load: each dout drives din of a tx_driver (tx_en = 1, on the ZQ calibration's codes at the corner,
+*   set by bench/block_codes.py; below) whose pad goes into 40 ohm to VDDQ plus 200 fF, as in the lane.
 * Printed, for each duty DC in 50, 53 (suffix _dDC):
 *   mux_dly_ps: from the clock edge that opens a window (the phase source crossing vdd/2) to dout
 *     crossing vdd/2, mean over every dout edge of bits 4..39 (22 edges); mux_dly_min_ps,
@@ -21,7 +21,9 @@
 *   win_overlap_ps: the longest time, at any of the 36 window boundaries, that two adjacent windows
 *     are both open; a window is open while its TG conducts: its nmos gate sel_k above the nmos
 *     threshold, or its pmos gate sel_k_b below vdd minus the pmos threshold (constant-current
-*     thresholds, |Id| = 100 nA x W/L = 352.5 nA per fin at |Vds| = 50 mV, read from two one-fin
+*     thresholds, |Id| = 100 nA x W/L = 335.7 nA per fin at |Vds| = 50 mV, W = 2 hfin + tfin =
+*     70.5 nm of the kit's typical model cards nmos_lvt and pmos_lvt at every corner, L = l = 21 nm
+*     of its cards at every corner, read from two one-fin
 *     devices whose gates ramp over the run);
 *   win_gap_ps: the longest time at a boundary that neither window is open (mx holds its charge);
 *   dout_errors, pad_errors out of dout_bits: bits read wrong at the middle of each bit (window start
@@ -147,8 +149,8 @@ let v80 = 0.8*vd
 * thresholds
 let idn = abs(i(vdn))
 let idp = abs(i(vdp))
-meas tran vtn find v(gvn) when idn=352.5e-9
-meas tran vgpt find v(gvp) when idp=352.5e-9
+meas tran vtn find v(gvn) when idn=335.7e-9
+meas tran vgpt find v(gvp) when idp=335.7e-9
 let vthn = vtn
 let vthp = vd - vgpt
 let vthnmv = vthn*1000
