@@ -226,11 +226,12 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 ## What is not built yet
 
 The specification's part two (its later work, with rows added to the locked limits on 2026-12-20) is
-not built yet, and every one of its rows stands in `signoff/pending` with its reason: the read margin
-and the model's centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`),
-the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`), slew-rate control and
-its bench (`slew_*`, key `slew_rate_control`), the overstress of the lane's devices (`lane_overstress`)
-and the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
+not built yet but for the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`,
+met at every corner: Known limits, the driver's break-before-make), and every other one of its rows
+stands in `signoff/pending` with its reason: the read margin and the model's centre at the slicers'
+instants (`read_margin`, `model_centre`, each with `_wire2x`), slew-rate control and its bench
+(`slew_*`, key `slew_rate_control`), the overstress of the lane's devices (`lane_overstress`) and
+the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
 verdict is SIGNOFF OPEN. Of part one, the ZQ cells are not in the top: the specification's page of
 blocks has `dq_slice` instantiate every block, and its later-work table gives `dq_slice` the ZQ
 cells (zq_replica, zq_comparator, zq_vref) with a zq port, but `ip/spice/dq_slice.sp` holds neither
@@ -350,12 +351,19 @@ blocks are in `docs/interfaces.md`.
   switch gates (each block's trunk waits for the other block's switches to be off, the termination
   for the pull-downs' at both turnarounds): over 30 mismatch seeds with every wire load doubled and an
   estimated trunk load, its dead time is at least 9.5 ps with no overlap at tt, ss and ff
-  (`docs/driver-mismatch.md`, `make driver-mismatch`); codes below 16 leave the lock blind (no sensed
-  leg is on). The pad's rise/fall skew (`pad_skew_ps`) is 0.33 to 6.36 ps at the six lane points
+  (`docs/driver-mismatch.md`, `make driver-mismatch`); until commit e309dc5 the lock sensed the 16X
+  and 32X legs themselves, so that codes below 16 left it blind, and it now senses dummy legs that
+  every code shares. The pad's rise/fall skew (`pad_skew_ps`) is 0.33 to 6.36 ps at the six lane points
   of the clean-clone run of commit 8289ce0 (`docs/wire-loads.md`; the same as in the run of commit
   32ed6cb), over the 3 ps aimed at at four of them (`signoff/pending`, driver_pad_skew). The term
   bench's crowbar at both turnarounds, at the switches' rail terminals, peaks at 0.2 uA (tt), 3.6
-  uA (ss) and 0.07 uA (ff) in that run, against 0.3 mA.
+  uA (ss) and 0.07 uA (ff) in that run, against 0.3 mA. At every termination code of row
+  term_crowbar (1, 2, 4, 8, 16, 32, 63 and the ZQ calibration's), on the driver of commit fb4f9c2,
+  it stays at the off switches' leakage at both turnarounds: at most 0.209 uA at tt, 3.63 uA at ss
+  and 0.0698 uA at ff, and no higher with every wire load doubled (`signoff sim
+  signoff/dataslice.toml term --corner C -j 1`, commit a16ec7b; schematic, transistors); on the
+  driver of commit 9cf2d4f it was 1.76 mA at code 8 as tx_en rose (`docs/failures.md`, the crowbar
+  at every termination code).
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.

@@ -1273,6 +1273,26 @@ project); the kept design's figures are docs/driver.md's.
   pull-downs turn on as soon as tx_en does, while the termination's legs are still on. The peak
   doubles with each code step, as the termination's width does. Fix: in the driver (the lock's
   sense on an always-enabled dummy leg, tx_driver's redesign); this bench does not change it.
+- **The bench's own steadiness guard failed at code 1 with every wire load doubled (commit
+  633323d).** `signoff sim signoff/dataslice.toml term --corner tt -j 1` on the driver of commit
+  e309dc5: at tt cwire=3e-16 the pad was 2.06 mV under VDDQ 100 ps before tx_en rose at code 1
+  (1.71 mV at code 2), over the bench's 2 mV, and the bench failed. Cause: after the far end turns to
+  its 40 ohm termination, the pad rises to VDDQ with a time constant of about 20 ps behind pod_end's
+  30 ps edge at the weakest codes, so 0.25 ns of quiet before each edge left a few mV. Fix: 0.3 ns
+  of quiet (commit b31e66b; the pad within 0.2 mV 0.2 ns after the far end's step). The same run's
+  tt point printed crowbar_all_codes_ua = 0.2086, which signoff took for a figure without its unit's
+  prefix (three orders under 300 uA); the figure is in uA (tests/test_term.py, a 310e-6 A peak
+  prints 310), and the term bench lists it in `as_printed`.
+- **Met on the driver of commit e309dc5** (the lock on dummy legs that every code shares) and on
+  that of commit fb4f9c2 (din_d through a slew footer, the legs' sizes of commit 6980d88):
+  `signoff sim signoff/dataslice.toml term --corner C -j 1` for tt, ss and ff, each with its
+  cwire=3e-16 point, at commit b31e66b and again at commit a16ec7b (schematic, transistors). At
+  commit a16ec7b crowbar_all_codes_ua is 0.2086 / 0.2069 uA at tt (nominal / every wire load
+  doubled), 3.630 / 3.608 at ss and 0.0698 / 0.0690 at ff (at commit b31e66b each within 0.1 %
+  of these). At every code and both turnarounds the peak is of the size of the off block's leakage:
+  at tt 0.17 to 0.21 uA, against a steady 0.20 uA just before each falling edge and 0.16 uA at the
+  end of each rising edge's hold. At all six points the largest is at code 63 as tx_en falls, and
+  at every code the falling turnaround's peak is above the rising one's.
 
 ## The benches' gate length (bench/blocks/tx_mux4.sp, bench/blocks/tx_driver.sp, bench/driver_edges.py)
 - **The constant-current threshold took an L of 20 nm.** The mux, driver and driver edges benches
