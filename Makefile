@@ -43,7 +43,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png slew-edges
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -180,6 +180,21 @@ FLOW_WORK ?= build/signoff/dataslice.sim.flow/spec/flow/tt/flow
 FLOW_PNG ?= docs/plots/flow_layout.png
 flow-png: ## the PNG of the logic's routed layout (docs/plots/flow_layout.png) from a finished flow bench run in FLOW_WORK
 	$(MAKE) --no-print-directory -f flow/Makefile png WORK=$(FLOW_WORK) PNG=$(FLOW_PNG)
+
+# The slew bench at CORNER in its own folder (signoff sim), then the pad's edges at its four settings
+# drawn from that run into docs/plots/slew_edges_CORNER.png, the figure's foot naming the command and
+# the commit the run started on; the target fails when the point printed no figures
+# (bench/sim_job.py) or the plot fails, not on signoff's verdict of a row.
+# run folder and log of `make slew-edges`
+SLEW_OUT ?= build/slew
+SLEW_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the run starts on, read once
+slew-edges: $(VENV)/stamp ## the slew bench at CORNER, then the pad's edges at its four settings in docs/plots/slew_edges_CORNER.png
+	mkdir -p $(SLEW_OUT)
+	rm -rf $(SLEW_OUT)/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) slew --corner $(CORNER) -j 1 --out $(SLEW_OUT)/$(CORNER) 2>&1 | tee $(SLEW_OUT)/$(CORNER).log; \
+	$(call sim_job,$(SLEW_OUT)/$(CORNER).log,$${PIPESTATUS[0]},slew,--points 1) || exit 1; \
+	$(PY) -m report.slew_plot $(SLEW_OUT)/$(CORNER)/spec/slew/$(CORNER) docs/plots/slew_edges_$(CORNER).png \
+	  --run "signoff sim $(CONFIG) slew --corner $(CORNER) -j 1 --out $(SLEW_OUT)/$(CORNER)" --commit $(strip $(SLEW_COMMIT))
 
 clean: ## remove what the runs built
 	rm -rf build

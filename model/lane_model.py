@@ -282,11 +282,8 @@ class LaneModel:
 
     # --- write path ------------------------------------------------------------------------
     def v_dq_write(self, sent: Sequence[int]) -> tuple[np.ndarray, np.ndarray]:
-        bits = list(L.PREAMBLE) + [int(x) for x in sent] + [1]
-        t0 = L.T_CK0 - T_PRE
-        n = int(round((L.T_CK0 + (len(bits) + 16) * self.ui - t0) / self.dt))
-        t, v = superposition.v_pattern(self.p.write, bits, L.T_CK0, self.ui, t0, n, idle=1)
-        return t, v + self.crosstalk("write", t0, n, len(bits))
+        t, v, n_bits = v_dq_write_quiet(self.p.write, sent, self.ui)
+        return t, v + self.crosstalk("write", float(t[0]), t.size, n_bits)
 
     def write_eye(self, sent: Sequence[int] | None = None) -> eye.Eye:
         """Single-ended eye at the DRAM pin over the write bits (default: the lane's PRBS7)."""
@@ -305,6 +302,32 @@ class LaneModel:
         else:
             d, vth = eye.mean_centre(t, v, L.T_W_PRBS, self.ui, sent, _delays())
         return np.asarray(eye.decide(t, v, L.T_W_PRBS, self.ui, len(sent), d, vth), dtype=int)
+
+
+def v_dq_write_quiet(write: EdgePair, sent: Sequence[int], ui: float = L.UI
+                     ) -> tuple[np.ndarray, np.ndarray, int]:
+    """The write burst at the DRAM pin from the write path's edge pair alone, both neighbours
+    quiet: PREAMBLE, the bits `sent`, one idle 1, from T_CK0 (the lane bench's write burst), the
+    record from T_PRE before it to 16 UI after its last bit. Returns (t, v, bits in the burst);
+    LaneModel.v_dq_write adds the neighbours' crosstalk to it."""
+    s = [int(x) for x in sent]
+    if not s or any(b not in (0, 1) for b in s):
+        raise ValueError("sent must be a non-empty record of 0 and 1")
+    bits = list(L.PREAMBLE) + s + [1]
+    t0 = L.T_CK0 - T_PRE
+    n = int(round((L.T_CK0 + (len(bits) + 16) * ui - t0) / write.dt))
+    t, v = superposition.v_pattern(write, bits, L.T_CK0, ui, t0, n, idle=1)
+    return t, v, len(bits)
+
+
+def write_eye_quiet(write: EdgePair, sent: Sequence[int] | None = None, ui: float = L.UI
+                    ) -> eye.Eye:
+    """The write eye at the DRAM pin (LaneModel.write_eye's definition and delays) of the write
+    path's edge pair alone, both neighbours quiet (resting high, as in the write block run that
+    fitted it): the lane's PRBS7 write bits by default."""
+    sent = prbs.prbs7(L.N_PRBS, L.SEED_WRITE) if sent is None else [int(x) for x in sent]
+    t, v, _ = v_dq_write_quiet(write, sent, ui)
+    return eye.single_ended_eye(t, v, L.T_W_PRBS, ui, sent, _delays())
 
 
 def _delays() -> np.ndarray:

@@ -1,7 +1,9 @@
 """The write run: tx_mux4 + tx_driver (tx_en = 1, codes pu/pd) through the channel into the DRAM's
 termination (pod_end, 40 ohm): 8 ones, 127 bits of PRBS7 (a seed of its own, not the lane's), 16
 ones; v(d_dq). The rising and falling edge responses are the least-squares fit of the superposition
-to this record (meas.blocks.edges.fit_edge_pair).
+to this record (meas.blocks.edges.fit_edge_pair). With a slew setting (the slew bench's runs,
+bench/slew.py), the driver's slew code sr1 sr0 comes from bench_level sources at that setting and
+the run has a folder of its own (char/write_sS); without one the deck is the bring-up's.
 """
 from __future__ import annotations
 
@@ -23,7 +25,14 @@ WRITE_BITS = [1] * 8 + prbs.prbs7(prbs.PERIOD, FIT_SEED_WRITE) + [1] * N_TAIL
 WRITE_T_STOP = T_START + (len(WRITE_BITS) + 2) * UI
 
 
-def deck_write(c: Corner, pu: int, pd: int) -> str:
+def slew_bits(setting: int) -> list[int]:
+    """[sr0, sr1] of a slew setting 0..3 (sr0 the LSB; 3, both at vdd, the fastest)."""
+    if not (isinstance(setting, int) and 0 <= setting <= 3):
+        raise ValueError(f"slew setting {setting!r} is not one of 0..3")
+    return [setting & 1, (setting >> 1) & 1]
+
+
+def deck_write(c: Corner, pu: int, pd: int, slew: int | None = None) -> str:
     text = netlist_text(c)
     L = head(c, f"write path: tx_mux4 + tx_driver (pu {pu}, pd {pd}) through the channel into "
              "the DRAM's 40 ohm termination", tx_driver_file(c) + models(c))
@@ -36,7 +45,12 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
+    if slew is not None:
+        nets.update({f"sr{k}": f"sr{k}" for k in range(2)})
     L.append(instance("xdrv", "tx_driver", nets, text))
+    if slew is not None:
+        L += [f"xl_sr{k} sr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(slew_bits(slew))]
+        L += [f"Cw_sr{k} sr{k} 0 {{cwire}}" for k in range(2)]
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180",
                                                "ck270", "dout", "tx_en", "pad"]
           + [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]]
@@ -61,7 +75,8 @@ def deck_write(c: Corner, pu: int, pd: int) -> str:
     return "\n".join(L)
 
 
-def measure(c: Corner, pu: int, pd: int) -> tuple[EdgePair, RunCost]:
-    """The write path's edge pair at the driver's codes pu, pd."""
-    _, wf, cost = run_block(c, "write", deck_write(c, pu, pd), "write.dat", WRITE_T_STOP)
+def measure(c: Corner, pu: int, pd: int, slew: int | None = None) -> tuple[EdgePair, RunCost]:
+    """The write path's edge pair at the driver's codes pu, pd (and slew setting, when given)."""
+    name = "write" if slew is None else f"write_s{slew}"
+    _, wf, cost = run_block(c, name, deck_write(c, pu, pd, slew), "write.dat", WRITE_T_STOP)
     return fit_edge_pair(wf.t, wf["v(d_dq)"], T_START, WRITE_BITS, 1, N_TAPS), cost
