@@ -170,10 +170,10 @@ def code_bits(code: int) -> list[int]:
 # the write burst
 
 def gate_waves(pu: int, pd: int, inst: str = "xdrv") -> tuple[list[str], list[str]]:
-    """The switch gates of the enabled legs: the pull-up pmos gates (gp_b, net gpbK of tx_driver)
-    and the pull-down nmos gates (net `on` inside leg xpdK)."""
+    """The switch gates of the enabled legs (not the lock's dummies): the pull-up pmos gates (gp_b,
+    net gpbK of tx_driver) and the pull-down nmos gates (net onK of tx_driver, leg xpdK's port on)."""
     up = [f"v({inst}.gpb{k})" for k, b in enumerate(code_bits(pu)) if b]
-    dn = [f"v({inst}.xpd{k}.on)" for k, b in enumerate(code_bits(pd)) if b]
+    dn = [f"v({inst}.on{k})" for k, b in enumerate(code_bits(pd)) if b]
     if not up or not dn:
         raise ValueError(f"codes pu {pu}, pd {pd}: a block with no leg enabled has no edges to time")
     return up, dn

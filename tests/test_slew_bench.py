@@ -256,7 +256,7 @@ def test_burst_deck_wires_the_slew_code_and_the_lane_stream(tmp_path):
     assert "wrdata burst_s2.dat" in d
     # the enabled legs' gates, and none of the others (33 = 100001b, 34 = 100010b)
     assert "xdrv.gpb0" in d and "xdrv.gpb5" in d and "xdrv.gpb1" not in d
-    assert "xdrv.xpd1.on" in d and "xdrv.xpd5.on" in d and "xdrv.xpd0.on" not in d
+    assert "xdrv.on1" in d and "xdrv.on5" in d and "xdrv.on0" not in d
     # the serialiser sources carry the lane's write stream
     out = []
     for n in range(len(slew.BURST) // 4):
@@ -328,3 +328,18 @@ def test_write_eye_quiet_is_the_models_write_eye_without_neighbours():
     assert e1.height > 0.05 and 0.5 < e1.width_ui < 1.0
     with pytest.raises(ValueError):
         write_eye_quiet(p.write, [0, 2, 1])
+
+
+def test_decks_connect_the_real_driver_and_mux_by_name(tmp_path):
+    # the netlist holds tx_mux4 (a leaf cell); tx_driver comes from ip/spice as the decks include it
+    c = Corner(name="tt", vdd=0.7, header=tmp_path / "h.spice", netlist=ROOT / "ip/spice/tx_mux4.sp",
+               run_dir=tmp_path, root=ROOT)
+    for d in (slew.deck_burst(c, 33, 33, 0), slew.impedance_deck(c, 33, 33),
+              slew.ssn_deck(c, 33, 33, 3)):
+        assert f".include {ROOT / 'ip/spice/tx_driver.sp'}" in d
+    wave = slew.gate_waves(33, 33)
+    text = (ROOT / "ip/spice/tx_driver.sp").read_text()
+    # the nets the dead time reads exist in the driver: gpbK and onK of the enabled legs
+    for w in wave[0] + wave[1]:
+        net = w[len("v(xdrv."):-1]
+        assert re.search(rf"^x(pu|pd)\d .*\b{net}\b", text, re.M), net

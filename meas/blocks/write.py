@@ -45,7 +45,9 @@ def deck_write(c: Corner, pu: int, pd: int, slew: int | None = None) -> str:
     nets.update({f"pu{k}": f"pu{k}" for k in range(6)})
     nets.update({f"pd{k}": f"pd{k}" for k in range(6)})
     nets.update({f"tpu{k}": f"pu{k}" for k in range(6)})
-    if slew is not None:
+    if slew is None:
+        nets.update({"sr0": "vdd", "sr1": "vdd"})   # the slew code at 3, the lane's (the fastest)
+    else:
         nets.update({f"sr{k}": f"sr{k}" for k in range(2)})
     L.append(instance("xdrv", "tx_driver", nets, text))
     if slew is not None:
