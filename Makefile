@@ -43,7 +43,7 @@ endif
 
 SOURCES := $(wildcard ip/spice/*.sp bench/*.sp bench/*.py bench/models/*.sp model/*.py meas/*.py) $(CONFIG)
 
-.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png slew-edges
+.PHONY: help test check lane plots blocks datasheet logic model worst-case-codes selftest-map clean delay-heavy-wire offset-200 driver-mismatch flow-png slew-edges slew-page
 
 help: ## list the targets
 	@grep -E '^[A-Za-z_./-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/'
@@ -190,11 +190,14 @@ SLEW_OUT ?= build/slew
 SLEW_COMMIT := $(shell git rev-parse --short HEAD)   # the commit the run starts on, read once
 slew-edges: $(VENV)/stamp ## the slew bench at CORNER, then the pad's edges at its four settings in docs/plots/slew_edges_CORNER.png
 	mkdir -p $(SLEW_OUT)
-	rm -rf $(SLEW_OUT)/$(CORNER)
+	rm -rf $(SLEW_OUT)/$(CORNER); echo $(strip $(SLEW_COMMIT)) > $(SLEW_OUT)/$(CORNER).commit
 	$(SIGNOFF) sim $(CONFIG) slew --corner $(CORNER) -j 1 --out $(SLEW_OUT)/$(CORNER) 2>&1 | tee $(SLEW_OUT)/$(CORNER).log; \
 	$(call sim_job,$(SLEW_OUT)/$(CORNER).log,$${PIPESTATUS[0]},slew,--points 1) || exit 1; \
 	$(PY) -m report.slew_plot $(SLEW_OUT)/$(CORNER)/spec/slew/$(CORNER) docs/plots/slew_edges_$(CORNER).png \
 	  --run "signoff sim $(CONFIG) slew --corner $(CORNER) -j 1 --out $(SLEW_OUT)/$(CORNER)" --commit $(strip $(SLEW_COMMIT))
+
+slew-page: $(VENV)/stamp ## docs/slew.md's tables from the runs of make slew-edges at tt, ss and ff in SLEW_OUT
+	$(PY) -m report.slew_page --page docs/slew.md $(SLEW_OUT)/tt $(SLEW_OUT)/ss $(SLEW_OUT)/ff
 
 clean: ## remove what the runs built
 	rm -rf build

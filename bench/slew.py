@@ -64,6 +64,9 @@ Measures:
     block conducts while the gate of its strongest enabled switch is past the switch's threshold
     (two one-fin threshold devices in the burst deck, their gates ramped over the run, at
     |Id| = 352.5 nA, |Vds| = 50 mV);
+  details beside them (slew.json and the setting's detail line): the burst's own write eye about
+    its own centre (model.eye.single_ended_eye over delays 0 to 0.8 ns), which the sampler does
+    not use, as the lane bench prints its own;
   impedance_error_pct: the largest |Z - 40| / 40 over the pull-up and pull-down at the four
     settings (z_pu_ohm_sS, z_pd_ohm_sS);
   ssn_droop_mv_s3, ssn_droop_mv_s0: the peak droop of v(vddq_die) - v(vss_die), its mean over the
@@ -74,7 +77,8 @@ Measures:
 SSN bits: 127 bits a slice (SSN_BITS), one period of PRBS7: each slice then carries every run length
 of its pattern once, and the four seeds' relative shifts are the lane's pattern's; the droop is set
 by the package's 1.13 GHz ring, which the pattern's runs of ones and zeros drive, not by a rarer
-pattern, and a second period would repeat the same bits over a ring not yet decayed.
+pattern, and a second period would repeat the same bits over a ring not yet decayed; the first 64
+bits alone would have moved the figure (docs/slew.md, the runs of commit 42b71b7).
 Cost: every transient at a largest step of MAX_STEP = 2 ps (output on the 1 ps grid), the write block
 run's; the burst and SSN decks with the lane's transient settings (.options klu and its Newton
 tolerances, bench.lane.OPTIONS); `save` of the written vectors only; bits by count. See docs/slew.md
@@ -102,7 +106,7 @@ from meas import characterise, dram_sampler, ngspice, zq_char
 from meas.blocks import write as write_block
 from meas.blocks.common import (CharacterisationError, Corner, control, head, instance, levels,
                                 models, netlist_text, quiet_neighbours, supplies, tx_driver_file)
-from model import prbs
+from model import eye, prbs
 from model import timing as lane
 from model.lane_model import write_eye_quiet
 
@@ -118,6 +122,7 @@ SER = BURST + [1] * 4         # the serialiser's stream: one cycle of ones more,
                               # hold ones after the burst (each holds its last bit, and the mux
                               # would send the last cycle again)
 T_STOP_BURST = lane.T_CK0 + (len(BURST) + 6) * UI
+OWN_DELAYS = np.arange(0.0, 0.8e-9, lane.STEP)   # s, delays of the burst's own eye (a detail)
 W_BEFORE = driver_edges.W_BEFORE
 W_MAX = driver_edges.W_MAX
 LEGS = 6
@@ -423,6 +428,9 @@ class BurstResult:
     vth_n_mv: float
     vth_p_mv: float
     fit_rms_mv: float               # the write block run's fit
+    own_eye_height_mv: float        # detail: the burst's own write eye about its own centre
+    own_eye_width_ui: float         # (model.eye.single_ended_eye; not used by the sampler)
+    own_centre_ps: float
 
 
 T_PROBE = 1e-9   # s, the threshold probes are read from here on: past the power-up's charging of
@@ -464,6 +472,7 @@ def measure_burst(wf: ngspice.Waveforms, vdd: float, setting: int, pu: int, pd: 
     vref = dram_sampler.vrefdq(sampler.vrefdq_code, vdd)
     wj = dram_sampler.judge(t, wf["v(d_dq)"], lane.T_W_PRBS, UI, bits_w, sampler.phase, vref,
                             WRITE_MASK)
+    own = eye.single_ended_eye(t, wf["v(d_dq)"], lane.T_W_PRBS, UI, bits_w, OWN_DELAYS)
     stream = [1] + SER                 # the idle 1 before the burst as bit 0 (the lane's)
     t_first = lane.T_CK0 - UI
     rise_d, fall_d = edge_delays(t, wf["v(pad)"], t_first, UI, stream, 0.75 * vdd)
@@ -482,7 +491,8 @@ def measure_burst(wf: ngspice.Waveforms, vdd: float, setting: int, pu: int, pd: 
         pad_rise_delay_ps=rise_d * 1e12, pad_fall_delay_ps=fall_d * 1e12,
         pad_skew_ps=abs(rise_d - fall_d) * 1e12, dead_rise_ps=dt.dead_rise_ps,
         dead_fall_ps=dt.dead_fall_ps, overlap_ps=dt.overlap_ps, vth_n_mv=vthn * 1e3,
-        vth_p_mv=vthp * 1e3, fit_rms_mv=fit_rms * 1e3)
+        vth_p_mv=vthp * 1e3, fit_rms_mv=fit_rms * 1e3, own_eye_height_mv=own.height * 1e3,
+        own_eye_width_ui=own.width_ui, own_centre_ps=own.centre_delay * 1e12)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -732,7 +742,8 @@ def run(c: Corner, max_step: float) -> dict:
               f"{r.rise_ps:.2f} ps ({r.rise_edges} edges), fall {r.fall_ps:.2f} ps "
               f"({r.fall_edges}); pad skew {r.pad_skew_ps:.2f} ps; dead time rise "
               f"{r.dead_rise_ps:.1f} ps, fall {r.dead_fall_ps:.1f} ps, overlap "
-              f"{r.overlap_ps:.1f} ps", flush=True)
+              f"{r.overlap_ps:.1f} ps; the burst's own write eye (not used) {r.own_eye_height_mv:.1f} "
+              f"mV x {r.own_eye_width_ui:.3f} UI about {r.own_centre_ps:.1f} ps", flush=True)
     dk = c.run_dir / "impedance.sp"
     dk.write_text(impedance_deck(c, pu, pd))
     text = ngspice.run(dk, c.run_dir / "impedance.log")

@@ -183,6 +183,19 @@ measured in the same transient; `worst_mv` is the worst over the seeds. The seed
 parameter: `make offset-200` runs 200 seeds at ss and pages the residuals' statistics
 (`docs/offset-statistics.md`).
 
+The `slew` bench (`bench/slew.py`; `docs/slew.md`) judges the driver's four slew settings on
+the ZQ calibration's codes: at each setting the bring-up's write block run with the driver at that
+setting gives the model's write eye, from which the DRAM's sampler takes its phase and VrefDQ; a
+127-bit PRBS7 write burst of tx_mux4 and tx_driver as transistors through the channel is judged by
+that sampler with the lane's mask, and on it the pad's 20-80 % times, skew and dead time are
+measured; then the impedance at VDDQ/2 at each setting, and four slices on one shared package path
+of VDDQ and of VSS (0.5 nH and 50 mohm each, 20 pF on die) at settings 3 and 0 for the supply's
+droop. `make slew-edges CORNER=C` runs it at one corner and draws the pad's edges at the four
+settings (`docs/plots/slew_edges_C.png`); `make slew-page` writes the page's tables from the runs
+at tt, ss and ff. Its points at tt and ss of commit 42b71b7 stopped at the bench's time-out, then 45
+minutes of wall time (90 since), after every burst, at 46.2 CPU minutes for the tt point: at ss the
+slowest two settings fail the write row (15 errors), and the range is 2.01 at tt (`signoff/pending`).
+
 ## Performance
 
 The cost of the sign-off run, point by point, from each point's own output (command benches: the CPU
@@ -219,8 +232,9 @@ Lane transient, CPU seconds a bit (ngspice's own analysis time over the 254 bits
 The specification's part two (its later work, with rows added to the locked limits on 2026-12-20) is
 not built yet, and every one of its rows stands in `signoff/pending` with its reason: the read margin
 and the model's centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`),
-the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`), slew-rate control and
-its bench (`slew_*`, key `slew_rate_control`), the overstress of the lane's devices (`lane_overstress`)
+the crowbar at every termination code (`term_crowbar`, `term_crowbar_wire2x`), slew-rate control
+(key `slew_rate_control`; its bench is built, and its rows `slew_*` stand there with the figures of
+its points at tt and ss, `docs/slew.md`), the overstress of the lane's devices (`lane_overstress`)
 and the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
 verdict is SIGNOFF OPEN. Of part one, the ZQ cells are not in the top: the specification's page of
 blocks has `dq_slice` instantiate every block, and its later-work table gives `dq_slice` the ZQ
@@ -475,14 +489,14 @@ model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the 
 model/prbs.py   PRBS7 (generator, checker, alignment) and model/eye.py, the eye definitions: the lowest modules
 meas/           Python: ngspice runner and reader, energy, the DRAM's sampler, the noise runs, the block
                 characterisation (meas/characterise.py, which runs meas/blocks/: one block's deck and fit a module)
-bench/*.py      the command benches (lane, model, zq, term, offset), the bring-up they share, the
+bench/*.py      the command benches (lane, model, zq, term, offset, slew), the bring-up they share, the
                 driver's mismatch edges, the block benches on ZQ codes (block_codes), the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
 signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
 docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md,
                 house-style.md (the circuits' rules: wire load, junction geometry), delay-1ff.md,
-                driver-mismatch.md, offset-statistics.md (pages of make targets), plots/
+                driver-mismatch.md, offset-statistics.md, slew.md (pages of make targets), plots/
 ```
 
 Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> the lowest modules

@@ -1240,3 +1240,33 @@ project); the kept design's figures are docs/driver.md's.
 - The first din_d of the lock's gate types (NAND2, INV, xdd, INV at 24 / 12 fins) made the pad's
   rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
   1.5 ps at tt, ss and ff (code 3).
+
+## The slew bench (bench/slew.py)
+- **The serialiser's last cycle sent twice.** The bench's first run (at tt, on a copy of the tree
+  of commit 77063b0 whose tx_driver carried sr0 and sr1 as ports without effect, before the slew
+  code landed; not kept) stopped with "dout has 36 rising and 37 falling edges, the stream 36 and
+  36: a bit was lost". Cause: each serialiser source holds its last bit, so once the burst ended
+  the mux sent the last cycle's four bits again. Fix: the serialiser's stream carries one more
+  cycle of ones (SER); the bits judged are the same.
+- **The SSN run's core side on the board's ground.** In the same copy's run, with tx_mux4's supply,
+  its clocks, its data and the static codes all referenced to ground, the slices' VSS rose by up to
+  0.33 V against ground at setting 3, and that rise came between the mux and its own supply and
+  inputs, which no die sees. Fix: the core side is referenced to the slices' VSS at the die (its
+  supply a source of vdd on that VSS, every core-side source from it); the board side stays on
+  ground.
+- **Missed: slew_write_errors at ss.** `make slew-edges CORNER=ss` (`signoff sim
+  signoff/dataslice.toml slew --corner ss -j 1 --out build/slew/ss`) at commit 42b71b7: 4 errors
+  of 127 at setting 1 and 11 at setting 0 (0 at settings 3 and 2, and 0 at every setting at tt,
+  the same target at CORNER=tt). Cause: at ss, code 0, the pad's fall is 54.0 ps 20-80 % (33.3 ps
+  rise) against 14.2 ps at code 3, and the write eye at the DRAM closes under the lane's mask.
+  The burst's own eye (model.eye.single_ended_eye on that run's burst_s0.dat, about its own
+  centre; not a figure of the bench) is 40.4 mV from its centre each way and 0.573 UI wide, and
+  meas.dram_sampler.judge at that centre and its nearest VrefDQ code still counts 11 bits inside
+  the 60 mV x 0.2 UI mask: no placement of the sampler saves setting 0. At setting 1 the burst's
+  own eye clears the mask (16.4 mV and 0.058 UI of margin at its own centre, the same functions on
+  burst_s1.dat), and the 4 errors come from the sampler that the model's write eye places 2.9 ps
+  later and one VrefDQ code higher (the model's eye 59.9 mV x 0.734 UI against the burst's own
+  59.1 mV x 0.710 UI). The range at tt is 2.01 (row slew_range, at least 2) and 2.48 at ss: the
+  slowest setting slows more at ss than the write eye there can take, and barely enough at tt.
+  Not fixed here: the slew code is the driver's (ip/spice/tx_driver.sp, tx_leg_pd.sp), not this
+  bench's.
