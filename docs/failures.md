@@ -1262,6 +1262,38 @@ project); the kept design's figures are docs/driver.md's.
   rise 12.9 ps early at tt and 19.9 ps at ss; 7 / 12 fins for the last inverter gave 0.7, 1.9 and
   1.5 ps at tt, ss and ff (code 3).
 
+## The crowbar at every termination code (bench/term.py, rows term_crowbar and _wire2x)
+- **Missed on the driver of commit 9cf2d4f: 1.76 mA at termination code 8 against 300 uA.** The
+  term bench's run over the termination codes (`signoff sim signoff/dataslice.toml term --corner
+  tt -j 1`, the bench of commit 3862ad2 on the netlists of commit 9cf2d4f;
+  schematic, transistors) reads at tx_en rising (read to write) 238 uA at code 1, 469 at 2, 917
+  at 4 and 1,757 at 8 (1,769 with every wire load doubled), and at most 0.25 uA at codes 16, 32,
+  63 and the ZQ code (33) and at every tx_en falling edge. Cause: the driver's lock senses only
+  the 16X and 32X legs' gates (pu_on, pd_on), so at a code below 16 pu_on never rises: the
+  pull-downs turn on as soon as tx_en does, while the termination's legs are still on. The peak
+  doubles with each code step, as the termination's width does. Fix: in the driver (the lock's
+  sense on an always-enabled dummy leg, tx_driver's redesign); this bench does not change it.
+- **The bench's own steadiness guard failed at code 1 with every wire load doubled (commit
+  633323d).** `signoff sim signoff/dataslice.toml term --corner tt -j 1` on the driver of commit
+  e309dc5: at tt cwire=3e-16 the pad was 2.06 mV under VDDQ 100 ps before tx_en rose at code 1
+  (1.71 mV at code 2), over the bench's 2 mV, and the bench failed. Cause: after the far end turns to
+  its 40 ohm termination, the pad rises to VDDQ with a time constant of about 20 ps behind pod_end's
+  30 ps edge at the weakest codes, so 0.25 ns of quiet before each edge left a few mV. Fix: 0.3 ns
+  of quiet (commit b31e66b; the pad within 0.2 mV 0.2 ns after the far end's step). The same run's
+  tt point printed crowbar_all_codes_ua = 0.2086, which signoff took for a figure without its unit's
+  prefix (three orders under 300 uA); the figure is in uA (tests/test_term.py, a 310e-6 A peak
+  prints 310), and the term bench lists it in `as_printed`.
+- **Met on the driver of commit e309dc5** (the lock on dummy legs that every code shares) and on
+  that of commit fb4f9c2 (din_d through a slew footer, the legs' sizes of commit 6980d88):
+  `signoff sim signoff/dataslice.toml term --corner C -j 1` for tt, ss and ff, each with its
+  cwire=3e-16 point, at commit b31e66b and again at commit a16ec7b (schematic, transistors). At
+  commit a16ec7b crowbar_all_codes_ua is 0.2086 / 0.2069 uA at tt (nominal / every wire load
+  doubled), 3.630 / 3.608 at ss and 0.0698 / 0.0690 at ff (at commit b31e66b each within 0.1 %
+  of these). At every code and both turnarounds the peak is of the size of the off block's leakage:
+  at tt 0.17 to 0.21 uA, against a steady 0.20 uA just before each falling edge and 0.16 uA at the
+  end of each rising edge's hold. At all six points the largest is at code 63 as tx_en falls, and
+  at every code the falling turnaround's peak is above the rising one's.
+
 ## The benches' gate length (bench/blocks/tx_mux4.sp, bench/blocks/tx_driver.sp, bench/driver_edges.py)
 - **The constant-current threshold took an L of 20 nm.** The mux, driver and driver edges benches
   read a switch's threshold where |Id| = 100 nA x W/L a fin, and took an L of 20 nm (352.5 nA); the
@@ -1282,3 +1314,33 @@ project); the kept design's figures are docs/driver.md's.
   with both currents: thresholds 235.00 / 241.04 mV to 233.39 / 239.05 mV, dead time 23 / 42 ps,
   overlap, pad delays, crowbar and on-times unchanged. Not run again with 21 nm: the driver bench
   at ss and ff and `make driver-mismatch` (30 seeds at each corner).
+
+## The slew bench (bench/slew.py)
+- **The serialiser's last cycle sent twice.** The bench's first run (at tt, on a copy of the tree
+  of commit 77063b0 whose tx_driver carried sr0 and sr1 as ports without effect, before the slew
+  code landed; not kept) stopped with "dout has 36 rising and 37 falling edges, the stream 36 and
+  36: a bit was lost". Cause: each serialiser source holds its last bit, so once the burst ended
+  the mux sent the last cycle's four bits again. Fix: the serialiser's stream carries one more
+  cycle of ones (SER); the bits judged are the same.
+- **The SSN run's core side on the board's ground.** In the same copy's run, with tx_mux4's supply,
+  its clocks, its data and the static codes all referenced to ground, the slices' VSS rose by up to
+  0.33 V against ground at setting 3, and that rise came between the mux and its own supply and
+  inputs, which no die sees. Fix: the core side is referenced to the slices' VSS at the die (its
+  supply a source of vdd on that VSS, every core-side source from it); the board side stays on
+  ground.
+- **Missed: slew_write_errors at ss.** `make slew-edges CORNER=ss` (`signoff sim
+  signoff/dataslice.toml slew --corner ss -j 1 --out build/slew/ss`) at commit 42b71b7: 4 errors
+  of 127 at setting 1 and 11 at setting 0 (0 at settings 3 and 2, and 0 at every setting at tt,
+  the same target at CORNER=tt). Cause: at ss, code 0, the pad's fall is 54.0 ps 20-80 % (33.3 ps
+  rise) against 14.2 ps at code 3, and the write eye at the DRAM closes under the lane's mask.
+  The burst's own eye (model.eye.single_ended_eye on that run's burst_s0.dat, about its own
+  centre; not a figure of the bench) is 40.4 mV from its centre each way and 0.573 UI wide, and
+  meas.dram_sampler.judge at that centre and its nearest VrefDQ code still counts 11 bits inside
+  the 60 mV x 0.2 UI mask: no placement of the sampler saves setting 0. At setting 1 the burst's
+  own eye clears the mask (16.4 mV and 0.058 UI of margin at its own centre, the same functions on
+  burst_s1.dat), and the 4 errors come from the sampler that the model's write eye places 2.9 ps
+  later and one VrefDQ code higher (the model's eye 59.9 mV x 0.734 UI against the burst's own
+  59.1 mV x 0.710 UI). The range at tt is 2.01 (row slew_range, at least 2) and 2.48 at ss: the
+  slowest setting slows more at ss than the write eye there can take, and barely enough at tt.
+  Not fixed here: the slew code is the driver's (ip/spice/tx_driver.sp, tx_leg_pd.sp), not this
+  bench's.
