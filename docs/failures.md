@@ -1344,3 +1344,18 @@ project); the kept design's figures are docs/driver.md's.
   slowest setting slows more at ss than the write eye there can take, and barely enough at tt.
   Not fixed here: the slew code is the driver's (ip/spice/tx_driver.sp, tx_leg_pd.sp), not this
   bench's.
+
+## The driver edges bench's dead-time window cut by the driver's own delay (bench/driver_edges.py)
+- **Missed: dead time 0.0 ps at ss with every wire load doubled (nominal and every seed), `make
+  driver-mismatch DM_SEEDS=30` at commit fb4f9c2 (docs/driver-mismatch.md), and 0 at the slow slew
+  codes (docs/driver.md, docs/slew.md), with no overlap and the crowbar at the switches' leakage.**
+  Cause: each edge's window runs from 20 ps before its dout crossing to 20 ps before the next
+  edge's, but at ss with doubled wire the driver's own delay from dout to the pull-ups' turn-on is
+  more than a UI (the slew code adds to it), so in an isolated 1 the window closes before the
+  pull-ups turn on, and the dead interval it holds is cut at the window's end. The same deck's
+  waveforms at ss, doubled wire, seed 0 (the driver edges bench's deck run by `ngspice -b` on the
+  header of that run, codes 42 / 41): the pull-down legs below their threshold 188.5 ps after the
+  bit's window opens, the dummy xsd at 192.5 ps, the pull-up legs above theirs at 217.5 ps: 29 ps of
+  dead time at every rising edge. Fix, not built: windows anchored on the driver's own hand-off (the
+  pad's crossing), and a window that a block's turn-on outruns flagged, not read as 0. Until then
+  the 0 figures of those pages are a cut window (the open list, driver_dead_time_window).
