@@ -362,23 +362,33 @@ blocks are in `docs/interfaces.md`.
   codes that calibration found on them, and the `zq` bench judges the driver at those codes; the
   selection between the two comparators and their clock gate are described in
   `docs/interfaces.md`, not built.
-- The driver's break-before-make rests on a non-overlap lock fed back from the 16X and 32X legs' own
-  switch gates (each block's trunk waits for the other block's switches to be off, the termination
-  for the pull-downs' at both turnarounds): over 30 mismatch seeds with every wire load doubled and an
-  estimated trunk load, its dead time is at least 9.5 ps with no overlap at tt, ss and ff
-  (`docs/driver-mismatch.md`, `make driver-mismatch`); until commit e309dc5 the lock sensed the 16X
-  and 32X legs themselves, so that codes below 16 left it blind, and it now senses dummy legs that
-  every code shares. The pad's rise/fall skew (`pad_skew_ps`) is 0.33 to 6.36 ps at the six lane points
-  of the clean-clone run of commit 8289ce0 (`docs/wire-loads.md`; the same as in the run of commit
-  32ed6cb), over the 3 ps aimed at at four of them (`signoff/pending`, driver_pad_skew). The term
-  bench's crowbar at both turnarounds, at the switches' rail terminals, peaks at 0.2 uA (tt), 3.6
-  uA (ss) and 0.07 uA (ff) in that run, against 0.3 mA. At every termination code of row
-  term_crowbar (1, 2, 4, 8, 16, 32, 63 and the ZQ calibration's), on the driver of commit fb4f9c2,
-  it stays at the off switches' leakage at both turnarounds: at most 0.209 uA at tt, 3.63 uA at ss
-  and 0.0698 uA at ff, and no higher with every wire load doubled (`signoff sim
-  signoff/dataslice.toml term --corner C -j 1`, commit a16ec7b; schematic, transistors); on the
-  driver of commit 9cf2d4f it was 1.76 mA at code 8 as tx_en rose (`docs/failures.md`, the crowbar
-  at every termination code).
+- The driver's break-before-make rests on a non-overlap lock fed back from dummy legs that every
+  code shares (tx_driver: xsu, a pull-up leg always enabled, and xsd, a pull-down leg whose switch
+  gate is the sense itself; until commit e309dc5 the lock sensed the 16X and 32X legs, so that codes
+  below 16 left it blind, 1.76 mA of crowbar at termination code 8 as tx_en rose, `docs/failures.md`,
+  the crowbar at every termination code). Over 30 mismatch seeds with every wire load doubled, at
+  slew code 3: no overlap at tt, ss and ff, the crowbar at the switches' leakage (at most 3.6 uA),
+  dead time at least 21 ps at tt and 16.8 ps at ff (`make driver-mismatch DM_SEEDS=30` at commit
+  fb4f9c2, `docs/driver-mismatch.md`); at ss with doubled wire that page reads 0.0 ps, a window of
+  the measure cut by the driver's own delay (29 ps in the deck's waveforms; `signoff/pending`,
+  driver_dead_time_window). At every termination code of row term_crowbar (1, 2, 4, 8, 16, 32, 63
+  and the ZQ calibration's) the crowbar stays at the off switches' leakage at both turnarounds: at
+  most 0.209 uA at tt, 3.63 uA at ss and 0.0698 uA at ff, no higher with every wire load doubled
+  (`signoff sim signoff/dataslice.toml term --corner C -j 1`, commit a16ec7b; schematic,
+  transistors). The pad's rise/fall skew at code 3 is 0.7, 1.8 and 1.5 ps at tt, ss and ff on the
+  driver edges bench (`docs/driver.md`; din_d built from the lock's own gate types), 1.03 to 2.28 ps
+  with doubled wire at tt and ff and 11.8 ps at ss doubled (`docs/driver-mismatch.md`); the lane's
+  own figures are in `docs/wire-loads.md`.
+- The slew code (2 bits on the pull-down legs' last pre-driver stage, 3 the fastest and the
+  lane's) uses one set of weights at every corner: the slowest setting is slow enough for a range of
+  2.11 at ff on the driver edges bench and, at ss, too slow for 8 Gb/s through the channel: the
+  slew bench's write errors at ss and its range at ff are on the open list (`signoff/pending`,
+  `docs/slew.md`). At the slow codes the pad's rise and fall delays differ by 3.2 to 14.9 ps (5.8 ps
+  at tt, code 0), the pull-up legs do not turn on in an isolated 1 at code 0 (the far end's
+  termination brings the pad to VDDQ), and the slew code does not lower the slices' supply droop in
+  the SSN run (the stretch row slew_ssn: the package and decoupling ring at 1.13 GHz, driven by the
+  pattern); it does lower their VSS bounce (`docs/slew.md`). A slew setting that follows the corner
+  (the ZQ code is a measure of it) would be the cure; it is not built.
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
