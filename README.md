@@ -380,15 +380,17 @@ blocks are in `docs/interfaces.md`.
   with doubled wire at tt and ff and 11.8 ps at ss doubled (`docs/driver-mismatch.md`); the lane's
   own figures are in `docs/wire-loads.md`.
 - The slew code (2 bits on the pull-down legs' last pre-driver stage, 3 the fastest and the
-  lane's) uses one set of weights at every corner: the slowest setting is slow enough for a range of
-  2.11 at ff on the driver edges bench and, at ss, too slow for 8 Gb/s through the channel: the
-  slew bench's write errors at ss and its range at ff are on the open list (`signoff/pending`,
-  `docs/slew.md`). At the slow codes the pad's rise and fall delays differ by 3.2 to 14.9 ps (5.8 ps
-  at tt, code 0), the pull-up legs do not turn on in an isolated 1 at code 0 (the far end's
-  termination brings the pad to VDDQ), and the slew code does not lower the slices' supply droop in
-  the SSN run (the stretch row slew_ssn: the package and decoupling ring at 1.13 GHz, driven by the
-  pattern); it does lower their VSS bounce (`docs/slew.md`). A slew setting that follows the corner
-  (the ZQ code is a measure of it) would be the cure; it is not built.
+  lane's) uses one set of weights at every corner. In the clean-clone sign-off run of commit ab98669
+  (slew bench; schematic, transistors; `docs/slew.md`) every write burst at every setting and corner
+  was error-free (508 bits a corner) and the range, slowest over fastest, is 2.14 at tt, 2.72 at ss
+  and 2.08 at ff: ff is the corner with the least to spare, and at ss the slowest setting's model
+  write eye is 57.3 mV x 0.724 UI. At the slow codes the pad's rise and fall delays differ by up to
+  16.0 ps (ff, code 0; the slew bench through the channel), the pull-up legs do not turn on in an
+  isolated 1 at code 0 (the far end's termination brings the pad to VDDQ), and the slew code does
+  not lower the slices' supply droop in the SSN run: the stretch row slew_ssn is not met (its
+  figures in `docs/slew.md`; the package and decoupling ring at 1.13 GHz, driven by the pattern,
+  sets the droop), though the slices' VSS bounce falls. A slew setting that follows the corner (the
+  ZQ code is a measure of it) would widen ff's margin; it is not built.
 - The model adds the neighbours' crosstalk by superposition of their edge responses through the
   channel model, taken with a linear equivalent of the termination (`docs/crosstalk.md`); it assumes
   no random noise or jitter and holds one edge shape for all four mux windows.
