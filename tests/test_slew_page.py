@@ -90,3 +90,13 @@ def test_edges_plot_draws_from_a_run_and_fails_without_one(tmp_path):
     assert not (tmp_path / "e2.png").exists()
     (d / "header.spice").unlink()
     assert slew_plot.main([str(d), str(tmp_path / "e3.png"), "--run", "x", "--commit", "y"]) == 1
+
+
+def test_page_names_another_run_when_given(tmp_path):
+    page = tmp_path / "slew.md"
+    page.write_text("<!-- slew-runs:begin -->\n<!-- slew-runs:end -->\n")
+    run = "`bash .ci/run` (the sign-off run's slew point at {c})"
+    assert slew_page.main(["--page", str(page), "--run", run, str(_run(tmp_path))]) == 0
+    text = page.read_text()
+    assert "Run: `bash .ci/run` (the sign-off run's slew point at tt) at commit abc1234" in text
+    assert "make slew-edges" not in text
