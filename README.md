@@ -242,8 +242,9 @@ The specification's part two (its later work, with rows added to the locked limi
 not built yet but for two parts: the crowbar at every termination code (`term_crowbar`,
 `term_crowbar_wire2x`, met at every corner: Known limits, the driver's break-before-make) and
 slew-rate control (the driver's 2-bit slew code and the slew bench, `docs/driver.md`,
-`docs/slew.md`), whose rows `slew_*` stand in `signoff/pending` with their figures while any is
-unmet. Every other row of part two stands there with its reason: the read margin and the model's
+`docs/slew.md`), whose binding rows `slew_*` were met at tt, ss and ff in the clean-clone sign-off
+run of commit ab98669 (its stretch row slew_ssn was not: Known limits). Every other row of part
+two stands there with its reason: the read margin and the model's
 centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`), the overstress
 of the lane's devices (`lane_overstress`) and the DDR3-voltage mode with its bench (`ddr3_*`, key
 `ddr3_voltage_mode`). Until they are met the
