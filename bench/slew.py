@@ -74,11 +74,13 @@ Measures:
     ssn_reduction_pct = 100 (droop_3 - droop_0) / droop_3 (positive when setting 0 droops less);
     details beside them: the slices' VSS bounce against ground (its largest rise over the same
     windows) and VDDQ's largest drop.
-SSN bits: 127 bits a slice (SSN_BITS), one period of PRBS7: each slice then carries every run length
-of its pattern once, and the four seeds' relative shifts are the lane's pattern's; the droop is set
-by the package's 1.13 GHz ring, which the pattern's runs of ones and zeros drive, not by a rarer
-pattern, and a second period would repeat the same bits over a ring not yet decayed; the first 64
-bits alone would have moved the figure (docs/slew.md, the runs of commit 42b71b7).
+SSN bits: 64 bits a slice (SSN_BITS), the first half of a PRBS7 period from each slice's seed: runs
+of up to 6 equal bits, against the package's ring of 1.13 GHz (about 7 bits a period), which the
+pattern's runs drive. The bench held one period (127 bits) until commit ab98669; the SSN runs were
+1,375 of the tt point's 2,769 CPU s and the points of the slew bench, the last the sign-off run
+starts, set the end of its spec group, so 64 bits take about 11 minutes off a slew point and off
+the run. The first 64 bits of the 127-bit runs of commit 42b71b7 moved the figure by 2.4 % at tt
+and 6.4 % at ss (docs/slew.md); the row it feeds, slew_ssn, is a stretch row.
 Cost: every transient at a largest step of MAX_STEP = 2 ps (output on the 1 ps grid), the write block
 run's; the burst and SSN decks with the lane's transient settings (.options klu and its Newton
 tolerances, bench.lane.OPTIONS); `save` of the written vectors only; bits by count. See docs/slew.md
@@ -131,7 +133,7 @@ LEGS = 6
 N_SLICES = 4
 SSN_SEEDS = (lane.SEED_WRITE, lane.SEED_NEIGHBOURS["a1"], lane.SEED_NEIGHBOURS["a2"],
              lane.SEED_NEIGHBOURS_READ["a1"])
-SSN_BITS = 127
+SSN_BITS = 64
 SSN_SETTINGS = (3, 0)
 L_PKG = 0.5e-9                # H, the shared package path of VDDQ, and that of VSS
 R_PKG = 50e-3                 # ohm

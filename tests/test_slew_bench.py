@@ -313,7 +313,7 @@ def test_ssn_deck_shares_one_package_path_and_feeds_the_predrivers_from_vddq(tmp
     assert len(set(slew.SSN_SEEDS)) == slew.N_SLICES
     for seed in slew.SSN_SEEDS:
         assert f"PRBS7 seed 0x{seed:02X}" in d
-    assert slew.ssn_stream(0x25)[:127] == prbs.prbs7(127, 0x25) and len(slew.ssn_stream(1)) % 4 == 0
+    assert slew.ssn_stream(0x25)[:slew.SSN_BITS] == prbs.prbs7(slew.SSN_BITS, 0x25) and len(slew.ssn_stream(1)) % 4 == 0
 
 
 # ---------------------------------------------------------------------------------------------

@@ -18,14 +18,14 @@ fastest and the lane's, 0 the slowest) through the channel. At each corner it ru
 3. the pull-up and pull-down impedance at VDDQ/2 at each setting on the ZQ codes (the zq bench's
    driver deck at each setting);
 4. the SSN run at settings 3 and 0: four slices' tx_mux4 + tx_driver, each on its own PRBS7 seed
-   (0x7F, 0x25, 0x5B, 0x13; 127 bits each), each pad through its own channel into the DRAM's
+   (0x7F, 0x25, 0x5B, 0x13; 64 bits each since commit ab98669, whose sign-off run below held 127), each pad through its own channel into the DRAM's
    termination, their VDDQ and VSS each through one shared package path of 0.5 nH and 50 mohm
    (4:1:1), 20 pF of on-die decoupling across them, the core side (the muxes, their clocks and
    data, the codes) on the slices' VSS; the peak droop of VDDQ less VSS at the slices.
 
 The bench's docstring says how each figure is measured, how the pre-drivers' VDD is fed in the SSN
 run (from the slices' VDDQ at the die: the pull-up switch's gate must reach its own source's rail)
-and why the SSN run holds 127 bits a slice; its measures are tested on known answers in
+and why the SSN run holds 64 bits a slice (127 in the runs below); its measures are tested on known answers in
 `tests/test_slew_bench.py`.
 
 ## Figures
@@ -169,7 +169,8 @@ row judges: VSS rises by up to 288.1 mV at setting 3 and 127.6 mV at setting 0 a
 115.1 mV at ss), VDDQ drops by 259.4 and 214.5 mV (235.4 and 155.3 at ss). Within the first 64 bits
 of the same runs (`bench.slew.ssn_droop` to 64 + 8 UI) the droops are 100.7 / 98.3 mV at tt and
 97.1 / 90.9 mV at ss: a shorter burst would have moved the figure (2.4 and 6.4 % for -0.85 and
-3.45), so the bench keeps one PRBS7 period.
+3.45); the bench kept one PRBS7 period until commit ab98669 and holds 64 bits since, for the cost
+(the bench's docstring): its slew points set the end of the sign-off run's spec group.
 
 ## Plots
 
