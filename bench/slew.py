@@ -78,8 +78,9 @@ SSN bits: 64 bits a slice (SSN_BITS), the first half of a PRBS7 period from each
 of up to 6 equal bits, against the package's ring of 1.13 GHz (about 7 bits a period), which the
 pattern's runs drive. The bench held one period (127 bits) until commit ab98669; the SSN runs were
 1,375 of the tt point's 2,769 CPU s and the points of the slew bench, the last the sign-off run
-starts, set the end of its spec group, so 64 bits take about 11 minutes off a slew point and off
-the run. The first 64 bits of the 127-bit runs of commit 42b71b7 moved the figure by 2.4 % at tt
+starts, set the end of its spec group; at 64 bits the SSN deck at tt, setting 3, took 478 CPU s
+against 693 (the deck of the run of commit ab98669 and the same deck at 64 bits, run by `ngspice
+-b` on that run's header), about 7 CPU minutes less a point. The first 64 bits of the 127-bit runs of commit 42b71b7 moved the figure by 2.4 % at tt
 and 6.4 % at ss (docs/slew.md); the row it feeds, slew_ssn, is a stretch row.
 Cost: every transient at a largest step of MAX_STEP = 2 ps (output on the 1 ps grid), the write block
 run's; the burst and SSN decks with the lane's transient settings (.options klu and its Newton
