@@ -14,6 +14,13 @@ another bench or kept between runs):
      measured in step 3 (codes_per_ui_q4: the line's delay at every code on the transistors at
      this corner), as firmware would write it into the CENTRE register. Its ZQ codes must equal those of step 2, on which the model was
      measured; a flagged failure of any step ends the bench.
+Steps 1 and 3 run side by side in a pool of meas.pool.WORKERS threads (each ngspice run on one
+thread, in its own folder): the ZQ decks (one job, their three decks one after the other) beside the
+block runs that need no code (the strobe, Vref, slicer and preamp runs); step 2 when the ZQ decks
+have ended; then the runs that need the codes (write, read, read_kick) and, after write and read,
+xtalk (meas.characterise). Each result is taken by its run, in the one-by-one order, so every
+figure and file is that of the runs one after the other; a failed run fails the bring-up, naming
+the run.
 Raises BringUpError (with the step) when a simulation fails or training flags a failure.
 """
 from __future__ import annotations
@@ -25,6 +32,7 @@ from pathlib import Path
 from bench.logic.train import CodesPerUiError, Trained, TrainError, codes_per_ui_q4, train
 from bench.zq_fsm import FsmError, FsmResult, run_fsm
 from meas import characterise, ngspice, zq_char
+from meas import pool as run_pool
 from model.lane_model import LaneModel
 from model.params import LaneParams
 from model.zq import ZqModel
@@ -51,21 +59,34 @@ def bring_up(c: characterise.Corner, wake: bool = False) -> BringUp:
     With wake, step 4's simulation then starts the logic again warm (a wake from idle,
     bench.logic.train.train), recorded in trained.wake."""
     rtl = c.root / "ip/rtl/zq_cal.sv"
-    try:
-        zc = zq_char.characterise(c.header, c.netlist, c.run_dir / "zq", c.vdd, root=c.root)
-    except (ngspice.SimulationError, ValueError) as exc:
-        raise BringUpError(f"ZQ characterisation: {exc}") from exc
-    try:
-        fsm = run_fsm(zc.model, c.run_dir / "zq_fsm", rtl)
-    except FsmError as exc:
-        raise BringUpError(f"ZQ state machine: {exc}") from exc
-    if fsm.fail:
-        raise BringUpError(f"ZQ state machine flagged a failure (why {fsm.fail_why})")
-    pu, pd = fsm.pu, fsm.pd
-    try:
-        params, costs = characterise.characterise(c, pu, pd, pu)
-    except (ngspice.SimulationError, characterise.CharacterisationError, ValueError) as exc:
-        raise BringUpError(f"block characterisation: {exc}") from exc
+    with run_pool.Pool() as p:
+        # the ZQ decks (one job: its three decks one after the other, in run_dir/zq) beside the
+        # block runs that need no code (meas.characterise.start)
+        j_zq = p.submit("zq", zq_char.characterise, c.header, c.netlist, c.run_dir / "zq", c.vdd,
+                        root=c.root)
+        started = characterise.start(p, c)
+        try:
+            zc = p.result(j_zq)
+        except run_pool.JobError as exc:
+            if isinstance(exc.cause, (ngspice.SimulationError, ValueError)):
+                raise BringUpError(f"ZQ characterisation: {exc.cause}") from exc
+            raise
+        try:
+            fsm = p.result(p.submit("zq_fsm", run_fsm, zc.model, c.run_dir / "zq_fsm", rtl))
+        except run_pool.JobError as exc:
+            if isinstance(exc.cause, FsmError):
+                raise BringUpError(f"ZQ state machine: {exc.cause}") from exc
+            raise
+        if fsm.fail:
+            raise BringUpError(f"ZQ state machine flagged a failure (why {fsm.fail_why})")
+        pu, pd = fsm.pu, fsm.pd
+        try:
+            params, costs = characterise.finish(p, c, started, pu, pd, pu)
+        except run_pool.JobError as exc:
+            if isinstance(exc.cause, (ngspice.SimulationError, characterise.CharacterisationError,
+                                      ValueError)):
+                raise BringUpError(f"block characterisation: {exc}") from exc
+            raise
     params.source = (f"block runs of the corner {c.name} in {c.run_dir.name}, at the ZQ codes "
                      f"pu {pu}, pd {pd}, tpu {pu} of the ZQ state machine")
     (c.run_dir / "model_params.json").write_text(json.dumps(params.to_json()))

@@ -106,6 +106,7 @@ from bench.lane import OPTIONS as LANE_OPTIONS
 from bench.lane import WRITE_MASK, edge_delays, write_sampler, write_stream
 from bench.zq_fsm import FsmError, run_fsm
 from meas import characterise, dram_sampler, ngspice, zq_char
+from meas import pool as run_pool
 from meas.blocks import write as write_block
 from meas.blocks.common import (CharacterisationError, Corner, control, head, instance, levels,
                                 models, netlist_text, quiet_neighbours, supplies, tx_driver_file)
@@ -715,8 +716,53 @@ def _cpu(text: str) -> float:
     return zq_char._cpu(text)
 
 
-def run(c: Corner, max_step: float) -> dict:
-    """Steps 1 to 4 of the module's docstring at the corner c; every figure, and details."""
+def deck_run(c: Corner, name: str, text: str) -> tuple[str, float]:
+    """Write the deck text as NAME.sp in the point's folder NAME (a folder a run, so that runs side
+    by side share none) and run it there: (its log, its ngspice process's CPU seconds)."""
+    d = c.run_dir / name
+    d.mkdir(parents=True, exist_ok=True)
+    dk = d / f"{name}.sp"
+    dk.write_text(text)
+    return ngspice.run_timed(dk, d / f"{name}.log")
+
+
+def write_run(c: Corner, pu: int, pd: int, s: int):
+    """Step 2a's block run and fit at setting s (meas.blocks.write, in char/write_sS)."""
+    return write_block.measure(c, pu, pd, slew=s)
+
+
+def burst_run(c: Corner, pu: int, pd: int, s: int, max_step: float) -> tuple[str, float]:
+    """Step 2b's run at setting s: its deck needs the codes only, not step 2a's fit."""
+    return deck_run(c, f"burst_s{s}", deck_burst(c, pu, pd, s, max_step))
+
+
+def ssn_run(c: Corner, pu: int, pd: int, s: int, max_step: float) -> tuple[str, float]:
+    return deck_run(c, f"ssn_s{s}", ssn_deck(c, pu, pd, s, max_step))
+
+
+def impedance_run(c: Corner, pu: int, pd: int) -> tuple[str, float]:
+    return deck_run(c, "impedance", impedance_deck(c, pu, pd))
+
+
+def point_jobs(c: Corner, pu: int, pd: int, max_step: float) -> list[tuple[str, object, tuple]]:
+    """The point's runs after the ZQ codes, none of which needs another's result, as (name,
+    call, arguments) in the order they are submitted to the pool: the longest first (the SSN runs,
+    then the write block runs, then the bursts, then the impedance deck), so that a pool of 4
+    ends them soonest."""
+    jobs = [(f"ssn_s{s}", ssn_run, (c, pu, pd, s, max_step)) for s in SSN_SETTINGS]
+    jobs += [(f"write_s{s}", write_run, (c, pu, pd, s)) for s in SETTINGS]
+    jobs += [(f"burst_s{s}", burst_run, (c, pu, pd, s, max_step)) for s in SETTINGS]
+    jobs += [("impedance", impedance_run, (c, pu, pd))]
+    return jobs
+
+
+def run(c: Corner, max_step: float, workers: int = run_pool.WORKERS) -> dict:
+    """Steps 1 to 4 of the module's docstring at the corner c; every figure, and details. After
+    the ZQ codes, the runs of steps 2 to 4 go side by side in a pool of `workers` threads
+    (point_jobs); their results are taken and measured in the one-by-one order (each setting's
+    write run and burst, the impedance deck, the SSN runs), so that every figure, every printed
+    line and every file is that of the runs one after the other. A failed run raises
+    meas.pool.JobError naming it (the first failed in that order)."""
     rtl = c.root / "ip/rtl/zq_cal.sv"
     char = zq_char.characterise(c.header, c.netlist, c.run_dir / "zq", c.vdd, root=c.root)
     fsm = run_fsm(char.model, c.run_dir / "fsm", rtl)
@@ -725,18 +771,22 @@ def run(c: Corner, max_step: float) -> dict:
     pu, pd = fsm.pu, fsm.pd
     print(f"detail: ZQ state machine (Icarus) on the ZQ model: codes pu {pu}, pd {pd}, tpu {pu}",
           flush=True)
+    with run_pool.Pool(workers) as p:
+        jobs = {name: p.submit(name, fn, *args) for name, fn, args in point_jobs(c, pu, pd, max_step)}
+        order = ([n for s in SETTINGS for n in (f"write_s{s}", f"burst_s{s}")] + ["impedance"]
+                 + [f"ssn_s{s}" for s in SSN_SETTINGS])
+        done = dict(zip(order, p.gather([jobs[n] for n in order])))
     bursts: dict[int, BurstResult] = {}
     cpu = {"zq": sum(char.cpu_s.values())}
     for s in SETTINGS:
-        edges, cost = write_block.measure(c, pu, pd, slew=s)
+        edges, cost = done[f"write_s{s}"]
         cpu[f"write_s{s}"] = cost.cpu_s
         m_eye = write_eye_quiet(edges)
         sampler = write_sampler(m_eye, c.vdd)
-        dk = c.run_dir / f"burst_s{s}.sp"
-        dk.write_text(deck_burst(c, pu, pd, s, max_step))
-        text = ngspice.run(dk, c.run_dir / f"burst_s{s}.log")
+        text, _ = done[f"burst_s{s}"]
         cpu[f"burst_s{s}"] = _cpu(text)
-        wf = ngspice.read_wrdata(c.run_dir / f"burst_s{s}.dat", t_end=T_STOP_BURST, step=lane.STEP)
+        wf = ngspice.read_wrdata(c.run_dir / f"burst_s{s}" / f"burst_s{s}.dat", t_end=T_STOP_BURST,
+                                 step=lane.STEP)
         bursts[s] = measure_burst(wf, c.vdd, s, pu, pd, sampler, m_eye, edges.fit_rms)
         r = bursts[s]
         print(f"detail: setting {s}: write errors {r.errors} of {r.bits} (sampler at "
@@ -747,19 +797,16 @@ def run(c: Corner, max_step: float) -> dict:
               f"{r.dead_rise_ps:.1f} ps, fall {r.dead_fall_ps:.1f} ps, overlap "
               f"{r.overlap_ps:.1f} ps; the burst's own write eye (not used) {r.own_eye_height_mv:.1f} "
               f"mV x {r.own_eye_width_ui:.3f} UI about {r.own_centre_ps:.1f} ps", flush=True)
-    dk = c.run_dir / "impedance.sp"
-    dk.write_text(impedance_deck(c, pu, pd))
-    text = ngspice.run(dk, c.run_dir / "impedance.log")
+    text, _ = done["impedance"]
     cpu["impedance"] = _cpu(text)
     z = impedances(text)
     z_err, z_worst = impedance_error_pct(z)
     droops, bounce = {}, {}
     for s in SSN_SETTINGS:
-        dk = c.run_dir / f"ssn_s{s}.sp"
-        dk.write_text(ssn_deck(c, pu, pd, s, max_step))
-        text = ngspice.run(dk, c.run_dir / f"ssn_s{s}.log")
+        text, _ = done[f"ssn_s{s}"]
         cpu[f"ssn_s{s}"] = _cpu(text)
-        wf = ngspice.read_wrdata(c.run_dir / f"ssn_s{s}.dat", t_end=T_STOP_SSN, step=lane.STEP)
+        wf = ngspice.read_wrdata(c.run_dir / f"ssn_s{s}" / f"ssn_s{s}.dat", t_end=T_STOP_SSN,
+                                 step=lane.STEP)
         droops[s] = ssn_droop(wf.t, wf["v(vddq_die)"] - wf["v(vss_die)"], T_SSN0, T_SSN_REF,
                               T_STOP_SSN)
         bounce[s] = (ssn_droop(wf.t, -wf["v(vss_die)"], T_SSN0, T_SSN_REF, T_STOP_SSN)[0],
@@ -835,7 +882,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         res = run(c, args.max_step_ps * 1e-12)
     except (ngspice.SimulationError, CharacterisationError, FsmError, BenchError,
-            ValueError) as exc:
+            ValueError, run_pool.JobError) as exc:
         print(f"slew: FAILED: {exc}", file=sys.stderr)
         return 1
     res["max_step_ps"] = args.max_step_ps

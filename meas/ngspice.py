@@ -1,8 +1,12 @@
 """Running ngspice in batch mode and reading what it writes, failing loudly on anything wrong."""
 from __future__ import annotations
 
+import os
 import re
+import signal
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -57,22 +61,54 @@ def check_log(text: str) -> None:
                 raise SimulationError(f"ngspice log: {line.strip()}")
 
 
-def run(deck: Path, log: Path, timeout_s: float = 3600.0) -> str:
-    """Run `ngspice -b deck` in the deck's folder, write its output to log, check it, return it."""
+def run_timed(deck: Path, log: Path, timeout_s: float = 3600.0) -> tuple[str, float]:
+    """Run `ngspice -b deck` in the deck's folder, write its output to log, check it; return it
+    and the CPU seconds (user + system) of that ngspice process alone. The child is reaped here
+    by os.wait4, which gives its own resource use, so the figure holds while other threads run
+    simulations of their own (meas.pool); the kernel still adds it to this process's
+    RUSAGE_CHILDREN (cpu_seconds). Past timeout_s the process is killed and the run fails."""
     deck = Path(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except FileNotFoundError as exc:
-        raise SimulationError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"ngspice ran past {timeout_s} s") from exc
-    text = proc.stdout + "\n" + proc.stderr
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                    stderr=err)
+        except FileNotFoundError as exc:
+            raise SimulationError("ngspice is not on PATH") from exc
+        lock = threading.Lock()
+        state = {"done": False, "killed": False}
+
+        def kill() -> None:
+            with lock:
+                if not state["done"]:          # not reaped yet: the pid is still this child's
+                    os.kill(proc.pid, signal.SIGKILL)
+                    state["killed"] = True
+        timer = threading.Timer(timeout_s, kill)
+        timer.daemon = True
+        timer.start()
+        try:
+            os.waitid(os.P_PID, proc.pid, os.WEXITED | os.WNOWAIT)   # ended, not reaped
+            with lock:
+                state["done"] = True
+        finally:
+            timer.cancel()
+            _, status, ru = os.wait4(proc.pid, 0)                    # reaped: its own rusage
+            proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        text = (out.read().decode(errors="replace") + "\n" + err.read().decode(errors="replace"))
     Path(log).write_text(text)
+    if state["killed"]:
+        raise SimulationError(f"ngspice ran past {timeout_s} s")
     check_log(text)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited with code {proc.returncode} (see {log})")
-    return text
+    return text, ru.ru_utime + ru.ru_stime
+
+
+def run(deck: Path, log: Path, timeout_s: float = 3600.0) -> str:
+    """Run `ngspice -b deck` in the deck's folder, write its output to log, check it, return it
+    (run_timed without the CPU figure)."""
+    return run_timed(deck, log, timeout_s)[0]
 
 
 def parse_values(text: str, names: list[str]) -> dict[str, float]:

@@ -409,12 +409,9 @@ def _cpu(text: str) -> float:
 
 def _run_cpu(deck: Path, log: Path) -> tuple[str, float]:
     """Run one deck; (its log, the CPU seconds of the ngspice process: user plus system time of
-    the child, as meas.characterise counts its block runs)."""
-    import resource
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = ngspice.run(deck, log)
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return text, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    the child, as meas.characterise counts its block runs: that process's own, so that it holds
+    while other runs go on side by side, meas.pool)."""
+    return ngspice.run_timed(deck, log)
 
 
 def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,

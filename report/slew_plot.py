@@ -1,7 +1,8 @@
 """The pad's edges at the four slew settings, from one point of the slew bench (bench/slew.py).
 
 Usage: python -m report.slew_plot RUN_DIR PNG --run "COMMAND" --commit COMMIT
-Reads RUN_DIR/burst_sS.dat (S = 3, 2, 1, 0; the bursts the bench wrote) and draws the pad
+Reads RUN_DIR/burst_sS/burst_sS.dat (S = 3, 2, 1, 0; the bursts the bench wrote, each run in a
+folder of its own) and draws the pad
 (schematic, transistors) around the rising edge that starts the burst's longest run of ones and the
 falling edge that starts its longest run of zeros, one trace a setting, each labelled with that
 setting's 20-80 % times by the bench's own measure (bench.slew.transition_times on the same file);
@@ -49,7 +50,7 @@ def load(run_dir: Path, vdd: float) -> tuple[dict, dict]:
     run_dir = Path(run_dir)
     waves, times = {}, {}
     for s in slew.SETTINGS:
-        wf = ngspice.read_wrdata(run_dir / f"burst_s{s}.dat", t_end=slew.T_STOP_BURST,
+        wf = ngspice.read_wrdata(run_dir / f"burst_s{s}" / f"burst_s{s}.dat", t_end=slew.T_STOP_BURST,
                                  step=lane.STEP)
         try:
             tr = slew.transition_times(wf.t, wf["v(pad)"], lane.T_CK0 - lane.UI, lane.UI,

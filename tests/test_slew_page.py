@@ -79,13 +79,14 @@ def test_edges_plot_draws_from_a_run_and_fails_without_one(tmp_path):
         t, v = pad_wave(stream, lane.T_CK0 - lane.UI, slew.T_STOP_BURST + 2e-12, 100e-12,
                         {1: (30 + 10 * (3 - s)) * 1e-12, 0: 20e-12})
         body = "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t, v))
-        (d / f"burst_s{s}.dat").write_text("time v(pad)\n" + body + "\n")
+        (d / f"burst_s{s}").mkdir()
+        (d / f"burst_s{s}" / f"burst_s{s}.dat").write_text("time v(pad)\n" + body + "\n")
     times, _ = slew_plot.load(d, 0.7)
     assert times[0]["rise_ps"] == pytest.approx(0.6 * 60, abs=0.1)       # 20-80 % of a 60 ps ramp
     assert times[3]["fall_ps"] == pytest.approx(0.6 * 20, abs=0.1)
     assert slew_plot.main([str(d), str(tmp_path / "edges.png"), "--run", "x", "--commit", "y"]) == 0
     assert (tmp_path / "edges.png").stat().st_size > 1000
-    (d / "burst_s1.dat").unlink()
+    (d / "burst_s1" / "burst_s1.dat").unlink()
     assert slew_plot.main([str(d), str(tmp_path / "e2.png"), "--run", "x", "--commit", "y"]) == 1
     assert not (tmp_path / "e2.png").exists()
     (d / "header.spice").unlink()

@@ -12,7 +12,6 @@ SI units: seconds, volts, ohms.
 from __future__ import annotations
 
 import re
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -223,15 +222,13 @@ def run_block(c: Corner, name: str, text: str, out: str, t_end: float | None
               ) -> tuple[str, ngspice.Waveforms, RunCost]:
     """Write the deck text as run.sp in the corner's char/NAME folder, run it, and read its output
     file out: a transient's on the STEP grid up to t_end, or a DC sweep's table (t_end None).
-    Returns the log, the waveforms and the run's CPU time."""
+    Returns the log, the waveforms and the run's CPU time (its ngspice process's own, so that
+    block runs side by side in a pool, meas.pool, each count their own)."""
     d = c.run_dir / "char" / name
     d.mkdir(parents=True, exist_ok=True)
     deck = d / "run.sp"
     deck.write_text(text)
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = ngspice.run(deck, d / "run.log")
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    log, cpu = ngspice.run_timed(deck, d / "run.log")
     if t_end is not None:
         wf = ngspice.read_wrdata(d / out, t_end=t_end, step=STEP)
     else:

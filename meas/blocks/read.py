@@ -155,21 +155,37 @@ def kickback(t: np.ndarray, v_d: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarra
     return out[0], out[1]     # (decision 1: pad resting high, decision 0: resting low)
 
 
-def measure(c: Corner, tpu: int, pu: int, pd: int, pp: PreampParams, v_ref: float
-            ) -> tuple[EdgePair, PreampParams, Kickback, list[RunCost]]:
-    """The read path's edge pair, the preamp pp with its filter fitted (pp's static table from the
-    preamp run; vref at v_ref) and the kickback, from the read run's two parts (deck_read_fit,
-    deck_read_kick) at the termination code tpu."""
-    _, wf, cost_fit = run_block(c, "read", deck_read_fit(c, tpu, pu, pd, v_ref), "read.dat",
-                                READ_FIT_T_STOP)
+def measure_fit(c: Corner, tpu: int, pu: int, pd: int, pp: PreampParams, v_ref: float
+                ) -> tuple[EdgePair, PreampParams, RunCost]:
+    """The read run's fitting part (deck_read_fit): the read path's edge pair and the preamp pp
+    with its filter fitted (pp's static table from the preamp run; vref at v_ref)."""
+    _, wf, cost = run_block(c, "read", deck_read_fit(c, tpu, pu, pd, v_ref), "read.dat",
+                            READ_FIT_T_STOP)
     read = fit_edge_pair(wf.t, wf["v(pad)"], T_START, READ_BITS, 1, N_TAPS)
     vd = wf["v(outp)"] - wf["v(outn)"]
     tau1, tau2, td, rms = fit_preamp_filter(wf.t, wf["v(pad)"], vd,
                                             lambda x: pre.F(pp, x, v_ref),
                                             T_START, READ_FIT_T_STOP - 20e-12)
     pp.tau1, pp.tau2, pp.t_d, pp.fit_rms = tau1, tau2, td, rms
-    _, wk, cost_kick = run_block(c, "read_kick", deck_read_kick(c, tpu, pu, pd, v_ref),
-                                 "kick.dat", READ_T_STOP)
+    return read, pp, cost
+
+
+def measure_kick(c: Corner, tpu: int, pu: int, pd: int, v_ref: float
+                 ) -> tuple[Kickback, RunCost]:
+    """The read run's kickback part (deck_read_kick), a run of its own that needs nothing from
+    the fitting part: the two can run side by side (meas.characterise)."""
+    _, wk, cost = run_block(c, "read_kick", deck_read_kick(c, tpu, pu, pd, v_ref), "kick.dat",
+                            READ_T_STOP)
     k_one, k_zero = kickback(wk.t, wk["v(outp)"] - wk["v(outn)"], wk["v(sclk)"], wk["v(sclk_b)"],
                              c.vdd)
-    return read, pp, Kickback(dt=STEP, k_one=k_one, k_zero=k_zero), [cost_fit, cost_kick]
+    return Kickback(dt=STEP, k_one=k_one, k_zero=k_zero), cost
+
+
+def measure(c: Corner, tpu: int, pu: int, pd: int, pp: PreampParams, v_ref: float
+            ) -> tuple[EdgePair, PreampParams, Kickback, list[RunCost]]:
+    """The read path's edge pair, the preamp pp with its filter fitted (pp's static table from the
+    preamp run; vref at v_ref) and the kickback, from the read run's two parts (deck_read_fit,
+    deck_read_kick) at the termination code tpu, one after the other."""
+    read, pp, cost_fit = measure_fit(c, tpu, pu, pd, pp, v_ref)
+    kick, cost_kick = measure_kick(c, tpu, pu, pd, v_ref)
+    return read, pp, kick, [cost_fit, cost_kick]
