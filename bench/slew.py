@@ -86,6 +86,14 @@ Cost: every transient at a largest step of MAX_STEP = 2 ps (output on the 1 ps g
 run's; the burst and SSN decks with the lane's transient settings (.options klu and its Newton
 tolerances, bench.lane.OPTIONS); `save` of the written vectors only; bits by count. See docs/slew.md
 for the CPU of a point and what sets it.
+Side by side: after step 1 the point's eleven runs (the write block runs, the bursts, the
+impedance deck, the SSN runs) need nothing of each other (a burst's deck needs the codes only; the
+sampler that judges it comes from the write run's fit, taken after both), so they run in a pool of
+meas.pool.WORKERS = 4 threads (point_jobs: the SSN runs first, the longest), each ngspice run on
+one thread in a folder of its own (char/write_sS, burst_sS, impedance, ssn_sS), and their results
+are measured and printed in the one-by-one order: the same figures, lines and files. The first
+failed run in that order fails the point, named. cpu_s_point still counts every simulation: each
+thread reaps its ngspice child in this process (meas.pool, meas.ngspice.run_timed).
 Figures are printed as `name = value`, each parsed from ngspice's own output or the RTL
 simulation's; a failed simulation, a missing or garbled output or a flagged calibration exits
 non-zero.
