@@ -720,10 +720,6 @@ FIGURES = ["write_errors", "write_bits", "monotonic", "edge_ratio", "impedance_e
            "ssn_reduction_pct"]
 
 
-def _cpu(text: str) -> float:
-    return zq_char._cpu(text)
-
-
 def deck_run(c: Corner, name: str, text: str) -> tuple[str, float]:
     """Write the deck text as NAME.sp in the point's folder NAME (a folder a run, so that runs side
     by side share none) and run it there: (its log, its ngspice process's CPU seconds)."""
@@ -785,14 +781,16 @@ def run(c: Corner, max_step: float, workers: int = run_pool.WORKERS) -> dict:
                  + [f"ssn_s{s}" for s in SSN_SETTINGS])
         done = dict(zip(order, p.gather([jobs[n] for n in order])))
     bursts: dict[int, BurstResult] = {}
-    cpu = {"zq": sum(char.cpu_s.values())}
+    # CPU seconds by run: each ngspice process's own (user + system; meas.ngspice.run_timed), not
+    # ngspice's printed analysis time, a clock that counts the time a run waits for a core beside
+    # the pool's other runs
+    cpu = {"zq": sum(char.cpu_process_s.values())}
     for s in SETTINGS:
         edges, cost = done[f"write_s{s}"]
         cpu[f"write_s{s}"] = cost.cpu_s
         m_eye = write_eye_quiet(edges)
         sampler = write_sampler(m_eye, c.vdd)
-        text, _ = done[f"burst_s{s}"]
-        cpu[f"burst_s{s}"] = _cpu(text)
+        _, cpu[f"burst_s{s}"] = done[f"burst_s{s}"]
         wf = ngspice.read_wrdata(c.run_dir / f"burst_s{s}" / f"burst_s{s}.dat", t_end=T_STOP_BURST,
                                  step=lane.STEP)
         bursts[s] = measure_burst(wf, c.vdd, s, pu, pd, sampler, m_eye, edges.fit_rms)
@@ -805,14 +803,12 @@ def run(c: Corner, max_step: float, workers: int = run_pool.WORKERS) -> dict:
               f"{r.dead_rise_ps:.1f} ps, fall {r.dead_fall_ps:.1f} ps, overlap "
               f"{r.overlap_ps:.1f} ps; the burst's own write eye (not used) {r.own_eye_height_mv:.1f} "
               f"mV x {r.own_eye_width_ui:.3f} UI about {r.own_centre_ps:.1f} ps", flush=True)
-    text, _ = done["impedance"]
-    cpu["impedance"] = _cpu(text)
+    text, cpu["impedance"] = done["impedance"]
     z = impedances(text)
     z_err, z_worst = impedance_error_pct(z)
     droops, bounce = {}, {}
     for s in SSN_SETTINGS:
-        text, _ = done[f"ssn_s{s}"]
-        cpu[f"ssn_s{s}"] = _cpu(text)
+        _, cpu[f"ssn_s{s}"] = done[f"ssn_s{s}"]
         wf = ngspice.read_wrdata(c.run_dir / f"ssn_s{s}" / f"ssn_s{s}.dat", t_end=T_STOP_SSN,
                                  step=lane.STEP)
         droops[s] = ssn_droop(wf.t, wf["v(vddq_die)"] - wf["v(vss_die)"], T_SSN0, T_SSN_REF,
@@ -898,7 +894,7 @@ def main(argv: list[str] | None = None) -> int:
     (run_dir / "slew.json").write_text(json.dumps(res, indent=1))
     for line in figure_lines(res):
         print(line)
-    print(f"detail: impedance worst {res['impedance_worst']}; CPU s by run "
+    print(f"detail: impedance worst {res['impedance_worst']}; CPU s by run (each ngspice process's) "
           + ", ".join(f"{k} {v:.1f}" for k, v in res["cpu_s"].items()))
     print(f"detail: cpu_s_point {res['cpu_s_point']:.1f} (this command and every simulation it ran)")
     return 0
