@@ -20,7 +20,10 @@ block runs that need no code (the strobe, Vref, slicer and preamp runs); step 2 
 have ended; then the runs that need the codes (write, read, read_kick) and, after write and read,
 xtalk (meas.characterise). Each result is taken by its run, in the one-by-one order, so every
 figure and file is that of the runs one after the other; a failed run fails the bring-up, naming
-the run.
+the run. The model point at tt (`signoff sim signoff/dataslice.toml model --corner tt -j 1 --out
+build/sim-model`): the block runs took 700 s of wall time at commit 4d26dfe (one after another)
+and 457 s at commit e867c61 (the pool, on 8 cores shared with other work), the point 884 s and
+630 s, every figure the same (docs/cost-pool.md).
 Raises BringUpError (with the step) when a simulation fails or training flags a failure.
 """
 from __future__ import annotations

@@ -93,7 +93,11 @@ meas.pool.WORKERS = 4 threads (point_jobs: the SSN runs first, the longest), eac
 one thread in a folder of its own (char/write_sS, burst_sS, impedance, ssn_sS), and their results
 are measured and printed in the one-by-one order: the same figures, lines and files. The first
 failed run in that order fails the point, named. cpu_s_point still counts every simulation: each
-thread reaps its ngspice child in this process (meas.pool, meas.ngspice.run_timed).
+thread reaps its ngspice child in this process (meas.pool, meas.ngspice.run_timed). At tt
+(`signoff sim signoff/dataslice.toml slew --corner tt -j 1 --out build/sim-slew`): 2,095 s of wall
+time and 2,083.3 CPU s at commit 4d26dfe (one run after another), 1,290 s and 2,268.9 CPU s at
+commit e867c61 (the pool, on 8 cores shared with 6 to 9 other simulations), 1,358 s and 2,288.8
+CPU s at commit 1b6e1c7 (the same), every figure the same (docs/cost-pool.md).
 Figures are printed as `name = value`, each parsed from ngspice's own output or the RTL
 simulation's; a failed simulation, a missing or garbled output or a flagged calibration exits
 non-zero.
