@@ -54,7 +54,7 @@ under a fifth of it even after.
 
 Commands, from the project's root: `signoff sim signoff/dataslice.toml slew --corner tt -j 1 --out
 build/sim-slew` and `signoff sim signoff/dataslice.toml model --corner tt -j 1 --out
-build/sim-model`, each under `/usr/bin/time -v` (its elapsed time is the wall time below). Before:
+build/sim-model`, each under GNU time (`time -v`; its elapsed time is the wall time below). Before:
 main's commit 4d26dfe (a clean export of that commit), the slew and model points started
 together (two simulations, one core each). After: commit e867c61 (the model point, then the slew
 point) and commit 1b6e1c7 (the slew point again, after its CPU by run was taken from each ngspice
@@ -73,13 +73,13 @@ other simulations.
 | slew tt, after | e867c61 | 1,290 | 2,268.9 | 1,199 |
 | slew tt, after | 1b6e1c7 | 1,358 | 2,288.8 | 1,284 |
 
-The slew point's CPU by run, each ngspice process's own at commit 1b6e1c7 against the before-run
-(whose figures for the bursts, the impedance deck and the SSN runs are ngspice's printed analysis
-time, a clock: about the process's CPU for a run alone, but not beside the pool's other runs,
-where commit e867c61 printed 226 to 290 s for bursts of about 157 CPU s): zq 67.8 / 73.7, write_s3
-180.3 / 183.9, burst_s3 157.0 / 136.1, write_s2 180.0 / 179.2, burst_s2 155.0 / 147.1, write_s1
-183.8 / 161.3, burst_s1 160.4 / 148.8, write_s0 186.2 / 154.0, burst_s0 158.4 / 148.4, impedance
-37.7 / 37.3, ssn_s3 413.6 / 333.1, ssn_s0 401.9 / 377.8.
+The slew point's CPU by run, before / after (commit 1b6e1c7, each ngspice process's own; the
+before-run's figures for the bursts, the impedance deck and the SSN runs are ngspice's printed
+analysis time, a clock: about the process's CPU for a run alone, but not beside the pool's other
+runs, where commit e867c61 printed 226 to 290 s for bursts of about 157 CPU s): zq 73.7 / 67.8,
+write_s3 183.9 / 180.3, burst_s3 136.1 / 157.0, write_s2 179.2 / 180.0, burst_s2 147.1 / 155.0,
+write_s1 161.3 / 183.8, burst_s1 148.8 / 160.4, write_s0 154.0 / 186.2, burst_s0 148.4 / 158.4,
+impedance 37.3 / 37.7, ssn_s3 333.1 / 413.6, ssn_s0 377.8 / 401.9.
 
 The model point's block runs' own CPU (each ngspice process's): 690.4 s before, 822.8 after, by
 run zq_replica 17.3 / 16.8, zq_half 0.7 / 0.4, zq_comparator 58.6 / 63.5, vref 34.3 / 36.9, preamp
