@@ -1359,3 +1359,15 @@ project); the kept design's figures are docs/driver.md's.
   dead time at every rising edge. Fix, not built: windows anchored on the driver's own hand-off (the
   pad's crossing), and a window that a block's turn-on outruns flagged, not read as 0. Until then
   the 0 figures of those pages are a cut window (the open list, driver_dead_time_window).
+
+## The slew bench's CPU by run in the pool (bench/slew.py, meas/pool.py)
+- **Missed: the point's `CPU s by run` detail gave 226 to 290 s for bursts of about 157 CPU s and
+  914 to 971 s for SSN runs of about 410, `signoff sim signoff/dataslice.toml slew --corner tt -j 1
+  --out build/sim-slew` at commit e867c61 (the first run with the pool).** Cause: the bursts', the
+  impedance deck's and the SSN runs' figures were ngspice's printed analysis time, a clock, which
+  counts the time a run waits for a core beside the pool's other runs (the figures and cpu_s_point
+  were not affected). Fix: each run's ngspice process's own CPU from `os.wait4`
+  (meas.ngspice.run_timed), commit 1b6e1c7; the same command there gave 155.0 to 160.4 CPU s a
+  burst and 401.9, 413.6 an SSN run (docs/cost-pool.md). The block runs' costs had the like fault
+  waiting (a difference of RUSAGE_CHILDREN around a run takes in the runs that end beside it) and
+  took `os.wait4`'s figure before any pool run.
