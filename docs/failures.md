@@ -1362,7 +1362,7 @@ project); the kept design's figures are docs/driver.md's.
 
 ## The slew bench's CPU by run in the pool (bench/slew.py, meas/pool.py)
 - **Missed: the point's `CPU s by run` detail gave 226 to 290 s for bursts of about 157 CPU s and
-  914 to 971 s for SSN runs of about 410, `signoff sim signoff/dataslice.toml slew --corner tt -j 1
+  913 to 971 s for SSN runs of about 410, `signoff sim signoff/dataslice.toml slew --corner tt -j 1
   --out build/sim-slew` at commit e867c61 (the first run with the pool).** Cause: the bursts', the
   impedance deck's and the SSN runs' figures were ngspice's printed analysis time, a clock, which
   counts the time a run waits for a core beside the pool's other runs (the figures and cpu_s_point
