@@ -48,8 +48,10 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   energy_pj_per_bit: integrated from the written supply currents: the slice's vdd and vddq
     sources over the write and the read burst's 127 UI (the read window shifted by chan_flight),
     plus the DRAM's supply over the write burst (shifted by chan_flight), over the 254 bits moved.
-    Not counted (docs/datasheet.md, What the energy per bit counts): the ZQ calibration (not in the
-    transient), the bench's own sources (clock phases, d0..d3, enables, codes, the DRAM's strobe
+    Counted with the slice's vddq: the idle ZQ block's current (zq_cal in dq_slice, tied idle as the
+    logic leaves it once calibration has ended: zq_vref's divider; the replica's legs are off).
+    Not counted (docs/datasheet.md, What the energy per bit counts): the ZQ calibration while it
+    runs (not in the transient), the bench's own sources (clock phases, d0..d3, enables, codes, the DRAM's strobe
     driver), the DRAM's supply on the read, the neighbours, and the logic (not in the transient).
   latency_pad_to_demux_ns: worst over the read burst, from a bit's centre at the pad (the centre
     of the pad's own read eye) to the rising edge of clk2 at which the demux word holding it is
@@ -119,6 +121,11 @@ MAX_STEP = 2e-12             # s, largest internal step of the transient (docs/c
                              # within 2 % of the same deck's at 1 ps; the write mask margin's width
                              # moved most, by -1.96 %, so a change that adds to it needs a new look)
 
+R_ZQ = 240.0                 # ohm, the ZQ resistor on the board (a precision part: no spread)
+ZQ_IDLE = (("zq_en", 0), ("zq_sel", 1), ("zq_clk", 0))   # the ZQ block's controls once calibration
+                             # has ended (ip/rtl/zq_cal.sv: cmp_en low, sel_pd left at the pull-down
+                             # pass's 1); the calibration clock held low
+
 # Codes: every code of the transistor run comes from the bring-up on the model at this corner
 # (bench.bringup: the ZQ state machine on the ZQ model, then the logic's read training on the lane
 # model), so the bench prints trained_codes = 1; it has no codes of its own.
@@ -184,12 +191,17 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
     ports = (["d0", "d1", "d2", "d3", "ck0", "ck90", "ck180", "ck270", "tx_en"]
              + [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]
              + [f"tpu{k}" for k in range(6)] + ["sr0", "sr1"] + ["rx_en"] + [f"vr{k}" for k in range(6)]
-             + [f"dl{k}" for k in range(6)] + ["strobe", "q0", "q1", "q2", "q3", "clk2", "pad"])
+             + [f"dl{k}" for k in range(6)] + ["strobe"]
+             + [f"zqpu{k}" for k in range(6)] + [f"zqpd{k}" for k in range(6)]
+             + ["zq_en", "zq_sel", "zq_clk", "q0", "q1", "q2", "q3", "clk2", "zq_cmp", "pad", "zq"])
     L += ["", "xdut " + " ".join(ports) + " vddq vdd 0 dq_slice"]
     L += ["* wire load on each net the bench ties to the slice"]
     L += [f"Cw_{p} {p} 0 {{cwire}}" for p in ports]
-    L += ["* the deserialiser's inputs as loads of the demux outputs"]
-    L += [f"Cl_{p} {p} 0 2f" for p in ("q0", "q1", "q2", "q3", "clk2")]
+    L += ["* the deserialiser's inputs as loads of the demux outputs, the ZQ state machine's input",
+          "* as the load of zq_cmp"]
+    L += [f"Cl_{p} {p} 0 2f" for p in ("q0", "q1", "q2", "q3", "clk2", "zq_cmp")]
+    L += ["* the ZQ pin: the board's 240 ohm to vss"]
+    L += [f"Rzq zq 0 {R_ZQ:g}"]
     L += ["", "* quarter-rate clocks, first rising edge one cycle before write cycle 0"]
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         td = T_CK0 - T_CK - TR_CLK / 2 + k * UI
@@ -213,6 +225,13 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
             L.append(f"xl_{name}{k} {name}{k} 0 bench_level level={{vdd*{b}}}")
     L += ["* the slew code: 3, the fastest, the lane's setting (the register's reset value)"]
     L += [f"xl_sr{k} sr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(SLEW_BITS)]
+    L += ["* the ZQ block idle, as the logic leaves it once calibration has ended: the replica's codes",
+          "* held at the calibration's (zq_pu_o, zq_pd_o), cmp_en low, sel_pd 1 (the pull-down pass",
+          "* came last), the calibration clock low"]
+    for name, code in (("zqpu", codes["pu"]), ("zqpd", codes["pd"])):
+        for k, b in enumerate(code_bits(code)):
+            L.append(f"xl_{name}{k} {name}{k} 0 bench_level level={{vdd*{b}}}")
+    L += [f"xl_{n} {n} 0 bench_level level={{vdd*{b}}}" for n, b in ZQ_IDLE]
     L += ["", "* channel: victim between two neighbours",
           "xch pad c_a1 c_a2 d_dq d_a1 d_a2 channel"]
     L += ["", "* DRAM: driver (34 ohm) on reads, termination (40 ohm) on writes"]
@@ -622,11 +641,13 @@ def figure_lines(res: LaneResult) -> list[str]:
 
 def parents(root: Path, netlist_text: str) -> list[Path]:
     """Levels above the leaf cells that the deck must include: tx_driver when it exists as a
-    parent file (and is not itself a cell of the netlist), and dq_slice."""
+    parent file (and is not itself a cell of the netlist), zq_cal (the ZQ block) likewise, and
+    dq_slice."""
     out = []
-    txd = root / "ip/spice/tx_driver.sp"
-    if txd.is_file() and ".subckt tx_driver " not in netlist_text.lower():
-        out.append(txd)
+    for cell in ("tx_driver", "zq_cal"):
+        f = root / f"ip/spice/{cell}.sp"
+        if f.is_file() and f".subckt {cell} " not in netlist_text.lower():
+            out.append(f)
     out.append(root / "ip/spice/dq_slice.sp")
     return out
 

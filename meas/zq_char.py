@@ -111,7 +111,7 @@ class TripResult:
 class ZqChar:
     model: ZqModel
     trip: TripResult
-    vref_error: float                     # V, v(vref) - VDDQ/2 at the first clock edge
+    vref_error: float                     # V, zq_cal's vref - VDDQ/2 at the first clock edge
     cpu_s: dict = field(default_factory=dict)          # ngspice's analysis time of each deck
     cpu_process_s: dict = field(default_factory=dict)  # CPU time (user + system) of each deck
 
@@ -154,23 +154,50 @@ def _counter_sources(prefix: str) -> list[str]:
     return L
 
 
-def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
+def cal_line(name: str, pu: str, pd: str, half: str, en: str, sel_pd: str, clk: str, out: str,
+             zq: str, zqmid: str) -> str:
+    """One instance of zq_cal (ip/spice/zq_cal.sp, the subcircuit that dq_slice instantiates):
+    pu and pd each a bus written `c_` (bits on nets c0..c5) or one net for all six bits."""
+    def bus(x: str) -> str:
+        return (" ".join(f"{x[:-1]}{k}" for k in range(6)) if x.endswith("_")
+                else " ".join([x] * 6))
+    return (f"x{name} {bus(pu)} {bus(pd)} {half} {en} {sel_pd} {clk} {out} {zq} {zqmid} "
+            f"vddq vdd 0 zq_cal")
+
+
+def latch_ic(card: str, names: tuple[str, ...]) -> str:
+    """An .ic or .nodeset line that starts both comparators' output latches of each zq_cal
+    instance x<name> decided (q low, qb high)."""
+    if card not in (".ic", ".nodeset"):
+        raise ValueError(f"latch_ic: {card!r} is neither .ic nor .nodeset")
+    return card + " " + " ".join(f"v(x{n}.{c}.q)=0 v(x{n}.{c}.qb)={{vdd}}"
+                                 for n in names for c in ("xcu", "xcd"))
+
+
+def replica_deck(header: Path, netlist: Path, sources: Path, parents: list[Path] = ()) -> str:
     t_stop = N_CODES * T_CODE
-    L = ["* zq_char replica: each replica's resistance at every code with its pin at VDDQ/2",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+    L = ["* zq_char replica: each replica's resistance at every code with its pin at VDDQ/2, on two",
+         "* instances of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
-         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}"]
     L += _counter_sources("c")
-    L += ["* pull-up: code counted, pull-down and half legs off, ZQ pin forced to VDDQ/2",
-          "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica",
+    L += ["* both: the code gate open (en = 1), the half legs off (half = 0), the comparators'",
+          "* clock held low",
+          "* pull-up: code counted, pull-down off, ZQ pin forced to VDDQ/2",
+          cal_line("ra", "c_", "lo", "lo", "hi", "lo", "lo", "outa", "zqa", "zqmida"),
           "Vfa zqa 0 {vdd/2}",
-          "* pull-down: code counted, pull-up and half legs off (ZQ pin on the ZQ resistor), zqmid",
+          "* pull-down: code counted, pull-up off (ZQ pin on the ZQ resistor), zqmid",
           "* forced to VDDQ/2",
-          "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo zqb zqmidb vddq 0 zq_replica",
+          cal_line("rb", "lo", "c_", "lo", "hi", "lo", "lo", "outb", "zqb", "zqmidb"),
           "Vfb zqmidb 0 {vdd/2}",
           f"Rzqb zqb 0 {R_ZQ:g}",
-          "Cw_zqa zqa 0 {cwire}", "Cw_zqmida zqmida 0 {cwire}", "Cw_zqb zqb 0 {cwire}",
-          "Cw_zqmidb zqmidb 0 {cwire}",
+          *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("outa", "outb")),
+          "* the comparators' output latches start decided (their DC problem also has the",
+          "* metastable solution, which the transient then leaves at full speed)",
+          latch_ic(".ic", ("ra", "rb")),
           "", ".control", "set num_threads=1",
           f"tran {STEP_REPLICA:.3e} {t_stop:.6e} 0 {STEP_REPLICA:.3e}",
           "rusage all",
@@ -185,18 +212,25 @@ def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
 HALF_VALUES = ["v_q", "v_zqh", "v_zqmidh", "i_pu_on", "i_pu_off", "i_pd_on", "i_pd_off"]
 
 
-def half_deck(header: Path, netlist: Path, sources: Path) -> str:
-    L = ["* zq_char half: the half-weight legs' resistance, an operating point at VDDQ/2",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+def half_deck(header: Path, netlist: Path, sources: Path, parents: list[Path] = ()) -> str:
+    L = ["* zq_char half: the half-weight legs' resistance, an operating point at VDDQ/2, on two",
+         "* instances of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
          "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
          "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}",
-         "* both codes at 1, half on (xrh) and off (xrh0), both pins forced to VDDQ/2",
-         "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi zqh zqmidh vddq 0 zq_replica",
+         "* both codes at 1, the code gate open (en = 1), half on (xrh) and off (xrh0), both pins",
+         "* forced to VDDQ/2, the comparators' clock held low",
+         "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi hi lo lo outh zqh zqmidh vddq vdd 0 zq_cal",
          "Vfh zqh 0 {vdd/2}", "Vfhm zqmidh 0 {vdd/2}",
-         "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo zqh0 zqmidh0 vddq 0 zq_replica",
+         "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo lo outh0 zqh0 zqmidh0 vddq vdd 0 zq_cal",
          "Vfh0 zqh0 0 {vdd/2}", "Vfhm0 zqmidh0 0 {vdd/2}",
-         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("zqh", "zqmidh", "zqh0", "zqmidh0")),
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("zqh", "zqmidh", "zqh0", "zqmidh0", "outh",
+                                                "outh0")),
+         "* the comparators' output latches taken from a decided state (their DC problem also has",
+         "* the metastable solution)",
+         latch_ic(".nodeset", ("rh", "rh0")),
          "", ".control", "set num_threads=1", "op", "rusage all",
          "let v_q = v(vddq)", "let v_zqh = v(zqh)", "let v_zqmidh = v(zqmidh)",
          "let i_pu_on = i(vfh)", "let i_pu_off = i(vfh0)",
@@ -272,34 +306,36 @@ def ramp_pwl(vdd: float) -> str:
     return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in pts) + ")"
 
 
-def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float) -> str:
+def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float,
+                    parents: list[Path] = ()) -> str:
     t_stop = ramp_times()[4]
     per = 1 / F_CLK
-    L = ["* zq_char comparator: trip point of zq_comparator against zq_vref, slow ramp up and down",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+    L = ["* zq_char comparator: trip point of zq_cal's comparator on zq against its zq_vref, slow ramp",
+         "* up and down on the ZQ pin, one instance of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
-         "xref vref vddq 0 zq_vref",
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "xen en 0 bench_level level={vdd}", "Cw_en en 0 {cwire}",
          f"xck clk 0 bench_clk per={per:.6e} td={per / 2:.6e} tr={TR_SRC:.3e} rs=100",
+         "* every replica leg off (both codes 0), calibration running (half = en = 1), sel_pd = 0:",
+         "* out is the zq comparator's; zqmid held at 0.4 VDDQ behind the ramp's source resistance",
          f"Vin inp_s 0 {ramp_pwl(vdd)}",
          f"Rin inp_s inp {R_IN:g}",
          "Vin2 inp2_s 0 {0.4*vdd}", f"Rin2 inp2_s inp2 {R_IN:g}",
-         "xc1 inp vref clk out vdd 0 zq_comparator",
-         "xc2 inp2 vref clk out2 vdd 0 zq_comparator",
-         "* the logic's inputs",
+         cal_line("zq", "lo", "lo", "en", "en", "lo", "clk", "out", "inp", "inp2"),
+         "* the logic's input",
          "Nl1_p outl out vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
          "Nl1_n outl out 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
-         "Nl2_p outl2 out2 vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
-         "Nl2_n outl2 out2 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
-         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("vref", "clk", "inp", "inp2", "out", "out2", "outl",
-                                                "outl2")),
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("clk", "out", "outl")),
          "* the latches start from a decided state (their DC problem also has the metastable one)",
-         ".ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd}",
+         latch_ic(".ic", ("zq",)),
          "", ".control", "set num_threads=1",
          f"tran {STEP_CMP:.3e} {t_stop:.6e} 0 {TMAX_CMP:.3e}",
          "rusage all",
-         "linearize v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "linearize v(vddq) v(clk) v(inp) v(xzq.vref) v(out)",
          "set wr_singlescale", "set wr_vecnames",
-         "wrdata zq_cmp.dat v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "wrdata zq_cmp.dat v(vddq) v(clk) v(inp) v(xzq.vref) v(out)",
          "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -417,6 +453,21 @@ def _run_cpu(deck: Path, log: Path) -> tuple[str, float]:
     return text, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
 
 
+CAL_FILE = "ip/spice/zq_cal.sp"   # the slice's ZQ block (dq_slice instantiates it), a parent of
+                                  # zq_replica, zq_vref and zq_comparator: included, not a cell
+
+
+def parents(root: Path, netlist_text: str) -> list[Path]:
+    """zq_cal, the parent of the ZQ cells that every deck here instantiates, unless the netlist
+    holds it already. A missing file fails."""
+    if re.search(r"^\s*\.subckt\s+zq_cal\s", netlist_text, re.M | re.I):
+        return []
+    f = Path(root) / CAL_FILE
+    if not f.is_file():
+        raise ngspice.SimulationError(f"missing {f}")
+    return [f]
+
+
 def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
                  root: Path | None = None) -> ZqChar:
     """Run both decks in run_dir (one after the other) and build the ZQ model with its details."""
@@ -425,12 +476,13 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     for f in (Path(header), Path(netlist), sources):
         if not Path(f).is_file():
             raise ngspice.SimulationError(f"missing input file {f}")
+    par = parents(root, Path(netlist).read_text())
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cpu, cpu_process = {}, {}
 
     deck = run_dir / "zq_replica.sp"
-    deck.write_text(replica_deck(Path(header), Path(netlist), sources))
+    deck.write_text(replica_deck(Path(header), Path(netlist), sources, par))
     text, cpu_process["replica"] = _run_cpu(deck, run_dir / "zq_replica.log")
     cpu["replica"] = _cpu(text)
     wf = ngspice.read_wrdata(run_dir / "zq_replica.dat", t_end=N_CODES * T_CODE, step=STEP_REPLICA)
@@ -441,13 +493,13 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     r_pd = resistance_table(wf, "i(vfb)", "v(zqmidb)", "down")
 
     deck = run_dir / "zq_half.sp"
-    deck.write_text(half_deck(Path(header), Path(netlist), sources))
+    deck.write_text(half_deck(Path(header), Path(netlist), sources, par))
     text, cpu_process["half"] = _run_cpu(deck, run_dir / "zq_half.log")
     cpu["half"] = _cpu(text)
     r_half_pu, r_half_pd = half_resistances(ngspice.parse_values(text, HALF_VALUES))
 
     deck = run_dir / "zq_cmp.sp"
-    deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd))
+    deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd, par))
     text, cpu_process["comparator"] = _run_cpu(deck, run_dir / "zq_cmp.log")
     cpu["comparator"] = _cpu(text)
     t_stop = ramp_times()[4]
@@ -456,7 +508,7 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     v, d = decisions(wc.t, wc["v(clk)"], wc["v(inp)"] - vq / 2, wc["v(out)"], vdd)
     trip = trip_points(v, d)
     e0 = _crossings(wc.t, wc["v(clk)"], vdd / 2, True)[0]
-    vref_error = float(np.interp(e0, wc.t, wc["v(vref)"] - vq / 2))
+    vref_error = float(np.interp(e0, wc.t, wc["v(xzq.vref)"] - vq / 2))
 
     model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ,
                     r_half_pu=r_half_pu, r_half_pd=r_half_pd)

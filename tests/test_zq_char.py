@@ -9,6 +9,7 @@ from meas import ngspice, zq_char
 from meas.ngspice import SimulationError, Waveforms
 
 VDD = 0.7
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
 
 
 def replica_waves(r_of_code, pull="up", bit_order=range(6), i_off=0.0):
@@ -106,23 +107,64 @@ def test_comparator_failures():
         zq_char.trip_points(np.zeros(3), np.zeros(3))
 
 
-def test_decks_name_the_cells_and_the_sweep():
+def _cells(deck: str) -> set:
+    """The subcircuits that a deck's own instance lines (x...) name: none of the ZQ leaf cells
+    wired by the bench."""
+    return {line.split()[-1] if "=" not in line.split()[-1] else
+            [w for w in line.split() if "=" not in w][-1]
+            for line in deck.splitlines() if line[:1].lower() == "x"}
+
+
+def test_decks_instantiate_zq_cal_and_the_sweep():
     from pathlib import Path
-    rd = zq_char.replica_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"))
-    assert "zq_replica" in rd and "Vfa zqa 0 {vdd/2}" in rd and "Vfb zqmidb 0 {vdd/2}" in rd
-    # the counted replicas with the half legs off (port 13, half); the half legs' own instance
-    assert "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica" in rd
-    assert "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo zqb zqmidb vddq 0 zq_replica" in rd
-    hd = zq_char.half_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"))
-    assert "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi zqh zqmidh vddq 0 zq_replica" in hd
-    assert "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo zqh0 zqmidh0 vddq 0 zq_replica" in hd
+    par = [Path("zq_cal.sp")]
+    rd = zq_char.replica_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), par)
+    assert ".include zq_cal.sp" in rd
+    assert "Vfa zqa 0 {vdd/2}" in rd and "Vfb zqmidb 0 {vdd/2}" in rd
+    # zq_cal's ports: pu0..5 pd0..5 half en sel_pd clk out zq zqmid vddq vdd vss; the counted
+    # codes with the code gate open (en = hi) and the half legs off (half = lo), clock low
+    assert ("xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo hi lo lo outa zqa zqmida vddq vdd 0 zq_cal"
+            in rd)
+    assert ("xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo hi lo lo outb zqb zqmidb vddq vdd 0 zq_cal"
+            in rd)
+    assert _cells(rd) == {"zq_cal", "bench_clk", "bench_level"}
+    hd = zq_char.half_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), par)
+    assert "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi hi lo lo outh zqh zqmidh vddq vdd 0 zq_cal" in hd
+    assert ("xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo lo outh0 zqh0 zqmidh0 vddq vdd 0 zq_cal"
+            in hd)
     assert "Vfh zqh 0 {vdd/2}" in hd and "Vfhm zqmidh 0 {vdd/2}" in hd
     assert "Vfh0 zqh0 0 {vdd/2}" in hd and "Vfhm0 zqmidh0 0 {vdd/2}" in hd
     assert "let i_pu_off = i(vfh0)" in hd and "set num_threads=1" in hd
     assert "set num_threads=1" in rd
-    cd = zq_char.comparator_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), VDD)
-    assert "xc1 inp vref clk out vdd 0 zq_comparator" in cd and "zq_vref" in cd
+    cd = zq_char.comparator_deck(Path("h.sp"), Path("n.sp"), Path("s.sp"), VDD, par)
+    # one zq_cal as dq_slice wires it: half and en on one net, sel_pd 0, the ramp on the pin
+    assert ("xzq lo lo lo lo lo lo lo lo lo lo lo lo en en lo clk out inp inp2 vddq vdd 0 zq_cal"
+            in cd)
+    assert _cells(cd) == {"zq_cal", "bench_clk", "bench_level"}
+    assert _cells(hd) == {"zq_cal", "bench_level"}
+    assert "v(xzq.vref)" in cd and "v(xzq.xcu.q)=0" in cd and "v(xzq.xcd.qb)={vdd}" in cd
     assert "bench_clk per=2.000000e-09" in cd
+
+
+def test_parents_include_zq_cal_unless_the_netlist_holds_it(tmp_path):
+    from pathlib import Path
+    with pytest.raises(SimulationError, match="missing"):
+        zq_char.parents(tmp_path, "")
+    (tmp_path / "ip/spice").mkdir(parents=True)
+    (tmp_path / "ip/spice/zq_cal.sp").write_text("")
+    assert zq_char.parents(tmp_path, ".subckt zq_replica a b\n") == [tmp_path / "ip/spice/zq_cal.sp"]
+    assert zq_char.parents(tmp_path, ".SUBCKT zq_cal a b\n") == []
+    assert zq_char.parents(Path(ROOT), "") == [Path(ROOT) / "ip/spice/zq_cal.sp"]
+
+
+def test_latch_ic_names_both_comparators_of_each_instance():
+    line = zq_char.latch_ic(".ic", ("ra", "rb"))
+    assert line.startswith(".ic ")
+    for n in ("ra", "rb"):
+        for c in ("xcu", "xcd"):
+            assert f"v(x{n}.{c}.q)=0 v(x{n}.{c}.qb)={{vdd}}" in line
+    with pytest.raises(ValueError):
+        zq_char.latch_ic(".options", ("ra",))
 
 
 def test_missing_wrdata_fails(tmp_path):

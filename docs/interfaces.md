@@ -123,11 +123,28 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   (read timing).
 
 ## ZQ calibration
-- `zq_replica` takes the state machine's codes `pu0..pu5`, `pd0..pd5` directly (vdd level; vddq-level
-  inverters inside make the complements). `zq` is the ZQ pin (240 ohm to vss on the bench); `zqmid`
-  stays inside the slice.
+- The ZQ cells sit in the slice as one block, `zq_cal` (`ip/spice/zq_cal.sp`), which `dq_slice`
+  instantiates: `zq_replica`, `zq_vref`, the two `zq_comparator` instances, their clock gate, the
+  selection between their outputs and the gate of the replica's pull-up code, each built of
+  transistors. `dq_slice`'s ZQ ports: `zqpu0..zqpu5`, `zqpd0..zqpd5` (the replica's codes, the
+  logic's `zq_pu_o`, `zq_pd_o`), `zq_en` (the logic's `zq_cmp_en_o`), `zq_sel` (`zq_sel_pd_o`),
+  `zq_clk` (the calibration clock, the logic's `clk_i`, ungated), `zq_cmp` (to the logic's
+  `zq_cmp_i`) and `zq`, the ZQ pin (240 ohm to vss on the board, and on the lane bench).
+- The replica has its own code buses, not the driver's `pu`/`pd`: the state machine sweeps them
+  over the whole range while it calibrates (and a tracking calibration runs between bursts), and
+  on the driver's buses each step would reach the driver and the termination (`tpu` follows
+  `pu`); the driver holds the logic's `pu_o`, `pd_o`, `tpu_o`, loaded only while both bursts'
+  enables are low.
+- `zq_replica` takes the codes at vdd level (vddq-level inverters inside make the complements); its
+  pull-up code passes `zq_cal`'s code gate (a transmission gate a bit, open while `zq_en` = 1, and an
+  nmos that holds the bit at vss while `zq_en` = 0). The logic keeps its last codes on `zq_pu_o`
+  and `zq_pd_o` once calibration has ended; without the gate the replica would then draw about
+  2.9 mA from vddq at tt (replica A into the ZQ resistor, replica B through the pull-down replica).
+  With it both pull-up replicas are off outside calibration and no leg current flows. `zq` is the
+  ZQ pin; `zqmid` stays inside the slice (a port of `zq_cal` only, which the characterisation decks
+  force).
 - `zq_replica`'s `half` (vdd level) is the state machine's `cmp_en_o` (`zq_cmp_en_o` of the logic's
-  top): 1 while calibration runs, when a half-weight pull-up leg on `zq` and a half-weight pull-down
+  top, `zq_en` of the slice): 1 while calibration runs, when a half-weight pull-up leg on `zq` and a half-weight pull-down
   leg on `zqmid` are on, each while its side's code is not 0 (static gates inside the replica), so
   code 0 is every leg off as the level checks need. Each moves its pass's trip point by half a code (half the 1X leg's
   conductance), so the flip of a clean comparator is the code nearest to the target (R_zq for the
@@ -136,16 +153,30 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   half leg, so the code's legs are what the driver uses. The model takes each half leg in parallel
   with its side's code (`model/zq.py`); the zq bench prints its weight against the 1X leg
   (`half_weight_pu`, `half_weight_pd`: 0.5015 and 0.5035 at tt, schematic, the zq bench at commit
-  f9b2a10).
-- `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 1 kohm source, 10 pF).
+  f9b2a10). `zq_cal` has `half` and `en` as two ports, both on `zq_en` in the slice: the
+  characterisation's replica deck needs the code's legs without the half legs (`en` = 1,
+  `half` = 0), a state that calibration never makes.
+- `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 1 kohm source, 10 pF). It has
+  no enable: its 175 uA flow from vddq also while the block is idle.
 - Two `zq_comparator` instances, `inp` on `zq` and on `zqmid`, both with `inn` on the one `zq_vref`.
-  Both are clocked by the calibration clock (the logic's 500 MHz clock, gated by `cmp_en`); the state
+  Both are clocked by the calibration clock gated by `zq_en` (`zq_cal`'s clock gate: a latch,
+  transparent while the clock is low, holds `zq_en` while it is high, and the gated clock is the
+  clock AND the latched enable, so it carries whole pulses only; `zq_en` comes from a flop on the
+  clock's rising edge, so it changes while the latch holds). The state
   machine's `cmp_i` is the output of the comparator that `sel_pd` names: `zq`'s when `sel_pd = 0`,
-  `zqmid`'s when `sel_pd = 1`. Each output changes within a cycle of the clock's rising edge and holds
+  `zqmid`'s when `sel_pd = 1` (`zq_cal`'s selection: a transmission gate after each comparator's
+  output, then two inverters; no switch in front of an analog input). Each output changes within a cycle of the clock's rising edge and holds
   for the whole cycle, so the state machine reads it as synchronous to its clock.
 - A code change reaches `cmp_i` at the second rising edge after it (the replica's node settles and
   the comparator's input filters settle within one 2 ns cycle), inside the state machine's
   `SettleCycles`.
+- Idle (calibration ended: `zq_en` = 0, the codes held, the clock gated low): no leg current, the
+  comparators in reset, `zq_vref`'s 175 uA. The lane bench ties the block so (`bench/lane.py`:
+  the calibrated codes held, `zq_en` 0, `zq_sel` 1, `zq_clk` low, `zq` through 240 ohm to vss).
+- The ZQ decks (`meas/zq_char.py`: the replica, half and comparator decks, run by the zq bench, by
+  the term bench's and the bring-up's calibration and by `bench/block_codes.py`) instantiate
+  `zq_cal` itself, as the slice does; the comparator deck wires its `half` and `en` together as
+  the slice does.
 
 ## Logic (ip/rtl/dq_logic_top.sv)
 - Transmit: `d_o[0..3]` are tx_mux4's `d0..d3`, d0 sent first; word bit 0 is sent first. The 2 GHz
