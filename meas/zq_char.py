@@ -2,11 +2,18 @@
 transistors at the corner, made into model.zq.ZqModel.
 
 Three ngspice decks, written into the run folder and run one after the other, each through
-$SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
+$SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells), and each on the
+slice's own ZQ block: instances of zq_cal (ip/spice/zq_cal.sp, the subcircuit that dq_slice
+instantiates: zq_replica, zq_vref, the comparators on zq and on zqmid, their clock gate, the
+selection by sel_pd and the pull-up code gate), included as a parent of those cells; no deck wires
+the ZQ cells itself. zq_cal's ports: pu0..pu5 pd0..pd5 half en sel_pd clk out zq zqmid vddq vdd
+vss; its comparators' output latches start decided in every deck (.ic or .nodeset: their DC
+problem also has the metastable solution, which a transient leaves at full speed).
 
-  replica (zq_replica.sp in the deck's folder): two zq_replica instances, each with one code counted
+  replica (zq_replica.sp in the deck's folder): two zq_cal instances, each with one code counted
     0..63 by bench clocks (bit k a clock of period 2^(k+1) T_CODE behind 100 ohm, 20 ps edges; code n
-    holds from n T_CODE to (n+1) T_CODE):
+    holds from n T_CODE to (n+1) T_CODE), the pull-up code through zq_cal's code gate (en = 1), the
+    comparators' clock held low:
       xra: the pull-up code counted, pull-down off, the ZQ pin forced to VDDQ/2 by a source:
            R_pu(n) = (VDDQ - VDDQ/2) / I, I flowing out of the replica into the source;
       xrb: the pull-down code counted, pull-up off (its ZQ pin on the 240 ohm resistor), zqmid forced
@@ -16,14 +23,16 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     Each current is read T_READ before the end of its step; the code bits are read there too and must
     spell the counted code (a swapped bit fails). Code 0 must carry under I_OFF_MAX (every leg off,
     the half legs too): its resistance is taken as inf.
-  half (zq_half.sp): an operating point of two static zq_replica instances, both codes at 1 (a half
+  half (zq_half.sp): an operating point of two static zq_cal instances (en = 1), both codes at 1 (a half
     leg is on only while its side's code is not 0), the ZQ pin and zqmid forced to VDDQ/2, half = 1
     in xrh and 0 in xrh0: the difference of their currents is the half-weight leg's alone,
     R_h,pu = (VDDQ - VDDQ/2) / (I_h - I_h0) (into the ZQ pin's sources) and R_h,pd = (VDDQ/2) /
     (I_h - I_h0) (out of zqmid's sources; the 1X legs and replica B's 1X leg cancel in the
     difference). The model takes each half leg in parallel with its side's code (model/zq.py);
     its weight against the 1X leg is printed by the zq bench.
-  comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
+  comparator (zq_cmp.sp): one zq_cal wired as dq_slice wires it (half and en on one net, high:
+    calibration running), every replica leg off (both codes 0), sel_pd = 0, so that out is the
+    comparator on zq, with inn from zq_cal's zq_vref and inp (the ZQ pin) a slow ramp from a source
     behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
     to VDDQ/2 + RAMP_SPAN, held, then down again. The up ramp rises RAMP_STEP per clock cycle up to
     FINE_HI and RAMP_STEP_COARSE above it; the down ramp falls RAMP_STEP_COARSE a cycle down to
@@ -36,9 +45,10 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     higher than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between
     FINE_LO and FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that
     window is found at the coarse step, and its resolution says so. The clock from a bench
-    source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
-    held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
-    standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
+    source (500 MHz, 20 ps edges, 100 ohm) into zq_cal's clk, through its clock gate; zqmid (the
+    second comparator's inp on the same zq_vref) held at 0.4 VDDQ behind R_IN, so that comparator
+    decides at every edge and kicks vref as a decided comparator does; out (after the selection) into
+    one inverter, standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
     the deck's own vddq) is paired with the output half a period later. The trip point of each ramp
     is the middle of the span between the highest input decided 0 and the lowest decided 1;
     offset = the mean of the up and down trips (input-referred, against the ideal VDDQ/2, so the
@@ -347,7 +357,8 @@ def resistance_table(wf: ngspice.Waveforms, current: str, node: str, pull: str) 
     """ohm per code 0..63 from the replica deck's waveforms: the current through the forcing source
     `current` at the end of each code's step, the pin `node` (pull 'up': VDDQ - v(node) across the
     replica, current positive into the source; 'down': v(node) across it, current negative).
-    The code bits c0..c5 must spell the counted code at each reading."""
+    The code bits c0..c5 must spell the counted code at each reading, and the resistance must fall
+    at every code step (each code adds conductance)."""
     if pull not in ("up", "down"):
         raise ValueError(f"pull must be 'up' or 'down', not {pull!r}")
     t = wf.t
@@ -379,6 +390,13 @@ def resistance_table(wf: ngspice.Waveforms, current: str, node: str, pull: str) 
             raise ngspice.SimulationError(
                 f"{pull} replica current at code {n} is {i:.3g} A: wrong sign or no current")
         r[n] = v / i
+    # every code adds conductance to the one before (binary legs: leg k outweighs legs 0..k-1),
+    # so a table that does not fall at each step holds a code bit that never reached the legs
+    rise = [n for n in range(2, N_CODES) if not r[n] < r[n - 1]]
+    if rise:
+        raise ngspice.SimulationError(
+            f"{pull} replica's resistance does not fall from code {rise[0] - 1} to {rise[0]} "
+            f"({r[rise[0] - 1]:.6g} to {r[rise[0]]:.6g} ohm): a code bit not reaching the legs?")
     return r
 
 

@@ -49,6 +49,23 @@ def test_resistance_table_fails_on_swapped_bits_sign_and_leak():
         zq_char.resistance_table(replica_waves(r_true), "i(vfb)", "v(zqa)", "up")
 
 
+def test_resistance_table_fails_where_a_code_bit_never_reaches_the_legs():
+    # bit 5 dead: codes 32..63 carry the current of codes 0..31, so the table rises at 31 -> 32
+    # (code 32 carries no current at all: that reads as no current)
+    dead5 = lambda c: 8400.0 / (c & 31) if c & 31 else math.inf
+    waves = replica_waves(dead5)
+    waves.data[:, waves.names.index("i(vfa)")][
+        (waves.t // zq_char.T_CODE).astype(int) == 32] = (VDD / 2) / 9000.0
+    with pytest.raises(SimulationError, match="does not fall from code 31 to 32"):
+        zq_char.resistance_table(waves, "i(vfa)", "v(zqa)", "up")
+    # a table that is flat everywhere (every bit floating at the same level) fails at the first step
+    flat = lambda c: 5e6 if c else math.inf
+    with pytest.raises(SimulationError, match="does not fall from code 1 to 2"):
+        zq_char.resistance_table(replica_waves(flat), "i(vfa)", "v(zqa)", "up")
+    with pytest.raises(SimulationError, match="does not fall from code 1 to 2"):
+        zq_char.resistance_table(replica_waves(flat, "down"), "i(vfa)", "v(zqa)", "down")
+
+
 def cmp_waves(th_up, th_dn, span=4e-3, per=2e-9, n_cycles=90, undecided_at=None):
     """A clock of period per, an input ramping from -span to +span and back (one step a cycle), and
     an output that takes each edge's decision 0.3 ns after it: 1 above th_up on the way up, above

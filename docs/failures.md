@@ -1359,3 +1359,33 @@ project); the kept design's figures are docs/driver.md's.
   dead time at every rising edge. Fix, not built: windows anchored on the driver's own hand-off (the
   pad's crossing), and a window that a block's turn-on outruns flagged, not read as 0. Until then
   the 0 figures of those pages are a cut window (the open list, driver_dead_time_window).
+
+## The ZQ decks on the slice's ZQ block (meas/zq_char.py, ip/spice/zq_cal.sp)
+- **Missed: the first replica deck on two zq_cal instances aborted, "Timestep too small; time =
+  9.28e-11 ... trouble with node lo"** (`signoff sim signoff/dataslice.toml zq --corner tt -j 1` on
+  the ZQ block's working tree after commit 4d26dfe, before commit 8886f24). Cause: each zq_cal holds two
+  comparators whose output latch (two NAND2) has a metastable DC solution; the deck's operating
+  point found it, and the transient left it at full speed under the deck's 10 ps step. Fix: every
+  ZQ deck starts both latches of each instance decided (`.ic` in the transient decks, `.nodeset`
+  in the half deck's operating point: `meas.zq_char.latch_ic`), as the comparator deck already did.
+- **Missed: the decks' code buses written as nets c_0..c_5, which nothing drove** (the same working
+  tree; found by `tests/test_zq_char.py` before a figure was taken). A replica whose code never
+  arrives carries its leakage at every code, which the resistance table took without complaint
+  (positive current, code 0 under 1 uA) and handed on as 5 Mohm at every code. Fix: the bus
+  writer, and `resistance_table` now fails where the resistance does not fall from one code to
+  the next (each code adds conductance: at least 1.6 % a step in the zq bench's tables at tt, ss
+  and ff of the clean-clone run of commit ab98669).
+- **Missed: the zq bench's cost kept.** On zq_cal the comparator deck evaluates 222 BSIM-CMG
+  devices at every time point for 66 before (the replica's 112 and the block's gates, 46, join
+  the two comparators), and the replica deck 2 x 220 for 2 x 112: the zq bench at tt took 277.1
+  CPU s (`cpu_s_point`) against 102.8 for the same bench before, both on this machine under a
+  load of about 6 (`signoff sim signoff/dataslice.toml zq --corner tt -j 1` at commits 4d26dfe
+  and 8886f24;
+  ngspice's analysis time: comparator deck 211.1 s against 55.4, replica 38.4 against 14.9, half
+  3.6 against 0.5, its operating point taking 615 iterations). Attempts on the comparator deck
+  (its 39,440 time points are set by its largest step, 3 ps, over 116 ns): a largest step of 5 ps
+  aborted ("Timestep too small" at 25.05 ns, as 5 ps did on the old deck); `.options klu` took
+  192.5 s against 181.2 s for the same deck on the same load, no gain. Not tried: the top
+  instantiating zq_replica and a block of the rest side by side, so that the comparator deck
+  could leave the replica out (about 1.7 times the old deck's devices instead of 3.4), which
+  would have the replica deck drive the replica's codes without the code gate.
