@@ -79,7 +79,8 @@ It leaves out:
   lane transient (calibration ended: `zq_en` low, the comparators' clock gated off, the replica's
   legs off), so only its idle current is counted (above); the bring-up calibrates on the ZQ decks
   before the transient (the replica's 2.9 mA and the comparators' clock while calibration runs
-  are counted by no run);
+  are counted by no run). The results below come from a sign-off run of commit ab98669, before the
+  ZQ block joined `dq_slice`: their energy rows hold no ZQ current at all;
 - what the bench's own sources drive: the four 2 GHz clock phases (`bench_clk` sources behind
   100 ohm), the serialiser's bits d0..d3 (PWL sources behind 100 ohm), the enables and the static
   code levels, so the charge of the slice's input gates and of the wire loads on those ports is

@@ -17,7 +17,8 @@ runs with every wire load doubled stand in for layout).
 | rx_demux | ip/spice/rx_demux.sp | 1:2 demux of each slicer with a divide-by-two: four bits at 2 GHz and clk2 |
 | strobe_delay | ip/spice/strobe_delay.sp | 6-bit strobe delay line of buffers with switched loads |
 | vref_dac | ip/spice/vref_dac.sp | 6-bit resistor-string DAC, 60 to 95 % of VDDQ |
-| dq_slice | ip/spice/dq_slice.sp | the top: every block above, wired |
+| dq_slice | ip/spice/dq_slice.sp | the top: every block above and the ZQ block, wired |
+| zq_cal | ip/spice/zq_cal.sp | the ZQ block that dq_slice instantiates: the replica, the reference and the two comparators below, the comparators' clock gate, the selection between them by sel_pd and the gate of the replica's pull-up code |
 | zq_replica | ip/spice/zq_replica.sp | the driver's pull-up and pull-down legs at one sixth of their conductance, on the ZQ pin and on zqmid, with a half-weight leg on each compared side that puts calibration on the nearest code |
 | zq_comparator, zq_vref | ip/spice/zq_comparator.sp, zq_vref.sp | clocked comparator of the ZQ calibration against VDDQ/2 from a ratioed divider |
 | logic | ip/rtl/*.sv | serialiser, deserialiser, PRBS7, ZQ state machine, read centring, sequencer, registers (docs/logic.md) |
@@ -35,9 +36,15 @@ runs with every wire load doubled stand in for layout).
 | vr0..vr5 | in | vdd, static | Vref code: Vref = VDDQ x (0.60 + 0.35 x code / 63) |
 | dl0..dl5 | in | vdd, static | strobe delay code |
 | strobe | in | vdd, 4 GHz | read strobe from the DRAM |
+| zqpu0..zqpu5, zqpd0..zqpd5 | in | vdd, static | the ZQ replica's own pull-up and pull-down codes (the logic's zq_pu_o, zq_pd_o) |
+| zq_en | in | vdd, static | 1 while ZQ calibration runs (the logic's cmp_en): the replica's half legs, its code gate and the comparators' clock gate |
+| zq_sel | in | vdd, static | the logic's sel_pd: 0 the comparator on the ZQ pin, 1 the one on zqmid |
+| zq_clk | in | vdd, 500 MHz | the calibration clock (the logic's clk_i), gated inside by zq_en |
 | q0 q1 q2 q3 | out | vdd, 2 GHz | received bits, q0 earliest |
 | clk2 | out | vdd, 2 GHz | word clock to the deserialiser |
+| zq_cmp | out | vdd | the selected ZQ comparator's decision (the logic's zq_cmp_i) |
 | pad | inout | vddq | the DQ pin |
+| zq | inout | vddq | the ZQ pin: 240 ohm to vss on the board |
 | vddq, vdd, vss | supply | | I/O supply, core supply, ground |
 
 ## Operating conditions
@@ -64,12 +71,16 @@ terms, which each lane point prints on its `detail: energy pJ` line, and divides
 | term | source | window |
 |---|---|---|
 | slice_vdd_write, slice_vdd_read | the slice's vdd: the mux (its clock buffers too), the driver's pre-drivers and code logic, the preamp, both slicers, the demux with its divider and the 2 fF loads on q0..q3 and clk2, the strobe delay line | the 127 UI of the write's PRBS bits at the slice; the 127 UI of the read's PRBS bits, one channel flight later |
-| slice_vddq_write, slice_vddq_read | the slice's vddq: the driver's pull-up legs (on the read, the termination's current into the DRAM's driver), the Vref DAC's string (about 194 uA at tt) | the same two windows |
+| slice_vddq_write, slice_vddq_read | the slice's vddq: the driver's pull-up legs (on the read, the termination's current into the DRAM's driver), the Vref DAC's string (about 194 uA at tt), the idle ZQ block's zq_vref divider (175 uA at tt; the replica's legs are off while idle) | the same two windows |
 | dram_term_write | the DRAM model's supply: its 40 ohm termination to VDDQ while it terminates the write | the write's 127 UI, one channel flight later |
 
 It leaves out:
-- the ZQ calibration: its replica, comparator and reference are not in `dq_slice` and do not run
-  in the lane transient (the bring-up calibrates on decks of their own before it);
+- the ZQ calibration while it runs: the ZQ block (`zq_cal`) is in `dq_slice` but idle through the
+  lane transient (calibration ended: `zq_en` low, the comparators' clock gated off, the replica's
+  legs off), so only its idle current is counted (above); the bring-up calibrates on the ZQ decks
+  before the transient (the replica's 2.9 mA and the comparators' clock while calibration runs
+  are counted by no run). The results below come from a sign-off run of commit ab98669, before the
+  ZQ block joined `dq_slice`: their energy rows hold no ZQ current at all;
 - what the bench's own sources drive: the four 2 GHz clock phases (`bench_clk` sources behind
   100 ohm), the serialiser's bits d0..d3 (PWL sources behind 100 ohm), the enables and the static
   code levels, so the charge of the slice's input gates and of the wire loads on those ports is
