@@ -255,12 +255,15 @@ two stands there with its reason: the read margin and the model's
 centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`), the overstress
 of the lane's devices (`lane_overstress`) and the DDR3-voltage mode with its bench (`ddr3_*`, key
 `ddr3_voltage_mode`). Until they are met the
-verdict is SIGNOFF OPEN. Of part one, the ZQ cells are not in the top: the specification's page of
-blocks has `dq_slice` instantiate every block, and its later-work table gives `dq_slice` the ZQ
-cells (zq_replica, zq_comparator, zq_vref) with a zq port, but `ip/spice/dq_slice.sp` holds neither
-(`signoff/pending`, key `zq_in_top`); the ZQ cells are exercised today on decks of their own, by the
-zq bench, the term bench's calibration and the bring-up of every model and lane point, and the lane
-runs on the codes found there. Built since the clean-clone run of commit 8289ce0: the driver's
+verdict is SIGNOFF OPEN. Built since the clean-clone run of commit ab98669, and in no whole run
+yet: the ZQ cells in the top, as the specification's page of blocks and its later-work table have
+them (`zq_cal`, `ip/spice/zq_cal.sp`: zq_replica, zq_vref and the two zq_comparator, with the
+comparators' clock gate, the selection between them by sel_pd and a gate of the replica's
+pull-up code, all transistors; `dq_slice` instantiates it with the ZQ pin `zq` and the ports that
+the logic drives, the replica's own code buses among them; `docs/interfaces.md`, ZQ
+calibration). The zq bench, the term bench's and the bring-up's calibration and
+`bench/block_codes.py` run their ZQ decks on `zq_cal` itself, and the lane ties it idle (Known
+limits, the ZQ block in the top). Built since the clean-clone run of commit 8289ce0: the driver's
 slew code as a register of the logic (ZQ_OVR bits 13:12, reset 3, the fastest; `slew_o` from
 flops that the reset synchroniser sets, held through bursts; `docs/logic.md`,
 `docs/interfaces.md`). Built since the clean-clone run of commit 32ed6cb: the logic's
@@ -366,10 +369,25 @@ blocks are in `docs/interfaces.md`.
   to 1 mV at ss, 14.3 and 27.4 ns (schematic, transistors: `signoff sim bench/blocks/blocks.toml
   blk_vref_dac --corner ss -j 1 --at cwire=0.15e-15` at commit 3e0fb56, the table in
   `ip/spice/vref_dac.sp`; `docs/logic.md`, `docs/interfaces.md`, `docs/model.md`).
-- The ZQ cells are not placed in `dq_slice` (`signoff/pending`, zq_in_top): the lane runs on the
-  codes that calibration found on them, and the `zq` bench judges the driver at those codes; the
-  selection between the two comparators and their clock gate are described in
-  `docs/interfaces.md`, not built.
+- The ZQ block in the top (`zq_cal` in `dq_slice`). The zq bench at tt on it (`signoff sim
+  signoff/dataslice.toml zq --corner tt -j 1`, commit 8886f24, against commit 4d26dfe; schematic,
+  codes from the ZQ state machine on the model) gives the same codes (pu 33, pd 33), driver
+  impedances (40.0942, 39.9359 and 40.0942 ohm), replica resistances and ratios and nearest codes
+  as before; the comparator's offset reads -0.0562 mV for -0.0557 and its hysteresis -0.0031 for
+  -0.0029 (within its 0.2 mV resolution: the ramp node at the clock edges now carries the
+  replica's legs and the comparator runs on the clock gate), the half weights 0.501498 and
+  0.503555 for 0.501553 and 0.503524 and node_step_mv 5.3095 for 5.3048 (the replica deck reads
+  each code 10 ps before its 250 ps step ends, where the current still settles by about 1e-4 of
+  itself over the last 60 ps, as in the old deck; the code gate changes each code's edge). Its
+  cost is not kept: 277.1 CPU s at tt for 102.8 (3.4 times the devices in the comparator deck;
+  every bring-up pays the same, `docs/failures.md`, the ZQ decks on the slice's ZQ block).
+  zq_vref has no enable, so the idle block draws its 175 uA from vddq through the lane transient
+  (its share of the energy per bit: below); the replica's legs are off while idle (its pull-up code
+  gated by zq_en), where the logic, which holds its last codes, would otherwise leave 2.9 mA
+  flowing. No run simulates the calibration with the ZQ block's transistors clocked by the logic
+  (the state machine runs on the model of the decks), the clock gate with zq_en changing near the
+  clock's edge, or the trip point of the comparator on zqmid (the comparator deck judges the one
+  on zq; both are one cell).
 - The driver's break-before-make rests on a non-overlap lock fed back from dummy legs that every
   code shares (tx_driver: xsu, a pull-up leg always enabled, and xsd, a pull-down leg whose switch
   gate is the sense itself; until commit e309dc5 the lock sensed the 16X and 32X legs, so that codes
