@@ -378,7 +378,12 @@ blocks are in `docs/interfaces.md`.
   replica's legs and the comparator runs on the clock gate), the half weights 0.501498 and
   0.503555 for 0.501553 and 0.503524 and node_step_mv 5.3095 for 5.3048 (the replica deck reads
   each code 10 ps before its 250 ps step ends, where the current still settles by about 1e-4 of
-  itself over the last 60 ps, as in the old deck; the code gate changes each code's edge). Its
+  itself over the last 60 ps, as in the old deck; the code gate changes each code's edge). At ss
+  (the same command at ss, commit 68971d2, against the clean-clone sign-off run of commit ab98669)
+  the codes (42, 41) and impedances (40.408, 40.056 and 40.408 ohm) are the same and the offset
+  reads -0.0103 mV for -0.0671: at 100 C the replica's off legs leak 0.50 uA into the pin, which
+  lifts the ramp's node by 60 uV behind its 120 ohm and so moves the 0.2 mV grid of inputs that
+  the clock edges sample, not the decisions. Its
   cost is not kept: 277.1 CPU s at tt for 102.8 (3.4 times the devices in the comparator deck;
   every bring-up pays the same, `docs/failures.md`, the ZQ decks on the slice's ZQ block).
   zq_vref has no enable, so the idle block draws its 175 uA from vddq through the lane transient
