@@ -48,10 +48,16 @@
 * Operating point: idle (en = 0, clk low or running): no leg current; zq_vref's divider draws its
 *   175 uA from vddq always (it has no enable); the comparators and gates draw leakage only.
 *   While calibration runs: the replica's 2.9 mA and the divider's 175 uA at tt.
-* Timing: gclk follows clk by the NAND and the inverter (a few ps); a code change reaches the
-*   replica through the code gate within a small part of a 2 ns cycle; out follows the selected
-*   comparator's output through two inverters. The logic reads out one cycle after the edge that
-*   decided it (docs/interfaces.md, ZQ calibration).
+* Timing (by the sizes, not measured on its own): gclk follows clk by a NAND2 and an inverter; a
+*   code change reaches the replica through the code gate within a small part of a 2 ns cycle (the
+*   replica deck's 250 ps code steps read the same resistances as without the gate to about 1e-4);
+*   out follows the selected comparator's output through two inverters. The logic reads out one
+*   cycle after the edge that decided it (docs/interfaces.md, ZQ calibration).
+* Measured through the ZQ decks (zq bench at tt, `signoff sim signoff/dataslice.toml zq --corner tt
+*   -j 1` at commit 8886f24; schematic): the same codes, impedances and replica resistances as the
+*   cells wired by the bench before (commit 4d26dfe); the comparator on zq, clocked through the
+*   clock gate and read through the selection, trips at -0.056 mV (offset) with -0.003 mV of
+*   hysteresis (README, Known limits, the ZQ block in the top).
 *
 * Sizing (ASAP7, l = 21 nm):
 *   device          | nfin (n/p) | role                          | why this size
@@ -81,11 +87,16 @@
 * Junctions: every device carries its source/drain junction area and perimeter (adej, pdej, asej,
 * psej) by the house style's rule (docs/house-style.md, junction geometry): one diffusion a terminal,
 * and where k terminals of one type meet on an inner net they share ceil(k/2) diffusions.
-* Known limits: pre-layout; the code gate and the clock gate are static CMOS on vdd, characterised
-* only through the ZQ decks (the comparator deck runs its ramp through the clock gate and the
-* selection; the replica and half decks through the code gate); no run holds the clock gate's
-* glitch-freedom against en changing near clk's rising edge (the logic's en comes from a flop of
-* the same clock, so it changes after the edge). zq_vref draws its 175 uA while idle.
+* Block bench (bench/blocks/zq_cal.sp, `signoff sim bench/blocks/blocks.toml blk_zq_cal --corner tt
+*   -j 1`; schematic, the codes at 33 and 33): 175.1 uA from vddq idle, before and after a
+*   calibration window (zq_vref's divider: the replica's legs are off), 3.11 mA while zq_en is high;
+*   the gated clock carries the seven whole pulses expected, the narrowest 1,002 ps at VDD/2, with
+*   zq_en falling in the middle of a high phase and rising in a low one; out reads the comparator
+*   on zq (1) with sel_pd = 0 and the one on zqmid (0) with sel_pd = 1.
+* Known limits: pre-layout; the block bench runs at tt only; no run holds the clock gate against
+* zq_en changing within its latch's closing time after clk's rising edge (the logic's en comes from
+* a flop of the same clock, so it changes a clock-to-q after the edge). zq_vref draws its 175 uA
+* while idle (it has no enable).
 * Bench: bench/zq.py (meas/zq_char.py's replica, half and comparator decks, each on this subcircuit);
 * the lane bench ties it idle in dq_slice (en = 0, clk low, the calibrated codes held).
 

@@ -389,10 +389,14 @@ blocks are in `docs/interfaces.md`.
   zq_vref has no enable, so the idle block draws its 175 uA from vddq through the lane transient
   (its share of the energy per bit: below); the replica's legs are off while idle (its pull-up code
   gated by zq_en), where the logic, which holds its last codes, would otherwise leave 2.9 mA
-  flowing. No run simulates the calibration with the ZQ block's transistors clocked by the logic
-  (the state machine runs on the model of the decks), the clock gate with zq_en changing near the
-  clock's edge, or the trip point of the comparator on zqmid (the comparator deck judges the one
-  on zq; both are one cell).
+  flowing: the block bench `signoff sim bench/blocks/blocks.toml blk_zq_cal --corner tt -j 1`
+  (schematic) reads 175.1 uA from vddq idle and 3.11 mA while zq_en is high, seven whole pulses of
+  the gated clock (the narrowest 1,002 ps) with zq_en falling in a high phase and rising in a low
+  one, and the selection's out on each comparator by sel_pd. No run simulates the calibration
+  with the ZQ block's transistors clocked by the logic (the state machine runs on the model of the
+  decks), the clock gate with zq_en changing within its latch's closing time after the clock's
+  edge, or the trip point of the comparator on zqmid (the comparator deck judges the one on zq;
+  both are one cell).
 - The driver's break-before-make rests on a non-overlap lock fed back from dummy legs that every
   code shares (tx_driver: xsu, a pull-up leg always enabled, and xsd, a pull-down leg whose switch
   gate is the sense itself; until commit e309dc5 the lock sensed the 16X and 32X legs, so that codes
