@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/dataslice.toml
 # corner of `make blocks`: tt, ss or ff
 CORNER ?= tt
-BLOCKS := blk_junction blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk_rx_demux blk_vref_dac blk_strobe_delay_en
+BLOCKS := blk_junction blk_tx_mux4 blk_tx_driver blk_rx_preamp blk_rx_slicer blk_rx_front blk_rx_demux blk_vref_dac blk_strobe_delay_en blk_zq_cal
 VENV := .venv
 PY := $(VENV)/bin/python
 # the sign-off command (a test of the recipes puts a stand-in that replays a recorded output here)
