@@ -2,9 +2,13 @@
 * feeds inn of both zq_comparator instances).
 *
 * Topology:
-*   vddq --[ 2 kohm ]-- vref --[ 2 kohm ]-- vss,  vref --[ 10 pF ]-- vss
+*   vddq --[ 2 kohm ]-- vref --[ 2 kohm ]-- vss,  vddq --[ 5 pF ]-- vref --[ 5 pF ]-- vss
 *   Both resistors carry the same {rspread}, so vref = VDDQ / 2 at every corner: the spread cancels in
-*   the ratio. The capacitor holds vref against the comparators' kickback.
+*   the ratio. The capacitors (10 pF to AC ground in all) hold vref against the comparators'
+*   kickback; split equally between vddq and vss they also divide VDDQ by two, so vref follows
+*   VDDQ/2 through a step or a ramp of VDDQ at once instead of charging through the divider's
+*   1 kohm (10 ns) after it: at power-up the reference stands at VDDQ/2 as the supply comes up, as
+*   the Vref DAC's split decoupling rides the ramp.
 *
 * Ports:
 *   vref   out  vddq domain, DC   VDDQ/2 into the comparators' gates only (no DC load)
@@ -31,12 +35,18 @@
 *   device | value        | role          | why this size
 *   R1, R2 | 2 kohm each  | divider       | 175 uA at tt: 6 % of the replicas' 2.9 mA; equal, so their
 *          |              |               | spread cancels; 1 kohm of source resistance (see above)
-*   C1     | 10 pF        | decoupling    | takes the two comparators' kickback with a tenth of the dip of
-*          |              |               | 1 pF; with 1 kohm settles in about 50 ns (5 time constants), far
-*          |              |               | under calibration's start-up (a capacitor to be drawn as a
-*          |              |               | MOS or metal capacitor: pre-layout it is ideal)
+*   C1, C2 | 5 pF each    | decoupling    | 10 pF to AC ground: takes the two comparators' kickback with a
+*          |              |               | tenth of the dip of 1 pF; split between vss (C1) and vddq (C2) so
+*          |              |               | that a VDDQ ramp moves vref by half of it (capacitors to be drawn
+*          |              |               | as MOS or metal capacitors: pre-layout they are ideal, with equal
+*          |              |               | {cspread})
 *
-* Wire load: C... net 0 {cwire} on vref. R1, R2 carry {rspread}; C1 carries {cspread}.
+* Wire load: C... net 0 {cwire} on vref. R1, R2 carry {rspread}; C1, C2 carry {cspread}.
+* Until the ZQ block joined dq_slice, C1 was one 10 pF to vss: in the lane transient, which starts
+* powered down, vref then charged through 1 kohm over the run's first tens of ns, and the idle
+* block's vddq drew that charge besides the divider's 175 uA (the lane's energy per bit at tt 0.48752
+* pJ for 0.46836 without the block: 0.0153 of it the divider's current, the rest that charge;
+* `signoff sim signoff/dataslice.toml lane --corner tt -j 2` at commit 8886f24).
 * Known limits: ideal resistors (equal by construction; the kit has no resistor mismatch model), so the
 * ratio error of a drawn divider is not in any figure.
 * Bench: bench/zq.py (meas/zq_char.py: the comparator's trip point is taken against this vref).
@@ -44,6 +54,7 @@
 .subckt zq_vref vref vddq vss
 R1 vddq vref {2k*rspread}
 R2 vref vss {2k*rspread}
-C1 vref vss {10p*cspread}
+C1 vref vss {5p*cspread}
+C2 vddq vref {5p*cspread}
 Cw_vref vref 0 {cwire}
 .ends zq_vref
