@@ -156,7 +156,8 @@ of blocks and ports in the specification; this page fixes the levels, edges and 
   f9b2a10). `zq_cal` has `half` and `en` as two ports, both on `zq_en` in the slice: the
   characterisation's replica deck needs the code's legs without the half legs (`en` = 1,
   `half` = 0), a state that calibration never makes.
-- `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 1 kohm source, 10 pF). It has
+- `zq_vref` makes VDDQ/2 from vddq for the comparators' `inn` (DC, 1 kohm source, 10 pF split
+  equally to vss and to vddq, so that vref follows VDDQ/2 through a ramp of the supply). It has
   no enable: its 175 uA flow from vddq also while the block is idle.
 - Two `zq_comparator` instances, `inp` on `zq` and on `zqmid`, both with `inn` on the one `zq_vref`.
   Both are clocked by the calibration clock gated by `zq_en` (`zq_cal`'s clock gate: a latch,
