@@ -387,7 +387,11 @@ blocks are in `docs/interfaces.md`.
   lifts the ramp's node by 60 uV behind its 120 ohm and so moves the 0.2 mV grid of inputs that
   the clock edges sample, not the decisions. Its
   cost is not kept: 277.1 CPU s at tt for 102.8 (3.4 times the devices in the comparator deck;
-  every bring-up pays the same, `docs/failures.md`, the ZQ decks on the slice's ZQ block).
+  every bring-up pays the same, `docs/failures.md`, the ZQ decks on the slice's ZQ block). The
+  term bench on the same decks (`signoff sim signoff/dataslice.toml term --corner tt -j 1` at
+  commit e371701, its tt and doubled-wire points) gives the codes (33, 33, 33) and figures
+  (term_settle 0.22015 ns, term_crowbar 0.208593 uA) of the clean-clone sign-off run of commit
+  ab98669, at 395.6 CPU s for the tt point against 187.8.
   The lane at tt with the block idle in `dq_slice` (`signoff sim signoff/dataslice.toml lane
   --corner tt -j 2` at commit 8859337, its tt and tt doubled-wire points; schematic, against the
   same points of the clean-clone sign-off run of commit ab98669): 0 errors over 254 bits, the
