@@ -386,7 +386,8 @@ blocks are in `docs/interfaces.md`.
   reads -0.0103 mV for -0.0671: at 100 C the replica's off legs leak 0.50 uA into the pin, which
   lifts the ramp's node by 60 uV behind its 120 ohm and so moves the 0.2 mV grid of inputs that
   the clock edges sample, not the decisions. Its
-  cost is not kept: 277.1 CPU s at tt for 102.8 (3.4 times the devices in the comparator deck;
+  cost is not kept: 277.1 CPU s at tt for 102.8 (242.3 on a second run at commit 9ab07a2, with
+  zq_vref's split decoupling, every figure the same; 3.4 times the devices in the comparator deck;
   every bring-up pays the same, `docs/failures.md`, the ZQ decks on the slice's ZQ block). The
   term bench on the same decks (`signoff sim signoff/dataslice.toml term --corner tt -j 1` at
   commit e371701, its tt and doubled-wire points) gives the codes (33, 33, 33) and figures
