@@ -2,11 +2,18 @@
 transistors at the corner, made into model.zq.ZqModel.
 
 Three ngspice decks, written into the run folder and run one after the other, each through
-$SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
+$SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells), and each on the
+slice's own ZQ block: instances of zq_cal (ip/spice/zq_cal.sp, the subcircuit that dq_slice
+instantiates: zq_replica, zq_vref, the comparators on zq and on zqmid, their clock gate, the
+selection by sel_pd and the pull-up code gate), included as a parent of those cells; no deck wires
+the ZQ cells itself. zq_cal's ports: pu0..pu5 pd0..pd5 half en sel_pd clk out zq zqmid vddq vdd
+vss; its comparators' output latches start decided in every deck (.ic or .nodeset: their DC
+problem also has the metastable solution, which a transient leaves at full speed).
 
-  replica (zq_replica.sp in the deck's folder): two zq_replica instances, each with one code counted
+  replica (zq_replica.sp in the deck's folder): two zq_cal instances, each with one code counted
     0..63 by bench clocks (bit k a clock of period 2^(k+1) T_CODE behind 100 ohm, 20 ps edges; code n
-    holds from n T_CODE to (n+1) T_CODE):
+    holds from n T_CODE to (n+1) T_CODE), the pull-up code through zq_cal's code gate (en = 1), the
+    comparators' clock held low:
       xra: the pull-up code counted, pull-down off, the ZQ pin forced to VDDQ/2 by a source:
            R_pu(n) = (VDDQ - VDDQ/2) / I, I flowing out of the replica into the source;
       xrb: the pull-down code counted, pull-up off (its ZQ pin on the 240 ohm resistor), zqmid forced
@@ -16,14 +23,16 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     Each current is read T_READ before the end of its step; the code bits are read there too and must
     spell the counted code (a swapped bit fails). Code 0 must carry under I_OFF_MAX (every leg off,
     the half legs too): its resistance is taken as inf.
-  half (zq_half.sp): an operating point of two static zq_replica instances, both codes at 1 (a half
+  half (zq_half.sp): an operating point of two static zq_cal instances (en = 1), both codes at 1 (a half
     leg is on only while its side's code is not 0), the ZQ pin and zqmid forced to VDDQ/2, half = 1
     in xrh and 0 in xrh0: the difference of their currents is the half-weight leg's alone,
     R_h,pu = (VDDQ - VDDQ/2) / (I_h - I_h0) (into the ZQ pin's sources) and R_h,pd = (VDDQ/2) /
     (I_h - I_h0) (out of zqmid's sources; the 1X legs and replica B's 1X leg cancel in the
     difference). The model takes each half leg in parallel with its side's code (model/zq.py);
     its weight against the 1X leg is printed by the zq bench.
-  comparator (zq_cmp.sp): zq_comparator with inn from zq_vref and inp a slow ramp from a source
+  comparator (zq_cmp.sp): one zq_cal wired as dq_slice wires it (half and en on one net, high:
+    calibration running), every replica leg off (both codes 0), sel_pd = 0, so that out is the
+    comparator on zq, with inn from zq_cal's zq_vref and inp (the ZQ pin) a slow ramp from a source
     behind R_IN (the ZQ node's own source resistance, 240 ohm || 240 ohm), up from VDDQ/2 - RAMP_SPAN
     to VDDQ/2 + RAMP_SPAN, held, then down again. The up ramp rises RAMP_STEP per clock cycle up to
     FINE_HI and RAMP_STEP_COARSE above it; the down ramp falls RAMP_STEP_COARSE a cycle down to
@@ -36,9 +45,10 @@ $SIGNOFF_HEADER (models, corner parameters) and $SIGNOFF_NETLIST (the cells):
     higher than with the uniform ramp: docs/cost-bringup.md). The inputs at the clock edges between
     FINE_LO and FINE_HI are those of a ramp of RAMP_STEP over the whole span; a trip outside that
     window is found at the coarse step, and its resolution says so. The clock from a bench
-    source (500 MHz, 20 ps edges, 100 ohm); a second zq_comparator on the same zq_vref with its inp
-    held at 0.4 VDDQ, as the zqmid comparator loads it in the slice; each output into one inverter,
-    standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
+    source (500 MHz, 20 ps edges, 100 ohm) into zq_cal's clk, through its clock gate; zqmid (the
+    second comparator's inp on the same zq_vref) held at 0.4 VDDQ behind R_IN, so that comparator
+    decides at every edge and kicks vref as a decided comparator does; out (after the selection) into
+    one inverter, standing for the logic's input. Each rising clock edge's input (inp - VDDQ/2, VDDQ/2 being half
     the deck's own vddq) is paired with the output half a period later. The trip point of each ramp
     is the middle of the span between the highest input decided 0 and the lowest decided 1;
     offset = the mean of the up and down trips (input-referred, against the ideal VDDQ/2, so the
@@ -111,7 +121,7 @@ class TripResult:
 class ZqChar:
     model: ZqModel
     trip: TripResult
-    vref_error: float                     # V, v(vref) - VDDQ/2 at the first clock edge
+    vref_error: float                     # V, zq_cal's vref - VDDQ/2 at the first clock edge
     cpu_s: dict = field(default_factory=dict)          # ngspice's analysis time of each deck
     cpu_process_s: dict = field(default_factory=dict)  # CPU time (user + system) of each deck
 
@@ -154,23 +164,50 @@ def _counter_sources(prefix: str) -> list[str]:
     return L
 
 
-def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
+def cal_line(name: str, pu: str, pd: str, half: str, en: str, sel_pd: str, clk: str, out: str,
+             zq: str, zqmid: str) -> str:
+    """One instance of zq_cal (ip/spice/zq_cal.sp, the subcircuit that dq_slice instantiates):
+    pu and pd each a bus written `c_` (bits on nets c0..c5) or one net for all six bits."""
+    def bus(x: str) -> str:
+        return (" ".join(f"{x[:-1]}{k}" for k in range(6)) if x.endswith("_")
+                else " ".join([x] * 6))
+    return (f"x{name} {bus(pu)} {bus(pd)} {half} {en} {sel_pd} {clk} {out} {zq} {zqmid} "
+            f"vddq vdd 0 zq_cal")
+
+
+def latch_ic(card: str, names: tuple[str, ...]) -> str:
+    """An .ic or .nodeset line that starts both comparators' output latches of each zq_cal
+    instance x<name> decided (q low, qb high)."""
+    if card not in (".ic", ".nodeset"):
+        raise ValueError(f"latch_ic: {card!r} is neither .ic nor .nodeset")
+    return card + " " + " ".join(f"v(x{n}.{c}.q)=0 v(x{n}.{c}.qb)={{vdd}}"
+                                 for n in names for c in ("xcu", "xcd"))
+
+
+def replica_deck(header: Path, netlist: Path, sources: Path, parents: list[Path] = ()) -> str:
     t_stop = N_CODES * T_CODE
-    L = ["* zq_char replica: each replica's resistance at every code with its pin at VDDQ/2",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+    L = ["* zq_char replica: each replica's resistance at every code with its pin at VDDQ/2, on two",
+         "* instances of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
-         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}"]
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}"]
     L += _counter_sources("c")
-    L += ["* pull-up: code counted, pull-down and half legs off, ZQ pin forced to VDDQ/2",
-          "xra c0 c1 c2 c3 c4 c5 lo lo lo lo lo lo lo zqa zqmida vddq 0 zq_replica",
+    L += ["* both: the code gate open (en = 1), the half legs off (half = 0), the comparators'",
+          "* clock held low",
+          "* pull-up: code counted, pull-down off, ZQ pin forced to VDDQ/2",
+          cal_line("ra", "c_", "lo", "lo", "hi", "lo", "lo", "outa", "zqa", "zqmida"),
           "Vfa zqa 0 {vdd/2}",
-          "* pull-down: code counted, pull-up and half legs off (ZQ pin on the ZQ resistor), zqmid",
+          "* pull-down: code counted, pull-up off (ZQ pin on the ZQ resistor), zqmid",
           "* forced to VDDQ/2",
-          "xrb lo lo lo lo lo lo c0 c1 c2 c3 c4 c5 lo zqb zqmidb vddq 0 zq_replica",
+          cal_line("rb", "lo", "c_", "lo", "hi", "lo", "lo", "outb", "zqb", "zqmidb"),
           "Vfb zqmidb 0 {vdd/2}",
           f"Rzqb zqb 0 {R_ZQ:g}",
-          "Cw_zqa zqa 0 {cwire}", "Cw_zqmida zqmida 0 {cwire}", "Cw_zqb zqb 0 {cwire}",
-          "Cw_zqmidb zqmidb 0 {cwire}",
+          *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("outa", "outb")),
+          "* the comparators' output latches start decided (their DC problem also has the",
+          "* metastable solution, which the transient then leaves at full speed)",
+          latch_ic(".ic", ("ra", "rb")),
           "", ".control", "set num_threads=1",
           f"tran {STEP_REPLICA:.3e} {t_stop:.6e} 0 {STEP_REPLICA:.3e}",
           "rusage all",
@@ -185,18 +222,25 @@ def replica_deck(header: Path, netlist: Path, sources: Path) -> str:
 HALF_VALUES = ["v_q", "v_zqh", "v_zqmidh", "i_pu_on", "i_pu_off", "i_pd_on", "i_pd_off"]
 
 
-def half_deck(header: Path, netlist: Path, sources: Path) -> str:
-    L = ["* zq_char half: the half-weight legs' resistance, an operating point at VDDQ/2",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+def half_deck(header: Path, netlist: Path, sources: Path, parents: list[Path] = ()) -> str:
+    L = ["* zq_char half: the half-weight legs' resistance, an operating point at VDDQ/2, on two",
+         "* instances of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
          "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
          "xhi hi 0 bench_level level={vdd}", "Cw_hi hi 0 {cwire}",
-         "* both codes at 1, half on (xrh) and off (xrh0), both pins forced to VDDQ/2",
-         "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi zqh zqmidh vddq 0 zq_replica",
+         "* both codes at 1, the code gate open (en = 1), half on (xrh) and off (xrh0), both pins",
+         "* forced to VDDQ/2, the comparators' clock held low",
+         "xrh hi lo lo lo lo lo hi lo lo lo lo lo hi hi lo lo outh zqh zqmidh vddq vdd 0 zq_cal",
          "Vfh zqh 0 {vdd/2}", "Vfhm zqmidh 0 {vdd/2}",
-         "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo zqh0 zqmidh0 vddq 0 zq_replica",
+         "xrh0 hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo lo outh0 zqh0 zqmidh0 vddq vdd 0 zq_cal",
          "Vfh0 zqh0 0 {vdd/2}", "Vfhm0 zqmidh0 0 {vdd/2}",
-         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("zqh", "zqmidh", "zqh0", "zqmidh0")),
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("zqh", "zqmidh", "zqh0", "zqmidh0", "outh",
+                                                "outh0")),
+         "* the comparators' output latches taken from a decided state (their DC problem also has",
+         "* the metastable solution)",
+         latch_ic(".nodeset", ("rh", "rh0")),
          "", ".control", "set num_threads=1", "op", "rusage all",
          "let v_q = v(vddq)", "let v_zqh = v(zqh)", "let v_zqmidh = v(zqmidh)",
          "let i_pu_on = i(vfh)", "let i_pu_off = i(vfh0)",
@@ -272,34 +316,36 @@ def ramp_pwl(vdd: float) -> str:
     return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in pts) + ")"
 
 
-def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float) -> str:
+def comparator_deck(header: Path, netlist: Path, sources: Path, vdd: float,
+                    parents: list[Path] = ()) -> str:
     t_stop = ramp_times()[4]
     per = 1 / F_CLK
-    L = ["* zq_char comparator: trip point of zq_comparator against zq_vref, slow ramp up and down",
-         f".include {header}", f".include {netlist}", f".include {sources}", "",
+    L = ["* zq_char comparator: trip point of zq_cal's comparator on zq against its zq_vref, slow ramp",
+         "* up and down on the ZQ pin, one instance of zq_cal (the slice's ZQ block)",
+         f".include {header}", f".include {netlist}", *(f".include {p}" for p in parents),
+         f".include {sources}", "",
          "Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}",
-         "xref vref vddq 0 zq_vref",
+         "xlo lo 0 bench_level level=0", "Cw_lo lo 0 {cwire}",
+         "xen en 0 bench_level level={vdd}", "Cw_en en 0 {cwire}",
          f"xck clk 0 bench_clk per={per:.6e} td={per / 2:.6e} tr={TR_SRC:.3e} rs=100",
+         "* every replica leg off (both codes 0), calibration running (half = en = 1), sel_pd = 0:",
+         "* out is the zq comparator's; zqmid held at 0.4 VDDQ behind the ramp's source resistance",
          f"Vin inp_s 0 {ramp_pwl(vdd)}",
          f"Rin inp_s inp {R_IN:g}",
          "Vin2 inp2_s 0 {0.4*vdd}", f"Rin2 inp2_s inp2 {R_IN:g}",
-         "xc1 inp vref clk out vdd 0 zq_comparator",
-         "xc2 inp2 vref clk out2 vdd 0 zq_comparator",
-         "* the logic's inputs",
+         cal_line("zq", "lo", "lo", "en", "en", "lo", "clk", "out", "inp", "inp2"),
+         "* the logic's input",
          "Nl1_p outl out vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
          "Nl1_n outl out 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
-         "Nl2_p outl2 out2 vdd vdd pmos_lvt nfin=2" + ngspice.junction(2),
-         "Nl2_n outl2 out2 0 0 nmos_lvt nfin=2" + ngspice.junction(2),
-         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("vref", "clk", "inp", "inp2", "out", "out2", "outl",
-                                                "outl2")),
+         *(f"Cw_{n} {n} 0 {{cwire}}" for n in ("clk", "out", "outl")),
          "* the latches start from a decided state (their DC problem also has the metastable one)",
-         ".ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd}",
+         latch_ic(".ic", ("zq",)),
          "", ".control", "set num_threads=1",
          f"tran {STEP_CMP:.3e} {t_stop:.6e} 0 {TMAX_CMP:.3e}",
          "rusage all",
-         "linearize v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "linearize v(vddq) v(clk) v(inp) v(xzq.vref) v(out)",
          "set wr_singlescale", "set wr_vecnames",
-         "wrdata zq_cmp.dat v(vddq) v(clk) v(inp) v(vref) v(out)",
+         "wrdata zq_cmp.dat v(vddq) v(clk) v(inp) v(xzq.vref) v(out)",
          "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
@@ -311,7 +357,8 @@ def resistance_table(wf: ngspice.Waveforms, current: str, node: str, pull: str) 
     """ohm per code 0..63 from the replica deck's waveforms: the current through the forcing source
     `current` at the end of each code's step, the pin `node` (pull 'up': VDDQ - v(node) across the
     replica, current positive into the source; 'down': v(node) across it, current negative).
-    The code bits c0..c5 must spell the counted code at each reading."""
+    The code bits c0..c5 must spell the counted code at each reading, and the resistance must fall
+    at every code step (each code adds conductance)."""
     if pull not in ("up", "down"):
         raise ValueError(f"pull must be 'up' or 'down', not {pull!r}")
     t = wf.t
@@ -343,6 +390,13 @@ def resistance_table(wf: ngspice.Waveforms, current: str, node: str, pull: str) 
             raise ngspice.SimulationError(
                 f"{pull} replica current at code {n} is {i:.3g} A: wrong sign or no current")
         r[n] = v / i
+    # every code adds conductance to the one before (binary legs: leg k outweighs legs 0..k-1),
+    # so a table that does not fall at each step holds a code bit that never reached the legs
+    rise = [n for n in range(2, N_CODES) if not r[n] < r[n - 1]]
+    if rise:
+        raise ngspice.SimulationError(
+            f"{pull} replica's resistance does not fall from code {rise[0] - 1} to {rise[0]} "
+            f"({r[rise[0] - 1]:.6g} to {r[rise[0]]:.6g} ohm): a code bit not reaching the legs?")
     return r
 
 
@@ -414,6 +468,21 @@ def _run_cpu(deck: Path, log: Path) -> tuple[str, float]:
     return ngspice.run_timed(deck, log)
 
 
+CAL_FILE = "ip/spice/zq_cal.sp"   # the slice's ZQ block (dq_slice instantiates it), a parent of
+                                  # zq_replica, zq_vref and zq_comparator: included, not a cell
+
+
+def parents(root: Path, netlist_text: str) -> list[Path]:
+    """zq_cal, the parent of the ZQ cells that every deck here instantiates, unless the netlist
+    holds it already. A missing file fails."""
+    if re.search(r"^\s*\.subckt\s+zq_cal\s", netlist_text, re.M | re.I):
+        return []
+    f = Path(root) / CAL_FILE
+    if not f.is_file():
+        raise ngspice.SimulationError(f"missing {f}")
+    return [f]
+
+
 def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
                  root: Path | None = None) -> ZqChar:
     """Run both decks in run_dir (one after the other) and build the ZQ model with its details."""
@@ -422,12 +491,13 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     for f in (Path(header), Path(netlist), sources):
         if not Path(f).is_file():
             raise ngspice.SimulationError(f"missing input file {f}")
+    par = parents(root, Path(netlist).read_text())
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cpu, cpu_process = {}, {}
 
     deck = run_dir / "zq_replica.sp"
-    deck.write_text(replica_deck(Path(header), Path(netlist), sources))
+    deck.write_text(replica_deck(Path(header), Path(netlist), sources, par))
     text, cpu_process["replica"] = _run_cpu(deck, run_dir / "zq_replica.log")
     cpu["replica"] = _cpu(text)
     wf = ngspice.read_wrdata(run_dir / "zq_replica.dat", t_end=N_CODES * T_CODE, step=STEP_REPLICA)
@@ -438,13 +508,13 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     r_pd = resistance_table(wf, "i(vfb)", "v(zqmidb)", "down")
 
     deck = run_dir / "zq_half.sp"
-    deck.write_text(half_deck(Path(header), Path(netlist), sources))
+    deck.write_text(half_deck(Path(header), Path(netlist), sources, par))
     text, cpu_process["half"] = _run_cpu(deck, run_dir / "zq_half.log")
     cpu["half"] = _cpu(text)
     r_half_pu, r_half_pd = half_resistances(ngspice.parse_values(text, HALF_VALUES))
 
     deck = run_dir / "zq_cmp.sp"
-    deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd))
+    deck.write_text(comparator_deck(Path(header), Path(netlist), sources, vdd, par))
     text, cpu_process["comparator"] = _run_cpu(deck, run_dir / "zq_cmp.log")
     cpu["comparator"] = _cpu(text)
     t_stop = ramp_times()[4]
@@ -453,7 +523,7 @@ def characterise(header: Path, netlist: Path, run_dir: Path, vdd: float,
     v, d = decisions(wc.t, wc["v(clk)"], wc["v(inp)"] - vq / 2, wc["v(out)"], vdd)
     trip = trip_points(v, d)
     e0 = _crossings(wc.t, wc["v(clk)"], vdd / 2, True)[0]
-    vref_error = float(np.interp(e0, wc.t, wc["v(vref)"] - vq / 2))
+    vref_error = float(np.interp(e0, wc.t, wc["v(xzq.vref)"] - vq / 2))
 
     model = ZqModel(r_pu=r_pu, r_pd=r_pd, vddq=vddq, offset=trip.offset, r_zq=R_ZQ,
                     r_half_pu=r_half_pu, r_half_pd=r_half_pd)
