@@ -109,7 +109,8 @@ def test_zq_char_characterise_includes_zq_cal(tmp_path):
 @pytest.mark.parametrize("mod", [zq, term, bringup, block_codes], ids=lambda m: m.__name__)
 def test_every_zq_calibration_runs_through_zq_char(mod):
     src = Path(mod.__file__).read_text()
-    assert "zq_char.characterise(" in src
+    # a direct call, or the pool's submit of the same function (bench.bringup)
+    assert re.search(r"zq_char\.characterise\s*[(,]", src)
     # no ZQ leaf cell wired by the bench itself
     assert not re.search(r"\b(zq_replica|zq_comparator|zq_vref)\"", src)
 
