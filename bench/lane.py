@@ -58,6 +58,13 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   vref_pp_mv: Vref at the preamp's reference input (v(xdut.vref)) at the instants at which the
     slicers really sample the read PRBS bits (read_instants, below), largest less smallest
     (vref_pp_at_instants).
+  overstress_v: the largest |Vgs|, |Vgd| or |Vds| of any transistor of the slice (xdut and
+    everything below it) at any time point of the whole transient, power-up included
+    (meas.overstress): every net that a device's drain, gate or source touches is saved beside
+    WAVES, written right after the transient as the binary raw file STRESS_RAW, read with numpy
+    and then removed; overstress.json holds every device's worst pair, lane.json the worst ten
+    and the measure's cost, and detail lines name the worst five with their pair, instant and
+    node voltages (docs/overstress.md).
   details (not figures): the delayed strobe's rising edges (xdut.sclk) against the read eye's
     centre; Vref at the read against the DAC's operating point.
   read_slicers (lane.json and details): for the even slicer (xdut.sclk) and the odd one
@@ -99,7 +106,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import bringup
-from meas import characterise, dram_sampler, energy, ngspice, regeneration
+from meas import characterise, dram_sampler, energy, ngspice, overstress, regeneration
 from model import eye, prbs
 from model.lane_model import Neighbours
 from model.timing import (MAX_ALIGN_BITS, MAX_DELAY, MAX_NEIGHBOUR_OFFSET_UI, MIN_OPEN_UI,  # noqa: F401
@@ -131,6 +138,12 @@ def write_stream() -> list[int]:
 def read_stream() -> list[int]:
     return PREAMBLE + prbs.prbs7(N_PRBS, SEED_READ) + [1]
 
+
+# The overstress measure (meas.overstress): every transistor under the slice's instance, its
+# nets saved beside WAVES and written after the transient as this binary raw file, which the bench
+# reads, measures and then removes (overstress.json keeps every device's worst pair).
+STRESS_INSTANCE = "xdut"
+STRESS_RAW = "stress.raw"
 
 WAVES = ["v(d_dq)", "v(pad)", "v(xdut.outp)", "v(xdut.outn)", "v(q0)", "v(q1)", "v(q2)", "v(q3)",
          "v(clk2)", "v(strobe)", "v(xdut.sclk)", "v(xdut.sclk_b)", "v(xdut.vref)", "i(vvdd)",
@@ -171,7 +184,11 @@ def vref_op_nodes(log_text: str) -> dict[str, float]:
 
 def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], vdd: float,
          codes: dict[str, int], max_step: float = MAX_STEP,
-         neighbour_offset_ui: float = 0.0) -> str:
+         neighbour_offset_ui: float = 0.0, stress_saves: list[str] = ()) -> str:
+    """The lane deck. stress_saves: the overstress measure's `save` lines (meas.overstress.
+    save_lines: every net that a device of the slice touches); with them the deck also writes the
+    transient's saved vectors as the binary raw file STRESS_RAW right after the transient, before
+    the lane's own linearize and wrdata, which stay as they are."""
     w = write_stream()
     r = read_stream()
     L = ["* lane: the data slice through pads, channel and DRAM; write, turnaround, read",
@@ -253,8 +270,10 @@ def deck(header: Path, netlist: Path, parents: list[Path], models: list[Path], v
           "Vflight flight 0 {chan_flight}", "Rflight flight 0 1meg"]
     L += ["", f".options klu {OPTIONS}", ".control", "set num_threads=1",
           "save flight " + " ".join(saved(w) for w in WAVES),
+          *stress_saves,
           f"tran {STEP:.3e} {T_STOP:.6e} 0 {max_step:.3e} uic",
           "meas tran chan_flight_s find v(flight) at=1e-9",
+          *(overstress.raw_write_lines(STRESS_RAW) if stress_saves else ()),
           "linearize " + " ".join(WAVES),
           "set wr_singlescale", "set wr_vecnames",
           "wrdata lane.dat " + " ".join(WAVES),
@@ -620,6 +639,44 @@ def figure_lines(res: LaneResult) -> list[str]:
     return out
 
 
+def stress_devices(netlist: Path, parents: list[Path], deck_path: Path, deck_text: str
+                   ) -> list[overstress.Device]:
+    """Every transistor of the slice (STRESS_INSTANCE and everything below it) with its nets as
+    the flattened run names them: the cells' netlist, the parent levels and the deck's own top
+    line (deck_text, the deck as it will be written to deck_path)."""
+    return overstress.flatten([netlist, *parents, overstress.Source(str(deck_path), deck_text)],
+                              STRESS_INSTANCE)
+
+
+def stress_saves(devices: list[overstress.Device]) -> list[str]:
+    """The `save` lines of the overstress measure: every net of the devices that the deck's own
+    save line (WAVES) does not already hold."""
+    have = {saved(w) for w in WAVES if w.startswith("v(")}
+    return overstress.save_lines([d for d in devices], exclude=have)
+
+
+def measure_stress(devices: list[overstress.Device], raw: Path, t_end: float
+                   ) -> tuple[list[overstress.Stress], dict]:
+    """The overstress measure on the raw file of the run: every device's worst pair (worst first)
+    and the measure's cost; the raw file is removed once measured. A raw file that stops before
+    t_end is an error."""
+    import resource
+    import time
+    c0 = time.process_time()
+    waves = overstress.read_raw(raw)
+    if waves.t[-1] < t_end * (1 - 1e-6):
+        raise overstress.OverstressError(f"raw file {raw} stops at {waves.t[-1]:.4g} s, before "
+                                         f"{t_end:.4g} s")
+    stress = overstress.worst(devices, waves)
+    cost = {"devices": len(devices), "nets": len(overstress.nets(devices)),
+            "points": int(waves.data.shape[0]), "raw_mb": raw.stat().st_size / 1e6,
+            "cpu_s": time.process_time() - c0,
+            "ngspice_maxrss_mb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024}
+    del waves
+    raw.unlink()
+    return stress, cost
+
+
 def parents(root: Path, netlist_text: str) -> list[Path]:
     """Levels above the leaf cells that the deck must include: tx_driver when it exists as a
     parent file (and is not itself a cell of the netlist), and dq_slice."""
@@ -711,9 +768,11 @@ def main(argv: list[str] | None = None) -> int:
         op_path.write_text(vref_op_deck(header, netlist, models[0], codes["vr"]))
         vref_op = vref_op_nodes(ngspice.run(op_path, run_dir / "vref_op.log"))["vref"]
         deck_path = run_dir / "run.sp"
-        deck_path.write_text(deck(header, netlist, parents(root, netlist.read_text()), models, vdd,
-                                  codes, args.max_step_ps * 1e-12,
-                                  args.neighbour_offset_ui))
+        pars = parents(root, netlist.read_text())
+        deck_args = (header, netlist, pars, models, vdd, codes, args.max_step_ps * 1e-12,
+                     args.neighbour_offset_ui)
+        devs = stress_devices(netlist, pars, deck_path, deck(*deck_args))
+        deck_path.write_text(deck(*deck_args, stress_saves=stress_saves(devs)))
         text = ngspice.run(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
         res = measure(wf, text, vdd, sampler, align, vref_op,
@@ -721,7 +780,9 @@ def main(argv: list[str] | None = None) -> int:
                       tr.deser_latency_cycles, sampler_from_model=1,
                       trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)),
                       kick=bu.params.kick)
-    except (ngspice.SimulationError, ValueError) as exc:
+        stress, stress_cost = measure_stress(devs, run_dir / STRESS_RAW, T_STOP)
+        overstress.write_json(stress, run_dir / "overstress.json")
+    except (ngspice.SimulationError, ValueError, overstress.OverstressError) as exc:
         if mp is not None:
             mp.failed(str(exc))
             mp.save(run_dir / "map_point.json")
@@ -742,12 +803,15 @@ def main(argv: list[str] | None = None) -> int:
          "slicer_regen": {"tau_ps": regen.tau * 1e12, "t_0_ps": regen.t_0 * 1e12,
                           "fit_rms_ps": regen.fit_rms * 1e12,
                           "v_half_ui_uv": regen.v_half_ui * 1e6,
-                          "t_cq_worst_ps_by_mv": regen.t_cq_by_mv, "cpu_s": regen_cpu}},
+                          "t_cq_worst_ps_by_mv": regen.t_cq_by_mv, "cpu_s": regen_cpu},
+         "overstress": {"overstress_v": stress[0].v, "cost": stress_cost,
+                        "worst": [asdict(x) for x in stress[:10]]}},
         indent=1))
     for line in figure_lines(res):
         print(line)
     print(f"height_error_pct = {h_err:.6g}")
     print(f"width_error_pct = {w_err:.6g}")
+    print(overstress.figure_line(stress))
     # details, not figures (no '=')
     if mp is not None:
         print(mp.describe())
@@ -788,6 +852,12 @@ def main(argv: list[str] | None = None) -> int:
           + ", ".join(f"{v:.1f} ps at {k} mV" for k, v in regen.t_cq_by_mv.items())
           + f"; tau {regen.tau * 1e12:.2f} ps (fit rms {regen.fit_rms * 1e12:.2f} ps), smallest "
           f"input resolved within half a UI {regen.v_half_ui * 1e6:.3g} uV (the fit, extrapolated)")
+    for line in overstress.detail_lines(stress):
+        print(line)
+    print(f"detail: overstress measure: {stress_cost['devices']} devices, {stress_cost['nets']} "
+          f"nets saved, {stress_cost['points']} time points, raw file {stress_cost['raw_mb']:.1f} "
+          f"MB (removed after the measure), read and measured in {stress_cost['cpu_s']:.1f} CPU s; "
+          f"largest resident size of the simulations this command ran {stress_cost['ngspice_maxrss_mb']:.1f} MB")
     print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
     return 0
 
