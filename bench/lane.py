@@ -656,10 +656,11 @@ def stress_saves(devices: list[overstress.Device]) -> list[str]:
 
 
 def measure_stress(devices: list[overstress.Device], raw: Path, t_end: float
-                   ) -> tuple[list[overstress.Stress], dict]:
+                   ) -> tuple[list[overstress.Stress], list[overstress.Stress], dict]:
     """The overstress measure on the raw file of the run: every device's worst pair (worst first)
-    and the measure's cost; the raw file is removed once measured. A raw file that stops before
-    t_end is an error."""
+    over the whole transient (the figure), the same from T_CK0 on (after the power-up and the
+    settle: a detail, which says what the power-up adds), and the measure's cost; the raw file is
+    removed once measured. A raw file that stops before t_end is an error."""
     import resource
     import time
     c0 = time.process_time()
@@ -668,13 +669,14 @@ def measure_stress(devices: list[overstress.Device], raw: Path, t_end: float
         raise overstress.OverstressError(f"raw file {raw} stops at {waves.t[-1]:.4g} s, before "
                                          f"{t_end:.4g} s")
     stress = overstress.worst(devices, waves)
+    after = overstress.worst(devices, waves, t_from=T_CK0)
     cost = {"devices": len(devices), "nets": len(overstress.nets(devices)),
             "points": int(waves.data.shape[0]), "raw_mb": raw.stat().st_size / 1e6,
             "cpu_s": time.process_time() - c0,
             "ngspice_maxrss_mb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024}
     del waves
     raw.unlink()
-    return stress, cost
+    return stress, after, cost
 
 
 def parents(root: Path, netlist_text: str) -> list[Path]:
@@ -780,7 +782,7 @@ def main(argv: list[str] | None = None) -> int:
                       tr.deser_latency_cycles, sampler_from_model=1,
                       trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)),
                       kick=bu.params.kick)
-        stress, stress_cost = measure_stress(devs, run_dir / STRESS_RAW, T_STOP)
+        stress, stress_after, stress_cost = measure_stress(devs, run_dir / STRESS_RAW, T_STOP)
         overstress.write_json(stress, run_dir / "overstress.json")
     except (ngspice.SimulationError, ValueError, overstress.OverstressError) as exc:
         if mp is not None:
@@ -805,7 +807,9 @@ def main(argv: list[str] | None = None) -> int:
                           "v_half_ui_uv": regen.v_half_ui * 1e6,
                           "t_cq_worst_ps_by_mv": regen.t_cq_by_mv, "cpu_s": regen_cpu},
          "overstress": {"overstress_v": stress[0].v, "cost": stress_cost,
-                        "worst": [asdict(x) for x in stress[:10]]}},
+                        "worst": [asdict(x) for x in stress[:10]],
+                        "from_t_ck0_v": stress_after[0].v,
+                        "worst_from_t_ck0": [asdict(x) for x in stress_after[:10]]}},
         indent=1))
     for line in figure_lines(res):
         print(line)
@@ -852,7 +856,10 @@ def main(argv: list[str] | None = None) -> int:
           + ", ".join(f"{v:.1f} ps at {k} mV" for k, v in regen.t_cq_by_mv.items())
           + f"; tau {regen.tau * 1e12:.2f} ps (fit rms {regen.fit_rms * 1e12:.2f} ps), smallest "
           f"input resolved within half a UI {regen.v_half_ui * 1e6:.3g} uV (the fit, extrapolated)")
-    for line in overstress.detail_lines(stress):
+    for line in overstress.detail_lines(stress, label="over the whole transient"):
+        print(line)
+    for line in overstress.detail_lines(stress_after, label=f"from {T_CK0 * 1e9:g} ns on (after "
+                                        f"the power-up and settle)"):
         print(line)
     print(f"detail: overstress measure: {stress_cost['devices']} devices, {stress_cost['nets']} "
           f"nets saved, {stress_cost['points']} time points, raw file {stress_cost['raw_mb']:.1f} "

@@ -486,11 +486,14 @@ def _columns(waves, dev_nets: list[str], devices: list[Device]) -> dict[str, int
     return col
 
 
-def worst(devices: list[Device], waves, chunk: int = 2048) -> list[Stress]:
+def worst(devices: list[Device], waves, chunk: int = 2048, t_from: float | None = None
+          ) -> list[Stress]:
     """Each device's largest |Vgs|, |Vgd| and |Vds| over every time point of waves (an object
     with names, data of shape (points, columns), column 0 time: RawWaves, or meas.ngspice's
     Waveforms; voltages as v(net) or net; ground is 0 V), worst device first (ties in the
-    devices' order). A device net missing from waves, or a value that is not finite, is an error."""
+    devices' order); with t_from, over the time points at or after it only (a detail: the
+    figure is over the whole record). A device net missing from waves, a value that is not finite,
+    or no time point at or after t_from is an error."""
     if not devices:
         raise OverstressError("no device to measure")
     dev_nets = nets(devices)
@@ -507,6 +510,7 @@ def worst(devices: list[Device], waves, chunk: int = 2048) -> list[Stress]:
     best = {p: np.full(nd, -1.0) for p, _, _ in PAIRS}
     at = {p: np.zeros(nd, dtype=np.int64) for p, _, _ in PAIRS}
     t_prev = -np.inf
+    seen = False
     for r0 in range(0, npts, chunk):
         blk = np.asarray(data[r0:r0 + chunk])
         sub = blk[:, used]
@@ -517,14 +521,22 @@ def worst(devices: list[Device], waves, chunk: int = 2048) -> list[Stress]:
         if tt[0] <= t_prev or np.any(np.diff(tt) <= 0):
             raise OverstressError(f"time does not increase near point {r0}")
         t_prev = tt[-1]
+        if t_from is not None:
+            if tt[-1] < t_from:
+                continue
+            seen = True
         blk = np.concatenate([blk, np.zeros((blk.shape[0], 1))], axis=1)
         for p, a, b in PAIRS:
             v = np.abs(blk[:, ix[a]] - blk[:, ix[b]])
+            if t_from is not None:
+                v[tt < t_from] = -1.0
             k = np.argmax(v, axis=0)
             m = v[k, np.arange(nd)]
             up = m > best[p]
             best[p][up] = m[up]
             at[p][up] = r0 + k[up]
+    if t_from is not None and not seen:
+        raise OverstressError(f"no time point at or after {t_from:g} s")
     out = []
     for i, dv in enumerate(devices):
         vals = {p: float(best[p][i]) for p, _, _ in PAIRS}
@@ -551,14 +563,15 @@ def figure_line(stress: list[Stress]) -> str:
     return f"overstress_v = {stress[0].v:.6g}"
 
 
-def detail_lines(stress: list[Stress], n: int = 5) -> list[str]:
+def detail_lines(stress: list[Stress], n: int = 5, label: str = "") -> list[str]:
     """`detail:` lines: the worst n devices, each with its pair, instant and both node voltages,
-    and how many devices exceed the limit."""
+    and how many devices exceed the limit; label (e.g. "after 1 ns") says over what span."""
     over = sum(1 for s in stress if s.v > LIMIT_V)
-    out = [f"detail: overstress over {len(stress)} devices: {over} above {LIMIT_V} V; worst "
+    tag = f"overstress{' ' + label if label else ''}"
+    out = [f"detail: {tag} over {len(stress)} devices: {over} above {LIMIT_V} V; worst "
            f"{min(n, len(stress))}:"]
     for k, s in enumerate(stress[:n], start=1):
-        out.append(f"detail: overstress {k}: {s.device} ({s.model}) |v{s.pair}| {s.v:.4f} V at "
+        out.append(f"detail: {tag} {k}: {s.device} ({s.model}) |v{s.pair}| {s.v:.4f} V at "
                    f"{s.t * 1e9:.4f} ns: v({s.node_a}) {s.v_a:.4f} V, v({s.node_b}) {s.v_b:.4f} "
                    f"V (gs {s.pairs['gs']:.4f}, gd {s.pairs['gd']:.4f}, ds {s.pairs['ds']:.4f})")
     return out

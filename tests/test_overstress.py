@@ -80,6 +80,20 @@ def test_known_answer_two_devices():
     assert all("=" not in line for line in lines)          # details, not figures
 
 
+def test_from_an_instant_on():
+    devs = o.flatten([TWO], "xdut")
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    w = _waves(t, {"in1": np.array([0.0, 0.5, 0.02, 0.0]), "in2": np.array([0.7, 0.7, 0.3, -0.05]),
+                   "xdut.mid": np.array([0.0, 0.1, 0.62, 0.3]), "vdd": np.full(4, 0.7)})
+    # up to 2 ns only counts from 2 ns: np1's gs at 3 ns (0.75) stays, nn1's ds at 2 ns (0.62)
+    # stays, nn1's gs of 0.5 at 1 ns is left out (0.02 at 2 ns)
+    s = o.worst(devs, w, chunk=2, t_from=2e-9)
+    assert s[0].v == pytest.approx(0.75) and s[1].pairs["gs"] == pytest.approx(0.02)
+    assert o.detail_lines(s, 1, "from 2 ns")[1].startswith("detail: overstress from 2 ns 1: ")
+    with pytest.raises(o.OverstressError, match="no time point"):
+        o.worst(devs, w, t_from=4e-9)
+
+
 def test_pairs_are_not_swapped():
     # one device, each pair peaking at its own value: gs 0.3, gd 0.5, ds 0.4 (swapping d and s, or
     # g with either, moves the worst pair's name)
