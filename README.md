@@ -177,8 +177,11 @@ alignment that training found, with no search of the bench's own. The bench meas
 the slicer input, the write eye and mask margin at the DRAM, the energy per bit from the supply
 currents (the slice's vdd and vddq over both bursts' PRBS bits and the DRAM's termination supply
 over the write's, over 254 bits; Results above), and the pad-to-word latency (the transistors'
-pad-to-demux time plus the deserialiser's cycles counted in the RTL run), and compares the model's read eye with the transistors'
-(`height_error_pct`, `width_error_pct`). 254 bits per point prove no low error rate: an error count
+pad-to-demux time plus the deserialiser's cycles counted in the RTL run), compares the model's read eye with the transistors'
+(`height_error_pct`, `width_error_pct`), and takes the largest |Vgs|, |Vgd| or |Vds| of every one
+of the slice's 858 transistors over the whole transient (`overstress_v`, row `lane_overstress`:
+every net the devices touch saved and read back from a binary raw file; `meas/overstress.py`,
+`docs/overstress.md`). 254 bits per point prove no low error rate: an error count
 is a count over those bits. The bring-up's steps and time-outs are in `docs/datasheet.md`; the logic
 in `docs/logic.md`; the model in `docs/model.md`; the crosstalk cases in `docs/crosstalk.md`.
 
@@ -247,8 +250,9 @@ slew-rate control (the driver's 2-bit slew code and the slew bench, `docs/driver
 run of commit ab98669 (its stretch row slew_ssn was not: Known limits). Every other row of part
 two stands there with its reason: the read margin and the model's
 centre at the slicers' instants (`read_margin`, `model_centre`, each with `_wire2x`), the overstress
-of the lane's devices (`lane_overstress`) and the DDR3-voltage mode with its bench (`ddr3_*`, key
-`ddr3_voltage_mode`). Until they are met the
+of the lane's devices (`lane_overstress`: measured since commit 553a533 and not met at tt, 0.805 V
+on tx_driver's NOR3 stack node xd2 against 0.77, `docs/overstress.md`; not measured at ss or ff)
+and the DDR3-voltage mode with its bench (`ddr3_*`, key `ddr3_voltage_mode`). Until they are met the
 verdict is SIGNOFF OPEN. Of part one, the ZQ cells are not in the top: the specification's page of
 blocks has `dq_slice` instantiate every block, and its later-work table gives `dq_slice` the ZQ
 cells (zq_replica, zq_comparator, zq_vref) with a zq port, but `ip/spice/dq_slice.sp` holds neither
@@ -470,13 +474,15 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
   both lane points printed their figures and the plots were drawn, non-zero when a lane point did
   not print its figures (a simulation or the bring-up failed), signoff itself stopped, or the plots
   failed (`bench/sim_job.py` reads signoff's output and exit status; `signoff sim` exits 1 whenever a
-  row of its bench is not met or not measured, whether or not the open list holds it). Five lane
+  row of its bench is not met or not measured, whether or not the open list holds it). Four lane
   rows read "not measured" today, each on the open list (`signoff/pending`) as not built yet: the
   read margin at the slicers' instants and the model's centre error (`read_margin`, `model_centre`,
-  each with `_wire2x`; the lane bench prints neither figure yet) and the devices' overstress
-  (`lane_overstress`; no overstress measure yet). In a fresh clone of commit 5a8c969 with an empty
-  HOME, `make lane JOBS=2` ended 0 with both PNGs drawn, every row of part one met and those five
-  not measured, in 23.3 minutes of wall time and 45.4 CPU minutes (user and system of the whole
+  each with `_wire2x`; the lane bench prints neither figure yet); the devices' overstress
+  (`lane_overstress`) is measured since commit 553a533 and reads "missed" at tt (0.805454 V against
+  0.77; the open list, `docs/overstress.md`). In a fresh clone of commit 5a8c969 (before the
+  overstress measure) with an empty
+  HOME, `make lane JOBS=2` ended 0 with both PNGs drawn, every row of part one met and five lane
+  rows not measured (those four and lane_overstress), in 23.3 minutes of wall time and 45.4 CPU minutes (user and system of the whole
   make, the venv's set-up included; the points' own 1,342.5 CPU s at tt and 1,331.0 at tt with
   doubled wire) with nothing else running on the 8 cores of the machine that ran the sign-off run
   of commit 8289ce0 (Known limits, Cost: slower than the one of commit fb89b88); a fresh clone of
@@ -520,7 +526,8 @@ model/          Python: the lane model alone (equations over the blocks' measure
 model/timing.py the lane's timing and stimulus (bit times, edges, patterns, the PWL writer), and beside it
 model/prbs.py   PRBS7 (generator, checker, alignment) and model/eye.py, the eye definitions: the lowest modules
 meas/           Python: ngspice runner and reader, energy, the DRAM's sampler, the noise runs, the block
-                characterisation (meas/characterise.py, which runs meas/blocks/: one block's deck and fit a module)
+                characterisation (meas/characterise.py, which runs meas/blocks/: one block's deck and fit a module),
+                the devices' overstress (meas/overstress.py: flattener, raw reader, worst |Vgs|, |Vgd|, |Vds|)
 bench/*.py      the command benches (lane, model, zq, term, offset, slew), the bring-up they share, the
                 driver's mismatch edges, the block benches on ZQ codes (block_codes), the generators
 report/         the datasheet, README tables and plots, generated from a sign-off run
@@ -528,7 +535,7 @@ signoff/        dataslice.toml, the locked limits, pending (the open list)
 tests/          pytest; tests/cases/ (inputs written here)
 docs/           datasheet.md, wire-loads.md, failures.md, faults.md, interfaces.md, model.md, crosstalk.md, cost*.md,
                 house-style.md (the circuits' rules: wire load, junction geometry), delay-1ff.md,
-                driver-mismatch.md, offset-statistics.md, slew.md (pages of make targets), plots/
+                driver-mismatch.md, offset-statistics.md, slew.md (pages of make targets), overstress.md, plots/
 ```
 
 Imports run one way: `report/` -> `bench/` -> `meas/` -> `model/` -> the lowest modules

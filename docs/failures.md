@@ -1359,3 +1359,18 @@ project); the kept design's figures are docs/driver.md's.
   dead time at every rising edge. Fix, not built: windows anchored on the driver's own hand-off (the
   pad's crossing), and a window that a block's turn-on outruns flagged, not read as 0. Until then
   the 0 figures of those pages are a cut window (the open list, driver_dead_time_window).
+
+## The slice's devices over 0.77 V at tt (row lane_overstress; meas/overstress.py)
+- **Missed: lane.overstress_v 0.805454 V at tt (n.xdut.xdrv.np_d2, |Vds|, 9.174 ns) with 15 of the
+  858 devices over 0.77 V, and 0.798011 V (9 over) at tt with every wire load doubled, `signoff sim
+  signoff/dataslice.toml lane --corner tt -j 2 --out build/sim-lane` at commit c6a575b (schematic;
+  docs/overstress.md).** Cause: nodes that no device holds are kicked past VDD by coupling:
+  xd2, the inner node of tx_driver's NOR3 (dnd) pmos stack, 106 mV over VDD when Np_d3 (pu_on) and
+  Np_d2 (din_d), 90 fins each, are both off and their gates rise; the inner nodes of the slicers'
+  NOR2 latch stacks (q_m, qb_m), 81 mV; the StrongARM's precharged outputs (sp, sn) at the clock's
+  rising edge, 75 mV; the code input pu5 and the thermometer bit t3, 70 mV. Fix, not built (this
+  work changed no circuit): keep those nodes held or kicked less, e.g. the NOR3's static input
+  (ten_b) next to dnd so that its inner node follows dnd through the bursts, smaller stack devices
+  against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
+  be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
+  likely over as well).
