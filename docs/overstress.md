@@ -118,7 +118,9 @@ The other seven over 0.77 V are the slicers' buffers on their precharged nodes s
 to 0.775 V). The worst from 1 ns on (after the supplies' ramp and the settle) is the same device at
 the same instant at both points: the power-up adds nothing.
 
-Where it comes from: nodes that go past VDD (0.7 V) by 70 to 106 mV while no device holds them:
+Where it comes from: nodes that go past VDD (0.7 V) by 70 to 106 mV while no device holds them.
+The run shows which nodes and when; the coupling named for each is the circuit's likely cause,
+not isolated by a run of its own:
 - `xd2`, the inner node of the NOR3 that drives dnd (tx_driver: vdd, Np_d1 on ten_b, xd, Np_d3
   on pu_on, xd2, Np_d2 on din_d, dnd; 90 fins each): with Np_d3 and Np_d2 both off, their rising
   gates (pu_on, din_d) couple through the two devices' gate overlap onto the floating xd2, which
@@ -155,5 +157,7 @@ coupling adds beyond the rails:
   puts these devices at about 0.79 to 0.81 V, over the limit. The preamp's input device has its
   gate on the pad but its source on the tail (0.59 V at most at tt): not at risk.
 - the nodes that already go beyond the rails at tt: the floating inner nodes of series stacks
-  and the slicers' precharged nodes, 0.78 to 0.81 V at tt; they scale with the supply and the
-  faster edges, so at ff they stand higher still.
+  and the slicers' precharged nodes, 0.78 to 0.81 V at tt; with the higher supply and faster
+  edges of ff they are likely higher still.
+- The whole answer needs the lane at ss and ff (one lane point each, about 25 CPU minutes at the
+  load above); neither was run here.
