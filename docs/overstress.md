@@ -83,6 +83,26 @@ each point's output) differ only in `cpu_s_per_bit` (ngspice's CPU time, 2.9927 
 and the new `overstress_v`; `lane.dat` of both points is byte-identical, and every line of each
 point's command.log but the CPU times and the overstress lines is the same.
 
+Resident memory, from the same two decks (each point's run.sp) run again side by side on the
+machine, each by `/usr/bin/time -v ngspice -b run.sp` with SPICE_USERINIT_DIR set to the sign-off
+run's `spice/` folder, and a third time the after deck without its three raw-file lines (`set
+filetype=binary`, `write stress.raw`, `set filetype=ascii`), alone after the other two:
+
+| the deck alone | before | after | after, no raw file written |
+|---|---|---|---|
+| user CPU, s (time) | 805.2 | 803.7 | 777.6 |
+| transient analysis time, CPU s (ngspice) | 946.9 | 942.6 | 780.5 |
+| largest resident set, kB (time) | 43,776 | 252,244 | 116,028 |
+| largest ngspice program size, MB (ngspice) | 41.1 | 111.7 | 111.7 |
+
+`lane.dat` of the before and after decks is byte-identical again. The saved vectors take about
+72 MB of resident memory (116,028 against 43,776 kB), and writing them as one raw file about 133
+MB more at its peak (252,244 kB): ngspice holds a copy of what it writes. The bench's own detail
+line "largest resident size of the simulations this command ran" (246.4 to 246.7 MB, ru_maxrss of
+its children) is this peak. Not done: writing the raw file in parts (several `write` lines, each
+a share of the nets), which would bound that copy to a share; at 0.25 GB a lane point on a
+machine of 24 GB it was left as it is.
+
 ## Figures at tt (schematic, transistors)
 
 The run `signoff sim signoff/dataslice.toml lane --corner tt -j 2 --out build/sim-lane` at commit
