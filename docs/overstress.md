@@ -95,11 +95,11 @@ filetype=binary`, `write stress.raw`, `set filetype=ascii`), alone after the oth
 | largest resident set, kB (time) | 43,776 | 252,244 | 116,028 |
 | largest ngspice program size, MB (ngspice) | 41.1 | 111.7 | 111.7 |
 
-`lane.dat` of the before and after decks is byte-identical again. The saved vectors take about
-72 MB of resident memory (116,028 against 43,776 kB), and writing them as one raw file about 133
-MB more at its peak (252,244 kB): ngspice holds a copy of what it writes. The bench's own detail
-line "largest resident size of the simulations this command ran" (246.4 to 246.7 MB, ru_maxrss of
-its children) is this peak. Not done: writing the raw file in parts (several `write` lines, each
+`lane.dat` of the before and after decks is byte-identical again. The saved vectors take 72,252 kB
+of resident memory (116,028 against 43,776), and writing them as one raw file 136,216 kB more at
+its peak (252,244): ngspice holds a copy of what it writes. The bench's own detail line "largest
+resident size of the simulations this command ran" (246.4 to 246.7 MB there, ru_maxrss of its
+children in kB over 1,024) is this peak. Not done: writing the raw file in parts (several `write` lines, each
 a share of the nets), which would bound that copy to a share; at 0.25 GB a lane point on a
 machine of 24 GB it was left as it is.
 
