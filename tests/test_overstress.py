@@ -201,7 +201,8 @@ def test_raw_file_read_and_measured(tmp_path):
 def test_lane_deck_saves_every_device_net_and_writes_the_raw_file():
     # the slice's own netlists (the leaf cells, then the levels above them)
     cells = ["tx_mux4", "tx_leg_pu", "tx_leg_pd", "vref_dac", "rx_preamp", "rx_slicer", "rx_demux",
-             "strobe_delay", "tx_driver", "dq_slice"]
+             "strobe_delay", "zq_replica", "zq_comparator", "zq_vref", "tx_driver", "zq_cal",
+             "dq_slice"]
     net, *pars = [ROOT / f"ip/spice/{c}.sp" for c in cells]
     codes = {"pu": 33, "pd": 34, "tpu": 33, "vr": 24, "dl": 21}
     args = (Path("h.spice"), net, pars, [Path("s.sp"), Path("c.sp"), Path("d.sp")], 0.7, codes)
