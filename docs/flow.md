@@ -8,11 +8,11 @@ routed layout's PNG is a make target of its own: `make flow-png [FLOW_WORK=DIR]`
 `png` on a finished flow's folder, by default that of `signoff sim signoff/dataslice.toml flow
 --corner tt -j 1`) writes `docs/plots/flow_layout.png`.
 
-The newest run is the flow point of the clean-clone sign-off run of commit ab98669 (`bash
-.ci/run`, CI=true, empty HOME, 8 cores), on the same logic as commit 192f5f4 (the slew code): its
-slacks are those of the first section below to the last digit (ss setup +0.0324, hold +0.0303, ff
-setup +0.2022, hold +0.0220 ns), and `docs/plots/flow_layout.png` is its layout (`make flow-png`
-on its flow folder). The first section below is of commit 192f5f4. The
+The newest run is the flow point of the clean-clone sign-off run of commit e07a62d (`bash
+.ci/run`, CI=true, empty HOME, 8 cores; cpu_s_point 2501.4, 1,528 s wall), on the same logic as
+commit 192f5f4 (the slew code): its slacks are those of the first section below to the last digit
+(ss setup +0.0324, hold +0.0303, ff setup +0.2022, hold +0.0220 ns), as in the run of commit
+ab98669, and `docs/plots/flow_layout.png` is its layout (`make flow-png` on its flow folder). The first section below is of commit 192f5f4. The
 figures of the thread-count run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
 commit). The logic changes after it; a later ip/rtl gives figures of its own, and the older runs
 further down are each of the logic that they name.
@@ -49,7 +49,7 @@ own repair margin, below). Cost: 1,600 s of wall time and 3,272 CPU s (cpu_s_poi
 a load of 9 to 13 on 8 cores from other work; the detailed route (`python -m meas.route_log` on
 its 5_2_route.log) at 4 threads 1,064 s of wall and 2,614 CPU s, 1,415, 123, 36 and 0 violations
 after its four passes, 27,852 um of wire and 70,866 vias. The layout PNG
-(`docs/plots/flow_layout.png`) is that of the sign-off run of commit ab98669, on this logic.
+(`docs/plots/flow_layout.png`) is that of the sign-off run of commit e07a62d, on this logic.
 
 ## The sign-off run of commit 8289ce0 (the logic with its outputs cleared without a clock)
 
