@@ -162,7 +162,32 @@ Cost of the two points in that run (ngspice's own, run.log): 914.4 and 930.3 CPU
 (the machine under more load than in the comparison above), 20,498 time points each, ngspice's
 largest program size 111.7 MB at both; reading and measuring the raw file 4.7 and 4.6 CPU s.
 
-## What the tt figures say for ff (not run here)
+## Figures at every lane point: the clean-clone sign-off run of commit e07a62d
+
+`bash .ci/run` on a clean clone of commit e07a62d (CI=true, empty HOME, 8 cores; its spec group ran
+`signoff run signoff/dataslice.toml`), every lane point; schematic (transistors), the slice's 1,078
+devices (858 and the ZQ block, `zq_cal`, idle in `dq_slice` since commit 8886f24), every time point of
+each transient; each point's command.log and overstress.json. 0 errors in 254 bits at every point.
+
+| point | overstress_v, V | devices over 0.77 V | worst device | pair |
+|---|---|---|---|---|
+| tt | 0.805454 | 15 | n.xdut.xdrv.np_d2 | ds |
+| tt, every wire load doubled | 0.798011 | 9 | n.xdut.xdrv.np_d2 | ds |
+| ss | 0.746623 | 0 | n.xdut.xdrv.np_d2 | ds |
+| ss, doubled | 0.738438 | 0 | n.xdut.xdrv.xpd3.nsn | gd |
+| ff | 0.855303 | 140 | n.xdut.xdrv.np_d2 | ds |
+| ff, doubled | 0.843127 | 106 | n.xdut.xdrv.np_d2 | ds |
+
+The row is met at ss (VDD 0.665 V) and missed at tt and ff. At ff the 140 devices over the limit sit
+in the driver (39; the worst, np_d2, with its source xd2 at 0.856 V and its drain dnd at 0.001 V),
+the demux (45; the worst 0.805 V, ds, across ffq2_x at 0.778 V and ffq2_b at -0.027 V), the two
+slicers (29; the worst 0.830 V on the latch stack node q_m), the strobe delay line (15; 0.824 V on
+ct1), the mux (11; 0.792 V, gd, its node mx at -0.057 V) and the ZQ block (1; 0.782 V on the replica's
+hpu_m at -0.047 V): at ff VDD itself (0.735 V) leaves 35 mV to the limit, and nodes that no device
+holds are kicked past either rail by more. The section below, written before this run, guessed the
+pad side at ff; in this run the worst device of each point is not on the pad side.
+
+## What the tt figures said for ff (written before the run above)
 
 At ff VDD is 0.735 V, so every device that sees the full supply between two terminals sits at
 0.735 V before anything rings, 35 mV under the limit; what goes past it is what ringing or
