@@ -185,7 +185,8 @@ slicers (29; the worst 0.830 V on the latch stack node q_m), the strobe delay li
 ct1), the mux (11; 0.792 V, gd, its node mx at -0.057 V) and the ZQ block (1; 0.782 V on the replica's
 hpu_m at -0.047 V): at ff VDD itself (0.735 V) leaves 35 mV to the limit, and nodes that no device
 holds are kicked past either rail by more. The section below, written before this run, guessed the
-pad side at ff; in this run the worst device of each point is not on the pad side.
+pad side at ff; in this run a pad-side device (a pull-down switch, gate to drain) is the worst only
+at ss with doubled wire (0.738 V, under the limit), and np_d2 at every other point.
 
 ## What the tt figures said for ff (written before the run above)
 
