@@ -536,13 +536,13 @@ Two commands do all the set-up on a fresh machine (they make `.venv` with the Py
   read margin at the slicers' instants and the model's centre error (`read_margin`, `model_centre`,
   each with `_wire2x`; the lane bench prints neither figure yet); the devices' overstress
   (`lane_overstress`) is measured since commit 553a533 and reads "missed" at tt (0.805454 V against
-  0.77; the open list, `docs/overstress.md`). In a fresh clone of commit 5a8c969 (before the
-  overstress measure) with an empty
-  HOME, `make lane JOBS=2` ended 0 with both PNGs drawn, every row of part one met and five lane
-  rows not measured (those four and lane_overstress), in 23.3 minutes of wall time and 45.4 CPU minutes (user and system of the whole
-  make, the venv's set-up included; the points' own 1,342.5 CPU s at tt and 1,331.0 at tt with
-  doubled wire) with nothing else running on the 8 cores of the machine that ran the sign-off run
-  of commit 8289ce0 (Known limits, Cost: slower than the one of commit fb89b88); a fresh clone of
+  0.77; the open list, `docs/overstress.md`). In a fresh clone of commit 392dc5d with an empty HOME
+  (`make lane JOBS=2`, nothing else running on the 8 cores of the machine that ran the sign-off run
+  of commit e07a62d) the job ended 0 with both PNGs drawn, every row of part one met, the four rows
+  not measured and lane_overstress missed (0.805454 V), in 20.4 minutes of wall time and 50.3 CPU
+  minutes (user and system of the whole make, the venv's set-up included; the points' own 1,505.1
+  CPU s at tt and 1,479.5 at tt with doubled wire); fresh clones of commit 5a8c969 (before the
+  overstress measure and the ZQ block in the top: 23.3 minutes, 45.4 CPU minutes) and of
   commit 8e81dbb, before the logic's and the strobe run's repairs, had ended the same way. signoff's log is in `build/lane-tt.log`. The other targets that call `signoff sim`
   (`model`, `worst-case-codes`, `driver-mismatch`, `delay-heavy-wire`, `selftest-map`,
   `offset-200`) judge their jobs the same way; `blocks` runs benches that hold no row.
