@@ -35,7 +35,8 @@ at the far end are the bench's own models (`bench/models/`).
 ## Results
 
 Only `SIGNOFF PASS` is signed off. The run below (clean clone of commit e07a62d, `bash .ci/run`,
-CI=true, empty HOME, 8 cores, nothing else of this project's running) ended **SIGNOFF OPEN** (exit 0
+CI=true, empty HOME, 8 cores; for its first 26 minutes, up to two simulations of another worktree of
+this project ran beside it, which inflates the CPU figures of the points that ran then) ended **SIGNOFF OPEN** (exit 0
 after 84 minutes): every row of the specification's part one passed, the part-two rows term_crowbar,
 term_crowbar_wire2x and the binding slew rows passed, 4 of 4 planted faults were caught, and what
 else failed is on the open list (`signoff/pending`): the read margin and the model's centre at the
