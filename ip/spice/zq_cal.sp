@@ -57,7 +57,7 @@
 *   -j 1` at commit 8886f24; schematic): the same codes, impedances and replica resistances as the
 *   cells wired by the bench before (commit 4d26dfe); the comparator on zq, clocked through the
 *   clock gate and read through the selection, trips at -0.056 mV (offset) with -0.003 mV of
-*   hysteresis (README, Known limits, the ZQ block in the top).
+*   hysteresis (Known limits, the ZQ block in the top).
 *
 * Sizing (ASAP7, l = 21 nm):
 *   device          | nfin (n/p) | role                          | why this size

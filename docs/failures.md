@@ -138,7 +138,7 @@ run where one was kept (the sign-off run of commit c8da564).
   (tt), 1.1 to 2.7 mV with this sizing (tt; ss 0.9 to 2.5, ff 1.4 to 2.8; the offset bench,
   `signoff sim signoff/dataslice.toml offset --corner C -j 1`, at commit cd487df, before the
   junction geometry and the Vref DAC in the bench; the sizing before on commit d0426e3's
-  netlists; today's figures: README, Known limits, kickback): about +-1 mV of threshold that
+  netlists; today's figures: Known limits, Kickback): about +-1 mV of threshold that
   follows the previous bit, which Vref training cannot remove. Equalising pmos between xp / xn
   and sp / sn during precharge did not reduce it (10 seeds); 12-fin precharge pmos with a larger
   clock buffer doubled it. Not fixed; the offset bench prints it (hysteresis_mv).
@@ -882,7 +882,7 @@ commit f9b2a10; trial decks as named.
   2. Dummy devices as the neutralising capacitance (nmos, gate on inp, drain and source on xn, and
      the mirror; the pair's own gate-channel charge, turning on as xn falls): 16 fins -71.2 / +58.4,
      32 fins -66.8 / +52.6, 64 fins -54.4 / +37.2 mV (tt).
-  3. (Before, README and the section on the kickback dip above: the preamp's loads and current,
+  3. (Before, Known limits, Kickback, and the section on the kickback dip above: the preamp's loads and current,
      which set how soon the outputs recover, not the kick at the instant.)
   In the lane model's own record (the bring-up's read block run, model parameters of the lane's tt
   point, `signoff sim signoff/dataslice.toml lane --corner tt -j 1`, commit 39ac7ed) the kick at
