@@ -72,3 +72,9 @@ def test_stretch_and_flow_rows_name_their_source(tmp_path):
     assert "| flow_setup_ss |" in t and "stock OpenROAD flow" in t
     assert "| timing_margin (stretch) |" in t
     assert t.splitlines()[-1].endswith("| model estimate (statistical eye, stated noise and jitter) |")
+
+
+def test_every_row_of_the_limits_is_in_the_readme_table():
+    # A row locked later (the lock of 2026-12-21 added eight) must reach the README's table too.
+    names = [row["name"] for row in datasheet._limits()]
+    assert sorted(set(names) - set(datasheet.README_ROWS)) == []

@@ -298,7 +298,7 @@ currents (the slice's vdd and vddq over both bursts' PRBS bits and the DRAM's te
 over the write's, over 254 bits; Results above), and the pad-to-word latency (the transistors'
 pad-to-demux time plus the deserialiser's cycles counted in the RTL run), compares the model's read eye with the transistors'
 (`height_error_pct`, `width_error_pct`), and takes the largest |Vgs|, |Vgd| or |Vds| of every one
-of the slice's 858 transistors over the whole transient (`overstress_v`, row `lane_overstress`:
+of the slice's 1,078 transistors (its ZQ block's 220 among them) over the whole transient (`overstress_v`, row `lane_overstress`:
 every net the devices touch saved and read back from a binary raw file; `meas/overstress.py`,
 `docs/overstress.md`). 254 bits per point prove no low error rate: an error count
 is a count over those bits. The bring-up's steps and time-outs are in `docs/datasheet.md`; the logic
