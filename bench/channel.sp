@@ -34,6 +34,6 @@ let fext_db = 20*log10(fext_4g)
 echo "loss_db = $&loss_db"
 echo "next_db = $&next_db"
 echo "fext_db = $&fext_db"
-rusage
+rusage all
 .endc
 .end

@@ -23,6 +23,7 @@ linearize v(a) v(b) i(v1)
 set wr_singlescale
 set wr_vecnames
 wrdata rc.dat v(a) v(b) i(v1)
+rusage all
 quit
 .endc
 .end
@@ -122,3 +123,96 @@ def test_junction_geometry_scales_with_fins():
 def test_junction_geometry_rejects_a_bad_fin_count(bad):
     with pytest.raises(ValueError):
         ngspice.junction(bad)
+
+
+# ---------------------------------------------------------------- the run's cost by count
+
+RUSAGE = CASES / "rusage"
+
+
+def test_iterations_of_several_analyses_are_the_last_count():
+    # op 263, then each analysis adds: 1182, 1780, 2845 (ngspice's count is cumulative)
+    assert ngspice.newton_iterations((RUSAGE / "rusage_multi.log").read_text()) == 2845
+
+
+def test_iterations_across_a_reset_add_up():
+    # the same analyses with a reset after the op: 263 in the first circuit, 2582 in the second;
+    # their sum is the run without the reset's, not 2582 (the last line) or 3108 (every line)
+    assert ngspice.newton_iterations((RUSAGE / "rusage_reset.log").read_text()) == 263 + 2582 == 2845
+
+
+@pytest.mark.parametrize("log, what", [("rusage_short.log", "after its last"),
+                                       ("rusage_reset_short.log", "circuit 1 ran an analysis")])
+def test_an_analysis_left_uncounted_fails(log, what):
+    with pytest.raises(ngspice.SimulationError, match=what):
+        ngspice.newton_iterations((RUSAGE / log).read_text())
+
+
+def test_no_or_garbled_iteration_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="no 'Total iterations'"):
+        ngspice.newton_iterations((CASES / "ngspice_clean.log").read_text())
+    text = (RUSAGE / "rusage_multi.log").read_text().replace("Total iterations = 2845",
+                                                             "Total iterations = 28x5")
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        ngspice.newton_iterations(text)
+    text = (RUSAGE / "rusage_multi.log").read_text().replace("Total iterations = 1780",
+                                                             "Total iterations = 17")
+    with pytest.raises(ngspice.SimulationError, match="falls"):
+        ngspice.newton_iterations(text)
+
+
+def _rc(tmp_path, name, rusage=True):
+    d = tmp_path / name
+    d.mkdir()
+    (d / "rc.sp").write_text("rc\nV1 a 0 pwl(0 0 99.5p 0 100.5p 1)\nR1 a b 1k\nC1 b 0 1p\n"
+                             ".control\nset num_threads=1\ntran 1p 2n 0 1p\n"
+                             + ("rusage all\n" if rusage else "") + "quit\n.endc\n.end\n")
+    return d / "rc.sp"
+
+
+def test_run_costed_and_the_totals(tmp_path):
+    from meas import pool
+    t0 = ngspice.totals()
+    decks = [_rc(tmp_path, f"r{k}") for k in range(3)]
+    res = pool.run_all([(f"r{k}", ngspice.run_costed, (dk, dk.parent / "rc.log"))
+                        for k, dk in enumerate(decks)], workers=3)
+    t1 = ngspice.totals()
+    for (text, cost), dk in zip(res, decks):
+        assert cost.iterations == ngspice.newton_iterations(text) > 0
+        assert cost.devices == 0 and cost.device_iterations == 0   # no transistor in an RC
+        assert cost.cpu_s > 0
+    # three runs side by side, each counted once, in threads
+    assert (t1.runs - t0.runs, t1.failed - t0.failed) == (3, 0)
+    assert t1.iterations - t0.iterations == sum(c.iterations for _, c in res)
+    assert t1.cpu_s - t0.cpu_s == pytest.approx(sum(c.cpu_s for _, c in res))
+    # a deck without `rusage all` fails, and its process's CPU still counts (as a failed run)
+    bad = _rc(tmp_path, "bad", rusage=False)
+    with pytest.raises(ngspice.SimulationError, match="Total iterations"):
+        ngspice.run_costed(bad, bad.parent / "rc.log")
+    t2 = ngspice.totals()
+    assert (t2.runs - t1.runs, t2.failed - t1.failed, t2.iterations) == (1, 1, t1.iterations)
+    assert t2.cpu_s > t1.cpu_s
+
+
+def test_point_cost_lines_known_answers(monkeypatch):
+    monkeypatch.setattr(ngspice, "totals", lambda: ngspice.Totals(4, 0, 1000, 250_000, 30.0))
+    monkeypatch.setattr(ngspice, "wall_seconds", lambda: 60.0)
+    text = ngspice.point_cost_lines("this command", cpu_s=42.5)
+    lines = text.splitlines()
+    assert lines[0] == "detail: cpu_s_point 42.5 (this command)"
+    assert lines[1].startswith("detail: dev_iter_point 250000 (4 ngspice runs, 1000 Newton")
+    assert lines[2].startswith("detail: ngspice_cpu_s_point 30.0 ")
+    assert lines[3].startswith("detail: outside_cpu_s_point 12.5 ")      # 42.5 less 30.0
+    assert lines[4].startswith("detail: wall_s_point 60.0 ")
+    monkeypatch.setattr(ngspice, "totals", lambda: ngspice.Totals(0, 0, 0, 0, 0.0))
+    text = ngspice.point_cost_lines("x", cpu_s=7.0)
+    assert "detail: dev_iter_point 0 (this command ran no ngspice)" in text
+    assert "detail: outside_cpu_s_point 7.0 " in text
+
+
+def test_wall_seconds_of_this_process():
+    import time
+    w0 = ngspice.wall_seconds()
+    time.sleep(0.3)
+    assert ngspice.wall_seconds() - w0 == pytest.approx(0.3, abs=0.05)
+    assert w0 > 0

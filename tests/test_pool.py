@@ -151,6 +151,7 @@ C1 b 0 1p
 .control
 set num_threads=1
 tran 1p {t_stop} 0 1p
+rusage all
 quit
 .endc
 .end

@@ -48,5 +48,6 @@ let jn_ratio = jn_add_ff_per_fin/kit_diff_ff_per_fin
 let jp_ratio = jp_add_ff_per_fin/kit_diff_ff_per_fin
 print cn3_bare_ff cn3_jn_ff cn48_bare_ff cn48_jn_ff cp3_bare_ff cp3_jn_ff
 print jn_add_ff_per_fin jn48_add_ff_per_fin jp_add_ff_per_fin kit_diff_ff_per_fin jn_ratio jp_ratio
+rusage all
 .endc
 .end

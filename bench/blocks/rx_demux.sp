@@ -186,5 +186,6 @@ if maximum(lv) gt vhalf
 end
 print dmx_words dmx_errors dmx_first_ok dmx_clk2_delay_ps dmx_reset_max_mv dmx_reset_ok
 print dmx_q_after_clk2_ps
+rusage all
 .endc
 .end

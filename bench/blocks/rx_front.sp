@@ -255,5 +255,6 @@ repeat 8
 end
 print rxf_kick_res1_mv rxf_kick_res0_mv rxf_kick_win_mv rxf_kick_edges
 * kick-at-instant: end
+rusage all
 .endc
 .end

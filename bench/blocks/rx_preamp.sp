@@ -85,5 +85,6 @@ meas dc sw_hi find vdiff at=0.7
 let pre_swing_lo_mv = sw_lo*1000
 let pre_swing_hi_mv = sw_hi*1000
 print pre_swing_lo_mv pre_swing_hi_mv
+rusage all
 .endc
 .end

@@ -67,5 +67,6 @@ meas tran q7 when v(q)=$vh rise=1 td=1800p
 let slc_tcq_5mv_ps = 1e12*max(q1-c1, q5-c5)
 let slc_tcq_20mv_ps = 1e12*max(max(q2-c2, q3-c3), max(q6-c6, q7-c7))
 print slc_tcq_5mv_ps slc_tcq_20mv_ps
+rusage all
 .endc
 .end

@@ -75,5 +75,6 @@ echo "dly_en_on_low_mv = $&lowmv"
 echo "dly_en_on_high_mv = $&highmv"
 echo "dly_en_on_rises = $&nr"
 echo "dly_en_on_period_ps = $&per"
+rusage all
 .endc
 .end

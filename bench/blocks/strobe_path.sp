@@ -100,5 +100,6 @@ echo "stb_launch_to_out_ps = $&lout"
 echo "stb_launch_to_outb_ps = $&loutb"
 echo "stb_dcd_ps = $&dcd"
 echo "stb_first_edge_ps = $&first"
+rusage all
 .endc
 .end

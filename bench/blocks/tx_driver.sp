@@ -418,5 +418,6 @@ echo "crowbar_ma = $&icbma"
 echo "t_rise_ps = $&trise"
 echo "t_fall_ps = $&tfall"
 echo "vol_mv = $&volmv"
+rusage all
 .endc
 .end

@@ -272,5 +272,6 @@ end
 let sh = abs(tw53 - tw50)
 let shps = vecmax(sh)*1e12
 echo "dout_shift_ps = $&shps"
+rusage all
 .endc
 .end

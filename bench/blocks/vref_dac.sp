@@ -90,6 +90,7 @@ while code < 64
   alterparam b3 = $&k3
   alterparam b4 = $&k4
   alterparam b5 = $&k5
+  rusage totiter
   reset
   op
   set tp = $curplot
@@ -145,6 +146,7 @@ while i < 3
   alterparam b4 = $&k4
   alterparam b5 = $&k5
   alterparam iinj = 1e-6
+  rusage totiter
   reset
   op
   set tp = $curplot
@@ -152,6 +154,7 @@ while i < 3
   let vplus = {$tp}.v(vref)
   destroy $tp
   alterparam iinj = -1e-6
+  rusage totiter
   reset
   op
   set tp = $curplot
@@ -186,6 +189,7 @@ alterparam e2 = 1
 alterparam e3 = 1
 alterparam e4 = 1
 alterparam e5 = 1
+rusage totiter
 reset
 tran 20p 120n
 let vfin = vr[63]
@@ -212,6 +216,7 @@ alterparam e2 = 0
 alterparam e3 = 0
 alterparam e4 = 0
 alterparam e5 = 0
+rusage totiter
 reset
 tran 20p 120n
 let vfin = vr[0]
@@ -267,6 +272,7 @@ while i < 4
   alterparam e4 = $&k4
   alterparam e5 = $&k5
   let vfin = vr[ct]
+  rusage totiter
   reset
   tran 20p 60n
   let dev = abs(v(vref) - vfin)
@@ -308,6 +314,7 @@ alterparam e3 = 1
 alterparam e4 = 1
 alterparam e5 = 0
 alterparam dq = 0.035
+rusage totiter
 reset
 tran 10p 60n
 meas tran vr0 find v(vref) at=1.9n
@@ -351,5 +358,6 @@ echo "vq_step_mv = $&vqstp"
 echo "vq_follow_fast = $&vqf"
 echo "vq_follow_settled = $&vqs"
 echo "vq_track_mv = $&vqtrk"
+rusage all
 .endc
 .end
