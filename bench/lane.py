@@ -81,8 +81,8 @@ Figures, each parsed from ngspice's own output (the wrdata file and its log):
   slicer_regen (lane.json and a detail): the slicer's clock-to-q over the input's size and its
     regeneration time constant, from one short block run of rx_slicer at this corner after the
     bring-up (meas.regeneration; about 20 CPU s at tt, against some 2,000 of the point).
-  rate_gbps = 1 / UI of the transient; cpu_s_per_bit = ngspice's transient analysis time (CPU,
-    from its rusage) / bits.
+  rate_gbps = 1 / UI of the transient; cpu_s_per_bit = the transient's ngspice process's own CPU
+    (user + system, os.wait4: meas.ngspice.run_costed) / bits.
 Self-test map points (--map-point, `make selftest-map`; none, the default, is the sign-off run):
 the model's error map of this bring-up (model.read_error_map, every code pair, the 127 read bits)
 gives five points (bench.selftest_map.pick_points): the trained centre, and the last passing code
@@ -166,7 +166,8 @@ def vref_op_deck(header: Path, netlist: Path, sources: Path, code: int) -> str:
          "Vvddq vddq 0 {vdd}"]
     L += [f"xl_vr{k} vr{k} 0 bench_level level={{vdd*{b}}}" for k, b in enumerate(code_bits(code))]
     L += ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
-          ".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end", ""]
+          ".control", "set num_threads=1", "op", "print all", "rusage all", "quit", ".endc", ".end",
+          ""]
     return "\n".join(L)
 
 
@@ -531,17 +532,23 @@ def write_sampler(write_eye: eye.Eye, vdd: float) -> WriteSampler:
 def measure(wf: ngspice.Waveforms, log_text: str, vdd: float, sampler: WriteSampler,
             align_bits: int, vref_op: float, t_sample: float, slicer_threshold: float,
             deser_cycles: int | None = None, trained: int = 0,
-            sampler_from_model: int = 0, kick=None) -> LaneResult:
+            sampler_from_model: int = 0, kick=None,
+            transient_cpu_s: float | None = None) -> LaneResult:
     """Every figure of the lane from its waveforms and ngspice log. The write burst is judged by
     the DRAM's sampler at its given phase and VrefDQ code; the read words are checked at the given
     alignment (the index in the demux stream of the read burst's first bit), with no search here;
     latency_ns adds deser_cycles x T_CLK2 to the transistors' part when the cycles are given;
     vref_op is the DAC's own operating point at the code, which Vref is compared with; t_sample
     (s) and slicer_threshold (V) are the slicers' sampling delay and trip point from their block
-    run (the model's), at which the read margins are taken at the slicers' real instants."""
-    vals = ngspice.parse_values(log_text, ["chan_flight_s", "Transient analysis time"])
+    run (the model's), at which the read margins are taken at the slicers' real instants;
+    transient_cpu_s is the transient's ngspice process's own CPU (os.wait4, meas.ngspice.run_costed),
+    which cpu_s_per_bit divides by the bits (ngspice's `Total analysis time` is a wall clock)."""
+    if transient_cpu_s is None or not transient_cpu_s > 0:
+        raise ValueError(f"the lane transient's process CPU is needed for cpu_s_per_bit, not "
+                         f"{transient_cpu_s!r}")
+    vals = ngspice.parse_values(log_text, ["chan_flight_s"])
     flight = vals["chan_flight_s"]
-    cpu = vals["Transient analysis time"]
+    cpu = float(transient_cpu_s)
     t = wf.t
     delays = np.arange(0.0, MAX_DELAY, STEP)
     bits_w = prbs.prbs7(N_PRBS, SEED_WRITE)
@@ -796,13 +803,13 @@ def main(argv: list[str] | None = None) -> int:
                      args.neighbour_offset_ui)
         devs = stress_devices(netlist, pars, deck_path, deck(*deck_args))
         deck_path.write_text(deck(*deck_args, stress_saves=stress_saves(devs)))
-        text = ngspice.run(deck_path, run_dir / "run.log")
+        text, lane_cost = ngspice.run_costed(deck_path, run_dir / "run.log")
         wf = ngspice.read_wrdata(run_dir / "lane.dat", t_end=T_STOP, step=STEP)
         res = measure(wf, text, vdd, sampler, align, vref_op,
                       bu.params.slicer.t_sample, bu.params.slicer.offset,
                       tr.deser_latency_cycles, sampler_from_model=1,
                       trained=int((codes["vr"], codes["dl"]) == (tr.vref, tr.delay)),
-                      kick=bu.params.kick)
+                      kick=bu.params.kick, transient_cpu_s=lane_cost.cpu_s)
         stress, stress_after, stress_cost = measure_stress(devs, run_dir / STRESS_RAW, T_STOP)
         overstress.write_json(stress, run_dir / "overstress.json")
     except (ngspice.SimulationError, ValueError, overstress.OverstressError) as exc:
@@ -886,7 +893,7 @@ def main(argv: list[str] | None = None) -> int:
           f"nets saved, {stress_cost['points']} time points, raw file {stress_cost['raw_mb']:.1f} "
           f"MB (removed after the measure), read and measured in {stress_cost['cpu_s']:.1f} CPU s; "
           f"largest resident size of the simulations this command ran {stress_cost['ngspice_maxrss_mb']:.1f} MB")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

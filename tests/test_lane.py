@@ -277,8 +277,12 @@ def _synthetic(flip_write=None, flip_read=None, late_word=None, late_edge=None, 
     return wf, log, edges
 
 
+TRANSIENT_CPU_S = 40.64      # s, the lane transient's ngspice process (as run_costed gives it)
+
+
 def _measure(wf, log, align=ALIGN, cycles=None, sampler=SAMPLER, t_sample=T_SAMPLE, thr=0.0):
-    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, t_sample, thr, cycles)
+    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, t_sample, thr, cycles,
+                        transient_cpu_s=TRANSIENT_CPU_S)
 
 
 def test_measure_known_answers():
@@ -291,7 +295,10 @@ def test_measure_known_answers():
     assert r.eye_height_mv == pytest.approx(200.0, rel=0.01)
     assert r.eye_width_ui == pytest.approx(1.0, abs=0.02)   # ideal edges cross at the boundary
     assert r.read_align_bits == ALIGN
-    assert r.cpu_s_per_bit == pytest.approx(50.8 / 254)
+    # the transient process's own CPU (os.wait4), not the log's `Transient analysis time` (50.8,
+    # a wall clock): 40.64 s over 254 bits
+    assert r.cpu_s_per_bit == pytest.approx(TRANSIENT_CPU_S / 254)
+    assert r.cpu_s_per_bit != pytest.approx(50.8 / 254)
     assert r.chan_flight_ps == pytest.approx(250.0)
     assert r.vref_error_0p5ns_mv == pytest.approx(-4.0 * np.exp(-0.1), abs=1e-3)
     assert r.vref_error_rx_en_mv == pytest.approx(-4.0 * np.exp(-lane.T_RX_EN * 1e9 / 5), abs=1e-3)
@@ -446,6 +453,14 @@ def test_missing_vector_fails():
                            data=np.delete(wf.data, wf.names.index("v(clk2)"), axis=1))
     with pytest.raises(ngspice.SimulationError, match="clk2"):
         _measure(wf, log)
+
+
+def test_cpu_per_bit_needs_the_transients_process_cpu():
+    wf, log, _ = _synthetic()
+    for bad in (None, 0.0):
+        with pytest.raises(ValueError, match="process CPU"):
+            lane.measure(wf, log, VDD, SAMPLER, ALIGN, VREF_OP, T_SAMPLE, 0.0, None,
+                         transient_cpu_s=bad)
 
 
 def test_missing_log_value_fails():
