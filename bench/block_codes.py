@@ -103,7 +103,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{name} = {value}")
     print(f"pu_code = {fsm.pu}")
     print(f"pd_code = {fsm.pd}")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

@@ -186,13 +186,13 @@ def main(argv=None) -> int:
     print(f"detail: flow in {work}, {time.time() - t0:.0f} s wall, CPU {user + system:.0f} s "
           f"(user {user:.0f} s, system {system:.0f} s, every process of the flow)")
     if rc != 0:
-        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(ngspice.point_cost_lines("this command and every process it ran"))
         print(f"flow: FAILED: the flow exited with code {rc}; {failed_step(work)}", file=sys.stderr)
         return 1
     try:
         fig = figures(work)
     except fr.FlowReportError as e:
-        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(ngspice.point_cost_lines("this command and every process it ran"))
         print(f"flow: FAILED: {e}", file=sys.stderr)
         return 1
     paths = ", ".join(f"{c} {k} {n}" for (c, k), n in sorted(fig["_paths"].items()))
@@ -206,7 +206,7 @@ def main(argv=None) -> int:
     for name, value in fig.items():
         if not name.startswith("_"):
             print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+    print(ngspice.point_cost_lines("this command and every process it ran"))
     why = check_failures(fig)
     if why:
         print(f"flow: FAILED: {'; '.join(why)}", file=sys.stderr)

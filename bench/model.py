@@ -191,7 +191,7 @@ def main(argv: list[str] | None = None) -> int:
           + f", total {sum(bu.cpu_s.values()):.1f}")
     print("detail: worst-case CPU s " + ", ".join(f"{k} {v:.1f}" for k, v in wc.cpu_s.items())
           + f", total {sum(wc.cpu_s.values()):.1f}")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

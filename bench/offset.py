@@ -866,7 +866,7 @@ def main(argv: list[str] | None = None) -> int:
     (run_dir / "offset.json").write_text(json.dumps(
         {"sigma_vt2": sigma, "vdd": vdd, "dac_levels": {str(c): levels[c] for c in sorted(levels)},
          "seeds": [r.to_json() for r in results]}, indent=1))
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

@@ -900,7 +900,7 @@ def main(argv: list[str] | None = None) -> int:
         print(line)
     print(f"detail: impedance worst {res['impedance_worst']}; CPU s by run (each ngspice process's) "
           + ", ".join(f"{k} {v:.1f}" for k, v in res["cpu_s"].items()))
-    print(f"detail: cpu_s_point {res['cpu_s_point']:.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran", res["cpu_s_point"]))
     return 0
 
 

@@ -589,7 +589,7 @@ def main(argv: list[str] | None = None) -> int:
     for line in report(r, pu, pd, tpu):
         print(line)
     print(f"cpu_s = {sum(char.cpu_s.values()) + _cpu(text):.4g}")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

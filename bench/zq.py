@@ -172,7 +172,7 @@ def main(argv: list[str] | None = None) -> int:
     (run_dir / "zq.json").write_text(json.dumps(
         {"codes": {"pu": pu, "pd": pd, "tpu": tpu}, "fsm": fsm.__dict__, "impedance_ohm": z,
          "char": char.to_json()}, indent=1))
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 
 

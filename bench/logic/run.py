@@ -426,7 +426,7 @@ def main(argv=None) -> int:
     print(f"zq_fail_flagged = {flagged}")
     print(f"reset_unknowns = {unknowns}")
     print(f"detail: {len(runs)} simulations in {time.time() - t0:.0f} s wall")
-    print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every simulation it ran)")
+    print(ngspice.point_cost_lines("this command and every simulation it ran"))
     if args.only:
         print("logic: PARTIAL: --only ran some simulations; these figures judge nothing",
               file=sys.stderr)
