@@ -94,7 +94,7 @@ Figures (each parsed from ngspice's own output: its printed values and the writt
                  meas.offset.offset_stats over the seeds (its comment block): the residuals' rms,
                  one slicer's own sigma, the worst residual plus half its slicer's hysteresis, the
                  99.9 % estimate, the sigma's upper 95 % bound and the estimate on it
-  cpu_s          ngspice's analysis time over every deck
+  cpu_s          the CPU of every ngspice process of the bench (os.wait4: meas.ngspice.totals)
 and one `detail:` line per seed.
 """
 from __future__ import annotations
@@ -862,7 +862,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"est999_mv = {st.est_999 * 1e3:.6g}")
     print(f"sigma_u95_mv = {st.sigma_u95 * 1e3:.6g}")
     print(f"est999_u95_mv = {st.est_999_u95 * 1e3:.6g}")
-    print(f"cpu_s = {cpu:.4g}")
+    print(f"cpu_s = {ngspice.totals().cpu_s:.4g}")
     (run_dir / "offset.json").write_text(json.dumps(
         {"sigma_vt2": sigma, "vdd": vdd, "dac_levels": {str(c): levels[c] for c in sorted(levels)},
          "seeds": [r.to_json() for r in results]}, indent=1))

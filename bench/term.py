@@ -517,13 +517,6 @@ def parents(root: Path, netlist_text: str) -> list[Path]:
     return [txd]
 
 
-def _cpu(text: str) -> float:
-    m = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not m:
-        raise ngspice.SimulationError("ngspice printed no analysis time")
-    return float(m[-1])
-
-
 def report(r: TermResult, pu: int, pd: int, tpu: int) -> list[str]:
     """The bench's output lines: figures as `name = value`, then the detail lines."""
     out = [f"{k} = {v:.6g}" for k, v in r.figures()]
@@ -588,7 +581,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     for line in report(r, pu, pd, tpu):
         print(line)
-    print(f"cpu_s = {sum(char.cpu_s.values()) + _cpu(text):.4g}")
+    print(f"cpu_s = {ngspice.totals().cpu_s:.4g}")
     print(ngspice.point_cost_lines("this command and every simulation it ran"))
     return 0
 

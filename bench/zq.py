@@ -17,8 +17,8 @@ replica_pd_ohm (the replica deck at the codes found, the code's legs alone), rep
 replica_ratio_pd (replica over driver: six by construction), half_weight_pu, half_weight_pd (the
 half-weight legs' conductance over the 1X leg's, from the replica deck: 0.5 by design), best_pu_code,
 best_pd_code (the model's nearest codes: |R_pu - R_zq| least, and |R_pd - R_pu| least at the pull-up
-code found), node_step_mv (the ZQ pin's step of one code at the pull-up flip), cpu_s (ngspice's
-analysis time over the three decks).
+code found), node_step_mv (the ZQ pin's step of one code at the pull-up flip), cpu_s (the CPU
+of the bench's ngspice processes, each its own by os.wait4: meas.ngspice.totals).
 A flagged calibration failure, a failed simulation or an unparsed output exits non-zero.
 """
 from __future__ import annotations
@@ -150,7 +150,6 @@ def main(argv: list[str] | None = None) -> int:
         if not 0 < v < 1e6:
             print(f"zq: FAILED: {name} = {v}: not a resistance (sign or open)", file=sys.stderr)
             return 1
-    cpu = sum(char.cpu_s.values()) + zq_char._cpu(text)
     r_pu, r_pd = float(model.r_pu[pu]), float(model.r_pd[pd])
     print(f"drive_pu_ohm = {z['drive_pu_ohm']:.6g}")
     print(f"drive_pd_ohm = {z['drive_pd_ohm']:.6g}")
@@ -168,7 +167,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"detail: the model's nearest codes: pu {best_pu} ({float(model.r_pu[best_pu]):.2f} ohm "
           f"against R_zq {model.r_zq:g}), pd {best_pd} ({float(model.r_pd[best_pd]):.2f} ohm against "
           f"the pull-up's {r_pu:.2f}); the state machine's pu {pu}, pd {pd}")
-    print(f"cpu_s = {cpu:.4g}")
+    print(f"cpu_s = {ngspice.totals().cpu_s:.4g}")
     (run_dir / "zq.json").write_text(json.dumps(
         {"codes": {"pu": pu, "pd": pd, "tpu": tpu}, "fsm": fsm.__dict__, "impedance_ohm": z,
          "char": char.to_json()}, indent=1))
