@@ -292,21 +292,28 @@ def table(points: list[Point], where: str) -> str:
 def pending_line(points: list[Point], run: str, commit: str) -> str:
     """The open list's cost row's figures, one line."""
     spec = Sum.of([p for p in points if p.group == SPEC])
-    faults = Sum.of([p for p in points if p.group != SPEC])
+    fpts = [p for p in points if p.group != SPEC]
+    faults = Sum.of(fpts)
     whole = Sum.of(points)
-    unstated = (f" ({_points(whole.cpu_unstated, 'deck point')} of ngspice alone, whose CPU is "
-                f"not stated, left out)" if whole.cpu_unstated else "")
+    unstated = (f"; the CPU leaves out {_points(whole.cpu_unstated, 'deck point')}, whose "
+                f"ngspice states none" if whole.cpu_unstated else "")
     lanes = [p for p in points if p.group == SPEC and p.cpu_s_per_bit is not None]
     lane = ""
     if lanes:
         lo, hi = min(p.cpu_s_per_bit for p in lanes), max(p.cpu_s_per_bit for p in lanes)
         lane = (f"; the lane {lo:.2f} CPU s a bit" if lo == hi else
                 f"; the lane {lo:.2f} to {hi:.2f} CPU s a bit")
-    return (f"The run {run} at commit {commit}: {whole.dev_iter / 1e9:,.3f} G device-iterations "
-            f"(spec group {spec.dev_iter / 1e9:,.3f}, faults {faults.dev_iter / 1e9:,.3f}), "
-            f"{whole.cpu_s / 60:,.1f} process CPU minutes (spec group {spec.cpu_s / 60:,.1f}, "
-            f"faults {faults.cpu_s / 60:,.1f}), {whole.outside_cpu_s / 60:,.1f} of them outside "
-            f"ngspice{unstated}{lane} (README, Performance; report.perf).")
+    if fpts:
+        dev = (f"{whole.dev_iter / 1e9:,.3f} G device-iterations (spec group "
+               f"{spec.dev_iter / 1e9:,.3f}, faults {faults.dev_iter / 1e9:,.3f})")
+        cpu = (f"{whole.cpu_s / 60:,.1f} process CPU minutes (spec group {spec.cpu_s / 60:,.1f}, "
+               f"faults {faults.cpu_s / 60:,.1f})")
+    else:
+        dev = (f"{whole.dev_iter / 1e9:,.3f} G device-iterations over "
+               f"{_points(whole.points)} (no fault reruns in the folder)")
+        cpu = f"{whole.cpu_s / 60:,.1f} process CPU minutes"
+    return (f"The run {run} at commit {commit}: {dev}, {cpu}, {whole.outside_cpu_s / 60:,.1f} of "
+            f"them outside ngspice{unstated}{lane} (README, Performance; report.perf).")
 
 
 def main(argv: list[str] | None = None) -> int:
