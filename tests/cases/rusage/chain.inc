@@ -1,6 +1,6 @@
 * A chain of ASAP7 inverters, included by the rusage_*.sp decks: 10 devices (two buffers of two
-* inverters and one inverter, two devices each) driven by a pulse into 1 fF.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* inverters and one inverter, two devices each) driven by a pulse into 1 fF. The kit's model card
+* is not included here: make_rusage_logs.sh adds it from $PDK_ROOT when it runs the decks.
 .param dummy=0
 .subckt inv a y vdd vss
 Np y a vdd vdd pmos_lvt nfin=2

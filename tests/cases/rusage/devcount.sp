@@ -4,7 +4,6 @@ devcount: a small deck for the transistor count (meas.devcount) against ngspice'
 * parameters, devices at the top level.
 * Count: leaf 2; mid_top = 2 leaf + 1 = 5; wrap = 2 mid_top = 10 (none of its own);
 * top level: xdut (wrap) 10 + xleaf 2 + xmid 5 + 2 own = 19.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include devcount_sub.inc
 .subckt Mid_Top inp outp vss w=1
 xL1 inp outp vss leaf w={2*w}

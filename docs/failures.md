@@ -1416,3 +1416,27 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The run's cost by count (meas/ngspice.py, meas/devcount.py, report/perf.py)
+- **Missed: cost figures that were a clock.** ngspice's `Total analysis time` reads
+  `omp_get_wtime` (a wall clock), and it stood as CPU in the lane's `cpu_s_per_bit`, in the zq,
+  term and offset benches' `cpu_s`, and in report.perf's deck points: the zq bench at tt printed
+  `cpu_s = 216.4` beside `cpu_s_point 193.7` (`signoff sim signoff/dataslice.toml zq --corner tt
+  -j 1 --out build/sim-count-zq-before` at commit eb4553d). Fix: those figures from the ngspice
+  processes' own CPU (`os.wait4`; commits 743372d and d479fa7: the same command at d479fa7 gave
+  `cpu_s = 218.8` = `ngspice_cpu_s_point 218.8`), and every point's cost as device-iterations
+  beside its CPU (docs/cost-count.md).
+- **Missed: the generator of the rusage logs (tests/cases/make_rusage_logs.sh) stopped at its first
+  run.** Cause: ngspice exits 1 for a deck that runs no analysis (devcount.sp asks only for
+  `listing e`); a first version of that deck with an `op` did not converge (gmin and source
+  stepping failed on its odd ties). Fix: the script accepts that deck's exit status and checks its
+  listing instead; the `op` is gone.
+- **Open: a deck point's CPU is not stated.** ngspice prints no process CPU and signoff records
+  none for a deck point (delay, channel): report.perf gives their device-iterations and ngspice's
+  elapsed time, and its CPU totals say how many points they leave out.
+- **Open: not counted.** bench/models/channel.py's own ngspice runs (the channel model's checks,
+  not a sign-off bench) and meas/overstress.check_deck's listing run start ngspice themselves, not
+  through meas.ngspice, so no total holds them. report/lane_cost.py (docs/cost.md) and
+  report/offset_stats.py still call ngspice's analysis time CPU. The lane deck's transistor count
+  was not held to ngspice's listing in a run (no lane point was run with this work: its bring-up's
+  pool runs four ngspice processes at once).

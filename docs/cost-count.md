@@ -1,0 +1,108 @@
+# The run's cost by count: device-iterations
+
+A CPU second does not compare two runs closely: machines of this kind differ by up to 1.7 times in
+CPU a device evaluation, a run's CPU grows with the load beside it, and ngspice's own `Total
+analysis time` is a wall clock (ngspice links libgomp and reads `omp_get_wtime`), not the
+process's CPU. The project therefore counts what the simulator does, which no machine can move:
+
+    device-iterations of an ngspice run = its Newton iterations x its deck's transistor count
+
+Each Newton iteration evaluates every device of the circuit once, and device evaluation is most of
+the time of every deck here (Known here: sign-off, ngspice, ASAP7 and the flow, section Budget and
+cost). Two runs of the same deck give the same count on any machine under any load (the zq bench
+at tt below: 24,577,957 in three runs whose CPU went from 193.7 to 234.8 s).
+
+## How each figure is taken
+
+| figure | where from | code |
+|---|---|---|
+| Newton iterations of a run | the run's log: `Total iterations = N`, printed by `rusage all` (or `rusage totiter`). ngspice counts every analysis of a circuit since it was loaded (an op, a dc sweep, each transient and each `resume` add to the same count), so a circuit's figure is its last line; a `reset` starts a new circuit at 0 after its own `Circuit:` line, so the run's figure is the sum over circuits of each one's last line | `meas.ngspice.newton_iterations` |
+| transistor count of a deck | the deck that ngspice ran, with every file it includes (`.include`, resolved as ngspice does: absolute; the run's folder; the including file's folder; the project's root), expanded by the overstress measure's reader: the top level's N elements (OSDI instances of nmos_lvt, pmos_lvt) plus every N element under each top-level instance; a cell defined and not instantiated counts nothing | `meas.devcount.count_deck` |
+| a run's process CPU | user + system CPU of that ngspice process alone, from `os.wait4` when it is reaped (it holds while other threads run their own simulations: meas.pool) | `meas.ngspice.run_costed` |
+| a bench process's totals | every ngspice run the process reaped, added under a lock (runs, failed runs, iterations, device-iterations, ngspice CPU) | `meas.ngspice.totals` |
+| `detail: cpu_s_point` | the command's own CPU and every child's it reaped (`getrusage` SELF + CHILDREN) | `meas.ngspice.cpu_seconds` |
+| `detail: dev_iter_point` | the totals' device-iterations; `0 (this command ran no ngspice)` for a bench without ngspice (logic, flow) | `meas.ngspice.point_cost_lines` |
+| `detail: ngspice_cpu_s_point` | the totals' ngspice CPU | the same |
+| `detail: outside_cpu_s_point` | `cpu_s_point` less `ngspice_cpu_s_point`: the bench's own Python and any other tool (Icarus, Verilator, the flow) | the same |
+| `detail: wall_s_point` | wall seconds since the command's process started (`/proc/self/stat` against `/proc/uptime`) | `meas.ngspice.wall_seconds` |
+| the lane's `cpu_s_per_bit` | the lane transient's ngspice process's own CPU (`os.wait4`) over its 254 bits | `bench/lane.py`, `measure(..., transient_cpu_s=)` |
+| the zq, term and offset benches' `cpu_s` | the CPU of the bench's ngspice processes (the totals), no longer the sum of ngspice's analysis times | bench/zq.py, term.py, offset.py |
+| a deck point (delay, channel) | its run.log's iterations times run.sp's transistor count (run.sp is the deck signoff ran, with the netlist it gave, cells.spice, beside it); its wall is ngspice's `Total elapsed time`; its CPU is not stated (ngspice prints none and signoff records none for a point) | `report.perf.deck_point` |
+
+Every run through `meas.ngspice.run` / `run_timed` / `run_costed` fails (SimulationError) when its
+log has no iteration line, a garbled one, a count that falls within one circuit, or an analysis
+after a circuit's last iteration line (its count would be short), and when its deck's devices
+cannot be counted (a missing include, a `.lib`, an undefined cell, another kind of transistor). A
+failed run still adds its process CPU to the totals, as a failed run without iterations. Every
+deck writer in bench/, meas/ and meas/blocks/ prints `rusage all` after its last analysis (the lane's
+Vref operating-point deck did not: added); the decks of bench/blocks/ (run by `make blocks` and by
+bench/block_codes.py) print `rusage all` at the end and `rusage totiter` before each `reset`
+(vref_dac.sp); bench/channel.sp prints `rusage all` for `rusage`.
+
+Held by tests:
+- tests/test_devcount.py: the count of tests/cases/rusage/devcount.sp (three levels of cells, a
+  cell without devices, an unused cell, an include by relative path, continuation lines, devices
+  at the top level) is 19, as ngspice's own expansion of it (`listing e`, in devcount.log) lists;
+  the inverter chain of the rusage decks is 10 (not 5 or 20); errors for each input that cannot be
+  read.
+- tests/test_ngspice.py: real ngspice logs (tests/cases/rusage/*.log, made by
+  tests/cases/make_rusage_logs.sh): four analyses in one control block give 2,845 iterations
+  (the last line, not the sum of the four lines); the same with a `reset` after the first gives
+  263 + 2,582 = 2,845; an analysis left after the last `rusage all`, and a `reset` without one
+  before it, fail; a missing, garbled or falling line fails; three runs in threads add up in the
+  totals; the printed lines' known answers (outside = 42.5 - 30.0 = 12.5).
+- tests/test_perf.py: a fake run folder (tests/cases/perf_run) with known totals (a factor of 2,
+  a swapped column or a dropped point changes them), either order; each of the five lines
+  missing, a garbled one, an outside figure that is not the difference, the process's and
+  ngspice's CPU swapped, a deck point without its iterations, its deck or its cells: each fails.
+
+Outside signoff, the device count was also held to ngspice's own listing (`listing e` of each deck
+with SPICE_USERINIT_DIR set to a run's spice/ folder) on the six decks of the runs below: the zq
+bench's four decks (440, 440, 222 and 789 devices) and the delay deck at both wire loads (233,
+233). The lane's deck was not, since no lane point was run here.
+
+## report.perf
+
+`python -m report.perf RUN_FOLDER [COMMIT]` writes README.md's Performance section between its
+markers from a whole sign-off run's folder (every [[fault]] of the configuration must have its
+points). It gives a row a point (device-iterations, process CPU, CPU outside ngspice, wall), the
+totals of each bench, of the spec group, of each fault's rerun, of the faults and of the whole run,
+and the lane's CPU seconds a bit. `--stdout` prints the section and leaves README.md alone,
+`--pending-line` prints the line for the open list's cost row, `--spec-only` reads a tree of
+`signoff sim` points with no fault reruns. Deck points state no CPU: the CPU totals say how many
+points they leave out.
+
+## Runs
+
+All on this machine beside other work (a load of 6 to 13 on 8 cores), each `signoff sim ... -j 1`
+with one ngspice process of its own at a time, schematic figures.
+
+| run | command | commit | what it gave |
+|---|---|---|---|
+| zq before | `signoff sim signoff/dataslice.toml zq --corner tt -j 1 --out build/sim-count-zq-before` | eb4553d | cpu_s_point 193.7 s; the bench's cpu_s 216.4 (the sum of ngspice's analysis times, a clock); 3 min 39.5 s of wall for signoff sim; 24,577,957 device-iterations counted afterwards from its logs and decks by meas.ngspice.newton_iterations and meas.devcount |
+| zq, new lines | the same with `--out build/sim-count-zq` | 36ae362 | the lines below; cpu_s 238.2 (still the analysis times at this commit) |
+| zq, final | the same with `--out build/sim-count-zq2` | d479fa7 | the lines below; cpu_s 218.8 = ngspice_cpu_s_point |
+| delay | `signoff sim signoff/dataslice.toml delay --corner tt -j 1 --out build/sim-count-delay-before` | eb4553d (the deck bench/delay.sp printed `rusage all` already and is unchanged here) | tt: 141,347 iterations x 233 devices = 32,933,851 device-iterations, 306.3 s of ngspice's elapsed time; tt with doubled wire loads: 140,386 x 233 = 32,709,938, 254.9 s; signoff sim over both points 8 min 41 s user + 1.1 s system |
+| channel | `signoff sim signoff/dataslice.toml channel --corner tt -j 1 --out build/sim-count-channel` | d479fa7 | 3 iterations x 0 devices = 0 device-iterations (the channel model has no transistor), 0.41 s |
+
+The zq point's lines, commit 36ae362 (build/sim-count-zq/spec/zq/tt/command.log):
+
+    detail: cpu_s_point 234.8 (this command and every simulation it ran)
+    detail: dev_iter_point 24577957 (4 ngspice runs, 95852 Newton iterations, each run's times its deck's transistor count)
+    detail: ngspice_cpu_s_point 232.1 (the 4 ngspice processes' own CPU, os.wait4)
+    detail: outside_cpu_s_point 2.7 (cpu_s_point less ngspice's: this command's own Python and any other tool it ran)
+    detail: wall_s_point 241.4 (since this command's process started)
+
+and commit d479fa7 (build/sim-count-zq2/spec/zq/tt/command.log): cpu_s_point 221.2, dev_iter_point
+24577957, ngspice_cpu_s_point 218.8, outside_cpu_s_point 2.4, wall_s_point 282.7 (a load of about
+13 on 8 cores). The count by deck (the same in all three runs):
+
+| deck | iterations | devices | device-iterations | ngspice analysis time (s, a clock) | process CPU (s, os.wait4) |
+|---|---|---|---|---|---|
+| zq_half (operating point) | 615 | 440 | 270,600 | 2.80 | 2.71 |
+| zq_replica | 6,098 | 440 | 2,683,120 | 29.83 | 28.01 |
+| zq_cmp (57-edge ramp) | 85,902 | 222 | 19,070,244 | 176.83 | 172.68 |
+| zq_driver | 3,237 | 789 | 2,553,993 | 28.75 | - |
+
+(the run of commit 36ae362; the process CPU by deck is zq_char.json's `cpu_process_s`, which
+holds the three characterisation decks only.)
