@@ -83,7 +83,7 @@ with one ngspice process of its own at a time, schematic figures.
 | zq, new lines | the same with `--out build/sim-count-zq` | 36ae362 | the lines below; cpu_s 238.2 (still the analysis times at this commit) |
 | zq, final | the same with `--out build/sim-count-zq2` | d479fa7 | the lines below; cpu_s 218.8 = ngspice_cpu_s_point |
 | delay | `signoff sim signoff/dataslice.toml delay --corner tt -j 1 --out build/sim-count-delay-before` | eb4553d (the deck bench/delay.sp printed `rusage all` already and is unchanged here) | tt: 141,347 iterations x 233 devices = 32,933,851 device-iterations, 306.3 s of ngspice's elapsed time; tt with doubled wire loads: 140,386 x 233 = 32,709,938, 254.9 s; signoff sim over both points 8 min 41 s user + 1.1 s system |
-| channel | `signoff sim signoff/dataslice.toml channel --corner tt -j 1 --out build/sim-count-channel` | d479fa7 | 3 iterations x 0 devices = 0 device-iterations (the channel model has no transistor), 0.41 s |
+| channel | `signoff sim signoff/dataslice.toml channel --corner tt -j 1 --out build/sim-count-channel` | 19baebe | 3 iterations x 0 devices = 0 device-iterations (the channel model has no transistor), 0.41 s |
 
 The zq point's lines, commit 36ae362 (build/sim-count-zq/spec/zq/tt/command.log):
 
