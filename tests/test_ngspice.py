@@ -175,13 +175,13 @@ def test_run_costed_and_the_totals(tmp_path):
     t0 = ngspice.totals()
     decks = [_rc(tmp_path, f"r{k}") for k in range(3)]
     res = pool.run_all([(f"r{k}", ngspice.run_costed, (dk, dk.parent / "rc.log"))
-                        for k, dk in enumerate(decks)], workers=3)
+                        for k, dk in enumerate(decks)], workers=2)
     t1 = ngspice.totals()
     for (text, cost), dk in zip(res, decks):
         assert cost.iterations == ngspice.newton_iterations(text) > 0
         assert cost.devices == 0 and cost.device_iterations == 0   # no transistor in an RC
         assert cost.cpu_s > 0
-    # three runs side by side, each counted once, in threads
+    # three runs in two threads, each counted once
     assert (t1.runs - t0.runs, t1.failed - t0.failed) == (3, 0)
     assert t1.iterations - t0.iterations == sum(c.iterations for _, c in res)
     assert t1.cpu_s - t0.cpu_s == pytest.approx(sum(c.cpu_s for _, c in res))
