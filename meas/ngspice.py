@@ -62,10 +62,10 @@ def check_log(text: str) -> None:
 
 
 # What `rusage all` prints (tests/cases/rusage/*.log are real logs, ngspice-45): "Total iterations =
-# N" counts the Newton iterations of every analysis of the circuit since it was loaded (an op, a dc
-# sweep, each transient and its resumptions add up), and a new circuit (after a `reset`) starts
-# again from 0 after its own "Circuit: TITLE" line. Each analysis, and each `resume`, begins with
-# "Doing analysis at TEMP". `rusage totiter` prints the iteration line alone.
+# N" counts the Newton iterations of every analysis of the circuit since it was loaded (an op, a
+# dc sweep, each transient, its resumptions and each `run` add up), and a new circuit (after a
+# `reset`) starts again from 0 after its own "Circuit: TITLE" line. Each analysis, and each
+# `resume`, begins with "Doing analysis at TEMP". `rusage totiter` prints the iteration line alone.
 _ITER_LINE = re.compile(r"^\s*Total iterations\s*=\s*(.*?)\s*$", re.M)
 _CIRCUIT_LINE = re.compile(r"^Circuit: ", re.M)
 _ANALYSIS_LINE = re.compile(r"^Doing analysis at TEMP", re.M)

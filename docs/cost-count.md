@@ -16,7 +16,7 @@ at tt below: 24,577,957 in three runs whose CPU went from 193.7 to 234.8 s).
 
 | figure | where from | code |
 |---|---|---|
-| Newton iterations of a run | the run's log: `Total iterations = N`, printed by `rusage all` (or `rusage totiter`). ngspice counts every analysis of a circuit since it was loaded (an op, a dc sweep, each transient and each `resume` add to the same count), so a circuit's figure is its last line; a `reset` starts a new circuit at 0 after its own `Circuit:` line, so the run's figure is the sum over circuits of each one's last line | `meas.ngspice.newton_iterations` |
+| Newton iterations of a run | the run's log: `Total iterations = N`, printed by `rusage all` (or `rusage totiter`). ngspice counts every analysis of a circuit since it was loaded (an op, a dc sweep, each transient, each `resume` and a second `run` add to the same count: an RC deck's `.tran` run twice by `run` printed 4,035 then 8,070, ngspice-45 here), so a circuit's figure is its last line; a `reset` starts a new circuit at 0 after its own `Circuit:` line, so the run's figure is the sum over circuits of each one's last line | `meas.ngspice.newton_iterations` |
 | transistor count of a deck | the deck that ngspice ran, with every file it includes (`.include`, resolved as ngspice does: absolute; the run's folder; the including file's folder; the project's root), expanded by the overstress measure's reader: the top level's N elements (OSDI instances of nmos_lvt, pmos_lvt) plus every N element under each top-level instance; a cell defined and not instantiated counts nothing | `meas.devcount.count_deck` |
 | a run's process CPU | user + system CPU of that ngspice process alone, from `os.wait4` when it is reaped (it holds while other threads run their own simulations: meas.pool) | `meas.ngspice.run_costed` |
 | a bench process's totals | every ngspice run the process reaped, added under a lock (runs, failed runs, iterations, device-iterations, ngspice CPU) | `meas.ngspice.totals` |
@@ -33,9 +33,10 @@ Every run through `meas.ngspice.run` / `run_timed` / `run_costed` fails (Simulat
 log has no iteration line, a garbled one, a count that falls within one circuit, or an analysis
 after a circuit's last iteration line (its count would be short), and when its deck's devices
 cannot be counted (a missing include, a `.lib`, an undefined cell, another kind of transistor). A
-failed run still adds its process CPU to the totals, as a failed run without iterations. Every
-deck writer in bench/, meas/ and meas/blocks/ prints `rusage all` after its last analysis (the lane's
-Vref operating-point deck did not: added); the decks of bench/blocks/ (run by `make blocks` and by
+failed run still adds its process CPU to the totals, as a failed run without iterations. Each deck
+writer that a search for `.control` finds in bench/, meas/ and meas/blocks/ was read: each prints
+`rusage all` after its last analysis but the lane's Vref operating-point deck, which now does (the
+runs below exercised the zq, term and delay decks; the others were read, not run); the decks of bench/blocks/ (run by `make blocks` and by
 bench/block_codes.py) print `rusage all` at the end and `rusage totiter` before each `reset`
 (vref_dac.sp); bench/channel.sp prints `rusage all` for `rusage`.
 
