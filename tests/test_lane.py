@@ -601,3 +601,11 @@ def test_read_instants_need_edges_in_turn():
     # the odd clock on the even clock's edges: they do not alternate
     with pytest.raises(ngspice.SimulationError, match="in turn"):
         lane.read_instants(t, sclk, sclk, VDD, ALIGN, T_SAMPLE)
+
+
+def test_vref_op_deck_prints_its_iteration_count():
+    # meas.ngspice fails a run whose log has no iteration line after its last analysis
+    from pathlib import Path as _P
+    ctl = lane.vref_op_deck(_P("h.spice"), _P("c.spice"), _P("s.sp"), 5).split(".control", 1)[1]
+    lines = [l.strip() for l in ctl.splitlines()]
+    assert lines.index("rusage all") > lines.index("op")
