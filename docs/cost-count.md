@@ -76,8 +76,9 @@ points they leave out.
 
 ## Runs
 
-All on this machine beside other work (a load of 6 to 13 on 8 cores), each `signoff sim ... -j 1`
-with one ngspice process of its own at a time, schematic figures.
+All on this machine beside other simulations (a load average of 12.8 on 8 cores when the zq run of
+commit d479fa7 ended), each `signoff sim ... -j 1`, at most two of them at once, schematic
+figures.
 
 | run | command | commit | what it gave |
 |---|---|---|---|
