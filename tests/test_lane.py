@@ -277,8 +277,12 @@ def _synthetic(flip_write=None, flip_read=None, late_word=None, late_edge=None, 
     return wf, log, edges
 
 
+TRANSIENT_CPU_S = 40.64      # s, the lane transient's ngspice process (as run_costed gives it)
+
+
 def _measure(wf, log, align=ALIGN, cycles=None, sampler=SAMPLER, t_sample=T_SAMPLE, thr=0.0):
-    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, t_sample, thr, cycles)
+    return lane.measure(wf, log, VDD, sampler, align, VREF_OP, t_sample, thr, cycles,
+                        transient_cpu_s=TRANSIENT_CPU_S)
 
 
 def test_measure_known_answers():
@@ -291,7 +295,10 @@ def test_measure_known_answers():
     assert r.eye_height_mv == pytest.approx(200.0, rel=0.01)
     assert r.eye_width_ui == pytest.approx(1.0, abs=0.02)   # ideal edges cross at the boundary
     assert r.read_align_bits == ALIGN
-    assert r.cpu_s_per_bit == pytest.approx(50.8 / 254)
+    # the transient process's own CPU (os.wait4), not the log's `Transient analysis time` (50.8,
+    # a wall clock): 40.64 s over 254 bits
+    assert r.cpu_s_per_bit == pytest.approx(TRANSIENT_CPU_S / 254)
+    assert r.cpu_s_per_bit != pytest.approx(50.8 / 254)
     assert r.chan_flight_ps == pytest.approx(250.0)
     assert r.vref_error_0p5ns_mv == pytest.approx(-4.0 * np.exp(-0.1), abs=1e-3)
     assert r.vref_error_rx_en_mv == pytest.approx(-4.0 * np.exp(-lane.T_RX_EN * 1e9 / 5), abs=1e-3)
@@ -448,6 +455,14 @@ def test_missing_vector_fails():
         _measure(wf, log)
 
 
+def test_cpu_per_bit_needs_the_transients_process_cpu():
+    wf, log, _ = _synthetic()
+    for bad in (None, 0.0):
+        with pytest.raises(ValueError, match="process CPU"):
+            lane.measure(wf, log, VDD, SAMPLER, ALIGN, VREF_OP, T_SAMPLE, 0.0, None,
+                         transient_cpu_s=bad)
+
+
 def test_missing_log_value_fails():
     wf, _, _ = _synthetic()
     with pytest.raises(ngspice.SimulationError, match="chan_flight_s"):
@@ -586,3 +601,11 @@ def test_read_instants_need_edges_in_turn():
     # the odd clock on the even clock's edges: they do not alternate
     with pytest.raises(ngspice.SimulationError, match="in turn"):
         lane.read_instants(t, sclk, sclk, VDD, ALIGN, T_SAMPLE)
+
+
+def test_vref_op_deck_prints_its_iteration_count():
+    # meas.ngspice fails a run whose log has no iteration line after its last analysis
+    from pathlib import Path as _P
+    ctl = lane.vref_op_deck(_P("h.spice"), _P("c.spice"), _P("s.sp"), 5).split(".control", 1)[1]
+    lines = [l.strip() for l in ctl.splitlines()]
+    assert lines.index("rusage all") > lines.index("op")
