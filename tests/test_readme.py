@@ -175,7 +175,12 @@ def test_the_perf_generator_writes_between_its_markers_only(tmp_path, monkeypatc
     run = tmp_path / "run"
     d = run / "spec" / "lane" / "tt"
     d.mkdir(parents=True)
-    (d / "command.log").write_text("cpu_s_per_bit = 3.25\ndetail: cpu_s_point 1800.0 (this command)\n")
+    (d / "command.log").write_text(
+        "cpu_s_per_bit = 3.25\ndetail: cpu_s_point 1800.0 (this command)\n"
+        "detail: dev_iter_point 71486000 (30 ngspice runs)\n"
+        "detail: ngspice_cpu_s_point 1700.0 (the ngspice processes' own CPU)\n"
+        "detail: outside_cpu_s_point 100.0 (cpu_s_point less ngspice's)\n"
+        "detail: wall_s_point 1200.0 (since this command's process started)\n")
     monkeypatch.setattr(perf, "ROOT", root)
     monkeypatch.setattr(perf, "fault_names", lambda config: [])
     before = (root / "README.md").read_text()
@@ -183,4 +188,4 @@ def test_the_perf_generator_writes_between_its_markers_only(tmp_path, monkeypatc
     after = (root / "README.md").read_text()
     assert _outside(after, perf.BEGIN, perf.END) == _outside(before, perf.BEGIN, perf.END)
     inside = after[after.index(perf.BEGIN):after.index(perf.END)]
-    assert "at commit abc1234" in inside and "| lane | 1 | tt 30.0 | 30.0 | 30.0 |" in inside
+    assert "at commit abc1234" in inside and "| spec | lane | tt | 71.49 | 1,800.0 | 100.0 | 1,200.0 |" in inside
