@@ -2,7 +2,7 @@
 
 Steps, at the corner of $SIGNOFF_HEADER / $SIGNOFF_NETLIST, all in $SIGNOFF_DIR:
   1. meas.zq_char.characterise: the replica's resistance per code and the comparator's trip point on
-     transistors (two ngspice decks) -> model.zq.ZqModel;
+     transistors (its replica, half, kick and comparator decks) -> model.zq.ZqModel;
   2. bench.zq_fsm.run_fsm: the ZQ state machine (ip/rtl/zq_cal.sv) in Icarus through cocotb, its
      comparator answered by the model -> the pull-up and pull-down codes and the flags; tpu = pu
      (the same legs terminate);
@@ -18,7 +18,7 @@ replica_ratio_pd (replica over driver: six by construction), half_weight_pu, hal
 half-weight legs' conductance over the 1X leg's, from the replica deck: 0.5 by design), best_pu_code,
 best_pd_code (the model's nearest codes: |R_pu - R_zq| least, and |R_pd - R_pu| least at the pull-up
 code found), node_step_mv (the ZQ pin's step of one code at the pull-up flip), cpu_s (ngspice's
-analysis time over the three decks).
+analysis time over the characterisation's decks and the driver deck).
 A flagged calibration failure, a failed simulation or an unparsed output exits non-zero.
 """
 from __future__ import annotations
@@ -119,6 +119,10 @@ def main(argv: list[str] | None = None) -> int:
     print(f"detail: comparator trip up {char.trip.trip_up * 1e3:.3f} mV, down "
           f"{char.trip.trip_down * 1e3:.3f} mV against VDDQ/2 over {char.trip.edges} clock edges; "
           f"zq_vref minus VDDQ/2 {char.vref_error * 1e6:.1f} uV")
+    if char.vref is not None:
+        print(f"detail: zq_vref settles {(char.vref.v_settled - model.vddq / 2) * 1e6:.2f} uV from "
+              f"VDDQ/2 with a time constant of {char.vref.tau * 1e9:.2f} ns (kick deck); at the "
+              f"edges that bound the trips within {char.vref_settled_dev * 1e6:.2f} uV of it")
     print(f"detail: ZQ state machine (Icarus) ended after {fsm.cycles} cycles, {fsm.samples} "
           f"comparator samples; codes pu {fsm.pu}, pd {fsm.pd}; fail {fsm.fail}, why "
           f"{fsm.fail_why} ({WHY.get(fsm.fail_why, 'unknown')})")

@@ -83,8 +83,9 @@ def test_zq_cal_wires_replica_vref_and_both_comparators():
 @pytest.mark.parametrize("make", [
     lambda: zq_char.replica_deck(Path("h"), Path("n"), Path("s"), [SPICE / "zq_cal.sp"]),
     lambda: zq_char.half_deck(Path("h"), Path("n"), Path("s"), [SPICE / "zq_cal.sp"]),
-    lambda: zq_char.comparator_deck(Path("h"), Path("n"), Path("s"), 0.7, [SPICE / "zq_cal.sp"]),
-], ids=["replica", "half", "comparator"])
+    lambda: zq_char.comparator_deck(Path("h"), Path("n"), Path("s"), 0.7, 0.35, [SPICE / "zq_cal.sp"]),
+    lambda: zq_char.kick_deck(Path("h"), Path("n"), Path("s"), 0.7, [SPICE / "zq_cal.sp"]),
+], ids=["replica", "half", "comparator", "kick"])
 def test_zq_decks_instantiate_zq_cal_and_no_zq_leaf(make):
     deck = make()
     assert f".include {SPICE / 'zq_cal.sp'}" in deck
@@ -95,7 +96,7 @@ def test_zq_decks_instantiate_zq_cal_and_no_zq_leaf(make):
 
 
 def test_the_comparator_deck_wires_half_and_en_as_the_top_does():
-    deck = zq_char.comparator_deck(Path("h"), Path("n"), Path("s"), 0.7, [SPICE / "zq_cal.sp"])
+    deck = zq_char.comparator_deck(Path("h"), Path("n"), Path("s"), 0.7, 0.35, [SPICE / "zq_cal.sp"])
     (line,) = [l.split() for l in deck.splitlines() if l.split()[-1:] == ["zq_cal"]]
     ports, _ = _subckt((SPICE / "zq_cal.sp").read_text(), "zq_cal")
     x = dict(zip(ports, line[1:-1]))
