@@ -55,12 +55,13 @@ problem also has the metastable solution, which a transient leaves at full speed
       edge: the transient stops T_DECIDE after each rising edge, reads out, chooses the next
       edge's input on the grid VDDQ/2 + n SEARCH_STEP (|n| <= N_SPAN) and extends the input
       source's PWL with an edge of TR_SRC starting T_CHANGE after this edge, then resumes.
-      The search: N_WARM edges at the window's foot; a bisection of the window, whatever each
-      edge's history, down to a bracket of COARSE_STEPS grid steps; then up, one grid step a
-      cycle from the highest input decided 0 after a 0, until an input one step above decides 1
-      after a 0 (a 1 sends it back to that highest 0 first); then down, the mirror image, until an
-      input one step below the lowest 1 after a 1 decides 0 after a 1 (a 1 reached after a 0 is
-      repeated once to give it the history of a 1). About 8 edges at tt. A next input outside
+      The search: N_WARM edges at the window's foot; then, whatever each edge's history, a test
+      at the window's middle and tests 2, 4, 8, ... grid steps further on while the decision
+      holds, then a bisection of the last two, down to a bracket of COARSE_STEPS grid steps; then
+      up: a test one grid step above the highest input decided 0 after a 0, each test after a 0
+      (after a 1, first an edge at an input that decided 0 after a 1, or COARSE_STEPS lower),
+      until the input one step above it decides 1 after a 0; then down, the mirror image, until
+      the input one step below the lowest 1 after a 1 decides 0 after a 1. A next input outside
       the window, or more than MAX_EDGES edges, ends the search and fails the characterisation.
     The measurement reads the waveform on its own: each rising clock edge's input (inp - VDDQ/2,
     VDDQ/2 being half the deck's own vddq), its decision T_READ_CMP after it (out must read
@@ -101,7 +102,8 @@ R_IN = 120.0              # ohm, source resistance of the search's input on inp
 SEARCH_SPAN = 4e-3        # V, the search window: VDDQ/2 +- SEARCH_SPAN (the span of the earlier ramp)
 SEARCH_STEP = 0.1e-3      # V, the grid of the search's inputs: the width of each final bracket
 N_SPAN = 40               # grid steps on each side of VDDQ/2 (SEARCH_SPAN / SEARCH_STEP)
-COARSE_STEPS = 5          # the shared bisection stops at a bracket of at most this many grid steps
+COARSE_STEPS = 2          # the shared search stops at a bracket of at most this many grid steps;
+                          # the up walk's step back after a 1 when no input has decided 0 after a 1
 N_WARM = 1                # edges at the window's foot (-SEARCH_SPAN) before the first test
 MAX_EDGES = 32            # the search's edges at most (about 11 needed at tt, ss and ff)
 T_DECIDE = 0.30e-9        # s after a rising edge: the search reads out (it settles 66 to 119 ps
@@ -383,6 +385,7 @@ def _search_script(vdd: float) -> list[str]:
         "let zs_k = 0", "let zs_n = 0 - zs_nspan", "let zs_prev = 0", "let zs_lo = 0 - zs_nspan", "let zs_hi = zs_nspan",
         "let zs_h0u = -1000", "let zs_l1u = 1000", "let zs_h0d = -1000", "let zs_l1d = 1000",
         "let zs_phase = 0", "let zs_outside = 0", "let zs_spent = 0",
+        "let zs_gal = 1", "let zs_gdir = 0", "let zs_gstep = 2",
         f"set pts = ( 0 {foot:.9g} {t_edge(0):.6e} {foot:.9g} )",
         "alter @vin[pwl] = [ $pts ]",
         "stop when time > $&zs_te",
@@ -424,7 +427,8 @@ def _search_script(vdd: float) -> list[str]:
         "      let zs_phase = 1",
         "    end",
         "  end",
-        "  * phase 1: bisection of the window, whatever the edge's history",
+        "  * phase 1, whatever the edge's history: from the window's middle, steps of 2, 4, 8, ...",
+        "  * grid steps away from it while the decision holds, then a bisection of the last two",
         "  if zs_phase = 1",
         "    if zs_k >= zs_nwarm",
         "      if zs_d = 1",
@@ -432,11 +436,48 @@ def _search_script(vdd: float) -> list[str]:
         "      else",
         "        let zs_lo = zs_n",
         "      end",
+        "      if zs_gal = 1",
+        "        if zs_gdir = 0",
+        "          let zs_gdir = 1",
+        "          if zs_d = 1",
+        "            let zs_gdir = -1",
+        "          end",
+        "        else",
+        "          if zs_d = 1",
+        "            if zs_gdir = 1",
+        "              let zs_gal = 0",
+        "            end",
+        "          else",
+        "            if zs_gdir = -1",
+        "              let zs_gal = 0",
+        "            end",
+        "          end",
+        "        end",
+        "      end",
         "    end",
-        "    if zs_hi - zs_lo > zs_ncoarse",
-        "      let zs_nx = floor((zs_lo + zs_hi) / 2)",
-        "    else",
-        "      let zs_phase = 2",
+        "    if zs_gal = 1",
+        "      if zs_gdir = 0",
+        "        let zs_nx = 0",
+        "      else",
+        "        let zs_nx = zs_n + zs_gdir * zs_gstep",
+        "        let zs_gstep = 2 * zs_gstep",
+        "        if zs_nx > zs_nspan",
+        "          let zs_nx = zs_nspan",
+        "          if zs_n = zs_nspan",
+        "            let zs_nx = zs_nspan + 1",
+        "          end",
+        "        end",
+        "        if zs_nx <= zs_lo",
+        "          let zs_gal = 0",
+        "        end",
+        "      end",
+        "    end",
+        "    if zs_gal = 0",
+        "      if zs_hi - zs_lo > zs_ncoarse",
+        "        let zs_nx = floor((zs_lo + zs_hi) / 2)",
+        "      else",
+        "        let zs_phase = 2",
+        "      end",
         "    end",
         "  end",
         "  * phase 2: up: test one grid step above the highest 0 after a 0, each test after a 0;",
