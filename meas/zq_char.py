@@ -122,8 +122,8 @@ A_MAX = 0.99              # largest ratio of vref's successive steps taken as on
 STEP_CMP = 10e-12         # s, the print step of the kick and comparator decks' transients
 TMAX_CMP = 3e-12          # s, largest time step of the kick and comparator decks (at 5 ps the
                           # BSIM-CMG devices fail to converge as the StrongARM fires, "timestep too
-                          # small" at tt; 3 ps gave the same decisions as 2 ps at tt, ss and ff, both
-                          # wire loads: docs/cost-bringup.md)
+                          # small" at tt; 3 ps gave the same decisions as 2 ps on the ramp deck at
+                          # tt, ss and ff, both wire loads: the page "The bring-up's cost", Trials)
 LOGIC_HI = 0.8            # share of vdd above which an output reads 1 ...
 LOGIC_LO = 0.2            # ... and below which it reads 0
 
