@@ -202,8 +202,9 @@ def render(points: list[tuple[str, Point, Point]]) -> tuple[str, bool]:
             def cells(d):
                 if not d:
                     return ["-", "-", "-", "-"]
+                cpu = d["cpu_s"]
                 return [f"{d['iterations']:,}", f"{d['points']:,}",
-                        _m(d["devices"] * d["iterations"]), f"{d['cpu_s']:.1f}"]
+                        _m(d["devices"] * d["iterations"]), "-" if cpu != cpu else f"{cpu:.1f}"]
             L.append(f"| {label} | {deck} | {dev} | " + " | ".join(cells(db) + cells(da)) + " |")
     L += ["", "The ZQ characterisation's set (replica, half, kick, comparator decks; the zq bench's "
           "driver deck is not in it):", "",

@@ -75,8 +75,10 @@
 * nearest code only where the target lies that far from a middle between codes; an input within the measured
 * resolution of the trip point may be decided either way. Its DC problem has a metastable solution
 * (q = qb), so a deck without a history starts the latch decided (.ic), as the characterisation does.
-* Bench: bench/zq.py (meas/zq_char.py: a slow ramp on inp, up then down, through 120 ohm, against
-* zq_vref shared with a second comparator, the clock from a bench source at 500 MHz).
+* Bench: bench/zq.py (meas/zq_char.py: inp driven through 120 ohm, against zq_vref shared with a
+* second comparator, the clock from a bench source at 500 MHz; since commit cdd4229 a search edge by
+* edge on a 0.1 mV grid with zq_vref started settled, before it the slow ramp up then down that the
+* figures above come from).
 
 .subckt zq_comparator inp inn clk out vdd vss
 * source/drain junctions a fin (docs/house-style.md, junction geometry): area fin pitch x diffusion

@@ -1416,3 +1416,26 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The ZQ comparator deck's cost (meas/zq_char.py: the kick deck and the search)
+- **Missed: the first search looped at ss.** Symptom: `signoff sim signoff/dataslice.toml zq
+  --corner ss -j 1` on the uncommitted tree before commit cdd4229 failed with "the search did not
+  close its brackets within 32 edges": after the coarse search the up walk stepped back, after
+  each 1, to the highest input decided 0 after a 0 (VDDQ/2), and at ss VDDQ/2 decides 0 after a 0
+  but 1 after a 1, so the step back decided 1 again, 27 times. Cause: a step back that assumed an
+  input decides alike after either history. Fix (commit cdd4229): the walk steps back to an input
+  that decided 0 after a 1, or two grid steps lower when there is none (the mirror for the down
+  walk); the stand-in test (tests/cases/zq_cal_standin.sp) holds a trip on a grid input with a
+  hysteresis that straddles it.
+- **Missed: control variables named as nodes.** Symptom: the first tt trial of the search printed
+  edge levels that were whole waveforms ("level 20 20 20 ... 19 19"), and ngspice warned of PWL time
+  points that do not increase. Cause: the control block's `lo` named the deck's node lo as well, so
+  `floor((lo + hi) / 2)` took the node's vector. Fix (before commit cdd4229): every control variable
+  of the search starts with `zs_`.
+- **Near miss: the set at ff 60.6 % below the ramp deck.** At commit cdd4229 the coarse search was a
+  bisection of the whole window down to five grid steps, and the walks then took up to five edges
+  more: 8, 9 and 11 edges at tt, ss and ff, the set's device-iterations 64.3 % lower at ss and
+  60.6 % at ff (the zq bench at ss and ff, `signoff sim signoff/dataslice.toml zq --corner C -j 1`,
+  commits eb4553d and cdd4229). Fix (commit 9f6fcc9): from the window's middle, steps of 2, 4, 8,
+  ... grid steps while the decision holds, then a bisection down to two grid steps (docs page
+  "The ZQ comparator's cost: a kick deck and a search for the ramp").
