@@ -44,8 +44,9 @@ problem also has the metastable solution, which a transient leaves at full speed
     VDDQ/2 at the sampling edges (the ramp decks of commit eb4553d, `signoff sim
     signoff/dataslice.toml zq --corner C -j 1`; schematic). In the lane the state machine's flips
     come hundreds of cycles after calibration starts, with that node settled. A deck that waits
-    for it spends 30 to 40 of its cycles on the wait (the ramp deck before this one spent 57 edges
-    in all, and at ss its up trip still saw vref 9 to 11 uV short of settled). Here:
+    for it to within 5 uV spends 13 to 23 cycles on the wait (26, 36 and 45 ns at ff, tt and ss;
+    the ramp deck before this one took 57 edges in all, and at ss its up trip still saw vref 9 to
+    11 uV short of settled). Here:
     kick: the input held at VDDQ/2 - SEARCH_SPAN (every decision 0) for KICK_EDGES rising edges
       from the operating point; vref at its last three edges, as one time constant
       (v_k = v_s + c a^k), gives its settled level v_s and tau (vref_settling), and, the node's
@@ -63,6 +64,9 @@ problem also has the metastable solution, which a transient leaves at full speed
       until the input one step above it decides 1 after a 0; then down, the mirror image, until
       the input one step below the lowest 1 after a 1 decides 0 after a 1. A next input outside
       the window, or more than MAX_EDGES edges, ends the search and fails the characterisation.
+      Six edges at tt and ff, seven at ss; with the kick deck the set of four decks takes 67 to
+      68 % fewer device-iterations than with the ramp (the page "The ZQ comparator's cost: a kick
+      deck and a search for the ramp").
     The measurement reads the waveform on its own: each rising clock edge's input (inp - VDDQ/2,
     VDDQ/2 being half the deck's own vddq), its decision T_READ_CMP after it (out must read
     clearly 0 or 1), and fails where the search's reading of an edge differs or the count of
@@ -92,7 +96,8 @@ from model.zq import ZqModel, N_CODES
 T_CODE = 250e-12          # s, each code of the replica sweep
 T_READ = 10e-12           # s, read this long before the end of a code's step
 STEP_REPLICA = 10e-12     # s, time step (and written grid) of the replica deck (against 5 ps
-                          # the resistances within 1e-5 of themselves at tt: docs/cost-bringup.md)
+                          # the resistances within 1e-5 of themselves at tt: the page "The bring-up's
+                          # cost", Trials)
 TR_SRC = 20e-12           # s, edges of the bench sources
 I_OFF_MAX = 1e-6          # A, largest current of a replica with every leg off
 R_ZQ = 240.0              # ohm, the ZQ resistor (a precision part off the chip: no spread)

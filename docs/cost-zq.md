@@ -149,10 +149,35 @@ the search between -0.061 and +0.044 mV). The hysteresis at ss reads 0.094 mV: V
 decides 0 after a 0 and 1 after a 1 there, so each trip lies within one grid step of it on its own
 side; the ramp's grid at ss straddled VDDQ/2 at -0.11 and +0.09 mV and read -0.004 mV.
 
+## Trials: the largest step (not kept at 4 ps)
+
+The kick and comparator decks as commit 9f6fcc9 writes them (`meas.zq_char.kick_deck` and
+`comparator_deck`), on the before-runs' header and cells, run by `ngspice -b` outside signoff
+(with `SPICE_USERINIT_DIR` on the run's `spice/` folder) with only `TMAX_CMP` changed; the trial
+script is not kept in the project. Iterations of the kick and comparator decks, against 3 ps in
+the after-runs above:
+
+| largest step | point | kick deck iterations | comparator deck iterations | search (edges) | offset (mV) | verdict |
+|---|---|---|---|---|---|---|
+| 3 ps (kept) | tt | 8,828 | 9,250 | 6 | -0.00737 | |
+| 4 ps | tt | 6,871 | 7,245 | 6, the same inputs and decisions | -0.00744 | equal |
+| 4 ps | ss | 7,187 | 8,349 | 7, the same | -0.01300 (3 ps: -0.01291) | equal |
+| 4 ps | ss, doubled wire | 7,199 | 8,529 | 7, the same | -0.01302 (3 ps: -0.01297) | equal |
+| 4 ps | ff | 7,183 | 10,207 | 8: VDDQ/2 decides 0 after a 0 (1 at 3 ps) | +0.11337 (3 ps: -0.18674) | **no**: the trip 0.30 mV higher |
+| 2 ps | tt | 12,682 | 13,865 | 6, the same as 3 ps | -0.00735 | equal |
+| 2 ps | ff | 12,957 | 13,901 | 6, the same as 3 ps | -0.18676 | equal |
+
+At 4 ps the kick deck's settled level stays within 0.1 uV of 3 ps at every point, but at ff the
+comparator's own decision moves: the StrongARM's regeneration from a fraction of a millivolt is
+not resolved at that step. 2 ps and 3 ps agree at tt and ff, so the decks keep 3 ps; 4 ps would
+have cut the kick and comparator decks by about 22 %.
+
 ## Not done
 
-- The largest step of the two decks stays 3 ps. A step of 4 ps gave 24 % fewer iterations on the
-  ramp deck at tt (docs page "The bring-up's cost", Trials); it was not tried at ss, ff or with
-  doubled wire loads on these decks.
+- The 4 ps step was tried at tt, ss, ff and ss with doubled wire loads (above), not at tt or ff with
+  doubled wire loads; it is not kept.
+- The kick deck costs as much as the comparator deck (six edges from the operating point). Fitting
+  on edges 2 to 4 instead of 3 to 5 (five edges) put the settled level 2.0 uV off at ss against
+  0.03 uV (the ramp deck's vref at ss, fitted on its edges), too near the 5 uV bound: not built.
 - The replica deck (2.6 M device-iterations a set, now a third of the set) and the half deck are
   as before.

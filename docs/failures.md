@@ -1439,3 +1439,10 @@ project); the kept design's figures are docs/driver.md's.
   commits eb4553d and cdd4229). Fix (commit 9f6fcc9): from the window's middle, steps of 2, 4, 8,
   ... grid steps while the decision holds, then a bisection down to two grid steps (docs page
   "The ZQ comparator's cost: a kick deck and a search for the ramp").
+- **Missed: a largest step of 4 ps on the kick and comparator decks.** Symptom: at ff the
+  comparator deck's search read VDDQ/2 as 0 after a 0 where 3 ps and 2 ps read 1, and put the
+  offset at +0.113 mV against -0.187 mV (tt, ss and ss with doubled wire loads equal to 3 ps; the
+  decks of commit 9f6fcc9 on the before-runs' header and cells, run by ngspice outside signoff with
+  only TMAX_CMP changed). Cause: the StrongARM's regeneration from a fraction of a millivolt is
+  not resolved at 4 ps at ff. Kept: 3 ps (the same decisions as 2 ps at tt and ff); the 22 % that
+  4 ps would have taken off the two decks stays open.
