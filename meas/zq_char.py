@@ -106,16 +106,17 @@ F_CLK = 500e6             # Hz, comparator clock (the calibration logic's clock)
 R_IN = 120.0              # ohm, source resistance of the search's input on inp
 SEARCH_SPAN = 4e-3        # V, the search window: VDDQ/2 +- SEARCH_SPAN (the span of the earlier ramp)
 SEARCH_STEP = 0.1e-3      # V, the grid of the search's inputs: the width of each final bracket
-N_SPAN = 40               # grid steps on each side of VDDQ/2 (SEARCH_SPAN / SEARCH_STEP)
+N_SPAN = round(SEARCH_SPAN / SEARCH_STEP)   # grid steps on each side of VDDQ/2 (40)
 COARSE_STEPS = 2          # the shared search stops at a bracket of at most this many grid steps;
                           # the up walk's step back after a 1 when no input has decided 0 after a 1
 N_WARM = 1                # edges at the window's foot (-SEARCH_SPAN) before the first test
-MAX_EDGES = 32            # the search's edges at most (about 11 needed at tt, ss and ff)
+MAX_EDGES = 32            # the search's edges at most (6 or 7 at tt, ss and ff)
 T_DECIDE = 0.30e-9        # s after a rising edge: the search reads out (it settles 66 to 119 ps
                           # after the edge at 0.1 to 0.2 mV of overdrive in the ramp decks of commit
                           # eb4553d at tt, ss and ff)
 T_CHANGE = 0.35e-9        # s after a rising edge: the next input starts its TR_SRC edge (the
-                          # comparator's input filter, 0.4 to 0.6 ns, then has 1.63 ns to settle)
+                          # comparator's input filter, 2 kohm and 200 fF, 0.4 ns at tt, then has
+                          # 1.63 ns to settle)
 T_READ_CMP = 0.90e-9      # s after a rising edge: where the measurement reads the decision (before
                           # the falling edge at half a period)
 KICK_EDGES = 6            # rising edges of the kick deck; vref's settling is fitted on the last three
@@ -128,7 +129,10 @@ STEP_CMP = 10e-12         # s, the print step of the kick and comparator decks' 
 TMAX_CMP = 3e-12          # s, largest time step of the kick and comparator decks (at 5 ps the
                           # BSIM-CMG devices fail to converge as the StrongARM fires, "timestep too
                           # small" at tt; 3 ps gave the same decisions as 2 ps on the ramp deck at
-                          # tt, ss and ff, both wire loads: the page "The bring-up's cost", Trials)
+                          # tt, ss and ff, both wire loads: the page "The bring-up's cost", Trials;
+                          # on these decks 3 ps the same as 2 ps at tt and ff, and 4 ps a trip
+                          # 0.30 mV higher at ff: the page "The ZQ comparator's cost: a kick deck
+                          # and a search for the ramp", Trials)
 LOGIC_HI = 0.8            # share of vdd above which an output reads 1 ...
 LOGIC_LO = 0.2            # ... and below which it reads 0
 
