@@ -40,7 +40,8 @@ DETAILS = [("map_vref_margin_codes", "self-test map's Vref margin", "codes"),
            ("noise_mv_rms", "noise", "mV"), ("jitter_ps_rms", "jitter", "ps")]
 # the block runs' logs, by the name bringup.json gives their CPU (the DC sweeps' logs hold no
 # time points; the ZQ half-leg deck is an operating point)
-ZQ_LOGS = {"zq_replica": "zq/zq_replica.log", "zq_comparator": "zq/zq_cmp.log"}
+ZQ_LOGS = {"zq_replica": "zq/zq_replica.log", "zq_kick": "zq/zq_kick.log",
+           "zq_comparator": "zq/zq_cmp.log"}
 NO_TRAN = {"zq_half", "vref", "preamp"}
 
 

@@ -39,6 +39,19 @@ def test_point_reads_counts_and_cpu(tmp_path):
     assert p.cpu_point == 500.0 and p.codes == CODES
 
 
+def test_point_reads_the_zq_kick_deck_where_the_run_has_one(tmp_path):
+    # since the kick deck joined the ZQ characterisation, bringup.json names zq_kick too
+    d = _run(tmp_path, "k", (52351, 166432), 300.0)
+    bu = json.loads((d / "bringup.json").read_text())
+    bu["cpu_s"]["zq_kick"] = 5.0
+    (d / "bringup.json").write_text(json.dumps(bu))
+    with pytest.raises(bc.CostError, match="zq_kick.log"):
+        bc.read_point("tt", d, "abc1234")
+    (d / "zq/zq_kick.log").write_text(_log(3816, 8828))
+    p = bc.read_point("tt", d, "abc1234")
+    assert p.points["zq_kick"] == 3816 and p.iterations["zq_kick"] == 8828
+
+
 def test_tables_give_the_ratios_and_judge_codes_and_eyes(tmp_path):
     b = bc.read_point("tt", _run(tmp_path, "b", (50000, 160000), 300.0), "aaaaaaa")
     a = bc.read_point("tt", _run(tmp_path, "a", (20000, 80000), 100.0, point_cpu=250.0),
