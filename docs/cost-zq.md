@@ -49,6 +49,8 @@ printed. Both decks' inputs still read the pin (`v(inp)`) at the clock's 50 % in
   folder `sim-zq-ss2w-before`).
 - After: the same at commit 9f6fcc9 (tt, ff; the ff folder `sim-zq-ff-after2`) and at commit
   636777d (ss, both wire loads; its decks are those of commit 9f6fcc9, a comment apart).
+- Row zq_overstress printed "not measured" in every before- and after-run (its measure is not
+  built; it is on the open list); every other zq row was met in each of them.
 - Two runs at a time, on a machine shared with other work (the CPU seconds move with its load;
   the device-iterations do not).
 - The term bench at tt, after only: `signoff sim signoff/dataslice.toml term --corner tt -j 1
