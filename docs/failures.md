@@ -1434,9 +1434,10 @@ project); the kept design's figures are docs/driver.md's.
   of the search starts with `zs_`.
 - **Near miss: the set at ff 60.6 % below the ramp deck.** At commit cdd4229 the coarse search was a
   bisection of the whole window down to five grid steps, and the walks then took up to five edges
-  more: 8, 9 and 11 edges at tt, ss and ff, the set's device-iterations 64.3 % lower at ss and
-  60.6 % at ff (the zq bench at ss and ff, `signoff sim signoff/dataslice.toml zq --corner C -j 1`,
-  commits eb4553d and cdd4229). Fix (commit 9f6fcc9): from the window's middle, steps of 2, 4, 8,
+  more: 9 and 11 edges at ss and ff, the set's device-iterations 64.3 % lower at ss and 60.6 % at
+  ff (the zq bench at ss and ff, `signoff sim signoff/dataslice.toml zq --corner C -j 1`, commits
+  eb4553d and cdd4229); 8 edges at tt in the trial of the uncommitted tree before commit cdd4229,
+  whose search takes the same steps there. Fix (commit 9f6fcc9): from the window's middle, steps of 2, 4, 8,
   ... grid steps while the decision holds, then a bisection down to two grid steps (docs page
   "The ZQ comparator's cost: a kick deck and a search for the ramp").
 - **Missed: a largest step of 4 ps on the kick and comparator decks.** Symptom: at ff the
