@@ -4,6 +4,8 @@ edges, with swapped outputs, or with an edge that leaves the line after the next
 begin to move (the guard: known answers just before and just after that instant, for out and for
 outb, and the later of the two taken in both orders); the code sources' PWL against the guard's
 instant; the strobe run's command line helpers."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -13,16 +15,21 @@ from meas.blocks import common
 from meas.blocks import strobe
 
 VDD = 0.7
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def _square(t, rises, falls):
     return square(t, rises, falls, VDD)
 
 
-def _record(d_out, d_outb):
+def _record(d_out, d_outb, flight=0.0):
     """out and outb of a line whose delays follow the code in effect when each strobe edge is
-    launched (the strobe's line of zero flight), on the strobe run's schedule."""
-    t = np.arange(0.0, strobe.STROBE_T_STOP, common.STEP)
+    launched, on the strobe run's schedule, up to the run's end (strobe_t_stop). With flight (s)
+    the strobe's line of that flight: every edge and every code change a flight later (the code
+    sources follow the flight, strobe_change), so a delay d_out[n] from the strobe pin reads
+    flight + d_out[n] from the launch."""
+    t_stop = strobe.strobe_t_stop(flight)
+    t = np.arange(0.0, t_stop, common.STEP)
     changes = [strobe.STROBE_SCHEDULE[n] - strobe.strobe_lead(n) for n in range(64)]
 
     def code_at(x):
@@ -30,12 +37,12 @@ def _record(d_out, d_outb):
     t0 = strobe.STROBE_T0 - strobe.STROBE_WARM * 2 * common.UI
     rises, falls, rb, fb = [], [], [], []
     x = t0
-    while x < strobe.STROBE_T_STOP - 0.5e-9:
+    while x < t_stop - flight - 0.5e-9:
         n = code_at(x)
-        rises.append(x + d_out[n])
-        falls.append(x + common.UI + d_out[n])
-        rb.append(x + common.UI + d_outb[code_at(x + common.UI)])
-        fb.append(x + 2 * common.UI + d_outb[code_at(x + common.UI)] - 0.01e-9)
+        rises.append(x + flight + d_out[n])
+        falls.append(x + flight + common.UI + d_out[n])
+        rb.append(x + flight + common.UI + d_outb[code_at(x + common.UI)])
+        fb.append(x + flight + 2 * common.UI + d_outb[code_at(x + common.UI)] - 0.01e-9)
         x += 2 * common.UI
     sclk = _square(t, rises, falls)
     sclkb = _square(t, rb, [0.3e-9] + fb)
@@ -72,6 +79,96 @@ def test_strobe_delays_per_code_out_and_outb():
         strobe.strobe_delays(t, sclkb, sclk, VDD, 0.0)
     with pytest.raises(common.CharacterisationError):
         strobe.strobe_delays(t, np.zeros(t.size), sclkb, VDD, 0.0)
+
+
+OLD_T_STOP = strobe.STROBE_SCHEDULE[-1] + 1.0e-9   # s, the fixed end that strobe_t_stop replaced
+
+
+def test_strobe_run_ends_a_tail_after_the_last_edge_s_bound_on_the_line_s_flight():
+    flight = common.strobe_flight(ROOT)
+    assert flight == pytest.approx(241.505e-12, abs=1e-15)   # bench/models/channel.sp
+    # the known answer: the last code's later measured edge is launched at 39.375 ns (code 63 at
+    # 39.25 ns, its other edge a UI later), reaches the strobe pin a flight later and leaves
+    # strobe_delay within strobe_dmax(63) = 135 + 63 x 3.5 = 355.5 ps; the run ends 300 ps after
+    assert max(strobe.strobe_edge_times(63)) == pytest.approx(39.375e-9, abs=1e-15)
+    assert strobe.strobe_dmax(63) == pytest.approx(355.5e-12, abs=1e-16)
+    assert strobe.strobe_t_stop(flight) == pytest.approx(
+        39.375e-9 + 241.505e-12 + 355.5e-12 + 300e-12, abs=1e-15)
+    # at the channel model's flight the run ends no earlier than the fixed end before
+    assert OLD_T_STOP == pytest.approx(40.25e-9, abs=1e-15)
+    assert OLD_T_STOP <= strobe.strobe_t_stop(flight) < OLD_T_STOP + 25e-12
+    # a slower line (a longer board) ends it as much later; a faster one as much earlier
+    assert strobe.strobe_t_stop(flight + 100e-12) - strobe.strobe_t_stop(flight) == \
+        pytest.approx(100e-12, abs=1e-16)
+    assert strobe.strobe_t_stop(0.0) == pytest.approx(strobe.strobe_t_stop(flight) - flight,
+                                                      abs=1e-16)
+    # every code's later edge is bounded by the end less the tail, code 63's exactly
+    for f in (0.0, flight, flight + 100e-12):
+        ends = [max(strobe.strobe_edge_times(n)) + f + strobe.strobe_dmax(n) for n in range(64)]
+        assert max(ends) == ends[63]
+        assert strobe.strobe_t_stop(f) - ends[63] == pytest.approx(strobe.STROBE_TAIL, abs=1e-16)
+    for bad in (-1e-12, float("nan"), float("inf")):
+        with pytest.raises(common.CharacterisationError, match="flight"):
+            strobe.strobe_t_stop(bad)
+
+
+def _bound_delays():
+    """Delays from the strobe pin within the schedule's bound, code 63's next to it."""
+    d_out = 80e-12 + 3e-12 * np.arange(64)
+    d_out[63] = strobe.strobe_dmax(63) - 1.5e-12
+    return d_out, d_out + 1.5e-12
+
+
+def test_strobe_edges_need_the_last_code_s_measured_edges_and_no_more():
+    flight = common.strobe_flight(ROOT)
+    d_out, d_outb = _bound_delays()
+    t, sclk, sclkb = _record(d_out, d_outb, flight)
+    # the last measured edges: out's answers the strobe's rise at 39.25 ns, outb's its fall at
+    # 39.375 ns; with the 8 warm-up periods each is edge number 156 of its output
+    tr, tf = strobe.strobe_edge_times(63)
+    assert (tr, tf) == (pytest.approx(39.25e-9, abs=1e-15), pytest.approx(39.375e-9, abs=1e-15))
+    last_out, last_outb = tr + flight + d_out[63], tf + flight + d_outb[63]
+    # a record that ends 2 ps after outb's last measured edge gives the whole table ...
+    keep = t < last_outb + 2e-12
+    s = strobe.strobe_delays(t[keep], sclk[keep], sclkb[keep], VDD, flight)
+    assert np.allclose(s.t_outb, flight + d_outb, atol=1.01e-12)
+    # ... one that ends 2 ps before it is short of that edge, and one that ends before out's
+    # last measured edge of both
+    keep = t < last_outb - 2e-12
+    with pytest.raises(common.CharacterisationError,
+                       match=r"156 out and 155 outb rising edges, 156 and 156 expected"):
+        strobe.strobe_delays(t[keep], sclk[keep], sclkb[keep], VDD, flight)
+    keep = t < last_out - 2e-12
+    with pytest.raises(common.CharacterisationError,
+                       match=r"155 out and 155 outb rising edges, 156 and 156 expected"):
+        strobe.strobe_delays(t[keep], sclk[keep], sclkb[keep], VDD, flight)
+
+
+@pytest.mark.parametrize("slower", [100e-12, 300e-12])
+def test_strobe_table_on_a_slower_line_to_the_run_s_end_and_at_the_fixed_end(slower):
+    """A line 100 ps and 300 ps slower than the channel model's (a longer board): the table over
+    the run to strobe_t_stop; cut at the fixed end it replaced (40.25 ns), the 100 ps slower
+    line's record still holds every measured edge, the 300 ps slower one's not outb's last."""
+    flight = common.strobe_flight(ROOT) + slower
+    d_out, d_outb = _bound_delays()
+    t, sclk, sclkb = _record(d_out, d_outb, flight)
+    assert t[-1] > strobe.strobe_t_stop(flight) - 1.01 * common.STEP
+    s = strobe.strobe_delays(t, sclk, sclkb, VDD, flight)
+    assert np.allclose(s.t_out, flight + d_out, atol=1.01e-12)
+    assert np.allclose(s.t_outb, flight + d_outb, atol=1.01e-12)
+    # outb's last measured edge leaves at 39.375 ns + flight + 355.5 ps, after 40.25 ns once the
+    # line is more than 277.9 ps slower than the channel model's
+    last = max(strobe.strobe_edge_times(63)) + flight + d_outb[63]
+    keep = t < OLD_T_STOP
+    if slower == 100e-12:
+        assert last < OLD_T_STOP
+        s_old = strobe.strobe_delays(t[keep], sclk[keep], sclkb[keep], VDD, flight)
+        assert np.allclose(s_old.t_outb, s.t_outb, atol=1e-15)
+    else:
+        assert last > OLD_T_STOP
+        with pytest.raises(common.CharacterisationError,
+                           match=r"156 out and 155 outb rising edges, 156 and 156 expected"):
+            strobe.strobe_delays(t[keep], sclk[keep], sclkb[keep], VDD, flight)
 
 
 def test_strobe_delays_fail_on_an_edge_past_the_next_code_change():

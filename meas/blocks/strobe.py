@@ -107,8 +107,25 @@ def strobe_schedule() -> list[float]:
 
 
 STROBE_SCHEDULE = strobe_schedule()
-STROBE_T_STOP = STROBE_SCHEDULE[-1] + 1.0e-9   # s, past the last code's edges (driver, line and
-                                               # strobe_delay at ss: under 0.75 ns)
+STROBE_TAIL = 0.3e-9        # s, how long the run goes on after the last code's later measured edge
+                            # leaves strobe_delay by the schedule's bound (strobe_t_stop): the
+                            # guard (check_leave) holds codes 0..62 to that bound, not code 63,
+                            # whose edge the tail lets through late. At the channel model's
+                            # strobe_flight (241.5 ps) the end is 40.272 ns, 22 ps after the fixed
+                            # end it replaces (the last launch plus 1 ns, 40.25 ns), so the run
+                            # ends no earlier where that end held
+
+
+def strobe_t_stop(flight: float) -> float:
+    """s, the strobe run's end for a strobe's line of flight time flight (s): the last code's later
+    measured edge (launched at max(strobe_edge_times(63))) reaches the strobe pin a flight after
+    its launch and leaves strobe_delay within strobe_dmax(63) of that, as the schedule reckons
+    every code's bound; the run ends STROBE_TAIL after. It follows the flight as the code sources
+    do (strobe_change), so a slower line (a longer board) ends the run later. A flight that is not
+    a finite time at or above zero is an error."""
+    if not math.isfinite(flight) or flight < 0:
+        raise CharacterisationError(f"strobe_t_stop: a flight time of {flight!r} s")
+    return max(strobe_edge_times(63)) + flight + strobe_dmax(63) + STROBE_TAIL
 
 
 SLICER_CLOCK_GATES = ("clk", "clk_b")   # rx_slicer's clock buffer: its devices gated by these
@@ -215,9 +232,10 @@ def deck_strobe(c: Corner) -> str:
           f"xstrobe dqs_data 0 bench_clk per={2 * UI:.6e} "
           f"td={STROBE_T0 - STROBE_WARM * 2 * UI - TR_STROBE / 2:.6e} tr={TR_STROBE:.6e} rs=100",
           "xdqs d_dqs dqs_data vddq_dqs 0 dqs_end ron=40", "xsline strobe d_dqs strobe_line"]
-    L += code_sources(strobe_flight(c.root), c.vdd)
-    L += control(STROBE_T_STOP, ["v(sclk)", "v(sclk_b)"], "strobe.dat", gear=STROBE_GEAR,
-                 t_max=STROBE_T_MAX)
+    flight = strobe_flight(c.root)
+    L += code_sources(flight, c.vdd)
+    L += control(strobe_t_stop(flight), ["v(sclk)", "v(sclk_b)"], "strobe.dat",
+                 gear=STROBE_GEAR, t_max=STROBE_T_MAX)
     return "\n".join(L)
 
 
@@ -242,15 +260,20 @@ def strobe_edges(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: float
     """(t_out, t_outb), s, per code: edge i of out answers rising edge i of the strobe, edge i of
     outb its falling edge i (the line starts at rest with the strobe low, so no edge is lost or
     added); the first STROBE_WARM edges of each are the warm-up's. Each delay counts from its
-    edge's launch (strobe_edge_times) to out's or outb's rising vdd/2 crossing. Too few edges is
-    an error; the schedule is not checked here (strobe_leave_margins)."""
+    edge's launch (strobe_edge_times) to out's or outb's rising vdd/2 crossing. Fewer edges than
+    up to the last code's measured ones is an error (edges after those are not needed: the count
+    once asked for one more of each, the answers to the strobe edges a period after the last
+    code's, which a run ending at a fixed instant lost on a slower line); the schedule is not
+    checked here (strobe_leave_margins)."""
     t0 = STROBE_T0 - STROBE_WARM * 2 * UI
     c_out = rising_crossings(t, sclk, vdd / 2, t0)
     c_outb = rising_crossings(t, sclk_b, vdd / 2, t0)
-    need = _edge_index(max(strobe_edge_times(63))) + 1
-    if c_out.size < need or c_outb.size < need:
+    tr63, tf63 = strobe_edge_times(63)
+    need_out, need_outb = _edge_index(tr63) + 1, _edge_index(tf63 - UI) + 1
+    if c_out.size < need_out or c_outb.size < need_outb:
         raise CharacterisationError(f"strobe_delay: {c_out.size} out and {c_outb.size} outb "
-                                    f"rising edges, {need} expected")
+                                    f"rising edges, {need_out} and {need_outb} expected (up to "
+                                    f"the last code's measured edges)")
     t_out, t_outb = np.zeros(64), np.zeros(64)
     for n in range(64):
         tr, tf = strobe_edge_times(n)
@@ -302,8 +325,9 @@ def strobe_delays(t: np.ndarray, sclk: np.ndarray, sclk_b: np.ndarray, vdd: floa
 
 def measure(c: Corner) -> tuple[StrobeParams, RunCost]:
     """The strobe table (t_out, t_outb at every code) at the corner."""
-    _, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
-    return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd, strobe_flight(c.root)), cost
+    flight = strobe_flight(c.root)
+    _, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", strobe_t_stop(flight))
+    return strobe_delays(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], c.vdd, flight), cost
 
 
 # The strobe run alone, outside the model bench: `python -m meas.blocks.strobe POINT [--at
@@ -381,7 +405,7 @@ def main(argv: list[str] | None = None) -> int:
                 raise CharacterisationError(f"{d}/run.sp was not made on this schedule and these "
                                             f"code sources ({missing[0][:60]}...)")
             log = (d / "run.log").read_text()
-            wf = ngspice.read_wrdata(d / "strobe.dat", t_end=STROBE_T_STOP, step=STEP)
+            wf = ngspice.read_wrdata(d / "strobe.dat", t_end=strobe_t_stop(flight), step=STEP)
             cpu = None
         else:
             if not args.out:
@@ -392,7 +416,8 @@ def main(argv: list[str] | None = None) -> int:
             c = Corner(name=name, vdd=vdd, header=(args.out / "header.spice").resolve(),
                        netlist=(args.point / "cells.spice").resolve(),
                        run_dir=args.out.resolve(), root=root)
-            log, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat", STROBE_T_STOP)
+            log, wf, cost = run_block(c, "strobe", deck_strobe(c), "strobe.dat",
+                                      strobe_t_stop(flight))
             cpu = cost.cpu_s
         points, iterations = run_counts(log)
         t_out, t_outb = strobe_edges(wf.t, wf["v(sclk)"], wf["v(sclk_b)"], vdd)
@@ -414,7 +439,8 @@ def main(argv: list[str] | None = None) -> int:
         args.out.mkdir(parents=True, exist_ok=True)
         (args.out / "strobe.json").write_text(json.dumps({
             "corner": name, "at": at, "record": bool(args.record),
-            "code_edge_s": STROBE_CODE_EDGE, "t_stop_s": STROBE_T_STOP, "t_out_s": t_out.tolist(),
+            "code_edge_s": STROBE_CODE_EDGE, "t_stop_s": strobe_t_stop(flight),
+            "t_out_s": t_out.tolist(),
             "t_outb_s": t_outb.tolist(), "margins_s": margins.tolist(), "later": which,
             "codes_late": late, "time_points": points, "iterations": iterations, "cpu_s": cpu},
             indent=1))
