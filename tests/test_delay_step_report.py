@@ -81,7 +81,7 @@ def test_read_point_known_answer(tmp_path):
                                  points=26910))
     p = ds.read_point(tmp_path / "tt")
     assert p.figures["step_ps"] == 4.82 and p.figures["range_ps"] == 163.613
-    assert (p.points, p.iterations, p.devices) == (26910, 86587, 5)   # cells.spice's strobe_delay unused
+    assert (p.points, p.iterations, p.devices) == (26910, 86587, 5)   # cells' strobe_delay unused
     assert p.device_iterations == 86587 * 5
     assert np.allclose(p.outb_ps - p.out_ps, 0.5)
 
@@ -125,3 +125,11 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         ds.read_cpu(tmp_path / "cpu.txt")
     with pytest.raises(ds.StepError, match="DIR@COMMIT"):
         ds.read_run(str(tmp_path))
+
+
+def test_a_trial_s_tree_is_named_with_its_change(tmp_path):
+    b = ds.read_run(_run(tmp_path, "b"))
+    a = ds.read_run(_run(tmp_path, "a"))
+    assert "after the same at commit abcdef1\n" in ds.table([("tt", b, a)])[0]
+    text = ds.table([("tt", b, a)], "tran's largest step 2 ps")[0]
+    assert "after the same on a tree of commit abcdef1 with tran's largest step 2 ps\n" in text
