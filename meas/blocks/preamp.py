@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from meas.blocks.common import (CharacterisationError, Corner, head, instance, netlist_text,
+from meas.blocks.common import (KLU, CharacterisationError, Corner, head, instance, netlist_text,
                                 run_block, RunCost)
 from model.params import PreampParams
 
@@ -32,7 +32,7 @@ def deck_preamp_dc(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["pad", "vref", "en", "outp", "outn", "sclk"]]
     p0, p1, dp = PREAMP_PAD
     r0, r1, dr = PREAMP_VREF
-    L += [".control", "set num_threads=1", "save pad vref outp outn",
+    L += [f".options {KLU}", ".control", "set num_threads=1", "save pad vref outp outn",
           f"dc Vpad {p0:g} {p1:g} {dp:g} Vref {r0:g} {r1:g} {dr:g}", "rusage all",
           "let vd = v(outp) - v(outn)", "let vr = v(vref)", "let vp = v(pad)",
           "set wr_singlescale", "set wr_vecnames", "wrdata preamp.dat vp vr vd",

@@ -11,7 +11,7 @@ from __future__ import annotations
 import numpy as np
 
 from model import prbs
-from meas.blocks.common import (N_TAIL, N_TAPS, Q_LOAD, STEP, T_START, TR_SCLK, UI,
+from meas.blocks.common import (KLU, N_TAIL, N_TAPS, Q_LOAD, STEP, T_START, TR_SCLK, UI,
                                 CharacterisationError, control, Corner, head, instance,
                                 level_before, levels, models, netlist_text, quiet_neighbours,
                                 rising_crossings, run_block, RunCost, supplies, tx_driver_file)
@@ -92,7 +92,7 @@ def _deck_read(c: Corner, tpu: int, pu: int, pd: int, v_ref: float, title: str,
           "xdram d_dq dram_data dram_drv vddq_dram 0 pod_end ron=34 rtt=40",
           "xl_dv dram_drv 0 bench_level level={vdd} rs=100"]
     L += quiet_neighbours(drive_controller=False)
-    L += control(t_stop, waves, out, t_max=t_max)
+    L += control(t_stop, waves, out, t_max=t_max, options=KLU)
     return "\n".join(L)
 
 

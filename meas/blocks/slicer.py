@@ -7,9 +7,9 @@ from __future__ import annotations
 
 import numpy as np
 
-from meas.blocks.common import (Q_LOAD, TR_SCLK, UI, CharacterisationError, control, Corner, head,
-                                instance, netlist_text, rising_crossings, run_block, RunCost,
-                                supplies)
+from meas.blocks.common import (KLU, Q_LOAD, TR_SCLK, UI, CharacterisationError, control,
+                                Corner, head, instance, netlist_text, rising_crossings,
+                                run_block, RunCost, supplies)
 from model.params import SlicerParams
 
 
@@ -47,7 +47,7 @@ def deck_slicer(c: Corner) -> str:
     L += [f"Cw_{n} {n} 0 {{cwire}}" for n in ["inp", "inn", "sclk", "sclk_b", "even", "even_b",
                                                "odd", "odd_b"]]
     L += control(SLICER_T_STOP, ["v(even)", "v(odd)", "v(sclk)", "v(sclk_b)", "v(inp)",
-                                  "v(inn)"], "slicer.dat", t_max=SLICER_T_MAX)
+                                  "v(inn)"], "slicer.dat", t_max=SLICER_T_MAX, options=KLU)
     return "\n".join(L)
 
 

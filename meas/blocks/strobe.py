@@ -27,9 +27,9 @@ from pathlib import Path
 import numpy as np
 
 from meas import ngspice
-from meas.blocks.common import (STEP, TR_STROBE, UI, CharacterisationError, control, Corner, head,
-                                instance, models, netlist_text, rising_crossings, run_block,
-                                RunCost, strobe_flight, subckt_ports, supplies)
+from meas.blocks.common import (KLU, STEP, TR_STROBE, UI, CharacterisationError, control,
+                                Corner, head, instance, models, netlist_text, rising_crossings,
+                                run_block, RunCost, strobe_flight, subckt_ports, supplies)
 from model import timing as lane
 from model.params import StrobeParams
 
@@ -235,7 +235,7 @@ def deck_strobe(c: Corner) -> str:
     flight = strobe_flight(c.root)
     L += code_sources(flight, c.vdd)
     L += control(strobe_t_stop(flight), ["v(sclk)", "v(sclk_b)"], "strobe.dat",
-                 gear=STROBE_GEAR, t_max=STROBE_T_MAX)
+                 gear=STROBE_GEAR, t_max=STROBE_T_MAX, options=KLU)
     return "\n".join(L)
 
 

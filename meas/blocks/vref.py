@@ -5,11 +5,11 @@ from __future__ import annotations
 
 import numpy as np
 
-from meas.blocks.common import (CharacterisationError, Corner, head, instance, netlist_text,
+from meas.blocks.common import (KLU, CharacterisationError, Corner, head, instance, netlist_text,
                                 run_block, RunCost)
 
 
-VREF_OPTIONS = "noopiter itl2=10"   # the sweep's .options (below)
+VREF_OPTIONS = f"{KLU} noopiter itl2=10"   # the sweep's .options (below)
 
 
 def deck_vref(c: Corner) -> str:

@@ -8,7 +8,7 @@ the run has a folder of its own (char/write_sS); without one the deck is the bri
 from __future__ import annotations
 
 from model import prbs
-from meas.blocks.common import (N_TAIL, N_TAPS, T_START, UI, control, Corner, head, instance,
+from meas.blocks.common import (KLU, N_TAIL, N_TAPS, T_START, UI, control, Corner, head, instance,
                                 levels, models, netlist_text, quiet_neighbours, run_block,
                                 RunCost, supplies, tx_driver_file)
 from meas.blocks.edges import fit_edge_pair
@@ -73,7 +73,8 @@ def deck_write(c: Corner, pu: int, pd: int, slew: int | None = None) -> str:
           "xl_dd dram_data 0 bench_level level={vdd} rs=100",
           "xl_dv dram_drv 0 bench_level level=0 rs=100"]
     L += quiet_neighbours(drive_controller=True)
-    L += control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat", t_max=WRITE_T_MAX)
+    L += control(WRITE_T_STOP, ["v(d_dq)", "v(pad)"], "write.dat", t_max=WRITE_T_MAX,
+                 options=KLU)
     return "\n".join(L)
 
 
