@@ -1416,3 +1416,26 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The delay bench's step, the strobe run's end and KLU in the block runs (bench/delay.sp, meas/blocks/)
+- **Not kept: a largest step of 2 ps in the delay bench.** Symptom: against today's 1.1 ps (`signoff
+  sim signoff/dataslice.toml delay --corner C -j 1`, C = tt, ss, ff, on trees of commit eb4553d,
+  side by side; "The offset and delay benches' cost", section The delay bench at a largest step of 2
+  ps) delay_step moved by -0.08 ps at ss and +0.15 ps at ff, out's smallest step at ff from 0.951 to
+  0.764 ps, every code's delay by +0.3 to +0.4 ps on average, for 39 to 41 % fewer
+  device-iterations. Cause: the line's small steps (0.9 to 2.4 ps) are a few time steps of 2 ps; the
+  earlier trial that found delay_step within 0.05 ps was one point (tt, doubled wire). Open: the
+  bench keeps 1.1 ps.
+- **The strobe run lost its last outb edge on a slower strobe line.** Symptom: "157 out and 156
+  outb rising edges, 157 expected" (the bring-up stops) on a line about 100 ps slower: the strobe
+  run alone at ss on a line 100.07 ps slower (commit d71cd2a's tree with the channel generator's
+  strobe trace 11.4 mm longer than DQ's) holds 157 out and 156 outb rising edges up to the old
+  end, 40.25 ns ("The offset and delay benches' cost", section The strobe run's end). Cause: two
+  things at once. The run ended at a fixed instant (the last launch plus 1 ns) while the code
+  schedule follows the line's flight, and the count of edges asked for one edge of each output
+  beyond the last code's measured ones (the index of code 63's falling launch, 39.375 ns, taken as
+  a rising edge's, rounds to the next period's), so the answer to the strobe's fall at 39.625 ns,
+  which no code measures, had to arrive before 40.25 ns. Fix (commit d71cd2a): the end from the
+  flight (strobe_t_stop: the last measured edge's launch, the flight, strobe_dmax(63), 300 ps),
+  and the count up to the last code's measured edges; tests/test_blocks_strobe.py holds both on
+  made-up records of a line 100 and 300 ps slower.
