@@ -8,9 +8,16 @@ strobe_delay: in to out and outb over all 64 codes in one transient; step, monot
 * held to it by a test), the one path through which a slicer loads its clock; with both whole slicers
 * every code's delays of out and outb were the same within 0.01 ps (the print's resolution) at tt
 * with doubled wire loads, at 18 % fewer device evaluations (docs/cost-offset-delay.md).
-* Largest time step 1.1 ps (it was 1 ps, tran's step) and the lane's tolerances (reltol 5e-3,
-* abstol 1e-10); against 1 ps and the default tolerances every figure at the six points moved by
-* less than 2 % (docs/cost-offset-delay.md).
+* Largest time step 1.5 ps (1.1 ps before it, and 1 ps, tran's step, before that) and the lane's
+* tolerances (reltol 5e-3, abstol 1e-10); against 1 ps and the default tolerances every figure at
+* the six points moved by less than 2 % at 1.1 ps (docs/cost-offset-delay.md). Against 1.1 ps, at
+* the six points (tt, ss, ff, each with both wire loads; `signoff sim signoff/dataslice.toml delay
+* --corner C -j 1` on trees of commit eb4553d at 1.1 and at 1.5 ps, runs of 2026-12-21): 35,426
+* time points for 47,189 and 22 to 24 % fewer iterations, delay_step within 0.04 ps, delay_range
+* within 0.23 %, monotonic everywhere, every code's delay 0.13 to 0.19 ps later on average (at most
+* 0.44 ps), out's smallest step at ff 0.951 to 0.896 ps. At 2 ps delay_step moved by up to 0.15 ps
+* and out's smallest step at ff by 20 %: not kept (the offset and delay benches' cost page,
+* sections The delay bench at a largest step of 2 ps and of 1.5 ps).
 * The code counts up once, 0 to 63, one code every 750 ps (three strobe periods): bit k is a pulse
 * source of period 2^(k+1) x 750 ps (20 ps edges) behind 1 kohm, as bench_level's source impedance.
 * In each code's window the code lines change at its start; the strobe falls 200 ps and rises
@@ -99,7 +106,7 @@ let skw = vector(64)
 let dut = vector(64)
 let code = 0
 let n = 0
-tran 1p 48.75n 0 1.1p
+tran 1p 48.75n 0 1.5p
 meas tran vsup find v(vdd) at=10p
 let vh = vsup / 2
 while code < 64

@@ -90,7 +90,7 @@ def test_delay_bench_counts_64_codes_of_750_ps():
         assert td == pytest.approx(750 + 2 ** k * 750 - 10)     # bit k rises at code 2^k
     m = re.search(r"^tran 1p (\S+)n 0 (\S+)p$", bench, re.M)
     assert m and float(m.group(1)) == pytest.approx(0.75 + 64 * 0.75)
-    assert float(m.group(2)) == pytest.approx(1.1)          # the largest step, ps
+    assert float(m.group(2)) == pytest.approx(1.5)          # the largest step, ps
     # code n's edges: in's fall number 4 + 3 n (200 ps into its window, outb's sample) and its
     # rise number 5 + 3 n (325 ps, out's: after the decoder has settled)
     assert re.search(r"^\s*let n = 4 \+ 3 \* code$", bench, re.M)

@@ -1424,8 +1424,10 @@ project); the kept design's figures are docs/driver.md's.
   ps) delay_step moved by -0.08 ps at ss and +0.15 ps at ff, out's smallest step at ff from 0.951 to
   0.764 ps, every code's delay by +0.3 to +0.4 ps on average, for 39 to 41 % fewer
   device-iterations. Cause: the line's small steps (0.9 to 2.4 ps) are a few time steps of 2 ps; the
-  earlier trial that found delay_step within 0.05 ps was one point (tt, doubled wire). Open: the
-  bench keeps 1.1 ps.
+  earlier trial that found delay_step within 0.05 ps was one point (tt, doubled wire). Fix: a step
+  of 1.5 ps, which holds at the six points (delay_step within 0.04 ps, delay_range within 0.23 %,
+  22 to 24 % fewer device-iterations; same page, section The delay bench at a largest step of 1.5
+  ps).
 - **The strobe run lost its last outb edge on a slower strobe line.** Symptom: "157 out and 156
   outb rising edges, 157 expected" (the bring-up stops) on a line about 100 ps slower: the strobe
   run alone at ss on a line 100.07 ps slower (commit d71cd2a's tree with the channel generator's
