@@ -5,11 +5,14 @@ from __future__ import annotations
 
 import numpy as np
 
-from meas.blocks.common import (KLU, CharacterisationError, Corner, head, instance, netlist_text,
+from meas.blocks.common import (CharacterisationError, Corner, head, instance, netlist_text,
                                 run_block, RunCost)
 
 
-VREF_OPTIONS = f"{KLU} noopiter itl2=10"   # the sweep's .options (below)
+VREF_OPTIONS = "noopiter itl2=10"   # the sweep's .options (below); the Sparse solver, not KLU:
+# under KLU the sweep lost code 62 at ss (gmin and source stepping and the transient operating
+# point failed: "Timestep too small; vcode = 62"; the offset and delay benches' cost page,
+# section KLU in the block runs), where Sparse runs through
 
 
 def deck_vref(c: Corner) -> str:

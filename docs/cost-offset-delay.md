@@ -371,9 +371,10 @@ whose load moved between 11 and 16: they are no measure of the change; the count
 
 ## KLU in the block runs
 
-The model bench's block runs (meas/blocks/) that used ngspice's Sparse solver, the vref and
-preamp sweeps and the slicer, strobe, write, read and read_kick transients, now set `.options klu`
-(meas.blocks.common.KLU; the xtalk run had it already). No deck with `.noise` sets it (KLU breaks
+Of the model bench's block runs (meas/blocks/) that used ngspice's Sparse solver, the preamp
+sweep and the slicer, strobe, write, read and read_kick transients now set `.options klu`
+(meas.blocks.common.KLU; the xtalk run had it already); the vref sweep had it in the runs at tt
+below and is back on Sparse, since under KLU it failed at ss (after the table). No deck with `.noise` sets it (KLU breaks
 `.noise`; meas.noise refuses such a deck), and the decks outside meas/blocks/ (meas/zq_char.py,
 meas/regeneration.py, the benches' own) are as they were. Runs of 2026-12-21, 17:21 to 17:45, side
 by side on a machine loaded to about 15 on its 8 cores by other work: before `signoff sim
@@ -422,16 +423,37 @@ The model bench's figures, before / after:
 | wake_us | 3.17 | 3.17 |
 <!-- klu-blocks:end -->
 
-Kept in every one of them: each block's parameters moved by at most 0.0083 % of their largest
-magnitude (the preamp filter's tau1, fitted on the read run; every waveform and level within 11 nV,
-the strobe table within 0.02 fs), and the model bench's ten rows and figures are the same. The
-iteration counts moved a little both ways (vref +1.0 %, preamp -1.8 %, every transient within 0.06
-%), so the device-iterations are the same (50.10 M before, 50.14 M after); the CPU of the block runs
-fell by 2.3 % (729.8 to 712.9 s; the strobe run 4.1 %, the write run 0.3 %) in these two runs, under
-that load, less than the about 9 % that KLU was expected to save. The strobe run after also carries
-the later end of commit d71cd2a (40.272 ns for 40.25: section The strobe run's end). Not run: the
-other corners, and the slew bench, whose write block runs are the write run of meas/blocks/write.py
-and so run under KLU too.
+At tt every block's parameters moved by at most 0.0083 % of their largest magnitude (the preamp
+filter's tau1, fitted on the read run; every waveform and level within 11 nV, the strobe table
+within 0.02 fs), and the model bench's ten rows and figures are the same. The iteration counts moved
+a little both ways (vref +1.0 %, preamp -1.8 %, every transient within 0.06 %), so the
+device-iterations are the same (50.10 M before, 50.14 M after); the CPU of the block runs fell by
+2.3 % (729.8 to 712.9 s; the strobe run 4.1 %, the write run 0.3 %) in these two runs, under that
+load, less than the about 9 % that KLU was expected to save. The strobe run after also carries the
+later end of commit d71cd2a (40.272 ns for 40.25: section The strobe run's end).
+
+Then at ss and ff, 2026-12-21 18:06 to 18:19, the block runs outside the model bench: a Python
+script, not kept in the project, calling the blocks' own functions (meas.blocks.vref.measure,
+preamp.measure, slicer.measure, strobe.measure, write.measure, read.measure_fit and
+read.measure_kick) on point folders of ss and ff (signoff's header of the corner, that of the delay
+bench's runs above, with the cells of the model bench's tt point), with `SPICE_USERINIT_DIR` on that
+run's `spice/` folder, the write and read runs at tt's trained codes (pu = pd = tpu = 33, the read
+run's Vref level 0.51333 V), not at the corner's own; vref, preamp and slicer on a tree of commit
+eb4553d (Sparse) and of commit 267cea1 (KLU as at 8adf408), the transients on the latter only:
+
+- vref under KLU failed at ss: at code 62 dynamic gmin stepping, source stepping and the transient
+  operating point all failed ("Timestep too small; vcode = 62: trouble with node c0"), so a model
+  bench at ss would have stopped; under Sparse the same sweep ran through. At ff it ran through with
+  five singular-matrix warnings (levels within 3.4 nV of Sparse's). So the vref sweep is back on the
+  Sparse solver (meas/blocks/vref.py), and KLU is kept in the other runs.
+- preamp and slicer at ss and ff under KLU against Sparse: every recorded value within 3.9 nV
+  (preamp) and 3.3 uV (the slicer's waveforms), the slicer's sampling instant and offset the same
+  at ff (not extracted at ss), iterations the same within 2, the same gmin-stepping notes.
+- strobe, write, read and read_kick at ss and ff under KLU ran through without a warning (16,282 to
+  77,999 iterations a run); no Sparse run at those corners to set them against.
+
+Not run: the points with doubled wire loads, the transients under Sparse at ss and ff, and the slew
+bench, whose write block runs are the write run of meas/blocks/write.py and so run under KLU too.
 
 ## The strobe run's end
 
