@@ -32,10 +32,11 @@ TR_SCLK = 8e-12         # s, edges of the slicers' clocks where the delay line d
                         # them (its output drivers give edges of about 5 ps, 10-90 %, in the lane)
 Q_LOAD = 1e-15          # F, lumped load on each slicer output in the read deck, standing for
                         # the demux input it drives (one 1/1-fin TG and inverter gate)
-KLU = "klu"             # the block runs' solver (.options klu, in place of ngspice's Sparse solver) in
-                        # the preamp, slicer, strobe, write and read runs ("The offset and
-                        # delay benches' cost", section KLU in the block runs). Never in a deck
-                        # with .noise, which KLU breaks (meas.noise refuses such a deck)
+KLU = "klu"             # the block runs' solver (.options klu, in place of ngspice's Sparse
+                        # solver) in the preamp, slicer, strobe, write and read runs, not in the
+                        # vref sweep, which failed under it at ss ("The offset and delay benches'
+                        # cost", section KLU in the block runs). Never in a deck with .noise,
+                        # which KLU breaks (meas.noise refuses such a deck)
 
 
 class CharacterisationError(RuntimeError):

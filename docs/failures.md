@@ -1441,3 +1441,11 @@ project); the kept design's figures are docs/driver.md's.
   flight (strobe_t_stop: the last measured edge's launch, the flight, strobe_dmax(63), 300 ps),
   and the count up to the last code's measured edges; tests/test_blocks_strobe.py holds both on
   made-up records of a line 100 and 300 ps slower.
+- **The vref sweep under KLU lost code 62 at ss.** Symptom: with `.options klu` the vref block
+  run at ss stopped ("Timestep too small; vcode = 62: trouble with node c0", after dynamic gmin
+  stepping, source stepping and the transient operating point failed); at ff it ran with five
+  singular-matrix warnings; at tt it ran, within 2.4 nV of Sparse. Cause: not found; the same
+  sweep under Sparse runs through at all three, as the offset bench's seed 28 did (section above).
+  Fix (commit 3620b1f): the vref sweep stays on Sparse; KLU only in the preamp, slicer, strobe,
+  write and read runs, which ran through at ss and ff ("The offset and delay benches' cost",
+  section KLU in the block runs).
