@@ -1471,3 +1471,36 @@ project); the kept design's figures are docs/driver.md's.
   only TMAX_CMP changed). Cause: the StrongARM's regeneration from a fraction of a millivolt is
   not resolved at 4 ps at ff. Kept: 3 ps (the same decisions as 2 ps at tt and ff); the 22 % that
   4 ps would have taken off the two decks stays open.
+
+## The delay bench's step, the strobe run's end and KLU in the block runs (bench/delay.sp, meas/blocks/)
+- **Not kept: a largest step of 2 ps in the delay bench.** Symptom: against today's 1.1 ps (`signoff
+  sim signoff/dataslice.toml delay --corner C -j 1`, C = tt, ss, ff, on trees of commit eb4553d,
+  side by side; "The offset and delay benches' cost", section The delay bench at a largest step of 2
+  ps) delay_step moved by -0.08 ps at ss and +0.15 ps at ff, out's smallest step at ff from 0.951 to
+  0.764 ps, every code's delay by +0.3 to +0.4 ps on average, for 39 to 41 % fewer
+  device-iterations. Cause: the line's small steps (0.9 to 2.4 ps) are a few time steps of 2 ps; the
+  earlier trial that found delay_step within 0.05 ps was one point (tt, doubled wire). Fix: a step
+  of 1.5 ps, which holds at the six points (delay_step within 0.04 ps, delay_range within 0.23 %,
+  22 to 24 % fewer device-iterations; same page, section The delay bench at a largest step of 1.5
+  ps).
+- **The strobe run lost its last outb edge on a slower strobe line.** Symptom: "157 out and 156
+  outb rising edges, 157 expected" (the bring-up stops) on a line about 100 ps slower: the strobe
+  run alone at ss on a line 100.07 ps slower (commit d71cd2a's tree with the channel generator's
+  strobe trace 11.4 mm longer than DQ's) holds 157 out and 156 outb rising edges up to the old
+  end, 40.25 ns ("The offset and delay benches' cost", section The strobe run's end). Cause: two
+  things at once. The run ended at a fixed instant (the last launch plus 1 ns) while the code
+  schedule follows the line's flight, and the count of edges asked for one edge of each output
+  beyond the last code's measured ones (the index of code 63's falling launch, 39.375 ns, taken as
+  a rising edge's, rounds to the next period's), so the answer to the strobe's fall at 39.625 ns,
+  which no code measures, had to arrive before 40.25 ns. Fix (commit d71cd2a): the end from the
+  flight (strobe_t_stop: the last measured edge's launch, the flight, strobe_dmax(63), 300 ps),
+  and the count up to the last code's measured edges; tests/test_blocks_strobe.py holds both on
+  made-up records of a line 100 and 300 ps slower.
+- **The vref sweep under KLU lost code 62 at ss.** Symptom: with `.options klu` the vref block
+  run at ss stopped ("Timestep too small; vcode = 62: trouble with node c0", after dynamic gmin
+  stepping, source stepping and the transient operating point failed); at ff it ran with five
+  singular-matrix warnings; at tt it ran, within 2.4 nV of Sparse. Cause: not found; the same
+  sweep under Sparse runs through at all three, as the offset bench's seed 28 did (section above).
+  Fix (commit 3620b1f): the vref sweep stays on Sparse; KLU only in the preamp, slicer, strobe,
+  write and read runs, which ran through at ss and ff ("The offset and delay benches' cost",
+  section KLU in the block runs).
