@@ -2,10 +2,12 @@
 
     python -m bench.flow [--work DIR]
 
-Runs flow/Makefile's `flow` target (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7 flow:
-floorplan, place, CTS, route, finish, each OpenROAD step at flow/Makefile's fixed 4 threads; not the
-layout's PNG, a make target of its own that the bench does not need) in DIR, which is emptied first
-(default $SIGNOFF_DIR/flow, else build/flow-bench).
+Runs flow/Makefile's `floorplan` target (Yosys synthesis of ip/rtl at Width 16, then the ORFS asap7
+floorplan, whose OpenROAD run reads the SDC and writes the derate read-back 2_derate.rpt through
+flow/floorplan_derate.tcl), reads the derate back, and only when it is the specification's goes on
+with the `flow` target (place, CTS, route, finish, each OpenROAD step at flow/Makefile's fixed 4
+threads; not the layout's PNG, a make target of its own that the bench does not need) in DIR,
+which is emptied first (default $SIGNOFF_DIR/flow, else build/flow-bench).
 Nothing is kept from an earlier run. Figures, each parsed from the flow's own reports
 (meas/flow_reports.py):
   setup_slack_ss_ns  hold_slack_ss_ns  worst setup and hold slack at the slow Liberty corner (ss:
@@ -13,14 +15,23 @@ Nothing is kept from an earlier run. Figures, each parsed from the flow's own re
                                        extracted parasitics and the SDC's derate in force
   setup_slack_ff_ns  hold_slack_ff_ns  the same at the fast corner (ff: the FF tables, 0.77 V, 0 C)
   route_violations                     violations left by the detailed router
-  derate_pct                           the least early or late derate on cell and net delays that
-                                       the final timing applied, read back from its own write_sdc
+  derate_pct                           the least early or late derate on cell and net delays, the
+                                       smaller of the floorplan's read-back and the final timing's
+                                       (each read from its own run's write_sdc)
+The floorplan's read-back (2_derate.rpt) holds OpenSTA's write_sdc derates and, for the worst path
+of each path group at each corner, late and early, each cell stage's delay beside its delay
+calculator's delay: their ratio is the cell derate that OpenSTA applied, and it must agree with
+the write_sdc's factor within meas/flow_reports.RATIO_TOL, or the bench fails. When the read-back
+is not the specification's derate (SPEC_DERATE_PCT early and late on cell and net delays), the
+flow stops before placement: the bench prints derate_pct from the read-back alone, names every
+other figure as not run (no value), and exits 0, since the figure it printed is the measurement.
 Detail lines give the CPU time of the flow (user and system of every process it ran), the cell
 count and the area, the final report's max slew, max capacitance and max fanout violation counts
 (6_finish.rpt) and the unconstrained endpoints (the corners report's check_setup section), and
 `detail: cpu_s_point X`, the CPU seconds (user + system) of this command and every process it ran.
-Exit 1, with the reason, when the flow fails, a report is missing, cut short or unreadable, or a
-violation count or the unconstrained endpoints are not zero.
+Exit 1, with the reason, when the flow fails, a report is missing, cut short or unreadable, the
+read-back's write_sdc and applied delays disagree, or a violation count or the unconstrained
+endpoints are not zero.
 """
 from __future__ import annotations
 
@@ -40,11 +51,19 @@ from meas import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "dq_logic"
 CORNERS = {"ss": "slow", "ff": "fast"}      # the figure's tag: the flow's corner
+# The derate that the specification names ("The data slice: specification", its paragraph on the
+# sign-off check: "no negative slack at slow and fast corners with a 5% derate"), in percent, early
+# and late; row flow_derate holds the figure to at least this.
+SPEC_DERATE_PCT = 5.0
+# Every figure of the bench; all but derate_pct need the routed layout.
+FIGURES = ["setup_slack_ss_ns", "hold_slack_ss_ns", "setup_slack_ff_ns", "hold_slack_ff_ns",
+           "route_violations", "derate_pct"]
 # The flow's steps, each with its log; every one must have run to its end.
 STEP_LOGS = ["1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell",
              "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp",
              "3_4_place_resized", "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route",
              "5_3_fillcell", "6_1_fill", "6_report"]
+FLOORPLAN_STEPS = STEP_LOGS[:STEP_LOGS.index("2_4_floorplan_pdn") + 1]
 _DONE = re.compile(r"^Elapsed time: .*CPU time: user")
 _AREA = re.compile(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.")
 _CELLS = re.compile(r"^\s*Cell type report:\s+Count\s+Area\s*$")
@@ -57,9 +76,9 @@ def folders(work: Path) -> tuple[Path, Path, Path]:
     return work / "logs" / base, work / "reports" / base, work / "results" / base
 
 
-def check_steps(logs: Path) -> None:
+def check_steps(logs: Path, steps: list[str] = STEP_LOGS) -> None:
     """Every step's log is there and ends with ORFS's timing line (a step that stopped has none)."""
-    for step in STEP_LOGS:
+    for step in steps:
         log = logs / f"{step}.log"
         text = fr.read(log)
         if not any(_DONE.match(line) for line in text.splitlines()):
@@ -97,6 +116,17 @@ def design_size(report_log: str, where: str) -> tuple[dict, float]:
     if area is None:
         raise fr.FlowReportError(f"{where}: no design area in the final report")
     return types, area
+
+
+def readback(work: Path) -> tuple[fr.Readback, dict, float]:
+    """The floorplan's derate read-back: (what it holds, {(side, corner): the applied cell derate},
+    derate_pct of its write_sdc lines); raises FlowReportError."""
+    logs, reports, _ = folders(work)
+    check_steps(logs, FLOORPLAN_STEPS)
+    rb = fr.parse_readback(fr.read(reports / "2_derate.rpt"), tuple(CORNERS.values()),
+                           str(reports / "2_derate.rpt"))
+    applied = fr.check_readback(rb)
+    return rb, applied, fr.derate_pct(rb.derates)
 
 
 def figures(work: Path) -> dict:
@@ -141,11 +171,12 @@ def check_failures(fig: dict) -> list[str]:
     return why
 
 
-def run_flow(work: Path) -> tuple[int, float, float]:
-    """make -f flow/Makefile flow in work: (exit code, user s, system s of all its processes)."""
+def run_flow(work: Path, target: str = "flow") -> tuple[int, float, float]:
+    """make -f flow/Makefile TARGET in work, its output appended to flow.log: (exit code, user s,
+    system s of all its processes)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(work / "flow.log", "w") as log:
-        proc = subprocess.run(["make", "-f", "flow/Makefile", "flow", f"WORK={work}"],
+    with open(work / "flow.log", "a") as log:
+        proc = subprocess.run(["make", "-f", "flow/Makefile", target, f"WORK={work}"],
                               cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return proc.returncode, after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime
@@ -182,9 +213,38 @@ def main(argv=None) -> int:
         shutil.rmtree(work)
     work.mkdir(parents=True)
     t0 = time.time()
-    rc, user, system = run_flow(work)
-    print(f"detail: flow in {work}, {time.time() - t0:.0f} s wall, CPU {user + system:.0f} s "
-          f"(user {user:.0f} s, system {system:.0f} s, every process of the flow)")
+    rc, user, system = run_flow(work, "floorplan")
+    print(f"detail: synthesis and floorplan in {work}, {time.time() - t0:.0f} s wall, CPU "
+          f"{user + system:.0f} s (user {user:.0f} s, system {system:.0f} s, every process)")
+    if rc != 0:
+        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(f"flow: FAILED: the flow's floorplan exited with code {rc}; {failed_step(work)}", file=sys.stderr)
+        return 1
+    try:
+        rb, applied, fp_pct = readback(work)
+    except fr.FlowReportError as e:
+        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(f"flow: FAILED: the derate read-back after the floorplan: {e}", file=sys.stderr)
+        return 1
+    stages = ", ".join(f"{side} {corner} {applied[(side, corner)]:.5f} over {len(rb.ratios[(side, corner)])} "
+                       f"stages" for side, corner in sorted(applied))
+    print(f"detail: derate read back after the floorplan (OpenSTA's write_sdc in the floorplan's run): "
+          f"{fp_pct:.4f} %; cell derate applied (path delay over the delay calculator's): {stages}")
+    if not fr.derate_is(rb.derates, SPEC_DERATE_PCT):
+        print(f"detail: the flow stops before placement: the floorplan's timing applies a derate of "
+              f"{fp_pct:.4f} % where the specification names {SPEC_DERATE_PCT:g} % early and late")
+        print(f"derate_pct = {fp_pct:.4f}")
+        for name in FIGURES:
+            if name != "derate_pct":
+                print(f"detail: {name} not run (the flow stopped before placement)")
+        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        return 0
+    t1 = time.time()
+    rc, user2, system2 = run_flow(work, "flow")
+    user, system = user + user2, system + system2
+    print(f"detail: flow in {work}, {time.time() - t0:.0f} s wall ({time.time() - t1:.0f} s after the "
+          f"floorplan), CPU {user + system:.0f} s (user {user:.0f} s, system {system:.0f} s, every process "
+          f"of the flow)")
     if rc != 0:
         print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
         print(f"flow: FAILED: the flow exited with code {rc}; {failed_step(work)}", file=sys.stderr)
@@ -195,6 +255,9 @@ def main(argv=None) -> int:
         print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
         print(f"flow: FAILED: {e}", file=sys.stderr)
         return 1
+    print(f"detail: derate_pct from the final timing {fig['derate_pct']:.4f}, from the floorplan's "
+          f"read-back {fp_pct:.4f}: the smaller is the figure")
+    fig["derate_pct"] = min(fig["derate_pct"], fp_pct)
     paths = ", ".join(f"{c} {k} {n}" for (c, k), n in sorted(fig["_paths"].items()))
     kinds = ", ".join(f"{k.lower()} {n}" for k, n in fig["_types"].items() if k != "Total")
     print(f"detail: {fig['_cells']} cells without fill and tap cells, design area "

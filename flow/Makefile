@@ -1,5 +1,7 @@
 # The data slice's logic through the stock ORFS flow on asap7, and a picture of the result.
 #
+#   make -f flow/Makefile floorplan [WORK=DIR]  synthesis and the floorplan alone, with the read-back of
+#                                           the derate that the floorplan's timing applied
 #   make -f flow/Makefile flow [WORK=DIR]   synthesis, floorplan, place, CTS, route, finish
 #   make -f flow/Makefile png [WORK=DIR]    the PNG of the routed layout of a finished flow in WORK
 #   make -f flow/Makefile [WORK=DIR]        both, the flow first
@@ -27,9 +29,13 @@ FLOW_THREADS := 4
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) -f $(FLOW_HOME)/Makefile \
        DESIGN_CONFIG=$(ROOT)/flow/config.mk DQ_ROOT=$(ROOT) WORK_HOME=$(WORKA) NUM_CORES=$(FLOW_THREADS)
 
-.PHONY: all flow png clean
+.PHONY: all floorplan flow png clean
 all: flow
 	$(MAKE) --no-print-directory -f $(ROOT)/flow/Makefile png WORK=$(WORKA) PNG=$(abspath $(PNG))
+
+floorplan:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	$(ORFS) SKIP_REPORT_METRICS=1 floorplan
 
 flow:
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }

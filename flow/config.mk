@@ -48,6 +48,10 @@ export SKIP_LAST_GASP         = 1
 # The final report's OpenROAD run also writes each corner's slack and the derate in force.
 export POST_FINAL_REPORT_TCL = $(DQ_ROOT)/flow/final_corners.tcl
 
+# The floorplan's OpenROAD run writes the derates that its timing applied (2_derate.rpt), which
+# bench/flow.py reads before placement.
+export POST_FLOORPLAN_TCL = $(DQ_ROOT)/flow/floorplan_derate.tcl
+
 # ABC maps for the fastest clock (2 GHz), not for the first one in the SDC; adders are left to
 # Yosys's own carry-lookahead mapping and ABC (the platform's map makes ripple chains of HA cells).
 export ABC_CLOCK_PERIOD_IN_PS = 500

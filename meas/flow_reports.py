@@ -308,3 +308,201 @@ def unconstrained_endpoints(text: str, where: str = "6_corners.rpt") -> list[str
         raise FlowReportError(f"{where}:{line_no}: the warning names {head} endpoints, the list "
                               f"holds {len(listed)}, the count says {count}")
     return listed
+
+
+# ---------------------------------------------------------------- the derate read back at the floorplan
+# flow/floorplan_derate.tcl writes 2_derate.rpt in the floorplan's OpenROAD run, before placement:
+#
+#   == units                         OpenSTA's report_units
+#   == derate (...)                  the set_timing_derate lines of that run's write_sdc
+#   == applied late|early CORNER     report_checks -path_delay max|min -scenes CORNER -fields {input_pin}
+#   == dcalc late|early CORNER A B   report_dcalc from pin A to pin B (a cell stage of those paths)
+#   == end
+#
+# The derate lines give every derate that OpenSTA holds (cell and net delays); the paths and the
+# delay calculator give the cell derate that it applies: a cell stage's delay in the path over the
+# delay calculator's delay of that arc. The two must agree.
+SIDE_PATH = {"late": "max", "early": "min"}
+_STAGE = re.compile(rf"^\s*({_NUM})\s+({_NUM})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
+_DELAY = re.compile(rf"^Delay = ({_NUM})\s*$")
+# A stage shorter than this (in the report's time unit, ps here) is left out of the ratio: at
+# 5 digits its ratio would carry more than 1e-5 of rounding.
+MIN_STAGE_DELAY = 1.0
+# How far a stage's ratio may stand from the SDC's factor: both delays are printed to 5 digits
+# after the point, so a stage of at least 1 ps carries at most 1e-5 of rounding.
+RATIO_TOL = 1e-4
+
+
+@dataclass
+class Readback:
+    """The derate read back from the floorplan's timing."""
+    derates: list = field(default_factory=list)      # as CornerTiming.derates: the write_sdc lines
+    ratios: dict = field(default_factory=dict)       # {(late|early, corner): [path delay / dcalc delay]}
+    ambiguous: dict = field(default_factory=dict)    # {(side, corner): stages whose arcs gave several delays}
+
+
+def _stages(lines: list[str], corner: str, side: str, where: str, start: int) -> list[tuple]:
+    """The cell stages of one report_checks section's data paths: (from pin, from edge, to pin,
+    to edge, delay in the path). A stage is two pin lines of one instance, one after the other."""
+    out: list[tuple] = []
+    prev = None
+    corner_seen = side_seen = None
+    in_data = False
+    for k, line in enumerate(lines, start + 1):
+        m = _CORNER.match(line)
+        if m:
+            if m.group(1) != corner:
+                raise FlowReportError(f"{where}:{k}: a path of corner {m.group(1)} in the section of corner {corner}")
+            corner_seen = m.group(1)
+            continue
+        m = _PATH_TYPE.match(line)
+        if m:
+            if m.group(1) != SIDE_PATH[side]:
+                raise FlowReportError(f"{where}:{k}: a path of type {m.group(1)} in the section of {side} paths")
+            side_seen = m.group(1)
+            continue
+        if line.strip().startswith("Delay") and "Time" in line and "Description" in line:
+            if corner_seen is None or side_seen is None:
+                raise FlowReportError(f"{where}:{k}: a path with no 'Corner:' or 'Path Type:' line before it")
+            in_data, prev = True, None
+            continue
+        if not in_data:
+            continue
+        if "data arrival time" in line:
+            in_data, prev = False, None
+            corner_seen = side_seen = None
+            continue
+        m = _STAGE.match(line)
+        if not m:
+            prev = None                  # a clock, uncertainty or external delay line
+            continue
+        delay, pin, edge, cell = float(m.group(1)), m.group(4), m.group(3), m.group(5)
+        here = (pin.rpartition("/")[0], pin, edge, delay, cell)
+        if prev and prev[0] and prev[0] == here[0] and cell not in ("in", "out"):
+            out.append((prev[1], prev[2], pin, edge, delay))
+        prev = here
+    if in_data:
+        raise FlowReportError(f"{where}:{start}: a path of the section 'applied {side} {corner}' is cut short")
+    return out
+
+
+def _dcalc_delays(lines: list[str], from_pin: str, from_edge: str, to_pin: str, to_edge: str) -> list[float]:
+    """The delays that report_dcalc gives for the arc of that stage's ports and edges."""
+    want = (from_pin.rpartition("/")[2], from_edge, to_pin.rpartition("/")[2], to_edge)
+    delays: list[float] = []
+    arc = None
+    for line in lines:
+        m = _ARC.match(line.strip())
+        if m:
+            arc = m.groups()
+            continue
+        m = _DELAY.match(line.strip())
+        if m and arc is not None:
+            if arc == want:
+                delays.append(float(m.group(1)))
+            arc = None                   # the first Delay line after an arc is its delay
+    return delays
+
+
+def parse_readback(text: str, corners: tuple[str, ...], where: str = "2_derate.rpt") -> Readback:
+    """Read the floorplan's derate read-back: the write_sdc derates, and for each side and corner the
+    ratio of each cell stage's delay in the path to its delay calculator's delay."""
+    out = Readback()
+    sections = _sections(text, where)
+    names = [s[0] for s in sections]
+    if "units" not in names:
+        raise FlowReportError(f"{where}: no units section")
+    _time_scale(sections[names.index("units")][2], where)
+    derate_sections = [s for s in sections if s[0].startswith("derate")]
+    if len(derate_sections) != 1:
+        raise FlowReportError(f"{where}: {len(derate_sections)} derate sections, not one")
+    _, line_no, lines = derate_sections[0]
+    for k, line in enumerate(lines, line_no + 1):
+        if line.strip():
+            out.derates.append(parse_derate(line, f"{where}:{k}"))
+    dcalc: dict = {}
+    for title, line_no, lines in sections:
+        words = title.split()
+        if words and words[0] == "dcalc":
+            if len(words) != 5 or words[1] not in SIDE_PATH:
+                raise FlowReportError(f"{where}:{line_no}: unreadable dcalc section title {title!r}")
+            dcalc[tuple(words[1:])] = lines
+    for title, line_no, lines in sections:
+        words = title.split()
+        if not words or words[0] in ("units", "end", "dcalc") or title.startswith("derate"):
+            continue
+        if len(words) != 3 or words[0] != "applied" or words[1] not in SIDE_PATH:
+            raise FlowReportError(f"{where}:{line_no}: unknown section {title!r}")
+        side, corner = words[1], words[2]
+        if corner not in corners:
+            raise FlowReportError(f"{where}:{line_no}: corner {corner} is not one of {', '.join(corners)}")
+        if (side, corner) in out.ratios:
+            raise FlowReportError(f"{where}:{line_no}: a second section for {side} paths at corner {corner}")
+        ratios: list[float] = []
+        ambiguous = 0
+        for a, ea, b, eb, delay in _stages(lines, corner, side, where, line_no):
+            key = (side, corner, a, b)
+            if key not in dcalc:
+                raise FlowReportError(f"{where}:{line_no}: no dcalc section for the stage {a} -> {b} "
+                                      f"of the {side} paths at corner {corner}")
+            raw = _dcalc_delays(dcalc[key], a, ea, b, eb)
+            if not raw:
+                raise FlowReportError(f"{where}: the dcalc section of {a} -> {b} ({side}, {corner}) "
+                                      f"gives no delay for the arc {ea} -> {eb}")
+            if len(set(raw)) > 1:
+                ambiguous += 1           # conditional arcs of several delays: which one is not known
+                continue
+            if raw[0] >= MIN_STAGE_DELAY:
+                ratios.append(delay / raw[0])
+        if not ratios:
+            raise FlowReportError(f"{where}:{line_no}: no cell stage measured in the {side} paths at corner {corner}")
+        out.ratios[(side, corner)] = ratios
+        out.ambiguous[(side, corner)] = ambiguous
+    for side in SIDE_PATH:
+        for corner in corners:
+            if (side, corner) not in out.ratios:
+                raise FlowReportError(f"{where}: no section of {side} paths at corner {corner}")
+    return out
+
+
+def sdc_factor(derates: list, kind: str, side: str, path: str = "data", edge: str = "rise") -> float:
+    """The factor that the derate lines set for one kind, side, path and edge (1.0 where none does);
+    when several lines apply, the last one, as in the SDC."""
+    factors = [f for k, s, p, e, f in derates
+               if k in (None, kind) and s == side and p in (None, path) and e in (None, edge)]
+    return factors[-1] if factors else 1.0
+
+
+def check_readback(rb: Readback) -> dict:
+    """{(side, corner): the cell derate that OpenSTA applied, the mean ratio of its stages}; raises
+    when any stage's ratio stands off the write_sdc's cell derate for that side by more than
+    RATIO_TOL, or the derate lines set a cell check derate (which derate_pct does not count)."""
+    if any(k == "cell_check" and f != 1.0 for k, s, p, e, f in rb.derates):
+        raise FlowReportError("the read-back derates set a cell check derate, which the specification does not name")
+    applied = {}
+    for (side, corner), ratios in rb.ratios.items():
+        want = {sdc_factor(rb.derates, "cell_delay", side, "data", e) for e in ("rise", "fall")}
+        off = [r for r in ratios if min(abs(r - w) for w in want) > RATIO_TOL]
+        if off:
+            raise FlowReportError(
+                f"the {side} paths at corner {corner}: {len(off)} of {len(ratios)} cell stages apply a "
+                f"derate of {off[0]:.5f}, where the read-back's write_sdc gives "
+                f"{', '.join(f'{w:.4f}' for w in sorted(want))}")
+        applied[(side, corner)] = sum(ratios) / len(ratios)
+    return applied
+
+
+def derate_is(derates: list, pct: float) -> bool:
+    """True when every early and late derate on cell and net delays, clock and data paths, rising
+    and falling, is pct percent (early 1 - pct/100, late 1 + pct/100) and no cell check derate is set."""
+    if any(k == "cell_check" and f != 1.0 for k, s, p, e, f in derates):
+        return False
+    for kind in DERATE_KINDS:
+        for side in ("early", "late"):
+            want = 1.0 - pct / 100.0 if side == "early" else 1.0 + pct / 100.0
+            for path in ("clock", "data"):
+                for edge in ("rise", "fall"):
+                    if abs(sdc_factor(derates, kind, side, path, edge) - want) > 1e-9:
+                        return False
+    return True
