@@ -15,20 +15,23 @@
 # A stage's delay in the path over its delay calculator's delay is the derate that OpenSTA applies
 # to that cell delay (meas/flow_reports.py: parse_readback). At the floorplan no wire is placed,
 # so net delays are zero there and only the write_sdc lines give the net derate.
+#
+# ORFS sources this file inside a procedure (source_env_var_if_exists), so its variables are that
+# procedure's locals: the section writer takes the report's path as an argument.
 set dq_rpt $::env(REPORTS_DIR)/2_derate.rpt
 set dq_sdc $::env(REPORTS_DIR)/2_derate.sdc
-proc dq_section {title} {
-  set fh [open $::dq_rpt a]
+proc dq_section {rpt title} {
+  set fh [open $rpt a]
   puts $fh "== $title"
   close $fh
 }
 close [open $dq_rpt w]
-dq_section "units"
+dq_section $dq_rpt "units"
 sta::redirect_file_append_begin $dq_rpt
 report_units
 sta::redirect_file_end
 write_sdc -no_timestamp $dq_sdc
-dq_section "derate (write_sdc of the floorplan's timing)"
+dq_section $dq_rpt "derate (write_sdc of the floorplan's timing)"
 set fh [open $dq_rpt a]
 set sdc_in [open $dq_sdc r]
 foreach line [split [read $sdc_in] "\n"] {
@@ -38,7 +41,7 @@ close $sdc_in
 close $fh
 foreach {dq_side dq_minmax} {late max early min} {
   foreach dq_corner $::env(CORNERS) {
-    dq_section "applied $dq_side $dq_corner"
+    dq_section $dq_rpt "applied $dq_side $dq_corner"
     sta::redirect_file_append_begin $dq_rpt
     report_checks -path_delay $dq_minmax -scenes $dq_corner -format full -fields {input_pin} -digits 5
     sta::redirect_file_end
@@ -51,7 +54,7 @@ foreach {dq_side dq_minmax} {late max early min} {
           set dq_ia [string range $dq_a 0 [expr {[string last "/" $dq_a] - 1}]]
           set dq_ib [string range $dq_name 0 [expr {[string last "/" $dq_name] - 1}]]
           if {[string last "/" $dq_a] > 0 && $dq_ia eq $dq_ib} {
-            dq_section "dcalc $dq_side $dq_corner $dq_a $dq_name"
+            dq_section $dq_rpt "dcalc $dq_side $dq_corner $dq_a $dq_name"
             sta::redirect_file_append_begin $dq_rpt
             report_dcalc -from $dq_prev -to $dq_pin -scene $dq_corner -$dq_minmax -digits 5
             sta::redirect_file_end
@@ -62,4 +65,4 @@ foreach {dq_side dq_minmax} {late max early min} {
     }
   }
 }
-dq_section "end"
+dq_section $dq_rpt "end"

@@ -326,6 +326,7 @@ SIDE_PATH = {"late": "max", "early": "min"}
 _STAGE = re.compile(rf"^\s*({_NUM})\s+({_NUM})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
 _DELAY = re.compile(rf"^Delay = ({_NUM})\s*$")
+_PIN_LINE = re.compile(r"\s[\^v]\s+\S+\s+\(\S+\)\s*$")     # what a stage line ends with
 # A stage shorter than this (in the report's time unit, ps here) is left out of the ratio: at
 # 5 digits its ratio would carry more than 1e-5 of rounding.
 MIN_STAGE_DELAY = 1.0
@@ -375,6 +376,8 @@ def _stages(lines: list[str], corner: str, side: str, where: str, start: int) ->
             continue
         m = _STAGE.match(line)
         if not m:
+            if _PIN_LINE.search(line):
+                raise FlowReportError(f"{where}:{k}: unreadable stage line {line.strip()!r}")
             prev = None                  # a clock, uncertainty or external delay line
             continue
         delay, pin, edge, cell = float(m.group(1)), m.group(4), m.group(3), m.group(5)
@@ -387,7 +390,8 @@ def _stages(lines: list[str], corner: str, side: str, where: str, start: int) ->
     return out
 
 
-def _dcalc_delays(lines: list[str], from_pin: str, from_edge: str, to_pin: str, to_edge: str) -> list[float]:
+def _dcalc_delays(lines: list[str], from_pin: str, from_edge: str, to_pin: str, to_edge: str,
+                  where: str) -> list[float]:
     """The delays that report_dcalc gives for the arc of that stage's ports and edges."""
     want = (from_pin.rpartition("/")[2], from_edge, to_pin.rpartition("/")[2], to_edge)
     delays: list[float] = []
@@ -398,6 +402,8 @@ def _dcalc_delays(lines: list[str], from_pin: str, from_edge: str, to_pin: str, 
             arc = m.groups()
             continue
         m = _DELAY.match(line.strip())
+        if not m and line.strip().startswith("Delay"):
+            raise FlowReportError(f"{where}: unreadable delay line {line.strip()!r}")
         if m and arc is not None:
             if arc == want:
                 delays.append(float(m.group(1)))
@@ -446,7 +452,7 @@ def parse_readback(text: str, corners: tuple[str, ...], where: str = "2_derate.r
             if key not in dcalc:
                 raise FlowReportError(f"{where}:{line_no}: no dcalc section for the stage {a} -> {b} "
                                       f"of the {side} paths at corner {corner}")
-            raw = _dcalc_delays(dcalc[key], a, ea, b, eb)
+            raw = _dcalc_delays(dcalc[key], a, ea, b, eb, f"{where}: the dcalc section of {a} -> {b}")
             if not raw:
                 raise FlowReportError(f"{where}: the dcalc section of {a} -> {b} ({side}, {corner}) "
                                       f"gives no delay for the arc {ea} -> {eb}")
