@@ -25,3 +25,16 @@ Inputs of tests/test_flow_reports.py.
   960 to 1016: the checks' slack and limit sections and the five violation counts, all 0).
 - `corners_real_unconstrained_cut.rpt`: cut from the 6_corners.rpt of the same run: its units,
   its unconstrained endpoints section (check_setup listed none) and its end line.
+- `readback_ok.rpt`: written here, in the layout of the floorplan's derate read-back 2_derate.rpt
+  (flow/floorplan_derate.tcl): the derate lines 0.95 and 1.05, one section of paths for each side
+  (late, early) and corner (slow, fast), and a dcalc section for each cell stage, with known
+  delays: every measured stage's path delay is its delay calculator's delay times 1.05 or 0.95,
+  each arc's other edge has another delay (so that a stage read on the wrong edge gives another
+  ratio), one stage has two conditional arcs of 12 and 14 ps (left out as ambiguous) and one is
+  0.5 ps long (left out as too short to read to 5 digits). tests/test_flow_readback.py derives the
+  planted slip's case (0.995 and 1.005) from it by replacing lines.
+- `readback_real_cut.rpt`: cut by `cut_readback.py` (beside it: `python tests/cases/flow/cut_readback.py
+  2_derate.rpt readback_real_cut.rpt`, one path a section) from the 2_derate.rpt of the flow bench's
+  run at commit bae2374 (`signoff sim signoff/dataslice.toml flow -j 1 --out build/sim-flow-clean`):
+  the units and derate sections, the first path of each section that holds a cell stage, and the
+  dcalc sections of its stages, every line as OpenSTA wrote it.
