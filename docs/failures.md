@@ -1416,3 +1416,14 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The flow's derate read back before placement (flow/floorplan_derate.tcl, bench/flow.py)
+- **Missed: the first clean run of the read-back stopped in the floorplan.** `signoff sim
+  signoff/dataslice.toml flow -j 1 --out build/sim-flow-clean` at commit 46376af exited 1 after
+  63 s: `2_1_floorplan: Error: floorplan.tcl, 157 can't read "::dq_rpt": no such variable`, every
+  flow row not measured. Cause: ORFS sources POST_FLOORPLAN_TCL inside a procedure
+  (`source_env_var_if_exists`), so the hook's variables are that procedure's locals, and its
+  section writer read the report's path as a global; the trial before it had sourced the hook at
+  the top level of an ORFS `run` script, where the two are the same. Fix (commit bae2374): the
+  section writer takes the path as an argument, and the trial sources the hook inside a procedure
+  as ORFS does; the bench failed plainly (exit 1, the step's error line), as it should.
