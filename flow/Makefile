@@ -25,6 +25,10 @@ PNG    ?= docs/plots/flow_layout.png
 WORKA  := $(abspath $(WORK))
 RESULTS = $(WORKA)/results/asap7/dq_logic/base
 FLOW_THREADS := 4
+# OpenMP's idle threads sleep at once instead of spinning (libgomp's default spins for a while
+# before it sleeps): on a shared, oversubscribed machine the spinning cost CPU time and wall time
+# and changed no result (docs/flow.md, Cost: OpenMP's wait policy). Exported to every step.
+export OMP_WAIT_POLICY := PASSIVE
 
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) -f $(FLOW_HOME)/Makefile \
        DESIGN_CONFIG=$(ROOT)/flow/config.mk DQ_ROOT=$(ROOT) WORK_HOME=$(WORKA) NUM_CORES=$(FLOW_THREADS)
