@@ -259,3 +259,28 @@ def test_bench_fails_on_a_missing_or_garbled_readback(monkeypatch, tmp_path, cap
         assert "flow: FAILED: the derate read-back" in err
         import re
         assert re.search(why, err), (i, err)
+
+
+# ---------------------------------------------------------------- the steps' cost table (meas/flow_steps.py)
+def test_step_costs(tmp_path):
+    from meas import flow_steps
+    logs, _, _ = flow.folders(tmp_path)
+    logs.mkdir(parents=True)
+    for step in flow.STEP_LOGS:
+        (logs / f"{step}.log").write_text(DONE)
+    (logs / "5_2_route.log").write_text(
+        "Elapsed time: 1:02:56.21[h:]min:sec. CPU time: user 2537.21 sys 82.02 (190%). Peak memory: 1KB.\n")
+    c = flow_steps.costs(tmp_path)
+    assert c["1_2_yosys"] == (pytest.approx(1.0), pytest.approx(1.1))
+    assert c["5_2_route"] == (pytest.approx(3776.21), pytest.approx(2619.23))   # 1 h 2 min 56.21 s
+    assert "6_1_merge" not in c
+    t = flow_steps.table([("a", c), ("b", c)])
+    assert "| 5_2_route | 3776.2 | 2619.2 | 3776.2 | 2619.2 |" in t
+    total_cpu = 1.1 * (len(flow.STEP_LOGS) - 1) + 2619.23
+    assert f"{total_cpu:.1f}" in t.splitlines()[-1]
+    (logs / "4_1_cts.log").write_text("[ERROR RSZ-0001] something\n")
+    with pytest.raises(flow_steps.StepLogError, match="did not end"):
+        flow_steps.costs(tmp_path)
+    (logs / "4_1_cts.log").unlink()
+    with pytest.raises(flow_steps.StepLogError, match="missing"):
+        flow_steps.costs(tmp_path)

@@ -34,7 +34,7 @@ from a whole sign-off run.
 | `logic_unreset_word` | the deserialiser's word register without its reset (`ip/rtl/deserialiser.sv`) | `logic_reset` (logic bench's reset test) | `signoff sim signoff/dataslice.toml logic --corner tt -j 1` on a patched copy of commit 1d8be18: failures = 2, reset_unknowns = 32, rows logic_failures and logic_reset missed (`docs/logic.md`, the restart change's runs); before, on the stand-in models at commit 072a505, the same two counts |
 | `circuit_preamp_half_load` | rx_preamp's two loads written as 500 ohm, the 1 kohm of its sizing split over the two sides (`ip/spice/rx_preamp.sp`) | `model_eye_height` (model bench), at ss | `signoff sim signoff/dataslice.toml model --corner C -j 1`, C = tt, ss, ff, on a patched copy of commit aac53d0, before the worst case was in the model bench and before the junction geometry: model read eye height 90.3 mV at ss (limit at least 100; unpatched 171.3 mV), tt 112.6 mV, ff 128.6 mV (below) |
 | `circuit_zq_replica_no_spread` | zq_replica's 18 leg resistors written without `{rspread}`, which the driver's leg resistors carry (`ip/spice/zq_replica.sp`) | `zq_drive_pu` (zq bench), at ss and ff | `signoff sim signoff/dataslice.toml zq --corner C -j 1` on a patched copy of commit aac53d0: pull-up 44.66 ohm at ss, 33.47 ohm at ff (limits 36 to 44; unpatched worst 39.469 ohm at ss in the sign-off run of commit ba1b84a); tt unchanged, 40.09 ohm (below) |
-| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | `signoff sim signoff/dataslice.toml flow --corner tt -j 1` on a patched copy of commit c75a035, and before on one of commit e70df0a: the flow's final timing applies derate_pct = 0.5 (limit at least 5) (`docs/flow.md`) |
+| `flow_derate_slip` | the layout's on-chip-variation derate written as 0.995 and 1.005 where 0.95 and 1.05 were meant (`flow/dq_logic.sdc`) | `flow_derate` (flow bench) | `signoff sim signoff/dataslice.toml flow -j 1 --out build/sim-flow-fault` on a patched copy of commit c32f49c: the derate read back after the floorplan is 0.5 %, the flow stops before placement and prints derate_pct = 0.5 (limit at least 5), 123 CPU s; before, on patched copies of commits c75a035 and e70df0a, the whole flow ran and its final timing applied derate_pct = 0.5 (`docs/flow.md`) |
 
 ## circuit_preamp_half_load
 
@@ -106,14 +106,22 @@ clean-clone sign-off run of commit fb89b88 (README, Performance).
 
 The layout's SDC (`flow/dq_logic.sdc`) sets the on-chip-variation derate that the flow keeps
 through repair and the final timing; the patch writes half a percent where five were meant, so
-every setup and hold slack that the flow reports is easier than the specification's. The flow
-bench reads the derate that the final timing applied from the flow's own report and prints it as
-derate_pct; row flow_derate (at least 5 %) then fails. Run: `signoff sim signoff/dataslice.toml
-flow --corner tt -j 1` on a copy of the tree of commit c75a035 with the patch applied: derate_pct
+every setup and hold slack that the flow reports is easier than the specification's. Since commit
+bae2374 the flow bench reads the derate back through OpenSTA in the floorplan's run (its
+`write_sdc` lines, and each cell stage's delay in the worst paths over its delay calculator's
+delay) and, since it is not the specification's, stops the flow before placement, prints
+derate_pct = 0.5 from that read-back, names the other figures as not run and exits 0; row
+flow_derate (at least 5 %) then fails. Run: `signoff sim signoff/dataslice.toml flow -j 1 --out
+build/sim-flow-fault` on a copy of the tree of commit c32f49c with the patch applied (`git
+apply`): derate_pct = 0.5000 and row flow_derate missed, the other five flow rows not measured;
+123.0 CPU s (cpu_s_point) and 129 s of wall, where the whole flow's rerun took 47.3 CPU minutes in
+the clean-clone run of commit 84b14c7 (`docs/flow.md`, the derate read back before placement).
+Before commit bae2374 the bench read the derate from the final timing alone. Older run: `signoff
+sim signoff/dataslice.toml flow --corner tt -j 1` on a copy of the tree of commit c75a035 with the patch applied: derate_pct
 = 0.5 and row flow_derate missed, its other figures ss setup 0.0546 and hold 0.0330 ns, ff setup
 0.2095 and hold 0.0230 ns, 0 violations (`docs/flow.md`); on a copy of the tree of commit e70df0a
 before, derate_pct = 0.5 as well. The flow's rows have one point (no analog corner bears on them),
-so the fault's rerun is one more whole flow run: 26.4 CPU minutes in the run of commit c75a035's
+so the fault's rerun was then one more whole flow run: 26.4 CPU minutes in the run of commit c75a035's
 copy (41 in that of commit e70df0a), 25.5 in the clean-clone sign-off run of commit fb89b88
 (README, Performance).
 

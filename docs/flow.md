@@ -2,13 +2,19 @@
 
 `make -f flow/Makefile flow [WORK=DIR]` takes the slice's logic (`ip/rtl/*.sv`, top `dq_logic_top`
 at Width 16) through the ORFS flow of `$FLOW_HOME` on its asap7 platform, every OpenROAD step at a
-fixed 4 threads. The sign-off bench `flow` (`python -m bench.flow`) runs that target afresh in its
-own run folder and prints the figures of the `flow_*` rows; it draws no picture and needs none. The
+fixed 4 threads. The sign-off bench `flow` (`python -m bench.flow`) runs it afresh in its own run
+folder in two calls, `make -f flow/Makefile floorplan` (synthesis and the floorplan, whose OpenSTA
+timing writes the derate read-back) and, only when the derate read back is the specification's,
+`make -f flow/Makefile flow` (placement to the final report; ORFS's file targets take it on from
+the floorplan's products), and prints the figures of the `flow_*` rows (the derate read back
+before placement, below); it draws no picture and needs none. The
 routed layout's PNG is a make target of its own: `make flow-png [FLOW_WORK=DIR]` (flow/Makefile's
 `png` on a finished flow's folder, by default that of `signoff sim signoff/dataslice.toml flow
 --corner tt -j 1`) writes `docs/plots/flow_layout.png`.
 
-The newest run is the flow point of the clean-clone sign-off run of commit e07a62d (`bash
+The newest runs are the flow bench's runs of commits bae2374 and 59ee33b (the derate read back
+before placement, and OpenMP's wait policy, below): every figure of the flow as in the clean-clone
+sign-off run of commit e07a62d to the last digit. Before them, the newest run was the flow point of the clean-clone sign-off run of commit e07a62d (`bash
 .ci/run`, CI=true, empty HOME, 8 cores; cpu_s_point 2501.4, 1,528 s wall), on the same logic as
 commit 192f5f4 (the slew code): its slacks are those of the first section below to the last digit
 (ss setup +0.0324, hold +0.0303, ff setup +0.2022, hold +0.0220 ns), as in the run of commit
@@ -16,6 +22,64 @@ ab98669, and `docs/plots/flow_layout.png` is its layout (`make flow-png` on its 
 figures of the thread-count run, below, are of the logic of commit cb624d9 (ip/rtl as it is at that
 commit). The logic changes after it; a later ip/rtl gives figures of its own, and the older runs
 further down are each of the logic that they name.
+
+## The derate read back before placement (commit bae2374)
+
+The SDC's derate (`set_timing_derate -early 0.95`, `-late 1.05`: the 5 % of the specification's
+sign-off paragraph, "no negative slack at slow and fast corners with a 5% derate") used to be read
+only from the final timing's own `write_sdc`, after the detailed route. A slip in it (the planted
+fault `flow_derate_slip`: 0.995 and 1.005) then cost a whole flow before row flow_derate could fail.
+Now the floorplan's OpenROAD run, the first step of the flow that times the design with its SDC
+(the floorplan's own setup repair), reads the derate back through OpenSTA, and the flow stops
+there when it is not the specification's:
+
+- `flow/floorplan_derate.tcl` (ORFS's `POST_FLOORPLAN_TCL`) writes `reports/.../2_derate.rpt`: the
+  run's units; the `set_timing_derate` lines of its own `write_sdc` (every derate that OpenSTA
+  holds, on cell and net delays, clock and data paths); for each side (late: `report_checks
+  -path_delay max`, early: `min`) and Liberty corner (slow, fast) the worst path of each path group
+  with its input pins; and for each cell stage of those paths `report_dcalc` from its input to its
+  output pin, the delay calculator's delay before any derate.
+- `meas/flow_reports.py` reads it (`parse_readback`): each cell stage's delay in the path over its
+  delay calculator's delay, on the path's own edges, is the cell derate that OpenSTA applied;
+  `check_readback` fails unless every stage's ratio is the `write_sdc` factor of its side within
+  1e-4 (both delays are printed to 5 digits after the point; stages under 1 ps and stages whose
+  cell has conditional arcs of different delays on those edges are left out). `derate_is` holds
+  the lines to the specification: every early factor 0.95 and every late factor 1.05, on cell and
+  net delays, clock and data paths, rising and falling, and no cell check derate.
+- `bench/flow.py` runs `make -f flow/Makefile floorplan`, reads the read-back (a missing, cut,
+  garbled or self-contradicting one fails the bench, exit 1), and when `derate_is` does not hold
+  it prints `derate_pct` from the read-back alone, each other figure as `detail: NAME not run (the
+  flow stopped before placement)` with no value, and exits 0: signoff then finds those rows not
+  measured (`signoff help spec`: a row whose figure is not printed fails) and judges flow_derate on
+  the figure. Otherwise it runs `make -f flow/Makefile flow`, and `derate_pct` is the smaller of
+  the read-back's and the final timing's.
+
+What the read-back does not see: at the floorplan nothing is placed, so every net delay is zero
+and the clock is ideal (no tree yet); the net and clock-path derates are read from `write_sdc`
+alone there, and only cell delays on data paths are also measured as applied. The final timing's
+figure is still read from its own `write_sdc` only, as before.
+
+Runs (each `signoff sim signoff/dataslice.toml flow -j 1`; the flow's figures are the flow's own,
+OpenSTA's in the final report's run on the extracted parasitics; cost from the bench's
+`cpu_s_point` and its `detail: ... s wall` lines; no ngspice runs in this bench, so it has no
+device-iterations):
+
+| run | read back after the floorplan | figures | CPU s (cpu_s_point) | wall s |
+|---|---|---|---|---|
+| clean, `--out build/sim-flow-clean`, commit bae2374 | write_sdc 0.95 / 1.05, 5.0000 %; cell derate applied 1.05000 late (32 stages at slow, 10 at fast), 0.95000 early (6 and 6) | ss setup +0.0324, hold +0.0303, ff setup +0.2022, hold +0.0220 ns, 0 violations, derate_pct 5 (read-back 5, final timing 5): every row met | 2,766.8 (79 of it to the read-back) | 1,902 (84 to the read-back) |
+| fault, on a copy of commit c32f49c's tree under build/ with `tests/faults/flow_derate_slip.patch` applied (`git apply`), `--out build/sim-flow-fault` | write_sdc 0.995 / 1.005, 0.5000 %; applied 1.00500 late, 0.99500 early, the same stages | derate_pct = 0.5000; flow_derate missed (0.5 %, at least 5); the other five rows not measured (not run); the bench exited 0 | 123.0 | 129 (the whole `signoff sim` 132) |
+
+The same logic and flow settings as the clean-clone sign-off run of commit e07a62d, whose flow
+slacks the clean run gives to the last digit (7,708 cells without fill and tap cells, 982.0 um^2,
+0 max slew, capacitance and fanout violations, no unconstrained endpoint; the detailed route 0
+violations after 1,415, 123, 36, 0, 27,852 um of wire, 70,866 vias). The fault's rerun of the flow
+cost 47.3 CPU minutes (2,836 CPU s, about 80 % of it in the detailed router) in the clean-clone run of
+commit 84b14c7 (Known here: sign-off, ngspice, ASAP7 and the flow, Budget and cost) and 35.3 in
+that of commit e07a62d (README, Performance); here 123 CPU s (2.1 CPU minutes) and 129 s of wall,
+synthesis and the floorplan's four steps, on a machine under a load of 11 to 17 from other work
+(the same part of the clean run took 79 CPU s at about the same load: the difference is the load).
+Before commit bae2374 the fault ran the whole flow and printed derate_pct = 0.5 from the final
+timing with every other figure (planted slip, in the older runs below).
 
 ## The slew code's run (commit 192f5f4)
 
@@ -165,14 +229,16 @@ paths lose after routing (4 ps here); neither is tried.
 
 | file | what |
 |---|---|
-| `flow/Makefile` | `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=$(FLOW_THREADS)`, a fixed 4 threads for every OpenROAD step (Cost: the thread count): `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
+| `flow/Makefile` | `floorplan`: ORFS's `floorplan` target (synthesis and the floorplan's four steps, with `SKIP_REPORT_METRICS=1`), the bench's first call; `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=$(FLOW_THREADS)`, a fixed 4 threads for every OpenROAD step (Cost: the thread count): `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
+| `flow/floorplan_derate.tcl` | ORFS's `POST_FLOORPLAN_TCL`, at the end of the floorplan's OpenROAD run: writes `reports/.../2_derate.rpt` with the run's units, the `set_timing_derate` lines of its own `write_sdc`, the worst path of each path group late and early at each corner, and `report_dcalc` of each cell stage of those paths (the derate read back before placement, above) |
+| `tests/cases/flow/cut_readback.py` | cuts a 2_derate.rpt down to a test case (the generator of `tests/cases/flow/readback_real_cut.rpt`) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
 | `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, the unconstrained endpoints as OpenSTA's `check_setup -verbose -unconstrained_endpoints` lists them with a count line of their own, and the `set_timing_derate` lines of that run's own `write_sdc` |
 | `flow/fastroute.tcl` | ORFS's `FASTROUTE_TCL`, sourced at the floorplan: the global router's layers and per-layer capacity adjustments (M2 0.55, M3 0.45, M4 up to the top routing layer, M5, 0.25, where the platform's script derates every layer by 0.25) |
 | `flow/layout_png.py` | the final GDS drawn by KLayout (`$PYTHON_EXE`), metals M2 to M7, 700 x 700 pixels |
-| `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`) |
+| `bench/flow.py`, `meas/flow_reports.py` | the bench and its report readers (tests: `tests/test_flow_reports.py`, `tests/test_flow_readback.py`) |
 | `meas/route_log.py` | `python -m meas.route_log LOG`: a detailed route's wall and CPU seconds, its passes' violations and times, wire length, vias and thread count from its ORFS step log (tests: `tests/test_route_log.py`); not run by the bench |
 | `flow/hold_stages.tcl` | a diagnostic through ORFS's `run` target on a finished flow folder, not run by the flow or the bench: the hold slack as the repair after the clock tree (placement parasitics), the global route's repair (global-route parasitics) and the final report (extracted SPEF) see it (hold slack under the flow's own repair margin, above) |
 
@@ -239,7 +305,8 @@ Registers without reset map to DFFHQNx1 (DFFHQx4, Yosys's own choice, is left ou
   500 ps (2 GHz); uncertainty 20 ps for setup and 10 ps for hold on each.
 - Derate: `set_timing_derate -early 0.95` and `-late 1.05`, on cell and net delays; it is carried
   in every stage's SDC, so repair works with it and the final timing applies it (the bench reads it
-  back from the final timing's own `write_sdc`).
+  back after the floorplan, before placement, and from the final timing's own `write_sdc`: the
+  derate read back before placement, above).
 - Drivers and loads: every input driven by the kit's BUFx4, every output loaded with 3 fF.
 - Port budgets, each counted from the mean clock arrival at its domain's registers
   (`at_mean_arrival` of `/opt/signoff/sdc.tcl`: '-clock CLK' before the tree, a reference pin
