@@ -1427,3 +1427,13 @@ project); the kept design's figures are docs/driver.md's.
   the top level of an ORFS `run` script, where the two are the same. Fix (commit bae2374): the
   section writer takes the path as an argument, and the trial sources the hook inside a procedure
   as ORFS does; the bench failed plainly (exit 1, the step's error line), as it should.
+- **Open: the detailed router's CPU under `OMP_WAIT_POLICY=PASSIVE`.** flow/Makefile exports it
+  since commit 59ee33b: global placement's step 3_3_place_gp took 69.2 and 74.0 CPU s against 172.5
+  and 168.0 with libgomp's default, back to back on one 3_2_place_iop.odb, the same placement byte
+  for byte, and the whole flow bench at commit 59ee33b (`signoff sim signoff/dataslice.toml flow -j 1
+  --out build/sim-flow-passive`) gave every step's product of the clean run of commit bae2374 byte
+  for byte. The router's share is not settled: its first pass alone, back to back, 787 against 841
+  CPU s (-6 %), while the whole route in the two benches was 2,352 against 2,185 CPU s (+8 %) on a
+  machine whose single-threaded steps ran 1.5 to 1.8 times slower in the later bench (other
+  workers' load). To settle: the two policies' whole benches back to back on a quiet machine
+  (docs/flow.md, Cost: OpenMP's wait policy).

@@ -229,7 +229,7 @@ paths lose after routing (4 ps here); neither is tried.
 
 | file | what |
 |---|---|
-| `flow/Makefile` | `floorplan`: ORFS's `floorplan` target (synthesis and the floorplan's four steps, with `SKIP_REPORT_METRICS=1`), the bench's first call; `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=$(FLOW_THREADS)`, a fixed 4 threads for every OpenROAD step (Cost: the thread count): `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
+| `flow/Makefile` | `floorplan`: ORFS's `floorplan` target (synthesis and the floorplan's four steps, with `SKIP_REPORT_METRICS=1`), the bench's first call; `flow`: calls the ORFS Makefile twice with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=WORK` (default `build/flow`, outside git) and `NUM_CORES=$(FLOW_THREADS)`, a fixed 4 threads for every OpenROAD step (Cost: the thread count), with `OMP_WAIT_POLICY=PASSIVE` exported (Cost: OpenMP's wait policy): `route` with `SKIP_REPORT_METRICS=1`, then `finish` (fill and the final report, whose report_metrics writes `6_finish.rpt`); `png`: `flow/layout_png.py` on WORK's final GDS |
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/floorplan_derate.tcl` | ORFS's `POST_FLOORPLAN_TCL`, at the end of the floorplan's OpenROAD run: writes `reports/.../2_derate.rpt` with the run's units, the `set_timing_derate` lines of its own `write_sdc`, the worst path of each path group late and early at each corner, and `report_dcalc` of each cell stage of those paths (the derate read back before placement, above) |
@@ -434,6 +434,89 @@ derate_pct = 0.5 as well (ss setup -0.1597 and hold 0.0386 ns, ff setup 0.0242 a
 0 violations).
 
 ## Cost
+
+### OpenMP's wait policy (commit 59ee33b)
+
+Where the clean flow point's CPU goes, in the flow bench's run of commit bae2374 (`signoff sim
+signoff/dataslice.toml flow -j 1 --out build/sim-flow-clean`, the step table below): 2,733.8 CPU s
+in ORFS's steps of its 2,766.8 (cpu_s_point), the detailed route 2,185.3 of them (79 %; its passes
+697, 1,093, 273 and 36 CPU s with 1,415, 123, 36 and 0 violations after them, `python -m
+meas.route_log`), global placement 225 (3_1 and 3_3), the final report 75, the global route 75,
+the clock tree with its repair 43, synthesis 38, the floorplan's four steps 33; the planted
+slip's rerun now stops after the floorplan (above).
+
+OpenROAD is linked with GNU libgomp, whose idle threads spin for a while before they sleep unless
+`OMP_WAIT_POLICY` says otherwise. On this shared machine (a load of 10 to 17 on 8 cores from other
+work throughout) the global placement's 4 threads used 1.4 cores on the average for 2.0 minutes of
+wall time (3_3_place_gp, 164.6 CPU s in 119.6 s). flow/Makefile now exports `OMP_WAIT_POLICY=PASSIVE` to every step (commit 59ee33b): a
+waiting thread sleeps at once. The scheduling of the work is not changed, and neither is any
+result.
+
+The step alone, back to back (ORFS's `do-3_3_place_gp` from the 3_2_place_iop.odb of the clean
+run above, in two copies of its folder under build/omp, 4 threads, `make -C $FLOW_HOME -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk DQ_ROOT=$PWD WORK_HOME=COPY NUM_CORES=4
+SKIP_REPORT_METRICS=1 do-3_3_place_gp` with `OMP_WAIT_POLICY` unset or PASSIVE, on the tree of
+commit c32f49c, load average 14.9 to 15.8; wall and CPU from the step's
+own closing line):
+
+| order | OMP_WAIT_POLICY | wall s | CPU s | 3_3_place_gp.odb |
+|---|---|---|---|---|
+| 1 | unset (libgomp's default) | 123.5 | 172.5 | the clean run's, byte for byte |
+| 2 | PASSIVE | 59.4 | 69.2 | the same |
+| 3 | unset | 113.9 | 168.0 | the same |
+| 4 | PASSIVE | 64.9 | 74.0 | the same |
+
+The whole bench with it, `signoff sim signoff/dataslice.toml flow -j 1 --out
+build/sim-flow-passive` at commit 59ee33b: every product of every step the clean run's byte for
+byte (each step's .odb, 5_2_route.odb, 6_final.odb, 6_final.def, 6_final.v, 6_corners.rpt and the
+router's DRC report), so every figure the same (ss setup +0.0324, hold +0.0303, ff setup +0.2022,
+hold +0.0220 ns, 0 violations, derate_pct 5, the read-back 5); cpu_s_point 2900.2 against 2766.8
+and 1,546 s of wall against 1,902. The steps, `python -m meas.flow_steps
+clean=build/sim-flow-clean/spec/flow/tt/flow passive=build/sim-flow-passive/spec/flow/tt/flow`:
+
+| step | clean wall s | clean CPU s | passive wall s | passive CPU s |
+|---|---|---|---|---|
+| 1_1_yosys_canonicalize | 2.0 | 1.8 | 3.1 | 2.9 |
+| 1_2_yosys | 30.7 | 29.0 | 50.5 | 49.5 |
+| 1_synth | 7.0 | 6.7 | 12.0 | 11.9 |
+| 2_1_floorplan | 9.6 | 10.1 | 15.7 | 16.8 |
+| 2_2_floorplan_macro | 6.4 | 6.3 | 9.8 | 9.6 |
+| 2_3_floorplan_tapcell | 6.8 | 6.6 | 10.8 | 10.6 |
+| 2_4_floorplan_pdn | 10.4 | 10.0 | 10.0 | 9.9 |
+| 3_1_place_gp_skip_io | 45.0 | 60.5 | 17.7 | 16.7 |
+| 3_2_place_iop | 7.1 | 6.2 | 9.8 | 9.6 |
+| 3_3_place_gp | 119.6 | 164.6 | 54.8 | 67.2 |
+| 3_4_place_resized | 15.2 | 15.9 | 20.1 | 21.9 |
+| 3_5_place_dp | 10.4 | 9.9 | 16.4 | 16.3 |
+| 4_1_cts | 36.1 | 43.3 | 60.6 | 74.0 |
+| 5_1_grt | 42.8 | 74.6 | 63.6 | 94.5 |
+| 5_2_route | 1410.8 | 2185.3 | 1057.7 | 2352.0 |
+| 5_3_fillcell | 11.8 | 11.3 | 9.3 | 9.2 |
+| 6_1_fill | 9.3 | 9.0 | 10.6 | 10.4 |
+| 6_report | 71.6 | 75.2 | 63.6 | 71.7 |
+| 6_1_merge | 8.2 | 7.3 | 5.0 | 4.9 |
+| sum of the steps | 1860.7 | 2733.8 | 1501.1 | 2859.6 |
+
+The two runs did not see the same machine: the single-threaded steps, whose work is the same and
+which no wait policy touches, took 1.5 to 1.8 times the CPU in the later run (Yosys 49.5 against
+29.0 CPU s, 1_synth 11.9 against 6.7, 2_1_floorplan 16.8 against 10.1), so the two totals do not
+compare. Step for step: global placement fell from 60.5 to 16.7 (3_1) and from 164.6 to 67.2 CPU s
+(3_3) in spite of that, as in the back-to-back runs above; the detailed route rose from 2,185 to
+2,352 CPU s (+8 %) and fell from 1,411 to 1,058 s of wall (-25 %).
+
+The router's first pass alone, back to back on the same global route (ORFS's `do-5_2_route` from
+the clean run's 5_1_grt.odb in two copies under build/omp, 4 threads, the same make command as
+above with `DETAILED_ROUTE_END_ITERATION=1`, `OMP_WAIT_POLICY` unset, then PASSIVE, each ended
+by a kill of its OpenROAD process once its first pass had reported; the pass's own DRT-0267 line, load average 13.1 to 13.5 and 12.3
+to 12.8): unset 841 CPU s and 380 s of wall, PASSIVE 787 CPU s and 322 s (-6 % and -15 %), the
+same violations at each tenth of the pass and 1,415 after it in both; pin access 35 and 41 CPU s.
+The difference is of the size of the load's spread, so it is not counted as a gain here.
+
+What stays open: the flow point's CPU at PASSIVE against the default on one machine state (two
+whole benches back to back, or alternating, on a quiet machine) was not measured; the global
+placement's gain is measured back to back in 3_3_place_gp (about 100 CPU s a point; 3_1 fell by
+44 more between the two benches; together 4 to 5 % of the point), the router's is not known
+beyond the comparison above.
 
 ### The thread count (the logic of commit cb624d9)
 
