@@ -261,9 +261,9 @@ def test_bench_fails_on_a_missing_or_garbled_readback(monkeypatch, tmp_path, cap
         assert re.search(why, err), (i, err)
 
 
-# ---------------------------------------------------------------- the steps' cost table (meas/flow_steps.py)
+# ---------------------------------------------------------------- the steps' cost table (bench/flow_steps.py)
 def test_step_costs(tmp_path):
-    from meas import flow_steps
+    from bench import flow_steps
     logs, _, _ = flow.folders(tmp_path)
     logs.mkdir(parents=True)
     for step in flow.STEP_LOGS:

@@ -1,6 +1,6 @@
 """Each ORFS step's wall and CPU seconds, from the closing line of its own log, for one or more flow folders.
 
-    python -m meas.flow_steps LABEL=FLOW_DIR [LABEL=FLOW_DIR ...]
+    python -m bench.flow_steps LABEL=FLOW_DIR [LABEL=FLOW_DIR ...]
 
 FLOW_DIR is a flow's WORK_HOME (the flow bench's `flow` folder). For every step of the bench
 (bench/flow.py's STEP_LOGS, and where their logs are there ORFS's 1_1_yosys_canonicalize, before
@@ -73,7 +73,7 @@ def table(runs: list[tuple[str, dict]]) -> str:
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
     if not args or any("=" not in a for a in args):
-        print("usage: python -m meas.flow_steps LABEL=FLOW_DIR [LABEL=FLOW_DIR ...]", file=sys.stderr)
+        print("usage: python -m bench.flow_steps LABEL=FLOW_DIR [LABEL=FLOW_DIR ...]", file=sys.stderr)
         return 2
     try:
         runs = [(a.split("=", 1)[0], costs(Path(a.split("=", 1)[1]))) for a in args]

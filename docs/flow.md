@@ -471,7 +471,7 @@ build/sim-flow-passive` at commit 59ee33b: every product of every step the clean
 byte (each step's .odb, 5_2_route.odb, 6_final.odb, 6_final.def, 6_final.v, 6_corners.rpt and the
 router's DRC report), so every figure the same (ss setup +0.0324, hold +0.0303, ff setup +0.2022,
 hold +0.0220 ns, 0 violations, derate_pct 5, the read-back 5); cpu_s_point 2900.2 against 2766.8
-and 1,546 s of wall against 1,902. The steps, `python -m meas.flow_steps
+and 1,546 s of wall against 1,902. The steps, `python -m bench.flow_steps
 clean=build/sim-flow-clean/spec/flow/tt/flow passive=build/sim-flow-passive/spec/flow/tt/flow`:
 
 | step | clean wall s | clean CPU s | passive wall s | passive CPU s |
