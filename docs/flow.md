@@ -233,6 +233,7 @@ paths lose after routing (4 ps here); neither is tried.
 | `flow/config.mk` | the ORFS design configuration (below) |
 | `flow/dq_logic.sdc` | the constraints (below) |
 | `flow/floorplan_derate.tcl` | ORFS's `POST_FLOORPLAN_TCL`, at the end of the floorplan's OpenROAD run: writes `reports/.../2_derate.rpt` with the run's units, the `set_timing_derate` lines of its own `write_sdc`, the worst path of each path group late and early at each corner, and `report_dcalc` of each cell stage of those paths (the derate read back before placement, above) |
+| `bench/flow_steps.py` | `python -m bench.flow_steps LABEL=FLOW_DIR ...`: each ORFS step's wall and CPU seconds from its own log's closing line, as a Markdown table a column pair a flow folder (Cost: OpenMP's wait policy); not run by the bench |
 | `tests/cases/flow/cut_readback.py` | cuts a 2_derate.rpt down to a test case (the generator of `tests/cases/flow/readback_real_cut.rpt`) |
 | `flow/post_cts.tcl` | ORFS's `POST_CTS_TCL`: `set ::clock_tree_built 1`, the SDC sourced again (its path comes in as `DQ_SDC`, since `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
 | `flow/final_corners.tcl` | ORFS's `POST_FINAL_REPORT_TCL`, in the final report's OpenROAD run (routed layout, its extracted SPEF read): writes `reports/.../6_corners.rpt` with the run's units, each corner's worst setup and hold path of each path group (`report_checks -scenes CORNER`), the worst slack over all corners, the unconstrained endpoints as OpenSTA's `check_setup -verbose -unconstrained_endpoints` lists them with a count line of their own, and the `set_timing_derate` lines of that run's own `write_sdc` |
