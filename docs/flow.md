@@ -68,6 +68,7 @@ device-iterations):
 |---|---|---|---|---|
 | clean, `--out build/sim-flow-clean`, commit bae2374 | write_sdc 0.95 / 1.05, 5.0000 %; cell derate applied 1.05000 late (32 stages at slow, 10 at fast), 0.95000 early (6 and 6) | ss setup +0.0324, hold +0.0303, ff setup +0.2022, hold +0.0220 ns, 0 violations, derate_pct 5 (read-back 5, final timing 5): every row met | 2,766.8 (79 of it to the read-back) | 1,902 (84 to the read-back) |
 | fault, on a copy of commit c32f49c's tree under build/ with `tests/faults/flow_derate_slip.patch` applied (`git apply`), `--out build/sim-flow-fault` | write_sdc 0.995 / 1.005, 0.5000 %; applied 1.00500 late, 0.99500 early, the same stages | derate_pct = 0.5000; flow_derate missed (0.5 %, at least 5); the other five rows not measured (not run); the bench exited 0 | 123.0 | 129 (the whole `signoff sim` 132) |
+| fault again, the same on a copy of commit 8cc9986's tree (OMP_WAIT_POLICY=PASSIVE exported), `--out build/sim-flow-fault` in that copy | the same | the same: derate_pct = 0.5000, flow_derate missed, the other five rows not measured | 116.4 | 114 (the whole `signoff sim` 116) |
 
 The same logic and flow settings as the clean-clone sign-off run of commit e07a62d, whose flow
 slacks the clean run gives to the last digit (7,708 cells without fill and tap cells, 982.0 um^2,
