@@ -83,8 +83,13 @@ set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_rx_i]
 set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 
-# Controller to transmit side: tx_en_q (with rst_ni) resets the transmit side's reset
-# synchroniser (rst_tx_sync_q), whose release passes three flops of clk_tx_i; tx_prbs (CTRL, a
-# register of clk_i) is static through a burst. Bounded to one controller period, no hold check.
-set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_i] -to [get_clocks clk_tx_i]
-set_false_path -hold -from [get_clocks clk_i] -to [get_clocks clk_tx_i]
+# Controller and transmit side: one source. clk_i is clk_tx_i divided by four where both are made,
+# their rising edges together at the ports (both clocks above start at 0), so the paths between
+# them are timed as synchronous paths, with no exception: tx_en_q (a register of clk_i) into the
+# transmit start's flop on clk_tx_i's falling edge (tx_start_q: half a clk_tx_i period from the clk_i
+# edge that launches it, setup and hold both checked), and tx_prbs_q (CTRL.tx_prbs, static through
+# a burst) into the serialiser at the next rising edge of clk_tx_i. Before, these paths were
+# bounded to one controller period with no hold check, as between unrelated clocks, and the start
+# passed a synchroniser whose first stage's release could meet a clk_tx_i edge: a write burst's
+# first word moved by one clk_tx_i cycle (4 UI) with the phase between the clocks
+# (the failures page, "The write burst's start across clk_i and clk_tx_i").

@@ -259,3 +259,58 @@ def test_noclk_wrong_bits_against_reset_value():
     assert nc.wrong_bits(2, set(), 0) == {1}             # an output whose reset value is 0
     assert nc.wrong_bits(0, {1}, 3) == {0}               # bit 1 unknown: not also wrong
     assert nc.bits_of("1x") == ({0}, 2)
+
+
+# ---------------------------------------------------------------- settling and the transmit start
+def test_settle_need_known_answers():
+    """1.5 times the Vref DAC's settling at ss: 14.3 ns up to a four-code step, 27.4 ns above,
+    either sign of step; the sequencer's waits (22 and 42 ns to rx_en) and the top's mission wait
+    (21 cycles) cover them."""
+    from bench.logic import tb_top
+    assert tb_top.settle_need_ps(0) == 21450 and tb_top.settle_need_ps(4) == 21450
+    assert tb_top.settle_need_ps(-4) == 21450 and tb_top.settle_need_ps(5) == 41100
+    assert tb_top.settle_need_ps(-63) == 41100
+    assert (9 + 2) * tb_top.CLK_PS >= tb_top.settle_need_ps(4)
+    assert (19 + 2) * tb_top.CLK_PS >= tb_top.settle_need_ps(63)
+    assert tb_top.MISSION_SETTLE_CYCLES * tb_top.CLK_PS >= tb_top.settle_need_ps(63)
+    assert (9 + 1) * tb_top.CLK_PS < tb_top.settle_need_ps(4)      # one cycle less would not
+
+
+def test_mission_settle_is_the_rtl_parameter():
+    """The bench's MISSION_SETTLE_CYCLES is dq_logic_top's ReadSettleCycles default, and the
+    sequencer's settle parameters are those that the settle figures above assume."""
+    import re
+    from bench.logic import tb_top
+    top = (ROOT / "ip/rtl/dq_logic_top.sv").read_text()
+    seq = (ROOT / "ip/rtl/sequencer.sv").read_text()
+    m = re.search(r"parameter int unsigned ReadSettleCycles\s*=\s*(\d+)", top)
+    assert m and int(m.group(1)) == tb_top.MISSION_SETTLE_CYCLES
+    for name, want in (("BurstSettleCycles", 9), ("BurstSettleLongCycles", 19),
+                       ("SettleStepCodes", tb_top.SETTLE_STEP_CODES)):
+        m = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", seq)
+        assert m and int(m.group(1)) == want, name
+
+
+def test_tx_phases_straddle_coincidence_and_the_window():
+    """The transmit start's case covers both sides of coincidence (the old boundary) and both
+    ends of its window (half a clk_tx_i period either way), each past-the-window phase beyond
+    250 ps."""
+    from bench.logic import tb_top
+    ph = tb_top.TX_PHASES_PS
+    assert 0 in ph and any(-5 <= p < 0 for p in ph) and any(0 < p <= 5 for p in ph)
+    assert all(abs(p) < tb_top.CLK_TX_PS // 2 for p in ph)
+    assert min(ph) < -200 and max(ph) > 200
+    assert sorted(tb_top.TX_PHASES_OUT_PS) == [-260, 260]
+    assert (tb_top.TX_FIRST_EDGE, tb_top.TX_STOP_EDGE) == (4, 3)
+
+
+def test_verilator_cases_have_icarus_references():
+    """Every Verilator case names an Icarus case of the bench and a seed of VERILATOR_SEEDS."""
+    for table in (run.VERILATOR_FAIL_SEEDS, run.VERILATOR_ZQ_SEEDS):
+        assert set(table.values()) <= set(run.VERILATOR_SEEDS)
+    assert set(run.VERILATOR_FAIL_SEEDS) == {"zq_low", "zq_high", "cmp_stuck_1", "cmp_stuck_0",
+                                             "strobe_dead"}
+    assert set(run.VERILATOR_ZQ_SEEDS) == {"zq_track", "zq_track_drift", "zq_track_low",
+                                           "zq_track_high"}
+    assert set(run.VERILATOR_MISSION_SEEDS) <= set(run.VERILATOR_SEEDS)
+    assert "map" in run.MISSION_KEYS and "wake_cycles" in run.MISSION_KEYS

@@ -2,16 +2,21 @@
 runs too): every output but the register bus's read data leaves from a flop with an asynchronous
 clear (reset needs no clock), those of the controller clock cleared by its reset synchroniser, and
 that domain's asynchronous-clear flops are the synchroniser's two and those that drive outputs.
+Each synchroniser's first stage, and the transmit start's first two, feed only the next stage.
 Yosys reads ip/rtl as the flow does (read_slang, built in; Width 16). A missing Yosys fails (this
-check cannot run without it). The known answers: small modules of tests/cases/rtl, one output of
-each kind."""
+check cannot run without it). The known answers: small tops written here, one output or chain of
+each kind, and the top with a planted slip (tests/cases/rtl/tx_ready_reads_stage0.patch, applied to
+a copy of ip/rtl)."""
 from __future__ import annotations
 
 from pathlib import Path
 
+import shutil
+import subprocess
+
 import pytest
 
-from bench.logic import structure
+from bench.logic import lint, structure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -116,3 +121,82 @@ def test_no_yosys_fails(monkeypatch):
     monkeypatch.setattr(structure.shutil, "which", lambda name, *a, **k: None)
     with pytest.raises(structure.StructureError, match="yosys not on PATH"):
         structure.netlist(16)
+
+
+def test_chains_of_the_top(top):
+    """The controller's, the receive side's and the sequencer's synchronisers (a first stage
+    each) and the transmit start (tx_start_q and its stage 0): five early stages, each read by
+    the next stage alone."""
+    assert top.chain_faults == [] and top.chain_stages == 5 and top.chains_ok
+
+
+CHAIN = {"x": [("c_q", 0), ("c_q", 1)]}
+CHAIN_HEAD = TOP_HEAD + """
+  logic [1:0] c_q;
+"""
+
+
+def test_chain_known_answers(tmp_path):
+    """A two-stage chain whose stage 0 feeds stage 1 alone passes, with or without a synchronous
+    reset (its mux); the same with stage 0 also read by a gate or driving an output fails,
+    naming the reader; a chain's net missing fails."""
+    def case(body):
+        f = tmp_path / "dq_logic_top.sv"
+        f.write_text(CHAIN_HEAD + body + "endmodule\n")
+        return structure.check(structure.netlist(16, [f]), chains=CHAIN)
+    outs = """
+  always_ff @(posedge clk_i or negedge rst_n) if (!rst_n) begin a_o <= 0; b_o <= 0; end
+    else begin a_o <= c_q[1]; b_o <= c_q[1]; end
+"""
+    good = case(outs + """
+  always_ff @(posedge clk_i or negedge rst_ni) if (!rst_ni) c_q <= '0; else c_q <= {c_q[0], d_i};
+""")
+    assert good.chains_ok and good.chain_stages == 1
+    sync_reset = case(outs + """
+  always_ff @(posedge clk_i) if (!rst_n) c_q <= '0; else c_q <= {c_q[0], d_i};
+""")
+    assert sync_reset.chains_ok, sync_reset.chain_faults
+    gate = case("""
+  always_ff @(posedge clk_i or negedge rst_ni) if (!rst_ni) c_q <= '0; else c_q <= {c_q[0], d_i};
+  always_ff @(posedge clk_i or negedge rst_n) if (!rst_n) begin a_o <= 0; b_o <= 0; end
+    else begin a_o <= c_q[1] & c_q[0]; b_o <= c_q[1]; end
+""")
+    assert not gate.chains_ok and len(gate.chain_faults) == 1
+    fault = gate.chain_faults[0]
+    assert "c_q[0] also feeds" in fault and ("$and" in fault or "$logic_and" in fault), fault
+    other = case("""
+  logic y_q;
+  always_ff @(posedge clk_i or negedge rst_ni) if (!rst_ni) c_q <= '0; else c_q <= {c_q[0], d_i};
+  always_ff @(posedge clk_i) y_q <= c_q[0];
+  always_ff @(posedge clk_i or negedge rst_n) if (!rst_n) begin a_o <= 0; b_o <= 0; end
+    else begin a_o <= c_q[1]; b_o <= y_q; end
+""")
+    assert not other.chains_ok and "c_q[0] also feeds $dff.D" in other.chain_faults[0]
+    missing = structure.check(structure.netlist(16, [tmp_path / "dq_logic_top.sv"]),
+                              chains={"y": [("no_such_q", 0), ("no_such_q", 1)]})
+    assert not missing.chains_ok and "not in the netlist" in missing.chain_faults[0]
+
+
+PLANTED = ROOT / "tests" / "cases" / "rtl" / "tx_ready_reads_stage0.patch"
+
+
+def test_planted_stage0_read_fails_the_chain_rule(tmp_path):
+    """The planted slip (tx_word_ready_o's flop reading the transmit start's stage 0) applied to
+    a copy of ip/rtl: the chain rule fails on rst_tx_sync_q[0], while the output rules and the
+    lint pass at Width 16 let it through (the reason the rule exists)."""
+    assert PLANTED.read_text().startswith("deliberate test bug")
+    if shutil.which("patch") is None:
+        pytest.fail("patch not on PATH: the planted slip cannot be applied")
+    rtl = tmp_path / "ip" / "rtl"
+    shutil.copytree(ROOT / "ip" / "rtl", rtl)
+    r = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(PLANTED)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    files = sorted(rtl.glob("*.sv"))
+    mut = structure.check(structure.netlist(16, files))
+    assert mut.ok                                    # the output rules let it through
+    assert not mut.chains_ok
+    assert [f for f in mut.chain_faults if "rst_tx_sync_q[0] also feeds" in f], mut.chain_faults
+    order = [rtl / f for f in lint.RTL_FILES]
+    warns = lint.run_lint(16, lint.WAIVERS, order)
+    assert warns == []                               # and so does the lint

@@ -18,10 +18,15 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                quasi_static and driver_codes_hold (registers written during a burst act after
                it: the read codes, the alignment and the transmit source; the driver's and the
                termination's codes), the restart cases (map_restart, map_in_training,
-               train_restart) and codes_idle (tb_top's header)
+               train_restart), mission_settle (a mission read one cycle after the read codes
+               moved: rx_en_o 21 cycles after the change) and codes_idle (tb_top's header)
   slew         dq_logic_top at 8-bit width, untrained: test slew_code (the driver's slew code,
                ZQ_OVR bits 13:12 and slew_o: its reset value 3 with and without a clock edge,
                write and read-back of each code, the code held through a write and a read burst)
+  tx_phase     dq_logic_top at 8-bit width, untrained: test tx_start_phase (write bursts with
+               clk_tx_i's rising edges -240 to +240 ps from clk_i's: the first nibble on d_o at
+               the same clk_tx_i edge after tx_en_o's rise at every phase and in every burst; at
+               -260 and +260 ps one edge later and earlier, the window's ends)
   zq_low       R_zq at half the pull-up's all-on resistance: ZQ must end in a flagged failure
   zq_high      R_zq at twice the pull-up's one-leg resistance: the same
   cmp_stuck_1  comparator stuck at 1: a flagged ZQ comparator time-out
@@ -46,8 +51,10 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                waiver with its reason
   structure    the top as Yosys reads it (bench/logic/structure.py, width 16): outputs_async_flops
                (every output bit but reg_rdata_o from a flop with an asynchronous clear or set,
-               those of clk_i cleared by its reset synchroniser) and clk_async_flops (no other
-               asynchronous-clear flop on clk_i than the synchroniser's and those)
+               those of clk_i cleared by its reset synchroniser), clk_async_flops (no other
+               asynchronous-clear flop on clk_i than the synchroniser's and those) and
+               sync_first_stages (each synchroniser's first stage, and the transmit start's
+               first two, read by the next stage alone)
   verilator_seed1 .. 4  the lane case's training (tb_top's train) in Verilator, built once
                with --x-initial unique and the lint waivers (any other warning fails the build)
                and run with every variable initialised from seed 1, 2, 3 and 4: trained, and the
@@ -55,8 +62,17 @@ Simulations (each its own build and run under DIR, default $SIGNOFF_DIR/logic or
                (a difference is a failed case); on seeds 1 and 2 train_restart follows it in the
                same run (its own checks: trained at train's codes through train's bursts)
   verilator_centre_retry_seed3, 4  centre_retry in the same build on seeds 3 and 4: the retry's
-               codes equal to Icarus's centre_retry's. A missing Verilator, a build that fails or
-               a run that ends without its results makes the command exit 1.
+               codes equal to Icarus's centre_retry's. On seeds 3 and 4 the lane case's training
+               is followed by error_map, wake and wake_zq_drift (the self-test map's points, the
+               warm start's codes, bursts and cycles, the drifted wake's flagged failure: each
+               equal to Icarus's lane case's)
+  verilator_<case>_seedN  the failure cases zq_low, zq_high, cmp_stuck_1, cmp_stuck_0 and
+               strobe_dead in the same build, each on one seed (VERILATOR_FAIL_SEEDS), and
+               zq_cal's tracking cases zq_track, zq_track_drift, zq_track_low, zq_track_high
+               (tb_zq's zq_case) in one build of zq_cal alone (VERILATOR_ZQ_SEEDS): each result
+               (the flags, codes, bursts and cycles; the calibrations' walks) equal to its Icarus
+               case's. A missing Verilator, a build that fails or a run that ends without its
+               results makes the command exit 1.
   reset_*      the reset test of every module (tb_reset): no output bit unknown after reset
   reset_no_clock  reset with every clock held (tb_reset_noclk, dq_logic_top): at power-up, in a
                write and a read burst on the overrides, in the ZQ step and after a failed
@@ -96,36 +112,55 @@ WIDTH = 8
 TOP_CASES = ["train", "zq_codes", "read_centre", "error_map", "serialiser_prbs", "lane_loopback",
              "registers", "quasi_static", "driver_codes_hold", "map_align_wrap",
              "map_point_timeout", "wake", "wake_moved", "map_restart", "map_in_training",
-             "train_restart", "wake_zq_drift", "codes_idle"]
+             "train_restart", "wake_zq_drift", "mission_settle", "codes_idle"]
 ZQ_CASES = ["zq_case", "zq_comparator_memory", "zq_cmp_registered", "zq_restart"]   # tb_zq's
 NOCLK_CASES = ["power_up", "mission", "zq_step", "zq_failed"]                       # tb_reset_noclk's
 ZQ_DRIFT = 0.9           # zq_track_drift: R_zq at the tracking calibration over the model's own
 VERILATOR_SEEDS = (1, 2, 3, 4)   # the lane case's training in Verilator (one build), these seeds
 VERILATOR_RESTART_SEEDS = (1, 2) # ... and train_restart after it in the same run, these seeds
 VERILATOR_RETRY_SEEDS = (3, 4)   # centre_retry in Verilator, these seeds
+VERILATOR_MISSION_SEEDS = (3, 4) # ... the map, the wake and the wake with R_zq drifted after the
+                                 # lane case's training, these seeds
+# The failure cases in the same build, each on one seed (the Icarus case of that name its
+# reference), and zq_cal's tracking cases (tb_zq) in a build of zq_cal alone.
+VERILATOR_FAIL_SEEDS = {"zq_low": 1, "zq_high": 2, "cmp_stuck_1": 3, "cmp_stuck_0": 4,
+                        "strobe_dead": 1}
+VERILATOR_ZQ_SEEDS = {"zq_track": 1, "zq_track_drift": 2, "zq_track_low": 3, "zq_track_high": 4}
 TRAINED_KEYS = ("pu", "pd", "tpu", "vref", "delay", "align_bits")
+FAIL_KEYS = ("trained", "fail_step_code", "timeout", "zq_fail", "zq_fail_why", "pu", "pd", "tpu",
+             "train_bursts", "train_cycles")
+MISSION_KEYS = ("map", "map_timeout", "wake_trained", "wake_pu", "wake_pd", "wake_vref",
+                "wake_delay", "wake_align", "wake_bursts", "wake_cycles", "drift_trained",
+                "drift_fail_step_code", "drift_zq_fail", "drift_zq_fail_why", "drift_pu",
+                "drift_pd", "drift_cycles")
+ZQ_KEYS = ("before", "fail", "why", "pu", "pd", "cycles", "full")
 
 
-STRUCTURE_CASES = ["outputs_async_flops", "clk_async_flops"]
+STRUCTURE_CASES = ["outputs_async_flops", "clk_async_flops", "sync_first_stages"]
 STRUCTURE_WIDTH = 16     # the flow's
 
 
 def run_structure_case(asked) -> tuple[sim.SimResult, str]:
-    """The top's structure as Yosys reads it (bench/logic/structure.py), as two cases:
+    """The top's structure as Yosys reads it (bench/logic/structure.py), as three cases:
     outputs_async_flops (every output bit but the register bus's read data from a flop with an
-    asynchronous clear, those of clk_i cleared by its reset synchroniser) and clk_async_flops
-    (no other asynchronous-clear flop on clk_i than the synchroniser's and those)."""
+    asynchronous clear, those of clk_i cleared by its reset synchroniser), clk_async_flops
+    (no other asynchronous-clear flop on clk_i than the synchroniser's and those) and
+    sync_first_stages (each synchroniser's first stage and the transmit start's first two read
+    by the next stage alone)."""
     st = structure.check(structure.netlist(STRUCTURE_WIDTH))
     cases = [("outputs_async_flops", not st.unregistered and not st.off_sync),
              ("clk_async_flops", st.sync_bits == structure.SYNC_STAGES
-              and st.clk_async_bits == st.clk_output_bits + st.sync_bits)]
+              and st.clk_async_bits == st.clk_output_bits + st.sync_bits),
+             ("sync_first_stages", st.chains_ok)]
     line = (f"Yosys at width {STRUCTURE_WIDTH}: {len(st.outputs)} outputs, "
             f"{sum(st.outputs.values())} bits; not from an asynchronous-clear flop: "
             + (", ".join(f"{k} ({'/'.join(v)})" for k, v in st.unregistered.items()) or "none")
             + f" (not judged: {', '.join(structure.NOT_REGISTERED)}); on clk_i cleared off the "
             f"synchroniser: {', '.join(st.off_sync) or 'none'}; asynchronous-clear flop bits on "
             f"clk_i {st.clk_async_bits}: the synchroniser's {st.sync_bits}, driving outputs "
-            f"{st.clk_output_bits}")
+            f"{st.clk_output_bits}; early stages of {len(structure.SYNC_CHAINS)} chains "
+            f"(synchronisers, the transmit start) read off their chain: "
+            f"{'; '.join(st.chain_faults) or 'none'} of {st.chain_stages}")
     return sim.SimResult(len(cases), sum(1 for _, ok in cases if not ok), None, None, cases), line
 
 
@@ -219,6 +254,7 @@ def main(argv=None) -> int:
                      list(testcase)))
     add_top("lane", {"trained": True}, TOP_CASES, r_zq_drift=r_low)
     add_top("slew", {}, ["slew_code"])
+    add_top("tx_phase", {}, ["tx_start_phase"])
     add_top("zq_low", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
             r_zq=r_low)
     add_top("zq_high", {"trained": False, "fail_step_code": 1, "zq_fail_why": [1, 2]}, ["train"],
@@ -257,25 +293,45 @@ def main(argv=None) -> int:
     # clear, the controller domain's asynchronous flops those and its synchroniser's.
     runs.append(("structure", None, None, "structure", work / "structure", {}, None,
                  list(STRUCTURE_CASES)))
-    # Verilator with every variable initialised from a seed (one build): the lane case's training
-    # on every seed of VERILATOR_SEEDS, train_restart after it on VERILATOR_RESTART_SEEDS,
-    # centre_retry on VERILATOR_RETRY_SEEDS; the trained codes must equal Icarus's.
+    # Verilator with every variable initialised from a seed (one build of the top, one of
+    # zq_cal): the lane case's training on every seed of VERILATOR_SEEDS, train_restart after it
+    # on VERILATOR_RESTART_SEEDS, the map, the wake and the drifted wake after it on
+    # VERILATOR_MISSION_SEEDS, centre_retry on VERILATOR_RETRY_SEEDS, the failure cases and the
+    # ZQ tracking cases each on its seed; each result must equal its Icarus case's (vl_seeds:
+    # name -> (seed, the Icarus case, the keys compared, the build)).
     vl_seeds = {}
+    by_name = {r[0]: r for r in runs}
     for seed in VERILATOR_SEEDS:
         name = f"verilator_seed{seed}"
         w = work / name
-        vl_seeds[name] = (seed, "lane")
+        mission = seed in VERILATOR_MISSION_SEEDS
+        vl_seeds[name] = (seed, "lane", TRAINED_KEYS + (MISSION_KEYS if mission else ()), "top")
         runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
                      top_case(name, zq_spec, lane_spec, w, {"trained": True},
                               r_zq_drift=r_low), {"Width": WIDTH},
-                     ["train"] + (["train_restart"] if seed in VERILATOR_RESTART_SEEDS else [])))
+                     ["train"] + (["train_restart"] if seed in VERILATOR_RESTART_SEEDS else [])
+                     + (["error_map", "wake", "wake_zq_drift"] if mission else [])))
     for seed in VERILATOR_RETRY_SEEDS:
         name = f"verilator_centre_retry_seed{seed}"
         w = work / name
-        vl_seeds[name] = (seed, "centre_retry")
+        vl_seeds[name] = (seed, "centre_retry", TRAINED_KEYS, "top")
         runs.append((name, "dq_logic_top", top_srcs, "tb_top", w,
                      top_case(name, zq_spec, lane_spec, w, {"trained": True},
                               strobe_die_centre_after=3), {"Width": WIDTH}, ["centre_retry"]))
+    for ref, seed in VERILATOR_FAIL_SEEDS.items():
+        name = f"verilator_{ref}_seed{seed}"
+        w = work / name
+        _, top, srcs, tmod, _, case, params, testcase = by_name[ref]
+        case = dict(case, out=str(w / "result.json"))
+        vl_seeds[name] = (seed, ref, FAIL_KEYS, "top")
+        runs.append((name, top, srcs, tmod, w, case, params, list(testcase)))
+    for ref, seed in VERILATOR_ZQ_SEEDS.items():
+        name = f"verilator_{ref}_seed{seed}"
+        w = work / name
+        _, top, srcs, tmod, _, case, params, _ = by_name[ref]
+        case = dict(case, out=str(w / "result.json"))
+        vl_seeds[name] = (seed, ref, ZQ_KEYS, "zq_cal")
+        runs.append((name, top, srcs, tmod, w, case, params, ["zq_case"]))
     for f in sim.RTL_FILES:
         mod = f[:-3]
         w = work / f"reset_{mod}"
@@ -294,7 +350,8 @@ def main(argv=None) -> int:
             return 1
         runs = [r for r in runs if r[0] in keep]
     failures = cases = flagged = unknowns = 0
-    vl_build, vl_built = work / "verilator_build", False
+    vl_builds = {"top": work / "verilator_build", "zq_cal": work / "verilator_zq_build"}
+    vl_built = set()
     try:
         for name, top, srcs, tmod, w, case, params, testcase in runs:
             if tmod == "lint":
@@ -302,10 +359,12 @@ def main(argv=None) -> int:
             elif tmod == "structure":
                 r, line = run_structure_case(testcase)
             elif name in vl_seeds:
+                build = vl_seeds[name][3]
                 r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase,
-                            simulator="verilator", build_dir=vl_build, build=not vl_built,
+                            simulator="verilator", build_dir=vl_builds[build],
+                            build=build not in vl_built,
                             plusargs=sim.verilator_plusargs(vl_seeds[name][0]))
-                vl_built = True
+                vl_built.add(build)
             else:
                 r = sim.run(top, srcs, tmod, w, case, parameters=params, testcase=testcase)
             missing, extra = cases_missing(testcase, r.cases)
@@ -316,23 +375,35 @@ def main(argv=None) -> int:
             if tmod in ("lint", "structure"):
                 pass
             elif name in vl_seeds:
-                seed, ref_name = vl_seeds[name]
+                seed, ref_name, keys, _ = vl_seeds[name]
                 res = read_json(w / "result.json")
                 ref = read_json(work / ref_name / "result.json")
-                diff = [k for k in TRAINED_KEYS if res[k] != ref[k]]
+                # a key that neither has is the same (zq_cal's full calibration after a failed
+                # tracking one is not run); one that only one has differs
+                diff = [k for k in keys if (k in res) != (k in ref) or res.get(k) != ref.get(k)]
                 if diff and not bad:
                     failures += 1
-                    bad.append("codes differ from Icarus's")
-                what = "the lane case's training" if ref_name == "lane" else "centre_retry's retry"
-                line = (f"Verilator, --x-initial unique, seed {seed}, {what}: trained "
-                        f"{res['trained']}, " + ", ".join(f"{k} {res[k]}" for k in TRAINED_KEYS)
-                        + f", {res.get('train_bursts', 0)} bursts; Icarus's {ref_name} case: "
-                        + ", ".join(f"{k} {ref[k]}" for k in TRAINED_KEYS)
-                        + ("; the same" if not diff else f"; DIFFERENT in {', '.join(diff)}"))
-                if ref_name == "lane" and "train_restart" in testcase:
+                    bad.append("results differ from Icarus's")
+                shown = [k for k in keys if k != "map"]
+
+                def brief(v):
+                    """A calibration's result as its codes and cycles (its walk is compared
+                    whole, not printed)."""
+                    if isinstance(v, dict):
+                        return {k: v.get(k) for k in ("pu", "pd", "fail", "cycles") if k in v}
+                    return v
+                line = (f"Verilator, --x-initial unique, seed {seed}, as Icarus's {ref_name} "
+                        f"({', '.join(testcase)}): " + ", ".join(
+                            f"{k} {brief(res.get(k))}" for k in shown)
+                        + (f", map {len(res.get('map') or [])} points" if "map" in keys else "")
+                        + ("; the same as Icarus's" if not diff else
+                           "; DIFFERENT from Icarus's in " + ", ".join(
+                               f"{k} ({brief(ref.get(k)) if k != 'map' else 'its map'})"
+                               for k in diff)))
+                if "train_restart" in testcase:
                     line += (f"; train_restart: trained {res.get('restart_codes')}, the same "
                              f"bursts as train {res.get('restart_same_bursts')}")
-                else:
+                if ref_name == "centre_retry":
                     line += (f"; first attempt: fail step {res.get('first_fail_step_code')} "
                              f"time-out {res.get('first_timeout')}, the retry's start as the "
                              f"first's {res.get('retry_same_start')}")
@@ -348,6 +419,18 @@ def main(argv=None) -> int:
                         f"{wb['edges']} edges, ZQ_OVR {wb['read']:#06x}) -> {wb['after']} "
                         f"after; read burst {rb['before']} -> {rb['in_burst']} in it ("
                         f"{rb['edges']} edges, ZQ_OVR {rb['read']:#06x}) -> {rb['after']} after")
+            elif name == "tx_phase":
+                tp = read_json(w / "result.json")["tx_phase"]
+                by = {}
+                for x in tp:
+                    by.setdefault(x["phase_ps"], set()).add(
+                        (x["first_ps"], x["first_edge"], x["stop_ps"], x["stop_edge"]))
+                line = ("write bursts by clk_tx_i's phase against clk_i: first nibble after "
+                        "tx_en_o's rise (ps, clk_tx_i edge), in reset after its fall (ps, edge): "
+                        + "; ".join(f"{p:+d} ps: " + ", ".join(
+                            f"{a:g} ps edge {e:g}, {c:g} ps edge {f:g}"
+                            for a, e, c, f in sorted(v)) + f" ({len([x for x in tp if x['phase_ps'] == p])} bursts)"
+                            for p, v in by.items()))
             elif tmod in ("tb_blocks", "tb_centre"):
                 line = "known-answer test of the block"
             elif tmod == "tb_zq":
@@ -414,7 +497,10 @@ def main(argv=None) -> int:
                              f"{res.get('drift_fail_step_code')} why {res.get('drift_zq_fail_why')}"
                              f" pu {res.get('drift_pu')} pd {res.get('drift_pd')}, write errors "
                              f"{res.get('write_errors')}, serialised bits {res.get('tx_bits')} "
-                             f"errors {res.get('tx_bit_errors')}")
+                             f"errors {res.get('tx_bit_errors')}, mission reads after a code "
+                             f"move: rx_en_o {res.get('mission_settle_cycles')} cycles later, "
+                             f"least time from a read code's change to rx_en_o's rise "
+                             f"{res.get('settle_min_ps')} ps (Vref step up to 4 codes / more)")
             status = "pass" if not bad else "FAIL " + ",".join(bad)
             print(f"detail: {name}: {r.tests} tests, {status}; {line}")
     except (sim.SimError, lint.LintError, structure.StructureError, KeyError) as e:

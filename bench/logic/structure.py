@@ -12,6 +12,10 @@ flops). The rules (`check`):
     output (a flop whose own clear is rst_ni), and the domain's asynchronous-clear flops are the
     synchroniser's two and those that drive outputs: no other (the internal flops keep the
     synchronous reset, and each asynchronous one costs the layout a tie cell).
+  - each synchroniser's first stage, and the transmit start's first two (SYNC_CHAINS), feeds the
+    next stage of its chain and nothing else: no gate, no other flop, no output reads a stage that
+    may go metastable (or, on the transmit start, a stage ahead of the one its readers are timed
+    for); a chain's net missing from the netlist, or a stage that is no flop, fails the same way.
 A missing Yosys, a failed run or a netlist without the top raises StructureError (a check that
 cannot run fails)."""
 from __future__ import annotations
@@ -33,6 +37,16 @@ FLOPS = {"$dff", "$adff", "$sdff", "$dffe", "$adffe", "$sdffe", "$sdffce", "$dff
 # gives an asynchronous reset to a constant as an asynchronous load ($aldff) of that constant.
 ASYNC_CLEAR = {"$adff": "ARST", "$adffe": "ARST", "$aldff": "ALOAD", "$aldffe": "ALOAD"}
 SYNC_STAGES = 2          # the controller domain's reset synchroniser
+# The chains whose early stages must feed only the next stage, each as its stages in order
+# (Yosys's net name after flatten, bit); every stage but the last of a list is held to the rule.
+SYNC_CHAINS = {
+    "controller reset synchroniser (rst_ni into clk_i)": [("rst_sync_q", 0), ("rst_sync_q", 1)],
+    "receive reset synchroniser (rx_en into clk2)": [("rst_rx_sync_q", 0), ("rst_rx_sync_q", 1)],
+    "sequencer's rx_done synchroniser (clk2 into clk_i)": [("u_seq.done_sync_q", 0),
+                                                           ("u_seq.done_sync_q", 1)],
+    "transmit start (tx_en into clk_tx_i)": [("tx_start_q", 0), ("rst_tx_sync_q", 0),
+                                             ("rst_tx_sync_q", 1)],
+}
 
 
 class StructureError(RuntimeError):
@@ -48,6 +62,12 @@ class Structure:
     clk_async_bits: int = 0                           # asynchronous-clear flop bits on clk_i
     clk_output_bits: int = 0                          # of them, driving an output
     sync_bits: int = 0                                # the synchroniser's (cleared by rst_ni)
+    chain_faults: list = field(default_factory=list)  # early stages read off their chain
+    chain_stages: int = 0                             # early stages checked
+
+    @property
+    def chains_ok(self) -> bool:
+        return not self.chain_faults and self.chain_stages > 0
 
     @property
     def ok(self) -> bool:
@@ -97,7 +117,71 @@ def _clear(cell) -> list | None:
     return cell["connections"].get(pin)
 
 
-def check(net: dict) -> Structure:
+def _stage_name(stage) -> str:
+    return f"{stage[0]}[{stage[1]}]"
+
+
+def check_chains(mod: dict, chains: dict, s: "Structure") -> None:
+    """Each early stage of each chain: driven by a flop's Q, read only by the D input of the flop
+    whose Q is the next stage (at the same bit of the cell). Faults go to s.chain_faults."""
+    nets = mod.get("netnames", {})
+    drv, readers = {}, {}
+    for cname, cell in mod["cells"].items():
+        dirs = cell.get("port_directions", {})
+        for port, bits in cell["connections"].items():
+            for k, bit in enumerate(bits):
+                if dirs.get(port) == "output":
+                    drv[bit] = (cell, port, k)
+                elif dirs.get(port) == "input":
+                    readers.setdefault(bit, []).append((cname, cell, port, k))
+    out_bits = {b for p in mod["ports"].values() if p["direction"] == "output" for b in p["bits"]}
+
+    def bit_of(stage):
+        name, k = stage
+        if name not in nets or k >= len(nets[name]["bits"]):
+            return None
+        return nets[name]["bits"][k]
+
+    for what, stages in chains.items():
+        bits = [bit_of(st) for st in stages]
+        missing = [_stage_name(st) for st, b in zip(stages, bits) if b is None]
+        if missing:
+            s.chain_faults.append(f"{what}: {', '.join(missing)} not in the netlist")
+            continue
+        for i, (st, bit) in enumerate(zip(stages[:-1], bits[:-1])):
+            s.chain_stages += 1
+            cell, port, _ = drv.get(bit, ({"type": "none"}, None, 0))
+            if cell["type"] not in FLOPS or port != "Q":
+                s.chain_faults.append(f"{what}: {_stage_name(st)} is driven by "
+                                      f"{cell['type']}, not a flop")
+                continue
+            nxt = bits[i + 1]
+            ok_readers, other = 0, []
+            todo = [bit]
+            while todo:                 # the stage's bit, and a synchronous reset's mux after it
+                b = todo.pop()
+                if b in out_bits:
+                    other.append("an output port")
+                for cname, rc, rport, k in readers.get(b, []):
+                    q = rc["connections"].get("Q", [])
+                    con = rc["connections"]
+                    if rc["type"] in FLOPS and rport == "D" and k < len(q) and q[k] == nxt:
+                        ok_readers += 1
+                    elif (rc["type"] == "$mux" and rport in ("A", "B")
+                          and con["B" if rport == "A" else "A"][k] in ("0", "1")):
+                        todo.append(con["Y"][k])   # a constant on the other side: a reset
+                    else:
+                        other.append(f"{rc['type']}.{rport}")
+            if other:
+                s.chain_faults.append(f"{what}: {_stage_name(st)} also feeds "
+                                      f"{', '.join(sorted(set(other)))}")
+            elif ok_readers != 1:
+                s.chain_faults.append(f"{what}: {_stage_name(st)} does not feed "
+                                      f"{_stage_name(stages[i + 1])}")
+
+
+def check(net: dict, chains: dict | None = None) -> Structure:
+    """The rules above on Yosys's netlist; chains (default SYNC_CHAINS) for the chains' rule."""
     mod = net["modules"][TOP]
     ports = mod["ports"]
     for p in ("clk_i", "rst_ni"):
@@ -140,4 +224,5 @@ def check(net: dict) -> Structure:
         n = _width(c)
         s.clk_async_bits += n
         s.clk_output_bits += sum(1 for b in c["connections"]["Q"] if b in out_bits)
+    check_chains(mod, SYNC_CHAINS if chains is None else chains, s)
     return s

@@ -75,9 +75,23 @@ Tests (run in this order in one simulation, state carried from one to the next):
   wake_zq_drift   a warm start after the ZQ resistor drifted below the range (the case's
                   r_zq_drift, else half the all-on pull-up resistance): the tracking calibration
                   ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0
+  mission_settle  a mission read asked for one cycle after the read codes moved (READ_OVR 32
+                  Vref codes away with CTRL.ovr_read, and back): rx_en_o rises
+                  MISSION_SETTLE_CYCLES cycles after the change, at least settle_need_ps of a
+                  full-scale step
+  tx_start_phase  (its own simulation, untrained) write bursts from the PRBS7 generator at
+                  phases of clk_tx_i against clk_i on both sides of coincidence (TX_PHASES_PS):
+                  the first nibble leaves d_o at the same rising edge of clk_tx_i
+                  (TX_FIRST_EDGE, counted on clk_tx_i's grid from the clk_i edge that raised
+                  tx_en_o) in every burst at every phase, and the transmit side is in reset
+                  TX_STOP_EDGE edges after the one that lowered tx_en_o; past a quarter of
+                  clk_i's period either way (TX_PHASES_OUT_PS) one edge later or earlier, where
+                  the start's falling-edge flop meets tx_en's change (known answers of where the
+                  window ends)
   codes_idle      (last) over the whole simulation the read codes changed only while rx_en was
-                  low and the strobe idle, the delay code DELAY_SETTLE_PS or more before the
-                  strobe's first edge (the train test checks the same over the training)
+                  low and the strobe idle, and each rise of rx_en_o came settle_need_ps or more
+                  after the last change of either code (the train test checks the same over the
+                  training)
   lane_loopback   write burst through lane.write_stream, read back through lane.read_stream at the
                   trained codes, deserialised with the trained alignment: every word equal to the
                   bits sent (a mission read: the checker runs on training and map bursts only)
@@ -96,7 +110,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from bench.logic.models import load_lane, load_zq
 from bench.logic.sim import read_case
@@ -118,11 +132,19 @@ MAP_STEP_LOG2 = 3        # the self-test map's grid in the bench: every 8th code
 RX_LEAD_BITS = 4         # demux bits before the RTL's stream index 0 (dq_logic_top, clk2 reset)
 MAP_WRAP_CYCLES = 20000  # map_align_wrap: cycles of clk_i within which the map must end
 MAP_POINT_TIMEOUT_CYCLES = 16384  # dq_logic_top's MapPointTimeoutCycles (default)
-# The strobe delay line's code must be on the line this long before the strobe's first edge: the
-# delay bench samples out's rise 325 ps after each code change, by when its thermometer decoder
-# has settled at ss (at 75 ps the carries into segments 4 to 6 had not: ip/spice/strobe_delay.sp's
-# header).
-DELAY_SETTLE_PS = 325
+# The read codes' settling, judged at each rise of rx_en_o (every burst, training's and the
+# host's): the time from the last change of vref_o or delay_o must cover the Vref DAC's settling to
+# 1 mV at ss, 14.3 ns after a step of up to four codes and 27.4 ns after a full-scale step (the
+# vref_dac block bench, `signoff sim bench/blocks/blocks.toml blk_vref_dac --corner ss --at
+# cwire=0.30e-15 -j 1` at commit 3e0fb56, the schematic's figures: sequencer.sv's header), with a
+# margin of 1.5; the step is Vref's move from the previous burst's code. The strobe delay line's
+# decoder (about 300 ps at ss) is far inside either. The count is the logic's own: the DRAM's read
+# latency (STROBE_LATENCY_PS) is not counted on.
+DAC_SETTLE_STEP_NS = 14.3      # a step of up to SETTLE_STEP_CODES codes
+DAC_SETTLE_FULL_NS = 27.4      # a larger step (full scale)
+SETTLE_STEP_CODES = 4
+SETTLE_MARGIN = 1.5
+MISSION_SETTLE_CYCLES = 21     # dq_logic_top's ReadSettleCycles (default): a mission read's wait
 RESTART_MAP_STEP_LOG2 = 4  # the restart cases' maps: every 16th code, 4 x 4 points
 RESTART_RX_EN_CYCLES = 3   # a start ends the burst in flight: rx_en_o low within these falling
                            # edges of clk_i after the register write (the register, the sequencer's
@@ -132,8 +154,25 @@ HOLD_CHECK_CYCLES = 16     # driver_codes_hold: falling edges of clk_i watched a
                            # writes in a burst, before the burst is ended
 HOLD_AFTER_CYCLES = 3      # ... and after its enable fell: the code register loads once the
                            # enable has been low a cycle
+TX_PHASES_PS = (-240, -125, -1, 0, 1, 125, 240)  # tx_start_phase: clk_tx_i's rising edges this
+                           # late against clk_i's (within the window the start's flop allows)
+TX_PHASES_OUT_PS = (-260, 260)  # ... and past the window's ends (known answers, below)
+TX_BURSTS_A_PHASE = 3
+TX_FIRST_EDGE = 4          # the first nibble on d_o at this rising edge of clk_tx_i's grid after
+                           # the clk_i edge that raises tx_en_o (the start's falling-edge flop, its
+                           # three stages, the serialiser's output register)
+TX_STOP_EDGE = 3           # the serialiser in reset at this edge after the one lowering tx_en_o
+TX_FIRST_NIBBLE = 0xF      # PRBS7 from 0x7F: bits 1111 first
 SLEW_LSB = 12              # ZQ_OVR's slew field, bits 13:12
 SLEW_RESET = 3             # its reset value and slew_o's: the fastest edges, the lane's setting
+
+
+def settle_need_ps(step_codes: int) -> int:
+    """The least time (ps) from a read code's change to rx_en_o's rise for a Vref step of
+    step_codes codes from the previous burst's: the margin times the DAC's settling at ss."""
+    step = abs(int(step_codes))
+    ns = DAC_SETTLE_STEP_NS if step <= SETTLE_STEP_CODES else DAC_SETTLE_FULL_NS
+    return int(round(SETTLE_MARGIN * ns * 1000))
 
 
 def load_model(spec: dict, loader):
@@ -166,9 +205,14 @@ class Bench:
         self.words = []                  # (edge, idx, word) of mission read bursts
         self.latency = None              # clk2 cycles, word 0 of the last training check burst
         self.res = {}
-        # The read codes change only while the strobe is idle: (ps, what) of each breach
+        # The read codes change only while the strobe is idle, and settle before rx_en_o rises:
+        # (ps, what) of each breach
         self.strobe_running = False
         self.delay_at = -10 ** 12       # ps, the delay code's last change
+        self.vref_at = -10 ** 12        # ps, the Vref code's last change
+        self.vref_burst = 0             # the Vref code at the last rise of rx_en_o (reset: 0)
+        self.rise_at = None             # ps, rx_en_o's last rise
+        self.settle_min = {}            # Vref step class -> the least time (ps) seen, code to rx_en
         self.code_faults = []
 
     def resume(self):
@@ -183,19 +227,42 @@ class Bench:
         cocotb.start_soon(self.burst_watch())
         cocotb.start_soon(self.code_watch(self.dut.delay_o, "delay"))
         cocotb.start_soon(self.code_watch(self.dut.vref_o, "vref"))
+        cocotb.start_soon(self.settle_watch())
 
     async def code_watch(self, sig, name: str):
         """Every change of a read code: while rx_en is low and the strobe idle, else a breach."""
         d = self.dut
         while True:
             await sig.value_change
-            t = cocotb.utils.get_sim_time(unit="ps")
+            t = int(cocotb.utils.get_sim_time(unit="ps"))
             if name == "delay":
                 self.delay_at = t
+            else:
+                self.vref_at = t
             if int(d.rx_en_o.value) or self.strobe_running:
                 self.code_faults.append((int(t), f"{name} code changed to {sig.value} while "
                                          f"rx_en {d.rx_en_o.value}, strobe running "
                                          f"{self.strobe_running}"))
+
+    async def settle_watch(self):
+        """At each rise of rx_en_o: the time since the last change of either read code against
+        settle_need_ps of the Vref step from the previous burst's code; a shorter one is a
+        breach."""
+        d = self.dut
+        while True:
+            await RisingEdge(d.rx_en_o)
+            t = int(cocotb.utils.get_sim_time(unit="ps"))
+            self.rise_at = t
+            vref = int(d.vref_o.value)
+            step = abs(vref - self.vref_burst)
+            self.vref_burst = vref
+            gap = t - max(self.vref_at, self.delay_at)
+            need = settle_need_ps(step)
+            cls = "step" if step <= SETTLE_STEP_CODES else "full"
+            self.settle_min[cls] = min(self.settle_min.get(cls, gap), gap)
+            if gap < need:
+                self.code_faults.append((t, f"rx_en_o rose {gap} ps after a read code's change, "
+                                         f"{need} ps needed after a Vref step of {step} codes"))
 
     async def start(self):
         d = self.dut
@@ -244,10 +311,6 @@ class Bench:
                 if self.die_after is not None and self.centre_bursts > int(self.die_after):
                     continue
             self.strobe_running = True
-            settled = cocotb.utils.get_sim_time(unit="ps") + CLK2_PS // 2 - self.delay_at
-            if settled < DELAY_SETTLE_PS:
-                self.code_faults.append((int(self.delay_at), f"the strobe's first edge {settled} "
-                                         f"ps after the delay code's change"))
             for k in range(n_nib):
                 if not int(d.rx_en_o.value):
                     # rx_en fell during the burst (a start dropped it): rx_demux and the strobe
@@ -371,8 +434,10 @@ async def train(dut):
     save(b)
     exp = b.case["expect"]
     b.res["code_faults"] = b.code_faults[:10]
+    b.res["train_settle_min_ps"] = dict(b.settle_min)
     save(b)
-    assert not b.code_faults, f"read codes changed with the strobe running: {b.code_faults[:5]}"
+    assert not b.code_faults, (f"read codes changed with the strobe running or rx_en rose before "
+                               f"they settled: {b.code_faults[:5]}")
     if exp.get("trained", True):
         assert res["trained"] == 1, f"training failed at step '{res['fail_step']}': {res}"
     else:
@@ -803,6 +868,120 @@ async def driver_codes_hold(dut):
                         "in_read": sorted(in_read), "after_read": after_read, "faults": bad}
     save(b)
     assert not bad, "; ".join(bad)
+
+
+@cocotb.test()
+async def mission_settle(dut):
+    """A mission read that the host asks for one cycle after the read codes moved: READ_OVR set
+    32 Vref codes from the trained code (at the trained delay) with CTRL.ovr_read, rd_req_i
+    raised at the falling edge after vref_o changed; then CTRL cleared (the codes back to the
+    trained ones) and the same. Each time rx_en_o must rise MISSION_SETTLE_CYCLES cycles of clk_i
+    after the change, and at least settle_need_ps of a full-scale step (the Vref DAC's settling
+    at ss with its margin); the settle watch judges the same at every burst."""
+    b = await get_bench(dut)
+    d = b.dut
+    r = b.res
+    assert r.get("trained") == 1, "no trained codes"
+    v0, d0 = r["vref"], r["delay"]
+    v1 = (v0 + 32) % 64
+    gaps = []
+
+    async def read_after_move(ctrl: int, want_vref: int):
+        before = int(d.vref_o.value)
+        await b.reg_write(ADDR_CTRL, ctrl)
+        await wait_for(b, "the read codes' change", lambda: int(d.vref_o.value) != before, 8)
+        if int(d.vref_o.value) != want_vref:
+            raise AssertionError(f"vref_o {int(d.vref_o.value)}, {want_vref} expected")
+        t_move = b.vref_at
+        b.dram = list(b.read_sent)
+        b.words = []
+        n_before = len(b.bursts)
+        d.rd_req_i.value = 1                      # one cycle after the change
+        await wait_for(b, "the mission read", lambda: int(d.rx_en_o.value) == 1, 200)
+        t_rise = b.rise_at                        # the settle watch's record of the rise
+        await wait_for(b, "the mission read's strobe",
+                       lambda: len(b.bursts) > n_before and not b.strobe_running, 2000)
+        d.rd_req_i.value = 0
+        await wait_for(b, "rx_en_o's fall", lambda: int(d.rx_en_o.value) == 0, 8)
+        await ClockCycles(d.clk_i, 4)
+        gaps.append(int(t_rise - t_move))
+
+    await b.reg_write(5, v1 | (d0 << 6))                        # READ_OVR
+    await read_after_move(1 << 2, v1)                            # ovr_read
+    await read_after_move(0, v0)                                 # back to the trained codes
+    await b.reg_write(5, 0)
+    cycles = [g / CLK_PS for g in gaps]
+    r.update({"mission_settle_ps": gaps, "mission_settle_cycles": cycles})
+    save(b)
+    need = settle_need_ps(32)
+    assert all(c == MISSION_SETTLE_CYCLES for c in cycles), \
+        f"rx_en_o rose {cycles} cycles after the codes moved, {MISSION_SETTLE_CYCLES} expected"
+    assert all(g >= need for g in gaps), f"rx_en_o {gaps} ps after the codes moved, {need} needed"
+
+
+@cocotb.test()
+async def tx_start_phase(dut):
+    """Write bursts from the PRBS7 generator (CTRL.tx_prbs) with clk_tx_i's rising edges at each
+    phase of TX_PHASES_PS and TX_PHASES_OUT_PS against clk_i's (clk_tx_i restarted for each),
+    TX_BURSTS_A_PHASE bursts a phase: the time from tx_en_o's rise to the first nibble on d_o
+    (PRBS7's first, TX_FIRST_NIBBLE) less the phase, in clk_tx_i periods, is TX_FIRST_EDGE in
+    every burst at every phase of TX_PHASES_PS, one less at +260 ps and one more at -260 ps
+    (where the start's falling-edge flop meets tx_en's change); from tx_en_o's fall to the
+    serialiser's reset TX_STOP_EDGE periods the same way. The phase itself is checked: every
+    time measured on clk_tx_i's grid is a whole number of periods from the phase."""
+    b = await get_bench(dut)
+    d = b.dut
+    await b.reg_write(ADDR_CTRL, 1 << 3)                         # tx_prbs
+    d.tx_word_i.value = 0
+    rec, bad = [], []
+    for phase in TX_PHASES_PS + TX_PHASES_OUT_PS:
+        b.clk_tx.stop()
+        await FallingEdge(d.clk_i)                               # clk_i's rising edges 1 ns on
+        wait_ps = (CLK_PS // 2 + phase) % CLK_TX_PS
+        if wait_ps:
+            await Timer(wait_ps, unit="ps")
+        b.clk_tx = Clock(d.clk_tx_i, CLK_TX_PS, unit="ps")
+        b.clk_tx.start()
+        await ClockCycles(d.clk_i, 3)
+        shift = 0 if phase in TX_PHASES_PS else (-1 if phase > 0 else 1)
+        for k in range(TX_BURSTS_A_PHASE):
+            await FallingEdge(d.clk_i)
+            d.wr_req_i.value = 1
+            await RisingEdge(d.tx_en_o)
+            t_en = cocotb.utils.get_sim_time(unit="ps")
+            first = None
+            for _ in range(64):
+                await First(d.d_o.value_change, Timer(CLK_PS, unit="ps"))
+                if known(d.d_o) != 0:
+                    first = known(d.d_o)
+                    break
+            t_first = cocotb.utils.get_sim_time(unit="ps")
+            await ClockCycles(d.clk_i, 4, rising=False)
+            d.wr_req_i.value = 0
+            await FallingEdge(d.tx_en_o)
+            t_off = cocotb.utils.get_sim_time(unit="ps")
+            await First(FallingEdge(d.u_ser.rst_ni), Timer(4 * CLK_PS, unit="ps"))
+            t_stop = cocotb.utils.get_sim_time(unit="ps")
+            await ClockCycles(d.clk_i, 3)
+            on = (t_first - t_en - phase) / CLK_TX_PS
+            off = (t_stop - t_off - phase) / CLK_TX_PS
+            rec.append({"phase_ps": phase, "burst": k, "first_ps": t_first - t_en,
+                        "first_edge": on, "first_nibble": first, "stop_ps": t_stop - t_off,
+                        "stop_edge": off})
+            if first != TX_FIRST_NIBBLE:
+                bad.append(f"phase {phase} ps burst {k}: first nibble {first}, "
+                           f"{TX_FIRST_NIBBLE} expected")
+            if on != TX_FIRST_EDGE + shift:
+                bad.append(f"phase {phase} ps burst {k}: first nibble {t_first - t_en} ps after "
+                           f"tx_en_o, at edge {on}, {TX_FIRST_EDGE + shift} expected")
+            if off != TX_STOP_EDGE + shift:
+                bad.append(f"phase {phase} ps burst {k}: in reset {t_stop - t_off} ps after "
+                           f"tx_en_o fell, at edge {off}, {TX_STOP_EDGE + shift} expected")
+    await b.reg_write(ADDR_CTRL, 0)
+    b.res["tx_phase"] = rec
+    b.res["tx_phase_faults"] = bad
+    save(b)
+    assert not bad, "; ".join(bad[:6])
 
 
 def known(sig):
@@ -1345,10 +1524,11 @@ async def centre_retry(dut):
 async def codes_idle(dut):
     """Over the whole simulation (training, the map, mission reads, register writes during
     bursts, the warm starts): the strobe delay and Vref codes changed only while rx_en was low
-    and the strobe idle, and the delay code at least DELAY_SETTLE_PS before the strobe's first
-    edge."""
+    and the strobe idle, and rx_en_o rose at least settle_need_ps of the Vref step after the
+    last change of either code."""
     b = await get_bench(dut)
     b.res["code_faults"] = b.code_faults[:10]
     b.res["code_fault_count"] = len(b.code_faults)
+    b.res["settle_min_ps"] = dict(b.settle_min)
     save(b)
     assert not b.code_faults, f"{len(b.code_faults)} breaches: {b.code_faults[:5]}"

@@ -10,9 +10,12 @@
 //             asynchronous assertion, synchronous release). Its output rst_n clears the flops
 //             whose outputs leave the logic asynchronously (below: reset needs no clock) and is
 //             every other flop's synchronous reset; both leave reset at the same clk_i edge.
-//   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. Their reset is released through
-//             three flops on clk_tx_i once tx_en rises, so a write burst starts at the PRBS7 seed
-//             (the third stage gives tx_word_ready_o's flop a settled look-ahead, below).
+//   clk_tx_i  2 GHz transmit clock: prbs7_gen and serialiser. clk_i is clk_tx_i divided by four
+//             at their source, rising edges together (flow/dq_logic.sdc). tx_en is taken at a
+//             falling edge of clk_tx_i and then passes three rising edges, the third releasing
+//             their reset, so a write burst starts at the PRBS7 seed at the same clk_tx_i edge
+//             whatever the phase between the clocks within 250 ps (the second stage gives
+//             tx_word_ready_o's flop its look-ahead, below).
 //   clk_rx_i  clk2 from rx_demux (runs only while the strobe does): the deserialiser alone (q_i
 //             registered on entry, the history shift, the nibble counter and the framing). The
 //             receive side is held in reset while rx_en = 0 (rx_en_o is a flop of clk_i); the
@@ -61,7 +64,10 @@ module dq_logic_top #(
                                                  // in quarter codes (0: not known)
   parameter int unsigned MapPointTimeoutCycles = 16384, // a self-test map point's bound (its
                                                  // burst and the host's read), cycles of clk_i
-  parameter int unsigned PrbsBits        = 127   // the training burst's PRBS7 bits, all compared
+  parameter int unsigned PrbsBits        = 127,  // the training burst's PRBS7 bits, all compared
+  parameter int unsigned ReadSettleCycles = 21   // a mission read: cycles of clk_i from the last
+                                                 // change of vref_o or delay_o to rx_en_o's rise
+                                                 // (at least 1; below)
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -128,8 +134,8 @@ module dq_logic_top #(
   logic [2:0]             seq_fstep;
   logic [CodeWidth-1:0]   seq_vref, seq_delay;
   logic [BitCntWidth-1:0] seq_aref;
-  logic [CodeWidth-1:0]   t_pu, t_pd, t_vref, t_delay;
-  logic [BitCntWidth-1:0] t_align;
+  logic [CodeWidth-1:0]   trained_pu, trained_pd, trained_vref, trained_delay;
+  logic [BitCntWidth-1:0] trained_align;
   logic [CntWidth-1:0]    l_errs, l_bits, l_werrs, l_wbits;
   logic                   map_start, map_go, map_abort, map_ack_reg, map_req, map_ack, map_tmo;
   logic                   map_busy_seq;
@@ -211,11 +217,11 @@ module dq_logic_top #(
     .timeout_i     (seq_tmo),
     .zq_fail_i     (zq_fail),
     .zq_fail_why_i (zq_why),
-    .pu_i          (t_pu),
-    .pd_i          (t_pd),
-    .vref_i        (t_vref),
-    .delay_i       (t_delay),
-    .align_i       (t_align),
+    .pu_i          (trained_pu),
+    .pd_i          (trained_pd),
+    .vref_i        (trained_vref),
+    .delay_i       (trained_delay),
+    .align_i       (trained_align),
     .errs_i        (l_errs),
     .bits_i        (l_bits),
     .werrs_i       (l_werrs),
@@ -256,8 +262,8 @@ module dq_logic_top #(
     .start_i       (rc_start),
     .abort_i       (rc_abort),
     .warm_i        (rc_warm),
-    .warm_vref_i   (t_vref),
-    .warm_delay_i  (t_delay),
+    .warm_vref_i   (trained_vref),
+    .warm_delay_i  (trained_delay),
     .codes_per_ui_i (rc_cpui),
     .burst_req_o   (rc_req),
     .burst_vref_o  (rc_vref),
@@ -340,11 +346,11 @@ module dq_logic_top #(
     .fail_step_o       (seq_fstep),
     .timeout_o         (seq_tmo),
     .step_o            (step_o),
-    .trained_pu_o      (t_pu),
-    .trained_pd_o      (t_pd),
-    .trained_vref_o    (t_vref),
-    .trained_delay_o   (t_delay),
-    .trained_align_o   (t_align),
+    .trained_pu_o      (trained_pu),
+    .trained_pd_o      (trained_pd),
+    .trained_vref_o    (trained_vref),
+    .trained_delay_o   (trained_delay),
+    .trained_align_o   (trained_align),
     .last_errs_o       (l_errs),
     .last_bits_o       (l_bits),
     .last_werrs_o      (l_werrs),
@@ -380,9 +386,12 @@ module dq_logic_top #(
     .timeout_o     (map_timeout)
   );
 
-  // rx_en and tx_en leave through flops: rx_en is also the receive side's reset.
-  logic rx_en_d, tx_en_d;
-  assign rx_en_d = seq_rx_en || (rd_req_i && !seq_codes);
+  // rx_en and tx_en leave through flops: rx_en is also the receive side's reset. A mission read
+  // (rd_req_i) raises rx_en only once ReadSettleCycles cycles of clk_i separate the last change
+  // of the read codes on the slice (vref_q, delay_q) from rx_en_o's rise (read_settled, below);
+  // the sequencer's bursts keep their own settle waits (sequencer.sv's header).
+  logic rx_en_d, tx_en_d, read_settled;
+  assign rx_en_d = seq_rx_en || (rd_req_i && !seq_codes && read_settled);
   assign tx_en_d = wr_req_i && !seq_codes;
 
   // What reaches the slice and the fast domains leaves from flops of clk_i:
@@ -412,7 +421,8 @@ module dq_logic_top #(
   // set flop is the same cell in the layout (the kit's asynchronous flop has a set and a clear
   // pin: the clear pin takes the tie cell instead of the set pin). align_q and
   // tx_prbs_q stay internal (they reach only the receive and transmit sides, both held in reset
-  // while their enable is low) and keep the synchronous reset.
+  // while their enable is low, the transmit side from three clk_tx_i edges after tx_en's fall,
+  // before tx_prbs_q can next load) and keep the synchronous reset.
   logic [CodeWidth-1:0]   pu_q, pd_q, tpu_q, vref_q, delay_q;
   logic [1:0]             slew_q;
   logic [BitCntWidth-1:0] align_q;
@@ -420,6 +430,32 @@ module dq_logic_top #(
   logic                   rx_idle, tx_idle;
   assign rx_idle = !rx_en_q && !rx_en_d;
   assign tx_idle = !tx_en_q && !tx_en_d;
+
+  // The mission read's settle count: cycles of clk_i since the read codes on the slice last
+  // changed (0 at the edge that loads a new code, and after reset), saturating at
+  // ReadSettleCycles - 1, where read_settled lets rx_en rise at the next edge: the Vref DAC's
+  // settling (27.4 ns at ss after a full-scale step, the vref_dac block bench: sequencer.sv's
+  // header) is covered by 21 cycles (42 ns at 500 MHz, 1.53x) from the code's change to rx_en_o's
+  // rise, before the DRAM's read latency. While rd_req_i waits the codes still load (rx_en_d is
+  // low), and each change starts the count again; a wait lasts at most ReadSettleCycles cycles
+  // from the last change.
+  localparam int unsigned SettleCntWidth = $clog2(ReadSettleCycles + 1);
+  localparam logic [SettleCntWidth-1:0] SettleLast = SettleCntWidth'(ReadSettleCycles - 1);
+  logic [SettleCntWidth-1:0] settle_q;
+  logic [CodeWidth-1:0]      vref_next, delay_next;
+  logic                      read_codes_move;
+  assign vref_next       = seq_codes ? seq_vref : (ovr_read ? vref_ovr : trained_vref);
+  assign delay_next      = seq_codes ? seq_delay : (ovr_read ? delay_ovr : trained_delay);
+  assign read_codes_move = rx_idle && (vref_next != vref_q || delay_next != delay_q);
+  assign read_settled    = (settle_q == SettleLast);
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_n || read_codes_move) begin
+      settle_q <= '0;
+    end else if (settle_q != SettleLast) begin
+      settle_q <= settle_q + 1'b1;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
@@ -434,13 +470,13 @@ module dq_logic_top #(
       rx_en_q <= rx_en_d;
       tx_en_q <= tx_en_d;
       if (rx_idle && tx_idle) begin
-        pu_q  <= ovr_zq ? pu_ovr : t_pu;
-        pd_q  <= ovr_zq ? pd_ovr : t_pd;
-        tpu_q <= ovr_zq ? pu_ovr : t_pu;
+        pu_q  <= ovr_zq ? pu_ovr : trained_pu;
+        pd_q  <= ovr_zq ? pd_ovr : trained_pd;
+        tpu_q <= ovr_zq ? pu_ovr : trained_pu;
       end
       if (rx_idle) begin
-        vref_q  <= seq_codes ? seq_vref : (ovr_read ? vref_ovr : t_vref);
-        delay_q <= seq_codes ? seq_delay : (ovr_read ? delay_ovr : t_delay);
+        vref_q  <= vref_next;
+        delay_q <= delay_next;
       end
     end
   end
@@ -459,7 +495,7 @@ module dq_logic_top #(
       tx_prbs_q <= 1'b0;
     end else begin
       if (rx_idle) begin
-        align_q <= seq_busy ? seq_aref : (ovr_read ? align_ovr : t_align);
+        align_q <= seq_busy ? seq_aref : (ovr_read ? align_ovr : trained_align);
       end
       if (tx_idle) begin
         tx_prbs_q <= tx_prbs;
@@ -570,23 +606,42 @@ module dq_logic_top #(
   assign rx_werrs = rx_errs;
 
   // ---------------------------------------------------------------- transmit domain (2 GHz)
-  // The transmit side's reset: cleared at once by rst_ni or tx_en low, released through three
-  // flops of clk_tx_i (rst_tx_sync_q): stage 0 may go metastable as tx_en rises and is read by
-  // nothing else; stage 2 is the serialiser's and the generator's reset (rst_tx_n); stage 1, one
-  // cycle ahead of it, is the look-ahead that tx_word_ready_o's flop reads (below).
-  logic       rst_tx_async_n;
+  // clk_i and clk_tx_i come from one source: clk_i is clk_tx_i divided by four, its rising edges
+  // on rising edges of clk_tx_i (flow/dq_logic.sdc times the paths between them as synchronous
+  // paths). A write burst starts from an event of clk_tx_i's own domain: tx_en_q, which changes
+  // only at clk_i's rising edges, is taken at clk_tx_i's falling edge (tx_start_q), half a clk_tx_i
+  // period from the edges at which it changes: the same falling edge takes it at every phase of
+  // clk_tx_i against clk_i up to half a clk_tx_i period (250 ps) either way, less the path's
+  // delay and setup (the flow times the path at the aligned phase), and no flop of the start
+  // samples a changing input. From tx_start_q the start passes three
+  // rising edges of clk_tx_i (rst_tx_sync_q): stage 2 is the serialiser's and the generator's
+  // reset (rst_tx_n); stage 1, one cycle ahead of it, is the look-ahead that tx_word_ready_o's
+  // flop reads (below); stage 0 and tx_start_q feed only the next stage (bench/logic/
+  // structure.py checks both). The write burst's first nibble leaves d_o at the fourth rising
+  // edge of clk_tx_i after the clk_i edge that raises tx_en_o (2,000 ps later at the aligned
+  // phase), and a burst ends three rising edges of clk_tx_i after the falling edge that takes
+  // tx_en low (by then in reset: tx_en_o disables the driver at once). rst_ni clears every flop
+  // of the side at once (reset needs no clock); tx_en does not, so that no release of an
+  // asynchronous clear from clk_i meets a clk_tx_i edge.
+  logic       tx_start_q;
   logic [2:0] rst_tx_sync_q;
   logic       rst_tx_n;
   logic [Width-1:0] gen_word, ser_word;
   logic       word_ready, word_ready_next, tx_ready_q;
 
-  assign rst_tx_async_n = rst_ni && tx_en_q;
+  always_ff @(negedge clk_tx_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tx_start_q <= 1'b0;
+    end else begin
+      tx_start_q <= tx_en_q;
+    end
+  end
 
-  always_ff @(posedge clk_tx_i or negedge rst_tx_async_n) begin
-    if (!rst_tx_async_n) begin
+  always_ff @(posedge clk_tx_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       rst_tx_sync_q <= '0;
     end else begin
-      rst_tx_sync_q <= {rst_tx_sync_q[1:0], 1'b1};
+      rst_tx_sync_q <= {rst_tx_sync_q[1:0], tx_start_q};
     end
   end
 
@@ -616,13 +671,13 @@ module dq_logic_top #(
   );
 
   // tx_word_ready_o from a flop of clk_tx_i: high in the cycles in which the serialiser, out of
-  // reset, takes tx_word_i (word_ready and rst_tx_n, one cycle ahead). It reads the
-  // synchroniser's settled stages only: stage 1 is rst_tx_n's next value, and stage 2 low means
-  // the serialiser is still held in reset, where its counter stays at 0, so that it takes a word
-  // in its first cycle out of reset. Stage 2 is rst_tx_n itself read as data; it changes only at
-  // clk_tx_i's rising edges but for its asynchronous assertion, which clears this flop too.
-  always_ff @(posedge clk_tx_i or negedge rst_tx_async_n) begin
-    if (!rst_tx_async_n) begin
+  // reset, takes tx_word_i (word_ready and rst_tx_n, one cycle ahead). It reads the start's later
+  // stages only: stage 1 is rst_tx_n's next value, and stage 2 low means the serialiser is still
+  // held in reset, where its counter stays at 0, so that it takes a word in its first cycle out
+  // of reset. Stage 2 is rst_tx_n itself read as data; it changes only at clk_tx_i's rising edges
+  // but for its asynchronous clear by rst_ni, which clears this flop too.
+  always_ff @(posedge clk_tx_i or negedge rst_ni) begin
+    if (!rst_ni) begin
       tx_ready_q <= 1'b0;
     end else begin
       tx_ready_q <= rst_tx_sync_q[1] && (!rst_tx_sync_q[2] || word_ready_next);

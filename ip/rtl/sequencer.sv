@@ -62,9 +62,11 @@
 // (the delay bench, sampling out's rise 75 ps after each code change, read the carries into
 // segments 4 to 6 unsettled: steps in pairs, 5.10 / 2.65 ps at codes 40 / 41 against about 3.2 ps
 // at the other carries; it samples 325 ps after the change since commit ccb69bb:
-// ip/spice/strobe_delay.sp's header), far inside the wait. The logic bench asserts it
-// (bench/logic/tb_top.py: every change of the delay and Vref codes while rx_en is low and the
-// strobe idle, the delay code 325 ps or more before the strobe's first edge). The map's rows, the
+// ip/spice/strobe_delay.sp's header), far inside the wait. The logic bench asserts the waits
+// (bench/logic/tb_top.py's settle watch: every change of the delay and Vref codes while rx_en is
+// low and the strobe idle, and at each rise of rx_en 1.5 times the DAC's settling above for the
+// burst's Vref step, 21.45 or 41.1 ns, from the last change of either code). Mission reads
+// (rd_req_i) wait in the top (dq_logic_top's ReadSettleCycles). The map's rows, the
 // refinement's coarse steps and its bisection move Vref by at most four codes; the alignment
 // search's rows, the refinement's turns and the jumps between steps take the long wait.
 //
@@ -233,7 +235,10 @@ module sequencer #(
   logic                   ftmo_d, ftmo_q;
   logic [CodeWidth-1:0]   vref_d, vref_q, delay_d, delay_q;
   logic [BitCntWidth-1:0] aref_d, aref_q;
-  logic [CodeWidth-1:0]   tpu_d, tpu_q, tpd_d, tpd_q, tvref_d, tvref_q, tdelay_d, tdelay_q;
+  // The trained codes (the driver's pull-up and pull-down, the read codes), named apart from the
+  // top's termination codes (tpu_o, and tpd for a termination pull-down code).
+  logic [CodeWidth-1:0]   pu_trained_d, pu_trained_q, pd_trained_d, pd_trained_q;
+  logic [CodeWidth-1:0]   vref_trained_d, vref_trained_q, delay_trained_d, delay_trained_q;
   logic                   b_found_d, b_found_q, b_tmo_d, b_tmo_q;
   logic [BitCntWidth-1:0] b_align_d, b_align_q;
   logic [CntWidth-1:0]    b_errs_d, b_errs_q, b_bits_d, b_bits_q, b_werrs_d, b_werrs_q,
@@ -264,10 +269,10 @@ module sequencer #(
       vref_q      <= '0;
       delay_q     <= '0;
       aref_q      <= '0;
-      tpu_q       <= '0;
-      tpd_q       <= '0;
-      tvref_q     <= '0;
-      tdelay_q    <= '0;
+      pu_trained_q <= '0;
+      pd_trained_q <= '0;
+      vref_trained_q <= '0;
+      delay_trained_q <= '0;
       b_found_q   <= 1'b0;
       b_tmo_q     <= 1'b0;
       b_align_q   <= '0;
@@ -292,10 +297,10 @@ module sequencer #(
       vref_q      <= vref_d;
       delay_q     <= delay_d;
       aref_q      <= aref_d;
-      tpu_q       <= tpu_d;
-      tpd_q       <= tpd_d;
-      tvref_q     <= tvref_d;
-      tdelay_q    <= tdelay_d;
+      pu_trained_q <= pu_trained_d;
+      pd_trained_q <= pd_trained_d;
+      vref_trained_q <= vref_trained_d;
+      delay_trained_q <= delay_trained_d;
       b_found_q   <= b_found_d;
       b_tmo_q     <= b_tmo_d;
       b_align_q   <= b_align_d;
@@ -320,8 +325,8 @@ module sequencer #(
   assign req       = own_req || ((state_q == StCentre) && rc_req_i) ||
                      ((state_q == StMap) && map_req_i);
   logic [CodeWidth-1:0] base_vref, base_delay;
-  assign base_vref  = warm_q ? tvref_q : vref_init_i;
-  assign base_delay = warm_q ? tdelay_q : delay_init_i;
+  assign base_vref  = warm_q ? vref_trained_q : vref_init_i;
+  assign base_delay = warm_q ? delay_trained_q : delay_init_i;
   // Offset of the k-th point of an axis, centre outwards: 0, -s, +s, -2s, +2s, ...
   function automatic logic [CodeWidth-1:0] centre_out(input int unsigned k);
     logic [CodeWidth-1:0] mag;
@@ -340,7 +345,7 @@ module sequencer #(
       StAlign:   begin req_vref = try_vref;  req_delay = try_delay;  end
       StCentre:  begin req_vref = rc_vref_i; req_delay = rc_delay_i; end
       StMap:     begin req_vref = map_vref_i; req_delay = map_delay_i; end
-      default:   begin req_vref = tvref_q;   req_delay = tdelay_q;   end
+      default:   begin req_vref = vref_trained_q; req_delay = delay_trained_q; end
     endcase
   end
 
@@ -448,10 +453,10 @@ module sequencer #(
     fstep_d  = fstep_q;
     ftmo_d   = ftmo_q;
     aref_d   = aref_q;
-    tpu_d    = tpu_q;
-    tpd_d    = tpd_q;
-    tvref_d  = tvref_q;
-    tdelay_d = tdelay_q;
+    pu_trained_d    = pu_trained_q;
+    pd_trained_d    = pd_trained_q;
+    vref_trained_d  = vref_trained_q;
+    delay_trained_d = delay_trained_q;
     fresh_d  = fresh_q;
     if (bst_q == StBIdle && req) fresh_d = 1'b0;
 
@@ -480,12 +485,12 @@ module sequencer #(
           if (zq_fail_i) begin
             state_d = StFail;
             fstep_d = StepZq;
-            tpu_d   = '0;                 // no calibrated codes: every leg off, as zq_cal's
-            tpd_d   = '0;
+            pu_trained_d = '0;             // no calibrated codes: every leg off, as zq_cal's
+            pd_trained_d = '0;
           end else begin
             state_d = StAlign;
-            tpu_d   = zq_pu_i;
-            tpd_d   = zq_pd_i;
+            pu_trained_d = zq_pu_i;
+            pd_trained_d = zq_pd_i;
             try_d   = '0;
             tmo_d   = '0;
           end
@@ -493,8 +498,8 @@ module sequencer #(
           state_d = StFail;
           fstep_d = StepZq;
           ftmo_d  = 1'b1;
-          tpu_d   = '0;
-          tpd_d   = '0;
+          pu_trained_d = '0;
+          pd_trained_d = '0;
         end
       end
 
@@ -532,8 +537,8 @@ module sequencer #(
             fstep_d = StepCentre;
           end else begin
             state_d  = StRealign;
-            tvref_d  = rc_vref_centre_i;
-            tdelay_d = rc_delay_centre_i;
+            vref_trained_d  = rc_vref_centre_i;
+            delay_trained_d = rc_delay_centre_i;
           end
         end else if (tmo_q >= TmoWidth'(CentreTimeoutCycles)) begin
           state_d = StFail;
@@ -630,8 +635,8 @@ module sequencer #(
   assign zq_start_o      = (state_q == StZqGo) && (state_d == StZq);
   assign zq_abort_o      = (state_q == StZq) && (state_d != StZq);
   assign zq_track_o      = warm_q;
-  assign zq_pu_from_o    = tpu_q;
-  assign zq_pd_from_o    = tpd_q;
+  assign zq_pu_from_o    = pu_trained_q;
+  assign zq_pd_from_o    = pd_trained_q;
   assign rc_start_o      = (state_q == StCentreGo) && (state_d == StCentre);
   assign rc_abort_o      = (state_q == StCentre) && (state_d != StCentre);
   assign rc_warm_o       = warm_q;
@@ -660,10 +665,10 @@ module sequencer #(
   assign step_o          = step_q;
   assign fail_step_o     = fstep_q;
   assign timeout_o       = ftmo_q;
-  assign trained_pu_o    = tpu_q;
-  assign trained_pd_o    = tpd_q;
-  assign trained_vref_o  = tvref_q;
-  assign trained_delay_o = tdelay_q;
+  assign trained_pu_o    = pu_trained_q;
+  assign trained_pd_o    = pd_trained_q;
+  assign trained_vref_o  = vref_trained_q;
+  assign trained_delay_o = delay_trained_q;
   assign trained_align_o = aref_q;
   assign last_errs_o     = b_errs_q;
   assign last_bits_o     = b_bits_q;

@@ -17,12 +17,18 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged; a start from any state begins anew, an abort drops a map in progress | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
 | `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC; a start (training or map) from any state ends what runs (the burst dropped, the step's child aborted) and begins anew | ZqStepTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
-| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127) |
+| `dq_logic_top` | joins them; three clock domains; a mission read's settle wait | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127), ReadSettleCycles (21) |
 
 Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
-`clk_tx_i` (2 GHz; its reset is released through three flops after tx_en rises, so a write burst
-starts at the PRBS7 seed; tx_word_ready_o's flop reads the second and third as its look-ahead,
-never the first, which may go metastable), `clk_rx_i` (clk2 from rx_demux). Only what must run at
+`clk_tx_i` (2 GHz, of one source with clk_i: clk_i is clk_tx_i divided by four, their rising
+edges together, and flow/dq_logic.sdc times the paths between them as synchronous paths; tx_en is
+taken at a falling edge of clk_tx_i (tx_start_q), half a clk_tx_i period from the edges at which it
+changes, then passes three rising edges (rst_tx_sync_q), the third releasing the serialiser's and
+the generator's reset, so a write burst starts at the PRBS7 seed and its first nibble leaves d_o at
+the fourth rising edge of clk_tx_i after the clk_i edge that raised tx_en_o, the same edge at every
+phase of clk_tx_i within 250 ps either way (The write burst's start, below); tx_word_ready_o's flop
+reads the second and third stages as its look-ahead, never the first), `clk_rx_i` (clk2 from
+rx_demux). Only what must run at
 2 GHz runs on clk2: q_i registered on entry, the deserialiser's history shift and framing, its
 nibble counter (and, on the transmit side, the serialiser). The receive side is held in reset
 while rx_en = 0, and its reset is released through two flops of clk2, which take the first two
@@ -205,10 +211,17 @@ the range, where the switch tree has the least drive). The strobe delay line tak
 within about 300 ps (its thermometer decoder: the delay bench times out's edge 325 ps after each
 code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits;
 its code changes only while the strobe is idle (the top's code register loads only while rx_en is
-low, now and in the next cycle), and the logic bench asserts that over every simulation of the top
-(tb_top: each change of delay_o and vref_o while rx_en_o is low and the strobe idle, delay_o's at
-least 325 ps before the strobe's first edge; the `train` case and, over the lane simulation's
-whole run, `codes_idle`). The codes reach the slice through that register, one cycle after the
+low, now and in the next cycle), and the logic bench asserts both over every simulation of the top
+(tb_top's settle watch: each change of delay_o and vref_o while rx_en_o is low and the strobe
+idle, and at each rise of rx_en_o at least 1.5 times the DAC's settling for the Vref step from the
+previous burst's code, 21.45 ns up to four codes and 41.1 ns above, from the last change of either
+code; the `train` case and, over the lane simulation's whole run, `codes_idle`). Until this
+change the watch's second check was that delay_o changed at least 325 ps before the strobe's first
+edge, which no logic could miss without also changing a code with rx_en high (the first check):
+the codes load only while rx_en is low and the bench's strobe starts 3 ns after rx_en rises; it is
+gone. Mission reads (the host's rd_req_i) wait in the top: rx_en_o rises ReadSettleCycles = 21
+cycles (42 ns) after the last change of either read code, or later (The mission read's settle
+wait, below). The codes reach the slice through that register, one cycle after the
 sequencer sets them, and the settle count includes the cycle (CodeRegCycles), so the waits on the
 slice are as before; each burst is one cycle (2 ns) longer, the lane case's training 33.82 us
 simulated against 33.25 (288 bursts) and its wake 3.23 us against 3.17. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
@@ -467,8 +480,8 @@ side and the DRAM through the models only: the comparator's level from `zq.cmp(.
 burst's stream from `lane.read_stream(vref, delay, sent)`, handed over four bits a clk2 cycle, with
 clk2 stopping after the stream's last whole nibble as the strobe does. Every bit of every burst goes
 through the RTL: there is no shortcut for the centring sweep. The `train` test also fails when a
-read code changed with the strobe running or the delay code less than 325 ps before the strobe's
-first edge (tb_top's DELAY_SETTLE_PS), so every training of the model and lane benches checks it. The codes, the alignment and the flags
+read code changed with the strobe running or rx_en rose before the codes had settled (tb_top's
+settle watch, settle_need_ps), so every training of the model and lane benches checks it. The codes, the alignment and the flags
 are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
