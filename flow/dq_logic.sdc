@@ -92,4 +92,13 @@ set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 # bounded to one controller period with no hold check, as between unrelated clocks, and the start
 # passed a synchroniser whose first stage's release could meet a clk_tx_i edge: a write burst's
 # first word moved by one clk_tx_i cycle (4 UI) with the phase between the clocks
-# (the failures page, "The write burst's start across clk_i and clk_tx_i").
+# (the failures page, "The logic review's repairs").
+# The reset input alone stays asynchronous to clk_tx_i: rst_ni clears the transmit side's flops
+# at once, and its release reaches them while their data inputs are held at 0 (tx_en_q stays low
+# for the controller's synchroniser's two clk_i edges and its own after rst_ni rises), so no flop
+# of clk_tx_i can change at it. Bounded to one controller period, before tx_en_q can first rise,
+# with no removal check, as before this change (timed as a synchronous path, its 600 ps input
+# budget against the falling edge of clk_tx_i left a recovery check 441 ps short at ss: the flow
+# bench's run of commit 6707842).
+set_max_delay 2000 -ignore_clock_latency -from [get_ports rst_ni] -to [get_clocks clk_tx_i]
+set_false_path -hold -from [get_ports rst_ni] -to [get_clocks clk_tx_i]

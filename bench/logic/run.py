@@ -354,6 +354,7 @@ def main(argv=None) -> int:
     vl_built = set()
     try:
         for name, top, srcs, tmod, w, case, params, testcase in runs:
+            cpu0 = ngspice.cpu_seconds()
             if tmod == "lint":
                 r, line = run_lint_case(testcase)
             elif tmod == "structure":
@@ -502,7 +503,8 @@ def main(argv=None) -> int:
                              f"least time from a read code's change to rx_en_o's rise "
                              f"{res.get('settle_min_ps')} ps (Vref step up to 4 codes / more)")
             status = "pass" if not bad else "FAIL " + ",".join(bad)
-            print(f"detail: {name}: {r.tests} tests, {status}; {line}")
+            print(f"detail: {name}: {r.tests} tests, {status}; {line}; "
+                  f"{ngspice.cpu_seconds() - cpu0:.1f} CPU s with its build")
     except (sim.SimError, lint.LintError, structure.StructureError, KeyError) as e:
         print(f"logic: FAILED: a simulation could not run or its result is incomplete: {e}",
               file=sys.stderr)

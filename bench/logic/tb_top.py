@@ -277,8 +277,13 @@ class Bench:
         await ClockCycles(d.clk_i, 2)
 
     async def comparator(self):
+        """At each falling edge of clk_i while zq_cmp_en_o is 1, the model's level on zq_cmp_i.
+        While the enable is low it waits for its rise (a flop of clk_i: it changes at rising
+        edges only), so that it takes no callback a cycle outside ZQ calibration."""
         d = self.dut
         while True:
+            if str(d.zq_cmp_en_o.value) != "1":
+                await RisingEdge(d.zq_cmp_en_o)
             await FallingEdge(d.clk_i)
             if int(d.zq_cmp_en_o.value):
                 if self.stuck is None:
@@ -332,9 +337,11 @@ class Bench:
             # The word made at the last edge is on word_o for one more (absent) clk2 cycle only.
 
     async def burst_watch(self):
+        """Each burst's end: at the clk_i edge that raises burst_ack_o (a flop's one-cycle pulse),
+        the codes and the burst's errors, read once that edge has settled."""
         d = self.dut
         while True:
-            await RisingEdge(d.clk_i)
+            await RisingEdge(d.burst_ack_o)
             await ReadOnly()
             if int(d.burst_ack_o.value):
                 step = STEP_NAMES.get(int(d.u_seq.step_o.value), "?")

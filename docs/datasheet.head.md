@@ -144,6 +144,15 @@ Every burst sets its codes and waits before rx_en rises: 22 ns when Vref moves b
 42 ns after a larger step and for the first burst of a training or a self-test map, against the Vref
 DAC's settling to 1 mV at ss of 14.3 ns after a four-code step and 27.4 ns after a full-scale step
 (its block bench, rx_preamp's gate as the load; 1.54x and 1.53x, before the DRAM's read latency). A
+mission read (the controller's rd_req) waits in the logic too: rx_en rises ReadSettleCycles = 21
+cycles of the 500 MHz clock (42 ns, 1.53x the full-scale settling) after the last change of the
+Vref or delay code (READ_OVR, CTRL.ovr_read, or the trained codes' return after a training or a
+self-test map), and at once when neither changed in that time. The logic's controller clock must be
+the 2 GHz transmit clock divided by four from one source, rising edges together: a write burst's
+first nibble then leaves the serialiser at the fourth rising edge of the transmit clock after the
+controller edge that raises tx_en, the same edge at every phase between the two clocks within
+250 ps either way (less the timed path's margins; the logic page's section on the write burst's
+start). A
 warm start (CTRL.warm: a wake from idle) runs the same steps with the same time-outs. A failure
 names its step (STATUS) and says whether it was a time-out. The training's word alignment
 and the deserialiser's latency in clk2 cycles (counted in the RTL run) go to the lane bench, which

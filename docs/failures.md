@@ -1416,3 +1416,53 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The logic review's repairs (ip/rtl, bench/logic, flow/dq_logic.sdc)
+Findings of Icarus and Verilator runs on the logic of commit 84b14c7, each with the case that now
+shows it (the logic page, "The review's repairs' runs", has the runs and their figures).
+- **The write burst's start crossed clk_i -> clk_tx_i with no phase relation.** The SDC bounded the
+  crossing to one controller period with no hold check, as between unrelated clocks, and tx_en's
+  rise released an asynchronous clear of a three-flop synchroniser on clk_tx_i: near the phase
+  where clk_i's edge meets a rising edge of clk_tx_i the release resolves either way from burst
+  to burst, moving the first word by one clk_tx_i cycle (4 UI). In the RTL: 2,000 ps from tx_en_o's
+  rise to the first nibble with the clocks' rising edges together, 1,501 ps with clk_tx_i 1 ps
+  late (the new `tx_phase` case on the logic of commit eb4553d: edge 4 at -240 to 0 ps, edge 3 at
+  +1 to +240 ps). Fix: clk_i is declared clk_tx_i / 4 of one source (flow/dq_logic.sdc times the
+  paths between them, no exception), tx_en is taken at the falling edge of clk_tx_i half a period
+  from the edges at which it changes (tx_start_q), then passes three rising edges; rst_ni alone
+  clears the side at once. The first nibble is at edge 4 at every phase from -240 to +240 ps and
+  in every burst; at +-260 ps one edge off (the window's ends, known answers of the case).
+- **A mission read could raise rx_en one clk_i cycle after the read codes moved.** The top loaded
+  vref_o and delay_o whenever rx_en was low and raised rx_en for rd_req_i at the next edge; the
+  Vref DAC needs 14.3 to 27.4 ns at ss (the sequencer's bursts already waited 22 or 42 ns). The
+  lane case of the old logic has such a read itself: the registers case's read came 26 ns after
+  the self-test map's end moved Vref 35 codes back to the trained code. Fix: the top's settle count
+  (ReadSettleCycles = 21, 42 ns, a parameter the datasheet states): a mission read's rx_en rises
+  21 cycles after the last change of either code. Case `mission_settle` (1 cycle on the old logic,
+  21 now) and the settle watch below.
+- **The 325 ps settle check could not fail on its own.** tb_top checked that delay_o changed at
+  least 325 ps before the strobe's first edge; the codes load only while rx_en is low and the
+  bench's strobe starts 3 ns after rx_en rises, so only a code change with rx_en high (the other
+  check) could miss it. Replaced by the settle watch at each rise of rx_en_o: at least 1.5 times
+  the DAC's settling for the Vref step since the last burst (21.45 ns up to 4 codes, 41.1 ns
+  above) from the last change of either code. It fails on the old logic (the two mission reads
+  above and the registers case's) and on two mutants of the new logic: ReadSettleCycles = 1, and
+  the sequencer's BurstSettleLongCycles one cycle short (18).
+- **Nothing guarded the synchronisers' first stages.** A mutant of tx_word_ready_o's flop reading
+  the transmit start's stage 0 passed the lint and the structure case. Fix: the structure case's
+  rule sync_first_stages (each synchroniser's first stage and the transmit start's first two read
+  by the next stage alone), with the planted slip tests/cases/rtl/tx_ready_reads_stage0.patch,
+  which tests/test_logic_outputs.py applies to a copy of ip/rtl: the rule fails on it while the
+  output rules and the lint at width 16 pass.
+- **Verilator's unknown initial values reached the lane's training and restarts only.** The ZQ
+  failure cases, strobe_dead, the map, the wake and ZQ tracking ran in Icarus alone, whose x
+  resolves optimistically under `if`. Fix: Verilator runs of each (the failure cases in the top's
+  build on one seed each; map, wake and drifted wake after training on seeds 3 and 4; zq_cal's four
+  tracking cases in a build of zq_cal alone), each result equal to its Icarus case's.
+- **The sequencer's trained pull-down was tpd_q**, the name the DDR3 termination pull-down code
+  will take. Renamed: pu_trained_q, pd_trained_q, vref_trained_q and delay_trained_q in the
+  sequencer, trained_pu .. trained_align in the top; nothing outside ip/rtl named them.
+- **Missed: the first "before" run of the logic bench read the tree while it was being edited.**
+  The bench builds ip/rtl at each simulation's start, so a run on the working tree during edits
+  mixes two logics; it was stopped and run again on a copy of commit eb4553d (and the "after" run
+  on a copy of its commit).

@@ -118,7 +118,7 @@ state. Each state machine of `ip/rtl/` and how it restarts:
 | `word_align`, `prbs7_chk` | clear_i from any state (the sequencer's settle phase of every burst): count, found flag and alignment, or the checker's state and counts, start again | none |
 | `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through three flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
 | `reg_block` | no state machine: registers, and one-cycle pulses (start, map start, a point's acknowledgement) that end by themselves | none |
-| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes and the slew code only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser, the slew code's an asynchronous set) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds); tx_en the host's mission write (wr_req_i, a level) |
+| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en), the transmit start (tx_en taken at clk_tx_i's falling edge, three stages), the enables' and codes' output registers, the mission read's settle count (restarted by a read code's change, saturating at ReadSettleCycles - 1); the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes and the slew code only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser, the slew code's an asynchronous set) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds), which waits at most ReadSettleCycles = 21 cycles after the last change of a read code; tx_en the host's mission write (wr_req_i, a level) |
 
 There is no abort from the host: a new start (CTRL.start or the map start) is the way to end a
 training or a map, and reset the way to end everything. Before this change the sequencer took
@@ -533,11 +533,14 @@ clock disabled at once, whether clk_i runs or not. Every other flop of clk_i kee
 synchronous reset; both kinds leave reset at the same clk_i edge (at the edge that raises rst_n
 the asynchronous ones still see it low), so no cycle after reset moves. The top's align_q and
 tx_prbs_q stay synchronous: they reach only the receive and transmit sides, which are held in
-reset while rx_en and tx_en are low. The receive side (clk2) and the transmit side (clk_tx_i)
-keep their asynchronous resets, cleared by rst_ni or their enable low and released through two
-flops of clk2 and three of clk_tx_i (the third gives tx_word_ready_o's flop a settled
-look-ahead; before, it read the first stage, which may go metastable as tx_en rises), so their
-outputs clear at once too; at commit cb624d9 they already did (reset_no_clock's power_up and
+reset while rx_en and tx_en are low. The receive side (clk2) keeps its asynchronous reset,
+cleared by rst_ni or rx_en low and released through two flops of clk2; the transmit side
+(clk_tx_i) is cleared at once by rst_ni alone, and tx_en reaches it as data (taken at a falling
+edge of clk_tx_i, then three rising edges, the third its reset: the write burst's start, below;
+before the review's repairs tx_en low cleared it too and its release passed a synchroniser on
+clk_tx_i, whose third stage gave tx_word_ready_o's flop a settled look-ahead where, before that,
+it read the first stage, which may go metastable as tx_en rises), so their outputs clear at once
+with rst_ni too; at commit cb624d9 they already did (reset_no_clock's power_up and
 mission there: d_o, tx_word_ready_o, rx_word_o, rx_valid_o and rx_word_idx_o at 0, as now).
 The register bus's read data, reg_rdata_o, a multiplexer of the synchronous-reset register file,
 is known from clk_i's second edge in reset (the clocked reset test) but not without a clock; it
@@ -638,7 +641,8 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, mission_settle, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle and every rise of rx_en_o at least 1.5 times the Vref DAC's settling for its Vref step after the last code change (also over the whole simulation: codes_idle); a mission read asked for one cycle after the read codes moved 32 Vref codes (READ_OVR with CTRL.ovr_read, then back) rises rx_en_o 21 cycles (42 ns) after the change (mission_settle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| tx_phase | tx_start_phase | write bursts from the PRBS7 generator on the untrained top, clk_tx_i restarted with its rising edges -240, -125, -1, 0, +1, +125 and +240 ps from clk_i's, three bursts each: the first nibble (PRBS7's 1111) on d_o at the fourth rising edge of clk_tx_i's grid after the clk_i edge that raised tx_en_o, and the serialiser in reset at the third after the edge that lowered it, in every burst at every phase; at -260 and +260 ps, past the window, one edge later and one earlier (known answers of where the window ends) |
 | slew | slew_code | the driver's slew code on the untrained top (ZQ_OVR bits 13:12, slew_o): 3 and ZQ_OVR reading 0x3000 after reset; with 0 written, rst_ni low between clk_i's edges sets slew_o to 3 before the next edge, it stays 3 through the reset and the register reads 0x3000 after it; codes 1, 2, 0 and 3 written with the pull-up and pull-down fields and bits 15:14 set read back as written (bits 15:14 as 0) and reach slew_o one edge after the register (an output register), the driver's codes unmoved with CTRL.ovr_zq clear, and CTRL written leaves the code; 1 written during a write burst at 2 and 0 during a read burst at 1 read back at once and reach slew_o only once the burst's enable has fallen, slew_o the same at every falling edge of clk_i from the burst's start |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
@@ -651,9 +655,11 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 | reset_no_clock | power_up, mission, zq_step, zq_failed (`tb_reset_noclk`, dq_logic_top) | reset with every clock held: rst_ni falls with clk_i, clk_tx_i and clk_rx_i stopped where they stand, and 1 ns and 5 ns later every output but reg_rdata_o (the register bus's combinational read data) is at its reset value, 0 but slew_o's 3: at power-up (no clock ever started, every input 0), in a write and a read burst held on the overrides (tx_en_o, rx_en_o, the driver's and read codes, d_o and a deserialised word non-zero and the slew code 0 first), in the ZQ step's high level check (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1 first) and after the training failed (fail_o 1 first); its unknown bits add to reset_unknowns |
 | verilator_lint | lint_w8, lint_w16, lint_waivers (`bench/logic/lint.py`) | Verilator's `--lint-only -Wall` of every file of ip/rtl, top dq_logic_top, at widths 8 and 16, with and without the waivers of `ip/rtl/lint_waivers.vlt` (one a line: rule, file, message and its reason): a warning left with the waivers fails its width, and so does one that the bench's reading of the waivers and Verilator's treat apart; a waiver that matches no warning at either width (stale) or a line that is not a waiver with its reason fails lint_waivers |
-| structure | outputs_async_flops, clk_async_flops (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear (or set: an asynchronous load of a constant, the slew code's), those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other |
-| verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2 |
+| structure | outputs_async_flops, clk_async_flops, sync_first_stages (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear (or set: an asynchronous load of a constant, the slew code's), those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other; the first stage of each synchroniser (rst_sync_q, rst_rx_sync_q, the sequencer's done_sync_q) and the transmit start's first two (tx_start_q, rst_tx_sync_q[0]) read by the D input of the next stage alone (through a synchronous reset's mux at most), no gate, other flop or output |
+| verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it, on seeds 3 and 4 error_map, wake and wake_zq_drift after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2; on seeds 3 and 4 the 8 x 8 map's 64 points (codes, bit and error counts), the warm start's codes, bursts and cycles and the drifted wake's failure (step, fail_why, codes, cycles) equal to the Icarus lane case's, with each test's own checks |
 | verilator_centre_retry_seed3, 4 | centre_retry (Verilator) | centre_retry in the same build on seeds 3 and 4: its own checks, and the retry's codes equal to the Icarus centre_retry's |
+| verilator_zq_low_seed1, verilator_zq_high_seed2, verilator_cmp_stuck_1_seed3, verilator_cmp_stuck_0_seed4, verilator_strobe_dead_seed1 | train (Verilator) | the failure cases in the same build, each on its seed: their own checks (the flagged step, fail_why, time-out), and the flags, codes, bursts and cycles equal to the Icarus case's |
+| verilator_zq_track_seed1, verilator_zq_track_drift_seed2, verilator_zq_track_low_seed3, verilator_zq_track_high_seed4 | zq_case (`tb_zq`, Verilator) | zq_cal's tracking cases in one Verilator build of zq_cal alone: their own checks, and the full and the tracking calibration (codes, flags, cycles and the whole walk of codes) equal to the Icarus case's |
 
 Why the Verilator runs: the reset test holds every input at 0, so no state machine leaves idle
 there, and the datapath flops without reset (read_centre's, the deserialiser's history, the word
@@ -661,7 +667,11 @@ aligner's) are read under `if`, which Icarus resolves optimistically for an x; i
 variable starts at a value drawn from the run's seed, so a flop read before it is written makes
 the training depend on the seed. The restart cases run there too (train_restart after train on
 seeds 1 and 2, centre_retry on seeds 3 and 4): a start from the middle of a burst, a ZQ step or a
-centring step must not depend on a flop that the new training reads before it writes. The build
+centring step must not depend on a flop that the new training reads before it writes. Since the
+review's repairs (below) the failure cases (zq_low, zq_high, cmp_stuck_1, cmp_stuck_0,
+strobe_dead), the self-test map, the warm start, the drifted wake and zq_cal's four tracking
+cases run there too: before, they ran in Icarus only, so a flop read before it is written on a
+failure path, in the map or in the tracking calibration would not have shown. The build
 takes the RTL as Icarus does, at the lane case's 8-bit width, with the lint pass's waivers
 (`ip/rtl/lint_waivers.vlt`) and Verilator's warnings fatal (before, `-Wno-fatal` kept any warning
 in a build.log that nothing read; the deserialiser's two bit selects, Verilator's two WIDTHTRUNC
@@ -920,6 +930,18 @@ register block's field to two DFFHQNx1 behind the synchronous set.
   the nibble that holds it (the lane model's stream: 148 bits, 37 nibbles, at 12 or 13 bits of lead;
   144 bits at delay codes 62 and 63, where that edge is the stream's last).
 - The register layout assumes 6-bit codes.
+- The write burst's start needs clk_i and clk_tx_i from one source, clk_i = clk_tx_i / 4 with
+  their rising edges together: the start's flop takes tx_en at the falling edge of clk_tx_i half a
+  clk_tx_i period after clk_i's edge, so the first nibble keeps its edge for phases up to 250 ps
+  either way in the RTL (the tx_phase case: at 260 ps it moves by one edge), less in silicon by the
+  path's delay and setup, which the flow checks at the aligned phase only; clocks with no such
+  relation would need a synchroniser there, and the write's latency would move by a clk_tx_i cycle
+  from burst to burst near one phase (the old logic's fault). The transmit side now stops three
+  rising edges of clk_tx_i (1.5 to 1.75 ns) after the falling edge that takes tx_en low, where
+  before tx_en low cleared it at once; tx_en_o disables the driver at the clk_i edge itself.
+- A mission read waits ReadSettleCycles = 21 cycles of clk_i after any change of vref_o or
+  delay_o, the full-scale figure even for a small Vref step or a delay-only change (the
+  sequencer's own bursts use the short wait for steps of up to 4 codes).
 - With rst_ni low and no clock running, reg_rdata_o (the register bus's combinational read of the
   register file, whose flops keep the synchronous reset) is unknown until clk_i's second edge in
   reset; every other output is known at once (reset_no_clock). The asynchronous clears make rst_ni
