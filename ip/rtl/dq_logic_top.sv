@@ -46,7 +46,8 @@
 //   the sequencer's burst result (errs, bits) and the word counts (werrs, wbits).
 //
 // Bench: bench/logic/tb_top.py (training around the models, the loop-back, the self-test map, the
-// registers, the warm start), bench/logic/tb_reset.py (the reset test), bench/logic/
+// registers, the warm start, the mission read's settle wait, the write burst's start at phases of
+// clk_tx_i), bench/logic/tb_reset.py (the reset test), bench/logic/
 // tb_reset_noclk.py (reset with every clock held) and bench/logic/structure.py (every output
 // from an asynchronous-clear flop, as Yosys reads the RTL).
 
@@ -434,9 +435,10 @@ module dq_logic_top #(
   // The mission read's settle count: cycles of clk_i since the read codes on the slice last
   // changed (0 at the edge that loads a new code, and after reset), saturating at
   // ReadSettleCycles - 1, where read_settled lets rx_en rise at the next edge: the Vref DAC's
-  // settling (27.4 ns at ss after a full-scale step, the vref_dac block bench: sequencer.sv's
-  // header) is covered by 21 cycles (42 ns at 500 MHz, 1.53x) from the code's change to rx_en_o's
-  // rise, before the DRAM's read latency. While rd_req_i waits the codes still load (rx_en_d is
+  // settling (27.4 ns at ss after a full-scale step, a schematic figure of the vref_dac block
+  // bench at commit 3e0fb56, its command in sequencer.sv's header) is covered by 21 cycles
+  // (42 ns at 500 MHz, 1.53x) from the code's change to rx_en_o's rise, before the DRAM's read
+  // latency. While rd_req_i waits the codes still load (rx_en_d is
   // low), and each change starts the count again; a wait lasts at most ReadSettleCycles cycles
   // from the last change.
   localparam int unsigned SettleCntWidth = $clog2(ReadSettleCycles + 1);

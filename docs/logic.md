@@ -635,8 +635,8 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-36 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 6 Verilator runs of one build of the
-top, Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
+37 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 15 Verilator runs (11 of one build of
+the top, 4 of one build of zq_cal), Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
@@ -909,6 +909,110 @@ outputs_async_flops (slew_o from a `$dff`).
 The flow's synthesis of commit 192f5f4 (the flow bench's run, docs/flow.md) maps the
 two slew flops to DFFASRHQNx1 with SETN on the synchroniser's output and RESETN tied, and the
 register block's field to two DFFHQNx1 behind the synchronous set.
+
+### The review's repairs' runs (the write burst's start, the mission read's settle wait, the chains' rule, Verilator's unknowns, the rename)
+
+Findings of Icarus and Verilator runs on the logic of commit 84b14c7 (ip/rtl the same at commit
+eb4553d), repaired at commits 6707842 and bff7d25 (the failures page, "The logic review's
+repairs"). "Old logic" below is a copy of commit 6707842's tree with ip/rtl of commit eb4553d, run
+with `python -m bench.logic.run --require-models --only lane,tx_phase`; "new logic" the whole
+bench at commit 6707842 (`python -m bench.logic.run --require-models` on a copy of its tree), whose
+RTL and checks commit bff7d25 keeps (it changes the SDC, the bench's watchers and its printing).
+
+**The write burst's start.** clk_i and clk_tx_i are of one source (clk_i = clk_tx_i / 4, rising
+edges together); flow/dq_logic.sdc times the paths between them as synchronous paths (tx_en_q into
+tx_start_q, tx_prbs_q into the serialiser), with only the reset input rst_ni into clk_tx_i bounded
+to one controller period (its release meets the transmit side's flops with their data at 0).
+tx_en is taken at clk_tx_i's falling edge, 250 ps from the edges at which it changes, then passes
+three rising edges; rst_ni alone clears the side at once. The tx_phase case (three bursts a phase;
+time from tx_en_o's rise to the first nibble, in ps, and the rising edge of clk_tx_i's grid it is
+on; time from tx_en_o's fall to the serialiser's reset):
+
+| clk_tx_i's phase against clk_i | new logic: first nibble | new: in reset | old logic: first nibble | old: in reset |
+|---|---|---|---|---|
+| -240 ps | 1,760 ps, edge 4 | 1,260 ps, edge 3 | 1,760 ps, edge 4 | at once |
+| -125 ps | 1,875 ps, edge 4 | 1,375 ps, edge 3 | 1,875 ps, edge 4 | at once |
+| -1 ps | 1,999 ps, edge 4 | 1,499 ps, edge 3 | 1,999 ps, edge 4 | at once |
+| 0 | 2,000 ps, edge 4 | 1,500 ps, edge 3 | 2,000 ps, edge 4 | at once |
+| +1 ps | 2,001 ps, edge 4 | 1,501 ps, edge 3 | 1,501 ps, edge 3 | at once |
+| +125 ps | 2,125 ps, edge 4 | 1,625 ps, edge 3 | 1,625 ps, edge 3 | at once |
+| +240 ps | 2,240 ps, edge 4 | 1,740 ps, edge 3 | 1,740 ps, edge 3 | at once |
+| -260 ps (past the window) | 2,240 ps, edge 5 | 1,740 ps, edge 4 | 1,740 ps, edge 4 | at once |
+| +260 ps (past the window) | 1,760 ps, edge 3 | 1,260 ps, edge 2 | 1,760 ps, edge 3 | at once |
+
+The old logic's first nibble moves by one edge (4 UI) between -1 and +1 ps, where in silicon the
+synchroniser's first stage resolves either way from burst to burst; the new logic's stays on edge
+4 from -240 to +240 ps and moves at +-260 ps, where the falling edge that takes tx_en meets its
+change (the case's known answers for the window's ends). At the aligned phase, where every other
+case of the bench runs, the first nibble is where it was (2,000 ps), so no figure of the lane case
+moved. The flow: the synthesis alone (`make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk DQ_ROOT=. WORK_HOME=WORK NUM_CORES=1 synth` at commit 6707842's RTL,
+45.4 CPU s) maps 7,664 cells, tx_start_q to DFFASRHQNx1 behind a clock inverter (259
+DFFASRHQNx1, 671 DFFHQNx1). The flow bench on commit 6707842 (`signoff sim signoff/dataslice.toml
+flow -j 1`, the layout's figures) missed flow_setup_ss at -0.4415 ns and flow_setup_ff at -0.4137
+ns: the recovery check of rst_ni (600 ps of input budget on clk_i) into tx_start_q against
+clk_tx_i's falling edge, which the SDC had bounded before through the exception on all of clk_i
+into clk_tx_i; hold +0.0329 and +0.0223 ns, no router violation, derate 5 %. With commit
+bff7d25's SDC on that run's routed layout (an OpenROAD run of the final database with its SPEF,
+the SDC sourced after the tree as flow/post_cts.tcl does): every check met, setup +28.3 ps at the
+slow corner (clk2: the deserialiser's nibble count into its last word's flag) and +131.7 ps at the
+fast one, hold +30.7 ps and +22.3 ps, tx_start_q's setup from tx_en_o +47.9 ps (slow) and +131.7
+ps (fast). The flow bench on commit bff7d25 itself: not finished at this commit (the next commit of this page has its figures, or says why not).
+
+**The mission read's settle wait.** The top's settle count: rx_en_o rises for rd_req_i only once
+ReadSettleCycles = 21 cycles (42 ns) separate it from the last change of vref_o or delay_o. The
+settle watch (every rise of rx_en_o at least 1.5 times the DAC's settling for the Vref step,
+21.45 or 41.1 ns, from the last change of either code) replaces the 325 ps check. mission_settle
+(READ_OVR 32 Vref codes away with CTRL.ovr_read, rd_req_i one cycle after vref_o moved, then
+back): new logic 21 and 21 cycles (42,000 ps each); the least time from a code change to rx_en_o's
+rise over the lane simulation 22,000 ps after steps of up to 4 codes and 42,000 ps after larger
+ones, no breach. Old logic: 1 and 1 cycles, and codes_idle's three breaches: those two reads
+(2,000 ps after a 32-code step) and the registers case's read, 26,000 ps after the self-test map's
+end moved Vref 35 codes back to the trained code. Two mutants of the new logic (copies of commit
+6707842's tree, `--only lane`): ReadSettleCycles = 1 fails mission_settle and codes_idle with
+the old logic's three breaches; the sequencer's BurstSettleLongCycles = 18 (one cycle short)
+fails train and codes_idle, 39 breaches of 40,000 ps after steps of 30 to 40 codes.
+
+**The chains' rule.** structure's sync_first_stages: the first stage of rst_sync_q, rst_rx_sync_q
+and the sequencer's done_sync_q, and tx_start_q and rst_tx_sync_q[0], each read by the next stage
+alone: 5 stages, none read off its chain, on the new logic. The planted slip
+tests/cases/rtl/tx_ready_reads_stage0.patch (tx_word_ready_o's flop reading rst_tx_sync_q[0]),
+applied by tests/test_logic_outputs.py to a copy of ip/rtl: the rule fails ("rst_tx_sync_q[0]
+also feeds ..."), the output rules and the lint at width 16 pass.
+
+**Verilator's unknowns.** New runs, each equal to its Icarus case (the new logic's bench):
+verilator_zq_low_seed1 (ZQ failure why 1 after 588 cycles), verilator_zq_high_seed2 (why 1, 30
+cycles), verilator_cmp_stuck_1_seed3 and verilator_cmp_stuck_0_seed4 (why 3), verilator_strobe_dead_seed1
+(alignment time-out after one burst, 1,485 cycles), on seeds 3 and 4 after the training the 8 x 8
+map (64 points), the wake (Vref 25, delay 14, alignment 13, 30 bursts, 1,615 cycles) and the
+drifted wake (ZQ failure why 1, codes 0, 300 cycles), and zq_cal's four tracking cases in its own
+build (codes, flags, cycles and every step of the walks). No difference from Icarus on any.
+
+**The rename.** The sequencer's tpu_q, tpd_q, tvref_q and tdelay_q (the trained codes) are
+pu_trained_q, pd_trained_q, vref_trained_q and delay_trained_q, the top's t_pu .. t_align
+trained_pu .. trained_align; tpd is free for the termination pull-down code. Nothing outside
+ip/rtl named them (the flow's scripts, the SDC, the benches and the docs searched).
+
+**Cost.** The logic bench before and after, side by side on one machine under a load of about 12
+on 8 cores (other work and the flow bench), each on a copy of its commit's tree (`/usr/bin/time -v
+python -m bench.logic.run --require-models`): commit eb4553d failures = 0, cases = 84,
+zq_fail_flagged = 5, reset_unknowns = 0, 44 simulations, cpu_s_point 613.4 (GNU time: 602.1 s user,
+11.7 s system), 1,211 s of wall time; commit bff7d25 failures = 0, cases = 102 (tx_start_phase,
+mission_settle, sync_first_stages, 15 cases of the new Verilator runs), zq_fail_flagged = 5,
+reset_unknowns = 0, 54 simulations, cpu_s_point 730.3 (714.2 s user, 16.5 s system), 1,413 s of
+wall time: 116.9 CPU s more (+19 %). By simulation at commit bff7d25 (the bench's own figure,
+build included): tx_phase 13.4 CPU s, the five Verilator failure cases 11.7 to 14.5 s each (63.1
+s), zq_cal's Verilator build and its four runs 36.6 s, verilator_seed3 and 4 (with the map, the
+wake and the drifted wake) 48.2 and 43.9 s; the comparator's and the burst watch's waits for their
+enables' edges save about 4 % of a top simulation (lane and verilator_seed1 side by side at
+commits 6707842 and with that change: 232.1 and 222.7 CPU s, the lane case's results identical).
+No device evaluation: the bench runs no ngspice (0 device-iterations). The wall times here are
+twice the 558 s of commit eb4553d's `signoff sim signoff/dataslice.toml logic -j 1` under a load
+of about 10 (cpu_s_point 442.6), and commit 6707842's own run that way stopped at the bench's
+20-minute time-out under a load of about 15 after verilator_seed2 (its next run, the whole bench
+outside signoff, took 1,550 s and 789.2 CPU s): on a loaded machine the bench is near its
+time-out before and after this change, and on a slower one the 20 minutes may not hold it (not
+measured there).
 
 ## Commands
 
