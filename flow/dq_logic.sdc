@@ -92,7 +92,7 @@ set_false_path -hold -from [get_clocks clk_rx_i] -to [get_clocks clk_i]
 # bounded to one controller period with no hold check, as between unrelated clocks, and the start
 # passed a synchroniser whose first stage's release could meet a clk_tx_i edge: a write burst's
 # first word moved by one clk_tx_i cycle (4 UI) with the phase between the clocks
-# (the failures page, "The logic review's repairs").
+# (the failures page, "The logic's repairs of commit 6707842").
 # The reset input alone stays asynchronous to clk_tx_i: rst_ni clears the transmit side's flops
 # at once, and its release reaches them while their data inputs are held at 0 (tx_en_q stays low
 # for the controller's synchroniser's two clk_i edges and its own after rst_ni rises), so no flop

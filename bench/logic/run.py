@@ -387,7 +387,7 @@ def main(argv=None) -> int:
                     bad.append("results differ from Icarus's")
                 shown = [k for k in keys if k != "map"]
 
-                def brief(v):
+                def summary(v):
                     """A calibration's result as its codes and cycles (its walk is compared
                     whole, not printed)."""
                     if isinstance(v, dict):
@@ -395,11 +395,11 @@ def main(argv=None) -> int:
                     return v
                 line = (f"Verilator, --x-initial unique, seed {seed}, as Icarus's {ref_name} "
                         f"({', '.join(testcase)}): " + ", ".join(
-                            f"{k} {brief(res.get(k))}" for k in shown)
+                            f"{k} {summary(res.get(k))}" for k in shown)
                         + (f", map {len(res.get('map') or [])} points" if "map" in keys else "")
                         + ("; the same as Icarus's" if not diff else
                            "; DIFFERENT from Icarus's in " + ", ".join(
-                               f"{k} ({brief(ref.get(k)) if k != 'map' else 'its map'})"
+                               f"{k} ({summary(ref.get(k)) if k != 'map' else 'its map'})"
                                for k in diff)))
                 if "train_restart" in testcase:
                     line += (f"; train_restart: trained {res.get('restart_codes')}, the same "

@@ -1417,9 +1417,9 @@ project); the kept design's figures are docs/driver.md's.
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
 
-## The logic review's repairs (ip/rtl, bench/logic, flow/dq_logic.sdc)
+## The logic's repairs of commit 6707842 (ip/rtl, bench/logic, flow/dq_logic.sdc)
 Findings of Icarus and Verilator runs on the logic of commit 84b14c7, each with the case that now
-shows it (the logic page, "The review's repairs' runs", has the runs and their figures).
+shows it (the logic page, "The runs of the repairs of commit 6707842", has the runs and their figures).
 - **The write burst's start crossed clk_i -> clk_tx_i with no phase relation.** The SDC bounded the
   crossing to one controller period with no hold check, as between unrelated clocks, and tx_en's
   rise released an asynchronous clear of a three-flop synchroniser on clk_tx_i: near the phase

@@ -537,7 +537,7 @@ reset while rx_en and tx_en are low. The receive side (clk2) keeps its asynchron
 cleared by rst_ni or rx_en low and released through two flops of clk2; the transmit side
 (clk_tx_i) is cleared at once by rst_ni alone, and tx_en reaches it as data (taken at a falling
 edge of clk_tx_i, then three rising edges, the third its reset: the write burst's start, below;
-before the review's repairs tx_en low cleared it too and its release passed a synchroniser on
+before commit 6707842 tx_en low cleared it too and its release passed a synchroniser on
 clk_tx_i, whose third stage gave tx_word_ready_o's flop a settled look-ahead where, before that,
 it read the first stage, which may go metastable as tx_en rises), so their outputs clear at once
 with rst_ni too; at commit cb624d9 they already did (reset_no_clock's power_up and
@@ -667,8 +667,8 @@ aligner's) are read under `if`, which Icarus resolves optimistically for an x; i
 variable starts at a value drawn from the run's seed, so a flop read before it is written makes
 the training depend on the seed. The restart cases run there too (train_restart after train on
 seeds 1 and 2, centre_retry on seeds 3 and 4): a start from the middle of a burst, a ZQ step or a
-centring step must not depend on a flop that the new training reads before it writes. Since the
-review's repairs (below) the failure cases (zq_low, zq_high, cmp_stuck_1, cmp_stuck_0,
+centring step must not depend on a flop that the new training reads before it writes. Since commit
+6707842 (below) the failure cases (zq_low, zq_high, cmp_stuck_1, cmp_stuck_0,
 strobe_dead), the self-test map, the warm start, the drifted wake and zq_cal's four tracking
 cases run there too: before, they ran in Icarus only, so a flop read before it is written on a
 failure path, in the map or in the tracking calibration would not have shown. The build
@@ -910,11 +910,11 @@ The flow's synthesis of commit 192f5f4 (the flow bench's run, docs/flow.md) maps
 two slew flops to DFFASRHQNx1 with SETN on the synchroniser's output and RESETN tied, and the
 register block's field to two DFFHQNx1 behind the synchronous set.
 
-### The review's repairs' runs (the write burst's start, the mission read's settle wait, the chains' rule, Verilator's unknowns, the rename)
+### The runs of the repairs of commit 6707842 (the write burst's start, the mission read's settle wait, the chains' rule, Verilator's unknowns, the rename)
 
 Findings of Icarus and Verilator runs on the logic of commit 84b14c7 (ip/rtl the same at commit
-eb4553d), repaired at commits 6707842 and bff7d25 (the failures page, "The logic review's
-repairs"). "Old logic" below is a copy of commit 6707842's tree with ip/rtl of commit eb4553d, run
+eb4553d), repaired at commits 6707842 and bff7d25 (the failures page, "The logic's
+repairs of commit 6707842"). "Old logic" below is a copy of commit 6707842's tree with ip/rtl of commit eb4553d, run
 with `python -m bench.logic.run --require-models --only lane,tx_phase`; "new logic" the whole
 bench at commit 6707842 (`python -m bench.logic.run --require-models` on a copy of its tree), whose
 RTL and checks commit bff7d25 keeps (it changes the SDC, the bench's watchers and its printing).
