@@ -957,7 +957,15 @@ bff7d25's SDC on that run's routed layout (an OpenROAD run of the final database
 the SDC sourced after the tree as flow/post_cts.tcl does): every check met, setup +28.3 ps at the
 slow corner (clk2: the deserialiser's nibble count into its last word's flag) and +131.7 ps at the
 fast one, hold +30.7 ps and +22.3 ps, tx_start_q's setup from tx_en_o +47.9 ps (slow) and +131.7
-ps (fast). The flow bench on commit bff7d25 itself: not finished at this commit (the next commit of this page has its figures, or says why not).
+ps (fast). The flow bench on commit bff7d25 itself (`signoff sim signoff/dataslice.toml flow -j 1`
+on a copy of its tree, the layout's figures): every flow row met, setup +0.0282 ns and hold
++0.0340 ns at the slow corner, setup +0.1299 ns and hold +0.0219 ns at the fast, 0 router
+violations, derate 5 %; the worst setup at ss on clk2 (the deserialiser's nibble count into its
+last word's flag, +28.2 ps, as the STA above), tx_start_q's setup from tx_en_o +47.2 ps at ss, the
+asynchronous group's worst +188.9 ps (ss); 7,741 cells without fill and tap cells, 930
+sequential, 261 tie cells, 461 timing-repair buffers, a design area of 981.0 um^2 (the run of
+commit 2a7d0e3: 7,703, 920, 259, 421 and 987.0, docs above); cpu_s_point 2,858.2 (47.6 CPU minutes,
+1,854 s of wall time at four threads under a load of about 12).
 
 **The mission read's settle wait.** The top's settle count: rx_en_o rises for rd_req_i only once
 ReadSettleCycles = 21 cycles (42 ns) separate it from the last change of vref_o or delay_o. The
