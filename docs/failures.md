@@ -1462,6 +1462,14 @@ shows it (the logic page, "The runs of the repairs of commit 6707842", has the r
 - **The sequencer's trained pull-down was tpd_q**, the name the DDR3 termination pull-down code
   will take. Renamed: pu_trained_q, pd_trained_q, vref_trained_q and delay_trained_q in the
   sequencer, trained_pu .. trained_align in the top; nothing outside ip/rtl named them.
+- **Missed: the first SDC of the one-source clocks timed rst_ni into clk_tx_i as a synchronous
+  path.** The flow bench on commit 6707842 (`signoff sim signoff/dataslice.toml flow -j 1`)
+  missed flow_setup_ss at -0.4415 ns and flow_setup_ff at -0.4137 ns: the recovery check of the
+  reset input (600 ps of input budget on clk_i) into tx_start_q against clk_tx_i's falling edge,
+  which the old exception on all of clk_i into clk_tx_i had covered. Fix (commit bff7d25): rst_ni
+  into clk_tx_i bounded to one controller period with no removal check, its release meeting the
+  transmit side's flops with their data at 0; the flow bench on commit bff7d25 met every row
+  (setup +0.0282 ns at ss, the logic page has the figures).
 - **Missed: the first "before" run of the logic bench read the tree while it was being edited.**
   The bench builds ip/rtl at each simulation's start, so a run on the working tree during edits
   mixes two logics; it was stopped and run again on a copy of commit eb4553d (and the "after" run
