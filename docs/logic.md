@@ -17,12 +17,18 @@ the training function `bench/logic/train.py`; the sign-off bench `python -m benc
 | `error_map` | self-test error map: a burst a grid point, each point's bit and error counts handed to the registers one at a time; a step above 2^6 is taken as 2^6; a point not read within its bound ends the map flagged; a start from any state begins anew, an abort drops a map in progress | CodeWidth (6), CntWidth (16), PointTimeoutCycles (16384) |
 | `sequencer` | the bring-up steps, each with a time-out, and the burst engine shared by training and the map, with a short and a long settle wait for the Vref DAC; a start (training or map) from any state ends what runs (the burst dropped, the step's child aborted) and begins anew | ZqStepTimeoutCycles (16384), BurstSettleCycles (9), BurstSettleLongCycles (19), SettleStepCodes (4), BurstTimeoutCycles (256), GapCycles (4), GapTimeoutCycles (64), AlignStepCodes (4), AlignTries (256), CentreTimeoutCycles (262144), PrbsBits (127), PrbsWords (8), ScanWidth (5) |
 | `reg_block` | registers: control, status, trained codes (read), overrides (write), initial codes, counts, map | CodeWidth (6, which the 16-bit register layout assumes), BitCntWidth (12), CntWidth (16) |
-| `dq_logic_top` | joins them; three clock domains | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127) |
+| `dq_logic_top` | joins them; three clock domains; a mission read's settle wait | Width (16), CodeWidth, BitCntWidth, CntWidth, ZqSettleCycles, ZqCmpTimeoutCycles (64: zq_cal's TimeoutCycles), CentreStepCodes, MapPointTimeoutCycles (16384), PrbsBits (127), ReadSettleCycles (21) |
 
 Clock domains of the top: `clk_i` (the controller at the word clock, 500 MHz for 16-bit words),
-`clk_tx_i` (2 GHz; its reset is released through three flops after tx_en rises, so a write burst
-starts at the PRBS7 seed; tx_word_ready_o's flop reads the second and third as its look-ahead,
-never the first, which may go metastable), `clk_rx_i` (clk2 from rx_demux). Only what must run at
+`clk_tx_i` (2 GHz, of one source with clk_i: clk_i is clk_tx_i divided by four, their rising
+edges together, and flow/dq_logic.sdc times the paths between them as synchronous paths; tx_en is
+taken at a falling edge of clk_tx_i (tx_start_q), half a clk_tx_i period from the edges at which it
+changes, then passes three rising edges (rst_tx_sync_q), the third releasing the serialiser's and
+the generator's reset, so a write burst starts at the PRBS7 seed and its first nibble leaves d_o at
+the fourth rising edge of clk_tx_i after the clk_i edge that raised tx_en_o, the same edge at every
+phase of clk_tx_i within 250 ps either way (The write burst's start, below); tx_word_ready_o's flop
+reads the second and third stages as its look-ahead, never the first), `clk_rx_i` (clk2 from
+rx_demux). Only what must run at
 2 GHz runs on clk2: q_i registered on entry, the deserialiser's history shift and framing, its
 nibble counter (and, on the transmit side, the serialiser). The receive side is held in reset
 while rx_en = 0, and its reset is released through two flops of clk2, which take the first two
@@ -112,7 +118,7 @@ state. Each state machine of `ip/rtl/` and how it restarts:
 | `word_align`, `prbs7_chk` | clear_i from any state (the sequencer's settle phase of every burst): count, found flag and alignment, or the checker's state and counts, start again | none |
 | `serialiser`, `prbs7_gen` | their reset, which is tx_en low (released through three flops of clk_tx_i): every write burst starts from the seed and the first nibble; prbs7_gen also by load_i (tied low in the top) | none |
 | `reg_block` | no state machine: registers, and one-cycle pulses (start, map start, a point's acknowledgement) that end by themselves | none |
-| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en, tx_en), the enables' and codes' output registers; the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes and the slew code only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser, the slew code's an asynchronous set) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds); tx_en the host's mission write (wr_req_i, a level) |
+| `dq_logic_top` | no state machine of its own: reset synchronisers (rst_ni, rx_en), the transmit start (tx_en taken at clk_tx_i's falling edge, three stages), the enables' and codes' output registers, the mission read's settle count (restarted by a read code's change, saturating at ReadSettleCycles - 1); the read codes and the alignment load only while rx_en is low, the transmit source only while tx_en is low, the driver's and termination's codes and the slew code only while both are low; with rst_ni low every output but reg_rdata_o is at its reset value with or without a clock (the flops that leave the logic take an asynchronous clear from the reset synchroniser, the slew code's an asynchronous set) | rx_en is the sequencer's (bounded) or the host's mission read (rd_req_i, a level the host holds), which waits at most ReadSettleCycles = 21 cycles after the last change of a read code; tx_en the host's mission write (wr_req_i, a level) |
 
 There is no abort from the host: a new start (CTRL.start or the map start) is the way to end a
 training or a map, and reset the way to end everything. Before this change the sequencer took
@@ -205,10 +211,17 @@ the range, where the switch tree has the least drive). The strobe delay line tak
 within about 300 ps (its thermometer decoder: the delay bench times out's edge 325 ps after each
 code change, and at 75 ps the carries into segments 4 to 6 had not settled), far inside the waits;
 its code changes only while the strobe is idle (the top's code register loads only while rx_en is
-low, now and in the next cycle), and the logic bench asserts that over every simulation of the top
-(tb_top: each change of delay_o and vref_o while rx_en_o is low and the strobe idle, delay_o's at
-least 325 ps before the strobe's first edge; the `train` case and, over the lane simulation's
-whole run, `codes_idle`). The codes reach the slice through that register, one cycle after the
+low, now and in the next cycle), and the logic bench asserts both over every simulation of the top
+(tb_top's settle watch: each change of delay_o and vref_o while rx_en_o is low and the strobe
+idle, and at each rise of rx_en_o at least 1.5 times the DAC's settling for the Vref step from the
+previous burst's code, 21.45 ns up to four codes and 41.1 ns above, from the last change of either
+code; the `train` case and, over the lane simulation's whole run, `codes_idle`). Until this
+change the watch's second check was that delay_o changed at least 325 ps before the strobe's first
+edge, which no logic could miss without also changing a code with rx_en high (the first check):
+the codes load only while rx_en is low and the bench's strobe starts 3 ns after rx_en rises; it is
+gone. Mission reads (the host's rd_req_i) wait in the top: rx_en_o rises ReadSettleCycles = 21
+cycles (42 ns) after the last change of either read code, or later (The mission read's settle
+wait, below). The codes reach the slice through that register, one cycle after the
 sequencer sets them, and the settle count includes the cycle (CodeRegCycles), so the waits on the
 slice are as before; each burst is one cycle (2 ns) longer, the lane case's training 33.82 us
 simulated against 33.25 (288 bursts) and its wake 3.23 us against 3.17. Inside the centring, the map's rows and the refinement's coarse steps and bisection move Vref
@@ -467,8 +480,8 @@ side and the DRAM through the models only: the comparator's level from `zq.cmp(.
 burst's stream from `lane.read_stream(vref, delay, sent)`, handed over four bits a clk2 cycle, with
 clk2 stopping after the stream's last whole nibble as the strobe does. Every bit of every burst goes
 through the RTL: there is no shortcut for the centring sweep. The `train` test also fails when a
-read code changed with the strobe running or the delay code less than 325 ps before the strobe's
-first edge (tb_top's DELAY_SETTLE_PS), so every training of the model and lane benches checks it. The codes, the alignment and the flags
+read code changed with the strobe running or rx_en rose before the codes had settled (tb_top's
+settle watch, settle_need_ps), so every training of the model and lane benches checks it. The codes, the alignment and the flags
 are read back through the register block. `deser_latency_cycles` is counted in that simulation, on the
 check burst: clk2 cycles from the rising edge that takes the nibble holding word 0's first bit to the
 edge at which a clk2 flop can take word 0 from `word_o`. `self_test_map(zq, lane, work, width,
@@ -520,11 +533,14 @@ clock disabled at once, whether clk_i runs or not. Every other flop of clk_i kee
 synchronous reset; both kinds leave reset at the same clk_i edge (at the edge that raises rst_n
 the asynchronous ones still see it low), so no cycle after reset moves. The top's align_q and
 tx_prbs_q stay synchronous: they reach only the receive and transmit sides, which are held in
-reset while rx_en and tx_en are low. The receive side (clk2) and the transmit side (clk_tx_i)
-keep their asynchronous resets, cleared by rst_ni or their enable low and released through two
-flops of clk2 and three of clk_tx_i (the third gives tx_word_ready_o's flop a settled
-look-ahead; before, it read the first stage, which may go metastable as tx_en rises), so their
-outputs clear at once too; at commit cb624d9 they already did (reset_no_clock's power_up and
+reset while rx_en and tx_en are low. The receive side (clk2) keeps its asynchronous reset,
+cleared by rst_ni or rx_en low and released through two flops of clk2; the transmit side
+(clk_tx_i) is cleared at once by rst_ni alone, and tx_en reaches it as data (taken at a falling
+edge of clk_tx_i, then three rising edges, the third its reset: the write burst's start, below;
+before commit 6707842 tx_en low cleared it too and its release passed a synchroniser on
+clk_tx_i, whose third stage gave tx_word_ready_o's flop a settled look-ahead where, before that,
+it read the first stage, which may go metastable as tx_en rises), so their outputs clear at once
+with rst_ni too; at commit cb624d9 they already did (reset_no_clock's power_up and
 mission there: d_o, tx_word_ready_o, rx_word_o, rx_valid_o and rx_word_idx_o at 0, as now).
 The register bus's read data, reg_rdata_o, a multiplexer of the synchronous-reset register file,
 is known from clk_i's second edge in reset (the clocked reset test) but not without a clock; it
@@ -619,13 +635,14 @@ the model bench at tt (`--out build/model2`, model figures): the same training (
 
 ## The `logic` bench (`python -m bench.logic.run`)
 
-36 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 6 Verilator runs of one build of the
-top, Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
+37 Icarus simulations at 8-bit width (the top) and at the blocks' own widths, 15 Verilator runs (11 of one build of
+the top, 4 of one build of zq_cal), Verilator's lint pass and Yosys's reading of the top's structure, around the ZQ and lane models: `tests/cases/zq_model_tt.json` and `tests/cases/lane_model_tt.json` when they exist, else the
 stand-ins, with a detail line saying so (`--require-models` makes a missing file an error).
 
 | simulation | cases (cocotb tests) | checks |
 |---|---|---|
-| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle (also over the whole simulation: codes_idle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| lane | train, zq_codes, read_centre, serialiser_prbs, lane_loopback, error_map, registers, quasi_static, driver_codes_hold, mission_settle, map_align_wrap, map_point_timeout, wake, wake_moved, map_restart, map_in_training, train_restart, wake_zq_drift, codes_idle | trained, with every read code change while the strobe is idle and every rise of rx_en_o at least 1.5 times the Vref DAC's settling for its Vref step after the last code change (also over the whole simulation: codes_idle); a mission read asked for one cycle after the read codes moved 32 Vref codes (READ_OVR with CTRL.ovr_read, then back) rises rx_en_o 21 cycles (42 ns) after the change (mission_settle); ZQ codes within one of the model's best (pull-up against R_zq, pull-down against the calibrated pull-up); the centre has zero errors on the model and the alignment equals the model's offset; PRBS7 out of the serialiser bit for bit; write through `lane.write_stream`, DRAM loop-back, read through `lane.read_stream` at the trained codes and the deserialiser: every word equal to the bits sent; every point of an 8 x 8 self-test map equal to a reference checker (`bench/logic/refcheck.py`: all 127 bits at the trained alignment from the known seed) on the same stream; the self-test map with ALIGN_OVR = 3977 on the read override and a grid step of 2^7 ends within 20,000 cycles, flagged as a time-out, with at most one point (the step clamped to 2^6); trained codes readable, the ZQ, read and alignment overrides in force (a read with the alignment overridden by one bit gives words shifted by one bit), the driver's codes one edge behind CTRL (an output register); READ_OVR, ALIGN_OVR and CTRL.tx_prbs written during a burst act after it (quasi_static); ZQ_OVR and CTRL.ovr_zq written during a write burst reach pu_o, pd_o and tpu_o only once tx_en_o has fallen, and CTRL with ovr_zq cleared written during a read burst returns them to the trained codes only once rx_en_o has fallen, the codes the same at every falling edge of clk_i from the burst's start (driver_codes_hold); a self-test map whose host never acknowledges ends flagged after its point's bound (map_point_timeout); a warm start trains again with the same ZQ codes and an error-free centre; a warm start after the model's passing region moved (by the least multiple of 8 codes on both axes that makes the trained point fail) ends trained at an error-free point; a map start in a map's burst (4 x 4 points) ends that burst (rx_en low within 3 cycles) and the map begins anew and ends mapped, 16 points from (8, 8) each equal to the reference on its own burst, the sequencer back at its trained rest (map_restart); a map start in a cold training's centring burst ends the training (read_centre dropped), the map ends mapped and the sequencer rests idle, not trained (map_in_training); a training start in a map's burst (the map dropped, neither busy nor done), again 300 cycles into its ZQ step (the replica's codes back to 0, the ZQ step as long as a whole one) and again in a centring burst ends trained at the train case's codes through the train case's bursts (train_restart); a warm start after R_zq drifted to zq_low's value ends in a flagged ZQ failure (fail_why 1 or 2) with the driver's codes at 0 |
+| tx_phase | tx_start_phase | write bursts from the PRBS7 generator on the untrained top, clk_tx_i restarted with its rising edges -240, -125, -1, 0, +1, +125 and +240 ps from clk_i's, three bursts each: the first nibble (PRBS7's 1111) on d_o at the fourth rising edge of clk_tx_i's grid after the clk_i edge that raised tx_en_o, and the serialiser in reset at the third after the edge that lowered it, in every burst at every phase; at -260 and +260 ps, past the window, one edge later and one earlier (known answers of where the window ends) |
 | slew | slew_code | the driver's slew code on the untrained top (ZQ_OVR bits 13:12, slew_o): 3 and ZQ_OVR reading 0x3000 after reset; with 0 written, rst_ni low between clk_i's edges sets slew_o to 3 before the next edge, it stays 3 through the reset and the register reads 0x3000 after it; codes 1, 2, 0 and 3 written with the pull-up and pull-down fields and bits 15:14 set read back as written (bits 15:14 as 0) and reach slew_o one edge after the register (an output register), the driver's codes unmoved with CTRL.ovr_zq clear, and CTRL written leaves the code; 1 written during a write burst at 2 and 0 during a read burst at 1 read back at once and reach slew_o only once the burst's enable has fallen, slew_o the same at every falling edge of clk_i from the burst's start |
 | zq_low, zq_high | train | R_zq at half the all-on pull-up resistance and at twice the one-leg resistance: a flagged ZQ failure (fail_why 1 or 2), no trained codes |
 | cmp_stuck_1, cmp_stuck_0 | train | a flagged ZQ comparator time-out (fail_why 3) |
@@ -638,9 +655,11 @@ stand-ins, with a detail line saying so (`--require-models` makes a missing file
 | reset_* (11) | one each | every output bit of every module known (no x or z) during and after reset |
 | reset_no_clock | power_up, mission, zq_step, zq_failed (`tb_reset_noclk`, dq_logic_top) | reset with every clock held: rst_ni falls with clk_i, clk_tx_i and clk_rx_i stopped where they stand, and 1 ns and 5 ns later every output but reg_rdata_o (the register bus's combinational read data) is at its reset value, 0 but slew_o's 3: at power-up (no clock ever started, every input 0), in a write and a read burst held on the overrides (tx_en_o, rx_en_o, the driver's and read codes, d_o and a deserialised word non-zero and the slew code 0 first), in the ZQ step's high level check (zq_sel_pd_o 1, zq_pu_o 63, zq_cmp_en_o 1, step_o 1 first) and after the training failed (fail_o 1 first); its unknown bits add to reset_unknowns |
 | verilator_lint | lint_w8, lint_w16, lint_waivers (`bench/logic/lint.py`) | Verilator's `--lint-only -Wall` of every file of ip/rtl, top dq_logic_top, at widths 8 and 16, with and without the waivers of `ip/rtl/lint_waivers.vlt` (one a line: rule, file, message and its reason): a warning left with the waivers fails its width, and so does one that the bench's reading of the waivers and Verilator's treat apart; a waiver that matches no warning at either width (stale) or a line that is not a waiver with its reason fails lint_waivers |
-| structure | outputs_async_flops, clk_async_flops (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear (or set: an asynchronous load of a constant, the slew code's), those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other |
-| verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2 |
+| structure | outputs_async_flops, clk_async_flops, sync_first_stages (`bench/logic/structure.py`) | the top as Yosys reads it for the flow (read_slang, Width 16, `proc; flatten; opt_clean`): every output bit but reg_rdata_o driven by a flop with an asynchronous clear (or set: an asynchronous load of a constant, the slew code's), those of clk_i cleared by its reset synchroniser's output; clk_i's asynchronous-clear flops are the synchroniser's 2 and those that drive outputs, no other; the first stage of each synchroniser (rst_sync_q, rst_rx_sync_q, the sequencer's done_sync_q) and the transmit start's first two (tx_start_q, rst_tx_sync_q[0]) read by the D input of the next stage alone (through a synchronous reset's mux at most), no gate, other flop or output |
+| verilator_seed1 .. 4 | train, and on seeds 1 and 2 train_restart after it, on seeds 3 and 4 error_map, wake and wake_zq_drift after it (Verilator) | the lane case's training in Verilator 5, built once with `--x-initial unique` and the lint waivers (no -Wno-fatal: any other warning fails the build) and run with every variable initialised from seed 1, 2, 3 and 4 (`+verilator+rand+reset+2 +verilator+seed+N`): trained, with the trained codes (pu, pd, tpu, vref, delay, alignment) equal to the Icarus lane case's (a difference is a failed case); train_restart's own checks on seeds 1 and 2; on seeds 3 and 4 the 8 x 8 map's 64 points (codes, bit and error counts), the warm start's codes, bursts and cycles and the drifted wake's failure (step, fail_why, codes, cycles) equal to the Icarus lane case's, with each test's own checks |
 | verilator_centre_retry_seed3, 4 | centre_retry (Verilator) | centre_retry in the same build on seeds 3 and 4: its own checks, and the retry's codes equal to the Icarus centre_retry's |
+| verilator_zq_low_seed1, verilator_zq_high_seed2, verilator_cmp_stuck_1_seed3, verilator_cmp_stuck_0_seed4, verilator_strobe_dead_seed1 | train (Verilator) | the failure cases in the same build, each on its seed: their own checks (the flagged step, fail_why, time-out), and the flags, codes, bursts and cycles equal to the Icarus case's |
+| verilator_zq_track_seed1, verilator_zq_track_drift_seed2, verilator_zq_track_low_seed3, verilator_zq_track_high_seed4 | zq_case (`tb_zq`, Verilator) | zq_cal's tracking cases in one Verilator build of zq_cal alone: their own checks, and the full and the tracking calibration (codes, flags, cycles and the whole walk of codes) equal to the Icarus case's |
 
 Why the Verilator runs: the reset test holds every input at 0, so no state machine leaves idle
 there, and the datapath flops without reset (read_centre's, the deserialiser's history, the word
@@ -648,7 +667,11 @@ aligner's) are read under `if`, which Icarus resolves optimistically for an x; i
 variable starts at a value drawn from the run's seed, so a flop read before it is written makes
 the training depend on the seed. The restart cases run there too (train_restart after train on
 seeds 1 and 2, centre_retry on seeds 3 and 4): a start from the middle of a burst, a ZQ step or a
-centring step must not depend on a flop that the new training reads before it writes. The build
+centring step must not depend on a flop that the new training reads before it writes. Since commit
+6707842 (below) the failure cases (zq_low, zq_high, cmp_stuck_1, cmp_stuck_0,
+strobe_dead), the self-test map, the warm start, the drifted wake and zq_cal's four tracking
+cases run there too: before, they ran in Icarus only, so a flop read before it is written on a
+failure path, in the map or in the tracking calibration would not have shown. The build
 takes the RTL as Icarus does, at the lane case's 8-bit width, with the lint pass's waivers
 (`ip/rtl/lint_waivers.vlt`) and Verilator's warnings fatal (before, `-Wno-fatal` kept any warning
 in a build.log that nothing read; the deserialiser's two bit selects, Verilator's two WIDTHTRUNC
@@ -887,6 +910,118 @@ The flow's synthesis of commit 192f5f4 (the flow bench's run, docs/flow.md) maps
 two slew flops to DFFASRHQNx1 with SETN on the synchroniser's output and RESETN tied, and the
 register block's field to two DFFHQNx1 behind the synchronous set.
 
+### The runs of the repairs of commit 6707842 (the write burst's start, the mission read's settle wait, the chains' rule, Verilator's unknowns, the rename)
+
+Findings of Icarus and Verilator runs on the logic of commit 84b14c7 (ip/rtl the same at commit
+eb4553d), repaired at commits 6707842 and bff7d25 (the failures page, "The logic's
+repairs of commit 6707842"). "Old logic" below is a copy of commit 6707842's tree with ip/rtl of commit eb4553d, run
+with `python -m bench.logic.run --require-models --only lane,tx_phase`; "new logic" the whole
+bench at commit 6707842 (`python -m bench.logic.run --require-models` on a copy of its tree), whose
+RTL and checks commit bff7d25 keeps (it changes the SDC, the bench's watchers and its printing).
+
+**The write burst's start.** clk_i and clk_tx_i are of one source (clk_i = clk_tx_i / 4, rising
+edges together); flow/dq_logic.sdc times the paths between them as synchronous paths (tx_en_q into
+tx_start_q, tx_prbs_q into the serialiser), with only the reset input rst_ni into clk_tx_i bounded
+to one controller period (its release meets the transmit side's flops with their data at 0).
+tx_en is taken at clk_tx_i's falling edge, 250 ps from the edges at which it changes, then passes
+three rising edges; rst_ni alone clears the side at once. The tx_phase case (three bursts a phase;
+time from tx_en_o's rise to the first nibble, in ps, and the rising edge of clk_tx_i's grid it is
+on; time from tx_en_o's fall to the serialiser's reset):
+
+| clk_tx_i's phase against clk_i | new logic: first nibble | new: in reset | old logic: first nibble | old: in reset |
+|---|---|---|---|---|
+| -240 ps | 1,760 ps, edge 4 | 1,260 ps, edge 3 | 1,760 ps, edge 4 | at once |
+| -125 ps | 1,875 ps, edge 4 | 1,375 ps, edge 3 | 1,875 ps, edge 4 | at once |
+| -1 ps | 1,999 ps, edge 4 | 1,499 ps, edge 3 | 1,999 ps, edge 4 | at once |
+| 0 | 2,000 ps, edge 4 | 1,500 ps, edge 3 | 2,000 ps, edge 4 | at once |
+| +1 ps | 2,001 ps, edge 4 | 1,501 ps, edge 3 | 1,501 ps, edge 3 | at once |
+| +125 ps | 2,125 ps, edge 4 | 1,625 ps, edge 3 | 1,625 ps, edge 3 | at once |
+| +240 ps | 2,240 ps, edge 4 | 1,740 ps, edge 3 | 1,740 ps, edge 3 | at once |
+| -260 ps (past the window) | 2,240 ps, edge 5 | 1,740 ps, edge 4 | 1,740 ps, edge 4 | at once |
+| +260 ps (past the window) | 1,760 ps, edge 3 | 1,260 ps, edge 2 | 1,760 ps, edge 3 | at once |
+
+The old logic's first nibble moves by one edge (4 UI) between -1 and +1 ps, where in silicon the
+synchroniser's first stage resolves either way from burst to burst; the new logic's stays on edge
+4 from -240 to +240 ps and moves at +-260 ps, where the falling edge that takes tx_en meets its
+change (the case's known answers for the window's ends). At the aligned phase, where every other
+case of the bench runs, the first nibble is where it was (2,000 ps), so no figure of the lane case
+moved. The flow: the synthesis alone (`make -C $FLOW_HOME -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk DQ_ROOT=. WORK_HOME=WORK NUM_CORES=1 synth` at commit 6707842's RTL,
+45.4 CPU s) maps 7,664 cells, tx_start_q to DFFASRHQNx1 behind a clock inverter (259
+DFFASRHQNx1, 671 DFFHQNx1). The flow bench on commit 6707842 (`signoff sim signoff/dataslice.toml
+flow -j 1`, the layout's figures) missed flow_setup_ss at -0.4415 ns and flow_setup_ff at -0.4137
+ns: the recovery check of rst_ni (600 ps of input budget on clk_i) into tx_start_q against
+clk_tx_i's falling edge, which the SDC had bounded before through the exception on all of clk_i
+into clk_tx_i; hold +0.0329 and +0.0223 ns, no router violation, derate 5 %. With commit
+bff7d25's SDC on that run's routed layout (an OpenROAD run of the final database with its SPEF,
+the SDC sourced after the tree as flow/post_cts.tcl does): every check met, setup +28.3 ps at the
+slow corner (clk2: the deserialiser's nibble count into its last word's flag) and +131.7 ps at the
+fast one, hold +30.7 ps and +22.3 ps, tx_start_q's setup from tx_en_o +47.9 ps (slow) and +131.7
+ps (fast). The flow bench on commit bff7d25 itself (`signoff sim signoff/dataslice.toml flow -j 1`
+on a copy of its tree, the layout's figures): every flow row met, setup +0.0282 ns and hold
++0.0340 ns at the slow corner, setup +0.1299 ns and hold +0.0219 ns at the fast, 0 router
+violations, derate 5 %; the worst setup at ss on clk2 (the deserialiser's nibble count into its
+last word's flag, +28.2 ps, as the STA above), tx_start_q's setup from tx_en_o +47.2 ps at ss, the
+asynchronous group's worst +188.9 ps (ss); 7,741 cells without fill and tap cells, 930
+sequential, 261 tie cells, 461 timing-repair buffers, a design area of 981.0 um^2 (the run of
+commit 2a7d0e3: 7,703, 920, 259, 421 and 987.0, docs above); cpu_s_point 2,858.2 (47.6 CPU minutes,
+1,854 s of wall time at four threads under a load of about 12).
+
+**The mission read's settle wait.** The top's settle count: rx_en_o rises for rd_req_i only once
+ReadSettleCycles = 21 cycles (42 ns) separate it from the last change of vref_o or delay_o. The
+settle watch (every rise of rx_en_o at least 1.5 times the DAC's settling for the Vref step,
+21.45 or 41.1 ns, from the last change of either code) replaces the 325 ps check. mission_settle
+(READ_OVR 32 Vref codes away with CTRL.ovr_read, rd_req_i one cycle after vref_o moved, then
+back): new logic 21 and 21 cycles (42,000 ps each); the least time from a code change to rx_en_o's
+rise over the lane simulation 22,000 ps after steps of up to 4 codes and 42,000 ps after larger
+ones, no breach. Old logic: 1 and 1 cycles, and codes_idle's three breaches: those two reads
+(2,000 ps after a 32-code step) and the registers case's read, 26,000 ps after the self-test map's
+end moved Vref 35 codes back to the trained code. Two mutants of the new logic (copies of commit
+6707842's tree, `--only lane`): ReadSettleCycles = 1 fails mission_settle and codes_idle with
+the old logic's three breaches; the sequencer's BurstSettleLongCycles = 18 (one cycle short)
+fails train and codes_idle, 39 breaches of 40,000 ps after steps of 30 to 40 codes.
+
+**The chains' rule.** structure's sync_first_stages: the first stage of rst_sync_q, rst_rx_sync_q
+and the sequencer's done_sync_q, and tx_start_q and rst_tx_sync_q[0], each read by the next stage
+alone: 5 stages, none read off its chain, on the new logic. The planted slip
+tests/cases/rtl/tx_ready_reads_stage0.patch (tx_word_ready_o's flop reading rst_tx_sync_q[0]),
+applied by tests/test_logic_outputs.py to a copy of ip/rtl: the rule fails ("rst_tx_sync_q[0]
+also feeds ..."), the output rules and the lint at width 16 pass.
+
+**Verilator's unknowns.** New runs, each equal to its Icarus case (the new logic's bench):
+verilator_zq_low_seed1 (ZQ failure why 1 after 588 cycles), verilator_zq_high_seed2 (why 1, 30
+cycles), verilator_cmp_stuck_1_seed3 and verilator_cmp_stuck_0_seed4 (why 3), verilator_strobe_dead_seed1
+(alignment time-out after one burst, 1,485 cycles), on seeds 3 and 4 after the training the 8 x 8
+map (64 points), the wake (Vref 25, delay 14, alignment 13, 30 bursts, 1,615 cycles) and the
+drifted wake (ZQ failure why 1, codes 0, 300 cycles), and zq_cal's four tracking cases in its own
+build (codes, flags, cycles and every step of the walks). No difference from Icarus on any.
+
+**The rename.** The sequencer's tpu_q, tpd_q, tvref_q and tdelay_q (the trained codes) are
+pu_trained_q, pd_trained_q, vref_trained_q and delay_trained_q, the top's t_pu .. t_align
+trained_pu .. trained_align; tpd is free for the termination pull-down code. Nothing outside
+ip/rtl named them (the flow's scripts, the SDC, the benches and the docs searched).
+
+**Cost.** The logic bench before and after, side by side on one machine under a load of about 12
+on 8 cores (other work and the flow bench), each on a copy of its commit's tree (`/usr/bin/time -v
+python -m bench.logic.run --require-models`): commit eb4553d failures = 0, cases = 84,
+zq_fail_flagged = 5, reset_unknowns = 0, 44 simulations, cpu_s_point 613.4 (GNU time: 602.1 s user,
+11.7 s system), 1,211 s of wall time; commit bff7d25 failures = 0, cases = 102 (tx_start_phase,
+mission_settle, sync_first_stages, 15 cases of the new Verilator runs), zq_fail_flagged = 5,
+reset_unknowns = 0, 54 simulations, cpu_s_point 730.3 (714.2 s user, 16.5 s system), 1,413 s of
+wall time: 116.9 CPU s more (+19 %). By simulation at commit bff7d25 (the bench's own figure,
+build included): tx_phase 13.4 CPU s, the five Verilator failure cases 11.7 to 14.5 s each (63.1
+s), zq_cal's Verilator build and its four runs 36.6 s, verilator_seed3 and 4 (with the map, the
+wake and the drifted wake) 48.2 and 43.9 s; the comparator's and the burst watch's waits for their
+enables' edges save about 4 % of a top simulation (lane and verilator_seed1 side by side at
+commits 6707842 and with that change: 232.1 and 222.7 CPU s, the lane case's results identical).
+No device evaluation: the bench runs no ngspice (0 device-iterations). The wall times here are
+twice the 558 s of commit eb4553d's `signoff sim signoff/dataslice.toml logic -j 1` under a load
+of about 10 (cpu_s_point 442.6), and commit 6707842's own run that way stopped at the bench's
+20-minute time-out under a load of about 15 after verilator_seed2 (its next run, the whole bench
+outside signoff, took 1,550 s and 789.2 CPU s): on a loaded machine the bench is near its
+time-out before and after this change, and on a slower one the 20 minutes may not hold it (not
+measured there).
+
 ## Commands
 
     python -m bench.logic.run                       # the logic bench (figures as name = number)
@@ -907,6 +1042,18 @@ register block's field to two DFFHQNx1 behind the synchronous set.
   the nibble that holds it (the lane model's stream: 148 bits, 37 nibbles, at 12 or 13 bits of lead;
   144 bits at delay codes 62 and 63, where that edge is the stream's last).
 - The register layout assumes 6-bit codes.
+- The write burst's start needs clk_i and clk_tx_i from one source, clk_i = clk_tx_i / 4 with
+  their rising edges together: the start's flop takes tx_en at the falling edge of clk_tx_i half a
+  clk_tx_i period after clk_i's edge, so the first nibble keeps its edge for phases up to 250 ps
+  either way in the RTL (the tx_phase case: at 260 ps it moves by one edge), less in silicon by the
+  path's delay and setup, which the flow checks at the aligned phase only; clocks with no such
+  relation would need a synchroniser there, and the write's latency would move by a clk_tx_i cycle
+  from burst to burst near one phase (the old logic's fault). The transmit side now stops three
+  rising edges of clk_tx_i (1.5 to 1.75 ns) after the falling edge that takes tx_en low, where
+  before tx_en low cleared it at once; tx_en_o disables the driver at the clk_i edge itself.
+- A mission read waits ReadSettleCycles = 21 cycles of clk_i after any change of vref_o or
+  delay_o, the full-scale figure even for a small Vref step or a delay-only change (the
+  sequencer's own bursts use the short wait for steps of up to 4 codes).
 - With rst_ni low and no clock running, reg_rdata_o (the register bus's combinational read of the
   register file, whose flops keep the synchronous reset) is unknown until clk_i's second edge in
   reset; every other output is known at once (reset_no_clock). The asynchronous clears make rst_ni
