@@ -1416,3 +1416,21 @@ project); the kept design's figures are docs/driver.md's.
   against the node's own capacitance, a precharge that does not lift sp and sn past VDD; each to
   be judged by the lane bench at tt, ss and ff (at ff the pad-side switches, 0.768 V at tt, are
   likely over as well).
+
+## The write block run's fitting pattern made shorter (meas/blocks/write.py; "The write block runs: cost and trials")
+- **Missed: a designed or shorter fitting pattern for the write run.** Symptom: every pattern
+  shorter than the whole PRBS7 period moved the model's write eye by more than 1 % at the slow
+  slew settings: the step pair (one falling and one rising edge 28 UI apart, 60 bits) +9.0 % in
+  height and +7.8 % in width at setting 0 at tt (and the VrefDQ code 24 for 23); 63 bits of PRBS6
+  -24 % in height at setting 0 at tt; 31 bits of PRBS5 then the step pair +3.5 % in height; the
+  first 79 bits of the period with the 16 ones after them -1.5 % in width at setting 0 at tt; the
+  first 111 bits (2 ones before them, from 1.0 ns) -1.3 % in width at setting 0 at ss; refits of
+  the full record cut short (8 of the 16 ones left out) -1.3 % in height at setting 0 at tt. Cause:
+  at slow settings the write path does not add up as edge responses (the fit's residual, 0.6 mV
+  rms at setting 3 at tt, is 5.5 mV at setting 0 at tt and 9.7 mV at ss), so the least-squares
+  responses depend on the bit histories the pattern holds, and only the whole period holds those
+  of the lane's burst. What was kept: the whole period and its 16 ones, with 2 ones before it for 8
+  and the first bit at 1.0 ns for 2.0 ns (19.375 ns for 21.125 ns, about 6 % of the run's Newton
+  iterations). Also found: the DRAM sampler's VrefDQ code at setting 1 at tt lies 0.02 codes
+  (0.1 mV) from its rounding boundary (23.52 before, 23.51 after), so any change of the write fit
+  can move it by a code.
