@@ -16,12 +16,13 @@ whole PRBS7 period gives the fit every bit history of the lane's burst, which th
 does not follow exactly at the slow slew settings (a fit residual of 5.5 mV rms at setting 0 at tt,
 9.7 mV at ss), so the fit depends on which histories it sees: the pure step pair (one falling and
 one rising edge, 28 UI apart) gave a write eye 9 % higher at setting 0 at tt, the first 79 bits
-1.5 % narrower there, the first 111 bits 1.3 % narrower at setting 0 at ss; the 16 ones after the last
-bit pin the late taps of the last edges (8 fewer moved the model's write eye by 1.3 % at setting 0
-at tt). The lead and the rest before it only give the line's resting level: at bit 0's window the
-DRAM pin lies within 2 mV of its final level (at tt), and 2 ones with 1.0 ns of rest for 8 ones
-with 2.0 ns held the model's write eye within 1 % and the DRAM sampler's VrefDQ code the same at
-every slew setting at tt (the points and figures are that page's).
+1.5 % narrower there, the first 111 bits 1.3 % narrower at setting 0 at ss; the 16 ones after the
+last bit pin the late taps of the last edges (8 fewer moved the model's write eye by 1.3 % at
+setting 0 at tt). The lead and the rest before it only give the line's resting level: at bit 0's
+window the DRAM pin lies within 2 mV of its final level (at tt), and 2 ones with 1.0 ns of rest for
+8 ones with 2.0 ns held the model's write eye within 0.31 %, the sampler's phase within 0.05 ps and
+the VrefDQ code at every slew setting at tt, ss and ff and at ss with every wire load doubled, for
+0.94 of the run's Newton iterations (the points and figures are that page's).
 
 The fitting bits and the bits they are compared on: the model's write eye is taken on the lane's
 burst (PRBS7 of seed 0x7F, model.timing.SEED_WRITE) and the slew bench judges its own simulated

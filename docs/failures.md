@@ -1431,6 +1431,7 @@ project); the kept design's figures are docs/driver.md's.
   responses depend on the bit histories the pattern holds, and only the whole period holds those
   of the lane's burst. What was kept: the whole period and its 16 ones, with 2 ones before it for 8
   and the first bit at 1.0 ns for 2.0 ns (19.375 ns for 21.125 ns, about 6 % of the run's Newton
-  iterations). Also found: the DRAM sampler's VrefDQ code at setting 1 at tt lies 0.02 codes
-  (0.1 mV) from its rounding boundary (23.52 before, 23.51 after), so any change of the write fit
-  can move it by a code.
+  iterations; the model's write eye within 0.31 % and every VrefDQ code the same at the 16
+  settings and points tried). Also found: the DRAM sampler's VrefDQ code lies close to its rounding
+  boundary at setting 1 at tt (23.52 before, 23.51 after) and setting 2 at ff (23.520 before,
+  23.504 after, 0.02 mV from it), so any change of the write fit can move it by a code; open.

@@ -92,7 +92,7 @@ takes.
 | preamp | rx_preamp with both slicers (clocks low), DC sweep of the pad (0.2 to 0.8 V, 5 mV) at vref 0.38 to 0.72 V (10 mV) | F table | 3.7 |
 | slicer | both slicers, inputs behind 1 kohm, a decaying differential sine (254 ps, 200 to 10 mV) against a 4 GHz clock (8 ps edges); largest step 1.5 ps | the (sampling instant, offset) pair that fits every decision | 9.8 |
 | strobe | strobe_delay with both slicers' clock buffers and the demux's input inverter as load, driven by the DRAM's strobe driver through the strobe's line (eight periods before the first code unmeasured), the code stepped through 0..63, each 125 ps (at a carry into the upper bits 312.5 ps, so that the line's thermometer decoder has settled) before its first measured edge reaches the pin and held until both measured edges are through; trapezoidal, largest step 2 ps | out rising after the strobe's rising launch, outb rising after its falling launch, per code | 109.0 |
-| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: 8 ones, PRBS7 of seed 0x35, 16 ones; largest step 2 ps | least-squares fit of the two edge responses (24 UI) | 48.3 |
+| write | tx_mux4 + tx_driver at pu/pd through the channel into the DRAM's 40 ohm: from 1.0 ns 2 ones, PRBS7 of seed 0x35 (its 127-bit period), 16 ones (since commit ee9c96f; before it 8 ones from 2.0 ns, the run whose CPU is given here); largest step 2 ps | least-squares fit of the two edge responses (24 UI) | 48.3 |
 | read | the DRAM's driver (34 ohm) through the channel into the termination (tx_driver, tx_en = 0, tpu) and rx_preamp (vref at the DAC's code 24) with both slicers: PRBS7 of seed 0x4B with the slicers' clocks low (largest step 2 ps); then, in a run of its own from rest at 1 ps (`read_kick`), a 4 GHz strobe with the pad resting high and then low | least-squares fit of the edges; filter fit; kickback by decision | 53.7 + 30.5 |
 | xtalk | the channel and the DRAM model only (no transistors), two copies, one wired as on a read and one as on a write; the slice's termination and driver as resistors to VDDQ from the read and write runs' settled levels; each neighbour's falling and rising edge alone (24 UI each), then the victim's own falling read edge (8 UI) | each neighbour's edges at the victim's pad and DRAM pin | 6.4 |
 

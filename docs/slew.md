@@ -201,6 +201,7 @@ iterations each):
 eight of one slice (tx_mux4's 62 devices and tx_driver's 260) over 18.75 to 21 ns, about 1,290 s,
 and two of four slices (1,288 devices, four channel models) over 17.9 ns, about 1,375 s. The
 specification fixes the settings, the bursts' length, the fitting run per setting and the four
-slices; the write block run is the bring-up's (its fitting pattern, 151 bits after 2 ns); what the
+slices; the write block run is the bring-up's (its fitting pattern, 151 bits after 2 ns in these runs, 145
+bits after 1.0 ns since commit ee9c96f: "The write block runs: cost and trials"); what the
 bench chose is the SSN run's 127 bits (above: 64 bits would have moved the figure) and the 2 ps
 step, whose check against 1 ps was not run.
