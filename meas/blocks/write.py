@@ -18,11 +18,12 @@ does not follow exactly at the slow slew settings (a fit residual of 5.5 mV rms 
 one rising edge, 28 UI apart) gave a write eye 9 % higher at setting 0 at tt, the first 79 bits
 1.5 % narrower there, the first 111 bits 1.3 % narrower at setting 0 at ss; the 16 ones after the
 last bit pin the late taps of the last edges (8 fewer moved the model's write eye by 1.3 % at
-setting 0 at tt). The lead and the rest before it only give the line's resting level: at bit 0's
-window the DRAM pin lies within 2 mV of its final level (at tt), and 2 ones with 1.0 ns of rest for
-8 ones with 2.0 ns held the model's write eye within 0.31 %, the sampler's phase within 0.05 ps and
-the VrefDQ code at every slew setting at tt, ss and ff and at ss with every wire load doubled, for
-0.94 of the run's Newton iterations (the points and figures are that page's).
+setting 0 at tt). The ones before the PRBS bits and the rest before them only give the line's
+resting level: at bit 0's window the DRAM pin lies within 2 mV of its final level (at tt), and 2
+ones with 1.0 ns of rest for 8 ones with 2.0 ns held the model's write eye within 0.31 %, the
+sampler's phase within 0.05 ps and the VrefDQ code at every slew setting at tt, ss and ff and at ss
+with every wire load doubled, for 0.94 of the run's Newton iterations (the points and figures are
+that page's).
 
 The fitting bits and the bits they are compared on: the model's write eye is taken on the lane's
 burst (PRBS7 of seed 0x7F, model.timing.SEED_WRITE) and the slew bench judges its own simulated
@@ -48,9 +49,9 @@ WRITE_T_MAX = 2e-12     # s, largest time step of the write run (its output stil
 WRITE_T_START = 1.0e-9  # s, first bit window of the write run (the blocks' T_START is 2.0 ns): the
                         # supplies ramp over model.timing.T_RAMP and the clocks start one clock
                         # period before it
-WRITE_LEAD = 2          # ones before the PRBS bits
+WRITE_ONES_FIRST = 2          # ones before the PRBS bits
 WRITE_PRBS_BITS = prbs.PERIOD   # bits of PRBS7 from FIT_SEED_WRITE: its whole period
-WRITE_BITS = ([1] * WRITE_LEAD + prbs.prbs7(WRITE_PRBS_BITS, FIT_SEED_WRITE)
+WRITE_BITS = ([1] * WRITE_ONES_FIRST + prbs.prbs7(WRITE_PRBS_BITS, FIT_SEED_WRITE)
               + [1] * N_TAIL)
 WRITE_T_STOP = WRITE_T_START + (len(WRITE_BITS) + 2) * UI
 
