@@ -202,6 +202,14 @@ def subckt_block(text: str, name: str) -> list[str]:
     raise NetlistError(f"{name} has no .ends")
 
 
+def _ends(line: str, new_name: str) -> str:
+    """A renamed block's closing line: `.ends` with the block's new name, if it names one (the
+    project's reader of decks, meas.devcount through meas.overstress, holds `.ends NAME` to the
+    `.subckt` it closes)."""
+    f = line.split()
+    return f"{f[0]} {new_name}" if len(f) > 1 else line
+
+
 def draw(seed: int, key: str) -> float:
     return float(np.random.default_rng([seed, zlib.crc32(key.encode())]).standard_normal())
 
@@ -216,6 +224,9 @@ def mismatched(block: list[str], new_name: str, inst: str, seed: int, sigma_vt2:
             f = s.split()
             f[1] = new_name
             out.append(" ".join(f))
+            continue
+        if re.match(r"^\.ends\b", s, re.I):
+            out.append(_ends(s, new_name))
             continue
         if s[:1] in ("X", "x"):
             raise NetlistError(f"{block[0].split()[1]}: subcircuit call {s.split()[0]} inside; "
@@ -264,7 +275,9 @@ def nominal_netlist(text: str) -> str:
         block = subckt_block(text, cell)
         f = block[0].split()
         f[1] = new
-        parts += [" ".join(f)] + block[1:] + [""]
+        body = [_ends(l.strip(), new) if re.match(r"^\s*\.ends\b", l, re.I) else l
+                for l in block[1:]]
+        parts += [" ".join(f)] + body + [""]
     return "\n".join(parts) + "\n"
 
 

@@ -187,3 +187,25 @@ def test_seed_count_and_jobs_are_parameters():
     for bad in (["--seeds", "0"], ["-j", "0"], ["--seeds", "2.5"]):
         with pytest.raises(SystemExit):
             bo.parse_args(bad)
+
+
+def test_renamed_cells_close_under_their_new_names_and_count(tmp_path):
+    # The clean-clone sign-off run of commit 5fcfdd0 stopped the offset bench at every corner:
+    # the renamed blocks kept `.ends rx_preamp`, which the project's deck reader (meas.devcount)
+    # refuses as closing `.subckt rx_preamp_mm`.
+    from meas import devcount
+    text = (ROOT / "ip" / "spice" / "rx_preamp.sp").read_text() + \
+        (ROOT / "ip" / "spice" / "rx_slicer.sp").read_text()
+    n_pre = len(re.findall(r"^N\S*\s", "\n".join(bo.subckt_block(text, "rx_preamp")), re.M | re.I))
+    n_sl = len(re.findall(r"^N\S*\s", "\n".join(bo.subckt_block(text, "rx_slicer")), re.M | re.I))
+    assert n_pre > 0 and n_sl > 0
+    for cells in (bo.nominal_netlist(text), bo.mismatch_netlist(text, 3, 0.012)[0]):
+        for new in ("rx_preamp_mm", "rx_slicer_me", "rx_slicer_mo"):
+            assert not re.search(r"^\s*\.ends\s+(rx_preamp|rx_slicer)\s*$", cells, re.M | re.I)
+        (tmp_path / "cells.sp").write_text(cells)
+        (tmp_path / "deck.sp").write_text(
+            "* deck\n.include cells.sp\n"
+            "xpre pad vref en outp outn vdd 0 rx_preamp_mm\n"
+            "xse outp outn clk qe qbe vdd 0 rx_slicer_me\n"
+            "xso outp outn clkb qo qbo vdd 0 rx_slicer_mo\n.end\n")
+        assert devcount.count_deck(tmp_path / "deck.sp", tmp_path) == n_pre + 2 * n_sl
