@@ -217,13 +217,13 @@ def main(argv=None) -> int:
     print(f"detail: synthesis and floorplan in {work}, {time.time() - t0:.0f} s wall, CPU "
           f"{user + system:.0f} s (user {user:.0f} s, system {system:.0f} s, every process)")
     if rc != 0:
-        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(ngspice.point_cost_lines("this command and every process it ran"))
         print(f"flow: FAILED: the flow's floorplan exited with code {rc}; {failed_step(work)}", file=sys.stderr)
         return 1
     try:
         rb, applied, fp_pct = readback(work)
     except fr.FlowReportError as e:
-        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(ngspice.point_cost_lines("this command and every process it ran"))
         print(f"flow: FAILED: the derate read-back after the floorplan: {e}", file=sys.stderr)
         return 1
     stages = ", ".join(f"{side} {corner} {applied[(side, corner)]:.5f} over {len(rb.ratios[(side, corner)])} "
@@ -237,7 +237,7 @@ def main(argv=None) -> int:
         for name in FIGURES:
             if name != "derate_pct":
                 print(f"detail: {name} not run (the flow stopped before placement)")
-        print(f"detail: cpu_s_point {ngspice.cpu_seconds():.1f} (this command and every process it ran)")
+        print(ngspice.point_cost_lines("this command and every process it ran"))
         return 0
     t1 = time.time()
     rc, user2, system2 = run_flow(work, "flow")
