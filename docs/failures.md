@@ -1602,3 +1602,26 @@ shows it (the logic page, "The runs of the repairs of commit 6707842", has the r
   settings and points tried). Also found: the DRAM sampler's VrefDQ code lies close to its rounding
   boundary at setting 1 at tt (23.52 before, 23.51 after) and setting 2 at ff (23.520 before,
   23.504 after, 0.02 mV from it), so any change of the write fit can move it by a code; open.
+
+## The first whole run with the count: the offset bench stopped, the flow's slip printed no count (bench/offset.py, bench/flow.py)
+
+- **Symptom**: the clean-clone sign-off run of commit 5fcfdd0 (`bash .ci/run`, CI=true, empty HOME,
+  8 cores) ended SIGNOFF FAIL, exit 2: rows slicer_offset, offset_seeds and offset_sigma gave no
+  value at tt, ss and ff ("offset: FAILED in the DAC's levels deck: the transistor count of
+  offset_levels_first.sp: offset_nominal_cells.sp:19: .ends rx_preamp closes .subckt
+  rx_preamp_mm"). Every other item failed only under the open list, and the faults passed 4 of 4.
+- **Cause**: the offset bench writes the preamp and slicers into its decks under bench names
+  (rx_preamp_mm, rx_slicer_me, rx_slicer_mo) and renamed only the `.subckt` line; the `.ends` line
+  kept the IP's name. ngspice pairs `.ends` by nesting and ran such decks, but the transistor
+  count (meas.devcount, on meas/overstress.py's reader), which every ngspice run takes since
+  commit bb81fdf, holds `.ends NAME` to the block it closes and refused the deck. The offset bench
+  was not among the benches run at a corner after the count was built (zq, term and logic were).
+- **Fix**: a renamed block closes under its new name (bench/offset.py, `_ends`), with a test
+  (tests/test_offset_dac.py) that the nominal and the mismatched cells close under their new names
+  and that the count reads them (it fails on the code before the fix). The offset bench was then
+  run alone at tt, ss and ff (`signoff sim signoff/dataslice.toml offset --corner C -j 1`; its
+  figures in the open list's cost row and README).
+- **Second find of the same run**: the planted flow slip's point printed `cpu_s_point` alone,
+  because the flow bench's early exits (a failed floorplan or read-back, and the stop before
+  placement) kept the old line while the full flow's path printed the count's lines; report.perf
+  refuses such a point. The early exits now print the same lines (bench/flow.py).
