@@ -144,3 +144,38 @@ report.perf build/perf-tree "eb4553d (delay), d479fa7 (zq, logic), 19baebe (chan
 
 The README's Performance section and the open list's cost row were not regenerated: they stand
 for a whole sign-off run, and none was made with this work.
+
+## The whole run against the run of commit 84b14c7
+
+The clean-clone sign-off run of commit 5fcfdd0 (`bash .ci/run`, CI=true, empty HOME, 8 cores,
+nothing else running) is the first whole run with the count. It ended SIGNOFF FAIL (exit 2) on the
+offset bench alone, which stopped at its first deck at every corner (docs/failures.md, the first
+whole run with the count), so its offset points hold no figures; every other item failed only
+under the open list, the faults passed 4 of 4, and every lane figure was as in the run of commit
+e07a62d to the last digit printed (the trained codes the same). Its spec group took 3,915 s and
+its faults 868 s (3,717 s and 1,198 s in the run of commit 84b14c7).
+
+`report.perf` over that run's spec points without the offset bench (`python -m report.perf
+build/perf-5fcfdd0 5fcfdd0 --stdout --spec-only`, a tree of links to the run's spec points), and
+the fault points' own lines (schematic, transistors, M device-iterations):
+
+| part | 84b14c7 | 5fcfdd0 | how |
+|---|---|---|---|
+| spec group, offset left out | about 2,147 less 208 = 1,939 (Known here, its kinds) | 1,650.7 | ZQ sets (kick deck and search), delay deck at 1.5 ps, the write run's lead |
+| of it: lane points (bring-up and transient) | - | 772.4 | |
+| of it: slew points | - | 429.4 | |
+| of it: model points | - | 177.1 | |
+| of it: delay, term, zq | 197, -, - | 151.7, 91.3, 28.8 | |
+| offset | 208 | not run (stopped) | its decks unchanged |
+| faults | about 380 | 204.3 (preamp slip 176.6, ZQ slip 27.8, flow and logic slips 0) | the model and zq points' ZQ sets |
+| whole run | 2,527 | about 2,063 with offset at 208 | -18 % |
+
+CPU outside ngspice: 76.8 minutes in the spec group (flow 47.7, logic 12.7, model 9.7, lane 5.7)
+and 21.5 in the faults (logic slip 11.5, model points 7.8, flow slip 2.0): 98.3 minutes, against
+about 126 in the run of commit 84b14c7. The planted flow slip's rerun stopped before placement:
+117.7 CPU s for 2,836.
+
+Not tried: the lane transient's step at 3 ps (its condition, every figure within 1 % of a run at
+1 ps, is already missed by today's 2 ps step, whose read eye lies 1.9 mV lower than 1 ps's: Known
+here, Budget and cost), the read and read_kick block runs' length, and the strobe block runs'
+length.
