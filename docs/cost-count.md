@@ -166,12 +166,12 @@ the fault points' own lines (schematic, transistors, M device-iterations):
 | of it: slew points | - | 429.4 | |
 | of it: model points | - | 177.1 | |
 | of it: delay, term, zq | 197, -, - | 151.7, 91.3, 28.8 | |
-| offset | 208 | not run (stopped) | its decks unchanged |
+| offset | 208 | stopped in the run; 207.9 at tt, ss and ff together in `signoff sim signoff/dataslice.toml offset --corner C -j 1` at commit 86ebe91 (69.91, 69.88, 68.12) | its decks unchanged |
 | faults | about 380 | 204.3 (preamp slip 176.6, ZQ slip 27.8, flow and logic slips 0) | the model and zq points' ZQ sets |
-| whole run | 2,527 | about 2,063 with offset at 208 | -18 % |
+| whole run | 2,527 | 2,062.9 with the offset points of commit 86ebe91 | -18 % |
 
 CPU outside ngspice: 76.8 minutes in the spec group (flow 47.7, logic 12.7, model 9.7, lane 5.7)
-and 21.5 in the faults (logic slip 11.5, model points 7.8, flow slip 2.0): 98.3 minutes, against
+and 21.5 in the faults (logic slip 11.5, model points 7.8, flow slip 2.0), with the offset points' 0.2 of commit 86ebe91: 98.5 minutes, against
 about 126 in the run of commit 84b14c7. The planted flow slip's rerun stopped before placement:
 117.7 CPU s for 2,836.
 
