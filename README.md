@@ -45,7 +45,9 @@ and 0.855 V at ff against 0.77, met at ss; `docs/overstress.md`) and the DDR3-vo
 A later whole run, the clean clone of commit 5fcfdd0 (the run's cost by count, the ZQ search, the
 flow's derate read back before placement, the logic's repairs), ended **SIGNOFF FAIL**: its offset
 bench stopped at its first deck at every corner (the transistor count refused the bench's renamed
-cells; mended since, `docs/failures.md`, the first whole run with the count), so the table stays
+cells; mended at commit 86ebe91, `docs/failures.md`, the first whole run with the count; on the
+fix, `signoff sim signoff/dataslice.toml offset --corner C -j 1` met slicer_offset at 9.166, 9.057
+and 9.080 mV at tt, ss and ff, as in the table at tt), so the table stays
 the run of commit e07a62d. In that run every lane point's figures were the same as in the table to
 the last digit printed, and so were the ZQ, term, slew and model rows; the delay rows moved with
 the delay deck's 1.5 ps step (delay_step 6.04 -> 6.00 ps at ss, delay_range 143.43 -> 143.10 ps at
