@@ -125,7 +125,7 @@ What the trials show:
   kept) moved no eye by more than 0.2 % (setting 0) and no code.
 - The VrefDQ code is a rounding of a level, and some settings lie close to its boundary: setting 1
   at tt (23.52 before, 23.51 after) and setting 2 at ff (23.520 before, 23.504 after: 0.004 codes,
-  0.02 mV, from it). Cutting the leading ones moves every unrounded code by -0.01 to -0.07 codes (-0.09 at
+  0.02 mV, from it). Cutting the ones before the bits moves every unrounded code by -0.01 to -0.07 codes (-0.09 at
   setting 0 at ss with every wire load doubled): the line's resting level before the first bit. So
   any change of the write fit, this one included, can move those codes by one; both stayed.
 
