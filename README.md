@@ -188,15 +188,16 @@ the plots failed. `bench/sim_job.py` decides this from signoff's output and exit
 open list holds it. The job judges no row itself: signoff judges rows, and only `SIGNOFF PASS` of
 `signoff run` signs them off.
 
-What it showed last: in a fresh clone of commit 392dc5d (`make lane JOBS=2`, empty HOME; History of
-the runs, The main job in fresh clones) it ended 0 with both PNGs drawn and every row of part one
-met. Four lane rows read "not measured", each on the open list as not built yet: the read margin at
-the slicers' instants and the model's centre error (`read_margin`, `model_centre`, each with
-`_wire2x`; the lane bench prints neither figure yet). The devices' overstress (`lane_overstress`)
-is measured since commit 553a533 and read "missed" at tt (0.805454 V against 0.77; the open list,
-`docs/overstress.md`). The lock of 2026-12-21 added four lane rows that the lane bench does not
-print yet (`model_write_height`, `model_write_width`, each with `_wire2x`), each on the open list as
-not built yet; no run of `make lane` since that lock is recorded here.
+What it showed last: in a fresh clone of commit 52e00a2 (`make lane JOBS=2`, empty HOME, beside
+the offset bench's three corner runs on the same 8 cores) it ended 0 after about 25 minutes with both
+PNGs drawn and every row of part one met, each lane figure as in the Results table's run. Eight
+lane rows read "not measured", each on the open list as not built yet: the read margin at the
+slicers' instants and the model's centre error (`read_margin`, `model_centre`), and the model's
+write eye against the transistors' (`model_write_height`, `model_write_width`, locked on
+2026-12-21), each with `_wire2x`. The devices' overstress (`lane_overstress`) read "missed" at tt
+(0.805454 V against 0.77; the open list, `docs/overstress.md`). The two points counted 129.4 M and
+128.0 M device-iterations (1,616.1 and 1,588.1 CPU s). The fresh clone of commit 392dc5d, before
+the count, is in History of the runs, The main job in fresh clones.
 
 The other targets that call `signoff sim` (`model`, `worst-case-codes`, `driver-mismatch`,
 `delay-heavy-wire`, `selftest-map`, `offset-200`, `slew-edges`) judge their jobs the same way;
